@@ -1,0 +1,5 @@
+* dtc: placeholder with the block's ports (an input inverter only), replaced by the block's design.
+.subckt dtc ckdiv_rt dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 ckfb vdd vss
+xp_in ckfb ckdiv_rt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_in ckfb ckdiv_rt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends

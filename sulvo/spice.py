@@ -1,0 +1,101 @@
+"""ngspice runs for the benches: the corner's header and the cells come from signoff, one folder a run.
+
+A bench script runs inside `signoff run` or `signoff sim`, which set SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_CORNER. Any ngspice error, failed measure or missing output raises SimError.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: |"
+                    r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
+                    r"could not find a valid modelname|singular matrix", re.I | re.M)
+FAILED_MEASURE = re.compile(r"^\s*\S+\s*=\s*failed|measure .* failed|meas\w* .* failed", re.I | re.M)
+
+
+class SimError(RuntimeError):
+    """A simulation that did not give its result: never read as a figure."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimError(f"{name} is not set: run this bench through signoff (signoff sim signoff/sulvo.toml BENCH)")
+    return value
+
+
+def folder():
+    path = Path(env("SIGNOFF_DIR"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def corner():
+    return env("SIGNOFF_CORNER")
+
+
+def vdd():
+    return float(env("SIGNOFF_VDD"))
+
+
+def temp():
+    return float(env("SIGNOFF_TEMP"))
+
+
+def preamble(*circuits):
+    """Model header, the cells under test and any project files above them (the analog top, stand-ins)."""
+    lines = [f'.include "{env("SIGNOFF_HEADER")}"', f'.include "{env("SIGNOFF_NETLIST")}"']
+    lines += [f'.include "{ROOT / c}"' for c in circuits]
+    return "\n".join(lines)
+
+
+def run(name, body, minutes=30, measures=()):
+    """Run one deck in this bench's folder; returns the log text. body holds everything after the title line."""
+    where = folder()
+    deck = where / f"{name}.sp"
+    deck.write_text(f"* {name} at corner {corner()}\n{body}\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (where / f"{name}.log").write_text(log)
+    bad = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimError(f"{name}: ngspice failed (exit {done.returncode}): {bad[:3]}; see {where / (name + '.log')}")
+    if FAILED_MEASURE.search(log):
+        raise SimError(f"{name}: a measure failed; see {where / (name + '.log')}")
+    for wanted in measures:
+        if measure(log, wanted) is None:
+            raise SimError(f"{name}: measure {wanted} not in the log")
+    return log
+
+
+def measure(log, name):
+    """The last value that ngspice printed as 'name = number', or None."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    return float(found[-1]) if found else None
+
+
+def waves(path, names):
+    """Columns of a wrdata file written with wr_singlescale: time first, then the named vectors."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(names) + 1 or not np.all(np.isfinite(data)):
+        raise SimError(f"{path}: expected {len(names) + 1} finite columns, found {data.shape[1]}")
+    return data[:, 0], {n: data[:, i + 1] for i, n in enumerate(names)}
+
+
+def figure(name, value):
+    """Print one figure for signoff; a missing or non-finite value is an error, never a number."""
+    if value is None or not np.isfinite(value):
+        raise SimError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}", flush=True)
