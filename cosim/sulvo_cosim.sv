@@ -1,0 +1,101 @@
+// d_cosim wrapper of sulvo_logic for ngspice (built with vlnggen; bench code, not synthesised).
+// din  = {dz_sign, dz_out, early, rst_n, cklogic}                  (cklogic: inverted reference)
+// dout = {fa_active, lol, locked, df[6:0], dc[4:0], p[4:0], fine[7:0]}   (28 bits), dcoarse = coarse[8:0]
+// Two outputs because vlnggen's shim reads a port bit with an int mask (1 << i): bits 31 and up of a
+// port wider than 32 bits come out wrong. d_cosim sees dcoarse[8..0], then dout[27..0] (MSB first);
+// mk/cosim.mk checks that order.
+// Configuration: preset.hex in the simulator's working folder, one hex word a line:
+//   fcw, preset_coarse, preset_fine, preset_acc, gain_taps, fine_per_tap, alpha_acq, beta_acq,
+//   alpha_trk, beta_trk, gear_cycles, lambda, fa_enable, kick_cycle, kick_value (21-bit two's complement)
+module sulvo_cosim (
+    input  logic [4:0]  din,
+    output logic [27:0] dout,
+    output logic [8:0]  dcoarse
+);
+  localparam int WORDS = 15;
+  localparam int WIDTH [WORDS] = '{25, 9, 8, 20, 16, 12, 12, 5, 12, 5, 8, 20, 1, 16, 21};
+
+  logic [31:0] words [WORDS];
+
+  // vlnggen's shim frees the VerilatedContext after setup: $fopen then corrupts the heap and
+  // $fatal deadlocks on the context's mutex. So no $fopen (a missing file leaves the marker words)
+  // and a bad file ends the run through libc's raise(SIGABRT).
+  import "DPI-C" function int raise(input int sig);
+
+  initial begin
+    for (int i = 0; i < WORDS; i++) words[i] = 32'hffff_ffff;
+    $readmemh("preset.hex", words);
+    for (int i = 0; i < WORDS; i++)
+      if ((words[i] >> WIDTH[i]) != 0) begin
+        $display("ERROR: sulvo_cosim: preset.hex missing, short, or word %0d wider than %0d bits", i, WIDTH[i]);
+        $fflush;
+        void'(raise(6));
+      end
+  end
+
+  logic        clk, rst_n, early, dz_out, dz_sign;
+  assign {dz_sign, dz_out, early, rst_n, clk} = din;
+
+  logic [24:0] fcw;
+  logic [8:0]  preset_coarse;
+  logic [7:0]  preset_fine;
+  logic [19:0] preset_acc;
+  logic [15:0] gain_taps;
+  logic [11:0] fine_per_tap, alpha_acq, alpha_trk;
+  logic [4:0]  beta_acq, beta_trk;
+  logic [7:0]  gear_cycles;
+  logic [19:0] lambda;
+  logic        fa_enable;
+  logic [15:0] kick_cycle;
+  logic signed [20:0] kick_value;
+
+  assign fcw           = words[0][24:0];
+  assign preset_coarse = words[1][8:0];
+  assign preset_fine   = words[2][7:0];
+  assign preset_acc    = words[3][19:0];
+  assign gain_taps     = words[4][15:0];
+  assign fine_per_tap  = words[5][11:0];
+  assign alpha_acq     = words[6][11:0];
+  assign beta_acq      = words[7][4:0];
+  assign alpha_trk     = words[8][11:0];
+  assign beta_trk      = words[9][4:0];
+  assign gear_cycles   = words[10][7:0];
+  assign lambda        = words[11][19:0];
+  assign fa_enable     = words[12][0];
+  assign kick_cycle    = words[13][15:0];
+  assign kick_value    = words[14][20:0];
+
+  // Logic cycles since reset release: cycle 0 is the first edge with rst_n high; kick_cycle ffff: none.
+  logic [15:0] cycle;
+  logic        kick;
+  always_ff @(posedge clk) begin
+    if (!rst_n)
+      cycle <= 16'd0;
+    else if (cycle != 16'hffff)
+      cycle <= cycle + 16'd1;
+  end
+  assign kick = rst_n && (kick_cycle != 16'hffff) && (cycle == kick_cycle);
+
+  logic [8:0] coarse;
+  logic [7:0] fine;
+  logic [4:0] p, dc;
+  logic [6:0] df;
+  logic       locked, lol, fa_active;
+
+  sulvo_logic u_logic (
+      .clk, .rst_n, .early, .dz_out, .dz_sign, .fcw, .preset_coarse, .preset_fine, .preset_acc,
+      .gain_taps, .fine_per_tap, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles,
+      .lambda, .fa_enable, .phase_add(kick_value), .phase_add_strobe(kick),
+      .coarse, .fine, .p, .dc, .df, .locked, .lol, .fa_active);
+
+  // While reset is low the DCO, divider and DTC see the presets, before any clock edge.
+  logic [4:0] preset_p, preset_dc;
+  logic [6:0] preset_df;
+  assign preset_p = (fcw[24:20] < 5'd8) ? 5'd8 : fcw[24:20];
+  dtc_map u_preset_map (
+      .acc(preset_acc), .gain_taps, .fine_per_tap, .dc(preset_dc), .df(preset_df));
+
+  assign dout    = rst_n ? {fa_active, lol, locked, df, dc, p, fine}
+                         : {3'b000, preset_df, preset_dc, preset_p, preset_fine};
+  assign dcoarse = rst_n ? coarse : preset_coarse;
+endmodule

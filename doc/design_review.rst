@@ -1,0 +1,165 @@
+Design review of the Sulvo plan
+===============================
+
+One round before design work, by reviewers who had only the specification and the plan; each finding below
+has its failing case (short form), severity, the fix taken and the test or run that covers it. "Later" names
+the part of the work that will add the covering run; until then the row stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - covered by
+   * - R1
+     - 4 % coarse steps against a 150 ps window: aid gain R = 5–11, the 600→850 MHz hop never settles
+     - blocker
+     - coarse step ≤ 1 % of f; window 250–600 ps; aid jump through the modulator. The model sweep here
+       also showed the aid limit-cycling with two cycles of latency: the aid now waits two cycles after
+       each action (hold-off) and jumps by one window (λ1·T = τ_dz)
+     - ``dco`` bench (``coarse_step_max_pct``); ``loop`` at tt (``fa_actions``, ``locked``); later:
+       model ``hop_settling``
+   * - R2
+     - LMS deadlock: 30 % gain preset leaves residue over the window, aid never idles
+     - blocker
+     - acquire at integer N, then fraction and LMS with the aid blocked 32 cycles
+     - later: model ``cold_start``, logic bench
+   * - R3
+     - N·β·K_T = 8 ps gives 5.6 MHz bandwidth and 7.7 ps limit cycle
+     - serious
+     - fine LSB ≤ 0.015 % of f; β set per band from the measured K_T; acquisition gains until lock, tracking
+       gains after
+     - ``dco`` bench (``kt_ps_min``/``max``); later: model ``loop_bandwidth``, ``jitter``
+   * - R4
+     - 64 bands with 0.04 % LSB give ≤ 4.3:1 capacitance, 3.3–4.0 needed
+     - blocker
+     - 9-bit coarse, 8-bit fine on a MIM-divided sub-node
+     - ``dco`` bench: ``fmin_mhz``, ``fmax_mhz``, ``band_overlap_min_pct``
+   * - R5
+     - a 1×1 µm MIM switched alone is ~0.1 % of f, 7–10× the fine LSB
+     - serious
+     - fine units on a sub-node behind a coupling MIM
+     - ``dco`` bench: K_T per band
+   * - R6
+     - off-switch drains float and swing below vss
+     - serious
+     - off drains biased to about vdd/2 through ≥ 100 kΩ kit poly-R
+     - ``dco`` bench: code-0 frequency with the bias (``f_code0_mhz``)
+   * - R7
+     - band search by PFD sign majority reads carried phase
+     - serious
+     - restart divider and PFD on the reference each step; read the sign at the window's end
+     - later: logic bench band-search case
+   * - R8
+     - sign search with fine at mid returns the floor code
+     - serious
+     - search with fine at 25 %
+     - later: model ``cold_start`` at 500, 812.5, 1000 MHz
+   * - R9
+     - kit subcircuits ignore ``mult`` alone; binary fine MSB step 7 LSB
+     - serious
+     - ``m=`` and ``mult=`` both set; unary fine MSBs; coarse cells copies of one cell
+     - ``dco`` bench: ``fine_dnl_lsb``, ``band_overlap_min_pct``
+   * - R10
+     - DTC taps and fine LSB track differently: −38 dBc sawtooth spur
+     - serious
+     - each tap loaded with the fine unit's MIM; second LMS gain (taps per fine LSB)
+     - ``dtc`` bench (``fine_range_taps`` over corners); later: ``fractional_spur``
+   * - R11
+     - DTC code changing while an edge is in the chain: runt edge and slip
+     - serious
+     - codes registered inside the DTC on its output's falling edge and p inside the divider on its output
+       edge; the logic updates on the reference's falling edge, so (p, dc/df) of one update both act on the
+       same feedback edge; one pipeline, bit-true in ``model/loop.py``
+     - ``loop`` bench at tt (no slip over 125 cycles); ``tests/rtl``
+   * - R12
+     - jump as a DTC offset overflows at 500 MHz and biases LMS
+     - minor
+     - jump enters the modulator's accumulator
+     - ``tests/rtl`` (dsm jump case); later: model LMS case
+   * - R13
+     - at integer N, sgn(q − ½) is constant: g random-walks
+     - minor
+     - freeze LMS at zero fraction; DTC ≥ 2.4 ns
+     - ``dtc`` bench ``range_ns``; later: logic bench
+   * - R14
+     - 1 % INL at N = 16 + 1/64 gives −33.7 dBc
+     - serious
+     - INL ≤ 0.3 % of the used span; two LMS gains
+     - ``dtc`` bench (``inl_pct``); later: ``fractional_spur``
+   * - R15
+     - corrector offset and sensing its own output leave the mux and buffer uncorrected
+     - serious
+     - offset ≤ 10 mV 3σ by area; sense at clk_out
+     - ``dcc`` bench (``duty_cycle``: 10 samples, 40 % and 60 %, three corners)
+   * - R16
+     - static-modulus divider bench never switches 3↔4 active cells
+     - serious
+     - bench with N stepped every period (15/16, 16/17, 20/21), driven by the DCO at fmax
+     - ``divider`` bench: ``modulus_errors``, ``moduli_checked``
+   * - R17
+     - BBPD zero ≠ DZD zero; one λ1 can't serve 100–250 ps windows
+     - minor
+     - one bench measures both zeros; λ1 set per corner from the measured τ_dz
+     - ``detector`` bench; ``loop`` bench sets λ1 from it
+   * - R18
+     - ss_hot/ff_cold miss the speed extremes
+     - serious
+     - corners tt, ss_cold, ff_hot
+     - every row (corners in ``signoff/sulvo.limits.toml``)
+   * - R19
+     - bandwidth at ss/ff undefined with noise at tt only
+     - serious
+     - ISF and ``.noise`` at every corner
+     - later: model ``loop_bandwidth``
+   * - R20
+     - benches reading each other's results
+     - serious
+     - each bench measures what it needs itself (the ``loop`` bench calls the block benches' functions);
+       logic bench on committed parameter sets
+     - ``loop`` bench; later: logic bench
+   * - R21
+     - loop CPU 30–36 min a corner; corrector bench 27–53 min
+     - blocker
+     - MOSFET count per block in the README; ``minutes = 45``; two steps in one run; corrector from its
+       preset; PWL-stepped code benches; two-run fallback where a corner passes 30 min
+     - README table of MOSFET counts and bench times; CI time
+   * - R22
+     - fallback runs could not meet rows written for one settling run
+     - blocker
+     - ``lock_corners`` covers both; ``transistor_cycles`` ≥ 80 at tt, ≥ 10 every corner
+     - ``loop`` bench prints ``transistor_cycles``
+   * - R23
+     - lock by edge count over 20 cycles resolves 3077 ppm; a stuck DZD could pass
+     - serious
+     - interpolated crossings; |Δt| within the measured window on each of the last 64 cycles, lock flag and
+       aid idle; frequency from the fitted phase slope
+     - ``sulvo/lockfig.py`` with ``tests/test_measure.py``; ``loop`` bench
+   * - R24
+     - model agreement blind to a 2× gain error; settling time quantised to cycles
+     - serious
+     - two steps (aid, bang-bang only), interpolated settling, RMS trajectory share
+     - ``loop`` bench runs both steps; later: ``model_agreement``
+   * - R25
+     - count rows pass when nothing runs; −1 sentinels pass
+     - serious
+     - companion ``_checked`` rows, fmin floor, NaN for no value (``spice.figure`` refuses one)
+     - ``divider_moduli_checked``, ``postdiv_ratios_checked``, ``dco_range_low``
+   * - R26
+     - mismatch only on the corrector
+     - serious
+     - ``fractional_spur_mismatch``, ``dtc_gain_error_mismatch``
+     - later: model rows
+   * - R27
+     - CI installs unstated; Verilated d_cosim model must be built
+     - serious
+     - ``.ci/run`` installs pinned packages, builds ``make cosim``, runs with an empty HOME
+     - CI on a clean clone
+   * - R28
+     - a dead aid still passes both lock rows
+     - serious
+     - ``frequency_aid_acts`` ≥ 1
+     - ``loop`` bench ``fa_actions``

@@ -1,0 +1,191 @@
+"""Closed loop at 812.5 MHz (N = 16.25) on transistors with the logic in d_cosim: presets measured from this
+corner's blocks, a short open-loop run to place the reference phase, then the settling run with two phase steps
+(1.5 tau_dz from the preset, outside the dead zone; then 0.5 tau_dz written to the modulator, inside it)."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from model import loop as model
+from sulvo import lockfig, measure, spice
+from sulvo.benches import dco, detector, dtc, standin
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+N_TARGET = 16.25
+F_TARGET = N_TARGET * F_REF
+CYCLES = 125            # reference cycles of the settling run
+KICK_CYCLE = 45         # logic cycle of the second step
+LEAD = 2                # reference cycles before edge 0, in reset, so the logic's registers take the presets
+COSIM = spice.ROOT / "build/cosim/sulvo_cosim.so"
+BB_STEP = 20e-12        # proportional bang-bang step at the feedback edge (s): slews a 0.5 tau step in ~10 cycles
+BB_RATIO = 16           # proportional over integral gain: damping with two cycles of latency (model sweep)
+
+# d_cosim ports: vlnggen puts element 0 at a port's MSB.
+DIN = ["sign", "dz", "early", "rstn", "cklogic"]
+DOUT = ([f"c{i}" for i in range(8, -1, -1)] + ["fa", "lol", "lock"] + [f"df{i}" for i in range(6, -1, -1)]
+        + [f"dc{i}" for i in range(4, -1, -1)] + [f"p{i}" for i in range(4, -1, -1)] + [f"f{i}" for i in range(7, -1, -1)])
+PRESET_ORDER = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
+                "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "kick_cycle", "kick_value"]
+
+
+def pick_codes(name):
+    """Coarse code whose mid-fine frequency is nearest 812.5 MHz, then the fine code by interpolation."""
+    scan = [(c, 128) for c in range(0, 512, 32)] + [(511, 128)]
+    freq = dco.frequencies(scan, f"{name}_scan")
+    codes = np.array([c for c, _ in scan])
+    if not (freq.min() < F_TARGET < freq.max()):
+        raise spice.SimError(f"812.5 MHz is outside the DCO's mid-fine range {freq.min()/1e6:.0f}-{freq.max()/1e6:.0f} MHz")
+    guess = int(round(np.interp(1 / F_TARGET, 1 / freq, codes)))  # period is near linear in coarse code
+    near = [c for c in range(guess - 2, guess + 3) if 0 <= c <= 511]
+    grid = [(c, f) for c in near for f in (0, 128, 255)]
+    freq = dco.frequencies(grid, f"{name}_near").reshape(len(near), 3)
+    best = int(np.argmin(np.abs(freq[:, 1] - F_TARGET)))
+    coarse = near[best]
+    f0, f128, f255 = freq[best]
+    kt = (1 / f255 - 1 / f0) / 255            # period per fine LSB
+    fine = int(round(np.interp(1 / F_TARGET, [1 / f0, 1 / f128, 1 / f255], [0, 128, 255])))
+    step = np.abs(np.diff(1 / freq[:, 1])).mean() * F_TARGET  # coarse step as a share of the period
+    return coarse, fine, kt, step, (grid, freq.ravel())
+
+
+def dtc_gains(name):
+    """Tap delay and fine LSB from a few codes of the DTC at this corner."""
+    codes = [(0, 0), (8, 0), (16, 0), (24, 0), (0, 64), (0, 127), (16, 64)]
+    d = dtc.delays(codes, name)
+    tap = np.polyfit([0, 8, 16, 24], d[:4], 1)[0]
+    lsb = (d[5] - d[0]) / 127
+    if tap <= 0 or lsb <= 0:
+        raise spice.SimError(f"DTC delay does not rise with code: tap {tap:.3g} s, fine LSB {lsb:.3g} s")
+    return tap, lsb, d
+
+
+def design(coarse, fine, kt, tap, lsb, tau):
+    """Register settings from the measured gains (rules of the model sweep in doc/design_notes.md)."""
+    t_dco = 1 / F_TARGET
+    beta = int(np.clip(round(BB_STEP / (N_TARGET * kt)), 1, 31))
+    alpha = int(np.clip(round(beta * 256 / BB_RATIO), 1, 4095))
+    return model.Settings(
+        fcw=(16 << 20) | (model.FRAC // 4), preset_coarse=coarse, preset_fine=fine, preset_acc=0,
+        gain_taps=int(round(t_dco / tap * 2**11)), fine_per_tap=int(round(tap / lsb * 2**5)),
+        alpha_acq=alpha, beta_acq=beta, alpha_trk=max(1, alpha // 4), beta_trk=max(1, beta // 4),
+        lam=int(round(tau / t_dco * model.FRAC)), fa_enable=1, kick_cycle=KICK_CYCLE,
+        kick_value=int(round(0.5 * tau / t_dco * model.FRAC)))
+
+
+def write_preset(folder, settings):
+    values = {k: getattr(settings, k, 0) for k in PRESET_ORDER}
+    values["kick_value"] &= (1 << 21) - 1
+    (Path(folder) / "preset.hex").write_text("".join(f"{values[k]:x}\n" for k in PRESET_ORDER))
+
+
+def deck(t_ref0, t_stop, t_release, reset_held=False, top="sulvo_analog"):
+    """The whole analog loop, the logic in d_cosim, the reference from 50 ohm with 1 ns edges."""
+    t_dco, half = 1 / F_TARGET, spice.vdd() / 2
+    release = f"pwl(0 0 {t_stop:.4e} 0)" if reset_held else f"pwl(0 0 {t_release:.4e} 0 {t_release + 100e-12:.4e} {{vdd}})"
+    din = " ".join(f"d_{n}" for n in DIN)
+    dout = " ".join(f"d_{n}" for n in DOUT)
+    ports = " ".join([f"c{i}" for i in range(9)] + [f"f{i}" for i in range(8)] + [f"p{i}" for i in range(5)]
+                     + [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(7)])
+    extra = ['.include "standin.spice"'] if top != "sulvo_analog" else []
+    return f"""{spice.preamble("circuits/sulvo_analog.spice")}
+{chr(10).join(extra)}
+vdd vdd 0 {{vdd}}
+vref ref_src 0 pulse(0 {{vdd}} {t_ref0 - LEAD * T_REF - 0.5e-9:.6e} 1n 1n 9n 20n)
+rref ref_src ref_in 50
+cpad ref_in 0 1p
+xtop ref_in {ports} s0 s1 ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd 0 {top}
+cload clk_out 0 200f
+vs0 s0 0 0
+vs1 s1 0 0
+vrst rstn 0 {release}
+aadc [dz_sign dz_out early rstn cklogic] [{din}] adc1
+alogic [{din}] [{dout}] logic
+adac [{dout}] [{" ".join(DOUT)}] dac1
+.model adc1 adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
+.model dac1 dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
+.model logic d_cosim(simulation="{COSIM}" delay=500p)
+{".ic v(xtop.xdco.n1)=0" if top == "sulvo_analog" else ""}
+.save v(ckref) v(ckfb) v(fa) v(lock) {" ".join(f"v(c{i})" for i in range(9))} {" ".join(f"v(f{i})" for i in range(8))}
+.tran {t_dco / 50:.4e} {t_stop:.4e} 0 {t_dco / 50:.4e}
+.control
+set wr_singlescale
+run
+let coarse = {" + ".join(f"(v(c{i}) gt {half})*{2**i}" for i in range(9))}
+let fine = {" + ".join(f"(v(f{i}) gt {half})*{2**i}" for i in range(8))}
+wrdata loop.txt v(ckref) v(ckfb) v(fa) v(lock) coarse fine
+.endc
+"""
+
+
+def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=45, top="sulvo_analog"):
+    folder = spice.folder()
+    write_preset(folder, settings)
+    t_stop = t_ref0 + (cycles + 0.8) * T_REF  # room to read the aid flag after the last edge
+    text = deck(t_ref0, t_stop, t_ref0 - 5e-9, reset_held, top).replace("loop.txt", f"{name}.txt")
+    log = spice.run(name, text, minutes)
+    t, w = spice.waves(folder / f"{name}.txt", ["ckref", "ckfb", "fa", "lock", "coarse", "fine"])
+    return t, w, log
+
+
+def main():
+    if not COSIM.exists():
+        raise spice.SimError(f"{COSIM} is missing: run make cosim")
+    vdd = spice.vdd()
+    coarse, fine, kt, step, (grid, freqs) = pick_codes("dco")
+    # Development runs may swap the DCO and divider for stand-ins fitted here (SULVO_LOOP_STANDIN=1).
+    top = "sulvo_analog"
+    if os.environ.get("SULVO_LOOP_STANDIN") == "1":
+        if not standin.MMD_MODEL.exists():
+            raise spice.SimError(f"{standin.MMD_MODEL} is missing: run make cosim")
+        (spice.folder() / "standin.spice").write_text(standin.subcircuits(*standin.fit_period(grid, freqs)))
+        top = "sulvo_analog_standin"
+    tap, lsb, _ = dtc_gains("dtc")
+    win = detector.window("detector")
+    tau, centre = win["tau_dz"], 0.5 * (win["dz_lo"] + win["dz_hi"])
+    settings = design(coarse, fine, kt, tap, lsb, tau)
+    for key, value in (("preset_coarse", coarse), ("preset_fine", fine), ("kt_fs", kt * 1e15),
+                       ("coarse_step_pct", step * 100), ("tap_ps", tap * 1e12), ("fine_lsb_ps", lsb * 1e12),
+                       ("tau_dz_ps", tau * 1e12), ("dz_centre_ps", centre * 1e12), ("beta", settings.beta_acq),
+                       ("alpha", settings.alpha_acq), ("lambda_ps", settings.lam / model.FRAC / F_TARGET * 1e12)):
+        spice.figure(key, value)
+
+    # Open loop with the logic held in reset (preset codes): where the feedback edges fall.
+    t_first = LEAD * T_REF + 2e-9   # earliest edge 0: the reference source starts LEAD cycles before it
+    t, w, _ = run_loop("prerun", settings, t_first, 3, reset_held=True, top=top)
+    refbuf_delay = measure.crossings(t, w["ckref"], vdd / 2, "rise")[0] - (t_first - LEAD * T_REF)
+    fb = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
+    fb = fb[fb > 25e-9]
+    if len(fb) < 3:
+        raise spice.SimError(f"open-loop run: {len(fb)} feedback edges after 25 ns")
+    if np.ptp(np.diff(fb)) > 5e-12:  # preset codes held: every division cycle must be alike
+        raise spice.SimError(f"open-loop run: feedback periods spread {np.ptp(np.diff(fb)) * 1e12:.1f} ps")
+    # Reference edge 1 lands 1.5 tau before feedback edge fb[0] (feedback late by 1.5 tau once the
+    # modulator runs: edge 0 also carries the preset cycle's quarter period).
+    t_ref0 = fb[0] - 1.5 * tau - centre - T_REF - refbuf_delay
+    while t_ref0 < t_first:
+        t_ref0 += fb[1] - fb[0]
+        fb = fb[1:]
+    spice.figure("ref_phase_ns", t_ref0 * 1e9)
+    spice.figure("refbuf_delay_ps", refbuf_delay * 1e12)
+
+    t, w, _ = run_loop("settle", settings, t_ref0, CYCLES, top=top)
+    ref = measure.crossings(t, w["ckref"], vdd / 2, "rise")
+    fb = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
+    ref = ref[ref > t_ref0 + 0.5 * T_REF]       # from reference edge 1: the modulator is running
+    ref = ref[ref < t[-1] - 13e-9]
+    samples = np.interp(ref + 12e-9, t, w["fa"]) > vdd / 2  # fa_active of this edge's update
+    lock_flag = w["lock"][-1] > vdd / 2
+    out, error = lockfig.figures(ref, fb, tau, centre, samples, lock_flag, KICK_CYCLE - 1, 0.5 * tau)
+    np.savetxt(spice.folder() / "phase_error.txt", np.column_stack([ref, error]))
+    for key in ("locked", "freq_error_ppm", "fa_actions", "settle1_ns", "settle2_ns", "residual_ps_rms",
+                "residual_ps_mean", "start_error_ps", "inside_last64", "aid_idle_last64", "lock_flag"):
+        spice.figure(key, out[key])
+    spice.figure("transistor_cycles", out["cycles"] if top == "sulvo_analog" else 0)
+    spice.figure("final_coarse", np.interp(ref[-1], t, w["coarse"]))
+    spice.figure("final_fine", np.interp(ref[-1], t, w["fine"]))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,62 @@
+// Reset bench of sulvo_logic: every output bit known and at its preset after one edge in reset,
+// and still known after running. Prints the counts as figures (reset.unknown_outputs, reset.outputs_checked).
+`timescale 1ns/1ps
+module tb_reset;
+  `include "check.svh"
+
+  logic clk = 0, rst_n = 0;
+  logic early = 0, dz_out = 0, dz_sign = 0;
+  logic [24:0] fcw = {5'd16, 20'h40000};
+  logic [8:0]  preset_coarse = 9'd300;
+  logic [7:0]  preset_fine = 8'd77;
+  logic [19:0] preset_acc = 20'h80000;
+  logic [15:0] gain_taps = 16'h5400;
+  logic [11:0] fine_per_tap = 12'h300;
+  logic [11:0] alpha_acq = 12'h100, alpha_trk = 12'h040;
+  logic [4:0]  beta_acq = 5'd4, beta_trk = 5'd2;
+  logic [7:0]  gear_cycles = 8'd4;
+  logic [19:0] lambda = 20'h40000;
+  logic        fa_enable = 1;
+  logic signed [20:0] phase_add = 0;
+  logic        phase_add_strobe = 0;
+  logic [8:0]  coarse;
+  logic [7:0]  fine;
+  logic [4:0]  p, dc;
+  logic [6:0]  df;
+  logic        locked, lol, fa_active;
+
+  sulvo_logic dut (.*);
+  always #10 clk = ~clk;
+
+  logic [36:0] outputs;
+  assign outputs = {fa_active, lol, locked, df, dc, p, fine, coarse};
+
+  function automatic int unknown_bits(input logic [36:0] v);
+    int n = 0;
+    for (int i = 0; i < 37; i++) if (v[i] === 1'bx || v[i] === 1'bz) n++;
+    return n;
+  endfunction
+
+  int unknown_after_reset;
+
+  initial begin
+    #1 check(unknown_bits(outputs) > 0, "outputs unknown before the first edge (bench sanity)");
+    @(posedge clk); #1;
+    unknown_after_reset = unknown_bits(outputs);
+    check(unknown_after_reset == 0, $sformatf("%0d output bits unknown after one edge in reset", unknown_after_reset));
+    check(coarse == 300 && fine == 77 && p == 16, "coarse, fine, p at preset");
+    check(dc == 5 && df == 6, "dc, df from the preset residue (0.5 * 10.5 taps)");
+    check(!locked && !lol && !fa_active, "flags clear");
+    $display("reset.unknown_outputs = %0d", unknown_after_reset);
+    $display("reset.outputs_checked = %0d", 37);
+
+    @(negedge clk) rst_n = 1;
+    for (int k = 0; k < 40; k++) begin
+      early = k[0]; dz_out = (k % 7 == 0); dz_sign = k[1];
+      @(posedge clk); #1;
+      check(unknown_bits(outputs) == 0, $sformatf("output bits unknown in cycle %0d", k));
+      @(negedge clk);
+    end
+    finish_checks("tb_reset");
+  end
+endmodule

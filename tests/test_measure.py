@@ -1,0 +1,129 @@
+"""Known-answer tests of the waveform measurements and the closed-loop figures."""
+
+import numpy as np
+import pytest
+
+from sulvo import lockfig, measure
+
+
+def square(period, duty, cycles, rise=20e-12, points=400, delay=0.0):
+    """Trapezoidal clock, 0 to 1 V, with finite edges."""
+    t = np.linspace(0, cycles * period, cycles * points + 1)
+    phase = np.mod(t - delay, period)
+    high = duty * period
+    v = np.clip(np.minimum(phase / rise, (high + rise - phase) / rise), 0, 1)
+    return t, v
+
+
+def test_crossings_rise_and_fall_of_a_sine():
+    f = 100e6
+    t = np.linspace(0, 50e-9, 20001)
+    v = -np.cos(2 * np.pi * f * t)     # rises through 0 at 2.5 ns, falls at 7.5 ns
+    rise = measure.crossings(t, v, 0.0, "rise")
+    fall = measure.crossings(t, v, 0.0, "fall")
+    assert rise[:3] == pytest.approx([2.5e-9, 12.5e-9, 22.5e-9], abs=1e-13)
+    assert fall[:3] == pytest.approx([7.5e-9, 17.5e-9, 27.5e-9], abs=1e-13)
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.0, "up")
+
+
+def test_frequency_and_periods():
+    edges = 3e-9 + np.arange(20) * 1.25e-9
+    assert measure.frequency(edges) == pytest.approx(800e6, rel=1e-9)
+    assert measure.periods(edges) == pytest.approx(np.full(19, 1.25e-9))
+    with pytest.raises(ValueError):
+        measure.frequency(edges[:2])
+
+
+def test_duty_known_and_not_its_complement():
+    t, v = square(1e-9, 0.3, 20)
+    assert measure.duty(t, v, 0.5) == pytest.approx(0.3, abs=0.002)
+    t, v = square(1e-9, 0.62, 20)
+    assert measure.duty(t, v, 0.5) == pytest.approx(0.62, abs=0.002)
+
+
+def test_phase_error_sign_and_slope():
+    ref = np.arange(100) * 20e-9
+    fb = ref + 15e-12
+    assert measure.phase_error(ref, fb) == pytest.approx(np.full(100, 15e-12))
+    fb = ref - 40e-12
+    assert measure.phase_error(ref, fb) == pytest.approx(np.full(100, -40e-12))
+    slow = ref * (1 + 50e-6) + 5e-12   # feedback period 50 ppm long: runs slow
+    assert measure.slope_ppm(measure.phase_error(ref, slow), 20e-9) == pytest.approx(-50, rel=1e-3)
+    fast = ref * (1 - 20e-6)
+    assert measure.slope_ppm(measure.phase_error(ref, fast), 20e-9) == pytest.approx(20, rel=1e-3)
+
+
+def test_phase_error_missing_edge_fails():
+    ref = np.arange(10) * 20e-9
+    fb = np.delete(ref + 1e-12, 5)
+    with pytest.raises(ValueError):
+        measure.phase_error(ref, fb)
+
+
+@pytest.mark.parametrize("t,v", [
+    (np.array([0, 1, 2.0]), np.array([0, 1.0])),             # unequal lengths
+    (np.array([0, 1, 2.0]), np.array([0, np.nan, 1.0])),     # non-finite
+    (np.array([0, 2, 1.0]), np.array([0, 1, 0.0])),          # time falls
+])
+def test_garbled_waveforms_fail(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5)
+
+
+def loop_run(errors, fa=None):
+    ref = 1e-9 + np.arange(len(errors)) * 20e-9
+    fa = np.zeros(len(errors), int) if fa is None else fa
+    return ref, ref + np.asarray(errors), fa
+
+
+def test_lock_figures_locked_run():
+    errors = np.concatenate([np.linspace(500e-12, 0, 20), np.full(100, 3e-12)])
+    fa = np.zeros(120, int)
+    fa[:3] = 1
+    ref, fb, fa = loop_run(errors, fa)
+    out, _ = lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1)
+    assert out["locked"] == 1 and out["fa_actions"] == 3
+    assert out["freq_error_ppm"] == pytest.approx(0, abs=0.01)
+    assert 5 < out["settle1_ns"] < 300
+
+
+@pytest.mark.parametrize("where", [60, 119])
+def test_lock_figures_one_cycle_outside_fails(where):
+    errors = np.full(120, 10e-12)
+    errors[where] = 400e-12
+    ref, fb, fa = loop_run(errors)
+    out, _ = lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1)
+    assert out["locked"] == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_figures_window_centre_and_sign(sign):
+    errors = np.full(120, sign * 300e-12)
+    ref, fb, fa = loop_run(errors)
+    assert lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1)[0]["locked"] == 1
+    assert lockfig.figures(ref, fb, 350e-12, -sign * 100e-12, fa, 1)[0]["locked"] == 0
+
+
+def test_lock_figures_need_flag_and_idle_aid():
+    ref, fb, fa = loop_run(np.zeros(120))
+    assert lockfig.figures(ref, fb, 350e-12, 0.0, fa, 0)[0]["locked"] == 0
+    fa[-1] = 1
+    assert lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1)[0]["locked"] == 0
+
+
+def test_lock_figures_short_or_unequal_input_fails():
+    ref, fb, fa = loop_run(np.zeros(50))
+    with pytest.raises(ValueError):
+        lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1)
+    ref, fb, fa = loop_run(np.zeros(120))
+    with pytest.raises(ValueError):
+        lockfig.figures(ref, fb, 350e-12, 0.0, fa[:-1], 1)
+
+
+def test_frequency_error_from_drift():
+    t = np.arange(120)
+    errors = 1e-12 * t    # feedback later by 1 ps each 20 ns cycle: 50 ppm slow
+    ref, fb, fa = loop_run(errors)
+    out, _ = lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1)
+    assert out["freq_error_ppm"] == pytest.approx(-50, rel=1e-6)

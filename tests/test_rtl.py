@@ -1,0 +1,170 @@
+"""Loop logic tests: the directed RTL benches (Icarus, one under Verilator), lint, and the d_cosim smoke deck."""
+
+import importlib
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+BENCHES = ["dsm", "dtc_map", "bb_filter", "fa_filter", "lock_detect", "reset", "logic"]
+COSIM_DIR = ROOT / "build" / "cosim"
+
+
+def run(cmd, cwd, timeout=300):
+    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+
+
+def check_bench_output(name, result):
+    out = result.stdout + result.stderr
+    assert result.returncode == 0, out
+    assert "FAIL" not in out, out
+    assert re.search(rf"^PASS tb_{name}: \d+ checks", out, re.M), out
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_bench_icarus(name, tmp_path):
+    vvp = tmp_path / f"tb_{name}.vvp"
+    build = run(["iverilog", "-g2012", "-I", str(ROOT / "tests/rtl"), "-o", str(vvp), "-s", f"tb_{name}",
+                 *RTL, str(ROOT / f"tests/rtl/tb_{name}.sv")], tmp_path)
+    assert build.returncode == 0, build.stdout + build.stderr
+    check_bench_output(name, run(["vvp", "-n", str(vvp)], tmp_path))
+
+
+def test_reset_figures(tmp_path):
+    vvp = tmp_path / "tb_reset.vvp"
+    run(["iverilog", "-g2012", "-I", str(ROOT / "tests/rtl"), "-o", str(vvp), "-s", "tb_reset",
+         *RTL, str(ROOT / "tests/rtl/tb_reset.sv")], tmp_path)
+    out = run(["vvp", "-n", str(vvp)], tmp_path).stdout
+    assert re.search(r"^reset\.unknown_outputs = 0$", out, re.M), out
+    checked = re.search(r"^reset\.outputs_checked = (\d+)$", out, re.M)
+    assert checked and int(checked.group(1)) >= 24, out
+
+
+def test_lint():
+    result = run(["verilator", "--lint-only", "-Wall", "-Wno-UNUSEDSIGNAL", "-Wno-UNUSEDPARAM",
+                  "--top-module", "sulvo_logic", *RTL], ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_bench_verilator(tmp_path):
+    """The top-level bench again under Verilator, the simulator d_cosim runs."""
+    build = run(["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wno-lint", "-Wno-style", f"-I{ROOT / 'tests/rtl'}",
+                 "--top-module", "tb_logic", "--Mdir", str(tmp_path / "obj"), "-o", "tb_logic",
+                 *RTL, str(ROOT / "tests/rtl/tb_logic.sv")], tmp_path, timeout=600)
+    assert build.returncode == 0, build.stdout + build.stderr
+    check_bench_output("logic", run([str(tmp_path / "obj" / "tb_logic")], tmp_path))
+
+
+# ---------- d_cosim ----------
+
+@pytest.fixture(scope="module")
+def cosim_library():
+    result = run(["make", "-f", "mk/cosim.mk", "cosim"], ROOT, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return COSIM_DIR / "sulvo_cosim.so"
+
+
+def run_smoke(folder, preset):
+    """Runs the smoke deck in a folder one level below build/cosim (the deck loads ../sulvo_cosim.so)."""
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    if preset:
+        shutil.copy(ROOT / "tests/rtl/cosim_smoke.hex", folder / "preset.hex")
+    return run(["ngspice", "-b", str(ROOT / "tests/rtl/cosim_smoke.sp")], folder, timeout=120)
+
+
+def dtc_code(acc, gain_taps, fine_per_tap):
+    taps = acc * gain_taps                             # u5.31
+    remainder = taps & ((1 << 31) - 1)
+    return taps >> 31, min(127, (remainder * fine_per_tap + (1 << 35)) >> 36)
+
+
+def expected_smoke():
+    """The deck's stimulus through the logic's arithmetic, one row a cycle (row 0: presets in reset)."""
+    words = [int(line, 16) for line in (ROOT / "tests/rtl/cosim_smoke.hex").read_text().split()]
+    (fcw, coarse, fine, acc, gain_taps, fine_per_tap, alpha_acq, beta_acq, alpha_trk, beta_trk,
+     gear_cycles, lambda_, fa_enable, _, _) = words
+    fcw_int, fcw_frac = fcw >> 20, fcw & 0xFFFFF
+    integ, quiet, track, holdoff = fine << 8, 0, False, 0
+    p = max(8, fcw_int)
+    rows = [(coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap), 0)]
+    for cycle in range(20):
+        early, dz_out, dz_sign = stimulus(cycle)
+        step = bool(fa_enable) and dz_out and holdoff == 0
+        holdoff = 2 if step else max(0, holdoff - 1)
+        jump = (lambda_ if dz_sign else -lambda_) if step else 0
+        total = acc + fcw_frac + jump
+        acc = total & 0xFFFFF
+        p = min(31, max(8, fcw_int + (total >> 20)))
+        tracking = track and not dz_out
+        alpha, beta = (alpha_trk, beta_trk) if tracking else (alpha_acq, beta_acq)
+        integ = min(0xFFFF, integ + alpha) if early else max(0, integ - alpha)
+        rounded = (integ + 128) >> 8
+        fine = min(255, max(0, rounded + beta if early else rounded - beta))
+        if dz_out:
+            quiet, track = 0, False
+        else:
+            quiet = min(255, quiet + 1)
+            track = quiet >= gear_cycles
+        if step:
+            coarse = min(511, coarse + 1) if dz_sign else max(0, coarse - 1)
+        rows.append((coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap), int(step)))   # flags: fa_active only here
+    return rows
+
+
+def stimulus(cycle):
+    """The smoke deck's detector outputs (early, dz_out, dz_sign) read at logic cycle `cycle`."""
+    return cycle < 11, 8 <= cycle < 14, 8 <= cycle < 11
+
+
+@pytest.fixture(scope="module")
+def smoke_samples(cosim_library):
+    result = run_smoke(COSIM_DIR / "smoke", preset=True)
+    out = result.stdout + result.stderr
+    assert result.returncode == 0, out
+    samples = re.findall(r"^sample (-?\d+) coarse (\S+) fine (\S+) p (\S+) dc (\S+) df (\S+) flags (\S+)$", out, re.M)
+    assert len(samples) == 21, out
+    rows = []
+    for sample in samples:
+        values = [float(v) for v in sample[1:]]
+        assert all(abs(v - round(v)) < 0.05 for v in values), sample   # every bit settled at a rail
+        rows.append(tuple(int(round(v)) for v in values))
+    return rows
+
+
+def test_cosim_smoke(smoke_samples):
+    assert smoke_samples == expected_smoke()
+    p_sequence = [row[2] for row in smoke_samples[1:9]]
+    assert p_sequence == [16, 17, 16, 16, 16, 17, 16, 16]             # 16.25 from a residue of 0.5
+    coarse = [row[0] for row in smoke_samples]
+    assert coarse[9] == coarse[0] + 1 and coarse[12] == coarse[0]      # early dz_sign raises, late lowers
+    fine = [row[1] for row in smoke_samples]
+    assert fine[1] > fine[0] and fine[15] < fine[14]                   # early raises fine, late lowers
+
+
+def test_model_matches_cosim(smoke_samples):
+    """model/loop.py's logic, fed the deck's stimulus, gives the codes d_cosim gave (bit-true pipeline)."""
+    sys.path.insert(0, str(ROOT))
+    loop = importlib.import_module("model.loop")
+    words = [int(line, 16) for line in (ROOT / "tests/rtl/cosim_smoke.hex").read_text().split()]
+    names = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
+             "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "kick_cycle", "kick_value"]
+    settings = loop.Settings(**dict(zip(names, words)))
+    settings.kick_cycle = -1 if settings.kick_cycle == 0xFFFF else settings.kick_cycle
+    logic = loop.Logic(settings)
+    rows = [(logic.coarse, logic.fine, logic.p, logic.dc, logic.df, logic.fa_active)]
+    for cycle in range(20):
+        logic.step(*stimulus(cycle))
+        rows.append((logic.coarse, logic.fine, logic.p, logic.dc, logic.df, logic.fa_active))
+    assert rows == smoke_samples
+
+
+def test_cosim_missing_preset(cosim_library):
+    result = run_smoke(COSIM_DIR / "nopreset", preset=False)
+    assert result.returncode != 0
+    assert "ERROR: sulvo_cosim: preset.hex" in result.stdout + result.stderr

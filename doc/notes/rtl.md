@@ -1,0 +1,114 @@
+# Loop logic (rtl/, cosim/, mk/cosim.mk)
+
+Synthesisable SystemVerilog, one module a file, synchronous active-low `rst_n`, clock `clk` = the inverted
+50 MHz reference (the logic acts on the reference's falling edge).
+
+| module | job |
+|---|---|
+| `sulvo_logic` | top; one `dtc_map` per candidate aid jump, dc/df registered beside p |
+| `sequencer` | state register RESET/SEARCH/ACQUIRE/TRACK; reset enters TRACK with the presets (band search and LMS come later) |
+| `dsm` | first-order ΔΣ: modulus p, residue acc, formed for aid jumps −λ, 0, +λ |
+| `dtc_map` | combinational: residue → DTC code dc/df |
+| `bb_filter` | bang-bang PI on fine, two-step gain gear (four candidate steps) |
+| `fa_filter` | frequency aid: coarse ±1 and a ±λ phase jump, then a two-cycle hold-off |
+| `lock_detect` | locked, lol |
+
+## Pipeline
+
+```
+ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +10 ns): codes, p, dc/df registered
+                                              ├─ coarse, fine ──► DCO at once
+                                              ├─ p ───► MMD loads on its next output edge   ┐ both act on
+                                              └─ dc/df ► DTC loads on the next ckfb fall    ┘ feedback edge k+2
+```
+
+## Arithmetic (bit-true; model/loop.py follows it)
+
+| block | rule |
+|---|---|
+| dsm | `sum = acc + fcw[19:0] + jump` (jump signed, aid ±λ plus the written step); `carry = floor(sum / 2^20)` (−2..3); `acc <= sum mod 2^20`; `p = clamp(fcw[24:20] + carry, 8, 31)`. Reset: acc = preset_acc, p = max(fcw_int, 8). |
+| dtc_map | `taps = acc * gain_taps` (u5.31); `dc = taps >> 31`; `df = min(127, ((taps mod 2^31) * fine_per_tap + 2^35) >> 36)`. Uses the acc of this edge, so p and dc/df belong to the same step. |
+| bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. |
+| fa_filter | acts when `fa_enable & dz_out & holdoff == 0`: coarse ±1 (dz_sign = 1: +1), clamped 0..511, jump ±λ the same cycle; then holdoff = 2 (the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
+| lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: the 8th dz_out inside one aligned block of 32 cycles (free-running 5-bit counter from reset) while locked; a burst split over a block boundary may need up to 14. `lol` sets on loss and holds until the next lock or reset. |
+
+## d_cosim wrapper (cosim/sulvo_cosim.sv)
+
+| port | bits (MSB first) |
+|---|---|
+| `din[4:0]` | dz_sign, dz_out, early, rst_n, cklogic (inverted reference; the logic clocks on its rise) |
+| `dcoarse[8:0]` | coarse |
+| `dout[27:0]` | fa_active, lol, locked, df[6:0], dc[4:0], p[4:0], fine[7:0] |
+
+vlnggen's shim hands each port to d_cosim MSB first, in its own port order (din; dcoarse, then dout):
+mk/cosim.mk stops if that order changes. While rst_n is low the outputs show the presets (p = max(fcw_int, 8),
+dc/df mapped from preset_acc), before any clock edge; hold rst_n low over at least two logic edges so the
+registers hold the presets too.
+
+`preset.hex`, read from the simulator's working folder, one hex word a line, each within its field width:
+fcw, preset_coarse, preset_fine, preset_acc, gain_taps, fine_per_tap, alpha_acq, beta_acq, alpha_trk,
+beta_trk, gear_cycles, lambda, fa_enable, kick_cycle, kick_value (21-bit two's complement). kick_value is
+added to the modulator at logic cycle kick_cycle (cycle 0 = first edge with rst_n high; ffff = no kick).
+A missing, short or out-of-range file prints `ERROR: sulvo_cosim: preset.hex ...` and aborts ngspice (exit 134).
+
+Build: `make cosim` (or `make -f mk/cosim.mk cosim`) → `build/cosim/sulvo_cosim.so`, about 22 s. The instance
+and bridges that work (tests/rtl/cosim_smoke.sp):
+
+```
+aadc [sign dz early rstn ckl] [d_sign d_dz d_early d_rstn d_ckl] adc1
+alogic [d_sign d_dz d_early d_rstn d_ckl]
++ [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++  d_fa d_lol d_lock d_df6 d_df5 d_df4 d_df3 d_df2 d_df1 d_df0 d_dc4 d_dc3 d_dc2 d_dc1 d_dc0
++  d_p4 d_p3 d_p2 d_p1 d_p0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] logic
+.model adc1 adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
+.model dac1 dac_bridge(out_low=0 out_high=1.8 t_rise=50p t_fall=50p)
+.model logic d_cosim(simulation="../sulvo_cosim.so" delay=500p)   $ about a flop's clock-to-output
+```
+
+`delay` is d_cosim's output delay (500 ps, about a flop's clock-to-output); measured clock crossing to code
+crossing: 0.55 ns. A deck elsewhere gives the library's absolute path.
+
+## Tests
+
+`python3 -m pytest -q tests/test_rtl.py` (≈ 40 s from a clean build): seven Icarus benches (tests/rtl/tb_*.sv:
+dsm, dtc_map, bb_filter, fa_filter, lock_detect, reset, logic), tb_logic again under Verilator, Verilator lint,
+the d_cosim smoke deck against a Python rendering of the rules above and against `model/loop.py`'s `Logic`,
+and the missing-preset abort. tb_reset prints `reset.unknown_outputs = 0` and `reset.outputs_checked = 37`.
+
+## Timing (estimate, not the flow)
+
+early, dz_out and dz_sign are latched at the reference's rise and reach the logic 10 ns before its edge, so
+every sum they steer is formed for each of their values from registers and they only drive the last mux
+(dsm and its three maps: jump −λ, 0, +λ; bb_filter: early × gear). Quick check: Yosys 0.69 (`synth -booth`,
+Kogge-Stone adders, abc -D 10000) and OpenSTA on the bare netlist (no placement, no resizing), inputs at
+10 ns, 20 ns clock:
+
+| Liberty | worst register path | slack | inputs to register | area |
+|---|---|---|---|---|
+| tt_025C_1v80 | 17.5 ns | +2.3 ns | 1.8 ns | 70 100 µm², 9 000 cells |
+| ss_100C_1v60 | 36.6 ns | −16.9 ns | 3.5 ns | same |
+
+Before the late select: 28 700 µm², and dz_out → dc/df 16.5 ns at tt (−6.6 ns against its 10 ns). The
+register path is accumulator add → acc·gain_taps → remainder·fine_per_tap → round, one cycle, as the
+pipeline asks (p and dc/df of edge j act on feedback edge k+2). The slow corner needs it cut: a two-stage
+lookahead (five residue candidates and the first product one cycle ahead, the second product in the next;
+a written phase step then needs two cycles' notice), or keeping the residue in taps (T = acc·gain_taps updated
+by adding products registered from the settings; an LMS step of a power of two on the gain is a shift of acc).
+Neither is built.
+
+## Failures met
+
+| symptom | cause | fix |
+|---|---|---|
+| ngspice aborted with "free(): double free" at the first time point. | vlnggen's shim (`Cosim_setup`) frees its VerilatedContext on return; Verilator's `$fopen` keeps its file table there. | No `$fopen`: `$readmemh` into marker-filled words, then check each word's width. |
+| A missing preset.hex hung ngspice instead of stopping it. | `$fatal` locks the freed context's mutex. | Print the ERROR line, `$fflush`, then libc `raise(SIGABRT)` imported through DPI-C. |
+| With one 37-bit output vector, df[6:4] and the three flags read back wrong (df 48 where 0 was due). | The shim tests bit i with the int `1 << i`: above bit 31 of a 64-bit port it aliases to bit i−32, and bit 31 reads any of bits 31–63. | Two outputs of at most 32 bits (dcoarse, dout); mk/cosim.mk checks the shim's port order. |
+| vlnggen wrote its library as the hidden file `.so` in the folder it ran in. | It names the output after the first `.v` argument; the sources are `.sv`. | mk/cosim.mk renames it to build/cosim/sulvo_cosim.so and fails if it is missing (vlnggen exits 0 on errors). |
+| tb_dtc_map: df 0 where 127 was due (fine ratio 127.97, remainder ≈ 1). | The rounding add wrapped in the product's width. | Round in one bit more than the product. |
+| tb_dsm: p 31 where 15 was due (carry −1). | The carry was taken as a part-select of the signed sum, which is unsigned, so the cast zero-extended it. | `$signed()` on the part-select. |
+| dz_out → dc/df took 16.5 ns at tt against 10 ns. | The aid's jump entered the accumulator add ahead of both multiplies. | Sums and maps formed for −λ, 0, +λ; the detector only selects (same for early and the gear in bb_filter). |
+| RTL and model/loop.py disagreed on the aid's cycles, on jumps over one period and in df's last bits. | The model has the two-cycle aid hold-off from the loop study (doc/design_notes.md) and the map at full precision; the RTL had no hold-off, saturated the jump and truncated acc to 16 bits. | RTL changed to match; a test now runs the model's `Logic` on the smoke stimulus against d_cosim. |
+
+## Not done
+
+Band search, LMS, the regs block, loss-of-lock from `cal_error`; the flow and its timing closure (above).
