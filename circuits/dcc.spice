@@ -1,5 +1,41 @@
-* dcc: placeholder with the block's ports (an input inverter only), replaced by the block's design.
+* dcc: integrating duty-cycle corrector. A skewed inverter whose pull-down/pull-up balance follows vctl;
+* a 5T OTA integrates RC-filtered clk_out (sense) against a poly-R vdd/2 onto vctl.
+* Loop sign: out and clk_out are in phase with in; n1 to clk_out is an odd count of inversions.
 .subckt dcc in sense out vdd vss
-xp_in out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_in out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* skewed inverter: weak base pair keeps both edges at any vctl; the vctl branches set the balance
+xbase_p n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ base pull-up, weak so the vctl branches dominate
+xbase_n n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ base pull-down, minimum w, l=0.3 to match the weak pull-up
+xup_ctl pu vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pull-up weight, weaker as vctl rises; lvt: well on at vctl ~ vdd/2 even at ss_cold
+xup_sw n1 in pu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch at the output side so vctl sees little kick-back
+xdn_sw n1 in pd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ switch
+xdn_ctl pd vctl vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ pull-down weight; 01v8, not lvt, so it cuts off at low vctl at ff_hot (range for 60 % input)
+xslow n1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ ~20 fF: slows n1 so the balance moves the crossing by +-100 ps at 1 GHz
+
+* restoring inverter, drives the post-divider input
+xout_p out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ p:n 3: threshold near vdd/2 at every corner for n1's slow edges
+xout_n out n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sense low-pass: 20 kohm into 0.3 pF + OTA gate, tau ~8 ns, ~45 mV p-p ripple at 1 GHz
+xr_sense sense filt vss sky130_fd_pr__res_xhigh_po w=0.69 l=6.4  $ ~20 kohm; no DC current, so its spread adds no offset
+xc_filt filt vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ ~0.3 pF
+
+* vdd/2 reference: two equal high-po resistors, area sized for 0.12 % match (~0.7 mV 1 sigma)
+xr_top vdd vref vss sky130_fd_pr__res_high_po w=1.41 l=225  $ ~52 kohm, 17 uA through the divider
+xr_bot vref vss vss sky130_fd_pr__res_high_po w=1.41 l=225
+xc_ref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ~0.2 pF, holds vref against supply steps
+
+* tail bias: ~6 uA from a poly-R into a diode
+xr_bias vdd nbias vss sky130_fd_pr__res_xhigh_po w=0.69 l=58  $ ~183 kohm
+xbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long l for mirror accuracy
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 copy
+
+* OTA integrator: vref on the diode side, filt on the output side (duty high -> vctl falls)
+xin_ref d1 vref tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 24 um^2: 1.1 mV 1 sigma each; lvt keeps the tail in saturation at ss_cold
+xin_filt vctl filt tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_d d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt: d1 near the working vctl (the 01v8 pfet needs 1.4 V here); 16 um^2
+xload_o vctl d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc_int vint vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ ~1.8 pF integrator
+xr_zero vctl vint vss sky130_fd_pr__res_high_po w=1.41 l=8.7  $ ~2 kohm zero at ~45 MHz: phase margin where the skew gain is highest (ss_cold)
+xc_ripple vctl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ~0.2 pF: cuts the skew stage's gate kick-back on vctl (+-46 mV at 1 GHz without it)
 .ends

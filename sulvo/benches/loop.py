@@ -15,8 +15,8 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_TARGET = 16.25
 F_TARGET = N_TARGET * F_REF
-CYCLES = 125            # reference cycles of the settling run
-KICK_CYCLE = 45         # logic cycle of the second step
+CYCLES = 92             # reference cycles of the settling run: the lock rows read the last 64
+KICK_CYCLE = 16         # logic cycle of the second step
 LEAD = 2                # reference cycles before edge 0, in reset, so the logic's registers take the presets
 COSIM = spice.ROOT / "build/cosim/sulvo_cosim.so"
 BB_STEP = 20e-12        # proportional bang-bang step at the feedback edge (s): slews a 0.5 tau step in ~10 cycles
@@ -30,22 +30,33 @@ PRESET_ORDER = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps"
                 "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "kick_cycle", "kick_value"]
 
 
+def carry_bits(c):
+    """Switch bits that toggle between coarse codes c and c + 1."""
+    return bin(c ^ (c + 1)).count("1")
+
+
 def pick_codes(name):
-    """Coarse code whose mid-fine frequency is nearest 812.5 MHz, then the fine code by interpolation."""
-    scan = [(c, 128) for c in range(0, 512, 32)] + [(511, 128)]
+    """Preset codes for 812.5 MHz: a coarse code that reaches it with the fine code near mid-range and whose
+    neighbours an aid step may reach flip few bits (a carry steps further and its off drains recover slowly)."""
+    scan = [(c, 128) for c in (0, 64, 128, 192, 256, 384, 511)]
     freq = dco.frequencies(scan, f"{name}_scan")
     codes = np.array([c for c, _ in scan])
     if not (freq.min() < F_TARGET < freq.max()):
         raise spice.SimError(f"812.5 MHz is outside the DCO's mid-fine range {freq.min()/1e6:.0f}-{freq.max()/1e6:.0f} MHz")
     guess = int(round(np.interp(1 / F_TARGET, 1 / freq, codes)))  # period is near linear in coarse code
-    near = [c for c in range(guess - 2, guess + 3) if 0 <= c <= 511]
+    near = [c for c in range(guess - 2, guess + 3) if 2 <= c <= 509]
     grid = [(c, f) for c in near for f in (0, 128, 255)]
     freq = dco.frequencies(grid, f"{name}_near").reshape(len(near), 3)
-    best = int(np.argmin(np.abs(freq[:, 1] - F_TARGET)))
-    coarse = near[best]
-    f0, f128, f255 = freq[best]
+    choices = []
+    for c, (f0, f128, f255) in zip(near, freq):
+        fine = np.interp(1 / F_TARGET, [1 / f0, 1 / f128, 1 / f255], [0, 128, 255], left=-1, right=256)
+        if 32 <= fine <= 223:  # a quarter of the fine range left either way
+            carries = max(carry_bits(c - 1), carry_bits(c)) + 0.5 * max(carry_bits(c - 2), carry_bits(c + 1))
+            choices.append((carries, abs(fine - 128), c, int(round(fine)), f0, f255))
+    if not choices:
+        raise spice.SimError("no coarse code near 812.5 MHz leaves a quarter of the fine range either way")
+    _, _, coarse, fine, f0, f255 = min(choices)
     kt = (1 / f255 - 1 / f0) / 255            # period per fine LSB
-    fine = int(round(np.interp(1 / F_TARGET, [1 / f0, 1 / f128, 1 / f255], [0, 128, 255])))
     step = np.abs(np.diff(1 / freq[:, 1])).mean() * F_TARGET  # coarse step as a share of the period
     return coarse, fine, kt, step, (grid, freq.ravel())
 
@@ -106,6 +117,7 @@ adac [{dout}] [{" ".join(DOUT)}] dac1
 .model adc1 adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
 .model dac1 dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
 .model logic d_cosim(simulation="{COSIM}" delay=500p)
+.option klu   $ the default solver found no operating point for the whole loop
 {".ic v(xtop.xdco.n1)=0" if top == "sulvo_analog" else ""}
 .save v(ckref) v(ckfb) v(fa) v(lock) {" ".join(f"v(c{i})" for i in range(9))} {" ".join(f"v(f{i})" for i in range(8))}
 .tran {t_dco / 50:.4e} {t_stop:.4e} 0 {t_dco / 50:.4e}
@@ -134,11 +146,9 @@ def main():
         raise spice.SimError(f"{COSIM} is missing: run make cosim")
     vdd = spice.vdd()
     coarse, fine, kt, step, (grid, freqs) = pick_codes("dco")
-    # Development runs may swap the DCO and divider for stand-ins fitted here (SULVO_LOOP_STANDIN=1).
+    # Development runs may swap the DCO for a stand-in fitted here (SULVO_LOOP_STANDIN=1).
     top = "sulvo_analog"
     if os.environ.get("SULVO_LOOP_STANDIN") == "1":
-        if not standin.MMD_MODEL.exists():
-            raise spice.SimError(f"{standin.MMD_MODEL} is missing: run make cosim")
         (spice.folder() / "standin.spice").write_text(standin.subcircuits(*standin.fit_period(grid, freqs)))
         top = "sulvo_analog_standin"
     tap, lsb, _ = dtc_gains("dtc")
@@ -170,7 +180,8 @@ def main():
     spice.figure("ref_phase_ns", t_ref0 * 1e9)
     spice.figure("refbuf_delay_ps", refbuf_delay * 1e12)
 
-    t, w, _ = run_loop("settle", settings, t_ref0, CYCLES, top=top)
+    cycles = int(os.environ.get("SULVO_LOOP_CYCLES", CYCLES))  # shorter development runs
+    t, w, _ = run_loop("settle", settings, t_ref0, cycles, top=top)
     ref = measure.crossings(t, w["ckref"], vdd / 2, "rise")
     fb = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
     ref = ref[ref > t_ref0 + 0.5 * T_REF]       # from reference edge 1: the modulator is running

@@ -1,12 +1,10 @@
-"""Behavioural DCO and divider for fast loop runs (bench code, never the product): the DCO's period is linear in
-its codes, fitted to the transistor DCO at the corner, and a d_osc keeps its phase exact; the divider is a
-Verilated counter (benches/standins/mmd_standin.sv). Retime, DTC, detectors and the output path stay transistors."""
+"""Behavioural DCO for fast loop runs (bench code, never the product): its period is linear in its codes, fitted
+to the transistor DCO at the corner, and a d_osc keeps its phase exact. Every other block stays transistors.
+(A behavioural divider as a second d_cosim instance crashed ngspice 45: one process holds one such model.)"""
 
 import numpy as np
 
 from sulvo import spice
-
-MMD_MODEL = spice.ROOT / "build/cosim/mmd_standin.so"
 
 
 def fit_period(codes, freqs):
@@ -26,8 +24,6 @@ def subcircuits(t0, tc, tf):
     fbits = " + ".join(f"{2**i}*u(v(f{i})-{{vdd/2}})" for i in range(8))
     codes = " ".join([f"c{i}" for i in range(9)] + [f"f{i}" for i in range(8)])
     ports = " ".join([codes] + [f"p{i}" for i in range(5)] + [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(7)])
-    p_bits = " ".join(f"p{i}" for i in range(4, -1, -1))
-    p_dig = " ".join(f"d_p{i}" for i in range(4, -1, -1))
     return f"""
 .subckt dco_standin {codes} ckv ckv_d vdd vss
 bperiod period vss v = {t0 * 1e9:.6f} + {tc * 1e9:.6e}*({cbits}) + {tf * 1e9:.6e}*({fbits})
@@ -45,12 +41,7 @@ xn2 ckv ckv_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 .subckt sulvo_analog_standin ref_in {ports} s0 s1 ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd vss
 xrefbuf ref_in ckref cklogic vdd vss refbuf
 xdco {codes} ckv ckv_d vdd vss dco_standin
-ap [{p_bits}] [{p_dig}] p_adc
-.model p_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
-ammd [ckv_d {p_dig}] [ckdiv_d] mmd_model
-.model mmd_model d_cosim(simulation="{MMD_MODEL}" delay=300p)
-adiv [ckdiv_d] [ckdiv] div_dac
-.model div_dac dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
+xmmd ckv p0 p1 p2 p3 p4 ckdiv vdd vss mmd
 xretime ckdiv ckv ckdiv_rt vdd vss retime
 xdtc ckdiv_rt dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 ckfb vdd vss dtc
 xbbpd ckref ckfb early vdd vss bbpd

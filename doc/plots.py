@@ -1,0 +1,37 @@
+"""Makes the committed plots from bench run folders: doc/lock_transient.png from a loop run.
+Usage: python3 doc/plots.py RUN_FOLDER  (e.g. build/sim/loop-tt/spec/loop/tt)"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from sulvo import spice  # noqa: E402
+
+
+def lock_transient(run, out):
+    ref, error = np.loadtxt(run / "phase_error.txt", unpack=True)
+    t, w = spice.waves(run / "settle.txt", ["ckref", "ckfb", "fa", "lock", "coarse", "fine"])
+    cycles = np.arange(len(ref)) + 1
+    fig, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    axes[0].plot(cycles, error * 1e12, ".-", ms=3)
+    axes[0].set_ylabel("feedback − reference (ps)")
+    axes[0].grid(alpha=0.3)
+    axes[1].step(cycles, np.interp(ref + 12e-9, t, w["fine"]), where="post")
+    axes[1].set_ylabel("fine code")
+    axes[1].grid(alpha=0.3)
+    axes[2].step(cycles, np.interp(ref + 12e-9, t, w["coarse"]), where="post", color="C1")
+    axes[2].set_ylabel("coarse code")
+    axes[2].set_xlabel("reference cycle")
+    axes[2].grid(alpha=0.3)
+    fig.suptitle("Closed loop at 812.5 MHz on transistors (schematic), tt: " + run.as_posix().split("build/")[-1], fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+if __name__ == "__main__":
+    lock_transient(Path(sys.argv[1]), Path(__file__).parent / "lock_transient.png")

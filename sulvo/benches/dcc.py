@@ -1,0 +1,143 @@
+"""Duty-cycle corrector bench: 1000 MHz at the row's input duty through dcc -> postdiv (/1) -> outbuf -> 200 fF,
+sense = clk_out, run 300 ns from the integrator preset; a second run holds the corrector at its preset."""
+
+import numpy as np
+
+from sulvo import measure, spice
+
+PERIOD = 1e-9
+EDGE = 60e-12             # source edges, before the driver inverter
+STOP = 300e-9             # from preset
+HOLD_STOP = 30e-9         # uncorrected run
+FINAL_WINDOW = 50e-9      # duty_pct is the mean over the last 50 ns
+SETTLE_BAND = 0.005       # settled once the 10-cycle mean duty stays within 0.5 % of the final duty
+PRESET = 0.5              # vctl and filt start at vdd/2
+
+
+def input_duty():
+    value = float(spice.env("SIGNOFF_DUTY_IN"))
+    if not 0.3 <= value <= 0.7:
+        raise spice.SimError(f"SIGNOFF_DUTY_IN = {value} is outside 0.3-0.7")
+    return value
+
+
+def stimulus(duty_in, node="ckv"):
+    """1000 MHz PULSE through a transistor inverter (the DCO's output stage stand-in); the driver inverts,
+    so the source gets 1 - duty_in."""
+    high = (1 - duty_in) * PERIOD - EDGE   # 50 % points of a trapezoid are width + one edge apart
+    return "\n".join([
+        f"vsrc src 0 pulse(0 {{vdd}} 0.2n {EDGE} {EDGE} {high:.4g} {PERIOD})",
+        f"xdrv_p {node} src vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        f"xdrv_n {node} src 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ])
+
+
+def chain(sense="clk_out"):
+    """dcc -> postdiv at /1 -> outbuf -> pad load; each block on its own supply source for its power."""
+    return "\n".join([
+        "vdd_dcc vdd_dcc 0 {vdd}",
+        "vdd_pd vdd_pd 0 {vdd}",
+        "vdd_ob vdd_ob 0 {vdd}",
+        f"xdcc ckv {sense} dcc_out vdd_dcc 0 dcc",
+        "xpd dcc_out 0 0 pd_out vdd_pd 0 postdiv",
+        "xob pd_out clk_out vdd_ob 0 outbuf",
+        "cpad clk_out 0 200f  $ pad and next-stage load stand-in",
+        f".ic v(xdcc.vctl)={{{PRESET}*vdd}} v(xdcc.filt)={{{PRESET}*vdd}}",
+    ])
+
+
+def deck(duty_in, stop, out_file, hold=False, max_step=5e-12):
+    lines = [spice.preamble(), "vdd vdd 0 {vdd}", stimulus(duty_in)]
+    if hold:
+        lines.append("vhold sense_hold 0 {vdd/2}  $ corrector input balanced: vctl stays at its preset")
+    lines.append(chain("sense_hold" if hold else "clk_out"))
+    lines += [
+        f".tran 5p {stop} 0 {max_step}",
+        ".control",
+        "set wr_singlescale",
+        "run",
+        f"wrdata {out_file} v(ckv) v(clk_out) v(xdcc.vctl) i(vdd_dcc) i(vdd_pd) i(vdd_ob)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+NAMES = ["ckv", "clk_out", "vctl", "i_dcc", "i_pd", "i_ob"]
+
+
+def cycle_duty(t, v, level):
+    """Duty of each whole period (rising edge to rising edge) and the period's start time."""
+    rise = measure.crossings(t, v, level, "rise")
+    fall = measure.crossings(t, v, level, "fall")
+    if len(rise) < 12:
+        raise spice.SimError(f"only {len(rise)} rising edges at clk_out")
+    starts, duties = [], []
+    for a, b in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > a) & (fall < b)]
+        if len(inside) != 1:
+            raise spice.SimError(f"not one falling edge between rising edges at {a * 1e9:.2f} ns")
+        starts.append(a)
+        duties.append((inside[0] - a) / (b - a))
+    return np.array(starts), np.array(duties)
+
+
+def time_mean(t, v, start, stop):
+    """Mean over [start, stop] weighted by time: the solver's steps crowd at the edges."""
+    sel = (t >= start) & (t <= stop)
+    return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+
+def corrected(duty_in):
+    """Closed corrector from its preset: final duty at clk_out, settling time, final vctl, block powers."""
+    spice.run("dcc_loop", deck(duty_in, STOP, "dcc_loop.dat", max_step=10e-12))  # T/100; 20 ps moved duty 0.04 %
+    t, w = spice.waves(spice.folder() / "dcc_loop.dat", NAMES)
+    vdd = spice.vdd()
+    starts, duties = cycle_duty(t, w["clk_out"], vdd / 2)
+    final = duties[starts >= STOP - FINAL_WINDOW]
+    if len(final) < 40:
+        raise spice.SimError("fewer than 40 periods in the final window")
+    duty = float(np.mean(final))
+    smooth = np.convolve(duties, np.ones(10) / 10, mode="valid")
+    smooth_t = starts[9:]
+    outside = np.nonzero(np.abs(smooth - duty) > SETTLE_BAND)[0]
+    settle = float(smooth_t[outside[-1]]) if len(outside) else float(smooth_t[0])
+    if settle > STOP - FINAL_WINDOW:
+        raise spice.SimError(f"duty still moving at {settle * 1e9:.0f} ns, inside the final window")
+    tail_start = STOP - FINAL_WINDOW
+    ckv = w["ckv"][t >= tail_start]
+    return {
+        "duty_pct": 100 * duty,
+        "settle_ns": 1e9 * settle,
+        "duty_ripple_pct": 100 * float(np.std(final)),
+        "duty_in_pct": 100 * measure.duty(t[t >= tail_start], ckv, vdd / 2),
+        "vctl_v": time_mean(t, w["vctl"], tail_start, STOP),
+        "dcc_mw": -1e3 * vdd * time_mean(t, w["i_dcc"], tail_start, STOP),
+        "postdiv_div1_mw": -1e3 * vdd * time_mean(t, w["i_pd"], tail_start, STOP),
+        "outbuf_mw": -1e3 * vdd * time_mean(t, w["i_ob"], tail_start, STOP),
+    }
+
+
+def uncorrected(duty_in):
+    """Same chain with the corrector's input held at vdd/2, so vctl stays at its preset: duty over 10-30 ns."""
+    spice.run("dcc_hold", deck(duty_in, HOLD_STOP, "dcc_hold.dat", hold=True))  # T/200
+    t, w = spice.waves(spice.folder() / "dcc_hold.dat", NAMES)
+    vdd = spice.vdd()
+    starts, duties = cycle_duty(t, w["clk_out"], vdd / 2)
+    sel = starts >= 10e-9
+    # vctl carries the skew stage's 1 GHz kick-back: judge its 5 ns means against the preset
+    means = [time_mean(t, w["vctl"], a, a + 5e-9) for a in np.arange(0, HOLD_STOP - 1e-12, 5e-9)]
+    drift = np.max(np.abs(np.array(means) - PRESET * vdd))
+    return {"duty_raw_pct": 100 * float(np.mean(duties[sel])), "raw_vctl_drift_mv": 1e3 * float(drift)}
+
+
+def main():
+    duty_in = input_duty()
+    for name, value in {**corrected(duty_in), **uncorrected(duty_in)}.items():
+        spice.figure(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, ValueError) as err:
+        raise SystemExit(f"dcc bench: {err}")

@@ -1,0 +1,233 @@
+# Detector bench: refbuf drives bbpd and dzd; ckfb's offset to ckref is stepped once a reference period,
+# coarse first, then in fine steps around the BBPD zero and the two dead-zone edges found by the coarse pass.
+
+import numpy as np
+
+from sulvo import measure, spice
+
+T_REF = 20e-9
+REF_START = 2e-9                 # ref PULSE delay; its 1 ns edge is mid-rail 0.5 ns later
+FB_EDGE = 60e-12                 # ckfb source edge, 0-100 %
+WARMUP = 2                       # first comparisons after power-up are not counted
+MAX_STEP = 20e-12                # well under T/200; edges are refined further by the step control
+BBPD_STEP = 1e-12
+DZ_STEP = 2e-12
+COARSE = np.r_[5, 10, 20, 40, 60, 100, 150, np.arange(200, 701, 25), 750, 800] * 1e-12
+
+
+def fet(name, d, g, s, kind, w, l=0.15):
+    body = "vdd" if kind == "p" else "0"
+    a, p = w * 0.29, 2 * (w + 0.29)
+    return (f"{name} {d} {g} {s} {body} sky130_fd_pr__{kind}fet_01v8 w={w:g} l={l:g} "
+            f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
+
+
+def inverter(name, inp, out, wn, wp):
+    return [fet(f"xp_{name}", out, inp, "vdd", "p", wp), fet(f"xn_{name}", out, inp, "0", "n", wn)]
+
+
+def deck(offsets, vdd, data_file):
+    """Deck for one sweep: offsets[k] is the intended ckfb - ckref delay of comparison k (s)."""
+    n = len(offsets)
+    stop = REF_START + (n + 0.7) * T_REF
+    points = ["0 0"]
+    for k, d in enumerate(offsets):
+        # 0.37 ps keeps these breakpoints off the ref PULSE's (coinciding ones stop the run)
+        rise = REF_START + 0.5e-9 + k * T_REF + d - FB_EDGE / 2 + 0.37e-12
+        fall = rise + T_REF / 2
+        points += [f"{rise:.6e} 0", f"{rise + FB_EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + FB_EDGE:.6e} 0"]
+    pwl = "\n".join("+ " + " ".join(points[i:i + 8]) for i in range(0, len(points), 8))
+    lines = [
+        spice.preamble(),
+        f"vdd vdd 0 {vdd}",
+        f"vref ref_src 0 PULSE(0 {vdd} {REF_START} 1n 1n {T_REF / 2 - 1e-9} {T_REF})",
+        "r_src ref_src ref_in 50",
+        "xrefbuf ref_in ckref cklogic vdd 0 refbuf",
+        "vfb fb_src 0 PWL(",
+        pwl,
+        "+ )",
+        # two inverters between the source and ckfb, as the DTC's output stage would be
+        *inverter("fb1", "fb_src", "fb_b", 1, 2),
+        *inverter("fb2", "fb_b", "ckfb", 2, 4),
+        "xbbpd ckref ckfb early vdd 0 bbpd",
+        "xdzd ckref ckfb out sign vdd 0 dzd",
+        # the logic's pins: inverter w_n 1 / w_p 2 um on each clock and each decision
+        *inverter("ld_ck", "ckref", "ld_ck_o", 1, 2),
+        *inverter("ld_ckl", "cklogic", "ld_ckl_o", 1, 2),
+        *inverter("ld_early", "early", "ld_early_o", 1, 2),
+        *inverter("ld_out", "out", "ld_out_o", 1, 2),
+        *inverter("ld_sign", "sign", "ld_sign_o", 1, 2),
+        f".tran 10p {stop:.6e} 0 {MAX_STEP:.3e}",
+        ".control",
+        "set wr_singlescale",
+        "run",
+        f"wrdata {data_file} v(ckref) v(ckfb) v(early) v(out) v(sign) v(cklogic)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def sweep(name, offsets):
+    """Runs one sweep; returns per counted comparison: measured offset, early, out, sign, clk-q of early."""
+    vdd = spice.vdd()
+    offsets = np.r_[np.zeros(WARMUP), offsets]
+    spice.run(name, deck(offsets, vdd, f"{name}.dat"), minutes=15)
+    t, v = spice.waves(spice.folder() / f"{name}.dat", ["ckref", "ckfb", "early", "out", "sign", "cklogic"])
+    half = vdd / 2
+    try:
+        ref = measure.crossings(t, v["ckref"], half, "rise")
+        ref_fall = measure.crossings(t, v["ckref"], half, "fall")
+        fb = measure.crossings(t, v["ckfb"], half, "rise")
+        early_edges = measure.crossings(t, v["early"], half, "both")
+    except ValueError as err:
+        raise spice.SimError(f"{name}: {err}") from None
+    if len(ref) < len(offsets):
+        raise spice.SimError(f"{name}: {len(ref)} ckref edges for {len(offsets)} comparisons")
+    ref = ref[:len(offsets)]                          # the run ends after one more ckref edge
+    try:
+        delta = measure.phase_error(ref, fb)
+    except ValueError as err:
+        raise spice.SimError(f"{name}: {err}") from None
+
+    def level(sig, when):
+        return bool(np.interp(when, t, v[sig]) > half)
+
+    rows = []
+    for k in range(WARMUP, len(ref)):
+        t_ref = ref[k]
+        t_sample = ref_fall[ref_fall > t_ref][0]          # the logic samples at ckref's fall
+        t_settle = max(t_ref, t_ref + delta[k]) + 3e-9    # dzd outputs must be final 3 ns after the later edge
+        t_next = t_ref + T_REF - 50e-12                   # just before the next comparison
+        early = level("early", t_sample)
+        early_ok = early == level("early", t_next)            # holds until the next comparison
+        out = [level("out", x) for x in (t_settle, t_sample, t_next)]
+        sign = [level("sign", x) for x in (t_settle, t_sample, t_next)]
+        moved = early_edges[(early_edges > t_ref) & (early_edges < t_ref + T_REF / 2)]
+        rows.append(dict(delta=delta[k], early=early, early_ok=early_ok,
+                         out=out[0] if len(set(out)) == 1 else None,
+                         sign=sign[0] if len(set(sign)) == 1 else None,
+                         clk_q=moved[0] - t_ref if len(moved) else None))
+    return rows
+
+
+def bracket(rows, key, low, high, outside, outside_low):
+    """The two nearest offsets within [low, high] around the edge of rows[key]: the innermost one showing the
+    outside value and the nearest one beyond it (towards the inside) that does not. outside_low: outside is below."""
+    part = [r for r in rows if low <= r["delta"] <= high and r[key] is not None]
+    out_side = [r["delta"] for r in part if r[key] == outside]
+    if not out_side:
+        raise spice.SimError(f"{key} never {outside} between {low * 1e12:.0f} and {high * 1e12:.0f} ps")
+    edge = max(out_side) if outside_low else min(out_side)
+    in_side = [r["delta"] for r in part if r[key] != outside and (r["delta"] > edge) == outside_low]
+    if not in_side:
+        raise spice.SimError(f"{key} does not leave {outside} between {low * 1e12:.0f} and {high * 1e12:.0f} ps")
+    return edge, (min(in_side) if outside_low else max(in_side))
+
+
+def flip(rows, key, low, high, outside, outside_low):
+    """Edge of rows[key]: the midpoint of its bracket."""
+    return 0.5 * sum(bracket(rows, key, low, high, outside, outside_low))
+
+
+def analyse(rows):
+    zero = flip(rows, "early", -400e-12, 400e-12, True, True)
+    dz_lo = flip(rows, "out", -2e-9, zero, True, True)
+    dz_hi = flip(rows, "out", zero, 2e-9, True, False)
+    return zero, dz_lo, dz_hi
+
+
+def errors(rows, zero, dz_lo, dz_hi):
+    outside = [r for r in rows if r["delta"] < dz_lo or r["delta"] > dz_hi]
+    sign_err = sum(1 for r in outside if r["sign"] is None or r["sign"] != (r["delta"] < 0))
+    out_err = sum(1 for r in outside if r["out"] is not True)
+    inside_out = sum(1 for r in rows if dz_lo < r["delta"] < dz_hi and r["out"] is not False)
+    early_err = sum(1 for r in rows if not r["early_ok"] or
+                    (abs(r["delta"] - zero) > 2 * BBPD_STEP and r["early"] != (r["delta"] < zero)))
+    return sign_err, out_err, inside_out, early_err
+
+
+def measure_all(name):
+    """Coarse pass, then one fine pass. Returns the counted rows, (zero, dz_lo, dz_hi), the window edges'
+    hysteresis (each edge probed again, every probe preceded by a comparison inside the window) and the
+    BBPD's fine step."""
+    intended = np.concatenate([[s, -s] for s in COARSE[::-1]] + [[0.0]])
+    coarse = sweep(f"{name}_coarse", intended)
+    zero, dz_lo, dz_hi = analyse(coarse)
+    # BBPD: fill the coarse bracket, which the drivers' skew may leave up to 50 ps wide
+    early_bracket = bracket(coarse, "early", -400e-12, 400e-12, True, True)
+    span = abs(early_bracket[1] - early_bracket[0]) + 8e-12
+    count = min(int(np.ceil(span / BBPD_STEP)) + 1, 41)
+    bbpd_points = np.linspace(min(early_bracket) - 4e-12, max(early_bracket) + 4e-12, count)
+    edge_steps = np.arange(-7, 8) * DZ_STEP
+    monotonic = np.concatenate([bbpd_points, dz_lo + edge_steps, dz_hi + edge_steps])
+    from_inside = np.ravel([[zero, e] for e in np.r_[dz_lo + 2 * edge_steps, dz_hi + 2 * edge_steps]])
+    # the measured offset differs from the intended one by the drivers' delays, by a few ps more where the
+    # two edges meet: place the fine offsets by interpolating the coarse pass's measured-to-intended map
+    measured = np.array([r["delta"] for r in coarse])
+    order = np.argsort(measured)
+    fine = sweep(f"{name}_fine", np.interp(np.r_[monotonic, from_inside], measured[order], intended[order]))
+    rows = coarse + fine[:len(monotonic)]
+    zero, dz_lo, dz_hi = analyse(rows)
+    probes = fine[len(monotonic) + 1::2]
+    inside_lo = flip(probes, "out", -2e-9, zero, True, True)
+    inside_hi = flip(probes, "out", zero, 2e-9, True, False)
+    hysteresis = max(abs(inside_lo - dz_lo), abs(inside_hi - dz_hi))
+    return rows, (zero, dz_lo, dz_hi), hysteresis, bbpd_points[1] - bbpd_points[0]
+
+
+def clock_edges(name):
+    """Slowest 10-90 % rise and fall of ckref and cklogic in a sweep's data (s)."""
+    vdd = spice.vdd()
+    t, v = spice.waves(spice.folder() / f"{name}.dat", ["ckref", "ckfb", "early", "out", "sign", "cklogic"])
+    worst = {}
+    for sig in ("ckref", "cklogic"):
+        try:
+            for edge, a, b in (("rise", 0.1, 0.9), ("fall", 0.9, 0.1)):
+                start = measure.crossings(t, v[sig], a * vdd, edge)
+                end = measure.crossings(t, v[sig], b * vdd, edge)
+                pos = np.searchsorted(end, start)
+                keep = pos < len(end)
+                if not np.any(keep):
+                    raise ValueError(f"no {edge} edges")
+                worst[f"{sig}_{edge}"] = float(np.max(end[pos[keep]] - start[keep]))
+        except ValueError as err:
+            raise spice.SimError(f"{name}: {sig}: {err}") from None
+    return worst
+
+
+def window(name):
+    """The detectors' figures for the closed-loop bench, in seconds: bbpd_zero, dz_lo, dz_hi, tau_dz."""
+    rows, (zero, dz_lo, dz_hi), _, _ = measure_all(name)
+    return dict(bbpd_zero=zero, dz_lo=dz_lo, dz_hi=dz_hi, tau_dz=0.5 * (dz_hi - dz_lo))
+
+
+def main():
+    rows, (zero, dz_lo, dz_hi), hysteresis, bbpd_step = measure_all("detector")
+    sign_err, out_err, inside_out, early_err = errors(rows, zero, dz_lo, dz_hi)
+    # clk-q away from the zero; within a few ps of it the comparator is metastable and resolves later
+    clk_q = [r["clk_q"] for r in rows if r["clk_q"] is not None and abs(r["delta"] - zero) >= 10e-12]
+    if not clk_q:
+        raise spice.SimError("early never changed away from its zero")
+    slow = [abs(r["delta"] - zero) for r in rows if r["clk_q"] is not None and r["clk_q"] > 1e-9]
+    spice.figure("bbpd_zero_ps", zero * 1e12)
+    spice.figure("bbpd_resolution_ps", bbpd_step * 1e12)
+    spice.figure("bbpd_clk_q_ns", max(clk_q) * 1e9)
+    spice.figure("bbpd_errors", early_err)
+    spice.figure("bbpd_slow_decisions", len(slow))
+    spice.figure("bbpd_slow_within_ps", max(slow, default=0.0) * 1e12)
+    spice.figure("dzd_zero_ps", 0.5 * (dz_lo + dz_hi) * 1e12)
+    spice.figure("tau_dz_ps", 0.5 * (dz_hi - dz_lo) * 1e12)
+    spice.figure("dz_lo_ps", dz_lo * 1e12)
+    spice.figure("dz_hi_ps", dz_hi * 1e12)
+    spice.figure("dz_resolution_ps", DZ_STEP * 1e12)
+    spice.figure("dz_hysteresis_ps", hysteresis * 1e12)
+    spice.figure("sign_errors", sign_err)
+    spice.figure("out_errors", out_err)
+    spice.figure("out_inside_errors", inside_out)
+    spice.figure("comparisons", len(rows))
+    for key, value in clock_edges("detector_coarse").items():
+        spice.figure(f"{key}_ps", value * 1e12)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,226 @@
+"""Divider bench: the MMD driven by the DCO at its highest frequency (all codes 0), every modulus 8-31 and N
+stepped every output period (15/16, 16/17, 20/21). Retime drives the DTC (codes 0) in a short deck at N = 8 and the
+DTC's input-size stand-in in the pre-run and the two long decks, where the DTC's 370 devices cost 3/4 of the run.
+"""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from sulvo import measure, spice
+
+HELD = 3                   # output periods at each modulus
+START_N = 16               # held from t = 0 through start-up
+STEPPED = [(15, 16), (16, 17), (20, 21)]
+STEP_PERIODS = 10          # output periods of each stepped pair
+PRE_RUN = 40e-9            # DCO start-up and the first output edges at START_N
+GUARD = 1e-9               # a p change within this of an output edge makes that period ambiguous
+EDGE = 100e-12             # p source edges, before the bench's inverter
+
+
+def sequences():
+    """Two sequences of N, one per deck, each entry one output period, balanced in length."""
+    first = [n for n in range(8, 24) for _ in range(HELD)]
+    first += [STEPPED[0][k % 2] for k in range(STEP_PERIODS)]
+    second = [n for n in range(24, 32) for _ in range(HELD)]
+    for pair in STEPPED[1:]:
+        second += [pair[k % 2] for k in range(STEP_PERIODS)]
+    return [first, second]
+
+
+def clock_source(pulse_mhz, vdd):
+    if not pulse_mhz:
+        return ["xdco 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ckv vdd 0 dco  $ all codes 0: highest frequency",
+                ".ic v(xdco.n1)=0"]
+    period = 1e-6 / pulse_mhz
+    return [f"vck ck0 0 PULSE(0 {vdd} 0 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})",
+            "xck1p ck1 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xck1n ck1 ck0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xck2p ckv ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "xck2n ckv ck1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+
+
+def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True):
+    """Deck text; changes is a list of (time, N), with N = START_N from t = 0."""
+    vdd = spice.vdd()
+    lines = [spice.preamble(), f"vdd vdd 0 {vdd}",
+             ".subckt bench_inv a y vdd vss",
+             "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+             "xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+             ".ends",
+             ".subckt bench_load a y vdd vss",
+             "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             ".ends"] + clock_source(pulse_mhz, vdd)
+    for bit in range(5):
+        level = lambda n: 0.0 if (n >> bit) & 1 else vdd  # source is inverted by the bench's inverter
+        points = [f"0 {level(START_N):g}"]
+        previous = START_N
+        for t, n in changes:
+            if level(n) != level(previous):
+                points.append(f"{t:.6e} {level(previous):g} {t + EDGE:.6e} {level(n):g}")
+            previous = n
+        text = "\n+ ".join(" ".join(points[k:k + 4]) for k in range(0, len(points), 4))
+        lines.append(f"vp{bit} ps{bit} 0 PWL({text})")
+        lines.append(f"xdrv{bit} ps{bit} p{bit} vdd 0 bench_inv")
+    lines += ["vdiv vdd_div 0 {vdd}  $ divider and retime supply, for their power".format(vdd=vdd),
+              "xmmd ckv p0 p1 p2 p3 p4 ckdiv vdd_div 0 mmd",
+              "xretime ckdiv ckv ckdiv_rt vdd_div 0 retime",
+              "xdtc ckdiv_rt 0 0 0 0 0 0 0 0 0 0 0 0 ckfb vdd 0 dtc  $ the real next stage, codes 0" if dtc else
+              "xload ckdiv_rt ckfb vdd 0 bench_load  $ the DTC's stated input size",
+              f".tran {t_step:.3e} {t_stop:.6e} 0 {t_step:.3e}",
+              ".control", "set wr_singlescale", "run",
+              f"wrdata {name}.txt v(ckv) v(ckdiv) v(ckdiv_rt) i(vdiv)", ".endc"]
+    return "\n".join(lines)
+
+
+def simulate(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True):
+    spice.run(name, body(name, changes, t_stop, t_step, pulse_mhz, dtc), minutes=15)
+    t, v = spice.waves(spice.folder() / f"{name}.txt", ["ckv", "ckdiv", "ckdiv_rt", "i"])
+    return t, v
+
+
+def crossing_sets(t, v):
+    half = 0.5 * spice.vdd()
+    return (measure.crossings(t, v["ckv"], half, "rise"), measure.crossings(t, v["ckdiv"], half, "rise"),
+            measure.crossings(t, v["ckdiv"], half, "fall"), measure.crossings(t, v["ckdiv_rt"], half, "rise"))
+
+
+def plan(n_list, period, first_edge):
+    """p changes half an output period before each predicted output edge: each period takes the N set in it."""
+    changes, edge = [], first_edge
+    for k, n in enumerate(n_list):
+        previous = START_N if k == 0 else n_list[k - 1]
+        changes.append((edge - 0.5 * previous * period, n))
+        edge += n * period
+    return changes, edge
+
+
+def check_moduli(ck, div, changes, t_from):
+    """Output periods counted in ckv rising edges against the N the register held at each period's start.
+
+    The register loads p on ckdiv's rising edge, so period k (edge k to k+1) divides by the p present at
+    edge k. A period whose starting edge lies within GUARD of a p change is ambiguous and is left out.
+    Returns (errors, checked periods, distinct moduli checked, list of (N expected, N counted)).
+    """
+    times = np.array([c[0] for c in changes])
+    values = [c[1] for c in changes]
+    errors, checked, moduli, found = 0, 0, set(), []
+    for a, b in zip(div[:-1], div[1:]):
+        if a < t_from:
+            continue
+        if len(times) and np.min(np.abs(times + 0.5 * EDGE - a)) < GUARD:
+            continue
+        before = np.nonzero(times + 0.5 * EDGE < a)[0]
+        expected = values[before[-1]] if len(before) else START_N
+        counted = int(np.sum((ck > a) & (ck <= b)))
+        found.append((expected, counted))
+        checked += 1
+        moduli.add(expected)
+        errors += counted != expected
+    return errors, checked, len(moduli), found
+
+
+def check_retime(ck, div, rt, t_from):
+    """Each ckdiv rise must give one ckdiv_rt rise after the next ckv rising edge, at a steady clock-to-q."""
+    period = np.median(np.diff(ck))
+    lags, errors = [], 0
+    for a in div[div > t_from]:
+        nxt = ck[ck > a]
+        if len(nxt) < 2:
+            continue
+        inside = rt[(rt > nxt[0]) & (rt < nxt[1])]
+        if len(inside) != 1:
+            errors += 1
+            continue
+        lags.append(inside[0] - nxt[0])
+    if not lags:
+        raise spice.SimError("retime: no ckdiv_rt edges to check")
+    lags = np.array(lags)
+    errors += int(np.sum(np.abs(lags - np.median(lags)) > 0.1 * period))
+    return errors, float(np.median(lags))
+
+
+def high_low(div_rise, div_fall, t_from):
+    highs, lows = [], []
+    for a, b in zip(div_rise[:-1], div_rise[1:]):
+        if a < t_from:
+            continue
+        fall = div_fall[(div_fall > a) & (div_fall < b)]
+        if len(fall) != 1:
+            continue  # a runt: already a modulus error
+        highs.append(fall[0] - a)
+        lows.append(b - fall[0])
+    if not highs:
+        raise spice.SimError("ckdiv: no whole output periods")
+    return np.array(highs), np.array(lows)
+
+
+def run_all(pulse_mhz=None):
+    """Pre-run at START_N for the clock period and phase, then the DTC deck and the two sequences, two at a time.
+
+    pulse_mhz replaces the DCO by a pulse source through two inverters (development only)."""
+    t_step = 12e-12
+    pre_run = max(PRE_RUN, 56e-6 / pulse_mhz) if pulse_mhz else PRE_RUN  # 3.5 periods at START_N
+    t, v = simulate("divider_pre", [], pre_run, t_step, pulse_mhz, dtc=False)
+    ck, div, _, _ = crossing_sets(t, v)
+    settled = ck[ck > 0.5 * pre_run]
+    if len(settled) < 10 or len(div) < 2:
+        raise spice.SimError("pre-run: DCO or divider not running")
+    period = float(np.mean(np.diff(settled)))
+    first_edge = div[-1] + START_N * period   # first change goes in the period after the pre-run ends
+    t_step = period / 40  # edges are counted, not timed to the ps
+    jobs = []
+    for k, n_list in enumerate(sequences()):
+        changes, stop = plan(n_list, period, first_edge)
+        jobs.append((f"divider_{k + 1}", changes, stop + 2e-9))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        # retime into the DTC itself: N = 8 from the start, for the most output edges in a short run
+        with_dtc = pool.submit(simulate, "divider_dtc", [(0.2e-9, 8)], pre_run, t_step, pulse_mhz, True)
+        results = list(pool.map(lambda job: simulate(job[0], job[1], job[2], t_step, pulse_mhz, dtc=False), jobs))
+        dtc_run = with_dtc.result()
+    return period, first_edge, pre_run, dtc_run, jobs, results
+
+
+def main():
+    pulse_mhz = float(os.environ.get("DIVIDER_PULSE_MHZ", 0)) or None
+    period, first_edge, pre_run, dtc_run, jobs, results = run_all(pulse_mhz)
+    spice.figure("ckv_mhz", 1e-6 / period)
+    errors = checked = 0
+    moduli, highs, lows, lags, power = set(), [], [], [], []
+    ck, div, _, rt = crossing_sets(*dtc_run)
+    retime_err, lag = check_retime(ck, div, rt, 0.5 * pre_run)  # into the DTC itself
+    spice.figure("retime_lag_dtc_ps", 1e12 * lag)
+    t_from = first_edge - 0.5 * START_N * period  # from the first change; earlier periods are start-up
+    for (name, changes, _), (t, v) in zip(jobs, results):
+        ck, div, div_fall, rt = crossing_sets(t, v)
+        e, c, _, found = check_moduli(ck, div, changes, t_from)
+        bad = [f for f in found if f[0] != f[1]]
+        if bad:
+            print(f"{name}: expected/counted {bad[:8]}")
+        errors, checked = errors + e, checked + c
+        moduli |= {f[0] for f in found}
+        r, lag = check_retime(ck, div, rt, t_from)
+        retime_err += r
+        lags.append(lag)
+        h, lo = high_low(div, div_fall, t_from)
+        highs.append(h)
+        lows.append(lo)
+        inside = t > t_from
+        power.append(-np.trapezoid(v["i"][inside], t[inside]) / (t[inside][-1] - t[inside][0]) * spice.vdd())
+    planned = sum(len(s) for s in sequences())
+    errors += max(0, planned - checked)  # a planned period that could not be checked counts as an error
+    spice.figure("modulus_errors", errors)
+    spice.figure("moduli_checked", len(moduli))
+    spice.figure("periods_checked", checked)
+    spice.figure("retime_errors", retime_err)
+    spice.figure("retime_lag_ps", 1e12 * float(np.mean(lags)))
+    spice.figure("high_ns_min", 1e9 * min(h.min() for h in highs))
+    spice.figure("high_ns_max", 1e9 * max(h.max() for h in highs))
+    spice.figure("low_ns_min", 1e9 * min(lo.min() for lo in lows))
+    spice.figure("power_mw", 1e3 * float(np.mean(power)))  # mmd + retime, at ckv_mhz
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,138 @@
+"""DTC bench: ckdiv_rt rise to ckfb rise over dc/df codes, one code a 50 MHz period in one transient.
+
+delays(codes, name) is the entry point for the closed-loop bench's preset gains.
+"""
+
+import numpy as np
+
+from sulvo import measure, spice
+
+PERIOD = 20e-9
+HIGH = 10e-9          # ckdiv_rt high time
+FIRST_EDGE = 5e-9     # first ckdiv_rt rise; it runs on the latch's power-up code and is not measured
+CODE_AFTER = 5e-9     # codes change this long after each ckdiv_rt rise, while the latch is shut
+TMAX = 400e-12        # idle steps; trtol=0.2 sets the edge steps (0.4-4.5 ps off a 5 ps-step run, mostly gain)
+BITS = [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(7)]
+
+# Every coarse carry from all-ones, fine weights around the major carry, mixed codes and repeats.
+CODES = ([(dc, 0) for dc in (0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 31)]
+         + [(0, df) for df in (1, 2, 8, 32, 63, 64, 127)]
+         + [(31, 127), (16, 64), (15, 127), (8, 33), (0, 0)])
+
+
+def _pwl(levels, vdd):
+    """Inverted PWL for one bit (the bench driver inverts): level m holds from edge m + CODE_AFTER."""
+    rise = 100e-12
+    points = [(0.0, levels[0])]
+    for m in range(1, len(levels)):
+        if levels[m] != levels[m - 1]:
+            t = FIRST_EDGE + m * PERIOD + CODE_AFTER
+            points += [(t, levels[m - 1]), (t + rise, levels[m])]
+    return " ".join(f"{t:.4e} {vdd * (1 - v):g}" for t, v in points)
+
+
+def _deck(codes, wave):
+    vdd = spice.vdd()
+    n = len(codes)
+    stop = FIRST_EDGE + n * PERIOD + 8e-9
+    drive = ("sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={a} as={a} pd={p} ps={p}",
+             "sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={b} as={b} pd={q} ps={q}")
+
+    def inverter(name, a, y, wn, wp):
+        return (f"xp_{name} {y} {a} vdd vdd " + drive[0].format(wp=wp, a=wp * 0.29, p=2 * (wp + 0.29)) + "\n"
+                + f"xn_{name} {y} {a} 0 0 " + drive[1].format(wn=wn, b=wn * 0.29, q=2 * (wn + 0.29)))
+
+    lines = [spice.preamble(),
+             "vdd vdd 0 {vdd}",
+             "vdtc vdd_dtc 0 {vdd}",
+             "* ckdiv_rt: 10 ns high at 50 MHz, 50 ps edges, through an inverter of the retime output's size",
+             f"vck ck_src 0 pulse({vdd} 0 {FIRST_EDGE - 30e-12:.4e} 50p 50p {HIGH:.4e} {PERIOD:.4e})",
+             inverter("ck", "ck_src", "ckdiv_rt", 1.0, 2.0),
+             "* ckref for the detector loads, rising mid-idle so their kick-back misses the timed edge",
+             f"vref ref_src 0 pulse({vdd} 0 {FIRST_EDGE + 15e-9:.4e} 100p 100p {HIGH:.4e} {PERIOD:.4e})",
+             inverter("ref", "ref_src", "ckref", 1.0, 2.0)]
+    for bit in BITS:
+        index = int(bit[2:])
+        levels = [((dc if bit.startswith("dc") else df) >> index) & 1 for dc, df in codes]
+        lines.append(f"v{bit} {bit}_src 0 pwl({_pwl(levels, vdd)})")
+        lines.append(inverter(bit, f"{bit}_src", bit, 0.42, 0.84))
+    lines += ["xdtc ckdiv_rt " + " ".join(BITS) + " ckfb vdd_dtc 0 dtc",
+              "* ckfb loads: one BBPD and one DZD",
+              "xbbpd ckref ckfb early vdd 0 bbpd",
+              "xdzd ckref ckfb dz_out dz_sign vdd 0 dzd",
+              ".option trtol=0.2",
+              f".tran 1p {stop:.4e} 0 {TMAX:.1e}",
+              ".control", "set wr_singlescale", "run",
+              f"wrdata {wave} v(ckdiv_rt) v(ckfb) i(vdtc)", ".endc"]
+    return "\n".join(lines)
+
+
+def _measure(codes, name):
+    wave = f"{name}.dat"
+    spice.run(name, _deck(codes, wave), minutes=20)
+    t, v = spice.waves(spice.folder() / wave, ["ckdiv_rt", "ckfb", "idtc"])
+    half = spice.vdd() / 2
+    rise_in = measure.crossings(t, v["ckdiv_rt"], half, "rise")
+    rise_out = measure.crossings(t, v["ckfb"], half, "rise")
+    if len(rise_in) != len(codes) + 1:
+        raise spice.SimError(f"{name}: {len(rise_in)} ckdiv_rt edges, expected {len(codes) + 1}")
+    found = []
+    for j in range(1, len(rise_in)):
+        out = rise_out[(rise_out > rise_in[j]) & (rise_out < rise_in[j] + PERIOD)]
+        if len(out) != 1:
+            raise spice.SimError(f"{name}: {len(out)} ckfb rises after ckdiv_rt edge {j} (code {codes[j - 1]})")
+        found.append(out[0] - rise_in[j])
+    if len(rise_out) != len(rise_in):
+        raise spice.SimError(f"{name}: {len(rise_out)} ckfb rises for {len(rise_in)} ckdiv_rt rises (a runt edge)")
+    # supply power over whole periods, from the first measured edge
+    window = (t >= rise_in[1]) & (t < rise_in[-1])
+    tw = t[window]
+    power = -spice.vdd() * np.trapezoid(v["idtc"][window], tw) / (tw[-1] - tw[0])
+    return np.array(found), power
+
+
+def delays(codes, name="dtc_codes"):
+    """Delay (s) from ckdiv_rt's rise to ckfb's rise for each (dc, df) pair, one PWL-stepped transient."""
+    codes = [(int(dc), int(df)) for dc, df in codes]
+    for dc, df in codes:
+        if not (0 <= dc < 32 and 0 <= df < 128):
+            raise ValueError(f"code ({dc}, {df}) out of range")
+    return _measure(codes, name)[0]
+
+
+def figures(codes, found):
+    """Two-gain least-squares fit (taps, fine LSBs) and the figures derived from it."""
+    codes = np.array(codes, float)
+    fit = np.column_stack([np.ones(len(codes)), codes[:, 0], codes[:, 1]])
+    (t0, tap, lsb), *_ = np.linalg.lstsq(fit, found, rcond=None)
+    residual = found - fit @ np.array([t0, tap, lsb])
+
+    def at(dc, df):
+        picks = [d for (c, f), d in zip(codes.tolist(), found) if (c, f) == (dc, df)]
+        if not picks:
+            raise spice.SimError(f"code ({dc}, {df}) not measured")
+        return float(np.mean(picks))
+
+    span = found.max() - found.min()
+    inl = np.abs(residual).max()
+    return {"range_ns": (at(31, 127) - at(0, 0)) * 1e9,
+            "tap_ps": tap * 1e12,
+            "fine_lsb_ps": lsb * 1e12,
+            "fine_range_taps": (at(0, 127) - at(0, 0)) / tap,
+            "inl_ps": inl * 1e12,
+            "inl_pct": inl / span * 100,
+            "t0_ns": at(0, 0) * 1e9}, residual
+
+
+def main():
+    found, power = _measure(CODES, "dtc_codes")
+    values, residual = figures(CODES, found)
+    for (dc, df), d, r in zip(CODES, found, residual):
+        print(f"# dc={dc:2d} df={df:3d} delay={d * 1e12:8.2f} ps residual={r * 1e12:6.2f} ps")
+    for key, value in values.items():
+        spice.figure(key, value)
+    spice.figure("power_mw", power * 1e3)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+"""Known-answer tests of the DCO bench's schedule and band arithmetic (no simulation)."""
+
+import numpy as np
+import pytest
+
+from sulvo.benches import dco
+
+
+def linear_bank(unit=3e-12, base=600e-12, fine_span=8e-12):
+    """Periods of an ideal bank: base + unit per coarse code, a fixed fine span."""
+    low = {k: base + unit * k for k in dco.BAND_CODES}
+    high = {k: low[k] + fine_span for k in dco.SPAN_CODES}
+    return low, high
+
+
+def test_coarse_model_is_exact_on_an_additive_bank():
+    low, _ = linear_bank()
+    model, residue = dco.coarse_model(low)
+    assert residue < 1e-18
+    assert model[300] == pytest.approx(600e-12 + 3e-12 * 300, rel=1e-9)
+
+
+def test_overlap_and_step_of_an_ideal_bank():
+    low, high = linear_bank(unit=3e-12, fine_span=6e-12)
+    figures = dco.band_figures(low, high)
+    # each coarse step is half the fine span: overlap ~50 % everywhere (f against 1/T bends it slightly)
+    assert np.min(figures["overlap"]) == pytest.approx(50, abs=1.0)
+    assert np.max(figures["step"]) == pytest.approx(3 / 603 * 100, rel=1e-3)
+
+
+def test_overlap_goes_negative_when_a_step_outruns_the_fine_range():
+    low, high = linear_bank(unit=3e-12, fine_span=6e-12)
+    for k in low:
+        if k >= 256:
+            low[k] += 10e-12                # bit 8 heavy: the 255 -> 256 carry jumps past the fine range
+    for k in high:
+        if k >= 256:
+            high[k] += 10e-12
+    figures = dco.band_figures(low, high)
+    assert np.argmin(figures["overlap"]) == 255
+    assert np.min(figures["overlap"]) < 0
+
+
+def test_fine_dnl_of_a_wide_carry():
+    codes = [0, 1, 127, 128, 255]
+    lsb = 0.05e-12
+    periods = [c * lsb for c in codes]
+    periods[3] += 0.5 * lsb                 # the 127 -> 128 step is 1.5 LSB
+    periods[4] += 0.5 * lsb
+    dnl, mean_lsb = dco.fine_dnl(codes, periods)
+    assert dnl[127] == pytest.approx(1.5 * 255 / 255.5 - 1, rel=1e-6)
+    assert dnl[0] == pytest.approx(255 / 255.5 - 1, rel=1e-6)
+    assert mean_lsb == pytest.approx(255.5 * lsb / 255)
+
+
+def test_schedule_waits_longer_after_a_high_coarse_bit_turns_off():
+    begins, windows, stop = dco.schedule([(0, 0), (255, 0), (256, 0)])
+    settle_up = windows[1][0] - begins[1]
+    settle_carry = windows[2][0] - begins[2]
+    assert settle_up == pytest.approx(dco.SETTLE)
+    assert settle_carry == pytest.approx(dco.SETTLE_BIT[7])
+    assert stop == pytest.approx(windows[-1][1])
+
+
+def test_pwl_steps_only_where_the_level_changes():
+    text = dco.pwl([0, 10e-9, 20e-9], [1, 1, 0], 30e-9, 1.8)
+    assert text.startswith("0 1.8 ")
+    assert "20000p 1.8 20080p 0" in text
+    assert "10000p" not in text

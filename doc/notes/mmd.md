@@ -15,7 +15,8 @@ Each cell is two TSPC flops clocked by its input: A keeps the output state q, B 
 | B (m) | q · mod_in (cell 4: q \| ~p4) |
 | A, cell 4 | ~(q \| m·p3) · p4 |
 
-Period = 2^n + Σ p_i·2^i (n = 4 with p4 = 1, n = 3 with p4 = 0): N = p for 8–31.
+Period = 2^n + Σ p_i·2^i over the active cells (n = 4 with p4 = 1, n = 3 with p4 = 0): N = p for 8–31
+(with p4 = 0, p3 is 1 for every N in range and cell 4 ignores it).
 With p4 = 0 cell 4 is loaded with (q = 0, m = 1) on every clock, so cell 3 sees mod-in high and is the
 last cell; when p4 rises, cell 4 starts from the state it has in the active cycle of a 4-cell pass, so the
 first 4-cell period is already right (15 → 16 needs no settling period).
@@ -27,6 +28,44 @@ first 4-cell period is already right (15 → 16 needs no settling period).
 - Critical path: ckv → q1 → m2 → p register → cell 1's flop A before the ckv edge 2 periods after m2's
   clock edge.
 
+## Size and budget
+| part | MOSFETs |
+|---|---|
+| code drivers (p0..p3 one inverter, p4 two) | 12 |
+| p register, 5 TSPC flops | 45 |
+| cells 1–3 (13 + 11 + mod-out inverter) | 78 |
+| cell 4 (15 + 11 + 2) | 28 |
+| retime (TSPC + output inverter) | 11 |
+| **total** | **174** (budget about 150) |
+
+## Measured (bench `divider`)
+Driven by the dco cell, all codes 0 (its highest frequency):
+
+| corner | ckv MHz | modulus errors | moduli | retime errors | retime clk-q into DTC ps | ckdiv high ns | low min ns | mmd+retime mW |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1515 | 0 | 24 | 0 | 64 | 1.33–2.00 | 3.95 | 0.23 |
+| ff_hot | 1901 | 0 | 24 | 0 | 54 | 1.06–1.60 | 3.14 | 0.35 |
+| ss_cold | 1064 | 0 | 24 | 0 | 83 | 1.89–2.85 | 5.62 | 0.13 |
+
+Bench time with the dco cell: 11.3 min at tt, 12.9 at ff_hot, 12.6 at ss_cold (two ngspice at once, shared host).
+
+Driven by a pulse through two inverters (`DIVIDER_PULSE_MHZ`), for margin and before the dco cell was in:
+
+| corner | ckv MHz | modulus errors | moduli | retime errors | retime clk-q into DTC ps | ckdiv high ns | low min ns | mmd+retime mW |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1100 | 0 | 24 | 0 | 67 | 1.83–2.75 | 5.44 | 0.16 |
+| ss_cold | 1100 | 0 | 24 | 0 | 86 | 1.83–2.75 | 5.44 | 0.14 |
+| ss_cold | 1500 | 0 | 24 | 0 | 87 | 1.34–2.02 | 3.98 | 0.19 |
+| ff_hot | 1800 | 0 | 24 | 0 | 56 | 1.12–1.68 | 3.32 | 0.33 |
+| ff_hot | 2500 | 0 | 24 | 0 | 56 | 0.81–1.22 | 2.39 | 0.45 |
+| ff_hot | 450 | 0 | 24 | 0 | 59 | 4.46–6.68 | 13.3 | 0.09 |
+
+102 output periods each: 8–31 held 3 periods, then 15/16, 16/17, 20/21 alternating every period (10 each).
+450 MHz at ff_hot checks the dynamic nodes: the p register floats for up to 60 ns (N = 31) while ckdiv is low.
+
 ## Problems met
 | symptom | cause | fix |
 |---|---|---|
+| pre-run counted 32 ckv edges a period at N = 16 (tt) | the dco placeholder ran at ~3.9 GHz with a 0.72–1.6 V swing, outside any divider's range | developed against a pulse through two inverters (`DIVIDER_PULSE_MHZ`), 1.1 GHz at tt and ss_cold, 1.8 GHz at ff_hot; the final runs use the dco cell once it was in |
+| 40 ns pre-run took 2.5 min | the dtc cell (371 MOSFETs, 84 R/C) costs ~40 ms a time point against 5.6 ms without it | dtc loads retime in one 40 ns deck at N = 8; the long decks use its stated input size (inverter 1/2 µm) |
+| tt bench 7 min | main decks kept the pre-run's 12 ps step cap | step T/40: periods are counted from interpolated edges, not timed to the ps |

@@ -1,0 +1,81 @@
+# Reference buffer, BBPD and DZD: design notes
+
+## Blocks
+```
+ref_in ─► inv 2/4 ─► inv 5/10 ─┬─► ckref ──┬─► bbpd: inv ckfb → fbb ─► StrongARM (clock ckref, fbb vs vref = 2/3 vdd)
+ (50 Ω, 1 ns)                  │           │          └─► NAND SR latch ─► inv ─► early
+                               └─► inv 1/2 ─► cklogic
+                                           └─► dzd:  UP flop (ckref), DN flop (ckfb), D = 1
+                                                      rst = nor(b_up, b_dn) + 2 inv ─► out flop clock
+                                                      rst_ff = rst + 2 inv ─► flop resets
+                                                      first = UP or DN ─► inv ─► 28 kΩ high_po ─► 15 fF MIM ─► inv (LVT) ─► late
+                                                      out  = late sampled on rst's rise (TSPC + keeper)
+                                                      sign = DN sampled on ckref's rise (TSPC + keeper)
+```
+
+| block | MOSFETs | other devices |
+|---|---|---|
+| refbuf | 6 | wire load 6 fF on ckref |
+| bbpd | 23 | 2 xhigh_po (70 k + 140 k), MIM 200 fF on vref, MIM 4.5 fF on fbb |
+| dzd | 64 | 1 high_po (28 k), 1 MIM 15 fF |
+| total | 93 | |
+
+- BBPD: `early` = 1 when ckfb rose before ckref. The single inverter on ckfb keeps the comparator's
+  kickback off ckfb, and its delay (set by the 4.5 fF MIM) cancels the comparator's aperture, so the zero
+  sits near 0 ps. A 2/3-vdd reference gives the input pair ~0.3 V more overdrive than vdd/2: at ss_cold the
+  vdd/2 version decided 160 ps late.
+- DZD: out = 1 when the earlier flop's pulse, delayed by the window line, is already high when the reset
+  fires: tau_dz ≈ line delay − reset-path delay. The window line is a poly-R/MIM RC (high_po has a positive
+  tempco) read by an LVT inverter whose threshold sits on the RC's steep part; the reset path is gate delay.
+  Their difference spreads 1.25:1 slow and 0.8:1 fast against tt.
+- sign comes from DN at ckref's rise, so a cycle slip (two edges of one input between two of the other)
+  keeps the PFD's sign.
+
+## Measured (bench `detector`, schematic, wire loads as listed)
+One transient of 63 comparisons (coarse: ±5 … ±800 ps, alternating sign), then one of 131 (fine: the BBPD
+bracket at ~1.2–1.5 ps, each window edge ±14 ps at 2 ps, then each edge again at 4 ps with every probe
+preceded by a comparison inside the window). Offsets are ckfb − ckref at mid-rail at the block pins.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bbpd_zero_ps (target ±5) | −0.7 | −4.8 | +11.2 |
+| bbpd_resolution_ps | 1.2 | 1.5 | 1.2 |
+| bbpd_clk_q_ns (≥ 10 ps from the zero) | 0.21 | 0.28 | 0.17 |
+| decisions later than 1 ns (all within ps of the zero) | 0 | 2 (≤ 4.0 ps) | 0 |
+| dz_lo_ps / dz_hi_ps | −380.3 / 397.1 | −462.5 / 498.8 | −300.6 / 322.1 |
+| tau_dz_ps | 388.7 | 480.6 | 311.4 |
+| dzd_zero_ps | 8.4 | 18.2 | 10.8 |
+| dz_hysteresis_ps | 6.9 | 27.4 | 9.2 |
+| sign_errors / out_errors / out=1 inside | 0 / 0 / 0 | 0 / 1 / 0 | 0 / 0 / 0 |
+| ckref 10–90 % rise / fall, ps | 78 / 66 | 76 / 60 | 85 / 73 |
+| cklogic 10–90 % rise / fall, ps | 51 / 41 | 54 / 40 | 53 / 43 |
+
+The ss_cold out error is the hysteresis: a coarse comparison 13 ps outside dz_lo, right after one inside
+the window, gave out = 0. The BBPD zero misses its ±5 ps target at ff_hot, likely because the fbb
+inverter's delay shrinks more at ff_hot than the comparator's aperture does.
+Not run: mismatch (offset from device area estimated below 1 ps: fbb slews ~15 mV/ps into the pair),
+noise (refbuf's added jitter is left for the noise part), layout.
+
+## Problems met
+- BBPD zero +160 ps at ss_cold / comparator slow with ckfb against vdd/2 (0.2 V overdrive cold) /
+  reference raised to 2/3 vdd; the zero now spans 16 ps over the three corners.
+- BBPD zero −31 ps, then +19 ps / two-inverter data buffer too slow, one inverter too fast / one small
+  inverter with a 4.5 fF MIM, compared on the other side of the pair.
+- Window 0.61 to 1.79 of tt over corners (231–676 ps) with a four-inverter MIM-loaded line / gate delay
+  throughout / RC line of high_po and MIM.
+- RC line left out = 1 everywhere / three inversions from `first` to `late` / removed one inverter.
+- RC line still spread 2.5:1 in its last stage / receiving inverter's low threshold on the RC's slow tail /
+  4:1 LVT inverter (pfet_01v8_lvt needs l ≥ 0.35 µm: "could not find a valid modelname" at 0.15).
+- Window edges 40 ps asymmetric at ss_cold / reset NOR's stacked pull-up: the last input to arrive saw a
+  different path on each side / pull-up as two stacks in opposite order.
+- out wrong 13 ps outside an edge when the previous comparison was inside the window (hysteresis) / the
+  TSPC's last stage has to flip its state against the keeper in a short reset pulse while D is marginal /
+  reset pulse widened (flops reset from rst_ff, two gates later), keeper l = 2 µm, stage-1 nfet 1 µm. The
+  edge still depends on the previous decision (printed as `dz_hysteresis_ps`).
+- Run stopped with "Timestep too small" on the ckfb source / a PWL breakpoint coincided with the ref
+  PULSE's / PWL times moved by 0.37 ps.
+- Fine pass missed the BBPD zero at ss_cold / the measured-to-intended offset is a few ps off its median
+  where the two edges meet / fine offsets placed by interpolating the coarse pass's map.
+
+Bench time at tt: 5.4 min (two transients, 196 comparisons) on a shared machine at load 6–8; ~3 min
+unloaded for a shorter earlier version.
