@@ -3,6 +3,7 @@ corner's blocks, a short open-loop run to place the reference phase, then the se
 (1.5 tau_dz from the preset, outside the dead zone; then 0.5 tau_dz written to the modulator, inside it)."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_TARGET = 16.25
 F_TARGET = N_TARGET * F_REF
-CYCLES = 92             # reference cycles of the settling run: the lock rows read the last 64
+CYCLES = 86             # reference cycles of the settling run: the lock rows read the last 64
 KICK_CYCLE = 16         # logic cycle of the second step
 LEAD = 2                # reference cycles before edge 0, in reset, so the logic's registers take the presets
 COSIM = spice.ROOT / "build/cosim/sulvo_cosim.so"
@@ -45,20 +46,24 @@ def pick_codes(name):
         raise spice.SimError(f"812.5 MHz is outside the DCO's mid-fine range {freq.min()/1e6:.0f}-{freq.max()/1e6:.0f} MHz")
     guess = int(round(np.interp(1 / F_TARGET, 1 / freq, codes)))  # period is near linear in coarse code
     near = [c for c in range(guess - 2, guess + 3) if 2 <= c <= 509]
-    grid = [(c, f) for c in near for f in (0, 128, 255)]
-    freq = dco.frequencies(grid, f"{name}_near").reshape(len(near), 3)
+    # Fine 0 then 255 at the middle code last: fine bits only turn on there, so no drain recovery to wait for.
+    grid = [(c, 128) for c in near] + [(guess, 0), (guess, 255)]
+    freq = dco.frequencies(grid, f"{name}_near")
+    mid, f0, f255 = freq[:len(near)], freq[-2], freq[-1]
+    kt = (1 / f255 - 1 / f0) / 255            # period per fine LSB, taken for the neighbours too
+    if kt <= 0:
+        raise spice.SimError(f"the DCO period does not rise with the fine code at coarse {guess}")
     choices = []
-    for c, (f0, f128, f255) in zip(near, freq):
-        fine = np.interp(1 / F_TARGET, [1 / f0, 1 / f128, 1 / f255], [0, 128, 255], left=-1, right=256)
+    for c, f128 in zip(near, mid):
+        fine = 128 + (1 / F_TARGET - 1 / f128) / kt
         if 32 <= fine <= 223:  # a quarter of the fine range left either way
             carries = max(carry_bits(c - 1), carry_bits(c)) + 0.5 * max(carry_bits(c - 2), carry_bits(c + 1))
-            choices.append((carries, abs(fine - 128), c, int(round(fine)), f0, f255))
+            choices.append((carries, abs(fine - 128), c, int(round(fine))))
     if not choices:
         raise spice.SimError("no coarse code near 812.5 MHz leaves a quarter of the fine range either way")
-    _, _, coarse, fine, f0, f255 = min(choices)
-    kt = (1 / f255 - 1 / f0) / 255            # period per fine LSB
-    step = np.abs(np.diff(1 / freq[:, 1])).mean() * F_TARGET  # coarse step as a share of the period
-    return coarse, fine, kt, step, (grid, freq.ravel())
+    _, _, coarse, fine = min(choices)
+    step = np.abs(np.diff(1 / mid)).mean() * F_TARGET  # coarse step as a share of the period
+    return coarse, fine, kt, step, (grid, freq)
 
 
 def dtc_gains(name):
@@ -91,7 +96,21 @@ def write_preset(folder, settings):
     (Path(folder) / "preset.hex").write_text("".join(f"{values[k]:x}\n" for k in PRESET_ORDER))
 
 
-def deck(t_ref0, t_stop, t_release, reset_held=False, top="sulvo_analog"):
+def reference(t_ref0, t_stop, t_clear=()):
+    """PWL of the 50 MHz reference (1 ns edges, 50 % duty) from LEAD cycles before edge 0 to t_stop, with an
+    early pulse at each time of t_clear: the dead-zone detector's PFD must see a reference edge before each
+    feedback edge, or it pairs every feedback edge with the next reference edge from then on."""
+    points = [(0.0, 0.0)]
+    for t in t_clear:
+        points += [(t - 0.5e-9, 0.0), (t + 0.5e-9, 1.0), (t + 2.5e-9, 1.0), (t + 3.5e-9, 0.0)]
+    t = t_ref0 - LEAD * T_REF
+    while t < t_stop:
+        points += [(t - 0.5e-9, 0.0), (t + 0.5e-9, 1.0), (t + 9.5e-9, 1.0), (t + 10.5e-9, 0.0)]
+        t += T_REF
+    return "pwl(" + " ".join(f"{time:.6e} {level * spice.vdd():g}" for time, level in points) + ")"
+
+
+def deck(t_ref0, t_stop, t_release, reset_held=False, top="sulvo_analog", t_clear=()):
     """The whole analog loop, the logic in d_cosim, the reference from 50 ohm with 1 ns edges."""
     t_dco, half = 1 / F_TARGET, spice.vdd() / 2
     release = f"pwl(0 0 {t_stop:.4e} 0)" if reset_held else f"pwl(0 0 {t_release:.4e} 0 {t_release + 100e-12:.4e} {{vdd}})"
@@ -103,7 +122,7 @@ def deck(t_ref0, t_stop, t_release, reset_held=False, top="sulvo_analog"):
     return f"""{spice.preamble("circuits/sulvo_analog.spice")}
 {chr(10).join(extra)}
 vdd vdd 0 {{vdd}}
-vref ref_src 0 pulse(0 {{vdd}} {t_ref0 - LEAD * T_REF - 0.5e-9:.6e} 1n 1n 9n 20n)
+vref ref_src 0 {reference(t_ref0, t_stop, t_clear)}
 rref ref_src ref_in 50
 cpad ref_in 0 1p
 xtop ref_in {ports} s0 s1 ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd 0 {top}
@@ -117,7 +136,9 @@ adac [{dout}] [{" ".join(DOUT)}] dac1
 .model adc1 adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
 .model dac1 dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
 .model logic d_cosim(simulation="{COSIM}" delay=500p)
-.option klu   $ the default solver found no operating point for the whole loop
+* KLU: the default solver found no operating point for the whole loop. The relaxed tolerances cut Newton
+* iterations by 28 %; against reltol 1e-3 they moved the DCO's edges by up to 1.5 ps over its first 8 cycles.
+.option klu reltol=2e-3 vntol=1e-4 abstol=1e-10
 {".ic v(xtop.xdco.n1)=0" if top == "sulvo_analog" else ""}
 .save v(ckref) v(ckfb) v(fa) v(lock) {" ".join(f"v(c{i})" for i in range(9))} {" ".join(f"v(f{i})" for i in range(8))}
 .tran {t_dco / 50:.4e} {t_stop:.4e} 0 {t_dco / 50:.4e}
@@ -131,28 +152,31 @@ wrdata loop.txt v(ckref) v(ckfb) v(fa) v(lock) coarse fine
 """
 
 
-def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=45, top="sulvo_analog"):
+def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=45, top="sulvo_analog", t_clear=()):
     folder = spice.folder()
     write_preset(folder, settings)
     t_stop = t_ref0 + (cycles + 0.8) * T_REF  # room to read the aid flag after the last edge
-    text = deck(t_ref0, t_stop, t_ref0 - 5e-9, reset_held, top).replace("loop.txt", f"{name}.txt")
+    text = deck(t_ref0, t_stop, t_ref0 - 5e-9, reset_held, top, t_clear).replace("loop.txt", f"{name}.txt")
     log = spice.run(name, text, minutes)
     t, w = spice.waves(folder / f"{name}.txt", ["ckref", "ckfb", "fa", "lock", "coarse", "fine"])
     return t, w, log
 
 
 def main():
+    if spice.corner() != "tt":  # an hour a corner on transistors: the corners get their own runs later
+        raise spice.SimError(f"the closed loop is not run at {spice.corner()} yet, only at tt")
     if not COSIM.exists():
         raise spice.SimError(f"{COSIM} is missing: run make cosim")
     vdd = spice.vdd()
-    coarse, fine, kt, step, (grid, freqs) = pick_codes("dco")
+    with ThreadPoolExecutor(3) as pool:  # three independent block runs, one ngspice thread each
+        dco_job, dtc_job = pool.submit(pick_codes, "dco"), pool.submit(dtc_gains, "dtc")
+        window_job = pool.submit(detector.window, "detector")
+        (coarse, fine, kt, step, (grid, freqs)), (tap, lsb, _), win = dco_job.result(), dtc_job.result(), window_job.result()
     # Development runs may swap the DCO for a stand-in fitted here (SULVO_LOOP_STANDIN=1).
     top = "sulvo_analog"
     if os.environ.get("SULVO_LOOP_STANDIN") == "1":
         (spice.folder() / "standin.spice").write_text(standin.subcircuits(*standin.fit_period(grid, freqs)))
         top = "sulvo_analog_standin"
-    tap, lsb, _ = dtc_gains("dtc")
-    win = detector.window("detector")
     tau, centre = win["tau_dz"], 0.5 * (win["dz_lo"] + win["dz_hi"])
     settings = design(coarse, fine, kt, tap, lsb, tau)
     for key, value in (("preset_coarse", coarse), ("preset_fine", fine), ("kt_fs", kt * 1e15),
@@ -165,8 +189,8 @@ def main():
     t_first = LEAD * T_REF + 2e-9   # earliest edge 0: the reference source starts LEAD cycles before it
     t, w, _ = run_loop("prerun", settings, t_first, 3, reset_held=True, top=top)
     refbuf_delay = measure.crossings(t, w["ckref"], vdd / 2, "rise")[0] - (t_first - LEAD * T_REF)
-    fb = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
-    fb = fb[fb > 25e-9]
+    fb_all = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
+    fb = fb_all[fb_all > 25e-9]
     if len(fb) < 3:
         raise spice.SimError(f"open-loop run: {len(fb)} feedback edges after 25 ns")
     if np.ptp(np.diff(fb)) > 5e-12:  # preset codes held: every division cycle must be alike
@@ -179,9 +203,16 @@ def main():
         fb = fb[1:]
     spice.figure("ref_phase_ns", t_ref0 * 1e9)
     spice.figure("refbuf_delay_ps", refbuf_delay * 1e12)
+    # Start-up feedback edges before the first reference edge: a reference pulse 1.3 ns ahead of each clears
+    # the PFD (the same edges fall in the settling run, which starts from the same state).
+    first = t_ref0 - LEAD * T_REF
+    t_clear = [f - refbuf_delay - 1.3e-9 for f in fb_all if f < first + refbuf_delay + 0.3e-9]
+    if t_clear and (t_clear[0] < 0.6e-9 or np.any(np.diff(t_clear + [first]) < 4.5e-9)):
+        raise spice.SimError(f"no room for a clearing reference pulse before the feedback edges {fb_all[:3]}")
+    spice.figure("clearing_pulses", len(t_clear))
 
     cycles = int(os.environ.get("SULVO_LOOP_CYCLES", CYCLES))  # shorter development runs
-    t, w, _ = run_loop("settle", settings, t_ref0, cycles, top=top)
+    t, w, _ = run_loop("settle", settings, t_ref0, cycles, top=top, t_clear=t_clear)
     ref = measure.crossings(t, w["ckref"], vdd / 2, "rise")
     fb = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
     ref = ref[ref > t_ref0 + 0.5 * T_REF]       # from reference edge 1: the modulator is running

@@ -12,10 +12,12 @@ T_AVERAGE = 40e-9     # the last two reference cycles: a whole number of referen
 
 
 def pick_coarse():
-    scan = [(c, 128) for c in (0, 16, 32, 48, 64, 96, 128)]
-    freq = dco.frequencies(scan, "power_scan")
-    best = int(np.argmin(np.abs(freq - F_TARGET)))
-    return scan[best][0], freq[best]
+    """Coarse code for 1000 MHz at mid fine, from the period interpolated over a scan (near linear in code)."""
+    codes = np.array([0, 16, 32, 48, 64, 96, 128])
+    freq = dco.frequencies([(c, 128) for c in codes], "power_scan")
+    if not freq.min() < F_TARGET < freq.max():
+        raise spice.SimError(f"1000 MHz is outside the scanned {freq.min() / 1e6:.0f}-{freq.max() / 1e6:.0f} MHz")
+    return int(round(np.interp(1 / F_TARGET, 1 / freq, codes)))
 
 
 def deck(coarse, vdd):
@@ -52,7 +54,7 @@ wrdata power.txt v(ckv) i(vdd)
 
 def main():
     vdd = spice.vdd()
-    coarse, f_scan = pick_coarse()
+    coarse = pick_coarse()
     spice.run("power", deck(coarse, vdd), minutes=30)
     t, w = spice.waves(spice.folder() / "power.txt", ["ckv", "i_vdd"])
     window = t >= T_RUN - T_AVERAGE

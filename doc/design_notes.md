@@ -1,6 +1,9 @@
 # Design notes
 
-Each design failure met while building Sulvo: symptom, cause, fix. Block notes are grouped by block.
+Each design failure met while building Sulvo: symptom, cause, fix. The loop and bench failures are below; each
+block's own failures are in its note, with its design and measured figures:
+[dco](notes/dco.md), [mmd and retime](notes/mmd.md), [dtc](notes/dtc.md),
+[refbuf, bbpd, dzd](notes/detector.md), [dcc, postdiv, outbuf](notes/dcc.md), [logic](notes/rtl.md).
 
 ## Loop dynamics (sampled model, `model/loop.py`)
 
@@ -20,3 +23,6 @@ transistor run.
 |---|---|---|
 | ngspice 45 crashed (segmentation fault) as soon as a divider stand-in ran as a second `d_cosim` instance beside the logic, with Verilator or Icarus (Icarus: "This VVP simulation has already run and can not be reused"). | One ngspice process holds one such co-simulation model. | Fast development runs replace only the DCO (a `d_osc` fitted to the transistor DCO at the corner, `sulvo/benches/standin.py`); the divider stays transistors. |
 | The logic's registers came out of reset unknown when reset was released before the first logic clock edge. | Its reset is synchronous and its clock (the inverted reference) has no rising edge before the reference's first falling edge. | The reference starts two cycles before edge 0 and reset covers two logic edges. |
+| The whole-loop deck sat in gmin and source stepping ("singular matrix: check node xtop.xdcc.filt") and never started. | The default sparse solver, with a node reached only through a 20 kΩ poly-R and a MIM. | `.option klu` in the loop deck: the operating point converges. |
+| The loop ran at 2.1–2.5 s a nanosecond (755 MOSFETs, 118 MIMs; 25 ms an accepted time point on a lightly loaded machine): over an hour for 125 cycles. | Device count; the DCO's edges set ~60 points a nanosecond. | 86 cycles (the rows need 80, and the last 64 judged); reltol 2e-3, vntol 1e-4, abstol 1e-10 (28 % fewer Newton iterations, DCO edges moved ≤ 1.5 ps over 8 cycles against reltol 1e-3); the three preset measurements run in parallel. Still over the 30-minute aim: the DTC's 96-MOSFET latch register and the divider's p register are the largest blocks to cut. |
+| A preset at coarse 128 sat next to the 127/128 carry (8 bits toggling, 1.6 % step, 40 ns drain recovery). | The mid-fine solution for 812.5 MHz fell there. | The loop bench picks, among the codes that reach 812.5 MHz with a quarter of the fine range to spare, the one whose neighbours toggle fewest bits. |
