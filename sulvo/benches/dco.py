@@ -106,7 +106,7 @@ def deck(codes, name):
 def simulate(codes, name):
     """One transient over the codes; returns time, the waves (ckv, n3, i_vdco) and the measured windows."""
     body, windows = deck(codes, name)
-    spice.run(name, body, minutes=15)
+    spice.run(name, body, minutes=40)  # loaded CI machine: twice the quiet run time and more
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["ckv", "n3", "i_vdco"])
     return t, w, windows
 

@@ -71,7 +71,7 @@ def sweep(name, offsets):
     """Runs one sweep; returns per counted comparison: measured offset, early, out, sign, clk-q of early."""
     vdd = spice.vdd()
     offsets = np.r_[np.zeros(WARMUP), offsets]
-    spice.run(name, deck(offsets, vdd, f"{name}.dat"), minutes=15)
+    spice.run(name, deck(offsets, vdd, f"{name}.dat"), minutes=40)  # loaded CI machine
     t, v = spice.waves(spice.folder() / f"{name}.dat", ["ckref", "ckfb", "early", "out", "sign", "cklogic"])
     half = vdd / 2
     try:

@@ -76,7 +76,7 @@ def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True):
 
 
 def simulate(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True):
-    spice.run(name, body(name, changes, t_stop, t_step, pulse_mhz, dtc), minutes=15)
+    spice.run(name, body(name, changes, t_stop, t_step, pulse_mhz, dtc), minutes=40)  # loaded CI machine
     t, v = spice.waves(spice.folder() / f"{name}.txt", ["ckv", "ckdiv", "ckdiv_rt", "i"])
     return t, v
 

@@ -69,7 +69,7 @@ def _deck(codes, wave):
 
 def _measure(codes, name):
     wave = f"{name}.dat"
-    spice.run(name, _deck(codes, wave), minutes=20)
+    spice.run(name, _deck(codes, wave), minutes=40)  # loaded CI machine
     t, v = spice.waves(spice.folder() / wave, ["ckdiv_rt", "ckfb", "idtc"])
     half = spice.vdd() / 2
     rise_in = measure.crossings(t, v["ckdiv_rt"], half, "rise")

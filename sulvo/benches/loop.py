@@ -152,7 +152,7 @@ wrdata loop.txt v(ckref) v(ckfb) v(fa) v(lock) coarse fine
 """
 
 
-def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=45, top="sulvo_analog", t_clear=()):
+def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=110, top="sulvo_analog", t_clear=()):
     folder = spice.folder()
     write_preset(folder, settings)
     t_stop = t_ref0 + (cycles + 0.8) * T_REF  # room to read the aid flag after the last edge
