@@ -1,5 +1,5 @@
 """Makes the committed plots from bench run folders: doc/lock_transient.png from a loop run.
-Usage: python3 doc/plots.py RUN_FOLDER  (e.g. build/sim/loop-tt/spec/loop/tt)"""
+Usage: PYTHONPATH=. python3 doc/plots.py RUN_FOLDER  (e.g. build/sim/loop-tt/spec/loop/tt)"""
 
 import sys
 from pathlib import Path
@@ -10,12 +10,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from sulvo import spice  # noqa: E402
+from sulvo import measure, spice  # noqa: E402
 
 
 def lock_transient(run, out):
-    ref, error = np.loadtxt(run / "phase_error.txt", unpack=True)
     t, w = spice.waves(run / "settle.txt", ["ckref", "ckfb", "fa", "lock", "coarse", "fine"])
+    half = 0.5 * np.max(w["ckref"])
+    ref = measure.crossings(t, w["ckref"], half, "rise")
+    ref = ref[(ref > ref[0] + 2.5 * 20e-9) & (ref < t[-1] - 13e-9)]   # from edge 1 (after the lead cycles)
+    error = measure.phase_error(ref, measure.crossings(t, w["ckfb"], half, "rise"))
     cycles = np.arange(len(ref)) + 1
     fig, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
     axes[0].plot(cycles, error * 1e12, ".-", ms=3)
@@ -28,7 +31,8 @@ def lock_transient(run, out):
     axes[2].set_ylabel("coarse code")
     axes[2].set_xlabel("reference cycle")
     axes[2].grid(alpha=0.3)
-    fig.suptitle("Closed loop at 812.5 MHz on transistors (schematic), tt: " + run.as_posix().split("build/")[-1], fontsize=9)
+    fig.suptitle(f"Closed loop at 812.5 MHz on transistors (schematic), tt, {len(ref)} cycles: "
+                 + run.as_posix().split("build/")[-1], fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

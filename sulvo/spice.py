@@ -12,9 +12,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+# A "singular matrix" warning during the operating point's gmin or source stepping is not an error when a
+# later step converges; an operating point that fails ends in one of these.
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: |"
                     r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
-                    r"could not find a valid modelname|singular matrix", re.I | re.M)
+                    r"could not find a valid modelname|operating point could not|Transient op failed", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*\S+\s*=\s*failed|measure .* failed|meas\w* .* failed", re.I | re.M)
 
 
@@ -66,15 +68,20 @@ def run(name, body, minutes=30, measures=()):
         raise SimError(f"{name}: ngspice had not finished after {minutes} minutes") from None
     log = done.stdout + done.stderr
     (where / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimError(f"{name}: ngspice failed (exit {done.returncode}): {bad[:3]}; see {where / (name + '.log')}")
-    if FAILED_MEASURE.search(log):
-        raise SimError(f"{name}: a measure failed; see {where / (name + '.log')}")
+    check_log(log, done.returncode, f"{name} (see {where / (name + '.log')})")
     for wanted in measures:
         if measure(log, wanted) is None:
             raise SimError(f"{name}: measure {wanted} not in the log")
     return log
+
+
+def check_log(log, returncode, what):
+    """Raise SimError for a failed run: a non-zero exit, an error line, a failed operating point or measure."""
+    bad = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
+    if returncode != 0 or bad:
+        raise SimError(f"{what}: ngspice failed (exit {returncode}): {bad[:3]}")
+    if FAILED_MEASURE.search(log):
+        raise SimError(f"{what}: a measure failed")
 
 
 def measure(log, name):

@@ -89,7 +89,7 @@ def time_mean(t, v, start, stop):
 
 def corrected(duty_in):
     """Closed corrector from its preset: final duty at clk_out, settling time, final vctl, block powers."""
-    spice.run("dcc_loop", deck(duty_in, STOP, "dcc_loop.dat", max_step=10e-12))  # T/100; 20 ps moved duty 0.04 %
+    spice.run("dcc_loop", deck(duty_in, STOP, "dcc_loop.dat", max_step=20e-12))  # T/50: against 10 ps it moved the duty 0.04 % and cut the run by a third
     t, w = spice.waves(spice.folder() / "dcc_loop.dat", NAMES)
     vdd = spice.vdd()
     starts, duties = cycle_duty(t, w["clk_out"], vdd / 2)

@@ -213,13 +213,14 @@ def main():
 
     cycles = int(os.environ.get("SULVO_LOOP_CYCLES", CYCLES))  # shorter development runs
     t, w, _ = run_loop("settle", settings, t_ref0, cycles, top=top, t_clear=t_clear)
-    ref = measure.crossings(t, w["ckref"], vdd / 2, "rise")
+    every = measure.crossings(t, w["ckref"], vdd / 2, "rise")
     fb = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
-    ref = ref[ref > t_ref0 + 0.5 * T_REF]       # from reference edge 1: the modulator is running
-    ref = ref[ref < t[-1] - 13e-9]
-    samples = np.interp(ref + 12e-9, t, w["fa"]) > vdd / 2  # fa_active of this edge's update
+    every = every[(every > t_ref0 - 0.5 * T_REF) & (every < t[-1] - 13e-9)]  # edge 0 on
+    acted = np.interp(every + 12e-9, t, w["fa"]) > vdd / 2  # fa_active of each edge's update
+    ref, samples = every[1:], acted[1:]         # judged from edge 1: the modulator is running
     lock_flag = w["lock"][-1] > vdd / 2
     out, error = lockfig.figures(ref, fb, tau, centre, samples, lock_flag, KICK_CYCLE - 1, 0.5 * tau)
+    out["fa_actions"] = int(acted.sum())        # edge 0's comparison is the first the aid acts on
     np.savetxt(spice.folder() / "phase_error.txt", np.column_stack([ref, error]))
     for key in ("locked", "freq_error_ppm", "fa_actions", "settle1_ns", "settle2_ns", "residual_ps_rms",
                 "residual_ps_mean", "start_error_ps", "inside_last64", "aid_idle_last64", "lock_flag"):
