@@ -126,7 +126,7 @@ the part of the work that will add the covering run; until then the row stays in
      - blocker
      - MOSFET count per block in the README; two steps in one run; corrector from its preset; PWL-stepped
        code benches; two-run fallback where a corner passes 30 min. Measured here: 755 MOSFETs, 25 ms an
-       accepted time point, about an hour for 86 cycles at tt (``minutes = 100``), over the 30-minute aim
+       accepted time point, about an hour for 82 cycles at tt (``minutes = 115``), over the 30-minute aim
      - README table of MOSFET counts and bench times; CI time; the fallback runs come with the corners
    * - R22
      - fallback runs could not meet rows written for one settling run

@@ -17,7 +17,7 @@ def lock_transient(run, out):
     t, w = spice.waves(run / "settle.txt", ["ckref", "ckfb", "fa", "lock", "coarse", "fine"])
     half = 0.5 * np.max(w["ckref"])
     ref = measure.crossings(t, w["ckref"], half, "rise")
-    ref = ref[(ref > ref[0] + 2.5 * 20e-9) & (ref < t[-1] - 13e-9)]   # from edge 1 (after the lead cycles)
+    ref = ref[(ref > ref[0] + 2.5 * 20e-9) & (ref < t[-1] - 13e-9)]   # from edge 1: two reference cycles come before edge 0
     error = measure.phase_error(ref, measure.crossings(t, w["ckfb"], half, "rise"))
     cycles = np.arange(len(ref)) + 1
     fig, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)

@@ -16,7 +16,7 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_TARGET = 16.25
 F_TARGET = N_TARGET * F_REF
-CYCLES = 86             # reference cycles of the settling run: the lock rows read the last 64
+CYCLES = 82             # reference cycles of the settling run: the rows need 80, and read the last 64
 KICK_CYCLE = 16         # logic cycle of the second step
 LEAD = 2                # reference cycles before edge 0, in reset, so the logic's registers take the presets
 COSIM = spice.ROOT / "build/cosim/sulvo_cosim.so"
@@ -187,7 +187,7 @@ def main():
 
     # Open loop with the logic held in reset (preset codes): where the feedback edges fall.
     t_first = LEAD * T_REF + 2e-9   # earliest edge 0: the reference source starts LEAD cycles before it
-    t, w, _ = run_loop("prerun", settings, t_first, 3, reset_held=True, top=top)
+    t, w, _ = run_loop("prerun", settings, t_first, 2, reset_held=True, top=top)
     refbuf_delay = measure.crossings(t, w["ckref"], vdd / 2, "rise")[0] - (t_first - LEAD * T_REF)
     fb_all = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
     fb = fb_all[fb_all > 25e-9]
@@ -222,12 +222,17 @@ def main():
     out, error = lockfig.figures(ref, fb, tau, centre, samples, lock_flag, KICK_CYCLE - 1, 0.5 * tau)
     out["fa_actions"] = int(acted.sum())        # edge 0's comparison is the first the aid acts on
     np.savetxt(spice.folder() / "phase_error.txt", np.column_stack([ref, error]))
-    for key in ("locked", "freq_error_ppm", "fa_actions", "settle1_ns", "settle2_ns", "residual_ps_rms",
-                "residual_ps_mean", "start_error_ps", "inside_last64", "aid_idle_last64", "lock_flag"):
+    for key in ("locked", "freq_error_ppm", "fa_actions", "residual_ps_rms", "residual_ps_mean", "start_error_ps",
+                "inside_last64", "aid_idle_last64", "lock_flag"):
         spice.figure(key, out[key])
     spice.figure("transistor_cycles", out["cycles"] if top == "sulvo_analog" else 0)
     spice.figure("final_coarse", np.interp(ref[-1], t, w["coarse"]))
     spice.figure("final_fine", np.interp(ref[-1], t, w["fine"]))
+    for key in ("settle1_ns", "settle2_ns"):   # a step that never settled has no settling time: said, not printed
+        if np.isfinite(out[key]):
+            spice.figure(key, out[key])
+        else:
+            print(f"{key}: the step did not settle within the run", flush=True)
 
 
 if __name__ == "__main__":

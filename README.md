@@ -37,9 +37,9 @@ netlists with estimated wire loads; *model* = the sampled loop model; no block i
 | `duty_cycle` | 50 ± 2 % at 1000 MHz, 40 % and 60 % in, mismatch | 49.99–50.51 / 50.08–50.59 / 49.77–50.36 % | schematic, `dcc` bench, 10 samples (ff_hot: 3 in design runs; CI runs 10) | met |
 | `duty_cycle_uncorrected` | reported only | 41.5–62.7 / 38.0–77.3 / 42.5–62.8 % | schematic, `dcc` bench | stretch |
 | `power` | ≤ 35 mW at 1000 MHz, tt | 4.72 mW at 1003.6 MHz (logic not included; reported with the flow later) | schematic, `power` bench | met |
-| `lock_typical` | locked at 812.5 MHz, tt | a 30-cycle run of the same deck: the 561 ps first error was inside the ±389 ps window at the second edge and stayed within −107…+108 ps, through the 0.5·τ_dz step at cycle 16 | schematic, `loop` bench (30 cycles, development run) | judged on 86 cycles by CI's run |
-| `lock_typical_transistors` | ≥ 80 cycles, tt | 86 reference cycles, every block transistors, logic in `d_cosim` | schematic, `loop` bench | judged by CI's run |
-| `lock_frequency` | ±100 ppm | from CI's 86-cycle run at tt | schematic, `loop` bench | pending (ss_cold, ff_hot not run) |
+| `lock_typical` | locked at 812.5 MHz, tt | a 30-cycle run of the same deck: the 561 ps first error was inside the ±389 ps window at the second edge and stayed within −107…+108 ps, through the 0.5·τ_dz step at cycle 16 | schematic, `loop` bench (30 cycles, development run) | judged on 82 cycles by CI's run |
+| `lock_typical_transistors` | ≥ 80 cycles, tt | 82 reference cycles, every block transistors, logic in `d_cosim` | schematic, `loop` bench | judged by CI's run |
+| `lock_frequency` | ±100 ppm | from CI's 82-cycle run at tt | schematic, `loop` bench | pending (ss_cold, ff_hot not run) |
 | `frequency_aid_acts` | ≥ 1 | 1 action (coarse 130 → 129 with a 389 ps jump) in the 30-cycle run | schematic, `loop` bench | pending (ss_cold, ff_hot not run) |
 | `lock_corners`, `_transistors` | every corner | not run at ss_cold, ff_hot | — | pending |
 | `model_agreement` | ≤ 20 % | not compared yet | — | pending |
@@ -89,7 +89,7 @@ model's control design and the logic's cocotb bench), are not imported yet and s
 | `dcc` | integrating duty-cycle corrector (OTA, RC sense) | 14 | 5 | 5 | `dcc`, 76 s a run |
 | `postdiv` | ÷1/2/4/8, glitch-free select | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
-| **all** | `circuits/sulvo_analog.spice` | **755** | 118 | 34 | `loop`: 30 cycles took 35 min on a loaded machine, so 86 cycles about 60–90 min (over the 30-minute aim); `power`, ~8 min |
+| **all** | `circuits/sulvo_analog.spice` | **755** | 118 | 34 | `loop`: 30 cycles took 35 min on a loaded machine, so 82 cycles about 60–90 min (over the 30-minute aim); `power`, ~8 min |
 
 Bench times were measured on this 8-core machine with other benches running beside them. Block design
 notes: `doc/notes/`; design failures with their causes and fixes: `doc/design_notes.md`; the plan's review:

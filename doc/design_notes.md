@@ -24,7 +24,7 @@ transistor run.
 | ngspice 45 crashed (segmentation fault) as soon as a divider stand-in ran as a second `d_cosim` instance beside the logic, with Verilator or Icarus (Icarus: "This VVP simulation has already run and can not be reused"). | One ngspice process holds one such co-simulation model. | Fast development runs replace only the DCO (a `d_osc` fitted to the transistor DCO at the corner, `sulvo/benches/standin.py`); the divider stays transistors. |
 | The logic's registers came out of reset unknown when reset was released before the first logic clock edge. | Its reset is synchronous and its clock (the inverted reference) has no rising edge before the reference's first falling edge. | The reference starts two cycles before edge 0 and reset covers two logic edges. |
 | The whole-loop deck sat in gmin and source stepping ("singular matrix: check node xtop.xdcc.filt") and never started. | The default sparse solver, with a node reached only through a 20 kΩ poly-R and a MIM. | `.option klu` in the loop deck: the operating point converges. |
-| The loop ran at 2.1–2.5 s a nanosecond (755 MOSFETs, 118 MIMs; 25 ms an accepted time point on a lightly loaded machine): over an hour for 125 cycles. | Device count; the DCO's edges set ~60 points a nanosecond. | 86 cycles (the rows need 80, and the last 64 judged); reltol 2e-3, vntol 1e-4, abstol 1e-10 (28 % fewer Newton iterations, DCO edges moved ≤ 1.5 ps over 8 cycles against reltol 1e-3); the three preset measurements run in parallel. Still over the 30-minute aim: the DTC's 96-MOSFET latch register and the divider's p register are the largest blocks to cut. |
+| The loop ran at 2.1–2.5 s a nanosecond (755 MOSFETs, 118 MIMs; 25 ms an accepted time point on a lightly loaded machine): over an hour for 125 cycles. | Device count; the DCO's edges set ~60 points a nanosecond. | 82 cycles (the rows need 80, and the last 64 judged); reltol 2e-3, vntol 1e-4, abstol 1e-10 (28 % fewer Newton iterations, DCO edges moved ≤ 1.5 ps over 8 cycles against reltol 1e-3); the three preset measurements run in parallel. Still over the 30-minute aim: the DTC's 96-MOSFET latch register and the divider's p register are the largest blocks to cut. |
 | A preset at coarse 128 sat next to the 127/128 carry (8 bits toggling, 1.6 % step, 40 ns drain recovery). | The mid-fine solution for 812.5 MHz fell there. | The loop bench picks, among the codes that reach 812.5 MHz with a quarter of the fine range to spare, the one whose neighbours toggle fewest bits. |
 | First transistor run (30 cycles, tt): the aid stepped coarse up every third cycle and the feedback fell further behind; 31 of 31 comparisons said "feedback early" while it was 0.9–1.5 ns late. | A start-up feedback edge at 4.8 ns came before the first reference edge, so the dead-zone PFD paired every feedback edge with the next reference edge (a 19 ns "lead"). The bang-bang path had the right sign. | The reference gets one extra pulse 1.3 ns ahead of each start-up feedback edge that precedes its first regular edge (`clearing_pulses`); the second transistor run settled into the window at the second edge and held it for the 30 cycles run. In the product the band search restarts the divider and PFD on the reference (R7). |
 | The DCO bench failed at ss_cold in CI with "singular matrix: check node xload2.filt", with its waves written. | ngspice warns so during gmin stepping and then finds the operating point by source stepping; the bench's error filter (`sulvo/spice.py`) took the warning for a failure. | The filter fails on a failed operating point ("operating point could not", "Transient op failed") instead, with a test of both logs. |
