@@ -23,8 +23,9 @@ ref 50 MHz ─ refbuf ─ ckref ─┬─────────────►
 
 The specification's rows (`signoff/sulvo.limits.toml`) and where each stands. View: *schematic* = transistor
 netlists with estimated wire loads; *model* = the sampled loop model; no block is drawn yet, so no figure is
-*extracted*. Each figure names the run that made it (`make BENCH CORNER=...`, i.e. `signoff sim`, or CI's
-`signoff run`).
+*extracted*. Each figure names the run that made it: a development run of one bench at one corner (`make BENCH
+CORNER=...`, i.e. `signoff sim`), or the block benches of a CI run on a clean clone that was stopped before
+its loop bench ran.
 
 | row | specification | figure (tt / ss_cold / ff_hot) | view, run | state |
 |---|---|---|---|---|
@@ -34,7 +35,7 @@ netlists with estimated wire loads; *model* = the sampled loop model; no block i
 | `divider_moduli`, `_checked` | 0 errors, 24 moduli | 0, 24 at each corner (DCO at fmax) | schematic, `divider` bench | met |
 | `dtc_range` | ≥ 2.0 ns | 3.66 / 6.09 / 2.43 ns | schematic, `dtc` bench | met |
 | `postdiv_ratios`, `_checked` | 0 errors, 4 ratios | 0, 4 at each corner | schematic, `postdiv` bench | met |
-| `duty_cycle` | 50 ± 2 % at 1000 MHz, 40 % and 60 % in, mismatch | 49.99–50.51 / 50.08–50.59 / 49.77–50.36 % | schematic, `dcc` bench, 10 samples (ff_hot: 3 in design runs; CI runs 10) | met |
+| `duty_cycle` | 50 ± 2 % at 1000 MHz, 40 % and 60 % in, mismatch | 49.99–50.51 / 50.08–50.59 / 49.58–50.56 % | schematic, `dcc` bench, 10 samples at each input duty and corner (a clean-clone CI run stopped after its block benches, 10 ps step; the bench now steps 20 ps) | met |
 | `duty_cycle_uncorrected` | reported only | 41.5–62.7 / 38.0–77.3 / 42.5–62.8 % | schematic, `dcc` bench | stretch |
 | `power` | ≤ 35 mW at 1000 MHz, tt | 4.72 mW at 1003.6 MHz (logic not included; reported with the flow later) | schematic, `power` bench | met |
 | `lock_typical` | locked at 812.5 MHz, tt | a 30-cycle run of the same deck: the 561 ps first error was inside the ±389 ps window at the second edge and stayed within −107…+108 ps, through the 0.5·τ_dz step at cycle 16 | schematic, `loop` bench (30 cycles, development run) | judged on 82 cycles by CI's run |
