@@ -1,7 +1,7 @@
-* dcc: integrating duty-cycle corrector. A skewed inverter whose pull-down/pull-up balance follows vctl;
-* a 5T OTA integrates RC-filtered clk_out (sense) against a poly-R vdd/2 onto vctl.
+* dcc: integrating duty-cycle corrector: a skewed inverter whose pull-down/pull-up balance follows vctl, and a 5T OTA
+* integrating RC-filtered clk_out (sense) against a poly-R vdd/2 onto vctl; at post-divider ratios 2, 4, 8 the filter also senses out.
 * Loop sign: out and clk_out are in phase with in; n1 to clk_out is an odd count of inversions.
-.subckt dcc in sense out vdd vss
+.subckt dcc in sense s0 s1 out vdd vss
 
 * skewed inverter: weak base pair keeps both edges at any vctl; the vctl branches set the balance
 xbase_p n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ base pull-up, weak so the vctl branches dominate
@@ -16,8 +16,23 @@ xslow n1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ ~20 fF: slows n1 so the balan
 xout_p out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ p:n 3: threshold near vdd/2 at every corner for n1's slow edges
 xout_n out n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sense low-pass: 20 kohm into 0.3 pF + OTA gate, tau ~8 ns, ~45 mV p-p ripple at 1 GHz
+* select: div1 high at /1 (s1 s0 = 00); the NOR is the bits' input driver, static (the bits change rarely)
+xsel_pa nor_m s0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair: 2x n for a balanced NOR
+xsel_pb div1 s1 nor_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_na div1 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xsel_nb div1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiv1b_p div1_b div1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ complement for the TG gates
+xdiv1b_n div1_b div1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sense low-pass: 20 kohm into 0.3 pF + OTA gate, tau ~8 ns, ~45 mV p-p ripple at 1 GHz. clk_out's resistor is
+* always in, with no switch: a TG in that path made its own ripple-current offset (+12 mV at filt, +0.7 % duty).
+* At /2, /4, /8 a second 20 kohm from out joins at filt, so filt averages clk_out (fixed 50 %) and out: the loop
+* stays closed through out at half gain. Its TG sits at out, where it is fully on in each phase (low Ron, no
+* mid-rail nonlinearity), and it is off at /1, so the /1 loop sees only its leakage.
 xr_sense sense filt vss sky130_fd_pr__res_xhigh_po w=0.69 l=6.4  $ ~20 kohm; no DC current, so its spread adds no offset
+xtg_own_n own div1_b out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ~0.5 kohm full-rail, small beside 20 kohm; 01v8 for low leakage when off
+xtg_own_p own div1 out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ p 2x n: Ron alike in the high and low phases
+xr_own own filt vss sky130_fd_pr__res_xhigh_po w=0.69 l=6.4  $ ~20 kohm: equal weight; 10 kohm settled no faster and moved dcc_out 1 % further from 50 %
 xc_filt filt vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ ~0.3 pF
 
 * vdd/2 reference: two equal high-po resistors, area sized for 0.12 % match (~0.7 mV 1 sigma)

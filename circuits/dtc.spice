@@ -1,5 +1,6 @@
 * dtc: ckfb = ckdiv_rt delayed by t0 + dc*tap + df*lsb; binary-stepped line of 31 inverter-pair taps and a
-* two-node switched-MIM fine stage; dc/df latched by a pulse when the line returns idle (R11).
+* two-node switched-MIM fine stage; dc/df latched by a pulse when fb, the end of the whole path, returns
+* idle, with stages 3 and 4 held idle while bypassed, so no node is mid-edge when a code moves (R11).
 .subckt dtc ckdiv_rt dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 ckfb vdd vss
 
 * Input stage: same inverter and MIM as a tap, so stage 0 sees a tap-like edge.
@@ -14,10 +15,10 @@ xp_0_1b e0 a0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.226
 xn_0_1b e0 a0_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_0_1a a0_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04  $ both nodes loaded alike: pair delay the same for either edge
 xc_0_1b e0 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2  $ trimmed: the chain end drives a TG, not a next inverter
-xn_tga0 s0 dc0_x m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
+xn_tga0 s0 dc0_xb m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
 xp_tga0 s0 dc0_q m0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_tgb0 e0 dc0_q m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
-xp_tgb0 e0 dc0_x m0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_tgb0 e0 dc0_xb m0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_mux0 s1 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
 xn_mux0 s1 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_s1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
@@ -35,10 +36,10 @@ xp_1_2b e1 a1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.226
 xn_1_2b e1 a1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_1_2a a1_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_1_2b e1 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2  $ trimmed: the chain end drives a TG, not a next inverter
-xn_tga1 s1 dc1_x m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
+xn_tga1 s1 dc1_xb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
 xp_tga1 s1 dc1_q m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_tgb1 e1 dc1_q m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
-xp_tgb1 e1 dc1_x m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_tgb1 e1 dc1_xb m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_mux1 s2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
 xn_mux1 s2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_s2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
@@ -68,17 +69,20 @@ xp_2_4b e2 a2_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.226
 xn_2_4b e2 a2_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_2_4a a2_4 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_2_4b e2 vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26  $ trimmed: the chain end drives a TG, not a next inverter
-xn_tga2 s2 dc2_x m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
+xn_tga2 s2 dc2_xb m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
 xp_tga2 s2 dc2_q m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_tgb2 e2 dc2_q m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
-xp_tgb2 e2 dc2_x m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_tgb2 e2 dc2_xb m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_mux2 s3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
 xn_mux2 s3 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_s3 s3 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
-* Stage 3: 8 taps or bypass, chosen by dc3; both mux inputs idle at the same level.
-xp_3_1a a3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_1a a3_1 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Stage 3: 8 taps or bypass, chosen by dc3; both mux inputs idle at the same level. Bypassed, the chain
+* is held idle: its 8 taps outlast the rest of the path, and the latch must not switch a live input.
+xp_3_1a a3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ NAND with dc3: held at its idle high while bypassed
+xp_3_1g a3_1 dc3_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold only: minimum
+xn_3_1a a3_1 s3 n3_g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series at 2x match the line inverter's pull-down
+xn_3_1g n3_g dc3_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_3_1b t3_1 a3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 xn_3_1b t3_1 a3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_3_1a a3_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
@@ -124,18 +128,20 @@ xn_3_8a a3_8 t3_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xp_3_8b e3 a3_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 xn_3_8b e3 a3_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_3_8a a3_8 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xc_3_8b e3 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2  $ trimmed: the chain end drives a TG, not a next inverter
-xn_tga3 s3 dc3_x m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
+xc_3_8b e3 vss sky130_fd_pr__cap_mim_m3_1 w=1.27 l=1.27  $ trimmed: the chain end drives a TG, not a next inverter
+xn_tga3 s3 dc3_xb m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
 xp_tga3 s3 dc3_q m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_tgb3 e3 dc3_q m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
-xp_tgb3 e3 dc3_x m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_tgb3 e3 dc3_xb m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_mux3 s4 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
 xn_mux3 s4 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_s4 s4 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
-* Stage 4: 16 taps or bypass, chosen by dc4; both mux inputs idle at the same level.
-xp_4_1a a4_1 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+* Stage 4: 16 taps or bypass, chosen by dc4; both mux inputs idle at the same level; held idle while bypassed.
+xp_4_1g p4_g dc4_xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ NOR with not dc4: held at its idle low while bypassed
+xp_4_1a a4_1 s4 p4_g vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ two in series at 2x match the line inverter's pull-up
 xn_4_1a a4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_4_1g a4_1 dc4_xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold only: minimum
 xp_4_1b t4_1 a4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 xn_4_1b t4_1 a4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_4_1a a4_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
@@ -229,11 +235,11 @@ xn_4_16a a4_16 t4_15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xp_4_16b e4 a4_16 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 xn_4_16b e4 a4_16 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_4_16a a4_16 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xc_4_16b e4 vss sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07  $ trimmed: the chain end drives a TG, not a next inverter
-xn_tga4 s4 dc4_x m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
+xc_4_16b e4 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04  $ trimmed: the chain end drives a TG, not a next inverter
+xn_tga4 s4 dc4_xb m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
 xp_tga4 s4 dc4_q m4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_tgb4 e4 dc4_q m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
-xp_tgb4 e4 dc4_x m4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_tgb4 e4 dc4_xb m4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_mux4 s5 m4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the pre-driver
 xn_mux4 s5 m4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -280,9 +286,10 @@ cw_fb fb vss 6f  $ ~30 um of met2 across the bank at 0.2 fF/um
 xp_out ckfb fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the BBPD and DZD inputs
 xn_out ckfb fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Latch pulse: e4 (end of the longest path) returning idle means the whole line is idle.
-xp_pgx pg_x e4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ small: its gate load on e4 is part of e4's trim
-xn_pgx pg_x e4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Latch pulse: fb (end of the whole path, after the mux tree and the fine bank) returning idle; with the
+* long stages held idle while bypassed, no node of the line is mid-edge then.
+xp_pgx pg_x fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ small beside fb's bank
+xn_pgx pg_x fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_pgd1 pg_d1 pg_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long l: the pulse is 1.1 ns at ss_cold
 xn_pgd1 pg_d1 pg_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_pgd2 pg_d2 pg_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -300,49 +307,54 @@ xn_lat lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 cw_lat lat vss 10f  $ ~50 um of met1 to the 12 latches at 0.2 fF/um
 cw_lat_b lat_b vss 10f  $ ~50 um of met1 to the 12 latches at 0.2 fF/um
 
-* Code latches: entry inverter, TG open during lat, x = not code, q = code. dc bits hold x with a weak
-* keeper; df bits hold x dynamically (rewritten every reference cycle) and drive the pfet switches from
-* a second inverter, since 64 pfet gates on x could not be written through the TG against a keeper.
+* Code latches, all twelve alike: entry inverter, TG open during lat, x = not code, q = code, xb = not code
+* driven from q. x feeds only q, so every bit is taken at the same instant, and is held from xb through
+* ~100 kohm of poly-R: the loop x-q-xb regenerates a half-written x, and the TG overrides the resistor 20:1.
 xp_dc0_in dc0_i dc0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ entry driver; also writes x through the TG
 xn_dc0_in dc0_i dc0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_dc0_tg dc0_i lat dc0_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_dc0_tg dc0_i lat_b dc0_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_dc0_q dc0_q dc0_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_dc0_q dc0_q dc0_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_dc0_k dc0_x dc0_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper, overridden by the TG
-xn_dc0_k dc0_x dc0_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_dc0_xb dc0_xb dc0_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the mux TGs' other gates
+xn_dc0_xb dc0_xb dc0_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_dc0_hold dc0_x dc0_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14  $ ~100 kohm at 2 kohm/sq: holds x; RC with x ~0.5 ns
 xp_dc1_in dc1_i dc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_dc1_in dc1_i dc1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_dc1_tg dc1_i lat dc1_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_dc1_tg dc1_i lat_b dc1_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_dc1_q dc1_q dc1_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_dc1_q dc1_q dc1_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_dc1_k dc1_x dc1_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_dc1_k dc1_x dc1_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_dc1_xb dc1_xb dc1_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc1_xb dc1_xb dc1_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_dc1_hold dc1_x dc1_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
 xp_dc2_in dc2_i dc2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_dc2_in dc2_i dc2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_dc2_tg dc2_i lat dc2_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_dc2_tg dc2_i lat_b dc2_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_dc2_q dc2_q dc2_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_dc2_q dc2_q dc2_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_dc2_k dc2_x dc2_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_dc2_k dc2_x dc2_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_dc2_xb dc2_xb dc2_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc2_xb dc2_xb dc2_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_dc2_hold dc2_x dc2_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
 xp_dc3_in dc3_i dc3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_dc3_in dc3_i dc3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_dc3_tg dc3_i lat dc3_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_dc3_tg dc3_i lat_b dc3_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_dc3_q dc3_q dc3_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_dc3_q dc3_q dc3_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_dc3_k dc3_x dc3_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_dc3_k dc3_x dc3_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_dc3_xb dc3_xb dc3_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc3_xb dc3_xb dc3_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_dc3_hold dc3_x dc3_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
 xp_dc4_in dc4_i dc4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_dc4_in dc4_i dc4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_dc4_tg dc4_i lat dc4_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_dc4_tg dc4_i lat_b dc4_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_dc4_q dc4_q dc4_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_dc4_q dc4_q dc4_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_dc4_k dc4_x dc4_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_dc4_k dc4_x dc4_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_dc4_xb dc4_xb dc4_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc4_xb dc4_xb dc4_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_dc4_hold dc4_x dc4_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
 xp_df0_in df0_i df0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ entry driver; also writes x through the TG
 xn_df0_in df0_i df0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_df0_tg df0_i lat df0_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -351,6 +363,7 @@ xp_df0_q df0_q df0_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 xn_df0_q df0_q df0_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_df0_xb df0_xb df0_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives up to 64 pfet switch gates
 xn_df0_xb df0_xb df0_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df0_hold df0_x df0_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
 cw_df0_q df0_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 cw_df0_xb df0_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df1_in df1_i df1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -361,6 +374,7 @@ xp_df1_q df1_q df1_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 xn_df1_q df1_q df1_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_df1_xb df1_xb df1_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df1_xb df1_xb df1_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df1_hold df1_x df1_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
 cw_df1_q df1_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 cw_df1_xb df1_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df2_in df2_i df2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -371,6 +385,7 @@ xp_df2_q df2_q df2_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 xn_df2_q df2_q df2_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_df2_xb df2_xb df2_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df2_xb df2_xb df2_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df2_hold df2_x df2_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
 cw_df2_q df2_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 cw_df2_xb df2_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df3_in df3_i df3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -381,6 +396,7 @@ xp_df3_q df3_q df3_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 xn_df3_q df3_q df3_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_df3_xb df3_xb df3_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df3_xb df3_xb df3_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df3_hold df3_x df3_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
 cw_df3_q df3_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 cw_df3_xb df3_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df4_in df4_i df4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -391,6 +407,7 @@ xp_df4_q df4_q df4_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 xn_df4_q df4_q df4_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_df4_xb df4_xb df4_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df4_xb df4_xb df4_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df4_hold df4_x df4_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
 cw_df4_q df4_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 cw_df4_xb df4_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df5_in df5_i df5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -401,6 +418,7 @@ xp_df5_q df5_q df5_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 xn_df5_q df5_q df5_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_df5_xb df5_xb df5_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df5_xb df5_xb df5_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df5_hold df5_x df5_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
 cw_df5_q df5_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 cw_df5_xb df5_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df6_in df6_i df6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -411,6 +429,7 @@ xp_df6_q df6_q df6_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 xn_df6_q df6_q df6_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_df6_xb df6_xb df6_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df6_xb df6_xb df6_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df6_hold df6_x df6_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
 cw_df6_q df6_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 cw_df6_xb df6_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 .ends dtc

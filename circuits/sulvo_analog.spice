@@ -10,7 +10,7 @@ xretime ckdiv ckv ckdiv_rt vdd vss retime
 xdtc ckdiv_rt dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 ckfb vdd vss dtc
 xbbpd ckref ckfb early vdd vss bbpd
 xdzd ckref ckfb dz_out dz_sign vdd vss dzd
-xdcc ckv clk_out ckv_dcc vdd vss dcc
+xdcc ckv clk_out s0 s1 ckv_dcc vdd vss dcc
 xpostdiv ckv_dcc s0 s1 ckpd vdd vss postdiv
 xoutbuf ckpd clk_out vdd vss outbuf
 cw_ckv ckv vss 6f        $ ~30 um from the ring to the divider and the corrector

@@ -164,3 +164,42 @@ the part of the work that will add the covering run; until then the row stays in
      - serious
      - ``frequency_aid_acts`` ≥ 1
      - ``loop`` bench ``fa_actions``
+
+Second review of the plan
+-------------------------
+
+Three cases found later by reading the specification and the plan; each was run on the block it names before
+its fix was chosen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - covered by
+   * - S1
+     - post-divider at ÷2–÷8: clk_out is 50 % whatever the corrector does, so its loop is open; the OTA
+       integrates its own error and vctl runs to a rail (run here at tt, ÷2: 44–58 mV/µs, corrector output
+       at 28 % duty for 40 % in), and a return to ÷1 starts far from 50 %
+     - serious
+     - the select bits enter the corrector; away from ÷1 its own output joins the sense filter through a
+       20 kΩ resistor and a transmission gate, so the loop stays closed through the post-divider's input
+     - ``dcc_ratios`` bench at every corner: ``dcc_out_duty`` and ``duty_return`` rows
+   * - S2
+     - hop between fractional channels (N 10.25 → 19.75 at ff_hot): the DTC gain is wrong by N_old/N_new,
+       the residue spread (704 ps) outgrows the window, and an LMS frozen outside the window never corrects it
+     - blocker
+     - rescale the gain by N_old/N_new at each word write; once the frequency has settled, run the LMS outside
+       the window with the aid held (rule in the logic's notes)
+     - later: LMS and the logic bench's fractional hop (pending ``lms_fractional_hop``)
+   * - S3
+     - a DTC code loaded on ckfb's fall while the edge is still in the line: on a large upward step the new tap
+       is still high and ckfb rises twice
+     - serious
+     - the code latch opens when the end of the whole path (fb) returns idle, and bypassed long stages are
+       held idle; the sweep here found no second edge before or after, but found the latch closing after the
+       logic's code change at ss_cold (−0.25 ns) and split dc/df codes near the close, both fixed
+     - ``dtc_step`` bench at every corner: edge, delay and margin rows

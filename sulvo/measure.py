@@ -1,4 +1,5 @@
-"""Waveform measurements used by the benches: interpolated crossings, periods, duty, phase error and its slope.
+"""Waveform measurements used by the benches: interpolated crossings, full swings and runts, periods, duty,
+phase error and its slope.
 
 Every function raises ValueError on a garbled input (unequal lengths, non-finite samples, time not rising,
 too few edges) rather than returning a number.
@@ -31,6 +32,42 @@ def crossings(t, v, level, edge="rise"):
         raise ValueError(f"edge is rise, fall or both, not {edge!r}")
     v0, v1 = v[idx], v[idx + 1]
     return t[idx] + (level - v0) / (v1 - v0) * (t[idx + 1] - t[idx])
+
+
+def swings(t, v, low, high):
+    """Full swings of v between the levels low and high, and runts (a move past one level that returns
+    without reaching the other). Returns (rise, fall, runt): the mid-level crossing of each full rise and fall,
+    the last one before the far level is reached, and the time each runt left its rail."""
+    t, v = _check(t, v)
+    if not low < high:
+        raise ValueError("low level must lie below the high level")
+    mid = 0.5 * (low + high)
+    ups, downs = crossings(t, v, mid, "rise"), crossings(t, v, mid, "fall")
+    events = sorted([(x, "low_up") for x in crossings(t, v, low, "rise")]
+                    + [(x, "low_down") for x in crossings(t, v, low, "fall")]
+                    + [(x, "high_up") for x in crossings(t, v, high, "rise")]
+                    + [(x, "high_down") for x in crossings(t, v, high, "fall")])
+    state = "low" if v[0] <= low else "high" if v[0] >= high else "between"
+    rise, fall, runt = [], [], []
+    left = None  # time the signal left its rail
+    for when, kind in events:
+        if kind == "low_up":
+            state, left = ("rising", when) if state == "low" else (state, left)
+        elif kind == "high_down":
+            state, left = ("falling", when) if state == "high" else (state, left)
+        elif kind == "high_up":
+            if state == "rising":
+                rise.append(ups[(ups >= left) & (ups <= when)][-1])
+            elif state == "falling":
+                runt.append(left)
+            state = "high"
+        elif kind == "low_down":
+            if state == "falling":
+                fall.append(downs[(downs >= left) & (downs <= when)][-1])
+            elif state == "rising":
+                runt.append(left)
+            state = "low"
+    return np.array(rise), np.array(fall), np.array(runt)
 
 
 def periods(edges):
@@ -97,3 +134,11 @@ def slope_ppm(errors, t_ref):
         raise ValueError("need three finite phase errors and a positive reference period")
     slope = np.polyfit(np.arange(len(errors)), errors, 1)[0]
     return -slope / t_ref * 1e6
+
+
+def farthest(values, centre):
+    """The value farthest from centre (the worst of a set judged against a two-sided limit)."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)) or not np.isfinite(centre):
+        raise ValueError("need a non-empty 1-D set of finite values and a finite centre")
+    return float(values[np.argmax(np.abs(values - centre))])

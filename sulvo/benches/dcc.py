@@ -38,7 +38,7 @@ def chain(sense="clk_out"):
         "vdd_dcc vdd_dcc 0 {vdd}",
         "vdd_pd vdd_pd 0 {vdd}",
         "vdd_ob vdd_ob 0 {vdd}",
-        f"xdcc ckv {sense} dcc_out vdd_dcc 0 dcc",
+        f"xdcc ckv {sense} 0 0 dcc_out vdd_dcc 0 dcc",  # select at /1, as the post-divider
         "xpd dcc_out 0 0 pd_out vdd_pd 0 postdiv",
         "xob pd_out clk_out vdd_ob 0 outbuf",
         "cpad clk_out 0 200f  $ pad and next-stage load stand-in",

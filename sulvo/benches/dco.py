@@ -89,7 +89,7 @@ def deck(codes, name):
     lines += [f"xdco {' '.join(pins)} ckv vdd_dco 0 dco",
               "* next stages: the divider's first cell and the duty-cycle corrector, plus the wire between",
               "xload1 ckv 0 0 0 0 0 ck_div_out vdd 0 mmd",
-              "xload2 ckv dcc_out dcc_out vdd 0 dcc",
+              "xload2 ckv dcc_out 0 0 dcc_out vdd 0 dcc",  # select at /1 (s0 s1 = 0), sense tied to its own output as before
               "cw_ckv ckv 0 5f  $ ~25 um of met2 to both inputs at 0.2 fF/um",
               ".ic v(xdco.n1)=0",
               "* merge breakpoints closer than 1 ps: with the default a step at a code edge stalled at 1e-23 s",

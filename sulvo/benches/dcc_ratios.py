@@ -1,0 +1,155 @@
+"""Corrector at post-divider ratios 2, 4, 8: the dcc bench's chain started at each ratio from the integrator
+preset, then switched to /1; vctl drift, duty at the post-divider's input, ratio, and clk_out duty 300 ns after."""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from sulvo import measure, spice
+from sulvo.benches import dcc
+
+PERIOD = dcc.PERIOD
+RATIOS = {2: (0, 1), 4: (1, 0), 8: (1, 1)}   # ratio: (s1, s0)
+DUTIES = (0.4, 0.6)
+# 10 us at the ratio took 72 min at tt (six runs, two at once); 1.2 us takes 8-10 min a corner and at tt gave
+# the 10 us run's figures to within 0.1 mV and 0.05 %. SIGNOFF_DIV_RUN_US sets a longer run.
+DIV_RUN = 1.2e-6
+SETTLED = 300e-9         # duty and ratio are judged from here: the corrector's settling time from its preset
+# At /N the loop runs at half gain (filt averages clk_out and out): vctl's last mV settle with 130 ns (tt) to
+# 330 ns (ff_hot, 40 % input), so the excursion at ff_hot still holds some settling.
+# vctl's reference is its 8 ns mean at 600 ns; the excursion is the worst 8 ns mean from there to the switch.
+VCTL_REFERENCE = 600e-9
+RETURN = 300e-9          # /1 run after the switch
+FINAL_WINDOW = 50e-9     # duty_return_pct: clk_out duty over the last 50 ns of the /1 run
+MEAN_WINDOW = 8e-9       # vctl carries kick-back at 1 GHz and filt ripple at clk_out's rate: 8 ns is a whole
+                         # number of periods at every ratio
+SELECT_EDGE = 100e-12
+LATCH_DELAY = 10e-9      # the post-divider takes its select within 8 input periods
+TOLERANCE = 0.1          # a clk_out period counts as right within 0.1 input period of ratio * T
+
+
+def div_run():
+    value = os.environ.get("SIGNOFF_DIV_RUN_US")
+    length = float(value) * 1e-6 if value else DIV_RUN
+    if not length >= VCTL_REFERENCE + 100e-9:
+        raise spice.SimError(f"run at the ratio of {length * 1e9:.0f} ns leaves under 100 ns past the vctl reference")
+    return length
+
+
+def select_source(name, level_div, t_switch):
+    """Select bit from a PWL through a transistor inverter (the PWL carries the complement): the ratio's
+    level from the start, 0 (/1) after t_switch."""
+    t0 = t_switch + 0.37e-9  # off the input edges
+    points = f"0 {{{1 - level_div}*vdd}} {t0:.6g} {{{1 - level_div}*vdd}} {t0 + SELECT_EDGE:.6g} {{vdd}}"
+    return "\n".join([
+        f"vsel_{name} sel_{name}_b 0 pwl({points})",
+        f"xsel_{name}_p {name} sel_{name}_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"xsel_{name}_n {name} sel_{name}_b 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+    ])
+
+
+def deck(ratio, duty_in, t_switch, stop, out_file):
+    s1, s0 = RATIOS[ratio]
+    return "\n".join([
+        spice.preamble(),
+        "vdd vdd 0 {vdd}",
+        dcc.stimulus(duty_in),
+        select_source("s1", s1, t_switch),
+        select_source("s0", s0, t_switch),
+        "xdcc ckv clk_out s0 s1 dcc_out vdd 0 dcc",
+        "xpd dcc_out s0 s1 pd_out vdd 0 postdiv",
+        "xob pd_out clk_out vdd 0 outbuf",
+        "cpad clk_out 0 200f  $ pad and next-stage load stand-in",
+        f".ic v(xdcc.vctl)={{{dcc.PRESET}*vdd}} v(xdcc.filt)={{{dcc.PRESET}*vdd}}",
+        f".tran 5p {stop:.6g} 0 20p",  # T/50, as the dcc bench's loop run
+        ".control",
+        "set wr_singlescale",
+        "run",
+        f"wrdata {out_file} v(ckv) v(dcc_out) v(clk_out) v(xdcc.vctl)",
+        ".endc",
+    ])
+
+
+def window_duty(t, v, start, stop, what):
+    sel = (t >= start) & (t <= stop)
+    try:
+        return measure.duty(t[sel], v[sel], spice.vdd() / 2)
+    except ValueError as err:
+        raise spice.SimError(f"{what}, {start * 1e9:.0f}-{stop * 1e9:.0f} ns: {err}") from None
+
+
+def means(t, v, start, stop):
+    starts = np.arange(start, stop - MEAN_WINDOW + 1e-12, MEAN_WINDOW)
+    return np.array([dcc.time_mean(t, v, a, a + MEAN_WINDOW) for a in starts])
+
+
+def one_case(ratio, duty_in):
+    t_switch = div_run()
+    stop = t_switch + RETURN
+    name = f"dcc_div{ratio}_in{round(100 * duty_in)}"
+    spice.run(name, deck(ratio, duty_in, t_switch, stop, f"{name}.dat"), minutes=60)
+    t, w = spice.waves(spice.folder() / f"{name}.dat", ["ckv", "dcc_out", "clk_out", "vctl"])
+    tag = f"div{ratio}_in{round(100 * duty_in)}"
+
+    # vctl during /N against its settled value; and its move on the return to /1
+    run_means = means(t, w["vctl"], VCTL_REFERENCE, t_switch)
+    excursion = np.max(np.abs(run_means - run_means[0]))
+    div1_vctl = dcc.time_mean(t, w["vctl"], stop - MEAN_WINDOW, stop)
+
+    # duty at the post-divider's input: 8-period means (filt ripples at clk_out's rate), past the settling
+    starts, duties = dcc.cycle_duty(t, w["dcc_out"], spice.vdd() / 2)
+    sel = (starts >= SETTLED) & (starts < t_switch - 8 * PERIOD)
+    smooth = np.convolve(duties[sel], np.ones(8) / 8, mode="valid")
+    if len(smooth) < 10:
+        raise spice.SimError(f"{tag}: fewer than 20 dcc_out periods between 300 ns and the switch")
+
+    # ratio: clk_out rising edges between 300 ns and the switch, each period against ratio * T
+    rise = measure.crossings(t, w["clk_out"], spice.vdd() / 2, "rise")
+    rise = rise[(rise >= SETTLED) & (rise <= t_switch)]
+    if len(rise) < 5:
+        raise spice.SimError(f"{tag}: fewer than 5 clk_out rising edges at the ratio")
+    span = np.diff(rise) / PERIOD
+    ckv_rise = measure.crossings(t, w["ckv"], spice.vdd() / 2, "rise")
+    ckv_period = np.mean(measure.periods(ckv_rise[(ckv_rise >= SETTLED) & (ckv_rise <= t_switch)]))
+
+    figures = {
+        "vctl_excursion_mv": 1e3 * float(excursion),
+        "vctl_div_v": float(run_means[-1]),
+        "vctl_step_mv": 1e3 * abs(div1_vctl - float(run_means[-1])),
+        "dcc_out_duty_min_pct": 100 * float(np.min(smooth)),
+        "dcc_out_duty_max_pct": 100 * float(np.max(smooth)),
+        "clk_out_duty_div_pct": 100 * window_duty(t, w["clk_out"], SETTLED, t_switch, f"{tag} clk_out"),
+        "ratio": float(np.mean(np.diff(rise)) / ckv_period),   # mean clk_out period in input periods
+        "ratio_errors": int(np.sum(np.abs(span - ratio) > TOLERANCE)),
+        "ratio_periods": len(span),
+        "duty_return_first_pct": 100 * window_duty(t, w["clk_out"], t_switch + LATCH_DELAY,
+                                                   t_switch + LATCH_DELAY + 10 * PERIOD, f"{tag} clk_out"),
+        "duty_return_pct": 100 * window_duty(t, w["clk_out"], stop - FINAL_WINDOW, stop, f"{tag} clk_out"),
+    }
+    return tag, figures
+
+
+def main():
+    cases = [(ratio, duty_in) for ratio in RATIOS for duty_in in DUTIES]
+    with ThreadPoolExecutor(2) as pool:  # two transients at once: a third of the wall time of one after another
+        results = list(pool.map(lambda case: one_case(*case), cases))
+    for tag, figures in results:
+        for name, value in figures.items():
+            spice.figure(f"{name}_{tag}", value)
+    every = {name: [figures[name] for _, figures in results] for name in results[0][1]}
+    spice.figure("vctl_excursion_mv", max(every["vctl_excursion_mv"]))
+    spice.figure("vctl_step_mv", max(every["vctl_step_mv"]))
+    spice.figure("dcc_out_duty_min_pct", min(every["dcc_out_duty_min_pct"]))
+    spice.figure("dcc_out_duty_max_pct", max(every["dcc_out_duty_max_pct"]))
+    spice.figure("clk_out_duty_div_pct", measure.farthest(every["clk_out_duty_div_pct"], 50))
+    spice.figure("duty_return_pct", measure.farthest(every["duty_return_pct"], 50))
+    spice.figure("ratio_errors", sum(every["ratio_errors"]))
+    spice.figure("ratio_periods", sum(every["ratio_periods"]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, ValueError) as err:
+        raise SystemExit(f"dcc_ratios bench: {err}")

@@ -1,0 +1,41 @@
+"""Known-answer tests of the measurements the corrector's ratio bench uses: worst of a set, duty at a divided clock."""
+
+import numpy as np
+import pytest
+
+from sulvo import measure
+
+
+def square(period, duty, cycles, rise, points):
+    """Trapezoidal clock, 0 to 1 V."""
+    t = np.linspace(0, cycles * period, cycles * points + 1)
+    phase = np.mod(t, period)
+    v = np.clip(np.minimum(phase / rise, (duty * period + rise - phase) / rise), 0, 1)
+    return t, v
+
+
+def test_farthest_picks_the_worst_side_in_either_order():
+    assert measure.farthest([49.0, 51.5], 50) == 51.5
+    assert measure.farthest([51.5, 49.0], 50) == 51.5
+    assert measure.farthest([47.0, 52.0, 50.1], 50) == 47.0
+    assert measure.farthest([52.0, 50.1, 47.0], 50) == 47.0
+    assert measure.farthest([-3.0, 2.0], 0) == -3.0     # sign kept: a low value is not read as high
+
+
+def test_farthest_missing_or_garbled_fails():
+    with pytest.raises(ValueError):
+        measure.farthest([], 50)
+    with pytest.raises(ValueError):
+        measure.farthest([49.0, np.nan], 50)
+    with pytest.raises(ValueError):
+        measure.farthest([[49.0, 51.0]], 50)
+    with pytest.raises(ValueError):
+        measure.farthest([49.0], np.nan)
+
+
+def test_duty_of_a_slow_clock_and_not_its_complement():
+    t, v = square(8e-9, 0.5, 6, rise=60e-12, points=3200)      # /8 of 1 GHz, 6 periods
+    assert measure.duty(t, v, 0.5) == pytest.approx(0.5, abs=0.002)
+    t, v = square(2e-9, 0.45, 25, rise=60e-12, points=800)
+    assert measure.duty(t, v, 0.5) == pytest.approx(0.45, abs=0.002)
+    assert measure.duty(t, 1 - v, 0.5) == pytest.approx(0.55, abs=0.002)

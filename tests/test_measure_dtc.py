@@ -1,0 +1,73 @@
+"""Known-answer tests of the swing and runt count used by the DTC code-step bench."""
+
+import numpy as np
+import pytest
+
+from sulvo import measure
+
+
+def wave(corners, step=1e-12):
+    """Piecewise-linear signal through (time, level) corners, sampled every step."""
+    times, levels = zip(*corners)
+    t = np.arange(times[0], times[-1] + step / 2, step)
+    return t, np.interp(t, times, levels)
+
+
+def test_full_swings_timed_at_mid_level():
+    # 1.8 V edges of 100 ps: a rise centred at 1.05 ns, a fall centred at 3.05 ns
+    t, v = wave([(0, 0), (1e-9, 0), (1.1e-9, 1.8), (3e-9, 1.8), (3.1e-9, 0), (4e-9, 0)])
+    rise, fall, runt = measure.swings(t, v, 0.45, 1.35)
+    assert rise == pytest.approx([1.05e-9], abs=1e-13)
+    assert fall == pytest.approx([3.05e-9], abs=1e-13)
+    assert len(runt) == 0
+
+
+def test_runt_is_not_an_edge():
+    # a glitch to 1.2 V (past vdd/4, short of 3vdd/4) in the low time, then a dip to 1.0 V in the high time
+    t, v = wave([(0, 0), (1e-9, 0), (1.05e-9, 1.2), (1.1e-9, 0), (2e-9, 0), (2.1e-9, 1.8),
+                 (3e-9, 1.8), (3.05e-9, 1.0), (3.1e-9, 1.8), (4e-9, 1.8)])
+    rise, fall, runt = measure.swings(t, v, 0.45, 1.35)
+    assert rise == pytest.approx([2.05e-9], abs=1e-13)
+    assert len(fall) == 0
+    # each runt is timed where it left its rail: 1.0 + 0.05 * 0.45 / 1.2 ns and 3.0 + 0.05 * 0.45 / 0.8 ns
+    assert runt == pytest.approx([1.01875e-9, 3.028125e-9], abs=1e-13)
+
+
+def test_small_ripple_is_neither_edge_nor_runt():
+    t, v = wave([(0, 0), (1e-9, 0), (1.05e-9, 0.3), (1.1e-9, 0), (2e-9, 0)])
+    rise, fall, runt = measure.swings(t, v, 0.45, 1.35)
+    assert len(rise) == len(fall) == len(runt) == 0
+
+
+def test_double_rise_counts_twice_and_rise_is_not_fall():
+    # a second full rise 0.8 ns after the first, as a late tap would give
+    t, v = wave([(0, 0), (1e-9, 0), (1.1e-9, 1.8), (1.5e-9, 1.8), (1.6e-9, 0), (2.3e-9, 0),
+                 (2.4e-9, 1.8), (3e-9, 1.8)])
+    rise, fall, runt = measure.swings(t, v, 0.45, 1.35)
+    assert rise == pytest.approx([1.05e-9, 2.35e-9], abs=1e-13)
+    assert fall == pytest.approx([1.55e-9], abs=1e-13)
+    inverted_rise, inverted_fall, _ = measure.swings(t, 1.8 - v, 0.45, 1.35)
+    assert inverted_fall == pytest.approx(rise, abs=1e-13)
+    assert inverted_rise == pytest.approx(fall, abs=1e-13)
+
+
+def test_non_monotonic_edge_is_timed_at_its_last_mid_crossing():
+    # the rise stalls back below mid before it completes: one edge, timed at its last mid crossing
+    t, v = wave([(0, 0), (1e-9, 0), (1.05e-9, 1.1), (1.1e-9, 0.7), (1.2e-9, 1.8), (2e-9, 1.8)])
+    rise, fall, runt = measure.swings(t, v, 0.45, 1.35)
+    assert rise == pytest.approx([1.1e-9 + 0.2e-9 / 1.1 * 0.1], abs=1e-13)
+    assert len(runt) == 0
+
+
+def test_garbled_input_fails():
+    t, v = wave([(0, 0), (1e-9, 0), (1.1e-9, 1.8), (2e-9, 1.8)])
+    with pytest.raises(ValueError):
+        measure.swings(t, v, 1.35, 0.45)       # levels swapped
+    with pytest.raises(ValueError):
+        measure.swings(t, v[:-1], 0.45, 1.35)  # lengths differ
+    bad = v.copy()
+    bad[500] = np.nan
+    with pytest.raises(ValueError):
+        measure.swings(t, bad, 0.45, 1.35)
+    with pytest.raises(ValueError):
+        measure.swings(t[::-1], v, 0.45, 1.35)  # time runs backwards

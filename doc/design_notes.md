@@ -29,3 +29,5 @@ transistor run.
 | First transistor run (30 cycles, tt): the aid stepped coarse up every third cycle and the feedback fell further behind; 31 of 31 comparisons said "feedback early" while it was 0.9–1.5 ns late. | A start-up feedback edge at 4.8 ns came before the first reference edge, so the dead-zone PFD paired every feedback edge with the next reference edge (a 19 ns "lead"). The bang-bang path had the right sign. | The reference gets one extra pulse 1.3 ns ahead of each start-up feedback edge that precedes its first regular edge (`clearing_pulses`); the second transistor run settled into the window at the second edge and held it for the 30 cycles run. In the product the band search restarts the divider and PFD on the reference (R7). |
 | The DCO bench failed at ss_cold in CI with "singular matrix: check node xload2.filt", with its waves written. | ngspice warns so during gmin stepping and then finds the operating point by source stepping; the bench's error filter (`sulvo/spice.py`) took the warning for a failure. | The filter fails on a failed operating point ("operating point could not", "Transient op failed") instead, with a test of both logs. |
 | The DCO bench timed out (15 minutes a deck) when CI ran every bench at once. | The machine's 8 cores ran 12 ngspice processes: each ran at about half speed. | Deck and bench time-outs sized for a loaded machine (40–60 minutes a bench, 110 minutes for the loop's settling run). |
+| With the post-divider at ÷2 (tt, 3 µs, old corrector), vctl drifted 44–58 mV/µs and the post-divider's input fell to 28 % duty at 40 % in, while clk_out stayed 50.2 %. | The toggle flops make clk_out 50 % whatever the corrector does: its loop was open and the OTA integrated its own error. | The select bits enter the corrector; away from ÷1 its output joins the sense filter through 20 kΩ and a transmission gate at `out`, so the loop closes through the post-divider's input (`dcc_ratios` bench; [dcc note](notes/dcc.md)). |
+| At ss_cold (500 MHz high time) the DTC's code latch closed 0.25 ns after the reference's fall, 0.35 ns before the logic's new code arrived; a change just before the close split dc (old) and df (new). | The latch opened when the 16-tap stage's end returned idle, ahead of the mux tree and fine bank, and dynamic latch nodes could hold a half-written bit. | The latch opens when fb, the end of the whole path, returns idle; bypassed long stages are held idle; each latch keeps its state through ~100 kΩ poly-R (`dtc_step` bench: margin 1.30 ns at ss_cold; [dtc note](notes/dtc.md)). |

@@ -2,47 +2,71 @@
 
 ## Structure
 ```
-ckdiv_rt ─inv─ s0 ─┬─[1 pair]──e0─┐        ... s4 ─┬─[16 pairs]─e4─┐
-                   └──────────────┴TG mux─inv─ s1   └───────────────┴TG mux─inv─ s5 ─pre─ fa driver
-                      stage 0 (dc0)                    stage 4 (dc4)          │
-   fa (idle low, timed rise): 7 bits of MIM + nfet_lvt to vss, 2^b units      ▼
+ckdiv_rt ─inv─ s0 ─┬─[1 pair]──e0─┐        ... s4 ─┬─NOR(dc4)+[16 pairs]─e4─┐
+                   └──────────────┴TG mux─inv─ s1   └─────────────────────────┴TG mux─inv─ s5 ─pre─ fa driver
+                      stage 0 (dc0)                    stage 4 (dc4)                    │
+   fa (idle low, timed rise): 7 bits of MIM + nfet_lvt to vss, 2^b units                ▼
    fb (idle high, timed fall): 7 bits of MIM + pfet to vdd, 2^b units    fa ─ fb driver ─ fb ─ inv ─ ckfb
-   e4 ─ inv ─ pulse (NOR with a 3-inverter delay) ─ lat/lat_b ─ 12 latches: entry inv, TG, inv, weak keeper
+   fb ─ inv ─ pulse (NOR with a 3-inverter delay) ─ lat/lat_b ─ 12 latches: entry inv, TG, inv (q), inv (xb)
 ```
 - Coarse: 31 inverter pairs as binary stages (1, 2, 4, 8, 16 pairs), each bypassed or taken by a TG 2:1 mux.
   A 32:1 tree (124 MOSFETs in TGs, or a decoder for a NAND mux) did not fit the ~250 budget; five 2:1 muxes
   cost 30. Every line node carries the fine unit's MIM, 1.04 µm square against the unit's 1 µm to set the
   tap (R10). Both nodes of a pair are loaded alike, so a pair delays either edge by the same amount and
   the inverting muxes may alternate the edge.
-- Chain-end trims: a chain end drives a TG instead of a next inverter; its MIM is enlarged (1.07–1.26 µm)
-  so each stage adds 2^k taps and not 2^k taps plus a stage constant (see the problems below).
+- Chain-end trims: a chain end drives a TG instead of a next inverter; its MIM is enlarged (1.2–1.27 µm;
+  1.04 in stage 4, whose NOR input is slower than an inverter) so each stage adds 2^k taps and not 2^k taps
+  plus a stage constant (see the problems below).
+- Stages 3 and 4 begin with a NAND (dc3) and a NOR (not dc4) in place of the first inverter: bypassed, their
+  chain holds its idle level and never toggles. Their 8 and 16 taps would otherwise outlast the rest of the
+  path, and the latch, which opens at the end of the path, would switch a mux onto a chain still mid-edge.
+  Stages 0–2 finish before the path's end (4 taps against at least 3 muxes, the fine stage and the pulse).
 - Fine: a scaled pair. One LSB is one unit on fa and one on fb, so the fine delay, like a tap, is one
   nfet-driven fall plus one pfet-driven rise. Fine range in taps: 1.36–1.51 over the corners. With the
   whole bank on one node, its delay spread 2.6–3.1× over the corners against the tap's 2.3×.
 - Off-switch drains: fa's nfet drains rest at vss and swing up only; fb's pfet drains rest at vdd and swing
   down only. Neither can forward-bias, and no bias resistor is used: a resistor would hold the drain's mean,
   not its rest level, and at 25–50 % duty put the rest level past the rail (R6).
-- Register: one pulsed latch a bit, opened for ~1 ns (1.1 ns at ss_cold) when e4, the end of the longest
-  path, returns idle, so no node of the line is mid-edge when a select or switch moves (R11). Edge-equivalent
-  to a flop on that edge. dc latches hold x with a weak keeper; df latches hold x dynamically (rewritten
-  every reference cycle) and drive the pfet switches from a second inverter.
+- Register: one pulsed latch a bit, opened for ~0.8 ns (1.1 ns at ss_cold) when fb, the end of the whole
+  path after the mux tree and the fine bank, returns idle, so no node of the line is mid-edge when a select
+  or switch moves. Edge-equivalent to a flop on ckfb's fall. All twelve latches are alike: x feeds only q,
+  the muxes and switches take q and xb = not q, and x is held from xb through ~100 kΩ of poly-R, which
+  the TG overrides 20:1 and which lets the x–q–xb loop regenerate a half-written x.
 
 ## Timing of the code update
-Latch opens at ckdiv_rt's fall + (dc mod 16)·tap + 16·tap·(1 − dc4) + ~0.4 ns, relative to ckref
-≈ H + 16·tap·(1 − dc4) − 0.3 ns (H = ckdiv high time). Worst case, ss_cold at 500 MHz (H = 6 ns):
-≈ 8.7 ns after ckref (tap 187 ps), so ~1.3 ns before the logic's code change at ~10 ns; the pipeline is that of a
-register on ckfb's fall (the new code reaches the next-but-one feedback edge).
+The latch opens when fb returns idle, ~0.25 ns after ckfb's fall, and stays open 0.6 ns (ff_hot), 0.8 ns (tt),
+1.1 ns (ss_cold). fb's return through the bank is slower than its timed fall, by ~0.2 ns at df = 0 and up to
+~1 ns at df = 127 (ss_cold), so in lock (ckfb's rise on ckref's) the latch closes H + 1.7 to H + 2.7 ns after
+ckref at ss_cold (H = ckdiv_rt's high time, 2–6 ns). The logic changes the code on the reference's fall
+plus its clock-to-output delay (0.6 ns in the loop deck). Closing before the reference's fall, worst code
+(bench `dtc_step`):
+
+| corner | H = 2 ns | H = 6 ns | H = 6 ns, latch on e4 (before) |
+|---|---|---|---|
+| tt | 6.32 ns | 2.28 ns | 1.34 ns |
+| ss_cold | 5.35 ns | 1.30 ns | −0.25 ns |
+| ff_hot | 6.81 ns | 2.77 ns | not run |
+
+In lock the feedback edge sits within τ_dz (≤ 0.6 ns) of the reference, so the code arrives ≥ 1.3 ns after
+the closing at every corner. The pipeline is that of a register on ckfb's fall: the new code reaches the
+next-but-one feedback edge.
+
+Aperture: a change 0.05–0.12 of the open time before lat's falling mid-level (50–130 ps at ss_cold) can
+split the bits for one edge (seen at tt and ss_cold: one bit kept its old value, df6 at tt and dc0 at
+ss_cold, the rise 77–130 ps off both codes); the TGs shut before lat reaches mid-rail. A change 0.3 of the
+open time or more before the closing, or 0.1 after it, is taken whole or not at all. Only a code change
+out of lock can land there.
 
 ## MOSFET count
 | part | MOSFETs |
 |---|---|
-| input inverter, 31 pairs | 126 |
+| input inverter, 31 pairs (stages 3 and 4 headed by a NAND and a NOR) | 130 |
 | 5 muxes (TG pair + inverter) | 30 |
 | fine pre-driver, drivers, output | 8 |
 | fine switches (m-copies) | 14 |
 | latch pulse | 14 |
-| 12 latches | 96 |
-| total | 288 |
+| 12 latches: entry inverter, TG, q, xb (and a poly-R hold each) | 96 |
+| total | 292 |
 
 ## Bench
 `sulvo/benches/dtc.py`: ckdiv_rt from a 50 MHz PULSE (10 ns high, 50 ps edges) through an inverter; codes from
@@ -53,24 +77,58 @@ delay = t0 + dc·tap + df·lsb over all codes; `inl_pct` is the worst residual o
 run the delays agreed within 0.3–4.5 ps, mostly as a gain, at ~4× less time. Run time at tt: 7.6 min
 with the machine's load near 10, 5.3 min at lower load.
 
+`sulvo/benches/dtc_step.py`: the largest code steps and their timing. ckdiv_rt comes from the retime flop,
+fed ckdiv and one ckv pulse at each ckdiv edge (ckv held low between), at high times of 2 ns (2 periods at
+1000 MHz) and 6 ns (3 periods at 500 MHz), in two transients run side by side; codes from PWL sources
+through inverters; ckfb loaded with one bbpd and one dzd. First pass: (0,0)↔(31,127) in turn, the change
+1 ns later each period over the whole 20 ns cycle (0.5 ns apart between the two high times), then
+(0,0)↔(0,127) and (15,0)↔(16,0) with the falling edge in the line, in the latch and idle. Second pass,
+placed from the first pass's delays and latch times: every step at the loop's time (reference fall =
+ckdiv_rt's rise + the old code's delay + 10 ns, plus 0.6 ns), then (0,0)↔(31,127) at 0.5, 0.3, 0.12 and
+0.06 of the open time before the closing and 0.1 after it. Each ckdiv_rt period must hold one full ckfb
+rise and one fall between vdd/4 and 3vdd/4 (a move past one level that turns back is a runt); each rise
+must match, within 5 ps, the static delay of the code the latch held at its closing (lat, read inside the
+DTC). A change inside the aperture (−0.2 to +0.06 of the open time about the closing) may go to either
+edge and is counted apart (`aperture_mixes`). Run time 12.9 min at tt, 12.7 at ss_cold, 12.9 at ff_hot
+with the machine's load at 4 (7.7 min at tt with it lower).
+
 ## Results (bench `dtc`, same netlist at each corner)
+Latch on fb, stages 3 and 4 held idle while bypassed, twelve alike latches; in brackets the netlist before
+(latch on e4), rerun here with the same bench.
+
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| range_ns | 3.663 | 6.094 | 2.434 | ≥ 2.4 at ff_hot (row ≥ 2.0) |
-| tap_ps | 112.9 | 187.4 | 75.25 | |
-| fine_lsb_ps | 1.266 | 2.209 | 0.803 | ≤ 2 |
-| fine_range_taps | 1.433 | 1.514 | 1.364 | ≥ 1.3 |
-| inl_ps | 6.08 | 22.0 | 2.83 | |
-| inl_pct | 0.166 | 0.362 | 0.116 | ≤ 0.3 |
-| t0_ns | 0.815 | 1.203 | 0.610 | |
-| power_mw | 0.140 | 0.142 | 0.165 | < 1 |
+| range_ns | 3.667 (3.663) | 6.093 (6.094) | 2.442 (2.434) | ≥ 2.4 at ff_hot (row ≥ 2.0) |
+| tap_ps | 113.1 (112.9) | 187.4 (187.4) | 75.51 (75.25) | |
+| fine_lsb_ps | 1.263 (1.266) | 2.186 (2.209) | 0.804 (0.803) | ≤ 2 |
+| fine_range_taps | 1.431 (1.433) | 1.511 (1.514) | 1.356 (1.364) | ≥ 1.3 |
+| inl_ps | 5.26 (6.08) | 19.3 (22.0) | 3.89 (2.83) | |
+| inl_pct | 0.143 (0.166) | 0.317 (0.362) | 0.159 (0.116) | ≤ 0.3 |
+| t0_ns | 0.816 (0.815) | 1.203 (1.203) | 0.611 (0.610) | |
+| power_mw | 0.108 (0.140) | 0.108 (0.142) | 0.135 (0.165) | < 1 |
 
-Not met at ss_cold: LSB 2.21 ps and INL 0.36 %. The tap is 2.5× slower there than at ff_hot, so a tap
+Not met at ss_cold: LSB 2.19 ps and INL 0.32 %. The tap is 2.5× slower there than at ff_hot, so a tap
 long enough for 2.4 ns at ff_hot and a fine range ≥ 1.3 taps at ff_hot leave ~2.2 ps an LSB at ss_cold.
 The INL there is half coarse (chain-end trims set at tt leave each lower stage 4–10 ps long) and half
 fine bow (−13 to +5 ps: the fine delay grows faster than linearly with load). Next steps: a dummy
 inverter gate at each chain end in place of the MIM trim (+8 MOSFETs), so the ends load like inner taps
-at every corner; a fixed load on fa/fb to straighten the fine curve.
+at every corner; a fixed load on fa/fb to straighten the fine curve. Power fell ~25 %: a bypassed stage 3
+or 4 no longer toggles.
+
+## Results (bench `dtc_step`)
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| extra_edges, missing_edges, runts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| worst_delay_mismatch_ps (change outside the aperture) | 1.04 | 1.17 | 0.38 |
+| aperture_probes, aperture_mixes | 5, 2 | 5, 2 | 4, 0 |
+| worst_fall_shift_ps | 1.13 | 2.78 | 0.50 |
+| margin_ns | 2.28 | 1.30 | 2.77 |
+| latch_width_ns | 0.80 | 1.14 | 0.61 |
+| code_changes, steps_loaded | 84, 76 | 84, 75 | 84, 78 |
+
+The netlist before, latch on e4: no extra, missing or runt edge at tt or ss_cold either; margin_ns 1.34
+(tt) and −0.25 (ss_cold); ckfb's fall moved up to 451 ps at ss_cold when a code loaded; a change 15 ps
+before the closing gave a rise 160 ps off both codes at tt.
 
 ## Problems met
 | symptom | cause | fix |
@@ -82,3 +140,10 @@ at every corner; a fixed load on fa/fb to straighten the fine curve.
 | ss_cold: df6 1 → 0 not taken, later codes off by 64 LSBs, INL 168 ps | x of df6 carried 64 pfet switch gates (~45 fF): the TG charged it to 0.8 V in the 1.1 ns pulse against the keeper, which then won | df switches driven from q and an inverter of q; df x left dynamic, no keeper |
 | ff_hot range 2.34 ns (< 2.4) with tap 72.6 ps | taps 2.4× faster at ff_hot than at ss_cold | line pfet 0.78 µm (gave only +0.4 % at ff_hot), line MIM 1.04 µm |
 | pfet_01v8_lvt switch: "could not find a valid modelname" | that model starts at l = 0.35 µm | fb switches are pfet_01v8 at l = 0.15 |
+| ss_cold at 500 MHz: latch closed 0.25 ns after the reference's fall; the logic's code, 0.6 ns after that fall, came 0.35 ns after the closing, less than the lock window | the latch opened when e4 returned idle; with dc4 = 0 the unused 16-tap chain ends 16 taps (3 ns) after ckfb's fall | latch pulse from fb, the end of the whole path; stages 3 and 4 held idle while bypassed by a NAND/NOR head (+4 MOSFETs): margin 1.30 ns at ss_cold |
+| a change 15–85 ps before the closing gave a rise 160 ps off both codes (dc bits old, df bits new) | the dc latches' keeper fought the TG and took its bit ~0.1 ns later than the dynamic df latches | twelve alike latches: x feeds only q, the muxes take q and xb |
+| with every x dynamic, a change ~55 ps before the closing left all bits half-written: rise 998 ps against 818 and 4485 ps | nothing regenerates x once the TG shuts | x held from xb through ~100 kΩ of poly-R (no MOSFET): bits resolve; one bit still splits off in a window of a few tens of ps |
+| INL 0.28 % at tt with the NAND/NOR heads: stage 3 6 ps short, stage 4 12 ps long | the NAND's series nfets are faster and the NOR's series pfets slower than a line inverter | chain ends e3 1.2 → 1.27 µm, e4 1.2 → 1.04 µm: INL 0.14 % at tt |
+| ckfb's fall moved up to 451 ps under a code load at ss_cold | the e4-timed latch opened with the fall still in the fine bank | gone with the latch on fb: 2.8 ps |
+| step bench called a change 14 ps before lat's mid-level fall a mix, one 54 ps before it clean | the TGs shut before lat reaches mid-rail: the aperture lies ahead of the crossing | aperture taken as −0.2 to +0.06 of the open time about the crossing; probes placed in shares of it |
+| retime flop under a running 1 GHz ckv: 2× the run time (153 s against 80 s for 6 periods) | 40 ckv edges a period set the time steps | one ckv pulse at each ckdiv edge, held low between (only the flop's qb floats, for ≤ 18 ns) |

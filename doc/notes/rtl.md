@@ -109,6 +109,18 @@ Neither is built.
 | dz_out → dc/df took 16.5 ns at tt against 10 ns. | The aid's jump entered the accumulator add ahead of both multiplies. | Sums and maps formed for −λ, 0, +λ; the detector only selects (same for early and the gear in bb_filter). |
 | RTL and model/loop.py disagreed on the aid's cycles, on jumps over one period and in df's last bits. | The model has the two-cycle aid hold-off from the loop study (doc/design_notes.md) and the map at full precision; the RTL had no hold-off, saturated the jump and truncated acc to 16 bits. | RTL changed to match; a test now runs the model's `Logic` on the smoke stimulus against d_cosim. |
 
+## Rules for the parts not built yet
+
+- **lms, at a frequency-word change.** The gain g is the DCO period in DTC taps, so a new word leaves it wrong
+  by N_old/N_new: from N = 10.25 to 19.75 at ff_hot (τ_dz 250 ps) the residue errors at q = 0, ¼, ½, ¾ are 0,
+  235, 469 and 704 ps, a spread no ±250 ps window holds. If the LMS then freezes on every cycle outside the
+  window (and 32 after), g never moves and the aid keeps stepping the coarse bank. So: at each word write, g
+  (and the fine-per-tap ratio's use) is rescaled by N_old/N_new (a sequential divide, ~20 cycles, ahead of the
+  word taking effect); and once the frequency has settled (aid idle for its hold-off, or the coarse code
+  unchanged for 64 cycles) the LMS runs outside the window too, with the aid held, until the error is back
+  inside. The logic bench's hop case must include fractional channels on both sides (e.g. N 10.25 → 19.75),
+  not only integers, whose residue is constant.
+
 ## Not done
 
 Band search, LMS, the regs block, loss-of-lock from `cal_error`; the flow and its timing closure (above).
