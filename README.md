@@ -35,7 +35,7 @@ its loop bench ran.
 | `divider_moduli`, `_checked` | 0 errors, 24 moduli | 0, 24 at each corner (DCO at fmax) | schematic, `divider` bench | met |
 | `dtc_range` | ≥ 2.0 ns | 3.66 / 6.09 / 2.43 ns | schematic, `dtc` bench | met |
 | `postdiv_ratios`, `_checked` | 0 errors, 4 ratios | 0, 4 at each corner | schematic, `postdiv` bench | met |
-| `duty_cycle` | 50 ± 2 % at 1000 MHz, 40 % and 60 % in, mismatch | 49.99–50.51 / 50.08–50.59 / 49.58–50.56 % | schematic, `dcc` bench, 10 samples at each input duty and corner (a clean-clone CI run stopped after its block benches, 10 ps step; the bench now steps 20 ps) | met |
+| `duty_cycle` | 50 ± 2 % at 1000 MHz, 40 % and 60 % in, mismatch | before the divided-ratio sense path: 49.99–50.51 / 50.08–50.59 / 49.58–50.56 %; with it, 3 of the 60 runs at ss_cold (samples 1 and 9) gave no value (vctl held near 0.80 V, clk_out dropping pulses) | schematic, `dcc` bench, 10 samples at each input duty and corner, clean-clone CI run | missed at ss_cold: pending |
 | `duty_cycle_uncorrected` | reported only | 41.5–62.7 / 38.0–77.3 / 42.5–62.8 % | schematic, `dcc` bench | stretch |
 | own rows `dtc_step_*` | one ckfb edge per input edge, delay of the latched code within 5 ps, latch closed ≥ 1 ns before the code changes | 0 extra/missing/runt edges at each corner; worst delay 1.04 / 1.17 / 0.38 ps; margin 2.28 / 1.30 / 2.77 ns | schematic, `dtc_step` bench, development runs at each corner | met |
 | own rows `dcc_divided_*`, `dcc_return_duty` | post-divider input 45–55 % at ÷2–÷8; clk_out 48–52 % 300 ns after the return to ÷1 | 49.13–51.39 / 48.35–50.42 / 46.94–51.99 %; return 50.20–50.31 / 50.27–50.37 / 50.14–50.28 %; 0 ratio errors | schematic, `dcc_ratios` bench (1.2 µs a ratio), development runs at each corner; 10 µs at tt in one run: vctl moved ≤ 4.8 mV | met |

@@ -31,3 +31,4 @@ transistor run.
 | The DCO bench timed out (15 minutes a deck) when CI ran every bench at once. | The machine's 8 cores ran 12 ngspice processes: each ran at about half speed. | Deck and bench time-outs sized for a loaded machine (40–60 minutes a bench, 110 minutes for the loop's settling run). |
 | With the post-divider at ÷2 (tt, 3 µs, old corrector), vctl drifted 44–58 mV/µs and the post-divider's input fell to 28 % duty at 40 % in, while clk_out stayed 50.2 %. | The toggle flops make clk_out 50 % whatever the corrector does: its loop was open and the OTA integrated its own error. | The select bits enter the corrector; away from ÷1 its output joins the sense filter through 20 kΩ and a transmission gate at `out`, so the loop closes through the post-divider's input (`dcc_ratios` bench; [dcc note](notes/dcc.md)). |
 | At ss_cold (500 MHz high time) the DTC's code latch closed 0.25 ns after the reference's fall, 0.35 ns before the logic's new code arrived; a change just before the close split dc (old) and df (new). | The latch opened when the 16-tap stage's end returned idle, ahead of the mux tree and fine bank, and dynamic latch nodes could hold a half-written bit. | The latch opens when fb, the end of the whole path, returns idle; bypassed long stages are held idle; each latch keeps its state through ~100 kΩ poly-R (`dtc_step` bench: margin 1.30 ns at ss_cold; [dtc note](notes/dtc.md)). |
+| In the clean-clone CI run after the divided-ratio sense path was added, 3 of 60 mismatch runs of the `dcc` bench at ss_cold gave no duty (vctl near 0.80 V, clk_out dropping pulses, < 40 periods in the final window); the same bench passed all 60 before. | Open: the corrector's range at ss_cold and 40 % input is narrow (clk_out sticks low below ~0.85 V), and the new gate and resistor load `out` and `filt`; not yet separated. | Open; `duty_cycle` pending with the failing samples. |
