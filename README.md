@@ -40,9 +40,9 @@ its loop bench ran.
 | own rows `dtc_step_*` | one ckfb edge per input edge, delay of the latched code within 5 ps, latch closed ≥ 1 ns before the code changes | 0 extra/missing/runt edges at each corner; worst delay 1.04 / 1.17 / 0.38 ps; margin 2.28 / 1.30 / 2.77 ns | schematic, `dtc_step` bench, development runs at each corner | met |
 | own rows `dcc_divided_*`, `dcc_return_duty` | post-divider input 45–55 % at ÷2–÷8; clk_out 48–52 % 300 ns after the return to ÷1 | 49.13–51.39 / 48.35–50.42 / 46.94–51.99 %; return 50.20–50.31 / 50.27–50.37 / 50.14–50.28 %; 0 ratio errors | schematic, `dcc_ratios` bench (1.2 µs a ratio), development runs at each corner; 10 µs at tt in one run: vctl moved ≤ 4.8 mV | met |
 | `power` | ≤ 35 mW at 1000 MHz, tt | 4.72 mW at 1003.6 MHz (logic not included; reported with the flow later) | schematic, `power` bench | met |
-| `lock_typical` | locked at 812.5 MHz, tt | locked = 1: the 561.8 ps first error was inside the ±388.7 ps window at the second edge (132 ps); after the 0.5·τ_dz step at cycle 16 the last 64 cycles stayed within −55.9…+83.9 ps, lock flag set, aid idle; residual −14.0 ps mean, 22.8 ps RMS (noiseless run: a limit cycle, not random jitter) | schematic, `loop` bench, `signoff sim` at tt (`make loop`), 82 cycles; run with the DTC and corrector as they were before the `dtc_step` and `dcc_ratios` fixes (CI runs the present ones) | met |
+| `lock_typical` | locked at 812.5 MHz, tt | locked = 1: the 561.8 ps first error was inside the ±388.7 ps window at the second edge (132 ps); after the 0.5·τ_dz step at cycle 16 the last 64 cycles stayed within −55.9…+83.9 ps, lock flag set, aid idle; residual −14.0 ps mean, 22.8 ps RMS (noiseless run: a limit cycle, not random jitter) | schematic, `loop` bench, `signoff sim` at tt (`make loop`), 82 cycles; run with the DTC and corrector as they were before the `dtc_step` and `dcc_ratios` fixes (CI runs the present ones); the clean-clone CI run with the present blocks: locked = 1, 82 cycles, first error 560.6 ps, residual −17.3 ps mean, 23.3 ps RMS, second settling 220 ns | met |
 | `lock_typical_transistors` | ≥ 80 cycles, tt | 82 reference cycles, every block transistors, logic in `d_cosim` | schematic, `loop` bench, same run | met |
-| `lock_frequency` | ±100 ppm | −7.6 ppm at tt (phase slope over the last 64 cycles) | schematic, `loop` bench, same run | met at tt; pending (ss_cold, ff_hot not run) |
+| `lock_frequency` | ±100 ppm | −7.6 ppm at tt (phase slope over the last 64 cycles); −14.8 ppm in the clean-clone CI run | schematic, `loop` bench, same run | met at tt; pending (ss_cold, ff_hot not run) |
 | `frequency_aid_acts` | ≥ 1 | 1 action at tt (coarse 130 → 129 with a 389 ps jump, at the first edge) | schematic, `loop` bench, same run | met at tt; pending (ss_cold, ff_hot not run) |
 | `lock_corners`, `_transistors` | every corner | not run at ss_cold, ff_hot | — | pending |
 | `model_agreement` | ≤ 20 % | not compared yet | — | pending |
@@ -93,7 +93,7 @@ model's control design and the logic's cocotb bench), are not imported yet and s
 | `dcc` | integrating duty-cycle corrector (OTA, RC sense; senses its own output too at ÷2–÷8) | 22 | 5 | 6 | `dcc`, 54 s a run; `dcc_ratios`, 8–9 min |
 | `postdiv` | ÷1/2/4/8, glitch-free select | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
-| **all** | `circuits/sulvo_analog.spice` | **767** | 118 | 47 | `loop`: 50 min at tt (presets 10 min, the 82-cycle run 40 min), over the 30-minute aim; `power`, ~8 min |
+| **all** | `circuits/sulvo_analog.spice` | **767** | 118 | 47 | `loop`: 50 min at tt (presets 10 min, the 82-cycle run 40 min), 81 min in the clean-clone CI run beside the other benches (whole CI 109 min), over the 30-minute aim; `power`, ~8 min |
 
 The `loop` bench passes the 30-minute aim: its settle run costs about 29 s a reference cycle (755 MOSFETs in that run; the
 DCO's edges set some 60 time points a nanosecond), and the presets it measures first take 10 minutes. Under 30
