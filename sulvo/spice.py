@@ -56,6 +56,19 @@ def preamble(*circuits):
     return "\n".join(lines)
 
 
+def fet(name, d, g, s, kind, w, l=0.15):
+    """One 01v8 MOSFET instance line for a bench driver, with the one-finger junction areas."""
+    body = "vdd" if kind == "p" else "0"
+    a, p = w * 0.29, 2 * (w + 0.29)
+    return (f"{name} {d} {g} {s} {body} sky130_fd_pr__{kind}fet_01v8 w={w:g} l={l:g} "
+            f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
+
+
+def inverter(name, inp, out, wn, wp):
+    """A bench driver inverter on vdd: the real source impedance and edges in front of a block's input."""
+    return [fet(f"xp_{name}", out, inp, "vdd", "p", wp), fet(f"xn_{name}", out, inp, "0", "n", wn)]
+
+
 def run(name, body, minutes=30, measures=()):
     """Run one deck in this bench's folder; returns the log text. body holds everything after the title line."""
     where = folder()

@@ -15,17 +15,6 @@ DZ_STEP = 2e-12
 COARSE = np.r_[5, 10, 20, 40, 60, 100, 150, np.arange(200, 701, 25), 750, 800] * 1e-12
 
 
-def fet(name, d, g, s, kind, w, l=0.15):
-    body = "vdd" if kind == "p" else "0"
-    a, p = w * 0.29, 2 * (w + 0.29)
-    return (f"{name} {d} {g} {s} {body} sky130_fd_pr__{kind}fet_01v8 w={w:g} l={l:g} "
-            f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
-
-
-def inverter(name, inp, out, wn, wp):
-    return [fet(f"xp_{name}", out, inp, "vdd", "p", wp), fet(f"xn_{name}", out, inp, "0", "n", wn)]
-
-
 def deck(offsets, vdd, data_file):
     """Deck for one sweep: offsets[k] is the intended ckfb - ckref delay of comparison k (s)."""
     n = len(offsets)
@@ -47,16 +36,16 @@ def deck(offsets, vdd, data_file):
         pwl,
         "+ )",
         # two inverters between the source and ckfb, as the DTC's output stage would be
-        *inverter("fb1", "fb_src", "fb_b", 1, 2),
-        *inverter("fb2", "fb_b", "ckfb", 2, 4),
+        *spice.inverter("fb1", "fb_src", "fb_b", 1, 2),
+        *spice.inverter("fb2", "fb_b", "ckfb", 2, 4),
         "xbbpd ckref ckfb early vdd 0 bbpd",
         "xdzd ckref ckfb out sign vdd 0 dzd",
         # the logic's pins: inverter w_n 1 / w_p 2 um on each clock and each decision
-        *inverter("ld_ck", "ckref", "ld_ck_o", 1, 2),
-        *inverter("ld_ckl", "cklogic", "ld_ckl_o", 1, 2),
-        *inverter("ld_early", "early", "ld_early_o", 1, 2),
-        *inverter("ld_out", "out", "ld_out_o", 1, 2),
-        *inverter("ld_sign", "sign", "ld_sign_o", 1, 2),
+        *spice.inverter("ld_ck", "ckref", "ld_ck_o", 1, 2),
+        *spice.inverter("ld_ckl", "cklogic", "ld_ckl_o", 1, 2),
+        *spice.inverter("ld_early", "early", "ld_early_o", 1, 2),
+        *spice.inverter("ld_out", "out", "ld_out_o", 1, 2),
+        *spice.inverter("ld_sign", "sign", "ld_sign_o", 1, 2),
         f".tran 10p {stop:.6e} 0 {MAX_STEP:.3e}",
         ".control",
         "set wr_singlescale",

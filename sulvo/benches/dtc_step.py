@@ -26,17 +26,6 @@ RUNS = {"fast": {"high": 2e-9, "ckv_half": 0.5e-9, "offset": 0.5e-9},
         "slow": {"high": 6e-9, "ckv_half": 1.0e-9, "offset": 0.0}}
 
 
-def fet(name, d, g, s, kind, w):
-    body = "vdd" if kind == "p" else "0"
-    a, p = w * 0.29, 2 * (w + 0.29)
-    return (f"{name} {d} {g} {s} {body} sky130_fd_pr__{kind}fet_01v8 w={w:g} l=0.15 "
-            f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
-
-
-def inverter(name, inp, out, wn, wp):
-    return [fet(f"xp_{name}", out, inp, "vdd", "p", wp), fet(f"xn_{name}", out, inp, "0", "n", wn)]
-
-
 def pwl(points):
     pairs = [f"{t:.6e} {v:.4g}" for t, v in points]
     return "pwl(" + "".join(("\n+ " if i % 8 == 0 else " ") + p for i, p in enumerate(pairs)) + ")"
@@ -69,12 +58,12 @@ def deck(run, periods, wave):
     stop = FIRST + len(periods) * PERIOD - 1e-9
     lines = [spice.preamble(), f"vdd vdd 0 {vdd}",
              "* ckv and ckdiv through inverters into the retime flop, which makes ckdiv_rt",
-             f"vckv ckv_src 0 {pwl(ckv)}", *inverter("ckv", "ckv_src", "ckv", 1.0, 2.0),
-             f"vdiv div_src 0 {pwl(ckdiv)}", *inverter("div", "div_src", "ckdiv", 0.84, 1.68),
+             f"vckv ckv_src 0 {pwl(ckv)}", *spice.inverter("ckv", "ckv_src", "ckv", 1.0, 2.0),
+             f"vdiv div_src 0 {pwl(ckdiv)}", *spice.inverter("div", "div_src", "ckdiv", 0.84, 1.68),
              "xretime ckdiv ckv ckdiv_rt vdd 0 retime",
              "* ckref for the detector loads, rising mid-idle so their kick-back misses the timed edge",
              f"vref ref_src 0 pulse({vdd} 0 {FIRST + 15e-9 + 0.71e-12:.6e} 100p 100p 10n {PERIOD:.4e})",
-             *inverter("ref", "ref_src", "ckref", 1.0, 2.0)]
+             *spice.inverter("ref", "ref_src", "ckref", 1.0, 2.0)]
     for bit in BITS:
         index, coarse = int(bit[2:]), bit.startswith("dc")
         level = 0
@@ -89,7 +78,7 @@ def deck(run, periods, wave):
                 points += [(t - 50e-12, vdd * (1 - level)), (t + 50e-12, vdd * (1 - new))]
                 level = new
         lines.append(f"v{bit} {bit}_src 0 {pwl(points)}")
-        lines += inverter(bit, f"{bit}_src", bit, 0.42, 0.84)
+        lines += spice.inverter(bit, f"{bit}_src", bit, 0.42, 0.84)
     lines += ["xdtc ckdiv_rt " + " ".join(BITS) + " ckfb vdd 0 dtc",
               "* ckfb loads: one BBPD and one DZD",
               "xbbpd ckref ckfb early vdd 0 bbpd",
