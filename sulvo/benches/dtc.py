@@ -31,6 +31,16 @@ def _pwl(levels, vdd):
     return " ".join(f"{t:.4e} {vdd * (1 - v):g}" for t, v in points)
 
 
+def loaded_dtc(supply, stop):
+    """The DTC with its next stages on ckfb, as in the loop, and the step control its edges need."""
+    return ["xdtc ckdiv_rt " + " ".join(BITS) + f" ckfb {supply} 0 dtc",
+            "* ckfb loads: one BBPD and one DZD",
+            "xbbpd ckref ckfb early vdd 0 bbpd",
+            "xdzd ckref ckfb dz_out dz_sign vdd 0 dzd",
+            ".option trtol=0.2",
+            f".tran 1p {stop:.4e} 0 {TMAX:.1e}"]
+
+
 def _deck(codes, wave):
     vdd = spice.vdd()
     n = len(codes)
@@ -56,13 +66,8 @@ def _deck(codes, wave):
         levels = [((dc if bit.startswith("dc") else df) >> index) & 1 for dc, df in codes]
         lines.append(f"v{bit} {bit}_src 0 pwl({_pwl(levels, vdd)})")
         lines.append(inverter(bit, f"{bit}_src", bit, 0.42, 0.84))
-    lines += ["xdtc ckdiv_rt " + " ".join(BITS) + " ckfb vdd_dtc 0 dtc",
-              "* ckfb loads: one BBPD and one DZD",
-              "xbbpd ckref ckfb early vdd 0 bbpd",
-              "xdzd ckref ckfb dz_out dz_sign vdd 0 dzd",
-              ".option trtol=0.2",
-              f".tran 1p {stop:.4e} 0 {TMAX:.1e}",
-              ".control", "set wr_singlescale", "run",
+    lines += loaded_dtc("vdd_dtc", stop)
+    lines += [".control", "set wr_singlescale", "run",
               f"wrdata {wave} v(ckdiv_rt) v(ckfb) i(vdtc)", ".endc"]
     return "\n".join(lines)
 

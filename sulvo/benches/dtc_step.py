@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from sulvo import measure, spice
+from sulvo.benches import dtc
 
 PERIOD = 20e-9
 FIRST = 5e-9           # first ckv sampling edge; period 0 runs on the latch's power-up code and is not judged
@@ -17,8 +18,7 @@ LOGIC_DELAY = 0.6e-9   # cklogic inverter, the loop deck's d_cosim delay (500 ps
 # reaches mid-rail. A change inside may go to either edge or, in a few tens of ps, split the bits.
 APERTURE = (-0.2, 0.06)
 TOLERANCE = 5e-12      # rise against a static delay: the fine bank remembers its last code by ~2 LSB
-TMAX = 400e-12         # as the dtc bench: trtol=0.2 sets the steps on edges
-BITS = [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(7)]
+BITS = dtc.BITS
 
 ZERO, TOP, FINE, BELOW, ABOVE = (0, 0), (31, 127), (0, 127), (15, 0), (16, 0)
 # ckdiv_rt high time: 2 periods of the DCO at 1000 MHz, 3 at 500 MHz
@@ -79,13 +79,8 @@ def deck(run, periods, wave):
                 level = new
         lines.append(f"v{bit} {bit}_src 0 {pwl(points)}")
         lines += spice.inverter(bit, f"{bit}_src", bit, 0.42, 0.84)
-    lines += ["xdtc ckdiv_rt " + " ".join(BITS) + " ckfb vdd 0 dtc",
-              "* ckfb loads: one BBPD and one DZD",
-              "xbbpd ckref ckfb early vdd 0 bbpd",
-              "xdzd ckref ckfb dz_out dz_sign vdd 0 dzd",
-              ".option trtol=0.2",
-              f".tran 1p {stop:.4e} 0 {TMAX:.1e}",
-              ".control", "set wr_singlescale", "run",
+    lines += dtc.loaded_dtc("vdd", stop)
+    lines += [".control", "set wr_singlescale", "run",
               # lat is the code latch's pulse inside the DTC: it places the latch window
               f"wrdata {wave} v(ckdiv_rt) v(ckfb) v(xdtc.lat) v(dc0) v(df0)", ".endc"]
     return "\n".join(lines)
