@@ -3,10 +3,11 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCHES = loop dco divider dtc dtc_step detector postdiv dcc dcc_ratios power
 
+# mk/*.mk: the d_cosim build and each block's long sweeps; a file may add its bench to BENCHES.
+include $(sort $(wildcard mk/*.mk))
+
 .PHONY: all test signoff $(BENCHES)
 all: cosim
-
-include mk/cosim.mk
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
