@@ -85,8 +85,8 @@ module sulvo_cosim (
   sulvo_logic u_logic (
       .clk, .rst_n, .early, .dz_out, .dz_sign, .fcw, .preset_coarse, .preset_fine, .preset_acc,
       .gain_taps, .fine_per_tap, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles,
-      .lambda, .fa_enable, .phase_add(kick_value), .phase_add_strobe(kick),
-      .coarse, .fine, .p, .dc, .df, .locked, .lol, .fa_active);
+      .lambda, .fa_enable, .phase_add(kick_value), .phase_add_strobe(kick), .clear_error(1'b0),
+      .coarse, .fine, .p, .dc, .df, .locked, .lol, .fa_active, .error());   // error: not used by the loop run
 
   // While reset is low the DCO, divider and DTC see the presets, before any clock edge.
   logic [4:0] preset_p, preset_dc;

@@ -65,6 +65,9 @@ class Logic:
     df: int = 0
     quiet_run: int = 0
     locked: int = 0
+    lol: int = 0
+    error: int = 0
+    misses: list = field(default_factory=list)  # dz_out of the last 31 cycles, newest last
     fa_active: int = 0
     holdoff: int = 0
     quiet_gear: int = 0
@@ -80,7 +83,8 @@ class Logic:
     def step(self, early, dz_out, dz_sign):
         s = self.s
         e = 1 if early else -1
-        fa = bool(s.fa_enable and dz_out and self.holdoff == 0)
+        room = self.coarse < 511 if dz_sign else self.coarse > 0  # no action toward the rail
+        fa = bool(s.fa_enable and dz_out and self.holdoff == 0 and room)
         self.holdoff = FA_HOLDOFF if fa else max(self.holdoff - 1, 0)
         tracking = self.tracking and not dz_out  # back to acquisition gains as soon as the aid acts
         alpha, beta = (s.alpha_trk, s.beta_trk) if tracking else (s.alpha_acq, s.beta_acq)
@@ -102,10 +106,18 @@ class Logic:
         self.p = clamp((s.fcw >> 20) + carry, 8, 31)
         self.dc, self.df = dtc_map(self.acc, s)
         self.fa_active = int(fa)
-        self.quiet_run = 0 if (dz_out or fa) else min(self.quiet_run + 1, 127)
-        if self.quiet_run >= 64:
-            self.locked = 1
+        self.lock_step(dz_out, fa, cal_error=False)
         self.cycle += 1
+
+    def lock_step(self, dz_out, fa, cal_error):
+        """lock_detect: lock on 64 quiet cycles; loss on 8 dz_out in any 32 cycles while locked, or cal_error."""
+        self.quiet_run = 0 if (dz_out or fa) else min(self.quiet_run + 1, 64)
+        loss = (self.locked and dz_out and sum(self.misses) >= 7) or cal_error
+        self.misses = (self.misses + [int(dz_out)])[-31:]
+        if loss:
+            self.locked, self.lol, self.error = 0, 1, 1
+        elif self.quiet_run == 64:
+            self.locked, self.lol = 1, 0
 
 
 def dtc_map(acc, s):

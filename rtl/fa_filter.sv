@@ -1,6 +1,7 @@
 // Frequency aid: while the dead-zone detector fires, step the coarse bank one code and have the
 // modulator jump by lambda toward the reference (dsm); then wait HOLDOFF cycles, since the jump reaches
 // the feedback edge two edges after the decision and acting again on the same error overshoots.
+// At coarse 0 or 511 the aid does not act toward the rail: no code change, no jump, no fa_active.
 module fa_filter #(
     parameter int HOLDOFF = 2
 ) (
@@ -15,23 +16,27 @@ module fa_filter #(
     output logic               step,           // this cycle's aid action (combinational)
     output logic               sign            // its direction: 1 = coarse up, jump +lambda
 );
-  logic [1:0] holdoff;
+  localparam int HW = (HOLDOFF < 1) ? 1 : $clog2(HOLDOFF + 1);
+  localparam logic [HW-1:0] HOLDOFF_COUNT = HW'(HOLDOFF);
 
-  assign step = aid_on & dz_out & (holdoff == 2'd0);
-  assign sign = dz_sign;
+  logic [HW-1:0] holdoff;
+  logic          may_up, may_down;           // from registers: dz_out and dz_sign arrive late
+
+  assign may_up   = aid_on & (holdoff == '0) & (coarse != 9'd511);
+  assign may_down = aid_on & (holdoff == '0) & (coarse != 9'd0);
+  assign step     = dz_out & (dz_sign ? may_up : may_down);
+  assign sign     = dz_sign;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       coarse    <= preset_coarse;
       fa_active <= 1'b0;
-      holdoff   <= 2'd0;
+      holdoff   <= '0;
     end else begin
       fa_active <= step;
-      holdoff   <= step ? 2'(HOLDOFF) : (holdoff != 2'd0) ? holdoff - 2'd1 : 2'd0;
-      if (step && dz_sign && coarse != 9'd511)
-        coarse <= coarse + 9'd1;              // more capacitance, lower frequency
-      else if (step && !dz_sign && coarse != 9'd0)
-        coarse <= coarse - 9'd1;
+      holdoff   <= step ? HOLDOFF_COUNT : (holdoff != '0) ? holdoff - 1'b1 : '0;
+      if (step)
+        coarse <= dz_sign ? coarse + 9'd1 : coarse - 9'd1;   // up: more capacitance, lower frequency
     end
   end
 endmodule

@@ -1,37 +1,41 @@
-// Lock detector: lock after 64 quiet cycles; loss after 8 dead-zone cycles within one
-// aligned block of 32 cycles (a burst split over a block boundary may need up to 14).
+// Lock detector: lock after 64 quiet cycles (no dz_out, no aid action); loss on the 8th dz_out within
+// any 32 consecutive cycles while locked, or on cal_error at any time (no lock while it stands).
+// error is the user's sticky flag: set on a loss, held until reset or clear_error.
 module lock_detect (
     input  logic clk,
     input  logic rst_n,
     input  logic dz_out,
     input  logic aid_step,
+    input  logic cal_error,      // an LMS gain at its clamp: the DTC can't cancel the residue
+    input  logic clear_error,
     output logic locked,
-    output logic lol             // set on loss of lock, held until the next lock
+    output logic lol,            // set on loss of lock, held until the next lock
+    output logic error
 );
-  logic [6:0] quiet_count;       // saturates at 64
-  logic [6:0] quiet_next;
-  logic [4:0] block_count;
-  logic [3:0] miss_count;        // saturates at 8
-  logic [3:0] miss_next;
-  logic       quiet;
-  logic       loss;
+  logic [6:0]  quiet_count;      // saturates at 64
+  logic [6:0]  quiet_next;
+  logic [30:0] history;          // dz_out of the last 31 cycles, newest in bit 0
+  logic [5:0]  miss_count;       // ones in history
+  logic        quiet;
+  logic        loss;
 
   assign quiet      = ~dz_out & ~aid_step;
   assign quiet_next = !quiet ? 7'd0 : (quiet_count == 7'd64) ? 7'd64 : quiet_count + 7'd1;
-  assign miss_next  = (dz_out && miss_count != 4'd8) ? miss_count + 4'd1 : miss_count;
-  assign loss       = locked & (miss_next == 4'd8);
+  // this cycle and the 31 before: 8 outside the window in any 32
+  assign loss       = (locked & dz_out & (miss_count >= 6'd7)) | cal_error;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       quiet_count <= 7'd0;
-      block_count <= 5'd0;
-      miss_count  <= 4'd0;
+      history     <= '0;
+      miss_count  <= 6'd0;
       locked      <= 1'b0;
       lol         <= 1'b0;
+      error       <= 1'b0;
     end else begin
       quiet_count <= quiet_next;
-      block_count <= block_count + 5'd1;
-      miss_count  <= (block_count == 5'd31) ? 4'd0 : miss_next;
+      history     <= {history[29:0], dz_out};
+      miss_count  <= miss_count + {5'd0, dz_out} - {5'd0, history[30]};
       if (loss) begin
         locked <= 1'b0;
         lol    <= 1'b1;
@@ -39,6 +43,8 @@ module lock_detect (
         locked <= 1'b1;
         lol    <= 1'b0;
       end
+      if (loss)             error <= 1'b1;
+      else if (clear_error) error <= 1'b0;
     end
   end
 endmodule

@@ -23,6 +23,7 @@ module sulvo_logic (
     input  logic               fa_enable,
     input  logic signed [20:0] phase_add,
     input  logic               phase_add_strobe,
+    input  logic               clear_error,    // clears the sticky error flag
     output logic [8:0]         coarse,
     output logic [7:0]         fine,
     output logic [4:0]         p,
@@ -30,7 +31,8 @@ module sulvo_logic (
     output logic [6:0]         df,
     output logic               locked,
     output logic               lol,
-    output logic               fa_active
+    output logic               fa_active,
+    output logic               error           // sticky: a loss of lock since reset or the last clear
 );
   logic [1:0]         state;
   logic               frac_on, aid_on, loop_on;
@@ -69,5 +71,5 @@ module sulvo_logic (
   end
 
   lock_detect u_lock_detect (
-      .clk, .rst_n, .dz_out, .aid_step, .locked, .lol);
+      .clk, .rst_n, .dz_out, .aid_step, .cal_error(1'b0), .clear_error, .locked, .lol, .error);
 endmodule

@@ -53,7 +53,7 @@ def test_lint():
 
 def test_bench_verilator(tmp_path):
     """The top-level bench again under Verilator, the simulator d_cosim runs."""
-    build = run(["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wno-lint", "-Wno-style", f"-I{ROOT / 'tests/rtl'}",
+    build = run(["verilator", "--binary", "--build-jobs", "2", "--timing", "--timescale", "1ns/1ps", "-Wno-lint", "-Wno-style", f"-I{ROOT / 'tests/rtl'}",
                  "--top-module", "tb_logic", "--Mdir", str(tmp_path / "obj"), "-o", "tb_logic",
                  *RTL, str(ROOT / "tests/rtl/tb_logic.sv")], tmp_path, timeout=600)
     assert build.returncode == 0, build.stdout + build.stderr

@@ -1,5 +1,6 @@
 // Directed bench of fa_filter: coarse step sign, hold-off of two cycles after each action,
-// clamps at 0 and 511, the jump direction handed to the modulator, fa_active.
+// no action toward the rail at 0 and 511 (no code change, no jump, no fa_active), the jump direction
+// handed to the modulator, fa_active.
 `timescale 1ns/1ps
 module tb_fa_filter;
   `include "check.svh"
@@ -55,13 +56,13 @@ module tb_fa_filter;
     cycle_check(1, 1, 0, -1,  98,  "late again");
 
     restart(9'd511);
-    cycle_check(1, 1, 1,  1,  511, "clamp at 511");
-    idle(2);
-    cycle_check(1, 1, 0, -1,  510, "down from 511");
+    cycle_check(1, 1, 1,  0,  511, "no action up at 511");
+    cycle_check(1, 1, 1,  0,  511, "still none, and no hold-off started");
+    cycle_check(1, 1, 0, -1,  510, "down from 511 at once");
     restart(9'd0);
-    cycle_check(1, 1, 0, -1,  0,   "clamp at 0");
-    idle(2);
-    cycle_check(1, 1, 1,  1,  1,   "up from 0");
+    cycle_check(1, 1, 0,  0,  0,   "no action down at 0");
+    cycle_check(1, 1, 1,  1,  1,   "up from 0 at once");
+    cycle_check(1, 1, 1,  0,  1,   "held off 1 after it");
     finish_checks("tb_fa_filter");
   end
 endmodule

@@ -1,11 +1,12 @@
 // Directed bench of lock_detect: lock on the 64th quiet cycle, restart on a dz_out or an aid step,
-// loss on the 8th dz_out in one 32-cycle block (7 do not), lol held until the next lock.
+// loss on the 8th dz_out in any 32 cycles (7 do not; 8 across an aligned 32-cycle boundary do),
+// loss on cal_error, the sticky error flag and its clear.
 `timescale 1ns/1ps
 module tb_lock_detect;
   `include "check.svh"
 
-  logic clk = 0, rst_n = 0, dz_out = 0, aid_step = 0;
-  logic locked, lol;
+  logic clk = 0, rst_n = 0, dz_out = 0, aid_step = 0, cal_error = 0, clear_error = 0;
+  logic locked, lol, error;
 
   lock_detect dut (.*);
   always #10 clk = ~clk;
@@ -15,20 +16,26 @@ module tb_lock_detect;
     repeat (n) @(posedge clk);
     #1;
     @(negedge clk);
+    dz_out = 0; aid_step = 0;
   endtask
 
-  // one block of 32 cycles with dz_out on the first `hits` cycles of every fourth
-  task automatic block_with_hits(input int hits);
-    for (int k = 0; k < 32; k++) begin
-      dz_out = (k % 4 == 0) && (k / 4 < hits);
+  // `hits` dz_out cycles spaced `gap` apart, then quiet to the end of `span` cycles
+  task automatic hits_over(input int hits, input int gap, input int span);
+    for (int k = 0; k < span; k++) begin
+      dz_out = (k % gap == 0) && (k / gap < hits);
       @(posedge clk); #1;
       @(negedge clk);
     end
     dz_out = 0;
   endtask
 
+  task automatic lock_up();
+    run_cycles(64, 0, 0);
+    check(locked && !lol, "locked after 64 quiet cycles");
+  endtask
+
   initial begin
-    @(posedge clk); #1 check(!locked && !lol, "reset: unlocked, no loss");
+    @(posedge clk); #1 check(!locked && !lol && !error, "reset: unlocked, no loss, no error");
     @(negedge clk) rst_n = 1;
 
     run_cycles(63, 0, 0);
@@ -36,13 +43,12 @@ module tb_lock_detect;
     run_cycles(1, 0, 0);
     check(locked && !lol, "locked on the 64th quiet cycle");
 
-    // cycles 64..95 and 96..127 are blocks: 7 hits keep lock, 8 lose it
-    block_with_hits(7);
-    check(locked && !lol, "7 dz_out in a block: still locked");
-    block_with_hits(8);
-    check(!locked && lol, "8 dz_out in a block: loss of lock");
+    hits_over(7, 4, 29);              // 7 hits within 25 cycles
+    check(locked && !lol, "7 dz_out in 32 cycles: still locked");
+    hits_over(1, 1, 4);               // 8th hit 29 cycles after the first: inside one 32-cycle span
+    check(!locked && lol && error, "8th dz_out within 32 cycles: loss of lock, error set");
 
-    // relock needs 64 consecutive quiet cycles; a dz_out or an aid step restarts the count
+    // a dz_out or an aid step restarts the lock count; lol held meanwhile
     run_cycles(40, 0, 0);
     run_cycles(1, 1, 0);
     run_cycles(63, 0, 0);
@@ -51,7 +57,33 @@ module tb_lock_detect;
     run_cycles(63, 0, 0);
     check(!locked, "aid step restarted the count");
     run_cycles(1, 0, 0);
-    check(locked && !lol, "relocked: lol cleared");
+    check(locked && !lol && error, "relocked: lol cleared, error still set");
+    clear_error = 1; @(posedge clk); #1 clear_error = 0;
+    check(!error && locked, "error cleared by clear_error");
+    @(negedge clk);
+
+    // 8 hits spaced 4 apart span 29 cycles wherever they fall: no aligned block to hide in
+    for (int offset = 0; offset < 32; offset += 5) begin
+      run_cycles(offset, 0, 0);
+      hits_over(8, 4, 29);
+      check(!locked && lol, $sformatf("8 hits in 29 cycles from offset %0d: loss", offset));
+      run_cycles(64, 0, 0);
+      check(locked, "relocked");
+    end
+    // 8 hits spaced 5 apart span 36 cycles: at most 7 in any 32
+    hits_over(8, 5, 40);
+    check(locked && !lol, "8 hits over 36 cycles: still locked");
+
+    // cal_error: loss at once, no lock while it stands, error set
+    clear_error = 1; @(posedge clk); #1 clear_error = 0; @(negedge clk);
+    cal_error = 1;
+    run_cycles(1, 0, 0);
+    check(!locked && lol && error, "cal_error: loss of lock and error");
+    run_cycles(100, 0, 0);
+    check(!locked, "no lock while cal_error stands");
+    cal_error = 0;
+    lock_up();
+    check(error, "error held until cleared");
     finish_checks("tb_lock_detect");
   end
 endmodule

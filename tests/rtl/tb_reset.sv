@@ -19,11 +19,12 @@ module tb_reset;
   logic        fa_enable = 1;
   logic signed [20:0] phase_add = 0;
   logic        phase_add_strobe = 0;
+  logic        clear_error = 0;
   logic [8:0]  coarse;
   logic [7:0]  fine;
   logic [4:0]  p, dc;
   logic [6:0]  df;
-  logic        locked, lol, fa_active;
+  logic        locked, lol, fa_active, error;
 
   sulvo_logic dut (.*);
   always #10 clk = ~clk;

@@ -29,8 +29,8 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 | dsm | `sum = acc + fcw[19:0] + jump` (jump signed, aid ±λ plus the written step); `carry = floor(sum / 2^20)` (−2..3); `acc <= sum mod 2^20`; `p = clamp(fcw[24:20] + carry, 8, 31)`. Reset: acc = preset_acc, p = max(fcw_int, 8). |
 | dtc_map | `taps = acc * gain_taps` (u5.31); `dc = taps >> 31`; `df = min(127, ((taps mod 2^31) * fine_per_tap + 2^35) >> 36)`. Uses the acc of this edge, so p and dc/df belong to the same step. |
 | bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. |
-| fa_filter | acts when `fa_enable & dz_out & holdoff == 0`: coarse ±1 (dz_sign = 1: +1), clamped 0..511, jump ±λ the same cycle; then holdoff = 2 (the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
-| lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: the 8th dz_out inside one aligned block of 32 cycles (free-running 5-bit counter from reset) while locked; a burst split over a block boundary may need up to 14. `lol` sets on loss and holds until the next lock or reset. |
+| fa_filter | acts when `fa_enable & dz_out & holdoff == 0` and coarse can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (2; the counter is as wide as the parameter needs: the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
+| lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count), or `cal_error` at any time (no lock while it stands). `lol` sets on loss and holds until the next lock or reset; `error` (the user's flag) sets on loss and holds until reset or `clear_error`. |
 
 ## d_cosim wrapper (cosim/sulvo_cosim.sv)
 
