@@ -1,5 +1,5 @@
 // Reset bench of sulvo_logic: every output bit known and at its preset after one edge in reset,
-// and still known after running. Prints the counts as figures (reset.unknown_outputs, reset.outputs_checked).
+// and still known after running. Prints the counts (the reset bench, sulvo/benches/reset.py, makes the figures).
 `timescale 1ns/1ps
 module tb_reset;
   `include "check.svh"
@@ -29,13 +29,11 @@ module tb_reset;
   sulvo_logic dut (.*);
   always #10 clk = ~clk;
 
-  logic [36:0] outputs;
-  assign outputs = {fa_active, lol, locked, df, dc, p, fine, coarse};
+  wire [$bits({error, fa_active, lol, locked, df, dc, p, fine, coarse})-1:0] outputs =
+      {error, fa_active, lol, locked, df, dc, p, fine, coarse};
 
-  function automatic int unknown_bits(input logic [36:0] v);
-    int n = 0;
-    for (int i = 0; i < 37; i++) if (v[i] === 1'bx || v[i] === 1'bz) n++;
-    return n;
+  function automatic int unknown_bits(input logic [$bits(outputs)-1:0] v);
+    return $countbits(v, 1'bx, 1'bz);
   endfunction
 
   int unknown_after_reset;
@@ -47,9 +45,9 @@ module tb_reset;
     check(unknown_after_reset == 0, $sformatf("%0d output bits unknown after one edge in reset", unknown_after_reset));
     check(coarse == 300 && fine == 77 && p == 16, "coarse, fine, p at preset");
     check(dc == 5 && df == 6, "dc, df from the preset residue (0.5 * 10.5 taps)");
-    check(!locked && !lol && !fa_active, "flags clear");
+    check(!locked && !lol && !fa_active && !error, "flags clear");
     $display("reset.unknown_outputs = %0d", unknown_after_reset);
-    $display("reset.outputs_checked = %0d", 37);
+    $display("reset.outputs_checked = %0d", $bits(outputs));
 
     @(negedge clk) rst_n = 1;
     for (int k = 0; k < 40; k++) begin

@@ -73,7 +73,17 @@ crossing: 0.55 ns. A deck elsewhere gives the library's absolute path.
 `python3 -m pytest -q tests/test_rtl.py` (≈ 40 s from a clean build): seven Icarus benches (tests/rtl/tb_*.sv:
 dsm, dtc_map, bb_filter, fa_filter, lock_detect, reset, logic), tb_logic again under Verilator, Verilator lint,
 the d_cosim smoke deck against a Python rendering of the rules above and against `model/loop.py`'s `Logic`,
-and the missing-preset abort. tb_reset prints `reset.unknown_outputs = 0` and `reset.outputs_checked = 37`.
+and the missing-preset abort. tb_reset checks the preset values and counts the output bits it examines ($bits).
+
+## Reset test (bench `reset`, rows `logic_reset`, `logic_reset_checked`)
+
+`sulvo/benches/reset.py` reads the port list of `sulvo_logic`'s header (an unparsed port line is an error),
+writes an Icarus bench that drives every input to a known value (fixed-seed random), holds `rst_n` low over two
+clock edges and runs 400 cycles after release; `unknown_outputs` counts output bits that were x or z after reset
+or on any cycle after it, `outputs_checked` is the sum of the outputs' `$bits`. It stops with an error when
+Icarus is missing, the build fails, the result line can't be read, or no output was unknown before the first
+edge (a bench that can't see an unknown). `signoff sim signoff/sulvo.toml reset`: 0 unknown of 38 bits,
+400 cycles (RTL, Icarus 13.0). Tests: tests/test_reset_bench.py.
 
 ## Timing (estimate, not the flow)
 
