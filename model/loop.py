@@ -77,10 +77,12 @@ class Logic:
     def __post_init__(self):
         self.coarse, self.integ, self.acc = self.s.preset_coarse, self.s.preset_fine << 8, self.s.preset_acc
         self.fine = self.s.preset_fine
-        self.p = self.s.fcw >> 20
+        self.p = clamp(self.s.fcw >> 20, 8, 31)
         self.dc, self.df = dtc_map(self.acc, self.s)
 
-    def step(self, early, dz_out, dz_sign):
+    def step(self, early, dz_out, dz_sign, phase_add=None, clear_error=False):
+        """One logic edge. phase_add: a step written to the modulator this cycle (2^-20 periods); without it the
+        Settings' kick applies at kick_cycle."""
         s = self.s
         e = 1 if early else -1
         room = self.coarse < 511 if dz_sign else self.coarse > 0  # no action toward the rail
@@ -99,17 +101,19 @@ class Logic:
         if fa:
             self.coarse = clamp(self.coarse + (1 if dz_sign else -1), 0, 511)
             jump += s.lam if dz_sign else -s.lam
-        if self.cycle == s.kick_cycle:
+        if phase_add is not None:
+            jump += phase_add
+        elif self.cycle == s.kick_cycle:
             jump += s.kick_value
         total = self.acc + (s.fcw & (FRAC - 1)) + jump
         carry, self.acc = total // FRAC, total % FRAC  # floor: carry may be -1..2
         self.p = clamp((s.fcw >> 20) + carry, 8, 31)
         self.dc, self.df = dtc_map(self.acc, s)
         self.fa_active = int(fa)
-        self.lock_step(dz_out, fa, cal_error=False)
+        self.lock_step(dz_out, fa, cal_error=False, clear_error=clear_error)
         self.cycle += 1
 
-    def lock_step(self, dz_out, fa, cal_error):
+    def lock_step(self, dz_out, fa, cal_error, clear_error):
         """lock_detect: lock on 64 quiet cycles; loss on 8 dz_out in any 32 cycles while locked, or cal_error."""
         self.quiet_run = 0 if (dz_out or fa) else min(self.quiet_run + 1, 64)
         loss = (self.locked and dz_out and sum(self.misses) >= 7) or cal_error
@@ -118,6 +122,8 @@ class Logic:
             self.locked, self.lol, self.error = 0, 1, 1
         elif self.quiet_run == 64:
             self.locked, self.lol = 1, 0
+        if clear_error and not loss:
+            self.error = 0
 
 
 def dtc_map(acc, s):

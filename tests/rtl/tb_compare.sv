@@ -1,0 +1,55 @@
+// Stimulus player for the model-vs-RTL comparison (tests/test_model_rtl.py): settings.hex holds the registers,
+// stimulus.hex one word a cycle; prints every output of sulvo_logic after each clock edge.
+// stimulus word: {phase_add[20:0], clear_error, phase_add_strobe, rst_n, dz_sign, dz_out, early}
+`timescale 1ns/1ps
+module tb_compare;
+  localparam int SETTINGS = 14;       // 13 registers, then the cycle count
+  localparam int MAX_CYCLES = 20000;
+
+  logic [31:0] settings [SETTINGS];
+  logic [26:0] stimulus [MAX_CYCLES];
+
+  logic clk = 0, rst_n, early, dz_out, dz_sign;
+  logic [24:0] fcw;
+  logic [8:0]  preset_coarse;
+  logic [7:0]  preset_fine;
+  logic [19:0] preset_acc;
+  logic [15:0] gain_taps;
+  logic [11:0] fine_per_tap, alpha_acq, alpha_trk;
+  logic [4:0]  beta_acq, beta_trk;
+  logic [7:0]  gear_cycles;
+  logic [19:0] lambda;
+  logic        fa_enable;
+  logic signed [20:0] phase_add;
+  logic        phase_add_strobe, clear_error;
+  logic [8:0]  coarse;
+  logic [7:0]  fine;
+  logic [4:0]  p, dc;
+  logic [6:0]  df;
+  logic        locked, lol, fa_active, error;
+
+  sulvo_logic dut (.*);
+  always #10 clk = ~clk;
+
+  int cycles;
+  initial begin
+    $readmemh("settings.hex", settings);
+    $readmemh("stimulus.hex", stimulus);
+    {fcw, preset_coarse, preset_fine, preset_acc} = {settings[0][24:0], settings[1][8:0], settings[2][7:0],
+                                                     settings[3][19:0]};
+    {gain_taps, fine_per_tap, alpha_acq, beta_acq} = {settings[4][15:0], settings[5][11:0], settings[6][11:0],
+                                                      settings[7][4:0]};
+    {alpha_trk, beta_trk, gear_cycles, lambda, fa_enable} = {settings[8][11:0], settings[9][4:0],
+                                                            settings[10][7:0], settings[11][19:0], settings[12][0]};
+    cycles = (settings[13] > MAX_CYCLES) ? MAX_CYCLES : int'(settings[13]);
+    @(negedge clk);
+    for (int k = 0; k < cycles; k++) begin
+      {phase_add, clear_error, phase_add_strobe, rst_n, dz_sign, dz_out, early} = stimulus[k];
+      @(posedge clk); #1;
+      $display("out %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", k, coarse, fine, p, dc, df, locked, lol, fa_active, error);
+      @(negedge clk);
+    end
+    $display("done %0d", cycles);
+    $finish;
+  end
+endmodule

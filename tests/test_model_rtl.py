@@ -1,0 +1,111 @@
+"""model/loop.py's Logic against the RTL (sulvo_logic under Verilator), cycle by cycle on every output, over long
+fixed-seed random stimulus: detector bursts that lock and lose lock, written phase steps, resets, rails."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import loop  # noqa: E402
+
+RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+SETS = 8
+CYCLES = 5000
+SEED = 20261219
+FIELDS = ("coarse", "fine", "p", "dc", "df", "locked", "lol", "fa_active", "error")
+SETTING_NAMES = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
+                 "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable"]
+
+
+def random_settings(rng, index):
+    coarse = [0, 511, 2, 509][index] if index < 4 else int(rng.integers(0, 512))
+    return loop.Settings(
+        fcw=int(rng.integers(6 << 20, 32 << 20)), preset_coarse=coarse, preset_fine=int(rng.integers(0, 256)),
+        preset_acc=int(rng.integers(0, 1 << 20)), gain_taps=int(rng.integers(1, 1 << 16)),
+        fine_per_tap=int(rng.integers(1, 1 << 12)), alpha_acq=int(rng.integers(1, 4096)),
+        beta_acq=int(rng.integers(0, 32)), alpha_trk=int(rng.integers(1, 512)), beta_trk=int(rng.integers(0, 8)),
+        gear_cycles=int(rng.integers(0, 256)), lam=int(rng.integers(0, 1 << 20)),
+        fa_enable=int(index != 7), kick_cycle=-1)
+
+
+def random_stimulus(rng, cycles):
+    """Rows (early, dz_out, dz_sign, rst_n, strobe, clear_error, phase_add): quiet spells long enough to lock,
+    bursts outside the window (some sparse, near 8 in 32), the sign sticky so coarse reaches its rails."""
+    rows, burst, density, sign, reset_left = [], False, 0.5, 1, 2
+    for _ in range(cycles):
+        if burst and rng.random() < 0.03:
+            burst = False
+        elif not burst and rng.random() < 0.006:
+            burst, density = True, float(rng.choice([0.15, 0.25, 0.3, 0.6, 1.0]))
+        if rng.random() < 0.05:
+            sign ^= 1
+        if reset_left == 0 and rng.random() < 0.001:
+            reset_left = int(rng.integers(1, 4))
+        rst_n = int(reset_left == 0)
+        reset_left = max(0, reset_left - 1)
+        dz_out = int(rng.random() < (density if burst else 0.003))
+        strobe = int(rng.random() < 0.02)
+        phase_add = int(rng.integers(-(1 << 20), 1 << 20)) if strobe else 0
+        rows.append((int(rng.random() < 0.5), dz_out, sign, rst_n, strobe, int(rng.random() < 0.01), phase_add))
+    return rows
+
+
+def model_outputs(settings, rows):
+    logic, out = loop.Logic(settings), []
+    for early, dz_out, dz_sign, rst_n, strobe, clear_error, phase_add in rows:
+        if not rst_n:
+            logic = loop.Logic(settings)
+        else:
+            logic.step(bool(early), bool(dz_out), bool(dz_sign), phase_add=phase_add if strobe else 0,
+                       clear_error=bool(clear_error))
+        out.append(tuple(int(getattr(logic, f)) for f in FIELDS))
+    return out
+
+
+@pytest.fixture(scope="module")
+def player(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("compare")
+    build = subprocess.run(["verilator", "--binary", "--build-jobs", "2", "--timing", "--timescale", "1ns/1ps", "-Wno-lint", "-Wno-style",
+                            "--top-module", "tb_compare", "--Mdir", str(folder / "obj"), "-o", "tb_compare",
+                            *RTL, str(ROOT / "tests/rtl/tb_compare.sv")],
+                           cwd=folder, capture_output=True, text=True, timeout=900)
+    assert build.returncode == 0, build.stdout + build.stderr
+    return folder / "obj" / "tb_compare"
+
+
+def rtl_outputs(player, folder, settings, rows):
+    folder.mkdir()
+    (folder / "settings.hex").write_text("".join(f"{getattr(settings, n):x}\n" for n in SETTING_NAMES) + f"{len(rows):x}\n")
+    words = [(phase_add & 0x1FFFFF) << 6 | clear_error << 5 | strobe << 4 | rst_n << 3 | sign << 2 | dz << 1 | early
+             for early, dz, sign, rst_n, strobe, clear_error, phase_add in rows]
+    (folder / "stimulus.hex").write_text("".join(f"{w:07x}\n" for w in words))
+    result = subprocess.run([str(player)], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f"done {len(rows)}" in result.stdout, result.stdout[-2000:]
+    out = [tuple(int(v) for v in line.split()[2:]) for line in result.stdout.splitlines() if line.startswith("out ")]
+    assert len(out) == len(rows)
+    return out
+
+
+@pytest.mark.parametrize("index", range(SETS))
+def test_model_matches_rtl(player, tmp_path, index):
+    rng = np.random.default_rng(SEED + index)
+    settings = random_settings(rng, index)
+    rows = random_stimulus(rng, CYCLES)
+    model, rtl = model_outputs(settings, rows), rtl_outputs(player, tmp_path / "run", settings, rows)
+    for k, (m, r) in enumerate(zip(model, rtl)):
+        assert m == r, (f"cycle {k}: " + ", ".join(f"{f} model {a} rtl {b}" for f, a, b in zip(FIELDS, m, r) if a != b)
+                        + f"; settings {settings}")
+    # the stimulus reached what it is for: lock, loss of lock, aid actions (and, where enabled, a rail)
+    columns = dict(zip(FIELDS, zip(*rtl)))
+    assert any(columns["locked"]) and any(columns["lol"]) and any(columns["error"])
+    if settings.fa_enable:
+        assert sum(columns["fa_active"]) >= 10
+    if index < 2:   # presets at 0 and 511: the aid asked toward the rail and held
+        toward = [k for k in range(1, len(rows)) if rows[k][3] and rows[k][1] and rtl[k - 1][0] == settings.preset_coarse
+                  and rows[k][2] == (settings.preset_coarse == 511)]
+        assert toward and not any(rtl[k][7] for k in toward)
