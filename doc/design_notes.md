@@ -13,9 +13,10 @@ transistor run.
 
 | symptom | cause | fix |
 |---|---|---|
-| With the aid stepping coarse by ±1 and jumping λ1·T = τ/2 each cycle outside the window, a 1.5·τ_dz phase step limit-cycled at ±450–1200 ps for 200 cycles (coarse steps 0.4–1 % of f, τ_dz 350 ps). | The aid's jump shows two feedback edges after the decision (pipeline), so the aid acts again on the same error and overshoots; the coarse integral adds a frequency error each cycle. | The aid waits two cycles after each action (`fa_holdoff = 2`). With that, every case of a sweep over coarse steps 0.2–1 %, τ_dz 250–600 ps, K_T ×0.6–1.6 and start errors −3τ…+2.5τ settled and locked within 125 cycles. |
+| With the aid stepping coarse by ±1 and jumping λ1·T = τ/2 each cycle outside the window, a 1.5·τ_dz phase step limit-cycled at ±450–1200 ps for 200 cycles (coarse steps 0.4–1 % of f, τ_dz 350 ps). | The aid's jump shows two feedback edges after the decision (pipeline), so the aid acts again on the same error and overshoots; the coarse integral adds a frequency error each cycle. | The aid waits two cycles after each action (`fa_holdoff = 2`). The sweep, committed as `make model-sweep` (model/gain_sweep.py; result in [the logic note](notes/rtl.md)), does not bear out the earlier record that every case passed: of 900 cases (coarse steps 0.2–1 %, τ_dz 250–600 ps, K_T ×0.6–1.6, start errors −3τ…+2.5τ, 812.5 MHz) 894 locked and held within 125 cycles with λ1·T = τ_dz, 872 with τ_dz/2. |
 | A 0.5·τ_dz step inside the window took over 400 cycles to settle after a gear shift to tracking gains at 16 quiet cycles. | Tracking gains slew 0.6 ps a cycle. | Acquisition gains hold until the lock flag (64 quiet cycles), tracking gains after. |
 | Settings that suited one coarse step failed at another. | β, α were set in LSBs, so their effect scaled with K_T. | The loop bench sets them in time at the feedback edge from the measured K_T: β·N·K_T = 20 ps, α = β/16; λ1·T = τ_dz. |
+| The aid hunted ±1 coarse code with a 12-cycle period for over 200 cycles at coarse step 1 % and τ_dz 250 ps (6 of 900 sweep cases fail at λ1·T = τ_dz, 28 at τ_dz/2). | One wrong code moves the phase step·T_R = 200 ps a reference cycle against a ±250 ps window, and the aid sees its action two edges late and acts at most every third cycle: a larger jump (τ_dz rather than the plan's ≤ τ_dz/2) pulls the phase back further per action, which is why λ1·T = τ_dz stands (the plan's R = step·T_R/J < 2 leaves out the latency and the hold-off). | Open: the failures stop where step·T_R ≤ ⅔·τ_dz (sweep at 0.8–1 % and 250–320 ps: 0 fails at ratio ≤ 0.67, 1 of 45 at 0.71, 6 of 45 at 0.80), i.e. coarse step ≤ 0.8 % where τ_dz = 250 ps; for the DCO and detector designs to hold. |
 
 ## Closed-loop bench
 

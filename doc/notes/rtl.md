@@ -70,7 +70,11 @@ crossing: 0.55 ns. A deck elsewhere gives the library's absolute path.
 
 ## Tests
 
-`python3 -m pytest -q tests/test_rtl.py` (≈ 40 s from a clean build): seven Icarus benches (tests/rtl/tb_*.sv:
+`python3 -m pytest -q tests/test_rtl.py tests/test_model_rtl.py tests/test_reset_bench.py tests/test_gain_sweep.py`.
+tests/test_model_rtl.py runs `model/loop.py`'s `Logic` against sulvo_logic under Verilator (tests/rtl/tb_compare.sv)
+on 8 fixed-seed random settings sets of 5000 cycles each (40 000 cycles), comparing every output on every cycle:
+detector bursts that lock and lose lock, written phase steps every ~50 cycles, resets, presets at both coarse
+rails. test_rtl.py (≈ 40 s from a clean build) runs seven Icarus benches (tests/rtl/tb_*.sv:
 dsm, dtc_map, bb_filter, fa_filter, lock_detect, reset, logic), tb_logic again under Verilator, Verilator lint,
 the d_cosim smoke deck against a Python rendering of the rules above and against `model/loop.py`'s `Logic`,
 and the missing-preset abort. tb_reset checks the preset values and counts the output bits it examines ($bits).
@@ -106,6 +110,26 @@ a written phase step then needs two cycles' notice), or keeping the residue in t
 by adding products registered from the settings; an LMS step of a power of two on the gain is a shift of acc).
 Neither is built.
 
+## Model sweep of the aid and bang-bang settings (`make model-sweep`)
+
+model/gain_sweep.py runs the sampled model (model/loop.py, bit-true to the RTL) at 812.5 MHz with the loop bench's
+setting rules (β·N·K_T = 20 ps, α = β/16, tracking gains a quarter, presets at the target codes, a linear DCO
+whose coarse step is half the fine range as designed, K_T scaled from that) over coarse steps 0.2, 0.4, 0.6, 0.8,
+1 % of f, τ_dz 250, 350, 450, 600 ps, K_T ×0.6, 0.8, 1, 1.3, 1.6 and start errors −3, −2.5, −2, −1.5, −1, +1,
++1.5, +2, +2.5 τ_dz: 900 cases for each aid jump. A case passes when `locked` is set by cycle 125 and never
+drops after. Run of the committed sweep (model):
+
+| aid jump λ1·T | passed | lock cycle | settled (last exit from the window) | aid actions |
+|---|---|---|---|---|
+| τ_dz (loop bench) | 894 of 900 | 63–111 | 0–93 | ≤ 42 |
+| τ_dz/2 (plan) | 872 of 900 | 63–116 | 0–124 | ≤ 42 |
+| 1.25, 1.5, 2 τ_dz (`--jump`) | 897 of 900 each | 63–117 | 0–54 | ≤ 42 |
+
+The six failures at λ1·T = τ_dz are all at coarse step 1 %, τ_dz 250 ps: start +2.5 τ at every K_T up to ×1
+(the aid hunts ±1 code, 12-cycle period, still at cycle 240) and −3 τ at K_T ×0.6–1 (settled at cycle 62–93, lock
+after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every case where step·T_R ≤ ⅔·τ_dz.
+`make model-sweep` exits 1 while a case at λ1·T = τ_dz fails, as it does now.
+
 ## Failures met
 
 | symptom | cause | fix |
@@ -117,6 +141,9 @@ Neither is built.
 | tb_dtc_map: df 0 where 127 was due (fine ratio 127.97, remainder ≈ 1). | The rounding add wrapped in the product's width. | Round in one bit more than the product. |
 | tb_dsm: p 31 where 15 was due (carry −1). | The carry was taken as a part-select of the signed sum, which is unsigned, so the cast zero-extended it. | `$signed()` on the part-select. |
 | dz_out → dc/df took 16.5 ns at tt against 10 ns. | The aid's jump entered the accumulator add ahead of both multiplies. | Sums and maps formed for −λ, 0, +λ; the detector only selects (same for early and the gear in bb_filter). |
+| The aid flag (fa_active) rose at coarse 0 or 511 with no code change; the loss-of-lock count missed 8 misses split over two aligned 32-cycle blocks (up to 14 passed). | The aid's action ignored the clamp; the count was reset on a free-running 5-bit counter. | The aid does not act toward the rail (no jump either); a 31-cycle history with its count gives 8 in any 32 (tb_lock_detect, from seven offsets). |
+| The hold-off counter was `2'(HOLDOFF)`: a HOLDOFF above 3 wrapped. | A fixed 2-bit width. | Width from the parameter ($clog2). |
+| model/loop.py gave p = fcw's integer in reset where the RTL gave max(8, it). | The model's preset skipped the divider's clamp. | Clamped; found by the random model-vs-RTL comparison (tests/test_model_rtl.py). |
 | RTL and model/loop.py disagreed on the aid's cycles, on jumps over one period and in df's last bits. | The model has the two-cycle aid hold-off from the loop study (doc/design_notes.md) and the map at full precision; the RTL had no hold-off, saturated the jump and truncated acc to 16 bits. | RTL changed to match; a test now runs the model's `Logic` on the smoke stimulus against d_cosim. |
 
 ## Rules for the parts not built yet
