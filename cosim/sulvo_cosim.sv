@@ -86,14 +86,17 @@ module sulvo_cosim (
       .clk, .rst_n, .early, .dz_out, .dz_sign, .fcw, .preset_coarse, .preset_fine, .preset_acc,
       .gain_taps, .fine_per_tap, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles,
       .lambda, .fa_enable, .phase_add(kick_value), .phase_add_strobe(kick), .clear_error(1'b0),
-      .coarse, .fine, .p, .dc, .df, .locked, .lol, .fa_active, .error());   // error: not used by the loop run
+      // preset start, no LMS, no reacquisition: the transistor run is tracking from preset codes
+      .preset_start(1'b1), .lms_enable(1'b0), .relock_enable(1'b0), .search_wait(8'd32), .mu_g(4'd0), .mu_r(4'd0),
+      .coarse, .fine, .p, .dc, .df, .locked, .lol, .fa_active,
+      .restart(), .error(), .cal_error(), .state(), .gain_now(), .ratio_now());   // not used by the loop run
 
   // While reset is low the DCO, divider and DTC see the presets, before any clock edge.
   logic [4:0] preset_p, preset_dc;
   logic [6:0] preset_df;
   assign preset_p = (fcw[24:20] < 5'd8) ? 5'd8 : fcw[24:20];
   dtc_map u_preset_map (
-      .acc(preset_acc), .gain_taps, .fine_per_tap, .dc(preset_dc), .df(preset_df));
+      .acc(preset_acc), .gain_taps, .fine_per_tap, .dc(preset_dc), .df(preset_df), .rem_half());
 
   assign dout    = rst_n ? {fa_active, lol, locked, df, dc, p, fine}
                          : {3'b000, preset_df, preset_dc, preset_p, preset_fine};

@@ -8,8 +8,11 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from model.logic_blocks import TRACK, BandSearch, Lms, Sequencer
+
 FRAC = 1 << 20  # modulator fraction and phase jumps, in 2^-20 DCO periods
 FA_HOLDOFF = 2  # cycles the aid waits after acting: its jump reaches the feedback two edges later
+SEARCH_FINE = 64  # fine code during the band search: 25 % of the range
 
 
 @dataclass
@@ -45,6 +48,12 @@ class Settings:
     fa_enable: int = 1
     kick_cycle: int = -1          # logic cycle of a phase step written to the modulator
     kick_value: int = 0
+    preset_start: int = 1         # 1: reset enters tracking with the presets (the transistor run)
+    lms_enable: int = 0
+    relock_enable: int = 0        # loss of lock in tracking returns to acquisition
+    search_wait: int = 32         # band search: cycles from a restart to the sign's reading
+    mu_g: int = 0                 # LMS steps, 2^mu LSB
+    mu_r: int = 0
 
 
 def clamp(x, lo, hi):
@@ -63,8 +72,10 @@ class Logic:
     p: int = 16
     dc: int = 0
     df: int = 0
+    rem_half: int = 0
     quiet_run: int = 0
-    locked: int = 0
+    locked: int = 0    # the user's flag: lock_locked while tracking
+    lock_locked: int = 0
     lol: int = 0
     error: int = 0
     misses: list = field(default_factory=list)  # dz_out of the last 31 cycles, newest last
@@ -73,67 +84,133 @@ class Logic:
     quiet_gear: int = 0
     tracking: int = 0
     cycle: int = 0
+    seq: Sequencer = field(default_factory=Sequencer)
+    search: BandSearch = field(default_factory=BandSearch)
+    lms: Lms = field(default_factory=Lms)
 
     def __post_init__(self):
-        self.coarse, self.integ, self.acc = self.s.preset_coarse, self.s.preset_fine << 8, self.s.preset_acc
-        self.fine = self.s.preset_fine
-        self.p = clamp(self.s.fcw >> 20, 8, 31)
-        self.dc, self.df = dtc_map(self.acc, self.s)
+        s = self.s
+        self.coarse, self.integ, self.acc = s.preset_coarse, s.preset_fine << 8, s.preset_acc
+        self.fine = s.preset_fine
+        self.p = clamp(s.fcw >> 20, 8, 31)
+        self.seq.reset(s.preset_start)
+        self.lms.reset(s)
+        self.dc, self.df, self.rem_half = dtc_code(self.acc, s.gain_taps, s.fine_per_tap)
+
+    # outputs of the RTL's top that are not registers of their own
+    @property
+    def state(self):
+        return self.seq.state
+
+    @property
+    def restart(self):
+        return int(self.search.restart())
+
+    @property
+    def cal_error(self):
+        return self.lms.cal_error
+
+    @property
+    def gain_now(self):
+        return self.lms.gain
+
+    @property
+    def ratio_now(self):
+        return self.lms.ratio
+
+    def reset_edge(self):
+        """The state after one clock edge in reset from this state: presets everywhere, but the DTC code and the
+        modulus are mapped with the gains and the word that were in use (the reset is meant to cover two edges)."""
+        after = Logic(self.s)
+        after.dc, after.df, after.rem_half = dtc_code(self.s.preset_acc, self.lms.gain, self.lms.ratio)
+        after.p = clamp(self.lms.fcw_active >> 20, 8, 31)
+        return after
 
     def step(self, early, dz_out, dz_sign, phase_add=None, clear_error=False):
         """One logic edge. phase_add: a step written to the modulator this cycle (2^-20 periods); without it the
         Settings' kick applies at kick_cycle."""
         s = self.s
         e = 1 if early else -1
+        # combinational, from the registers before the edge
+        ctl = self.seq.outputs(s, self.search.busy, self.search.done, self.lock_locked, self.lms.aid_hold())
+        trial = self.search.trial()
         room = self.coarse < 511 if dz_sign else self.coarse > 0  # no action toward the rail
-        fa = bool(s.fa_enable and dz_out and self.holdoff == 0 and room)
-        self.holdoff = FA_HOLDOFF if fa else max(self.holdoff - 1, 0)
-        tracking = self.tracking and not dz_out  # back to acquisition gains as soon as the aid acts
-        alpha, beta = (s.alpha_trk, s.beta_trk) if tracking else (s.alpha_acq, s.beta_acq)
-        self.integ = clamp(self.integ + alpha * e, 0, 0xFFFF)
-        self.fine = clamp(((self.integ + 128) >> 8) + beta * e, 0, 255)
-        if dz_out:
-            self.quiet_gear, self.tracking = 0, 0
+        fa = bool(ctl["aid_on"] and dz_out and self.holdoff == 0 and room)
+        loss = bool((self.lock_locked and dz_out and sum(self.misses) >= 7) or self.lms.cal_error)
+        gain, ratio, fcw = self.lms.gain, self.lms.ratio, self.lms.fcw_active
+        lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.acc >> 19, self.rem_half)
+        search_done = self.search.done
+
+        # frequency aid
+        if ctl["searching"]:
+            self.coarse, self.holdoff, fa_step = trial, 0, False
         else:
-            self.quiet_gear = min(self.quiet_gear + 1, 255)
-            self.tracking = int(self.quiet_gear >= s.gear_cycles)
+            self.holdoff = FA_HOLDOFF if fa else max(self.holdoff - 1, 0)
+            fa_step = fa
+        # bang-bang filter
+        if ctl["searching"]:
+            self.integ, self.fine, self.quiet_gear, self.tracking = SEARCH_FINE << 8, SEARCH_FINE, 0, 0
+        elif ctl["loop_on"]:
+            tracking = self.tracking and not dz_out  # back to acquisition gains as soon as the aid acts
+            alpha, beta = (s.alpha_trk, s.beta_trk) if tracking else (s.alpha_acq, s.beta_acq)
+            self.integ = clamp(self.integ + alpha * e, 0, 0xFFFF)
+            self.fine = clamp(((self.integ + 128) >> 8) + beta * e, 0, 255)
+            if dz_out:
+                self.quiet_gear, self.tracking = 0, 0
+            else:
+                self.quiet_gear = min(self.quiet_gear + 1, 255)
+                self.tracking = int(self.quiet_gear >= s.gear_cycles)
+        # modulator and DTC code
         jump = 0
-        if fa:
+        if fa_step:
             self.coarse = clamp(self.coarse + (1 if dz_sign else -1), 0, 511)
             jump += s.lam if dz_sign else -s.lam
         if phase_add is not None:
             jump += phase_add
         elif self.cycle == s.kick_cycle:
             jump += s.kick_value
-        total = self.acc + (s.fcw & (FRAC - 1)) + jump
-        carry, self.acc = total // FRAC, total % FRAC  # floor: carry may be -1..2
-        self.p = clamp((s.fcw >> 20) + carry, 8, 31)
-        self.dc, self.df = dtc_map(self.acc, s)
-        self.fa_active = int(fa)
-        self.lock_step(dz_out, fa, cal_error=False, clear_error=clear_error)
+        frac = (fcw & (FRAC - 1)) if ctl["frac_on"] else 0
+        total = self.acc + frac + jump
+        carry, self.acc = total // FRAC, total % FRAC  # floor: carry may be -2..3
+        self.p = clamp((fcw >> 20) + carry, 8, 31)
+        self.dc, self.df, self.rem_half = dtc_code(self.acc, gain, ratio)
+        self.fa_active = int(fa_step)
+        # control blocks
+        self.lms.update(s, *lms_inputs)
+        self.search.update(ctl["search_start"], bool(dz_sign), s.search_wait)
+        self.seq.update(s, search_done, self.lock_locked, loss)
+        self.lock_step(dz_out, fa, loss, clear_error, ctl["lock_restart"])
+        self.locked = int(self.lock_locked and self.seq.state == TRACK)
         self.cycle += 1
 
-    def lock_step(self, dz_out, fa, cal_error, clear_error):
+    def lock_step(self, dz_out, fa, loss, clear_error, restart=False):
         """lock_detect: lock on 64 quiet cycles; loss on 8 dz_out in any 32 cycles while locked, or cal_error."""
+        if loss:
+            self.lol, self.error = 1, 1
+        elif clear_error:
+            self.error = 0
+        if restart:
+            self.quiet_run, self.misses, self.lock_locked = 0, [], 0
+            return
         self.quiet_run = 0 if (dz_out or fa) else min(self.quiet_run + 1, 64)
-        loss = (self.locked and dz_out and sum(self.misses) >= 7) or cal_error
         self.misses = (self.misses + [int(dz_out)])[-31:]
         if loss:
-            self.locked, self.lol, self.error = 0, 1, 1
+            self.lock_locked = 0
         elif self.quiet_run == 64:
-            self.locked, self.lol = 1, 0
-        if clear_error and not loss:
-            self.error = 0
+            self.lock_locked, self.lol = 1, 0
+
+
+def dtc_code(acc, gain_taps, fine_per_tap):
+    """dtc_map: (dc, df, rem_half) for a residue and the gains in use."""
+    taps = acc * gain_taps                       # 20 + 11 fraction bits
+    rem = taps & ((1 << 31) - 1)
+    df = (rem * fine_per_tap + (1 << 35)) >> 36  # rem 31 bits, fine_per_tap 5 fraction bits
+    return taps >> 31, min(df, 127), rem >> 30
 
 
 def dtc_map(acc, s):
-    taps = acc * s.gain_taps                     # 20 + 11 fraction bits
-    dc = taps >> 31
-    rem = taps & ((1 << 31) - 1)
-    if dc > 31:
-        return 31, 127
-    df = (rem * s.fine_per_tap + (1 << 35)) >> 36  # rem 31 bits, fine_per_tap 5 fraction bits
-    return dc, clamp(df, 0, 127)
+    """DTC code (dc, df) of a residue at the preset gains."""
+    return dtc_code(acc, s.gain_taps, s.fine_per_tap)[:2]
 
 
 @dataclass

@@ -3,6 +3,8 @@ module bb_filter (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,           // 0: hold the codes
+    input  logic        load,          // band search: fine = load_fine, integral to match
+    input  logic [7:0]  load_fine,
     input  logic        early,         // feedback before reference: DCO fast, raise fine
     input  logic        dz_out,        // phase error outside the dead zone
     input  logic [11:0] alpha_acq,     // integral gain, 2^-8 LSB
@@ -52,6 +54,11 @@ module bb_filter (
     if (!rst_n) begin
       integ       <= {preset_fine, 8'h00};
       fine        <= preset_fine;
+      quiet_count <= 8'd0;
+      track_q     <= 1'b0;
+    end else if (load) begin
+      integ       <= {load_fine, 8'h00};
+      fine        <= load_fine;
       quiet_count <= 8'd0;
       track_q     <= 1'b0;
     end else if (run) begin

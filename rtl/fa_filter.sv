@@ -11,6 +11,8 @@ module fa_filter #(
     input  logic               dz_out,
     input  logic               dz_sign,        // 1: feedback early (DCO fast)
     input  logic [8:0]         preset_coarse,
+    input  logic               load,           // band search: coarse = load_coarse
+    input  logic [8:0]         load_coarse,
     output logic [8:0]         coarse,
     output logic               fa_active,      // registered with coarse: the aid stepped it
     output logic               step,           // this cycle's aid action (combinational)
@@ -30,6 +32,10 @@ module fa_filter #(
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       coarse    <= preset_coarse;
+      fa_active <= 1'b0;
+      holdoff   <= '0;
+    end else if (load) begin
+      coarse    <= load_coarse;
       fa_active <= 1'b0;
       holdoff   <= '0;
     end else begin

@@ -8,7 +8,9 @@ module lock_detect (
     input  logic aid_step,
     input  logic cal_error,      // an LMS gain at its clamp: the DTC can't cancel the residue
     input  logic clear_error,
+    input  logic restart,        // sequencer: lock judged afresh (lol and error kept)
     output logic locked,
+    output logic loss,           // loss of lock this cycle
     output logic lol,            // set on loss of lock, held until the next lock
     output logic error
 );
@@ -17,7 +19,6 @@ module lock_detect (
   logic [30:0] history;          // dz_out of the last 31 cycles, newest in bit 0
   logic [5:0]  miss_count;       // ones in history
   logic        quiet;
-  logic        loss;
 
   assign quiet      = ~dz_out & ~aid_step;
   assign quiet_next = !quiet ? 7'd0 : (quiet_count == 7'd64) ? 7'd64 : quiet_count + 7'd1;
@@ -32,6 +33,14 @@ module lock_detect (
       locked      <= 1'b0;
       lol         <= 1'b0;
       error       <= 1'b0;
+    end else if (restart) begin
+      quiet_count <= 7'd0;
+      history     <= '0;
+      miss_count  <= 6'd0;
+      locked      <= 1'b0;
+      if (loss) lol <= 1'b1;
+      if (loss) error <= 1'b1;
+      else if (clear_error) error <= 1'b0;
     end else begin
       quiet_count <= quiet_next;
       history     <= {history[29:0], dz_out};

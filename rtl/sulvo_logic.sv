@@ -4,7 +4,7 @@
 // output edge and the DTC loads dc/df on the next falling edge of ckfb, so both act on feedback edge k+2.
 module sulvo_logic (
     input  logic               clk,
-    input  logic               rst_n,
+    input  logic               rst_n,            // synchronous, over two edges at least (reset_sync)
     input  logic               early,
     input  logic               dz_out,
     input  logic               dz_sign,
@@ -12,8 +12,8 @@ module sulvo_logic (
     input  logic [8:0]         preset_coarse,
     input  logic [7:0]         preset_fine,
     input  logic [19:0]        preset_acc,
-    input  logic [15:0]        gain_taps,
-    input  logic [11:0]        fine_per_tap,
+    input  logic [15:0]        gain_taps,        // preset DTC gain, u5.11 taps per DCO period
+    input  logic [11:0]        fine_per_tap,     // preset fine LSBs per tap, u7.5
     input  logic [11:0]        alpha_acq,
     input  logic [4:0]         beta_acq,
     input  logic [11:0]        alpha_trk,
@@ -21,55 +21,87 @@ module sulvo_logic (
     input  logic [7:0]         gear_cycles,
     input  logic [19:0]        lambda,
     input  logic               fa_enable,
+    input  logic               preset_start,     // 1: reset enters tracking with the presets
+    input  logic               lms_enable,
+    input  logic               relock_enable,    // loss of lock in tracking returns to acquisition
+    input  logic [7:0]         search_wait,      // band search: cycles from restart to the sign's reading
+    input  logic [3:0]         mu_g,             // LMS steps: 2^mu LSB
+    input  logic [3:0]         mu_r,
     input  logic signed [20:0] phase_add,
     input  logic               phase_add_strobe,
-    input  logic               clear_error,    // clears the sticky error flag
+    input  logic               clear_error,      // clears the sticky error flag
     output logic [8:0]         coarse,
     output logic [7:0]         fine,
     output logic [4:0]         p,
     output logic [4:0]         dc,
     output logic [6:0]         df,
+    output logic               restart,          // band search: restart MMD and PFD on the reference
     output logic               locked,
     output logic               lol,
     output logic               fa_active,
-    output logic               error           // sticky: a loss of lock since reset or the last clear
+    output logic               error,            // sticky: a loss of lock since reset or the last clear
+    output logic               cal_error,
+    output logic [2:0]         state,
+    output logic [15:0]        gain_now,         // LMS gains in use
+    output logic [11:0]        ratio_now
 );
-  logic [1:0]         state;
-  logic               frac_on, aid_on, loop_on;
-  logic               aid_step;
-  logic               tracking;
-  logic               aid_sign;
+  localparam logic [7:0] SEARCH_FINE = 8'd64;    // 25 % of the fine range (a coarse step is half of it)
+
+  logic               frac_on, aid_on, loop_on, lms_on, searching, search_start, lock_restart, tracking;
+  logic               search_busy, search_done;
+  logic [8:0]         search_trial, search_result;
+  logic               aid_step, aid_sign, aid_hold, rescaling;
+  logic               lock_raw, loss, bb_tracking;
+  logic [24:0]        fcw_active;
   logic [19:0]        acc, acc_down, acc_hold, acc_up;
   logic [4:0]         dc_down, dc_hold, dc_up;
   logic [6:0]         df_down, df_hold, df_up;
+  logic               half_down, half_hold, half_up, rem_half;
 
   sequencer u_sequencer (
-      .clk, .rst_n, .fa_enable, .state, .frac_on, .aid_on, .loop_on);
+      .clk, .rst_n, .preset_start, .fa_enable, .lms_enable, .relock_enable, .search_busy, .search_done,
+      .locked(lock_raw), .loss, .aid_hold, .state, .search_start, .searching, .frac_on, .aid_on, .loop_on,
+      .lms_on, .lock_restart, .tracking);
+
+  band_search u_band_search (
+      .clk, .rst_n, .start(search_start), .dz_sign, .wait_cycles(search_wait), .trial(search_trial),
+      .restart, .busy(search_busy), .done(search_done), .result(search_result));
 
   fa_filter u_fa_filter (
-      .clk, .rst_n, .aid_on, .dz_out, .dz_sign, .preset_coarse,
+      .clk, .rst_n, .aid_on, .dz_out, .dz_sign, .preset_coarse, .load(searching), .load_coarse(search_trial),
       .coarse, .fa_active, .step(aid_step), .sign(aid_sign));
 
   bb_filter u_bb_filter (
-      .clk, .rst_n, .run(loop_on), .early, .dz_out, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk,
-      .gear_cycles, .preset_fine, .fine, .tracking);
+      .clk, .rst_n, .run(loop_on), .load(searching), .load_fine(SEARCH_FINE), .early, .dz_out,
+      .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .preset_fine, .fine, .tracking(bb_tracking));
+
+  lms u_lms (
+      .clk, .rst_n, .run(lms_on), .early, .dz_out, .aid_step, .q_half(acc[19]), .rem_half, .fcw,
+      .preset_gain(gain_taps), .preset_ratio(fine_per_tap), .mu_g, .mu_r, .fcw_active,
+      .gain_taps(gain_now), .fine_per_tap(ratio_now), .rescaling, .aid_hold, .cal_error);
 
   // Aid jump and written phase step share the accumulator; the aid's is selected last.
   dsm u_dsm (
-      .clk, .rst_n, .fcw, .frac_on, .jump_base(phase_add_strobe ? phase_add : 21'sd0), .lambda,
+      .clk, .rst_n, .fcw(fcw_active), .frac_on, .jump_base(phase_add_strobe ? phase_add : 21'sd0), .lambda,
       .jump_up(aid_step & aid_sign), .jump_down(aid_step & ~aid_sign), .preset_acc,
       .p, .acc, .acc_down, .acc_hold, .acc_up);
 
-  dtc_map u_map_down (.acc(acc_down), .gain_taps, .fine_per_tap, .dc(dc_down), .df(df_down));
-  dtc_map u_map_hold (.acc(acc_hold), .gain_taps, .fine_per_tap, .dc(dc_hold), .df(df_hold));
-  dtc_map u_map_up   (.acc(acc_up),   .gain_taps, .fine_per_tap, .dc(dc_up),   .df(df_up));
+  dtc_map u_map_down (.acc(acc_down), .gain_taps(gain_now), .fine_per_tap(ratio_now), .dc(dc_down), .df(df_down),
+                      .rem_half(half_down));
+  dtc_map u_map_hold (.acc(acc_hold), .gain_taps(gain_now), .fine_per_tap(ratio_now), .dc(dc_hold), .df(df_hold),
+                      .rem_half(half_hold));
+  dtc_map u_map_up   (.acc(acc_up),   .gain_taps(gain_now), .fine_per_tap(ratio_now), .dc(dc_up),   .df(df_up),
+                      .rem_half(half_up));
 
   always_ff @(posedge clk) begin   // the candidates are the preset during reset
-    if (aid_step && aid_sign)      {dc, df} <= {dc_up, df_up};
-    else if (aid_step)             {dc, df} <= {dc_down, df_down};
-    else                           {dc, df} <= {dc_hold, df_hold};
+    if (aid_step && aid_sign)      {dc, df, rem_half} <= {dc_up, df_up, half_up};
+    else if (aid_step)             {dc, df, rem_half} <= {dc_down, df_down, half_down};
+    else                           {dc, df, rem_half} <= {dc_hold, df_hold, half_hold};
   end
 
   lock_detect u_lock_detect (
-      .clk, .rst_n, .dz_out, .aid_step, .cal_error(1'b0), .clear_error, .locked, .lol, .error);
+      .clk, .rst_n, .dz_out, .aid_step, .cal_error, .clear_error, .restart(lock_restart), .locked(lock_raw),
+      .loss, .lol, .error);
+
+  assign locked = lock_raw & tracking;
 endmodule

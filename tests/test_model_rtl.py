@@ -13,29 +13,37 @@ sys.path.insert(0, str(ROOT))
 from model import loop  # noqa: E402
 
 RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-SETS = 8
+SETS = 12
 CYCLES = 5000
 SEED = 20261219
-FIELDS = ("coarse", "fine", "p", "dc", "df", "locked", "lol", "fa_active", "error")
+FIELDS = ("coarse", "fine", "p", "dc", "df", "locked", "lol", "fa_active", "error", "restart", "cal_error", "state",
+          "gain_now", "ratio_now")
 SETTING_NAMES = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
-                 "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable"]
+                 "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "preset_start", "lms_enable",
+                 "relock_enable", "search_wait", "mu"]
 
 
 def random_settings(rng, index):
+    """Sets 0-3: preset start, no LMS (the transistor run's mode), presets at the coarse rails; 4-5: preset start
+    with LMS and reacquisition; 6-11: cold start (band search, integer-N acquisition, fraction, LMS)."""
     coarse = [0, 511, 2, 509][index] if index < 4 else int(rng.integers(0, 512))
+    cold = index >= 6
     return loop.Settings(
         fcw=int(rng.integers(6 << 20, 32 << 20)), preset_coarse=coarse, preset_fine=int(rng.integers(0, 256)),
         preset_acc=int(rng.integers(0, 1 << 20)), gain_taps=int(rng.integers(1, 1 << 16)),
         fine_per_tap=int(rng.integers(1, 1 << 12)), alpha_acq=int(rng.integers(1, 4096)),
         beta_acq=int(rng.integers(0, 32)), alpha_trk=int(rng.integers(1, 512)), beta_trk=int(rng.integers(0, 8)),
         gear_cycles=int(rng.integers(0, 256)), lam=int(rng.integers(0, 1 << 20)),
-        fa_enable=int(index != 7), kick_cycle=-1)
+        fa_enable=int(index not in (3, 11)), kick_cycle=-1, preset_start=int(not cold), lms_enable=int(index >= 4),
+        relock_enable=int(index >= 4 and index != 9), search_wait=int(rng.choice([2, 5, 32, 40])),
+        mu_g=int(rng.integers(0, 12)), mu_r=int(rng.integers(0, 8)))
 
 
-def random_stimulus(rng, cycles):
-    """Rows (early, dz_out, dz_sign, rst_n, strobe, clear_error, phase_add): quiet spells long enough to lock,
-    bursts outside the window (some sparse, near 8 in 32), the sign sticky so coarse reaches its rails."""
-    rows, burst, density, sign, reset_left = [], False, 0.5, 1, 2
+def random_stimulus(rng, cycles, fcw, hops):
+    """Rows (early, dz_out, dz_sign, rst_n, strobe, clear_error, phase_add, fcw): quiet spells long enough to lock,
+    bursts outside the window (some sparse, near 8 in 32), the sign sticky so coarse reaches its rails, written
+    phase steps, resets of two to four cycles, and (hops) new frequency words, integer ones among them."""
+    rows, burst, density, sign, reset_left, early_bias = [], False, 0.5, 1, 2, 0.5
     for _ in range(cycles):
         if burst and rng.random() < 0.03:
             burst = False
@@ -43,22 +51,28 @@ def random_stimulus(rng, cycles):
             burst, density = True, float(rng.choice([0.15, 0.25, 0.3, 0.6, 1.0]))
         if rng.random() < 0.05:
             sign ^= 1
-        if reset_left == 0 and rng.random() < 0.001:
-            reset_left = int(rng.integers(1, 4))
+        if rng.random() < 0.01:
+            early_bias = float(rng.choice([0.1, 0.5, 0.9]))   # lets an LMS gain run to its clamp
+        if reset_left == 0 and rng.random() < 0.0007:
+            reset_left = int(rng.integers(2, 5))
+        if hops and rng.random() < 0.002:
+            fcw = int(rng.integers(6 << 20, 32 << 20)) & (~0xFFFFF if rng.random() < 0.2 else ~0)
         rst_n = int(reset_left == 0)
         reset_left = max(0, reset_left - 1)
         dz_out = int(rng.random() < (density if burst else 0.003))
         strobe = int(rng.random() < 0.02)
         phase_add = int(rng.integers(-(1 << 20), 1 << 20)) if strobe else 0
-        rows.append((int(rng.random() < 0.5), dz_out, sign, rst_n, strobe, int(rng.random() < 0.01), phase_add))
+        rows.append((int(rng.random() < early_bias), dz_out, sign, rst_n, strobe, int(rng.random() < 0.01),
+                     phase_add, fcw))
     return rows
 
 
 def model_outputs(settings, rows):
-    logic, out = loop.Logic(settings), []
-    for early, dz_out, dz_sign, rst_n, strobe, clear_error, phase_add in rows:
+    logic, out = None, []
+    for early, dz_out, dz_sign, rst_n, strobe, clear_error, phase_add, fcw in rows:
+        settings.fcw = fcw
         if not rst_n:
-            logic = loop.Logic(settings)
+            logic = logic.reset_edge() if logic else loop.Logic(settings)
         else:
             logic.step(bool(early), bool(dz_out), bool(dz_sign), phase_add=phase_add if strobe else 0,
                        clear_error=bool(clear_error))
@@ -79,10 +93,11 @@ def player(tmp_path_factory):
 
 def rtl_outputs(player, folder, settings, rows):
     folder.mkdir()
-    (folder / "settings.hex").write_text("".join(f"{getattr(settings, n):x}\n" for n in SETTING_NAMES) + f"{len(rows):x}\n")
-    words = [(phase_add & 0x1FFFFF) << 6 | clear_error << 5 | strobe << 4 | rst_n << 3 | sign << 2 | dz << 1 | early
-             for early, dz, sign, rst_n, strobe, clear_error, phase_add in rows]
-    (folder / "stimulus.hex").write_text("".join(f"{w:07x}\n" for w in words))
+    values = [getattr(settings, n) for n in SETTING_NAMES[:-1]] + [settings.mu_g | settings.mu_r << 4, len(rows)]
+    (folder / "settings.hex").write_text("".join(f"{v:x}\n" for v in values))
+    words = [fcw << 27 | (phase_add & 0x1FFFFF) << 6 | clear_error << 5 | strobe << 4 | rst_n << 3 | sign << 2
+             | dz << 1 | early for early, dz, sign, rst_n, strobe, clear_error, phase_add, fcw in rows]
+    (folder / "stimulus.hex").write_text("".join(f"{w:013x}\n" for w in words))
     result = subprocess.run([str(player)], cwd=folder, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     assert f"done {len(rows)}" in result.stdout, result.stdout[-2000:]
@@ -95,17 +110,25 @@ def rtl_outputs(player, folder, settings, rows):
 def test_model_matches_rtl(player, tmp_path, index):
     rng = np.random.default_rng(SEED + index)
     settings = random_settings(rng, index)
-    rows = random_stimulus(rng, CYCLES)
-    model, rtl = model_outputs(settings, rows), rtl_outputs(player, tmp_path / "run", settings, rows)
-    for k, (m, r) in enumerate(zip(model, rtl)):
-        assert m == r, (f"cycle {k}: " + ", ".join(f"{f} model {a} rtl {b}" for f, a, b in zip(FIELDS, m, r) if a != b)
-                        + f"; settings {settings}")
-    # the stimulus reached what it is for: lock, loss of lock, aid actions (and, where enabled, a rail)
+    rows = random_stimulus(rng, CYCLES, settings.fcw, hops=index >= 4)
+    first_fcw = settings.fcw
+    model = model_outputs(settings, rows)
+    settings.fcw = first_fcw
+    rtl = rtl_outputs(player, tmp_path / "run", settings, rows)
+    for k in range(1, len(rows)):   # row 0: one edge in reset from unknown registers
+        assert model[k] == rtl[k], (f"cycle {k}: " + ", ".join(f"{f} model {a} rtl {b}" for f, a, b
+                                                               in zip(FIELDS, model[k], rtl[k]) if a != b)
+                                    + f"; settings {settings}")
+    # the stimulus reached what it is for
     columns = dict(zip(FIELDS, zip(*rtl)))
-    assert any(columns["locked"]) and any(columns["lol"]) and any(columns["error"])
+    assert any(columns["lol"]) and any(columns["error"])
     if settings.fa_enable:
         assert sum(columns["fa_active"]) >= 10
     if index < 2:   # presets at 0 and 511: the aid asked toward the rail and held
         toward = [k for k in range(1, len(rows)) if rows[k][3] and rows[k][1] and rtl[k - 1][0] == settings.preset_coarse
                   and rows[k][2] == (settings.preset_coarse == 511)]
         assert toward and not any(rtl[k][7] for k in toward)
+    if index >= 6:  # cold start: the search ran and the sequence reached tracking
+        assert sum(columns["restart"]) >= 9 and loop.TRACK in columns["state"]
+    if index >= 4:
+        assert len(set(columns["gain_now"])) > 10

@@ -37,8 +37,8 @@ def design(tmp_path, text):
 def test_logic_counts(tmp_path):
     figures = reset.run(RTL, ROOT / "rtl/sulvo_logic.sv", tmp_path)
     assert figures["unknown_outputs"] == 0
-    # coarse 9, fine 8, p 5, dc 5, df 7, locked, lol, fa_active, error
-    assert figures["outputs_checked"] == 38
+    # coarse 9, fine 8, p 5, dc 5, df 7, restart, locked, lol, fa_active, error, cal_error, state 3, gains 16 + 12
+    assert figures["outputs_checked"] == 71
 
 
 def test_unreset_register_counted(tmp_path):

@@ -1,6 +1,7 @@
 """Loop logic tests: the directed RTL benches (Icarus, one under Verilator), lint, and the d_cosim smoke deck."""
 
 import importlib
+import random
 import re
 import shutil
 import subprocess
@@ -11,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-BENCHES = ["dsm", "dtc_map", "bb_filter", "fa_filter", "lock_detect", "reset", "logic"]
+BENCHES = ["dsm", "dtc_map", "bb_filter", "fa_filter", "lock_detect", "band_search", "sequencer", "lms", "reset", "logic"]
 COSIM_DIR = ROOT / "build" / "cosim"
 
 
@@ -84,20 +85,23 @@ def dtc_code(acc, gain_taps, fine_per_tap):
     return taps >> 31, min(127, (remainder * fine_per_tap + (1 << 35)) >> 36)
 
 
-def expected_smoke():
-    """The deck's stimulus through the logic's arithmetic, one row a cycle (row 0: presets in reset)."""
-    words = [int(line, 16) for line in (ROOT / "tests/rtl/cosim_smoke.hex").read_text().split()]
+def preset_rules(words, detector_rows):
+    """The preset start's codes under the logic's arithmetic, written apart from model/loop.py: one row a cycle,
+    (coarse, fine, p, dc, df, fa_active), row 0 the presets in reset, then one row for each detector row
+    (early, dz_out, dz_sign) after reset's release."""
     (fcw, coarse, fine, acc, gain_taps, fine_per_tap, alpha_acq, beta_acq, alpha_trk, beta_trk,
-     gear_cycles, lambda_, fa_enable, _, _) = words
+     gear_cycles, lambda_, fa_enable, kick_cycle, kick_value) = words
+    kick_value -= (kick_value >> 20) << 21                           # 21-bit two's complement
     fcw_int, fcw_frac = fcw >> 20, fcw & 0xFFFFF
     integ, quiet, track, holdoff = fine << 8, 0, False, 0
     p = max(8, fcw_int)
     rows = [(coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap), 0)]
-    for cycle in range(20):
-        early, dz_out, dz_sign = stimulus(cycle)
-        step = bool(fa_enable) and dz_out and holdoff == 0
+    for cycle, (early, dz_out, dz_sign) in enumerate(detector_rows):
+        room = coarse < 511 if dz_sign else coarse > 0
+        step = bool(fa_enable) and dz_out and holdoff == 0 and room
         holdoff = 2 if step else max(0, holdoff - 1)
         jump = (lambda_ if dz_sign else -lambda_) if step else 0
+        jump += kick_value if cycle == kick_cycle else 0
         total = acc + fcw_frac + jump
         acc = total & 0xFFFFF
         p = min(31, max(8, fcw_int + (total >> 20)))
@@ -112,9 +116,15 @@ def expected_smoke():
             quiet = min(255, quiet + 1)
             track = quiet >= gear_cycles
         if step:
-            coarse = min(511, coarse + 1) if dz_sign else max(0, coarse - 1)
-        rows.append((coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap), int(step)))   # flags: fa_active only here
+            coarse = coarse + 1 if dz_sign else coarse - 1
+        rows.append((coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap), int(step)))
     return rows
+
+
+def expected_smoke():
+    """The deck's stimulus through the logic's arithmetic, one row a cycle (row 0: presets in reset)."""
+    words = [int(line, 16) for line in (ROOT / "tests/rtl/cosim_smoke.hex").read_text().split()]
+    return preset_rules(words, [stimulus(cycle) for cycle in range(20)])
 
 
 def stimulus(cycle):
@@ -168,3 +178,37 @@ def test_cosim_missing_preset(cosim_library):
     result = run_smoke(COSIM_DIR / "nopreset", preset=False)
     assert result.returncode != 0
     assert "ERROR: sulvo_cosim: preset.hex" in result.stdout + result.stderr
+
+
+def test_cosim_wrapper_long_preset_run(tmp_path):
+    """The d_cosim wrapper under Verilator over 4000 cycles of fixed-seed random detector outputs, with a written
+    phase step at cycle 16 as the loop bench writes it: its vectors carry the preset start's codes cycle by cycle."""
+    build = run(["verilator", "--binary", "--build-jobs", "2", "--timing", "--timescale", "1ns/1ps", "-Wno-lint",
+                 "-Wno-style", "--top-module", "tb_cosim_long", "--Mdir", str(tmp_path / "obj"), "-o", "tb_cosim_long",
+                 *RTL, str(ROOT / "cosim/sulvo_cosim.sv"), str(ROOT / "tests/rtl/tb_cosim_long.sv")],
+                tmp_path, timeout=900)
+    assert build.returncode == 0, build.stdout + build.stderr
+    rng = random.Random(812)
+    words = [(16 << 20) | 0x40000, 130, 140, 0, 42010, 768, 208, 13, 52, 3, 64, 0x34000, 1, 16, 0x1A000]
+    detector = []
+    for cycle in range(4000):
+        burst = (cycle // 200) % 5 == 0
+        detector.append((rng.random() < 0.5, rng.random() < (0.4 if burst else 0.01), rng.random() < 0.5))
+    (tmp_path / "preset.hex").write_text("".join(f"{w:x}\n" for w in words))
+    (tmp_path / "cycles.hex").write_text(f"{len(detector) + 2:x}\n")
+    rows = [(0, 0, 0, 0)] * 2 + [(sign, dz, early, 1) for early, dz, sign in detector]   # two edges in reset
+    (tmp_path / "stimulus.hex").write_text("".join(f"{s << 3 | d << 2 | e << 1 | r:x}\n" for s, d, e, r in rows))
+    result = run([str(tmp_path / "obj" / "tb_cosim_long")], tmp_path)
+    assert result.returncode == 0 and f"done {len(rows)}" in result.stdout, result.stdout[-2000:] + result.stderr
+    got = []
+    for line in result.stdout.splitlines():
+        if line.startswith("out "):
+            _, _, coarse, dout = line.split()
+            dout = int(dout)
+            got.append((int(coarse), dout & 0xFF, dout >> 8 & 0x1F, dout >> 13 & 0x1F, dout >> 18 & 0x7F, dout >> 27))
+    want = preset_rules(words, detector)
+    assert len(got) == len(rows)
+    assert got[1] == want[0]                                          # second edge in reset: the presets
+    for k, (g, w) in enumerate(zip(got[2:], want[1:])):
+        assert g == w, f"cycle {k}: wrapper {g}, rules {w}"
+    assert sum(row[5] for row in want) >= 20 and len({row[0] for row in want}) >= 5

@@ -1,5 +1,5 @@
 // Directed bench of bb_filter: sign of the correction, integral and proportional paths,
-// gear shift after gear_cycles quiet cycles and back on dz_out, clamps and hold.
+// gear shift after gear_cycles quiet cycles and back on dz_out, clamps and hold, the band search's load.
 `timescale 1ns/1ps
 module tb_bb_filter;
   `include "check.svh"
@@ -11,6 +11,8 @@ module tb_bb_filter;
   logic [7:0]  preset_fine = 8'd128;
   logic [7:0]  fine;
   logic        tracking;
+  logic        load = 0;
+  logic [7:0]  load_fine = 8'd64;
 
   bb_filter dut (.*);
   always #10 clk = ~clk;
@@ -62,6 +64,14 @@ module tb_bb_filter;
     restart(8'd3);
     for (int k = 0; k < 6; k++) cycle_check(0, 1, 0, $sformatf("clamp low %0d", k));
     check(dut.integ == 16'h0000, $sformatf("integ clamped at 0: %h", dut.integ));
+
+    // load (band search): fine and the integral take load_fine whatever the detector says, then run from it
+    load = 1;
+    cycle_check(1, 0, 64, "load while early");
+    cycle_check(0, 1, 64, "load while late and outside");
+    check(dut.integ == 16'h4000 && !tracking, "integral loaded, acquisition gains");
+    load = 0;
+    cycle_check(1, 0, 64 + 8 + 4, "runs from the loaded code: +alpha 8, +beta 4");
     finish_checks("tb_bb_filter");
   end
 endmodule

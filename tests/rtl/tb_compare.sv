@@ -1,13 +1,13 @@
 // Stimulus player for the model-vs-RTL comparison (tests/test_model_rtl.py): settings.hex holds the registers,
 // stimulus.hex one word a cycle; prints every output of sulvo_logic after each clock edge.
-// stimulus word: {phase_add[20:0], clear_error, phase_add_strobe, rst_n, dz_sign, dz_out, early}
+// stimulus word: {fcw[24:0], phase_add[20:0], clear_error, phase_add_strobe, rst_n, dz_sign, dz_out, early}
 `timescale 1ns/1ps
 module tb_compare;
-  localparam int SETTINGS = 14;       // 13 registers, then the cycle count
+  localparam int SETTINGS = 19;       // 18 registers, then the cycle count
   localparam int MAX_CYCLES = 20000;
 
   logic [31:0] settings [SETTINGS];
-  logic [26:0] stimulus [MAX_CYCLES];
+  logic [51:0] stimulus [MAX_CYCLES];
 
   logic clk = 0, rst_n, early, dz_out, dz_sign;
   logic [24:0] fcw;
@@ -22,11 +22,18 @@ module tb_compare;
   logic        fa_enable;
   logic signed [20:0] phase_add;
   logic        phase_add_strobe, clear_error;
+  logic        preset_start, lms_enable, relock_enable;
+  logic [7:0]  search_wait;
+  logic [3:0]  mu_g, mu_r;
   logic [8:0]  coarse;
   logic [7:0]  fine;
   logic [4:0]  p, dc;
   logic [6:0]  df;
   logic        locked, lol, fa_active, error;
+  logic        restart, cal_error;
+  logic [2:0]  state;
+  logic [15:0] gain_now;
+  logic [11:0] ratio_now;
 
   sulvo_logic dut (.*);
   always #10 clk = ~clk;
@@ -36,17 +43,20 @@ module tb_compare;
     $readmemh("settings.hex", settings);
     $readmemh("stimulus.hex", stimulus);
     {fcw, preset_coarse, preset_fine, preset_acc} = {settings[0][24:0], settings[1][8:0], settings[2][7:0],
-                                                     settings[3][19:0]};
+                                                     settings[3][19:0]};   // fcw: then from the stimulus
     {gain_taps, fine_per_tap, alpha_acq, beta_acq} = {settings[4][15:0], settings[5][11:0], settings[6][11:0],
                                                       settings[7][4:0]};
     {alpha_trk, beta_trk, gear_cycles, lambda, fa_enable} = {settings[8][11:0], settings[9][4:0],
                                                             settings[10][7:0], settings[11][19:0], settings[12][0]};
-    cycles = (settings[13] > MAX_CYCLES) ? MAX_CYCLES : int'(settings[13]);
+    {preset_start, lms_enable, relock_enable} = {settings[13][0], settings[14][0], settings[15][0]};
+    {search_wait, mu_g, mu_r} = {settings[16][7:0], settings[17][3:0], settings[17][7:4]};
+    cycles = (settings[18] > MAX_CYCLES) ? MAX_CYCLES : int'(settings[18]);
     @(negedge clk);
     for (int k = 0; k < cycles; k++) begin
-      {phase_add, clear_error, phase_add_strobe, rst_n, dz_sign, dz_out, early} = stimulus[k];
+      {fcw, phase_add, clear_error, phase_add_strobe, rst_n, dz_sign, dz_out, early} = stimulus[k];
       @(posedge clk); #1;
-      $display("out %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", k, coarse, fine, p, dc, df, locked, lol, fa_active, error);
+      $display("out %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", k, coarse, fine, p, dc, df, locked, lol,
+               fa_active, error, restart, cal_error, state, gain_now, ratio_now);
       @(negedge clk);
     end
     $display("done %0d", cycles);

@@ -8,6 +8,7 @@ module tb_dtc_map;
   logic [11:0] fine_per_tap;
   logic [4:0]  dc;
   logic [6:0]  df;
+  logic        rem_half;
 
   dtc_map dut (.*);
 

@@ -9,6 +9,8 @@ module tb_fa_filter;
   logic [8:0]  preset_coarse = 9'd100;
   logic [8:0]  coarse;
   logic        fa_active, step, sign;
+  logic        load = 0;
+  logic [8:0]  load_coarse = 9'd0;
 
   fa_filter dut (.*);
   always #10 clk = ~clk;
@@ -63,6 +65,14 @@ module tb_fa_filter;
     cycle_check(1, 1, 0,  0,  0,   "no action down at 0");
     cycle_check(1, 1, 1,  1,  1,   "up from 0 at once");
     cycle_check(1, 1, 1,  0,  1,   "held off 1 after it");
+
+    // load (band search): coarse follows load_coarse, no action, hold-off cleared
+    load = 1; load_coarse = 9'd300;
+    cycle_check(1, 1, 1,  0,  300, "loaded, no action while loading");
+    load_coarse = 9'd44;
+    cycle_check(0, 1, 0,  0,  44,  "loaded again");
+    load = 0;
+    cycle_check(1, 1, 1,  1,  45,  "acts at once after the load");
     finish_checks("tb_fa_filter");
   end
 endmodule

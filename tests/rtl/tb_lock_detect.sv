@@ -6,7 +6,8 @@ module tb_lock_detect;
   `include "check.svh"
 
   logic clk = 0, rst_n = 0, dz_out = 0, aid_step = 0, cal_error = 0, clear_error = 0;
-  logic locked, lol, error;
+  logic restart = 0;
+  logic locked, lol, error, loss;
 
   lock_detect dut (.*);
   always #10 clk = ~clk;
@@ -84,6 +85,17 @@ module tb_lock_detect;
     cal_error = 0;
     lock_up();
     check(error, "error held until cleared");
+
+    // restart: lock judged afresh, lol and error kept; loss is this cycle's event only
+    restart = 1; @(posedge clk); #1 restart = 0;
+    check(!locked && error, "restart clears the lock, keeps error");
+    @(negedge clk);
+    run_cycles(63, 0, 0);
+    check(!locked, "63 quiet cycles after a restart: not locked");
+    lock_up();
+    hits_over(7, 2, 14);
+    dz_out = 1; #1 check(loss, "loss asserted with the 8th dz_out"); @(posedge clk); #1 dz_out = 0;
+    check(!loss && lol, "loss is one cycle, lol held");
     finish_checks("tb_lock_detect");
   end
 endmodule

@@ -20,11 +20,18 @@ module tb_logic;
   logic signed [20:0] phase_add = 0;
   logic        phase_add_strobe = 0;
   logic        clear_error = 0;
+  logic        preset_start = 1, lms_enable = 0, relock_enable = 0;
+  logic [7:0]  search_wait = 8'd32;
+  logic [3:0]  mu_g = 4'd0, mu_r = 4'd0;
   logic [8:0]  coarse;
   logic [7:0]  fine;
   logic [4:0]  p, dc;
   logic [6:0]  df;
   logic        locked, lol, fa_active, error;
+  logic        restart, cal_error;
+  logic [2:0]  state;
+  logic [15:0] gain_now;
+  logic [11:0] ratio_now;
 
   sulvo_logic dut (.*);
   always #10 clk = ~clk;

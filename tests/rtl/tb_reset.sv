@@ -1,4 +1,4 @@
-// Reset bench of sulvo_logic: every output bit known and at its preset after one edge in reset,
+// Reset bench of sulvo_logic: every output bit known and at its preset after two edges in reset,
 // and still known after running. Prints the counts (the reset bench, sulvo/benches/reset.py, makes the figures).
 `timescale 1ns/1ps
 module tb_reset;
@@ -20,17 +20,25 @@ module tb_reset;
   logic signed [20:0] phase_add = 0;
   logic        phase_add_strobe = 0;
   logic        clear_error = 0;
+  logic        preset_start = 1, lms_enable = 0, relock_enable = 0;
+  logic [7:0]  search_wait = 8'd32;
+  logic [3:0]  mu_g = 4'd0, mu_r = 4'd0;
   logic [8:0]  coarse;
   logic [7:0]  fine;
   logic [4:0]  p, dc;
   logic [6:0]  df;
   logic        locked, lol, fa_active, error;
+  logic        restart, cal_error;
+  logic [2:0]  state;
+  logic [15:0] gain_now;
+  logic [11:0] ratio_now;
 
   sulvo_logic dut (.*);
   always #10 clk = ~clk;
 
-  wire [$bits({error, fa_active, lol, locked, df, dc, p, fine, coarse})-1:0] outputs =
-      {error, fa_active, lol, locked, df, dc, p, fine, coarse};
+  wire [$bits({ratio_now, gain_now, state, cal_error, restart, error, fa_active, lol, locked, df, dc, p, fine,
+               coarse})-1:0] outputs =
+      {ratio_now, gain_now, state, cal_error, restart, error, fa_active, lol, locked, df, dc, p, fine, coarse};
 
   function automatic int unknown_bits(input logic [$bits(outputs)-1:0] v);
     return $countbits(v, 1'bx, 1'bz);
@@ -40,12 +48,13 @@ module tb_reset;
 
   initial begin
     #1 check(unknown_bits(outputs) > 0, "outputs unknown before the first edge (bench sanity)");
-    @(posedge clk); #1;
-    unknown_after_reset = unknown_bits(outputs);
-    check(unknown_after_reset == 0, $sformatf("%0d output bits unknown after one edge in reset", unknown_after_reset));
+    repeat (2) @(posedge clk);   // the reset is synchronous and covers two edges (reset_sync)
+    #1 unknown_after_reset = unknown_bits(outputs);
+    check(unknown_after_reset == 0, $sformatf("%0d output bits unknown after two edges in reset", unknown_after_reset));
     check(coarse == 300 && fine == 77 && p == 16, "coarse, fine, p at preset");
     check(dc == 5 && df == 6, "dc, df from the preset residue (0.5 * 10.5 taps)");
-    check(!locked && !lol && !fa_active && !error, "flags clear");
+    check(!locked && !lol && !fa_active && !error && !cal_error && !restart, "flags clear");
+    check(state == 3'd4 && gain_now == 16'h5400 && ratio_now == 12'h300, "preset start: tracking, preset gains");
     $display("reset.unknown_outputs = %0d", unknown_after_reset);
     $display("reset.outputs_checked = %0d", $bits(outputs));
 
