@@ -119,13 +119,15 @@ class Lms:
     def update(self, s, run, early, dz_out, aid_step, q_half, rem_half):
         up_g, up_r = early == self.q_half_d, early == self.rem_half_d
         gain_before = self.gain
-        if self.update_enabled(run, aid_step):
-            g = self.gain + (1 << s.mu_g if up_g else -(1 << s.mu_g))
+        enabled = self.update_enabled(run, aid_step)
+        if enabled and s.mu_g:                     # mu = 0: that gain is not calibrated
+            g = self.gain + ((1 << (s.mu_g - 1)) if up_g else -(1 << (s.mu_g - 1)))
             if g > G_MAX or g < G_MIN:
                 self.gain, self.cal_error = (G_MAX if up_g else G_MIN), 1
             else:
                 self.gain = g
-            r = self.ratio + (1 << s.mu_r if up_r else -(1 << s.mu_r))
+        if enabled and s.mu_r:
+            r = self.ratio + ((1 << (s.mu_r - 1)) if up_r else -(1 << (s.mu_r - 1)))
             if r > R_MAX or r < R_MIN:
                 self.ratio, self.cal_error = (R_MAX if up_r else R_MIN), 1
             else:

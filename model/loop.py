@@ -13,6 +13,7 @@ from model.logic_blocks import TRACK, BandSearch, Lms, Sequencer
 FRAC = 1 << 20  # modulator fraction and phase jumps, in 2^-20 DCO periods
 FA_HOLDOFF = 2  # cycles the aid waits after acting: its jump reaches the feedback two edges later
 SEARCH_FINE = 64  # fine code during the band search: 25 % of the range
+LOCK_TIMEOUT = 2048  # cycles with the fraction on and no lock before a loss of lock is declared
 
 
 @dataclass
@@ -76,6 +77,7 @@ class Logic:
     quiet_run: int = 0
     locked: int = 0    # the user's flag: lock_locked while tracking
     lock_locked: int = 0
+    lock_wait: int = 0   # cycles with the fraction on and no lock
     lol: int = 0
     error: int = 0
     misses: list = field(default_factory=list)  # dz_out of the last 31 cycles, newest last
@@ -136,7 +138,8 @@ class Logic:
         trial = self.search.trial()
         room = self.coarse < 511 if dz_sign else self.coarse > 0  # no action toward the rail
         fa = bool(ctl["aid_on"] and dz_out and self.holdoff == 0 and room)
-        loss = bool((self.lock_locked and dz_out and sum(self.misses) >= 7) or self.lms.cal_error)
+        timeout = bool(ctl["frac_on"] and not self.lock_locked and self.lock_wait == LOCK_TIMEOUT - 1)
+        loss = bool((self.lock_locked and dz_out and sum(self.misses) >= 7) or self.lms.cal_error or timeout)
         gain, ratio, fcw = self.lms.gain, self.lms.ratio, self.lms.fcw_active
         lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.acc >> 19, self.rem_half)
         search_done = self.search.done
@@ -179,25 +182,29 @@ class Logic:
         self.lms.update(s, *lms_inputs)
         self.search.update(ctl["search_start"], bool(dz_sign), s.search_wait)
         self.seq.update(s, search_done, self.lock_locked, loss)
-        self.lock_step(dz_out, fa, loss, clear_error, ctl["lock_restart"])
+        self.lock_step(dz_out, fa, loss, clear_error, ctl["lock_restart"], ctl["frac_on"], timeout)
         self.locked = int(self.lock_locked and self.seq.state == TRACK)
         self.cycle += 1
 
-    def lock_step(self, dz_out, fa, loss, clear_error, restart=False):
-        """lock_detect: lock on 64 quiet cycles; loss on 8 dz_out in any 32 cycles while locked, or cal_error."""
+    def lock_step(self, dz_out, fa, loss, clear_error, restart=False, timing=False, timeout=False):
+        """lock_detect: lock on 64 quiet cycles; loss on 8 dz_out in any 32 cycles while locked, on cal_error, or
+        on no lock within LOCK_TIMEOUT cycles of the fraction being on."""
         if loss:
             self.lol, self.error = 1, 1
         elif clear_error:
             self.error = 0
         if restart:
-            self.quiet_run, self.misses, self.lock_locked = 0, [], 0
+            self.quiet_run, self.misses, self.lock_locked, self.lock_wait = 0, [], 0, 0
             return
+        self.lock_wait = self.lock_wait + 1 if (timing and not self.lock_locked and not timeout) else 0
         self.quiet_run = 0 if (dz_out or fa) else min(self.quiet_run + 1, 64)
         self.misses = (self.misses + [int(dz_out)])[-31:]
         if loss:
             self.lock_locked = 0
         elif self.quiet_run == 64:
-            self.lock_locked, self.lol = 1, 0
+            self.lock_locked = 1
+            if timing:              # an integer-N lock in acquisition is not the user's
+                self.lol = 0
 
 
 def dtc_code(acc, gain_taps, fine_per_tap):
@@ -223,13 +230,22 @@ class Run:
     fa_active: np.ndarray
     locked: np.ndarray
     period: np.ndarray = field(default=None)
+    state: np.ndarray = field(default=None)       # sequencer state after each cycle's update
+    gain: np.ndarray = field(default=None)        # LMS gains in use after the update
+    ratio: np.ndarray = field(default=None)
+    lol: np.ndarray = field(default=None)
+    error_flag: np.ndarray = field(default=None)
+    cal_error: np.ndarray = field(default=None)
+    compared: np.ndarray = field(default=None)    # 0 where the divider and PFD restarted (no comparison)
 
 
 def simulate(blocks, settings, cycles, start_phase=0.0, t0=0.0):
     """Run the loop for a number of reference cycles.
 
     start_phase: feedback edge 0 minus reference edge 0 (s). The DCO runs at the preset codes until the
-    first logic update. Returns a Run with one entry a reference cycle.
+    first logic update. A band-search restart releases the divider and the PFD on the next reference edge:
+    that edge has no comparison (the detectors read as inside, late) and the divider counts from it.
+    Returns a Run with one entry a reference cycle.
     """
     logic = Logic(settings)
     b = blocks
@@ -237,28 +253,37 @@ def simulate(blocks, settings, cycles, start_phase=0.0, t0=0.0):
     t_div = t0 + start_phase - b.fixed_delay - b.dtc_delay(logic.dc, logic.df)
     p_next = logic.p
     dtc_queue = [(logic.dc, logic.df)] * 2  # codes for this feedback edge and the next
-    out = {k: [] for k in ("t_ref", "t_fb", "error", "coarse", "fine", "fa", "locked", "period")}
+    extra = ("period", "state", "gain", "ratio", "lol", "error_flag", "cal_error", "compared")
+    out = {k: [] for k in ("t_ref", "t_fb", "error", "coarse", "fine", "fa", "locked") + extra}
+    restarting = False
     for k in range(cycles):
         t_ref = t0 + k * b.t_ref
         t_fb = t_div + b.fixed_delay + b.dtc_delay(*dtc_queue[0])
         err = t_fb - t_ref
-        early = err < b.bbpd_zero
-        dz_out = abs(err - b.dz_centre) > b.tau_dz
-        dz_sign = err < b.dz_centre
+        if restarting:
+            early = dz_out = dz_sign = False
+        else:
+            early = err < b.bbpd_zero
+            dz_out = abs(err - b.dz_centre) > b.tau_dz
+            dz_sign = err < b.dz_centre
         p_cycle = p_next  # loaded by the divider at its edge, before this cycle's update
         codes_before = (logic.coarse, logic.fine)
         logic.step(early, dz_out, dz_sign)
         p_next = logic.p
         # The DTC registers the new code at the next feedback edge's fall: it acts one edge later than p.
         dtc_queue = [dtc_queue[1], (logic.dc, logic.df)]
-        t_div = advance(t_div, p_cycle, b.period(*codes_before), b.period(logic.coarse, logic.fine),
-                        t_ref + b.update_delay)
+        t_div = advance(t_ref if restarting else t_div, p_cycle, b.period(*codes_before),
+                        b.period(logic.coarse, logic.fine), t_ref + b.update_delay)
         for key, val in (("t_ref", t_ref), ("t_fb", t_fb), ("error", err), ("coarse", codes_before[0]),
                          ("fine", codes_before[1]), ("fa", logic.fa_active), ("locked", logic.locked),
-                         ("period", b.period(logic.coarse, logic.fine))):
+                         ("period", b.period(logic.coarse, logic.fine)), ("state", logic.state),
+                         ("gain", logic.gain_now), ("ratio", logic.ratio_now), ("lol", logic.lol),
+                         ("error_flag", logic.error), ("cal_error", logic.cal_error),
+                         ("compared", int(not restarting))):
             out[key].append(val)
+        restarting = bool(logic.restart)
     return Run(*(np.array(out[k]) for k in ("t_ref", "t_fb", "error", "coarse", "fine", "fa", "locked")),
-               period=np.array(out["period"]))
+               **{k: np.array(out[k]) for k in extra})
 
 
 def advance(t_start, count, period_old, period_new, t_change):

@@ -1,6 +1,7 @@
 // Sign-sign LMS of the DTC gain g (taps per DCO period) and of the fine LSBs per tap r, and the frequency word
-// in use. g += 2^mu_g * e * sgn(q - 1/2), r += 2^mu_r * e * sgn(rem - 1/2), e = +1 for feedback early, where q
-// and rem (the residue and the tap remainder) belong to the code that made this feedback edge. Frozen while
+// in use. g += 2^(mu_g-1) * e * sgn(q - 1/2), r += 2^(mu_r-1) * e * sgn(rem - 1/2) (mu = 0: off), e = +1 for
+// feedback early, where q and rem (the residue and the tap remainder) belong to the code that made this
+// feedback edge. r is only identifiable where the remainders fall on both sides of 1/2. Frozen while
 // the aid acts and FREEZE cycles after, at integer N and while not run. A new word rescales g by N_old/N_new
 // (sequential divide) before it takes effect; once the aid has been idle HOP_IDLE cycles after that, the aid
 // is held so the LMS works outside the window too, until HOP_QUIET cycles inside it.
@@ -45,8 +46,8 @@ module lms #(
   assign update = run & ~rescaling & (fcw_active[19:0] != 20'd0) & ~aid_step & (freeze_count == 6'd0);
   assign up_g   = (early == q_half_d);
   assign up_r   = (early == rem_half_d);
-  assign step_g = 17'd1 << mu_g;
-  assign step_r = 13'd1 << mu_r;
+  assign step_g = 17'd1 << (mu_g - 4'd1);   // mu = 0: that gain is not calibrated
+  assign step_r = 13'd1 << (mu_r - 4'd1);
   assign g_sum  = up_g ? {1'b0, gain_taps} + step_g : {1'b0, gain_taps} - step_g;
   assign r_sum  = up_r ? {1'b0, fine_per_tap} + step_r : {1'b0, fine_per_tap} - step_r;
 
@@ -89,13 +90,15 @@ module lms #(
       rem_half_d   <= rem_half;
       freeze_count <= aid_step ? 6'(FREEZE) : (freeze_count != 6'd0) ? freeze_count - 6'd1 : 6'd0;
 
-      if (update) begin
+      if (update && mu_g != 4'd0) begin
         if (g_sum[16] || g_sum[15:0] < G_MIN) begin
           gain_taps <= up_g ? G_MAX : G_MIN;
           cal_error <= 1'b1;
         end else begin
           gain_taps <= g_sum[15:0];
         end
+      end
+      if (update && mu_r != 4'd0) begin
         if (r_sum[12] || r_sum[11:0] < R_MIN) begin
           fine_per_tap <= up_r ? R_MAX : R_MIN;
           cal_error    <= 1'b1;

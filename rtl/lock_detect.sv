@@ -1,7 +1,10 @@
 // Lock detector: lock after 64 quiet cycles (no dz_out, no aid action); loss on the 8th dz_out within
-// any 32 consecutive cycles while locked, or on cal_error at any time (no lock while it stands).
+// any 32 consecutive cycles while locked, on cal_error at any time (no lock while it stands), or on no lock
+// within TIMEOUT cycles while timing (a calibration that never settles, e.g. a DTC too short).
 // error is the user's sticky flag: set on a loss, held until reset or clear_error.
-module lock_detect (
+module lock_detect #(
+    parameter int TIMEOUT = 2048
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic dz_out,
@@ -9,9 +12,10 @@ module lock_detect (
     input  logic cal_error,      // an LMS gain at its clamp: the DTC can't cancel the residue
     input  logic clear_error,
     input  logic restart,        // sequencer: lock judged afresh (lol and error kept)
+    input  logic timing,         // sequencer: fraction on, a lock is due
     output logic locked,
     output logic loss,           // loss of lock this cycle
-    output logic lol,            // set on loss of lock, held until the next lock
+    output logic lol,            // set on loss of lock, held until the next lock while timing
     output logic error
 );
   logic [6:0]  quiet_count;      // saturates at 64
@@ -19,11 +23,14 @@ module lock_detect (
   logic [30:0] history;          // dz_out of the last 31 cycles, newest in bit 0
   logic [5:0]  miss_count;       // ones in history
   logic        quiet;
+  logic [$clog2(TIMEOUT)-1:0] wait_count;   // cycles while timing and not locked
+  logic        timeout;
 
   assign quiet      = ~dz_out & ~aid_step;
   assign quiet_next = !quiet ? 7'd0 : (quiet_count == 7'd64) ? 7'd64 : quiet_count + 7'd1;
+  assign timeout    = timing & ~locked & (wait_count == $clog2(TIMEOUT)'(TIMEOUT - 1));
   // this cycle and the 31 before: 8 outside the window in any 32
-  assign loss       = (locked & dz_out & (miss_count >= 6'd7)) | cal_error;
+  assign loss       = (locked & dz_out & (miss_count >= 6'd7)) | cal_error | timeout;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -33,7 +40,9 @@ module lock_detect (
       locked      <= 1'b0;
       lol         <= 1'b0;
       error       <= 1'b0;
+      wait_count  <= '0;
     end else if (restart) begin
+      wait_count  <= '0;
       quiet_count <= 7'd0;
       history     <= '0;
       miss_count  <= 6'd0;
@@ -42,6 +51,7 @@ module lock_detect (
       if (loss) error <= 1'b1;
       else if (clear_error) error <= 1'b0;
     end else begin
+      wait_count  <= (timing && !locked && !timeout) ? wait_count + 1'b1 : '0;
       quiet_count <= quiet_next;
       history     <= {history[29:0], dz_out};
       miss_count  <= miss_count + {5'd0, dz_out} - {5'd0, history[30]};
@@ -50,7 +60,7 @@ module lock_detect (
         lol    <= 1'b1;
       end else if (quiet_next == 7'd64) begin
         locked <= 1'b1;
-        lol    <= 1'b0;
+        if (timing) lol <= 1'b0;   // an integer-N lock in acquisition is not the user's
       end
       if (loss)             error <= 1'b1;
       else if (clear_error) error <= 1'b0;

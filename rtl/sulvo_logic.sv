@@ -100,7 +100,8 @@ module sulvo_logic (
   end
 
   lock_detect u_lock_detect (
-      .clk, .rst_n, .dz_out, .aid_step, .cal_error, .clear_error, .restart(lock_restart), .locked(lock_raw),
+      .clk, .rst_n, .dz_out, .aid_step, .cal_error, .clear_error, .restart(lock_restart), .timing(frac_on),
+      .locked(lock_raw),
       .loss, .lol, .error);
 
   assign locked = lock_raw & tracking;

@@ -36,7 +36,7 @@ def random_settings(rng, index):
         gear_cycles=int(rng.integers(0, 256)), lam=int(rng.integers(0, 1 << 20)),
         fa_enable=int(index not in (3, 11)), kick_cycle=-1, preset_start=int(not cold), lms_enable=int(index >= 4),
         relock_enable=int(index >= 4 and index != 9), search_wait=int(rng.choice([2, 5, 32, 40])),
-        mu_g=int(rng.integers(0, 12)), mu_r=int(rng.integers(0, 8)))
+        mu_g=int(rng.integers(1, 12)) if index != 10 else 0, mu_r=int(rng.integers(0, 8)))
 
 
 def random_stimulus(rng, cycles, fcw, hops):
@@ -130,5 +130,5 @@ def test_model_matches_rtl(player, tmp_path, index):
         assert toward and not any(rtl[k][7] for k in toward)
     if index >= 6:  # cold start: the search ran and the sequence reached tracking
         assert sum(columns["restart"]) >= 9 and loop.TRACK in columns["state"]
-    if index >= 4:
+    if index >= 4 and settings.mu_g:
         assert len(set(columns["gain_now"])) > 10

@@ -8,7 +8,7 @@ module tb_lms;
   logic [24:0] fcw = {5'd16, 20'h40000};                 // 16.25
   logic [15:0] preset_gain = 16'h5400;                   // 10.5 taps
   logic [11:0] preset_ratio = 12'h300;                   // 24 LSBs a tap
-  logic [3:0]  mu_g = 4'd2, mu_r = 4'd1;
+  logic [3:0]  mu_g = 4'd3, mu_r = 4'd2;                 // steps 4 and 2 LSB
   logic [24:0] fcw_active;
   logic [15:0] gain_taps;
   logic [11:0] fine_per_tap;
@@ -52,10 +52,11 @@ module tb_lms;
     // clamp: cal_error
     mu_g = 4'd15;
     cycle(1, 1, 1);
-    check(!cal_error, "one step of 2^15 below the clamp");
+    cycle(1, 1, 1);
+    check(!cal_error && gain_taps == 16'hd40c, "two steps of 2^14 below the clamp");
     cycle(1, 1, 1);
     check(gain_taps == 16'hffff && cal_error, $sformatf("clamped at the top: %h, cal_error", gain_taps));
-    rst_n = 0; mu_g = 4'd2; cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
+    rst_n = 0; mu_g = 4'd3; cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
     check(!cal_error && gain_taps == 16'h5400, "reset clears cal_error");
 
     // word change to 12.5: g rescaled by 16.25 / 12.5, the new word in use 19 cycles later, no update meanwhile
@@ -85,6 +86,12 @@ module tb_lms;
     check(fcw_active == fcw && gain_taps == 16'(27955 * 125 / 200), $sformatf("to 20.0: g %0d", gain_taps));
     for (int k = 0; k < 100; k++) cycle(1, 1, 1);
     check(gain_taps == g0 && !aid_hold, "integer N: no LMS, no hold");
+    // mu = 0: that gain stays
+    fcw = {5'd16, 20'h40000};
+    for (int k = 0; k < 19; k++) cycle(0, 0, 0);
+    mu_r = 4'd0; g0 = gain_taps; r0 = fine_per_tap;
+    for (int k = 0; k < 80; k++) cycle(k[0], k[1], k[2]);
+    check(fine_per_tap == r0 && gain_taps != g0, "mu_r = 0: r held, g calibrated");
     finish_checks("tb_lms");
   end
 endmodule

@@ -1,12 +1,12 @@
 // Directed bench of lock_detect: lock on the 64th quiet cycle, restart on a dz_out or an aid step,
 // loss on the 8th dz_out in any 32 cycles (7 do not; 8 across an aligned 32-cycle boundary do),
-// loss on cal_error, the sticky error flag and its clear.
+// loss on cal_error, the sticky error flag and its clear, restart, and the lock time-out (2048 cycles).
 `timescale 1ns/1ps
 module tb_lock_detect;
   `include "check.svh"
 
   logic clk = 0, rst_n = 0, dz_out = 0, aid_step = 0, cal_error = 0, clear_error = 0;
-  logic restart = 0;
+  logic restart = 0, timing = 1;
   logic locked, lol, error, loss;
 
   lock_detect dut (.*);
@@ -96,6 +96,26 @@ module tb_lock_detect;
     hits_over(7, 2, 14);
     dz_out = 1; #1 check(loss, "loss asserted with the 8th dz_out"); @(posedge clk); #1 dz_out = 0;
     check(!loss && lol, "loss is one cycle, lol held");
+
+    // time-out: timing and no lock for 2048 cycles is a loss; none while locked or not timing
+    clear_error = 1; @(posedge clk); #1 clear_error = 0; @(negedge clk);
+    timing = 1;
+    run_cycles(3000, 0, 0);
+    check(locked && !error, "locked: no time-out");
+    restart = 1; @(posedge clk); #1 restart = 0; @(negedge clk);
+    for (int k = 0; k < 2047; k++) begin
+      dz_out = k[4]; @(posedge clk); #1; @(negedge clk);
+    end
+    check(!error && !locked, "2047 cycles without lock: no time-out yet");
+    dz_out = 1; #1 check(loss, "time-out on the 2048th cycle");
+    @(posedge clk); #1 check(error && lol, "time-out: error and lol");
+    @(negedge clk) dz_out = 0;
+    timing = 0; clear_error = 1; @(posedge clk); #1 clear_error = 0;
+    run_cycles(30, 1, 0);
+    run_cycles(3000, 1, 0);
+    check(!error && lol, "no time-out while not timing");
+    run_cycles(64, 0, 0);
+    check(locked && lol, "a lock while not timing (integer N) leaves lol set");
     finish_checks("tb_lock_detect");
   end
 endmodule

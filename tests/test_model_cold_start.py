@@ -1,0 +1,58 @@
+"""Closed-loop cold start in the sampled model with the logic's sequence: band search, integer-N acquisition,
+fraction and LMS, lock; the LMS gain from a ±30 % preset; a DTC too short to span a period raises the error."""
+
+import dataclasses
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import gain_sweep, loop  # noqa: E402
+from model.logic_blocks import ACQUIRE, FRACTION, TRACK  # noqa: E402
+
+T0 = 1 / gain_sweep.F_TARGET
+STEP = 0.006                 # coarse step, share of the period
+KT = 2 * STEP * T0 / 255     # coarse step = half the fine range
+TAU = 350e-12
+TAP, LSB = 60e-12, 2.5e-12
+GAIN_IDEAL = T0 / TAP * 2**11
+
+
+def blocks(tap=TAP):
+    return loop.Blocks(period=lambda c, f: T0 * (1 + STEP * (c - 256)) + KT * (f - 128),
+                       dtc_delay=lambda dc, df: dc * tap + df * tap / 24, tau_dz=TAU)
+
+
+def cold_settings(gain_scale, tap=TAP):
+    s = gain_sweep.design(256, 128, KT, tap, tap / 24, TAU)
+    return dataclasses.replace(s, preset_start=0, preset_coarse=0, lms_enable=1, relock_enable=1, kick_cycle=-1,
+                               mu_g=6, mu_r=0, gain_taps=int(round(s.gain_taps * gain_scale)))
+
+
+@pytest.mark.parametrize("gain_scale", [0.7, 1.0, 1.3])
+def test_cold_start_locks_and_calibrates(gain_scale):
+    run = loop.simulate(blocks(), cold_settings(gain_scale), 5000)
+    acquire = int(np.argmax(run.state == ACQUIRE))
+    assert acquire == 1 + 9 * 33                              # start, then nine steps of restart + 32 cycles
+    # the search's code: highest at which fine 25 % is still fast at N = 16 (800 MHz), less the fixed delay's bias
+    search_code = run.coarse[acquire + 1]
+    fast = [c for c in range(512) if T0 * (1 + STEP * (c - 256)) + KT * (64 - 128) < 1 / 800e6]
+    assert max(fast) - 1 <= search_code <= max(fast)
+    assert (run.state[-1], run.locked[-1], run.lol.any(), run.cal_error.any()) == (TRACK, 1, 0, 0)
+    assert abs(run.gain[-1] / GAIN_IDEAL - 1) < 0.02
+    assert np.sqrt(np.mean(run.error[-500:] ** 2)) < 20e-12
+    assert abs(run.coarse[-1] - 256) <= 1                    # the aid took the band from 800 to 812.5 MHz
+
+
+@pytest.mark.parametrize("tap", [30e-12, 35e-12])
+def test_short_dtc_raises_the_error(tap):
+    """Taps of 30 or 35 ps where 60 ps were set: 32 of them span 0.96 or 1.12 ns, short of the 1.23 ns period.
+    The aid acts on the residue and the LMS, frozen after each action, never reaches its clamp: no lock comes
+    within the time-out of 2048 cycles after the fraction turns on, and the loss-of-lock flag raises the error."""
+    run = loop.simulate(blocks(tap=tap), cold_settings(1.0), 3000)
+    fraction = int(np.argmax(run.state == FRACTION))
+    assert not run.locked.any()
+    assert int(np.argmax(run.error_flag)) == fraction + loop.LOCK_TIMEOUT
+    assert run.error_flag[fraction + loop.LOCK_TIMEOUT:].all() and run.lol[fraction + loop.LOCK_TIMEOUT:].all()
