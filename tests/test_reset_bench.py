@@ -22,7 +22,7 @@ module two_flops (
 );
   always_ff @(posedge clk) begin
     if (!rst_n) held <= 4'd5; else held <= {held[1:0], d};
-    loose <= {loose[1:0], d[0]};
+    loose <= loose + 3'd1;
   end
 endmodule
 """
@@ -35,7 +35,14 @@ def design(tmp_path, text):
 
 
 def test_logic_counts(tmp_path):
-    figures = reset.run(RTL, ROOT / "rtl/sulvo_logic.sv", tmp_path)
+    figures = reset.run(RTL, ROOT / "rtl/sulvo_top.sv", tmp_path)
+    assert figures["unknown_outputs"] == 0
+    # prdata 32, pready, pslverr, coarse 9, fine 8, p 5, dc 5, df 7, restart, postdiv_sel 2, locked, error
+    assert figures["outputs_checked"] == 73
+
+
+def test_loop_logic_counts(tmp_path):
+    figures = reset.run(RTL, ROOT / "rtl/sulvo_logic.sv", tmp_path, top="sulvo_logic", reset="rst_n")
     assert figures["unknown_outputs"] == 0
     # coarse 9, fine 8, p 5, dc 5, df 7, restart, locked, lol, fa_active, error, cal_error, state 3, gains 16 + 12
     assert figures["outputs_checked"] == 71
@@ -43,16 +50,16 @@ def test_logic_counts(tmp_path):
 
 def test_unreset_register_counted(tmp_path):
     source = design(tmp_path, TWO_FLOPS)
-    figures = reset.run([source], source, tmp_path, top="two_flops")
+    figures = reset.run([source], source, tmp_path, top="two_flops", reset="rst_n")
     assert figures["outputs_checked"] == 7
-    assert figures["unknown_after_reset"] == 1          # loose[2] still holds the unknown start
-    assert figures["unknown_outputs"] == 1
+    assert figures["unknown_after_reset"] == 3          # loose counts from its unknown start
+    assert figures["unknown_outputs"] == 3
 
 
 def test_reset_value_lost_in_run(tmp_path):
     """An output that turns unknown only after release is counted too."""
-    source = design(tmp_path, TWO_FLOPS.replace("loose <= {loose[1:0], d[0]};", "loose <= rst_n ? 3'bx0x : 3'd0;"))
-    figures = reset.run([source], source, tmp_path, top="two_flops")
+    source = design(tmp_path, TWO_FLOPS.replace("loose <= loose + 3'd1;", "loose <= rst_n ? 3'bx0x : 3'd0;"))
+    figures = reset.run([source], source, tmp_path, top="two_flops", reset="rst_n")
     assert figures["unknown_after_reset"] == 0
     assert figures["unknown_in_run"] == 2 and figures["unknown_outputs"] == 2
 
@@ -60,23 +67,23 @@ def test_reset_value_lost_in_run(tmp_path):
 def test_build_failure_raises(tmp_path):
     source = design(tmp_path, TWO_FLOPS.replace("endmodule", "endmodul"))
     with pytest.raises(reset.ResetError, match="iverilog failed"):
-        reset.run([source], source, tmp_path, top="two_flops")
+        reset.run([source], source, tmp_path, top="two_flops", reset="rst_n")
 
 
 def test_unparsed_port_raises(tmp_path):
     source = design(tmp_path, TWO_FLOPS.replace("output logic [2:0] loose", "output reg [2:0] loose"))
     with pytest.raises(reset.ResetError, match="unparsed port line"):
-        reset.run([source], source, tmp_path, top="two_flops")
+        reset.run([source], source, tmp_path, top="two_flops", reset="rst_n")
 
 
 def test_blind_bench_raises(tmp_path):
     """Outputs known before any edge: the bench could not tell an unknown, so it refuses."""
     text = TWO_FLOPS.replace("always_ff @(posedge clk) begin", "assign held = {d, d}; assign loose = {d, 1'b0};\n"
                              "  always_ff @(posedge clk) begin").replace(
-        "    if (!rst_n) held <= 4'd5; else held <= {held[1:0], d};\n    loose <= {loose[1:0], d[0]};\n", "")
+        "    if (!rst_n) held <= 4'd5; else held <= {held[1:0], d};\n    loose <= loose + 3'd1;\n", "")
     source = design(tmp_path, text)
     with pytest.raises(reset.ResetError, match="cannot see an unknown"):
-        reset.run([source], source, tmp_path, top="two_flops")
+        reset.run([source], source, tmp_path, top="two_flops", reset="rst_n")
 
 
 def test_garbled_output_raises(tmp_path, monkeypatch):
@@ -89,7 +96,7 @@ def test_garbled_output_raises(tmp_path, monkeypatch):
 
     monkeypatch.setattr(reset.subprocess, "run", garbled)
     with pytest.raises(reset.ResetError, match="no single result line"):
-        reset.run(RTL, ROOT / "rtl/sulvo_logic.sv", tmp_path)
+        reset.run(RTL, ROOT / "rtl/sulvo_top.sv", tmp_path)
 
 
 def test_missing_icarus_fails_the_bench(tmp_path):

@@ -12,7 +12,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-BENCHES = ["dsm", "dtc_map", "bb_filter", "fa_filter", "lock_detect", "band_search", "sequencer", "lms", "reset", "logic"]
+BENCHES = ["dsm", "dtc_map", "bb_filter", "fa_filter", "lock_detect", "band_search", "sequencer", "lms", "regs", "reset", "logic",
+           "top"]
 COSIM_DIR = ROOT / "build" / "cosim"
 
 
@@ -46,9 +47,10 @@ def test_reset_figures(tmp_path):
     assert checked and int(checked.group(1)) >= 24, out
 
 
-def test_lint():
+@pytest.mark.parametrize("top", ["sulvo_logic", "sulvo_top"])
+def test_lint(top):
     result = run(["verilator", "--lint-only", "-Wall", "-Wno-UNUSEDSIGNAL", "-Wno-UNUSEDPARAM",
-                  "--top-module", "sulvo_logic", *RTL], ROOT)
+                  "--top-module", top, *RTL], ROOT)
     assert result.returncode == 0, result.stdout + result.stderr
 
 

@@ -1,5 +1,6 @@
-"""Reset test of the loop logic in Icarus: a bench written from the top module's port list holds reset over two
-clock edges with every input at a known value, then runs; it counts output bits unknown after reset (x or z)."""
+"""Reset test of the logic (sulvo_top: reset synchroniser, registers, loop logic) in Icarus: a bench written from the
+top module's port list holds the reset pin low over two clock edges with every other input at a known value, then
+runs; it counts output bits unknown after reset (x or z)."""
 
 import os
 import re
@@ -10,8 +11,9 @@ from pathlib import Path
 
 from sulvo import spice
 
-TOP = "sulvo_logic"
-RESET_EDGES = 2          # the reset is synchronous: two edges load every register
+TOP = "sulvo_top"
+RESET = "rst_pin_n"
+RESET_EDGES = 3          # pin low over three edges: the registers, then the loop's presets through them
 RUN_CYCLES = 400         # cycles after release, inputs random (fixed seed) and known
 SEED = 1
 PORT = re.compile(r"^\s*(input|output)\s+logic\s+((?:signed\s+)?(?:\[[^\]]+\]\s*)?)(\w+)\s*,?\s*(//.*)?$")
@@ -21,7 +23,7 @@ class ResetError(RuntimeError):
     """The reset test could not run or its output could not be read."""
 
 
-def ports(source, top=TOP):
+def ports(source, top=TOP, reset=RESET):
     """(direction, type text, name) of each port in the top module's ANSI header; any other line is an error."""
     text = Path(source).read_text()
     header = re.search(rf"^module\s+{top}\b[^(]*\((.*?)^\s*\);", text, re.M | re.S)
@@ -36,15 +38,15 @@ def ports(source, top=TOP):
             raise ResetError(f"unparsed port line in {source}: {line.strip()}")
         found.append((match.group(1), match.group(2).strip(), match.group(3)))
     names = {name for _, _, name in found}
-    if not {"clk", "rst_n"} <= names or not any(d == "output" for d, _, _ in found):
-        raise ResetError(f"{top} needs clk, rst_n and at least one output")
+    if not {"clk", reset} <= names or not any(d == "output" for d, _, _ in found):
+        raise ResetError(f"{top} needs clk, {reset} and at least one output")
     return found
 
 
-def testbench(port_list, top=TOP):
+def testbench(port_list, top=TOP, reset=RESET):
     """Bench text: every output bit checked after reset and on every cycle after its release."""
     decl = [f"  logic {kind + ' ' if kind else ''}{name};" for _, kind, name in port_list]
-    inputs = [name for d, _, name in port_list if d == "input" and name not in ("clk", "rst_n")]
+    inputs = [name for d, _, name in port_list if d == "input" and name not in ("clk", reset)]
     outputs = [name for d, _, name in port_list if d == "output"]
     randomise = "\n".join(f"    {name} = $urandom;" for name in inputs)
     count = " + ".join(f"$bits({name})" for name in outputs)
@@ -67,13 +69,13 @@ module tb_reset_ports;
   initial begin
     seed = {SEED};
     void'($urandom(seed));
-    clk = 0; rst_n = 0;
+    clk = 0; {reset} = 0;
 {randomise}
     #1 unknown_before = unknown_bits(0);
     repeat ({RESET_EDGES}) @(posedge clk);
     #1 after_reset = unknown_bits(1);
     run_max = 0;
-    @(negedge clk) rst_n = 1;
+    @(negedge clk) {reset} = 1;
     for (int k = 0; k < {RUN_CYCLES}; k++) begin
 {randomise.replace("    ", "      ")}
       @(posedge clk); #1;
@@ -88,7 +90,7 @@ endmodule
 """
 
 
-def run(rtl_files, top_source, folder, top=TOP):
+def run(rtl_files, top_source, folder, top=TOP, reset=RESET):
     """Builds and runs the reset test; returns its counts. A missing tool, a failed build or an unread
     result raises ResetError."""
     for tool in ("iverilog", "vvp"):
@@ -96,7 +98,7 @@ def run(rtl_files, top_source, folder, top=TOP):
             raise ResetError(f"{tool} not found")
     folder = Path(folder)
     bench = folder / "tb_reset_ports.sv"
-    bench.write_text(testbench(ports(top_source, top), top))
+    bench.write_text(testbench(ports(top_source, top, reset), top, reset))
     build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "reset.vvp"), "-s", "tb_reset_ports",
                             *map(str, rtl_files), str(bench)], capture_output=True, text=True, timeout=300)
     if build.returncode != 0:

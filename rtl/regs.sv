@@ -1,0 +1,135 @@
+// APB register block of the loop logic (8-bit address, 32-bit data, no wait states). Unmapped addresses and
+// writes to status answer with pslverr. Reset values: 812.5 MHz (N = 16.25) from a cold start.
+//   00 fcw[24:0]                     04 preset_coarse[8:0], preset_fine[23:16]   08 preset_acc[19:0]
+//   0C gain_taps[15:0], fine_per_tap[27:16] (presets)   10 alpha_acq[11:0], beta_acq[20:16]
+//   14 alpha_trk[11:0], beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]   1C mu_g[3:0], mu_r[7:4]
+//   20 enables: fa[0], lms[1], preset_start[2], relock[3]; search_wait[15:8]     24 postdiv_sel[1:0]
+//   28 control (write 1): clear_error[0], loop restart[1] (the loop logic in reset two cycles, registers kept)
+//   2C status (read): locked[0], lol[1], error[2], cal_error[3], fa_active[4], state[10:8], coarse[24:16]
+//   30 status (read): gain_now[15:0], ratio_now[27:16]   34 status (read): fine[7:0], p[12:8]
+module regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+    // status from the loop
+    input  logic        locked,
+    input  logic        lol,
+    input  logic        error,
+    input  logic        cal_error,
+    input  logic        fa_active,
+    input  logic [2:0]  state,
+    input  logic [8:0]  coarse,
+    input  logic [7:0]  fine,
+    input  logic [4:0]  p,
+    input  logic [15:0] gain_now,
+    input  logic [11:0] ratio_now,
+    // settings
+    output logic [24:0] fcw,
+    output logic [8:0]  preset_coarse,
+    output logic [7:0]  preset_fine,
+    output logic [19:0] preset_acc,
+    output logic [15:0] gain_taps,
+    output logic [11:0] fine_per_tap,
+    output logic [11:0] alpha_acq,
+    output logic [4:0]  beta_acq,
+    output logic [11:0] alpha_trk,
+    output logic [4:0]  beta_trk,
+    output logic [7:0]  gear_cycles,
+    output logic [19:0] lambda,
+    output logic [3:0]  mu_g,
+    output logic [3:0]  mu_r,
+    output logic        fa_enable,
+    output logic        lms_enable,
+    output logic        preset_start,
+    output logic        relock_enable,
+    output logic [7:0]  search_wait,
+    output logic [1:0]  postdiv_sel,
+    output logic        clear_error,
+    output logic        loop_reset        // two cycles: the loop restarts from these settings
+);
+  logic [1:0] loop_reset_count;
+  logic write, read, mapped, writable;
+
+  assign pready     = 1'b1;
+  assign loop_reset = (loop_reset_count != 2'd0);
+  assign write    = psel & penable & pwrite;
+  assign read     = psel & ~pwrite;
+  assign mapped   = (paddr[1:0] == 2'b00) && (paddr <= 8'h34);
+  assign writable = mapped && (paddr <= 8'h28);
+  assign pslverr  = psel & penable & (pwrite ? ~writable : ~mapped);
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      fcw           <= {5'd16, 20'h40000};
+      preset_coarse <= 9'd256;
+      preset_fine   <= 8'd128;
+      preset_acc    <= 20'd0;
+      gain_taps     <= 16'd42010;       // 20.5 taps of 60 ps a period at 812.5 MHz
+      fine_per_tap  <= {7'd24, 5'd0};
+      alpha_acq     <= 12'd208;
+      beta_acq      <= 5'd13;
+      alpha_trk     <= 12'd52;
+      beta_trk      <= 5'd3;
+      gear_cycles   <= 8'd64;
+      lambda        <= 20'h4_8ccd;      // 350 ps at 812.5 MHz (tau_dz)
+      mu_g          <= 4'd6;
+      mu_r          <= 4'd0;
+      fa_enable     <= 1'b1;
+      lms_enable    <= 1'b1;
+      preset_start  <= 1'b0;
+      relock_enable <= 1'b1;
+      search_wait   <= 8'd32;
+      postdiv_sel   <= 2'd0;
+      clear_error   <= 1'b0;
+      loop_reset_count <= 2'd0;
+    end else begin
+      clear_error <= write && paddr == 8'h28 && pwdata[0];
+      loop_reset_count <= (write && paddr == 8'h28 && pwdata[1]) ? 2'd2 :
+                          (loop_reset_count != 2'd0) ? loop_reset_count - 2'd1 : 2'd0;
+      if (write) begin
+        case (paddr)
+          8'h00: fcw                         <= pwdata[24:0];
+          8'h04: {preset_fine, preset_coarse} <= {pwdata[23:16], pwdata[8:0]};
+          8'h08: preset_acc                  <= pwdata[19:0];
+          8'h0C: {fine_per_tap, gain_taps}   <= {pwdata[27:16], pwdata[15:0]};
+          8'h10: {beta_acq, alpha_acq}       <= {pwdata[20:16], pwdata[11:0]};
+          8'h14: {gear_cycles, beta_trk, alpha_trk} <= {pwdata[31:24], pwdata[20:16], pwdata[11:0]};
+          8'h18: lambda                      <= pwdata[19:0];
+          8'h1C: {mu_r, mu_g}                <= pwdata[7:0];
+          8'h20: {search_wait, relock_enable, preset_start, lms_enable, fa_enable} <= {pwdata[15:8], pwdata[3:0]};
+          8'h24: postdiv_sel                 <= pwdata[1:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  always_comb begin
+    prdata = 32'd0;
+    if (read) begin
+      case (paddr)
+        8'h00: prdata = {7'd0, fcw};
+        8'h04: prdata = {8'd0, preset_fine, 7'd0, preset_coarse};
+        8'h08: prdata = {12'd0, preset_acc};
+        8'h0C: prdata = {4'd0, fine_per_tap, gain_taps};
+        8'h10: prdata = {11'd0, beta_acq, 4'd0, alpha_acq};
+        8'h14: prdata = {gear_cycles, 3'd0, beta_trk, 4'd0, alpha_trk};
+        8'h18: prdata = {12'd0, lambda};
+        8'h1C: prdata = {24'd0, mu_r, mu_g};
+        8'h20: prdata = {16'd0, search_wait, 4'd0, relock_enable, preset_start, lms_enable, fa_enable};
+        8'h24: prdata = {30'd0, postdiv_sel};
+        8'h2C: prdata = {7'd0, coarse, 5'd0, state, 3'd0, fa_active, cal_error, error, lol, locked};
+        8'h30: prdata = {4'd0, ratio_now, gain_now};
+        8'h34: prdata = {19'd0, p, fine};
+        default: prdata = 32'd0;
+      endcase
+    end
+  end
+endmodule

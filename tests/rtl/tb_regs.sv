@@ -1,0 +1,108 @@
+// Directed bench of regs: reset values, write and read back of every setting, pslverr on unmapped addresses
+// and on writes to status, the one-cycle clear_error strobe, status fields in their bits.
+`timescale 1ns/1ps
+module tb_regs;
+  `include "check.svh"
+
+  logic        clk = 0, rst_n = 0, psel = 0, penable = 0, pwrite = 0;
+  logic [7:0]  paddr = 0;
+  logic [31:0] pwdata = 0, prdata;
+  logic        pready, pslverr;
+  logic        locked = 1, lol = 0, error = 1, cal_error = 0, fa_active = 1;
+  logic [2:0]  state = 3'd4;
+  logic [8:0]  coarse = 9'd300;
+  logic [7:0]  fine = 8'd77;
+  logic [4:0]  p = 5'd17;
+  logic [15:0] gain_now = 16'hbeef;
+  logic [11:0] ratio_now = 12'h123;
+  logic [24:0] fcw;
+  logic [8:0]  preset_coarse;
+  logic [7:0]  preset_fine, gear_cycles, search_wait;
+  logic [19:0] preset_acc, lambda;
+  logic [15:0] gain_taps;
+  logic [11:0] fine_per_tap, alpha_acq, alpha_trk;
+  logic [4:0]  beta_acq, beta_trk;
+  logic [3:0]  mu_g, mu_r;
+  logic        fa_enable, lms_enable, preset_start, relock_enable, clear_error;
+  logic [1:0]  postdiv_sel;
+  logic        loop_reset;
+  int          seen;
+
+  regs dut (.*);
+  always #10 clk = ~clk;
+
+  task automatic apb_write(input logic [7:0] a, input logic [31:0] d, output bit err);
+    @(negedge clk) begin psel = 1; pwrite = 1; paddr = a; pwdata = d; penable = 0; end
+    @(negedge clk) penable = 1;
+    #1 err = pslverr;
+    @(posedge clk); #1;
+    @(negedge clk) begin psel = 0; penable = 0; pwrite = 0; end
+  endtask
+
+  task automatic apb_read(input logic [7:0] a, output logic [31:0] d, output bit err);
+    @(negedge clk) begin psel = 1; pwrite = 0; paddr = a; penable = 0; end
+    @(negedge clk) penable = 1;
+    #1 begin d = prdata; err = pslverr; end
+    @(negedge clk) begin psel = 0; penable = 0; end
+  endtask
+
+  logic [31:0] d;
+  bit err;
+  logic [7:0]  addresses [10] = '{8'h00, 8'h04, 8'h08, 8'h0C, 8'h10, 8'h14, 8'h18, 8'h1C, 8'h20, 8'h24};
+  logic [31:0] patterns  [10] = '{32'h0155_5555, 32'h00AA_01AA, 32'h000A_5A5A, 32'h0ABC_1234, 32'h0015_0ABC,
+                                  32'h9A1B_0DEF, 32'h0005_A5A5, 32'h0000_00C3, 32'h0000_2109, 32'h0000_0002};
+  logic [31:0] masks     [10] = '{32'h01FF_FFFF, 32'h00FF_01FF, 32'h000F_FFFF, 32'h0FFF_FFFF, 32'h001F_0FFF,
+                                  32'hFF1F_0FFF, 32'h000F_FFFF, 32'h0000_00FF, 32'h0000_FF0F, 32'h0000_0003};
+
+  initial begin
+    repeat (2) @(posedge clk);
+    #1 check(fcw == {5'd16, 20'h40000} && preset_coarse == 256 && gain_taps == 16'd42010 && !preset_start &&
+             fa_enable && lms_enable && relock_enable && search_wait == 32 && mu_g == 6 && mu_r == 0 && !clear_error,
+             "reset values: 16.25, cold start, LMS on");
+    check(pready && !pslverr, "pready, no error when idle");
+    rst_n = 1;
+    foreach (addresses[i]) begin
+      apb_write(addresses[i], patterns[i], err);
+      check(!err, $sformatf("write %h accepted", addresses[i]));
+      apb_read(addresses[i], d, err);
+      check(!err && d == (patterns[i] & masks[i]), $sformatf("read back %h: %h, want %h", addresses[i], d,
+                                                            patterns[i] & masks[i]));
+    end
+    check(fcw == 25'h155_5555 && preset_coarse == 9'h1AA && preset_fine == 8'hAA && gain_taps == 16'h1234 &&
+          fine_per_tap == 12'hABC && beta_acq == 5'h15 && alpha_acq == 12'hABC && gear_cycles == 8'h9A &&
+          beta_trk == 5'h1B && alpha_trk == 12'hDEF && lambda == 20'h5A5A5 && mu_r == 4'hC && mu_g == 4'h3 &&
+          search_wait == 8'h21 && relock_enable && !preset_start && !lms_enable && fa_enable && postdiv_sel == 2,
+          "fields on their ports");
+    apb_read(8'h2C, d, err);
+    check(!err && d == {7'd0, 9'd300, 5'd0, 3'd4, 3'd0, 5'b10101}, $sformatf("status 2C: %h", d));
+    apb_read(8'h30, d, err);
+    check(!err && d == 32'h0123_beef, $sformatf("status 30: %h", d));
+    apb_read(8'h34, d, err);
+    check(!err && d == {19'd0, 5'd17, 8'd77}, $sformatf("status 34: %h", d));
+    apb_write(8'h2C, 32'hffff_ffff, err);
+    check(err, "write to status: pslverr");
+    apb_read(8'h38, d, err);
+    check(err && d == 0, "unmapped read: pslverr");
+    apb_write(8'h02, 32'h1, err);
+    check(err && fcw == 25'h155_5555, "unaligned write: pslverr, nothing written");
+    // clear_error: one cycle after the write
+    fork
+      apb_write(8'h28, 32'h1, err);
+      begin
+        seen = 0;
+        repeat (6) begin @(posedge clk); #1 seen += clear_error; end
+        check(seen == 1, $sformatf("clear_error high for %0d cycles", seen));
+      end
+    join
+    check(!loop_reset, "no loop restart from bit 0");
+    fork
+      apb_write(8'h28, 32'h2, err);
+      begin
+        seen = 0;
+        repeat (6) begin @(posedge clk); #1 seen += loop_reset; end
+        check(seen == 2 && fcw == 25'h155_5555, $sformatf("loop restart for %0d cycles, settings kept", seen));
+      end
+    join
+    finish_checks("tb_regs");
+  end
+endmodule
