@@ -5,13 +5,28 @@ Synthesisable SystemVerilog, one module a file, synchronous active-low `rst_n`, 
 
 | module | job |
 |---|---|
-| `sulvo_logic` | top; one `dtc_map` per candidate aid jump, dc/df registered beside p |
-| `sequencer` | state register RESET/SEARCH/ACQUIRE/TRACK; reset enters TRACK with the presets (band search and LMS come later) |
+| `sulvo_top` | the product: `reset_sync`, `regs`, `sulvo_logic`; a loop restart from the control register keeps the settings |
+| `reset_sync` | asserts with the pin, releases on the second edge after it |
+| `regs` | APB, 8-bit address, 32-bit data, no wait states; map in the file's header; pslverr on unmapped addresses and writes to status |
+| `sulvo_logic` | the loop logic; one `dtc_map` per candidate aid jump, dc/df registered beside p. The d_cosim wrapper instances it alone |
+| `sequencer` | SEARCH → ACQUIRE (integer N, aid and bang-bang) → FRACTION (fraction and LMS on, aid blocked 32 cycles) → TRACK; loss in TRACK → ACQUIRE if `relock_enable`; `preset_start`: reset enters TRACK with the presets |
+| `band_search` | 9-step binary search of coarse with fine at 64 (25 %): each step restarts MMD and PFD (`restart`), waits `search_wait` cycles, keeps the bit if dz_sign says fast |
+| `lms` | sign-sign LMS of the DTC gain g and the fine ratio r; the word in use, rescaled g at a word change, the aid hold after it; `cal_error` |
 | `dsm` | first-order ΔΣ: modulus p, residue acc, formed for aid jumps −λ, 0, +λ |
-| `dtc_map` | combinational: residue → DTC code dc/df |
-| `bb_filter` | bang-bang PI on fine, two-step gain gear (four candidate steps) |
-| `fa_filter` | frequency aid: coarse ±1 and a ±λ phase jump, then a two-cycle hold-off |
-| `lock_detect` | locked, lol |
+| `dtc_map` | combinational: residue → DTC code dc/df, and the tap remainder's top bit for the LMS |
+| `bb_filter` | bang-bang PI on fine, two-step gain gear (four candidate steps); loaded with 64 during the search |
+| `fa_filter` | frequency aid: coarse ±1 and a ±λ phase jump, then a two-cycle hold-off; loaded with the search's trial code |
+| `lock_detect` | locked, loss, lol, error, the lock time-out |
+
+Cold start, the sequence (cycles at the reset values, 812.5 MHz; model run of tests/test_model_cold_start.py):
+
+```
+reset ─► SEARCH  9 × (restart, 32 cycles, read dz_sign)        cycles 0–297   coarse = trial, fine = 64, N = 16
+      ─► ACQUIRE aid + bang-bang at integer N until locked        e.g. to 368    fraction off, LMS frozen
+      ─► FRACTION fraction and LMS on, aid blocked 32 cycles      to 400         lock judged afresh
+      ─► TRACK   aid, bang-bang, LMS (frozen 32 after each aid action); locked after 64 quiet cycles
+           └─ loss (8 outside in any 32, cal_error, or no lock 2048 cycles after FRACTION) ─► ACQUIRE
+```
 
 ## Pipeline
 
@@ -30,7 +45,10 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 | dtc_map | `taps = acc * gain_taps` (u5.31); `dc = taps >> 31`; `df = min(127, ((taps mod 2^31) * fine_per_tap + 2^35) >> 36)`. Uses the acc of this edge, so p and dc/df belong to the same step. |
 | bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. |
 | fa_filter | acts when `fa_enable & dz_out & holdoff == 0` and coarse can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (2; the counter is as wide as the parameter needs: the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
-| lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count), or `cal_error` at any time (no lock while it stands). `lol` sets on loss and holds until the next lock or reset; `error` (the user's flag) sets on loss and holds until reset or `clear_error`. |
+| lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); `cal_error` at any time (no lock while it stands); or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
+| band_search | trial = result \| (1 << bit) while busy; restart = busy & count == 0; count runs 0..search_wait; at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
+| sequencer | state after reset: TRACK if preset_start else SEARCH. search_start = SEARCH & !busy & !done; ACQUIRE on done; FRACTION on lock (lock_restart that cycle); TRACK 32 cycles later; ACQUIRE on loss in TRACK if relock_enable. frac_on: FRACTION, TRACK; loop_on: ACQUIRE, FRACTION, TRACK; aid_on: fa_enable & (ACQUIRE or TRACK) & !aid_hold; lms_on: lms_enable & frac_on. |
+| lms | e = early ? +1 : −1, with q ≥ ½ (acc[19]) and rem ≥ ½ (dtc_map) of the code registered one edge before the last (the code of this feedback edge): g += 2^(mu_g−1)·e·sgn(q − ½), r += 2^(mu_r−1)·e·sgn(rem − ½); mu = 0 leaves that gain alone. Updates when lms_on, not rescaling, the word's fraction ≠ 0, no aid action this cycle and none in the 32 before. Clamps g 1..0xFFFF, r 1..0xFFF; an update that would pass one sets `cal_error` (sticky to reset). Word change (fcw ≠ word in use): g·N_old (41 bits, one cycle), then 18 restoring-division steps by N_new, one a cycle; the new word and g take effect together 19 cycles after the change (quotient clamped, with cal_error). Then, for a fractional word, hop = waiting; 64 cycles without an aid action → aid held (LMS works outside the window, since nothing freezes it); 32 cycles without dz_out → released. |
 
 ## d_cosim wrapper (cosim/sulvo_cosim.sv)
 
@@ -39,6 +57,12 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 | `din[4:0]` | dz_sign, dz_out, early, rst_n, cklogic (inverted reference; the logic clocks on its rise) |
 | `dcoarse[8:0]` | coarse |
 | `dout[27:0]` | fa_active, lol, locked, df[6:0], dc[4:0], p[4:0], fine[7:0] |
+
+The wrapper ties `preset_start` = 1, `lms_enable` = 0, `relock_enable` = 0 and leaves the new outputs (restart,
+error, cal_error, state, gains) unconnected: the transistor run tracks from the presets as before. Shown by
+test_cosim_smoke (ngspice, 20 cycles) and test_cosim_wrapper_long_preset_run (the wrapper under Verilator,
+4000 cycles of random detector outputs and the cycle-16 phase step, against the rules written apart in
+tests/test_rtl.py).
 
 vlnggen's shim hands each port to d_cosim MSB first, in its own port order (din; dcoarse, then dout):
 mk/cosim.mk stops if that order changes. While rst_n is low the outputs show the presets (p = max(fcw_int, 8),
@@ -70,23 +94,25 @@ crossing: 0.55 ns. A deck elsewhere gives the library's absolute path.
 
 ## Tests
 
-`python3 -m pytest -q tests/test_rtl.py tests/test_model_rtl.py tests/test_reset_bench.py tests/test_gain_sweep.py`.
-tests/test_model_rtl.py runs `model/loop.py`'s `Logic` against sulvo_logic under Verilator (tests/rtl/tb_compare.sv)
-on 8 fixed-seed random settings sets of 5000 cycles each (40 000 cycles), comparing every output on every cycle:
-detector bursts that lock and lose lock, written phase steps every ~50 cycles, resets, presets at both coarse
-rails. test_rtl.py (≈ 40 s from a clean build) runs seven Icarus benches (tests/rtl/tb_*.sv:
-dsm, dtc_map, bb_filter, fa_filter, lock_detect, reset, logic), tb_logic again under Verilator, Verilator lint,
-the d_cosim smoke deck against a Python rendering of the rules above and against `model/loop.py`'s `Logic`,
-and the missing-preset abort. tb_reset checks the preset values and counts the output bits it examines ($bits).
+`make test` runs them all. Of the logic's:
+
+| test | what |
+|---|---|
+| tests/test_rtl.py | twelve directed Icarus benches (tests/rtl/tb_*.sv: dsm, dtc_map, bb_filter, fa_filter, lock_detect, band_search, sequencer, lms, regs, reset, logic, top), tb_logic again under Verilator, Verilator lint of sulvo_logic and sulvo_top, the d_cosim smoke deck (ngspice) against a rendering of the preset start's rules written apart from the model and against `model/loop.py`'s `Logic`, the wrapper over 4000 cycles under Verilator against the same rules, the missing-preset abort |
+| tests/test_model_rtl.py | `model/loop.py`'s `Logic` against sulvo_logic under Verilator (tests/rtl/tb_compare.sv), every output on every cycle: 12 fixed-seed random settings sets × 5000 cycles = 60 000 cycles. Sets 0–3 preset start without LMS (presets at both coarse rails), 4–5 preset start with LMS and reacquisition, 6–11 cold start; stimulus with quiet spells that lock, bursts near 8 in 32, written phase steps, resets of 2–4 cycles, new words (a fifth of them integer). Every state, the aid hold, rescales, cal_error and one lock time-out are reached |
+| tests/test_model_cold_start.py | closed loop in the model (linear DCO, 0.6 % coarse step, τ_dz 350 ps, 60 ps taps): cold start at 812.5 MHz, search code, lock, g within 2 % of the DCO period from presets at 0.7, 1 and 1.3 of it (mu_g = 6, 5000 cycles); a DTC of 30 or 35 ps taps where 60 ps were set raises `error` at the time-out |
+| tests/test_reset_bench.py | the reset bench: known counts, an unreset register, an output unknown only after release, a failed build, an unparsed port, a bench that can't see an unknown, a garbled result line, a missing Icarus |
+| tests/test_gain_sweep.py | the sweep's judge: a case that locks, the aid's limit cycle, the half jump, no jump |
 
 ## Reset test (bench `reset`, rows `logic_reset`, `logic_reset_checked`)
 
-`sulvo/benches/reset.py` reads the port list of `sulvo_logic`'s header (an unparsed port line is an error),
-writes an Icarus bench that drives every input to a known value (fixed-seed random), holds `rst_n` low over two
-clock edges and runs 400 cycles after release; `unknown_outputs` counts output bits that were x or z after reset
+`sulvo/benches/reset.py` reads the port list of `sulvo_top`'s header (an unparsed port line is an error),
+writes an Icarus bench that drives every input to a known value (fixed-seed random, APB included), holds the
+reset pin low over three clock edges (the registers take their reset values at the first, the loop's presets
+come through them: the pin must be held that long) and runs 400 cycles after release; `unknown_outputs` counts output bits that were x or z after reset
 or on any cycle after it, `outputs_checked` is the sum of the outputs' `$bits`. It stops with an error when
 Icarus is missing, the build fails, the result line can't be read, or no output was unknown before the first
-edge (a bench that can't see an unknown). `signoff sim signoff/sulvo.toml reset`: 0 unknown of 38 bits,
+edge (a bench that can't see an unknown). `signoff sim signoff/sulvo.toml reset`: 0 unknown of 73 bits,
 400 cycles (RTL, Icarus 13.0). Tests: tests/test_reset_bench.py.
 
 ## Timing (estimate, not the flow)
@@ -109,6 +135,19 @@ lookahead (five residue candidates and the first product one cycle ahead, the se
 a written phase step then needs two cycles' notice), or keeping the residue in taps (T = acc·gain_taps updated
 by adding products registered from the settings; an LMS step of a power of two on the gain is a shift of acc).
 Neither is built.
+
+Second quick check, before and after the sequencer, band search, LMS and lock time-out (sulvo_logic alone, Yosys
+0.69 `read_slang; synth -flatten -booth`, `abc -D 10000` on tt_025C_1v80 cells, OpenSTA, 20 ns clock, no
+placement; not the script above, so its figures differ from the table's):
+
+| | worst register path, tt_025C_1v80 | ss_100C_1v60 | cells, area |
+|---|---|---|---|
+| before (the first loop's RTL) | 19.49 ns, from acc | 40.73 ns | 8 256, 66 750 µm² |
+| after | 20.95 ns, from the word in use (fcw_active) | 43.56 ns | 11 567, 92 640 µm² |
+
+The path is the same chain (modulator sum → acc·g → remainder·r → round → dc/df); it now starts at a register,
+the word in use, where the word was a port. The rescale's g·N_old product and the LMS adds are register to
+register and shorter. The slow corner's cut above is still needed.
 
 ## Model sweep of the aid and bang-bang settings (`make model-sweep`)
 
@@ -134,6 +173,12 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 
 | symptom | cause | fix |
 |---|---|---|
+| A DTC of 30 ps taps where 60 ps were set (model): the loop never locked, the aid acted 1889 times in 8000 cycles, and no error came. | Loss of lock needed a lock first, and the LMS, frozen after every aid action, never reached its clamp (cal_error). | Lock time-out: 2048 cycles with the fraction on and no lock is a loss (lol, error). |
+| At N = 16.25 the fine-ratio LMS walked r from 768 to 5 and the loop lost lock (model, gain preset 0.8). | Four residues give tap remainders all below ½: sgn(rem − ½) is constant, so r follows the bang-bang sign. | mu = 0 turns a gain's LMS off (step 2^(mu−1)); r off at reset. |
+| After a loss, lol cleared at the integer-N lock in acquisition (tb_lock_detect). | Any lock cleared it. | lol clears on a lock with the fraction on only. |
+| The reset test of sulvo_top found p, dc and df unknown (17 bits) after two edges with the pin low. | The loop's reset values come through the register block and the LMS's copies of the word and gain, one edge each. | The pin is held over three edges (the reset bench does; the requirement is in the reset test's paragraph). |
+| A preset start written over APB was lost at the reset that should take it (tb_top). | The pin resets the registers too. | A loop restart bit in the control register holds the loop logic in reset two cycles and keeps the settings. |
+| tb_compare under Verilator read past the stimulus. | Verilator is two-state: the x end marker read as 0. | The cycle count travels in the settings file. |
 | ngspice aborted with "free(): double free" at the first time point. | vlnggen's shim (`Cosim_setup`) frees its VerilatedContext on return; Verilator's `$fopen` keeps its file table there. | No `$fopen`: `$readmemh` into marker-filled words, then check each word's width. |
 | A missing preset.hex hung ngspice instead of stopping it. | `$fatal` locks the freed context's mutex. | Print the ERROR line, `$fflush`, then libc `raise(SIGABRT)` imported through DPI-C. |
 | With one 37-bit output vector, df[6:4] and the three flags read back wrong (df 48 where 0 was due). | The shim tests bit i with the int `1 << i`: above bit 31 of a 64-bit port it aliases to bit i−32, and bit 31 reads any of bits 31–63. | Two outputs of at most 32 bits (dcoarse, dout); mk/cosim.mk checks the shim's port order. |
@@ -146,18 +191,24 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 | model/loop.py gave p = fcw's integer in reset where the RTL gave max(8, it). | The model's preset skipped the divider's clamp. | Clamped; found by the random model-vs-RTL comparison (tests/test_model_rtl.py). |
 | RTL and model/loop.py disagreed on the aid's cycles, on jumps over one period and in df's last bits. | The model has the two-cycle aid hold-off from the loop study (doc/design_notes.md) and the map at full precision; the RTL had no hold-off, saturated the jump and truncated acc to 16 bits. | RTL changed to match; a test now runs the model's `Logic` on the smoke stimulus against d_cosim. |
 
-## Rules for the parts not built yet
+## Limits of the LMS (model runs)
 
-- **lms, at a frequency-word change.** The gain g is the DCO period in DTC taps, so a new word leaves it wrong
-  by N_old/N_new: from N = 10.25 to 19.75 at ff_hot (τ_dz 250 ps) the residue errors at q = 0, ¼, ½, ¾ are 0,
-  235, 469 and 704 ps, a spread no ±250 ps window holds. If the LMS then freezes on every cycle outside the
-  window (and 32 after), g never moves and the aid keeps stepping the coarse bank. So: at each word write, g
-  (and the fine-per-tap ratio's use) is rescaled by N_old/N_new (a sequential divide, ~20 cycles, ahead of the
-  word taking effect); and once the frequency has settled (aid idle for its hold-off, or the coarse code
-  unchanged for 64 cycles) the LMS runs outside the window too, with the aid held, until the error is back
-  inside. The logic bench's hop case must include fractional channels on both sides (e.g. N 10.25 → 19.75),
-  not only integers, whose residue is constant.
+- The fine-ratio LMS r is identifiable only where the tap remainders fall on both sides of ½. At N = 16.25 the
+  four residues give remainders 0, .15, .3, .45 at 20.5 taps a period: sgn(rem − ½) is constant, r random-walks
+  (768 → 269–1484 in 3000 cycles in the model) and took the loop out of lock from a 0.8 gain preset. So mu_r = 0
+  (r left at its preset) is the reset value; mu_r > 0 is for fractions whose remainders spread.
+- g from ±30 %: within 0.3 % after 5000 cycles at mu_g = 6 (model, 812.5 MHz, τ_dz 350 ps). A residue error over
+  the window makes the aid act and freezes the LMS (32 cycles after each action): a DTC far too short never
+  drives g to its clamp, so the lock time-out (2048 cycles) raises the error instead of cal_error. A recoverable
+  preset error whose residue leaves the window (a narrow τ_dz) can also time out once: error then stays set until
+  cleared, while the loop relocks.
+- Band search at integer N (the plan's order) finds the band for ⌊N⌋·50 MHz; the fraction then moves the
+  frequency by frac/N (1.5 % at 16.25, up to 5 % at 10.5) and the aid walks the rest in TRACK (coarse 258 → 256
+  at 812.5 MHz in the model run). The fixed delay after a restart (0.5 ns) biases the search's sign toward slow:
+  in the model the code came out one below the highest fast code.
 
 ## Not done
 
-Band search, LMS, the regs block, loss-of-lock from `cal_error`; the flow and its timing closure (above).
+The cocotb logic bench (closed around the model's blocks, three corners' parameter sets in tests/cases/); the
+flow and its timing closure; the fractional hop case (N 10.25 → 19.75) as a bench; an identifiable fine-ratio
+LMS at few-residue fractions.
