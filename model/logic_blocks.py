@@ -37,7 +37,7 @@ class Sequencer:
             "tracking": st == TRACK,
         }
 
-    def update(self, s, search_done, locked, loss):
+    def update(self, s, search_done, locked, loss, hopping=False):
         if self.state == SEARCH:
             if search_done:
                 self.state = ACQUIRE
@@ -49,7 +49,7 @@ class Sequencer:
                 self.state = TRACK
             self.block_count = (self.block_count + 1) & 63
         elif self.state == TRACK:
-            if loss and s.relock_enable:
+            if loss and s.relock_enable and not hopping:   # a word change: the aid takes the frequency
                 self.state = ACQUIRE
         else:
             self.state = SEARCH
@@ -112,6 +112,9 @@ class Lms:
 
     def aid_hold(self):
         return self.hop == 2
+
+    def hopping(self):
+        return bool(self.rescaling or self.hop)
 
     def update_enabled(self, run, aid_step):
         return bool(run and not self.rescaling and (self.fcw_active & 0xFFFFF) and not aid_step and self.freeze == 0)

@@ -4,7 +4,7 @@ Between logic updates the DCO frequency is constant, so the divider's edges foll
 Block behaviour comes from a Blocks record, which the benches fill from their own simulations at a corner.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -143,6 +143,7 @@ class Logic:
         gain, ratio, fcw = self.lms.gain, self.lms.ratio, self.lms.fcw_active
         lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.acc >> 19, self.rem_half)
         search_done = self.search.done
+        hopping = self.lms.hopping()
 
         # frequency aid
         if ctl["searching"]:
@@ -181,7 +182,7 @@ class Logic:
         # control blocks
         self.lms.update(s, *lms_inputs)
         self.search.update(ctl["search_start"], bool(dz_sign), s.search_wait)
-        self.seq.update(s, search_done, self.lock_locked, loss)
+        self.seq.update(s, search_done, self.lock_locked, loss, hopping)
         self.lock_step(dz_out, fa, loss, clear_error, ctl["lock_restart"], ctl["frac_on"], timeout)
         self.locked = int(self.lock_locked and self.seq.state == TRACK)
         self.cycle += 1
@@ -239,14 +240,19 @@ class Run:
     compared: np.ndarray = field(default=None)    # 0 where the divider and PFD restarted (no comparison)
 
 
-def simulate(blocks, settings, cycles, start_phase=0.0, t0=0.0):
+def simulate(blocks, settings, cycles, start_phase=0.0, t0=0.0, words=()):
     """Run the loop for a number of reference cycles.
 
     start_phase: feedback edge 0 minus reference edge 0 (s). The DCO runs at the preset codes until the
     first logic update. A band-search restart releases the divider and the PFD on the next reference edge:
-    that edge has no comparison (the detectors read as inside, late) and the divider counts from it.
+    that edge has no comparison (the detectors read as inside, late) and the divider counts from it (and the
+    PFD's slips are cleared).
+    words: (cycle, fcw) pairs, a new frequency word written before that cycle's update, or (cycle, {register:
+    value}) for several registers at once.
     Returns a Run with one entry a reference cycle.
     """
+    settings = replace(settings)   # the word changes below stay in this run
+    writes = dict(words)
     logic = Logic(settings)
     b = blocks
     # Divider edge 0 placed so that feedback edge 0 has the asked phase error.
@@ -256,16 +262,24 @@ def simulate(blocks, settings, cycles, start_phase=0.0, t0=0.0):
     extra = ("period", "state", "gain", "ratio", "lol", "error_flag", "cal_error", "compared")
     out = {k: [] for k in ("t_ref", "t_fb", "error", "coarse", "fine", "fa", "locked") + extra}
     restarting = False
+    slips = 0   # reference cycles the PFD has slipped: it pairs edges within one reference period
     for k in range(cycles):
         t_ref = t0 + k * b.t_ref
         t_fb = t_div + b.fixed_delay + b.dtc_delay(*dtc_queue[0])
-        err = t_fb - t_ref
+        err = t_fb - t_ref - slips * b.t_ref
+        while abs(err) > b.t_ref:   # a flip-flop PFD slips a cycle and keeps the sign of the frequency error
+            step = 1 if err > 0 else -1
+            slips += step
+            err -= step * b.t_ref
         if restarting:
             early = dz_out = dz_sign = False
         else:
             early = err < b.bbpd_zero
             dz_out = abs(err - b.dz_centre) > b.tau_dz
             dz_sign = err < b.dz_centre
+        if k in writes:
+            for name, value in (writes[k] if isinstance(writes[k], dict) else {"fcw": writes[k]}).items():
+                setattr(settings, name, value)
         p_cycle = p_next  # loaded by the divider at its edge, before this cycle's update
         codes_before = (logic.coarse, logic.fine)
         logic.step(early, dz_out, dz_sign)
@@ -282,6 +296,8 @@ def simulate(blocks, settings, cycles, start_phase=0.0, t0=0.0):
                          ("compared", int(not restarting))):
             out[key].append(val)
         restarting = bool(logic.restart)
+        if restarting:
+            slips = 0
     return Run(*(np.array(out[k]) for k in ("t_ref", "t_fb", "error", "coarse", "fine", "fa", "locked")),
                **{k: np.array(out[k]) for k in extra})
 

@@ -28,6 +28,7 @@ module lms #(
     output logic [11:0] fine_per_tap,
     output logic        rescaling,
     output logic        aid_hold,
+    output logic        hopping,        // rescaling, or the hop's wait and hold under way
     output logic        cal_error       // an update reached a clamp: the DTC can't cancel the residue
 );
   localparam logic [15:0] G_MIN = 16'd1, G_MAX = 16'hffff;
@@ -68,6 +69,7 @@ module lms #(
   logic [6:0] hop_count;
 
   assign aid_hold = (hop == 2'd2);
+  assign hopping  = rescaling | (hop != 2'd0);
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin

@@ -1,6 +1,7 @@
 // Loop sequencer: reset -> band search (integer N, fraction off) -> aid and bang-bang at integer N until lock ->
 // fraction and LMS on with the aid blocked BLOCK cycles -> tracking (lock judged afresh). A loss of lock in
-// tracking returns to acquisition when relock_enable is set. preset_start: reset enters tracking with the presets.
+// tracking returns to acquisition when relock_enable is set, except during a word change (the aid takes the
+// frequency there). preset_start: reset enters tracking with the presets.
 module sequencer #(
     parameter int BLOCK = 32
 ) (
@@ -15,6 +16,7 @@ module sequencer #(
     input  logic       locked,           // lock_detect
     input  logic       loss,             // lock_detect: loss of lock this cycle
     input  logic       aid_hold,         // lms: aid held after a word change
+    input  logic       hopping,          // lms: a word change under way (rescale, aid, hold)
     output logic [2:0] state,
     output logic       search_start,
     output logic       searching,        // coarse and fine from the band search
@@ -44,7 +46,7 @@ module sequencer #(
                     block_count <= block_count + 6'd1;
                     if (block_count == 6'(BLOCK - 1)) state <= TRACK;
                   end
-        TRACK:    if (loss && relock_enable) state <= ACQUIRE;
+        TRACK:    if (loss && relock_enable && !hopping) state <= ACQUIRE;
         default:  state <= SEARCH;
       endcase
     end

@@ -50,7 +50,7 @@ module sulvo_logic (
   logic               frac_on, aid_on, loop_on, lms_on, searching, search_start, lock_restart, tracking;
   logic               search_busy, search_done;
   logic [8:0]         search_trial, search_result;
-  logic               aid_step, aid_sign, aid_hold, rescaling;
+  logic               aid_step, aid_sign, aid_hold, rescaling, hopping;
   logic               lock_raw, loss, bb_tracking;
   logic [24:0]        fcw_active;
   logic [19:0]        acc, acc_down, acc_hold, acc_up;
@@ -60,7 +60,7 @@ module sulvo_logic (
 
   sequencer u_sequencer (
       .clk, .rst_n, .preset_start, .fa_enable, .lms_enable, .relock_enable, .search_busy, .search_done,
-      .locked(lock_raw), .loss, .aid_hold, .state, .search_start, .searching, .frac_on, .aid_on, .loop_on,
+      .locked(lock_raw), .loss, .aid_hold, .hopping, .state, .search_start, .searching, .frac_on, .aid_on, .loop_on,
       .lms_on, .lock_restart, .tracking);
 
   band_search u_band_search (
@@ -78,7 +78,7 @@ module sulvo_logic (
   lms u_lms (
       .clk, .rst_n, .run(lms_on), .early, .dz_out, .aid_step, .q_half(acc[19]), .rem_half, .fcw,
       .preset_gain(gain_taps), .preset_ratio(fine_per_tap), .mu_g, .mu_r, .fcw_active,
-      .gain_taps(gain_now), .fine_per_tap(ratio_now), .rescaling, .aid_hold, .cal_error);
+      .gain_taps(gain_now), .fine_per_tap(ratio_now), .rescaling, .aid_hold, .hopping, .cal_error);
 
   // Aid jump and written phase step share the accumulator; the aid's is selected last.
   dsm u_dsm (

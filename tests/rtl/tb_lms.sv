@@ -12,7 +12,7 @@ module tb_lms;
   logic [24:0] fcw_active;
   logic [15:0] gain_taps;
   logic [11:0] fine_per_tap;
-  logic        rescaling, aid_hold, cal_error;
+  logic        rescaling, aid_hold, hopping, cal_error;
 
   lms dut (.*);
   always #10 clk = ~clk;
@@ -63,7 +63,7 @@ module tb_lms;
     run = 0;
     fcw = {5'd12, 20'h80000};
     cycle(0, 0, 0);
-    check(rescaling && fcw_active == {5'd16, 20'h40000}, "rescaling, old word still in use");
+    check(rescaling && hopping && fcw_active == {5'd16, 20'h40000}, "rescaling, old word still in use");
     for (int k = 0; k < 17; k++) cycle(0, 0, 0);
     check(rescaling, "rescaling for 18 cycles");
     cycle(0, 0, 0);
@@ -78,7 +78,7 @@ module tb_lms;
     for (int k = 0; k < 31; k++) cycle(0, 0, 0);
     check(aid_hold, "still held after 31 cycles inside");
     cycle(0, 0, 0);
-    check(!aid_hold, "released after 32 cycles inside");
+    check(!aid_hold && !hopping, "released after 32 cycles inside");
     // integer word: no update, no hold after its rescale
     run = 1; fcw = {5'd20, 20'h0};
     for (int k = 0; k < 19; k++) cycle(0, 0, 0);

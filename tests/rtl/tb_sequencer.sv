@@ -1,11 +1,12 @@
 // Directed bench of sequencer: preset start in tracking; cold start through search, integer-N acquisition,
-// fraction with the aid blocked 32 cycles, tracking; reacquisition on loss only when enabled; the aid hold.
+// fraction with the aid blocked 32 cycles, tracking; reacquisition on loss only when enabled and not during a
+// word change; the aid hold.
 `timescale 1ns/1ps
 module tb_sequencer;
   `include "check.svh"
 
   logic       clk = 0, rst_n = 0, preset_start = 1, fa_enable = 1, lms_enable = 1, relock_enable = 1;
-  logic       search_busy = 0, search_done = 0, locked = 0, loss = 0, aid_hold = 0;
+  logic       search_busy = 0, search_done = 0, locked = 0, loss = 0, aid_hold = 0, hopping = 0;
   logic [2:0] state;
   logic       search_start, searching, frac_on, aid_on, loop_on, lms_on, lock_restart, tracking;
 
@@ -51,6 +52,8 @@ module tb_sequencer;
     expect_outputs(TRACK, 1, 1, 1, 1, "tracking after 32 cycles");
     lms_enable = 0; fa_enable = 0; #1 expect_outputs(TRACK, 1, 0, 1, 0, "enables off");
     lms_enable = 1; fa_enable = 1;
+    hopping = 1; loss = 1; tick(); loss = 0; hopping = 0;
+    expect_outputs(TRACK, 1, 1, 1, 1, "loss during a word change: stays in tracking");
     loss = 1; tick(); loss = 0;
     expect_outputs(ACQUIRE, 0, 1, 1, 0, "loss: reacquisition");
     finish_checks("tb_sequencer");
