@@ -69,7 +69,7 @@ class BandSearch:
         return (self.result | (1 << self.bit_index)) if self.busy else self.result
 
     def restart(self):
-        return bool(self.busy and self.count == 0)
+        return bool(self.busy and self.count == 1)   # the trial code is in place by then
 
     def update(self, start, dz_sign, wait_cycles):
         self.done = 0

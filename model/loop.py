@@ -266,8 +266,10 @@ def simulate(blocks, settings, cycles, start_phase=0.0, t0=0.0, words=()):
     for k in range(cycles):
         t_ref = t0 + k * b.t_ref
         t_fb = t_div + b.fixed_delay + b.dtc_delay(*dtc_queue[0])
+        if restarting:
+            slips = 0
         err = t_fb - t_ref - slips * b.t_ref
-        while abs(err) > b.t_ref:   # a flip-flop PFD slips a cycle and keeps the sign of the frequency error
+        while not restarting and abs(err) > b.t_ref:   # a flip-flop PFD slips a cycle, keeps the error's sign
             step = 1 if err > 0 else -1
             slips += step
             err -= step * b.t_ref
@@ -296,8 +298,6 @@ def simulate(blocks, settings, cycles, start_phase=0.0, t0=0.0, words=()):
                          ("compared", int(not restarting))):
             out[key].append(val)
         restarting = bool(logic.restart)
-        if restarting:
-            slips = 0
     return Run(*(np.array(out[k]) for k in ("t_ref", "t_fb", "error", "coarse", "fine", "fa", "locked")),
                **{k: np.array(out[k]) for k in extra})
 

@@ -1,14 +1,15 @@
 // Coarse band search: 9-step binary search for the highest coarse code at which the DCO, with fine at 25 %
-// of its range, is still fast. Each step sets the trial code, restarts the divider and the dead-zone PFD on
-// the reference (restart), waits wait_cycles and keeps the bit if the detector says feedback early then.
+// of its range, is still fast. Each step sets the trial code, then (one cycle later, so the code is in place)
+// restarts the divider and the dead-zone PFD on the reference, and at wait_cycles keeps the bit if the
+// detector says feedback early.
 module band_search (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,          // begins a search (ignored while one runs)
     input  logic       dz_sign,        // 1: feedback early (DCO fast): the code may go higher
-    input  logic [7:0] wait_cycles,    // cycles from a restart to the sign's reading, at least 2
+    input  logic [7:0] wait_cycles,    // cycles from a step's start to the sign's reading, at least 3
     output logic [8:0] trial,          // coarse code to apply while busy
-    output logic       restart,        // restart MMD and PFD on the next reference edge (first cycle of a step)
+    output logic       restart,        // restart MMD and PFD on the next reference edge (second cycle of a step)
     output logic       busy,
     output logic       done,           // one cycle when the result is in trial
     output logic [8:0] result
@@ -19,7 +20,7 @@ module band_search (
 
   assign bit_mask = 9'd1 << bit_index;
   assign trial    = busy ? (result | bit_mask) : result;
-  assign restart  = busy & (count == 8'd0);
+  assign restart  = busy & (count == 8'd1);   // the trial code was registered at the edge before
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin

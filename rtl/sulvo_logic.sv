@@ -24,7 +24,7 @@ module sulvo_logic (
     input  logic               preset_start,     // 1: reset enters tracking with the presets
     input  logic               lms_enable,
     input  logic               relock_enable,    // loss of lock in tracking returns to acquisition
-    input  logic [7:0]         search_wait,      // band search: cycles from restart to the sign's reading
+    input  logic [7:0]         search_wait,      // band search: cycles from a step's start to its reading, >= 3
     input  logic [3:0]         mu_g,             // LMS steps: 2^mu LSB
     input  logic [3:0]         mu_r,
     input  logic signed [20:0] phase_add,

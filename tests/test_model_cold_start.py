@@ -14,15 +14,19 @@ from model.logic_blocks import ACQUIRE, FRACTION, TRACK  # noqa: E402
 
 T0 = 1 / gain_sweep.F_TARGET
 STEP = 0.006                 # coarse step, share of the period
-KT = 2 * STEP * T0 / 255     # coarse step = half the fine range
+KT = 2 * STEP * T0 / 255     # period per fine LSB at 812.5 MHz
 TAU = 350e-12
 TAP, LSB = 60e-12, 2.5e-12
 GAIN_IDEAL = T0 / TAP * 2**11
 
 
+def period(c, f):
+    """Constant relative coarse steps (812.5 MHz at code 256, fine 128), fine range two coarse steps."""
+    return T0 * (1 + STEP) ** (c - 256) * (1 + 2 * STEP / 255 * (f - 128))
+
+
 def blocks(tap=TAP):
-    return loop.Blocks(period=lambda c, f: T0 * (1 + STEP * (c - 256)) + KT * (f - 128),
-                       dtc_delay=lambda dc, df: dc * tap + df * tap / 24, tau_dz=TAU)
+    return loop.Blocks(period=period, dtc_delay=lambda dc, df: dc * tap + df * tap / 24, tau_dz=TAU)
 
 
 def cold_settings(gain_scale, tap=TAP):
@@ -38,7 +42,7 @@ def test_cold_start_locks_and_calibrates(gain_scale):
     assert acquire == 1 + 9 * 33                              # start, then nine steps of restart + 32 cycles
     # the search's code: highest at which fine 25 % is still fast at N = 16 (800 MHz), less the fixed delay's bias
     search_code = run.coarse[acquire + 1]
-    fast = [c for c in range(512) if T0 * (1 + STEP * (c - 256)) + KT * (64 - 128) < 1 / 800e6]
+    fast = [c for c in range(512) if period(c, 64) < 1 / 800e6]
     assert max(fast) - 1 <= search_code <= max(fast)
     assert (run.state[-1], run.locked[-1], run.lol.any(), run.cal_error.any()) == (TRACK, 1, 0, 0)
     assert abs(run.gain[-1] / GAIN_IDEAL - 1) < 0.02

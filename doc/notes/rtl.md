@@ -46,7 +46,7 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 | bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. |
 | fa_filter | acts when `fa_enable & dz_out & holdoff == 0` and coarse can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (2; the counter is as wide as the parameter needs: the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
 | lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); `cal_error` at any time (no lock while it stands); or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
-| band_search | trial = result \| (1 << bit) while busy; restart = busy & count == 0; count runs 0..search_wait; at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
+| band_search | trial = result \| (1 << bit) while busy; restart = busy & count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
 | sequencer | state after reset: TRACK if preset_start else SEARCH. search_start = SEARCH & !busy & !done; ACQUIRE on done; FRACTION on lock (lock_restart that cycle); TRACK 32 cycles later; ACQUIRE on loss in TRACK if relock_enable. frac_on: FRACTION, TRACK; loop_on: ACQUIRE, FRACTION, TRACK; aid_on: fa_enable & (ACQUIRE or TRACK) & !aid_hold; lms_on: lms_enable & frac_on. |
 | lms | e = early ? +1 : −1, with q ≥ ½ (acc[19]) and rem ≥ ½ (dtc_map) of the code registered one edge before the last (the code of this feedback edge): g += 2^(mu_g−1)·e·sgn(q − ½), r += 2^(mu_r−1)·e·sgn(rem − ½); mu = 0 leaves that gain alone. Updates when lms_on, not rescaling, the word's fraction ≠ 0, no aid action this cycle and none in the 32 before. Clamps g 1..0xFFFF, r 1..0xFFF; an update that would pass one sets `cal_error` (sticky to reset). Word change (fcw ≠ word in use): g·N_old (41 bits, one cycle), then 18 restoring-division steps by N_new, one a cycle; the new word and g take effect together 19 cycles after the change (quotient clamped, with cal_error). Then, for a fractional word, hop = waiting; 64 cycles without an aid action → aid held (LMS works outside the window, since nothing freezes it); 32 cycles without dz_out → released. |
 
@@ -173,6 +173,8 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 
 | symptom | cause | fix |
 |---|---|---|
+| The band search in the model read 264 where 259 was the highest fast code; the first comparison after each restart was 10–15 ns early. | The restart came in the cycle the trial code was registered, so the divider restarted on the reference edge before the DCO had the new code. | restart one cycle into the step (count == 1); search_wait ≥ 3. |
+| A hop of 10.25 → 19.75 in the model: the aid walked the coarse code past the band and never settled. | The model's detectors paired feedback edge k with reference edge k however far apart: tens of ns of lost phase to unwind. A flip-flop PFD slips a cycle and keeps the sign. | simulate() slips the pairing at one reference period (cleared at a restart); the sequencer no longer reacquires during a word change. |
 | A DTC of 30 ps taps where 60 ps were set (model): the loop never locked, the aid acted 1889 times in 8000 cycles, and no error came. | Loss of lock needed a lock first, and the LMS, frozen after every aid action, never reached its clamp (cal_error). | Lock time-out: 2048 cycles with the fraction on and no lock is a loss (lol, error). |
 | At N = 16.25 the fine-ratio LMS walked r from 768 to 5 and the loop lost lock (model, gain preset 0.8). | Four residues give tap remainders all below ½: sgn(rem − ½) is constant, so r follows the bang-bang sign. | mu = 0 turns a gain's LMS off (step 2^(mu−1)); r off at reset. |
 | After a loss, lol cleared at the integer-N lock in acquisition (tb_lock_detect). | Any lock cleared it. | lol clears on a lock with the fraction on only. |
@@ -202,6 +204,12 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
   drives g to its clamp, so the lock time-out (2048 cycles) raises the error instead of cal_error. A recoverable
   preset error whose residue leaves the window (a narrow τ_dz) can also time out once: error then stays set until
   cleared, while the loop relocks.
+- Word changes (tests/test_model_hop.py, model, constant relative coarse steps, 75 ps taps, the bang-bang
+  gains and λ written with the word): 10.25 → 19.75 and back, 12.25 → 16.75, 12 → 17 settle within 100 ppm in
+  7–14 µs, g within 0.7 % of the new period; loss of lock during a change does not send the sequencer to
+  acquisition (the aid takes the band). Listed miss: 12 → 17 at a 0.6 % step and τ_dz 250 ps, where the aid
+  hunts 342/343 with the fine integrator clamped at 0 and the loop never relocks; a fix would re-centre the
+  fine integral when it sits at a rail. λ is in DCO periods, so it must be rewritten with the word (λ·T = τ_dz).
 - Band search at integer N (the plan's order) finds the band for ⌊N⌋·50 MHz; the fraction then moves the
   frequency by frac/N (1.5 % at 16.25, up to 5 % at 10.5) and the aid walks the rest in TRACK (coarse 258 → 256
   at 812.5 MHz in the model run). The fixed delay after a restart (0.5 ns) biases the search's sign toward slow:
@@ -210,5 +218,5 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 ## Not done
 
 The cocotb logic bench (closed around the model's blocks, three corners' parameter sets in tests/cases/); the
-flow and its timing closure; the fractional hop case (N 10.25 → 19.75) as a bench; an identifiable fine-ratio
-LMS at few-residue fractions.
+flow and its timing closure; an identifiable fine-ratio LMS at few-residue fractions; the fine re-centring at a
+rail (listed miss above).
