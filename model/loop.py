@@ -240,64 +240,87 @@ class Run:
     compared: np.ndarray = field(default=None)    # 0 where the divider and PFD restarted (no comparison)
 
 
+class Plant:
+    """The analog loop around the logic at the reference rate: DCO, divider, DTC and the detectors.
+
+    compare() gives this reference edge's detector outputs; update() takes the logic's codes after its edge.
+    A band-search restart releases the divider and the PFD on the next reference edge: that edge has no
+    comparison (the detectors read as inside, late), the divider counts from it and the PFD's slips clear.
+    """
+
+    def __init__(self, blocks, coarse, fine, p, dc, df, start_phase=0.0, t0=0.0):
+        b = self.b = blocks
+        self.t0, self.k = t0, 0
+        # Divider edge 0 placed so that feedback edge 0 has the asked phase error.
+        self.t_div = t0 + start_phase - b.fixed_delay - b.dtc_delay(dc, df)
+        self.p_next = p
+        self.codes = (coarse, fine)
+        self.dtc_queue = [(dc, df)] * 2  # codes for this feedback edge and the next
+        self.restarting = False
+        self.slips = 0   # reference cycles the PFD has slipped: it pairs edges within one reference period
+
+    def compare(self):
+        """(early, dz_out, dz_sign) of this reference edge; sets t_ref, t_fb, err."""
+        b = self.b
+        self.t_ref = self.t0 + self.k * b.t_ref
+        self.t_fb = self.t_div + b.fixed_delay + b.dtc_delay(*self.dtc_queue[0])
+        if self.restarting:
+            self.slips = 0
+        err = self.t_fb - self.t_ref - self.slips * b.t_ref
+        while not self.restarting and abs(err) > b.t_ref:   # a flip-flop PFD slips a cycle, keeps the sign
+            step = 1 if err > 0 else -1
+            self.slips += step
+            err -= step * b.t_ref
+        self.err = err
+        if self.restarting:
+            return False, False, False
+        return err < b.bbpd_zero, abs(err - b.dz_centre) > b.tau_dz, err < b.dz_centre
+
+    def update(self, coarse, fine, p, dc, df, restart):
+        """The logic's outputs after its edge of this cycle."""
+        b = self.b
+        p_cycle = self.p_next  # loaded by the divider at its edge, before this cycle's update
+        self.p_next = p
+        # The DTC registers the new code at the next feedback edge's fall: it acts one edge later than p.
+        self.dtc_queue = [self.dtc_queue[1], (dc, df)]
+        self.t_div = advance(self.t_ref if self.restarting else self.t_div, p_cycle, b.period(*self.codes),
+                             b.period(coarse, fine), self.t_ref + b.update_delay)
+        self.codes = (coarse, fine)
+        self.compared = not self.restarting
+        self.restarting = bool(restart)
+        self.k += 1
+
+
 def simulate(blocks, settings, cycles, start_phase=0.0, t0=0.0, words=()):
-    """Run the loop for a number of reference cycles.
+    """Run the loop (Plant around Logic) for a number of reference cycles.
 
     start_phase: feedback edge 0 minus reference edge 0 (s). The DCO runs at the preset codes until the
-    first logic update. A band-search restart releases the divider and the PFD on the next reference edge:
-    that edge has no comparison (the detectors read as inside, late) and the divider counts from it (and the
-    PFD's slips are cleared).
-    words: (cycle, fcw) pairs, a new frequency word written before that cycle's update, or (cycle, {register:
-    value}) for several registers at once.
+    first logic update. words: (cycle, fcw) pairs, a new frequency word written before that cycle's update,
+    or (cycle, {register: value}) for several registers at once.
     Returns a Run with one entry a reference cycle.
     """
     settings = replace(settings)   # the word changes below stay in this run
     writes = dict(words)
     logic = Logic(settings)
     b = blocks
-    # Divider edge 0 placed so that feedback edge 0 has the asked phase error.
-    t_div = t0 + start_phase - b.fixed_delay - b.dtc_delay(logic.dc, logic.df)
-    p_next = logic.p
-    dtc_queue = [(logic.dc, logic.df)] * 2  # codes for this feedback edge and the next
+    plant = Plant(b, logic.coarse, logic.fine, logic.p, logic.dc, logic.df, start_phase, t0)
     extra = ("period", "state", "gain", "ratio", "lol", "error_flag", "cal_error", "compared")
     out = {k: [] for k in ("t_ref", "t_fb", "error", "coarse", "fine", "fa", "locked") + extra}
-    restarting = False
-    slips = 0   # reference cycles the PFD has slipped: it pairs edges within one reference period
     for k in range(cycles):
-        t_ref = t0 + k * b.t_ref
-        t_fb = t_div + b.fixed_delay + b.dtc_delay(*dtc_queue[0])
-        if restarting:
-            slips = 0
-        err = t_fb - t_ref - slips * b.t_ref
-        while not restarting and abs(err) > b.t_ref:   # a flip-flop PFD slips a cycle, keeps the error's sign
-            step = 1 if err > 0 else -1
-            slips += step
-            err -= step * b.t_ref
-        if restarting:
-            early = dz_out = dz_sign = False
-        else:
-            early = err < b.bbpd_zero
-            dz_out = abs(err - b.dz_centre) > b.tau_dz
-            dz_sign = err < b.dz_centre
+        early, dz_out, dz_sign = plant.compare()
         if k in writes:
             for name, value in (writes[k] if isinstance(writes[k], dict) else {"fcw": writes[k]}).items():
                 setattr(settings, name, value)
-        p_cycle = p_next  # loaded by the divider at its edge, before this cycle's update
-        codes_before = (logic.coarse, logic.fine)
+        codes_before = plant.codes
         logic.step(early, dz_out, dz_sign)
-        p_next = logic.p
-        # The DTC registers the new code at the next feedback edge's fall: it acts one edge later than p.
-        dtc_queue = [dtc_queue[1], (logic.dc, logic.df)]
-        t_div = advance(t_ref if restarting else t_div, p_cycle, b.period(*codes_before),
-                        b.period(logic.coarse, logic.fine), t_ref + b.update_delay)
-        for key, val in (("t_ref", t_ref), ("t_fb", t_fb), ("error", err), ("coarse", codes_before[0]),
-                         ("fine", codes_before[1]), ("fa", logic.fa_active), ("locked", logic.locked),
-                         ("period", b.period(logic.coarse, logic.fine)), ("state", logic.state),
-                         ("gain", logic.gain_now), ("ratio", logic.ratio_now), ("lol", logic.lol),
-                         ("error_flag", logic.error), ("cal_error", logic.cal_error),
-                         ("compared", int(not restarting))):
+        plant.update(logic.coarse, logic.fine, logic.p, logic.dc, logic.df, logic.restart)
+        for key, val in (("t_ref", plant.t_ref), ("t_fb", plant.t_fb), ("error", plant.err),
+                         ("coarse", codes_before[0]), ("fine", codes_before[1]), ("fa", logic.fa_active),
+                         ("locked", logic.locked), ("period", b.period(logic.coarse, logic.fine)),
+                         ("state", logic.state), ("gain", logic.gain_now), ("ratio", logic.ratio_now),
+                         ("lol", logic.lol), ("error_flag", logic.error), ("cal_error", logic.cal_error),
+                         ("compared", int(plant.compared))):
             out[key].append(val)
-        restarting = bool(logic.restart)
     return Run(*(np.array(out[k]) for k in ("t_ref", "t_fb", "error", "coarse", "fine", "fa", "locked")),
                **{k: np.array(out[k]) for k in extra})
 
