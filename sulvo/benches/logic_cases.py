@@ -1,0 +1,127 @@
+"""The logic bench's cases: the loop model's blocks at a corner (tests/cases/logic_CORNER.json), register settings
+by the loop bench's rules, and the judges of each case. Shared by the cocotb test and its tests."""
+
+import json
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import loop
+from sulvo.spice import ROOT
+
+F_REF = 50e6
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BB_STEP = 20e-12       # beta*N*K_T: proportional step at the feedback edge
+BB_RATIO = 16          # beta / alpha
+SETTLE_PPM = 100
+HOP_TIME = 30e-6
+
+
+def corner(name):
+    return json.loads((ROOT / "tests" / "cases" / f"logic_{name}.json").read_text())
+
+
+def period_model(c):
+    """DCO period (coarse, fine) of a corner: code 0 at f_max, equal relative steps, fine range two steps."""
+    step = c["coarse_step"]
+    return lambda coarse, fine: (1 + step) ** coarse * (1 + 2 * step / 255 * (fine - 128)) / c["f_max"]
+
+
+def blocks(c, tap_scale=1.0):
+    tap, lsb = c["tap"] * tap_scale, c["lsb"] * tap_scale
+    return loop.Blocks(period=period_model(c), dtc_delay=lambda dc, df: dc * tap + df * lsb,
+                       fixed_delay=c["fixed_delay"], bbpd_zero=c["bbpd_zero"], tau_dz=c["tau_dz"])
+
+
+def gains(c, n):
+    """Bang-bang gains, aid jump and DTC gain for a division ratio n at a corner."""
+    t = 1 / (n * F_REF)
+    kt = t * 2 * c["coarse_step"] / 255
+    beta = int(np.clip(round(BB_STEP / (n * kt)), 1, 31))
+    alpha = int(np.clip(round(beta * 256 / BB_RATIO), 1, 4095))
+    return dict(fcw=int(round(n * loop.FRAC)), alpha_acq=alpha, beta_acq=beta, alpha_trk=max(1, alpha // 4),
+                beta_trk=max(1, beta // 4), lam=int(round(c["tau_dz"] / t * loop.FRAC)),
+                gain_taps=min(0xFFFF, int(round(t / c["tap"] * 2**11))))
+
+
+def cold_settings(c, n, gain_scale=1.0):
+    g = gains(c, n)
+    g["gain_taps"] = min(0xFFFF, int(round(g["gain_taps"] * gain_scale)))
+    return loop.Settings(preset_coarse=0, preset_fine=128, preset_acc=0,
+                         fine_per_tap=int(round(c["tap"] / c["lsb"] * 32)), gear_cycles=64, fa_enable=1,
+                         kick_cycle=-1, preset_start=0, lms_enable=1, relock_enable=1, search_wait=32, mu_g=6,
+                         mu_r=0, **g)
+
+
+@dataclass
+class Case:
+    name: str
+    corner: str
+    kind: str                   # cold_start, hop, short_dtc
+    cycles: int
+    n: float = 16.25
+    n_to: float = 0.0
+    write_cycle: int = 0
+    gain_scale: float = 1.0
+    tap_scale: float = 1.0
+    writes: dict = field(default_factory=dict)   # cycle: {register: value}
+
+    def setup(self):
+        c = corner(self.corner)
+        settings = cold_settings(c, self.n, self.gain_scale)
+        writes = {self.write_cycle: gains(c, self.n_to)} if self.kind == "hop" else {}
+        return blocks(c, self.tap_scale), settings, writes
+
+
+CASES = [Case(f"cold_start_{k}", k, "cold_start", 1500, gain_scale=1.2) for k in CORNERS] + \
+        [Case(f"hop_{k}", k, "hop", 3000, n=12.0, n_to=17.0, write_cycle=1200) for k in CORNERS] + \
+        [Case("short_dtc_tt", "tt", "short_dtc", 2800, tap_scale=0.25)]
+
+
+def settle_cycle(t_fb, start):
+    """First cycle from start after which the 16-cycle mean feedback period stays within 100 ppm of the
+    reference period; None if it never does."""
+    ppm = (np.diff(np.asarray(t_fb, dtype=float)) * F_REF - 1) * 1e6
+    if len(ppm) < start + 16:
+        raise ValueError("run too short to judge settling")
+    mean = np.convolve(ppm, np.ones(16) / 16, "valid")
+    bad = np.nonzero(np.abs(mean[start:]) >= SETTLE_PPM)[0]
+    if len(bad) == 0:
+        return start
+    return start + bad[-1] + 1 if start + bad[-1] + 1 < len(mean) else None
+
+
+def judge(case, rows):
+    """Checks of one case from its per-cycle rows (dicts: t_fb, locked, error, state, gain, cal_error).
+    Returns (failed check names, figures)."""
+    locked = np.array([r["locked"] for r in rows])
+    error = np.array([r["error"] for r in rows])
+    failed, figures = [], {}
+    c = corner(case.corner)
+    if case.kind == "cold_start":
+        t = 1 / (case.n * F_REF)
+        ideal = t / c["tap"] * 2**11
+        if not locked[-64:].all():
+            failed.append("not locked over the last 64 cycles")
+        if error.any():
+            failed.append("error flag raised")
+        if abs(rows[-1]["gain"] / ideal - 1) > 0.02:
+            failed.append(f"DTC gain {rows[-1]['gain']} against {ideal:.0f}")
+    elif case.kind == "hop":
+        settled = settle_cycle([r["t_fb"] for r in rows], case.write_cycle)
+        took = None if settled is None else (settled - case.write_cycle) / F_REF
+        figures["hop_settle_us"] = float("nan") if took is None else took * 1e6
+        figures["hop_settled"] = int(took is not None and took <= HOP_TIME)
+        if not locked[case.write_cycle - 1]:
+            failed.append("not locked before the hop")
+        if not figures["hop_settled"]:
+            failed.append(f"hop not within {SETTLE_PPM} ppm in {HOP_TIME * 1e6:.0f} us")
+        if not locked[-64:].all():
+            failed.append("not relocked after the hop")
+    elif case.kind == "short_dtc":
+        figures["short_dtc_flagged"] = int(bool(error[-1]) and not locked.any())
+        if not figures["short_dtc_flagged"]:
+            failed.append("short DTC: no error, or a lock claimed")
+    else:
+        raise ValueError(f"unknown case kind {case.kind}")
+    return failed, figures
