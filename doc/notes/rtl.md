@@ -103,6 +103,8 @@ crossing: 0.55 ns. A deck elsewhere gives the library's absolute path.
 | tests/test_model_cold_start.py | closed loop in the model (linear DCO, 0.6 % coarse step, τ_dz 350 ps, 60 ps taps): cold start at 812.5 MHz, search code, lock, g within 2 % of the DCO period from presets at 0.7, 1 and 1.3 of it (mu_g = 6, 5000 cycles); a DTC of 30 or 35 ps taps where 60 ps were set raises `error` at the time-out |
 | tests/test_reset_bench.py | the reset bench: known counts, an unreset register, an output unknown only after release, a failed build, an unparsed port, a bench that can't see an unknown, a garbled result line, a missing Icarus |
 | tests/test_gain_sweep.py | the sweep's judge: a case that locks, the aid's limit cycle, the half jump, no jump |
+| tests/test_model_hop.py | word changes in the model (one listed miss) |
+| tests/test_logic_bench.py | the logic bench's judges on known signals (settling in both signs, 30 µs), its figures from case results (missing, failed and short cases), unreadable results, a missing Icarus, and the whole bench on the RTL |
 
 ## Reset test (bench `reset`, rows `logic_reset`, `logic_reset_checked`)
 
@@ -148,6 +150,22 @@ placement; not the script above, so its figures differ from the table's):
 The path is the same chain (modulator sum → acc·g → remainder·r → round → dc/df); it now starts at a register,
 the word in use, where the word was a port. The rescale's g·N_old product and the LMS adds are register to
 register and shorter. The slow corner's cut above is still needed.
+
+## Logic bench (bench `logic`, rows `logic_bench`, `logic_bench_cases`, `logic_short_dtc`, `logic_hop`)
+
+sulvo/benches/logic.py runs sulvo_logic in Icarus through cocotb (sulvo/benches/logic_cocotb.py), closed around
+model/loop.py's Plant with the blocks of each corner's parameter set (tests/cases/logic_CORNER.json, written by
+tests/cases/make_logic_cases.py from the dco, dtc and detector benches' schematic figures: DCO range, DTC tap
+and LSB, τ_dz, BBPD zero). model/loop.py's Logic runs in step on the same detector outputs, so every case is
+also a closed-loop bit-true comparison. Cases (sulvo/benches/logic_cases.py): cold start at 812.5 MHz with the
+DTC gain preset 1.2× (locked over the last 64 of 1500 cycles, no error, g within 2 %) at each corner; cold start
+at 600 MHz, then the word for 850 MHz with its gains at cycle 1200 (settled within 100 ppm, 16-cycle mean of the
+feedback period, within 30 µs, relocked) at each corner; a DTC of a quarter of tt's tap (32 taps span 0.9 ns of
+a 1.23 ns period): error raised, no lock. `signoff sim signoff/sulvo.toml logic`: failures 0, cases 7,
+short_dtc_flagged 1, hop_settled 1, hops settled in 9.66 / 7.76 / 10.86 µs (tt / ss_cold / ff_hot; RTL closed
+around the model, 6 s). With the LMS's gain sign flipped in a copy of rtl/lms.sv (by hand, not a committed
+fault) the bench gave 11 failures (cold starts off lock, gains 1.2–2× off, RTL and model apart).
+Tests: tests/test_logic_bench.py. The bench imports cocotb (2.1 here).
 
 ## Model sweep of the aid and bang-bang settings (`make model-sweep`)
 
@@ -217,6 +235,5 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 
 ## Not done
 
-The cocotb logic bench (closed around the model's blocks, three corners' parameter sets in tests/cases/); the
-flow and its timing closure; an identifiable fine-ratio LMS at few-residue fractions; the fine re-centring at a
+The flow and its timing closure; the LMS-sign fault as a committed patch; an identifiable fine-ratio LMS at few-residue fractions; the fine re-centring at a
 rail (listed miss above).
