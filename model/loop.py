@@ -2,6 +2,8 @@
 
 Between logic updates the DCO frequency is constant, so the divider's edges follow exactly from the DCO phase.
 Block behaviour comes from a Blocks record, which the benches fill from their own simulations at a corner.
+Logic is the RTL's state and update (control blocks in model/logic_blocks.py), Plant the analog loop around it,
+simulate() the two closed.
 """
 
 from dataclasses import dataclass, field, replace
