@@ -24,6 +24,7 @@ module lms #(
     input  logic [3:0]  mu_g,
     input  logic [3:0]  mu_r,
     output logic [24:0] fcw_active,     // word in use by the modulator
+    output logic [24:0] fcw_active_next,  // the word in use after this edge
     output logic [15:0] gain_taps,
     output logic [11:0] fine_per_tap,
     output logic        rescaling,
@@ -68,7 +69,8 @@ module lms #(
   logic [1:0] hop;
   logic [6:0] hop_count;
 
-  assign aid_hold = (hop == 2'd2);
+  assign aid_hold        = (hop == 2'd2);
+  assign fcw_active_next = (rescaling && quotient_bit == 5'd0) ? fcw_new : fcw_active;
   assign hopping  = rescaling | (hop != 2'd0);
 
   always_ff @(posedge clk) begin

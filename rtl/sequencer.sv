@@ -21,6 +21,7 @@ module sequencer #(
     output logic       search_start,
     output logic       searching,        // coarse and fine from the band search
     output logic       frac_on,          // modulator fraction in use
+    output logic       frac_on_next,     // frac_on after this edge: lets the top register the fraction
     output logic       aid_on,           // frequency aid allowed to act
     output logic       loop_on,          // bang-bang filter running
     output logic       lms_on,
@@ -29,28 +30,38 @@ module sequencer #(
 );
   localparam logic [2:0] SEARCH = 3'd1, ACQUIRE = 3'd2, FRACTION = 3'd3, TRACK = 3'd4;
 
-  logic [5:0] block_count;
+  logic [5:0] block_count, block_next;
+  logic [2:0] state_next;
+
+  always_comb begin
+    state_next = state;
+    block_next = block_count;
+    case (state)
+      SEARCH:   if (search_done) state_next = ACQUIRE;
+      ACQUIRE:  if (locked) begin
+                  state_next = FRACTION;
+                  block_next = 6'd0;
+                end
+      FRACTION: begin
+                  block_next = block_count + 6'd1;
+                  if (block_count == 6'(BLOCK - 1)) state_next = TRACK;
+                end
+      TRACK:    if (loss && relock_enable && !hopping) state_next = ACQUIRE;
+      default:  state_next = SEARCH;
+    endcase
+  end
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       state       <= preset_start ? TRACK : SEARCH;
       block_count <= 6'd0;
     end else begin
-      case (state)
-        SEARCH:   if (search_done) state <= ACQUIRE;
-        ACQUIRE:  if (locked) begin
-                    state       <= FRACTION;
-                    block_count <= 6'd0;
-                  end
-        FRACTION: begin
-                    block_count <= block_count + 6'd1;
-                    if (block_count == 6'(BLOCK - 1)) state <= TRACK;
-                  end
-        TRACK:    if (loss && relock_enable && !hopping) state <= ACQUIRE;
-        default:  state <= SEARCH;
-      endcase
+      state       <= state_next;
+      block_count <= block_next;
     end
   end
+
+  assign frac_on_next = (state_next == FRACTION) || (state_next == TRACK);
 
   assign search_start = (state == SEARCH) & ~search_busy & ~search_done;
   assign searching    = (state == SEARCH);

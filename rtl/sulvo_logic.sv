@@ -52,7 +52,9 @@ module sulvo_logic (
   logic [8:0]         search_trial, search_result;
   logic               aid_step, aid_sign, aid_hold, rescaling, hopping;
   logic               lock_raw, loss, bb_tracking;
-  logic [24:0]        fcw_active;
+  logic [24:0]        fcw_active, fcw_active_next;
+  logic               frac_on_next;
+  logic [19:0]        frac_word;          // the fraction in use, registered: off the modulator's one-cycle path
   logic [19:0]        acc, acc_down, acc_hold, acc_up;
   logic [4:0]         dc_down, dc_hold, dc_up;
   logic [6:0]         df_down, df_hold, df_up;
@@ -60,8 +62,8 @@ module sulvo_logic (
 
   sequencer u_sequencer (
       .clk, .rst_n, .preset_start, .fa_enable, .lms_enable, .relock_enable, .search_busy, .search_done,
-      .locked(lock_raw), .loss, .aid_hold, .hopping, .state, .search_start, .searching, .frac_on, .aid_on, .loop_on,
-      .lms_on, .lock_restart, .tracking);
+      .locked(lock_raw), .loss, .aid_hold, .hopping, .state, .search_start, .searching, .frac_on, .frac_on_next,
+      .aid_on, .loop_on,      .lms_on, .lock_restart, .tracking);
 
   band_search u_band_search (
       .clk, .rst_n, .start(search_start), .dz_sign, .wait_cycles(search_wait), .trial(search_trial),
@@ -77,12 +79,19 @@ module sulvo_logic (
 
   lms u_lms (
       .clk, .rst_n, .run(lms_on), .early, .dz_out, .aid_step, .q_half(acc[19]), .rem_half, .fcw,
-      .preset_gain(gain_taps), .preset_ratio(fine_per_tap), .mu_g, .mu_r, .fcw_active,
+      .preset_gain(gain_taps), .preset_ratio(fine_per_tap), .mu_g, .mu_r, .fcw_active, .fcw_active_next,
       .gain_taps(gain_now), .fine_per_tap(ratio_now), .rescaling, .aid_hold, .hopping, .cal_error);
+
+  // frac_on and the word in use as they will be after this edge, so frac_word equals frac_on ? fraction : 0
+  always_ff @(posedge clk) begin
+    if (!rst_n) frac_word <= preset_start ? fcw[19:0] : 20'd0;
+    else        frac_word <= frac_on_next ? fcw_active_next[19:0] : 20'd0;
+  end
 
   // Aid jump and written phase step share the accumulator; the aid's is selected last.
   dsm u_dsm (
-      .clk, .rst_n, .fcw(fcw_active), .frac_on, .jump_base(phase_add_strobe ? phase_add : 21'sd0), .lambda,
+      .clk, .rst_n, .fcw({fcw_active[24:20], frac_word}), .frac_on(1'b1),
+      .jump_base(phase_add_strobe ? phase_add : 21'sd0), .lambda,
       .jump_up(aid_step & aid_sign), .jump_down(aid_step & ~aid_sign), .preset_acc,
       .p, .acc, .acc_down, .acc_hold, .acc_up);
 

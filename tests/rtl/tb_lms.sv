@@ -9,7 +9,7 @@ module tb_lms;
   logic [15:0] preset_gain = 16'h5400;                   // 10.5 taps
   logic [11:0] preset_ratio = 12'h300;                   // 24 LSBs a tap
   logic [3:0]  mu_g = 4'd3, mu_r = 4'd2;                 // steps 4 and 2 LSB
-  logic [24:0] fcw_active;
+  logic [24:0] fcw_active, fcw_active_next;
   logic [15:0] gain_taps;
   logic [11:0] fine_per_tap;
   logic        rescaling, aid_hold, hopping, cal_error;
@@ -63,9 +63,10 @@ module tb_lms;
     run = 0;
     fcw = {5'd12, 20'h80000};
     cycle(0, 0, 0);
-    check(rescaling && hopping && fcw_active == {5'd16, 20'h40000}, "rescaling, old word still in use");
+    check(rescaling && hopping && fcw_active == {5'd16, 20'h40000} && fcw_active_next == fcw_active,
+          "rescaling, old word still in use");
     for (int k = 0; k < 17; k++) cycle(0, 0, 0);
-    check(rescaling, "rescaling for 18 cycles");
+    check(rescaling && fcw_active_next == fcw, "rescaling for 18 cycles; the new word comes at the next edge");
     cycle(0, 0, 0);
     check(!rescaling && fcw_active == fcw && gain_taps == 16'h6d33,
           $sformatf("rescaled: g %h (want 6d33 = floor(0x5400 * 1.3)), word %h", gain_taps, fcw_active));

@@ -8,7 +8,7 @@ module tb_sequencer;
   logic       clk = 0, rst_n = 0, preset_start = 1, fa_enable = 1, lms_enable = 1, relock_enable = 1;
   logic       search_busy = 0, search_done = 0, locked = 0, loss = 0, aid_hold = 0, hopping = 0;
   logic [2:0] state;
-  logic       search_start, searching, frac_on, aid_on, loop_on, lms_on, lock_restart, tracking;
+  logic       search_start, searching, frac_on, frac_on_next, aid_on, loop_on, lms_on, lock_restart, tracking;
 
   sequencer dut (.*);
   always #10 clk = ~clk;
@@ -21,8 +21,12 @@ module tb_sequencer;
           $sformatf("%s: state %0d frac %0b aid %0b loop %0b lms %0b", what, state, frac_on, aid_on, loop_on, lms_on));
   endtask
 
+  // frac_on_next, sampled just before each edge, must be frac_on just after it
+  bit next_seen, next_wrong = 0;
+  always @(posedge clk) next_seen = frac_on_next;
   task automatic tick();
     @(posedge clk); #1;
+    if (rst_n && frac_on != next_seen) next_wrong = 1;
   endtask
 
   initial begin
@@ -56,6 +60,7 @@ module tb_sequencer;
     expect_outputs(TRACK, 1, 1, 1, 1, "loss during a word change: stays in tracking");
     loss = 1; tick(); loss = 0;
     expect_outputs(ACQUIRE, 0, 1, 1, 0, "loss: reacquisition");
+    check(!next_wrong, "frac_on_next foretold frac_on at every edge");
     finish_checks("tb_sequencer");
   end
 endmodule
