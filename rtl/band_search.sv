@@ -1,7 +1,5 @@
-// Coarse band search: 9-step binary search for the highest coarse code at which the DCO, with fine at 25 %
-// of its range, is still fast. Each step sets the trial code, then (one cycle later, so the code is in place)
-// restarts the divider and the dead-zone PFD on the reference, and at wait_cycles keeps the bit if the
-// detector says feedback early.
+// Coarse band search: binary search, MSB first, for the highest coarse code at which the DCO (fine at 25 %) is
+// still fast; each step restarts the divider and the dead-zone PFD and reads the detector's sign at its end.
 module band_search (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,10 +1,5 @@
-// Sign-sign LMS of the DTC gain g (taps per DCO period) and of the fine LSBs per tap r, and the frequency word
-// in use. g += 2^(mu_g-1) * e * sgn(q - 1/2), r += 2^(mu_r-1) * e * sgn(rem - 1/2) (mu = 0: off), e = +1 for
-// feedback early, where q and rem (the residue and the tap remainder) belong to the code that made this
-// feedback edge. r is only identifiable where the remainders fall on both sides of 1/2. Frozen while
-// the aid acts and FREEZE cycles after, at integer N and while not run. A new word rescales g by N_old/N_new
-// (sequential divide) before it takes effect; once the aid has been idle HOP_IDLE cycles after that, the aid
-// is held so the LMS works outside the window too, until HOP_QUIET cycles inside it.
+// Sign-sign LMS of the DTC gain g (taps per DCO period) and of the fine LSBs per tap r; the frequency word in
+// use, with g rescaled by N_old/N_new at a change and the aid held afterwards while the LMS works outside the window.
 module lms #(
     parameter int FREEZE    = 32,
     parameter int HOP_IDLE  = 64,
@@ -45,6 +40,9 @@ module lms #(
   logic [16:0] g_sum;
   logic [12:0] r_sum;
 
+  // g += 2^(mu_g-1)*e*sgn(q - 1/2), r += 2^(mu_r-1)*e*sgn(rem - 1/2), e = +1 for feedback early; mu = 0: off.
+  // r is only identifiable where the tap remainders fall on both sides of 1/2. Frozen while the aid acts and
+  // FREEZE cycles after, at integer N, while rescaling and while not run.
   assign update = run & ~rescaling & (fcw_active[19:0] != 20'd0) & ~aid_step & (freeze_count == 6'd0);
   assign up_g   = (early == q_half_d);
   assign up_r   = (early == rem_half_d);
@@ -65,7 +63,7 @@ module lms #(
   assign take            = {2'b00, dividend} >= divisor_shifted;
   assign quotient_next   = take ? quotient | (18'd1 << quotient_bit) : quotient;
 
-  // hop: 0 none, 1 waiting for the aid to be idle, 2 aid held
+  // hop: 0 none, 1 waiting for the aid to be idle HOP_IDLE cycles, 2 aid held until HOP_QUIET cycles inside
   logic [1:0] hop;
   logic [6:0] hop_count;
 

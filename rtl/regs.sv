@@ -1,5 +1,6 @@
-// APB register block of the loop logic (8-bit address, 32-bit data, no wait states). Unmapped addresses and
-// writes to status answer with pslverr. Reset values: 812.5 MHz (N = 16.25) from a cold start.
+// APB register block of the loop logic (8-bit address, 32-bit data, no wait states); reset values: a cold start
+// at 812.5 MHz (N = 16.25). Unmapped addresses and writes to status answer with pslverr.
+// map:
 //   00 fcw[24:0]                     04 preset_coarse[8:0], preset_fine[23:16]   08 preset_acc[19:0]
 //   0C gain_taps[15:0], fine_per_tap[27:16] (presets)   10 alpha_acq[11:0], beta_acq[20:16]
 //   14 alpha_trk[11:0], beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]   1C mu_g[3:0], mu_r[7:4]

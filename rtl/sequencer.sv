@@ -1,7 +1,5 @@
-// Loop sequencer: reset -> band search (integer N, fraction off) -> aid and bang-bang at integer N until lock ->
-// fraction and LMS on with the aid blocked BLOCK cycles -> tracking (lock judged afresh). A loss of lock in
-// tracking returns to acquisition when relock_enable is set, except during a word change (the aid takes the
-// frequency there). preset_start: reset enters tracking with the presets.
+// Loop sequencer: reset -> band search (integer N) -> aid and bang-bang at integer N until lock -> fraction and
+// LMS on, aid blocked BLOCK cycles -> tracking; a loss in tracking -> acquisition. preset_start: reset -> tracking.
 module sequencer #(
     parameter int BLOCK = 32
 ) (
@@ -46,7 +44,7 @@ module sequencer #(
                   block_next = block_count + 6'd1;
                   if (block_count == 6'(BLOCK - 1)) state_next = TRACK;
                 end
-      TRACK:    if (loss && relock_enable && !hopping) state_next = ACQUIRE;
+      TRACK:    if (loss && relock_enable && !hopping) state_next = ACQUIRE;   // a word change: the aid's
       default:  state_next = SEARCH;
     endcase
   end

@@ -83,7 +83,8 @@ def model_outputs(settings, rows):
 @pytest.fixture(scope="module")
 def player(tmp_path_factory):
     folder = tmp_path_factory.mktemp("compare")
-    build = subprocess.run(["verilator", "--binary", "--build-jobs", "2", "--timing", "--timescale", "1ns/1ps", "-Wno-lint", "-Wno-style",
+    build = subprocess.run(["verilator", "--binary", "--build-jobs", "2", "--timing", "--timescale", "1ns/1ps",
+                            "-Wno-lint", "-Wno-style",
                             "--top-module", "tb_compare", "--Mdir", str(folder / "obj"), "-o", "tb_compare",
                             *RTL, str(ROOT / "tests/rtl/tb_compare.sv")],
                            cwd=folder, capture_output=True, text=True, timeout=900)

@@ -1,4 +1,5 @@
-"""Reset bench (sulvo/benches/reset.py): known counts on the logic and on small designs, and the failures it must not pass."""
+"""Reset bench (sulvo/benches/reset.py): known counts on the logic and on small designs, and the failures it must
+not pass."""
 
 import os
 import subprocess

@@ -1,5 +1,5 @@
 """Reset test of the logic (sulvo_top: reset synchroniser, registers, loop logic) in Icarus: a bench written from the
-top module's port list holds the reset pin low over two clock edges with every other input at a known value, then
+top module's port list holds the reset pin low over three clock edges with every other input at a known value, then
 runs; it counts output bits unknown after reset (x or z)."""
 
 import os
