@@ -15,6 +15,7 @@ from model.logic_blocks import TRACK, BandSearch, Lms, Sequencer
 FRAC = 1 << 20  # modulator fraction and phase jumps, in 2^-20 DCO periods
 FA_HOLDOFF = 2  # cycles the aid waits after acting: its jump reaches the feedback two edges later
 SEARCH_FINE = 64  # fine code during the band search: 25 % of the range
+CARRY_LOW, CARRY_HIGH = 16, 240   # fine codes past which a coarse carry re-centres the fine bank
 LOCK_TIMEOUT = 2048  # cycles with the fraction on and no lock before a loss of lock is declared
 
 
@@ -57,6 +58,7 @@ class Settings:
     search_wait: int = 32         # band search: cycles from a restart to the sign's reading
     mu_g: int = 0                 # LMS steps, 2^mu LSB
     mu_r: int = 0
+    carry_enable: int = 0         # coarse carry when the fine integral nears a rail
 
 
 def clamp(x, lo, hi):
@@ -138,7 +140,15 @@ class Logic:
         # combinational, from the registers before the edge
         ctl = self.seq.outputs(s, self.search.busy, self.search.done, self.lock_locked, self.lms.aid_hold())
         trial = self.search.trial()
-        room = self.coarse < 511 if dz_sign else self.coarse > 0  # no action toward the rail
+        # fine near a rail: coarse one code toward it and the fine integral back by half its range
+        carry = 0
+        if s.carry_enable and ctl["loop_on"] and not ctl["searching"]:
+            if self.integ < CARRY_LOW << 8 and self.coarse > 0:
+                carry = -1
+            elif self.integ > CARRY_HIGH << 8 and self.coarse < 511:
+                carry = 1
+        coarse_base = self.coarse + carry
+        room = coarse_base < 511 if dz_sign else coarse_base > 0  # no action toward the rail
         fa = bool(ctl["aid_on"] and dz_out and self.holdoff == 0 and room)
         timeout = bool(ctl["frac_on"] and not self.lock_locked and self.lock_wait == LOCK_TIMEOUT - 1)
         loss = bool((self.lock_locked and dz_out and sum(self.misses) >= 7) or self.lms.cal_error or timeout)
@@ -159,7 +169,7 @@ class Logic:
         elif ctl["loop_on"]:
             tracking = self.tracking and not dz_out  # back to acquisition gains as soon as the aid acts
             alpha, beta = (s.alpha_trk, s.beta_trk) if tracking else (s.alpha_acq, s.beta_acq)
-            self.integ = clamp(self.integ + alpha * e, 0, 0xFFFF)
+            self.integ = clamp(self.integ - carry * (128 << 8) + alpha * e, 0, 0xFFFF)
             self.fine = clamp(((self.integ + 128) >> 8) + beta * e, 0, 255)
             if dz_out:
                 self.quiet_gear, self.tracking = 0, 0
@@ -168,6 +178,8 @@ class Logic:
                 self.tracking = int(self.quiet_gear >= s.gear_cycles)
         # modulator and DTC code
         jump = 0
+        if not ctl["searching"]:
+            self.coarse = coarse_base
         if fa_step:
             self.coarse = clamp(self.coarse + (1 if dz_sign else -1), 0, 511)
             jump += s.lam if dz_sign else -s.lam

@@ -1,10 +1,14 @@
-// Bang-bang PI filter on the fine DCO bank, with a two-step gain gear (acquisition, tracking).
+// Bang-bang PI filter on the fine DCO bank, with a two-step gain gear (acquisition, tracking) and a coarse carry
+// that re-centres the fine bank near its rails (a coarse step is half the fine range).
 module bb_filter (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,           // 0: hold the codes
     input  logic        load,          // band search: fine = load_fine, integral to match
     input  logic [7:0]  load_fine,
+    input  logic        carry_enable,
+    input  logic        coarse_bottom,     // coarse at 0: no carry down
+    input  logic        coarse_top,        // coarse at 511: no carry up
     input  logic        early,         // feedback before reference: DCO fast, raise fine
     input  logic        dz_out,        // phase error outside the dead zone
     input  logic [11:0] alpha_acq,     // integral gain, 2^-8 LSB
@@ -14,9 +18,13 @@ module bb_filter (
     input  logic [7:0]  gear_cycles,   // quiet cycles before the tracking gains
     input  logic [7:0]  preset_fine,
     output logic [7:0]  fine,
-    output logic        tracking
+    output logic        tracking,
+    output logic        carry_down,        // this cycle: coarse - 1 and the integral + 128 LSB
+    output logic        carry_up           // coarse + 1 and the integral - 128 LSB
 );
+  localparam logic [15:0] CARRY_LOW = 16'h1000, CARRY_HIGH = 16'hF000;   // fine 16 and 240 (u8.8)
   logic [15:0] integ;                  // u8.8
+  logic [15:0] integ_base;             // after this cycle's carry
   logic [7:0]  quiet_count;
   logic [7:0]  quiet_inc;
   logic        track_q;
@@ -40,11 +48,15 @@ module bb_filter (
     return {integ_new, fine_new};
   endfunction
 
-  // early and dz_out come from this cycle's detectors: all four steps are formed, they only select.
-  assign acq_up     = filter_step(integ, alpha_acq, beta_acq, 1'b1);
-  assign acq_down   = filter_step(integ, alpha_acq, beta_acq, 1'b0);
-  assign trk_up     = filter_step(integ, alpha_trk, beta_trk, 1'b1);
-  assign trk_down   = filter_step(integ, alpha_trk, beta_trk, 1'b0);
+  // the carry is decided from registers only; early and dz_out come from this cycle's detectors, so all four
+  // steps are formed and they only select
+  assign carry_down = carry_enable & run & ~load & (integ < CARRY_LOW) & ~coarse_bottom;
+  assign carry_up   = carry_enable & run & ~load & (integ > CARRY_HIGH) & ~coarse_top;
+  assign integ_base = carry_down ? integ + 16'h8000 : carry_up ? integ - 16'h8000 : integ;
+  assign acq_up     = filter_step(integ_base, alpha_acq, beta_acq, 1'b1);
+  assign acq_down   = filter_step(integ_base, alpha_acq, beta_acq, 1'b0);
+  assign trk_up     = filter_step(integ_base, alpha_trk, beta_trk, 1'b1);
+  assign trk_down   = filter_step(integ_base, alpha_trk, beta_trk, 1'b0);
   assign tracking   = track_q & ~dz_out;  // back to acquisition as soon as the aid acts
   assign next_codes = tracking ? (early ? trk_up : trk_down) : (early ? acq_up : acq_down);
 

@@ -13,6 +13,8 @@ module fa_filter #(
     input  logic [8:0]         preset_coarse,
     input  logic               load,           // band search: coarse = load_coarse
     input  logic [8:0]         load_coarse,
+    input  logic               carry_down,     // bang-bang filter's carry: coarse - 1 / + 1 this cycle
+    input  logic               carry_up,
     output logic [8:0]         coarse,
     output logic               fa_active,      // registered with coarse: the aid stepped it
     output logic               step,           // this cycle's aid action (combinational)
@@ -22,10 +24,12 @@ module fa_filter #(
   localparam logic [HW-1:0] HOLDOFF_COUNT = HW'(HOLDOFF);
 
   logic [HW-1:0] holdoff;
+  logic [8:0]    coarse_base;                // after the carry
   logic          may_up, may_down;           // from registers: dz_out and dz_sign arrive late
 
-  assign may_up   = aid_on & (holdoff == '0) & (coarse != 9'd511);
-  assign may_down = aid_on & (holdoff == '0) & (coarse != 9'd0);
+  assign coarse_base = carry_up ? coarse + 9'd1 : carry_down ? coarse - 9'd1 : coarse;
+  assign may_up      = aid_on & (holdoff == '0) & (coarse_base != 9'd511);
+  assign may_down    = aid_on & (holdoff == '0) & (coarse_base != 9'd0);
   assign step     = dz_out & (dz_sign ? may_up : may_down);
   assign sign     = dz_sign;
 
@@ -42,7 +46,9 @@ module fa_filter #(
       fa_active <= step;
       holdoff   <= step ? HOLDOFF_COUNT : (holdoff != '0) ? holdoff - 1'b1 : '0;
       if (step)
-        coarse <= dz_sign ? coarse + 9'd1 : coarse - 9'd1;   // up: more capacitance, lower frequency
+        coarse <= dz_sign ? coarse_base + 9'd1 : coarse_base - 9'd1;   // up: more capacitance, lower frequency
+      else
+        coarse <= coarse_base;
     end
   end
 endmodule

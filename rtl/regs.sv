@@ -4,7 +4,7 @@
 //   00 fcw[24:0]                     04 preset_coarse[8:0], preset_fine[23:16]   08 preset_acc[19:0]
 //   0C gain_taps[15:0], fine_per_tap[27:16] (presets)   10 alpha_acq[11:0], beta_acq[20:16]
 //   14 alpha_trk[11:0], beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]   1C mu_g[3:0], mu_r[7:4]
-//   20 enables: fa[0], lms[1], preset_start[2], relock[3]; search_wait[15:8]     24 postdiv_sel[1:0]
+//   20 enables: fa[0], lms[1], preset_start[2], relock[3], carry[4]; search_wait[15:8]   24 postdiv_sel[1:0]
 //   28 control (write 1): clear_error[0], loop restart[1] (the loop logic in reset two cycles, registers kept)
 //   2C status (read): locked[0], lol[1], error[2], cal_error[3], fa_active[4], state[10:8], coarse[24:16]
 //   30 status (read): gain_now[15:0], ratio_now[27:16]   34 status (read): fine[7:0], p[12:8]
@@ -50,6 +50,7 @@ module regs (
     output logic        lms_enable,
     output logic        preset_start,
     output logic        relock_enable,
+    output logic        carry_enable,
     output logic [7:0]  search_wait,
     output logic [1:0]  postdiv_sel,
     output logic        clear_error,
@@ -86,6 +87,7 @@ module regs (
       lms_enable    <= 1'b1;
       preset_start  <= 1'b0;
       relock_enable <= 1'b1;
+      carry_enable  <= 1'b1;
       search_wait   <= 8'd32;
       postdiv_sel   <= 2'd0;
       clear_error   <= 1'b0;
@@ -104,7 +106,8 @@ module regs (
           8'h14: {gear_cycles, beta_trk, alpha_trk} <= {pwdata[31:24], pwdata[20:16], pwdata[11:0]};
           8'h18: lambda                      <= pwdata[19:0];
           8'h1C: {mu_r, mu_g}                <= pwdata[7:0];
-          8'h20: {search_wait, relock_enable, preset_start, lms_enable, fa_enable} <= {pwdata[15:8], pwdata[3:0]};
+          8'h20: {search_wait, carry_enable, relock_enable, preset_start, lms_enable, fa_enable} <=
+                 {pwdata[15:8], pwdata[4:0]};
           8'h24: postdiv_sel                 <= pwdata[1:0];
           default: ;
         endcase
@@ -124,7 +127,7 @@ module regs (
         8'h14: prdata = {gear_cycles, 3'd0, beta_trk, 4'd0, alpha_trk};
         8'h18: prdata = {12'd0, lambda};
         8'h1C: prdata = {24'd0, mu_r, mu_g};
-        8'h20: prdata = {16'd0, search_wait, 4'd0, relock_enable, preset_start, lms_enable, fa_enable};
+        8'h20: prdata = {16'd0, search_wait, 3'd0, carry_enable, relock_enable, preset_start, lms_enable, fa_enable};
         8'h24: prdata = {30'd0, postdiv_sel};
         8'h2C: prdata = {7'd0, coarse, 5'd0, state, 3'd0, fa_active, cal_error, error, lol, locked};
         8'h30: prdata = {4'd0, ratio_now, gain_now};

@@ -24,6 +24,7 @@ module sulvo_logic (
     input  logic               preset_start,     // 1: reset enters tracking with the presets
     input  logic               lms_enable,
     input  logic               relock_enable,    // loss of lock in tracking returns to acquisition
+    input  logic               carry_enable,     // coarse carry when the fine bank nears a rail
     input  logic [7:0]         search_wait,      // band search: cycles from a step's start to its reading, >= 3
     input  logic [3:0]         mu_g,             // LMS steps: 2^mu LSB
     input  logic [3:0]         mu_r,
@@ -51,7 +52,7 @@ module sulvo_logic (
   logic               search_busy, search_done;
   logic [8:0]         search_trial, search_result;
   logic               aid_step, aid_sign, aid_hold, rescaling, hopping;
-  logic               lock_raw, loss, bb_tracking;
+  logic               lock_raw, loss, bb_tracking, carry_down, carry_up;
   logic [24:0]        fcw_active, fcw_active_next;
   logic               frac_on_next;
   logic [19:0]        frac_word;          // the fraction in use, registered: off the modulator's one-cycle path
@@ -71,11 +72,13 @@ module sulvo_logic (
 
   fa_filter u_fa_filter (
       .clk, .rst_n, .aid_on, .dz_out, .dz_sign, .preset_coarse, .load(searching), .load_coarse(search_trial),
-      .coarse, .fa_active, .step(aid_step), .sign(aid_sign));
+      .carry_down, .carry_up, .coarse, .fa_active, .step(aid_step), .sign(aid_sign));
 
   bb_filter u_bb_filter (
-      .clk, .rst_n, .run(loop_on), .load(searching), .load_fine(SEARCH_FINE), .early, .dz_out,
-      .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .preset_fine, .fine, .tracking(bb_tracking));
+      .clk, .rst_n, .run(loop_on), .load(searching), .load_fine(SEARCH_FINE), .carry_enable,
+      .coarse_bottom(coarse == 9'd0), .coarse_top(coarse == 9'd511), .early, .dz_out,
+      .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .preset_fine, .fine, .tracking(bb_tracking),
+      .carry_down, .carry_up);
 
   lms u_lms (
       .clk, .rst_n, .run(lms_on), .early, .dz_out, .aid_step, .q_half(acc[19]), .rem_half, .fcw,

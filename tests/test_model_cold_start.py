@@ -1,5 +1,6 @@
 """Closed-loop cold start in the sampled model with the logic's sequence: band search, integer-N acquisition,
-fraction and LMS, lock; the LMS gain from a ±30 % preset; a DTC too short to span a period raises the error."""
+fraction and LMS, lock; the LMS gain from a ±30 % preset; a DTC too short to span a period raises the error.
+The fine bank's carry is on, as the registers' reset value has it."""
 
 import dataclasses
 import sys
@@ -32,7 +33,7 @@ def blocks(tap=TAP):
 def cold_settings(gain_scale, tap=TAP):
     s = gain_sweep.design(256, 128, KT, tap, tap / 24, TAU)
     return dataclasses.replace(s, preset_start=0, preset_coarse=0, lms_enable=1, relock_enable=1, kick_cycle=-1,
-                               mu_g=6, mu_r=0, gain_taps=int(round(s.gain_taps * gain_scale)))
+                               mu_g=6, mu_r=0, carry_enable=1, gain_taps=int(round(s.gain_taps * gain_scale)))
 
 
 @pytest.mark.parametrize("gain_scale", [0.7, 1.0, 1.3])
@@ -50,13 +51,23 @@ def test_cold_start_locks_and_calibrates(gain_scale):
     assert abs(run.coarse[-1] - 256) <= 1                    # the aid took the band from 800 to 812.5 MHz
 
 
-@pytest.mark.parametrize("tap", [30e-12, 35e-12])
-def test_short_dtc_raises_the_error(tap):
-    """Taps of 30 or 35 ps where 60 ps were set: 32 of them span 0.96 or 1.12 ns, short of the 1.23 ns period.
-    The aid acts on the residue and the LMS, frozen after each action, never reaches its clamp: no lock comes
-    within the time-out of 2048 cycles after the fraction turns on, and the loss-of-lock flag raises the error."""
-    run = loop.simulate(blocks(tap=tap), cold_settings(1.0), 3000)
+def test_short_dtc_raises_the_error_at_the_time_out():
+    """Taps of 30 ps where 60 ps were set: 32 of them span 0.96 ns, short of the 1.23 ns period. The aid acts on
+    the residue and the LMS, frozen after each action, never reaches its clamp: no lock comes within the time-out
+    of 2048 cycles after the fraction turns on, and the loss-of-lock flag raises the error."""
+    run = loop.simulate(blocks(tap=30e-12), cold_settings(1.0), 3000)
     fraction = int(np.argmax(run.state == FRACTION))
     assert not run.locked.any()
     assert int(np.argmax(run.error_flag)) == fraction + loop.LOCK_TIMEOUT
     assert run.error_flag[fraction + loop.LOCK_TIMEOUT:].all() and run.lol[fraction + loop.LOCK_TIMEOUT:].all()
+
+
+def test_short_dtc_raises_the_error_at_the_clamp():
+    """Taps of 35 ps: 32 span 1.12 ns. The time-out raises the error first; the loop then locks with the residue
+    error inside the window until the LMS drives g to its clamp: cal_error, loss of lock, no lock after it."""
+    run = loop.simulate(blocks(tap=35e-12), cold_settings(1.0), 4000)
+    fraction = int(np.argmax(run.state == FRACTION))
+    assert int(np.argmax(run.error_flag)) == fraction + loop.LOCK_TIMEOUT and run.error_flag[-1]
+    clamp = int(np.argmax(run.cal_error))
+    assert run.cal_error[-1] and run.gain[clamp] == 0xFFFF
+    assert not run.locked[clamp + 1:].any() and run.lol[clamp + 1:].all()   # cal_error acts from the next edge

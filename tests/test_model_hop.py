@@ -15,7 +15,7 @@ TAP = 75e-12           # 32 taps span 2.4 ns, over a 500 MHz period
 CYCLES, WRITE = 6000, 500
 
 
-def hop(tau, step, n_from, n_to):
+def hop(tau, step, n_from, n_to, carry=1):
     """A DCO of constant relative coarse steps (code 400 at n_from), fine range two coarse steps; settings
     written for each word by the loop bench's rules, the new ones with the word."""
     t_from, t_to = 1 / (n_from * F_REF), 1 / (n_to * F_REF)
@@ -30,7 +30,7 @@ def hop(tau, step, n_from, n_to):
 
     settings = loop.Settings(fcw=int(n_from * loop.FRAC), preset_coarse=400, preset_fine=128,
                              gain_taps=int(round(t_from / TAP * 2**11)), fine_per_tap=24 << 5, lms_enable=1,
-                             relock_enable=1, mu_g=6, mu_r=0, **gains(n_from, t_from))
+                             relock_enable=1, mu_g=6, mu_r=0, carry_enable=carry, **gains(n_from, t_from))
     run = loop.simulate(blocks, settings, CYCLES, words=[(WRITE, dict(fcw=int(n_to * loop.FRAC), **gains(n_to, t_to)))])
     ppm = (np.diff(run.t_fb) - 1 / F_REF) * F_REF * 1e6
     mean16 = np.convolve(ppm, np.ones(16) / 16, "valid")
@@ -39,7 +39,8 @@ def hop(tau, step, n_from, n_to):
 
 
 CASES = [(10.25, 19.75, 250e-12, 0.006), (10.25, 19.75, 350e-12, 0.004), (19.75, 10.25, 250e-12, 0.006),
-         (12.25, 16.75, 250e-12, 0.006), (12.25, 16.75, 350e-12, 0.004), (12.0, 17.0, 350e-12, 0.004)]
+         (12.25, 16.75, 250e-12, 0.006), (12.25, 16.75, 350e-12, 0.004), (12.0, 17.0, 350e-12, 0.004),
+         (12.0, 17.0, 250e-12, 0.006)]
 
 
 @pytest.mark.parametrize("n_from, n_to, tau, step", CASES)
@@ -54,9 +55,8 @@ def test_hop_settles_and_relocks(n_from, n_to, tau, step):
         assert run.state[-1] == 4
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: fine integrator at its rail while the aid hunts 342/343")
-def test_integer_hop_narrow_window():
-    """12 -> 17 at a 0.6 % coarse step and tau_dz 250 ps: the aid hunts between two codes with fine clamped at 0,
-    the loop never relocks (model run)."""
-    run, settled, _ = hop(250e-12, 0.006, 12.0, 17.0)
-    assert run.locked[-1] and settled is not None
+def test_integer_hop_narrow_window_needs_the_carry():
+    """12 -> 17 at a 0.6 % coarse step and tau_dz 250 ps without the fine bank's carry: the aid hunts between two
+    codes with fine clamped at 0 and the loop never relocks (the case the carry is for)."""
+    run, settled, _ = hop(250e-12, 0.006, 12.0, 17.0, carry=0)
+    assert not run.locked[-1] and settled is None and run.fine[-100:].min() == 0

@@ -25,7 +25,8 @@ SETTING_NAMES = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps
 
 def random_settings(rng, index):
     """Sets 0-3: preset start, no LMS (the transistor run's mode), presets at the coarse rails; 4-5: preset start
-    with LMS and reacquisition; 6-11: cold start (band search, integer-N acquisition, fraction, LMS)."""
+    with LMS and reacquisition; 6-11: cold start (band search, integer-N acquisition, fraction, LMS). The fine
+    bank's carry is on from set 2, but for set 8."""
     coarse = [0, 511, 2, 509][index] if index < 4 else int(rng.integers(0, 512))
     cold = index >= 6
     return loop.Settings(
@@ -36,7 +37,8 @@ def random_settings(rng, index):
         gear_cycles=int(rng.integers(0, 256)), lam=int(rng.integers(0, 1 << 20)),
         fa_enable=int(index not in (3, 11)), kick_cycle=-1, preset_start=int(not cold), lms_enable=int(index >= 4),
         relock_enable=int(index >= 4 and index != 9), search_wait=int(rng.choice([2, 5, 32, 40])),
-        mu_g=int(rng.integers(1, 12)) if index != 10 else 0, mu_r=int(rng.integers(0, 8)))
+        mu_g=int(rng.integers(1, 12)) if index != 10 else 0, mu_r=int(rng.integers(0, 8)),
+        carry_enable=int(index >= 2 and index != 8))
 
 
 def random_stimulus(rng, cycles, fcw, hops):
@@ -95,6 +97,7 @@ def player(tmp_path_factory):
 def rtl_outputs(player, folder, settings, rows):
     folder.mkdir()
     values = [getattr(settings, n) for n in SETTING_NAMES[:-1]] + [settings.mu_g | settings.mu_r << 4, len(rows)]
+    values[SETTING_NAMES.index("relock_enable")] |= settings.carry_enable << 1
     (folder / "settings.hex").write_text("".join(f"{v:x}\n" for v in values))
     words = [fcw << 27 | (phase_add & 0x1FFFFF) << 6 | clear_error << 5 | strobe << 4 | rst_n << 3 | sign << 2
              | dz << 1 | early for early, dz, sign, rst_n, strobe, clear_error, phase_add, fcw in rows]

@@ -49,8 +49,8 @@ def cold_settings(c, n, gain_scale=1.0):
     g["gain_taps"] = min(0xFFFF, int(round(g["gain_taps"] * gain_scale)))
     return loop.Settings(preset_coarse=0, preset_fine=128, preset_acc=0,
                          fine_per_tap=int(round(c["tap"] / c["lsb"] * 32)), gear_cycles=64, fa_enable=1,
-                         kick_cycle=-1, preset_start=0, lms_enable=1, relock_enable=1, search_wait=32, mu_g=6,
-                         mu_r=0, **g)
+                         kick_cycle=-1, preset_start=0, lms_enable=1, relock_enable=1, carry_enable=1,
+                         search_wait=32, mu_g=6, mu_r=0, **g)
 
 
 @dataclass

@@ -17,7 +17,8 @@ PORTS = {"fcw": "fcw", "preset_coarse": "preset_coarse", "preset_fine": "preset_
          "gain_taps": "gain_taps", "fine_per_tap": "fine_per_tap", "alpha_acq": "alpha_acq", "beta_acq": "beta_acq",
          "alpha_trk": "alpha_trk", "beta_trk": "beta_trk", "gear_cycles": "gear_cycles", "lam": "lambda",
          "fa_enable": "fa_enable", "preset_start": "preset_start", "lms_enable": "lms_enable",
-         "relock_enable": "relock_enable", "search_wait": "search_wait", "mu_g": "mu_g", "mu_r": "mu_r"}
+         "relock_enable": "relock_enable", "carry_enable": "carry_enable", "search_wait": "search_wait",
+         "mu_g": "mu_g", "mu_r": "mu_r"}
 COMPARED = ("coarse", "fine", "p", "dc", "df", "locked", "lol", "error", "cal_error", "state", "restart")
 
 

@@ -12,6 +12,7 @@ module tb_bb_filter;
   logic [7:0]  fine;
   logic        tracking;
   logic        load = 0;
+  logic        carry_enable = 0, coarse_bottom = 0, coarse_top = 0, carry_down, carry_up;
   logic [7:0]  load_fine = 8'd64;
 
   bb_filter dut (.*);
@@ -72,6 +73,23 @@ module tb_bb_filter;
     check(dut.integ == 16'h4000 && !tracking, "integral loaded, acquisition gains");
     load = 0;
     cycle_check(1, 0, 64 + 8 + 4, "runs from the loaded code: +alpha 8, +beta 4");
+
+    // carry: below fine 16 the integral moves up by 128 LSB (coarse one down), above 240 down by 128
+    alpha_acq = 12'h100;
+    restart(8'd15);
+    carry_enable = 1;
+    #1 check(carry_down && !carry_up, "fine 15: carry down");
+    cycle_check(0, 0, 15 + 128 - 1 - 4, "carried: integral + 128, then late: -alpha 1, -beta 4");
+    #1 check(!carry_down && !carry_up && dut.integ == 16'h8E00, $sformatf("no second carry: integ %h", dut.integ));
+    restart(8'd241);
+    #1 check(carry_up && !carry_down, "fine 241: carry up");
+    coarse_top = 1; #1 check(!carry_up, "no carry up at coarse 511"); coarse_top = 0;
+    cycle_check(1, 0, 241 - 128 + 1 + 4, "carried: integral - 128, then early: +alpha 1, +beta 4");
+    restart(8'd10); coarse_bottom = 1;
+    #1 check(!carry_down, "no carry down at coarse 0"); coarse_bottom = 0;
+    run = 0; #1 check(!carry_down, "no carry while held"); run = 1;
+    load = 1; #1 check(!carry_down, "no carry while loading"); load = 0;
+    carry_enable = 0; #1 check(!carry_down, "no carry when disabled");
     finish_checks("tb_bb_filter");
   end
 endmodule

@@ -22,7 +22,7 @@ module tb_compare;
   logic        fa_enable;
   logic signed [20:0] phase_add;
   logic        phase_add_strobe, clear_error;
-  logic        preset_start, lms_enable, relock_enable;
+  logic        preset_start, lms_enable, relock_enable, carry_enable;
   logic [7:0]  search_wait;
   logic [3:0]  mu_g, mu_r;
   logic [8:0]  coarse;
@@ -48,7 +48,8 @@ module tb_compare;
                                                       settings[7][4:0]};
     {alpha_trk, beta_trk, gear_cycles, lambda, fa_enable} = {settings[8][11:0], settings[9][4:0],
                                                             settings[10][7:0], settings[11][19:0], settings[12][0]};
-    {preset_start, lms_enable, relock_enable} = {settings[13][0], settings[14][0], settings[15][0]};
+    {preset_start, lms_enable, relock_enable, carry_enable} = {settings[13][0], settings[14][0], settings[15][0],
+                                                             settings[15][1]};
     {search_wait, mu_g, mu_r} = {settings[16][7:0], settings[17][3:0], settings[17][7:4]};
     cycles = (settings[18] > MAX_CYCLES) ? MAX_CYCLES : int'(settings[18]);
     @(negedge clk);

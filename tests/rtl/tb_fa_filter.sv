@@ -11,6 +11,7 @@ module tb_fa_filter;
   logic        fa_active, step, sign;
   logic        load = 0;
   logic [8:0]  load_coarse = 9'd0;
+  logic        carry_down = 0, carry_up = 0;
 
   fa_filter dut (.*);
   always #10 clk = ~clk;
@@ -73,6 +74,18 @@ module tb_fa_filter;
     cycle_check(0, 1, 0,  0,  44,  "loaded again");
     load = 0;
     cycle_check(1, 1, 1,  1,  45,  "acts at once after the load");
+
+    // carries move coarse by one, alone or under an aid step (which then starts from the carried code)
+    idle(2);
+    carry_down = 1;
+    cycle_check(1, 0, 0,  0,  44,  "carry down");
+    cycle_check(1, 1, 0, -1,  42,  "carry down and aid down: two codes");
+    carry_down = 0; carry_up = 1;
+    cycle_check(1, 0, 1,  0,  43,  "carry up, aid held off");
+    carry_up = 0;
+    restart(9'd510); carry_up = 1;
+    cycle_check(1, 1, 1,  0,  511, "carry up to 511: no aid step past it");
+    carry_up = 0;
     finish_checks("tb_fa_filter");
   end
 endmodule

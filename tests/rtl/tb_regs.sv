@@ -23,7 +23,7 @@ module tb_regs;
   logic [11:0] fine_per_tap, alpha_acq, alpha_trk;
   logic [4:0]  beta_acq, beta_trk;
   logic [3:0]  mu_g, mu_r;
-  logic        fa_enable, lms_enable, preset_start, relock_enable, clear_error;
+  logic        fa_enable, lms_enable, preset_start, relock_enable, carry_enable, clear_error;
   logic [1:0]  postdiv_sel;
   logic        loop_reset;
   int          seen;
@@ -50,14 +50,14 @@ module tb_regs;
   bit err;
   logic [7:0]  addresses [10] = '{8'h00, 8'h04, 8'h08, 8'h0C, 8'h10, 8'h14, 8'h18, 8'h1C, 8'h20, 8'h24};
   logic [31:0] patterns  [10] = '{32'h0155_5555, 32'h00AA_01AA, 32'h000A_5A5A, 32'h0ABC_1234, 32'h0015_0ABC,
-                                  32'h9A1B_0DEF, 32'h0005_A5A5, 32'h0000_00C3, 32'h0000_2109, 32'h0000_0002};
+                                  32'h9A1B_0DEF, 32'h0005_A5A5, 32'h0000_00C3, 32'h0000_2119, 32'h0000_0002};
   logic [31:0] masks     [10] = '{32'h01FF_FFFF, 32'h00FF_01FF, 32'h000F_FFFF, 32'h0FFF_FFFF, 32'h001F_0FFF,
-                                  32'hFF1F_0FFF, 32'h000F_FFFF, 32'h0000_00FF, 32'h0000_FF0F, 32'h0000_0003};
+                                  32'hFF1F_0FFF, 32'h000F_FFFF, 32'h0000_00FF, 32'h0000_FF1F, 32'h0000_0003};
 
   initial begin
     repeat (2) @(posedge clk);
     #1 check(fcw == {5'd16, 20'h40000} && preset_coarse == 256 && gain_taps == 16'd42010 && !preset_start &&
-             fa_enable && lms_enable && relock_enable && search_wait == 32 && mu_g == 6 && mu_r == 0 && !clear_error,
+             fa_enable && lms_enable && relock_enable && carry_enable && search_wait == 32 && mu_g == 6 && mu_r == 0 && !clear_error,
              "reset values: 16.25, cold start, LMS on");
     check(pready && !pslverr, "pready, no error when idle");
     rst_n = 1;
@@ -71,7 +71,7 @@ module tb_regs;
     check(fcw == 25'h155_5555 && preset_coarse == 9'h1AA && preset_fine == 8'hAA && gain_taps == 16'h1234 &&
           fine_per_tap == 12'hABC && beta_acq == 5'h15 && alpha_acq == 12'hABC && gear_cycles == 8'h9A &&
           beta_trk == 5'h1B && alpha_trk == 12'hDEF && lambda == 20'h5A5A5 && mu_r == 4'hC && mu_g == 4'h3 &&
-          search_wait == 8'h21 && relock_enable && !preset_start && !lms_enable && fa_enable && postdiv_sel == 2,
+          search_wait == 8'h21 && carry_enable && relock_enable && !preset_start && !lms_enable && fa_enable && postdiv_sel == 2,
           "fields on their ports");
     apb_read(8'h2C, d, err);
     check(!err && d == {7'd0, 9'd300, 5'd0, 3'd4, 3'd0, 5'b10101}, $sformatf("status 2C: %h", d));

@@ -17,7 +17,7 @@ transistor run.
 | A 0.5·τ_dz step inside the window took over 400 cycles to settle after a gear shift to tracking gains at 16 quiet cycles. | Tracking gains slew 0.6 ps a cycle. | Acquisition gains hold until the lock flag (64 quiet cycles), tracking gains after. |
 | Settings that suited one coarse step failed at another. | β, α were set in LSBs, so their effect scaled with K_T. | The loop bench sets them in time at the feedback edge from the measured K_T: β·N·K_T = 20 ps, α = β/16; λ1·T = τ_dz. |
 | The aid hunted ±1 coarse code with a 12-cycle period for over 200 cycles at coarse step 1 % and τ_dz 250 ps (6 of 900 sweep cases fail at λ1·T = τ_dz, 28 at τ_dz/2). | One wrong code moves the phase step·T_R = 200 ps a reference cycle against a ±250 ps window, and the aid sees its action two edges late and acts at most every third cycle: a larger jump (τ_dz rather than the plan's ≤ τ_dz/2) pulls the phase back further per action, which is why λ1·T = τ_dz stands (the plan's R = step·T_R/J < 2 leaves out the latency and the hold-off). | Open: the failures stop where step·T_R ≤ ⅔·τ_dz (sweep at 0.8–1 % and 250–320 ps: 0 fails at ratio ≤ 0.67, 1 of 45 at 0.71, 6 of 45 at 0.80), i.e. coarse step ≤ 0.8 % where τ_dz = 250 ps; for the DCO and detector designs to hold. |
-| A cold start and word changes could not be run: the model had no band search, no LMS and no loss of lock, and its detectors paired edges however far apart (a hop unwound tens of ns of lost phase). | The model covered the preset start only. | model/loop.py now carries the whole logic bit-true (sequencer, band search, LMS, lock detector; compared with the RTL over 60 000 random cycles) and a PFD that slips at one reference period. Cold start at 812.5 MHz: locked by cycle ≈ 560, g within 0.3 % from ±30 % presets; hops 10.25 ↔ 19.75 settle within 100 ppm in 7–14 µs (model runs of tests/test_model_cold_start.py and tests/test_model_hop.py; limits and one listed miss in [the logic note](notes/rtl.md)). |
+| A cold start and word changes could not be run: the model had no band search, no LMS and no loss of lock, and its detectors paired edges however far apart (a hop unwound tens of ns of lost phase). | The model covered the preset start only. | model/loop.py now carries the whole logic bit-true (sequencer, band search, LMS, lock detector; compared with the RTL over 60 000 random cycles) and a PFD that slips at one reference period. Cold start at 812.5 MHz: locked by cycle ≈ 560, g within 0.3 % from ±30 % presets; hops 10.25 ↔ 19.75 settle within 100 ppm in 6–12 µs with the fine bank's coarse carry (model runs of tests/test_model_cold_start.py and tests/test_model_hop.py; without the carry an integer hop at a 0.6 % step and τ_dz 250 ps hunted between two codes with fine at its rail; limits in [the logic note](notes/rtl.md)). |
 
 ## Closed-loop bench
 

@@ -14,7 +14,7 @@ Synthesisable SystemVerilog, one module a file, synchronous active-low `rst_n`, 
 | `lms` | sign-sign LMS of the DTC gain g and the fine ratio r; the word in use, rescaled g at a word change, the aid hold after it; `cal_error` |
 | `dsm` | first-order ΔΣ: modulus p, residue acc, formed for aid jumps −λ, 0, +λ |
 | `dtc_map` | combinational: residue → DTC code dc/df, and the tap remainder's top bit for the LMS |
-| `bb_filter` | bang-bang PI on fine, two-step gain gear (four candidate steps); loaded with 64 during the search |
+| `bb_filter` | bang-bang PI on fine, two-step gain gear (four candidate steps); loaded with 64 during the search; the coarse carry near the fine bank's rails |
 | `fa_filter` | frequency aid: coarse ±1 and a ±λ phase jump, then a two-cycle hold-off; loaded with the search's trial code |
 | `lock_detect` | locked, loss, lol, error, the lock time-out |
 
@@ -43,8 +43,8 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 |---|---|
 | dsm | `sum = acc + fcw[19:0] + jump` (jump signed, aid ±λ plus the written step); `carry = floor(sum / 2^20)` (−2..3); `acc <= sum mod 2^20`; `p = clamp(fcw[24:20] + carry, 8, 31)`. Reset: acc = preset_acc, p = max(fcw_int, 8). |
 | dtc_map | `taps = acc * gain_taps` (u5.31); `dc = taps >> 31`; `df = min(127, ((taps mod 2^31) * fine_per_tap + 2^35) >> 36)`. Uses the acc of this edge, so p and dc/df belong to the same step. |
-| bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. |
-| fa_filter | acts when `fa_enable & dz_out & holdoff == 0` and coarse can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (2; the counter is as wide as the parameter needs: the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
+| bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. | Carry (`carry_enable`, running, not loading; from registers only): integ < 16·256 and coarse ≠ 0 → coarse −1 and the filter steps from integ + 128·256; integ > 240·256 and coarse ≠ 511 → coarse +1 and integ − 128·256 (a coarse step is half the fine range, so the frequency stays).
+| fa_filter | coarse_base = coarse ± the bang-bang filter's carry. The aid acts when `fa_enable & dz_out & holdoff == 0` and coarse_base can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (2; the counter is as wide as the parameter needs: the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
 | lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); `cal_error` at any time (no lock while it stands); or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
 | band_search | trial = result \| (1 << bit) while busy; restart = busy & count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
 | sequencer | state after reset: TRACK if preset_start else SEARCH. search_start = SEARCH & !busy & !done; ACQUIRE on done; FRACTION on lock (lock_restart that cycle); TRACK 32 cycles later; ACQUIRE on loss in TRACK if relock_enable. frac_on: FRACTION, TRACK; loop_on: ACQUIRE, FRACTION, TRACK; aid_on: fa_enable & (ACQUIRE or TRACK) & !aid_hold; lms_on: lms_enable & frac_on. |
@@ -103,7 +103,7 @@ crossing: 0.55 ns. A deck elsewhere gives the library's absolute path.
 | tests/test_model_cold_start.py | closed loop in the model (linear DCO, 0.6 % coarse step, τ_dz 350 ps, 60 ps taps): cold start at 812.5 MHz, search code, lock, g within 2 % of the DCO period from presets at 0.7, 1 and 1.3 of it (mu_g = 6, 5000 cycles); a DTC of 30 or 35 ps taps where 60 ps were set raises `error` at the time-out |
 | tests/test_reset_bench.py | the reset bench: known counts, an unreset register, an output unknown only after release, a failed build, an unparsed port, a bench that can't see an unknown, a garbled result line, a missing Icarus |
 | tests/test_gain_sweep.py | the sweep's judge: a case that locks, the aid's limit cycle, the half jump, no jump |
-| tests/test_model_hop.py | word changes in the model (one listed miss) |
+| tests/test_model_hop.py | word changes in the model, seven cases with the carry, and the case that fails without it |
 | tests/test_logic_bench.py | the logic bench's judges on known signals (settling in both signs, 30 µs), its figures from case results (missing, failed and short cases), unreadable results, a missing Icarus, and the whole bench on the RTL |
 
 ## Reset test (bench `reset`, rows `logic_reset`, `logic_reset_checked`)
@@ -167,8 +167,8 @@ DTC gain preset 1.2× (locked over the last 64 of 1500 cycles, no error, g withi
 at 600 MHz, then the word for 850 MHz with its gains at cycle 1200 (settled within 100 ppm, 16-cycle mean of the
 feedback period, within 30 µs, relocked) at each corner; a DTC of a quarter of tt's tap (32 taps span 0.9 ns of
 a 1.23 ns period): error raised, no lock. `signoff sim signoff/sulvo.toml logic`: failures 0, cases 7,
-short_dtc_flagged 1, hop_settled 1, hops settled in 9.66 / 7.76 / 10.86 µs (tt / ss_cold / ff_hot; RTL closed
-around the model, 6 s). With the LMS's gain sign flipped in a copy of rtl/lms.sv (by hand, not a committed
+short_dtc_flagged 1, hop_settled 1, hops settled in 12.06 / 8.60 / 11.60 µs (tt / ss_cold / ff_hot; RTL closed
+around the model, with the fine bank's carry, 6 s). With the LMS's gain sign flipped in a copy of rtl/lms.sv (by hand, not a committed
 fault) the bench gave 11 failures (cold starts off lock, gains 1.2–2× off, RTL and model apart).
 Tests: tests/test_logic_bench.py. The bench imports cocotb (2.1 here).
 
@@ -198,6 +198,7 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 |---|---|---|
 | The band search in the model read 264 where 259 was the highest fast code; the first comparison after each restart was 10–15 ns early. | The restart came in the cycle the trial code was registered, so the divider restarted on the reference edge before the DCO had the new code. | restart one cycle into the step (count == 1); search_wait ≥ 3. |
 | A hop of 10.25 → 19.75 in the model: the aid walked the coarse code past the band and never settled. | The model's detectors paired feedback edge k with reference edge k however far apart: tens of ns of lost phase to unwind. A flip-flop PFD slips a cycle and keeps the sign. | simulate() slips the pairing at one reference period (cleared at a restart); the sequencer no longer reacquires during a word change. |
+| After the integer hop 12 → 17 (0.6 % step, τ_dz 250 ps, model) the aid hunted coarse 342/343 for 5000 cycles with fine clamped at 0. | The fine integral ran to its rail while the right frequency lay a code away; only the aid moved coarse, and only on dz_out. | Coarse carry: near a fine rail, coarse one code toward it and the integral back by 128 LSB, decided from registers (`carry_enable`, on at reset in the registers, off in the d_cosim wrapper). |
 | A DTC of 30 ps taps where 60 ps were set (model): the loop never locked, the aid acted 1889 times in 8000 cycles, and no error came. | Loss of lock needed a lock first, and the LMS, frozen after every aid action, never reached its clamp (cal_error). | Lock time-out: 2048 cycles with the fraction on and no lock is a loss (lol, error). |
 | At N = 16.25 the fine-ratio LMS walked r from 768 to 5 and the loop lost lock (model, gain preset 0.8). | Four residues give tap remainders all below ½: sgn(rem − ½) is constant, so r follows the bang-bang sign. | mu = 0 turns a gain's LMS off (step 2^(mu−1)); r off at reset. |
 | After a loss, lol cleared at the integer-N lock in acquisition (tb_lock_detect). | Any lock cleared it. | lol clears on a lock with the fraction on only. |
@@ -230,9 +231,9 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 - Word changes (tests/test_model_hop.py, model, constant relative coarse steps, 75 ps taps, the bang-bang
   gains and λ written with the word): 10.25 → 19.75 and back, 12.25 → 16.75, 12 → 17 settle within 100 ppm in
   7–14 µs, g within 0.7 % of the new period; loss of lock during a change does not send the sequencer to
-  acquisition (the aid takes the band). Listed miss: 12 → 17 at a 0.6 % step and τ_dz 250 ps, where the aid
-  hunts 342/343 with the fine integrator clamped at 0 and the loop never relocks; a fix would re-centre the
-  fine integral when it sits at a rail. λ is in DCO periods, so it must be rewritten with the word (λ·T = τ_dz).
+  acquisition (the aid takes the band). Without the fine bank's carry, 12 → 17 at a 0.6 % step and τ_dz
+  250 ps failed: the aid hunted 342/343 with the fine integrator clamped at 0 and the loop never relocked; with
+  it every case passes (6–12 µs). λ is in DCO periods, so it is rewritten with the word (λ·T = τ_dz).
 - Band search at integer N (the plan's order) finds the band for ⌊N⌋·50 MHz; the fraction then moves the
   frequency by frac/N (1.5 % at 16.25, up to 5 % at 10.5) and the aid walks the rest in TRACK (coarse 258 → 256
   at 812.5 MHz in the model run). The fixed delay after a restart (0.5 ns) biases the search's sign toward slow:
@@ -240,5 +241,5 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 
 ## Not done
 
-The flow and its timing closure; the LMS-sign fault as a committed patch; an identifiable fine-ratio LMS at few-residue fractions; the fine re-centring at a
-rail (listed miss above).
+The flow and its timing closure; the LMS-sign fault as a committed patch; an identifiable fine-ratio LMS at
+few-residue fractions.
