@@ -35,7 +35,8 @@ class Blocks:
 
 @dataclass
 class Settings:
-    """The logic's registers (sulvo_logic ports)."""
+    """The logic's registers (sulvo_logic ports). From preset_start on, the defaults are the d_cosim wrapper's
+    (the transistor run); the register block's reset values start cold with LMS, reacquisition and carry on."""
 
     fcw: int = (16 << 20) | (FRAC // 4)
     preset_coarse: int = 256
@@ -55,8 +56,8 @@ class Settings:
     preset_start: int = 1         # 1: reset enters tracking with the presets (the transistor run)
     lms_enable: int = 0
     relock_enable: int = 0        # loss of lock in tracking returns to acquisition
-    search_wait: int = 32         # band search: cycles from a restart to the sign's reading
-    mu_g: int = 0                 # LMS steps, 2^mu LSB
+    search_wait: int = 32         # band search: cycles from a step's start to the sign's reading, >= 3
+    mu_g: int = 0                 # LMS steps 2^(mu-1) LSB; 0: that gain not calibrated
     mu_r: int = 0
     carry_enable: int = 0         # coarse carry when the fine integral nears a rail
 
