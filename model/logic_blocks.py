@@ -47,7 +47,7 @@ class Sequencer:
         elif self.state == FRACTION:
             if self.block_count == BLOCK - 1:
                 self.state = TRACK
-            self.block_count = (self.block_count + 1) & 63
+            self.block_count = (self.block_count + 1) % (1 << (BLOCK - 1).bit_length())
         elif self.state == TRACK:
             if loss and s.relock_enable and not hopping:   # a word change: the aid takes the frequency
                 self.state = ACQUIRE

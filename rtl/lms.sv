@@ -27,12 +27,13 @@ module lms #(
     output logic        hopping,        // rescaling, or the hop's wait and hold under way
     output logic        cal_error       // an update reached a clamp: the DTC can't cancel the residue
 );
+  localparam int FW = $clog2(FREEZE + 1), HW = $clog2((HOP_IDLE > HOP_QUIET ? HOP_IDLE : HOP_QUIET) + 1);
   localparam logic [15:0] G_MIN = 16'd1, G_MAX = 16'hffff;
   localparam logic [11:0] R_MIN = 12'd1, R_MAX = 12'hfff;
 
   // the code of feedback edge k+2 is registered at edge j: the sign reaching us now is one register older
   logic        q_half_d, rem_half_d;
-  logic [5:0]  freeze_count;
+  logic [FW-1:0] freeze_count;
   logic        update;
   logic        up_g, up_r;
   logic [16:0] step_g;
@@ -43,7 +44,7 @@ module lms #(
   // g += 2^(mu_g-1)*e*sgn(q - 1/2), r += 2^(mu_r-1)*e*sgn(rem - 1/2), e = +1 for feedback early; mu = 0: off.
   // r is only identifiable where the tap remainders fall on both sides of 1/2. Frozen while the aid acts and
   // FREEZE cycles after, at integer N, while rescaling and while not run.
-  assign update = run & ~rescaling & (fcw_active[19:0] != 20'd0) & ~aid_step & (freeze_count == 6'd0);
+  assign update = run & ~rescaling & (fcw_active[19:0] != 20'd0) & ~aid_step & (freeze_count == '0);
   assign up_g   = (early == q_half_d);
   assign up_r   = (early == rem_half_d);
   assign step_g = 17'd1 << (mu_g - 4'd1);   // mu = 0: that gain is not calibrated
@@ -65,7 +66,7 @@ module lms #(
 
   // hop: 0 none, 1 waiting for the aid to be idle HOP_IDLE cycles, 2 aid held until HOP_QUIET cycles inside
   logic [1:0] hop;
-  logic [6:0] hop_count;
+  logic [HW-1:0] hop_count;
 
   assign aid_hold        = (hop == 2'd2);
   assign fcw_active_next = (rescaling && quotient_bit == 5'd0) ? fcw_new : fcw_active;
@@ -75,7 +76,7 @@ module lms #(
     if (!rst_n) begin
       q_half_d     <= 1'b0;
       rem_half_d   <= 1'b0;
-      freeze_count <= 6'd0;
+      freeze_count <= '0;
       gain_taps    <= preset_gain;
       fine_per_tap <= preset_ratio;
       fcw_active   <= fcw;
@@ -85,12 +86,12 @@ module lms #(
       quotient_bit <= 5'd0;
       quotient     <= '0;
       hop          <= 2'd0;
-      hop_count    <= 7'd0;
+      hop_count    <= '0;
       cal_error    <= 1'b0;
     end else begin
       q_half_d     <= q_half;
       rem_half_d   <= rem_half;
-      freeze_count <= aid_step ? 6'(FREEZE) : (freeze_count != 6'd0) ? freeze_count - 6'd1 : 6'd0;
+      freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
 
       if (update && mu_g != 4'd0) begin
         if (g_sum[16] || g_sum[15:0] < G_MIN) begin
@@ -136,16 +137,16 @@ module lms #(
       // after a word change: wait for the aid to go idle, then hold it while the LMS works outside the window
       if (rescaling && quotient_bit == 5'd0) begin
         hop       <= (fcw_new[19:0] != 20'd0) ? 2'd1 : 2'd0;
-        hop_count <= 7'd0;
+        hop_count <= '0;
       end else if (hop == 2'd1) begin
-        hop_count <= aid_step ? 7'd0 : hop_count + 7'd1;
-        if (!aid_step && hop_count == 7'(HOP_IDLE - 1)) begin
+        hop_count <= aid_step ? '0 : hop_count + 1'b1;
+        if (!aid_step && hop_count == HW'(HOP_IDLE - 1)) begin
           hop       <= 2'd2;
-          hop_count <= 7'd0;
+          hop_count <= '0;
         end
       end else if (hop == 2'd2) begin
-        hop_count <= dz_out ? 7'd0 : hop_count + 7'd1;
-        if (!dz_out && hop_count == 7'(HOP_QUIET - 1)) hop <= 2'd0;
+        hop_count <= dz_out ? '0 : hop_count + 1'b1;
+        if (!dz_out && hop_count == HW'(HOP_QUIET - 1)) hop <= 2'd0;
       end
     end
   end

@@ -28,7 +28,8 @@ module sequencer #(
 );
   localparam logic [2:0] SEARCH = 3'd1, ACQUIRE = 3'd2, FRACTION = 3'd3, TRACK = 3'd4;
 
-  logic [5:0] block_count, block_next;
+  localparam int BW = $clog2(BLOCK);
+  logic [BW-1:0] block_count, block_next;
   logic [2:0] state_next;
 
   always_comb begin
@@ -38,11 +39,11 @@ module sequencer #(
       SEARCH:   if (search_done) state_next = ACQUIRE;
       ACQUIRE:  if (locked) begin
                   state_next = FRACTION;
-                  block_next = 6'd0;
+                  block_next = '0;
                 end
       FRACTION: begin
-                  block_next = block_count + 6'd1;
-                  if (block_count == 6'(BLOCK - 1)) state_next = TRACK;
+                  block_next = block_count + 1'b1;
+                  if (block_count == BW'(BLOCK - 1)) state_next = TRACK;
                 end
       TRACK:    if (loss && relock_enable && !hopping) state_next = ACQUIRE;   // a word change: the aid's
       default:  state_next = SEARCH;
@@ -52,7 +53,7 @@ module sequencer #(
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       state       <= preset_start ? TRACK : SEARCH;
-      block_count <= 6'd0;
+      block_count <= '0;
     end else begin
       state       <= state_next;
       block_count <= block_next;
