@@ -147,13 +147,14 @@ placement; not the script above, so its figures differ from the table's):
 | before (the first loop's RTL) | 19.49 ns, from acc | 40.73 ns | 8 256, 66 750 µm² |
 | after, fraction masked in the adder | 20.95 ns, from the word in use (fcw_active) | 43.56 ns | 11 567, 92 640 µm² |
 | after, fraction registered (frac_word) | 20.74 ns, from acc | 44.11 ns | 11 745 cells |
+| final (with the fine bank's carry, counter widths from parameters) | 19.78 ns, from acc | 41.25 ns | 11 737, 93 350 µm² |
 
 The worst path is the same chain (modulator sum → acc·g → remainder·r → round → dc/df). With the word in use a
 register and frac_on a decoded state, the fraction's mask sat in front of the adder (0.9 ns over the path
 from acc); it is now a register (frac_word, loaded with frac_on and the word as they will be after the edge,
-so the behaviour is unchanged). The path from acc still reads 1.25 ns longer at tt than before: the same logic,
-mapped again by abc with the gain from a register of fanout 3 multipliers where it was an ideal port; not
-placed or sized, so not separated further. The rescale's g·N_old product and the LMS adds are register to
+so the behaviour is unchanged). The path from acc reads 0.3–1.25 ns longer at tt than before over three
+syntheses of the same chain (abc maps it afresh each time; the gain now comes from a register of fanout 3
+multipliers where it was an ideal port); not placed or sized, so not separated further. The rescale's g·N_old product and the LMS adds are register to
 register and shorter (8.6 ns slack at tt). The slow corner's cut above is still needed.
 
 ## Logic bench (bench `logic`, rows `logic_bench`, `logic_bench_cases`, `logic_short_dtc`, `logic_hop`)
