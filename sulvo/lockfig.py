@@ -1,10 +1,12 @@
-"""Figures of a closed-loop run: lock, frequency error, settling and aid actions, from interpolated edges."""
+"""Figures of a closed-loop run: lock, frequency error, settling, aid actions and divider counts, from
+interpolated edges."""
 
 import numpy as np
 
 from sulvo import measure
 
 LOCK_CYCLES = 64  # the lock rows judge the last 64 reference cycles
+FIT_CYCLES = 32   # fewest settled cycles a frequency error is fitted over
 
 
 def settle_index(error, tau, centre=0.0):
@@ -13,10 +15,19 @@ def settle_index(error, tau, centre=0.0):
     return int(outside[-1]) + 1 if len(outside) else 0
 
 
+def recovery_index(error, start, final):
+    """First index at or after start where error reaches final from the side it started on: a bang-bang loop
+    slews a step back, then limit-cycles about its final phase. len(error) if it never gets there."""
+    side = np.sign(np.asarray(error[start:], float) - final)
+    reached = np.nonzero(side != side[0])[0] if len(side) else []
+    return start + int(reached[0]) if len(reached) else len(error)
+
+
 def figures(ref_edges, fb_edges, tau, centre, fa_active, lock_flag, kick_cycle=None, kick_step=0.0):
     """ref_edges, fb_edges: rising-edge times (s). fa_active: aid flag sampled at each reference edge.
     lock_flag: the logic's lock output at the end of the run. kick_cycle, kick_step: reference cycle and
-    size (s) of the second step, if any. Raises ValueError when a run is too short or an edge is missing."""
+    size (s) of the second step, if any. Raises ValueError when a run is too short or an edge is missing.
+    freq_error_ppm is NaN when the run has fewer than FIT_CYCLES cycles after its last step settled."""
     ref = np.asarray(ref_edges, float)
     error = measure.phase_error(ref, fb_edges)
     fa = np.asarray(fa_active, int)
@@ -26,6 +37,7 @@ def figures(ref_edges, fb_edges, tau, centre, fa_active, lock_flag, kick_cycle=N
         raise ValueError("window must be positive")
     t_ref = float(np.median(np.diff(ref)))
     last = error[-LOCK_CYCLES:]
+    final = float(np.mean(last))
     inside = bool(np.all(np.abs(last - centre) <= tau))
     aid_idle = not np.any(fa[-LOCK_CYCLES:])
     out = {
@@ -33,20 +45,40 @@ def figures(ref_edges, fb_edges, tau, centre, fa_active, lock_flag, kick_cycle=N
         "inside_last64": int(inside),
         "aid_idle_last64": int(aid_idle),
         "lock_flag": int(bool(lock_flag)),
-        "freq_error_ppm": measure.slope_ppm(last, t_ref),
         "fa_actions": int(fa.sum()),
-        "residual_ps_rms": float(np.sqrt(np.mean((last - np.mean(last)) ** 2)) * 1e12),
-        "residual_ps_mean": float(np.mean(last) * 1e12),
+        "residual_ps_rms": float(np.sqrt(np.mean((last - final) ** 2)) * 1e12),
+        "residual_ps_mean": final * 1e12,
         "start_error_ps": float(error[0] * 1e12),
         "cycles": len(error),
     }
     first = error[:kick_cycle] if kick_cycle else error
     k1 = settle_index(first, tau, centre)
     out["settle1_ns"] = k1 * t_ref * 1e9 if k1 < len(first) else float("nan")
+    fit_from = recovery_index(error, min(k1, len(error)), final)
     if kick_cycle:
         second = error[kick_cycle:]
-        final = float(np.mean(last))
         k2 = settle_index(second, 0.25 * abs(kick_step), final)  # back within a quarter of the step
         out["settle2_ns"] = k2 * t_ref * 1e9 if k2 < len(second) else float("nan")
         out["kick_error_ps"] = float(np.max(np.abs(second[:8] - centre)) * 1e12)
+        fit_from = max(kick_cycle + k2, recovery_index(error, kick_cycle, final))
+    # The slope is read only once the last step has been slewed back: its recovery is no frequency error.
+    fit_from = max(fit_from, len(error) - LOCK_CYCLES)
+    out["freq_fit_cycles"] = len(error) - fit_from
+    out["freq_error_ppm"] = (measure.slope_ppm(error[fit_from:], t_ref) if len(error) - fit_from >= FIT_CYCLES
+                             else float("nan"))
     return out, error
+
+
+def modulus_figures(ckdiv_edges, ckv_edges, modulus, judged=LOCK_CYCLES):
+    """ckv periods counted in each divider cycle against the modulus the logic set for it.
+
+    ckdiv_edges: the divider's rising edges; modulus[k]: the modulus loaded for the cycle that starts at
+    ckdiv edge k (len(ckdiv_edges) - 1 of them). Returns count errors over every cycle, the cycles checked,
+    and the mean count over the last `judged` cycles."""
+    counts = measure.periods_between(ckdiv_edges, ckv_edges)
+    modulus = np.asarray(modulus, int)
+    if len(modulus) != len(counts) or len(counts) < judged:
+        raise ValueError(f"{len(counts)} divider cycles for {len(modulus)} moduli (need {judged})")
+    return {"ckv_count_errors": int(np.sum(counts != modulus)), "ckv_cycles_checked": len(counts),
+            "ckv_count_mean_last64": float(np.mean(counts[-judged:])),
+            "ckv_count_min": int(counts.min()), "ckv_count_max": int(counts.max())}, counts

@@ -1,5 +1,5 @@
 """Waveform measurements used by the benches: interpolated crossings, full swings and runts, periods, duty,
-phase error and its slope.
+phase error and its slope, edge counts.
 
 Every function raises ValueError on a garbled input (unequal lengths, non-finite samples, time not rising,
 too few edges) rather than returning a number.
@@ -104,24 +104,45 @@ def duty(t, v, level):
 
 
 def phase_error(ref_edges, fb_edges):
-    """For each reference edge, the nearest feedback edge minus it (s): positive means feedback late.
+    """Feedback edge minus reference edge (s) for each reference cycle: positive means feedback late.
 
-    A reference edge with no feedback edge within half a reference period is an error (a slip or a
-    stopped loop), not a value.
+    Each reference edge owns the span half-way to its neighbours (half a period at the ends), and exactly one
+    feedback edge must fall in it: a missing edge (a slip, a stopped loop) or an extra one (feedback at a
+    multiple of the rate, a glitch) is an error, not a value. Feedback edges outside the spans are not read.
     """
     ref, fb = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
-    if len(ref) < 2 or len(fb) < 1:
+    if ref.ndim != 1 or fb.ndim != 1 or len(ref) < 2 or len(fb) < 1:
         raise ValueError("too few edges")
-    half = 0.5 * np.median(np.diff(ref))
-    pos = np.clip(np.searchsorted(fb, ref), 1, len(fb) - 1) if len(fb) > 1 else np.zeros(len(ref), int)
-    near = fb[pos]
-    if len(fb) > 1:
-        left = fb[pos - 1]
-        near = np.where(np.abs(left - ref) < np.abs(near - ref), left, near)
-    err = near - ref
-    if np.any(np.abs(err) > half):
-        raise ValueError("a reference edge has no feedback edge within half a period")
-    return err
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb))):
+        raise ValueError("non-finite edge time")
+    period = np.diff(ref)
+    if np.any(np.diff(fb) <= 0) or np.any(period <= 0):
+        raise ValueError("edge times must rise")
+    if np.any(np.abs(period / np.median(period) - 1) > 0.25):
+        raise ValueError("reference periods differ by over 25 %: a reference edge is missing or extra")
+    bounds = np.concatenate([[ref[0] - period[0] / 2], ref[:-1] + period / 2, [ref[-1] + period[-1] / 2]])
+    inside = fb[(fb >= bounds[0]) & (fb < bounds[-1])]
+    owner = np.searchsorted(bounds, inside, side="right") - 1
+    count = np.bincount(owner, minlength=len(ref))
+    if np.any(count != 1):
+        bad = int(np.nonzero(count != 1)[0][0])
+        raise ValueError(f"reference cycle {bad} holds {count[bad]} feedback edges, not one")
+    return inside - ref
+
+
+def periods_between(slow_edges, fast_edges):
+    """Number of fast edges strictly between each pair of consecutive slow edges (ckv periods per divider
+    cycle). An edge within 1 fs of a slow edge is ambiguous and an error."""
+    slow, fast = np.asarray(slow_edges, float), np.asarray(fast_edges, float)
+    if slow.ndim != 1 or fast.ndim != 1 or len(slow) < 2:
+        raise ValueError("fewer than two slow edges")
+    if not (np.all(np.isfinite(slow)) and np.all(np.isfinite(fast))):
+        raise ValueError("non-finite edge time")
+    if np.any(np.diff(slow) <= 0) or np.any(np.diff(fast) <= 0):
+        raise ValueError("edge times must rise")
+    if fast.size and np.min(np.abs(fast[:, None] - slow[None, :])) < 1e-15:
+        raise ValueError("a fast edge coincides with a slow edge")
+    return np.diff(np.searchsorted(fast, slow))
 
 
 def slope_ppm(errors, t_ref):

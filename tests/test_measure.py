@@ -61,6 +61,48 @@ def test_phase_error_missing_edge_fails():
         measure.phase_error(ref, fb)
 
 
+@pytest.mark.parametrize("offset", [0.0, 3e-9, -7e-9])
+def test_phase_error_feedback_at_twice_the_rate_fails(offset):
+    ref = np.arange(20) * 20e-9
+    fb = np.arange(-1, 41) * 10e-9 + offset      # one feedback edge near each reference edge, one between
+    with pytest.raises(ValueError):
+        measure.phase_error(ref, fb)
+
+
+def test_phase_error_extra_edge_fails():
+    ref = np.arange(20) * 20e-9
+    fb = np.sort(np.r_[ref + 5e-12, 101e-9])      # a glitch 1 ns after reference edge 5
+    with pytest.raises(ValueError):
+        measure.phase_error(ref, fb)
+
+
+def test_phase_error_reads_only_its_spans_and_missing_reference_edge_fails():
+    ref = np.arange(20) * 20e-9
+    fb = np.r_[-15e-9, ref - 30e-12, ref[-1] + 12e-9]  # edges outside the first and last spans are not read
+    assert measure.phase_error(ref, fb) == pytest.approx(np.full(20, -30e-12))
+    with pytest.raises(ValueError):
+        measure.phase_error(np.delete(ref, 7), ref + 1e-12)
+
+
+def test_phase_error_large_late_and_early_errors():
+    ref = np.arange(10) * 20e-9
+    err = np.where(np.arange(10) % 2, 9e-9, -9e-9)   # within half a period, either sign
+    assert measure.phase_error(ref, ref + err) == pytest.approx(err)
+
+
+def test_periods_between_counts_the_modulus():
+    ckv = 0.3e-9 + np.arange(400) / 812.5e6
+    moduli = [16, 16, 16, 17] * 5
+    ckdiv = ckv[np.r_[0, np.cumsum(moduli)]] + 0.2e-9   # divider edge a fixed delay after its ckv edge
+    assert list(measure.periods_between(ckdiv, ckv)) == moduli
+    half_rate = measure.periods_between(ckdiv, ckv[::2])
+    assert set(half_rate) <= {8, 9} and half_rate.sum() == 162   # ckv edges 2, 4, ... 324 of 1 ... 325
+    with pytest.raises(ValueError):
+        measure.periods_between(ckdiv[:1], ckv)
+    with pytest.raises(ValueError):
+        measure.periods_between(ckdiv[::-1], ckv)
+
+
 @pytest.mark.parametrize("t,v", [
     (np.array([0, 1, 2.0]), np.array([0, 1.0])),             # unequal lengths
     (np.array([0, 1, 2.0]), np.array([0, np.nan, 1.0])),     # non-finite
@@ -127,3 +169,57 @@ def test_frequency_error_from_drift():
     ref, fb, fa = loop_run(errors)
     out, _ = lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1)
     assert out["freq_error_ppm"] == pytest.approx(-50, rel=1e-6)
+
+
+def test_frequency_error_fitted_after_the_second_step_recovers():
+    # No frequency error: the second step at cycle 16 decays 150 ps over 10 cycles, then the phase holds.
+    # A fit over the last 64 cycles read +53.8 ppm.
+    errors = np.zeros(82)
+    errors[16:26] = 150e-12 * np.linspace(1, 0, 11)[:10]
+    ref, fb, fa = loop_run(errors)
+    out, _ = lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1, 16, 194e-12)
+    assert out["freq_error_ppm"] == pytest.approx(0, abs=0.01)
+    assert out["freq_fit_cycles"] == 56
+
+
+@pytest.mark.parametrize("ppm", [-40, 25])
+def test_frequency_error_with_a_step_and_a_drift(ppm):
+    # A limit cycle of +-20 ps on a drift, the second step recovering over 8 cycles: the drift is read.
+    k = np.arange(82)
+    errors = -ppm * 1e-6 * 20e-9 * k + 20e-12 * (-1) ** k
+    errors[16:24] += np.linspace(200e-12, 25e-12, 8)
+    ref, fb, fa = loop_run(errors)
+    out, _ = lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1, 16, 194e-12)
+    assert out["freq_error_ppm"] == pytest.approx(ppm, abs=3)   # the limit cycle biases a fit by ~2 ppm
+
+
+def test_frequency_error_needs_a_settled_stretch():
+    # The second step never comes back: no settled cycles to fit, so no figure (NaN), and not locked.
+    errors = np.zeros(82)
+    errors[16:] = np.linspace(190e-12, 400e-12, 66)
+    ref, fb, fa = loop_run(errors)
+    out, _ = lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1, 16, 194e-12)
+    assert np.isnan(out["freq_error_ppm"]) and out["locked"] == 0
+
+
+def test_lock_figures_feedback_at_twice_the_rate_fails():
+    ref = 1e-9 + np.arange(120) * 20e-9
+    fb = 1e-9 + np.arange(240) * 10e-9 + 3e-12
+    with pytest.raises(ValueError):
+        lockfig.figures(ref, fb, 350e-12, 0.0, np.zeros(120, int), 1)
+
+
+def test_modulus_figures_count_against_the_logic():
+    moduli = np.array([16, 16, 16, 17] * 20)
+    ckv = 0.3e-9 + np.arange(moduli.sum() + 40) / 812.5e6
+    ckdiv = ckv[np.r_[0, np.cumsum(moduli)]] + 0.2e-9
+    out, counts = lockfig.modulus_figures(ckdiv, ckv, moduli)
+    assert out["ckv_count_errors"] == 0 and out["ckv_cycles_checked"] == 80
+    assert out["ckv_count_mean_last64"] == pytest.approx(16.25)
+    assert (out["ckv_count_min"], out["ckv_count_max"]) == (16, 17)
+    out, _ = lockfig.modulus_figures(ckdiv, ckv, np.roll(moduli, 1))   # the modulus one cycle late
+    assert out["ckv_count_errors"] == 40
+    out, _ = lockfig.modulus_figures(ckdiv, ckv[::2], moduli)          # a factor of 2 in the count
+    assert out["ckv_count_errors"] == 80
+    with pytest.raises(ValueError):
+        lockfig.modulus_figures(ckdiv, ckv, moduli[:-1])
