@@ -1,5 +1,5 @@
-"""Makes the committed plots from bench run folders: doc/lock_transient.png from a loop run.
-Usage: PYTHONPATH=. python3 doc/plots.py RUN_FOLDER  (e.g. build/sim/loop-tt/spec/loop/tt)"""
+"""The committed plots, made from bench run folders: doc/lock_transient.png from a loop run's folder
+(PYTHONPATH=. python3 doc/plots.py build/sim/loop-tt/spec/loop/tt)."""
 
 import sys
 from pathlib import Path
@@ -10,15 +10,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from sulvo import measure, spice  # noqa: E402
+from sulvo import spice  # noqa: E402
+from sulvo.benches import loop  # noqa: E402
 
 
 def lock_transient(run, out):
-    t, w = spice.waves(run / "settle.txt", ["ckref", "ckfb", "fa", "lock", "coarse", "fine"])
-    half = 0.5 * np.max(w["ckref"])
-    ref = measure.crossings(t, w["ckref"], half, "rise")
-    ref = ref[(ref > ref[0] + 2.5 * 20e-9) & (ref < t[-1] - 13e-9)]   # from edge 1: two reference cycles come before edge 0
-    error = measure.phase_error(ref, measure.crossings(t, w["ckfb"], half, "rise"))
+    t, w = spice.waves(run / "settle.txt", loop.WAVES)
+    ref, error = np.loadtxt(run / "phase_error.txt", unpack=True)   # the bench's edges, from edge 1
     cycles = np.arange(len(ref)) + 1
     fig, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
     axes[0].plot(cycles, error * 1e12, ".-", ms=3)

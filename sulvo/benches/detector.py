@@ -135,12 +135,21 @@ def errors(rows, zero, dz_lo, dz_hi):
     return sign_err, out_err, inside_out, early_err
 
 
+def coarse_pass(name):
+    """The coarse sweep's rows, and the map from a wanted measured offset to the source offset that gives it:
+    the two differ by the drivers' delays, by a few ps more where the two edges meet."""
+    intended = np.concatenate([[s, -s] for s in COARSE[::-1]] + [[0.0]])
+    coarse = sweep(f"{name}_coarse", intended)
+    measured = np.array([r["delta"] for r in coarse])
+    order = np.argsort(measured)
+    return coarse, lambda wanted: np.interp(wanted, measured[order], intended[order])
+
+
 def measure_all(name):
     """Coarse pass, then one fine pass. Returns the counted rows, (zero, dz_lo, dz_hi), the window edges'
     hysteresis (each edge probed again, every probe preceded by a comparison inside the window) and the
     BBPD's fine step."""
-    intended = np.concatenate([[s, -s] for s in COARSE[::-1]] + [[0.0]])
-    coarse = sweep(f"{name}_coarse", intended)
+    coarse, to_intended = coarse_pass(name)
     zero, dz_lo, dz_hi = analyse(coarse)
     # BBPD: fill the coarse bracket, which the drivers' skew may leave up to 50 ps wide
     early_bracket = bracket(coarse, "early", -400e-12, 400e-12, True, True)
@@ -150,11 +159,7 @@ def measure_all(name):
     edge_steps = np.arange(-7, 8) * DZ_STEP
     monotonic = np.concatenate([bbpd_points, dz_lo + edge_steps, dz_hi + edge_steps])
     from_inside = np.ravel([[zero, e] for e in np.r_[dz_lo + 2 * edge_steps, dz_hi + 2 * edge_steps]])
-    # the measured offset differs from the intended one by the drivers' delays, by a few ps more where the
-    # two edges meet: place the fine offsets by interpolating the coarse pass's measured-to-intended map
-    measured = np.array([r["delta"] for r in coarse])
-    order = np.argsort(measured)
-    fine = sweep(f"{name}_fine", np.interp(np.r_[monotonic, from_inside], measured[order], intended[order]))
+    fine = sweep(f"{name}_fine", to_intended(np.r_[monotonic, from_inside]))
     rows = coarse + fine[:len(monotonic)]
     zero, dz_lo, dz_hi = analyse(rows)
     probes = fine[len(monotonic) + 1::2]
@@ -185,8 +190,14 @@ def clock_edges(name):
 
 
 def window(name):
-    """The detectors' figures for the closed-loop bench, in seconds: bbpd_zero, dz_lo, dz_hi, tau_dz."""
-    rows, (zero, dz_lo, dz_hi), _, _ = measure_all(name)
+    """The dead-zone window for the closed-loop bench, in seconds: bbpd_zero (coarse), dz_lo, dz_hi, tau_dz.
+    The coarse pass, then the window edges alone in the fine pass's 2 ps steps: the loop reads no BBPD zero
+    finer than the coarse pass and no hysteresis (a third of the full fine pass's comparisons)."""
+    coarse, to_intended = coarse_pass(name)
+    zero, dz_lo, dz_hi = analyse(coarse)
+    edge_steps = np.arange(-7, 8) * DZ_STEP
+    fine = sweep(f"{name}_fine", to_intended(np.r_[dz_lo + edge_steps, dz_hi + edge_steps]))
+    zero, dz_lo, dz_hi = analyse(coarse + fine)
     return dict(bbpd_zero=zero, dz_lo=dz_lo, dz_hi=dz_hi, tau_dz=0.5 * (dz_hi - dz_lo))
 
 

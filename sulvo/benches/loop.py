@@ -3,7 +3,9 @@ corner's blocks, a short open-loop run to place the reference phase, then the se
 (1.5 tau_dz from the preset, outside the dead zone; then 0.5 tau_dz written to the modulator, inside it)."""
 
 import os
+import time
 from concurrent.futures import ThreadPoolExecutor
+from itertools import permutations
 from pathlib import Path
 
 import numpy as np
@@ -16,9 +18,14 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_TARGET = 16.25
 F_TARGET = N_TARGET * F_REF
-CYCLES = 82             # reference cycles of the settling run: the rows need 80, and read the last 64
+CYCLES = 80             # reference cycles of the settling run: the rows need 80, and read the last 64
 KICK_CYCLE = 16         # logic cycle of the second step
 LEAD = 2                # reference cycles before edge 0, in reset, so the logic's registers take the presets
+SUPPLY_RAMP = 5e-9      # deck start: the supply's rise
+REF_START = 8e-9        # earliest reference edge: 3 ns after the supply is up, so refbuf runs at full supply
+# After the ramp the DCO's off bank bits charge their drains through 100 kOhm (bit 8: tau ~44 ns): the
+# feedback period from 27 to 47 ns ran 11 ps long at tt, the next ones agreed within 1.3 ps.
+DCO_SETTLED = 45e-9
 COSIM = spice.ROOT / "build/cosim/sulvo_cosim.so"
 BB_STEP = 20e-12        # proportional bang-bang step at the feedback edge (s): slews a 0.5 tau step in ~10 cycles
 BB_RATIO = 16           # proportional over integral gain: damping with two cycles of latency (model sweep)
@@ -27,6 +34,7 @@ BB_RATIO = 16           # proportional over integral gain: damping with two cycl
 DIN = ["sign", "dz", "early", "rstn", "cklogic"]
 DOUT = ([f"c{i}" for i in range(8, -1, -1)] + ["fa", "lol", "lock"] + [f"df{i}" for i in range(6, -1, -1)]
         + [f"dc{i}" for i in range(4, -1, -1)] + [f"p{i}" for i in range(4, -1, -1)] + [f"f{i}" for i in range(7, -1, -1)])
+WAVES = ["ckref", "ckfb", "fa", "lock", "coarse", "fine", "ckv", "ckdiv", "modulus"]
 PRESET_ORDER = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
                 "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "kick_cycle", "kick_value"]
 
@@ -36,33 +44,50 @@ def carry_bits(c):
     return bin(c ^ (c + 1)).count("1")
 
 
+def quiet_order(first, codes, last):
+    """first, the codes in the order that turns off fewest slow bank bits, then last (an off bit's drains
+    recover for up to 180 ns before the DCO bench reads a frequency)."""
+    return [first, *min(permutations(codes), key=lambda o: dco.schedule([first, *o, last])[2]), last]
+
+
 def pick_codes(name):
     """Preset codes for 812.5 MHz: a coarse code that reaches it with the fine code near mid-range and whose
     neighbours an aid step may reach flip few bits (a carry steps further and its off drains recover slowly)."""
-    scan = [(c, 128) for c in (0, 64, 128, 192, 256, 384, 511)]
+    # Scan codes that only add bank bits: no drain recovery between them (the 7-code ascending scan spent
+    # 150 of its 240 ns waiting for bits 6 to 8 to recover).
+    scan = [(c, 128) for c in (0, 64, 192, 448, 511)]
     freq = dco.frequencies(scan, f"{name}_scan")
     codes = np.array([c for c, _ in scan])
+    period = 1 / freq
     if not (freq.min() < F_TARGET < freq.max()):
         raise spice.SimError(f"812.5 MHz is outside the DCO's mid-fine range {freq.min()/1e6:.0f}-{freq.max()/1e6:.0f} MHz")
-    guess = int(round(np.interp(1 / F_TARGET, 1 / freq, codes)))  # period is near linear in coarse code
+    # Period against coarse code bends (~5 ps from a line over the range): a quadratic through the three scan
+    # codes nearest the target puts the guess within a code of the full scan's.
+    k = int(np.clip(np.searchsorted(period, 1 / F_TARGET) - 1, 0, len(codes) - 3))
+    fit = np.polyfit(codes[k:k + 3], period[k:k + 3], 2)
+    roots = np.roots(fit - np.r_[0, 0, 1 / F_TARGET]).real
+    roots = roots[(roots >= codes[k] - 1) & (roots <= codes[k + 2] + 1)]
+    guess = int(round(roots[0])) if len(roots) else int(round(np.interp(1 / F_TARGET, period, codes)))
     near = [c for c in range(guess - 2, guess + 3) if 2 <= c <= 509]
-    # Fine 0 then 255 at the middle code last: fine bits only turn on there, so no drain recovery to wait for.
-    grid = [(c, 128) for c in near] + [(guess, 0), (guess, 255)]
+    # Fine 0 at the middle code first, the neighbours at mid fine, fine 255 at the middle code last: fine bits
+    # only turn on (the old order, fine 0 and 255 after the neighbours, waited 100 ns for fine bit 7's drains).
+    # The neighbours stay at mid fine: the fine bank's bow puts fine 128 ~1.5 ps off the line from 0 to 255.
+    grid = quiet_order((guess, 0), [(c, 128) for c in near], (guess, 255))
     freq = dco.frequencies(grid, f"{name}_near")
-    mid, f0, f255 = freq[:len(near)], freq[-2], freq[-1]
-    kt = (1 / f255 - 1 / f0) / 255            # period per fine LSB, taken for the neighbours too
+    mid = {c: 1 / f for (c, fine), f in zip(grid, freq) if fine == 128}
+    kt = (1 / freq[-1] - 1 / freq[0]) / 255    # period per fine LSB, taken for the neighbours too
     if kt <= 0:
         raise spice.SimError(f"the DCO period does not rise with the fine code at coarse {guess}")
     choices = []
-    for c, f128 in zip(near, mid):
-        fine = 128 + (1 / F_TARGET - 1 / f128) / kt
+    for c in near:
+        fine = 128 + (1 / F_TARGET - mid[c]) / kt
         if 32 <= fine <= 223:  # a quarter of the fine range left either way
             carries = max(carry_bits(c - 1), carry_bits(c)) + 0.5 * max(carry_bits(c - 2), carry_bits(c + 1))
             choices.append((carries, abs(fine - 128), c, int(round(fine))))
     if not choices:
         raise spice.SimError("no coarse code near 812.5 MHz leaves a quarter of the fine range either way")
     _, _, coarse, fine = min(choices)
-    step = np.abs(np.diff(1 / mid)).mean() * F_TARGET  # coarse step as a share of the period
+    step = np.abs(np.diff([mid[c] for c in near])).mean() * F_TARGET  # coarse step as a share of the period
     return coarse, fine, kt, step, (grid, freq)
 
 
@@ -121,7 +146,9 @@ def deck(t_ref0, t_stop, t_release, reset_held=False, top="sulvo_analog", t_clea
     extra = ['.include "standin.spice"'] if top != "sulvo_analog" else []
     return f"""{spice.preamble("circuits/sulvo_analog.spice")}
 {chr(10).join(extra)}
-vdd vdd 0 {{vdd}}
+* The supply ramps up over 5 ns from 0 V: every node starts from the all-off operating point and the ring
+* starts on the ramp (an .ic on one ring node left the drawn DCO at a non-physical point with no oscillation).
+vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})
 vref ref_src 0 {reference(t_ref0, t_stop, t_clear)}
 rref ref_src ref_in 50
 cpad ref_in 0 1p
@@ -138,18 +165,39 @@ adac [{dout}] [{" ".join(DOUT)}] dac1
 .model logic d_cosim(simulation="{COSIM}" delay=500p)
 * KLU: the default solver found no operating point for the whole loop. The relaxed tolerances cut Newton
 * iterations by 28 %; against reltol 1e-3 they moved the DCO's edges by up to 1.5 ps over its first 8 cycles.
-.option klu reltol=2e-3 vntol=1e-4 abstol=1e-10
-{".ic v(xtop.xdco.n1)=0" if top == "sulvo_analog" else ""}
-.save v(ckref) v(ckfb) v(fa) v(lock) {" ".join(f"v(c{i})" for i in range(9))} {" ".join(f"v(f{i})" for i in range(8))}
+* bypass: a device whose terminal voltages and currents moved less than those tolerances keeps its last
+* evaluation (most of the DTC, divider and detectors sit still between edges): 26 % less load time a
+* Newton iteration, the same time points, the DCO period within 0.01 ps.
+.option klu reltol=2e-3 vntol=1e-4 abstol=1e-10 bypass=1
+.save v(ckref) v(ckfb) v(fa) v(lock) v(ckv) v(ckdiv) {" ".join(f"v({b}{i})" for b, n in (("c", 9), ("f", 8), ("p", 5)) for i in range(n))}
 .tran {t_dco / 50:.4e} {t_stop:.4e} 0 {t_dco / 50:.4e}
 .control
 set wr_singlescale
+* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices (the bridges and d_cosim): 7 is what every
+* block bench that set the presets ran with, and it leaves the step at the T/50 cap (25 % fewer points,
+* a tenth of the rejected ones; DCO period moved 0.09 ps against trtol 1)
+set xtrtol=7
 run
+rusage all
 let coarse = {" + ".join(f"(v(c{i}) gt {half})*{2**i}" for i in range(9))}
 let fine = {" + ".join(f"(v(f{i}) gt {half})*{2**i}" for i in range(8))}
-wrdata loop.txt v(ckref) v(ckfb) v(fa) v(lock) coarse fine
+let modulus = {" + ".join(f"(v(p{i}) gt {half})*{2**i}" for i in range(5))}
+wrdata loop.txt v(ckref) v(ckfb) v(fa) v(lock) coarse fine v(ckv) v(ckdiv) modulus
 .endc
 """
+
+
+def run_cost(log, t_stop):
+    """ngspice's own account of a transient (rusage): ms per accepted time point, points per ns, minutes."""
+    keys = {"tran_s": "Transient analysis time", "accepted": "Accepted timepoints",
+            "rejected": "Rejected timepoints", "iterations": "Transient iterations", "load_s": "Transient load time"}
+    found = {k: spice.measure(log, text) for k, text in keys.items()}
+    if None in found.values() or not found["accepted"]:
+        raise spice.SimError(f"no rusage account in the log: {found}")
+    return {"ms_per_point": found["tran_s"] / found["accepted"] * 1e3, "points_per_ns": found["accepted"] / (t_stop * 1e9),
+            "rejected_pct": 100 * found["rejected"] / (found["accepted"] + found["rejected"]),
+            "iterations_per_point": found["iterations"] / found["accepted"],
+            "load_pct": 100 * found["load_s"] / found["tran_s"], "minutes": found["tran_s"] / 60}
 
 
 def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=110, top="sulvo_analog", t_clear=()):
@@ -157,8 +205,12 @@ def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=110, top=
     write_preset(folder, settings)
     t_stop = t_ref0 + (cycles + 0.8) * T_REF  # room to read the aid flag after the last edge
     text = deck(t_ref0, t_stop, t_ref0 - 5e-9, reset_held, top, t_clear).replace("loop.txt", f"{name}.txt")
+    start = time.monotonic()
     log = spice.run(name, text, minutes)
-    t, w = spice.waves(folder / f"{name}.txt", ["ckref", "ckfb", "fa", "lock", "coarse", "fine"])
+    spice.figure(f"{name}_wall_min", (time.monotonic() - start) / 60)
+    for key, value in run_cost(log, t_stop).items():
+        spice.figure(f"{name}_{key}", value)
+    t, w = spice.waves(folder / f"{name}.txt", WAVES)
     return t, w, log
 
 
@@ -168,10 +220,12 @@ def main():
     if not COSIM.exists():
         raise spice.SimError(f"{COSIM} is missing: run make cosim")
     vdd = spice.vdd()
+    start = time.monotonic()
     with ThreadPoolExecutor(3) as pool:  # three independent block runs, one ngspice thread each
         dco_job, dtc_job = pool.submit(pick_codes, "dco"), pool.submit(dtc_gains, "dtc")
         window_job = pool.submit(detector.window, "detector")
         (coarse, fine, kt, step, (grid, freqs)), (tap, lsb, _), win = dco_job.result(), dtc_job.result(), window_job.result()
+    spice.figure("presets_wall_min", (time.monotonic() - start) / 60)
     # Development runs may swap the DCO for a stand-in fitted here (SULVO_LOOP_STANDIN=1).
     top = "sulvo_analog"
     if os.environ.get("SULVO_LOOP_STANDIN") == "1":
@@ -186,29 +240,35 @@ def main():
         spice.figure(key, value)
 
     # Open loop with the logic held in reset (preset codes): where the feedback edges fall.
-    t_first = LEAD * T_REF + 2e-9   # earliest edge 0: the reference source starts LEAD cycles before it
-    t, w, _ = run_loop("prerun", settings, t_first, 2, reset_held=True, top=top)
+    t_first = LEAD * T_REF + REF_START   # earliest edge 0: the reference source starts LEAD cycles before it
+    # To 108 ns: three feedback edges after DCO_SETTLED wherever the first one falls.
+    t, w, _ = run_loop("prerun", settings, t_first, 2.2, reset_held=True, top=top)
     refbuf_delay = measure.crossings(t, w["ckref"], vdd / 2, "rise")[0] - (t_first - LEAD * T_REF)
     fb_all = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
-    fb = fb_all[fb_all > 25e-9]
+    fb = fb_all[fb_all > DCO_SETTLED]
     if len(fb) < 3:
-        raise spice.SimError(f"open-loop run: {len(fb)} feedback edges after 25 ns")
+        raise spice.SimError(f"open-loop run: {len(fb)} feedback edges after {DCO_SETTLED * 1e9:.0f} ns")
     if np.ptp(np.diff(fb)) > 5e-12:  # preset codes held: every division cycle must be alike
         raise spice.SimError(f"open-loop run: feedback periods spread {np.ptp(np.diff(fb)) * 1e12:.1f} ps")
     # Reference edge 1 lands 1.5 tau before feedback edge fb[0] (feedback late by 1.5 tau once the
     # modulator runs: edge 0 also carries the preset cycle's quarter period).
     t_ref0 = fb[0] - 1.5 * tau - centre - T_REF - refbuf_delay
-    while t_ref0 < t_first:
+    while True:
+        while t_ref0 < t_first:
+            t_ref0 += fb[1] - fb[0]
+        # Start-up feedback edges before the first reference edge leave the dead-zone PFD holding DN, and it
+        # would pair every feedback edge with the next reference edge. Its flops ignore a second edge while
+        # set, so one reference pulse after the last start-up edge clears it, whatever the burst left
+        # (the same edges fall in the settling run, which starts from the same state).
+        first = t_ref0 - LEAD * T_REF
+        stray = fb_all[fb_all < first + refbuf_delay + 0.3e-9]
+        t_clear = [max(stray[-1] - refbuf_delay + 0.8e-9, SUPPLY_RAMP + 1e-9)] if len(stray) else []
+        if not t_clear or t_clear[0] + 5e-9 <= first:  # the pulse ends 1.5 ns before the first edge's rise
+            break
         t_ref0 += fb[1] - fb[0]
-        fb = fb[1:]
     spice.figure("ref_phase_ns", t_ref0 * 1e9)
     spice.figure("refbuf_delay_ps", refbuf_delay * 1e12)
-    # Start-up feedback edges before the first reference edge: a reference pulse 1.3 ns ahead of each clears
-    # the PFD (the same edges fall in the settling run, which starts from the same state).
-    first = t_ref0 - LEAD * T_REF
-    t_clear = [f - refbuf_delay - 1.3e-9 for f in fb_all if f < first + refbuf_delay + 0.3e-9]
-    if t_clear and (t_clear[0] < 0.6e-9 or np.any(np.diff(t_clear + [first]) < 4.5e-9)):
-        raise spice.SimError(f"no room for a clearing reference pulse before the feedback edges {fb_all[:3]}")
+    spice.figure("startup_feedback_edges", len(stray))
     spice.figure("clearing_pulses", len(t_clear))
 
     cycles = int(os.environ.get("SULVO_LOOP_CYCLES", CYCLES))  # shorter development runs
@@ -219,12 +279,27 @@ def main():
     acted = np.interp(every + 12e-9, t, w["fa"]) > vdd / 2  # fa_active of each edge's update
     ref, samples = every[1:], acted[1:]         # judged from edge 1: the modulator is running
     lock_flag = w["lock"][-1] > vdd / 2
-    out, error = lockfig.figures(ref, fb, tau, centre, samples, lock_flag, KICK_CYCLE - 1, 0.5 * tau)
+    try:
+        out, error = lockfig.figures(ref, fb, tau, centre, samples, lock_flag, KICK_CYCLE - 1, 0.5 * tau)
+        # ckv periods in each divider cycle from edge 0 on, against the modulus the logic set for it
+        # (the p register takes p on ckdiv's rise; p changes half a reference cycle away from it)
+        div = measure.crossings(t, w["ckdiv"], vdd / 2, "rise")
+        div = div[div > every[0] - 0.5 * T_REF]
+        moduli = np.rint(np.interp(div[:-1] - 0.2e-9, t, w["modulus"])).astype(int)
+        counts, _ = lockfig.modulus_figures(div, measure.crossings(t, w["ckv"], vdd / 2, "rise"), moduli)
+    except ValueError as err:
+        raise spice.SimError(f"settling run: {err}") from None
     out["fa_actions"] = int(acted.sum())        # edge 0's comparison is the first the aid acts on
+    # Locked also needs the divider to count what the logic asks and the last 64 cycles to average N (one
+    # ckv period of slack for where the window's ends fall).
+    right_count = counts["ckv_count_errors"] == 0 and abs(counts["ckv_count_mean_last64"] - N_TARGET) <= 1 / 64
+    out["locked"] = int(out["locked"] and right_count)
     np.savetxt(spice.folder() / "phase_error.txt", np.column_stack([ref, error]))
-    for key in ("locked", "freq_error_ppm", "fa_actions", "residual_ps_rms", "residual_ps_mean", "start_error_ps",
-                "inside_last64", "aid_idle_last64", "lock_flag"):
+    for key in ("locked", "fa_actions", "residual_ps_rms", "residual_ps_mean", "start_error_ps",
+                "inside_last64", "aid_idle_last64", "lock_flag", "freq_fit_cycles"):
         spice.figure(key, out[key])
+    for key, value in counts.items():
+        spice.figure(key, value)
     spice.figure("transistor_cycles", out["cycles"] if top == "sulvo_analog" else 0)
     spice.figure("final_coarse", np.interp(ref[-1], t, w["coarse"]))
     spice.figure("final_fine", np.interp(ref[-1], t, w["fine"]))
@@ -233,6 +308,11 @@ def main():
             spice.figure(key, out[key])
         else:
             print(f"{key}: the step did not settle within the run", flush=True)
+    # Last: with too few settled cycles there is no frequency error, and the bench fails rather than print one.
+    if not np.isfinite(out["freq_error_ppm"]):
+        raise spice.SimError(f"{out['freq_fit_cycles']} cycles after the second step's recovery: "
+                             f"fewer than {lockfig.FIT_CYCLES}, no frequency error")
+    spice.figure("freq_error_ppm", out["freq_error_ppm"])
 
 
 if __name__ == "__main__":

@@ -28,8 +28,10 @@ def deck(coarse, vdd):
     ports = " ".join([f"c{i}" for i in range(9)] + [f"f{i}" for i in range(8)] + [f"p{i}" for i in range(5)]
                      + [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(7)])
     return f"""{spice.preamble("circuits/sulvo_analog.spice")}
-vdd vdd 0 {{vdd}}
-vref ref_src 0 pulse(0 {{vdd}} 4.5n 1n 1n 9n 20n)
+* the supply ramps from 0 over 5 ns: every node starts from the all-off point and the ring starts on the
+* ramp (an .ic on one ring node is no operating point of the ring)
+vdd vdd 0 pwl(0 0 5n {{vdd}})
+vref ref_src 0 pulse(0 {{vdd}} 8.5n 1n 1n 9n 20n)
 rref ref_src ref_in 50
 cpad ref_in 0 1p
 {sources}
@@ -40,7 +42,6 @@ xlogic_clock cklogic 0 vdd 0 logic_clock_load
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
-.ic v(xtop.xdco.n1)=0
 .option klu
 .save v(ckv) v(clk_out) i(vdd)
 .tran 20p {T_RUN:.4e} 0 20p
