@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import loop as model
-from sulvo import lockfig
+from sulvo import lockfig, spice
 from sulvo.benches import loop
 
 T_DCO = 1 / loop.F_TARGET
@@ -74,3 +74,29 @@ def test_gain_taps_twice_too_large_shows_in_the_residual():
     run = closed_loop(s)
     out, _ = lockfig.figures(run.t_ref, run.t_fb, TAU, 0.0, run.fa_active, run.locked[-1])
     assert out["residual_ps_rms"] > 100
+
+
+RUSAGE = """Transient analysis time = 96.4403
+Transient load time = 76.0999
+Transient iterations = 14416
+Transient iterations for the last time point = 0
+Accepted timepoints = 3051
+Rejected timepoints = 612
+"""
+
+
+def test_run_cost_from_ngspice_account():
+    cost = loop.run_cost(RUSAGE, 60e-9)
+    assert cost["ms_per_point"] == pytest.approx(96.4403 / 3051 * 1e3)
+    assert cost["points_per_ns"] == pytest.approx(3051 / 60)
+    assert cost["rejected_pct"] == pytest.approx(100 * 612 / 3663)
+    assert cost["iterations_per_point"] == pytest.approx(14416 / 3051)
+    assert cost["load_pct"] == pytest.approx(100 * 76.0999 / 96.4403)
+
+
+@pytest.mark.parametrize("drop", ["Accepted timepoints", "Transient analysis time"])
+def test_run_cost_missing_line_fails(drop):
+    text = "\n".join(line for line in RUSAGE.splitlines() if not line.startswith(drop))
+    with pytest.raises(spice.SimError):
+        loop.run_cost(text, 60e-9)
+

@@ -5,7 +5,6 @@ corner's blocks, a short open-loop run to place the reference phase, then the se
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
-from itertools import permutations
 from pathlib import Path
 
 import numpy as np
@@ -44,12 +43,6 @@ def carry_bits(c):
     return bin(c ^ (c + 1)).count("1")
 
 
-def quiet_order(first, codes, last):
-    """first, the codes in the order that turns off fewest slow bank bits, then last (an off bit's drains
-    recover for up to 180 ns before the DCO bench reads a frequency)."""
-    return [first, *min(permutations(codes), key=lambda o: dco.schedule([first, *o, last])[2]), last]
-
-
 def pick_codes(name):
     """Preset codes for 812.5 MHz: a coarse code that reaches it with the fine code near mid-range and whose
     neighbours an aid step may reach flip few bits (a carry steps further and its off drains recover slowly)."""
@@ -65,14 +58,15 @@ def pick_codes(name):
     # codes nearest the target puts the guess within a code of the full scan's.
     k = int(np.clip(np.searchsorted(period, 1 / F_TARGET) - 1, 0, len(codes) - 3))
     fit = np.polyfit(codes[k:k + 3], period[k:k + 3], 2)
-    roots = np.roots(fit - np.r_[0, 0, 1 / F_TARGET]).real
+    roots = np.roots(fit - np.r_[0, 0, 1 / F_TARGET])
+    roots = roots[np.isreal(roots)].real
     roots = roots[(roots >= codes[k] - 1) & (roots <= codes[k + 2] + 1)]
     guess = int(round(roots[0])) if len(roots) else int(round(np.interp(1 / F_TARGET, period, codes)))
     near = [c for c in range(guess - 2, guess + 3) if 2 <= c <= 509]
     # Fine 0 at the middle code first, the neighbours at mid fine, fine 255 at the middle code last: fine bits
     # only turn on (the old order, fine 0 and 255 after the neighbours, waited 100 ns for fine bit 7's drains).
     # The neighbours stay at mid fine: the fine bank's bow puts fine 128 ~1.5 ps off the line from 0 to 255.
-    grid = quiet_order((guess, 0), [(c, 128) for c in near], (guess, 255))
+    grid = [(guess, 0)] + [(c, 128) for c in near] + [(guess, 255)]
     freq = dco.frequencies(grid, f"{name}_near")
     mid = {c: 1 / f for (c, fine), f in zip(grid, freq) if fine == 128}
     kt = (1 / freq[-1] - 1 / freq[0]) / 255    # period per fine LSB, taken for the neighbours too
