@@ -190,15 +190,21 @@ def clock_edges(name):
 
 
 def window(name):
-    """The dead-zone window for the closed-loop bench, in seconds: bbpd_zero (coarse), dz_lo, dz_hi, tau_dz.
-    The coarse pass, then the window edges alone in the fine pass's 2 ps steps: the loop reads no BBPD zero
-    finer than the coarse pass and no hysteresis (a third of the full fine pass's comparisons)."""
+    """The detectors' figures for the loop model, in seconds: bbpd_zero, dz_lo, dz_hi, tau_dz."""
+    rows, (zero, dz_lo, dz_hi), _, _ = measure_all(name)
+    return dict(bbpd_zero=zero, dz_lo=dz_lo, dz_hi=dz_hi, tau_dz=0.5 * (dz_hi - dz_lo))
+
+
+def dead_zone(name):
+    """The dead-zone window alone for the closed-loop bench, in seconds: dz_lo, dz_hi, tau_dz. The coarse
+    pass, then the window's two edges in the fine pass's 2 ps steps: no BBPD fill and no hysteresis probes,
+    a quarter of the full fine pass's comparisons."""
     coarse, to_intended = coarse_pass(name)
     zero, dz_lo, dz_hi = analyse(coarse)
     edge_steps = np.arange(-7, 8) * DZ_STEP
     fine = sweep(f"{name}_fine", to_intended(np.r_[dz_lo + edge_steps, dz_hi + edge_steps]))
     zero, dz_lo, dz_hi = analyse(coarse + fine)
-    return dict(bbpd_zero=zero, dz_lo=dz_lo, dz_hi=dz_hi, tau_dz=0.5 * (dz_hi - dz_lo))
+    return dict(dz_lo=dz_lo, dz_hi=dz_hi, tau_dz=0.5 * (dz_hi - dz_lo))
 
 
 def main():

@@ -217,7 +217,7 @@ def main():
     start = time.monotonic()
     with ThreadPoolExecutor(3) as pool:  # three independent block runs, one ngspice thread each
         dco_job, dtc_job = pool.submit(pick_codes, "dco"), pool.submit(dtc_gains, "dtc")
-        window_job = pool.submit(detector.window, "detector")
+        window_job = pool.submit(detector.dead_zone, "detector")
         (coarse, fine, kt, step, (grid, freqs)), (tap, lsb, _), win = dco_job.result(), dtc_job.result(), window_job.result()
     spice.figure("presets_wall_min", (time.monotonic() - start) / 60)
     # Development runs may swap the DCO for a stand-in fitted here (SULVO_LOOP_STANDIN=1).
