@@ -46,8 +46,6 @@ def figures(ref_edges, fb_edges, tau, centre, fa_active, lock_flag, kick_cycle=N
         "aid_idle_last64": int(aid_idle),
         "lock_flag": int(bool(lock_flag)),
         "fa_actions": int(fa.sum()),
-        "residual_ps_rms": float(np.sqrt(np.mean((last - final) ** 2)) * 1e12),
-        "residual_ps_mean": final * 1e12,
         "start_error_ps": float(error[0] * 1e12),
         "cycles": len(error),
     }
@@ -64,8 +62,13 @@ def figures(ref_edges, fb_edges, tau, centre, fa_active, lock_flag, kick_cycle=N
     # The slope is read only once the last step has been slewed back: its recovery is no frequency error.
     fit_from = max(fit_from, len(error) - LOCK_CYCLES)
     out["freq_fit_cycles"] = len(error) - fit_from
-    out["freq_error_ppm"] = (measure.slope_ppm(error[fit_from:], t_ref) if len(error) - fit_from >= FIT_CYCLES
-                             else float("nan"))
+    settled = error[fit_from:]
+    enough = len(settled) >= FIT_CYCLES
+    out["freq_error_ppm"] = measure.slope_ppm(settled, t_ref) if enough else float("nan")
+    # The residual limit cycle, read over the same settled stretch (the 64-cycle lock window may hold the
+    # second step's recovery)
+    out["residual_ps_rms"] = float(np.std(settled) * 1e12) if enough else float("nan")
+    out["residual_ps_mean"] = float(np.mean(settled) * 1e12) if enough else float("nan")
     return out, error
 
 

@@ -180,6 +180,18 @@ def test_frequency_error_fitted_after_the_second_step_recovers():
     out, _ = lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1, 16, 194e-12)
     assert out["freq_error_ppm"] == pytest.approx(0, abs=0.01)
     assert out["freq_fit_cycles"] == 56
+    assert out["residual_ps_rms"] == pytest.approx(0, abs=1e-6)   # the recovery is no residual either
+
+
+@pytest.mark.parametrize("mean", [-30e-12, 45e-12])
+def test_residual_is_the_limit_cycle_after_the_step(mean):
+    k = np.arange(82)
+    errors = mean + 20e-12 * (-1) ** k
+    errors[16:24] += np.linspace(200e-12, 25e-12, 8)
+    ref, fb, fa = loop_run(errors)
+    out, _ = lockfig.figures(ref, fb, 350e-12, 0.0, fa, 1, 16, 194e-12)
+    assert out["residual_ps_rms"] == pytest.approx(20, abs=0.5)
+    assert out["residual_ps_mean"] == pytest.approx(mean * 1e12, abs=1)
 
 
 @pytest.mark.parametrize("ppm", [-40, 25])
