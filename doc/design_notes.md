@@ -36,5 +36,5 @@ transistor run.
 | Feedback at twice the reference rate read locked. | The phase error paired each reference edge with the nearest feedback edge and never counted them. | Each reference edge owns the span half-way to its neighbours and must hold exactly one feedback edge (a missing or extra one fails); the bench counts ckv periods in each divider cycle against the modulus the logic set for it, and locked needs no count error and a mean of 16.25 over the last 64 cycles. |
 | A factor 2 in `gain_taps` still read locked. | The uncancelled modulator error then spans 0–615 ps peak to peak over 4 cycles, inside the 2·τ_dz window; `design()` was untested. | Known-gain tests of `design()` (DTC delay = accumulator × T_DCO within 1.5 LSB, β·N·K_T = 20 ps, λ·T = τ_dz, the step τ_dz/2) and a model run: the 2× case locks with a 161 ps RMS residual against 5 ps. No lock row catches it; the residual figure shows it. |
 | The loop deck started the DCO with `.ic v(xtop.xdco.n1)=0`; at ff_hot the drawn DCO sat at a non-physical point (n2 = −2.47 V) and never oscillated. | An initial condition on one ring node is not an operating point of the ring. | The supply ramps from 0 over 5 ns and the reference starts 3 ns after it: every node starts from the all-off point (operating point 0.8 s, was 17 s of gmin stepping). The start-up burst can give several feedback edges before the first reference edge, so one reference pulse after the last of them clears the dead-zone PFD (its flops ignore a second edge while set). |
-| The settling run cost 29 s a reference cycle (50 min at tt, 81 min in CI). | ngspice cuts trtol to 1 when a deck holds XSPICE devices: 51 time points a ns, 17 % of steps rejected, against the T/50 cap's 41; every device was evaluated at every Newton iteration (79 % of the time is device load). | `set xtrtol=7` (the block benches' value: the step sits at the T/50 cap, 42 points a ns, 2.5 % rejected) and `bypass=1` (26 % less load time an iteration); 80 cycles. Presets: a DCO scan of codes that only add bank bits (85 ns against 240), the neighbours between fine 0 and fine 255 of the middle code, the dead zone's fine pass at its two edges only; 3.2 min, was 10. `loop` bench at tt (`signoff sim`, loop-tt run, machine load 9–20 on 8 cores): settling run 30.3 min, 25.5 ms an accepted point; whole bench 36 min. |
+| The settling run cost 29 s a reference cycle (50 min at tt, 81 min in CI). | ngspice cuts trtol to 1 when a deck holds XSPICE devices: 51 time points a ns, 17 % of steps rejected, against the T/50 cap's 41; every device was evaluated at every Newton iteration (79 % of the time is device load). | `set xtrtol=7` (the block benches' value: the step sits at the T/50 cap, 42 points a ns, 2.5 % rejected) and `bypass=1` (26 % less load time an iteration); 80 cycles. Presets: a DCO scan of codes that only add bank bits (85 ns against 240), the neighbours between fine 0 and fine 255 of the middle code, the dead zone's fine pass at its two edges only; 3.2 min, was 10. `loop` bench at tt (`signoff sim`, loop-tt run, machine load 9–20 on 8 cores): settling run 30.3 min, 25.5 ms an accepted point; whole bench 36 min. Shares of the time a point (each block left out of a 60 ns open-loop deck run beside the whole one): DTC 40 %, corrector, post-divider and buffer 14 % (the last two bring every rejected step and 13 % of the Newton iterations), BBPD and DZD 9 %; the DCO sets no extra points. |
 | The residual read 37.9 ps RMS in the 80-cycle run (loop-tt), 17.1 ps over its settled cycles. | It was read over the 64-cycle lock window, which with 80 cycles starts at the second step (cycle 16). | The residual is read over the same settled stretch as the frequency error. |
