@@ -68,12 +68,13 @@ def test_designed_loop_locks_with_a_small_residual():
     assert out["residual_ps_rms"] < 25
 
 
-def test_gain_taps_twice_too_large_shows_in_the_residual():
+def test_gain_taps_twice_too_large_reads_unlocked():
     s = settings()
-    s.gain_taps *= 2           # the slip that still read locked: the 4-cycle error pattern fits the window
+    s.gain_taps *= 2           # the slip that once read locked: the residue's error pattern now leaves the window
     run = closed_loop(s)
     out, _ = lockfig.figures(run.t_ref, run.t_fb, TAU, 0.0, run.fa_active, run.locked[-1])
-    assert out["residual_ps_rms"] > 100
+    assert out["locked"] == 0 and not out["inside_last64"]
+    assert not out["residual_ps_rms"] < 100    # no settled stretch (NaN) or a large one
 
 
 RUSAGE = """Transient analysis time = 96.4403
