@@ -67,3 +67,55 @@ def test_pwl_steps_only_where_the_level_changes():
     assert text.startswith("0 1.8 ")
     assert "20000p 1.8 20080p 0" in text
     assert "10000p" not in text
+
+
+def ring_wave(start, stop=40e-9, period=1e-9, vdd=1.8, step=10e-12):
+    """A ring node that is flat at vdd/2 until start, then swings rail to rail."""
+    t = np.arange(0, stop, step)
+    v = vdd / 2 + np.where(t >= start, 0.5 * vdd * np.sin(2 * np.pi * (t - start) / period), 0.0)
+    return t, v
+
+
+def test_startup_time_counts_from_the_ramp_to_steady_swing():
+    t, v = ring_wave(12e-9)
+    assert dco.startup_time(t, v, 1.8, 5e-9) == pytest.approx(7e-9, abs=1.1e-9)
+    t, v = ring_wave(24e-9)
+    assert dco.startup_time(t, v, 1.8, 5e-9) == pytest.approx(19e-9, abs=1.1e-9)
+
+
+def test_startup_time_waits_for_full_swing():
+    t, v = ring_wave(10e-9)
+    small = (t < 20e-9) & (t >= 10e-9)
+    v[small] = 0.9 + (v[small] - 0.9) * 0.4       # 40 % swing: oscillating, but not rail to rail
+    assert dco.startup_time(t, v, 1.8, 5e-9) == pytest.approx(15e-9, abs=1.1e-9)
+
+
+def test_startup_time_fails_on_a_ring_that_never_starts_or_stops():
+    t = np.arange(0, 40e-9, 10e-12)
+    with pytest.raises(dco.spice.SimError):
+        dco.startup_time(t, np.full_like(t, 0.9), 1.8, 5e-9)
+    t, v = ring_wave(10e-9)
+    v[t > 35e-9] = 1.8                              # stuck high at the end
+    with pytest.raises(dco.spice.SimError):
+        dco.startup_time(t, v, 1.8, 5e-9)
+
+
+def test_wrong_sign_finds_a_carry_whose_period_falls():
+    periods = {0: 600e-12, 1: 604e-12, 255: 1600e-12, 256: 1598e-12, 511: 2600e-12}
+    assert dco.wrong_sign(periods) == [255]
+    assert dco.wrong_sign(dict(reversed(list(periods.items())))) == [255]
+    periods[256] = 1603e-12
+    assert dco.wrong_sign(periods) == []
+
+
+def test_coarse_model_follows_a_ring_that_slows_less_as_it_loads():
+    weights = np.array([5.2, 10.9, 22.0, 44.0, 88.2, 175.6, 347.0, 679.0, 1306.0]) * 1e-12   # bit 8 weak
+    c = -2.0e-5 / 1e-12                                                                    # per second
+    def period(k):
+        u = sum(w for j, w in enumerate(weights) if k >> j & 1)
+        return 684e-12 + u + c * u * u
+    low = {k: period(k) for k in dco.BAND_CODES}
+    model, residue = dco.coarse_model(low)
+    assert residue < 1e-15
+    for k in (6, 300, 510):
+        assert model[k] == pytest.approx(period(k), abs=0.05e-12)

@@ -9,6 +9,7 @@ keep their values); the fine range between measured bands by linear interpolatio
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from sulvo import measure, spice
 
@@ -19,15 +20,16 @@ COARSE_MAX = 2 ** COARSE_BITS - 1
 EDGE = 80e-12           # code-source edges, before the bench's driver inverter
 STAGGER = 10e-12        # bit j's edges come j * 10 ps late: 17 coincident edges stall the time step
 TMAX = 12e-12           # T/55 at fmax at tt (T/40 at ff_hot); periods average to ~0.02 ps
-START = 12e-9           # ring start-up from the kick
+RAMP = 5e-9             # supply ramp: the ring starts from it, as on a chip (no .ic)
 SETTLE = 3e-9           # after a code change: the switches and the low coarse bits' drain bias
-# when coarse bit j turns off, its drains start near 0 V and recover their mid-supply bias through
-# 100 kOhm and 2^(j-1) cells of ~3.4 fF a node: tau = 1.4, 2.7, 5.4, 11, 22, 44 ns for j = 3..8.
-# Until then the frequency reads low (1 % after a carry at 3 ns); wait ~4 tau.
-SETTLE_BIT = {3: 6e-9, 4: 12e-9, 5: 22e-9, 6: 45e-9, 7: 90e-9, 8: 180e-9}
-# a fine bit turning off kicks its drains ~0.2 V below vss (switch charge), recovering through 100 kOhm
-# and 2^j units of ~2.9 fF: tau = 4.6, 9.3, 19, 37 ns for j = 4..7; wait ~3 tau
-FINE_SETTLE_BIT = {3: 6e-9, 4: 12e-9, 5: 25e-9, 6: 50e-9, 7: 100e-9}
+# when coarse bit j turns off, its drains start near 0 V and recover their mid-supply bias through the
+# bit's divider and drain resistor: tau = 11 ns for bit 3 and ~22 ns for bits 4-8 (the resistors shrink
+# as the bit grows); wait ~2.7 tau
+SETTLE_BIT = {3: 30e-9, 4: 60e-9, 5: 60e-9, 6: 60e-9, 7: 60e-9, 8: 60e-9}
+START = RAMP + SETTLE_BIT[8]   # from power-up every drain recovers from 0 V
+# a fine bit turning off kicks its drains ~0.2 V below vss (switch charge), recovering through its resistor
+# to vss: tau = 5.7 ns for f4-f7 (the resistor shrinks as the bit grows); wait ~3 tau
+FINE_SETTLE_BIT = {3: 8e-9, 4: 17e-9, 5: 17e-9, 6: 17e-9, 7: 17e-9}
 WINDOW = 5e-9           # measured part of a setting at coarse 0, stretched with the period (below)
 
 
@@ -67,13 +69,16 @@ def pwl(begins, levels, stop, vdd, delay=0.0):
     return " ".join(points)
 
 
-def deck(codes, name):
+def deck(codes, name, until=None):
+    """Deck over the codes from power-up; until (s) cuts it short (start-up runs)."""
     vdd = spice.vdd()
     begins, windows, stop = schedule(codes)
+    stop = until or stop
     pins = [f"c{j}" for j in range(COARSE_BITS)] + [f"f{j}" for j in range(FINE_BITS)]
+    ramp = f"PWL(0 0 {RAMP * 1e9:g}n {vdd:g})"
     lines = [spice.preamble(),
-             "vdd vdd 0 {vdd}",
-             "vdco vdd_dco 0 {vdd}  $ the DCO's own supply, for its power",
+             f"vdd vdd 0 {ramp}",
+             f"vdco vdd_dco 0 {ramp}  $ the DCO's own supply, for its power",
              "* code driver: one inverter from each PWL source, so the block sees real edges",
              ".subckt code_driver a y vdd vss",
              "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
@@ -91,7 +96,6 @@ def deck(codes, name):
               "xload1 ckv 0 0 0 0 0 ck_div_out vdd 0 mmd",
               "xload2 ckv dcc_out 0 0 dcc_out vdd 0 dcc",  # select at /1 (s0 s1 = 0), sense tied to its own output as before
               "cw_ckv ckv 0 5f  $ ~25 um of met2 to both inputs at 0.2 fF/um",
-              ".ic v(xdco.n1)=0",
               "* merge breakpoints closer than 1 ps: with the default a step at a code edge stalled at 1e-23 s",
               ".option minbreak=1e-12",
               f".tran {TMAX:.3g} {np.ceil(stop * 1e9) * 1e-9 + 0.5e-9:.9g} 0 {TMAX:.3g}",  # ends off the grid of edges
@@ -103,9 +107,9 @@ def deck(codes, name):
     return "\n".join(lines), windows
 
 
-def simulate(codes, name):
+def simulate(codes, name, until=None):
     """One transient over the codes; returns time, the waves (ckv, n3, i_vdco) and the measured windows."""
-    body, windows = deck(codes, name)
+    body, windows = deck(codes, name, until)
     spice.run(name, body, minutes=40)  # loaded CI machine: twice the quiet run time and more
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["ckv", "n3", "i_vdco"])
     return t, w, windows
@@ -124,6 +128,25 @@ def window_frequencies(t, ring, windows):
     return np.array(found)
 
 
+def startup_time(t, ring, vdd, after):
+    """Time (s) from `after` (the ramp's end) to the first rising edge of the ring node from which every
+    cycle swings past 20 % and 80 % of vdd and lasts within 5 % of the run's last period."""
+    edges = measure.crossings(t, ring, vdd / 2, "rise")
+    if len(edges) < 8:
+        raise spice.SimError(f"ring did not start: {len(edges)} rising edges")
+    periods = np.diff(edges)
+    last = float(np.median(periods[-4:]))
+    good = []
+    for a, b, period in zip(edges[:-1], edges[1:], periods):
+        inside = ring[(t >= a) & (t <= b)]
+        good.append(abs(period - last) <= 0.05 * last and inside.min() < 0.2 * vdd and inside.max() > 0.8 * vdd)
+    good = np.array(good)
+    if not good[-3:].all() or t[-1] - edges[-1] > 2 * last:
+        raise spice.SimError("ring not oscillating steadily at the end of the start-up run")
+    first = len(good) - np.argmin(good[::-1]) if not good.all() else 0   # first cycle of the final good run
+    return max(0.0, float(edges[first] - after))
+
+
 def frequencies(codes, name="dco_codes"):
     """Frequencies (Hz) of the DCO at each (coarse, fine) pair, in order, from one PWL-stepped transient."""
     codes = [(int(c), int(f)) for c, f in codes]
@@ -137,21 +160,28 @@ def frequencies(codes, name="dco_codes"):
 def coarse_model(low):
     """Period (s) at fine 0 for all 512 coarse codes from {coarse: period} holding 0 and every 2^j.
 
-    Additive in the bits, then a quadratic in that estimate, fitted to every measured code, takes out the
-    ring's non-linear delay; measured codes keep their measured period. Returns the periods and the
+    Each bit adds its own weight u_j to a sum u, and the period is T0 + u + c u^2: the ring slows less per
+    added fF as its load grows, so the single-bit steps from code 0 do not simply add. The weights and c are
+    fitted to every measured code; measured codes keep their measured period. Returns the periods and the
     largest fit residue (s).
     """
-    base = low[0]
-    steps = np.array([low[2 ** j] - base for j in range(COARSE_BITS)])
-    codes = np.arange(COARSE_MAX + 1)
-    additive = np.array([bits(int(k), COARSE_BITS) for k in codes]) @ steps + base
     known = np.array(sorted(low))
-    measured = np.array([low[k] for k in known])
-    fit = np.polyfit(additive[known], measured, 2)
-    model = np.polyval(fit, additive)
+    measured = np.array([low[k] for k in known]) * 1e12        # ps, for a well-scaled fit
+    base = low[0] * 1e12
+    table = np.array([bits(int(k), COARSE_BITS) for k in range(COARSE_MAX + 1)], float)
+
+    def period(p, rows):
+        u = table[rows] @ p[:COARSE_BITS]
+        return base + u + p[COARSE_BITS] * u * u
+
+    start = [low[2 ** j] * 1e12 - base for j in range(COARSE_BITS)] + [0.0]
+    fit = least_squares(lambda p: period(p, known) - measured, start)
+    if not fit.success:
+        raise spice.SimError(f"coarse model fit failed: {fit.message}")
+    model = period(fit.x, np.arange(COARSE_MAX + 1))
     residue = float(np.max(np.abs(model[known] - measured)))
     model[known] = measured
-    return model, residue
+    return model * 1e-12, residue * 1e-12
 
 
 def band_figures(low, high):
@@ -166,6 +196,11 @@ def band_figures(low, high):
     overlap = (f_top[1:] - f_bottom[:-1]) / (f_top[:-1] - f_bottom[:-1]) * 100
     step = (f_top[:-1] - f_top[1:]) / f_top[:-1] * 100
     return {"overlap": overlap, "step": step, "residue": residue}
+
+
+def wrong_sign(periods):
+    """Codes k, with k and k + 1 both measured, where the period does not rise from k to k + 1."""
+    return [k for k in sorted(periods) if k + 1 in periods and periods[k + 1] <= periods[k]]
 
 
 def fine_dnl(codes, periods):
@@ -195,7 +230,9 @@ BAND_CODES = sorted({0, COARSE_MAX} | {2 ** j for j in range(COARSE_BITS)} |
                     {2 ** j - 1 for j in range(1, COARSE_BITS)})
 SPAN_CODES = [0, 128, COARSE_MAX]      # also measured at fine 255 (each costs a 100 ns wait after)
 FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, FINE_MAX]
-FINE_BAND = {"tt": 130, "ss_cold": 36, "ff_hot": 200}    # coarse code near 812.5 MHz, from band runs
+FINE_BAND = {"tt": 100, "ss_cold": 34, "ff_hot": 193}    # coarse code near 812.5 MHz, from band runs
+STARTUP_CODES = [(0, 0), (256, 128), (COARSE_MAX, FINE_MAX)]   # fastest, mid and slowest
+STARTUP_RUN = 35e-9     # after the ramp: >= 8 periods at the slowest code and corner
 
 
 def band_settings():
@@ -215,8 +252,12 @@ def main():
     with ThreadPoolExecutor(2) as pool:                      # two transients at once: half the wall time
         band_run = pool.submit(simulate, bands, "dco_bands")
         fine_run = pool.submit(simulate, fine, "dco_fine")
+        starts = {code: pool.submit(simulate, [code], f"dco_start_{code[0]}_{code[1]}", RAMP + STARTUP_RUN)
+                  for code in STARTUP_CODES}
         t, w, windows = band_run.result()
         tf, wf, windows_f = fine_run.result()
+        startup = {code: startup_time(run.result()[0], run.result()[1]["n3"], vdd, RAMP)
+                   for code, run in starts.items()}
 
     f_bands = window_frequencies(t, w["n3"], windows)
     low = {k: 1 / f for (k, c), f in zip(bands, f_bands) if c == 0}
@@ -236,6 +277,14 @@ def main():
     spice.figure("coarse_step_max_pct", float(np.max(figures["step"])))
     spice.figure("coarse_step_max_code", float(np.argmax(figures["step"])))
     spice.figure("coarse_model_residue_ps", figures["residue"] * 1e12)
+    measured_steps = {k: low[k + 1] - low[k] for k in sorted(low) if k + 1 in low}
+    spice.figure("coarse_wrong_sign", len(wrong_sign(low)))
+    spice.figure("coarse_steps_measured", len(measured_steps))
+    spice.figure("coarse_step_min_ps", min(measured_steps.values()) * 1e12)
+    spice.figure("coarse_step_min_code", min(measured_steps, key=measured_steps.get))
+    for (c, f), time in startup.items():
+        spice.figure(f"startup_ns_{c}_{f}", time * 1e9)
+    spice.figure("startup_ns_max", max(startup.values()) * 1e9)
     spice.figure("kt_ps_min", float(np.min(kt)) * 1e12)
     spice.figure("kt_ps_max", float(np.max(kt)) * 1e12)
     spice.figure("fine_band_code", band)
