@@ -231,8 +231,7 @@ BAND_CODES = sorted({0, COARSE_MAX} | {2 ** j for j in range(COARSE_BITS)} |
 SPAN_CODES = [0, 128, COARSE_MAX]      # also measured at fine 255 (each costs a 100 ns wait after)
 FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, FINE_MAX]
 FINE_BAND = {"tt": 100, "ss_cold": 34, "ff_hot": 193}    # coarse code near 812.5 MHz, from band runs
-STARTUP_CODES = [(0, 0), (256, 128), (COARSE_MAX, FINE_MAX)]   # fastest, mid and slowest
-STARTUP_RUN = 35e-9     # after the ramp: >= 8 periods at the slowest code and corner
+STARTUP_RUN = 35e-9     # the slowest code's own run after the ramp: >= 8 periods at the slowest corner
 
 
 def band_settings():
@@ -252,12 +251,16 @@ def main():
     with ThreadPoolExecutor(2) as pool:                      # two transients at once: half the wall time
         band_run = pool.submit(simulate, bands, "dco_bands")
         fine_run = pool.submit(simulate, fine, "dco_fine")
-        starts = {code: pool.submit(simulate, [code], f"dco_start_{code[0]}_{code[1]}", RAMP + STARTUP_RUN)
-                  for code in STARTUP_CODES}
+        slow_run = pool.submit(simulate, [(COARSE_MAX, FINE_MAX)], "dco_start_slowest", RAMP + STARTUP_RUN)
         t, w, windows = band_run.result()
         tf, wf, windows_f = fine_run.result()
-        startup = {code: startup_time(run.result()[0], run.result()[1]["n3"], vdd, RAMP)
-                   for code, run in starts.items()}
+        ts, ws, _ = slow_run.result()
+    # start-up from the ramp: the band run opens at code 0/0 and the fine run at its band (mid codes) with
+    # fine 0, each up to its first code change; the slowest code 511/255 has a run of its own
+    first_change = schedule(bands)[0][1], schedule(fine)[0][1]
+    startup = {"code0": startup_time(t[t < first_change[0]], w["n3"][t < first_change[0]], vdd, RAMP),
+               "mid": startup_time(tf[tf < first_change[1]], wf["n3"][tf < first_change[1]], vdd, RAMP),
+               "slowest": startup_time(ts, ws["n3"], vdd, RAMP)}
 
     f_bands = window_frequencies(t, w["n3"], windows)
     low = {k: 1 / f for (k, c), f in zip(bands, f_bands) if c == 0}
@@ -282,8 +285,8 @@ def main():
     spice.figure("coarse_steps_measured", len(measured_steps))
     spice.figure("coarse_step_min_ps", min(measured_steps.values()) * 1e12)
     spice.figure("coarse_step_min_code", min(measured_steps, key=measured_steps.get))
-    for (c, f), time in startup.items():
-        spice.figure(f"startup_ns_{c}_{f}", time * 1e9)
+    for case, time in startup.items():
+        spice.figure(f"startup_ns_{case}", time * 1e9)
     spice.figure("startup_ns_max", max(startup.values()) * 1e9)
     spice.figure("kt_ps_min", float(np.min(kt)) * 1e12)
     spice.figure("kt_ps_max", float(np.max(kt)) * 1e12)

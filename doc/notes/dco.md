@@ -1,86 +1,101 @@
 # DCO notes
 
 ## What the bench measures (`sulvo/benches/dco.py`)
-Two PWL-stepped transients run side by side at the corner:
-- bands: fine 0 at coarse 0, 511 and every carry of the binary bank (2^j - 1 and 2^j), and fine 255 at
-  coarse 0, 128 and 511;
-- fine: a sweep through every carry of the fine code at one band (coarse 150 at tt), and code 0 again
-  at the end as a repeat.
+Every deck starts from a 5 ns ramp of both supplies (no `.ic`). Three PWL-stepped transients, two at a time:
+- bands: fine 0 at coarse 0, 511 and both sides of every carry of the binary bank (0 to 4, 2^j - 1 and
+  2^j), and fine 255 at coarse 0, 128 and 511;
+- fine: a sweep through every carry of the fine code at the band nearest 812.5 MHz, and code 0 again at
+  the end as a repeat;
+- start-up: 511/255, the slowest code, 35 ns after the ramp.
 
-Frequency comes from the mid-supply crossings of ring node n3 in each setting's window (ckv's 50 ps
-edges, sampled at 12 ps, gave a +-1 ps period-to-period pattern). Computed, not simulated: the period
-of the other 493 coarse codes from the single-bit steps (additive in the bits, corrected by a
-quadratic in that estimate fitted to every measured code); the fine range between the three measured
-bands by linear interpolation against the band's period. Every carry, where the largest steps and the
-smallest overlaps fall, is measured on both sides.
+Frequency comes from the mid-supply crossings of ring node n3 in each setting's window. Computed, not
+simulated: the other coarse codes from a fit of every measured code (each bit adds its weight u_j to a
+sum u, period T0 + u + c u^2, as the ring slows less per fF as it loads); the fine range between the
+three measured bands by interpolation against the band's period. Own figures:
+- `coarse_wrong_sign`: measured steps k to k+1 whose period does not rise (row `dco_coarse_monotonic`,
+  0), with `coarse_steps_measured` (10: 0 to 4 and every carry) so the row judges them all;
+- `startup_ns_*`: from the ramp's end until n3 swings past 20 % and 80 % of vdd at its steady period
+  (within 5 %), at code 0/0 (the band run up to its first code change), at the fine run's band with
+  fine 0, and at 511/255; the worst is row `dco_startup` (<= 20 ns).
 
 ## Design
 | item | value |
 |---|---|
-| ring | 3 inverters, l = 0.15 um, n 6/5/5 um, p twice n |
-| coarse unit | 1.1 x 1.1 um MIM + nfet_01v8_lvt 0.42/0.15, drain to its node through 100 kOhm |
-| coarse placement | bit j = 2^(j-1) cells on n2 and on n3 (bit 0 on n2), none on n1 |
-| fine | units of 1 x 1 um MIM + the same switch on sub-node s; s into n1 through 12 x 12 um, s to vss 24.9 x 24.9 um |
-| drivers | two inverters a bit (the second 1/2 um for coarse bits 5-8) |
-| MOSFETs | 103 (6 ring, 4 buffer, 68 drivers, 25 switches) |
+| ring | 3 inverters, l = 0.15 um; n 12/18/18 um, p twice n (n1's stage smaller: n1 has no coarse cells) |
+| coarse unit (`dco_cunit`) | 2.7 x 2.7 um MIM (16.6 fF at tt) + nfet_01v8_lvt 1.1/0.15 (Ron ~0.72 kOhm, Ron*C ~12 ps) + 0.5 fF drain wire |
+| coarse bank | bit j = 2^j units, half on n2, half on n3 (bit 0 on n2), one instance a half with m=; gate driver 2^j unit inverters (`dco_inv`, 0.42/0.84 um) |
+| off-drain bias | per bit, a divider of two kit poly-R from the bit's inverted control cb to vss (vdd/2 when off, 0 V and no current when on), a drain resistor a half into it; ~108 kOhm for bits 0-4, halved each bit above (bit 8 ~6.5 kOhm): re-bias tau ~22 ns |
+| wire | n2, n3: 201 fF (256 cells at 3.54 um pitch, 0.2 fF/um, plus ~100 um between stages); n1: 30 fF |
+| fine | units of 1 x 1 um MIM + LVT 0.42/0.15 (`dco_funit`) on s; s into n1 through 11.5 x 11.5 um, s to vss 21 x 21 um; drains to vss, the resistor halved for f5-f7 |
+| devices | 103 MOSFETs (6 ring, 4 buffer, 68 drivers, 25 switches), 27 MIM, 44 poly-R (as before: 103, 27, 26) |
 
-## Measured (schematic, bench `dco`)
+## Measured (schematic, bench `dco`, `signoff sim signoff/sulvo.toml dco --corner C`)
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fmax_mhz (all 0) | 1514.8 | 1064.2 | 1900.7 |
-| fmin_mhz (all 1) | 381.7 | 227.4 | 563.3 |
-| coarse step 0 -> 1, % | 0.55 | 0.67 | - |
-| coarse_step_max_pct (a carry) | 1.65 (255) | 1.53 (31) | 2.19 (255) |
-| band_overlap_min_pct | -25.4 (255) | 19.8 (255) | -76.5 (255) |
-| fine range at coarse 0 / 511, % | 1.96 / 1.16 | 2.47 / 1.11 | - |
-| kt_ps_min / max | 0.051 / 0.118 | 0.093 / 0.191 | 0.029 / 0.080 |
-| fine LSB (mean), ppm of f, at band | 60 at 773 MHz | 72 at 595 MHz | 51 at 932 MHz |
-| fine_dnl_lsb (against the mean LSB) | 0.83 | 0.83 | 0.80 |
-| power, mW, near 1 GHz | 2.49 at 1055 MHz | 1.77 at 999 MHz | 3.21 at 1118 MHz |
-| ckv rise / fall, ps; duty % | 68 / 48; 48.7 | 76 / 47; 45.2 | 67 / 53; 49.2 |
-| bench wall time | 7.7 min | 11.9 min | 13.7 min |
-
-tt comes from the run before the last bench edits: the same circuit and decks, but fine 255 measured
-at five bands, no wait after a fine bit turned off, and the script stopped at the power figure
-(numpy 2 has no `trapz`) after both transients; its figures were computed from those waves with the
-bench's own functions. ss_cold and ff_hot are runs of the bench as it stands. At tt, 812.5 MHz lies at
-coarse 128-130 with fine near mid (coarse 128 spans 823 -> 810 MHz).
+| fmax_mhz (all 0) | | | |
+| fmin_mhz (all 1) | | | |
+| band_overlap_min_pct (code) | | | |
+| coarse_step_max_pct (code) | | | |
+| coarse step 255 -> 256, ps (local step) | | | |
+| coarse_wrong_sign | | | |
+| kt_ps_min / max | | | |
+| fine band code, f0 MHz; fine LSB ppm | | | |
+| fine_dnl_lsb | | | |
+| startup_ns code0 / mid / slowest | | | |
+| power, mW, near 1 GHz | | | |
+| coarse_model_residue_ps | | | |
+| bench wall time (two ngspice at once, shared machine) | | | |
 
 ## Symptom / cause / fix
 - Ring at l = 0.3 um ran at 670 MHz with ~60 fF a node. / Gate load and drive of long devices. /
   l = 0.15 um; the flicker benefit of 2x length is given up.
 - Whole bank on one node: period rose only 497 -> 2683 ps for 0 -> 2.4 pF (slope 1.9 -> 0.6 ps/fF). /
   The heavy node no longer swings rail to rail. / Bank spread over the ring nodes.
-- One-cell bits weak (bit 0 ~50 % of a big bit's cell) with 300 kOhm to a shared vdd/2 divider. /
-  Poly-R end capacitance (~0.7 fF) on a 0.3 fF drain, and the divider's sag. / Each drain biased by
-  100 kOhm to its own ring node, whose mean is vdd/2; the divider is gone.
-- Cells on all three nodes: carries stepped 1.2-1.6 % (31 -> 32). / Taken to be n1's ~30 % lower
-  period per cell (2.7 vs 4.0 ps, n1 carries the fine divider), since a carry moved cells between nodes. /
-  Coarse cells on n2 and n3 only, evenly. NOT cured: the carries still step 1.2-1.7 % at tt (below).
-- Carries 2^j - 1 -> 2^j step 1.7-7.6 local LSB at tt (255 -> 256: 28.3 ps against a local 3.7 ps),
-  with no drift inside the windows and the node mix equal on both sides. / Not found in the time
-  given: a carry flips 2^j cells, so a ~3 % per-cell weight difference between bit j and bits below it
-  is enough (per-cell steps from code 0 read 3.7 ps for bits 0-1, 4.5 for bits 3-6, 4.1-4.3 for
-  bits 7-8, with the ring's non-linear T(C) in them). / Open. Either find the per-bit difference
-  (drain bias resistor and its end capacitance per drain, driver, wiring) or widen the fine range to
-  cover a 1.7 % step (fine range >= 2.4 %: Cc from 12 to ~15 um a side, fine LSB then ~0.013 %).
-- After a carry the frequency read ~1 % low for tens of ns (measured at 3 ns: carries 1.4-1.7 %). /
-  Drains of bits just turned off start near 0 V and recover through 100 kOhm (tau to 44 ns for bit 8). /
-  Bench waits ~4 tau after any coarse bit turns off. The loop sees the same transient (see below).
+- Cells on all three nodes: carries stepped 1.2-1.6 % (31 -> 32). / n1 carries the fine divider, so a
+  cell there moves the period ~30 % less; a carry moved cells between nodes. / Coarse cells on n2 and n3
+  only, every bit split evenly.
+- Carries 2^j - 1 -> 2^j stepped 1.5-2.2 % against a fine range of 1.2-2.5 % (255 -> 256: 28 ps against
+  a local 3.7 ps; overlap -25 / 20 / -77 % at tt / ss_cold / ff_hot). / Each bit's 100 kOhm drain bias
+  returned to its ring node, so every bit that was on loaded the ring with 100 kOhm to vss through its
+  switch: 15 such loads at 255, 2 at 256 (1.7209 / 1.7228 ns with the coarse bias opened). / Drains
+  biased from a divider of each bit's own, fed by its inverted control: vdd/2 when off, no current when
+  on; nothing returns to a ring node.
+- With the bias returned to an ideal vdd/2 instead, the top carries turned negative (255 -> 256: -3.8 ps
+  at tt, -5.4 ps at ff_hot). / The large bits had small gate drivers per switch (bit 8: 256 switches on
+  a 1 um nfet, ~150 ps on the gate line): their off gates followed the drains through Cgd, so an off
+  large bit held more capacitance and switched less per cell; the shared resistor also loaded bit 0's
+  one cell far more than each of bit 8's. / One unit cell, instanced with m=, and a gate driver of 2^j
+  unit inverters, so every cell sees the same drive; resistors >= 150 kOhm a cell. A dev run of this
+  bank (1.6 um units, tt) stepped 255 -> 256 by +3.91 ps against a local 4.0 ps.
+- An instance of a project subcircuit with m=8 gave one cell's admittance (AC test). / ngspice's m= on
+  an X line scales only the devices inside that carry an m of their own. / Every device in the unit
+  cells carries m=1 (the kit's own subcircuits also need m=; they ignore mult).
+- Range with the floorplan's wire (201 fF a node instead of 10 fF) and 1.6 um units: 1518 / 564 MHz at
+  ff_hot (ratio 2.7, dev run). / The bank's wire and the ring's own load are fixed, ~40 % of the load at
+  code 0, and the ratio needs 3.9 at ff_hot. / 2.7 um units (the switched share of the node grows with
+  the unit; a larger MIM also spreads less over the cap corners), a ring 1.8x as wide as before and a
+  smaller fine coupling MIM (11.5 um); fmax at ss_cold and fmin at ff_hot below.
+- Started with `.ic v(xdco.n1)=0` at ff_hot, coarse 128, fine 128, the ring sat at a non-physical
+  operating point (n2 = -2.47 V) and never oscillated. / The forced node let the operating point settle
+  where no supply could put it. / Every deck of the bench starts from a supply ramp; start-up is a row.
+- After a carry the frequency read ~1 % low for tens of ns. / Drains of bits just turned off start near
+  0 V and recover through the bias resistance (tau was 44 ns for bit 8). / Bias resistors shrink with the
+  bit (tau ~22 ns for bits 4-8); the bench waits 2.7 tau after a coarse bit turns off.
 - Fine code 0 read 0.3 ps (4 LSB) apart before and after a sweep. / Switch charge kicks an off fine
-  drain ~0.2 V below vss; it recovers through 100 kOhm (tau to 37 ns for f7). / Bench waits ~3 tau.
+  drain ~0.2 V below vss and it recovered through 100 kOhm (tau 37 ns for f7). / Fine resistors halved
+  for each of f5-f7 (tau ~6 ns, no DC: drains and s sit at vss); the bench waits ~3 tau.
+- The coarse model (additive bit steps and a quadratic in that sum) left 37 ps of residue at tt and read
+  a 0.89 % step at code 6 (overlap 47.8 % there). / The single-bit steps, measured from code 0, hold the
+  ring's slowing per fF, so they do not add. / Fit of per-bit weights and one curvature to every
+  measured code (residue 6.5 ps at tt from the same waves; overlap minimum 52 %).
 - ngspice "Timestep too small, 1.5e-23" at code edges. / Near-equal breakpoints from 17 sources. /
   Edges on whole picoseconds, bit j's edges 10 ps late, `.option minbreak=1e-12`, end off the grid.
-- Bench cost: ~9 ms a time point on one thread here (machine shared), idle drivers costing about as
-  much as switching devices. / 150 devices, 60 kit resistors. / ~30 + 17 settings, two transients at once.
 
 ## Open
-- Rows missed: dco_band_overlap at every corner (carry steps), dco_range_low at ff_hot (563 MHz,
-  MIM low shrinks the bank), coarse step <= 1 % at every corner; fmax at ss_cold is 1064, not 1100.
-- Bias recovery after a coarse bit or a fine bit turns off (tau 20-40 ns for the top bits) is a
-  frequency transient the loop must ride; a 127 <-> 128 fine toggle costs a few LSB for ~2 reference
-  cycles. A lower drain resistance (below the 100 kOhm floor) or compensating switches would cure it.
-- Fine gain falls ~2:1 across the fine code (the switched 0.6 pF is not small beside the 1.3 pF on s),
-  so the DNL against the mean LSB reads ~0.8 at low codes; it is slope, not a step error.
-- A minimum MIM varies -24/+28 % over the cap corners against ~+-11 % for the fixed MIMs and none for
-  the transistor capacitance: the ratio fmax/fmin shrinks at ff_hot.
+- Fine carries step 1.7-1.9 local LSB (127 -> 128 at tt: 0.127 ps against ~0.07 ps): f0 is weak (its
+  single unit sits on 108 kOhm, ~2 x its reactance at 1 GHz) and each fine bit has one resistor end
+  capacitance. No row; a per-unit fine resistor or thermometer fine MSBs would cure it.
+- Fine gain falls ~1.7:1 across the fine code (the switched units are not small beside the fixed MIM on s).
+- Bit 8 is ~2 cells light against bits 0-7 at the same load (255 -> 256 steps 2.9 ps against a local
+  4.9 ps at tt): right sign and the overlap holds there, but the cause is not found.
+- The coarse drains' re-bias after a bit turns off (tau ~22 ns) is a frequency transient the loop rides.
