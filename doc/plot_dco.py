@@ -50,11 +50,12 @@ def main():
     for level in (500, 1000):
         top.axhline(level, color="grey", lw=0.6, ls=":")
     top.set_ylabel("frequency, MHz")
-    top.set_title("DCO tuning, schematic (dco bench band runs); markers measured, lines from the bit steps")
+    top.set_title("DCO, schematic, dco bench band runs: markers measured, lines from the bit fit", fontsize=10)
     top.legend(fontsize=7, ncol=3)
     top.grid(alpha=0.3)
     bottom.axhline(30, color="grey", lw=0.8, ls="--")
     bottom.text(5, 31, "row 30 %", fontsize=7, color="grey")
+    bottom.axhline(45, color="grey", lw=0.6, ls=":")
     bottom.set_ylabel("overlap of k and k+1, %")
     bottom.set_xlabel("coarse code")
     bottom.grid(alpha=0.3)
