@@ -128,18 +128,19 @@ def window_frequencies(t, ring, windows):
     return np.array(found)
 
 
-def startup_time(t, ring, vdd, after):
-    """Time (s) from `after` (the ramp's end) to the first rising edge of the ring node from which every
-    cycle swings past 20 % and 80 % of vdd and lasts within 5 % of the run's last period."""
-    edges = measure.crossings(t, ring, vdd / 2, "rise")
+def startup_time(t, out, vdd, after):
+    """Time (s) from `after` (the ramp's end) to the first rising edge of the output from which every cycle
+    swings past 10 % and 90 % of vdd and lasts within 5 % of the run's last period. The output, not the ring:
+    at ff_hot and 511/255 the heavy ring node swings only 19-80 % of vdd, and the buffer squares it."""
+    edges = measure.crossings(t, out, vdd / 2, "rise")
     if len(edges) < 8:
         raise spice.SimError(f"ring did not start: {len(edges)} rising edges")
     periods = np.diff(edges)
     last = float(np.median(periods[-4:]))
     good = []
     for a, b, period in zip(edges[:-1], edges[1:], periods):
-        inside = ring[(t >= a) & (t <= b)]
-        good.append(abs(period - last) <= 0.05 * last and inside.min() < 0.2 * vdd and inside.max() > 0.8 * vdd)
+        inside = out[(t >= a) & (t <= b)]
+        good.append(abs(period - last) <= 0.05 * last and inside.min() < 0.1 * vdd and inside.max() > 0.9 * vdd)
     good = np.array(good)
     if not good[-3:].all() or t[-1] - edges[-1] > 2 * last:
         raise spice.SimError("ring not oscillating steadily at the end of the start-up run")
@@ -258,9 +259,9 @@ def main():
     # start-up from the ramp: the band run opens at code 0/0 and the fine run at its band (mid codes) with
     # fine 0, each up to its first code change; the slowest code 511/255 has a run of its own
     first_change = schedule(bands)[0][1], schedule(fine)[0][1]
-    startup = {"code0": startup_time(t[t < first_change[0]], w["n3"][t < first_change[0]], vdd, RAMP),
-               "mid": startup_time(tf[tf < first_change[1]], wf["n3"][tf < first_change[1]], vdd, RAMP),
-               "slowest": startup_time(ts, ws["n3"], vdd, RAMP)}
+    startup = {"code0": startup_time(t[t < first_change[0]], w["ckv"][t < first_change[0]], vdd, RAMP),
+               "mid": startup_time(tf[tf < first_change[1]], wf["ckv"][tf < first_change[1]], vdd, RAMP),
+               "slowest": startup_time(ts, ws["ckv"], vdd, RAMP)}
 
     f_bands = window_frequencies(t, w["n3"], windows)
     low = {k: 1 / f for (k, c), f in zip(bands, f_bands) if c == 0}
