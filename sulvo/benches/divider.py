@@ -1,6 +1,7 @@
 """Divider bench: the MMD driven by the DCO at its highest frequency (all codes 0), every modulus 8-31 and N
-stepped every output period (15/16, 16/17, 20/21). Retime drives the DTC (codes 0) in a short deck at N = 8 and the
-DTC's input-size stand-in in the pre-run and the two long decks, where the DTC's 370 devices cost 3/4 of the run.
+stepped every output period (15/16, 16/17, 20/21), then at the loop's rates (10/11 at 500 MHz, 20/21 at 1000 MHz)
+from a pulse through two inverters, where the p register holds its state dynamically for up to 22 ns. Retime drives
+the DTC (codes 0) in a short deck at N = 8 and the DTC's input-size stand-in elsewhere.
 """
 
 import os
@@ -14,6 +15,10 @@ HELD = 3                   # output periods at each modulus
 START_N = 16               # held from t = 0 through start-up
 STEPPED = [(15, 16), (16, 17), (20, 21)]
 STEP_PERIODS = 10          # output periods of each stepped pair
+# the loop's rates: ckv MHz and the modulus pair the modulator steps between, every period
+LOOP_RATES = [(500, (10, 11)), (1000, (20, 21))]
+LOOP_PERIODS = 24          # output periods at each rate, 12 of each modulus
+REGISTER = ["pr0", "pr1", "pr2", "pr3", "pr4b"]  # p register outputs: p0..p3 and ~p4
 PRE_RUN = 40e-9            # DCO start-up and the first output edges at START_N
 GUARD = 1e-9               # a p change within this of an output edge makes that period ambiguous
 EDGE = 100e-12             # p source edges, before the bench's inverter
@@ -41,7 +46,7 @@ def clock_source(pulse_mhz, vdd):
             "xck2n ckv ck1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
 
-def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True):
+def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False):
     """Deck text; changes is a list of (time, N), with N = START_N from t = 0."""
     vdd = spice.vdd()
     lines = [spice.preamble(), f"vdd vdd 0 {vdd}",
@@ -71,13 +76,14 @@ def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True):
               "xload ckdiv_rt ckfb vdd 0 bench_load  $ the DTC's stated input size",
               f".tran {t_step:.3e} {t_stop:.6e} 0 {t_step:.3e}",
               ".control", "set wr_singlescale", "run",
-              f"wrdata {name}.txt v(ckv) v(ckdiv) v(ckdiv_rt) i(vdiv)", ".endc"]
+              f"wrdata {name}.txt v(ckv) v(ckdiv) v(ckdiv_rt) i(vdiv)"
+              + "".join(f" v(xmmd.{r})" for r in REGISTER if register), ".endc"]
     return "\n".join(lines)
 
 
-def simulate(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True):
-    spice.run(name, body(name, changes, t_stop, t_step, pulse_mhz, dtc), minutes=40)  # loaded CI machine
-    t, v = spice.waves(spice.folder() / f"{name}.txt", ["ckv", "ckdiv", "ckdiv_rt", "i"])
+def simulate(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False):
+    spice.run(name, body(name, changes, t_stop, t_step, pulse_mhz, dtc, register), minutes=40)  # loaded CI machine
+    t, v = spice.waves(spice.folder() / f"{name}.txt", ["ckv", "ckdiv", "ckdiv_rt", "i"] + (REGISTER if register else []))
     return t, v
 
 
@@ -157,19 +163,59 @@ def high_low(div_rise, div_fall, t_from):
     return np.array(highs), np.array(lows)
 
 
+def pre_run(name, pulse_mhz):
+    """START_N held from t = 0: the clock period and the last output edge, which place the p changes after it."""
+    t_step = 12e-12
+    length = max(PRE_RUN, 56e-6 / pulse_mhz) if pulse_mhz else PRE_RUN  # 3.5 periods at START_N
+    t, v = simulate(name, [], length, t_step, pulse_mhz, dtc=False)
+    ck, div, _, _ = crossing_sets(t, v)
+    settled = ck[ck > 0.5 * length]
+    if len(settled) < 10 or len(div) < 2:
+        raise spice.SimError(f"{name}: clock or divider not running")
+    period = float(np.mean(np.diff(settled)))
+    return period, div[-1] + START_N * period, length  # first change goes in the period after the pre-run
+
+
+def loop_rate(mhz, pair):
+    """p stepped every period between the pair at the loop's clock rate:
+    (errors, checked, found, time from which the register holds the pair's bits, waves)."""
+    period, first_edge, _ = pre_run(f"divider_pre_{mhz}", mhz)
+    n_list = [pair[k % 2] for k in range(LOOP_PERIODS)]
+    changes, stop = plan(n_list, period, first_edge)
+    t, v = simulate(f"divider_{mhz}", changes, stop + 2e-9, period / 40, mhz, dtc=False, register=True)
+    ck, div, _, _ = crossing_sets(t, v)
+    t_from = first_edge - 0.5 * START_N * period
+    loaded = div[div > changes[0][0]]  # the register holds the stepped pair's bits from this edge on
+    if not len(loaded):
+        raise spice.SimError(f"divider_{mhz}: no output edge after the first p change")
+    return (*judge_stepped(ck, div, changes, t_from, LOOP_PERIODS), loaded[0] + 1e-9, (t, v))
+
+
+def judge_stepped(ck, div, changes, t_from, planned):
+    """(errors, checked, found) of a stepped run; a planned period that could not be checked is an error."""
+    errors, checked, _, found = check_moduli(ck, div, changes, t_from)
+    return errors + max(0, planned - checked), checked, found
+
+
+def register_levels(t, v, pair, t_from):
+    """Lowest level of the register outputs held high, highest of those held low, over the stepped periods."""
+    held = [(name, bool((pair[0] >> bit) & 1)) for bit, name in enumerate(REGISTER)
+            if (pair[0] >> bit) & 1 == (pair[1] >> bit) & 1]
+    held = [(name, level != (name == "pr4b")) for name, level in held]  # pr4b stores ~p4
+    inside = t > t_from
+    highs = [v[name][inside].min() for name, high in held if high and inside.any()]
+    lows = [v[name][inside].max() for name, high in held if not high and inside.any()]
+    if not highs or not lows:
+        raise spice.SimError(f"N {pair}: no register output held both high and low after {t_from:.3e} s")
+    return min(highs), max(lows)
+
+
 def run_all(pulse_mhz=None):
-    """Pre-run at START_N for the clock period and phase, then the DTC deck and the two sequences, two at a time.
+    """Pre-run at START_N for the clock period and phase, then the DTC deck, the two sequences and the loop's
+    rates, two ngspice runs at a time.
 
     pulse_mhz replaces the DCO by a pulse source through two inverters (development only)."""
-    t_step = 12e-12
-    pre_run = max(PRE_RUN, 56e-6 / pulse_mhz) if pulse_mhz else PRE_RUN  # 3.5 periods at START_N
-    t, v = simulate("divider_pre", [], pre_run, t_step, pulse_mhz, dtc=False)
-    ck, div, _, _ = crossing_sets(t, v)
-    settled = ck[ck > 0.5 * pre_run]
-    if len(settled) < 10 or len(div) < 2:
-        raise spice.SimError("pre-run: DCO or divider not running")
-    period = float(np.mean(np.diff(settled)))
-    first_edge = div[-1] + START_N * period   # first change goes in the period after the pre-run ends
+    period, first_edge, length = pre_run("divider_pre", pulse_mhz)
     t_step = period / 40  # edges are counted, not timed to the ps
     jobs = []
     for k, n_list in enumerate(sequences()):
@@ -177,20 +223,24 @@ def run_all(pulse_mhz=None):
         jobs.append((f"divider_{k + 1}", changes, stop + 2e-9))
     with ThreadPoolExecutor(max_workers=2) as pool:
         # retime into the DTC itself: N = 8 from the start, for the most output edges in a short run
-        with_dtc = pool.submit(simulate, "divider_dtc", [(0.2e-9, 8)], pre_run, t_step, pulse_mhz, True)
-        results = list(pool.map(lambda job: simulate(job[0], job[1], job[2], t_step, pulse_mhz, dtc=False), jobs))
+        with_dtc = pool.submit(simulate, "divider_dtc", [(0.2e-9, 8)], length, t_step, pulse_mhz, True)
+        sequenced = [pool.submit(simulate, name, changes, stop, t_step, pulse_mhz, False)
+                     for name, changes, stop in jobs]
+        rates = [pool.submit(loop_rate, mhz, pair) for mhz, pair in LOOP_RATES]
+        results = [job.result() for job in sequenced]
         dtc_run = with_dtc.result()
-    return period, first_edge, pre_run, dtc_run, jobs, results
+        loop_results = [job.result() for job in rates]
+    return period, first_edge, length, dtc_run, jobs, results, loop_results
 
 
 def main():
     pulse_mhz = float(os.environ.get("DIVIDER_PULSE_MHZ", 0)) or None
-    period, first_edge, pre_run, dtc_run, jobs, results = run_all(pulse_mhz)
+    period, first_edge, length, dtc_run, jobs, results, loop_results = run_all(pulse_mhz)
     spice.figure("ckv_mhz", 1e-6 / period)
     errors = checked = 0
     moduli, highs, lows, lags, power = set(), [], [], [], []
     ck, div, _, rt = crossing_sets(*dtc_run)
-    retime_err, lag = check_retime(ck, div, rt, 0.5 * pre_run)  # into the DTC itself
+    retime_err, lag = check_retime(ck, div, rt, 0.5 * length)  # into the DTC itself
     spice.figure("retime_lag_dtc_ps", 1e12 * lag)
     t_from = first_edge - 0.5 * START_N * period  # from the first change; earlier periods are start-up
     for (name, changes, _), (t, v) in zip(jobs, results):
@@ -220,6 +270,21 @@ def main():
     spice.figure("high_ns_max", 1e9 * max(h.max() for h in highs))
     spice.figure("low_ns_min", 1e9 * min(lo.min() for lo in lows))
     spice.figure("power_mw", 1e3 * float(np.mean(power)))  # mmd + retime, at ckv_mhz
+    loop_errors = loop_checked = 0
+    lowest_high, highest_low = np.inf, -np.inf
+    for (mhz, pair), (e, c, found, t_held, (t, v)) in zip(LOOP_RATES, loop_results):
+        bad = [f for f in found if f[0] != f[1]]
+        if bad:
+            print(f"divider_{mhz}: expected/counted {bad[:8]}")
+        loop_errors, loop_checked = loop_errors + e, loop_checked + c
+        high, low = register_levels(t, v, pair, t_held)
+        print(f"# {mhz} MHz, N {pair[0]}/{pair[1]}: {c} periods, {e} errors, held register outputs "
+              f"high >= {high:.3f} V, low <= {low:.3f} V")
+        lowest_high, highest_low = min(lowest_high, high), max(highest_low, low)
+    spice.figure("loop_rate_errors", loop_errors)
+    spice.figure("loop_rate_periods", loop_checked)
+    spice.figure("register_held_high_min_v", lowest_high)  # p register outputs under their dynamic hold
+    spice.figure("register_held_low_max_v", highest_low)
 
 
 if __name__ == "__main__":
