@@ -1,7 +1,9 @@
 """DTC code-step bench: the largest code steps, applied when the closed loop's logic applies them and swept over
 the 50 MHz cycle, with ckdiv_rt from the retime flop at high times of 2 and 6 ns. Counts ckfb edges and runts,
-checks every rise against the old or new code's static delay, and places the code latch against the reference."""
+checks every rise against the old or new code's static delay, and places the code latch against the reference.
+DTC_STEP_SWEEP=full runs the whole sweep (make dtc-step-full); the default is CI's one-pass sweep."""
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -41,6 +43,22 @@ def grid_schedule(run):
     periods += [(code, tau) for code, tau in zip((FINE, ZERO, FINE, ZERO), late)]
     periods += [(BELOW, 12e-9)]
     periods += [(code, tau) for code, tau in zip((ABOVE, BELOW, ABOVE, BELOW), late)]
+    return periods + [None, None]
+
+
+def short_schedule(run):
+    """CI's one pass: the full-range step each period, 1 ns apart over the whole cycle, then 0.5 ns apart over
+    the second half, where the logic's change lands in lock (reference fall + 0.6 ns: 10.6 to 18 ns after the
+    ckv edge over the codes and corners), then the first pass's steps with the falling edge in the line."""
+    high, offset = RUNS[run]["high"], RUNS[run]["offset"]
+    periods = [None]
+    periods += [(TOP if i % 2 == 0 else ZERO, offset + i * 1e-9) for i in range(20)]
+    periods += [(TOP if i % 2 == 0 else ZERO, (offset + 10.5e-9 + i * 1e-9) % PERIOD) for i in range(10)]
+    late = (high + 0.5e-9, high + 2e-9, 10.5e-9, 17e-9)  # falling edge in the line, latch, idle
+    periods += [(code, tau) for code, tau in zip((FINE, ZERO, FINE, ZERO), late)]
+    periods += [(BELOW, 12e-9)]
+    periods += [(code, tau) for code, tau in zip((ABOVE, BELOW, ABOVE, BELOW), late)]
+    periods += [(ZERO, 11e-9)]
     return periods + [None, None]
 
 
@@ -97,8 +115,9 @@ def simulate(run, periods, name):
     if len(rise_in) != len(periods) or len(fall_in) != len(periods):
         raise spice.SimError(f"{name}: {len(rise_in)} ckdiv_rt rises and {len(fall_in)} falls for {len(periods)} periods")
     rise_out, fall_out, runts = measure.swings(t, v["ckfb"], vdd / 4, 3 * vdd / 4)
-    opens = measure.crossings(t, v["lat"], vdd / 2, "rise")
-    closes = measure.crossings(t, v["lat"], vdd / 2, "fall")
+    # lat's full swings: its rise may stall at mid-rail for ~30 ps when the pins move as it opens (the TGs'
+    # channel charge); a pulse that never reaches 3vdd/4 is a runt and fails the period below
+    opens, closes, lat_runts = measure.swings(t, v["lat"], vdd / 4, 3 * vdd / 4)
     # code changes as the DTC's pins see them: dc0 moves in every change but the fine-only ones
     pins = {p: measure.crossings(t, v[p], vdd / 2, "both") for p in ("dc0", "df0")}
     code, changes = ZERO, []
@@ -118,8 +137,8 @@ def simulate(run, periods, name):
         end = rise_in[k + 1] if k + 1 < len(periods) else t[-1]
         seen = {n: x[(x >= start) & (x < end)] for n, x in
                 (("rises", rise_out), ("falls", fall_out), ("runts", runts), ("open", opens), ("close", closes))}
-        if len(seen["open"]) != 1 or len(seen["close"]) != 1:
-            raise spice.SimError(f"{name}: {len(seen['open'])} latch openings in period {k}, expected one")
+        if len(seen["open"]) != 1 or len(seen["close"]) != 1 or np.any((lat_runts >= start) & (lat_runts < end)):
+            raise spice.SimError(f"{name}: {len(seen['open'])} latch openings in period {k}, expected one and no runt")
         records.append({**seen, "k": k, "rise_in": start, "fall_in": fall_in[k],
                         "open": seen["open"][0], "close": seen["close"][0]})
     return records, changes
@@ -200,9 +219,18 @@ def sweep(run):
     return records, judge(second, changes2), changes, changes2
 
 
+def short_sweep(run):
+    records, changes = simulate(run, short_schedule(run), f"step_{run}")
+    return judge(records, changes), [], changes, []
+
+
 def main():
+    full = os.environ.get("DTC_STEP_SWEEP", "ci")
+    if full not in ("ci", "full"):
+        raise spice.SimError(f"DTC_STEP_SWEEP is ci or full, not {full!r}")
+    print(f"# sweep: {full}", flush=True)
     with ThreadPoolExecutor(2) as pool:
-        results = dict(zip(RUNS, pool.map(sweep, RUNS)))
+        results = dict(zip(RUNS, pool.map(sweep if full == "full" else short_sweep, RUNS)))
     extra = missing = runt_count = loads = applied = probes = mixes = 0
     worst, worst_fall, margin, width = 0.0, 0.0, np.inf, 0.0
     for run, (first, second, changes, changes2) in results.items():
