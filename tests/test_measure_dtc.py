@@ -71,3 +71,21 @@ def test_garbled_input_fails():
         measure.swings(t, bad, 0.45, 1.35)
     with pytest.raises(ValueError):
         measure.swings(t[::-1], v, 0.45, 1.35)  # time runs backwards
+
+
+def test_ci_sweep_applies_the_coverage_rows_changes():
+    # CI's one-pass sweep: 40 changes in each of the two runs (the coverage row asks for 80), every change
+    # inside the 20 ns cycle, the full-range step in turn, and 0.5 ns points over the cycle's second half
+    from sulvo.benches import dtc_step
+    total = 0
+    for run in dtc_step.RUNS:
+        periods = dtc_step.short_schedule(run)
+        changes = [p for p in periods if p is not None]
+        total += len(changes)
+        assert periods[0] is None and periods[-2:] == [None, None]
+        assert all(0 <= tau < dtc_step.PERIOD for _, tau in changes)
+        grid = sorted(tau for code, tau in changes[:30] if tau >= 10e-9)
+        assert np.diff(grid) == pytest.approx([0.5e-9] * (len(grid) - 1), abs=1e-15)
+        codes = [code for code, _ in changes[:30]]
+        assert codes[:2] == [dtc_step.TOP, dtc_step.ZERO] and len(set(codes)) == 2
+    assert total == 80

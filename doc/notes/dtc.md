@@ -7,8 +7,13 @@ ckdiv_rt ─inv─ s0 ─┬─[1 pair]──e0─┐        ... s4 ─┬─NOR
                       stage 0 (dc0)                    stage 4 (dc4)                    │
    fa (idle low, timed rise): 7 bits of MIM + nfet_lvt to vss, 2^b units                ▼
    fb (idle high, timed fall): 7 bits of MIM + pfet to vdd, 2^b units    fa ─ fb driver ─ fb ─ inv ─ ckfb
-   fb ─ inv ─ pulse (NOR with a 3-inverter delay) ─ lat/lat_b ─ 12 latches: entry inv, TG, inv (q), inv (xb)
+   fb ─ inv ─ pulse (NOR with a 3-inverter delay) ─ lat/lat_b ─ 12 static latches: TG, inv (xb), inv (q), feedback TG
 ```
+The netlist is unit cells, as the layout will place them: `dtc_tap` (inverter pair and its two MIMs; `cend`
+sets a chain end's trim), `dtc_tap_nand` and `dtc_tap_nor` (the heads of stages 3 and 4), `dtc_mux` (TG 2:1
+and its inverter), `dtc_fine_unit` (one MIM and switch on each of fa and fb; bit b is the cell with
+`units` = 2^b, which sets both `m` and `mult`: ngspice takes no `m` on a subcircuit instance here) and
+`dtc_code_bit`.
 - Coarse: 31 inverter pairs as binary stages (1, 2, 4, 8, 16 pairs), each bypassed or taken by a TG 2:1 mux.
   A 32:1 tree (124 MOSFETs in TGs, or a decoder for a NAND mux) did not fit the ~250 budget; five 2:1 muxes
   cost 30. Every line node carries the fine unit's MIM, 1.04 µm square against the unit's 1 µm to set the
@@ -29,9 +34,11 @@ ckdiv_rt ─inv─ s0 ─┬─[1 pair]──e0─┐        ... s4 ─┬─NOR
   not its rest level, and at 25–50 % duty put the rest level past the rail (R6).
 - Register: one pulsed latch a bit, opened for ~0.8 ns (1.1 ns at ss_cold) when fb, the end of the whole
   path after the mux tree and the fine bank, returns idle, so no node of the line is mid-edge when a select
-  or switch moves. Edge-equivalent to a flop on ckfb's fall. All twelve latches are alike: x feeds only q,
-  the muxes and switches take q and xb = not q, and x is held from xb through ~100 kΩ of poly-R, which
-  the TG overrides 20:1 and which lets the x–q–xb loop regenerate a half-written x.
+  or switch moves. Edge-equivalent to a flop on ckfb's fall. All twelve latches are alike and static: the
+  pin writes x = code through a TG; x feeds only the xb inverter, xb = not code feeds the q inverter, and
+  the muxes and switches take q and xb. While lat is low a minimum feedback TG from q holds x and
+  regenerates a half-written x; it is off while the entry TG writes, so nothing fights the write. The pin
+  is driven by the logic's output cell (a bench inverter in the benches).
 
 ## Timing of the code update
 The latch opens when fb returns idle, ~0.25 ns after ckfb's fall, and stays open 0.6 ns (ff_hot), 0.8 ns (tt),
@@ -57,16 +64,23 @@ ss_cold, the rise 77–130 ps off both codes); the TGs shut before lat reaches m
 open time or more before the closing, or 0.1 after it, is taken whole or not at all. Only a code change
 out of lock can land there.
 
-## MOSFET count
-| part | MOSFETs |
-|---|---|
-| input inverter, 31 pairs (stages 3 and 4 headed by a NAND and a NOR) | 130 |
-| 5 muxes (TG pair + inverter) | 30 |
-| fine pre-driver, drivers, output | 8 |
-| fine switches (m-copies) | 14 |
-| latch pulse | 14 |
-| 12 latches: entry inverter, TG, q, xb (and a poly-R hold each) | 96 |
-| total | 292 |
+## Device count
+| part | MOSFETs | MIM | poly-R |
+|---|---|---|---|
+| input inverter, 31 pairs (stages 3 and 4 headed by a NAND and a NOR) | 130 | 63 | |
+| 5 muxes (TG pair + inverter), their output MIMs | 30 | 4 | |
+| fine pre-driver, drivers, output | 8 | | |
+| fine units (7 instances, 2 × 127 units by m) | 14 | 14 | |
+| latch pulse | 14 | 2 | |
+| 12 latches: TG, xb, q, feedback TG | 96 | | |
+| total | 292 | 83 | 0 |
+
+Before: 292 MOSFETs, 83 MIMs, 12 poly-R; the latches were entry inverter, TG, q, xb and a poly-R hold each.
+A kit poly-R is two voltage-dependent resistors and an internal node, evaluated at every time point: in the
+dtc bench's deck (6 codes, tt, two runs side by side on the same load) the twelve idle holds cost 19 % of
+the run (67.2 s against 54.3 s with them as plain resistors). The static latch (entry inverter out, a
+feedback TG in) took the resistors out: 14.1 ms against 17.9 ms a time point, the same deck, run side by
+side with the netlist before (−21 %).
 
 ## Bench
 `sulvo/benches/dtc.py`: ckdiv_rt from a 50 MHz PULSE (10 ns high, 50 ps edges) through an inverter; codes from
@@ -80,40 +94,50 @@ with the machine's load near 10, 5.3 min at lower load.
 `sulvo/benches/dtc_step.py`: the largest code steps and their timing. ckdiv_rt comes from the retime flop,
 fed ckdiv and one ckv pulse at each ckdiv edge (ckv held low between), at high times of 2 ns (2 periods at
 1000 MHz) and 6 ns (3 periods at 500 MHz), in two transients run side by side; codes from PWL sources
-through inverters; ckfb loaded with one bbpd and one dzd. First pass: (0,0)↔(31,127) in turn, the change
-1 ns later each period over the whole 20 ns cycle (0.5 ns apart between the two high times), then
-(0,0)↔(0,127) and (15,0)↔(16,0) with the falling edge in the line, in the latch and idle. Second pass,
-placed from the first pass's delays and latch times: every step at the loop's time (reference fall =
-ckdiv_rt's rise + the old code's delay + 10 ns, plus 0.6 ns), then (0,0)↔(31,127) at 0.5, 0.3, 0.12 and
-0.06 of the open time before the closing and 0.1 after it. Each ckdiv_rt period must hold one full ckfb
+through inverters; ckfb loaded with one bbpd and one dzd. Each ckdiv_rt period must hold one full ckfb
 rise and one fall between vdd/4 and 3vdd/4 (a move past one level that turns back is a runt); each rise
 must match, within 5 ps, the static delay of the code the latch held at its closing (lat, read inside the
-DTC). A change inside the aperture (−0.2 to +0.06 of the open time about the closing) may go to either
-edge and is counted apart (`aperture_mixes`). Run time 12.9 min at tt, 12.7 at ss_cold, 12.9 at ff_hot
-with the machine's load at 4 (7.7 min at tt with it lower).
+DTC as full swings). A change inside the aperture (−0.2 to +0.06 of the open time about the closing) may
+go to either edge and is counted apart (`aperture_mixes`).
+
+Two sweeps. CI's (the bench as listed): one transient per high time, 40 changes each (80 in all, the
+coverage row's bound): (0,0)↔(31,127) in turn, the change 1 ns later each period over the whole 20 ns
+cycle (0.5 ns apart between the two high times), again 0.5 ns between those over the cycle's second half,
+where the logic's change lands in lock (reference fall + 0.6 ns, 10.6–18 ns after the ckv edge over codes
+and corners), then (0,0)↔(0,127) and (15,0)↔(16,0) with the falling edge in the line, in the latch and
+idle. The whole sweep (`make dtc-step-full`, `DTC_STEP_SWEEP=full`): the first pass above without the
+second-half points, then a second pass placed from its delays and latch times: every step at the loop's
+time (reference fall = ckdiv_rt's rise + the old code's delay + 10 ns, plus 0.6 ns), then (0,0)↔(31,127)
+at 0.5, 0.3, 0.12 and 0.06 of the open time before the closing and 0.1 after it. Both judge every row
+the same way; the whole sweep alone probes the aperture on purpose.
 
 ## Results (bench `dtc`, same netlist at each corner)
-Latch on fb, stages 3 and 4 held idle while bypassed, twelve alike latches; in brackets the netlist before
-(latch on e4), rerun here with the same bench.
+Schematic, `signoff sim` of bench `dtc` at each corner: unit cells and static latches; in brackets the
+netlist before (entry inverter and poly-R hold in each latch), from the same bench.
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| range_ns | 3.667 (3.663) | 6.093 (6.094) | 2.442 (2.434) | ≥ 2.4 at ff_hot (row ≥ 2.0) |
-| tap_ps | 113.1 (112.9) | 187.4 (187.4) | 75.51 (75.25) | |
-| fine_lsb_ps | 1.263 (1.266) | 2.186 (2.209) | 0.804 (0.803) | ≤ 2 |
-| fine_range_taps | 1.431 (1.433) | 1.511 (1.514) | 1.356 (1.364) | ≥ 1.3 |
-| inl_ps | 5.26 (6.08) | 19.3 (22.0) | 3.89 (2.83) | |
-| inl_pct | 0.143 (0.166) | 0.317 (0.362) | 0.159 (0.116) | ≤ 0.3 |
-| t0_ns | 0.816 (0.815) | 1.203 (1.203) | 0.611 (0.610) | |
-| power_mw | 0.108 (0.140) | 0.108 (0.142) | 0.135 (0.165) | < 1 |
+| range_ns | 3.667 (3.667) | 6.094 (6.093) | 2.442 (2.442) | ≥ 2.4 at ff_hot (row ≥ 2.0) |
+| tap_ps | 113.1 (113.1) | 187.5 (187.4) | 75.52 (75.51) | |
+| fine_lsb_ps | 1.261 (1.263) | 2.196 (2.186) | 0.804 (0.804) | ≤ 2 |
+| fine_range_taps | 1.432 (1.431) | 1.515 (1.511) | 1.358 (1.356) | ≥ 1.3 |
+| inl_ps | 5.89 (5.26) | 19.3 (19.3) | 3.65 (3.89) | |
+| inl_pct | 0.161 (0.143) | 0.316 (0.317) | 0.149 (0.159) | ≤ 0.3 |
+| t0_ns | 0.815 (0.816) | 1.201 (1.203) | 0.611 (0.611) | |
+| power_mw | 0.107 (0.108) | 0.106 (0.108) | 0.132 (0.135) | < 1 |
+| bench minutes | 4.4 | 4.4 | 3.2 | |
 
-Not met at ss_cold: LSB 2.19 ps and INL 0.32 %. The tap is 2.5× slower there than at ff_hot, so a tap
-long enough for 2.4 ns at ff_hot and a fine range ≥ 1.3 taps at ff_hot leave ~2.2 ps an LSB at ss_cold.
-The INL there is half coarse (chain-end trims set at tt leave each lower stage 4–10 ps long) and half
-fine bow (−13 to +5 ps: the fine delay grows faster than linearly with load). Next steps: a dummy
-inverter gate at each chain end in place of the MIM trim (+8 MOSFETs), so the ends load like inner taps
-at every corner; a fixed load on fa/fb to straighten the fine curve. Power fell ~25 %: a bypassed stage 3
-or 4 no longer toggles.
+The bench minutes are wall time with the machine's load at 9–11 (tt and ss_cold side by side); the
+netlist before took 7.6 min at tt at a load near 10.
+
+Not met at ss_cold: LSB 2.20 ps and INL 0.32 %. The tap is 2.5× slower there than at ff_hot and the fine
+LSB 2.7× slower, so a tap long enough for 2.4 ns at ff_hot and a fine range ≥ 1.3 taps at ff_hot
+(LSB ≥ 1.3 · 75.5 / 127 = 0.77 ps) leave ≥ 0.77 · 2.73 = 2.1 ps an LSB at ss_cold: the LSB row needs the
+fine bank to track the tap within 2.59:1 over the corners. The INL there is half coarse (chain-end trims
+set at tt leave each lower stage 4–10 ps long) and half fine bow (−13 to +5 ps: the fine delay grows
+faster than linearly with load). Next steps: a dummy inverter gate at each chain end in place of the MIM
+trim (+8 MOSFETs), so the ends load like inner taps at every corner; a fixed load on fa/fb to straighten
+the fine curve and bring its corner spread to the tap's.
 
 ## Results (bench `dtc_step`)
 | figure | tt | ss_cold | ff_hot |
@@ -147,3 +171,6 @@ before the closing gave a rise 160 ps off both codes at tt.
 | ckfb's fall moved up to 451 ps under a code load at ss_cold | the e4-timed latch opened with the fall still in the fine bank | gone with the latch on fb: 2.8 ps |
 | step bench called a change 14 ps before lat's mid-level fall a mix, one 54 ps before it clean | the TGs shut before lat reaches mid-rail: the aperture lies ahead of the crossing | aperture taken as −0.2 to +0.06 of the open time about the crossing; probes placed in shares of it |
 | retime flop under a running 1 GHz ckv: 2× the run time (153 s against 80 s for 6 periods) | 40 ckv edges a period set the time steps | one ckv pulse at each ckdiv edge, held low between (only the flop's qb floats, for ≤ 18 ns) |
+| fine bank as a unit subcircuit instanced with m = 2^b: delays 4 % short at (31,127) (4307 against 4483 ps, tt) and 21 ps short at (0,0) | ngspice here takes no `m` on a subcircuit instance (the expanded MIMs kept one unit), so the bank was 7 units | `units` parameter sets `m` and `mult` on the devices inside the cell: delays within 0.8 ps of the flat netlist |
+| dtc bench deck 19 % slower with the twelve latch holds as kit poly-R than as plain resistors (67.2 s against 54.3 s, 6 codes, tt, side by side) | a kit poly-R is two voltage-dependent resistors and an internal node, evaluated at every time point, though idle between code loads | static latch: a minimum feedback TG from q, clocked off during the write, in place of the poly-R; the entry inverter out, so the count stays 8 MOSFETs a bit: 21 % less time a point |
+| step bench: 2 latch openings in one period (fast run, period 8, tt) | lat's rise stalled at mid-rail for ~30 ps as all twelve pins fell while it opened: with the entry inverters gone the pins drive the TGs, whose channels turning on draw charge from lat | the opening's instant is no design figure (an edge takes the code held at the closing); lat is read as full swings between vdd/4 and 3vdd/4, and a runt on lat fails the period |
