@@ -140,15 +140,28 @@ trim (+8 MOSFETs), so the ends load like inner taps at every corner; a fixed loa
 the fine curve and bring its corner spread to the tap's.
 
 ## Results (bench `dtc_step`)
+Schematic, `signoff sim` of bench `dtc_step` (CI's one-pass sweep) at each corner, the present netlist; tt
+from its run's waves judged again after lat was read as full swings (that run stopped on a lat stall,
+see the problems below). In brackets the whole sweep with the netlist before.
+
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| extra_edges, missing_edges, runts | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| worst_delay_mismatch_ps (change outside the aperture) | 1.04 | 1.17 | 0.38 |
-| aperture_probes, aperture_mixes | 5, 2 | 5, 2 | 4, 0 |
-| worst_fall_shift_ps | 1.13 | 2.78 | 0.50 |
-| margin_ns | 2.28 | 1.30 | 2.77 |
-| latch_width_ns | 0.80 | 1.14 | 0.61 |
-| code_changes, steps_loaded | 84, 76 | 84, 75 | 84, 78 |
+| extra_edges, missing_edges, runts | 0, 0, 0 (0, 0, 0) | 0, 0, 0 (0, 0, 0) | 0, 0, 0 (0, 0, 0) |
+| worst_delay_mismatch_ps (change outside the aperture) | 1.18 (1.04) | 1.07 (1.17) | 0.68 (0.38) |
+| aperture_probes, aperture_mixes | 1, 1 (5, 2) | 2, 0 (5, 2) | 0, 0 (4, 0) |
+| worst_fall_shift_ps | 1.63 (1.13) | 2.89 (2.78) | 0.64 (0.50) |
+| margin_ns | 2.30 (2.28) | 1.32 (1.30) | 2.80 (2.77) |
+| latch_width_ns | 0.78 (0.80) | 1.09 (1.14) | 0.57 (0.61) |
+| code_changes, steps_loaded | 80, 68 (84, 76) | 80, 63 (84, 75) | 80, 73 (84, 78) |
+| bench minutes, wall (CPU of the longer transient) | 8.0 (~7) | 12.9 (~10.5) | 10.1 (~8) |
+
+Bench minutes are wall time with the machine's load at 10–22 from other work; the whole sweep before
+took 12.9 min at tt with the load at 4. CI's sweep has 43 periods a transient against the whole sweep's
+54 and 21 % less time a point: about 0.6 of the whole sweep's cost, short of the 6-minute aim. What is
+left is edges: a (0,0) period still takes ~640 time points (the retime flop, the detectors on ckref's two
+edges, the latch pulse), a (31,127) period 940–1190.
+
+The whole sweep (`make dtc-step-full`) with the present netlist: WHOLE_SWEEP
 
 The netlist before, latch on e4: no extra, missing or runt edge at tt or ss_cold either; margin_ns 1.34
 (tt) and −0.25 (ss_cold); ckfb's fall moved up to 451 ps at ss_cold when a code loaded; a change 15 ps

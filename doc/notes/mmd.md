@@ -48,6 +48,8 @@ Driven by the dco cell, all codes 0 (its highest frequency):
 | ss_cold | 1064 | 0 | 24 | 0 | 83 | 1.89–2.85 | 5.62 | 0.13 |
 
 Bench time with the dco cell: 11.3 min at tt, 12.9 at ff_hot, 12.6 at ss_cold (two ngspice at once, shared host).
+With the loop-rate decks added (`signoff sim`): 7.6 min at tt, 8.6 at ss_cold, 8.4 at ff_hot, the figures above
+unchanged (ckv 1514.7 / 1064.2 / 1900.6 MHz, 0 modulus and retime errors, 24 moduli, 102 periods).
 
 Driven by a pulse through two inverters (`DIVIDER_PULSE_MHZ`), for margin and before the dco cell was in:
 
@@ -63,9 +65,37 @@ Driven by a pulse through two inverters (`DIVIDER_PULSE_MHZ`), for margin and be
 102 output periods each: 8–31 held 3 periods, then 15/16, 16/17, 20/21 alternating every period (10 each).
 450 MHz at ff_hot checks the dynamic nodes: the p register floats for up to 60 ns (N = 31) while ckdiv is low.
 
+## At the loop's rates (bench `divider`, loop-rate decks)
+The DCO decks run ckdiv at 4–16 ns periods; in the loop ckdiv runs at 50 MHz, and the p register's TSPC
+flops hold their outputs dynamically through most of each period (up to 22 ns at N = 11, 500 MHz). Two
+more decks step p every output period at the loop's rates: 10/11 at 500 MHz and 20/21 at 1000 MHz, 24
+periods each, the clock from a PULSE (60 ps edges) through two inverters (2/1 µm, then 4/2 µm), p from
+PWL sources through minimum inverters, changed mid-period, retime loaded by the DTC's input size. p0
+toggles every period; p1..p4 are held, high at one rate and low at the other, so every register bit is
+held in both states. Each period is counted against the N the register held (`loop_rate_errors`, own row
+max 0; `loop_rate_periods`, own row min 44 of 48 planned, a planned period not checked counting as an
+error). The held outputs' extremes are reported (`register_held_high_min_v`, `register_held_low_max_v`).
+
+Schematic, bench `divider` (`signoff sim`) at each corner; tt's held levels re-read from that run's
+waves after a fix to the window they are read over (from the first edge that loads the stepped pair):
+
+| corner | loop_rate_errors | loop_rate_periods | held high, lowest V | held low, highest V | bench minutes |
+|---|---|---|---|---|---|
+| tt | 0 | 48 | 1.04 (pr2, 1000 MHz) | 0.12 | 7.6 (machine's load ~8) |
+| ss_cold | 0 | 48 | 0.98 | 0.04 | 8.6 (load ~15) |
+| ff_hot | 0 | 48 | 1.06 | 0.68 (pr1, 1000 MHz) | 8.4 (load ~20) |
+
+The register holds: every period at both rates divides by the N it held, at every corner, so it stays
+TSPC. Its margins are thin: a held-high output dips to 0.98–1.06 V for ~40 ps at each ckdiv rise (the
+stage-3 race of a TSPC flop whose input stays 1), and at ff_hot a held-low output, floating while ckdiv
+is low, leaks up to 0.68 V by the end of a 20 ns period (median 0.33 V), against the cells' nfet
+thresholds of ~0.4 V at 125 °C. A keeper on each output (an inverter and a weak long-l return, +20
+MOSFETs) would hold the low; a static register would also remove the dip. Neither is built here.
+
 ## Problems met
 | symptom | cause | fix |
 |---|---|---|
 | pre-run counted 32 ckv edges a period at N = 16 (tt) | the dco placeholder ran at ~3.9 GHz with a 0.72–1.6 V swing, outside any divider's range | developed against a pulse through two inverters (`DIVIDER_PULSE_MHZ`), 1.1 GHz at tt and ss_cold, 1.8 GHz at ff_hot; the final runs use the dco cell once it was in |
 | 40 ns pre-run took 2.5 min | the dtc cell (371 MOSFETs, 84 R/C) costs ~40 ms a time point against 5.6 ms without it | dtc loads retime in one 40 ns deck at N = 8; the long decks use its stated input size (inverter 1/2 µm) |
 | tt bench 7 min | main decks kept the pre-run's 12 ps step cap | step T/40: periods are counted from interpolated edges, not timed to the ps |
+| `register_held_high_min_v` read −0.44 V at tt | the held levels were read from the first p change, before the register loaded the stepped pair, so they took bits still switching from N = 16 | read from 1 ns after the first output edge that follows the first change |
