@@ -22,9 +22,9 @@ KICK_CYCLE = 16         # logic cycle of the second step
 LEAD = 2                # reference cycles before edge 0, in reset, so the logic's registers take the presets
 SUPPLY_RAMP = 5e-9      # deck start: the supply's rise
 REF_START = 8e-9        # earliest reference edge: 3 ns after the supply is up, so refbuf runs at full supply
-# After the ramp the DCO's off bank bits charge their drains through 100 kOhm (bit 8: tau ~44 ns): the
-# feedback period from 27 to 47 ns ran 11 ps long at tt, the next ones agreed within 1.3 ps.
-DCO_SETTLED = 45e-9
+# After the ramp the DCO's off bank drains settle through their bias dividers: with the instanced bank the
+# feedback periods at tt ran 9.2, 5.2 and 0.07 ps long of the last one over 27-86 ns (prerun of the loop bench).
+DCO_SETTLED = 65e-9
 COSIM = spice.ROOT / "build/cosim/sulvo_cosim.so"
 BB_STEP = 20e-12        # proportional bang-bang step at the feedback edge (s): slews a 0.5 tau step in ~10 cycles
 BB_RATIO = 16           # proportional over integral gain: damping with two cycles of latency (model sweep)
@@ -235,8 +235,8 @@ def main():
 
     # Open loop with the logic held in reset (preset codes): where the feedback edges fall.
     t_first = LEAD * T_REF + REF_START   # earliest edge 0: the reference source starts LEAD cycles before it
-    # To 108 ns: three feedback edges after DCO_SETTLED wherever the first one falls.
-    t, w, _ = run_loop("prerun", settings, t_first, 2.2, reset_held=True, top=top)
+    # To 128 ns: three feedback edges after DCO_SETTLED wherever the first one falls.
+    t, w, _ = run_loop("prerun", settings, t_first, 3.2, reset_held=True, top=top)
     refbuf_delay = measure.crossings(t, w["ckref"], vdd / 2, "rise")[0] - (t_first - LEAD * T_REF)
     fb_all = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
     fb = fb_all[fb_all > DCO_SETTLED]
