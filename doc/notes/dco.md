@@ -29,22 +29,31 @@ three measured bands by interpolation against the band's period. Own figures:
 | fine | units of 1 x 1 um MIM + LVT 0.42/0.15 (`dco_funit`) on s; s into n1 through 11.5 x 11.5 um, s to vss 21 x 21 um; drains to vss, the resistor halved for f5-f7 |
 | devices | 103 MOSFETs (6 ring, 4 buffer, 68 drivers, 25 switches), 27 MIM, 44 poly-R (as before: 103, 27, 26) |
 
-## Measured (schematic, bench `dco`, `signoff sim signoff/sulvo.toml dco --corner C`)
+## Measured (schematic, bench `dco`, `signoff sim signoff/sulvo.toml dco --corner C --out build/sim/dco-C`)
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fmax_mhz (all 0) | | | |
-| fmin_mhz (all 1) | | | |
-| band_overlap_min_pct (code) | | | |
-| coarse_step_max_pct (code) | | | |
-| coarse step 255 -> 256, ps (local step) | | | |
-| coarse_wrong_sign | | | |
-| kt_ps_min / max | | | |
-| fine band code, f0 MHz; fine LSB ppm | | | |
-| fine_dnl_lsb | | | |
-| startup_ns code0 / mid / slowest | | | |
-| power, mW, near 1 GHz | | | |
-| coarse_model_residue_ps | | | |
-| bench wall time (two ngspice at once, shared machine) | | | |
+| fmax_mhz (all 0) | 1461.6 | 1080.4 | 1776.2 |
+| fmin_mhz (all 1) | 313.3 | 194.3 | 453.0 |
+| band_overlap_min_pct (code) | 52.1 (30) | 50.5 (30) | 51.5 (30) |
+| coarse_step_max_pct (code) | 0.82 (1) | 0.98 (1) | 0.68 (1) |
+| measured coarse steps, ps | 2.94-5.70 | 6.79-9.33 | 1.13-3.88 |
+| 255 -> 256, ps (local step) | 2.94 (4.92) | 6.79 (8.23) | 1.13 (3.23) |
+| coarse_wrong_sign (of 10 measured) | 0 | 0 | 0 |
+| fine range at coarse 0 / 128 / 511, % | 1.77 / 1.39 / 1.26 | 2.14 / 1.41 / 1.08 | 1.45 / 1.30 / 1.25 |
+| kt_ps_min / max | 0.047 / 0.156 | 0.078 / 0.215 | 0.032 / 0.107 |
+| fine band code, f at fine 0 (MHz), fine_lsb_ppm | 100, 819.8, 55.8 | 34, 812.6, 70.4 | 193, 814.5, 50.0 |
+| fine_dnl_lsb (against the mean LSB) | 1.05 | 0.83 | 1.49 |
+| startup_ns code0 / mid / slowest | 0 / 0.31 / 0 | SS_STARTUP | 0 / 0 / 0 |
+| power, mW, near 1 GHz | 7.78 at 974 MHz | 5.37 at 1002 MHz | 10.67 at 988 MHz |
+| ckv rise / fall, ps; duty % | 68.6 / 51.2; 49.9 | 77.5 / 48.3; 48.0 | 71.6 / 55.9; 50.1 |
+| coarse_model_residue_ps | 6.5 | 10.1 | 5.3 |
+| ngspice minutes: bands / fine / start-up (bench wall) | 6.6 / 3.6 / 0.4 (7.1) | 10.9 / 7.5 / 0.8 (13.0) | 8.1 / 5.6 / 0.6 (8.1) |
+
+A start-up of 0 means the ring already swung rail to rail at its steady period by the ramp's end. The
+simulated time is 940 ns a corner (bands 576, fine 309, start-up 55) against 982 ns before; the minutes
+vary with the machine's load (eight cores shared). ss_cold's bands took longer on a busier machine.
+doc/dco_tuning.png (made by doc/plot_dco.py from these runs) plots f against coarse code at fine 0 and
+255 and the overlap of each code with the next, for the three corners.
 
 ## Symptom / cause / fix
 - Ring at l = 0.3 um ran at 670 MHz with ~60 fF a node. / Gate load and drive of long devices. /
@@ -65,16 +74,16 @@ three measured bands by interpolation against the band's period. Own figures:
   a 1 um nfet, ~150 ps on the gate line): their off gates followed the drains through Cgd, so an off
   large bit held more capacitance and switched less per cell; the shared resistor also loaded bit 0's
   one cell far more than each of bit 8's. / One unit cell, instanced with m=, and a gate driver of 2^j
-  unit inverters, so every cell sees the same drive; resistors >= 150 kOhm a cell. A dev run of this
-  bank (1.6 um units, tt) stepped 255 -> 256 by +3.91 ps against a local 4.0 ps.
+  unit inverters, so every cell sees the same drive; resistors >= 150 kOhm a cell. Every measured step now
+  has the right sign at the three corners (table); 255 -> 256 is still short of its local step (below).
 - An instance of a project subcircuit with m=8 gave one cell's admittance (AC test). / ngspice's m= on
   an X line scales only the devices inside that carry an m of their own. / Every device in the unit
   cells carries m=1 (the kit's own subcircuits also need m=; they ignore mult).
 - Range with the floorplan's wire (201 fF a node instead of 10 fF) and 1.6 um units: 1518 / 564 MHz at
   ff_hot (ratio 2.7, dev run). / The bank's wire and the ring's own load are fixed, ~40 % of the load at
   code 0, and the ratio needs 3.9 at ff_hot. / 2.7 um units (the switched share of the node grows with
-  the unit; a larger MIM also spreads less over the cap corners), a ring 1.8x as wide as before and a
-  smaller fine coupling MIM (11.5 um); fmax at ss_cold and fmin at ff_hot below.
+  the unit; a larger MIM also spreads less over the cap corners), a wider ring (n 12/18/18 um against
+  6/5/5) and a smaller fine coupling MIM (11.5 um): 1080 MHz at ss_cold, 453 MHz at ff_hot (bench).
 - Started with `.ic v(xdco.n1)=0` at ff_hot, coarse 128, fine 128, the ring sat at a non-physical
   operating point (n2 = -2.47 V) and never oscillated. / The forced node let the operating point settle
   where no supply could put it. / Every deck of the bench starts from a supply ramp; start-up is a row.
@@ -95,7 +104,12 @@ three measured bands by interpolation against the band's period. Own figures:
 - Fine carries step 1.7-1.9 local LSB (127 -> 128 at tt: 0.127 ps against ~0.07 ps): f0 is weak (its
   single unit sits on 108 kOhm, ~2 x its reactance at 1 GHz) and each fine bit has one resistor end
   capacitance. No row; a per-unit fine resistor or thermometer fine MSBs would cure it.
-- Fine gain falls ~1.7:1 across the fine code (the switched units are not small beside the fixed MIM on s).
+- Fine gain falls ~1.5:1 across the fine code at tt (10.4 ps over codes 0-128, 7.0 over 128-255): the
+  switched units are not small beside the fixed MIM on s.
 - Bit 8 is ~2 cells light against bits 0-7 at the same load (255 -> 256 steps 2.9 ps against a local
   4.9 ps at tt): right sign and the overlap holds there, but the cause is not found.
 - The coarse drains' re-bias after a bit turns off (tau ~22 ns) is a frequency transient the loop rides.
+- Fine code 0 reads 0.19 / 0.56 / 0.04 ps apart before and after the fine sweep (tt / ss_cold / ff_hot;
+  up to ~7 LSB at ss_cold). The sweep opens 65 ns after power-up, ~2.7 tau of the coarse drains'
+  re-bias; the cause is not isolated.
+- Power near 1 GHz is 10.7 mW at ff_hot (7.8 at tt, where the specification sets power).
