@@ -43,15 +43,15 @@ three measured bands by interpolation against the band's period. Own figures:
 | kt_ps_min / max | 0.047 / 0.156 | 0.078 / 0.215 | 0.032 / 0.107 |
 | fine band code, f at fine 0 (MHz), fine_lsb_ppm | 100, 819.8, 55.8 | 34, 812.6, 70.4 | 193, 814.5, 50.0 |
 | fine_dnl_lsb (against the mean LSB) | 1.05 | 0.83 | 1.49 |
-| startup_ns code0 / mid / slowest | 0 / 0.31 / 0 | SS_STARTUP | 0 / 0 / 0 |
+| startup_ns code0 / mid / slowest | 0 / 0.31 / 0 | 0.81 / 0.84 / 0.58 | 0 / 0 / 0 |
 | power, mW, near 1 GHz | 7.78 at 974 MHz | 5.37 at 1002 MHz | 10.67 at 988 MHz |
 | ckv rise / fall, ps; duty % | 68.6 / 51.2; 49.9 | 77.5 / 48.3; 48.0 | 71.6 / 55.9; 50.1 |
 | coarse_model_residue_ps | 6.5 | 10.1 | 5.3 |
-| ngspice minutes: bands / fine / start-up (bench wall) | 6.6 / 3.6 / 0.4 (7.1) | 10.9 / 7.5 / 0.8 (13.0) | 8.1 / 5.6 / 0.6 (8.1) |
+| ngspice minutes: bands / fine / start-up (bench wall) | 6.6 / 3.6 / 0.4 (7.1) | 5.4 / 2.5 / 0.4 (5.5) | 8.1 / 5.6 / 0.6 (8.1) |
 
 A start-up of 0 means the ring already swung rail to rail at its steady period by the ramp's end. The
 simulated time is 940 ns a corner (bands 576, fine 309, start-up 55) against 982 ns before; the minutes
-vary with the machine's load (eight cores shared). ss_cold's bands took longer on a busier machine.
+vary with the machine's load (eight cores shared): an earlier ss_cold run of the same decks took 13 min.
 doc/dco_tuning.png (made by doc/plot_dco.py from these runs) plots f against coarse code at fine 0 and
 255 and the overlap of each code with the next, for the three corners.
 
