@@ -1,8 +1,8 @@
-"""DCO bench: frequency over coarse and fine codes from two PWL-stepped transients run side by side.
+"""DCO bench: frequency over coarse and fine codes from PWL-stepped transients started by a supply ramp.
 
 Simulated: fine 0 at coarse 0, 511 and both sides of every carry (2^j - 1, 2^j); fine 255 at coarse 0, 128
-and 511; a fine sweep through every fine carry at one band near 812.5 MHz. Computed: the other coarse codes
-from the single-bit steps (additive), corrected by a quadratic fitted to every measured code (measured codes
+and 511; a fine sweep through every fine carry at one band near 812.5 MHz; start-up at 511/255. Computed: the
+other coarse codes from per-bit weights and the ring's curvature fitted to every measured code (measured codes
 keep their values); the fine range between measured bands by linear interpolation against period.
 """
 
@@ -19,7 +19,7 @@ FINE_MAX = 2 ** FINE_BITS - 1
 COARSE_MAX = 2 ** COARSE_BITS - 1
 EDGE = 80e-12           # code-source edges, before the bench's driver inverter
 STAGGER = 10e-12        # bit j's edges come j * 10 ps late: 17 coincident edges stall the time step
-TMAX = 12e-12           # T/55 at fmax at tt (T/40 at ff_hot); periods average to ~0.02 ps
+TMAX = 12e-12           # T/57 at fmax at tt (T/47 at ff_hot); periods average to ~0.02 ps
 RAMP = 5e-9             # supply ramp: the ring starts from it, as on a chip (no .ic)
 SETTLE = 3e-9           # after a code change: the switches and the low coarse bits' drain bias
 # when coarse bit j turns off, its drains start near 0 V and recover their mid-supply bias through the
