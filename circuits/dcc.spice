@@ -1,6 +1,6 @@
 * dcc: integrating duty-cycle corrector: a skewed inverter whose pull-down/pull-up balance follows vctl, and a 5T OTA
 * integrating RC-filtered clk_out (sense) against a poly-R vdd/2 onto vctl; at post-divider ratios 2, 4, 8 the filter also senses out.
-* Loop sign: out and clk_out are in phase with in; n1 to clk_out is an odd count of inversions.
+* Loop sign: out and clk_out are in phase with in; n1 to clk_out is an odd count of inversions (seven).
 .subckt dcc in sense s0 s1 out vdd vss
 
 * skewed inverter: weak base pair keeps both edges at any vctl; the vctl branches set the balance
@@ -12,9 +12,15 @@ xdn_sw n1 in pd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.
 xdn_ctl pd vctl vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ pull-down weight; 01v8, not lvt, so it cuts off at low vctl at ff_hot (range for 60 % input)
 xslow n1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ ~20 fF: slows n1 so the balance moves the crossing by +-100 ps at 1 GHz
 
-* restoring inverter, drives the post-divider input
-xout_p out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ p:n 3: threshold near vdd/2 at every corner for n1's slow edges
-xout_n out n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* restoring chain, three inverters: a partial swing of n1 (its slow edge cut short by the other phase) leaves
+* out full swing or still, never a runt; one inverter passed 1.1-1.6 V runts at ss_cold, which the post-divider
+* took every other time (a half-rate clk_out near 50 %, read as lock by the averaging sense)
+xout_p nr1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ p:n 3: threshold near vdd/2 at every corner for n1's slow edges
+xout_n nr1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain_p nr2 nr1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ small: gain, not drive
+xgain_n nr2 nr1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdrv_p out nr2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives the post-divider input (p 3 / n 1) and the out TG
+xdrv_n out nr2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * select: div1 high at /1 (s1 s0 = 00); the NOR is the bits' input driver, static (the bits change rarely)
 xsel_pa nor_m s0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair: 2x n for a balanced NOR
@@ -33,12 +39,21 @@ xr_sense sense filt vss sky130_fd_pr__res_xhigh_po w=0.69 l=6.4  $ ~20 kohm; no 
 xtg_own_n own div1_b out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ~0.5 kohm full-rail, small beside 20 kohm; 01v8 for low leakage when off
 xtg_own_p own div1 out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ p 2x n: Ron alike in the high and low phases
 xr_own own filt vss sky130_fd_pr__res_xhigh_po w=0.69 l=6.4  $ ~20 kohm: equal weight; 10 kohm settled no faster and moved dcc_out 1 % further from 50 %
-xc_filt filt vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ ~0.3 pF
+* out also feeds filt through 100 kohm at every ratio (weight 0.2): with clk_out at half rate near 50 % (the post-
+* divider drops out pulses narrower than ~30 % at ss_cold, every other one), filt still reads out's low duty and the
+* loop leaves that state; cost at /1: 0.2/1.2 of the chain's duty distortion (+1.1 % at ss_cold, less elsewhere)
+xr_out_weak out filt vss sky130_fd_pr__res_xhigh_po w=0.69 l=32  $ ~100 kohm, no switch: on at /1 too
+xc_filt_lo filt vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ ~0.15 pF each side, 0.3 pF in all: the halves to vdd and vss start filt at vdd/2
+xc_filt_hi vdd filt sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* Power-up preset: filt, vref, vint and vctl each have half their MIM to vdd, so a supply ramp leaves them near vdd/2
+* (the bench's start; an .ic there stopped one ss_cold mismatch run at 90 ps, "Timestep too small" in the OTA).
 
 * vdd/2 reference: two equal high-po resistors, area sized for 0.12 % match (~0.7 mV 1 sigma)
 xr_top vdd vref vss sky130_fd_pr__res_high_po w=1.41 l=225  $ ~52 kohm, 17 uA through the divider
 xr_bot vref vss vss sky130_fd_pr__res_high_po w=1.41 l=225
-xc_ref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ~0.2 pF, holds vref against supply steps
+xc_ref_lo vref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ ~0.1 pF each side: vref stays vdd/2 through supply steps and the power-up ramp
+xc_ref_hi vdd vref sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * tail bias: ~6 uA from a poly-R into a diode
 xr_bias vdd nbias vss sky130_fd_pr__res_xhigh_po w=0.69 l=58  $ ~183 kohm
@@ -50,7 +65,9 @@ xin_ref d1 vref tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=
 xin_filt vctl filt tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_d d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt: d1 near the working vctl (the 01v8 pfet needs 1.4 V here); 16 um^2
 xload_o vctl d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc_int vint vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ ~1.8 pF integrator
+xc_int_lo vint vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2  $ ~0.9 pF each side, 1.8 pF integrator: half to vdd presets vint at vdd/2 on power-up
+xc_int_hi vdd vint sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2  $ and moves vctl with vdd/2, as the skew stage's balance point moves
 xr_zero vctl vint vss sky130_fd_pr__res_high_po w=1.41 l=8.7  $ ~2 kohm zero at ~45 MHz: phase margin where the skew gain is highest (ss_cold)
-xc_ripple vctl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ ~0.2 pF: cuts the skew stage's gate kick-back on vctl (+-46 mV at 1 GHz without it)
+xc_ripple_lo vctl vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ ~0.1 pF each side: cuts the skew stage's gate kick-back on vctl (+-46 mV at 1 GHz without it)
+xc_ripple_hi vdd vctl sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends

@@ -142,3 +142,21 @@ def farthest(values, centre):
     if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)) or not np.isfinite(centre):
         raise ValueError("need a non-empty 1-D set of finite values and a finite centre")
     return float(values[np.argmax(np.abs(values - centre))])
+
+
+def duty_per_reference(t, v, v_ref, level):
+    """Duty of v over whole periods, checked to be one period of v for each period of the reference v_ref:
+    exactly one rising edge of v between successive rising edges of v_ref. A halved rate (dropped pulses),
+    a doubled rate or a stopped clock raises ValueError, whatever its duty."""
+    t, v = _check(t, v)
+    _, v_ref = _check(t, v_ref)
+    ref = crossings(t, v_ref, level, "rise")
+    rise = crossings(t, v, level, "rise")
+    if len(ref) < 3:
+        raise ValueError("fewer than three reference rising edges")
+    counts = np.histogram(rise, bins=ref)[0]
+    if np.any(counts != 1):
+        bad = int(np.nonzero(counts != 1)[0][0])
+        raise ValueError(f"{counts[bad]} rising edges in the reference period from {ref[bad]:.4g} s "
+                         f"({int(np.sum(counts))} in {len(counts)} reference periods)")
+    return duty(t, v, level)

@@ -39,3 +39,47 @@ def test_duty_of_a_slow_clock_and_not_its_complement():
     t, v = square(2e-9, 0.45, 25, rise=60e-12, points=800)
     assert measure.duty(t, v, 0.5) == pytest.approx(0.45, abs=0.002)
     assert measure.duty(t, 1 - v, 0.5) == pytest.approx(0.55, abs=0.002)
+
+
+def test_duty_per_reference_known_duty_and_edge_sense():
+    t, ref = square(1e-9, 0.4, 30, rise=40e-12, points=400)
+    _, out = square(1e-9, 0.48, 30, rise=60e-12, points=400)
+    out = np.roll(out, 120)                                   # clk_out lags ckv by 0.3 periods
+    assert measure.duty_per_reference(t, out, ref, 0.5) == pytest.approx(0.48, abs=0.002)
+    assert measure.duty_per_reference(t, 1 - out, ref, 0.5) == pytest.approx(0.52, abs=0.002)
+
+
+def test_duty_per_reference_half_rate_fails_though_it_reads_50():
+    t, ref = square(1e-9, 0.4, 30, rise=40e-12, points=400)
+    _, half = square(2e-9, 0.5, 15, rise=60e-12, points=800)  # every other pulse dropped: 50 % at half rate
+    assert measure.duty(t, half, 0.5) == pytest.approx(0.5, abs=0.002)
+    with pytest.raises(ValueError):
+        measure.duty_per_reference(t, half, ref, 0.5)
+
+
+def test_duty_per_reference_double_rate_one_dropped_pulse_or_stopped_clock_fails():
+    t, ref = square(1e-9, 0.5, 30, rise=40e-12, points=400)
+    _, double = square(0.5e-9, 0.5, 60, rise=30e-12, points=200)
+    with pytest.raises(ValueError):
+        measure.duty_per_reference(t, double, ref, 0.5)
+    _, out = square(1e-9, 0.5, 30, rise=40e-12, points=400)
+    out = out.copy()
+    out[(t > 12e-9) & (t < 13e-9)] = 0                        # one pulse missing
+    with pytest.raises(ValueError):
+        measure.duty_per_reference(t, out, ref, 0.5)
+    with pytest.raises(ValueError):
+        measure.duty_per_reference(t, np.zeros_like(t), ref, 0.5)
+
+
+def test_duty_per_reference_garbled_input_fails():
+    t, ref = square(1e-9, 0.5, 30, rise=40e-12, points=400)
+    with pytest.raises(ValueError):
+        measure.duty_per_reference(t, ref[:-1], ref, 0.5)     # unequal lengths
+    with pytest.raises(ValueError):
+        measure.duty_per_reference(t, ref, ref[:-1], 0.5)
+    bad = ref.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.duty_per_reference(t, bad, ref, 0.5)
+    with pytest.raises(ValueError):
+        measure.duty_per_reference(t[:300], ref[:300], ref[:300], 0.5)  # under three reference edges

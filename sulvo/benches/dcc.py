@@ -1,5 +1,5 @@
 """Duty-cycle corrector bench: 1000 MHz at the row's input duty through dcc -> postdiv (/1) -> outbuf -> 200 fF,
-sense = clk_out, run 300 ns from the integrator preset; a second run holds the corrector at its preset."""
+sense = clk_out, run 300 ns from a supply ramp (the corrector's power-up preset); a second run holds it there."""
 
 import numpy as np
 
@@ -11,7 +11,8 @@ STOP = 300e-9             # from preset
 HOLD_STOP = 30e-9         # uncorrected run
 FINAL_WINDOW = 50e-9      # duty_pct is the mean over the last 50 ns
 SETTLE_BAND = 0.005       # settled once the 10-cycle mean duty stays within 0.5 % of the final duty
-PRESET = 0.5              # vctl and filt start at vdd/2
+PRESET = 0.5              # the corrector's split MIMs start vctl and filt at vdd/2 on the supply ramp
+RAMP = 2e-9               # supply ramp from 0: a clean start (an .ic on vctl and filt stopped one mismatch run)
 
 
 def input_duty():
@@ -32,24 +33,28 @@ def stimulus(duty_in, node="ckv"):
     ])
 
 
+def supply(name, node, scale=1):
+    """Supply source ramped from 0 V over RAMP, then steady."""
+    return f"{name} {node} 0 pwl(0 0 {RAMP:.4g} {{{scale}*vdd}})"
+
+
 def chain(sense="clk_out"):
     """dcc -> postdiv at /1 -> outbuf -> pad load; each block on its own supply source for its power."""
     return "\n".join([
-        "vdd_dcc vdd_dcc 0 {vdd}",
-        "vdd_pd vdd_pd 0 {vdd}",
-        "vdd_ob vdd_ob 0 {vdd}",
+        supply("vdd_dcc", "vdd_dcc"),
+        supply("vdd_pd", "vdd_pd"),
+        supply("vdd_ob", "vdd_ob"),
         f"xdcc ckv {sense} 0 0 dcc_out vdd_dcc 0 dcc",  # select at /1, as the post-divider
         "xpd dcc_out 0 0 pd_out vdd_pd 0 postdiv",
         "xob pd_out clk_out vdd_ob 0 outbuf",
         "cpad clk_out 0 200f  $ pad and next-stage load stand-in",
-        f".ic v(xdcc.vctl)={{{PRESET}*vdd}} v(xdcc.filt)={{{PRESET}*vdd}}",
     ])
 
 
 def deck(duty_in, stop, out_file, hold=False, max_step=5e-12):
-    lines = [spice.preamble(), "vdd vdd 0 {vdd}", stimulus(duty_in)]
+    lines = [spice.preamble(), supply("vdd", "vdd"), stimulus(duty_in)]
     if hold:
-        lines.append("vhold sense_hold 0 {vdd/2}  $ corrector input balanced: vctl stays at its preset")
+        lines.append(supply("vhold", "sense_hold", 0.5) + "  $ corrector input balanced: vctl stays at its preset")
     lines.append(chain("sense_hold" if hold else "clk_out"))
     lines += [
         f".tran 5p {stop} 0 {max_step}",
@@ -93,23 +98,27 @@ def corrected(duty_in):
     t, w = spice.waves(spice.folder() / "dcc_loop.dat", NAMES)
     vdd = spice.vdd()
     starts, duties = cycle_duty(t, w["clk_out"], vdd / 2)
-    final = duties[starts >= STOP - FINAL_WINDOW]
+    tail_start = STOP - FINAL_WINDOW
+    tail = t >= tail_start
+    try:  # one clk_out period per ckv period: a half-rate clk_out of dropped pulses reads near 50 % too
+        duty = measure.duty_per_reference(t[tail], w["clk_out"][tail], w["ckv"][tail], vdd / 2)
+    except ValueError as err:
+        raise spice.SimError(f"clk_out over the last {FINAL_WINDOW * 1e9:.0f} ns: {err}") from None
+    final = duties[starts >= tail_start]
     if len(final) < 40:
         raise spice.SimError("fewer than 40 periods in the final window")
-    duty = float(np.mean(final))
     smooth = np.convolve(duties, np.ones(10) / 10, mode="valid")
     smooth_t = starts[9:]
     outside = np.nonzero(np.abs(smooth - duty) > SETTLE_BAND)[0]
     settle = float(smooth_t[outside[-1]]) if len(outside) else float(smooth_t[0])
     if settle > STOP - FINAL_WINDOW:
         raise spice.SimError(f"duty still moving at {settle * 1e9:.0f} ns, inside the final window")
-    tail_start = STOP - FINAL_WINDOW
-    ckv = w["ckv"][t >= tail_start]
+    ckv = w["ckv"][tail]
     return {
         "duty_pct": 100 * duty,
         "settle_ns": 1e9 * settle,
         "duty_ripple_pct": 100 * float(np.std(final)),
-        "duty_in_pct": 100 * measure.duty(t[t >= tail_start], ckv, vdd / 2),
+        "duty_in_pct": 100 * measure.duty(t[tail], ckv, vdd / 2),
         "vctl_v": time_mean(t, w["vctl"], tail_start, STOP),
         "dcc_mw": -1e3 * vdd * time_mean(t, w["i_dcc"], tail_start, STOP),
         "postdiv_div1_mw": -1e3 * vdd * time_mean(t, w["i_pd"], tail_start, STOP),
@@ -122,12 +131,15 @@ def uncorrected(duty_in):
     spice.run("dcc_hold", deck(duty_in, HOLD_STOP, "dcc_hold.dat", hold=True))  # T/200
     t, w = spice.waves(spice.folder() / "dcc_hold.dat", NAMES)
     vdd = spice.vdd()
-    starts, duties = cycle_duty(t, w["clk_out"], vdd / 2)
-    sel = starts >= 10e-9
-    # vctl carries the skew stage's 1 GHz kick-back: judge its 5 ns means against the preset
-    means = [time_mean(t, w["vctl"], a, a + 5e-9) for a in np.arange(0, HOLD_STOP - 1e-12, 5e-9)]
+    sel = t >= 10e-9
+    try:
+        raw = measure.duty_per_reference(t[sel], w["clk_out"][sel], w["ckv"][sel], vdd / 2)
+    except ValueError as err:
+        raise spice.SimError(f"clk_out with the corrector held, 10-30 ns: {err}") from None
+    # vctl carries the skew stage's 1 GHz kick-back: judge its 5 ns means, from the ramp's end, against the preset
+    means = [time_mean(t, w["vctl"], a, a + 5e-9) for a in np.arange(5e-9, HOLD_STOP - 1e-12, 5e-9)]
     drift = np.max(np.abs(np.array(means) - PRESET * vdd))
-    return {"duty_raw_pct": 100 * float(np.mean(duties[sel])), "raw_vctl_drift_mv": 1e3 * float(drift)}
+    return {"duty_raw_pct": 100 * raw, "raw_vctl_drift_mv": 1e3 * float(drift)}
 
 
 def main():

@@ -1,5 +1,5 @@
-"""Corrector at post-divider ratios 2, 4, 8: the dcc bench's chain started at each ratio from the integrator
-preset, then switched to /1; vctl drift, duty at the post-divider's input, ratio, and clk_out duty 300 ns after."""
+"""Corrector at post-divider ratios 2, 4, 8: the dcc bench's chain started at each ratio from its supply ramp,
+then switched to /1; vctl drift, duty at the post-divider's input, ratio, and clk_out duty 300 ns after."""
 
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -53,7 +53,7 @@ def deck(ratio, duty_in, t_switch, stop, out_file):
     s1, s0 = RATIOS[ratio]
     return "\n".join([
         spice.preamble(),
-        "vdd vdd 0 {vdd}",
+        dcc.supply("vdd", "vdd"),
         dcc.stimulus(duty_in),
         select_source("s1", s1, t_switch),
         select_source("s0", s0, t_switch),
@@ -61,7 +61,6 @@ def deck(ratio, duty_in, t_switch, stop, out_file):
         "xpd dcc_out s0 s1 pd_out vdd 0 postdiv",
         "xob pd_out clk_out vdd 0 outbuf",
         "cpad clk_out 0 200f  $ pad and next-stage load stand-in",
-        f".ic v(xdcc.vctl)={{{dcc.PRESET}*vdd}} v(xdcc.filt)={{{dcc.PRESET}*vdd}}",
         f".tran 5p {stop:.6g} 0 20p",  # T/50, as the dcc bench's loop run
         ".control",
         "set wr_singlescale",
