@@ -49,8 +49,9 @@ xc_filt_hi vdd filt sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * Power-up preset: filt, vref, vint and vctl each have half their MIM to vdd, so a supply ramp leaves them near vdd/2
 * (the bench's start; an .ic there stopped one ss_cold mismatch run at 90 ps, "Timestep too small" in the OTA).
 
-* vdd/2 reference: two equal high-po resistors, area sized for 0.12 % match (~0.7 mV 1 sigma)
-xr_top vdd vref vss sky130_fd_pr__res_high_po w=1.41 l=225  $ ~52 kohm, 17 uA through the divider
+* vdd/2 reference: two high-po resistors, area sized for 0.12 % match (~0.7 mV 1 sigma)
+xr_top vdd vref vss sky130_fd_pr__res_high_po w=1.41 l=228.6  $ ~53 kohm: vref = 0.496 vdd, which centres the weak out path's
+* shift at /1 (+0.2/1.2 of the chain's distortion: +0.5 % tt, +1.2 % ss_cold, +0.1-0.4 % ff_hot) over the corners
 xr_bot vref vss vss sky130_fd_pr__res_high_po w=1.41 l=225
 xc_ref_lo vref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ ~0.1 pF each side: vref stays vdd/2 through supply steps and the power-up ramp
 xc_ref_hi vdd vref sky130_fd_pr__cap_mim_m3_1 w=7 l=7

@@ -1,5 +1,7 @@
 """Duty-cycle corrector bench: 1000 MHz at the row's input duty through dcc -> postdiv (/1) -> outbuf -> 200 fF,
-sense = clk_out, run 300 ns from a supply ramp (the corrector's power-up preset); a second run holds it there."""
+sense = clk_out, run 300 ns from a supply ramp (the corrector's power-up preset); the uncorrected row's run holds it there."""
+
+import os
 
 import numpy as np
 
@@ -13,10 +15,15 @@ FINAL_WINDOW = 50e-9      # duty_pct is the mean over the last 50 ns
 SETTLE_BAND = 0.005       # settled once the 10-cycle mean duty stays within 0.5 % of the final duty
 PRESET = 0.5              # the corrector's split MIMs start vctl and filt at vdd/2 on the supply ramp
 RAMP = 2e-9               # supply ramp from 0: a clean start (an .ic on vctl and filt stopped one mismatch run)
+RAW_DUTIES = (0.4, 0.6)   # the uncorrected row has no input duty of its own: its run takes both
 
 
 def input_duty():
-    value = float(spice.env("SIGNOFF_DUTY_IN"))
+    """The row's input duty, or None in the run of the uncorrected row (which sets none)."""
+    value = os.environ.get("SIGNOFF_DUTY_IN")
+    if not value:
+        return None
+    value = float(value)
     if not 0.3 <= value <= 0.7:
         raise spice.SimError(f"SIGNOFF_DUTY_IN = {value} is outside 0.3-0.7")
     return value
@@ -57,7 +64,7 @@ def deck(duty_in, stop, out_file, hold=False, max_step=5e-12):
         lines.append(supply("vhold", "sense_hold", 0.5) + "  $ corrector input balanced: vctl stays at its preset")
     lines.append(chain("sense_hold" if hold else "clk_out"))
     lines += [
-        f".tran 5p {stop} 0 {max_step}",
+        f".tran 5p {stop} 0 {max_step} uic",  # uic: at t = 0 every supply is 0 V, so all nodes at 0 V is the state
         ".control",
         "set wr_singlescale",
         "run",
@@ -128,8 +135,9 @@ def corrected(duty_in):
 
 def uncorrected(duty_in):
     """Same chain with the corrector's input held at vdd/2, so vctl stays at its preset: duty over 10-30 ns."""
-    spice.run("dcc_hold", deck(duty_in, HOLD_STOP, "dcc_hold.dat", hold=True))  # T/200
-    t, w = spice.waves(spice.folder() / "dcc_hold.dat", NAMES)
+    name = f"dcc_hold_in{round(100 * duty_in)}"
+    spice.run(name, deck(duty_in, HOLD_STOP, f"{name}.dat", hold=True))  # T/200
+    t, w = spice.waves(spice.folder() / f"{name}.dat", NAMES)
     vdd = spice.vdd()
     sel = t >= 10e-9
     try:
@@ -143,9 +151,16 @@ def uncorrected(duty_in):
 
 
 def main():
+    spice.env("SIGNOFF_DIR")
     duty_in = input_duty()
-    for name, value in {**corrected(duty_in), **uncorrected(duty_in)}.items():
-        spice.figure(name, value)
+    if duty_in is not None:   # the duty_cycle row: one input duty, with mismatch
+        for name, value in corrected(duty_in).items():
+            spice.figure(name, value)
+        return
+    for duty in RAW_DUTIES:   # the uncorrected row: both input duties, nominal devices
+        for name, value in uncorrected(duty).items():
+            spice.figure(name, value)
+            spice.figure(f"{name}_in{round(100 * duty)}", value)
 
 
 if __name__ == "__main__":

@@ -29,6 +29,17 @@ LATCH_DELAY = 10e-9      # the post-divider takes its select within 8 input peri
 TOLERANCE = 0.1          # a clk_out period counts as right within 0.1 input period of ratio * T
 
 
+def ratios():
+    """Ratios to run: all of them, or those in SIGNOFF_DIV_RATIOS (a long run takes one ratio at a time)."""
+    value = os.environ.get("SIGNOFF_DIV_RATIOS")
+    if not value:
+        return list(RATIOS)
+    chosen = [int(x) for x in value.split(",")]
+    if not chosen or any(r not in RATIOS for r in chosen):
+        raise spice.SimError(f"SIGNOFF_DIV_RATIOS = {value}: ratios are 2, 4, 8")
+    return chosen
+
+
 def div_run():
     value = os.environ.get("SIGNOFF_DIV_RUN_US")
     length = float(value) * 1e-6 if value else DIV_RUN
@@ -61,7 +72,7 @@ def deck(ratio, duty_in, t_switch, stop, out_file):
         "xpd dcc_out s0 s1 pd_out vdd 0 postdiv",
         "xob pd_out clk_out vdd 0 outbuf",
         "cpad clk_out 0 200f  $ pad and next-stage load stand-in",
-        f".tran 5p {stop:.6g} 0 20p",  # T/50, as the dcc bench's loop run
+        f".tran 5p {stop:.6g} 0 20p uic",  # T/50, as the dcc bench's loop run; uic: all supplies start at 0 V
         ".control",
         "set wr_singlescale",
         "run",
@@ -130,7 +141,7 @@ def one_case(ratio, duty_in):
 
 
 def main():
-    cases = [(ratio, duty_in) for ratio in RATIOS for duty_in in DUTIES]
+    cases = [(ratio, duty_in) for ratio in ratios() for duty_in in DUTIES]
     with ThreadPoolExecutor(2) as pool:  # two transients at once: a third of the wall time of one after another
         results = list(pool.map(lambda case: one_case(*case), cases))
     for tag, figures in results:
