@@ -1,4 +1,5 @@
-"""Known-answer tests of the measurements the corrector's ratio bench uses: worst of a set, duty at a divided clock."""
+"""Known-answer tests of the corrector benches' measurements (worst of a set, duty at a divided clock, duty checked
+against ckv period by period) and of their settings from the environment."""
 
 import numpy as np
 import pytest
@@ -83,3 +84,25 @@ def test_duty_per_reference_garbled_input_fails():
         measure.duty_per_reference(t, bad, ref, 0.5)
     with pytest.raises(ValueError):
         measure.duty_per_reference(t[:300], ref[:300], ref[:300], 0.5)  # under three reference edges
+
+
+def test_bench_settings_from_the_environment(monkeypatch):
+    from sulvo import spice
+    from sulvo.benches import dcc, dcc_ratios
+    monkeypatch.delenv("SIGNOFF_DUTY_IN", raising=False)
+    assert dcc.input_duty() is None                          # the uncorrected row's run
+    monkeypatch.setenv("SIGNOFF_DUTY_IN", "0.4")
+    assert dcc.input_duty() == 0.4
+    monkeypatch.setenv("SIGNOFF_DUTY_IN", "0.9")
+    with pytest.raises(spice.SimError):
+        dcc.input_duty()
+    monkeypatch.delenv("SIGNOFF_DIV_RATIOS", raising=False)
+    assert dcc_ratios.ratios() == [2, 4, 8]
+    monkeypatch.setenv("SIGNOFF_DIV_RATIOS", "8,2")
+    assert dcc_ratios.ratios() == [8, 2]
+    monkeypatch.setenv("SIGNOFF_DIV_RATIOS", "3")
+    with pytest.raises(spice.SimError):
+        dcc_ratios.ratios()
+    monkeypatch.setenv("SIGNOFF_DIV_RATIOS", "two")
+    with pytest.raises(ValueError):
+        dcc_ratios.ratios()

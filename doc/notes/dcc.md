@@ -1,6 +1,17 @@
 # Duty-cycle corrector, post-divider, output buffer
 
 ```
+ckv ─► skewed inverter ─ n1 ─► inv ─► inv ─► inv ─► out ─┬──────► postdiv ─► outbuf ─► clk_out (200 fF)
+           ▲ vctl                                        │          ▲ s1 s0               │
+           │                                            TG ◄─ on at /2 /4 /8              │ sense
+           │   Rz 2k                                     │   (NOR s0 s1, inverter)        │
+           ├──/\/\──┬── C_int 1.8 pF (half to vdd)      ├─/\/\─ 20 k ─┐                  │
+           │        ┴                                    └─/\/\─ 100 k ┤ (always in)      │
+           │                                                           │         20 k     │
+           │                                  filt 0.3 pF (half to vdd) ◄┴─/\/\─────────────┘
+        5T OTA (lvt pair 8/3, lvt pfet load 4/4) ◄── filt
+           ▲ vref = 0.496 vdd (53 k / 52 k high-po, 1.41 um wide)
+```
 ckv ─► skewed inverter ─ n1 ─► inv ─► out ─┬──────► postdiv ─► outbuf ─► clk_out (200 fF)
            ▲ vctl                          │          ▲ s1 s0               │
            │                              TG ◄─ on at /2 /4 /8              │ sense
@@ -11,17 +22,32 @@ ckv ─► skewed inverter ─ n1 ─► inv ─► out ─┬──────
         5T OTA (lvt pair 8/3, lvt pfet load 4/4) ◄── filt
            ▲ vref = vdd/2 (2 × 52 k high-po, 1.41 × 225 um)
 ```
+ckv ─► skewed inverter ─ n1 ─► inv ─► inv ─► inv ─► out ─┬──────► postdiv ─► outbuf ─► clk_out (200 fF)
+           ▲ vctl                                        │          ▲ s1 s0               │
+           │                                            TG ◄─ on at /2 /4 /8              │ sense
+           │   Rz 2k                                     │   (NOR s0 s1, inverter)        │
+           ├──/\/\──┬── C_int 1.8 pF (half to vdd)      ├─/\/\─ 20 k ─┐                  │
+           │        ┴                                    └─/\/\─ 100 k ┤ (always in)      │
+           │                                                           │         20 k     │
+           │                                  filt 0.3 pF (half to vdd) ◄┴─/\/\─────────────┘
+        5T OTA (lvt pair 8/3, lvt pfet load 4/4) ◄── filt
+           ▲ vref = 0.496 vdd (53 k / 52 k high-po, 1.41 um wide)
+```
 
-- **dcc** (22 MOSFETs; ports `in sense s0 s1 out`). The skewed inverter is a weak base inverter plus a
-  pull-up branch weighted by an lvt pfet (gate vctl) and a pull-down branch weighted by an nfet (gate vctl),
-  into a 20 fF MIM. From n1 to clk_out there are five inversions, so higher vctl raises the duty at clk_out.
-  The OTA integrates vref − filt onto C_int. Rz adds a zero at about 45 MHz, which keeps the loop stable at
-  ss_cold, where the skew gain is 3–8 times that at tt. Offset budget, 1σ from the kit's mismatch
-  coefficients: input pair 1.6 mV, load 0.5 mV, divider 0.7 mV, in all about 1.8 mV (5.4 mV 3σ, 0.3 % duty).
-  At /2, /4, /8 the toggle flops make clk_out 50 % whatever the corrector does, which would leave the loop
-  open. There a TG at `out` (gates from a NOR of s0 s1 and an inverter) adds a second 20 k from `out` into
-  filt, so filt averages clk_out (fixed) and `out` and the loop stays closed through `out` at half gain. The
-  clk_out resistor has no switch in it, so the /1 loop is as before (see the symptom list for why).
+- **dcc** (26 MOSFETs, 9 MIMs, 7 poly resistors; ports `in sense s0 s1 out`). The skewed inverter is a weak base
+  inverter plus a pull-up branch weighted by an lvt pfet (gate vctl) and a pull-down branch weighted by an nfet
+  (gate vctl), into a 20 fF MIM. Three inverters restore n1 to `out`; from n1 to clk_out there are seven
+  inversions, so higher vctl raises the duty at clk_out. The OTA integrates vref − filt onto C_int. Rz adds a
+  zero at about 45 MHz, which keeps the loop stable at ss_cold, where the skew gain is 3–8 times that at tt.
+  Offset budget, 1σ from the kit's mismatch coefficients: input pair 1.6 mV, load 0.5 mV, divider 0.7 mV, in all
+  about 1.8 mV (5.4 mV 3σ, 0.3 % duty). At /2, /4, /8 the toggle flops make clk_out 50 % whatever the corrector
+  does, which would leave the loop open. There a TG at `out` (gates from a NOR of s0 s1 and an inverter) adds a
+  20 k from `out` into filt, so filt averages clk_out (fixed) and `out` and the loop stays closed through `out`.
+  A 100 k from `out` to filt is in at every ratio (weight 0.2 against clk_out's 20 k), so that a clk_out at half
+  rate cannot hold the loop (see the false lock below); at /1 it shifts clk_out's duty by 0.2/1.2 of the
+  post-divider and buffer's duty distortion, and vref at 0.496 vdd centres that shift over the corners. Every
+  MIM on filt, vref, vint and vctl has half its area to vdd, so the supply ramp leaves those nodes near vdd/2:
+  the power-up preset.
 - **postdiv** (79). Three TSPC toggle flops in ripple (x, q2, q4, q8) and a two-level TG mux tree. The select
   bits enter through clocked inverters. These are latches, open only while x, q2, q4 and q8 are all low: the
   count state 000 with in high, once every 8 input periods. A change can therefore cut no pulse, and the next
@@ -39,39 +65,79 @@ ckv ─► skewed inverter ─ n1 ─► inv ─► out ─┬──────
 | ff_hot 40 % | 23.9 | 29.2 | 38.3 | 44.5 | 48.9 | 52.3 | 55.1 |
 | ff_hot 60 % | 46.7 | 51.2 | 58.8 | 64.9 | 69.4 | 73.1 | 76.3 |
 
-These are runs of 14 ns from plain ngspice decks, made before the ripple MIM on vctl was added; the
-devices are the same. The loop settles at vctl 0.65–1.24 V. Past the ends, the output sticks on the side
-that the loop drives back, so the loop still recovers. At 500 MHz the same ±100 ps of range is only ±5 %
-of duty; the bench runs at 1000 MHz only.
+These are runs of 14 ns from plain ngspice decks with one restoring inverter, made before the ripple MIM on
+vctl was added. The loop settles at vctl 0.65–1.24 V. At 500 MHz the same ±100 ps of range is only ±5 % of
+duty; the bench runs at 1000 MHz only. "Stuck" hid the failure below: between the toggling and the stuck
+ranges there is a band where clk_out still toggles, but not once per ckv period.
+
+## False lock at ss_cold and the restoring chain
+
+Open loop at ss_cold, mismatch sample 1 (seed 1), vctl forced, 12 ns plain decks with the sign-off `.spiceinit`
+(schematic): swing of `out`, clk_out rises per 8 ckv rises, clk_out duty. One inverter from n1 (before) against
+three (now):
+
+| input, vctl | one inverter: out | clk_out | three inverters: out | clk_out |
+|---|---|---|---|---|
+| 40 %, 0.75 V | 0–0.75 V runt | 0 of 8 | 0–1.66 V | 0 of 8 |
+| 40 %, 0.80 V | 0–1.12 V runt | 0 of 8 | full | 4 of 8, 3.1 % |
+| 40 %, 0.82–0.84 V | | | full | 8 of 8, 28.5–33.5 % |
+| 40 %, 0.90 V | full | 8 of 8, 50.0 % | full | 8 of 8, 48.2 % |
+| 60 %, 0.90 V | full | 0 of 8 (stuck high) | full | 8 of 8, 86.0 % |
+| 60 %, 1.00 V | 0.81–1.75 V runt | 0 of 8 | full | 0 of 8 (stuck high) |
+| 60 %, 1.10 V and up | 1.4–1.75 V runt | 0 of 8 | still at 1.71 V | 0 of 8 |
+
+With three inverters `out` is full swing or still over 0–1.71 V: no runts. That alone did not end the false
+lock: the closed loop from the supply ramp (vctl 0.854 V at 2 ns) still sat at vctl 0.75–0.83 V with clk_out
+at half rate and 52.2 % duty. The post-divider and buffer pass `out` pulses narrower than about 30 % (300 ps
+at ss_cold) every other time, stretched to about 1 ns, and the average of clk_out reads about 50 %. With a
+stronger pull-down base (l = 0.15, same sample, open loop) clk_out rose 4 times per 8 ckv periods both at
+`out` 20 % (clk_out 4.3 %) and at `out` 25 % (clk_out 52.4 %). The 100 k from `out` is the way out: in that state filt sees
+(52.3 + 0.2 × 25) / 1.2 ≈ 47.8 %, so the OTA raises vctl until every pulse passes; the state needs clk_out
+more than 0.2 × (50 − out) above 50 % to hold, which is about 5 % against the 2.3 % seen. Sample 1 at 40 %
+input, started at 0.855 V, now settles at 51.0 % (dcc bench below).
+
+Sizing the floors instead was tried (open loop, ss_cold sample 1 or ff_hot seed 1): a pull-down base of
+0.84/0.15 and pull-up base of 2 µm keep `out` toggling at every vctl (clk_out 38.8–56.5 % at 40 % input), but
+60 % input then reaches 59.5 % at best; a pull-up base of 1.4 µm leaves ff_hot 40 % input at 50 % only at
+vctl 1.7–1.89 V. A lvt pull-down weight moved the band without widening it. Starting at 0.53 vdd, the stage's
+balance at ss_cold, kept the nine ss_cold mismatch runs made out of the band but left the 60 % loop at 205 ns settling, and
+clk_out stuck high at that preset for the uncorrected figure; the safe band between the two input duties' traps
+is only 40–90 mV wide at ss_cold, so no start alone keeps every sample clear.
 
 ## Bench figures (schematic)
 
-`dcc`: 300 ns from the preset (vctl = filt = vdd/2). `duty_raw_pct` comes from a second run of 30 ns, in which
-the corrector's sense input is held at vdd/2 so that vctl stays at its preset (its 5 ns means drift by 1.6 mV
-or less without mismatch). The duty is averaged over 10–30 ns.
+`dcc`: 300 ns from a 2 ns supply ramp (`uic`; the split MIMs put vctl at 0.854 V at ss_cold 2 ns in). The duty
+is the mean over the last 50 ns and fails unless clk_out rises once in every ckv period there. The uncorrected
+row's run (no input duty of its own) holds the corrector's sense input at vdd/2 for 30 ns at 40 % and at 60 %
+input, nominal devices, and averages 10–30 ns; the 100 k from `out` still reaches filt there, so vctl moves by
+the `raw_vctl_drift_mv` shown (5 ns means from 5 ns on, against vdd/2).
 
-| corner | input | duty_pct (no mismatch) | duty_raw_pct | settle_ns | vctl (V) | dcc mW |
-|---|---|---|---|---|---|---|
-| tt | 40 % | 50.19 | 41.57 | 111 | 1.037 | 0.20 |
-| tt | 60 % | 50.31 | 62.83 | 89 | 0.741 | 0.19 |
-| ss_cold | 40 % | 50.27 | 37.95 | 81 | 0.901 | 0.16 |
-| ss_cold | 60 % | 50.37 | 77.60 | 106 | 0.691 | 0.16 |
-| ff_hot | 40 % | 49.80 | 42.55 | 191 | 1.224 | 0.23 |
-| ff_hot | 60 % | 50.30 | 62.80 | 134 | 0.656 | 0.23 |
+`signoff sim signoff/sulvo.toml dcc --corner C --samples 10 -j 2` (schematic, sign-off `.spiceinit`), 10
+mismatch samples at each input duty:
 
-These are with the ratio select in (ports `in sense s0 s1 out`, s1 s0 = 00); before it, duty_pct was
-50.18 / 50.30, 50.29 / 50.38 and 49.75 / 50.34 % and settle_ns 114 / 91, 82 / 110 and 191 / 137 at the three
-corners. One run of the bench at tt takes 54 s with both input duties at once (`-j 2`).
+| corner | input | duty_pct (10 samples) | settle_ns | vctl (V) | duty_raw_pct (nominal) | raw vctl drift | dcc mW | bench time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 40 % | 50.03–50.25 (σ 0.08) | 141–176 | 1.040–1.098 | 40.24 | 23 mV | 0.24 | 405 s |
+| tt | 60 % | 50.23–50.51 (σ 0.08) | 81–104 | 0.710–0.758 | 61.05 | 34 mV | 0.24 | |
+| ss_cold | 40 % | 50.81–51.12 (σ 0.09) | 102–116 | 0.895–0.925 | 36.12 | 12 mV | 0.20 | 393 s |
+| ss_cold | 60 % | 50.95–51.19 (σ 0.08) | 145–186 | 0.647–0.718 | 72.87 | 26 mV | 0.20 | |
+| ff_hot | 40 % | 49.19–49.59 (σ 0.13) | 204–224 | 1.211–1.301 | 41.59 | 32 mV | 0.29 | 553 s |
+| ff_hot | 60 % | 50.15–50.53 (σ 0.14) | 126–167 | 0.588–0.666 | 61.49 | 50 mV | 0.29 | |
 
-With the select, mismatch at tt (10 samples at each input duty, seeds 1–10): duty_pct 50.09–50.43 % at 40 %
-input and 50.20–50.52 % at 60 % (σ 0.12 %), settle_ns 81–120; ss_cold and ff_hot not rerun with mismatch.
-Before the select, at tt: duty_pct 49.99–50.38 % at 40 % input and 50.11–50.51 % at 60 %, with σ 0.12 %
-(≈ 2.1 mV at the OTA input, 6.4 mV 3σ), settle_ns 77–127, hold-run vctl drift 3.1 mV or less; at ss_cold
-(10 samples) 50.08–50.50 % and 50.19–50.59 % (σ 0.13 %), settle_ns 79–133; at ff_hot (3 samples, seeds 1–3)
-49.77–49.79 % and 50.35–50.36 %, settle_ns up to 196.
+All 60 mismatch runs give a duty, 49.19–51.19 %; samples 1 and 9 at ss_cold, which gave none before, read
+51.04 / 51.16 % and 50.89 / 50.98 % (40 / 60 %). Bench time is the wall time of the whole `signoff sim` (21
+runs, two at once, on the shared machine); one loop run takes 29–61 s, and a hold run 7–9 s. The mismatch runs no
+longer make a hold run. Before this change (one restoring inverter, `.ic` start, no 100 k path) the same
+runs at tt gave 50.09–50.43 % and 50.20–50.52 %; the 100 k path and vref at 0.496 vdd moved ss_cold up by about
+0.6 % and ff_hot 40 % down by about 0.5 %. ff_hot 40 % settles slowest (204–224 ns of the 250 ns before the
+final window): vctl has the farthest to go there, and the skew gain is lowest. postdiv mW /1: 0.25 tt, 0.22
+ss_cold, 0.30 ff_hot; outbuf 1.09, 0.97, 1.27 mW (same runs).
 
 settle_ns is the last time that the 10-period mean duty lies more than 0.5 % from its final value. The
-duty measured at the driver output is 38.4–40.0 % and 58.5–60.0 %.
+duty measured at the driver output is 38.5–40.0 % and 58.6–60.0 %.
+
+Earlier figures (one restoring inverter, `.ic` preset, with the ratio select): no mismatch duty_pct 50.19 /
+50.31 (tt), 50.27 / 50.37 (ss_cold), 49.80 / 50.30 % (ff_hot); at tt with mismatch 50.09–50.52 %.
 
 `postdiv` (s1 s0 stepped 00, 01, 10, 11, 00 in 190 ns; 15 ns allowed after each change; a period counts as
 right within 0.1 input period):
@@ -185,3 +251,23 @@ ff_hot, /8, 40 % input, with 4 µs at the ratio (one run): vctl's 400 ns means r
   that /N needs (the two not separated) / 20 kohm kept; vctl's reference for the excursion taken at 600 ns.
 - vctl excursion of 11 mV at /8 at tt / 5 ns means of vctl read the 125 MHz ripple that clk_out puts on filt
   at /8 / 8 ns means, a whole number of periods at every ratio; dcc_out duty on 8-period means likewise.
+- ss_cold mismatch sample 1, 40 % input: no duty (fewer than 40 clk_out periods in the last 50 ns); vctl 0.79–0.83 V,
+  `out` runts of 1.1–1.57 V, clk_out at half rate near 50 % / one restoring inverter passed n1's cut-short
+  swings as runts, the post-divider took every other one, and the averaging sense read the half-rate clk_out as
+  lock / three restoring inverters (full swing or still), a 100 kohm from `out` to filt at every ratio that
+  makes the half-rate state unstable, vref at 0.496 vdd for its shift; the duty figure now fails unless clk_out
+  rises once in every ckv period (`measure.duty_per_reference`).
+- With three inverters alone, the same sample still sat at half rate (0.75–0.83 V, 52.2 %) / the post-divider and
+  buffer drop `out` pulses under about 30 % at ss_cold every other time, whole and full swing or not / the
+  100 kohm path above; floors on the weak edges cost the range at 60 % input (ss_cold) or 40 % (ff_hot).
+- ss_cold mismatch sample 9: "Timestep too small" at 90 ps on the body node of the OTA's filt-side input device
+  / the `.ic` start: vctl and filt held at vdd/2 for the operating point and let go at t = 0 (not analysed
+  further) / decks start from
+  0 V supplies ramped over 2 ns with `uic` (all nodes at 0 V is that state); half of each MIM on filt, vref,
+  vint and vctl goes to vdd, so the ramp leaves them near vdd/2.
+- With the ramp and an operating point at 0 V supplies, one run stopped on "Error: 2.3e+166 out of range for ^"
+  in the xhigh_po body expression of the out-path resistor, during gmin stepping / every device off, so nodes
+  float at the operating point / `uic`: no operating point is solved.
+- `duty_cycle_uncorrected` gave no value in `signoff sim` at ss_cold ("SIGNOFF_DUTY_IN is not set") / the row has no input
+  duty of its own / its run holds the corrector at both 40 % and 60 % input with nominal devices; the mismatch
+  runs of `duty_cycle` no longer make the hold run.
