@@ -41,7 +41,7 @@ xtg_own_p own div1 out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xr_own own filt vss sky130_fd_pr__res_xhigh_po w=0.69 l=6.4  $ ~20 kohm: equal weight; 10 kohm settled no faster and moved dcc_out 1 % further from 50 %
 * out also feeds filt through 100 kohm at every ratio (weight 0.2): with clk_out at half rate near 50 % (the post-
 * divider drops out pulses narrower than ~30 % at ss_cold, every other one), filt still reads out's low duty and the
-* loop leaves that state; cost at /1: 0.2/1.2 of the chain's duty distortion (+1.1 % at ss_cold, less elsewhere)
+* loop leaves that state; cost at /1: 0.2/1.2 of the chain's duty distortion (+1.2 % at ss_cold, less elsewhere)
 xr_out_weak out filt vss sky130_fd_pr__res_xhigh_po w=0.69 l=32  $ ~100 kohm, no switch: on at /1 too
 xc_filt_lo filt vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ ~0.15 pF each side, 0.3 pF in all: the halves to vdd and vss start filt at vdd/2
 xc_filt_hi vdd filt sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
@@ -53,7 +53,7 @@ xc_filt_hi vdd filt sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xr_top vdd vref vss sky130_fd_pr__res_high_po w=1.41 l=228.6  $ ~53 kohm: vref = 0.496 vdd, which centres the weak out path's
 * shift at /1 (+0.2/1.2 of the chain's distortion: +0.5 % tt, +1.2 % ss_cold, +0.1-0.4 % ff_hot) over the corners
 xr_bot vref vss vss sky130_fd_pr__res_high_po w=1.41 l=225
-xc_ref_lo vref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ ~0.1 pF each side: vref stays vdd/2 through supply steps and the power-up ramp
+xc_ref_lo vref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ ~0.1 pF each side: vref follows vdd through supply steps and the power-up ramp
 xc_ref_hi vdd vref sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * tail bias: ~6 uA from a poly-R into a diode

@@ -1,35 +1,14 @@
 # Duty-cycle corrector, post-divider, output buffer
 
 ```
-ckv ─► skewed inverter ─ n1 ─► inv ─► inv ─► inv ─► out ─┬──────► postdiv ─► outbuf ─► clk_out (200 fF)
-           ▲ vctl                                        │          ▲ s1 s0               │
-           │                                            TG ◄─ on at /2 /4 /8              │ sense
-           │   Rz 2k                                     │   (NOR s0 s1, inverter)        │
-           ├──/\/\──┬── C_int 1.8 pF (half to vdd)      ├─/\/\─ 20 k ─┐                  │
-           │        ┴                                    └─/\/\─ 100 k ┤ (always in)      │
-           │                                                           │         20 k     │
-           │                                  filt 0.3 pF (half to vdd) ◄┴─/\/\─────────────┘
-        5T OTA (lvt pair 8/3, lvt pfet load 4/4) ◄── filt
-           ▲ vref = 0.496 vdd (53 k / 52 k high-po, 1.41 um wide)
-```
-ckv ─► skewed inverter ─ n1 ─► inv ─► out ─┬──────► postdiv ─► outbuf ─► clk_out (200 fF)
-           ▲ vctl                          │          ▲ s1 s0               │
-           │                              TG ◄─ on at /2 /4 /8              │ sense
-           │   Rz 2k                       │   (NOR s0 s1, inverter)        │
-           ├──/\/\──┬── C_int 1.8 pF       └─/\/\─ 20 k ─┐                  │
-           │        ┴                                    │         20 k     │
-           │                                filt 0.3 pF ◄┴─/\/\─────────────┘
-        5T OTA (lvt pair 8/3, lvt pfet load 4/4) ◄── filt
-           ▲ vref = vdd/2 (2 × 52 k high-po, 1.41 × 225 um)
-```
-ckv ─► skewed inverter ─ n1 ─► inv ─► inv ─► inv ─► out ─┬──────► postdiv ─► outbuf ─► clk_out (200 fF)
-           ▲ vctl                                        │          ▲ s1 s0               │
-           │                                            TG ◄─ on at /2 /4 /8              │ sense
-           │   Rz 2k                                     │   (NOR s0 s1, inverter)        │
-           ├──/\/\──┬── C_int 1.8 pF (half to vdd)      ├─/\/\─ 20 k ─┐                  │
-           │        ┴                                    └─/\/\─ 100 k ┤ (always in)      │
-           │                                                           │         20 k     │
-           │                                  filt 0.3 pF (half to vdd) ◄┴─/\/\─────────────┘
+ckv ─► skewed inverter ─ n1 ─► inv ─► inv ─► inv ─► out ─┬──┬──────► postdiv ─► outbuf ─► clk_out (200 fF)
+           ▲ vctl                                        │  │          ▲ s1 s0               │
+           │                                             │ TG ◄─ on at /2 /4 /8              │ sense
+           │   Rz 2k                                     │  │   (NOR s0 s1, inverter)        │
+           ├──/\/\──┬── C_int 1.8 pF (half to vdd)       │  └─/\/\─ 20 k ─┐                  │
+           │        ┴                                    └─/\/\─ 100 k ───┤ (always in)      │
+           │                                                              │         20 k     │
+           │                                  filt 0.3 pF (half to vdd) ◄─┴─/\/\─────────────┘
         5T OTA (lvt pair 8/3, lvt pfet load 4/4) ◄── filt
            ▲ vref = 0.496 vdd (53 k / 52 k high-po, 1.41 um wide)
 ```
@@ -170,7 +149,7 @@ lasts) and ends at a rail as the open loop does. The price of the closed loop: v
 clk_out, is 50 %, 32–184 mV from its /1 value, so a return starts at 52–58 % and settles as a /1 start does.
 
 **Bench `dcc_ratios`** (chain of the `dcc` bench; s1 s0 from PWL through inverters; for each of /2, /4, /8
-and 40 %, 60 % input: 1.2 µs at the ratio from the preset, then /1 for 300 ns; 20 ps step). Figures, each
+and 40 %, 60 % input: 1.2 µs at the ratio from the supply ramp, then /1 for 300 ns; 20 ps step). Figures, each
 per case (suffix `_div2_in40` ...) and the worst over the six:
 
 | figure | definition |
@@ -186,31 +165,56 @@ per case (suffix `_div2_in40` ...) and the worst over the six:
 8 ns windows are a whole number of periods at every ratio: at /8, filt ripples at 125 MHz through the
 clk_out resistor, and 5 ns means of vctl read that ripple as up to 11 mV of drift.
 
+`signoff sim signoff/sulvo.toml dcc_ratios --corner C` (schematic, nominal devices, three-inverter chain, 100 k
+path, ramp start):
+
+| corner | vctl_excursion_mv | vctl_step_mv | dcc_out duty | clk_out at /N | ratio_errors / periods | duty_return_first | duty_return_pct | run time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.2 | 41–76 | 48.32–50.59 % | 50.11–50.27 % | 0 / 1570 | 51.9–53.3 % | 50.20–50.40 % | 615 s |
+| ss_cold | 0.001 | 21–61 | 48.49–50.02 % | 50.71–53.02 % | 0 / 1570 | 53.8–55.5 % | 51.00–51.10 % | 665 s |
+| ff_hot | 52 | 69–119 | 46.13–51.02 % | 50.02–50.15 % | 0 / 1570 | 50.9–52.4 % | 50.05–50.28 % | 562 s |
+
+Run time is wall time on the shared machine (load 7–8 on 8 cores), six cases two at once; ngspice CPU time,
+sampled every 5 s, was 928 s at tt and 971 s at ff_hot, about 160 s a case. Every `dcc_ratios` row is met at
+the three corners. Before this change (one inverter, `.ic` start, no 100 k path):
+
 | corner | vctl_excursion_mv | vctl_step_mv | dcc_out duty | clk_out at /N | ratio_errors / periods | duty_return_first | duty_return_pct | run time |
 |---|---|---|---|---|---|---|---|---|
 | tt | 4.7 | 37–106 | 49.13–51.39 % | 50.16–50.35 % | 0 / 1570 | 52.1–55.2 % | 50.20–50.31 % | 558 s |
 | ss_cold | 0.004 | 32–55 | 48.35–50.42 % | 50.76–52.89 % | 0 / 1570 | 53.7–57.6 % | 50.27–50.37 % | 467 s |
 | ff_hot | 53 | 58–184 | 46.94–51.99 % | 50.01–50.19 % | 0 / 1570 | 52.2–53.3 % | 50.14–50.28 % | 471 s |
 
-`ratio` is 2.0000–2.0001, 4.0000–4.0001 and 8.0000–8.0001 in every case. clk_out at /2 is 52.9 % at ss_cold:
+With the 100 k path `out` has weight 1.2 against clk_out's 1 at /N, so `out` sits nearer 50 % on average and
+the step back to /1 is smaller (tt 41–76 mV against 37–106); ff_hot /8 at 40 % input reaches 46.13 % at its
+lowest 8-period mean (46.94 before), 1.1 % inside the 45 % row. The divided-ratio sense path is not what
+narrowed ss_cold: its TG is off at /1, and the runts and the half-rate state above come with it off. The two
+failing samples appeared when it was added, which also changes every device's mismatch draw under the same
+seed (inferred, not tested by a rerun without the path).
+
+`ratio` is 2.0000, 4.0000–4.0001 and 8.0000–8.0002 in every case. clk_out at /2 is 52.9–53.0 % at ss_cold:
 2.9 % of 2 ns is a 58 ps difference between the /2 path's rise and fall delays (inferred, not measured
-apart); it lies past the point the corrector senses at /N, so it stays. At 60 % input
-vctl is settled to < 1.4 mV by 600 ns at every corner. The 40 % cases need vctl 1.12–1.43 V at /N, where the
-skew gain is lowest, and the loop runs at half gain there: at ff_hot it settles with τ ≈ 330 ns and is
-still moving at 1.2 µs (1.347 → 1.360 V from 880 ns to 1.12 µs at /8), so its 53 mV is settling, not drift (4 µs run below).
+apart); it lies past the point the corrector senses at /N, so it stays. The 40 % cases need vctl 1.12–1.42 V
+at /N, where the skew gain is lowest: at ff_hot they settle with τ ≈ 330 ns and are still moving at 1.2 µs,
+so the 30–52 mV there is settling, not drift (4 µs run below, before this change).
 
-tt per case (1.2 µs):
+Per case, this change (1.2 µs at the ratio): vctl at /N (V), excursion mV, step mV, dcc_out duty %, clk_out
+at /N %, return first / final %:
 
-| case | vctl at /N (V) | excursion mV | step mV | dcc_out duty % | clk_out at /N % | return first / final % |
-|---|---|---|---|---|---|---|
-| /2, 40 % | 1.143 | 1.3 | 106 | 50.51–51.23 | 50.26 | 55.19 / 50.20 |
-| /2, 60 % | 0.787 | 0.004 | 46 | 51.34–51.39 | 50.21 | 53.35 / 50.31 |
-| /4, 40 % | 1.136 | 1.8 | 99 | 50.13–50.93 | 50.35 | 54.72 / 50.20 |
-| /4, 60 % | 0.783 | 0.010 | 42 | 51.02–51.10 | 50.30 | 52.79 / 50.31 |
-| /8, 40 % | 1.124 | 4.7 | 88 | 49.13–50.48 | 50.21 | 54.04 / 50.20 |
-| /8, 60 % | 0.778 | 0.18 | 37 | 50.63–50.98 | 50.16 | 52.12 / 50.31 |
+| case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| /2, 40 % | 1.142, 2.1, 76, 49.51–50.30, 50.27, 53.08 / 50.21 | 0.928, 0.00, 21, 48.49, 52.90, 53.78 / 51.00 | 1.415, 29.8, 119, 47.56–49.71, 50.02, 51.87 / 50.18 |
+| /2, 60 % | 0.780, 0.00, 49, 50.58–50.59, 50.24, 53.25 / 50.40 | 0.736, 0.00, 49, 48.57, 53.02, 54.58 / 51.10 | 0.703, 0.29, 76, 50.49–50.73, 50.03, 52.41 / 50.28 |
+| /4, 40 % | 1.136, 2.5, 70, 49.26–50.10, 50.27, 52.63 / 50.20 | 0.933, 0.00, 26, 49.57, 51.48, 54.43 / 51.00 | 1.396, 31.3, 102, 47.14–49.45, 50.13, 51.55 / 50.13 |
+| /4, 60 % | 0.777, 0.00, 46, 50.39–50.42, 50.25, 52.77 / 50.40 | 0.747, 0.00, 59, 49.77, 51.52, 55.48 / 51.10 | 0.699, 0.39, 71, 50.32–50.61, 50.13, 52.00 / 50.27 |
+| /8, 40 % | 1.124, 5.2, 59, 48.32–49.71, 50.11, 51.89 / 50.20 | 0.934, 0.00, 27, 49.74, 50.74, 53.75 / 51.00 | 1.360, 51.7, 69, 46.13–48.83, 50.12, 50.89 / 50.05 |
+| /8, 60 % | 0.772, 0.06, 41, 50.02–50.18, 50.13, 52.00 / 50.40 | 0.749, 0.00, 61, 50.01–50.02, 50.71, 55.31 / 51.10 | 0.704, 0.95, 77, 50.50–51.02, 50.15, 51.80 / 50.27 |
 
-The same bench with 10 µs at the ratio (`SIGNOFF_DIV_RUN_US=10`, tt, 4329 s): vctl_excursion_mv 1.33 / 0.004
+**Long run, `make dcc-long CORNER=tt`** (mk/dcc.mk): `dcc_ratios` with 10 µs at each ratio
+(`SIGNOFF_DIV_RUN_US=10`), one ratio a `signoff sim` (`SIGNOFF_DIV_RATIOS`), into
+`build/sim/dcc_ratios-10us-divN-CORNER`, so that no run comes near the bench's 75-minute time-out (the whole
+10 µs run took 72 min at tt). Not run on this design; the figures below are from the design before this change.
+
+Before this change, the same bench with 10 µs at the ratio (`SIGNOFF_DIV_RUN_US=10`, tt, 4329 s): vctl_excursion_mv 1.33 / 0.004
 (/2), 1.82 / 0.010 (/4), 4.84 / 0.18 (/8) at 40 / 60 % input, against 1.32, 1.80, 4.71 at 1.2 µs; at /2, 40 %,
 the 1 µs means of vctl are 1.1429 V at 1 µs and 1.1430 V from 2 to 9 µs. dcc_out 49.13–51.39 %, ratio_errors
 0 of 16970 periods, duty_return_pct 50.20–50.31 %, vctl_step_mv 37–106: the figures of the 1.2 µs run to
