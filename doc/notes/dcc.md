@@ -104,7 +104,7 @@ mismatch samples at each input duty:
 | ff_hot | 60 % | 50.15–50.53 (σ 0.14) | 126–167 | 0.588–0.666 | 61.49 | 50 mV | 0.29 | |
 
 All 60 mismatch runs give a duty, 49.19–51.19 %; samples 1 and 9 at ss_cold, which gave none before, read
-51.04 / 51.16 % and 50.89 / 50.98 % (40 / 60 %). Bench time is the wall time of the whole `signoff sim` (21
+51.04 / 51.16 % and 50.89 / 51.01 % (40 / 60 %). Bench time is the wall time of the whole `signoff sim` (21
 runs, two at once, on the shared machine); one loop run takes 29–61 s, and a hold run 7–9 s. The mismatch runs no
 longer make a hold run. Before this change (one restoring inverter, `.ic` start, no 100 k path) the same
 runs at tt gave 50.09–50.43 % and 50.20–50.52 %; the 100 k path and vref at 0.496 vdd moved ss_cold up by about
