@@ -212,7 +212,15 @@ at /N %, return first / final %:
 **Long run, `make dcc-long CORNER=tt`** (mk/dcc.mk): `dcc_ratios` with 10 µs at each ratio
 (`SIGNOFF_DIV_RUN_US=10`), one ratio a `signoff sim` (`SIGNOFF_DIV_RATIOS`), into
 `build/sim/dcc_ratios-10us-divN-CORNER`, so that no run comes near the bench's 75-minute time-out (the whole
-10 µs run took 72 min at tt). Not run on this design; the figures below are from the design before this change.
+10 µs run took 72 min at tt). On this design, `make dcc-long CORNER=tt DCC_LONG_RATIOS=2` (1016 s on the
+shared machine): /2 at 40 / 60 % input, vctl_excursion_mv 2.39 / 0.001 (2.14 / 0.001 at 1.2 µs), vctl's 1 µs
+means 1.1417 V at 1–2 µs and 1.1418 V from 2 to 10 µs (40 %), dcc_out 49.51–50.31 / 50.58–50.59 %, clk_out
+50.26 / 50.24 %, ratio_errors 0 of 9698 periods, duty_return_pct 50.21 / 50.40 %, vctl_step_mv 76 / 49: the 1.2 µs
+figures to within 0.3 mV and 0.01 %. `DCC_LONG_RATIOS=4` (872 s):
+/4 at 40 / 60 %, excursion 2.53 / 0.003 mV (2.50 / 0.003 at 1.2 µs), dcc_out 49.26–50.10 / 50.39–50.42 %, clk_out
+50.28 / 50.25 %, ratio_errors 0 of 4848, duty_return_pct 50.20 / 50.40 %, vctl_step_mv 70 / 46. /8 was not run, nor
+the other corners. The figures below are
+from the design before this change.
 
 Before this change, the same bench with 10 µs at the ratio (`SIGNOFF_DIV_RUN_US=10`, tt, 4329 s): vctl_excursion_mv 1.33 / 0.004
 (/2), 1.82 / 0.010 (/4), 4.84 / 0.18 (/8) at 40 / 60 % input, against 1.32, 1.80, 4.71 at 1.2 µs; at /2, 40 %,
