@@ -140,9 +140,9 @@ trim (+8 MOSFETs), so the ends load like inner taps at every corner; a fixed loa
 the fine curve and bring its corner spread to the tap's.
 
 ## Results (bench `dtc_step`)
-Schematic, `signoff sim` of bench `dtc_step` (CI's one-pass sweep) at each corner, the present netlist; tt
-from its run's waves judged again after lat was read as full swings (that run stopped on a lat stall,
-see the problems below). In brackets the whole sweep with the netlist before.
+Schematic, `signoff sim` of bench `dtc_step` (CI's one-pass sweep) at each corner, the present netlist (tt
+rerun after lat was read as full swings: its first run stopped on a lat stall, see the problems below).
+In brackets the whole sweep with the netlist before.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -153,9 +153,9 @@ see the problems below). In brackets the whole sweep with the netlist before.
 | margin_ns | 2.30 (2.28) | 1.32 (1.30) | 2.80 (2.77) |
 | latch_width_ns | 0.78 (0.80) | 1.09 (1.14) | 0.57 (0.61) |
 | code_changes, steps_loaded | 80, 68 (84, 76) | 80, 63 (84, 75) | 80, 73 (84, 78) |
-| bench minutes, wall (CPU of the longer transient) | 8.0 (~7) | 12.9 (~10.5) | 10.1 (~8) |
+| bench minutes, wall (CPU of the longer transient) | 7.5 (~7) | 12.9 (~10.5) | 10.1 (~8) |
 
-Bench minutes are wall time with the machine's load at 10–22 from other work; the whole sweep before
+Bench minutes are wall time with the machine's load at 7 (tt) to 11–22 from other work; the whole sweep before
 took 12.9 min at tt with the load at 4. CI's sweep has 43 periods a transient against the whole sweep's
 54 and 21 % less time a point: about 0.6 of the whole sweep's cost, short of the 6-minute aim. What is
 left is edges: a (0,0) period still takes ~640 time points (the retime flop, the detectors on ckref's two
@@ -187,3 +187,4 @@ before the closing gave a rise 160 ps off both codes at tt.
 | fine bank as a unit subcircuit instanced with m = 2^b: delays 4 % short at (31,127) (4307 against 4483 ps, tt) and 21 ps short at (0,0) | ngspice here takes no `m` on a subcircuit instance (the expanded MIMs kept one unit), so the bank was 7 units | `units` parameter sets `m` and `mult` on the devices inside the cell: delays within 0.8 ps of the flat netlist |
 | dtc bench deck 19 % slower with the twelve latch holds as kit poly-R than as plain resistors (67.2 s against 54.3 s, 6 codes, tt, side by side) | a kit poly-R is two voltage-dependent resistors and an internal node, evaluated at every time point, though idle between code loads | static latch: a minimum feedback TG from q, clocked off during the write, in place of the poly-R; the entry inverter out, so the count stays 8 MOSFETs a bit: 21 % less time a point |
 | step bench: 2 latch openings in one period (fast run, period 8, tt) | lat's rise stalled at mid-rail for ~30 ps as all twelve pins fell while it opened: with the entry inverters gone the pins drive the TGs, whose channels turning on draw charge from lat | the opening's instant is no design figure (an edge takes the code held at the closing); lat is read as full swings between vdd/4 and 3vdd/4, and a runt on lat fails the period |
+| dtc_step 13 min alone at tt, 27–30 min a corner in CI beside the other benches | two transients a high time, the second placed from the first's delays and latch times: 54 periods a run, ~640–1190 time points each | CI runs one pass of 43 periods a run (80 changes, every row kept with its bound) on a netlist 21 % cheaper a point: 7.5 min at tt, 12.9 at ss_cold at loads of 7–11; the whole sweep is `make dtc-step-full` |
