@@ -62,7 +62,8 @@ xp_b db onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * Code latch bit, a static latch: TG open during lat writes x = code; xb = not code and q = code drive the
 * line, so x feeds one gate and every bit is taken at the same instant. While lat is low a feedback TG from q
 * holds x and regenerates a half-written one; it is off during the write, so nothing fights the entry TG.
-* The pin is driven by the logic's output cell, which writes x through the TG. wp/wn size the two drivers.
+* The pin is driven by the logic's output cell, which writes x through the TG. wp/wn size the two drivers:
+* 1.68/0.84, as a df bit's q and xb each drive up to 64 switch gates (~45 fF).
 .subckt dtc_code_bit d lat lat_b q xb vdd vss wp=1.68 wn=0.84
 xn_tg d lat x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_tg d lat_b x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
