@@ -161,7 +161,11 @@ took 12.9 min at tt with the load at 4. CI's sweep has 43 periods a transient ag
 left is edges: a (0,0) period still takes ~640 time points (the retime flop, the detectors on ckref's two
 edges, the latch pulse), a (31,127) period 940–1190.
 
-The whole sweep (`make dtc-step-full`) with the present netlist: WHOLE_SWEEP
+The whole sweep (`make dtc-step-full`) with the present netlist, run at ss_cold only (`make
+dtc-step-full-ss_cold`, 13.5 min wall at a load of ~7; tt and ff_hot not run this round): 0 extra,
+missing and runt edges; worst delay 1.19 ps; 5 aperture probes, 0 mixes (2 of 5 with the resistor-held
+latch: the feedback TG resolves a half-written bit at full strength); fall shift 2.80 ps; margin 1.32 ns;
+latch open 1.12 ns; 84 changes, 75 steps loaded. Every row met.
 
 The netlist before, latch on e4: no extra, missing or runt edge at tt or ss_cold either; margin_ns 1.34
 (tt) and −0.25 (ss_cold); ckfb's fall moved up to 451 ps at ss_cold when a code loaded; a change 15 ps
