@@ -155,14 +155,16 @@ In brackets the whole sweep with the netlist before.
 | code_changes, steps_loaded | 80, 68 (84, 76) | 80, 63 (84, 75) | 80, 73 (84, 78) |
 | bench minutes, wall (CPU of the longer transient) | 7.5 (~7) | 12.9 (~10.5) | 10.1 (~8) |
 
-Bench minutes are wall time with the machine's load at 7 (tt) to 11–22 from other work; the whole sweep before
-took 12.9 min at tt with the load at 4. CI's sweep has 43 periods a transient against the whole sweep's
-54 and 21 % less time a point: about 0.6 of the whole sweep's cost, short of the 6-minute aim. What is
+Bench minutes are wall time with the machine's load at 7 (tt) to 11–22 from other work, so they compare
+only at one load: at ss_cold, load 4–7, CI's sweep took 4.4 min (a rerun, same figures) and the whole
+sweep 6.8 min, both on the present netlist; the whole sweep before took 12.7 min at ss_cold and 12.9 at tt
+with the load at 4. CI's sweep has 43 periods a transient against the whole sweep's 54, and the netlist
+21 % less time a point. What is
 left is edges: a (0,0) period still takes ~640 time points (the retime flop, the detectors on ckref's two
 edges, the latch pulse), a (31,127) period 940–1190.
 
 The whole sweep (`make dtc-step-full`) with the present netlist, run at ss_cold only (`make
-dtc-step-full-ss_cold`, 13.5 min wall at a load of ~7; tt and ff_hot not run this round): 0 extra,
+dtc-step-full-ss_cold`, 6.8 min wall at a load of 4–7): 0 extra,
 missing and runt edges; worst delay 1.19 ps; 5 aperture probes, 0 mixes (2 of 5 with the resistor-held
 latch: the feedback TG resolves a half-written bit at full strength); fall shift 2.80 ps; margin 1.32 ns;
 latch open 1.12 ns; 84 changes, 75 steps loaded. Every row met.
@@ -191,4 +193,4 @@ before the closing gave a rise 160 ps off both codes at tt.
 | fine bank as a unit subcircuit instanced with m = 2^b: delays 4 % short at (31,127) (4307 against 4483 ps, tt) and 21 ps short at (0,0) | ngspice here takes no `m` on a subcircuit instance (the expanded MIMs kept one unit), so the bank was 7 units | `units` parameter sets `m` and `mult` on the devices inside the cell: delays within 0.8 ps of the flat netlist |
 | dtc bench deck 19 % slower with the twelve latch holds as kit poly-R than as plain resistors (67.2 s against 54.3 s, 6 codes, tt, side by side) | a kit poly-R is two voltage-dependent resistors and an internal node, evaluated at every time point, though idle between code loads | static latch: a minimum feedback TG from q, clocked off during the write, in place of the poly-R; the entry inverter out, so the count stays 8 MOSFETs a bit: 21 % less time a point |
 | step bench: 2 latch openings in one period (fast run, period 8, tt) | lat's rise stalled at mid-rail for ~30 ps as all twelve pins fell while it opened: with the entry inverters gone the pins drive the TGs, whose channels turning on draw charge from lat | the opening's instant is no design figure (an edge takes the code held at the closing); lat is read as full swings between vdd/4 and 3vdd/4, and a runt on lat fails the period |
-| dtc_step 13 min alone at tt, 27–30 min a corner in CI beside the other benches | two transients a high time, the second placed from the first's delays and latch times: 54 periods a run, ~640–1190 time points each | CI runs one pass of 43 periods a run (80 changes, every row kept with its bound) on a netlist 21 % cheaper a point: 7.5 min at tt, 12.9 at ss_cold at loads of 7–11; the whole sweep is `make dtc-step-full` |
+| dtc_step 13 min alone at tt, 27–30 min a corner in CI beside the other benches | two transients a high time, the second placed from the first's delays and latch times: 54 periods a run, ~640–1190 time points each | CI runs one pass of 43 periods a run (80 changes, every row kept with its bound) on a netlist 21 % cheaper a point: 4.4 min at ss_cold at a load of 4–7 (whole sweep 6.8), 7.5 at tt at 7; the whole sweep is `make dtc-step-full` |
