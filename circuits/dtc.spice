@@ -59,20 +59,20 @@ xc_b fb db sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={units} mult={units}
 xp_b db onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units} mult={units}  $ min pfet switch: Ron*C ~15 ps, << the node's ~150 ps edge
 .ends dtc_fine_unit
 
-* Code latch bit, a static latch: TG open during lat writes x = code; xb = not code and q = code drive the
-* line, so x feeds one gate and every bit is taken at the same instant. While lat is low a feedback TG from q
-* holds x and regenerates a half-written one; it is off during the write, so nothing fights the entry TG.
-* The pin is driven by the logic's output cell, which writes x through the TG. wp/wn size the two drivers:
-* 1.68/0.84, as a df bit's q and xb each drive up to 64 switch gates (~45 fF).
-.subckt dtc_code_bit d lat lat_b q xb vdd vss wp=1.68 wn=0.84
-xn_tg d lat x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_tg d lat_b x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_xb xb x vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn_xb xb x vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xp_q q xb vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn_q q xb vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xn_fb q lat_b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a hold, and little load on lat
-xp_fb q lat x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Code latch bit: entry inverter, TG open during lat, x = not code, q = code, xb = not code driven from q.
+* x feeds only q, so every bit is taken at the same instant, and is held from xb through ~100 kohm of
+* poly-R: the loop x-q-xb regenerates a half-written x, and the TG overrides the resistor 20:1.
+* wpx/wnx size the xb driver: 0.84/0.42 for a dc bit's mux gates, 1.68/0.84 for a df bit's 64 switch gates.
+.subckt dtc_code_bit d lat lat_b q xb vdd vss wpx=1.68 wnx=0.84
+xp_in di d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ entry driver; also writes x through the TG
+xn_in di d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_tg di lat x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_tg di lat_b x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_q q x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives up to 64 nfet switch gates
+xn_q q x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_xb xb q vdd vdd sky130_fd_pr__pfet_01v8 w={wpx} l=0.15 ad={0.29*wpx} as={0.29*wpx} pd={2*wpx+0.58} ps={2*wpx+0.58}
+xn_xb xb q vss vss sky130_fd_pr__nfet_01v8 w={wnx} l=0.15 ad={0.29*wnx} as={0.29*wnx} pd={2*wnx+0.58} ps={2*wnx+0.58}
+xr_hold x xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14  $ ~100 kohm at 2 kohm/sq: holds x; RC with x ~0.5 ns
 .ends dtc_code_bit
 
 .subckt dtc ckdiv_rt dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 ckfb vdd vss
@@ -166,16 +166,16 @@ xn_pgn1 lat pg_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xn_pgn2 lat pg_d3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_lat lat_b lat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_lat lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_lat lat vss 10f  $ ~50 um of met1 to the 12 latches at 0.2 fF/um (24 TG gates on each of lat, lat_b)
+cw_lat lat vss 10f  $ ~50 um of met1 to the 12 latches at 0.2 fF/um
 cw_lat_b lat_b vss 10f  $ ~50 um of met1 to the 12 latches at 0.2 fF/um
 
 * Code latches, all twelve alike. dc: xb drives the mux TGs' other gates (and stage 4's NOR), q the TGs and
 * stage 3's NAND. df: q drives up to 64 nfet switch gates, xb up to 64 pfet switch gates.
-xl_dc0 dc0 lat lat_b dc0_q dc0_xb vdd vss dtc_code_bit
-xl_dc1 dc1 lat lat_b dc1_q dc1_xb vdd vss dtc_code_bit
-xl_dc2 dc2 lat lat_b dc2_q dc2_xb vdd vss dtc_code_bit
-xl_dc3 dc3 lat lat_b dc3_q dc3_xb vdd vss dtc_code_bit
-xl_dc4 dc4 lat lat_b dc4_q dc4_xb vdd vss dtc_code_bit
+xl_dc0 dc0 lat lat_b dc0_q dc0_xb vdd vss dtc_code_bit wpx=0.84 wnx=0.42
+xl_dc1 dc1 lat lat_b dc1_q dc1_xb vdd vss dtc_code_bit wpx=0.84 wnx=0.42
+xl_dc2 dc2 lat lat_b dc2_q dc2_xb vdd vss dtc_code_bit wpx=0.84 wnx=0.42
+xl_dc3 dc3 lat lat_b dc3_q dc3_xb vdd vss dtc_code_bit wpx=0.84 wnx=0.42
+xl_dc4 dc4 lat lat_b dc4_q dc4_xb vdd vss dtc_code_bit wpx=0.84 wnx=0.42
 xl_df0 df0 lat lat_b df0_q df0_xb vdd vss dtc_code_bit
 xl_df1 df1 lat lat_b df1_q df1_xb vdd vss dtc_code_bit
 xl_df2 df2 lat lat_b df2_q df2_xb vdd vss dtc_code_bit

@@ -7,7 +7,7 @@ ckdiv_rt ─inv─ s0 ─┬─[1 pair]──e0─┐        ... s4 ─┬─NOR
                       stage 0 (dc0)                    stage 4 (dc4)                    │
    fa (idle low, timed rise): 7 bits of MIM + nfet_lvt to vss, 2^b units                ▼
    fb (idle high, timed fall): 7 bits of MIM + pfet to vdd, 2^b units    fa ─ fb driver ─ fb ─ inv ─ ckfb
-   fb ─ inv ─ pulse (NOR with a 3-inverter delay) ─ lat/lat_b ─ 12 static latches: TG, inv (xb), inv (q), feedback TG
+   fb ─ inv ─ pulse (NOR with a 3-inverter delay) ─ lat/lat_b ─ 12 latches: entry inv, TG, inv (q), inv (xb)
 ```
 The netlist is unit cells, as the layout will place them: `dtc_tap` (inverter pair and its two MIMs; `cend`
 sets a chain end's trim), `dtc_tap_nand` and `dtc_tap_nor` (the heads of stages 3 and 4), `dtc_mux` (TG 2:1
@@ -34,11 +34,11 @@ and its inverter), `dtc_fine_unit` (one MIM and switch on each of fa and fb; bit
   not its rest level, and at 25–50 % duty put the rest level past the rail (R6).
 - Register: one pulsed latch a bit, opened for ~0.8 ns (1.1 ns at ss_cold) when fb, the end of the whole
   path after the mux tree and the fine bank, returns idle, so no node of the line is mid-edge when a select
-  or switch moves. Edge-equivalent to a flop on ckfb's fall. All twelve latches are alike and static: the
-  pin writes x = code through a TG; x feeds only the xb inverter, xb = not code feeds the q inverter, and
-  the muxes and switches take q and xb. While lat is low a minimum feedback TG from q holds x and
-  regenerates a half-written x; it is off while the entry TG writes, so nothing fights the write. The pin
-  is driven by the logic's output cell (a bench inverter in the benches).
+  or switch moves. Edge-equivalent to a flop on ckfb's fall. All twelve latches are alike: x feeds only q,
+  the muxes and switches take q and xb = not q, and x is held from xb through ~100 kΩ of poly-R, which
+  the TG overrides 20:1 and which lets the x–q–xb loop regenerate a half-written x. A static latch in its
+  place (feedback TG from q, no entry inverter) was 21 % cheaper a time point but widened the aperture at
+  ff_hot (see the problems below), and was taken out.
 
 ## Timing of the code update
 The latch opens when fb returns idle, ~0.25 ns after ckfb's fall, and stays open 0.6 ns (ff_hot), 0.8 ns (tt),
@@ -72,15 +72,14 @@ out of lock can land there.
 | fine pre-driver, drivers, output | 8 | | |
 | fine units (7 instances, 2 × 127 units by m) | 14 | 14 | |
 | latch pulse | 14 | 2 | |
-| 12 latches: TG, xb, q, feedback TG | 96 | | |
-| total | 292 | 83 | 0 |
+| 12 latches: entry inverter, TG, q, xb, poly-R hold | 96 | | 12 |
+| total | 292 | 83 | 12 |
 
-Before: 292 MOSFETs, 83 MIMs, 12 poly-R; the latches were entry inverter, TG, q, xb and a poly-R hold each.
-A kit poly-R is two voltage-dependent resistors and an internal node, evaluated at every time point: in the
-dtc bench's deck (6 codes, tt, two runs side by side on the same load) the twelve idle holds cost 19 % of
-the run (67.2 s against 54.3 s with them as plain resistors). The static latch (entry inverter out, a
-feedback TG in) took the resistors out: 14.1 ms against 17.9 ms a time point, the same deck, run side by
-side with the netlist before (−21 %).
+The counts are those of the flat netlist before; the unit cells change no device. A kit poly-R is two
+voltage-dependent resistors and an internal node, evaluated at every time point: in the dtc bench's deck
+(6 codes, tt, two runs side by side on the same load) the twelve idle holds cost 19 % of the run (67.2 s
+against 54.3 s with them as plain resistors), so the latch is where a cheaper deck lies; the static latch
+tried here removed them (14.1 against 17.9 ms a time point) and failed the whole step sweep at ff_hot.
 
 ## Bench
 `sulvo/benches/dtc.py`: ckdiv_rt from a 50 MHz PULSE (10 ns high, 50 ps edges) through an inverter; codes from
@@ -112,8 +111,11 @@ at 0.5, 0.3, 0.12 and 0.06 of the open time before the closing and 0.1 after it.
 the same way; the whole sweep alone probes the aperture on purpose.
 
 ## Results (bench `dtc`, same netlist at each corner)
-Schematic, `signoff sim` of bench `dtc` at each corner: unit cells and static latches; in brackets the
-netlist before (entry inverter and poly-R hold in each latch), from the same bench.
+Schematic, `signoff sim` of bench `dtc` at each corner, for the static-latch trial of this round; in
+brackets the netlist as committed (the latches with entry inverter and poly-R hold, the flat netlist
+before drawn as unit cells), from the same bench: ss_cold from the flat netlist's run; tt and ff_hot
+rerun on the unit cells (tt: 3.667 ns, 113.1 ps, 1.262 ps, 1.431 taps, 0.143 %; ff_hot: 2.441 ns,
+75.50 ps, 0.804 ps, 1.359 taps, 0.155 %), the flat netlist's figures within 0.1 ps.
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
@@ -140,9 +142,10 @@ trim (+8 MOSFETs), so the ends load like inner taps at every corner; a fixed loa
 the fine curve and bring its corner spread to the tap's.
 
 ## Results (bench `dtc_step`)
-Schematic, `signoff sim` of bench `dtc_step` (CI's one-pass sweep) at each corner, the present netlist (tt
-rerun after lat was read as full swings: its first run stopped on a lat stall, see the problems below).
-In brackets the whole sweep with the netlist before.
+Schematic, `signoff sim` of bench `dtc_step` (CI's one-pass sweep) at each corner, for the static-latch
+trial (tt rerun after lat was read as full swings: its first run stopped on a lat stall, see the problems
+below). In brackets the whole sweep with the committed latches (flat netlist, runs before this round).
+CI's sweep was not run on the committed netlist this round.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -157,17 +160,19 @@ In brackets the whole sweep with the netlist before.
 
 Bench minutes are wall time with the machine's load at 7 (tt) to 11–22 from other work, so they compare
 only at one load: at ss_cold, load 4–7, CI's sweep took 4.4 min (a rerun, same figures) and the whole
-sweep 6.8 min, both on the present netlist; the whole sweep before took 12.7 min at ss_cold and 12.9 at tt
+sweep 6.8 min, both on the static-latch trial; the whole sweep before took 12.7 min at ss_cold and 12.9 at tt
 with the load at 4. CI's sweep has 43 periods a transient against the whole sweep's 54, and the netlist
 21 % less time a point. What is
 left is edges: a (0,0) period still takes ~640 time points (the retime flop, the detectors on ckref's two
 edges, the latch pulse), a (31,127) period 940–1190.
 
-The whole sweep (`make dtc-step-full`) with the present netlist, run at ss_cold only (`make
-dtc-step-full-ss_cold`, 6.8 min wall at a load of 4–7): 0 extra,
-missing and runt edges; worst delay 1.19 ps; 5 aperture probes, 0 mixes (2 of 5 with the resistor-held
-latch: the feedback TG resolves a half-written bit at full strength); fall shift 2.80 ps; margin 1.32 ns;
-latch open 1.12 ns; 84 changes, 75 steps loaded. Every row met.
+The whole sweep (`make dtc-step-full`) on the static-latch trial. ss_cold (6.8 min wall at a load of
+4–7): 0 extra, missing and runt edges; worst delay 1.19 ps; 5 aperture probes, 0 mixes; fall shift
+2.80 ps; margin 1.32 ns; latch open 1.12 ns; 84 changes. tt: 0, 0, 0; 1.11 ps; 5 probes, 1 mix; 1.58 ps;
+2.30 ns; 0.79 ns; 84. ff_hot: failed, worst delay 50.2 ps (row ≤ 5): a (31,127) → (0,0) change 0.3 of
+the open time (178 ps) before the closing left df6 at 1 for one edge (0.6628 ns against 0.6126), and
+ckfb's fall moved 190 ps; 4 probes, 2 mixes; margin 2.80 ns. The whole sweep was not run on the
+committed netlist this round; its runs before (flat netlist) are in brackets above.
 
 The netlist before, latch on e4: no extra, missing or runt edge at tt or ss_cold either; margin_ns 1.34
 (tt) and −0.25 (ss_cold); ckfb's fall moved up to 451 ps at ss_cold when a code loaded; a change 15 ps
@@ -191,6 +196,7 @@ before the closing gave a rise 160 ps off both codes at tt.
 | step bench called a change 14 ps before lat's mid-level fall a mix, one 54 ps before it clean | the TGs shut before lat reaches mid-rail: the aperture lies ahead of the crossing | aperture taken as −0.2 to +0.06 of the open time about the crossing; probes placed in shares of it |
 | retime flop under a running 1 GHz ckv: 2× the run time (153 s against 80 s for 6 periods) | 40 ckv edges a period set the time steps | one ckv pulse at each ckdiv edge, held low between (only the flop's qb floats, for ≤ 18 ns) |
 | fine bank as a unit subcircuit instanced with m = 2^b: delays 4 % short at (31,127) (4307 against 4483 ps, tt) and 21 ps short at (0,0) | ngspice here takes no `m` on a subcircuit instance (the expanded MIMs kept one unit), so the bank was 7 units | `units` parameter sets `m` and `mult` on the devices inside the cell: delays within 0.8 ps of the flat netlist |
-| dtc bench deck 19 % slower with the twelve latch holds as kit poly-R than as plain resistors (67.2 s against 54.3 s, 6 codes, tt, side by side) | a kit poly-R is two voltage-dependent resistors and an internal node, evaluated at every time point, though idle between code loads | static latch: a minimum feedback TG from q, clocked off during the write, in place of the poly-R; the entry inverter out, so the count stays 8 MOSFETs a bit: 21 % less time a point |
-| step bench: 2 latch openings in one period (fast run, period 8, tt) | lat's rise stalled at mid-rail for ~30 ps as all twelve pins fell while it opened: with the entry inverters gone the pins drive the TGs, whose channels turning on draw charge from lat | the opening's instant is no design figure (an edge takes the code held at the closing); lat is read as full swings between vdd/4 and 3vdd/4, and a runt on lat fails the period |
-| dtc_step 13 min alone at tt, 27–30 min a corner in CI beside the other benches | two transients a high time, the second placed from the first's delays and latch times: 54 periods a run, ~640–1190 time points each | CI runs one pass of 43 periods a run (80 changes, every row kept with its bound) on a netlist 21 % cheaper a point: 4.4 min at ss_cold at a load of 4–7 (whole sweep 6.8), 7.5 at tt at 7; the whole sweep is `make dtc-step-full` |
+| dtc bench deck 19 % slower with the twelve latch holds as kit poly-R than as plain resistors (67.2 s against 54.3 s, 6 codes, tt, side by side) | a kit poly-R is two voltage-dependent resistors and an internal node, evaluated at every time point, though idle between code loads | tried: a static latch, a minimum feedback TG from q clocked off during the write in place of the poly-R, the entry inverter out (8 MOSFETs a bit still): 21 % less time a point; taken out, next row |
+| static-latch trial, whole step sweep at ff_hot: a change 178 ps (0.3 of the open time) before the closing kept df6's old 1 for one edge, 50.2 ps off (row ≤ 5 ps); the resistor-held latch takes such a change whole | the feedback closes from q, two inverters after x, and df6's xb drives 64 switch gates: at the closing q still held the old bit and, at full strength, wrote it back into x; the 100 kΩ hold moved x too slowly to do that | latch back to entry inverter, TG, q, xb and poly-R hold; a cheaper hold needs a feedback from a lightly loaded node or a weak one (a long-l feedback TG adds ~40 fF to lat), not built |
+| static-latch trial, step bench: 2 latch openings in one period (fast run, period 8, tt) | lat's rise stalled at mid-rail for ~30 ps as all twelve pins fell while it opened: with the entry inverters gone the pins drive the TGs, whose channels turning on draw charge from lat | the opening's instant is no design figure (an edge takes the code held at the closing); lat is read as full swings between vdd/4 and 3vdd/4, and a runt on lat fails the period |
+| dtc_step 13 min alone at tt, 27–30 min a corner in CI beside the other benches | two transients a high time, the second placed from the first's delays and latch times: 54 periods a run, ~640–1190 time points each | CI runs one pass of 43 periods a run (80 changes, every row kept with its bound) (on the static-latch trial, 21 % cheaper a point: 4.4 min at ss_cold at a load of 4–7, whole sweep 6.8; 7.5 at tt at 7); the whole sweep is `make dtc-step-full` |
