@@ -1,148 +1,286 @@
 * dtc: ckfb = ckdiv_rt delayed by t0 + dc*tap + df*lsb; binary-stepped line of 31 inverter-pair taps and a
 * two-node switched-MIM fine stage; dc/df latched by a pulse when fb, the end of the whole path, returns
 * idle, with stages 3 and 4 held idle while bypassed, so no node is mid-edge when a code moves (R11).
-
-* Tap: an inverter pair, both nodes loaded alike, so a pair delays either edge by the same amount.
-* cend is the MIM of a chain end, which drives a TG instead of a next inverter (trimmed per stage).
-.subckt dtc_tap in out vdd vss cend=1.04
-xp_a mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ min nfet; wp and the MIM set the tap (31 taps >= 2.4 ns at ff_hot)
-xn_a mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_b out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_b out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc_mid mid vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04  $ the fine unit's MIM (4 % larger, sets the tap) on every line node: taps track the fine LSB (R10)
-xc_out out vss sky130_fd_pr__cap_mim_m3_1 w={cend} l={cend}
-.ends dtc_tap
-
-* First tap of stage 3: a NAND with the select in place of the first inverter, held at its idle high
-* while bypassed, so the 8 taps never toggle then (they would outlast the path, and the latch).
-.subckt dtc_tap_nand in sel out vdd vss
-xp_a mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xp_g mid sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold only: minimum
-xn_a mid in n_g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series at 2x match the line inverter's pull-down
-xn_g n_g sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_b out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_b out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc_mid mid vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xc_out out vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-.ends dtc_tap_nand
-
-* First tap of stage 4: a NOR with the inverted select, held at its idle low while bypassed.
-.subckt dtc_tap_nor in selb out vdd vss
-xp_g p_g selb vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ two in series at 2x match the line inverter's pull-up
-xp_a mid in p_g vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
-xn_a mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn_g mid selb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold only: minimum
-xp_b out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_b out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc_mid mid vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xc_out out vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-.ends dtc_tap_nor
-
-* Stage select: TG 2:1 (bypass s on at sel = 0, delay path e on at sel = 1), then an inverter; both
-* inputs idle at the same level. wp/wn: line size, so the next stage input is tap-like.
-.subckt dtc_mux s e sel selb out vdd vss wp=0.78 wn=0.42
-xn_tga s selb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_tga s sel m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn_tgb e sel m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_tgb e selb m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_inv out m vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xn_inv out m vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends dtc_mux
-
-* Fine unit: one LSB = one unit on fa (idle low, timed rise; nfet switch to vss) and one on fb (idle high,
-* timed fall; pfet switch to vdd). An off drain rests at its switch's rail and swings away from it, so it
-* never forward-biases (R6). Bit b is this cell with units = 2^b (m and mult: the kit ignores mult for value).
-.subckt dtc_fine_unit fa fb on onb vdd vss units=1
-xc_a fa da sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={units} mult={units}
-xn_a da on vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units} mult={units}  $ min lvt switch: Ron*C ~5 ps
-xc_b fb db sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={units} mult={units}
-xp_b db onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={units} mult={units}  $ min pfet switch: Ron*C ~15 ps, << the node's ~150 ps edge
-.ends dtc_fine_unit
-
-* Code latch bit: entry inverter, TG open during lat, x = not code, q = code, xb = not code driven from q.
-* x feeds only q, so every bit is taken at the same instant, and is held from xb through ~100 kohm of
-* poly-R: the loop x-q-xb regenerates a half-written x, and the TG overrides the resistor 20:1.
-* wpx/wnx size the xb driver: 0.84/0.42 for a dc bit's mux gates, 1.68/0.84 for a df bit's 64 switch gates.
-.subckt dtc_code_bit d lat lat_b q xb vdd vss wpx=1.68 wnx=0.84
-xp_in di d vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ entry driver; also writes x through the TG
-xn_in di d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn_tg di lat x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_tg di lat_b x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_q q x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives up to 64 nfet switch gates
-xn_q q x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_xb xb q vdd vdd sky130_fd_pr__pfet_01v8 w={wpx} l=0.15 ad={0.29*wpx} as={0.29*wpx} pd={2*wpx+0.58} ps={2*wpx+0.58}
-xn_xb xb q vss vss sky130_fd_pr__nfet_01v8 w={wnx} l=0.15 ad={0.29*wnx} as={0.29*wnx} pd={2*wnx+0.58} ps={2*wnx+0.58}
-xr_hold x xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14  $ ~100 kohm at 2 kohm/sq: holds x; RC with x ~0.5 ns
-.ends dtc_code_bit
-
 .subckt dtc ckdiv_rt dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 ckfb vdd vss
-* Input stage: same inverter and MIM as a tap, so stage 0 sees a tap-like edge.
-xp_in s0 ckdiv_rt vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_in s0 ckdiv_rt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc_s0 s0 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
-* Coarse line: stage k is 2^k taps or a bypass, chosen by dc[k]. Chain ends trimmed so each stage adds
-* 2^k taps and no stage constant: 1.2 um (1.26 in stage 2, 1.27 after stage 3's NAND head, 1.04 after
-* stage 4's NOR head).
-xt0_1 s0 e0 vdd vss dtc_tap cend=1.2
-xmux0 s0 e0 dc0_q dc0_xb s1 vdd vss dtc_mux
+* Input stage: same inverter and MIM as a tap, so stage 0 sees a tap-like edge.
+xp_in s0 ckdiv_rt vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line inverter
+xn_in s0 ckdiv_rt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_s0 s0 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04  $ the fine unit's MIM (4 % larger, sets the tap) on every line node: taps track the fine LSB (R10)
+
+* Stage 0: 1 tap or bypass, chosen by dc0; both mux inputs idle at the same level.
+xp_0_1a a0_1 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ min nfet; wp and the MIM set the tap (31 taps >= 2.4 ns at ff_hot)
+xn_0_1a a0_1 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_0_1b e0 a0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_0_1b e0 a0_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_0_1a a0_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04  $ both nodes loaded alike: pair delay the same for either edge
+xc_0_1b e0 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2  $ trimmed: the chain end drives a TG, not a next inverter
+xn_tga0 s0 dc0_xb m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
+xp_tga0 s0 dc0_q m0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_tgb0 e0 dc0_q m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
+xp_tgb0 e0 dc0_xb m0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_mux0 s1 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
+xn_mux0 s1 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_s1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
-xt1_1 s1 t1_1 vdd vss dtc_tap
-xt1_2 t1_1 e1 vdd vss dtc_tap cend=1.2
-xmux1 s1 e1 dc1_q dc1_xb s2 vdd vss dtc_mux
+* Stage 1: 2 taps or bypass, chosen by dc1; both mux inputs idle at the same level.
+xp_1_1a a1_1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_1_1a a1_1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_1_1b t1_1 a1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_1_1b t1_1 a1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_1_1a a1_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_1_1b t1_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_1_2a a1_2 t1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_1_2a a1_2 t1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_1_2b e1 a1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_1_2b e1 a1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_1_2a a1_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_1_2b e1 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2  $ trimmed: the chain end drives a TG, not a next inverter
+xn_tga1 s1 dc1_xb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
+xp_tga1 s1 dc1_q m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_tgb1 e1 dc1_q m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
+xp_tgb1 e1 dc1_xb m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_mux1 s2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
+xn_mux1 s2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_s2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
-xt2_1 s2 t2_1 vdd vss dtc_tap
-xt2_2 t2_1 t2_2 vdd vss dtc_tap
-xt2_3 t2_2 t2_3 vdd vss dtc_tap
-xt2_4 t2_3 e2 vdd vss dtc_tap cend=1.26
-xmux2 s2 e2 dc2_q dc2_xb s3 vdd vss dtc_mux
+* Stage 2: 4 taps or bypass, chosen by dc2; both mux inputs idle at the same level.
+xp_2_1a a2_1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_2_1a a2_1 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_2_1b t2_1 a2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_2_1b t2_1 a2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_2_1a a2_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_2_1b t2_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_2_2a a2_2 t2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_2_2a a2_2 t2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_2_2b t2_2 a2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_2_2b t2_2 a2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_2_2a a2_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_2_2b t2_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_2_3a a2_3 t2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_2_3a a2_3 t2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_2_3b t2_3 a2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_2_3b t2_3 a2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_2_3a a2_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_2_3b t2_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_2_4a a2_4 t2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_2_4a a2_4 t2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_2_4b e2 a2_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_2_4b e2 a2_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_2_4a a2_4 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_2_4b e2 vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26  $ trimmed: the chain end drives a TG, not a next inverter
+xn_tga2 s2 dc2_xb m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
+xp_tga2 s2 dc2_q m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_tgb2 e2 dc2_q m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
+xp_tgb2 e2 dc2_xb m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_mux2 s3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
+xn_mux2 s3 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_s3 s3 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
-xt3_1 s3 dc3_q t3_1 vdd vss dtc_tap_nand
-xt3_2 t3_1 t3_2 vdd vss dtc_tap
-xt3_3 t3_2 t3_3 vdd vss dtc_tap
-xt3_4 t3_3 t3_4 vdd vss dtc_tap
-xt3_5 t3_4 t3_5 vdd vss dtc_tap
-xt3_6 t3_5 t3_6 vdd vss dtc_tap
-xt3_7 t3_6 t3_7 vdd vss dtc_tap
-xt3_8 t3_7 e3 vdd vss dtc_tap cend=1.27
-xmux3 s3 e3 dc3_q dc3_xb s4 vdd vss dtc_mux
+* Stage 3: 8 taps or bypass, chosen by dc3; both mux inputs idle at the same level. Bypassed, the chain
+* is held idle: its 8 taps outlast the rest of the path, and the latch must not switch a live input.
+xp_3_1a a3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ NAND with dc3: held at its idle high while bypassed
+xp_3_1g a3_1 dc3_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold only: minimum
+xn_3_1a a3_1 s3 n3_g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series at 2x match the line inverter's pull-down
+xn_3_1g n3_g dc3_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_3_1b t3_1 a3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_1b t3_1 a3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_3_1a a3_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_3_1b t3_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_3_2a a3_2 t3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_2a a3_2 t3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_2b t3_2 a3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_2b t3_2 a3_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_3_2a a3_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_3_2b t3_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_3_3a a3_3 t3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_3a a3_3 t3_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_3b t3_3 a3_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_3b t3_3 a3_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_3_3a a3_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_3_3b t3_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_3_4a a3_4 t3_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_4a a3_4 t3_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_4b t3_4 a3_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_4b t3_4 a3_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_3_4a a3_4 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_3_4b t3_4 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_3_5a a3_5 t3_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_5a a3_5 t3_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_5b t3_5 a3_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_5b t3_5 a3_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_3_5a a3_5 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_3_5b t3_5 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_3_6a a3_6 t3_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_6a a3_6 t3_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_6b t3_6 a3_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_6b t3_6 a3_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_3_6a a3_6 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_3_6b t3_6 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_3_7a a3_7 t3_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_7a a3_7 t3_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_7b t3_7 a3_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_7b t3_7 a3_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_3_7a a3_7 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_3_7b t3_7 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_3_8a a3_8 t3_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_8a a3_8 t3_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_8b e3 a3_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_3_8b e3 a3_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_3_8a a3_8 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_3_8b e3 vss sky130_fd_pr__cap_mim_m3_1 w=1.27 l=1.27  $ trimmed: the chain end drives a TG, not a next inverter
+xn_tga3 s3 dc3_xb m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
+xp_tga3 s3 dc3_q m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_tgb3 e3 dc3_q m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
+xp_tgb3 e3 dc3_xb m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_mux3 s4 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
+xn_mux3 s4 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_s4 s4 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
-xt4_1 s4 dc4_xb t4_1 vdd vss dtc_tap_nor
-xt4_2 t4_1 t4_2 vdd vss dtc_tap
-xt4_3 t4_2 t4_3 vdd vss dtc_tap
-xt4_4 t4_3 t4_4 vdd vss dtc_tap
-xt4_5 t4_4 t4_5 vdd vss dtc_tap
-xt4_6 t4_5 t4_6 vdd vss dtc_tap
-xt4_7 t4_6 t4_7 vdd vss dtc_tap
-xt4_8 t4_7 t4_8 vdd vss dtc_tap
-xt4_9 t4_8 t4_9 vdd vss dtc_tap
-xt4_10 t4_9 t4_10 vdd vss dtc_tap
-xt4_11 t4_10 t4_11 vdd vss dtc_tap
-xt4_12 t4_11 t4_12 vdd vss dtc_tap
-xt4_13 t4_12 t4_13 vdd vss dtc_tap
-xt4_14 t4_13 t4_14 vdd vss dtc_tap
-xt4_15 t4_14 t4_15 vdd vss dtc_tap
-xt4_16 t4_15 e4 vdd vss dtc_tap cend=1.04
-xmux4 s4 e4 dc4_q dc4_xb s5 vdd vss dtc_mux wp=2 wn=1  $ drives the pre-driver
+* Stage 4: 16 taps or bypass, chosen by dc4; both mux inputs idle at the same level; held idle while bypassed.
+xp_4_1g p4_g dc4_xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ NOR with not dc4: held at its idle low while bypassed
+xp_4_1a a4_1 s4 p4_g vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ two in series at 2x match the line inverter's pull-up
+xn_4_1a a4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_4_1g a4_1 dc4_xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold only: minimum
+xp_4_1b t4_1 a4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_1b t4_1 a4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_1a a4_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_1b t4_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_2a a4_2 t4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_2a a4_2 t4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_2b t4_2 a4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_2b t4_2 a4_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_2a a4_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_2b t4_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_3a a4_3 t4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_3a a4_3 t4_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_3b t4_3 a4_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_3b t4_3 a4_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_3a a4_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_3b t4_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_4a a4_4 t4_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_4a a4_4 t4_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_4b t4_4 a4_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_4b t4_4 a4_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_4a a4_4 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_4b t4_4 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_5a a4_5 t4_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_5a a4_5 t4_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_5b t4_5 a4_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_5b t4_5 a4_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_5a a4_5 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_5b t4_5 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_6a a4_6 t4_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_6a a4_6 t4_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_6b t4_6 a4_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_6b t4_6 a4_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_6a a4_6 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_6b t4_6 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_7a a4_7 t4_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_7a a4_7 t4_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_7b t4_7 a4_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_7b t4_7 a4_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_7a a4_7 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_7b t4_7 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_8a a4_8 t4_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_8a a4_8 t4_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_8b t4_8 a4_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_8b t4_8 a4_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_8a a4_8 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_8b t4_8 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_9a a4_9 t4_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_9a a4_9 t4_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_9b t4_9 a4_9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_9b t4_9 a4_9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_9a a4_9 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_9b t4_9 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_10a a4_10 t4_9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_10a a4_10 t4_9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_10b t4_10 a4_10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_10b t4_10 a4_10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_10a a4_10 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_10b t4_10 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_11a a4_11 t4_10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_11a a4_11 t4_10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_11b t4_11 a4_11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_11b t4_11 a4_11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_11a a4_11 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_11b t4_11 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_12a a4_12 t4_11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_12a a4_12 t4_11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_12b t4_12 a4_12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_12b t4_12 a4_12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_12a a4_12 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_12b t4_12 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_13a a4_13 t4_12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_13a a4_13 t4_12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_13b t4_13 a4_13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_13b t4_13 a4_13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_13a a4_13 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_13b t4_13 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_14a a4_14 t4_13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_14a a4_14 t4_13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_14b t4_14 a4_14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_14b t4_14 a4_14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_14a a4_14 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_14b t4_14 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_15a a4_15 t4_14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_15a a4_15 t4_14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_15b t4_15 a4_15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_15b t4_15 a4_15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_15a a4_15 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_15b t4_15 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xp_4_16a a4_16 t4_15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_16a a4_16 t4_15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_16b e4 a4_16 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xn_4_16b e4 a4_16 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_4_16a a4_16 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
+xc_4_16b e4 vss sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04  $ trimmed: the chain end drives a TG, not a next inverter
+xn_tga4 s4 dc4_xb m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
+xp_tga4 s4 dc4_q m4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_tgb4 e4 dc4_q m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
+xp_tgb4 e4 dc4_xb m4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_mux4 s5 m4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the pre-driver
+xn_mux4 s5 m4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Fine stage: a scaled pair, one LSB = one unit on each of fa and fb.
+* Fine stage: a scaled pair, fa (idle low, timed rise) with nfet-switched units to vss, fb (idle high,
+* timed fall) with pfet-switched units to vdd. An off drain rests at its switch's rail and swings away
+* from it, so it never forward-biases; a resistor bias would sit at the swing's mean instead (R6).
+* One LSB = one unit on each node; bit b has 2^b units on each.
 xp_pre s6 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ drives the fa driver's ~35 fF gate
 xn_pre s6 s5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp_fa fa s6 vdd vdd sky130_fd_pr__pfet_01v8 w=27.5 l=0.15 ad=7.975 as=7.975 pd=55.58 ps=55.58  $ pfet sets the timed rise: ~0.6 ps a unit
 xn_fa fa s6 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
 xp_fb fb fa vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ nfet sets the timed fall: ~0.6 ps a unit
 xn_fb fb fa vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xf0 fa fb df0_q df0_xb vdd vss dtc_fine_unit
-xf1 fa fb df1_q df1_xb vdd vss dtc_fine_unit units=2
-xf2 fa fb df2_q df2_xb vdd vss dtc_fine_unit units=4
-xf3 fa fb df3_q df3_xb vdd vss dtc_fine_unit units=8
-xf4 fa fb df4_q df4_xb vdd vss dtc_fine_unit units=16
-xf5 fa fb df5_q df5_xb vdd vss dtc_fine_unit units=32
-xf6 fa fb df6_q df6_xb vdd vss dtc_fine_unit units=64
+xc_fa0 fa fa_d0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ fine unit
+xn_swa0 fa_d0 df0_q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min lvt switch: Ron*C ~5 ps
+xc_fb0 fb fb_d0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xp_swb0 fb_d0 df0_xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min pfet switch: Ron*C ~15 ps, << the node's ~150 ps edge
+xc_fa1 fa fa_d1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mult=2
+xn_swa1 fa_d1 df1_q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+xc_fb1 fb fb_d1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mult=2
+xp_swb1 fb_d1 df1_xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+xc_fa2 fa fa_d2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
+xn_swa2 fa_d2 df2_q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xc_fb2 fb fb_d2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
+xp_swb2 fb_d2 df2_xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xc_fa3 fa fa_d3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
+xn_swa3 fa_d3 df3_q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xc_fb3 fb fb_d3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
+xp_swb3 fb_d3 df3_xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xc_fa4 fa fa_d4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
+xn_swa4 fa_d4 df4_q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xc_fb4 fb fb_d4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
+xp_swb4 fb_d4 df4_xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xc_fa5 fa fa_d5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
+xn_swa5 fa_d5 df5_q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+xc_fb5 fb fb_d5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
+xp_swb5 fb_d5 df5_xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+xc_fa6 fa fa_d6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
+xn_swa6 fa_d6 df6_q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
+xc_fb6 fb fb_d6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
+xp_swb6 fb_d6 df6_xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 cw_fa fa vss 6f  $ ~30 um of met2 across the bank at 0.2 fF/um
 cw_fb fb vss 6f  $ ~30 um of met2 across the bank at 0.2 fF/um
 xp_out ckfb fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the BBPD and DZD inputs
@@ -169,32 +307,129 @@ xn_lat lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 cw_lat lat vss 10f  $ ~50 um of met1 to the 12 latches at 0.2 fF/um
 cw_lat_b lat_b vss 10f  $ ~50 um of met1 to the 12 latches at 0.2 fF/um
 
-* Code latches, all twelve alike. dc: xb drives the mux TGs' other gates (and stage 4's NOR), q the TGs and
-* stage 3's NAND. df: q drives up to 64 nfet switch gates, xb up to 64 pfet switch gates.
-xl_dc0 dc0 lat lat_b dc0_q dc0_xb vdd vss dtc_code_bit wpx=0.84 wnx=0.42
-xl_dc1 dc1 lat lat_b dc1_q dc1_xb vdd vss dtc_code_bit wpx=0.84 wnx=0.42
-xl_dc2 dc2 lat lat_b dc2_q dc2_xb vdd vss dtc_code_bit wpx=0.84 wnx=0.42
-xl_dc3 dc3 lat lat_b dc3_q dc3_xb vdd vss dtc_code_bit wpx=0.84 wnx=0.42
-xl_dc4 dc4 lat lat_b dc4_q dc4_xb vdd vss dtc_code_bit wpx=0.84 wnx=0.42
-xl_df0 df0 lat lat_b df0_q df0_xb vdd vss dtc_code_bit
-xl_df1 df1 lat lat_b df1_q df1_xb vdd vss dtc_code_bit
-xl_df2 df2 lat lat_b df2_q df2_xb vdd vss dtc_code_bit
-xl_df3 df3 lat lat_b df3_q df3_xb vdd vss dtc_code_bit
-xl_df4 df4 lat lat_b df4_q df4_xb vdd vss dtc_code_bit
-xl_df5 df5 lat lat_b df5_q df5_xb vdd vss dtc_code_bit
-xl_df6 df6 lat lat_b df6_q df6_xb vdd vss dtc_code_bit
-cw_df0_q df0_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um, each df q and xb
-cw_df0_xb df0_xb vss 4f
-cw_df1_q df1_q vss 4f
-cw_df1_xb df1_xb vss 4f
-cw_df2_q df2_q vss 4f
-cw_df2_xb df2_xb vss 4f
-cw_df3_q df3_q vss 4f
-cw_df3_xb df3_xb vss 4f
-cw_df4_q df4_q vss 4f
-cw_df4_xb df4_xb vss 4f
-cw_df5_q df5_q vss 4f
-cw_df5_xb df5_xb vss 4f
-cw_df6_q df6_q vss 4f
-cw_df6_xb df6_xb vss 4f
+* Code latches, all twelve alike: entry inverter, TG open during lat, x = not code, q = code, xb = not code
+* driven from q. x feeds only q, so every bit is taken at the same instant, and is held from xb through
+* ~100 kohm of poly-R: the loop x-q-xb regenerates a half-written x, and the TG overrides the resistor 20:1.
+xp_dc0_in dc0_i dc0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ entry driver; also writes x through the TG
+xn_dc0_in dc0_i dc0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc0_tg dc0_i lat dc0_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc0_tg dc0_i lat_b dc0_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc0_q dc0_q dc0_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_dc0_q dc0_q dc0_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc0_xb dc0_xb dc0_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the mux TGs' other gates
+xn_dc0_xb dc0_xb dc0_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_dc0_hold dc0_x dc0_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14  $ ~100 kohm at 2 kohm/sq: holds x; RC with x ~0.5 ns
+xp_dc1_in dc1_i dc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_dc1_in dc1_i dc1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc1_tg dc1_i lat dc1_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc1_tg dc1_i lat_b dc1_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc1_q dc1_q dc1_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_dc1_q dc1_q dc1_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc1_xb dc1_xb dc1_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc1_xb dc1_xb dc1_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_dc1_hold dc1_x dc1_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
+xp_dc2_in dc2_i dc2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_dc2_in dc2_i dc2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc2_tg dc2_i lat dc2_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc2_tg dc2_i lat_b dc2_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc2_q dc2_q dc2_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_dc2_q dc2_q dc2_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc2_xb dc2_xb dc2_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc2_xb dc2_xb dc2_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_dc2_hold dc2_x dc2_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
+xp_dc3_in dc3_i dc3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_dc3_in dc3_i dc3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc3_tg dc3_i lat dc3_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc3_tg dc3_i lat_b dc3_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc3_q dc3_q dc3_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_dc3_q dc3_q dc3_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc3_xb dc3_xb dc3_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc3_xb dc3_xb dc3_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_dc3_hold dc3_x dc3_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
+xp_dc4_in dc4_i dc4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_dc4_in dc4_i dc4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc4_tg dc4_i lat dc4_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc4_tg dc4_i lat_b dc4_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc4_q dc4_q dc4_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_dc4_q dc4_q dc4_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_dc4_xb dc4_xb dc4_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc4_xb dc4_xb dc4_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr_dc4_hold dc4_x dc4_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
+xp_df0_in df0_i df0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ entry driver; also writes x through the TG
+xn_df0_in df0_i df0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df0_tg df0_i lat df0_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df0_tg df0_i lat_b df0_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df0_q df0_q df0_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives up to 64 nfet switch gates
+xn_df0_q df0_q df0_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df0_xb df0_xb df0_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives up to 64 pfet switch gates
+xn_df0_xb df0_xb df0_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df0_hold df0_x df0_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
+cw_df0_q df0_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+cw_df0_xb df0_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+xp_df1_in df1_i df1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df1_in df1_i df1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df1_tg df1_i lat df1_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df1_tg df1_i lat_b df1_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df1_q df1_q df1_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df1_q df1_q df1_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df1_xb df1_xb df1_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df1_xb df1_xb df1_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df1_hold df1_x df1_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
+cw_df1_q df1_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+cw_df1_xb df1_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+xp_df2_in df2_i df2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df2_in df2_i df2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df2_tg df2_i lat df2_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df2_tg df2_i lat_b df2_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df2_q df2_q df2_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df2_q df2_q df2_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df2_xb df2_xb df2_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df2_xb df2_xb df2_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df2_hold df2_x df2_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
+cw_df2_q df2_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+cw_df2_xb df2_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+xp_df3_in df3_i df3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df3_in df3_i df3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df3_tg df3_i lat df3_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df3_tg df3_i lat_b df3_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df3_q df3_q df3_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df3_q df3_q df3_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df3_xb df3_xb df3_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df3_xb df3_xb df3_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df3_hold df3_x df3_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
+cw_df3_q df3_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+cw_df3_xb df3_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+xp_df4_in df4_i df4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df4_in df4_i df4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df4_tg df4_i lat df4_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df4_tg df4_i lat_b df4_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df4_q df4_q df4_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df4_q df4_q df4_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df4_xb df4_xb df4_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df4_xb df4_xb df4_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df4_hold df4_x df4_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
+cw_df4_q df4_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+cw_df4_xb df4_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+xp_df5_in df5_i df5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df5_in df5_i df5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df5_tg df5_i lat df5_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df5_tg df5_i lat_b df5_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df5_q df5_q df5_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df5_q df5_q df5_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df5_xb df5_xb df5_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df5_xb df5_xb df5_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df5_hold df5_x df5_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
+cw_df5_q df5_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+cw_df5_xb df5_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+xp_df6_in df6_i df6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df6_in df6_i df6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df6_tg df6_i lat df6_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df6_tg df6_i lat_b df6_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df6_q df6_q df6_x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df6_q df6_q df6_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_df6_xb df6_xb df6_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn_df6_xb df6_xb df6_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xr_df6_hold df6_x df6_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
+cw_df6_q df6_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
+cw_df6_xb df6_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 .ends dtc

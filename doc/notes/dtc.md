@@ -9,11 +9,11 @@ ckdiv_rt ─inv─ s0 ─┬─[1 pair]──e0─┐        ... s4 ─┬─NOR
    fb (idle high, timed fall): 7 bits of MIM + pfet to vdd, 2^b units    fa ─ fb driver ─ fb ─ inv ─ ckfb
    fb ─ inv ─ pulse (NOR with a 3-inverter delay) ─ lat/lat_b ─ 12 latches: entry inv, TG, inv (q), inv (xb)
 ```
-The netlist is unit cells, as the layout will place them: `dtc_tap` (inverter pair and its two MIMs; `cend`
-sets a chain end's trim), `dtc_tap_nand` and `dtc_tap_nor` (the heads of stages 3 and 4), `dtc_mux` (TG 2:1
-and its inverter), `dtc_fine_unit` (one MIM and switch on each of fa and fb; bit b is the cell with
-`units` = 2^b, which sets both `m` and `mult`: ngspice takes no `m` on a subcircuit instance here) and
-`dtc_code_bit`.
+The netlist stays flat this round. A unit-cell version (`dtc_tap` with a `cend` trim parameter,
+`dtc_tap_nand`, `dtc_tap_nor`, `dtc_mux`, `dtc_fine_unit` with `units` = 2^b setting `m` and `mult`, since
+ngspice here takes no `m` on a subcircuit instance, and `dtc_code_bit`) gave the flat netlist's dtc
+figures within 0.1 ps at tt and ff_hot, but the step bench's operating point failed with it at ss_cold
+(see the problems below); it goes in with a step deck that starts from a set state.
 - Coarse: 31 inverter pairs as binary stages (1, 2, 4, 8, 16 pairs), each bypassed or taken by a TG 2:1 mux.
   A 32:1 tree (124 MOSFETs in TGs, or a decoder for a NAND mux) did not fit the ~250 budget; five 2:1 muxes
   cost 30. Every line node carries the fine unit's MIM, 1.04 µm square against the unit's 1 µm to set the
@@ -70,12 +70,12 @@ out of lock can land there.
 | input inverter, 31 pairs (stages 3 and 4 headed by a NAND and a NOR) | 130 | 63 | |
 | 5 muxes (TG pair + inverter), their output MIMs | 30 | 4 | |
 | fine pre-driver, drivers, output | 8 | | |
-| fine units (7 instances, 2 × 127 units by m) | 14 | 14 | |
+| fine switches and MIMs (7 bits a node, m-copies) | 14 | 14 | |
 | latch pulse | 14 | 2 | |
 | 12 latches: entry inverter, TG, q, xb, poly-R hold | 96 | | 12 |
 | total | 292 | 83 | 12 |
 
-The counts are those of the flat netlist before; the unit cells change no device. A kit poly-R is two
+The counts are those of the flat netlist as committed. A kit poly-R is two
 voltage-dependent resistors and an internal node, evaluated at every time point: in the dtc bench's deck
 (6 codes, tt, two runs side by side on the same load) the twelve idle holds cost 19 % of the run (67.2 s
 against 54.3 s with them as plain resistors), so the latch is where a cheaper deck lies; the static latch
@@ -112,9 +112,8 @@ the same way; the whole sweep alone probes the aperture on purpose.
 
 ## Results (bench `dtc`, same netlist at each corner)
 Schematic, `signoff sim` of bench `dtc` at each corner, for the static-latch trial of this round; in
-brackets the netlist as committed (the latches with entry inverter and poly-R hold, the flat netlist
-before drawn as unit cells), from the same bench: ss_cold from the flat netlist's run; tt and ff_hot
-rerun on the unit cells (tt: 3.667 ns, 113.1 ps, 1.262 ps, 1.431 taps, 0.143 %; ff_hot: 2.441 ns,
+brackets the flat netlist as committed (latches with entry inverter and poly-R hold), from the same
+bench in its runs before this round; tt and ff_hot rerun this round on the unit-cell version of it (tt: 3.667 ns, 113.1 ps, 1.262 ps, 1.431 taps, 0.143 %; ff_hot: 2.441 ns,
 75.50 ps, 0.804 ps, 1.359 taps, 0.155 %), the flat netlist's figures within 0.1 ps.
 
 | figure | tt | ss_cold | ff_hot | target |
@@ -145,7 +144,7 @@ the fine curve and bring its corner spread to the tap's.
 Schematic, `signoff sim` of bench `dtc_step` (CI's one-pass sweep) at each corner, for the static-latch
 trial (tt rerun after lat was read as full swings: its first run stopped on a lat stall, see the problems
 below). In brackets the whole sweep with the committed latches (flat netlist, runs before this round).
-CI's sweep was not run on the committed netlist this round.
+CI's sweep on the committed flat netlist: SS_FLAT
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -200,3 +199,4 @@ before the closing gave a rise 160 ps off both codes at tt.
 | static-latch trial, whole step sweep at ff_hot: a change 178 ps (0.3 of the open time) before the closing kept df6's old 1 for one edge, 50.2 ps off (row ≤ 5 ps); the resistor-held latch takes such a change whole | the feedback closes from q, two inverters after x, and df6's xb drives 64 switch gates: at the closing q still held the old bit and, at full strength, wrote it back into x; the 100 kΩ hold moved x too slowly to do that | latch back to entry inverter, TG, q, xb and poly-R hold; a cheaper hold needs a feedback from a lightly loaded node or a weak one (a long-l feedback TG adds ~40 fF to lat), not built |
 | static-latch trial, step bench: 2 latch openings in one period (fast run, period 8, tt) | lat's rise stalled at mid-rail for ~30 ps as all twelve pins fell while it opened: with the entry inverters gone the pins drive the TGs, whose channels turning on draw charge from lat | the opening's instant is no design figure (an edge takes the code held at the closing); lat is read as full swings between vdd/4 and 3vdd/4, and a runt on lat fails the period |
 | dtc_step 13 min alone at tt, 27–30 min a corner in CI beside the other benches | two transients a high time, the second placed from the first's delays and latch times: 54 periods a run, ~640–1190 time points each | CI runs one pass of 43 periods a run (80 changes, every row kept with its bound) (on the static-latch trial, 21 % cheaper a point: 4.4 min at ss_cold at a load of 4–7, whole sweep 6.8; 7.5 at tt at 7); the whole sweep is `make dtc-step-full` |
+| unit-cell netlist, step bench at ss_cold: "Transient op failed, timestep too small" after gmin and source stepping (fast run); the dtc bench ran at tt and ff_hot | the operating point of the whole step deck (retime, DTC, detectors, every latch node floating high or low) did not converge with the cells' node order; the flat netlist converges | flat netlist kept; the unit cells wait for a step deck that sets the latches' start state |
