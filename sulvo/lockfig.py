@@ -55,10 +55,12 @@ def figures(ref_edges, fb_edges, tau, centre, fa_active, lock_flag, kick_cycle=N
     fit_from = recovery_index(error, min(k1, len(error)), final)
     if kick_cycle:
         second = error[kick_cycle:]
-        k2 = settle_index(second, 0.25 * abs(kick_step), final)  # back within a quarter of the step
+        # the settled phase after the step, from the run's tail: the 64-cycle window may still hold its recovery
+        settled_phase = float(np.mean(error[-FIT_CYCLES:]))
+        k2 = settle_index(second, 0.25 * abs(kick_step), settled_phase)  # back within a quarter of the step
         out["settle2_ns"] = k2 * t_ref * 1e9 if k2 < len(second) else float("nan")
         out["kick_error_ps"] = float(np.max(np.abs(second[:8] - centre)) * 1e12)
-        fit_from = max(kick_cycle + k2, recovery_index(error, kick_cycle, final))
+        fit_from = max(kick_cycle + k2, recovery_index(error, kick_cycle, settled_phase))
     # The slope is read only once the last step has been slewed back: its recovery is no frequency error.
     fit_from = max(fit_from, len(error) - LOCK_CYCLES)
     out["freq_fit_cycles"] = len(error) - fit_from

@@ -235,3 +235,17 @@ def test_modulus_figures_count_against_the_logic():
     assert out["ckv_count_errors"] == 80
     with pytest.raises(ValueError):
         lockfig.modulus_figures(ckdiv, ckv, moduli[:-1])
+
+
+def test_second_step_recovery_inside_the_last_64_cycles():
+    # 80 cycles with the step at 16: its 230 ps recovery fills the start of the 64-cycle window, which biased
+    # the settled phase by +27 ps and left too few cycles to fit (the loop bench's tt run with the lean DTC).
+    k = np.arange(80)
+    errors = -12e-12 + 25e-12 * np.where(k % 4 < 2, 1, -1)    # limit cycle about -12 ps
+    errors[16:30] += 230e-12 * np.linspace(1, 0, 14)
+    errors[:16] = 0.0
+    ref, fb, fa = loop_run(errors)
+    out, _ = lockfig.figures(ref, fb, 389e-12, 8e-12, fa, 1, 16, 194e-12)
+    assert out["freq_fit_cycles"] >= lockfig.FIT_CYCLES
+    assert out["freq_error_ppm"] == pytest.approx(0, abs=2)
+    assert out["residual_ps_mean"] == pytest.approx(-12, abs=1) and out["residual_ps_rms"] == pytest.approx(25, abs=1)

@@ -289,8 +289,8 @@ def main():
     right_count = counts["ckv_count_errors"] == 0 and abs(counts["ckv_count_mean_last64"] - N_TARGET) <= 1 / 64
     out["locked"] = int(out["locked"] and right_count)
     np.savetxt(spice.folder() / "phase_error.txt", np.column_stack([ref, error]))
-    for key in ("locked", "fa_actions", "residual_ps_rms", "residual_ps_mean", "start_error_ps",
-                "inside_last64", "aid_idle_last64", "lock_flag", "freq_fit_cycles"):
+    for key in ("locked", "fa_actions", "start_error_ps", "inside_last64", "aid_idle_last64", "lock_flag",
+                "freq_fit_cycles"):
         spice.figure(key, out[key])
     for key, value in counts.items():
         spice.figure(key, value)
@@ -302,11 +302,14 @@ def main():
             spice.figure(key, out[key])
         else:
             print(f"{key}: the step did not settle within the run", flush=True)
-    # Last: with too few settled cycles there is no frequency error, and the bench fails rather than print one.
-    if not np.isfinite(out["freq_error_ppm"]):
-        raise spice.SimError(f"{out['freq_fit_cycles']} cycles after the second step's recovery: "
-                             f"fewer than {lockfig.FIT_CYCLES}, no frequency error")
-    spice.figure("freq_error_ppm", out["freq_error_ppm"])
+    # With too few settled cycles there is no frequency error or residual: said, not printed, so the
+    # lock_frequency row fails on its missing figure while the lock figures above still stand.
+    for key in ("freq_error_ppm", "residual_ps_rms", "residual_ps_mean"):
+        if np.isfinite(out[key]):
+            spice.figure(key, out[key])
+        else:
+            print(f"{key}: {out['freq_fit_cycles']} cycles after the second step's recovery, fewer than "
+                  f"{lockfig.FIT_CYCLES}: no value", flush=True)
 
 
 if __name__ == "__main__":
