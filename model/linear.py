@@ -1,0 +1,57 @@
+"""z-domain linear form of the bang-bang loop (python-control): the detector as its describing-function gain
+K = sqrt(2/pi)/sigma * exp(-mu^2 / 2 sigma^2) for a Gaussian error of mean mu and RMS sigma."""
+
+import control
+import numpy as np
+from scipy import signal
+
+
+def detector_gain(error, zero=0.0):
+    """Describing-function gain (1/s) of a sign detector for the error samples (s) about its zero."""
+    error = np.asarray(error, float)
+    if len(error) < 16 or not np.all(np.isfinite(error)):
+        raise ValueError("need at least 16 finite error samples")
+    sigma = np.std(error)
+    if sigma <= 0:
+        raise ValueError("error has no spread: the describing function is undefined")
+    mu = np.mean(error) - zero
+    return np.sqrt(2 / np.pi) / sigma * np.exp(-mu ** 2 / (2 * sigma ** 2))
+
+
+def closed_loop(kbpd, n, kt, alpha, beta, share, t_ref):
+    """Transfer from reference edge time to feedback edge time.
+
+    Filter: fine = beta*d + (alpha/256) * sum(d), d = -sign(error). DCO: a fine step changes the feedback
+    edge by n*kt per cycle; the update lands `share` of the way through the divider cycle, so a code acts
+    on the next edge by share and in full from the one after: n*kt*(share z^-1 + (1 - share) z^-2)/(1 - z^-1).
+    """
+    z = control.tf([1, 0], [1], t_ref)
+    filt = beta + (alpha / 256) * z / (z - 1)
+    dco = n * kt * (share * z + (1 - share)) / (z * (z - 1))
+    return control.feedback(kbpd * filt * dco, 1)
+
+
+def magnitude(system, freqs):
+    response = control.frequency_response(system, 2 * np.pi * np.asarray(freqs, float))
+    return np.atleast_1d(np.abs(np.squeeze(response.complex)))
+
+
+def bandwidth(freqs, mag):
+    """-3 dB frequency: where |H| last falls through 1/sqrt(2), interpolated on a log-frequency grid."""
+    freqs, mag = np.asarray(freqs, float), np.asarray(mag, float)
+    above = np.nonzero(mag >= 1 / np.sqrt(2))[0]
+    if len(above) == 0 or above[-1] == len(mag) - 1 or mag[0] < 1 / np.sqrt(2):
+        raise ValueError("|H| does not fall through -3 dB inside the frequency range")
+    i = above[-1]
+    x = np.log([freqs[i], freqs[i + 1]])
+    y = [mag[i], mag[i + 1]]
+    return float(np.exp(np.interp(1 / np.sqrt(2), y[::-1], x[::-1])))
+
+
+def estimate(stimulus, response, t_ref, segment=4096):
+    """Transfer |H| estimated from a stimulus and the loop's response (Welch cross-spectrum over spectrum)."""
+    fs = 1 / t_ref
+    freqs, sxy = signal.csd(stimulus, response, fs=fs, nperseg=segment)
+    _, sxx = signal.welch(stimulus, fs=fs, nperseg=segment)
+    keep = freqs > 0
+    return freqs[keep], np.abs(sxy[keep] / sxx[keep])
