@@ -2,7 +2,6 @@
 (coarse, fine) code, DTC delay per code, and the loop.Blocks record built from them."""
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from model import loop
 
@@ -10,55 +9,45 @@ COARSE_BITS, FINE_MAX = 9, 255
 COARSE_CODES = 2 ** COARSE_BITS
 
 
-def coarse_ladders():
-    """Coarse codes measured: bits switched in from the LSB up (0, 1, 3, ... 511), then from the MSB down
-    (256, 384, ... 510). Each ladder only turns bits on, so no off-switch drain recovery between codes."""
-    up = [2 ** j - 1 for j in range(COARSE_BITS + 1)]
-    down = [COARSE_CODES - 2 ** j for j in range(COARSE_BITS - 1, 0, -1)]
-    return up + down
+def ladder():
+    """Coarse codes of the first pass: bits switched in from the LSB up (0, 1, 3, ... 511). Each code only
+    turns bits on, so no off-switch drain has to recover between codes."""
+    return [2 ** j - 1 for j in range(COARSE_BITS + 1)]
 
 
-def bit_matrix(codes):
-    codes = np.asarray(codes, int)
-    return (codes[:, None] >> np.arange(COARSE_BITS)) & 1
-
-
-def fit_coarse(codes, periods):
-    """Period of every coarse code from measured ones: capacitance additive in the bits (one weight a bit),
-    period quadratic in it (the ring's delay is not linear in load). Returns (periods[512], worst residue)."""
-    codes, periods = np.asarray(codes, int), np.asarray(periods, float)
-    bits = bit_matrix(codes)
-    if len(codes) < COARSE_BITS + 3 or not np.all(bits.any(axis=0)):
-        raise ValueError("coarse fit needs every bit switched in and more codes than unknowns")
-    base = periods[codes == 0]
-    if len(base) == 0:
-        raise ValueError("coarse fit needs code 0")
-    scale = periods.max() - periods.min()
-    if scale <= 0:
-        raise ValueError("coarse periods do not change with the code")
-    unit = periods / scale                          # fit in units of the span: well-conditioned
-    weights0, *_ = np.linalg.lstsq(bits, unit - unit[codes == 0][0], rcond=None)
-
-    def model(x, b):
-        load = b @ x[:COARSE_BITS]
-        return x[COARSE_BITS] + load + x[COARSE_BITS + 1] * load ** 2
-
-    x0 = np.r_[weights0, unit[codes == 0][0], 0.0]
-    fit = least_squares(lambda x: model(x, bits) - unit, x0, xtol=1e-12, ftol=1e-12, gtol=1e-12)
-    every = model(fit.x, bit_matrix(np.arange(COARSE_CODES))) * scale
-    residue = float(np.max(np.abs(model(fit.x, bits) * scale - periods)))
-    return every, residue
+def dense_codes(lo, hi, spacing=16):
+    """Both sides of every carry at a multiple of spacing within [lo, hi], and the ends: interpolation between
+    neighbouring measured codes then never crosses a carry of bit log2(spacing) or above."""
+    lo, hi = max(0, int(lo)), min(COARSE_CODES - 1, int(hi))
+    if lo > hi:
+        raise ValueError("empty code range")
+    codes = {lo, hi}
+    for m in range(-(-lo // spacing) * spacing, hi + 1, spacing):
+        codes |= {c for c in (m - 1, m) if lo <= c <= hi}
+    return sorted(codes)
 
 
 class Dco:
-    """DCO period T(coarse, fine): fitted bands at fine 0 and 255, linear in the fine code between them."""
+    """DCO period T(coarse, fine) from measured codes: at fine 0 interpolated over the code between measured
+    codes, the fine gain K_T (period per fine LSB) from codes also measured at fine 255, interpolated the same
+    way, linear in the fine code. No additivity of the bank is assumed: a carry between two measured codes
+    is not seen, so the measured codes straddle the carries that matter."""
 
-    def __init__(self, codes, period_fine0, period_fine255):
-        self.low, self.residue_low = fit_coarse(codes, period_fine0)
-        self.high, self.residue_high = fit_coarse(codes, period_fine255)
-        self.kt = (self.high - self.low) / FINE_MAX   # period per fine LSB, per band
-        if np.any(self.kt <= 0):
-            raise ValueError(f"fine bank does not slow the DCO at coarse {int(np.argmin(self.kt))}")
+    def __init__(self, fine0, fine255):
+        """fine0, fine255: {coarse code: period (s)}; fine0 must hold codes 0 and 511."""
+        if 0 not in fine0 or COARSE_CODES - 1 not in fine0:
+            raise ValueError("the DCO table needs coarse codes 0 and 511 at fine 0")
+        if len(fine255) < 1 or not set(fine255) <= set(fine0):
+            raise ValueError("codes measured at fine 255 must also be measured at fine 0")
+        codes = sorted(fine0)
+        self.measured = codes
+        self.low = np.interp(np.arange(COARSE_CODES), codes, [fine0[c] for c in codes])
+        kt_codes = sorted(fine255)
+        kt = np.array([(fine255[c] - fine0[c]) / FINE_MAX for c in kt_codes])
+        if np.any(kt <= 0):
+            raise ValueError(f"fine bank does not slow the DCO at coarse {kt_codes[int(np.argmin(kt))]}")
+        self.kt = np.interp(np.arange(COARSE_CODES), kt_codes, kt)
+        self.high = self.low + FINE_MAX * self.kt
 
     def period(self, coarse, fine):
         return self.low[coarse] + fine * self.kt[coarse]
@@ -76,6 +65,14 @@ class Dco:
         """Overlap of bands k and k+1 as a share of band k's fine range (the DCO bench's definition)."""
         f_top, f_bottom = 1 / self.low, 1 / self.high
         return (f_top[1:] - f_bottom[:-1]) / (f_top[:-1] - f_bottom[:-1]) * 100
+
+
+def locate(fine0, freq):
+    """Rough coarse code for freq from a few codes at fine 0 (period interpolated over the code)."""
+    codes = sorted(fine0)
+    periods = np.array([fine0[c] for c in codes])
+    order = np.argsort(periods)
+    return int(round(np.interp(1 / freq, periods[order], np.array(codes)[order])))
 
 
 class Dtc:

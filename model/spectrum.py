@@ -21,7 +21,8 @@ def phase(edge_error, f_out):
 
 
 def tones_dbc(phi, t_ref, freqs):
-    """Sideband level (dBc) of the phase tone at each of freqs (Hz), from the windowed spectrum of phi."""
+    """Sideband level (dBc) of the phase tone at each of freqs (Hz), from the windowed spectrum of phi.
+    At f_ref/2 the samples see the tone's amplitude at the sampling edges, (-1)^n a: sidebands (a/2)^2."""
     phi = np.asarray(phi, float)
     m = len(phi)
     if m < 256 or not np.all(np.isfinite(phi)):
@@ -31,14 +32,22 @@ def tones_dbc(phi, t_ref, freqs):
     norm = m * np.sum(w ** 2)
     resolution = 1 / (m * t_ref)
     levels = []
+    nyquist = m // 2
     for f in np.atleast_1d(freqs):
-        if not (0 < f < 0.5 / t_ref):
-            raise ValueError(f"{f:.4g} Hz is outside (0, f_ref/2)")
+        if not (0 < f <= 0.5 / t_ref):
+            raise ValueError(f"{f:.4g} Hz is outside (0, f_ref/2]")
         centre = int(round(f / resolution))
         if centre <= LOBE:
             raise ValueError(f"{f:.4g} Hz is within the window's main lobe of DC: record too short")
-        lobe = spectrum[centre - LOBE:centre + LOBE + 1]
-        levels.append(10 * np.log10(max(lobe.sum() / norm, 1e-30)))
+        if centre == nyquist and m % 2 == 0:
+            # at f_ref/2 both sidebands fold onto one line: the lobe counted on both sides, a quarter of it
+            energy = spectrum[nyquist] + 2 * spectrum[nyquist - LOBE:nyquist].sum()
+            power = energy / (4 * norm)
+        elif centre + LOBE > nyquist:
+            raise ValueError(f"{f:.4g} Hz is within the window's main lobe of f_ref/2")
+        else:
+            power = spectrum[centre - LOBE:centre + LOBE + 1].sum() / norm
+        levels.append(10 * np.log10(max(power, 1e-30)))
     return np.array(levels)
 
 

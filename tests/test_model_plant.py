@@ -5,57 +5,65 @@ import pytest
 from model import plant
 
 WEIGHTS = 3e-12 * 2.0 ** np.arange(9)
+WEIGHTS[7] *= 0.9     # a weak MSB: the 127 -> 128 carry steps the period down
 
 
-def ladder_periods(weights=WEIGHTS, base=0.66e-9, bow=0.2e9):
-    codes = plant.coarse_ladders()
-    load = plant.bit_matrix(codes) @ weights
-    return codes, base + load + bow * load ** 2
+def true_period(code, fine=0):
+    bits = (np.asarray(code)[..., None] >> np.arange(9)) & 1
+    load = bits @ WEIGHTS
+    return 0.66e-9 + load - 0.2e9 * load ** 2 + fine * 0.05e-12 * (1 + load / 1e-9)
 
 
-def test_coarse_fit_recovers_unmeasured_codes():
-    codes, periods = ladder_periods()
-    every, residue = plant.fit_coarse(codes, periods)
-    load = plant.bit_matrix(np.arange(512)) @ WEIGHTS
-    assert residue < 1e-15
-    assert np.max(np.abs(every - (0.66e-9 + load + 0.2e9 * load ** 2))) < 1e-15
+def measured_dco(lo=100, hi=300):
+    codes = sorted(set(plant.ladder()) | set(plant.dense_codes(lo, hi)))
+    fine0 = {c: float(true_period(c)) for c in codes}
+    fine255 = {c: float(true_period(c, 255)) for c in (0, lo, 207, hi, 511)}
+    return plant.Dco(fine0, fine255)
 
 
-def test_coarse_fit_reads_a_doubled_weight():
-    weights = WEIGHTS.copy()
-    weights[4] *= 2
-    every, _ = plant.fit_coarse(*ladder_periods(weights))
-    every_nominal, _ = plant.fit_coarse(*ladder_periods())
-    step = every[16] - every[0]
-    assert step == pytest.approx(2 * (every_nominal[16] - every_nominal[0]), rel=0.05)
-
-
-def test_coarse_fit_refuses_short_or_baseless_tables():
-    codes, periods = ladder_periods()
+def test_dense_codes_straddle_every_carry():
+    codes = plant.dense_codes(100, 300)
+    assert codes[0] == 100 and codes[-1] == 300
+    for m in range(112, 300, 16):
+        assert m - 1 in codes and m in codes
+    assert 120 not in codes
     with pytest.raises(ValueError):
-        plant.fit_coarse(codes[:6], periods[:6])
-    with pytest.raises(ValueError):
-        plant.fit_coarse(codes[1:], periods[1:])
+        plant.dense_codes(300, 100)
 
 
-def dco_model(kt=0.2e-12):
-    codes, low = ladder_periods()
-    return plant.Dco(codes, low, low + 255 * kt)
+def test_dco_table_keeps_a_reversed_carry():
+    model = measured_dco()
+    assert model.low[128] < model.low[127]                      # the weak MSB's step is seen
+    assert model.low[128] == pytest.approx(true_period(128), abs=1e-15)
+    inside = np.arange(100, 301)
+    assert np.max(np.abs(model.low[inside] - true_period(inside))) < 0.5e-12   # bits 0-3 near linear
+    assert model.kt[207] == pytest.approx((true_period(207, 255) - true_period(207)) / 255, rel=1e-9)
+    assert model.kt[180] == pytest.approx((true_period(180, 255) - true_period(180)) / 255, rel=0.05)
 
 
 def test_dco_codes_for_lands_inside_the_band():
-    model = dco_model()
+    model = measured_dco()
     coarse, fine = model.codes_for(812.5e6)
     assert 0 <= fine <= 255
-    assert model.period(coarse, fine) == pytest.approx(1 / 812.5e6, abs=0.2e-12)
+    assert model.period(coarse, fine) == pytest.approx(1 / 812.5e6, abs=0.3e-12)
     with pytest.raises(ValueError):
         model.codes_for(5e9)
 
 
-def test_dco_fine_must_slow_the_ring():
-    codes, low = ladder_periods()
+def test_locate_from_the_ladder():
+    fine0 = {c: float(true_period(c)) for c in plant.ladder()}
+    guess = plant.locate(fine0, 1 / float(true_period(200)))
+    assert 127 <= guess <= 255
+
+
+def test_dco_table_refuses_bad_tables():
+    fine0 = {c: float(true_period(c)) for c in plant.ladder()}
     with pytest.raises(ValueError):
-        plant.Dco(codes, low, low - 1e-12)
+        plant.Dco({c: p for c, p in fine0.items() if c != 511}, {0: fine0[0] + 1e-12})
+    with pytest.raises(ValueError):
+        plant.Dco(fine0, {5: 1e-9})                               # fine 255 at a code not measured at 0
+    with pytest.raises(ValueError):
+        plant.Dco(fine0, {0: fine0[0] - 1e-12})                   # fine code speeds the ring
 
 
 def dtc_codes():

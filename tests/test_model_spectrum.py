@@ -60,3 +60,10 @@ def test_bad_input_fails():
         spectrum.tones_dbc(phi, T_REF, [30e6])
     with pytest.raises(ValueError):
         spectrum.worst({})
+
+
+def test_tone_at_half_the_reference():
+    m, peak = 2 ** 14, 2 * 10 ** (-40 / 20)
+    x = peak * (-1.0) ** np.arange(m) / (2 * np.pi * F_OUT)   # N = 16.5: the error alternates each cycle
+    assert spectrum.tones_dbc(spectrum.phase(x, F_OUT), T_REF, [25e6])[0] == pytest.approx(-40, abs=0.1)
+    assert spectrum.tones_dbc(spectrum.phase(2 * x, F_OUT), T_REF, [25e6])[0] == pytest.approx(-33.98, abs=0.1)

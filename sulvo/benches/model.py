@@ -1,0 +1,177 @@
+"""Loop model bench: measures this corner's DCO bands, DTC codes, retime flop and detector window, then runs the
+sampled model (model/loop.py) through the 600 -> 850 MHz hop and checks its z-domain linear form against it.
+Every figure is from the model, on the block simulations of this run at this corner."""
+
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from model import linear, loop, plant, sampled
+from sulvo import spice
+from sulvo.benches import dco, detector, divider, dtc
+from sulvo.benches import loop as loop_bench
+
+F_REF = 50e6
+F_FROM, F_TO = 600e6, 850e6
+MARGIN = 24             # coarse codes measured beyond the ladder's estimate of the hop's ends
+LOCK_CYCLES = 500        # at 600 MHz before the hop: acquisition and the lock flag's 64 quiet cycles
+HOP_CYCLES = 3000        # 60 us after the frequency-word step; the settled state must hold for the last 20 us
+# DTC: every fourth tap and the fine stage's binary weights; the hop runs at integer N, where only the gains
+# of design() and the zero-code delay act (the spur bench measures every tap and more fine codes)
+DTC_CODES = ([(dc, 0) for dc in (0, 4, 8, 12, 16, 20, 24, 28, 31)]
+             + [(0, df) for df in (16, 32, 64, 127)] + [(16, 64)])
+CHECK_CYCLES = 2 ** 18   # linear-form check: cycles analysed (2^16 left the Welch estimate 6-13 % off), after CHECK_SKIP
+CHECK_SKIP = 2000
+CHECK_SEED = 1
+CHECK_MULT = 4          # stimulus RMS over the proportional step at the feedback edge
+CHECK_TOLERANCE = 20     # % between the linear form's and the sampled run's bandwidth
+
+
+def retime_lag(name):
+    """ckv rise to ckdiv_rt rise (s): the retime flop driving the DTC, clocked at 850 MHz through inverters."""
+    period = 1 / F_TO
+    t, v = divider.simulate(name, [(0.2e-9, 16)], 80e-9, period / 40, pulse_mhz=F_TO / 1e6, dtc=True)
+    ck, div, _, rt = divider.crossing_sets(t, v)
+    errors, lag = divider.check_retime(ck, div, rt, 30e-9)
+    if errors:
+        raise spice.SimError(f"{name}: {errors} retime errors")
+    return lag
+
+
+def measure_dco(pool, f_low, f_high):
+    """DCO table from three runs on the pool: the coarse ladder at fine 0 locates f_low and f_high; then both
+    sides of every 16-code carry between them (and MARGIN codes beyond) at fine 0, and five codes at fine 255
+    for K_T. Other codes are interpolated between the ladder's. Returns a plant.Dco."""
+    ladder = plant.ladder()
+    fine0 = {c: 1 / f for c, f in zip(ladder, pool.submit(dco.frequencies, [(c, 0) for c in ladder],
+                                                           "dco_ladder").result())}
+    ends = [plant.locate(fine0, f) for f in (f_high, f_low)]
+    dense = [c for c in plant.dense_codes(min(ends) - MARGIN, max(ends) + MARGIN) if c not in fine0]
+    dense_run = pool.submit(dco.frequencies, [(c, 0) for c in dense], "dco_dense")
+    kt_codes = sorted({0, dco.COARSE_MAX, dense[0], dense[len(dense) // 2], dense[-1]})
+    kt_run = pool.submit(dco.frequencies, [(c, dco.FINE_MAX) for c in kt_codes], "dco_fine255")
+    fine0.update({c: 1 / f for c, f in zip(dense, dense_run.result())})
+    return plant.Dco(fine0, {c: 1 / f for c, f in zip(kt_codes, kt_run.result())})
+
+
+def measure_blocks():
+    """Every block simulation the model needs, two ngspice runs at a time."""
+    with ThreadPoolExecutor(2) as pool:
+        delays = pool.submit(dtc.delays, DTC_CODES, "dtc_codes")
+        window = pool.submit(detector.window, "detector")
+        lag = pool.submit(retime_lag, "retime")
+        dco_model = measure_dco(pool, F_FROM, F_TO)
+        return dco_model, plant.Dtc(DTC_CODES, delays.result()), window.result(), lag.result()
+
+
+def hop(blocks, settings, dco_model):
+    """Lock at 600 MHz from codes read off the fitted bands, then step the word to 850 MHz."""
+    coarse, fine = dco_model.codes_for(F_FROM)
+    start = loop.Settings(**{**vars(settings), "fcw": int(F_FROM / F_REF) << 20, "preset_coarse": coarse,
+                             "preset_fine": fine, "kick_cycle": -1, "kick_value": 0})
+    result = sampled.run(blocks, start, LOCK_CYCLES + HOP_CYCLES, hop=(LOCK_CYCLES, int(F_TO / F_REF) << 20))
+    freq, t_change = sampled.dco_frequency(result, blocks)
+    settle = sampled.settle_time(freq, t_change, F_TO, t_change[LOCK_CYCLES])
+    return result, freq, t_change, settle, coarse
+
+
+def linear_check(blocks, settings, dco_model):
+    """Seeded white jitter on the reference edges at 812.5 MHz (a stimulus, not a noise estimate); the
+    bandwidth of reference-to-feedback from the sampled run against the linear form with the detector's
+    describing-function gain from the same run's error."""
+    n = loop_bench.N_TARGET
+    kt = dco_model.kt[settings.preset_coarse]
+    step = n * settings.beta_trk * kt                      # proportional step at the feedback edge
+    sigma_in = min(CHECK_MULT * step, blocks.tau_dz / 8)            # dominates the limit cycle, never reaches the window
+    rng = np.random.default_rng(CHECK_SEED)
+    total = CHECK_SKIP + CHECK_CYCLES
+    stimulus = rng.normal(0, sigma_in, total)
+    quiet = loop.Settings(**{**vars(settings), "kick_cycle": -1, "kick_value": 0})
+    result = sampled.run(blocks, quiet, total, ref_offset=stimulus)
+    part = slice(CHECK_SKIP, total)
+    if not np.all(result["tracking"][part]) or np.any(result["dz_out"][part]):
+        raise spice.SimError("linear check: the loop left tracking during the analysed cycles")
+    response = result["t_fb"][part] - np.arange(CHECK_SKIP, total) * blocks.t_ref
+    response -= np.polyval(np.polyfit(np.arange(CHECK_CYCLES), response, 1), np.arange(CHECK_CYCLES))
+    freqs, mag = linear.estimate(stimulus[part], response, blocks.t_ref)
+    smooth = np.convolve(mag, np.ones(5) / 5, mode="same")
+    sampled_bw = linear.bandwidth(freqs[2:-2], smooth[2:-2])
+    kbpd = linear.detector_gain(result["error"][part], blocks.bbpd_zero)
+    # share of the divider cycle left after the update: the period changes update_delay after the reference
+    share = float(np.mean((result["t_div"][CHECK_SKIP + 1:] - result["t_ref"][CHECK_SKIP:-1]
+                           - blocks.update_delay) / blocks.t_ref))
+    system = linear.closed_loop(kbpd, n, kt, settings.alpha_trk, settings.beta_trk, share, blocks.t_ref)
+    linear_bw = linear.bandwidth(freqs, linear.magnitude(system, freqs))
+    return dict(sigma_in=sigma_in, sigma_error=float(np.std(result["error"][part])), kbpd=kbpd, share=share,
+                sampled_bw=sampled_bw, linear_bw=linear_bw)
+
+
+def main():
+    print("# figures from the loop model, run on this corner's block simulations in this run", flush=True)
+    dco_model, dtc_model, window, lag = measure_blocks()
+    blocks = plant.blocks(dco_model, dtc_model, window, lag)
+    np.savez(spice.folder() / "blocks.npz", period_fine0=dco_model.low, period_fine255=dco_model.high,
+             measured=dco_model.measured,
+             dtc_coarse=dtc_model.coarse, dtc_fine=dtc_model.fine, dtc_t0=dtc_model.t0, retime_lag=lag,
+             **window)   # the run's record of what it measured; nothing reads it back
+    c812, f812 = dco_model.codes_for(loop_bench.F_TARGET)
+    settings = loop_bench.design(c812, f812, dco_model.kt[c812], dtc_model.tap, dtc_model.lsb, window["tau_dz"])
+
+    spice.figure("dco_fmax_mhz", 1e-6 / dco_model.low[0])
+    spice.figure("dco_fmin_mhz", 1e-6 / dco_model.high[-1])
+    spice.figure("dco_codes_measured", len(dco_model.measured))
+    spice.figure("dco_overlap_min_pct", float(np.min(dco_model.overlap_pct())))
+    spice.figure("dtc_t0_ns", dtc_model.t0 * 1e9)
+    spice.figure("dtc_tap_ps", dtc_model.tap * 1e12)
+    spice.figure("dtc_lsb_ps", dtc_model.lsb * 1e12)
+    spice.figure("dtc_inl_ps", dtc_model.inl() * 1e12)
+    spice.figure("dtc_separable_error_ps", dtc_model.separable_error * 1e12)
+    spice.figure("retime_lag_ps", lag * 1e12)
+    spice.figure("bbpd_zero_ps", window["bbpd_zero"] * 1e12)
+    spice.figure("dz_centre_ps", blocks.dz_centre * 1e12)
+    spice.figure("tau_dz_ps", window["tau_dz"] * 1e12)
+    spice.figure("coarse_812", c812)
+    spice.figure("kt_812_fs", dco_model.kt[c812] * 1e15)
+    spice.figure("beta_acq", settings.beta_acq)
+    spice.figure("alpha_acq", settings.alpha_acq)
+    spice.figure("lambda_ps", settings.lam / loop.FRAC / loop_bench.F_TARGET * 1e12)
+
+    result, freq, t_change, settle, c600 = hop(blocks, settings, dco_model)
+    c850, _ = dco_model.codes_for(F_TO)
+    spans = slice(min(c600, c850), max(c600, c850) + 1)
+    step = np.diff(dco_model.low[spans]) / dco_model.low[spans][:-1]   # period rise a code; < 0: a reversed carry
+    spice.figure("coarse_600", c600)
+    spice.figure("coarse_850", c850)
+    spice.figure("hop_coarse_step_max_pct", float(step.max() * 100))
+    spice.figure("hop_coarse_step_min_pct", float(step.min() * 100))
+    spice.figure("kt_850_fs", dco_model.kt[c850] * 1e15)
+    spice.figure("locked_600", result["locked"][LOCK_CYCLES - 1])
+    spice.figure("hop_fa_actions", float(result["fa"][LOCK_CYCLES:].sum()))
+    spice.figure("hop_pfd_slips", float(np.max(np.abs(result["slips"]))))
+    spice.figure("hop_final_coarse", result["coarse"][-1])
+    np.savetxt(spice.folder() / "hop.txt",
+               np.column_stack([t_change, freq, result["coarse"], result["fine"], result["pfd_error"]]),
+               header=f"model hop, corner {spice.corner()}: update time (s), DCO frequency (Hz), coarse, fine, "
+                      f"PFD error (s); word step at {t_change[LOCK_CYCLES]:.9e} s")
+    if not result["locked"][LOCK_CYCLES - 1]:
+        print("hop_settle_us: the model did not lock at 600 MHz before the hop, so no settling time", flush=True)
+    elif settle is None:
+        print("hop_settle_us: the 1 us mean did not stay within 100 ppm of 850 MHz for the last 20 us", flush=True)
+    else:
+        spice.figure("hop_settle_us", settle * 1e6)
+
+    check = linear_check(blocks, settings, dco_model)
+    spice.figure("check_stimulus_ps", check["sigma_in"] * 1e12)
+    spice.figure("check_error_rms_ps", check["sigma_error"] * 1e12)
+    spice.figure("check_kbpd_per_ps", check["kbpd"] * 1e-12)
+    spice.figure("check_update_share", check["share"])
+    spice.figure("check_bw_sampled_mhz", check["sampled_bw"] / 1e6)
+    spice.figure("check_bw_linear_mhz", check["linear_bw"] / 1e6)
+    error = (check["linear_bw"] / check["sampled_bw"] - 1) * 100
+    spice.figure("check_bw_error_pct", error)
+    print(f"# linear form against the sampled run: {error:+.1f} % (tolerance {CHECK_TOLERANCE} %)", flush=True)
+    print("# cold_start_us not printed: the model has no band search yet", flush=True)
+
+
+if __name__ == "__main__":
+    main()

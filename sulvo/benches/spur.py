@@ -1,0 +1,95 @@
+"""Spur bench: the DTC's delay per code from its simulation at this corner (and mismatch sample), the DCO bands
+near 800-825 MHz and the detector window, then the sampled model's output phase spectrum over the fractional
+channels of the specification's spur row. Every figure is from the model, on this run's block simulations."""
+
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from model import loop, plant, sampled, spectrum
+from sulvo import spice
+from sulvo.benches import detector, dtc
+from sulvo.benches import loop as loop_bench
+from sulvo.benches import model as model_bench
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+CHANNELS_K = (1, 4, 8, 16, 32)        # N = 16 + k/64
+SETTLE_CYCLES = 4000                  # lock, the tracking gear, and the limit cycle's start-up gone
+RECORD = 2 ** 14                      # a multiple of 64: the k/64 channels' spurs fall on bins
+HARMONICS = 64
+# Every tap at fine 0, and fine codes at tap 0: each binary weight alone, the carries below each weight,
+# every 8th code, and mixed codes to check that the two sections add.
+TAP_CODES = [(dc, 0) for dc in range(32)]
+FINE_CODES = sorted({(0, df) for df in [0, 127] + [2 ** j for j in range(7)] + [2 ** j - 1 for j in range(2, 7)]
+                     + list(range(8, 128, 8))}) + [(15, 64), (16, 63), (31, 127), (8, 33)]
+
+
+def measure():
+    with ThreadPoolExecutor(2) as pool:
+        taps = pool.submit(dtc.delays, TAP_CODES, "dtc_taps")
+        fines = pool.submit(dtc.delays, FINE_CODES, "dtc_fine")
+        window = pool.submit(detector.window, "detector")
+        dco_model = model_bench.measure_dco(pool, 16 * F_REF, 16.5 * F_REF)
+        codes = TAP_CODES + FINE_CODES
+        table = plant.Dtc(codes, np.r_[taps.result(), fines.result()])
+        return dco_model, table, window.result()
+
+
+def channels(table, t_dco):
+    """{name: fraction}: the k/64 channels and the fraction whose residue steps by one measured tap."""
+    found = {f"k{k}": k / 64 for k in CHANNELS_K}
+    found["tap"] = round(table.tap / t_dco * loop.FRAC) / loop.FRAC
+    return found
+
+
+def channel_spurs(blocks, base, dco_model, fraction):
+    """Worst spur (dBc) of one channel and the run's figures."""
+    n = 16 + fraction
+    coarse, fine = dco_model.codes_for(n * F_REF)
+    settings = loop.Settings(**{**vars(base), "fcw": (16 << 20) | int(round(fraction * loop.FRAC)),
+                                "preset_coarse": coarse, "preset_fine": fine, "kick_cycle": -1, "kick_value": 0})
+    result = sampled.run(blocks, settings, SETTLE_CYCLES + RECORD)
+    part = slice(SETTLE_CYCLES, SETTLE_CYCLES + RECORD)
+    if not result["locked"][-1] or np.any(result["dz_out"][part]):
+        raise spice.SimError(f"N = {n:.5f}: the model left the dead zone while its spectrum was recorded")
+    count = np.cumsum(np.r_[0, result["p"][:-1]])        # DCO edges before each divider edge
+    t_dco = blocks.t_ref / n
+    edge_error = result["t_div"][part] - count[part] * t_dco
+    phi = spectrum.phase(edge_error, n * F_REF)
+    offsets = spectrum.spur_frequencies(fraction, F_REF, HARMONICS)
+    levels = spectrum.tones_dbc(phi, T_REF, offsets)
+    return float(levels.max()), float(offsets[int(np.argmax(levels))]), float(np.std(result["error"][part]))
+
+
+def main():
+    print("# figures from the loop model, run on this corner's block simulations in this run", flush=True)
+    dco_model, table, window = measure()
+    lag = 0.0   # the retime flop's delay only shifts every feedback edge alike: no bearing on a spur
+    blocks = plant.blocks(dco_model, table, window, lag)
+    c812, f812 = dco_model.codes_for(loop_bench.F_TARGET)
+    base = loop_bench.design(c812, f812, dco_model.kt[c812], table.tap, table.lsb, window["tau_dz"])
+    spice.figure("dtc_tap_ps", table.tap * 1e12)
+    spice.figure("dtc_lsb_ps", table.lsb * 1e12)
+    spice.figure("dtc_fine_range_taps", table.fine[127] / table.tap)
+    spice.figure("dtc_inl_ps", table.inl() * 1e12)
+    spice.figure("dtc_separable_error_ps", table.separable_error * 1e12)
+    spice.figure("kt_812_fs", dco_model.kt[c812] * 1e15)
+    spice.figure("tau_dz_ps", window["tau_dz"] * 1e12)
+    # Without LMS the DTC gains are the registers design() sets from this run's measured tap and fine LSB:
+    # the spur that a converged LMS would leave if the two-gain line were its optimum. Own figures, not the row's.
+    worst = {}
+    for name, fraction in channels(table, 1 / loop_bench.F_TARGET).items():
+        level, offset, error_rms = channel_spurs(blocks, base, dco_model, fraction)
+        worst[name] = level
+        spice.figure(f"preset_gain_{name}_dbc", level)
+        spice.figure(f"preset_gain_{name}_offset_mhz", offset / 1e6)
+        spice.figure(f"preset_gain_{name}_error_rms_ps", error_rms * 1e12)
+    name, level = spectrum.worst(worst)
+    spice.figure("preset_gain_worst_dbc", level)
+    print(f"# worst channel with the preset gains: {name}", flush=True)
+    print("# worst_dbc and dtc_gain_error_pct not printed: the model has no LMS yet", flush=True)
+
+
+if __name__ == "__main__":
+    main()
