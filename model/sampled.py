@@ -1,5 +1,6 @@
-"""The sampled loop of model/loop.py (its Logic, Blocks and advance) run over a frequency-word step, with
-reference edge offsets, and with the dead-zone detector's PFD slipping a reference edge as the circuit does."""
+"""The sampled loop of model/loop.py (its Logic, Blocks and advance, and simulate's band-search restarts) run over
+a frequency-word step, with reference edge offsets, and with the dead-zone detector's PFD slipping a reference
+edge as the circuit does."""
 
 import dataclasses
 
@@ -27,8 +28,9 @@ def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None):
     p_next = logic.p
     dtc_queue = [(logic.dc, logic.df)] * 2
     slip = 0
+    restarting = False
     keys = ("t_ref", "t_fb", "t_div", "error", "pfd_error", "coarse", "fine", "fa", "locked", "tracking",
-            "dz_out", "period", "p", "slips")
+            "dz_out", "period", "p", "slips", "state", "gain", "ratio", "lol", "cal_error")
     out = {k: np.zeros(cycles) for k in keys}
     for k in range(cycles):
         if hop is not None and k == hop[0]:
@@ -36,15 +38,19 @@ def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None):
         t_ref = k * b.t_ref + offsets[k]
         t_fb = t_div + b.fixed_delay + b.dtc_delay(*dtc_queue[0])
         err = t_fb - t_ref
-        pfd = err - slip * b.t_ref
-        if pfd - b.dz_centre > b.t_ref:
-            slip += 1
-        elif pfd - b.dz_centre < -b.t_ref:
-            slip -= 1
-        folded = (pfd + 0.5 * b.t_ref) % b.t_ref - 0.5 * b.t_ref
-        early = folded < b.bbpd_zero
-        dz_out = abs(pfd - b.dz_centre) > b.tau_dz
-        dz_sign = pfd < b.dz_centre
+        if restarting:   # divider and PFD released on this reference edge: no comparison (as loop.simulate)
+            slip, pfd = 0, err
+            early = dz_out = dz_sign = False
+        else:
+            pfd = err - slip * b.t_ref
+            if pfd - b.dz_centre > b.t_ref:
+                slip += 1
+            elif pfd - b.dz_centre < -b.t_ref:
+                slip -= 1
+            folded = (pfd + 0.5 * b.t_ref) % b.t_ref - 0.5 * b.t_ref
+            early = folded < b.bbpd_zero
+            dz_out = abs(pfd - b.dz_centre) > b.tau_dz
+            dz_sign = pfd < b.dz_centre
         p_cycle = p_next
         codes_before = (logic.coarse, logic.fine)
         logic.step(early, dz_out, dz_sign)
@@ -52,10 +58,13 @@ def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None):
         dtc_queue = [dtc_queue[1], (logic.dc, logic.df)]
         period_new = b.period(logic.coarse, logic.fine)
         row = (t_ref, t_fb, t_div, err, pfd, codes_before[0], codes_before[1], logic.fa_active, logic.locked,
-               logic.tracking, dz_out, period_new, p_cycle, slip)
+               logic.tracking, dz_out, period_new, p_cycle, slip, logic.state, logic.gain_now, logic.ratio_now,
+               logic.lol, logic.cal_error)
         for key, value in zip(keys, row):
             out[key][k] = value
-        t_div = loop.advance(t_div, p_cycle, b.period(*codes_before), period_new, t_ref + b.update_delay)
+        t_div = loop.advance(t_ref if restarting else t_div, p_cycle, b.period(*codes_before), period_new,
+                             t_ref + b.update_delay)
+        restarting = bool(logic.restart)
     return out
 
 

@@ -87,3 +87,18 @@ def test_settle_time_refuses_garbled_input():
     t_bad[100] += 5e-9
     with pytest.raises(ValueError):
         sampled.settle_time(freq, t_bad, 850e6, t[500])
+
+
+def test_cold_start_same_as_loop_simulate():
+    """Band search (divider and PFD restarts), acquisition, fraction and LMS: edge for edge as loop.simulate
+    where no slip occurs."""
+    s = settings(812.5e6, (16 << 20) | (loop.FRAC // 4))
+    s.preset_start, s.preset_coarse, s.lms_enable, s.relock_enable, s.mu_g = 0, 0, 1, 1, 6
+    s.gain_taps = int(round(1 / 812.5e6 / 70e-12 * 2 ** 11))
+    s.fine_per_tap = int(round(70e-12 / 0.6e-12 * 2 ** 5))
+    reference = loop.simulate(blocks(), s, 1500)
+    ours = sampled.run(blocks(), s, 1500)
+    assert np.any(reference.state != reference.state[0])          # the sequence moved on
+    assert np.array_equal(reference.error, ours["error"])
+    assert np.array_equal(reference.state, ours["state"])
+    assert np.array_equal(reference.gain, ours["gain"])

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from model import linear, loop, plant, sampled
+from model.logic_blocks import ACQUIRE
 from sulvo import spice
 from sulvo.benches import dco, detector, divider, dtc
 from sulvo.benches import loop as loop_bench
@@ -20,6 +21,9 @@ HOP_CYCLES = 3000        # 60 us after the frequency-word step; the settled stat
 # of design() and the zero-code delay act (the spur bench measures every tap and more fine codes)
 DTC_CODES = ([(dc, 0) for dc in (0, 4, 8, 12, 16, 20, 24, 28, 31)]
              + [(0, df) for df in (16, 32, 64, 127)] + [(16, 64)])
+COLD_CYCLES = 5000       # 100 us: the cold-start row's limit
+COLD_GAINS = (0.7, 1.0, 1.3)   # DTC gain preset against the measured one: LMS from a 30 % error either way
+LMS_MU_G, LMS_MU_R = 6, 0      # LMS steps (2^(mu-1) LSB); ratio not calibrated, as the logic's cold-start case
 CHECK_CYCLES = 2 ** 18   # linear-form check: cycles analysed (2^16 left the Welch estimate 6-13 % off), after CHECK_SKIP
 CHECK_SKIP = 2000
 CHECK_SEED = 1
@@ -73,6 +77,19 @@ def hop(blocks, settings, dco_model):
     freq, t_change = sampled.dco_frequency(result, blocks)
     settle = sampled.settle_time(freq, t_change, F_TO, t_change[LOCK_CYCLES])
     return result, freq, t_change, settle, coarse
+
+
+def cold_start(blocks, settings, gain_scale):
+    """From reset with the sequencer: band search, integer-N acquisition, fraction, LMS, lock at 812.5 MHz.
+    Returns the time (s) from reset release to the lock flag (None if it never rose), and the run."""
+    cold = loop.Settings(**{**vars(settings), "preset_start": 0, "preset_coarse": 0, "lms_enable": 1,
+                            "relock_enable": 1, "mu_g": LMS_MU_G, "mu_r": LMS_MU_R, "kick_cycle": -1,
+                            "kick_value": 0, "gain_taps": int(round(settings.gain_taps * gain_scale))})
+    result = sampled.run(blocks, cold, COLD_CYCLES)
+    locked = np.nonzero(result["locked"])[0]
+    if len(locked) == 0 or not result["locked"][-1]:
+        return None, result
+    return result["t_ref"][locked[0]] + blocks.update_delay, result
 
 
 def linear_check(blocks, settings, dco_model):
@@ -160,6 +177,24 @@ def main():
     else:
         spice.figure("hop_settle_us", settle * 1e6)
 
+    cold = {}
+    for scale in COLD_GAINS:
+        time, result = cold_start(blocks, settings, scale)
+        tag = f"g{round(scale * 100):03d}"
+        spice.figure(f"cold_{tag}_search_coarse", result["coarse"][np.argmax(result["state"] == ACQUIRE)])
+        spice.figure(f"cold_{tag}_final_coarse", result["coarse"][-1])
+        ideal = loop_bench.F_TARGET ** -1 / dtc_model.tap * 2 ** 11
+        spice.figure(f"cold_{tag}_gain_error_pct", (result["gain"][-1] / ideal - 1) * 100)
+        if time is None:
+            print(f"cold_{tag}_us: no lock held to the end of {COLD_CYCLES} cycles", flush=True)
+        else:
+            spice.figure(f"cold_{tag}_us", time * 1e6)
+        cold[tag] = time
+    if any(t is None for t in cold.values()):
+        print("cold_start_us: a cold start did not lock, so no figure", flush=True)
+    else:
+        spice.figure("cold_start_us", max(cold.values()) * 1e6)   # the worst of the three gain presets
+
     check = linear_check(blocks, settings, dco_model)
     spice.figure("check_stimulus_ps", check["sigma_in"] * 1e12)
     spice.figure("check_error_rms_ps", check["sigma_error"] * 1e12)
@@ -170,7 +205,6 @@ def main():
     error = (check["linear_bw"] / check["sampled_bw"] - 1) * 100
     spice.figure("check_bw_error_pct", error)
     print(f"# linear form against the sampled run: {error:+.1f} % (tolerance {CHECK_TOLERANCE} %)", flush=True)
-    print("# cold_start_us not printed: the model has no band search yet", flush=True)
 
 
 if __name__ == "__main__":

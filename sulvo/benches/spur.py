@@ -1,6 +1,6 @@
 """Spur bench: the DTC's delay per code from its simulation at this corner (and mismatch sample), the DCO bands
-near 800-825 MHz and the detector window, then the sampled model's output phase spectrum over the fractional
-channels of the specification's spur row. Every figure is from the model, on this run's block simulations."""
+near 800-825 MHz and the detector window, then the sampled model with LMS on and its output phase spectrum over
+the fractional channels of the specification's spur row. Every figure is from the model, on this run's block simulations."""
 
 from concurrent.futures import ThreadPoolExecutor
 
@@ -44,22 +44,26 @@ def channels(table, t_dco):
 
 
 def channel_spurs(blocks, base, dco_model, fraction):
-    """Worst spur (dBc) of one channel and the run's figures."""
+    """One channel from the preset codes and gains, LMS on: worst spur (dBc) after SETTLE_CYCLES, its offset,
+    the RMS detector error, and the LMS gain's mean over the record."""
     n = 16 + fraction
     coarse, fine = dco_model.codes_for(n * F_REF)
     settings = loop.Settings(**{**vars(base), "fcw": (16 << 20) | int(round(fraction * loop.FRAC)),
-                                "preset_coarse": coarse, "preset_fine": fine, "kick_cycle": -1, "kick_value": 0})
+                                "preset_coarse": coarse, "preset_fine": fine, "kick_cycle": -1, "kick_value": 0,
+                                "lms_enable": 1, "mu_g": model_bench.LMS_MU_G, "mu_r": model_bench.LMS_MU_R})
     result = sampled.run(blocks, settings, SETTLE_CYCLES + RECORD)
     part = slice(SETTLE_CYCLES, SETTLE_CYCLES + RECORD)
-    if not result["locked"][-1] or np.any(result["dz_out"][part]):
-        raise spice.SimError(f"N = {n:.5f}: the model left the dead zone while its spectrum was recorded")
+    if not result["locked"][-1] or np.any(result["dz_out"][part]) or np.any(result["cal_error"]):
+        raise spice.SimError(f"N = {n:.5f}: the model left lock or the dead zone, or LMS hit a clamp")
     count = np.cumsum(np.r_[0, result["p"][:-1]])        # DCO edges before each divider edge
     t_dco = blocks.t_ref / n
     edge_error = result["t_div"][part] - count[part] * t_dco
     phi = spectrum.phase(edge_error, n * F_REF)
     offsets = spectrum.spur_frequencies(fraction, F_REF, HARMONICS)
     levels = spectrum.tones_dbc(phi, T_REF, offsets)
-    return float(levels.max()), float(offsets[int(np.argmax(levels))]), float(np.std(result["error"][part]))
+    return dict(level=float(levels.max()), offset=float(offsets[int(np.argmax(levels))]),
+                error_rms=float(np.std(result["error"][part])), gain=float(np.mean(result["gain"][part])),
+                gain_start=float(result["gain"][0]))
 
 
 def main():
@@ -76,19 +80,22 @@ def main():
     spice.figure("dtc_separable_error_ps", table.separable_error * 1e12)
     spice.figure("kt_812_fs", dco_model.kt[c812] * 1e15)
     spice.figure("tau_dz_ps", window["tau_dz"] * 1e12)
-    # Without LMS the DTC gains are the registers design() sets from this run's measured tap and fine LSB:
-    # the spur that a converged LMS would leave if the two-gain line were its optimum. Own figures, not the row's.
-    worst = {}
+    worst, results = {}, {}
     for name, fraction in channels(table, 1 / loop_bench.F_TARGET).items():
-        level, offset, error_rms = channel_spurs(blocks, base, dco_model, fraction)
-        worst[name] = level
-        spice.figure(f"preset_gain_{name}_dbc", level)
-        spice.figure(f"preset_gain_{name}_offset_mhz", offset / 1e6)
-        spice.figure(f"preset_gain_{name}_error_rms_ps", error_rms * 1e12)
+        found = channel_spurs(blocks, base, dco_model, fraction)
+        worst[name], results[name] = found["level"], found
+        spice.figure(f"{name}_fraction", fraction)
+        spice.figure(f"{name}_dbc", found["level"])
+        spice.figure(f"{name}_offset_mhz", found["offset"] / 1e6)
+        spice.figure(f"{name}_error_rms_ps", found["error_rms"] * 1e12)
     name, level = spectrum.worst(worst)
-    spice.figure("preset_gain_worst_dbc", level)
-    print(f"# worst channel with the preset gains: {name}", flush=True)
-    print("# worst_dbc and dtc_gain_error_pct not printed: the model has no LMS yet", flush=True)
+    print(f"# worst channel: {name} (noiseless model: the bang-bang limit cycle is the only dither)", flush=True)
+    spice.figure("worst_dbc", level)
+    # gain error at 812.5 MHz (N = 16.25): the LMS gain's mean against the DCO period over the measured tap
+    ideal = 1 / loop_bench.F_TARGET / table.tap * 2 ** 11
+    spice.figure("dtc_gain_preset_error_pct", (results["k16"]["gain_start"] / ideal - 1) * 100)
+    spice.figure("dtc_gain_error_signed_pct", (results["k16"]["gain"] / ideal - 1) * 100)
+    spice.figure("dtc_gain_error_pct", abs(results["k16"]["gain"] / ideal - 1) * 100)
 
 
 if __name__ == "__main__":
