@@ -42,30 +42,31 @@ def retime_lag(name):
     return lag
 
 
-def measure_dco(pool, f_low, f_high):
+def measure_dco(pool, f_low, f_high, beside=()):
     """DCO table from three runs on the pool: the coarse ladder at fine 0 locates f_low and f_high; then both
     sides of every 16-code carry between them (and MARGIN codes beyond) at fine 0, and five codes at fine 255
-    for K_T. Other codes are interpolated between the ladder's. Returns a plant.Dco."""
+    for K_T. Other codes are interpolated between the ladder's. beside: (function, args...) jobs queued right
+    after the ladder, ahead of the dense run. Returns the plant.Dco and the futures of those jobs."""
     ladder = plant.ladder()
-    fine0 = {c: 1 / f for c, f in zip(ladder, pool.submit(dco.frequencies, [(c, 0) for c in ladder],
-                                                           "dco_ladder").result())}
+    ladder_run = pool.submit(dco.frequencies, [(c, 0) for c in ladder], "dco_ladder")
+    jobs = [pool.submit(*job) for job in beside]
+    fine0 = {c: 1 / f for c, f in zip(ladder, ladder_run.result())}
     ends = [plant.locate(fine0, f) for f in (f_high, f_low)]
     dense = [c for c in plant.dense_codes(min(ends) - MARGIN, max(ends) + MARGIN) if c not in fine0]
     dense_run = pool.submit(dco.frequencies, [(c, 0) for c in dense], "dco_dense")
     kt_codes = sorted({0, dco.COARSE_MAX, dense[0], dense[len(dense) // 2], dense[-1]})
     kt_run = pool.submit(dco.frequencies, [(c, dco.FINE_MAX) for c in kt_codes], "dco_fine255")
     fine0.update({c: 1 / f for c, f in zip(dense, dense_run.result())})
-    return plant.Dco(fine0, {c: 1 / f for c, f in zip(kt_codes, kt_run.result())})
+    return plant.Dco(fine0, {c: 1 / f for c, f in zip(kt_codes, kt_run.result())}), jobs
 
 
 def measure_blocks():
-    """Every block simulation the model needs, two ngspice runs at a time."""
+    """Every block simulation the model needs, two ngspice runs at a time, the longest chain (the DCO's) first."""
     with ThreadPoolExecutor(2) as pool:
-        delays = pool.submit(dtc.delays, DTC_CODES, "dtc_codes")
-        window = pool.submit(detector.window, "detector")
-        lag = pool.submit(retime_lag, "retime")
-        dco_model = measure_dco(pool, F_FROM, F_TO)
-        return dco_model, plant.Dtc(DTC_CODES, delays.result()), window.result(), lag.result()
+        dco_model, (delays, window) = measure_dco(pool, F_FROM, F_TO, [(dtc.delays, DTC_CODES, "dtc_codes"),
+                                                                      (detector.window, "detector")])
+        lag = retime_lag("retime")     # the pool is idle by now
+        return dco_model, plant.Dtc(DTC_CODES, delays.result()), window.result(), lag
 
 
 def hop(blocks, settings, dco_model):

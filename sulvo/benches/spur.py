@@ -27,12 +27,10 @@ FINE_CODES = sorted({(0, df) for df in [0, 127] + [2 ** j for j in range(7)] + [
 
 def measure():
     with ThreadPoolExecutor(2) as pool:
-        taps = pool.submit(dtc.delays, TAP_CODES, "dtc_taps")
-        fines = pool.submit(dtc.delays, FINE_CODES, "dtc_fine")
-        window = pool.submit(detector.window, "detector")
-        dco_model = model_bench.measure_dco(pool, 16 * F_REF, 16.5 * F_REF)
-        codes = TAP_CODES + FINE_CODES
-        table = plant.Dtc(codes, np.r_[taps.result(), fines.result()])
+        dco_model, (taps, fines, window) = model_bench.measure_dco(
+            pool, 16 * F_REF, 16.5 * F_REF, [(dtc.delays, TAP_CODES, "dtc_taps"), (dtc.delays, FINE_CODES, "dtc_fine"),
+                                             (detector.window, "detector")])
+        table = plant.Dtc(TAP_CODES + FINE_CODES, np.r_[taps.result(), fines.result()])
         return dco_model, table, window.result()
 
 
