@@ -43,7 +43,7 @@ def channels(table, t_dco):
 
 def channel_spurs(blocks, base, dco_model, fraction):
     """One channel from the preset codes and gains, LMS on: worst spur (dBc) after SETTLE_CYCLES, its offset,
-    the RMS detector error, and the LMS gain's mean over the record."""
+    the RMS detector error, and the LMS gain's mean over the record (sign-sign LMS dithers by its step)."""
     n = 16 + fraction
     coarse, fine = dco_model.codes_for(n * F_REF)
     settings = loop.Settings(**{**vars(base), "fcw": (16 << 20) | int(round(fraction * loop.FRAC)),
@@ -60,8 +60,7 @@ def channel_spurs(blocks, base, dco_model, fraction):
     offsets = spectrum.spur_frequencies(fraction, F_REF, HARMONICS)
     levels = spectrum.tones_dbc(phi, T_REF, offsets)
     return dict(level=float(levels.max()), offset=float(offsets[int(np.argmax(levels))]),
-                error_rms=float(np.std(result["error"][part])), gain=float(np.mean(result["gain"][part])),
-                gain_start=float(result["gain"][0]))
+                error_rms=float(np.std(result["error"][part])), gain=float(np.mean(result["gain"][part])))
 
 
 def main():
@@ -91,7 +90,7 @@ def main():
     spice.figure("worst_dbc", level)
     # gain error at 812.5 MHz (N = 16.25): the LMS gain's mean against the DCO period over the measured tap
     ideal = 1 / loop_bench.F_TARGET / table.tap * 2 ** 11
-    spice.figure("dtc_gain_preset_error_pct", (results["k16"]["gain_start"] / ideal - 1) * 100)
+    spice.figure("dtc_gain_preset_error_pct", (base.gain_taps / ideal - 1) * 100)
     spice.figure("dtc_gain_error_signed_pct", (results["k16"]["gain"] / ideal - 1) * 100)
     spice.figure("dtc_gain_error_pct", abs(results["k16"]["gain"] / ideal - 1) * 100)
 

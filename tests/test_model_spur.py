@@ -1,0 +1,50 @@
+# Spur bench's model part on made-up blocks: a linear DTC against one with fine bits 5 and 6 swapped.
+import numpy as np
+import pytest
+
+from model import loop, plant
+from sulvo.benches import loop as loop_bench
+from sulvo.benches import spur
+
+TAP, LSB, KT = 110e-12, 1.3e-12, 74e-15
+
+
+def dco():
+    codes = sorted(set(plant.ladder()) | set(range(100, 161)))
+    fine0 = {c: 0.66e-9 + c * 4.5e-12 for c in codes}
+    return plant.Dco(fine0, {c: fine0[c] + 255 * KT for c in (0, 100, 160, 511)})
+
+
+def dtc(swap=False):
+    def fine(df):
+        if swap:   # bit 5 drives bit 6's capacitor and the other way round
+            b5, b6 = (df >> 5) & 1, (df >> 6) & 1
+            df = (df & 0x1F) | (b6 << 5) | (b5 << 6)
+        return df * LSB
+    codes = spur.TAP_CODES + spur.FINE_CODES
+    return plant.Dtc(codes, [0.8e-9 + dc * TAP + fine(df) for dc, df in codes])
+
+
+def worst(table):
+    model = dco()
+    window = dict(bbpd_zero=0.0, dz_lo=-380e-12, dz_hi=380e-12, tau_dz=380e-12)
+    blocks = plant.blocks(model, table, window, 0.0)
+    coarse, fine = model.codes_for(loop_bench.F_TARGET)
+    base = loop_bench.design(coarse, fine, model.kt[coarse], table.tap, table.lsb, window["tau_dz"])
+    return {name: spur.channel_spurs(blocks, base, model, fraction)
+            for name, fraction in spur.channels(table, 1 / loop_bench.F_TARGET).items()}
+
+
+def test_channels_hold_the_row_and_a_tap_boundary():
+    found = spur.channels(dtc(), 1 / 812.5e6)
+    assert [found[f"k{k}"] for k in (1, 4, 8, 16, 32)] == [k / 64 for k in (1, 4, 8, 16, 32)]
+    assert found["tap"] * loop.FRAC == round(TAP * 812.5e6 * loop.FRAC)
+
+
+def test_swapped_fine_bits_raise_the_spur():
+    clean, swapped = worst(dtc()), worst(dtc(swap=True))
+    level_clean = max(r["level"] for r in clean.values())
+    level_swapped = max(r["level"] for r in swapped.values())
+    assert level_swapped > level_clean + 6
+    ideal = 1 / 812.5e6 / TAP * 2 ** 11
+    assert clean["k16"]["gain"] / ideal == pytest.approx(1, abs=0.005)
