@@ -15,6 +15,7 @@ from sulvo.benches import loop as loop_bench
 F_REF = 50e6
 F_FROM, F_TO = 600e6, 850e6
 MARGIN = 24             # coarse codes measured beyond the ladder's estimate of the hop's ends
+WIDE_SPAN = 200         # codes: a wider span is measured at every 32-code carry, not every 16
 LOCK_CYCLES = 500        # at 600 MHz before the hop: acquisition and the lock flag's 64 quiet cycles
 HOP_CYCLES = 3000        # 60 us after the frequency-word step; the settled state must hold for the last 20 us
 # DTC: every fourth tap and the fine stage's binary weights; the hop runs at integer N, where only the gains
@@ -43,20 +44,26 @@ def retime_lag(name):
 
 
 def measure_dco(pool, f_low, f_high, beside=()):
-    """DCO table from three runs on the pool: the coarse ladder at fine 0 locates f_low and f_high; then both
-    sides of every 16-code carry between them (and MARGIN codes beyond) at fine 0, and five codes at fine 255
-    for K_T. Other codes are interpolated between the ladder's. beside: (function, args...) jobs queued right
-    after the ladder, ahead of the dense run. Returns the plant.Dco and the futures of those jobs."""
+    """DCO table from runs on the pool: the coarse ladder at fine 0 locates f_low and f_high; then both sides of
+    every 16-code carry between them (32 over a span wider than WIDE_SPAN; MARGIN codes beyond) at fine 0, in
+    two runs side by side, and five codes at fine 255 for K_T. Other codes are interpolated between the
+    ladder's. beside: (function, args...) jobs queued right after the ladder, ahead of the dense runs.
+    Returns the plant.Dco and the futures of those jobs."""
     ladder = plant.ladder()
     ladder_run = pool.submit(dco.frequencies, [(c, 0) for c in ladder], "dco_ladder")
     jobs = [pool.submit(*job) for job in beside]
     fine0 = {c: 1 / f for c, f in zip(ladder, ladder_run.result())}
     ends = [plant.locate(fine0, f) for f in (f_high, f_low)]
-    dense = [c for c in plant.dense_codes(min(ends) - MARGIN, max(ends) + MARGIN) if c not in fine0]
-    dense_run = pool.submit(dco.frequencies, [(c, 0) for c in dense], "dco_dense")
+    lo, hi = min(ends) - MARGIN, max(ends) + MARGIN
+    spacing = 16 if hi - lo <= WIDE_SPAN else 32   # a wide span (ff_hot: 270 codes) in 16s passed 40 min
+    dense = [c for c in plant.dense_codes(lo, hi, spacing) if c not in fine0]
+    half = len(dense) // 2
+    dense_runs = [pool.submit(dco.frequencies, [(c, 0) for c in part], name)   # two runs side by side
+                  for part, name in ((dense[:half], "dco_dense_lo"), (dense[half:], "dco_dense_hi")) if part]
     kt_codes = sorted({0, dco.COARSE_MAX, dense[0], dense[len(dense) // 2], dense[-1]})
     kt_run = pool.submit(dco.frequencies, [(c, dco.FINE_MAX) for c in kt_codes], "dco_fine255")
-    fine0.update({c: 1 / f for c, f in zip(dense, dense_run.result())})
+    found = np.concatenate([run.result() for run in dense_runs])
+    fine0.update({c: 1 / f for c, f in zip(dense, found)})
     return plant.Dco(fine0, {c: 1 / f for c, f in zip(kt_codes, kt_run.result())}), jobs
 
 
