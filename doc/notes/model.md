@@ -77,7 +77,22 @@ The linear form is checked, not tuned: in trials on the tt tables with the same 
 −5 and −7 % at 2, 4, 8 and 16 proportional steps RMS with 2¹⁶ cycles, and −4 % with 2¹⁸; the bench uses 4 steps
 and 2¹⁸ cycles, tolerance 20 %.
 
-Spur bench: SPUR_RESULT
+Spur bench at tt (`signoff sim signoff/sulvo.toml spur --corner tt --out build/sim/spur-tt`, no mismatch
+sample; 25 min wall on the loaded machine), noiseless model, LMS on (μ_g = 6):
+
+| channel (N − 16) | 1/64 | 4/64 | 8/64 | 16/64 | 32/64 | tap boundary 0.09183 |
+|---|---|---|---|---|---|---|
+| worst spur (dBc) | −40.9 | **−38.5** | −53.6 | −43.5 | −92.1 | −44.6 |
+| its offset (MHz) | 0.781 | 3.125 | 12.5 | 12.5 | 25 | 0.507 |
+| RMS detector error (ps) | 5.3 | 5.6 | 5.0 | 4.4 | 3.4 | 5.1 |
+
+`worst_dbc` = −38.5 dBc (row ≤ −35; stretch −40 not met); `dtc_gain_error_pct` = 0.31 % at N = 16.25 (row ≤ 1 %;
+preset 0.0004 %). DTC from every tap and 27 fine codes: tap 113.0 ps, LSB 1.274 ps, fine range 1.43 taps, INL
+6.3 ps, mixed codes off the separable sum by 1.5 ps. The same runs with a DTC that is exactly the measured tap
+and LSB give −37.3 dBc (`linear_dtc_worst_dbc`): in the noiseless model the bang-bang limit cycle locks to the
+modulator's pattern and sets the spur, not the DTC's nonlinearity. A noisy run (with the noise estimates, not
+built) is needed before these figures say what the silicon would show. The mismatch rows (5 samples) and the
+spur bench at ss_cold and ff_hot were not run.
 
 ## Failures met
 
