@@ -91,8 +91,14 @@ preset 0.0004 %). DTC from every tap and 27 fine codes: tap 113.0 ps, LSB 1.274 
 6.3 ps, mixed codes off the separable sum by 1.5 ps. The same runs with a DTC that is exactly the measured tap
 and LSB give −37.3 dBc (`linear_dtc_worst_dbc`): in the noiseless model the bang-bang limit cycle locks to the
 modulator's pattern and sets the spur, not the DTC's nonlinearity. A noisy run (with the noise estimates, not
-built) is needed before these figures say what the silicon would show. The mismatch rows (5 samples) and the
-spur bench at ss_cold and ff_hot were not run.
+built) is needed before these figures say what the silicon would show. The spur bench was not run at ss_cold
+or ff_hot.
+
+The same `signoff sim` also ran the five mismatch samples of the `_mismatch` rows, all beside the nominal run
+(twelve ngspice processes at once). Sample 2 ran to the end: DTC INL 16.2 ps, worst spur **−19.9 dBc** at k = 1
+(k4 −31.0, k8 −37.0, k16 −48.1, tap −32.4), linear-DTC floor −28.8 dBc, gain error **2.31 %**: both mismatch rows
+missed. Samples 1, 3, 4 and 5 gave no value: their DCO decks failed in ngspice (`dco_ladder` or `dco_dense`:
+"out of range for ^" and a transient abort), a DCO deck under mismatch, cause not looked into.
 
 ## Failures met
 
@@ -101,6 +107,7 @@ spur bench at ss_cold and ff_hot were not run.
 | A bank model fitted to the ladder (weights a bit, period a quadratic, then a cubic of their sum: 7.1 and 1.7 ps residue at the measured codes, tt) put 812.5 MHz at coarse 170 where the DCO bench and the loop bench find 130; it read code 128 as 1033 MHz. | The bank is not additive: bits 0–6 add 535 ps from code 0 but 405 ps on top of bits 7 and 8; bit 7 adds 491 ps on top of bits 0–6 (the 127 → 128 carry steps the frequency up). No function of the summed weights holds that. | No additivity assumed: measured codes on both sides of every 16-code carry over the hop, interpolation between them. |
 | Hop with the PFD paired edge by edge: the error grew to hundreds of ns and the aid could not unwind it. | `loop.simulate` pairs feedback edge k with reference edge k. A PFD skips an edge once the error passes a period and keeps its sign. | `sampled.run` models the slip (77 slips in the tt hop); without a slip it gives `loop.simulate`'s edges exactly (tested). |
 | ff_hot model run: no figures; `dco_dense: ngspice had not finished after 40 minutes`. | At ff_hot 600 MHz sits at coarse 471 and 850 MHz at 249 (ladder: 839 MHz at 255, 570 at 511): 270 codes with the margins, 33 codes at every 16-code carry, 851 ns of ring in one deck, where tt's 173 codes took 494 ns. | Committed after the run, not yet run at any corner: every 32-code carry over a span wider than 200 codes (ff_hot: 17 codes, 534 ns) and the dense codes split over two runs side by side. tt and ss_cold (spans 173 and 114) keep their codes; their figures above are from the single dense run. |
+| Spur mismatch samples 1, 3, 4, 5: no value; ngspice "Error: … out of range for ^" (and one "doAnalyses: TRAN") in the DCO decks. | Not looked into: the same decks run at every nominal corner. | Open. |
 | Linear form 16 % below the sampled run's bandwidth (tt, 2¹⁶ cycles); 6–13 % over seeds. | Welch estimate of the peaked closed-loop transfer from too short a record. | 2¹⁸ cycles: 4 % in a trial on the tt tables. |
 | N = 16.5 channel: no bin for its spur. | Its spur sits at f_R/2, where the sampled record folds both sidebands onto one line. | The Nyquist line handled apart, with a known-answer test. |
 
