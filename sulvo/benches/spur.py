@@ -88,6 +88,12 @@ def main():
     name, level = spectrum.worst(worst)
     print(f"# worst channel: {name} (noiseless model: the bang-bang limit cycle is the only dither)", flush=True)
     spice.figure("worst_dbc", level)
+    # The same runs with a DTC that is exactly the measured tap and fine LSB: the noiseless loop's own spur
+    # floor (its limit cycle locks to the modulator's pattern), apart from the DTC's nonlinearity.
+    linear = plant.Dtc([(0, 0), (31, 0), (0, 127)], [table.t0, table.t0 + 31 * table.tap, table.t0 + 127 * table.lsb])
+    floor = {n: channel_spurs(plant.blocks(dco_model, linear, window, lag), base, dco_model, f)["level"]
+             for n, f in channels(table, 1 / loop_bench.F_TARGET).items()}
+    spice.figure("linear_dtc_worst_dbc", spectrum.worst(floor)[1])
     # gain error at 812.5 MHz (N = 16.25): the LMS gain's mean against the DCO period over the measured tap
     ideal = 1 / loop_bench.F_TARGET / table.tap * 2 ** 11
     spice.figure("dtc_gain_preset_error_pct", (base.gain_taps / ideal - 1) * 100)
