@@ -78,7 +78,8 @@ The linear form is checked, not tuned: in trials on the tt tables with the same 
 and 2¹⁸ cycles, tolerance 20 %.
 
 Spur bench at tt (`signoff sim signoff/sulvo.toml spur --corner tt --out build/sim/spur-tt`, no mismatch
-sample; 25 min wall on the loaded machine), noiseless model, LMS on (μ_g = 6):
+sample; 25 min wall on the loaded machine; the DCO's dense codes still in one run, as for tt and ss_cold above),
+noiseless model, LMS on (μ_g = 6):
 
 | channel (N − 16) | 1/64 | 4/64 | 8/64 | 16/64 | 32/64 | tap boundary 0.09183 |
 |---|---|---|---|---|---|---|
