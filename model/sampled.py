@@ -1,6 +1,5 @@
-"""The sampled loop of model/loop.py (its Logic, Blocks and advance, and simulate's band-search restarts) run over
-a frequency-word step, with reference edge offsets, and with the dead-zone detector's PFD slipping a reference
-edge as the circuit does."""
+"""The sampled loop of model/loop.py (its Logic and Plant, as simulate closes them) run over a frequency-word step
+and with reference edge offsets."""
 
 import dataclasses
 
@@ -9,62 +8,53 @@ import numpy as np
 from model import loop
 
 
+class OffsetPlant(loop.Plant):
+    """loop.Plant with each reference edge moved by a given offset (a phase stimulus)."""
+
+    def __init__(self, offsets, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.offsets = offsets
+
+    def compare(self):
+        shift = self.offsets[self.k]
+        self.t0 += shift             # this edge's t_ref, and the update and restart that follow it, move with it
+        result = super().compare()
+        self.t0 -= shift
+        return result
+
+
 def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None):
-    """Reference cycles of the loop from its presets, as loop.simulate with three additions.
+    """Reference cycles of the loop from its presets: loop.simulate's Plant and Logic, with a frequency-word
+    step and reference edge offsets.
 
     hop: (cycle, fcw) written to the logic's frequency word before that cycle's update.
     ref_offset: per-cycle offsets (s) of the reference edges (a phase stimulus; the logic clocks on them too).
-    The PFD pairs edges: when feedback lags (leads) by more than a reference period it skips a reference
-    (feedback) edge and from then on measures against the next one; its sign holds through the slip. The
-    bang-bang detector sees the same error folded into one reference period.
-    Returns a dict of per-cycle arrays.
+    The PFD slips a reference period as loop.Plant has it (its sign holds through the slip); the bang-bang
+    detector sees the same folded error. Returns a dict of per-cycle arrays.
     """
     b, s = blocks, dataclasses.replace(settings)
     logic = loop.Logic(s)
     offsets = np.zeros(cycles) if ref_offset is None else np.asarray(ref_offset, float)
     if len(offsets) < cycles:
         raise ValueError("ref_offset shorter than the run")
-    t_div = start_phase - b.fixed_delay - b.dtc_delay(logic.dc, logic.df)
-    p_next = logic.p
-    dtc_queue = [(logic.dc, logic.df)] * 2
-    slip = 0
-    restarting = False
+    plant = OffsetPlant(offsets, b, logic.coarse, logic.fine, logic.p, logic.dc, logic.df, start_phase)
     keys = ("t_ref", "t_fb", "t_div", "error", "pfd_error", "coarse", "fine", "fa", "locked", "tracking",
             "dz_out", "period", "p", "slips", "state", "gain", "ratio", "lol", "cal_error")
     out = {k: np.zeros(cycles) for k in keys}
     for k in range(cycles):
         if hop is not None and k == hop[0]:
             s.fcw = hop[1]
-        t_ref = k * b.t_ref + offsets[k]
-        t_fb = t_div + b.fixed_delay + b.dtc_delay(*dtc_queue[0])
-        err = t_fb - t_ref
-        if restarting:   # divider and PFD released on this reference edge: no comparison (as loop.simulate)
-            slip, pfd = 0, err
-            early = dz_out = dz_sign = False
-        else:
-            pfd = err - slip * b.t_ref
-            if pfd - b.dz_centre > b.t_ref:
-                slip += 1
-            elif pfd - b.dz_centre < -b.t_ref:
-                slip -= 1
-            folded = (pfd + 0.5 * b.t_ref) % b.t_ref - 0.5 * b.t_ref
-            early = folded < b.bbpd_zero
-            dz_out = abs(pfd - b.dz_centre) > b.tau_dz
-            dz_sign = pfd < b.dz_centre
-        p_cycle = p_next
-        codes_before = (logic.coarse, logic.fine)
+        t_div = plant.t_div
+        early, dz_out, dz_sign = plant.compare()
+        p_cycle, codes_before = plant.p_next, plant.codes
         logic.step(early, dz_out, dz_sign)
-        p_next = logic.p
-        dtc_queue = [dtc_queue[1], (logic.dc, logic.df)]
-        period_new = b.period(logic.coarse, logic.fine)
-        row = (t_ref, t_fb, t_div, err, pfd, codes_before[0], codes_before[1], logic.fa_active, logic.locked,
-               logic.tracking, dz_out, period_new, p_cycle, slip, logic.state, logic.gain_now, logic.ratio_now,
-               logic.lol, logic.cal_error)
+        plant.update(logic.coarse, logic.fine, logic.p, logic.dc, logic.df, logic.restart)
+        row = (plant.t_ref, plant.t_fb, t_div, plant.t_fb - plant.t_ref, plant.err, codes_before[0],
+               codes_before[1], logic.fa_active, logic.locked, logic.tracking, dz_out,
+               b.period(logic.coarse, logic.fine), p_cycle, plant.slips, logic.state, logic.gain_now,
+               logic.ratio_now, logic.lol, logic.cal_error)
         for key, value in zip(keys, row):
             out[key][k] = value
-        t_div = loop.advance(t_ref if restarting else t_div, p_cycle, b.period(*codes_before), period_new,
-                             t_ref + b.update_delay)
-        restarting = bool(logic.restart)
     return out
 
 

@@ -99,6 +99,6 @@ def test_cold_start_same_as_loop_simulate():
     reference = loop.simulate(blocks(), s, 1500)
     ours = sampled.run(blocks(), s, 1500)
     assert np.any(reference.state != reference.state[0])          # the sequence moved on
-    assert np.array_equal(reference.error, ours["error"])
+    assert np.array_equal(reference.error, ours["pfd_error"])
     assert np.array_equal(reference.state, ours["state"])
     assert np.array_equal(reference.gain, ours["gain"])
