@@ -203,3 +203,104 @@ its fix was chosen.
        held idle; the sweep here found no second edge before or after, but found the latch closing after the
        logic's code change at ss_cold (−0.25 ns) and split dc/df codes near the close, both fixed
      - ``dtc_step`` bench at every corner: edge, delay and margin rows
+
+Review of the first loop
+------------------------
+
+Thirteen cases found by reading the first loop's netlists, benches, logs and waves (one diagnostic simulation);
+each fix keeps its failing case as a test or a bench figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - covered by
+   * - L1
+     - CI took 98 of its 120 minutes (109 on a clean clone) with the transistor loop, the longest bench, listed
+       eighth; the loop bench took 50 minutes alone (presets 10, settling 40)
+     - blocker
+     - benches listed longest first (loop, model first); in the loop deck ``xtrtol`` restored to 7 (ngspice
+       cuts trtol to 1 in a deck with XSPICE devices: 17 % of steps were rejected, 2.4 % after) and device
+       bypass: 30.2 → 26.2 ms a point, 50.9 → 42.2 points a ns; 80 cycles; presets from fewer, shorter runs
+       (3.2 min); ``dtc_step`` in CI as one pass of 80 changes a high time, the whole sweep as
+       ``make dtc-step-full``; the 10 µs corrector run as ``make dcc-long``. A leaner DTC latch (21 % cheaper a
+       point) and a unit-cell DTC were tried and reverted (see the DTC note)
+     - ``loop`` bench figures ``settle_ms_per_point``, ``settle_minutes``; CI time in the README
+   * - L2
+     - DCO carry 255→256 stepped 28.5 ps against a local 3.7 ps: each on bit loaded its ring node with 100 kΩ
+       through its switch (overlap −25 / 20 / −77 %)
+     - serious
+     - one instanced coarse unit cell (MIM, switch, drain wire) with a driver per cell; each bit's off drains
+       biased by its own poly-R divider off the inverted control, nothing returned to a ring node
+     - ``dco`` bench: ``band_overlap_min_pct`` 52.1 / 50.5 / 51.5 %, own row ``dco_coarse_monotonic``
+       (0 wrong-sign steps of 10 at each corner)
+   * - L3
+     - fmin 563 MHz at ff_hot (row ≤ 500), fmax 1064 MHz at ss_cold (6 % margin)
+     - serious
+     - 2.7 µm coarse units, wire loads from the bank's floorplan (201 fF on n2 and n3), wider ring
+     - ``dco`` bench: fmin 313 / 194 / 453 MHz, fmax 1462 / 1080 / 1776 MHz
+   * - L4
+     - corrector at ss_cold: runt outputs passed every other time by the post-divider gave a half-rate clk_out
+       near 50 % (false lock, sample 1); sample 9 stopped at 90 ps ("Timestep too small")
+     - serious
+     - three restoring inverters to ``out``, an always-on 100 kΩ sense from ``out``, split MIMs as the power-up
+       preset, supply-ramp start; duty measured only where clk_out rises once each ckv period
+     - ``dcc`` bench: 60 of 60 mismatch runs 49.19–51.19 %; ``measure.duty_per_reference`` tests
+   * - L5
+     - the divider's TSPC p register was benched only at the DCO's fmax
+     - minor
+     - p stepped every period at 10/11 (500 MHz) and 20/21 (1000 MHz); the register holds, kept
+     - ``divider`` own rows ``divider_loop_rate_errors`` (0 of 48 periods at each corner)
+   * - L6
+     - a no-error run whose phase decays 150 ps over 10 cycles read +53.8 ppm
+     - serious
+     - frequency fitted only once the last step has recovered, over ≥ 32 cycles; the settled phase read from
+       the run's tail
+     - ``tests/test_measure.py`` (0.00 ppm; a recovery inside the last 64 cycles)
+   * - L7
+     - feedback at twice the rate read locked (nearest-edge pairing)
+     - serious
+     - one feedback edge a reference cycle or the figure fails; ckv periods counted in each divider cycle
+       against the modulus the logic set
+     - ``tests/test_measure.py``; ``loop`` figures ``ckv_count_errors``, ``ckv_count_mean_last64``
+   * - L8
+     - the loop bench's register design was untested; 2× ``gain_taps`` still read locked
+     - serious
+     - ``design()`` tested on known gains; with the whole logic's model a doubled DTC gain reads unlocked
+     - ``tests/test_loop_bench.py``
+   * - L9
+     - the model had no loss of lock and was compared with the RTL on 20 cycles; the gain sweep was not committed
+     - serious
+     - the whole logic modelled bit-true; 12 random settings sets × 5000 cycles against Verilator, every output;
+       the sweep is ``make model-sweep`` with its result (894 of 900 cases lock within 125 cycles)
+     - ``tests/test_model_rtl.py``, ``tests/test_gain_sweep.py``
+   * - L10
+     - BBPD zero +11.2 ps at ff_hot, DZD hysteresis 27 ps at ss_cold, DTC LSB 2.19 ps and INL 0.32 % at ss_cold
+     - minor
+     - not fixed: with range ≥ 2.4 ns at ff_hot the LSB at ss_cold can't fall below ~2.1 ps unless the fine
+       bank's corner spread tracks the taps (2.73:1 against 2.48:1); their cost in spur is for the spur bench
+     - pending: spur rows
+   * - L11
+     - the aid flag rose at coarse 0/511 where nothing moves; the hold-off wrapped above 3; loss of lock counted
+       in aligned 32-cycle blocks; λ1·T = τ_dz against the plan's ≤ τ_dz/2
+     - minor
+     - no aid step toward a rail; counter widths from their parameters; sliding 32-cycle window. λ1·T = τ_dz
+       kept: the model sweep locks 894 of 900 cases with it against 872 at τ_dz/2 (the plan's rule leaves out
+       the two-cycle latency and the hold-off)
+     - ``tb_fa_filter``, ``tb_lock_detect``, ``make model-sweep``
+   * - L12
+     - the reset test printed a literal 37 outputs; netlists repeated each bit's devices by hand
+     - minor
+     - outputs counted by ``$bits`` and the reset bench reads the ports from the design; the DCO's banks are
+       instanced unit cells. The DTC's unit-cell netlist found no operating point in the step deck at ss_cold
+       and was reverted: it stays flat until the layout
+     - ``reset`` bench (0 unknown of 73 bits); ``tests/test_reset_bench.py``
+   * - L13
+     - the DCO started with ``.ic v(n1)=0`` sat at a non-physical operating point at ff_hot (n2 = −2.47 V)
+     - serious
+     - the DCO, loop, power and corrector decks start from a supply ramp; start-up is a row
+     - own row ``dco_startup`` (≤ 0.84 ns after the ramp at every corner and code)

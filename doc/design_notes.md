@@ -40,3 +40,6 @@ transistor run.
 | The loop deck started the DCO with `.ic v(xtop.xdco.n1)=0`; at ff_hot the drawn DCO sat at a non-physical point (n2 = −2.47 V) and never oscillated. | An initial condition on one ring node is not an operating point of the ring. | The supply ramps from 0 over 5 ns and the reference starts 3 ns after it: every node starts from the all-off point (operating point 0.8 s, was 17 s of gmin stepping). The start-up burst can give several feedback edges before the first reference edge, so one reference pulse after the last of them clears the dead-zone PFD (its flops ignore a second edge while set). |
 | The settling run cost 29 s a reference cycle (50 min at tt, 81 min in CI). | ngspice cuts trtol to 1 when a deck holds XSPICE devices: 51 time points a ns, 17 % of steps rejected, against the T/50 cap's 41; every device was evaluated at every Newton iteration (79 % of the time is device load). | `set xtrtol=7` (the block benches' value: the step sits at the T/50 cap, 42 points a ns, 2.5 % rejected) and `bypass=1` (26 % less load time an iteration); 80 cycles. Presets: a DCO scan of codes that only add bank bits (85 ns against 240), the neighbours between fine 0 and fine 255 of the middle code, the dead zone's fine pass at its two edges only; 3.2 min, was 10. `loop` bench at tt (`signoff sim`, loop-tt run, machine load 9–20 on 8 cores): settling run 30.3 min, 25.5 ms an accepted point; whole bench 36 min. Shares of the time a point (each block left out of a 60 ns open-loop deck run beside the whole one): DTC 40 %, corrector, post-divider and buffer 14 % (the last two bring every rejected step and 13 % of the Newton iterations), BBPD and DZD 9 %; the DCO sets no extra points. |
 | The residual read 37.9 ps RMS in the 80-cycle run (loop-tt), 17.1 ps over its settled cycles. | It was read over the 64-cycle lock window, which with 80 cycles starts at the second step (cycle 16). | The residual is read over the same settled stretch as the frequency error. |
+| With the instanced DCO bank the open-loop run stopped: feedback periods after 45 ns spread 5.2 ps (9.2, 5.2, 0.07 ps above the last over 27–86 ns). | The bank's off drains settle through their bias dividers more slowly than the old 100 kΩ returns. | The open-loop run judges feedback periods from 65 ns and runs 3.2 cycles. |
+| A tt run with every block locked (locked = 1, 2 aid actions) and then stopped: "figure residual_ps_rms has no value", voiding its lock figures. | The second step's settling was judged against the mean of the last 64 cycles, which with 80 cycles and the step at cycle 16 holds the step's 230 ps recovery (+17 ps against a settled −12 ps), so no settled stretch of 32 cycles was found. | The settled phase comes from the run's last 32 cycles (test of that run's shape); a missing frequency error or residual is said and not printed, so only its own row fails. |
+| The model bench's sampled run disagreed with `loop.simulate` on a cold start once the logic's model gained PFD slips and a later band-search restart. | It kept its own copy of the analog loop. | It now runs `loop.Plant` and `Logic` with a word step and reference offsets added. |
