@@ -302,5 +302,6 @@ each fix keeps its failing case as a test or a bench figure.
    * - L13
      - the DCO started with ``.ic v(n1)=0`` sat at a non-physical operating point at ff_hot (n2 = −2.47 V)
      - serious
-     - the DCO, loop, power and corrector decks start from a supply ramp; start-up is a row
+     - the DCO, divider, loop, power and corrector decks start from a supply ramp (the divider's DCO deck, still
+       on the ``.ic``, sat with its time step collapsed at tt once the bank was instanced); start-up is a row
      - own row ``dco_startup`` (≤ 0.84 ns after the ramp at every corner and code)

@@ -19,7 +19,10 @@ STEP_PERIODS = 10          # output periods of each stepped pair
 LOOP_RATES = [(500, (10, 11)), (1000, (20, 21))]
 LOOP_PERIODS = 24          # output periods at each rate, 12 of each modulus
 REGISTER = ["pr0", "pr1", "pr2", "pr3", "pr4b"]  # p register outputs: p0..p3 and ~p4
-PRE_RUN = 40e-9            # DCO start-up and the first output edges at START_N
+PRE_RUN = 160e-9           # DCO start-up, its bank drains' settling (~22 ns a time constant) and output edges at START_N
+SUPPLY_RAMP = 5e-9         # the DCO's supply rise at the deck's start
+PULSE_PRE_RUN = 40e-9      # pre-run with the pulse clock, which needs no settling
+DTC_RUN, DTC_FROM = 100e-9, 70e-9  # retime into the DTC: judged once the DCO has settled
 GUARD = 1e-9               # a p change within this of an output edge makes that period ambiguous
 EDGE = 100e-12             # p source edges, before the bench's inverter
 
@@ -36,8 +39,10 @@ def sequences():
 
 def clock_source(pulse_mhz, vdd):
     if not pulse_mhz:
-        return ["xdco 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ckv vdd 0 dco  $ all codes 0: highest frequency",
-                ".ic v(xdco.n1)=0"]
+        # The DCO starts on its supply's 5 ns ramp: an .ic on one ring node is no operating point of the ring
+        # (at tt the instanced bank then sat with the time step collapsed).
+        return ["xdco 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ckv vdd_dco 0 dco  $ all codes 0: highest frequency",
+                f"vdco vdd_dco 0 PWL(0 0 {SUPPLY_RAMP:.1e} {vdd})"]
     period = 1e-6 / pulse_mhz
     return [f"vck ck0 0 PULSE(0 {vdd} 0 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})",
             "xck1p ck1 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -166,7 +171,7 @@ def high_low(div_rise, div_fall, t_from):
 def pre_run(name, pulse_mhz):
     """START_N held from t = 0: the clock period and the last output edge, which place the p changes after it."""
     t_step = 12e-12
-    length = max(PRE_RUN, 56e-6 / pulse_mhz) if pulse_mhz else PRE_RUN  # 3.5 periods at START_N
+    length = max(PULSE_PRE_RUN, 56e-6 / pulse_mhz) if pulse_mhz else PRE_RUN  # 3.5 periods at START_N
     t, v = simulate(name, [], length, t_step, pulse_mhz, dtc=False)
     ck, div, _, _ = crossing_sets(t, v)
     settled = ck[ck > 0.5 * length]
@@ -223,7 +228,7 @@ def run_all(pulse_mhz=None):
         jobs.append((f"divider_{k + 1}", changes, stop + 2e-9))
     with ThreadPoolExecutor(max_workers=2) as pool:
         # retime into the DTC itself: N = 8 from the start, for the most output edges in a short run
-        with_dtc = pool.submit(simulate, "divider_dtc", [(0.2e-9, 8)], length, t_step, pulse_mhz, True)
+        with_dtc = pool.submit(simulate, "divider_dtc", [(0.2e-9, 8)], DTC_RUN, t_step, pulse_mhz, True)
         sequenced = [pool.submit(simulate, name, changes, stop, t_step, pulse_mhz, False)
                      for name, changes, stop in jobs]
         rates = [pool.submit(loop_rate, mhz, pair) for mhz, pair in LOOP_RATES]
@@ -240,7 +245,7 @@ def main():
     errors = checked = 0
     moduli, highs, lows, lags, power = set(), [], [], [], []
     ck, div, _, rt = crossing_sets(*dtc_run)
-    retime_err, lag = check_retime(ck, div, rt, 0.5 * length)  # into the DTC itself
+    retime_err, lag = check_retime(ck, div, rt, DTC_FROM)  # into the DTC itself
     spice.figure("retime_lag_dtc_ps", 1e12 * lag)
     t_from = first_edge - 0.5 * START_N * period  # from the first change; earlier periods are start-up
     for (name, changes, _), (t, v) in zip(jobs, results):

@@ -11,8 +11,8 @@ ref 50 MHz ─ refbuf ─ ckref ─┬─────────────►
  (50 Ω, 1 ns edges)   cklogic└─────────────► dzd ─ out, sign ─────┐      │
                           │                   ▲ ckfb               ▼      ▼
                           │   ┌─ dtc ◄── dc, df ──────────── logic (ckref falling edge):
-                          │   │   ▲ ckdiv_rt                 FA PI (coarse ±1, λ1 jump) · BB PI (fine)
-                          │   │ retime ◄── mmd ◄── p ─────── ΔΣ (p, residue → DTC) · lock · sequencer
+                          │   │   ▲ ckdiv_rt                 band search · FA PI (coarse ±1, λ1 jump) · BB PI (fine)
+                          │   │ retime ◄── mmd ◄── p ─────── ΔΣ (p, residue → DTC) · LMS · lock · sequencer · registers
                           │   │   ▲ ckv  ▲ ckv                       ▲ clock
                           │   └── dco (3-stage ring, 9-bit coarse + 8-bit fine MIM banks) ◄── coarse, fine
                           │        └ ckv ─► dcc ─► postdiv ─► outbuf ─► clk_out (200 fF)
@@ -21,42 +21,50 @@ ref 50 MHz ─ refbuf ─ ckref ─┬─────────────►
 
 ## Results
 
-The specification's rows (`signoff/sulvo.limits.toml`) and where each stands. View: *schematic* = transistor
-netlists with estimated wire loads; *model* = the sampled loop model; no block is drawn yet, so no figure is
-*extracted*. Each figure names the run that made it: a development run of one bench at one corner (`make BENCH
-CORNER=...`, i.e. `signoff sim`), or the block benches of a CI run on a clean clone that was stopped before
-its loop bench ran.
+The specification's rows (`signoff/sulvo.limits.toml`) and the project's own rows (`signoff/sulvo.toml`), with
+where each stands. View: *schematic* = transistor netlists with estimated wire loads; *model* = the sampled loop
+model on that corner's block simulations; *RTL* = the logic in Icarus or Verilator. No block is drawn yet, so no
+figure is *extracted*. Runs: `signoff sim signoff/sulvo.toml BENCH --corner C` on the design as committed
+(development runs, one bench at one corner, other benches running beside them), unless a row names another.
+The loop's figures are noiseless: its residual is the bang-bang limit cycle, not random jitter.
 
-| row | specification | figure (tt / ss_cold / ff_hot) | view, run | state |
+| row | specification | tt / ss_cold / ff_hot | view, run | state |
 |---|---|---|---|---|
-| `dco_range_high` | fmax ≥ 1000 MHz | 1515 / 1064 / 1901 MHz | schematic, `dco` bench | met |
-| `dco_range_low` | 100 ≤ fmin ≤ 500 MHz | 382 / 227 / **563** MHz | schematic, `dco` bench | missed at ff_hot: pending |
-| `dco_band_overlap` | ≥ 30 % | **−25 / 20 / −77 %** (at the 255→256 carry) | schematic, `dco` bench | missed: pending |
-| `divider_moduli`, `_checked` | 0 errors, 24 moduli | 0, 24 at each corner (DCO at fmax) | schematic, `divider` bench | met |
-| `dtc_range` | ≥ 2.0 ns | 3.66 / 6.09 / 2.43 ns | schematic, `dtc` bench | met |
-| `postdiv_ratios`, `_checked` | 0 errors, 4 ratios | 0, 4 at each corner | schematic, `postdiv` bench | met |
-| `duty_cycle` | 50 ± 2 % at 1000 MHz, 40 % and 60 % in, mismatch | before the divided-ratio sense path: 49.99–50.51 / 50.08–50.59 / 49.58–50.56 %; with it, 3 of the 60 runs at ss_cold (samples 1 and 9) gave no value (vctl held near 0.80 V, clk_out dropping pulses) | schematic, `dcc` bench, 10 samples at each input duty and corner, clean-clone CI run | missed at ss_cold: pending |
-| `duty_cycle_uncorrected` | reported only | 41.5–62.7 / 38.0–77.3 / 42.5–62.8 % | schematic, `dcc` bench | stretch |
-| own rows `dtc_step_*` | one ckfb edge per input edge, delay of the latched code within 5 ps, latch closed ≥ 1 ns before the code changes | 0 extra/missing/runt edges at each corner; worst delay 1.04 / 1.17 / 0.38 ps; margin 2.28 / 1.30 / 2.77 ns | schematic, `dtc_step` bench, development runs at each corner | met |
-| own rows `dcc_divided_*`, `dcc_return_duty` | post-divider input 45–55 % at ÷2–÷8; clk_out 48–52 % 300 ns after the return to ÷1 | 49.13–51.39 / 48.35–50.42 / 46.94–51.99 %; return 50.20–50.31 / 50.27–50.37 / 50.14–50.28 %; 0 ratio errors | schematic, `dcc_ratios` bench (1.2 µs a ratio), development runs at each corner; 10 µs at tt in one run: vctl moved ≤ 4.8 mV | met |
-| `power` | ≤ 35 mW at 1000 MHz, tt | 4.72 mW at 1003.6 MHz (logic not included; reported with the flow later) | schematic, `power` bench | met |
-| `lock_typical` | locked at 812.5 MHz, tt | locked = 1: the 561.8 ps first error was inside the ±388.7 ps window at the second edge (132 ps); after the 0.5·τ_dz step at cycle 16 the last 64 cycles stayed within −55.9…+83.9 ps, lock flag set, aid idle; residual −14.0 ps mean, 22.8 ps RMS (noiseless run: a limit cycle, not random jitter) | schematic, `loop` bench, `signoff sim` at tt (`make loop`), 82 cycles; run with the DTC and corrector as they were before the `dtc_step` and `dcc_ratios` fixes (CI runs the present ones); the clean-clone CI run with the present blocks: locked = 1, 82 cycles, first error 560.6 ps, residual −17.3 ps mean, 23.3 ps RMS, second settling 220 ns | met |
-| `lock_typical_transistors` | ≥ 80 cycles, tt | 82 reference cycles, every block transistors, logic in `d_cosim` | schematic, `loop` bench, same run | met |
-| `lock_frequency` | ±100 ppm | −7.6 ppm at tt (phase slope over the last 64 cycles); −14.8 ppm in the clean-clone CI run | schematic, `loop` bench, same run | met at tt; pending (ss_cold, ff_hot not run) |
-| `frequency_aid_acts` | ≥ 1 | 1 action at tt (coarse 130 → 129 with a 389 ps jump, at the first edge) | schematic, `loop` bench, same run | met at tt; pending (ss_cold, ff_hot not run) |
-| `lock_corners`, `_transistors` | every corner | not run at ss_cold, ff_hot | — | pending |
+| `dco_range_high` | fmax ≥ 1000 MHz | 1461.6 / 1080.4 / 1776.2 MHz | schematic, `dco` | met |
+| `dco_range_low` | 100 ≤ fmin ≤ 500 MHz | 313.3 / 194.3 / 453.0 MHz | schematic, `dco` | met |
+| `dco_band_overlap` | ≥ 30 % | 52.1 / 50.5 / 51.5 % (worst at code 30) | schematic, `dco` | met |
+| own `dco_coarse_monotonic`, `_steps_checked` | 0 wrong-sign coarse steps of ≥ 10 measured | 0 of 10 at each corner | schematic, `dco` | met |
+| own `dco_startup` | ≤ 20 ns after a 5 ns supply ramp | ≤ 0.31 / 0.84 / 0 ns (codes 0/0, 256/128, 511/255) | schematic, `dco` | met |
+| `divider_moduli`, `_checked` | 0 errors, 24 moduli | 0, 24 at each corner (DCO at fmax) | schematic, `divider` | met |
+| own `divider_loop_rate_*` | 0 errors, ≥ 44 periods, N stepped every period at 10/11 (500 MHz) and 20/21 (1000 MHz) | 0 of 48 at each corner; p register held high ≥ 1.04 / 0.98 / 1.06 V, low ≤ 0.12 / 0.04 / 0.68 V | schematic, `divider` | met |
+| `dtc_range` | ≥ 2.0 ns | 3.667 / 6.093 / 2.441 ns (LSB 1.26 / 2.19 / 0.80 ps, INL 0.14 / 0.32 / 0.16 %) | schematic, `dtc` | met |
+| own `dtc_step_*` | one ckfb edge per input edge, delay of the latched code ≤ 5 ps, latch closed ≥ 1 ns before the code changes, ≥ 80 changes | 0 extra/missing/runt edges; 1.20 / 1.27 / 0.65 ps; 2.31 / 1.33 / 2.80 ns; 80 changes | schematic, `dtc_step` (CI's one-pass sweep) | met |
+| `postdiv_ratios`, `_checked` | 0 errors, 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
+| `duty_cycle` | 50 ± 2 % at 1000 MHz, 40 % and 60 % in, 10 mismatch samples | 40 % in: 50.03–50.25 / 50.81–51.12 / 49.19–49.59 %; 60 % in: 50.23–50.51 / 50.95–51.19 / 50.15–50.53 % (60 of 60 runs) | schematic, `dcc`, 10 samples | met |
+| `duty_cycle_uncorrected` | reported only | 40.24 / 36.12 / 41.59 % (40 % in), 61.05 / 72.87 / 61.49 % (60 % in) | schematic, `dcc` | stretch |
+| own `dcc_divided_*`, `dcc_return_duty` | post-divider input 45–55 % at ÷2–÷8; clk_out 48–52 % 300 ns after the return to ÷1 | 48.32–50.59 / 48.49–50.02 / 46.13–51.02 %; return 50.20–50.40 / 51.00–51.10 / 50.05–50.28 %; 0 ratio errors of 1570 | schematic, `dcc_ratios` | met |
+| `power` | ≤ 35 mW at 1000 MHz, tt | 10.19 mW at 1001.3 MHz (logic not included) | schematic, `power` | met |
+| `lock_typical` | locked at 812.5 MHz, tt | locked = 1: first error 540 ps against the ±389 ps window, two aid actions (coarse 101 → 100 at the first edge, back to 101 at cycle 10), inside the window from 200 ns; second step (0.5·τ_dz at cycle 16) settled in 260 ns; lock flag set, aid idle over the last 64 cycles; 0 ckv count errors in 80 cycles, mean 16.25 over the last 64 | schematic, `loop`, every block transistors, logic in `d_cosim` | met |
+| `lock_typical_transistors` | ≥ 80 cycles, tt | 80 | schematic, `loop` | met |
+| `lock_frequency` | ±100 ppm | −21.3 ppm at tt over 52 settled cycles; residual −10.2 ps mean, 21.8 ps RMS | schematic, `loop` | met at tt; pending (corners) |
+| `frequency_aid_acts` | ≥ 1 | 2 at tt | schematic, `loop` | met at tt; pending (corners) |
+| `lock_corners`, `_transistors` | every corner | tt as above; ss_cold and ff_hot not run | — | pending |
 | `model_agreement` | ≤ 20 % | not compared yet | — | pending |
-| `hop_settling`, `cold_start`, `loop_bandwidth`, `jitter` | model rows | no model bench yet | — | pending |
-| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | model rows | no LMS or spur bench yet | — | pending |
-| `logic_*` | logic bench, reset test, flow | not built yet | — | pending |
+| `hop_settling` | ≤ 30 µs | 8.50 / no value / 11.14 µs: at ss_cold the 1 µs mean does not stay within 100 ppm | model, `model` | pending |
+| `cold_start` | ≤ 100 µs | 11.23 / 11.99 / 11.65 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
+| `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | noise estimates not built (the model's linear form agrees with its sampled run within −4.5 / −5.5 / +0.2 % in bandwidth on a seeded test stimulus, which is no noise estimate) | — | pending |
+| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc; ≤ 1 % | spur bench built, not in the configuration (its five mismatch samples at each corner cost ~18 runs of 13–25 min); a development run at tt before the final DCO: −38.5 dBc, 0.31 % (model, noiseless) | model, `spur` | pending |
+| `logic_bench`, `_cases`, `logic_short_dtc`, `logic_hop` | 0 failures, ≥ 6 cases, short DTC flagged, hop settled | 0 failures, 7 cases (cold start and 600 → 850 MHz hop at each corner, short DTC), flagged, hop 12.06 / 8.60 / 11.60 µs | RTL (Icarus, cocotb) around the model, `logic` | met |
+| `logic_reset`, `_checked` | 0 unknown, ≥ 24 bits | 0 of 73 output bits | RTL (Icarus), `reset` | met |
+| `logic_routed`, `_slack_*` | flow rows | not built | — | pending |
 
-The loop's first step (feedback late by 1.5·τ_dz) and second step (0.5·τ_dz written to the modulator at
-cycle 16) are shown in `doc/lock_transient.png`, generated by `doc/plots.py` from the 82-cycle run above
-(schematic, tt; the first settling took 20 ns, i.e. one cycle, the second 100 ns). The bang-bang limit cycle
-is about ±35 ps at the acquisition gains (β·N·K_T = 20 ps) and about ±20 ps after the gear change: no jitter
-figure is given from it; random jitter comes from the noise estimates of the model, not yet built.
+Plots (each from a committed generator): `doc/lock_transient.png` (the tt loop run above, `doc/plots.py`),
+`doc/dco_tuning.png` (the `dco` runs at three corners, `doc/plot_dco.py`), `doc/hop.png` (the tt `model` run,
+`doc/plot_hop.py`). Rows not met stand in `signoff/pending` with their reason; CI prints that list.
 
-Rows not listed as met stand in `signoff/pending` with their reason; CI prints that list.
+The model is bit-true to the RTL (60 000 random cycles against Verilator, every output, `tests/test_model_rtl.py`),
+and its aid and bang-bang settings come from a committed sweep (`make model-sweep`: 894 of 900 cases lock within
+125 cycles). A fault (`tests/faults/lms_sign.patch`, the DTC gain's LMS sign flipped) must fail the logic bench.
 
 ## Sign-off
 
@@ -70,48 +78,44 @@ failure is on the pending list.
 On a fresh machine, from the project's root:
 
 ```
-python3 -m pip install -r requirements.txt && make loop     # the closed loop at tt on transistors (~1 h)
-python3 -m pip install -r requirements.txt && make test     # the tests (~1 min)
+python3 -m pip install -r requirements.txt && make test     # build the d_cosim model, run the tests (~1 min)
+make loop                                                   # the closed loop at tt on transistors (~26 min)
 ```
 
-`make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop dco divider dtc dtc_step
-detector postdiv dcc dcc_ratios power); `make signoff` runs the whole sign-off, as CI does (`bash .ci/run`). The Python packages
-the project imports are numpy, pytest and matplotlib; scipy, control and cocotb, named for later parts (the
-model's control design and the logic's cocotb bench), are not imported yet and so not installed.
+`make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider dtc dtc_step
+detector postdiv dcc dcc_ratios power reset logic); `make signoff` runs the whole sign-off, as CI does
+(`bash .ci/run`). Longer sweeps, with their recorded results in the block notes: `make dtc-step-full`,
+`make dcc-long CORNER=C`, `make model-sweep`, `make model-corners`. The Python packages the project imports
+are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pinned).
 
 ## Blocks
 
-| block | job | MOSFETs | MIMs | poly-R | bench, time at tt |
+| block | job | MOSFETs | MIMs | poly-R | bench, time |
 |---|---|---|---|---|---|
-| `refbuf` | reference buffer, ckref and the logic's inverted clock | 6 | 0 | 0 | `detector`, 5.4 min |
-| `dco` | 3-stage ring, 9-bit coarse and 8-bit fine MIM banks | 103 | 27 | 26 | `dco`, 7.7 min |
-| `mmd` | 2/3-cell divider 8–31, TSPC, p registered on its output | 163 | 0 | 0 | `divider`, 11.3 min |
+| `refbuf` | reference buffer, ckref and the logic's inverted clock | 6 | 0 | 0 | `detector` |
+| `dco` | 3-stage ring; 9-bit coarse bank of one instanced unit cell with per-bit bias dividers, 8-bit fine bank on a MIM-divided node | 103 | 27 | 44 | `dco`, 5.5–8.1 min |
+| `mmd` | 2/3-cell divider 8–31, TSPC, p registered on its output | 163 | 0 | 0 | `divider`, 7.6–8.6 min |
 | `retime` | TSPC flop on ckv | 11 | 0 | 0 | `divider` |
-| `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle | 292 | 83 | 12 | `dtc`, 5.3–7.6 min; `dtc_step`, 7.7–12.9 min |
+| `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle | 292 | 83 | 12 | `dtc`; `dtc_step`, ~9 min at ss_cold |
 | `bbpd` | StrongARM + SR latch | 23 | 2 | 2 | `detector` |
 | `dzd` | PFD with delayed reset, RC window line | 64 | 1 | 1 | `detector` |
-| `dcc` | integrating duty-cycle corrector (OTA, RC sense; senses its own output too at ÷2–÷8) | 22 | 5 | 6 | `dcc`, 54 s a run; `dcc_ratios`, 8–9 min |
+| `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min |
 | `postdiv` | ÷1/2/4/8, glitch-free select | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
-| **all** | `circuits/sulvo_analog.spice` | **767** | 118 | 47 | `loop`: 50 min at tt (presets 10 min, the 82-cycle run 40 min), 81 min in the clean-clone CI run beside the other benches (whole CI 109 min), over the 30-minute aim; `power`, ~8 min |
+| **all** | `circuits/sulvo_analog.spice` | **771** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` ~8 min; `model` 13–16 min a corner |
 
-The `loop` bench passes the 30-minute aim: its settle run costs about 29 s a reference cycle (755 MOSFETs in that run; the
-DCO's edges set some 60 time points a nanosecond), and the presets it measures first take 10 minutes. Under 30
-minutes needs the settle run halved: the DTC's latch register (96 of its 292 MOSFETs) and the divider's p
-register are the largest parts to cut, and the preset scans of the DCO could share one run.
-
-Bench times were measured on this 8-core machine with other benches running beside them. Block design
-notes: `doc/notes/`; design failures with their causes and fixes: `doc/design_notes.md`; the plan's review:
-`doc/design_review.rst`.
+Bench times are from this 8-core machine with other benches running beside them. Block design notes:
+`doc/notes/` (the model's in `doc/notes/model.md`, the logic's in `doc/notes/rtl.md`); design failures with their
+causes and fixes: `doc/design_notes.md` and the block notes; the reviews: `doc/design_review.rst`.
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
 | `circuits/` | one `.subckt` a block, and `sulvo_analog.spice`, the blocks wired together |
-| `rtl/` | the loop logic (SystemVerilog); `cosim/` its `d_cosim` wrapper, built by `make cosim` |
+| `rtl/` | the logic (SystemVerilog): loop filters, modulator, band search, LMS, lock detection, sequencer, registers, product top; `cosim/` its `d_cosim` wrapper, built by `make cosim` |
 | `sulvo/` | bench scripts (`sulvo/benches/`), ngspice runs (`spice.py`), measurements (`measure.py`, `lockfig.py`) |
-| `model/` | the sampled loop model, bit-true to the RTL |
-| `tests/` | pytest tests, RTL benches (`tests/rtl/`), cases and fixtures |
+| `model/` | the sampled loop model, bit-true to the RTL; block fits, the z-domain linear form, the spur spectrum |
+| `tests/` | pytest tests, RTL benches (`tests/rtl/`), cases (`tests/cases/`, with their generator), faults (`tests/faults/`) |
 | `signoff/` | configuration, locked limits, the pending list |
-| `doc/` | design notes (failures, causes, fixes), the review table, block notes |
+| `doc/` | design notes (failures, causes, fixes), the review tables, block notes, plots and their generators |

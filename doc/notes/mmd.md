@@ -99,3 +99,4 @@ MOSFETs) would hold the low; a static register would also remove the dip. Neithe
 | 40 ns pre-run took 2.5 min | the dtc cell (371 MOSFETs, 84 R/C) costs ~40 ms a time point against 5.6 ms without it | dtc loads retime in one 40 ns deck at N = 8; the long decks use its stated input size (inverter 1/2 µm) |
 | tt bench 7 min | main decks kept the pre-run's 12 ps step cap | step T/40: periods are counted from interpolated edges, not timed to the ps |
 | `register_held_high_min_v` read −0.44 V at tt | the held levels were read from the first p change, before the register loaded the stepped pair, so they took bits still switching from N = 16 | read from 1 ns after the first output edge that follows the first change |
+| With the instanced DCO bank the divider bench's DTC deck ran 26 minutes at tt for 40 ns and did not finish (ss_cold and ff_hot ran as before). | The deck started the DCO from `.ic v(xdco.n1)=0`, which is no operating point of the ring. | The DCO starts on its own supply's 5 ns ramp; the pre-run lasts 160 ns and reads the period from 80 ns, after the bank's drains settle; the DTC deck runs 100 ns and is judged from 70 ns. |
