@@ -104,7 +104,25 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
 | **all** | `circuits/sulvo_analog.spice` | **771** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` ~8 min; `model` 13–16 min a corner |
 
-Bench times are from this 8-core machine with other benches running beside them. Block design notes:
+Whole `.ci/run` on a clean clone with an empty HOME (this 8-core machine, nothing else running): 48.7 min
+(2922 s), tests 180 passed, `signoff run` SIGNOFF OPEN (35 of 51 spec items passed, every failure on the pending
+list; fault `lms_sign` caught). Wall minutes of each bench run in it (tt / ss_cold / ff_hot):
+
+| bench | minutes | | bench | minutes |
+|---|---|---|---|---|
+| `loop` | 32.2 / refused / refused (presets 8.0, open loop 3.3, settling 20.9) | | `dtc_step` | 12.4 / 13.7 / 11.4 |
+| `model` | 16.0 / 15.0 / 16.5 | | `dcc_ratios` | 7.3 / 6.8 / 6.5 |
+| `divider` | 14.8 / 14.3 / 15.2 | | `dcc` (20 sample runs) | 13.3 / 11.7 / 9.8 |
+| `dco` | 10.5 / 10.1 / 10.3 | | `dtc` | 3.2 / 5.1 / 3.9 |
+| `power` | 13.0 (tt) | | `postdiv` | 0.5 / 0.4 / 0.4 |
+| `logic`, `reset` | 0.1, 0.0 | | | |
+
+The wall minutes add up to 275; `dco`, `divider`, `dtc_step`, `dcc_ratios` and `model` run two ngspice at once, so
+the CPU time is between 275 and about 455 core-minutes: over the ~240 that a 2-core machine would need to finish
+within CI's 120 minutes. In this run `signoff` started the benches in the order of their rows in the locked
+limits (the DCO's first, the loop's seventh, 15.5 minutes in), then the own rows' benches, not in the order of
+`[[bench]]` in `signoff/sulvo.toml`; the loop ended last. Other bench times are from development runs on this
+machine with other benches running beside them. Block design notes:
 `doc/notes/` (the model's in `doc/notes/model.md`, the logic's in `doc/notes/rtl.md`); design failures with their
 causes and fixes: `doc/design_notes.md` and the block notes; the reviews: `doc/design_review.rst`.
 
