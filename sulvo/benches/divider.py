@@ -178,13 +178,13 @@ def pre_run(name, pulse_mhz):
     if len(settled) < 10 or len(div) < 2:
         raise spice.SimError(f"{name}: clock or divider not running")
     period = float(np.mean(np.diff(settled)))
-    return period, div[-1] + START_N * period, length  # first change goes in the period after the pre-run
+    return period, div[-1] + START_N * period  # first change goes in the period after the pre-run
 
 
 def loop_rate(mhz, pair):
     """p stepped every period between the pair at the loop's clock rate:
     (errors, checked, found, time from which the register holds the pair's bits, waves)."""
-    period, first_edge, _ = pre_run(f"divider_pre_{mhz}", mhz)
+    period, first_edge = pre_run(f"divider_pre_{mhz}", mhz)
     n_list = [pair[k % 2] for k in range(LOOP_PERIODS)]
     changes, stop = plan(n_list, period, first_edge)
     t, v = simulate(f"divider_{mhz}", changes, stop + 2e-9, period / 40, mhz, dtc=False, register=True)
@@ -220,7 +220,7 @@ def run_all(pulse_mhz=None):
     rates, two ngspice runs at a time.
 
     pulse_mhz replaces the DCO by a pulse source through two inverters (development only)."""
-    period, first_edge, length = pre_run("divider_pre", pulse_mhz)
+    period, first_edge = pre_run("divider_pre", pulse_mhz)
     t_step = period / 40  # edges are counted, not timed to the ps
     jobs = []
     for k, n_list in enumerate(sequences()):
@@ -235,12 +235,12 @@ def run_all(pulse_mhz=None):
         results = [job.result() for job in sequenced]
         dtc_run = with_dtc.result()
         loop_results = [job.result() for job in rates]
-    return period, first_edge, length, dtc_run, jobs, results, loop_results
+    return period, first_edge, dtc_run, jobs, results, loop_results
 
 
 def main():
     pulse_mhz = float(os.environ.get("DIVIDER_PULSE_MHZ", 0)) or None
-    period, first_edge, length, dtc_run, jobs, results, loop_results = run_all(pulse_mhz)
+    period, first_edge, dtc_run, jobs, results, loop_results = run_all(pulse_mhz)
     spice.figure("ckv_mhz", 1e-6 / period)
     errors = checked = 0
     moduli, highs, lows, lags, power = set(), [], [], [], []
