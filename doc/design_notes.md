@@ -33,7 +33,7 @@ transistor run.
 | The DCO bench timed out (15 minutes a deck) when CI ran every bench at once. | The machine's 8 cores ran 12 ngspice processes: each ran at about half speed. | Deck and bench time-outs sized for a loaded machine (40–60 minutes a bench, 110 minutes for the loop's settling run). |
 | With the post-divider at ÷2 (tt, 3 µs, old corrector), vctl drifted 44–58 mV/µs and the post-divider's input fell to 28 % duty at 40 % in, while clk_out stayed 50.2 %. | The toggle flops make clk_out 50 % whatever the corrector does: its loop was open and the OTA integrated its own error. | The select bits enter the corrector; away from ÷1 its output joins the sense filter through 20 kΩ and a transmission gate at `out`, so the loop closes through the post-divider's input (`dcc_ratios` bench; [dcc note](notes/dcc.md)). |
 | At ss_cold (500 MHz high time) the DTC's code latch closed 0.25 ns after the reference's fall, 0.35 ns before the logic's new code arrived; a change just before the close split dc (old) and df (new). | The latch opened when the 16-tap stage's end returned idle, ahead of the mux tree and fine bank, and dynamic latch nodes could hold a half-written bit. | The latch opens when fb, the end of the whole path, returns idle; bypassed long stages are held idle; each latch keeps its state through ~100 kΩ poly-R (`dtc_step` bench: margin 1.30 ns at ss_cold; [dtc note](notes/dtc.md)). |
-| In the clean-clone CI run after the divided-ratio sense path was added, 3 of 60 mismatch runs of the `dcc` bench at ss_cold gave no duty (vctl near 0.80 V, clk_out dropping pulses, < 40 periods in the final window); the same bench passed all 60 before. | Open: the corrector's range at ss_cold and 40 % input is narrow (clk_out sticks low below ~0.85 V), and the new gate and resistor load `out` and `filt`; not yet separated. | Open; `duty_cycle` pending with the failing samples. |
+| In the clean-clone CI run after the divided-ratio sense path was added, 3 of 60 mismatch runs of the `dcc` bench at ss_cold gave no duty (vctl near 0.80 V, clk_out dropping pulses, < 40 periods in the final window); the same bench passed all 60 before. | Sample 1: the corrector's output made runts (1.1–1.57 V) near its preset; the post-divider passed every other one, clk_out ran at half rate near 50 % and the averaging sense read that as lock. Sample 9: ngspice stopped at 90 ps ("Timestep too small") from the `.ic` start. | Three restoring inverters to `out`, an always-on 100 kΩ sense from `out`, split MIMs as the power-up preset, supply-ramp start; the duty figure counts only where clk_out rises once each ckv period: 60 of 60 runs 49.19–51.19 % ([dcc note](notes/dcc.md)). |
 | The frequency error read +53.8 ppm on a run with no frequency error whose phase decayed 150 ps over 10 cycles after the second step. | The slope was fitted over the last 64 cycles, which held the second step's recovery. | The fit starts once the second step is back within a quarter of its size and has reached the final phase (the bang-bang slew is over), and needs 32 cycles: with fewer the bench prints no frequency error and fails (`lockfig.figures`, tests of both cases). |
 | Feedback at twice the reference rate read locked. | The phase error paired each reference edge with the nearest feedback edge and never counted them. | Each reference edge owns the span half-way to its neighbours and must hold exactly one feedback edge (a missing or extra one fails); the bench counts ckv periods in each divider cycle against the modulus the logic set for it, and locked needs no count error and a mean of 16.25 over the last 64 cycles. |
 | A factor 2 in `gain_taps` still read locked. | The uncancelled modulator error then spans 0–615 ps peak to peak over 4 cycles, inside the 2·τ_dz window; `design()` was untested. | Known-gain tests of `design()` (DTC delay = accumulator × T_DCO within 1.5 LSB, β·N·K_T = 20 ps, λ·T = τ_dz, the step τ_dz/2) and a model run: the 2× case locks with a 161 ps RMS residual against 5 ps. No lock row catches it; the residual figure shows it. |
