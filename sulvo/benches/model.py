@@ -77,10 +77,12 @@ def measure_blocks():
 
 
 def hop(blocks, settings, dco_model):
-    """Lock at 600 MHz from codes read off the fitted bands, then step the word to 850 MHz."""
+    """Lock at 600 MHz from codes read off the fitted bands, then step the word to 850 MHz. The fine bank's
+    carry is on, as the register block resets it: without it the fine code can end clamped at a rail with
+    850 MHz a code away (ss_cold: coarse 28 at fine 0 is 134 ppm slow)."""
     coarse, fine = dco_model.codes_for(F_FROM)
     start = loop.Settings(**{**vars(settings), "fcw": int(F_FROM / F_REF) << 20, "preset_coarse": coarse,
-                             "preset_fine": fine, "kick_cycle": -1, "kick_value": 0})
+                             "preset_fine": fine, "kick_cycle": -1, "kick_value": 0, "carry_enable": 1})
     result = sampled.run(blocks, start, LOCK_CYCLES + HOP_CYCLES, hop=(LOCK_CYCLES, int(F_TO / F_REF) << 20))
     freq, t_change = sampled.dco_frequency(result, blocks)
     settle = sampled.settle_time(freq, t_change, F_TO, t_change[LOCK_CYCLES])
@@ -88,10 +90,11 @@ def hop(blocks, settings, dco_model):
 
 
 def cold_start(blocks, settings, gain_scale):
-    """From reset with the sequencer: band search, integer-N acquisition, fraction, LMS, lock at 812.5 MHz.
-    Returns the time (s) from reset release to the lock flag (None if it never rose), and the run."""
+    """From reset with the sequencer: band search, integer-N acquisition, fraction, LMS, lock at 812.5 MHz, with
+    the register block's reset enables (carry on). Returns the time (s) from reset release to the lock flag
+    (None if it never rose), and the run."""
     cold = loop.Settings(**{**vars(settings), "preset_start": 0, "preset_coarse": 0, "lms_enable": 1,
-                            "relock_enable": 1, "mu_g": LMS_MU_G, "mu_r": LMS_MU_R, "kick_cycle": -1,
+                            "relock_enable": 1, "carry_enable": 1, "mu_g": LMS_MU_G, "mu_r": LMS_MU_R, "kick_cycle": -1,
                             "kick_value": 0, "gain_taps": int(round(settings.gain_taps * gain_scale))})
     result = sampled.run(blocks, cold, COLD_CYCLES)
     locked = np.nonzero(result["locked"])[0]

@@ -50,8 +50,8 @@ The loop's figures are noiseless: its residual is the bang-bang limit cycle, not
 | `frequency_aid_acts` | ≥ 1 | 2 at tt | schematic, `loop` | met at tt; pending (corners) |
 | `lock_corners`, `_transistors` | every corner | tt as above; ss_cold and ff_hot not run | — | pending |
 | `model_agreement` | ≤ 20 % | not compared yet | — | pending |
-| `hop_settling` | ≤ 30 µs | 8.50 / no value / 11.14 µs: at ss_cold the 1 µs mean does not stay within 100 ppm | model, `model` | pending |
-| `cold_start` | ≤ 100 µs | 11.23 / 11.99 / 11.65 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
+| `hop_settling` | ≤ 30 µs | 8.96 / 6.48 / 13.20 µs (the fine bank's carry on, as the registers reset it) | model, `model` | met |
+| `cold_start` | ≤ 100 µs | 11.03 / 11.91 / 11.51 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
 | `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | noise estimates not built (the model's linear form agrees with its sampled run within −4.5 / −5.5 / +0.2 % in bandwidth on a seeded test stimulus, which is no noise estimate) | — | pending |
 | `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc; ≤ 1 % | spur bench built, not in the configuration (its five mismatch samples at each corner cost ~18 runs of 13–25 min); a development run at tt before the final DCO: −38.5 dBc, 0.31 % (model, noiseless) | model, `spur` | pending |
 | `logic_bench`, `_cases`, `logic_short_dtc`, `logic_hop` | 0 failures, ≥ 6 cases, short DTC flagged, hop settled | 0 failures, 7 cases (cold start and 600 → 850 MHz hop at each corner, short DTC), flagged, hop 12.06 / 8.60 / 11.60 µs | RTL (Icarus, cocotb) around the model, `logic` | met |
