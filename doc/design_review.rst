@@ -194,7 +194,8 @@ its fix was chosen.
      - blocker
      - rescale the gain by N_old/N_new at each word write; once the frequency has settled, run the LMS outside
        the window with the aid held (rule in the logic's notes)
-     - later: LMS and the logic bench's fractional hop (pending ``lms_fractional_hop``)
+     - logic bench case ``frac_hop_ff_hot`` on the RTL (N 10.25 → 19.75, LMS on; row ``logic_bench``) and
+       tests/test_model_hop.py
    * - S3
      - a DTC code loaded on ckfb's fall while the edge is still in the line: on a large upward step the new tap
        is still high and ckfb rises twice

@@ -1,5 +1,5 @@
 """Logic bench: the RTL (sulvo_logic, Icarus through cocotb) closed around the model's blocks at the three corners'
-parameter sets (tests/cases/), self-checking; prints failures, cases run, the short-DTC flag and the hop."""
+parameter sets (tests/cases/), self-checking; prints failures, cases run, the short-DTC flag and the hops."""
 
 import json
 import math
@@ -58,9 +58,12 @@ def figures(results, cases=logic_cases.CASES):
               for n, c in expected.items() if c.kind == "short_dtc"]
     settle = [by_name[n]["figures"].get("hop_settle_us", math.nan) if n in by_name else math.nan
               for n, c in expected.items() if c.kind == "hop"]
+    frac = [by_name[n]["figures"].get("frac_hop_settle_us", math.nan) if n in by_name else math.nan
+            for n, c in expected.items() if c.kind == "frac_hop"]
     return {"failures": failures, "cases": ran, "short_dtc_flagged": int(bool(shorts) and all(shorts)),
             "hop_settled": int(bool(hops) and all(hops)),
-            "hop_settle_worst_us": math.nan if any(math.isnan(v) for v in settle) else max(settle)}
+            "hop_settle_worst_us": math.nan if any(math.isnan(v) for v in settle) else max(settle),
+            "frac_hop_settle_us": math.nan if not frac or any(math.isnan(v) for v in frac) else max(frac)}
 
 
 def main():
@@ -69,8 +72,8 @@ def main():
     for r in results:
         print(f"case {r['name']}: {'; '.join(r['failed']) or 'passed'} {r['figures']}", file=sys.stderr)
     for name, value in figures(results).items():
-        if name == "hop_settle_worst_us" and math.isnan(value):   # no row: hop_settled carries the verdict
-            print("hop_settle_worst_us: no value, a hop did not settle", file=sys.stderr)
+        if name in ("hop_settle_worst_us", "frac_hop_settle_us") and math.isnan(value):   # no row: failures judge
+            print(f"{name}: no value, a hop did not settle", file=sys.stderr)
             continue
         spice.figure(name, value)
 

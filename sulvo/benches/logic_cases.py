@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model import loop
+from model.logic_blocks import TRACK
 from sulvo.spice import ROOT
 
 F_REF = 50e6
@@ -15,6 +16,9 @@ BB_STEP = 20e-12       # beta*N*K_T: proportional step at the feedback edge
 BB_RATIO = 16          # beta / alpha
 SETTLE_PPM = 100
 HOP_TIME = 30e-6
+RESCALE_CYCLES = 32    # word write to the rescaled gain: the divider takes 18 cycles
+RESCALE_TOLERANCE = 0.005   # rescaled gain against the old one times N_old / N_new
+GAIN_TOLERANCE = 0.01       # LMS gain at the run's end against the new period over the tap
 
 
 def corner(name):
@@ -57,7 +61,7 @@ def cold_settings(c, n, gain_scale=1.0):
 class Case:
     name: str
     corner: str
-    kind: str                   # cold_start, hop, short_dtc
+    kind: str                   # cold_start, hop, frac_hop, short_dtc
     cycles: int
     n: float = 16.25
     n_to: float = 0.0
@@ -69,13 +73,14 @@ class Case:
     def setup(self):
         c = corner(self.corner)
         settings = cold_settings(c, self.n, self.gain_scale)
-        writes = {self.write_cycle: gains(c, self.n_to)} if self.kind == "hop" else {}
+        writes = {self.write_cycle: gains(c, self.n_to)} if self.kind in ("hop", "frac_hop") else {}
         return blocks(c, self.tap_scale), settings, writes
 
 
 CASES = [Case(f"cold_start_{k}", k, "cold_start", 1500, gain_scale=1.2) for k in CORNERS] + \
         [Case(f"hop_{k}", k, "hop", 3000, n=12.0, n_to=17.0, write_cycle=1200) for k in CORNERS] + \
-        [Case("short_dtc_tt", "tt", "short_dtc", 2800, tap_scale=0.25)]
+        [Case("short_dtc_tt", "tt", "short_dtc", 2800, tap_scale=0.25),
+         Case("frac_hop_ff_hot", "ff_hot", "frac_hop", 3000, n=10.25, n_to=19.75, write_cycle=1200)]
 
 
 def settle_cycle(t_fb, start):
@@ -118,10 +123,49 @@ def judge(case, rows):
             failed.append(f"hop not within {SETTLE_PPM} ppm in {HOP_TIME * 1e6:.0f} us")
         if not locked[-64:].all():
             failed.append("not relocked after the hop")
+    elif case.kind == "frac_hop":
+        failed, figures = judge_frac_hop(case, rows, c)
     elif case.kind == "short_dtc":
         figures["short_dtc_flagged"] = int(bool(error[-1]) and not locked.any())
         if not figures["short_dtc_flagged"]:
             failed.append("short DTC: no error, or a lock claimed")
     else:
         raise ValueError(f"unknown case kind {case.kind}")
+    return failed, figures
+
+
+def judge_frac_hop(case, rows, c):
+    """A hop between fractional channels with the LMS on: settled within 100 ppm in 30 us, the DTC gain rescaled
+    by N_old / N_new at the word write and reconverged by the LMS, no cal_error, no reacquisition, relocked."""
+    failed, figures = [], {}
+    gain = np.array([r["gain"] for r in rows], dtype=float)
+    start = case.write_cycle
+    settled = settle_cycle([r["t_fb"] for r in rows], start)
+    took = None if settled is None else (settled - start) / F_REF
+    figures["frac_hop_settle_us"] = float("nan") if took is None else took * 1e6
+    if not rows[start - 1]["locked"]:
+        failed.append("not locked before the hop")
+    if took is None or took > HOP_TIME:
+        failed.append(f"hop not within {SETTLE_PPM} ppm in {HOP_TIME * 1e6:.0f} us")
+    jumps = np.nonzero(np.abs(np.diff(gain[start - 1:start + RESCALE_CYCLES])) > 0.1 * gain[start - 1])[0]
+    if len(jumps) == 0:
+        failed.append(f"no gain rescale within {RESCALE_CYCLES} cycles of the word write")
+    else:
+        rescaled = start + jumps[0]
+        expected = gain[start - 1] * case.n / case.n_to
+        figures["frac_hop_rescale_error_pct"] = (gain[rescaled] / expected - 1) * 100
+        if abs(gain[rescaled] / expected - 1) > RESCALE_TOLERANCE:
+            failed.append(f"gain rescaled to {gain[rescaled]:.0f} against {expected:.0f}")
+        if np.all(gain[rescaled:] == gain[rescaled]):
+            failed.append("LMS idle after the rescale")
+    ideal = 1 / (case.n_to * F_REF) / c["tap"] * 2**11
+    figures["frac_hop_gain_error_pct"] = (gain[-1] / ideal - 1) * 100
+    if abs(gain[-1] / ideal - 1) > GAIN_TOLERANCE:
+        failed.append(f"DTC gain {gain[-1]:.0f} against {ideal:.0f} after the hop")
+    if any(r["cal_error"] for r in rows):
+        failed.append("cal_error raised")
+    if any(r["state"] != TRACK for r in rows[start:]):
+        failed.append("left tracking during the word change")
+    if not all(r["locked"] for r in rows[-64:]):
+        failed.append("not relocked after the hop")
     return failed, figures

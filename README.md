@@ -54,7 +54,7 @@ The loop's figures are noiseless: its residual is the bang-bang limit cycle, not
 | `cold_start` | ≤ 100 µs | 11.03 / 11.91 / 11.51 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
 | `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | noise estimates not built (the model's linear form agrees with its sampled run within −4.5 / −5.5 / +0.2 % in bandwidth on a seeded test stimulus, which is no noise estimate) | — | pending |
 | `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc; ≤ 1 % | spur bench built, not in the configuration (its five mismatch samples at each corner cost ~18 runs of 13–25 min); a development run at tt before the final DCO: −38.5 dBc, 0.31 % (model, noiseless) | model, `spur` | pending |
-| `logic_bench`, `_cases`, `logic_short_dtc`, `logic_hop` | 0 failures, ≥ 6 cases, short DTC flagged, hop settled | 0 failures, 7 cases (cold start and 600 → 850 MHz hop at each corner, short DTC), flagged, hop 12.06 / 8.60 / 11.60 µs | RTL (Icarus, cocotb) around the model, `logic` | met |
+| `logic_bench`, `_cases`, `logic_short_dtc`, `logic_hop` | 0 failures, ≥ 6 cases, short DTC flagged, hop settled | 0 failures, 8 cases (cold start and 600 → 850 MHz hop at each corner, short DTC, fractional hop N 10.25 → 19.75 at ff_hot with LMS), flagged, hop 8.42 / 8.60 / 9.00 µs; fractional hop 15.92 µs, DTC gain rescaled by N_old/N_new, 0.23 % off after the LMS, no cal_error | RTL (Icarus, cocotb) around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown, ≥ 24 bits | 0 of 73 output bits | RTL (Icarus), `reset` | met |
 | `logic_routed`, `_slack_*` | flow rows | not built | — | pending |
 

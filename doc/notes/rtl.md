@@ -161,16 +161,25 @@ register and shorter (8.6 ns slack at tt). The slow corner's cut above is still 
 
 sulvo/benches/logic.py runs sulvo_logic in Icarus through cocotb (sulvo/benches/logic_cocotb.py), closed around
 model/loop.py's Plant with the blocks of each corner's parameter set (tests/cases/logic_CORNER.json, written by
-tests/cases/make_logic_cases.py from the dco, dtc and detector benches' schematic figures: DCO range, DTC tap
-and LSB, τ_dz, BBPD zero). model/loop.py's Logic runs in step on the same detector outputs, so every case is
-also a closed-loop bit-true comparison. Cases (sulvo/benches/logic_cases.py): cold start at 812.5 MHz with the
-DTC gain preset 1.2× (locked over the last 64 of 1500 cycles, no error, g within 2 %) at each corner; cold start
-at 600 MHz, then the word for 850 MHz with its gains at cycle 1200 (settled within 100 ppm, 16-cycle mean of the
-feedback period, within 30 µs, relocked) at each corner; a DTC of a quarter of tt's tap (32 taps span 0.9 ns of
-a 1.23 ns period): error raised, no lock. `signoff sim signoff/sulvo.toml logic`: failures 0, cases 7,
-short_dtc_flagged 1, hop_settled 1, hops settled in 12.06 / 8.60 / 11.60 µs (tt / ss_cold / ff_hot; RTL closed
-around the model, with the fine bank's carry, 6 s). With the LMS's gain sign flipped in a copy of rtl/lms.sv (by hand, not a committed
-fault) the bench gave 11 failures (cold starts off lock, gains 1.2–2× off, RTL and model apart).
+tests/cases/make_logic_cases.py from the dco, dtc and detector benches' schematic figures: DCO range at all bits 0
+and all bits 1, DTC tap and LSB, τ_dz, BBPD zero; the bank as equal relative coarse steps spanning that range).
+model/loop.py's Logic runs in step on the same detector outputs, so every case is also a closed-loop bit-true
+comparison. Cases (sulvo/benches/logic_cases.py): cold start at 812.5 MHz with the DTC gain preset 1.2× (locked
+over the last 64 of 1500 cycles, no error, g within 2 %) at each corner; cold start at 600 MHz, then the word for
+850 MHz with its gains at cycle 1200 (settled within 100 ppm, 16-cycle mean of the feedback period, within 30 µs,
+relocked) at each corner; a DTC of a quarter of tt's tap (32 taps span 0.9 ns of a 1.23 ns period): error
+raised, no lock; at ff_hot (smallest tap and window), cold start at N = 10.25, then the word for 19.75 with its
+gains at cycle 1200, LMS on: settled within 30 µs, the gain's first change within 32 cycles of the write equal to
+g_old·N_old/N_new within 0.5 %, the LMS stepping after it, g within 1 % of the new period at the end, no
+cal_error, tracking throughout (no reacquisition), relocked over the last 64 of 3000 cycles.
+
+`signoff sim signoff/sulvo.toml logic` (RTL closed around the model, with the fine bank's carry, 5 s): failures 0,
+cases 8, short_dtc_flagged 1, hop_settled 1, hops settled in 8.42 / 8.60 / 9.00 µs (tt / ss_cold / ff_hot); the
+fractional hop settled in 15.92 µs, gain rescaled 52 857 → 27 432 at cycle 1218 (−0.0004 % against
+g_old·N_old/N_new, the divider's floor), 0.23 % off the new period after the LMS. The loss of lock during the
+change raises the sticky error flag (a real loss); cal_error stays 0. With tests/faults/lms_sign.patch applied to a
+copy, the bench's test fails on every cold start ("not locked over the last 64 cycles") and on the fractional hop
+(g 65 % low, reacquired, RTL and model apart).
 Tests: tests/test_logic_bench.py. The bench imports cocotb (2.1 here).
 
 ## Model sweep of the aid and bang-bang settings (`make model-sweep`)
@@ -197,6 +206,7 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 
 | symptom | cause | fix |
 |---|---|---|
+| The logic bench's ff_hot parameter set could not reach 512.5 MHz (N = 10.25): its bank ran 563–1901 MHz at fine 128. | Typed from an earlier DCO; the DCO bench now gives 453–1776 MHz at ff_hot (all bits 1 / 0), and the other corners had moved too (tt 382–1515 → 313–1462, ss_cold 227–1064 → 194–1080 MHz). | make_logic_cases.py takes the dco bench's all-0 and all-1 figures and solves the coarse step that spans them (tested against both ends); the 600 → 850 MHz hops now settle in 8.42 / 8.60 / 9.00 µs (were 12.06 / 8.60 / 11.60). |
 | The band search in the model read 264 where 259 was the highest fast code; the first comparison after each restart was 10–15 ns early. | The restart came in the cycle the trial code was registered, so the divider restarted on the reference edge before the DCO had the new code. | restart one cycle into the step (count == 1); search_wait ≥ 3. |
 | A hop of 10.25 → 19.75 in the model: the aid walked the coarse code past the band and never settled. | The model's detectors paired feedback edge k with reference edge k however far apart: tens of ns of lost phase to unwind. A flip-flop PFD slips a cycle and keeps the sign. | simulate() slips the pairing at one reference period (cleared at a restart); the sequencer no longer reacquires during a word change. |
 | After the integer hop 12 → 17 (0.6 % step, τ_dz 250 ps, model) the aid hunted coarse 342/343 for 5000 cycles with fine clamped at 0. | The fine integral ran to its rail while the right frequency lay a code away; only the aid moved coarse, and only on dz_out. | Coarse carry: near a fine rail, coarse one code toward it and the integral back by 128 LSB, decided from registers (`carry_enable`, on at reset in the registers, off in the d_cosim wrapper). |
@@ -234,7 +244,8 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
   7–14 µs, g within 0.7 % of the new period; loss of lock during a change does not send the sequencer to
   acquisition (the aid takes the band). Without the fine bank's carry, 12 → 17 at a 0.6 % step and τ_dz
   250 ps failed: the aid hunted 342/343 with the fine integrator clamped at 0 and the loop never relocked; with
-  it every case passes (6–12 µs). λ is in DCO periods, so it is rewritten with the word (λ·T = τ_dz).
+  it every case passes (6–12 µs). λ is in DCO periods, so it is rewritten with the word (λ·T = τ_dz). On the RTL,
+  the logic bench's case `frac_hop_ff_hot` runs 10.25 → 19.75 (above).
 - Band search at integer N (the plan's order) finds the band for ⌊N⌋·50 MHz; the fraction then moves the
   frequency by frac/N (1.5 % at 16.25, up to 5 % at 10.5) and the aid walks the rest in TRACK (coarse 258 → 256
   at 812.5 MHz in the model run). The fixed delay after a restart (0.5 ns) biases the search's sign toward slow:
@@ -242,5 +253,4 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 
 ## Not done
 
-The flow and its timing closure; the LMS-sign fault as a committed patch; an identifiable fine-ratio LMS at
-few-residue fractions.
+The flow and its timing closure; an identifiable fine-ratio LMS at few-residue fractions.
