@@ -151,11 +151,7 @@ def measure_all(name):
     BBPD's fine step."""
     coarse, to_intended = coarse_pass(name)
     zero, dz_lo, dz_hi = analyse(coarse)
-    # BBPD: fill the coarse bracket, which the drivers' skew may leave up to 50 ps wide
-    early_bracket = bracket(coarse, "early", -400e-12, 400e-12, True, True)
-    span = abs(early_bracket[1] - early_bracket[0]) + 8e-12
-    count = min(int(np.ceil(span / BBPD_STEP)) + 1, 41)
-    bbpd_points = np.linspace(min(early_bracket) - 4e-12, max(early_bracket) + 4e-12, count)
+    bbpd_points = bbpd_fill(coarse)
     edge_steps = np.arange(-7, 8) * DZ_STEP
     monotonic = np.concatenate([bbpd_points, dz_lo + edge_steps, dz_hi + edge_steps])
     from_inside = np.ravel([[zero, e] for e in np.r_[dz_lo + 2 * edge_steps, dz_hi + 2 * edge_steps]])
@@ -195,16 +191,24 @@ def window(name):
     return dict(bbpd_zero=zero, dz_lo=dz_lo, dz_hi=dz_hi, tau_dz=0.5 * (dz_hi - dz_lo))
 
 
+def bbpd_fill(coarse):
+    """Offsets filling the BBPD's coarse bracket in ~1 ps steps: the drivers' skew may leave it 50 ps wide."""
+    early_bracket = bracket(coarse, "early", -400e-12, 400e-12, True, True)
+    span = abs(early_bracket[1] - early_bracket[0]) + 8e-12
+    count = min(int(np.ceil(span / BBPD_STEP)) + 1, 41)
+    return np.linspace(min(early_bracket) - 4e-12, max(early_bracket) + 4e-12, count)
+
+
 def dead_zone(name):
-    """The dead-zone window alone for the closed-loop bench, in seconds: dz_lo, dz_hi, tau_dz. The coarse
-    pass, then the window's two edges in the fine pass's 2 ps steps: no BBPD fill and no hysteresis probes,
-    a quarter of the full fine pass's comparisons."""
+    """The detectors' window for the closed-loop bench, in seconds: bbpd_zero, dz_lo, dz_hi, tau_dz. The coarse
+    pass, then the BBPD's bracket and the window's two edges in the fine pass's steps: no hysteresis probes.
+    The loop model needs the BBPD zero to the ps (the coarse pass leaves it ~20 ps out at tt)."""
     coarse, to_intended = coarse_pass(name)
     zero, dz_lo, dz_hi = analyse(coarse)
     edge_steps = np.arange(-7, 8) * DZ_STEP
-    fine = sweep(f"{name}_fine", to_intended(np.r_[dz_lo + edge_steps, dz_hi + edge_steps]))
+    fine = sweep(f"{name}_fine", to_intended(np.r_[bbpd_fill(coarse), dz_lo + edge_steps, dz_hi + edge_steps]))
     zero, dz_lo, dz_hi = analyse(coarse + fine)
-    return dict(dz_lo=dz_lo, dz_hi=dz_hi, tau_dz=0.5 * (dz_hi - dz_lo))
+    return dict(bbpd_zero=zero, dz_lo=dz_lo, dz_hi=dz_hi, tau_dz=0.5 * (dz_hi - dz_lo))
 
 
 def main():
