@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import agreement
 from model import loop as model
 from sulvo import lockfig, measure, spice
 from sulvo.benches import dco, detector, dtc, standin
@@ -86,14 +87,14 @@ def pick_codes(name):
 
 
 def dtc_gains(name):
-    """Tap delay and fine LSB from a few codes of the DTC at this corner."""
+    """Tap delay and fine LSB from a few codes of the DTC at this corner, and {code: delay} of those codes."""
     codes = [(0, 0), (8, 0), (16, 0), (24, 0), (0, 64), (0, 127), (16, 64)]
     d = dtc.delays(codes, name)
     tap = np.polyfit([0, 8, 16, 24], d[:4], 1)[0]
     lsb = (d[5] - d[0]) / 127
     if tap <= 0 or lsb <= 0:
         raise spice.SimError(f"DTC delay does not rise with code: tap {tap:.3g} s, fine LSB {lsb:.3g} s")
-    return tap, lsb, d
+    return tap, lsb, dict(zip(codes, d))
 
 
 def design(coarse, fine, kt, tap, lsb, tau):
@@ -218,7 +219,7 @@ def main():
     with ThreadPoolExecutor(3) as pool:  # three independent block runs, one ngspice thread each
         dco_job, dtc_job = pool.submit(pick_codes, "dco"), pool.submit(dtc_gains, "dtc")
         window_job = pool.submit(detector.dead_zone, "detector")
-        (coarse, fine, kt, step, (grid, freqs)), (tap, lsb, _), win = dco_job.result(), dtc_job.result(), window_job.result()
+        (coarse, fine, kt, step, (grid, freqs)), (tap, lsb, dtc_table), win = dco_job.result(), dtc_job.result(), window_job.result()
     spice.figure("presets_wall_min", (time.monotonic() - start) / 60)
     # Development runs may swap the DCO for a stand-in fitted here (SULVO_LOOP_STANDIN=1).
     top = "sulvo_analog"
@@ -310,6 +311,9 @@ def main():
         else:
             print(f"{key}: {out['freq_fit_cycles']} cycles after the second step's recovery, fewer than "
                   f"{lockfig.FIT_CYCLES}: no value", flush=True)
+    # The sampled model from the same presets and first error against both steps (model_agreement row)
+    agreement.model_agreement(settings, grid, freqs, dtc_table, win, fb_all, DCO_SETTLED, (t, w), ref, error,
+                              KICK_CYCLE - 1, vdd, spice.folder(), spice.figure)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,348 @@
+"""The sampled model against a transistor loop run: blocks from the loop bench's own preset measurements, the model
+run from the same preset state and first measured error, and the model_error figure over the run's phase steps."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import loop, sampled
+from sulvo import lockfig, measure
+
+MAX_MATCH_ERROR = 1e-15   # s: the model's first compared edge must land on the transistor's
+MATCH_RUNS = 8
+MAX_WRONG_DECISIONS = 2   # decisions off any one BBPD zero (metastable ones within ps of it)
+
+
+class GridDco:
+    """DCO period near the preset from the loop bench's grid: each coarse code measured at fine 128, the fine shape
+    (a quadratic through fine 0, 128 and 255 at the one code measured there) taken for every code. A code the grid
+    did not measure has no period: the run that reaches it is no comparison."""
+
+    def __init__(self, grid, freqs, offset=0.0):
+        grid = [(int(c), int(f)) for c, f in grid]
+        freqs = np.asarray(freqs, float)
+        if len(grid) != len(freqs) or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+            raise ValueError("DCO grid: codes and frequencies must match and be finite and positive")
+        self.mid = {c: 1 / fr + offset for (c, f), fr in zip(grid, freqs) if f == 128}
+        shape = {}
+        for (c, f), fr in zip(grid, freqs):
+            shape.setdefault(c, {})[f] = 1 / fr
+        full = [c for c, fines in shape.items() if {0, 128, 255} <= set(fines)]
+        edges = [c for c, fines in shape.items() if {0, 255} <= set(fines)]
+        if not self.mid or not edges:
+            raise ValueError("DCO grid needs codes at fine 128 and one code at fine 0 and 255")
+        c = (full or edges)[0]
+        if c not in self.mid:
+            raise ValueError(f"DCO grid has fine 0 and 255 at coarse {c} but not fine 128")
+        points = [0, 128, 255]
+        periods = [shape[c][0], self.mid[c] - offset, shape[c][255]]
+        self.bow = np.polyfit(points, periods, 2)
+        self.bow[-1] = 0.0
+        self.kt = (shape[c][255] - shape[c][0]) / 255
+        if self.kt <= 0:
+            raise ValueError(f"the DCO period does not rise with the fine code at coarse {c}")
+
+    def period(self, coarse, fine):
+        if coarse not in self.mid:
+            raise ValueError(f"coarse code {coarse} is not in the measured grid {sorted(self.mid)}")
+        return self.mid[coarse] + np.polyval(self.bow, fine) - np.polyval(self.bow, 128)
+
+
+class TableDtc:
+    """DTC delay above code (0, 0) from a few measured codes ({(dc, df): delay}): taps at fine 0 and fine codes
+    at tap 0, each interpolated, the two added (the fine stage loads the line's end, after the tap mux)."""
+
+    def __init__(self, table):
+        table = {(int(dc), int(df)): float(d) for (dc, df), d in dict(table).items()}
+        if (0, 0) not in table or not np.all(np.isfinite(list(table.values()))):
+            raise ValueError("DTC table: a finite delay for each code, code (0, 0) among them")
+        self.t0 = table[(0, 0)]
+        self.taps = sorted(dc for dc, df in table if df == 0)
+        fines = sorted(df for dc, df in table if dc == 0)
+        if len(self.taps) < 2 or len(fines) < 2:
+            raise ValueError("DTC table needs two taps at fine 0 and two fine codes at tap 0")
+        self.tap_d = np.array([table[(dc, 0)] - self.t0 for dc in self.taps])
+        self.fines, self.fine_d = np.array(fines), np.array([table[(0, df)] - self.t0 for df in fines])
+        self.slope = np.polyfit(self.taps, self.tap_d, 1)[0]
+        if self.slope <= 0 or self.fine_d[-1] <= 0:
+            raise ValueError("DTC delay does not rise with its code")
+
+    def delay(self, dc, df):
+        if not (0 <= dc < 32 and 0 <= df < 128):
+            raise ValueError(f"DTC code ({dc}, {df}) out of range")
+        if dc <= self.taps[-1]:
+            tap = np.interp(dc, self.taps, self.tap_d)
+        else:   # beyond the last measured tap: the taps' straight line
+            tap = self.tap_d[-1] + (dc - self.taps[-1]) * self.slope
+        return float(tap + np.interp(df, self.fines, self.fine_d))
+
+
+def update_delay(t, coarse, fine, ref_edges):
+    """Median time (s) from each reference edge to the first change of the codes the logic drives in that cycle;
+    cycles without a change are left out."""
+    t, coarse, fine = np.asarray(t, float), np.asarray(coarse, float), np.asarray(fine, float)
+    codes = np.rint(coarse) * 256 + np.rint(fine)
+    changed = t[1:][codes[1:] != codes[:-1]]
+    ref = np.asarray(ref_edges, float)
+    delays = []
+    for a, b in zip(ref[:-1], ref[1:]):
+        inside = changed[(changed > a) & (changed < b)]
+        if len(inside):
+            delays.append(inside[0] - a)
+    if len(delays) < len(ref) // 2:
+        raise ValueError(f"codes changed in only {len(delays)} of {len(ref) - 1} reference cycles")
+    return float(np.median(delays))
+
+
+def retime_delays(ckv, ckdiv, ckfb, ref_edges):
+    """Per reference edge: the feedback edge minus the ckv edge that retimed it (the first ckv rise after the
+    divider's rise, as the divider bench's retime check has it). That is t_rt + t_DTC0 + d_DTC(code)."""
+    ckv, ckdiv, ckfb = (np.asarray(x, float) for x in (ckv, ckdiv, ckfb))
+    out = []
+    for r in np.asarray(ref_edges, float):
+        fb = ckfb[np.abs(ckfb - r) < 10e-9]
+        if len(fb) != 1:
+            raise ValueError(f"{len(fb)} feedback edges within 10 ns of the reference edge at {r * 1e9:.2f} ns")
+        div = ckdiv[ckdiv < fb[0]]
+        if not len(div):
+            raise ValueError("a feedback edge with no divider edge before it")
+        clock = ckv[ckv > div[-1]]
+        if not len(clock) or clock[0] > fb[0]:
+            raise ValueError("no ckv edge between a divider edge and its feedback edge")
+        out.append(fb[0] - clock[0])
+    return np.array(out)
+
+
+def loop_decisions(fine_before, fine_after):
+    """The BBPD's decision each cycle (True: early) from the fine code around the logic's update: the
+    proportional step moves fine by beta toward the decision; a cycle whose code holds (tracking gains, the
+    same decision as before) repeats the last one."""
+    before, after = np.rint(np.asarray(fine_before, float)), np.rint(np.asarray(fine_after, float))
+    if before.shape != after.shape or before.ndim != 1 or not len(before):
+        raise ValueError("fine codes before and after each update must be two equal 1-D arrays")
+    step = np.sign(after - before)
+    if step[0] == 0:
+        raise ValueError("the first update does not move the fine code: no decision to start from")
+    for k in range(1, len(step)):
+        if step[k] == 0:
+            step[k] = step[k - 1]
+    return step > 0
+
+
+def loop_bbpd_zero(error, early):
+    """The error (s) where the BBPD's decisions flip, from a run's errors and decisions: the middle of the gap
+    that splits them with the fewest decisions on the wrong side (early below the zero). Returns the zero,
+    the gap's width and the count on the wrong side."""
+    error, early = np.asarray(error, float), np.asarray(early, bool)
+    if error.shape != early.shape or error.ndim != 1 or not np.all(np.isfinite(error)):
+        raise ValueError("errors and decisions must be two equal 1-D arrays of finite values")
+    if early.all() or not early.any():
+        raise ValueError("the decisions never change: no zero to read")
+    order = np.argsort(error)
+    e, d = error[order], early[order]
+    # a split after index i: early above it and late below it are wrong
+    wrong = np.array([np.sum(~d[:i + 1]) + np.sum(d[i + 1:]) for i in range(len(e) - 1)])
+    best = np.nonzero(wrong == wrong.min())[0]
+    i = best[len(best) // 2]
+    return float(0.5 * (e[i] + e[i + 1])), float(e[i + 1] - e[i]), int(wrong.min())
+
+
+def preset_blocks(dco_grid, dco_freqs, dtc_table, window, fixed_delay, upd_delay, t_ref=20e-9, period_offset=0.0):
+    """loop.Blocks from the loop bench's preset measurements: its DCO grid (moved by period_offset, s), its DTC
+    codes ({(dc, df): delay}), the detector window (bbpd_zero, dz_lo, dz_hi, tau_dz), the fixed delay (retiming
+    ckv edge to feedback edge at DTC code (0, 0)) and the update delay (reference edge to new codes)."""
+    dco, dtc = GridDco(dco_grid, dco_freqs, period_offset), TableDtc(dtc_table)
+    return loop.Blocks(period=dco.period, dtc_delay=dtc.delay, fixed_delay=fixed_delay,
+                       bbpd_zero=window["bbpd_zero"], dz_centre=0.5 * (window["dz_lo"] + window["dz_hi"]),
+                       tau_dz=window["tau_dz"], t_ref=t_ref, update_delay=upd_delay), dco, dtc
+
+
+def run_from(blocks, settings, first_error, first_index, cycles):
+    """The model's run from the presets with its edge first_index landing on first_error (s), the transistor
+    run's first measured error. The start phase is corrected by each run's miss: edges up to first_index move
+    with it nearly one for one (the part of a cycle run at the updated period moves too); no convergence in
+    MATCH_RUNS runs is an error."""
+    if not np.isfinite(first_error):
+        raise ValueError("the first measured error is not finite")
+    start = first_error
+    for _ in range(MATCH_RUNS):
+        result = sampled.run(blocks, settings, cycles, start_phase=start)
+        miss = result["error"][first_index] - first_error
+        if abs(miss) <= MAX_MATCH_ERROR:
+            return result, start
+        start -= miss
+    raise ValueError(f"the model's edge {first_index} stays {miss * 1e12:.3f} ps off the transistor's first error")
+
+
+@dataclass
+class StepError:
+    """One step's comparison: settling in cycles, the settling-time share, the RMS share, the larger."""
+
+    settle_transistor: int
+    settle_model: int
+    settle_pct: float
+    rms_pct: float
+
+    @property
+    def pct(self):
+        return max(self.settle_pct, self.rms_pct)
+
+
+def step_error(transistor, model, step, tolerance, centre=None, settled_cycles=lockfig.FIT_CYCLES):
+    """Model against transistor over one step's response window (both arrays, in s, one value a reference edge,
+    from the step's first compared edge to the window's end).
+
+    Settled (lockfig.settle_index): from the first cycle after which |error - centre| stays within tolerance.
+    centre None: each run's own settled phase, the mean of its last settled_cycles values. step: the step's
+    size (s), which scales the RMS difference. Raises ValueError on garbled input or a run that did not settle."""
+    tr, mo = np.asarray(transistor, float), np.asarray(model, float)
+    if tr.ndim != 1 or tr.shape != mo.shape or len(tr) < 2:
+        raise ValueError(f"trajectories of {tr.shape} and {mo.shape} values: need two equal 1-D ones")
+    if not (np.all(np.isfinite(tr)) and np.all(np.isfinite(mo))):
+        raise ValueError("a trajectory holds a non-finite value")
+    if not (np.isfinite(step) and step != 0 and np.isfinite(tolerance) and tolerance > 0):
+        raise ValueError(f"step {step} and tolerance {tolerance} must be finite and non-zero")
+    if centre is None and not 1 <= settled_cycles < len(tr):
+        raise ValueError(f"{settled_cycles} settled cycles from a window of {len(tr)}")
+    settle = []
+    for e in (tr, mo):
+        phase = np.mean(e[-settled_cycles:]) if centre is None else centre
+        k = lockfig.settle_index(e, tolerance, phase)
+        if k >= len(e):
+            raise ValueError(f"the {'transistor' if e is tr else 'model'} run did not settle within the window")
+        settle.append(k)
+    if settle[0] == 0:
+        raise ValueError("the transistor run was settled from the step's first edge: no settling time to compare")
+    settle_pct = 100 * abs(settle[1] - settle[0]) / settle[0]
+    rms_pct = 100 * np.sqrt(np.mean((mo - tr) ** 2)) / abs(step)
+    return StepError(settle[0], settle[1], float(settle_pct), float(rms_pct))
+
+
+def worst(steps):
+    """The step with the larger error of {name: StepError}, and that error (%)."""
+    if not steps:
+        raise ValueError("no steps to compare")
+    name = max(steps, key=lambda k: steps[k].pct)
+    return name, steps[name].pct
+
+
+def compare_tt(blocks, settings, error, kick_index, tau, centre, t_ref=20e-9):
+    """Both steps of the tt settling run: error[j] is the transistor's error at reference edge j + 1 (edge 0
+    carries the preset cycle; phase_error.txt). Aid step: edges 1 to the kick, settled inside the window
+    (lockfig's settle1). Bang-bang step: from the kick's first edge (error index kick_index) to the run's end,
+    settled back within a quarter of the kick about each run's own settled phase (lockfig's settle2)."""
+    error = np.asarray(error, float)
+    if error.ndim != 1 or not 8 < kick_index < len(error) - lockfig.FIT_CYCLES:
+        raise ValueError(f"{error.shape} errors with the kick at {kick_index}: too short")
+    model, start = run_from(blocks, settings, error[0], 1, len(error) + 1)
+    mo = model["error"][1:]
+    kick = settings.kick_value / loop.FRAC * blocks.period(settings.preset_coarse, settings.preset_fine)
+    steps = {"aid": step_error(error[:kick_index], mo[:kick_index], error[0] - centre, tau, centre),
+             "bb": step_error(error[kick_index:], mo[kick_index:], kick, 0.25 * abs(kick))}
+    return steps, model, start
+
+
+def compare_kick(blocks, settings, error, first_index, kick_index, settled_cycles):
+    """Bang-bang step of a short transistor run started in lock (the corners' form).
+
+    settings: the registers and presets that run started from (its kick_cycle and kick_value); error: its
+    saved per-cycle error (s), error[0] at the model's reference edge first_index; kick_index: index into error
+    of the kick's first edge; settled_cycles: how many last values of each run give its settled phase. Settled
+    back within a quarter of the kick, as the tt run's second step."""
+    error = np.asarray(error, float)
+    if error.ndim != 1 or not 0 <= kick_index < len(error) - settled_cycles:
+        raise ValueError(f"{error.shape} errors with the kick at {kick_index} and {settled_cycles} settled cycles")
+    model, start = run_from(blocks, settings, error[0], first_index, first_index + len(error))
+    mo = model["error"][first_index:]
+    kick = settings.kick_value / loop.FRAC * blocks.period(settings.preset_coarse, settings.preset_fine)
+    return {"bb": step_error(error[kick_index:], mo[kick_index:], kick, 0.25 * abs(kick), None, settled_cycles)}
+
+
+def preset_period(fb_edges, modulus, settled_from):
+    """DCO period (s) at the presets from an open-loop run (logic in reset, the divider at its preset modulus):
+    the last feedback period after settled_from over the modulus."""
+    fb = np.asarray(fb_edges, float)
+    fb = fb[fb > settled_from]
+    if len(fb) < 2 or modulus < 1:
+        raise ValueError(f"{len(fb)} feedback edges after {settled_from * 1e9:.0f} ns: no period at the presets")
+    return float(fb[-1] - fb[-2]) / modulus
+
+
+def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from, settle, ref_edges, error,
+              vdd, t_ref=20e-9):
+    """Blocks for the tt settling run, every fixed delay measured: the DCO grid moved to the period the open-loop
+    run measured at the presets; the update delay from the settling run's codes; the BBPD zero from its
+    decisions (read off the fine code), the window moved with it; the fixed delay from its ckv,
+    ckdiv and ckfb edges against the model's DTC delay on the same edges (a first model run with the DTC's
+    zero-code delay alone gives those). Returns the blocks and the measured values."""
+    t, w = settle
+    half = vdd / 2
+    measured = {"preset_period": preset_period(prerun_fb, settings.fcw >> 20, settled_from)}
+    grid_dco = GridDco(dco_grid, dco_freqs)
+    measured["period_offset"] = measured["preset_period"] - grid_dco.period(settings.preset_coarse,
+                                                                           settings.preset_fine)
+    measured["update_delay"] = update_delay(t, w["coarse"], w["fine"], ref_edges)
+    # The BBPD's zero as this run's detectors see ckfb: the loop deck's step smears the DTC's output edge
+    # (74 ps 10-90 % at T/50 steps, 31 ps in the detector bench), which moves both detectors' offsets alike.
+    upd = measured["update_delay"]
+    ref_edges = np.asarray(ref_edges, float)
+    early = loop_decisions(np.interp(ref_edges + 0.5 * upd, t, w["fine"]),
+                           np.interp(ref_edges + 0.5 * (upd + t_ref), t, w["fine"]))
+    zero, gap, wrong = loop_bbpd_zero(error, early)
+    if wrong > MAX_WRONG_DECISIONS:
+        raise ValueError(f"{wrong} BBPD decisions of the run fall on the wrong side of any one zero")
+    measured.update(bbpd_zero_loop=zero, bbpd_gap=gap, bbpd_wrong_side=wrong,
+                    detector_shift=zero - window["bbpd_zero"])
+    window = {k: window[k] + measured["detector_shift"] for k in ("bbpd_zero", "dz_lo", "dz_hi")} | {
+        "tau_dz": window["tau_dz"]}
+    edges = [measure.crossings(t, w[n], half, "rise") for n in ("ckv", "ckdiv", "ckfb")]
+    transistor = retime_delays(*edges, ref_edges)
+    t0 = TableDtc(dtc_table).t0
+
+    def build(fixed):
+        return preset_blocks(dco_grid, dco_freqs, dtc_table, window, fixed, measured["update_delay"], t_ref,
+                             measured["period_offset"])[0]
+
+    first = build(t0)
+    # the first model run only gives the DTC code delay on each edge: t_fb - t_div - fixed
+    run, _ = run_from(first, settings, error[0], 1, len(ref_edges) + 1)
+    code_delay = (run["t_fb"] - run["t_div"])[1:] - t0
+    measured["retime_lag"] = float(np.median(transistor - code_delay)) - t0
+    if not 0 < measured["retime_lag"] < measured["preset_period"]:
+        raise ValueError(f"retime lag {measured['retime_lag'] * 1e12:.1f} ps is outside one DCO period")
+    return build(t0 + measured["retime_lag"]), measured
+
+
+def model_agreement(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from, settle, ref_edges,
+                    error, kick_index, vdd, folder, figure):
+    """The loop bench's comparison at tt: blocks measured as tt_blocks has them, the model from the presets and
+    the transistor's first error, both steps compared (compare_tt); prints the figures through figure(name,
+    value) and writes model_phase_error.txt (reference edge, transistor error, model error) to folder. A
+    comparison that cannot be made is said and gives no model_error_pct."""
+    try:
+        blocks, measured = tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from,
+                                     settle, ref_edges, error, vdd)
+        # settling read as lockfig reads the run: about the window the detector bench measured
+        centre = 0.5 * (window["dz_lo"] + window["dz_hi"])
+        steps, model, start = compare_tt(blocks, settings, error, kick_index, window["tau_dz"], centre)
+        visited = set(model["coarse"].astype(int))
+        name, pct = worst(steps)
+    except ValueError as err:
+        print(f"model_error_pct: no comparison: {err}", flush=True)
+        return None
+    t_ref = blocks.t_ref
+    np.savetxt(folder / "model_phase_error.txt", np.column_stack([ref_edges, error, model["error"][1:]]))
+    for key, scale in (("preset_period", 1e12), ("period_offset", 1e12), ("update_delay", 1e9),
+                       ("retime_lag", 1e12), ("bbpd_zero_loop", 1e12), ("bbpd_gap", 1e12), ("detector_shift", 1e12)):
+        figure(f"model_{key}_{'ns' if scale == 1e9 else 'ps'}", measured[key] * scale)
+    figure("model_bbpd_wrong_side", measured["bbpd_wrong_side"])
+    figure("model_start_phase_ps", start * 1e12)
+    figure("model_coarse_codes", len(visited))
+    figure("model_fa_actions", int(model["fa"].sum()))
+    for step, label in (("aid", "1"), ("bb", "2")):
+        figure(f"model_settle{label}_ns", steps[step].settle_model * t_ref * 1e9)
+        figure(f"model_error_{step}_step_settle_pct", steps[step].settle_pct)
+        figure(f"model_error_{step}_step_rms_pct", steps[step].rms_pct)
+        figure(f"model_error_{step}_step_pct", steps[step].pct)
+    figure("model_error_pct", pct)
+    return steps

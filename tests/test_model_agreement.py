@@ -1,0 +1,250 @@
+# Tests of the model-against-transistor comparison: known trajectories, block tables, delays, both orders.
+import numpy as np
+import pytest
+
+from model import agreement, loop
+from sulvo.benches import loop as loop_bench
+
+T_REF = 20e-9
+TAU = 389e-12
+KT = 68e-15
+
+
+def decay(cycles=60, start=600e-12, rate=0.8, floor=5e-12):
+    """A step settling geometrically onto a small alternating limit cycle."""
+    k = np.arange(cycles)
+    return start * rate ** k + floor * (-1.0) ** k
+
+
+def test_identical_trajectories_give_zero():
+    e = decay()
+    result = agreement.step_error(e, e.copy(), 600e-12, TAU, centre=0.0)
+    assert result.settle_pct == 0 and result.rms_pct == 0 and result.pct == 0
+
+
+def test_offset_gives_its_share_of_the_step():
+    e = decay()
+    result = agreement.step_error(e, e + 30e-12, 600e-12, 150e-12)   # each run's own settled phase
+    assert result.settle_pct == 0
+    assert result.rms_pct == pytest.approx(5.0)
+    assert agreement.step_error(e, e - 30e-12, -600e-12, 150e-12).rms_pct == pytest.approx(5.0)
+
+
+def test_scale_gives_its_share_of_the_step():
+    e = decay(floor=0.0)
+    result = agreement.step_error(e, 1.1 * e, 600e-12, 150e-12, centre=0.0)
+    assert result.rms_pct == pytest.approx(100 * 0.1 * np.sqrt(np.mean(e ** 2)) / 600e-12)
+
+
+def test_cycle_shift_shows_in_the_settling_time():
+    e = decay(floor=0.0)
+    late = np.r_[e[:1], e[:1], e[:-2]]             # the model two cycles late
+    result = agreement.step_error(e, late, 600e-12, TAU, centre=0.0)
+    k = agreement.step_error(e, e, 600e-12, TAU, centre=0.0).settle_transistor
+    assert result.settle_model == k + 2
+    assert result.settle_pct == pytest.approx(200 / k)
+    early = agreement.step_error(late, e, 600e-12, TAU, centre=0.0)   # swapped: the share is of the transistor's
+    assert early.settle_pct == pytest.approx(200 / (k + 2))
+    assert result.rms_pct > 0
+
+
+def test_worst_step_in_both_orders():
+    small = agreement.StepError(10, 11, 10.0, 3.0)
+    large = agreement.StepError(10, 10, 0.0, 15.0)
+    assert agreement.worst({"aid": small, "bb": large}) == ("bb", 15.0)
+    assert agreement.worst({"bb": small, "aid": large}) == ("aid", 15.0)
+    assert small.pct == 10.0 and large.pct == 15.0
+
+
+@pytest.mark.parametrize("tr, mo", [([], []), (decay(), decay()[:-1]), (decay()[:-1], decay()),
+                                    (np.r_[decay()[:-1], np.nan], decay()), (decay(), np.r_[np.inf, decay()[1:]])])
+def test_garbled_trajectories_raise(tr, mo):
+    with pytest.raises(ValueError):
+        agreement.step_error(tr, mo, 600e-12, TAU, centre=0.0)
+
+
+def test_bad_step_or_unsettled_run_raises():
+    e = decay()
+    with pytest.raises(ValueError):
+        agreement.step_error(e, e, 0.0, TAU, centre=0.0)
+    with pytest.raises(ValueError):
+        agreement.step_error(e, e, np.nan, TAU, centre=0.0)
+    with pytest.raises(ValueError):
+        agreement.step_error(e, np.full_like(e, 1e-9), 600e-12, TAU, centre=0.0)   # model never settles
+    with pytest.raises(ValueError):
+        agreement.step_error(np.zeros(20), np.zeros(20), 600e-12, TAU, centre=0.0)  # settled from the start
+    with pytest.raises(ValueError):
+        agreement.worst({})
+
+
+def grid(bow=2e-12):
+    """The loop bench's grid at coarse 100 with a known bow: fine 128 sits bow above the chord; 812.5 MHz
+    at coarse 100, fine 128."""
+    def period(c, f):
+        return 1 / 812.5e6 + (c - 100) * 4e-12 + (f - 128) * KT + bow * (((128 - 127.5) / 127.5) ** 2
+                                                                          - ((f - 127.5) / 127.5) ** 2)
+    codes = [(100, 0)] + [(c, 128) for c in range(98, 103)] + [(100, 255)]
+    return codes, [1 / period(c, f) for c, f in codes], period
+
+
+def test_grid_dco_is_exact_on_a_quadratic_fine_bank():
+    codes, freqs, period = grid()
+    dco = agreement.GridDco(codes, freqs)
+    for c, f in ((100, 0), (100, 255), (101, 128), (99, 56), (102, 200)):
+        assert dco.period(c, f) == pytest.approx(period(c, f), abs=1e-17)
+    shifted = agreement.GridDco(codes, freqs, 1e-12)
+    assert shifted.period(99, 56) - dco.period(99, 56) == pytest.approx(1e-12, abs=1e-18)
+    with pytest.raises(ValueError):
+        dco.period(103, 128)                 # not measured: no period
+
+
+def test_grid_dco_refuses_garbled_grids():
+    codes, freqs, _ = grid()
+    with pytest.raises(ValueError):
+        agreement.GridDco(codes[1:], freqs)
+    with pytest.raises(ValueError):
+        agreement.GridDco(codes, np.r_[freqs[:-1], np.nan])
+    with pytest.raises(ValueError):
+        agreement.GridDco(codes[1:-1], freqs[1:-1])     # no fine 0 and 255
+    with pytest.raises(ValueError):
+        agreement.GridDco(codes, freqs[::-1])             # fine 255 faster than fine 0
+
+
+DTC_CODES = [(0, 0), (8, 0), (16, 0), (24, 0), (0, 64), (0, 127), (16, 64)]
+
+
+def dtc_table(t0=0.8e-9, tap=113e-12, lsb=1.27e-12):
+    return {(dc, df): t0 + dc * tap + df * lsb for dc, df in DTC_CODES}
+
+
+def test_dtc_table_known_gains():
+    dtc = agreement.TableDtc(dtc_table())
+    assert dtc.t0 == pytest.approx(0.8e-9)
+    assert dtc.delay(5, 30) == pytest.approx(5 * 113e-12 + 30 * 1.27e-12)
+    assert dtc.delay(28, 0) == pytest.approx(28 * 113e-12)        # beyond the last tap: the line
+    with pytest.raises(ValueError):
+        dtc.delay(32, 0)
+    with pytest.raises(ValueError):
+        agreement.TableDtc({k: v for k, v in dtc_table().items() if k != (0, 0)})
+    with pytest.raises(ValueError):
+        agreement.TableDtc({**dtc_table(), (8, 0): np.nan})
+    with pytest.raises(ValueError):
+        agreement.TableDtc(dtc_table(tap=-113e-12))
+
+
+def test_update_delay_and_retime_delays_known_edges():
+    ref = np.arange(1, 9) * T_REF
+    t = np.arange(0, 9 * T_REF, 0.1e-9)
+    fine = np.floor((t - 10.6e-9) / T_REF) % 2 * 10 + 50      # changes 10.6 ns after each edge
+    assert agreement.update_delay(t, np.full_like(t, 101), fine, ref) == pytest.approx(10.6e-9, abs=0.11e-9)
+    with pytest.raises(ValueError):
+        agreement.update_delay(t, np.full_like(t, 101), np.full_like(t, 50), ref)   # codes never move
+    ckv = np.arange(0, 9 * T_REF, 1.23e-9)
+    fb = ref + 40e-12
+    div = np.array([ckv[ckv < f - 0.9e-9][-1] - 0.3e-9 for f in fb])  # the divider 0.3 ns before a ckv edge
+    lag = agreement.retime_delays(ckv, div, fb, ref)
+    expected = [f - ckv[ckv > d][0] for d, f in zip(div, fb)]
+    assert np.allclose(lag, expected) and np.all(lag > 0.9e-9)
+    with pytest.raises(ValueError):
+        agreement.retime_delays(ckv, div, fb[:-1], ref)                 # a feedback edge missing
+
+
+def test_preset_period_reads_the_last_feedback_period():
+    fb = np.array([10e-9, 29.7e-9, 49.4e-9, 69.1e-9])
+    assert agreement.preset_period(fb, 16, 20e-9) == pytest.approx(19.7e-9 / 16)
+    assert agreement.preset_period(fb, 8, 20e-9) == pytest.approx(19.7e-9 / 8)
+    with pytest.raises(ValueError):
+        agreement.preset_period(fb, 16, 60e-9)
+
+
+def model_blocks(period_offset=0.0, kt_scale=1.0):
+    codes, freqs, period = grid()
+    if kt_scale != 1.0:
+        freqs = [1 / (period(c, 128) + (f - 128) * KT * (kt_scale - 1) + (period(c, f) - period(c, 128)))
+                 for c, f in codes]
+    window = dict(bbpd_zero=-1e-12, dz_lo=-380e-12, dz_hi=398e-12, tau_dz=TAU)
+    return agreement.preset_blocks(codes, freqs, dtc_table(), window, 0.87e-9, 10.6e-9, T_REF, period_offset)[0]
+
+
+def settings():
+    return loop_bench.design(100, 128, KT, 113e-12, 1.27e-12, TAU)
+
+
+def transistor_like(blocks, start=1.5 * TAU + 8e-12, cycles=80):
+    run = loop.simulate(blocks, settings(), cycles, start_phase=start)
+    return run.error[1:]
+
+
+def test_model_against_itself_gives_zero_and_lands_on_the_first_error():
+    blocks = model_blocks()
+    error = transistor_like(blocks, start=1.5 * TAU + 0.3e-9)
+    steps, model, start = agreement.compare_tt(blocks, settings(), error, loop_bench.KICK_CYCLE - 1, TAU,
+                                               blocks.dz_centre)
+    assert model["error"][1] == pytest.approx(error[0], abs=1e-15)
+    assert start == pytest.approx(1.5 * TAU + 0.3e-9, abs=1e-14)
+    assert steps["aid"].pct == pytest.approx(0, abs=1e-4) and steps["bb"].pct == pytest.approx(0, abs=1e-4)
+    assert steps["aid"].settle_transistor > 0 and steps["bb"].settle_transistor > 0
+
+
+def test_a_dco_gain_or_frequency_error_shows():
+    error = transistor_like(model_blocks(kt_scale=2.0), start=1.5 * TAU + 0.3e-9)
+    steps, _, _ = agreement.compare_tt(model_blocks(), settings(), error, loop_bench.KICK_CYCLE - 1, TAU, 8e-12)
+    assert max(s.pct for s in steps.values()) > 20
+    error = transistor_like(model_blocks(period_offset=1e-12), start=1.5 * TAU + 0.3e-9)
+    steps, _, _ = agreement.compare_tt(model_blocks(), settings(), error, loop_bench.KICK_CYCLE - 1, TAU, 8e-12)
+    assert max(s.pct for s in steps.values()) > 10
+
+
+def test_short_kick_run_compares_the_bang_bang_step():
+    blocks = model_blocks()
+    s = settings()
+    s.kick_cycle = 4
+    error = loop.simulate(blocks, s, 30, start_phase=5e-12).error      # from edge 0, in lock
+    steps = agreement.compare_kick(blocks, s, error, 0, 4, 6)
+    assert list(steps) == ["bb"] and steps["bb"].pct == 0
+    assert steps["bb"].settle_transistor > 0
+    moved = agreement.compare_kick(blocks, s, error + 20e-12, 0, 4, 6)   # same shape, 20 ps off
+    assert moved["bb"].rms_pct > 5
+    with pytest.raises(ValueError):
+        agreement.compare_kick(blocks, s, error[:8], 0, 4, 6)
+    with pytest.raises(ValueError):
+        agreement.compare_kick(blocks, s, np.r_[np.nan, error[1:]], 0, 4, 6)
+
+
+def test_decisions_read_off_the_fine_code():
+    before = np.array([50, 68, 32, 31, 31, 30, 30])
+    after = np.array([68, 32, 31, 31, 30, 30, 31])     # steps up, down, down, held, down, held, up
+    assert agreement.loop_decisions(before, after).tolist() == [True, False, False, False, False, False, True]
+    with pytest.raises(ValueError):
+        agreement.loop_decisions(np.array([40, 41]), np.array([40, 42]))     # first update holds: no decision
+    with pytest.raises(ValueError):
+        agreement.loop_decisions(before, after[:-1])
+
+
+def test_bbpd_zero_from_decisions_both_signs():
+    error = np.linspace(-60e-12, 60e-12, 41)
+    for zero in (-12e-12, 9e-12):
+        found, gap, wrong = agreement.loop_bbpd_zero(error, error < zero)
+        assert abs(found - zero) <= 1.5e-12 and gap == pytest.approx(3e-12) and wrong == 0
+    flipped = error < -12e-12
+    flipped[np.argmin(np.abs(error - 30e-12))] = True                   # one early decision far on the late side
+    assert agreement.loop_bbpd_zero(error, flipped)[2] == 1
+    with pytest.raises(ValueError):
+        agreement.loop_bbpd_zero(error, np.ones_like(error, bool))      # never flips
+    with pytest.raises(ValueError):
+        agreement.loop_bbpd_zero(np.r_[error[:-1], np.nan], error < 0)
+    error = np.linspace(-60e-12, 60e-12, 41)
+    assert agreement.loop_bbpd_zero(error, error > -12e-12)[2] > 10    # decisions of the wrong sense
+
+
+def test_a_comparison_that_cannot_run_prints_no_figure(tmp_path, capsys):
+    printed = []
+    codes, freqs, _ = grid()
+    window = dict(bbpd_zero=-1e-12, dz_lo=-380e-12, dz_hi=398e-12, tau_dz=TAU)
+    t = np.arange(0, 100e-9, 25e-12)
+    waves = {n: np.zeros_like(t) for n in loop_bench.WAVES}
+    result = agreement.model_agreement(settings(), codes, freqs, dtc_table(), window, np.array([10e-9, 30e-9]),
+                                       65e-9, (t, waves), np.array([]), np.array([]), 15, 1.8, tmp_path,
+                                       lambda name, value: printed.append(name))
+    assert result is None and printed == []
+    assert "model_error_pct: no comparison" in capsys.readouterr().out

@@ -49,7 +49,7 @@ The loop's figures are noiseless: its residual is the bang-bang limit cycle, not
 | `lock_frequency` | ±100 ppm | −21.3 ppm at tt over 52 settled cycles; residual −10.2 ps mean, 21.8 ps RMS | schematic, `loop` | met at tt; pending (corners) |
 | `frequency_aid_acts` | ≥ 1 | 2 at tt | schematic, `loop` | met at tt; pending (corners) |
 | `lock_corners`, `_transistors` | every corner | tt as above; ss_cold and ff_hot not run | — | pending |
-| `model_agreement` | ≤ 20 % | not compared yet | — | pending |
+| `model_agreement` | ≤ 20 % | 16.28 % at tt (aid step 1.99 %, bang-bang step 16.28 %); ss_cold and ff_hot not compared: their ten-cycle transistor run is not built | model against schematic, `loop` | met at tt; pending (corners) |
 | `hop_settling` | ≤ 30 µs | 8.50 / no value / 11.14 µs: at ss_cold the 1 µs mean does not stay within 100 ppm | model, `model` | pending |
 | `cold_start` | ≤ 100 µs | 11.23 / 11.99 / 11.65 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
 | `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | noise estimates not built (the model's linear form agrees with its sampled run within −4.5 / −5.5 / +0.2 % in bandwidth on a seeded test stimulus, which is no noise estimate) | — | pending |
@@ -57,6 +57,14 @@ The loop's figures are noiseless: its residual is the bang-bang limit cycle, not
 | `logic_bench`, `_cases`, `logic_short_dtc`, `logic_hop` | 0 failures, ≥ 6 cases, short DTC flagged, hop settled | 0 failures, 7 cases (cold start and 600 → 850 MHz hop at each corner, short DTC), flagged, hop 12.06 / 8.60 / 11.60 µs | RTL (Icarus, cocotb) around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown, ≥ 24 bits | 0 of 73 output bits | RTL (Icarus), `reset` | met |
 | `logic_routed`, `_slack_*` | flow rows | not built | — | pending |
+
+Model agreement (`model_agreement`; `model/agreement.py`, its inputs in [the model note](doc/notes/model.md)):
+the sampled model runs from the transistor run's presets and first measured error with the same kick, and for
+each step (the aid step from the 1.5·τ_dz start, edges 1–15; the bang-bang
+step of the 0.5·τ_dz kick, edge 16 to the end) the error is the larger of |settling-time difference| over the
+transistor's settling time (lockfig's criteria: inside the window; back within a quarter of the kick) and the
+RMS trajectory difference over the step's size; the figure is the worse step. The fixed delays, the DCO's
+period at the presets and the BBPD zero are measured in the same bench run.
 
 Plots (each from a committed generator): `doc/lock_transient.png` (the tt loop run above, `doc/plots.py`),
 `doc/dco_tuning.png` (the `dco` runs at three corners, `doc/plot_dco.py`), `doc/hop.png` (the tt `model` run,

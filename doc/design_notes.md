@@ -43,3 +43,4 @@ transistor run.
 | With the instanced DCO bank the open-loop run stopped: feedback periods after 45 ns spread 5.2 ps (9.2, 5.2, 0.07 ps above the last over 27–86 ns). | The bank's off drains settle through their bias dividers more slowly than the old 100 kΩ returns. | The open-loop run judges feedback periods from 65 ns and runs 3.2 cycles. |
 | A tt run with every block locked (locked = 1, 2 aid actions) and then stopped: "figure residual_ps_rms has no value", voiding its lock figures. | The second step's settling was judged against the mean of the last 64 cycles, which with 80 cycles and the step at cycle 16 holds the step's 230 ps recovery (+17 ps against a settled −12 ps), so no settled stretch of 32 cycles was found. | The settled phase comes from the run's last 32 cycles (test of that run's shape); a missing frequency error or residual is said and not printed, so only its own row fails. |
 | The model bench's sampled run disagreed with `loop.simulate` on a cold start once the logic's model gained PFD slips and a later band-search restart. | It kept its own copy of the analog loop. | It now runs `loop.Plant` and `Logic` with a word step and reference offsets added. |
+| The sampled model against the tt loop run: the aid step off by 24 % (RMS), the aid acting a cycle early in the model. | In the loop the detectors flip 10–11.5 ps off their bench (BBPD zero −12.2 and −10.9 ps in two tt runs, −0.7 ps in the detector bench): ckfb rises in 74 ps there (the deck at its 24.6 ps step cap) against 31 ps in the detector bench; and the loop's DCO runs 1.0 ps a period slower at the presets than the DCO bench's grid. | The comparison reads the BBPD zero off the settling run's decisions, moves the window with it and moves the grid to the open-loop run's period (rows and figures in [the model note](notes/model.md)). The loop's detector offset itself is open. |

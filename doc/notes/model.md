@@ -101,6 +101,44 @@ The same `signoff sim` also ran the five mismatch samples of the `_mismatch` row
 missed. Samples 1, 3, 4 and 5 gave no value: their DCO decks failed in ngspice (`dco_ladder` or `dco_dense`:
 "out of range for ^" and a transient abort), a DCO deck under mismatch, cause not looked into.
 
+## Against the transistor loop (`model_agreement`, loop bench)
+
+`model/agreement.py`, called once at the end of the loop bench (`model_agreement`). The model runs from the
+transistor run's presets (registers of `design()`, coarse, fine, DTC code of residue 0) with its edge 1 placed on
+the transistor's first measured error (edge 1 of `phase_error.txt`; the start phase of edge 0 is found by
+correcting each model run's miss, to 0.001 ps) and the same kick (0.5·τ_dz written at logic cycle 16).
+
+**Error.** Per step, over that step's response window and on the same reference edges: settling-time difference
+|k_model − k_tr| / k_tr, and RMS(e_model − e_tr) / |step|; the step's error is the larger, the figure the worse
+step. Aid step: edges 1–15 (up to the kick), step = e_tr,1 − e_c, settled from the first cycle after which
+|e − e_c| ≤ τ_dz stays (lockfig's `settle1`). Bang-bang step: edge 16 to the run's end, step = the kick in
+seconds, settled from the first cycle after which e stays within a quarter of the kick of that run's own
+settled phase (mean of its last 32 cycles; lockfig's `settle2`). e_c and τ_dz: the detector bench's window.
+
+| model input | measured by | tt (final run) |
+|---|---|---|
+| T(c, f) | `pick_codes` grid: five codes at fine 128, fine 0/128/255 at one code (the fine bank's bow as a quadratic); a code off the grid has no period and voids the comparison | codes 98–102 |
+| T offset | the open-loop run's last feedback period / 16 at the presets, against the grid's T(preset) | +1.00 ps (1231.25 ps in the loop) |
+| DTC | the seven codes of `dtc_gains`, taps and fine interpolated, t_DTC0 = delay of (0, 0) | 816.1 ps |
+| t_upd | settling run: median reference edge → first code change | 10.631 ns |
+| t_rt | settling run: median of (ckfb − the first ckv rise after ckdiv) − the model's DTC delay on that edge | 106.7 ps |
+| e₀ | settling run: the BBPD's decisions (the fine code's step each update) against the errors; the split with the fewest on the wrong side (at most 2) | −10.88 ps, gap 1.2 ps, 1 decision 0.3 ps over (bench −0.73 ps) |
+| window | `detector.dead_zone`, moved by e₀(loop) − e₀(bench) | −10.14 ps |
+
+The refbuf delay does not enter: the model's time base is ckref (refbuf's output), which both the detectors and
+the logic's clock follow; the update delay is read from ckref.
+
+Development run (loop bench at tt before the hook: `build/signoff/sulvo.sim.loop/spec/loop/tt`, kept as
+`build/dev/loop_tt_run1`; schematic; comparison run offline on its files with the detector window of a
+`dead_zone` rerun that has the BBPD fill): aid step 1.46 % (settled 200 ns in both), bang-bang step 16.48 %
+(RMS; settled 220 ns model, 260 ns transistor: 15.4 %); **16.48 %**.
+
+Final run (`signoff sim signoff/sulvo.toml loop --corner tt`, this branch with the hook; schematic, every
+block transistors, logic in `d_cosim`; 25 min wall: presets 3.5, open-loop run 1.2, settling run 14.6, machine
+load 6.5–7; run folder `build/signoff/sulvo.sim.loop/spec/loop/tt`): aid step **1.99 %** (RMS; settled 200 ns in
+both, 2 aid actions in both), bang-bang step **16.28 %** (RMS; settled 220 ns model, 260 ns transistor: 15.4 %);
+`model_error_pct` = **16.28 %** (row ≤ 20 %). Only tt is compared.
+
 ## Failures met
 
 | symptom | cause | fix |
@@ -111,6 +149,10 @@ missed. Samples 1, 3, 4 and 5 gave no value: their DCO decks failed in ngspice (
 | Spur mismatch samples 1, 3, 4, 5: no value; ngspice "Error: … out of range for ^" (and one "doAnalyses: TRAN") in the DCO decks. | Not looked into: the same decks run at every nominal corner. | Open. |
 | Linear form 16 % below the sampled run's bandwidth (tt, 2¹⁶ cycles); 6–13 % over seeds. | Welch estimate of the peaked closed-loop transfer from too short a record. | 2¹⁸ cycles: 4 % in a trial on the tt tables. |
 | N = 16.5 channel: no bin for its spur. | Its spur sits at f_R/2, where the sampled record folds both sidebands onto one line. | The Nyquist line handled apart, with a known-answer test. |
+| Model against the tt loop: the model DCO ran 1.0 ps a period faster than the loop's (810 ppm; 16 ps of phase a reference cycle against a 20 ps proportional step). | The grid is measured in the DCO bench deck (codes stepped, its own load); the loop's DCO at the same codes, in the open-loop run, runs slower. | The grid is moved by the period the open-loop run measures at the presets (+1.00 ps at tt). |
+| Model against the tt loop: the aid acted one cycle early in the model (edge 8 at −392.7 ps, outside the bench's window −380.3…397.1 ps; the loop flagged edge 9 only); the aid step's RMS difference 24 %. | The detectors see another ckfb edge in the loop: there it rises in 74 ps (10–90 %, the deck at its T/50 = 24.6 ps step cap), against 31 ps in the detector bench and 34 ps in the DTC bench (finer steps), and the detectors' offsets move with it; that the step causes it is not checked by a finer-step loop run. The loop's BBPD decisions flip at −12.2 ps (its 60-odd decisions split with none on the wrong side), the bench's at −0.7 ps. | The BBPD zero is read from the settling run's decisions and the window is moved by the same 11.5 ps (both detectors take the same ckfb; the aid's timing bears it out): aid step 1.4 %. Open for the loop bench: its detectors run 11.5 ps off their bench. |
+| The loop bench's BBPD zero came from the detector's coarse pass: −18.7 ps at tt against −0.7 ps with the fine fill. | `dead_zone` filled only the window's edges. | `dead_zone` fills the BBPD's bracket too (the detector bench's `bbpd_fill`). |
+| Bang-bang step 16.5 % (RMS) after those fixes. | Before the kick the two limit cycles are a decision apart (edge 16: −13.9 ps early in the loop, −3.4 ps late in the model), so the kick starts from codes 38 LSB apart; off the preset the model's period runs 0.1–0.4 ps long (the fine bits toggle every two cycles and their drains recover, which a static table does not hold); the DTC between measured taps is off by up to 6 ps. | Left as is: within the row. |
 
 ## Not built or not run here
 
@@ -118,3 +160,7 @@ missed. Samples 1, 3, 4 and 5 gave no value: their DCO decks failed in ngspice (
   `bandwidth_mhz` or `jitter_rms_ps`. Its `check_bw_*` figures come from a seeded white jitter stimulus on the
   reference, sized from the loop's own proportional step: a test of the linear form, not a noise estimate.
 - The spur figures are from a noiseless model: the bang-bang limit cycle is the only dither.
+- `model_agreement` at ss_cold and ff_hot: the ten-cycle transistor run is not built. `agreement.compare_kick`
+  takes its presets (`Settings` with the kick), its saved per-cycle error (error[0] at model edge `first_index`;
+  0 when edge 0 is saved, as a run in lock decides its first branch on it), the kick's index into that error and
+  the count of last cycles that give each run's settled phase; `preset_blocks` builds its blocks.
