@@ -7,3 +7,9 @@ model-corners:
 
 hop-plot:
 	$(PYTHON) doc/plot_hop.py build/sim/model-$(CORNER)/spec/model/$(CORNER)
+
+# What the detectors' offsets and the DTC's LSB and INL cost in the model, on the committed parameter sets
+# (under a minute); the result is committed.
+.PHONY: model-detector-costs
+model-detector-costs:
+	PYTHONPATH=. $(PYTHON) -m model.detector_costs doc/notes/detector_costs.txt

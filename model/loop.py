@@ -29,6 +29,7 @@ class Blocks:
     bbpd_zero: float = 0.0      # feedback-minus-reference offset where early flips
     dz_centre: float = 0.0
     tau_dz: float = 350e-12     # half-width of the dead zone
+    dz_hysteresis: float = 0.0  # the window's edges this much further out after an inside decision (out flop's memory)
     t_ref: float = 20e-9
     update_delay: float = 10.2e-9  # reference rising edge to new codes (logic on the falling edge)
 
@@ -273,6 +274,9 @@ class Plant:
         self.dtc_queue = [(dc, df)] * 2  # codes for this feedback edge and the next
         self.restarting = False
         self.slips = 0   # reference cycles the PFD has slipped: it pairs edges within one reference period
+        if not b.tau_dz + b.dz_hysteresis > 0:
+            raise ValueError(f"dead zone {b.tau_dz:.3g} s with hysteresis {b.dz_hysteresis:.3g} s leaves no window")
+        self.dz_inside = True  # the dead-zone detector's last decision
 
     def compare(self):
         """(early, dz_out, dz_sign) of this reference edge; sets t_ref, t_fb, err."""
@@ -288,8 +292,11 @@ class Plant:
             err -= step * b.t_ref
         self.err = err
         if self.restarting:
-            return False, False, False
-        return err < b.bbpd_zero, abs(err - b.dz_centre) > b.tau_dz, err < b.dz_centre
+            return False, False, False   # no comparison: the out flop keeps its state
+        # entering the window at tau_dz, leaving it at tau_dz + hysteresis
+        dz_out = abs(err - b.dz_centre) > b.tau_dz + (b.dz_hysteresis if self.dz_inside else 0.0)
+        self.dz_inside = not dz_out
+        return err < b.bbpd_zero, dz_out, err < b.dz_centre
 
     def update(self, coarse, fine, p, dc, df, restart):
         """The logic's outputs after its edge of this cycle."""

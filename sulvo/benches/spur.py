@@ -41,26 +41,39 @@ def channels(table, t_dco):
     return found
 
 
-def channel_spurs(blocks, base, dco_model, fraction):
-    """One channel from the preset codes and gains, LMS on: worst spur (dBc) after SETTLE_CYCLES, its offset,
-    the RMS detector error, and the LMS gain's mean over the record (sign-sign LMS dithers by its step)."""
+def channel_run(blocks, base, dco_model, fraction, ref_offset=None, **change):
+    """One channel from the preset codes and gains, LMS on, SETTLE_CYCLES then RECORD cycles: the run and the
+    recorded part. ref_offset: per-cycle reference edge offsets (sampled.run); change: other register values."""
     n = 16 + fraction
     coarse, fine = dco_model.codes_for(n * F_REF)
     settings = loop.Settings(**{**vars(base), "fcw": (16 << 20) | int(round(fraction * loop.FRAC)),
                                 "preset_coarse": coarse, "preset_fine": fine, "kick_cycle": -1, "kick_value": 0,
-                                "lms_enable": 1, "mu_g": model_bench.LMS_MU_G, "mu_r": model_bench.LMS_MU_R})
-    result = sampled.run(blocks, settings, SETTLE_CYCLES + RECORD)
-    part = slice(SETTLE_CYCLES, SETTLE_CYCLES + RECORD)
-    if not result["locked"][-1] or np.any(result["dz_out"][part]) or np.any(result["cal_error"]):
-        raise spice.SimError(f"N = {n:.5f}: the model left lock or the dead zone, or LMS hit a clamp")
+                                "lms_enable": 1, "mu_g": model_bench.LMS_MU_G, "mu_r": model_bench.LMS_MU_R, **change})
+    result = sampled.run(blocks, settings, SETTLE_CYCLES + RECORD, ref_offset=ref_offset)
+    return result, slice(SETTLE_CYCLES, SETTLE_CYCLES + RECORD)
+
+
+def spur_level(result, part, blocks, fraction):
+    """Worst spur (dBc) of a channel's recorded part among its first HARMONICS lines, and that line's offset (Hz)."""
+    n = 16 + fraction
     count = np.cumsum(np.r_[0, result["p"][:-1]])        # DCO edges before each divider edge
     t_dco = blocks.t_ref / n
     edge_error = result["t_div"][part] - count[part] * t_dco
     phi = spectrum.phase(edge_error, n * F_REF)
     offsets = spectrum.spur_frequencies(fraction, F_REF, HARMONICS)
     levels = spectrum.tones_dbc(phi, T_REF, offsets)
-    return dict(level=float(levels.max()), offset=float(offsets[int(np.argmax(levels))]),
-                error_rms=float(np.std(result["error"][part])), gain=float(np.mean(result["gain"][part])))
+    return float(levels.max()), float(offsets[int(np.argmax(levels))])
+
+
+def channel_spurs(blocks, base, dco_model, fraction):
+    """One channel (channel_run): worst spur (dBc) after SETTLE_CYCLES, its offset, the RMS detector error, and
+    the LMS gain's mean over the record (sign-sign LMS dithers by its step)."""
+    result, part = channel_run(blocks, base, dco_model, fraction)
+    if not result["locked"][-1] or np.any(result["dz_out"][part]) or np.any(result["cal_error"]):
+        raise spice.SimError(f"N = {16 + fraction:.5f}: the model left lock or the dead zone, or LMS hit a clamp")
+    level, offset = spur_level(result, part, blocks, fraction)
+    return dict(level=level, offset=offset, error_rms=float(np.std(result["error"][part])),
+                gain=float(np.mean(result["gain"][part])))
 
 
 def main():
