@@ -281,10 +281,25 @@ each fix keeps its failing case as a test or a bench figure.
      - ``tests/test_model_rtl.py``, ``tests/test_gain_sweep.py``
    * - L10
      - BBPD zero +11.2 ps at ff_hot, DZD hysteresis 27 ps at ss_cold, DTC LSB 2.19 ps and INL 0.32 % at ss_cold
-     - minor
-     - not fixed: with range ≥ 2.4 ns at ff_hot the LSB at ss_cold can't fall below ~2.1 ps unless the fine
-       bank's corner spread tracks the taps (2.73:1 against 2.48:1); their cost in spur is for the spur bench
-     - pending: spur rows
+     - minor; the INL's cost: serious (model)
+     - circuits kept: with range ≥ 2.4 ns at ff_hot the LSB at ss_cold can't fall below ~2.1 ps unless the fine
+       bank's corner spread tracks the taps (2.73:1 against 2.48:1). Costs in the sampled model on the committed
+       parameter sets (``make model-detector-costs``, noiseless and with 1 ps RMS seeded reference dither):
+       BBPD zero ±11.2 ps at ff_hot: the loop bench's 1.5 τ_dz start and 0.5 τ_dz kick settle in 220–260 ns
+       either way round (240–260 at 0 ps), locked; the locked phase moves with the zero (+10.6 and −11.7 /
+       −11.8 ps against −0.6), peak 4.7 % of τ_dz; worst spur −43.8 / −43.9 dBc (−36.3 at 0 ps), dithered −42.3 /
+       −44.3 (−46.6): no row at risk. Hysteresis ±27.4 ps at ss_cold: steps and spurs as without it, hop
+       10.08 / 10.42 µs and 124 / 126 aid actions against 10.64 and 126, cold start 9.97–10.07 µs either way, no aid action
+       in the last 20 µs: no hunting. DTC at ss_cold, INL shaped from the DTC note (stage error of stages
+       0–3 and fine bow; not a measured table): the LSB costs nothing (its own quantisation −56 dBc open
+       loop); the INL breaks the spur row: at k = 1 the sign-sign gain LMS settles 2.9–3.3 % off and the spur
+       is −25.7 dBc (dithered −26.7); the plan's 2.0 ps / 0.30 % gives −26.2 dithered, the dithered sweep
+       −32.3 dBc at 0.1 % and −36.0 at 0.05 %; the ratio LMS (μ_r = 4) does not remove it. The same error at
+       the least-squares gain would give −39.2 to −41.0 dBc over the channels
+     - ``doc/notes/detector_costs.txt`` (generated), ``tests/test_detector_costs.py``. Open, a fix for later:
+       the k = 1 gain bias under INL (the DTC's INL or the LMS), with the spur bench at ss_cold on the
+       measured table (not run); the plan's INL bound is a share of the used span (19.3 ps is 1.6 % of the
+       1.23 ns at 812.5 MHz), the dtc bench's of its 6.09 ns range. Pending: spur rows
    * - L11
      - the aid flag rose at coarse 0/511 where nothing moves; the hold-off wrapped above 3; loss of lock counted
        in aligned 32-cycle blocks; λ1·T = τ_dz against the plan's ≤ τ_dz/2

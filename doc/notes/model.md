@@ -14,7 +14,7 @@ below is from the model, run on the block simulations of the run named beside it
 | divider edge | t_div,k+1 = t_div,k + p_k periods, the period switching from T(codes_k−1) to T(codes_k) at t_ref,k + t_upd (`loop.advance`) |
 | feedback edge | t_fb,k = t_div,k + t_rt + t_DTC0 + d_DTC(dc, df), codes of the update before the last (DTC latch) |
 | error | e_k = t_fb,k − t_ref,k; PFD pairing: e_pfd = e − m·T_R, m steps when e_pfd passes ±T_R (a slip keeps the sign) |
-| detectors | early = fold(e_pfd) < e₀ (BBPD zero); dz_out = \|e_pfd − e_c\| > τ_dz; dz_sign = e_pfd < e_c |
+| detectors | early = fold(e_pfd) < e₀ (BBPD zero); dz_out = \|e_pfd − e_c\| > τ_dz, or > τ_dz + h after an inside decision (hysteresis h, 0 in the benches); dz_sign = e_pfd < e_c |
 | logic | `loop.Logic.step(early, dz_out, dz_sign)` |
 | hop figure | f_k = 1/T(codes_k) from t_ref,k + t_upd; trailing 1 µs (50-cycle) mean; settled once every later mean is within 100 ppm of 850 MHz and stays so for the run's last 20 µs |
 | linear form | L(z) = K_BPD·(β + (α/256)·z/(z−1))·N·K_T·(a·z + 1 − a)/(z(z−1)); H = L/(1+L); K_BPD = √(2/π)/σ_e·exp(−μ²/2σ²); a = share of the divider cycle after the update |
@@ -119,6 +119,12 @@ The same `signoff sim` also ran the five mismatch samples of the `_mismatch` row
 (k4 −31.0, k8 −37.0, k16 −48.1, tap −32.4), linear-DTC floor −28.8 dBc, gain error **2.31 %**: both mismatch rows
 missed. Samples 1, 3, 4 and 5 gave no value: their DCO decks failed in ngspice (`dco_ladder` or `dco_dense`:
 "out of range for ^" and a transient abort), a DCO deck under mismatch, cause not looked into.
+
+Costs of the BBPD zero (±11.2 ps, ff_hot), the window's hysteresis (±27.4 ps, ss_cold) and the DTC's LSB and INL
+(ss_cold, INL shaped from the DTC note, not a measured table): `make model-detector-costs` (`model/detector_costs.py`,
+under a minute, on the committed parameter sets `tests/cases/logic_CORNER.json`; result committed as
+`doc/notes/detector_costs.txt`). The zero and the hysteresis cost no row; the INL does: at k = 1 the gain LMS settles
+~3 % off and the spur reaches −25.7 dBc (−26.7 with 1 ps RMS seeded reference dither), open in review row L10.
 
 ## Failures met
 
