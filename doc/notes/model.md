@@ -14,7 +14,7 @@ below is from the model, run on the block simulations of the run named beside it
 | divider edge | t_div,k+1 = t_div,k + p_k periods, the period switching from T(codes_k−1) to T(codes_k) at t_ref,k + t_upd (`loop.advance`) |
 | feedback edge | t_fb,k = t_div,k + t_rt + t_DTC0 + d_DTC(dc, df), codes of the update before the last (DTC latch) |
 | error | e_k = t_fb,k − t_ref,k; PFD pairing: e_pfd = e − m·T_R, m steps when e_pfd passes ±T_R (a slip keeps the sign) |
-| detectors | early = fold(e_pfd) < e₀ (BBPD zero); dz_out = \|e_pfd − e_c\| > τ_dz; dz_sign = e_pfd < e_c |
+| detectors | early = fold(e_pfd) < e₀ (BBPD zero); dz_out = \|e_pfd − e_c\| > τ_dz, or > τ_dz + h after an inside decision (hysteresis h, 0 in the benches); dz_sign = e_pfd < e_c |
 | logic | `loop.Logic.step(early, dz_out, dz_sign)` |
 | hop figure | f_k = 1/T(codes_k) from t_ref,k + t_upd; trailing 1 µs (50-cycle) mean; settled once every later mean is within 100 ppm of 850 MHz and stays so for the run's last 20 µs |
 | linear form | L(z) = K_BPD·(β + (α/256)·z/(z−1))·N·K_T·(a·z + 1 − a)/(z(z−1)); H = L/(1+L); K_BPD = √(2/π)/σ_e·exp(−μ²/2σ²); a = share of the divider cycle after the update |
@@ -157,6 +157,11 @@ block transistors, logic in `d_cosim`; 25 min wall: presets 3.5, open-loop run 1
 load 6.5–7; run folder `build/signoff/sulvo.sim.loop/spec/loop/tt`): aid step **1.99 %** (RMS; settled 200 ns in
 both, 2 aid actions in both), bang-bang step **16.28 %** (RMS; settled 220 ns model, 260 ns transistor: 15.4 %);
 `model_error_pct` = **16.28 %** (row ≤ 20 %). Only tt is compared.
+Costs of the BBPD zero (±11.2 ps, ff_hot), the window's hysteresis (±27.4 ps, ss_cold) and the DTC's LSB and INL
+(ss_cold, INL shaped from the DTC note, not a measured table): `make model-detector-costs` (`model/detector_costs.py`,
+under a minute, on the committed parameter sets `tests/cases/logic_CORNER.json`; result committed as
+`doc/notes/detector_costs.txt`). The zero and the hysteresis cost no row; the INL does: at k = 1 the gain LMS settles
+~3 % off and the spur reaches −25.7 dBc (−26.7 with 1 ps RMS seeded reference dither), open in review row L10.
 
 ## Failures met
 
