@@ -136,7 +136,7 @@ the part of the work that will add the covering run; until then the row stays in
    * - R23
      - lock by edge count over 20 cycles resolves 3077 ppm; a stuck DZD could pass
      - serious
-     - interpolated crossings; |Δt| within the measured window on each of the last 64 cycles, lock flag and
+     - interpolated crossings; the magnitude of Δt within the measured window on each of the last 64 cycles, lock flag and
        aid idle; frequency from the fitted phase slope
      - ``sulvo/lockfig.py`` with ``tests/test_measure.py``; ``loop`` bench
    * - R24
