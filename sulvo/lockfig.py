@@ -87,3 +87,57 @@ def modulus_figures(ckdiv_edges, ckv_edges, modulus, judged=LOCK_CYCLES):
     return {"ckv_count_errors": int(np.sum(counts != modulus)), "ckv_cycles_checked": len(counts),
             "ckv_count_mean_last64": float(np.mean(counts[-judged:])),
             "ckv_count_min": int(counts.min()), "ckv_count_max": int(counts.max())}, counts
+
+
+def correction_figures(error, fine, fa_active, kick_index, kick_step, tau, centre, kt):
+    """A short run started in lock with one phase step written to the modulator: in lock before the step, the
+    step where it was written, and the bang-bang answer to it.
+
+    error: phase error a reference cycle (s, feedback late positive); fine: the fine code the logic set from
+    each of those comparisons; fa_active: the aid's action flag for each; kick_index: the first cycle whose
+    error carries the step; kick_step: the step written (s); kt: DCO period per fine LSB (s).
+    Raises ValueError for missing, unequal or non-finite input, or too few cycles either side of the step."""
+    error, fine, fa = (np.asarray(x, float) for x in (error, fine, fa_active))
+    if error.ndim != 1 or fine.shape != error.shape or fa.shape != error.shape:
+        raise ValueError(f"{error.shape} errors, {fine.shape} fine codes, {fa.shape} aid samples: unequal")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(fine)) and np.all(np.isfinite(fa))):
+        raise ValueError("non-finite error, fine code or aid sample")
+    if kick_index < 2 or len(error) - kick_index < 6:
+        raise ValueError(f"{kick_index} cycles before the step and {len(error) - kick_index} after: need 2 and 6")
+    if not (tau > 0 and kick_step != 0 and kt != 0 and np.isfinite(kt) and np.isfinite(kick_step)):
+        raise ValueError("window, step and DCO gain must be finite and non-zero (window positive)")
+    before = error[:kick_index]
+    settled = float(np.mean(before))
+    seen = float(error[kick_index] - settled)
+    inside = bool(np.all(np.abs(before - centre) <= tau))
+    aid_idle = not np.any(fa)
+    # the step as written, within 30 % (the limit cycle moves each edge by about one proportional step)
+    step_right = bool(abs(seen - kick_step) <= 0.3 * abs(kick_step))
+    # The cycles the error stays on the step's side while the bang-bang slews it back: their fine codes
+    # against those before the step. Late feedback must make the DCO faster (fine down where kt > 0).
+    if seen:
+        side = np.sign(error[kick_index:] - settled) == np.sign(seen)
+        slewing = kick_index + (len(side) if np.all(side) else int(np.argmin(side)))
+    else:
+        slewing = kick_index + 1
+    move = float(np.mean(fine[kick_index:slewing]) - np.mean(fine[:kick_index]))
+    sign_right = bool(move * seen * kt < 0)
+    # and the error comes back: less than half the step left at the last cycle, either side
+    remaining = float((error[-1] - settled) / seen) if seen else float("inf")
+    returned = bool(abs(remaining) < 0.5)
+    out = {
+        "in_lock_before": int(inside and aid_idle),
+        "inside_before": int(inside),
+        "aid_idle": int(aid_idle),
+        "settled_ps": settled * 1e12,
+        "step_ps": seen * 1e12,
+        "step_right": int(step_right),
+        "slew_cycles": slewing - kick_index,
+        "fine_move_lsb": move,
+        "sign_right": int(sign_right),
+        "remaining_pct": 100 * remaining,
+        "returned": int(returned),
+        "cycles": len(error),
+    }
+    out["correct"] = int(inside and aid_idle and step_right and sign_right and returned)
+    return out

@@ -5,7 +5,7 @@ import pytest
 
 from model import loop as model
 from sulvo import lockfig, spice
-from sulvo.benches import loop
+from sulvo.benches import loop, standin
 
 T_DCO = 1 / loop.F_TARGET
 TAP, LSB = 41.3e-12, 0.73e-12        # DTC tap delay and fine LSB: no power-of-2 ratio to the DCO period
@@ -101,3 +101,103 @@ def test_run_cost_missing_line_fails(drop):
     with pytest.raises(spice.SimError):
         loop.run_cost(text, 60e-9)
 
+
+
+def from_lock(s, cycles=16):
+    """The model run as the bench's run 2 reads it: started in lock (fine 128 gives 812.5 MHz at coarse 264),
+    edge 1 at index 0; fine code and aid flag set from each edge's comparison."""
+    blocks = model.Blocks(period=lambda c, f: 0.7751e-9 + 1.6e-12 * c + KT * f,
+                          dtc_delay=lambda dc, df: dc * TAP + df * LSB, tau_dz=TAU)
+    run = model.simulate(blocks, s, cycles + 2, start_phase=0.25 * T_DCO)  # edge 0 holds the preset quarter
+    return run.error[1:-1], run.fine[2:], run.fa_active[1:-1]
+
+
+def kicked(kick=0.5 * TAU, **change):
+    s = settings(fine=128)
+    s.kick_cycle, s.kick_value = loop.TRANSISTOR_KICK_CYCLE, int(round(kick / T_DCO * model.FRAC))
+    for key, value in change.items():
+        setattr(s, key, value)
+    return s
+
+
+KICK_INDEX = loop.TRANSISTOR_KICK_CYCLE + 1
+
+
+def test_step_reaches_the_edge_the_bench_reads():
+    error, _, _ = from_lock(kicked())
+    jumps = np.diff(error)
+    assert np.argmax(jumps) + 1 == KICK_INDEX
+    assert jumps[KICK_INDEX - 1] == pytest.approx(0.5 * TAU, abs=40e-12)
+
+
+def test_correction_from_lock_reads_right():
+    s = kicked()
+    error, fine, fa = from_lock(s)
+    out = lockfig.correction_figures(error, fine, fa, KICK_INDEX, 0.5 * TAU, TAU, 0.0, KT)
+    assert out["correct"] == 1 and out["in_lock_before"] == 1
+    assert out["step_ps"] == pytest.approx(195, abs=40)
+    # fine held one proportional step down, plus the integral's drift over the slew
+    assert -2 * s.beta_acq < out["fine_move_lsb"] < -s.beta_acq
+    assert abs(out["remaining_pct"]) < 50 and out["cycles"] == 16
+
+
+def test_negative_step_corrects_the_other_way():
+    error, fine, fa = from_lock(kicked(-0.5 * TAU))
+    out = lockfig.correction_figures(error, fine, fa, KICK_INDEX, -0.5 * TAU, TAU, 0.0, KT)
+    assert out["correct"] == 1 and out["fine_move_lsb"] > 0
+
+
+def test_wrong_sign_caught():
+    error, fine, fa = from_lock(kicked())
+    mirrored = 2 * np.mean(fine[:KICK_INDEX]) - fine         # the fine code moving with the error
+    out = lockfig.correction_figures(error, mirrored, fa, KICK_INDEX, 0.5 * TAU, TAU, 0.0, KT)
+    assert out["sign_right"] == 0 and out["correct"] == 0
+    out = lockfig.correction_figures(error, fine, fa, KICK_INDEX, 0.5 * TAU, TAU, 0.0, -KT)  # period falls with fine
+    assert out["sign_right"] == 0 and out["correct"] == 0
+
+
+@pytest.mark.parametrize("written", [0.25 * TAU, TAU, -0.5 * TAU])
+def test_step_of_another_size_or_sign_caught(written):
+    error, fine, fa = from_lock(kicked())
+    out = lockfig.correction_figures(error, fine, fa, KICK_INDEX, written, TAU, 0.0, KT)
+    assert out["step_right"] == 0 and out["correct"] == 0
+
+
+def test_no_recovery_or_aid_or_outside_caught():
+    error, fine, fa = from_lock(kicked())
+    held = error.copy()
+    held[KICK_INDEX:] = error[KICK_INDEX]
+    out = lockfig.correction_figures(held, fine, fa, KICK_INDEX, 0.5 * TAU, TAU, 0.0, KT)
+    assert out["returned"] == 0 and out["correct"] == 0
+    acted = fa.copy()
+    acted[1] = 1
+    out = lockfig.correction_figures(error, fine, acted, KICK_INDEX, 0.5 * TAU, TAU, 0.0, KT)
+    assert out["in_lock_before"] == 0 and out["correct"] == 0
+    out = lockfig.correction_figures(error, fine, fa, KICK_INDEX, 0.5 * TAU, TAU, 1.1 * TAU, KT)  # window moved
+    assert out["inside_before"] == 0 and out["correct"] == 0
+
+
+def test_correction_bad_input_raises():
+    error, fine, fa = from_lock(kicked())
+    for args in ((error, fine[:-1], fa, KICK_INDEX), (error, fine, fa[:-1], KICK_INDEX), (error, fine, fa, 1),
+                 (error, fine, fa, len(error) - 5), ([], [], [], KICK_INDEX)):
+        with pytest.raises(ValueError):
+            lockfig.correction_figures(*args, 0.5 * TAU, TAU, 0.0, KT)
+    bad = error.copy()
+    bad[3] = np.nan
+    with pytest.raises(ValueError):
+        lockfig.correction_figures(bad, fine, fa, KICK_INDEX, 0.5 * TAU, TAU, 0.0, KT)
+    with pytest.raises(ValueError):
+        lockfig.correction_figures(error, fine, fa, KICK_INDEX, 0.0, TAU, 0.0, KT)
+
+
+def test_standin_fit_residual():
+    codes = [(100, 0), (99, 128), (100, 128), (101, 128), (100, 255)]
+    period = np.array([0.8e-9 + 2e-12 * c + 0.3e-12 * f for c, f in codes])
+    period[2] += 1e-12                                       # one point 1 ps long of the line
+    coef = standin.fit_period(codes, 1 / period)
+    residual = standin.fit_residual(codes, 1 / period, coef)
+    assert np.argmin(residual) == 2 and residual[2] < -0.5e-12  # the fit runs short of the long point
+    assert np.sum(residual) == pytest.approx(0, abs=1e-18)
+    with pytest.raises(ValueError):
+        standin.fit_residual(codes[:-1], 1 / period, coef)

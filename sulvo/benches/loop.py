@@ -1,10 +1,11 @@
-"""Closed loop at 812.5 MHz (N = 16.25) on transistors with the logic in d_cosim: presets measured from this
-corner's blocks, a short open-loop run to place the reference phase, then the settling run with two phase steps
-(1.5 tau_dz from the preset, outside the dead zone; then 0.5 tau_dz written to the modulator, inside it)."""
+"""Closed loop at 812.5 MHz (N = 16.25), the logic in d_cosim: presets measured from this corner's blocks, an
+open-loop run to place the reference phase, the settling run with two phase steps (1.5 tau_dz from the preset,
+0.5 tau_dz at KICK_CYCLE); at tt on transistors, elsewhere on the DCO stand-in, then 16 transistor cycles from lock."""
 
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,18 @@ N_TARGET = 16.25
 F_TARGET = N_TARGET * F_REF
 CYCLES = 80             # reference cycles of the settling run: the rows need 80, and read the last 64
 KICK_CYCLE = 16         # logic cycle of the second step
+# Away from tt (two runs): the stand-in settling run as long as tt's, for the same rows; then transistors
+# from lock, four cycles before a 0.5 tau step (inside the dead zone: the bang-bang alone answers it) and
+# twelve for its correction (slewed back at ~20 ps a cycle).
+STANDIN_CYCLES = 80
+TRANSISTOR_CYCLES = 16
+TRANSISTOR_KICK_CYCLE = 3
+TRANSISTOR_KICK = 0.5
+# Its open-loop runs to 208 ns, read from 145 ns: at ss_cold the DCO's divider periods still moved 4-5 ps a
+# cycle at 70-110 ns (bank drains, cold) where ff_hot's had settled within 1.4 ps; the fine trim and the
+# start in lock need the settled frequency.
+TRANSISTOR_PRERUN_CYCLES = 7.2
+TRANSISTOR_SETTLED = 145e-9
 LEAD = 2                # reference cycles before edge 0, in reset, so the logic's registers take the presets
 SUPPLY_RAMP = 5e-9      # deck start: the supply's rise
 REF_START = 8e-9        # earliest reference edge: 3 ns after the supply is up, so refbuf runs at full supply
@@ -208,23 +221,204 @@ def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=110, top=
     return t, w, log
 
 
+def place_reference(prefix, settings, tau, centre, start_error, top, cycles=3.2, settled=DCO_SETTLED):
+    """Open loop with the logic held in reset at the preset codes: where the feedback edges fall. Returns the
+    time of reference edge 0 that puts feedback edge 1 start_error late of the window centre, the clearing
+    pulses the dead-zone PFD needs, and the DCO's error at the held codes (ppm). cycles: the run's length;
+    the first three feedback edges after `settled` whose divider periods agree are the ones used."""
+    vdd = spice.vdd()
+    t_first = LEAD * T_REF + REF_START   # earliest edge 0: the reference source starts LEAD cycles before it
+    # To 128 ns at 3.2 cycles: three feedback edges after DCO_SETTLED wherever the first one falls.
+    t, w, _ = run_loop(f"{prefix}prerun", settings, t_first, cycles, reset_held=True, top=top)
+    refbuf_delay = measure.crossings(t, w["ckref"], vdd / 2, "rise")[0] - (t_first - LEAD * T_REF)
+    fb_all = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
+    div_all = measure.crossings(t, w["ckdiv"], vdd / 2, "rise")
+    # Preset codes held: every division cycle of the DCO must be alike. Judged on ckdiv, ahead of the retime
+    # and DTC: at ff_hot the DTC path's delay alternated by 2.9 ps between cycles while ckdiv's periods
+    # spread 0.8 ps (a development run at preset codes 190/175).
+    spreads = []
+    for k in np.nonzero(fb_all > settled)[0]:
+        fb = fb_all[k:]
+        div = div_all[div_all > fb[0] - 0.5 * T_REF][:3]
+        if len(fb) < 3 or len(div) < 3:
+            break
+        spreads.append(np.ptp(np.diff(div)))
+        if spreads[-1] <= 5e-12:
+            break
+    if not spreads or spreads[-1] > 5e-12:
+        raise spice.SimError(f"{prefix}prerun: no three feedback edges after {settled * 1e9:.0f} ns with "
+                             f"divider periods within 5 ps (spreads {np.round(np.array(spreads) * 1e12, 1)} ps)")
+    spice.figure(f"{prefix}dco_settled_ns", fb[0] * 1e9)
+    spice.figure(f"{prefix}feedback_spread_ps", np.ptp(np.diff(fb[:3])) * 1e12)
+    # Reference edge 1 lands start_error before feedback edge fb[0] (feedback late by start_error once the
+    # modulator runs: edge 0 also carries the preset cycle's quarter period).
+    t_ref0 = fb[0] - start_error - centre - T_REF - refbuf_delay
+    while True:
+        while t_ref0 < t_first:
+            t_ref0 += fb[1] - fb[0]
+        # Start-up feedback edges before the first reference edge leave the dead-zone PFD holding DN, and it
+        # would pair every feedback edge with the next reference edge. Its flops ignore a second edge while
+        # set, so one reference pulse after the last start-up edge clears it, whatever the burst left
+        # (the same edges fall in the closed-loop run, which starts from the same state).
+        first = t_ref0 - LEAD * T_REF
+        stray = fb_all[fb_all < first + refbuf_delay + 0.3e-9]
+        t_clear = [max(stray[-1] - refbuf_delay + 0.8e-9, SUPPLY_RAMP + 1e-9)] if len(stray) else []
+        if not t_clear or t_clear[0] + 5e-9 <= first:  # the pulse ends 1.5 ns before the first edge's rise
+            break
+        t_ref0 += fb[1] - fb[0]
+    spice.figure(f"{prefix}ref_phase_ns", t_ref0 * 1e9)
+    spice.figure(f"{prefix}refbuf_delay_ps", refbuf_delay * 1e12)
+    spice.figure(f"{prefix}startup_feedback_edges", len(stray))
+    spice.figure(f"{prefix}clearing_pulses", len(t_clear))
+    # The held codes against 812.5 MHz: the divider counts 16 while the logic is in reset
+    dco_ppm = (16 / np.mean(np.diff(div)) / F_TARGET - 1) * 1e6
+    spice.figure(f"{prefix}open_loop_dco_ppm", dco_ppm)
+    return t_ref0, t_clear, dco_ppm
+
+
+def closed_run(name, settings, t_ref0, t_clear, cycles, top):
+    """A closed-loop run from reference edge 0 at t_ref0. Reference edges from edge 1 on (the modulator
+    running), with the aid flag and fine code the logic set from each one's comparison; feedback edges;
+    ckdiv edges from edge 0 on with the modulus the logic set for each divider cycle."""
+    vdd = spice.vdd()
+    t, w, _ = run_loop(name, settings, t_ref0, cycles, top=top, t_clear=t_clear)
+    every = measure.crossings(t, w["ckref"], vdd / 2, "rise")
+    every = every[(every > t_ref0 - 0.5 * T_REF) & (every < t[-1] - 13e-9)]  # edge 0 on
+    acted = np.interp(every + 12e-9, t, w["fa"]) > vdd / 2  # fa_active of each edge's update
+    fine = np.interp(every + 12e-9, t, w["fine"])
+    # the p register takes p on ckdiv's rise; p changes half a reference cycle away from it
+    div = measure.crossings(t, w["ckdiv"], vdd / 2, "rise")
+    div = div[div > every[0] - 0.5 * T_REF]
+    moduli = np.rint(np.interp(div[:-1] - 0.2e-9, t, w["modulus"])).astype(int)
+    return dict(t=t, w=w, ref=every[1:], acted_all=acted, acted=acted[1:], fine=fine[1:],
+                fb=measure.crossings(t, w["ckfb"], vdd / 2, "rise"), div=div, moduli=moduli,
+                ckv=measure.crossings(t, w["ckv"], vdd / 2, "rise"), lock_flag=w["lock"][-1] > vdd / 2)
+
+
+def settling_figures(prefix, run, tau, centre):
+    """Lock, aid, frequency and count figures of a settling run (1.5 tau start, 0.5 tau step at KICK_CYCLE),
+    printed with prefix; returns them and the phase error."""
+    try:
+        out, error = lockfig.figures(run["ref"], run["fb"], tau, centre, run["acted"], run["lock_flag"],
+                                     KICK_CYCLE - 1, 0.5 * tau)
+        # ckv periods in each divider cycle from edge 0 on, against the modulus the logic set for it
+        counts, _ = lockfig.modulus_figures(run["div"], run["ckv"], run["moduli"])
+    except ValueError as err:
+        raise spice.SimError(f"{prefix}settling run: {err}") from None
+    out["fa_actions"] = int(run["acted_all"].sum())  # edge 0's comparison is the first the aid acts on
+    # Locked also needs the divider to count what the logic asks and the last 64 cycles to average N (one
+    # ckv period of slack for where the window's ends fall).
+    right_count = counts["ckv_count_errors"] == 0 and abs(counts["ckv_count_mean_last64"] - N_TARGET) <= 1 / 64
+    out["locked"] = int(out["locked"] and right_count)
+    np.savetxt(spice.folder() / f"{prefix}phase_error.txt", np.column_stack([run["ref"], error]))
+    for key in ("locked", "fa_actions", "start_error_ps", "inside_last64", "aid_idle_last64", "lock_flag",
+                "freq_fit_cycles"):
+        spice.figure(prefix + key, out[key])
+    for key, value in counts.items():
+        spice.figure(prefix + key, value)
+    spice.figure(f"{prefix}final_coarse", np.interp(run["ref"][-1], run["t"], run["w"]["coarse"]))
+    spice.figure(f"{prefix}final_fine", np.interp(run["ref"][-1], run["t"], run["w"]["fine"]))
+    for key in ("settle1_ns", "settle2_ns"):   # a step that never settled has no settling time: said, not printed
+        if np.isfinite(out[key]):
+            spice.figure(prefix + key, out[key])
+        else:
+            print(f"{prefix}{key}: the step did not settle within the run", flush=True)
+    # With too few settled cycles there is no frequency error or residual: said, not printed, so the
+    # lock_frequency row fails on its missing figure while the lock figures above still stand.
+    for key in ("freq_error_ppm", "residual_ps_rms", "residual_ps_mean"):
+        if np.isfinite(out[key]):
+            spice.figure(prefix + key, out[key])
+        else:
+            print(f"{prefix}{key}: {out['freq_fit_cycles']} cycles after the second step's recovery, fewer than "
+                  f"{lockfig.FIT_CYCLES}: no value", flush=True)
+    return out, error
+
+
+def whole_run(settings, tau, centre, top):
+    """tt: the settling run with every block as transistors (the stand-in DCO in development runs)."""
+    t_ref0, t_clear, _ = place_reference("", settings, tau, centre, 1.5 * tau, top)
+    cycles = int(os.environ.get("SULVO_LOOP_CYCLES", CYCLES))  # shorter development runs
+    run = closed_run("settle", settings, t_ref0, t_clear, cycles, top)
+    out, _ = settling_figures("", run, tau, centre)
+    spice.figure("transistor_cycles", out["cycles"] if top == "sulvo_analog" else 0)
+
+
+def two_runs(settings, tau, centre, kt):
+    """Away from tt the whole transistor run passes 30 minutes, and two runs stand in its place: (1) settling
+    with the DCO stand-in fitted at this corner (divider, DTC, detectors and output path transistors);
+    (2) reference cycles with every block as transistors from run 1's settled codes (fine trimmed to the
+    transistor DCO) and phase, with a 0.5 tau step: the divider's counts and the bang-bang correction's sign."""
+    cycles = int(os.environ.get("SULVO_LOOP_CYCLES", STANDIN_CYCLES))  # shorter development runs
+    t_ref0, t_clear, _ = place_reference("standin_", settings, tau, centre, 1.5 * tau, "sulvo_analog_standin")
+    run = closed_run("standin_settle", settings, t_ref0, t_clear, cycles, "sulvo_analog_standin")
+    first, first_error = settling_figures("standin_", run, tau, centre)
+
+    # Run 2 from run 1's settled state: its last coarse code, the fine integral as the mean fine code over
+    # the last settled cycles (the proportional step alternates about it), its settled phase
+    coarse = int(round(np.interp(run["ref"][-1], run["t"], run["w"]["coarse"])))
+    fine = int(round(np.mean(run["fine"][-lockfig.FIT_CYCLES:])))
+    phase = float(np.mean(first_error[-lockfig.FIT_CYCLES:]))
+    kick = TRANSISTOR_KICK * tau
+    second = replace(settings, preset_coarse=coarse, preset_fine=fine, kick_cycle=TRANSISTOR_KICK_CYCLE,
+                     kick_value=int(round(kick * F_TARGET * model.FRAC)))
+    for key, value in (("standin_settled_coarse", coarse), ("standin_settled_fine", fine),
+                       ("transistor_start_phase_ps", phase * 1e12), ("transistor_kick_cycle", TRANSISTOR_KICK_CYCLE),
+                       ("transistor_kick_ps", kick * 1e12)):
+        spice.figure(key, value)
+    t_ref0, t_clear, dco_ppm = place_reference("transistor_", second, tau, centre, phase - centre, "sulvo_analog",
+                                               TRANSISTOR_PRERUN_CYCLES, TRANSISTOR_SETTLED)
+    # The stand-in is fitted to the DCO bench's grid, and the transistor DCO in the loop deck ran 1207 ppm
+    # slow of it at run 1's codes (ss_cold): started there, the run drifts 24 ps a cycle against a 20 ps
+    # proportional step. In lock means at the transistor DCO's own codes for 812.5 MHz: fine moved by the
+    # open-loop error over K_T, and the reference placed again at those codes.
+    trim = int(round((1 / F_TARGET - 1 / (F_TARGET * (1 + dco_ppm * 1e-6))) / kt))
+    if trim:
+        if not 0 <= fine + trim <= 255:
+            raise spice.SimError(f"transistor run: fine {fine} + {trim} for 812.5 MHz is outside the fine bank")
+        second = replace(second, preset_fine=fine + trim)
+        t_ref0, t_clear, dco_ppm = place_reference("transistor_trim_", second, tau, centre, phase - centre,
+                                                   "sulvo_analog", TRANSISTOR_PRERUN_CYCLES,
+                                                   TRANSISTOR_SETTLED)
+    spice.figure("transistor_preset_coarse", second.preset_coarse)
+    spice.figure("transistor_preset_fine", second.preset_fine)
+    run = closed_run("transistor_run", second, t_ref0, t_clear, TRANSISTOR_CYCLES, "sulvo_analog")
+    kick_index = TRANSISTOR_KICK_CYCLE + 1  # logic cycle j's codes act on feedback edge j + 2 (index j + 1)
+    try:
+        error = measure.phase_error(run["ref"], run["fb"])
+        corr = lockfig.correction_figures(error, run["fine"], run["acted"], kick_index, kick, tau, centre, kt)
+        counts, _ = lockfig.modulus_figures(run["div"], run["ckv"], run["moduli"], judged=len(run["moduli"]))
+    except ValueError as err:
+        raise spice.SimError(f"transistor run: {err}") from None
+    np.savetxt(spice.folder() / "phase_error.txt", np.column_stack([run["ref"], error]))
+    right_count = int(counts["ckv_count_errors"] == 0)
+    for key, value in corr.items():
+        spice.figure(f"transistor_{key}", value)
+    for key in ("ckv_count_errors", "ckv_cycles_checked", "ckv_count_min", "ckv_count_max"):
+        spice.figure(f"transistor_{key}", counts[key])
+    spice.figure("transistor_right_count", right_count)
+
+    print("# row figures: locked = standin_locked and transistor_right_count and transistor_correct; "
+          "fa_actions, freq_error_ppm: the standin_settle run; transistor_cycles: the transistor_run run",
+          flush=True)
+    spice.figure("locked", int(first["locked"] and right_count and corr["correct"]))
+    spice.figure("fa_actions", first["fa_actions"])
+    if np.isfinite(first["freq_error_ppm"]):
+        spice.figure("freq_error_ppm", first["freq_error_ppm"])
+    else:
+        print("freq_error_ppm: the standin_settle run has too few settled cycles: no value", flush=True)
+    spice.figure("transistor_cycles", corr["cycles"])
+
+
 def main():
-    if spice.corner() != "tt":  # an hour a corner on transistors: the corners get their own runs later
-        raise spice.SimError(f"the closed loop is not run at {spice.corner()} yet, only at tt")
     if not COSIM.exists():
         raise spice.SimError(f"{COSIM} is missing: run make cosim")
-    vdd = spice.vdd()
     start = time.monotonic()
-    with ThreadPoolExecutor(3) as pool:  # three independent block runs, one ngspice thread each
+    # three independent block runs, one ngspice thread each (fewer for development runs beside another)
+    with ThreadPoolExecutor(int(os.environ.get("SULVO_LOOP_JOBS", 3))) as pool:
         dco_job, dtc_job = pool.submit(pick_codes, "dco"), pool.submit(dtc_gains, "dtc")
         window_job = pool.submit(detector.dead_zone, "detector")
         (coarse, fine, kt, step, (grid, freqs)), (tap, lsb, _), win = dco_job.result(), dtc_job.result(), window_job.result()
     spice.figure("presets_wall_min", (time.monotonic() - start) / 60)
-    # Development runs may swap the DCO for a stand-in fitted here (SULVO_LOOP_STANDIN=1).
-    top = "sulvo_analog"
-    if os.environ.get("SULVO_LOOP_STANDIN") == "1":
-        (spice.folder() / "standin.spice").write_text(standin.subcircuits(*standin.fit_period(grid, freqs)))
-        top = "sulvo_analog_standin"
     tau, centre = win["tau_dz"], 0.5 * (win["dz_lo"] + win["dz_hi"])
     settings = design(coarse, fine, kt, tap, lsb, tau)
     for key, value in (("preset_coarse", coarse), ("preset_fine", fine), ("kt_fs", kt * 1e15),
@@ -232,84 +426,18 @@ def main():
                        ("tau_dz_ps", tau * 1e12), ("dz_centre_ps", centre * 1e12), ("beta", settings.beta_acq),
                        ("alpha", settings.alpha_acq), ("lambda_ps", settings.lam / model.FRAC / F_TARGET * 1e12)):
         spice.figure(key, value)
-
-    # Open loop with the logic held in reset (preset codes): where the feedback edges fall.
-    t_first = LEAD * T_REF + REF_START   # earliest edge 0: the reference source starts LEAD cycles before it
-    # To 128 ns: three feedback edges after DCO_SETTLED wherever the first one falls.
-    t, w, _ = run_loop("prerun", settings, t_first, 3.2, reset_held=True, top=top)
-    refbuf_delay = measure.crossings(t, w["ckref"], vdd / 2, "rise")[0] - (t_first - LEAD * T_REF)
-    fb_all = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
-    fb = fb_all[fb_all > DCO_SETTLED]
-    if len(fb) < 3:
-        raise spice.SimError(f"open-loop run: {len(fb)} feedback edges after {DCO_SETTLED * 1e9:.0f} ns")
-    if np.ptp(np.diff(fb)) > 5e-12:  # preset codes held: every division cycle must be alike
-        raise spice.SimError(f"open-loop run: feedback periods spread {np.ptp(np.diff(fb)) * 1e12:.1f} ps")
-    # Reference edge 1 lands 1.5 tau before feedback edge fb[0] (feedback late by 1.5 tau once the
-    # modulator runs: edge 0 also carries the preset cycle's quarter period).
-    t_ref0 = fb[0] - 1.5 * tau - centre - T_REF - refbuf_delay
-    while True:
-        while t_ref0 < t_first:
-            t_ref0 += fb[1] - fb[0]
-        # Start-up feedback edges before the first reference edge leave the dead-zone PFD holding DN, and it
-        # would pair every feedback edge with the next reference edge. Its flops ignore a second edge while
-        # set, so one reference pulse after the last start-up edge clears it, whatever the burst left
-        # (the same edges fall in the settling run, which starts from the same state).
-        first = t_ref0 - LEAD * T_REF
-        stray = fb_all[fb_all < first + refbuf_delay + 0.3e-9]
-        t_clear = [max(stray[-1] - refbuf_delay + 0.8e-9, SUPPLY_RAMP + 1e-9)] if len(stray) else []
-        if not t_clear or t_clear[0] + 5e-9 <= first:  # the pulse ends 1.5 ns before the first edge's rise
-            break
-        t_ref0 += fb[1] - fb[0]
-    spice.figure("ref_phase_ns", t_ref0 * 1e9)
-    spice.figure("refbuf_delay_ps", refbuf_delay * 1e12)
-    spice.figure("startup_feedback_edges", len(stray))
-    spice.figure("clearing_pulses", len(t_clear))
-
-    cycles = int(os.environ.get("SULVO_LOOP_CYCLES", CYCLES))  # shorter development runs
-    t, w, _ = run_loop("settle", settings, t_ref0, cycles, top=top, t_clear=t_clear)
-    every = measure.crossings(t, w["ckref"], vdd / 2, "rise")
-    fb = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
-    every = every[(every > t_ref0 - 0.5 * T_REF) & (every < t[-1] - 13e-9)]  # edge 0 on
-    acted = np.interp(every + 12e-9, t, w["fa"]) > vdd / 2  # fa_active of each edge's update
-    ref, samples = every[1:], acted[1:]         # judged from edge 1: the modulator is running
-    lock_flag = w["lock"][-1] > vdd / 2
-    try:
-        out, error = lockfig.figures(ref, fb, tau, centre, samples, lock_flag, KICK_CYCLE - 1, 0.5 * tau)
-        # ckv periods in each divider cycle from edge 0 on, against the modulus the logic set for it
-        # (the p register takes p on ckdiv's rise; p changes half a reference cycle away from it)
-        div = measure.crossings(t, w["ckdiv"], vdd / 2, "rise")
-        div = div[div > every[0] - 0.5 * T_REF]
-        moduli = np.rint(np.interp(div[:-1] - 0.2e-9, t, w["modulus"])).astype(int)
-        counts, _ = lockfig.modulus_figures(div, measure.crossings(t, w["ckv"], vdd / 2, "rise"), moduli)
-    except ValueError as err:
-        raise spice.SimError(f"settling run: {err}") from None
-    out["fa_actions"] = int(acted.sum())        # edge 0's comparison is the first the aid acts on
-    # Locked also needs the divider to count what the logic asks and the last 64 cycles to average N (one
-    # ckv period of slack for where the window's ends fall).
-    right_count = counts["ckv_count_errors"] == 0 and abs(counts["ckv_count_mean_last64"] - N_TARGET) <= 1 / 64
-    out["locked"] = int(out["locked"] and right_count)
-    np.savetxt(spice.folder() / "phase_error.txt", np.column_stack([ref, error]))
-    for key in ("locked", "fa_actions", "start_error_ps", "inside_last64", "aid_idle_last64", "lock_flag",
-                "freq_fit_cycles"):
-        spice.figure(key, out[key])
-    for key, value in counts.items():
-        spice.figure(key, value)
-    spice.figure("transistor_cycles", out["cycles"] if top == "sulvo_analog" else 0)
-    spice.figure("final_coarse", np.interp(ref[-1], t, w["coarse"]))
-    spice.figure("final_fine", np.interp(ref[-1], t, w["fine"]))
-    for key in ("settle1_ns", "settle2_ns"):   # a step that never settled has no settling time: said, not printed
-        if np.isfinite(out[key]):
-            spice.figure(key, out[key])
-        else:
-            print(f"{key}: the step did not settle within the run", flush=True)
-    # With too few settled cycles there is no frequency error or residual: said, not printed, so the
-    # lock_frequency row fails on its missing figure while the lock figures above still stand.
-    for key in ("freq_error_ppm", "residual_ps_rms", "residual_ps_mean"):
-        if np.isfinite(out[key]):
-            spice.figure(key, out[key])
-        else:
-            print(f"{key}: {out['freq_fit_cycles']} cycles after the second step's recovery, fewer than "
-                  f"{lockfig.FIT_CYCLES}: no value", flush=True)
+    fit = standin.fit_period(grid, freqs)
+    if spice.corner() == "tt":
+        top = "sulvo_analog"
+        if os.environ.get("SULVO_LOOP_STANDIN") == "1":  # development runs only
+            (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
+            top = "sulvo_analog_standin"
+        whole_run(settings, tau, centre, top)
+        return
+    (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
+    residual = standin.fit_residual(grid, freqs, fit)
+    spice.figure("standin_fit_max_ps", np.max(np.abs(residual)) * 1e12)
+    two_runs(settings, tau, centre, kt)
 
 
 if __name__ == "__main__":

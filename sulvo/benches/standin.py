@@ -55,3 +55,11 @@ cw_ckfb ckfb vss 4f
 cw_ckref ckref vss 4f
 .ends
 """
+
+
+def fit_residual(codes, freqs, coef):
+    """Fitted minus measured period (s) at each measured (coarse, fine) point."""
+    codes = np.asarray(codes, float)
+    if codes.ndim != 2 or len(codes) != len(freqs):
+        raise ValueError(f"{len(codes)} code pairs for {len(freqs)} frequencies")
+    return coef[0] + coef[1] * codes[:, 0] + coef[2] * codes[:, 1] - 1 / np.asarray(freqs, float)
