@@ -11,6 +11,7 @@ from sulvo import lockfig, measure
 MAX_MATCH_ERROR = 1e-15   # s: the model's first compared edge must land on the transistor's
 MATCH_RUNS = 8
 MAX_WRONG_DECISIONS = 2   # decisions off any one BBPD zero (metastable ones within ps of it)
+KICK_SETTLED_CYCLES = 4   # the short corner run's settled phase: its last four cycles (two limit-cycle periods)
 
 
 class GridDco:
@@ -255,7 +256,8 @@ def compare_kick(blocks, settings, error, first_index, kick_index, settled_cycle
     model, start = run_from(blocks, settings, error[0], first_index, first_index + len(error))
     mo = model["error"][first_index:]
     kick = settings.kick_value / loop.FRAC * blocks.period(settings.preset_coarse, settings.preset_fine)
-    return {"bb": step_error(error[kick_index:], mo[kick_index:], kick, 0.25 * abs(kick), None, settled_cycles)}
+    return ({"bb": step_error(error[kick_index:], mo[kick_index:], kick, 0.25 * abs(kick), None, settled_cycles)},
+            model, start)
 
 
 def preset_period(fb_edges, modulus, settled_from):
@@ -325,24 +327,51 @@ def model_agreement(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb,
         # settling read as lockfig reads the run: about the window the detector bench measured
         centre = 0.5 * (window["dz_lo"] + window["dz_hi"])
         steps, model, start = compare_tt(blocks, settings, error, kick_index, window["tau_dz"], centre)
-        visited = set(model["coarse"].astype(int))
         name, pct = worst(steps)
     except ValueError as err:
         print(f"model_error_pct: no comparison: {err}", flush=True)
         return None
+    report(blocks, measured, steps, model, start, pct, ref_edges, error, first_index=1, folder=folder,
+           figure=figure)
+    return steps
+
+
+def model_agreement_kick(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from, run, ref_edges,
+                         error, kick_index, vdd, folder, figure, settled_cycles=KICK_SETTLED_CYCLES):
+    """The corners' comparison on the short transistor run started in lock: blocks measured as tt_blocks has
+    them, on that run and its own open-loop run at the same presets; the model from its presets and first error
+    (error[0] at reference edge 1) against its one bang-bang step (compare_kick). Prints as model_agreement."""
+    try:
+        blocks, measured = tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from,
+                                     run, ref_edges, error, vdd)
+        steps, model, start = compare_kick(blocks, settings, error, 1, kick_index, settled_cycles)
+        name, pct = worst(steps)
+    except ValueError as err:
+        print(f"model_error_pct: no comparison: {err}", flush=True)
+        return None
+    report(blocks, measured, steps, model, start, pct, ref_edges, error, first_index=1, folder=folder,
+           figure=figure)
+    return steps
+
+
+def report(blocks, measured, steps, model, start, pct, ref_edges, error, first_index, folder, figure):
+    """Prints a comparison's inputs and figures and writes model_phase_error.txt (reference edge, transistor
+    error, model error)."""
     t_ref = blocks.t_ref
-    np.savetxt(folder / "model_phase_error.txt", np.column_stack([ref_edges, error, model["error"][1:]]))
+    mo = model["error"][first_index:first_index + len(error)]
+    np.savetxt(folder / "model_phase_error.txt", np.column_stack([ref_edges, error, mo]))
     for key, scale in (("preset_period", 1e12), ("period_offset", 1e12), ("update_delay", 1e9),
                        ("retime_lag", 1e12), ("bbpd_zero_loop", 1e12), ("bbpd_gap", 1e12), ("detector_shift", 1e12)):
         figure(f"model_{key}_{'ns' if scale == 1e9 else 'ps'}", measured[key] * scale)
     figure("model_bbpd_wrong_side", measured["bbpd_wrong_side"])
     figure("model_start_phase_ps", start * 1e12)
-    figure("model_coarse_codes", len(visited))
+    figure("model_coarse_codes", len(set(model["coarse"].astype(int))))
     figure("model_fa_actions", int(model["fa"].sum()))
     for step, label in (("aid", "1"), ("bb", "2")):
+        if step not in steps:
+            continue
         figure(f"model_settle{label}_ns", steps[step].settle_model * t_ref * 1e9)
         figure(f"model_error_{step}_step_settle_pct", steps[step].settle_pct)
         figure(f"model_error_{step}_step_rms_pct", steps[step].rms_pct)
         figure(f"model_error_{step}_step_pct", steps[step].pct)
     figure("model_error_pct", pct)
-    return steps

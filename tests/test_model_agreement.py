@@ -200,10 +200,10 @@ def test_short_kick_run_compares_the_bang_bang_step():
     s = settings()
     s.kick_cycle = 4
     error = loop.simulate(blocks, s, 30, start_phase=5e-12).error      # from edge 0, in lock
-    steps = agreement.compare_kick(blocks, s, error, 0, 4, 6)
+    steps, _, _ = agreement.compare_kick(blocks, s, error, 0, 4, 6)
     assert list(steps) == ["bb"] and steps["bb"].pct == 0
     assert steps["bb"].settle_transistor > 0
-    moved = agreement.compare_kick(blocks, s, error + 20e-12, 0, 4, 6)   # same shape, 20 ps off
+    moved, _, _ = agreement.compare_kick(blocks, s, error + 20e-12, 0, 4, 6)   # same shape, 20 ps off
     assert moved["bb"].rms_pct > 5
     with pytest.raises(ValueError):
         agreement.compare_kick(blocks, s, error[:8], 0, 4, 6)
