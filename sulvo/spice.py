@@ -7,6 +7,8 @@ SIGNOFF_DIR and SIGNOFF_CORNER. Any ngspice error, failed measure or missing out
 import os
 import re
 import subprocess
+import tempfile
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -74,18 +76,35 @@ def run(name, body, minutes=30, measures=()):
     where = folder()
     deck = where / f"{name}.sp"
     deck.write_text(f"* {name} at corner {corner()}\n{body}\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{name}: ngspice had not finished after {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    (where / f"{name}.log").write_text(log)
-    check_log(log, done.returncode, f"{name} (see {where / (name + '.log')})")
+    returncode, log, cpu = _ngspice(deck.name, where, minutes * 60)
+    if returncode is None:
+        raise SimError(f"{name}: ngspice had not finished after {minutes} minutes")
+    # the run's own CPU time, for the bench's time budget; no figure reads it
+    (where / f"{name}.log").write_text(log + f"\n* ngspice CPU time: {cpu:.1f} s\n")
+    check_log(log, returncode, f"{name} (see {where / (name + '.log')})")
     for wanted in measures:
         if measure(log, wanted) is None:
             raise SimError(f"{name}: measure {wanted} not in the log")
     return log
+
+
+def _ngspice(deck, where, timeout):
+    """ngspice -b on one deck: (exit code or None on time-out, stdout + stderr, CPU seconds of that process).
+    wait4 on its own pid keeps the CPU time apart from the other ngspice runs of the bench."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=where, stdout=out, stderr=err, text=True)
+        expired = threading.Event()
+        timer = threading.Timer(timeout, lambda: (expired.set(), proc.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        log = out.read() + err.read()
+    return None if expired.is_set() else proc.returncode, log, usage.ru_utime + usage.ru_stime
 
 
 def check_log(log, returncode, what):

@@ -34,3 +34,30 @@ def test_figure_refuses_a_missing_value():
         spice.figure("f_mhz", float("nan"))
     with pytest.raises(spice.SimError):
         spice.figure("f_mhz", None)
+
+
+RC = """v1 in 0 pulse(0 1 1n 10p 10p 5n 10n)
+r1 in out 1k
+c1 out 0 1p
+.tran 10p 20n
+.control
+run
+meas tran t_half when v(out)=0.5 rise=1
+.endc"""
+
+
+def test_run_logs_its_cpu_time(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    log = spice.run("rc", RC, measures=["t_half"])
+    # RC = 1 ns: the 50 % point is 0.69 ns after the 1 ns edge
+    assert abs(spice.measure(log, "t_half") - 1.7e-9) < 0.05e-9
+    saved = (tmp_path / "rc.log").read_text()
+    assert float(saved.split("ngspice CPU time:")[1].split()[0]) >= 0
+
+
+def test_run_that_overruns_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(spice.SimError, match="not finished"):
+        spice.run("rc_long", RC.replace(".tran 10p 20n", ".tran 1f 1"), minutes=0.02)
