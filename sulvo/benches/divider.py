@@ -170,7 +170,8 @@ def high_low(div_rise, div_fall, t_from):
 
 def pre_run(name, pulse_mhz):
     """START_N held from t = 0: the clock period and the last output edge, which place the p changes after it."""
-    t_step = 12e-12
+    # a pulse clock's period is known: the stepped deck's own T/40, so the pre-run is that deck's first part
+    t_step = 1e-6 / pulse_mhz / 40 if pulse_mhz else 12e-12
     length = max(PULSE_PRE_RUN, 56e-6 / pulse_mhz) if pulse_mhz else PRE_RUN  # 3.5 periods at START_N
     t, v = simulate(name, [], length, t_step, pulse_mhz, dtc=False)
     ck, div, _, _ = crossing_sets(t, v)
@@ -216,22 +217,24 @@ def register_levels(t, v, pair, t_from):
 
 
 def run_all(pulse_mhz=None):
-    """Pre-run at START_N for the clock period and phase, then the DTC deck, the two sequences and the loop's
-    rates, two ngspice runs at a time.
+    """The loop's rates beside the pre-run at START_N (the clock period and phase), then the two sequences and
+    the DTC deck, two ngspice runs at a time.
 
     pulse_mhz replaces the DCO by a pulse source through two inverters (development only)."""
-    period, first_edge = pre_run("divider_pre", pulse_mhz)
-    t_step = period / 40  # edges are counted, not timed to the ps
-    jobs = []
-    for k, n_list in enumerate(sequences()):
-        changes, stop = plan(n_list, period, first_edge)
-        jobs.append((f"divider_{k + 1}", changes, stop + 2e-9))
     with ThreadPoolExecutor(max_workers=2) as pool:
+        # the loop-rate decks need no DCO period: they run beside the DCO's pre-run
+        pre = pool.submit(pre_run, "divider_pre", pulse_mhz)
+        rates = [pool.submit(loop_rate, mhz, pair) for mhz, pair in LOOP_RATES]
+        period, first_edge = pre.result()
+        t_step = period / 40  # edges are counted, not timed to the ps
+        jobs = []
+        for k, n_list in enumerate(sequences()):
+            changes, stop = plan(n_list, period, first_edge)
+            jobs.append((f"divider_{k + 1}", changes, stop + 2e-9))
+        sequenced = [pool.submit(simulate, name, changes, stop, t_step, pulse_mhz, False)
+                     for name, changes, stop in reversed(jobs)][::-1]   # the longer second deck first
         # retime into the DTC itself: N = 8 from the start, for the most output edges in a short run
         with_dtc = pool.submit(simulate, "divider_dtc", [(0.2e-9, 8)], DTC_RUN, t_step, pulse_mhz, True)
-        sequenced = [pool.submit(simulate, name, changes, stop, t_step, pulse_mhz, False)
-                     for name, changes, stop in jobs]
-        rates = [pool.submit(loop_rate, mhz, pair) for mhz, pair in LOOP_RATES]
         results = [job.result() for job in sequenced]
         dtc_run = with_dtc.result()
         loop_results = [job.result() for job in rates]
