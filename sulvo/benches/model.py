@@ -47,11 +47,12 @@ def measure_dco(pool, f_low, f_high, beside=()):
     """DCO table from runs on the pool: the coarse ladder at fine 0 locates f_low and f_high; then both sides of
     every 16-code carry between them (32 over a span wider than WIDE_SPAN; MARGIN codes beyond) at fine 0, in
     two runs side by side, and five codes at fine 255 for K_T. Other codes are interpolated between the
-    ladder's. beside: (function, args...) jobs queued right after the ladder, ahead of the dense runs.
+    ladder's. beside: (function, args...) jobs: the first runs beside the ladder, the others queue after the
+    dense and fine-255 runs, which wait for the ladder and hold the longest chain.
     Returns the plant.Dco and the futures of those jobs."""
     ladder = plant.ladder()
     ladder_run = pool.submit(dco.frequencies, [(c, 0) for c in ladder], "dco_ladder")
-    jobs = [pool.submit(*job) for job in beside]
+    jobs = [pool.submit(*beside[0])] if beside else []
     fine0 = {c: 1 / f for c, f in zip(ladder, ladder_run.result())}
     ends = [plant.locate(fine0, f) for f in (f_high, f_low)]
     lo, hi = min(ends) - MARGIN, max(ends) + MARGIN
@@ -62,6 +63,7 @@ def measure_dco(pool, f_low, f_high, beside=()):
                   for part, name in ((dense[:half], "dco_dense_lo"), (dense[half:], "dco_dense_hi")) if part]
     kt_codes = sorted({0, dco.COARSE_MAX, dense[0], dense[len(dense) // 2], dense[-1]})
     kt_run = pool.submit(dco.frequencies, [(c, dco.FINE_MAX) for c in kt_codes], "dco_fine255")
+    jobs += [pool.submit(*job) for job in beside[1:]]
     found = np.concatenate([run.result() for run in dense_runs])
     fine0.update({c: 1 / f for c, f in zip(dense, found)})
     return plant.Dco(fine0, {c: 1 / f for c, f in zip(kt_codes, kt_run.result())}), jobs
@@ -70,10 +72,9 @@ def measure_dco(pool, f_low, f_high, beside=()):
 def measure_blocks():
     """Every block simulation the model needs, two ngspice runs at a time, the longest chain (the DCO's) first."""
     with ThreadPoolExecutor(2) as pool:
-        dco_model, (delays, window) = measure_dco(pool, F_FROM, F_TO, [(dtc.delays, DTC_CODES, "dtc_codes"),
-                                                                      (detector.window, "detector")])
-        lag = retime_lag("retime")     # the pool is idle by now
-        return dco_model, plant.Dtc(DTC_CODES, delays.result()), window.result(), lag
+        beside = [(dtc.delays, DTC_CODES, "dtc_codes"), (detector.window, "detector"), (retime_lag, "retime")]
+        dco_model, (delays, window, lag) = measure_dco(pool, F_FROM, F_TO, beside)
+        return dco_model, plant.Dtc(DTC_CODES, delays.result()), window.result(), lag.result()
 
 
 def hop(blocks, settings, dco_model):
