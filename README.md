@@ -102,7 +102,7 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min |
 | `postdiv` | ÷1/2/4/8, glitch-free select | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
-| **all** | `circuits/sulvo_analog.spice` | **771** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` ~8 min; `model` 13–16 min a corner |
+| **all** | `circuits/sulvo_analog.spice` | **771** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI |
 
 Whole `.ci/run` on a clean clone with an empty HOME (this 8-core machine, nothing else running): 48.7 min
 (2922 s), tests 180 passed, `signoff run` SIGNOFF OPEN (35 of 51 spec items passed, every failure on the pending
@@ -122,7 +122,52 @@ the CPU time is between 275 and about 455 core-minutes: over the ~240 that a 2-c
 within CI's 120 minutes. In this run `signoff` started the benches in the order of their rows in the locked
 limits (the DCO's first, the loop's seventh, 15.5 minutes in), then the own rows' benches, not in the order of
 `[[bench]]` in `signoff/sulvo.toml`; the loop ended last. Other bench times are from development runs on this
-machine with other benches running beside them. Block design notes:
+machine with other benches running beside them.
+
+Bench CPU: each deck's log now ends with its ngspice CPU time (`* ngspice CPU time: N s`). Cuts, each measured
+before and after by `signoff sim signoff/sulvo.toml BENCH --corner tt` on this machine (load 6–9 from other
+work; schematic), with the figures of both runs:
+
+| bench | change | wall min (ngspice CPU s), before → after | figures before → after |
+|---|---|---|---|
+| `power` | DCO scan on codes that only add bank bits (0, 32, 48, 56, 60, 124: no off-drain waits; the 0–128 scan in 16s and 32s waited 180 of its 300 ns); whole-top run 60 ns, averaged over 20–60 ns (the 20 ns means of the 100 ns run agree within 0.03 % from 20 ns on) | 3.8 → 1.8 (226 → 104) | coarse 56 → 56; 10.1932 → 10.1917 mW; 1001.28 → 1000.77 MHz |
+| `divider` | loop-rate decks run beside the DCO pre-run, not after the DCO decks; their pulse-clock pre-runs at the stepped decks' T/40, not 12 ps | 8.3 → 7.7 (852 → 843) | identical: 0 errors, 24 moduli, 102 periods; 0 of 48 at the loop rates; held 1.041 / 0.118 V. ff_hot after: 7.2 min (786 s), the same counts, held 1.060 / 0.679 V as in CI |
+| `model` | retime deck on the pool, not alone after it; detector decks after the dense DCO runs, so those start as the ladder ends | 7.0 → 6.9 (749 → 758; before: deck wall times, that run logged no CPU) | identical, all 48 figures |
+
+ngspice CPU of one run at tt after these changes (same machine and load, s):
+
+| bench | decks | total |
+|---|---|---|
+| `divider` | DCO pre-run 75, stepped 268 + 310, DTC deck 81, loop-rate 7 + 38 + 7 + 56 | 843 |
+| `model` | ladder 82, DTC codes 73, dense 156 + 175, fine-255 99, detector 46 + 97, retime 30 | 758 |
+| `dtc_step` (unchanged) | fast run 212, slow run 241 (4.0 min wall) | 453 |
+| `dco` (unchanged) | bands 254, fine 137, start-up 25 (4.3 min wall) | 417 |
+| `power` | scan 61, whole top 43 | 104 |
+
+Expected CI saving: `power` ~2 core-minutes (tt only), `divider` ~0.5 over its three corners (and ~0.6 min of
+wall a corner), `model` none in CPU (its longest chain is already near half its CPU): ~2.5 core-minutes in all,
+under 1 % of CI's CPU, so CI's time stays near where it was. `dco` and `dtc_step` gave the CI figures (fmax
+1461.56 MHz, overlap 52.13 %; 0 extra edges, 1.20 ps, 2.31 ns, 80 changes). Looked at and not cut, with the reason:
+
+- DCO waits (`dco`, `model`, `power`, `divider`): in the tt `model` run's dense deck the period after bits 4–6
+  turn off (112 → 128) is still 0.12 ps long 58 ns after the change and 0.06 ps at 62 ns; after bit 3 (79 → 80),
+  0.02 ps at 30 ns: the 60 and 30 ns waits are what the 0.02 ps averages need.
+- DCO time step: a step of T/57 at each dense run's fastest code (18 and 24 ps at tt) took the `model` bench's
+  dense runs from 330 s (deck wall) to 222 CPU-s, but read those codes 250–620 ppm (0.4–0.9 ps) slow against the 12 ps runs,
+  10–20 % of a carry's step: kt_812 −3.8 % (−0.9 % with the fine-255 codes in the same runs), `hop_settle_us`
+  8.50 → 9.7, `hop_fa_actions` 117 → 133. Every DCO deck keeps 12 ps.
+- `divider` pre-run (160 ns): ckv's period still drifts 0.1 % between 30 and 100 ns (bank drains), and the
+  stepped decks' output edges already run 0.61 ns off plan by their end at tt (pre-run at 12 ps, stepped decks at
+  T/40: 684.0 against 684.6 ps) of the 1.7 ns left at N = 8. The DTC deck's retime lag moves 64.2 → 63.4 ps over
+  its 100 ns.
+- `dcc`: settles in up to 224 ns of the 250 ns before its 50 ns window (ff_hot, 40 %), step T/50. `dcc_ratios`:
+  its periods row needs 1500 of the 1570 it counts; step T/50. `dtc_step`: 80 code changes, the row's minimum;
+  `trtol=0.2` sets the DTC's ps accuracy.
+- KLU (the tt model run's decks rerun by hand, two at once, with the sign-off `.spiceinit`): the DCO ladder deck 5 % less CPU, periods the same to 0.0001 ps; the DTC code deck 17 % less, but its
+  delays moved up to 0.8 ps (most in the first codes, after the operating point). Not taken.
+
+CI's minutes run about 2–3.5× these `signoff sim` ones (`power` 13.0 there, 3.8 here before the cut): eight bench
+runs at a time, five of them with two ngspice each, on eight cores. Block design notes:
 `doc/notes/` (the model's in `doc/notes/model.md`, the logic's in `doc/notes/rtl.md`); design failures with their
 causes and fixes: `doc/design_notes.md` and the block notes; the reviews: `doc/design_review.rst`.
 

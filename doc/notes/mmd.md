@@ -50,6 +50,7 @@ Driven by the dco cell, all codes 0 (its highest frequency):
 Bench time with the dco cell: 11.3 min at tt, 12.9 at ff_hot, 12.6 at ss_cold (two ngspice at once, shared host).
 With the loop-rate decks added (`signoff sim`): 7.6 min at tt, 8.6 at ss_cold, 8.4 at ff_hot, the figures above
 unchanged (ckv 1514.7 / 1064.2 / 1900.6 MHz, 0 modulus and retime errors, 24 moduli, 102 periods).
+With the loop-rate decks beside the DCO pre-run and their pulse pre-runs at T/40 (`signoff sim`, tt, load 6–9): 7.7 min against 8.3 before, ngspice CPU 843 against 852 s (DCO pre-run 75, stepped decks 268 and 310, DTC deck 65–81, loop-rate decks 108), figures identical (ckv 1462 MHz). The stepped decks' output edges run 0.61 ns off plan by their end at tt: the pre-run's 12 ps step reads ckv at 684.0 ps, their T/40 at 684.6 ps.
 
 Driven by a pulse through two inverters (`DIVIDER_PULSE_MHZ`), for margin and before the dco cell was in:
 

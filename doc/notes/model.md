@@ -108,6 +108,7 @@ missed. Samples 1, 3, 4 and 5 gave no value: their DCO decks failed in ngspice (
 | A bank model fitted to the ladder (weights a bit, period a quadratic, then a cubic of their sum: 7.1 and 1.7 ps residue at the measured codes, tt) put 812.5 MHz at coarse 170 where the DCO bench and the loop bench find 130; it read code 128 as 1033 MHz. | The bank is not additive: bits 0–6 add 535 ps from code 0 but 405 ps on top of bits 7 and 8; bit 7 adds 491 ps on top of bits 0–6 (the 127 → 128 carry steps the frequency up). No function of the summed weights holds that. | No additivity assumed: measured codes on both sides of every 16-code carry over the hop, interpolation between them. |
 | Hop with the PFD paired edge by edge: the error grew to hundreds of ns and the aid could not unwind it. | `loop.simulate` pairs feedback edge k with reference edge k. A PFD skips an edge once the error passes a period and keeps its sign. | `sampled.run` models the slip (77 slips in the tt hop); without a slip it gives `loop.simulate`'s edges exactly (tested). |
 | ff_hot model run: no figures; `dco_dense: ngspice had not finished after 40 minutes`. | At ff_hot 600 MHz sits at coarse 471 and 850 MHz at 249 (ladder: 839 MHz at 255, 570 at 511): 270 codes with the margins, 33 codes at every 16-code carry, 851 ns of ring in one deck, where tt's 173 codes took 494 ns. | Committed after the run, not yet run at any corner: every 32-code carry over a span wider than 200 codes (ff_hot: 17 codes, 534 ns) and the dense codes split over two runs side by side. tt and ss_cold (spans 173 and 114) keep their codes; their figures above are from the single dense run. |
+| A time step of T/57 at each dense DCO run's fastest code (18 and 24 ps at tt, against 12 ps) cut those runs' CPU by a third but moved the hop: `hop_settle_us` 8.50 → 9.64 µs, `kt_812_fs` 69.17 → 66.56 (tt). | The step reads a ring's period long: the dense codes came 250–620 ppm (0.4–0.9 ps) slow against the ladder and fine-255 runs at 12 ps, so K_T from a dense code at fine 0 and the fine-255 run at 12 ps lost 0.67 ps of its fine range, and each carry between a ladder code and a dense code gained 10–20 % of its step. With the fine-255 codes moved into the dense runs K_T was −0.9 % and the hop 9.70 µs. | Every DCO deck keeps 12 ps (bench as before; figures above unchanged). |
 | Spur mismatch samples 1, 3, 4, 5: no value; ngspice "Error: … out of range for ^" (and one "doAnalyses: TRAN") in the DCO decks. | Not looked into: the same decks run at every nominal corner. | Open. |
 | Linear form 16 % below the sampled run's bandwidth (tt, 2¹⁶ cycles); 6–13 % over seeds. | Welch estimate of the peaked closed-loop transfer from too short a record. | 2¹⁸ cycles: 4 % in a trial on the tt tables. |
 | N = 16.5 channel: no bin for its spur. | Its spur sits at f_R/2, where the sampled record folds both sidebands onto one line. | The Nyquist line handled apart, with a known-answer test. |
