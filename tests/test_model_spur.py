@@ -1,5 +1,4 @@
 # Spur bench's model part on made-up blocks: a linear DTC against one with fine bits 5 and 6 swapped.
-import numpy as np
 import pytest
 
 from model import loop, plant
@@ -7,12 +6,7 @@ from sulvo.benches import loop as loop_bench
 from sulvo.benches import spur
 
 TAP, LSB, KT = 110e-12, 1.3e-12, 74e-15
-
-
-def dco():
-    codes = sorted(set(plant.ladder()) | set(range(100, 161)))
-    fine0 = {c: 0.66e-9 + c * 4.5e-12 for c in codes}
-    return plant.Dco(fine0, {c: fine0[c] + 255 * KT for c in (0, 100, 160, 511)})
+WINDOW = dict(bbpd_zero=0.0, dz_lo=-380e-12, dz_hi=380e-12, tau_dz=380e-12)
 
 
 def dtc(swap=False):
@@ -26,13 +20,17 @@ def dtc(swap=False):
 
 
 def worst(table):
-    model = dco()
-    window = dict(bbpd_zero=0.0, dz_lo=-380e-12, dz_hi=380e-12, tau_dz=380e-12)
-    blocks = plant.blocks(model, table, window, 0.0)
-    coarse, fine = model.codes_for(loop_bench.F_TARGET)
-    base = loop_bench.design(coarse, fine, model.kt[coarse], table.tap, table.lsb, window["tau_dz"])
-    return {name: spur.channel_spurs(blocks, base, model, fraction)
+    base = loop_bench.design(100, spur.FINE_MID, KT, table.tap, table.lsb, WINDOW["tau_dz"])
+    return {name: spur.channel_spurs(table, WINDOW, KT, base, fraction)
             for name, fraction in spur.channels(table, 1 / loop_bench.F_TARGET).items()}
+
+
+def test_channel_dco_holds_the_channel_at_mid_fine():
+    model = spur.ChannelDco(1 / 812.5e6, KT)
+    assert model.period(7, spur.FINE_MID) == pytest.approx(1 / 812.5e6, rel=1e-12)
+    assert model.period(7, spur.FINE_MID + 10) - model.period(300, spur.FINE_MID) == pytest.approx(10 * KT)
+    with pytest.raises(ValueError):
+        spur.ChannelDco(1 / 812.5e6, -KT)
 
 
 def test_channels_hold_the_row_and_a_tap_boundary():
@@ -48,3 +46,4 @@ def test_swapped_fine_bits_raise_the_spur():
     assert level_swapped > level_clean + 6
     ideal = 1 / 812.5e6 / TAP * 2 ** 11
     assert clean["k16"]["gain"] / ideal == pytest.approx(1, abs=0.005)
+    assert clean["k16"]["ratio"] == pytest.approx(TAP / LSB * 32, rel=0.01)

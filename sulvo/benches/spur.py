@@ -1,23 +1,25 @@
-"""Spur bench: the DTC's delay per code from its simulation at this corner (and mismatch sample), the DCO bands
-near 800-825 MHz and the detector window, then the sampled model with LMS on and its output phase spectrum over
-the fractional channels of the specification's spur row. Every figure is from the model, on this run's block simulations."""
+"""Spur bench: the DTC codes and detector window simulated at this corner (and mismatch sample), the DCO's fine gain
+at one band near 812.5 MHz, then the sampled model with LMS on over the spur row's channels and its phase spectrum.
+Every figure is from the model, on this run's simulations."""
 
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from model import loop, plant, sampled, spectrum
 from sulvo import spice
-from sulvo.benches import detector, dtc
+from sulvo.benches import dco, detector, dtc
 from sulvo.benches import loop as loop_bench
-from sulvo.benches import model as model_bench
 
 F_REF = 50e6
 T_REF = 1 / F_REF
 CHANNELS_K = (1, 4, 8, 16, 32)        # N = 16 + k/64
-SETTLE_CYCLES = 4000                  # lock, the tracking gear, and the limit cycle's start-up gone
+SETTLE_CYCLES = 4000                  # lock, the tracking gear, and the LMS's convergence from the preset gains
 RECORD = 2 ** 14                      # a multiple of 64: the k/64 channels' spurs fall on bins
 HARMONICS = 64
+LMS_MU_G, LMS_MU_R = 6, 0             # LMS steps (2^(mu-1) LSB); 0: not calibrated
+FINE_MID = 128
 # Every tap at fine 0, and fine codes at tap 0: each binary weight alone, the carries below each weight,
 # every 8th code, and mixed codes to check that the two sections add.
 TAP_CODES = [(dc, 0) for dc in range(32)]
@@ -25,13 +27,40 @@ FINE_CODES = sorted({(0, df) for df in [0, 127] + [2 ** j for j in range(7)] + [
                      + list(range(8, 128, 8))}) + [(15, 64), (16, 63), (31, 127), (8, 33)]
 
 
+class ChannelDco:
+    """The DCO about one channel: its period at fine 128, the measured period per fine LSB either side. In lock
+    the DCO runs at the channel's period whatever its band; the fine gain sets the bang-bang step. The coarse
+    code is not modelled: the aid may act in the start-up transient (a phase jump here, without its band step),
+    and a run in which it acts during the record fails."""
+
+    def __init__(self, t_dco, kt):
+        if not (t_dco > 0 and kt > 0):
+            raise ValueError(f"DCO period {t_dco:.3g} s and fine gain {kt:.3g} s must be positive")
+        self.t_dco, self.kt = t_dco, kt
+
+    def period(self, coarse, fine):
+        return self.t_dco + (fine - FINE_MID) * self.kt
+
+
+def fine_gain(name="dco_kt"):
+    """Period per fine LSB (s) of the corner's band near 812.5 MHz, from fine 0 and 255 in one transient."""
+    band = dco.FINE_BAND[spice.corner()]
+    found = 1 / dco.frequencies([(band, 0), (band, dco.FINE_MAX)], name)   # fine bits only turn on
+    return band, (found[1] - found[0]) / dco.FINE_MAX
+
+
 def measure():
+    """DTC taps, DTC fine codes, the detector window and the DCO's fine gain, two ngspice runs at a time, the
+    longest first (tt, machine at load 7: taps 3.4, fine 2.4, detector 2.0, fine gain 0.7 min). The window's
+    fine pass stays: with the coarse pass's BBPD zero alone (18 ps off at tt) the noiseless loop's worst spur
+    moved by 8 dB."""
     with ThreadPoolExecutor(2) as pool:
-        dco_model, (taps, fines, window) = model_bench.measure_dco(
-            pool, 16 * F_REF, 16.5 * F_REF, [(dtc.delays, TAP_CODES, "dtc_taps"), (dtc.delays, FINE_CODES, "dtc_fine"),
-                                             (detector.window, "detector")])
+        taps = pool.submit(dtc.delays, TAP_CODES, "dtc_taps")
+        fines = pool.submit(dtc.delays, FINE_CODES, "dtc_fine")
+        window = pool.submit(detector.window, "detector")
+        kt = pool.submit(fine_gain)
         table = plant.Dtc(TAP_CODES + FINE_CODES, np.r_[taps.result(), fines.result()])
-        return dco_model, table, window.result()
+        return table, window.result(), kt.result()
 
 
 def channels(table, t_dco):
@@ -41,57 +70,69 @@ def channels(table, t_dco):
     return found
 
 
-def channel_spurs(blocks, base, dco_model, fraction):
-    """One channel from the preset codes and gains, LMS on: worst spur (dBc) after SETTLE_CYCLES, its offset,
-    the RMS detector error, and the LMS gain's mean over the record (sign-sign LMS dithers by its step)."""
+def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_r=LMS_MU_R):
+    """One channel from the preset gains, LMS on: worst spur (dBc) after SETTLE_CYCLES, its offset, the RMS
+    detector error, and the LMS gain's and ratio's means over the record (sign-sign LMS dithers by its step)."""
     n = 16 + fraction
-    coarse, fine = dco_model.codes_for(n * F_REF)
+    lag = 0.0   # the retime flop's delay shifts every feedback edge alike: no bearing on a spur
+    blocks = plant.blocks(ChannelDco(T_REF / n, kt), table, window, lag)
     settings = loop.Settings(**{**vars(base), "fcw": (16 << 20) | int(round(fraction * loop.FRAC)),
-                                "preset_coarse": coarse, "preset_fine": fine, "kick_cycle": -1, "kick_value": 0,
-                                "lms_enable": 1, "mu_g": model_bench.LMS_MU_G, "mu_r": model_bench.LMS_MU_R})
+                                "preset_fine": FINE_MID, "kick_cycle": -1, "kick_value": 0,
+                                "lms_enable": 1, "mu_g": mu_g, "mu_r": mu_r})
     result = sampled.run(blocks, settings, SETTLE_CYCLES + RECORD)
     part = slice(SETTLE_CYCLES, SETTLE_CYCLES + RECORD)
-    if not result["locked"][-1] or np.any(result["dz_out"][part]) or np.any(result["cal_error"]):
-        raise spice.SimError(f"N = {n:.5f}: the model left lock or the dead zone, or LMS hit a clamp")
+    if (not result["locked"][-1] or np.any(result["dz_out"][part]) or np.any(result["fa"][part])
+            or np.any(result["cal_error"])):
+        raise spice.SimError(f"N = {n:.5f}: the model left lock or the dead zone, the aid acted, or LMS hit a clamp")
     count = np.cumsum(np.r_[0, result["p"][:-1]])        # DCO edges before each divider edge
-    t_dco = blocks.t_ref / n
-    edge_error = result["t_div"][part] - count[part] * t_dco
+    edge_error = result["t_div"][part] - count[part] * blocks.period(0, FINE_MID)
     phi = spectrum.phase(edge_error, n * F_REF)
     offsets = spectrum.spur_frequencies(fraction, F_REF, HARMONICS)
     levels = spectrum.tones_dbc(phi, T_REF, offsets)
     return dict(level=float(levels.max()), offset=float(offsets[int(np.argmax(levels))]),
-                error_rms=float(np.std(result["error"][part])), gain=float(np.mean(result["gain"][part])))
+                error_rms=float(np.std(result["error"][part])), gain=float(np.mean(result["gain"][part])),
+                ratio=float(np.mean(result["ratio"][part])))
 
 
 def main():
     print("# figures from the loop model, run on this corner's block simulations in this run", flush=True)
-    dco_model, table, window = measure()
-    lag = 0.0   # the retime flop's delay only shifts every feedback edge alike: no bearing on a spur
-    blocks = plant.blocks(dco_model, table, window, lag)
-    c812, f812 = dco_model.codes_for(loop_bench.F_TARGET)
-    base = loop_bench.design(c812, f812, dco_model.kt[c812], table.tap, table.lsb, window["tau_dz"])
+    start = time.monotonic()
+    table, window, (band, kt) = measure()
+    spice.figure("block_runs_min", (time.monotonic() - start) / 60)
+    print(f"# DCO: fine gain from coarse {band} at fine 0 and 255; each channel's period at fine 128 (ChannelDco)",
+          flush=True)
+    base = loop_bench.design(band, FINE_MID, kt, table.tap, table.lsb, window["tau_dz"])
+    np.savez(spice.folder() / "blocks.npz", dtc_codes=np.array(TAP_CODES + FINE_CODES), dtc_coarse=table.coarse,
+             dtc_fine=table.fine, dtc_t0=table.t0, kt=kt, **window)   # the run's record; nothing reads it back
     spice.figure("dtc_tap_ps", table.tap * 1e12)
     spice.figure("dtc_lsb_ps", table.lsb * 1e12)
     spice.figure("dtc_fine_range_taps", table.fine[127] / table.tap)
     spice.figure("dtc_inl_ps", table.inl() * 1e12)
     spice.figure("dtc_separable_error_ps", table.separable_error * 1e12)
-    spice.figure("kt_812_fs", dco_model.kt[c812] * 1e15)
+    for k in range(5):   # each binary stage against 2^k fitted taps: its mux's mismatch shows here
+        spice.figure(f"dtc_stage{k}_error_ps", (table.coarse[2 ** k] - 2 ** k * table.tap) * 1e12)
+    spice.figure("dco_band", band)
+    spice.figure("kt_fs", kt * 1e15)
     spice.figure("tau_dz_ps", window["tau_dz"] * 1e12)
+    spice.figure("beta_trk", base.beta_trk)
+    start = time.monotonic()
     worst, results = {}, {}
     for name, fraction in channels(table, 1 / loop_bench.F_TARGET).items():
-        found = channel_spurs(blocks, base, dco_model, fraction)
+        found = channel_spurs(table, window, kt, base, fraction)
         worst[name], results[name] = found["level"], found
         spice.figure(f"{name}_fraction", fraction)
         spice.figure(f"{name}_dbc", found["level"])
         spice.figure(f"{name}_offset_mhz", found["offset"] / 1e6)
         spice.figure(f"{name}_error_rms_ps", found["error_rms"] * 1e12)
+        ideal = T_REF / (16 + fraction) / table.tap * 2 ** 11   # this channel's DCO period over the fitted tap
+        spice.figure(f"{name}_gain_error_pct", (found["gain"] / ideal - 1) * 100)
     name, level = spectrum.worst(worst)
     print(f"# worst channel: {name} (noiseless model: the bang-bang limit cycle is the only dither)", flush=True)
     spice.figure("worst_dbc", level)
     # The same runs with a DTC that is exactly the measured tap and fine LSB: the noiseless loop's own spur
     # floor (its limit cycle locks to the modulator's pattern), apart from the DTC's nonlinearity.
     linear = plant.Dtc([(0, 0), (31, 0), (0, 127)], [table.t0, table.t0 + 31 * table.tap, table.t0 + 127 * table.lsb])
-    floor = {n: channel_spurs(plant.blocks(dco_model, linear, window, lag), base, dco_model, f)["level"]
+    floor = {n: channel_spurs(linear, window, kt, base, f)["level"]
              for n, f in channels(table, 1 / loop_bench.F_TARGET).items()}
     spice.figure("linear_dtc_worst_dbc", spectrum.worst(floor)[1])
     # gain error at 812.5 MHz (N = 16.25): the LMS gain's mean against the DCO period over the measured tap
@@ -99,6 +140,7 @@ def main():
     spice.figure("dtc_gain_preset_error_pct", (base.gain_taps / ideal - 1) * 100)
     spice.figure("dtc_gain_error_signed_pct", (results["k16"]["gain"] / ideal - 1) * 100)
     spice.figure("dtc_gain_error_pct", abs(results["k16"]["gain"] / ideal - 1) * 100)
+    spice.figure("model_min", (time.monotonic() - start) / 60)
 
 
 if __name__ == "__main__":

@@ -33,8 +33,8 @@ gain's mean over the record against T_DCO over the measured tap (the taps' strai
 
 | parameter | simulation (function called) | model bench | spur bench |
 |---|---|---|---|
-| T₀(c) at fine 0 | `dco.frequencies`: ladder 0, 1, 3, … 511, then both sides of every 16-code carry (32 over a span wider than 200 codes) from 24 codes past 850 MHz to 24 past 600 MHz | yes | ladder, then 800–825 MHz |
-| K_T(c) | `dco.frequencies` at fine 255: codes 0, 511 and three of the dense range | yes | yes |
+| T₀(c) at fine 0 | `dco.frequencies`: ladder 0, 1, 3, … 511, then both sides of every 16-code carry (32 over a span wider than 200 codes) from 24 codes past 850 MHz to 24 past 600 MHz | yes | no: each channel's period at fine 128 (`spur.ChannelDco`); in lock the DCO runs at the channel's period whatever its band |
+| K_T(c) | `dco.frequencies` at fine 255: codes 0, 511 and three of the dense range | yes | one band: `dco.FINE_BAND` (100 / 34 / 193) at fine 0 and 255 (`spur.fine_gain`) |
 | DTC t₀, taps, fine | `dtc.delays`: taps 0, 4, … 28, 31; fine 16, 32, 64, 127; (16, 64) | yes | every tap; fine binary weights, their carries, every 8th; 4 mixed codes |
 | t_rt | `divider.simulate` + `check_retime`: ckv rise → ckdiv_rt rise, 850 MHz clock through inverters, DTC as load | yes | not used (a common delay) |
 | e₀, e_c, τ_dz | `detector.window` | yes | yes |
