@@ -53,7 +53,7 @@ The loop's figures are noiseless: its residual is the bang-bang limit cycle, not
 | `hop_settling` | ≤ 30 µs | 8.50 / no value / 11.14 µs: at ss_cold the 1 µs mean does not stay within 100 ppm | model, `model` | pending |
 | `cold_start` | ≤ 100 µs | 11.23 / 11.99 / 11.65 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
 | `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | noise estimates not built (the model's linear form agrees with its sampled run within −4.5 / −5.5 / +0.2 % in bandwidth on a seeded test stimulus, which is no noise estimate) | — | pending |
-| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc; ≤ 1 % | spur bench built, not in the configuration (its five mismatch samples at each corner cost ~18 runs of 13–25 min); a development run at tt before the final DCO: −38.5 dBc, 0.31 % (model, noiseless) | model, `spur` | pending |
+| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc over N = 16 + k/64 and a tap boundary; ≤ 1 % at 812.5 MHz; 5 mismatch samples at tt | −40.9 / −26.5 / −41.4 dBc (worst at N = 16 + 1/64); 0.17 / 0.12 / 0.10 %; samples: −19.5 … −30.0 dBc, 1.02–3.23 %: the DTC's binary stages miss 2^k taps by up to 29 ps under mismatch (13 ps coarse INL at ss_cold), which no LMS setting cancels (noiseless model) | model on the schematic DTC and detector runs of each corner and sample, `spur` | gain met; spur met at tt and ff_hot; pending: spur at ss_cold, both mismatch rows |
 | `logic_bench`, `_cases`, `logic_short_dtc`, `logic_hop` | 0 failures, ≥ 6 cases, short DTC flagged, hop settled | 0 failures, 7 cases (cold start and 600 → 850 MHz hop at each corner, short DTC), flagged, hop 12.06 / 8.60 / 11.60 µs | RTL (Icarus, cocotb) around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown, ≥ 24 bits | 0 of 73 output bits | RTL (Icarus), `reset` | met |
 | `logic_routed`, `_slack_*` | flow rows | not built | — | pending |
@@ -83,7 +83,7 @@ make loop                                                   # the closed loop at
 ```
 
 `make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider dtc dtc_step
-detector postdiv dcc dcc_ratios power reset logic); `make signoff` runs the whole sign-off, as CI does
+detector postdiv dcc dcc_ratios power spur reset logic); `make signoff` runs the whole sign-off, as CI does
 (`bash .ci/run`). Longer sweeps, with their recorded results in the block notes: `make dtc-step-full`,
 `make dcc-long CORNER=C`, `make model-sweep`, `make model-corners`. The Python packages the project imports
 are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pinned).
@@ -102,7 +102,7 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min |
 | `postdiv` | ÷1/2/4/8, glitch-free select | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
-| **all** | `circuits/sulvo_analog.spice` | **771** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` ~8 min; `model` 13–16 min a corner |
+| **all** | `circuits/sulvo_analog.spice` | **771** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` ~8 min; `model` 13–16 min a corner; `spur` 4.1–4.8 min a run |
 
 Whole `.ci/run` on a clean clone with an empty HOME (this 8-core machine, nothing else running): 48.7 min
 (2922 s), tests 180 passed, `signoff run` SIGNOFF OPEN (35 of 51 spec items passed, every failure on the pending
@@ -119,10 +119,12 @@ list; fault `lms_sign` caught). Wall minutes of each bench run in it (tt / ss_co
 
 The wall minutes add up to 275; `dco`, `divider`, `dtc_step`, `dcc_ratios` and `model` run two ngspice at once, so
 the CPU time is between 275 and about 455 core-minutes: over the ~240 that a 2-core machine would need to finish
-within CI's 120 minutes. In this run `signoff` started the benches in the order of their rows in the locked
-limits (the DCO's first, the loop's seventh, 15.5 minutes in), then the own rows' benches, not in the order of
-`[[bench]]` in `signoff/sulvo.toml`; the loop ended last. Other bench times are from development runs on this
-machine with other benches running beside them. Block design notes:
+within CI's 120 minutes. In this run `signoff` started the benches in the order of their rows in the locked limits
+(the DCO's first, the loop's seventh, 15.5 minutes in), then the own rows' benches, not in the order of `[[bench]]`
+in `signoff/sulvo.toml`; the loop ended last. The `spur` bench came in after this run and is not in it: 8 runs a CI
+(three corners, five samples at tt), 4.1–4.8 min each with two ngspice at once in development runs at load 6–9,
+about 35 bench-minutes (70 core-minutes) more. Other bench times are from development runs on this machine with other
+benches running beside them. Block design notes:
 `doc/notes/` (the model's in `doc/notes/model.md`, the logic's in `doc/notes/rtl.md`); design failures with their
 causes and fixes: `doc/design_notes.md` and the block notes; the reviews: `doc/design_review.rst`.
 

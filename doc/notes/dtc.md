@@ -204,3 +204,5 @@ before the closing gave a rise 160 ps off both codes at tt.
 | static-latch trial, step bench: 2 latch openings in one period (fast run, period 8, tt) | lat's rise stalled at mid-rail for ~30 ps as all twelve pins fell while it opened: with the entry inverters gone the pins drive the TGs, whose channels turning on draw charge from lat | the opening's instant is no design figure (an edge takes the code held at the closing); with the trial taken out, lat is read at mid-rail again |
 | dtc_step 13 min alone at tt, 27–30 min a corner in CI beside the other benches | two transients a high time, the second placed from the first's delays and latch times: 54 periods a run, ~640–1190 time points each | CI runs one pass of 43 periods a run (80 changes, every row kept with its bound) (on the static-latch trial, 21 % cheaper a point: 4.4 min at ss_cold at a load of 4–7, whole sweep 6.8; 7.5 at tt at 7); the whole sweep is `make dtc-step-full` |
 | unit-cell netlist, step bench at ss_cold: "Transient op failed, timestep too small" after gmin and source stepping (fast run); the dtc bench ran at tt and ff_hot | the operating point of the whole step deck (retime, DTC, detectors, every latch node floating high or low) did not converge with the cells' node order; the flat netlist converges | flat netlist kept; the unit cells wait for a step deck that sets the latches' start state |
+| tt mismatch, seeds 1–5 (spur bench): each binary stage 2^k taps off by −28 … +29 ps (≤ 2.5 ps without mismatch), coarse INL 14–34 ps; fractional spur −19.5 … −30.0 dBc, gain error 1.0–3.2 % ([model note](model.md)) | random mismatch; the miss does not grow with the stage's length (spread 6–13 ps at every stage), which points at each stage's TG mux and chain end rather than its pairs (not split by simulation) | open: the circuit is not changed in this round; the logic's LMS calibrates the gain and the fine-per-tap ratio, no stage |
+| ss_cold (spur bench): coarse INL 13.0 ps (7 → 8 is 19.5 ps short of a tap), fine INL 16.4 ps (bit weights 0.52, 1.21, 2.56, 5.37, 11.53, 25.31, 58.05 LSB: they sum to 105 of code 127's 127); spur −26.5 dBc at N = 16 + 1/64 | the chain-end trims were tuned at tt (the spur follows the coarse INL: with the taps on their line it reads −36 dBc in the model); the fine delay is not additive in its bits | open, as above |

@@ -25,9 +25,11 @@ N = 17 and 3000 cycles (60 µs). Cold start: reset with the sequencer (band sear
 and LMS), the DTC gain preset at 0.7, 1.0 and 1.3 of the measured, 5000 cycles; the figure is the worst time from
 reset release to the lock flag, which must hold to the run's end. Linear check: 812.5 MHz, seeded white jitter on
 the reference edges of 4 proportional steps RMS (a stimulus, not a noise estimate), 2¹⁸ cycles after 2000.
-Spurs: each channel from the preset codes with LMS on, 4000 cycles, then 2¹⁴ recorded; the worst line among the
-first 64 harmonics of the fractional offset, folded into (0, f_R/2]; the gain error at N = 16.25 from the LMS
-gain's mean over the record against T_DCO over the measured tap (the taps' straight-line fit).
+Spurs: each channel from the preset gains of `design()` (for 812.5 MHz) with LMS on (μ_g = 6, μ_r = 0), the DCO at
+the channel's period at fine 128 (`spur.ChannelDco`), 4000 cycles, then 2¹⁴ recorded; the run fails if the loop
+leaves the window, the aid acts or LMS hits a clamp during the record. The worst line among the first 64 harmonics
+of the fractional offset, folded into (0, f_R/2]; the gain error at N = 16.25 from the LMS gain's mean over the
+record against T_DCO over the measured tap (the taps' straight-line fit).
 
 ## Parameters and where they come from (all re-measured in each run; nothing is read from another bench)
 
@@ -37,9 +39,9 @@ gain's mean over the record against T_DCO over the measured tap (the taps' strai
 | K_T(c) | `dco.frequencies` at fine 255: codes 0, 511 and three of the dense range | yes | one band: `dco.FINE_BAND` (100 / 34 / 193) at fine 0 and 255 (`spur.fine_gain`) |
 | DTC t₀, taps, fine | `dtc.delays`: taps 0, 4, … 28, 31; fine 16, 32, 64, 127; (16, 64) | yes | every tap; fine binary weights, their carries, every 8th; 4 mixed codes |
 | t_rt | `divider.simulate` + `check_retime`: ckv rise → ckdiv_rt rise, 850 MHz clock through inverters, DTC as load | yes | not used (a common delay) |
-| e₀, e_c, τ_dz | `detector.window` | yes | yes |
+| e₀, e_c, τ_dz | `detector.window` | yes | yes (its fine pass kept: below) |
 | registers | `loop.design()` of the loop bench from K_T at the 812.5 MHz band, the tap, the fine LSB and τ_dz | yes | yes |
-| LMS steps | μ_g = 6, μ_r = 0 (ratio uncalibrated), as the logic's cold-start case; `design()` sets none | cold start | yes |
+| LMS steps | μ_g = 6, μ_r = 0 (ratio uncalibrated), as the logic's cold-start case; `design()` sets none | cold start | yes: μ_g 2–7 and μ_r 3 tried on the measured tables (below), none better |
 | t_upd | 10.2 ns, the logic's update time (model default) | | |
 
 Codes between two measured codes are interpolated: a carry between them is not seen. The ladder and the dense
@@ -77,29 +79,79 @@ The linear form is checked, not tuned: in trials on the tt tables with the same 
 −5 and −7 % at 2, 4, 8 and 16 proportional steps RMS with 2¹⁶ cycles, and −4 % with 2¹⁸; the bench uses 4 steps
 and 2¹⁸ cycles, tolerance 20 %.
 
-Spur bench at tt (`signoff sim signoff/sulvo.toml spur --corner tt --out build/sim/spur-tt`, no mismatch
-sample; 25 min wall on the loaded machine; the DCO's dense codes still in one run, as for tt and ss_cold above),
-noiseless model, LMS on (μ_g = 6):
+### Spur bench
 
-| channel (N − 16) | 1/64 | 4/64 | 8/64 | 16/64 | 32/64 | tap boundary 0.09183 |
-|---|---|---|---|---|---|---|
-| worst spur (dBc) | −40.9 | **−38.5** | −53.6 | −43.5 | −92.1 | −44.6 |
-| its offset (MHz) | 0.781 | 3.125 | 12.5 | 12.5 | 25 | 0.507 |
-| RMS detector error (ps) | 5.3 | 5.6 | 5.0 | 4.4 | 3.4 | 5.1 |
+Runs on the schematic blocks of this branch, noiseless model, LMS on (μ_g = 6, μ_r = 0), one bench run at a time
+(two ngspice each, machine at load 6–9): `signoff sim signoff/sulvo.toml spur --corner ss_cold --samples 0 -j 1
+--out build/sim/spur-ss_cold`, the same at ff_hot (`build/sim/spur-ff_hot`), and `--corner tt --samples 5 -j 1
+--out build/sim/spur-tt-samples` (the plain tt run and mismatch seeds 1–5). Wall 4.3 (tt), 4.8 (ss_cold),
+4.1 (ff_hot) min; block runs 3.6–4.4 min a sample; 24.6 min for the six tt runs.
 
-`worst_dbc` = −38.5 dBc (row ≤ −35; stretch −40 not met); `dtc_gain_error_pct` = 0.31 % at N = 16.25 (row ≤ 1 %;
-preset 0.0004 %). DTC from every tap and 27 fine codes: tap 113.0 ps, LSB 1.274 ps, fine range 1.43 taps, INL
-6.3 ps, mixed codes off the separable sum by 1.5 ps. The same runs with a DTC that is exactly the measured tap
-and LSB give −37.3 dBc (`linear_dtc_worst_dbc`): in the noiseless model the bang-bang limit cycle locks to the
-modulator's pattern and sets the spur, not the DTC's nonlinearity. A noisy run (with the noise estimates, not
-built) is needed before these figures say what the silicon would show. The spur bench was not run at ss_cold
-or ff_hot.
+| figure | tt | ss_cold | ff_hot | tt s1 | tt s2 | tt s3 | tt s4 | tt s5 |
+|---|---|---|---|---|---|---|---|---|
+| 1/64: spur (dBc) | −40.9 | −26.5 | −44.5 | −19.6 | −20.4 | −26.6 | −30.0 | −19.5 |
+| 4/64: spur (dBc) | −43.1 | −41.6 | −41.4 | −33.6 | −29.0 | −36.8 | −30.2 | −29.1 |
+| 8/64: spur (dBc) | −41.9 | −44.1 | −44.7 | −39.6 | −36.8 | −43.7 | −36.0 | −36.9 |
+| 16/64: spur (dBc) | −51.0 | −42.2 | −61.9 | −61.4 | −61.4 | −61.5 | −43.5 | −61.3 |
+| 32/64: spur (dBc) | −117.5 | −119.5 | −114.2 | −132.3 | −120.7 | −116.3 | −116.7 | −116.5 |
+| tap boundary: spur (dBc) | −43.5 | −35.9 | −44.0 | −37.2 | −33.0 | −38.6 | −33.5 | −34.3 |
+| **worst_dbc** (row ≤ −35) | **−40.9** | **−26.5** | **−41.4** | **−19.6** | **−20.4** | **−26.6** | **−30.0** | **−19.5** |
+| linear_dtc_worst_dbc | −32.2 | −37.8 | −32.1 | −33.0 | −30.8 | −32.8 | −30.7 | −29.2 |
+| **dtc_gain_error_pct** at 16.25 (row ≤ 1) | **0.17** | **0.12** | **0.10** | **3.23** | **1.86** | **1.02** | **3.21** | **2.14** |
+| LMS gain at 1/64 against its own period (%) | +0.84 | +3.06 | +0.14 | −6.38 | −7.68 | +2.95 | −0.69 | −8.88 |
+| DTC tap (ps) | 113.0 | 187.0 | 75.6 | 113.7 | 112.9 | 114.6 | 111.6 | 112.5 |
+| DTC INL (ps) | 6.3 | 16.4 | 4.7 | 28.8 | 16.2 | 14.2 | 33.7 | 27.4 |
+| stage 0 − 1 taps (ps) | +2.5 | +6.1 | +0.3 | +12.0 | −5.9 | −1.7 | +9.7 | −2.7 |
+| stage 1 − 2 taps (ps) | −0.8 | +5.0 | −3.5 | +16.7 | +2.5 | −5.9 | −5.8 | +10.9 |
+| stage 2 − 4 taps (ps) | −0.5 | +4.3 | −2.4 | −27.9 | −11.8 | +9.2 | −2.6 | −16.9 |
+| stage 3 − 8 taps (ps) | −0.8 | −4.1 | +0.8 | +1.1 | +1.7 | +6.6 | +28.7 | +17.1 |
+| stage 4 − 16 taps (ps) | −0.0 | −0.7 | +0.2 | +3.0 | +1.9 | −5.1 | −14.0 | −5.6 |
+| K_T at the band (fs) | 68.6 | 88.4 | 61.5 | 68.5 | 68.7 | 68.4 | 68.7 | 68.6 |
+| block runs (min) | 4.16 | 4.74 | 4.04 | 4.38 | 4.21 | 3.95 | 3.82 | 3.61 |
+| model (s) | 3.5 | 3.8 | 3.4 | 3.5 | 3.1 | 3.5 | 4.6 | 3.8 |
 
-The same `signoff sim` also ran the five mismatch samples of the `_mismatch` rows, all beside the nominal run
-(twelve ngspice processes at once). Sample 2 ran to the end: DTC INL 16.2 ps, worst spur **−19.9 dBc** at k = 1
-(k4 −31.0, k8 −37.0, k16 −48.1, tap −32.4), linear-DTC floor −28.8 dBc, gain error **2.31 %**: both mismatch rows
-missed. Samples 1, 3, 4 and 5 gave no value: their DCO decks failed in ngspice (`dco_ladder` or `dco_dense`:
-"out of range for ^" and a transient abort), a DCO deck under mismatch, cause not looked into.
+Met: `fractional_spur` at tt and ff_hot (stretch −40 too), `dtc_gain_error` at every corner. Missed:
+`fractional_spur` at ss_cold, both `_mismatch` rows in every sample. The fine-gain deck ran in every sample.
+
+What makes the spur: development runs of `spur.channel_spurs` (script not committed) on each run's measured DTC
+table (its `blocks.npz`), channel 1/64 started from its own tap-fit gain, LMS on or the gain held at that fit; then
+the taps, or the fine codes, put on their fit line (model, dBc):
+
+| table | LMS on (its gain) | gain held | taps on a line, LMS on | fine on a line, LMS on |
+|---|---|---|---|---|
+| tt | −33.9 (+1.7 %) | −39.6 | −47.6 | −34.6 |
+| ss_cold | −26.9 (+2.8 %) | −37.2 | −36.2 | −26.1 |
+| tt s1 | −19.7 (−6.2 %) | −30.5 | −43.8 | −19.8 |
+| tt s2 | −20.5 (−7.6 %) | −34.1 | −36.3 | −20.6 |
+| tt s3 | −26.7 (+3.0 %) | −36.3 | −34.9 | −20.8 |
+| tt s4 | −28.1 (−0.1 %) | −28.1 | −40.8 | −31.0 |
+| tt s5 | −19.2 (−9.0 %) | −28.0 | −37.4 | −19.2 |
+
+Under mismatch each binary stage of the line misses 2^k taps by up to 29 ps (at tt without mismatch ≤ 2.5 ps), and
+the miss does not grow with the stage's length (spread 6–13 ps at each stage). With the taps on their line the 1/64
+spur falls to −35 … −48 dBc; with the fine codes on theirs it does not improve (s3 6 dB worse). The stage steps act
+twice: directly (gain held at the fit: −28 to −36 dBc), and through the sign-sign gain LMS, which at a slow fraction
+settles up to 9 % off the fit (s4: 0.1 %); the likely reason, not tested apart: the loop tracks the residue's slow
+error, so the gain shows in the detector only at the residue's wrap, once in 64 cycles, and the steps' own error
+outweighs it. At ss_cold without mismatch the same comes from a 13 ps coarse INL (7 → 8 is 19.5 ps short of a tap);
+its 16 ps fine INL does not set it. None of it is a loop setting: μ_g from 2 to 7 leaves the 1/64 gain (against the
+812.5 MHz preset) at −3.1 … −6.5 % (s1), −6.3 … −8.3 % (s5), +3.9 … +5.1 % (ss_cold), the spur within 1.2, 0.9 and
+5.2 dB and never better than −29.4 dBc; μ_r = 3 (ratio LMS on) gives worst spurs of −35.0 (tt), −24.3 (ss_cold),
+−41.4 (ff_hot) and −19.4 … −30.0 dBc (s1–s5), and lets the ratio drift where the tap remainders stay on one side of ½
+(s4: 87.7 → 107.5 fine LSBs a tap; tt at 16/64: 90.3 → 94.6 over 16 000 cycles and still moving); the gain's mean at
+16/64 holds within 0.03 % from cycle 1000 to 16 000 at tt, so longer settling changes nothing. The rows stay failing
+on the DTC circuit's stage mismatch ([DTC note](dtc.md)).
+
+Noiseless figures scatter: the bang-bang limit cycle locks to the modulator's pattern, and a few ps anywhere move a
+channel 5–10 dB (tt's worst read −32.9 dBc with the coarse pass's BBPD zero, 18 ps off the fine pass's; tt's 1/64
+read −33.9 dBc started from its own gain instead of 812.5 MHz's). A margin under 10 dB here is none; a run with
+the loop's noise (not built) is needed.
+
+Cost, tt (no sample): the bench as it was, with the DCO's ladder, dense codes and fine 255 (`build/sim/spur-base-tt`,
+−38.8 dBc, 0.25 %): 7.1 min wall at load 9, ngspice 13.2 CPU-min, of which the DCO 5.9 (ladder 1.5, dense 1.0 and
+1.6, fine 255 1.75), the DTC 5.2 (taps 3.1, fine 2.1), the detector 2.1; the model 4 s for 12 channel runs. Now:
+DTC taps 3.4, fine 2.4, detector 2.0 (coarse 0.7, fine 1.3), DCO fine gain 0.65 min; the model 3–5 s (the linear-
+DTC runs half of it, kept). The two DTC decks set the wall.
 
 ## Failures met
 
@@ -108,7 +160,10 @@ missed. Samples 1, 3, 4 and 5 gave no value: their DCO decks failed in ngspice (
 | A bank model fitted to the ladder (weights a bit, period a quadratic, then a cubic of their sum: 7.1 and 1.7 ps residue at the measured codes, tt) put 812.5 MHz at coarse 170 where the DCO bench and the loop bench find 130; it read code 128 as 1033 MHz. | The bank is not additive: bits 0–6 add 535 ps from code 0 but 405 ps on top of bits 7 and 8; bit 7 adds 491 ps on top of bits 0–6 (the 127 → 128 carry steps the frequency up). No function of the summed weights holds that. | No additivity assumed: measured codes on both sides of every 16-code carry over the hop, interpolation between them. |
 | Hop with the PFD paired edge by edge: the error grew to hundreds of ns and the aid could not unwind it. | `loop.simulate` pairs feedback edge k with reference edge k. A PFD skips an edge once the error passes a period and keeps its sign. | `sampled.run` models the slip (77 slips in the tt hop); without a slip it gives `loop.simulate`'s edges exactly (tested). |
 | ff_hot model run: no figures; `dco_dense: ngspice had not finished after 40 minutes`. | At ff_hot 600 MHz sits at coarse 471 and 850 MHz at 249 (ladder: 839 MHz at 255, 570 at 511): 270 codes with the margins, 33 codes at every 16-code carry, 851 ns of ring in one deck, where tt's 173 codes took 494 ns. | Committed after the run, not yet run at any corner: every 32-code carry over a span wider than 200 codes (ff_hot: 17 codes, 534 ns) and the dense codes split over two runs side by side. tt and ss_cold (spans 173 and 114) keep their codes; their figures above are from the single dense run. |
-| Spur mismatch samples 1, 3, 4, 5: no value; ngspice "Error: … out of range for ^" (and one "doAnalyses: TRAN") in the DCO decks. | Not looked into: the same decks run at every nominal corner. | Open. |
+| Spur mismatch samples 1, 3, 4, 5: no value; ngspice "Error: … out of range for ^" (and one "doAnalyses: TRAN") in the DCO decks. | Not reproduced: the ladder deck of the DCO of that run (commit 97834b9, `.ic` start) and of today's (supply-ramp start) both ran under seeds 1 and 3 at tt (by hand, sign-off `.spiceinit`, the header with `MC_MM_SWITCH=1`), and the one-band fine-gain deck ran in all five samples. In those decks the only kit expression with a power of a node voltage is the xhigh_po body resistor's voltage coefficient, `sqrt(1+(bq2*abs(v(t1,t2))*Efac)**2)`, evaluated at every Newton iteration; it overflows once a trial voltage runs away (the DCC note's ss_cold case: 2.3e+166 in the same expression, in gmin stepping). The mismatch terms themselves (MOSFET `delvto`, MIM `carea`, poly-R `rbody`/`rhead`) are constants fixed at parse time: a sample only changes Newton's path. | The spur bench no longer runs the DCO's ladder or dense codes: the DCO enters through K_T at one band (fine 0 and 255), and each channel's period is exact in lock. |
+| With the aid checked over the whole run, N = 16.5 failed: the aid acted at cycle 1. | The first update's residue (half a period, 615 ps) reaches the DTC one edge after the modulus (the code latch's pipeline): −615 ps for two cycles, past τ_dz. | The aid is checked over the recorded cycles; the channel DCO has no band step, so a start-up action is a phase jump only. |
+| With the detector's dead zone alone (coarse pass, BBPD zero 18 ps off the fine pass's) tt's worst spur read −32.9 dBc against −40.9. | The noiseless limit cycle: a few ps anywhere move a channel 5–10 dB. | The full window (fine pass) stays, 0.9 min more. |
+| Mismatch at tt: worst spur −19.6 to −26.6 dBc, gain error up to 3.2 %; ss_cold −26.5 dBc at 1/64. | The DTC's binary stages miss 2^k taps (up to 29 ps under mismatch; at ss_cold a 13 ps coarse INL); the steps add their error directly and pull the sign-sign gain LMS 3–8 % off at slow fractions (figures below). | Open, the DTC circuit: no LMS step, ratio LMS or settling length fixes it (trials below). |
 | Linear form 16 % below the sampled run's bandwidth (tt, 2¹⁶ cycles); 6–13 % over seeds. | Welch estimate of the peaked closed-loop transfer from too short a record. | 2¹⁸ cycles: 4 % in a trial on the tt tables. |
 | N = 16.5 channel: no bin for its spur. | Its spur sits at f_R/2, where the sampled record folds both sidebands onto one line. | The Nyquist line handled apart, with a known-answer test. |
 
@@ -117,4 +172,5 @@ missed. Samples 1, 3, 4 and 5 gave no value: their DCO decks failed in ngspice (
 - `loop_bandwidth` and `jitter`: need the noise estimates (ISF, `.noise`, detector noise); the model bench prints no
   `bandwidth_mhz` or `jitter_rms_ps`. Its `check_bw_*` figures come from a seeded white jitter stimulus on the
   reference, sized from the loop's own proportional step: a test of the linear form, not a noise estimate.
-- The spur figures are from a noiseless model: the bang-bang limit cycle is the only dither.
+- The spur figures are from a noiseless model: the bang-bang limit cycle is the only dither, and its figures
+  scatter 5–10 dB with a few ps of any parameter (above).
