@@ -38,7 +38,7 @@ record against T_DCO over the measured tap (the taps' straight-line fit).
 | T₀(c) at fine 0 | `dco.frequencies`: ladder 0, 1, 3, … 511, then both sides of every 16-code carry (32 over a span wider than 200 codes) from 24 codes past 850 MHz to 24 past 600 MHz | yes | no: each channel's period at fine 128 (`spur.ChannelDco`); in lock the DCO runs at the channel's period whatever its band |
 | K_T(c) | `dco.frequencies` at fine 255: codes 0, 511 and three of the dense range | yes | one band: `dco.FINE_BAND` (100 / 34 / 193) at fine 0 and 255 (`spur.fine_gain`) |
 | DTC t₀, taps, fine | `dtc.delays`: taps 0, 4, … 28, 31; fine 16, 32, 64, 127; (16, 64) | yes | every tap; fine binary weights, their carries, every 8th; 4 mixed codes |
-| t_rt | `divider.simulate` + `check_retime`: ckv rise → ckdiv_rt rise, 850 MHz clock through inverters, DTC as load | yes | not used (a common delay) |
+| t_rt | `divider.simulate` + `check_retime`: ckv rise → ckdiv_rt rise, 850 MHz clock through inverters, DTC as load | yes | not simulated: a common delay; the model bench's 70 / 84 ps at tt / ss_cold moved no worst spur by over 0.1 dB in trials on the spur runs' tables |
 | e₀, e_c, τ_dz | `detector.window` | yes | yes (its fine pass kept: below) |
 | registers | `loop.design()` of the loop bench from K_T at the 812.5 MHz band, the tap, the fine LSB and τ_dz | yes | yes |
 | LMS steps | μ_g = 6, μ_r = 0 (ratio uncalibrated), as the logic's cold-start case; `design()` sets none | cold start | yes: μ_g 2–7 and μ_r 3 tried on the measured tables (below), none better |
@@ -85,7 +85,8 @@ Runs on the schematic blocks of this branch, noiseless model, LMS on (μ_g = 6, 
 (two ngspice each, machine at load 6–9): `signoff sim signoff/sulvo.toml spur --corner ss_cold --samples 0 -j 1
 --out build/sim/spur-ss_cold`, the same at ff_hot (`build/sim/spur-ff_hot`), and `--corner tt --samples 5 -j 1
 --out build/sim/spur-tt-samples` (the plain tt run and mismatch seeds 1–5). Wall 4.3 (tt), 4.8 (ss_cold),
-4.1 (ff_hot) min; block runs 3.6–4.4 min a sample; 24.6 min for the six tt runs.
+4.1 (ff_hot) min; block runs 3.6–4.4 min a sample; 24.6 min for the six tt runs. A plain tt run alone
+(`--samples 0 --out build/sim/spur-tt`) gave the same figures in 3.5 min (load 4).
 
 | figure | tt | ss_cold | ff_hot | tt s1 | tt s2 | tt s3 | tt s4 | tt s5 |
 |---|---|---|---|---|---|---|---|---|
