@@ -90,8 +90,8 @@ def update_delay(t, coarse, fine, ref_edges):
         inside = changed[(changed > a) & (changed < b)]
         if len(inside):
             delays.append(inside[0] - a)
-    if len(delays) < len(ref) // 2:
-        raise ValueError(f"codes changed in only {len(delays)} of {len(ref) - 1} reference cycles")
+    if not delays or len(delays) < len(ref) // 2:
+        raise ValueError(f"codes changed in only {len(delays)} of {max(len(ref) - 1, 0)} reference cycles")
     return float(np.median(delays))
 
 

@@ -363,8 +363,12 @@ def two_runs(settings, tau, centre, kt, presets):
     fine = int(round(np.mean(run["fine"][-lockfig.FIT_CYCLES:])))
     phase = float(np.mean(first_error[-lockfig.FIT_CYCLES:]))
     kick = TRANSISTOR_KICK * tau
+    # The aid is off in run 2, which judges the count and the bang-bang correction (run 1 judges the aid): edge 0,
+    # the last cycle held in reset, carries the divider's quarter period of drift (N = 16 held against 16.25),
+    # and at ff_hot (T/4 = 308 ps against tau_dz = 311 ps) that put it on the window's edge and set off the aid
+    # at the release (loop-ff_hot development run: coarse 190 -> 189 at edge 0, the run thrown out of lock).
     second = replace(settings, preset_coarse=coarse, preset_fine=fine, kick_cycle=TRANSISTOR_KICK_CYCLE,
-                     kick_value=int(round(kick * F_TARGET * model.FRAC)))
+                     kick_value=int(round(kick * F_TARGET * model.FRAC)), fa_enable=0)
     for key, value in (("standin_settled_coarse", coarse), ("standin_settled_fine", fine),
                        ("transistor_start_phase_ps", phase * 1e12), ("transistor_kick_cycle", TRANSISTOR_KICK_CYCLE),
                        ("transistor_kick_ps", kick * 1e12)):
