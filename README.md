@@ -49,7 +49,7 @@ The loop's figures are noiseless: its residual is the bang-bang limit cycle, not
 | `lock_frequency` | ±100 ppm | −21.3 / −3.0 / −8.7 ppm over 52 / 52 / 56 settled cycles; residual −10.2 / −26.8 / +1.1 ps mean, 21.8 / 16.9 / 17.9 ps RMS | tt: schematic, `loop`, every block transistors; ss_cold, ff_hot: the `standin_settle` run (DCO stand-in, the rest transistors) | met |
 | `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 (ss_cold, ff_hot: `standin_settle` run) | schematic, `loop` | met |
 | `lock_corners`, `_transistors` | every corner; ≥ 10 transistor cycles | tt as above. ss_cold / ff_hot in two runs: `standin_settle` (DCO stand-in fitted to the corner's grid, off it by ≤ 1.71 / 0.89 ps; divider, DTC, detectors, output path transistors, 80 cycles) locked, first error 663 / 442 ps against ±481 / ±311 ps, settled in 140 / 280 ns, second step in 260 / 180 ns; `transistor_run` (every block transistors, 16 cycles from that lock, fine trimmed to the transistor DCO: +112 / −133 ppm open loop) 0 ckv count errors in 16, inside the window before a 240 / 156 ps step at logic cycle 3, seen as 269 / 144 ps, fine moved −25.4 / −26.8 LSB against it, −11 / −1 % of it left at the last cycle; locked = 1, 16 transistor cycles | schematic, `loop` (development runs loop-ss_cold3, loop-ff_hot2) | met |
-| `model_agreement` | ≤ 20 % | 16.28 % at tt (aid step 1.99 %, bang-bang step 16.28 %); ss_cold and ff_hot: the comparison on the short transistor run is built, not yet run | model against schematic, `loop` | met at tt; pending (corners) |
+| `model_agreement` | ≤ 20 % | 16.28 / 12.5 / 12.5 %: tt both steps (aid step 1.99 %, bang-bang step 16.28 %, settled 220 against 260 ns); ss_cold and ff_hot the short transistor run's 0.5 τ_dz step (settled in 7 against 8 cycles: 12.5 %; RMS 8.5 / 8.2 %) | model against schematic, `loop` (development runs loop-tt, loop2-ss_cold, loop2-ff_hot) | met |
 | `hop_settling` | ≤ 30 µs | 8.96 / 6.48 / 13.20 µs (the fine bank's carry on, as the registers reset it) | model, `model` | met |
 | `cold_start` | ≤ 100 µs | 11.03 / 11.91 / 11.51 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
 | `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | noise estimates not built (the model's linear form agrees with its sampled run within −4.5 / −5.5 / +0.2 % in bandwidth on a seeded test stimulus, which is no noise estimate) | — | pending |
