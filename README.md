@@ -44,16 +44,16 @@ The loop's figures are noiseless: its residual is the bang-bang limit cycle, not
 | `duty_cycle_uncorrected` | reported only | 40.24 / 36.12 / 41.59 % (40 % in), 61.05 / 72.87 / 61.49 % (60 % in) | schematic, `dcc` | stretch |
 | own `dcc_divided_*`, `dcc_return_duty` | post-divider input 45–55 % at ÷2–÷8; clk_out 48–52 % 300 ns after the return to ÷1 | 48.32–50.59 / 48.49–50.02 / 46.13–51.02 %; return 50.20–50.40 / 51.00–51.10 / 50.05–50.28 %; 0 ratio errors of 1570 | schematic, `dcc_ratios` | met |
 | `power` | ≤ 35 mW at 1000 MHz, tt | 10.19 mW at 1001.3 MHz (logic not included) | schematic, `power` | met |
-| `lock_typical` | locked at 812.5 MHz, tt | locked = 1: first error 540 ps against the ±389 ps window, two aid actions (coarse 101 → 100 at the first edge, back to 101 at cycle 10), inside the window from 200 ns; second step (0.5·τ_dz at cycle 16) settled in 260 ns; lock flag set, aid idle over the last 64 cycles; 0 ckv count errors in 80 cycles, mean 16.25 over the last 64 | schematic, `loop`, every block transistors, logic in `d_cosim` | met |
+| `lock_typical` | locked at 812.5 MHz, tt | locked = 1: first error 545 ps against the ±389 ps window, two aid actions, inside the window from 200 ns; second step (0.5·τ_dz at cycle 16) settled in 260 ns; lock flag set, aid idle over the last 64 cycles; 0 ckv count errors in 80 cycles | schematic, `loop`, every block transistors, logic in `d_cosim` (clean-clone CI run) | met |
 | `lock_typical_transistors` | ≥ 80 cycles, tt | 80 | schematic, `loop` | met |
-| `lock_frequency` | ±100 ppm | −21.3 / −3.0 / −8.7 ppm over 52 / 52 / 56 settled cycles; residual −10.2 / −26.8 / +1.1 ps mean, 21.8 / 16.9 / 17.9 ps RMS | tt: schematic, `loop`, every block transistors; ss_cold, ff_hot: the `standin_settle` run (DCO stand-in, the rest transistors) | met |
-| `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 (ss_cold, ff_hot: `standin_settle` run) | schematic, `loop` | met |
-| `lock_corners`, `_transistors` | every corner; ≥ 10 transistor cycles | tt as above. ss_cold / ff_hot in two runs: `standin_settle` (DCO stand-in fitted to the corner's grid, off it by ≤ 1.71 / 0.89 ps; divider, DTC, detectors, output path transistors, 80 cycles) locked, first error 663 / 442 ps against ±481 / ±311 ps, settled in 140 / 280 ns, second step in 260 / 180 ns; `transistor_run` (every block transistors, 16 cycles from that lock, fine trimmed to the transistor DCO: +112 / −133 ppm open loop) 0 ckv count errors in 16, inside the window before a 240 / 156 ps step at logic cycle 3, seen as 269 / 144 ps, fine moved −25.4 / −26.8 LSB against it, −11 / −1 % of it left at the last cycle; locked = 1, 16 transistor cycles | schematic, `loop` (development runs loop-ss_cold3, loop-ff_hot2) | met |
-| `model_agreement` | ≤ 20 % | 16.28 / 12.5 / 12.5 %: tt both steps (aid step 1.99 %, bang-bang step 16.28 %, settled 220 against 260 ns); ss_cold and ff_hot the short transistor run's 0.5 τ_dz step (settled in 7 against 8 cycles: 12.5 %; RMS 8.5 / 8.2 %) | model against schematic, `loop` (development runs loop-tt, loop2-ss_cold, loop2-ff_hot) | met |
-| `hop_settling` | ≤ 30 µs | 8.96 / 6.48 / 13.20 µs (the fine bank's carry on, as the registers reset it) | model, `model` | met |
-| `cold_start` | ≤ 100 µs | 11.03 / 11.91 / 11.51 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
+| `lock_frequency` | ±100 ppm | −9.2 / −3.1 / +7.9 ppm over 52 / 52 / 42 settled cycles; residual −11.2 / −26.8 / +6.0 ps mean, 21.0 / 16.9 / 18.4 ps RMS (noiseless: the bang-bang limit cycle) | tt: schematic, `loop`, every block transistors; ss_cold, ff_hot: its `standin_settle` run (DCO stand-in, the rest transistors); clean-clone CI run | met |
+| `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 (ss_cold, ff_hot: `standin_settle` run) | schematic, `loop` (clean-clone CI run) | met |
+| `lock_corners`, `_transistors` | every corner; ≥ 10 transistor cycles | tt as above (80 cycles). ss_cold / ff_hot in two runs: `standin_settle` (DCO stand-in fitted to the corner's DCO grid, off it by ≤ 1.71 / 0.89 ps; divider, DTC, detectors and output path transistors; 80 cycles) locked, first error 664 / 442 ps against ±481 / ±311 ps, settled in 140 / 280 ns, second step in 260 / 460 ns; `transistor_run` (every block transistors, 16 cycles from that lock, aid off, fine trimmed to the transistor DCO: −1207 → +112 / −1170 → −133 ppm open loop) 0 ckv count errors in 16, inside the window before a 240 / 156 ps step at logic cycle 3, seen as 268 / 142 ps, fine moved −25.4 / −26.8 LSB against it, −11 / 0 % of it left at the last cycle; locked = 1, 16 transistor cycles | schematic, `loop` (clean-clone CI run) | met |
+| `model_agreement` | ≤ 20 % | 16.28 / 12.5 / 12.5 %: tt both steps (aid step 1.99 %, bang-bang step 16.28 %: settled 220 against 260 ns, RMS 16.3 %); ss_cold and ff_hot the short transistor run's 0.5 τ_dz step (settled in 7 against 8 cycles: 12.5 %, one cycle in eight; RMS 8.5 / 8.2 %) | model against schematic, `loop` (clean-clone CI run) | met |
+| `hop_settling` | ≤ 30 µs | 8.96 / 6.48 / 13.20 µs (the fine bank's carry on, as the registers reset it) | model, `model` (clean-clone CI run) | met |
+| `cold_start` | ≤ 100 µs | 11.03 / 11.91 / 11.51 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` (clean-clone CI run) | met |
 | `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | noise estimates not built (the model's linear form agrees with its sampled run within −4.5 / −5.5 / +0.2 % in bandwidth on a seeded test stimulus, which is no noise estimate) | — | pending |
-| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc over N = 16 + k/64 and a tap boundary; ≤ 1 % at 812.5 MHz; 5 mismatch samples at tt | −40.9 / −26.5 / −41.4 dBc (worst at N = 16 + 1/64); 0.17 / 0.12 / 0.10 %; samples: −19.5 … −30.0 dBc, 1.02–3.23 %: the DTC's binary stages miss 2^k taps by up to 29 ps under mismatch (13 ps coarse INL at ss_cold), which no LMS setting cancels (noiseless model) | model on the schematic DTC and detector runs of each corner and sample, `spur` | gain met; spur met at tt and ff_hot; pending: spur at ss_cold, both mismatch rows |
+| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc over N = 16 + k/64 and a tap boundary; ≤ 1 % at 812.5 MHz; 5 mismatch samples at tt | −40.9 / −26.5 / −41.4 dBc (worst at N = 16 + 1/64); 0.17 / 0.12 / 0.10 %; samples: −19.6, −20.4, −26.6, −30.0, −19.5 dBc and 3.23, 1.86, 1.02, 3.21, 2.14 %: the DTC's binary stages miss 2^k taps by up to 29 ps under mismatch (13 ps coarse INL at ss_cold), which no LMS setting tried cancels (noiseless model) | model on the schematic DTC and detector runs of each corner and sample, `spur` (clean-clone CI run) | gain met; spur met at tt and ff_hot; pending: spur at ss_cold, both mismatch rows |
 | `logic_bench`, `_cases`, `logic_short_dtc`, `logic_hop` | 0 failures, ≥ 6 cases, short DTC flagged, hop settled | 0 failures, 8 cases (cold start and 600 → 850 MHz hop at each corner, short DTC, fractional hop N 10.25 → 19.75 at ff_hot with LMS), flagged, hop 8.42 / 8.60 / 9.00 µs; fractional hop 15.92 µs, DTC gain rescaled by N_old/N_new, 0.23 % off after the LMS, no cal_error | RTL (Icarus, cocotb) around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown, ≥ 24 bits | 0 of 73 output bits | RTL (Icarus), `reset` | met |
 | `logic_routed`, `_slack_*` | flow rows | not built | — | pending |
@@ -87,13 +87,13 @@ On a fresh machine, from the project's root:
 
 ```
 python3 -m pip install -r requirements.txt && make test     # build the d_cosim model, run the tests (~1 min)
-make loop                                                   # the closed loop at tt on transistors (~26 min)
+make loop                                                   # the closed loop at tt on transistors (~15-22 min; at ss_cold or ff_hot its two runs)
 ```
 
 `make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider dtc dtc_step
 detector postdiv dcc dcc_ratios power spur reset logic); `make signoff` runs the whole sign-off, as CI does
 (`bash .ci/run`). Longer sweeps, with their recorded results in the block notes: `make dtc-step-full`,
-`make dcc-long CORNER=C`, `make model-sweep`, `make model-corners`. The Python packages the project imports
+`make dcc-long CORNER=C`, `make model-sweep`, `make model-corners`, `make model-detector-costs`. The Python packages the project imports
 are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pinned).
 
 ## Blocks
@@ -112,32 +112,28 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
 | **all** | `circuits/sulvo_analog.spice` | **771** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
 
-Whole `.ci/run` on a clean clone with an empty HOME (this 8-core machine, nothing else running): 48.7 min
-(2922 s), tests 180 passed, `signoff run` SIGNOFF OPEN (35 of 51 spec items passed, every failure on the pending
-list; fault `lms_sign` caught). Wall minutes of each bench run in it (tt / ss_cold / ff_hot):
+Whole `.ci/run` on a clean clone of 48ab202 with an empty HOME (this 8-core machine, nothing else running):
+33.9 min (2033 s), tests 228 passed, `signoff run` SIGNOFF OPEN (42 of 51 spec items passed, every failure on
+the pending list; fault `lms_sign` caught). Wall minutes of each bench run in it (tt / ss_cold / ff_hot):
 
 | bench | minutes | | bench | minutes |
 |---|---|---|---|---|
-| `loop` | 32.2 / refused / refused (presets 8.0, open loop 3.3, settling 20.9) | | `dtc_step` | 12.4 / 13.7 / 11.4 |
-| `model` | 16.0 / 15.0 / 16.5 | | `dcc_ratios` | 7.3 / 6.8 / 6.5 |
-| `divider` | 14.8 / 14.3 / 15.2 | | `dcc` (20 sample runs) | 13.3 / 11.7 / 9.8 |
-| `dco` | 10.5 / 10.1 / 10.3 | | `dtc` | 3.2 / 5.1 / 3.9 |
-| `power` | 13.0 (tt) | | `postdiv` | 0.5 / 0.4 / 0.4 |
-| `logic`, `reset` | 0.1, 0.0 | | | |
+| `loop` | 21.8 / 23.5 / 23.9 (tt: presets 3.6, open loop 1.5, settling 16.8 at 14.2 ms a point; corners: presets 4.2 / 4.9, stand-in open loop and settling 1.0 + 11.8 / 0.9 + 12.1 at 9.0 / 9.2 ms a point, transistor open loops and run 2.1 + 1.4 + 2.9 / 1.8 + 1.3 + 2.9) | | `dtc_step` | 5.6 / 5.9 / 4.6 |
+| `model` | 8.5 / 7.4 / 8.8 | | `dcc_ratios` | 5.7 / 4.9 / 4.1 |
+| `divider` | 8.7 / 8.2 / 8.7 | | `dcc` (20 sample runs) | 7.8 / 7.5 / 7.1 summed, 0.2–0.4 each |
+| `dco` | 6.3 / 6.2 / 6.6 | | `dtc` | 2.9 / 3.4 / 2.4 |
+| `spur` | 5.7 / 5.6 / 4.8; samples at tt 5.3, 4.9, 5.4, 5.6, 5.2 | | `postdiv` | 0.3 / 0.3 / 0.2 |
+| `power` | 2.8 (tt) | | `logic`, `reset` | 0.1, 0.0 |
 
-The loop's two runs at ss_cold and ff_hot came after that CI run. In development runs (loop-ss_cold3,
-loop-ff_hot2, side by side, two preset runs at a time) they took 21.0 / 20.5 minutes: presets 3.0 / 3.4,
-stand-in open loop and settling 0.8 + 10.0 / 0.8 + 9.6, transistor open loops and run 1.7 + 1.6 + 3.9 /
-1.6 + 1.8 + 3.2. The stand-in deck took 7.3–7.6 ms an accepted point (47 points a ns) against 9.3–11.7 ms
-(42 a ns) for the whole transistor deck in the same runs; its divider, DTC and output path are still transistors.
-
-The wall minutes add up to 275; `dco`, `divider`, `dtc_step`, `dcc_ratios` and `model` run two ngspice at once, so
-the CPU time is between 275 and about 455 core-minutes: over the ~240 that a 2-core machine would need to finish
-within CI's 120 minutes. In this run `signoff` started the benches in the order of their rows in the locked
-limits (the DCO's first, the loop's seventh, 15.5 minutes in), then the own rows' benches, not in the order of
-`[[bench]]` in `signoff/sulvo.toml`; the loop ended last. Other bench times are from development runs on this
+The wall minutes add up to 243; `dco`, `divider`, `dtc_step`, `dcc_ratios`, `model` and `spur` run two ngspice
+at once and `loop` three while it measures its presets, so the CPU time is between 243 and about 400
+core-minutes: over the ~240 that a 2-core machine would need to finish within CI's 120 minutes (not met). The
+same benches ran in about half the minutes of the previous clean-clone CI run (48.7 min, an earlier machine,
+also with nothing else running); the divider and power cuts below account for little of it, and the rest was not
+looked into. `signoff` started the benches in the order
+of their rows in the locked limits (the DCO's first, the loop's seventh, 9.1 minutes in), then the own rows'
+benches; the loop at ff_hot ended last, at 33.1 min. Other bench times are from development runs on this
 machine with other benches running beside them.
-The `spur` bench came in after that CI run: 8 runs a CI (three corners, five samples at tt), 3.5–4.8 min each with two ngspice at once in development runs at load 6–9, about 35 bench-minutes (70 core-minutes) more.
 
 Bench CPU: each deck's log now ends with its ngspice CPU time (`* ngspice CPU time: N s`). Cuts, each measured
 before and after by `signoff sim signoff/sulvo.toml BENCH --corner tt` on this machine (load 6–9 from other
