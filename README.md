@@ -87,7 +87,7 @@ On a fresh machine, from the project's root:
 
 ```
 python3 -m pip install -r requirements.txt && make test     # build the d_cosim model, run the tests (~1 min)
-make loop                                                   # the closed loop at tt on transistors (~15-22 min; at ss_cold or ff_hot its two runs)
+make loop                                                   # the closed loop at tt on transistors (~15-22 min)
 ```
 
 `make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider dtc dtc_step
