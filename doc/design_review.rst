@@ -299,7 +299,10 @@ each fix keeps its failing case as a test or a bench figure.
      - ``doc/notes/detector_costs.txt`` (generated), ``tests/test_detector_costs.py``. Open, a fix for later:
        the k = 1 gain bias under INL (the DTC's INL or the LMS), with the spur bench at ss_cold on the
        measured table (not run); the plan's INL bound is a share of the used span (19.3 ps is 1.6 % of the
-       1.23 ns at 812.5 MHz), the dtc bench's of its 6.09 ns range. Pending: spur rows
+       1.23 ns at 812.5 MHz), the dtc bench's of its 6.09 ns range. Pending: spur rows. Later, the BBPD zero
+       itself: the detector bench had driven ckfb twice as hard as the DTC's output stage, without the wire
+       loads; driven as the DTC drives it, the zero is −6.1 / −19.7 / +4.8 ps at tt / ss_cold / ff_hot (detector
+       bench development runs): within the plan's ±5 ps at ff_hot, outside it at ss_cold (cost not run there)
    * - L11
      - the aid flag rose at coarse 0/511 where nothing moves; the hold-off wrapped above 3; loss of lock counted
        in aligned 32-cycle blocks; λ1·T = τ_dz against the plan's ≤ τ_dz/2

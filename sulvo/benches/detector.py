@@ -35,9 +35,13 @@ def deck(offsets, vdd, data_file):
         "vfb fb_src 0 PWL(",
         pwl,
         "+ )",
-        # two inverters between the source and ckfb, as the DTC's output stage would be
+        # two inverters between the source and ckfb, the second the DTC's own output stage (w_n 1 / w_p 2 um:
+        # a 2 / 4 um driver gave ckfb a 31 ps edge against the 74 ps the loop runs show, and moved the BBPD's
+        # zero 11 ps from what the loop sees); the top netlist's wire loads on both detector inputs
         *spice.inverter("fb1", "fb_src", "fb_b", 1, 2),
-        *spice.inverter("fb2", "fb_b", "ckfb", 2, 4),
+        *spice.inverter("fb2", "fb_b", "ckfb", 1, 2),
+        "cw_ckfb ckfb 0 4f",
+        "cw_ckref ckref 0 4f",
         "xbbpd ckref ckfb early vdd 0 bbpd",
         "xdzd ckref ckfb out sign vdd 0 dzd",
         # the logic's pins: inverter w_n 1 / w_p 2 um on each clock and each decision

@@ -110,6 +110,18 @@ def dtc_gains(name):
     return tap, lsb, dict(zip(codes, d))
 
 
+# The model comparison's DTC table: every tap at fine 0 and the fine stage's binary weights at tap 0, beside the
+# seven codes of dtc_gains (the binary stages miss 2^k taps by up to 13 ps, which taps 0, 8, 16, 24 alone
+# interpolate over)
+TABLE_CODES = ([(dc, 0) for dc in range(32) if dc not in (0, 8, 16, 24)]
+               + [(0, 2 ** j) for j in range(6)] + [(0, 96)])
+
+
+def dtc_table(name):
+    """{code: delay} of TABLE_CODES, one PWL-stepped DTC transient at this corner."""
+    return dict(zip(TABLE_CODES, dtc.delays(TABLE_CODES, name)))
+
+
 def design(coarse, fine, kt, tap, lsb, tau):
     """Register settings from the measured gains (rules of the model sweep in doc/design_notes.md)."""
     t_dco = 1 / F_TARGET
@@ -424,11 +436,12 @@ def main():
     if not COSIM.exists():
         raise spice.SimError(f"{COSIM} is missing: run make cosim")
     start = time.monotonic()
-    # three independent block runs, one ngspice thread each (fewer for development runs beside another)
-    with ThreadPoolExecutor(int(os.environ.get("SULVO_LOOP_JOBS", 3))) as pool:
+    # four independent block runs, one ngspice thread each (fewer for development runs beside another)
+    with ThreadPoolExecutor(int(os.environ.get("SULVO_LOOP_JOBS", 4))) as pool:
         dco_job, dtc_job = pool.submit(pick_codes, "dco"), pool.submit(dtc_gains, "dtc")
-        window_job = pool.submit(detector.dead_zone, "detector")
-        (coarse, fine, kt, step, (grid, freqs)), (tap, lsb, dtc_table), win = dco_job.result(), dtc_job.result(), window_job.result()
+        window_job, table_job = pool.submit(detector.dead_zone, "detector"), pool.submit(dtc_table, "dtc_table")
+        (coarse, fine, kt, step, (grid, freqs)), (tap, lsb, codes), win = dco_job.result(), dtc_job.result(), window_job.result()
+        table = {**codes, **table_job.result()}
     spice.figure("presets_wall_min", (time.monotonic() - start) / 60)
     tau, centre = win["tau_dz"], 0.5 * (win["dz_lo"] + win["dz_hi"])
     settings = design(coarse, fine, kt, tap, lsb, tau)
@@ -443,12 +456,12 @@ def main():
         if os.environ.get("SULVO_LOOP_STANDIN") == "1":  # development runs only
             (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
             top = "sulvo_analog_standin"
-        whole_run(settings, tau, centre, top, (grid, freqs, dtc_table, win))
+        whole_run(settings, tau, centre, top, (grid, freqs, table, win))
         return
     (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
     residual = standin.fit_residual(grid, freqs, fit)
     spice.figure("standin_fit_max_ps", np.max(np.abs(residual)) * 1e12)
-    two_runs(settings, tau, centre, kt, (grid, freqs, dtc_table, win))
+    two_runs(settings, tau, centre, kt, (grid, freqs, table, win))
 
 
 if __name__ == "__main__":
