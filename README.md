@@ -44,16 +44,16 @@ The loop's figures are noiseless: its residual is the bang-bang limit cycle, not
 | `duty_cycle_uncorrected` | reported only | 40.24 / 36.12 / 41.59 % (40 % in), 61.05 / 72.87 / 61.49 % (60 % in) | schematic, `dcc` | stretch |
 | own `dcc_divided_*`, `dcc_return_duty` | post-divider input 45–55 % at ÷2–÷8; clk_out 48–52 % 300 ns after the return to ÷1 | 48.32–50.59 / 48.49–50.02 / 46.13–51.02 %; return 50.20–50.40 / 51.00–51.10 / 50.05–50.28 %; 0 ratio errors of 1570 | schematic, `dcc_ratios` | met |
 | `power` | ≤ 35 mW at 1000 MHz, tt | 10.19 mW at 1001.3 MHz (logic not included) | schematic, `power` | met |
-| `lock_typical` | locked at 812.5 MHz, tt | locked = 1: first error 545 ps against the ±389 ps window, two aid actions, inside the window from 200 ns; second step (0.5·τ_dz at cycle 16) settled in 260 ns; lock flag set, aid idle over the last 64 cycles; 0 ckv count errors in 80 cycles | schematic, `loop`, every block transistors, logic in `d_cosim` (clean-clone CI run) | met |
+| `lock_typical` | locked at 812.5 MHz, tt | locked = 1: first error 523 ps against the ±381 ps window, two aid actions, inside the window from 180 ns; second step (0.5·τ_dz at cycle 16) settled in 180 ns; lock flag set, aid idle over the last 64 cycles; 0 ckv count errors in 80 cycles | schematic, `loop`, every block transistors, logic in `d_cosim` (clean-clone CI run) | met |
 | `lock_typical_transistors` | ≥ 80 cycles, tt | 80 | schematic, `loop` | met |
-| `lock_frequency` | ±100 ppm | −9.2 / −3.1 / +7.9 ppm over 52 / 52 / 42 settled cycles; residual −11.2 / −26.8 / +6.0 ps mean, 21.0 / 16.9 / 18.4 ps RMS (noiseless: the bang-bang limit cycle) | tt: schematic, `loop`, every block transistors; ss_cold, ff_hot: its `standin_settle` run (DCO stand-in, the rest transistors); clean-clone CI run | met |
+| `lock_frequency` | ±100 ppm | +8.7 / +3.5 / −3.6 ppm over 54 / 53 / 42 settled cycles; residual −16.8 / −23.8 / +5.0 ps mean, 21.0 / 15.6 / 17.8 ps RMS (noiseless: the bang-bang limit cycle) | tt: schematic, `loop`, every block transistors; ss_cold, ff_hot: its `standin_settle` run (DCO stand-in, the rest transistors); clean-clone CI run | met |
 | `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 (ss_cold, ff_hot: `standin_settle` run) | schematic, `loop` (clean-clone CI run) | met |
-| `lock_corners`, `_transistors` | every corner; ≥ 10 transistor cycles | tt as above (80 cycles). ss_cold / ff_hot in two runs: `standin_settle` (DCO stand-in fitted to the corner's DCO grid, off it by ≤ 1.71 / 0.89 ps; divider, DTC, detectors and output path transistors; 80 cycles) locked, first error 664 / 442 ps against ±481 / ±311 ps, settled in 140 / 280 ns, second step in 260 / 460 ns; `transistor_run` (every block transistors, 16 cycles from that lock, aid off, fine trimmed to the transistor DCO: −1207 → +112 / −1170 → −133 ppm open loop) 0 ckv count errors in 16, inside the window before a 240 / 156 ps step at logic cycle 3, seen as 268 / 142 ps, fine moved −25.4 / −26.8 LSB against it, −11 / 0 % of it left at the last cycle; locked = 1, 16 transistor cycles | schematic, `loop` (clean-clone CI run) | met |
-| `model_agreement` | ≤ 20 % | 16.28 / 12.5 / 12.5 %: tt both steps (aid step 1.99 %, bang-bang step 16.28 %: settled 220 against 260 ns, RMS 16.3 %); ss_cold and ff_hot the short transistor run's 0.5 τ_dz step (settled in 7 against 8 cycles: 12.5 %, one cycle in eight; RMS 8.5 / 8.2 %) | model against schematic, `loop` (clean-clone CI run) | met |
-| `hop_settling` | ≤ 30 µs | 8.96 / 6.48 / 13.20 µs (the fine bank's carry on, as the registers reset it) | model, `model` (clean-clone CI run) | met |
-| `cold_start` | ≤ 100 µs | 11.03 / 11.91 / 11.51 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` (clean-clone CI run) | met |
+| `lock_corners`, `_transistors` | every corner; ≥ 10 transistor cycles | tt as above (80 cycles). ss_cold / ff_hot in two runs: `standin_settle` (DCO stand-in fitted to the corner's DCO grid, off it by ≤ 1.71 / 0.89 ps; divider, DTC, detectors and output path transistors; 80 cycles) locked, first error 643 / 433 ps against ±481 / ±306 ps, settled in 140 / 280 ns, second step in 240 / 460 ns; `transistor_run` (every block transistors, 16 cycles from that lock, aid off, fine trimmed to the transistor DCO: −1207 → +112 / −1196 → −150 ppm open loop) 0 ckv count errors in 16, inside the window before a 240 / 153 ps step at logic cycle 3, seen as 268 / 140 ps, fine moved −25.4 / −26.8 LSB against it, −11 / −4 % of it left at the last cycle; locked = 1, 16 transistor cycles | schematic, `loop` (clean-clone CI run) | met |
+| `model_agreement` | ≤ 20 % | 11.2 / 12.5 / 25 %: tt both steps (aid step 2.4 %, bang-bang step 11.2 %: settled in 200 against 180 ns, RMS 11.2 %); ss_cold and ff_hot the short transistor run's 0.5 τ_dz step (settled in 7 / 6 cycles against 8: 12.5 / 25 %; RMS 8.3 / 20.4 %): at ff_hot the transistor run slews the step's first four cycles by 5–15 ps a cycle against the model's ~20 (cause open) | model against schematic, `loop` (clean-clone CI run) | met at tt, ss_cold; pending at ff_hot |
+| `hop_settling` | ≤ 30 µs | 9.48 / 6.48 / 13.46 µs (the fine bank's carry on, as the registers reset it) | model, `model` (clean-clone CI run) | met |
+| `cold_start` | ≤ 100 µs | 11.03 / 11.91 / 11.85 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` (clean-clone CI run) | met |
 | `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | noise estimates not built (the model's linear form agrees with its sampled run within −4.5 / −5.5 / +0.2 % in bandwidth on a seeded test stimulus, which is no noise estimate) | — | pending |
-| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc over N = 16 + k/64 and a tap boundary; ≤ 1 % at 812.5 MHz; 5 mismatch samples at tt | −40.9 / −26.5 / −41.4 dBc (worst at N = 16 + 1/64); 0.17 / 0.12 / 0.10 %; samples: −19.6, −20.4, −26.6, −30.0, −19.5 dBc and 3.23, 1.86, 1.02, 3.21, 2.14 %: the DTC's binary stages miss 2^k taps by up to 29 ps under mismatch (13 ps coarse INL at ss_cold), which no LMS setting tried cancels (noiseless model) | model on the schematic DTC and detector runs of each corner and sample, `spur` (clean-clone CI run) | gain met; spur met at tt and ff_hot; pending: spur at ss_cold, both mismatch rows |
+| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc over N = 16 + k/64 and a tap boundary; ≤ 1 % at 812.5 MHz; 5 mismatch samples at tt | −32.9 / −26.3 / −41.4 dBc (tt was −40.9 before the detector bench drove ckfb as the DTC does: the noiseless figures move 5–10 dB with a few ps of detector offset); gain error 0.17 / 0.12 / 0.31 %; samples −19.6, −20.5, −27.8, −29.7, −19.5 dBc and 2.45, 1.29, 1.04, 3.21, 1.86 %: the DTC's binary stages miss 2^k taps by up to 29 ps under mismatch (13 ps coarse INL at ss_cold), which no LMS setting tried cancels (noiseless model) | model on the schematic DTC and detector runs of each corner and sample, `spur` (clean-clone CI run) | gain met; pending: spur rows, gain under mismatch |
 | `logic_bench`, `_cases`, `logic_short_dtc`, `logic_hop` | 0 failures, ≥ 6 cases, short DTC flagged, hop settled | 0 failures, 8 cases (cold start and 600 → 850 MHz hop at each corner, short DTC, fractional hop N 10.25 → 19.75 at ff_hot with LMS), flagged, hop 8.42 / 8.60 / 9.00 µs; fractional hop 15.92 µs, DTC gain rescaled by N_old/N_new, 0.23 % off after the LMS, no cal_error | RTL (Icarus, cocotb) around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown, ≥ 24 bits | 0 of 73 output bits | RTL (Icarus), `reset` | met |
 | `logic_routed`, `_slack_*` | flow rows | not built | — | pending |
@@ -112,28 +112,27 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
 | **all** | `circuits/sulvo_analog.spice` | **771** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
 
-Whole `.ci/run` on a clean clone of 48ab202 with an empty HOME (this 8-core machine, nothing else running):
-33.9 min (2033 s), tests 228 passed, `signoff run` SIGNOFF OPEN (42 of 51 spec items passed, every failure on
+Whole `.ci/run` on a clean clone of 4919906 with an empty HOME (this 8-core machine, nothing else running):
+41.8 min (2510 s), tests 228 passed, `signoff run` SIGNOFF OPEN (41 of 51 spec items passed, every failure on
 the pending list; fault `lms_sign` caught). Wall minutes of each bench run in it (tt / ss_cold / ff_hot):
 
 | bench | minutes | | bench | minutes |
 |---|---|---|---|---|
-| `loop` | 21.8 / 23.5 / 23.9 (tt: presets 3.6, open loop 1.5, settling 16.8 at 14.2 ms a point; corners: presets 4.2 / 4.9, stand-in open loop and settling 1.0 + 11.8 / 0.9 + 12.1 at 9.0 / 9.2 ms a point, transistor open loops and run 2.1 + 1.4 + 2.9 / 1.8 + 1.3 + 2.9) | | `dtc_step` | 5.6 / 5.9 / 4.6 |
-| `model` | 8.5 / 7.4 / 8.8 | | `dcc_ratios` | 5.7 / 4.9 / 4.1 |
-| `divider` | 8.7 / 8.2 / 8.7 | | `dcc` (20 sample runs) | 7.8 / 7.5 / 7.1 summed, 0.2–0.4 each |
-| `dco` | 6.3 / 6.2 / 6.6 | | `dtc` | 2.9 / 3.4 / 2.4 |
-| `spur` | 5.7 / 5.6 / 4.8; samples at tt 5.3, 4.9, 5.4, 5.6, 5.2 | | `postdiv` | 0.3 / 0.3 / 0.2 |
-| `power` | 2.8 (tt) | | `logic`, `reset` | 0.1, 0.0 |
+| `loop` | 27.8 / 29.2 / 29.8 (presets 6.4 / 7.3 / 7.2, four block runs at once; tt settling 19.7; corners: stand-in settling 13.9 / 14.8, transistor run 2.8 / 3.0, the rest open-loop runs) | | `dtc_step` | 6.6 / 6.6 / 5.5 |
+| `model` | 11.3 / 10.1 / 12.2 | | `dcc_ratios` | 6.8 / 6.3 / 4.6 |
+| `divider` | 10.4 / 9.9 / 10.6 | | `dcc` (20 sample runs) | 9.8 / 7.5 / 6.4 summed, 0.2–0.5 each |
+| `dco` | 7.7 / 7.5 / 7.9 | | `dtc` | 3.2 / 4.2 / 2.7 |
+| `spur` | 7.8 / 7.1 / 5.3; five samples at tt 32.6 summed | | `postdiv` | 0.3 / 0.3 / 0.4 |
+| `power` | 4.8 (tt) | | `logic`, `reset` | 0.1, 0.0 |
 
-The wall minutes add up to 243; `dco`, `divider`, `dtc_step`, `dcc_ratios`, `model` and `spur` run two ngspice
-at once and `loop` three while it measures its presets, so the CPU time is between 243 and about 400
-core-minutes: over the ~240 that a 2-core machine would need to finish within CI's 120 minutes (not met). The
-same benches ran in about half the minutes of the previous clean-clone CI run (48.7 min, an earlier machine,
-also with nothing else running); the divider and power cuts below account for little of it, and the rest was not
-looked into. `signoff` started the benches in the order
-of their rows in the locked limits (the DCO's first, the loop's seventh, 9.1 minutes in), then the own rows'
-benches; the loop at ff_hot ended last, at 33.1 min. Other bench times are from development runs on this
-machine with other benches running beside them.
+The wall minutes add up to 304; `dco`, `divider`, `dtc_step`, `dcc_ratios`, `model` and `spur` run two ngspice
+at once and `loop` four while it measures its presets, so the CPU time is between 304 and about 480
+core-minutes: over the ~240 that a 2-core machine would need to finish within CI's 120 minutes (not met).
+`signoff` started the benches in the order of their rows in the locked limits (the DCO's first, the loop's
+seventh, 11.1 minutes in), then the own rows' benches; the loop at ff_hot and `dcc_ratios` at ff_hot ended
+last, near 41 min. The run before it, of 48ab202 (before the detector bench's driver fix and the loop's full DTC
+table), took 33.9 min. Other bench times are from development runs on this machine with other benches running
+beside them.
 
 Bench CPU: each deck's log now ends with its ngspice CPU time (`* ngspice CPU time: N s`). Cuts, each measured
 before and after by `signoff sim signoff/sulvo.toml BENCH --corner tt` on this machine (load 6–9 from other
