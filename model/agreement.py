@@ -321,19 +321,11 @@ def model_agreement(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb,
     the transistor's first error, both steps compared (compare_tt); prints the figures through figure(name,
     value) and writes model_phase_error.txt (reference edge, transistor error, model error) to folder. A
     comparison that cannot be made is said and gives no model_error_pct."""
-    try:
-        blocks, measured = tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from,
-                                     settle, ref_edges, error, vdd)
-        # settling read as lockfig reads the run: about the window the detector bench measured
-        centre = 0.5 * (window["dz_lo"] + window["dz_hi"])
-        steps, model, start = compare_tt(blocks, settings, error, kick_index, window["tau_dz"], centre)
-        name, pct = worst(steps)
-    except ValueError as err:
-        print(f"model_error_pct: no comparison: {err}", flush=True)
-        return None
-    report(blocks, measured, steps, model, start, pct, ref_edges, error, first_index=1, folder=folder,
-           figure=figure)
-    return steps
+    # settling read as lockfig reads the run: about the window the detector bench measured
+    centre = 0.5 * (window["dz_lo"] + window["dz_hi"])
+    return compared(lambda blocks: compare_tt(blocks, settings, error, kick_index, window["tau_dz"], centre),
+                    (settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from, settle, ref_edges,
+                     error, vdd), ref_edges, error, folder, figure)
 
 
 def model_agreement_kick(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from, run, ref_edges,
@@ -341,11 +333,18 @@ def model_agreement_kick(settings, dco_grid, dco_freqs, dtc_table, window, preru
     """The corners' comparison on the short transistor run started in lock: blocks measured as tt_blocks has
     them, on that run and its own open-loop run at the same presets; the model from its presets and first error
     (error[0] at reference edge 1) against its one bang-bang step (compare_kick). Prints as model_agreement."""
+    return compared(lambda blocks: compare_kick(blocks, settings, error, 1, kick_index, settled_cycles),
+                    (settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from, run, ref_edges,
+                     error, vdd), ref_edges, error, folder, figure)
+
+
+def compared(compare, block_inputs, ref_edges, error, folder, figure):
+    """Blocks from tt_blocks(*block_inputs), then compare(blocks) -> (steps, model run, start phase), reported;
+    the steps, or None with the reason said when the comparison cannot be made."""
     try:
-        blocks, measured = tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from,
-                                     run, ref_edges, error, vdd)
-        steps, model, start = compare_kick(blocks, settings, error, 1, kick_index, settled_cycles)
-        name, pct = worst(steps)
+        blocks, measured = tt_blocks(*block_inputs)
+        steps, model, start = compare(blocks)
+        _, pct = worst(steps)
     except ValueError as err:
         print(f"model_error_pct: no comparison: {err}", flush=True)
         return None

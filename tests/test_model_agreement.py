@@ -237,27 +237,28 @@ def test_bbpd_zero_from_decisions_both_signs():
     assert agreement.loop_bbpd_zero(error, error > -12e-12)[2] > 10    # decisions of the wrong sense
 
 
-def test_a_comparison_that_cannot_run_prints_no_figure(tmp_path, capsys):
-    printed = []
-    codes, freqs, _ = grid()
+def unusable_run():
+    """Window, waves and a figure sink for a run whose codes never change: no comparison can be made."""
     window = dict(bbpd_zero=-1e-12, dz_lo=-380e-12, dz_hi=398e-12, tau_dz=TAU)
     t = np.arange(0, 100e-9, 25e-12)
-    waves = {n: np.zeros_like(t) for n in loop_bench.WAVES}
+    return window, (t, {n: np.zeros_like(t) for n in loop_bench.WAVES}), []
+
+
+def test_a_comparison_that_cannot_run_prints_no_figure(tmp_path, capsys):
+    codes, freqs, _ = grid()
+    window, waves, printed = unusable_run()
     result = agreement.model_agreement(settings(), codes, freqs, dtc_table(), window, np.array([10e-9, 30e-9]),
-                                       65e-9, (t, waves), np.array([]), np.array([]), 15, 1.8, tmp_path,
+                                       65e-9, waves, np.array([]), np.array([]), 15, 1.8, tmp_path,
                                        lambda name, value: printed.append(name))
     assert result is None and printed == []
     assert "model_error_pct: no comparison" in capsys.readouterr().out
 
 
 def test_the_corner_comparison_that_cannot_run_prints_no_figure(tmp_path, capsys):
-    printed = []
     codes, freqs, _ = grid()
-    window = dict(bbpd_zero=-1e-12, dz_lo=-380e-12, dz_hi=398e-12, tau_dz=TAU)
-    t = np.arange(0, 100e-9, 25e-12)
-    waves = {n: np.zeros_like(t) for n in loop_bench.WAVES}
+    window, waves, printed = unusable_run()
     result = agreement.model_agreement_kick(settings(), codes, freqs, dtc_table(), window,
-                                            np.array([150e-9, 170e-9]), 145e-9, (t, waves), np.array([]),
+                                            np.array([150e-9, 170e-9]), 145e-9, waves, np.array([]),
                                             np.array([]), 4, 1.8, tmp_path, lambda name, value: printed.append(name))
     assert result is None and printed == []
     assert "model_error_pct: no comparison" in capsys.readouterr().out
