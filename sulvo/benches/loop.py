@@ -412,7 +412,8 @@ def two_runs(settings, tau, centre, kt, presets):
     np.savetxt(spice.folder() / "phase_error.txt", np.column_stack([run["ref"], error]))
     right_count = int(counts["ckv_count_errors"] == 0)
     for key, value in corr.items():
-        spice.figure(f"transistor_{key}", value)
+        if key != "cycles":   # printed once below, as the row's transistor_cycles
+            spice.figure(f"transistor_{key}", value)
     for key in ("ckv_count_errors", "ckv_cycles_checked", "ckv_count_min", "ckv_count_max"):
         spice.figure(f"transistor_{key}", counts[key])
     spice.figure("transistor_right_count", right_count)
