@@ -12,6 +12,8 @@ MAX_MATCH_ERROR = 1e-15   # s: the model's first compared edge must land on the 
 MATCH_RUNS = 8
 MAX_WRONG_DECISIONS = 2   # decisions off any one BBPD zero (metastable ones within ps of it)
 KICK_SETTLED_CYCLES = 4   # the short corner run's settled phase: its last four cycles (two limit-cycle periods)
+MAX_DTC_SCALE_ERROR = 0.1  # the run's DTC against the bench's table: a deck's integration moves it by a few %
+MIN_CODE_SPREAD = 100e-12  # s: the run's codes must span this much DTC delay for a slope
 
 
 class GridDco:
@@ -112,6 +114,30 @@ def retime_delays(ckv, ckdiv, ckfb, ref_edges):
             raise ValueError("no ckv edge between a divider edge and its feedback edge")
         out.append(fb[0] - clock[0])
     return np.array(out)
+
+
+def dtc_scale(transistor, code_delay):
+    """The DTC as the run has it against the table: least-squares fit transistor = intercept + scale * code_delay
+    over the run's feedback edges (each edge's retiming-ckv-to-feedback delay against the table's code delay of
+    the model's code on the same edge). Returns (scale, intercept). The loop decks' integration (trtol 7, steps
+    capped at T/50) makes the DTC's delays 1-3 % long against its bench's, which the scale takes in."""
+    transistor, code_delay = np.asarray(transistor, float), np.asarray(code_delay, float)
+    if transistor.shape != code_delay.shape or transistor.ndim != 1 or len(transistor) < 3:
+        raise ValueError("run and table delays must be two equal 1-D arrays of three or more edges")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(code_delay))):
+        raise ValueError("run and table delays must be finite")
+    if np.ptp(code_delay) < MIN_CODE_SPREAD:
+        raise ValueError(f"the run's codes span {np.ptp(code_delay) * 1e12:.1f} ps of DTC delay: no slope to fit")
+    scale, intercept = np.polyfit(code_delay, transistor, 1)
+    if abs(scale - 1) > MAX_DTC_SCALE_ERROR:
+        raise ValueError(f"the run's DTC is {scale:.3f} times the table's: not the same DTC")
+    return float(scale), float(intercept)
+
+
+def scaled_table(dtc_table, scale):
+    """The table with every delay above code (0, 0) scaled."""
+    t0 = dtc_table[(0, 0)]
+    return {code: t0 + scale * (d - t0) for code, d in dtc_table.items()}
 
 
 def loop_decisions(fine_before, fine_after):
@@ -309,7 +335,10 @@ def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settl
     # the first model run only gives the DTC code delay on each edge: t_fb - t_div - fixed
     run, _ = run_from(first, settings, error[0], 1, len(ref_edges) + 1)
     code_delay = (run["t_fb"] - run["t_div"])[1:] - t0
-    measured["retime_lag"] = float(np.median(transistor - code_delay)) - t0
+    # the DTC's scale and the retime lag as the run has them
+    measured["dtc_scale"], intercept = dtc_scale(transistor, code_delay)
+    dtc_table = scaled_table(dtc_table, measured["dtc_scale"])
+    measured["retime_lag"] = intercept - t0
     if not 0 < measured["retime_lag"] < measured["preset_period"]:
         raise ValueError(f"retime lag {measured['retime_lag'] * 1e12:.1f} ps is outside one DCO period")
     return build(t0 + measured["retime_lag"]), measured
@@ -363,6 +392,7 @@ def report(blocks, measured, steps, model, start, pct, ref_edges, error, first_i
                        ("retime_lag", 1e12), ("bbpd_zero_loop", 1e12), ("bbpd_gap", 1e12), ("detector_shift", 1e12)):
         figure(f"model_{key}_{'ns' if scale == 1e9 else 'ps'}", measured[key] * scale)
     figure("model_bbpd_wrong_side", measured["bbpd_wrong_side"])
+    figure("model_dtc_scale", measured["dtc_scale"])
     figure("model_start_phase_ps", start * 1e12)
     figure("model_coarse_codes", len(set(model["coarse"].astype(int))))
     figure("model_fa_actions", int(model["fa"].sum()))

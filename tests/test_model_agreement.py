@@ -262,3 +262,31 @@ def test_the_corner_comparison_that_cannot_run_prints_no_figure(tmp_path, capsys
                                             np.array([]), 4, 1.8, tmp_path, lambda name, value: printed.append(name))
     assert result is None and printed == []
     assert "model_error_pct: no comparison" in capsys.readouterr().out
+
+
+def test_dtc_scale_known_slope_and_intercept():
+    codes = np.array([0.0, 307e-12, 615e-12, 922e-12, 0.0, 307e-12])
+    scale, intercept = agreement.dtc_scale(700e-12 + 1.026 * codes, codes)
+    assert scale == pytest.approx(1.026, abs=1e-9) and intercept == pytest.approx(700e-12, abs=1e-18)
+    scale, _ = agreement.dtc_scale(700e-12 + 0.97 * codes, codes)   # a short DTC reads below one
+    assert scale == pytest.approx(0.97, abs=1e-9)
+
+
+def test_dtc_scale_rejects_garbled_or_foreign_runs():
+    codes = np.array([0.0, 307e-12, 615e-12, 922e-12])
+    with pytest.raises(ValueError):
+        agreement.dtc_scale(codes[:3], codes)                         # unequal lengths
+    with pytest.raises(ValueError):
+        agreement.dtc_scale(np.array([0.0, np.nan, 1e-12, 2e-12]), codes)
+    with pytest.raises(ValueError):
+        agreement.dtc_scale(np.full(4, 700e-12), np.full(4, 5e-12))   # codes that never move
+    with pytest.raises(ValueError):
+        agreement.dtc_scale(700e-12 + 2 * codes, codes)               # twice the table: not the same DTC
+
+
+def test_scaled_table_keeps_code_zero():
+    table = {(0, 0): 600e-12, (8, 0): 1500e-12, (0, 127): 700e-12}
+    scaled = agreement.scaled_table(table, 1.02)
+    assert scaled[(0, 0)] == 600e-12
+    assert scaled[(8, 0)] == pytest.approx(600e-12 + 1.02 * 900e-12)
+    assert scaled[(0, 127)] == pytest.approx(600e-12 + 1.02 * 100e-12)

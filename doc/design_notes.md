@@ -51,3 +51,4 @@ transistor run.
 | Spur rows, attempt 1 of 3 (loop settings): at ss_cold −26.5 dBc at N = 16 + 1/64; in five mismatch samples at tt −19.5 to −30.0 dBc and 1.02–3.23 % gain error (spur bench, clean-clone CI run of 48ab202; 4919906 gave −26.3 dBc at ss_cold and the samples in README). | The DTC's binary coarse stages miss 2^k taps (13 ps coarse INL at ss_cold; up to 29 ps under mismatch), directly and by biasing the sign-sign gain LMS at slow fractions (details in the model note). | Tried in the model on the measured tables: gain step μ_g 2–7, ratio LMS on (μ_r = 3), longer settling: none meets −35 dBc. Left failing; the next attempts are in the DTC circuit (stage sizing or segmented taps, with its layout) or a stage-weight calibration in the logic. |
 | The loop's detectors flipped 10–12 ps off the detector bench's figures (BBPD zero −10.9 ps in the tt loop run against −0.7 ps on the bench), ckfb rising in 74 ps in the loop against 31 ps on the bench. | The detector bench drove ckfb through a 2 / 4 µm inverter, twice the DTC's own 1 / 2 µm output stage, and left out the top netlist's 4 fF wire loads on ckfb and ckref. | ckfb now comes through the DTC's output stage size with both wire loads (BBPD zero −6.1 / −19.7 / +4.8 ps at tt / ss_cold / ff_hot, was −0.7 / … / +11.2 ps; τ_dz 380.5 / 480.6 / 305.7 ps; detector bench development runs). The loop, model and spur benches take the window from it. |
 | With the detector bench's window from the real ckfb drive, the model's recovery from the 0.5 τ_dz step at ff_hot ran two cycles fast of the transistor run (model_agreement 25 %; loop development run d-loop-ff_hot). | The model's DTC table held taps 0, 8, 16 and 24 only, interpolated between; the binary stages miss 2^k taps by up to 13 ps, and at N = 16.25 the run uses the taps between. | Attempt 1: the loop bench measures every tap at fine 0 and the fine binary weights in a fourth preset run, for the model's table only (the registers still come from the seven codes of dtc_gains): tt 11.2 %, ss_cold 12.5 %, ff_hot still 25 % (e-loop development runs). The transistor run slews the step's first four cycles by 5–15 ps a cycle against the model's ~20; cause open (the fine bank's drain recovery at ff_hot is the suspect); the row stays pending. |
+| The same comparison at ff_hot after attempt 1: the transistor run carried a 4-cycle sawtooth of about ±20 ps in lock (steps −5, −15, −10, −44 ps a cycle after the step, one large at each carry) that the model had not. | The DTC in the loop decks runs long: its step per quarter residue in the run is 310.6 / 310.4 / 315.1 ps at tt / ss_cold / ff_hot against 307.5 (transistor and settling runs of the clean-clone CI run), while the registers' preset gain and the model's table come from the DTC bench. Cause: the loop decks' integration (trtol 7, steps capped at T/50). The DTC alone at ff_hot, with its bench's deck, came out 3 % long (57 ps at code (31, 127)) at those settings. It was 0.3 % at trtol 0.2 or at a T/100 cap, and trtol 1 or 0.5, gear, reltol and bypass left 1.3–3 %. These were development decks run side by side. | Attempt 2: the model's table measured with the loop decks' settings. It gave ff_hot 17.1 % but tt 55.6 % (the DTC alone runs longer than inside the loop, whose DCO edges add time points; f-loop development runs); taken out. Attempt 3: the model takes the DTC as the run has it. A least-squares fit of each edge's retiming-ckv-to-feedback delay against the table's delay of the model's code on that edge gives a scale and the retime lag (`agreement.dtc_scale`, tests). Scale 1.010 / 1.005 / 1.026; model_agreement 14.0 / 12.5 / 15.1 % (the bench's comparison rerun on the clean-clone CI run's saved loop waves, no new simulation). Accurate steps in the loop decks cost 2.7× the points of the ff_hot transistor run (trtol 0.2: 49 008 against 20 182 accepted), so they were left out for CI time. |

@@ -193,7 +193,7 @@ settled phase (mean of its last 32 cycles; lockfig's `settle2`). e_c and τ_dz: 
 | T offset | the open-loop run's last feedback period / 16 at the presets, against the grid's T(preset) | +1.00 ps (1231.25 ps in the loop) |
 | DTC | the seven codes of `dtc_gains`, taps and fine interpolated, t_DTC0 = delay of (0, 0) | 816.1 ps |
 | t_upd | settling run: median reference edge → first code change | 10.631 ns |
-| t_rt | settling run: median of (ckfb − the first ckv rise after ckdiv) − the model's DTC delay on that edge | 106.7 ps |
+| t_rt, DTC scale | settling run: least-squares fit of (ckfb − the first ckv rise after ckdiv) against the model's DTC code delay on that edge: the intercept gives t_rt, the slope scales the table above code (0, 0) (`dtc_scale`; the loop decks' integration makes the DTC 1–3 % long) | 106.7 ps (before the scale); scale 1.010 / 1.005 / 1.026 at tt / ss_cold / ff_hot (clean-clone CI run's waves) |
 | e₀ | settling run: the BBPD's decisions (the fine code's step each update) against the errors; the split with the fewest on the wrong side (at most 2) | −10.88 ps, gap 1.2 ps, 1 decision 0.3 ps over (bench −0.73 ps) |
 | window | `detector.dead_zone`, moved by e₀(loop) − e₀(bench) | −10.14 ps |
 
