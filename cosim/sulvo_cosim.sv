@@ -6,14 +6,15 @@
 // mk/cosim.mk checks that order.
 // Configuration: preset.hex in the simulator's working folder, one hex word a line:
 //   fcw, preset_coarse, preset_fine, preset_acc, gain_taps, fine_per_tap, alpha_acq, beta_acq,
-//   alpha_trk, beta_trk, gear_cycles, lambda, fa_enable, kick_cycle, kick_value (21-bit two's complement)
+//   alpha_trk, beta_trk, gear_cycles, lambda, fa_enable, kick_cycle, kick_value (21-bit two's complement),
+//   stage_weight0 .. stage_weight4 (u12.4 fine LSBs)
 module sulvo_cosim (
     input  logic [4:0]  din,
     output logic [27:0] dout,
     output logic [8:0]  dcoarse
 );
-  localparam int WORDS = 15;
-  localparam int WIDTH [WORDS] = '{25, 9, 8, 20, 16, 12, 12, 5, 12, 5, 8, 20, 1, 16, 21};
+  localparam int WORDS = 20;
+  localparam int WIDTH [WORDS] = '{25, 9, 8, 20, 16, 12, 12, 5, 12, 5, 8, 20, 1, 16, 21, 16, 16, 16, 16, 16};
 
   logic [31:0] words [WORDS];
 
@@ -48,6 +49,7 @@ module sulvo_cosim (
   logic        fa_enable;
   logic [15:0] kick_cycle;
   logic signed [20:0] kick_value;
+  logic [4:0][15:0] stage_weights;
 
   assign fcw           = words[0][24:0];
   assign preset_coarse = words[1][8:0];
@@ -64,6 +66,7 @@ module sulvo_cosim (
   assign fa_enable     = words[12][0];
   assign kick_cycle    = words[13][15:0];
   assign kick_value    = words[14][20:0];
+  assign stage_weights = {words[19][15:0], words[18][15:0], words[17][15:0], words[16][15:0], words[15][15:0]};
 
   // Logic cycles since reset release: cycle 0 is the first edge with rst_n high; kick_cycle ffff: none.
   logic [15:0] cycle;
@@ -84,20 +87,20 @@ module sulvo_cosim (
 
   sulvo_logic u_logic (
       .clk, .rst_n, .early, .dz_out, .dz_sign, .fcw, .preset_coarse, .preset_fine, .preset_acc,
-      .gain_taps, .fine_per_tap, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles,
+      .gain_taps, .fine_per_tap, .stage_weights, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles,
       .lambda, .fa_enable, .phase_add(kick_value), .phase_add_strobe(kick), .clear_error(1'b0),
       // preset start, no LMS, no reacquisition: the transistor run is tracking from preset codes
       .preset_start(1'b1), .lms_enable(1'b0), .relock_enable(1'b0), .carry_enable(1'b0), .search_wait(8'd32),
-      .mu_g(4'd0), .mu_r(4'd0),
+      .mu_g(4'd0), .mu_w(4'd0),
       .coarse, .fine, .p, .dc, .df, .locked, .lol, .fa_active,
-      .restart(), .error(), .cal_error(), .state(), .gain_now(), .ratio_now());   // not used by the loop run
+      .restart(), .error(), .cal_error(), .state(), .gain_now(), .ratio_now(), .weights_now());   // not used by the loop run
 
   // While reset is low the DCO, divider and DTC see the presets, before any clock edge.
   logic [4:0] preset_p, preset_dc;
   logic [6:0] preset_df;
   assign preset_p = (fcw[24:20] < 5'd8) ? 5'd8 : fcw[24:20];
   dtc_map u_preset_map (
-      .acc(preset_acc), .gain_taps, .fine_per_tap, .dc(preset_dc), .df(preset_df), .rem_half());
+      .acc(preset_acc), .gain_taps, .fine_per_tap, .weights(stage_weights), .dc(preset_dc), .df(preset_df));
 
   assign dout    = rst_n ? {fa_active, lol, locked, df, dc, p, fine}
                          : {3'b000, preset_df, preset_dc, preset_p, preset_fine};

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from model import loop, plant, sampled, spectrum
+from model import logic_blocks, loop, plant, sampled, spectrum
 from sulvo import lockfig
 from sulvo.benches import dtc as dtc_bench
 from sulvo.benches import logic_cases, spur
@@ -27,7 +27,6 @@ DTC_CASES = {"set: 2.186 ps, 0.317 %": (None, 0.317, 0.5), "plan: 2.0 ps, 0.30 %
              "2.186 ps, 0.634 % (INL x2)": (None, 0.634, 0.5)}
 DTC_DITHERED = ("set: 2.186 ps, 0.317 %", "plan: 2.0 ps, 0.30 %", "2.186 ps, linear", "2.0 ps, linear")
 INL_SWEEP = (0.05, 0.10, 0.20, 0.25)   # %
-RATIO_MU = 4
 DITHER_RMS, DITHER_SEED = 1e-12, 1
 LOCKED_CYCLES = 3000        # start step, lock, tracking gear; the last LOCKED_READ cycles are read
 LOCKED_READ = 2048
@@ -146,13 +145,14 @@ def locked_phase(b, base, sign):
 
 def dtc_error_spur(table, fraction):
     """The DTC's own error at a channel, open loop: the delay of each code the residue maps to (gains from the
-    table's tap fit and LSB) against the residue's delay, least-squares gain removed (what LMS leaves), as the
+    table's tap fit and LSB, stage weights 2^k taps) against the residue's delay, least-squares gain removed (what LMS leaves), as the
     output spur (dBc) if the loop passed it whole, which it does within its bandwidth. Also its peak (s)."""
     n = 16 + fraction
     t_dco = T_REF / n
     acc = (np.arange(spur.RECORD) * int(round(fraction * loop.FRAC))) % loop.FRAC
     gain, ratio = int(round(t_dco / table.tap * 2 ** 11)), int(round(table.tap / table.lsb * 2 ** 5))
-    delay = np.array([table.delay(*loop.dtc_code(int(a), gain, ratio)[:2]) for a in acc])
+    weights = logic_blocks.nominal_weights(ratio)
+    delay = np.array([table.delay(*loop.dtc_code(int(a), gain, ratio, weights)) for a in acc])
     ideal = acc / loop.FRAC * t_dco
     fit = np.column_stack([np.ones(len(acc)), ideal])
     error = delay - fit @ np.linalg.lstsq(fit, delay, rcond=None)[0]
@@ -240,9 +240,10 @@ def main():
            "# Figures from the sampled loop model (model/loop.py) on the committed parameter sets",
            "# tests/cases/logic_CORNER.json (DCO bank model, DTC tap and LSB, tau_dz, BBPD zero; dead zone centred",
            "# on 0 ps). Registers by the loop bench's design(). Spur runs as the spur bench's: LMS on (mu_g = 6,",
-           "# mu_r = 0), N = 16 + k/64 and the fraction at a tap boundary, 4000 cycles, then 2^14 recorded; dBc of",
-           "# the worst line among the first 64 harmonics. Noiseless unless a table says 'dithered': then 1 ps RMS",
-           "# seeded white offsets on the reference edges (a stimulus, not a noise estimate).", ""]
+           "# mu_w = 4, stage weights preset to 2^k taps), N = 16 + k/64 and the fraction at a tap boundary, 4000",
+           "# cycles, then 2^14 recorded; dBc of the worst line among the first 64 harmonics. Noiseless unless a table",
+           "# says 'dithered': then 1 ps RMS seeded white offsets on the reference edges (a stimulus, not a noise",
+           "# estimate).", ""]
     verdicts = []
 
     c = corner_set(BBPD_CORNER)
@@ -310,11 +311,11 @@ def main():
     dithered = {k: cases[k] for k in DTC_DITHERED}
     out += ["Spur channels (dBc), closed loop, dithered:", ""]
     out += spur_lines(dithered, verdicts, f"{DTC_CORNER} dithered", DITHER_RMS) + [""]
-    out += [f"k1 with the ratio LMS on as well (mu_r = {RATIO_MU}), noiseless:", "",
+    out += ["k1 with the stage weights' LMS off (mu_w = 0), noiseless:", "",
             "| case | k1 (dBc) | LMS gain error (%) | lock |", "|---|---|---|---|"]
     for label in DTC_DITHERED:
         b, s, dco, table = cases[label]
-        r = channels(b, s, dco, table, names=("k1",), mu_r=RATIO_MU)["k1"]
+        r = channels(b, s, dco, table, names=("k1",), mu_w=0)["k1"]
         held = r["locked"] and not r["dz_out"] and not r["cal_error"]
         out.append(f"| {label} | {r['level']:.1f} | {r['gain_error']:+.2f} | {'held' if held else 'LEFT'} |")
     sweep = {}

@@ -1,4 +1,5 @@
-"""Bit-true models of the logic's control blocks (rtl/sequencer.sv, band_search.sv, lms.sv), used by model/loop.py.
+"""Bit-true models of the logic's control blocks (rtl/sequencer.sv, band_search.sv, lms.sv, dtc_map.sv), used by
+model/loop.py.
 
 Each block's outputs() gives its combinational outputs from its registers and this cycle's inputs; update()
 takes the clock edge. model/loop.py's Logic evaluates every block's outputs before it updates any register.
@@ -12,7 +13,27 @@ FREEZE = 32          # LMS frozen after each aid action
 HOP_IDLE = 64        # aid idle that long after a word change: the aid is held, LMS works outside the window
 HOP_QUIET = 32       # until that many cycles inside the window
 G_MIN, G_MAX = 1, 0xFFFF    # DTC gain, u5.11 taps per DCO period
-R_MIN, R_MAX = 1, 0xFFF     # fine LSBs per tap, u7.5
+STAGES = 5                  # DTC coarse stages, stage k nominally 2^k taps
+W_MIN, W_MAX = 1, 0xFFFF    # stage weights, u12.4 fine LSBs
+
+
+def nominal_weights(fine_per_tap):
+    """Stage weights of an ideal binary line, 2^k taps, from the fine LSBs per tap (u7.5 to u12.4)."""
+    return tuple(min(W_MAX, (fine_per_tap << k) >> 1) for k in range(STAGES))
+
+
+def dtc_code(acc, gain_taps, fine_per_tap, weights):
+    """dtc_map: the desired delay D = acc * gain * ratio in fine LSBs (u12.4, truncated), the coarse stages by
+    successive approximation against the learned weights, MSB first, then the rounded remainder as the fine code.
+    The remainder after the search is below the largest carry step (w_k less the stages below it), which is
+    under the fine range while every stage is within a fraction of a tap of 2^k taps."""
+    remainder = (acc * gain_taps * fine_per_tap) >> 32     # 20 + 11 + 5 fraction bits down to 4
+    dc = 0
+    for k in reversed(range(STAGES)):
+        if remainder >= weights[k]:
+            remainder -= weights[k]
+            dc |= 1 << k
+    return dc, min((remainder + 8) >> 4, 127)
 
 
 @dataclass
@@ -90,14 +111,17 @@ class BandSearch:
 
 @dataclass
 class Lms:
-    """Sign-sign LMS of the DTC gain g and ratio r, the word in use and its rescale, the hold after a hop."""
+    """Sign-sign LMS of the DTC gain g and of the coarse stage weights w_k, the word in use and its rescale, the
+    hold after a hop. The fine LSBs per tap r is held at its preset: with learned weights only g * r matters,
+    which g's LMS already sets."""
 
     gain: int = 0
     ratio: int = 0
+    weights: tuple = (0,) * STAGES
     fcw_active: int = 0
     fcw_new: int = 0
     q_half_d: int = 0
-    rem_half_d: int = 0
+    dc_d: int = 0
     freeze: int = 0
     rescaling: int = 0
     dividend: int = 0
@@ -108,7 +132,8 @@ class Lms:
     cal_error: int = 0
 
     def reset(self, s):
-        self.__init__(gain=s.gain_taps, ratio=s.fine_per_tap, fcw_active=s.fcw, fcw_new=s.fcw)
+        self.__init__(gain=s.gain_taps, ratio=s.fine_per_tap, weights=tuple(s.stage_weights), fcw_active=s.fcw,
+                      fcw_new=s.fcw)
 
     def aid_hold(self):
         return self.hop == 2
@@ -119,8 +144,8 @@ class Lms:
     def update_enabled(self, run, aid_step):
         return bool(run and not self.rescaling and (self.fcw_active & 0xFFFFF) and not aid_step and self.freeze == 0)
 
-    def update(self, s, run, early, dz_out, aid_step, q_half, rem_half):
-        up_g, up_r = early == self.q_half_d, early == self.rem_half_d
+    def update(self, s, run, early, dz_out, aid_step, q_half, dc):
+        up_g = early == self.q_half_d
         gain_before = self.gain
         enabled = self.update_enabled(run, aid_step)
         if enabled and s.mu_g:                     # mu = 0: that gain is not calibrated
@@ -129,13 +154,19 @@ class Lms:
                 self.gain, self.cal_error = (G_MAX if up_g else G_MIN), 1
             else:
                 self.gain = g
-        if enabled and s.mu_r:
-            r = self.ratio + ((1 << (s.mu_r - 1)) if up_r else -(1 << (s.mu_r - 1)))
-            if r > R_MAX or r < R_MIN:
-                self.ratio, self.cal_error = (R_MAX if up_r else R_MIN), 1
-            else:
-                self.ratio = r
-        self.q_half_d, self.rem_half_d = int(q_half), int(rem_half)
+        if enabled and s.mu_w:
+            # early: the edge came too soon. With stage k on the line is shorter than w_k says: w_k down;
+            # with it off the other stages and the fine code carried the delay: w_k up.
+            step, weights = 1 << (s.mu_w - 1), list(self.weights)
+            for k in range(STAGES):
+                up = bool(early) != bool(self.dc_d >> k & 1)
+                w = weights[k] + (step if up else -step)
+                if w > W_MAX or w < W_MIN:
+                    weights[k], self.cal_error = (W_MAX if up else W_MIN), 1
+                else:
+                    weights[k] = w
+            self.weights = tuple(weights)
+        self.q_half_d, self.dc_d = int(q_half), int(dc)
         self.freeze = FREEZE if aid_step else max(self.freeze - 1, 0)
 
         finishing = bool(self.rescaling and self.quotient_bit == 0)

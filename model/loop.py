@@ -10,7 +10,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from model.logic_blocks import TRACK, BandSearch, Lms, Sequencer
+from model.logic_blocks import TRACK, BandSearch, Lms, Sequencer, dtc_code, nominal_weights
 
 FRAC = 1 << 20  # modulator fraction and phase jumps, in 2^-20 DCO periods
 FA_HOLDOFF = 2  # cycles the aid waits after acting: its jump reaches the feedback two edges later
@@ -45,6 +45,7 @@ class Settings:
     preset_acc: int = 0
     gain_taps: int = 16 << 11     # u5.11 DTC taps per DCO period
     fine_per_tap: int = 64 << 5   # u7.5 fine LSBs per tap
+    stage_weights: tuple = nominal_weights(64 << 5)   # u12.4 fine LSBs of coarse stages 0..4
     alpha_acq: int = 256          # 2^-8 LSB
     beta_acq: int = 4
     alpha_trk: int = 64
@@ -59,7 +60,7 @@ class Settings:
     relock_enable: int = 0        # loss of lock in tracking returns to acquisition
     search_wait: int = 32         # band search: cycles from a step's start to the sign's reading, >= 3
     mu_g: int = 0                 # LMS steps 2^(mu-1) LSB; 0: that gain not calibrated
-    mu_r: int = 0
+    mu_w: int = 0                 # stage weights' LMS step 2^(mu_w-1) of 1/16 LSB; 0: not calibrated
     carry_enable: int = 0         # coarse carry when the fine integral nears a rail
 
 
@@ -79,7 +80,6 @@ class Logic:
     p: int = 16
     dc: int = 0
     df: int = 0
-    rem_half: int = 0
     quiet_run: int = 0
     locked: int = 0    # the user's flag: lock_locked while tracking
     lock_locked: int = 0
@@ -103,7 +103,7 @@ class Logic:
         self.p = clamp(s.fcw >> 20, 8, 31)
         self.seq.reset(s.preset_start)
         self.lms.reset(s)
-        self.dc, self.df, self.rem_half = dtc_code(self.acc, s.gain_taps, s.fine_per_tap)
+        self.dc, self.df = dtc_code(self.acc, s.gain_taps, s.fine_per_tap, s.stage_weights)
 
     # outputs of the RTL's top that are not registers of their own
     @property
@@ -126,11 +126,15 @@ class Logic:
     def ratio_now(self):
         return self.lms.ratio
 
+    @property
+    def weights_now(self):
+        return self.lms.weights
+
     def reset_edge(self):
         """The state after one clock edge in reset from this state: presets everywhere, but the DTC code and the
         modulus are mapped with the gains and the word that were in use (the reset is meant to cover two edges)."""
         after = Logic(self.s)
-        after.dc, after.df, after.rem_half = dtc_code(self.s.preset_acc, self.lms.gain, self.lms.ratio)
+        after.dc, after.df = dtc_code(self.s.preset_acc, self.lms.gain, self.lms.ratio, self.lms.weights)
         after.p = clamp(self.lms.fcw_active >> 20, 8, 31)
         return after
 
@@ -154,8 +158,8 @@ class Logic:
         fa = bool(ctl["aid_on"] and dz_out and self.holdoff == 0 and room)
         timeout = bool(ctl["frac_on"] and not self.lock_locked and self.lock_wait == LOCK_TIMEOUT - 1)
         loss = bool((self.lock_locked and dz_out and sum(self.misses) >= 7) or self.lms.cal_error or timeout)
-        gain, ratio, fcw = self.lms.gain, self.lms.ratio, self.lms.fcw_active
-        lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.acc >> 19, self.rem_half)
+        gain, ratio, weights, fcw = self.lms.gain, self.lms.ratio, self.lms.weights, self.lms.fcw_active
+        lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.acc >> 19, self.dc)
         search_done = self.search.done
         hopping = self.lms.hopping()
 
@@ -193,7 +197,7 @@ class Logic:
         total = self.acc + frac + jump
         carry, self.acc = total // FRAC, total % FRAC  # floor: carry may be -2..3
         self.p = clamp((fcw >> 20) + carry, 8, 31)
-        self.dc, self.df, self.rem_half = dtc_code(self.acc, gain, ratio)
+        self.dc, self.df = dtc_code(self.acc, gain, ratio, weights)
         self.fa_active = int(fa_step)
         # control blocks
         self.lms.update(s, *lms_inputs)
@@ -224,17 +228,9 @@ class Logic:
                 self.lol = 0
 
 
-def dtc_code(acc, gain_taps, fine_per_tap):
-    """dtc_map: (dc, df, rem_half) for a residue and the gains in use."""
-    taps = acc * gain_taps                       # 20 + 11 fraction bits
-    rem = taps & ((1 << 31) - 1)
-    df = (rem * fine_per_tap + (1 << 35)) >> 36  # rem 31 bits, fine_per_tap 5 fraction bits
-    return taps >> 31, min(df, 127), rem >> 30
-
-
 def dtc_map(acc, s):
-    """DTC code (dc, df) of a residue at the preset gains."""
-    return dtc_code(acc, s.gain_taps, s.fine_per_tap)[:2]
+    """DTC code (dc, df) of a residue at the preset gains and stage weights."""
+    return dtc_code(acc, s.gain_taps, s.fine_per_tap, s.stage_weights)
 
 
 @dataclass

@@ -41,6 +41,7 @@ def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None):
     keys = ("t_ref", "t_fb", "t_div", "error", "pfd_error", "coarse", "fine", "fa", "locked", "tracking",
             "dz_out", "period", "p", "slips", "state", "gain", "ratio", "lol", "cal_error")
     out = {k: np.zeros(cycles) for k in keys}
+    out["weights"] = np.zeros((cycles, len(logic.weights_now)))   # stage weights in use after the update
     for k in range(cycles):
         if hop is not None and k == hop[0]:
             s.fcw = hop[1]
@@ -55,6 +56,7 @@ def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None):
                logic.ratio_now, logic.lol, logic.cal_error)
         for key, value in zip(keys, row):
             out[key][k] = value
+        out["weights"][k] = logic.weights_now
     return out
 
 

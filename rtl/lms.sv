@@ -1,5 +1,6 @@
-// Sign-sign LMS of the DTC gain g (taps per DCO period) and of the fine LSBs per tap r; the frequency word in
-// use, with g rescaled by N_old/N_new at a change and the aid held afterwards while the LMS works outside the window.
+// Sign-sign LMS of the DTC gain g (taps per DCO period) and of the coarse stage weights w_k (fine LSBs); the
+// frequency word in use, with g rescaled by N_old/N_new at a change and the aid held afterwards while the LMS
+// works outside the window. The fine LSBs per tap r is the preset's, held from reset (see below).
 module lms #(
     parameter int FREEZE    = 32,
     parameter int HOP_IDLE  = 64,
@@ -12,16 +13,18 @@ module lms #(
     input  logic        dz_out,
     input  logic        aid_step,
     input  logic        q_half,         // residue >= 1/2 of the code registered this cycle (with dc/df)
-    input  logic        rem_half,       // tap remainder >= 1/2 of that code
+    input  logic [4:0]  dc,             // coarse stages of that code
     input  logic [24:0] fcw,            // word asked for (u5.20)
     input  logic [15:0] preset_gain,    // u5.11 taps per DCO period
     input  logic [11:0] preset_ratio,   // u7.5 fine LSBs per tap
+    input  logic [4:0][15:0] preset_weights,  // u12.4 fine LSBs of coarse stage k
     input  logic [3:0]  mu_g,
-    input  logic [3:0]  mu_r,
+    input  logic [3:0]  mu_w,
     output logic [24:0] fcw_active,     // word in use by the modulator
     output logic [24:0] fcw_active_next,  // the word in use after this edge
     output logic [15:0] gain_taps,
     output logic [11:0] fine_per_tap,
+    output logic [4:0][15:0] weights,
     output logic        rescaling,
     output logic        aid_hold,
     output logic        hopping,        // rescaling, or the hop's wait and hold under way
@@ -29,28 +32,37 @@ module lms #(
 );
   localparam int FW = $clog2(FREEZE + 1), HW = $clog2((HOP_IDLE > HOP_QUIET ? HOP_IDLE : HOP_QUIET) + 1);
   localparam logic [15:0] G_MIN = 16'd1, G_MAX = 16'hffff;
-  localparam logic [11:0] R_MIN = 12'd1, R_MAX = 12'hfff;
+  localparam logic [15:0] W_MIN = 16'd1, W_MAX = 16'hffff;
 
   // the code of feedback edge k+2 is registered at edge j: the sign reaching us now is one register older
-  logic        q_half_d, rem_half_d;
+  logic        q_half_d;
+  logic [4:0]  dc_d;
   logic [FW-1:0] freeze_count;
   logic        update;
-  logic        up_g, up_r;
-  logic [16:0] step_g;
-  logic [12:0] step_r;
+  logic        up_g;
+  logic [4:0]  up_w;
+  logic [16:0] step_g, step_w;
   logic [16:0] g_sum;
-  logic [12:0] r_sum;
+  logic [4:0][16:0] w_sum;
+  logic [4:0][15:0] w_next;
+  logic [4:0]  w_clamped;
 
-  // g += 2^(mu_g-1)*e*sgn(q - 1/2), r += 2^(mu_r-1)*e*sgn(rem - 1/2), e = +1 for feedback early; mu = 0: off.
-  // r is only identifiable where the tap remainders fall on both sides of 1/2. Frozen while the aid acts and
-  // FREEZE cycles after, at integer N, while rescaling and while not run.
+  // g += 2^(mu_g-1)*e*sgn(q - 1/2), w_k -= 2^(mu_w-1)*e*sgn(dc_k - 1/2), e = +1 for feedback early (delay
+  // short); mu = 0: off. Early with stage k on: the stage is shorter than w_k, so w_k down; with it off, up.
+  // r has no LMS: with the weights learned only g * r sets D, and the weights already carry the line's scale
+  // (a ratio LMS on the remainder's half moved the k16 gain by up to 14 % in the model, spurs no better).
+  // Frozen while the aid acts and FREEZE cycles after, at integer N, while rescaling and while not run.
   assign update = run & ~rescaling & (fcw_active[19:0] != 20'd0) & ~aid_step & (freeze_count == '0);
   assign up_g   = (early == q_half_d);
-  assign up_r   = (early == rem_half_d);
+  assign up_w   = {5{early}} ^ dc_d;
   assign step_g = 17'd1 << (mu_g - 4'd1);   // mu = 0: that gain is not calibrated
-  assign step_r = 13'd1 << (mu_r - 4'd1);
+  assign step_w = 17'd1 << (mu_w - 4'd1);
   assign g_sum  = up_g ? {1'b0, gain_taps} + step_g : {1'b0, gain_taps} - step_g;
-  assign r_sum  = up_r ? {1'b0, fine_per_tap} + step_r : {1'b0, fine_per_tap} - step_r;
+  for (genvar k = 0; k < 5; k++) begin : g_stage
+    assign w_sum[k]     = up_w[k] ? {1'b0, weights[k]} + step_w : {1'b0, weights[k]} - step_w;
+    assign w_clamped[k] = w_sum[k][16] || w_sum[k][15:0] < W_MIN;
+    assign w_next[k]    = w_clamped[k] ? (up_w[k] ? W_MAX : W_MIN) : w_sum[k][15:0];
+  end
 
   // rescale: quotient of g * N_old by N_new, one bit a cycle from bit 17
   logic [40:0] dividend;               // u10.31, then the remainder
@@ -75,10 +87,11 @@ module lms #(
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       q_half_d     <= 1'b0;
-      rem_half_d   <= 1'b0;
+      dc_d         <= '0;
       freeze_count <= '0;
       gain_taps    <= preset_gain;
       fine_per_tap <= preset_ratio;
+      weights      <= preset_weights;
       fcw_active   <= fcw;
       fcw_new      <= fcw;
       rescaling    <= 1'b0;
@@ -90,7 +103,7 @@ module lms #(
       cal_error    <= 1'b0;
     end else begin
       q_half_d     <= q_half;
-      rem_half_d   <= rem_half;
+      dc_d         <= dc;
       freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
 
       if (update && mu_g != 4'd0) begin
@@ -101,13 +114,9 @@ module lms #(
           gain_taps <= g_sum[15:0];
         end
       end
-      if (update && mu_r != 4'd0) begin
-        if (r_sum[12] || r_sum[11:0] < R_MIN) begin
-          fine_per_tap <= up_r ? R_MAX : R_MIN;
-          cal_error    <= 1'b1;
-        end else begin
-          fine_per_tap <= r_sum[11:0];
-        end
+      if (update && mu_w != 4'd0) begin
+        weights <= w_next;
+        if (|w_clamped) cal_error <= 1'b1;
       end
 
       if (!rescaling) begin

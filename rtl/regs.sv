@@ -3,11 +3,14 @@
 // map:
 //   00 fcw[24:0]                     04 preset_coarse[8:0], preset_fine[23:16]   08 preset_acc[19:0]
 //   0C gain_taps[15:0], fine_per_tap[27:16] (presets)   10 alpha_acq[11:0], beta_acq[20:16]
-//   14 alpha_trk[11:0], beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]   1C mu_g[3:0], mu_r[7:4]
+//   14 alpha_trk[11:0], beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]   1C mu_g[3:0], mu_w[7:4]
 //   20 enables: fa[0], lms[1], preset_start[2], relock[3], carry[4]; search_wait[15:8]   24 postdiv_sel[1:0]
 //   28 control (write 1): clear_error[0], loop restart[1] (the loop logic in reset two cycles, registers kept)
 //   2C status (read): locked[0], lol[1], error[2], cal_error[3], fa_active[4], state[10:8], coarse[24:16]
 //   30 status (read): gain_now[15:0], ratio_now[27:16]   34 status (read): fine[7:0], p[12:8]
+//   38 stage_weight0[15:0], stage_weight1[31:16]   3C stage_weight2, stage_weight3   40 stage_weight4[15:0]
+//      (presets, u12.4 fine LSBs; 1C[7:4] was the fine ratio's LMS step, now the weights')
+//   44, 48, 4C status (read): weights in use, packed as 38, 3C, 40
 module regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -31,6 +34,7 @@ module regs (
     input  logic [4:0]  p,
     input  logic [15:0] gain_now,
     input  logic [11:0] ratio_now,
+    input  logic [4:0][15:0] weights_now,
     // settings
     output logic [24:0] fcw,
     output logic [8:0]  preset_coarse,
@@ -38,6 +42,7 @@ module regs (
     output logic [19:0] preset_acc,
     output logic [15:0] gain_taps,
     output logic [11:0] fine_per_tap,
+    output logic [4:0][15:0] stage_weights,
     output logic [11:0] alpha_acq,
     output logic [4:0]  beta_acq,
     output logic [11:0] alpha_trk,
@@ -45,7 +50,7 @@ module regs (
     output logic [7:0]  gear_cycles,
     output logic [19:0] lambda,
     output logic [3:0]  mu_g,
-    output logic [3:0]  mu_r,
+    output logic [3:0]  mu_w,
     output logic        fa_enable,
     output logic        lms_enable,
     output logic        preset_start,
@@ -63,8 +68,8 @@ module regs (
   assign loop_reset = (loop_reset_count != 2'd0);
   assign write    = psel & penable & pwrite;
   assign read     = psel & ~pwrite;
-  assign mapped   = (paddr[1:0] == 2'b00) && (paddr <= 8'h34);
-  assign writable = mapped && (paddr <= 8'h28);
+  assign mapped   = (paddr[1:0] == 2'b00) && (paddr <= 8'h4C);
+  assign writable = mapped && (paddr <= 8'h28 || (paddr >= 8'h38 && paddr <= 8'h40));
   assign pslverr  = psel & penable & (pwrite ? ~writable : ~mapped);
 
   always_ff @(posedge clk) begin
@@ -75,6 +80,7 @@ module regs (
       preset_acc    <= 20'd0;
       gain_taps     <= 16'd42010;       // 20.5 taps of 60 ps a period at 812.5 MHz
       fine_per_tap  <= {7'd24, 5'd0};
+      for (int k = 0; k < 5; k++) stage_weights[k] <= 16'(24 * 16) << k;   // 2^k taps at 24 LSBs a tap
       alpha_acq     <= 12'd208;
       beta_acq      <= 5'd13;
       alpha_trk     <= 12'd52;
@@ -82,7 +88,7 @@ module regs (
       gear_cycles   <= 8'd64;
       lambda        <= 20'h4_8ccd;      // 350 ps at 812.5 MHz (tau_dz)
       mu_g          <= 4'd6;
-      mu_r          <= 4'd0;
+      mu_w          <= 4'd0;
       fa_enable     <= 1'b1;
       lms_enable    <= 1'b1;
       preset_start  <= 1'b0;
@@ -105,10 +111,13 @@ module regs (
           8'h10: {beta_acq, alpha_acq}       <= {pwdata[20:16], pwdata[11:0]};
           8'h14: {gear_cycles, beta_trk, alpha_trk} <= {pwdata[31:24], pwdata[20:16], pwdata[11:0]};
           8'h18: lambda                      <= pwdata[19:0];
-          8'h1C: {mu_r, mu_g}                <= pwdata[7:0];
+          8'h1C: {mu_w, mu_g}                <= pwdata[7:0];
           8'h20: {search_wait, carry_enable, relock_enable, preset_start, lms_enable, fa_enable} <=
                  {pwdata[15:8], pwdata[4:0]};
           8'h24: postdiv_sel                 <= pwdata[1:0];
+          8'h38: {stage_weights[1], stage_weights[0]} <= pwdata;
+          8'h3C: {stage_weights[3], stage_weights[2]} <= pwdata;
+          8'h40: stage_weights[4]            <= pwdata[15:0];
           default: ;
         endcase
       end
@@ -126,12 +135,18 @@ module regs (
         8'h10: prdata = {11'd0, beta_acq, 4'd0, alpha_acq};
         8'h14: prdata = {gear_cycles, 3'd0, beta_trk, 4'd0, alpha_trk};
         8'h18: prdata = {12'd0, lambda};
-        8'h1C: prdata = {24'd0, mu_r, mu_g};
+        8'h1C: prdata = {24'd0, mu_w, mu_g};
         8'h20: prdata = {16'd0, search_wait, 3'd0, carry_enable, relock_enable, preset_start, lms_enable, fa_enable};
         8'h24: prdata = {30'd0, postdiv_sel};
         8'h2C: prdata = {7'd0, coarse, 5'd0, state, 3'd0, fa_active, cal_error, error, lol, locked};
         8'h30: prdata = {4'd0, ratio_now, gain_now};
         8'h34: prdata = {19'd0, p, fine};
+        8'h38: prdata = {stage_weights[1], stage_weights[0]};
+        8'h3C: prdata = {stage_weights[3], stage_weights[2]};
+        8'h40: prdata = {16'd0, stage_weights[4]};
+        8'h44: prdata = {weights_now[1], weights_now[0]};
+        8'h48: prdata = {weights_now[3], weights_now[2]};
+        8'h4C: prdata = {16'd0, weights_now[4]};
         default: prdata = 32'd0;
       endcase
     end

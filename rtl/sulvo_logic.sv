@@ -14,6 +14,7 @@ module sulvo_logic (
     input  logic [19:0]        preset_acc,
     input  logic [15:0]        gain_taps,        // preset DTC gain, u5.11 taps per DCO period
     input  logic [11:0]        fine_per_tap,     // preset fine LSBs per tap, u7.5
+    input  logic [4:0][15:0]   stage_weights,    // preset coarse stage weights, u12.4 fine LSBs
     input  logic [11:0]        alpha_acq,
     input  logic [4:0]         beta_acq,
     input  logic [11:0]        alpha_trk,
@@ -26,8 +27,8 @@ module sulvo_logic (
     input  logic               relock_enable,    // loss of lock in tracking returns to acquisition
     input  logic               carry_enable,     // coarse carry when the fine bank nears a rail
     input  logic [7:0]         search_wait,      // band search: cycles from a step's start to its reading, >= 3
-    input  logic [3:0]         mu_g,             // LMS steps: 2^mu LSB
-    input  logic [3:0]         mu_r,
+    input  logic [3:0]         mu_g,             // LMS steps: 2^(mu-1) LSB
+    input  logic [3:0]         mu_w,
     input  logic signed [20:0] phase_add,
     input  logic               phase_add_strobe,
     input  logic               clear_error,      // clears the sticky error flag
@@ -44,7 +45,8 @@ module sulvo_logic (
     output logic               cal_error,
     output logic [2:0]         state,
     output logic [15:0]        gain_now,         // LMS gains in use
-    output logic [11:0]        ratio_now
+    output logic [11:0]        ratio_now,
+    output logic [4:0][15:0]   weights_now
 );
   localparam logic [7:0] SEARCH_FINE = 8'd64;    // 25 % of the fine range (a coarse step is half of it)
 
@@ -59,7 +61,6 @@ module sulvo_logic (
   logic [19:0]        acc, acc_down, acc_hold, acc_up;
   logic [4:0]         dc_down, dc_hold, dc_up;
   logic [6:0]         df_down, df_hold, df_up;
-  logic               half_down, half_hold, half_up, rem_half;
 
   sequencer u_sequencer (
       .clk, .rst_n, .preset_start, .fa_enable, .lms_enable, .relock_enable, .search_busy, .search_done,
@@ -81,9 +82,10 @@ module sulvo_logic (
       .carry_down, .carry_up);
 
   lms u_lms (
-      .clk, .rst_n, .run(lms_on), .early, .dz_out, .aid_step, .q_half(acc[19]), .rem_half, .fcw,
-      .preset_gain(gain_taps), .preset_ratio(fine_per_tap), .mu_g, .mu_r, .fcw_active, .fcw_active_next,
-      .gain_taps(gain_now), .fine_per_tap(ratio_now), .rescaling, .aid_hold, .hopping, .cal_error);
+      .clk, .rst_n, .run(lms_on), .early, .dz_out, .aid_step, .q_half(acc[19]), .dc, .fcw,
+      .preset_gain(gain_taps), .preset_ratio(fine_per_tap), .preset_weights(stage_weights), .mu_g, .mu_w,
+      .fcw_active, .fcw_active_next, .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
+      .rescaling, .aid_hold, .hopping, .cal_error);
 
   // frac_on and the word in use as they will be after this edge, so frac_word equals frac_on ? fraction : 0
   always_ff @(posedge clk) begin
@@ -98,17 +100,17 @@ module sulvo_logic (
       .jump_up(aid_step & aid_sign), .jump_down(aid_step & ~aid_sign), .preset_acc,
       .p, .acc, .acc_down, .acc_hold, .acc_up);
 
-  dtc_map u_map_down (.acc(acc_down), .gain_taps(gain_now), .fine_per_tap(ratio_now), .dc(dc_down), .df(df_down),
-                      .rem_half(half_down));
-  dtc_map u_map_hold (.acc(acc_hold), .gain_taps(gain_now), .fine_per_tap(ratio_now), .dc(dc_hold), .df(df_hold),
-                      .rem_half(half_hold));
-  dtc_map u_map_up   (.acc(acc_up),   .gain_taps(gain_now), .fine_per_tap(ratio_now), .dc(dc_up),   .df(df_up),
-                      .rem_half(half_up));
+  dtc_map u_map_down (.acc(acc_down), .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
+                      .dc(dc_down), .df(df_down));
+  dtc_map u_map_hold (.acc(acc_hold), .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
+                      .dc(dc_hold), .df(df_hold));
+  dtc_map u_map_up   (.acc(acc_up),   .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
+                      .dc(dc_up),   .df(df_up));
 
   always_ff @(posedge clk) begin   // the candidates are the preset during reset
-    if (aid_step && aid_sign)      {dc, df, rem_half} <= {dc_up, df_up, half_up};
-    else if (aid_step)             {dc, df, rem_half} <= {dc_down, df_down, half_down};
-    else                           {dc, df, rem_half} <= {dc_hold, df_hold, half_hold};
+    if (aid_step && aid_sign)      {dc, df} <= {dc_up, df_up};
+    else if (aid_step)             {dc, df} <= {dc_down, df_down};
+    else                           {dc, df} <= {dc_hold, df_hold};
   end
 
   lock_detect u_lock_detect (

@@ -33,7 +33,8 @@ module sulvo_top (
   logic [11:0] fine_per_tap, ratio_now, alpha_acq, alpha_trk;
   logic [4:0]  beta_acq, beta_trk;
   logic [7:0]  gear_cycles, search_wait;
-  logic [3:0]  mu_g, mu_r;
+  logic [3:0]  mu_g, mu_w;
+  logic [4:0][15:0] stage_weights, weights_now;
   logic        fa_enable, lms_enable, preset_start, relock_enable, carry_enable, clear_error;
   logic        lol, fa_active, cal_error;
   logic [2:0]  state;
@@ -43,17 +44,17 @@ module sulvo_top (
   regs u_regs (
       .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
       .locked, .lol, .error, .cal_error, .fa_active, .state, .coarse, .fine, .p, .gain_now, .ratio_now,
-      .fcw, .preset_coarse, .preset_fine, .preset_acc, .gain_taps, .fine_per_tap, .alpha_acq, .beta_acq,
-      .alpha_trk, .beta_trk, .gear_cycles, .lambda, .mu_g, .mu_r, .fa_enable, .lms_enable, .preset_start,
+      .weights_now, .fcw, .preset_coarse, .preset_fine, .preset_acc, .gain_taps, .fine_per_tap, .stage_weights,
+      .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .lambda, .mu_g, .mu_w, .fa_enable, .lms_enable, .preset_start,
       .relock_enable, .carry_enable, .search_wait, .postdiv_sel, .clear_error, .loop_reset);
 
   assign loop_rst_n = rst_n & ~loop_reset;
 
   sulvo_logic u_logic (
       .clk, .rst_n(loop_rst_n), .early, .dz_out, .dz_sign, .fcw, .preset_coarse, .preset_fine, .preset_acc, .gain_taps,
-      .fine_per_tap, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .lambda, .fa_enable,
-      .preset_start, .lms_enable, .relock_enable, .carry_enable, .search_wait, .mu_g, .mu_r,
+      .fine_per_tap, .stage_weights, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .lambda, .fa_enable,
+      .preset_start, .lms_enable, .relock_enable, .carry_enable, .search_wait, .mu_g, .mu_w,
       .phase_add(21'sd0), .phase_add_strobe(1'b0), .clear_error,
       .coarse, .fine, .p, .dc, .df, .restart, .locked, .lol, .fa_active, .error, .cal_error, .state,
-      .gain_now, .ratio_now);
+      .gain_now, .ratio_now, .weights_now);
 endmodule

@@ -118,7 +118,7 @@ def all_passed():
 
 def test_figures_all_passed():
     f = logic.figures(all_passed())
-    assert f == {"failures": 0, "cases": 8, "short_dtc_flagged": 1, "hop_settled": 1, "hop_settle_worst_us": 10.0,
+    assert f == {"failures": 0, "cases": 9, "short_dtc_flagged": 1, "hop_settled": 1, "hop_settle_worst_us": 10.0,
                  "frac_hop_settle_us": 15.0}
 
 
@@ -126,15 +126,15 @@ def test_figures_missing_and_failed_cases():
     results = [r for r in all_passed() if r["name"] != "hop_ff_hot"]
     results[0]["failed"] = ["not locked", "gain"]
     f = logic.figures(results)
-    assert f["failures"] == 3 and f["cases"] == 7 and f["hop_settled"] == 0 and np.isnan(f["hop_settle_worst_us"])
+    assert f["failures"] == 3 and f["cases"] == 8 and f["hop_settled"] == 0 and np.isnan(f["hop_settle_worst_us"])
     results = all_passed()
     next(r for r in results if r["name"] == "short_dtc_tt")["figures"]["short_dtc_flagged"] = 0
     results[3]["cycles"] -= 1                                   # a case that stopped short
     f = logic.figures(results)
-    assert f["short_dtc_flagged"] == 0 and f["cases"] == 7
+    assert f["short_dtc_flagged"] == 0 and f["cases"] == 8
     results = [r for r in all_passed() if r["name"] != "frac_hop_ff_hot"]
     f = logic.figures(results)
-    assert f["failures"] == 1 and f["cases"] == 7 and np.isnan(f["frac_hop_settle_us"])
+    assert f["failures"] == 1 and f["cases"] == 8 and np.isnan(f["frac_hop_settle_us"])
 
 
 def test_unreadable_results(tmp_path):
@@ -159,4 +159,4 @@ def test_bench_on_the_rtl(tmp_path):
     results = logic.run_cocotb(tmp_path)
     f = logic.figures(results)
     assert f["failures"] == 0, json.dumps(results, indent=1)
-    assert (f["cases"], f["short_dtc_flagged"], f["hop_settled"]) == (8, 1, 1)
+    assert (f["cases"], f["short_dtc_flagged"], f["hop_settled"]) == (9, 1, 1)

@@ -33,7 +33,7 @@ def blocks(tap=TAP):
 def cold_settings(gain_scale, tap=TAP):
     s = gain_sweep.design(256, 128, KT, tap, tap / 24, TAU)
     return dataclasses.replace(s, preset_start=0, preset_coarse=0, lms_enable=1, relock_enable=1, kick_cycle=-1,
-                               mu_g=6, mu_r=0, carry_enable=1, gain_taps=int(round(s.gain_taps * gain_scale)))
+                               mu_g=6, mu_w=0, carry_enable=1, gain_taps=int(round(s.gain_taps * gain_scale)))
 
 
 @pytest.mark.parametrize("gain_scale", [0.7, 1.0, 1.3])

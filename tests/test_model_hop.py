@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import loop  # noqa: E402
+from model import logic_blocks, loop  # noqa: E402
 
 F_REF = 50e6
 TAP = 75e-12           # 32 taps span 2.4 ns, over a 500 MHz period
@@ -29,8 +29,9 @@ def hop(tau, step, n_from, n_to, carry=1):
                     lam=int(round(tau / t * loop.FRAC)))
 
     settings = loop.Settings(fcw=int(n_from * loop.FRAC), preset_coarse=400, preset_fine=128,
-                             gain_taps=int(round(t_from / TAP * 2**11)), fine_per_tap=24 << 5, lms_enable=1,
-                             relock_enable=1, mu_g=6, mu_r=0, carry_enable=carry, **gains(n_from, t_from))
+                             gain_taps=int(round(t_from / TAP * 2**11)), fine_per_tap=24 << 5,
+                             stage_weights=logic_blocks.nominal_weights(24 << 5), lms_enable=1,
+                             relock_enable=1, mu_g=6, mu_w=0, carry_enable=carry, **gains(n_from, t_from))
     run = loop.simulate(blocks, settings, CYCLES, words=[(WRITE, dict(fcw=int(n_to * loop.FRAC), **gains(n_to, t_to)))])
     ppm = (np.diff(run.t_fb) - 1 / F_REF) * F_REF * 1e6
     mean16 = np.convolve(ppm, np.ones(16) / 16, "valid")

@@ -17,7 +17,7 @@ SETS = 12
 CYCLES = 5000
 SEED = 20261219
 FIELDS = ("coarse", "fine", "p", "dc", "df", "locked", "lol", "fa_active", "error", "restart", "cal_error", "state",
-          "gain_now", "ratio_now")
+          "gain_now", "ratio_now") + tuple(f"weight{k}" for k in range(5))
 SETTING_NAMES = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
                  "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "preset_start", "lms_enable",
                  "relock_enable", "search_wait", "mu"]
@@ -29,15 +29,21 @@ def random_settings(rng, index):
     bank's carry is on from set 2, but for set 8."""
     coarse = [0, 511, 2, 509][index] if index < 4 else int(rng.integers(0, 512))
     cold = index >= 6
+    ratio = int(rng.integers(1, 1 << 12))
+    # stage weights 2^k taps off by up to a third of a tap; set 5 near the clamps, where the LMS reaches them
+    weights = [(ratio << k) / 2 + rng.uniform(-1, 1) * ratio / 6 for k in range(5)]
+    if index == 5:
+        weights = [float(rng.integers(1, 40)), *weights[1:4], float(rng.integers(0xFFC0, 0x10000))]
     return loop.Settings(
         fcw=int(rng.integers(6 << 20, 32 << 20)), preset_coarse=coarse, preset_fine=int(rng.integers(0, 256)),
         preset_acc=int(rng.integers(0, 1 << 20)), gain_taps=int(rng.integers(1, 1 << 16)),
-        fine_per_tap=int(rng.integers(1, 1 << 12)), alpha_acq=int(rng.integers(1, 4096)),
+        fine_per_tap=ratio, stage_weights=tuple(int(np.clip(round(w), 1, 0xFFFF)) for w in weights),
+        alpha_acq=int(rng.integers(1, 4096)),
         beta_acq=int(rng.integers(0, 32)), alpha_trk=int(rng.integers(1, 512)), beta_trk=int(rng.integers(0, 8)),
         gear_cycles=int(rng.integers(0, 256)), lam=int(rng.integers(0, 1 << 20)),
         fa_enable=int(index not in (3, 11)), kick_cycle=-1, preset_start=int(not cold), lms_enable=int(index >= 4),
         relock_enable=int(index >= 4 and index != 9), search_wait=int(rng.choice([2, 5, 32, 40])),
-        mu_g=int(rng.integers(1, 12)) if index != 10 else 0, mu_r=int(rng.integers(0, 8)),
+        mu_g=int(rng.integers(1, 12)) if index != 10 else 0, mu_w=int(rng.integers(0, 8)) if index != 5 else 3,
         carry_enable=int(index >= 2 and index != 8))
 
 
@@ -78,7 +84,7 @@ def model_outputs(settings, rows):
         else:
             logic.step(bool(early), bool(dz_out), bool(dz_sign), phase_add=phase_add if strobe else 0,
                        clear_error=bool(clear_error))
-        out.append(tuple(int(getattr(logic, f)) for f in FIELDS))
+        out.append(tuple(int(getattr(logic, f)) for f in FIELDS[:-5]) + tuple(logic.weights_now))
     return out
 
 
@@ -96,7 +102,8 @@ def player(tmp_path_factory):
 
 def rtl_outputs(player, folder, settings, rows):
     folder.mkdir()
-    values = [getattr(settings, n) for n in SETTING_NAMES[:-1]] + [settings.mu_g | settings.mu_r << 4, len(rows)]
+    values = ([getattr(settings, n) for n in SETTING_NAMES[:-1]] + [settings.mu_g | settings.mu_w << 4]
+              + list(settings.stage_weights) + [len(rows)])
     values[SETTING_NAMES.index("relock_enable")] |= settings.carry_enable << 1
     (folder / "settings.hex").write_text("".join(f"{v:x}\n" for v in values))
     words = [fcw << 27 | (phase_add & 0x1FFFFF) << 6 | clear_error << 5 | strobe << 4 | rst_n << 3 | sign << 2
@@ -136,3 +143,7 @@ def test_model_matches_rtl(player, tmp_path, index):
         assert sum(columns["restart"]) >= 9 and loop.TRACK in columns["state"]
     if index >= 4 and settings.mu_g:
         assert len(set(columns["gain_now"])) > 10
+    if index >= 4 and settings.mu_w:
+        assert all(len(set(columns[f"weight{k}"])) > 10 for k in range(5))
+    if index == 5:   # a weight reached its clamp
+        assert any(columns["cal_error"]) and (1 in columns["weight0"] or 0xFFFF in columns["weight4"])

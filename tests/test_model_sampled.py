@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import loop, sampled
+from model import logic_blocks, loop, sampled
 
 COARSE_STEP, KT = 3.8e-12, 0.08e-12
 
@@ -96,6 +96,7 @@ def test_cold_start_same_as_loop_simulate():
     s.preset_start, s.preset_coarse, s.lms_enable, s.relock_enable, s.mu_g = 0, 0, 1, 1, 6
     s.gain_taps = int(round(1 / 812.5e6 / 70e-12 * 2 ** 11))
     s.fine_per_tap = int(round(70e-12 / 0.6e-12 * 2 ** 5))
+    s.stage_weights = logic_blocks.nominal_weights(s.fine_per_tap)
     reference = loop.simulate(blocks(), s, 1500)
     ours = sampled.run(blocks(), s, 1500)
     assert np.any(reference.state != reference.state[0])          # the sequence moved on

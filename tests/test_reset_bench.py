@@ -45,8 +45,9 @@ def test_logic_counts(tmp_path):
 def test_loop_logic_counts(tmp_path):
     figures = reset.run(RTL, ROOT / "rtl/sulvo_logic.sv", tmp_path, top="sulvo_logic", reset="rst_n")
     assert figures["unknown_outputs"] == 0
-    # coarse 9, fine 8, p 5, dc 5, df 7, restart, locked, lol, fa_active, error, cal_error, state 3, gains 16 + 12
-    assert figures["outputs_checked"] == 71
+    # coarse 9, fine 8, p 5, dc 5, df 7, restart, locked, lol, fa_active, error, cal_error, state 3, gains 16 + 12,
+    # stage weights 5 x 16
+    assert figures["outputs_checked"] == 151
 
 
 def test_unreset_register_counted(tmp_path):

@@ -81,10 +81,13 @@ def run_smoke(folder, preset):
     return run(["ngspice", "-b", str(ROOT / "tests/rtl/cosim_smoke.sp")], folder, timeout=120)
 
 
-def dtc_code(acc, gain_taps, fine_per_tap):
-    taps = acc * gain_taps                             # u5.31
-    remainder = taps & ((1 << 31) - 1)
-    return taps >> 31, min(127, (remainder * fine_per_tap + (1 << 35)) >> 36)
+def dtc_code(acc, gain_taps, fine_per_tap, weights):
+    remainder = acc * gain_taps * fine_per_tap >> 32   # u12.4 fine LSBs
+    taken = [0] * 5
+    for k in (4, 3, 2, 1, 0):                          # MSB first against the stage weights
+        taken[k] = remainder >= weights[k]
+        remainder -= weights[k] if taken[k] else 0
+    return sum(bit << k for k, bit in enumerate(taken)), min(127, (remainder + 8) >> 4)
 
 
 def preset_rules(words, detector_rows):
@@ -92,12 +95,12 @@ def preset_rules(words, detector_rows):
     (coarse, fine, p, dc, df, fa_active), row 0 the presets in reset, then one row for each detector row
     (early, dz_out, dz_sign) after reset's release."""
     (fcw, coarse, fine, acc, gain_taps, fine_per_tap, alpha_acq, beta_acq, alpha_trk, beta_trk,
-     gear_cycles, lambda_, fa_enable, kick_cycle, kick_value) = words
+     gear_cycles, lambda_, fa_enable, kick_cycle, kick_value, *weights) = words
     kick_value -= (kick_value >> 20) << 21                           # 21-bit two's complement
     fcw_int, fcw_frac = fcw >> 20, fcw & 0xFFFFF
     integ, quiet, track, holdoff = fine << 8, 0, False, 0
     p = max(8, fcw_int)
-    rows = [(coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap), 0)]
+    rows = [(coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap, weights), 0)]
     for cycle, (early, dz_out, dz_sign) in enumerate(detector_rows):
         room = coarse < 511 if dz_sign else coarse > 0
         step = bool(fa_enable) and dz_out and holdoff == 0 and room
@@ -119,7 +122,7 @@ def preset_rules(words, detector_rows):
             track = quiet >= gear_cycles
         if step:
             coarse = coarse + 1 if dz_sign else coarse - 1
-        rows.append((coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap), int(step)))
+        rows.append((coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap, weights), int(step)))
     return rows
 
 
@@ -166,7 +169,7 @@ def test_model_matches_cosim(smoke_samples):
     words = [int(line, 16) for line in (ROOT / "tests/rtl/cosim_smoke.hex").read_text().split()]
     names = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
              "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "kick_cycle", "kick_value"]
-    settings = loop.Settings(**dict(zip(names, words)))
+    settings = loop.Settings(**dict(zip(names, words)), stage_weights=tuple(words[len(names):]))
     settings.kick_cycle = -1 if settings.kick_cycle == 0xFFFF else settings.kick_cycle
     logic = loop.Logic(settings)
     rows = [(logic.coarse, logic.fine, logic.p, logic.dc, logic.df, logic.fa_active)]
@@ -191,7 +194,9 @@ def test_cosim_wrapper_long_preset_run(tmp_path):
                 tmp_path, timeout=900)
     assert build.returncode == 0, build.stdout + build.stderr
     rng = random.Random(812)
-    words = [(16 << 20) | 0x40000, 130, 140, 0, 42010, 768, 208, 13, 52, 3, 64, 0x34000, 1, 16, 0x1A000]
+    # stage weights off 2^k * 24 LSBs by up to a third of a tap, as mismatch leaves them
+    words = [(16 << 20) | 0x40000, 130, 140, 0, 42010, 768, 208, 13, 52, 3, 64, 0x34000, 1, 16, 0x1A000,
+             510, 700, 1410, 3200, 6020]
     detector = []
     for cycle in range(4000):
         burst = (cycle // 200) % 5 == 0

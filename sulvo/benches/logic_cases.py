@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model import loop
-from model.logic_blocks import TRACK
+from model.logic_blocks import STAGES, TRACK, dtc_code, nominal_weights
 from sulvo.spice import ROOT
 
 F_REF = 50e6
@@ -19,6 +19,9 @@ HOP_TIME = 30e-6
 RESCALE_CYCLES = 32    # word write to the rescaled gain: the divider takes 18 cycles
 RESCALE_TOLERANCE = 0.005   # rescaled gain against the old one times N_old / N_new
 GAIN_TOLERANCE = 0.01       # LMS gain at the run's end against the new period over the tap
+WEIGHT_MU = 4               # stage weights' LMS step (the spur bench's)
+WEIGHT_ERROR_PS = 10.0      # the stage-weight case: DTC code error peak over the channel's residues at the end
+WEIGHT_ERROR_SHARE = 1 / 3  # and at most this share of the presets' peak
 
 
 def corner(name):
@@ -31,9 +34,15 @@ def period_model(c):
     return lambda coarse, fine: (1 + step) ** coarse * (1 + 2 * step / 255 * (fine - 128)) / c["f_max"]
 
 
-def blocks(c, tap_scale=1.0):
+def dtc_delay(c, tap_scale=1.0, stage_errors=False):
+    """delay(dc, df) above code 0: 2^k taps a stage (plus the set's stage errors if asked), the fine LSB."""
     tap, lsb = c["tap"] * tap_scale, c["lsb"] * tap_scale
-    return loop.Blocks(period=period_model(c), dtc_delay=lambda dc, df: dc * tap + df * lsb,
+    errors = c["stage_errors"] if stage_errors else [0.0] * STAGES
+    return lambda dc, df: dc * tap + sum(e for k, e in enumerate(errors) if dc >> k & 1) + df * lsb
+
+
+def blocks(c, tap_scale=1.0, stage_errors=False):
+    return loop.Blocks(period=period_model(c), dtc_delay=dtc_delay(c, tap_scale, stage_errors),
                        fixed_delay=c["fixed_delay"], bbpd_zero=c["bbpd_zero"], tau_dz=c["tau_dz"])
 
 
@@ -48,20 +57,22 @@ def gains(c, n):
                 gain_taps=min(0xFFFF, int(round(t / c["tap"] * 2**11))))
 
 
-def cold_settings(c, n, gain_scale=1.0):
+def cold_settings(c, n, gain_scale=1.0, mu_w=0):
+    """Cold start; stage weights preset to 2^k taps (what a chip knows without a bench)."""
     g = gains(c, n)
     g["gain_taps"] = min(0xFFFF, int(round(g["gain_taps"] * gain_scale)))
-    return loop.Settings(preset_coarse=0, preset_fine=128, preset_acc=0,
-                         fine_per_tap=int(round(c["tap"] / c["lsb"] * 32)), gear_cycles=64, fa_enable=1,
+    ratio = int(round(c["tap"] / c["lsb"] * 32))
+    return loop.Settings(preset_coarse=0, preset_fine=128, preset_acc=0, fine_per_tap=ratio,
+                         stage_weights=nominal_weights(ratio), gear_cycles=64, fa_enable=1,
                          kick_cycle=-1, preset_start=0, lms_enable=1, relock_enable=1, carry_enable=1,
-                         search_wait=32, mu_g=6, mu_r=0, **g)
+                         search_wait=32, mu_g=6, mu_w=mu_w, **g)
 
 
 @dataclass
 class Case:
     name: str
     corner: str
-    kind: str                   # cold_start, hop, frac_hop, short_dtc
+    kind: str                   # cold_start, hop, frac_hop, short_dtc, stage_weights
     cycles: int
     n: float = 16.25
     n_to: float = 0.0
@@ -72,15 +83,17 @@ class Case:
 
     def setup(self):
         c = corner(self.corner)
-        settings = cold_settings(c, self.n, self.gain_scale)
+        weights = self.kind == "stage_weights"
+        settings = cold_settings(c, self.n, self.gain_scale, WEIGHT_MU if weights else 0)
         writes = {self.write_cycle: gains(c, self.n_to)} if self.kind in ("hop", "frac_hop") else {}
-        return blocks(c, self.tap_scale), settings, writes
+        return blocks(c, self.tap_scale, weights), settings, writes
 
 
 CASES = [Case(f"cold_start_{k}", k, "cold_start", 1500, gain_scale=1.2) for k in CORNERS] + \
         [Case(f"hop_{k}", k, "hop", 3000, n=12.0, n_to=17.0, write_cycle=1200) for k in CORNERS] + \
         [Case("short_dtc_tt", "tt", "short_dtc", 2800, tap_scale=0.25),
-         Case("frac_hop_ff_hot", "ff_hot", "frac_hop", 3000, n=10.25, n_to=19.75, write_cycle=1200)]
+         Case("frac_hop_ff_hot", "ff_hot", "frac_hop", 3000, n=10.25, n_to=19.75, write_cycle=1200),
+         Case("stage_weights_tt", "tt", "stage_weights", 5000, n=16 + 1 / 64)]
 
 
 def settle_cycle(t_fb, start):
@@ -125,12 +138,43 @@ def judge(case, rows):
             failed.append("not relocked after the hop")
     elif case.kind == "frac_hop":
         failed, figures = judge_frac_hop(case, rows, c)
+    elif case.kind == "stage_weights":
+        failed, figures = judge_stage_weights(case, rows, c)
     elif case.kind == "short_dtc":
         figures["short_dtc_flagged"] = int(bool(error[-1]) and not locked.any())
         if not figures["short_dtc_flagged"]:
             failed.append("short DTC: no error, or a lock claimed")
     else:
         raise ValueError(f"unknown case kind {case.kind}")
+    return failed, figures
+
+
+def code_error_peak(c, n, settings, gain, weights):
+    """Peak (s) over the channel's residues of the stage-error DTC's delay at the code the map gives, against the
+    residue's share of the DCO period; the mean is removed (the loop's phase takes it)."""
+    delay = dtc_delay(c, stage_errors=True)
+    t_dco = 1 / (n * F_REF)
+    step = settings.fcw & (loop.FRAC - 1)
+    acc = sorted({k * step % loop.FRAC for k in range(loop.FRAC // np.gcd(step, loop.FRAC))})
+    error = np.array([delay(*dtc_code(a, gain, settings.fine_per_tap, weights)) - a / loop.FRAC * t_dco
+                      for a in acc])
+    return float(np.max(np.abs(error - error.mean())))
+
+
+def judge_stage_weights(case, rows, c):
+    """Cold start with the stage weights' LMS from 2^k presets on a DTC with the set's stage errors: locked, no
+    error or cal_error, and the code error at the end within WEIGHT_ERROR_PS and a share of the presets'."""
+    failed, figures = [], {}
+    _, settings, _ = case.setup()
+    before = code_error_peak(c, case.n, settings, settings.gain_taps, settings.stage_weights)
+    after = code_error_peak(c, case.n, settings, rows[-1]["gain"], rows[-1]["weights"])
+    figures["weights_code_error_before_ps"], figures["weights_code_error_ps"] = before * 1e12, after * 1e12
+    if not all(r["locked"] for r in rows[-64:]):
+        failed.append("not locked over the last 64 cycles")
+    if any(r["error"] for r in rows) or any(r["cal_error"] for r in rows):
+        failed.append("error or cal_error raised")
+    if after * 1e12 > WEIGHT_ERROR_PS or after > WEIGHT_ERROR_SHARE * before:
+        failed.append(f"code error {after * 1e12:.1f} ps after, {before * 1e12:.1f} ps with the presets")
     return failed, figures
 
 

@@ -18,18 +18,25 @@ PORTS = {"fcw": "fcw", "preset_coarse": "preset_coarse", "preset_fine": "preset_
          "alpha_trk": "alpha_trk", "beta_trk": "beta_trk", "gear_cycles": "gear_cycles", "lam": "lambda",
          "fa_enable": "fa_enable", "preset_start": "preset_start", "lms_enable": "lms_enable",
          "relock_enable": "relock_enable", "carry_enable": "carry_enable", "search_wait": "search_wait",
-         "mu_g": "mu_g", "mu_r": "mu_r"}
+         "mu_g": "mu_g", "mu_w": "mu_w", "stage_weights": "stage_weights"}
 COMPARED = ("coarse", "fine", "p", "dc", "df", "locked", "lol", "error", "cal_error", "state", "restart")
+
+
+def pack(weights):
+    """Stage weights as the RTL's packed [4:0][15:0] port: stage k at bits 16k + 15 .. 16k."""
+    return sum(int(w) << 16 * k for k, w in enumerate(weights))
 
 
 def write_settings(dut, values):
     for name, value in values.items():
-        getattr(dut, PORTS[name]).value = int(value)
+        getattr(dut, PORTS[name]).value = pack(value) if name == "stage_weights" else int(value)
 
 
 def read(dut):
     out = {name: int(getattr(dut, name).value) for name in COMPARED}
     out["gain"] = int(dut.gain_now.value)
+    packed = int(dut.weights_now.value)
+    out["weights"] = tuple(packed >> 16 * k & 0xFFFF for k in range(5))
     return out
 
 
@@ -66,6 +73,8 @@ async def run_case(dut, case):
         if mismatch is None:
             diff = [f"{f} RTL {out[f]} model {int(getattr(model, f))}" for f in COMPARED
                     if out[f] != int(getattr(model, f))]
+            if out["weights"] != tuple(model.weights_now):
+                diff.append(f"weights RTL {out['weights']} model {model.weights_now}")
             if diff:
                 mismatch = f"cycle {k}: " + ", ".join(diff)
         plant.update(out["coarse"], out["fine"], out["p"], out["dc"], out["df"], out["restart"])

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import agreement
+from model import agreement, logic_blocks
 from model import loop as model
 from sulvo import lockfig, measure, spice
 from sulvo.benches import dco, detector, dtc, standin
@@ -49,7 +49,8 @@ DOUT = ([f"c{i}" for i in range(8, -1, -1)] + ["fa", "lol", "lock"] + [f"df{i}" 
         + [f"dc{i}" for i in range(4, -1, -1)] + [f"p{i}" for i in range(4, -1, -1)] + [f"f{i}" for i in range(7, -1, -1)])
 WAVES = ["ckref", "ckfb", "fa", "lock", "coarse", "fine", "ckv", "ckdiv", "modulus"]
 PRESET_ORDER = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
-                "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "kick_cycle", "kick_value"]
+                "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "kick_cycle", "kick_value"] + \
+               [f"weight{k}" for k in range(logic_blocks.STAGES)]
 
 
 def carry_bits(c):
@@ -122,21 +123,35 @@ def dtc_table(name):
     return dict(zip(TABLE_CODES, dtc.delays(TABLE_CODES, name)))
 
 
-def design(coarse, fine, kt, tap, lsb, tau):
-    """Register settings from the measured gains (rules of the model sweep in doc/design_notes.md)."""
+def stage_weights(codes, lsb):
+    """Stage weights (u12.4 fine LSBs) from measured delays {code: s}: stage k from code (2^k, 0) against (0, 0)."""
+    if not lsb > 0 or any((2 ** k, 0) not in codes for k in range(logic_blocks.STAGES)) or (0, 0) not in codes:
+        raise ValueError("stage weights need codes (0, 0) and (2^k, 0), k = 0..4, and a positive fine LSB")
+    found = [int(round((codes[(2 ** k, 0)] - codes[(0, 0)]) / lsb * 16)) for k in range(logic_blocks.STAGES)]
+    if not all(logic_blocks.W_MIN <= w <= logic_blocks.W_MAX for w in found):
+        raise ValueError(f"stage weights {found} outside u12.4")
+    return tuple(found)
+
+
+def design(coarse, fine, kt, tap, lsb, tau, weights=None):
+    """Register settings from the measured gains (rules of the model sweep in doc/design_notes.md). weights: stage
+    weights (u12.4 fine LSBs) measured; None: the nominal 2^k taps."""
     t_dco = 1 / F_TARGET
     beta = int(np.clip(round(BB_STEP / (N_TARGET * kt)), 1, 31))
     alpha = int(np.clip(round(beta * 256 / BB_RATIO), 1, 4095))
+    ratio = int(round(tap / lsb * 2**5))
     return model.Settings(
         fcw=(16 << 20) | (model.FRAC // 4), preset_coarse=coarse, preset_fine=fine, preset_acc=0,
-        gain_taps=int(round(t_dco / tap * 2**11)), fine_per_tap=int(round(tap / lsb * 2**5)),
+        gain_taps=int(round(t_dco / tap * 2**11)), fine_per_tap=ratio,
+        stage_weights=logic_blocks.nominal_weights(ratio) if weights is None else tuple(weights),
         alpha_acq=alpha, beta_acq=beta, alpha_trk=max(1, alpha // 4), beta_trk=max(1, beta // 4),
         lam=int(round(tau / t_dco * model.FRAC)), fa_enable=1, kick_cycle=KICK_CYCLE,
         kick_value=int(round(0.5 * tau / t_dco * model.FRAC)))
 
 
 def write_preset(folder, settings):
-    values = {k: getattr(settings, k, 0) for k in PRESET_ORDER}
+    values = {k: getattr(settings, k, 0) for k in PRESET_ORDER[:-logic_blocks.STAGES]}
+    values |= {f"weight{k}": w for k, w in enumerate(settings.stage_weights)}
     values["kick_value"] &= (1 << 21) - 1
     (Path(folder) / "preset.hex").write_text("".join(f"{values[k]:x}\n" for k in PRESET_ORDER))
 
@@ -445,7 +460,8 @@ def main():
         table = {**codes, **table_job.result()}
     spice.figure("presets_wall_min", (time.monotonic() - start) / 60)
     tau, centre = win["tau_dz"], 0.5 * (win["dz_lo"] + win["dz_hi"])
-    settings = design(coarse, fine, kt, tap, lsb, tau)
+    # LMS off in d_cosim: stage weights preset from this run's taps 1, 2, 4, 8, 16 (dtc_table with dtc_gains)
+    settings = design(coarse, fine, kt, tap, lsb, tau, weights=stage_weights(table, lsb))
     for key, value in (("preset_coarse", coarse), ("preset_fine", fine), ("kt_fs", kt * 1e15),
                        ("coarse_step_pct", step * 100), ("tap_ps", tap * 1e12), ("fine_lsb_ps", lsb * 1e12),
                        ("tau_dz_ps", tau * 1e12), ("dz_centre_ps", centre * 1e12), ("beta", settings.beta_acq),

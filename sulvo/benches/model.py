@@ -24,7 +24,7 @@ DTC_CODES = ([(dc, 0) for dc in (0, 4, 8, 12, 16, 20, 24, 28, 31)]
              + [(0, df) for df in (16, 32, 64, 127)] + [(16, 64)])
 COLD_CYCLES = 5000       # 100 us: the cold-start row's limit
 COLD_GAINS = (0.7, 1.0, 1.3)   # DTC gain preset against the measured one: LMS from a 30 % error either way
-LMS_MU_G, LMS_MU_R = 6, 0      # LMS steps (2^(mu-1) LSB); ratio not calibrated, as the logic's cold-start case
+LMS_MU_G, LMS_MU_W = 6, 0      # LMS steps (2^(mu-1) LSB); stage weights not calibrated, as the logic's cold-start case
 CHECK_CYCLES = 2 ** 18   # linear-form check: cycles analysed (2^16 left the Welch estimate 6-13 % off), after CHECK_SKIP
 CHECK_SKIP = 2000
 CHECK_SEED = 1
@@ -95,7 +95,7 @@ def cold_start(blocks, settings, gain_scale):
     the register block's reset enables (carry on). Returns the time (s) from reset release to the lock flag
     (None if it never rose), and the run."""
     cold = loop.Settings(**{**vars(settings), "preset_start": 0, "preset_coarse": 0, "lms_enable": 1,
-                            "relock_enable": 1, "carry_enable": 1, "mu_g": LMS_MU_G, "mu_r": LMS_MU_R, "kick_cycle": -1,
+                            "relock_enable": 1, "carry_enable": 1, "mu_g": LMS_MU_G, "mu_w": LMS_MU_W, "kick_cycle": -1,
                             "kick_value": 0, "gain_taps": int(round(settings.gain_taps * gain_scale))})
     result = sampled.run(blocks, cold, COLD_CYCLES)
     locked = np.nonzero(result["locked"])[0]

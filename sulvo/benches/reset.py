@@ -16,7 +16,7 @@ RESET = "rst_pin_n"
 RESET_EDGES = 3          # pin low over three edges: the registers, then the loop's presets through them
 RUN_CYCLES = 400         # cycles after release, inputs random (fixed seed) and known
 SEED = 1
-PORT = re.compile(r"^\s*(input|output)\s+logic\s+((?:signed\s+)?(?:\[[^\]]+\]\s*)?)(\w+)\s*,?\s*(//.*)?$")
+PORT = re.compile(r"^\s*(input|output)\s+logic\s+((?:signed\s+)?(?:\[[^\]]+\]\s*)*)(\w+)\s*,?\s*(//.*)?$")
 
 
 class ResetError(RuntimeError):

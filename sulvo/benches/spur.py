@@ -4,6 +4,7 @@ Every figure is from the model, on this run's simulations."""
 
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 import numpy as np
 
@@ -18,7 +19,9 @@ CHANNELS_K = (1, 4, 8, 16, 32)        # N = 16 + k/64
 SETTLE_CYCLES = 4000                  # lock, the tracking gear, and the LMS's convergence from the preset gains
 RECORD = 2 ** 14                      # a multiple of 64: the k/64 channels' spurs fall on bins
 HARMONICS = 64
-LMS_MU_G, LMS_MU_R = 6, 0             # LMS steps (2^(mu-1) LSB); 0: not calibrated
+# LMS steps (2^(mu-1) LSB); 0: not calibrated. mu_w = 4 (1/2 fine LSB a step) from a model sweep of 2..5 on the
+# committed-run tables of tt, ss_cold, ff_hot and the five samples (doc/design_notes.md)
+LMS_MU_G, LMS_MU_W = 6, 4
 FINE_MID = 128
 # Every tap at fine 0, and fine codes at tap 0: each binary weight alone, the carries below each weight,
 # every 8th code, and mixed codes to check that the two sections add.
@@ -80,7 +83,7 @@ def channel_run(blocks, base, dco_model, fraction, ref_offset=None, **change):
         codes = dict(zip(("preset_coarse", "preset_fine"), dco_model.codes_for(n * F_REF)))
     settings = loop.Settings(**{**vars(base), "fcw": (16 << 20) | int(round(fraction * loop.FRAC)), **codes,
                                 "kick_cycle": -1, "kick_value": 0, "lms_enable": 1, "mu_g": LMS_MU_G,
-                                "mu_r": LMS_MU_R, **change})
+                                "mu_w": LMS_MU_W, **change})
     result = sampled.run(blocks, settings, SETTLE_CYCLES + RECORD, ref_offset=ref_offset)
     return result, slice(SETTLE_CYCLES, SETTLE_CYCLES + RECORD)
 
@@ -97,20 +100,22 @@ def spur_level(result, part, blocks, fraction):
     return float(levels.max()), float(offsets[int(np.argmax(levels))])
 
 
-def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_r=LMS_MU_R):
-    """One channel from the preset gains, LMS on: worst spur (dBc) after SETTLE_CYCLES, its offset, the RMS
-    detector error, and the LMS gain's and ratio's means over the record (sign-sign LMS dithers by its step)."""
+def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU_W):
+    """One channel from the preset gains and stage weights, LMS on: worst spur (dBc) after SETTLE_CYCLES, its
+    offset, the RMS detector error, and the LMS gain's, ratio's and weights' means over the record (sign-sign
+    LMS dithers by its step)."""
     n = 16 + fraction
     lag = 0.0   # the retime flop's delay shifts every feedback edge alike (70 / 84 ps at tt / ss_cold moved no
                 # worst spur by more than 0.1 dB in model trials on this bench's tables), so it is not simulated
     blocks = plant.blocks(ChannelDco(T_REF / n, kt), table, window, lag)
-    result, part = channel_run(blocks, base, None, fraction, preset_fine=FINE_MID, mu_g=mu_g, mu_r=mu_r)
+    result, part = channel_run(blocks, base, None, fraction, preset_fine=FINE_MID, mu_g=mu_g, mu_w=mu_w)
     if (not result["locked"][-1] or np.any(result["dz_out"][part]) or np.any(result["fa"][part])
             or np.any(result["cal_error"])):
         raise spice.SimError(f"N = {n:.5f}: the model left lock or the dead zone, the aid acted, or LMS hit a clamp")
     level, offset = spur_level(result, part, blocks, fraction)
     return dict(level=level, offset=offset, error_rms=float(np.std(result["error"][part])),
-                gain=float(np.mean(result["gain"][part])), ratio=float(np.mean(result["ratio"][part])))
+                gain=float(np.mean(result["gain"][part])), ratio=float(np.mean(result["ratio"][part])),
+                weights=np.mean(result["weights"][part], axis=0))
 
 
 def main():
@@ -120,6 +125,7 @@ def main():
     spice.figure("block_runs_min", (time.monotonic() - start) / 60)
     print(f"# DCO: fine gain from coarse {band} at fine 0 and 255; each channel's period at fine 128 (ChannelDco)",
           flush=True)
+    # stage weights preset to 2^k fitted taps, as a chip without a bench has them: the LMS learns the rest
     base = loop_bench.design(band, FINE_MID, kt, table.tap, table.lsb, window["tau_dz"])
     np.savez(spice.folder() / "blocks.npz", dtc_codes=np.array(TAP_CODES + FINE_CODES), dtc_coarse=table.coarse,
              dtc_fine=table.fine, dtc_t0=table.t0, kt=kt, **window)   # the run's record; nothing reads it back
@@ -148,6 +154,13 @@ def main():
     name, level = spectrum.worst(worst)
     print(f"# worst channel: {name} (noiseless model: the bang-bang limit cycle is the only dither)", flush=True)
     spice.figure("worst_dbc", level)
+    # the same from stage weights measured on this table (a bench's presets), and with the weights' LMS off
+    measured = replace(base, stage_weights=loop_bench.stage_weights(
+        {(dc, 0): table.t0 + table.coarse[dc] for dc in range(32)}, table.lsb))
+    for label, settings, mu_w in (("measured_weights", measured, LMS_MU_W), ("binary_weights_no_lms", base, 0)):
+        levels = {n: channel_spurs(table, window, kt, settings, f, mu_w=mu_w)["level"]
+                  for n, f in channels(table, 1 / loop_bench.F_TARGET).items()}
+        spice.figure(f"{label}_worst_dbc", spectrum.worst(levels)[1])
     # The same runs with a DTC that is exactly the measured tap and fine LSB: the noiseless loop's own spur
     # floor (its limit cycle locks to the modulator's pattern), apart from the DTC's nonlinearity.
     linear = plant.Dtc([(0, 0), (31, 0), (0, 127)], [table.t0, table.t0 + 31 * table.tap, table.t0 + 127 * table.lsb])

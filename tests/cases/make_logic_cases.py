@@ -1,6 +1,6 @@
 """Writes the logic bench's parameter sets of the three corners (tests/cases/logic_CORNER.json) from block-bench
 figures typed in below: schematic runs of the dco bench (README, Results), the dtc and detector benches (their
-notes, Measured figures)."""
+notes, Measured figures), and at tt the DTC's stage errors of a mismatch sample (spur bench)."""
 
 import json
 import math
@@ -14,6 +14,9 @@ FIGURES = {
                     bbpd_zero=11.2e-12),
 }
 FIXED_DELAY = 0.5e-9   # divider edge to feedback edge at DTC code 0
+# tt: coarse stage k's delay less 2^k fitted taps (dtc_stage{k}_error_ps), spur bench, mismatch sample 1 of the
+# clean-clone CI run of 4919906; the stage-weight case runs on it
+STAGE_ERRORS = {"tt": [11.99e-12, 16.67e-12, -27.89e-12, 1.14e-12, 2.98e-12]}
 
 
 def log_range(step):
@@ -38,7 +41,8 @@ def case(corner, f):
     step = coarse_step(f["f_fast"], f["f_slow"])
     f_max = f["f_fast"] * (1 - 256 * step / 255)
     return {"generated_by": "tests/cases/make_logic_cases.py", "corner": corner, "coarse_step": step,
-            "fixed_delay": FIXED_DELAY, "f_max": f_max, "f_min": f_max / (1 + step) ** 511, **f}
+            "fixed_delay": FIXED_DELAY, "f_max": f_max, "f_min": f_max / (1 + step) ** 511, **f,
+            **({"stage_errors": STAGE_ERRORS[corner]} if corner in STAGE_ERRORS else {})}
 
 
 def main():

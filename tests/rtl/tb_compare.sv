@@ -3,7 +3,7 @@
 // stimulus word: {fcw[24:0], phase_add[20:0], clear_error, phase_add_strobe, rst_n, dz_sign, dz_out, early}
 `timescale 1ns/1ps
 module tb_compare;
-  localparam int SETTINGS = 19;       // 18 registers, then the cycle count
+  localparam int SETTINGS = 24;       // 18 registers, the 5 stage weights, then the cycle count
   localparam int MAX_CYCLES = 20000;
 
   logic [31:0] settings [SETTINGS];
@@ -24,7 +24,8 @@ module tb_compare;
   logic        phase_add_strobe, clear_error;
   logic        preset_start, lms_enable, relock_enable, carry_enable;
   logic [7:0]  search_wait;
-  logic [3:0]  mu_g, mu_r;
+  logic [3:0]  mu_g, mu_w;
+  logic [4:0][15:0] stage_weights, weights_now;
   logic [8:0]  coarse;
   logic [7:0]  fine;
   logic [4:0]  p, dc;
@@ -50,14 +51,16 @@ module tb_compare;
                                                             settings[10][7:0], settings[11][19:0], settings[12][0]};
     {preset_start, lms_enable, relock_enable, carry_enable} = {settings[13][0], settings[14][0], settings[15][0],
                                                              settings[15][1]};
-    {search_wait, mu_g, mu_r} = {settings[16][7:0], settings[17][3:0], settings[17][7:4]};
-    cycles = (settings[18] > MAX_CYCLES) ? MAX_CYCLES : int'(settings[18]);
+    {search_wait, mu_g, mu_w} = {settings[16][7:0], settings[17][3:0], settings[17][7:4]};
+    for (int k = 0; k < 5; k++) stage_weights[k] = settings[18 + k][15:0];
+    cycles = (settings[23] > MAX_CYCLES) ? MAX_CYCLES : int'(settings[23]);
     @(negedge clk);
     for (int k = 0; k < cycles; k++) begin
       {fcw, phase_add, clear_error, phase_add_strobe, rst_n, dz_sign, dz_out, early} = stimulus[k];
       @(posedge clk); #1;
-      $display("out %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", k, coarse, fine, p, dc, df, locked, lol,
-               fa_active, error, restart, cal_error, state, gain_now, ratio_now);
+      $display("out %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", k, coarse, fine,
+               p, dc, df, locked, lol, fa_active, error, restart, cal_error, state, gain_now, ratio_now,
+               weights_now[0], weights_now[1], weights_now[2], weights_now[3], weights_now[4]);
       @(negedge clk);
     end
     $display("done %0d", cycles);

@@ -1,63 +1,89 @@
-// Directed bench of lms: update signs with the residue one register late, step 2^mu, freeze after the aid,
-// none at integer N, clamps and cal_error, the rescale at a word change, the aid hold after it.
+// Directed bench of lms: gain and stage-weight update signs with the code one register late, step 2^(mu-1),
+// freeze after the aid, none at integer N, clamps and cal_error, the rescale at a word change, the aid hold after it.
 `timescale 1ns/1ps
 module tb_lms;
   `include "check.svh"
 
-  logic        clk = 0, rst_n = 0, run = 1, early = 0, dz_out = 0, aid_step = 0, q_half = 0, rem_half = 0;
+  logic        clk = 0, rst_n = 0, run = 1, early = 0, dz_out = 0, aid_step = 0, q_half = 0;
+  logic [4:0]  dc = '0;
   logic [24:0] fcw = {5'd16, 20'h40000};                 // 16.25
   logic [15:0] preset_gain = 16'h5400;                   // 10.5 taps
   logic [11:0] preset_ratio = 12'h300;                   // 24 LSBs a tap
-  logic [3:0]  mu_g = 4'd3, mu_r = 4'd2;                 // steps 4 and 2 LSB
+  logic [4:0][15:0] preset_weights = {16'd6144, 16'd3072, 16'd1536, 16'd768, 16'd384};   // 2^k taps
+  logic [3:0]  mu_g = 4'd3, mu_w = 4'd2;                 // steps 4 and 2 LSB
   logic [24:0] fcw_active, fcw_active_next;
   logic [15:0] gain_taps;
   logic [11:0] fine_per_tap;
+  logic [4:0][15:0] weights;
   logic        rescaling, aid_hold, hopping, cal_error;
 
   lms dut (.*);
   always #10 clk = ~clk;
 
   // one cycle: inputs set after the falling edge, outputs read after the rising edge
-  task automatic cycle(input bit e, input bit q, input bit r);
-    early = e; q_half = q; rem_half = r;
+  task automatic cycle(input bit e, input bit q, input logic [4:0] stages);
+    early = e; q_half = q; dc = stages;
     @(posedge clk); #1;
     @(negedge clk);
   endtask
 
+  // weights against the presets plus a step count per stage
+  function automatic bit weights_are(input int d4, input int d3, input int d2, input int d1, input int d0);
+    int want [5] = '{d0, d1, d2, d3, d4};
+    for (int k = 0; k < 5; k++) if (weights[k] != 16'(int'(preset_weights[k]) + 2 * want[k])) return 0;
+    return 1;
+  endfunction
+
   int g0, r0;
+  logic [4:0][15:0] w0;
   initial begin
     repeat (2) @(posedge clk);
-    #1 check(gain_taps == 16'h5400 && fine_per_tap == 12'h300 && fcw_active == fcw && !cal_error, "reset: presets");
+    #1 check(gain_taps == 16'h5400 && fine_per_tap == 12'h300 && weights == preset_weights && fcw_active == fcw &&
+             !cal_error, "reset: presets");
     @(negedge clk) rst_n = 1;
 
-    // residue signs reach the update one cycle late: the first cycle's update uses the reset's zeros
-    cycle(1, 1, 1);
-    check(gain_taps == 16'h5400 - 4 && fine_per_tap == 12'h300 - 2, "early with q < 1/2 (reset's): down");
-    cycle(1, 0, 0);
-    check(gain_taps == 16'h5400 && fine_per_tap == 12'h300, "early with q >= 1/2: g up by 4, r up by 2");
-    cycle(0, 0, 1);
-    check(gain_taps == 16'h5400 + 4 && fine_per_tap == 12'h300 + 2, "late with q < 1/2: up");
-    cycle(0, 1, 1);
-    check(gain_taps == 16'h5400 + 8 && fine_per_tap == 12'h300, "late, q < 1/2 and rem >= 1/2: g up, r down");
+    // residue and stage signs reach the update one cycle late: the first cycle's update uses the reset's zeros.
+    // Early (delay short): g down with q < 1/2, up with q >= 1/2; w_k down with stage k on, up with it off.
+    cycle(1, 1, 5'b00101);
+    check(gain_taps == 16'h5400 - 4 && weights_are(1, 1, 1, 1, 1), "early, q < 1/2, stages off (reset's)");
+    cycle(1, 0, 5'b00000);
+    check(gain_taps == 16'h5400 && weights_are(2, 2, 0, 2, 0), "early, q >= 1/2, stages 2 and 0 on");
+    cycle(0, 0, 5'b11111);
+    check(gain_taps == 16'h5400 + 4 && weights_are(1, 1, -1, 1, -1), "late, q < 1/2, stages off: w down");
+    cycle(0, 1, 5'b00000);
+    check(gain_taps == 16'h5400 + 8 && weights_are(2, 2, 0, 2, 0), "late with every stage on: w up");
+    check(fine_per_tap == 12'h300, "r held at its preset");
 
     // freeze: the aid's cycle and 32 after
-    g0 = gain_taps;
-    aid_step = 1; cycle(1, 1, 1); aid_step = 0;
-    for (int k = 0; k < 32; k++) cycle(1, 1, 1);
-    check(gain_taps == g0, $sformatf("frozen 33 cycles: %h", gain_taps));
-    cycle(1, 1, 1);
-    check(gain_taps == g0 + 4, "runs again after the freeze");
-    run = 0; cycle(1, 1, 1); check(gain_taps == g0 + 4, "held while not run"); run = 1;
+    g0 = gain_taps; w0 = weights;
+    aid_step = 1; cycle(1, 1, 5'b00001); aid_step = 0;
+    for (int k = 0; k < 32; k++) cycle(1, 1, 5'b00001);
+    check(gain_taps == g0 && weights == w0, $sformatf("frozen 33 cycles: %h", gain_taps));
+    cycle(1, 1, 5'b00001);
+    check(gain_taps == g0 + 4 && weights[0] == w0[0] - 2 && weights[1] == w0[1] + 2, "runs again after the freeze");
+    w0 = weights;
+    run = 0; cycle(1, 1, 5'b00001);
+    check(gain_taps == g0 + 4 && weights == w0, "held while not run"); run = 1;
 
     // clamp: cal_error
-    mu_g = 4'd15;
-    cycle(1, 1, 1);
-    cycle(1, 1, 1);
+    mu_g = 4'd15; mu_w = 4'd0;
+    cycle(1, 1, 0);
+    cycle(1, 1, 0);
     check(!cal_error && gain_taps == 16'hd40c, "two steps of 2^14 below the clamp");
-    cycle(1, 1, 1);
+    cycle(1, 1, 0);
     check(gain_taps == 16'hffff && cal_error, $sformatf("clamped at the top: %h, cal_error", gain_taps));
-    rst_n = 0; mu_g = 4'd3; cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
-    check(!cal_error && gain_taps == 16'h5400, "reset clears cal_error");
+    // a stage weight at either clamp: cal_error, the gain's LMS off
+    rst_n = 0; mu_g = 4'd0; mu_w = 4'd2; preset_weights[4] = 16'hfffe; preset_weights[0] = 16'd2;
+    cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
+    check(!cal_error && weights == preset_weights, "reset clears cal_error");
+    cycle(1, 0, 0);
+    check(weights[4] == 16'hffff && weights[0] == 16'd4 && cal_error, "w4 clamped at the top");
+    rst_n = 0; cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
+    cycle(0, 0, 0);
+    check(weights[0] == 16'd1 && weights[4] == 16'hfffc && cal_error, "w0 clamped at 1");
+    rst_n = 0; mu_g = 4'd3; preset_weights[4] = 16'd6144; preset_weights[0] = 16'd384;
+    cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
+    check(!cal_error && gain_taps == 16'h5400 && weights == preset_weights, "reset clears cal_error");
 
     // word change to 12.5: g rescaled by 16.25 / 12.5, the new word in use 19 cycles later, no update meanwhile
     run = 0;
@@ -83,16 +109,19 @@ module tb_lms;
     // integer word: no update, no hold after its rescale
     run = 1; fcw = {5'd20, 20'h0};
     for (int k = 0; k < 19; k++) cycle(0, 0, 0);
-    g0 = gain_taps;
+    g0 = gain_taps; w0 = weights;
     check(fcw_active == fcw && gain_taps == 16'(27955 * 125 / 200), $sformatf("to 20.0: g %0d", gain_taps));
-    for (int k = 0; k < 100; k++) cycle(1, 1, 1);
-    check(gain_taps == g0 && !aid_hold, "integer N: no LMS, no hold");
+    for (int k = 0; k < 100; k++) cycle(1, 1, 5'b10101);
+    check(gain_taps == g0 && weights == w0 && !aid_hold, "integer N: no LMS, no hold");
     // mu = 0: that gain stays
     fcw = {5'd16, 20'h40000};
     for (int k = 0; k < 19; k++) cycle(0, 0, 0);
-    mu_r = 4'd0; g0 = gain_taps; r0 = fine_per_tap;
-    for (int k = 0; k < 80; k++) cycle(k[0], k[1], k[2]);
-    check(fine_per_tap == r0 && gain_taps != g0, "mu_r = 0: r held, g calibrated");
+    mu_w = 4'd0; g0 = gain_taps; r0 = fine_per_tap; w0 = weights;
+    for (int k = 0; k < 80; k++) cycle(k[0], k[1], k[4:0]);
+    check(weights == w0 && fine_per_tap == r0 && gain_taps != g0, "mu_w = 0: weights held, g calibrated");
+    mu_g = 4'd0; mu_w = 4'd2; g0 = gain_taps;
+    for (int k = 0; k < 80; k++) cycle(k[0], k[1], k[4:0]);
+    check(weights != w0 && gain_taps == g0, "mu_g = 0: g held, weights calibrated");
     finish_checks("tb_lms");
   end
 endmodule

@@ -12,6 +12,7 @@ module tb_logic;
   logic [19:0] preset_acc = 20'h80000;
   logic [15:0] gain_taps = 16'h5400;                     // 10.5 taps a period
   logic [11:0] fine_per_tap = 12'h300;                   // 24 LSBs a tap
+  logic [4:0][15:0] stage_weights = {16'd6144, 16'd3072, 16'd1536, 16'd768, 16'd384};   // 2^k taps
   logic [11:0] alpha_acq = 12'h100, alpha_trk = 12'h040;
   logic [4:0]  beta_acq = 5'd4, beta_trk = 5'd2;
   logic [7:0]  gear_cycles = 8'd4;
@@ -22,7 +23,7 @@ module tb_logic;
   logic        clear_error = 0;
   logic        preset_start = 1, lms_enable = 0, relock_enable = 0, carry_enable = 0;
   logic [7:0]  search_wait = 8'd32;
-  logic [3:0]  mu_g = 4'd0, mu_r = 4'd0;
+  logic [3:0]  mu_g = 4'd0, mu_w = 4'd0;
   logic [8:0]  coarse;
   logic [7:0]  fine;
   logic [4:0]  p, dc;
@@ -32,6 +33,7 @@ module tb_logic;
   logic [2:0]  state;
   logic [15:0] gain_now;
   logic [11:0] ratio_now;
+  logic [4:0][15:0] weights_now;
 
   sulvo_logic dut (.*);
   always #10 clk = ~clk;

@@ -11,9 +11,9 @@ Synthesisable SystemVerilog, one module a file, synchronous active-low `rst_n`, 
 | `sulvo_logic` | the loop logic; one `dtc_map` per candidate aid jump, dc/df registered beside p. The d_cosim wrapper instances it alone |
 | `sequencer` | SEARCH → ACQUIRE (integer N, aid and bang-bang) → FRACTION (fraction and LMS on, aid blocked 32 cycles) → TRACK; loss in TRACK → ACQUIRE if `relock_enable`; `preset_start`: reset enters TRACK with the presets |
 | `band_search` | 9-step binary search of coarse with fine at 64 (25 %): each step restarts MMD and PFD (`restart`), waits `search_wait` cycles, keeps the bit if dz_sign says fast |
-| `lms` | sign-sign LMS of the DTC gain g and the fine ratio r; the word in use, rescaled g at a word change, the aid hold after it; `cal_error` |
+| `lms` | sign-sign LMS of the DTC gain g and of the coarse stage weights w_k; the word in use, rescaled g at a word change, the aid hold after it; `cal_error` |
 | `dsm` | first-order ΔΣ: modulus p, residue acc, formed for aid jumps −λ, 0, +λ |
-| `dtc_map` | combinational: residue → DTC code dc/df, and the tap remainder's top bit for the LMS |
+| `dtc_map` | combinational: residue → desired delay in fine LSBs → dc by successive approximation against the stage weights, df the rounded remainder |
 | `bb_filter` | bang-bang PI on fine, two-step gain gear (four candidate steps); loaded with 64 during the search; the coarse carry near the fine bank's rails |
 | `fa_filter` | frequency aid: coarse ±1 and a ±λ phase jump, then a two-cycle hold-off; loaded with the search's trial code |
 | `lock_detect` | locked, loss, lol, error, the lock time-out |
@@ -42,13 +42,13 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 | block | rule |
 |---|---|
 | dsm | `sum = acc + fcw[19:0] + jump` (jump signed, aid ±λ plus the written step); `carry = floor(sum / 2^20)` (−2..3); `acc <= sum mod 2^20`; `p = clamp(fcw[24:20] + carry, 8, 31)`. Reset: acc = preset_acc, p = max(fcw_int, 8). |
-| dtc_map | `taps = acc * gain_taps` (u5.31); `dc = taps >> 31`; `df = min(127, ((taps mod 2^31) * fine_per_tap + 2^35) >> 36)`. Uses the acc of this edge, so p and dc/df belong to the same step. |
+| dtc_map | `D = (acc * gain_taps * fine_per_tap) >> 32` (u12.4 fine LSBs); for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken; `df = min(127, (rem + 8) >> 4)`. Uses the acc of this edge, so p and dc/df belong to the same step. |
 | bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. | Carry (`carry_enable`, running, not loading; from registers only): integ < 16·256 and coarse ≠ 0 → coarse −1 and the filter steps from integ + 128·256; integ > 240·256 and coarse ≠ 511 → coarse +1 and integ − 128·256 (a coarse step is half the fine range, so the frequency stays).
 | fa_filter | coarse_base = coarse ± the bang-bang filter's carry. The aid acts when `fa_enable & dz_out & holdoff == 0` and coarse_base can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (2; the counter is as wide as the parameter needs: the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
 | lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); `cal_error` at any time (no lock while it stands); or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
 | band_search | trial = result \| (1 << bit) while busy; restart = busy & count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
 | sequencer | state after reset: TRACK if preset_start else SEARCH. search_start = SEARCH & !busy & !done; ACQUIRE on done; FRACTION on lock (lock_restart that cycle); TRACK 32 cycles later; ACQUIRE on loss in TRACK if relock_enable. frac_on: FRACTION, TRACK; loop_on: ACQUIRE, FRACTION, TRACK; aid_on: fa_enable & (ACQUIRE or TRACK) & !aid_hold; lms_on: lms_enable & frac_on. |
-| lms | e = early ? +1 : −1, with q ≥ ½ (acc[19]) and rem ≥ ½ (dtc_map) of the code registered one edge before the last (the code of this feedback edge): g += 2^(mu_g−1)·e·sgn(q − ½), r += 2^(mu_r−1)·e·sgn(rem − ½); mu = 0 leaves that gain alone. Updates when lms_on, not rescaling, the word's fraction ≠ 0, no aid action this cycle and none in the 32 before. Clamps g 1..0xFFFF, r 1..0xFFF; an update that would pass one sets `cal_error` (sticky to reset). Word change (fcw ≠ word in use): g·N_old (41 bits, one cycle), then 18 restoring-division steps by N_new, one a cycle; the new word and g take effect together 19 cycles after the change (quotient clamped, with cal_error). Then, for a fractional word, hop = waiting; 64 cycles without an aid action → aid held (LMS works outside the window, since nothing freezes it); 32 cycles without dz_out → released. |
+| lms | e = early ? +1 : −1, with q ≥ ½ (acc[19]) and dc of the code registered one edge before the last (the code of this feedback edge): g += 2^(mu_g−1)·e·sgn(q − ½), w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`. |
 
 ## d_cosim wrapper (cosim/sulvo_cosim.sv)
 
@@ -71,7 +71,8 @@ registers hold the presets too.
 
 `preset.hex`, read from the simulator's working folder, one hex word a line, each within its field width:
 fcw, preset_coarse, preset_fine, preset_acc, gain_taps, fine_per_tap, alpha_acq, beta_acq, alpha_trk,
-beta_trk, gear_cycles, lambda, fa_enable, kick_cycle, kick_value (21-bit two's complement). kick_value is
+beta_trk, gear_cycles, lambda, fa_enable, kick_cycle, kick_value (21-bit two's complement), stage_weight0 ..
+stage_weight4 (u12.4; the loop bench measures them, LMS off in the wrapper). kick_value is
 added to the modulator at logic cycle kick_cycle (cycle 0 = first edge with rst_n high; ffff = no kick).
 A missing, short or out-of-range file prints `ERROR: sulvo_cosim: preset.hex ...` and aborts ngspice (exit 134).
 
@@ -228,9 +229,64 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 | model/loop.py gave p = fcw's integer in reset where the RTL gave max(8, it). | The model's preset skipped the divider's clamp. | Clamped; found by the random model-vs-RTL comparison (tests/test_model_rtl.py). |
 | RTL and model/loop.py disagreed on the aid's cycles, on jumps over one period and in df's last bits. | The model has the two-cycle aid hold-off from the loop study (doc/design_notes.md) and the map at full precision; the RTL had no hold-off, saturated the jump and truncated acc to 16 bits. | RTL changed to match; a test now runs the model's `Logic` on the smoke stimulus against d_cosim. |
 
+## Stage-weight calibration (dtc_map, lms)
+
+The DTC's coarse stage k is nominally 2^k taps; its mux and bypass miss that by 5–30 ps under mismatch (spur
+bench, doc/notes/dtc.md), which a map that assumes 2^k taps turns into a periodic error and spurs. The map now
+searches the learned weights instead:
+
+```
+acc ─► D = acc·g·r (u12.4 LSBs) ─► k = 4..0: take stage k if rem ≥ w_k, rem −= w_k ─► dc ; round(rem) ─► df
+```
+
+The search needs redundancy: the remainder it leaves is below the largest carry step (w_k less the stages
+below it, or w_0), < 1.3 taps with the measured errors, and the fine range is 1.36–1.51 taps.
+
+| address | field | reset |
+|---|---|---|
+| 1C[7:4] | mu_w: weight step 2^(mu_w−1) of 1/16 LSB, 0 off (was the fine ratio's mu_r) | 0 |
+| 38 | stage_weight0[15:0], stage_weight1[31:16] (presets, u12.4 fine LSBs) | 384, 768 |
+| 3C | stage_weight2[15:0], stage_weight3[31:16] | 1536, 3072 |
+| 40 | stage_weight4[15:0] | 6144 (2^k taps of 24 LSBs) |
+| 44, 48, 4C | weights in use (read), packed as 38, 3C, 40 | |
+
+LMS signs: e = +1 when the feedback is early, i.e. the DTC delay was short. With stage k on, the stage is
+shorter than w_k claims: w_k down; with it off, the stages taken and the fine code carried the delay, so w_k up
+(regressor dc_k − ½). Flipping that sign lost lock on every spur channel in the model (tt sample 1). The code
+of this feedback edge is the one registered two edges ago, the pipeline the gain already uses.
+
+r keeps no LMS: with the weights learned only g·r sets D, and a ratio LMS on the remainder's half moved the
+k16 gain by up to 14 % in the model (ss_cold, μ_r = 3) without better spurs. Reset keeps mu_w = 0: with the
+weights on, the cold starts from a 1.2× gain preset ended 5–9 % off in gain at 1500 cycles (the weights take a
+share of the scale), against the cases' 2 %; the spur bench writes mu_w = 4.
+
+Model figures (spur bench's channels on the committed-run tables of 4919906's clean-clone CI run,
+/tmp/ciroot/main/build/signoff/sulvo/spec/spur/*/blocks.npz; 4000 settling cycles, 2^14 recorded, noiseless;
+worst dBc over k1, k4, k8, k16, k32 and the tap channel, and the LMS gain error at k16):
+
+| table | 2^k weights, no LMS | 2^k presets, μ_w = 4 | measured presets, μ_w = 4 | measured, no LMS | linear DTC (μ_w 0 / 4) |
+|---|---|---|---|---|---|
+| tt | −32.9, +0.17 % | −36.1, +0.18 % | −35.6, +0.44 % | −42.1 | −32.4 / −37.8 |
+| ss_cold | −26.3, −0.12 % | −27.2, −0.12 % | −27.1, +0.43 % | −27.5 | −37.8 / −43.2 |
+| ff_hot | −41.4, +0.31 % | −43.9, +0.29 % | −42.8, +0.28 % | −36.3 | −35.3 / −46.0 |
+| tt sample 1 | −19.6, +2.45 % | −37.4, +0.69 % | −36.6, +0.52 % | −41.9 | −29.9 / −43.8 |
+| tt sample 2 | −20.5, +1.29 % | −42.6, +0.91 % | −42.5, +0.34 % | −39.5 | −32.5 / −45.7 |
+| tt sample 3 | −27.8, −1.04 % | −33.8, −1.27 % | −34.6, −0.44 % | −32.7 | −33.0 / −49.1 |
+| tt sample 4 | −28.1, −3.21 % | −41.2, −2.29 % | −41.6, −0.23 % | −40.1 | −30.7 / −43.9 |
+| tt sample 5 | −19.5, +1.86 % | −37.2, +0.09 % | −37.1, +0.12 % | −38.7 | −32.1 / −42.2 |
+
+Presets from 2^k taps or from the table end within 1 dB: the LMS does the work, as it must on a chip with no
+bench. The weights' dither also breaks the limit cycle's lock to the modulator pattern, so the linear DTC's
+floor falls 5–16 dB with μ_w = 4. μ_w 2, 3 and 4 were swept; 4 was best or within 2.5 dB on every table.
+
+Open: the weights and g share one scale that only the fine stage sees. At k8 the weights drifted with g along
+it (w_3 −400 ps, 2^k-proportional, over 20 000 cycles at tt sample 1, the spur still −42.7 dBc); at k16 and the
+tap channel, whose remainders do not spread, the scale is not observable at all. Over long runs that drift is
+not bounded; ss_cold (−27 dBc at k1) and samples 3 and 4 (k16 gain −1.3 % and −2.3 %) stay outside the rows.
+
 ## Limits of the LMS (model runs)
 
-- The fine-ratio LMS r is identifiable only where the tap remainders fall on both sides of ½. At N = 16.25 the
+- The fine-ratio LMS r (removed with the stage weights) was identifiable only where the tap remainders fall on both sides of ½. At N = 16.25 the
   four residues give remainders 0, .15, .3, .45 at 20.5 taps a period: sgn(rem − ½) is constant, r random-walks
   (768 → 269–1484 in 3000 cycles in the model) and took the loop out of lock from a 0.8 gain preset. So mu_r = 0
   (r left at its preset) is the reset value; mu_r > 0 is for fractions whose remainders spread.
@@ -253,4 +309,5 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 
 ## Not done
 
-The flow and its timing closure; an identifiable fine-ratio LMS at few-residue fractions.
+The flow and its timing closure (the map now adds a 48-bit product and five 16-bit compare-subtracts in series
+on the dz_out → dc/df path: not timed); a bound on the weights' and gain's shared scale at few-residue fractions.
