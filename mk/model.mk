@@ -13,3 +13,11 @@ hop-plot:
 .PHONY: model-detector-costs
 model-detector-costs:
 	PYTHONPATH=. $(PYTHON) -m model.detector_costs doc/notes/detector_costs.txt
+
+# The noiseless loop's own spur floor on a sign-off run's records (RUNS: its spec folder, with spur/<table>/ and
+# model/<corner>/), the logic levers that lower it and a timing-noise sensitivity (~10 min); the result is committed.
+RUNS ?= build/signoff/sulvo/spec
+RUN_LABEL ?= $(RUNS)
+.PHONY: model-spur-floor
+model-spur-floor:
+	PYTHONPATH=. $(PYTHON) -m model.spur_floor $(RUNS) "$(RUN_LABEL)" doc/notes/spur_floor.txt

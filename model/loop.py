@@ -10,11 +10,13 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from model.lms_highpass import HighpassLms
 from model.logic_blocks import TRACK, BandSearch, Lms, Sequencer
 
 FRAC = 1 << 20  # modulator fraction and phase jumps, in 2^-20 DCO periods
 FA_HOLDOFF = 2  # cycles the aid waits after acting: its jump reaches the feedback two edges later
 SEARCH_FINE = 64  # fine code during the band search: 25 % of the range
+DITHER_SEED = 0xACE1   # DTC rounding dither's LFSR at reset (the dtc_dither experiment)
 CARRY_LOW, CARRY_HIGH = 16, 240   # fine codes past which a coarse carry re-centres the fine bank
 LOCK_TIMEOUT = 2048  # cycles with the fraction on and no lock before a loss of lock is declared
 
@@ -61,6 +63,9 @@ class Settings:
     mu_g: int = 0                 # LMS steps 2^(mu-1) LSB; 0: that gain not calibrated
     mu_r: int = 0
     carry_enable: int = 0         # coarse carry when the fine integral nears a rail
+    # Experiments, not in the RTL (0: the RTL as it stands); model/spur_floor.py weighs them.
+    lms_highpass: int = 0         # n > 0: sign-data gain LMS on the residue minus its 2^-n low-pass
+    dtc_dither: int = 0           # 1: the DTC fine code rounded with an LFSR dither, not at one half
 
 
 def clamp(x, lo, hi):
@@ -95,6 +100,7 @@ class Logic:
     seq: Sequencer = field(default_factory=Sequencer)
     search: BandSearch = field(default_factory=BandSearch)
     lms: Lms = field(default_factory=Lms)
+    lfsr: int = DITHER_SEED
 
     def __post_init__(self):
         s = self.s
@@ -102,6 +108,8 @@ class Logic:
         self.fine = s.preset_fine
         self.p = clamp(s.fcw >> 20, 8, 31)
         self.seq.reset(s.preset_start)
+        if s.lms_highpass:
+            self.lms = HighpassLms()
         self.lms.reset(s)
         self.dc, self.df, self.rem_half = dtc_code(self.acc, s.gain_taps, s.fine_per_tap)
 
@@ -156,6 +164,7 @@ class Logic:
         loss = bool((self.lock_locked and dz_out and sum(self.misses) >= 7) or self.lms.cal_error or timeout)
         gain, ratio, fcw = self.lms.gain, self.lms.ratio, self.lms.fcw_active
         lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.acc >> 19, self.rem_half)
+        lms_extra = {"residue": self.acc} if s.lms_highpass else {}
         search_done = self.search.done
         hopping = self.lms.hopping()
 
@@ -193,15 +202,21 @@ class Logic:
         total = self.acc + frac + jump
         carry, self.acc = total // FRAC, total % FRAC  # floor: carry may be -2..3
         self.p = clamp((fcw >> 20) + carry, 8, 31)
-        self.dc, self.df, self.rem_half = dtc_code(self.acc, gain, ratio)
+        self.dc, self.df, self.rem_half = dtc_code(self.acc, gain, ratio, self.dither() if s.dtc_dither else HALF)
         self.fa_active = int(fa_step)
         # control blocks
-        self.lms.update(s, *lms_inputs)
+        self.lms.update(s, *lms_inputs, **lms_extra)
         self.search.update(ctl["search_start"], bool(dz_sign), s.search_wait)
         self.seq.update(s, search_done, self.lock_locked, loss, hopping)
         self.lock_step(dz_out, fa, loss, clear_error, ctl["lock_restart"], ctl["frac_on"], timeout)
         self.locked = int(self.lock_locked and self.seq.state == TRACK)
         self.cycle += 1
+
+    def dither(self):
+        """dtc_dither: the next 16-bit Galois LFSR state (x^16 + x^14 + x^13 + x^11 + 1); its top 8 bits as the
+        rounding offset of the fine code, uniform over one fine LSB."""
+        self.lfsr = (self.lfsr >> 1) ^ (0xB400 if self.lfsr & 1 else 0)
+        return (self.lfsr >> 8) << 28
 
     def lock_step(self, dz_out, fa, loss, clear_error, restart=False, timing=False, timeout=False):
         """lock_detect: lock on 64 quiet cycles; loss on 8 dz_out in any 32 cycles while locked, on cal_error, or
@@ -224,11 +239,15 @@ class Logic:
                 self.lol = 0
 
 
-def dtc_code(acc, gain_taps, fine_per_tap):
-    """dtc_map: (dc, df, rem_half) for a residue and the gains in use."""
+HALF = 1 << 35   # dtc_map's rounding offset: one half of a fine LSB
+
+
+def dtc_code(acc, gain_taps, fine_per_tap, offset=HALF):
+    """dtc_map: (dc, df, rem_half) for a residue and the gains in use; offset: the fine code's rounding offset
+    in 2^-36 fine LSB (dtc_dither varies it)."""
     taps = acc * gain_taps                       # 20 + 11 fraction bits
     rem = taps & ((1 << 31) - 1)
-    df = (rem * fine_per_tap + (1 << 35)) >> 36  # rem 31 bits, fine_per_tap 5 fraction bits
+    df = (rem * fine_per_tap + offset) >> 36     # rem 31 bits, fine_per_tap 5 fraction bits
     return taps >> 31, min(df, 127), rem >> 30
 
 

@@ -97,17 +97,30 @@ def spur_level(result, part, blocks, fraction):
     return float(levels.max()), float(offsets[int(np.argmax(levels))])
 
 
-def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_r=LMS_MU_R):
-    """One channel from the preset gains, LMS on: worst spur (dBc) after SETTLE_CYCLES, its offset, the RMS
-    detector error, and the LMS gain's and ratio's means over the record (sign-sign LMS dithers by its step)."""
+def linear_dtc(table):
+    """A DTC that is exactly the measured table's fitted tap and fine LSB (no INL)."""
+    return plant.Dtc([(0, 0), (31, 0), (0, 127)], [table.t0, table.t0 + 31 * table.tap, table.t0 + 127 * table.lsb])
+
+
+def channel_record(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_r=LMS_MU_R, ref_offset=None):
+    """One channel from the preset gains, LMS on, at its period (ChannelDco): the run, its recorded part and the
+    blocks. ref_offset: reference edge offsets (sampled.run), for studies; the bench runs without."""
     n = 16 + fraction
     lag = 0.0   # the retime flop's delay shifts every feedback edge alike (70 / 84 ps at tt / ss_cold moved no
                 # worst spur by more than 0.1 dB in model trials on this bench's tables), so it is not simulated
     blocks = plant.blocks(ChannelDco(T_REF / n, kt), table, window, lag)
-    result, part = channel_run(blocks, base, None, fraction, preset_fine=FINE_MID, mu_g=mu_g, mu_r=mu_r)
+    result, part = channel_run(blocks, base, None, fraction, ref_offset=ref_offset, preset_fine=FINE_MID,
+                               mu_g=mu_g, mu_r=mu_r)
     if (not result["locked"][-1] or np.any(result["dz_out"][part]) or np.any(result["fa"][part])
             or np.any(result["cal_error"])):
         raise spice.SimError(f"N = {n:.5f}: the model left lock or the dead zone, the aid acted, or LMS hit a clamp")
+    return result, part, blocks
+
+
+def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_r=LMS_MU_R, ref_offset=None):
+    """One channel (channel_record): worst spur (dBc) after SETTLE_CYCLES, its offset, the RMS detector error, and
+    the LMS gain's and ratio's means over the record (sign-sign LMS dithers by its step)."""
+    result, part, blocks = channel_record(table, window, kt, base, fraction, mu_g, mu_r, ref_offset)
     level, offset = spur_level(result, part, blocks, fraction)
     return dict(level=level, offset=offset, error_rms=float(np.std(result["error"][part])),
                 gain=float(np.mean(result["gain"][part])), ratio=float(np.mean(result["ratio"][part])))
@@ -121,8 +134,9 @@ def main():
     print(f"# DCO: fine gain from coarse {band} at fine 0 and 255; each channel's period at fine 128 (ChannelDco)",
           flush=True)
     base = loop_bench.design(band, FINE_MID, kt, table.tap, table.lsb, window["tau_dz"])
+    # the run's record; no bench reads it back (model/spur_floor.py does, offline)
     np.savez(spice.folder() / "blocks.npz", dtc_codes=np.array(TAP_CODES + FINE_CODES), dtc_coarse=table.coarse,
-             dtc_fine=table.fine, dtc_t0=table.t0, kt=kt, **window)   # the run's record; nothing reads it back
+             dtc_fine=table.fine, dtc_t0=table.t0, kt=kt, **window)
     spice.figure("dtc_tap_ps", table.tap * 1e12)
     spice.figure("dtc_lsb_ps", table.lsb * 1e12)
     spice.figure("dtc_fine_range_taps", table.fine[127] / table.tap)
@@ -149,8 +163,8 @@ def main():
     print(f"# worst channel: {name} (noiseless model: the bang-bang limit cycle is the only dither)", flush=True)
     spice.figure("worst_dbc", level)
     # The same runs with a DTC that is exactly the measured tap and fine LSB: the noiseless loop's own spur
-    # floor (its limit cycle locks to the modulator's pattern), apart from the DTC's nonlinearity.
-    linear = plant.Dtc([(0, 0), (31, 0), (0, 127)], [table.t0, table.t0 + 31 * table.tap, table.t0 + 127 * table.lsb])
+    # floor, apart from the DTC's nonlinearity (set at slow fractions by the sign-sign gain LMS's bias: model note).
+    linear = linear_dtc(table)
     floor = {n: channel_spurs(linear, window, kt, base, f)["level"]
              for n, f in channels(table, 1 / loop_bench.F_TARGET).items()}
     spice.figure("linear_dtc_worst_dbc", spectrum.worst(floor)[1])

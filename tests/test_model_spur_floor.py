@@ -1,0 +1,145 @@
+# Spur-floor study (model/spur_floor.py) and its two logic experiments (Settings.lms_highpass, Settings.dtc_dither).
+import dataclasses
+
+import numpy as np
+import pytest
+
+from model import lms_highpass, loop, plant, spur_floor
+from model.logic_blocks import Lms
+from sulvo.benches import loop as loop_bench
+from sulvo.benches import spur
+
+TAP, LSB, KT = 110e-12, 1.3e-12, 74e-15
+WINDOW = dict(bbpd_zero=0.0, dz_lo=-380e-12, dz_hi=380e-12, tau_dz=380e-12)
+PS = 1e-12
+
+
+def linear_table():
+    codes = [(0, 0), (31, 0), (0, 127)]
+    return plant.Dtc(codes, [0.8e-9 + dc * TAP + df * LSB for dc, df in codes])
+
+
+def design(**change):
+    table = linear_table()
+    return dataclasses.replace(loop_bench.design(100, spur.FINE_MID, KT, table.tap, table.lsb, WINDOW["tau_dz"]),
+                               **change)
+
+
+@pytest.mark.parametrize("period", [4, 8])
+def test_limit_cycle_period_and_amplitude_of_a_square_wave(period):
+    rng = np.random.default_rng(3)
+    error = np.where(np.arange(4096) % period < period // 2, 10 * PS, -10 * PS) - 3 * PS
+    error[rng.integers(0, 4096, 40)] *= -1                       # a few decisions off the pattern
+    found, amplitude = spur_floor.limit_cycle(error, -3 * PS)
+    assert found == pytest.approx(period, rel=0.01)
+    assert amplitude == pytest.approx(10 * PS, rel=0.2)
+
+
+def test_limit_cycle_refuses_short_or_garbled_input():
+    with pytest.raises(ValueError):
+        spur_floor.limit_cycle(np.zeros(32), 0.0)
+    with pytest.raises(ValueError):
+        spur_floor.limit_cycle(np.r_[np.zeros(100), np.nan], 0.0)
+
+
+def test_gain_settled_is_the_last_entry_into_the_band():
+    gain = np.full(400, 1.0)
+    gain[:100] = np.linspace(0.7, 0.99, 100)
+    gain[150] = 1.02                                              # one excursion past 1 % after the first entry
+    assert spur_floor.gain_settled(gain, 1.0) == 151
+    assert spur_floor.gain_settled(np.full(10, 1.005), 1.0) == 0
+    gain[-1] = 0.98
+    assert spur_floor.gain_settled(gain, 1.0) is None
+    with pytest.raises(ValueError):
+        spur_floor.gain_settled([1.0, np.nan], 1.0)
+    with pytest.raises(ValueError):
+        spur_floor.gain_settled([], 1.0)
+
+
+def test_rounding_error_rms_round_and_dithered():
+    # residues spread over the fine LSB: rounding leaves LSB/sqrt(12), dithered rounding LSB/sqrt(6)
+    table, fraction = linear_table(), 0.0918303
+    base = design(fine_per_tap=int(round(TAP / LSB * 32)))
+    plain = spur_floor.rounding_error(table, base, fraction)
+    dithered = spur_floor.rounding_error(table, base, fraction, dither=True)
+    assert np.max(np.abs(plain)) < 0.6 * LSB
+    assert np.std(plain) == pytest.approx(LSB / np.sqrt(12), rel=0.1)
+    assert np.std(dithered) == pytest.approx(LSB / np.sqrt(6), rel=0.1)
+    assert abs(np.mean(dithered)) < 0.05 * LSB
+
+
+def test_dither_lfsr_is_maximal_and_spans_one_lsb():
+    logic = loop.Logic(design(dtc_dither=1))
+    offsets = [logic.dither() for _ in range(65535)]
+    assert logic.lfsr == loop.DITHER_SEED                         # period 2^16 - 1
+    assert min(offsets) == 0 and max(offsets) == 255 << 28
+    assert np.mean(offsets) / (1 << 36) == pytest.approx(0.5, abs=0.01)
+
+
+def test_experiments_off_are_the_rtl():
+    assert loop.dtc_code(0x5A5A5, 22303, 2839) == loop.dtc_code(0x5A5A5, 22303, 2839, loop.HALF)
+    assert type(loop.Logic(design()).lms) is Lms
+    assert type(loop.Logic(design(lms_highpass=2)).lms) is lms_highpass.HighpassLms
+
+
+@pytest.mark.parametrize("early", [True, False])
+def test_highpass_lms_step_is_the_high_passed_residue(early):
+    s = design(lms_highpass=2, mu_g=6, fcw=(16 << 20) | (1 << 16))
+    lms = lms_highpass.HighpassLms()
+    lms.reset(s)
+    lms.residue_d, lms.lowpass = 200 << 12, 40 << 8               # q = 200, LP(q) = 40: x = 160
+    gain = lms.gain
+    lms.update(s, True, early, False, False, 0, 0, residue=7 << 12)
+    step = 160 * 32 / 256                                         # x * 2^(mu_g - 1) over 2^8
+    assert lms.gain + lms.gain_fraction / 256 == pytest.approx(gain + (step if early else -step))
+    assert lms.lowpass == (40 << 8) + ((160 << 8) >> 2)
+    assert lms.residue_d == 7 << 12
+
+
+def test_highpass_lms_rescales_a_word_change_as_the_rtl():
+    s = design(lms_highpass=2, mu_g=6)
+    plain, highpass = Lms(), lms_highpass.HighpassLms()
+    plain.reset(s)
+    highpass.reset(s)
+    s.fcw = 17 << 20
+    for k in range(30):
+        plain.update(s, False, k % 2, False, False, 0, 0)
+        highpass.update(s, False, k % 2, False, False, 0, 0, residue=k << 14)
+    assert highpass.fcw_active == plain.fcw_active == s.fcw
+    assert highpass.gain == plain.gain != design().gain_taps
+
+
+def test_highpass_lms_settles_the_slow_fraction_where_sign_sign_does_not():
+    # linear DTC, N = 16 + 1/64: sign-sign settles 1.2 % off T_DCO / tap, the high-passed LMS 0.15 %
+    table, fraction = linear_table(), 1 / 64
+    ideal = spur.T_REF / (16 + fraction) / table.tap * 2 ** 11
+    sign_sign = spur.channel_spurs(table, WINDOW, KT, design(), fraction)
+    highpass = spur.channel_spurs(table, WINDOW, KT, design(lms_highpass=2), fraction)
+    assert abs(sign_sign["gain"] / ideal - 1) > 0.008
+    assert abs(highpass["gain"] / ideal - 1) < 0.004
+    assert highpass["level"] < sign_sign["level"] - 6
+
+
+def test_reference_offsets_reach_the_spur_run():
+    table, fraction = linear_table(), 4 / 64
+    quiet = spur.channel_spurs(table, WINDOW, KT, design(), fraction)
+    zero = spur.channel_spurs(table, WINDOW, KT, design(), fraction,
+                              ref_offset=np.zeros(spur.SETTLE_CYCLES + spur.RECORD))
+    noisy = spur.channel_spurs(table, WINDOW, KT, design(), fraction,
+                               ref_offset=np.random.default_rng(1).normal(0, 3 * PS, spur.SETTLE_CYCLES + spur.RECORD))
+    assert zero == quiet
+    assert noisy["error_rms"] > quiet["error_rms"]
+
+
+def test_missing_or_garbled_runs_raise(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spur_floor.spur_tables(tmp_path)
+    with pytest.raises(FileNotFoundError):
+        spur_floor.model_tables(tmp_path)
+    folder = tmp_path / "spur" / "tt"
+    folder.mkdir(parents=True)
+    np.savez(folder / "blocks.npz", dtc_t0=0.8e-9, dtc_coarse=np.arange(32) * TAP, dtc_fine=np.arange(128) * LSB,
+             kt=KT, bbpd_zero=0.0, dz_lo=-1e-10, dz_hi=1e-10)       # no tau_dz
+    (folder / "command.log").write_text("dco_band = 100\n")
+    with pytest.raises(ValueError):
+        spur_floor.spur_tables(tmp_path)
