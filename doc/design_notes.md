@@ -18,6 +18,7 @@ transistor run.
 | Settings that suited one coarse step failed at another. | β, α were set in LSBs, so their effect scaled with K_T. | The loop bench sets them in time at the feedback edge from the measured K_T: β·N·K_T = 20 ps, α = β/16; λ1·T = τ_dz. |
 | The aid hunted ±1 coarse code with a 12-cycle period for over 200 cycles at coarse step 1 % and τ_dz 250 ps (6 of 900 sweep cases fail at λ1·T = τ_dz, 28 at τ_dz/2). | One wrong code moves the phase step·T_R = 200 ps a reference cycle against a ±250 ps window, and the aid sees its action two edges late and acts at most every third cycle: a larger jump (τ_dz rather than the plan's ≤ τ_dz/2) pulls the phase back further per action, which is why λ1·T = τ_dz stands (the plan's R = step·T_R/J < 2 leaves out the latency and the hold-off). | Open: the failures stop where step·T_R ≤ ⅔·τ_dz (sweep at 0.8–1 % and 250–320 ps: 0 fails at ratio ≤ 0.67, 1 of 45 at 0.71, 6 of 45 at 0.80), i.e. coarse step ≤ 0.8 % where τ_dz = 250 ps; for the DCO and detector designs to hold. |
 | A cold start and word changes could not be run: the model had no band search, no LMS and no loss of lock, and its detectors paired edges however far apart (a hop unwound tens of ns of lost phase). | The model covered the preset start only. | model/loop.py now carries the whole logic bit-true (sequencer, band search, LMS, lock detector; compared with the RTL over 60 000 random cycles) and a PFD that slips at one reference period. Cold start at 812.5 MHz: locked by cycle ≈ 560, g within 0.3 % from ±30 % presets; hops 10.25 ↔ 19.75 settle within 100 ppm in 6–12 µs with the fine bank's coarse carry (model runs of tests/test_model_cold_start.py and tests/test_model_hop.py; without the carry an integer hop at a 0.6 % step and τ_dz 250 ps hunted between two codes with fine at its rail; limits in [the logic note](notes/rtl.md)). |
+| The noiseless loop's own spur floor (spur bench, linear DTC) read −29.9 … −37.8 dBc over tt, ss_cold, ff_hot and five tt samples, worst at 1/64 (4/64 in one sample): no DTC can meet −35 dBc at tt. | The sign-sign gain LMS settles 0.9–2.5 % off T_DCO/tap at slow fractions: the loop tracks the residue's ramp, and its integral path's recovery after each wrap flips decisions in step with q ≥ ½. Held at T_DCO/tap the same channels read −43 … −76 dBc; neither the limit cycle, the DTC map's rounding nor the BBPD zero sets it, and 0.3–3 ps RMS of timing noise at the detector leaves it at −29.2 … −34.7 dBc (model, `make model-spur-floor`, [model note](notes/model.md)). | Open: sign-data gain LMS on the residue's top 8 bits minus their 2⁻² low-pass (model experiment `lms_highpass`): −49.2 dBc worst of the eight tables, hop and cold start unchanged; lms.sv does not have it yet. |
 
 ## Closed-loop bench
 

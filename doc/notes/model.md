@@ -173,6 +173,98 @@ Cost, tt (no sample): the bench as it was, with the DCO's ladder, dense codes an
 DTC taps 3.4, fine 2.4, detector 2.0 (coarse 0.7, fine 1.3), DCO fine gain 0.65 min; the model 3–5 s (the linear-
 DTC runs half of it, kept). The two DTC decks set the wall.
 
+### Spur floor of the noiseless loop (`make model-spur-floor`)
+
+`model/spur_floor.py` on the block tables of the clean-clone CI run of 4919906 (its spur runs' `blocks.npz` at tt,
+ss_cold, ff_hot and tt samples 1–5, its model runs' at the three corners; schematic blocks), through the spur and
+model benches' own functions (`spur.channel_record`, `model.hop`, `model.cold_start`, `model.linear_check`);
+printed result in [spur_floor.txt](spur_floor.txt), 8 min. Model figures, noiseless unless a row says otherwise.
+
+**What sets it.** Linear DTC (the bench's `linear_dtc_worst_dbc`), worst channel of each table:
+
+| table | worst channel | LMS gain there: mean, span | same, gain held at T_DCO/tap | limit cycle: period, amplitude | same, high-passed LMS (n = 2): spur, gain mean |
+|---|---|---|---|---|---|
+| tt | 1/64: −32.3 dBc at 0.78 MHz | −1.87 %, 1.70 % | −65.8 dBc | 4.6 cycles, 10.7 ps | −50.7 dBc, +0.06 % |
+| ss_cold | 1/64: −37.8 | +0.89 %, 3.98 % | −43.0 | 5.8, 7.4 ps | −61.4, +0.04 % |
+| ff_hot | 1/64: −35.7 | −1.38 %, 1.04 % | −56.5 | 4.6, 6.5 ps | −49.5, +0.09 % |
+| tt s1 | 1/64: −29.9 | +2.51 %, 1.71 % | −75.5 | 2.0, 14.2 ps | −52.9, +0.16 % |
+| tt s2 | 4/64: −32.5 at 3.125 MHz | −1.70 %, 0.71 % | −51.0 | 5.3, 10.6 ps | −60.2, +0.03 % |
+| tt s3 | 1/64: −32.9 | −1.75 %, 1.72 % | −67.7 | 7.1, 10.2 ps | −53.6, −0.06 % |
+| tt s4 | 1/64: −30.7 | −2.27 %, 1.68 % | −71.9 | 6.0, 13.1 ps | −57.2, −0.03 % |
+| tt s5 | 1/64: −32.1 | +1.94 %, 2.67 % | −59.5 | 4.9, 10.0 ps | −49.2, −0.03 % |
+
+The floor is the fractional fundamental of a DTC gain error, and the error is the sign-sign gain LMS's. At a slow
+fraction the loop tracks the residue's ramp, so a gain error shows only as a step at each wrap; the integral path's
+recovery from that step then flips decisions in step with q ≥ ½ against the gain error's own sign, and the LMS
+settles 0.9–2.5 % off. Held at T_DCO/tap the same channels read −43 … −76 dBc; what is left then (−42 … −52 dBc,
+mostly 8/64 and 16/64 at 12.5 MHz) is the period-4 limit cycle on the modulator's pattern. Not the floor: the DTC
+map's rounding (0.2–0.64 ps RMS, open-loop tones ≤ −53.9 dBc), the BBPD zero (set to 0 ps: within 0.2 dB at five
+tables, 1.4–10 dB better at samples 1–3, the noiseless scatter), hysteresis (0 in the benches), the tracking steps
+as designed (β_trk 3–5: 4.3–5.0 ps, α_trk 56–80: 0.31 ps a cycle per cycle at the feedback edge).
+
+**Levers** (worst of the six channels at each table; hop and cold start are the model bench's on its tables; gain
+settled: worst of the presets 0.7 / 1.0 / 1.3 to within 1 % of T_DCO/tap for the rest of the 100 µs run):
+
+| lever | linear DTC: tt, ss_cold, ff_hot; samples (worst) | measured DTC (worst of 8) | hop µs tt / ss / ff | gain settled µs |
+|---|---|---|---|---|
+| as built | −32.3, −37.8, −35.7; −29.9 … −32.9 (**−29.9**) | −19.5 | 9.48 / 6.48 / 13.46 | 99.3 / never (ends 1.2 % off) / 17.3 |
+| DTC rounding dither (LFSR) | −33.6, −43.2, −37.1; −32.0 … −38.1 (−32.0) | −19.4 | same | 99.0 / never / 71.6 |
+| **sign-data gain LMS on the high-passed residue, n = 2** | −50.7, −60.2, −49.5; −49.2 … −57.2 (**−49.2**) | −27.0 | same | 25.1 / 20.7 / 33.5 |
+| the same, n = 1 / n = 3 | (−49.6) / (−49.5) | −27.4 / −26.7 | same | n = 1 never at ss_cold |
+| n = 2 with the rounding dither | (−48.3) | −27.1 | same | 25.1 / 79.2 / 33.5 |
+| α_trk / 2 | −42.1, −42.2, −40.9; −40.2 … −42.7 (−40.2) | −20.8 | 9.54 / 6.36 / 13.10 | 16.8 / 99.9 / 17.7 |
+| n = 2 with α_trk / 2 | (−42.8) | −28.2 | 9.54 / 6.36 / 13.10 | 25.1 / 20.8 / 33.0 |
+| β_trk × 2 | (−33.8) | −18.7 | 9.48 / 6.60 / 13.46 | 100.0 / 100.0 / 18.4 |
+| μ_g = 3 | (−34.5) | −19.0 | not run (the cold start sets μ_g = 6) | — |
+
+Cold start (lock flag) is 11.03 / 11.91 / 11.85 µs in every row (11.01 at tt with α_trk / 2). The stimulus check
+(`linear_check` at tt, LMS off) gives 2.55 MHz sampled as built, 2.54 with α_trk / 2, 2.26 with β_trk × 2; the LMS
+levers leave α, β and K_T, so the loop gains' products (β_trk·N·K_T = 4.3–5.0 ps a cycle, α_trk/256 ≈ β_trk/16) and
+the ~2.4 MHz the architecture aims at stay as they are. With α_trk / 2 the linear form reads 2.14 MHz, 16 % under
+the sampled run (4.7 % as built).
+
+- The high-passed LMS meets −40 dBc at every table with 9 dB to spare and costs no jitter (no dither; its gain steps
+  are at most the sign-sign step, x·2^(μ−1)/256 with |x| < 256; its gain spans 0.9–1.3 % over a record, the
+  sign-sign one 0.7–4.0 %). Against the measured DTC it lifts tt −32.9 → −40.8,
+  ss_cold −26.3 → −38.8, ff_hot −41.4 → −40.3, samples −19.5 … −29.7 → −27.0 … −36.2: the mismatch rows stay on the
+  DTC's stage errors. The regressor is q − LP(q), LP of pole 1 − 2⁻ⁿ: it keeps the part of the residue that the
+  loop (≈ 2.4 MHz, a time constant of about 3 cycles; n = 2 is a 3.5-cycle low-pass) cannot track; n = 1–3
+  all give −49.2 … −49.6 dBc.
+- α_trk / 2 works the same way (less integral recovery after each wrap), with no RTL change: −40.2 dBc, no margin;
+  it halves the integral path's slew (frequency drift tracking not checked) and does not add to the LMS change.
+- The rounding dither moves only the 0.2–0.64 ps rounding (RMS LSB/√12 → LSB/√6, `tests/test_model_spur_floor.py`):
+  no lever on a floor set by the gain.
+- Modulator dither is not one here: a first-order modulator's residue can move only by whole periods with the
+  divider taking them back, and the DTC spans 1.90 periods at ff_hot at 812.5 MHz (31 × 75.6 ps) and 1.75 at tt at
+  500 MHz; a dither of the phase itself reaches the detector as timing noise of its own size, which the sweep below
+  already covers.
+
+**Sensitivity**, a hypothetical input and not a noise estimate: white timing noise on every reference edge at the
+detector (seed 1), linear DTC, worst of the eight tables (dBc):
+
+| noise RMS | 0 (noiseless) | 0.3 ps | 1 ps | 3 ps |
+|---|---|---|---|---|
+| as built | −29.9 | −29.2 | −33.3 | −34.7 |
+| high-passed gain LMS, n = 2 | −49.2 | −48.8 | −58.9 | −53.5 |
+
+As built the floor stays above −35 dBc with up to 3 ps RMS of detector noise: it is the LMS's bias, not a
+property of the noiseless model. The spur bench itself stays noiseless.
+
+**RTL it needs** (not made here; `model/lms_highpass.py` is its bit-true model, `Settings.lms_highpass`): lms.sv
+takes the residue's top bits `q_top = acc[19:12]` (today `q_half = acc[19]`) and a 2-bit register `lms_hp`
+(0: sign-sign as now):
+
+```
+q_d    <= q_top;                                            // replaces q_half_d
+x       = {1'b0, q_d} - {1'b0, q_lp[15:8]};                 // 9-bit signed, q - LP(q)
+q_lp   <= q_lp + (({q_d, 8'b0} - q_lp) >>> lms_hp);         // 8.8, every cycle
+g_full  = {gain_taps, gain_frac} + ((early ? x : -x) <<< (mu_g - 1));   // 2^-8 LSB, clamp and cal_error as now
+```
+
+32 flops (q_d, q_lp, gain_frac), a 17-bit and a 26-bit adder; gain_frac clears when a rescale loads the quotient.
+The dither, if wanted, is dtc_map's rounding constant replaced by `{lfsr[15:8], 28'b0}` from a 16-bit LFSR
+(x¹⁶ + x¹⁴ + x¹³ + x¹¹ + 1, seed 0xACE1) in the top.
+
 ## Against the transistor loop (`model_agreement`, loop bench)
 
 `model/agreement.py`, called once at the end of the loop bench (`model_agreement`). The model runs from the
@@ -249,3 +341,5 @@ under a minute, on the committed parameter sets `tests/cases/logic_CORNER.json`;
   the count of last cycles that give each run's settled phase; `preset_blocks` builds its blocks.
 - The spur figures are from a noiseless model: the bang-bang limit cycle is the only dither, and its figures
   scatter 5–10 dB with a few ps of any parameter (above).
+- The high-passed gain LMS and the DTC rounding dither are model experiments (`Settings.lms_highpass`,
+  `Settings.dtc_dither`, off by default), not in the RTL; the spur bench runs the RTL's sign-sign LMS.
