@@ -22,18 +22,22 @@ def nominal_weights(fine_per_tap):
     return tuple(min(W_MAX, (fine_per_tap << k) >> 1) for k in range(STAGES))
 
 
-def dtc_code(acc, gain_taps, fine_per_tap, weights):
+HALF = 8             # dtc_map's rounding offset of the fine code: one half of a fine LSB in 1/16 LSB
+
+
+def dtc_code(acc, gain_taps, fine_per_tap, weights, offset=HALF):
     """dtc_map: the desired delay D = acc * gain * ratio in fine LSBs (u12.4, truncated), the coarse stages by
     successive approximation against the learned weights, MSB first, then the rounded remainder as the fine code.
     The remainder after the search is below the largest carry step (w_k less the stages below it), which is
-    under the fine range while every stage is within a fraction of a tap of 2^k taps."""
+    under the fine range while every stage is within a fraction of a tap of 2^k taps. offset: the fine code's
+    rounding offset (the dtc_dither experiment varies it)."""
     remainder = (acc * gain_taps * fine_per_tap) >> 32     # 20 + 11 + 5 fraction bits down to 4
     dc = 0
     for k in reversed(range(STAGES)):
         if remainder >= weights[k]:
             remainder -= weights[k]
             dc |= 1 << k
-    return dc, min((remainder + 8) >> 4, 127)
+    return dc, min((remainder + offset) >> 4, 127)
 
 
 @dataclass
