@@ -91,7 +91,7 @@ module sulvo_cosim (
       .lambda, .fa_enable, .phase_add(kick_value), .phase_add_strobe(kick), .clear_error(1'b0),
       // preset start, no LMS, no reacquisition: the transistor run is tracking from preset codes
       .preset_start(1'b1), .lms_enable(1'b0), .relock_enable(1'b0), .carry_enable(1'b0), .search_wait(8'd32),
-      .mu_g(4'd0), .mu_w(4'd0),
+      .mu_g(4'd0), .mu_w(4'd0), .lms_hp(2'd2),
       .coarse, .fine, .p, .dc, .df, .locked, .lol, .fa_active,
       .restart(), .error(), .cal_error(), .state(), .gain_now(), .ratio_now(), .weights_now());   // not used by the loop run
 

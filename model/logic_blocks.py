@@ -15,6 +15,8 @@ HOP_QUIET = 32       # until that many cycles inside the window
 G_MIN, G_MAX = 1, 0xFFFF    # DTC gain, u5.11 taps per DCO period
 STAGES = 5                  # DTC coarse stages, stage k nominally 2^k taps
 W_MIN, W_MAX = 1, 0xFFFF    # stage weights, u12.4 fine LSBs
+RESIDUE_BITS = 8            # residue bits the gain LMS sees (acc[19:12])
+FRACTION_BITS = 8           # the gain's fraction below its LSB, and the low-pass's
 
 
 def nominal_weights(fine_per_tap):
@@ -22,22 +24,18 @@ def nominal_weights(fine_per_tap):
     return tuple(min(W_MAX, (fine_per_tap << k) >> 1) for k in range(STAGES))
 
 
-HALF = 8             # dtc_map's rounding offset of the fine code: one half of a fine LSB in 1/16 LSB
-
-
-def dtc_code(acc, gain_taps, fine_per_tap, weights, offset=HALF):
+def dtc_code(acc, gain_taps, fine_per_tap, weights):
     """dtc_map: the desired delay D = acc * gain * ratio in fine LSBs (u12.4, truncated), the coarse stages by
     successive approximation against the learned weights, MSB first, then the rounded remainder as the fine code.
     The remainder after the search is below the largest carry step (w_k less the stages below it), which is
-    under the fine range while every stage is within a fraction of a tap of 2^k taps. offset: the fine code's
-    rounding offset (the dtc_dither experiment varies it)."""
+    under the fine range while every stage is within a fraction of a tap of 2^k taps."""
     remainder = (acc * gain_taps * fine_per_tap) >> 32     # 20 + 11 + 5 fraction bits down to 4
     dc = 0
     for k in reversed(range(STAGES)):
         if remainder >= weights[k]:
             remainder -= weights[k]
             dc |= 1 << k
-    return dc, min((remainder + offset) >> 4, 127)
+    return dc, min((remainder + 8) >> 4, 127)
 
 
 @dataclass
@@ -115,17 +113,20 @@ class BandSearch:
 
 @dataclass
 class Lms:
-    """Sign-sign LMS of the DTC gain g and of the coarse stage weights w_k, the word in use and its rescale, the
-    hold after a hop. The fine LSBs per tap r is held at its preset: with learned weights only g * r matters,
-    which g's LMS already sets."""
+    """LMS of the DTC gain g and sign-sign LMS of the coarse stage weights w_k, the word in use and its rescale,
+    the hold after a hop. The fine LSBs per tap r is held at its preset: with learned weights only g * r matters,
+    which g's LMS already sets. g's LMS by lms_hp: 0 sign-sign on q >= 1/2; n > 0 sign-data,
+    g += e * (q - LP(q)) * 2^(mu_g - 1) / 2^8, q the residue's top 8 bits, LP a low-pass of pole 1 - 2^-n."""
 
     gain: int = 0
     ratio: int = 0
     weights: tuple = (0,) * STAGES
     fcw_active: int = 0
     fcw_new: int = 0
-    q_half_d: int = 0
+    residue_d: int = 0       # top residue bits of the code the next decision judges
     dc_d: int = 0
+    lowpass: int = 0         # LP(q), FRACTION_BITS fraction bits
+    gain_fraction: int = 0
     freeze: int = 0
     rescaling: int = 0
     dividend: int = 0
@@ -148,12 +149,25 @@ class Lms:
     def update_enabled(self, run, aid_step):
         return bool(run and not self.rescaling and (self.fcw_active & 0xFFFFF) and not aid_step and self.freeze == 0)
 
-    def update(self, s, run, early, dz_out, aid_step, q_half, dc):
-        up_g = early == self.q_half_d
+    def update(self, s, run, early, dz_out, aid_step, residue, dc):
+        """residue: the top RESIDUE_BITS of the residue whose code was registered this cycle (with dc)."""
+        q = self.residue_d
+        x = q - (self.lowpass >> FRACTION_BITS)
+        self.lowpass += ((q << FRACTION_BITS) - self.lowpass) >> s.lms_hp
         gain_before = self.gain
         enabled = self.update_enabled(run, aid_step)
-        if enabled and s.mu_g:                     # mu = 0: that gain is not calibrated
+        if enabled and s.mu_g and s.lms_hp:        # mu = 0: that gain is not calibrated
+            step = (x if early else -x) << (s.mu_g - 1)    # early: the code came short, so more gain where x > 0
+            total = (self.gain << FRACTION_BITS) + self.gain_fraction + step
+            g = total >> FRACTION_BITS
+            if g > G_MAX or g < G_MIN:
+                self.gain, self.gain_fraction, self.cal_error = (G_MAX if g > G_MAX else G_MIN), 0, 1
+            else:
+                self.gain, self.gain_fraction = g, total & ((1 << FRACTION_BITS) - 1)
+        elif enabled and s.mu_g:
+            up_g = early == bool(q >> (RESIDUE_BITS - 1))
             g = self.gain + ((1 << (s.mu_g - 1)) if up_g else -(1 << (s.mu_g - 1)))
+            self.gain_fraction = 0
             if g > G_MAX or g < G_MIN:
                 self.gain, self.cal_error = (G_MAX if up_g else G_MIN), 1
             else:
@@ -170,7 +184,7 @@ class Lms:
                 else:
                     weights[k] = w
             self.weights = tuple(weights)
-        self.q_half_d, self.dc_d = int(q_half), int(dc)
+        self.residue_d, self.dc_d = int(residue), int(dc)
         self.freeze = FREEZE if aid_step else max(self.freeze - 1, 0)
 
         finishing = bool(self.rescaling and self.quotient_bit == 0)
@@ -184,7 +198,7 @@ class Lms:
                 self.dividend -= shifted
                 self.quotient |= 1 << self.quotient_bit
             if finishing:
-                self.rescaling, self.fcw_active = 0, self.fcw_new
+                self.rescaling, self.fcw_active, self.gain_fraction = 0, self.fcw_new, 0
                 if self.quotient > G_MAX or self.quotient < G_MIN:
                     self.gain, self.cal_error = (G_MAX if self.quotient > G_MAX else G_MIN), 1
                 else:

@@ -10,13 +10,11 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from model.lms_highpass import HighpassLms
-from model.logic_blocks import HALF, TRACK, BandSearch, Lms, Sequencer, dtc_code, nominal_weights
+from model.logic_blocks import RESIDUE_BITS, TRACK, BandSearch, Lms, Sequencer, dtc_code, nominal_weights
 
 FRAC = 1 << 20  # modulator fraction and phase jumps, in 2^-20 DCO periods
 FA_HOLDOFF = 2  # cycles the aid waits after acting: its jump reaches the feedback two edges later
 SEARCH_FINE = 64  # fine code during the band search: 25 % of the range
-DITHER_SEED = 0xACE1   # DTC rounding dither's LFSR at reset (the dtc_dither experiment)
 CARRY_LOW, CARRY_HIGH = 16, 240   # fine codes past which a coarse carry re-centres the fine bank
 LOCK_TIMEOUT = 2048  # cycles with the fraction on and no lock before a loss of lock is declared
 
@@ -64,9 +62,7 @@ class Settings:
     mu_g: int = 0                 # LMS steps 2^(mu-1) LSB; 0: that gain not calibrated
     mu_w: int = 0                 # stage weights' LMS step 2^(mu_w-1) of 1/16 LSB; 0: not calibrated
     carry_enable: int = 0         # coarse carry when the fine integral nears a rail
-    # Experiments, not in the RTL (0: the RTL as it stands); model/spur_floor.py weighs them.
-    lms_highpass: int = 0         # n > 0: sign-data gain LMS on the residue minus its 2^-n low-pass
-    dtc_dither: int = 0           # 1: the DTC fine code rounded with an LFSR dither, not at one half
+    lms_hp: int = 2               # gain LMS: 0 sign-sign; n > 0 sign-data on the residue less its 2^-n low-pass
 
 
 def clamp(x, lo, hi):
@@ -100,7 +96,6 @@ class Logic:
     seq: Sequencer = field(default_factory=Sequencer)
     search: BandSearch = field(default_factory=BandSearch)
     lms: Lms = field(default_factory=Lms)
-    lfsr: int = DITHER_SEED
 
     def __post_init__(self):
         s = self.s
@@ -108,8 +103,6 @@ class Logic:
         self.fine = s.preset_fine
         self.p = clamp(s.fcw >> 20, 8, 31)
         self.seq.reset(s.preset_start)
-        if s.lms_highpass:
-            self.lms = HighpassLms()
         self.lms.reset(s)
         self.dc, self.df = dtc_code(self.acc, s.gain_taps, s.fine_per_tap, s.stage_weights)
 
@@ -167,8 +160,7 @@ class Logic:
         timeout = bool(ctl["frac_on"] and not self.lock_locked and self.lock_wait == LOCK_TIMEOUT - 1)
         loss = bool((self.lock_locked and dz_out and sum(self.misses) >= 7) or self.lms.cal_error or timeout)
         gain, ratio, weights, fcw = self.lms.gain, self.lms.ratio, self.lms.weights, self.lms.fcw_active
-        lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.acc >> 19, self.dc)
-        lms_extra = {"residue": self.acc} if s.lms_highpass else {}
+        lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.acc >> (20 - RESIDUE_BITS), self.dc)
         search_done = self.search.done
         hopping = self.lms.hopping()
 
@@ -206,21 +198,15 @@ class Logic:
         total = self.acc + frac + jump
         carry, self.acc = total // FRAC, total % FRAC  # floor: carry may be -2..3
         self.p = clamp((fcw >> 20) + carry, 8, 31)
-        self.dc, self.df = dtc_code(self.acc, gain, ratio, weights, self.dither() if s.dtc_dither else HALF)
+        self.dc, self.df = dtc_code(self.acc, gain, ratio, weights)
         self.fa_active = int(fa_step)
         # control blocks
-        self.lms.update(s, *lms_inputs, **lms_extra)
+        self.lms.update(s, *lms_inputs)
         self.search.update(ctl["search_start"], bool(dz_sign), s.search_wait)
         self.seq.update(s, search_done, self.lock_locked, loss, hopping)
         self.lock_step(dz_out, fa, loss, clear_error, ctl["lock_restart"], ctl["frac_on"], timeout)
         self.locked = int(self.lock_locked and self.seq.state == TRACK)
         self.cycle += 1
-
-    def dither(self):
-        """dtc_dither: the next 16-bit Galois LFSR state (x^16 + x^14 + x^13 + x^11 + 1); its top 4 bits as the
-        rounding offset of the fine code (1/16 LSB), uniform over one fine LSB."""
-        self.lfsr = (self.lfsr >> 1) ^ (0xB400 if self.lfsr & 1 else 0)
-        return self.lfsr >> 12
 
     def lock_step(self, dz_out, fa, loss, clear_error, restart=False, timing=False, timeout=False):
         """lock_detect: lock on 64 quiet cycles; loss on 8 dz_out in any 32 cycles while locked, on cal_error, or

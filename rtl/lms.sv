@@ -1,6 +1,6 @@
-// Sign-sign LMS of the DTC gain g (taps per DCO period) and of the coarse stage weights w_k (fine LSBs); the
-// frequency word in use, with g rescaled by N_old/N_new at a change and the aid held afterwards while the LMS
-// works outside the window. The fine LSBs per tap r is the preset's, held from reset (see below).
+// LMS of the DTC gain g (taps per DCO period: sign-data on the high-passed residue, or sign-sign) and sign-sign
+// LMS of the coarse stage weights w_k (fine LSBs); the frequency word in use, with g rescaled by N_old/N_new at a
+// change and the aid held afterwards while the LMS works outside the window. The fine LSBs per tap r is held.
 module lms #(
     parameter int FREEZE    = 32,
     parameter int HOP_IDLE  = 64,
@@ -12,7 +12,7 @@ module lms #(
     input  logic        early,
     input  logic        dz_out,
     input  logic        aid_step,
-    input  logic        q_half,         // residue >= 1/2 of the code registered this cycle (with dc/df)
+    input  logic [7:0]  residue,        // residue's top bits (acc[19:12]) of the code registered this cycle
     input  logic [4:0]  dc,             // coarse stages of that code
     input  logic [24:0] fcw,            // word asked for (u5.20)
     input  logic [15:0] preset_gain,    // u5.11 taps per DCO period
@@ -20,6 +20,7 @@ module lms #(
     input  logic [4:0][15:0] preset_weights,  // u12.4 fine LSBs of coarse stage k
     input  logic [3:0]  mu_g,
     input  logic [3:0]  mu_w,
+    input  logic [1:0]  lms_hp,         // gain LMS: 0 sign-sign, n > 0 sign-data on q - LP(q), pole 1 - 2^-n
     output logic [24:0] fcw_active,     // word in use by the modulator
     output logic [24:0] fcw_active_next,  // the word in use after this edge
     output logic [15:0] gain_taps,
@@ -35,8 +36,14 @@ module lms #(
   localparam logic [15:0] W_MIN = 16'd1, W_MAX = 16'hffff;
 
   // the code of feedback edge k+2 is registered at edge j: the sign reaching us now is one register older
-  logic        q_half_d;
+  logic [7:0]  q_d;
   logic [4:0]  dc_d;
+  logic [15:0] q_lp;                   // low-pass of q_d, u8.8
+  logic [7:0]  gain_frac;              // g below its LSB, 2^-8, for the sign-data steps
+  logic signed [16:0] lp_diff, lp_step;
+  logic signed [8:0]  hp;              // q_d - LP(q_d), the sign-data LMS's regressor
+  logic signed [25:0] hp_step, hp_sum; // in 2^-8 LSB of g
+  logic        hp_clamped;
   logic [FW-1:0] freeze_count;
   logic        update;
   logic        up_g;
@@ -47,17 +54,26 @@ module lms #(
   logic [4:0][15:0] w_next;
   logic [4:0]  w_clamped;
 
-  // g += 2^(mu_g-1)*e*sgn(q - 1/2), w_k -= 2^(mu_w-1)*e*sgn(dc_k - 1/2), e = +1 for feedback early (delay
-  // short); mu = 0: off. Early with stage k on: the stage is shorter than w_k, so w_k down; with it off, up.
+  // e = +1 for feedback early (delay short); mu = 0: off. lms_hp = 0: g += 2^(mu_g-1)*e*sgn(q - 1/2).
+  // lms_hp = n > 0: g += 2^(mu_g-1)*e*(q - LP(q)) / 256. At slow fractions the loop tracks the residue's ramp and
+  // flips decisions in step with sgn(q - 1/2), which biased the sign-sign g 0.9-2.5 % (model); the loop can't
+  // track the high-passed residue. w_k -= 2^(mu_w-1)*e*sgn(dc_k - 1/2): early with stage k on, the stage is
+  // shorter than w_k, so w_k down; with it off, up.
   // r has no LMS: with the weights learned only g * r sets D, and the weights already carry the line's scale
   // (a ratio LMS on the remainder's half moved the k16 gain by up to 14 % in the model, spurs no better).
   // Frozen while the aid acts and FREEZE cycles after, at integer N, while rescaling and while not run.
   assign update = run & ~rescaling & (fcw_active[19:0] != 20'd0) & ~aid_step & (freeze_count == '0);
-  assign up_g   = (early == q_half_d);
+  assign up_g   = (early == q_d[7]);
   assign up_w   = {5{early}} ^ dc_d;
   assign step_g = 17'd1 << (mu_g - 4'd1);   // mu = 0: that gain is not calibrated
   assign step_w = 17'd1 << (mu_w - 4'd1);
   assign g_sum  = up_g ? {1'b0, gain_taps} + step_g : {1'b0, gain_taps} - step_g;
+  assign lp_diff    = $signed({1'b0, q_d, 8'd0}) - $signed({1'b0, q_lp});
+  assign lp_step    = lp_diff >>> lms_hp;
+  assign hp         = $signed({1'b0, q_d}) - $signed({1'b0, q_lp[15:8]});
+  assign hp_step    = (early ? 26'(hp) : -26'(hp)) <<< (mu_g - 4'd1);   // early: code short, more g where q > LP
+  assign hp_sum     = $signed({2'b00, gain_taps, gain_frac}) + hp_step;
+  assign hp_clamped = hp_sum[25] || hp_sum[24] || hp_sum[23:8] < G_MIN;
   for (genvar k = 0; k < 5; k++) begin : g_stage
     assign w_sum[k]     = up_w[k] ? {1'b0, weights[k]} + step_w : {1'b0, weights[k]} - step_w;
     assign w_clamped[k] = w_sum[k][16] || w_sum[k][15:0] < W_MIN;
@@ -86,8 +102,10 @@ module lms #(
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      q_half_d     <= 1'b0;
+      q_d          <= '0;
       dc_d         <= '0;
+      q_lp         <= '0;
+      gain_frac    <= '0;
       freeze_count <= '0;
       gain_taps    <= preset_gain;
       fine_per_tap <= preset_ratio;
@@ -102,11 +120,22 @@ module lms #(
       hop_count    <= '0;
       cal_error    <= 1'b0;
     end else begin
-      q_half_d     <= q_half;
+      q_d          <= residue;
       dc_d         <= dc;
+      q_lp         <= q_lp + 16'(lp_step);
       freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
 
-      if (update && mu_g != 4'd0) begin
+      // gain_frac clears whenever g loads other than by a sign-data step (clamps, sign-sign, the rescale)
+      if (update && mu_g != 4'd0 && lms_hp != 2'd0) begin
+        if (hp_clamped) begin
+          gain_taps <= (!hp_sum[25] && hp_sum[24]) ? G_MAX : G_MIN;
+          gain_frac <= '0;
+          cal_error <= 1'b1;
+        end else begin
+          {gain_taps, gain_frac} <= hp_sum[23:0];
+        end
+      end else if (update && mu_g != 4'd0) begin
+        gain_frac <= '0;
         if (g_sum[16] || g_sum[15:0] < G_MIN) begin
           gain_taps <= up_g ? G_MAX : G_MIN;
           cal_error <= 1'b1;
@@ -134,6 +163,7 @@ module lms #(
         if (quotient_bit == 5'd0) begin
           rescaling  <= 1'b0;
           fcw_active <= fcw_new;
+          gain_frac  <= '0;
           if (quotient_next > 18'(G_MAX) || quotient_next < 18'(G_MIN)) begin
             gain_taps <= (quotient_next > 18'(G_MAX)) ? G_MAX : G_MIN;
             cal_error <= 1'b1;

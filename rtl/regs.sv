@@ -3,7 +3,8 @@
 // map:
 //   00 fcw[24:0]                     04 preset_coarse[8:0], preset_fine[23:16]   08 preset_acc[19:0]
 //   0C gain_taps[15:0], fine_per_tap[27:16] (presets)   10 alpha_acq[11:0], beta_acq[20:16]
-//   14 alpha_trk[11:0], beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]   1C mu_g[3:0], mu_w[7:4]
+//   14 alpha_trk[11:0], beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]
+//   1C mu_g[3:0], mu_w[7:4], lms_hp[9:8] (gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^-n)
 //   20 enables: fa[0], lms[1], preset_start[2], relock[3], carry[4]; search_wait[15:8]   24 postdiv_sel[1:0]
 //   28 control (write 1): clear_error[0], loop restart[1] (the loop logic in reset two cycles, registers kept)
 //   2C status (read): locked[0], lol[1], error[2], cal_error[3], fa_active[4], state[10:8], coarse[24:16]
@@ -51,6 +52,7 @@ module regs (
     output logic [19:0] lambda,
     output logic [3:0]  mu_g,
     output logic [3:0]  mu_w,
+    output logic [1:0]  lms_hp,
     output logic        fa_enable,
     output logic        lms_enable,
     output logic        preset_start,
@@ -89,6 +91,7 @@ module regs (
       lambda        <= 20'h4_8ccd;      // 350 ps at 812.5 MHz (tau_dz)
       mu_g          <= 4'd6;
       mu_w          <= 4'd0;
+      lms_hp        <= 2'd2;            // the gain LMS without the sign-sign's bias at slow fractions
       fa_enable     <= 1'b1;
       lms_enable    <= 1'b1;
       preset_start  <= 1'b0;
@@ -111,7 +114,7 @@ module regs (
           8'h10: {beta_acq, alpha_acq}       <= {pwdata[20:16], pwdata[11:0]};
           8'h14: {gear_cycles, beta_trk, alpha_trk} <= {pwdata[31:24], pwdata[20:16], pwdata[11:0]};
           8'h18: lambda                      <= pwdata[19:0];
-          8'h1C: {mu_w, mu_g}                <= pwdata[7:0];
+          8'h1C: {lms_hp, mu_w, mu_g}        <= pwdata[9:0];
           8'h20: {search_wait, carry_enable, relock_enable, preset_start, lms_enable, fa_enable} <=
                  {pwdata[15:8], pwdata[4:0]};
           8'h24: postdiv_sel                 <= pwdata[1:0];
@@ -135,7 +138,7 @@ module regs (
         8'h10: prdata = {11'd0, beta_acq, 4'd0, alpha_acq};
         8'h14: prdata = {gear_cycles, 3'd0, beta_trk, 4'd0, alpha_trk};
         8'h18: prdata = {12'd0, lambda};
-        8'h1C: prdata = {24'd0, mu_w, mu_g};
+        8'h1C: prdata = {22'd0, lms_hp, mu_w, mu_g};
         8'h20: prdata = {16'd0, search_wait, 3'd0, carry_enable, relock_enable, preset_start, lms_enable, fa_enable};
         8'h24: prdata = {30'd0, postdiv_sel};
         8'h2C: prdata = {7'd0, coarse, 5'd0, state, 3'd0, fa_active, cal_error, error, lol, locked};

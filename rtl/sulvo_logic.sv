@@ -29,6 +29,7 @@ module sulvo_logic (
     input  logic [7:0]         search_wait,      // band search: cycles from a step's start to its reading, >= 3
     input  logic [3:0]         mu_g,             // LMS steps: 2^(mu-1) LSB
     input  logic [3:0]         mu_w,
+    input  logic [1:0]         lms_hp,           // gain LMS: 0 sign-sign, n > 0 sign-data, residue high-passed
     input  logic signed [20:0] phase_add,
     input  logic               phase_add_strobe,
     input  logic               clear_error,      // clears the sticky error flag
@@ -82,8 +83,8 @@ module sulvo_logic (
       .carry_down, .carry_up);
 
   lms u_lms (
-      .clk, .rst_n, .run(lms_on), .early, .dz_out, .aid_step, .q_half(acc[19]), .dc, .fcw,
-      .preset_gain(gain_taps), .preset_ratio(fine_per_tap), .preset_weights(stage_weights), .mu_g, .mu_w,
+      .clk, .rst_n, .run(lms_on), .early, .dz_out, .aid_step, .residue(acc[19:12]), .dc, .fcw,
+      .preset_gain(gain_taps), .preset_ratio(fine_per_tap), .preset_weights(stage_weights), .mu_g, .mu_w, .lms_hp,
       .fcw_active, .fcw_active_next, .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
       .rescaling, .aid_hold, .hopping, .cal_error);
 

@@ -44,6 +44,7 @@ def random_settings(rng, index):
         fa_enable=int(index not in (3, 11)), kick_cycle=-1, preset_start=int(not cold), lms_enable=int(index >= 4),
         relock_enable=int(index >= 4 and index != 9), search_wait=int(rng.choice([2, 5, 32, 40])),
         mu_g=int(rng.integers(1, 12)) if index != 10 else 0, mu_w=int(rng.integers(0, 8)) if index != 5 else 3,
+        lms_hp=index % 4,
         carry_enable=int(index >= 2 and index != 8))
 
 
@@ -102,7 +103,7 @@ def player(tmp_path_factory):
 
 def rtl_outputs(player, folder, settings, rows):
     folder.mkdir()
-    values = ([getattr(settings, n) for n in SETTING_NAMES[:-1]] + [settings.mu_g | settings.mu_w << 4]
+    values = ([getattr(settings, n) for n in SETTING_NAMES[:-1]] + [settings.mu_g | settings.mu_w << 4 | settings.lms_hp << 8]
               + list(settings.stage_weights) + [len(rows)])
     values[SETTING_NAMES.index("relock_enable")] |= settings.carry_enable << 1
     (folder / "settings.hex").write_text("".join(f"{v:x}\n" for v in values))

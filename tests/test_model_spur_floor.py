@@ -1,10 +1,10 @@
-# Spur-floor study (model/spur_floor.py) and its two logic experiments (Settings.lms_highpass, Settings.dtc_dither).
+# Spur-floor study (model/spur_floor.py) and the gain LMS it led to (logic_blocks.Lms by lms_hp).
 import dataclasses
 
 import numpy as np
 import pytest
 
-from model import lms_highpass, loop, plant, spur_floor
+from model import plant, spur_floor
 from model.logic_blocks import Lms
 from sulvo.benches import loop as loop_bench
 from sulvo.benches import spur
@@ -56,66 +56,63 @@ def test_gain_settled_is_the_last_entry_into_the_band():
         spur_floor.gain_settled([], 1.0)
 
 
-def test_rounding_error_rms_round_and_dithered():
-    # residues spread over the fine LSB: rounding leaves LSB/sqrt(12), dithered rounding LSB/sqrt(6)
+def test_rounding_error_rms():
+    # residues spread over the fine LSB: rounding leaves LSB/sqrt(12)
     table, fraction = linear_table(), 0.0918303
-    base = design(fine_per_tap=int(round(TAP / LSB * 32)))
-    plain = spur_floor.rounding_error(table, base, fraction)
-    dithered = spur_floor.rounding_error(table, base, fraction, dither=True)
+    plain = spur_floor.rounding_error(table, design(fine_per_tap=int(round(TAP / LSB * 32))), fraction)
     assert np.max(np.abs(plain)) < 0.6 * LSB
     assert np.std(plain) == pytest.approx(LSB / np.sqrt(12), rel=0.1)
-    assert np.std(dithered) == pytest.approx(LSB / np.sqrt(6), rel=0.1)
-    assert abs(np.mean(dithered)) < 0.05 * LSB
-
-
-def test_dither_lfsr_is_maximal_and_spans_one_lsb():
-    logic = loop.Logic(design(dtc_dither=1))
-    offsets = [logic.dither() for _ in range(65535)]
-    assert logic.lfsr == loop.DITHER_SEED                         # period 2^16 - 1
-    assert min(offsets) == 0 and max(offsets) == 15
-    assert np.mean(offsets) == pytest.approx(7.5, abs=0.05)          # 0..15 sixteenths of an LSB
-
-
-def test_experiments_off_are_the_rtl():
-    weights = loop.nominal_weights(2839)
-    assert loop.dtc_code(0x5A5A5, 22303, 2839, weights) == loop.dtc_code(0x5A5A5, 22303, 2839, weights, loop.HALF)
-    assert type(loop.Logic(design()).lms) is Lms
-    assert type(loop.Logic(design(lms_highpass=2)).lms) is lms_highpass.HighpassLms
 
 
 @pytest.mark.parametrize("early", [True, False])
 def test_highpass_lms_step_is_the_high_passed_residue(early):
-    s = design(lms_highpass=2, mu_g=6, fcw=(16 << 20) | (1 << 16))
-    lms = lms_highpass.HighpassLms()
+    s = design(lms_hp=2, mu_g=6, fcw=(16 << 20) | (1 << 16))
+    lms = Lms()
     lms.reset(s)
-    lms.residue_d, lms.lowpass = 200 << 12, 40 << 8               # q = 200, LP(q) = 40: x = 160
+    lms.residue_d, lms.lowpass = 200, 40 << 8                     # q = 200, LP(q) = 40: x = 160
     gain = lms.gain
-    lms.update(s, True, early, False, False, 0, 0, residue=7 << 12)
+    lms.update(s, True, early, False, False, 7, 0)
     step = 160 * 32 / 256                                         # x * 2^(mu_g - 1) over 2^8
     assert lms.gain + lms.gain_fraction / 256 == pytest.approx(gain + (step if early else -step))
     assert lms.lowpass == (40 << 8) + ((160 << 8) >> 2)
-    assert lms.residue_d == 7 << 12
+    assert lms.residue_d == 7
 
 
-def test_highpass_lms_rescales_a_word_change_as_the_rtl():
-    s = design(lms_highpass=2, mu_g=6)
-    plain, highpass = Lms(), lms_highpass.HighpassLms()
-    plain.reset(s)
-    highpass.reset(s)
-    s.fcw = 17 << 20
-    for k in range(30):
-        plain.update(s, False, k % 2, False, False, 0, 0)
-        highpass.update(s, False, k % 2, False, False, 0, 0, residue=k << 14)
-    assert highpass.fcw_active == plain.fcw_active == s.fcw
+@pytest.mark.parametrize("early", [True, False])
+def test_sign_sign_lms_steps_on_the_residue_half(early):
+    s = design(lms_hp=0, mu_g=3, fcw=(16 << 20) | (1 << 16))
+    lms = Lms()
+    lms.reset(s)
+    gain = lms.gain
+    for q in (200, 20):                                           # q >= 1/2, then q < 1/2
+        lms.residue_d = q
+        lms.update(s, True, early, False, False, 0, 0)
+    assert lms.gain == gain and lms.gain_fraction == 0            # +4 and -4 (or -4 and +4)
+    lms.residue_d = 200
+    lms.update(s, True, early, False, False, 0, 0)
+    assert lms.gain == gain + (4 if early else -4)
+
+
+def test_highpass_lms_rescales_a_word_change_as_sign_sign():
+    plain, highpass = Lms(), Lms()
+    plain.reset(design(lms_hp=0, mu_g=6))
+    highpass.reset(design(lms_hp=2, mu_g=6))
+    highpass.gain_fraction = 0x80
+    for lms, hp in ((plain, 0), (highpass, 2)):
+        s = design(lms_hp=hp, mu_g=6, fcw=17 << 20)
+        for k in range(30):
+            lms.update(s, False, k % 2, False, False, k, 0)
+    assert highpass.fcw_active == plain.fcw_active == 17 << 20
     assert highpass.gain == plain.gain != design().gain_taps
+    assert highpass.gain_fraction == 0                            # the quotient loads with no fraction
 
 
 def test_highpass_lms_settles_the_slow_fraction_where_sign_sign_does_not():
     # linear DTC, N = 16 + 1/64, weights held: sign-sign settles 1.2 % off T_DCO / tap, the high-passed LMS 0.15 %
     table, fraction = linear_table(), 1 / 64
     ideal = spur.T_REF / (16 + fraction) / table.tap * 2 ** 11
-    sign_sign = spur.channel_spurs(table, WINDOW, KT, design(), fraction, mu_w=0)
-    highpass = spur.channel_spurs(table, WINDOW, KT, design(lms_highpass=2), fraction, mu_w=0)
+    sign_sign = spur.channel_spurs(table, WINDOW, KT, design(), fraction, mu_w=0, lms_hp=0)
+    highpass = spur.channel_spurs(table, WINDOW, KT, design(), fraction, mu_w=0, lms_hp=2)
     assert abs(sign_sign["gain"] / ideal - 1) > 0.008
     assert abs(highpass["gain"] / ideal - 1) < 0.004
     assert highpass["level"] < sign_sign["level"] - 6

@@ -20,6 +20,7 @@ RESCALE_CYCLES = 32    # word write to the rescaled gain: the divider takes 18 c
 RESCALE_TOLERANCE = 0.005   # rescaled gain against the old one times N_old / N_new
 GAIN_TOLERANCE = 0.01       # LMS gain at the run's end against the new period over the tap
 WEIGHT_MU = 4               # stage weights' LMS step (the spur bench's)
+LMS_HP = 2                  # gain LMS sign-data on the residue high-passed at 2^-2 (the register's reset)
 WEIGHT_ERROR_PS = 10.0      # the stage-weight case: DTC code error peak over the channel's residues at the end
 WEIGHT_ERROR_SHARE = 1 / 3  # and at most this share of the presets' peak
 
@@ -65,7 +66,7 @@ def cold_settings(c, n, gain_scale=1.0, mu_w=0):
     return loop.Settings(preset_coarse=0, preset_fine=128, preset_acc=0, fine_per_tap=ratio,
                          stage_weights=nominal_weights(ratio), gear_cycles=64, fa_enable=1,
                          kick_cycle=-1, preset_start=0, lms_enable=1, relock_enable=1, carry_enable=1,
-                         search_wait=32, mu_g=6, mu_w=mu_w, **g)
+                         search_wait=32, mu_g=6, mu_w=mu_w, lms_hp=LMS_HP, **g)
 
 
 @dataclass

@@ -18,7 +18,7 @@ PORTS = {"fcw": "fcw", "preset_coarse": "preset_coarse", "preset_fine": "preset_
          "alpha_trk": "alpha_trk", "beta_trk": "beta_trk", "gear_cycles": "gear_cycles", "lam": "lambda",
          "fa_enable": "fa_enable", "preset_start": "preset_start", "lms_enable": "lms_enable",
          "relock_enable": "relock_enable", "carry_enable": "carry_enable", "search_wait": "search_wait",
-         "mu_g": "mu_g", "mu_w": "mu_w", "stage_weights": "stage_weights"}
+         "mu_g": "mu_g", "mu_w": "mu_w", "lms_hp": "lms_hp", "stage_weights": "stage_weights"}
 COMPARED = ("coarse", "fine", "p", "dc", "df", "locked", "lol", "error", "cal_error", "state", "restart")
 
 

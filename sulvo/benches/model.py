@@ -25,6 +25,7 @@ DTC_CODES = ([(dc, 0) for dc in (0, 4, 8, 12, 16, 20, 24, 28, 31)]
 COLD_CYCLES = 5000       # 100 us: the cold-start row's limit
 COLD_GAINS = (0.7, 1.0, 1.3)   # DTC gain preset against the measured one: LMS from a 30 % error either way
 LMS_MU_G, LMS_MU_W = 6, 0      # LMS steps (2^(mu-1) LSB); stage weights not calibrated, as the logic's cold-start case
+LMS_HP = 2                     # gain LMS sign-data on the residue high-passed at 2^-2, the register's reset
 CHECK_CYCLES = 2 ** 18   # linear-form check: cycles analysed (2^16 left the Welch estimate 6-13 % off), after CHECK_SKIP
 CHECK_SKIP = 2000
 CHECK_SEED = 1
@@ -90,13 +91,14 @@ def hop(blocks, settings, dco_model):
     return result, freq, t_change, settle, coarse
 
 
-def cold_start(blocks, settings, gain_scale):
+def cold_start(blocks, settings, gain_scale, lms_hp=LMS_HP):
     """From reset with the sequencer: band search, integer-N acquisition, fraction, LMS, lock at 812.5 MHz, with
     the register block's reset enables (carry on). Returns the time (s) from reset release to the lock flag
-    (None if it never rose), and the run."""
+    (None if it never rose), and the run. lms_hp: the gain LMS's mode, for studies."""
     cold = loop.Settings(**{**vars(settings), "preset_start": 0, "preset_coarse": 0, "lms_enable": 1,
-                            "relock_enable": 1, "carry_enable": 1, "mu_g": LMS_MU_G, "mu_w": LMS_MU_W, "kick_cycle": -1,
-                            "kick_value": 0, "gain_taps": int(round(settings.gain_taps * gain_scale))})
+                            "relock_enable": 1, "carry_enable": 1, "mu_g": LMS_MU_G, "mu_w": LMS_MU_W,
+                            "lms_hp": lms_hp, "kick_cycle": -1, "kick_value": 0,
+                            "gain_taps": int(round(settings.gain_taps * gain_scale))})
     result = sampled.run(blocks, cold, COLD_CYCLES)
     locked = np.nonzero(result["locked"])[0]
     if len(locked) == 0 or not result["locked"][-1]:

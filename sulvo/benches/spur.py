@@ -20,8 +20,9 @@ SETTLE_CYCLES = 4000                  # lock, the tracking gear, and the LMS's c
 RECORD = 2 ** 14                      # a multiple of 64: the k/64 channels' spurs fall on bins
 HARMONICS = 64
 # LMS steps (2^(mu-1) LSB); 0: not calibrated. mu_w = 4 (1/2 fine LSB a step) from a model sweep of 2..5 on the
-# committed-run tables of tt, ss_cold, ff_hot and the five samples (doc/design_notes.md)
-LMS_MU_G, LMS_MU_W = 6, 4
+# committed-run tables of tt, ss_cold, ff_hot and the five samples (doc/design_notes.md). lms_hp = 2: the gain LMS
+# sign-data on the residue high-passed at 2^-2 (the register's reset; sign-sign left a floor, doc/notes/model.md)
+LMS_MU_G, LMS_MU_W, LMS_HP = 6, 4, 2
 FINE_MID = 128
 # Every tap at fine 0, and fine codes at tap 0: each binary weight alone, the carries below each weight,
 # every 8th code, and mixed codes to check that the two sections add.
@@ -83,7 +84,7 @@ def channel_run(blocks, base, dco_model, fraction, ref_offset=None, **change):
         codes = dict(zip(("preset_coarse", "preset_fine"), dco_model.codes_for(n * F_REF)))
     settings = loop.Settings(**{**vars(base), "fcw": (16 << 20) | int(round(fraction * loop.FRAC)), **codes,
                                 "kick_cycle": -1, "kick_value": 0, "lms_enable": 1, "mu_g": LMS_MU_G,
-                                "mu_w": LMS_MU_W, **change})
+                                "mu_w": LMS_MU_W, "lms_hp": LMS_HP, **change})
     result = sampled.run(blocks, settings, SETTLE_CYCLES + RECORD, ref_offset=ref_offset)
     return result, slice(SETTLE_CYCLES, SETTLE_CYCLES + RECORD)
 
@@ -105,7 +106,8 @@ def linear_dtc(table):
     return plant.Dtc([(0, 0), (31, 0), (0, 127)], [table.t0, table.t0 + 31 * table.tap, table.t0 + 127 * table.lsb])
 
 
-def channel_record(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU_W, ref_offset=None):
+def channel_record(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU_W, ref_offset=None,
+                   lms_hp=LMS_HP):
     """One channel from the preset gains and stage weights, LMS on, at its period (ChannelDco): the run, its
     recorded part and the blocks. ref_offset: reference edge offsets (sampled.run), for studies; the bench runs
     without."""
@@ -114,17 +116,18 @@ def channel_record(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU
                 # worst spur by more than 0.1 dB in model trials on this bench's tables), so it is not simulated
     blocks = plant.blocks(ChannelDco(T_REF / n, kt), table, window, lag)
     result, part = channel_run(blocks, base, None, fraction, ref_offset=ref_offset, preset_fine=FINE_MID,
-                               mu_g=mu_g, mu_w=mu_w)
+                               mu_g=mu_g, mu_w=mu_w, lms_hp=lms_hp)
     if (not result["locked"][-1] or np.any(result["dz_out"][part]) or np.any(result["fa"][part])
             or np.any(result["cal_error"])):
         raise spice.SimError(f"N = {n:.5f}: the model left lock or the dead zone, the aid acted, or LMS hit a clamp")
     return result, part, blocks
 
 
-def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU_W, ref_offset=None):
+def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU_W, ref_offset=None,
+                  lms_hp=LMS_HP):
     """One channel (channel_record): worst spur (dBc) after SETTLE_CYCLES, its offset, the RMS detector error, and
     the LMS gain's, ratio's and weights' means over the record (sign-sign LMS dithers by its step)."""
-    result, part, blocks = channel_record(table, window, kt, base, fraction, mu_g, mu_w, ref_offset)
+    result, part, blocks = channel_record(table, window, kt, base, fraction, mu_g, mu_w, ref_offset, lms_hp)
     level, offset = spur_level(result, part, blocks, fraction)
     return dict(level=level, offset=offset, error_rms=float(np.std(result["error"][part])),
                 gain=float(np.mean(result["gain"][part])), ratio=float(np.mean(result["ratio"][part])),
@@ -176,7 +179,7 @@ def main():
                   for n, f in channels(table, 1 / loop_bench.F_TARGET).items()}
         spice.figure(f"{label}_worst_dbc", spectrum.worst(levels)[1])
     # The same runs with a DTC that is exactly the measured tap and fine LSB: the noiseless loop's own spur
-    # floor, apart from the DTC's nonlinearity (set at slow fractions by the sign-sign gain LMS's bias: model note).
+    # floor, apart from the DTC's nonlinearity (the sign-sign gain LMS's bias set it at slow fractions: model note).
     linear = linear_dtc(table)
     floor = {n: channel_spurs(linear, window, kt, base, f)["level"]
              for n, f in channels(table, 1 / loop_bench.F_TARGET).items()}

@@ -25,6 +25,7 @@ module tb_compare;
   logic        preset_start, lms_enable, relock_enable, carry_enable;
   logic [7:0]  search_wait;
   logic [3:0]  mu_g, mu_w;
+  logic [1:0]  lms_hp;
   logic [4:0][15:0] stage_weights, weights_now;
   logic [8:0]  coarse;
   logic [7:0]  fine;
@@ -51,7 +52,7 @@ module tb_compare;
                                                             settings[10][7:0], settings[11][19:0], settings[12][0]};
     {preset_start, lms_enable, relock_enable, carry_enable} = {settings[13][0], settings[14][0], settings[15][0],
                                                              settings[15][1]};
-    {search_wait, mu_g, mu_w} = {settings[16][7:0], settings[17][3:0], settings[17][7:4]};
+    {search_wait, mu_g, mu_w, lms_hp} = {settings[16][7:0], settings[17][3:0], settings[17][7:4], settings[17][9:8]};
     for (int k = 0; k < 5; k++) stage_weights[k] = settings[18 + k][15:0];
     cycles = (settings[23] > MAX_CYCLES) ? MAX_CYCLES : int'(settings[23]);
     @(negedge clk);

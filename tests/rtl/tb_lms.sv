@@ -1,16 +1,19 @@
-// Directed bench of lms: gain and stage-weight update signs with the code one register late, step 2^(mu-1),
-// freeze after the aid, none at integer N, clamps and cal_error, the rescale at a word change, the aid hold after it.
+// Directed bench of lms: gain (sign-sign, and sign-data on the high-passed residue) and stage-weight update signs
+// with the code one register late, steps, freeze after the aid, none at integer N, clamps and cal_error, the
+// rescale at a word change, the aid hold after it.
 `timescale 1ns/1ps
 module tb_lms;
   `include "check.svh"
 
-  logic        clk = 0, rst_n = 0, run = 1, early = 0, dz_out = 0, aid_step = 0, q_half = 0;
+  logic        clk = 0, rst_n = 0, run = 1, early = 0, dz_out = 0, aid_step = 0;
+  logic [7:0]  residue = '0;
   logic [4:0]  dc = '0;
   logic [24:0] fcw = {5'd16, 20'h40000};                 // 16.25
   logic [15:0] preset_gain = 16'h5400;                   // 10.5 taps
   logic [11:0] preset_ratio = 12'h300;                   // 24 LSBs a tap
   logic [4:0][15:0] preset_weights = {16'd6144, 16'd3072, 16'd1536, 16'd768, 16'd384};   // 2^k taps
   logic [3:0]  mu_g = 4'd3, mu_w = 4'd2;                 // steps 4 and 2 LSB
+  logic [1:0]  lms_hp = 2'd0;                            // sign-sign first
   logic [24:0] fcw_active, fcw_active_next;
   logic [15:0] gain_taps;
   logic [11:0] fine_per_tap;
@@ -20,12 +23,20 @@ module tb_lms;
   lms dut (.*);
   always #10 clk = ~clk;
 
-  // one cycle: inputs set after the falling edge, outputs read after the rising edge
-  task automatic cycle(input bit e, input bit q, input logic [4:0] stages);
-    early = e; q_half = q; dc = stages;
+  // one cycle: inputs set after the falling edge, outputs read after the rising edge; q: residue >= 1/2
+  task automatic cycle_residue(input bit e, input logic [7:0] r, input logic [4:0] stages);
+    early = e; residue = r; dc = stages;
     @(posedge clk); #1;
     @(negedge clk);
   endtask
+  task automatic cycle(input bit e, input bit q, input logic [4:0] stages);
+    cycle_residue(e, {q, 7'h25}, stages);
+  endtask
+
+  // gain and its fraction, in 2^-8 LSB
+  function automatic int fine_gain();
+    return int'({gain_taps, dut.gain_frac});
+  endfunction
 
   // weights against the presets plus a step count per stage
   function automatic bit weights_are(input int d4, input int d3, input int d2, input int d1, input int d0);
@@ -122,6 +133,46 @@ module tb_lms;
     mu_g = 4'd0; mu_w = 4'd2; g0 = gain_taps;
     for (int k = 0; k < 80; k++) cycle(k[0], k[1], k[4:0]);
     check(weights != w0 && gain_taps == g0, "mu_g = 0: g held, weights calibrated");
+
+    // lms_hp = 2: g += e * (q - LP(q)) * 2^(mu_g-1) / 256, LP(q) += (q - LP(q)) / 4, q one register late
+    rst_n = 0; mu_g = 4'd3; mu_w = 4'd0; lms_hp = 2'd2;
+    cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
+    cycle_residue(1, 8'd200, 0);
+    check(fine_gain() == 16'h5400 * 256, "reset's q = 0, LP = 0: no step");
+    cycle_residue(1, 8'd100, 0);
+    check(fine_gain() == 16'h5400 * 256 + 800 && dut.q_lp == 16'd12800,
+          $sformatf("early, q 200, LP 0: +200 * 4 / 256 LSB (%0d), LP 50.0 (%0d)", fine_gain(), dut.q_lp));
+    cycle_residue(0, 8'd0, 0);
+    check(fine_gain() == 16'h5400 * 256 + 600 && dut.q_lp == 16'd16000,
+          $sformatf("late, q 100, LP 50: -50 * 4 (%0d), LP 62.5 (%0d)", fine_gain(), dut.q_lp));
+    cycle_residue(1, 8'd0, 0);
+    check(fine_gain() == 16'h5400 * 256 + 352 && dut.q_lp == 16'd12000,
+          $sformatf("early, q 0, LP 62: -62 * 4 (%0d), LP down by a quarter (%0d)", fine_gain(), dut.q_lp));
+    lms_hp = 2'd1;
+    cycle_residue(0, 8'd0, 0);
+    check(fine_gain() == 16'h5400 * 256 + 352 + 46 * 4 && dut.q_lp == 16'd6000,
+          $sformatf("lms_hp = 1: late, q 0, LP 46: +46 * 4 (%0d), LP halved (%0d)", fine_gain(), dut.q_lp));
+    lms_hp = 2'd0; g0 = gain_taps;
+    cycle(1, 1, 0);
+    check(gain_taps == g0 - 4 && dut.gain_frac == 0, "lms_hp = 0: early, last q < 1/2: g down 4, the fraction cleared");
+    // sign-data clamps: cal_error, the fraction cleared
+    lms_hp = 2'd3; mu_g = 4'd15;
+    for (int k = 0; k < 6; k++) cycle_residue(1, 8'd255, 0);
+    check(gain_taps == 16'hffff && dut.gain_frac == 0 && cal_error,
+          $sformatf("early, q > LP: clamped at the top (%h.%h)", gain_taps, dut.gain_frac));
+    rst_n = 0; cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
+    cycle_residue(0, 8'd255, 0);
+    for (int k = 0; k < 6; k++) cycle_residue(0, 8'd255, 0);
+    check(gain_taps == 16'd1 && dut.gain_frac == 0 && cal_error,
+          $sformatf("late, q > LP: clamped at 1 (%h.%h)", gain_taps, dut.gain_frac));
+    // a rescale loads its quotient with no fraction
+    rst_n = 0; mu_g = 4'd3; lms_hp = 2'd2; cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
+    cycle_residue(1, 8'd200, 0); cycle_residue(1, 8'd100, 0);
+    check(dut.gain_frac == 8'd32 && !cal_error, "fraction 32 before the rescale");
+    run = 0; fcw = {5'd12, 20'h80000};
+    for (int k = 0; k < 19; k++) cycle(0, 0, 0);
+    check(!rescaling && fcw_active == fcw && gain_taps == 16'(int'(16'h5403) * 13 / 10) && dut.gain_frac == 0,
+          $sformatf("rescaled from 5403.20: %h.%h", gain_taps, dut.gain_frac));
     finish_checks("tb_lms");
   end
 endmodule

@@ -24,6 +24,7 @@ module tb_reset;
   logic        preset_start = 1, lms_enable = 0, relock_enable = 0, carry_enable = 0;
   logic [7:0]  search_wait = 8'd32;
   logic [3:0]  mu_g = 4'd0, mu_w = 4'd0;
+  logic [1:0]  lms_hp = 2'd2;
   logic [8:0]  coarse;
   logic [7:0]  fine;
   logic [4:0]  p, dc;
