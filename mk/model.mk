@@ -13,3 +13,10 @@ hop-plot:
 .PHONY: model-detector-costs
 model-detector-costs:
 	PYTHONPATH=. $(PYTHON) -m model.detector_costs doc/notes/detector_costs.txt
+
+# The spur bench's channels in the model on a spur run's recorded DTC tables (stage-weight presets and LMS; result
+# in doc/notes/rtl.md). make model-spur-tables SPUR_RUN=build/signoff/sulvo/spec/spur
+SPUR_RUN ?= build/signoff/sulvo/spec/spur
+.PHONY: model-spur-tables
+model-spur-tables:
+	PYTHONPATH=. $(PYTHON) -m model.spur_tables $(SPUR_RUN)

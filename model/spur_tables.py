@@ -1,0 +1,56 @@
+"""The spur bench's channels in the model on the DTC tables a spur run recorded (its blocks.npz at each corner and
+sample): worst spur and k16 gain error with the stage weights from 2^k taps or measured, the weights' LMS off or on,
+and the linear-DTC floor. Figures are the model's on that run's tables."""
+
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from model import plant
+from sulvo.benches import loop as loop_bench
+from sulvo.benches import spur
+
+RUNS = ("tt", "ss_cold", "ff_hot") + tuple(f"tt_sample_{k}" for k in range(1, 6))
+
+
+def load(folder):
+    """(table, window, kt) from one run folder's blocks.npz, the table built as spur.py builds it."""
+    d = np.load(Path(folder) / "blocks.npz")
+    t0 = float(d["dtc_t0"])
+    codes = [(dc, 0) for dc in range(32)] + [(0, df) for df in range(1, 128)]
+    table = plant.Dtc(codes, np.r_[t0 + d["dtc_coarse"], t0 + d["dtc_fine"][1:]])
+    return table, {k: float(d[k]) for k in ("bbpd_zero", "dz_lo", "dz_hi", "tau_dz")}, float(d["kt"])
+
+
+def worst(table, window, kt, base, mu_w):
+    """(worst dBc over the channels, k16 LMS gain error %)."""
+    found = {n: spur.channel_spurs(table, window, kt, base, f, mu_w=mu_w)
+             for n, f in spur.channels(table, 1 / loop_bench.F_TARGET).items()}
+    ideal = spur.T_REF / 16.25 / table.tap * 2 ** 11
+    return max(r["level"] for r in found.values()), (found["k16"]["gain"] / ideal - 1) * 100
+
+
+def main(root, mu_w=spur.LMS_MU_W):
+    print(f"# model on the spur run's tables in {root}; mu_g = {spur.LMS_MU_G}, {spur.SETTLE_CYCLES} cycles settling,"
+          f" 2^14 recorded, noiseless; worst dBc, k16 gain error %")
+    print("| table | 2^k, no LMS | 2^k, mu_w | measured, mu_w | measured, no LMS | linear (mu_w 0 / on) |")
+    for run in RUNS:
+        table, window, kt = load(Path(root) / run)
+        base = loop_bench.design(0, spur.FINE_MID, kt, table.tap, table.lsb, window["tau_dz"])
+        measured = replace(base, stage_weights=loop_bench.stage_weights(
+            {(dc, 0): table.t0 + table.coarse[dc] for dc in range(32)}, table.lsb))
+        linear = plant.Dtc([(0, 0), (31, 0), (0, 127)],
+                           [table.t0, table.t0 + 31 * table.tap, table.t0 + 127 * table.lsb])
+        cells = [worst(table, window, kt, base, 0), worst(table, window, kt, base, mu_w),
+                 worst(table, window, kt, measured, mu_w), worst(table, window, kt, measured, 0)]
+        floor = [worst(linear, window, kt, base, m)[0] for m in (0, mu_w)]
+        print(f"| {run} | " + " | ".join(f"{d:.1f}, {g:+.2f} %" for d, g in cells)
+              + f" | {floor[0]:.1f} / {floor[1]:.1f} |", flush=True)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("give the spur run's folder (build/signoff/sulvo/spec/spur of a run)")
+    main(sys.argv[1])

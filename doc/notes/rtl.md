@@ -260,20 +260,20 @@ k16 gain by up to 14 % in the model (ss_cold, μ_r = 3) without better spurs. Re
 weights on, the cold starts from a 1.2× gain preset ended 5–9 % off in gain at 1500 cycles (the weights take a
 share of the scale), against the cases' 2 %; the spur bench writes mu_w = 4.
 
-Model figures (spur bench's channels on the committed-run tables of 4919906's clean-clone CI run,
-/tmp/ciroot/main/build/signoff/sulvo/spec/spur/*/blocks.npz; 4000 settling cycles, 2^14 recorded, noiseless;
-worst dBc over k1, k4, k8, k16, k32 and the tap channel, and the LMS gain error at k16):
+Model figures (`make model-spur-tables SPUR_RUN=...`: the spur bench's channels on the DTC tables that the
+clean-clone CI run of 4919906 recorded, its spec/spur/*/blocks.npz; 4000 settling cycles, 2^14 recorded,
+noiseless; worst dBc over k1, k4, k8, k16, k32 and the tap channel, and the LMS gain error at k16):
 
 | table | 2^k weights, no LMS | 2^k presets, μ_w = 4 | measured presets, μ_w = 4 | measured, no LMS | linear DTC (μ_w 0 / 4) |
 |---|---|---|---|---|---|
-| tt | −32.9, +0.17 % | −36.1, +0.18 % | −35.6, +0.44 % | −42.1 | −32.4 / −37.8 |
-| ss_cold | −26.3, −0.12 % | −27.2, −0.12 % | −27.1, +0.43 % | −27.5 | −37.8 / −43.2 |
-| ff_hot | −41.4, +0.31 % | −43.9, +0.29 % | −42.8, +0.28 % | −36.3 | −35.3 / −46.0 |
-| tt sample 1 | −19.6, +2.45 % | −37.4, +0.69 % | −36.6, +0.52 % | −41.9 | −29.9 / −43.8 |
-| tt sample 2 | −20.5, +1.29 % | −42.6, +0.91 % | −42.5, +0.34 % | −39.5 | −32.5 / −45.7 |
-| tt sample 3 | −27.8, −1.04 % | −33.8, −1.27 % | −34.6, −0.44 % | −32.7 | −33.0 / −49.1 |
-| tt sample 4 | −28.1, −3.21 % | −41.2, −2.29 % | −41.6, −0.23 % | −40.1 | −30.7 / −43.9 |
-| tt sample 5 | −19.5, +1.86 % | −37.2, +0.09 % | −37.1, +0.12 % | −38.7 | −32.1 / −42.2 |
+| tt | −32.9, +0.17 % | −36.1, +0.18 % | −35.6, +0.44 % | −42.1, +0.40 % | −32.4 / −37.8 |
+| ss_cold | −26.3, −0.12 % | −27.2, −0.12 % | −27.1, +0.43 % | −27.5, +0.83 % | −37.8 / −43.2 |
+| ff_hot | −41.4, +0.31 % | −43.9, +0.29 % | −42.8, +0.28 % | −36.3, +0.29 % | −35.3 / −46.0 |
+| tt sample 1 | −19.6, +2.45 % | −37.4, +0.69 % | −36.6, +0.52 % | −41.9, +0.44 % | −29.9 / −43.8 |
+| tt sample 2 | −20.5, +1.29 % | −42.6, +0.91 % | −42.5, +0.34 % | −39.5, +0.49 % | −32.5 / −45.7 |
+| tt sample 3 | −27.8, −1.04 % | −33.8, −1.27 % | −34.6, −0.44 % | −32.7, +0.26 % | −33.0 / −49.1 |
+| tt sample 4 | −28.1, −3.21 % | −41.2, −2.29 % | −41.6, −0.23 % | −40.1, +0.38 % | −30.7 / −43.9 |
+| tt sample 5 | −19.5, +1.86 % | −37.2, +0.09 % | −37.1, +0.12 % | −38.7, +0.21 % | −32.1 / −42.2 |
 
 Presets from 2^k taps or from the table end within 1 dB: the LMS does the work, as it must on a chip with no
 bench. The weights' dither also breaks the limit cycle's lock to the modulator pattern, so the linear DTC's
