@@ -279,10 +279,18 @@ Presets from 2^k taps or from the table end within 1 dB: the LMS does the work, 
 bench. The weights' dither also breaks the limit cycle's lock to the modulator pattern, so the linear DTC's
 floor falls 5–16 dB with μ_w = 4. μ_w 2, 3 and 4 were swept; 4 was best or within 2.5 dB on every table.
 
-Open: the weights and g share one scale that only the fine stage sees. At k8 the weights drifted with g along
-it (w_3 −400 ps, 2^k-proportional, over 20 000 cycles at tt sample 1, the spur still −42.7 dBc); at k16 and the
-tap channel, whose remainders do not spread, the scale is not observable at all. Over long runs that drift is
-not bounded; ss_cold (−27 dBc at k1) and samples 3 and 4 (k16 gain −1.3 % and −2.3 %) stay outside the rows.
+Open, and why mu_w resets to 0: the weights and g share one scale that only the fine stage sees, and at
+few-residue channels the sign-sign pair drifts along it. Tt sample 3 at k8 (model, same tables): g 22 026 → 33 002
+(+50 %) and w_3 +455 ps (2^k-proportional with the others) by the end of the bench's 20 384 cycles, the spur still
+−55.2 dBc; dz_out from cycle ~30 000 of a 40 000-cycle run, and with 12 000 settling cycles the run leaves the
+window (the bench's check fails). At tt sample 1, k8: w_3 −400 ps over 20 000 cycles. At k16 and the tap channel
+the remainders do not spread and the scale is not observable at all. Tried in the model and left out: g's
+regressor moved to the remainder's half (g random-walked to −9 % at tt k16); the old ratio LMS beside the weights
+(k16 gain off by 8–14 % at tt and ss_cold); the weights' update projected off the 2^k direction (sample 3 left the
+window at k4 within 4000 cycles); stages 0–3 held to a fixed sum (no drift over 30 000 cycles where run, but −26.3
+to −29.7 dBc at ff_hot and samples 1, 2 and 5: the free scale was also fitting the fine stage's own slope). A
+bounded scale (the fine LSB learned on its own, with the scale held where the remainders do not spread) is the
+next attempt.
 
 ## Limits of the LMS (model runs)
 
