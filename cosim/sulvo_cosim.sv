@@ -100,7 +100,8 @@ module sulvo_cosim (
   logic [6:0] preset_df;
   assign preset_p = (fcw[24:20] < 5'd8) ? 5'd8 : fcw[24:20];
   dtc_map u_preset_map (
-      .acc(preset_acc), .gain_taps, .fine_per_tap, .weights(stage_weights), .dc(preset_dc), .df(preset_df));
+      .acc(preset_acc), .gain_taps, .fine_per_tap, .weights(stage_weights), .dc(preset_dc), .df(preset_df),
+      .over());
 
   assign dout    = rst_n ? {fa_active, lol, locked, df, dc, p, fine}
                          : {3'b000, preset_df, preset_dc, preset_p, preset_fine};

@@ -22,18 +22,26 @@ def nominal_weights(fine_per_tap):
     return tuple(min(W_MAX, (fine_per_tap << k) >> 1) for k in range(STAGES))
 
 
-def dtc_code(acc, gain_taps, fine_per_tap, weights):
+def dtc_search(acc, gain_taps, fine_per_tap, weights):
     """dtc_map: the desired delay D = acc * gain * ratio in fine LSBs (u12.4, truncated), the coarse stages by
     successive approximation against the learned weights, MSB first, then the rounded remainder as the fine code.
     The remainder after the search is below the largest carry step (w_k less the stages below it), which is
-    under the fine range while every stage is within a fraction of a tap of 2^k taps."""
+    under the fine range while every stage is within a fraction of a tap of 2^k taps. Returns (dc, df, over):
+    over when the remainder is past 1.5 fine ranges (191 LSBs), the gain or the weights grossly off; a learned
+    carry step just past the range while the weights converge only clamps df."""
     remainder = (acc * gain_taps * fine_per_tap) >> 32     # 20 + 11 + 5 fraction bits down to 4
     dc = 0
     for k in reversed(range(STAGES)):
         if remainder >= weights[k]:
             remainder -= weights[k]
             dc |= 1 << k
-    return dc, min((remainder + 8) >> 4, 127)
+    fine = (remainder + 8) >> 4
+    return dc, min(fine, 127), int(fine > 191)
+
+
+def dtc_code(acc, gain_taps, fine_per_tap, weights):
+    """dtc_map's (dc, df)."""
+    return dtc_search(acc, gain_taps, fine_per_tap, weights)[:2]
 
 
 @dataclass
@@ -144,7 +152,7 @@ class Lms:
     def update_enabled(self, run, aid_step):
         return bool(run and not self.rescaling and (self.fcw_active & 0xFFFFF) and not aid_step and self.freeze == 0)
 
-    def update(self, s, run, early, dz_out, aid_step, q_half, dc):
+    def update(self, s, run, early, dz_out, aid_step, q_half, dc, frac_on=False, dtc_over=False):
         up_g = early == self.q_half_d
         gain_before = self.gain
         enabled = self.update_enabled(run, aid_step)
@@ -166,6 +174,8 @@ class Lms:
                 else:
                     weights[k] = w
             self.weights = tuple(weights)
+        if frac_on and dtc_over:                   # LMS on or off: a gain or weights past the line's reach
+            self.cal_error = 1
         self.q_half_d, self.dc_d = int(q_half), int(dc)
         self.freeze = FREEZE if aid_step else max(self.freeze - 1, 0)
 

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from model.logic_blocks import TRACK, BandSearch, Lms, Sequencer, dtc_code, nominal_weights
+from model.logic_blocks import TRACK, BandSearch, Lms, Sequencer, dtc_code, dtc_search, nominal_weights
 
 FRAC = 1 << 20  # modulator fraction and phase jumps, in 2^-20 DCO periods
 FA_HOLDOFF = 2  # cycles the aid waits after acting: its jump reaches the feedback two edges later
@@ -80,6 +80,7 @@ class Logic:
     p: int = 16
     dc: int = 0
     df: int = 0
+    dtc_over: int = 0  # df clamped in the code registered with dc/df
     quiet_run: int = 0
     locked: int = 0    # the user's flag: lock_locked while tracking
     lock_locked: int = 0
@@ -103,7 +104,7 @@ class Logic:
         self.p = clamp(s.fcw >> 20, 8, 31)
         self.seq.reset(s.preset_start)
         self.lms.reset(s)
-        self.dc, self.df = dtc_code(self.acc, s.gain_taps, s.fine_per_tap, s.stage_weights)
+        self.dc, self.df, self.dtc_over = dtc_search(self.acc, s.gain_taps, s.fine_per_tap, s.stage_weights)
 
     # outputs of the RTL's top that are not registers of their own
     @property
@@ -134,7 +135,8 @@ class Logic:
         """The state after one clock edge in reset from this state: presets everywhere, but the DTC code and the
         modulus are mapped with the gains and the word that were in use (the reset is meant to cover two edges)."""
         after = Logic(self.s)
-        after.dc, after.df = dtc_code(self.s.preset_acc, self.lms.gain, self.lms.ratio, self.lms.weights)
+        after.dc, after.df, after.dtc_over = dtc_search(self.s.preset_acc, self.lms.gain, self.lms.ratio,
+                                                        self.lms.weights)
         after.p = clamp(self.lms.fcw_active >> 20, 8, 31)
         return after
 
@@ -159,7 +161,8 @@ class Logic:
         timeout = bool(ctl["frac_on"] and not self.lock_locked and self.lock_wait == LOCK_TIMEOUT - 1)
         loss = bool((self.lock_locked and dz_out and sum(self.misses) >= 7) or self.lms.cal_error or timeout)
         gain, ratio, weights, fcw = self.lms.gain, self.lms.ratio, self.lms.weights, self.lms.fcw_active
-        lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.acc >> 19, self.dc)
+        lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.acc >> 19, self.dc, ctl["frac_on"],
+                      self.dtc_over)
         search_done = self.search.done
         hopping = self.lms.hopping()
 
@@ -197,7 +200,7 @@ class Logic:
         total = self.acc + frac + jump
         carry, self.acc = total // FRAC, total % FRAC  # floor: carry may be -2..3
         self.p = clamp((fcw >> 20) + carry, 8, 31)
-        self.dc, self.df = dtc_code(self.acc, gain, ratio, weights)
+        self.dc, self.df, self.dtc_over = dtc_search(self.acc, gain, ratio, weights)
         self.fa_active = int(fa_step)
         # control blocks
         self.lms.update(s, *lms_inputs)

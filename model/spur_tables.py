@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import plant
+from sulvo import spice
 from sulvo.benches import loop as loop_bench
 from sulvo.benches import spur
 
@@ -25,11 +26,15 @@ def load(folder):
 
 
 def worst(table, window, kt, base, mu_w):
-    """(worst dBc over the channels, k16 LMS gain error %)."""
-    found = {n: spur.channel_spurs(table, window, kt, base, f, mu_w=mu_w)
-             for n, f in spur.channels(table, 1 / loop_bench.F_TARGET).items()}
+    """Cell text: worst dBc over the channels and the k16 LMS gain error, or the first channel that failed."""
+    found = {}
+    for name, fraction in spur.channels(table, 1 / loop_bench.F_TARGET).items():
+        try:
+            found[name] = spur.channel_spurs(table, window, kt, base, fraction, mu_w=mu_w)
+        except spice.SimError:
+            return f"{name} failed"
     ideal = spur.T_REF / 16.25 / table.tap * 2 ** 11
-    return max(r["level"] for r in found.values()), (found["k16"]["gain"] / ideal - 1) * 100
+    return f"{max(r['level'] for r in found.values()):.1f}, {(found['k16']['gain'] / ideal - 1) * 100:+.2f} %"
 
 
 def main(root, mu_w=spur.LMS_MU_W):
@@ -45,9 +50,8 @@ def main(root, mu_w=spur.LMS_MU_W):
                            [table.t0, table.t0 + 31 * table.tap, table.t0 + 127 * table.lsb])
         cells = [worst(table, window, kt, base, 0), worst(table, window, kt, base, mu_w),
                  worst(table, window, kt, measured, mu_w), worst(table, window, kt, measured, 0)]
-        floor = [worst(linear, window, kt, base, m)[0] for m in (0, mu_w)]
-        print(f"| {run} | " + " | ".join(f"{d:.1f}, {g:+.2f} %" for d, g in cells)
-              + f" | {floor[0]:.1f} / {floor[1]:.1f} |", flush=True)
+        floor = [worst(linear, window, kt, base, m).split(",")[0] for m in (0, mu_w)]
+        print(f"| {run} | " + " | ".join(cells) + f" | {floor[0]} / {floor[1]} |", flush=True)
 
 
 if __name__ == "__main__":

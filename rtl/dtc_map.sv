@@ -7,7 +7,8 @@ module dtc_map (
     input  logic [11:0]      fine_per_tap,  // u7.5 fine LSBs per tap
     input  logic [4:0][15:0] weights,       // u12.4 fine LSBs of coarse stage k
     output logic [4:0]       dc,
-    output logic [6:0]       df
+    output logic [6:0]       df,
+    output logic             over           // remainder past 1.5 fine ranges: the gain or weights grossly off
 );
   logic [47:0] delay;         // u12.36 fine LSBs
   logic [15:0] remainder;     // u12.4
@@ -26,5 +27,8 @@ module dtc_map (
   end
 
   assign fine_rounded = 13'(({1'b0, remainder} + 17'd8) >> 4);
+  // A learned carry step may pass the fine range by a few LSBs while the weights converge (tt sample 5 in the
+  // model: 127.4 LSBs at cycle 752); that clamp costs an LSB or so, so only a remainder half a range further flags.
+  assign over         = (fine_rounded > 13'd191);
   assign df           = (fine_rounded > 13'd127) ? 7'd127 : fine_rounded[6:0];
 endmodule

@@ -14,6 +14,8 @@ module lms #(
     input  logic        aid_step,
     input  logic        q_half,         // residue >= 1/2 of the code registered this cycle (with dc/df)
     input  logic [4:0]  dc,             // coarse stages of that code
+    input  logic        dtc_over,       // that code's remainder was past 1.5 fine ranges (dtc_map)
+    input  logic        frac_on,
     input  logic [24:0] fcw,            // word asked for (u5.20)
     input  logic [15:0] preset_gain,    // u5.11 taps per DCO period
     input  logic [11:0] preset_ratio,   // u7.5 fine LSBs per tap
@@ -28,7 +30,8 @@ module lms #(
     output logic        rescaling,
     output logic        aid_hold,
     output logic        hopping,        // rescaling, or the hop's wait and hold under way
-    output logic        cal_error       // an update reached a clamp: the DTC can't cancel the residue
+    output logic        cal_error       // an update reached a clamp, or with the fraction on a code was far
+                                        // past the line's reach: the DTC can't cancel the residue
 );
   localparam int FW = $clog2(FREEZE + 1), HW = $clog2((HOP_IDLE > HOP_QUIET ? HOP_IDLE : HOP_QUIET) + 1);
   localparam logic [15:0] G_MIN = 16'd1, G_MAX = 16'hffff;
@@ -118,6 +121,7 @@ module lms #(
         weights <= w_next;
         if (|w_clamped) cal_error <= 1'b1;
       end
+      if (frac_on && dtc_over) cal_error <= 1'b1;   // LMS on or off: a gain or weights past the line's reach
 
       if (!rescaling) begin
         if (fcw != fcw_active) begin

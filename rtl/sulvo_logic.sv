@@ -61,6 +61,7 @@ module sulvo_logic (
   logic [19:0]        acc, acc_down, acc_hold, acc_up;
   logic [4:0]         dc_down, dc_hold, dc_up;
   logic [6:0]         df_down, df_hold, df_up;
+  logic               over_down, over_hold, over_up, dtc_over;
 
   sequencer u_sequencer (
       .clk, .rst_n, .preset_start, .fa_enable, .lms_enable, .relock_enable, .search_busy, .search_done,
@@ -82,7 +83,7 @@ module sulvo_logic (
       .carry_down, .carry_up);
 
   lms u_lms (
-      .clk, .rst_n, .run(lms_on), .early, .dz_out, .aid_step, .q_half(acc[19]), .dc, .fcw,
+      .clk, .rst_n, .run(lms_on), .early, .dz_out, .aid_step, .q_half(acc[19]), .dc, .dtc_over, .frac_on, .fcw,
       .preset_gain(gain_taps), .preset_ratio(fine_per_tap), .preset_weights(stage_weights), .mu_g, .mu_w,
       .fcw_active, .fcw_active_next, .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
       .rescaling, .aid_hold, .hopping, .cal_error);
@@ -101,16 +102,16 @@ module sulvo_logic (
       .p, .acc, .acc_down, .acc_hold, .acc_up);
 
   dtc_map u_map_down (.acc(acc_down), .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
-                      .dc(dc_down), .df(df_down));
+                      .dc(dc_down), .df(df_down), .over(over_down));
   dtc_map u_map_hold (.acc(acc_hold), .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
-                      .dc(dc_hold), .df(df_hold));
+                      .dc(dc_hold), .df(df_hold), .over(over_hold));
   dtc_map u_map_up   (.acc(acc_up),   .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
-                      .dc(dc_up),   .df(df_up));
+                      .dc(dc_up),   .df(df_up),   .over(over_up));
 
   always_ff @(posedge clk) begin   // the candidates are the preset during reset
-    if (aid_step && aid_sign)      {dc, df} <= {dc_up, df_up};
-    else if (aid_step)             {dc, df} <= {dc_down, df_down};
-    else                           {dc, df} <= {dc_hold, df_hold};
+    if (aid_step && aid_sign)      {dc, df, dtc_over} <= {dc_up, df_up, over_up};
+    else if (aid_step)             {dc, df, dtc_over} <= {dc_down, df_down, over_down};
+    else                           {dc, df, dtc_over} <= {dc_hold, df_hold, over_hold};
   end
 
   lock_detect u_lock_detect (

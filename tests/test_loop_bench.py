@@ -94,16 +94,13 @@ def test_designed_loop_locks_with_a_small_residual():
     assert out["residual_ps_rms"] < 25
 
 
-@pytest.mark.xfail(strict=True, reason="the stage-weight map saturates at every stage on and df 127: twice the "
-                   "gain leaves a 615 ps error pattern that fits the 390 ps window, and lock reads 1 (the old map "
-                   "wrapped dc mod 32 and left it); no flag for a desired delay past the line yet")
 def test_gain_taps_twice_too_large_reads_unlocked():
     s = settings()
-    s.gain_taps *= 2           # the slip that once read locked: the residue's error pattern now leaves the window
-    run = closed_loop(s)
+    s.gain_taps *= 2           # the desired delay runs past the line: df clamps (its error pattern, bounded by the
+    run = closed_loop(s)       # saturated line, fits the window), cal_error rises and lock is lost for good
     out, _ = lockfig.figures(run.t_ref, run.t_fb, TAU, 0.0, run.fa_active, run.locked[-1])
-    assert out["locked"] == 0 and not out["inside_last64"]
-    assert not out["residual_ps_rms"] < 100    # no settled stretch (NaN) or a large one
+    assert out["locked"] == 0 and run.cal_error[-1] == 1 and run.lol[-1] == 1
+    assert closed_loop(settings()).cal_error.max() == 0
 
 
 RUSAGE = """Transient analysis time = 96.4403

@@ -111,7 +111,8 @@ def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU_
     result, part = channel_run(blocks, base, None, fraction, preset_fine=FINE_MID, mu_g=mu_g, mu_w=mu_w)
     if (not result["locked"][-1] or np.any(result["dz_out"][part]) or np.any(result["fa"][part])
             or np.any(result["cal_error"])):
-        raise spice.SimError(f"N = {n:.5f}: the model left lock or the dead zone, the aid acted, or LMS hit a clamp")
+        raise spice.SimError(f"N = {n:.5f}: the model left lock or the dead zone, the aid acted, or cal_error rose "
+                             "(an LMS clamp or a clamped fine code)")
     level, offset = spur_level(result, part, blocks, fraction)
     return dict(level=level, offset=offset, error_rms=float(np.std(result["error"][part])),
                 gain=float(np.mean(result["gain"][part])), ratio=float(np.mean(result["ratio"][part])),

@@ -1,4 +1,5 @@
-// Directed bench of dtc_map: the stage search against binary and mismatched weights, rounding and clamps.
+// Directed bench of dtc_map: the stage search against binary and mismatched weights, rounding, the df clamp
+// and the flag of a remainder far past it.
 `timescale 1ns/1ps
 module tb_dtc_map;
   `include "check.svh"
@@ -9,6 +10,7 @@ module tb_dtc_map;
   logic [4:0][15:0] weights;
   logic [4:0]       dc;
   logic [6:0]       df;
+  logic             over;
 
   dtc_map dut (.*);
 
@@ -19,8 +21,8 @@ module tb_dtc_map;
   task automatic expect_code(input logic [19:0] a, input logic [15:0] g, input logic [11:0] f,
                              input logic [4:0][15:0] w, input int dc_want, input int df_want, input string what);
     acc = a; gain_taps = g; fine_per_tap = f; weights = w;
-    #1 check(dc == dc_want && df == df_want,
-             $sformatf("%s: dc %0d df %0d, want %0d %0d", what, dc, df, dc_want, df_want));
+    #1 check(dc == dc_want && df == df_want && !over,
+             $sformatf("%s: dc %0d df %0d over %0d, want %0d %0d", what, dc, df, over, dc_want, df_want));
   endtask
 
   initial begin
@@ -44,6 +46,13 @@ module tb_dtc_map;
     expect_code(20'hFFFFF, 16'h0800, 12'hFFF, {5{16'hFFFF}}, 0, 127, "df clamp");
     // largest gain and residue: 767.94 LSBs, every stage taken (744), 23.94 left
     expect_code(20'hFFFFF, 16'hFFFF, 12'h300, binary(24), 31, 24, "dc at 31");
+    // every stage above D: all of it to the fine stage
+    expect_code(20'h40000, 16'h5400, 12'h300, {16'd6144, 16'd3072, 16'd1536, 16'd3000, 16'd3000}, 0, 63,
+                "stages above D");
+    // stages too short: 143 LSBs left clamps df without the flag; 299 LSBs (past 1.5 fine ranges) flags
+    expect_code(20'hFFFFF, 16'hFFFF, 12'h300, {5{16'd2000}}, 31, 127, "143 LSBs left");
+    acc = 20'hFFFFF; gain_taps = 16'hFFFF; fine_per_tap = 12'h300; weights = {5{16'd1500}};
+    #1 check(dc == 31 && df == 127 && over, $sformatf("299 LSBs left: dc %0d df %0d over %0d", dc, df, over));
     finish_checks("tb_dtc_map");
   end
 endmodule

@@ -6,6 +6,7 @@ module tb_lms;
 
   logic        clk = 0, rst_n = 0, run = 1, early = 0, dz_out = 0, aid_step = 0, q_half = 0;
   logic [4:0]  dc = '0;
+  logic        dtc_over = 0, frac_on = 1;
   logic [24:0] fcw = {5'd16, 20'h40000};                 // 16.25
   logic [15:0] preset_gain = 16'h5400;                   // 10.5 taps
   logic [11:0] preset_ratio = 12'h300;                   // 24 LSBs a tap
@@ -81,7 +82,14 @@ module tb_lms;
     rst_n = 0; cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
     cycle(0, 0, 0);
     check(weights[0] == 16'd1 && weights[4] == 16'hfffc && cal_error, "w0 clamped at 1");
-    rst_n = 0; mu_g = 4'd3; preset_weights[4] = 16'd6144; preset_weights[0] = 16'd384;
+    // a clamped df: cal_error with the fraction on, LMS running or not; none with the fraction off
+    rst_n = 0; mu_w = 4'd0; cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
+    run = 0; frac_on = 0; dtc_over = 1; cycle(0, 0, 0);
+    check(!cal_error, "df clamped, fraction off: no cal_error");
+    frac_on = 1; cycle(0, 0, 0);
+    check(cal_error, "df clamped, fraction on, LMS off: cal_error");
+    dtc_over = 0; run = 1;
+    rst_n = 0; mu_g = 4'd3; mu_w = 4'd2; preset_weights[4] = 16'd6144; preset_weights[0] = 16'd384;
     cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
     check(!cal_error && gain_taps == 16'h5400 && weights == preset_weights, "reset clears cal_error");
 

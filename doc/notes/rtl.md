@@ -42,13 +42,13 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 | block | rule |
 |---|---|
 | dsm | `sum = acc + fcw[19:0] + jump` (jump signed, aid ±λ plus the written step); `carry = floor(sum / 2^20)` (−2..3); `acc <= sum mod 2^20`; `p = clamp(fcw[24:20] + carry, 8, 31)`. Reset: acc = preset_acc, p = max(fcw_int, 8). |
-| dtc_map | `D = (acc * gain_taps * fine_per_tap) >> 32` (u12.4 fine LSBs); for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken; `df = min(127, (rem + 8) >> 4)`. Uses the acc of this edge, so p and dc/df belong to the same step. |
+| dtc_map | `D = (acc * gain_taps * fine_per_tap) >> 32` (u12.4 fine LSBs); for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken; `df = min(127, (rem + 8) >> 4)`; `over` when `(rem + 8) >> 4 > 191` (1.5 fine ranges). Uses the acc of this edge, so p and dc/df belong to the same step. |
 | bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. | Carry (`carry_enable`, running, not loading; from registers only): integ < 16·256 and coarse ≠ 0 → coarse −1 and the filter steps from integ + 128·256; integ > 240·256 and coarse ≠ 511 → coarse +1 and integ − 128·256 (a coarse step is half the fine range, so the frequency stays).
 | fa_filter | coarse_base = coarse ± the bang-bang filter's carry. The aid acts when `fa_enable & dz_out & holdoff == 0` and coarse_base can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (2; the counter is as wide as the parameter needs: the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
 | lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); `cal_error` at any time (no lock while it stands); or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
 | band_search | trial = result \| (1 << bit) while busy; restart = busy & count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
 | sequencer | state after reset: TRACK if preset_start else SEARCH. search_start = SEARCH & !busy & !done; ACQUIRE on done; FRACTION on lock (lock_restart that cycle); TRACK 32 cycles later; ACQUIRE on loss in TRACK if relock_enable. frac_on: FRACTION, TRACK; loop_on: ACQUIRE, FRACTION, TRACK; aid_on: fa_enable & (ACQUIRE or TRACK) & !aid_hold; lms_on: lms_enable & frac_on. |
-| lms | e = early ? +1 : −1, with q ≥ ½ (acc[19]) and dc of the code registered one edge before the last (the code of this feedback edge): g += 2^(mu_g−1)·e·sgn(q − ½), w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`. |
+| lms | e = early ? +1 : −1, with q ≥ ½ (acc[19]) and dc of the code registered one edge before the last (the code of this feedback edge): g += 2^(mu_g−1)·e·sgn(q − ½), w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`; so does a registered code with `over` while the fraction is on, LMS running or not. |
 
 ## d_cosim wrapper (cosim/sulvo_cosim.sv)
 
@@ -240,7 +240,11 @@ acc ─► D = acc·g·r (u12.4 LSBs) ─► k = 4..0: take stage k if rem ≥ w
 ```
 
 The search needs redundancy: the remainder it leaves is below the largest carry step (w_k less the stages
-below it, or w_0), < 1.3 taps with the measured errors, and the fine range is 1.36–1.51 taps.
+below it, or w_0), < 1.3 taps with the measured errors, and the fine range is 1.36–1.51 taps. The margin is
+thin: at tt sample 5 the learned stage 3 carry step reached 127.4 LSBs (1.44 taps) at cycle 752 of k1 while the
+weights converged, so df clamps there without a flag. A remainder past 1.5 fine ranges (gain or weights grossly
+off) sets cal_error: a gain twice too large, whose error pattern the saturated line keeps inside the window, now
+reads unlocked (the old map wrapped dc mod 32 and left the window; tests/test_loop_bench.py).
 
 | address | field | reset |
 |---|---|---|
