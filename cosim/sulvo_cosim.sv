@@ -93,7 +93,8 @@ module sulvo_cosim (
       .preset_start(1'b1), .lms_enable(1'b0), .relock_enable(1'b0), .carry_enable(1'b0), .search_wait(8'd32),
       .mu_g(4'd0), .mu_w(4'd0),
       .coarse, .fine, .p, .dc, .df, .locked, .lol, .fa_active,
-      .restart(), .error(), .cal_error(), .state(), .gain_now(), .ratio_now(), .weights_now());   // not used by the loop run
+      // not used by the loop run
+      .restart(), .error(), .cal_error(), .state(), .gain_now(), .ratio_now(), .weights_now());
 
   // While reset is low the DCO, divider and DTC see the presets, before any clock edge.
   logic [4:0] preset_p, preset_dc;

@@ -145,8 +145,9 @@ def locked_phase(b, base, sign):
 
 def dtc_error_spur(table, fraction):
     """The DTC's own error at a channel, open loop: the delay of each code the residue maps to (gains from the
-    table's tap fit and LSB, stage weights 2^k taps) against the residue's delay, least-squares gain removed (what LMS leaves), as the
-    output spur (dBc) if the loop passed it whole, which it does within its bandwidth. Also its peak (s)."""
+    table's tap fit and LSB, stage weights 2^k taps) against the residue's delay, least-squares gain removed (what
+    LMS leaves), as the output spur (dBc) if the loop passed it whole, which it does within its bandwidth. Also
+    its peak (s)."""
     n = 16 + fraction
     t_dco = T_REF / n
     acc = (np.arange(spur.RECORD) * int(round(fraction * loop.FRAC))) % loop.FRAC

@@ -45,8 +45,8 @@ module sulvo_top (
       .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
       .locked, .lol, .error, .cal_error, .fa_active, .state, .coarse, .fine, .p, .gain_now, .ratio_now,
       .weights_now, .fcw, .preset_coarse, .preset_fine, .preset_acc, .gain_taps, .fine_per_tap, .stage_weights,
-      .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .lambda, .mu_g, .mu_w, .fa_enable, .lms_enable, .preset_start,
-      .relock_enable, .carry_enable, .search_wait, .postdiv_sel, .clear_error, .loop_reset);
+      .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .lambda, .mu_g, .mu_w, .fa_enable, .lms_enable,
+      .preset_start, .relock_enable, .carry_enable, .search_wait, .postdiv_sel, .clear_error, .loop_reset);
 
   assign loop_rst_n = rst_n & ~loop_reset;
 

@@ -298,10 +298,11 @@ next attempt.
 
 ## Limits of the LMS (model runs)
 
-- The fine-ratio LMS r (removed with the stage weights) was identifiable only where the tap remainders fall on both sides of ½. At N = 16.25 the
-  four residues give remainders 0, .15, .3, .45 at 20.5 taps a period: sgn(rem − ½) is constant, r random-walks
-  (768 → 269–1484 in 3000 cycles in the model) and took the loop out of lock from a 0.8 gain preset. So mu_r = 0
-  (r left at its preset) is the reset value; mu_r > 0 is for fractions whose remainders spread.
+- The fine-ratio LMS r (removed with the stage weights) was identifiable only where the tap remainders fall on
+  both sides of ½. At N = 16.25 the four residues give remainders 0, .15, .3, .45 at 20.5 taps a period: sgn(rem −
+  ½) is constant, r random-walks (768 → 269–1484 in 3000 cycles in the model) and took the loop out of lock from a
+  0.8 gain preset. So mu_r = 0 (r left at its preset) was the reset value; mu_r > 0 was for fractions whose
+  remainders spread.
 - g from ±30 %: within 0.3 % after 5000 cycles at mu_g = 6 (model, 812.5 MHz, τ_dz 350 ps). A residue error over
   the window makes the aid act and freezes the LMS (32 cycles after each action): a DTC far too short never
   drives g to its clamp, so the lock time-out (2048 cycles) raises the error instead of cal_error. A recoverable
