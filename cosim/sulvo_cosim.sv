@@ -93,14 +93,16 @@ module sulvo_cosim (
       .preset_start(1'b1), .lms_enable(1'b0), .relock_enable(1'b0), .carry_enable(1'b0), .search_wait(8'd32),
       .mu_g(4'd0), .mu_w(4'd0), .lms_hp(2'd2),
       .coarse, .fine, .p, .dc, .df, .locked, .lol, .fa_active,
-      .restart(), .error(), .cal_error(), .state(), .gain_now(), .ratio_now(), .weights_now());   // not used by the loop run
+      // not used by the loop run
+      .restart(), .error(), .cal_error(), .state(), .gain_now(), .ratio_now(), .weights_now());
 
   // While reset is low the DCO, divider and DTC see the presets, before any clock edge.
   logic [4:0] preset_p, preset_dc;
   logic [6:0] preset_df;
   assign preset_p = (fcw[24:20] < 5'd8) ? 5'd8 : fcw[24:20];
   dtc_map u_preset_map (
-      .acc(preset_acc), .gain_taps, .fine_per_tap, .weights(stage_weights), .dc(preset_dc), .df(preset_df));
+      .acc(preset_acc), .gain_taps, .fine_per_tap, .weights(stage_weights), .dc(preset_dc), .df(preset_df),
+      .over());
 
   assign dout    = rst_n ? {fa_active, lol, locked, df, dc, p, fine}
                          : {3'b000, preset_df, preset_dc, preset_p, preset_fine};

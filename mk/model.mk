@@ -21,3 +21,10 @@ RUN_LABEL ?= $(RUNS)
 .PHONY: model-spur-floor
 model-spur-floor:
 	PYTHONPATH=. $(PYTHON) -m model.spur_floor $(RUNS) "$(RUN_LABEL)" doc/notes/spur_floor.txt
+
+# The spur bench's channels in the model on a spur run's recorded DTC tables (stage-weight presets and LMS; result
+# in doc/notes/rtl.md). make model-spur-tables SPUR_RUN=build/signoff/sulvo/spec/spur
+SPUR_RUN ?= build/signoff/sulvo/spec/spur
+.PHONY: model-spur-tables
+model-spur-tables:
+	PYTHONPATH=. $(PYTHON) -m model.spur_tables $(SPUR_RUN)

@@ -119,7 +119,8 @@ def channel_record(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU
                                mu_g=mu_g, mu_w=mu_w, lms_hp=lms_hp)
     if (not result["locked"][-1] or np.any(result["dz_out"][part]) or np.any(result["fa"][part])
             or np.any(result["cal_error"])):
-        raise spice.SimError(f"N = {n:.5f}: the model left lock or the dead zone, the aid acted, or LMS hit a clamp")
+        raise spice.SimError(f"N = {n:.5f}: the model left lock or the dead zone, the aid acted, or cal_error rose "
+                             "(an LMS clamp or a clamped fine code)")
     return result, part, blocks
 
 

@@ -42,13 +42,13 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 | block | rule |
 |---|---|
 | dsm | `sum = acc + fcw[19:0] + jump` (jump signed, aid ±λ plus the written step); `carry = floor(sum / 2^20)` (−2..3); `acc <= sum mod 2^20`; `p = clamp(fcw[24:20] + carry, 8, 31)`. Reset: acc = preset_acc, p = max(fcw_int, 8). |
-| dtc_map | `D = (acc * gain_taps * fine_per_tap) >> 32` (u12.4 fine LSBs); for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken; `df = min(127, (rem + 8) >> 4)`. Uses the acc of this edge, so p and dc/df belong to the same step. |
+| dtc_map | `D = (acc * gain_taps * fine_per_tap) >> 32` (u12.4 fine LSBs); for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken; `df = min(127, (rem + 8) >> 4)`; `over` when `(rem + 8) >> 4 > 191` (1.5 fine ranges). Uses the acc of this edge, so p and dc/df belong to the same step. |
 | bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. | Carry (`carry_enable`, running, not loading; from registers only): integ < 16·256 and coarse ≠ 0 → coarse −1 and the filter steps from integ + 128·256; integ > 240·256 and coarse ≠ 511 → coarse +1 and integ − 128·256 (a coarse step is half the fine range, so the frequency stays).
 | fa_filter | coarse_base = coarse ± the bang-bang filter's carry. The aid acts when `fa_enable & dz_out & holdoff == 0` and coarse_base can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (2; the counter is as wide as the parameter needs: the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
 | lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); `cal_error` at any time (no lock while it stands); or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
 | band_search | trial = result \| (1 << bit) while busy; restart = busy & count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
 | sequencer | state after reset: TRACK if preset_start else SEARCH. search_start = SEARCH & !busy & !done; ACQUIRE on done; FRACTION on lock (lock_restart that cycle); TRACK 32 cycles later; ACQUIRE on loss in TRACK if relock_enable. frac_on: FRACTION, TRACK; loop_on: ACQUIRE, FRACTION, TRACK; aid_on: fa_enable & (ACQUIRE or TRACK) & !aid_hold; lms_on: lms_enable & frac_on. |
-| lms | e = early ? +1 : −1, with q ≥ ½ (acc[19]) and dc of the code registered one edge before the last (the code of this feedback edge): g += 2^(mu_g−1)·e·sgn(q − ½), w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`. |
+| lms | e = early ? +1 : −1, with q ≥ ½ (acc[19]) and dc of the code registered one edge before the last (the code of this feedback edge): g += 2^(mu_g−1)·e·sgn(q − ½), w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`; so does a registered code with `over` while the fraction is on, LMS running or not. |
 
 ## d_cosim wrapper (cosim/sulvo_cosim.sv)
 
@@ -240,7 +240,11 @@ acc ─► D = acc·g·r (u12.4 LSBs) ─► k = 4..0: take stage k if rem ≥ w
 ```
 
 The search needs redundancy: the remainder it leaves is below the largest carry step (w_k less the stages
-below it, or w_0), < 1.3 taps with the measured errors, and the fine range is 1.36–1.51 taps.
+below it, or w_0), < 1.3 taps with the measured errors, and the fine range is 1.36–1.51 taps. The margin is
+thin: at tt sample 5 the learned stage 3 carry step reached 127.4 LSBs (1.44 taps) at cycle 752 of k1 while the
+weights converged, so df clamps there without a flag. A remainder past 1.5 fine ranges (gain or weights grossly
+off) sets cal_error: a gain twice too large, whose error pattern the saturated line keeps inside the window, now
+reads unlocked (the old map wrapped dc mod 32 and left the window; tests/test_loop_bench.py).
 
 | address | field | reset |
 |---|---|---|
@@ -260,36 +264,45 @@ k16 gain by up to 14 % in the model (ss_cold, μ_r = 3) without better spurs. Re
 weights on, the cold starts from a 1.2× gain preset ended 5–9 % off in gain at 1500 cycles (the weights take a
 share of the scale), against the cases' 2 %; the spur bench writes mu_w = 4.
 
-Model figures (spur bench's channels on the committed-run tables of 4919906's clean-clone CI run,
-/tmp/ciroot/main/build/signoff/sulvo/spec/spur/*/blocks.npz; 4000 settling cycles, 2^14 recorded, noiseless;
-worst dBc over k1, k4, k8, k16, k32 and the tap channel, and the LMS gain error at k16):
+Model figures (`make model-spur-tables SPUR_RUN=...`: the spur bench's channels on the DTC tables that the
+clean-clone CI run of 4919906 recorded, its spec/spur/*/blocks.npz; 4000 settling cycles, 2^14 recorded,
+noiseless; worst dBc over k1, k4, k8, k16, k32 and the tap channel, and the LMS gain error at k16):
 
 | table | 2^k weights, no LMS | 2^k presets, μ_w = 4 | measured presets, μ_w = 4 | measured, no LMS | linear DTC (μ_w 0 / 4) |
 |---|---|---|---|---|---|
-| tt | −32.9, +0.17 % | −36.1, +0.18 % | −35.6, +0.44 % | −42.1 | −32.4 / −37.8 |
-| ss_cold | −26.3, −0.12 % | −27.2, −0.12 % | −27.1, +0.43 % | −27.5 | −37.8 / −43.2 |
-| ff_hot | −41.4, +0.31 % | −43.9, +0.29 % | −42.8, +0.28 % | −36.3 | −35.3 / −46.0 |
-| tt sample 1 | −19.6, +2.45 % | −37.4, +0.69 % | −36.6, +0.52 % | −41.9 | −29.9 / −43.8 |
-| tt sample 2 | −20.5, +1.29 % | −42.6, +0.91 % | −42.5, +0.34 % | −39.5 | −32.5 / −45.7 |
-| tt sample 3 | −27.8, −1.04 % | −33.8, −1.27 % | −34.6, −0.44 % | −32.7 | −33.0 / −49.1 |
-| tt sample 4 | −28.1, −3.21 % | −41.2, −2.29 % | −41.6, −0.23 % | −40.1 | −30.7 / −43.9 |
-| tt sample 5 | −19.5, +1.86 % | −37.2, +0.09 % | −37.1, +0.12 % | −38.7 | −32.1 / −42.2 |
+| tt | −32.9, +0.17 % | −36.1, +0.18 % | −35.6, +0.44 % | −42.1, +0.40 % | −32.4 / −37.8 |
+| ss_cold | −26.3, −0.12 % | −27.2, −0.12 % | −27.1, +0.43 % | −27.5, +0.83 % | −37.8 / −43.2 |
+| ff_hot | −41.4, +0.31 % | −43.9, +0.29 % | −42.8, +0.28 % | −36.3, +0.29 % | −35.3 / −46.0 |
+| tt sample 1 | −19.6, +2.45 % | −37.4, +0.69 % | −36.6, +0.52 % | −41.9, +0.44 % | −29.9 / −43.8 |
+| tt sample 2 | −20.5, +1.29 % | −42.6, +0.91 % | −42.5, +0.34 % | −39.5, +0.49 % | −32.5 / −45.7 |
+| tt sample 3 | −27.8, −1.04 % | −33.8, −1.27 % | −34.6, −0.44 % | −32.7, +0.26 % | −33.0 / −49.1 |
+| tt sample 4 | −28.1, −3.21 % | −41.2, −2.29 % | −41.6, −0.23 % | −40.1, +0.38 % | −30.7 / −43.9 |
+| tt sample 5 | −19.5, +1.86 % | −37.2, +0.09 % | −37.1, +0.12 % | −38.7, +0.21 % | −32.1 / −42.2 |
 
 Presets from 2^k taps or from the table end within 1 dB: the LMS does the work, as it must on a chip with no
 bench. The weights' dither also breaks the limit cycle's lock to the modulator pattern, so the linear DTC's
 floor falls 5–16 dB with μ_w = 4. μ_w 2, 3 and 4 were swept; 4 was best or within 2.5 dB on every table.
 
-Open: the weights and g share one scale that only the fine stage sees. At k8 the weights drifted with g along
-it (w_3 −400 ps, 2^k-proportional, over 20 000 cycles at tt sample 1, the spur still −42.7 dBc); at k16 and the
-tap channel, whose remainders do not spread, the scale is not observable at all. Over long runs that drift is
-not bounded; ss_cold (−27 dBc at k1) and samples 3 and 4 (k16 gain −1.3 % and −2.3 %) stay outside the rows.
+Open, and why mu_w resets to 0: the weights and g share one scale that only the fine stage sees, and at
+few-residue channels the sign-sign pair drifts along it. Tt sample 3 at k8 (model, same tables): g 22 026 → 33 002
+(+50 %) and w_3 +455 ps (2^k-proportional with the others) by the end of the bench's 20 384 cycles, the spur still
+−55.2 dBc; dz_out from cycle ~30 000 of a 40 000-cycle run, and with 12 000 settling cycles the run leaves the
+window (the bench's check fails). At tt sample 1, k8: w_3 −400 ps over 20 000 cycles. At k16 and the tap channel
+the remainders do not spread and the scale is not observable at all. Tried in the model and left out: g's
+regressor moved to the remainder's half (g random-walked to −9 % at tt k16); the old ratio LMS beside the weights
+(k16 gain off by 8–14 % at tt and ss_cold); the weights' update projected off the 2^k direction (sample 3 left the
+window at k4 within 4000 cycles); stages 0–3 held to a fixed sum (no drift over 30 000 cycles where run, but −26.3
+to −29.7 dBc at ff_hot and samples 1, 2 and 5: the free scale was also fitting the fine stage's own slope). A
+bounded scale (the fine LSB learned on its own, with the scale held where the remainders do not spread) is the
+next attempt.
 
 ## Limits of the LMS (model runs)
 
-- The fine-ratio LMS r (removed with the stage weights) was identifiable only where the tap remainders fall on both sides of ½. At N = 16.25 the
-  four residues give remainders 0, .15, .3, .45 at 20.5 taps a period: sgn(rem − ½) is constant, r random-walks
-  (768 → 269–1484 in 3000 cycles in the model) and took the loop out of lock from a 0.8 gain preset. So mu_r = 0
-  (r left at its preset) is the reset value; mu_r > 0 is for fractions whose remainders spread.
+- The fine-ratio LMS r (removed with the stage weights) was identifiable only where the tap remainders fall on
+  both sides of ½. At N = 16.25 the four residues give remainders 0, .15, .3, .45 at 20.5 taps a period: sgn(rem −
+  ½) is constant, r random-walks (768 → 269–1484 in 3000 cycles in the model) and took the loop out of lock from a
+  0.8 gain preset. So mu_r = 0 (r left at its preset) was the reset value; mu_r > 0 was for fractions whose
+  remainders spread.
 - g from ±30 %: within 0.3 % after 5000 cycles at mu_g = 6 (model, 812.5 MHz, τ_dz 350 ps). A residue error over
   the window makes the aid act and freezes the LMS (32 cycles after each action): a DTC far too short never
   drives g to its clamp, so the lock time-out (2048 cycles) raises the error instead of cal_error. A recoverable
