@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from model import loop, plant, spectrum
+from sulvo import spice
 from sulvo.benches import loop as loop_bench
 from sulvo.benches import model as model_bench
 from sulvo.benches import spur
@@ -135,8 +136,25 @@ def register_set(base, lever):
     return dataclasses.replace(base, **change), run
 
 
+def channel_level(dtc, window, kt, base, fraction, **run):
+    """A channel's spur level; +inf where the run left lock, the window or raised cal_error (the bench's error)."""
+    try:
+        return spur.channel_spurs(dtc, window, kt, base, fraction, **run)["level"]
+    except spice.SimError:
+        return np.inf
+
+
+def dbc(level):
+    return "  lost" if np.isinf(level) else f"{level:6.1f}"
+
+
+def cell(level, channel):
+    return f"{dbc(level)} {channel:>4}"
+
+
 def floor(tables, lever, linear=True, noise_rms=0.0):
-    """{table: (worst level, its channel)} over the spur bench's channels, linear DTC or the measured one."""
+    """{table: (worst level, its channel)} over the spur bench's channels, linear DTC or the measured one; a
+    channel that lost lock is the worst, as +inf."""
     out = {}
     for name, (table, window, kt, band) in tables.items():
         base, run = register_set(loop_bench.design(band, spur.FINE_MID, kt, table.tap, table.lsb, window["tau_dz"]),
@@ -144,7 +162,7 @@ def floor(tables, lever, linear=True, noise_rms=0.0):
         dtc = spur.linear_dtc(table) if linear else table
         if noise_rms:
             run["ref_offset"] = np.random.default_rng(NOISE_SEED).normal(0, noise_rms, spur.SETTLE_CYCLES + spur.RECORD)
-        levels = {ch: spur.channel_spurs(dtc, window, kt, base, f, **run)["level"]
+        levels = {ch: channel_level(dtc, window, kt, base, f, **run)
                   for ch, f in spur.channels(table, 1 / loop_bench.F_TARGET).items()}
         ch, level = spectrum.worst(levels)
         out[name] = level, ch
@@ -226,9 +244,9 @@ def report(runs, label, out=print):
     for lever in LEVERS:
         for linear in (True, False):
             found = floor(tables, lever, linear)
-            cells = " | ".join(f"{v:6.1f} {c:>4}" for v, c in found.values())
+            cells = " | ".join(cell(v, c) for v, c in found.values())
             worst = max(v for v, c in found.values())
-            out(f"  {lever:32} | {'linear' if linear else 'table ':6} | {cells} | {worst:6.1f}")
+            out(f"  {lever:32} | {'linear' if linear else 'table ':6} | {cells} | {dbc(worst)}")
     out("")
     out("## 2b. The same levers in the model bench's hop (row <= 30 us) and cold start (row <= 100 us), and the")
     out("##     cold start's gain convergence (worst of presets 0.7 / 1.0 / 1.3 to within 1 % for good), us")
@@ -255,8 +273,8 @@ def report(runs, label, out=print):
     for lever in (AS_BUILT, SIGN_SIGN):
         for rms in NOISE_RMS:
             found = floor(tables, lever, True, rms)
-            cells = " | ".join(f"{v:6.1f} {c:>4}" for v, c in found.values())
-            out(f"  {lever:32} | {rms * 1e12:3.1f} ps | {cells} | {max(v for v, c in found.values()):6.1f}")
+            cells = " | ".join(cell(v, c) for v, c in found.values())
+            out(f"  {lever:32} | {rms * 1e12:3.1f} ps | {cells} | {dbc(max(v for v, c in found.values()))}")
     out(f"\n# {(time.monotonic() - started) / 60:.1f} min")
 
 

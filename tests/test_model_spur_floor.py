@@ -141,3 +141,10 @@ def test_missing_or_garbled_runs_raise(tmp_path):
     (folder / "command.log").write_text("dco_band = 100\n")
     with pytest.raises(ValueError):
         spur_floor.spur_tables(tmp_path)
+
+
+def test_a_channel_that_loses_lock_is_the_worst_and_says_so():
+    short = plant.Dtc([(0, 0), (31, 0), (0, 127)], [0.8e-9, 0.8e-9 + 31 * TAP / 4, 0.8e-9 + 127 * LSB / 4])
+    assert spur_floor.channel_level(short, WINDOW, KT, design(), 1 / 64) == np.inf
+    assert spur_floor.cell(np.inf, "k8").strip() == "lost   k8"
+    assert spur_floor.cell(-41.25, "k1") == " -41.2   k1"
