@@ -26,7 +26,7 @@ block resets it (the rest of the d_cosim wrapper's settings otherwise). Cold sta
 and LMS), the DTC gain preset at 0.7, 1.0 and 1.3 of the measured, 5000 cycles; the figure is the worst time from
 reset release to the lock flag, which must hold to the run's end. Linear check: 812.5 MHz, seeded white jitter on
 the reference edges of 4 proportional steps RMS (a stimulus, not a noise estimate), 2¹⁸ cycles after 2000.
-Spurs: each channel from the preset gains of `design()` (for 812.5 MHz) with LMS on (μ_g = 6, μ_r = 0), the DCO at
+Spurs: each channel from the preset gains of `design()` (for 812.5 MHz) with LMS on (μ_g = 6, lms_hp = 2, μ_w = 4), the DCO at
 the channel's period at fine 128 (`spur.ChannelDco`), 4000 cycles, then 2¹⁴ recorded; the run fails if the loop
 leaves the window, the aid acts or LMS hits a clamp during the record. The worst line among the first 64 harmonics
 of the fractional offset, folded into (0, f_R/2]; the gain error at N = 16.25 from the LMS gain's mean over the
@@ -42,7 +42,7 @@ record against T_DCO over the measured tap (the taps' straight-line fit).
 | t_rt | `divider.simulate` + `check_retime`: ckv rise → ckdiv_rt rise, 850 MHz clock through inverters, DTC as load | yes | not simulated: a common delay; the model bench's 70 / 84 ps at tt / ss_cold moved no worst spur by over 0.1 dB in trials on the spur runs' tables |
 | e₀, e_c, τ_dz | `detector.window` | yes | yes (its fine pass kept: below) |
 | registers | `loop.design()` of the loop bench from K_T at the 812.5 MHz band, the tap, the fine LSB and τ_dz | yes | yes |
-| LMS steps | μ_g = 6, μ_r = 0 (ratio uncalibrated), as the logic's cold-start case; `design()` sets none | cold start | yes: μ_g 2–7 and μ_r 3 tried on the measured tables (below), none better |
+| LMS steps | μ_g = 6, lms_hp = 2 (gain LMS on the high-passed residue), μ_w = 0, as the logic's cold-start case; `design()` sets none | cold start | yes: μ_g 2–7 and μ_r 3 tried on the measured tables (below), none better |
 | t_upd | 10.2 ns, the logic's update time (model default) | | |
 
 Codes between two measured codes are interpolated: a carry between them is not seen. The ladder and the dense
@@ -177,8 +177,10 @@ DTC runs half of it, kept). The two DTC decks set the wall.
 
 `model/spur_floor.py` on the block tables of the clean-clone CI run of 4919906 (its spur runs' `blocks.npz` at tt,
 ss_cold, ff_hot and tt samples 1–5, its model runs' at the three corners; schematic blocks), through the spur and
-model benches' own functions (`spur.channel_record`, `model.hop`, `model.cold_start`, `model.linear_check`);
-printed result in [spur_floor.txt](spur_floor.txt), 8 min. Model figures, noiseless unless a row says otherwise.
+model benches' own functions (`spur.channel_record`, `model.hop`, `model.cold_start`, `model.linear_check`).
+Model figures, noiseless unless a row says otherwise. The tables below are its first run (commit c2a586b, 8 min):
+sign-sign gain LMS as built, no stage-weight LMS. The high-passed LMS is now the logic's (below); the second run,
+on that build, is the committed [spur_floor.txt](spur_floor.txt).
 
 **What sets it.** Linear DTC (the bench's `linear_dtc_worst_dbc`), worst channel of each table:
 
@@ -250,20 +252,28 @@ detector (seed 1), linear DTC, worst of the eight tables (dBc):
 As built the floor stays above −35 dBc with up to 3 ps RMS of detector noise: it is the LMS's bias, not a
 property of the noiseless model. The spur bench itself stays noiseless.
 
-**RTL it needs** (not made here; `model/lms_highpass.py` is its bit-true model, `Settings.lms_highpass`): lms.sv
-takes the residue's top bits `q_top = acc[19:12]` (today `q_half = acc[19]`) and a 2-bit register `lms_hp`
-(0: sign-sign as now):
+**RTL**: built as proposed (rtl/lms.sv, register `lms_hp` 1C[9:8], reset 2; doc/notes/rtl.md, Gain LMS); its
+bit-true model is `logic_blocks.Lms`. The dither experiment is gone from the model: it was no lever.
 
-```
-q_d    <= q_top;                                            // replaces q_half_d
-x       = {1'b0, q_d} - {1'b0, q_lp[15:8]};                 // 9-bit signed, q - LP(q)
-q_lp   <= q_lp + (({q_d, 8'b0} - q_lp) >>> lms_hp);         // 8.8, every cycle
-g_full  = {gain_taps, gain_frac} + ((early ? x : -x) <<< (mu_g - 1));   // 2^-8 LSB, clamp and cal_error as now
-```
+**Second run, on that build** (lms_hp = 2 and the stage weights' LMS at μ_w = 4 as the spur bench runs them;
+[spur_floor.txt](spur_floor.txt), 5.7 min, same tables). Worst of the eight tables:
 
-32 flops (q_d, q_lp, gain_frac), a 17-bit and a 26-bit adder; gain_frac clears when a rescale loads the quotient.
-The dither, if wanted, is dtc_map's rounding constant replaced by `{lfsr[15:8], 28'b0}` from a 16-bit LFSR
-(x¹⁶ + x¹⁴ + x¹³ + x¹¹ + 1, seed 0xACE1) in the top.
+| lever | linear DTC | measured DTC | cold-start gain settled µs tt / ss / ff |
+|---|---|---|---|
+| as built, lms_hp = 2 | −41.5 (tt s4 k1) | −32.0 (tt s1 k1) | 25.1 / 20.7 / 33.5 |
+| sign-sign, lms_hp = 0 | −37.8 (tt k1) | −27.2 (ss_cold k1) | 99.3 / never / 17.3 |
+| lms_hp = 1 | −41.4 | lost lock at k8 (samples 1, 2, 5) | 24.1 / 99.8 / 98.7 |
+| lms_hp = 3 | −45.9 | −32.8 | 26.1 / 21.2 / 34.9 |
+| α_trk / 2 | −50.2 | −36.6 (ss_cold tap) | 25.1 / 20.8 / 33.0 |
+| β_trk × 2 | −40.8 | −33.9 | 26.3 / 21.2 / 34.1 |
+| μ_g = 3 | −37.1 | −31.1 | not run |
+
+With the weights' LMS the linear-DTC floor sits 7 dB above the first run's −49.2 (the weights dither with the
+gain; at k1 the sign-sign gain spans 4.0–9.1 % over a record with them, the high-passed one 2.1–4.0 %), still
+6.5 dB under −35 dBc. Hop and cold start (the model bench's, weights' LMS off; lock flag) are unchanged by every
+LMS lever (9.48 / 6.48 / 13.46 µs and 11.03 /
+11.91 / 11.85 µs). With 0.3–3 ps RMS of white timing noise at the detector the floor reads −40.2 … −41.9 dBc
+(sign-sign −38.6 … −42.2).
 
 ## Against the transistor loop (`model_agreement`, loop bench)
 
@@ -341,5 +351,5 @@ under a minute, on the committed parameter sets `tests/cases/logic_CORNER.json`;
   the count of last cycles that give each run's settled phase; `preset_blocks` builds its blocks.
 - The spur figures are from a noiseless model: the bang-bang limit cycle is the only dither, and its figures
   scatter 5–10 dB with a few ps of any parameter (above).
-- The high-passed gain LMS and the DTC rounding dither are model experiments (`Settings.lms_highpass`,
-  `Settings.dtc_dither`, off by default), not in the RTL; the spur bench runs the RTL's sign-sign LMS.
+- The spur and model benches run the gain LMS at lms_hp = 2 (sign-data on the high-passed residue, the register's
+  reset); the runs above that name the sign-sign LMS or μ_r predate it (lms_hp = 0 is that LMS).

@@ -11,7 +11,7 @@ Synthesisable SystemVerilog, one module a file, synchronous active-low `rst_n`, 
 | `sulvo_logic` | the loop logic; one `dtc_map` per candidate aid jump, dc/df registered beside p. The d_cosim wrapper instances it alone |
 | `sequencer` | SEARCH → ACQUIRE (integer N, aid and bang-bang) → FRACTION (fraction and LMS on, aid blocked 32 cycles) → TRACK; loss in TRACK → ACQUIRE if `relock_enable`; `preset_start`: reset enters TRACK with the presets |
 | `band_search` | 9-step binary search of coarse with fine at 64 (25 %): each step restarts MMD and PFD (`restart`), waits `search_wait` cycles, keeps the bit if dz_sign says fast |
-| `lms` | sign-sign LMS of the DTC gain g and of the coarse stage weights w_k; the word in use, rescaled g at a word change, the aid hold after it; `cal_error` |
+| `lms` | LMS of the DTC gain g (sign-data on the high-passed residue, or sign-sign: `lms_hp`) and sign-sign LMS of the coarse stage weights w_k; the word in use, rescaled g at a word change, the aid hold after it; `cal_error` |
 | `dsm` | first-order ΔΣ: modulus p, residue acc, formed for aid jumps −λ, 0, +λ |
 | `dtc_map` | combinational: residue → desired delay in fine LSBs → dc by successive approximation against the stage weights, df the rounded remainder |
 | `bb_filter` | bang-bang PI on fine, two-step gain gear (four candidate steps); loaded with 64 during the search; the coarse carry near the fine bank's rails |
@@ -48,7 +48,7 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 | lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); `cal_error` at any time (no lock while it stands); or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
 | band_search | trial = result \| (1 << bit) while busy; restart = busy & count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
 | sequencer | state after reset: TRACK if preset_start else SEARCH. search_start = SEARCH & !busy & !done; ACQUIRE on done; FRACTION on lock (lock_restart that cycle); TRACK 32 cycles later; ACQUIRE on loss in TRACK if relock_enable. frac_on: FRACTION, TRACK; loop_on: ACQUIRE, FRACTION, TRACK; aid_on: fa_enable & (ACQUIRE or TRACK) & !aid_hold; lms_on: lms_enable & frac_on. |
-| lms | e = early ? +1 : −1, with q ≥ ½ (acc[19]) and dc of the code registered one edge before the last (the code of this feedback edge): g += 2^(mu_g−1)·e·sgn(q − ½), w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`; so does a registered code with `over` while the fraction is on, LMS running or not. |
+| lms | e = early ? +1 : −1, with q = acc[19:12] and dc of the code registered one edge before the last (the code of this feedback edge): lms_hp = 0: g += 2^(mu_g−1)·e·sgn(q − ½); lms_hp = n > 0: {g, g_frac} += e·(q − LP(q))·2^(mu_g−1) in 2^−8 LSB, LP(q) += (q − LP(q))·2^−n each edge (u8.8, below); w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`; so does a registered code with `over` while the fraction is on, LMS running or not. |
 
 ## d_cosim wrapper (cosim/sulvo_cosim.sv)
 
@@ -100,8 +100,8 @@ crossing: 0.55 ns. A deck elsewhere gives the library's absolute path.
 | test | what |
 |---|---|
 | tests/test_rtl.py | twelve directed Icarus benches (tests/rtl/tb_*.sv: dsm, dtc_map, bb_filter, fa_filter, lock_detect, band_search, sequencer, lms, regs, reset, logic, top), tb_logic again under Verilator, Verilator lint of sulvo_logic and sulvo_top, the d_cosim smoke deck (ngspice) against a rendering of the preset start's rules written apart from the model and against `model/loop.py`'s `Logic`, the wrapper over 4000 cycles under Verilator against the same rules, the missing-preset abort |
-| tests/test_model_rtl.py | `model/loop.py`'s `Logic` against sulvo_logic under Verilator (tests/rtl/tb_compare.sv), every output on every cycle: 12 fixed-seed random settings sets × 5000 cycles = 60 000 cycles. Sets 0–3 preset start without LMS (presets at both coarse rails), 4–5 preset start with LMS and reacquisition, 6–11 cold start; stimulus with quiet spells that lock, bursts near 8 in 32, written phase steps, resets of 2–4 cycles, new words (a fifth of them integer). Every state, the aid hold, rescales, cal_error and one lock time-out are reached |
-| tests/test_model_cold_start.py | closed loop in the model (linear DCO, 0.6 % coarse step, τ_dz 350 ps, 60 ps taps): cold start at 812.5 MHz, search code, lock, g within 2 % of the DCO period from presets at 0.7, 1 and 1.3 of it (mu_g = 6, 5000 cycles); a DTC of 30 or 35 ps taps where 60 ps were set raises `error` at the time-out |
+| tests/test_model_rtl.py | `model/loop.py`'s `Logic` against sulvo_logic under Verilator (tests/rtl/tb_compare.sv), every output on every cycle: 12 fixed-seed random settings sets × 5000 cycles = 60 000 cycles. Sets 0–3 preset start without LMS (presets at both coarse rails), 4–5 preset start with LMS and reacquisition, 6–11 cold start; lms_hp = set mod 4, so each gain LMS mode runs with the LMS on in two sets; stimulus with quiet spells that lock, bursts near 8 in 32, written phase steps, resets of 2–4 cycles, new words (a fifth of them integer). Every state, the aid hold, rescales, cal_error and one lock time-out are reached |
+| tests/test_model_cold_start.py | closed loop in the model (linear DCO, 0.6 % coarse step, τ_dz 350 ps, 60 ps taps): cold start at 812.5 MHz, search code, lock, g within 2 % of the DCO period from presets at 0.7, 1 and 1.3 of it (mu_g = 6, lms_hp = 2, 5000 cycles); a DTC of 30 or 35 ps taps where 60 ps were set raises `error` at the time-out (35 ps: then g's clamp and cal_error, by cycle ~5500 with the sign-data LMS) |
 | tests/test_reset_bench.py | the reset bench: known counts, an unreset register, an output unknown only after release, a failed build, an unparsed port, a bench that can't see an unknown, a garbled result line, a missing Icarus |
 | tests/test_gain_sweep.py | the sweep's judge: a case that locks, the aid's limit cycle, the half jump, no jump |
 | tests/test_model_hop.py | word changes in the model, seven cases with the carry, and the case that fails without it |
@@ -174,13 +174,14 @@ gains at cycle 1200, LMS on: settled within 30 µs, the gain's first change with
 g_old·N_old/N_new within 0.5 %, the LMS stepping after it, g within 1 % of the new period at the end, no
 cal_error, tracking throughout (no reacquisition), relocked over the last 64 of 3000 cycles.
 
-`signoff sim signoff/sulvo.toml logic` (RTL closed around the model, with the fine bank's carry, 5 s): failures 0,
-cases 8, short_dtc_flagged 1, hop_settled 1, hops settled in 8.42 / 8.60 / 9.00 µs (tt / ss_cold / ff_hot); the
-fractional hop settled in 15.92 µs, gain rescaled 52 857 → 27 432 at cycle 1218 (−0.0004 % against
-g_old·N_old/N_new, the divider's floor), 0.23 % off the new period after the LMS. The loss of lock during the
-change raises the sticky error flag (a real loss); cal_error stays 0. With tests/faults/lms_sign.patch applied to a
-copy, the bench's test fails on every cold start ("not locked over the last 64 cycles") and on the fractional hop
-(g 65 % low, reacquired, RTL and model apart).
+`signoff sim signoff/sulvo.toml logic` (RTL closed around the model, gain LMS at lms_hp = 2, development run
+hp-logic, 10 s): failures 0, cases 9, short_dtc_flagged 1, hop_settled 1, hops settled in 8.42 / 8.60 / 9.00 µs
+(tt / ss_cold / ff_hot); the fractional hop settled in 17.1 µs, the rescale −0.0017 % against g_old·N_old/N_new
+(the divider's floor), 0.24 % off the new period after the LMS; stage_weights_tt's code error 32.0 → 3.9 ps. The
+loss of lock during the change raises the sticky error flag (a real loss); cal_error stays 0. With
+tests/faults/lms_sign.patch (the sign-data step's sign flipped) applied to a copy, the bench fails 11 checks: the
+cold starts end with g 57 / 89 / 45 % high (tt / ss_cold / ff_hot), the fractional hop 38 % high, and RTL and
+model part in every case with the fraction on.
 Tests: tests/test_logic_bench.py. The bench imports cocotb (2.1 here).
 
 ## Model sweep of the aid and bang-bang settings (`make model-sweep`)
@@ -296,6 +297,61 @@ to −29.7 dBc at ff_hot and samples 1, 2 and 5: the free scale was also fitting
 bounded scale (the fine LSB learned on its own, with the scale held where the remainders do not spread) is the
 next attempt.
 
+## Gain LMS (lms, `lms_hp`)
+
+With the sign-sign gain LMS the loop's own floor (linear DTC) was −30 … −38 dBc: at slow fractions the loop
+tracks the residue's ramp, and its integral path's recovery after each wrap flips decisions in step with q ≥ ½,
+so g settled 0.9–2.5 % off T_DCO/tap (doc/notes/model.md, spur floor). The gain LMS now correlates the decision
+with the residue less its low-pass, which the loop (≈ 2.4 MHz, ~3 cycles) cannot track:
+
+```
+q_d    <= acc[19:12]                                   the code this edge's sign judges (was q_half_d)
+x       = q_d − q_lp[15:8]                             9-bit signed
+q_lp   <= q_lp + (({q_d, 8'b0} − q_lp) >>> lms_hp)      u8.8, every edge
+{g, g_frac} += (early ? x : −x) <<< (mu_g − 1)          2^−8 LSB; past 1 or 0xFFFF: clamp, g_frac 0, cal_error
+```
+
+| address | field | reset |
+|---|---|---|
+| 1C[9:8] | lms_hp: 0 sign-sign, g += 2^(mu_g−1)·e·sgn(q − ½) (q_d[7]); n = 1–3 sign-data on q − LP(q), LP of pole 1 − 2^−n | 2 |
+
+Sign: early means the code came short, so g rises where x > 0 (the residue above its recent mean). Pipeline: q_d
+is the register q_half_d was, one edge older than the code just registered, as dc_d for the weights. g_frac
+clears whenever g loads other than by a sign-data step: a clamp, a sign-sign step, a rescale's quotient. Its step
+is at most the sign-sign one (|x| < 256). Cost: 32 flops (q_d, q_lp, g_frac), a 17-bit and a 26-bit adder.
+
+Reset 2: the reset state runs the gain LMS (mu_g = 6), so it is the mode without the bias. n = 1 settled the
+cold-start gain at ss_cold only at 99.8 µs and lost lock at k8 on samples 1, 2 and 5 with the weights' LMS
+(doc/notes/spur_floor.txt). n = 3 reads −32.8 dBc worst against n = 2's −32.0 (ff_hot −51.6 against −42.2) and
+its k16 gain misses 1 % at two tables, not three (trials below), with the cold-start gain 0.5–1.4 µs slower;
+without the weights' LMS (the register's reset) the two are within 0.3 dB. A BBPD zero moved by a few ps moves
+these noiseless figures by more (1.4–10 dB, doc/notes/model.md), so n = 2, the study's choice, stays. 0 keeps
+the old LMS.
+
+Model figures (`make model-spur-tables` on the spur tables of the clean-clone CI run of 4919906,
+/tmp/ciroot/main/build/signoff/sulvo/spec/spur, 74 s; the bench's channels, noiseless; worst dBc, k16 gain error
+against T_DCO/tap). The bench runs the first column; the second is the table above (sign-sign, same code):
+
+| table | lms_hp 2, 2^k presets, μ_w = 4 | lms_hp 0, same | lms_hp 2, μ_w = 0 | lms_hp 2, measured presets, μ_w = 0 | linear DTC, μ_w 0 / 4 |
+|---|---|---|---|---|---|
+| tt | −37.7, +0.55 % | −36.1, +0.18 % | −40.6, +0.28 % | −42.0, +0.51 % | −49.9 / −48.8 |
+| ss_cold | −36.3, **+2.55 %** | −27.2, −0.12 % | −38.8, +0.36 % | −38.5, +2.92 % | −60.2 / −51.4 |
+| ff_hot | −42.2, +0.29 % | −43.9, +0.29 % | −40.3, +0.24 % | −45.5, +0.15 % | −51.7 / −46.3 |
+| tt sample 1 | **−32.0**, +0.34 % | −37.4, +0.69 % | −27.4, +0.76 % | −42.3, +0.39 % | −52.9 / −44.5 |
+| tt sample 2 | −40.9, +0.72 % | −42.6, +0.91 % | −33.7, +0.47 % | −41.7, +0.49 % | −51.3 / −46.3 |
+| tt sample 3 | −38.4, **+10.27 %** | −33.8, −1.27 % | −36.0, −0.70 % | −37.7, +0.18 % | −54.6 / −48.0 |
+| tt sample 4 | −38.6, **+1.84 %** | −41.2, −2.29 % | −30.3, −1.24 % | −44.1, +0.26 % | −57.2 / −41.5 |
+| tt sample 5 | **−32.9**, −0.44 % | −37.2, +0.09 % | −27.2, −1.38 % | −42.2, +0.33 % | −51.6 / −46.0 |
+
+As the bench runs it every corner meets −35 dBc (ss_cold −27.2 → −36.3) and three samples of five; samples 1 and
+5 miss by 3 dB. The k16 gain misses 1 % at ss_cold, where it settles at +2.55 % within 6000 cycles with the
+weights still at their presets, and in samples 3 and 4; in sample 3 it is the shared scale: g climbs
++0.6 → +16.8 % over 20 480 cycles (2048-cycle means) while the sign-sign g holds at −1.3 %. With measured presets
+and the weights' LMS off every table meets −35 dBc, but ss_cold's gain reads +2.9 %. Trials on the same tables
+(model, not committed): μ_w 2 or 3 and lms_hp 3 leave samples 1 and 5 at −31.8 … −33.7 dBc and ss_cold's gain at
++2.5 … +2.7 %; α_trk / 2 meets −35 dBc everywhere (−36.6 worst, doc/notes/spur_floor.txt) with ss_cold's gain
++2.7 % and sample 3's +20.9 %.
+
 ## Limits of the LMS (model runs)
 
 - The fine-ratio LMS r (removed with the stage weights) was identifiable only where the tap remainders fall on
@@ -303,7 +359,8 @@ next attempt.
   ½) is constant, r random-walks (768 → 269–1484 in 3000 cycles in the model) and took the loop out of lock from a
   0.8 gain preset. So mu_r = 0 (r left at its preset) was the reset value; mu_r > 0 was for fractions whose
   remainders spread.
-- g from ±30 %: within 0.3 % after 5000 cycles at mu_g = 6 (model, 812.5 MHz, τ_dz 350 ps). A residue error over
+- g from ±30 %: within 0.9 % after 5000 cycles at mu_g = 6 with lms_hp = 2 (0.3 % with the sign-sign LMS;
+  model, 812.5 MHz, τ_dz 350 ps, tests/test_model_cold_start.py's loop). A residue error over
   the window makes the aid act and freezes the LMS (32 cycles after each action): a DTC far too short never
   drives g to its clamp, so the lock time-out (2048 cycles) raises the error instead of cal_error. A recoverable
   preset error whose residue leaves the window (a narrow τ_dz) can also time out once: error then stays set until
