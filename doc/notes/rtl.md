@@ -58,7 +58,8 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 | `dcoarse[8:0]` | coarse |
 | `dout[27:0]` | fa_active, lol, locked, df[6:0], dc[4:0], p[4:0], fine[7:0] |
 
-The wrapper ties `preset_start` = 1, `lms_enable` = 0, `relock_enable` = 0 and leaves the new outputs (restart,
+The wrapper ties `preset_start` = 1, `lms_enable` = 0, `relock_enable` = 0 (mu_g, mu_w 0; lms_hp 2, the reset's,
+with no effect while the LMS is off; so preset.hex has no word for it) and leaves the new outputs (restart,
 error, cal_error, state, gains) unconnected: the transistor run tracks from the presets as before. Shown by
 test_cosim_smoke (ngspice, 20 cycles) and test_cosim_wrapper_long_preset_run (the wrapper under Verilator,
 4000 cycles of random detector outputs and the cycle-16 phase step, against the rules written apart in
