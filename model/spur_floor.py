@@ -23,6 +23,7 @@ CYCLE_PERIODS = (2, 16)        # reference cycles: the bang-bang limit cycle's l
 GAIN_TOLERANCE = 0.01          # cold start: the LMS gain is converged once within 1 % of T_DCO / tap to the end
 NOISE_RMS = (0.3e-12, 1e-12, 3e-12)
 NOISE_SEED = 1
+GAIN_CHANNEL = 0.25            # N = 16.25: the gain row's channel
 SIGN_SIGN = "sign-sign gain LMS, lms_hp = 0"
 # Logic levers: register changes on top of design()'s (a function of its settings where they scale with it).
 # As built: the gain LMS sign-data on the residue high-passed at 2^-2 (lms_hp = 2).
@@ -128,6 +129,20 @@ def channel_figures(table, window, kt, base, fraction, **run):
     period, amplitude = limit_cycle(result["error"][part], window["bbpd_zero"])
     return dict(level=level, offset=offset, gain_mean=gain.mean() * 100, gain_span=np.ptp(gain) * 100,
                 period=period, amplitude=amplitude, rms=float(np.std(result["error"][part])), ideal=ideal)
+
+
+def gain_channel(table, window, kt, base, **run):
+    """N = 16.25 on the table: the LMS gain at the run's end against T_DCO / tap (%), and the worst error (s) of the
+    codes that gain and the weights then give against q * T_DCO over the channel's residues q = 1/4, 1/2, 3/4."""
+    result, part, blocks = spur.channel_record(table, window, kt, base, GAIN_CHANNEL, **run)
+    t_dco = spur.T_REF / (16 + GAIN_CHANNEL)
+    gain, ratio = int(result["gain"][-1]), int(result["ratio"][-1])
+    weights = tuple(int(w) for w in result["weights"][-1])
+    errors = []
+    for k in (1, 2, 3):
+        dc, df = loop.dtc_code(int(k * GAIN_CHANNEL * loop.FRAC), gain, ratio, weights)
+        errors.append(table.delay(dc, df) - k * GAIN_CHANNEL * t_dco)
+    return (gain / (t_dco / table.tap * 2 ** 11) - 1) * 100, float(np.max(np.abs(errors)))
 
 
 def register_set(base, lever):
@@ -275,6 +290,18 @@ def report(runs, label, out=print):
             found = floor(tables, lever, True, rms)
             cells = " | ".join(cell(v, c) for v, c in found.values())
             out(f"  {lever:32} | {rms * 1e12:3.1f} ps | {cells} | {dbc(max(v for v, c in found.values()))}")
+    out("")
+    out("## 4. N = 16.25 (the gain row's channel), measured DTC: the LMS gain at the run's end against T_DCO / tap (%),")
+    out("##    and the worst error of the codes that gain and the weights give against q * T_DCO, q = 1/4, 1/2, 3/4 (ps)")
+    out(f"  {'lever':32} | " + " | ".join(f"{n:>14}" for n in SPUR_TABLES))
+    for lever in (AS_BUILT, SIGN_SIGN):
+        cells = []
+        for name, (table, window, kt, band) in tables.items():
+            base, run = register_set(loop_bench.design(band, spur.FINE_MID, kt, table.tap, table.lsb,
+                                                       window["tau_dz"]), lever)
+            gain, error = gain_channel(table, window, kt, base, **run)
+            cells.append(f"{gain:+6.2f}, {error * 1e12:5.1f}")
+        out(f"  {lever:32} | " + " | ".join(cells))
     out(f"\n# {(time.monotonic() - started) / 60:.1f} min")
 
 

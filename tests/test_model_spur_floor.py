@@ -148,3 +148,14 @@ def test_a_channel_that_loses_lock_is_the_worst_and_says_so():
     assert spur_floor.channel_level(short, WINDOW, KT, design(), 1 / 64) == np.inf
     assert spur_floor.cell(np.inf, "k8").strip() == "lost   k8"
     assert spur_floor.cell(-41.25, "k1") == " -41.2   k1"
+
+
+@pytest.mark.parametrize("scale", [1.0, 1.02])
+def test_gain_channel_reads_the_gain_and_the_code_error(scale):
+    # LMS off at N = 16.25 on a linear DTC: a gain 2 % high leaves the code at q = 3/4 short of 0.75 T by 2 %
+    table = linear_table()
+    t_dco = spur.T_REF / 16.25
+    base = design(gain_taps=int(round(t_dco / table.tap * 2 ** 11 * scale)))
+    gain, error = spur_floor.gain_channel(table, WINDOW, KT, base, mu_g=0, mu_w=0)
+    assert gain == pytest.approx((scale - 1) * 100, abs=0.01)
+    assert error == pytest.approx((scale - 1) * 0.75 * t_dco, abs=LSB)

@@ -127,7 +127,7 @@ def channel_record(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU
 def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU_W, ref_offset=None,
                   lms_hp=LMS_HP):
     """One channel (channel_record): worst spur (dBc) after SETTLE_CYCLES, its offset, the RMS detector error, and
-    the LMS gain's, ratio's and weights' means over the record (sign-sign LMS dithers by its step)."""
+    the LMS gain's, ratio's and weights' means over the record (the LMS dithers by its step)."""
     result, part, blocks = channel_record(table, window, kt, base, fraction, mu_g, mu_w, ref_offset, lms_hp)
     level, offset = spur_level(result, part, blocks, fraction)
     return dict(level=level, offset=offset, error_rms=float(np.std(result["error"][part])),

@@ -256,7 +256,7 @@ property of the noiseless model. The spur bench itself stays noiseless.
 bit-true model is `logic_blocks.Lms`. The dither experiment is gone from the model: it was no lever.
 
 **Second run, on that build** (lms_hp = 2 and the stage weights' LMS at μ_w = 4 as the spur bench runs them;
-[spur_floor.txt](spur_floor.txt), 5.7 min, same tables). Worst of the eight tables:
+[spur_floor.txt](spur_floor.txt), 5.8 min, same tables). Worst of the eight tables:
 
 | lever | linear DTC | measured DTC | cold-start gain settled µs tt / ss / ff |
 |---|---|---|---|
@@ -273,7 +273,9 @@ gain; at k1 the sign-sign gain spans 4.0–9.1 % over a record with them, the hi
 6.5 dB under −35 dBc. Hop and cold start (the model bench's, weights' LMS off; lock flag) are unchanged by every
 LMS lever (9.48 / 6.48 / 13.46 µs and 11.03 /
 11.91 / 11.85 µs). With 0.3–3 ps RMS of white timing noise at the detector the floor reads −40.2 … −41.9 dBc
-(sign-sign −38.6 … −42.2).
+(sign-sign −38.6 … −42.2). At N = 16.25 on the measured tables (section 4) the codes at the run's end miss
+q·T_DCO by at most 2.4–6.9 ps with lms_hp = 2 (3.0–26.3 ps sign-sign), while g against T_DCO/tap reads −0.39 …
++17.8 %: with the weights learned, g and the weights share the line's scale.
 
 ## Against the transistor loop (`model_agreement`, loop bench)
 

@@ -348,7 +348,13 @@ As the bench runs it every corner meets −35 dBc (ss_cold −27.2 → −36.3) 
 5 miss by 3 dB. The k16 gain misses 1 % at ss_cold, where it settles at +2.55 % within 6000 cycles with the
 weights still at their presets, and in samples 3 and 4; in sample 3 it is the shared scale: g climbs
 +0.6 → +16.8 % over 20 480 cycles (2048-cycle means) while the sign-sign g holds at −1.3 %. With measured presets
-and the weights' LMS off every table meets −35 dBc, but ss_cold's gain reads +2.9 %. Trials on the same tables
+and the weights' LMS off every table meets −35 dBc, but ss_cold's gain reads +2.9 %.
+
+The gain row reads g against T_DCO over the fitted tap; with learned weights that is no longer the delay's scale.
+At the run's end at N = 16.25 the codes that g and the weights give miss q·T_DCO (q = ¼, ½, ¾) by at most 2.4–6.9
+ps at every table with lms_hp = 2, g +2.69 % at ss_cold and +17.8 % in sample 3 included, against 3.0–26.3 ps
+with the sign-sign LMS (26.3 ps at ss_cold, where its g reads +0.47 %; doc/notes/spur_floor.txt, section 4). The
+row is judged as it stands. Trials on the same tables
 (model, not committed): μ_w 2 or 3 and lms_hp 3 leave samples 1 and 5 at −31.8 … −33.7 dBc and ss_cold's gain at
 +2.5 … +2.7 %; α_trk / 2 meets −35 dBc everywhere (−36.6 worst, doc/notes/spur_floor.txt) with ss_cold's gain
 +2.7 % and sample 3's +20.9 %.
