@@ -63,8 +63,8 @@ module tb_regs;
   initial begin
     repeat (2) @(posedge clk);
     #1 check(fcw == {5'd16, 20'h40000} && preset_coarse == 256 && gain_taps == 16'd42010 && !preset_start &&
-             fa_enable && lms_enable && relock_enable && carry_enable && search_wait == 32 && mu_g == 6 && mu_w == 0 && lms_hp == 2 &&
-             !clear_error, "reset values: 16.25, cold start, LMS on, the gain's sign-data on the high-passed residue");
+             fa_enable && lms_enable && relock_enable && carry_enable && search_wait == 32 && mu_g == 6 && mu_w == 0 &&
+             lms_hp == 2 && !clear_error, "reset values: 16.25, cold start, LMS on, the gain's on the high-passed residue");
     check(stage_weights == {16'd6144, 16'd3072, 16'd1536, 16'd768, 16'd384}, "reset weights: 2^k taps of 24 LSBs");
     check(pready && !pslverr, "pready, no error when idle");
     rst_n = 1;
@@ -77,7 +77,8 @@ module tb_regs;
     end
     check(fcw == 25'h155_5555 && preset_coarse == 9'h1AA && preset_fine == 8'hAA && gain_taps == 16'h1234 &&
           fine_per_tap == 12'hABC && beta_acq == 5'h15 && alpha_acq == 12'hABC && gear_cycles == 8'h9A &&
-          beta_trk == 5'h1B && alpha_trk == 12'hDEF && lambda == 20'h5A5A5 && mu_w == 4'hC && mu_g == 4'h3 && lms_hp == 2'd1 &&
+          beta_trk == 5'h1B && alpha_trk == 12'hDEF && lambda == 20'h5A5A5 && mu_w == 4'hC && mu_g == 4'h3 &&
+          lms_hp == 2'd1 &&
           search_wait == 8'h21 && carry_enable && relock_enable && !preset_start && !lms_enable && fa_enable && postdiv_sel == 2,
           "fields on their ports");
     check(stage_weights == {16'h8642, 16'h9BDF, 16'hACE0, 16'h1357, 16'h2468}, "weights on their port");
