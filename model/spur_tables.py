@@ -1,6 +1,7 @@
 """The spur bench's channels in the model on the DTC tables a spur run recorded (its blocks.npz at each corner and
 sample): worst spur and k16 gain error with the stage weights from 2^k taps or measured, the weights' LMS off or on,
-and the linear-DTC floor. Figures are the model's on that run's tables."""
+each section of the DTC alone made linear, and the linear-DTC floor. Figures are the model's on that run's
+tables."""
 
 import sys
 from dataclasses import replace
@@ -40,7 +41,8 @@ def worst(table, window, kt, base, mu_w):
 def main(root, mu_w=spur.LMS_MU_W):
     print(f"# model on the spur run's tables in {root}; mu_g = {spur.LMS_MU_G}, {spur.SETTLE_CYCLES} cycles settling,"
           f" 2^14 recorded, noiseless; worst dBc, k16 gain error %")
-    print("| table | 2^k, no LMS | 2^k, mu_w | measured, mu_w | measured, no LMS | linear (mu_w 0 / on) |")
+    print("| table | 2^k, no LMS | 2^k, mu_w | measured, mu_w | measured, no LMS | fine linear, mu_w "
+          "| coarse linear, mu_w | fine INL (ps) | linear (mu_w 0 / on) |")
     for run in RUNS:
         table, window, kt = load(Path(root) / run)
         base = loop_bench.design(0, spur.FINE_MID, kt, table.tap, table.lsb, window["tau_dz"])
@@ -48,8 +50,13 @@ def main(root, mu_w=spur.LMS_MU_W):
             {(dc, 0): table.t0 + table.coarse[dc] for dc in range(32)}, table.lsb))
         linear = plant.Dtc([(0, 0), (31, 0), (0, 127)],
                            [table.t0, table.t0 + 31 * table.tap, table.t0 + 127 * table.lsb])
+        codes = [(dc, 0) for dc in range(32)] + [(0, df) for df in range(1, 128)]
+        fine_linear = plant.Dtc(codes, np.r_[table.t0 + table.coarse, table.t0 + np.arange(1, 128) * table.lsb])
+        coarse_linear = plant.Dtc(codes, np.r_[table.t0 + np.arange(32) * table.tap, table.t0 + table.fine[1:]])
         cells = [worst(table, window, kt, base, 0), worst(table, window, kt, base, mu_w),
-                 worst(table, window, kt, measured, mu_w), worst(table, window, kt, measured, 0)]
+                 worst(table, window, kt, measured, mu_w), worst(table, window, kt, measured, 0),
+                 worst(fine_linear, window, kt, base, mu_w), worst(coarse_linear, window, kt, base, mu_w),
+                 f"{np.max(np.abs(table.fine - np.arange(128) * table.lsb)) * 1e12:.1f}"]
         floor = [worst(linear, window, kt, base, m).split(",")[0] for m in (0, mu_w)]
         print(f"| {run} | " + " | ".join(cells) + f" | {floor[0]} / {floor[1]} |", flush=True)
 

@@ -268,19 +268,21 @@ Model figures (`make model-spur-tables SPUR_RUN=...`: the spur bench's channels 
 clean-clone CI run of 4919906 recorded, its spec/spur/*/blocks.npz; 4000 settling cycles, 2^14 recorded,
 noiseless; worst dBc over k1, k4, k8, k16, k32 and the tap channel, and the LMS gain error at k16):
 
-| table | 2^k weights, no LMS | 2^k presets, μ_w = 4 | measured presets, μ_w = 4 | measured, no LMS | linear DTC (μ_w 0 / 4) |
-|---|---|---|---|---|---|
-| tt | −32.9, +0.17 % | −36.1, +0.18 % | −35.6, +0.44 % | −42.1, +0.40 % | −32.4 / −37.8 |
-| ss_cold | −26.3, −0.12 % | −27.2, −0.12 % | −27.1, +0.43 % | −27.5, +0.83 % | −37.8 / −43.2 |
-| ff_hot | −41.4, +0.31 % | −43.9, +0.29 % | −42.8, +0.28 % | −36.3, +0.29 % | −35.3 / −46.0 |
-| tt sample 1 | −19.6, +2.45 % | −37.4, +0.69 % | −36.6, +0.52 % | −41.9, +0.44 % | −29.9 / −43.8 |
-| tt sample 2 | −20.5, +1.29 % | −42.6, +0.91 % | −42.5, +0.34 % | −39.5, +0.49 % | −32.5 / −45.7 |
-| tt sample 3 | −27.8, −1.04 % | −33.8, −1.27 % | −34.6, −0.44 % | −32.7, +0.26 % | −33.0 / −49.1 |
-| tt sample 4 | −28.1, −3.21 % | −41.2, −2.29 % | −41.6, −0.23 % | −40.1, +0.38 % | −30.7 / −43.9 |
-| tt sample 5 | −19.5, +1.86 % | −37.2, +0.09 % | −37.1, +0.12 % | −38.7, +0.21 % | −32.1 / −42.2 |
+| table | 2^k weights, no LMS | 2^k presets, μ_w = 4 | measured presets, μ_w = 4 | measured, no LMS | fine made linear, μ_w = 4 | coarse made linear, μ_w = 4 | fine INL (ps) | linear DTC (μ_w 0 / 4) |
+|---|---|---|---|---|---|---|---|---|
+| tt | −32.9, +0.17 % | −36.1, +0.18 % | −35.6, +0.44 % | −42.1, +0.40 % | −43.5, −0.17 % | −35.4, +0.33 % | 6.3 | −32.4 / −37.8 |
+| ss_cold | −26.3, −0.12 % | −27.2, −0.12 % | −27.1, +0.43 % | −27.5, +0.83 % | −44.5, −0.53 % | −27.1, +0.69 % | 16.4 | −37.8 / −43.2 |
+| ff_hot | −41.4, +0.31 % | −43.9, +0.29 % | −42.8, +0.28 % | −36.3, +0.29 % | −44.2, −0.08 % | −42.9, +0.28 % | 2.0 | −35.3 / −46.0 |
+| tt sample 1 | −19.6, +2.45 % | −37.4, +0.69 % | −36.6, +0.52 % | −41.9, +0.44 % | −50.4, +0.36 % | −35.7, +0.36 % | 6.2 | −29.9 / −43.8 |
+| tt sample 2 | −20.5, +1.29 % | −42.6, +0.91 % | −42.5, +0.34 % | −39.5, +0.49 % | −42.2, +0.32 % | −35.4, +0.44 % | 6.2 | −32.5 / −45.7 |
+| tt sample 3 | −27.8, −1.04 % | −33.8, −1.27 % | −34.6, −0.44 % | −32.7, +0.26 % | −41.6, −0.87 % | −34.6, +0.54 % | 6.0 | −33.0 / −49.1 |
+| tt sample 4 | −28.1, −3.21 % | −41.2, −2.29 % | −41.6, −0.23 % | −40.1, +0.38 % | −41.4, −1.87 % | −36.8, +0.11 % | 6.3 | −30.7 / −43.9 |
+| tt sample 5 | −19.5, +1.86 % | −37.2, +0.09 % | −37.1, +0.12 % | −38.7, +0.21 % | −43.0, −0.53 % | −37.5, +0.58 % | 6.2 | −32.1 / −42.2 |
 
 Presets from 2^k taps or from the table end within 1 dB: the LMS does the work, as it must on a chip with no
-bench. The weights' dither also breaks the limit cycle's lock to the modulator pattern, so the linear DTC's
+bench. What the weights leave is the fine stage's own INL: with the fine section made linear (coarse as
+measured, weights learned from 2^k) every table reaches −41.4 dBc or below; with the coarse made linear and the
+fine as measured, −27.1 dBc at ss_cold (16.4 ps fine INL) and −34.6 to −37.5 dBc at tt (6.0–6.3 ps). The weights' dither also breaks the limit cycle's lock to the modulator pattern, so the linear DTC's
 floor falls 5–16 dB with μ_w = 4. μ_w 2, 3 and 4 were swept; 4 was best or within 2.5 dB on every table.
 
 Open, and why mu_w resets to 0: the weights and g share one scale that only the fine stage sees, and at
