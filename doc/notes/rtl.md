@@ -332,8 +332,8 @@ these noiseless figures by more (1.4–10 dB, doc/notes/model.md), so n = 2, the
 the old LMS.
 
 Model figures (`make model-spur-tables` on the spur tables of the clean-clone CI run of 4919906,
-/tmp/ciroot/main/build/signoff/sulvo/spec/spur, 74 s; the bench's channels, noiseless; worst dBc, k16 gain error
-against T_DCO/tap). The bench runs the first column; the second is the table above (sign-sign, same code):
+/tmp/ciroot/main/build/signoff/sulvo/spec/spur, 100 s; the bench's channels, noiseless; worst dBc, k16 gain
+error against T_DCO/tap). The bench runs the first column; the second is the table above (sign-sign):
 
 | table | lms_hp 2, 2^k presets, μ_w = 4 | lms_hp 0, same | lms_hp 2, μ_w = 0 | lms_hp 2, measured presets, μ_w = 0 | linear DTC, μ_w 0 / 4 |
 |---|---|---|---|---|---|
@@ -351,6 +351,10 @@ As the bench runs it every corner meets −35 dBc (ss_cold −27.2 → −36.3) 
 weights still at their presets, and in samples 3 and 4; in sample 3 it is the shared scale: g climbs
 +0.6 → +16.8 % over 20 480 cycles (2048-cycle means) while the sign-sign g holds at −1.3 %. With measured presets
 and the weights' LMS off every table meets −35 dBc, but ss_cold's gain reads +2.9 %.
+
+With the fine section made linear (the coarse as measured, the column of the table above) lms_hp = 2 reads
+−39.1 dBc or below on every table and the k16 gain −1.14 … +0.32 % (ss_cold −53.7 dBc, −0.18 %); with the coarse
+made linear, −34.8 dBc and +5.63 % at ss_cold: what it leaves is the fine stage's INL (16.4 ps at ss_cold).
 
 The gain row reads g against T_DCO over the fitted tap; with learned weights that is no longer the delay's scale.
 At the run's end at N = 16.25 the codes that g and the weights give miss q·T_DCO (q = ¼, ½, ¾) by at most 2.4–6.9
