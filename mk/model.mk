@@ -13,3 +13,18 @@ hop-plot:
 .PHONY: model-detector-costs
 model-detector-costs:
 	PYTHONPATH=. $(PYTHON) -m model.detector_costs doc/notes/detector_costs.txt
+
+# The noiseless loop's own spur floor on a sign-off run's records (RUNS: its spec folder, with spur/<table>/ and
+# model/<corner>/), the logic levers that lower it and a timing-noise sensitivity (~10 min); the result is committed.
+RUNS ?= build/signoff/sulvo/spec
+RUN_LABEL ?= $(RUNS)
+.PHONY: model-spur-floor
+model-spur-floor:
+	PYTHONPATH=. $(PYTHON) -m model.spur_floor $(RUNS) "$(RUN_LABEL)" doc/notes/spur_floor.txt
+
+# The spur bench's channels in the model on a spur run's recorded DTC tables (stage-weight presets and LMS; result
+# in doc/notes/rtl.md). make model-spur-tables SPUR_RUN=build/signoff/sulvo/spec/spur
+SPUR_RUN ?= build/signoff/sulvo/spec/spur
+.PHONY: model-spur-tables
+model-spur-tables:
+	PYTHONPATH=. $(PYTHON) -m model.spur_tables $(SPUR_RUN)

@@ -1,5 +1,6 @@
-// Sign-sign LMS of the DTC gain g (taps per DCO period) and of the fine LSBs per tap r; the frequency word in
-// use, with g rescaled by N_old/N_new at a change and the aid held afterwards while the LMS works outside the window.
+// LMS of the DTC gain g (taps per DCO period: sign-data on the high-passed residue, or sign-sign) and sign-sign
+// LMS of the coarse stage weights w_k (fine LSBs); the frequency word in use, with g rescaled by N_old/N_new at a
+// change and the aid held afterwards while the LMS works outside the window. The fine LSBs per tap r is held.
 module lms #(
     parameter int FREEZE    = 32,
     parameter int HOP_IDLE  = 64,
@@ -11,46 +12,76 @@ module lms #(
     input  logic        early,
     input  logic        dz_out,
     input  logic        aid_step,
-    input  logic        q_half,         // residue >= 1/2 of the code registered this cycle (with dc/df)
-    input  logic        rem_half,       // tap remainder >= 1/2 of that code
+    input  logic [7:0]  residue,        // residue's top bits (acc[19:12]) of the code registered this cycle
+    input  logic [4:0]  dc,             // coarse stages of that code
+    input  logic        dtc_over,       // that code's remainder was past 1.5 fine ranges (dtc_map)
+    input  logic        frac_on,
     input  logic [24:0] fcw,            // word asked for (u5.20)
     input  logic [15:0] preset_gain,    // u5.11 taps per DCO period
     input  logic [11:0] preset_ratio,   // u7.5 fine LSBs per tap
+    input  logic [4:0][15:0] preset_weights,  // u12.4 fine LSBs of coarse stage k
     input  logic [3:0]  mu_g,
-    input  logic [3:0]  mu_r,
+    input  logic [3:0]  mu_w,
+    input  logic [1:0]  lms_hp,         // gain LMS: 0 sign-sign, n > 0 sign-data on q - LP(q), pole 1 - 2^-n
     output logic [24:0] fcw_active,     // word in use by the modulator
     output logic [24:0] fcw_active_next,  // the word in use after this edge
     output logic [15:0] gain_taps,
     output logic [11:0] fine_per_tap,
+    output logic [4:0][15:0] weights,
     output logic        rescaling,
     output logic        aid_hold,
     output logic        hopping,        // rescaling, or the hop's wait and hold under way
-    output logic        cal_error       // an update reached a clamp: the DTC can't cancel the residue
+    output logic        cal_error       // an update reached a clamp, or with the fraction on a code was far
+                                        // past the line's reach: the DTC can't cancel the residue
 );
   localparam int FW = $clog2(FREEZE + 1), HW = $clog2((HOP_IDLE > HOP_QUIET ? HOP_IDLE : HOP_QUIET) + 1);
   localparam logic [15:0] G_MIN = 16'd1, G_MAX = 16'hffff;
-  localparam logic [11:0] R_MIN = 12'd1, R_MAX = 12'hfff;
+  localparam logic [15:0] W_MIN = 16'd1, W_MAX = 16'hffff;
 
   // the code of feedback edge k+2 is registered at edge j: the sign reaching us now is one register older
-  logic        q_half_d, rem_half_d;
+  logic [7:0]  q_d;
+  logic [4:0]  dc_d;
+  logic [15:0] q_lp;                   // low-pass of q_d, u8.8
+  logic [7:0]  gain_frac;              // g below its LSB, 2^-8, for the sign-data steps
+  logic signed [16:0] lp_diff, lp_step;
+  logic signed [8:0]  hp;              // q_d - LP(q_d), the sign-data LMS's regressor
+  logic signed [25:0] hp_step, hp_sum; // in 2^-8 LSB of g
+  logic        hp_clamped;
   logic [FW-1:0] freeze_count;
   logic        update;
-  logic        up_g, up_r;
-  logic [16:0] step_g;
-  logic [12:0] step_r;
+  logic        up_g;
+  logic [4:0]  up_w;
+  logic [16:0] step_g, step_w;
   logic [16:0] g_sum;
-  logic [12:0] r_sum;
+  logic [4:0][16:0] w_sum;
+  logic [4:0][15:0] w_next;
+  logic [4:0]  w_clamped;
 
-  // g += 2^(mu_g-1)*e*sgn(q - 1/2), r += 2^(mu_r-1)*e*sgn(rem - 1/2), e = +1 for feedback early; mu = 0: off.
-  // r is only identifiable where the tap remainders fall on both sides of 1/2. Frozen while the aid acts and
-  // FREEZE cycles after, at integer N, while rescaling and while not run.
+  // e = +1 for feedback early (delay short); mu = 0: off. lms_hp = 0: g += 2^(mu_g-1)*e*sgn(q - 1/2).
+  // lms_hp = n > 0: g += 2^(mu_g-1)*e*(q - LP(q)) / 256. At slow fractions the loop tracks the residue's ramp and
+  // flips decisions in step with sgn(q - 1/2), which biased the sign-sign g 0.9-2.5 % (model); the loop can't
+  // track the high-passed residue. w_k -= 2^(mu_w-1)*e*sgn(dc_k - 1/2): early with stage k on, the stage is
+  // shorter than w_k, so w_k down; with it off, up.
+  // r has no LMS: with the weights learned only g * r sets D, and the weights already carry the line's scale
+  // (a ratio LMS on the remainder's half moved the k16 gain by up to 14 % in the model, spurs no better).
+  // Frozen while the aid acts and FREEZE cycles after, at integer N, while rescaling and while not run.
   assign update = run & ~rescaling & (fcw_active[19:0] != 20'd0) & ~aid_step & (freeze_count == '0);
-  assign up_g   = (early == q_half_d);
-  assign up_r   = (early == rem_half_d);
+  assign up_g   = (early == q_d[7]);
+  assign up_w   = {5{early}} ^ dc_d;
   assign step_g = 17'd1 << (mu_g - 4'd1);   // mu = 0: that gain is not calibrated
-  assign step_r = 13'd1 << (mu_r - 4'd1);
+  assign step_w = 17'd1 << (mu_w - 4'd1);
   assign g_sum  = up_g ? {1'b0, gain_taps} + step_g : {1'b0, gain_taps} - step_g;
-  assign r_sum  = up_r ? {1'b0, fine_per_tap} + step_r : {1'b0, fine_per_tap} - step_r;
+  assign lp_diff    = $signed({1'b0, q_d, 8'd0}) - $signed({1'b0, q_lp});
+  assign lp_step    = lp_diff >>> lms_hp;
+  assign hp         = $signed({1'b0, q_d}) - $signed({1'b0, q_lp[15:8]});
+  assign hp_step    = (early ? 26'(hp) : -26'(hp)) <<< (mu_g - 4'd1);   // early: code short, more g where q > LP
+  assign hp_sum     = $signed({2'b00, gain_taps, gain_frac}) + hp_step;
+  assign hp_clamped = hp_sum[25] || hp_sum[24] || hp_sum[23:8] < G_MIN;
+  for (genvar k = 0; k < 5; k++) begin : g_stage
+    assign w_sum[k]     = up_w[k] ? {1'b0, weights[k]} + step_w : {1'b0, weights[k]} - step_w;
+    assign w_clamped[k] = w_sum[k][16] || w_sum[k][15:0] < W_MIN;
+    assign w_next[k]    = w_clamped[k] ? (up_w[k] ? W_MAX : W_MIN) : w_sum[k][15:0];
+  end
 
   // rescale: quotient of g * N_old by N_new, one bit a cycle from bit 17
   logic [40:0] dividend;               // u10.31, then the remainder
@@ -74,11 +105,14 @@ module lms #(
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      q_half_d     <= 1'b0;
-      rem_half_d   <= 1'b0;
+      q_d          <= '0;
+      dc_d         <= '0;
+      q_lp         <= '0;
+      gain_frac    <= '0;
       freeze_count <= '0;
       gain_taps    <= preset_gain;
       fine_per_tap <= preset_ratio;
+      weights      <= preset_weights;
       fcw_active   <= fcw;
       fcw_new      <= fcw;
       rescaling    <= 1'b0;
@@ -89,11 +123,22 @@ module lms #(
       hop_count    <= '0;
       cal_error    <= 1'b0;
     end else begin
-      q_half_d     <= q_half;
-      rem_half_d   <= rem_half;
+      q_d          <= residue;
+      dc_d         <= dc;
+      q_lp         <= q_lp + 16'(lp_step);
       freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
 
-      if (update && mu_g != 4'd0) begin
+      // gain_frac clears whenever g loads other than by a sign-data step (clamps, sign-sign, the rescale)
+      if (update && mu_g != 4'd0 && lms_hp != 2'd0) begin
+        if (hp_clamped) begin
+          gain_taps <= (!hp_sum[25] && hp_sum[24]) ? G_MAX : G_MIN;
+          gain_frac <= '0;
+          cal_error <= 1'b1;
+        end else begin
+          {gain_taps, gain_frac} <= hp_sum[23:0];
+        end
+      end else if (update && mu_g != 4'd0) begin
+        gain_frac <= '0;
         if (g_sum[16] || g_sum[15:0] < G_MIN) begin
           gain_taps <= up_g ? G_MAX : G_MIN;
           cal_error <= 1'b1;
@@ -101,14 +146,11 @@ module lms #(
           gain_taps <= g_sum[15:0];
         end
       end
-      if (update && mu_r != 4'd0) begin
-        if (r_sum[12] || r_sum[11:0] < R_MIN) begin
-          fine_per_tap <= up_r ? R_MAX : R_MIN;
-          cal_error    <= 1'b1;
-        end else begin
-          fine_per_tap <= r_sum[11:0];
-        end
+      if (update && mu_w != 4'd0) begin
+        weights <= w_next;
+        if (|w_clamped) cal_error <= 1'b1;
       end
+      if (frac_on && dtc_over) cal_error <= 1'b1;   // LMS on or off: a gain or weights past the line's reach
 
       if (!rescaling) begin
         if (fcw != fcw_active) begin
@@ -125,6 +167,7 @@ module lms #(
         if (quotient_bit == 5'd0) begin
           rescaling  <= 1'b0;
           fcw_active <= fcw_new;
+          gain_frac  <= '0;
           if (quotient_next > 18'(G_MAX) || quotient_next < 18'(G_MIN)) begin
             gain_taps <= (quotient_next > 18'(G_MAX)) ? G_MAX : G_MIN;
             cal_error <= 1'b1;

@@ -26,7 +26,7 @@ block resets it (the rest of the d_cosim wrapper's settings otherwise). Cold sta
 and LMS), the DTC gain preset at 0.7, 1.0 and 1.3 of the measured, 5000 cycles; the figure is the worst time from
 reset release to the lock flag, which must hold to the run's end. Linear check: 812.5 MHz, seeded white jitter on
 the reference edges of 4 proportional steps RMS (a stimulus, not a noise estimate), 2¹⁸ cycles after 2000.
-Spurs: each channel from the preset gains of `design()` (for 812.5 MHz) with LMS on (μ_g = 6, μ_r = 0), the DCO at
+Spurs: each channel from the preset gains of `design()` (for 812.5 MHz) with LMS on (μ_g = 6, lms_hp = 2, μ_w = 4), the DCO at
 the channel's period at fine 128 (`spur.ChannelDco`), 4000 cycles, then 2¹⁴ recorded; the run fails if the loop
 leaves the window, the aid acts or LMS hits a clamp during the record. The worst line among the first 64 harmonics
 of the fractional offset, folded into (0, f_R/2]; the gain error at N = 16.25 from the LMS gain's mean over the
@@ -42,7 +42,7 @@ record against T_DCO over the measured tap (the taps' straight-line fit).
 | t_rt | `divider.simulate` + `check_retime`: ckv rise → ckdiv_rt rise, 850 MHz clock through inverters, DTC as load | yes | not simulated: a common delay; the model bench's 70 / 84 ps at tt / ss_cold moved no worst spur by over 0.1 dB in trials on the spur runs' tables |
 | e₀, e_c, τ_dz | `detector.window` | yes | yes (its fine pass kept: below) |
 | registers | `loop.design()` of the loop bench from K_T at the 812.5 MHz band, the tap, the fine LSB and τ_dz | yes | yes |
-| LMS steps | μ_g = 6, μ_r = 0 (ratio uncalibrated), as the logic's cold-start case; `design()` sets none | cold start | yes: μ_g 2–7 and μ_r 3 tried on the measured tables (below), none better |
+| LMS steps | μ_g = 6, lms_hp = 2 (gain LMS on the high-passed residue), μ_w = 0, as the logic's cold-start case; `design()` sets none | cold start | yes: μ_g 2–7 and μ_r 3 tried on the measured tables (below), none better |
 | t_upd | 10.2 ns, the logic's update time (model default) | | |
 
 Codes between two measured codes are interpolated: a carry between them is not seen. The ladder and the dense
@@ -173,6 +173,110 @@ Cost, tt (no sample): the bench as it was, with the DCO's ladder, dense codes an
 DTC taps 3.4, fine 2.4, detector 2.0 (coarse 0.7, fine 1.3), DCO fine gain 0.65 min; the model 3–5 s (the linear-
 DTC runs half of it, kept). The two DTC decks set the wall.
 
+### Spur floor of the noiseless loop (`make model-spur-floor`)
+
+`model/spur_floor.py` on the block tables of the clean-clone CI run of 4919906 (its spur runs' `blocks.npz` at tt,
+ss_cold, ff_hot and tt samples 1–5, its model runs' at the three corners; schematic blocks), through the spur and
+model benches' own functions (`spur.channel_record`, `model.hop`, `model.cold_start`, `model.linear_check`).
+Model figures, noiseless unless a row says otherwise. The tables below are its first run (commit c2a586b, 8 min):
+sign-sign gain LMS as built, no stage-weight LMS. The high-passed LMS is now the logic's (below); the second run,
+on that build, is the committed [spur_floor.txt](spur_floor.txt).
+
+**What sets it.** Linear DTC (the bench's `linear_dtc_worst_dbc`), worst channel of each table:
+
+| table | worst channel | LMS gain there: mean, span | same, gain held at T_DCO/tap | limit cycle: period, amplitude | same, high-passed LMS (n = 2): spur, gain mean |
+|---|---|---|---|---|---|
+| tt | 1/64: −32.3 dBc at 0.78 MHz | −1.87 %, 1.70 % | −65.8 dBc | 4.6 cycles, 10.7 ps | −50.7 dBc, +0.06 % |
+| ss_cold | 1/64: −37.8 | +0.89 %, 3.98 % | −43.0 | 5.8, 7.4 ps | −61.4, +0.04 % |
+| ff_hot | 1/64: −35.7 | −1.38 %, 1.04 % | −56.5 | 4.6, 6.5 ps | −49.5, +0.09 % |
+| tt s1 | 1/64: −29.9 | +2.51 %, 1.71 % | −75.5 | 2.0, 14.2 ps | −52.9, +0.16 % |
+| tt s2 | 4/64: −32.5 at 3.125 MHz | −1.70 %, 0.71 % | −51.0 | 5.3, 10.6 ps | −60.2, +0.03 % |
+| tt s3 | 1/64: −32.9 | −1.75 %, 1.72 % | −67.7 | 7.1, 10.2 ps | −53.6, −0.06 % |
+| tt s4 | 1/64: −30.7 | −2.27 %, 1.68 % | −71.9 | 6.0, 13.1 ps | −57.2, −0.03 % |
+| tt s5 | 1/64: −32.1 | +1.94 %, 2.67 % | −59.5 | 4.9, 10.0 ps | −49.2, −0.03 % |
+
+The floor is the fractional fundamental of a DTC gain error, and the error is the sign-sign gain LMS's. At a slow
+fraction the loop tracks the residue's ramp, so a gain error shows only as a step at each wrap; the integral path's
+recovery from that step then flips decisions in step with q ≥ ½ against the gain error's own sign, and the LMS
+settles 0.9–2.5 % off. Held at T_DCO/tap the same channels read −43 … −76 dBc; what is left then (−42 … −52 dBc,
+mostly 8/64 and 16/64 at 12.5 MHz) is the period-4 limit cycle on the modulator's pattern. Not the floor: the DTC
+map's rounding (0.2–0.64 ps RMS, open-loop tones ≤ −53.9 dBc), the BBPD zero (set to 0 ps: within 0.2 dB at five
+tables, 1.4–10 dB better at samples 1–3, the noiseless scatter), hysteresis (0 in the benches), the tracking steps
+as designed (β_trk 3–5: 4.3–5.0 ps, α_trk 56–80: 0.31 ps a cycle per cycle at the feedback edge).
+
+**Levers** (worst of the six channels at each table; hop and cold start are the model bench's on its tables; gain
+settled: worst of the presets 0.7 / 1.0 / 1.3 to within 1 % of T_DCO/tap for the rest of the 100 µs run):
+
+| lever | linear DTC: tt, ss_cold, ff_hot; samples (worst) | measured DTC (worst of 8) | hop µs tt / ss / ff | gain settled µs |
+|---|---|---|---|---|
+| as built | −32.3, −37.8, −35.7; −29.9 … −32.9 (**−29.9**) | −19.5 | 9.48 / 6.48 / 13.46 | 99.3 / never (ends 1.2 % off) / 17.3 |
+| DTC rounding dither (LFSR) | −33.6, −43.2, −37.1; −32.0 … −38.1 (−32.0) | −19.4 | same | 99.0 / never / 71.6 |
+| **sign-data gain LMS on the high-passed residue, n = 2** | −50.7, −60.2, −49.5; −49.2 … −57.2 (**−49.2**) | −27.0 | same | 25.1 / 20.7 / 33.5 |
+| the same, n = 1 / n = 3 | (−49.6) / (−49.5) | −27.4 / −26.7 | same | n = 1 never at ss_cold |
+| n = 2 with the rounding dither | (−48.3) | −27.1 | same | 25.1 / 79.2 / 33.5 |
+| α_trk / 2 | −42.1, −42.2, −40.9; −40.2 … −42.7 (−40.2) | −20.8 | 9.54 / 6.36 / 13.10 | 16.8 / 99.9 / 17.7 |
+| n = 2 with α_trk / 2 | (−42.8) | −28.2 | 9.54 / 6.36 / 13.10 | 25.1 / 20.8 / 33.0 |
+| β_trk × 2 | (−33.8) | −18.7 | 9.48 / 6.60 / 13.46 | 100.0 / 100.0 / 18.4 |
+| μ_g = 3 | (−34.5) | −19.0 | not run (the cold start sets μ_g = 6) | — |
+
+Cold start (lock flag) is 11.03 / 11.91 / 11.85 µs in every row (11.01 at tt with α_trk / 2). The stimulus check
+(`linear_check` at tt, LMS off) gives 2.55 MHz sampled as built, 2.54 with α_trk / 2, 2.26 with β_trk × 2; the LMS
+levers leave α, β and K_T, so the loop gains' products (β_trk·N·K_T = 4.3–5.0 ps a cycle, α_trk/256 ≈ β_trk/16) and
+the ~2.4 MHz the architecture aims at stay as they are. With α_trk / 2 the linear form reads 2.14 MHz, 16 % under
+the sampled run (4.7 % as built).
+
+- The high-passed LMS meets −40 dBc at every table with 9 dB to spare and costs no jitter (no dither; its gain steps
+  are at most the sign-sign step, x·2^(μ−1)/256 with |x| < 256; its gain spans 0.9–1.3 % over a record, the
+  sign-sign one 0.7–4.0 %). Against the measured DTC it lifts tt −32.9 → −40.8,
+  ss_cold −26.3 → −38.8, ff_hot −41.4 → −40.3, samples −19.5 … −29.7 → −27.0 … −36.2: the mismatch rows stay on the
+  DTC's stage errors. The regressor is q − LP(q), LP of pole 1 − 2⁻ⁿ: it keeps the part of the residue that the
+  loop (≈ 2.4 MHz, a time constant of about 3 cycles; n = 2 is a 3.5-cycle low-pass) cannot track; n = 1–3
+  all give −49.2 … −49.6 dBc.
+- α_trk / 2 works the same way (less integral recovery after each wrap), with no RTL change: −40.2 dBc, no margin;
+  it halves the integral path's slew (frequency drift tracking not checked) and does not add to the LMS change.
+- The rounding dither moves only the 0.2–0.64 ps rounding (RMS LSB/√12 → LSB/√6, `tests/test_model_spur_floor.py`):
+  no lever on a floor set by the gain.
+- Modulator dither is not one here: a first-order modulator's residue can move only by whole periods with the
+  divider taking them back, and the DTC spans 1.90 periods at ff_hot at 812.5 MHz (31 × 75.6 ps) and 1.75 at tt at
+  500 MHz; a dither of the phase itself reaches the detector as timing noise of its own size, which the sweep below
+  already covers.
+
+**Sensitivity**, a hypothetical input and not a noise estimate: white timing noise on every reference edge at the
+detector (seed 1), linear DTC, worst of the eight tables (dBc):
+
+| noise RMS | 0 (noiseless) | 0.3 ps | 1 ps | 3 ps |
+|---|---|---|---|---|
+| as built | −29.9 | −29.2 | −33.3 | −34.7 |
+| high-passed gain LMS, n = 2 | −49.2 | −48.8 | −58.9 | −53.5 |
+
+As built the floor stays above −35 dBc with up to 3 ps RMS of detector noise: it is the LMS's bias, not a
+property of the noiseless model. The spur bench itself stays noiseless.
+
+**RTL**: built as proposed (rtl/lms.sv, register `lms_hp` 1C[9:8], reset 2; doc/notes/rtl.md, Gain LMS); its
+bit-true model is `logic_blocks.Lms`. The dither experiment is gone from the model: it was no lever.
+
+**Second run, on that build** (lms_hp = 2 and the stage weights' LMS at μ_w = 4 as the spur bench runs them;
+[spur_floor.txt](spur_floor.txt), 5.8 min, same tables). Worst of the eight tables:
+
+| lever | linear DTC | measured DTC | cold-start gain settled µs tt / ss / ff |
+|---|---|---|---|
+| as built, lms_hp = 2 | −41.5 (tt s4 k1) | −32.0 (tt s1 k1) | 25.1 / 20.7 / 33.5 |
+| sign-sign, lms_hp = 0 | −37.8 (tt k1) | −27.2 (ss_cold k1) | 99.3 / never / 17.3 |
+| lms_hp = 1 | −41.4 | lost lock at k8 (samples 1, 2, 5) | 24.1 / 99.8 / 98.7 |
+| lms_hp = 3 | −45.9 | −32.8 | 26.1 / 21.2 / 34.9 |
+| α_trk / 2 | −50.2 | −36.6 (ss_cold tap) | 25.1 / 20.8 / 33.0 |
+| β_trk × 2 | −40.8 | −33.9 | 26.3 / 21.2 / 34.1 |
+| μ_g = 3 | −37.1 | −31.1 | not run |
+
+With the weights' LMS the linear-DTC floor sits 7 dB above the first run's −49.2 (the weights dither with the
+gain; at k1 the sign-sign gain spans 4.0–9.1 % over a record with them, the high-passed one 2.1–4.0 %), still
+6.5 dB under −35 dBc. Hop and cold start (the model bench's, weights' LMS off; lock flag) are unchanged by every
+LMS lever (9.48 / 6.48 / 13.46 µs and 11.03 /
+11.91 / 11.85 µs). With 0.3–3 ps RMS of white timing noise at the detector the floor reads −40.2 … −41.9 dBc
+(sign-sign −38.6 … −42.2). At N = 16.25 on the measured tables (section 4) the codes at the run's end miss
+q·T_DCO by at most 2.4–6.9 ps with lms_hp = 2 (3.0–26.3 ps sign-sign), while g against T_DCO/tap reads −0.39 …
++17.8 %: with the weights learned, g and the weights share the line's scale.
+
 ## Against the transistor loop (`model_agreement`, loop bench)
 
 `model/agreement.py`, called once at the end of the loop bench (`model_agreement`). The model runs from the
@@ -249,3 +353,5 @@ under a minute, on the committed parameter sets `tests/cases/logic_CORNER.json`;
   the count of last cycles that give each run's settled phase; `preset_blocks` builds its blocks.
 - The spur figures are from a noiseless model: the bang-bang limit cycle is the only dither, and its figures
   scatter 5–10 dB with a few ps of any parameter (above).
+- The spur and model benches run the gain LMS at lms_hp = 2 (sign-data on the high-passed residue, the register's
+  reset); the runs above that name the sign-sign LMS or μ_r predate it (lms_hp = 0 is that LMS).

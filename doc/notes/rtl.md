@@ -11,9 +11,9 @@ Synthesisable SystemVerilog, one module a file, synchronous active-low `rst_n`, 
 | `sulvo_logic` | the loop logic; one `dtc_map` per candidate aid jump, dc/df registered beside p. The d_cosim wrapper instances it alone |
 | `sequencer` | SEARCH → ACQUIRE (integer N, aid and bang-bang) → FRACTION (fraction and LMS on, aid blocked 32 cycles) → TRACK; loss in TRACK → ACQUIRE if `relock_enable`; `preset_start`: reset enters TRACK with the presets |
 | `band_search` | 9-step binary search of coarse with fine at 64 (25 %): each step restarts MMD and PFD (`restart`), waits `search_wait` cycles, keeps the bit if dz_sign says fast |
-| `lms` | sign-sign LMS of the DTC gain g and the fine ratio r; the word in use, rescaled g at a word change, the aid hold after it; `cal_error` |
+| `lms` | LMS of the DTC gain g (sign-data on the high-passed residue, or sign-sign: `lms_hp`) and sign-sign LMS of the coarse stage weights w_k; the word in use, rescaled g at a word change, the aid hold after it; `cal_error` |
 | `dsm` | first-order ΔΣ: modulus p, residue acc, formed for aid jumps −λ, 0, +λ |
-| `dtc_map` | combinational: residue → DTC code dc/df, and the tap remainder's top bit for the LMS |
+| `dtc_map` | combinational: residue → desired delay in fine LSBs → dc by successive approximation against the stage weights, df the rounded remainder |
 | `bb_filter` | bang-bang PI on fine, two-step gain gear (four candidate steps); loaded with 64 during the search; the coarse carry near the fine bank's rails |
 | `fa_filter` | frequency aid: coarse ±1 and a ±λ phase jump, then a two-cycle hold-off; loaded with the search's trial code |
 | `lock_detect` | locked, loss, lol, error, the lock time-out |
@@ -42,13 +42,13 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 | block | rule |
 |---|---|
 | dsm | `sum = acc + fcw[19:0] + jump` (jump signed, aid ±λ plus the written step); `carry = floor(sum / 2^20)` (−2..3); `acc <= sum mod 2^20`; `p = clamp(fcw[24:20] + carry, 8, 31)`. Reset: acc = preset_acc, p = max(fcw_int, 8). |
-| dtc_map | `taps = acc * gain_taps` (u5.31); `dc = taps >> 31`; `df = min(127, ((taps mod 2^31) * fine_per_tap + 2^35) >> 36)`. Uses the acc of this edge, so p and dc/df belong to the same step. |
+| dtc_map | `D = (acc * gain_taps * fine_per_tap) >> 32` (u12.4 fine LSBs); for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken; `df = min(127, (rem + 8) >> 4)`; `over` when `(rem + 8) >> 4 > 191` (1.5 fine ranges). Uses the acc of this edge, so p and dc/df belong to the same step. |
 | bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. | Carry (`carry_enable`, running, not loading; from registers only): integ < 16·256 and coarse ≠ 0 → coarse −1 and the filter steps from integ + 128·256; integ > 240·256 and coarse ≠ 511 → coarse +1 and integ − 128·256 (a coarse step is half the fine range, so the frequency stays).
 | fa_filter | coarse_base = coarse ± the bang-bang filter's carry. The aid acts when `fa_enable & dz_out & holdoff == 0` and coarse_base can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (2; the counter is as wide as the parameter needs: the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
 | lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); `cal_error` at any time (no lock while it stands); or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
 | band_search | trial = result \| (1 << bit) while busy; restart = busy & count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
 | sequencer | state after reset: TRACK if preset_start else SEARCH. search_start = SEARCH & !busy & !done; ACQUIRE on done; FRACTION on lock (lock_restart that cycle); TRACK 32 cycles later; ACQUIRE on loss in TRACK if relock_enable. frac_on: FRACTION, TRACK; loop_on: ACQUIRE, FRACTION, TRACK; aid_on: fa_enable & (ACQUIRE or TRACK) & !aid_hold; lms_on: lms_enable & frac_on. |
-| lms | e = early ? +1 : −1, with q ≥ ½ (acc[19]) and rem ≥ ½ (dtc_map) of the code registered one edge before the last (the code of this feedback edge): g += 2^(mu_g−1)·e·sgn(q − ½), r += 2^(mu_r−1)·e·sgn(rem − ½); mu = 0 leaves that gain alone. Updates when lms_on, not rescaling, the word's fraction ≠ 0, no aid action this cycle and none in the 32 before. Clamps g 1..0xFFFF, r 1..0xFFF; an update that would pass one sets `cal_error` (sticky to reset). Word change (fcw ≠ word in use): g·N_old (41 bits, one cycle), then 18 restoring-division steps by N_new, one a cycle; the new word and g take effect together 19 cycles after the change (quotient clamped, with cal_error). Then, for a fractional word, hop = waiting; 64 cycles without an aid action → aid held (LMS works outside the window, since nothing freezes it); 32 cycles without dz_out → released. |
+| lms | e = early ? +1 : −1, with q = acc[19:12] and dc of the code registered one edge before the last (the code of this feedback edge): lms_hp = 0: g += 2^(mu_g−1)·e·sgn(q − ½); lms_hp = n > 0: {g, g_frac} += e·(q − LP(q))·2^(mu_g−1) in 2^−8 LSB, LP(q) += (q − LP(q))·2^−n each edge (u8.8, below); w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`; so does a registered code with `over` while the fraction is on, LMS running or not. |
 
 ## d_cosim wrapper (cosim/sulvo_cosim.sv)
 
@@ -58,7 +58,8 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 | `dcoarse[8:0]` | coarse |
 | `dout[27:0]` | fa_active, lol, locked, df[6:0], dc[4:0], p[4:0], fine[7:0] |
 
-The wrapper ties `preset_start` = 1, `lms_enable` = 0, `relock_enable` = 0 and leaves the new outputs (restart,
+The wrapper ties `preset_start` = 1, `lms_enable` = 0, `relock_enable` = 0 (mu_g, mu_w 0; lms_hp 2, the reset's,
+with no effect while the LMS is off; so preset.hex has no word for it) and leaves the new outputs (restart,
 error, cal_error, state, gains) unconnected: the transistor run tracks from the presets as before. Shown by
 test_cosim_smoke (ngspice, 20 cycles) and test_cosim_wrapper_long_preset_run (the wrapper under Verilator,
 4000 cycles of random detector outputs and the cycle-16 phase step, against the rules written apart in
@@ -71,7 +72,8 @@ registers hold the presets too.
 
 `preset.hex`, read from the simulator's working folder, one hex word a line, each within its field width:
 fcw, preset_coarse, preset_fine, preset_acc, gain_taps, fine_per_tap, alpha_acq, beta_acq, alpha_trk,
-beta_trk, gear_cycles, lambda, fa_enable, kick_cycle, kick_value (21-bit two's complement). kick_value is
+beta_trk, gear_cycles, lambda, fa_enable, kick_cycle, kick_value (21-bit two's complement), stage_weight0 ..
+stage_weight4 (u12.4; the loop bench measures them, LMS off in the wrapper). kick_value is
 added to the modulator at logic cycle kick_cycle (cycle 0 = first edge with rst_n high; ffff = no kick).
 A missing, short or out-of-range file prints `ERROR: sulvo_cosim: preset.hex ...` and aborts ngspice (exit 134).
 
@@ -99,8 +101,8 @@ crossing: 0.55 ns. A deck elsewhere gives the library's absolute path.
 | test | what |
 |---|---|
 | tests/test_rtl.py | twelve directed Icarus benches (tests/rtl/tb_*.sv: dsm, dtc_map, bb_filter, fa_filter, lock_detect, band_search, sequencer, lms, regs, reset, logic, top), tb_logic again under Verilator, Verilator lint of sulvo_logic and sulvo_top, the d_cosim smoke deck (ngspice) against a rendering of the preset start's rules written apart from the model and against `model/loop.py`'s `Logic`, the wrapper over 4000 cycles under Verilator against the same rules, the missing-preset abort |
-| tests/test_model_rtl.py | `model/loop.py`'s `Logic` against sulvo_logic under Verilator (tests/rtl/tb_compare.sv), every output on every cycle: 12 fixed-seed random settings sets × 5000 cycles = 60 000 cycles. Sets 0–3 preset start without LMS (presets at both coarse rails), 4–5 preset start with LMS and reacquisition, 6–11 cold start; stimulus with quiet spells that lock, bursts near 8 in 32, written phase steps, resets of 2–4 cycles, new words (a fifth of them integer). Every state, the aid hold, rescales, cal_error and one lock time-out are reached |
-| tests/test_model_cold_start.py | closed loop in the model (linear DCO, 0.6 % coarse step, τ_dz 350 ps, 60 ps taps): cold start at 812.5 MHz, search code, lock, g within 2 % of the DCO period from presets at 0.7, 1 and 1.3 of it (mu_g = 6, 5000 cycles); a DTC of 30 or 35 ps taps where 60 ps were set raises `error` at the time-out |
+| tests/test_model_rtl.py | `model/loop.py`'s `Logic` against sulvo_logic under Verilator (tests/rtl/tb_compare.sv), every output on every cycle: 12 fixed-seed random settings sets × 5000 cycles = 60 000 cycles. Sets 0–3 preset start without LMS (presets at both coarse rails), 4–5 preset start with LMS and reacquisition, 6–11 cold start; lms_hp = set mod 4, so each gain LMS mode runs with the LMS on in two sets; stimulus with quiet spells that lock, bursts near 8 in 32, written phase steps, resets of 2–4 cycles, new words (a fifth of them integer). Every state, the aid hold, rescales, cal_error and one lock time-out are reached |
+| tests/test_model_cold_start.py | closed loop in the model (linear DCO, 0.6 % coarse step, τ_dz 350 ps, 60 ps taps): cold start at 812.5 MHz, search code, lock, g within 2 % of the DCO period from presets at 0.7, 1 and 1.3 of it (mu_g = 6, lms_hp = 2, 5000 cycles); a DTC of 30 or 35 ps taps where 60 ps were set raises `error` at the time-out (35 ps: then g's clamp and cal_error, by cycle ~5500 with the sign-data LMS) |
 | tests/test_reset_bench.py | the reset bench: known counts, an unreset register, an output unknown only after release, a failed build, an unparsed port, a bench that can't see an unknown, a garbled result line, a missing Icarus |
 | tests/test_gain_sweep.py | the sweep's judge: a case that locks, the aid's limit cycle, the half jump, no jump |
 | tests/test_model_hop.py | word changes in the model, seven cases with the carry, and the case that fails without it |
@@ -173,13 +175,14 @@ gains at cycle 1200, LMS on: settled within 30 µs, the gain's first change with
 g_old·N_old/N_new within 0.5 %, the LMS stepping after it, g within 1 % of the new period at the end, no
 cal_error, tracking throughout (no reacquisition), relocked over the last 64 of 3000 cycles.
 
-`signoff sim signoff/sulvo.toml logic` (RTL closed around the model, with the fine bank's carry, 5 s): failures 0,
-cases 8, short_dtc_flagged 1, hop_settled 1, hops settled in 8.42 / 8.60 / 9.00 µs (tt / ss_cold / ff_hot); the
-fractional hop settled in 15.92 µs, gain rescaled 52 857 → 27 432 at cycle 1218 (−0.0004 % against
-g_old·N_old/N_new, the divider's floor), 0.23 % off the new period after the LMS. The loss of lock during the
-change raises the sticky error flag (a real loss); cal_error stays 0. With tests/faults/lms_sign.patch applied to a
-copy, the bench's test fails on every cold start ("not locked over the last 64 cycles") and on the fractional hop
-(g 65 % low, reacquired, RTL and model apart).
+`signoff sim signoff/sulvo.toml logic` (RTL closed around the model, gain LMS at lms_hp = 2, development run
+hp-logic, 10 s): failures 0, cases 9, short_dtc_flagged 1, hop_settled 1, hops settled in 8.42 / 8.60 / 9.00 µs
+(tt / ss_cold / ff_hot); the fractional hop settled in 17.1 µs, the rescale −0.0017 % against g_old·N_old/N_new
+(the divider's floor), 0.24 % off the new period after the LMS; stage_weights_tt's code error 32.0 → 3.9 ps. The
+loss of lock during the change raises the sticky error flag (a real loss); cal_error stays 0. With
+tests/faults/lms_sign.patch (the sign-data step's sign flipped) applied to a copy, the bench fails 11 checks: the
+cold starts end with g 57 / 89 / 45 % high (tt / ss_cold / ff_hot), the fractional hop 38 % high, and RTL and
+model part in every case with the fraction on.
 Tests: tests/test_logic_bench.py. The bench imports cocotb (2.1 here).
 
 ## Model sweep of the aid and bang-bang settings (`make model-sweep`)
@@ -228,13 +231,149 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 | model/loop.py gave p = fcw's integer in reset where the RTL gave max(8, it). | The model's preset skipped the divider's clamp. | Clamped; found by the random model-vs-RTL comparison (tests/test_model_rtl.py). |
 | RTL and model/loop.py disagreed on the aid's cycles, on jumps over one period and in df's last bits. | The model has the two-cycle aid hold-off from the loop study (doc/design_notes.md) and the map at full precision; the RTL had no hold-off, saturated the jump and truncated acc to 16 bits. | RTL changed to match; a test now runs the model's `Logic` on the smoke stimulus against d_cosim. |
 
+## Stage-weight calibration (dtc_map, lms)
+
+The DTC's coarse stage k is nominally 2^k taps; its mux and bypass miss that by 5–30 ps under mismatch (spur
+bench, doc/notes/dtc.md), which a map that assumes 2^k taps turns into a periodic error and spurs. The map now
+searches the learned weights instead:
+
+```
+acc ─► D = acc·g·r (u12.4 LSBs) ─► k = 4..0: take stage k if rem ≥ w_k, rem −= w_k ─► dc ; round(rem) ─► df
+```
+
+The search needs redundancy: the remainder it leaves is below the largest carry step (w_k less the stages
+below it, or w_0), < 1.3 taps with the measured errors, and the fine range is 1.36–1.51 taps. The margin is
+thin: at tt sample 5 the learned stage 3 carry step reached 127.4 LSBs (1.44 taps) at cycle 752 of k1 while the
+weights converged, so df clamps there without a flag. A remainder past 1.5 fine ranges (gain or weights grossly
+off) sets cal_error: a gain twice too large, whose error pattern the saturated line keeps inside the window, now
+reads unlocked (the old map wrapped dc mod 32 and left the window; tests/test_loop_bench.py).
+
+| address | field | reset |
+|---|---|---|
+| 1C[7:4] | mu_w: weight step 2^(mu_w−1) of 1/16 LSB, 0 off (was the fine ratio's mu_r) | 0 |
+| 38 | stage_weight0[15:0], stage_weight1[31:16] (presets, u12.4 fine LSBs) | 384, 768 |
+| 3C | stage_weight2[15:0], stage_weight3[31:16] | 1536, 3072 |
+| 40 | stage_weight4[15:0] | 6144 (2^k taps of 24 LSBs) |
+| 44, 48, 4C | weights in use (read), packed as 38, 3C, 40 | |
+
+LMS signs: e = +1 when the feedback is early, i.e. the DTC delay was short. With stage k on, the stage is
+shorter than w_k claims: w_k down; with it off, the stages taken and the fine code carried the delay, so w_k up
+(regressor dc_k − ½). Flipping that sign lost lock on every spur channel in the model (tt sample 1). The code
+of this feedback edge is the one registered two edges ago, the pipeline the gain already uses.
+
+r keeps no LMS: with the weights learned only g·r sets D, and a ratio LMS on the remainder's half moved the
+k16 gain by up to 14 % in the model (ss_cold, μ_r = 3) without better spurs. Reset keeps mu_w = 0: with the
+weights on, the cold starts from a 1.2× gain preset ended 5–9 % off in gain at 1500 cycles (the weights take a
+share of the scale), against the cases' 2 %; the spur bench writes mu_w = 4.
+
+Model figures (`make model-spur-tables SPUR_RUN=...`: the spur bench's channels on the DTC tables that the
+clean-clone CI run of 4919906 recorded, its spec/spur/*/blocks.npz; 4000 settling cycles, 2^14 recorded,
+noiseless; worst dBc over k1, k4, k8, k16, k32 and the tap channel, and the LMS gain error at k16):
+
+| table | 2^k weights, no LMS | 2^k presets, μ_w = 4 | measured presets, μ_w = 4 | measured, no LMS | fine made linear, μ_w = 4 | coarse made linear, μ_w = 4 | fine INL (ps) | linear DTC (μ_w 0 / 4) |
+|---|---|---|---|---|---|---|---|---|
+| tt | −32.9, +0.17 % | −36.1, +0.18 % | −35.6, +0.44 % | −42.1, +0.40 % | −43.5, −0.17 % | −35.4, +0.33 % | 6.3 | −32.4 / −37.8 |
+| ss_cold | −26.3, −0.12 % | −27.2, −0.12 % | −27.1, +0.43 % | −27.5, +0.83 % | −44.5, −0.53 % | −27.1, +0.69 % | 16.4 | −37.8 / −43.2 |
+| ff_hot | −41.4, +0.31 % | −43.9, +0.29 % | −42.8, +0.28 % | −36.3, +0.29 % | −44.2, −0.08 % | −42.9, +0.28 % | 2.0 | −35.3 / −46.0 |
+| tt sample 1 | −19.6, +2.45 % | −37.4, +0.69 % | −36.6, +0.52 % | −41.9, +0.44 % | −50.4, +0.36 % | −35.7, +0.36 % | 6.2 | −29.9 / −43.8 |
+| tt sample 2 | −20.5, +1.29 % | −42.6, +0.91 % | −42.5, +0.34 % | −39.5, +0.49 % | −42.2, +0.32 % | −35.4, +0.44 % | 6.2 | −32.5 / −45.7 |
+| tt sample 3 | −27.8, −1.04 % | −33.8, −1.27 % | −34.6, −0.44 % | −32.7, +0.26 % | −41.6, −0.87 % | −34.6, +0.54 % | 6.0 | −33.0 / −49.1 |
+| tt sample 4 | −28.1, −3.21 % | −41.2, −2.29 % | −41.6, −0.23 % | −40.1, +0.38 % | −41.4, −1.87 % | −36.8, +0.11 % | 6.3 | −30.7 / −43.9 |
+| tt sample 5 | −19.5, +1.86 % | −37.2, +0.09 % | −37.1, +0.12 % | −38.7, +0.21 % | −43.0, −0.53 % | −37.5, +0.58 % | 6.2 | −32.1 / −42.2 |
+
+Presets from 2^k taps or from the table end within 1 dB: the LMS does the work, as it must on a chip with no
+bench. What the weights leave is the fine stage's own INL: with the fine section made linear (coarse as
+measured, weights learned from 2^k) every table reaches −41.4 dBc or below; with the coarse made linear and the
+fine as measured, −27.1 dBc at ss_cold (16.4 ps fine INL) and −34.6 to −37.5 dBc at tt (6.0–6.3 ps). The weights' dither also breaks the limit cycle's lock to the modulator pattern, so the linear DTC's
+floor falls 5–16 dB with μ_w = 4. μ_w 2, 3 and 4 were swept; 4 was best or within 2.5 dB on every table.
+
+Open, and why mu_w resets to 0: the weights and g share one scale that only the fine stage sees, and at
+few-residue channels the sign-sign pair drifts along it. Tt sample 3 at k8 (model, same tables): g 22 026 → 33 002
+(+50 %) and w_3 +455 ps (2^k-proportional with the others) by the end of the bench's 20 384 cycles, the spur still
+−55.2 dBc; dz_out from cycle ~30 000 of a 40 000-cycle run, and with 12 000 settling cycles the run leaves the
+window (the bench's check fails). At tt sample 1, k8: w_3 −400 ps over 20 000 cycles. At k16 and the tap channel
+the remainders do not spread and the scale is not observable at all. Tried in the model and left out: g's
+regressor moved to the remainder's half (g random-walked to −9 % at tt k16); the old ratio LMS beside the weights
+(k16 gain off by 8–14 % at tt and ss_cold); the weights' update projected off the 2^k direction (sample 3 left the
+window at k4 within 4000 cycles); stages 0–3 held to a fixed sum (no drift over 30 000 cycles where run, but −26.3
+to −29.7 dBc at ff_hot and samples 1, 2 and 5: the free scale was also fitting the fine stage's own slope). A
+bounded scale (the fine LSB learned on its own, with the scale held where the remainders do not spread) is the
+next attempt.
+
+## Gain LMS (lms, `lms_hp`)
+
+With the sign-sign gain LMS the loop's own floor (linear DTC) was −30 … −38 dBc: at slow fractions the loop
+tracks the residue's ramp, and its integral path's recovery after each wrap flips decisions in step with q ≥ ½,
+so g settled 0.9–2.5 % off T_DCO/tap (doc/notes/model.md, spur floor). The gain LMS now correlates the decision
+with the residue less its low-pass, which the loop (≈ 2.4 MHz, ~3 cycles) cannot track:
+
+```
+q_d    <= acc[19:12]                                   the code this edge's sign judges (was q_half_d)
+x       = q_d − q_lp[15:8]                             9-bit signed
+q_lp   <= q_lp + (({q_d, 8'b0} − q_lp) >>> lms_hp)      u8.8, every edge
+{g, g_frac} += (early ? x : −x) <<< (mu_g − 1)          2^−8 LSB; past 1 or 0xFFFF: clamp, g_frac 0, cal_error
+```
+
+| address | field | reset |
+|---|---|---|
+| 1C[9:8] | lms_hp: 0 sign-sign, g += 2^(mu_g−1)·e·sgn(q − ½) (q_d[7]); n = 1–3 sign-data on q − LP(q), LP of pole 1 − 2^−n | 2 |
+
+Sign: early means the code came short, so g rises where x > 0 (the residue above its recent mean). Pipeline: q_d
+is the register q_half_d was, one edge older than the code just registered, as dc_d for the weights. g_frac
+clears whenever g loads other than by a sign-data step: a clamp, a sign-sign step, a rescale's quotient. Its step
+is at most the sign-sign one (|x| < 256). Cost: 32 flops (q_d, q_lp, g_frac), a 17-bit and a 26-bit adder.
+
+Reset 2: the reset state runs the gain LMS (mu_g = 6), so it is the mode without the bias. n = 1 settled the
+cold-start gain at ss_cold only at 99.8 µs and lost lock at k8 on samples 1, 2 and 5 with the weights' LMS
+(doc/notes/spur_floor.txt). n = 3 reads −32.8 dBc worst against n = 2's −32.0 (ff_hot −51.6 against −42.2) and
+its k16 gain misses 1 % at two tables, not three (trials below), with the cold-start gain 0.5–1.4 µs slower;
+without the weights' LMS (the register's reset) the two are within 0.3 dB. A BBPD zero moved by a few ps moves
+these noiseless figures by more (1.4–10 dB, doc/notes/model.md), so n = 2, the study's choice, stays. 0 keeps
+the old LMS.
+
+Model figures (`make model-spur-tables` on the spur tables of the clean-clone CI run of 4919906,
+/tmp/ciroot/main/build/signoff/sulvo/spec/spur, 100 s; the bench's channels, noiseless; worst dBc, k16 gain
+error against T_DCO/tap). The bench runs the first column; the second is the table above (sign-sign):
+
+| table | lms_hp 2, 2^k presets, μ_w = 4 | lms_hp 0, same | lms_hp 2, μ_w = 0 | lms_hp 2, measured presets, μ_w = 0 | linear DTC, μ_w 0 / 4 |
+|---|---|---|---|---|---|
+| tt | −37.7, +0.55 % | −36.1, +0.18 % | −40.6, +0.28 % | −42.0, +0.51 % | −49.9 / −48.8 |
+| ss_cold | −36.3, **+2.55 %** | −27.2, −0.12 % | −38.8, +0.36 % | −38.5, +2.92 % | −60.2 / −51.4 |
+| ff_hot | −42.2, +0.29 % | −43.9, +0.29 % | −40.3, +0.24 % | −45.5, +0.15 % | −51.7 / −46.3 |
+| tt sample 1 | **−32.0**, +0.34 % | −37.4, +0.69 % | −27.4, +0.76 % | −42.3, +0.39 % | −52.9 / −44.5 |
+| tt sample 2 | −40.9, +0.72 % | −42.6, +0.91 % | −33.7, +0.47 % | −41.7, +0.49 % | −51.3 / −46.3 |
+| tt sample 3 | −38.4, **+10.27 %** | −33.8, −1.27 % | −36.0, −0.70 % | −37.7, +0.18 % | −54.6 / −48.0 |
+| tt sample 4 | −38.6, **+1.84 %** | −41.2, −2.29 % | −30.3, −1.24 % | −44.1, +0.26 % | −57.2 / −41.5 |
+| tt sample 5 | **−32.9**, −0.44 % | −37.2, +0.09 % | −27.2, −1.38 % | −42.2, +0.33 % | −51.6 / −46.0 |
+
+As the bench runs it every corner meets −35 dBc (ss_cold −27.2 → −36.3) and three samples of five; samples 1 and
+5 miss by 3 dB. The k16 gain misses 1 % at ss_cold, where it settles at +2.55 % within 6000 cycles with the
+weights still at their presets, and in samples 3 and 4; in sample 3 it is the shared scale: g climbs
++0.6 → +16.8 % over 20 480 cycles (2048-cycle means) while the sign-sign g holds at −1.3 %. With measured presets
+and the weights' LMS off every table meets −35 dBc, but ss_cold's gain reads +2.9 %.
+
+With the fine section made linear (the coarse as measured, the column of the table above) lms_hp = 2 reads
+−39.1 dBc or below on every table and the k16 gain −1.14 … +0.32 % (ss_cold −53.7 dBc, −0.18 %); with the coarse
+made linear, −34.8 dBc and +5.63 % at ss_cold: what it leaves is the fine stage's INL (16.4 ps at ss_cold).
+
+The gain row reads g against T_DCO over the fitted tap; with learned weights that is no longer the delay's scale.
+At the run's end at N = 16.25 the codes that g and the weights give miss q·T_DCO (q = ¼, ½, ¾) by at most 2.4–6.9
+ps at every table with lms_hp = 2, g +2.69 % at ss_cold and +17.8 % in sample 3 included, against 3.0–26.3 ps
+with the sign-sign LMS (26.3 ps at ss_cold, where its g reads +0.47 %; doc/notes/spur_floor.txt, section 4). The
+row is judged as it stands. Trials on the same tables
+(model, not committed): μ_w 2 or 3 and lms_hp 3 leave samples 1 and 5 at −31.8 … −33.7 dBc and ss_cold's gain at
++2.5 … +2.7 %; α_trk / 2 meets −35 dBc everywhere (−36.6 worst, doc/notes/spur_floor.txt) with ss_cold's gain
++2.7 % and sample 3's +20.9 %.
+
 ## Limits of the LMS (model runs)
 
-- The fine-ratio LMS r is identifiable only where the tap remainders fall on both sides of ½. At N = 16.25 the
-  four residues give remainders 0, .15, .3, .45 at 20.5 taps a period: sgn(rem − ½) is constant, r random-walks
-  (768 → 269–1484 in 3000 cycles in the model) and took the loop out of lock from a 0.8 gain preset. So mu_r = 0
-  (r left at its preset) is the reset value; mu_r > 0 is for fractions whose remainders spread.
-- g from ±30 %: within 0.3 % after 5000 cycles at mu_g = 6 (model, 812.5 MHz, τ_dz 350 ps). A residue error over
+- The fine-ratio LMS r (removed with the stage weights) was identifiable only where the tap remainders fall on
+  both sides of ½. At N = 16.25 the four residues give remainders 0, .15, .3, .45 at 20.5 taps a period: sgn(rem −
+  ½) is constant, r random-walks (768 → 269–1484 in 3000 cycles in the model) and took the loop out of lock from a
+  0.8 gain preset. So mu_r = 0 (r left at its preset) was the reset value; mu_r > 0 was for fractions whose
+  remainders spread.
+- g from ±30 %: within 0.9 % after 5000 cycles at mu_g = 6 with lms_hp = 2 (0.3 % with the sign-sign LMS;
+  model, 812.5 MHz, τ_dz 350 ps, tests/test_model_cold_start.py's loop). A residue error over
   the window makes the aid act and freezes the LMS (32 cycles after each action): a DTC far too short never
   drives g to its clamp, so the lock time-out (2048 cycles) raises the error instead of cal_error. A recoverable
   preset error whose residue leaves the window (a narrow τ_dz) can also time out once: error then stays set until
@@ -253,4 +392,5 @@ after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every c
 
 ## Not done
 
-The flow and its timing closure; an identifiable fine-ratio LMS at few-residue fractions.
+The flow and its timing closure (the map now adds a 48-bit product and five 16-bit compare-subtracts in series
+on the dz_out → dc/df path: not timed); a bound on the weights' and gain's shared scale at few-residue fractions.
