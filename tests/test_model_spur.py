@@ -47,3 +47,26 @@ def test_swapped_fine_bits_raise_the_spur():
     ideal = 1 / 812.5e6 / TAP * 2 ** 11
     assert clean["k16"]["gain"] / ideal == pytest.approx(1, abs=0.005)
     assert clean["k16"]["ratio"] == pytest.approx(TAP / LSB * 32, rel=0.01)
+
+
+def test_dtc_gain_reads_the_realised_slope():
+    import numpy as np
+    t_dco = 1 / 812.5e6
+    q = (np.arange(64) % 4) / 4 + 0.01
+    result = {"residue": q, "dtc_delay": 1.02 * q * t_dco + 3e-12}
+    assert spur.dtc_gain(result, slice(None), t_dco) == pytest.approx(1.02, rel=1e-9)
+    result = {"residue": q, "dtc_delay": 0.97 * q * t_dco}
+    assert spur.dtc_gain(result, slice(None), t_dco) == pytest.approx(0.97, rel=1e-9)
+
+
+def test_dtc_gain_needs_a_moving_residue():
+    import numpy as np
+    from sulvo import spice
+    t_dco = 1 / 812.5e6
+    with pytest.raises(spice.SimError):
+        spur.dtc_gain({"residue": np.full(64, 0.25), "dtc_delay": np.full(64, 300e-12)}, slice(None), t_dco)
+    with pytest.raises(spice.SimError):
+        spur.dtc_gain({"residue": np.array([0.0, 0.5]), "dtc_delay": np.array([0.0, 1e-10])}, slice(None), t_dco)
+    q = (np.arange(64) % 4) / 4
+    with pytest.raises(spice.SimError):
+        spur.dtc_gain({"residue": q, "dtc_delay": np.where(q > 0.5, np.nan, q)}, slice(None), t_dco)

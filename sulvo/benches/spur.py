@@ -124,6 +124,18 @@ def channel_record(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU
     return result, part, blocks
 
 
+def dtc_gain(result, part, t_dco):
+    """The DTC's realised gain over a record: least-squares slope of the code's delay against residue * T_DCO
+    (1 = the residue cancelled exactly). With the stage weights learned, the gain register alone no longer
+    carries the DTC's scale."""
+    q, d = np.asarray(result["residue"], float)[part], np.asarray(result["dtc_delay"], float)[part]
+    if q.shape != d.shape or q.ndim != 1 or len(q) < 8 or not (np.all(np.isfinite(q)) and np.all(np.isfinite(d))):
+        raise spice.SimError("DTC gain: the record needs eight or more finite residues and delays")
+    if np.ptp(q) < 0.1:
+        raise spice.SimError(f"DTC gain: the residue spans {np.ptp(q):.3f} of a period: no slope to fit")
+    return float(np.polyfit(q * t_dco, d, 1)[0])
+
+
 def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU_W, ref_offset=None,
                   lms_hp=LMS_HP):
     """One channel (channel_record): worst spur (dBc) after SETTLE_CYCLES, its offset, the RMS detector error, and
@@ -132,7 +144,8 @@ def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU_
     level, offset = spur_level(result, part, blocks, fraction)
     return dict(level=level, offset=offset, error_rms=float(np.std(result["error"][part])),
                 gain=float(np.mean(result["gain"][part])), ratio=float(np.mean(result["ratio"][part])),
-                weights=np.mean(result["weights"][part], axis=0))
+                weights=np.mean(result["weights"][part], axis=0),
+                dtc_gain=dtc_gain(result, part, T_REF / (16 + fraction)))
 
 
 def main():
@@ -167,8 +180,9 @@ def main():
         spice.figure(f"{name}_dbc", found["level"])
         spice.figure(f"{name}_offset_mhz", found["offset"] / 1e6)
         spice.figure(f"{name}_error_rms_ps", found["error_rms"] * 1e12)
+        spice.figure(f"{name}_gain_error_pct", (found["dtc_gain"] - 1) * 100)
         ideal = T_REF / (16 + fraction) / table.tap * 2 ** 11   # this channel's DCO period over the fitted tap
-        spice.figure(f"{name}_gain_error_pct", (found["gain"] / ideal - 1) * 100)
+        spice.figure(f"{name}_gain_register_pct", (found["gain"] / ideal - 1) * 100)   # g alone, for reference
     name, level = spectrum.worst(worst)
     print(f"# worst channel: {name} (noiseless model: the bang-bang limit cycle is the only dither)", flush=True)
     spice.figure("worst_dbc", level)
@@ -185,11 +199,12 @@ def main():
     floor = {n: channel_spurs(linear, window, kt, base, f)["level"]
              for n, f in channels(table, 1 / loop_bench.F_TARGET).items()}
     spice.figure("linear_dtc_worst_dbc", spectrum.worst(floor)[1])
-    # gain error at 812.5 MHz (N = 16.25): the LMS gain's mean against the DCO period over the measured tap
+    # gain error at 812.5 MHz (N = 16.25): the DTC's realised delay per residue against the DCO period over the
+    # record (dtc_gain); the gain register's preset against the DCO period over the measured tap beside it
     ideal = 1 / loop_bench.F_TARGET / table.tap * 2 ** 11
     spice.figure("dtc_gain_preset_error_pct", (base.gain_taps / ideal - 1) * 100)
-    spice.figure("dtc_gain_error_signed_pct", (results["k16"]["gain"] / ideal - 1) * 100)
-    spice.figure("dtc_gain_error_pct", abs(results["k16"]["gain"] / ideal - 1) * 100)
+    spice.figure("dtc_gain_error_signed_pct", (results["k16"]["dtc_gain"] - 1) * 100)
+    spice.figure("dtc_gain_error_pct", abs(results["k16"]["dtc_gain"] - 1) * 100)
     spice.figure("model_min", (time.monotonic() - start) / 60)
 
 
