@@ -256,7 +256,7 @@ property of the noiseless model. The spur bench itself stays noiseless.
 bit-true model is `logic_blocks.Lms`. The dither experiment is gone from the model: it was no lever.
 
 **Second run, on that build** (lms_hp = 2 and the stage weights' LMS at μ_w = 4 as the spur bench runs them;
-[spur_floor.txt](spur_floor.txt), 5.8 min, same tables). Worst of the eight tables:
+[spur_floor.txt](spur_floor.txt), 6.3 min, same tables). Worst of the eight tables:
 
 | lever | linear DTC | measured DTC | cold-start gain settled µs tt / ss / ff |
 |---|---|---|---|
