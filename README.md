@@ -49,12 +49,12 @@ The loop's figures are noiseless: its residual is the bang-bang limit cycle, not
 | `lock_frequency` | ±100 ppm | +8.7 / +3.5 / −3.6 ppm over 54 / 53 / 42 settled cycles; residual −16.8 / −23.8 / +5.0 ps mean, 21.0 / 15.6 / 17.8 ps RMS (noiseless: the bang-bang limit cycle) | tt: schematic, `loop`, every block transistors; ss_cold, ff_hot: its `standin_settle` run (DCO stand-in, the rest transistors); clean-clone CI run | met |
 | `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 (ss_cold, ff_hot: `standin_settle` run) | schematic, `loop` (clean-clone CI run) | met |
 | `lock_corners`, `_transistors` | every corner; ≥ 10 transistor cycles | tt as above (80 cycles). ss_cold / ff_hot in two runs: `standin_settle` (DCO stand-in fitted to the corner's DCO grid, off it by ≤ 1.71 / 0.89 ps; divider, DTC, detectors and output path transistors; 80 cycles) locked, first error 643 / 433 ps against ±481 / ±306 ps, settled in 140 / 280 ns, second step in 240 / 460 ns; `transistor_run` (every block transistors, 16 cycles from that lock, aid off, fine trimmed to the transistor DCO: −1207 → +112 / −1196 → −150 ppm open loop) 0 ckv count errors in 16, inside the window before a 240 / 153 ps step at logic cycle 3, seen as 268 / 140 ps, fine moved −25.4 / −26.8 LSB against it, −11 / −4 % of it left at the last cycle; locked = 1, 16 transistor cycles | schematic, `loop` (clean-clone CI run) | met |
-| `model_agreement` | ≤ 20 % | 11.2 / 12.5 / 25 %: tt both steps (aid step 2.4 %, bang-bang step 11.2 %: settled in 200 against 180 ns, RMS 11.2 %); ss_cold and ff_hot the short transistor run's 0.5 τ_dz step (settled in 7 / 6 cycles against 8: 12.5 / 25 %; RMS 8.3 / 20.4 %): at ff_hot the transistor run slews the step's first four cycles by 5–15 ps a cycle against the model's ~20 (cause open) | model against schematic, `loop` (clean-clone CI run) | met at tt, ss_cold; pending at ff_hot |
+| `model_agreement` | ≤ 20 % | 13.3 / 4.4 / 33.3 %: tt both steps; ss_cold and ff_hot the short transistor run's 0.5 τ_dz step (at ff_hot settled in 6 cycles, the model in 8; RMS 14.2 %: the run is a decision apart from the model just before the step, and the proportional step keeps them ~25 ps apart). DTC scale fitted on the run's edges 1.011 / 1.004 / 1.022 (the loop decks' integration makes the DTC 1–3 % long) | model against schematic, `loop` (clean-clone CI run) | met at tt, ss_cold; pending at ff_hot after three attempts (best 15.1 %, on the map before the stage weights) |
 | `hop_settling` | ≤ 30 µs | 9.48 / 6.48 / 13.46 µs (the fine bank's carry on, as the registers reset it) | model, `model` (clean-clone CI run) | met |
 | `cold_start` | ≤ 100 µs | 11.03 / 11.91 / 11.85 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` (clean-clone CI run) | met |
 | `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | noise estimates not built (the model's linear form agrees with its sampled run within −4.5 / −5.5 / +0.2 % in bandwidth on a seeded test stimulus, which is no noise estimate) | — | pending |
-| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc over N = 16 + k/64 and a tap boundary; ≤ 1 % at 812.5 MHz; 5 mismatch samples at tt | −32.9 / −26.3 / −41.4 dBc (tt was −40.9 before the detector bench drove ckfb as the DTC does: the noiseless figures move 5–10 dB with a few ps of detector offset); gain error 0.17 / 0.12 / 0.31 %; samples −19.6, −20.5, −27.8, −29.7, −19.5 dBc and 2.45, 1.29, 1.04, 3.21, 1.86 %: the DTC's binary stages miss 2^k taps by up to 29 ps under mismatch (13 ps coarse INL at ss_cold), which no LMS setting tried cancels (noiseless model) | model on the schematic DTC and detector runs of each corner and sample, `spur` (clean-clone CI run) | gain met; pending: spur rows, gain under mismatch |
-| `logic_bench`, `_cases`, `logic_short_dtc`, `logic_hop` | 0 failures, ≥ 6 cases, short DTC flagged, hop settled | 0 failures, 8 cases (cold start and 600 → 850 MHz hop at each corner, short DTC, fractional hop N 10.25 → 19.75 at ff_hot with LMS), flagged, hop 8.42 / 8.60 / 9.00 µs; fractional hop 15.92 µs, DTC gain rescaled by N_old/N_new, 0.23 % off after the LMS, no cal_error | RTL (Icarus, cocotb) around the model, `logic` | met |
+| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc over N = 16 + k/64 and a tap boundary; ≤ 1 % at 812.5 MHz; 5 mismatch samples at tt | −37.7 / −36.3 / −42.2 dBc; gain error 0.12 / 0.15 / 0.17 %; samples −32.0, −40.9, −38.4, −38.6, −32.9 dBc and 0.26, 0.17, 0.04, 0.13, 0.04 % (stage weights preset at 2^k taps and learned, high-passed gain LMS; noiseless model). Samples 1 and 5 miss on the fine stage's own INL (6 ps at tt) | model on the schematic DTC and detector runs of each corner and sample, `spur` (clean-clone CI run) | met; pending: the spur under mismatch, after three attempts |
+| `logic_bench`, `_cases`, `logic_short_dtc`, `logic_hop` | 0 failures, ≥ 6 cases, short DTC flagged, hop settled | 0 failures, 9 cases (cold start and 600 → 850 MHz hop at each corner, short DTC, fractional hop N 10.25 → 19.75 at ff_hot with LMS, stage weights learned from 2^k presets on tt sample 1's stage errors), flagged, hop 8.42 / 8.60 / 9.00 µs; fractional hop 17.1 µs, DTC gain rescaled by N_old/N_new, 0.24 % off after the LMS, no cal_error; stage weights: DTC code error 32.0 → 3.9 ps | RTL (Icarus, cocotb) around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown, ≥ 24 bits | 0 of 73 output bits | RTL (Icarus), `reset` | met |
 | `logic_routed`, `_slack_*` | flow rows | not built | — | pending |
 
@@ -64,7 +64,17 @@ each step (the aid step from the 1.5·τ_dz start, edges 1–15; the bang-bang
 step of the 0.5·τ_dz kick, edge 16 to the end) the error is the larger of |settling-time difference| over the
 transistor's settling time (lockfig's criteria: inside the window; back within a quarter of the kick) and the
 RMS trajectory difference over the step's size; the figure is the worse step. The fixed delays, the DCO's
-period at the presets and the BBPD zero are measured in the same bench run.
+period at the presets, the BBPD zero and the DTC's scale (a fit of each edge's delay against the table's delay
+of the model's code on it) are measured in the same bench run.
+
+DTC calibration (`rtl/dtc_map.sv`, `rtl/lms.sv`; [the logic note](doc/notes/rtl.md)): the DTC's binary coarse
+stages miss 2^k taps by 5–30 ps under mismatch, so the logic maps the residue's delay onto learned stage
+weights (successive approximation, MSB first; the fine range, above 1.3 taps, takes the largest carry step),
+each weight trained by a sign-sign LMS on its stage bit. The gain LMS correlates the decision with the residue
+less its 2^-2 low-pass (sign-data, register `lms_hp`, reset 2): the sign-sign form settled 0.9–2.5 % off at slow
+fractions and set the noiseless loop's own spur floor near −30 dBc (`make model-spur-floor`,
+[its result](doc/notes/spur_floor.txt)). With the weights learned, the gain register alone no longer carries the
+DTC's scale: `dtc_gain_error` is the realised DTC delay per residue against the DCO period over the record.
 
 Plots (each from a committed generator): `doc/lock_transient.png` (the tt loop run above, `doc/plots.py`),
 `doc/dco_tuning.png` (the `dco` runs at three corners, `doc/plot_dco.py`), `doc/hop.png` (the tt `model` run,
@@ -111,6 +121,8 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `postdiv` | ÷1/2/4/8, glitch-free select | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
 | **all** | `circuits/sulvo_analog.spice` | **771** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
+
+Whole `.ci/run` on a clean clone of 85cd6a4 with an empty HOME (this 8-core machine, nothing else running): 48.6 min (2916 s), tests 253 passed, `signoff run` SIGNOFF OPEN (43 of 51 spec items passed, every failure on the pending list; fault `lms_sign` caught; lock PASS). The figures above marked clean-clone CI run are from it (the spur, loop, model and logic rows; the block rows' circuits are unchanged since 4919906). Its per-bench minutes were not tabulated here; the table below is from the run of 4919906:
 
 Whole `.ci/run` on a clean clone of 4919906 with an empty HOME (this 8-core machine, nothing else running):
 41.8 min (2510 s), tests 228 passed, `signoff run` SIGNOFF OPEN (41 of 51 spec items passed, every failure on
