@@ -327,21 +327,20 @@ def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settl
     transistor = retime_delays(*edges, ref_edges)
     t0 = TableDtc(dtc_table).t0
 
-    def build(fixed):
-        return preset_blocks(dco_grid, dco_freqs, dtc_table, window, fixed, measured["update_delay"], t_ref,
+    def build(table, fixed):
+        return preset_blocks(dco_grid, dco_freqs, table, window, fixed, measured["update_delay"], t_ref,
                              measured["period_offset"])[0]
 
-    first = build(t0)
+    first = build(dtc_table, t0)
     # the first model run only gives the DTC code delay on each edge: t_fb - t_div - fixed
     run, _ = run_from(first, settings, error[0], 1, len(ref_edges) + 1)
     code_delay = (run["t_fb"] - run["t_div"])[1:] - t0
     # the DTC's scale and the retime lag as the run has them
     measured["dtc_scale"], intercept = dtc_scale(transistor, code_delay)
-    dtc_table = scaled_table(dtc_table, measured["dtc_scale"])
     measured["retime_lag"] = intercept - t0
     if not 0 < measured["retime_lag"] < measured["preset_period"]:
         raise ValueError(f"retime lag {measured['retime_lag'] * 1e12:.1f} ps is outside one DCO period")
-    return build(t0 + measured["retime_lag"]), measured
+    return build(scaled_table(dtc_table, measured["dtc_scale"]), t0 + measured["retime_lag"]), measured
 
 
 def model_agreement(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from, settle, ref_edges,

@@ -208,6 +208,12 @@ def us(x):
     return "none" if x is None else f"{x:.2f}"
 
 
+def floor_row(lever, column, found):
+    """One line of a floor table: each table's cell and the worst level."""
+    cells = " | ".join(cell(v, c) for v, c in found.values())
+    return f"  {lever:32} | {column:6} | {cells} | {dbc(max(v for v, c in found.values()))}"
+
+
 def report(runs, label, out=print):
     started = time.monotonic()
     tables, models = spur_tables(runs), model_tables(runs)
@@ -259,10 +265,7 @@ def report(runs, label, out=print):
     out(f"  {'lever':32} | DTC    | {header} | worst")
     for lever in LEVERS:
         for linear in (True, False):
-            found = floor(tables, lever, linear)
-            cells = " | ".join(cell(v, c) for v, c in found.values())
-            worst = max(v for v, c in found.values())
-            out(f"  {lever:32} | {'linear' if linear else 'table ':6} | {cells} | {dbc(worst)}")
+            out(floor_row(lever, "linear" if linear else "table", floor(tables, lever, linear)))
     out("")
     out("## 2b. The same levers in the model bench's hop (row <= 30 us) and cold start (row <= 100 us), and the")
     out("##     cold start's gain convergence (worst of presets 0.7 / 1.0 / 1.3 to within 1 % for good), us")
@@ -288,10 +291,7 @@ def report(runs, label, out=print):
     out(f"  {'lever':32} | noise  | {header} | worst")
     for lever in (AS_BUILT, SIGN_SIGN):
         for rms in NOISE_RMS:
-            found = floor(tables, lever, True, rms)
-            cells = " | ".join(cell(v, c) for v, c in found.values())
-            worst = max(v for v, c in found.values())
-            out(f"  {lever:32} | {rms * 1e12:3.1f} ps | {cells} | {dbc(worst)}")
+            out(floor_row(lever, f"{rms * 1e12:3.1f} ps", floor(tables, lever, True, rms)))
     out("")
     out("## 4. N = 16.25 (the gain row's channel), measured DTC: the LMS gain at the run's end against T_DCO / tap")
     out("##    (%), and the worst error of the codes that gain and the weights give against q * T_DCO, q = 1/4, 1/2,")
