@@ -1,0 +1,248 @@
+"""DTC layout: draws the DTC from the kit's devices as Magic cells, placed and wired here, and writes
+build/layout/dtc.tcl, build/layout/*.mag and build/gds/dtc.gds (python3 layout/dtc.py [--drc])."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+GRID = 0.005  # um, Magic's internal grid with magscale 1 2
+
+# SKY130 rules used below (um), from Magic's sky130A.tech DRC section
+LI_W, LI_S = 0.17, 0.17
+M1_W, M1_S = 0.14, 0.14
+M2_W, M2_S = 0.14, 0.14
+M3_W, M3_S = 0.30, 0.30
+M4_W, M4_S = 0.30, 0.30
+CONT = 0.17           # licon and mcon cut
+VIA1 = 0.26           # via1 as Magic paints it: cut 0.15 + 2 x 0.055
+VIA2 = 0.28           # via2: cut 0.2 + 2 x 0.04
+VIA3 = 0.32           # via3 and mimcc: cut 0.2 + 2 x 0.06
+MIM_S = 0.84          # capm to capm (capm.2a)
+MIM_M3 = 0.14         # met3 around capm (capm.3)
+MIM_FREE = 1.34       # capm to unrelated met3 (capm.11)
+
+
+def snap(x):
+    return round(round(x / GRID) * GRID, 3)
+
+
+class Cell:
+    """A Magic cell: paint, labels and placed children, in um; tracks its bounding box."""
+
+    def __init__(self, name):
+        self.name = name
+        self.ops = []
+        self.children = []
+        self.box = None
+
+    def _grow(self, x0, y0, x1, y1):
+        b = self.box
+        self.box = (x0, y0, x1, y1) if b is None else (min(b[0], x0), min(b[1], y0), max(b[2], x1), max(b[3], y1))
+
+    def paint(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"{self.name}: empty {layer} rectangle {x0} {y0} {x1} {y1}")
+        self.ops.append(f"box values {x0}um {y0}um {x1}um {y1}um\npaint {layer}")
+        self._grow(x0, y0, x1, y1)
+
+    def label(self, net, layer, x0, y0, x1, y1, port=None):
+        """A net label on metal; port = index makes it a port of this cell."""
+        self.paint(layer, x0, y0, x1, y1)
+        self.ops.append(f"label {net} FreeSans 0.1um 0 0 0 c {layer}")
+        if port is not None:
+            self.ops.append(f"port make {port}")
+
+    def place(self, child, x, y, orient=""):
+        """Child's origin at (x, y); orient '' (as drawn), 'h' (mirror x), 'v' (mirror y), '180'."""
+        x, y = snap(x), snap(y)
+        self.ops.append(f"getcell {child.name} {orient} child 0 0 parent {x}um {y}um".replace("  ", " "))
+        self.children.append(child)
+        bx0, by0, bx1, by1 = child.box
+        sx = -1 if orient in ("h", "180") else 1
+        sy = -1 if orient in ("v", "180") else 1
+        xs = sorted((x + sx * bx0, x + sx * bx1))
+        ys = sorted((y + sy * by0, y + sy * by1))
+        self._grow(xs[0], ys[0], xs[1], ys[1])
+
+    def tcl(self):
+        return "\n".join([f"load {self.name} -silent", "box values 0 0 0 0", *self.ops, f"save {self.name}"])
+
+
+# --- devices ---------------------------------------------------------------------------------------------------
+# A MOSFET as the kit's generator draws it: vertical poly gates, W along y, source/drain strips of 0.29 um with
+# licon and mcon, so each terminal ends on metal1. Fingers alternate source and drain from the left.
+
+SD = 0.29             # source/drain strip: contact 0.17 with 0.06 to gate and to diffusion edge
+POLY_EXT = 0.13       # poly past diffusion (poly.8)
+GATE_PAD = 0.33       # poly pad of a gate contact
+GATE_GAP = 0.17       # diffusion edge to the gate pad: puts the poly contact 0.25 off diffusion (licon.9 >= 0.235)
+
+
+class Mos:
+    """Terminal rectangles of a drawn MOSFET, in the parent's um: s[k], d[k] (metal1 strips), g (metal1 pad)."""
+
+    def __init__(self, s, d, g, diff, poly):
+        self.s, self.d, self.g, self.diff, self.poly = s, d, g, diff, poly
+
+
+def mos(cell, kind, x, y, w, l=0.15, nf=1, gate="top"):
+    """Paint a MOSFET with its lower-left diffusion corner at (x, y). kind: nfet, pfet, nfetlvt."""
+    diff_layer = "pdiff" if kind.startswith("p") else "ndiff"
+    cont_layer = "pdiffc" if kind.startswith("p") else "ndiffc"
+    chan = {"nfet": "nmos", "pfet": "pmos", "nfetlvt": "nmoslvt"}[kind]
+    width = nf * l + (nf + 1) * SD
+    cell.paint(diff_layer, x, y, x + width, y + w)
+    strips = []
+    for k in range(nf + 1):
+        sx = x + k * (SD + l)
+        strips.append(sx)
+        cx0, cx1 = sx + 0.06, sx + 0.06 + CONT
+        cell.paint(cont_layer, cx0, y + 0.06, cx1, y + w - 0.06)
+        cell.paint("locali", cx0, y + 0.06 - 0.08, cx1, y + w - 0.06 + 0.08)  # li.5: 0.08 past the contact
+        cell.paint("viali", cx0, y + 0.06, cx1, y + w - 0.06)
+        cell.paint("metal1", cx0 - 0.03, y, cx1 + 0.03, y + w)
+    gates = []
+    for k in range(nf):
+        gx = x + SD + k * (SD + l)
+        cell.paint(chan, gx, y, gx + l, y + w)
+        top_ext = GATE_GAP if gate == "top" else POLY_EXT  # the contact side reaches the pad
+        bot_ext = GATE_GAP if gate == "bottom" else POLY_EXT
+        cell.paint("poly", gx, y + w, gx + l, y + w + top_ext)
+        cell.paint("poly", gx, y - bot_ext, gx + l, y)
+        gates.append(gx)
+    # gate contacts: one poly bar across the fingers, licon + mcon at the middle
+    gy = y + w + GATE_GAP if gate == "top" else y - GATE_GAP - GATE_PAD
+    gx0, gx1 = gates[0], gates[-1] + l
+    mid = (gx0 + gx1) / 2
+    px0, px1 = min(gx0, mid - GATE_PAD / 2), max(gx1, mid + GATE_PAD / 2)
+    cell.paint("poly", px0, gy, px1, gy + GATE_PAD)
+    cell.paint("polycont", mid - CONT / 2, gy + 0.08, mid + CONT / 2, gy + 0.08 + CONT)
+    cell.paint("locali", mid - CONT / 2 - 0.08, gy + 0.08, mid + CONT / 2 + 0.08, gy + 0.08 + CONT)
+    cell.paint("viali", mid - CONT / 2, gy + 0.08, mid + CONT / 2, gy + 0.08 + CONT)
+    g = (mid - CONT / 2 - 0.06, gy + 0.02, mid + CONT / 2 + 0.06, gy + 0.08 + CONT + 0.06)  # 0.29 x 0.29 (met1.6)
+    cell.paint("metal1", *g)
+    rect = [(sx + 0.03, y, sx + 0.26, y + w) for sx in strips]
+    return Mos(rect[0::2], rect[1::2], g, (x, y, x + width, y + w), (px0, gy, px1, gy + GATE_PAD))
+
+
+def tap(cell, kind, x0, y0, x1, y1):
+    """A substrate (kind 'p') or n-well (kind 'n') tap strip on metal1, x0..x1 by y0..y1 (>= 0.41 tall)."""
+    diff, cont = ("psubdiff", "psubdiffcont") if kind == "p" else ("nsubdiff", "nsubdiffcont")
+    cy = (y0 + y1) / 2
+    cell.paint(diff, x0, y0, x1, y1)
+    cell.paint(cont, x0 + 0.12, cy - CONT / 2, x1 - 0.12, cy + CONT / 2)
+    cell.paint("locali", x0 + 0.12, cy - CONT / 2 - 0.08, x1 - 0.12, cy + CONT / 2 + 0.08)
+    cell.paint("viali", x0 + 0.12, cy - CONT / 2, x1 - 0.12, cy + CONT / 2)
+    cell.paint("metal1", x0 + 0.09, cy - CONT / 2 - 0.06, x1 - 0.09, cy + CONT / 2 + 0.06)
+
+
+def mim(cell, x, y, w, l, top_via=True):
+    """A cap_mim_m3_1 of w x l with its lower-left capm corner at (x, y): met3 bottom plate around it by
+    MIM_M3, a mimcc contact in the middle to met4. Returns (bottom met3 rect, top met4 rect)."""
+    cell.paint("metal3", x - MIM_M3, y - MIM_M3, x + w + MIM_M3, y + l + MIM_M3)
+    cell.paint("mimcap", x, y, x + w, y + l)
+    cx, cy = x + w / 2, y + l / 2
+    half = max(VIA3, min(w, l) - 2 * 0.08 - 0.2) / 2  # mimcc within capm by 0.08
+    cell.paint("mimcc", cx - half, cy - half, cx + half, cy + half)
+    top = (cx - half - 0.05, cy - half - 0.05, cx + half + 0.05, cy + half + 0.05)
+    cell.paint("metal4", *top)
+    return (x - MIM_M3, y - MIM_M3, x + w + MIM_M3, y + l + MIM_M3), top
+
+
+VIA_STACK = {  # contact type, its painted size, metal below, metal above
+    "locali": ("viali", CONT, "locali", "metal1"),
+    "metal1": ("via1", VIA1, "metal1", "metal2"),
+    "metal2": ("via2", VIA2, "metal2", "metal3"),
+    "metal3": ("via3", VIA3, "metal3", "metal4"),
+}
+LAYERS = ["locali", "metal1", "metal2", "metal3", "metal4"]
+ENCLOSE = {"metal1": 0.06, "metal2": 0.055, "metal3": 0.065, "metal4": 0.065, "locali": 0.08}
+
+
+def via(cell, x, y, lower, upper):
+    """A stack of contacts centred on (x, y) from layer lower up to layer upper, each landing enclosed."""
+    for layer in LAYERS[LAYERS.index(lower):LAYERS.index(upper)]:
+        cut, size, below, above = VIA_STACK[layer]
+        h = size / 2
+        cell.paint(cut, x - h, y - h, x + h, y + h)
+        for metal in (below, above):
+            e = h + (0.0 if metal == "locali" else 0.03)
+            cell.paint(metal, x - e, y - e, x + e, y + e)
+    return x, y
+
+
+def wire(cell, layer, points, width):
+    """A Manhattan path through points, width w, square ends extended by w/2."""
+    h = width / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 != x1 and y0 != y1:
+            raise ValueError(f"{cell.name}: diagonal {layer} segment {points}")
+        cell.paint(layer, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+
+# --- magic -----------------------------------------------------------------------------------------------------
+
+def magic(script, folder):
+    """Run a Magic Tcl script in batch in folder; returns its output (raises on a Tcl error)."""
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=folder,
+                         capture_output=True, text=True, timeout=900)
+    out = run.stdout + run.stderr
+    if run.returncode != 0 or "Error while reading" in out or "invalid command" in out:
+        raise RuntimeError(f"magic failed on {script}:\n{out[-3000:]}")
+    return out
+
+
+def cells_in_order(top):
+    """Every cell below top, children before parents, each once."""
+    seen, order = set(), []
+
+    def visit(c):
+        for child in c.children:
+            visit(child)
+        if c.name not in seen:
+            seen.add(c.name)
+            order.append(c)
+    visit(top)
+    return order
+
+
+def write(top, folder, gds, drc=False):
+    """Write the cells and the GDS; with drc, print Magic's full-rule DRC count of the top cell."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.mag"):  # load would read last run's cells
+        old.unlink()
+    lines = ["drc off", "snap internal", "crashbackups stop"]
+    for c in cells_in_order(top):
+        lines.append(c.tcl())
+    lines += [f"load {top.name}", "select top cell", "expand"]
+    if drc:
+        lines += ["drc style drc(full)", "drc on", "drc check", "drc catchup",
+                  'puts "DRC_COUNT [drc listall count total]"', 'puts "DRC_WHY [drc listall why]"']
+    lines += [f"gds write {Path(gds).resolve()}", "quit -noprompt"]
+    script = folder / f"{top.name}.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    return magic(script.name, folder)
+
+
+def draw():
+    """The whole DTC; filled in block by block."""
+    top = Cell("dtc")
+    return top
+
+
+def main():
+    top = draw()
+    out = write(top, "build/layout", "build/gds/dtc.gds", drc="--drc" in sys.argv)
+    for line in out.splitlines():
+        if line.startswith("DRC_"):
+            print(line)
+
+
+if __name__ == "__main__":
+    main()
