@@ -13,8 +13,9 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 
 # One bench at one corner, in its own run folder: make dco CORNER=ff_hot
-$(BENCHES): cosim
+$(BENCHES): cosim layout
 	signoff sim signoff/sulvo.toml $@ --corner $(CORNER) --out build/sim/$@-$(CORNER)
 
-signoff: cosim
+signoff: cosim layout
 	signoff run signoff/sulvo.toml
+	signoff run signoff/sulvo_dtc.toml

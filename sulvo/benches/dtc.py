@@ -1,14 +1,18 @@
-"""DTC bench: ckdiv_rt rise to ckfb rise over dc/df codes, one code a 50 MHz period in one transient.
+"""DTC bench: ckdiv_rt rise to ckfb rise over dc/df codes, one code a 50 MHz period in one transient, the BBPD
+and DZD on ckfb. With --retime (the drawn DTC's configuration) ckdiv_rt comes from the retime flop as in the loop.
 
 delays(codes, name) is the entry point for the closed-loop bench's preset gains.
 """
+
+import sys
 
 import numpy as np
 
 from sulvo import measure, spice
 
 PERIOD = 20e-9
-HIGH = 10e-9          # ckdiv_rt high time
+HIGH = 10e-9          # ckdiv high time
+CKV_PERIOD = 2e-9     # the retime flop's clock: the DCO at 500 MHz, a rise 150 ps before each wanted ckdiv_rt rise
 FIRST_EDGE = 5e-9     # first ckdiv_rt rise; it runs on the latch's power-up code and is not measured
 CODE_AFTER = 5e-9     # codes change this long after each ckdiv_rt rise, while the latch is shut
 TMAX = 400e-12        # idle steps; trtol=0.2 sets the edge steps (0.4-4.5 ps off a 5 ps-step run, mostly gain)
@@ -41,7 +45,26 @@ def loaded_dtc(supply, stop):
             f".tran 1p {stop:.4e} 0 {TMAX:.1e}"]
 
 
-def _deck(codes, wave):
+def _inverter_drive(vdd):
+    """ckdiv_rt: 10 ns high at 50 MHz, 50 ps edges, through an inverter of the retime output's size."""
+    return [f"vck ck_src 0 pulse({vdd} 0 {FIRST_EDGE - 30e-12:.4e} 50p 50p {HIGH:.4e} {PERIOD:.4e})",
+            *spice.inverter("ck", "ck_src", "ckdiv_rt", 1.0, 2.0)]
+
+
+def _retimed(vdd):
+    """ckdiv (50 MHz through an inverter of the divider output's size) 0.85 ns before a rise of ckv (500 MHz
+    through an inverter), retimed by the flop, with the loop's 2 fF of wire to the DTC. ckv runs throughout, as
+    the DCO does: the flop's nodes are dynamic in either clock phase. It costs ~2.5x the inverter drive's time."""
+    return [f"vckdiv ckdiv_src 0 pulse({vdd} 0 {FIRST_EDGE - 1.0e-9:.4e} 50p 50p {HIGH:.4e} {PERIOD:.4e})",
+            *spice.inverter("ckdiv", "ckdiv_src", "ckdiv", 1.0, 2.0),
+            f"vckv ckv_src 0 pulse({vdd} 0 {FIRST_EDGE - 0.15e-9 - CKV_PERIOD:.4e} 50p 50p "
+            f"{CKV_PERIOD / 2 - 50e-12:.4e} {CKV_PERIOD:.4e})",
+            *spice.inverter("ckv", "ckv_src", "ckv", 1.0, 2.0),
+            "xretime ckdiv ckv ckdiv_rt vdd 0 retime",
+            "cw_ckdiv_rt ckdiv_rt 0 2f"]
+
+
+def _deck(codes, wave, retime=False):
     vdd = spice.vdd()
     n = len(codes)
     stop = FIRST_EDGE + n * PERIOD + 8e-9
@@ -55,9 +78,7 @@ def _deck(codes, wave):
     lines = [spice.preamble(),
              "vdd vdd 0 {vdd}",
              "vdtc vdd_dtc 0 {vdd}",
-             "* ckdiv_rt: 10 ns high at 50 MHz, 50 ps edges, through an inverter of the retime output's size",
-             f"vck ck_src 0 pulse({vdd} 0 {FIRST_EDGE - 30e-12:.4e} 50p 50p {HIGH:.4e} {PERIOD:.4e})",
-             inverter("ck", "ck_src", "ckdiv_rt", 1.0, 2.0),
+             *(_retimed(vdd) if retime else _inverter_drive(vdd)),
              "* ckref for the detector loads, rising mid-idle so their kick-back misses the timed edge",
              f"vref ref_src 0 pulse({vdd} 0 {FIRST_EDGE + 15e-9:.4e} 100p 100p {HIGH:.4e} {PERIOD:.4e})",
              inverter("ref", "ref_src", "ckref", 1.0, 2.0)]
@@ -72,9 +93,9 @@ def _deck(codes, wave):
     return "\n".join(lines)
 
 
-def _measure(codes, name):
+def _measure(codes, name, retime=False):
     wave = f"{name}.dat"
-    spice.run(name, _deck(codes, wave), minutes=40)  # loaded CI machine
+    spice.run(name, _deck(codes, wave, retime), minutes=40)  # loaded CI machine
     t, v = spice.waves(spice.folder() / wave, ["ckdiv_rt", "ckfb", "idtc"])
     half = spice.vdd() / 2
     rise_in = measure.crossings(t, v["ckdiv_rt"], half, "rise")
@@ -130,7 +151,7 @@ def figures(codes, found):
 
 
 def main():
-    found, power = _measure(CODES, "dtc_codes")
+    found, power = _measure(CODES, "dtc_codes", retime="--retime" in sys.argv)
     values, residual = figures(CODES, found)
     for (dc, df), d, r in zip(CODES, found, residual):
         print(f"# dc={dc:2d} df={df:3d} delay={d * 1e12:8.2f} ps residual={r * 1e12:6.2f} ps")
