@@ -170,6 +170,8 @@ def via(cell, x, y, lower, upper):
         cell.paint(cut, x - h, y - h, x + h, y + h)
         for metal in (below, above):
             e = h + (0.0 if metal == "locali" else 0.03)
+            if cut == "via2" and metal == below:
+                e = h + 0.05  # via2.4a: metal2 0.085 past the 0.2 cut in one direction, 0.045 past Magic's via2
             cell.paint(metal, x - e, y - e, x + e, y + e)
     return x, y
 
@@ -219,15 +221,170 @@ def write(top, folder, gds, drc=False):
     lines = ["drc off", "snap internal", "crashbackups stop"]
     for c in cells_in_order(top):
         lines.append(c.tcl())
-    lines += [f"load {top.name}", "select top cell", "expand"]
+    # GDS before DRC: a cell's second CIF pass in a session loses the poly resistor's URPM (79/20)
+    lines += [f"load {top.name}", "select top cell", "expand", f"gds write {Path(gds).resolve()}"]
     if drc:
         lines += ["drc style drc(full)", "drc on", "drc check", "drc catchup",
                   'puts "DRC_COUNT [drc listall count total]"', 'puts "DRC_WHY [drc listall why]"']
-    lines += [f"gds write {Path(gds).resolve()}", "quit -noprompt"]
+    lines += ["quit -noprompt"]
     script = folder / f"{top.name}.tcl"
     script.write_text("\n".join(lines) + "\n")
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
     return magic(script.name, folder)
+
+
+# --- code latches ----------------------------------------------------------------------------------------------
+# Twelve transparent latches (entry inverter, TG on lat/lat_b, q and xb inverters, xb->x hold resistor), one cell
+# per bit, abutted in a row: dc bits at a wide pitch under the line, df bits at a narrow one under the fine stage.
+
+HOLD_RES_LEN = 18.16  # res_xhigh_po_0p35 l=14 as the generator draws it: 13.84 body + two 2.16 contact heads
+HOLD_PAD = 2.1        # its metal1 end pads, each from 0.03 inside the end
+
+
+def hold_resistor():
+    """The hold resistor (res_xhigh_po w=0.35 l=14), drawn by the kit's generator, centred on its origin."""
+    cell = Cell("dtc_hold_res")
+    # no guard ring: the body is vss, which is the substrate
+    cell.ops.append("sky130::sky130_fd_pr__res_xhigh_po_0p35_draw [dict merge "
+                    "[sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] {w 0.35 l 14 guard 0}]")
+    cell.box = (-0.175, -HOLD_RES_LEN / 2, 0.175, HOLD_RES_LEN / 2)
+    return cell
+
+
+# Bit row, bottom to top (um): vss rail, lat trunk (met3) on the TG nfet's gate, nfets top-aligned, shared gate
+# pads and the links between stages, pfets bottom-aligned in the n-well, lat_b trunk on the TG pfet's gate, vdd
+# rail, then the resistor. Columns: in, tg, q, xb; a met2 track beside each of tg, q, xb carries x, q, xb up.
+LATCH_VSS = (0.1, 0.58)  # 0.1 up: the p-tap's implant stays inside the box
+LATCH_VDD = (4.80, 5.28)
+LATCH_NTOP = 2.14     # nfet tops: the inverters' n and p gate pads coincide in the 0.67 gap
+LATCH_PBOT = 2.81
+LATCH_NWELL = (2.55, 5.44)  # 0.34 from ndiff, 0.18 around pdiff and the n-tap
+LATCH_RES_Y = 6.1     # resistor's lower end: 0.84 above the n-tap (poly.9 needs 0.48)
+LATCH_H = 26.0
+LATCH_COL = 1.8       # device column pitch
+LATCH_TRACK = 1.36    # met2 track right of a column: clear of its drain wire and the next column's source
+LATCH_SPAN = 3 * LATCH_COL + LATCH_TRACK + 0.16  # in column's left edge to the xb via's right edge
+TRUNK_W = 0.5         # met3 lat and lat_b trunks
+TRACK_W = 0.2
+LAT_PINS = (2.8, 3.5)  # lat, lat_b: left of dc0_q, clear of the vdd stripe
+
+
+def latch_bit(name, width, x0, xb_wn, xb_wp):
+    """One code latch bit in a cell width wide, its devices from x0; returns (cell, marks): the x of the input,
+    q and xb tracks and the y of the lat and lat_b trunks."""
+    cell = Cell(name)
+    xin, xtg, xq, xxb = (x0 + k * LATCH_COL for k in range(4))
+    ntg = LATCH_NTOP - 0.84
+
+    # rails, taps (0.2 short of the cell edges so that neighbours' taps stay 0.4 apart), n-well, trunks
+    cell.paint("metal1", 0, LATCH_VSS[0], width, LATCH_VSS[1])
+    cell.paint("metal1", 0, LATCH_VDD[0], width, LATCH_VDD[1])
+    tap(cell, "p", 0.2, LATCH_VSS[0] + 0.03, width - 0.2, LATCH_VSS[1] - 0.03)
+    tap(cell, "n", 0.2, LATCH_VDD[0] + 0.02, width - 0.2, LATCH_VDD[1] - 0.02)
+    cell.paint("nwell", 0, LATCH_NWELL[0], width, LATCH_NWELL[1])
+
+    def inverter(x, wn, wp):
+        n = mos(cell, "nfet", x, LATCH_NTOP - wn, wn, gate="top")
+        p = mos(cell, "pfet", x, LATCH_PBOT, wp, gate="bottom")
+        s0, s1 = n.s[0], p.s[0]
+        cell.paint("metal1", s0[0], LATCH_VSS[1] - 0.1, s0[2], s0[1] + 0.1)  # sources to the rails
+        cell.paint("metal1", s1[0], s1[3] - 0.1, s1[2], LATCH_VDD[0] + 0.1)
+        # drain wire 0.15 right of the gate pad's via landing, across the gap
+        cell.paint("metal1", x + 0.68, n.d[0][3] - 0.3, x + 0.82, p.d[0][1] + 0.3)
+        return n.g
+
+    pad_in = inverter(xin, 0.84, 1.68)
+    pad_q = inverter(xq, 0.84, 1.68)
+    pad_xb = inverter(xxb, xb_wn, xb_wp)
+    gate_y = (pad_in[1] + pad_in[3]) / 2
+
+    # transmission gate: gates outside, so both strips join n to p across the gap
+    tn = mos(cell, "nfet", xtg, ntg, 0.84, gate="bottom")
+    tp = mos(cell, "pfet", xtg, LATCH_PBOT, 0.84, gate="top")
+    for a, b in ((tn.s[0], tp.s[0]), (tn.d[0], tp.d[0])):
+        cell.paint("metal1", a[0], a[1], a[2], b[3])
+    lat_y = (tn.g[1] + tn.g[3]) / 2
+    latb_y = (tp.g[1] + tp.g[3]) / 2
+    for y in (lat_y, latb_y):
+        via(cell, xtg + 0.365, y, "metal1", "metal3")
+        cell.paint("metal3", 0, y - TRUNK_W / 2, width, y + TRUNK_W / 2)
+
+    # stage links in the gap: i (in -> tg), x (tg -> q gate), q (q -> xb gate), xb (xb drain -> its track)
+    half = M1_W / 2
+    cell.paint("metal1", xin + 0.68, gate_y - half, xtg + 0.26, gate_y + half)
+    cell.paint("metal1", xtg + 0.47, gate_y - half, pad_q[2], gate_y + half)
+    cell.paint("metal1", xq + 0.68, gate_y - half, pad_xb[2], gate_y + half)
+    cell.paint("metal1", xxb + 0.68, gate_y - half, xxb + LATCH_TRACK, gate_y + half)
+
+    # met2: code input up to the entry gate; x, q, xb up from the gap
+    track_in, track_x, track_q, track_xb = xin + 0.365, xtg + LATCH_TRACK, xq + LATCH_TRACK, xxb + LATCH_TRACK
+    via(cell, track_in, gate_y, "metal1", "metal2")
+    wire(cell, "metal2", [(track_in, 0.1), (track_in, gate_y)], TRACK_W)
+    for t in (track_x, track_q, track_xb):
+        via(cell, t, gate_y, "metal1", "metal2")
+    wire(cell, "metal2", [(track_q, gate_y), (track_q, LATCH_H - 0.1)], TRACK_W)
+    wire(cell, "metal2", [(track_xb, gate_y), (track_xb, LATCH_H - 0.1)], TRACK_W)
+
+    # hold resistor above the row on the x track: x at its lower end, xb at its upper end
+    res = hold_resistor()
+    cell.place(res, track_x, LATCH_RES_Y + HOLD_RES_LEN / 2)
+    low = LATCH_RES_Y + 0.03 + HOLD_PAD / 2
+    high = LATCH_RES_Y + HOLD_RES_LEN - 0.03 - HOLD_PAD / 2
+    via(cell, track_x, low, "metal1", "metal2")
+    wire(cell, "metal2", [(track_x, gate_y), (track_x, low)], TRACK_W)
+    wire(cell, "metal1", [(track_x, high), (track_xb, high)], 0.2)
+    via(cell, track_xb, high, "metal1", "metal2")
+    cell.box = (0, 0, width, LATCH_H)
+    return cell, {"in": track_in, "q": track_q, "xb": track_xb, "lat": lat_y, "lat_b": latb_y}
+
+
+def latch_block():
+    """The twelve code latches, cell dtc_latch; returns (cell, pins). Inputs on the bottom edge, lat, lat_b and
+    the q/xb outputs on the top edge; lat and lat_b reach all bits alike on met3 trunks through every bit."""
+    edge = 2.5                       # supply stripes plus their spacing
+    dc_pitch, df_pitch = 21.5, 8.2   # dc bits span ~110 um under the line, df bits ~57 um under the fine stage
+    dc_bit, dc_marks = latch_bit("dtc_latch_bit_dc", dc_pitch, snap((dc_pitch - LATCH_SPAN) / 2), 0.42, 0.84)
+    df_bit, df_marks = latch_bit("dtc_latch_bit_df", df_pitch, 0.5, 0.84, 1.68)
+    block = Cell("dtc_latch")
+    bits = [(f"dc{k}", dc_bit, dc_marks, edge + k * dc_pitch) for k in range(5)]
+    bits += [(f"df{k}", df_bit, df_marks, edge + 5 * dc_pitch + k * df_pitch) for k in range(7)]
+    width = snap(edge + 5 * dc_pitch + 7 * df_pitch + edge)
+    height = LATCH_H
+
+    pins = {}
+
+    def pin(net, x, top):
+        y0, y1 = (height - 0.6, height) if top else (0, 0.6)
+        block.label(net, "metal2", x - 0.15, y0, x + 0.15, y1)
+        pins[net] = (snap(x - 0.15), snap(y0), snap(x + 0.15), snap(y1))
+
+    for net, bit, marks, x in bits:
+        block.place(bit, x, 0)
+        pin(net, x + marks["in"], top=False)
+    for net, x in zip(("lat", "lat_b"), LAT_PINS):
+        pin(net, x, top=True)
+    for net, bit, marks, x in bits:
+        pin(f"{net}_q", x + marks["q"], top=True)
+        pin(f"{net}_xb", x + marks["xb"], top=True)
+
+    # lat and lat_b drop straight onto the left end of their trunks: a centre feed would add ~100 um of line
+    # each, and their coupling, to save a far-end skew of ~0.3 ps (14 ohm of trunk into ~25 fF)
+    for net, x in zip(("lat", "lat_b"), LAT_PINS):
+        y = dc_marks[net]
+        wire(block, "metal2", [(x, height - 0.1), (x, y)], TRACK_W)
+        via(block, x, y, "metal2", "metal3")
+
+    # supplies: rails across the margins onto the met2 stripes at both edges
+    for net, rail, stripes in (("vss", LATCH_VSS, ((0, 0.8), (width - 0.8, width))),
+                               ("vdd", LATCH_VDD, ((1.2, 2.0), (width - 2.0, width - 1.2)))):
+        block.paint("metal1", 0, rail[0], edge, rail[1])
+        block.paint("metal1", width - edge, rail[0], width, rail[1])
+        for x0, x1 in stripes:
+            block.label(net, "metal2", x0, 0, x1, height)
+            for dx in (-0.2, 0.2):
+                via(block, (x0 + x1) / 2 + dx, (rail[0] + rail[1]) / 2, "metal1", "metal2")
+    block.box = (0, 0, width, height)
+    return block, pins
 
 
 def draw():
