@@ -274,7 +274,6 @@ def latch_bit(name, width, x0, xb_wn, xb_wp):
     q and xb tracks and the y of the lat and lat_b trunks."""
     cell = Cell(name)
     xin, xtg, xq, xxb = (x0 + k * LATCH_COL for k in range(4))
-    ntg = LATCH_NTOP - 0.84
 
     # rails, taps (0.2 short of the cell edges so that neighbours' taps stay 0.4 apart), n-well, trunks
     cell.paint("metal1", 0, LATCH_VSS[0], width, LATCH_VSS[1])
@@ -286,9 +285,9 @@ def latch_bit(name, width, x0, xb_wn, xb_wp):
     def inverter(x, wn, wp):
         n = mos(cell, "nfet", x, LATCH_NTOP - wn, wn, gate="top")
         p = mos(cell, "pfet", x, LATCH_PBOT, wp, gate="bottom")
-        s0, s1 = n.s[0], p.s[0]
-        cell.paint("metal1", s0[0], LATCH_VSS[1] - 0.1, s0[2], s0[1] + 0.1)  # sources to the rails
-        cell.paint("metal1", s1[0], s1[3] - 0.1, s1[2], LATCH_VDD[0] + 0.1)
+        n_src, p_src = n.s[0], p.s[0]
+        cell.paint("metal1", n_src[0], LATCH_VSS[1] - 0.1, n_src[2], n_src[1] + 0.1)  # sources to the rails
+        cell.paint("metal1", p_src[0], p_src[3] - 0.1, p_src[2], LATCH_VDD[0] + 0.1)
         # drain wire 0.15 right of the gate pad's via landing, across the gap
         cell.paint("metal1", x + 0.68, n.d[0][3] - 0.3, x + 0.82, p.d[0][1] + 0.3)
         return n.g
@@ -299,7 +298,7 @@ def latch_bit(name, width, x0, xb_wn, xb_wp):
     gate_y = (pad_in[1] + pad_in[3]) / 2
 
     # transmission gate: gates outside, so both strips join n to p across the gap
-    tn = mos(cell, "nfet", xtg, ntg, 0.84, gate="bottom")
+    tn = mos(cell, "nfet", xtg, LATCH_NTOP - 0.84, 0.84, gate="bottom")
     tp = mos(cell, "pfet", xtg, LATCH_PBOT, 0.84, gate="top")
     for a, b in ((tn.s[0], tp.s[0]), (tn.d[0], tp.d[0])):
         cell.paint("metal1", a[0], a[1], a[2], b[3])
@@ -368,7 +367,7 @@ def latch_block():
         pin(f"{net}_xb", x + marks["xb"], top=True)
 
     # lat and lat_b drop straight onto the left end of their trunks: a centre feed would add ~100 um of line
-    # each, and their coupling, to save a far-end skew of ~0.3 ps (14 ohm of trunk into ~25 fF)
+    # each, and their coupling, to save a far-end skew of ~0.3 ps (15 ohm of trunk, ~45 fF spread along it)
     for net, x in zip(("lat", "lat_b"), LAT_PINS):
         y = dc_marks[net]
         wire(block, "metal2", [(x, height - 0.1), (x, y)], TRACK_W)
