@@ -386,9 +386,95 @@ def latch_block():
     return block, pins
 
 
+# --- top: the blocks, the channel between them, the ports ----------------------------------------------------
+# The latch row at the bottom; the line (left) and the fine stage (right) above it, aligned to its edges so that
+# the supply stripes run straight through the channel. Each channel net has its own met1 track; met2 stubs drop
+# from the upper blocks' bottom pins and rise from the latch row's top pins.
+
+PORTS = ["ckdiv_rt"] + [f"dc{k}" for k in range(5)] + [f"df{k}" for k in range(7)] + ["ckfb", "vdd", "vss"]
+TRACK_PITCH = 0.6     # met1 tracks: 0.32 wide (via1 pads), 0.28 apart
+STUB_W = 0.3          # met2 stubs, as wide as the pins
+STUB_CLEAR = 0.7      # stubs of different nets closer than this may not overlap in y
+
+
+def track_order(low, high):
+    """Channel nets ordered bottom track first, so that a rising stub (from a latch pin) never meets a falling
+    stub (from an upper pin) of another net at the same x: low and high map net -> list of pin x."""
+    nets = sorted(set(low) | set(high), key=lambda n: min(low.get(n, []) + high.get(n, [])))
+    below = {n: set() for n in nets}  # below[b] holds the nets whose track must lie under b's
+    for a in low:
+        for b in high:
+            if a != b and any(abs(xa - xb) < STUB_CLEAR for xa in low[a] for xb in high[b]):
+                below[b].add(a)
+    order = []
+    while below:
+        free = [n for n in nets if n in below and not below[n] - set(order)]
+        if not free:
+            raise ValueError(f"channel: stub conflicts form a cycle among {sorted(below)}")
+        order.append(free[0])
+        del below[free[0]]
+    return order
+
+
 def draw():
-    """The whole DTC; filled in block by block."""
+    """The whole DTC, cell dtc."""
+    latch, latch_pins = latch_block()
+    line, line_pins = line_block()
+    fine, fine_pins = fine_block()
+    width = latch.box[2]
+    if line.box[2] + fine.box[2] > width:
+        raise ValueError(f"line ({line.box[2]}) and fine ({fine.box[2]}) are wider than the latch row ({width})")
     top = Cell("dtc")
+    top.place(latch, 0, 0)
+
+    # channel nets: pins on the latch row's top edge (low) and on the upper blocks' bottom edges (high)
+    fine_x = width - fine.box[2]
+    low = {}
+    for net, (x0, y0, x1, y1) in latch_pins.items():
+        if y1 == latch.box[3]:
+            low.setdefault(net, []).append((x0 + x1) / 2)
+    high = {}
+    for pins, dx in ((line_pins, 0), (fine_pins, fine_x)):
+        for net, (x0, y0, x1, y1) in pins.items():
+            if y0 == 0:
+                high.setdefault(net, []).append(dx + (x0 + x1) / 2)
+    for net in set(low) | set(high):
+        if len(low.get(net, [])) + len(high.get(net, [])) < 2:
+            raise ValueError(f"channel: net {net} has one pin")
+    order = track_order(low, high)
+    y_low = latch.box[3]
+    y_track = [y_low + 0.8 + k * TRACK_PITCH for k in range(len(order))]
+    y_high = snap(y_track[-1] + 0.8)
+    top.place(line, 0, y_high)
+    top.place(fine, fine_x, y_high)
+    for net, y in zip(order, y_track):
+        xs = sorted(low.get(net, []) + high.get(net, []))
+        wire(top, "metal1", [(xs[0], y), (xs[-1], y)], 0.32)
+        for x in low.get(net, []):
+            wire(top, "metal2", [(x, y_low), (x, y)], STUB_W)
+            via(top, x, y, "metal1", "metal2")
+        for x in high.get(net, []):
+            wire(top, "metal2", [(x, y), (x, y_high)], STUB_W)
+            via(top, x, y, "metal1", "metal2")
+        if net == "lat":  # probed by the code-step bench
+            top.label(net, "metal1", xs[0] - 0.16, y - 0.16, xs[0] + 0.16, y + 0.16)
+
+    # supplies: the blocks' edge stripes joined through the channel
+    for x0, x1, net in ((0, 0.8, "vss"), (1.2, 2.0, "vdd"), (width - 0.8, width, "vss"), (width - 2.0, width - 1.2, "vdd")):
+        top.paint("metal2", x0, y_low, x1, y_high)
+
+    # ports, labelled on metal in the top cell in the schematic's order
+    def port(net, rect, layer="metal2"):
+        top.label(net, layer, *rect, port=PORTS.index(net) + 1)
+
+    for net in PORTS[1:13]:
+        port(net, latch_pins[net])
+    x0, y0, x1, y1 = line_pins["ckdiv_rt"]
+    port("ckdiv_rt", (x0, y_high + y0, x1, y_high + y1))
+    x0, y0, x1, y1 = fine_pins["ckfb"]
+    port("ckfb", (fine_x + x0, y_high + y0, fine_x + x1, y_high + y1))
+    port("vss", (0, y_low, 0.8, y_high))
+    port("vdd", (1.2, y_low, 2.0, y_high))
     return top
 
 
