@@ -170,7 +170,8 @@ def via(cell, x, y, lower, upper):
         cell.paint(cut, x - h, y - h, x + h, y + h)
         for metal in (below, above):
             e = h + (0.0 if metal == "locali" else 0.03)
-            cell.paint(metal, x - e, y - e, x + e, y + e)
+            ey = e + 0.02 if (cut, metal) == ("via2", "metal2") else e  # via2.4a: met2 0.085 past the cut one way
+            cell.paint(metal, x - e, y - ey, x + e, y + ey)
     return x, y
 
 
@@ -228,6 +229,294 @@ def write(top, folder, gds, drc=False):
     script.write_text("\n".join(lines) + "\n")
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
     return magic(script.name, folder)
+
+
+
+# --- fine stage, output and latch pulse ---------------------------------------------------------------------------
+# Two switched-MIM banks (fa: nfet_lvt to vss, fb: pfet to vdd) of 127 unit cells each, stacked with the driver
+# and latch-pulse row between them. Bank rows: 16 units of one bit share one met3 bottom plate (the bit's node),
+# rows 6 5 6 4 6 5 6 put bits 4..6 on one centroid; the last row holds bits 0..3. Gate straps of every bit run
+# down a met2 spine on the left to the pins; plates of multi-row bits join on met2 straps at the right.
+
+UNIT_W, UNIT_H = 1.84, 2.48   # capm 1 + 0.84 across (same-bit plates merge); 1 + 0.14 + 1.34 (capm.11) up
+UNIT_GAP = 0.92               # between bits in a row: capm to the next bit's plate 0.42 + 0.92 = 1.34
+
+
+def fine_unit(side):
+    """One fine LSB: a 1 x 1 um MIM, top plate on met4 (fa or fb), bottom plate switched by a minimum device.
+    side 'a': nfet_lvt to vss; side 'b': pfet to vdd. Gate line at the bottom, rail in the middle."""
+    c = Cell(f"dtc_fine_unit_{side}")
+    c.paint("metal1", 0, 0.04, UNIT_W, 0.33)  # gate line, joins along the row
+    m = mos(c, "nfetlvt" if side == "a" else "pfet", 0.555, 0.52, 0.42, gate="bottom")
+    tap(c, "p" if side == "a" else "n", 0.2, 1.24, 1.64, 1.65)  # a tap in every unit keeps LU.2/LU.3 trivially
+    c.paint("metal1", 0, 1.26, UNIT_W, 1.63)  # rail
+    s = m.s[0]
+    c.paint("metal1", s[0], s[3], s[2], 1.26)
+    c.paint("metal1", m.d[0][0], 0.57, 1.825, 0.89)
+    via(c, 1.665, 0.73, "metal1", "metal3")  # beside the capm: via2 keeps 0.1 off it
+    mim(c, 0.42, 0.70, 1, 1)
+    c.paint("metal3", 0, 0.56, UNIT_W, 1.84)  # bottom plate to both side edges: same-bit neighbours merge
+    c.paint("metal4", 0, 0.83, UNIT_W, 1.57)  # top plate strip along the row
+    if side == "b":
+        c.paint("nwell", 0, 0, UNIT_W, UNIT_H)
+    return c
+
+
+BANK_ROWS = [6, 5, 6, 4, 6, 5, 6, None]  # bottom up; None: bits 0..3 in one row
+MIXED = [(0, 1), (1, 2), (2, 4), (3, 8)]  # (bit, units), left to right, a UNIT_GAP before each but the first
+MIXED_TRACK = {1: 1.2, 2: 1.67, 3: 2.14}  # met2 over the row (clear of the units' via pads) to the spine
+BANK_W = 15 * UNIT_W + 3 * UNIT_GAP       # the mixed row; full rows are 16 units, 29.44
+
+# Block plan (um): spine of pin tracks on the left, banks and the driver row to its right, plate straps and
+# lat/lat_b on the right, supply stripes at both edges.
+FINE_W = 49.6
+X_BANK = 13.6
+Y_FA, Y_ROW, Y_FB = 1.0, 21.4, 29.53  # row MIMs 1.34 clear of the fa bank's top capms
+SPINE = ["s5"] + [f"df{k}_{q}" for k in range(7) for q in ("q", "xb")]
+SPINE_X = {net: 2.75 + 0.7 * i for i, net in enumerate(SPINE)}
+D_STRAP = {6: 44.6, 5: 45.3}
+LAT_X, LATB_X = 46.0, 46.7
+
+# driver row, local y: vss rail, bottom met2 track, nfets (tops aligned), shared gate pads, pfets, two top
+# met2 tracks, vdd rail
+ROW_VSS, ROW_VDD = (0.0, 0.48), (7.35, 7.83)
+T_BOT, T_TOP, T_TOP2 = 0.86, 6.55, 6.97
+Y_NTOP, Y_PAD, Y_P = 2.6, 2.935, 3.27   # nfet top + 0.17 gap = gate pad = pfet bottom - 0.5: pads coincide
+Y_NV, Y_PV = 2.35, 3.52                 # drain vias, clear of the gate pads by 0.28
+CH = 0.8                                # channel between columns: the output via drops to met1 here
+ROW_COLS = [  # name, nfet (w, fingers), pfet (w, fingers), l
+    ("pre", (1.5, 2), (3.0, 2), 0.15),
+    ("fa", (1.15, 4), (2.75, 10), 0.15),
+    ("fb", (1.6, 6), (2.3, 2), 0.15),
+    ("out", (1.0, 1), (2.0, 1), 0.15),
+    ("pgx", (0.42, 1), (0.55, 1), 0.15),
+    ("pgn1", (0.84, 1), (2.0, 1), 0.15),   # NOR input pg_x: xn_pgn1 / xp_pgn1
+    ("pgd1", (0.42, 1), (0.42, 1), 0.5),
+    ("pgd2", (0.42, 1), (0.42, 1), 0.5),
+    ("pgd3", (0.42, 1), (0.42, 1), 0.5),
+    ("pgn2", (0.84, 1), (2.0, 1), 0.15),   # NOR input pg_d3: xn_pgn2 / xp_pgn2 (on top of xp_pgn1 via pg_n)
+    ("lat", (0.84, 1), (1.68, 1), 0.15),
+]
+
+
+def mos_width(l, nf):
+    return nf * l + (nf + 1) * SD
+
+
+def strap(cell, x, y0, y1, layer="metal2", width=0.3):
+    cell.paint(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def fine_bank(c, side, y0):
+    """One bank of 127 units with its row wiring; returns the y span of each spine strap it uses."""
+    unit = fine_unit(side)
+    gate = "q" if side == "a" else "xb"
+    rail_x = FINE_W - 0.4 if side == "a" else FINE_W - 1.6  # vss or vdd stripe on the right
+    reach = {}   # strap net -> highest y it must reach
+    plates = {}  # bit -> via y on its d strap
+    for r, bit in enumerate(BANK_ROWS):
+        y = y0 + r * UNIT_H
+        if bit is not None:
+            for i in range(16):
+                c.place(unit, X_BANK + i * UNIT_W, y)
+            segments = [(bit, X_BANK, None)]
+        else:
+            segments, x = [], X_BANK
+            for k, (b, n) in enumerate(MIXED):
+                gap = None
+                if k:
+                    gap, x = x, x + UNIT_GAP
+                for i in range(n):
+                    c.place(unit, x + i * UNIT_W, y)
+                segments.append((b, x, gap))
+                x += n * UNIT_W
+        for b, x, gap in segments:
+            net = f"df{b}_{gate}"
+            sx = SPINE_X[net]
+            if gap is None:  # gate line straight left to its strap
+                c.paint("metal1", sx, y + 0.04, x, y + 0.33)
+                via(c, sx, y + 0.185, "metal1", "metal2")
+                reach[net] = y + 0.35
+            else:  # from the gap up to a met2 track, left past the bank, then met1 across the spine
+                ty = y + MIXED_TRACK[b]
+                gx = gap + 0.5
+                vx = X_BANK - 0.45  # between the spine and the bank
+                c.paint("metal1", gap + 0.34, y + 0.04, gap + UNIT_GAP, y + 0.33)
+                via(c, gx, y + 0.185, "metal1", "metal2")
+                wire(c, "metal2", [(gx, y + 0.185), (gx, ty), (vx, ty)], 0.2)
+                via(c, vx, ty, "metal1", "metal2")
+                wire(c, "metal1", [(vx, ty), (sx, ty)], 0.26)
+                via(c, sx, ty, "metal1", "metal2")
+                reach[net] = ty + 0.17
+        c.paint("metal1", X_BANK, y + 1.26, rail_x + 0.3, y + 1.63)  # rail, also across the mixed row's gaps
+        via(c, rail_x, y + 1.445, "metal1", "metal2")
+        c.paint("metal4", X_BANK - 0.6, y + 0.83, X_BANK + BANK_W + 0.6, y + 1.57)
+        if bit in D_STRAP:  # multi-row bit: plate out to its d strap
+            c.paint("metal3", X_BANK + 16 * UNIT_W, y + 0.56, D_STRAP[bit] + 0.17, y + 1.84)
+            via(c, D_STRAP[bit], y + 1.2, "metal2", "metal3")
+            plates.setdefault(bit, []).append(y + 1.2)
+    for bit, ys in plates.items():
+        strap(c, D_STRAP[bit], min(ys) - 0.19, max(ys) + 0.19)
+    top = y0 + len(BANK_ROWS) * UNIT_H
+    for x in (X_BANK - 0.35, X_BANK + BANK_W + 0.35):  # top plate: join the rows at both ends
+        strap(c, x, y0 + 0.83, top - UNIT_H + 1.57, "metal4", 0.5)
+    if side == "b":
+        c.paint("nwell", X_BANK, y0, X_BANK + BANK_W, top)  # one well, gaps and row ends included
+    return reach
+
+
+def fine_column(c, x, y0, n, p, l, n_src=True, p_src=True):
+    """An nfet below a pfet on one centre line, gate pads coinciding at Y_PAD; sources to the rails unless
+    told otherwise. Returns (nfet, pfet, centre x)."""
+    wn, wp = mos_width(l, n[1]), mos_width(l, p[1])
+    xc = snap(x + max(wn, wp) / 2)
+    mn = mos(c, "nfet", xc - wn / 2, y0 + Y_NTOP - n[0], n[0], l, n[1], gate="top")
+    mp = mos(c, "pfet", xc - wp / 2, y0 + Y_P, p[0], l, p[1], gate="bottom")
+    if n_src:
+        for s in mn.s:
+            c.paint("metal1", s[0], y0 + ROW_VSS[1], s[2], s[1])
+    if p_src:
+        for s in mp.s:
+            c.paint("metal1", s[0], s[3], s[2], y0 + ROW_VDD[0])
+    return mn, mp, xc
+
+
+def xmid(rect):
+    return (rect[0] + rect[2]) / 2
+
+
+def drains_to_bus(c, y0, mn, mp, x_end):
+    """Every drain strip up or down to a met2 bus at Y_PAD that runs on to x_end."""
+    xs = []
+    for d in mn.d:  # verticals end flush with the bus: no notches between n and p drains 0.44 apart
+        via(c, xmid(d), y0 + Y_NV, "metal1", "metal2")
+        strap(c, xmid(d), y0 + Y_NV - 0.16, y0 + Y_PAD + 0.14, width=0.32)
+        xs.append(xmid(d))
+    for d in mp.d:
+        via(c, xmid(d), y0 + Y_PV, "metal1", "metal2")
+        strap(c, xmid(d), y0 + Y_PAD - 0.14, y0 + Y_PV + 0.16, width=0.32)
+        xs.append(xmid(d))
+    wire(c, "metal2", [(min(xs), y0 + Y_PAD), (x_end, y0 + Y_PAD)], 0.28)
+
+
+def fine_row(c, y0):
+    """Pre-driver, fa and fb drivers, output inverter and the latch pulse, left to right."""
+    x = X_BANK + 0.5
+    col, ch = {}, {}
+    for name, n, p, l in ROW_COLS:
+        src = {"pgn2": (True, False)}.get(name, (True, True))
+        col[name] = fine_column(c, x, y0, n, p, l, *src)
+        x += max(mos_width(l, n[1]), mos_width(l, p[1]))
+        ch[name] = snap(x + CH / 2)  # channel right of the column
+        x += CH
+    row_end = x - CH
+    if row_end > LAT_X - 0.6:
+        raise ValueError(f"fine row too long: {row_end}")
+    yp = y0 + Y_PAD
+
+    def pad(name):
+        return col[name][2]
+
+    # s5 from its spine track to the pre-driver
+    via(c, SPINE_X["s5"], yp, "metal1", "metal2")
+    wire(c, "metal1", [(SPINE_X["s5"], yp), (pad("pre"), yp)], 0.29)
+    # plain chain stages: output bus to the channel, down to met1, on to the next gate(s)
+    chain = [("pre", ["fa"]), ("fa", ["fb"]), ("fb", ["out", "pgx"]), ("pgx", ["pgn1", "pgd1"]),
+             ("pgd1", ["pgd2"]), ("pgd2", ["pgd3"]), ("pgd3", ["pgn2"])]
+    for name, loads in chain:
+        mn, mp, _ = col[name]
+        drains_to_bus(c, y0, mn, mp, ch[name])
+        via(c, ch[name], yp, "metal1", "metal2")
+        wire(c, "metal1", [(ch[name], yp), (pad(loads[-1]), yp)], 0.29)
+    # fa and fb up to met4 at their channels, for the banks' top plates
+    for name in ("fa", "fb"):
+        via(c, ch[name], yp, "metal2", "metal4")
+        c.paint("metal3", ch[name] - 0.25, yp - 0.25, ch[name] + 0.25, yp + 0.25)  # met3.6 area
+    # out: ckfb straight up to the top track
+    mn, mp, _ = col["out"]
+    dx = xmid(mn.d[0])
+    via(c, dx, y0 + Y_NV, "metal1", "metal2")
+    via(c, dx, y0 + Y_PV, "metal1", "metal2")
+    wire(c, "metal2", [(dx, y0 + Y_NV), (dx, y0 + T_TOP2), (FINE_W - 2.4, y0 + T_TOP2)], 0.28)
+    # NOR: pull-downs' drains to lat on the bottom track, series pull-ups through pg_n on the top track
+    n1, p1, _ = col["pgn1"]
+    n2, p2, _ = col["pgn2"]
+    via(c, xmid(n1.d[0]), y0 + Y_NV, "metal1", "metal2")
+    wire(c, "metal2", [(xmid(n1.d[0]), y0 + Y_NV), (xmid(n1.d[0]), y0 + T_BOT)], 0.32)
+    via(c, xmid(n2.d[0]), y0 + Y_NV, "metal1", "metal2")
+    via(c, xmid(p2.d[0]), y0 + Y_PV, "metal1", "metal2")
+    wire(c, "metal2", [(xmid(n2.d[0]), y0 + Y_PV), (xmid(n2.d[0]), y0 + T_BOT)], 0.32)
+    wire(c, "metal2", [(xmid(n1.d[0]), y0 + T_BOT), (LAT_X, y0 + T_BOT)], 0.28)
+    y_pg = y0 + Y_P + 2.0 - 0.25  # near the pfets' tops, away from the lat vias
+    for strip in (p1.d[0], p2.s[0]):
+        via(c, xmid(strip), y_pg, "metal1", "metal2")
+        strap(c, xmid(strip), y_pg - 0.16, y0 + T_TOP + 0.14, width=0.32)
+    wire(c, "metal2", [(xmid(p1.d[0]), y0 + T_TOP), (xmid(p2.s[0]), y0 + T_TOP)], 0.28)
+    # lat up from the bottom track to the lat_b inverter; lat_b out on its bus to its pin track
+    wire(c, "metal2", [(ch["pgn2"], y0 + T_BOT), (ch["pgn2"], yp)], 0.28)
+    via(c, ch["pgn2"], yp, "metal1", "metal2")
+    wire(c, "metal1", [(ch["pgn2"], yp), (pad("lat"), yp)], 0.29)
+    mn, mp, _ = col["lat"]
+    drains_to_bus(c, y0, mn, mp, LATB_X)
+    # the two delay MIMs over the pgd1/pgd2 nfets, bottom plates on one vss plate, tops dropped onto the drains
+    mims = [xmid(col[name][0].d[0]) for name in ("pgd1", "pgd2")]
+    for cx in mims:
+        mim(c, cx - 0.5, y0 + 0.6, 1, 1)
+        via(c, cx, y0 + 3.2, "metal2", "metal4")
+        c.paint("metal3", cx - 0.25, y0 + 2.95, cx + 0.25, y0 + 3.45)  # met3.6 area; 1.35 above the capm
+        wire(c, "metal4", [(cx, y0 + 1.1), (cx, y0 + 3.2)], 0.4)
+    c.paint("metal3", mims[0] - 0.64, y0 + 0.15, mims[1] + 0.64, y0 + 1.74)
+    via(c, mims[0], y0 + 0.32, "metal1", "metal3")  # under the capm by 0.1 (capm.8)
+    # rails, taps, well
+    c.paint("metal1", 0, y0 + ROW_VSS[0], FINE_W, y0 + ROW_VSS[1])
+    c.paint("metal1", 0, y0 + ROW_VDD[0], FINE_W - 1.2, y0 + ROW_VDD[1])
+    for vx in (0.4, FINE_W - 0.4):
+        via(c, vx, y0 + 0.24, "metal1", "metal2")
+    for vx in (1.6, FINE_W - 1.6):
+        via(c, vx, y0 + 7.59, "metal1", "metal2")
+    tap(c, "p", X_BANK, y0 + 0.035, row_end + 0.3, y0 + 0.445)
+    tap(c, "n", X_BANK, y0 + 7.385, row_end + 0.3, y0 + 7.795)
+    c.paint("nwell", X_BANK - 0.2, y0 + Y_P - 0.18, max(row_end + 0.5, X_BANK + BANK_W), Y_FB)
+    return ch
+
+
+def fine_block():
+    """Fine stage, output inverter and latch pulse: cell 'dtc_fine' and its pins {net: rect}."""
+    c = Cell("dtc_fine")
+    reach = fine_bank(c, "a", Y_FA)
+    reach.update(fine_bank(c, "b", Y_FB))
+    ch = fine_row(c, Y_ROW)
+    # fa down through its bank, fb up through its bank, on met4 from their channels
+    strap(c, ch["fa"], Y_FA + 0.83, Y_ROW + Y_PAD + 0.19, "metal4", 0.5)
+    strap(c, ch["fb"], Y_ROW + Y_PAD - 0.19, Y_FB + 7 * UNIT_H + 1.57, "metal4", 0.5)
+    height = snap(Y_FB + len(BANK_ROWS) * UNIT_H + 0.6)
+    reach["s5"] = Y_ROW + Y_PAD + 0.17
+    pins = {}
+    for net, x in SPINE_X.items():
+        strap(c, x, 0, reach[net])
+        pins[net] = (x - 0.15, 0, x + 0.15, 0.5)
+    strap(c, LAT_X, 0, Y_ROW + T_BOT + 0.14)
+    strap(c, LATB_X, 0, Y_ROW + Y_PAD + 0.14)
+    pins["lat"] = (LAT_X - 0.15, 0, LAT_X + 0.15, 0.5)
+    pins["lat_b"] = (LATB_X - 0.15, 0, LATB_X + 0.15, 0.5)
+    # ckfb: met1 under the right vdd stripe, up into a cut in the vss stripe at the edge
+    yk = Y_ROW + T_TOP2
+    via(c, FINE_W - 2.4, yk, "metal1", "metal2")
+    wire(c, "metal1", [(FINE_W - 2.4, yk), (FINE_W - 0.3, yk)], 0.29)
+    via(c, FINE_W - 0.3, yk, "metal1", "metal2")
+    pins["ckfb"] = (FINE_W - 0.6, yk - 0.25, FINE_W, yk + 0.25)
+    # supply stripes; a vss strap across the top feeds the right vss stripe above the ckfb cut
+    c.paint("metal1", 0, height - 0.5, FINE_W, height - 0.1)
+    for vx in (0.4, FINE_W - 0.4):
+        via(c, vx, height - 0.3, "metal1", "metal2")
+    for net, x0 in (("vss", 0), ("vdd", 1.2)):
+        c.label(net, "metal2", x0, 0, x0 + 0.8, height)
+    c.label("vdd", "metal2", FINE_W - 2.0, 0, FINE_W - 1.2, height)
+    c.label("vss", "metal2", FINE_W - 0.8, 0, FINE_W, yk - 0.6)
+    c.paint("metal2", FINE_W - 0.8, yk + 0.6, FINE_W, height)
+    for net, rect in pins.items():
+        c.label(net, "metal2", *rect)
+    return c, pins
 
 
 def draw():
