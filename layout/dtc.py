@@ -231,12 +231,10 @@ def write(top, folder, gds, drc=False):
     return magic(script.name, folder)
 
 
-
 # --- fine stage, output and latch pulse ---------------------------------------------------------------------------
-# Two switched-MIM banks (fa: nfet_lvt to vss, fb: pfet to vdd) of 127 unit cells each, stacked with the driver
-# and latch-pulse row between them. Bank rows: 16 units of one bit share one met3 bottom plate (the bit's node),
-# rows 6 5 6 4 6 5 6 put bits 4..6 on one centroid; the last row holds bits 0..3. Gate straps of every bit run
-# down a met2 spine on the left to the pins; plates of multi-row bits join on met2 straps at the right.
+# Banks of 127 units on fa (nfet_lvt to vss) and fb (pfet to vdd), the driver and latch-pulse row between them.
+# A row's units of one bit share one met3 bottom plate; rows 6 5 6 [0..3] 4 6 5 6 keep each bit's centroid within
+# half a row of the bank's centre. Gate straps run down a met2 spine on the left to the pins.
 
 UNIT_W, UNIT_H = 1.84, 2.48   # capm 1 + 0.84 across (same-bit plates merge); 1 + 0.14 + 1.34 (capm.11) up
 UNIT_GAP = 0.92               # between bits in a row: capm to the next bit's plate 0.42 + 0.92 = 1.34
@@ -262,7 +260,7 @@ def fine_unit(side):
     return c
 
 
-BANK_ROWS = [6, 5, 6, 4, 6, 5, 6, None]  # bottom up; None: bits 0..3 in one row
+BANK_ROWS = [6, 5, 6, None, 4, 6, 5, 6]  # bottom up; None: bits 0..3 in one row
 MIXED = [(0, 1), (1, 2), (2, 4), (3, 8)]  # (bit, units), left to right, a UNIT_GAP before each but the first
 MIXED_TRACK = {1: 1.2, 2: 1.67, 3: 2.14}  # met2 over the row (clear of the units' via pads) to the spine
 BANK_W = 15 * UNIT_W + 3 * UNIT_GAP       # the mixed row; full rows are 16 units, 29.44
@@ -308,7 +306,7 @@ def strap(cell, x, y0, y1, layer="metal2", width=0.3):
 
 
 def fine_bank(c, side, y0):
-    """One bank of 127 units with its row wiring; returns the y span of each spine strap it uses."""
+    """One bank of 127 units with its row wiring; returns {spine net: highest y its strap must reach}."""
     unit = fine_unit(side)
     gate = "q" if side == "a" else "xb"
     rail_x = FINE_W - 0.4 if side == "a" else FINE_W - 1.6  # vss or vdd stripe on the right
@@ -466,7 +464,7 @@ def fine_row(c, y0):
         c.paint("metal3", cx - 0.25, y0 + 2.95, cx + 0.25, y0 + 3.45)  # met3.6 area; 1.35 above the capm
         wire(c, "metal4", [(cx, y0 + 1.1), (cx, y0 + 3.2)], 0.4)
     c.paint("metal3", mims[0] - 0.64, y0 + 0.15, mims[1] + 0.64, y0 + 1.74)
-    via(c, mims[0], y0 + 0.32, "metal1", "metal3")  # under the capm by 0.1 (capm.8)
+    via(c, mims[0], y0 + 0.32, "metal1", "metal3")  # via2 0.1 below the capm (capm.8), onto the vss rail
     # rails, taps, well
     c.paint("metal1", 0, y0 + ROW_VSS[0], FINE_W, y0 + ROW_VSS[1])
     c.paint("metal1", 0, y0 + ROW_VDD[0], FINE_W - 1.2, y0 + ROW_VDD[1])
@@ -486,9 +484,10 @@ def fine_block():
     reach = fine_bank(c, "a", Y_FA)
     reach.update(fine_bank(c, "b", Y_FB))
     ch = fine_row(c, Y_ROW)
-    # fa down through its bank, fb up through its bank, on met4 from their channels
-    strap(c, ch["fa"], Y_FA + 0.83, Y_ROW + Y_PAD + 0.19, "metal4", 0.5)
-    strap(c, ch["fb"], Y_ROW + Y_PAD - 0.19, Y_FB + 7 * UNIT_H + 1.57, "metal4", 0.5)
+    # fa and fb on met4 from their channels to the nearest row's top-plate strip; not across the bank, where
+    # it would load the units under it with plate overlap
+    strap(c, ch["fa"], Y_FA + 7 * UNIT_H + 0.83, Y_ROW + Y_PAD + 0.19, "metal4", 0.5)
+    strap(c, ch["fb"], Y_ROW + Y_PAD - 0.19, Y_FB + 1.57, "metal4", 0.5)
     height = snap(Y_FB + len(BANK_ROWS) * UNIT_H + 0.6)
     reach["s5"] = Y_ROW + Y_PAD + 0.17
     pins = {}
