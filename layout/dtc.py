@@ -233,11 +233,13 @@ def write(top, folder, gds, drc=False):
 
 # --- fine stage, output and latch pulse ---------------------------------------------------------------------------
 # Banks of 127 units on fa (nfet_lvt to vss) and fb (pfet to vdd), the driver and latch-pulse row between them.
-# A row's units of one bit share one met3 bottom plate; rows 6 5 6 [0..3] 4 6 5 6 keep each bit's centroid within
-# half a row of the bank's centre. Gate straps run down a met2 spine on the left to the pins.
+# A row's units of one bit share one met3 bottom plate, and a vss met3 line between rows shields each plate from
+# the next: unshielded, plate-to-plate sidewall coupling (~2 fF a row pair) makes a bit's weight depend on whether
+# its neighbour floats, 3 LSB of INL in the extracted bank. Gate straps run down a met2 spine to the pins.
 
 UNIT_W, UNIT_H = 1.84, 2.48   # capm 1 + 0.84 across (same-bit plates merge); 1 + 0.14 + 1.34 (capm.11) up
 UNIT_GAP = 0.92               # between bits in a row: capm to the next bit's plate 0.42 + 0.92 = 1.34
+ROW_PITCH = 3.98              # capm 1 + 1.34 + shield 0.3 + 1.34 (capm.11 both sides)
 
 
 def fine_unit(side):
@@ -260,16 +262,17 @@ def fine_unit(side):
     return c
 
 
-BANK_ROWS = [6, 5, 6, None, 4, 6, 5, 6]  # bottom up; None: bits 0..3 in one row
+BANK_ROWS = [None, 4, 5, 5, 6, 6, 6, 6]  # bottom up; None: bits 0..3. Rows of a bit adjacent: the shortest d straps
 MIXED = [(0, 1), (1, 2), (2, 4), (3, 8)]  # (bit, units), left to right, a UNIT_GAP before each but the first
 MIXED_TRACK = {1: 1.2, 2: 1.67, 3: 2.14}  # met2 over the row (clear of the units' via pads) to the spine
 BANK_W = 15 * UNIT_W + 3 * UNIT_GAP       # the mixed row; full rows are 16 units, 29.44
+BANK_H = (len(BANK_ROWS) - 1) * ROW_PITCH + UNIT_H
 
 # Block plan (um): spine of pin tracks on the left, banks and the driver row to its right, plate straps and
 # lat/lat_b on the right, supply stripes at both edges.
 FINE_W = 49.6
 X_BANK = 13.6
-Y_FA, Y_ROW, Y_FB = 1.0, 21.4, 29.53  # row MIMs 1.34 clear of the fa bank's top capms
+Y_FA = 1.0
 SPINE = ["s5"] + [f"df{k}_{q}" for k in range(7) for q in ("q", "xb")]
 SPINE_X = {net: 2.75 + 0.7 * i for i, net in enumerate(SPINE)}
 D_STRAP = {6: 44.6, 5: 45.3}
@@ -282,6 +285,8 @@ T_BOT, T_TOP, T_TOP2 = 0.86, 6.55, 6.97
 Y_NTOP, Y_PAD, Y_P = 2.6, 2.935, 3.27   # nfet top + 0.17 gap = gate pad = pfet bottom - 0.5: pads coincide
 Y_NV, Y_PV = 2.35, 3.52                 # drain vias, clear of the gate pads by 0.28
 CH = 0.8                                # channel between columns: the output via drops to met1 here
+Y_ROW = snap(Y_FA + BANK_H + 0.56)       # the row's MIMs 1.34 clear of the fa bank's top capms
+Y_FB = snap(Y_ROW + ROW_VDD[1] + 0.3)
 ROW_COLS = [  # name, nfet (w, fingers), pfet (w, fingers), l
     ("pre", (1.5, 2), (3.0, 2), 0.15),
     ("fa", (1.15, 4), (2.75, 10), 0.15),
@@ -313,7 +318,10 @@ def fine_bank(c, side, y0):
     reach = {}   # strap net -> highest y it must reach
     plates = {}  # bit -> via y on its d strap
     for r, bit in enumerate(BANK_ROWS):
-        y = y0 + r * UNIT_H
+        y = y0 + r * ROW_PITCH
+        if r:  # shield, 1.34 from the capms on either side, to the vss stripe
+            c.paint("metal3", X_BANK - 0.3, y - 0.94, FINE_W, y - 0.64)
+            via(c, FINE_W - 0.4, y - 0.79, "metal2", "metal3")
         if bit is not None:
             for i in range(16):
                 c.place(unit, X_BANK + i * UNIT_W, y)
@@ -355,7 +363,7 @@ def fine_bank(c, side, y0):
             plates.setdefault(bit, []).append(y + 1.2)
     for bit, ys in plates.items():
         strap(c, D_STRAP[bit], min(ys) - 0.19, max(ys) + 0.19)
-    top = y0 + len(BANK_ROWS) * UNIT_H
+    top = y0 + BANK_H
     for x in (X_BANK - 0.35, X_BANK + BANK_W + 0.35):  # top plate: join the rows at both ends
         strap(c, x, y0 + 0.83, top - UNIT_H + 1.57, "metal4", 0.5)
     if side == "b":
@@ -486,9 +494,9 @@ def fine_block():
     ch = fine_row(c, Y_ROW)
     # fa and fb on met4 from their channels to the nearest row's top-plate strip; not across the bank, where
     # it would load the units under it with plate overlap
-    strap(c, ch["fa"], Y_FA + 7 * UNIT_H + 0.83, Y_ROW + Y_PAD + 0.19, "metal4", 0.5)
+    strap(c, ch["fa"], Y_FA + BANK_H - UNIT_H + 0.83, Y_ROW + Y_PAD + 0.19, "metal4", 0.5)
     strap(c, ch["fb"], Y_ROW + Y_PAD - 0.19, Y_FB + 1.57, "metal4", 0.5)
-    height = snap(Y_FB + len(BANK_ROWS) * UNIT_H + 0.6)
+    height = snap(Y_FB + BANK_H + 0.6)
     reach["s5"] = Y_ROW + Y_PAD + 0.17
     pins = {}
     for net, x in SPINE_X.items():
