@@ -262,7 +262,8 @@ def fine_unit(side):
     return c
 
 
-BANK_ROWS = [None, 4, 5, 5, 6, 6, 6, 6]  # bottom up; None: bits 0..3. Rows of a bit adjacent: the shortest d straps
+BANK_ROWS = [None, 4, 5, 5, 6, 6, 6, 6]  # bottom up; None: bits 0..3. A bit's rows adjacent: no d strap passes
+# another bit's plate (that coupling alone left 1.4 LSB of INL with interleaved rows)
 MIXED = [(0, 1), (1, 2), (2, 4), (3, 8)]  # (bit, units), left to right, a UNIT_GAP before each but the first
 MIXED_TRACK = {1: 1.2, 2: 1.67, 3: 2.14}  # met2 over the row (clear of the units' via pads) to the spine
 BANK_W = 15 * UNIT_W + 3 * UNIT_GAP       # the mixed row; full rows are 16 units, 29.44
