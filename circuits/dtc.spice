@@ -281,8 +281,6 @@ xc_fa6 fa fa_d6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
 xn_swa6 fa_d6 df6_q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 xc_fb6 fb fb_d6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
 xp_swb6 fb_d6 df6_xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
-cw_fa fa vss 6f  $ ~30 um of met2 across the bank at 0.2 fF/um
-cw_fb fb vss 6f  $ ~30 um of met2 across the bank at 0.2 fF/um
 xp_out ckfb fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the BBPD and DZD inputs
 xn_out ckfb fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -304,8 +302,6 @@ xn_pgn1 lat pg_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xn_pgn2 lat pg_d3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp_lat lat_b lat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_lat lat_b lat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_lat lat vss 10f  $ ~50 um of met1 to the 12 latches at 0.2 fF/um
-cw_lat_b lat_b vss 10f  $ ~50 um of met1 to the 12 latches at 0.2 fF/um
 
 * Code latches, all twelve alike: entry inverter, TG open during lat, x = not code, q = code, xb = not code
 * driven from q. x feeds only q, so every bit is taken at the same instant, and is held from xb through
@@ -364,8 +360,6 @@ xn_df0_q df0_q df0_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xp_df0_xb df0_xb df0_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives up to 64 pfet switch gates
 xn_df0_xb df0_xb df0_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xr_df0_hold df0_x df0_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
-cw_df0_q df0_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
-cw_df0_xb df0_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df1_in df1_i df1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df1_in df1_i df1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_df1_tg df1_i lat df1_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -375,8 +369,6 @@ xn_df1_q df1_q df1_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xp_df1_xb df1_xb df1_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df1_xb df1_xb df1_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xr_df1_hold df1_x df1_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
-cw_df1_q df1_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
-cw_df1_xb df1_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df2_in df2_i df2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df2_in df2_i df2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_df2_tg df2_i lat df2_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -386,8 +378,6 @@ xn_df2_q df2_q df2_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xp_df2_xb df2_xb df2_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df2_xb df2_xb df2_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xr_df2_hold df2_x df2_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
-cw_df2_q df2_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
-cw_df2_xb df2_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df3_in df3_i df3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df3_in df3_i df3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_df3_tg df3_i lat df3_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -397,8 +387,6 @@ xn_df3_q df3_q df3_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xp_df3_xb df3_xb df3_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df3_xb df3_xb df3_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xr_df3_hold df3_x df3_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
-cw_df3_q df3_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
-cw_df3_xb df3_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df4_in df4_i df4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df4_in df4_i df4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_df4_tg df4_i lat df4_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -408,8 +396,6 @@ xn_df4_q df4_q df4_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xp_df4_xb df4_xb df4_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df4_xb df4_xb df4_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xr_df4_hold df4_x df4_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
-cw_df4_q df4_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
-cw_df4_xb df4_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df5_in df5_i df5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df5_in df5_i df5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_df5_tg df5_i lat df5_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -419,8 +405,6 @@ xn_df5_q df5_q df5_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xp_df5_xb df5_xb df5_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df5_xb df5_xb df5_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xr_df5_hold df5_x df5_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
-cw_df5_q df5_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
-cw_df5_xb df5_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 xp_df6_in df6_i df6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df6_in df6_i df6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_df6_tg df6_i lat df6_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -430,6 +414,4 @@ xn_df6_q df6_q df6_x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xp_df6_xb df6_xb df6_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_df6_xb df6_xb df6_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xr_df6_hold df6_x df6_xb vss sky130_fd_pr__res_xhigh_po w=0.35 l=14
-cw_df6_q df6_q vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
-cw_df6_xb df6_xb vss 4f  $ ~20 um to the switch bank at 0.2 fF/um
 .ends dtc

@@ -265,7 +265,8 @@ LATCH_TRACK = 1.36    # met2 track right of a column: clear of its drain wire an
 LATCH_SPAN = 3 * LATCH_COL + LATCH_TRACK + 0.16  # in column's left edge to the xb via's right edge
 TRUNK_W = 0.5         # met3 lat and lat_b trunks
 TRACK_W = 0.2
-LAT_PINS = (2.8, 3.5)  # lat, lat_b: left of dc0_q, clear of the vdd stripe
+LAT_FEED = 1.4        # extra right margin: lat and lat_b pins there, under their drivers in the fine stage
+LAT_PINS = (0.35, 1.05)  # lat, lat_b: from the last bit's right edge
 
 
 def latch_bit(name, width, x0, xb_wn, xb_wp):
@@ -346,7 +347,9 @@ def latch_block():
     block = Cell("dtc_latch")
     bits = [(f"dc{k}", dc_bit, dc_marks, edge + k * dc_pitch) for k in range(5)]
     bits += [(f"df{k}", df_bit, df_marks, edge + 5 * dc_pitch + k * df_pitch) for k in range(7)]
-    width = snap(edge + 5 * dc_pitch + 7 * df_pitch + edge)
+    right = edge + LAT_FEED
+    width = snap(edge + 5 * dc_pitch + 7 * df_pitch + right)
+    lat_x = [width - right + x for x in LAT_PINS]
     height = LATCH_H
 
     pins = {}
@@ -359,16 +362,18 @@ def latch_block():
     for net, bit, marks, x in bits:
         block.place(bit, x, 0)
         pin(net, x + marks["in"], top=False)
-    for net, x in zip(("lat", "lat_b"), LAT_PINS):
+    for net, x in zip(("lat", "lat_b"), lat_x):
         pin(net, x, top=True)
     for net, bit, marks, x in bits:
         pin(f"{net}_q", x + marks["q"], top=True)
         pin(f"{net}_xb", x + marks["xb"], top=True)
 
-    # lat and lat_b drop straight onto the left end of their trunks: a centre feed would add ~100 um of line
-    # each, and their coupling, to save a far-end skew of ~0.3 ps (15 ohm of trunk, ~45 fF spread along it)
-    for net, x in zip(("lat", "lat_b"), LAT_PINS):
+    # lat and lat_b drop onto the right end of their trunks, extended into the margin, straight under their
+    # drivers; a centre feed would add ~100 um of line each, and their coupling, to save a far-end skew of
+    # ~0.3 ps (15 ohm of trunk, ~45 fF spread along it)
+    for net, x in zip(("lat", "lat_b"), lat_x):
         y = dc_marks[net]
+        block.paint("metal3", width - right - 0.1, y - TRUNK_W / 2, x + 0.25, y + TRUNK_W / 2)
         wire(block, "metal2", [(x, height - 0.1), (x, y)], TRACK_W)
         via(block, x, y, "metal2", "metal3")
 
@@ -376,7 +381,7 @@ def latch_block():
     for net, rail, stripes in (("vss", LATCH_VSS, ((0, 0.8), (width - 0.8, width))),
                                ("vdd", LATCH_VDD, ((1.2, 2.0), (width - 2.0, width - 1.2)))):
         block.paint("metal1", 0, rail[0], edge, rail[1])
-        block.paint("metal1", width - edge, rail[0], width, rail[1])
+        block.paint("metal1", width - right, rail[0], width, rail[1])
         for x0, x1 in stripes:
             block.label(net, "metal2", x0, 0, x1, height)
             for dx in (-0.2, 0.2):
