@@ -341,7 +341,7 @@ def latch_block():
     """The twelve code latches, cell dtc_latch; returns (cell, pins). Inputs on the bottom edge, lat, lat_b and
     the q/xb outputs on the top edge; lat and lat_b reach all bits alike on met3 trunks through every bit."""
     edge = 2.5                       # supply stripes plus their spacing
-    dc_pitch, df_pitch = 21.5, 8.2   # dc bits span ~110 um under the line, df bits ~57 um under the fine stage
+    dc_pitch, df_pitch = 8.2, 8.2    # one pitch: the row fits under the line and the fine stage side by side
     dc_bit, dc_marks = latch_bit("dtc_latch_bit_dc", dc_pitch, snap((dc_pitch - LATCH_SPAN) / 2), 0.42, 0.84)
     df_bit, df_marks = latch_bit("dtc_latch_bit_df", df_pitch, 0.5, 0.84, 1.68)
     block = Cell("dtc_latch")
@@ -391,8 +391,9 @@ def latch_block():
 
 
 # --- top: the blocks, the channel between them, the ports ----------------------------------------------------
-# The latch row at the bottom; the line (left) and the fine stage (right) above it, aligned to its edges so that
-# the supply stripes run straight through the channel. Each channel net has its own met1 track; met2 stubs drop
+# The latch row at the bottom; the line and, abutting it on the right, the fine stage above it. The left supply
+# stripes of the latch row and the line run straight through the channel; the line's and the fine stage's meet
+# where they abut (vss) or through a met1 bridge (vdd). Each channel net has its own met1 track; met2 stubs drop
 # from the upper blocks' bottom pins and rise from the latch row's top pins.
 
 PORTS = ["ckdiv_rt"] + [f"dc{k}" for k in range(5)] + [f"df{k}" for k in range(7)] + ["ckfb", "vdd", "vss"]
@@ -721,14 +722,11 @@ def draw():
     latch, latch_pins = latch_block()
     line, line_pins = line_block()
     fine, fine_pins = fine_block()
-    width = latch.box[2]
-    if line.box[2] + fine.box[2] > width:
-        raise ValueError(f"line ({line.box[2]}) and fine ({fine.box[2]}) are wider than the latch row ({width})")
     top = Cell("dtc")
     top.place(latch, 0, 0)
 
     # channel nets: pins on the latch row's top edge (low) and on the upper blocks' bottom edges (high)
-    fine_x = width - fine.box[2]
+    fine_x = line.box[2]
     low = {}
     for net, (x0, y0, x1, y1) in latch_pins.items():
         if y1 == latch.box[3]:
@@ -744,7 +742,7 @@ def draw():
     order = track_order(low, high)
     y_low = latch.box[3]
     y_track = [y_low + 0.8 + k * TRACK_PITCH for k in range(len(order))]
-    y_high = snap(y_track[-1] + 0.8)
+    y_high = snap(y_track[-1] + 1.2)  # the top track, then the vdd bridge
     top.place(line, 0, y_high)
     top.place(fine, fine_x, y_high)
     for net, y in zip(order, y_track):
@@ -759,9 +757,15 @@ def draw():
         if net == "lat":  # probed by the code-step bench
             top.label(net, "metal1", xs[0] - 0.16, y - 0.16, xs[0] + 0.16, y + 0.16)
 
-    # supplies: the blocks' edge stripes joined through the channel
-    for x0, x1, net in ((0, 0.8, "vss"), (1.2, 2.0, "vdd"), (width - 0.8, width, "vss"), (width - 2.0, width - 1.2, "vdd")):
+    # supplies: the left stripes joined through the channel; the line's right vdd stripe bridged on met1 to the
+    # fine stage's left one, just under the blocks (their vss stripes abut)
+    for x0, x1 in ((0, 0.8), (1.2, 2.0)):
         top.paint("metal2", x0, y_low, x1, y_high)
+    y_bridge = y_high - 0.4
+    wire(top, "metal1", [(fine_x - 1.6, y_bridge), (fine_x + 1.6, y_bridge)], 0.32)
+    for x in (fine_x - 1.6, fine_x + 1.6):
+        via(top, x, y_bridge, "metal1", "metal2")
+        top.paint("metal2", x - 0.4, y_bridge - 0.2, x + 0.4, y_high)
 
     # ports, labelled on metal in the top cell in the schematic's order
     def port(net, rect, layer="metal2"):
