@@ -170,6 +170,8 @@ def via(cell, x, y, lower, upper):
         cell.paint(cut, x - h, y - h, x + h, y + h)
         for metal in (below, above):
             e = h + (0.0 if metal == "locali" else 0.03)
+            if cut == "via2" and metal == "metal2":
+                e = h + 0.045  # via2.4a: met2 past the painted via2 by 0.045
             cell.paint(metal, x - e, y - e, x + e, y + e)
     return x, y
 
@@ -228,6 +230,353 @@ def write(top, folder, gds, drc=False):
     script.write_text("\n".join(lines) + "\n")
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
     return magic(script.name, folder)
+
+
+# --- delay line: input stage, stages 0-4 (31 taps), their TG muxes, the mux inverter that drives s5 -------------
+# Rows as in standard cells: vss rail at y = 0, vdd at LINE_ROW in a row's own frame. Each device cell has its
+# own rails, taps and well; the block joins them with full-width rails and wells. A stage folds into two rows
+# that share the vdd rail, "out" (upper, mirrored in y, taps run right) and "back" (lower, taps run left), so the
+# chain end e_k comes back beside the stage input s_k at the mux. Stage 4 is at the bottom, where s5 leaves.
+
+LINE_ROW = 3.6                    # rail to rail: taps inside the row and the s5 driver's 1.0 um pfet fingers
+LINE_TAP_H = 0.41                 # taps inside the row at each rail: rows that share a rail never stack contacts
+LINE_YN = 0.68                    # nfet bottom, 0.27 above the vss tap
+LINE_YP = LINE_YN + 1.09          # pfet bottom of a 0.42 / 0.78 inverter: both gate pads meet between them
+LINE_YN_VIA = LINE_YN + 0.21      # via height on a 0.42 nfet's strips
+LINE_BAND = LINE_YN + 0.755       # gate pad centre of a line inverter
+LINE_YM = 2.23                    # TG output via on the pfet; the met2 from the TGs to the mux inverter
+LINE_TRACK = 2.9                  # met2 track carrying each line node from its driver to the next gate
+LINE_YMIM = 1.8                   # MIM centre, over the transistors
+LINE_TAP_W = 6.0                  # second inverter half a tap after the first, so both nodes wire alike
+LINE_NWELL = 1.55                 # n-well edge: 0.34 past the tallest nfet (top 1.18), 0.18 short of pdiff
+LINE_X0 = 10.5                    # left device of the mux TGs
+LINE_CHANNEL_X = 2.7              # first dc line
+LINE_CHANNEL_PITCH = 0.7          # the dc lines end in the bottom pins, 0.7 apart
+LINE_CKDIV_X = 9.5                # ckdiv_rt runs up beside the channel to the top strip
+LINE_BOTTOM = 0.5                 # bottom vss rail
+LINE_END_MIM = {0: 1.2, 1: 1.2, 2: 1.26, 3: 1.27, 4: 1.04}  # chain-end MIMs, as in circuits/dtc.spice
+
+
+def line_via1(cell, x, y):
+    """via1 with 0.26 x 0.32 landings (0.03 enclosure on the long sides only), so vias sit on adjacent strips."""
+    cell.paint("via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+    for metal in ("metal1", "metal2"):
+        cell.paint(metal, x - VIA1 / 2, y - VIA1 / 2 - 0.03, x + VIA1 / 2, y + VIA1 / 2 + 0.03)
+
+
+def line_vwire(cell, layer, x, y0, y1, width=M2_W):
+    cell.paint(layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+
+def line_hwire(cell, layer, y, x0, x1, width=M2_W):
+    cell.paint(layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+
+def line_to_rails(cell, m, vss_side):
+    """Source strips of m (Mos) run on metal1 into the vss rail (below) or the vdd rail (above)."""
+    for x0, y0, x1, y1 in m.s:
+        if vss_side:
+            cell.paint("metal1", x0, 0.1, x1, y0 + 0.01)
+        else:
+            cell.paint("metal1", x0, y1 - 0.01, x1, LINE_ROW - 0.1)
+
+
+def line_row_supply(cell, x0, x1):
+    """Rails, contacted taps and n-well over x0..x1 of a row cell, so each device cell passes DRC alone."""
+    tap(cell, "p", x0, 0, x1, LINE_TAP_H)
+    tap(cell, "n", x0, LINE_ROW - LINE_TAP_H, x1, LINE_ROW)
+    cell.paint("nwell", x0 - 0.18, LINE_NWELL, x1 + 0.18, LINE_ROW + 0.18)
+    for y in (0, LINE_ROW):  # li across the rail, to merge with the tap of the row mirrored beyond it (li.3)
+        cell.paint("locali", x0 + 0.12, y - 0.1, x1 - 0.12, y + 0.1)
+    cell.paint("metal1", x0, -0.24, x1, 0.24)
+    cell.paint("metal1", x0, LINE_ROW - 0.24, x1, LINE_ROW + 0.24)
+
+
+def line_mim(size):
+    """A line MIM centred on (0, 0); its met3 plate reaches up to a via2 on the node's track."""
+    cell = Cell(f"dtc_line_mim{round(size * 100)}")
+    mim(cell, -size / 2, -size / 2, size, size)
+    tab = LINE_TRACK - LINE_YMIM
+    cell.paint("metal3", -0.17, 0, 0.17, tab)
+    via(cell, 0, tab, "metal2", "metal3")
+    return cell
+
+
+def line_inverter(name, wn, wp, nf=1):
+    """Inverter at x = 0: nfet over the vss rail, pfet in the n-well, one shared gate pad in the band.
+    Input: via1 at (-0.2, band); output: met2 between the drain vias at x = 0.585."""
+    cell = Cell(name)
+    line_row_supply(cell, -0.4, nf * 0.44 + 0.59)
+    n = mos(cell, "nfet", 0, LINE_YN, wn / nf, nf=nf, gate="top")
+    p = mos(cell, "pfet", 0, LINE_YN + wn / nf + 0.67, wp / nf, nf=nf, gate="bottom")
+    line_to_rails(cell, n, True)
+    line_to_rails(cell, p, False)
+    band = (n.g[1] + n.g[3]) / 2
+    cell.paint("metal1", -0.33, n.g[1], n.g[2], n.g[3])  # pad reaches the input via left of the source strip
+    line_via1(cell, -0.2, band)
+    yn, yp = LINE_YN + wn / nf / 2, (p.diff[1] + p.diff[3]) / 2
+    line_via1(cell, 0.585, yn)
+    line_via1(cell, 0.585, yp)
+    line_vwire(cell, "metal2", 0.585, yn, yp)
+    cell.band, cell.yn, cell.yp = band, yn, yp
+    return cell
+
+
+def line_front(inv):
+    """First inverter of a tap: input from the track at x = 1.3, output to the track at x = 2.085."""
+    cell = Cell("dtc_line_front")
+    cell.place(inv, 1.5, 0)
+    line_vwire(cell, "metal2", 1.3, inv.band, LINE_TRACK)
+    line_vwire(cell, "metal2", 2.085, inv.yp, LINE_TRACK)
+    return cell
+
+
+def line_nand():
+    """Stage 3's first inverter gated by dc3_q: pfets in parallel, nfets in series (two fingers each).
+    G (dc3_q) pad at x = 0.785 is reached by metal1 in the band from the left; input and output as a front."""
+    cell = Cell("dtc_line_nand")
+    line_row_supply(cell, 0.1, 3.12)
+    ng = mos(cell, "nfet", 0.2, LINE_YN, 0.42, nf=2, gate="top")  # xn_3_1g: vss | n3_g | vss
+    na = mos(cell, "nfet", 1.65, LINE_YN, 0.42, nf=2, gate="top")  # xn_3_1a: n3_g | a3_1 | n3_g
+    pg = mos(cell, "pfet", 0.42, LINE_YP, 0.42, gate="bottom")  # xp_3_1g: vdd | a3_1
+    pa = mos(cell, "pfet", 1.87, LINE_YP, 0.78, gate="bottom")  # xp_3_1a: a3_1 | vdd
+    line_to_rails(cell, ng, True)
+    cell.paint("metal1", pg.s[0][0], pg.s[0][3], pg.s[0][2], LINE_ROW - 0.1)
+    cell.paint("metal1", pa.d[0][0], pa.d[0][3], pa.d[0][2], LINE_ROW - 0.1)  # drawn d is the vdd side here
+    for x in (0.785, 1.795, 2.675):  # n3_g under the nfets on met2
+        line_via1(cell, x, LINE_YN_VIA)
+        line_vwire(cell, "metal2", x, 0.3, LINE_YN_VIA)
+    line_hwire(cell, "metal2", 0.3, 0.785, 2.675)
+    line_via1(cell, 2.235, LINE_YN_VIA)  # a3_1 up to the track
+    line_vwire(cell, "metal2", 2.235, LINE_YN_VIA, LINE_TRACK)
+    y_top = LINE_YP + 0.78  # both pfet drains over the pfets
+    cell.paint("metal1", 0.89, y_top + 0.14, 2.13, y_top + 0.28)
+    cell.paint("metal1", pg.d[0][0], pg.d[0][3] - 0.01, pg.d[0][2], y_top + 0.28)
+    cell.paint("metal1", pa.s[0][0], pa.s[0][3] - 0.01, pa.s[0][2], y_top + 0.28)
+    line_via1(cell, 2.015, y_top + 0.13)
+    cell.paint("metal2", 2.015 - 0.13, y_top - 0.03, 2.305, y_top + 0.29)
+    cell.paint("metal1", 1.17, LINE_BAND - 0.145, 2.38, LINE_BAND + 0.145)  # input pad out to the via at 1.3
+    line_via1(cell, 1.3, LINE_BAND)
+    line_vwire(cell, "metal2", 1.3, LINE_BAND, LINE_TRACK)
+    return cell
+
+
+def line_nor():
+    """Stage 4's first inverter gated by dc4_xb: pfets in series (two fingers each), nfets in parallel.
+    Same terminals as the NAND; the gate pfet's vdd strips reach the rail on li so p4_g can cross on metal1."""
+    cell = Cell("dtc_line_nor")
+    line_row_supply(cell, 0.1, 3.12)
+    pg = mos(cell, "pfet", 0.2, LINE_YP, 0.78, nf=2, gate="bottom")  # xp_4_1g: vdd | p4_g | vdd
+    pa = mos(cell, "pfet", 1.65, LINE_YP, 0.78, nf=2, gate="bottom")  # xp_4_1a: p4_g | a4_1 | p4_g
+    ng = mos(cell, "nfet", 0.42, LINE_YN, 0.42, gate="top")  # xn_4_1g: vss | a4_1
+    na = mos(cell, "nfet", 1.87, LINE_YN, 0.42, gate="top")  # xn_4_1a: vss | a4_1
+    line_to_rails(cell, ng, True)
+    line_to_rails(cell, na, True)
+    for x0, y0, x1, y1 in pg.s:  # vdd on li under the p4_g metal1
+        cell.paint("locali", x0 + 0.03, y1 - 0.1, x1 - 0.03, LINE_ROW - 0.2)
+    y_top = LINE_YP + 0.78
+    cell.paint("metal1", 0.67, y_top + 0.14, 2.79, y_top + 0.28)  # p4_g over the pfets
+    cell.paint("metal1", pg.d[0][0], pg.d[0][3] - 0.01, pg.d[0][2], y_top + 0.28)
+    for x0, y0, x1, y1 in pa.s:
+        cell.paint("metal1", x0, y1 - 0.01, x1, y_top + 0.28)
+    line_via1(cell, 2.235, LINE_YP + 0.39)  # a4_1: pfet drain, both nfet drains
+    line_via1(cell, 1.005, LINE_YN_VIA)
+    line_via1(cell, 2.455, LINE_YN_VIA)
+    line_hwire(cell, "metal2", LINE_YN_VIA, 1.005, 2.455)
+    cell.paint("metal2", 2.165, LINE_YN_VIA - 0.16, 2.585, LINE_YN_VIA + 0.16)
+    line_vwire(cell, "metal2", 2.235, LINE_YN_VIA, LINE_TRACK)
+    cell.paint("metal1", 1.17, LINE_BAND - 0.145, 2.38, LINE_BAND + 0.145)
+    line_via1(cell, 1.3, LINE_BAND)
+    line_vwire(cell, "metal2", 1.3, LINE_BAND, LINE_TRACK)
+    return cell
+
+
+def line_tap(inv, mim_a):
+    """One tap after its first inverter (placed apart: stages 3 and 4 gate theirs): the node a with its MIM,
+    the second inverter, and the output node's track to the cell edge; the output MIM is placed beside it."""
+    cell = Cell("dtc_line_tap")
+    cell.paint("metal2", 0, LINE_TRACK - 0.07, 1.37, LINE_TRACK + 0.07)  # input, from the cell edge
+    cell.paint("metal2", 2.015, LINE_TRACK - 0.07, 4.37, LINE_TRACK + 0.07)  # node a
+    cell.paint("metal2", 5.015, LINE_TRACK - 0.07, LINE_TAP_W, LINE_TRACK + 0.07)  # output, to the cell edge
+    cell.place(mim_a, 2.085, LINE_YMIM)
+    cell.place(inv, 4.5, 0)
+    line_vwire(cell, "metal2", 4.3, inv.band, LINE_TRACK)
+    line_vwire(cell, "metal2", 5.085, inv.yp, LINE_TRACK)
+    return cell
+
+
+def line_tg():
+    """TG at x = 0: nfet on the left, pfet (pad beside the nfet's) on the right; terminals s (met1 at the
+    track height: via at 0.145 and the pfet's strip at 1.465), m (via at (1.025, LINE_YM)), pads at 0.365, 1.245."""
+    cell = Cell("dtc_line_tg")
+    line_row_supply(cell, -0.3, 1.91)
+    n = mos(cell, "nfet", 0, LINE_YN, 0.42, gate="top")
+    p = mos(cell, "pfet", 0.88, LINE_YP, 0.84, gate="bottom")
+    cell.paint("metal1", 0.47, LINE_YN + 0.28, 0.96, LINE_YN + 0.42)  # m: nfet drain round the pads to the pfet
+    cell.paint("metal1", 0.82, LINE_YN + 0.28, 0.96, LINE_YP + 0.14)
+    cell.paint("metal1", 0.82, LINE_YP, 1.14, LINE_YP + 0.14)
+    line_via1(cell, 1.025, LINE_YM)
+    line_via1(cell, 0.145, LINE_YN_VIA)  # s
+    line_vwire(cell, "metal2", 0.145, LINE_YN_VIA, LINE_TRACK)
+    line_via1(cell, 0.145, LINE_TRACK)
+    cell.paint("metal1", 1.35, LINE_YP + 0.83, 1.58, LINE_TRACK + 0.07)
+    return cell
+
+
+def line_block():
+    """The delay line as Magic cell dtc_line; returns (cell, pins)."""
+    top = Cell("dtc_line")
+    inv = line_inverter("dtc_line_inv", 0.42, 0.78)
+    inv_out = line_inverter("dtc_line_inv_out", 1.0, 2.0, nf=2)
+    mim_tap = line_mim(1.04)
+    front = line_front(inv)
+    nand, nor = line_nand(), line_nor()
+    tap_cell = line_tap(inv, mim_tap)
+    tg = line_tg()
+    mims = {s: line_mim(s) for s in set(LINE_END_MIM.values()) | {1.04}}
+
+    x0 = LINE_X0
+    x_j, x_i = x0 + 2.4, x0 + 2.9  # s/e via onto the track; mux inverter
+    x_r = x_i + 0.585  # mux inverter output: riser to the next stage, s MIM
+    col0 = x0 + 4.6
+    width = round(col0 + 8 * LINE_TAP_W + 2.5, 3)
+    rows = 10
+    height = round(LINE_BOTTOM + rows * LINE_ROW + 1.0, 3)
+
+    def base(k):
+        return LINE_BOTTOM + (4 - k) * 2 * LINE_ROW
+
+    def ry(k, row, y):
+        """A row-frame y in stage k's out or back row, as block y."""
+        return base(k) + 2 * LINE_ROW - y if row == "out" else base(k) + y
+
+    def rpaint(k, row, layer, x0_, y0, x1, y1):
+        top.paint(layer, x0_, ry(k, row, y0), x1, ry(k, row, y1))
+
+    def rvia1(k, row, x, y):
+        line_via1(top, x, ry(k, row, y))
+
+    def rplace(k, row, child, x, mirror_x=False, y=0):
+        """child's origin at row-frame (x, y), mirrored in y in the out row and in x when asked."""
+        if row == "out":
+            top.place(child, x, ry(k, row, y), "180" if mirror_x else "v")
+        else:
+            top.place(child, x, ry(k, row, y), "h" if mirror_x else "")
+
+    # supplies: stripes, rails, wells (the taps are in the device cells)
+    for x_a, x_b, net in ((0, 0.8, "vss"), (1.2, 2.0, "vdd"), (width - 0.8, width, "vss"),
+                          (width - 2.0, width - 1.2, "vdd")):
+        top.label(net, "metal2", x_a, 0, x_b, height)
+    for j in range(rows + 1):
+        y = LINE_BOTTOM + j * LINE_ROW
+        top.paint("metal1", 0, y - 0.24, width, y + 0.24)
+        if j % 2 == 0:
+            xs = (0.22, 0.58, width - 0.58, width - 0.22)
+        else:  # taps are in the device cells; this well joins theirs along the row
+            top.paint("nwell", 0.1, y - (LINE_ROW - LINE_NWELL), width - 0.1, y + (LINE_ROW - LINE_NWELL))
+            xs = (1.42, 1.78, width - 1.78, width - 1.42)
+        for x in xs:
+            top.paint("via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+    for k in range(5):  # MIM top plates: a met4 strip along each row, down to the vss stripes
+        for row in ("out", "back"):
+            y = ry(k, row, LINE_YMIM)
+            top.paint("metal4", 0.1, y - 0.15, width - 0.1, y + 0.15)  # minimum width: less of it over the plates
+            for x in (0.4, width - 0.4):
+                via(top, x, y, "metal2", "metal4")
+                top.paint("metal3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)  # met3.6: 0.24 um2
+
+    pins = {}
+    for k in range(5):
+        taps = 2 ** k
+        # stage 0's one tap sits in the back row: its detour falls on s0, which both paths share, not on e0
+        n_out = taps // 2
+        n_back = taps - n_out
+        mirrored = k == 4  # stage 4: pfet left, so the right pad is dc4_xb for the NOR
+        xq, xb = LINE_CHANNEL_X + 2 * k * LINE_CHANNEL_PITCH, LINE_CHANNEL_X + (2 * k + 1) * LINE_CHANNEL_PITCH
+        if mirrored:
+            nets = {"out": {"band": xq, "l": xb}, "back": {"band": xb, "l": xq}}
+        else:
+            nets = {"out": {"band": xb, "l": xq}, "back": {"band": xq, "l": xb}}
+        for row in ("out", "back"):
+            if mirrored:
+                rplace(k, row, tg, x0 + 1.61, mirror_x=True)
+            else:
+                rplace(k, row, tg, x0)
+            # left pad from the channel in the band; right pad from below the TG on met2
+            xl, xr_ = nets[row]["band"], nets[row]["l"]
+            rpaint(k, row, "metal1", xl, LINE_BAND - 0.07, x0 + 0.365, LINE_BAND + 0.07)
+            rvia1(k, row, xl, LINE_BAND)
+            rpaint(k, row, "metal1", xr_, 0.75 - 0.07, x0 - 0.4, 0.75 + 0.07)
+            rvia1(k, row, xr_, 0.75)
+            rvia1(k, row, x0 - 0.4, 0.75)
+            rpaint(k, row, "metal2", x0 - 0.47, 0.23, x0 - 0.33, 0.75)
+            rpaint(k, row, "metal2", x0 - 0.47, 0.23, x0 + 1.97, 0.37)
+            rpaint(k, row, "metal2", x0 + 1.83, 0.23, x0 + 1.97, LINE_BAND)
+            rvia1(k, row, x0 + 1.9, LINE_BAND)
+            gate_end = col0 + 0.93 if (row == "out" and k in (3, 4)) else x0 + 1.9
+            rpaint(k, row, "metal1", x0 + 1.245, LINE_BAND - 0.07, gate_end, LINE_BAND + 0.07)
+            # s (out) or e (back): met1 at the track height past the m riser, then the track
+            rpaint(k, row, "metal1", x0 + 0.015, LINE_TRACK - 0.07, x_j + 0.13, LINE_TRACK + 0.07)
+            rvia1(k, row, x_j, LINE_TRACK)
+            rpaint(k, row, "metal2", x_j, LINE_TRACK - 0.07, col0 + 0.07, LINE_TRACK + 0.07)
+        top_y = max(ry(k, "out", LINE_BAND), ry(k, "out", 0.75))
+        for x in (xq, xb):
+            top.paint("metal2", x - 0.1, 0, x + 0.1, top_y + 0.16)
+        for net, x in ((f"dc{k}_q", xq), (f"dc{k}_xb", xb)):
+            top.label(net, "metal2", x - 0.15, 0, x + 0.15, 0.5)
+            pins[net] = (round(x - 0.15, 3), 0.0, round(x + 0.15, 3), 0.5)
+
+        # m: TG outputs joined across the vdd rail, then to the mux inverter in the back row
+        x_m = x0 + (0.585 if mirrored else 1.025)
+        line_vwire(top, "metal2", x_m, ry(k, "back", LINE_YM), ry(k, "out", LINE_YM))
+        mux_inv = inv_out if k == 4 else inv
+        rplace(k, "back", mux_inv, x_i)
+        if mirrored:  # on metal1, under the TG's s riser
+            rpaint(k, "back", "metal1", x_m, LINE_YM - 0.07, x_i - 0.13, LINE_YM + 0.07)
+            rpaint(k, "back", "metal1", x_i - 0.27, mux_inv.band, x_i - 0.13, LINE_YM + 0.07)
+        else:
+            rpaint(k, "back", "metal2", x_m, LINE_YM - 0.07, x_i - 0.13, LINE_YM + 0.07)
+            rpaint(k, "back", "metal2", x_i - 0.27, mux_inv.band, x_i - 0.13, LINE_YM + 0.07)
+        # mux output: down to the next stage's track, or to the s5 pin
+        y_low = ry(k + 1, "out", LINE_TRACK) - 0.07 if k < 4 else 0
+        rpaint(k, "back", "metal2", x_r - 0.07, mux_inv.yn, x_r + 0.07, 0)
+        top.paint("metal2", x_r - 0.07, y_low, x_r + 0.07, ry(k, "back", mux_inv.yn))
+        if k == 4:
+            top.label("s5", "metal2", x_r - 0.15, 0, x_r + 0.15, 0.5)
+            pins["s5"] = (round(x_r - 0.15, 3), 0.0, round(x_r + 0.15, 3), 0.5)
+        # stage input MIM on the track
+        rplace(k, "out", mims[1.04], x_r, y=LINE_YMIM)
+
+        # taps: out row left to right, turn, back row right to left
+        for c in range(taps):
+            if c < n_out:
+                row, x, mirror_x = "out", col0 + c * LINE_TAP_W, False
+            else:
+                row, x, mirror_x = "back", col0 + (taps - c) * LINE_TAP_W, True
+            first = nand if (k == 3 and c == 0) else nor if (k == 4 and c == 0) else front
+            rplace(k, row, first, x, mirror_x)
+            rplace(k, row, tap_cell, x, mirror_x)
+            size = LINE_END_MIM[k] if c == taps - 1 else 1.04
+            mim_x = x + 5.085 if not mirror_x else x - 5.085
+            rplace(k, row, mims[size], mim_x, y=LINE_YMIM)
+        x_turn = col0 + n_back * LINE_TAP_W
+        top.paint("metal2", x_turn - 0.14, ry(k, "back", LINE_TRACK) - 0.07, x_turn, ry(k, "out", LINE_TRACK) + 0.07)
+        if n_out == 0:  # stage 0: s0 runs along the empty out row to its tap
+            rpaint(k, "out", "metal2", col0, LINE_TRACK - 0.07, x_turn, LINE_TRACK + 0.07)
+
+    # input stage: in stage 0's out row where later stages take the riser from the stage above
+    rplace(0, "out", inv, x_i)
+    rpaint(0, "out", "metal2", x_r - 0.07, inv.yp, x_r + 0.07, LINE_TRACK + 0.07)
+    y_strip = ry(0, "out", -0.6)
+    y_pin = ry(0, "out", 2.6)
+    rpaint(0, "out", "metal2", x_i - 0.27, LINE_BAND, x_i - 0.13, -0.67)
+    top.paint("metal2", LINE_CKDIV_X - 0.07, y_strip - 0.07, x_i - 0.13, y_strip + 0.07)
+    top.paint("metal2", LINE_CKDIV_X - 0.07, y_pin, LINE_CKDIV_X + 0.07, y_strip + 0.07)
+    line_via1(top, LINE_CKDIV_X, y_pin)
+    top.paint("metal1", 0, y_pin - 0.07, LINE_CKDIV_X, y_pin + 0.07)
+    top.label("ckdiv_rt", "metal1", 0, y_pin - 0.15, 0.5, y_pin + 0.15)  # met1: met2 at the left edge is vss
+    pins["ckdiv_rt"] = (0.0, round(y_pin - 0.15, 3), 0.5, round(y_pin + 0.15, 3))
+    return top, pins
 
 
 def draw():
