@@ -439,7 +439,7 @@ def line_block():
     x_j, x_i = x0 + 2.4, x0 + 2.9  # s/e via onto the track; mux inverter
     x_r = x_i + 0.585  # mux inverter output: riser to the next stage, s MIM
     col0 = x0 + 4.6
-    width = round(col0 + 8 * LINE_TAP_W + 2.5, 3)
+    width = round(col0 + 8 * LINE_TAP_W + 3.5, 3)  # stage 4's turn 1.5 um clear of the vdd stripe, like the others
     rows = 10
     height = round(LINE_BOTTOM + rows * LINE_ROW + 1.0, 3)
 
