@@ -450,8 +450,8 @@ def line_block():
         """A row-frame y in stage k's out or back row, as block y."""
         return base(k) + 2 * LINE_ROW - y if row == "out" else base(k) + y
 
-    def rpaint(k, row, layer, x0_, y0, x1, y1):
-        top.paint(layer, x0_, ry(k, row, y0), x1, ry(k, row, y1))
+    def rpaint(k, row, layer, xa, ya, xb, yb):
+        top.paint(layer, xa, ry(k, row, ya), xb, ry(k, row, yb))
 
     def rvia1(k, row, x, y):
         line_via1(top, x, ry(k, row, y))
@@ -491,23 +491,23 @@ def line_block():
         # stage 0's one tap sits in the back row: its detour falls on s0, which both paths share, not on e0
         n_out = taps // 2
         n_back = taps - n_out
-        mirrored = k == 4  # stage 4: pfet left, so the right pad is dc4_xb for the NOR
+        mirrored = k == 4  # stage 4's TGs mirrored: the out row's right pad is then dc4_xb, which the NOR takes
         xq, xb = LINE_CHANNEL_X + 2 * k * LINE_CHANNEL_PITCH, LINE_CHANNEL_X + (2 * k + 1) * LINE_CHANNEL_PITCH
-        if mirrored:
-            nets = {"out": {"band": xq, "l": xb}, "back": {"band": xb, "l": xq}}
+        if mirrored:  # dc line of each TG's left pad (reached in the band) and right pad (reached from below)
+            lines = {"out": (xq, xb), "back": (xb, xq)}
         else:
-            nets = {"out": {"band": xb, "l": xq}, "back": {"band": xq, "l": xb}}
+            lines = {"out": (xb, xq), "back": (xq, xb)}
         for row in ("out", "back"):
             if mirrored:
                 rplace(k, row, tg, x0 + 1.61, mirror_x=True)
             else:
                 rplace(k, row, tg, x0)
             # left pad from the channel in the band; right pad from below the TG on met2
-            xl, xr_ = nets[row]["band"], nets[row]["l"]
-            rpaint(k, row, "metal1", xl, LINE_BAND - 0.07, x0 + 0.365, LINE_BAND + 0.07)
-            rvia1(k, row, xl, LINE_BAND)
-            rpaint(k, row, "metal1", xr_, 0.75 - 0.07, x0 - 0.4, 0.75 + 0.07)
-            rvia1(k, row, xr_, 0.75)
+            x_left, x_right = lines[row]
+            rpaint(k, row, "metal1", x_left, LINE_BAND - 0.07, x0 + 0.365, LINE_BAND + 0.07)
+            rvia1(k, row, x_left, LINE_BAND)
+            rpaint(k, row, "metal1", x_right, 0.75 - 0.07, x0 - 0.4, 0.75 + 0.07)
+            rvia1(k, row, x_right, 0.75)
             rvia1(k, row, x0 - 0.4, 0.75)
             rpaint(k, row, "metal2", x0 - 0.47, 0.23, x0 - 0.33, 0.75)
             rpaint(k, row, "metal2", x0 - 0.47, 0.23, x0 + 1.97, 0.37)
