@@ -247,6 +247,7 @@ LINE_BAND = LINE_YN + 0.755       # gate pad centre of a line inverter
 LINE_YM = 2.23                    # TG output via on the pfet; the met2 from the TGs to the mux inverter
 LINE_TRACK = 2.9                  # met2 track carrying each line node from its driver to the next gate
 LINE_YMIM = 1.8                   # MIM centre, over the transistors
+LINE_MIM_DX = 1.1                 # MIM centre past its driver's drain: over its own node's track, not a neighbour's
 LINE_TAP_W = 6.0                  # second inverter half a tap after the first, so both nodes wire alike
 LINE_NWELL = 1.55                 # n-well edge: 0.34 past the tallest nfet (top 1.18), 0.18 short of pdiff
 LINE_X0 = 10.5                    # left device of the mux TGs
@@ -398,7 +399,7 @@ def line_tap(inv, mim_a):
     cell.paint("metal2", 0, LINE_TRACK - 0.07, 1.37, LINE_TRACK + 0.07)  # input, from the cell edge
     cell.paint("metal2", 2.015, LINE_TRACK - 0.07, 4.37, LINE_TRACK + 0.07)  # node a
     cell.paint("metal2", 5.015, LINE_TRACK - 0.07, LINE_TAP_W, LINE_TRACK + 0.07)  # output, to the cell edge
-    cell.place(mim_a, 2.085, LINE_YMIM)
+    cell.place(mim_a, 2.085 + LINE_MIM_DX, LINE_YMIM)
     cell.place(inv, 4.5, 0)
     line_vwire(cell, "metal2", 4.3, inv.band, LINE_TRACK)
     line_vwire(cell, "metal2", 5.085, inv.yp, LINE_TRACK)
@@ -557,7 +558,7 @@ def line_block():
             rplace(k, row, first, x, mirror_x)
             rplace(k, row, tap_cell, x, mirror_x)
             size = LINE_END_MIM[k] if c == taps - 1 else 1.04
-            mim_x = x + 5.085 if not mirror_x else x - 5.085
+            mim_x = x + 5.085 + LINE_MIM_DX if not mirror_x else x - 5.085 - LINE_MIM_DX
             rplace(k, row, mims[size], mim_x, y=LINE_YMIM)
         x_turn = col0 + n_back * LINE_TAP_W
         top.paint("metal2", x_turn - 0.14, ry(k, "back", LINE_TRACK) - 0.07, x_turn, ry(k, "out", LINE_TRACK) + 0.07)
