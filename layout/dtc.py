@@ -393,8 +393,9 @@ def line_nor():
 
 
 def line_tap(inv, mim_a):
-    """One tap after its first inverter (placed apart: stages 3 and 4 gate theirs): the node a with its MIM,
-    the second inverter, and the output node's track to the cell edge; the output MIM is placed beside it."""
+    """The cell placed at all 31 taps: second inverter, node a's MIM, and the tracks of the input, node a and the
+    output. The block adds the first inverter (plain, or stage 3's NAND, stage 4's NOR) and the output MIM
+    (1.04, or the chain-end trim), each at the same place in every tap."""
     cell = Cell("dtc_line_tap")
     cell.paint("metal2", 0, LINE_TRACK - 0.07, 1.37, LINE_TRACK + 0.07)  # input, from the cell edge
     cell.paint("metal2", 2.015, LINE_TRACK - 0.07, 4.37, LINE_TRACK + 0.07)  # node a
