@@ -245,8 +245,8 @@ LINE_YP = LINE_YN + 1.09          # pfet bottom of a 0.42 / 0.78 inverter: both 
 LINE_YN_VIA = LINE_YN + 0.21      # via height on a 0.42 nfet's strips
 LINE_BAND = LINE_YN + 0.755       # gate pad centre of a line inverter
 LINE_YM = 2.23                    # TG output via on the pfet; the met2 from the TGs to the mux inverter
-LINE_TRACK = 2.9                  # mux: s and e on met1 at this height, over the TG pfets, onto met2
-LINE_NODE = LINE_YP + 0.39        # met2 track of the line nodes, level with the pfet drain vias: short risers
+LINE_MUX_SE = 2.9                 # mux: s and e leave the TGs on met1 at this height, over the TG pfets
+LINE_TRACK = LINE_YP + 0.39       # met2 track of the line nodes, level with the pfet drain vias: short risers
 LINE_YMIM = 1.8                   # MIM centre, over the transistors
 LINE_MIM_VIA = 0.5                # MIM via2 past its driver's drain: the plate lies over its own node's track
 LINE_TAP_W = 6.0                  # second inverter half a tap after the first, so both nodes wire alike
@@ -296,10 +296,10 @@ def line_row_supply(cell, x0, x1):
 
 def line_mim(size):
     """A line MIM centred on (0, 0); a via2 at the plate's left edge, clear of the capm, lands on the node's
-    track (LINE_NODE - LINE_YMIM above the centre)."""
+    track (LINE_TRACK - LINE_YMIM above the centre)."""
     cell = Cell(f"dtc_line_mim{round(size * 100)}")
     mim(cell, -size / 2, -size / 2, size, size)
-    via(cell, -size / 2 - 0.26, LINE_NODE - LINE_YMIM, "metal2", "metal3")
+    via(cell, -size / 2 - 0.26, LINE_TRACK - LINE_YMIM, "metal2", "metal3")
     return cell
 
 
@@ -332,7 +332,7 @@ def line_front(inv):
     """First inverter of a tap: input from the track at x = 1.3, output to the track at x = 2.085."""
     cell = Cell("dtc_line_front")
     cell.place(inv, 1.5, 0)
-    line_vwire(cell, "metal2", 1.3, inv.band, LINE_NODE)
+    line_vwire(cell, "metal2", 1.3, inv.band, LINE_TRACK)
     return cell
 
 
@@ -354,7 +354,7 @@ def line_nand():
     line_hwire(cell, "metal2", 0.3, 0.785, 2.675)
     line_via1(cell, 2.235, LINE_YN_VIA)  # a3_1 up through the track to the pfet drains
     line_vwire(cell, "metal2", 2.235, LINE_YN_VIA, LINE_YP + 1.04)
-    cell.paint("metal2", 2.165, LINE_NODE - 0.185, 2.6, LINE_NODE + 0.185)  # joins the node MIM's via2
+    cell.paint("metal2", 2.165, LINE_TRACK - 0.185, 2.6, LINE_TRACK + 0.185)  # joins the node MIM's via2
     y_top = LINE_YP + 0.78  # both pfet drains over the pfets
     cell.paint("metal1", 0.89, y_top + 0.14, 2.13, y_top + 0.28)
     cell.paint("metal1", pg.d[0][0], pg.d[0][3] - 0.01, pg.d[0][2], y_top + 0.28)
@@ -363,7 +363,7 @@ def line_nand():
     cell.paint("metal2", 2.015 - 0.13, y_top - 0.03, 2.305, y_top + 0.29)
     cell.paint("metal1", 1.17, LINE_BAND - 0.145, 2.38, LINE_BAND + 0.145)  # input pad out to the via at 1.3
     line_via1(cell, 1.3, LINE_BAND)
-    line_vwire(cell, "metal2", 1.3, LINE_BAND, LINE_NODE)
+    line_vwire(cell, "metal2", 1.3, LINE_BAND, LINE_TRACK)
     return cell
 
 
@@ -390,11 +390,11 @@ def line_nor():
     line_via1(cell, 2.455, LINE_YN_VIA)
     line_hwire(cell, "metal2", LINE_YN_VIA, 1.005, 2.455)
     cell.paint("metal2", 2.165, LINE_YN_VIA - 0.16, 2.585, LINE_YN_VIA + 0.16)
-    line_vwire(cell, "metal2", 2.235, LINE_YN_VIA, LINE_NODE)
-    cell.paint("metal2", 2.165, LINE_NODE - 0.185, 2.6, LINE_NODE + 0.185)  # joins the node MIM's via2
+    line_vwire(cell, "metal2", 2.235, LINE_YN_VIA, LINE_TRACK)
+    cell.paint("metal2", 2.165, LINE_TRACK - 0.185, 2.6, LINE_TRACK + 0.185)  # joins the node MIM's via2
     cell.paint("metal1", 1.17, LINE_BAND - 0.145, 2.38, LINE_BAND + 0.145)
     line_via1(cell, 1.3, LINE_BAND)
-    line_vwire(cell, "metal2", 1.3, LINE_BAND, LINE_NODE)
+    line_vwire(cell, "metal2", 1.3, LINE_BAND, LINE_TRACK)
     return cell
 
 
@@ -403,18 +403,18 @@ def line_tap(inv, mim_a):
     output. The block adds the first inverter (plain, or stage 3's NAND, stage 4's NOR) and the output MIM
     (1.04, or the chain-end trim), each at the same place in every tap."""
     cell = Cell("dtc_line_tap")
-    cell.paint("metal2", 0, LINE_NODE - 0.07, 1.37, LINE_NODE + 0.07)  # input, from the cell edge
-    cell.paint("metal2", 2.015, LINE_NODE - 0.07, 4.37, LINE_NODE + 0.07)  # node a
-    cell.paint("metal2", 5.015, LINE_NODE - 0.07, LINE_TAP_W, LINE_NODE + 0.07)  # output, to the cell edge
+    cell.paint("metal2", 0, LINE_TRACK - 0.07, 1.37, LINE_TRACK + 0.07)  # input, from the cell edge
+    cell.paint("metal2", 2.015, LINE_TRACK - 0.07, 4.37, LINE_TRACK + 0.07)  # node a
+    cell.paint("metal2", 5.015, LINE_TRACK - 0.07, LINE_TAP_W, LINE_TRACK + 0.07)  # output, to the cell edge
     cell.place(mim_a, 2.085 + line_mim_dx(1.04), LINE_YMIM)
     cell.place(inv, 4.5, 0)
-    line_vwire(cell, "metal2", 4.3, inv.band, LINE_NODE)
+    line_vwire(cell, "metal2", 4.3, inv.band, LINE_TRACK)
     return cell
 
 
 def line_tg():
-    """TG at x = 0: nfet on the left, pfet (pad beside the nfet's) on the right; terminals s (met1 at the
-    track height: via at 0.145 and the pfet's strip at 1.465), m (via at (1.025, LINE_YM)), pads at 0.365, 1.245."""
+    """TG at x = 0: nfet on the left, pfet (pad beside the nfet's) on the right; terminals s (met1 at LINE_MUX_SE:
+    via at 0.145 and the pfet's strip at 1.465), m (via at (1.025, LINE_YM)), pads at 0.365 and 1.245."""
     cell = Cell("dtc_line_tg")
     line_row_supply(cell, -0.3, 1.91)
     n = mos(cell, "nfet", 0, LINE_YN, 0.42, gate="top")
@@ -424,9 +424,9 @@ def line_tg():
     cell.paint("metal1", 0.82, LINE_YP, 1.14, LINE_YP + 0.14)
     line_via1(cell, 1.025, LINE_YM)
     line_via1(cell, 0.145, LINE_YN_VIA)  # s
-    line_vwire(cell, "metal2", 0.145, LINE_YN_VIA, LINE_TRACK)
-    line_via1(cell, 0.145, LINE_TRACK)
-    cell.paint("metal1", 1.35, LINE_YP + 0.83, 1.58, LINE_TRACK + 0.07)
+    line_vwire(cell, "metal2", 0.145, LINE_YN_VIA, LINE_MUX_SE)
+    line_via1(cell, 0.145, LINE_MUX_SE)
+    cell.paint("metal1", 1.35, LINE_YP + 0.83, 1.58, LINE_MUX_SE + 0.07)
     return cell
 
 
@@ -522,13 +522,13 @@ def line_block():
             rvia1(k, row, x0 + 1.9, LINE_BAND)
             gate_end = col0 + 0.93 if (row == "out" and k in (3, 4)) else x0 + 1.9
             rpaint(k, row, "metal1", x0 + 1.245, LINE_BAND - 0.07, gate_end, LINE_BAND + 0.07)
-            # s (out) or e (back): met1 at the track height past the m riser, then the track
-            rpaint(k, row, "metal1", x0 + 0.015, LINE_TRACK - 0.07, x_j + 0.13, LINE_TRACK + 0.07)
-            rvia1(k, row, x_j, LINE_TRACK)
+            # s (out) or e (back): met1 over the TG pfets past the m riser, then met2 down to the track
+            rpaint(k, row, "metal1", x0 + 0.015, LINE_MUX_SE - 0.07, x_j + 0.13, LINE_MUX_SE + 0.07)
+            rvia1(k, row, x_j, LINE_MUX_SE)
             x_drop = x_j if row == "out" else col0 - 0.2  # back row: over the mux inverter first
-            rpaint(k, row, "metal2", x_j, LINE_TRACK - 0.07, x_drop + 0.07, LINE_TRACK + 0.07)
-            rpaint(k, row, "metal2", x_drop - 0.07, LINE_NODE - 0.07, x_drop + 0.07, LINE_TRACK + 0.07)
-            rpaint(k, row, "metal2", x_drop, LINE_NODE - 0.07, col0 + 0.07, LINE_NODE + 0.07)
+            rpaint(k, row, "metal2", x_j, LINE_MUX_SE - 0.07, x_drop + 0.07, LINE_MUX_SE + 0.07)
+            rpaint(k, row, "metal2", x_drop - 0.07, LINE_TRACK - 0.07, x_drop + 0.07, LINE_MUX_SE + 0.07)
+            rpaint(k, row, "metal2", x_drop, LINE_TRACK - 0.07, col0 + 0.07, LINE_TRACK + 0.07)
         top_y = max(ry(k, "out", LINE_BAND), ry(k, "out", 0.75))
         for x in (xq, xb):
             top.paint("metal2", x - 0.1, 0, x + 0.1, top_y + 0.16)
@@ -548,7 +548,7 @@ def line_block():
             rpaint(k, "back", "metal2", x_m, LINE_YM - 0.07, x_i - 0.13, LINE_YM + 0.07)
             rpaint(k, "back", "metal2", x_i - 0.27, mux_inv.band, x_i - 0.13, LINE_YM + 0.07)
         # mux output: down to the next stage's track, or to the s5 pin
-        y_low = ry(k + 1, "out", LINE_NODE) - 0.07 if k < 4 else 0
+        y_low = ry(k + 1, "out", LINE_TRACK) - 0.07 if k < 4 else 0
         rpaint(k, "back", "metal2", x_r - 0.07, mux_inv.yn, x_r + 0.07, 0)
         top.paint("metal2", x_r - 0.07, y_low, x_r + 0.07, ry(k, "back", mux_inv.yn))
         if k == 4:
@@ -570,14 +570,14 @@ def line_block():
             mim_x = x + 5.085 + line_mim_dx(size) if not mirror_x else x - 5.085 - line_mim_dx(size)
             rplace(k, row, mims[size], mim_x, mirror_x, y=LINE_YMIM)
         x_turn = col0 + n_back * LINE_TAP_W
-        top.paint("metal2", x_turn - 0.23, ry(k, "back", LINE_NODE) - 0.07, x_turn - 0.09,
-                  ry(k, "out", LINE_NODE) + 0.07)  # against the last out tap's MIM via, not 0.09 beside it
+        top.paint("metal2", x_turn - 0.23, ry(k, "back", LINE_TRACK) - 0.07, x_turn - 0.09,
+                  ry(k, "out", LINE_TRACK) + 0.07)  # against the last out tap's MIM via, not 0.09 beside it
         if n_out == 0:  # stage 0: s0 runs along the empty out row to its tap
-            rpaint(k, "out", "metal2", col0, LINE_NODE - 0.07, x_turn, LINE_NODE + 0.07)
+            rpaint(k, "out", "metal2", col0, LINE_TRACK - 0.07, x_turn, LINE_TRACK + 0.07)
 
     # input stage: in stage 0's out row where later stages take the riser from the stage above
     rplace(0, "out", inv, x_i)
-    rpaint(0, "out", "metal2", x_r - 0.07, inv.yp, x_r + 0.07, LINE_NODE + 0.07)
+    rpaint(0, "out", "metal2", x_r - 0.07, inv.yp, x_r + 0.07, LINE_TRACK + 0.07)
     y_strip = ry(0, "out", -0.6)
     y_pin = ry(0, "out", 2.6)
     rpaint(0, "out", "metal2", x_i - 0.27, LINE_BAND, x_i - 0.13, -0.67)
