@@ -139,7 +139,7 @@ def tap(cell, kind, x0, y0, x1, y1):
     cell.paint("metal1", x0 + 0.09, cy - CONT / 2 - 0.06, x1 - 0.09, cy + CONT / 2 + 0.06)
 
 
-def mim(cell, x, y, w, l, top_via=True):
+def mim(cell, x, y, w, l):
     """A cap_mim_m3_1 of w x l with its lower-left capm corner at (x, y): met3 bottom plate around it by
     MIM_M3, a mimcc contact in the middle to met4. Returns (bottom met3 rect, top met4 rect)."""
     cell.paint("metal3", x - MIM_M3, y - MIM_M3, x + w + MIM_M3, y + l + MIM_M3)

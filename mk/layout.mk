@@ -1,6 +1,10 @@
-# The drawn DTC: layout/dtc.py draws it in Magic (batch) and writes build/gds/dtc.gds; the GDS is never committed.
+# The drawn DTC: layout/dtc.py draws it in Magic (batch) and writes build/gds/dtc.gds; layout/extract.py writes the
+# netlist the benches simulate (C only, parallel devices merged). Neither is committed.
 .PHONY: layout
-layout: build/gds/dtc.gds
+layout: build/layout/dtc_extracted.spice
 
 build/gds/dtc.gds: layout/dtc.py
 	$(PYTHON) layout/dtc.py
+
+build/layout/dtc_extracted.spice: build/gds/dtc.gds layout/extract.py
+	$(PYTHON) layout/extract.py

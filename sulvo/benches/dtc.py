@@ -12,7 +12,6 @@ from sulvo import measure, spice
 
 PERIOD = 20e-9
 HIGH = 10e-9          # ckdiv high time
-CKV_PERIOD = 2e-9     # the retime flop's clock: the DCO at 500 MHz, a rise 150 ps before each wanted ckdiv_rt rise
 FIRST_EDGE = 5e-9     # first ckdiv_rt rise; it runs on the latch's power-up code and is not measured
 CODE_AFTER = 5e-9     # codes change this long after each ckdiv_rt rise, while the latch is shut
 TMAX = 400e-12        # idle steps; trtol=0.2 sets the edge steps (0.4-4.5 ps off a 5 ps-step run, mostly gain)
@@ -51,14 +50,19 @@ def _inverter_drive(vdd):
             *spice.inverter("ck", "ck_src", "ckdiv_rt", 1.0, 2.0)]
 
 
-def _retimed(vdd):
-    """ckdiv (50 MHz through an inverter of the divider output's size) 0.85 ns before a rise of ckv (500 MHz
-    through an inverter), retimed by the flop, with the loop's 2 fF of wire to the DTC. ckv runs throughout, as
-    the DCO does: the flop's nodes are dynamic in either clock phase. It costs ~2.5x the inverter drive's time."""
+def _retimed(vdd, n):
+    """ckdiv (50 MHz through an inverter of the divider output's size) 0.85 ns before a ckv pulse (1 ns high,
+    through an inverter), retimed by the flop, with the loop's 2 fF of wire to the DTC. One ckv pulse at each
+    ckdiv edge, held low between, as in the code-step bench: the flop's qb floats for under 10 ns, and a running
+    ckv would cost ~2.5x the run time."""
+    edge = 50e-12
+    ckv = [(0.0, vdd)]  # inverted by its driver: vdd = low
+    for k in range(n + 1):
+        for s in (FIRST_EDGE - 0.15e-9 + k * PERIOD, FIRST_EDGE - 0.15e-9 + k * PERIOD + HIGH):
+            ckv += [(s - edge / 2, vdd), (s + edge / 2, 0), (s + 1e-9 - edge / 2, 0), (s + 1e-9 + edge / 2, vdd)]
     return [f"vckdiv ckdiv_src 0 pulse({vdd} 0 {FIRST_EDGE - 1.0e-9:.4e} 50p 50p {HIGH:.4e} {PERIOD:.4e})",
             *spice.inverter("ckdiv", "ckdiv_src", "ckdiv", 1.0, 2.0),
-            f"vckv ckv_src 0 pulse({vdd} 0 {FIRST_EDGE - 0.15e-9 - CKV_PERIOD:.4e} 50p 50p "
-            f"{CKV_PERIOD / 2 - 50e-12:.4e} {CKV_PERIOD:.4e})",
+            "vckv ckv_src 0 pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in ckv) + ")",
             *spice.inverter("ckv", "ckv_src", "ckv", 1.0, 2.0),
             "xretime ckdiv ckv ckdiv_rt vdd 0 retime",
             "cw_ckdiv_rt ckdiv_rt 0 2f"]
@@ -78,7 +82,7 @@ def _deck(codes, wave, retime=False):
     lines = [spice.preamble(),
              "vdd vdd 0 {vdd}",
              "vdtc vdd_dtc 0 {vdd}",
-             *(_retimed(vdd) if retime else _inverter_drive(vdd)),
+             *(_retimed(vdd, n) if retime else _inverter_drive(vdd)),
              "* ckref for the detector loads, rising mid-idle so their kick-back misses the timed edge",
              f"vref ref_src 0 pulse({vdd} 0 {FIRST_EDGE + 15e-9:.4e} 100p 100p {HIGH:.4e} {PERIOD:.4e})",
              inverter("ref", "ref_src", "ckref", 1.0, 2.0)]
