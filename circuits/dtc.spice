@@ -5,236 +5,236 @@
 
 * Input stage: same inverter and MIM as a tap, so stage 0 sees a tap-like edge.
 * Line MIMs list vss first: it is the top plate (met4), the node is the met3 bottom plate in the layout.
-xp_in s0 ckdiv_rt vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line inverter
-xn_in s0 ckdiv_rt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_in s0 ckdiv_rt vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ line inverter
+xn_in s0 ckdiv_rt vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_s0 vss s0 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04  $ the fine unit's MIM (4 % larger, sets the tap) on every line node: taps track the fine LSB (R10)
 
 * Stage 0: 1 tap or bypass, chosen by dc0; both mux inputs idle at the same level.
-xp_0_1a a0_1 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ min nfet; wp and the MIM set the tap (31 taps >= 2.4 ns at ff_hot)
-xn_0_1a a0_1 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_0_1b e0 a0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_0_1b e0 a0_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_0_1a a0_1 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ 2x the min pair (two fingers) for the node's ~1.8 fF of wiring; with the MIM sets the tap (31 taps >= 2.4 ns at ff_hot)
+xn_0_1a a0_1 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_0_1b e0 a0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_0_1b e0 a0_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_0_1a vss a0_1 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04  $ both nodes loaded alike: pair delay the same for either edge
 xc_0_1b vss e0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2  $ trimmed: the chain end drives a TG, not a next inverter
 xn_tga0 s0 dc0_xb m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
 xp_tga0 s0 dc0_q m0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_tgb0 e0 dc0_q m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
 xp_tgb0 e0 dc0_xb m0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_mux0 s1 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
-xn_mux0 s1 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_mux0 s1 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ line-size, so the next stage input is tap-like
+xn_mux0 s1 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_s1 vss s1 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
 * Stage 1: 2 taps or bypass, chosen by dc1; both mux inputs idle at the same level.
-xp_1_1a a1_1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_1_1a a1_1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_1_1b t1_1 a1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_1_1b t1_1 a1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_1_1a a1_1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_1_1a a1_1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_1_1b t1_1 a1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_1_1b t1_1 a1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_1_1a vss a1_1 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_1_1b vss t1_1 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_1_2a a1_2 t1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_1_2a a1_2 t1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_1_2b e1 a1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_1_2b e1 a1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_1_2a a1_2 t1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_1_2a a1_2 t1_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_1_2b e1 a1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_1_2b e1 a1_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_1_2a vss a1_2 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_1_2b vss e1 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2  $ trimmed: the chain end drives a TG, not a next inverter
 xn_tga1 s1 dc1_xb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
 xp_tga1 s1 dc1_q m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_tgb1 e1 dc1_q m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
 xp_tgb1 e1 dc1_xb m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_mux1 s2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
-xn_mux1 s2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_mux1 s2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ line-size, so the next stage input is tap-like
+xn_mux1 s2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_s2 vss s2 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
 * Stage 2: 4 taps or bypass, chosen by dc2; both mux inputs idle at the same level.
-xp_2_1a a2_1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_2_1a a2_1 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_2_1b t2_1 a2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_2_1b t2_1 a2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_2_1a a2_1 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_2_1a a2_1 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_2_1b t2_1 a2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_2_1b t2_1 a2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_2_1a vss a2_1 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_2_1b vss t2_1 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_2_2a a2_2 t2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_2_2a a2_2 t2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_2_2b t2_2 a2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_2_2b t2_2 a2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_2_2a a2_2 t2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_2_2a a2_2 t2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_2_2b t2_2 a2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_2_2b t2_2 a2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_2_2a vss a2_2 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_2_2b vss t2_2 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_2_3a a2_3 t2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_2_3a a2_3 t2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_2_3b t2_3 a2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_2_3b t2_3 a2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_2_3a a2_3 t2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_2_3a a2_3 t2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_2_3b t2_3 a2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_2_3b t2_3 a2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_2_3a vss a2_3 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_2_3b vss t2_3 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_2_4a a2_4 t2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_2_4a a2_4 t2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_2_4b e2 a2_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_2_4b e2 a2_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_2_4a a2_4 t2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_2_4a a2_4 t2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_2_4b e2 a2_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_2_4b e2 a2_4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_2_4a vss a2_4 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_2_4b vss e2 sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26  $ trimmed: the chain end drives a TG, not a next inverter
 xn_tga2 s2 dc2_xb m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
 xp_tga2 s2 dc2_q m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_tgb2 e2 dc2_q m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
 xp_tgb2 e2 dc2_xb m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_mux2 s3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
-xn_mux2 s3 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_mux2 s3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ line-size, so the next stage input is tap-like
+xn_mux2 s3 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_s3 vss s3 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
 * Stage 3: 8 taps or bypass, chosen by dc3; both mux inputs idle at the same level. Bypassed, the chain
 * is held idle: its 8 taps outlast the rest of the path, and the latch must not switch a live input.
-xp_3_1a a3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ NAND with dc3: held at its idle high while bypassed
+xp_3_1a a3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ NAND with dc3: held at its idle high while bypassed; the tallest pfet the row holds
 xp_3_1g a3_1 dc3_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold only: minimum
-xn_3_1a a3_1 s3 n3_g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series at 2x match the line inverter's pull-down
+xn_3_1a a3_1 s3 n3_g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series: half the line pull-down (a taller nfet's gate pad leaves the pfet's); the e3 trim takes the rest
 xn_3_1g n3_g dc3_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_3_1b t3_1 a3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_1b t3_1 a3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_1b t3_1 a3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_1b t3_1 a3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_3_1a vss a3_1 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_3_1b vss t3_1 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_3_2a a3_2 t3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_2a a3_2 t3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_3_2b t3_2 a3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_2b t3_2 a3_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_2a a3_2 t3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_2a a3_2 t3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_3_2b t3_2 a3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_2b t3_2 a3_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_3_2a vss a3_2 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_3_2b vss t3_2 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_3_3a a3_3 t3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_3a a3_3 t3_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_3_3b t3_3 a3_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_3b t3_3 a3_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_3a a3_3 t3_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_3a a3_3 t3_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_3_3b t3_3 a3_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_3b t3_3 a3_3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_3_3a vss a3_3 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_3_3b vss t3_3 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_3_4a a3_4 t3_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_4a a3_4 t3_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_3_4b t3_4 a3_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_4b t3_4 a3_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_4a a3_4 t3_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_4a a3_4 t3_3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_3_4b t3_4 a3_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_4b t3_4 a3_4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_3_4a vss a3_4 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_3_4b vss t3_4 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_3_5a a3_5 t3_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_5a a3_5 t3_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_3_5b t3_5 a3_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_5b t3_5 a3_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_5a a3_5 t3_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_5a a3_5 t3_4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_3_5b t3_5 a3_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_5b t3_5 a3_5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_3_5a vss a3_5 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_3_5b vss t3_5 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_3_6a a3_6 t3_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_6a a3_6 t3_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_3_6b t3_6 a3_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_6b t3_6 a3_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_6a a3_6 t3_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_6a a3_6 t3_5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_3_6b t3_6 a3_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_6b t3_6 a3_6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_3_6a vss a3_6 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_3_6b vss t3_6 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_3_7a a3_7 t3_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_7a a3_7 t3_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_3_7b t3_7 a3_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_7b t3_7 a3_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_7a a3_7 t3_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_7a a3_7 t3_6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_3_7b t3_7 a3_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_7b t3_7 a3_7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_3_7a vss a3_7 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_3_7b vss t3_7 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_3_8a a3_8 t3_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_8a a3_8 t3_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_3_8b e3 a3_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_3_8b e3 a3_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_3_8a a3_8 t3_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_8a a3_8 t3_7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_3_8b e3 a3_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_3_8b e3 a3_8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_3_8a vss a3_8 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_3_8b vss e3 sky130_fd_pr__cap_mim_m3_1 w=1.27 l=1.27  $ trimmed: the chain end drives a TG, not a next inverter
 xn_tga3 s3 dc3_xb m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
 xp_tga3 s3 dc3_q m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_tgb3 e3 dc3_q m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay path, on at dc=1
 xp_tgb3 e3 dc3_xb m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_mux3 s4 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14  $ line-size, so the next stage input is tap-like
-xn_mux3 s4 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_mux3 s4 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ line-size, so the next stage input is tap-like
+xn_mux3 s4 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_s4 vss s4 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
 * Stage 4: 16 taps or bypass, chosen by dc4; both mux inputs idle at the same level; held idle while bypassed.
-xp_4_1g p4_g dc4_xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ NOR with not dc4: held at its idle low while bypassed
-xp_4_1a a4_1 s4 p4_g vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7  $ two in series at 2x match the line inverter's pull-up
-xn_4_1a a4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_1g p4_g dc4_xb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ NOR with not dc4: held at its idle low while bypassed
+xp_4_1a a4_1 s4 p4_g vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ two in series at the tallest fingers the row holds: 0.67 of the line pull-up
+xn_4_1a a4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half the line pull-down: one finger fits here
 xn_4_1g a4_1 dc4_xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold only: minimum
-xp_4_1b t4_1 a4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_1b t4_1 a4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_1b t4_1 a4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_1b t4_1 a4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_1a vss a4_1 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_1b vss t4_1 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_2a a4_2 t4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_2a a4_2 t4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_2b t4_2 a4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_2b t4_2 a4_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_2a a4_2 t4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_2a a4_2 t4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_2b t4_2 a4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_2b t4_2 a4_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_2a vss a4_2 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_2b vss t4_2 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_3a a4_3 t4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_3a a4_3 t4_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_3b t4_3 a4_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_3b t4_3 a4_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_3a a4_3 t4_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_3a a4_3 t4_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_3b t4_3 a4_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_3b t4_3 a4_3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_3a vss a4_3 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_3b vss t4_3 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_4a a4_4 t4_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_4a a4_4 t4_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_4b t4_4 a4_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_4b t4_4 a4_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_4a a4_4 t4_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_4a a4_4 t4_3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_4b t4_4 a4_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_4b t4_4 a4_4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_4a vss a4_4 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_4b vss t4_4 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_5a a4_5 t4_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_5a a4_5 t4_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_5b t4_5 a4_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_5b t4_5 a4_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_5a a4_5 t4_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_5a a4_5 t4_4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_5b t4_5 a4_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_5b t4_5 a4_5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_5a vss a4_5 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_5b vss t4_5 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_6a a4_6 t4_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_6a a4_6 t4_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_6b t4_6 a4_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_6b t4_6 a4_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_6a a4_6 t4_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_6a a4_6 t4_5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_6b t4_6 a4_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_6b t4_6 a4_6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_6a vss a4_6 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_6b vss t4_6 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_7a a4_7 t4_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_7a a4_7 t4_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_7b t4_7 a4_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_7b t4_7 a4_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_7a a4_7 t4_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_7a a4_7 t4_6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_7b t4_7 a4_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_7b t4_7 a4_7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_7a vss a4_7 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_7b vss t4_7 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_8a a4_8 t4_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_8a a4_8 t4_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_8b t4_8 a4_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_8b t4_8 a4_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_8a a4_8 t4_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_8a a4_8 t4_7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_8b t4_8 a4_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_8b t4_8 a4_8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_8a vss a4_8 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_8b vss t4_8 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_9a a4_9 t4_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_9a a4_9 t4_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_9b t4_9 a4_9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_9b t4_9 a4_9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_9a a4_9 t4_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_9a a4_9 t4_8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_9b t4_9 a4_9 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_9b t4_9 a4_9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_9a vss a4_9 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_9b vss t4_9 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_10a a4_10 t4_9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_10a a4_10 t4_9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_10b t4_10 a4_10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_10b t4_10 a4_10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_10a a4_10 t4_9 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_10a a4_10 t4_9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_10b t4_10 a4_10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_10b t4_10 a4_10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_10a vss a4_10 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_10b vss t4_10 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_11a a4_11 t4_10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_11a a4_11 t4_10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_11b t4_11 a4_11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_11b t4_11 a4_11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_11a a4_11 t4_10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_11a a4_11 t4_10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_11b t4_11 a4_11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_11b t4_11 a4_11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_11a vss a4_11 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_11b vss t4_11 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_12a a4_12 t4_11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_12a a4_12 t4_11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_12b t4_12 a4_12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_12b t4_12 a4_12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_12a a4_12 t4_11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_12a a4_12 t4_11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_12b t4_12 a4_12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_12b t4_12 a4_12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_12a vss a4_12 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_12b vss t4_12 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_13a a4_13 t4_12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_13a a4_13 t4_12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_13b t4_13 a4_13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_13b t4_13 a4_13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_13a a4_13 t4_12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_13a a4_13 t4_12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_13b t4_13 a4_13 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_13b t4_13 a4_13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_13a vss a4_13 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_13b vss t4_13 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_14a a4_14 t4_13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_14a a4_14 t4_13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_14b t4_14 a4_14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_14b t4_14 a4_14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_14a a4_14 t4_13 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_14a a4_14 t4_13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_14b t4_14 a4_14 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_14b t4_14 a4_14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_14a vss a4_14 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_14b vss t4_14 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_15a a4_15 t4_14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_15a a4_15 t4_14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_15b t4_15 a4_15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_15b t4_15 a4_15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_15a a4_15 t4_14 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_15a a4_15 t4_14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_15b t4_15 a4_15 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_15b t4_15 a4_15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_15a vss a4_15 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_15b vss t4_15 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
-xp_4_16a a4_16 t4_15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_16a a4_16 t4_15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_4_16b e4 a4_16 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xn_4_16b e4 a4_16 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_4_16a a4_16 t4_15 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_16a a4_16 t4_15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_4_16b e4 a4_16 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xn_4_16b e4 a4_16 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_4_16a vss a4_16 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 xc_4_16b vss e4 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04  $ trimmed: the chain end drives a TG, not a next inverter
 xn_tga4 s4 dc4_xb m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bypass, on at dc=0
@@ -248,12 +248,12 @@ xn_mux4 s5 m4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * timed fall) with pfet-switched units to vdd. An off drain rests at its switch's rail and swings away
 * from it, so it never forward-biases; a resistor bias would sit at the swing's mean instead (R6).
 * One LSB = one unit on each node; bit b has 2^b units on each.
-xp_pre s6 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ drives the fa driver's ~35 fF gate
+xp_pre s6 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ drives the fa driver's ~30 fF gate
 xn_pre s6 s5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp_fa fa s6 vdd vdd sky130_fd_pr__pfet_01v8 w=27.5 l=0.15 ad=7.975 as=7.975 pd=55.58 ps=55.58  $ pfet sets the timed rise: ~0.6 ps a unit
+xp_fa fa s6 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58  $ pfet sets the timed rise; 0.8x (with xn_fb) for a fine range >= 1.4 taps beside the stronger line
 xn_fa fa s6 vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xp_fb fb fa vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ nfet sets the timed fall: ~0.6 ps a unit
-xn_fb fb fa vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xp_fb fb fa vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ nfet sets the timed fall
+xn_fb fb fa vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=0.15 ad=2.227 as=2.227 pd=15.94 ps=15.94
 xc_fa0 fa fa_d0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ fine unit
 xn_swa0 fa_d0 df0_q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min lvt switch: Ron*C ~5 ps
 xc_fb0 fb fb_d0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1

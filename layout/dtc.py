@@ -481,8 +481,8 @@ Y_ROW = snap(Y_FA + BANK_H + 0.56)       # the row's MIMs 1.34 clear of the fa b
 Y_FB = snap(Y_ROW + ROW_VDD[1] + 0.3)
 ROW_COLS = [  # name, nfet (w, fingers), pfet (w, fingers), l
     ("pre", (1.5, 2), (3.0, 2), 0.15),
-    ("fa", (1.15, 4), (2.75, 10), 0.15),
-    ("fb", (1.6, 6), (2.3, 2), 0.15),
+    ("fa", (1.15, 4), (2.2, 10), 0.15),
+    ("fb", (1.28, 6), (2.3, 2), 0.15),
     ("out", (1.0, 1), (2.0, 1), 0.15),
     ("pgx", (0.42, 1), (0.55, 1), 0.15),
     ("pgn1", (0.84, 1), (2.0, 1), 0.15),   # NOR input pg_x: xn_pgn1 / xp_pgn1
@@ -742,6 +742,7 @@ LINE_CHANNEL_X = 2.7              # first dc line
 LINE_CHANNEL_PITCH = 0.7          # the dc lines end in the bottom pins, 0.7 apart
 LINE_CKDIV_X = 9.5                # ckdiv_rt runs up beside the channel to the top strip
 LINE_BOTTOM = 0.5                 # bottom vss rail
+HEAD_WP = 1.05                    # NAND/NOR pfet fingers: the tallest whose drain strap clears the n-tap
 LINE_END_MIM = {0: 1.2, 1: 1.2, 2: 1.26, 3: 1.27, 4: 1.04}  # chain-end MIMs, as in circuits/dtc.spice
 
 
@@ -769,11 +770,16 @@ def line_to_rails(cell, m, vss_side):
             cell.paint("metal1", x0, y1 - 0.01, x1, LINE_ROW - 0.1)
 
 
-def line_row_supply(cell, x0, x1):
-    """Rails, contacted taps and n-well over x0..x1 of a row cell, so each device cell passes DRC alone."""
+def line_row_supply(cell, x0, x1, x_diff=None):
+    """Rails, contacted taps and n-well over x0..x1 of a row cell, so each device cell passes DRC alone; the tap
+    diffusion alone runs on to x_diff."""
     tap(cell, "p", x0, 0, x1, LINE_TAP_H)
     tap(cell, "n", x0, LINE_ROW - LINE_TAP_H, x1, LINE_ROW)
-    cell.paint("nwell", x0 - 0.18, LINE_NWELL, x1 + 0.18, LINE_ROW + 0.18)
+    x_end = max(x1, x_diff or x1)
+    if x_end > x1:
+        cell.paint("psubdiff", x1 - 0.1, 0, x_end, LINE_TAP_H)
+        cell.paint("nsubdiff", x1 - 0.1, LINE_ROW - LINE_TAP_H, x_end, LINE_ROW)
+    cell.paint("nwell", x0 - 0.18, LINE_NWELL, x_end + 0.18, LINE_ROW + 0.18)
     for y in (0, LINE_ROW):  # li across the rail, to merge with the tap of the row mirrored beyond it (li.3)
         cell.paint("locali", x0 + 0.12, y - 0.1, x1 - 0.12, y + 0.1)
     cell.paint("metal1", x0, -0.24, x1, 0.24)
@@ -798,7 +804,9 @@ def line_inverter(name, wn, wp, nf=1):
     """Inverter at x = 0: nfet over the vss rail, pfet in the n-well, one shared gate pad in the band.
     Input: via1 at (-0.2, band); output: met2 between the drain vias at x = 0.585."""
     cell = Cell(name)
-    line_row_supply(cell, -0.4, nf * 0.44 + 0.59)
+    # tap diffusion 0.4 into the next cell's (3 um on, mirrored) in the row that shares the rail, so the implant
+    # round both is one wide shape (nsdm.2); their contacts stay 0.28 apart
+    line_row_supply(cell, -0.4, nf * 0.44 + 0.48, nf * 0.44 + 0.82)
     n = mos(cell, "nfet", 0, LINE_YN, wn / nf, nf=nf, gate="top")
     p = mos(cell, "pfet", 0, LINE_YN + wn / nf + 0.67, wp / nf, nf=nf, gate="bottom")
     line_to_rails(cell, n, True)
@@ -826,11 +834,11 @@ def line_nand():
     """Stage 3's first inverter gated by dc3_q: pfets in parallel, nfets in series (two fingers each).
     G (dc3_q) pad at x = 0.785 is reached by metal1 in the band from the left; input and output as a front."""
     cell = Cell("dtc_line_nand")
-    line_row_supply(cell, 0.1, 3.12)
+    line_row_supply(cell, 0.1, 2.86, 3.2)  # tap diffusion 0.4 into the back row's next cell
     ng = mos(cell, "nfet", 0.2, LINE_YN, 0.42, nf=2, gate="top")  # xn_3_1g: vss | n3_g | vss
     na = mos(cell, "nfet", 1.65, LINE_YN, 0.42, nf=2, gate="top")  # xn_3_1a: n3_g | a3_1 | n3_g
     pg = mos(cell, "pfet", 0.42, LINE_YP, 0.42, gate="bottom")  # xp_3_1g: vdd | a3_1
-    pa = mos(cell, "pfet", 1.87, LINE_YP, 0.78, gate="bottom")  # xp_3_1a: a3_1 | vdd
+    pa = mos(cell, "pfet", 1.87, LINE_YP, HEAD_WP, gate="bottom")  # xp_3_1a: a3_1 | vdd
     line_to_rails(cell, ng, True)
     cell.paint("metal1", pg.s[0][0], pg.s[0][3], pg.s[0][2], LINE_ROW - 0.1)
     cell.paint("metal1", pa.d[0][0], pa.d[0][3], pa.d[0][2], LINE_ROW - 0.1)  # drawn d is the vdd side here
@@ -839,9 +847,9 @@ def line_nand():
         line_vwire(cell, "metal2", x, 0.3, LINE_YN_VIA)
     line_hwire(cell, "metal2", 0.3, 0.785, 2.675)
     line_via1(cell, 2.235, LINE_YN_VIA)  # a3_1 up through the track to the pfet drains
-    line_vwire(cell, "metal2", 2.235, LINE_YN_VIA, LINE_YP + 1.04)
+    line_vwire(cell, "metal2", 2.235, LINE_YN_VIA, LINE_YP + HEAD_WP + 0.26)
     cell.paint("metal2", 2.165, LINE_TRACK - 0.185, 2.6, LINE_TRACK + 0.185)  # joins the node MIM's via2
-    y_top = LINE_YP + 0.78  # both pfet drains over the pfets
+    y_top = LINE_YP + HEAD_WP  # both pfet drains over the pfets
     cell.paint("metal1", 0.89, y_top + 0.14, 2.13, y_top + 0.28)
     cell.paint("metal1", pg.d[0][0], pg.d[0][3] - 0.01, pg.d[0][2], y_top + 0.28)
     cell.paint("metal1", pa.s[0][0], pa.s[0][3] - 0.01, pa.s[0][2], y_top + 0.28)
@@ -857,16 +865,16 @@ def line_nor():
     """Stage 4's first inverter gated by dc4_xb: pfets in series (two fingers each), nfets in parallel.
     Same terminals as the NAND; the gate pfet's vdd strips reach the rail on li so p4_g can cross on metal1."""
     cell = Cell("dtc_line_nor")
-    line_row_supply(cell, 0.1, 3.12)
-    pg = mos(cell, "pfet", 0.2, LINE_YP, 0.78, nf=2, gate="bottom")  # xp_4_1g: vdd | p4_g | vdd
-    pa = mos(cell, "pfet", 1.65, LINE_YP, 0.78, nf=2, gate="bottom")  # xp_4_1a: p4_g | a4_1 | p4_g
+    line_row_supply(cell, 0.1, 2.86, 3.2)
+    pg = mos(cell, "pfet", 0.2, LINE_YP, HEAD_WP, nf=2, gate="bottom")  # xp_4_1g: vdd | p4_g | vdd
+    pa = mos(cell, "pfet", 1.65, LINE_YP, HEAD_WP, nf=2, gate="bottom")  # xp_4_1a: p4_g | a4_1 | p4_g
     ng = mos(cell, "nfet", 0.42, LINE_YN, 0.42, gate="top")  # xn_4_1g: vss | a4_1
     na = mos(cell, "nfet", 1.87, LINE_YN, 0.42, gate="top")  # xn_4_1a: vss | a4_1
     line_to_rails(cell, ng, True)
     line_to_rails(cell, na, True)
     for x0, y0, x1, y1 in pg.s:  # vdd on li under the p4_g metal1
         cell.paint("locali", x0 + 0.03, y1 - 0.1, x1 - 0.03, LINE_ROW - 0.2)
-    y_top = LINE_YP + 0.78
+    y_top = LINE_YP + HEAD_WP
     cell.paint("metal1", 0.67, y_top + 0.14, 2.79, y_top + 0.28)  # p4_g over the pfets
     cell.paint("metal1", pg.d[0][0], pg.d[0][3] - 0.01, pg.d[0][2], y_top + 0.28)
     for x0, y0, x1, y1 in pa.s:
@@ -919,7 +927,7 @@ def line_tg():
 def line_block():
     """The delay line as Magic cell dtc_line; returns (cell, pins)."""
     top = Cell("dtc_line")
-    inv = line_inverter("dtc_line_inv", 0.42, 0.78)
+    inv = line_inverter("dtc_line_inv", 0.84, 1.56, nf=2)
     inv_out = line_inverter("dtc_line_inv_out", 1.0, 2.0, nf=2)
     mim_tap = line_mim(1.04)
     front = line_front(inv)
