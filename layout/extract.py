@@ -36,22 +36,39 @@ def extract():
 
 
 def merge_parallel(netlist):
-    """Devices on the same nodes with the same model and sizes become one instance with m and mult (ngspice
-    takes no m on a subcircuit instance; the kit's devices scale by mult); capacitors and the rest stay."""
+    """Devices on the same nodes with the same model, w and l become one instance with m and mult (ngspice takes
+    no m on a subcircuit instance; the kit's devices scale by mult). A MOSFET's drain and source are taken in
+    either order, and the group's junction areas and perimeters are averaged, so their sums stay. Parasitic
+    capacitors and the rest stay as extracted."""
     lines = netlist.replace("\n+", " ").splitlines()
     start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt"))
     end = next(i for i, line in enumerate(lines) if line.lower().startswith(".ends"))
     groups, others = OrderedDict(), []
     for line in lines[start + 1:end]:
         words = line.split()
-        if words and words[0][0] in "Xx":
-            if any(re.match(r"(m|mult)=", w, re.I) for w in words):
-                raise ValueError(f"already multiplied: {line}")
-            groups.setdefault(tuple(words[1:]), []).append(words[0])
-        else:
+        if not words or words[0][0] not in "Xx":
             others.append(line)
-    merged = [f"{names[0]} {' '.join(key)}" + (f" m={len(names)} mult={len(names)}" if len(names) > 1 else "")
-              for key, names in groups.items()]
+            continue
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        nodes = [w for w in words[1:] if "=" not in w]
+        model = nodes.pop()
+        if {"m", "mult"} & {k.lower() for k in params}:
+            raise ValueError(f"already multiplied: {line}")
+        junctions = {}
+        if "fet" in model and len(nodes) == 4:
+            if nodes[2] < nodes[0]:  # one order of drain and source, its junctions with it
+                nodes = [nodes[2], nodes[1], nodes[0], nodes[3]]
+                params["ad"], params["as"] = params["as"], params["ad"]
+                params["pd"], params["ps"] = params["ps"], params["pd"]
+            junctions = {k: float(params.pop(k)) for k in ("ad", "as", "pd", "ps")}
+        key = (tuple(nodes), model, tuple(sorted(params.items())))
+        groups.setdefault(key, []).append((words[0], junctions))
+    merged = []
+    for (nodes, model, params), devices in groups.items():
+        n = len(devices)
+        sizes = [f"{k}={v}" for k, v in params]
+        sizes += [f"{k}={sum(j[k] for _, j in devices) / n:.6g}" for k in devices[0][1]]
+        merged.append(" ".join([devices[0][0], *nodes, model, *sizes] + ([f"m={n}", f"mult={n}"] if n > 1 else [])))
     header = ["* dtc, extracted by Magic (C only, flat) with parallel devices merged: layout/extract.py; generated"]
     return "\n".join(header + lines[:start + 1] + merged + others + lines[end:]) + "\n", len(groups)
 

@@ -181,6 +181,32 @@ The netlist before, latch on e4: no extra, missing or runt edge at tt or ss_cold
 (tt) and −0.25 (ss_cold); ckfb's fall moved up to 451 ps at ss_cold when a code loaded; a change 15 ps
 before the closing gave a rise 160 ps off both codes at tt.
 
+## Layout
+Drawn by `layout/dtc.py` (Python writing Magic commands; `make layout`), from the kit's devices: MOSFETs as
+the kit's generator draws them (vertical poly, terminals on metal1), MIMs painted (Magic's generator stops at
+2 µm; capm.1 allows 1 µm), the hold resistors by Magic's own res_xhigh_po generator. Cells: the tap pair with
+its MIM (`dtc_line_tap`, 31×), the first inverter of a pair (`dtc_line_front`, or the NAND/NOR head), the mux
+TG pair (`dtc_line_tg`), the fine unit (`dtc_fine_unit_a`/`_b`, 127× each), the code latch bit
+(`dtc_latch_bit_dc`/`_df`), the hold resistor. `layout/extract.py` writes the netlist that every bench
+simulates: Magic's C-only flat extraction with parallel devices merged (m and mult).
+```
+ ┌──────────────── line (66.6 × 37.5) ─────────┬──── fine stage (49.6 × 71) ────────┐
+ │ 10 rows, stage 0 at the top, stage 4 at the │ fb bank: 8 rows × 16 units, pfet  │
+ │ bottom beside the channel; muxes in one     │ driver row: pre, fa, fb, out,     │
+ │ column; tap MIMs over their own nodes,      │   latch pulse, lat_b driver        │
+ │ vss on their met4 top plates                │ fa bank: 8 rows × 16 units, nfet_lvt│
+ ├── channel: one met1 track a net, met2 stubs (dc/df q and xb, s5, lat, lat_b) ───┤
+ │ latch row (104.8 × 26): 12 bits at one 8.2 µm pitch, hold resistors above        │
+ └──────────────────────────────────────────────────────────────────────────────────┘
+```
+- The tap MIMs have vss on the met4 top plate and the node on the met3 bottom plate (the schematic lists
+  them vss first); the fine MIMs have fa/fb on top, each bit's switched node on one met3 plate a row.
+- Fine bank: each bit's rows adjacent and a vss met3 shield between rows; the plates' sidewall coupling
+  made a bit's weight depend on whether its neighbour floats (below).
+- Supplies: vss and vdd as met2 stripes at both edges of each block, joined through the channel on the left
+  and by a met1 bridge between the line and the fine stage; every unit and row carries its taps.
+- Ports on metal in the top cell, in the schematic's order; `lat` labelled too (the step bench probes it).
+
 ## Problems met
 | symptom | cause | fix |
 |---|---|---|
