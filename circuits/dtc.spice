@@ -82,8 +82,8 @@ xc_s3 vss s3 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 * is held idle: its 8 taps outlast the rest of the path, and the latch must not switch a live input.
 xp_3_1a a3_1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ NAND with dc3: held at its idle high while bypassed; the tallest pfet the row holds
 xp_3_1g a3_1 dc3_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold only: minimum
-xn_3_1a a3_1 s3 n3_g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series: half the line pull-down (a taller nfet's gate pad leaves the pfet's); the e3 trim takes the rest
-xn_3_1g n3_g dc3_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_3_1a a3_1 s3 n3_g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ in series with a static 1.68: 0.67 of the line pull-down, as much as the row holds
+xn_3_1g n3_g dc3_q vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ static: wide at no load on s3
 xp_3_1b t3_1 a3_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
 xn_3_1b t3_1 a3_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc_3_1a vss a3_1 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
@@ -139,9 +139,9 @@ xn_mux3 s4 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xc_s4 vss s4 sky130_fd_pr__cap_mim_m3_1 w=1.04 l=1.04
 
 * Stage 4: 16 taps or bypass, chosen by dc4; both mux inputs idle at the same level; held idle while bypassed.
-xp_4_1g p4_g dc4_xb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ NOR with not dc4: held at its idle low while bypassed
-xp_4_1a a4_1 s4 p4_g vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ two in series at the tallest fingers the row holds: 0.67 of the line pull-up
-xn_4_1a a4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half the line pull-down: one finger fits here
+xp_4_1g p4_g dc4_xb vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18  $ NOR with not dc4: held at its idle low while bypassed; static, so wide at no load on s4
+xp_4_1a a4_1 s4 p4_g vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ in series with 6.3: pulls up like the line pfet
+xn_4_1a a4_1 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ line pull-down
 xn_4_1g a4_1 dc4_xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static hold only: minimum
 xp_4_1b t4_1 a4_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
 xn_4_1b t4_1 a4_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -831,26 +831,27 @@ def line_front(inv):
 
 
 def line_nand():
-    """Stage 3's first inverter gated by dc3_q: pfets in parallel, nfets in series (two fingers each).
-    G (dc3_q) pad at x = 0.785 is reached by metal1 in the band from the left; input and output as a front."""
+    """Stage 3's first inverter gated by dc3_q: pfets in parallel, nfets in series (the static dc3_q one four
+    fingers, out to the left, the s3 one two). G (dc3_q) pads are reached by metal1 in the band from the left;
+    input and output as a front."""
     cell = Cell("dtc_line_nand")
-    line_row_supply(cell, 0.1, 2.86, 3.2)  # tap diffusion 0.4 into the back row's next cell
-    ng = mos(cell, "nfet", 0.2, LINE_YN, 0.42, nf=2, gate="top")  # xn_3_1g: vss | n3_g | vss
+    line_row_supply(cell, -0.78, 2.86, 3.2)  # tap diffusion 0.4 into the back row's next cell
+    ng = mos(cell, "nfet", -0.68, LINE_YN, 0.42, nf=4, gate="top")  # xn_3_1g: vss | n3_g | vss | n3_g | vss
     na = mos(cell, "nfet", 1.65, LINE_YN, 0.42, nf=2, gate="top")  # xn_3_1a: n3_g | a3_1 | n3_g
-    pg = mos(cell, "pfet", 0.42, LINE_YP, 0.42, gate="bottom")  # xp_3_1g: vdd | a3_1
+    pg = mos(cell, "pfet", -0.02, LINE_YP, 0.42, gate="bottom")  # xp_3_1g: vdd | a3_1; pad on ng's
     pa = mos(cell, "pfet", 1.87, LINE_YP, HEAD_WP, gate="bottom")  # xp_3_1a: a3_1 | vdd
     line_to_rails(cell, ng, True)
     cell.paint("metal1", pg.s[0][0], pg.s[0][3], pg.s[0][2], LINE_ROW - 0.1)
     cell.paint("metal1", pa.d[0][0], pa.d[0][3], pa.d[0][2], LINE_ROW - 0.1)  # drawn d is the vdd side here
-    for x in (0.785, 1.795, 2.675):  # n3_g under the nfets on met2
+    for x in (-0.095, 0.785, 1.795, 2.675):  # n3_g under the nfets on met2, clear of the s3 riser on the left
         line_via1(cell, x, LINE_YN_VIA)
         line_vwire(cell, "metal2", x, 0.3, LINE_YN_VIA)
-    line_hwire(cell, "metal2", 0.3, 0.785, 2.675)
+    line_hwire(cell, "metal2", 0.3, -0.095, 2.675)
     line_via1(cell, 2.235, LINE_YN_VIA)  # a3_1 up through the track to the pfet drains
     line_vwire(cell, "metal2", 2.235, LINE_YN_VIA, LINE_YP + HEAD_WP + 0.26)
     cell.paint("metal2", 2.165, LINE_TRACK - 0.185, 2.6, LINE_TRACK + 0.185)  # joins the node MIM's via2
     y_top = LINE_YP + HEAD_WP  # both pfet drains over the pfets
-    cell.paint("metal1", 0.89, y_top + 0.14, 2.13, y_top + 0.28)
+    cell.paint("metal1", pg.d[0][0], y_top + 0.14, 2.13, y_top + 0.28)
     cell.paint("metal1", pg.d[0][0], pg.d[0][3] - 0.01, pg.d[0][2], y_top + 0.28)
     cell.paint("metal1", pa.s[0][0], pa.s[0][3] - 0.01, pa.s[0][2], y_top + 0.28)
     line_via1(cell, 2.015, y_top + 0.13)
@@ -862,28 +863,29 @@ def line_nand():
 
 
 def line_nor():
-    """Stage 4's first inverter gated by dc4_xb: pfets in series (two fingers each), nfets in parallel.
-    Same terminals as the NAND; the gate pfet's vdd strips reach the rail on li so p4_g can cross on metal1."""
+    """Stage 4's first inverter gated by dc4_xb: pfets in series (the static dc4_xb one six fingers, out to the
+    left, so the pair pulls up like a line pfet; the s4 one two), nfets in parallel. Same terminals as the NAND;
+    the gate pfet's vdd strips reach the rail on li so p4_g can cross on metal1."""
     cell = Cell("dtc_line_nor")
-    line_row_supply(cell, 0.1, 2.86, 3.2)
-    pg = mos(cell, "pfet", 0.2, LINE_YP, HEAD_WP, nf=2, gate="bottom")  # xp_4_1g: vdd | p4_g | vdd
+    line_row_supply(cell, -1.66, 2.86, 3.2)
+    pg = mos(cell, "pfet", -1.56, LINE_YP, HEAD_WP, nf=6, gate="bottom")  # xp_4_1g: vdd | p4_g | ... | vdd
     pa = mos(cell, "pfet", 1.65, LINE_YP, HEAD_WP, nf=2, gate="bottom")  # xp_4_1a: p4_g | a4_1 | p4_g
     ng = mos(cell, "nfet", 0.42, LINE_YN, 0.42, gate="top")  # xn_4_1g: vss | a4_1
-    na = mos(cell, "nfet", 1.87, LINE_YN, 0.42, gate="top")  # xn_4_1a: vss | a4_1
+    na = mos(cell, "nfet", 1.65, LINE_YN, 0.42, nf=2, gate="top")  # xn_4_1a: vss | a4_1 | vss
     line_to_rails(cell, ng, True)
     line_to_rails(cell, na, True)
     for x0, y0, x1, y1 in pg.s:  # vdd on li under the p4_g metal1
         cell.paint("locali", x0 + 0.03, y1 - 0.1, x1 - 0.03, LINE_ROW - 0.2)
     y_top = LINE_YP + HEAD_WP
-    cell.paint("metal1", 0.67, y_top + 0.14, 2.79, y_top + 0.28)  # p4_g over the pfets
-    cell.paint("metal1", pg.d[0][0], pg.d[0][3] - 0.01, pg.d[0][2], y_top + 0.28)
+    cell.paint("metal1", pg.d[0][0], y_top + 0.14, 2.79, y_top + 0.28)  # p4_g over the pfets
+    for x0, y0, x1, y1 in pg.d:
+        cell.paint("metal1", x0, y1 - 0.01, x1, y_top + 0.28)
     for x0, y0, x1, y1 in pa.s:
         cell.paint("metal1", x0, y1 - 0.01, x1, y_top + 0.28)
     line_via1(cell, 2.235, LINE_YP + 0.39)  # a4_1: pfet drain, both nfet drains
     line_via1(cell, 1.005, LINE_YN_VIA)
-    line_via1(cell, 2.455, LINE_YN_VIA)
-    line_hwire(cell, "metal2", LINE_YN_VIA, 1.005, 2.455)
-    cell.paint("metal2", 2.165, LINE_YN_VIA - 0.16, 2.585, LINE_YN_VIA + 0.16)
+    line_via1(cell, 2.235, LINE_YN_VIA)
+    line_hwire(cell, "metal2", LINE_YN_VIA, 1.005, 2.235)
     line_vwire(cell, "metal2", 2.235, LINE_YN_VIA, LINE_TRACK)
     cell.paint("metal2", 2.165, LINE_TRACK - 0.185, 2.6, LINE_TRACK + 0.185)  # joins the node MIM's via2
     cell.paint("metal1", 1.17, LINE_BAND - 0.145, 2.38, LINE_BAND + 0.145)
