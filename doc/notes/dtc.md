@@ -17,7 +17,8 @@ figures within 0.1 ps at tt and ff_hot, but the step bench's operating point fai
 - Coarse: 31 inverter pairs as binary stages (1, 2, 4, 8, 16 pairs), each bypassed or taken by a TG 2:1 mux.
   A 32:1 tree (124 MOSFETs in TGs, or a decoder for a NAND mux) did not fit the ~250 budget; five 2:1 muxes
   cost 30. Every line node carries the fine unit's MIM, 1.04 µm square against the unit's 1 µm to set the
-  tap (R10). Both nodes of a pair are loaded alike, so a pair delays either edge by the same amount and
+  tap (R10), and ~1.8 fF of wiring in the layout; the line inverters are 0.84/1.56 µm (two fingers), twice
+  the minimum, so the extracted tap comes back to the pre-layout one. Both nodes of a pair are loaded alike, so a pair delays either edge by the same amount and
   the inverting muxes may alternate the edge.
 - Chain-end trims: a chain end drives a TG instead of a next inverter; its MIM is enlarged (1.2–1.27 µm;
   1.04 in stage 4, whose NOR input is slower than an inverter) so each stage adds 2^k taps and not 2^k taps
@@ -27,7 +28,8 @@ figures within 0.1 ps at tt and ff_hot, but the step bench's operating point fai
   path, and the latch, which opens at the end of the path, would switch a mux onto a chain still mid-edge.
   Stages 0–2 finish before the path's end (4 taps against at least 3 muxes, the fine stage and the pulse).
 - Fine: a scaled pair. One LSB is one unit on fa and one on fb, so the fine delay, like a tap, is one
-  nfet-driven fall plus one pfet-driven rise. Fine range in taps: 1.36–1.51 over the corners. With the
+  nfet-driven fall plus one pfet-driven rise. Fine range in taps: 1.36–1.51 over the corners as first
+  sized; 1.51–2.16 extracted, with the timed drivers at 0.8× beside the stronger line. With the
   whole bank on one node, its delay spread 2.6–3.1× over the corners against the tap's 2.3×.
 - Off-switch drains: fa's nfet drains rest at vss and swing up only; fb's pfet drains rest at vdd and swing
   down only. Neither can forward-bias, and no bias resistor is used: a resistor would hold the drain's mean,
@@ -110,8 +112,31 @@ time (reference fall = ckdiv_rt's rise + the old code's delay + 10 ns, plus 0.6 
 at 0.5, 0.3, 0.12 and 0.06 of the open time before the closing and 0.1 after it. Both judge every row
 the same way; the whole sweep alone probes the aperture on purpose.
 
+## Results (bench `dtc`, extracted netlist)
+`signoff sim` of bench `dtc` on build/layout/dtc_extracted.spice at each corner. Before: the first draw
+(line inverters 0.42/0.78, xp_fa 27.5 µm, xn_fb 9.6 µm; ff_hot from a 6-code deck of the same bench
+where marked *). After: line 2×, fine drivers 0.8×, the stage 3/4 heads as drawn now.
+
+| figure | tt before / after | ss_cold before / after | ff_hot before / after | target |
+|---|---|---|---|---|
+| range_ns | 5.030 / 3.496 | 8.112 / 5.461 | 3.447* / 2.477 | ≥ 2.4 at ff_hot |
+| tap_ps | 157.1 / 106.5 | 254.0 / 164.7 | 108.2* / 76.28 | |
+| fine_lsb_ps | 1.217 / 1.559 | 3.129 / 2.845 | 0.723* / 0.916 | ≤ 2 |
+| fine_range_taps | 0.979 / 1.838 | 1.096 / 2.161 | 0.848* / 1.509 | ≥ 1.4 |
+| inl_ps | 22.0 / 22.0 | 1844 / 33.0 | not run / 15.5 | |
+| inl_pct | 0.438 / 0.629 | 22.7 / 0.605 | not run / 0.627 | ≤ 0.3 |
+| t0_ns | 1.331 / 1.079 | 1.959 / 1.566 | 0.993* / 0.816 | |
+| delay at (31,127), ns | 6.36 / 4.58 | 10.07 / 7.03 | 4.44* / 3.29 | ≤ 7.8 at ss_cold |
+
+The INL is coarse: stage 3 is 30–45 ps (0.3–0.4 tap) long at every corner, stage 4 10–30 ps; stages
+0–2 are within ±4 ps and the fine residuals within −9…+2 ps (the bow at df = 63–64, as in the schematic).
+The NAND head is 0.67 of the line's strength both ways: a wider s3 nfet pair needs the row's room past
+the first tap (see the problems below). The (31,127) delay at ss_cold is back under the schematic's 7.3 ns, and
+its latch timing with it: the codes after long ones come out right again.
+
 ## Results (bench `dtc`, same netlist at each corner)
-Schematic, `signoff sim` of bench `dtc` at each corner, for the static-latch trial of this round; in
+Schematic as sized before the layout (line inverters 0.42/0.78 µm, xp_fa 27.5 µm, xn_fb 9.6 µm), `signoff
+sim` of bench `dtc` at each corner, for the static-latch trial of that round; in
 brackets the flat netlist as committed (latches with entry inverter and poly-R hold), from the same
 bench in its runs before this round; tt and ff_hot rerun this round on the unit-cell version of it (tt: 3.667 ns, 113.1 ps, 1.262 ps, 1.431 taps, 0.143 %; ff_hot: 2.441 ns,
 75.50 ps, 0.804 ps, 1.359 taps, 0.155 %), the flat netlist's figures within 0.1 ps.
@@ -206,3 +231,5 @@ before the closing gave a rise 160 ps off both codes at tt.
 | unit-cell netlist, step bench at ss_cold: "Transient op failed, timestep too small" after gmin and source stepping (fast run); the dtc bench ran at tt and ff_hot | the operating point of the whole step deck (retime, DTC, detectors, every latch node floating high or low) did not converge with the cells' node order; the flat netlist converges | flat netlist kept; the unit cells wait for a step deck that sets the latches' start state |
 | tt mismatch, seeds 1–5 (spur bench): each binary stage 2^k taps off by −28 … +29 ps (≤ 2.5 ps without mismatch), coarse INL 14–34 ps; fractional spur −19.5 … −30.0 dBc, gain error 1.0–3.2 % ([model note](model.md)) | random mismatch; the miss does not grow with the stage's length (spread 6–13 ps at every stage), which points at each stage's TG mux and chain end rather than its pairs (not split by simulation) | open: the circuit is not changed in this round; the logic's LMS calibrates the gain and the fine-per-tap ratio, no stage |
 | ss_cold (spur bench): coarse INL 13.0 ps (7 → 8 is 19.5 ps short of a tap), fine INL 16.4 ps (bit weights 0.52, 1.21, 2.56, 5.37, 11.53, 25.31, 58.05 LSB: they sum to 105 of code 127's 127); spur −26.5 dBc at N = 16 + 1/64 | the chain-end trims were tuned at tt (the spur follows the coarse INL: with the taps on their line it reads −36 dBc in the model); the fine delay is not additive in its bits | open, as above |
+| extracted line, first draw: taps 1.34–1.43× the schematic's (157 ps at tt), fine range 0.85–1.10 taps, (31,127) 10.07 ns at ss_cold with INL 1.8 ns (codes after long ones wrong) | each line node carries ~1.8 fF of wiring beside its ~3 fF MIM; the fine stage's load grew far less, and at ss_cold the path outlasted the latch's timing | line inverters 2× (two fingers of 0.42/0.78 µm, every cell of the line), fine drivers 0.8× (xp_fa 22 µm, xn_fb 7.68 µm): tap 76.3 ps and fine range 1.51 taps at ff_hot, (31,127) 7.03 ns at ss_cold |
+| with the line at 2×, stages 3 and 4 each ~0.5 tap long (+38 ps at ff_hot; INL 0.82 % at ff_hot, 0.70 % at ss_cold) | the NAND and NOR heads kept 0.5–0.67 of the new line strength: a taller nfet moves its gate pad off the pfet's (licon.14), a taller pfet's drain strap meets the n-tap | the static series device made wide out to the left of the first tap (NAND dc3_q nfet 1.68 µm, NOR dc4_xb pfet 6.3 µm, at no load on the line) and the NOR pull-down 0.84 µm: INL 0.63 % at ff_hot, 0.60 % at ss_cold; stage 3 still 30–45 ps long: its s3 nfet pair needs four fingers each, past the first tap (open) |
