@@ -189,6 +189,8 @@ def wire(cell, layer, points, width):
 
 def magic(script, folder):
     """Run a Magic Tcl script in batch in folder; returns its output (raises on a Tcl error)."""
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set: Magic needs the kit's sky130A.magicrc")
     rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=folder,
                          capture_output=True, text=True, timeout=900)

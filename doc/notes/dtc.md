@@ -259,3 +259,14 @@ simulates: Magic's C-only flat extraction with parallel devices merged (m and mu
 | ss_cold (spur bench): coarse INL 13.0 ps (7 → 8 is 19.5 ps short of a tap), fine INL 16.4 ps (bit weights 0.52, 1.21, 2.56, 5.37, 11.53, 25.31, 58.05 LSB: they sum to 105 of code 127's 127); spur −26.5 dBc at N = 16 + 1/64 | the chain-end trims were tuned at tt (the spur follows the coarse INL: with the taps on their line it reads −36 dBc in the model); the fine delay is not additive in its bits | open, as above |
 | extracted line, first draw: taps 1.34–1.43× the schematic's (157 ps at tt), fine range 0.85–1.10 taps, (31,127) 10.07 ns at ss_cold with INL 1.8 ns (codes after long ones wrong) | each line node carries ~1.8 fF of wiring beside its ~3 fF MIM; the fine stage's load grew far less, and at ss_cold the path outlasted the latch's timing | line inverters 2× (two fingers of 0.42/0.78 µm, every cell of the line), fine drivers 0.8× (xp_fa 22 µm, xn_fb 7.68 µm): tap 76.3 ps and fine range 1.51 taps at ff_hot, (31,127) 7.03 ns at ss_cold |
 | with the line at 2×, stages 3 and 4 each ~0.5 tap long (+38 ps at ff_hot; INL 0.82 % at ff_hot, 0.70 % at ss_cold) | the NAND and NOR heads kept 0.5–0.67 of the new line strength: a taller nfet moves its gate pad off the pfet's (licon.14), a taller pfet's drain strap meets the n-tap | the static series device made wide out to the left of the first tap (NAND dc3_q nfet 1.68 µm, NOR dc4_xb pfet 6.3 µm, at no load on the line) and the NOR pull-down 0.84 µm: INL 0.63 % at ff_hot, 0.60 % at ss_cold; stage 3 still 30–45 ps long: its s3 nfet pair needs four fingers each, past the first tap (open) |
+
+### Layout problems met
+| symptom | cause | fix |
+|---|---|---|
+| every via2 flagged (530 in the line alone) | Magic's via2.4a wants met2 0.085 µm past the cut one way; the stack's pads gave 0.06 | met2 pad 0.045 past the painted via2 (each block had found it; one form kept) |
+| hold resistors extracted as res_generic_po, LVS failed | Magic drops the poly resistor's URPM layer (79/20) on a second CIF pass in a session (a GDS write or a DRC) | the GDS is written before the DRC pass |
+| fine bank, bits interleaved by row: INL 3.2 LSB, DNL 1.5 LSB (extracted C, code by code, off plates floating) | plate-to-plate sidewall coupling, ~2 fF a row pair, made a bit's weight depend on whether its neighbour floats | each bit's rows together and a vss met3 shield between rows: INL 0.25 LSB (the common centroid given up costs ~0.05 LSB at 1 %/100 µm) |
+| lat and lat_b trunks 27 fF each against the schematic's 10 fF, fed from the far end | twelve TG gates and 110 µm of met3 | fed from the right end, under their drivers in the fine stage |
+| LVS: ports ckdiv_rt and vss shorted | the line's input is on met1 (its left met2 stripe is vss); the top labelled it on met2 | port label on met1 |
+| met2.2 in the channel | one net's rising and falling stubs 0.26 µm apart left a notch at the track | the notch filled at the track |
+| 893 device instances in the extraction: the DTC deck ran 1.6× the schematic's time (108 s against 66 s, 3 periods, ff_hot) | 254 unit switches and MIMs, each line inverter's two fingers, drawn as separate devices | `layout/extract.py` merges parallel devices (m, mult; drain and source either way, junctions averaged): 387 instances, 1.1× the schematic's time, delays within 0.06 ps of the unmerged netlist |
