@@ -235,491 +235,6 @@ def write(top, folder, gds, drc=False):
     return magic(script.name, folder)
 
 
-# --- code latches ----------------------------------------------------------------------------------------------
-# Twelve transparent latches (entry inverter, TG on lat/lat_b, q and xb inverters, xb->x hold resistor), one cell
-# per bit, abutted in a row: dc bits at a wide pitch under the line, df bits at a narrow one under the fine stage.
-
-HOLD_RES_LEN = 18.16  # res_xhigh_po_0p35 l=14 as the generator draws it: 13.84 body + two 2.16 contact heads
-HOLD_PAD = 2.1        # its metal1 end pads, each from 0.03 inside the end
-
-
-def hold_resistor():
-    """The hold resistor (res_xhigh_po w=0.35 l=14), drawn by the kit's generator, centred on its origin."""
-    cell = Cell("dtc_hold_res")
-    # no guard ring: the body is vss, which is the substrate
-    cell.ops.append("sky130::sky130_fd_pr__res_xhigh_po_0p35_draw [dict merge "
-                    "[sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] {w 0.35 l 14 guard 0}]")
-    cell.box = (-0.175, -HOLD_RES_LEN / 2, 0.175, HOLD_RES_LEN / 2)
-    return cell
-
-
-# Bit row, bottom to top (um): vss rail, lat trunk (met3) on the TG nfet's gate, nfets top-aligned, shared gate
-# pads and the links between stages, pfets bottom-aligned in the n-well, lat_b trunk on the TG pfet's gate, vdd
-# rail, then the resistor. Columns: in, tg, q, xb; a met2 track beside each of tg, q, xb carries x, q, xb up.
-LATCH_VSS = (0.1, 0.58)  # 0.1 up: the p-tap's implant stays inside the box
-LATCH_VDD = (4.80, 5.28)
-LATCH_NTOP = 2.14     # nfet tops: the inverters' n and p gate pads coincide in the 0.67 gap
-LATCH_PBOT = 2.81
-LATCH_NWELL = (2.55, 5.44)  # 0.34 from ndiff, 0.18 around pdiff and the n-tap
-LATCH_RES_Y = 6.1     # resistor's lower end: 0.84 above the n-tap (poly.9 needs 0.48)
-LATCH_H = 26.0
-LATCH_COL = 1.8       # device column pitch
-LATCH_TRACK = 1.36    # met2 track right of a column: clear of its drain wire and the next column's source
-LATCH_SPAN = 3 * LATCH_COL + LATCH_TRACK + 0.16  # in column's left edge to the xb via's right edge
-TRUNK_W = 0.5         # met3 lat and lat_b trunks
-TRACK_W = 0.2
-LAT_FEED = 1.4        # extra right margin: lat and lat_b pins there, under their drivers in the fine stage
-LAT_PINS = (0.35, 1.05)  # lat, lat_b: from the last bit's right edge
-
-
-def latch_bit(name, width, x0, xb_wn, xb_wp):
-    """One code latch bit in a cell width wide, its devices from x0; returns (cell, marks): the x of the input,
-    q and xb tracks and the y of the lat and lat_b trunks."""
-    cell = Cell(name)
-    xin, xtg, xq, xxb = (x0 + k * LATCH_COL for k in range(4))
-
-    # rails, taps (0.2 short of the cell edges so that neighbours' taps stay 0.4 apart), n-well, trunks
-    cell.paint("metal1", 0, LATCH_VSS[0], width, LATCH_VSS[1])
-    cell.paint("metal1", 0, LATCH_VDD[0], width, LATCH_VDD[1])
-    tap(cell, "p", 0.2, LATCH_VSS[0] + 0.03, width - 0.2, LATCH_VSS[1] - 0.03)
-    tap(cell, "n", 0.2, LATCH_VDD[0] + 0.02, width - 0.2, LATCH_VDD[1] - 0.02)
-    cell.paint("nwell", 0, LATCH_NWELL[0], width, LATCH_NWELL[1])
-
-    def inverter(x, wn, wp):
-        n = mos(cell, "nfet", x, LATCH_NTOP - wn, wn, gate="top")
-        p = mos(cell, "pfet", x, LATCH_PBOT, wp, gate="bottom")
-        n_src, p_src = n.s[0], p.s[0]
-        cell.paint("metal1", n_src[0], LATCH_VSS[1] - 0.1, n_src[2], n_src[1] + 0.1)  # sources to the rails
-        cell.paint("metal1", p_src[0], p_src[3] - 0.1, p_src[2], LATCH_VDD[0] + 0.1)
-        # drain wire 0.15 right of the gate pad's via landing, across the gap
-        cell.paint("metal1", x + 0.68, n.d[0][3] - 0.3, x + 0.82, p.d[0][1] + 0.3)
-        return n.g
-
-    pad_in = inverter(xin, 0.84, 1.68)
-    pad_q = inverter(xq, 0.84, 1.68)
-    pad_xb = inverter(xxb, xb_wn, xb_wp)
-    gate_y = (pad_in[1] + pad_in[3]) / 2
-
-    # transmission gate: gates outside, so both strips join n to p across the gap
-    tn = mos(cell, "nfet", xtg, LATCH_NTOP - 0.84, 0.84, gate="bottom")
-    tp = mos(cell, "pfet", xtg, LATCH_PBOT, 0.84, gate="top")
-    for a, b in ((tn.s[0], tp.s[0]), (tn.d[0], tp.d[0])):
-        cell.paint("metal1", a[0], a[1], a[2], b[3])
-    lat_y = (tn.g[1] + tn.g[3]) / 2
-    latb_y = (tp.g[1] + tp.g[3]) / 2
-    for y in (lat_y, latb_y):
-        via(cell, xtg + 0.365, y, "metal1", "metal3")
-        cell.paint("metal3", 0, y - TRUNK_W / 2, width, y + TRUNK_W / 2)
-
-    # stage links in the gap: i (in -> tg), x (tg -> q gate), q (q -> xb gate), xb (xb drain -> its track)
-    half = M1_W / 2
-    cell.paint("metal1", xin + 0.68, gate_y - half, xtg + 0.26, gate_y + half)
-    cell.paint("metal1", xtg + 0.47, gate_y - half, pad_q[2], gate_y + half)
-    cell.paint("metal1", xq + 0.68, gate_y - half, pad_xb[2], gate_y + half)
-    cell.paint("metal1", xxb + 0.68, gate_y - half, xxb + LATCH_TRACK, gate_y + half)
-
-    # met2: code input up to the entry gate; x, q, xb up from the gap
-    track_in, track_x, track_q, track_xb = xin + 0.365, xtg + LATCH_TRACK, xq + LATCH_TRACK, xxb + LATCH_TRACK
-    via(cell, track_in, gate_y, "metal1", "metal2")
-    wire(cell, "metal2", [(track_in, 0.1), (track_in, gate_y)], TRACK_W)
-    for t in (track_x, track_q, track_xb):
-        via(cell, t, gate_y, "metal1", "metal2")
-    wire(cell, "metal2", [(track_q, gate_y), (track_q, LATCH_H - 0.1)], TRACK_W)
-    wire(cell, "metal2", [(track_xb, gate_y), (track_xb, LATCH_H - 0.1)], TRACK_W)
-
-    # hold resistor above the row on the x track: x at its lower end, xb at its upper end
-    res = hold_resistor()
-    cell.place(res, track_x, LATCH_RES_Y + HOLD_RES_LEN / 2)
-    low = LATCH_RES_Y + 0.03 + HOLD_PAD / 2
-    high = LATCH_RES_Y + HOLD_RES_LEN - 0.03 - HOLD_PAD / 2
-    via(cell, track_x, low, "metal1", "metal2")
-    wire(cell, "metal2", [(track_x, gate_y), (track_x, low)], TRACK_W)
-    wire(cell, "metal1", [(track_x, high), (track_xb, high)], 0.2)
-    via(cell, track_xb, high, "metal1", "metal2")
-    cell.box = (0, 0, width, LATCH_H)
-    return cell, {"in": track_in, "q": track_q, "xb": track_xb, "lat": lat_y, "lat_b": latb_y}
-
-
-def latch_block():
-    """The twelve code latches, cell dtc_latch; returns (cell, pins). Inputs on the bottom edge, lat, lat_b and
-    the q/xb outputs on the top edge; lat and lat_b reach all bits alike on met3 trunks through every bit."""
-    edge = 2.5                       # supply stripes plus their spacing
-    dc_pitch, df_pitch = 8.2, 8.2    # one pitch: the row fits under the line and the fine stage side by side
-    dc_bit, dc_marks = latch_bit("dtc_latch_bit_dc", dc_pitch, snap((dc_pitch - LATCH_SPAN) / 2), 0.42, 0.84)
-    df_bit, df_marks = latch_bit("dtc_latch_bit_df", df_pitch, 0.5, 0.84, 1.68)
-    block = Cell("dtc_latch")
-    bits = [(f"dc{k}", dc_bit, dc_marks, edge + k * dc_pitch) for k in range(5)]
-    bits += [(f"df{k}", df_bit, df_marks, edge + 5 * dc_pitch + k * df_pitch) for k in range(7)]
-    right = edge + LAT_FEED
-    width = snap(edge + 5 * dc_pitch + 7 * df_pitch + right)
-    lat_x = [width - right + x for x in LAT_PINS]
-    height = LATCH_H
-
-    pins = {}
-
-    def pin(net, x, top):
-        y0, y1 = (height - 0.6, height) if top else (0, 0.6)
-        block.label(net, "metal2", x - 0.15, y0, x + 0.15, y1)
-        pins[net] = (snap(x - 0.15), snap(y0), snap(x + 0.15), snap(y1))
-
-    for net, bit, marks, x in bits:
-        block.place(bit, x, 0)
-        pin(net, x + marks["in"], top=False)
-    for net, x in zip(("lat", "lat_b"), lat_x):
-        pin(net, x, top=True)
-    for net, bit, marks, x in bits:
-        pin(f"{net}_q", x + marks["q"], top=True)
-        pin(f"{net}_xb", x + marks["xb"], top=True)
-
-    # lat and lat_b drop onto the right end of their trunks, extended into the margin, straight under their
-    # drivers; a centre feed would add ~100 um of line each, and their coupling, to save a far-end skew of
-    # ~0.3 ps (15 ohm of trunk, ~45 fF spread along it)
-    for net, x in zip(("lat", "lat_b"), lat_x):
-        y = dc_marks[net]
-        block.paint("metal3", width - right - 0.1, y - TRUNK_W / 2, x + 0.25, y + TRUNK_W / 2)
-        wire(block, "metal2", [(x, height - 0.1), (x, y)], TRACK_W)
-        via(block, x, y, "metal2", "metal3")
-
-    # supplies: rails across the margins onto the met2 stripes at both edges
-    for net, rail, stripes in (("vss", LATCH_VSS, ((0, 0.8), (width - 0.8, width))),
-                               ("vdd", LATCH_VDD, ((1.2, 2.0), (width - 2.0, width - 1.2)))):
-        block.paint("metal1", 0, rail[0], edge, rail[1])
-        block.paint("metal1", width - right, rail[0], width, rail[1])
-        for x0, x1 in stripes:
-            block.label(net, "metal2", x0, 0, x1, height)
-            for dx in (-0.2, 0.2):
-                via(block, (x0 + x1) / 2 + dx, (rail[0] + rail[1]) / 2, "metal1", "metal2")
-    block.box = (0, 0, width, height)
-    return block, pins
-
-
-# --- top: the blocks, the channel between them, the ports ----------------------------------------------------
-# The latch row at the bottom; the line and, abutting it on the right, the fine stage above it. The left supply
-# stripes of the latch row and the line run straight through the channel; the line's and the fine stage's meet
-# where they abut (vss) or through a met1 bridge (vdd). Each channel net has its own met1 track; met2 stubs drop
-# from the upper blocks' bottom pins and rise from the latch row's top pins.
-
-PORTS = ["ckdiv_rt"] + [f"dc{k}" for k in range(5)] + [f"df{k}" for k in range(7)] + ["ckfb", "vdd", "vss"]
-TRACK_PITCH = 0.6     # met1 tracks: 0.32 wide (via1 pads), 0.28 apart
-STUB_W = 0.3          # met2 stubs, as wide as the pins
-STUB_CLEAR = 0.7      # stubs of different nets closer than this may not overlap in y
-
-
-def track_order(low, high):
-    """Channel nets ordered bottom track first, so that a rising stub (from a latch pin) never meets a falling
-    stub (from an upper pin) of another net at the same x: low and high map net -> list of pin x."""
-    nets = sorted(set(low) | set(high), key=lambda n: min(low.get(n, []) + high.get(n, [])))
-    below = {n: set() for n in nets}  # below[b] holds the nets whose track must lie under b's
-    for a in low:
-        for b in high:
-            if a != b and any(abs(xa - xb) < STUB_CLEAR for xa in low[a] for xb in high[b]):
-                below[b].add(a)
-    order = []
-    while below:
-        free = [n for n in nets if n in below and not below[n] - set(order)]
-        if not free:
-            raise ValueError(f"channel: stub conflicts form a cycle among {sorted(below)}")
-        order.append(free[0])
-        del below[free[0]]
-    return order
-
-
-# --- fine stage, output and latch pulse ---------------------------------------------------------------------------
-# Banks of 127 units on fa (nfet_lvt to vss) and fb (pfet to vdd), the driver and latch-pulse row between them.
-# A row's units of one bit share one met3 bottom plate, and a vss met3 line between rows shields each plate from
-# the next: unshielded, plate-to-plate sidewall coupling (~2 fF a row pair) makes a bit's weight depend on whether
-# its neighbour floats, 3 LSB of INL in the extracted bank. Gate straps run down a met2 spine to the pins.
-
-UNIT_W, UNIT_H = 1.84, 2.48   # capm 1 + 0.84 across (same-bit plates merge); 1 + 0.14 + 1.34 (capm.11) up
-UNIT_GAP = 0.92               # between bits in a row: capm to the next bit's plate 0.42 + 0.92 = 1.34
-ROW_PITCH = 3.98              # capm 1 + 1.34 + shield 0.3 + 1.34 (capm.11 both sides)
-
-
-def fine_unit(side):
-    """One fine LSB: a 1 x 1 um MIM, top plate on met4 (fa or fb), bottom plate switched by a minimum device.
-    side 'a': nfet_lvt to vss; side 'b': pfet to vdd. Gate line at the bottom, rail in the middle."""
-    c = Cell(f"dtc_fine_unit_{side}")
-    c.paint("metal1", 0, 0.04, UNIT_W, 0.33)  # gate line, joins along the row
-    m = mos(c, "nfetlvt" if side == "a" else "pfet", 0.555, 0.52, 0.42, gate="bottom")
-    tap(c, "p" if side == "a" else "n", 0.2, 1.24, 1.64, 1.65)  # a tap in every unit keeps LU.2/LU.3 trivially
-    c.paint("metal1", 0, 1.26, UNIT_W, 1.63)  # rail
-    s = m.s[0]
-    c.paint("metal1", s[0], s[3], s[2], 1.26)
-    c.paint("metal1", m.d[0][0], 0.57, 1.825, 0.89)
-    via(c, 1.665, 0.73, "metal1", "metal3")  # beside the capm: via2 keeps 0.1 off it
-    mim(c, 0.42, 0.70, 1, 1)
-    c.paint("metal3", 0, 0.56, UNIT_W, 1.84)  # bottom plate to both side edges: same-bit neighbours merge
-    c.paint("metal4", 0, 0.83, UNIT_W, 1.57)  # top plate strip along the row
-    if side == "b":
-        c.paint("nwell", 0, 0, UNIT_W, UNIT_H)
-    return c
-
-
-BANK_ROWS = [None, 4, 5, 5, 6, 6, 6, 6]  # bottom up; None: bits 0..3. A bit's rows adjacent: no d strap passes
-# another bit's plate (that coupling alone left 1.4 LSB of INL with interleaved rows)
-MIXED = [(0, 1), (1, 2), (2, 4), (3, 8)]  # (bit, units), left to right, a UNIT_GAP before each but the first
-MIXED_TRACK = {1: 1.2, 2: 1.67, 3: 2.14}  # met2 over the row (clear of the units' via pads) to the spine
-BANK_W = 15 * UNIT_W + 3 * UNIT_GAP       # the mixed row; full rows are 16 units, 29.44
-BANK_H = (len(BANK_ROWS) - 1) * ROW_PITCH + UNIT_H
-
-# Block plan (um): spine of pin tracks on the left, banks and the driver row to its right, plate straps and
-# lat/lat_b on the right, supply stripes at both edges.
-FINE_W = 49.6
-X_BANK = 13.6
-Y_FA = 1.0
-SPINE = ["s5"] + [f"df{k}_{q}" for k in range(7) for q in ("q", "xb")]
-SPINE_X = {net: 2.75 + 0.7 * i for i, net in enumerate(SPINE)}
-D_STRAP = {6: 44.6, 5: 45.3}
-LAT_X, LATB_X = 46.0, 46.7
-
-# driver row, local y: vss rail, bottom met2 track, nfets (tops aligned), shared gate pads, pfets, two top
-# met2 tracks, vdd rail
-ROW_VSS, ROW_VDD = (0.0, 0.48), (7.35, 7.83)
-T_BOT, T_TOP, T_TOP2 = 0.86, 6.55, 6.97
-Y_NTOP, Y_PAD, Y_P = 2.6, 2.935, 3.27   # nfet top + 0.17 gap = gate pad = pfet bottom - 0.5: pads coincide
-Y_NV, Y_PV = 2.35, 3.52                 # drain vias, clear of the gate pads by 0.28
-CH = 0.8                                # channel between columns: the output via drops to met1 here
-Y_ROW = snap(Y_FA + BANK_H + 0.56)       # the row's MIMs 1.34 clear of the fa bank's top capms
-Y_FB = snap(Y_ROW + ROW_VDD[1] + 0.3)
-ROW_COLS = [  # name, nfet (w, fingers), pfet (w, fingers), l
-    ("pre", (1.5, 2), (3.0, 2), 0.15),
-    ("fa", (1.15, 4), (2.2, 10), 0.15),
-    ("fb", (1.28, 6), (2.3, 2), 0.15),
-    ("out", (1.0, 1), (2.0, 1), 0.15),
-    ("pgx", (0.42, 1), (0.55, 1), 0.15),
-    ("pgn1", (0.84, 1), (2.0, 1), 0.15),   # NOR input pg_x: xn_pgn1 / xp_pgn1
-    ("pgd1", (0.42, 1), (0.42, 1), 0.5),
-    ("pgd2", (0.42, 1), (0.42, 1), 0.5),
-    ("pgd3", (0.42, 1), (0.42, 1), 0.5),
-    ("pgn2", (0.84, 1), (2.0, 1), 0.15),   # NOR input pg_d3: xn_pgn2 / xp_pgn2 (on top of xp_pgn1 via pg_n)
-    ("lat", (0.84, 1), (1.68, 1), 0.15),
-]
-
-
-def mos_width(l, nf):
-    return nf * l + (nf + 1) * SD
-
-
-def strap(cell, x, y0, y1, layer="metal2", width=0.3):
-    cell.paint(layer, x - width / 2, y0, x + width / 2, y1)
-
-
-def fine_bank(c, side, y0):
-    """One bank of 127 units with its row wiring; returns {spine net: highest y its strap must reach}."""
-    unit = fine_unit(side)
-    gate = "q" if side == "a" else "xb"
-    rail_x = FINE_W - 0.4 if side == "a" else FINE_W - 1.6  # vss or vdd stripe on the right
-    reach = {}   # strap net -> highest y it must reach
-    plates = {}  # bit -> via y on its d strap
-    for r, bit in enumerate(BANK_ROWS):
-        y = y0 + r * ROW_PITCH
-        if r:  # shield, 1.34 from the capms on either side, to the vss stripe
-            c.paint("metal3", X_BANK - 0.3, y - 0.94, FINE_W, y - 0.64)
-            via(c, FINE_W - 0.4, y - 0.79, "metal2", "metal3")
-        if bit is not None:
-            for i in range(16):
-                c.place(unit, X_BANK + i * UNIT_W, y)
-            segments = [(bit, X_BANK, None)]
-        else:
-            segments, x = [], X_BANK
-            for k, (b, n) in enumerate(MIXED):
-                gap = None
-                if k:
-                    gap, x = x, x + UNIT_GAP
-                for i in range(n):
-                    c.place(unit, x + i * UNIT_W, y)
-                segments.append((b, x, gap))
-                x += n * UNIT_W
-        for b, x, gap in segments:
-            net = f"df{b}_{gate}"
-            sx = SPINE_X[net]
-            if gap is None:  # gate line straight left to its strap
-                c.paint("metal1", sx, y + 0.04, x, y + 0.33)
-                via(c, sx, y + 0.185, "metal1", "metal2")
-                reach[net] = y + 0.35
-            else:  # from the gap up to a met2 track, left past the bank, then met1 across the spine
-                ty = y + MIXED_TRACK[b]
-                gx = gap + 0.5
-                vx = X_BANK - 0.45  # between the spine and the bank
-                c.paint("metal1", gap + 0.34, y + 0.04, gap + UNIT_GAP, y + 0.33)
-                via(c, gx, y + 0.185, "metal1", "metal2")
-                wire(c, "metal2", [(gx, y + 0.185), (gx, ty), (vx, ty)], 0.2)
-                via(c, vx, ty, "metal1", "metal2")
-                wire(c, "metal1", [(vx, ty), (sx, ty)], 0.26)
-                via(c, sx, ty, "metal1", "metal2")
-                reach[net] = ty + 0.17
-        c.paint("metal1", X_BANK, y + 1.26, rail_x + 0.3, y + 1.63)  # rail, also across the mixed row's gaps
-        via(c, rail_x, y + 1.445, "metal1", "metal2")
-        c.paint("metal4", X_BANK - 0.6, y + 0.83, X_BANK + BANK_W + 0.6, y + 1.57)
-        if bit in D_STRAP:  # multi-row bit: plate out to its d strap
-            c.paint("metal3", X_BANK + 16 * UNIT_W, y + 0.56, D_STRAP[bit] + 0.17, y + 1.84)
-            via(c, D_STRAP[bit], y + 1.2, "metal2", "metal3")
-            plates.setdefault(bit, []).append(y + 1.2)
-    for bit, ys in plates.items():
-        strap(c, D_STRAP[bit], min(ys) - 0.19, max(ys) + 0.19)
-    top = y0 + BANK_H
-    for x in (X_BANK - 0.35, X_BANK + BANK_W + 0.35):  # top plate: join the rows at both ends
-        strap(c, x, y0 + 0.83, top - UNIT_H + 1.57, "metal4", 0.5)
-    if side == "b":
-        c.paint("nwell", X_BANK, y0, X_BANK + BANK_W, top)  # one well, gaps and row ends included
-    return reach
-
-
-def fine_column(c, x, y0, n, p, l, n_src=True, p_src=True):
-    """An nfet below a pfet on one centre line, gate pads coinciding at Y_PAD; sources to the rails unless
-    told otherwise. Returns (nfet, pfet, centre x)."""
-    wn, wp = mos_width(l, n[1]), mos_width(l, p[1])
-    xc = snap(x + max(wn, wp) / 2)
-    mn = mos(c, "nfet", xc - wn / 2, y0 + Y_NTOP - n[0], n[0], l, n[1], gate="top")
-    mp = mos(c, "pfet", xc - wp / 2, y0 + Y_P, p[0], l, p[1], gate="bottom")
-    if n_src:
-        for s in mn.s:
-            c.paint("metal1", s[0], y0 + ROW_VSS[1], s[2], s[1])
-    if p_src:
-        for s in mp.s:
-            c.paint("metal1", s[0], s[3], s[2], y0 + ROW_VDD[0])
-    return mn, mp, xc
-
-
-def xmid(rect):
-    return (rect[0] + rect[2]) / 2
-
-
-def drains_to_bus(c, y0, mn, mp, x_end):
-    """Every drain strip up or down to a met2 bus at Y_PAD that runs on to x_end."""
-    xs = []
-    for d in mn.d:  # verticals end flush with the bus: no notches between n and p drains 0.44 apart
-        via(c, xmid(d), y0 + Y_NV, "metal1", "metal2")
-        strap(c, xmid(d), y0 + Y_NV - 0.16, y0 + Y_PAD + 0.14, width=0.32)
-        xs.append(xmid(d))
-    for d in mp.d:
-        via(c, xmid(d), y0 + Y_PV, "metal1", "metal2")
-        strap(c, xmid(d), y0 + Y_PAD - 0.14, y0 + Y_PV + 0.16, width=0.32)
-        xs.append(xmid(d))
-    wire(c, "metal2", [(min(xs), y0 + Y_PAD), (x_end, y0 + Y_PAD)], 0.28)
-
-
-def fine_row(c, y0):
-    """Pre-driver, fa and fb drivers, output inverter and the latch pulse, left to right."""
-    x = X_BANK + 0.5
-    col, ch = {}, {}
-    for name, n, p, l in ROW_COLS:
-        src = {"pgn2": (True, False)}.get(name, (True, True))
-        col[name] = fine_column(c, x, y0, n, p, l, *src)
-        x += max(mos_width(l, n[1]), mos_width(l, p[1]))
-        ch[name] = snap(x + CH / 2)  # channel right of the column
-        x += CH
-    row_end = x - CH
-    if row_end > LAT_X - 0.6:
-        raise ValueError(f"fine row too long: {row_end}")
-    yp = y0 + Y_PAD
-
-    def pad(name):
-        return col[name][2]
-
-    # s5 from its spine track to the pre-driver
-    via(c, SPINE_X["s5"], yp, "metal1", "metal2")
-    wire(c, "metal1", [(SPINE_X["s5"], yp), (pad("pre"), yp)], 0.29)
-    # plain chain stages: output bus to the channel, down to met1, on to the next gate(s)
-    chain = [("pre", ["fa"]), ("fa", ["fb"]), ("fb", ["out", "pgx"]), ("pgx", ["pgn1", "pgd1"]),
-             ("pgd1", ["pgd2"]), ("pgd2", ["pgd3"]), ("pgd3", ["pgn2"])]
-    for name, loads in chain:
-        mn, mp, _ = col[name]
-        drains_to_bus(c, y0, mn, mp, ch[name])
-        via(c, ch[name], yp, "metal1", "metal2")
-        wire(c, "metal1", [(ch[name], yp), (pad(loads[-1]), yp)], 0.29)
-    # fa and fb up to met4 at their channels, for the banks' top plates
-    for name in ("fa", "fb"):
-        via(c, ch[name], yp, "metal2", "metal4")
-        c.paint("metal3", ch[name] - 0.25, yp - 0.25, ch[name] + 0.25, yp + 0.25)  # met3.6 area
-    # out: ckfb straight up to the top track
-    mn, mp, _ = col["out"]
-    dx = xmid(mn.d[0])
-    via(c, dx, y0 + Y_NV, "metal1", "metal2")
-    via(c, dx, y0 + Y_PV, "metal1", "metal2")
-    wire(c, "metal2", [(dx, y0 + Y_NV), (dx, y0 + T_TOP2), (FINE_W - 2.4, y0 + T_TOP2)], 0.28)
-    # NOR: pull-downs' drains to lat on the bottom track, series pull-ups through pg_n on the top track
-    n1, p1, _ = col["pgn1"]
-    n2, p2, _ = col["pgn2"]
-    via(c, xmid(n1.d[0]), y0 + Y_NV, "metal1", "metal2")
-    wire(c, "metal2", [(xmid(n1.d[0]), y0 + Y_NV), (xmid(n1.d[0]), y0 + T_BOT)], 0.32)
-    via(c, xmid(n2.d[0]), y0 + Y_NV, "metal1", "metal2")
-    via(c, xmid(p2.d[0]), y0 + Y_PV, "metal1", "metal2")
-    wire(c, "metal2", [(xmid(n2.d[0]), y0 + Y_PV), (xmid(n2.d[0]), y0 + T_BOT)], 0.32)
-    wire(c, "metal2", [(xmid(n1.d[0]), y0 + T_BOT), (LAT_X, y0 + T_BOT)], 0.28)
-    y_pg = y0 + Y_P + 2.0 - 0.25  # near the pfets' tops, away from the lat vias
-    for strip in (p1.d[0], p2.s[0]):
-        via(c, xmid(strip), y_pg, "metal1", "metal2")
-        strap(c, xmid(strip), y_pg - 0.16, y0 + T_TOP + 0.14, width=0.32)
-    wire(c, "metal2", [(xmid(p1.d[0]), y0 + T_TOP), (xmid(p2.s[0]), y0 + T_TOP)], 0.28)
-    # lat up from the bottom track to the lat_b inverter; lat_b out on its bus to its pin track
-    wire(c, "metal2", [(ch["pgn2"], y0 + T_BOT), (ch["pgn2"], yp)], 0.28)
-    via(c, ch["pgn2"], yp, "metal1", "metal2")
-    wire(c, "metal1", [(ch["pgn2"], yp), (pad("lat"), yp)], 0.29)
-    mn, mp, _ = col["lat"]
-    drains_to_bus(c, y0, mn, mp, LATB_X)
-    # the two delay MIMs over the pgd1/pgd2 nfets, bottom plates on one vss plate, tops dropped onto the drains
-    mims = [xmid(col[name][0].d[0]) for name in ("pgd1", "pgd2")]
-    for cx in mims:
-        mim(c, cx - 0.5, y0 + 0.6, 1, 1)
-        via(c, cx, y0 + 3.2, "metal2", "metal4")
-        c.paint("metal3", cx - 0.25, y0 + 2.95, cx + 0.25, y0 + 3.45)  # met3.6 area; 1.35 above the capm
-        wire(c, "metal4", [(cx, y0 + 1.1), (cx, y0 + 3.2)], 0.4)
-    c.paint("metal3", mims[0] - 0.64, y0 + 0.15, mims[1] + 0.64, y0 + 1.74)
-    via(c, mims[0], y0 + 0.32, "metal1", "metal3")  # via2 0.1 below the capm (capm.8), onto the vss rail
-    # rails, taps, well
-    c.paint("metal1", 0, y0 + ROW_VSS[0], FINE_W, y0 + ROW_VSS[1])
-    c.paint("metal1", 0, y0 + ROW_VDD[0], FINE_W - 1.2, y0 + ROW_VDD[1])
-    for vx in (0.4, FINE_W - 0.4):
-        via(c, vx, y0 + 0.24, "metal1", "metal2")
-    for vx in (1.6, FINE_W - 1.6):
-        via(c, vx, y0 + 7.59, "metal1", "metal2")
-    tap(c, "p", X_BANK, y0 + 0.035, row_end + 0.3, y0 + 0.445)
-    tap(c, "n", X_BANK, y0 + 7.385, row_end + 0.3, y0 + 7.795)
-    c.paint("nwell", X_BANK - 0.2, y0 + Y_P - 0.18, max(row_end + 0.5, X_BANK + BANK_W), Y_FB)
-    return ch
-
-
-def fine_block():
-    """Fine stage, output inverter and latch pulse: cell 'dtc_fine' and its pins {net: rect}."""
-    c = Cell("dtc_fine")
-    reach = fine_bank(c, "a", Y_FA)
-    reach.update(fine_bank(c, "b", Y_FB))
-    ch = fine_row(c, Y_ROW)
-    # fa and fb on met4 from their channels to the nearest row's top-plate strip; not across the bank, where
-    # it would load the units under it with plate overlap
-    strap(c, ch["fa"], Y_FA + BANK_H - UNIT_H + 0.83, Y_ROW + Y_PAD + 0.19, "metal4", 0.5)
-    strap(c, ch["fb"], Y_ROW + Y_PAD - 0.19, Y_FB + 1.57, "metal4", 0.5)
-    height = snap(Y_FB + BANK_H + 0.6)
-    reach["s5"] = Y_ROW + Y_PAD + 0.17
-    pins = {}
-    for net, x in SPINE_X.items():
-        strap(c, x, 0, reach[net])
-        pins[net] = (x - 0.15, 0, x + 0.15, 0.5)
-    strap(c, LAT_X, 0, Y_ROW + T_BOT + 0.14)
-    strap(c, LATB_X, 0, Y_ROW + Y_PAD + 0.14)
-    pins["lat"] = (LAT_X - 0.15, 0, LAT_X + 0.15, 0.5)
-    pins["lat_b"] = (LATB_X - 0.15, 0, LATB_X + 0.15, 0.5)
-    # ckfb: met1 under the right vdd stripe, up into a cut in the vss stripe at the edge
-    yk = Y_ROW + T_TOP2
-    via(c, FINE_W - 2.4, yk, "metal1", "metal2")
-    wire(c, "metal1", [(FINE_W - 2.4, yk), (FINE_W - 0.3, yk)], 0.29)
-    via(c, FINE_W - 0.3, yk, "metal1", "metal2")
-    pins["ckfb"] = (FINE_W - 0.6, yk - 0.25, FINE_W, yk + 0.25)
-    # supply stripes; a vss strap across the top feeds the right vss stripe above the ckfb cut
-    c.paint("metal1", 0, height - 0.5, FINE_W, height - 0.1)
-    for vx in (0.4, FINE_W - 0.4):
-        via(c, vx, height - 0.3, "metal1", "metal2")
-    for net, x0 in (("vss", 0), ("vdd", 1.2)):
-        c.label(net, "metal2", x0, 0, x0 + 0.8, height)
-    c.label("vdd", "metal2", FINE_W - 2.0, 0, FINE_W - 1.2, height)
-    c.label("vss", "metal2", FINE_W - 0.8, 0, FINE_W, yk - 0.6)
-    c.paint("metal2", FINE_W - 0.8, yk + 0.6, FINE_W, height)
-    for net, rect in pins.items():
-        c.label(net, "metal2", *rect)
-    return c, pins
-
-
 # --- delay line: input stage, stages 0-4 (31 taps), their TG muxes, the mux inverter that drives s5 -------------
 # Rows as in standard cells: vss rail at y = 0, vdd at LINE_ROW in a row's own frame. Each device cell has its
 # own rails, taps and well; the block joins them with full-width rails and wells. A stage folds into two rows
@@ -1086,6 +601,491 @@ def line_block():
     top.label("ckdiv_rt", "metal1", 0, y_pin - 0.15, 0.5, y_pin + 0.15)  # met1: met2 at the left edge is vss
     pins["ckdiv_rt"] = (0.0, round(y_pin - 0.15, 3), 0.5, round(y_pin + 0.15, 3))
     return top, pins
+
+
+# --- fine stage, output and latch pulse ---------------------------------------------------------------------------
+# Banks of 127 units on fa (nfet_lvt to vss) and fb (pfet to vdd), the driver and latch-pulse row between them.
+# A row's units of one bit share one met3 bottom plate, and a vss met3 line between rows shields each plate from
+# the next: unshielded, plate-to-plate sidewall coupling (~2 fF a row pair) makes a bit's weight depend on whether
+# its neighbour floats, 3 LSB of INL in the extracted bank. Gate straps run down a met2 spine to the pins.
+
+UNIT_W, UNIT_H = 1.84, 2.48   # capm 1 + 0.84 across (same-bit plates merge); 1 + 0.14 + 1.34 (capm.11) up
+UNIT_GAP = 0.92               # between bits in a row: capm to the next bit's plate 0.42 + 0.92 = 1.34
+ROW_PITCH = 3.98              # capm 1 + 1.34 + shield 0.3 + 1.34 (capm.11 both sides)
+
+
+def fine_unit(side):
+    """One fine LSB: a 1 x 1 um MIM, top plate on met4 (fa or fb), bottom plate switched by a minimum device.
+    side 'a': nfet_lvt to vss; side 'b': pfet to vdd. Gate line at the bottom, rail in the middle."""
+    c = Cell(f"dtc_fine_unit_{side}")
+    c.paint("metal1", 0, 0.04, UNIT_W, 0.33)  # gate line, joins along the row
+    m = mos(c, "nfetlvt" if side == "a" else "pfet", 0.555, 0.52, 0.42, gate="bottom")
+    tap(c, "p" if side == "a" else "n", 0.2, 1.24, 1.64, 1.65)  # a tap in every unit keeps LU.2/LU.3 trivially
+    c.paint("metal1", 0, 1.26, UNIT_W, 1.63)  # rail
+    s = m.s[0]
+    c.paint("metal1", s[0], s[3], s[2], 1.26)
+    c.paint("metal1", m.d[0][0], 0.57, 1.825, 0.89)
+    via(c, 1.665, 0.73, "metal1", "metal3")  # beside the capm: via2 keeps 0.1 off it
+    mim(c, 0.42, 0.70, 1, 1)
+    c.paint("metal3", 0, 0.56, UNIT_W, 1.84)  # bottom plate to both side edges: same-bit neighbours merge
+    c.paint("metal4", 0, 0.83, UNIT_W, 1.57)  # top plate strip along the row
+    if side == "b":
+        c.paint("nwell", 0, 0, UNIT_W, UNIT_H)
+    return c
+
+
+BANK_ROWS = [None, 4, 5, 5, 6, 6, 6, 6]  # bottom up; None: bits 0..3. A bit's rows adjacent: no d strap passes
+# another bit's plate (that coupling alone left 1.4 LSB of INL with interleaved rows)
+MIXED = [(0, 1), (1, 2), (2, 4), (3, 8)]  # (bit, units), left to right, a UNIT_GAP before each but the first
+MIXED_TRACK = {1: 1.2, 2: 1.67, 3: 2.14}  # met2 over the row (clear of the units' via pads) to the spine
+BANK_W = 15 * UNIT_W + 3 * UNIT_GAP       # the mixed row; full rows are 16 units, 29.44
+BANK_H = (len(BANK_ROWS) - 1) * ROW_PITCH + UNIT_H
+
+# Block plan (um): spine of pin tracks on the left, banks and the driver row to its right, plate straps and
+# lat/lat_b on the right, supply stripes at both edges.
+FINE_W = 49.6
+X_BANK = 13.6
+Y_FA = 1.0
+SPINE = ["s5"] + [f"df{k}_{q}" for k in range(7) for q in ("q", "xb")]
+SPINE_X = {net: 2.75 + 0.7 * i for i, net in enumerate(SPINE)}
+D_STRAP = {6: 44.6, 5: 45.3}
+LAT_X, LATB_X = 46.0, 46.7
+
+# driver row, local y: vss rail, bottom met2 track, nfets (tops aligned), shared gate pads, pfets, two top
+# met2 tracks, vdd rail
+ROW_VSS, ROW_VDD = (0.0, 0.48), (7.35, 7.83)
+T_BOT, T_TOP, T_TOP2 = 0.86, 6.55, 6.97
+Y_NTOP, Y_PAD, Y_P = 2.6, 2.935, 3.27   # nfet top + 0.17 gap = gate pad = pfet bottom - 0.5: pads coincide
+Y_NV, Y_PV = 2.35, 3.52                 # drain vias, clear of the gate pads by 0.28
+CH = 0.8                                # channel between columns: the output via drops to met1 here
+Y_ROW = snap(Y_FA + BANK_H + 0.56)       # the row's MIMs 1.34 clear of the fa bank's top capms
+Y_FB = snap(Y_ROW + ROW_VDD[1] + 0.3)
+ROW_COLS = [  # name, nfet (w, fingers), pfet (w, fingers), l
+    ("pre", (1.5, 2), (3.0, 2), 0.15),
+    ("fa", (1.15, 4), (2.2, 10), 0.15),
+    ("fb", (1.28, 6), (2.3, 2), 0.15),
+    ("out", (1.0, 1), (2.0, 1), 0.15),
+    ("pgx", (0.42, 1), (0.55, 1), 0.15),
+    ("pgn1", (0.84, 1), (2.0, 1), 0.15),   # NOR input pg_x: xn_pgn1 / xp_pgn1
+    ("pgd1", (0.42, 1), (0.42, 1), 0.5),
+    ("pgd2", (0.42, 1), (0.42, 1), 0.5),
+    ("pgd3", (0.42, 1), (0.42, 1), 0.5),
+    ("pgn2", (0.84, 1), (2.0, 1), 0.15),   # NOR input pg_d3: xn_pgn2 / xp_pgn2 (on top of xp_pgn1 via pg_n)
+    ("lat", (0.84, 1), (1.68, 1), 0.15),
+]
+
+
+def mos_width(l, nf):
+    return nf * l + (nf + 1) * SD
+
+
+def strap(cell, x, y0, y1, layer="metal2", width=0.3):
+    cell.paint(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def fine_bank(c, side, y0):
+    """One bank of 127 units with its row wiring; returns {spine net: highest y its strap must reach}."""
+    unit = fine_unit(side)
+    gate = "q" if side == "a" else "xb"
+    rail_x = FINE_W - 0.4 if side == "a" else FINE_W - 1.6  # vss or vdd stripe on the right
+    reach = {}   # strap net -> highest y it must reach
+    plates = {}  # bit -> via y on its d strap
+    for r, bit in enumerate(BANK_ROWS):
+        y = y0 + r * ROW_PITCH
+        if r:  # shield, 1.34 from the capms on either side, to the vss stripe
+            c.paint("metal3", X_BANK - 0.3, y - 0.94, FINE_W, y - 0.64)
+            via(c, FINE_W - 0.4, y - 0.79, "metal2", "metal3")
+        if bit is not None:
+            for i in range(16):
+                c.place(unit, X_BANK + i * UNIT_W, y)
+            segments = [(bit, X_BANK, None)]
+        else:
+            segments, x = [], X_BANK
+            for k, (b, n) in enumerate(MIXED):
+                gap = None
+                if k:
+                    gap, x = x, x + UNIT_GAP
+                for i in range(n):
+                    c.place(unit, x + i * UNIT_W, y)
+                segments.append((b, x, gap))
+                x += n * UNIT_W
+        for b, x, gap in segments:
+            net = f"df{b}_{gate}"
+            sx = SPINE_X[net]
+            if gap is None:  # gate line straight left to its strap
+                c.paint("metal1", sx, y + 0.04, x, y + 0.33)
+                via(c, sx, y + 0.185, "metal1", "metal2")
+                reach[net] = y + 0.35
+            else:  # from the gap up to a met2 track, left past the bank, then met1 across the spine
+                ty = y + MIXED_TRACK[b]
+                gx = gap + 0.5
+                vx = X_BANK - 0.45  # between the spine and the bank
+                c.paint("metal1", gap + 0.34, y + 0.04, gap + UNIT_GAP, y + 0.33)
+                via(c, gx, y + 0.185, "metal1", "metal2")
+                wire(c, "metal2", [(gx, y + 0.185), (gx, ty), (vx, ty)], 0.2)
+                via(c, vx, ty, "metal1", "metal2")
+                wire(c, "metal1", [(vx, ty), (sx, ty)], 0.26)
+                via(c, sx, ty, "metal1", "metal2")
+                reach[net] = ty + 0.17
+        c.paint("metal1", X_BANK, y + 1.26, rail_x + 0.3, y + 1.63)  # rail, also across the mixed row's gaps
+        via(c, rail_x, y + 1.445, "metal1", "metal2")
+        c.paint("metal4", X_BANK - 0.6, y + 0.83, X_BANK + BANK_W + 0.6, y + 1.57)
+        if bit in D_STRAP:  # multi-row bit: plate out to its d strap
+            c.paint("metal3", X_BANK + 16 * UNIT_W, y + 0.56, D_STRAP[bit] + 0.17, y + 1.84)
+            via(c, D_STRAP[bit], y + 1.2, "metal2", "metal3")
+            plates.setdefault(bit, []).append(y + 1.2)
+    for bit, ys in plates.items():
+        strap(c, D_STRAP[bit], min(ys) - 0.19, max(ys) + 0.19)
+    top = y0 + BANK_H
+    for x in (X_BANK - 0.35, X_BANK + BANK_W + 0.35):  # top plate: join the rows at both ends
+        strap(c, x, y0 + 0.83, top - UNIT_H + 1.57, "metal4", 0.5)
+    if side == "b":
+        c.paint("nwell", X_BANK, y0, X_BANK + BANK_W, top)  # one well, gaps and row ends included
+    return reach
+
+
+def fine_column(c, x, y0, n, p, l, n_src=True, p_src=True):
+    """An nfet below a pfet on one centre line, gate pads coinciding at Y_PAD; sources to the rails unless
+    told otherwise. Returns (nfet, pfet, centre x)."""
+    wn, wp = mos_width(l, n[1]), mos_width(l, p[1])
+    xc = snap(x + max(wn, wp) / 2)
+    mn = mos(c, "nfet", xc - wn / 2, y0 + Y_NTOP - n[0], n[0], l, n[1], gate="top")
+    mp = mos(c, "pfet", xc - wp / 2, y0 + Y_P, p[0], l, p[1], gate="bottom")
+    if n_src:
+        for s in mn.s:
+            c.paint("metal1", s[0], y0 + ROW_VSS[1], s[2], s[1])
+    if p_src:
+        for s in mp.s:
+            c.paint("metal1", s[0], s[3], s[2], y0 + ROW_VDD[0])
+    return mn, mp, xc
+
+
+def xmid(rect):
+    return (rect[0] + rect[2]) / 2
+
+
+def drains_to_bus(c, y0, mn, mp, x_end):
+    """Every drain strip up or down to a met2 bus at Y_PAD that runs on to x_end."""
+    xs = []
+    for d in mn.d:  # verticals end flush with the bus: no notches between n and p drains 0.44 apart
+        via(c, xmid(d), y0 + Y_NV, "metal1", "metal2")
+        strap(c, xmid(d), y0 + Y_NV - 0.16, y0 + Y_PAD + 0.14, width=0.32)
+        xs.append(xmid(d))
+    for d in mp.d:
+        via(c, xmid(d), y0 + Y_PV, "metal1", "metal2")
+        strap(c, xmid(d), y0 + Y_PAD - 0.14, y0 + Y_PV + 0.16, width=0.32)
+        xs.append(xmid(d))
+    wire(c, "metal2", [(min(xs), y0 + Y_PAD), (x_end, y0 + Y_PAD)], 0.28)
+
+
+def fine_row(c, y0):
+    """Pre-driver, fa and fb drivers, output inverter and the latch pulse, left to right."""
+    x = X_BANK + 0.5
+    col, ch = {}, {}
+    for name, n, p, l in ROW_COLS:
+        src = {"pgn2": (True, False)}.get(name, (True, True))
+        col[name] = fine_column(c, x, y0, n, p, l, *src)
+        x += max(mos_width(l, n[1]), mos_width(l, p[1]))
+        ch[name] = snap(x + CH / 2)  # channel right of the column
+        x += CH
+    row_end = x - CH
+    if row_end > LAT_X - 0.6:
+        raise ValueError(f"fine row too long: {row_end}")
+    yp = y0 + Y_PAD
+
+    def pad(name):
+        return col[name][2]
+
+    # s5 from its spine track to the pre-driver
+    via(c, SPINE_X["s5"], yp, "metal1", "metal2")
+    wire(c, "metal1", [(SPINE_X["s5"], yp), (pad("pre"), yp)], 0.29)
+    # plain chain stages: output bus to the channel, down to met1, on to the next gate(s)
+    chain = [("pre", ["fa"]), ("fa", ["fb"]), ("fb", ["out", "pgx"]), ("pgx", ["pgn1", "pgd1"]),
+             ("pgd1", ["pgd2"]), ("pgd2", ["pgd3"]), ("pgd3", ["pgn2"])]
+    for name, loads in chain:
+        mn, mp, _ = col[name]
+        drains_to_bus(c, y0, mn, mp, ch[name])
+        via(c, ch[name], yp, "metal1", "metal2")
+        wire(c, "metal1", [(ch[name], yp), (pad(loads[-1]), yp)], 0.29)
+    # fa and fb up to met4 at their channels, for the banks' top plates
+    for name in ("fa", "fb"):
+        via(c, ch[name], yp, "metal2", "metal4")
+        c.paint("metal3", ch[name] - 0.25, yp - 0.25, ch[name] + 0.25, yp + 0.25)  # met3.6 area
+    # out: ckfb straight up to the top track
+    mn, mp, _ = col["out"]
+    dx = xmid(mn.d[0])
+    via(c, dx, y0 + Y_NV, "metal1", "metal2")
+    via(c, dx, y0 + Y_PV, "metal1", "metal2")
+    wire(c, "metal2", [(dx, y0 + Y_NV), (dx, y0 + T_TOP2), (FINE_W - 2.4, y0 + T_TOP2)], 0.28)
+    # NOR: pull-downs' drains to lat on the bottom track, series pull-ups through pg_n on the top track
+    n1, p1, _ = col["pgn1"]
+    n2, p2, _ = col["pgn2"]
+    via(c, xmid(n1.d[0]), y0 + Y_NV, "metal1", "metal2")
+    wire(c, "metal2", [(xmid(n1.d[0]), y0 + Y_NV), (xmid(n1.d[0]), y0 + T_BOT)], 0.32)
+    via(c, xmid(n2.d[0]), y0 + Y_NV, "metal1", "metal2")
+    via(c, xmid(p2.d[0]), y0 + Y_PV, "metal1", "metal2")
+    wire(c, "metal2", [(xmid(n2.d[0]), y0 + Y_PV), (xmid(n2.d[0]), y0 + T_BOT)], 0.32)
+    wire(c, "metal2", [(xmid(n1.d[0]), y0 + T_BOT), (LAT_X, y0 + T_BOT)], 0.28)
+    y_pg = y0 + Y_P + 2.0 - 0.25  # near the pfets' tops, away from the lat vias
+    for strip in (p1.d[0], p2.s[0]):
+        via(c, xmid(strip), y_pg, "metal1", "metal2")
+        strap(c, xmid(strip), y_pg - 0.16, y0 + T_TOP + 0.14, width=0.32)
+    wire(c, "metal2", [(xmid(p1.d[0]), y0 + T_TOP), (xmid(p2.s[0]), y0 + T_TOP)], 0.28)
+    # lat up from the bottom track to the lat_b inverter; lat_b out on its bus to its pin track
+    wire(c, "metal2", [(ch["pgn2"], y0 + T_BOT), (ch["pgn2"], yp)], 0.28)
+    via(c, ch["pgn2"], yp, "metal1", "metal2")
+    wire(c, "metal1", [(ch["pgn2"], yp), (pad("lat"), yp)], 0.29)
+    mn, mp, _ = col["lat"]
+    drains_to_bus(c, y0, mn, mp, LATB_X)
+    # the two delay MIMs over the pgd1/pgd2 nfets, bottom plates on one vss plate, tops dropped onto the drains
+    mims = [xmid(col[name][0].d[0]) for name in ("pgd1", "pgd2")]
+    for cx in mims:
+        mim(c, cx - 0.5, y0 + 0.6, 1, 1)
+        via(c, cx, y0 + 3.2, "metal2", "metal4")
+        c.paint("metal3", cx - 0.25, y0 + 2.95, cx + 0.25, y0 + 3.45)  # met3.6 area; 1.35 above the capm
+        wire(c, "metal4", [(cx, y0 + 1.1), (cx, y0 + 3.2)], 0.4)
+    c.paint("metal3", mims[0] - 0.64, y0 + 0.15, mims[1] + 0.64, y0 + 1.74)
+    via(c, mims[0], y0 + 0.32, "metal1", "metal3")  # via2 0.1 below the capm (capm.8), onto the vss rail
+    # rails, taps, well
+    c.paint("metal1", 0, y0 + ROW_VSS[0], FINE_W, y0 + ROW_VSS[1])
+    c.paint("metal1", 0, y0 + ROW_VDD[0], FINE_W - 1.2, y0 + ROW_VDD[1])
+    for vx in (0.4, FINE_W - 0.4):
+        via(c, vx, y0 + 0.24, "metal1", "metal2")
+    for vx in (1.6, FINE_W - 1.6):
+        via(c, vx, y0 + 7.59, "metal1", "metal2")
+    tap(c, "p", X_BANK, y0 + 0.035, row_end + 0.3, y0 + 0.445)
+    tap(c, "n", X_BANK, y0 + 7.385, row_end + 0.3, y0 + 7.795)
+    c.paint("nwell", X_BANK - 0.2, y0 + Y_P - 0.18, max(row_end + 0.5, X_BANK + BANK_W), Y_FB)
+    return ch
+
+
+def fine_block():
+    """Fine stage, output inverter and latch pulse: cell 'dtc_fine' and its pins {net: rect}."""
+    c = Cell("dtc_fine")
+    reach = fine_bank(c, "a", Y_FA)
+    reach.update(fine_bank(c, "b", Y_FB))
+    ch = fine_row(c, Y_ROW)
+    # fa and fb on met4 from their channels to the nearest row's top-plate strip; not across the bank, where
+    # it would load the units under it with plate overlap
+    strap(c, ch["fa"], Y_FA + BANK_H - UNIT_H + 0.83, Y_ROW + Y_PAD + 0.19, "metal4", 0.5)
+    strap(c, ch["fb"], Y_ROW + Y_PAD - 0.19, Y_FB + 1.57, "metal4", 0.5)
+    height = snap(Y_FB + BANK_H + 0.6)
+    reach["s5"] = Y_ROW + Y_PAD + 0.17
+    pins = {}
+    for net, x in SPINE_X.items():
+        strap(c, x, 0, reach[net])
+        pins[net] = (x - 0.15, 0, x + 0.15, 0.5)
+    strap(c, LAT_X, 0, Y_ROW + T_BOT + 0.14)
+    strap(c, LATB_X, 0, Y_ROW + Y_PAD + 0.14)
+    pins["lat"] = (LAT_X - 0.15, 0, LAT_X + 0.15, 0.5)
+    pins["lat_b"] = (LATB_X - 0.15, 0, LATB_X + 0.15, 0.5)
+    # ckfb: met1 under the right vdd stripe, up into a cut in the vss stripe at the edge
+    yk = Y_ROW + T_TOP2
+    via(c, FINE_W - 2.4, yk, "metal1", "metal2")
+    wire(c, "metal1", [(FINE_W - 2.4, yk), (FINE_W - 0.3, yk)], 0.29)
+    via(c, FINE_W - 0.3, yk, "metal1", "metal2")
+    pins["ckfb"] = (FINE_W - 0.6, yk - 0.25, FINE_W, yk + 0.25)
+    # supply stripes; a vss strap across the top feeds the right vss stripe above the ckfb cut
+    c.paint("metal1", 0, height - 0.5, FINE_W, height - 0.1)
+    for vx in (0.4, FINE_W - 0.4):
+        via(c, vx, height - 0.3, "metal1", "metal2")
+    for net, x0 in (("vss", 0), ("vdd", 1.2)):
+        c.label(net, "metal2", x0, 0, x0 + 0.8, height)
+    c.label("vdd", "metal2", FINE_W - 2.0, 0, FINE_W - 1.2, height)
+    c.label("vss", "metal2", FINE_W - 0.8, 0, FINE_W, yk - 0.6)
+    c.paint("metal2", FINE_W - 0.8, yk + 0.6, FINE_W, height)
+    for net, rect in pins.items():
+        c.label(net, "metal2", *rect)
+    return c, pins
+
+
+# --- code latches ----------------------------------------------------------------------------------------------
+# Twelve transparent latches (entry inverter, TG on lat/lat_b, q and xb inverters, xb->x hold resistor), one cell
+# per bit, abutted in a row: dc bits at a wide pitch under the line, df bits at a narrow one under the fine stage.
+
+HOLD_RES_LEN = 18.16  # res_xhigh_po_0p35 l=14 as the generator draws it: 13.84 body + two 2.16 contact heads
+HOLD_PAD = 2.1        # its metal1 end pads, each from 0.03 inside the end
+
+
+def hold_resistor():
+    """The hold resistor (res_xhigh_po w=0.35 l=14), drawn by the kit's generator, centred on its origin."""
+    cell = Cell("dtc_hold_res")
+    # no guard ring: the body is vss, which is the substrate
+    cell.ops.append("sky130::sky130_fd_pr__res_xhigh_po_0p35_draw [dict merge "
+                    "[sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] {w 0.35 l 14 guard 0}]")
+    cell.box = (-0.175, -HOLD_RES_LEN / 2, 0.175, HOLD_RES_LEN / 2)
+    return cell
+
+
+# Bit row, bottom to top (um): vss rail, lat trunk (met3) on the TG nfet's gate, nfets top-aligned, shared gate
+# pads and the links between stages, pfets bottom-aligned in the n-well, lat_b trunk on the TG pfet's gate, vdd
+# rail, then the resistor. Columns: in, tg, q, xb; a met2 track beside each of tg, q, xb carries x, q, xb up.
+LATCH_VSS = (0.1, 0.58)  # 0.1 up: the p-tap's implant stays inside the box
+LATCH_VDD = (4.80, 5.28)
+LATCH_NTOP = 2.14     # nfet tops: the inverters' n and p gate pads coincide in the 0.67 gap
+LATCH_PBOT = 2.81
+LATCH_NWELL = (2.55, 5.44)  # 0.34 from ndiff, 0.18 around pdiff and the n-tap
+LATCH_RES_Y = 6.1     # resistor's lower end: 0.84 above the n-tap (poly.9 needs 0.48)
+LATCH_H = 26.0
+LATCH_COL = 1.8       # device column pitch
+LATCH_TRACK = 1.36    # met2 track right of a column: clear of its drain wire and the next column's source
+LATCH_SPAN = 3 * LATCH_COL + LATCH_TRACK + 0.16  # in column's left edge to the xb via's right edge
+TRUNK_W = 0.5         # met3 lat and lat_b trunks
+TRACK_W = 0.2
+LAT_FEED = 1.4        # extra right margin: lat and lat_b pins there, under their drivers in the fine stage
+LAT_PINS = (0.35, 1.05)  # lat, lat_b: from the last bit's right edge
+
+
+def latch_bit(name, width, x0, xb_wn, xb_wp):
+    """One code latch bit in a cell width wide, its devices from x0; returns (cell, marks): the x of the input,
+    q and xb tracks and the y of the lat and lat_b trunks."""
+    cell = Cell(name)
+    xin, xtg, xq, xxb = (x0 + k * LATCH_COL for k in range(4))
+
+    # rails, taps (0.2 short of the cell edges so that neighbours' taps stay 0.4 apart), n-well, trunks
+    cell.paint("metal1", 0, LATCH_VSS[0], width, LATCH_VSS[1])
+    cell.paint("metal1", 0, LATCH_VDD[0], width, LATCH_VDD[1])
+    tap(cell, "p", 0.2, LATCH_VSS[0] + 0.03, width - 0.2, LATCH_VSS[1] - 0.03)
+    tap(cell, "n", 0.2, LATCH_VDD[0] + 0.02, width - 0.2, LATCH_VDD[1] - 0.02)
+    cell.paint("nwell", 0, LATCH_NWELL[0], width, LATCH_NWELL[1])
+
+    def inverter(x, wn, wp):
+        n = mos(cell, "nfet", x, LATCH_NTOP - wn, wn, gate="top")
+        p = mos(cell, "pfet", x, LATCH_PBOT, wp, gate="bottom")
+        n_src, p_src = n.s[0], p.s[0]
+        cell.paint("metal1", n_src[0], LATCH_VSS[1] - 0.1, n_src[2], n_src[1] + 0.1)  # sources to the rails
+        cell.paint("metal1", p_src[0], p_src[3] - 0.1, p_src[2], LATCH_VDD[0] + 0.1)
+        # drain wire 0.15 right of the gate pad's via landing, across the gap
+        cell.paint("metal1", x + 0.68, n.d[0][3] - 0.3, x + 0.82, p.d[0][1] + 0.3)
+        return n.g
+
+    pad_in = inverter(xin, 0.84, 1.68)
+    pad_q = inverter(xq, 0.84, 1.68)
+    pad_xb = inverter(xxb, xb_wn, xb_wp)
+    gate_y = (pad_in[1] + pad_in[3]) / 2
+
+    # transmission gate: gates outside, so both strips join n to p across the gap
+    tn = mos(cell, "nfet", xtg, LATCH_NTOP - 0.84, 0.84, gate="bottom")
+    tp = mos(cell, "pfet", xtg, LATCH_PBOT, 0.84, gate="top")
+    for a, b in ((tn.s[0], tp.s[0]), (tn.d[0], tp.d[0])):
+        cell.paint("metal1", a[0], a[1], a[2], b[3])
+    lat_y = (tn.g[1] + tn.g[3]) / 2
+    latb_y = (tp.g[1] + tp.g[3]) / 2
+    for y in (lat_y, latb_y):
+        via(cell, xtg + 0.365, y, "metal1", "metal3")
+        cell.paint("metal3", 0, y - TRUNK_W / 2, width, y + TRUNK_W / 2)
+
+    # stage links in the gap: i (in -> tg), x (tg -> q gate), q (q -> xb gate), xb (xb drain -> its track)
+    half = M1_W / 2
+    cell.paint("metal1", xin + 0.68, gate_y - half, xtg + 0.26, gate_y + half)
+    cell.paint("metal1", xtg + 0.47, gate_y - half, pad_q[2], gate_y + half)
+    cell.paint("metal1", xq + 0.68, gate_y - half, pad_xb[2], gate_y + half)
+    cell.paint("metal1", xxb + 0.68, gate_y - half, xxb + LATCH_TRACK, gate_y + half)
+
+    # met2: code input up to the entry gate; x, q, xb up from the gap
+    track_in, track_x, track_q, track_xb = xin + 0.365, xtg + LATCH_TRACK, xq + LATCH_TRACK, xxb + LATCH_TRACK
+    via(cell, track_in, gate_y, "metal1", "metal2")
+    wire(cell, "metal2", [(track_in, 0.1), (track_in, gate_y)], TRACK_W)
+    for t in (track_x, track_q, track_xb):
+        via(cell, t, gate_y, "metal1", "metal2")
+    wire(cell, "metal2", [(track_q, gate_y), (track_q, LATCH_H - 0.1)], TRACK_W)
+    wire(cell, "metal2", [(track_xb, gate_y), (track_xb, LATCH_H - 0.1)], TRACK_W)
+
+    # hold resistor above the row on the x track: x at its lower end, xb at its upper end
+    res = hold_resistor()
+    cell.place(res, track_x, LATCH_RES_Y + HOLD_RES_LEN / 2)
+    low = LATCH_RES_Y + 0.03 + HOLD_PAD / 2
+    high = LATCH_RES_Y + HOLD_RES_LEN - 0.03 - HOLD_PAD / 2
+    via(cell, track_x, low, "metal1", "metal2")
+    wire(cell, "metal2", [(track_x, gate_y), (track_x, low)], TRACK_W)
+    wire(cell, "metal1", [(track_x, high), (track_xb, high)], 0.2)
+    via(cell, track_xb, high, "metal1", "metal2")
+    cell.box = (0, 0, width, LATCH_H)
+    return cell, {"in": track_in, "q": track_q, "xb": track_xb, "lat": lat_y, "lat_b": latb_y}
+
+
+def latch_block():
+    """The twelve code latches, cell dtc_latch; returns (cell, pins). Inputs on the bottom edge, lat, lat_b and
+    the q/xb outputs on the top edge; lat and lat_b reach all bits alike on met3 trunks through every bit."""
+    edge = 2.5                       # supply stripes plus their spacing
+    dc_pitch, df_pitch = 8.2, 8.2    # one pitch: the row fits under the line and the fine stage side by side
+    dc_bit, dc_marks = latch_bit("dtc_latch_bit_dc", dc_pitch, snap((dc_pitch - LATCH_SPAN) / 2), 0.42, 0.84)
+    df_bit, df_marks = latch_bit("dtc_latch_bit_df", df_pitch, 0.5, 0.84, 1.68)
+    block = Cell("dtc_latch")
+    bits = [(f"dc{k}", dc_bit, dc_marks, edge + k * dc_pitch) for k in range(5)]
+    bits += [(f"df{k}", df_bit, df_marks, edge + 5 * dc_pitch + k * df_pitch) for k in range(7)]
+    right = edge + LAT_FEED
+    width = snap(edge + 5 * dc_pitch + 7 * df_pitch + right)
+    lat_x = [width - right + x for x in LAT_PINS]
+    height = LATCH_H
+
+    pins = {}
+
+    def pin(net, x, top):
+        y0, y1 = (height - 0.6, height) if top else (0, 0.6)
+        block.label(net, "metal2", x - 0.15, y0, x + 0.15, y1)
+        pins[net] = (snap(x - 0.15), snap(y0), snap(x + 0.15), snap(y1))
+
+    for net, bit, marks, x in bits:
+        block.place(bit, x, 0)
+        pin(net, x + marks["in"], top=False)
+    for net, x in zip(("lat", "lat_b"), lat_x):
+        pin(net, x, top=True)
+    for net, bit, marks, x in bits:
+        pin(f"{net}_q", x + marks["q"], top=True)
+        pin(f"{net}_xb", x + marks["xb"], top=True)
+
+    # lat and lat_b drop onto the right end of their trunks, extended into the margin, straight under their
+    # drivers; a centre feed would add ~100 um of line each, and their coupling, to save a far-end skew of
+    # ~0.3 ps (15 ohm of trunk, ~45 fF spread along it)
+    for net, x in zip(("lat", "lat_b"), lat_x):
+        y = dc_marks[net]
+        block.paint("metal3", width - right - 0.1, y - TRUNK_W / 2, x + 0.25, y + TRUNK_W / 2)
+        wire(block, "metal2", [(x, height - 0.1), (x, y)], TRACK_W)
+        via(block, x, y, "metal2", "metal3")
+
+    # supplies: rails across the margins onto the met2 stripes at both edges
+    for net, rail, stripes in (("vss", LATCH_VSS, ((0, 0.8), (width - 0.8, width))),
+                               ("vdd", LATCH_VDD, ((1.2, 2.0), (width - 2.0, width - 1.2)))):
+        block.paint("metal1", 0, rail[0], edge, rail[1])
+        block.paint("metal1", width - right, rail[0], width, rail[1])
+        for x0, x1 in stripes:
+            block.label(net, "metal2", x0, 0, x1, height)
+            for dx in (-0.2, 0.2):
+                via(block, (x0 + x1) / 2 + dx, (rail[0] + rail[1]) / 2, "metal1", "metal2")
+    block.box = (0, 0, width, height)
+    return block, pins
+
+
+# --- top: the blocks, the channel between them, the ports ----------------------------------------------------
+# The latch row at the bottom; the line and, abutting it on the right, the fine stage above it. The left supply
+# stripes of the latch row and the line run straight through the channel; the line's and the fine stage's meet
+# where they abut (vss) or through a met1 bridge (vdd). Each channel net has its own met1 track; met2 stubs drop
+# from the upper blocks' bottom pins and rise from the latch row's top pins.
+
+PORTS = ["ckdiv_rt"] + [f"dc{k}" for k in range(5)] + [f"df{k}" for k in range(7)] + ["ckfb", "vdd", "vss"]
+TRACK_PITCH = 0.6     # met1 tracks: 0.32 wide (via1 pads), 0.28 apart
+STUB_W = 0.3          # met2 stubs, as wide as the pins
+STUB_CLEAR = 0.7      # stubs of different nets closer than this may not overlap in y
+
+
+def track_order(low, high):
+    """Channel nets ordered bottom track first, so that a rising stub (from a latch pin) never meets a falling
+    stub (from an upper pin) of another net at the same x: low and high map net -> list of pin x."""
+    nets = sorted(set(low) | set(high), key=lambda n: min(low.get(n, []) + high.get(n, [])))
+    below = {n: set() for n in nets}  # below[b] holds the nets whose track must lie under b's
+    for a in low:
+        for b in high:
+            if a != b and any(abs(xa - xb) < STUB_CLEAR for xa in low[a] for xb in high[b]):
+                below[b].add(a)
+    order = []
+    while below:
+        free = [n for n in nets if n in below and not below[n] - set(order)]
+        if not free:
+            raise ValueError(f"channel: stub conflicts form a cycle among {sorted(below)}")
+        order.append(free[0])
+        del below[free[0]]
+    return order
 
 
 def draw():
