@@ -1,5 +1,6 @@
 """DTC bench: ckdiv_rt rise to ckfb rise over dc/df codes, one code a 50 MHz period in one transient, the BBPD
-and DZD on ckfb. With --retime (the drawn DTC's configuration) ckdiv_rt comes from the retime flop as in the loop.
+and DZD on ckfb. With --drawn (the drawn DTC's configuration, which holds the DTC alone) ckdiv_rt comes from the
+retime flop as in the loop, and the flop and the detectors are their schematics, included here as the DTC's fixture.
 
 delays(codes, name) is the entry point for the closed-loop bench's preset gains.
 """
@@ -68,7 +69,10 @@ def _retimed(vdd, n):
             "cw_ckdiv_rt ckdiv_rt 0 2f"]
 
 
-def _deck(codes, wave, retime=False):
+NEIGHBOURS = ("circuits/retime.spice", "circuits/bbpd.spice", "circuits/dzd.spice")
+
+
+def _deck(codes, wave, drawn=False):
     vdd = spice.vdd()
     n = len(codes)
     stop = FIRST_EDGE + n * PERIOD + 8e-9
@@ -79,10 +83,10 @@ def _deck(codes, wave, retime=False):
         return (f"xp_{name} {y} {a} vdd vdd " + drive[0].format(wp=wp, a=wp * 0.29, p=2 * (wp + 0.29)) + "\n"
                 + f"xn_{name} {y} {a} 0 0 " + drive[1].format(wn=wn, b=wn * 0.29, q=2 * (wn + 0.29)))
 
-    lines = [spice.preamble(),
+    lines = [spice.preamble(*(NEIGHBOURS if drawn else ())),
              "vdd vdd 0 {vdd}",
              "vdtc vdd_dtc 0 {vdd}",
-             *(_retimed(vdd, n) if retime else _inverter_drive(vdd)),
+             *(_retimed(vdd, n) if drawn else _inverter_drive(vdd)),
              "* ckref for the detector loads, rising mid-idle so their kick-back misses the timed edge",
              f"vref ref_src 0 pulse({vdd} 0 {FIRST_EDGE + 15e-9:.4e} 100p 100p {HIGH:.4e} {PERIOD:.4e})",
              inverter("ref", "ref_src", "ckref", 1.0, 2.0)]
@@ -97,9 +101,9 @@ def _deck(codes, wave, retime=False):
     return "\n".join(lines)
 
 
-def _measure(codes, name, retime=False):
+def _measure(codes, name, drawn=False):
     wave = f"{name}.dat"
-    spice.run(name, _deck(codes, wave, retime), minutes=40)  # loaded CI machine
+    spice.run(name, _deck(codes, wave, drawn), minutes=40)  # loaded CI machine
     t, v = spice.waves(spice.folder() / wave, ["ckdiv_rt", "ckfb", "idtc"])
     half = spice.vdd() / 2
     rise_in = measure.crossings(t, v["ckdiv_rt"], half, "rise")
@@ -155,7 +159,7 @@ def figures(codes, found):
 
 
 def main():
-    found, power = _measure(CODES, "dtc_codes", retime="--retime" in sys.argv)
+    found, power = _measure(CODES, "dtc_codes", drawn="--drawn" in sys.argv)
     values, residual = figures(CODES, found)
     for (dc, df), d, r in zip(CODES, found, residual):
         print(f"# dc={dc:2d} df={df:3d} delay={d * 1e12:8.2f} ps residual={r * 1e12:6.2f} ps")

@@ -22,9 +22,10 @@ ref 50 MHz ─ refbuf ─ ckref ─┬─────────────►
 ## Results
 
 The specification's rows (`signoff/sulvo.limits.toml`) and the project's own rows (`signoff/sulvo.toml`), with
-where each stands. View: *schematic* = transistor netlists with estimated wire loads; *model* = the sampled loop
-model on that corner's block simulations; *RTL* = the logic in Icarus or Verilator. No block is drawn yet, so no
-figure is *extracted*. Runs: `signoff sim signoff/sulvo.toml BENCH --corner C` on the design as committed
+where each stands. View: *schematic* = transistor netlists with estimated wire loads; *extracted* = the drawn DTC
+from its layout (Magic, C only) with the other blocks' schematics; *model* = the sampled loop model on that
+corner's block simulations; *RTL* = the logic in Icarus or Verilator. The DTC is the one block drawn: every bench
+that holds it runs its extraction, so their figures are *extracted* for the DTC and *schematic* for the rest. Runs: `signoff sim signoff/sulvo.toml BENCH --corner C` on the design as committed
 (development runs, one bench at one corner, other benches running beside them), unless a row names another.
 The loop's figures are noiseless: its residual is the bang-bang limit cycle, not random jitter.
 
@@ -84,11 +85,25 @@ The model is bit-true to the RTL (60 000 random cycles against Verilator, every 
 and its aid and bang-bang settings come from a committed sweep (`make model-sweep`: 894 of 900 cases lock within
 125 cycles). A fault (`tests/faults/lms_sign.patch`, the DTC gain's LMS sign flipped) must fail the logic bench.
 
+Drawn DTC (`layout/dtc.py`, Magic; `make layout`; [layout in the DTC note](doc/notes/dtc.md#layout)):
+116.2 × 114.6 µm, 13 313 µm² (`dtc.area_um2`), 1262 fF of extracted wiring (`dtc.wiring_fF`, C only), DRC
+clean in the kit's KLayout deck and Magic's full rules, LVS matched (netgen), all from the clean-clone CI run.
+`doc/dtc_layout.png` is rendered from the built GDS by `doc/plot_layout.py`. The benches simulate Magic's
+extraction with parallel devices merged (`layout/extract.py`: 387 instances for 1023, delays within 0.06 ps,
+half the time); signoff checks that netlist against the schematic and Magic's own capacitance. Its own
+configuration, `signoff/sulvo_dtc.toml`, holds the DTC alone, with the retime flop driving it and the BBPD and
+DZD loading it from their schematics (extracted, CI): range 3.496 / 5.464 / 2.477 ns (row ≥ 2.0), tap 106.5 /
+164.7 / 76.3 ps, fine range 1.84 / 2.18 / 1.51 taps (own row ≥ 1.3), fine LSB 1.56 / 2.85 / 0.92 ps, INL 0.63 /
+0.60 / 0.63 % (coarse stages 3 and 4 long by up to 0.4 tap; the stage weights learn them), t0 1.08 / 1.57 /
+0.82 ns. The extracted line first ran 1.34–1.43× slower than its schematic (1.8 fF of wiring a tap node beside
+its MIM) and its fine stage spanned 0.85–1.10 taps: the line's inverters are now 2× and the fine drivers 0.8×.
+A fault (`tests/faults/dtc_fine_via.patch`, one fine MIM drawn without its top-plate via) must fail LVS.
+
 ## Sign-off
 
 The project needs the `signoff` command (installed on the project's machines; `signoff help`). It builds
-nothing: it runs the benches named in `signoff/sulvo.toml` at every corner and holds each figure to the locked
-rows. Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every
+nothing: it runs the benches named in `signoff/sulvo.toml` (the IP) and `signoff/sulvo_dtc.toml` (the drawn DTC:
+DRC, LVS, extraction, its delays) at every corner and holds each figure to the locked rows. Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every
 failure is on the pending list.
 
 ## Use
@@ -96,7 +111,8 @@ failure is on the pending list.
 On a fresh machine, from the project's root:
 
 ```
-python3 -m pip install -r requirements.txt && make test     # build the d_cosim model, run the tests (~1 min)
+python3 -m pip install -r requirements.txt && make test     # build the d_cosim model, run the tests (~2 min)
+make layout                                                 # draw the DTC (GDS) and extract it (~10 s)
 make loop                                                   # the closed loop at tt on transistors (~15-22 min)
 ```
 
@@ -114,7 +130,7 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `dco` | 3-stage ring; 9-bit coarse bank of one instanced unit cell with per-bit bias dividers, 8-bit fine bank on a MIM-divided node | 103 | 27 | 44 | `dco`, 5.5–8.1 min |
 | `mmd` | 2/3-cell divider 8–31, TSPC, p registered on its output | 163 | 0 | 0 | `divider`, 7.6–8.6 min |
 | `retime` | TSPC flop on ckv | 11 | 0 | 0 | `divider` |
-| `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle | 292 | 83 | 12 | `dtc`; `dtc_step`, ~9 min at ss_cold |
+| `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle; drawn (116.2 × 114.6 µm) | 292 | 83 | 12 | `dtc`; `dtc_step`, ~9 min at ss_cold |
 | `bbpd` | StrongARM + SR latch | 23 | 2 | 2 | `detector` |
 | `dzd` | PFD with delayed reset, RC window line | 64 | 1 | 1 | `detector` |
 | `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min |
@@ -202,5 +218,6 @@ causes and fixes: `doc/design_notes.md` and the block notes; the reviews: `doc/d
 | `sulvo/` | bench scripts (`sulvo/benches/`), ngspice runs (`spice.py`), measurements (`measure.py`, `lockfig.py`) |
 | `model/` | the sampled loop model, bit-true to the RTL; block fits, the z-domain linear form, the spur spectrum |
 | `tests/` | pytest tests, RTL benches (`tests/rtl/`), cases (`tests/cases/`, with their generator), faults (`tests/faults/`) |
-| `signoff/` | configuration, locked limits, the pending list |
+| `layout/` | the DTC's layout script (Magic) and its extraction for simulation |
+| `signoff/` | configurations (the IP, the drawn DTC), locked limits, the pending list |
 | `doc/` | design notes (failures, causes, fixes), the review tables, block notes, plots and their generators |
