@@ -87,17 +87,26 @@ and its aid and bang-bang settings come from a committed sweep (`make model-swee
 
 Drawn DTC (`layout/dtc.py`, Magic; `make layout`; [layout in the DTC note](doc/notes/dtc.md#layout)):
 116.2 × 114.6 µm, 13 313 µm² (`dtc.area_um2`), 1262 fF of extracted wiring (`dtc.wiring_fF`, C only), DRC
-clean in the kit's KLayout deck and Magic's full rules, LVS matched (netgen), all from the clean-clone CI run.
-`doc/dtc_layout.png` is rendered from the built GDS by `doc/plot_layout.py`. The benches simulate Magic's
-extraction with parallel devices merged (`layout/extract.py`: 387 instances for 1023, delays within 0.06 ps,
-half the time); signoff checks that netlist against the schematic and Magic's own capacitance. Its own
-configuration, `signoff/sulvo_dtc.toml`, holds the DTC alone, with the retime flop driving it and the BBPD and
-DZD loading it from their schematics (extracted, CI): range 3.496 / 5.464 / 2.477 ns (row ≥ 2.0), tap 106.5 /
-164.7 / 76.3 ps, fine range 1.84 / 2.18 / 1.51 taps (own row ≥ 1.3), fine LSB 1.56 / 2.85 / 0.92 ps, INL 0.63 /
-0.60 / 0.63 % (coarse stages 3 and 4 long by up to 0.4 tap; the stage weights learn them), t0 1.08 / 1.57 /
-0.82 ns. The extracted line first ran 1.34–1.43× slower than its schematic (1.8 fF of wiring a tap node beside
-its MIM) and its fine stage spanned 0.85–1.10 taps: the line's inverters are now 2× and the fine drivers 0.8×.
-A fault (`tests/faults/dtc_fine_via.patch`, one fine MIM drawn without its top-plate via) must fail LVS.
+clean in the kit's KLayout deck and Magic's full rules, LVS matched (netgen): the `sulvo_dtc` configuration's
+part of the clean-clone CI run of 9fd50bf, repeated on f0ed70a in development runs (`--only drc,lvs,pex`,
+`--only faults`). `doc/dtc_layout.png` is rendered from the built GDS by `doc/plot_layout.py`. The benches
+simulate Magic's extraction with parallel devices merged (`layout/extract.py`: 387 instances for 1023, delays
+within 0.06 ps of the unmerged netlist, half its time); signoff checks that netlist against the schematic and
+Magic's own capacitance. Its own configuration, `signoff/sulvo_dtc.toml`, holds the DTC alone; its bench drives
+it from the retime flop and loads it with the BBPD and DZD, those three from their schematics. Its rows, extracted
+(`signoff run signoff/sulvo_dtc.toml --only spec`, development run of f0ed70a; the CI run of 9fd50bf gave the
+same to 0.1 %): range 3.496 / 5.464 / 2.477 ns (row ≥ 2.0), fine range 1.84 / 2.18 / 1.51 taps (own row ≥ 1.3),
+both met; reported: tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.85 / 0.92 ps (the plan's 2 ps passed at
+ss_cold), INL 0.62 / 0.60 / 0.63 % (coarse stages 3 and 4 long by up to 0.4 tap; the stage weights learn them),
+t0 1.08 / 1.57 / 0.82 ns. The extracted line first ran 1.34–1.43× slower than its schematic (1.8 fF of wiring a
+tap node beside its MIM) and its fine stage spanned 0.85–1.10 taps: the line's inverters are now 2× and the fine
+drivers 0.8×. A fault (`tests/faults/dtc_fine_via.patch`, one fine MIM drawn without its top-plate via) fails LVS.
+
+The rows of the benches that hold the DTC (`loop`, `model`, `spur`, `divider`, `power`, `dtc_step`, `dtc`) in
+the table above are from before the DTC was drawn, unless said here. On the extracted DTC so far: `spur` at tt
+(development run on the netlist before the stage 3/4 heads were strengthened): fractional_spur −39.4 dBc
+(−37.7 before), dtc_gain_error 0.010 % (0.12); the whole-IP configuration's other runs on the drawn DTC were
+not completed (below).
 
 ## Sign-off
 
@@ -138,9 +147,21 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
 | **all** | `circuits/sulvo_analog.spice` | **771** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
 
-Whole `.ci/run` on a clean clone of 85cd6a4 with an empty HOME (this 8-core machine, nothing else running): 48.6 min (2916 s), tests 253 passed, `signoff run` SIGNOFF OPEN (43 of 51 spec items passed, every failure on the pending list; fault `lms_sign` caught; lock PASS). The figures above marked clean-clone CI run are from it (the spur, loop, model and logic rows; the block rows' circuits are unchanged since 4919906). Its per-bench minutes were not tabulated here; the table below is from the run of 4919906:
+CI time on the machine of the drawn DTC's runs: **not within the limit**. This 8-core machine runs the same
+ngspice decks at about 3× the CPU seconds of the machine whose runs are tabulated below (the `divider` bench's
+decks at tt: 2573 s against 843 s; its large decks cost the same with the schematic or the extracted DTC, 57 s
+each for 60 ns side by side; a 20 M-iteration Python loop takes 6.5 s). The whole `.ci/run` on a clean clone of
+9fd50bf (empty HOME, shared/ read-only beside it) was stopped at 55 min: `make test` 257 passed; `signoff run
+signoff/sulvo_dtc.toml` ended SIGNOFF FAIL on its rows only, judged as schematic while the retime flop and the
+detectors were listed as its cells (fixed in f0ed70a, above); the whole-IP run had finished `dco` (29–30 min a
+corner), `dtc` (13–21), `postdiv` and `dcc`, and had only started `loop`, `model` and `power` 43–44 min in, with
+`divider` still running. At about 1 200 CPU-minutes for the whole sign-off here (the runs below, scaled by the
+measured 3×), a run needs about 150 minutes on eight cores, over CI's 120-minute limit, with or without the drawn
+DTC; it was not run again.
 
-Whole `.ci/run` on a clean clone of 4919906 with an empty HOME (this 8-core machine, nothing else running):
+Whole `.ci/run` on a clean clone of 85cd6a4 with an empty HOME (the 8-core machine of that session, nothing else running): 48.6 min (2916 s), tests 253 passed, `signoff run` SIGNOFF OPEN (43 of 51 spec items passed, every failure on the pending list; fault `lms_sign` caught; lock PASS). The figures above marked clean-clone CI run are from it (the spur, loop, model and logic rows; the block rows' circuits are unchanged since 4919906). Its per-bench minutes were not tabulated here; the table below is from the run of 4919906:
+
+Whole `.ci/run` on a clean clone of 4919906 with an empty HOME (an 8-core machine of an earlier session, nothing else running):
 41.8 min (2510 s), tests 228 passed, `signoff run` SIGNOFF OPEN (41 of 51 spec items passed, every failure on
 the pending list; fault `lms_sign` caught). Wall minutes of each bench run in it (tt / ss_cold / ff_hot):
 
