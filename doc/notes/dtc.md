@@ -270,3 +270,4 @@ simulates: Magic's C-only flat extraction with parallel devices merged (m and mu
 | LVS: ports ckdiv_rt and vss shorted | the line's input is on met1 (its left met2 stripe is vss); the top labelled it on met2 | port label on met1 |
 | met2.2 in the channel | one net's rising and falling stubs 0.26 µm apart left a notch at the track | the notch filled at the track |
 | 893 device instances in the extraction: the DTC deck ran 1.6× the schematic's time (108 s against 66 s, 3 periods, ff_hot) | 254 unit switches and MIMs, each line inverter's two fingers, drawn as separate devices | `layout/extract.py` merges parallel devices (m, mult; drain and source either way, junctions averaged): 387 instances, 1.1× the schematic's time, delays within 0.06 ps of the unmerged netlist |
+| the drawn DTC's rows failed in its own configuration, "retime, bbpd, dzd has no layout yet; met on the schematic" (clean-clone CI run of 9fd50bf) | the configuration listed the DTC's driver and loads as cells without layouts, so its bench did not run on drawn cells alone | the configuration holds the DTC alone; the bench (`--drawn`) includes the retime flop and the detectors from their schematics as the fixture: rows passed (development run of f0ed70a) |
