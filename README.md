@@ -103,10 +103,20 @@ tap node beside its MIM) and its fine stage spanned 0.85–1.10 taps: the line's
 drivers 0.8×. A fault (`tests/faults/dtc_fine_via.patch`, one fine MIM drawn without its top-plate via) fails LVS.
 
 The rows of the benches that hold the DTC (`loop`, `model`, `spur`, `divider`, `power`, `dtc_step`, `dtc`) in
-the table above are from before the DTC was drawn, unless said here. On the extracted DTC so far: `spur` at tt
-(development run on the netlist before the stage 3/4 heads were strengthened): fractional_spur −39.4 dBc
-(−37.7 before), dtc_gain_error 0.010 % (0.12); the whole-IP configuration's other runs on the drawn DTC were
-not completed (below).
+the table above are from before the DTC was drawn, unless said here. On the final extracted DTC (development
+runs of f0ed70a, `signoff sim … --samples 0`, one bench at one corner, other runs beside them):
+
+| row | before (schematic DTC) | extracted DTC | run |
+|---|---|---|---|
+| `fractional_spur` | −37.7 / −36.3 / −42.2 dBc | ss_cold −36.6, ff_hot −46.0 dBc (tt −39.4 on the netlist before the stage 3/4 heads were strengthened) | `spur` |
+| `dtc_gain_error` | 0.12 / 0.15 / 0.17 % | ss_cold 0.002, ff_hot 0.031 % (tt 0.010) | `spur` |
+| own `dtc_step_*` | ss_cold: 0 edges wrong, 1.27 ps, margin 1.33 ns | ss_cold: 0 extra, missing or runt edges, 1.29 ps, margin 1.024 ns (row ≥ 1.0: 2 % left), 80 changes | `dtc_step` |
+| `power` | 10.19 mW at tt | 10.27 mW at 1000.8 MHz | `power` |
+| `hop_settling`, `cold_start` | 9.48, 11.03 µs at tt | 9.46, 11.07 µs | `model` |
+| `lock_typical`, `_transistors`, `lock_frequency`, `frequency_aid_acts` | locked, 80 cycles, +8.7 ppm, 2 at tt | locked = 1, 80 transistor cycles, −11.0 ppm over the settled cycles (residual −15.9 ps mean, 21.4 ps RMS, noiseless), 2 aid actions; 59 min for the whole bench here | `loop` at tt |
+| `model_agreement` | 13.3 % at tt | 24.3 % at tt (DTC scale 0.983 fitted on the run's edges): missed, on the pending list | `loop` at tt |
+The spur under mismatch, the loop at the corners, `divider` and the other corners of these benches were not run
+on the drawn DTC; the whole-IP configuration did not complete in CI (below).
 
 ## Sign-off
 
