@@ -88,8 +88,8 @@ and its aid and bang-bang settings come from a committed sweep (`make model-swee
 Drawn DTC (`layout/dtc.py`, Magic; `make layout`; [layout in the DTC note](doc/notes/dtc.md#layout)):
 116.2 × 114.6 µm, 13 313 µm² (`dtc.area_um2`), 1262 fF of extracted wiring (`dtc.wiring_fF`, C only), DRC
 clean in the kit's KLayout deck and Magic's full rules, LVS matched (netgen): the `sulvo_dtc` configuration's
-part of the clean-clone CI run of 9fd50bf, repeated on f0ed70a in development runs (`--only drc,lvs,pex`,
-`--only faults`). `doc/dtc_layout.png` is rendered from the built GDS by `doc/plot_layout.py`. The benches
+part of the clean-clone CI run of 9fd50bf, repeated on a01fa48 (`signoff run signoff/sulvo_dtc.toml --only
+lock,drc,lvs,pex,faults`). `doc/dtc_layout.png` is rendered from the built GDS by `doc/plot_layout.py`. The benches
 simulate Magic's extraction with parallel devices merged (`layout/extract.py`: 387 instances for 1023, delays
 within 0.06 ps of the unmerged netlist, half its time); signoff checks that netlist against the schematic and
 Magic's own capacitance. Its own configuration, `signoff/sulvo_dtc.toml`, holds the DTC alone; its bench drives
