@@ -9,18 +9,13 @@ from pathlib import Path
 GRID = 0.005  # um, Magic's internal grid with magscale 1 2
 
 # SKY130 rules used below (um), from Magic's sky130A.tech DRC section
-LI_W, LI_S = 0.17, 0.17
-M1_W, M1_S = 0.14, 0.14
-M2_W, M2_S = 0.14, 0.14
-M3_W, M3_S = 0.30, 0.30
-M4_W, M4_S = 0.30, 0.30
+M1_W = 0.14
+M2_W = 0.14
 CONT = 0.17           # licon and mcon cut
 VIA1 = 0.26           # via1 as Magic paints it: cut 0.15 + 2 x 0.055
 VIA2 = 0.28           # via2: cut 0.2 + 2 x 0.04
 VIA3 = 0.32           # via3 and mimcc: cut 0.2 + 2 x 0.06
-MIM_S = 0.84          # capm to capm (capm.2a)
 MIM_M3 = 0.14         # met3 around capm (capm.3)
-MIM_FREE = 1.34       # capm to unrelated met3 (capm.11)
 
 
 def snap(x):
@@ -159,7 +154,6 @@ VIA_STACK = {  # contact type, its painted size, metal below, metal above
     "metal3": ("via3", VIA3, "metal3", "metal4"),
 }
 LAYERS = ["locali", "metal1", "metal2", "metal3", "metal4"]
-ENCLOSE = {"metal1": 0.06, "metal2": 0.055, "metal3": 0.065, "metal4": 0.065, "locali": 0.08}
 
 
 def via(cell, x, y, lower, upper):
