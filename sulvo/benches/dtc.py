@@ -76,25 +76,18 @@ def _deck(codes, wave, drawn=False):
     vdd = spice.vdd()
     n = len(codes)
     stop = FIRST_EDGE + n * PERIOD + 8e-9
-    drive = ("sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={a} as={a} pd={p} ps={p}",
-             "sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={b} as={b} pd={q} ps={q}")
-
-    def inverter(name, a, y, wn, wp):
-        return (f"xp_{name} {y} {a} vdd vdd " + drive[0].format(wp=wp, a=wp * 0.29, p=2 * (wp + 0.29)) + "\n"
-                + f"xn_{name} {y} {a} 0 0 " + drive[1].format(wn=wn, b=wn * 0.29, q=2 * (wn + 0.29)))
-
     lines = [spice.preamble(*(NEIGHBOURS if drawn else ())),
              "vdd vdd 0 {vdd}",
              "vdtc vdd_dtc 0 {vdd}",
              *(_retimed(vdd, n) if drawn else _inverter_drive(vdd)),
              "* ckref for the detector loads, rising mid-idle so their kick-back misses the timed edge",
              f"vref ref_src 0 pulse({vdd} 0 {FIRST_EDGE + 15e-9:.4e} 100p 100p {HIGH:.4e} {PERIOD:.4e})",
-             inverter("ref", "ref_src", "ckref", 1.0, 2.0)]
+             *spice.inverter("ref", "ref_src", "ckref", 1.0, 2.0)]
     for bit in BITS:
         index = int(bit[2:])
         levels = [((dc if bit.startswith("dc") else df) >> index) & 1 for dc, df in codes]
         lines.append(f"v{bit} {bit}_src 0 pwl({_pwl(levels, vdd)})")
-        lines.append(inverter(bit, f"{bit}_src", bit, 0.42, 0.84))
+        lines += spice.inverter(bit, f"{bit}_src", bit, 0.42, 0.84)
     lines += loaded_dtc("vdd_dtc", stop)
     lines += [".control", "set wr_singlescale", "run",
               f"wrdata {wave} v(ckdiv_rt) v(ckfb) i(vdtc)", ".endc"]
