@@ -20,6 +20,13 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too s
                     r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
                     r"could not find a valid modelname|operating point could not|Transient op failed", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*\S+\s*=\s*failed|measure .* failed|meas\w* .* failed", re.I | re.M)
+# Scheduling priority of this bench's ngspice runs. signoff runs eight bench runs at once and most run two decks
+# at a time, so the cores are shared about two to one; the loop bench, the longest chain of the sign-off, sets 0
+# and the others yield to it (nice 10). Priority moves no figure: each run is the same deck on one thread.
+NICE = 10
+# Time-out of one deck (wall minutes). Beside the loop's runs and the other benches' (about twenty ngspice at
+# once on eight cores) a niced deck gets about a third of a core: a 13-minute deck (the DCO bands) takes ~40.
+DECK_MINUTES = 90
 
 
 class SimError(RuntimeError):
@@ -71,7 +78,7 @@ def inverter(name, inp, out, wn, wp):
     return [fet(f"xp_{name}", out, inp, "vdd", "p", wp), fet(f"xn_{name}", out, inp, "0", "n", wn)]
 
 
-def run(name, body, minutes=30, measures=()):
+def run(name, body, minutes=DECK_MINUTES, measures=()):
     """Run one deck in this bench's folder; returns the log text. body holds everything after the title line."""
     where = folder()
     deck = where / f"{name}.sp"
@@ -92,7 +99,9 @@ def _ngspice(deck, where, timeout):
     """ngspice -b on one deck: (exit code or None on time-out, stdout + stderr, CPU seconds of that process).
     wait4 on its own pid keeps the CPU time apart from the other ngspice runs of the bench."""
     with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
-        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=where, stdout=out, stderr=err, text=True)
+        # nice execs ngspice in its own process, so wait4 on the pid still reads ngspice's CPU time
+        proc = subprocess.Popen(["nice", "-n", str(NICE), "ngspice", "-b", deck], cwd=where, stdout=out, stderr=err,
+                                text=True)
         expired = threading.Event()
         timer = threading.Timer(timeout, lambda: (expired.set(), proc.kill()))
         timer.start()

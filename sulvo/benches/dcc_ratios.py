@@ -98,7 +98,7 @@ def one_case(ratio, duty_in):
     t_switch = div_run()
     stop = t_switch + RETURN
     name = f"dcc_div{ratio}_in{round(100 * duty_in)}"
-    spice.run(name, deck(ratio, duty_in, t_switch, stop, f"{name}.dat"), minutes=60)
+    spice.run(name, deck(ratio, duty_in, t_switch, stop, f"{name}.dat"))
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["ckv", "dcc_out", "clk_out", "vctl"])
     tag = f"div{ratio}_in{round(100 * duty_in)}"
 

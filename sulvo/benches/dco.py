@@ -110,7 +110,7 @@ def deck(codes, name, until=None):
 def simulate(codes, name, until=None):
     """One transient over the codes; returns time, the waves (ckv, n3, i_vdco) and the measured windows."""
     body, windows = deck(codes, name, until)
-    spice.run(name, body, minutes=40)  # loaded CI machine: twice the quiet run time and more
+    spice.run(name, body)
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["ckv", "n3", "i_vdco"])
     return t, w, windows
 

@@ -87,7 +87,7 @@ def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False
 
 
 def simulate(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False):
-    spice.run(name, body(name, changes, t_stop, t_step, pulse_mhz, dtc, register), minutes=40)  # loaded CI machine
+    spice.run(name, body(name, changes, t_stop, t_step, pulse_mhz, dtc, register))
     t, v = spice.waves(spice.folder() / f"{name}.txt", ["ckv", "ckdiv", "ckdiv_rt", "i"] + (REGISTER if register else []))
     return t, v
 

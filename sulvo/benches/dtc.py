@@ -96,7 +96,7 @@ def _deck(codes, wave, drawn=False):
 
 def _measure(codes, name, drawn=False):
     wave = f"{name}.dat"
-    spice.run(name, _deck(codes, wave, drawn), minutes=40)  # loaded CI machine
+    spice.run(name, _deck(codes, wave, drawn))
     t, v = spice.waves(spice.folder() / wave, ["ckdiv_rt", "ckfb", "idtc"])
     half = spice.vdd() / 2
     rise_in = measure.crossings(t, v["ckdiv_rt"], half, "rise")

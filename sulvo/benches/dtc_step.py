@@ -107,7 +107,7 @@ def deck(run, periods, wave):
 def simulate(run, periods, name):
     """Edges of one transient: one record a ckdiv_rt period."""
     wave = f"{name}.dat"
-    spice.run(name, deck(run, periods, wave), minutes=60)  # a deck took 20 min at ss_cold in CI
+    spice.run(name, deck(run, periods, wave))
     t, v = spice.waves(spice.folder() / wave, ["ckdiv_rt", "ckfb", "lat", "dc0", "df0"])
     vdd = spice.vdd()
     rise_in = measure.crossings(t, v["ckdiv_rt"], vdd / 2, "rise")

@@ -59,7 +59,7 @@ wrdata power.txt v(ckv) i(vdd)
 def main():
     vdd = spice.vdd()
     coarse = pick_coarse()
-    spice.run("power", deck(coarse, vdd), minutes=30)
+    spice.run("power", deck(coarse, vdd))
     t, w = spice.waves(spice.folder() / "power.txt", ["ckv", "i_vdd"])
     window = t >= T_RUN - T_AVERAGE
     edges = measure.crossings(t[window], w["ckv"][window], vdd / 2, "rise")
