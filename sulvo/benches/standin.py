@@ -1,5 +1,6 @@
 """Behavioural DCO for fast loop runs (bench code, never the product): its period is linear in its codes, fitted
-to the transistor DCO at the corner, and a d_osc keeps its phase exact. Every other block stays transistors.
+to the transistor DCO at the corner, and a d_osc keeps its phase exact. The loop's other blocks stay transistors;
+the output path (DCC, post-divider, output buffer), which only loads the DCO, is left out.
 (A behavioural divider as a second d_cosim instance crashed ngspice 45: one process holds one such model.)"""
 
 import numpy as np
@@ -46,9 +47,9 @@ xretime ckdiv ckv ckdiv_rt vdd vss retime
 xdtc ckdiv_rt dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 ckfb vdd vss dtc
 xbbpd ckref ckfb early vdd vss bbpd
 xdzd ckref ckfb dz_out dz_sign vdd vss dzd
-xdcc ckv clk_out s0 s1 ckv_dcc vdd vss dcc
-xpostdiv ckv_dcc s0 s1 ckpd vdd vss postdiv
-xoutbuf ckpd clk_out vdd vss outbuf
+* no output path: it loads only the DCO, here behavioural, and cost 31 % of the run's CPU (a 3.2-cycle
+* open-loop run at tt: 195 -> 136 s; feedback edges 8 ps earlier from the lighter ckv, a fixed offset)
+rclk_out clk_out vss 1k
 cw_ckv ckv vss 6f
 cw_ckdiv_rt ckdiv_rt vss 2f
 cw_ckfb ckfb vss 4f
