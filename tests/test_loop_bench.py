@@ -227,3 +227,15 @@ def test_standin_fit_residual():
     assert np.sum(residual) == pytest.approx(0, abs=1e-18)
     with pytest.raises(ValueError):
         standin.fit_residual(codes[:-1], 1 / period, coef)
+
+
+def test_table_reaches_one_dco_period_over_the_tap():
+    assert loop.reach(106.5e-12) == 12 + loop.REACH_MARGIN      # 1.2308 ns over 106.5 ps: 11.6 taps
+    assert loop.reach(2 * 106.5e-12) == 6 + loop.REACH_MARGIN
+    assert loop.reach(30e-12) == 31                              # never past the line
+    with pytest.raises(ValueError):
+        loop.reach(-106.5e-12)
+    measured = {(0, 0): 0.0, (8, 0): 1.0, (1, 0): 1.0, (0, 64): 1.0}
+    codes = loop.table_codes(213e-12, measured)
+    assert [c for c in codes if c[1] == 0] == [(dc, 0) for dc in range(10) if dc not in (0, 1, 8)]
+    assert [c for c in codes if c[0] == 0] == [(0, 1), (0, 2), (0, 4), (0, 8), (0, 16), (0, 32), (0, 96)]

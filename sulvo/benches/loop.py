@@ -101,8 +101,9 @@ def pick_codes(name):
 
 
 def dtc_gains(name):
-    """Tap delay and fine LSB from a few codes of the DTC at this corner, and {code: delay} of those codes."""
-    codes = [(0, 0), (8, 0), (16, 0), (24, 0), (0, 64), (0, 127), (16, 64)]
+    """Tap delay and fine LSB from a few codes of the DTC at this corner, and {code: delay} of those codes, the
+    binary stages' taps (2^k, 0) among them for the stage weights."""
+    codes = [(0, 0), (8, 0), (16, 0), (24, 0), (0, 64), (0, 127), (16, 64), (1, 0), (2, 0), (4, 0)]
     d = dtc.delays(codes, name)
     tap = np.polyfit([0, 8, 16, 24], d[:4], 1)[0]
     lsb = (d[5] - d[0]) / 127
@@ -111,16 +112,30 @@ def dtc_gains(name):
     return tap, lsb, dict(zip(codes, d))
 
 
-# The model comparison's DTC table: every tap at fine 0 and the fine stage's binary weights at tap 0, beside the
-# seven codes of dtc_gains (the binary stages miss 2^k taps by up to 13 ps, which taps 0, 8, 16, 24 alone
-# interpolate over)
-TABLE_CODES = ([(dc, 0) for dc in range(32) if dc not in (0, 8, 16, 24)]
-               + [(0, 2 ** j) for j in range(6)] + [(0, 96)])
+# The model comparison's DTC table: every tap the loop reaches at fine 0 and the fine stage's binary weights at
+# tap 0, beside the codes of dtc_gains (the binary stages miss 2^k taps by up to 13 ps, which taps 0, 8, 16, 24
+# alone interpolate over). The loop's largest coarse code is one DCO period over the tap (dtc_map: delay = residue
+# x gain_taps, residue < 1): REACH_MARGIN taps above it cover the gain's and the stages' errors.
+TABLE_FINE_CODES = [(0, 2 ** j) for j in range(6)] + [(0, 96)]
+REACH_MARGIN = 3
 
 
-def dtc_table(name):
-    """{code: delay} of TABLE_CODES, one PWL-stepped DTC transient at this corner."""
-    return dict(zip(TABLE_CODES, dtc.delays(TABLE_CODES, name)))
+def reach(tap):
+    """Highest coarse code the loop at 812.5 MHz reaches, with margin, for a tap delay tap (s)."""
+    if not tap > 0:
+        raise ValueError(f"tap delay {tap!r} s is not positive")
+    return min(31, int(np.ceil(1 / F_TARGET / tap)) + REACH_MARGIN)
+
+
+def table_codes(tap, measured):
+    """Codes of the comparison's table not among measured: taps 0..reach(tap) at fine 0, the fine codes."""
+    wanted = [(dc, 0) for dc in range(reach(tap) + 1)] + TABLE_FINE_CODES
+    return [c for c in wanted if c not in measured]
+
+
+def dtc_table(name, codes):
+    """{code: delay} of codes, one PWL-stepped DTC transient at this corner."""
+    return dict(zip(codes, dtc.delays(codes, name)))
 
 
 def stage_weights(codes, lsb):
@@ -362,21 +377,28 @@ def settling_figures(prefix, run, tau, centre):
     return out, error
 
 
+def with_table(presets):
+    """(grid, freqs, table, window) with the DTC table's run, which ran beside the loop's, added to the table."""
+    grid, freqs, table, win, beside = presets
+    return grid, freqs, {**table, **beside.result()}, win
+
+
 def whole_run(settings, tau, centre, top, presets):
     """tt: the settling run with every block as transistors (the stand-in DCO in development runs), and the
-    model from the same presets and first error against both its steps (model_agreement)."""
+    model from the same presets and first error against both its steps (model_agreement). presets: DCO grid,
+    frequencies, DTC codes of the presets, window, and the future of the rest of the DTC table."""
     t_ref0, t_clear, _, prerun_fb = place_reference("", settings, tau, centre, 1.5 * tau, top)
     cycles = int(os.environ.get("SULVO_LOOP_CYCLES", CYCLES))  # shorter development runs
     run = closed_run("settle", settings, t_ref0, t_clear, cycles, top)
     out, error = settling_figures("", run, tau, centre)
     spice.figure("transistor_cycles", out["cycles"] if top == "sulvo_analog" else 0)
-    agreement.model_agreement(settings, *presets, prerun_fb, DCO_SETTLED, (run["t"], run["w"]), run["ref"], error,
+    agreement.model_agreement(settings, *with_table(presets), prerun_fb, DCO_SETTLED, (run["t"], run["w"]), run["ref"], error,
                               KICK_CYCLE - 1, spice.vdd(), spice.folder(), spice.figure)
 
 
 def two_runs(settings, tau, centre, kt, presets):
     """Away from tt the whole transistor run passes 30 minutes, and two runs stand in its place: (1) settling
-    with the DCO stand-in fitted at this corner (divider, DTC, detectors and output path transistors);
+    with the DCO stand-in fitted at this corner (divider, DTC and detectors transistors, no output path);
     (2) reference cycles with every block as transistors from run 1's settled codes (fine trimmed to the
     transistor DCO) and phase, with a 0.5 tau step: the divider's counts and the bang-bang correction's sign."""
     cycles = int(os.environ.get("SULVO_LOOP_CYCLES", STANDIN_CYCLES))  # shorter development runs
@@ -444,41 +466,45 @@ def two_runs(settings, tau, centre, kt, presets):
         print("freq_error_ppm: the standin_settle run has too few settled cycles: no value", flush=True)
     spice.figure("transistor_cycles", corr["cycles"])
     # The sampled model from run 2's presets and first error against its step (model_agreement row)
-    agreement.model_agreement_kick(second, *presets, prerun_fb, TRANSISTOR_SETTLED, (run["t"], run["w"]),
+    agreement.model_agreement_kick(second, *with_table(presets), prerun_fb, TRANSISTOR_SETTLED, (run["t"], run["w"]),
                                    run["ref"], error, kick_index, spice.vdd(), spice.folder(), spice.figure)
 
 
 def main():
     if not COSIM.exists():
         raise spice.SimError(f"{COSIM} is missing: run make cosim")
+    spice.NICE = 0   # the sign-off's longest chain: the other benches' decks yield to this one's
     start = time.monotonic()
-    # four independent block runs, one ngspice thread each (fewer for development runs beside another)
-    with ThreadPoolExecutor(int(os.environ.get("SULVO_LOOP_JOBS", 4))) as pool:
+    # three independent block runs, one ngspice thread each (fewer for development runs beside another); the
+    # rest of the DTC table, which only the model comparison reads, runs beside the loop's own runs
+    with ThreadPoolExecutor(int(os.environ.get("SULVO_LOOP_JOBS", 3))) as pool:
         dco_job, dtc_job = pool.submit(pick_codes, "dco"), pool.submit(dtc_gains, "dtc")
-        window_job, table_job = pool.submit(detector.dead_zone, "detector"), pool.submit(dtc_table, "dtc_table")
+        window_job = pool.submit(detector.dead_zone, "detector")
         (coarse, fine, kt, step, (grid, freqs)), (tap, lsb, codes), win = dco_job.result(), dtc_job.result(), window_job.result()
-        table = {**codes, **table_job.result()}
-    spice.figure("presets_wall_min", (time.monotonic() - start) / 60)
-    tau, centre = win["tau_dz"], 0.5 * (win["dz_lo"] + win["dz_hi"])
-    # LMS off in d_cosim: stage weights preset from this run's taps 1, 2, 4, 8, 16 (dtc_table with dtc_gains)
-    settings = design(coarse, fine, kt, tap, lsb, tau, weights=stage_weights(table, lsb))
-    for key, value in (("preset_coarse", coarse), ("preset_fine", fine), ("kt_fs", kt * 1e15),
-                       ("coarse_step_pct", step * 100), ("tap_ps", tap * 1e12), ("fine_lsb_ps", lsb * 1e12),
-                       ("tau_dz_ps", tau * 1e12), ("dz_centre_ps", centre * 1e12), ("beta", settings.beta_acq),
-                       ("alpha", settings.alpha_acq), ("lambda_ps", settings.lam / model.FRAC / F_TARGET * 1e12)):
-        spice.figure(key, value)
-    fit = standin.fit_period(grid, freqs)
-    if spice.corner() == "tt":
-        top = "sulvo_analog"
-        if os.environ.get("SULVO_LOOP_STANDIN") == "1":  # development runs only
-            (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
-            top = "sulvo_analog_standin"
-        whole_run(settings, tau, centre, top, (grid, freqs, table, win))
-        return
-    (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
-    residual = standin.fit_residual(grid, freqs, fit)
-    spice.figure("standin_fit_max_ps", np.max(np.abs(residual)) * 1e12)
-    two_runs(settings, tau, centre, kt, (grid, freqs, table, win))
+        spice.figure("presets_wall_min", (time.monotonic() - start) / 60)
+        table_job = pool.submit(dtc_table, "dtc_table", table_codes(tap, codes))
+        spice.figure("dtc_table_reach", reach(tap))
+        presets = (grid, freqs, codes, win, table_job)
+        tau, centre = win["tau_dz"], 0.5 * (win["dz_lo"] + win["dz_hi"])
+        # LMS off in d_cosim: stage weights preset from this run's taps 1, 2, 4, 8, 16 (dtc_gains)
+        settings = design(coarse, fine, kt, tap, lsb, tau, weights=stage_weights(codes, lsb))
+        for key, value in (("preset_coarse", coarse), ("preset_fine", fine), ("kt_fs", kt * 1e15),
+                           ("coarse_step_pct", step * 100), ("tap_ps", tap * 1e12), ("fine_lsb_ps", lsb * 1e12),
+                           ("tau_dz_ps", tau * 1e12), ("dz_centre_ps", centre * 1e12), ("beta", settings.beta_acq),
+                           ("alpha", settings.alpha_acq), ("lambda_ps", settings.lam / model.FRAC / F_TARGET * 1e12)):
+            spice.figure(key, value)
+        fit = standin.fit_period(grid, freqs)
+        if spice.corner() == "tt":
+            top = "sulvo_analog"
+            if os.environ.get("SULVO_LOOP_STANDIN") == "1":  # development runs only
+                (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
+                top = "sulvo_analog_standin"
+            whole_run(settings, tau, centre, top, presets)
+            return
+        (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
+        residual = standin.fit_residual(grid, freqs, fit)
+        spice.figure("standin_fit_max_ps", np.max(np.abs(residual)) * 1e12)
+        two_runs(settings, tau, centre, kt, presets)
 
 
 if __name__ == "__main__":
