@@ -79,9 +79,10 @@ class Dtc:
     """DTC delay above code (0, 0): a table over the coarse taps at fine 0 plus a fine table at coarse 0.
 
     Measured taps and fine codes keep their values; others are interpolated linearly. Separable in dc and df:
-    the fine stage loads the line's end, after the tap mux."""
+    the fine stage loads the line's end, after the tap mux. coarse_max: the highest tap the table covers (a
+    bench that measures only the taps its loop reaches); a code above it raises."""
 
-    def __init__(self, codes, delays):
+    def __init__(self, codes, delays, coarse_max=31):
         codes = [(int(dc), int(df)) for dc, df in codes]
         delays = np.asarray(delays, float)
         table = {}
@@ -92,8 +93,11 @@ class Dtc:
         self.t0 = float(np.mean(table[(0, 0)]))
         taps = sorted(dc for dc, df in table if df == 0)
         fines = sorted(df for dc, df in table if dc == 0)
-        if len(taps) < 2 or len(fines) < 2 or taps[-1] < 31 or fines[-1] < 127:
-            raise ValueError("DTC table needs dc up to 31 at df 0 and df up to 127 at dc 0")
+        if not 1 <= coarse_max <= 31:
+            raise ValueError(f"coarse_max {coarse_max} is not a tap of the line (1..31)")
+        if len(taps) < 2 or len(fines) < 2 or taps[-1] < coarse_max or fines[-1] < 127:
+            raise ValueError(f"DTC table needs dc up to {coarse_max} at df 0 and df up to 127 at dc 0")
+        self.coarse_max = coarse_max
         tap_d = [np.mean(table[(dc, 0)]) - self.t0 for dc in taps]
         fine_d = [np.mean(table[(0, df)]) - self.t0 for df in fines]
         self.coarse = np.interp(np.arange(32), taps, tap_d)
@@ -102,17 +106,20 @@ class Dtc:
         self.lsb = float(self.fine[127] / 127)
         if self.tap <= 0 or self.lsb <= 0:
             raise ValueError(f"DTC delay does not rise with code: tap {self.tap:.3g} s, LSB {self.lsb:.3g} s")
-        mixed = [(c, np.mean(v)) for c, v in table.items() if c[0] and c[1]]
+        mixed = [(c, np.mean(v)) for c, v in table.items() if c[0] and c[1] and c[0] <= coarse_max]
         self.separable_error = max((abs(d - self.t0 - self.delay(*c)) for c, d in mixed), default=0.0)
 
     def delay(self, dc, df):
+        if dc > self.coarse_max:
+            raise ValueError(f"DTC code {dc} is above the table's last tap {self.coarse_max}")
         return self.coarse[dc] + self.fine[df]
 
     def inl(self):
-        """Worst deviation (s) of the tap and fine tables from their end-point lines."""
-        tap_line = np.arange(32) * self.coarse[31] / 31
+        """Worst deviation (s) of the tap table (to coarse_max) and the fine table from their end-point lines."""
+        k = self.coarse_max
+        tap_line = np.arange(k + 1) * self.coarse[k] / k
         fine_line = np.arange(128) * self.fine[127] / 127
-        return float(max(np.max(np.abs(self.coarse - tap_line)), np.max(np.abs(self.fine - fine_line))))
+        return float(max(np.max(np.abs(self.coarse[:k + 1] - tap_line)), np.max(np.abs(self.fine - fine_line))))
 
 
 def blocks(dco, dtc, window, retime_lag):

@@ -15,8 +15,9 @@ def dtc(swap=False):
             b5, b6 = (df >> 5) & 1, (df >> 6) & 1
             df = (df & 0x1F) | (b6 << 5) | (b5 << 6)
         return df * LSB
-    codes = spur.TAP_CODES + spur.FINE_CODES
-    return plant.Dtc(codes, [0.8e-9 + dc * TAP + fine(df) for dc, df in codes])
+    last = spur.reach([0.8e-9 + dc * TAP + fine(df) for dc, df in spur.FINE_CODES])
+    codes = spur.tap_codes(last) + spur.FINE_CODES
+    return plant.Dtc(codes, [0.8e-9 + dc * TAP + fine(df) for dc, df in codes], coarse_max=last)
 
 
 def worst(table):
@@ -70,3 +71,27 @@ def test_dtc_gain_needs_a_moving_residue():
     q = (np.arange(64) % 4) / 4
     with pytest.raises(spice.SimError):
         spur.dtc_gain({"residue": q, "dtc_delay": np.where(q > 0.5, np.nan, q)}, slice(None), t_dco)
+
+
+def test_tap_reach_from_the_fine_deck():
+    def reach(tap):
+        return spur.reach([0.8e-9 + dc * tap + df * LSB for dc, df in spur.FINE_CODES])
+    assert reach(TAP) == 15                  # 1.2488 ns over 110 ps: 11.4 taps, then 12 and 3 of margin
+    assert reach(2 * TAP) == 9 and reach(TAP / 2) == 26
+    assert reach(TAP / 4) == 31              # never past the line
+    assert spur.tap_codes(9) == [(dc, 0) for dc in range(10)] + [(16, 0)]
+    with pytest.raises(Exception):
+        reach(-TAP)                          # a delay that falls with its code
+    with pytest.raises(KeyError):
+        spur.reach([1e-9] * 5)               # a deck that lost its codes
+
+
+def test_table_has_no_tap_above_its_reach():
+    table = dtc()
+    assert table.coarse_max == 15
+    assert table.delay(15, 0) == pytest.approx(15 * TAP)
+    with pytest.raises(ValueError):
+        table.delay(16, 0)                   # measured for the stage weights, above the loop's reach
+    codes = [(dc, 0) for dc in range(10)] + [(0, 127)]
+    with pytest.raises(ValueError):          # taps to 9 do not reach a table to 15
+        plant.Dtc(codes, [dc * TAP + df * LSB for dc, df in codes], coarse_max=15)

@@ -64,7 +64,7 @@ def sweep(name, offsets):
     """Runs one sweep; returns per counted comparison: measured offset, early, out, sign, clk-q of early."""
     vdd = spice.vdd()
     offsets = np.r_[np.zeros(WARMUP), offsets]
-    spice.run(name, deck(offsets, vdd, f"{name}.dat"), minutes=40)  # loaded CI machine
+    spice.run(name, deck(offsets, vdd, f"{name}.dat"))
     t, v = spice.waves(spice.folder() / f"{name}.dat", ["ckref", "ckfb", "early", "out", "sign", "cklogic"])
     half = vdd / 2
     try:
@@ -187,12 +187,6 @@ def clock_edges(name):
         except ValueError as err:
             raise spice.SimError(f"{name}: {sig}: {err}") from None
     return worst
-
-
-def window(name):
-    """The detectors' figures for the loop model, in seconds: bbpd_zero, dz_lo, dz_hi, tau_dz."""
-    rows, (zero, dz_lo, dz_hi), _, _ = measure_all(name)
-    return dict(bbpd_zero=zero, dz_lo=dz_lo, dz_hi=dz_hi, tau_dz=0.5 * (dz_hi - dz_lo))
 
 
 def bbpd_fill(coarse):

@@ -73,7 +73,7 @@ def measure_dco(pool, f_low, f_high, beside=()):
 def measure_blocks():
     """Every block simulation the model needs, two ngspice runs at a time, the longest chain (the DCO's) first."""
     with ThreadPoolExecutor(2) as pool:
-        beside = [(dtc.delays, DTC_CODES, "dtc_codes"), (detector.window, "detector"), (retime_lag, "retime")]
+        beside = [(dtc.delays, DTC_CODES, "dtc_codes"), (detector.dead_zone, "detector"), (retime_lag, "retime")]
         dco_model, (delays, window, lag) = measure_dco(pool, F_FROM, F_TO, beside)
         return dco_model, plant.Dtc(DTC_CODES, delays.result()), window.result(), lag.result()
 

@@ -24,11 +24,29 @@ HARMONICS = 64
 # sign-data on the residue high-passed at 2^-2 (the register's reset; sign-sign left a floor, doc/notes/model.md)
 LMS_MU_G, LMS_MU_W, LMS_HP = 6, 4, 2
 FINE_MID = 128
-# Every tap at fine 0, and fine codes at tap 0: each binary weight alone, the carries below each weight,
-# every 8th code, and mixed codes to check that the two sections add.
-TAP_CODES = [(dc, 0) for dc in range(32)]
+# Fine codes at tap 0: each binary weight alone, the carries below each weight, every 8th code, and mixed codes
+# to check that the two sections add (their taps, 8 to 31, also give the tap estimate that sets the tap codes).
 FINE_CODES = sorted({(0, df) for df in [0, 127] + [2 ** j for j in range(7)] + [2 ** j - 1 for j in range(2, 7)]
                      + list(range(8, 128, 8))}) + [(15, 64), (16, 63), (31, 127), (8, 33)]
+# Tap codes: every tap at fine 0 up to the highest the loop reaches on the spur row's channels (dtc_map: delay =
+# residue x gain_taps, residue < 1, so one DCO period, 1.25 ns at N = 16 + 1/64, over the tap) and REACH_MARGIN
+# taps more for the gain's start from its preset and the stages' errors; the binary stages' taps 2^k beside them
+# for the stage weights. The table has no tap above the reach, and a model run that asks for one fails.
+REACH_PERIOD = T_REF / (16 + 1 / 64)
+REACH_MARGIN = 3
+
+
+def tap_codes(reach):
+    return sorted({(dc, 0) for dc in range(reach + 1)} | {(2 ** k, 0) for k in range(5)})
+
+
+def reach(fine_delays):
+    """Highest tap the table needs, from the fine deck's codes (31, 127) and (0, 127): 31 taps apart."""
+    found = dict(zip(FINE_CODES, fine_delays))
+    tap = (found[(31, 127)] - found[(0, 127)]) / 31
+    if not tap > 0:
+        raise spice.SimError(f"DTC tap estimate {tap:.3g} s is not positive")
+    return min(31, int(np.ceil(REACH_PERIOD / tap)) + REACH_MARGIN)
 
 
 class ChannelDco:
@@ -54,17 +72,19 @@ def fine_gain(name="dco_kt"):
 
 
 def measure():
-    """DTC taps, DTC fine codes, the detector window and the DCO's fine gain, two ngspice runs at a time, the
-    longest first (tt, machine at load 7: taps 3.4, fine 2.4, detector 2.0, fine gain 0.7 min). The window's
-    fine pass stays: with the coarse pass's BBPD zero alone (18 ps off at tt) the noiseless loop's worst spur
-    moved by 8 dB."""
+    """DTC fine codes, then the taps the loop reaches; the detector window, then the DCO's fine gain: two ngspice
+    runs at a time (tt, machine at load 7, before the taps were cut to the reach: taps 3.4, fine 2.4, detector
+    2.0, fine gain 0.7 min). The window's fine pass stays: with the coarse pass's BBPD zero alone (18 ps off at tt)
+    the noiseless loop's worst spur moved by 8 dB. Returns the table, the window, the fine gain and the tap codes."""
     with ThreadPoolExecutor(2) as pool:
-        taps = pool.submit(dtc.delays, TAP_CODES, "dtc_taps")
         fines = pool.submit(dtc.delays, FINE_CODES, "dtc_fine")
-        window = pool.submit(detector.window, "detector")
+        window = pool.submit(detector.dead_zone, "detector")  # the window without the hysteresis probes
+        last = reach(fines.result())
+        codes = tap_codes(last)
+        taps = pool.submit(dtc.delays, codes, "dtc_taps")
         kt = pool.submit(fine_gain)
-        table = plant.Dtc(TAP_CODES + FINE_CODES, np.r_[taps.result(), fines.result()])
-        return table, window.result(), kt.result()
+        table = plant.Dtc(codes + FINE_CODES, np.r_[taps.result(), fines.result()], coarse_max=last)
+        return table, window.result(), kt.result(), codes
 
 
 def channels(table, t_dco):
@@ -151,19 +171,20 @@ def channel_spurs(table, window, kt, base, fraction, mu_g=LMS_MU_G, mu_w=LMS_MU_
 def main():
     print("# figures from the loop model, run on this corner's block simulations in this run", flush=True)
     start = time.monotonic()
-    table, window, (band, kt) = measure()
+    table, window, (band, kt), codes = measure()
     spice.figure("block_runs_min", (time.monotonic() - start) / 60)
     print(f"# DCO: fine gain from coarse {band} at fine 0 and 255; each channel's period at fine 128 (ChannelDco)",
           flush=True)
     # stage weights preset to 2^k fitted taps, as a chip without a bench has them: the LMS learns the rest
     base = loop_bench.design(band, FINE_MID, kt, table.tap, table.lsb, window["tau_dz"])
     # the run's record; no bench reads it back (model/spur_floor.py does, offline)
-    np.savez(spice.folder() / "blocks.npz", dtc_codes=np.array(TAP_CODES + FINE_CODES), dtc_coarse=table.coarse,
+    np.savez(spice.folder() / "blocks.npz", dtc_codes=np.array(codes + FINE_CODES), dtc_coarse=table.coarse,
              dtc_fine=table.fine, dtc_t0=table.t0, kt=kt, **window)
     spice.figure("dtc_tap_ps", table.tap * 1e12)
     spice.figure("dtc_lsb_ps", table.lsb * 1e12)
     spice.figure("dtc_fine_range_taps", table.fine[127] / table.tap)
-    spice.figure("dtc_inl_ps", table.inl() * 1e12)
+    spice.figure("dtc_taps_measured", table.coarse_max)
+    spice.figure("dtc_inl_ps", table.inl() * 1e12)   # over taps 0 to the reach
     spice.figure("dtc_separable_error_ps", table.separable_error * 1e12)
     for k in range(5):   # each binary stage against 2^k fitted taps: its mux's mismatch shows here
         spice.figure(f"dtc_stage{k}_error_ps", (table.coarse[2 ** k] - 2 ** k * table.tap) * 1e12)
@@ -188,7 +209,7 @@ def main():
     spice.figure("worst_dbc", level)
     # the same from stage weights measured on this table (a bench's presets), and with the weights' LMS off
     measured = replace(base, stage_weights=loop_bench.stage_weights(
-        {(dc, 0): table.t0 + table.coarse[dc] for dc in range(32)}, table.lsb))
+        {(dc, 0): table.t0 + table.coarse[dc] for dc, _ in codes}, table.lsb))
     for label, settings, mu_w in (("measured_weights", measured, LMS_MU_W), ("binary_weights_no_lms", base, 0)):
         levels = {n: channel_spurs(table, window, kt, settings, f, mu_w=mu_w)["level"]
                   for n, f in channels(table, 1 / loop_bench.F_TARGET).items()}
