@@ -56,3 +56,9 @@ transistor run.
 | With the detector bench's window from the real ckfb drive, the model's recovery from the 0.5 τ_dz step at ff_hot ran two cycles fast of the transistor run (model_agreement 25 %; loop development run d-loop-ff_hot). | The model's DTC table held taps 0, 8, 16 and 24 only, interpolated between; the binary stages miss 2^k taps by up to 13 ps, and at N = 16.25 the run uses the taps between. | Attempt 1: the loop bench measures every tap at fine 0 and the fine binary weights in a fourth preset run, for the model's table only (the registers still come from the seven codes of dtc_gains): tt 11.2 %, ss_cold 12.5 %, ff_hot still 25 % (e-loop development runs). The transistor run slews the step's first four cycles by 5–15 ps a cycle against the model's ~20; cause open (the fine bank's drain recovery at ff_hot is the suspect); the row stays pending. |
 | The same comparison at ff_hot after attempt 1: the transistor run carried a 4-cycle sawtooth of about ±20 ps in lock (steps −5, −15, −10, −44 ps a cycle after the step, one large at each carry) that the model had not. | The DTC in the loop decks runs long: its step per quarter residue in the run is 310.6 / 310.4 / 315.1 ps at tt / ss_cold / ff_hot against 307.5 (transistor and settling runs of the clean-clone CI run), while the registers' preset gain and the model's table come from the DTC bench. Cause: the loop decks' integration (trtol 7, steps capped at T/50). The DTC alone at ff_hot, with its bench's deck, came out 3 % long (57 ps at code (31, 127)) at those settings. It was 0.3 % at trtol 0.2 or at a T/100 cap, and trtol 1 or 0.5, gear, reltol and bypass left 1.3–3 %. These were development decks run side by side. | Attempt 2: the model's table measured with the loop decks' settings. It gave ff_hot 17.1 % but tt 55.6 % (the DTC alone runs longer than inside the loop, whose DCO edges add time points; f-loop development runs); taken out. Attempt 3: the model takes the DTC as the run has it. A least-squares fit of each edge's retiming-ckv-to-feedback delay against the table's delay of the model's code on that edge gives a scale and the retime lag (`agreement.dtc_scale`, tests). Scale 1.010 / 1.005 / 1.026; model_agreement 14.0 / 12.5 / 15.1 % (the bench's comparison rerun on the clean-clone CI run's saved loop waves, no new simulation). Accurate steps in the loop decks cost 2.7× the points of the ff_hot transistor run (trtol 0.2: 49 008 against 20 182 accepted), so they were left out for CI time. With the coarse stage-weight map (the logic's DTC map searches learned stage weights) the development runs read tt 13.3 %, ss_cold 4.4 %, ff_hot 33.3 % (scale 1.011 / 1.004 / 1.022): at ff_hot the run is a decision apart from the model just before the step (+4.0 ps late against −2.6 ps early), and the proportional step keeps them ~25 ps apart through the settling. A trial that gave the model the run's own decisions up to the step put it two cycles early instead (not kept). The row stays pending after three attempts. |
 | Fine stage superlinear in its code: at ss_cold the single-bit delays were 0.52 … 58.05 LSB (sum 105 of code 127's 127), fine INL 16.4 / 6.3 / 2.0 ps at ss_cold / tt / ff_hot, which the stage weights can't take out (spur mismatch samples 1 and 5 at −32.0 and −32.9 dBc). | Each unit's MIM charges through its minimum switch, and at ss_cold that RC is a large part of the edge: a unit loads a slow edge (high code) more than a fast one. | Switches widened (fb pfet 0.42 → 1.5 µm, fa nfet_lvt 0.42 → 0.6 µm), drivers trimmed to keep the fine range: fine INL ≤ 1.2 ps at every corner, dtc and dtc_step rows held (development runs), spur samples −37.6 to −47.1 dBc, every corner ≤ −46.7 dBc. Not merged this round: in the loop bench the open-loop prerun at ss_cold did not settle (divider periods alternating by 5.6 ps against its 5 ps check) and the tt model comparison moved to 66.7 %. It waits for the drawn DTC. |
+
+## Sign-off time
+
+| symptom | cause | fix |
+|---|---|---|
+| The clean-clone CI of the drawn DTC (718c405) ran past CI's 120-minute limit; a run of 9fd50bf stopped at 55 min had finished `dco` at 29–30 min a corner (7.7 in the last CI that passed, 41.8 min in all). | This machine runs the same ngspice decks at about a third of the speed of that CI's machine (the `divider` decks at tt: 2574 CPU-s against 843): the sign-off came to about 1 200 CPU-minutes, about 150 minutes on eight cores. With eight bench runs of two decks each, the cores were also shared two to one, so the loop's 42-minute settling deck would take twice that. | Every deck with `bypass=1` (each deck against itself at equal load: DTC codes −42 % CPU, delays within 0.12 ps; DCO −15 %, edges within 0.8 ps over 168 cycles; divider −12 %; post-divider −20 %; DCC −3 %). The loop bench's decks at normal priority, every other bench's at nice 10, and deck time-outs of 90 min for them. DTC tables only to the taps the loop reaches (one DCO period over the tap, +3), the binary stages' taps beside them: the spur bench's taps deck 32 → 15 codes at tt, the loop's comparison table 28 → 12 taps and run beside the loop's runs. The spur and model benches read the detector window without its hysteresis probes (the same window). The corners' stand-in run without the output path (−31 %). Benches listed longest first. |
