@@ -33,6 +33,12 @@ TRANSISTOR_KICK = 0.5
 # start in lock need the settled frequency.
 TRANSISTOR_PRERUN_CYCLES = 7.2
 TRANSISTOR_SETTLED = 145e-9
+# Divider periods alike within SPREAD_MAX at the held codes, read once the bank drains have settled (at ss_cold
+# they still moved the period 4-5 ps a cycle at 70-110 ns). On the whole transistor deck past 145 ns the periods
+# scatter by +-3 ps about a settled mean (ss_cold, codes 33/70 after a -15 LSB trim: 19689.9, 19692.9, 19687.1,
+# 19692.7 ps), which 5 ps rejected (loop development run of b893bc5).
+SPREAD_MAX = 5e-12
+TRANSISTOR_SPREAD_MAX = 8e-12
 LEAD = 2                # reference cycles before edge 0, in reset, so the logic's registers take the presets
 SUPPLY_RAMP = 5e-9      # deck start: the supply's rise
 REF_START = 8e-9        # earliest reference edge: 3 ns after the supply is up, so refbuf runs at full supply
@@ -264,7 +270,8 @@ def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=110, top=
     return t, w, log
 
 
-def place_reference(prefix, settings, tau, centre, start_error, top, cycles=3.2, settled=DCO_SETTLED):
+def place_reference(prefix, settings, tau, centre, start_error, top, cycles=3.2, settled=DCO_SETTLED,
+                    spread_max=SPREAD_MAX):
     """Open loop with the logic held in reset at the preset codes: where the feedback edges fall. Returns the
     time of reference edge 0 that puts feedback edge 1 start_error late of the window centre, the clearing
     pulses the dead-zone PFD needs, the DCO's error at the held codes (ppm) and the run's feedback edges. cycles: the run's length;
@@ -286,11 +293,12 @@ def place_reference(prefix, settings, tau, centre, start_error, top, cycles=3.2,
         if len(fb) < 3 or len(div) < 3:
             break
         spreads.append(np.ptp(np.diff(div)))
-        if spreads[-1] <= 5e-12:
+        if spreads[-1] <= spread_max:
             break
-    if not spreads or spreads[-1] > 5e-12:
+    if not spreads or spreads[-1] > spread_max:
         raise spice.SimError(f"{prefix}prerun: no three feedback edges after {settled * 1e9:.0f} ns with "
-                             f"divider periods within 5 ps (spreads {np.round(np.array(spreads) * 1e12, 1)} ps)")
+                             f"divider periods within {spread_max * 1e12:.0f} ps (spreads "
+                             f"{np.round(np.array(spreads) * 1e12, 1)} ps)")
     spice.figure(f"{prefix}dco_settled_ns", fb[0] * 1e9)
     spice.figure(f"{prefix}feedback_spread_ps", np.ptp(np.diff(fb[:3])) * 1e12)
     # Reference edge 1 lands start_error before feedback edge fb[0] (feedback late by start_error once the
@@ -423,7 +431,7 @@ def two_runs(settings, tau, centre, kt, presets):
                        ("transistor_kick_ps", kick * 1e12)):
         spice.figure(key, value)
     t_ref0, t_clear, dco_ppm, prerun_fb = place_reference("transistor_", second, tau, centre, phase - centre, "sulvo_analog",
-                                               TRANSISTOR_PRERUN_CYCLES, TRANSISTOR_SETTLED)
+                                               TRANSISTOR_PRERUN_CYCLES, TRANSISTOR_SETTLED, TRANSISTOR_SPREAD_MAX)
     # The stand-in is fitted to the DCO bench's grid, and the transistor DCO in the loop deck ran 1207 ppm
     # slow of it at run 1's codes (ss_cold): started there, the run drifts 24 ps a cycle against a 20 ps
     # proportional step. In lock means at the transistor DCO's own codes for 812.5 MHz: fine moved by the
@@ -435,7 +443,7 @@ def two_runs(settings, tau, centre, kt, presets):
         second = replace(second, preset_fine=fine + trim)
         t_ref0, t_clear, dco_ppm, prerun_fb = place_reference("transistor_trim_", second, tau, centre, phase - centre,
                                                    "sulvo_analog", TRANSISTOR_PRERUN_CYCLES,
-                                                   TRANSISTOR_SETTLED)
+                                                   TRANSISTOR_SETTLED, TRANSISTOR_SPREAD_MAX)
     spice.figure("transistor_preset_coarse", second.preset_coarse)
     spice.figure("transistor_preset_fine", second.preset_fine)
     run = closed_run("transistor_run", second, t_ref0, t_clear, TRANSISTOR_CYCLES, "sulvo_analog")
