@@ -64,13 +64,28 @@ def merge_parallel(netlist):
         key = (tuple(nodes), model, tuple(sorted(params.items())))
         groups.setdefault(key, []).append((words[0], junctions))
     merged = []
-    for (nodes, model, params), devices in groups.items():
+    for k, ((nodes, model, params), devices) in enumerate(sorted(groups.items())):
         n = len(devices)
         sizes = [f"{k}={v}" for k, v in params]
         sizes += [f"{k}={sum(j[k] for _, j in devices) / n:.6g}" for k in devices[0][1]]
-        merged.append(" ".join([devices[0][0], *nodes, model, *sizes] + ([f"m={n}", f"mult={n}"] if n > 1 else [])))
+        merged.append(" ".join([f"X{k}", *nodes, model, *sizes] + ([f"m={n}", f"mult={n}"] if n > 1 else [])))
     header = ["* dtc, extracted by Magic (C only, flat) with parallel devices merged: layout/extract.py; generated"]
-    return "\n".join(header + lines[:start + 1] + merged + others + lines[end:]) + "\n", len(groups)
+    return "\n".join(header + lines[:start + 1] + merged + canonical_capacitors(others) + lines[end:]) + "\n", len(groups)
+
+
+def canonical_capacitors(lines):
+    """Capacitor lines in one order, named C0, C1, ...: Magic writes the coupling capacitors in another order on
+    each run, and the matrix's order moved the loop's figures (model agreement at ss_cold 3.5 % on one
+    extraction, 14.3 % on another). Each line's two nodes sorted, the lines sorted by nodes and value."""
+    caps, rest = [], []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Cc" and len(words) == 4:
+            a, b = sorted(words[1:3])
+            caps.append((a, b, words[3]))
+        else:
+            rest.append(line)
+    return [f"C{k} {a} {b} {value}" for k, (a, b, value) in enumerate(sorted(caps))] + rest
 
 
 def main():

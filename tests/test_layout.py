@@ -33,3 +33,18 @@ def test_mos_terminals_follow_the_fingers():
     assert m.s[0][3] - m.s[0][1] == pytest.approx(0.42)
     with pytest.raises(ValueError):
         cell.paint("metal1", 0, 0, 0, 1)  # an empty rectangle is a slip, not a no-op
+
+
+def test_extraction_is_one_netlist_whatever_magic_s_order():
+    import extract
+    devices = ["X1 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.2 pd=2 ps=1",
+               "X2 b g a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.1 as=0.4 pd=3 ps=4",   # the same, d and s swapped
+               "X3 a g c vss sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.5 as=0.5 pd=3 ps=3"]
+    caps = ["C0 b a 0.1f", "C1 c g 0.2f", "C2 a c 0"]
+    first = ".subckt dtc_flat a b c g vss\n" + "\n".join(devices + caps) + "\n.ends\n"
+    second = ".subckt dtc_flat a b c g vss\n" + "\n".join(devices[::-1] + caps[::-1]) + "\n.ends\n"
+    one, count = extract.merge_parallel(first)
+    assert extract.merge_parallel(second) == (one, count) and count == 2
+    lines = one.splitlines()
+    assert "X0 a g b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.35 as=0.15 pd=3 ps=2 m=2 mult=2" in lines
+    assert [line for line in lines if line.startswith("C")] == ["C0 a b 0.1f", "C1 a c 0", "C2 c g 0.2f"]
