@@ -1,4 +1,4 @@
-# Corrector long sweep: dcc_ratios with 10 us at each post-divider ratio (72 min at tt), one ratio a run so each
+# Corrector long sweep: dcc_ratios (in the dcc bench) with 10 us at each post-divider ratio (72 min at tt), one ratio a run so each
 # stays inside the bench's time-out. Record its figures, failures too, in the corrector's note.
 DCC_LONG_US ?= 10
 DCC_LONG_RATIOS = 2 4 8
@@ -7,6 +7,6 @@ DCC_LONG_RATIOS = 2 4 8
 dcc-long: cosim
 	@for ratio in $(DCC_LONG_RATIOS); do \
 	  SIGNOFF_DIV_RUN_US=$(DCC_LONG_US) SIGNOFF_DIV_RATIOS=$$ratio \
-	    signoff sim signoff/sulvo.toml dcc_ratios --corner $(CORNER) \
+	    signoff sim signoff/sulvo.toml dcc --samples 0 --corner $(CORNER) \
 	    --out build/sim/dcc_ratios-$(DCC_LONG_US)us-div$$ratio-$(CORNER) || status=1; \
 	done; exit $${status:-0}

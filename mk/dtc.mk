@@ -1,4 +1,4 @@
-# DTC long sweeps: the code-step bench's whole sweep (both passes, aperture probes) at each corner, one at a time.
+# DTC long sweeps: the code-step sweep whole (both passes, aperture probes; the dtc bench runs it) at each corner, one at a time.
 # Results go in doc/notes/dtc.md. make dtc-step-full (all corners) or make dtc-step-full-ss_cold
 DTC_CORNERS := tt ss_cold ff_hot
 
@@ -6,4 +6,4 @@ DTC_CORNERS := tt ss_cold ff_hot
 dtc-step-full: $(DTC_CORNERS:%=dtc-step-full-%)
 
 $(DTC_CORNERS:%=dtc-step-full-%): dtc-step-full-%:
-	DTC_STEP_SWEEP=full signoff sim signoff/sulvo.toml dtc_step --corner $* --out build/sim/dtc_step_full-$*
+	DTC_STEP_SWEEP=full signoff sim signoff/sulvo.toml dtc --corner $* --out build/sim/dtc_step_full-$*

@@ -51,6 +51,17 @@ def tones_dbc(phi, t_ref, freqs):
     return np.array(levels)
 
 
+def resolvable(freqs, t_ref, m):
+    """True when tones_dbc can read every one of freqs from m samples: each clear of the window's main lobe at
+    DC and at f_ref/2, or on the f_ref/2 line itself."""
+    resolution, nyquist = 1 / (m * t_ref), m // 2
+    for f in np.atleast_1d(freqs):
+        centre = int(round(f / resolution))
+        if not 0 < f <= 0.5 / t_ref or centre <= LOBE or (centre + LOBE > nyquist and not (centre == nyquist and m % 2 == 0)):
+            return False
+    return True
+
+
 def spur_frequencies(fraction, f_ref, harmonics=64):
     """Offsets (Hz) of a fractional-N loop's spurs: harmonics of fraction * f_ref folded into (0, f_ref/2]."""
     if not (0 < fraction < 1):

@@ -95,3 +95,19 @@ def test_table_has_no_tap_above_its_reach():
     codes = [(dc, 0) for dc in range(10)] + [(0, 127)]
     with pytest.raises(ValueError):          # taps to 9 do not reach a table to 15
         plant.Dtc(codes, [dc * TAP + df * LSB for dc, df in codes], coarse_max=15)
+
+
+def test_tap_channel_clears_the_lobes():
+    from model import spectrum
+    # a fraction whose 4th line falls 10 kHz below f_ref/2: no level can be read there
+    bad = round((0.5 - 10e3 / spur.F_REF) / 4 * loop.FRAC) / loop.FRAC
+    lines = spectrum.spur_frequencies(bad, spur.F_REF, spur.HARMONICS)
+    assert not spectrum.resolvable(lines, spur.T_REF, spur.RECORD)
+    assert spectrum.resolvable([25e6], spur.T_REF, spur.RECORD)               # the f_ref/2 line itself
+    assert not spectrum.resolvable([1e3], spur.T_REF, spur.RECORD)            # inside DC's lobe
+
+    class Table:
+        tap = bad / 812.5e6
+    found = spur.channels(Table(), 1 / 812.5e6)["tap"]
+    assert found != bad and abs(found - bad) * loop.FRAC <= 256
+    assert spectrum.resolvable(spectrum.spur_frequencies(found, spur.F_REF, spur.HARMONICS), spur.T_REF, spur.RECORD)

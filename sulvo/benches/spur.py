@@ -88,10 +88,17 @@ def measure():
 
 
 def channels(table, t_dco):
-    """{name: fraction}: the k/64 channels and the fraction whose residue steps by one measured tap."""
+    """{name: fraction}: the k/64 channels and the fraction whose residue steps by one measured tap, moved by the
+    fewest modulator LSBs (1/2^20 each, 1.2 fs of residue) that keep its first HARMONICS lines clear of the window's
+    main lobes at DC and f_ref/2 (at ss_cold one line fell 10 kHz from 25 MHz, where no level can be read)."""
     found = {f"k{k}": k / 64 for k in CHANNELS_K}
-    found["tap"] = round(table.tap / t_dco * loop.FRAC) / loop.FRAC
-    return found
+    tap = round(table.tap / t_dco * loop.FRAC)
+    for step in sorted(range(-256, 257), key=lambda j: (abs(j), j)):
+        fraction = (tap + step) / loop.FRAC
+        if spectrum.resolvable(spectrum.spur_frequencies(fraction, F_REF, HARMONICS), T_REF, RECORD):
+            found["tap"] = fraction
+            return found
+    raise ValueError(f"no fraction within 256 LSBs of {tap / loop.FRAC:.6f} has its lines clear of the window's lobes")
 
 
 def channel_run(blocks, base, dco_model, fraction, ref_offset=None, **change):

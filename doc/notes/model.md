@@ -38,9 +38,9 @@ record against T_DCO over the measured tap (the taps' straight-line fit).
 |---|---|---|---|
 | T₀(c) at fine 0 | `dco.frequencies`: ladder 0, 1, 3, … 511, then both sides of every 16-code carry (32 over a span wider than 200 codes) from 24 codes past 850 MHz to 24 past 600 MHz | yes | no: each channel's period at fine 128 (`spur.ChannelDco`); in lock the DCO runs at the channel's period whatever its band |
 | K_T(c) | `dco.frequencies` at fine 255: codes 0, 511 and three of the dense range | yes | one band: `dco.FINE_BAND` (100 / 34 / 193) at fine 0 and 255 (`spur.fine_gain`) |
-| DTC t₀, taps, fine | `dtc.delays`: taps 0, 4, … 28, 31; fine 16, 32, 64, 127; (16, 64) | yes | every tap; fine binary weights, their carries, every 8th; 4 mixed codes |
+| DTC t₀, taps, fine | `dtc.delays`: taps 0, 4, … 28, 31; fine 16, 32, 64, 127; (16, 64) | yes | every tap the loop reaches (one DCO period over the tap estimated from the fine deck's codes (31, 127) and (0, 127), and 3 more) and the stages' 2^k; fine binary weights, their carries, every 8th; 4 mixed codes; a code above the reach fails the run |
 | t_rt | `divider.simulate` + `check_retime`: ckv rise → ckdiv_rt rise, 850 MHz clock through inverters, DTC as load | yes | not simulated: a common delay; the model bench's 70 / 84 ps at tt / ss_cold moved no worst spur by over 0.1 dB in trials on the spur runs' tables |
-| e₀, e_c, τ_dz | `detector.window` | yes | yes (its fine pass kept: below) |
+| e₀, e_c, τ_dz | `detector.dead_zone` (coarse pass, then the BBPD's bracket and the window's edges in the fine pass) | yes | yes (its fine pass kept: below) |
 | registers | `loop.design()` of the loop bench from K_T at the 812.5 MHz band, the tap, the fine LSB and τ_dz | yes | yes |
 | LMS steps | μ_g = 6, lms_hp = 2 (gain LMS on the high-passed residue), μ_w = 0, as the logic's cold-start case; `design()` sets none | cold start | yes: μ_g 2–7 and μ_r 3 tried on the measured tables (below), none better |
 | t_upd | 10.2 ns, the logic's update time (model default) | | |
