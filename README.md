@@ -31,20 +31,20 @@ The loop's figures are noiseless: its residual is the bang-bang limit cycle, not
 
 | row | specification | tt / ss_cold / ff_hot | view, run | state |
 |---|---|---|---|---|
-| `dco_range_high` | fmax ≥ 1000 MHz | 1461.6 / 1080.4 / 1776.2 MHz | schematic, `dco` | met |
-| `dco_range_low` | 100 ≤ fmin ≤ 500 MHz | 313.3 / 194.3 / 453.0 MHz | schematic, `dco` | met |
-| `dco_band_overlap` | ≥ 30 % | 52.1 / 50.5 / 51.5 % (worst at code 30) | schematic, `dco` | met |
-| own `dco_coarse_monotonic`, `_steps_checked` | 0 wrong-sign coarse steps of ≥ 10 measured | 0 of 10 at each corner | schematic, `dco` | met |
-| own `dco_startup` | ≤ 20 ns after a 5 ns supply ramp | ≤ 0.31 / 0.84 / 0 ns (codes 0/0, 256/128, 511/255) | schematic, `dco` | met |
-| `divider_moduli`, `_checked` | 0 errors, 24 moduli | 0, 24 at each corner (DCO at fmax) | schematic, `divider` | met |
-| own `divider_loop_rate_*` | 0 errors, ≥ 44 periods, N stepped every period at 10/11 (500 MHz) and 20/21 (1000 MHz) | 0 of 48 at each corner; p register held high ≥ 1.04 / 0.98 / 1.06 V, low ≤ 0.12 / 0.04 / 0.68 V | schematic, `divider` | met |
-| `dtc_range` | ≥ 2.0 ns | 3.667 / 6.093 / 2.441 ns (LSB 1.26 / 2.19 / 0.80 ps, INL 0.14 / 0.32 / 0.16 %) | schematic, `dtc` | met |
-| own `dtc_step_*` | one ckfb edge per input edge, delay of the latched code ≤ 5 ps, latch closed ≥ 1 ns before the code changes, ≥ 80 changes | 0 extra/missing/runt edges; 1.20 / 1.27 / 0.65 ps; 2.31 / 1.33 / 2.80 ns; 80 changes | schematic, `dtc_step` (CI's one-pass sweep) | met |
-| `postdiv_ratios`, `_checked` | 0 errors, 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
-| `duty_cycle` | 50 ± 2 % at 1000 MHz, 40 % and 60 % in, 10 mismatch samples | 40 % in: 50.03–50.25 / 50.81–51.12 / 49.19–49.59 %; 60 % in: 50.23–50.51 / 50.95–51.19 / 50.15–50.53 % (60 of 60 runs) | schematic, `dcc`, 10 samples | met |
+| `dco_range_high` | fmax ≥ 1000 MHz | 1461.6 / 1080.4 / 1776.2 MHz | schematic, `dco` (clean-clone CI run of 151f0fa) | met |
+| `dco_range_low` | 100 ≤ fmin ≤ 500 MHz | 313.3 / 194.3 / 453.0 MHz | schematic, `dco` (clean-clone CI run of 151f0fa) | met |
+| `dco_band_overlap` | ≥ 30 % | 52.1 / 50.1 / 51.5 % | schematic, `dco` (clean-clone CI run of 151f0fa) | met |
+| own `dco_coarse_monotonic`, `_steps_checked` | 0 wrong-sign coarse steps of ≥ 10 measured | 0 of 10 at each corner | schematic, `dco` (clean-clone CI run of 151f0fa) | met |
+| own `dco_startup` | ≤ 20 ns after a 5 ns supply ramp | ≤ 0.31 / 0.84 / 0 ns (codes 0/0, 256/128, 511/255) | schematic, `dco` (clean-clone CI run of 151f0fa) | met |
+| `divider_moduli`, `_checked` | 0 errors, 24 moduli | 0, 24 at each corner (DCO at fmax) | schematic, `divider` (clean-clone CI run of 151f0fa) | met |
+| own `divider_loop_rate_*` | 0 errors, ≥ 44 periods, N stepped every period at 10/11 (500 MHz) and 20/21 (1000 MHz) | 0 of 48 at each corner; p register held high ≥ 1.04 / 0.98 / 1.06 V, low ≤ 0.12 / 0.04 / 0.68 V | schematic, `divider` (clean-clone CI run of 151f0fa) | met |
+| `dtc_range` | ≥ 2.0 ns | 3.496 / 5.463 / 2.477 ns (tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.83 / 0.92 ps, INL 0.63 / 0.61 / 0.63 %) | extracted, `dtc` (clean-clone CI run of 151f0fa) | met |
+| own `dtc_step_*` | one ckfb edge per input edge, delay of the latched code ≤ 5 ps, latch closed ≥ 1 ns before the code changes, ≥ 80 changes | 0 extra/missing/runt edges; 1.26 / 1.78 / 0.61 ps; 2.07 / 1.023 / 2.59 ns (ss_cold 2 % over the row); 80 changes | extracted, `dtc` (its code-step sweep, CI's one pass; clean-clone CI run of 151f0fa) | met |
+| `postdiv_ratios`, `_checked` | 0 errors, 4 ratios | 0, 4 at each corner | schematic, `postdiv` (clean-clone CI run of 151f0fa) | met |
+| `duty_cycle` | 50 ± 2 % at 1000 MHz, 40 % and 60 % in, 10 mismatch samples | 40 % in: 49.98–50.31 / 50.85–51.08 / 49.17–49.59 %; 60 % in: 50.19–50.47 / 50.88–51.16 / 50.23–50.65 % (60 of 60 runs) | schematic, `dcc`, 10 samples (clean-clone CI run of 151f0fa) | met |
 | `duty_cycle_uncorrected` | reported only | 40.24 / 36.12 / 41.59 % (40 % in), 61.05 / 72.87 / 61.49 % (60 % in) | schematic, `dcc` | stretch |
-| own `dcc_divided_*`, `dcc_return_duty` | post-divider input 45–55 % at ÷2–÷8; clk_out 48–52 % 300 ns after the return to ÷1 | 48.32–50.59 / 48.49–50.02 / 46.13–51.02 %; return 50.20–50.40 / 51.00–51.10 / 50.05–50.28 %; 0 ratio errors of 1570 | schematic, `dcc_ratios` | met |
-| `power` | ≤ 35 mW at 1000 MHz, tt | 10.19 mW at 1001.3 MHz (logic not included) | schematic, `power` | met |
+| own `dcc_divided_*`, `dcc_return_duty` | post-divider input 45–55 % at ÷2–÷8; clk_out 48–52 % 300 ns after the return to ÷1 | 48.40–50.70 / 48.45–50.02 / 46.18–50.99 %; return 50.43 / 51.09 / 50.50 % (farthest from 50); 0 ratio errors of 1570 at each corner | schematic, `dcc` (its divided-ratio cases; clean-clone CI run of 151f0fa) | met |
+| `power` | ≤ 35 mW at 1000 MHz, tt | 10.27 mW at 1000.8 MHz (logic not included) | schematic, extracted DTC, `power` (clean-clone CI run of 151f0fa) | met |
 | `lock_typical` | locked at 812.5 MHz, tt | locked = 1: first error 523 ps against the ±381 ps window, two aid actions, inside the window from 180 ns; second step (0.5·τ_dz at cycle 16) settled in 180 ns; lock flag set, aid idle over the last 64 cycles; 0 ckv count errors in 80 cycles | schematic, `loop`, every block transistors, logic in `d_cosim` (clean-clone CI run) | met |
 | `lock_typical_transistors` | ≥ 80 cycles, tt | 80 | schematic, `loop` | met |
 | `lock_frequency` | ±100 ppm | +8.7 / +3.5 / −3.6 ppm over 54 / 53 / 42 settled cycles; residual −16.8 / −23.8 / +5.0 ps mean, 21.0 / 15.6 / 17.8 ps RMS (noiseless: the bang-bang limit cycle) | tt: schematic, `loop`, every block transistors; ss_cold, ff_hot: its `standin_settle` run (DCO stand-in, the rest transistors); clean-clone CI run | met |
@@ -132,11 +132,11 @@ On a fresh machine, from the project's root:
 ```
 python3 -m pip install -r requirements.txt && make test     # build the d_cosim model, run the tests (~2 min)
 make layout                                                 # draw the DTC (GDS) and extract it (~10 s)
-make loop                                                   # the closed loop at tt on transistors (~15-22 min)
+make loop                                                   # the closed loop at tt on transistors (~55 min here)
 ```
 
-`make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider dtc dtc_step
-detector postdiv dcc dcc_ratios power spur reset logic); `make signoff` runs the whole sign-off, as CI does
+`make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider dtc (with the
+code steps) detector postdiv dcc (with the divided ratios) power spur reset logic); `make signoff` runs the whole sign-off, as CI does
 (`bash .ci/run`). Longer sweeps, with their recorded results in the block notes: `make dtc-step-full`,
 `make dcc-long CORNER=C`, `make model-sweep`, `make model-corners`, `make model-detector-costs`. The Python packages the project imports
 are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pinned).
@@ -157,86 +157,44 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
 | **all** | `circuits/sulvo_analog.spice` | **771** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
 
-CI time on the machine of the drawn DTC's runs: **not within the limit**. This 8-core machine runs the same
-ngspice decks at about 3× the CPU seconds of the machine whose runs are tabulated below (the `divider` bench's
-decks at tt: 2573 s against 843 s; its large decks cost the same with the schematic or the extracted DTC, 57 s
-each for 60 ns side by side; a 20 M-iteration Python loop takes 6.5 s). The whole `.ci/run` on a clean clone of
-9fd50bf (empty HOME, shared/ read-only beside it) was stopped at 55 min: `make test` 257 passed; `signoff run
-signoff/sulvo_dtc.toml` ended SIGNOFF FAIL on its rows only, judged as schematic while the retime flop and the
-detectors were listed as its cells (fixed in f0ed70a, above); the whole-IP run had finished `dco` (29–30 min a
-corner), `dtc` (13–21), `postdiv` and `dcc`, and had only started `loop`, `model` and `power` 43–44 min in, with
-`divider` still running. At about 1 200 CPU-minutes for the whole sign-off here (the runs below, scaled by the
-measured 3×), a run needs about 150 minutes on eight cores, over CI's 120-minute limit, with or without the drawn
-DTC; it was not run again.
+### Sign-off time
 
-Whole `.ci/run` on a clean clone of 85cd6a4 with an empty HOME (the 8-core machine of that session, nothing else running): 48.6 min (2916 s), tests 253 passed, `signoff run` SIGNOFF OPEN (43 of 51 spec items passed, every failure on the pending list; fault `lms_sign` caught; lock PASS). The figures above marked clean-clone CI run are from it (the spur, loop, model and logic rows; the block rows' circuits are unchanged since 4919906). Its per-bench minutes were not tabulated here; the table below is from the run of 4919906:
+This 8-core machine runs the same ngspice decks at about a third of the speed of the machine of the last CI run
+that passed there (41.8 min, run of 4919906): the `divider` decks at tt took 2574 CPU-s here against 843. The
+sign-off of the drawn DTC came to about 1 200 CPU-minutes, about 150 minutes on eight cores, and its clean-clone
+CI (718c405) ran past CI's 120 minutes. Cuts, each bench at one corner against itself before, on this machine
+with other runs beside it (before: the stopped CI run of 9fd50bf for `dco`, `divider`, `dtc`, `postdiv`;
+development runs of f0ed70a for the rest; after: development runs of b893bc5 or e058ba3):
 
-Whole `.ci/run` on a clean clone of 4919906 with an empty HOME (an 8-core machine of an earlier session, nothing else running):
-41.8 min (2510 s), tests 228 passed, `signoff run` SIGNOFF OPEN (41 of 51 spec items passed, every failure on
-the pending list; fault `lms_sign` caught). Wall minutes of each bench run in it (tt / ss_cold / ff_hot):
-
-| bench | minutes | | bench | minutes |
-|---|---|---|---|---|
-| `loop` | 27.8 / 29.2 / 29.8 (presets 6.4 / 7.3 / 7.2, four block runs at once; tt settling 19.7; corners: stand-in settling 13.9 / 14.8, transistor run 2.8 / 3.0, the rest open-loop runs) | | `dtc_step` | 6.6 / 6.6 / 5.5 |
-| `model` | 11.3 / 10.1 / 12.2 | | `dcc_ratios` | 6.8 / 6.3 / 4.6 |
-| `divider` | 10.4 / 9.9 / 10.6 | | `dcc` (20 sample runs) | 9.8 / 7.5 / 6.4 summed, 0.2–0.5 each |
-| `dco` | 7.7 / 7.5 / 7.9 | | `dtc` | 3.2 / 4.2 / 2.7 |
-| `spur` | 7.8 / 7.1 / 5.3; five samples at tt 32.6 summed | | `postdiv` | 0.3 / 0.3 / 0.4 |
-| `power` | 4.8 (tt) | | `logic`, `reset` | 0.1, 0.0 |
-
-The wall minutes add up to 304; `dco`, `divider`, `dtc_step`, `dcc_ratios`, `model` and `spur` run two ngspice
-at once and `loop` four while it measures its presets, so the CPU time is between 304 and about 480
-core-minutes: over the ~240 that a 2-core machine would need to finish within CI's 120 minutes (not met).
-`signoff` started the benches in the order of their rows in the locked limits (the DCO's first, the loop's
-seventh, 11.1 minutes in), then the own rows' benches; the loop at ff_hot and `dcc_ratios` at ff_hot ended
-last, near 41 min. The run before it, of 48ab202 (before the detector bench's driver fix and the loop's full DTC
-table), took 33.9 min. Other bench times are from development runs on this machine with other benches running
-beside them.
-
-Bench CPU: each deck's log now ends with its ngspice CPU time (`* ngspice CPU time: N s`). Cuts, each measured
-before and after by `signoff sim signoff/sulvo.toml BENCH --corner tt` on this machine (load 6–9 from other
-work; schematic), with the figures of both runs:
-
-| bench | change | wall min (ngspice CPU s), before → after | figures before → after |
-|---|---|---|---|
-| `power` | DCO scan on codes that only add bank bits (0, 32, 48, 56, 60, 124: no off-drain waits; the 0–128 scan in 16s and 32s waited 180 of its 300 ns); whole-top run 60 ns, averaged over 20–60 ns (the 20 ns means of the 100 ns run agree within 0.03 % from 20 ns on) | 3.8 → 1.8 (226 → 104) | coarse 56 → 56; 10.1932 → 10.1917 mW; 1001.28 → 1000.77 MHz |
-| `divider` | loop-rate decks run beside the DCO pre-run, not after the DCO decks; their pulse-clock pre-runs at the stepped decks' T/40, not 12 ps | 8.3 → 7.7 (852 → 843) | identical: 0 errors, 24 moduli, 102 periods; 0 of 48 at the loop rates; held 1.041 / 0.118 V. ff_hot after: 7.2 min (786 s), the same counts, held 1.060 / 0.679 V as in CI |
-| `model` | retime deck on the pool, not alone after it; detector decks after the dense DCO runs, so those start as the ladder ends | 7.0 → 6.9 (749 → 758; before: deck wall times, that run logged no CPU) | identical, all 48 figures |
-
-ngspice CPU of one run at tt after these changes (same machine and load, s):
-
-| bench | decks | total |
+| bench, corner | ngspice CPU-s, before → after | figures, before → after |
 |---|---|---|
-| `divider` | DCO pre-run 75, stepped 268 + 310, DTC deck 81, loop-rate 7 + 38 + 7 + 56 | 843 |
-| `model` | ladder 82, DTC codes 73, dense 156 + 175, fine-255 99, detector 46 + 97, retime 30 | 758 |
-| `dtc_step` (unchanged) | fast run 212, slow run 241 (4.0 min wall) | 453 |
-| `dco` (unchanged) | bands 254, fine 137, start-up 25 (4.3 min wall) | 417 |
-| `power` | scan 61, whole top 43 | 104 |
+| `dtc`, tt | 533 → 308 | range 3.496 → 3.496 ns, tap 106.5 → 106.5 ps, LSB 1.56 → 1.559 ps, INL 0.62 → 0.63 % |
+| `dco`, tt | 1468 → 1087 | fmax 1461.56 → 1461.6 MHz, fmin 313.3 → 313.27 MHz, overlap 52.13 → 52.08 % |
+| `divider`, tt | 2574 → 1780 | the same: 0 errors, 24 moduli, 102 periods; 0 of 48 at the loop rates; p held 1.041 / 0.118 V |
+| `postdiv`, tt | 32 → 34 | the same: 0 errors, 4 ratios |
+| `power`, tt | 343 → 280 | 10.27 → 10.271 mW at 1000.8 MHz |
+| code steps (`dtc_step`), ss_cold | 2293 → 1321 | 0 extra, missing or runt edges; delay of the latched code 1.29 → 1.80 ps (row ≤ 5); margin 1.024 → 1.023 ns; 80 changes |
+| `model`, tt | 2153 → 1710 | hop 9.46 → 9.64 µs, cold start 11.07 → 10.93 µs |
+| `spur`, tt | 1777 → 743 | worst −39.4 (netlist before the stage 3/4 heads) → −41.4 dBc; gain error 0.010 → 0.22 %; 15 taps measured |
+| `loop`, ss_cold | (13.9 min stand-in run on the old machine) → 3600, 53 min | locked, 2 aid actions, −0.3 ppm, 16 transistor cycles; stand-in run 20.6 min |
 
-Expected CI saving: `power` ~2 core-minutes (tt only), `divider` ~0.5 over its three corners (and ~0.6 min of
-wall a corner), `model` none in CPU (its longest chain is already near half its CPU): ~2.5 core-minutes in all,
-under 1 % of CI's CPU, so CI's time stays near where it was. `dco` and `dtc_step` gave the CI figures (fmax
-1461.56 MHz, overlap 52.13 %; 0 extra edges, 1.20 ps, 2.31 ns, 80 changes). Looked at and not cut, with the reason:
+What changed: every deck with `bypass=1` (a device whose terminal voltages moved less than the tolerances keeps
+its last evaluation; each deck against itself at equal load: DTC codes −42 % CPU with delays within 0.12 ps, DCO
+−15 % with edges within 0.8 ps over 168 cycles, divider −12 %, post-divider −20 %, DCC −3 %). DTC tables only to
+the taps the loop reaches (one DCO period over the tap, and 3 more), the binary stages' taps beside them: `spur`
+32 → 15 tap codes at tt, the loop's comparison table 28 → 12 taps, run beside the loop's own runs. The spur and
+model benches read the detector window without its hysteresis probes (the same window). The corners' stand-in
+run without the output path (−31 %). The loop bench's decks at normal priority and every other bench's at nice
+10, so eight bench runs of two decks each do not halve the loop's cores; deck time-outs of 90 minutes for a
+niced deck. `signoff run` starts the runs in the order of the rows, the locked rows first (`dco`, `divider`,
+`dtc`, `postdiv`, the 63 `dcc` runs, `power`, then `loop`, `model`, `spur`), and the own rows' benches last,
+whatever the `[[bench]]` order: the code steps run in the `dtc` bench and the divided-ratio cases in the `dcc`
+bench's run without an input duty, so they start early; the loop still starts after about 75 other runs, and its
+tt run (80 cycles on transistors, 42 min of one core) sets a floor near an hour.
 
-- DCO waits (`dco`, `model`, `power`, `divider`): in the tt `model` run's dense deck the period after bits 4–6
-  turn off (112 → 128) is still 0.12 ps long 58 ns after the change and 0.06 ps at 62 ns; after bit 3 (79 → 80),
-  0.02 ps at 30 ns: the 60 and 30 ns waits are what the 0.02 ps averages need.
-- DCO time step: a step of T/57 at each dense run's fastest code (18 and 24 ps at tt) took the `model` bench's
-  dense runs from 330 s (deck wall) to 222 CPU-s, but read those codes 250–620 ppm (0.4–0.9 ps) slow against the 12 ps runs,
-  10–20 % of a carry's step: kt_812 −3.8 % (−0.9 % with the fine-255 codes in the same runs), `hop_settle_us`
-  8.50 → 9.7, `hop_fa_actions` 117 → 133. Every DCO deck keeps 12 ps.
-- `divider` pre-run (160 ns): ckv's period still drifts 0.1 % between 30 and 100 ns (bank drains), and the
-  stepped decks' output edges already run 0.61 ns off plan by their end at tt (pre-run at 12 ps, stepped decks at
-  T/40: 684.0 against 684.6 ps) of the 1.7 ns left at N = 8. The DTC deck's retime lag moves 64.2 → 63.4 ps over
-  its 100 ns.
-- `dcc`: settles in up to 224 ns of the 250 ns before its 50 ns window (ff_hot, 40 %), step T/50. `dcc_ratios`:
-  its periods row needs 1500 of the 1570 it counts; step T/50. `dtc_step`: 80 code changes, the row's minimum;
-  `trtol=0.2` sets the DTC's ps accuracy.
-- KLU (the tt model run's decks rerun by hand, two at once, with the sign-off `.spiceinit`): the DCO ladder deck 5 % less CPU, periods the same to 0.0001 ps; the DTC code deck 17 % less, but its
-  delays moved up to 0.8 ps (most in the first codes, after the operating point). Not taken.
+CIRESULT
 
-CI's minutes run about 2–3.5× these `signoff sim` ones (`power` 13.0 there, 3.8 here before the cut): eight bench
-runs at a time, five of them with two ngspice each, on eight cores. Block design notes:
+Block design notes:
 `doc/notes/` (the model's in `doc/notes/model.md`, the logic's in `doc/notes/rtl.md`); design failures with their
 causes and fixes: `doc/design_notes.md` and the block notes; the reviews: `doc/design_review.rst`.
 

@@ -61,4 +61,8 @@ transistor run.
 
 | symptom | cause | fix |
 |---|---|---|
-| The clean-clone CI of the drawn DTC (718c405) ran past CI's 120-minute limit; a run of 9fd50bf stopped at 55 min had finished `dco` at 29–30 min a corner (7.7 in the last CI that passed, 41.8 min in all). | This machine runs the same ngspice decks at about a third of the speed of that CI's machine (the `divider` decks at tt: 2574 CPU-s against 843): the sign-off came to about 1 200 CPU-minutes, about 150 minutes on eight cores. With eight bench runs of two decks each, the cores were also shared two to one, so the loop's 42-minute settling deck would take twice that. | Every deck with `bypass=1` (each deck against itself at equal load: DTC codes −42 % CPU, delays within 0.12 ps; DCO −15 %, edges within 0.8 ps over 168 cycles; divider −12 %; post-divider −20 %; DCC −3 %). The loop bench's decks at normal priority, every other bench's at nice 10, and deck time-outs of 90 min for them. DTC tables only to the taps the loop reaches (one DCO period over the tap, +3), the binary stages' taps beside them: the spur bench's taps deck 32 → 15 codes at tt, the loop's comparison table 28 → 12 taps and run beside the loop's runs. The spur and model benches read the detector window without its hysteresis probes (the same window). The corners' stand-in run without the output path (−31 %). Benches listed longest first. |
+| The clean-clone CI of the drawn DTC (718c405) ran past CI's 120-minute limit; a run of 9fd50bf stopped at 55 min had finished `dco` at 29–30 min a corner (7.7 in the last CI that passed, 41.8 min in all). | This machine runs the same ngspice decks at about a third of the speed of that CI's machine (the `divider` decks at tt: 2574 CPU-s against 843): the sign-off came to about 1 200 CPU-minutes, about 150 minutes on eight cores. With eight bench runs of two decks each, the cores were also shared two to one, so the loop's 42-minute settling deck would take twice that. | Every deck with `bypass=1` (each deck against itself at equal load: DTC codes −42 % CPU, delays within 0.12 ps; DCO −15 %, edges within 0.8 ps over 168 cycles; divider −12 %; post-divider −20 %; DCC −3 %). The loop bench's decks at normal priority, every other bench's at nice 10, and deck time-outs of 90 min for them. DTC tables only to the taps the loop reaches (one DCO period over the tap, +3), the binary stages' taps beside them: the spur bench's taps deck 32 → 15 codes at tt, the loop's comparison table 28 → 12 taps and run beside the loop's runs. The spur and model benches read the detector window without its hysteresis probes (the same window). The corners' stand-in run without the output path (−31 %). |
+| With the stand-in settling run cut, the corners' second transistor open-loop run at ss_cold stopped: "no three feedback edges after 145 ns with divider periods within 5 ps (spreads 5.8 ps)" (loop development run of b893bc5). | At the trimmed codes (33/70) the whole transistor deck's divider periods past 145 ns scatter by ±3 ps about a settled mean (19689.9, 19692.9, 19687.1, 19692.7 ps); the 5 ps bound sat inside that scatter. | 8 ps for the corners' transistor open-loop runs (the bank drains' settling it guards is kept out by the 145 ns start); 5 ps stays for tt and the stand-in. Next run: locked, right count and sign. |
+| The same bench on the same commit read model agreement 3.5 % at ss_cold in one run and 14.3 % in another, and the spur bench's tt worst spur −41.4 and −41.8 dBc (tap delays 0.01–0.03 ps apart). | Magic writes the extracted coupling capacitors in another order on each run; the matrix order moves the simulations at 1e-4 ps, and the bang-bang loop's trajectory, a chain of one-bit decisions, follows. | `layout/extract.py` writes one netlist whatever Magic's order: capacitors with sorted nodes, sorted, devices sorted and renumbered (a test feeds both orders). |
+| The spur bench at ss_cold stopped: "24.99 MHz is within the window's main lobe of f_ref/2" (CI run of e058ba3). | The tap channel's fraction, the fitted tap over the DCO period, put its 4th line 10 kHz from 25 MHz, where the record's window can't read a level; the fit over the reached taps had moved it there. | The fraction moves by the fewest modulator LSBs (1.2 fs of residue each) that keep its 64 lines clear of the lobes at DC and f_ref/2. |
+| In the clean-clone CI run of e058ba3 the code-step and divided-ratio benches started only after the loop, about 86 minutes in, and were still running when the run was stopped at 101 minutes (its pending list no longer matched: model agreement and the spur under mismatch met). | `signoff run` starts the runs in the order of the rows, the locked rows first (`dco`, `divider`, `dtc`, `postdiv`, the 63 `dcc` runs, `power`, `loop`, `model`, `spur`), then the own rows' benches; the `[[bench]]` order does not set it. | The code-step sweep runs in the `dtc` bench and the divided-ratio cases in the `dcc` bench's run without an input duty, so both start with the locked rows' first runs; their rows read `dtc.*` and `dcc.*`. |
