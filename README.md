@@ -102,21 +102,24 @@ t0 1.08 / 1.57 / 0.82 ns. The extracted line first ran 1.34–1.43× slower than
 tap node beside its MIM) and its fine stage spanned 0.85–1.10 taps: the line's inverters are now 2× and the fine
 drivers 0.8×. A fault (`tests/faults/dtc_fine_via.patch`, one fine MIM drawn without its top-plate via) fails LVS.
 
-The rows of the benches that hold the DTC (`loop`, `model`, `spur`, `divider`, `power`, `dtc_step`, `dtc`) in
-the table above are from before the DTC was drawn, unless said here. On the final extracted DTC (development
-runs of f0ed70a, `signoff sim … --samples 0`, one bench at one corner, other runs beside them):
+The rows of the benches that hold the DTC in the table above are from before the DTC was drawn, unless that
+table names the CI run of 151f0fa. On the drawn DTC (extracted, the other blocks schematic), from the
+clean-clone CI run of 151f0fa; where the two tables differ, this one stands:
 
-| row | before (schematic DTC) | extracted DTC | run |
+| row | schematic DTC (earlier CI runs, README before) | extracted DTC, tt / ss_cold / ff_hot | view, bench |
 |---|---|---|---|
-| `fractional_spur` | −37.7 / −36.3 / −42.2 dBc | ss_cold −36.6, ff_hot −46.0 dBc (tt −39.4 on the netlist before the stage 3/4 heads were strengthened) | `spur` |
-| `dtc_gain_error` | 0.12 / 0.15 / 0.17 % | ss_cold 0.002, ff_hot 0.031 % (tt 0.010) | `spur` |
-| own `dtc_step_*` | ss_cold: 0 edges wrong, 1.27 ps, margin 1.33 ns | ss_cold: 0 extra, missing or runt edges, 1.29 ps, margin 1.024 ns (row ≥ 1.0: 2 % left), 80 changes | `dtc_step` |
+| `fractional_spur` | −37.7 / −36.3 / −42.2 dBc | -42.6 / -38.8 / -42.1 dBc | model, `spur` |
+| `fractional_spur_mismatch` | −32.0, −40.9, −38.4, −38.6, −32.9 dBc (missed) | —, —, —, —, — dBc (seeds 1–5) | model, `spur`, 5 samples at tt |
+| `dtc_gain_error` (and `_mismatch`) | 0.12 / 0.15 / 0.17 %; samples 0.04–0.26 % | 0.21 / 0.09 / 0.13 %; samples —, —, —, —, — % | model, `spur` |
+| own code-step rows | 1.20 / 1.27 / 0.65 ps; margin 2.31 / 1.33 / 2.80 ns | 0 extra, missing or runt edges; 1.26 / 1.78 / 0.61 ps; margin 2.067 / 1.023 / 2.586 ns; 80 changes | extracted, `dtc` (code steps) |
+| own `dcc_divided_*`, `dcc_return_duty` | 48.32–50.59 / 48.49–50.02 / 46.13–51.02 %; return 50.20–50.40 / 51.00–51.10 / 50.05–50.28 % | 48.40 / 48.45 / 46.18 % min, 50.70 / 50.02 / 50.99 % max; return 50.43 / 51.09 / 50.50 %; ratio errors 0 / 0 / 0 of 1570 / 1570 / 1570 | schematic, `dcc` (divided ratios) |
 | `power` | 10.19 mW at tt | 10.27 mW at 1000.8 MHz | `power` |
-| `hop_settling`, `cold_start` | 9.48, 11.03 µs at tt | 9.46, 11.07 µs | `model` |
-| `lock_typical`, `_transistors`, `lock_frequency`, `frequency_aid_acts` | locked, 80 cycles, +8.7 ppm, 2 at tt | locked = 1, 80 transistor cycles, −11.0 ppm over the settled cycles (residual −15.9 ps mean, 21.4 ps RMS, noiseless), 2 aid actions; 59 min for the whole bench here | `loop` at tt |
-| `model_agreement` | 13.3 % at tt | 24.3 % at tt (DTC scale 0.983 fitted on the run's edges): missed, on the pending list | `loop` at tt |
-The spur under mismatch, the loop at the corners, `divider` and the other corners of these benches were not run
-on the drawn DTC; the whole-IP configuration did not complete in CI (below).
+| `hop_settling`, `cold_start` | 9.48 / 6.48 / 13.46 µs; 11.03 / 11.91 / 11.85 µs | 9.64 / 6.66 / — µs; 10.93 / 12.05 / — µs | model, `model` |
+| `lock_typical`, `lock_corners` | 1 / 1 / 1 | 1 / 1 / 1 | `loop` (tt every block transistors; corners the two runs) |
+| `lock_typical_transistors`, `lock_corners_transistors` | 80 / 16 / 16 | 80 / 16 / 16 | `loop` |
+| `lock_frequency` | +8.7 / +3.5 / −3.6 ppm | +13.5 / +4.0 / +5.8 ppm | `loop` (corners: the stand-in run) |
+| `frequency_aid_acts` | 2 / 2 / 2 | 2 / 2 / 2 | `loop` |
+| `model_agreement` | 13.3 / 4.4 / 33.3 % (missed at ff_hot) | 20.0 / 2.7 / 1.7 % | model against `loop` |
 
 ## Sign-off
 
@@ -192,7 +195,11 @@ whatever the `[[bench]]` order: the code steps run in the `dtc` bench and the di
 bench's run without an input duty, so they start early; the loop still starts after about 75 other runs, and its
 tt run (80 cycles on transistors, 42 min of one core) sets a floor near an hour.
 
-CIRESULT
+Whole `.ci/run` on a clean clone of 151f0fa with an empty HOME (shared/ read-only beside it; nothing else running
+on the machine): at the stop the sign-off of the IP was still running its last runs (the spur bench's five mismatch samples), so its verdict and time are not in this file. `make test` 262 passed; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS (DRC, LVS,
+pex, its three rows, fault `dtc_fine_via` caught). In `signoff run signoff/sulvo.toml` the loop's runs started
+about 42 minutes in and ended about 96 minutes in (tt 80 cycles on every transistor: settling run 42 min); every
+block, code-step, divided-ratio, loop and model row that had ended by then was met (tables above).
 
 Block design notes:
 `doc/notes/` (the model's in `doc/notes/model.md`, the logic's in `doc/notes/rtl.md`); design failures with their
