@@ -50,11 +50,11 @@ The loop's figures are noiseless: its residual is the bang-bang limit cycle, not
 | `lock_frequency` | ±100 ppm | +8.7 / +3.5 / −3.6 ppm over 54 / 53 / 42 settled cycles; residual −16.8 / −23.8 / +5.0 ps mean, 21.0 / 15.6 / 17.8 ps RMS (noiseless: the bang-bang limit cycle) | tt: schematic, `loop`, every block transistors; ss_cold, ff_hot: its `standin_settle` run (DCO stand-in, the rest transistors); clean-clone CI run | met |
 | `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 (ss_cold, ff_hot: `standin_settle` run) | schematic, `loop` (clean-clone CI run) | met |
 | `lock_corners`, `_transistors` | every corner; ≥ 10 transistor cycles | tt as above (80 cycles). ss_cold / ff_hot in two runs: `standin_settle` (DCO stand-in fitted to the corner's DCO grid, off it by ≤ 1.71 / 0.89 ps; divider, DTC, detectors and output path transistors; 80 cycles) locked, first error 643 / 433 ps against ±481 / ±306 ps, settled in 140 / 280 ns, second step in 240 / 460 ns; `transistor_run` (every block transistors, 16 cycles from that lock, aid off, fine trimmed to the transistor DCO: −1207 → +112 / −1196 → −150 ppm open loop) 0 ckv count errors in 16, inside the window before a 240 / 153 ps step at logic cycle 3, seen as 268 / 140 ps, fine moved −25.4 / −26.8 LSB against it, −11 / −4 % of it left at the last cycle; locked = 1, 16 transistor cycles | schematic, `loop` (clean-clone CI run) | met |
-| `model_agreement` | ≤ 20 % | 13.3 / 4.4 / 33.3 %: tt both steps; ss_cold and ff_hot the short transistor run's 0.5 τ_dz step (at ff_hot settled in 6 cycles, the model in 8; RMS 14.2 %: the run is a decision apart from the model just before the step, and the proportional step keeps them ~25 ps apart). DTC scale fitted on the run's edges 1.011 / 1.004 / 1.022 (the loop decks' integration makes the DTC 1–3 % long) | model against schematic, `loop` (clean-clone CI run) | met at tt, ss_cold; pending at ff_hot after three attempts (best 15.1 %, on the map before the stage weights) |
+| `model_agreement` | ≤ 20 % | on the drawn DTC 20.0 / 2.7 / 1.7 % (table below; tt the bang-bang step's settling one cycle in five apart). Before it, on the schematic DTC: 13.3 / 4.4 / 33.3 %: tt both steps; ss_cold and ff_hot the short transistor run's 0.5 τ_dz step (at ff_hot settled in 6 cycles, the model in 8; RMS 14.2 %: the run is a decision apart from the model just before the step, and the proportional step keeps them ~25 ps apart). DTC scale fitted on the run's edges 1.011 / 1.004 / 1.022 (the loop decks' integration makes the DTC 1–3 % long) | model against `loop` (clean-clone CI run of 151f0fa) | met |
 | `hop_settling` | ≤ 30 µs | 9.48 / 6.48 / 13.46 µs (the fine bank's carry on, as the registers reset it) | model, `model` (clean-clone CI run) | met |
 | `cold_start` | ≤ 100 µs | 11.03 / 11.91 / 11.85 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` (clean-clone CI run) | met |
 | `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | noise estimates not built (the model's linear form agrees with its sampled run within −4.5 / −5.5 / +0.2 % in bandwidth on a seeded test stimulus, which is no noise estimate) | — | pending |
-| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc over N = 16 + k/64 and a tap boundary; ≤ 1 % at 812.5 MHz; 5 mismatch samples at tt | −37.7 / −36.3 / −42.2 dBc; gain error 0.12 / 0.15 / 0.17 %; samples −32.0, −40.9, −38.4, −38.6, −32.9 dBc and 0.26, 0.17, 0.04, 0.13, 0.04 % (stage weights preset at 2^k taps and learned, high-passed gain LMS; noiseless model). Samples 1 and 5 miss on the fine stage's own INL (6 ps at tt) | model on the schematic DTC and detector runs of each corner and sample, `spur` (clean-clone CI run) | met; pending: the spur under mismatch, after three attempts |
+| `fractional_spur`, `dtc_gain_error` (and `_mismatch`) | ≤ −35 dBc over N = 16 + k/64 and a tap boundary; ≤ 1 % at 812.5 MHz; 5 mismatch samples at tt | on the drawn DTC: table below (CI run of 151f0fa). Before it, on the schematic DTC: −37.7 / −36.3 / −42.2 dBc; gain error 0.12 / 0.15 / 0.17 %; samples −32.0, −40.9, −38.4, −38.6, −32.9 dBc and 0.26, 0.17, 0.04, 0.13, 0.04 % (stage weights preset at 2^k taps and learned, high-passed gain LMS; noiseless model). Samples 1 and 5 miss on the fine stage's own INL (6 ps at tt) | model on the schematic DTC and detector runs of each corner and sample, `spur` (clean-clone CI run) | met on the drawn DTC at the corners; the mismatch samples: table below |
 | `logic_bench`, `_cases`, `logic_short_dtc`, `logic_hop` | 0 failures, ≥ 6 cases, short DTC flagged, hop settled | 0 failures, 9 cases (cold start and 600 → 850 MHz hop at each corner, short DTC, fractional hop N 10.25 → 19.75 at ff_hot with LMS, stage weights learned from 2^k presets on tt sample 1's stage errors), flagged, hop 8.42 / 8.60 / 9.00 µs; fractional hop 17.1 µs, DTC gain rescaled by N_old/N_new, 0.24 % off after the LMS, no cal_error; stage weights: DTC code error 32.0 → 3.9 ps | RTL (Icarus, cocotb) around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown, ≥ 24 bits | 0 of 73 output bits | RTL (Icarus), `reset` | met |
 | `logic_routed`, `_slack_*` | flow rows | not built | — | pending |
