@@ -109,7 +109,7 @@ clean-clone CI run of 151f0fa; where the two tables differ, this one stands:
 | row | schematic DTC (earlier CI runs, README before) | extracted DTC, tt / ss_cold / ff_hot | view, bench |
 |---|---|---|---|
 | `fractional_spur` | −37.7 / −36.3 / −42.2 dBc | -42.6 / -38.8 / -42.1 dBc | model, `spur` |
-| `fractional_spur_mismatch` | −32.0, −40.9, −38.4, −38.6, −32.9 dBc (missed) | —, —, —, —, — dBc (seeds 1–5) | model, `spur`, 5 samples at tt |
+| `fractional_spur_mismatch` | −32.0, −40.9, −38.4, −38.6, −32.9 dBc (missed) | −42.2, −46.0, −37.7, −32.1, −39.8 dBc (seeds 1–5): seed 4 misses, on the pending list | model, `spur`, 5 samples at tt |
 | `dtc_gain_error` (and `_mismatch`) | 0.12 / 0.15 / 0.17 %; samples 0.04–0.26 % | 0.21 / 0.09 / 0.13 %; samples —, —, —, —, — % | model, `spur` |
 | own code-step rows | 1.20 / 1.27 / 0.65 ps; margin 2.31 / 1.33 / 2.80 ns | 0 extra, missing or runt edges; 1.26 / 1.78 / 0.61 ps; margin 2.067 / 1.023 / 2.586 ns; 80 changes | extracted, `dtc` (code steps) |
 | own `dcc_divided_*`, `dcc_return_duty` | 48.32–50.59 / 48.49–50.02 / 46.13–51.02 %; return 50.20–50.40 / 51.00–51.10 / 50.05–50.28 % | 48.40 / 48.45 / 46.18 % min, 50.70 / 50.02 / 50.99 % max; return 50.43 / 51.09 / 50.50 %; ratio errors 0 / 0 / 0 of 1570 / 1570 / 1570 | schematic, `dcc` (divided ratios) |
