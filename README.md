@@ -196,7 +196,7 @@ bench's run without an input duty, so they start early; the loop still starts af
 tt run (80 cycles on transistors, 42 min of one core) sets a floor near an hour.
 
 Whole `.ci/run` on a clean clone of 151f0fa with an empty HOME (shared/ read-only beside it; nothing else running
-on the machine): at the stop the sign-off of the IP was still running its last runs (the spur bench's five mismatch samples), so its verdict and time are not in this file. `make test` 262 passed; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS (DRC, LVS,
+on the machine): exit 1 in 6820 s (113.7 min: over CI's 60-minute aim, under its 120), `signoff run signoff/sulvo.toml` SIGNOFF FAIL with spec 44 of 51: six failures on the pending list and `fractional_spur_mismatch` (seed 4, −32.1 dBc), whose pending row had been taken out after an earlier run and is back. `make test` 262 passed; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS (DRC, LVS,
 pex, its three rows, fault `dtc_fine_via` caught). In `signoff run signoff/sulvo.toml` the loop's runs started
 about 42 minutes in and ended about 96 minutes in (tt 80 cycles on every transistor: settling run 42 min); every
 block, code-step, divided-ratio, loop and model row that had ended by then was met (tables above).
