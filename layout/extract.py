@@ -64,11 +64,11 @@ def merge_parallel(netlist):
         key = (tuple(nodes), model, tuple(sorted(params.items())))
         groups.setdefault(key, []).append((words[0], junctions))
     merged = []
-    for k, ((nodes, model, params), devices) in enumerate(sorted(groups.items())):
+    for index, ((nodes, model, params), devices) in enumerate(sorted(groups.items())):
         n = len(devices)
         sizes = [f"{k}={v}" for k, v in params]
         sizes += [f"{k}={sum(j[k] for _, j in devices) / n:.6g}" for k in devices[0][1]]
-        merged.append(" ".join([f"X{k}", *nodes, model, *sizes] + ([f"m={n}", f"mult={n}"] if n > 1 else [])))
+        merged.append(" ".join([f"X{index}", *nodes, model, *sizes] + ([f"m={n}", f"mult={n}"] if n > 1 else [])))
     header = ["* dtc, extracted by Magic (C only, flat) with parallel devices merged: layout/extract.py; generated"]
     return "\n".join(header + lines[:start + 1] + merged + canonical_capacitors(others) + lines[end:]) + "\n", len(groups)
 
