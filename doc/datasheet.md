@@ -1,0 +1,233 @@
+# Sulvo datasheet
+
+Integration data for Sulvo: pins, registers, modes, clocks and reset, and where each specification row stands.
+
+## What it is
+
+Sulvo is a fractional-N clock generator for SKY130 (1.8 V ± 5 %, −40 to 125 °C): a bang-bang digital PLL that
+makes 500–1000 MHz from a 50 MHz reference (N = 10–20, 20 fraction bits), and 62.5–1000 MHz at `clk_out`
+through a ÷1/2/4/8 post-divider. A dead-zone detector drives the coarse DCO bank through a second PI path (the
+frequency aid), a DTC cancels the ΔΣ residue with an LMS-trained gain and stage weights, and a duty-cycle
+corrector holds `clk_out` at 50 %. It comes as two tops: the analog blocks (`circuits/sulvo_analog.spice`,
+transistor netlists, the DTC drawn) and the logic (`rtl/sulvo_top.sv`, SystemVerilog, APB registers).
+
+```
+ sulvo_analog                                                 sulvo_top (logic, clk = cklogic)
+ ref_in ─► refbuf ─┬─ ckref ─┬─► bbpd ── early ─────────────► bang-bang PI ─────────► fine
+  50 MHz           │         └─► dzd ─── dz_out, dz_sign ───► band search, aid PI ──► coarse
+                   └─ cklogic ──────────────────────────────► clk   ΔΣ ─► p   LMS, stage map ─► dc, df
+                                                                    registers (APB) ─► postdiv_sel
+ dco (coarse, fine) ─ ckv ─┬─► mmd (p) ─ ckdiv ─► retime (ckv) ─ ckdiv_rt ─► dtc (dc, df) ─ ckfb ─► bbpd, dzd
+                           └─► dcc ─► postdiv (postdiv_sel) ─► outbuf ─► clk_out (200 fF)
+                                ▲ duty sensed at clk_out ◄────────────────────┘
+```
+
+Codes in parentheses come from the logic. The DCO runs at N·50 MHz, N = `fcw` / 2^20; `clk_out` = ckv / 2^`postdiv_sel`.
+
+## Pins
+
+Analog top, `sulvo_analog` (one supply; codes are 1.8 V CMOS levels from the logic, MSB the highest index):
+
+| pin | dir | domain | what it does |
+|---|---|---|---|
+| `ref_in` | in | reference | 50 MHz square; the benches drive it through 50 Ω with 1 ns edges |
+| `ckref` | out | reference | buffered reference, the detectors' clock (internal net on the port list) |
+| `cklogic` | out | reference | inverted reference: the logic's `clk` |
+| `early` | out | ckref rise | BBPD: 1 when ckfb rose before ckref; held by its latch until the next ckref rise |
+| `dz_out`, `dz_sign` | out | ckref rise | DZD: phase error outside the dead zone τ_dz; its sign (1: feedback early) |
+| `c0`–`c8` | in | cklogic rise | coarse bank, 9 bits; a 1 switches capacitance in (frequency falls); acts at once |
+| `f0`–`f7` | in | cklogic rise | fine bank, 8 bits, same sense; acts at once |
+| `p0`–`p4` | in | cklogic rise | divider modulus 8–31; the MMD loads it on its next output edge, for the period after it |
+| `dc0`–`dc4`, `df0`–`df6` | in | cklogic rise | DTC coarse stages (1, 2, 4, 8, 16 taps) and fine code; latched at ckfb's next fall, when its path returns idle: the second feedback edge after a change takes them |
+| `s0`, `s1` | in | any time | post-divider select 00, 01, 10, 11 = ÷1, 2, 4, 8; taken only in the all-zero count state, so a change cuts no pulse |
+| `ckv` | out | DCO | DCO output (internal net on the port list) |
+| `ckdiv`, `ckfb` | out | DCO | divider output; DTC output, the feedback clock (internal nets on the port list) |
+| `clk_out` | out | DCO ÷ 1/2/4/8 | output clock, sized for 200 fF |
+| `vdd`, `vss` | supply | — | 1.8 V ± 5 % |
+
+Logic top, `sulvo_top` (all synchronous to `clk` except `rst_pin_n`):
+
+| pin | dir | width | what it does |
+|---|---|---|---|
+| `clk` | in | 1 | inverted 50 MHz reference (`cklogic`): the logic acts on the reference's falling edge |
+| `rst_pin_n` | in | 1 | reset, active low; asserts at once, releases on the second `clk` edge after it rises |
+| `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | in | 1, 1, 1, 8, 32 | APB, no wait states, on `clk` (no clock crossing inside) |
+| `prdata`, `pready`, `pslverr` | out | 32, 1, 1 | APB; `pready` is 1; `pslverr` on an unmapped address or a write to a status word |
+| `early`, `dz_out`, `dz_sign` | in | 1 each | from the detectors |
+| `coarse`, `fine` | out | 9, 8 | to `c`, `f` |
+| `p` | out | 5 | to `p` |
+| `dc`, `df` | out | 5, 7 | to `dc`, `df` |
+| `postdiv_sel` | out | 2 | to `s1 s0` (register 24) |
+| `restart` | out | 1 | band search: restart the divider and the dead-zone PFD on the reference; `sulvo_analog` has no input for it yet (below) |
+| `locked` | out | 1 | lock flag: in tracking, 64 cycles without `dz_out` or aid action |
+| `error` | out | 1 | sticky: a loss of lock since reset or the last clear |
+
+## Registers
+
+APB, 8-bit byte address, 32-bit words. RW = read and write, RO = read only (a write answers `pslverr`),
+W1 = write 1 to act (reads 0). Fixed-point formats are uM.F (M integer bits, F fraction bits).
+
+| addr | fields | reset word | access | meaning |
+|---|---|---|---|---|
+| 00 | `fcw[24:0]` | 0x0104_0000 | RW | division ratio N, u5.20 (reset 16.25: 812.5 MHz); a write while running is a frequency hop |
+| 04 | `preset_coarse[8:0]`, `preset_fine[23:16]` | 0x0080_0100 | RW | codes at reset (256, 128) |
+| 08 | `preset_acc[19:0]` | 0 | RW | modulator residue at reset, u0.20 |
+| 0C | `gain_taps[15:0]`, `fine_per_tap[27:16]` | 0x0300_A41A | RW | DTC gain at reset, u5.11 taps a DCO period (20.51); fine LSBs a tap, u7.5 (24.0) |
+| 10 | `alpha_acq[11:0]`, `beta_acq[20:16]` | 0x000D_00D0 | RW | bang-bang gains, acquisition: integral 208 (2^−8 LSB), proportional 13 LSB |
+| 14 | `alpha_trk[11:0]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4003_0034 | RW | tracking gains 52, 3; quiet cycles before them, 64 |
+| 18 | `lambda[19:0]` | 0x0004_8CCD | RW | aid phase jump, u0.20 DCO periods (350 ps at 812.5 MHz); set λ·T = τ_dz |
+| 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0206 | RW | LMS steps 2^(μ−1) LSB, 0 = off (gain 6, weights 0); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (2) |
+| 20 | `fa_enable[0]`, `lms_enable[1]`, `preset_start[2]`, `relock_enable[3]`, `carry_enable[4]`, `search_wait[15:8]` | 0x0000_201B | RW | enables 1, 1, 0, 1, 1; band search's cycles a step, 32 (≥ 3) |
+| 24 | `postdiv_sel[1:0]` | 0 | RW | ÷1, 2, 4, 8 |
+| 28 | `clear_error[0]`, `loop_restart[1]` | — | W1 | clear `error`; hold the loop logic in reset two cycles, registers kept |
+| 2C | `locked[0]`, `lol[1]`, `error[2]`, `cal_error[3]`, `fa_active[4]`, `state[10:8]`, `coarse[24:16]` | — | RO | status; state 1 search, 2 acquire, 3 fraction, 4 track |
+| 30 | `gain_now[15:0]`, `ratio_now[27:16]` | — | RO | DTC gain and fine LSBs a tap in use |
+| 34 | `fine[7:0]`, `p[12:8]` | — | RO | codes in use |
+| 38, 3C, 40 | `stage_weight0`–`4`, 16 bits each, two a word (40: one) | 0x0300_0180, 0x0C00_0600, 0x0000_1800 | RW | DTC coarse stage weights at reset, u12.4 fine LSBs (2^k taps at 24 LSBs a tap) |
+| 44, 48, 4C | weights in use, packed as 38–40 | — | RO | |
+
+The reset values assume a 60 ps DTC tap and τ_dz = 350 ps. The drawn DTC's tap is 106.5 / 164.7 / 76.3 ps and its
+fine stage 68 / 58 / 83 LSBs a tap (tt / ss_cold / ff_hot, below): write `gain_taps`, `fine_per_tap`, the stage
+weights, λ and the bang-bang gains from the part's figures before a start. Every bench does so from the
+corner's measured blocks; no run starts the drawn DTC from the reset values.
+
+## Modes
+
+Every change of mode goes through `loop_restart` (28[1]) or reset, except a hop.
+
+| mode | set | sequence |
+|---|---|---|
+| cold start | `preset_start` = 0 | search: 9 binary steps of coarse with fine at 64 at integer N (each restarts divider and PFD, waits `search_wait`, keeps the bit if the DCO is fast); acquire: aid and bang-bang at integer N until 64 quiet cycles; fraction: fraction and LMS on, aid blocked 32 cycles; track: `locked` after 64 quiet cycles |
+| preset start | `preset_start` = 1, presets in 04–0C, 38–40 | reset enters tracking at once with the preset codes, residue, gain and weights, fraction on |
+| frequency hop | write 00 while tracking (λ and the bang-bang gains for the new N too) | the DTC gain is rescaled by N_old/N_new (18 cycles); at a fractional word the aid waits for 64 idle cycles, then is held until 32 cycles inside the window while the LMS works; no reacquisition during the change |
+| loss of lock | — | the 8th `dz_out` in any 32 cycles, `cal_error`, or no lock 2048 cycles after the fraction comes on: `error` set; in tracking, back to acquire if `relock_enable` |
+
+A cold start spends 297 cycles in the search (9 steps of 33 at `search_wait` = 32) and took 10.9–12.1 µs to the
+lock flag on the corners' blocks (`cold_start`, model). The transistor loop runs are preset starts with the LMS
+and relock off (the `d_cosim` wrapper ties them). The benches write a hop's word, gains and λ in one cycle on
+`sulvo_logic`; through APB they come a write apart, which no run has simulated.
+
+## Clocks and reset
+
+| clock | from | rate | use |
+|---|---|---|---|
+| reference | `ref_in` | 50 MHz | detectors compare ckfb with it at its rise |
+| `cklogic` / `clk` | refbuf | 50 MHz, inverted | logic and APB; the detectors' outputs settle about 10 ns before its rise |
+| ckv | DCO | 500–1000 MHz in use (the ring spans 194–1776 MHz over the corners) | divider, retime flop, corrector |
+| ckfb | DTC | 50 MHz | feedback: ckdiv retimed on ckv, delayed by the DTC |
+| `clk_out` | outbuf | ckv ÷ 1/2/4/8 | output |
+
+The codes change about 0.5–0.6 ns after `clk` rises in the benches (`d_cosim` delay 500 ps); the DTC's latch
+must be closed 1 ns before that (row `dtc_step_margin`, 1.02 ns at ss_cold). Hold `rst_pin_n` low over at least
+three `clk` rises with the reference running: the registers take their reset values at the first and the loop
+logic takes its presets from them. The analog blocks have no reset: the DCO swings within 0.84 ns of the end of
+a 5 ns supply ramp and the corrector's filter nodes start near vdd/2 from the ramp.
+
+## Figures
+
+View: *schematic* = transistor netlists with estimated wire loads; *extracted* = the drawn DTC from its layout
+(Magic, C only) with the other blocks' schematics; every bench that holds the DTC (`loop`, `model`, `spur`,
+`power`, `divider`, `dtc`) runs its extraction. *model* = the sampled loop model on that corner's block
+simulations; *RTL* = the logic in Icarus. The loop figures are noiseless: the residual is the bang-bang limit
+cycle, not random jitter.
+
+Run: every figure here is from the **clean-clone CI run of 151f0fa** (`.ci/run` on a clean clone: `signoff run
+signoff/sulvo.toml` SIGNOFF FAIL, 44 of 51 rows met; six failures on the pending list and
+`fractional_spur_mismatch`, put on it since; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS). Figures are
+tt / ss_cold / ff_hot unless marked.
+
+Specification rows (`signoff/sulvo.limits.toml`):
+
+| row | limit | figure | view, bench | state |
+|---|---|---|---|---|
+| `dco_range_low` | 100–500 MHz | 313.3 / 194.3 / 453.0 MHz | schematic, `dco` | met |
+| `dco_range_high` | ≥ 1000 MHz | 1461.6 / 1080.4 / 1776.2 MHz | schematic, `dco` | met |
+| `dco_band_overlap` | ≥ 30 % | 52.1 / 50.1 / 51.5 % | schematic, `dco` | met |
+| `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax) | extracted, `divider` | met |
+| `dtc_range` | ≥ 2.0 ns | 3.496 / 5.463 / 2.477 ns (tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.83 / 0.92 ps) | extracted, `dtc` | met |
+| `postdiv_ratios`, `_checked` | 0 errors; 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
+| `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.98–50.31 / 50.85–51.08 / 49.17–49.59 %; 60 % in: 50.19–50.47 / 50.88–51.16 / 50.23–50.65 % (60 runs) | schematic, `dcc` | met |
+| `duty_cycle_uncorrected` | reported | 40 % in: 40.18 / 36.03 / 41.53 %; 60 % in: 61.10 / 73.08 / 61.52 % | schematic, `dcc` | reported |
+| `power` | ≤ 35 mW at tt | 10.27 mW at 1000.8 MHz, analog blocks and outbuf into 200 fF; logic power: from the flow's report, not run yet | extracted, `power` | met |
+| `lock_typical` | locked at 812.5 MHz, tt | locked: first error 518.7 ps against ±380.5 ps, 2 aid actions, inside from 180 ns; 0.5·τ_dz step at cycle 16 settled in 200 ns; 0 ckv count errors in 80 cycles | extracted, `loop`, every block transistors, logic in `d_cosim` | met |
+| `lock_typical_transistors` | ≥ 80 cycles, tt | 80 | extracted, `loop` | met |
+| `lock_corners` | locked at every corner | tt as above; ss_cold / ff_hot: stand-in run (DCO stand-in within 1.72 / 0.89 ps of the corner's DCO, the rest transistors) locked from 648.6 / 432.9 ps against ±480.6 / ±305.7 ps, then 16 cycles on every transistor from that lock: 0 count errors, a 240.3 / 152.8 ps step at cycle 3 corrected with the right sign (fine −25.4 / −26.8 LSB) | extracted, `loop` | met |
+| `lock_corners_transistors` | ≥ 10 cycles | 80 / 16 / 16 | extracted, `loop` | met |
+| `lock_frequency` | ±100 ppm | +13.5 / +4.0 / +5.8 ppm; residual −21.1 / −37.2 / −5.5 ps mean, 18.7 / 17.2 / 17.1 ps RMS | extracted, `loop` (corners: the stand-in run) | met |
+| `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 | extracted, `loop` | met |
+| `model_agreement` | ≤ 20 % | 20.0 / 2.7 / 1.7 %; tt at the limit: the bang-bang step settles in 160 ns in the model, 200 ns on transistors | model against `loop` | met, no margin at tt |
+| `hop_settling` | ≤ 30 µs | 9.64 / 6.66 / 12.94 µs (600 → 850 MHz) | model, `model` | met |
+| `cold_start` | ≤ 100 µs | 10.93 / 12.05 / 11.47 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
+| `loop_bandwidth` | 1–5 MHz | not built yet: noise estimates not built, the model bench prints no bandwidth | — | open |
+| `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | not built yet: noise estimates (DCO impulse sensitivity, `.noise`, detector noise) not built | — | open |
+| `fractional_spur` | ≤ −35 dBc | −42.6 / −38.8 / −42.1 dBc | model, `spur` | met |
+| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −42.2, −46.0, −37.7, −32.1, −39.8 dBc | model, `spur` | missed at seed 4: open |
+| `fractional_spur_stretch` | ≤ −40 dBc | −42.6 / −38.8 / −42.1 dBc | model, `spur` | stretch missed at ss_cold |
+| `dtc_gain_error` | ≤ 1 % | 0.21 / 0.09 / 0.13 % | model, `spur` | met |
+| `dtc_gain_error_mismatch` | ≤ 1 %, 5 samples at tt | 0.005, 0.078, 0.096, 0.280, 0.165 % | model, `spur` | met |
+| `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9 (hops 8.42 / 8.60 / 9.00 µs; fractional hop 10.25 → 19.75 at ff_hot 17.1 µs, DTC gain 0.24 % off after it) | RTL around the model, `logic` | met |
+| `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
+| `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
+| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | not built yet: the logic has not been through the OpenROAD flow yet | — | open |
+
+The project's own rows (`signoff/sulvo.toml`):
+
+| row | limit | figure | view, bench | state |
+|---|---|---|---|---|
+| `dco_coarse_monotonic`, `_steps_checked` | 0 wrong-sign steps; ≥ 10 | 0 of 10 at each corner | schematic, `dco` | met |
+| `dco_startup` | ≤ 20 ns | 0.31 / 0.84 / 0 ns | schematic, `dco` | met |
+| `divider_loop_rate_errors`, `_checked` | 0; ≥ 44 periods | 0 of 48 at each corner | extracted, `divider` | met |
+| `dtc_step_extra_edges`, `_missing_edges`, `_runts` | 0 | 0 at each corner | extracted, `dtc` (code steps) | met |
+| `dtc_step_delay` | ≤ 5 ps | 1.26 / 1.78 / 0.61 ps | extracted, `dtc` (code steps) | met |
+| `dtc_step_margin` | ≥ 1 ns | 2.07 / 1.02 / 2.59 ns | extracted, `dtc` (code steps) | met |
+| `dtc_step_coverage` | ≥ 80 changes | 80 | extracted, `dtc` (code steps) | met |
+| `dtc_step_aperture_mixes` | reported | 0 / 1 / 0 | extracted, `dtc` (code steps) | reported |
+| `dcc_divided_duty_min`, `_max` | 45–55 % at ÷2–÷8 | 48.40 / 48.45 / 46.18 % min, 50.70 / 50.02 / 50.99 % max | schematic, `dcc` (divided ratios) | met |
+| `dcc_return_duty` | 48–52 % | 50.43 / 51.09 / 50.50 % | schematic, `dcc` (divided ratios) | met |
+| `dcc_divided_ratio_errors`, `_checked` | 0; ≥ 1500 | 0 of 1570 at each corner | schematic, `dcc` (divided ratios) | met |
+| `dcc_divided_vctl_excursion` | reported | 4.6 / 0.1 / 51.7 mV | schematic, `dcc` (divided ratios) | reported |
+
+The drawn DTC alone (`signoff/sulvo_dtc.toml`, `signoff/sulvo_dtc.limits.toml`; driven by the retime flop and
+loaded by the BBPD and DZD from their schematics):
+
+| row or check | limit | figure | view, bench | state |
+|---|---|---|---|---|
+| `dtc_extracted_range` | ≥ 2.0 ns | 3.496 / 5.464 / 2.477 ns | extracted, `dtc --drawn` | met |
+| `dtc_extracted_fine_range` | ≥ 1.3 taps | 1.84 / 2.17 / 1.51 taps | extracted, `dtc --drawn` | met |
+| `dtc_extracted_lsb`, `_inl` | reported | 1.56 / 2.84 / 0.92 ps; 0.63 / 0.61 / 0.63 % | extracted, `dtc --drawn` | reported |
+| `dtc_area` | reported | 13 313 µm² (116.2 × 114.6 µm) | layout | reported |
+| DRC, LVS, extraction | clean, matched | no violation (antenna rules not run, density rules not asked for); 387 devices and 16 ports match; 1262 fF of wiring, C only | layout | pass |
+
+## Plots
+
+| plot | what | made from |
+|---|---|---|
+| [`dco_tuning.png`](dco_tuning.png) | DCO frequency against coarse code at fine 0 and 255, three corners | schematic, the `dco` bench's band runs (development runs of the DCO as at 22c01bd; `circuits/dco.spice` unchanged since), `doc/plot_dco.py` |
+| [`lock_transient.png`](lock_transient.png) | phase error, fine and coarse codes of the tt loop run, 80 cycles on transistors | the `loop` run at tt of the clean-clone CI run of 4919906, on the DTC's schematic of that commit, before it was drawn; not yet remade from 151f0fa; `doc/plots.py` |
+| [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of 4919906 (schematic DTC); not yet remade; `doc/plot_hop.py` |
+| [`dtc_layout.png`](dtc_layout.png) | the drawn DTC | the GDS of 61b40c5 (`make layout`; the later changes to `layout/dtc.py` write the same Magic script, by their commit records), `doc/plot_layout.py` |
+
+Phase noise by source (DCO, reference and detectors, DTC) is not made yet: it goes here, with `loop_bandwidth`
+and `jitter`, once the noise estimates are built.
+
+## Open items
+
+From `signoff/pending`:
+
+| item | reason |
+|---|---|
+| `loop_bandwidth` | noise estimates not built: the model bench prints no bandwidth (its linear form agrees with the sampled run on a seeded test stimulus, which is no noise estimate) |
+| `jitter` | noise estimates (DCO impulse sensitivity, `.noise`, detector noise) not built |
+| `fractional_spur_mismatch` | seed 4 misses (−32.1 dBc) on the drawn DTC after three recorded attempts (loop settings; coarse stage-weight calibration; the high-passed gain LMS); noiseless model |
+| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | the logic has not been through the OpenROAD flow yet |
+| fault `mmd_pbit_order` | not built yet: MMD p-bit order swapped, to be caught by `divider_moduli` |
+| fault `dtc_fine_bits` | not built yet: DTC df[5]/df[6] swapped, to be caught by `fractional_spur` |
+
+Not on that list, for the integrator:
+
+- `restart` (band search) has no input on `sulvo_analog`: the MMD and the DZD have no restart pin. The model
+  restarts them; no transistor run has done a cold start.
+- Logic timing: a synthesis check without placement (Yosys, OpenSTA, 20 ns cycle; not the flow) put the worst
+  register path at 19.8 ns at tt_025C_1v80 and 41.3 ns at ss_100C_1v60 ([logic note](notes/rtl.md#timing-estimate-not-the-flow)):
+  the slow corner needs the path cut, which is not built.
+- Only the DTC is drawn: the other blocks are schematics with estimated wire loads.
