@@ -80,15 +80,17 @@ module regs (
       preset_coarse <= 9'd256;
       preset_fine   <= 8'd128;
       preset_acc    <= 20'd0;
-      gain_taps     <= 16'd42010;       // 20.5 taps of 60 ps a period at 812.5 MHz
-      fine_per_tap  <= {7'd24, 5'd0};
-      for (int k = 0; k < 5; k++) stage_weights[k] <= 16'(24 * 16) << k;   // 2^k taps at 24 LSBs a tap
-      alpha_acq     <= 12'd208;
-      beta_acq      <= 5'd13;
-      alpha_trk     <= 12'd52;
-      beta_trk      <= 5'd3;
+      // the drawn DTC and the DCO at tt (model bench, clean-clone CI run of 151f0fa: tap 106.47 ps, fine LSB
+      // 1.542 ps, K_T 69.1 fs at coarse 100, tau_dz 380.5 ps), through the loop bench's design rules
+      gain_taps     <= 16'd23674;       // 11.56 taps a period at 812.5 MHz
+      fine_per_tap  <= 12'd2210;        // 69.06 fine LSBs a tap, u7.5
+      for (int k = 0; k < 5; k++) stage_weights[k] <= 16'(1105) << k;   // 2^k taps, u12.4
+      alpha_acq     <= 12'd288;
+      beta_acq      <= 5'd18;
+      alpha_trk     <= 12'd72;
+      beta_trk      <= 5'd4;
       gear_cycles   <= 8'd64;
-      lambda        <= 20'h4_8ccd;      // 350 ps at 812.5 MHz (tau_dz)
+      lambda        <= 20'h4_f276;      // 380.5 ps at 812.5 MHz (tau_dz)
       mu_g          <= 4'd6;
       mu_w          <= 4'd0;
       lms_hp        <= 2'd2;            // the gain LMS without the sign-sign's bias at slow fractions

@@ -72,10 +72,10 @@ W1 = write 1 to act (reads 0). Fixed-point formats are uM.F (M integer bits, F f
 | 00 | `fcw[24:0]` | 0x0104_0000 | RW | division ratio N, u5.20 (reset 16.25: 812.5 MHz); a write while running is a frequency hop |
 | 04 | `preset_coarse[8:0]`, `preset_fine[23:16]` | 0x0080_0100 | RW | codes at reset (256, 128) |
 | 08 | `preset_acc[19:0]` | 0 | RW | modulator residue at reset, u0.20 |
-| 0C | `gain_taps[15:0]`, `fine_per_tap[27:16]` | 0x0300_A41A | RW | DTC gain at reset, u5.11 taps a DCO period (20.51); fine LSBs a tap, u7.5 (24.0) |
-| 10 | `alpha_acq[11:0]`, `beta_acq[20:16]` | 0x000D_00D0 | RW | bang-bang gains, acquisition: integral 208 (2^−8 LSB), proportional 13 LSB |
-| 14 | `alpha_trk[11:0]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4003_0034 | RW | tracking gains 52, 3; quiet cycles before them, 64 |
-| 18 | `lambda[19:0]` | 0x0004_8CCD | RW | aid phase jump, u0.20 DCO periods (350 ps at 812.5 MHz); set λ·T = τ_dz |
+| 0C | `gain_taps[15:0]`, `fine_per_tap[27:16]` | 0x08A2_5C7A | RW | DTC gain at reset, u5.11 taps a DCO period (11.56); fine LSBs a tap, u7.5 (69.06) |
+| 10 | `alpha_acq[11:0]`, `beta_acq[20:16]` | 0x0012_0120 | RW | bang-bang gains, acquisition: integral 288 (2^−8 LSB), proportional 18 LSB |
+| 14 | `alpha_trk[11:0]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4004_0048 | RW | tracking gains 72, 4; quiet cycles before them, 64 |
+| 18 | `lambda[19:0]` | 0x0004_F276 | RW | aid phase jump, u0.20 DCO periods (380.5 ps at 812.5 MHz); set λ·T = τ_dz |
 | 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0206 | RW | LMS steps 2^(μ−1) LSB, 0 = off (gain 6, weights 0); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (2) |
 | 20 | `fa_enable[0]`, `lms_enable[1]`, `preset_start[2]`, `relock_enable[3]`, `carry_enable[4]`, `search_wait[15:8]` | 0x0000_201B | RW | enables 1, 1, 0, 1, 1; band search's cycles a step, 32 (≥ 3) |
 | 24 | `postdiv_sel[1:0]` | 0 | RW | ÷1, 2, 4, 8 |
@@ -83,13 +83,14 @@ W1 = write 1 to act (reads 0). Fixed-point formats are uM.F (M integer bits, F f
 | 2C | `locked[0]`, `lol[1]`, `error[2]`, `cal_error[3]`, `fa_active[4]`, `state[10:8]`, `coarse[24:16]` | — | RO | status; state 1 search, 2 acquire, 3 fraction, 4 track |
 | 30 | `gain_now[15:0]`, `ratio_now[27:16]` | — | RO | DTC gain and fine LSBs a tap in use |
 | 34 | `fine[7:0]`, `p[12:8]` | — | RO | codes in use |
-| 38, 3C, 40 | `stage_weight0`–`4`, 16 bits each, two a word (40: one) | 0x0300_0180, 0x0C00_0600, 0x0000_1800 | RW | DTC coarse stage weights at reset, u12.4 fine LSBs (2^k taps at 24 LSBs a tap) |
+| 38, 3C, 40 | `stage_weight0`–`4`, 16 bits each, two a word (40: one) | 0x08A2_0451, 0x2288_1144, 0x0000_4510 | RW | DTC coarse stage weights at reset, u12.4 fine LSBs (2^k taps at 69.06 LSBs a tap) |
 | 44, 48, 4C | weights in use, packed as 38–40 | — | RO | |
 
-The reset values assume a 60 ps DTC tap and τ_dz = 350 ps. The drawn DTC's tap is 106.5 / 164.7 / 76.3 ps and its
-fine stage 68 / 58 / 83 LSBs a tap (tt / ss_cold / ff_hot, below): write `gain_taps`, `fine_per_tap`, the stage
-weights, λ and the bang-bang gains from the part's figures before a start. Every bench does so from the
-corner's measured blocks; no run starts the drawn DTC from the reset values.
+The reset values are the typical part's: the drawn DTC and the DCO at tt (model bench, clean-clone CI run of
+151f0fa: tap 106.5 ps, 69.06 fine LSBs a tap, K_T 69.1 fs, τ_dz 380.5 ps) through the loop bench's design rules.
+The tap is 164.7 / 76.3 ps at ss_cold / ff_hot (below): for another corner or a measured part, write
+`gain_taps`, `fine_per_tap`, the stage weights, λ and the bang-bang gains from its figures before a start. Every
+bench does so from the corner's measured blocks; no run starts the loop from the reset values.
 
 ## Modes
 
