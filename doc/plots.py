@@ -1,5 +1,5 @@
 """The committed plots, made from bench run folders: doc/lock_transient.png from a loop run's folder
-(PYTHONPATH=. python3 doc/plots.py build/sim/loop-tt/spec/loop/tt)."""
+(PYTHONPATH=. python3 doc/plots.py build/sim/loop-tt/spec/loop/tt [label of the run])."""
 
 import sys
 from pathlib import Path
@@ -29,8 +29,8 @@ def lock_transient(run, out):
     axes[2].set_ylabel("coarse code")
     axes[2].set_xlabel("reference cycle")
     axes[2].grid(alpha=0.3)
-    fig.suptitle(f"Closed loop at 812.5 MHz on transistors (schematic), tt, {len(ref)} cycles: "
-                 + run.as_posix().split("build/")[-1], fontsize=9)
+    fig.suptitle(f"Closed loop at 812.5 MHz on transistors (DTC extracted, the rest schematic), tt, {len(ref)} cycles"
+                 + (f": {sys.argv[2]}" if len(sys.argv) > 2 else ""), fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

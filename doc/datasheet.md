@@ -204,8 +204,8 @@ loaded by the BBPD and DZD from their schematics):
 | plot | what | made from |
 |---|---|---|
 | [`dco_tuning.png`](dco_tuning.png) | DCO frequency against coarse code at fine 0 and 255, three corners | schematic, the `dco` bench's band runs (development runs of the DCO as at 22c01bd; `circuits/dco.spice` unchanged since), `doc/plot_dco.py` |
-| [`lock_transient.png`](lock_transient.png) | phase error, fine and coarse codes of the tt loop run, 80 cycles on transistors | the `loop` run at tt of the clean-clone CI run of 4919906, on the DTC's schematic of that commit, before it was drawn; not yet remade from 151f0fa; `doc/plots.py` |
-| [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of 4919906 (schematic DTC); not yet remade; `doc/plot_hop.py` |
+| [`lock_transient.png`](lock_transient.png) | phase error, fine and coarse codes of the tt loop run, 80 cycles on transistors | the `loop` run at tt of the clean-clone CI run of 151f0fa (DTC extracted, the rest schematic), `doc/plots.py` |
+| [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of 151f0fa (DTC extracted), `doc/plot_hop.py` |
 | [`dtc_layout.png`](dtc_layout.png) | the drawn DTC | the GDS of 61b40c5 (`make layout`; the later changes to `layout/dtc.py` write the same Magic script, by their commit records), `doc/plot_layout.py` |
 
 Phase noise by source (DCO, reference and detectors, DTC) is not made yet: it goes here, with `loop_bandwidth`
