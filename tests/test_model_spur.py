@@ -2,6 +2,7 @@
 import pytest
 
 from model import loop, plant
+from sulvo import spice
 from sulvo.benches import loop as loop_bench
 from sulvo.benches import spur
 
@@ -15,7 +16,7 @@ def dtc(swap=False):
             b5, b6 = (df >> 5) & 1, (df >> 6) & 1
             df = (df & 0x1F) | (b6 << 5) | (b5 << 6)
         return df * LSB
-    last = spur.reach([0.8e-9 + dc * TAP + fine(df) for dc, df in spur.FINE_CODES])
+    last = spur.reach(spur.FINE_CODES, [0.8e-9 + dc * TAP + fine(df) for dc, df in spur.FINE_CODES])
     codes = spur.tap_codes(last) + spur.FINE_CODES
     return plant.Dtc(codes, [0.8e-9 + dc * TAP + fine(df) for dc, df in codes], coarse_max=last)
 
@@ -73,17 +74,20 @@ def test_dtc_gain_needs_a_moving_residue():
         spur.dtc_gain({"residue": q, "dtc_delay": np.where(q > 0.5, np.nan, q)}, slice(None), t_dco)
 
 
-def test_tap_reach_from_the_fine_deck():
-    def reach(tap):
-        return spur.reach([0.8e-9 + dc * tap + df * LSB for dc, df in spur.FINE_CODES])
+def test_tap_reach_from_the_reach_deck():
+    def reach(tap, codes=spur.REACH_CODES):
+        return spur.reach(codes, [0.8e-9 + dc * tap + df * LSB for dc, df in codes])
     assert reach(TAP) == 15                  # 1.2488 ns over 110 ps: 11.4 taps, then 12 and 3 of margin
     assert reach(2 * TAP) == 9 and reach(TAP / 2) == 26
     assert reach(TAP / 4) == 31              # never past the line
     assert spur.tap_codes(9) == [(dc, 0) for dc in range(10)] + [(16, 0)]
     with pytest.raises(Exception):
         reach(-TAP)                          # a delay that falls with its code
+    assert reach(TAP, spur.FINE_CODES) == 15   # the same codes inside another deck
+    with pytest.raises(spice.SimError):
+        spur.reach(spur.REACH_CODES, [1e-9] * 5)   # a deck that lost its codes
     with pytest.raises(KeyError):
-        spur.reach([1e-9] * 5)               # a deck that lost its codes
+        spur.reach([(0, 127), (30, 127)], [1e-9, 2e-9])   # the codes it needs not run
 
 
 def test_table_has_no_tap_above_its_reach():

@@ -48,12 +48,12 @@ def measure_dco(pool, f_low, f_high, beside=()):
     """DCO table from runs on the pool: the coarse ladder at fine 0 locates f_low and f_high; then both sides of
     every 16-code carry between them (32 over a span wider than WIDE_SPAN; MARGIN codes beyond) at fine 0, in
     two runs side by side, and five codes at fine 255 for K_T. Other codes are interpolated between the
-    ladder's. beside: (function, args...) jobs: the first runs beside the ladder, the others queue after the
-    dense and fine-255 runs, which wait for the ladder and hold the longest chain.
+    ladder's. beside: (function, args...) jobs, queued with the ladder: they fill the workers that the dense and
+    fine-255 runs, which wait for the ladder and hold the longest chain, leave free.
     Returns the plant.Dco and the futures of those jobs."""
     ladder = plant.ladder()
     ladder_run = pool.submit(dco.frequencies, [(c, 0) for c in ladder], "dco_ladder")
-    jobs = [pool.submit(*beside[0])] if beside else []
+    jobs = [pool.submit(*job) for job in beside]
     fine0 = {c: 1 / f for c, f in zip(ladder, ladder_run.result())}
     ends = [plant.locate(fine0, f) for f in (f_high, f_low)]
     lo, hi = min(ends) - MARGIN, max(ends) + MARGIN
@@ -64,15 +64,15 @@ def measure_dco(pool, f_low, f_high, beside=()):
                   for part, name in ((dense[:half], "dco_dense_lo"), (dense[half:], "dco_dense_hi")) if part]
     kt_codes = sorted({0, dco.COARSE_MAX, dense[0], dense[len(dense) // 2], dense[-1]})
     kt_run = pool.submit(dco.frequencies, [(c, dco.FINE_MAX) for c in kt_codes], "dco_fine255")
-    jobs += [pool.submit(*job) for job in beside[1:]]
     found = np.concatenate([run.result() for run in dense_runs])
     fine0.update({c: 1 / f for c, f in zip(dense, found)})
     return plant.Dco(fine0, {c: 1 / f for c, f in zip(kt_codes, kt_run.result())}), jobs
 
 
 def measure_blocks():
-    """Every block simulation the model needs, two ngspice runs at a time, the longest chain (the DCO's) first."""
-    with ThreadPoolExecutor(2) as pool:
+    """Every block simulation the model needs, three ngspice runs at a time (CPU s at tt in a sign-off run: ladder
+    235, then dense 437 and 459 and fine-255 250; beside them DTC 210, detector 236, retime 70)."""
+    with ThreadPoolExecutor(3) as pool:
         beside = [(dtc.delays, DTC_CODES, "dtc_codes"), (detector.dead_zone, "detector"), (retime_lag, "retime")]
         dco_model, (delays, window, lag) = measure_dco(pool, F_FROM, F_TO, beside)
         return dco_model, plant.Dtc(DTC_CODES, delays.result()), window.result(), lag.result()

@@ -33,6 +33,7 @@ FINE_CODES = sorted({(0, df) for df in [0, 127] + [2 ** j for j in range(7)] + [
 # taps more for the gain's start from its preset and the stages' errors; the binary stages' taps 2^k beside them
 # for the stage weights. The table has no tap above the reach, and a model run that asks for one fails.
 REACH_PERIOD = T_REF / (16 + 1 / 64)
+REACH_CODES = [(0, 127), (31, 127)]
 REACH_MARGIN = 3
 
 
@@ -40,9 +41,11 @@ def tap_codes(reach):
     return sorted({(dc, 0) for dc in range(reach + 1)} | {(2 ** k, 0) for k in range(5)})
 
 
-def reach(fine_delays):
-    """Highest tap the table needs, from the fine deck's codes (31, 127) and (0, 127): 31 taps apart."""
-    found = dict(zip(FINE_CODES, fine_delays))
+def reach(codes, delays):
+    """Highest tap the table needs, from the codes (31, 127) and (0, 127) of a deck: 31 taps apart."""
+    if len(codes) != len(delays):
+        raise spice.SimError(f"{len(delays)} delays for {len(codes)} codes")
+    found = dict(zip(codes, delays))
     tap = (found[(31, 127)] - found[(0, 127)]) / 31
     if not tap > 0:
         raise spice.SimError(f"DTC tap estimate {tap:.3g} s is not positive")
@@ -72,14 +75,15 @@ def fine_gain(name="dco_kt"):
 
 
 def measure():
-    """DTC fine codes, then the taps the loop reaches; the detector window, then the DCO's fine gain: two ngspice
-    runs at a time (tt, machine at load 7, before the taps were cut to the reach: taps 3.4, fine 2.4, detector
-    2.0, fine gain 0.7 min). The window's fine pass stays: with the coarse pass's BBPD zero alone (18 ps off at tt)
+    """The reach's two codes, then the taps the loop reaches, beside the fine codes and the detector window, then
+    the DCO's fine gain: three ngspice runs at a time (CPU s at tt in a sign-off run: fine 343, taps 238, detector
+    230, fine gain 120). The window's fine pass stays: with the coarse pass's BBPD zero alone (18 ps off at tt)
     the noiseless loop's worst spur moved by 8 dB. Returns the table, the window, the fine gain and the tap codes."""
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
+        probe = pool.submit(dtc.delays, REACH_CODES, "dtc_reach")   # a short deck, so the taps need not wait
         fines = pool.submit(dtc.delays, FINE_CODES, "dtc_fine")
         window = pool.submit(detector.dead_zone, "detector")  # the window without the hysteresis probes
-        last = reach(fines.result())
+        last = reach(REACH_CODES, probe.result())
         codes = tap_codes(last)
         taps = pool.submit(dtc.delays, codes, "dtc_taps")
         kt = pool.submit(fine_gain)
