@@ -1,0 +1,34 @@
+# OpenROAD flow configuration of the logic (sulvo_top) on sky130hd; the bench sets WORK_HOME to its run folder.
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export DESIGN_NAME     = sulvo_top
+export DESIGN_NICKNAME = sulvo_top
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SDC_FILE      = $(FLOW_DIR)/sulvo_top.sdc
+# packed 2-D arrays (weights[4:0][15:0]) need the slang front end
+export SYNTH_HDL_FRONTEND = slang
+# abc maps adders to slow ripple chains on sky130hd (Booth multipliers came out 30 % larger here)
+export SYNTH_ARGS = -noabc
+
+# repair and report at both sign-off corners
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+# Run time on 2 cores: setup repair once, after the clock tree, on the worst 5 % of failing endpoints and without the
+# last-gasp pass; none at floorplan (remove_buffers instead) or after global route
+export TNS_END_PERCENT         = 5
+export SKIP_LAST_GASP          = 1
+export REMOVE_ABC_BUFFERS      = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export GPL_TIMING_DRIVEN       = 0
+
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+export OR_SEED = 1
