@@ -12,6 +12,9 @@ report_worst_slack -max -digits 4 > $::env(STA_OUT)_slack.rpt
 report_worst_slack -min -digits 4 >> $::env(STA_OUT)_slack.rpt
 report_checks -path_delay max -fields {slew cap fanout} -digits 3 > $::env(STA_OUT)_setup_path.rpt
 report_checks -path_delay min -digits 3 > $::env(STA_OUT)_hold_path.rpt
+# every net at 10 % toggles a cycle: the activity OpenSTA propagates from its inputs' default grows without bound
+# through the multipliers' XOR trees (300 mW at tt, some 12 transitions a cell a cycle)
+set_power_activity -global -activity 0.1 -duty 0.5
 report_power -digits 6 > $::env(STA_OUT)_power.rpt
 
 # cells and area of the logic: fill, tap and decap cells are not logic

@@ -1,5 +1,6 @@
 """Flow bench: the logic (sulvo_top) through the stock OpenROAD flow on sky130hd, then sign-off timing at the slow and
-the fast corner alone and power at tt on the routed database with the flow's parasitics; prints the figures."""
+the fast corner alone (5 % derate) and power at tt (50 MHz, 10 % toggles a net a cycle) on the routed database with
+the flow's parasitics; prints the figures. Cells count without fill, tap and decap cells."""
 
 import os
 import re
