@@ -1,0 +1,51 @@
+# Logic through the stock OpenROAD flow (flow/, sulvo/benches/flow.py, mk/flow.mk)
+
+`make flow` runs the flow bench in build/flow/: ORFS on sky130hd (flow/config.mk, flow/sulvo_top.sdc), then
+flow/signoff_sta.tcl on 6_final.odb with the flow's 6_final.spef, each Liberty corner loaded alone, 5 % derate early
+and late. Figures: `worst_slack_slow_ns`, `worst_slack_fast_ns` (the smaller of setup and hold, each also printed),
+`violations` (detailed-route DRC entries + antenna nets and pins of the last check + signal nets without wire),
+`cells` (fill, tap and decap cells excluded), `core_area_um2`, `utilisation_pct` (those cells' area over the core),
+`power_mw` (tt, 50 MHz, every net 10 % toggles a cycle; OpenSTA's own propagation from its input default gave
+300 mW, some 12 transitions a cell a cycle through the multipliers' XOR trees, so it is not used).
+
+| port | constraint | from |
+|---|---|---|
+| clk | 20 ns | inverted 50 MHz reference |
+| early, dz_out, dz_sign | in 12 max, 10 min | latched at the reference's rising edge (10 ns), 2 ns detector delay |
+| p, dc, df, coarse, fine, restart, postdiv_sel, locked, error | out 11 | loaded about 10 ns after clk's edge: due in 9 ns |
+| APB | in 8 max 0 min, out 8 max 0 min | 40 % of the period; SoC registers on clk |
+| rst_pin_n | false path | asynchronous; reset_sync releases it on the second edge |
+
+## First run (build/flow-try, configuration of f704a9d; RTL of 78ceb39)
+
+Synthesis: 16,770 cells, 140,000 um2 at tt; three `dtc_map` copies are 3,100 cells each, `lms` 4,300, `regs` 1,300.
+The detailed router had not finished when these were taken (8,356 violations after its first pass, second pass under
+way 26 minutes into the detailed route), so the figures below are from the global-route database with the flow's estimated
+parasitics (setRC.tcl, estimate_parasitics -global_routing), not from extraction.
+
+| figure | slow (ss 100 °C 1.60 V) | tt | fast (ff −40 °C 1.95 V) |
+|---|---|---|---|
+| setup slack, ns | −44.90 | −12.35 | +0.43 |
+| hold slack, ns | +0.71 | +0.33 | +0.19 |
+| cells | 16,617 | | |
+| core, um2 / utilisation | 327,652 / 48.3 % | | |
+| power, mW | | 6.3 | |
+
+Worst path at slow (after the clock tree, before wires; 55.2 ns arrival against 20): `dsm.acc` (1.6 ns) → the
+modulator's sum `base` (5.9) → `acc × gain_taps × fine_per_tap`, two multipliers in series (`delay[45]` at 30.9)
+→ five serial compare-subtract stages of the successive approximation (`remainder[4]` at 52.0) → `dtc_over` (55.2).
+The fast corner just meets; the slow corner needs the path cut to about a third.
+
+Run time on 2 cores: synthesis 2.2 min, placement 4.3, clock tree 2.9 (setup repair stopped at −40 ns), global
+route 11.1 (pin access 8.9 of it), detailed route over 26 with its own pin access 9 of it. Setup repair to −35 ns
+had run 15 minutes and was still going, so `SETUP_SLACK_MARGIN = -40` stands until the map meets the period.
+
+## What would close it
+- Share `gain_taps × fine_per_tap` (both registers) across the three maps: one multiplier less in series and about
+  a sixth of the maps' multiplier area; bit-true, since the 48-bit product is exact either way.
+- The successive approximation's compare and subtract as one 17-bit subtraction a stage (same result).
+- Neither is enough alone at ss: the path needs a register in it, which moves the DTC code a cycle and so changes the
+  model, the RTL tests and the co-simulation together.
+- The flow's run time follows the cell count. acc_up and acc_down differ from acc_hold by ±λ and a wrap, so their
+  products follow from acc_hold's and λ × gain × ratio: two multipliers instead of three, the three successive
+  approximations kept.
