@@ -20,7 +20,7 @@ and late. Figures: `worst_slack_slow_ns`, `worst_slack_fast_ns` (the smaller of 
 
 Synthesis: 16,770 cells, 140,000 um2 at tt; three `dtc_map` copies are 3,100 cells each, `lms` 4,300, `regs` 1,300.
 The detailed router had not finished when these were taken (8,356 violations after its first pass, 5,030 after its
-second, 35 minutes into the detailed route), so the figures below are from the global-route database with the flow's estimated
+second, 4,418 after its third, 46 minutes into the detailed route; the run was stopped there), so the figures below are from the global-route database with the flow's estimated
 parasitics (setRC.tcl, estimate_parasitics -global_routing), not from extraction.
 
 | figure | slow (ss 100 °C 1.60 V) | tt | fast (ff −40 °C 1.95 V) |
@@ -37,7 +37,7 @@ modulator's sum `base` (5.9) → `acc × gain_taps × fine_per_tap`, two multipl
 The fast corner just meets; the slow corner needs the path cut to about a third.
 
 Run time on 2 cores: synthesis 2.2 min, placement 4.3, clock tree 2.9 (setup repair stopped at −40 ns), global
-route 11.1 (pin access 8.9 of it), detailed route over 35 with its own pin access 9 of it. Setup repair to −35 ns
+route 11.1 (pin access 8.9 of it), detailed route over 46 (its own pin access 9 of it) and not finished. Setup repair to −35 ns
 had run 15 minutes and was still going, so `SETUP_SLACK_MARGIN = -40` stands until the map meets the period.
 
 ## What would close it
