@@ -18,11 +18,15 @@ RUNS = ("tt", "ss_cold", "ff_hot") + tuple(f"tt_sample_{k}" for k in range(1, 6)
 
 
 def load(folder):
-    """(table, window, kt) from one run folder's blocks.npz, the table built as spur.py builds it."""
+    """(table, window, kt) from one run folder's blocks.npz: the taps the run measured at fine 0 and its fine table,
+    up to the highest tap of an unbroken run from 0 (a binary stage's tap just past the reach counts in; a code
+    the bench's table would refuse then runs here)."""
     d = np.load(Path(folder) / "blocks.npz")
     t0 = float(d["dtc_t0"])
-    codes = [(dc, 0) for dc in range(32)] + [(0, df) for df in range(1, 128)]
-    table = plant.Dtc(codes, np.r_[t0 + d["dtc_coarse"], t0 + d["dtc_fine"][1:]])
+    taps = sorted({int(dc) for dc, df in d["dtc_codes"] if df == 0})
+    reach = max(t for t in taps if all(k in taps for k in range(t + 1)))
+    codes = [(dc, 0) for dc in taps] + [(0, df) for df in range(1, 128)]
+    table = plant.Dtc(codes, np.r_[t0 + d["dtc_coarse"][taps], t0 + d["dtc_fine"][1:]], coarse_max=reach)
     return table, {k: float(d[k]) for k in ("bbpd_zero", "dz_lo", "dz_hi", "tau_dz")}, float(d["kt"])
 
 
@@ -47,12 +51,16 @@ def main(root, mu_w=spur.LMS_MU_W):
         table, window, kt = load(Path(root) / run)
         base = loop_bench.design(0, spur.FINE_MID, kt, table.tap, table.lsb, window["tau_dz"])
         measured = replace(base, stage_weights=loop_bench.stage_weights(
-            {(dc, 0): table.t0 + table.coarse[dc] for dc in range(32)}, table.lsb))
+            {(dc, 0): table.t0 + table.coarse[dc] for dc in {*range(table.coarse_max + 1), 1, 2, 4, 8, 16}},
+            table.lsb))   # the binary stages' taps are measured past the reach too
         linear = plant.Dtc([(0, 0), (31, 0), (0, 127)],
                            [table.t0, table.t0 + 31 * table.tap, table.t0 + 127 * table.lsb])
-        codes = [(dc, 0) for dc in range(32)] + [(0, df) for df in range(1, 128)]
-        fine_linear = plant.Dtc(codes, np.r_[table.t0 + table.coarse, table.t0 + np.arange(1, 128) * table.lsb])
-        coarse_linear = plant.Dtc(codes, np.r_[table.t0 + np.arange(32) * table.tap, table.t0 + table.fine[1:]])
+        k = table.coarse_max
+        codes = [(dc, 0) for dc in range(k + 1)] + [(0, df) for df in range(1, 128)]
+        fine_linear = plant.Dtc(codes, np.r_[table.t0 + table.coarse[:k + 1],
+                                             table.t0 + np.arange(1, 128) * table.lsb], coarse_max=k)
+        coarse_linear = plant.Dtc(codes, np.r_[table.t0 + np.arange(k + 1) * table.tap, table.t0 + table.fine[1:]],
+                                  coarse_max=k)
         cells = [worst(table, window, kt, base, 0), worst(table, window, kt, base, mu_w),
                  worst(table, window, kt, measured, mu_w), worst(table, window, kt, measured, 0),
                  worst(fine_linear, window, kt, base, mu_w), worst(coarse_linear, window, kt, base, mu_w),
@@ -62,6 +70,7 @@ def main(root, mu_w=spur.LMS_MU_W):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("give the spur run's folder (build/signoff/sulvo/spec/spur of a run)")
-    main(sys.argv[1])
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("give the spur run's folder (build/signoff/sulvo/spec/spur of a run) and, if not the "
+                         "bench's, the weights' LMS step mu_w")
+    main(sys.argv[1], *(int(a) for a in sys.argv[2:]))
