@@ -21,9 +21,9 @@ def dtc(swap=False):
     return plant.Dtc(codes, [0.8e-9 + dc * TAP + fine(df) for dc, df in codes], coarse_max=last)
 
 
-def worst(table):
+def worst(table, mu_w=spur.LMS_MU_W):
     base = loop_bench.design(100, spur.FINE_MID, KT, table.tap, table.lsb, WINDOW["tau_dz"])
-    return {name: spur.channel_spurs(table, WINDOW, KT, base, fraction)
+    return {name: spur.channel_spurs(table, WINDOW, KT, base, fraction, mu_w=mu_w)
             for name, fraction in spur.channels(table, 1 / loop_bench.F_TARGET).items()}
 
 
@@ -42,10 +42,12 @@ def test_channels_hold_the_row_and_a_tap_boundary():
 
 
 def test_swapped_fine_bits_raise_the_spur():
-    clean, swapped = worst(dtc()), worst(dtc(swap=True))
+    clean, swapped = worst(dtc()), worst(dtc(swap=True), mu_w=4)
     level_clean = max(r["level"] for r in clean.values())
     level_swapped = max(r["level"] for r in swapped.values())
     assert level_swapped > level_clean + 6
+    with pytest.raises(ValueError):   # at the bench's weight step the weights drive the map past the table's reach
+        worst(dtc(swap=True))
     ideal = 1 / 812.5e6 / TAP * 2 ** 11
     assert clean["k16"]["gain"] / ideal == pytest.approx(1, abs=0.005)
     assert clean["k16"]["ratio"] == pytest.approx(TAP / LSB * 32, rel=0.01)

@@ -19,10 +19,11 @@ CHANNELS_K = (1, 4, 8, 16, 32)        # N = 16 + k/64
 SETTLE_CYCLES = 4000                  # lock, the tracking gear, and the LMS's convergence from the preset gains
 RECORD = 2 ** 14                      # a multiple of 64: the k/64 channels' spurs fall on bins
 HARMONICS = 64
-# LMS steps (2^(mu-1) LSB); 0: not calibrated. mu_w = 4 (1/2 fine LSB a step) from a model sweep of 2..5 on the
-# committed-run tables of tt, ss_cold, ff_hot and the five samples (doc/design_notes.md). lms_hp = 2: the gain LMS
-# sign-data on the residue high-passed at 2^-2 (the register's reset; sign-sign left a floor, doc/notes/model.md)
-LMS_MU_G, LMS_MU_W, LMS_HP = 6, 4, 2
+# LMS steps (2^(mu-1) LSB); 0: not calibrated. mu_w = 5 (one fine LSB a step): on the drawn DTC's tables the
+# weights at 4 (1/2 LSB) had not settled at N = 16 + 1/64 in sample 4; 6 wanders at ss_cold (model sweep of 4..6,
+# doc/design_notes.md). lms_hp = 2: the gain LMS sign-data on the residue high-passed at 2^-2 (the register's
+# reset; sign-sign left a floor, doc/notes/model.md)
+LMS_MU_G, LMS_MU_W, LMS_HP = 6, 5, 2
 FINE_MID = 128
 # Fine codes at tap 0: each binary weight alone, the carries below each weight, every 8th code, and mixed codes
 # to check that the two sections add (their taps, 8 to 31, also give the tap estimate that sets the tap codes).
