@@ -9,35 +9,53 @@ from model import loop
 
 
 class OffsetPlant(loop.Plant):
-    """loop.Plant with each reference edge moved by a given offset (a phase stimulus)."""
+    """loop.Plant with each reference edge moved by a given offset (a phase stimulus). Optionally also each
+    feedback edge as the detectors see it (fb_offsets: DTC and detector timing noise, the divider's state
+    untouched) and the DCO's own timing noise (dco_steps: added to each divider edge and carried on)."""
 
-    def __init__(self, offsets, *args, **kwargs):
+    def __init__(self, offsets, *args, fb_offsets=None, dco_steps=None, **kwargs):
         super().__init__(*args, **kwargs)
-        self.offsets = offsets
+        self.offsets, self.fb_offsets, self.dco_steps = offsets, fb_offsets, dco_steps
 
     def compare(self):
         shift = self.offsets[self.k]
+        fb_shift = 0.0 if self.fb_offsets is None else self.fb_offsets[self.k]
         self.t0 += shift             # this edge's t_ref, and the update and restart that follow it, move with it
+        self.t_div += fb_shift       # this feedback edge only
         result = super().compare()
         self.t0 -= shift
+        self.t_div -= fb_shift
+        self.t_fb -= fb_shift
         return result
 
+    def update(self, *args):
+        k = self.k
+        super().update(*args)
+        if self.dco_steps is not None:
+            self.t_div += self.dco_steps[k]   # the DCO's timing noise over the cycle just divided
 
-def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None):
+
+def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None, fb_offset=None, dco_steps=None):
     """Reference cycles of the loop from its presets: loop.simulate's Plant and Logic, with a frequency-word
     step and reference edge offsets.
 
     hop: (cycle, fcw) written to the logic's frequency word before that cycle's update.
     ref_offset: per-cycle offsets (s) of the reference edges (a phase stimulus; the logic clocks on them too).
     The PFD slips a reference period as loop.Plant has it (its sign holds through the slip); the bang-bang
-    detector sees the same folded error. Returns a dict of per-cycle arrays.
+    detector sees the same folded error. fb_offset: per-cycle offsets (s) of the feedback edge at the
+    detectors only (the error includes them, t_fb does not); dco_steps: per-cycle DCO timing noise (s) added to
+    each divider edge (OffsetPlant). Returns a dict of per-cycle arrays.
     """
     b, s = blocks, dataclasses.replace(settings)
     logic = loop.Logic(s)
     offsets = np.zeros(cycles) if ref_offset is None else np.asarray(ref_offset, float)
-    if len(offsets) < cycles:
-        raise ValueError("ref_offset shorter than the run")
-    plant = OffsetPlant(offsets, b, logic.coarse, logic.fine, logic.p, logic.dc, logic.df, start_phase)
+    for name, values in (("ref_offset", offsets), ("fb_offset", fb_offset), ("dco_steps", dco_steps)):
+        if values is not None and (np.ndim(values) != 1 or len(values) < cycles
+                                   or not np.all(np.isfinite(values))):
+            raise ValueError(f"{name}: need {cycles} finite values a cycle")
+    plant = OffsetPlant(offsets, b, logic.coarse, logic.fine, logic.p, logic.dc, logic.df, start_phase,
+                        fb_offsets=None if fb_offset is None else np.asarray(fb_offset, float),
+                        dco_steps=None if dco_steps is None else np.asarray(dco_steps, float))
     keys = ("t_ref", "t_fb", "t_div", "error", "pfd_error", "coarse", "fine", "fa", "locked", "tracking",
             "dz_out", "period", "p", "slips", "state", "gain", "ratio", "lol", "cal_error")
     out = {k: np.zeros(cycles) for k in keys}
