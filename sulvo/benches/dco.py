@@ -69,8 +69,9 @@ def pwl(begins, levels, stop, vdd, delay=0.0):
     return " ".join(points)
 
 
-def deck(codes, name, until=None):
-    """Deck over the codes from power-up; until (s) cuts it short (start-up runs)."""
+def deck(codes, name, until=None, tmax=TMAX, extra=(), probes=("v(ckv)", "v(xdco.n3)", "i(vdco)")):
+    """Deck over the codes from power-up; until (s) cuts it short (start-up runs). extra: more lines (stimuli of
+    other benches), probes: the vectors written."""
     vdd = spice.vdd()
     begins, windows, stop = schedule(codes)
     stop = until or stop
@@ -96,13 +97,14 @@ def deck(codes, name, until=None):
               "xload1 ckv 0 0 0 0 0 ck_div_out vdd 0 mmd",
               "xload2 ckv dcc_out 0 0 dcc_out vdd 0 dcc",  # select at /1 (s0 s1 = 0), sense tied to its own output as before
               "cw_ckv ckv 0 5f  $ ~25 um of met2 to both inputs at 0.2 fF/um",
+              *extra,
               "* merge breakpoints closer than 1 ps: with the default a step at a code edge stalled at 1e-23 s",
               ".option minbreak=1e-12",
-              f".tran {TMAX:.3g} {np.ceil(stop * 1e9) * 1e-9 + 0.5e-9:.9g} 0 {TMAX:.3g}",  # ends off the grid of edges
+              f".tran {tmax:.3g} {np.ceil(stop * 1e9) * 1e-9 + 0.5e-9:.9g} 0 {tmax:.3g}",  # ends off the grid of edges
               ".control",
               "set wr_singlescale",
               "run",
-              f"wrdata {name}.dat v(ckv) v(xdco.n3) i(vdco)",
+              f"wrdata {name}.dat {' '.join(probes)}",
               ".endc"]
     return "\n".join(lines), windows
 
