@@ -8,38 +8,49 @@ from sulvo.benches import noise as bench
 T = 1.2e-9
 
 
-def kicked_edges(kicks, shift, count=400, t0=1e-9):
-    """Rising edges of a ring of period T; each kick moves every later edge by shift(phase at the kick)."""
-    edges = t0 + T * np.arange(count)
+def kicked_edges(base, kicks, shift):
+    """Each kick moves every later edge by shift(phase at the kick, against the kicked ring's last edge)."""
+    edges = base.copy()
     for t in kicks:
-        phase = ((t - edges[edges < t][-1]) / T) % 1.0
+        i = np.nonzero(edges < t)[0][-1]
+        phase = ((t - edges[i]) / (base[i + 1] - base[i])) % 1.0
         edges[edges > t] += shift(phase)
     return edges
 
 
+def drifting_ring(count=300, t0=1e-9):
+    n = np.arange(count)
+    return t0 + T * n - 0.02e-12 * n ** 2 / 10     # the period falls 4 fs a cycle (bias settling)
+
+
 def test_kick_shifts_recover_phase_and_shift():
-    kicks = 20e-9 + np.arange(30) * 7e-9 + ((np.arange(30) * bench.GOLDEN) % 1) * T
+    kicks = 20e-9 + np.arange(30) * 5e-9 + ((np.arange(30) * bench.GOLDEN) % 1) * T
     shift = lambda p: 0.5e-12 * np.sin(2 * np.pi * p) - 0.1e-12   # noqa: E731
-    edges = kicked_edges(kicks, shift)
-    phases, shifts, period, residue = bench.kick_shifts(edges, kicks)
-    truth = [((t - 1e-9) / T) % 1 for t in kicks]   # phases against the first lattice: later kicks move it
-    assert phases[0] == pytest.approx(truth[0], abs=1e-6)
-    assert period == pytest.approx(T, rel=1e-4)
-    # each shift matches the shift at its own (moved-lattice) phase, the sign kept
-    assert np.allclose(shifts, shift(phases), atol=2e-15)
-    assert residue < 1e-15
+    base = drifting_ring()
+    kicked = kicked_edges(base, kicks, shift)
+    phases, shifts, period, scatter = bench.kick_shifts(base, kicked, kicks)
+    last = base[base < kicks[0]][-1]
+    assert phases[0] == pytest.approx((kicks[0] - last) / period, abs=1e-3)
+    assert period == pytest.approx(T, rel=1e-2)
+    assert np.allclose(shifts, shift(phases), atol=5e-16)      # each shift at its phase, with its sign
+    assert scatter < 1e-16
 
 
 def test_kick_shifts_reject_garbled():
-    edges = T * np.arange(100)
+    base = drifting_ring()
+    kicks = np.array([10e-9, 20e-9])
     with pytest.raises(ValueError):
-        bench.kick_shifts(edges[::-1], [10e-9, 20e-9])
+        bench.kick_shifts(base[::-1], base[::-1], kicks)
     with pytest.raises(ValueError):
-        bench.kick_shifts(edges, [20e-9, 10e-9])
+        bench.kick_shifts(base, base[:-1], kicks)                      # edges missing
     with pytest.raises(ValueError):
-        bench.kick_shifts(edges, [10e-9, 10.5e-9])          # no edge between the kicks past the recovery
+        bench.kick_shifts(base, base, kicks[::-1])
     with pytest.raises(ValueError):
-        bench.kick_shifts(edges, [10e-9, 500e-9])            # a kick after the last edge
+        bench.kick_shifts(base, base, [10e-9, 11e-9])                  # too close for the windows
+    with pytest.raises(ValueError):
+        bench.kick_shifts(base, base + 0.4e-9 * (base > 15e-9), kicks)  # not a small kick
+    with pytest.raises(ValueError):
+        bench.kick_shifts(base, base, [10e-9, 900e-9])                 # after the last edge
 
 
 def test_periodic_mean():

@@ -3,6 +3,7 @@ cycle's bias points (.noise) give its phase noise (Hajimiri-Lee); the reference 
 the BBPD's front end give timing noise at their switching points; the sampled loop with that noise gives jitter and
 bandwidth. Every figure is an estimate from this run's simulations at this corner and the loop model."""
 
+import pickle
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -22,10 +23,11 @@ N = loop_bench.N_TARGET
 T_REF = 1 / 50e6
 FINE = 128                   # fine code of the kicked ring: mid-range, as in lock
 KICKS = 40                   # alternately into n3 and n1 (n2 has n3's stage and load)
-KICK_SPACING = 7e-9          # ~5.7 periods: the ring's amplitude recovers in ~2
-KICK_CHARGE = 2e-15          # ~0.4 % of a ring node's charge swing
+KICK_SPACING = 5e-9          # ~4 periods: the shift settles within one edge after a kick
+KICK_CHARGE = 4e-15          # ~1 % of n3's charge swing (~0.5 pC), ~2 % of n1's
 KICK_WIDTH = 10e-12          # trapezoid: 2 ps edges, 8 ps flat
-RECOVER = 2.5e-9             # edges this soon after a kick are not fitted
+RECOVER = 1.5e-9             # the shift is read on the edges after this (a slow tail of ~5 % follows, through
+                             # the banks' bias nodes: not counted)
 TSTEP = 6e-12                # ~T/200: jitter needs 200 steps a cycle
 GOLDEN = (np.sqrt(5) - 1) / 2
 PHASES = 16                  # bias points over the cycle for .noise
@@ -40,31 +42,36 @@ SEED = 1
 
 # ---------------------------------------------------------------- measurements (tested in tests/test_bench_noise.py)
 
-def kick_shifts(edges, kicks, recover=RECOVER):
-    """Timing shift of the later edges per kick. Every stretch of edges between kicks (less `recover` after a
-    kick) is fitted with one common period and an intercept of its own: shift_k = a_{k+1} - a_k. Returns the kick
-    phases (0..1 after a rising edge of the fitted lattice), the shifts (s), the period and the fit's RMS residue."""
-    edges, kicks = np.asarray(edges, float), np.asarray(kicks, float)
-    if edges.ndim != 1 or len(edges) < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise ValueError("need eight or more rising edge times, in order")
-    if len(kicks) < 2 or np.any(np.diff(kicks) <= 0) or kicks[0] <= edges[0] or kicks[-1] >= edges[-1]:
+def kick_shifts(base, kicked, kicks, recover=RECOVER, count=2):
+    """Timing shift of the later edges per kick, against the same ring without kicks (its slow drift cancels):
+    the mean of kicked - base over the first `count` edges once `recover` has passed after the kick, less its
+    mean over the `count` edges before the kick. Returns the kick phases (0..1 after the last rising edge before
+    it), the shifts (s), the period and the RMS scatter of kicked - base within the windows after the kicks."""
+    base, kicked, kicks = (np.asarray(x, float) for x in (base, kicked, kicks))
+    for edges in (base, kicked):
+        if edges.ndim != 1 or len(edges) < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise ValueError("need eight or more rising edge times, in order")
+    if len(base) != len(kicked):
+        raise ValueError(f"{len(base)} edges without kicks against {len(kicked)} with")
+    period = float(np.median(np.diff(base)))
+    delta = kicked - base
+    if np.max(np.abs(delta)) > period / 4:
+        raise ValueError("the kicked ring's edges moved by more than a quarter period: not small kicks")
+    if len(kicks) < 2 or np.any(np.diff(kicks) <= 0) or kicks[0] <= base[count] or kicks[-1] >= base[-1]:
         raise ValueError("kicks must rise and lie inside the edges")
-    period = float(np.median(np.diff(edges)))
-    segment = np.searchsorted(kicks, edges)            # kicks before each edge
-    since = edges - np.r_[-np.inf, kicks][segment]
-    keep = since > recover
-    count = np.round((edges - edges[0]) / period)
-    used = np.unique(segment[keep])
-    if not np.array_equal(used, np.arange(len(kicks) + 1)):
-        raise ValueError("a stretch between kicks has no edge past the recovery")
-    design = np.zeros((keep.sum(), len(kicks) + 2))
-    design[:, 0] = count[keep]
-    design[np.arange(keep.sum()), 1 + segment[keep]] = 1.0
-    solution, *_ = np.linalg.lstsq(design, edges[keep], rcond=None)
-    period, intercepts = solution[0], solution[1:]
-    residue = float(np.sqrt(np.mean((design @ solution - edges[keep]) ** 2)))
-    phases = ((kicks - intercepts[:-1]) / period) % 1.0
-    return phases, np.diff(intercepts), float(period), residue
+    phases, shifts, scatter = [], [], []
+    for k, t in enumerate(kicks):
+        before = np.nonzero(kicked < t)[0][-count:]
+        after = np.nonzero(kicked > t + recover)[0][:count]
+        last_kick = kicks[k - 1] if k else -np.inf
+        following = kicks[k + 1] if k + 1 < len(kicks) else np.inf
+        if len(after) < count or kicked[before[0]] < last_kick + recover or kicked[after[-1]] > following:
+            raise ValueError(f"kick {k}: too few edges between it and its neighbours")
+        local = base[before[-1] + 1] - base[before[-1]]     # this cycle's period: the ring drifts
+        phases.append(((t - kicked[before[-1]]) / local) % 1.0)
+        shifts.append(np.mean(delta[after]) - np.mean(delta[before]))
+        scatter.append(delta[after] - np.mean(delta[after]))
+    return np.array(phases), np.array(shifts), period, float(np.sqrt(np.mean(np.concatenate(scatter) ** 2)))
 
 
 def periodic_mean(phases, values, grid=512):
@@ -147,7 +154,8 @@ def kick_source(name, node, times, charge):
 
 
 def kick_run(band, charge, name):
-    """One transient of the DCO at (band, FINE) with KICKS kicks; returns time, the ring nodes, the kicks by node."""
+    """One transient of the DCO at (band, FINE) with KICKS kicks; returns time, the ring nodes, the kicks by node.
+    Charge 0 keeps the sources at zero: the baseline run has the kicked runs' breakpoints and time steps."""
     period = 1 / F_OUT
     times = kick_times(period)
     by_node = {"n3": times[0::2], "n1": times[1::2]}
@@ -161,17 +169,23 @@ def kick_run(band, charge, name):
     return t, w, times, by_node
 
 
-def isf_from_run(t, w, times, by_node, charge):
-    """Per node: kick phases and timing sensitivity h = shift / charge (s/C); the period and fit residue."""
+def ring_edges(run):
+    t, w = run[0], run[1]
     edges = measure.crossings(t, w["n3"], spice.vdd() / 2, "rise")
-    edges = edges[edges > dco.START]
-    phases, shifts, period, residue = kick_shifts(edges, times)
+    return edges[edges > dco.START]
+
+
+def isf_from_run(base, kicked, charge):
+    """Per node: kick phases and timing sensitivity h = shift / charge (s/C) of a kicked run against the baseline
+    run; the period and the scatter of the shifts' windows."""
+    times, by_node = kicked[2], kicked[3]
+    phases, shifts, period, scatter = kick_shifts(ring_edges(base), ring_edges(kicked), times)
     found = {}
     for node, at in by_node.items():
         pick = np.isin(times, at)
         order = np.argsort(phases[pick])
         found[node] = (phases[pick][order], shifts[pick][order] / charge)
-    return found, period, residue, edges
+    return found, period, scatter
 
 
 def bias_points(t, w, edges):
@@ -317,31 +331,29 @@ def switching_jitter(block, name):
 
 # ---------------------------------------------------------------- the run
 
-def timed(function, *args):
-    start = time.process_time()
-    found = function(*args)
-    return found, time.process_time() - start
-
-
 def main():
     print("# estimates from this run's simulations (schematic, corner as run) and the loop model", flush=True)
     band = dco.FINE_BAND[spice.corner()]
     wall = time.monotonic()
     with ThreadPoolExecutor(3) as pool:
-        single = pool.submit(kick_run, band, KICK_CHARGE, "isf_kick")
-        double = pool.submit(kick_run, band, 2 * KICK_CHARGE, "isf_kick2")
+        runs = [pool.submit(kick_run, band, q, f"isf_kick_{round(q * 1e15)}fc")
+                for q in (0.0, KICK_CHARGE, 2 * KICK_CHARGE)]
         kt_run = pool.submit(spur.fine_gain)
         dtc_run = pool.submit(dtc.delays, model_bench.DTC_CODES, "dtc_codes")
         window_run = pool.submit(detector.dead_zone, "detector")
         jitters = {b: pool.submit(switching_jitter, b, f"{b}_noise") for b in DETECTORS}
-        t, w, times, by_node = single.result()
-        isf, period, residue, edges = isf_from_run(t, w, times, by_node, KICK_CHARGE)
-        isf2, _, residue2, _ = isf_from_run(*double.result(), 2 * KICK_CHARGE)
-        phases, volts = bias_points(t, w, edges)
+        base, single, double = (r.result() for r in runs)
+        isf, period, scatter = isf_from_run(base, single, KICK_CHARGE)
+        isf2, _, scatter2 = isf_from_run(base, double, 2 * KICK_CHARGE)
+        phases, volts = bias_points(base[0], base[1], ring_edges(base))
         sources = pool.submit(stage_noise, phases, volts).result()
         (_, kt), table, window = kt_run.result(), plant.Dtc(model_bench.DTC_CODES, dtc_run.result()), window_run.result()
         detector_rms = {b: job.result() for b, job in jitters.items()}
     spice.figure("block_runs_wall_min", (time.monotonic() - wall) / 60)
+    # the run's record of what it measured; nothing reads it back
+    with open(spice.folder() / "measured.pkl", "wb") as out:
+        pickle.dump(dict(isf=isf, isf2=isf2, period=period, sources=sources, kt=kt, band=band, table=table,
+                         window=window, detectors=detector_rms), out)
 
     # linearity: the doubled kicks' sensitivity against the single's
     for node in isf:
@@ -350,7 +362,8 @@ def main():
         if abs(ratio - 1) > LINEAR_TOLERANCE:
             raise spice.SimError(f"kicks on {node} not linear: doubled charge gives {ratio:.2f} x the sensitivity")
         spice.figure(f"isf_{node}_peak_fs_per_fc", np.max(np.abs(isf[node][1])))   # s/C = fs/fC
-    spice.figure("isf_fit_residue_fs", residue * 1e15)
+    spice.figure("isf_scatter_fs", scatter * 1e15)      # kicked - base within a window: the edges' numerical noise
+    spice.figure("isf_scatter2_fs", scatter2 * 1e15)
     f_ring = 1 / period
     spice.figure("dco_kicked_mhz", f_ring / 1e6)
     dco_found = phase_noise(f_ring, isf, sources, NODE_WEIGHT)
@@ -396,6 +409,13 @@ def main():
     # DCO noise between the reference samples (a Brownian bridge, cycle mean D T / 6): mostly above 25 MHz
     spice.figure("dco_between_samples_ps", np.sqrt(dco_noise.diffusion() * T_REF / 6) * 1e12)
     spice.figure("model_cpu_s", time.process_time() - start)
+    cpu = {}
+    for log in sorted(spice.folder().glob("*.log")):
+        found = re.search(r"ngspice CPU time: ([0-9.]+) s", log.read_text())
+        if found:
+            cpu[log.stem] = float(found.group(1))
+            print(f"# ngspice CPU s: {log.stem} {cpu[log.stem]:.1f}", flush=True)
+    spice.figure("ngspice_cpu_s", sum(cpu.values()))
     np.savez(spice.folder() / "noise.npz", freqs=found["freqs"], sx_out=found["sx"], l_out=found["l_out"],
              h_freqs=found["h_freqs"], h=found["h"], **{f"linear_{k}": v for k, v in parts.items()},
              dco_white=dco_noise.white, dco_flicker=dco_noise.flicker, f0=F_OUT,
