@@ -5,6 +5,7 @@ bandwidth. Every figure is an estimate from this run's simulations at this corne
 
 import pickle
 import re
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -331,16 +332,16 @@ def switching_jitter(block, name):
 
 # ---------------------------------------------------------------- the run
 
-def main():
-    print("# estimates from this run's simulations (schematic, corner as run) and the loop model", flush=True)
+def measure_blocks():
+    """Every simulation of the bench, three ngspice runs at a time, the kicks (the longest chain) first."""
     band = dco.FINE_BAND[spice.corner()]
     wall = time.monotonic()
     with ThreadPoolExecutor(3) as pool:
         runs = [pool.submit(kick_run, band, q, f"isf_kick_{round(q * 1e15)}fc")
                 for q in (0.0, KICK_CHARGE, 2 * KICK_CHARGE)]
-        kt_run = pool.submit(spur.fine_gain)
-        dtc_run = pool.submit(dtc.delays, model_bench.DTC_CODES, "dtc_codes")
-        window_run = pool.submit(detector.dead_zone, "detector")
+        kt_run = pool.submit(spur.fine_gain, "noise_dco_kt")
+        dtc_run = pool.submit(dtc.delays, model_bench.DTC_CODES, "noise_dtc_codes")
+        window_run = pool.submit(detector.dead_zone, "noise_detector")
         jitters = {b: pool.submit(switching_jitter, b, f"{b}_noise") for b in DETECTORS}
         base, single, double = (r.result() for r in runs)
         isf, period, scatter = isf_from_run(base, single, KICK_CHARGE)
@@ -350,10 +351,19 @@ def main():
         (_, kt), table, window = kt_run.result(), plant.Dtc(model_bench.DTC_CODES, dtc_run.result()), window_run.result()
         detector_rms = {b: job.result() for b, job in jitters.items()}
     spice.figure("block_runs_wall_min", (time.monotonic() - wall) / 60)
-    # the run's record of what it measured; nothing reads it back
+    measured = dict(isf=isf, isf2=isf2, period=period, scatter=scatter, scatter2=scatter2, sources=sources, kt=kt,
+                    band=band, table=table, window=window, detectors=detector_rms)
+    # the run's record of what it measured; read back only by a rerun of the model part (--measured)
     with open(spice.folder() / "measured.pkl", "wb") as out:
-        pickle.dump(dict(isf=isf, isf2=isf2, period=period, sources=sources, kt=kt, band=band, table=table,
-                         window=window, detectors=detector_rms), out)
+        pickle.dump(measured, out)
+    return measured
+
+
+def model_figures(measured):
+    """The DCO's phase noise and the detectors' jitter from the measurements, then the noisy loop run."""
+    isf, isf2, period, sources = (measured[k] for k in ("isf", "isf2", "period", "sources"))
+    scatter, scatter2, kt, band = (measured[k] for k in ("scatter", "scatter2", "kt", "band"))
+    table, window, detector_rms = measured["table"], measured["window"], measured["detectors"]
 
     # linearity: the doubled kicks' sensitivity against the single's
     for node in isf:
@@ -411,15 +421,27 @@ def main():
     spice.figure("model_cpu_s", time.process_time() - start)
     cpu = {}
     for log in sorted(spice.folder().glob("*.log")):
-        found = re.search(r"ngspice CPU time: ([0-9.]+) s", log.read_text())
-        if found:
-            cpu[log.stem] = float(found.group(1))
+        match = re.search(r"ngspice CPU time: ([0-9.]+) s", log.read_text())
+        if match:
+            cpu[log.stem] = float(match.group(1))
             print(f"# ngspice CPU s: {log.stem} {cpu[log.stem]:.1f}", flush=True)
     spice.figure("ngspice_cpu_s", sum(cpu.values()))
     np.savez(spice.folder() / "noise.npz", freqs=found["freqs"], sx_out=found["sx"], l_out=found["l_out"],
              h_freqs=found["h_freqs"], h=found["h"], **{f"linear_{k}": v for k, v in parts.items()},
              dco_white=dco_noise.white, dco_flicker=dco_noise.flicker, f0=F_OUT,
              **{f"isf_{n}_phase": v[0] for n, v in isf.items()}, **{f"isf_{n}_h": v[1] for n, v in isf.items()})
+
+
+def main():
+    print("# estimates from this run's simulations (schematic, corner as run) and the loop model", flush=True)
+    if len(sys.argv) == 3 and sys.argv[1] == "--measured":   # the model part again, on a run's measured.pkl
+        print(f"# model part rerun on the simulations recorded in {sys.argv[2]}", flush=True)
+        with open(sys.argv[2], "rb") as record:
+            model_figures(pickle.load(record))
+    elif len(sys.argv) == 1:
+        model_figures(measure_blocks())
+    else:
+        raise SystemExit("usage: python3 -m sulvo.benches.noise [--measured RUN/measured.pkl]")
 
 
 if __name__ == "__main__":
