@@ -1,5 +1,5 @@
 """Generates doc/phase_noise.png: output phase noise at 812.5 MHz by source, from the noise.npz that the noise bench
-writes in its run folder (python3 doc/plot_noise.py build/sim/noise-tt/spec/noise/tt)."""
+writes in its run folder (python3 doc/plot_noise.py build/sim/noise-tt/spec/noise/tt tt)."""
 
 import sys
 from pathlib import Path
@@ -15,7 +15,7 @@ def dbc(sx, f0):
     return 10 * np.log10((2 * np.pi * f0) ** 2 * np.asarray(sx) / 2)
 
 
-def main(folder, out="doc/phase_noise.png"):
+def main(folder, label="tt", out="doc/phase_noise.png"):
     d = np.load(Path(folder) / "noise.npz")
     f, f0 = d["freqs"], float(d["f0"])
     free = d["dco_white"] / f ** 2 + d["dco_flicker"] / f ** 3
@@ -31,7 +31,7 @@ def main(folder, out="doc/phase_noise.png"):
     ax.set_ylim(-160, -60)
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("L(f) at 812.5 MHz (dBc/Hz)")
-    ax.set_title(f"Phase noise by source, estimates ({Path(folder).name})", fontsize=10)
+    ax.set_title(f"Phase noise by source at {label}: estimates (model on the schematic's noise)", fontsize=10)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="upper right")
     fig.tight_layout()

@@ -11,4 +11,4 @@ noise: layout
 	signoff sim $(NOISE_CONFIG) noise --corner $(CORNER) --out build/sim/noise-$(CORNER)
 
 noise-plot:
-	$(PYTHON) doc/plot_noise.py build/sim/noise-tt/spec/noise/tt
+	$(PYTHON) doc/plot_noise.py build/sim/noise-tt/spec/noise/tt tt

@@ -351,6 +351,13 @@ def measure_blocks():
         (_, kt), table, window = kt_run.result(), plant.Dtc(model_bench.DTC_CODES, dtc_run.result()), window_run.result()
         detector_rms = {b: job.result() for b, job in jitters.items()}
     spice.figure("block_runs_wall_min", (time.monotonic() - wall) / 60)
+    cpu = {}   # each deck's own CPU time, as spice.run logs it
+    for log in sorted(spice.folder().glob("*.log")):
+        match = re.search(r"ngspice CPU time: ([0-9.]+) s", log.read_text())
+        if match:
+            cpu[log.stem] = float(match.group(1))
+            print(f"# ngspice CPU s: {log.stem} {cpu[log.stem]:.1f}", flush=True)
+    spice.figure("ngspice_cpu_s", sum(cpu.values()))
     measured = dict(isf=isf, isf2=isf2, period=period, scatter=scatter, scatter2=scatter2, sources=sources, kt=kt,
                     band=band, table=table, window=window, detectors=detector_rms)
     # the run's record of what it measured; read back only by a rerun of the model part (--measured)
@@ -359,11 +366,45 @@ def measure_blocks():
     return measured
 
 
+def dco_phase_noise(measured):
+    """The DCO's L(f) at 812.5 MHz from the kicks and the stages' noise, and the ring's own frequency."""
+    f_ring = 1 / measured["period"]
+    found = phase_noise(f_ring, measured["isf"], measured["sources"], NODE_WEIGHT)
+    scale = (F_OUT / f_ring) ** 2     # the same sensitivities at 812.5 MHz: L goes as f0^2 at a fixed diffusion
+    return noise.DcoNoise(F_OUT, found.white * scale, found.flicker * scale), f_ring
+
+
+def loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change):
+    """The noisy loop at 812.5 MHz on the measured blocks, registers of design() (change: other values, for
+    trials), LMS on as the spur bench runs it. Returns noise.analyse's figures, the settings and the update share."""
+    kt, table, window = measured["kt"], measured["table"], measured["window"]
+    blocks = plant.blocks(spur.ChannelDco(T_REF / N, kt), table, window, 0.0)
+    base = loop_bench.design(measured["band"], FINE, kt, table.tap, table.lsb, window["tau_dz"])
+    settings = loop_bench.model.Settings(**{**vars(base), "lms_enable": 1, "mu_g": spur.LMS_MU_G,
+                                            "mu_w": spur.LMS_MU_W, "lms_hp": spur.LMS_HP, **change})
+    run = noise.run(blocks, settings, N, dco_noise, sigma_ref, sigma_fb, RECORD, skip=SETTLE_CYCLES, seed=SEED)
+    share = float(np.mean((run["t_div"][1:] - run["t_ref"][:-1] - blocks.update_delay) / T_REF))
+    return noise.analyse(run, blocks, settings, N, kt, F_OUT, share), settings, share
+
+
+def gain_trial(measured, betas=(1, 2, 3)):
+    """Tracking gains other than design()'s (alpha at beta / BB_RATIO, as design() sets it): a study, printed as
+    comments, never a figure."""
+    dco_noise, _ = dco_phase_noise(measured)
+    rms = measured["detectors"]
+    sigma_fb = np.hypot(rms["dtc"][0], rms["bbpd"][0])
+    for beta in betas:
+        alpha = max(1, round(beta * 256 / loop_bench.BB_RATIO))
+        found, _, _ = loop_run(measured, dco_noise, rms["ref"][0], sigma_fb, beta_trk=beta, alpha_trk=alpha)
+        print(f"# trial beta_trk = {beta}, alpha_trk = {alpha} (step {N * beta * measured['kt'] * 1e12:.2f} ps): "
+              f"error {found['sigma_error'] * 1e12:.2f} ps rms, jitter {found['jitter'] * 1e12:.2f} ps, "
+              f"bandwidth {found['bw'] / 1e6:.2f} MHz (linear {found['bw_linear'] / 1e6:.2f})", flush=True)
+
+
 def model_figures(measured):
     """The DCO's phase noise and the detectors' jitter from the measurements, then the noisy loop run."""
-    isf, isf2, period, sources = (measured[k] for k in ("isf", "isf2", "period", "sources"))
-    scatter, scatter2, kt, band = (measured[k] for k in ("scatter", "scatter2", "kt", "band"))
-    table, window, detector_rms = measured["table"], measured["window"], measured["detectors"]
+    isf, isf2, scatter, scatter2 = (measured[k] for k in ("isf", "isf2", "scatter", "scatter2"))
+    kt, detector_rms = measured["kt"], measured["detectors"]
 
     # linearity: the doubled kicks' sensitivity against the single's
     for node in isf:
@@ -374,12 +415,8 @@ def model_figures(measured):
         spice.figure(f"isf_{node}_peak_fs_per_fc", np.max(np.abs(isf[node][1])))   # s/C = fs/fC
     spice.figure("isf_scatter_fs", scatter * 1e15)      # kicked - base within a window: the edges' numerical noise
     spice.figure("isf_scatter2_fs", scatter2 * 1e15)
-    f_ring = 1 / period
+    dco_noise, f_ring = dco_phase_noise(measured)
     spice.figure("dco_kicked_mhz", f_ring / 1e6)
-    dco_found = phase_noise(f_ring, isf, sources, NODE_WEIGHT)
-    # the same sensitivities scaled to 812.5 MHz (L goes as f0^2 at a fixed timing diffusion)
-    scale = (F_OUT / f_ring) ** 2
-    dco_noise = noise.DcoNoise(F_OUT, dco_found.white * scale, dco_found.flicker * scale)
     spice.figure("dco_l_1mhz_dbc", 10 * np.log10(dco_noise.level(1e6)))
     spice.figure("dco_l_100khz_dbc", 10 * np.log10(dco_noise.level(1e5)))
     spice.figure("dco_flicker_corner_khz", dco_noise.corner / 1e3)
@@ -392,17 +429,11 @@ def model_figures(measured):
     sigma_fb = np.hypot(detector_rms["dtc"][0], detector_rms["bbpd"][0])
 
     start = time.process_time()
-    blocks = plant.blocks(spur.ChannelDco(T_REF / N, kt), table, window, 0.0)
-    base = loop_bench.design(band, FINE, kt, table.tap, table.lsb, window["tau_dz"])
-    settings = loop_bench.model.Settings(**{**vars(base), "lms_enable": 1, "mu_g": spur.LMS_MU_G,
-                                            "mu_w": spur.LMS_MU_W, "lms_hp": spur.LMS_HP})
     spice.figure("kt_fs", kt * 1e15)
+    found, settings, share = loop_run(measured, dco_noise, sigma_ref, sigma_fb)
     spice.figure("beta_trk", settings.beta_trk)
     spice.figure("alpha_trk", settings.alpha_trk)
     spice.figure("bb_step_trk_ps", N * settings.beta_trk * kt * 1e12)
-    run = noise.run(blocks, settings, N, dco_noise, sigma_ref, sigma_fb, RECORD, skip=SETTLE_CYCLES, seed=SEED)
-    share = float(np.mean((run["t_div"][1:] - run["t_ref"][:-1] - blocks.update_delay) / T_REF))
-    found = noise.analyse(run, blocks, settings, N, kt, F_OUT, share)
     spice.figure("error_rms_ps", found["sigma_error"] * 1e12)
     spice.figure("kbpd_per_ps", found["kbpd"] * 1e-12)
     spice.figure("jitter_rms_ps", found["jitter"] * 1e12)
@@ -419,13 +450,6 @@ def model_figures(measured):
     # DCO noise between the reference samples (a Brownian bridge, cycle mean D T / 6): mostly above 25 MHz
     spice.figure("dco_between_samples_ps", np.sqrt(dco_noise.diffusion() * T_REF / 6) * 1e12)
     spice.figure("model_cpu_s", time.process_time() - start)
-    cpu = {}
-    for log in sorted(spice.folder().glob("*.log")):
-        match = re.search(r"ngspice CPU time: ([0-9.]+) s", log.read_text())
-        if match:
-            cpu[log.stem] = float(match.group(1))
-            print(f"# ngspice CPU s: {log.stem} {cpu[log.stem]:.1f}", flush=True)
-    spice.figure("ngspice_cpu_s", sum(cpu.values()))
     np.savez(spice.folder() / "noise.npz", freqs=found["freqs"], sx_out=found["sx"], l_out=found["l_out"],
              h_freqs=found["h_freqs"], h=found["h"], **{f"linear_{k}": v for k, v in parts.items()},
              dco_white=dco_noise.white, dco_flicker=dco_noise.flicker, f0=F_OUT,
@@ -434,14 +458,14 @@ def model_figures(measured):
 
 def main():
     print("# estimates from this run's simulations (schematic, corner as run) and the loop model", flush=True)
-    if len(sys.argv) == 3 and sys.argv[1] == "--measured":   # the model part again, on a run's measured.pkl
+    if len(sys.argv) == 3 and sys.argv[1] in ("--measured", "--trial"):   # on a run's measured.pkl
         print(f"# model part rerun on the simulations recorded in {sys.argv[2]}", flush=True)
         with open(sys.argv[2], "rb") as record:
-            model_figures(pickle.load(record))
+            (model_figures if sys.argv[1] == "--measured" else gain_trial)(pickle.load(record))
     elif len(sys.argv) == 1:
         model_figures(measure_blocks())
     else:
-        raise SystemExit("usage: python3 -m sulvo.benches.noise [--measured RUN/measured.pkl]")
+        raise SystemExit("usage: python3 -m sulvo.benches.noise [--measured | --trial RUN/measured.pkl]")
 
 
 if __name__ == "__main__":
