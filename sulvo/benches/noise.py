@@ -27,8 +27,8 @@ KICKS = 40                   # alternately into n3 and n1 (n2 has n3's stage and
 KICK_SPACING = 5e-9          # ~4 periods: the shift settles within one edge after a kick
 KICK_CHARGE = 4e-15          # ~1 % of n3's charge swing (~0.5 pC), ~2 % of n1's
 KICK_WIDTH = 10e-12          # trapezoid: 2 ps edges, 8 ps flat
-RECOVER = 1.5e-9             # the shift is read on the edges after this (a slow tail of ~5 % follows, through
-                             # the banks' bias nodes: not counted)
+RECOVER = 1.5e-9             # the shift is read on the edges after this: at tt it then moves 1.2 fs rms over the
+                             # rest of the stretch, against shifts of 625 fs rms
 TSTEP = 6e-12                # ~T/200: jitter needs 200 steps a cycle
 GOLDEN = (np.sqrt(5) - 1) / 2
 PHASES = 16                  # bias points over the cycle for .noise
@@ -336,6 +336,7 @@ def measure_blocks():
     """Every simulation of the bench, three ngspice runs at a time, the kicks (the longest chain) first."""
     band = dco.FINE_BAND[spice.corner()]
     wall = time.monotonic()
+    earlier = set(spice.folder().glob("*.log"))   # another bench's decks in the same folder (a chained command)
     with ThreadPoolExecutor(3) as pool:
         runs = [pool.submit(kick_run, band, q, f"isf_kick_{round(q * 1e15)}fc")
                 for q in (0.0, KICK_CHARGE, 2 * KICK_CHARGE)]
@@ -352,7 +353,7 @@ def measure_blocks():
         detector_rms = {b: job.result() for b, job in jitters.items()}
     spice.figure("block_runs_wall_min", (time.monotonic() - wall) / 60)
     cpu = {}   # each deck's own CPU time, as spice.run logs it
-    for log in sorted(spice.folder().glob("*.log")):
+    for log in sorted(set(spice.folder().glob("*.log")) - earlier):
         match = re.search(r"ngspice CPU time: ([0-9.]+) s", log.read_text())
         if match:
             cpu[log.stem] = float(match.group(1))
