@@ -38,28 +38,29 @@ and is printed beside it (`dco_between_samples_ps`), not added.
 ## Results (estimates: the loop model on the schematic's simulated noise)
 
 Runs: `make noise CORNER=C` (`signoff sim build/noise.toml noise --corner C --out build/sim/noise-C`), tt on
-commit 3c389eb; the model part of tt again on that run's record (`--measured`, same figures) for noise.npz and
+commit 3c389eb, ss_cold on dde6744, ff_hot on c40db4f (the same decks and figures; the commits between
+changed the CPU sum, the trial and comments); the model part of tt again on that run's record (`--measured`, same figures) for noise.npz and
 doc/phase_noise.png.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ring at the band (MHz), fine 128 | 813.0 | | |
-| ISF peak n3 / n1 (fs/fC) | 219 / 393 | | |
-| 8 fC against 4 fC sensitivity, n3 / n1 | 0.999 / 0.997 | | |
-| edge scatter in the windows, 4 / 8 fC (fs) | 1.1 / 2.3 | | |
-| `dco_l_1mhz_dbc` / at 100 kHz | −103.2 / −73.6 | | |
-| flicker (1/f³) corner (MHz) | 9.5 | | |
-| DCO timing step a reference cycle (fs rms) | 371 | | |
-| refbuf / DTC output stage / BBPD front end (fs rms) | 331 / 85 / 245 | | |
-| K_T (fs), β_trk, α_trk, N·β_trk·K_T (ps) | 68.7, 4, 72, 4.46 | | |
-| error at the detector (ps rms), K_BPD (1/ps) | 4.49, 0.178 | | |
-| **`jitter_rms_ps`** (row ≤ 12, stretch 10) | **3.86** | | |
-| linear estimate: total / DCO / detectors / quantization (ps) | 3.40 / 0.80 / 0.41 / 3.28 | | |
-| **`bandwidth_mhz`** (row 1–5) | **11.5** | | |
-| linear form's bandwidth (MHz) | 12.4 (+7.8 %) | | |
-| DCO wander between samples, not added (ps) | 0.15 | | |
-| ngspice CPU (s): kicks 3 × / DTC codes / window / fine gain / detectors / ring .noise | 628 / 208 / 207 / 111 / 192 / 0.7 | | |
-| ngspice CPU total (min), bench wall (min) | 42.8, 16.5 | | |
+| ring at the band (MHz), fine 128 | 813.0 | 803.9 | |
+| ISF peak n3 / n1 (fs/fC) | 219 / 393 | 303 / 436 | |
+| 8 fC against 4 fC sensitivity, n3 / n1 | 0.999 / 0.997 | 1.000 / 0.996 | |
+| edge scatter in the windows, 4 / 8 fC (fs) | 1.1 / 2.3 | 3.4 / 3.6 | |
+| `dco_l_1mhz_dbc` / at 100 kHz | −103.2 / −73.6 | −104.3 / −74.7 | |
+| flicker (1/f³) corner (MHz) | 9.5 | 8.1 | |
+| DCO timing step a reference cycle (fs rms) | 371 | 352 | |
+| refbuf / DTC output stage / BBPD front end (fs rms) | 331 / 85 / 245 | 144 / 111 / 39 | |
+| K_T (fs), β_trk, α_trk, N·β_trk·K_T (ps) | 68.7, 4, 72, 4.46 | 88.4, 3, 56, 4.31 | |
+| error at the detector (ps rms), K_BPD (1/ps) | 4.49, 0.178 | 5.47, 0.146 | |
+| **`jitter_rms_ps`** (row ≤ 12, stretch 10; tt only) | **3.86** | 5.04 | |
+| linear estimate: total / DCO / detectors / quantization (ps) | 3.40 / 0.80 / 0.41 / 3.28 | 3.43 / 0.79 / 0.15 / 3.33 | |
+| **`bandwidth_mhz`** (row 1–5) | **11.5** | **10.8** | |
+| linear form's bandwidth (MHz) | 12.4 (+7.8 %) | 10.7 (−0.8 %) | |
+| DCO wander between samples, not added (ps) | 0.15 | 0.14 | |
+| ngspice CPU (s): kicks 3 × / DTC codes / window / fine gain / detectors / ring .noise | 628 / 208 / 207 / 111 / 192 / 0.7 | 611 / 241 / 212 / 111 / 284 / 0.6 | |
+| ngspice CPU total (min), bench wall (min) | 42.8, 16.5 | 44.7, 18.7 | |
 
 The jitter is the bang-bang limit cycle's: at the tracking gains of `design()` (β_acq / 4) the proportional step at
 the feedback edge is 4.46 ps, above the plan's 3 ps, and the quantization term (3.3 ps) holds most of the linear
@@ -68,11 +69,19 @@ the row's 5 MHz by 2.3×: with ~4.5 ps rms at the detector the describing-functi
 cycle. The run's spectrum sits ~5 dB over the linear quantization floor at low offsets and has the N = 16.25 line
 at 12.5 MHz (the DTC's residue error at the 14 measured codes, with the gain LMS on).
 
-Trial on the tt record, other tracking gains (`--trial`, α_trk = β_trk·16; not the logic's settings):
+Trial on the tt and ss_cold records, other tracking gains (`--trial`, α_trk = β_trk·16; not the logic's settings):
 
-| β_trk, α_trk | step (ps) | error (ps rms) | jitter (ps) | bandwidth (MHz), linear |
-|---|---|---|---|---|
-| 1, 16 | 1.12 | 2.95 | 2.55 | 4.00, 4.50 |
-| 2, 32 | 2.23 | 3.02 | 2.53 | 10.98, 10.09 |
-| 3, 48 | 3.35 | 3.72 | 3.15 | 11.34, 11.68 |
-| 4, 72 (design()) | 4.46 | 4.49 | 3.86 | 11.54, 12.44 |
+| corner | β_trk, α_trk | step (ps) | error (ps rms) | jitter (ps) | bandwidth (MHz), linear |
+|---|---|---|---|---|---|
+| tt | 1, 16 | 1.12 | 2.95 | 2.55 | 4.00, 4.50 |
+| tt | 2, 32 | 2.23 | 3.02 | 2.53 | 10.98, 10.09 |
+| tt | 3, 48 | 3.35 | 3.72 | 3.15 | 11.34, 11.68 |
+| tt | 4, 72 (design()) | 4.46 | 4.49 | 3.86 | 11.54, 12.44 |
+| ss_cold | 1, 16 | 1.44 | 3.79 | 2.95 | 4.87, 4.58 |
+| ss_cold | 2, 32 | 2.87 | 4.49 | 3.81 | 10.45, 8.91 |
+| ss_cold | 3, 48 (design()'s β) | 4.31 | 5.45 | 4.97 | 10.96, 10.72 |
+
+Only β_trk = 1 brings the bandwidth inside the row at tt and ss_cold, at the edge of it (4.0 and 4.9 MHz); the
+error at the detector then stays at ~3-4 ps, the DTC's residue error and the LMS's dither more than the limit
+cycle. At ss_cold the run's jitter is 47 % over the linear estimate (5.04 against 3.43 ps): the linear form has no
+DTC residue error, which the DTC's coarse INL at ss_cold raises (model note).
