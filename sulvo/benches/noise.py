@@ -377,12 +377,14 @@ def dco_phase_noise(measured):
 
 def loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change):
     """The noisy loop at 812.5 MHz on the measured blocks, registers of design() (change: other values, for
-    trials), LMS on as the spur bench runs it. Returns noise.analyse's figures, the settings and the update share."""
+    trials), the gain LMS on as the model bench runs it on the same 14-code DTC table (the stage weights' LMS needs
+    every tap, as the spur bench measures them: on this table it reached cal_error at ff_hot). Returns
+    noise.analyse's figures, the settings and the update share."""
     kt, table, window = measured["kt"], measured["table"], measured["window"]
     blocks = plant.blocks(spur.ChannelDco(T_REF / N, kt), table, window, 0.0)
     base = loop_bench.design(measured["band"], FINE, kt, table.tap, table.lsb, window["tau_dz"])
-    settings = loop_bench.model.Settings(**{**vars(base), "lms_enable": 1, "mu_g": spur.LMS_MU_G,
-                                            "mu_w": spur.LMS_MU_W, "lms_hp": spur.LMS_HP, **change})
+    settings = loop_bench.model.Settings(**{**vars(base), "lms_enable": 1, "mu_g": model_bench.LMS_MU_G,
+                                            "mu_w": model_bench.LMS_MU_W, "lms_hp": model_bench.LMS_HP, **change})
     run = noise.run(blocks, settings, N, dco_noise, sigma_ref, sigma_fb, RECORD, skip=SETTLE_CYCLES, seed=SEED)
     share = float(np.mean((run["t_div"][1:] - run["t_ref"][:-1] - blocks.update_delay) / T_REF))
     return noise.analyse(run, blocks, settings, N, kt, F_OUT, share), settings, share

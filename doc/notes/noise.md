@@ -37,39 +37,46 @@ and is printed beside it (`dco_between_samples_ps`), not added.
 
 ## Results (estimates: the loop model on the schematic's simulated noise)
 
-Runs: `make noise CORNER=C` (`signoff sim build/noise.toml noise --corner C --out build/sim/noise-C`), tt on
-commit 3c389eb, ss_cold on dde6744, ff_hot on c40db4f (the same decks and figures; the commits between
-changed the CPU sum, the trial and comments); the model part of tt again on that run's record (`--measured`, same figures) for noise.npz and
-doc/phase_noise.png.
+Views: every block schematic but the DTC, whose code table comes from its drawn layout's extraction (C only), as
+`signoff sim` simulates it; the detector decks' DTC output inverter is a copy of the schematic's.
+
+Runs: the simulations by `make noise CORNER=C` (`signoff sim build/noise.toml noise --corner C --out
+build/sim/noise-C`): tt on commit 3c389eb, ss_cold on dde6744, ff_hot on c40db4f (the same decks; the commits
+between changed the CPU sum, the trial and comments). The loop figures below are the model part rerun on each run's
+record (`python3 -m sulvo.benches.noise --measured build/sim/noise-C/spec/noise/C/measured.pkl`) with the gain LMS
+as the model bench runs it (μ_g = 6, stage weights' LMS off): with the spur bench's stage-weight LMS (μ_w = 4) on
+this 14-code DTC table the ff_hot run reached cal_error and left the window (cycle ~21000), and the bench failed
+there. Those first figures, tt / ss_cold: jitter 3.86 / 5.04 ps, bandwidth 11.5 / 10.8 MHz (linear 12.4 / 10.7).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ring at the band (MHz), fine 128 | 813.0 | 803.9 | |
-| ISF peak n3 / n1 (fs/fC) | 219 / 393 | 303 / 436 | |
-| 8 fC against 4 fC sensitivity, n3 / n1 | 0.999 / 0.997 | 1.000 / 0.996 | |
-| edge scatter in the windows, 4 / 8 fC (fs) | 1.1 / 2.3 | 3.4 / 3.6 | |
-| `dco_l_1mhz_dbc` / at 100 kHz | −103.2 / −73.6 | −104.3 / −74.7 | |
-| flicker (1/f³) corner (MHz) | 9.5 | 8.1 | |
-| DCO timing step a reference cycle (fs rms) | 371 | 352 | |
-| refbuf / DTC output stage / BBPD front end (fs rms) | 331 / 85 / 245 | 144 / 111 / 39 | |
-| K_T (fs), β_trk, α_trk, N·β_trk·K_T (ps) | 68.7, 4, 72, 4.46 | 88.4, 3, 56, 4.31 | |
-| error at the detector (ps rms), K_BPD (1/ps) | 4.49, 0.178 | 5.47, 0.146 | |
-| **`jitter_rms_ps`** (row ≤ 12, stretch 10; tt only) | **3.86** | 5.04 | |
-| linear estimate: total / DCO / detectors / quantization (ps) | 3.40 / 0.80 / 0.41 / 3.28 | 3.43 / 0.79 / 0.15 / 3.33 | |
-| **`bandwidth_mhz`** (row 1–5) | **11.5** | **10.8** | |
-| linear form's bandwidth (MHz) | 12.4 (+7.8 %) | 10.7 (−0.8 %) | |
-| DCO wander between samples, not added (ps) | 0.15 | 0.14 | |
-| ngspice CPU (s): kicks 3 × / DTC codes / window / fine gain / detectors / ring .noise | 628 / 208 / 207 / 111 / 192 / 0.7 | 611 / 241 / 212 / 111 / 284 / 0.6 | |
-| ngspice CPU total (min), bench wall (min) | 42.8, 16.5 | 44.7, 18.7 | |
+| ring at the band (MHz), fine 128 | 813.0 | 803.9 | 808.5 |
+| ISF peak n3 / n1 (fs/fC) | 219 / 393 | 303 / 436 | 235 / 467 |
+| 8 fC against 4 fC sensitivity, n3 / n1 | 0.999 / 0.997 | 1.000 / 0.996 | 1.002 / 0.999 |
+| edge scatter in the windows, 4 / 8 fC (fs) | 1.1 / 2.3 | 3.4 / 3.6 | 0.6 / 0.8 |
+| `dco_l_1mhz_dbc` / at 100 kHz | −103.2 / −73.6 | −104.3 / −74.7 | −102.6 / −73.8 |
+| flicker (1/f³) corner (MHz) | 9.5 | 8.1 | 2.8 |
+| DCO timing step a reference cycle (fs rms) | 371 | 352 | 663 |
+| refbuf / DTC output stage / BBPD front end (fs rms) | 331 / 85 / 245 | 144 / 111 / 39 | 251 / 72 / 165 |
+| K_T (fs), β_trk, α_trk, N·β_trk·K_T (ps) | 68.7, 4, 72, 4.46 | 88.4, 3, 56, 4.31 | 61.4, 5, 80, 4.99 |
+| error at the detector (ps rms), K_BPD (1/ps) | 10.09, 0.076 | 7.52, 0.105 | 9.54, 0.082 |
+| **`jitter_rms_ps`** (row ≤ 12, stretch 10; tt only) | **3.98** | 4.02 | 4.45 |
+| linear estimate: total / DCO / detectors / quantization (ps) | 4.21 / 1.23 / 0.22 / 4.02 | 3.73 / 0.93 / 0.12 / 3.61 | 4.41 / 1.31 / 0.18 / 4.20 |
+| **`bandwidth_mhz`** (row 1–5) | **6.77** | **7.38** | **6.09** |
+| linear form's bandwidth (MHz) | 5.36 (−21 %) | 7.86 (+6 %) | 6.85 (+13 %) |
+| DCO wander between samples, not added (ps) | 0.15 | 0.14 | 0.27 |
+| ngspice CPU (s): kicks 3 × / DTC codes / window / fine gain / detectors / ring .noise | 628 / 208 / 207 / 111 / 192 / 0.7 | 611 / 241 / 212 / 111 / 284 / 0.6 | 700–704 / 206 / 226 / 127 / 110 with the ring .noise |
+| ngspice CPU total (min), bench wall (min) | 42.8, 16.5 | 44.7, 18.7 | 46.3, 18.4 (blocks) |
 
-The jitter is the bang-bang limit cycle's: at the tracking gains of `design()` (β_acq / 4) the proportional step at
-the feedback edge is 4.46 ps, above the plan's 3 ps, and the quantization term (3.3 ps) holds most of the linear
-estimate; the DCO's own noise, flicker up to 9.5 MHz, is suppressed inside the loop's bandwidth. The bandwidth misses
-the row's 5 MHz by 2.3×: with ~4.5 ps rms at the detector the describing-function gain makes K_BPD·N·β·K_T ≈ 0.8 a
-cycle. The run's spectrum sits ~5 dB over the linear quantization floor at low offsets and has the N = 16.25 line
-at 12.5 MHz (the DTC's residue error at the 14 measured codes, with the gain LMS on).
+With the stage weights at their 2^k presets the DTC's stage errors stay in the error at the detector (7.5–10 ps
+rms): it lowers K_BPD and the bandwidth (6.1–7.4 MHz) against the first figures, and the quantization term holds
+most of the linear jitter estimate. The bandwidth misses the row's 5 MHz by 1.2–1.5×; the tracking step of
+`design()` (β_acq / 4: 4.3–5.0 ps) is above the plan's 3 ps. The DCO's own noise, flicker up to 3–9 MHz, is
+suppressed inside the loop's bandwidth (1.2 ps of the linear estimate at tt). The run's spectrum has the N = 16.25
+line at 12.5 MHz (the DTC's residue error); the linear form has no DTC error, which is why the two differ.
 
-Trial on the tt and ss_cold records, other tracking gains (`--trial`, α_trk = β_trk·16; not the logic's settings):
+Trial on the tt and ss_cold records before the LMS change (stage weights' LMS on, μ_w = 4), other tracking gains
+(`--trial`, α_trk = β_trk·16; not the logic's settings):
 
 | corner | β_trk, α_trk | step (ps) | error (ps rms) | jitter (ps) | bandwidth (MHz), linear |
 |---|---|---|---|---|---|
