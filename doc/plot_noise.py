@@ -22,16 +22,16 @@ def main(folder, label="tt", out="doc/phase_noise.png"):
     fig, ax = plt.subplots(figsize=(7, 4))
     ax.semilogx(f, 10 * np.log10(d["l_out"]), lw=0.6, color="0.6", label="noisy run (model), closed loop")
     ax.semilogx(f, 10 * np.log10(free), "k--", lw=1, label="DCO free-running (ISF + .noise)")
-    for key, label in (("linear_dco", "DCO through 1 - H (linear)"),
+    for key, name in (("linear_dco", "DCO through 1 - H (linear)"),
                        ("linear_detector", "refbuf + DTC + BBPD through H (linear)"),
                        ("linear_quantization", "bang-bang quantization through H (linear)")):
-        ax.semilogx(f, dbc(d[key], f0), lw=1.2, label=label)
+        ax.semilogx(f, dbc(d[key], f0), lw=1.2, label=name)
     ax.axvspan(10e3, 25e6, color="0.93", zorder=0)
     ax.set_xlim(10e3, 25e6)
     ax.set_ylim(-160, -60)
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("L(f) at 812.5 MHz (dBc/Hz)")
-    ax.set_title(f"Phase noise by source at {label}: estimates (model on the schematic's noise)", fontsize=10)
+    ax.set_title(f"Phase noise by source, {label}: estimates (model on schematic noise)", fontsize=10)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
