@@ -132,10 +132,12 @@ View: *schematic* = transistor netlists with estimated wire loads; *extracted* =
 simulations; *RTL* = the logic in Icarus. The loop figures are noiseless: the residual is the bang-bang limit
 cycle, not random jitter.
 
-Run: every figure here is from the **clean-clone CI run of 151f0fa** (`.ci/run` on a clean clone: `signoff run
+Run: figures are from the **clean-clone CI run of 151f0fa** (`.ci/run` on a clean clone: `signoff run
 signoff/sulvo.toml` SIGNOFF FAIL, 44 of 51 rows met; six failures on the pending list and
-`fractional_spur_mismatch`, put on it since; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS). Figures are
-tt / ss_cold / ff_hot unless marked.
+`fractional_spur_mismatch`; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS) unless a row names another. The
+spur rows at μ_w = 5 are the model on that run's recorded spur tables (the same tables the bench builds, the
+bench's own channel runs); the noise and flow rows are development runs by hand. Figures are tt / ss_cold /
+ff_hot unless marked.
 
 Specification rows (`signoff/sulvo.limits.toml`):
 
@@ -149,7 +151,7 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `postdiv_ratios`, `_checked` | 0 errors; 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
 | `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.98–50.31 / 50.85–51.08 / 49.17–49.59 %; 60 % in: 50.19–50.47 / 50.88–51.16 / 50.23–50.65 % (60 runs) | schematic, `dcc` | met |
 | `duty_cycle_uncorrected` | reported | 40 % in: 40.18 / 36.03 / 41.53 %; 60 % in: 61.10 / 73.08 / 61.52 % | schematic, `dcc` | reported |
-| `power` | ≤ 35 mW at tt | 10.27 mW at 1000.8 MHz, analog blocks and outbuf into 200 fF; logic power: from the flow's report, not run yet | extracted, `power` | met |
+| `power` | ≤ 35 mW at tt | 10.27 mW at 1000.8 MHz, analog blocks and outbuf into 200 fF; logic beside it: 6.3 mW at tt, 50 MHz, every net toggling 10 % a cycle (flow, global-route database, first run `build/flow-try`; not in CI) | extracted, `power`; logic: flow | met |
 | `lock_typical` | locked at 812.5 MHz, tt | locked: first error 518.7 ps against ±380.5 ps, 2 aid actions, inside from 180 ns; 0.5·τ_dz step at cycle 16 settled in 200 ns; 0 ckv count errors in 80 cycles | extracted, `loop`, every block transistors, logic in `d_cosim` | met |
 | `lock_typical_transistors` | ≥ 80 cycles, tt | 80 | extracted, `loop` | met |
 | `lock_corners` | locked at every corner | tt as above; ss_cold / ff_hot: stand-in run (DCO stand-in within 1.72 / 0.89 ps of the corner's DCO, the rest transistors) locked from 648.6 / 432.9 ps against ±480.6 / ±305.7 ps, then 16 cycles on every transistor from that lock: 0 count errors, a 240.3 / 152.8 ps step at cycle 3 corrected with the right sign (fine −25.4 / −26.8 LSB) | extracted, `loop` | met |
@@ -159,17 +161,17 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `model_agreement` | ≤ 20 % | 20.0 / 2.7 / 1.7 %; tt at the limit: the bang-bang step settles in 160 ns in the model, 200 ns on transistors | model against `loop` | met, no margin at tt |
 | `hop_settling` | ≤ 30 µs | 9.64 / 6.66 / 12.94 µs (600 → 850 MHz) | model, `model` | met |
 | `cold_start` | ≤ 100 µs | 10.93 / 12.05 / 11.47 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
-| `loop_bandwidth` | 1–5 MHz | not built yet: noise estimates not built, the model bench prints no bandwidth | — | open |
-| `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | not built yet: noise estimates (DCO impulse sensitivity, `.noise`, detector noise) not built | — | open |
-| `fractional_spur` | ≤ −35 dBc | −42.6 / −38.8 / −42.1 dBc | model, `spur` | met |
-| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −42.2, −46.0, −37.7, −32.1, −39.8 dBc | model, `spur` | missed at seed 4: open |
-| `fractional_spur_stretch` | ≤ −40 dBc | −42.6 / −38.8 / −42.1 dBc | model, `spur` | stretch missed at ss_cold |
-| `dtc_gain_error` | ≤ 1 % | 0.21 / 0.09 / 0.13 % | model, `spur` | met |
-| `dtc_gain_error_mismatch` | ≤ 1 %, 5 samples at tt | 0.005, 0.078, 0.096, 0.280, 0.165 % | model, `spur` | met |
+| `loop_bandwidth` | 1–5 MHz | 6.77 / 7.38 / 6.09 MHz, estimates (linear form 5.36 / 7.86 / 6.85): the tracking step N·β_trk·K_T is 4.3–5.0 ps, over the plan's 3 ps; β_trk = 1 gave 4.0 / 4.9 MHz at tt / ss_cold in a trial | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `make noise` by hand, not in CI ([noise note](notes/noise.md)) | open |
+| `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | 3.98 ps at tt, an estimate (linear 4.21 ps: bang-bang quantization 4.0, DCO 1.2, detectors 0.2); 4.02 / 4.45 ps at ss_cold / ff_hot | model on simulated noise, `make noise` by hand, not in CI | met by the estimate; open until CI prints it |
+| `fractional_spur` | ≤ −35 dBc | −44.9 / −40.4 / −47.9 dBc with the stage weights' LMS at μ_w = 5 (CI run: −42.6 / −38.8 / −42.1 dBc at μ_w = 4) | model, `spur` (μ_w = 5: the model on that run's tables, `make model-spur-tables`) | met |
+| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −46.1, −44.6, −40.2, −37.8, −42.8 dBc at μ_w = 5 (CI run at μ_w = 4: −42.2, −46.0, −37.7, −32.1, −39.8 dBc); another draw not used in the choice (seed 1, spur bench development run of cfb26ce): −45.7, −45.3, −43.9, −39.5, −43.1 dBc | model, `spur` (as above) | met |
+| `fractional_spur_stretch` | ≤ −40 dBc | −44.9 / −40.4 / −47.9 dBc (μ_w = 5, as above) | model, `spur` | met |
+| `dtc_gain_error` | ≤ 1 % | 0.04 / 0.04 / 0.02 % at μ_w = 5 (CI run at μ_w = 4: 0.21 / 0.09 / 0.13 %) | model, `spur` (as above) | met |
+| `dtc_gain_error_mismatch` | ≤ 1 %, 5 samples at tt | 0.27, 0.07, 0.07, 0.03, 0.07 % at μ_w = 5 (CI run at μ_w = 4: 0.005, 0.078, 0.096, 0.280, 0.165 %) | model, `spur` (as above) | met |
 | `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9 (hops 8.42 / 8.60 / 9.00 µs; fractional hop 10.25 → 19.75 at ff_hot 17.1 µs, DTC gain 0.24 % off after it) | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
-| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | not built yet: the logic has not been through the OpenROAD flow yet | — | open |
+| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | first flow run (`make flow`, `build/flow-try`, RTL of 78ceb39): detailed route stopped after 46 min with 4 418 violations after three passes; at global route 16 617 cells, setup slack −44.9 ns slow / +0.43 ns fast, hold +0.71 / +0.19 ns (5 % derate, the flow's estimated parasitics) | flow, global route, not in CI ([flow note](notes/flow.md)) | open: the slow corner needs a register in the DTC map's path |
 
 The project's own rows (`signoff/sulvo.toml`):
 
@@ -208,8 +210,7 @@ loaded by the BBPD and DZD from their schematics):
 | [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of 151f0fa (DTC extracted), `doc/plot_hop.py` |
 | [`dtc_layout.png`](dtc_layout.png) | the drawn DTC | the GDS of 61b40c5 (`make layout`; the later changes to `layout/dtc.py` write the same Magic script, by their commit records), `doc/plot_layout.py` |
 
-Phase noise by source (DCO, reference and detectors, DTC) is not made yet: it goes here, with `loop_bandwidth`
-and `jitter`, once the noise estimates are built.
+| [`phase_noise.png`](phase_noise.png) | phase noise by source at tt: the noisy run, the free-running DCO, each source through the loop (linear) | model on simulated noise, `make noise` (tt run of 3c389eb, model part at b8a9d22), `doc/plot_noise.py` |
 
 ## Open items
 
@@ -217,18 +218,16 @@ From `signoff/pending`:
 
 | item | reason |
 |---|---|
-| `loop_bandwidth` | noise estimates not built: the model bench prints no bandwidth (its linear form agrees with the sampled run on a seeded test stimulus, which is no noise estimate) |
-| `jitter` | noise estimates (DCO impulse sensitivity, `.noise`, detector noise) not built |
-| `fractional_spur_mismatch` | seed 4 misses (−32.1 dBc) on the drawn DTC after three recorded attempts (loop settings; coarse stage-weight calibration; the high-passed gain LMS); noiseless model |
-| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | the logic has not been through the OpenROAD flow yet |
-| fault `mmd_pbit_order` | not built yet: MMD p-bit order swapped, to be caught by `divider_moduli` |
-| fault `dtc_fine_bits` | not built yet: DTC df[5]/df[6] swapped, to be caught by `fractional_spur` |
+| `loop_bandwidth` | 6.77 / 7.38 / 6.09 MHz, estimates (`make noise`), at design()'s tracking gains; not in CI (the noise decks take ~45 CPU-min a corner here) |
+| `jitter` | 3.98 ps at tt, an estimate (`make noise`), within 12 ps; not printed in CI for the same reason |
+| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | the flow is built (`make flow`) but takes over an hour on two cores here, so no CI bench; slow-corner setup −44.9 ns at global route |
+| fault `mmd_pbit_order` | patch built, caught by hand at tt (77 modulus errors, `signoff sim divider`); not planted in CI: the divider bench at three corners after every other check is past CI's time here |
+| fault `dtc_fine_bits` | patch built (schematic and layout alike), caught by hand at tt (fractional_spur −28.9 dBc, gain error 1.32 %); not planted in CI for the same reason |
+| `restart_input` | the band search's `restart` has no input on `sulvo_analog`: the MMD and the DZD have no restart pin; the model restarts them, and no transistor run has done a cold start |
 
 Not on that list, for the integrator:
 
-- `restart` (band search) has no input on `sulvo_analog`: the MMD and the DZD have no restart pin. The model
-  restarts them; no transistor run has done a cold start.
-- Logic timing: a synthesis check without placement (Yosys, OpenSTA, 20 ns cycle; not the flow) put the worst
-  register path at 19.8 ns at tt_025C_1v80 and 41.3 ns at ss_100C_1v60 ([logic note](notes/rtl.md#timing-estimate-not-the-flow)):
-  the slow corner needs the path cut, which is not built.
+- Logic timing: the DTC map's path (two multipliers and five compare-subtract stages in one 20 ns cycle) misses
+  the slow corner by 45 ns in the flow; the fast corner meets. Cutting it moves the DTC code a cycle in the model,
+  the RTL and the co-simulation ([flow note](notes/flow.md)); not built.
 - Only the DTC is drawn: the other blocks are schematics with estimated wire loads.

@@ -52,6 +52,7 @@ transistor run.
 | Spur rows, attempt 1 of 3 (loop settings): at ss_cold −26.5 dBc at N = 16 + 1/64; in five mismatch samples at tt −19.5 to −30.0 dBc and 1.02–3.23 % gain error (spur bench, clean-clone CI run of 48ab202; 4919906 gave −26.3 dBc at ss_cold and the samples in README). | The DTC's binary coarse stages miss 2^k taps (13 ps coarse INL at ss_cold; up to 29 ps under mismatch), directly and by biasing the sign-sign gain LMS at slow fractions (details in the model note). | Tried in the model on the measured tables: gain step μ_g 2–7, ratio LMS on (μ_r = 3), longer settling: none meets −35 dBc. Left failing; the next attempts are in the DTC circuit (stage sizing or segmented taps, with its layout) or a stage-weight calibration in the logic. |
 | Spur rows, attempt 2 of 3 (stage-weight calibration): fractional_spur_mismatch −19.5 to −30 dBc and dtc_gain_error_mismatch 1.0–3.2 % in the five tt samples, −26.3 dBc at ss_cold (clean-clone CI run of 4919906). | The logic mapped the residue as if coarse stage k were 2^k taps; each stage's mux and bypass miss that by 5–30 ps under mismatch (13 ps coarse INL at ss_cold), which acts directly and biases the gain LMS. | dtc_map searches learned stage weights w_k (u12.4 fine LSBs, MSB first) and the LMS learns them (sign-sign, regressor dc_k − ½), presets 2^k taps; the fine ratio's LMS removed; a remainder past 1.5 fine ranges sets cal_error (a gain twice too large read locked through the saturated line) (doc/notes/rtl.md). Model on that run's spur tables, μ_w = 4, 2^k presets: samples −37.4, −42.6, −33.8, −41.2, −37.2 dBc (k16 gain +0.69, +0.91, −1.27, −2.29, +0.09 %), tt −36.1, ff_hot −43.9, ss_cold −27.2 dBc; measured presets within 1 dB. Not met: ss_cold (k1), sample 3 (−33.8 dBc), the gain row in samples 3 and 4; the weights drift with g along their shared scale at few-residue channels (sample 3 at k8: g +50 % by the bench's 20 384 cycles, out of the window after ~30 000), so mu_w resets to 0. What is left is the fine stage's INL (6 ps at tt, 16 ps at ss_cold): with it made linear the model reaches −41.4 dBc or below on every table, the next attempt. Spur bench not rerun on the schematic. |
 | Spur rows, attempt 3 of 3 (the gain LMS's bias): with the stage weights learned (attempt 2), the model still read −27.2 dBc at ss_cold (k1) and −33.8 dBc in sample 3, and the loop's own floor with a linear DTC −37.8 dBc; k16 gain −1.3 % and −2.3 % in samples 3 and 4 (model on the spur tables of the clean-clone CI run of 4919906). | The sign-sign gain LMS correlates the decision with q ≥ ½; at slow fractions the loop tracks the residue's ramp and its integral path's recovery after each wrap flips decisions in step with q, which biases g (spur floor study, [model note](notes/model.md)). | The gain LMS is sign-data on q − LP(q), q = acc[19:12], LP of pole 1 − 2^−lms_hp (register lms_hp 1C[9:8], reset 2; 0 is the sign-sign LMS), bit-true in the model, compared with the RTL at every setting ([RTL note](notes/rtl.md), Gain LMS). Model, same tables, as the spur bench runs it (μ_w = 4, `make model-spur-tables`): tt −37.7, ss_cold −36.3, ff_hot −42.2 dBc, samples −32.0, −40.9, −38.4, −38.6, −32.9 dBc; k16 gain +0.55, +2.55, +0.29 % and +0.34, +0.72, +10.27, +1.84, −0.44 %; linear-DTC floor −41.5 dBc; hop and cold start unchanged (`make model-spur-floor`). Not met: samples 1 and 5 (3 dB short) and the gain row at ss_cold (settles at +2.55 %) and in samples 3 (the weights' and g's shared scale drifts, +16.8 % by 20 480 cycles) and 4; the codes themselves miss q·T_DCO at N = 16.25 by at most 2.4–6.9 ps at every table (sign-sign: up to 26.3 ps). Logic bench passes (dev run hp-logic); the spur bench on the schematic not rerun here. |
+| Spur under mismatch on the drawn DTC: sample 4 at tt −32.1 dBc at N = 16 + 1/64, the other samples −37.7 to −46.0 dBc (spur bench, clean-clone CI run of 151f0fa, μ_w = 4). | Sample 4's coarse stages miss 2^k taps by −0.7, −6.5, −27.7, +21.5, −29.1 ps (INL 29.7 ps, the largest of the five). The stage weights represent that table to 1.37 ps (separable error), but at k = 1 the residue's ramp crosses each stage bit once in 64 cycles, and the weights, stepping ½ fine LSB, had not settled in the bench's 4000 cycles: −32.2 dBc after 8000, −34.6 dBc after 16 000 (model on that run's table). | Attempt 4: μ_w = 5 (one fine LSB a step). Model on the same run's eight tables: tt / ss_cold / ff_hot −44.9 / −40.4 / −47.9 dBc, samples −46.1, −44.6, −40.2, −37.8, −42.8 dBc, k16 gain error ≤ 0.27 %. μ_w = 6 wandered (−33.7 dBc at ss_cold on a development run's table). On another draw of five samples, not used in the choice (seed 1; spur bench development run of cfb26ce, `signoff sim ... spur --seed 1`): −45.7, −45.3, −43.9, −39.5, −43.1 dBc at μ_w = 5, against −43.5, −42.8, −35.5, −37.6, −38.6 dBc at μ_w = 4 in the model on the same tables. On a made-up DTC with fine bits 5 and 6 swapped, μ_w = 5 drives the map past the table's reach (a run that fails) where μ_w = 4 read a spur 6 dB up (test). |
 | The loop's detectors flipped 10–12 ps off the detector bench's figures (BBPD zero −10.9 ps in the tt loop run against −0.7 ps on the bench), ckfb rising in 74 ps in the loop against 31 ps on the bench. | The detector bench drove ckfb through a 2 / 4 µm inverter, twice the DTC's own 1 / 2 µm output stage, and left out the top netlist's 4 fF wire loads on ckfb and ckref. | ckfb now comes through the DTC's output stage size with both wire loads (BBPD zero −6.1 / −19.7 / +4.8 ps at tt / ss_cold / ff_hot, was −0.7 / … / +11.2 ps; τ_dz 380.5 / 480.6 / 305.7 ps; detector bench development runs). The loop, model and spur benches take the window from it. |
 | With the detector bench's window from the real ckfb drive, the model's recovery from the 0.5 τ_dz step at ff_hot ran two cycles fast of the transistor run (model_agreement 25 %; loop development run d-loop-ff_hot). | The model's DTC table held taps 0, 8, 16 and 24 only, interpolated between; the binary stages miss 2^k taps by up to 13 ps, and at N = 16.25 the run uses the taps between. | Attempt 1: the loop bench measures every tap at fine 0 and the fine binary weights in a fourth preset run, for the model's table only (the registers still come from the seven codes of dtc_gains): tt 11.2 %, ss_cold 12.5 %, ff_hot still 25 % (e-loop development runs). The transistor run slews the step's first four cycles by 5–15 ps a cycle against the model's ~20; cause open (the fine bank's drain recovery at ff_hot is the suspect); the row stays pending. |
 | The same comparison at ff_hot after attempt 1: the transistor run carried a 4-cycle sawtooth of about ±20 ps in lock (steps −5, −15, −10, −44 ps a cycle after the step, one large at each carry) that the model had not. | The DTC in the loop decks runs long: its step per quarter residue in the run is 310.6 / 310.4 / 315.1 ps at tt / ss_cold / ff_hot against 307.5 (transistor and settling runs of the clean-clone CI run), while the registers' preset gain and the model's table come from the DTC bench. Cause: the loop decks' integration (trtol 7, steps capped at T/50). The DTC alone at ff_hot, with its bench's deck, came out 3 % long (57 ps at code (31, 127)) at those settings. It was 0.3 % at trtol 0.2 or at a T/100 cap, and trtol 1 or 0.5, gear, reltol and bypass left 1.3–3 %. These were development decks run side by side. | Attempt 2: the model's table measured with the loop decks' settings. It gave ff_hot 17.1 % but tt 55.6 % (the DTC alone runs longer than inside the loop, whose DCO edges add time points; f-loop development runs); taken out. Attempt 3: the model takes the DTC as the run has it. A least-squares fit of each edge's retiming-ckv-to-feedback delay against the table's delay of the model's code on that edge gives a scale and the retime lag (`agreement.dtc_scale`, tests). Scale 1.010 / 1.005 / 1.026; model_agreement 14.0 / 12.5 / 15.1 % (the bench's comparison rerun on the clean-clone CI run's saved loop waves, no new simulation). Accurate steps in the loop decks cost 2.7× the points of the ff_hot transistor run (trtol 0.2: 49 008 against 20 182 accepted), so they were left out for CI time. With the coarse stage-weight map (the logic's DTC map searches learned stage weights) the development runs read tt 13.3 %, ss_cold 4.4 %, ff_hot 33.3 % (scale 1.011 / 1.004 / 1.022): at ff_hot the run is a decision apart from the model just before the step (+4.0 ps late against −2.6 ps early), and the proportional step keeps them ~25 ps apart through the settling. A trial that gave the model the run's own decisions up to the step put it two cycles early instead (not kept). The row stays pending after three attempts. |
@@ -66,3 +67,12 @@ transistor run.
 | The same bench on the same commit read model agreement 3.5 % at ss_cold in one run and 14.3 % in another, and the spur bench's tt worst spur −41.4 and −41.8 dBc (tap delays 0.01–0.03 ps apart). | Magic writes the extracted coupling capacitors in another order on each run; the matrix order moves the simulations at 1e-4 ps, and the bang-bang loop's trajectory, a chain of one-bit decisions, follows. | `layout/extract.py` writes one netlist whatever Magic's order: capacitors with sorted nodes, sorted, devices sorted and renumbered (a test feeds both orders). |
 | The spur bench at ss_cold stopped: "24.99 MHz is within the window's main lobe of f_ref/2" (CI run of e058ba3). | The tap channel's fraction, the fitted tap over the DCO period, put its 4th line 10 kHz from 25 MHz, where the record's window can't read a level; the fit over the reached taps had moved it there. | The fraction moves by the fewest modulator LSBs (1.2 fs of residue each) that keep its 64 lines clear of the lobes at DC and f_ref/2. |
 | In the clean-clone CI run of e058ba3 the code-step and divided-ratio benches started only after the loop, about 86 minutes in, and were still running when the run was stopped at 101 minutes (its pending list no longer matched: model agreement and the spur under mismatch met). | `signoff run` starts the runs in the order of the rows, the locked rows first (`dco`, `divider`, `dtc`, `postdiv`, the 63 `dcc` runs, `power`, `loop`, `model`, `spur`), then the own rows' benches; the `[[bench]]` order does not set it. | The code-step sweep runs in the `dtc` bench and the divided-ratio cases in the `dcc` bench's run without an input duty, so both start with the locked rows' first runs; their rows read `dtc.*` and `dcc.*`. |
+| Development runs of the spur bench in the work tree read the spur under mismatch met at μ_w = 4 (sample 4 −40.8 dBc) where the clean-clone CI run of 151f0fa read −32.1 dBc on the same commit's circuits. | The work tree's extraction was stale: built before the extraction's canonical order and older than its GDS; `signoff sim` takes `build/layout/` as it finds it. The noiseless loop's spur follows the coupling capacitors' order (a chain of one-bit decisions), here by 8.7 dB. | The extraction rebuilt (`make layout`; the same file as the CI run's, byte for byte) before any comparison; the μ_w choice above was made on the CI run's own tables. |
+
+## Noise estimates and the flow
+
+| symptom | cause | fix |
+|---|---|---|
+| The noise bench's loop run at ff_hot reached cal_error at cycle ~21 000 and left the window (development run of c40db4f). | The run used the spur bench's stage-weight LMS (μ_w = 4) on the model bench's 14-code DTC table, which holds none of the taps between its codes: the weights learned an interpolated line. | The noise bench runs the gain LMS as the model bench does (μ_g = 6, weights' LMS off); the three corners' loop figures were rerun on their runs' records ([noise note](notes/noise.md)). |
+| The flow's first run (make flow, build/flow-try) stopped in detailed route after 46 minutes with 4 418 violations after three passes; setup repair at the clock tree had run 15 minutes to −35 ns. | The DTC map's path (two multipliers in series, five compare-subtract stages) needs 55 ns at the slow corner against 20; the 16 617 cells (three map copies of ~3 100, the LMS 4 300) route slowly on two cores. | SETUP_SLACK_MARGIN = −40 bounds the repair until the map meets the period; the path needs a register (the DTC code a cycle later in the model, RTL and co-simulation), not built ([flow note](notes/flow.md)). |
+

@@ -271,3 +271,23 @@ simulates: Magic's C-only flat extraction with parallel devices merged (m and mu
 | met2.2 in the channel | one net's rising and falling stubs 0.26 µm apart left a notch at the track | the notch filled at the track |
 | 893 device instances in the extraction: the DTC deck ran 1.6× the schematic's time (108 s against 66 s, 3 periods, ff_hot) | 254 unit switches and MIMs, each line inverter's two fingers, drawn as separate devices | `layout/extract.py` merges parallel devices (m, mult; drain and source either way, junctions averaged): 387 instances, 1.1× the schematic's time, delays within 0.06 ps of the unmerged netlist |
 | the drawn DTC's rows failed in its own configuration, "retime, bbpd, dzd has no layout yet; met on the schematic" (clean-clone CI run of 9fd50bf) | the configuration listed the DTC's driver and loads as cells without layouts, so its bench did not run on drawn cells alone | the configuration holds the DTC alone; the bench (`--drawn`) includes the retime flop and the detectors from their schematics as the fixture: rows passed (development run of f0ed70a) |
+
+## Schematic to extraction, row by row
+
+What moved when the DTC was drawn: each row of the benches that hold it, on its schematic (earlier clean-clone CI
+runs) and on its extraction (the other blocks schematic; clean-clone CI run of 151f0fa):
+
+| row | schematic DTC (earlier CI runs, README before) | extracted DTC, tt / ss_cold / ff_hot | view, bench |
+|---|---|---|---|
+| `fractional_spur` | −37.7 / −36.3 / −42.2 dBc | -42.6 / -38.8 / -42.1 dBc | model, `spur` |
+| `fractional_spur_mismatch` | −32.0, −40.9, −38.4, −38.6, −32.9 dBc (missed) | −42.2, −46.0, −37.7, −32.1, −39.8 dBc (seeds 1–5): seed 4 misses, on the pending list | model, `spur`, 5 samples at tt |
+| `dtc_gain_error` (and `_mismatch`) | 0.12 / 0.15 / 0.17 %; samples 0.04–0.26 % | 0.21 / 0.09 / 0.13 %; samples 0.005, 0.078, 0.096, 0.280, 0.165 % | model, `spur` |
+| own code-step rows | 1.20 / 1.27 / 0.65 ps; margin 2.31 / 1.33 / 2.80 ns | 0 extra, missing or runt edges; 1.26 / 1.78 / 0.61 ps; margin 2.067 / 1.023 / 2.586 ns; 80 changes | extracted, `dtc` (code steps) |
+| own `dcc_divided_*`, `dcc_return_duty` | 48.32–50.59 / 48.49–50.02 / 46.13–51.02 %; return 50.20–50.40 / 51.00–51.10 / 50.05–50.28 % | 48.40 / 48.45 / 46.18 % min, 50.70 / 50.02 / 50.99 % max; return 50.43 / 51.09 / 50.50 %; ratio errors 0 / 0 / 0 of 1570 / 1570 / 1570 | schematic, `dcc` (divided ratios) |
+| `power` | 10.19 mW at tt | 10.27 mW at 1000.8 MHz | `power` |
+| `hop_settling`, `cold_start` | 9.48 / 6.48 / 13.46 µs; 11.03 / 11.91 / 11.85 µs | 9.64 / 6.66 / 12.94 µs; 10.93 / 12.05 / 11.47 µs | model, `model` |
+| `lock_typical`, `lock_corners` | 1 / 1 / 1 | 1 / 1 / 1 | `loop` (tt every block transistors; corners the two runs) |
+| `lock_typical_transistors`, `lock_corners_transistors` | 80 / 16 / 16 | 80 / 16 / 16 | `loop` |
+| `lock_frequency` | +8.7 / +3.5 / −3.6 ppm | +13.5 / +4.0 / +5.8 ppm | `loop` (corners: the stand-in run) |
+| `frequency_aid_acts` | 2 / 2 / 2 | 2 / 2 / 2 | `loop` |
+| `model_agreement` | 13.3 / 4.4 / 33.3 % (missed at ff_hot) | 20.0 / 2.7 / 1.7 % | model against `loop` |

@@ -13,7 +13,7 @@ bench's corner) fed to the sampled loop model. Files: `sulvo/benches/noise.py` (
 | ring stage noise | each ring device (stage 3 → n3, stage 1 → n1, lines read from `circuits/dco.spice`) alone, gate and drain held at the unkicked run's voltages at 16 phases of one period; `.noise` of the drain current (a 0 V source and a unit CCVS), 1 kHz–100 GHz | per device and phase: white floor and flicker coefficient, S = S_w + K/f (non-negative fit) |
 | phase noise | — | L(f) = f0² Σ w·⟨h² S_w⟩ / (2f²) + f0² Σ w·⟨h √K⟩² / (2f³), sums over nodes and devices, ⟨⟩ the cycle mean; n3 counts twice (n2 has n3's stage and load) |
 | detector noise | refbuf from 50 Ω and its pad with 1 ns edges, loaded by the BBPD's and DZD's clock inputs and the logic pin; the DTC's output inverter (sizes from `circuits/dtc.spice`) from a bench inverter of the fb stage's sizes, into the BBPD and DZD feedback inputs | per stage: the input held at the point that puts the output at mid-supply (two DC sweeps), integrated `.noise` at the output from 1 kHz, over the output's slope in the transient; stages add in power |
-| loop | DTC at the model bench's 14 codes, the detector window (`detector.dead_zone`), fine gain at the band (`spur.fine_gain`); registers of `loop.design()` at tracking gains, LMS on as the spur bench runs it | 4000 cycles, then 2¹⁸ recorded, seed 1; the run fails if it leaves tracking or the window |
+| loop | DTC at the model bench's 14 codes, the detector window (`detector.dead_zone`), fine gain at the band (`spur.fine_gain`); registers of `loop.design()` at tracking gains, the gain LMS as the model bench runs it (μ_g = 6, stage weights' LMS off) | 4000 cycles, then 2¹⁸ recorded, seed 1; the run fails if it leaves tracking or the window |
 
 The noisy run (`model/noise.py`): the DCO's white FM as independent per-cycle timing steps of variance D·T_R
 (D = L·f²/f0²), its flicker FM from a seeded FFT-shaped 1/f fractional-frequency sequence; both added to each
