@@ -40,7 +40,7 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | flow built (`make flow`, [flow note](doc/notes/flow.md)), not in CI: over an hour on two cores here; at global route −44.9 ns setup slack at the slow corner (the DTC map's path), +0.19 ns at the fast one, 16 617 cells, logic power 6.3 mW at tt (10 % toggle activity); pending |
 | faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | the first two planted in CI and caught; the circuit faults caught by hand at tt, not planted in CI for time (`signoff/pending`) |
 
-Figures are from the clean-clone CI run of 151f0fa unless the datasheet names another run. Rows not met, and
+Figures are from the clean-clone CI run of 1497f5f (or 151f0fa, the same figures but the spur rows) unless the datasheet names another run. Rows not met, and
 parts not built, stand in `signoff/pending` with their reason; CI prints that list.
 
 Model agreement (`model_agreement`; `model/agreement.py`, its inputs in [the model note](doc/notes/model.md)):
@@ -167,6 +167,14 @@ start from a two-code deck beside the fine codes instead of after them (`spur` a
 the code before on a copy with the fine-bits fault, the two development runs side by side at load 8-16). The noise estimates (`make noise`, ~45
 CPU-min a corner) and the flow (`make flow`, over an hour on two cores) are not in CI: with them a run would pass
 CI's 120 minutes on this machine.
+
+Whole `.ci/run` on a clean clone of 1497f5f with an empty HOME (shared/ read-only beside it, nothing else
+running): exit 0 in 7298 s (121.6 min: past CI's 120 minutes on this machine, and over its 60-minute aim).
+`make test` 300 passed; `signoff run signoff/sulvo.toml` SIGNOFF OPEN, spec 45 of 51, the six others on the
+pending list (`loop_bandwidth`, `jitter`, the four flow rows), lock PASS, fault `lms_sign` caught;
+`signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS. The same decks cost 4-16 % more CPU-s than in the run of
+151f0fa below (`dcc` 8954 against 7949 s, `dtc` 5735 against 5170): the machine ran slower that day; the loop's
+runs started 47 minutes in and the last spur sample ended 118 minutes in.
 
 Whole `.ci/run` on a clean clone of 151f0fa with an empty HOME (shared/ read-only beside it; nothing else running
 on the machine): exit 1 in 6820 s (113.7 min: over CI's 60-minute aim, under its 120), `signoff run signoff/sulvo.toml` SIGNOFF FAIL with spec 44 of 51: six failures on the pending list and `fractional_spur_mismatch` (seed 4, −32.1 dBc), whose pending row had been taken out after an earlier run and is back. `make test` 262 passed; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS (DRC, LVS,

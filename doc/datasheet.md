@@ -132,12 +132,12 @@ View: *schematic* = transistor netlists with estimated wire loads; *extracted* =
 simulations; *RTL* = the logic in Icarus. The loop figures are noiseless: the residual is the bang-bang limit
 cycle, not random jitter.
 
-Run: figures are from the **clean-clone CI run of 151f0fa** (`.ci/run` on a clean clone: `signoff run
-signoff/sulvo.toml` SIGNOFF FAIL, 44 of 51 rows met; six failures on the pending list and
-`fractional_spur_mismatch`; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS) unless a row names another. The
-spur rows at μ_w = 5 are the model on that run's recorded spur tables (the same tables the bench builds, the
-bench's own channel runs); the noise and flow rows are development runs by hand. Figures are tt / ss_cold /
-ff_hot unless marked.
+Run: figures are from the **clean-clone CI run of 1497f5f** (`.ci/run` on a clean clone, 121.6 min on this
+machine: `signoff run signoff/sulvo.toml` SIGNOFF OPEN, 45 of 51 rows met, the six others on the pending list;
+`signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS) unless a row names another. Every figure but the spur rows
+is the same in the clean-clone CI run of 151f0fa (the same decks on the same netlist), which the rows named
+with 151f0fa come from; the noise and flow rows are development runs by hand. Figures are tt / ss_cold / ff_hot
+unless marked.
 
 Specification rows (`signoff/sulvo.limits.toml`):
 
@@ -163,11 +163,11 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `cold_start` | ≤ 100 µs | 10.93 / 12.05 / 11.47 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
 | `loop_bandwidth` | 1–5 MHz | 6.77 / 7.38 / 6.09 MHz, estimates (linear form 5.36 / 7.86 / 6.85): the tracking step N·β_trk·K_T is 4.3–5.0 ps, over the plan's 3 ps; β_trk = 1 gave 4.0 / 4.9 MHz at tt / ss_cold in a trial | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `make noise` by hand, not in CI ([noise note](notes/noise.md)) | open |
 | `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | 3.98 ps at tt, an estimate (linear 4.21 ps: bang-bang quantization 4.0, DCO 1.2, detectors 0.2); 4.02 / 4.45 ps at ss_cold / ff_hot | model on simulated noise, `make noise` by hand, not in CI | met by the estimate; open until CI prints it |
-| `fractional_spur` | ≤ −35 dBc | −44.9 / −40.4 / −47.9 dBc with the stage weights' LMS at μ_w = 5 (CI run: −42.6 / −38.8 / −42.1 dBc at μ_w = 4) | model, `spur` (μ_w = 5: the model on that run's tables, `make model-spur-tables`) | met |
-| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −46.1, −44.6, −40.2, −37.8, −42.8 dBc at μ_w = 5 (CI run at μ_w = 4: −42.2, −46.0, −37.7, −32.1, −39.8 dBc); another draw not used in the choice (seed 1, spur bench development run of cfb26ce): −45.7, −45.3, −43.9, −39.5, −43.1 dBc | model, `spur` (as above) | met |
-| `fractional_spur_stretch` | ≤ −40 dBc | −44.9 / −40.4 / −47.9 dBc (μ_w = 5, as above) | model, `spur` | met |
-| `dtc_gain_error` | ≤ 1 % | 0.04 / 0.04 / 0.02 % at μ_w = 5 (CI run at μ_w = 4: 0.21 / 0.09 / 0.13 %) | model, `spur` (as above) | met |
-| `dtc_gain_error_mismatch` | ≤ 1 %, 5 samples at tt | 0.27, 0.07, 0.07, 0.03, 0.07 % at μ_w = 5 (CI run at μ_w = 4: 0.005, 0.078, 0.096, 0.280, 0.165 %) | model, `spur` (as above) | met |
+| `fractional_spur` | ≤ −35 dBc | −44.9 / −40.4 / −47.9 dBc with the stage weights' LMS at μ_w = 5 (run of 151f0fa at μ_w = 4: −42.6 / −38.8 / −42.1 dBc) | model, `spur` (clean-clone CI run of 1497f5f) | met |
+| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −46.1, −44.6, −40.2, −37.8, −42.8 dBc at μ_w = 5 (run of 151f0fa at μ_w = 4: −42.2, −46.0, −37.7, −32.1, −39.8 dBc); another draw not used in the choice (seed 1, spur bench development run of cfb26ce): −45.7, −45.3, −43.9, −39.5, −43.1 dBc | model, `spur` (clean-clone CI run of 1497f5f) | met |
+| `fractional_spur_stretch` | ≤ −40 dBc | −44.9 / −40.4 / −47.9 dBc (μ_w = 5) | model, `spur` (clean-clone CI run of 1497f5f) | met |
+| `dtc_gain_error` | ≤ 1 % | 0.04 / 0.04 / 0.02 % at μ_w = 5 (run of 151f0fa at μ_w = 4: 0.21 / 0.09 / 0.13 %) | model, `spur` (clean-clone CI run of 1497f5f) | met |
+| `dtc_gain_error_mismatch` | ≤ 1 %, 5 samples at tt | 0.27, 0.07, 0.07, 0.03, 0.07 % at μ_w = 5 (run of 151f0fa at μ_w = 4: 0.005, 0.078, 0.096, 0.280, 0.165 %) | model, `spur` (clean-clone CI run of 1497f5f) | met |
 | `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9 (hops 8.42 / 8.60 / 9.00 µs; fractional hop 10.25 → 19.75 at ff_hot 17.1 µs, DTC gain 0.24 % off after it) | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
