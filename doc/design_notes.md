@@ -67,6 +67,7 @@ transistor run.
 | The same bench on the same commit read model agreement 3.5 % at ss_cold in one run and 14.3 % in another, and the spur bench's tt worst spur −41.4 and −41.8 dBc (tap delays 0.01–0.03 ps apart). | Magic writes the extracted coupling capacitors in another order on each run; the matrix order moves the simulations at 1e-4 ps, and the bang-bang loop's trajectory, a chain of one-bit decisions, follows. | `layout/extract.py` writes one netlist whatever Magic's order: capacitors with sorted nodes, sorted, devices sorted and renumbered (a test feeds both orders). |
 | The spur bench at ss_cold stopped: "24.99 MHz is within the window's main lobe of f_ref/2" (CI run of e058ba3). | The tap channel's fraction, the fitted tap over the DCO period, put its 4th line 10 kHz from 25 MHz, where the record's window can't read a level; the fit over the reached taps had moved it there. | The fraction moves by the fewest modulator LSBs (1.2 fs of residue each) that keep its 64 lines clear of the lobes at DC and f_ref/2. |
 | In the clean-clone CI run of e058ba3 the code-step and divided-ratio benches started only after the loop, about 86 minutes in, and were still running when the run was stopped at 101 minutes (its pending list no longer matched: model agreement and the spur under mismatch met). | `signoff run` starts the runs in the order of the rows, the locked rows first (`dco`, `divider`, `dtc`, `postdiv`, the 63 `dcc` runs, `power`, `loop`, `model`, `spur`), then the own rows' benches; the `[[bench]]` order does not set it. | The code-step sweep runs in the `dtc` bench and the divided-ratio cases in the `dcc` bench's run without an input duty, so both start with the locked rows' first runs; their rows read `dtc.*` and `dcc.*`. |
+| The clean-clone CI run of 1497f5f took 121.6 minutes, past CI's 120 (SIGNOFF OPEN, every failure pending); the run of 151f0fa had taken 113.7 and the last landed check 110.4. | The same unchanged decks cost 4-16 % more CPU-s that day (`dcc` 8954 against 7949 s, `dtc` 5735 against 5170); the sign-off is ~800 ngspice CPU-minutes, about 100 minutes of eight cores, so any slowdown of the machine lands on CI's time. | Not made yet: the sign-off's CPU needs cutting by about a third (a behavioural divider in the corners' stand-in runs, which the row allows; the corners' second open-loop run; the model bench's DCO grids), before the noise decks, the flow or the circuit faults can join CI. |
 | Development runs of the spur bench in the work tree read the spur under mismatch met at μ_w = 4 (sample 4 −40.8 dBc) where the clean-clone CI run of 151f0fa read −32.1 dBc on the same commit's circuits. | The work tree's extraction was stale: built before the extraction's canonical order and older than its GDS; `signoff sim` takes `build/layout/` as it finds it. The noiseless loop's spur follows the coupling capacitors' order (a chain of one-bit decisions), here by 8.7 dB. | The extraction rebuilt (`make layout`; the same file as the CI run's, byte for byte) before any comparison; the μ_w choice above was made on the CI run's own tables. |
 
 ## Noise estimates and the flow
