@@ -48,10 +48,16 @@ def bandwidth(freqs, mag):
     return float(np.exp(np.interp(1 / np.sqrt(2), y[::-1], x[::-1])))
 
 
-def estimate(stimulus, response, t_ref, segment=4096):
-    """Transfer |H| estimated from a stimulus and the loop's response (Welch cross-spectrum over spectrum)."""
+def transfer(stimulus, response, t_ref, segment=4096):
+    """Complex transfer H estimated from a stimulus and the loop's response (Welch cross-spectrum over spectrum)."""
     fs = 1 / t_ref
     freqs, sxy = signal.csd(stimulus, response, fs=fs, nperseg=segment)
     _, sxx = signal.welch(stimulus, fs=fs, nperseg=segment)
     keep = freqs > 0
-    return freqs[keep], np.abs(sxy[keep] / sxx[keep])
+    return freqs[keep], sxy[keep] / sxx[keep]
+
+
+def estimate(stimulus, response, t_ref, segment=4096):
+    """Transfer |H| estimated from a stimulus and the loop's response."""
+    freqs, h = transfer(stimulus, response, t_ref, segment)
+    return freqs, np.abs(h)

@@ -93,13 +93,10 @@ def integrate(freqs, sx, band=BAND):
 
 
 def transfer(stimulus, response, t_ref, segment=4096):
-    """Complex transfer stimulus -> response (Welch cross-spectrum over the stimulus' spectrum) and coherence."""
-    fs = 1 / t_ref
-    freqs, sxy = signal.csd(stimulus, response, fs=fs, nperseg=segment)
-    _, sxx = signal.welch(stimulus, fs=fs, nperseg=segment)
-    _, coherence = signal.coherence(stimulus, response, fs=fs, nperseg=segment)
-    keep = freqs > 0
-    return freqs[keep], sxy[keep] / sxx[keep], coherence[keep]
+    """Complex transfer stimulus -> response (linear.transfer) and the coherence beside it."""
+    freqs, coherence = signal.coherence(stimulus, response, fs=1 / t_ref, nperseg=segment)
+    h_freqs, h = linear.transfer(stimulus, response, t_ref, segment)
+    return h_freqs, h, coherence[freqs > 0]
 
 
 def bandwidth(freqs, h, per_decade=20):

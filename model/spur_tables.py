@@ -51,8 +51,8 @@ def main(root, mu_w=spur.LMS_MU_W):
         table, window, kt = load(Path(root) / run)
         base = loop_bench.design(0, spur.FINE_MID, kt, table.tap, table.lsb, window["tau_dz"])
         measured = replace(base, stage_weights=loop_bench.stage_weights(
-            {(dc, 0): table.t0 + table.coarse[dc] for dc in {*range(table.coarse_max + 1), 1, 2, 4, 8, 16}},
-            table.lsb))   # the binary stages' taps are measured past the reach too
+            {code: table.t0 + table.coarse[code[0]] for code in spur.tap_codes(table.coarse_max)},
+            table.lsb))   # the bench's tap codes: the binary stages' taps are measured past the reach too
         linear = plant.Dtc([(0, 0), (31, 0), (0, 127)],
                            [table.t0, table.t0 + 31 * table.tap, table.t0 + 127 * table.lsb])
         k = table.coarse_max

@@ -126,14 +126,11 @@ def slope(t, v, level, edge):
 
 
 def crossing_input(sweep, out, level):
-    """The swept input value at which out crosses level (first crossing, linear interpolation)."""
-    sweep, out = np.asarray(sweep, float), np.asarray(out, float)
-    above = out > level
-    idx = np.nonzero(above[1:] != above[:-1])[0]
-    if len(idx) == 0:
+    """The swept input value at which out crosses level (first crossing either way, linear interpolation)."""
+    found = measure.crossings(sweep, out, level, "both")
+    if len(found) == 0:
         raise ValueError(f"output never crosses {level} V over the sweep")
-    i = idx[0]
-    return float(sweep[i] + (level - out[i]) / (out[i + 1] - out[i]) * (sweep[i + 1] - sweep[i]))
+    return float(found[0])
 
 
 # ---------------------------------------------------------------- DCO: kicks and stage noise
