@@ -27,6 +27,8 @@ NICE = 10
 # Time-out of one deck (wall minutes). Beside the loop's runs and the other benches' (about twenty ngspice at
 # once on eight cores) a niced deck gets about a third of a core: a 13-minute deck (the DCO bands) takes ~40.
 DECK_MINUTES = 90
+DECKS = ROOT / "benches"            # plain decks that the block benches fill in (template)
+FIELD = re.compile(r"@(\w+)@")     # a deck's field: @name@ (SPICE's own braces and $ comments stay free)
 
 
 class SimError(RuntimeError):
@@ -78,11 +80,34 @@ def inverter(name, inp, out, wn, wp):
     return [fet(f"xp_{name}", out, inp, "vdd", "p", wp), fet(f"xn_{name}", out, inp, "0", "n", wn)]
 
 
+def template(deck, **values):
+    """Body of the plain deck benches/DECK.sp (between its title line and .end) with each @field@ filled from
+    values. A field with no value, or a value with no field, is an error."""
+    path = DECKS / f"{deck}.sp"
+    if not path.exists():
+        raise SimError(f"no deck {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("*") or lines[-1].strip().lower() != ".end":
+        raise SimError(f"{path}: a plain deck opens with a title line and closes with .end")
+    text = "\n".join(lines[1:-1])
+    fields = set(FIELD.findall(text))
+    if fields - values.keys() or values.keys() - fields:
+        raise SimError(f"{path}: fields without values {sorted(fields - values.keys())}, "
+                       f"values without fields {sorted(values.keys() - fields)}")
+    return FIELD.sub(lambda m: str(values[m.group(1)]), text)
+
+
+def write_deck(name, body):
+    """The deck file of one run in this bench's folder: title line, body, .end."""
+    deck = folder() / f"{name}.sp"
+    deck.write_text(f"* {name} at corner {corner()}\n{body}\n.end\n")
+    return deck
+
+
 def run(name, body, minutes=DECK_MINUTES, measures=()):
     """Run one deck in this bench's folder; returns the log text. body holds everything after the title line."""
     where = folder()
-    deck = where / f"{name}.sp"
-    deck.write_text(f"* {name} at corner {corner()}\n{body}\n.end\n")
+    deck = write_deck(name, body)
     returncode, log, cpu = _ngspice(deck.name, where, minutes * 60)
     if returncode is None:
         raise SimError(f"{name}: ngspice had not finished after {minutes} minutes")

@@ -61,3 +61,18 @@ def test_run_that_overruns_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(spice.SimError, match="not finished"):
         spice.run("rc_long", RC.replace(".tran 10p 20n", ".tran 1f 1"), minutes=0.02)
+
+
+def test_template_fills_fields_and_rejects_mismatch(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "DECKS", tmp_path)
+    (tmp_path / "bench.sp").write_text("* a bench deck\nvdd vdd 0 {vdd}  $ supply\n.tran @step@ @stop@\n.end\n")
+    assert spice.template("bench", step="1p", stop="2n") == "vdd vdd 0 {vdd}  $ supply\n.tran 1p 2n"
+    with pytest.raises(spice.SimError, match="without values"):
+        spice.template("bench", step="1p")
+    with pytest.raises(spice.SimError, match="values without fields"):
+        spice.template("bench", step="1p", stop="2n", extra=1)
+    (tmp_path / "open.sp").write_text("* no end\n.tran @step@ 1n\n")
+    with pytest.raises(spice.SimError, match="closes with .end"):
+        spice.template("open", step="1p")
+    with pytest.raises(spice.SimError, match="no deck"):
+        spice.template("missing")
