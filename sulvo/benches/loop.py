@@ -48,6 +48,10 @@ DCO_SETTLED = 65e-9
 COSIM = spice.ROOT / "build/cosim/sulvo_cosim.so"
 BB_STEP = 20e-12        # proportional bang-bang step at the feedback edge (s): slews a 0.5 tau step in ~10 cycles
 BB_RATIO = 16           # proportional over integral gain: damping with two cycles of latency (model sweep)
+# Tracking: one fine LSB, the smallest proportional step the fine bank has (N*K_T = 1.0-1.4 ps at the feedback
+# edge, under the plan's 3 ps). A quarter of the acquisition step (4-5 LSBs) held the noisy model's bandwidth at
+# 6-7 MHz against the row's 1-5 (doc/design_notes.md); one LSB also lowered every spur on CI's DTC tables.
+BETA_TRK = 1
 
 # d_cosim ports: vlnggen puts element 0 at a port's MSB.
 DIN = ["sign", "dz", "early", "rstn", "cklogic"]
@@ -165,7 +169,7 @@ def design(coarse, fine, kt, tap, lsb, tau, weights=None):
         fcw=(16 << 20) | (model.FRAC // 4), preset_coarse=coarse, preset_fine=fine, preset_acc=0,
         gain_taps=int(round(t_dco / tap * 2**11)), fine_per_tap=ratio,
         stage_weights=logic_blocks.nominal_weights(ratio) if weights is None else tuple(weights),
-        alpha_acq=alpha, beta_acq=beta, alpha_trk=max(1, alpha // 4), beta_trk=max(1, beta // 4),
+        alpha_acq=alpha, beta_acq=beta, alpha_trk=round(BETA_TRK * 256 / BB_RATIO), beta_trk=BETA_TRK,
         lam=int(round(tau / t_dco * model.FRAC)), fa_enable=1, kick_cycle=KICK_CYCLE,
         kick_value=int(round(0.5 * tau / t_dco * model.FRAC)))
 
