@@ -31,6 +31,7 @@ CHECK_SKIP = 2000
 CHECK_SEED = 1
 CHECK_MULT = 4          # stimulus RMS over the proportional step at the feedback edge
 CHECK_TOLERANCE = 20     # % between the linear form's and the sampled run's bandwidth
+CHECK_F_MAX = F_REF / 5  # highest frequency the check reads (the row's bandwidth is under f_ref/10)
 
 
 def retime_lag(name):
@@ -125,6 +126,9 @@ def linear_check(blocks, settings, dco_model):
     response = result["t_fb"][part] - np.arange(CHECK_SKIP, total) * blocks.t_ref
     response -= np.polyval(np.polyfit(np.arange(CHECK_CYCLES), response, 1), np.arange(CHECK_CYCLES))
     freqs, mag = linear.estimate(stimulus[part], response, blocks.t_ref)
+    # below f_ref/5 only: the limit cycle's lines at f_ref/4 and f_ref/2 (N = 16.25) lift |H| in the top bins
+    band = freqs < CHECK_F_MAX
+    freqs, mag = freqs[band], mag[band]
     smooth = np.convolve(mag, np.ones(5) / 5, mode="same")
     sampled_bw = linear.bandwidth(freqs[2:-2], smooth[2:-2])
     kbpd = linear.detector_gain(result["error"][part], blocks.bbpd_zero)

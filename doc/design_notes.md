@@ -79,3 +79,4 @@ transistor run.
 
 | Loop bandwidth, attempt 1 of 3 (tracking gains a quarter of acquisition's): 6.77 / 7.38 / 6.09 MHz in the noisy model against the row's 1–5 MHz (`make noise` runs). | A bang-bang loop's bandwidth grows as its proportional step over the detector's jitter: β_trk = 4–5 fine LSBs (4.3–5.0 ps at the feedback edge) against ~1 ps of random jitter and the DTC's residue. | Attempt 2: β_trk = 1 (the fine bank's LSB, the smallest step the DCO has: 1.0–1.4 ps), α_trk = 16 in the same ratio (loop.design(), register reset). On CI's recorded tables (run of 1497f5f, model offline) every spur fell: worst −42.8 dBc at ss_cold (was −40.4), mismatch samples −45.3 to −50.6 (was −37.8 to −46.1); hop 9.56 / 6.50 / 14.14 µs, cold start within 0.2 µs of before. The bandwidth's figure is the model bench's, below. |
 | With β_trk = 1 the model bench's linear check read its sampled bandwidth at 12.5 MHz (tt, offline on CI's record). | The bang-bang limit cycle's line at f_ref/2 (and N = 16.25's at f_ref/4) lifted the smoothed \|H\| over −3 dB in the last bins, and the bandwidth is where \|H\| last falls through −3 dB. | The check reads \|H\| below f_ref/5 only (the row's bandwidth lies under a tenth of f_ref). |
+| At β_trk = 1 the linear form's bandwidth in the model bench's check fell 31 / 16 / 17 % below the sampled run's (1.20 / 1.83 / 1.19 against 1.75 / 2.18 / 1.44 MHz, offline on CI's record of 1497f5f; at β_trk = 4 within 5.4 %). | The check's stimulus is 4 proportional steps RMS; with a one-LSB step the limit cycle is a larger part of the detector's input, and the describing-function gain from the error's spread reads low. | Printed against its 20 % tolerance, not gated; the row's bandwidth is the noisy run's. Open. |
