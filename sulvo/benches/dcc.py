@@ -16,6 +16,7 @@ SETTLE_BAND = 0.005       # settled once the 10-cycle mean duty stays within 0.5
 PRESET = 0.5              # the corrector's split MIMs start vctl and filt at vdd/2 on the supply ramp
 RAMP = 2e-9               # supply ramp from 0: a clean start (an .ic on vctl and filt stopped one mismatch run)
 RAW_DUTIES = (0.4, 0.6)   # the uncorrected row has no input duty of its own: its run takes both
+LOOP_STEP = 20e-12        # closed run's max step, T/50 (the reason beside the deck's .tran)
 
 
 def input_duty():
@@ -58,20 +59,25 @@ def chain(sense="clk_out"):
     ])
 
 
+def source_values(duty_in):
+    """Fields of a dcc deck's supplies and 1000 MHz source (benches/dcc_loop.sp, dcc_hold.sp, dcc_ratios.sp)."""
+    return {"header": spice.env("SIGNOFF_HEADER"), "cells": spice.env("SIGNOFF_NETLIST"), "ramp": f"{RAMP:.4g}",
+            "edge": EDGE, "high": f"{(1 - duty_in) * PERIOD - EDGE:.4g}", "period": PERIOD}
+
+
 def deck(duty_in, stop, out_file, hold=False, max_step=5e-12):
-    lines = [spice.preamble(), supply("vdd", "vdd"), stimulus(duty_in)]
-    if hold:
-        lines.append(supply("vhold", "sense_hold", 0.5) + "  $ corrector input balanced: vctl stays at its preset")
-    lines.append(chain("sense_hold" if hold else "clk_out"))
-    lines += [
-        f".tran 5p {stop} 0 {max_step} uic",  # uic: at t = 0 every supply is 0 V, so all nodes at 0 V is the state
-        ".control",
-        "set wr_singlescale",
-        "run",
-        f"wrdata {out_file} v(ckv) v(clk_out) v(xdcc.vctl) i(vdd_dcc) i(vdd_pd) i(vdd_ob)",
-        ".endc",
-    ]
-    return "\n".join(lines)
+    """benches/dcc_loop.sp (the corrector closed) or, with hold, benches/dcc_hold.sp."""
+    return spice.template("dcc_hold" if hold else "dcc_loop", **source_values(duty_in), stop=stop,
+                          max_step=max_step, wave=out_file)
+
+
+def decks():
+    """The decks main() runs at this corner: the row's input duty (SIGNOFF_DUTY_IN) closed, or both held."""
+    duty_in = input_duty()
+    if duty_in is not None:
+        return [("dcc_loop", deck(duty_in, STOP, "dcc_loop.dat", max_step=LOOP_STEP))]
+    names = [f"dcc_hold_in{round(100 * duty)}" for duty in RAW_DUTIES]
+    return [(name, deck(duty, HOLD_STOP, f"{name}.dat", hold=True)) for name, duty in zip(names, RAW_DUTIES)]
 
 
 NAMES = ["ckv", "clk_out", "vctl", "i_dcc", "i_pd", "i_ob"]
@@ -101,7 +107,7 @@ def time_mean(t, v, start, stop):
 
 def corrected(duty_in):
     """Closed corrector from its preset: final duty at clk_out, settling time, final vctl, block powers."""
-    spice.run("dcc_loop", deck(duty_in, STOP, "dcc_loop.dat", max_step=20e-12))  # T/50: against 10 ps it moved the duty 0.04 % and cut the run by a third
+    spice.run("dcc_loop", deck(duty_in, STOP, "dcc_loop.dat", max_step=LOOP_STEP))
     t, w = spice.waves(spice.folder() / "dcc_loop.dat", NAMES)
     vdd = spice.vdd()
     starts, duties = cycle_duty(t, w["clk_out"], vdd / 2)

@@ -61,24 +61,24 @@ def select_source(name, level_div, t_switch):
 
 
 def deck(ratio, duty_in, t_switch, stop, out_file):
+    """benches/dcc_ratios.sp at one ratio and input duty, switched to /1 at t_switch."""
     s1, s0 = RATIOS[ratio]
-    return "\n".join([
-        spice.preamble(),
-        dcc.supply("vdd", "vdd"),
-        dcc.stimulus(duty_in),
-        select_source("s1", s1, t_switch),
-        select_source("s0", s0, t_switch),
-        "xdcc ckv clk_out s0 s1 dcc_out vdd 0 dcc",
-        "xpd dcc_out s0 s1 pd_out vdd 0 postdiv",
-        "xob pd_out clk_out vdd 0 outbuf",
-        "cpad clk_out 0 200f  $ pad and next-stage load stand-in",
-        f".tran 5p {stop:.6g} 0 20p uic",  # T/50, as the dcc bench's loop run; uic: all supplies start at 0 V
-        ".control",
-        "set wr_singlescale",
-        "run",
-        f"wrdata {out_file} v(ckv) v(dcc_out) v(clk_out) v(xdcc.vctl)",
-        ".endc",
-    ])
+    t0 = t_switch + 0.37e-9  # off the input edges
+    return spice.template("dcc_ratios", **dcc.source_values(duty_in), s1_b=1 - s1, s0_b=1 - s0,
+                          select=f"{t0:.6g}", select_end=f"{t0 + SELECT_EDGE:.6g}", stop=f"{stop:.6g}",
+                          wave=out_file)
+
+
+def case_name(ratio, duty_in):
+    return f"dcc_div{ratio}_in{round(100 * duty_in)}"
+
+
+def decks():
+    """The decks main() runs at this corner (SIGNOFF_DIV_RATIOS and SIGNOFF_DIV_RUN_US as main)."""
+    t_switch = div_run()
+    return [(case_name(ratio, duty_in), deck(ratio, duty_in, t_switch, t_switch + RETURN,
+                                             f"{case_name(ratio, duty_in)}.dat"))
+            for ratio in ratios() for duty_in in DUTIES]
 
 
 def window_duty(t, v, start, stop, what):
@@ -97,7 +97,7 @@ def means(t, v, start, stop):
 def one_case(ratio, duty_in):
     t_switch = div_run()
     stop = t_switch + RETURN
-    name = f"dcc_div{ratio}_in{round(100 * duty_in)}"
+    name = case_name(ratio, duty_in)
     spice.run(name, deck(ratio, duty_in, t_switch, stop, f"{name}.dat"))
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["ckv", "dcc_out", "clk_out", "vctl"])
     tag = f"div{ratio}_in{round(100 * duty_in)}"

@@ -45,53 +45,40 @@ def loaded_dtc(supply, stop):
             f".tran 1p {stop:.4e} 0 {TMAX:.1e}"]
 
 
-def _inverter_drive(vdd):
-    """ckdiv_rt: 10 ns high at 50 MHz, 50 ps edges, through an inverter of the retime output's size."""
-    return [f"vck ck_src 0 pulse({vdd} 0 {FIRST_EDGE - 30e-12:.4e} 50p 50p {HIGH:.4e} {PERIOD:.4e})",
-            *spice.inverter("ck", "ck_src", "ckdiv_rt", 1.0, 2.0)]
-
-
-def _retimed(vdd, n):
-    """ckdiv (50 MHz through an inverter of the divider output's size) 0.85 ns before a ckv pulse (1 ns high,
-    through an inverter), retimed by the flop, with the loop's 2 fF of wire to the DTC. One ckv pulse at each
-    ckdiv edge, held low between, as in the code-step bench: the flop's qb floats for under 10 ns, and a running
-    ckv would cost ~2.5x the run time."""
+def _ckv(vdd, n):
+    """ckv of the drawn DTC's deck, inverted by its driver: one 1 ns pulse 0.85 ns after each ckdiv edge, held
+    low between (the flop's qb floats for under 10 ns; a running ckv would cost ~2.5x the run time)."""
     edge = 50e-12
     ckv = [(0.0, vdd)]  # inverted by its driver: vdd = low
     for k in range(n + 1):
         for s in (FIRST_EDGE - 0.15e-9 + k * PERIOD, FIRST_EDGE - 0.15e-9 + k * PERIOD + HIGH):
             ckv += [(s - edge / 2, vdd), (s + edge / 2, 0), (s + 1e-9 - edge / 2, 0), (s + 1e-9 + edge / 2, vdd)]
-    return [f"vckdiv ckdiv_src 0 pulse({vdd} 0 {FIRST_EDGE - 1.0e-9:.4e} 50p 50p {HIGH:.4e} {PERIOD:.4e})",
-            *spice.inverter("ckdiv", "ckdiv_src", "ckdiv", 1.0, 2.0),
-            "vckv ckv_src 0 pwl(" + " ".join(f"{t:.5e} {v:g}" for t, v in ckv) + ")",
-            *spice.inverter("ckv", "ckv_src", "ckv", 1.0, 2.0),
-            "xretime ckdiv ckv ckdiv_rt vdd 0 retime",
-            "cw_ckdiv_rt ckdiv_rt 0 2f"]
+    return " ".join(f"{t:.5e} {v:g}" for t, v in ckv)
 
 
-NEIGHBOURS = ("circuits/retime.spice", "circuits/bbpd.spice", "circuits/dzd.spice")
+def code_levels(codes, bit):
+    """Level of one code bit in each period."""
+    index = int(bit[2:])
+    return [((dc if bit.startswith("dc") else df) >> index) & 1 for dc, df in codes]
 
 
 def _deck(codes, wave, drawn=False):
+    """benches/dtc_codes.sp (ckdiv_rt from an inverter) or, for the drawn DTC, benches/dtc_codes_retimed.sp."""
     vdd = spice.vdd()
     n = len(codes)
-    stop = FIRST_EDGE + n * PERIOD + 8e-9
-    lines = [spice.preamble(*(NEIGHBOURS if drawn else ())),
-             "vdd vdd 0 {vdd}",
-             "vdtc vdd_dtc 0 {vdd}",
-             *(_retimed(vdd, n) if drawn else _inverter_drive(vdd)),
-             "* ckref for the detector loads, rising mid-idle so their kick-back misses the timed edge",
-             f"vref ref_src 0 pulse({vdd} 0 {FIRST_EDGE + 15e-9:.4e} 100p 100p {HIGH:.4e} {PERIOD:.4e})",
-             *spice.inverter("ref", "ref_src", "ckref", 1.0, 2.0)]
-    for bit in BITS:
-        index = int(bit[2:])
-        levels = [((dc if bit.startswith("dc") else df) >> index) & 1 for dc, df in codes]
-        lines.append(f"v{bit} {bit}_src 0 pwl({_pwl(levels, vdd)})")
-        lines += spice.inverter(bit, f"{bit}_src", bit, 0.42, 0.84)
-    lines += loaded_dtc("vdd_dtc", stop)
-    lines += [".control", "set wr_singlescale", "run",
-              f"wrdata {wave} v(ckdiv_rt) v(ckfb) i(vdtc)", ".endc"]
-    return "\n".join(lines)
+    values = {"header": spice.env("SIGNOFF_HEADER"), "cells": spice.env("SIGNOFF_NETLIST"), "vdd": vdd,
+              "high": f"{HIGH:.4e}", "period": f"{PERIOD:.4e}", "ref_delay": f"{FIRST_EDGE + 15e-9:.4e}",
+              "stop": f"{FIRST_EDGE + n * PERIOD + 8e-9:.4e}", "max_step": f"{TMAX:.1e}", "wave": wave}
+    values |= {bit: _pwl(code_levels(codes, bit), vdd) for bit in BITS}
+    if drawn:
+        values |= {"root": spice.ROOT, "ckdiv_delay": f"{FIRST_EDGE - 1.0e-9:.4e}", "ckv": _ckv(vdd, n)}
+        return spice.template("dtc_codes_retimed", **values)
+    return spice.template("dtc_codes", **values, ck_delay=f"{FIRST_EDGE - 30e-12:.4e}")
+
+
+def decks():
+    """The deck main() runs at this corner (the drawn DTC's with --drawn, as main)."""
+    return [("dtc_codes", _deck(CODES, "dtc_codes.dat", drawn="--drawn" in sys.argv))]
 
 
 def _measure(codes, name, drawn=False):

@@ -28,9 +28,14 @@ RUNS = {"fast": {"high": 2e-9, "ckv_half": 0.5e-9, "offset": 0.5e-9},
         "slow": {"high": 6e-9, "ckv_half": 1.0e-9, "offset": 0.0}}
 
 
-def pwl(points):
+def pwl_points(points):
+    """A PWL source's points, eight pairs a continuation line."""
     pairs = [f"{t:.6e} {v:.4g}" for t, v in points]
-    return "pwl(" + "".join(("\n+ " if i % 8 == 0 else " ") + p for i, p in enumerate(pairs)) + ")"
+    return "".join(("\n+ " if i % 8 == 0 else " ") + p for i, p in enumerate(pairs))
+
+
+def pwl(points):
+    return f"pwl({pwl_points(points)})"
 
 
 def grid_schedule(run):
@@ -73,15 +78,10 @@ def deck(run, periods, wave):
             ckv += [(s - edge / 2, vdd), (s + edge / 2, 0), (s + half - edge / 2, 0), (s + half + edge / 2, vdd)]
         a, b = t - SETUP + 0.37e-12, t + high - SETUP + 0.37e-12  # offset keeps breakpoints apart
         ckdiv += [(a, vdd), (a + 50e-12, 0), (b, 0), (b + 50e-12, vdd)]
-    stop = FIRST + len(periods) * PERIOD - 1e-9
-    lines = [spice.preamble(), f"vdd vdd 0 {vdd}",
-             "* ckv and ckdiv through inverters into the retime flop, which makes ckdiv_rt",
-             f"vckv ckv_src 0 {pwl(ckv)}", *spice.inverter("ckv", "ckv_src", "ckv", 1.0, 2.0),
-             f"vdiv div_src 0 {pwl(ckdiv)}", *spice.inverter("div", "div_src", "ckdiv", 0.84, 1.68),
-             "xretime ckdiv ckv ckdiv_rt vdd 0 retime",
-             "* ckref for the detector loads, rising mid-idle so their kick-back misses the timed edge",
-             f"vref ref_src 0 pulse({vdd} 0 {FIRST + 15e-9 + 0.71e-12:.6e} 100p 100p 10n {PERIOD:.4e})",
-             *spice.inverter("ref", "ref_src", "ckref", 1.0, 2.0)]
+    values = {"header": spice.env("SIGNOFF_HEADER"), "cells": spice.env("SIGNOFF_NETLIST"), "vdd": vdd,
+              "ckv": pwl_points(ckv), "ckdiv": pwl_points(ckdiv), "period": f"{PERIOD:.4e}",
+              "ref_delay": f"{FIRST + 15e-9 + 0.71e-12:.6e}",
+              "stop": f"{FIRST + len(periods) * PERIOD - 1e-9:.4e}", "max_step": f"{dtc.TMAX:.1e}", "wave": wave}
     for bit in BITS:
         index, coarse = int(bit[2:]), bit.startswith("dc")
         level = 0
@@ -95,13 +95,33 @@ def deck(run, periods, wave):
                 t = FIRST + k * PERIOD + tau + 0.53e-12
                 points += [(t - 50e-12, vdd * (1 - level)), (t + 50e-12, vdd * (1 - new))]
                 level = new
-        lines.append(f"v{bit} {bit}_src 0 {pwl(points)}")
-        lines += spice.inverter(bit, f"{bit}_src", bit, 0.42, 0.84)
-    lines += dtc.loaded_dtc("vdd", stop)
-    lines += [".control", "set wr_singlescale", "run",
-              # lat is the code latch's pulse inside the DTC: it places the latch window
-              f"wrdata {wave} v(ckdiv_rt) v(ckfb) v(xdtc.lat) v(dc0) v(df0)", ".endc"]
-    return "\n".join(lines)
+        values[bit] = pwl_points(points)
+    return spice.template("dtc_step", **values)
+
+
+# The whole sweep's second pass follows its first pass's edges; decks() writes it on these nominal inputs (ns):
+# tt, the one-pass sweep of the clean-clone CI run of 1497f5f
+NOMINAL_STATIC = {ZERO: 1.081, TOP: 4.576, FINE: 1.276, BELOW: 2.685, ABOVE: 2.777}
+NOMINAL_CLOSE = {"fast": {ZERO: 4.578, TOP: 8.506, FINE: 5.187, BELOW: 6.203, ABOVE: 6.286},
+                 "slow": {ZERO: 8.577, TOP: 12.506, FINE: 9.187, BELOW: 10.203, ABOVE: 10.286}}
+NOMINAL_WIDTH, NOMINAL_LEAD = 0.87, 0.05
+
+
+def decks():
+    """The decks main() runs at this corner: CI's one pass, or with DTC_STEP_SWEEP=full both passes of each run,
+    the second on the nominal inputs above."""
+    if os.environ.get("DTC_STEP_SWEEP", "ci") != "full":
+        return [(f"step_{run}", deck(run, short_schedule(run), f"step_{run}.dat")) for run in RUNS]
+    found = []
+    for run in RUNS:
+        found.append((f"step_{run}_grid", deck(run, grid_schedule(run), f"step_{run}_grid.dat")))
+        ns = {c: v * 1e-9 for c, v in NOMINAL_STATIC.items()}
+        close = {c: v * 1e-9 for c, v in NOMINAL_CLOSE[run].items()}
+        periods = targeted_schedule(run, ns, close, NOMINAL_WIDTH * 1e-9, NOMINAL_LEAD * 1e-9)
+        note = ("* schedule on nominal inputs (tt, one-pass sweep of the CI run of 1497f5f): static delays, latch "
+                "closing, its width and the lead; the run takes them from its first pass\n")
+        found.append((f"step_{run}_targeted", note + deck(run, periods, f"step_{run}_targeted.dat")))
+    return found
 
 
 def simulate(run, periods, name):

@@ -1,0 +1,35 @@
+* Duty-cycle corrector closed: 1000 MHz at an input duty through dcc -> postdiv (/1) -> outbuf -> 200 fF, from a supply ramp
+* include
+.include "@header@"
+.include "@cells@"
+* options
+* (the corner's, in the header)
+* sources
+* supplies ramped from 0 V over 2 ns: a clean start, the corrector's split MIMs preset vctl and filt at vdd/2
+* (an .ic on vctl and filt stopped one mismatch run)
+vdd vdd 0 pwl(0 0 @ramp@ {1*vdd})
+* 1000 MHz through a transistor inverter (the DCO's output stage stand-in); the driver inverts, so the source
+* gets 1 - duty_in; 50 % points of a trapezoid are width + one edge apart
+vsrc src 0 pulse(0 {vdd} 0.2n @edge@ @edge@ @high@ @period@)
+xdrv_p ckv src vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv_n ckv src 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* each block on its own supply source, for its power
+vdd_dcc vdd_dcc 0 pwl(0 0 @ramp@ {1*vdd})
+vdd_pd vdd_pd 0 pwl(0 0 @ramp@ {1*vdd})
+vdd_ob vdd_ob 0 pwl(0 0 @ramp@ {1*vdd})
+* block and loads
+xdcc ckv clk_out 0 0 dcc_out vdd_dcc 0 dcc  $ select at /1, as the post-divider; sense = clk_out
+xpd dcc_out 0 0 pd_out vdd_pd 0 postdiv
+xob pd_out clk_out vdd_ob 0 outbuf
+cpad clk_out 0 200f  $ pad and next-stage load stand-in
+* analysis
+* max step T/50: against 10 ps it moved the duty 0.04 % and cut the run by a third; uic: at t = 0 every supply
+* is 0 V, so all nodes at 0 V is the state
+.tran 5p @stop@ 0 @max_step@ uic
+* measures: the bench takes duty, settling, vctl and the blocks' powers from these waves
+.control
+set wr_singlescale
+run
+wrdata @wave@ v(ckv) v(clk_out) v(xdcc.vctl) i(vdd_dcc) i(vdd_pd) i(vdd_ob)
+.endc
+.end

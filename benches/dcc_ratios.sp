@@ -1,0 +1,36 @@
+* Duty-cycle corrector at a post-divider ratio: the dcc bench's chain from its supply ramp at /2, /4 or /8, then switched to /1
+* include
+.include "@header@"
+.include "@cells@"
+* options
+* (the corner's, in the header)
+* sources
+vdd vdd 0 pwl(0 0 @ramp@ {1*vdd})  $ ramped from 0 V: the corrector's split MIMs preset vctl and filt at vdd/2
+* 1000 MHz through a transistor inverter (the DCO's output stage stand-in); the driver inverts, so the source
+* gets 1 - duty_in
+vsrc src 0 pulse(0 {vdd} 0.2n @edge@ @edge@ @high@ @period@)
+xdrv_p ckv src vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv_n ckv src 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* select bits through transistor inverters (the PWLs carry the complement): the ratio's levels from the start,
+* 0 (/1) after the switch, off the input edges
+vsel_s1 sel_s1_b 0 pwl(0 {@s1_b@*vdd} @select@ {@s1_b@*vdd} @select_end@ {vdd})
+xsel_s1_p s1 sel_s1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_s1_n s1 sel_s1_b 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+vsel_s0 sel_s0_b 0 pwl(0 {@s0_b@*vdd} @select@ {@s0_b@*vdd} @select_end@ {vdd})
+xsel_s0_p s0 sel_s0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel_s0_n s0 sel_s0_b 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* block and loads
+xdcc ckv clk_out s0 s1 dcc_out vdd 0 dcc
+xpd dcc_out s0 s1 pd_out vdd 0 postdiv
+xob pd_out clk_out vdd 0 outbuf
+cpad clk_out 0 200f  $ pad and next-stage load stand-in
+* analysis
+* max step T/50, as the dcc bench's loop run; uic: all supplies start at 0 V
+.tran 5p @stop@ 0 20p uic
+* measures: the bench takes vctl, the duties and the ratio from these waves
+.control
+set wr_singlescale
+run
+wrdata @wave@ v(ckv) v(dcc_out) v(clk_out) v(xdcc.vctl)
+.endc
+.end

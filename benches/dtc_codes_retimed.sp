@@ -1,0 +1,80 @@
+* Drawn DTC's delays: ckdiv_rt from the retime flop as in the loop, one dc/df code a 50 MHz period, ckfb loaded by a BBPD and a DZD
+* include
+.include "@header@"
+.include "@cells@"
+* the flop and the detectors: their schematics, as the DTC's fixture
+.include "@root@/circuits/retime.spice"
+.include "@root@/circuits/bbpd.spice"
+.include "@root@/circuits/dzd.spice"
+* options
+.option trtol=0.2  $ idle steps at the .tran's max step; trtol sets the edge steps (0.4-4.5 ps off a 5 ps-step run, mostly gain)
+* sources
+vdd vdd 0 {vdd}
+vdtc vdd_dtc 0 {vdd}  $ the DTC's own supply: its power
+* ckdiv (50 MHz through an inverter of the divider output's size) 0.85 ns before a ckv pulse (1 ns high, through
+* an inverter), retimed by the flop, with the loop's 2 fF of wire to the DTC. One ckv pulse at each ckdiv edge,
+* held low between, as in the code-step bench: the flop's qb floats for under 10 ns, and a running ckv would
+* cost ~2.5x the run time
+vckdiv ckdiv_src 0 pulse(@vdd@ 0 @ckdiv_delay@ 50p 50p @high@ @period@)
+xp_ckdiv ckdiv ckdiv_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_ckdiv ckdiv ckdiv_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vckv ckv_src 0 pwl(@ckv@)
+xp_ckv ckv ckv_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_ckv ckv ckv_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xretime ckdiv ckv ckdiv_rt vdd 0 retime
+cw_ckdiv_rt ckdiv_rt 0 2f
+* ckref for the detector loads, rising mid-idle so their kick-back misses the timed edge
+vref ref_src 0 pulse(@vdd@ 0 @ref_delay@ 100p 100p @high@ @period@)
+xp_ref ckref ref_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_ref ckref ref_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* code bits: inverted PWL (the drivers invert), each code from 5 ns after its ckdiv_rt rise, while the latch is shut
+vdc0 dc0_src 0 pwl(@dc0@)
+xp_dc0 dc0 dc0_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc0 dc0 dc0_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdc1 dc1_src 0 pwl(@dc1@)
+xp_dc1 dc1 dc1_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc1 dc1 dc1_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdc2 dc2_src 0 pwl(@dc2@)
+xp_dc2 dc2 dc2_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc2 dc2 dc2_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdc3 dc3_src 0 pwl(@dc3@)
+xp_dc3 dc3 dc3_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc3 dc3 dc3_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdc4 dc4_src 0 pwl(@dc4@)
+xp_dc4 dc4 dc4_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_dc4 dc4 dc4_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdf0 df0_src 0 pwl(@df0@)
+xp_df0 df0 df0_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df0 df0 df0_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdf1 df1_src 0 pwl(@df1@)
+xp_df1 df1 df1_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df1 df1 df1_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdf2 df2_src 0 pwl(@df2@)
+xp_df2 df2 df2_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df2 df2 df2_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdf3 df3_src 0 pwl(@df3@)
+xp_df3 df3 df3_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df3 df3 df3_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdf4 df4_src 0 pwl(@df4@)
+xp_df4 df4 df4_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df4 df4 df4_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdf5 df5_src 0 pwl(@df5@)
+xp_df5 df5 df5_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df5 df5 df5_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdf6 df6_src 0 pwl(@df6@)
+xp_df6 df6 df6_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_df6 df6 df6_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* block and loads
+xdtc ckdiv_rt dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 ckfb vdd_dtc 0 dtc
+* ckfb loads: one BBPD and one DZD
+xbbpd ckref ckfb early vdd 0 bbpd
+xdzd ckref ckfb dz_out dz_sign vdd 0 dzd
+* analysis
+.tran 1p @stop@ 0 @max_step@  $ the last code's period and 8 ns
+* measures: the bench takes the delays and the DTC's power from these waves
+.control
+set wr_singlescale
+run
+wrdata @wave@ v(ckdiv_rt) v(ckfb) i(vdtc)
+.endc
+.end
