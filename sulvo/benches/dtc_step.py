@@ -20,6 +20,12 @@ LOGIC_DELAY = 0.6e-9   # cklogic inverter, the loop deck's d_cosim delay (500 ps
 # reaches mid-rail. A change inside may go to either edge or, in a few tens of ps, split the bits.
 APERTURE = (-0.2, 0.06)
 TOLERANCE = 5e-12      # rise against a static delay: the fine bank remembers its last code by ~2 LSB
+# Edge steps: every rise is judged against the static delay of its code in the same transient, and the latch
+# against the reference in ns, so the edges allow a looser step than the code-delay deck's 0.2. At ss_cold, on
+# the first ten periods against 0.2: 34 % fewer time points, rises +0.8-1.3 ps (code 0) and +8.4-10 ps (top
+# code), within 1.6 ps of each other at each code, the latch's closing -0.4 to +12 ps; 0.7 spread the top code's
+# rises 3 ps and its closing 17 ps.
+TRTOL = 0.6
 BITS = dtc.BITS
 
 ZERO, TOP, FINE, BELOW, ABOVE = (0, 0), (31, 127), (0, 127), (15, 0), (16, 0)
@@ -81,7 +87,8 @@ def deck(run, periods, wave):
     values = {"header": spice.env("SIGNOFF_HEADER"), "cells": spice.env("SIGNOFF_NETLIST"), "vdd": vdd,
               "ckv": pwl_points(ckv), "ckdiv": pwl_points(ckdiv), "period": f"{PERIOD:.4e}",
               "ref_delay": f"{FIRST + 15e-9 + 0.71e-12:.6e}",
-              "stop": f"{FIRST + len(periods) * PERIOD - 1e-9:.4e}", "max_step": f"{dtc.TMAX:.1e}", "wave": wave}
+              "stop": f"{FIRST + len(periods) * PERIOD - 1e-9:.4e}", "max_step": f"{dtc.TMAX:.1e}", "trtol": TRTOL,
+              "wave": wave}
     for bit in BITS:
         index, coarse = int(bit[2:]), bit.startswith("dc")
         level = 0

@@ -175,6 +175,18 @@ back while closed, as the pins moved: cause not traced); its waves judged again 
 as the bench now does: 0 extra, missing and runt edges, worst delay 1.27 ps, 2 probes, 0 mixes, fall
 shift 2.78 ps, margin 1.33 ns, latch open 1.13 ns, 80 changes, 63 steps loaded. tt and ff_hot not run.
 
+Step control of the two code-step transients: trtol = 0.6 (the code-delay deck keeps 0.2, since its delays
+are the loop's and the model's table). Each rise is judged against the static delay of its code in the same
+transient and the latch against the reference in ns, so a common gain error drops out. At ss_cold, the corner
+nearest the margin row, `signoff sim signoff/sulvo.toml dtc --samples 0 --corner ss_cold` (extracted DTC,
+schematic retime flop and detectors, as the clean-clone CI run of 1497f5f), against that run: time points
+35 578 / 41 112 → 23 569 / 26 957 (fast / slow, −34 %); ngspice CPU 776 / 894 s → 376 / 437 s, while the
+unchanged code-delay deck took 322 s against 413 s (a lighter load), so −37 % at equal load. Figures: 0 extra,
+missing and runt edges (0); worst delay 1.65 ps (1.78); 2 probes, 1 mix (2, 1); fall shift 4.86 ps (3.64,
+no row); margin 1.025 ns (1.023); latch open 1.277 ns (1.273); 80 changes, 63 steps loaded (80, 63). The
+static rises came out 1.1 ps (code 0) to 11.3 ps (top code) longer and the latch's closing 1–11 ps later. tt and
+ff_hot were not rerun.
+
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | extra_edges, missing_edges, runts | 0, 0, 0 (0, 0, 0) | 0, 0, 0 (0, 0, 0) | 0, 0, 0 (0, 0, 0) |
