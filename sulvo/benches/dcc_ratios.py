@@ -12,10 +12,14 @@ from sulvo.benches import dcc
 PERIOD = dcc.PERIOD
 RATIOS = {2: (0, 1), 4: (1, 0), 8: (1, 1)}   # ratio: (s1, s0)
 DUTIES = (0.4, 0.6)
-# 10 us at the ratio took 72 min at tt (six runs, two at once); 1.2 us takes 8-10 min a corner and at tt gave
-# the 10 us run's figures to within 0.1 mV and 0.05 %. SIGNOFF_DIV_RUN_US sets a longer run.
-DIV_RUN = 1.2e-6
-SETTLED = 300e-9         # duty and ratio are judged from here: the corrector's settling time from its preset
+# 10 us at the ratio took 72 min at tt (six runs, two at once); 1.2 us at tt gave the 10 us run's figures to
+# within 0.1 mV and 0.05 %. 0.9 us: the ratio-checked row's 1500 periods need 0.86 us of dividing a case,
+# counted from RATIO_FROM, and the duty and vctl windows keep their starts. SIGNOFF_DIV_RUN_US sets a longer run.
+DIV_RUN = 0.9e-6
+SETTLED = 300e-9         # duty is judged from here: the corrector's settling time from its preset
+RATIO_FROM = 20e-9       # the ratio is checked from here, through the corrector's settling: clk_out's short
+                         # spans of the divider's start from the supply ramp all began before 10 ns (every corner
+                         # of the clean-clone CI run of 1497f5f)
 # At /N the loop runs at half gain (filt averages clk_out and out): vctl's last mV settle with 130 ns (tt) to
 # 330 ns (ff_hot, 40 % input), so the excursion at ff_hot still holds some settling.
 # vctl's reference is its 8 ns mean at 600 ns; the excursion is the worst 8 ns mean from there to the switch.
@@ -114,14 +118,14 @@ def one_case(ratio, duty_in):
     if len(smooth) < 10:
         raise spice.SimError(f"{tag}: fewer than 20 dcc_out periods between 300 ns and the switch")
 
-    # ratio: clk_out rising edges between 300 ns and the switch, each period against ratio * T
+    # ratio: clk_out rising edges from the divider's start to the switch, each period against ratio * T
     rise = measure.crossings(t, w["clk_out"], spice.vdd() / 2, "rise")
-    rise = rise[(rise >= SETTLED) & (rise <= t_switch)]
+    rise = rise[(rise >= RATIO_FROM) & (rise <= t_switch)]
     if len(rise) < 5:
         raise spice.SimError(f"{tag}: fewer than 5 clk_out rising edges at the ratio")
     span = np.diff(rise) / PERIOD
     ckv_rise = measure.crossings(t, w["ckv"], spice.vdd() / 2, "rise")
-    ckv_period = np.mean(measure.periods(ckv_rise[(ckv_rise >= SETTLED) & (ckv_rise <= t_switch)]))
+    ckv_period = np.mean(measure.periods(ckv_rise[(ckv_rise >= RATIO_FROM) & (ckv_rise <= t_switch)]))
 
     figures = {
         "vctl_excursion_mv": 1e3 * float(excursion),

@@ -209,6 +209,19 @@ at /N %, return first / final %:
 | /8, 40 % | 1.124, 5.2, 59, 48.32–49.71, 50.11, 51.89 / 50.20 | 0.934, 0.00, 27, 49.74, 50.74, 53.75 / 51.00 | 1.360, 51.7, 69, 46.13–48.83, 50.12, 50.89 / 50.05 |
 | /8, 60 % | 0.772, 0.06, 41, 50.02–50.18, 50.13, 52.00 / 50.40 | 0.749, 0.00, 61, 50.01–50.02, 50.71, 55.31 / 51.10 | 0.704, 0.95, 77, 50.50–51.02, 50.15, 51.80 / 50.27 |
 
+**CI length: 0.9 µs at the ratio.** The ratio is checked from 20 ns (`RATIO_FROM`; clk_out's short spans of
+the divider's start from the supply ramp all began before 10 ns at every corner of the clean-clone CI run of
+1497f5f), through the corrector's settling, so 0.9 µs still checks 1533 periods (row ≥ 1500); the duty windows
+start at 300 ns and vctl's reference at 600 ns as before. Judged on the first 0.9 µs of that run's 1.2 µs waves
+(the decks are the same up to the switch): dcc_out duty extremes unchanged at every corner, 0 ratio errors,
+excursion 4.41 / 0.12 / 38.2 mV at tt / ss_cold / ff_hot against 4.61 / 0.12 / 51.7 (the ff_hot 40 % cases'
+slow settling seen over 300 ns instead of 600). `signoff sim signoff/sulvo.toml dcc --samples 0 --corner
+ff_hot` (schematic, nominal devices; 10 min wall, two at once): every row met, duty_return_pct 50.50 % (50.50),
+dcc_out 46.18–50.99 % (46.18–50.99), ratio errors 0 of 1533, vctl_step 59–115 mV (70–121); in the return's last
+50 ns vctl's 8 ns means span 4.0 mV at /2, 40 % (4.1 in the 1.2 µs run). Time points of the six cases 567 823 →
+454 806 (−20 %); ngspice CPU 1854 → 1119 s, while the unchanged held decks took 27 s against 35 s (a lighter
+load), so about −22 % at equal load. tt and ss_cold were not rerun.
+
 **Long run, `make dcc-long CORNER=tt`** (mk/dcc.mk): `dcc_ratios` with 10 µs at each ratio
 (`SIGNOFF_DIV_RUN_US=10`), one ratio a `signoff sim` (`SIGNOFF_DIV_RATIOS`), into
 `build/sim/dcc_ratios-10us-divN-CORNER`, so that no run comes near the bench's 75-minute time-out (the whole
