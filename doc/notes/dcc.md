@@ -217,7 +217,7 @@ start at 300 ns and vctl's reference at 600 ns as before. Judged on the first 0.
 excursion 4.41 / 0.12 / 38.2 mV at tt / ss_cold / ff_hot against 4.61 / 0.12 / 51.7 (the ff_hot 40 % cases'
 slow settling seen over 300 ns instead of 600). `signoff sim signoff/sulvo.toml dcc --samples 0 --corner
 ff_hot` (schematic, nominal devices; 10 min wall, two at once): every row met, duty_return_pct 50.50 % (50.50),
-dcc_out 46.18–50.99 % (46.18–50.99), ratio errors 0 of 1533, vctl_step 59–115 mV (70–121); in the return's last
+dcc_out 46.18–50.99 % (46.18–50.99), ratio errors 0 of 1533, vctl_step 59–115 mV (66–121); in the return's last
 50 ns vctl's 8 ns means span 4.0 mV at /2, 40 % (4.1 in the 1.2 µs run). Time points of the six cases 567 823 →
 454 806 (−20 %); ngspice CPU 1854 → 1119 s, while the unchanged held decks took 27 s against 35 s (a lighter
 load), so about −22 % at equal load. tt and ss_cold were not rerun.
