@@ -3,7 +3,7 @@
 .include "@header@"
 .include "@cells@"
 * options
-.option trtol=@trtol@  $ idle steps at the .tran's max step; trtol sets the edge steps
+.option trtol=@trtol@  $ idle steps at the .tran's max step; trtol sets the edge steps (its value and why: TRTOL, sulvo/benches/dtc_step.py)
 * sources
 vdd vdd 0 @vdd@
 * ckv and ckdiv through inverters into the retime flop, which makes ckdiv_rt
