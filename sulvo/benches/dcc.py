@@ -30,35 +30,6 @@ def input_duty():
     return value
 
 
-def stimulus(duty_in, node="ckv"):
-    """1000 MHz PULSE through a transistor inverter (the DCO's output stage stand-in); the driver inverts,
-    so the source gets 1 - duty_in."""
-    high = (1 - duty_in) * PERIOD - EDGE   # 50 % points of a trapezoid are width + one edge apart
-    return "\n".join([
-        f"vsrc src 0 pulse(0 {{vdd}} 0.2n {EDGE} {EDGE} {high:.4g} {PERIOD})",
-        f"xdrv_p {node} src vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        f"xdrv_n {node} src 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-    ])
-
-
-def supply(name, node, scale=1):
-    """Supply source ramped from 0 V over RAMP, then steady."""
-    return f"{name} {node} 0 pwl(0 0 {RAMP:.4g} {{{scale}*vdd}})"
-
-
-def chain(sense="clk_out"):
-    """dcc -> postdiv at /1 -> outbuf -> pad load; each block on its own supply source for its power."""
-    return "\n".join([
-        supply("vdd_dcc", "vdd_dcc"),
-        supply("vdd_pd", "vdd_pd"),
-        supply("vdd_ob", "vdd_ob"),
-        f"xdcc ckv {sense} 0 0 dcc_out vdd_dcc 0 dcc",  # select at /1, as the post-divider
-        "xpd dcc_out 0 0 pd_out vdd_pd 0 postdiv",
-        "xob pd_out clk_out vdd_ob 0 outbuf",
-        "cpad clk_out 0 200f  $ pad and next-stage load stand-in",
-    ])
-
-
 def source_values(duty_in):
     """Fields of a dcc deck's supplies and 1000 MHz source (benches/dcc_loop.sp, dcc_hold.sp, dcc_ratios.sp)."""
     return {"header": spice.env("SIGNOFF_HEADER"), "cells": spice.env("SIGNOFF_NETLIST"), "ramp": f"{RAMP:.4g}",

@@ -35,16 +35,6 @@ def _pwl(levels, vdd):
     return " ".join(f"{t:.4e} {vdd * (1 - v):g}" for t, v in points)
 
 
-def loaded_dtc(supply, stop):
-    """The DTC with its next stages on ckfb, as in the loop, and the step control its edges need."""
-    return ["xdtc ckdiv_rt " + " ".join(BITS) + f" ckfb {supply} 0 dtc",
-            "* ckfb loads: one BBPD and one DZD",
-            "xbbpd ckref ckfb early vdd 0 bbpd",
-            "xdzd ckref ckfb dz_out dz_sign vdd 0 dzd",
-            ".option trtol=0.2",
-            f".tran 1p {stop:.4e} 0 {TMAX:.1e}"]
-
-
 def _ckv(vdd, n):
     """ckv of the drawn DTC's deck, inverted by its driver: one 1 ns pulse 0.85 ns after each ckdiv edge, held
     low between (the flop's qb floats for under 10 ns; a running ckv would cost ~2.5x the run time)."""

@@ -40,10 +40,6 @@ def pwl_points(points):
     return "".join(("\n+ " if i % 8 == 0 else " ") + p for i, p in enumerate(pairs))
 
 
-def pwl(points):
-    return f"pwl({pwl_points(points)})"
-
-
 def grid_schedule(run):
     """Periods of the first pass, each None or (code, tau): the code change at tau after the period's ckv edge."""
     high, offset = RUNS[run]["high"], RUNS[run]["offset"]
