@@ -4,6 +4,7 @@ Simulated: fine 0 at coarse 0, 511 and both sides of every carry (2^j - 1, 2^j);
 and 511; a fine sweep through every fine carry at one band near 812.5 MHz; start-up at 511/255. Computed: the
 other coarse codes from per-bit weights and the ring's curvature fitted to every measured code (measured codes
 keep their values); the fine range between measured bands by linear interpolation against period.
+Deck: benches/dco_codes.sp.
 """
 
 from concurrent.futures import ThreadPoolExecutor
@@ -75,38 +76,18 @@ def deck(codes, name, until=None, tmax=TMAX, extra=(), probes=("v(ckv)", "v(xdco
     vdd = spice.vdd()
     begins, windows, stop = schedule(codes)
     stop = until or stop
-    pins = [f"c{j}" for j in range(COARSE_BITS)] + [f"f{j}" for j in range(FINE_BITS)]
-    ramp = f"PWL(0 0 {RAMP * 1e9:g}n {vdd:g})"
-    lines = [spice.preamble(),
-             f"vdd vdd 0 {ramp}",
-             f"vdco vdd_dco 0 {ramp}  $ the DCO's own supply, for its power",
-             "* code driver: one inverter from each PWL source, so the block sees real edges",
-             ".subckt code_driver a y vdd vss",
-             "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-             "xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-             ".ends"]
-    for j, pin in enumerate(pins):
-        if pin.startswith("c"):
-            levels = [1 - bits(c, COARSE_BITS)[j] for c, _ in codes]
-        else:
-            levels = [1 - bits(f, FINE_BITS)[j - COARSE_BITS] for _, f in codes]
-        lines.append(f"vsrc_{pin} src_{pin} 0 PWL({pwl(begins, levels, stop, vdd, j * STAGGER)})")
-        lines.append(f"xdrv_{pin} src_{pin} {pin} vdd 0 code_driver")
-    lines += [f"xdco {' '.join(pins)} ckv vdd_dco 0 dco",
-              "* next stages: the divider's first cell and the duty-cycle corrector, plus the wire between",
-              "xload1 ckv 0 0 0 0 0 ck_div_out vdd 0 mmd",
-              "xload2 ckv dcc_out 0 0 dcc_out vdd 0 dcc",  # select at /1 (s0 s1 = 0), sense tied to its own output as before
-              "cw_ckv ckv 0 5f  $ ~25 um of met2 to both inputs at 0.2 fF/um",
-              *extra,
-              "* merge breakpoints closer than 1 ps: with the default a step at a code edge stalled at 1e-23 s",
-              ".option minbreak=1e-12",
-              f".tran {tmax:.3g} {np.ceil(stop * 1e9) * 1e-9 + 0.5e-9:.9g} 0 {tmax:.3g}",  # ends off the grid of edges
-              ".control",
-              "set wr_singlescale",
-              "run",
-              f"wrdata {name}.dat {' '.join(probes)}",
-              ".endc"]
-    return "\n".join(lines), windows
+    pwls = {}
+    for j in range(COARSE_BITS):
+        pwls[f"c{j}"] = pwl(begins, [1 - bits(c, COARSE_BITS)[j] for c, _ in codes], stop, vdd, j * STAGGER)
+    for j in range(FINE_BITS):
+        pwls[f"f{j}"] = pwl(begins, [1 - bits(f, FINE_BITS)[j] for _, f in codes], stop, vdd,
+                            (COARSE_BITS + j) * STAGGER)
+    body = spice.template("dco_codes", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
+                          ramp_ns=f"{RAMP * 1e9:g}", vdd=f"{vdd:g}", **pwls,
+                          extra="".join(f"{line}\n" for line in extra),
+                          tmax=f"{tmax:.3g}", stop=f"{np.ceil(stop * 1e9) * 1e-9 + 0.5e-9:.9g}", name=name,
+                          probes=" ".join(probes))
+    return body, windows
 
 
 def simulate(codes, name, until=None):
@@ -246,11 +227,23 @@ def band_settings():
     return codes
 
 
+def fine_settings(band):
+    return [(band, f) for f in FINE_CODES] + [(band, 0)]     # the repeat at the end gives the noise floor
+
+
+def decks():
+    """The three transients main() runs at this corner."""
+    band = FINE_BAND.get(spice.corner(), 150)
+    runs = [(band_settings(), "dco_bands", None), (fine_settings(band), "dco_fine", None),
+            ([(COARSE_MAX, FINE_MAX)], "dco_start_slowest", RAMP + STARTUP_RUN)]
+    return [(name, deck(codes, name, until)[0]) for codes, name, until in runs]
+
+
 def main():
     vdd = spice.vdd()
     band = FINE_BAND.get(spice.corner(), 150)
     bands = band_settings()
-    fine = [(band, f) for f in FINE_CODES] + [(band, 0)]     # the repeat at the end gives the noise floor
+    fine = fine_settings(band)
     with ThreadPoolExecutor(2) as pool:                      # two transients at once: half the wall time
         band_run = pool.submit(simulate, bands, "dco_bands")
         fine_run = pool.submit(simulate, fine, "dco_fine")

@@ -1,5 +1,6 @@
 # Detector bench: refbuf drives bbpd and dzd; ckfb's offset to ckref is stepped once a reference period,
 # coarse first, then in fine steps around the BBPD zero and the two dead-zone edges found by the coarse pass.
+# Deck: benches/detector_sweep.sp.
 
 import numpy as np
 
@@ -25,39 +26,10 @@ def deck(offsets, vdd, data_file):
         rise = REF_START + 0.5e-9 + k * T_REF + d - FB_EDGE / 2 + 0.37e-12
         fall = rise + T_REF / 2
         points += [f"{rise:.6e} 0", f"{rise + FB_EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + FB_EDGE:.6e} 0"]
-    pwl = "\n".join("+ " + " ".join(points[i:i + 8]) for i in range(0, len(points), 8))
-    lines = [
-        spice.preamble(),
-        f"vdd vdd 0 {vdd}",
-        f"vref ref_src 0 PULSE(0 {vdd} {REF_START} 1n 1n {T_REF / 2 - 1e-9} {T_REF})",
-        "r_src ref_src ref_in 50",
-        "xrefbuf ref_in ckref cklogic vdd 0 refbuf",
-        "vfb fb_src 0 PWL(",
-        pwl,
-        "+ )",
-        # two inverters between the source and ckfb, the second the DTC's own output stage (w_n 1 / w_p 2 um:
-        # a 2 / 4 um driver gave ckfb a 31 ps edge against the 74 ps the loop runs show, and moved the BBPD's
-        # zero 11 ps from what the loop sees); the top netlist's wire loads on both detector inputs
-        *spice.inverter("fb1", "fb_src", "fb_b", 1, 2),
-        *spice.inverter("fb2", "fb_b", "ckfb", 1, 2),
-        "cw_ckfb ckfb 0 4f",
-        "cw_ckref ckref 0 4f",
-        "xbbpd ckref ckfb early vdd 0 bbpd",
-        "xdzd ckref ckfb out sign vdd 0 dzd",
-        # the logic's pins: inverter w_n 1 / w_p 2 um on each clock and each decision
-        *spice.inverter("ld_ck", "ckref", "ld_ck_o", 1, 2),
-        *spice.inverter("ld_ckl", "cklogic", "ld_ckl_o", 1, 2),
-        *spice.inverter("ld_early", "early", "ld_early_o", 1, 2),
-        *spice.inverter("ld_out", "out", "ld_out_o", 1, 2),
-        *spice.inverter("ld_sign", "sign", "ld_sign_o", 1, 2),
-        f".tran 10p {stop:.6e} 0 {MAX_STEP:.3e}",
-        ".control",
-        "set wr_singlescale",
-        "run",
-        f"wrdata {data_file} v(ckref) v(ckfb) v(early) v(out) v(sign) v(cklogic)",
-        ".endc",
-    ]
-    return "\n".join(lines)
+    return spice.template("detector_sweep", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
+                          vdd=vdd, ref_start=REF_START, ref_high=T_REF / 2 - 1e-9, t_ref=T_REF,
+                          fb_points="\n".join("+ " + " ".join(points[i:i + 8]) for i in range(0, len(points), 8)),
+                          stop=f"{stop:.6e}", max_step=f"{MAX_STEP:.3e}", data_file=data_file)
 
 
 def sweep(name, offsets):
@@ -142,7 +114,7 @@ def errors(rows, zero, dz_lo, dz_hi):
 def coarse_pass(name):
     """The coarse sweep's rows, and the map from a wanted measured offset to the source offset that gives it:
     the two differ by the drivers' delays, by a few ps more where the two edges meet."""
-    intended = np.concatenate([[s, -s] for s in COARSE[::-1]] + [[0.0]])
+    intended = coarse_offsets()
     coarse = sweep(f"{name}_coarse", intended)
     measured = np.array([r["delta"] for r in coarse])
     order = np.argsort(measured)
@@ -156,10 +128,8 @@ def measure_all(name):
     coarse, to_intended = coarse_pass(name)
     zero, dz_lo, dz_hi = analyse(coarse)
     bbpd_points = bbpd_fill(coarse)
-    edge_steps = np.arange(-7, 8) * DZ_STEP
-    monotonic = np.concatenate([bbpd_points, dz_lo + edge_steps, dz_hi + edge_steps])
-    from_inside = np.ravel([[zero, e] for e in np.r_[dz_lo + 2 * edge_steps, dz_hi + 2 * edge_steps]])
-    fine = sweep(f"{name}_fine", to_intended(np.r_[monotonic, from_inside]))
+    monotonic = fine_offsets(bbpd_points, dz_lo, dz_hi)
+    fine = sweep(f"{name}_fine", to_intended(np.r_[monotonic, hysteresis_probes(zero, dz_lo, dz_hi)]))
     rows = coarse + fine[:len(monotonic)]
     zero, dz_lo, dz_hi = analyse(rows)
     probes = fine[len(monotonic) + 1::2]
@@ -189,9 +159,24 @@ def clock_edges(name):
     return worst
 
 
+def fine_offsets(bbpd_points, dz_lo, dz_hi):
+    """The fine pass's monotonic part: the BBPD's bracket filled, then each window edge in DZ_STEP steps."""
+    edge_steps = np.arange(-7, 8) * DZ_STEP
+    return np.concatenate([bbpd_points, dz_lo + edge_steps, dz_hi + edge_steps])
+
+
+def hysteresis_probes(zero, dz_lo, dz_hi):
+    """Each window edge probed again in 2 * DZ_STEP steps, every probe preceded by a comparison at the zero."""
+    edge_steps = np.arange(-7, 8) * DZ_STEP
+    return np.ravel([[zero, e] for e in np.r_[dz_lo + 2 * edge_steps, dz_hi + 2 * edge_steps]])
+
+
 def bbpd_fill(coarse):
     """Offsets filling the BBPD's coarse bracket in ~1 ps steps: the drivers' skew may leave it 50 ps wide."""
-    early_bracket = bracket(coarse, "early", -400e-12, 400e-12, True, True)
+    return bracket_fill(bracket(coarse, "early", -400e-12, 400e-12, True, True))
+
+
+def bracket_fill(early_bracket):
     span = abs(early_bracket[1] - early_bracket[0]) + 8e-12
     count = min(int(np.ceil(span / BBPD_STEP)) + 1, 41)
     return np.linspace(min(early_bracket) - 4e-12, max(early_bracket) + 4e-12, count)
@@ -203,10 +188,30 @@ def dead_zone(name):
     The loop model needs the BBPD zero to the ps (the coarse pass leaves it ~20 ps out at tt)."""
     coarse, to_intended = coarse_pass(name)
     zero, dz_lo, dz_hi = analyse(coarse)
-    edge_steps = np.arange(-7, 8) * DZ_STEP
-    fine = sweep(f"{name}_fine", to_intended(np.r_[bbpd_fill(coarse), dz_lo + edge_steps, dz_hi + edge_steps]))
+    fine = sweep(f"{name}_fine", to_intended(fine_offsets(bbpd_fill(coarse), dz_lo, dz_hi)))
     zero, dz_lo, dz_hi = analyse(coarse + fine)
     return dict(bbpd_zero=zero, dz_lo=dz_lo, dz_hi=dz_hi, tau_dz=0.5 * (dz_hi - dz_lo))
+
+
+# the fine pass follows the coarse pass's result; decks() writes it at these nominal tt values instead
+NOMINAL = dict(bracket=(-20e-12, 5e-12), zero=-6e-12, dz_lo=-380e-12, dz_hi=380e-12)
+
+
+def coarse_offsets():
+    return np.concatenate([[s, -s] for s in COARSE[::-1]] + [[0.0]])
+
+
+def decks(name="detector"):
+    """The decks main() runs: the coarse pass, and the fine pass at NOMINAL with the source offsets as wanted
+    (the coarse pass's map from wanted to source offsets not applied)."""
+    vdd = spice.vdd()
+    fine = np.r_[fine_offsets(bracket_fill(NOMINAL["bracket"]), NOMINAL["dz_lo"], NOMINAL["dz_hi"]),
+                 hysteresis_probes(NOMINAL["zero"], NOMINAL["dz_lo"], NOMINAL["dz_hi"])]
+    note = (f"* nominal, not from a coarse pass: BBPD bracket {NOMINAL['bracket'][0] * 1e12:g} to "
+            f"{NOMINAL['bracket'][1] * 1e12:g} ps, zero {NOMINAL['zero'] * 1e12:g} ps, window edges "
+            f"{NOMINAL['dz_lo'] * 1e12:g} and {NOMINAL['dz_hi'] * 1e12:g} ps, source offsets as wanted\n")
+    return [(f"{name}_coarse", deck(np.r_[np.zeros(WARMUP), coarse_offsets()], vdd, f"{name}_coarse.dat")),
+            (f"{name}_fine", note + deck(np.r_[np.zeros(WARMUP), fine], vdd, f"{name}_fine.dat"))]
 
 
 def main():

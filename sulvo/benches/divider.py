@@ -2,6 +2,7 @@
 stepped every output period (15/16, 16/17, 20/21), then at the loop's rates (10/11 at 500 MHz, 20/21 at 1000 MHz)
 from a pulse through two inverters, where the p register holds its state dynamically for up to 22 ns. Retime drives
 the DTC (codes 0) in a short deck at N = 8 and the DTC's input-size stand-in elsewhere.
+Decks: benches/divider_dco.sp (the DCO's clock), benches/divider_pulse.sp (the loop's rates).
 """
 
 import os
@@ -23,6 +24,7 @@ PRE_RUN = 160e-9           # DCO start-up, its bank drains' settling (~22 ns a t
 SUPPLY_RAMP = 5e-9         # the DCO's supply rise at the deck's start
 PULSE_PRE_RUN = 40e-9      # pre-run with the pulse clock, which needs no settling
 DTC_RUN, DTC_FROM = 100e-9, 70e-9  # retime into the DTC: judged once the DCO has settled
+DTC_CHANGES = [(0.2e-9, 8)]        # N = 8 from the start, for the most output edges in a short run
 GUARD = 1e-9               # a p change within this of an output edge makes that period ambiguous
 EDGE = 100e-12             # p source edges, before the bench's inverter
 
@@ -37,53 +39,29 @@ def sequences():
     return [first, second]
 
 
-def clock_source(pulse_mhz, vdd):
-    if not pulse_mhz:
-        # The DCO starts on its supply's 5 ns ramp: an .ic on one ring node is no operating point of the ring
-        # (at tt the instanced bank then sat with the time step collapsed).
-        return ["xdco 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ckv vdd_dco 0 dco  $ all codes 0: highest frequency",
-                f"vdco vdd_dco 0 PWL(0 0 {SUPPLY_RAMP:.1e} {vdd})"]
-    period = 1e-6 / pulse_mhz
-    return [f"vck ck0 0 PULSE(0 {vdd} 0 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})",
-            "xck1p ck1 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            "xck1n ck1 ck0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-            "xck2p ckv ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "xck2n ckv ck1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+def p_pwl(bit, changes, vdd):
+    """PWL points of p source `bit`; the bench's inverter after it gives the bit itself."""
+    level = lambda n: 0.0 if (n >> bit) & 1 else vdd
+    points = [f"0 {level(START_N):g}"]
+    previous = START_N
+    for t, n in changes:
+        if level(n) != level(previous):
+            points.append(f"{t:.6e} {level(previous):g} {t + EDGE:.6e} {level(n):g}")
+        previous = n
+    return "\n+ ".join(" ".join(points[k:k + 4]) for k in range(0, len(points), 4))
 
 
 def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False):
     """Deck text; changes is a list of (time, N), with N = START_N from t = 0."""
     vdd = spice.vdd()
-    lines = [spice.preamble(), f"vdd vdd 0 {vdd}",
-             ".subckt bench_inv a y vdd vss",
-             "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-             "xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-             ".ends",
-             ".subckt bench_load a y vdd vss",
-             "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-             ".ends"] + clock_source(pulse_mhz, vdd)
-    for bit in range(5):
-        level = lambda n: 0.0 if (n >> bit) & 1 else vdd  # source is inverted by the bench's inverter
-        points = [f"0 {level(START_N):g}"]
-        previous = START_N
-        for t, n in changes:
-            if level(n) != level(previous):
-                points.append(f"{t:.6e} {level(previous):g} {t + EDGE:.6e} {level(n):g}")
-            previous = n
-        text = "\n+ ".join(" ".join(points[k:k + 4]) for k in range(0, len(points), 4))
-        lines.append(f"vp{bit} ps{bit} 0 PWL({text})")
-        lines.append(f"xdrv{bit} ps{bit} p{bit} vdd 0 bench_inv")
-    lines += ["vdiv vdd_div 0 {vdd}  $ divider and retime supply, for their power".format(vdd=vdd),
-              "xmmd ckv p0 p1 p2 p3 p4 ckdiv vdd_div 0 mmd",
-              "xretime ckdiv ckv ckdiv_rt vdd_div 0 retime",
-              "xdtc ckdiv_rt 0 0 0 0 0 0 0 0 0 0 0 0 ckfb vdd 0 dtc  $ the real next stage, codes 0" if dtc else
-              "xload ckdiv_rt ckfb vdd 0 bench_load  $ the DTC's stated input size",
-              f".tran {t_step:.3e} {t_stop:.6e} 0 {t_step:.3e}",
-              ".control", "set wr_singlescale", "run",
-              f"wrdata {name}.txt v(ckv) v(ckdiv) v(ckdiv_rt) i(vdiv)"
-              + "".join(f" v(xmmd.{r})" for r in REGISTER if register), ".endc"]
-    return "\n".join(lines)
+    values = dict(header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"), vdd=vdd,
+                  **{f"p{bit}": p_pwl(bit, changes, vdd) for bit in range(5)},
+                  dtc="" if dtc else "* ", load="* " if dtc else "", step=f"{t_step:.3e}", stop=f"{t_stop:.6e}",
+                  name=name, register="".join(f" v(xmmd.{r})" for r in REGISTER if register))
+    if not pulse_mhz:
+        return spice.template("divider_dco", ramp=f"{SUPPLY_RAMP:.1e}", **values)
+    period = 1e-6 / pulse_mhz
+    return spice.template("divider_pulse", high=f"{period / 2 - 60e-12:.4e}", period=f"{period:.4e}", **values)
 
 
 def simulate(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False):
@@ -168,11 +146,17 @@ def high_low(div_rise, div_fall, t_from):
     return np.array(highs), np.array(lows)
 
 
-def pre_run(name, pulse_mhz):
-    """START_N held from t = 0: the clock period and the last output edge, which place the p changes after it."""
+def pre_run_settings(pulse_mhz):
+    """Length and time step of a pre-run."""
     # a pulse clock's period is known: the stepped deck's own T/40, so the pre-run is that deck's first part
     t_step = 1e-6 / pulse_mhz / 40 if pulse_mhz else 12e-12
     length = max(PULSE_PRE_RUN, 56e-6 / pulse_mhz) if pulse_mhz else PRE_RUN  # 3.5 periods at START_N
+    return length, t_step
+
+
+def pre_run(name, pulse_mhz):
+    """START_N held from t = 0: the clock period and the last output edge, which place the p changes after it."""
+    length, t_step = pre_run_settings(pulse_mhz)
     t, v = simulate(name, [], length, t_step, pulse_mhz, dtc=False)
     ck, div, _, _ = crossing_sets(t, v)
     settled = ck[ck > 0.5 * length]
@@ -182,12 +166,15 @@ def pre_run(name, pulse_mhz):
     return period, div[-1] + START_N * period  # first change goes in the period after the pre-run
 
 
+def loop_rate_sequence(pair):
+    return [pair[k % 2] for k in range(LOOP_PERIODS)]
+
+
 def loop_rate(mhz, pair):
     """p stepped every period between the pair at the loop's clock rate:
     (errors, checked, found, time from which the register holds the pair's bits, waves)."""
     period, first_edge = pre_run(f"divider_pre_{mhz}", mhz)
-    n_list = [pair[k % 2] for k in range(LOOP_PERIODS)]
-    changes, stop = plan(n_list, period, first_edge)
+    changes, stop = plan(loop_rate_sequence(pair), period, first_edge)
     t, v = simulate(f"divider_{mhz}", changes, stop + 2e-9, period / 40, mhz, dtc=False, register=True)
     ck, div, _, _ = crossing_sets(t, v)
     t_from = first_edge - 0.5 * START_N * period
@@ -216,6 +203,43 @@ def register_levels(t, v, pair, t_from):
     return min(highs), max(lows)
 
 
+def sequence_jobs(period, first_edge):
+    """(name, changes, stop) of the two sequence decks, placed from the pre-run's period and last output edge."""
+    jobs = []
+    for k, n_list in enumerate(sequences()):
+        changes, stop = plan(n_list, period, first_edge)
+        jobs.append((f"divider_{k + 1}", changes, stop + 2e-9))
+    return jobs
+
+
+# the decks after a pre-run follow its clock period and last output edge; decks() writes them at these
+NOMINAL_MHZ = 1462            # ckv at tt in the sign-off run of 1497f5f
+NOMINAL_LAST_EDGE = 150e-9    # the pre-run's last output edge, before its end
+
+
+def decks():
+    """Every deck main() runs, at the nominal clock and edge where they follow a pre-run."""
+    out, pulse_mhz = [], None
+    length, t_step = pre_run_settings(pulse_mhz)
+    out.append(("divider_pre", body("divider_pre", [], length, t_step, pulse_mhz, dtc=False)))
+    for mhz, pair in LOOP_RATES:
+        length, t_step = pre_run_settings(mhz)
+        out.append((f"divider_pre_{mhz}", body(f"divider_pre_{mhz}", [], length, t_step, mhz, dtc=False)))
+        period = 1e-6 / mhz
+        first_edge = length - 10e-9 + START_N * period
+        changes, stop = plan(loop_rate_sequence(pair), period, first_edge)
+        note = f"* nominal, not from the pre-run: its last output edge 10 ns before its end\n"
+        out.append((f"divider_{mhz}", note + body(f"divider_{mhz}", changes, stop + 2e-9, period / 40, mhz,
+                                                    dtc=False, register=True)))
+    period = 1e-6 / NOMINAL_MHZ
+    note = (f"* nominal, not from the pre-run: ckv {NOMINAL_MHZ} MHz, its last output edge at "
+            f"{NOMINAL_LAST_EDGE * 1e9:g} ns\n")
+    for name, changes, stop in sequence_jobs(period, NOMINAL_LAST_EDGE + START_N * period):
+        out.append((name, note + body(name, changes, stop, period / 40, pulse_mhz, False)))
+    out.append(("divider_dtc", note + body("divider_dtc", DTC_CHANGES, DTC_RUN, period / 40, pulse_mhz, True)))
+    return out
+
+
 def run_all(pulse_mhz=None):
     """The loop's rates beside the pre-run at START_N (the clock period and phase), then the two sequences and
     the DTC deck, two ngspice runs at a time.
@@ -227,14 +251,11 @@ def run_all(pulse_mhz=None):
         rates = [pool.submit(loop_rate, mhz, pair) for mhz, pair in LOOP_RATES]
         period, first_edge = pre.result()
         t_step = period / 40  # edges are counted, not timed to the ps
-        jobs = []
-        for k, n_list in enumerate(sequences()):
-            changes, stop = plan(n_list, period, first_edge)
-            jobs.append((f"divider_{k + 1}", changes, stop + 2e-9))
+        jobs = sequence_jobs(period, first_edge)
         sequenced = [pool.submit(simulate, name, changes, stop, t_step, pulse_mhz, False)
                      for name, changes, stop in reversed(jobs)][::-1]   # the longer second deck first
         # retime into the DTC itself: N = 8 from the start, for the most output edges in a short run
-        with_dtc = pool.submit(simulate, "divider_dtc", [(0.2e-9, 8)], DTC_RUN, t_step, pulse_mhz, True)
+        with_dtc = pool.submit(simulate, "divider_dtc", DTC_CHANGES, DTC_RUN, t_step, pulse_mhz, True)
         results = [job.result() for job in sequenced]
         dtc_run = with_dtc.result()
         loop_results = [job.result() for job in rates]

@@ -1,5 +1,6 @@
 """Post-divider bench: 1000 MHz through a driver inverter, s1 s0 stepped 00, 01, 10, 11, 00 in one transient,
-output into the output buffer and 200 fF; counts output periods that are not the selected ratio."""
+output into the output buffer and 200 fF; counts output periods that are not the selected ratio.
+Deck: benches/postdiv_ratios.sp."""
 
 import numpy as np
 
@@ -16,8 +17,8 @@ NARROW = 0.4              # a high or low pulse under 0.4 input period is a glit
 SELECT_EDGE = 100e-12
 
 
-def select_source(name, bit_index):
-    """PWL through a transistor inverter, so the PWL carries the complement of the bit."""
+def select_pwl(bit_index):
+    """PWL points of one select source; the bench's inverter after it gives the bit itself."""
     points = []
     for start, s1, s0, _ in STEPS:
         level = 1 - (s1, s0)[bit_index]
@@ -25,34 +26,17 @@ def select_source(name, bit_index):
         if points:
             points.append(f"{t0:.4g} {points[-1].split()[1]}")
         points.append(f"{t0 + SELECT_EDGE:.4g} {{{level}*vdd}}")
-    return "\n".join([
-        f"vsel_{name} sel_{name}_b 0 pwl({' '.join(points)})",
-        f"xsel_{name}_p {name} sel_{name}_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"xsel_{name}_n {name} sel_{name}_b 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
-    ])
+    return " ".join(points)
 
 
 def deck(out_file):
-    return "\n".join([
-        spice.preamble(),
-        "vdd vdd 0 {vdd}",
-        "vdd_pd vdd_pd 0 {vdd}",
-        "vdd_ob vdd_ob 0 {vdd}",
-        f"vsrc src 0 pulse(0 {{vdd}} 0.2n {EDGE} {EDGE} {0.5 * PERIOD - EDGE:.4g} {PERIOD})",
-        "xdrv_p ckin src vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xdrv_n ckin src 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        select_source("s1", 0),
-        select_source("s0", 1),
-        "xpd ckin s0 s1 pd_out vdd_pd 0 postdiv",
-        "xob pd_out clk_out vdd_ob 0 outbuf",
-        "cpad clk_out 0 200f  $ pad and next-stage load stand-in",
-        f".tran 5p {STOP} 0 10p",   # T/100: periods to ~0.1 ps, edges for the 10-90 % times
-        ".control",
-        "set wr_singlescale",
-        "run",
-        f"wrdata {out_file} v(ckin) v(pd_out) v(clk_out) i(vdd_pd) i(vdd_ob)",
-        ".endc",
-    ])
+    return spice.template("postdiv_ratios", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
+                          edge=EDGE, high=f"{0.5 * PERIOD - EDGE:.4g}", period=PERIOD, s1=select_pwl(0),
+                          s0=select_pwl(1), stop=STOP, data_file=out_file)
+
+
+def decks():
+    return [("postdiv", deck("postdiv.dat"))]
 
 
 def edge_times(t, v, vdd, start, stop):

@@ -1,5 +1,6 @@
 """Supply power of every analog block at 1000 MHz, tt: the whole analog top with the DCO on the code nearest
-1000 MHz, the divider at N = 20 and the output path into 200 fF; the codes are held as the logic would hold them."""
+1000 MHz, the divider at N = 20 and the output path into 200 fF; the codes are held as the logic would hold them.
+Decks: benches/dco_codes.sp (the scan), benches/power_top.sp."""
 
 import numpy as np
 
@@ -27,33 +28,19 @@ def deck(coarse, vdd):
     bits = {f"c{i}": (coarse >> i) & 1 for i in range(9)} | {f"f{i}": (128 >> i) & 1 for i in range(8)}
     bits |= {f"p{i}": (20 >> i) & 1 for i in range(5)} | {f"dc{i}": (16 >> i) & 1 for i in range(5)}
     bits |= {f"df{i}": (64 >> i) & 1 for i in range(7)} | {"s0": 0, "s1": 0}
-    sources = "\n".join(f"v{n} {n} 0 {vdd * b:g}" for n, b in bits.items())
-    ports = " ".join([f"c{i}" for i in range(9)] + [f"f{i}" for i in range(8)] + [f"p{i}" for i in range(5)]
-                     + [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(7)])
-    return f"""{spice.preamble("circuits/sulvo_analog.spice")}
-* the supply ramps from 0 over 5 ns: every node starts from the all-off point and the ring starts on the
-* ramp (an .ic on one ring node is no operating point of the ring)
-vdd vdd 0 pwl(0 0 5n {{vdd}})
-vref ref_src 0 pulse(0 {{vdd}} 8.5n 1n 1n 9n 20n)
-rref ref_src ref_in 50
-cpad ref_in 0 1p
-{sources}
-xtop ref_in {ports} s0 s1 ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd 0 sulvo_analog
-cload clk_out 0 200f
-xlogic_clock cklogic 0 vdd 0 logic_clock_load
-.subckt logic_clock_load a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-.option klu
-.save v(ckv) v(clk_out) i(vdd)
-.tran 20p {T_RUN:.4e} 0 20p
-.control
-set wr_singlescale
-run
-wrdata power.txt v(ckv) i(vdd)
-.endc
-"""
+    return spice.template("power_top", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
+                          top=spice.ROOT / "circuits/sulvo_analog.spice", stop=f"{T_RUN:.4e}",
+                          **{n: f"{vdd * b:g}" for n, b in bits.items()})
+
+
+NOMINAL_COARSE = 56    # the code the scan picked at tt in the sign-off run of 1497f5f
+
+
+def decks():
+    """The scan, and the power deck at NOMINAL_COARSE (main() takes the code from the scan's result)."""
+    scan = [(c, 128) for c in SCAN_CODES]
+    return [("power_scan", dco.deck(scan, "power_scan")[0]),
+            ("power", f"* coarse {NOMINAL_COARSE}: nominal, not from the scan\n" + deck(NOMINAL_COARSE, spice.vdd()))]
 
 
 def main():
