@@ -12,15 +12,20 @@ import numpy as np
 
 from sulvo import measure, spice
 
-HELD = 3                   # output periods at each modulus
+# each modulus one output period, loaded straight after p changed from the modulus before (a held modulus only
+# reloads the same p); the stepped pairs change every period too
+HELD = 1                   # output periods at each modulus
+SPLIT = 26                 # moduli 8-25 in the first deck, 26-31 in the second: equal lengths with the pairs
 START_N = 16               # held from t = 0 through start-up
 STEPPED = [(15, 16), (16, 17), (20, 21)]
-STEP_PERIODS = 10          # output periods of each stepped pair
+STEP_PERIODS = 6           # output periods of each stepped pair: three steps up, three down
 # the loop's rates: ckv MHz and the modulus pair the modulator steps between, every period
 LOOP_RATES = [(500, (10, 11)), (1000, (20, 21))]
 LOOP_PERIODS = 24          # output periods at each rate, 12 of each modulus
 REGISTER = ["pr0", "pr1", "pr2", "pr3", "pr4b"]  # p register outputs: p0..p3 and ~p4
-PRE_RUN = 160e-9           # DCO start-up, its bank drains' settling (~22 ns a time constant) and output edges at START_N
+# DCO start-up, its bank drains' settling (~22 ns a time constant) and output edges at START_N; the period read
+# over its second half (60-120 ns) came within 0.03 % of the 120-160 ns one at every corner (run of 1497f5f)
+PRE_RUN = 120e-9
 SUPPLY_RAMP = 5e-9         # the DCO's supply rise at the deck's start
 PULSE_PRE_RUN = 40e-9      # pre-run with the pulse clock, which needs no settling
 DTC_RUN, DTC_FROM = 100e-9, 70e-9  # retime into the DTC: judged once the DCO has settled
@@ -31,9 +36,9 @@ EDGE = 100e-12             # p source edges, before the bench's inverter
 
 def sequences():
     """Two sequences of N, one per deck, each entry one output period, balanced in length."""
-    first = [n for n in range(8, 24) for _ in range(HELD)]
+    first = [n for n in range(8, SPLIT) for _ in range(HELD)]
     first += [STEPPED[0][k % 2] for k in range(STEP_PERIODS)]
-    second = [n for n in range(24, 32) for _ in range(HELD)]
+    second = [n for n in range(SPLIT, 32) for _ in range(HELD)]
     for pair in STEPPED[1:]:
         second += [pair[k % 2] for k in range(STEP_PERIODS)]
     return [first, second]
@@ -214,7 +219,7 @@ def sequence_jobs(period, first_edge):
 
 # the decks after a pre-run follow its clock period and last output edge; decks() writes them at these
 NOMINAL_MHZ = 1462            # ckv at tt in the sign-off run of 1497f5f
-NOMINAL_LAST_EDGE = 150e-9    # the pre-run's last output edge, before its end
+NOMINAL_LAST_EDGE = PRE_RUN - 10e-9    # the pre-run's last output edge
 
 
 def decks():

@@ -52,6 +52,25 @@ With the loop-rate decks added (`signoff sim`): 7.6 min at tt, 8.6 at ss_cold, 8
 unchanged (ckv 1514.7 / 1064.2 / 1900.6 MHz, 0 modulus and retime errors, 24 moduli, 102 periods).
 With the loop-rate decks beside the DCO pre-run and their pulse pre-runs at T/40 (`signoff sim`, tt, load 6–9): 7.7 min against 8.3 before, ngspice CPU 843 against 852 s (DCO pre-run 75, stepped decks 268 and 310, DTC deck 65–81, loop-rate decks 108), figures identical (ckv 1462 MHz). The stepped decks' output edges run 0.61 ns off plan by their end at tt: the pre-run's 12 ps step reads ckv at 684.0 ps, their T/40 at 684.6 ps.
 
+42 periods, from 102 (`signoff sim`, development runs divider-tt, divider-ss_cold and divider-ff_hot, schematic):
+each of 8–31 for one period, straight after p changed from the modulus before (8–25 in one deck,
+26–31 in the other, with the pairs), the three pairs 6 periods each (10 before), the pre-run 120 ns (160 before; the
+period it reads over 60–120 ns came within 0.03 % of the 120–160 ns one in the sign-off run of 1497f5f). Stepped
+decks 394–396 ns at tt (786 and 875 before), 483–486 at ss_cold, 342–344 at ff_hot. ngspice CPU of the bench
+against that sign-off run:
+
+| corner | CPU-s, run → cut | at the run's CPU a time point | changed decks' time points | wall, cut (load ~6) |
+|---|---|---|---|---|
+| tt | 2355 → 1096 | 1429 (−39 %) | 110 817 → 56 451 | 10.2 min |
+| ss_cold | 2212 → 1079 | 1290 (−42 %) | 105 286 → 52 176 | 10.2 min |
+| ff_hot | 2430 → 1189 | 1492 (−39 %) | 114 736 → 59 077 | 11.3 min |
+
+The raw CPU fell further than the time points because this machine was less loaded than in CI: the decks left as
+they were (loop rates, their pre-runs, the DTC deck; the same time points) ran at 0.78–0.82 of that run's CPU.
+Figures: 0 modulus errors, 24 moduli, 42 periods, 0 retime errors at each corner; ckv 1461.8 / 1080.7 / 1776.3 MHz
+(1462.0 / 1080.9 / 1776.4 from the 160 ns pre-run); the loop-rate and DTC figures identical to that run's. The
+p changes lay at least 2.68 / 3.62 / 2.24 ns from an output edge, against the 1 ns guard.
+
 Driven by a pulse through two inverters (`DIVIDER_PULSE_MHZ`), for margin and before the dco cell was in:
 
 | corner | ckv MHz | modulus errors | moduli | retime errors | retime clk-q into DTC ps | ckdiv high ns | low min ns | mmd+retime mW |
@@ -101,3 +120,4 @@ MOSFETs) would hold the low; a static register would also remove the dip. Neithe
 | tt bench 7 min | main decks kept the pre-run's 12 ps step cap | step T/40: periods are counted from interpolated edges, not timed to the ps |
 | `register_held_high_min_v` read −0.44 V at tt | the held levels were read from the first p change, before the register loaded the stepped pair, so they took bits still switching from N = 16 | read from 1 ns after the first output edge that follows the first change |
 | With the instanced DCO bank the divider bench's DTC deck ran 26 minutes at tt for 40 ns and did not finish (ss_cold and ff_hot ran as before). | The deck started the DCO from `.ic v(xdco.n1)=0`, which is no operating point of the ring. | The DCO starts on its own supply's 5 ns ramp; the pre-run lasts 160 ns and reads the period from 80 ns, after the bank's drains settle; the DTC deck runs 100 ns and is judged from 70 ns. |
+| The bench cost ~39 ngspice CPU-minutes a corner in the sign-off run of 1497f5f, 71 % in the two stepped decks. | Each modulus held 3 periods (one after the change, two reloading the same p), 10 periods a pair, and every DCO deck runs the 160 ns pre-run's start again. | One period a modulus, 6 a pair, a 120 ns pre-run: 42 periods, −39 to −42 % CPU at the run's cost a point; rows met at each corner (table above). |
