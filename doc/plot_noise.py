@@ -1,5 +1,5 @@
-"""Generates doc/phase_noise.png: output phase noise at 812.5 MHz by source, from the noise.npz that the noise bench
-writes in its run folder (python3 doc/plot_noise.py build/sim/noise-tt/spec/noise/tt tt)."""
+"""Generates doc/phase_noise.png: output phase noise at 812.5 MHz by source, from the noise.npz that the model bench's
+noise part writes in its run folder (python3 doc/plot_noise.py build/sim/model-tt/spec/model/tt tt)."""
 
 import sys
 from pathlib import Path

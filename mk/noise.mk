@@ -1,14 +1,13 @@
-# Noise bench at one corner by hand (DCO impulse sensitivity and stage .noise, detector noise, the noisy loop model):
-# make noise CORNER=tt. Until signoff/sulvo.toml names the bench, a configuration in build/ adds it to that one.
-NOISE_CONFIG = build/noise.toml
+# Noise estimates by hand: the model bench at one corner (its noise part prints jitter and bandwidth), the gain
+# trial on that run's record (model only), and doc/phase_noise.png from the tt run. make noise CORNER=tt
+NOISE_RUN = build/sim/model-$(CORNER)/spec/model/$(CORNER)
 
-.PHONY: noise noise-plot
-noise: layout
-	mkdir -p build
-	printf '%s\n' 'include = "signoff/sulvo.toml"' '[[bench]]' 'name = "noise"' \
-	  'command = "PYTHONPATH=. python3 -m sulvo.benches.noise"' \
-	  'cell = ["refbuf", "dco", "mmd", "retime", "dtc", "bbpd", "dzd", "dcc"]' 'minutes = 60' > $(NOISE_CONFIG)
-	signoff sim $(NOISE_CONFIG) noise --corner $(CORNER) --out build/sim/noise-$(CORNER)
+.PHONY: noise noise-trial noise-plot
+noise: layout cosim
+	signoff sim signoff/sulvo.toml model --corner $(CORNER) --out build/sim/model-$(CORNER)
+
+noise-trial:
+	PYTHONPATH=. $(PYTHON) -m sulvo.benches.noise --trial $(NOISE_RUN)/noise_measured.pkl
 
 noise-plot:
-	$(PYTHON) doc/plot_noise.py build/sim/noise-tt/spec/noise/tt tt
+	$(PYTHON) doc/plot_noise.py build/sim/model-tt/spec/model/tt tt

@@ -100,3 +100,94 @@ def test_slope_and_crossing_input():
     assert bench.crossing_input(sweep, out, 0.9) == pytest.approx(0.85, abs=1e-3)
     with pytest.raises(ValueError):
         bench.crossing_input(sweep, np.zeros(181), 0.9)
+
+
+def ring_isf(p):
+    """A ring node's sensitivity (s/C): peaks at its two transitions, of opposite sign."""
+    wrap = lambda x: (x + 0.5) % 1.0 - 0.5   # noqa: E731
+    return 0.3 * np.exp(-(wrap(p - 0.2) / 0.08) ** 2) - 0.2 * np.exp(-(wrap(p - 0.7) / 0.1) ** 2) + 0.02
+
+
+def plan_edges(period, response):
+    """Baseline and kicked n3 rising edges of a ring of this period under the kick plan; response(phase, charge)
+    gives each kick's shift. Returns the edges and the plan."""
+    times, nodes, charges, partner = bench.kick_plan(period)
+    base = bench.KICK_START - 10e-9 + period * np.arange(int((times[-1] + 6e-9 - bench.KICK_START + 10e-9) / period))
+    kicked = base.copy()
+    for t, q in zip(times, charges):
+        i = np.nonzero(kicked < t)[0][-1]
+        kicked[kicked > t] += response(((t - kicked[i]) / period) % 1.0, q)
+    return base, kicked, (times, nodes, charges, partner)
+
+
+def test_kick_plan_pairs_and_spacing():
+    period = 1 / 813e6
+    times, nodes, charges, partner = bench.kick_plan(period)
+    assert 20 <= len(times) <= 50 and times[0] == bench.KICK_START
+    assert np.all(nodes[0::2] == "n3") and np.all(nodes[1::2] == "n1")
+    assert np.min(np.diff(times)) > bench.RECOVER + 2 * period * 1.03     # recovery and two edges, 3 % slower ring
+    doubled = np.nonzero(partner >= 0)[0]
+    assert len(doubled) == 6 and np.all(charges[doubled] == 2 * bench.KICK_CHARGE)
+    assert np.all(charges[partner < 0] == bench.KICK_CHARGE)
+    assert np.all(nodes[doubled] == nodes[partner[doubled]])
+    apart = (times[doubled] - times[partner[doubled]]) / period
+    assert np.allclose(apart, np.round(apart), atol=1e-9)                  # whole periods: the same phase
+
+
+def test_isf_from_plan_recovers_sensitivity_and_linearity():
+    period = 1 / 813e6
+    base, kicked, plan = plan_edges(period, lambda p, q: q * ring_isf(p))
+    isf, found_period, scatter = bench.isf_from_run(base, kicked, plan)
+    assert found_period == pytest.approx(period, rel=1e-9) and scatter < 1e-18
+    for node, (phases, h, partner) in isf.items():
+        assert np.allclose(h, ring_isf(phases), rtol=1e-6)                 # s/C, with its sign
+        doubled = np.nonzero(partner >= 0)[0]
+        ratio, apart = bench.linearity(h[partner[doubled]], h[doubled], phases[partner[doubled]], phases[doubled])
+        assert ratio == pytest.approx(1, abs=1e-4) and apart < 1e-3      # the earlier kicks move the phase a little
+        merged_phases, merged_h = bench.merge_pairs(phases, h, partner)
+        assert len(merged_h) == len(h) - len(doubled) and np.all(np.diff(merged_phases) > 0)
+    # a response that grows with the charge: the doubled kicks move the edges 2.4 x
+    base, kicked, plan = plan_edges(period, lambda p, q: q * ring_isf(p) * (1 + 0.2 * (q > 5e-15)))
+    isf, _, _ = bench.isf_from_run(base, kicked, plan)
+    phases, h, partner = isf["n3"]
+    doubled = np.nonzero(partner >= 0)[0]
+    ratio, _ = bench.linearity(h[partner[doubled]], h[doubled], phases[partner[doubled]], phases[doubled])
+    assert ratio == pytest.approx(1.2, abs=1e-3)
+
+
+def test_linearity_and_merge_reject_garbled():
+    single, phases = np.array([0.1, -0.05, 0.2]), np.array([0.1, 0.5, 0.8])
+    assert bench.linearity(single, -single, phases, phases)[0] == pytest.approx(-1)   # a swapped sign shows
+    with pytest.raises(ValueError):
+        bench.linearity(single, single, phases, phases + 0.1)                # pairs not at one phase
+    with pytest.raises(ValueError):
+        bench.linearity(single[:1], single[:1], phases[:1], phases[:1])
+    with pytest.raises(ValueError):
+        bench.linearity(single, np.r_[single[:2], np.nan], phases, phases)
+    with pytest.raises(ValueError):
+        bench.linearity(np.zeros(3), single, phases, phases)
+    with pytest.raises(ValueError):
+        bench.merge_pairs([0.1, 0.1, 0.1], [1, 2, 3], [-1, 0, 1])           # a repeat of a repeat
+    merged = bench.merge_pairs([0.98, 0.5, 0.02], [1.0, 5.0, 3.0], [-1, -1, 0])
+    assert merged[0] == pytest.approx([0.0, 0.5]) and merged[1] == pytest.approx([2.0, 5.0])
+
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def test_collect_needs_every_detector(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    period = 1 / 813e6
+    base, kicked, plan = plan_edges(period, lambda p, q: q * ring_isf(p))
+    kicks = [Done((base, {})), Done((kicked, plan))]
+    ref = Done({"ref": (300e-15, {})})
+    fb = Done({"dtc": (80e-15, {}), "bbpd": (200e-15, {})})
+    measured = bench.collect(100, kicks, [ref, fb], 69e-15, None, {}, 80e-12)
+    assert sorted(measured["detectors"]) == ["bbpd", "dtc", "ref"] and (tmp_path / "noise_measured.pkl").exists()
+    with pytest.raises(Exception):
+        bench.collect(100, kicks, [ref], 69e-15, None, {}, 80e-12)

@@ -1,6 +1,7 @@
 """Loop model bench: measures this corner's DCO bands, DTC codes, retime flop and detector window, then runs the
-sampled model (model/loop.py) through the 600 -> 850 MHz hop and checks its z-domain linear form against it.
-Every figure is from the model, on the block simulations of this run at this corner."""
+sampled model (model/loop.py) through the 600 -> 850 MHz hop and checks its z-domain linear form against it; its
+noise part (sulvo/benches/noise.py) adds the DCO's kicks and the detectors' .noise for the noisy run's jitter and
+bandwidth. Every figure is from the model, on the block simulations of this run at this corner."""
 
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,7 +10,7 @@ import numpy as np
 from model import linear, loop, plant, sampled
 from model.logic_blocks import ACQUIRE
 from sulvo import spice
-from sulvo.benches import dco, detector, divider, dtc
+from sulvo.benches import dco, detector, divider, dtc, noise
 from sulvo.benches import loop as loop_bench
 
 F_REF = 50e6
@@ -44,16 +45,16 @@ def retime_lag(name):
     return lag
 
 
-def measure_dco(pool, f_low, f_high, beside=()):
+def measure_dco(pool, f_low, f_high, first=(), after=()):
     """DCO table from runs on the pool: the coarse ladder at fine 0 locates f_low and f_high; then both sides of
     every 16-code carry between them (32 over a span wider than WIDE_SPAN; MARGIN codes beyond) at fine 0, in
     two runs side by side, and five codes at fine 255 for K_T. Other codes are interpolated between the
-    ladder's. beside: (function, args...) jobs, queued with the ladder: they fill the workers that the dense and
-    fine-255 runs, which wait for the ladder and hold the longest chain, leave free.
-    Returns the plant.Dco and the futures of those jobs."""
+    ladder's. first: (function, args...) jobs queued with the ladder, the longest first; after: jobs queued behind
+    the dense and fine-255 runs, which wait for the ladder and hold the longest chain, so the pool's first free
+    worker takes them. Returns the plant.Dco and the futures of the first and the after jobs."""
     ladder = plant.ladder()
     ladder_run = pool.submit(dco.frequencies, [(c, 0) for c in ladder], "dco_ladder")
-    jobs = [pool.submit(*job) for job in beside]
+    early = [pool.submit(*job) for job in first]
     fine0 = {c: 1 / f for c, f in zip(ladder, ladder_run.result())}
     ends = [plant.locate(fine0, f) for f in (f_high, f_low)]
     lo, hi = min(ends) - MARGIN, max(ends) + MARGIN
@@ -64,18 +65,26 @@ def measure_dco(pool, f_low, f_high, beside=()):
                   for part, name in ((dense[:half], "dco_dense_lo"), (dense[half:], "dco_dense_hi")) if part]
     kt_codes = sorted({0, dco.COARSE_MAX, dense[0], dense[len(dense) // 2], dense[-1]})
     kt_run = pool.submit(dco.frequencies, [(c, dco.FINE_MAX) for c in kt_codes], "dco_fine255")
+    late = [pool.submit(*job) for job in after]
     found = np.concatenate([run.result() for run in dense_runs])
     fine0.update({c: 1 / f for c, f in zip(dense, found)})
-    return plant.Dco(fine0, {c: 1 / f for c, f in zip(kt_codes, kt_run.result())}), jobs
+    return plant.Dco(fine0, {c: 1 / f for c, f in zip(kt_codes, kt_run.result())}), early, late
 
 
 def measure_blocks():
-    """Every block simulation the model needs, three ngspice runs at a time (CPU s at tt in a sign-off run: ladder
-    235, then dense 437 and 459 and fine-255 250; beside them DTC 210, detector 236, retime 70)."""
+    """Every block simulation the model needs, three ngspice runs at a time: the ladder beside the noise part's
+    two kick runs (the DCO's impulse sensitivity, at the corner's band near 812.5 MHz: the table is not known
+    yet), then the dense and fine-255 runs, then the longest of the rest first (CPU s at tt in a sign-off run
+    before the noise part: ladder 254, then dense 453 and 480 and fine-255 264; DTC 228, detector 274, retime 77).
+    Returns the DCO, DTC, window and retime lag, and the noise part's jobs."""
+    band = dco.FINE_BAND[spice.corner()]
     with ThreadPoolExecutor(3) as pool:
-        beside = [(dtc.delays, DTC_CODES, "dtc_codes"), (detector.dead_zone, "detector"), (retime_lag, "retime")]
-        dco_model, (delays, window, lag) = measure_dco(pool, F_FROM, F_TO, beside)
-        return dco_model, plant.Dtc(DTC_CODES, delays.result()), window.result(), lag.result()
+        after = [(detector.dead_zone, "detector"), (dtc.delays, DTC_CODES, "dtc_codes"), *noise.later_jobs(),
+                 (retime_lag, "retime")]
+        dco_model, kicks, late = measure_dco(pool, F_FROM, F_TO, noise.first_jobs(band), after)
+        window, delays, *detectors, lag = late
+        return (dco_model, plant.Dtc(DTC_CODES, delays.result()), window.result(), lag.result(),
+                (band, kicks, detectors))
 
 
 def hop(blocks, settings, dco_model):
@@ -139,7 +148,7 @@ def linear_check(blocks, settings, dco_model):
 
 def main():
     print("# figures from the loop model, run on this corner's block simulations in this run", flush=True)
-    dco_model, dtc_model, window, lag = measure_blocks()
+    dco_model, dtc_model, window, lag, noise_jobs = measure_blocks()
     blocks = plant.blocks(dco_model, dtc_model, window, lag)
     np.savez(spice.folder() / "blocks.npz", period_fine0=dco_model.low, period_fine255=dco_model.high,
              measured=dco_model.measured,
@@ -219,6 +228,9 @@ def main():
     error = (check["linear_bw"] / check["sampled_bw"] - 1) * 100
     spice.figure("check_bw_error_pct", error)
     print(f"# linear form against the sampled run: {error:+.1f} % (tolerance {CHECK_TOLERANCE} %)", flush=True)
+
+    band, kicks, detectors = noise_jobs
+    noise.figures(noise.collect(band, kicks, detectors, dco_model.kt[c812], dtc_model, window, lag))
 
 
 if __name__ == "__main__":

@@ -1,44 +1,50 @@
-"""Noise bench: the DCO's impulse sensitivity from charge kicks in one transient and its stages' device noise at the
-cycle's bias points (.noise) give its phase noise (Hajimiri-Lee); the reference buffer, the DTC's output stage and
-the BBPD's front end give timing noise at their switching points; the sampled loop with that noise gives jitter and
-bandwidth. Every figure is an estimate from this run's simulations at this corner and the loop model."""
+"""Noise part of the model bench: the DCO's impulse sensitivity from charge kicks in one transient and its stages'
+device noise at the cycle's bias points (.noise) give its phase noise (Hajimiri-Lee); the reference buffer, the DTC's
+output stage and the BBPD's front end give timing noise at their switching points; the sampled loop with that noise,
+on the model bench's own DCO, DTC and window measurements, gives jitter and bandwidth. All of it is an estimate."""
 
 import pickle
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy import optimize
 
 from model import linear, noise, plant
 from sulvo import measure, spice
-from sulvo.benches import dco, detector, dtc
+from sulvo.benches import dco
 from sulvo.benches import loop as loop_bench
-from sulvo.benches import model as model_bench
 from sulvo.benches import spur
 
 F_OUT = loop_bench.F_TARGET
 N = loop_bench.N_TARGET
 T_REF = 1 / 50e6
 FINE = 128                   # fine code of the kicked ring: mid-range, as in lock
-KICKS = 40                   # alternately into n3 and n1 (n2 has n3's stage and load)
-KICK_SPACING = 5e-9          # ~4 periods: the shift settles within one edge after a kick
+KICKS = 24                   # alternately into n3 and n1 (n2 has n3's stage and load)
+PAIR_EVERY = 4               # every fourth kick on a node repeats the last one's phase at twice the charge
+PAIR_PHASE_TOLERANCE = 0.03  # of a cycle between a pair's kicks (the ring's period against RING_MHZ)
+RING_MHZ = {"tt": 813.0, "ss_cold": 803.9, "ff_hot": 808.5}   # the ring at (FINE_BAND, FINE), noise runs of 3c389eb,
+                                                               # dde6744, c40db4f: sets the pairs' spacing
+KICK_START = dco.RAMP + 15e-9   # first kick: the period is then within 0.2 % of its value at 65 ns (the
+                                # baseline run takes the rest of the bias settling out)
 KICK_CHARGE = 4e-15          # ~1 % of n3's charge swing (~0.5 pC), ~2 % of n1's
 KICK_WIDTH = 10e-12          # trapezoid: 2 ps edges, 8 ps flat
-RECOVER = 1.5e-9             # the shift is read on the edges after this: at tt it then moves 1.2 fs rms over the
-                             # rest of the stretch, against shifts of 625 fs rms
+RECOVER = 1.2e-9             # the shift is read on the edges after this (it settles within one edge); 3.6
+                             # periods a kick leave the recovery and two edges either side
 TSTEP = 6e-12                # ~T/200: jitter needs 200 steps a cycle
 GOLDEN = (np.sqrt(5) - 1) / 2
 PHASES = 16                  # bias points over the cycle for .noise
 NOISE_SWEEP = "dec 8 1e3 1e11"
-LINEAR_TOLERANCE = 0.15      # doubled kicks: the phase shift doubles within this share
+LINEAR_TOLERANCE = 0.15      # the 8 fC kicks' sensitivity against the 4 fC kicks' within this share
 RING_FETS = {"n3": ("xpr3", "xnr3"), "n1": ("xpr1", "xnr1")}   # stage driving each kicked node
 STAGE_INPUT = {"n3": "n2", "n1": "n3"}
 NODE_WEIGHT = {"n3": 2, "n1": 1}    # n2's stage and load are n3's, so n3 counts twice
 SETTLE_CYCLES, RECORD = 4000, 2 ** 18
 SEED = 1
+# The noisy run's LMS: the gain LMS on as the model bench's cold start runs it; the stage weights' LMS off, as
+# there: it needs every tap, which the spur bench measures, and on the 14-code table it reached cal_error at ff_hot
+NOISY_MU_G, NOISY_MU_W = 6, 0
 
 
 # ---------------------------------------------------------------- measurements (tested in tests/test_bench_noise.py)
@@ -133,62 +139,136 @@ def crossing_input(sweep, out, level):
     return float(found[0])
 
 
+def linearity(single, double, single_phases, double_phases):
+    """Sensitivity of the doubled kicks over the single ones at one node: pairs of kicks at one phase, the second
+    twice the first; the pairs' least-squares ratio of h (1 for a linear response). Fails for pairs more than
+    PAIR_PHASE_TOLERANCE of a cycle apart or pairs too small to read."""
+    single, double = np.asarray(single, float), np.asarray(double, float)
+    apart = (np.asarray(double_phases, float) - np.asarray(single_phases, float) + 0.5) % 1.0 - 0.5
+    if single.shape != double.shape or apart.shape != single.shape or len(single) < 2 \
+            or not np.all(np.isfinite(single)) or not np.all(np.isfinite(double)):
+        raise ValueError("need two or more finite pairs of sensitivities with their phases")
+    if np.max(np.abs(apart)) > PAIR_PHASE_TOLERANCE:
+        raise ValueError(f"paired kicks {np.max(np.abs(apart)):.3f} of a cycle apart: not at one phase")
+    if np.sum(single ** 2) == 0:
+        raise ValueError("the single kicks moved no edge")
+    return float(np.sum(double * single) / np.sum(single ** 2)), float(np.max(np.abs(apart)))
+
+
+def merge_pairs(phases, h, partner):
+    """One ISF sample a phase: each pair of kicks (partner: index of the single kick that a doubled one repeats,
+    -1 for none) as the mean of its two sensitivities at its mean phase; sorted by phase."""
+    phases, h, partner = np.asarray(phases, float), np.asarray(h, float), np.asarray(partner, int)
+    keep = partner < 0
+    merged_h = h[keep].copy()
+    merged_p = phases[keep].copy()
+    index = np.cumsum(keep) - 1           # the kept sample of each single kick
+    for i in np.nonzero(~keep)[0]:
+        j = index[partner[i]]
+        if partner[partner[i]] >= 0:
+            raise ValueError("a doubled kick must repeat a single one")
+        merged_h[j] = 0.5 * (h[i] + h[partner[i]])
+        merged_p[j] = (phases[partner[i]] + 0.5 * (((phases[i] - phases[partner[i]]) + 0.5) % 1.0 - 0.5)) % 1.0
+    order = np.argsort(merged_p)
+    return merged_p[order], merged_h[order]
+
+
 # ---------------------------------------------------------------- DCO: kicks and stage noise
 
-def kick_times(period):
-    """Kick centres: one after the ring settles, then every KICK_SPACING plus a golden share of a period."""
-    start = dco.START + 10e-9
-    return np.array([start + k * KICK_SPACING + ((k * GOLDEN) % 1) * period for k in range(KICKS)])
+def kick_plan(period):
+    """Times, nodes, charges and pairing of the kicks, for a ring of about this period. A kick every
+    (3 + golden share) periods, so the phase moves by the golden share from kick to kick, alternately into n3
+    and n1; every fourth kick on a node (PAIR_EVERY) is twice the charge and comes a whole number of periods
+    after that node's last kick, at its phase: the linearity check in the same run. partner: the repeated kick's
+    index, -1 for the others."""
+    spacing = (3 + GOLDEN) * period
+    repeat = round(2 * spacing / period) * period       # 7 periods: same node, same phase
+    times, partner = [], []
+    for k in range(KICKS):
+        if (k // 2) % PAIR_EVERY == 1:
+            times.append(times[k - 2] + repeat)
+            partner.append(k - 2)
+        else:
+            times.append(KICK_START + k * spacing)
+            partner.append(-1)
+    partner = np.array(partner)
+    charges = np.where(partner >= 0, 2 * KICK_CHARGE, KICK_CHARGE)
+    return np.array(times), np.array(["n3", "n1"] * (KICKS // 2)), charges, partner
 
 
-def kick_source(name, node, times, charge):
+def kick_source(name, node, times, charges):
     """A short current pulse into a ring node at each time (the impulse-sensitivity stimulus, not a drive)."""
-    amp = charge / (KICK_WIDTH - 2e-12)
     points = ["0 0"]
-    for t in times:
+    for t, charge in zip(times, charges):
+        amp = charge / (KICK_WIDTH - 2e-12)
         ps = [round((t - KICK_WIDTH / 2) * 1e12 + d) for d in (0, 2, KICK_WIDTH * 1e12 - 2, KICK_WIDTH * 1e12)]
         points += [f"{ps[0]}p 0", f"{ps[1]}p {amp:.6g}", f"{ps[2]}p {amp:.6g}", f"{ps[3]}p 0"]
     return f"{name} 0 xdco.{node} PWL({' '.join(points)})"
 
 
-def kick_run(band, charge, name):
-    """One transient of the DCO at (band, FINE) with KICKS kicks; returns time, the ring nodes, the kicks by node.
-    Charge 0 keeps the sources at zero: the baseline run has the kicked runs' breakpoints and time steps."""
-    period = 1 / F_OUT
-    times = kick_times(period)
-    by_node = {"n3": times[0::2], "n1": times[1::2]}
-    stop = times[-1] + KICK_SPACING
-    extra = [f"* charge kicks of {charge * 1e15:g} fC: impulse sensitivity of the ring's timing"]
-    extra += [kick_source(f"ik_{node}", node, at, charge) for node, at in by_node.items()]
+def ring_period():
+    """The kicked ring's expected period at this corner (RING_MHZ; 812.5 MHz at a corner not in it)."""
+    return 1 / (RING_MHZ.get(spice.corner(), F_OUT / 1e6) * 1e6)
+
+
+def kick_run(band, scale, name):
+    """One transient of the DCO at (band, FINE) with the kicks of kick_plan times scale; returns time, the ring
+    nodes and the plan. Scale 0 keeps the sources at zero: the baseline run has the kicked run's breakpoints and
+    time steps."""
+    times, nodes, charges, partner = kick_plan(ring_period())
+    stop = times[-1] + 4e-9
+    extra = [f"* charge kicks of {KICK_CHARGE * scale * 1e15:g} and {2 * KICK_CHARGE * scale * 1e15:g} fC: "
+             "impulse sensitivity of the ring's timing"]
+    extra += [kick_source(f"ik_{node}", node, times[nodes == node], scale * charges[nodes == node])
+              for node in RING_FETS]
     body, _ = dco.deck([(band, FINE)], name, until=stop, tmax=TSTEP, extra=extra,
                        probes=("v(xdco.n1)", "v(xdco.n2)", "v(xdco.n3)"))
     spice.run(name, body)
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["n1", "n2", "n3"])
-    return t, w, times, by_node
+    return t, w, (times, nodes, charges * scale, partner)
 
 
 def ring_edges(run):
     t, w = run[0], run[1]
     edges = measure.crossings(t, w["n3"], spice.vdd() / 2, "rise")
-    return edges[edges > dco.START]
+    return edges[edges > dco.RAMP]
 
 
-def isf_from_run(base, kicked, charge):
-    """Per node: kick phases and timing sensitivity h = shift / charge (s/C) of a kicked run against the baseline
-    run; the period and the scatter of the shifts' windows."""
-    times, by_node = kicked[2], kicked[3]
-    phases, shifts, period, scatter = kick_shifts(ring_edges(base), ring_edges(kicked), times)
+def isf_from_run(base_edges, kicked_edges, plan):
+    """Per node, in kick order: kick phases, timing sensitivity h = shift / charge (s/C) and the partner of each
+    doubled kick (indices within the node), from a kicked run's n3 rising edges against the baseline run's; the
+    period and the scatter of the shifts' windows."""
+    times, nodes, charges, partner = plan
+    if np.any(charges <= 0):
+        raise ValueError("the kicked run's plan has no charge")
+    phases, shifts, period, scatter = kick_shifts(base_edges, kicked_edges, times, recover=RECOVER)
     found = {}
-    for node, at in by_node.items():
-        pick = np.isin(times, at)
-        order = np.argsort(phases[pick])
-        found[node] = (phases[pick][order], shifts[pick][order] / charge)
+    for node in RING_FETS:
+        pick = np.nonzero(nodes == node)[0]
+        local = {k: i for i, k in enumerate(pick)}
+        found[node] = (phases[pick], shifts[pick] / charges[pick],
+                       np.array([local[partner[k]] if partner[k] >= 0 else -1 for k in pick]))
     return found, period, scatter
 
 
+def base_job(band, name="isf_kick_base"):
+    """The baseline run, then the ring's device noise at its bias points (one worker: .noise takes a second)."""
+    run = kick_run(band, 0.0, name)
+    phases, volts = bias_points(run[0], run[1], ring_edges(run))
+    return ring_edges(run), stage_noise(phases, volts)
+
+
+def kicked_job(band, name="isf_kick_4_8fc"):
+    run = kick_run(band, 1.0, name)
+    return ring_edges(run), run[2]
+
+
 def bias_points(t, w, edges):
-    """Ring node voltages at PHASES phases of one period, after a rising n3 edge before the first kick."""
-    t0, t1 = edges[2], edges[3]
+    """Ring node voltages at PHASES phases of the last full period before the first kick (from a rising n3 edge)."""
+    before = edges[edges < KICK_START]
+    if len(before) < 4:
+        raise spice.SimError(f"only {len(before)} rising n3 edges before the first kick")
+    t0, t1 = before[-2], before[-1]
     at = t0 + (t1 - t0) * np.arange(PHASES) / PHASES
     return np.arange(PHASES) / PHASES, {n: np.interp(at, t, w[n]) for n in ("n1", "n2", "n3")}
 
@@ -282,20 +362,23 @@ def feedback_circuit(source):
             + ["vck ckq 0 0", "xbbpd ckq ckfb early vdd 0 bbpd", "xdzd ckq ckfb dzo dzs vdd 0 dzd"])
 
 
-DETECTORS = {
-    # block: (circuit, source edge, [(timing node, the input of its stage, edge)])
-    "ref": (refbuf_circuit, 1e-9, [("xbuf.ckb", "ref_in", "fall"), ("ckref", "xbuf.ckb", "rise")]),
-    "dtc": (feedback_circuit, 100e-12, [("ckfb", "fb", "rise")]),
-    "bbpd": (feedback_circuit, 100e-12, [("xbbpd.fbb", "ckfb", "fall")]),
+DETECTOR_BENCHES = {
+    # bench: (circuit, source edge, {block: [(timing node, the input of its stage, edge)]})
+    "ref": (refbuf_circuit, 1e-9, {"ref": [("xbuf.ckb", "ref_in", "fall"), ("ckref", "xbuf.ckb", "rise")]}),
+    "fb": (feedback_circuit, 100e-12, {"dtc": [("ckfb", "fb", "rise")], "bbpd": [("xbbpd.fbb", "ckfb", "fall")]}),
 }
+DETECTORS = ("ref", "dtc", "bbpd")
+SWEEP_STEP = 10e-3           # coarse DC sweep of a held input (V); the fine one is a twentieth of it, over four
 
 
-def switching_jitter(block, name):
-    """Timing noise (s RMS) of a block: for each stage that times it, the stage's own noise as the integrated
-    .noise voltage at its output, with its input held at the point that puts the output at mid-supply (the
-    stages before it are counted at their own outputs), over the output's slope in a transient with real edges;
-    the stages add in power. The noise from 1 kHz up is taken as white timing noise of each edge."""
-    circuit, edge, nodes = DETECTORS[block]
+def switching_jitter(bench, name):
+    """Timing noise (s RMS) of each block on a detector bench: for each stage that times it, the stage's own noise
+    as the integrated .noise voltage at its output, with its input held at the point that puts the output at
+    mid-supply (the stages before it are counted at their own outputs), over the output's slope in one transient
+    with real edges; the stages add in power. The noise from 1 kHz up is taken as white timing noise of each edge.
+    Returns {block: (rms, {node: rms})}."""
+    circuit, edge, blocks = DETECTOR_BENCHES[bench]
+    nodes = [stage for stages in blocks.values() for stage in stages]
     vdd = spice.vdd()
     head = [spice.preamble(), ".option sparse  $ KLU breaks .noise", f"vdd vdd 0 {vdd:g}"]
     src = f"dc 0 pwl({_source_pwl(edge, 5e-9, 20e-9, vdd)})"
@@ -304,62 +387,58 @@ def switching_jitter(block, name):
                                   f"wrdata {name}_tran.dat {probes}", "quit", ".endc"]
     spice.run(f"{name}_edges", "\n".join(body))
     t, tw = spice.waves(spice.folder() / f"{name}_tran.dat", [n for n, _, _ in nodes])
-    total = 0.0
-    parts = {}
-    for node, held, direction in nodes:
-        rate = slope(t, tw[node], vdd / 2, direction)
-        tag = node.replace(".", "_")
-        # the stage's input held by a bias source (the .noise operating point, not a drive)
-        hold = head + circuit(src) + [f"vhold {held} 0 dc 0 ac 1"]
-        lo, hi, step = 0.0, vdd, 2e-3
-        for sweep in ("coarse", "fine"):
-            deck = hold + [".control", "set wr_singlescale", f"dc vhold {lo:.6f} {hi:.6f} {step:g}",
-                           f"wrdata {name}_{tag}_{sweep}.dat v({node})", "quit", ".endc"]
-            spice.run(f"{name}_{tag}_{sweep}", "\n".join(deck))
-            values, out = spice.waves(spice.folder() / f"{name}_{tag}_{sweep}.dat", ["v"])
-            bias = crossing_input(values, out["v"], vdd / 2)
-            lo, hi, step = bias - 2 * step, bias + 2 * step, step / 20
-        deck = hold + [".control", f"alter vhold dc = {bias:.7f}", f"noise v({node}) vhold {NOISE_SWEEP}",
-                       "setplot noise2", "print onoise_total", "quit", ".endc"]
-        log = spice.run(f"{name}_{tag}_noise", "\n".join(deck), measures=("onoise_total",))
-        parts[node] = spice.measure(log, "onoise_total") / rate
-        total += parts[node] ** 2
-    return float(np.sqrt(total)), parts
+    found = {}
+    for block, stages in blocks.items():
+        total = 0.0
+        parts = {}
+        for node, held, direction in stages:
+            rate = slope(t, tw[node], vdd / 2, direction)
+            tag = node.replace(".", "_")
+            # the stage's input held by a bias source (the .noise operating point, not a drive)
+            hold = head + circuit(src) + [f"vhold {held} 0 dc 0 ac 1"]
+            lo, hi, step = 0.0, vdd, SWEEP_STEP
+            for sweep in ("coarse", "fine"):
+                deck = hold + [".control", "set wr_singlescale", f"dc vhold {lo:.6f} {hi:.6f} {step:g}",
+                               f"wrdata {name}_{tag}_{sweep}.dat v({node})", "quit", ".endc"]
+                spice.run(f"{name}_{tag}_{sweep}", "\n".join(deck))
+                values, out = spice.waves(spice.folder() / f"{name}_{tag}_{sweep}.dat", ["v"])
+                bias = crossing_input(values, out["v"], vdd / 2)
+                lo, hi, step = bias - 2 * step, bias + 2 * step, step / 20
+            deck = hold + [".control", f"alter vhold dc = {bias:.7f}", f"noise v({node}) vhold {NOISE_SWEEP}",
+                           "setplot noise2", "print onoise_total", "quit", ".endc"]
+            log = spice.run(f"{name}_{tag}_noise", "\n".join(deck), measures=("onoise_total",))
+            parts[node] = spice.measure(log, "onoise_total") / rate
+            total += parts[node] ** 2
+        found[block] = (float(np.sqrt(total)), parts)
+    return found
 
 
-# ---------------------------------------------------------------- the run
+# ---------------------------------------------------------------- the model bench's noise part
 
-def measure_blocks():
-    """Every simulation of the bench, three ngspice runs at a time, the kicks (the longest chain) first."""
-    band = dco.FINE_BAND[spice.corner()]
-    wall = time.monotonic()
-    earlier = set(spice.folder().glob("*.log"))   # another bench's decks in the same folder (a chained command)
-    with ThreadPoolExecutor(3) as pool:
-        runs = [pool.submit(kick_run, band, q, f"isf_kick_{round(q * 1e15)}fc")
-                for q in (0.0, KICK_CHARGE, 2 * KICK_CHARGE)]
-        kt_run = pool.submit(spur.fine_gain, "noise_dco_kt")
-        dtc_run = pool.submit(dtc.delays, model_bench.DTC_CODES, "noise_dtc_codes")
-        window_run = pool.submit(detector.dead_zone, "noise_detector")
-        jitters = {b: pool.submit(switching_jitter, b, f"{b}_noise") for b in DETECTORS}
-        base, single, double = (r.result() for r in runs)
-        isf, period, scatter = isf_from_run(base, single, KICK_CHARGE)
-        isf2, _, scatter2 = isf_from_run(base, double, 2 * KICK_CHARGE)
-        phases, volts = bias_points(base[0], base[1], ring_edges(base))
-        sources = pool.submit(stage_noise, phases, volts).result()
-        (_, kt), table, window = kt_run.result(), plant.Dtc(model_bench.DTC_CODES, dtc_run.result()), window_run.result()
-        detector_rms = {b: job.result() for b, job in jitters.items()}
-    spice.figure("block_runs_wall_min", (time.monotonic() - wall) / 60)
-    cpu = {}   # each deck's own CPU time, as spice.run logs it
-    for log in sorted(set(spice.folder().glob("*.log")) - earlier):
-        match = re.search(r"ngspice CPU time: ([0-9.]+) s", log.read_text())
-        if match:
-            cpu[log.stem] = float(match.group(1))
-            print(f"# ngspice CPU s: {log.stem} {cpu[log.stem]:.1f}", flush=True)
-    spice.figure("ngspice_cpu_s", sum(cpu.values()))
-    measured = dict(isf=isf, isf2=isf2, period=period, scatter=scatter, scatter2=scatter2, sources=sources, kt=kt,
-                    band=band, table=table, window=window, detectors=detector_rms)
-    # the run's record of what it measured; read back only by a rerun of the model part (--measured)
-    with open(spice.folder() / "measured.pkl", "wb") as out:
+def first_jobs(band):
+    """The two kick runs (the longest decks of the part): queued with the model bench's DCO ladder."""
+    return [(base_job, band), (kicked_job, band)]
+
+
+def later_jobs():
+    """The detectors' switching-point decks: queued behind the model bench's dense DCO runs."""
+    return [(switching_jitter, bench, f"{bench}_noise") for bench in DETECTOR_BENCHES]
+
+
+def collect(band, kick_jobs, detector_jobs, kt, table, window, lag):
+    """The part's measurements from its finished jobs, with the model bench's own DCO fine gain at 812.5 MHz,
+    DTC table, detector window and retime lag (one measurement of each in the bench). Writes the run's record
+    (noise_measured.pkl), read back only by a rerun of the model part (python3 -m sulvo.benches.noise)."""
+    (base_edges, sources), (kicked_edges, plan) = (job.result() for job in kick_jobs)
+    isf, period, scatter = isf_from_run(base_edges, kicked_edges, plan)
+    detectors = {}
+    for job in detector_jobs:
+        detectors.update(job.result())
+    if sorted(detectors) != sorted(DETECTORS):
+        raise spice.SimError(f"detector benches gave {sorted(detectors)}, not {sorted(DETECTORS)}")
+    measured = dict(isf=isf, period=period, scatter=scatter, sources=sources, kt=kt, band=band, table=table,
+                    window=window, lag=lag, detectors=detectors)
+    with open(spice.folder() / "noise_measured.pkl", "wb") as out:
         pickle.dump(measured, out)
     return measured
 
@@ -367,105 +446,117 @@ def measure_blocks():
 def dco_phase_noise(measured):
     """The DCO's L(f) at 812.5 MHz from the kicks and the stages' noise, and the ring's own frequency."""
     f_ring = 1 / measured["period"]
-    found = phase_noise(f_ring, measured["isf"], measured["sources"], NODE_WEIGHT)
+    isf = {node: merge_pairs(*samples) for node, samples in measured["isf"].items()}
+    found = phase_noise(f_ring, isf, measured["sources"], NODE_WEIGHT)
     scale = (F_OUT / f_ring) ** 2     # the same sensitivities at 812.5 MHz: L goes as f0^2 at a fixed diffusion
     return noise.DcoNoise(F_OUT, found.white * scale, found.flicker * scale), f_ring
 
 
 def loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change):
-    """The noisy loop at 812.5 MHz on the measured blocks, registers of design() (change: other values, for
-    trials), the gain LMS on as the model bench runs it on the same 14-code DTC table (the stage weights' LMS needs
-    every tap, as the spur bench measures them: on this table it reached cal_error at ff_hot). Returns
+    """The noisy loop at 812.5 MHz on the measured blocks (a DCO of the measured fine gain about 812.5 MHz),
+    registers of design() (change: other values, for trials), LMS as NOISY_MU_G and NOISY_MU_W. Returns
     noise.analyse's figures, the settings and the update share."""
     kt, table, window = measured["kt"], measured["table"], measured["window"]
-    blocks = plant.blocks(spur.ChannelDco(T_REF / N, kt), table, window, 0.0)
+    blocks = plant.blocks(spur.ChannelDco(T_REF / N, kt), table, window, measured["lag"])
     base = loop_bench.design(measured["band"], FINE, kt, table.tap, table.lsb, window["tau_dz"])
-    settings = loop_bench.model.Settings(**{**vars(base), "lms_enable": 1, "mu_g": model_bench.LMS_MU_G,
-                                            "mu_w": model_bench.LMS_MU_W, "lms_hp": model_bench.LMS_HP, **change})
+    settings = loop_bench.model.Settings(**{**vars(base), "lms_enable": 1, "mu_g": NOISY_MU_G,
+                                            "mu_w": NOISY_MU_W, "lms_hp": 2, **change})
     run = noise.run(blocks, settings, N, dco_noise, sigma_ref, sigma_fb, RECORD, skip=SETTLE_CYCLES, seed=SEED)
     share = float(np.mean((run["t_div"][1:] - run["t_ref"][:-1] - blocks.update_delay) / T_REF))
     return noise.analyse(run, blocks, settings, N, kt, F_OUT, share), settings, share
 
 
-def gain_trial(measured, betas=(1, 2, 3)):
-    """Tracking gains other than design()'s (alpha at beta / BB_RATIO, as design() sets it): a study, printed as
-    comments, never a figure."""
-    dco_noise, _ = dco_phase_noise(measured)
+def detector_sigmas(measured):
     rms = measured["detectors"]
-    sigma_fb = np.hypot(rms["dtc"][0], rms["bbpd"][0])
-    for beta in betas:
-        alpha = max(1, round(beta * 256 / loop_bench.BB_RATIO))
-        found, _, _ = loop_run(measured, dco_noise, rms["ref"][0], sigma_fb, beta_trk=beta, alpha_trk=alpha)
-        print(f"# trial beta_trk = {beta}, alpha_trk = {alpha} (step {N * beta * measured['kt'] * 1e12:.2f} ps): "
+    return rms["ref"][0], float(np.hypot(rms["dtc"][0], rms["bbpd"][0]))
+
+
+def gain_trial(measured, betas=(1, 2, 3)):
+    """Tracking gains other than design()'s (alpha at beta / BB_RATIO, as design() sets it), and design()'s own:
+    a study on a run's record, printed as comments, never a figure."""
+    dco_noise, _ = dco_phase_noise(measured)
+    sigma_ref, sigma_fb = detector_sigmas(measured)
+    for beta in (*betas, None):
+        change = {} if beta is None else dict(beta_trk=beta, alpha_trk=max(1, round(beta * 256 / loop_bench.BB_RATIO)))
+        found, settings, _ = loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change)
+        print(f"# trial beta_trk = {settings.beta_trk}, alpha_trk = {settings.alpha_trk}"
+              f"{' (design())' if beta is None else ''} (step {N * settings.beta_trk * measured['kt'] * 1e12:.2f} ps): "
               f"error {found['sigma_error'] * 1e12:.2f} ps rms, jitter {found['jitter'] * 1e12:.2f} ps, "
               f"bandwidth {found['bw'] / 1e6:.2f} MHz (linear {found['bw_linear'] / 1e6:.2f})", flush=True)
 
 
-def model_figures(measured):
-    """The DCO's phase noise and the detectors' jitter from the measurements, then the noisy loop run."""
-    isf, isf2, scatter, scatter2 = (measured[k] for k in ("isf", "isf2", "scatter", "scatter2"))
-    kt, detector_rms = measured["kt"], measured["detectors"]
-
-    # linearity: the doubled kicks' sensitivity against the single's
-    for node in isf:
-        ratio = np.sum(isf2[node][1] * isf[node][1]) / np.sum(isf[node][1] ** 2)
-        spice.figure(f"isf_{node}_double_ratio", ratio)
+def figures(measured):
+    """The DCO's phase noise and the detectors' jitter from the measurements, then the noisy loop run. Figures
+    other than the rows' are named est_: estimates from simulated sensitivities and device noise."""
+    print("# noise estimates: DCO impulse sensitivity (kicks) and .noise, detectors' switching-point .noise, "
+          "the sampled loop with that noise (schematic, this corner, this run)", flush=True)
+    isf, scatter, detector_rms = measured["isf"], measured["scatter"], measured["detectors"]
+    for node, (phases, h, partner) in isf.items():
+        doubled = np.nonzero(partner >= 0)[0]
+        ratio, apart = linearity(h[partner[doubled]], h[doubled], phases[partner[doubled]], phases[doubled])
+        spice.figure(f"est_isf_{node}_double_ratio", ratio)
+        spice.figure(f"est_isf_{node}_pair_apart_pct", apart * 100)   # of a cycle between a pair's kicks
         if abs(ratio - 1) > LINEAR_TOLERANCE:
             raise spice.SimError(f"kicks on {node} not linear: doubled charge gives {ratio:.2f} x the sensitivity")
-        spice.figure(f"isf_{node}_peak_fs_per_fc", np.max(np.abs(isf[node][1])))   # s/C = fs/fC
-    spice.figure("isf_scatter_fs", scatter * 1e15)      # kicked - base within a window: the edges' numerical noise
-    spice.figure("isf_scatter2_fs", scatter2 * 1e15)
+        spice.figure(f"est_isf_{node}_peak_fs_per_fc", np.max(np.abs(h)))   # s/C = fs/fC
+    spice.figure("est_isf_scatter_fs", scatter * 1e15)      # kicked - base within a window: numerical noise
     dco_noise, f_ring = dco_phase_noise(measured)
-    spice.figure("dco_kicked_mhz", f_ring / 1e6)
-    spice.figure("dco_l_1mhz_dbc", 10 * np.log10(dco_noise.level(1e6)))
-    spice.figure("dco_l_100khz_dbc", 10 * np.log10(dco_noise.level(1e5)))
-    spice.figure("dco_flicker_corner_khz", dco_noise.corner / 1e3)
-    spice.figure("dco_step_fs_per_cycle", np.sqrt(dco_noise.diffusion() * T_REF) * 1e15)
+    spice.figure("est_dco_kicked_mhz", f_ring / 1e6)
+    spice.figure("est_dco_l_1mhz_dbc", 10 * np.log10(dco_noise.level(1e6)))
+    spice.figure("est_dco_l_100khz_dbc", 10 * np.log10(dco_noise.level(1e5)))
+    spice.figure("est_dco_flicker_corner_khz", dco_noise.corner / 1e3)
+    spice.figure("est_dco_step_fs_per_cycle", np.sqrt(dco_noise.diffusion() * T_REF) * 1e15)
     for block, (rms, parts) in detector_rms.items():
-        spice.figure(f"{block}_jitter_fs", rms * 1e15)
+        spice.figure(f"est_{block}_jitter_fs", rms * 1e15)
         for node, value in parts.items():
             print(f"# {block}: {node} {value * 1e15:.1f} fs", flush=True)
-    sigma_ref = detector_rms["ref"][0]
-    sigma_fb = np.hypot(detector_rms["dtc"][0], detector_rms["bbpd"][0])
+    sigma_ref, sigma_fb = detector_sigmas(measured)
 
     start = time.process_time()
-    spice.figure("kt_fs", kt * 1e15)
     found, settings, share = loop_run(measured, dco_noise, sigma_ref, sigma_fb)
-    spice.figure("beta_trk", settings.beta_trk)
-    spice.figure("alpha_trk", settings.alpha_trk)
-    spice.figure("bb_step_trk_ps", N * settings.beta_trk * kt * 1e12)
-    spice.figure("error_rms_ps", found["sigma_error"] * 1e12)
-    spice.figure("kbpd_per_ps", found["kbpd"] * 1e-12)
+    print(f"# noisy run: registers of design() at tracking gains, gain LMS on (mu_g {settings.mu_g}), stage "
+          f"weights' LMS off (mu_w {settings.mu_w}), seed {SEED}, {RECORD} cycles after {SETTLE_CYCLES}", flush=True)
+    spice.figure("noisy_beta_trk", settings.beta_trk)
+    spice.figure("noisy_alpha_trk", settings.alpha_trk)
+    spice.figure("noisy_mu_g", settings.mu_g)
+    spice.figure("noisy_mu_w", settings.mu_w)
+    spice.figure("bb_step_trk_ps", N * settings.beta_trk * measured["kt"] * 1e12)
+    spice.figure("est_error_rms_ps", found["sigma_error"] * 1e12)
+    spice.figure("est_kbpd_per_ps", found["kbpd"] * 1e-12)
     spice.figure("jitter_rms_ps", found["jitter"] * 1e12)
     spice.figure("bandwidth_mhz", found["bw"] / 1e6)
-    spice.figure("bandwidth_linear_mhz", found["bw_linear"] / 1e6)
-    spice.figure("h_coherence", found["coherence_dco"])
+    spice.figure("est_bandwidth_linear_mhz", found["bw_linear"] / 1e6)
+    spice.figure("est_h_coherence", found["coherence_dco"])
     # linear estimate of the jitter by source, on the run's own detector gain
-    system = linear.closed_loop(found["kbpd"], N, kt, settings.alpha_trk, settings.beta_trk, share, T_REF)
+    system = linear.closed_loop(found["kbpd"], N, measured["kt"], settings.alpha_trk, settings.beta_trk, share,
+                                T_REF)
     parts = noise.linear_spectrum(found["freqs"], system, dco_noise, np.hypot(sigma_ref, sigma_fb),
                                   found["sigma_error"], T_REF)
-    for name, sx in parts.items():
-        spice.figure(f"linear_{name}_ps", noise.integrate(found["freqs"], sx) * 1e12)
-    spice.figure("jitter_linear_ps", noise.integrate(found["freqs"], sum(parts.values())) * 1e12)
+    rms = {name: noise.integrate(found["freqs"], sx) for name, sx in parts.items()}
+    total = noise.integrate(found["freqs"], sum(parts.values()))
+    spice.figure("est_jitter_linear_ps", total * 1e12)
+    for name, value in rms.items():
+        spice.figure(f"est_linear_{name}_ps", value * 1e12)
+        spice.figure(f"est_linear_{name}_share_pct", 100 * (value / total) ** 2)   # share of the power
     # DCO noise between the reference samples (a Brownian bridge, cycle mean D T / 6): mostly above 25 MHz
-    spice.figure("dco_between_samples_ps", np.sqrt(dco_noise.diffusion() * T_REF / 6) * 1e12)
-    spice.figure("model_cpu_s", time.process_time() - start)
+    spice.figure("est_dco_between_samples_ps", np.sqrt(dco_noise.diffusion() * T_REF / 6) * 1e12)
+    spice.figure("noise_model_cpu_s", time.process_time() - start)
     np.savez(spice.folder() / "noise.npz", freqs=found["freqs"], sx_out=found["sx"], l_out=found["l_out"],
              h_freqs=found["h_freqs"], h=found["h"], **{f"linear_{k}": v for k, v in parts.items()},
              dco_white=dco_noise.white, dco_flicker=dco_noise.flicker, f0=F_OUT,
-             **{f"isf_{n}_phase": v[0] for n, v in isf.items()}, **{f"isf_{n}_h": v[1] for n, v in isf.items()})
+             **{f"isf_{n}_phase": v[0] for n, v in isf.items()}, **{f"isf_{n}_h": v[1] for n, v in isf.items()},
+             **{f"isf_{n}_partner": v[2] for n, v in isf.items()})
 
 
 def main():
-    print("# estimates from this run's simulations (schematic, corner as run) and the loop model", flush=True)
-    if len(sys.argv) == 3 and sys.argv[1] in ("--measured", "--trial"):   # on a run's measured.pkl
-        print(f"# model part rerun on the simulations recorded in {sys.argv[2]}", flush=True)
-        with open(sys.argv[2], "rb") as record:
-            (model_figures if sys.argv[1] == "--measured" else gain_trial)(pickle.load(record))
-    elif len(sys.argv) == 1:
-        model_figures(measure_blocks())
-    else:
-        raise SystemExit("usage: python3 -m sulvo.benches.noise [--measured | --trial RUN/measured.pkl]")
+    """The model part again on a model bench run's record: its figures (--measured) or the gain trial (--trial)."""
+    if len(sys.argv) != 3 or sys.argv[1] not in ("--measured", "--trial"):
+        raise SystemExit("usage: python3 -m sulvo.benches.noise --measured | --trial RUN/noise_measured.pkl "
+                         "(the simulations run in the model bench)")
+    print(f"# model part rerun on the simulations recorded in {sys.argv[2]} (estimates; model on the schematic's "
+          "simulated noise)", flush=True)
+    with open(sys.argv[2], "rb") as record:
+        (figures if sys.argv[1] == "--measured" else gain_trial)(pickle.load(record))
 
 
 if __name__ == "__main__":
