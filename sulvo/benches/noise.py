@@ -368,7 +368,9 @@ DETECTOR_BENCHES = {
     "fb": (feedback_circuit, 100e-12, {"dtc": [("ckfb", "fb", "rise")], "bbpd": [("xbbpd.fbb", "ckfb", "fall")]}),
 }
 DETECTORS = ("ref", "dtc", "bbpd")
-SWEEP_STEP = 10e-3           # coarse DC sweep of a held input (V); the fine one is a twentieth of it, over four
+SWEEP_STEP = 2e-3            # coarse DC sweep of a held input (V), then a twentieth of it over four steps: at
+                             # 10 mV the BBPD's front end found another crossing 16 mV off (0.861 V against
+                             # 0.878 V at tt) and 19 % more noise: the held stage's DC transfer follows the sweep
 
 
 def switching_jitter(bench, name):
