@@ -30,8 +30,8 @@ KICK_START = dco.RAMP + 15e-9   # first kick: the period is then within 0.2 % of
                                 # baseline run takes the rest of the bias settling out)
 KICK_CHARGE = 4e-15          # ~1 % of n3's charge swing (~0.5 pC), ~2 % of n1's
 KICK_WIDTH = 10e-12          # trapezoid: 2 ps edges, 8 ps flat
-RECOVER = 1.2e-9             # the shift is read on the edges after this (it settles within one edge); 3.6
-                             # periods a kick leave the recovery and two edges either side
+RECOVER = 1.2e-9             # the shift is read on the edges after this (it settles within one edge)
+KICK_GAP = 3.85e-9           # between kicks: the recovery and two edges of a ring 3 % slower than 812.5 MHz
 TSTEP = 6e-12                # ~T/200: jitter needs 200 steps a cycle
 GOLDEN = (np.sqrt(5) - 1) / 2
 PHASES = 16                  # bias points over the cycle for .noise
@@ -176,21 +176,24 @@ def merge_pairs(phases, h, partner):
 # ---------------------------------------------------------------- DCO: kicks and stage noise
 
 def kick_plan(period):
-    """Times, nodes, charges and pairing of the kicks, for a ring of about this period. A kick every
-    (3 + golden share) periods, so the phase moves by the golden share from kick to kick, alternately into n3
-    and n1; every fourth kick on a node (PAIR_EVERY) is twice the charge and comes a whole number of periods
-    after that node's last kick, at its phase: the linearity check in the same run. partner: the repeated kick's
-    index, -1 for the others."""
-    spacing = (3 + GOLDEN) * period
-    repeat = round(2 * spacing / period) * period       # 7 periods: same node, same phase
-    times, partner = [], []
+    """Times, nodes, charges and pairing of the kicks, for a ring of about this period: alternately into n3 and
+    n1, each as soon as KICK_GAP after the last kick allows at its own phase (from KICK_START, in periods). A
+    node's single kicks take the golden sequence of phases (the most even cover for any count); every fourth kick
+    on a node (PAIR_EVERY) repeats the phase of that node's last kick, a whole number of periods later, at twice
+    the charge: the linearity check in the same run. partner: the repeated kick's index, -1 for the others."""
+    times, phases, partner = [], [], []
+    count = {"n3": 0, "n1": 0}
     for k in range(KICKS):
+        node = "n3" if k % 2 == 0 else "n1"
         if (k // 2) % PAIR_EVERY == 1:
-            times.append(times[k - 2] + repeat)
-            partner.append(k - 2)
+            phase, pair = phases[k - 2], k - 2
         else:
-            times.append(KICK_START + k * spacing)
-            partner.append(-1)
+            phase, pair = (count[node] * GOLDEN + (0.5 if node == "n1" else 0.0)) % 1, -1
+            count[node] += 1
+        earliest = (times[-1] + KICK_GAP - KICK_START) / period if times else 0.0
+        times.append(KICK_START + period * (np.ceil(earliest - phase - 1e-9) + phase))
+        phases.append(phase)
+        partner.append(pair)
     partner = np.array(partner)
     charges = np.where(partner >= 0, 2 * KICK_CHARGE, KICK_CHARGE)
     return np.array(times), np.array(["n3", "n1"] * (KICKS // 2)), charges, partner

@@ -1,19 +1,29 @@
-# Noise: bench `noise` and `model/noise.py`
+# Noise: the model bench's noise part and `model/noise.py`
 
 Random jitter and phase noise here are estimates: simulated sensitivities and device noise (schematic, at the
-bench's corner) fed to the sampled loop model. Files: `sulvo/benches/noise.py` (decks and measurements),
-`model/noise.py` (the noisy run), `doc/plot_noise.py` (doc/phase_noise.png); tests `tests/test_bench_noise.py`,
-`tests/test_model_noise.py`. By hand: `make noise CORNER=tt` (mk/noise.mk), then `make noise-plot`.
+bench's corner) fed to the sampled loop model. The model bench (`sulvo/benches/model.py`, in CI at every corner)
+runs the noise decks beside its own and prints `jitter_rms_ps` and `bandwidth_mhz` with the figures below; the
+other noise figures are named `est_…`. Files: `sulvo/benches/noise.py` (decks, measurements, the noisy run's
+figures), `model/noise.py` (the noisy run), `doc/plot_noise.py` (doc/phase_noise.png); tests
+`tests/test_bench_noise.py`, `tests/test_model_noise.py`. By hand: `make noise CORNER=tt` (the model bench at one
+corner), `make noise-trial CORNER=tt` (other tracking gains on that run's record, model only), `make noise-plot`.
 
 ## Method
 
 | part | deck | measurement |
 |---|---|---|
-| DCO impulse sensitivity | the DCO bench's deck (supply ramp, code drivers, MMD and DCC loads) at the 812.5 MHz band, fine 128, 6 ps step (T/200); 40 trapezoid current pulses of 10 ps, every 5 ns plus a golden share of a period, alternately into n3 and n1; three runs side by side: 0, 4 and 8 fC (the 0 fC run keeps the sources, so the time steps match) | per kick: mean of (kicked − unkicked) n3 rising edges over the two edges 1.5 ns after the kick, less the two before it; phase from the last edge before it. h(φ) = shift / charge (s/C). Linearity: the 8 fC sensitivity against the 4 fC one (within 15 %) |
-| ring stage noise | each ring device (stage 3 → n3, stage 1 → n1, lines read from `circuits/dco.spice`) alone, gate and drain held at the unkicked run's voltages at 16 phases of one period; `.noise` of the drain current (a 0 V source and a unit CCVS), 1 kHz–100 GHz | per device and phase: white floor and flicker coefficient, S = S_w + K/f (non-negative fit) |
-| phase noise | — | L(f) = f0² Σ w·⟨h² S_w⟩ / (2f²) + f0² Σ w·⟨h √K⟩² / (2f³), sums over nodes and devices, ⟨⟩ the cycle mean; n3 counts twice (n2 has n3's stage and load) |
-| detector noise | refbuf from 50 Ω and its pad with 1 ns edges, loaded by the BBPD's and DZD's clock inputs and the logic pin; the DTC's output inverter (sizes from `circuits/dtc.spice`) from a bench inverter of the fb stage's sizes, into the BBPD and DZD feedback inputs | per stage: the input held at the point that puts the output at mid-supply (two DC sweeps), integrated `.noise` at the output from 1 kHz, over the output's slope in the transient; stages add in power |
-| loop | DTC at the model bench's 14 codes, the detector window (`detector.dead_zone`), fine gain at the band (`spur.fine_gain`); registers of `loop.design()` at tracking gains, the gain LMS as the model bench runs it (μ_g = 6, stage weights' LMS off) | 4000 cycles, then 2¹⁸ recorded, seed 1; the run fails if it leaves tracking or the window |
+| DCO impulse sensitivity | the DCO bench's deck (supply ramp, code drivers, MMD and DCC loads) at `dco.FINE_BAND` (100 / 34 / 193), fine 128, 6 ps step (T/200); two runs side by side: 24 trapezoid current pulses of 10 ps from 20 ns, alternately into n3 and n1, each as soon as 3.85 ns after the last allows at its phase (in periods of the ring's expected frequency, `RING_MHZ`); a node's single kicks (4 fC) take the golden sequence of phases, every fourth kick on a node repeats the phase of its last one at 8 fC; the baseline run has the same sources at 0 | per kick: mean of (kicked − baseline) n3 rising edges over the two edges 1.2 ns after the kick, less the two before it; phase from the last edge before it. h(φ) = shift / charge (s/C); a pair's two samples are merged at its phase (9 phases a node). Linearity: each node's three pairs, the 8 fC sensitivity against the 4 fC one at the same phase (least squares, within 15 %; pairs more than 3 % of a cycle apart fail) |
+| ring stage noise | each ring device (stage 3 → n3, stage 1 → n1, lines read from `circuits/dco.spice`) alone, gate and drain held at the baseline run's voltages at 16 phases of its last period before the first kick; `.noise` of the drain current, 1 kHz–100 GHz | per device and phase: white floor and flicker coefficient, S = S_w + K/f (non-negative fit) |
+| phase noise | — | L(f) = f0² Σ w·⟨h² S_w⟩ / (2f²) + f0² Σ w·⟨h √K⟩² / (2f³), sums over nodes and devices, ⟨⟩ the cycle mean; n3 counts twice (n2 has n3's stage and load); scaled from the kicked ring's frequency to 812.5 MHz |
+| detector noise | refbuf from 50 Ω and its pad with 1 ns edges, loaded by the BBPD's and DZD's clock inputs and the logic pin; the DTC's output inverter (sizes from `circuits/dtc.spice`) from a bench inverter of the fb stage's sizes, into the BBPD and DZD feedback inputs; one transient a bench (the DTC stage and the BBPD front end share theirs) | per stage: the input held at the point that puts the output at mid-supply (DC sweeps at 2 mV, then 0.1 mV), integrated `.noise` at the output from 1 kHz, over the output's slope in the transient; stages add in power |
+| loop | the model bench's own DTC table (14 codes), detector window, retime lag and K_T at its 812.5 MHz band (`dco_model.kt`); a DCO of that fine gain about 812.5 MHz (`spur.ChannelDco`); registers of `loop.design()` at tracking gains | 4000 cycles, then 2¹⁸ recorded, seed 1; the run fails if it leaves tracking or the window |
+
+LMS in the noisy run: the gain LMS on (μ_g = 6, lms_hp = 2) and the stage weights' LMS off (μ_w = 0), as the model
+bench's cold start runs it. The spur bench runs μ_w = 5 on its own DTC table of every tap; the model bench's
+14-code table holds none of the taps between its codes, and with the stage weights' LMS on it (μ_w = 4) the ff_hot
+run reached cal_error and left the window. With the weights at their 2^k presets the DTC's stage errors stay in the
+error at the detector, which lowers K_BPD: the figures are for the logic's cold-start setting, not for weights
+calibrated on every tap.
 
 The noisy run (`model/noise.py`): the DCO's white FM as independent per-cycle timing steps of variance D·T_R
 (D = L·f²/f0²), its flicker FM from a seeded FFT-shaped 1/f fractional-frequency sequence; both added to each
@@ -23,72 +33,40 @@ times T_DCO, less its fitted line; spectrum by Welch (2¹⁵ segments, 1.5 kHz b
 10 kHz to 25 MHz. Bandwidth: H = 1 − (DCO steps → output increments), by cross-spectrum (the DCO's noise is the
 run's dominant input; the reference noise's own cross-spectrum has too little coherence); −3 dB from |H| averaged
 in 1/20-decade bands. Linear form: `linear.closed_loop` with K_BPD from the run's error at the detector; its jitter
-by source through H and 1 − H, the bang-bang quantization as (π/2 − 1)·σ_e² of white noise at the detector input.
+by source through H and 1 − H, the bang-bang quantization as (π/2 − 1)·σ_e² of white noise at the detector input;
+`est_linear_*_share_pct` is each source's share of that estimate's power.
 
 Between the reference samples: the run holds the DCO phase at each divider edge. Its spectrum folds the DCO's
 noise above 25 MHz into the band by (πfT)²/sin²(πfT) (1.0 at 1 MHz, 2.5 at 25 MHz), which makes the figure
 conservative; the DCO's wander inside a cycle (a Brownian bridge, cycle mean D·T_R/6) lies mostly above 25 MHz
-and is printed beside it (`dco_between_samples_ps`), not added.
+and is printed beside it (`est_dco_between_samples_ps`), not added.
+
+## What moved from the noise bench by hand, and the cost
+
+The noise bench ran alone (`make noise`, ~45 ngspice CPU-min a corner at tt: three kick runs of 628 s, its own DTC
+codes 208, detector window 207, fine gain 111, detectors 192, ring .noise 0.7). In the model bench:
+
+| quantity | before (noise bench) | now (model bench) |
+|---|---|---|
+| DTC table | its own run of the 14 codes | the model bench's `dtc_codes` |
+| detector window | its own `detector.dead_zone` | the model bench's `detector` |
+| K_T | `spur.fine_gain` at `FINE_BAND` (fine 0 and 255) | the model bench's DCO table at its 812.5 MHz band (fine-255 runs) |
+| retime lag | 0 | the model bench's `retime` |
+| kicks | three runs (0, 4, 8 fC), 40 kicks every 5 ns plus a golden share, from 75 ns, 1.5 ns recovery | two runs (0 and 4 / 8 fC pairs), 24 kicks every 3.618 periods from 20 ns, 1.2 ns recovery |
+| detectors | three benches, each with its own transient | two (the DTC stage and the BBPD share the feedback bench's transient) |
+
+The lead-in: from the supply ramp the ring's period is within 0.13 % (tt), 0.2 % (ss_cold, ff_hot) of its value at
+65 ns by 12 ns (the model bench's dense runs of 1497f5f, first code); the baseline run takes the rest of the
+settling out of the shifts. The linearity check needs no third run: pairs of kicks at one phase in the kicked run
+compare 8 fC against 4 fC. Kicks of the two sizes at different phases cannot: a leave-one-out comparison
+against the neighbours' interpolation read 0.92 and 1.34 on one linear tt run. The time step stays at T/200.
+
+RESULTS_PLACEHOLDER
 
 ## Not counted
 - The coarse and fine banks' switch and bias-resistor noise, and the DCO's output buffer; kicks into n2.
 - The DTC's inner stages and its fine-loaded fb and fa nodes; the StrongARM's own decision noise.
 - The reference source's own phase noise.
-
-## Results (estimates: the loop model on the schematic's simulated noise)
-
-Views: every block schematic but the DTC, whose code table comes from its drawn layout's extraction (C only), as
-`signoff sim` simulates it; the detector decks' DTC output inverter is a copy of the schematic's.
-
-Runs: the simulations by `make noise CORNER=C` (`signoff sim build/noise.toml noise --corner C --out
-build/sim/noise-C`): tt on commit 3c389eb, ss_cold on dde6744, ff_hot on c40db4f (the same decks; the commits
-between changed the CPU sum, the trial and comments). The loop figures below are the model part rerun on each run's
-record (`python3 -m sulvo.benches.noise --measured build/sim/noise-C/spec/noise/C/measured.pkl`) with the gain LMS
-as the model bench runs it (μ_g = 6, stage weights' LMS off): with the spur bench's stage-weight LMS (μ_w = 4) on
-this 14-code DTC table the ff_hot run reached cal_error and left the window (cycle ~21000), and the bench failed
-there. Those first figures, tt / ss_cold: jitter 3.86 / 5.04 ps, bandwidth 11.5 / 10.8 MHz (linear 12.4 / 10.7).
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| ring at the band (MHz), fine 128 | 813.0 | 803.9 | 808.5 |
-| ISF peak n3 / n1 (fs/fC) | 219 / 393 | 303 / 436 | 235 / 467 |
-| 8 fC against 4 fC sensitivity, n3 / n1 | 0.999 / 0.997 | 1.000 / 0.996 | 1.002 / 0.999 |
-| edge scatter in the windows, 4 / 8 fC (fs) | 1.1 / 2.3 | 3.4 / 3.6 | 0.6 / 0.8 |
-| `dco_l_1mhz_dbc` / at 100 kHz | −103.2 / −73.6 | −104.3 / −74.7 | −102.6 / −73.8 |
-| flicker (1/f³) corner (MHz) | 9.5 | 8.1 | 2.8 |
-| DCO timing step a reference cycle (fs rms) | 371 | 352 | 663 |
-| refbuf / DTC output stage / BBPD front end (fs rms) | 331 / 85 / 245 | 144 / 111 / 39 | 251 / 72 / 165 |
-| K_T (fs), β_trk, α_trk, N·β_trk·K_T (ps) | 68.7, 4, 72, 4.46 | 88.4, 3, 56, 4.31 | 61.4, 5, 80, 4.99 |
-| error at the detector (ps rms), K_BPD (1/ps) | 10.09, 0.076 | 7.52, 0.105 | 9.54, 0.082 |
-| **`jitter_rms_ps`** (row ≤ 12, stretch 10; tt only) | **3.98** | 4.02 | 4.45 |
-| linear estimate: total / DCO / detectors / quantization (ps) | 4.21 / 1.23 / 0.22 / 4.02 | 3.73 / 0.93 / 0.12 / 3.61 | 4.41 / 1.31 / 0.18 / 4.20 |
-| **`bandwidth_mhz`** (row 1–5) | **6.77** | **7.38** | **6.09** |
-| linear form's bandwidth (MHz) | 5.36 (−21 %) | 7.86 (+6 %) | 6.85 (+13 %) |
-| DCO wander between samples, not added (ps) | 0.15 | 0.14 | 0.27 |
-| ngspice CPU (s): kicks 3 × / DTC codes / window / fine gain / detectors / ring .noise | 628 / 208 / 207 / 111 / 192 / 0.7 | 611 / 241 / 212 / 111 / 284 / 0.6 | 700–704 / 206 / 226 / 127 / 110 with the ring .noise |
-| ngspice CPU total (min), bench wall (min) | 42.8, 16.5 | 44.7, 18.7 | 46.3, 18.4 (blocks) |
-
-With the stage weights at their 2^k presets the DTC's stage errors stay in the error at the detector (7.5–10 ps
-rms): it lowers K_BPD and the bandwidth (6.1–7.4 MHz) against the first figures, and the quantization term holds
-most of the linear jitter estimate. The bandwidth misses the row's 5 MHz by 1.2–1.5×; the tracking step of
-`design()` (β_acq / 4: 4.3–5.0 ps) is above the plan's 3 ps. The DCO's own noise, flicker up to 3–9 MHz, is
-suppressed inside the loop's bandwidth (1.2 ps of the linear estimate at tt). The run's spectrum has the N = 16.25
-line at 12.5 MHz (the DTC's residue error); the linear form has no DTC error, which is why the two differ.
-
-Trial on the tt and ss_cold records before the LMS change (stage weights' LMS on, μ_w = 4), other tracking gains
-(`--trial`, α_trk = β_trk·16; not the logic's settings):
-
-| corner | β_trk, α_trk | step (ps) | error (ps rms) | jitter (ps) | bandwidth (MHz), linear |
-|---|---|---|---|---|---|
-| tt | 1, 16 | 1.12 | 2.95 | 2.55 | 4.00, 4.50 |
-| tt | 2, 32 | 2.23 | 3.02 | 2.53 | 10.98, 10.09 |
-| tt | 3, 48 | 3.35 | 3.72 | 3.15 | 11.34, 11.68 |
-| tt | 4, 72 (design()) | 4.46 | 4.49 | 3.86 | 11.54, 12.44 |
-| ss_cold | 1, 16 | 1.44 | 3.79 | 2.95 | 4.87, 4.58 |
-| ss_cold | 2, 32 | 2.87 | 4.49 | 3.81 | 10.45, 8.91 |
-| ss_cold | 3, 48 (design()'s β) | 4.31 | 5.45 | 4.97 | 10.96, 10.72 |
-
-Only β_trk = 1 brings the bandwidth inside the row at tt and ss_cold, at the edge of it (4.0 and 4.9 MHz); the
-error at the detector then stays at ~3-4 ps, the DTC's residue error and the LMS's dither more than the limit
-cycle. At ss_cold the run's jitter is 47 % over the linear estimate (5.04 against 3.43 ps): the linear form has no
-DTC residue error, which the DTC's coarse INL at ss_cold raises (model note).
+- The held stage's DC transfer follows the sweep's history: a 10 mV coarse step found the BBPD front end's
+  crossing at 0.861 V instead of 0.878 V at tt and 19 % more noise (292 against 245 fs). The 2 mV step is kept as
+  before; the switching point is not checked in the `.noise` run's own operating point.
