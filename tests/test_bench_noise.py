@@ -127,14 +127,14 @@ def test_kick_plan_pairs_and_spacing():
     assert np.all(nodes[0::2] == "n3") and np.all(nodes[1::2] == "n1")
     assert np.min(np.diff(times)) > bench.RECOVER + 2 * period * 1.03     # recovery and two edges, 3 % slower ring
     doubled = np.nonzero(partner >= 0)[0]
-    assert len(doubled) == 6 and np.all(charges[doubled] == 2 * bench.KICK_CHARGE)
+    assert len(doubled) == 4 and np.all(charges[doubled] == 2 * bench.KICK_CHARGE)
     assert np.all(charges[partner < 0] == bench.KICK_CHARGE)
     assert np.all(nodes[doubled] == nodes[partner[doubled]])
     apart = (times[doubled] - times[partner[doubled]]) / period
     assert np.allclose(apart, np.round(apart), atol=1e-9)                  # whole periods: the same phase
     for node in ("n3", "n1"):                                              # the single kicks cover the cycle
         phases = np.sort(((times[(nodes == node) & (partner < 0)] - times[0]) / period) % 1.0)
-        assert len(phases) == 9 and np.max(np.diff(np.r_[phases, phases[0] + 1])) < 0.15
+        assert len(phases) == 8 and np.max(np.diff(np.r_[phases, phases[0] + 1])) < 0.15
 
 
 def test_isf_from_plan_recovers_sensitivity_and_linearity():

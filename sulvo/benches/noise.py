@@ -21,8 +21,8 @@ F_OUT = loop_bench.F_TARGET
 N = loop_bench.N_TARGET
 T_REF = 1 / 50e6
 FINE = 128                   # fine code of the kicked ring: mid-range, as in lock
-KICKS = 24                   # alternately into n3 and n1 (n2 has n3's stage and load)
-PAIR_EVERY = 4               # every fourth kick on a node repeats the last one's phase at twice the charge
+KICKS = 20                   # alternately into n3 and n1 (n2 has n3's stage and load)
+PAIR_EVERY = 6               # every sixth kick on a node repeats the last one's phase at twice the charge
 PAIR_PHASE_TOLERANCE = 0.03  # of a cycle between a pair's kicks (the ring's period against RING_MHZ)
 RING_MHZ = {"tt": 813.0, "ss_cold": 803.9, "ff_hot": 808.5}   # the ring at (FINE_BAND, FINE), noise runs of 3c389eb,
                                                                # dde6744, c40db4f: sets the pairs' spacing
