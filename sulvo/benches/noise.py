@@ -26,8 +26,9 @@ PAIR_EVERY = 6               # every sixth kick on a node repeats the last one's
 PAIR_PHASE_TOLERANCE = 0.03  # of a cycle between a pair's kicks (the ring's period against RING_MHZ)
 RING_MHZ = {"tt": 813.0, "ss_cold": 803.9, "ff_hot": 808.5}   # the ring at (FINE_BAND, FINE), noise runs of 3c389eb,
                                                                # dde6744, c40db4f: sets the pairs' spacing
-KICK_START = dco.RAMP + 35e-9   # first kick: from 20 ns the first pair on each node read 0.81-1.11 where the later
-                                # pairs read 0.99-1.04 (two tt runs); the baseline run takes the slow bias settling out
+KICK_START = dco.RAMP + 35e-9   # first kick: the baseline run takes the slow bias settling out. From 20 ns the
+                                # first pairs read 0.81-1.11, but from 40 ns single pairs still read 0.85-1.18 (their
+                                # phase offset on a steep sensitivity): 20 ns would likely do, not rerun
 KICK_CHARGE = 4e-15          # ~1 % of n3's charge swing (~0.5 pC), ~2 % of n1's
 KICK_WIDTH = 10e-12          # trapezoid: 2 ps edges, 8 ps flat
 RECOVER = 1.2e-9             # the shift is read on the edges after this (it settles within one edge)

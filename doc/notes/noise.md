@@ -57,8 +57,10 @@ codes 208, detector window 207, fine gain 111, detectors 192, ring .noise 0.7). 
 
 The lead-in: from the supply ramp the ring's period is within 0.13 % (tt) and 0.2 % (ss_cold, ff_hot) of its value
 at 65 ns by 12 ns (the model bench's dense runs of 1497f5f, first code), and the baseline run takes the rest of the
-settling out of the shifts; but with the kicks from 20 ns the first pair on each node (20-33 ns) read 0.81-1.11
-where the later pairs read 0.99-1.04 (two tt runs, different kick phases), so the kicks start at 40 ns. The
+settling out of the shifts. With the kicks from 20 ns the first pair on each node read 0.81-1.11 where the later
+pairs read 0.99-1.04 (two tt runs), and the kicks were moved to 40 ns; from 40 ns single pairs still read
+0.85-1.18 (below), so the spread is the pairs' own (their phase offset on a steep sensitivity), not the lead-in,
+and 20 ns would likely do (not rerun). The
 linearity check needs no third run: pairs of kicks at one phase in the kicked run compare 8 fC against 4 fC.
 Kicks of the two sizes at different phases cannot: a leave-one-out comparison against the neighbours'
 interpolation read 0.92 and 1.34 on one linear tt run. A fixed spacing of 3.618 periods put a node's kicks on a
@@ -66,7 +68,64 @@ interpolation read 0.92 and 1.34 on one linear tt run. A fixed spacing of 3.618 
 that run's and another's samples together); each kick now waits for its own phase on the golden sequence. The
 time step stays at T/200.
 
-RESULTS_PLACEHOLDER
+## Results at tt (estimates: the loop model on the schematic's simulated noise)
+
+Views: every block schematic but the DTC, whose code table comes from its drawn layout's extraction (C only), as
+`signoff sim` simulates it; the detector decks' DTC output inverter is a copy of the schematic's. Runs: the model
+bench, `signoff sim signoff/sulvo.toml model --corner tt --out build/sim/model-tt` after `make layout cosim`, on
+3be2c25 (20 kicks, as committed) and on 78e85dc (24 kicks, a pair every fourth kick on a node); beside them the
+noise bench by hand on 3c389eb (its loop figures rerun on b8a9d22 with the same LMS setting). ss_cold and ff_hot
+were not run with the noise part.
+
+| figure | model bench, 3be2c25 | model bench, 78e85dc | noise bench by hand |
+|---|---|---|---|
+| ring at the band (MHz), fine 128 | 812.9 | 812.9 | 813.0 |
+| kicks; phases a node | 20; 8 | 24; 9 | 40; 20 |
+| ISF peak n3 / n1 (fs/fC) | 193 / 308 | 202 / 308 | 219 / 393 |
+| 8 fC against 4 fC, n3 / n1 (pairs a node) | 0.986 / 0.918 (2) | 0.999 / 0.998 (3) | 0.999 / 0.997 (20 phases, a third run) |
+| edge scatter in the windows (fs) | 4.0 | 3.8 | 1.1 / 2.3 |
+| `est_dco_l_1mhz_dbc` / at 100 kHz | −103.2 / −73.5 | −103.8 / −74.2 | −103.2 / −73.6 |
+| flicker (1/f³) corner (MHz) | 10.7 | 9.2 | 9.5 |
+| DCO timing step a reference cycle (fs rms) | 353 | 353 | 371 |
+| refbuf / DTC output stage / BBPD front end (fs rms) | 331 / 85 / 245 | 331 / 85 / 245 | 331 / 85 / 245 |
+| K_T (fs), β_trk, α_trk, N·β_trk·K_T (ps) | 69.1, 4, 72, 4.49 | 69.1, 4, 72, 4.49 | 68.7, 4, 72, 4.46 |
+| error at the detector (ps rms), K_BPD (1/ps) | 10.11, 0.076 | 10.11, 0.076 | 10.09, 0.076 |
+| **`jitter_rms_ps`** (row ≤ 12, stretch 10; tt only) | **3.99** | 4.00 | 3.98 |
+| linear estimate: total / DCO / detectors / quantization (ps) | 4.24 / 1.23 / 0.22 / 4.05 | 4.22 / 1.16 / 0.22 / 4.05 | 4.21 / 1.23 / 0.22 / 4.02 |
+| shares of the linear estimate's power: DCO / detectors / quantization (%) | 8.4 / 0.3 / 91.3 | 7.6 / 0.3 / 92.1 | — |
+| **`bandwidth_mhz`** (row 1–5) | **7.22** | 7.04 | 6.77 |
+| linear form's bandwidth (MHz) | 5.41 | 5.41 | 5.36 |
+| DCO wander between samples, not added (ps) | 0.14 | 0.14 | 0.15 |
+| noise part's ngspice CPU (s): kicks 2 × / detectors / ring .noise | 313, 308 / 133 / 0.7 | 356, 354 / 141 / 0.7 | 3 × 628 / 192 / 0.7, and DTC 208, window 207, fine gain 111 |
+| noise part's CPU total (min); the model bench's own decks (min) | 12.6; 30.6 | 14.2; 31.0 | 42.8 (alone) |
+| model bench wall (min), three decks at once | 15.8 | 16.5 | 16.5 (alone) |
+
+The model bench's own figures are those of the CI run of 1497f5f at tt (hop 9.64 µs, cold start 10.93 µs, the
+linear check −5.4 %). CPU here ran at 0.91 of that run's for the same decks (1838 against 2028 s): at its speed
+the noise part would cost ~13.8 CPU-min. With 20 kicks a node has two pairs, at phases where n1's sensitivity is
+steep: a pair's second kick comes 3.4 ps late in phase (the kicks between move the ring), and single pairs read
+0.85-1.18 in both runs, so the check holds a gross error (a factor of 2, a swapped sign), not a few percent.
+
+The bandwidth misses the row's 5 MHz by 1.4× (sampled run) and 1.1× (linear form); the tracking step of `design()`
+(β_acq / 4: 4.49 ps) is above the plan's 3 ps. The sampled run's bandwidth comes from a cross-spectrum of
+coherence 0.13-0.14 and moves by ~0.2 MHz between the two runs on near-equal DCO noise. The quantization of the
+bang-bang detector holds ~91 % of the linear jitter estimate; the DCO's own noise, flicker up to ~10 MHz, is
+suppressed inside the loop's bandwidth. The run's spectrum has the N = 16.25 line at 12.5 MHz (the DTC's residue
+error with the weights at their presets); the linear form has no DTC error, which is why the two bandwidths differ.
+
+Tracking-gain trial (`make noise-trial CORNER=tt`, the model part on the record of the 3be2c25 run; α_trk = β_trk·16,
+the logic's own is β_trk·18; a study, not the logic's settings):
+
+| β_trk, α_trk | step (ps) | error (ps rms) | jitter (ps) | bandwidth (MHz), linear |
+|---|---|---|---|---|
+| 1, 16 | 1.12 | 8.21 | 4.04 | 1.50, 1.49 |
+| 2, 32 | 2.25 | 8.97 | 3.04 | 2.98, 2.60 |
+| 3, 48 | 3.37 | 9.59 | 3.35 | 4.59, 3.86 |
+| 4, 72 (design()) | 4.49 | 10.11 | 3.99 | 7.22, 5.41 |
+
+The figures of a trial move with the run: on the 78e85dc record β_trk = 2 and 3 read 3.27 and 5.26 MHz, on a first
+run's record (kicks on a 0.236-cycle rotation, 2.7 dB more DCO noise) 2.39 and 4.14 MHz.
+
 
 ## Not counted
 - The coarse and fine banks' switch and bias-resistor noise, and the DCO's output buffer; kicks into n2.
