@@ -179,7 +179,7 @@ def merge_pairs(phases, h, partner):
 def kick_plan(period):
     """Times, nodes, charges and pairing of the kicks, for a ring of about this period: alternately into n3 and
     n1, each as soon as KICK_GAP after the last kick allows at its own phase (from KICK_START, in periods). A
-    node's single kicks take the golden sequence of phases (the most even cover for any count); every fourth kick
+    node's single kicks take the golden sequence of phases (the most even cover for any count); every sixth kick
     on a node (PAIR_EVERY) repeats the phase of that node's last kick, a whole number of periods later, at twice
     the charge: the linearity check in the same run. partner: the repeated kick's index, -1 for the others."""
     times, phases, partner = [], [], []

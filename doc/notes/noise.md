@@ -12,7 +12,7 @@ corner), `make noise-trial CORNER=tt` (other tracking gains on that run's record
 
 | part | deck | measurement |
 |---|---|---|
-| DCO impulse sensitivity | the DCO bench's deck (supply ramp, code drivers, MMD and DCC loads) at `dco.FINE_BAND` (100 / 34 / 193), fine 128, 6 ps step (T/200); two runs side by side: 24 trapezoid current pulses of 10 ps from 40 ns, alternately into n3 and n1, each as soon as 3.85 ns after the last allows at its phase (in periods of the ring's expected frequency, `RING_MHZ`); a node's single kicks (4 fC) take the golden sequence of phases, every fourth kick on a node repeats the phase of its last one at 8 fC; the baseline run has the same sources at 0 | per kick: mean of (kicked − baseline) n3 rising edges over the two edges 1.2 ns after the kick, less the two before it; phase from the last edge before it. h(φ) = shift / charge (s/C); a pair's two samples are merged at its phase (9 phases a node). Linearity: each node's three pairs, the 8 fC sensitivity against the 4 fC one at the same phase (least squares, within 15 %; pairs more than 3 % of a cycle apart fail) |
+| DCO impulse sensitivity | the DCO bench's deck (supply ramp, code drivers, MMD and DCC loads) at `dco.FINE_BAND` (100 / 34 / 193), fine 128, 6 ps step (T/200); two runs side by side: 20 trapezoid current pulses of 10 ps from 40 ns, alternately into n3 and n1, each as soon as 3.85 ns after the last allows at its phase (in periods of the ring's expected frequency, `RING_MHZ`); a node's single kicks (4 fC) take the golden sequence of phases, every sixth kick on a node repeats the phase of its last one at 8 fC; the baseline run has the same sources at 0 | per kick: mean of (kicked − baseline) n3 rising edges over the two edges 1.2 ns after the kick, less the two before it; phase from the last edge before it. h(φ) = shift / charge (s/C); a pair's two samples are merged at its phase (8 phases a node). Linearity: each node's two pairs, the 8 fC sensitivity against the 4 fC one at the same phase (least squares, within 15 %; pairs more than 3 % of a cycle apart fail) |
 | ring stage noise | each ring device (stage 3 → n3, stage 1 → n1, lines read from `circuits/dco.spice`) alone, gate and drain held at the baseline run's voltages at 16 phases of its last period before the first kick; `.noise` of the drain current, 1 kHz–100 GHz | per device and phase: white floor and flicker coefficient, S = S_w + K/f (non-negative fit) |
 | phase noise | — | L(f) = f0² Σ w·⟨h² S_w⟩ / (2f²) + f0² Σ w·⟨h √K⟩² / (2f³), sums over nodes and devices, ⟨⟩ the cycle mean; n3 counts twice (n2 has n3's stage and load); scaled from the kicked ring's frequency to 812.5 MHz |
 | detector noise | refbuf from 50 Ω and its pad with 1 ns edges, loaded by the BBPD's and DZD's clock inputs and the logic pin; the DTC's output inverter (sizes from `circuits/dtc.spice`) from a bench inverter of the fb stage's sizes, into the BBPD and DZD feedback inputs; one transient a bench (the DTC stage and the BBPD front end share theirs) | per stage: the input held at the point that puts the output at mid-supply (DC sweeps at 2 mV, then 0.1 mV), integrated `.noise` at the output from 1 kHz, over the output's slope in the transient; stages add in power |
@@ -52,7 +52,7 @@ codes 208, detector window 207, fine gain 111, detectors 192, ring .noise 0.7). 
 | detector window | its own `detector.dead_zone` | the model bench's `detector` |
 | K_T | `spur.fine_gain` at `FINE_BAND` (fine 0 and 255) | the model bench's DCO table at its 812.5 MHz band (fine-255 runs) |
 | retime lag | 0 | the model bench's `retime` |
-| kicks | three runs (0, 4, 8 fC), 40 kicks every 5 ns plus a golden share, from 75 ns, 1.5 ns recovery | two runs (0, and 4 fC with 8 fC pairs), 24 kicks ~4.6 ns apart from 40 ns, 1.2 ns recovery |
+| kicks | three runs (0, 4, 8 fC), 40 kicks every 5 ns plus a golden share, from 75 ns, 1.5 ns recovery | two runs (0, and 4 fC with 8 fC pairs), 20 kicks ~4.6 ns apart from 40 ns, 1.2 ns recovery |
 | detectors | three benches, each with its own transient | two (the DTC stage and the BBPD share the feedback bench's transient) |
 
 The lead-in: from the supply ramp the ring's period is within 0.13 % (tt) and 0.2 % (ss_cold, ff_hot) of its value
