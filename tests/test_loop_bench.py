@@ -68,7 +68,7 @@ def test_bang_bang_step_in_time(kt):
     step = s.beta_acq * loop.N_TARGET * kt                 # proportional step at the feedback edge
     assert step == pytest.approx(loop.BB_STEP, rel=0.15)
     assert s.alpha_acq == pytest.approx(s.beta_acq * 256 / loop.BB_RATIO, abs=1)
-    assert (s.alpha_trk, s.beta_trk) == (16, 1)   # one fine LSB, the same ratio as in acquisition
+    assert (s.alpha_trk, s.beta_trk) == (32, 2)   # two fine LSBs, the same ratio as in acquisition
 
 
 def test_presets_jumps_and_modulus():

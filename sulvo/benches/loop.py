@@ -48,10 +48,10 @@ DCO_SETTLED = 65e-9
 COSIM = spice.ROOT / "build/cosim/sulvo_cosim.so"
 BB_STEP = 20e-12        # proportional bang-bang step at the feedback edge (s): slews a 0.5 tau step in ~10 cycles
 BB_RATIO = 16           # proportional over integral gain: damping with two cycles of latency (model sweep)
-# Tracking: one fine LSB, the smallest proportional step the fine bank has (N*K_T = 1.0-1.4 ps at the feedback
-# edge, under the plan's 3 ps). A quarter of the acquisition step (4-5 LSBs) held the noisy model's bandwidth at
-# 6-7 MHz against the row's 1-5 (doc/design_notes.md); one LSB also lowered every spur on CI's DTC tables.
-BETA_TRK = 1
+# Tracking: two fine LSBs proportional (N*K_T*2 = 2.0-2.9 ps at the feedback edge, under the plan's 3 ps). A
+# quarter of the acquisition step (4-5 LSBs) held the noisy model's bandwidth at 6-7 MHz against the row's 1-5; at
+# tt one LSB gave 1.5 MHz, two 3.0, three 4.6, with the lowest jitter at two (doc/design_notes.md).
+BETA_TRK = 2
 
 # d_cosim ports: vlnggen puts element 0 at a port's MSB.
 DIN = ["sign", "dz", "early", "rstn", "cklogic"]
