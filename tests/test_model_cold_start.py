@@ -63,11 +63,12 @@ def test_short_dtc_raises_the_error_at_the_time_out():
 
 
 def test_short_dtc_raises_the_error_at_the_clamp():
-    """Taps of 35 ps: 32 span 1.12 ns. The time-out raises the error first; the loop then locks with the residue
-    error inside the window until the LMS drives g to its clamp: cal_error, loss of lock, no lock after it."""
-    run = loop.simulate(blocks(tap=35e-12), cold_settings(1.0), 6000)    # the sign-data LMS clamps near 5500
+    """Taps of 35 ps: 32 span 1.12 ns. The loop locks within the time-out with the residue error inside the window
+    (at two fine LSBs of tracking step) until the LMS drives g to its clamp: cal_error, loss of lock, no lock after."""
+    run = loop.simulate(blocks(tap=35e-12), cold_settings(1.0), 6000)    # the sign-data LMS clamps near 3260
     fraction = int(np.argmax(run.state == FRACTION))
-    assert int(np.argmax(run.error_flag)) == fraction + loop.LOCK_TIMEOUT and run.error_flag[-1]
+    assert fraction < int(np.argmax(run.locked)) < fraction + loop.LOCK_TIMEOUT
     clamp = int(np.argmax(run.cal_error))
     assert run.cal_error[-1] and run.gain[clamp] == 0xFFFF
+    assert int(np.argmax(run.error_flag)) == clamp + 1 and run.error_flag[-1]
     assert not run.locked[clamp + 1:].any() and run.lol[clamp + 1:].all()   # cal_error acts from the next edge
