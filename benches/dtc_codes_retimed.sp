@@ -70,6 +70,8 @@ xdtc ckdiv_rt dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 ckfb vdd_dtc 0 dtc
 xbbpd ckref ckfb early vdd 0 bbpd
 xdzd ckref ckfb dz_out dz_sign vdd 0 dzd
 * analysis
+* only the waves the bench reads are stored, not every node: the same time points and values (CPU within 1 %)
+.save v(ckdiv_rt) v(ckfb) i(vdtc)
 .tran 1p @stop@ 0 @max_step@  $ the last code's period and 8 ns
 * measures: the bench takes the delays and the DTC's power from these waves
 .control

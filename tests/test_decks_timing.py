@@ -81,3 +81,16 @@ def test_make_deck_writes_the_benchs_decks(bench):
     assert done.returncode == 0, done.stderr
     out = ROOT / f"build/decks/{bench}-ss_cold"
     assert any(out.glob("*.sp")) and f"{bench} at ss_cold" in done.stdout
+
+
+@pytest.mark.parametrize("drawn", [False, True])
+def test_dtc_deck_keeps_the_waves_it_writes(tmp_path, clean_env, monkeypatch, drawn):
+    monkeypatch.setattr(sys, "argv", ["dtc.py"] + (["--drawn"] if drawn else []))
+    written("dtc", "tt", tmp_path)
+    text = (tmp_path / "dtc_codes.sp").read_text()
+    assert ("xretime" in text) == drawn
+    # the deck keeps only the saved waves: one the bench reads and the deck does not save would be missing
+    saved = re.findall(r"(?m)^\.save (.+)$", text)
+    wrote = re.findall(r"(?m)^wrdata \S+ (.+)$", text)
+    assert len(saved) == len(wrote) == 1
+    assert saved[0].split() == wrote[0].split() == ["v(ckdiv_rt)", "v(ckfb)", "i(vdtc)"]
