@@ -92,6 +92,29 @@ delay = t0 + dc·tap + df·lsb over all codes; `inl_pct` is the worst residual o
 run the delays agreed within 0.3–4.5 ps, mostly as a gain, at ~4× less time. Run time at tt: 7.6 min
 with the machine's load near 10, 5.3 min at lower load.
 
+CPU of the code-delay deck (`dtc.delays`, shared by the dtc, loop, model and spur benches, ~130 CPU-min a
+sign-off run). At tt a 20 ns period takes ~690 time points: ~250 in the timed rise, ~255 in the fall and the
+code load, ~100 on ckref's rise, ~45 on the code change and ckref's fall, the rest idle. The deck saves only the
+three waves the bench reads (`.save`): the same points and values, bit for bit, 0.7 % less CPU (318.8 against
+321.1 s, the two run side by side at tt; the drawn DTC's deck too gives its record's waves bit for bit): no real
+cut. Trials on the clean-clone CI run of 1497f5f's decks (tt, one deck changed at a time, the record's deck
+rerun beside it reproduced its delays exactly):
+
+| change | time points | delays against the record | dtc figures | spur model (tt tables) |
+|---|---|---|---|---|
+| maximum step 401 ps for 400 (no cut: the step control's own spread) | 0 % | −0.16…+0.34 ps | INL −0.76 % | worst spur −0.46 dB, with measured weights +1.4 dB, table −0.14…+0.26 ps |
+| trtol 7 from 9 ns after each rise to 1 ns before the next | −40 % | −0.29…+0.22 ps | INL −1.3 % | not run |
+| trtol 7 from 9 ns after each rise to ckfb's fall | −23 % | −0.04…+0.30 ps | INL −0.08 % | not run |
+| trtol 1 from 9 ns after each rise to 1 ns before the next | −24 % (CPU −23 %) | −0.09…+0.02 ps | all within 0.05 % | worst spur +2.2 dB (tap channel), with measured weights +0.25 dB, table −0.15…+0.29 ps |
+| the same at ss_cold | −24 % | −0.43…+2.03 ps ((16, 64) after (31, 127), whose code loads ~18.4 ns after the rise) | INL −0.26 %, LSB +0.08 % | not run |
+
+A 1 ps change of the idle step moves single codes by up to 0.34 ps and the spur model's figures by up to 1.4 dB,
+so code delays hold no better than ~0.3 ps against any change of the step sequence: a cut held to 0.05 ps (or
+0.5 dB of spur) must leave the transient as it is. The trtol-1 windows (stops in `.control`, the ngspice pause
+lines taken out of the log check) missed that bound, and at ss_cold the latest code load, which ends inside the
+window, moved the next code by 2 ps: they are not used. Spur model: the spur bench's figures from the model code
+of this tree on the record's window and fine gain, the record's tables against the changed ones.
+
 `sulvo/benches/dtc_step.py`: the largest code steps and their timing. ckdiv_rt comes from the retime flop,
 fed ckdiv and one ckv pulse at each ckdiv edge (ckv held low between), at high times of 2 ns (2 periods at
 1000 MHz) and 6 ns (3 periods at 500 MHz), in two transients run side by side; codes from PWL sources
