@@ -105,7 +105,7 @@ rerun beside it reproduced its delays exactly):
 | maximum step 401 ps for 400 (no cut: the step control's own spread) | 0 % | −0.16…+0.34 ps | INL −0.76 % | worst spur −0.46 dB, with measured weights +1.4 dB, table −0.14…+0.26 ps |
 | trtol 7 from 9 ns after each rise to 1 ns before the next | −40 % | −0.29…+0.22 ps | INL −1.3 % | not run |
 | trtol 7 from 9 ns after each rise to ckfb's fall | −23 % | −0.04…+0.30 ps | INL −0.08 % | not run |
-| trtol 1 from 9 ns after each rise to 1 ns before the next | −24 % (CPU −23 %) | −0.09…+0.02 ps | all within 0.05 % | worst spur +2.2 dB (tap channel), with measured weights +0.25 dB, table −0.15…+0.29 ps |
+| trtol 1 from 9 ns after each rise to 1 ns before the next | −24 % (CPU 238 against 312 s, each beside another trial) | −0.09…+0.02 ps | all within 0.05 % | worst spur +2.2 dB (tap channel), with measured weights +0.25 dB, table −0.15…+0.29 ps |
 | the same at ss_cold | −24 % | −0.43…+2.03 ps ((16, 64) after (31, 127), whose code loads ~18.4 ns after the rise) | INL −0.26 %, LSB +0.08 % | not run |
 
 A 1 ps change of the idle step moves single codes by up to 0.34 ps and the spur model's figures by up to 1.4 dB,
