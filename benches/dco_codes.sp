@@ -59,7 +59,8 @@ xload2 ckv dcc_out 0 0 dcc_out vdd 0 dcc
 cw_ckv ckv 0 5f  $ ~25 um of met2 to both inputs at 0.2 fF/um
 * other benches' stimuli (the noise bench's charge kicks into the ring), when given
 @extra@* analysis
-* the DCO bench's 12 ps step is T/57 at fmax at tt (T/47 at ff_hot): periods average to ~0.02 ps;
+* the DCO bench's 12 ps step is T/57 at fmax at tt (T/47 at ff_hot), 15 ps where all codes are at coarse 64 or
+* above: periods average to ~0.02 ps;
 * the stop lies off the grid of code edges
 .tran @tmax@ @stop@ 0 @tmax@
 * measures

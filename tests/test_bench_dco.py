@@ -119,3 +119,15 @@ def test_coarse_model_follows_a_ring_that_slows_less_as_it_loads():
     assert residue < 1e-15
     for k in (6, 300, 510):
         assert model[k] == pytest.approx(period(k), abs=0.05e-12)
+
+
+def test_time_step_is_the_fine_one_while_any_code_is_fast():
+    assert dco.time_step([(dco.SLOW_CODE, 0), (511, 255)]) == dco.TMAX_SLOW
+    assert dco.time_step([(dco.SLOW_CODE - 1, 0), (511, 255)]) == dco.TMAX
+    assert dco.TMAX < dco.TMAX_SLOW < 2 * dco.TMAX
+
+
+def test_power_window_holds_at_least_four_periods_at_fmax():
+    begins, windows, _ = dco.schedule([(0, 0)])
+    lo, hi = windows[0]
+    assert (hi - lo) / 684e-12 >= 4          # the tt period at code 0 in the last sign-off run

@@ -21,6 +21,11 @@ COARSE_MAX = 2 ** COARSE_BITS - 1
 EDGE = 80e-12           # code-source edges, before the bench's driver inverter
 STAGGER = 10e-12        # bit j's edges come j * 10 ps late: 17 coincident edges stall the time step
 TMAX = 12e-12           # T/57 at fmax at tt (T/47 at ff_hot); periods average to ~0.02 ps
+# decks whose codes are all at coarse 64 or above (period >= 1.03 ns at tt, ~0.85 ns at ff_hot): the trap
+# error goes as (step / period)^2, and 12 to 18 ps moved the last sign-off run's tt periods by 0.106 % at
+# code 0 and 0.043 % at 63, so 15 ps moves them by <= 0.03 % at ff_hot
+TMAX_SLOW = 15e-12
+SLOW_CODE = 64
 RAMP = 5e-9             # supply ramp: the ring starts from it, as on a chip (no .ic)
 SETTLE = 3e-9           # after a code change: the switches and the low coarse bits' drain bias
 # when coarse bit j turns off, its drains start near 0 V and recover their mid-supply bias through the
@@ -31,7 +36,10 @@ START = RAMP + SETTLE_BIT[8]   # from power-up every drain recovers from 0 V
 # a fine bit turning off kicks its drains ~0.2 V below vss (switch charge), recovering through its resistor
 # to vss: tau = 5.7 ns for f4-f7 (the resistor shrinks as the bit grows); wait ~3 tau
 FINE_SETTLE_BIT = {3: 8e-9, 4: 17e-9, 5: 17e-9, 6: 17e-9, 7: 17e-9}
-WINDOW = 5e-9           # measured part of a setting at coarse 0, stretched with the period (below)
+# measured part of a setting at coarse 0, stretched with the period (below): 4.4 periods at fmax at tt. The
+# 5 ns windows cut to 3 ns moved no period of the last sign-off run's tt decks by more than 0.003 %: the
+# settles, not the window, set the error (0/0's period still moves 0.04 % from 46 ns after power-up on)
+WINDOW = 3e-9
 
 
 def bits(value, count):
@@ -70,10 +78,16 @@ def pwl(begins, levels, stop, vdd, delay=0.0):
     return " ".join(points)
 
 
-def deck(codes, name, until=None, tmax=TMAX, extra=(), probes=("v(ckv)", "v(xdco.n3)", "i(vdco)")):
-    """Deck over the codes from power-up; until (s) cuts it short (start-up runs). extra: more lines (stimuli of
-    other benches), probes: the vectors written."""
+def time_step(codes):
+    """Largest time step for a deck over these codes: TMAX, or TMAX_SLOW where every coarse code is slow."""
+    return TMAX_SLOW if min(c for c, _ in codes) >= SLOW_CODE else TMAX
+
+
+def deck(codes, name, until=None, tmax=None, extra=(), probes=("v(ckv)", "v(xdco.n3)", "i(vdco)")):
+    """Deck over the codes from power-up; until (s) cuts it short (start-up runs). tmax: the largest time step
+    (time_step(codes) if None), extra: more lines (stimuli of other benches), probes: the vectors written."""
     vdd = spice.vdd()
+    tmax = tmax or time_step(codes)
     begins, windows, stop = schedule(codes)
     stop = until or stop
     pwls = {}
@@ -297,7 +311,9 @@ def main():
     nearest = int(np.argmin([abs(f - 1e9) if c == 0 else np.inf for (k, c), f in zip(bands, f_bands)]))
     lo, hi = windows[nearest]
     inside = (t >= lo) & (t <= hi)
-    ti, ii = t[inside], w["i_vdco"][inside]
+    ring_edges = measure.crossings(t[inside], w["n3"][inside], vdd / 2, "rise")
+    whole = (t >= ring_edges[0]) & (t <= ring_edges[-1])   # whole periods: the window holds only ~5
+    ti, ii = t[whole], w["i_vdco"][whole]
     power = -vdd * np.sum((ii[1:] + ii[:-1]) / 2 * np.diff(ti)) / (ti[-1] - ti[0])
     spice.figure("power_f_mhz", f_bands[nearest] / 1e6)
     spice.figure("power_mw", power * 1e3)
