@@ -57,7 +57,7 @@ def test_schedule_waits_longer_after_a_high_coarse_bit_turns_off():
     begins, windows, stop = dco.schedule([(0, 0), (255, 0), (256, 0)])
     settle_up = windows[1][0] - begins[1]
     settle_carry = windows[2][0] - begins[2]
-    assert settle_up == pytest.approx(dco.SETTLE)
+    assert settle_up == pytest.approx(max(dco.SETTLE, 1.5 * dco.period_estimate(255)), abs=10e-12)
     assert settle_carry == pytest.approx(dco.SETTLE_BIT[7])
     assert stop == pytest.approx(windows[-1][1])
 
@@ -127,7 +127,12 @@ def test_time_step_is_the_fine_one_while_any_code_is_fast():
     assert dco.TMAX < dco.TMAX_SLOW < 2 * dco.TMAX
 
 
-def test_power_window_holds_at_least_four_periods_at_fmax():
-    begins, windows, _ = dco.schedule([(0, 0)])
-    lo, hi = windows[0]
-    assert (hi - lo) / 684e-12 >= 4          # the tt period at code 0 in the last sign-off run
+def test_windows_hold_4_5_estimated_periods_and_open_1_5_after_the_change(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    begins, windows, _ = dco.schedule([(0, 0), (511, 0)])
+    fast, slow = dco.PERIOD_0_511["tt"]
+    assert windows[0][1] - windows[0][0] == pytest.approx(4.5 * fast, abs=10e-12)
+    assert windows[1][1] - windows[1][0] == pytest.approx(4.5 * slow, abs=10e-12)
+    assert windows[1][0] - begins[1] == pytest.approx(1.5 * slow, abs=10e-12)   # longer than the 3 ns SETTLE
+    monkeypatch.setenv("SIGNOFF_CORNER", "no_such_corner")
+    assert dco.period_estimate(511) == dco.PERIOD_0_511["ss_cold"][1]        # the slowest

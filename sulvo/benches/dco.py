@@ -7,6 +7,7 @@ keep their values); the fine range between measured bands by linear interpolatio
 Deck: benches/dco_codes.sp.
 """
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -36,14 +37,23 @@ START = RAMP + SETTLE_BIT[8]   # from power-up every drain recovers from 0 V
 # a fine bit turning off kicks its drains ~0.2 V below vss (switch charge), recovering through its resistor
 # to vss: tau = 5.7 ns for f4-f7 (the resistor shrinks as the bit grows); wait ~3 tau
 FINE_SETTLE_BIT = {3: 8e-9, 4: 17e-9, 5: 17e-9, 6: 17e-9, 7: 17e-9}
-# measured part of a setting at coarse 0, stretched with the period (below): 4.4 periods at fmax at tt. The
-# 5 ns windows cut to 3 ns moved no period of the last sign-off run's tt decks by more than 0.003 %: the
-# settles, not the window, set the error (0/0's period still moves 0.04 % from 46 ns after power-up on)
-WINDOW = 3e-9
+# measured part of a setting: WINDOW_PERIODS periods of the code's estimated period, so the window_frequencies
+# check (>= 4 rising edges) holds with the estimate 12 % fast; the 5 ns x (1 + 3c/511) windows held 6-9
+# periods at tt and ff_hot but only 3.9 at ss_cold and 511. Shorter windows moved the last sign-off run's tt
+# periods by <= 0.003 %: the settles, not the window, set the error.
+WINDOW_PERIODS = 4.5
+# period (s) at fine 0 at coarse 0 and 511, from the last sign-off run's band runs; between them linear in the
+# code (the bank's bow puts code 255 ~4 % above the line); other corners take the slowest
+PERIOD_0_511 = {"ss_cold": (926e-12, 5093e-12), "tt": (684e-12, 3152e-12), "ff_hot": (563e-12, 2180e-12)}
 
 
 def bits(value, count):
     return [(value >> j) & 1 for j in range(count)]
+
+
+def period_estimate(coarse):
+    fast, slow = PERIOD_0_511.get(os.environ.get("SIGNOFF_CORNER"), PERIOD_0_511["ss_cold"])
+    return fast + (slow - fast) * coarse / COARSE_MAX
 
 
 def schedule(codes):
@@ -58,7 +68,10 @@ def schedule(codes):
             coarse_off, fine_off = previous[0] & ~coarse, previous[1] & ~fine
             settle = max([SETTLE] + [SETTLE_BIT.get(j, 0) for j in range(COARSE_BITS) if coarse_off >> j & 1]
                          + [FINE_SETTLE_BIT.get(j, 0) for j in range(FINE_BITS) if fine_off >> j & 1])
-        window = WINDOW * (1 + 3 * coarse / COARSE_MAX)   # the period grows ~4x over the coarse range
+        period = period_estimate(coarse)
+        # the window opens 1.5 periods after the change: the period the code edge falls in is a mixed one and
+        # the next is 0.013 % short at 511 (tt), so the first one measured is the third
+        settle, window = max(settle, 1.5 * period), WINDOW_PERIODS * period
         settle, window = round(settle * 1e11) * 1e-11, round(window * 1e11) * 1e-11   # edges on a 10 ps grid
         begins.append(t)
         windows.append((t + settle, t + settle + window))
@@ -312,7 +325,7 @@ def main():
     lo, hi = windows[nearest]
     inside = (t >= lo) & (t <= hi)
     ring_edges = measure.crossings(t[inside], w["n3"][inside], vdd / 2, "rise")
-    whole = (t >= ring_edges[0]) & (t <= ring_edges[-1])   # whole periods: the window holds only ~5
+    whole = (t >= ring_edges[0]) & (t <= ring_edges[-1])   # whole periods: the window holds only 5
     ti, ii = t[whole], w["i_vdco"][whole]
     power = -vdd * np.sum((ii[1:] + ii[:-1]) / 2 * np.diff(ti)) / (ti[-1] - ti[0])
     spice.figure("power_f_mhz", f_bands[nearest] / 1e6)

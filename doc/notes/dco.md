@@ -8,11 +8,11 @@ Every deck starts from a 5 ns ramp of both supplies (no `.ic`). Three PWL-steppe
   the end as a repeat;
 - start-up: 511/255, the slowest code, 35 ns after the ramp.
 
-Frequency comes from the mid-supply crossings of ring node n3 in each setting's window (3 ns at coarse 0,
-stretched with the period: ~4.4 periods). The time step is 12 ps, 15 ps in decks whose coarse codes are all
-64 or above (trap's error goes as (step / period)^2). Power near 1 GHz is integrated over whole periods of
-n3 in that window. Computed, not
-simulated: the other coarse codes from a fit of every measured code (each bit adds its weight u_j to a
+Frequency comes from the mid-supply crossings of ring node n3 in each setting's window: 4.5 periods of
+the code's period (estimated per corner from the last band runs), opening at least 1.5 periods after a
+code change. The time step is 12 ps, 15 ps in decks whose coarse codes are all 64 or above (trap's
+period error goes as (step / period)^2). Power near 1 GHz is integrated over whole periods of n3.
+Computed, not simulated: the other coarse codes from a fit of every measured code (each bit adds its weight u_j to a
 sum u, period T0 + u + c u^2, as the ring slows less per fF as it loads); the fine range between the
 three measured bands by interpolation against the band's period. Own figures:
 - `coarse_wrong_sign`: measured steps k to k+1 whose period does not rise (row `dco_coarse_monotonic`,
