@@ -79,3 +79,19 @@ noise (refbuf's added jitter is left for the noise part), layout.
 
 Bench time at tt: 5.4 min (two transients, 196 comparisons) on a shared machine at load 6–8; ~3 min
 unloaded for a shorter earlier version.
+
+## Time step and the BBPD zero
+The fine pass of the last sign-off run's model bench at tt (schematic), rerun with only the step control
+changed (coarse pass as run). The BBPD zero is not converged at the bench's 20 ps largest step: most of
+the move is in the measured ckfb - ckref offsets (the same source offsets read ~2 ps more negative).
+
+| largest step, trtol | bbpd_zero, ps | dz_lo / dz_hi, ps | CPU of the fine pass, s (shared machine) |
+|---|---|---|---|
+| 20 ps, 7 (the bench) | −6.07 | −381.60 / 379.49 | 108 |
+| 10 ps, 7 | −8.44 | −381.50 / 379.45 | 207 |
+| 40 ps, 7 | −5.30 | −382.94 / 379.14 | 62 |
+| 40 ps, 0.3 | −8.34 | −381.52 / 379.31 | 83 |
+| 100 ps, 0.3 | −8.47 | −381.63 / 379.43 | 51 |
+
+The bench keeps 20 ps: a 100 ps step with trtol 0.3 takes 0.47 of the fine pass's CPU (0.58 of the
+coarse pass's) and lands within 0.03 ps of the 10 ps run, but moves the zero 2.4 ps from the figures the loop, model and spur runs were set against.
