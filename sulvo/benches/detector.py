@@ -11,6 +11,7 @@ REF_START = 2e-9                 # ref PULSE delay; its 1 ns edge is mid-rail 0.
 FB_EDGE = 60e-12                 # ckfb source edge, 0-100 %
 WARMUP = 2                       # first comparisons after power-up are not counted
 MAX_STEP = 20e-12                # well under T/200; edges are refined further by the step control
+# 20 ps with trtol 7 leaves the BBPD zero 2.4 ps from a 10 ps run's at tt (doc/notes/detector.md)
 BBPD_STEP = 1e-12
 DZ_STEP = 2e-12
 COARSE = np.r_[5, 10, 20, 40, 60, 100, 150, np.arange(200, 701, 25), 750, 800] * 1e-12

@@ -94,4 +94,5 @@ the move is in the measured ckfb - ckref offsets (the same source offsets read ~
 | 100 ps, 0.3 | −8.47 | −381.63 / 379.43 | 51 |
 
 The bench keeps 20 ps: a 100 ps step with trtol 0.3 takes 0.47 of the fine pass's CPU (0.58 of the
-coarse pass's) and lands within 0.03 ps of the 10 ps run, but moves the zero 2.4 ps from the figures the loop, model and spur runs were set against.
+coarse pass's) and lands within 0.03 ps of the 10 ps run, but moves the zero 2.4 ps from the figures the
+loop, model and spur runs were set against.
