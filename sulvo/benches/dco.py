@@ -24,7 +24,8 @@ STAGGER = 10e-12        # bit j's edges come j * 10 ps late: 17 coincident edges
 TMAX = 12e-12           # T/57 at fmax at tt (T/47 at ff_hot); periods average to ~0.02 ps
 # decks whose codes are all at coarse 64 or above (period >= 1.03 ns at tt, ~0.85 ns at ff_hot): the trap
 # error goes as (step / period)^2, and 12 to 18 ps moved the last sign-off run's tt periods by 0.106 % at
-# code 0 and 0.043 % at 63, so 15 ps moves them by <= 0.03 % at ff_hot
+# code 0 and 0.043 % at 63; 15 ps moved the spur bench's K_T decks by +0.02 % in period and +0.22 % (tt) and
+# +0.35 % (ff_hot) in K_T, against +0.05 % from the windows alone
 TMAX_SLOW = 15e-12
 SLOW_CODE = 64
 RAMP = 5e-9             # supply ramp: the ring starts from it, as on a chip (no .ic)
