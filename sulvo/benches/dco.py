@@ -7,6 +7,7 @@ keep their values); the fine range between measured bands by linear interpolatio
 Deck: benches/dco_codes.sp.
 """
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -21,6 +22,12 @@ COARSE_MAX = 2 ** COARSE_BITS - 1
 EDGE = 80e-12           # code-source edges, before the bench's driver inverter
 STAGGER = 10e-12        # bit j's edges come j * 10 ps late: 17 coincident edges stall the time step
 TMAX = 12e-12           # T/57 at fmax at tt (T/47 at ff_hot); periods average to ~0.02 ps
+# decks whose codes are all at coarse 64 or above (period >= 1.03 ns at tt, ~0.85 ns at ff_hot): the trap
+# error goes as (step / period)^2, and 12 to 18 ps moved the last sign-off run's tt periods by 0.106 % at
+# code 0 and 0.043 % at 63; 15 ps moved the spur bench's K_T decks by +0.02 % in period and +0.22 % (tt) and
+# +0.35 % (ff_hot) in K_T, against +0.05 % from the windows alone
+TMAX_SLOW = 15e-12
+SLOW_CODE = 64
 RAMP = 5e-9             # supply ramp: the ring starts from it, as on a chip (no .ic)
 SETTLE = 3e-9           # after a code change: the switches and the low coarse bits' drain bias
 # when coarse bit j turns off, its drains start near 0 V and recover their mid-supply bias through the
@@ -31,11 +38,23 @@ START = RAMP + SETTLE_BIT[8]   # from power-up every drain recovers from 0 V
 # a fine bit turning off kicks its drains ~0.2 V below vss (switch charge), recovering through its resistor
 # to vss: tau = 5.7 ns for f4-f7 (the resistor shrinks as the bit grows); wait ~3 tau
 FINE_SETTLE_BIT = {3: 8e-9, 4: 17e-9, 5: 17e-9, 6: 17e-9, 7: 17e-9}
-WINDOW = 5e-9           # measured part of a setting at coarse 0, stretched with the period (below)
+# measured part of a setting: WINDOW_PERIODS periods of the code's estimated period, so the window_frequencies
+# check (>= 4 rising edges) holds with the estimate 12 % fast; the 5 ns x (1 + 3c/511) windows held 6-9
+# periods at tt and ff_hot but only 3.9 at ss_cold and 511. Shorter windows moved the last sign-off run's tt
+# periods by <= 0.003 %: the settles, not the window, set the error.
+WINDOW_PERIODS = 4.5
+# period (s) at fine 0 at coarse 0 and 511, from the last sign-off run's band runs; between them linear in the
+# code (the bank's bow puts code 255 ~4 % above the line); other corners take the slowest
+PERIOD_0_511 = {"ss_cold": (926e-12, 5093e-12), "tt": (684e-12, 3152e-12), "ff_hot": (563e-12, 2180e-12)}
 
 
 def bits(value, count):
     return [(value >> j) & 1 for j in range(count)]
+
+
+def period_estimate(coarse):
+    fast, slow = PERIOD_0_511.get(os.environ.get("SIGNOFF_CORNER"), PERIOD_0_511["ss_cold"])
+    return fast + (slow - fast) * coarse / COARSE_MAX
 
 
 def schedule(codes):
@@ -50,7 +69,10 @@ def schedule(codes):
             coarse_off, fine_off = previous[0] & ~coarse, previous[1] & ~fine
             settle = max([SETTLE] + [SETTLE_BIT.get(j, 0) for j in range(COARSE_BITS) if coarse_off >> j & 1]
                          + [FINE_SETTLE_BIT.get(j, 0) for j in range(FINE_BITS) if fine_off >> j & 1])
-        window = WINDOW * (1 + 3 * coarse / COARSE_MAX)   # the period grows ~4x over the coarse range
+        period = period_estimate(coarse)
+        # the window opens 1.5 periods after the change: the period the code edge falls in is a mixed one and
+        # the next is 0.013 % short at 511 (tt), so the first one measured is the third
+        settle, window = max(settle, 1.5 * period), WINDOW_PERIODS * period
         settle, window = round(settle * 1e11) * 1e-11, round(window * 1e11) * 1e-11   # edges on a 10 ps grid
         begins.append(t)
         windows.append((t + settle, t + settle + window))
@@ -70,10 +92,16 @@ def pwl(begins, levels, stop, vdd, delay=0.0):
     return " ".join(points)
 
 
-def deck(codes, name, until=None, tmax=TMAX, extra=(), probes=("v(ckv)", "v(xdco.n3)", "i(vdco)")):
-    """Deck over the codes from power-up; until (s) cuts it short (start-up runs). extra: more lines (stimuli of
-    other benches), probes: the vectors written."""
+def time_step(codes):
+    """Largest time step for a deck over these codes: TMAX, or TMAX_SLOW where every coarse code is slow."""
+    return TMAX_SLOW if min(c for c, _ in codes) >= SLOW_CODE else TMAX
+
+
+def deck(codes, name, until=None, tmax=None, extra=(), probes=("v(ckv)", "v(xdco.n3)", "i(vdco)")):
+    """Deck over the codes from power-up; until (s) cuts it short (start-up runs). tmax: the largest time step
+    (time_step(codes) if None), extra: more lines (stimuli of other benches), probes: the vectors written."""
     vdd = spice.vdd()
+    tmax = tmax or time_step(codes)
     begins, windows, stop = schedule(codes)
     stop = until or stop
     pwls = {}
@@ -297,7 +325,9 @@ def main():
     nearest = int(np.argmin([abs(f - 1e9) if c == 0 else np.inf for (k, c), f in zip(bands, f_bands)]))
     lo, hi = windows[nearest]
     inside = (t >= lo) & (t <= hi)
-    ti, ii = t[inside], w["i_vdco"][inside]
+    ring_edges = measure.crossings(t[inside], w["n3"][inside], vdd / 2, "rise")
+    whole = (t >= ring_edges[0]) & (t <= ring_edges[-1])   # whole periods: the window holds only 5
+    ti, ii = t[whole], w["i_vdco"][whole]
     power = -vdd * np.sum((ii[1:] + ii[:-1]) / 2 * np.diff(ti)) / (ti[-1] - ti[0])
     spice.figure("power_f_mhz", f_bands[nearest] / 1e6)
     spice.figure("power_mw", power * 1e3)
