@@ -120,21 +120,21 @@ def plan_edges(period, response):
     return base, kicked, (times, nodes, charges, partner)
 
 
-def test_kick_plan_pairs_and_spacing():
+def test_kick_plan_spacing_and_cover():
     period = 1 / 813e6
     times, nodes, charges, partner = bench.kick_plan(period)
     assert 20 <= len(times) <= 50 and times[0] == bench.KICK_START
     assert np.all(nodes[0::2] == "n3") and np.all(nodes[1::2] == "n1")
     assert np.min(np.diff(times)) > bench.RECOVER + 2 * period * 1.03     # recovery and two edges, 3 % slower ring
-    doubled = np.nonzero(partner >= 0)[0]
-    assert len(doubled) == 4 and np.all(charges[doubled] == 2 * bench.KICK_CHARGE)
-    assert np.all(charges[partner < 0] == bench.KICK_CHARGE)
-    assert np.all(nodes[doubled] == nodes[partner[doubled]])
-    apart = (times[doubled] - times[partner[doubled]]) / period
-    assert np.allclose(apart, np.round(apart), atol=1e-9)                  # whole periods: the same phase
-    for node in ("n3", "n1"):                                              # the single kicks cover the cycle
-        phases = np.sort(((times[(nodes == node) & (partner < 0)] - times[0]) / period) % 1.0)
-        assert len(phases) == 8 and np.max(np.diff(np.r_[phases, phases[0] + 1])) < 0.15
+    assert np.all(charges == bench.KICK_CHARGE) and np.all(partner == -1)
+    for node in ("n3", "n1"):                                              # the kicks cover the cycle
+        phases = np.sort(((times[nodes == node] - times[0]) / period) % 1.0)
+        assert len(phases) == 10 and np.max(np.diff(np.r_[phases, phases[0] + 1])) < 0.15
+
+
+def scaled(plan, scale):
+    times, nodes, charges, partner = plan
+    return times, nodes, charges * scale, partner
 
 
 def test_isf_from_plan_recovers_sensitivity_and_linearity():
@@ -144,18 +144,19 @@ def test_isf_from_plan_recovers_sensitivity_and_linearity():
     assert found_period == pytest.approx(period, rel=1e-9) and scatter < 1e-18
     for node, (phases, h, partner) in isf.items():
         assert np.allclose(h, ring_isf(phases), rtol=1e-6)                 # s/C, with its sign
-        doubled = np.nonzero(partner >= 0)[0]
-        ratio, apart = bench.linearity(h[partner[doubled]], h[doubled], phases[partner[doubled]], phases[doubled])
-        assert ratio == pytest.approx(1, abs=1e-4) and apart < 1e-3      # the earlier kicks move the phase a little
-        merged_phases, merged_h = bench.merge_pairs(phases, h, partner)
-        assert len(merged_h) == len(h) - len(doubled) and np.all(np.diff(merged_phases) > 0)
-    # a response that grows with the charge: the doubled kicks move the edges 2.4 x
-    base, kicked, plan = plan_edges(period, lambda p, q: q * ring_isf(p) * (1 + 0.2 * (q > 5e-15)))
-    isf, _, _ = bench.isf_from_run(base, kicked, plan)
-    phases, h, partner = isf["n3"]
-    doubled = np.nonzero(partner >= 0)[0]
-    ratio, _ = bench.linearity(h[partner[doubled]], h[doubled], phases[partner[doubled]], phases[doubled])
-    assert ratio == pytest.approx(1.2, abs=1e-3)
+    # the 8 fC run against the 4 fC one, kick by kick: linear, then a response that grows with the charge
+    for growth, expected in ((0.0, 1.0), (0.2, 1.2)):
+        response = lambda p, q, g=growth: q * ring_isf(p) * (1 + g * (q > 5e-15))   # noqa: E731
+        times, nodes, charges, partner = bench.kick_plan(period)
+        edges = bench.KICK_START - 10e-9 + period * np.arange(int((times[-1] + 16e-9) / period))
+        doubled = edges.copy()
+        for t, q in zip(times, 2 * charges):
+            i = np.nonzero(doubled < t)[0][-1]
+            doubled[doubled > t] += response(((t - doubled[i]) / period) % 1.0, q)
+        one, _, _ = bench.isf_from_run(*plan_edges(period, response)[:2], plan)
+        two, _, _ = bench.isf_from_run(edges, doubled, scaled(plan, 2))
+        ratio, apart = bench.linearity(one["n3"][1], two["n3"][1], one["n3"][0], two["n3"][0])
+        assert ratio == pytest.approx(expected, abs=2e-3) and apart < 2e-3
 
 
 def test_linearity_and_merge_reject_garbled():
@@ -187,7 +188,7 @@ def test_collect_needs_every_detector(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     period = 1 / 813e6
     base, kicked, plan = plan_edges(period, lambda p, q: q * ring_isf(p))
-    kicks = [Done((base, {})), Done((kicked, plan))]
+    kicks = [Done((base, {})), Done((kicked, plan)), Done((kicked, scaled(plan, 2)))]
     ref = Done({"ref": (300e-15, {})})
     fb = Done({"dtc": (80e-15, {}), "bbpd": (200e-15, {})})
     measured = bench.collect(100, kicks, [ref, fb], 69e-15, None, {}, 80e-12)

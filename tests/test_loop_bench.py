@@ -68,7 +68,14 @@ def test_bang_bang_step_in_time(kt):
     step = s.beta_acq * loop.N_TARGET * kt                 # proportional step at the feedback edge
     assert step == pytest.approx(loop.BB_STEP, rel=0.15)
     assert s.alpha_acq == pytest.approx(s.beta_acq * 256 / loop.BB_RATIO, abs=1)
-    assert (s.alpha_trk, s.beta_trk) == (32, 2)   # two fine LSBs, the same ratio as in acquisition
+    assert s.beta_trk == max(1, round(loop.TRK_STEP / (loop.N_TARGET * kt)))   # at least one fine LSB
+    assert s.alpha_trk == s.beta_trk * 256 // loop.BB_RATIO                      # the same ratio as in acquisition
+
+
+@pytest.mark.parametrize("kt,beta_trk", [(69e-15, 2), (88e-15, 1), (61e-15, 2)])
+def test_tracking_step_near_two_ps(kt, beta_trk):
+    s = settings(kt=kt)                     # K_T at tt, ss_cold and ff_hot: 1.1, 1.4, 1.0 ps a fine LSB
+    assert (s.beta_trk, s.alpha_trk) == (beta_trk, 16 * beta_trk)
 
 
 def test_presets_jumps_and_modulus():

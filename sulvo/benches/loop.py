@@ -48,10 +48,11 @@ DCO_SETTLED = 65e-9
 COSIM = spice.ROOT / "build/cosim/sulvo_cosim.so"
 BB_STEP = 20e-12        # proportional bang-bang step at the feedback edge (s): slews a 0.5 tau step in ~10 cycles
 BB_RATIO = 16           # proportional over integral gain: damping with two cycles of latency (model sweep)
-# Tracking: two fine LSBs proportional (N*K_T*2 = 2.0-2.9 ps at the feedback edge, under the plan's 3 ps). A
-# quarter of the acquisition step (4-5 LSBs) held the noisy model's bandwidth at 6-7 MHz against the row's 1-5; at
-# tt one LSB gave 1.5 MHz, two 3.0, three 4.6, with the lowest jitter at two (doc/design_notes.md).
-BETA_TRK = 2
+# Tracking: the proportional step nearest 2 ps at the feedback edge, at least one fine LSB (2 LSBs at tt and
+# ff_hot, 1 at ss_cold, under the plan's 3 ps). A quarter of the acquisition step (4-5 LSBs) held the noisy model's
+# bandwidth at 6-7 MHz against the row's 1-5; at tt 1 LSB gave 1.5 MHz, 2 gave 3.0, 3 gave 4.6, with the least
+# jitter at 2, and at ss_cold (K_T 88 fs) 2 LSBs gave 5.1 MHz, 1 gave 2.8 (doc/design_notes.md).
+TRK_STEP = 2e-12
 
 # d_cosim ports: vlnggen puts element 0 at a port's MSB.
 DIN = ["sign", "dz", "early", "rstn", "cklogic"]
@@ -164,12 +165,13 @@ def design(coarse, fine, kt, tap, lsb, tau, weights=None):
     t_dco = 1 / F_TARGET
     beta = int(np.clip(round(BB_STEP / (N_TARGET * kt)), 1, 31))
     alpha = int(np.clip(round(beta * 256 / BB_RATIO), 1, 4095))
+    beta_trk = int(np.clip(round(TRK_STEP / (N_TARGET * kt)), 1, 31))
     ratio = int(round(tap / lsb * 2**5))
     return model.Settings(
         fcw=(16 << 20) | (model.FRAC // 4), preset_coarse=coarse, preset_fine=fine, preset_acc=0,
         gain_taps=int(round(t_dco / tap * 2**11)), fine_per_tap=ratio,
         stage_weights=logic_blocks.nominal_weights(ratio) if weights is None else tuple(weights),
-        alpha_acq=alpha, beta_acq=beta, alpha_trk=round(BETA_TRK * 256 / BB_RATIO), beta_trk=BETA_TRK,
+        alpha_acq=alpha, beta_acq=beta, alpha_trk=round(beta_trk * 256 / BB_RATIO), beta_trk=beta_trk,
         lam=int(round(tau / t_dco * model.FRAC)), fa_enable=1, kick_cycle=KICK_CYCLE,
         kick_value=int(round(0.5 * tau / t_dco * model.FRAC)))
 

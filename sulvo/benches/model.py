@@ -74,7 +74,7 @@ def measure_dco(pool, f_low, f_high, first=(), after=()):
 
 def measure_blocks():
     """Every block simulation the model needs, three ngspice runs at a time: the ladder beside the noise part's
-    two kick runs (the DCO's impulse sensitivity, at the corner's band near 812.5 MHz: the table is not known
+    three kick runs (the DCO's impulse sensitivity, at the corner's band near 812.5 MHz: the table is not known
     yet), then the dense and fine-255 runs, then the longest of the rest first (CPU s at tt in a sign-off run
     before the noise part: ladder 254, then dense 453 and 480 and fine-255 264; DTC 228, detector 274, retime 77).
     Returns the DCO, DTC, window and retime lag, and the noise part's jobs."""

@@ -22,13 +22,12 @@ N = loop_bench.N_TARGET
 T_REF = 1 / 50e6
 FINE = 128                   # fine code of the kicked ring: mid-range, as in lock
 KICKS = 20                   # alternately into n3 and n1 (n2 has n3's stage and load)
-PAIR_EVERY = 6               # every sixth kick on a node repeats the last one's phase at twice the charge
-PAIR_PHASE_TOLERANCE = 0.03  # of a cycle between a pair's kicks (the ring's period against RING_MHZ)
+PAIR_PHASE_TOLERANCE = 0.03  # of a cycle between a kick in the 4 fC and the 8 fC run (earlier kicks move it)
 RING_MHZ = {"tt": 813.0, "ss_cold": 803.9, "ff_hot": 808.5}   # the ring at (FINE_BAND, FINE), noise runs of 3c389eb,
                                                                # dde6744, c40db4f: sets the pairs' spacing
-KICK_START = dco.RAMP + 35e-9   # first kick: the baseline run takes the slow bias settling out. From 20 ns the
-                                # first pairs read 0.81-1.11, but from 40 ns single pairs still read 0.85-1.18 (their
-                                # phase offset on a steep sensitivity): 20 ns would likely do, not rerun
+KICK_START = dco.START         # first kick once the bank's drains have recovered from power-up, as the DCO bench
+                               # waits: from 40 ns the first pair at ss_cold read 1.51 (n3) and 0.73 (n1) at one
+                               # phase, the later pairs 0.93 and 1.13 (the sensitivity itself still moving)
 KICK_CHARGE = 4e-15          # ~1 % of n3's charge swing (~0.5 pC), ~2 % of n1's
 KICK_WIDTH = 10e-12          # trapezoid: 2 ps edges, 8 ps flat
 RECOVER = 1.2e-9             # the shift is read on the edges after this (it settles within one edge)
@@ -177,27 +176,22 @@ def merge_pairs(phases, h, partner):
 # ---------------------------------------------------------------- DCO: kicks and stage noise
 
 def kick_plan(period):
-    """Times, nodes, charges and pairing of the kicks, for a ring of about this period: alternately into n3 and
-    n1, each as soon as KICK_GAP after the last kick allows at its own phase (from KICK_START, in periods). A
-    node's single kicks take the golden sequence of phases (the most even cover for any count); every sixth kick
-    on a node (PAIR_EVERY) repeats the phase of that node's last kick, a whole number of periods later, at twice
-    the charge: the linearity check in the same run. partner: the repeated kick's index, -1 for the others."""
-    times, phases, partner = [], [], []
+    """Times, nodes, charges and partners of the kicks, for a ring of about this period: alternately into n3 and
+    n1, each as soon as KICK_GAP after the last kick allows at its own phase (from KICK_START, in periods), a node's
+    phases on the golden sequence (the most even cover for any count). Linearity comes from a second kicked run at
+    twice the charge (doubled_job): pairs of kicks at one phase within one run read 0.66-1.51 at ss_cold and
+    0.73-1.16 at tt where the run at twice the charge had read 1.00. partner: -1 for every kick (merge_pairs)."""
+    times, phases = [], []
     count = {"n3": 0, "n1": 0}
     for k in range(KICKS):
         node = "n3" if k % 2 == 0 else "n1"
-        if (k // 2) % PAIR_EVERY == 1:
-            phase, pair = phases[k - 2], k - 2
-        else:
-            phase, pair = (count[node] * GOLDEN + (0.5 if node == "n1" else 0.0)) % 1, -1
-            count[node] += 1
+        phase = (count[node] * GOLDEN + (0.5 if node == "n1" else 0.0)) % 1
+        count[node] += 1
         earliest = (times[-1] + KICK_GAP - KICK_START) / period if times else 0.0
         times.append(KICK_START + period * (np.ceil(earliest - phase - 1e-9) + phase))
         phases.append(phase)
-        partner.append(pair)
-    partner = np.array(partner)
-    charges = np.where(partner >= 0, 2 * KICK_CHARGE, KICK_CHARGE)
-    return np.array(times), np.array(["n3", "n1"] * (KICKS // 2)), charges, partner
+    partner = -np.ones(KICKS, int)
+    return np.array(times), np.array(["n3", "n1"] * (KICKS // 2)), np.full(KICKS, KICK_CHARGE), partner
 
 
 def kick_source(name, node, times, charges):
@@ -221,8 +215,7 @@ def kick_run(band, scale, name):
     time steps."""
     times, nodes, charges, partner = kick_plan(ring_period())
     stop = times[-1] + 4e-9
-    extra = [f"* charge kicks of {KICK_CHARGE * scale * 1e15:g} and {2 * KICK_CHARGE * scale * 1e15:g} fC: "
-             "impulse sensitivity of the ring's timing"]
+    extra = [f"* charge kicks of {KICK_CHARGE * scale * 1e15:g} fC: impulse sensitivity of the ring's timing"]
     extra += [kick_source(f"ik_{node}", node, times[nodes == node], scale * charges[nodes == node])
               for node in RING_FETS]
     body, _ = dco.deck([(band, FINE)], name, until=stop, tmax=TSTEP, extra=extra,
@@ -262,9 +255,14 @@ def base_job(band, name="isf_kick_base"):
     return ring_edges(run), stage_noise(phases, volts)
 
 
-def kicked_job(band, name="isf_kick_4_8fc"):
-    run = kick_run(band, 1.0, name)
+def kicked_job(band, name="isf_kick_4fc", scale=1.0):
+    run = kick_run(band, scale, name)
     return ring_edges(run), run[2]
+
+
+def doubled_job(band):
+    """The same kicks at twice the charge: the linearity check, kick by kick."""
+    return kicked_job(band, "isf_kick_8fc", 2.0)
 
 
 def bias_points(t, w, edges):
@@ -422,8 +420,8 @@ def switching_jitter(bench, name):
 # ---------------------------------------------------------------- the model bench's noise part
 
 def first_jobs(band):
-    """The two kick runs (the longest decks of the part): queued with the model bench's DCO ladder."""
-    return [(base_job, band), (kicked_job, band)]
+    """The three kick runs (0, 4 and 8 fC; the longest decks of the part): queued with the model bench's DCO ladder."""
+    return [(base_job, band), (kicked_job, band), (doubled_job, band)]
 
 
 def later_jobs():
@@ -435,14 +433,15 @@ def collect(band, kick_jobs, detector_jobs, kt, table, window, lag):
     """The part's measurements from its finished jobs, with the model bench's own DCO fine gain at 812.5 MHz,
     DTC table, detector window and retime lag (one measurement of each in the bench). Writes the run's record
     (noise_measured.pkl), read back only by a rerun of the model part (python3 -m sulvo.benches.noise)."""
-    (base_edges, sources), (kicked_edges, plan) = (job.result() for job in kick_jobs)
+    (base_edges, sources), (kicked_edges, plan), (doubled_edges, doubled_plan) = (job.result() for job in kick_jobs)
     isf, period, scatter = isf_from_run(base_edges, kicked_edges, plan)
+    doubled, _, _ = isf_from_run(base_edges, doubled_edges, doubled_plan)
     detectors = {}
     for job in detector_jobs:
         detectors.update(job.result())
     if sorted(detectors) != sorted(DETECTORS):
         raise spice.SimError(f"detector benches gave {sorted(detectors)}, not {sorted(DETECTORS)}")
-    measured = dict(isf=isf, period=period, scatter=scatter, sources=sources, kt=kt, band=band, table=table,
+    measured = dict(isf=isf, isf_doubled=doubled, period=period, scatter=scatter, sources=sources, kt=kt, band=band, table=table,
                     window=window, lag=lag, detectors=detectors)
     with open(spice.folder() / "noise_measured.pkl", "wb") as out:
         pickle.dump(measured, out)
@@ -497,11 +496,11 @@ def figures(measured):
     print("# noise estimates: DCO impulse sensitivity (kicks) and .noise, detectors' switching-point .noise, "
           "the sampled loop with that noise (schematic, this corner, this run)", flush=True)
     isf, scatter, detector_rms = measured["isf"], measured["scatter"], measured["detectors"]
-    for node, (phases, h, partner) in isf.items():
-        doubled = np.nonzero(partner >= 0)[0]
-        ratio, apart = linearity(h[partner[doubled]], h[doubled], phases[partner[doubled]], phases[doubled])
+    for node, (phases, h, _) in isf.items():
+        phases_2, h_2, _ = measured["isf_doubled"][node]
+        ratio, apart = linearity(h, h_2, phases, phases_2)
         spice.figure(f"est_isf_{node}_double_ratio", ratio)
-        spice.figure(f"est_isf_{node}_pair_apart_pct", apart * 100)   # of a cycle between a pair's kicks
+        spice.figure(f"est_isf_{node}_pair_apart_pct", apart * 100)   # of a cycle between a kick in the two runs
         if abs(ratio - 1) > LINEAR_TOLERANCE:
             raise spice.SimError(f"kicks on {node} not linear: doubled charge gives {ratio:.2f} x the sensitivity")
         spice.figure(f"est_isf_{node}_peak_fs_per_fc", np.max(np.abs(h)))   # s/C = fs/fC

@@ -12,7 +12,7 @@ corner), `make noise-trial CORNER=tt` (other tracking gains on that run's record
 
 | part | deck | measurement |
 |---|---|---|
-| DCO impulse sensitivity | the DCO bench's deck (supply ramp, code drivers, MMD and DCC loads) at `dco.FINE_BAND` (100 / 34 / 193), fine 128, 6 ps step (T/200); two runs side by side: 20 trapezoid current pulses of 10 ps from 40 ns, alternately into n3 and n1, each as soon as 3.85 ns after the last allows at its phase (in periods of the ring's expected frequency, `RING_MHZ`); a node's single kicks (4 fC) take the golden sequence of phases, every sixth kick on a node repeats the phase of its last one at 8 fC; the baseline run has the same sources at 0 | per kick: mean of (kicked − baseline) n3 rising edges over the two edges 1.2 ns after the kick, less the two before it; phase from the last edge before it. h(φ) = shift / charge (s/C); a pair's two samples are merged at its phase (8 phases a node). Linearity: each node's two pairs, the 8 fC sensitivity against the 4 fC one at the same phase (least squares, within 15 %; pairs more than 3 % of a cycle apart fail) |
+| DCO impulse sensitivity | the DCO bench's deck (supply ramp, code drivers, MMD and DCC loads) at `dco.FINE_BAND` (100 / 34 / 193), fine 128, 6 ps step (T/200); three runs side by side: 20 trapezoid current pulses of 10 ps from `dco.START` (65 ns, once the bank's drains have recovered from power-up), alternately into n3 and n1, each as soon as 3.85 ns after the last allows at its phase (in periods of the ring's expected frequency, `RING_MHZ`), a node's phases on the golden sequence (10 a node); 4 fC in one run, 8 fC in the other, the baseline run with the same sources at 0 | per kick: mean of (kicked − baseline) n3 rising edges over the two edges 1.2 ns after the kick, less the two before it; phase from the last edge before it. h(φ) = shift / charge (s/C) from the 4 fC run. Linearity: the 8 fC run's sensitivity against the 4 fC run's, kick by kick (least squares, within 15 %; kicks more than 3 % of a cycle apart fail) |
 | ring stage noise | each ring device (stage 3 → n3, stage 1 → n1, lines read from `circuits/dco.spice`) alone, gate and drain held at the baseline run's voltages at 16 phases of its last period before the first kick; `.noise` of the drain current, 1 kHz–100 GHz | per device and phase: white floor and flicker coefficient, S = S_w + K/f (non-negative fit) |
 | phase noise | — | L(f) = f0² Σ w·⟨h² S_w⟩ / (2f²) + f0² Σ w·⟨h √K⟩² / (2f³), sums over nodes and devices, ⟨⟩ the cycle mean; n3 counts twice (n2 has n3's stage and load); scaled from the kicked ring's frequency to 812.5 MHz |
 | detector noise | refbuf from 50 Ω and its pad with 1 ns edges, loaded by the BBPD's and DZD's clock inputs and the logic pin; the DTC's output inverter (sizes from `circuits/dtc.spice`) from a bench inverter of the fb stage's sizes, into the BBPD and DZD feedback inputs; one transient a bench (the DTC stage and the BBPD front end share theirs) | per stage: the input held at the point that puts the output at mid-supply (DC sweeps at 2 mV, then 0.1 mV), integrated `.noise` at the output from 1 kHz, over the output's slope in the transient; stages add in power |
@@ -134,3 +134,13 @@ run's record (kicks on a 0.236-cycle rotation, 2.7 dB more DCO noise) 2.39 and 4
 - The held stage's DC transfer follows the sweep's history: a 10 mV coarse step found the BBPD front end's
   crossing at 0.861 V instead of 0.878 V at tt and 19 % more noise (292 against 245 fs). The 2 mV step is kept as
   before; the switching point is not checked in the `.noise` run's own operating point.
+
+## Linearity from pairs in one run, replaced
+
+With the 8 fC kicks as pairs inside the 4 fC run (each pair at one phase, two pairs a node), the model bench at
+ss_cold stopped: n3's pairs read 1.40 (development run of the merged head, two-LSB tracking gains). Kick runs
+alone on that run's header and cells, pairs moved later (a node's kicks 3 and 9, first kick at 65 ns): ss_cold
+1.16 / 0.66 and tt 1.04 / 1.12 (n3 / n1), single pairs from 0.63 to 1.36, where the separate 8 fC run of the
+noise bench by hand had read 0.996-1.002 at every corner. A pair's two kicks are several periods apart, and the
+sensitivity at one nominal phase is not the same from one kick to the next within a few percent of a cycle where it
+is steep. The check is again a whole run at 8 fC, kick by kick (+1 kick run, ~5 CPU-min a corner).
