@@ -33,14 +33,14 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`) |
 | DTC, drawn | `dtc_range`, `dtc_extracted_*`, own code-step rows; DRC, LVS, extraction | met (extracted); `sulvo_dtc` SIGNOFF PASS |
 | power | `power` | 10.27 mW at tt, analog blocks (extracted DTC); logic 6.3 mW beside it (flow, global route, stated activity) |
-| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | met at every corner; `model_agreement` 20.0 % at tt, at its limit |
+| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | locked at every corner; `model_agreement` 14.3 / 12.5 % at ss_cold / ff_hot, no figure at tt (the in-loop BBPD zero's reading: pending) |
 | model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met; the spur under mismatch with the stage weights' LMS at one fine LSB a step (design notes) |
-| noise | `loop_bandwidth`, `jitter` | estimates built (`make noise`, [noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), not in CI for time: jitter 3.98 ps at tt (row ≤ 12, met by the estimate) and bandwidth 6.77 / 7.38 / 6.09 MHz (row 1–5, missed at the tracking gains: their step is 4.3–5.0 ps, over the plan's 3 ps) from development runs; pending |
+| noise | `loop_bandwidth`, `jitter` | in CI: the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)); estimates from simulated sensitivities and device noise: bandwidth 2.62 / 2.81 / 2.21 MHz, jitter 3.51 ps at tt (2.99 / 3.30 at the corners), met with the tracking step near 2 ps |
 | logic | `logic_bench`, `logic_reset` and their cases | met (RTL) |
 | flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | flow built (`make flow`, [flow note](doc/notes/flow.md)), not in CI: over an hour on two cores here; at global route −44.9 ns setup slack at the slow corner (the DTC map's path), +0.19 ns at the fast one, 16 617 cells, logic power 6.3 mW at tt (10 % toggle activity); pending |
 | faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | the first two planted in CI and caught; the circuit faults caught by hand at tt, not planted in CI for time (`signoff/pending`) |
 
-Figures are from the clean-clone CI run of 1497f5f (or 151f0fa, the same figures but the spur rows) unless the datasheet names another run. Rows not met, and
+Figures are from the clean-clone CI run of eb60ab3 unless the datasheet names another run. Rows not met, and
 parts not built, stand in `signoff/pending` with their reason; CI prints that list.
 
 Model agreement (`model_agreement`; `model/agreement.py`, its inputs in [the model note](doc/notes/model.md)):
@@ -103,12 +103,12 @@ make layout                                                 # draw the DTC (GDS)
 make loop                                                   # the closed loop at tt on transistors (~55 min here)
 ```
 
-`make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider dtc (with the
+`make deck-BENCH CORNER=C` writes a block bench's decks (`benches/`) without running them; `make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider dtc (with the
 code steps) detector postdiv dcc (with the divided ratios) power spur reset logic); `make signoff` runs the whole sign-off, as CI does
 (`bash .ci/run`). Longer runs, with their recorded results in the block notes: `make dtc-step-full`,
 `make dcc-long CORNER=C`, `make model-sweep`, `make model-corners`, `make model-detector-costs`,
-`make model-spur-tables SPUR_RUN=...`, `make noise CORNER=C` and `make noise-plot` (noise estimates, ~18 min a
-corner here), `make flow` (the logic through the stock OpenROAD flow, over an hour on two cores here). The Python packages the project imports
+`make model-spur-tables SPUR_RUN=...`, `make noise CORNER=C` (the model bench at one corner, with its noise part), `make noise-trial CORNER=C`
+and `make noise-plot`, `make flow` (the logic through the stock OpenROAD flow, over an hour on two cores here). The Python packages the project imports
 are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pinned).
 
 ## Blocks
@@ -164,9 +164,29 @@ tt run (80 cycles on transistors, 42 min of one core) sets a floor near an hour.
 
 After those cuts: the `spur` and `model` benches run three ngspice decks at a time, the same decks; the spur taps
 start from a two-code deck beside the fine codes instead of after them (`spur` at tt 6.9 min wall against 10.5 for
-the code before on a copy with the fine-bits fault, the two development runs side by side at load 8-16). The noise estimates (`make noise`, ~45
-CPU-min a corner) and the flow (`make flow`, over an hour on two cores) are not in CI: with them a run would pass
-CI's 120 minutes on this machine.
+the code before on a copy with the fine-bits fault, the two development runs side by side at load 8-16). The flow (`make flow`, over an hour on
+two cores) is not in CI: with it a run would pass CI's 120 minutes on this machine.
+
+Cuts after that run, each against the record of that run (its decks, logs and outputs, rerun or replayed here):
+the divider counts each modulus once straight after p changes (42 periods, 102 before), its pairs 6 periods and
+its pre-run 120 ns (−39 to −42 % CPU at that run's cost a time point); the code steps at trtol 0.6 (−34 % time
+points at ss_cold, rows within 0.13 ps); the divided-ratio cases start counting at 20 ns and divide 300 ns
+shorter (−20 %); the DCO decks at a 15 ps step where every code is 64 or above and windows of 4.5 periods
+(periods within 0.025 %, −13 %); the dtc bench runs its code delays beside its code steps. The model bench gained
+its noise part (three kick runs, the ring's and the detectors' `.noise`: ~18 CPU-min a corner), so loop
+bandwidth and jitter have figures in CI. Tried and left out: a looser step in the code-delay deck (its delays
+move 0.3 ps with a 1 ps change of the idle step, the spur model by up to 1.4 dB) and in the detector sweep (the
+BBPD zero moves 2.4 ps to a converged value, with one wrong decision at ff_hot). The block benches are plain decks
+under `benches/` now (`make deck-BENCH`), the same lines as before (replayed against that run at every corner).
+
+Whole `.ci/run` on a clean clone of eb60ab3 with an empty HOME (shared/ read-only beside it, nothing else
+running): exit 1 in 6561 s (109.4 min: under CI's 120 minutes, over its 60-minute aim). `make test` 348 passed;
+`signoff run signoff/sulvo.toml` SIGNOFF FAIL, spec 46 of 51: the four flow rows pending and `model_agreement`,
+which had no figure at tt (the in-loop BBPD zero's reading, below) and is now on the pending list; loop bandwidth
+and jitter met; lock PASS; fault `lms_sign` caught; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS. ngspice
+CPU 799 min (873 in the run of 1497f5f): loop 199, model 148 (93 before its noise part), spur 132, dcc 126, dtc
+67 (96), divider 67 (117), dco 55 (66). The loop's runs started 33 minutes in (47 before); the head with the
+pending row was not run whole again.
 
 Whole `.ci/run` on a clean clone of 1497f5f with an empty HOME (shared/ read-only beside it, nothing else
 running): exit 0 in 7298 s (121.6 min: past CI's 120 minutes on this machine, and over its 60-minute aim).

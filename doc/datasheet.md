@@ -129,45 +129,45 @@ a 5 ns supply ramp and the corrector's filter nodes start near vdd/2 from the ra
 View: *schematic* = transistor netlists with estimated wire loads; *extracted* = the drawn DTC from its layout
 (Magic, C only) with the other blocks' schematics; every bench that holds the DTC (`loop`, `model`, `spur`,
 `power`, `divider`, `dtc`) runs its extraction. *model* = the sampled loop model on that corner's block
-simulations; *RTL* = the logic in Icarus. The loop figures are noiseless: the residual is the bang-bang limit
-cycle, not random jitter.
+simulations; *RTL* = the logic in Icarus. The loop bench's figures are noiseless: its residual is the bang-bang limit
+cycle, not random jitter; jitter and bandwidth are the model bench's noise estimates.
 
-Run: figures are from the **clean-clone CI run of 1497f5f** (`.ci/run` on a clean clone, 121.6 min on this
-machine: `signoff run signoff/sulvo.toml` SIGNOFF OPEN, 45 of 51 rows met, the six others on the pending list;
-`signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS) unless a row names another. Every figure but the spur rows
-is the same in the clean-clone CI run of 151f0fa (the same decks on the same netlist), which the rows named
-with 151f0fa come from; the noise and flow rows are development runs by hand. Figures are tt / ss_cold / ff_hot
-unless marked.
+Run: figures are from the **clean-clone CI run of eb60ab3** (`.ci/run` on a clean clone, 109.4 min on this
+machine: `signoff run signoff/sulvo.toml` 46 of 51 rows met, SIGNOFF FAIL on `model_agreement` at tt, which had
+no figure and is now on the pending list, the four flow rows pending; `signoff run signoff/sulvo_dtc.toml`
+SIGNOFF PASS) unless a row names another. Noise figures are estimates from simulated sensitivities and device
+noise (the model bench's noise part). The flow rows are a development run by hand. Figures are tt / ss_cold /
+ff_hot unless marked.
 
 Specification rows (`signoff/sulvo.limits.toml`):
 
 | row | limit | figure | view, bench | state |
 |---|---|---|---|---|
 | `dco_range_low` | 100–500 MHz | 313.3 / 194.3 / 453.0 MHz | schematic, `dco` | met |
-| `dco_range_high` | ≥ 1000 MHz | 1461.6 / 1080.4 / 1776.2 MHz | schematic, `dco` | met |
-| `dco_band_overlap` | ≥ 30 % | 52.1 / 50.1 / 51.5 % | schematic, `dco` | met |
-| `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax) | extracted, `divider` | met |
+| `dco_range_high` | ≥ 1000 MHz | 1461.5 / 1080.3 / 1776.1 MHz | schematic, `dco` | met |
+| `dco_band_overlap` | ≥ 30 % | 52.1 / 50.4 / 51.7 % | schematic, `dco` | met |
+| `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax; each modulus one period straight after p changed, 42 periods) | extracted, `divider` | met |
 | `dtc_range` | ≥ 2.0 ns | 3.496 / 5.463 / 2.477 ns (tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.83 / 0.92 ps) | extracted, `dtc` | met |
 | `postdiv_ratios`, `_checked` | 0 errors; 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
 | `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.98–50.31 / 50.85–51.08 / 49.17–49.59 %; 60 % in: 50.19–50.47 / 50.88–51.16 / 50.23–50.65 % (60 runs) | schematic, `dcc` | met |
 | `duty_cycle_uncorrected` | reported | 40 % in: 40.18 / 36.03 / 41.53 %; 60 % in: 61.10 / 73.08 / 61.52 % | schematic, `dcc` | reported |
 | `power` | ≤ 35 mW at tt | 10.27 mW at 1000.8 MHz, analog blocks and outbuf into 200 fF; logic beside it: 6.3 mW at tt, 50 MHz, every net toggling 10 % a cycle (flow, global-route database, first run `build/flow-try`; not in CI) | extracted, `power`; logic: flow | met |
-| `lock_typical` | locked at 812.5 MHz, tt | locked: first error 518.7 ps against ±380.5 ps, 2 aid actions, inside from 180 ns; 0.5·τ_dz step at cycle 16 settled in 200 ns; 0 ckv count errors in 80 cycles | extracted, `loop`, every block transistors, logic in `d_cosim` | met |
+| `lock_typical` | locked at 812.5 MHz, tt | locked: first error 518.9 ps against ±380.5 ps, 2 aid actions, inside from 180 ns; 0.5·τ_dz step at cycle 16 settled in 180 ns; 0 ckv count errors in 80 cycles | extracted, `loop`, every block transistors, logic in `d_cosim` | met |
 | `lock_typical_transistors` | ≥ 80 cycles, tt | 80 | extracted, `loop` | met |
-| `lock_corners` | locked at every corner | tt as above; ss_cold / ff_hot: stand-in run (DCO stand-in within 1.72 / 0.89 ps of the corner's DCO, the rest transistors) locked from 648.6 / 432.9 ps against ±480.6 / ±305.7 ps, then 16 cycles on every transistor from that lock: 0 count errors, a 240.3 / 152.8 ps step at cycle 3 corrected with the right sign (fine −25.4 / −26.8 LSB) | extracted, `loop` | met |
+| `lock_corners` | locked at every corner | tt as above; ss_cold / ff_hot: stand-in run (DCO stand-in within 1.74 / 0.86 ps of the corner's DCO, the rest transistors) locked from 648.8 / 432.9 ps against ±480.6 / ±305.7 ps, then 16 cycles on every transistor from that lock: 0 count errors, a 240.3 / 152.8 ps step at cycle 3 corrected with the right sign (fine −22.1 / −26.8 LSB) | extracted, `loop` | met |
 | `lock_corners_transistors` | ≥ 10 cycles | 80 / 16 / 16 | extracted, `loop` | met |
-| `lock_frequency` | ±100 ppm | +13.5 / +4.0 / +5.8 ppm; residual −21.1 / −37.2 / −5.5 ps mean, 18.7 / 17.2 / 17.1 ps RMS | extracted, `loop` (corners: the stand-in run) | met |
+| `lock_frequency` | ±100 ppm | −0.6 / +26.4 / −13.3 ppm; residual −17.0 / −44.2 / +1.0 ps mean, 20.0 / 20.4 / 16.7 ps RMS | extracted, `loop` (corners: the stand-in run) | met |
 | `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 | extracted, `loop` | met |
-| `model_agreement` | ≤ 20 % | 20.0 / 2.7 / 1.7 %; tt at the limit: the bang-bang step settles in 160 ns in the model, 200 ns on transistors | model against `loop` | met, no margin at tt |
-| `hop_settling` | ≤ 30 µs | 9.64 / 6.66 / 12.94 µs (600 → 850 MHz) | model, `model` | met |
-| `cold_start` | ≤ 100 µs | 10.93 / 12.05 / 11.47 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
-| `loop_bandwidth` | 1–5 MHz | 6.77 / 7.38 / 6.09 MHz, estimates (linear form 5.36 / 7.86 / 6.85): the tracking step N·β_trk·K_T is 4.3–5.0 ps, over the plan's 3 ps; β_trk = 1 gave 4.0 / 4.9 MHz at tt / ss_cold in a trial | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `make noise` by hand, not in CI ([noise note](notes/noise.md)) | open |
-| `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | 3.98 ps at tt, an estimate (linear 4.21 ps: bang-bang quantization 4.0, DCO 1.2, detectors 0.2); 4.02 / 4.45 ps at ss_cold / ff_hot | model on simulated noise, `make noise` by hand, not in CI | met by the estimate; open until CI prints it |
-| `fractional_spur` | ≤ −35 dBc | −44.9 / −40.4 / −47.9 dBc with the stage weights' LMS at μ_w = 5 (run of 151f0fa at μ_w = 4: −42.6 / −38.8 / −42.1 dBc) | model, `spur` (clean-clone CI run of 1497f5f) | met |
-| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −46.1, −44.6, −40.2, −37.8, −42.8 dBc at μ_w = 5 (run of 151f0fa at μ_w = 4: −42.2, −46.0, −37.7, −32.1, −39.8 dBc); another draw not used in the choice (seed 1, spur bench development run of cfb26ce): −45.7, −45.3, −43.9, −39.5, −43.1 dBc | model, `spur` (clean-clone CI run of 1497f5f) | met |
-| `fractional_spur_stretch` | ≤ −40 dBc | −44.9 / −40.4 / −47.9 dBc (μ_w = 5) | model, `spur` (clean-clone CI run of 1497f5f) | met |
-| `dtc_gain_error` | ≤ 1 % | 0.04 / 0.04 / 0.02 % at μ_w = 5 (run of 151f0fa at μ_w = 4: 0.21 / 0.09 / 0.13 %) | model, `spur` (clean-clone CI run of 1497f5f) | met |
-| `dtc_gain_error_mismatch` | ≤ 1 %, 5 samples at tt | 0.27, 0.07, 0.07, 0.03, 0.07 % at μ_w = 5 (run of 151f0fa at μ_w = 4: 0.005, 0.078, 0.096, 0.280, 0.165 %) | model, `spur` (clean-clone CI run of 1497f5f) | met |
+| `model_agreement` | ≤ 20 % | no figure at tt: the in-loop BBPD zero the comparison reads had 3 decisions off any one zero (limit 2; 2 in the run of 1497f5f, 20.0 % then); 14.3 / 12.5 % at ss_cold / ff_hot | model against `loop` | open at tt (pending) |
+| `hop_settling` | ≤ 30 µs | 11.48 / 6.76 / 12.22 µs (600 → 850 MHz) | model, `model` | met |
+| `cold_start` | ≤ 100 µs | 10.87 / 11.93 / 11.63 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
+| `loop_bandwidth` | 1–5 MHz | 2.62 / 2.81 / 2.21 MHz, estimates (linear form 2.63 at ff_hot); tracking step nearest 2 ps: β_trk 2 / 1 / 2 fine LSBs | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `model` ([noise note](notes/noise.md)) | met |
+| `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | 3.51 ps at tt, an estimate (linear 3.44 ps: bang-bang quantization 2.63, DCO 2.22, detectors 0.17; DCO L(1 MHz) −101.5 dBc/Hz); 2.99 / 3.30 ps at ss_cold / ff_hot | model on simulated noise, `model` | met |
+| `fractional_spur` | ≤ −35 dBc | −44.6 / −43.9 / −48.2 dBc (stage weights' LMS at μ_w = 5) | model, `spur` | met |
+| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −44.8, −46.5, −49.5, −43.0, −44.6 dBc | model, `spur` | met |
+| `fractional_spur_stretch` | ≤ −40 dBc | −44.6 / −43.9 / −48.2 dBc | model, `spur` | met |
+| `dtc_gain_error` | ≤ 1 % | 0.09 / 0.27 / 0.07 % | model, `spur` | met |
+| `dtc_gain_error_mismatch` | ≤ 1 %, 5 samples at tt | 0.04, 0.22, 0.06, 0.002, 0.01 % | model, `spur` | met |
 | `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9 (hops 8.42 / 8.60 / 9.00 µs; fractional hop 10.25 → 19.75 at ff_hot 17.1 µs, DTC gain 0.24 % off after it) | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
@@ -181,14 +181,14 @@ The project's own rows (`signoff/sulvo.toml`):
 | `dco_startup` | ≤ 20 ns | 0.31 / 0.84 / 0 ns | schematic, `dco` | met |
 | `divider_loop_rate_errors`, `_checked` | 0; ≥ 44 periods | 0 of 48 at each corner | extracted, `divider` | met |
 | `dtc_step_extra_edges`, `_missing_edges`, `_runts` | 0 | 0 at each corner | extracted, `dtc` (code steps) | met |
-| `dtc_step_delay` | ≤ 5 ps | 1.26 / 1.78 / 0.61 ps | extracted, `dtc` (code steps) | met |
-| `dtc_step_margin` | ≥ 1 ns | 2.07 / 1.02 / 2.59 ns | extracted, `dtc` (code steps) | met |
+| `dtc_step_delay` | ≤ 5 ps | 1.74 / 1.65 / 0.98 ps | extracted, `dtc` (code steps) | met |
+| `dtc_step_margin` | ≥ 1 ns | 2.07 / 1.03 / 2.58 ns | extracted, `dtc` (code steps) | met |
 | `dtc_step_coverage` | ≥ 80 changes | 80 | extracted, `dtc` (code steps) | met |
 | `dtc_step_aperture_mixes` | reported | 0 / 1 / 0 | extracted, `dtc` (code steps) | reported |
 | `dcc_divided_duty_min`, `_max` | 45–55 % at ÷2–÷8 | 48.40 / 48.45 / 46.18 % min, 50.70 / 50.02 / 50.99 % max | schematic, `dcc` (divided ratios) | met |
 | `dcc_return_duty` | 48–52 % | 50.43 / 51.09 / 50.50 % | schematic, `dcc` (divided ratios) | met |
-| `dcc_divided_ratio_errors`, `_checked` | 0; ≥ 1500 | 0 of 1570 at each corner | schematic, `dcc` (divided ratios) | met |
-| `dcc_divided_vctl_excursion` | reported | 4.6 / 0.1 / 51.7 mV | schematic, `dcc` (divided ratios) | reported |
+| `dcc_divided_ratio_errors`, `_checked` | 0; ≥ 1500 | 0 of 1534 / 1534 / 1533 | schematic, `dcc` (divided ratios) | met |
+| `dcc_divided_vctl_excursion` | reported | 4.4 / 0.1 / 38.2 mV (over 300 ns of dividing) | schematic, `dcc` (divided ratios) | reported |
 
 The drawn DTC alone (`signoff/sulvo_dtc.toml`, `signoff/sulvo_dtc.limits.toml`; driven by the retime flop and
 loaded by the BBPD and DZD from their schematics):
@@ -207,10 +207,10 @@ loaded by the BBPD and DZD from their schematics):
 |---|---|---|
 | [`dco_tuning.png`](dco_tuning.png) | DCO frequency against coarse code at fine 0 and 255, three corners | schematic, the `dco` bench's band runs (development runs of the DCO as at 22c01bd; `circuits/dco.spice` unchanged since), `doc/plot_dco.py` |
 | [`lock_transient.png`](lock_transient.png) | phase error, fine and coarse codes of the tt loop run, 80 cycles on transistors | the `loop` run at tt of the clean-clone CI run of 151f0fa (DTC extracted, the rest schematic), `doc/plots.py` |
-| [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of 151f0fa (DTC extracted), `doc/plot_hop.py` |
+| [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of eb60ab3 (DTC extracted), `doc/plot_hop.py` |
 | [`dtc_layout.png`](dtc_layout.png) | the drawn DTC | the GDS of 61b40c5 (`make layout`; the later changes to `layout/dtc.py` write the same Magic script, by their commit records), `doc/plot_layout.py` |
 
-| [`phase_noise.png`](phase_noise.png) | phase noise by source at tt: the noisy run, the free-running DCO, each source through the loop (linear) | model on simulated noise, `make noise` (tt run of 3c389eb, model part at b8a9d22), `doc/plot_noise.py` |
+| [`phase_noise.png`](phase_noise.png) | phase noise by source at tt: the noisy run, the free-running DCO, each source through the loop (linear) | model on simulated noise, the `model` run at tt of the clean-clone CI run of eb60ab3 (its noise part), `doc/plot_noise.py` |
 
 ## Open items
 
@@ -218,8 +218,7 @@ From `signoff/pending`:
 
 | item | reason |
 |---|---|
-| `loop_bandwidth` | 6.77 / 7.38 / 6.09 MHz, estimates (`make noise`), at design()'s tracking gains; not in CI (the noise decks take ~45 CPU-min a corner here) |
-| `jitter` | 3.98 ps at tt, an estimate (`make noise`), within 12 ps; not printed in CI for the same reason |
+| `model_agreement` | no figure at tt in the CI run of eb60ab3: the in-loop BBPD zero had 3 decisions off any one zero (limit 2); the decisions within about a ps of it are metastable; 14.3 / 12.5 % at ss_cold / ff_hot |
 | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | the flow is built (`make flow`) but takes over an hour on two cores here, so no CI bench; slow-corner setup −44.9 ns at global route |
 | fault `mmd_pbit_order` | patch built, caught by hand at tt (77 modulus errors, `signoff sim divider`); not planted in CI: the divider bench at three corners after every other check is past CI's time here |
 | fault `dtc_fine_bits` | patch built (schematic and layout alike), caught by hand at tt (fractional_spur −28.9 dBc, gain error 1.32 %); not planted in CI for the same reason |

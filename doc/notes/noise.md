@@ -144,3 +144,12 @@ alone on that run's header and cells, pairs moved later (a node's kicks 3 and 9,
 noise bench by hand had read 0.996-1.002 at every corner. A pair's two kicks are several periods apart, and the
 sensitivity at one nominal phase is not the same from one kick to the next within a few percent of a cycle where it
 is steep. The check is again a whole run at 8 fC, kick by kick (+1 kick run, ~5 CPU-min a corner).
+
+## In CI
+
+Clean-clone CI run of eb60ab3 (the model bench with this part at every corner; kicks from 65 ns, 8 fC in a run of
+their own; tracking step nearest 2 ps: β_trk 2 / 1 / 2): jitter 3.51 / 2.99 / 3.30 ps (linear 3.44 / 2.49 / 3.01:
+quantization 2.63 / 1.77 / 2.37, DCO 2.22 / 1.76 / 1.85, detectors 0.17 / 0.07 / 0.12), bandwidth 2.62 / 2.81 /
+2.21 MHz (linear form 2.63 at ff_hot), DCO L(1 MHz) −101.5 / −103.9 / −103.5 dBc/Hz, linearity (8 fC over 4 fC)
+0.989 / 0.998 at tt (n3 / n1). doc/phase_noise.png is from its tt run.
+
