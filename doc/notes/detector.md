@@ -96,3 +96,9 @@ the move is in the measured ckfb - ckref offsets (the same source offsets read ~
 The bench keeps 20 ps: a 100 ps step with trtol 0.3 takes 0.47 of the fine pass's CPU (0.58 of the
 coarse pass's) and lands within 0.03 ps of the 10 ps run, but moves the zero 2.4 ps from the figures the
 loop, model and spur runs were set against.
+
+The whole detector bench with that setting (`.option trtol=0.3`, 100 ps largest step), development runs of the merged
+head on the schematic: tt BBPD zero −8.47 ps, 0 BBPD errors, τ_dz 380.66 ps; ss_cold −19.72 ps, 0 errors, τ_dz
+480.75 ps; ff_hot 3.38 ps with 1 BBPD error (a decision on the wrong side more than 2 ps from the zero), τ_dz
+312.36 ps. Not adopted: the wrong decision at ff_hot is not understood, and the loop, model and spur figures were
+set against the 20 ps step's window.
