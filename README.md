@@ -33,7 +33,7 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`) |
 | DTC, drawn | `dtc_range`, `dtc_extracted_*`, own code-step rows; DRC, LVS, extraction | met (extracted); `sulvo_dtc` SIGNOFF PASS |
 | power | `power` | 10.27 mW at tt, analog blocks (extracted DTC); logic 6.3 mW beside it (flow, global route, stated activity) |
-| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | locked at every corner; `model_agreement` 14.3 / 12.5 % at ss_cold / ff_hot, no figure at tt (the in-loop BBPD zero's reading: pending) |
+| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | locked at every corner; `model_agreement` 14.3 / 12.5 % at ss_cold / ff_hot; at tt no figure in that CI run (the comparison misread the tracking gear's update), 14.5 % from its outputs replayed through the mended comparison |
 | model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met; the spur under mismatch with the stage weights' LMS at one fine LSB a step (design notes) |
 | noise | `loop_bandwidth`, `jitter` | in CI: the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)); estimates from simulated sensitivities and device noise: bandwidth 2.62 / 2.81 / 2.21 MHz, jitter 3.51 ps at tt (2.99 / 3.30 at the corners), met with the tracking step near 2 ps |
 | logic | `logic_bench`, `logic_reset` and their cases | met (RTL) |
@@ -182,11 +182,13 @@ under `benches/` now (`make deck-BENCH`), the same lines as before (replayed aga
 Whole `.ci/run` on a clean clone of eb60ab3 with an empty HOME (shared/ read-only beside it, nothing else
 running): exit 1 in 6561 s (109.4 min: under CI's 120 minutes, over its 60-minute aim). `make test` 348 passed;
 `signoff run signoff/sulvo.toml` SIGNOFF FAIL, spec 46 of 51: the four flow rows pending and `model_agreement`,
-which had no figure at tt (the in-loop BBPD zero's reading, below) and is now on the pending list; loop bandwidth
-and jitter met; lock PASS; fault `lms_sign` caught; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS. ngspice
+which had no figure at tt: the comparison reads the BBPD's decisions off the fine code, and at the update
+where the gear changes to tracking gains it read an early decision as late (3 off the zero, 2 allowed). Mended
+(`agreement.loop_decisions` with the step in force at each update): that run's tt outputs replayed through it read
+14.5 %, the corners unchanged (14.3 / 12.5 %). Loop bandwidth and jitter met; lock PASS; fault `lms_sign` caught; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS. ngspice
 CPU 799 min (873 in the run of 1497f5f): loop 199, model 148 (93 before its noise part), spur 132, dcc 126, dtc
 67 (96), divider 67 (117), dco 55 (66). The loop's runs started 33 minutes in (47 before); the head with the
-pending row was not run whole again.
+mended comparison was not run whole again.
 
 Whole `.ci/run` on a clean clone of 1497f5f with an empty HOME (shared/ read-only beside it, nothing else
 running): exit 0 in 7298 s (121.6 min: past CI's 120 minutes on this machine, and over its 60-minute aim).

@@ -80,4 +80,4 @@ transistor run.
 | Loop bandwidth, attempt 1 of 3 (tracking gains a quarter of acquisition's): 6.77 / 7.38 / 6.09 MHz in the noisy model against the row's 1–5 MHz (`make noise` runs). | A bang-bang loop's bandwidth grows as its proportional step over the detector's jitter: β_trk = 4–5 fine LSBs (4.3–5.0 ps at the feedback edge) against ~1 ps of random jitter and the DTC's residue. | Attempt 2: β_trk for the step nearest 2 ps, at least one fine LSB (2 at tt and ff_hot, 1 at ss_cold; the register's reset 2), α_trk = 16·β_trk (loop.design()). The noisy model at tt (model bench's noise part, development run of 3be2c25, model-only trial on its record) read 1.50 / 2.98 / 4.59 / 7.22 MHz and jitter 4.04 / 3.04 / 3.35 / 3.99 ps for β_trk = 1 / 2 / 3 / 4: two LSBs sit inside the row with the least jitter; at ss_cold (K_T 88 fs, 2.9 ps for two LSBs) the model part on a development record read 5.08 MHz at two and 2.80 at one, hence a step rule rather than a count. On CI's recorded tables (run of 1497f5f, model offline) the spurs fell: worst −41.1 dBc at ss_cold (was −40.4), mismatch samples −39.6 to −47.5 (was −37.8 to −46.1); hop 9.56 / 6.58 / 14.0 µs, cold start within 0.3 µs of before. The corners' bandwidths are the model bench's in CI. |
 | With β_trk = 1 (a trial) the model bench's linear check read its sampled bandwidth at 12.5 MHz (tt, offline on CI's record). | The bang-bang limit cycle's line at f_ref/2 (and N = 16.25's at f_ref/4) lifted the smoothed \|H\| over −3 dB in the last bins, and the bandwidth is where \|H\| last falls through −3 dB. | The check reads \|H\| below f_ref/5 only (the row's bandwidth lies under a tenth of f_ref). At β_trk = 2 the linear form then reads +2 / −9 / −6 % of the sampled run (1.77 / 2.23 / 1.75 against 1.74 / 2.45 / 1.86 MHz); at β_trk = 1 it read 16–31 % low. |
 | The model bench with its noise part stopped at ss_cold: "kicks on n3 not linear: doubled charge gives 1.40 x the sensitivity" (development run of the merged head). | The linearity check read pairs of kicks at one nominal phase inside one run; their sensitivities differ by up to 40 % where it is steep, and the first kicks fell inside the bank drains' recovery (40 ns, before the DCO bench's 65 ns). | Kicks from `dco.START`; the 8 fC kicks in a run of their own at the same times, compared kick by kick, as the noise bench by hand did (doc/notes/noise.md). |
-| In the clean-clone CI run of eb60ab3 the tt loop locked but `model_agreement` had no figure: "3 BBPD decisions of the run fall on the wrong side of any one zero". | The comparison reads the BBPD's zero in the loop from the decisions, which it infers from the fine code's moves, and allows 2 off any one zero; the run of 1497f5f already had 2 in a 0.55 ps gap. Decisions within about a ps of the zero are metastable; this run's presets (DCO decks at a 15 ps step) and its last cycles at the two-LSB tracking step put a third there. | Open (pending row): count as wrong only decisions outside the BBPD's resolution band about the zero (bbpd_resolution_ps, 1.2 ps at tt), with a test of a metastable band. |
+| In the clean-clone CI run of eb60ab3 the tt loop locked but `model_agreement` had no figure: "3 BBPD decisions of the run fall on the wrong side of any one zero" (2 allowed). | The comparison reads the BBPD's decisions off the fine code's move at each update; at the update where the gear changes to tracking (cycle 73, lock flag rising) the code fell 69 → 53 with an early decision (51 + 18 → 51 + 2) and read as late, 17.8 ps from the zero; the other two lay within 1.1 ps of it. | `agreement.loop_decisions` takes the proportional step in force at each update (acquisition's until the lock flag, tracking's after): decision k is the sign of the move plus step(k−1)·e(k−1). That run's loop outputs replayed through it: 1 decision off the zero, tt 14.5 %; ss_cold and ff_hot unchanged (14.3 / 12.5 %). Test of the gear's update. |
