@@ -158,7 +158,7 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `lock_corners_transistors` | ≥ 10 cycles | 80 / 16 / 16 | extracted, `loop` | met |
 | `lock_frequency` | ±100 ppm | −0.6 / +26.4 / −13.3 ppm; residual −17.0 / −44.2 / +1.0 ps mean, 20.0 / 20.4 / 16.7 ps RMS | extracted, `loop` (corners: the stand-in run) | met |
 | `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 | extracted, `loop` | met |
-| `model_agreement` | ≤ 20 % | 14.5 / 14.3 / 12.5 %: tt from that run's loop outputs replayed through the comparison with the tracking gear read (the CI run itself printed no tt figure: below); the corners as printed | model against `loop` | met |
+| `model_agreement` | ≤ 20 % | 14.5 / 14.3 / 12.5 %: tt from that run's loop outputs replayed through the comparison with the tracking gear read (the CI run itself printed no tt figure: design notes); the corners as printed | model against `loop` | met |
 | `hop_settling` | ≤ 30 µs | 11.48 / 6.76 / 12.22 µs (600 → 850 MHz) | model, `model` | met |
 | `cold_start` | ≤ 100 µs | 10.87 / 11.93 / 11.63 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
 | `loop_bandwidth` | 1–5 MHz | 2.62 / 2.81 / 2.21 MHz, estimates (linear form 2.63 at ff_hot); tracking step nearest 2 ps: β_trk 2 / 1 / 2 fine LSBs | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `model` ([noise note](notes/noise.md)) | met |
