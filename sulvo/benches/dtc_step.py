@@ -107,7 +107,7 @@ def deck(run, periods, wave):
 NOMINAL_STATIC = {ZERO: 1.081, TOP: 4.576, FINE: 1.276, BELOW: 2.685, ABOVE: 2.777}
 NOMINAL_CLOSE = {"fast": {ZERO: 4.578, TOP: 8.506, FINE: 5.187, BELOW: 6.203, ABOVE: 6.286},
                  "slow": {ZERO: 8.577, TOP: 12.506, FINE: 9.187, BELOW: 10.203, ABOVE: 10.286}}
-NOMINAL_WIDTH, NOMINAL_LEAD = 0.87, 0.05
+NOMINAL_WIDTH, NOMINAL_OFFSET = 0.87, 0.05
 
 
 def decks():
@@ -120,9 +120,9 @@ def decks():
         found.append((f"step_{run}_grid", deck(run, grid_schedule(run), f"step_{run}_grid.dat")))
         ns = {c: v * 1e-9 for c, v in NOMINAL_STATIC.items()}
         close = {c: v * 1e-9 for c, v in NOMINAL_CLOSE[run].items()}
-        periods = targeted_schedule(run, ns, close, NOMINAL_WIDTH * 1e-9, NOMINAL_LEAD * 1e-9)
+        periods = targeted_schedule(run, ns, close, NOMINAL_WIDTH * 1e-9, NOMINAL_OFFSET * 1e-9)
         note = ("* schedule on nominal inputs (tt, one-pass sweep of the CI run of 1497f5f): static delays, latch "
-                "closing, its width and the lead; the run takes them from its first pass\n")
+                "closing, its width and the ckv-to-ckdiv_rt offset; the run takes them from its first pass\n")
         found.append((f"step_{run}_targeted", note + deck(run, periods, f"step_{run}_targeted.dat")))
     return found
 
@@ -206,21 +206,21 @@ def close_after_rise(records):
     return {c: float(np.median(d)) for c, d in found.items()}
 
 
-def targeted_schedule(run, static, close, width, lead):
+def targeted_schedule(run, static, close, width, offset):
     """Second pass: every step at the loop's time, then the largest step either side of the latch closing.
-    lead is the time from the ckv edge the schedule counts from to ckdiv_rt's rise, less the pins' delay."""
+    offset is the time from the ckv edge the schedule counts from to ckdiv_rt's rise, less the pins' delay."""
     probes = (-0.5, -0.3, -0.12, -0.06, 0.1)  # open time before (after) the closing; two inside the aperture
     periods, line = [None], ZERO
     pending = None  # a change not yet taken: the loop's changes land after their period's latch
     for code in (TOP, ZERO, FINE, ZERO, BELOW, ABOVE, BELOW, ZERO):
-        periods.append((code, lead + static[line] + REF_HIGH + LOGIC_DELAY))
+        periods.append((code, offset + static[line] + REF_HIGH + LOGIC_DELAY))
         line, pending = (pending if pending else line), code
     periods.append(None)
     line = pending
     periods.append(None)
     for share in probes:
         code = TOP if line == ZERO else ZERO
-        periods += [(code, lead + close[line] + share * width), None]  # the settle period makes the next line code sure
+        periods += [(code, offset + close[line] + share * width), None]  # the settle period makes the next line code sure
         line = code
     return periods + [None]
 

@@ -55,13 +55,13 @@ codes 208, detector window 207, fine gain 111, detectors 192, ring .noise 0.7). 
 | kicks | three runs (0, 4, 8 fC), 40 kicks every 5 ns plus a golden share, from 75 ns, 1.5 ns recovery | two runs (0, and 4 fC with 8 fC pairs), 20 kicks ~4.6 ns apart from 40 ns, 1.2 ns recovery |
 | detectors | three benches, each with its own transient | two (the DTC stage and the BBPD share the feedback bench's transient) |
 
-The lead-in: from the supply ramp the ring's period is within 0.13 % (tt) and 0.2 % (ss_cold, ff_hot) of its value
+Before the first kick: from the supply ramp the ring's period is within 0.13 % (tt) and 0.2 % (ss_cold, ff_hot) of its value
 at 65 ns by 12 ns (the model bench's dense runs of 1497f5f, first code), and the baseline run takes the rest of the
 settling out of the shifts. With the kicks from 20 ns the first pair on each node read 0.81-1.11 where the later
 pairs read 0.99-1.04 (two tt runs), and the kicks were moved to 40 ns; from 40 ns single pairs still read
-0.85-1.18 (below), so the spread is the pairs' own (their phase offset on a steep sensitivity), not the lead-in,
-and 20 ns would likely do (not rerun). The
-linearity check needs no third run: pairs of kicks at one phase in the kicked run compare 8 fC against 4 fC.
+0.85-1.18 (below), so the spread is the pairs' own (their phase offset on a steep sensitivity), not the settling before
+the first kick, and 20 ns would likely do (not rerun). The
+pair method (replaced since: last section) needed no third run: pairs of kicks at one phase in the kicked run compared 8 fC against 4 fC.
 Kicks of the two sizes at different phases cannot: a leave-one-out comparison against the neighbours'
 interpolation read 0.92 and 1.34 on one linear tt run. A fixed spacing of 3.618 periods put a node's kicks on a
 0.236-cycle rotation, which left a third of the cycle unkicked (one tt run: −100.5 dBc at 1 MHz against −102.4 with
