@@ -111,30 +111,30 @@ def ring_isf(p):
 def plan_edges(period, response):
     """Baseline and kicked n3 rising edges of a ring of this period under the kick plan; response(phase, charge)
     gives each kick's shift. Returns the edges and the plan."""
-    times, nodes, charges, partner = bench.kick_plan(period)
+    times, nodes, charges = bench.kick_plan(period)
     base = bench.KICK_START - 10e-9 + period * np.arange(int((times[-1] + 6e-9 - bench.KICK_START + 10e-9) / period))
     kicked = base.copy()
     for t, q in zip(times, charges):
         i = np.nonzero(kicked < t)[0][-1]
         kicked[kicked > t] += response(((t - kicked[i]) / period) % 1.0, q)
-    return base, kicked, (times, nodes, charges, partner)
+    return base, kicked, (times, nodes, charges)
 
 
 def test_kick_plan_spacing_and_cover():
     period = 1 / 813e6
-    times, nodes, charges, partner = bench.kick_plan(period)
+    times, nodes, charges = bench.kick_plan(period)
     assert 20 <= len(times) <= 50 and times[0] == bench.KICK_START
     assert np.all(nodes[0::2] == "n3") and np.all(nodes[1::2] == "n1")
     assert np.min(np.diff(times)) > bench.RECOVER + 2 * period * 1.03     # recovery and two edges, 3 % slower ring
-    assert np.all(charges == bench.KICK_CHARGE) and np.all(partner == -1)
+    assert np.all(charges == bench.KICK_CHARGE)
     for node in ("n3", "n1"):                                              # the kicks cover the cycle
         phases = np.sort(((times[nodes == node] - times[0]) / period) % 1.0)
         assert len(phases) == 10 and np.max(np.diff(np.r_[phases, phases[0] + 1])) < 0.15
 
 
 def scaled(plan, scale):
-    times, nodes, charges, partner = plan
-    return times, nodes, charges * scale, partner
+    times, nodes, charges = plan
+    return times, nodes, charges * scale
 
 
 def test_isf_from_plan_recovers_sensitivity_and_linearity():
@@ -142,12 +142,12 @@ def test_isf_from_plan_recovers_sensitivity_and_linearity():
     base, kicked, plan = plan_edges(period, lambda p, q: q * ring_isf(p))
     isf, found_period, scatter = bench.isf_from_run(base, kicked, plan)
     assert found_period == pytest.approx(period, rel=1e-9) and scatter < 1e-18
-    for node, (phases, h, partner) in isf.items():
+    for node, (phases, h) in isf.items():
         assert np.allclose(h, ring_isf(phases), rtol=1e-6)                 # s/C, with its sign
     # the 8 fC run against the 4 fC one, kick by kick: linear, then a response that grows with the charge
     for growth, expected in ((0.0, 1.0), (0.2, 1.2)):
         response = lambda p, q, g=growth: q * ring_isf(p) * (1 + g * (q > 5e-15))   # noqa: E731
-        times, nodes, charges, partner = bench.kick_plan(period)
+        times, nodes, charges = bench.kick_plan(period)
         edges = bench.KICK_START - 10e-9 + period * np.arange(int((times[-1] + 16e-9) / period))
         doubled = edges.copy()
         for t, q in zip(times, 2 * charges):
@@ -159,7 +159,7 @@ def test_isf_from_plan_recovers_sensitivity_and_linearity():
         assert ratio == pytest.approx(expected, abs=2e-3) and apart < 2e-3
 
 
-def test_linearity_and_merge_reject_garbled():
+def test_linearity_rejects_garbled():
     single, phases = np.array([0.1, -0.05, 0.2]), np.array([0.1, 0.5, 0.8])
     assert bench.linearity(single, -single, phases, phases)[0] == pytest.approx(-1)   # a swapped sign shows
     with pytest.raises(ValueError):
@@ -170,10 +170,6 @@ def test_linearity_and_merge_reject_garbled():
         bench.linearity(single, np.r_[single[:2], np.nan], phases, phases)
     with pytest.raises(ValueError):
         bench.linearity(np.zeros(3), single, phases, phases)
-    with pytest.raises(ValueError):
-        bench.merge_pairs([0.1, 0.1, 0.1], [1, 2, 3], [-1, 0, 1])           # a repeat of a repeat
-    merged = bench.merge_pairs([0.98, 0.5, 0.02], [1.0, 5.0, 3.0], [-1, -1, 0])
-    assert merged[0] == pytest.approx([0.0, 0.5]) and merged[1] == pytest.approx([2.0, 5.0])
 
 
 class Done:

@@ -24,7 +24,7 @@ FINE = 128                   # fine code of the kicked ring: mid-range, as in lo
 KICKS = 20                   # alternately into n3 and n1 (n2 has n3's stage and load)
 PAIR_PHASE_TOLERANCE = 0.03  # of a cycle between a kick in the 4 fC and the 8 fC run (earlier kicks move it)
 RING_MHZ = {"tt": 813.0, "ss_cold": 803.9, "ff_hot": 808.5}   # the ring at (FINE_BAND, FINE), noise runs of 3c389eb,
-                                                               # dde6744, c40db4f: sets the pairs' spacing
+                                                               # dde6744, c40db4f: sets the kick times
 KICK_START = dco.START         # first kick once the bank's drains have recovered from power-up, as the DCO bench
                                # waits: from 40 ns the first pair at ss_cold read 1.51 (n3) and 0.73 (n1) at one
                                # phase, the later pairs 0.93 and 1.13 (the sensitivity itself still moving)
@@ -155,33 +155,15 @@ def linearity(single, double, single_phases, double_phases):
     return float(np.sum(double * single) / np.sum(single ** 2)), float(np.max(np.abs(apart)))
 
 
-def merge_pairs(phases, h, partner):
-    """One ISF sample a phase: each pair of kicks (partner: index of the single kick that a doubled one repeats,
-    -1 for none) as the mean of its two sensitivities at its mean phase; sorted by phase."""
-    phases, h, partner = np.asarray(phases, float), np.asarray(h, float), np.asarray(partner, int)
-    keep = partner < 0
-    merged_h = h[keep].copy()
-    merged_p = phases[keep].copy()
-    index = np.cumsum(keep) - 1           # the kept sample of each single kick
-    for i in np.nonzero(~keep)[0]:
-        j = index[partner[i]]
-        if partner[partner[i]] >= 0:
-            raise ValueError("a doubled kick must repeat a single one")
-        merged_h[j] = 0.5 * (h[i] + h[partner[i]])
-        merged_p[j] = (phases[partner[i]] + 0.5 * (((phases[i] - phases[partner[i]]) + 0.5) % 1.0 - 0.5)) % 1.0
-    order = np.argsort(merged_p)
-    return merged_p[order], merged_h[order]
-
-
 # ---------------------------------------------------------------- DCO: kicks and stage noise
 
 def kick_plan(period):
-    """Times, nodes, charges and partners of the kicks, for a ring of about this period: alternately into n3 and
-    n1, each as soon as KICK_GAP after the last kick allows at its own phase (from KICK_START, in periods), a node's
-    phases on the golden sequence (the most even cover for any count). Linearity comes from a second kicked run at
-    twice the charge (doubled_job): pairs of kicks at one phase within one run read 0.66-1.51 at ss_cold and
-    0.73-1.16 at tt where the run at twice the charge had read 1.00. partner: -1 for every kick (merge_pairs)."""
-    times, phases = [], []
+    """Times, nodes and charges of the kicks, for a ring of about this period: alternately into n3 and n1, each as
+    soon as KICK_GAP after the last kick allows at its own phase (from KICK_START, in periods), a node's phases on
+    the golden sequence (the most even cover for any count). Linearity comes from a second kicked run at twice the
+    charge (doubled_job): pairs of kicks at one phase within one run read 0.66-1.51 at ss_cold and 0.73-1.16 at tt
+    where the run at twice the charge had read 1.00."""
+    times = []
     count = {"n3": 0, "n1": 0}
     for k in range(KICKS):
         node = "n3" if k % 2 == 0 else "n1"
@@ -189,9 +171,7 @@ def kick_plan(period):
         count[node] += 1
         earliest = (times[-1] + KICK_GAP - KICK_START) / period if times else 0.0
         times.append(KICK_START + period * (np.ceil(earliest - phase - 1e-9) + phase))
-        phases.append(phase)
-    partner = -np.ones(KICKS, int)
-    return np.array(times), np.array(["n3", "n1"] * (KICKS // 2)), np.full(KICKS, KICK_CHARGE), partner
+    return np.array(times), np.array(["n3", "n1"] * (KICKS // 2)), np.full(KICKS, KICK_CHARGE)
 
 
 def kick_source(name, node, times, charges):
@@ -213,7 +193,7 @@ def kick_run(band, scale, name):
     """One transient of the DCO at (band, FINE) with the kicks of kick_plan times scale; returns time, the ring
     nodes and the plan. Scale 0 keeps the sources at zero: the baseline run has the kicked run's breakpoints and
     time steps."""
-    times, nodes, charges, partner = kick_plan(ring_period())
+    times, nodes, charges = kick_plan(ring_period())
     stop = times[-1] + 4e-9
     extra = [f"* charge kicks of {KICK_CHARGE * scale * 1e15:g} fC: impulse sensitivity of the ring's timing"]
     extra += [kick_source(f"ik_{node}", node, times[nodes == node], scale * charges[nodes == node])
@@ -222,7 +202,7 @@ def kick_run(band, scale, name):
                        probes=("v(xdco.n1)", "v(xdco.n2)", "v(xdco.n3)"))
     spice.run(name, body)
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["n1", "n2", "n3"])
-    return t, w, (times, nodes, charges * scale, partner)
+    return t, w, (times, nodes, charges * scale)
 
 
 def ring_edges(run):
@@ -232,19 +212,16 @@ def ring_edges(run):
 
 
 def isf_from_run(base_edges, kicked_edges, plan):
-    """Per node, in kick order: kick phases, timing sensitivity h = shift / charge (s/C) and the partner of each
-    doubled kick (indices within the node), from a kicked run's n3 rising edges against the baseline run's; the
-    period and the scatter of the shifts' windows."""
-    times, nodes, charges, partner = plan
+    """Per node, in kick order: kick phases and timing sensitivity h = shift / charge (s/C), from a kicked run's n3
+    rising edges against the baseline run's; the period and the scatter of the shifts' windows."""
+    times, nodes, charges = plan
     if np.any(charges <= 0):
         raise ValueError("the kicked run's plan has no charge")
     phases, shifts, period, scatter = kick_shifts(base_edges, kicked_edges, times, recover=RECOVER)
     found = {}
     for node in RING_FETS:
         pick = np.nonzero(nodes == node)[0]
-        local = {k: i for i, k in enumerate(pick)}
-        found[node] = (phases[pick], shifts[pick] / charges[pick],
-                       np.array([local[partner[k]] if partner[k] >= 0 else -1 for k in pick]))
+        found[node] = (phases[pick], shifts[pick] / charges[pick])
     return found, period, scatter
 
 
@@ -451,7 +428,10 @@ def collect(band, kick_jobs, detector_jobs, kt, table, window, lag):
 def dco_phase_noise(measured):
     """The DCO's L(f) at 812.5 MHz from the kicks and the stages' noise, and the ring's own frequency."""
     f_ring = 1 / measured["period"]
-    isf = {node: merge_pairs(*samples) for node, samples in measured["isf"].items()}
+    isf = {}
+    for node, (phases, h) in measured["isf"].items():
+        order = np.argsort(phases)       # by phase (np.interp's periodic mode sorts too; this fixes ties)
+        isf[node] = (phases[order], h[order])
     found = phase_noise(f_ring, isf, measured["sources"], NODE_WEIGHT)
     scale = (F_OUT / f_ring) ** 2     # the same sensitivities at 812.5 MHz: L goes as f0^2 at a fixed diffusion
     return noise.DcoNoise(F_OUT, found.white * scale, found.flicker * scale), f_ring
@@ -496,8 +476,8 @@ def figures(measured):
     print("# noise estimates: DCO impulse sensitivity (kicks) and .noise, detectors' switching-point .noise, "
           "the sampled loop with that noise (schematic, this corner, this run)", flush=True)
     isf, scatter, detector_rms = measured["isf"], measured["scatter"], measured["detectors"]
-    for node, (phases, h, _) in isf.items():
-        phases_2, h_2, _ = measured["isf_doubled"][node]
+    for node, (phases, h) in isf.items():
+        phases_2, h_2 = measured["isf_doubled"][node]
         ratio, apart = linearity(h, h_2, phases, phases_2)
         spice.figure(f"est_isf_{node}_double_ratio", ratio)
         spice.figure(f"est_isf_{node}_pair_apart_pct", apart * 100)   # of a cycle between a kick in the two runs
@@ -549,8 +529,7 @@ def figures(measured):
     np.savez(spice.folder() / "noise.npz", freqs=found["freqs"], sx_out=found["sx"], l_out=found["l_out"],
              h_freqs=found["h_freqs"], h=found["h"], **{f"linear_{k}": v for k, v in parts.items()},
              dco_white=dco_noise.white, dco_flicker=dco_noise.flicker, f0=F_OUT,
-             **{f"isf_{n}_phase": v[0] for n, v in isf.items()}, **{f"isf_{n}_h": v[1] for n, v in isf.items()},
-             **{f"isf_{n}_partner": v[2] for n, v in isf.items()})
+             **{f"isf_{n}_phase": v[0] for n, v in isf.items()}, **{f"isf_{n}_h": v[1] for n, v in isf.items()})
 
 
 def main():

@@ -144,6 +144,7 @@ alone on that run's header and cells, pairs moved later (a node's kicks 3 and 9,
 noise bench by hand had read 0.996-1.002 at every corner. A pair's two kicks are several periods apart, and the
 sensitivity at one nominal phase is not the same from one kick to the next within a few percent of a cycle where it
 is steep. The check is again a whole run at 8 fC, kick by kick (+1 kick run, ~5 CPU-min a corner).
+The pairing is gone from the code: the kick plan has no partners and noise.npz no `isf_*_partner` arrays.
 
 ## In CI
 
