@@ -211,16 +211,6 @@ def test_short_kick_run_compares_the_bang_bang_step():
         agreement.compare_kick(blocks, s, np.r_[np.nan, error[1:]], 0, 4, 6)
 
 
-def test_decisions_read_off_the_fine_code():
-    before = np.array([50, 68, 32, 31, 31, 30, 30])
-    after = np.array([68, 32, 31, 31, 30, 30, 31])     # steps up, down, down, held, down, held, up
-    assert agreement.loop_decisions(before, after).tolist() == [True, False, False, False, False, False, True]
-    with pytest.raises(ValueError):
-        agreement.loop_decisions(np.array([40, 41]), np.array([40, 42]))     # first update holds: no decision
-    with pytest.raises(ValueError):
-        agreement.loop_decisions(before, after[:-1])
-
-
 def test_decisions_through_the_gear_change():
     # fine = round(integral) + beta * e: beta 18 in acquisition, 2 in tracking from update 4; the integral rounds
     # up with e = +1 at update 3 and holds after
@@ -230,8 +220,10 @@ def test_decisions_through_the_gear_change():
     fine = [r + b * e for r, b, e in zip(rounded, steps, decisions)]
     before, after = np.r_[50, fine[:-1]], np.array(fine)
     assert agreement.loop_decisions(before, after, steps).tolist() == [d > 0 for d in decisions]
-    # without the steps the gear's update (69 -> 53, an early decision) reads as late
-    assert agreement.loop_decisions(before, after).tolist()[4] is False
+    with pytest.raises(ValueError):
+        agreement.loop_decisions(np.array([40, 41]), np.array([40, 42]), [18, 18])   # first update holds
+    with pytest.raises(ValueError):
+        agreement.loop_decisions(before, after[:-1], steps[:-1])            # codes of unequal length
     with pytest.raises(ValueError):
         agreement.loop_decisions(before, after, steps[:-1])                 # a step for each update
     with pytest.raises(ValueError):
