@@ -22,6 +22,7 @@ COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 def band_periods(corner):
     """{coarse: period at fine 0}, {coarse: period at fine 255} from one corner's band run."""
     os.environ["SIGNOFF_VDD"] = str(CORNERS[corner])
+    os.environ["SIGNOFF_CORNER"] = corner          # the schedule's windows follow the corner's period estimate
     data = ROOT / "build" / "sim" / f"dco-{corner}" / "spec" / "dco" / corner / "dco_bands.dat"
     t, w = spice.waves(data, ["ckv", "n3", "i_vdco"])
     settings = dco.band_settings()

@@ -53,7 +53,8 @@ def test_fine_dnl_of_a_wide_carry():
     assert mean_lsb == pytest.approx(255.5 * lsb / 255)
 
 
-def test_schedule_waits_longer_after_a_high_coarse_bit_turns_off():
+def test_schedule_waits_longer_after_a_high_coarse_bit_turns_off(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
     begins, windows, stop = dco.schedule([(0, 0), (255, 0), (256, 0)])
     settle_up = windows[1][0] - begins[1]
     settle_carry = windows[2][0] - begins[2]
@@ -135,4 +136,5 @@ def test_windows_hold_4_5_estimated_periods_and_open_1_5_after_the_change(monkey
     assert windows[1][1] - windows[1][0] == pytest.approx(4.5 * slow, abs=10e-12)
     assert windows[1][0] - begins[1] == pytest.approx(1.5 * slow, abs=10e-12)   # longer than the 3 ns SETTLE
     monkeypatch.setenv("SIGNOFF_CORNER", "no_such_corner")
-    assert dco.period_estimate(511) == dco.PERIOD_0_511["ss_cold"][1]        # the slowest
+    with pytest.raises(dco.spice.SimError):
+        dco.period_estimate(511)                                             # no row: no guessed windows

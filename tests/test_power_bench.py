@@ -10,7 +10,8 @@ def test_each_scan_code_holds_the_bits_of_the_one_before():
     assert all(a & ~b == 0 and a < b for a, b in zip(codes[:-1], codes[1:]))
 
 
-def test_scan_waits_only_the_switch_settling_after_power_up():
+def test_scan_waits_only_the_switch_settling_after_power_up(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")     # the slowest ring: the longest 1.5-period waits
     begins, windows, _ = dco.schedule([(c, 128) for c in power.SCAN_CODES])
     waits = [lo - t for t, (lo, _) in zip(begins, windows)]
     assert waits[0] == pytest.approx(dco.START)

@@ -7,7 +7,6 @@ keep their values); the fine range between measured bands by linear interpolatio
 Deck: benches/dco_codes.sp.
 """
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -44,7 +43,7 @@ FINE_SETTLE_BIT = {3: 8e-9, 4: 17e-9, 5: 17e-9, 6: 17e-9, 7: 17e-9}
 # periods by <= 0.003 %: the settles, not the window, set the error.
 WINDOW_PERIODS = 4.5
 # period (s) at fine 0 at coarse 0 and 511, from the last sign-off run's band runs; between them linear in the
-# code (the bank's bow puts code 255 ~4 % above the line); other corners take the slowest
+# code (the bank's bow puts code 255 ~4 % above the line); another corner needs its own row
 PERIOD_0_511 = {"ss_cold": (926e-12, 5093e-12), "tt": (684e-12, 3152e-12), "ff_hot": (563e-12, 2180e-12)}
 
 
@@ -53,7 +52,10 @@ def bits(value, count):
 
 
 def period_estimate(coarse):
-    fast, slow = PERIOD_0_511.get(os.environ.get("SIGNOFF_CORNER"), PERIOD_0_511["ss_cold"])
+    corner = spice.corner()
+    if corner not in PERIOD_0_511:
+        raise spice.SimError(f"no period estimate for corner {corner} (PERIOD_0_511 has {', '.join(PERIOD_0_511)})")
+    fast, slow = PERIOD_0_511[corner]
     return fast + (slow - fast) * coarse / COARSE_MAX
 
 
