@@ -53,7 +53,7 @@ xdrv_f7 src_f7 f7 vdd 0 code_driver
 * block and loads
 xdco c0 c1 c2 c3 c4 c5 c6 c7 c8 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd_dco 0 dco
 * next stages: the divider's first cell and the duty-cycle corrector, plus the wire between
-xload1 ckv 0 0 0 0 0 ck_div_out vdd 0 mmd
+xload1 ckv 0 0 0 0 0 0 0 ck_div_out vdd 0 mmd
 * the corrector's select at /1 (s0 s1 = 0), its sense tied to its own output
 xload2 ckv dcc_out 0 0 dcc_out vdd 0 dcc
 cw_ckv ckv 0 5f  $ ~25 um of met2 to both inputs at 0.2 fF/um

@@ -22,7 +22,7 @@ xn_fb2 ckfb fb_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 cw_ckfb ckfb 0 4f
 cw_ckref ckref 0 4f
 xbbpd ckref ckfb early vdd 0 bbpd
-xdzd ckref ckfb out sign vdd 0 dzd
+xdzd ckref ckfb 0 out sign vdd 0 dzd
 * the logic's pins: inverter w_n 1 / w_p 2 um on each clock and each decision
 xp_ld_ck ld_ck_o ckref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_ld_ck ld_ck_o ckref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

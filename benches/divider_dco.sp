@@ -31,7 +31,7 @@ vp4 ps4 0 PWL(@p4@)
 xdrv4 ps4 p4 vdd 0 bench_inv
 * block and loads
 vdiv vdd_div 0 @vdd@  $ divider and retime supply, for their power
-xmmd ckv p0 p1 p2 p3 p4 ckdiv vdd_div 0 mmd
+xmmd ckv p0 p1 p2 p3 p4 0 0 ckdiv vdd_div 0 mmd  $ no restart: ckref and restart tied low
 xretime ckdiv ckv ckdiv_rt vdd_div 0 retime
 * retime's next stage: the DTC itself, or its stated input size (the line not used stays commented out)
 @dtc@xdtc ckdiv_rt 0 0 0 0 0 0 0 0 0 0 0 0 ckfb vdd 0 dtc  $ the real next stage, codes 0

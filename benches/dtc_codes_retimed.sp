@@ -68,7 +68,7 @@ xn_df6 df6 df6_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xdtc ckdiv_rt dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 ckfb vdd_dtc 0 dtc
 * ckfb loads: one BBPD and one DZD
 xbbpd ckref ckfb early vdd 0 bbpd
-xdzd ckref ckfb dz_out dz_sign vdd 0 dzd
+xdzd ckref ckfb 0 dz_out dz_sign vdd 0 dzd
 * analysis
 * only the waves the bench reads are stored, not every node: the same time points and values (CPU within 1 %)
 .save v(ckdiv_rt) v(ckfb) i(vdtc)

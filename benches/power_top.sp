@@ -50,7 +50,7 @@ vdf6 df6 0 @df6@
 vs0 s0 0 @s0@
 vs1 s1 0 @s1@
 * block and loads
-xtop ref_in c0 c1 c2 c3 c4 c5 c6 c7 c8 f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 s0 s1 ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd 0 sulvo_analog
+xtop ref_in c0 c1 c2 c3 c4 c5 c6 c7 c8 f0 f1 f2 f3 f4 f5 f6 f7 p0 p1 p2 p3 p4 dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 s0 s1 0 ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd 0 sulvo_analog
 cload clk_out 0 200f
 xlogic_clock cklogic 0 vdd 0 logic_clock_load
 .subckt logic_clock_load a y vdd vss

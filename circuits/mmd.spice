@@ -1,6 +1,7 @@
 * mmd: multi-modulus divider, N = p (p4 MSB) from 8 to 31: four TSPC 2/3 cells with a held extension cell.
 * ckdiv is mod-out of cell 2 (high for one cell-1 cycle, 2 or 3 ckv periods); p is registered on its rising edge.
-.subckt mmd ckv p0 p1 p2 p3 p4 ckdiv vdd vss
+* restart (logic, one cycle) holds the chain from its rise to the next ckref rise, which releases it.
+.subckt mmd ckv p0 p1 p2 p3 p4 ckref restart ckdiv vdd vss
 * code drivers, minimum size (one flop input each): p0..p3 inverted, p4 buffered; the register stores p0..p3, ~p4
 xdrv0p pd0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrv0n pd0 p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -61,13 +62,52 @@ xr4_n2c r4_y ckdiv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xr4_p3 pr4b r4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xr4_n3c pr4b ckdiv r4_z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr4_n3b r4_z r4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* restart: hold = restart & ~(restart at the last ckref rise). It rises with restart and falls one flop delay after
+* the ckref rise that samples it; restart's own fall, half a reference period later, finds hold already low.
+* ckref flop: TSPC with a keeper, minimum size (one NAND input, 50 MHz); rqb floats up to 10 ns while ckref is low
+xrf_pa1 rf_u1 restart vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrf_pa2 rf_x ckref rf_u1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrf_na rf_x restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf_pb rf_y ckref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrf_nb1 rf_y rf_x rf_v1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrf_nb2 rf_v1 ckref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrf_pc rqb rf_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrf_nc1 rqb ckref rf_w1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrf_nc2 rf_w1 rf_y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrf_pk rqb rq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper, as the detector's flops: holds rqb while ckref is low
+xrf_nk rqb rq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf_pq rq rqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the keeper only
+xrf_nq rq rqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holdb = nand(restart, rqb): 0.84 n in the stack for a fall like a minimum inverter's
+xh_p1 holdb restart vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xh_p2 holdb rqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xh_n1 holdb restart h_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xh_n2 h_n1 rqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* hold drives cell 1's 3.36 um series pfet and seven 0.42 um nfets (~8 fF): 2:1 inverter, ~50 ps edges
+xh_pd hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xh_nd hold holdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* held state, the chain's state at a ckdiv rise: q1 = 0, m1 = 0 (cell 1 stopped), q2 = 1, m2 = ckdiv = 1,
+* q3 = 0, m3 = 1, q4 = 0, m4 = 1. From it the first q1 rise (ckv edge 1) gives the first ckdiv rise at edge
+* p + 1, and every period after divides by p. Cells 2 and 4 stand with their clock (q1, q3) low, so their
+* outputs float and minimum forcing devices set them; cell 3's clock q2 is held high, so its stage-1 nodes are
+* pulled low and its stage-2 nodes high and its own stage 3 drives q3 = mb3 = 0. Nothing is added on ckv.
+xc2_hq q2 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ q2 = 1; fights cell 2's stage 3 for at most a ckv period, until q1 stops
+xc2_hm mb2 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mb2 = 0: ckdiv = 1 (the p register loads p)
+xc3A_hn c3A_a hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3A_hp c3A_b holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc3B_hn c3B_a hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3B_hp c3B_b holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc4A_hn q4 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4B_hn mb4 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cell 1 runs at ckv (1.8 GHz at ff_hot): n 0.84, p 1.26, pull-up stack 1.68 to charge in half a period
 * cell 1 flop A keeps q; next q = ~(q | m&pr0)
-xc1A_p1q c1A_u1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ three-high pull-up stack
+xc1A_p1h c1A_u0 hold vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ hold: off; at twice the stack's width it adds ~1/6 to the stack's resistance
+xc1A_p1q c1A_u1 q1 c1A_u0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ three-high pull-up stack
 xc1A_p1m c1A_u2 m1 c1A_u1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xc1A_p1p c1A_u2 pr0 c1A_u1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xc1A_p1c c1A_a ckv c1A_u2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xc1A_n1q c1A_a q1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc1A_nh c1A_a hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hold: c1A_a low, so q1 falls at the next ckv high and stays low
 xc1A_n1m c1A_a m1 c1A_d1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc1A_n1p c1A_d1 pr0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc1A_p2 c1A_b ckv vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -184,4 +224,7 @@ cw_q1 q1 vss 1.5f  $ ~8 um
 cw_q2 q2 vss 1f  $ ~5 um
 cw_q3 q3 vss 1f  $ ~5 um
 cw_ckdiv ckdiv vss 3f  $ ~15 um to the register and the port
+cw_hold hold vss 3f  $ ~15 um from the restart flop along cells 1-4
+cw_holdb holdb vss 2f  $ ~10 um to cells 2 and 3
+cw_ckref ckref vss 2f  $ ~10 um from the detectors' ckref run to the restart flop
 .ends

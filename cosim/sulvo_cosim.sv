@@ -1,8 +1,8 @@
 // d_cosim wrapper of sulvo_logic for ngspice (built with vlnggen; bench code, not synthesised).
 // din  = {dz_sign, dz_out, early, rst_n, cklogic}                  (cklogic: inverted reference)
-// dout = {fa_active, lol, locked, df[6:0], dc[4:0], p[4:0], fine[7:0]}   (28 bits), dcoarse = coarse[8:0]
+// dout = {restart, fa_active, lol, locked, df[6:0], dc[4:0], p[4:0], fine[7:0]}   (29 bits), dcoarse = coarse[8:0]
 // Two outputs because vlnggen's shim reads a port bit with an int mask (1 << i): bits 31 and up of a
-// port wider than 32 bits come out wrong. d_cosim sees dcoarse[8..0], then dout[27..0] (MSB first);
+// port wider than 32 bits come out wrong. d_cosim sees dcoarse[8..0], then dout[28..0] (MSB first);
 // mk/cosim.mk checks that order.
 // Configuration: preset.hex in the simulator's working folder, one hex word a line:
 //   fcw, preset_coarse, preset_fine, preset_acc, gain_taps, fine_per_tap, alpha_acq, beta_acq,
@@ -10,7 +10,7 @@
 //   stage_weight0 .. stage_weight4 (u12.4 fine LSBs)
 module sulvo_cosim (
     input  logic [4:0]  din,
-    output logic [27:0] dout,
+    output logic [28:0] dout,
     output logic [8:0]  dcoarse
 );
   localparam int WORDS = 20;
@@ -83,7 +83,7 @@ module sulvo_cosim (
   logic [7:0] fine;
   logic [4:0] p, dc;
   logic [6:0] df;
-  logic       locked, lol, fa_active;
+  logic       locked, lol, fa_active, restart;
 
   sulvo_logic u_logic (
       .clk, .rst_n, .early, .dz_out, .dz_sign, .fcw, .preset_coarse, .preset_fine, .preset_acc,
@@ -92,9 +92,9 @@ module sulvo_cosim (
       // preset start, no LMS, no reacquisition: the transistor run is tracking from preset codes
       .preset_start(1'b1), .lms_enable(1'b0), .relock_enable(1'b0), .carry_enable(1'b0), .search_wait(8'd32),
       .mu_g(4'd0), .mu_w(4'd0), .lms_hp(2'd2),
-      .coarse, .fine, .p, .dc, .df, .locked, .lol, .fa_active,
+      .coarse, .fine, .p, .dc, .df, .locked, .lol, .fa_active, .restart,
       // not used by the loop run
-      .restart(), .error(), .cal_error(), .state(), .gain_now(), .ratio_now(), .weights_now());
+      .error(), .cal_error(), .state(), .gain_now(), .ratio_now(), .weights_now());
 
   // While reset is low the DCO, divider and DTC see the presets, before any clock edge.
   logic [4:0] preset_p, preset_dc;
@@ -104,7 +104,7 @@ module sulvo_cosim (
       .acc(preset_acc), .gain_taps, .fine_per_tap, .weights(stage_weights), .dc(preset_dc), .df(preset_df),
       .over());
 
-  assign dout    = rst_n ? {fa_active, lol, locked, df, dc, p, fine}
-                         : {3'b000, preset_df, preset_dc, preset_p, preset_fine};
+  assign dout    = rst_n ? {restart, fa_active, lol, locked, df, dc, p, fine}
+                         : {4'b0000, preset_df, preset_dc, preset_p, preset_fine};
   assign dcoarse = rst_n ? coarse : preset_coarse;
 endmodule

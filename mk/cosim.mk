@@ -15,7 +15,7 @@ $(COSIM_DIR)/sulvo_cosim.so: $(COSIM_SRC) mk/cosim.mk
 	  || { cat vlnggen.log; exit 1; }
 	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; echo "ERROR: vlnggen built no library"; exit 1; }
 	test "$$(grep -o 'VL_DATA([0-9]*,d[a-z]*,[0-9]*,0)' $(COSIM_DIR)/_obj_dir/inputs.h $(COSIM_DIR)/_obj_dir/outputs.h \
-	  | sed 's/.*,\(d[a-z]*\),\([0-9]*\),0)/\1[\2]/' | tr '\n' ' ')" = "din[4] dcoarse[8] dout[27] " \
+	  | sed 's/.*,\(d[a-z]*\),\([0-9]*\),0)/\1[\2]/' | tr '\n' ' ')" = "din[4] dcoarse[8] dout[28] " \
 	  || { echo "ERROR: d_cosim port order is not din; dcoarse, dout"; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 

@@ -33,6 +33,9 @@ class Blocks:
     dz_hysteresis: float = 0.0  # the window's edges this much further out after an inside decision (out flop's memory)
     t_ref: float = 20e-9
     update_delay: float = 10.2e-9  # reference rising edge to new codes (logic on the falling edge)
+    # reference edge to the first ckv edge a restarted divider counts: its hold falls 0.23 ns after ckref's rise and
+    # cell 1 needs part of a ckv low phase after it (divider bench's restart deck, tt: between 0.17 and 0.41 ns)
+    restart_delay: float = 0.3e-9
 
 
 @dataclass
@@ -261,8 +264,12 @@ class Plant:
     """The analog loop around the logic at the reference rate: DCO, divider, DTC and the detectors.
 
     compare() gives this reference edge's detector outputs; update() takes the logic's codes after its edge.
-    A band-search restart releases the divider and the PFD on the next reference edge: that edge has no
-    comparison (the detectors read as inside, late), the divider counts from it and the PFD's slips clear.
+    A band-search restart holds the divider and the PFD from the logic edge that raises it to the next reference
+    edge, which releases them (circuits/mmd.spice, circuits/dzd.spice). That edge has no dead-zone comparison: the
+    out flop keeps its last decision, sign reads late (DN cleared) and the BBPD reads early (the held divider's
+    output stands high). The PFD's slips clear. The divider counts from the first DCO edge later than
+    restart_delay after the reference edge: its first output edge comes p periods after that one, and retime
+    takes it on the next edge, p + 1 periods on.
     """
 
     def __init__(self, blocks, coarse, fine, p, dc, df, start_phase=0.0, t0=0.0):
@@ -274,6 +281,7 @@ class Plant:
         self.codes = (coarse, fine)
         self.dtc_queue = [(dc, df)] * 2  # codes for this feedback edge and the next
         self.restarting = False
+        self.dco_edge, self.dco_period = self.t_div, b.period(coarse, fine)  # a DCO edge, and the period from it on
         self.slips = 0   # reference cycles the PFD has slipped: it pairs edges within one reference period
         if not b.tau_dz + b.dz_hysteresis > 0:
             raise ValueError(f"dead zone {b.tau_dz:.3g} s with hysteresis {b.dz_hysteresis:.3g} s leaves no window")
@@ -293,7 +301,7 @@ class Plant:
             err -= step * b.t_ref
         self.err = err
         if self.restarting:
-            return False, False, False   # no comparison: the out flop keeps its state
+            return True, not self.dz_inside, False   # no comparison: the out flop keeps its state
         # entering the window at tau_dz, leaving it at tau_dz + hysteresis
         dz_out = abs(err - b.dz_centre) > b.tau_dz + (b.dz_hysteresis if self.dz_inside else 0.0)
         self.dz_inside = not dz_out
@@ -306,8 +314,20 @@ class Plant:
         self.p_next = p
         # The DTC registers the new code at the next feedback edge's fall: it acts one edge later than p.
         self.dtc_queue = [self.dtc_queue[1], (dc, df)]
-        self.t_div = advance(self.t_ref if self.restarting else self.t_div, p_cycle, b.period(*self.codes),
-                             b.period(coarse, fine), self.t_ref + b.update_delay)
+        period_old, period_new, t_change = b.period(*self.codes), b.period(coarse, fine), self.t_ref + b.update_delay
+        if self.restarting:
+            # dco_edge lies after the last period change, which came before this reference edge
+            t_first = self.dco_edge + np.ceil((self.t_ref + b.restart_delay - self.dco_edge) / self.dco_period) \
+                * self.dco_period
+            self.t_div = advance(t_first, p_cycle + 1, period_old, period_new, t_change)
+        else:
+            self.t_div = advance(self.t_div, p_cycle, period_old, period_new, t_change)
+        # the first DCO edge at or after this update's period change (advance keeps the phase through it)
+        if self.t_div >= t_change:
+            self.dco_edge = self.t_div
+        else:
+            self.dco_edge = t_change + (1 - ((t_change - self.t_div) / period_old) % 1.0) * period_new
+        self.dco_period = period_new
         self.codes = (coarse, fine)
         self.compared = not self.restarting
         self.restarting = bool(restart)

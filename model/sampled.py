@@ -33,6 +33,7 @@ class OffsetPlant(loop.Plant):
         super().update(*args)
         if self.dco_steps is not None:
             self.t_div += self.dco_steps[k]   # the DCO's timing noise over the cycle just divided
+            self.dco_edge += self.dco_steps[k]
 
 
 def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None, fb_offset=None, dco_steps=None):

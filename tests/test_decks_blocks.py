@@ -9,7 +9,7 @@ from sulvo import decks, spice
 
 DECKS = {"dco": ["dco_bands", "dco_fine", "dco_start_slowest"],
          "divider": ["divider_pre", "divider_pre_500", "divider_500", "divider_pre_1000", "divider_1000",
-                     "divider_1", "divider_2", "divider_dtc"],
+                     "divider_1", "divider_2", "divider_dtc", "divider_restart"],
          "postdiv": ["postdiv"], "power": ["power_scan", "power"], "detector": ["detector_coarse", "detector_fine"]}
 SECTIONS = ["* include", "* sources", "* block and loads", "* analysis", "* measures"]
 KEYS = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "SIGNOFF_SEED", "SIGNOFF_DIR",
@@ -50,6 +50,13 @@ def test_filled_values_follow_the_corner_and_the_switches(tmp_path, monkeypatch)
     assert "v(xmmd.pr4b)" in div["divider_500"] and "v(xmmd.pr4b)" not in div["divider_2"]
     assert "PULSE(0 1.8 0 60p 60p 9.4000e-10 2.0000e-09)" in div["divider_500"]
     assert re.search(r"(?m)^\* nominal", div["divider_1"]) and not re.search(r"(?m)^\* nominal", div["divider_pre"])
+    # the restart deck drives both restart pins from the logic's timing; the other decks tie them low
+    restart = div["divider_restart"]
+    assert re.search(r"(?m)^xmmd ckv p0 p1 p2 p3 p4 ckref restart ckdiv ", restart)
+    assert re.search(r"(?m)^xdzd ckref ckfb restart dz_out dz_sign ", restart)
+    assert "vref ref_src 0 PULSE(0 1.8 8.0000e-09 1n 1n 9n 20n)" in restart
+    assert len(re.findall(r"(?m)^\+ \S+ 0 \S+ 1\.8 \S+ 1\.8 \S+ 0\)?$", restart)) == 4   # four restarts, one cycle each
+    assert re.search(r"(?m)^xmmd ckv p0 p1 p2 p3 p4 0 0 ckdiv ", div["divider_1"])
     power = written("power", "tt", tmp_path / "power", monkeypatch)
     assert re.search(r"(?m)^\* coarse 56: nominal", power["power"])
     # coarse 56 = bits 3, 4, 5; fine 128 = bit 7

@@ -65,3 +65,77 @@ def test_register_levels_with_nothing_after_the_start_fails():
     v = {name: np.zeros_like(t) for name in divider.REGISTER}
     with pytest.raises(spice.SimError):
         divider.register_levels(t, v, (10, 11), 200e-9)
+
+
+def pulses(t, rises, width):
+    """0 / 1.8 V square pulses of a width from each rise time."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v[(t >= r) & (t < r + width)] = 1.8
+    return v
+
+
+def restart_waves(n=16, ck_phase=0.4e-9, period=1.25e-9, first_out=None, compares=(), sign_high=False):
+    """One restart released by the ckref rise at 30 ns; the divider's first output edge after n + 1 ckv rises."""
+    t = np.arange(0, 120e-9, 5e-12)
+    ck = ck_phase + period * np.arange(100)
+    after = ck[ck > 30e-9]
+    first = after[n] + 0.1e-9 if first_out is None else first_out        # the (n + 1)th rise, then clock-to-q
+    div = [12e-9, 20.8e-9, first, first + n * period]                    # before, forced by the hold, then free
+    ref = 10e-9 + 20e-9 * np.arange(6)
+    later = max(50e-9, first + 0.6e-9)
+    rst = [10.2e-9, later + 0.2e-9] + list(compares)
+    v = {"ckref": pulses(t, ref, 10e-9), "ckv": pulses(t, ck, period / 2), "ckdiv": pulses(t, div, 1.5e-9),
+         "ckfb": pulses(t, np.array(div) + 0.6e-9, 1.5e-9), "restart": pulses(t, [20.6e-9], 20e-9),
+         "rst": pulses(t, rst, 0.2e-9), "sign": pulses(t, [31e-9], 5e-9) if sign_high else np.zeros_like(t)}
+    return t, v
+
+
+@pytest.fixture
+def vdd(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
+def test_restart_counted_from_its_release(vdd):
+    errors, rows = divider.check_restarts(*restart_waves(), [16])
+    assert errors == 0
+    row = rows[0]
+    assert row["release"] == pytest.approx(30e-9, abs=6e-12)
+    assert (row["count_first"], row["count_second"], row["held_compares"]) == (17, 16, 0)
+    assert row["first_edge"] == pytest.approx(0.4e-9 + 16 * 1.25e-9 + 0.1e-9, abs=6e-12)
+    assert row["next_compare"] == pytest.approx(0.2e-9, abs=6e-12)
+    # the first ckv rise after the release too soon to count: n + 2 rises, still the design's
+    after = 0.4e-9 + 1.25e-9 * np.arange(100)
+    after = after[after > 30e-9]
+    errors, rows = divider.check_restarts(*restart_waves(first_out=after[17] + 0.1e-9), [16])
+    assert errors == 0 and rows[0]["count_first"] == 18
+
+
+def test_restart_faults_are_errors(vdd):
+    ck_after = 0.4e-9 + 1.25e-9 * np.arange(100)
+    ck_after = ck_after[ck_after > 30e-9]
+    cases = [restart_waves(compares=[30.2e-9]),                      # a comparison at the releasing edge
+             restart_waves(first_out=ck_after[15] + 0.1e-9),         # first period one ckv period short
+             restart_waves(first_out=ck_after[18] + 0.1e-9),         # n + 3: a ckv period too many
+             restart_waves(sign_high=True)]                           # DN not cleared
+    for t, v in cases:
+        errors, _ = divider.check_restarts(t, v, [16])
+        assert errors == 1
+    # a planned restart that never came
+    errors, _ = divider.check_restarts(*restart_waves(), [16, 21])
+    assert errors == 1
+
+
+def test_restart_with_a_missing_or_garbled_wave_fails(vdd):
+    t, v = restart_waves()
+    del v["rst"]
+    with pytest.raises(spice.SimError):
+        divider.check_restarts(t, v, [16])
+    t, v = restart_waves()
+    v["ckdiv"] = v["ckdiv"][:-3]
+    with pytest.raises(spice.SimError):
+        divider.check_restarts(t, v, [16])
+    t, v = restart_waves()
+    v["ckv"][100] = np.nan
+    with pytest.raises(spice.SimError):
+        divider.check_restarts(t, v, [16])

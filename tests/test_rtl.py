@@ -212,7 +212,8 @@ def test_cosim_wrapper_long_preset_run(tmp_path):
         if line.startswith("out "):
             _, _, coarse, dout = line.split()
             dout = int(dout)
-            got.append((int(coarse), dout & 0xFF, dout >> 8 & 0x1F, dout >> 13 & 0x1F, dout >> 18 & 0x7F, dout >> 27))
+            got.append((int(coarse), dout & 0xFF, dout >> 8 & 0x1F, dout >> 13 & 0x1F, dout >> 18 & 0x7F, dout >> 27 & 1))
+            assert dout >> 28 == 0, "restart raised in a preset start"
     want = preset_rules(words, detector)
     assert len(got) == len(rows)
     assert got[1] == want[0]                                          # second edge in reset: the presets

@@ -1,8 +1,10 @@
 """Divider bench: the MMD driven by the DCO at its highest frequency (all codes 0), every modulus 8-31 and N
 stepped every output period (15/16, 16/17, 20/21), then at the loop's rates (10/11 at 500 MHz, 20/21 at 1000 MHz)
 from a pulse through two inverters, where the p register holds its state dynamically for up to 22 ns. Retime drives
-the DTC (codes 0) in a short deck at N = 8 and the DTC's input-size stand-in elsewhere.
-Decks: benches/divider_dco.sp (the DCO's clock), benches/divider_pulse.sp (the loop's rates).
+the DTC (codes 0) in a short deck at N = 8 and the DTC's input-size stand-in elsewhere. A last deck restarts the
+divider and the dead-zone detector on the reference as the band search does (printed figures, no row of its own).
+Decks: benches/divider_dco.sp (the DCO's clock), benches/divider_pulse.sp (the loop's rates),
+benches/divider_restart.sp (the restart).
 """
 
 import os
@@ -32,6 +34,15 @@ DTC_RUN, DTC_FROM = 100e-9, 70e-9  # retime into the DTC: judged once the DCO ha
 DTC_CHANGES = [(0.2e-9, 8)]        # N = 8 from the start, for the most output edges in a short run
 GUARD = 1e-9               # a p change within this of an output edge makes that period ambiguous
 EDGE = 100e-12             # p source edges, before the bench's inverter
+# restart deck: ckv from a pulse at a rate whose phase to the reference moves 0.73 ns (0.6 T) a restart
+RESTART_MHZ = 820
+RESTART_N = [16, 21, 9, 17]   # N taken at each restart: both chain lengths, odd and even
+RESTART_EVERY = 4             # reference cycles apart: two whole periods of N = 21 fit before the next restart
+RESTART_FIRST = 2             # the reference edge that the first restart releases
+T_REF = 20e-9
+REF_DELAY = 8e-9              # start of the reference source's first 1 ns rise
+LOGIC_DELAY = 0.6e-9          # restart after cklogic's rise: the logic's clock-to-output
+COMPARE_LATE = 1.5e-9         # a comparison's reset follows the later of its two edges within this
 
 
 def sequences():
@@ -222,6 +233,112 @@ NOMINAL_MHZ = 1462            # ckv at tt in the sign-off run of 1497f5f
 NOMINAL_LAST_EDGE = PRE_RUN - 10e-9    # the pre-run's last output edge
 
 
+def restart_plan(vdd):
+    """(release times of ref_in at mid-rail, restart PWL, p changes, stop) of the restart deck."""
+    releases = [REF_DELAY + 0.5e-9 + (RESTART_FIRST + j * RESTART_EVERY) * T_REF for j in range(len(RESTART_N))]
+    points, changes = ["0 0"], []
+    for t_release, n in zip(releases, RESTART_N):
+        rise = t_release - T_REF / 2 + LOGIC_DELAY   # the logic edge before the releasing reference edge
+        points.append(f"{rise - 50e-12:.6e} 0 {rise + 50e-12:.6e} {vdd:g} "
+                      f"{rise + T_REF - 50e-12:.6e} {vdd:g} {rise + T_REF + 50e-12:.6e} 0")
+        changes.append((rise - T_REF, n))            # N one logic cycle before, as the search holds it
+    stop = releases[-1] + (2 * RESTART_N[-1] + 4) * 1e-6 / RESTART_MHZ + 2e-9
+    return releases, "\n+ ".join(points), changes, stop
+
+
+def restart_body(name="divider_restart"):
+    vdd, period = spice.vdd(), 1e-6 / RESTART_MHZ
+    _, restart, changes, stop = restart_plan(vdd)
+    return spice.template("divider_restart", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
+                          vdd=vdd, ref_delay=f"{REF_DELAY:.4e}", high=f"{period / 2 - 60e-12:.4e}",
+                          period=f"{period:.4e}", restart=restart, step=f"{period / 40:.3e}", stop=f"{stop:.6e}",
+                          name=name, **{f"p{bit}": p_pwl(bit, changes, vdd) for bit in range(5)})
+
+
+RESTART_WAVES = ["ckref", "ckv", "ckdiv", "ckfb", "restart", "rst", "sign", "hold", "dzd_hold"]
+
+
+def restart_run(name="divider_restart"):
+    spice.run(name, restart_body(name))
+    return spice.waves(spice.folder() / f"{name}.txt", RESTART_WAVES)
+
+
+def check_restarts(t, v, n_list, t_ref=T_REF):
+    """Each restart against the design: the divider released at the first ckref rise after restart's rise, its first
+    output edge after p + 1 or p + 2 ckv rises (the first counted edge is the first or second after the release), the
+    next period p; no dead-zone comparison (reset pulse) from restart's rise to one reference period after the
+    release; the next comparison pairs the first feedback edge with the next reference edge; sign low after the
+    releasing edge (DN cleared). Returns (errors, rows); a planned restart not seen counts as an error."""
+    t = np.asarray(t, float)
+    for name in ("ckref", "ckv", "ckdiv", "ckfb", "restart", "rst", "sign"):
+        if name not in v or np.shape(v[name]) != t.shape or not np.all(np.isfinite(v[name])):
+            raise spice.SimError(f"restart deck: wave {name} missing, short or not finite")
+    half = 0.5 * spice.vdd()
+    rise = lambda name: measure.crossings(t, v[name], half, "rise")
+    ckref, ck, div, fb, compare = rise("ckref"), rise("ckv"), rise("ckdiv"), rise("ckfb"), rise("rst")
+    starts = rise("restart")
+    errors, rows = max(0, len(n_list) - len(starts)), []
+    for j, (start, n) in enumerate(zip(starts, n_list)):
+        row = {"n": n, "start": start}
+        rows.append(row)
+        released = ckref[(ckref > start) & (ckref < start + t_ref)]
+        end = starts[j + 1] if j + 1 < len(starts) else t[-1]
+        if not len(released):
+            errors += 1
+            continue
+        t_rel = row["release"] = released[0]
+        row["held_compares"] = int(np.sum((compare > start) & (compare < t_rel + t_ref - 1e-9)))
+        errors += row["held_compares"]
+        row["sign"] = float(np.interp(t_rel + 2e-9, t, v["sign"]))
+        errors += row["sign"] > half
+        outs = div[(div > t_rel) & (div < end)]
+        if len(outs) < 2:
+            errors += 1
+            continue
+        row["first_edge"] = outs[0] - t_rel
+        row["lead"] = ck[ck > t_rel][0] - t_rel       # release to the first ckv rise
+        row["count_first"] = int(np.sum((ck > t_rel) & (ck <= outs[0])))
+        row["count_second"] = int(np.sum((ck > outs[0]) & (ck <= outs[1])))
+        errors += row["count_first"] not in (n + 1, n + 2)
+        errors += row["count_second"] != n
+        ref_next = ckref[ckref > t_rel + 0.5 * t_ref]
+        fb_first = fb[fb > t_rel]
+        after = compare[compare > t_rel + t_ref - 1e-9]
+        if not len(ref_next) or not len(fb_first) or not len(after):
+            errors += 1
+            continue
+        row["next_compare"] = after[0] - max(ref_next[0], fb_first[0])
+        errors += not 0 < row["next_compare"] < COMPARE_LATE
+    return int(errors), rows
+
+
+def restart_figures(t, v, n_list, period):
+    """Print the restart deck's figures: errors, the first output edge's delay and the blocks' release delays."""
+    errors, rows = check_restarts(t, v, n_list)
+    half = 0.5 * spice.vdd()
+    delays = {"hold": [], "dzd_hold": []}
+    for row in rows:
+        print(f"# restart at {row['start'] * 1e9:.2f} ns, N {row['n']}: " + ", ".join(
+            f"{key} {row[key] * 1e9:.3f} ns" if key in ("release", "first_edge", "lead", "next_compare")
+            else f"{key} {row[key]:.3g}" for key in row if key not in ("n", "start")))
+        for name in delays:
+            falls = measure.crossings(t, v[name], half, "fall")
+            after = falls[(falls > row.get("release", np.inf)) & (falls < row.get("release", 0) + 2e-9)]
+            if len(after):
+                delays[name].append(after[0] - row["release"])
+    timed = [row for row in rows if "first_edge" in row]
+    if not timed or not all(delays.values()):
+        raise spice.SimError("restart deck: no restart timed")
+    spice.figure("restart_errors", errors)
+    spice.figure("restart_checked", len(timed))
+    spice.figure("restart_first_edge_ns", 1e9 * timed[0]["first_edge"])   # the first restart, N = 16
+    excess = [row["first_edge"] - row["n"] * period for row in timed]      # beyond N ckv periods
+    spice.figure("restart_first_edge_excess_ns_min", 1e9 * min(excess))
+    spice.figure("restart_first_edge_excess_ns_max", 1e9 * max(excess))
+    spice.figure("restart_mmd_release_ps", 1e12 * float(np.mean(delays["hold"])))   # ckref rise to hold's fall
+    spice.figure("restart_dzd_release_ps", 1e12 * float(np.mean(delays["dzd_hold"])))
+
+
 def decks():
     """Every deck main() runs, at the nominal clock and edge where they follow a pre-run."""
     out, pulse_mhz = [], None
@@ -242,6 +359,7 @@ def decks():
     for name, changes, stop in sequence_jobs(period, NOMINAL_LAST_EDGE + START_N * period):
         out.append((name, note + body(name, changes, stop, period / 40, pulse_mhz, False)))
     out.append(("divider_dtc", note + body("divider_dtc", DTC_CHANGES, DTC_RUN, period / 40, pulse_mhz, True)))
+    out.append(("divider_restart", restart_body()))
     return out
 
 
@@ -261,15 +379,17 @@ def run_all(pulse_mhz=None):
                      for name, changes, stop in reversed(jobs)][::-1]   # the longer second deck first
         # retime into the DTC itself: N = 8 from the start, for the most output edges in a short run
         with_dtc = pool.submit(simulate, "divider_dtc", DTC_CHANGES, DTC_RUN, t_step, pulse_mhz, True)
+        restarted = pool.submit(restart_run)
         results = [job.result() for job in sequenced]
         dtc_run = with_dtc.result()
         loop_results = [job.result() for job in rates]
-    return period, first_edge, dtc_run, jobs, results, loop_results
+        restart_waves = restarted.result()
+    return period, first_edge, dtc_run, jobs, results, loop_results, restart_waves
 
 
 def main():
     pulse_mhz = float(os.environ.get("DIVIDER_PULSE_MHZ", 0)) or None
-    period, first_edge, dtc_run, jobs, results, loop_results = run_all(pulse_mhz)
+    period, first_edge, dtc_run, jobs, results, loop_results, restart_waves = run_all(pulse_mhz)
     spice.figure("ckv_mhz", 1e-6 / period)
     errors = checked = 0
     moduli, highs, lows, lags, power = set(), [], [], [], []
@@ -319,6 +439,7 @@ def main():
     spice.figure("loop_rate_periods", loop_checked)
     spice.figure("register_held_high_min_v", lowest_high)  # p register outputs under their dynamic hold
     spice.figure("register_held_low_max_v", highest_low)
+    restart_figures(*restart_waves, RESTART_N, 1e-6 / RESTART_MHZ)
 
 
 if __name__ == "__main__":

@@ -56,7 +56,7 @@ TRK_STEP = 2e-12
 
 # d_cosim ports: vlnggen puts element 0 at a port's MSB.
 DIN = ["sign", "dz", "early", "rstn", "cklogic"]
-DOUT = ([f"c{i}" for i in range(8, -1, -1)] + ["fa", "lol", "lock"] + [f"df{i}" for i in range(6, -1, -1)]
+DOUT = ([f"c{i}" for i in range(8, -1, -1)] + ["restart", "fa", "lol", "lock"] + [f"df{i}" for i in range(6, -1, -1)]
         + [f"dc{i}" for i in range(4, -1, -1)] + [f"p{i}" for i in range(4, -1, -1)] + [f"f{i}" for i in range(7, -1, -1)])
 WAVES = ["ckref", "ckfb", "fa", "lock", "coarse", "fine", "ckv", "ckdiv", "modulus"]
 PRESET_ORDER = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
@@ -214,7 +214,7 @@ vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})
 vref ref_src 0 {reference(t_ref0, t_stop, t_clear)}
 rref ref_src ref_in 50
 cpad ref_in 0 1p
-xtop ref_in {ports} s0 s1 ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd 0 {top}
+xtop ref_in {ports} s0 s1 restart ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd 0 {top}
 cload clk_out 0 200f
 vs0 s0 0 0
 vs1 s1 0 0

@@ -346,7 +346,7 @@ def refbuf_circuit(source):
     inputs held low) and the logic's clock pin."""
     return [f"vsrc src 0 {source}", "rref src ref_in 50", "cpad ref_in 0 1p",
             "xbuf ref_in ckref cklogic vdd 0 refbuf", "vfb fbq 0 0",
-            "xbbpd ckref fbq early vdd 0 bbpd", "xdzd ckref fbq dzo dzs vdd 0 dzd", "clogic cklogic 0 2f"]
+            "xbbpd ckref fbq early vdd 0 bbpd", "xdzd ckref fbq 0 dzo dzs vdd 0 dzd", "clogic cklogic 0 2f"]
 
 
 def feedback_circuit(source):
@@ -361,7 +361,7 @@ def feedback_circuit(source):
         out[name] = float(m.group(1))
     return ([f"vsrc src 0 {source}"] + spice.inverter("fbdrv", "src", "fb", out["xn_fb"], out["xp_fb"])
             + spice.inverter("dtcout", "fb", "ckfb", out["xn_out"], out["xp_out"])
-            + ["vck ckq 0 0", "xbbpd ckq ckfb early vdd 0 bbpd", "xdzd ckq ckfb dzo dzs vdd 0 dzd"])
+            + ["vck ckq 0 0", "xbbpd ckq ckfb early vdd 0 bbpd", "xdzd ckq ckfb 0 dzo dzs vdd 0 dzd"])
 
 
 DETECTOR_BENCHES = {

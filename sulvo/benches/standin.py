@@ -39,14 +39,14 @@ xp2 ckv ckv_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xn2 ckv ckv_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
-.subckt sulvo_analog_standin ref_in {ports} s0 s1 ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd vss
+.subckt sulvo_analog_standin ref_in {ports} s0 s1 restart ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd vss
 xrefbuf ref_in ckref cklogic vdd vss refbuf
 xdco {codes} ckv ckv_d vdd vss dco_standin
-xmmd ckv p0 p1 p2 p3 p4 ckdiv vdd vss mmd
+xmmd ckv p0 p1 p2 p3 p4 ckref restart ckdiv vdd vss mmd
 xretime ckdiv ckv ckdiv_rt vdd vss retime
 xdtc ckdiv_rt dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 df5 df6 ckfb vdd vss dtc
 xbbpd ckref ckfb early vdd vss bbpd
-xdzd ckref ckfb dz_out dz_sign vdd vss dzd
+xdzd ckref ckfb restart dz_out dz_sign vdd vss dzd
 * no output path: it loads only the DCO, here behavioural, and cost 31 % of the run's CPU (a 3.2-cycle
 * open-loop run at tt: 195 -> 136 s; feedback edges 8 ps earlier from the lighter ckv, a fixed offset)
 rclk_out clk_out vss 1k
@@ -54,6 +54,7 @@ cw_ckv ckv vss 6f
 cw_ckdiv_rt ckdiv_rt vss 2f
 cw_ckfb ckfb vss 4f
 cw_ckref ckref vss 4f
+cw_restart restart vss 4f
 .ends
 """
 

@@ -10,16 +10,16 @@ vearl early 0 pwl(0 0 40n 0 40.1n 1.8 260n 1.8 260.1n 0)
 vdz   dz   0 pwl(0 0 200n 0 200.1n 1.8 320n 1.8 320.1n 0)
 vsign sign 0 pwl(0 0 200n 0 200.1n 1.8 260n 1.8 260.1n 0)
 
-* vlnggen's shim takes each port MSB first, ports in its own order: din[4:0]; dcoarse[8:0], dout[27:0].
+* vlnggen's shim takes each port MSB first, ports in its own order: din[4:0]; dcoarse[8:0], dout[28:0].
 aadc [sign dz early rstn ckl] [d_sign d_dz d_early d_rstn d_ckl] adc1
 alogic [d_sign d_dz d_early d_rstn d_ckl]
 + [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
-+  d_fa d_lol d_lock d_df6 d_df5 d_df4 d_df3 d_df2 d_df1 d_df0 d_dc4 d_dc3 d_dc2 d_dc1 d_dc0
++  d_restart d_fa d_lol d_lock d_df6 d_df5 d_df4 d_df3 d_df2 d_df1 d_df0 d_dc4 d_dc3 d_dc2 d_dc1 d_dc0
 +  d_p4 d_p3 d_p2 d_p1 d_p0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] logic
 adac [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
-+  d_fa d_lol d_lock d_df6 d_df5 d_df4 d_df3 d_df2 d_df1 d_df0 d_dc4 d_dc3 d_dc2 d_dc1 d_dc0
++  d_restart d_fa d_lol d_lock d_df6 d_df5 d_df4 d_df3 d_df2 d_df1 d_df0 d_dc4 d_dc3 d_dc2 d_dc1 d_dc0
 +  d_p4 d_p3 d_p2 d_p1 d_p0 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
-+ [c8 c7 c6 c5 c4 c3 c2 c1 c0 fa lol lock df6 df5 df4 df3 df2 df1 df0 dc4 dc3 dc2 dc1 dc0
++ [c8 c7 c6 c5 c4 c3 c2 c1 c0 restart fa lol lock df6 df5 df4 df3 df2 df1 df0 dc4 dc3 dc2 dc1 dc0
 +  p4 p3 p2 p1 p0 f7 f6 f5 f4 f3 f2 f1 f0] dac1
 
 .model adc1 adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)

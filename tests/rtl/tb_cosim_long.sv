@@ -6,7 +6,7 @@ module tb_cosim_long;
   logic [3:0]  stimulus [MAX_CYCLES];
   logic [31:0] cycles_word [1];
   logic [4:0]  din;
-  logic [27:0] dout;
+  logic [28:0] dout;
   logic [8:0]  dcoarse;
   logic        clk = 0, rst_n = 0, early = 0, dz_out = 0, dz_sign = 0;
 

@@ -10,6 +10,7 @@ CORNER=C` writes every deck the bench would run at that corner into `build/decks
 |---|---|
 | `dco_codes.sp` | `dco`; the power bench's scan, the model, loop and spur benches' DCO tables, the noise part's kicks |
 | `divider_dco.sp`, `divider_pulse.sp` | `divider`; the pulse deck is also the model bench's retime run |
+| `divider_restart.sp` | `divider` (printed figures, no row): refbuf, mmd, retime, bbpd and dzd, four restarts timed as the logic makes them |
 | `dtc_codes.sp`, `dtc_codes_retimed.sp` | `dtc` (code delays; the retimed deck drives it from the flop, `--drawn`); the loop, model and spur benches' DTC tables |
 | `dtc_step.sp` | code steps (`dtc_step`, run by the dtc bench) |
 | `detector_sweep.sp` | `detector`; the loop, model and spur benches' detector window |

@@ -39,6 +39,7 @@ Analog top, `sulvo_analog` (one supply; codes are 1.8 V CMOS levels from the log
 | `f0`–`f7` | in | cklogic rise | fine bank, 8 bits, same sense; acts at once |
 | `p0`–`p4` | in | cklogic rise | divider modulus 8–31; the MMD loads it on its next output edge, for the period after it |
 | `dc0`–`dc4`, `df0`–`df6` | in | cklogic rise | DTC coarse stages (1, 2, 4, 8, 16 taps) and fine code; latched at ckfb's next fall, when its path returns idle: the second feedback edge after a change takes them |
+| `restart` | in | cklogic rise | one logic cycle high: holds the divider (in its state at an output edge, ckdiv high) and clears the dead-zone PFD from its rise; the next ckref rise releases both and is not compared; the divider counts from the first ckv edge ~0.2–0.4 ns after that rise, its first output edge p periods after that edge. Tie low where unused |
 | `s0`, `s1` | in | any time | post-divider select 00, 01, 10, 11 = ÷1, 2, 4, 8; taken only in the all-zero count state, so a change cuts no pulse |
 | `ckv` | out | DCO | DCO output (internal net on the port list) |
 | `ckdiv`, `ckfb` | out | DCO | divider output; DTC output, the feedback clock (internal nets on the port list) |
@@ -58,7 +59,7 @@ Logic top, `sulvo_top` (all synchronous to `clk` except `rst_pin_n`):
 | `p` | out | 5 | to `p` |
 | `dc`, `df` | out | 5, 7 | to `dc`, `df` |
 | `postdiv_sel` | out | 2 | to `s1 s0` (register 24) |
-| `restart` | out | 1 | band search: restart the divider and the dead-zone PFD on the reference; `sulvo_analog` has no input for it yet (below) |
+| `restart` | out | 1 | band search: restart the divider and the dead-zone PFD on the reference; to `restart` |
 | `locked` | out | 1 | lock flag: in tracking, 64 cycles without `dz_out` or aid action |
 | `error` | out | 1 | sticky: a loss of lock since reset or the last clear |
 
@@ -221,7 +222,6 @@ From `signoff/pending`:
 | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | the flow is built (`make flow`) but takes over an hour on two cores here, so no CI bench; slow-corner setup −44.9 ns at global route |
 | fault `mmd_pbit_order` | patch built, caught by hand at tt (77 modulus errors, `signoff sim divider`); not planted in CI: the divider bench at three corners after every other check is past CI's time here |
 | fault `dtc_fine_bits` | patch built (schematic and layout alike), caught by hand at tt (fractional_spur −28.9 dBc, gain error 1.32 %); not planted in CI for the same reason |
-| `restart_input` | the band search's `restart` has no input on `sulvo_analog`: the MMD and the DZD have no restart pin; the model restarts them, and no transistor run has done a cold start |
 
 Not on that list, for the integrator:
 

@@ -11,14 +11,15 @@ ref_in ─► inv 2/4 ─► inv 5/10 ─┬─► ckref ──┬─► bbpd: i
                                                       first = UP or DN ─► inv ─► 28 kΩ high_po ─► 15 fF MIM ─► inv (LVT) ─► late
                                                       out  = late sampled on rst's rise (TSPC + keeper)
                                                       sign = DN sampled on ckref's rise (TSPC + keeper)
+                                                      restart ─► ckref flop ─► hold: a_up, a_dn low (PFD cleared)
 ```
 
 | block | MOSFETs | other devices |
 |---|---|---|
 | refbuf | 6 | wire load 6 fF on ckref |
 | bbpd | 23 | 2 xhigh_po (70 k + 140 k), MIM 200 fF on vref, MIM 4.5 fF on fbb |
-| dzd | 64 | 1 high_po (28 k), 1 MIM 15 fF |
-| total | 93 | |
+| dzd | 87 | 1 high_po (28 k), 1 MIM 15 fF |
+| total | 116 | |
 
 - BBPD: `early` = 1 when ckfb rose before ckref. The single inverter on ckfb keeps the comparator's
   kickback off ckfb, and its delay (set by the 4.5 fF MIM) cancels the comparator's aperture, so the zero
@@ -30,6 +31,30 @@ ref_in ─► inv 2/4 ─► inv 5/10 ─┬─► ckref ──┬─► bbpd: i
   Their difference spreads 1.25:1 slow and 0.8:1 fast against tt.
 - sign comes from DN at ckref's rise, so a cycle slip (two edges of one input between two of the other)
   keeps the PFD's sign.
+
+## Restart (DZD)
+The band search's `restart` (one logic cycle from the logic's edge at ckref's fall) clears the PFD so that the
+edge it restarts on makes no comparison and the divider's first edge pairs with the next reference edge. The DZD
+has its own ckref flop and NAND, as the divider has (circuits/mmd.spice): hold = restart · ~(restart at the last
+ckref rise). hold pulls a_up and a_dn low and cuts their precharge (a series pfet on top of each flop's
+pull-up; the precharge has a whole low phase, so its speed is no one's path). UP and DN stay 0, no reset pulse
+comes, so the out flop keeps its last decision and sign samples DN = 0 (late). hold falls 0.13–0.19 ns after
+ckref's rise, with ckref high: a_up waits for ckref's fall to precharge, so that rise never sets UP; a_dn
+precharges once the held divider's ckfb falls, long before its first edge (p + 1 ckv periods on).
+
+```
+ckref    ‾‾|__________|‾‾‾‾‾‾‾‾‾‾|__________|‾‾‾‾‾‾‾‾‾‾|____
+restart  ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|________________________
+hold     ____|‾‾‾‾‾‾‾‾‾‾‾|__________________________________   UP, DN cleared; no compare at this ckref rise
+ckfb     _|‾|__|‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__________________|‾|_________   (held divider: high; first edge p + 1 periods on)
+rst      _|‾|___________________________________|‾|_________   next comparison: this ckref rise with that edge
+```
+
+The BBPD is not restarted: at the restart edge it reads ckfb high (the held divider), i.e. early; the logic ignores
+early during the search. The restart deck's figures are in the divider note (mmd.md, Restart): 0 comparisons
+from restart's rise to a reference period after the release, the next one 0.14–0.22 ns after the later of its two
+edges, sign low, at tt, ss_cold and ff_hot. Added: 23 MOSFETs (dzd 64 → 87). With restart low the only changes are
+the series pfets in the precharge paths and two nfets' junctions on a_up and a_dn; the detector bench was not rerun.
 
 ## Measured (bench `detector`, schematic, wire loads as listed)
 One transient of 63 comparisons (coarse: ±5 … ±800 ps, alternating sign), then one of 131 (fine: the BBPD

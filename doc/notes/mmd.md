@@ -21,6 +21,60 @@ With p4 = 0 cell 4 is loaded with (q = 0, m = 1) on every clock, so cell 3 sees 
 last cell; when p4 rises, cell 4 starts from the state it has in the active cycle of a 4-cell pass, so the
 first 4-cell period is already right (15 → 16 needs no settling period).
 
+## Restart
+The band search restarts the divider at each of its 9 steps (`restart`, one logic cycle, from the logic's edge
+at ckref's fall). A ckref flop (TSPC with a keeper) samples restart, and
+hold = restart · ~(restart at the last ckref rise): it rises with restart and falls one flop delay after the
+next ckref rise. restart's own fall, half a reference period later (the same edge at which cklogic rises), finds
+hold already low, so it can't glitch; hold's rise is 10 ns from any ckref rise.
+
+```
+ckref    ‾‾‾‾|____________|‾‾‾‾‾‾‾‾‾‾‾‾|____________|‾‾‾‾‾‾‾‾
+restart  ______|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________   (logic edge + 0.6 ns)
+hold     ______|‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________   (falls 0.19-0.29 ns after ckref)
+ckdiv    __|‾|___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__ ... __|‾|___             (forced high; next rise after p + 1 counted edges)
+ckv      |‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|    cell 1 stopped while hold; counts again from the first edge after it
+```
+
+Held state (the chain's state at a ckdiv rise): q1 = 0, m1 = 0, q2 = 1, m2 = ckdiv = 1, q3 = 0, m3 = 1, q4 = 0,
+m4 = 1. A cycle-level model of the chain gave it as the only state with cell 1 stopped (q1 = m1 = 0) from which
+the first ckdiv rise comes a fixed count after the first q1 rise for every N of 8–31 (at ckv edge p + 1, edge 1
+being the first counted) and every period after divides by p. The forcing stays off ckv:
+
+| where | devices | why |
+|---|---|---|
+| cell 1, flop A | 3.36 µm series pfet (gate hold) on top of the stage-1 pull-up, 0.42 µm nfet c1A_a → vss | c1A_a low: q1 falls at the next ckv high and stays low; the wide pfet adds ~1/6 to the stack's resistance |
+| cell 2 | pfet q2 → vdd, nfet mb2 → vss | its clock q1 is low, so stage 3 floats: no fight once q1 stops |
+| cell 3 | nfets on both stage-1 nodes, pfets on both stage-2 nodes | its clock q2 is held high: its own stage 3 then drives q3 = mb3 = 0 |
+| cell 4 | nfets q4 → vss, mb4 → vss | its clock q3 is low |
+| control | ckref flop + keeper 13, NAND 4, hold driver 2 | 29 MOSFETs in all (mmd 163 → 192), wires 3 + 2 + 2 fF |
+
+ckdiv forced high loads p into the register at hold's rise; p must be steady there (the search runs at integer N).
+The release is asynchronous to ckv: the first counted edge is the first ckv rise more than ~0.2–0.4 ns after
+ckref's rise (hold's fall, then enough of a ckv low phase for cell 1's stage 1). So the divider can't count from
+the reference edge itself; the model (model/loop.py, `Plant`, `Blocks.restart_delay`, 0.3 ns) counts from the first
+DCO edge later than restart_delay after the reference edge, ckdiv rising p periods after that edge and retime
+taking it one edge on (tests/test_model_restart.py). With restart low the only changes are the series pfet in cell
+1's pull-up and the junctions of the forcing devices.
+
+Restart deck (`benches/divider_restart.sp`, run by the `divider` bench, figures printed, no row): refbuf from 50 Ω
+with 1 ns edges, ckv a 60 ps pulse through two inverters at 820 MHz (its phase to ckref moves 0.6 T a restart),
+mmd, retime, the DTC's input size and a driver into bbpd and dzd; four restarts timed as the logic makes them,
+N = 16, 21, 9, 17 set one logic cycle before each. Each restart is checked: first output edge after p + 1 or p + 2
+ckv rises from the release, the next period p, no dead-zone comparison from restart's rise to one reference period
+after the release, the next comparison pairs the first feedback edge with the next reference edge, sign low.
+Development runs of that deck alone (`signoff sim` on a scratch configuration of the five cells, schematic),
+105 s of ngspice CPU at tt:
+
+| corner | restart_errors | first edge, N = 16, ns | beyond N periods, ns | hold falls after ckref, ps | dzd's, ps | first ckv rise after ckref: counted / not |
+|---|---|---|---|---|---|---|
+| tt | 0 of 4 | 21.21 | 0.72–1.69 | 226 | 147 | 0.41, 0.66, 1.15 / 0.17 |
+| ss_cold | 0 of 4 | 21.25 | 1.01–1.98 | 291 | 186 | 0.61, 1.10 / 0.12, 0.36 |
+| ff_hot | 0 of 4 | 21.16 | 0.67–1.65 | 191 | 125 | 0.42, 0.67, 1.16 / 0.18 |
+
+"Beyond N periods" is the first edge less N ckv periods: the wait for the first counted edge (up to one period and
+a bit) plus ckdiv's delay from its clock edge.
+
 ## Output and p timing
 - ckdiv = m2: high for one cell-1 cycle, 2 ckv periods (3 when p0 = 1).
 - The swallow decisions of one pass (cell 1, 2, 3, 4 in that order) all fall after m2's rising edge and
@@ -35,8 +89,9 @@ first 4-cell period is already right (15 → 16 needs no settling period).
 | p register, 5 TSPC flops | 45 |
 | cells 1–3 (13 + 11 + mod-out inverter) | 78 |
 | cell 4 (15 + 11 + 2) | 28 |
+| restart: ckref flop, NAND, hold driver, forcing devices | 29 |
 | retime (TSPC + output inverter) | 11 |
-| **total** | **174** (budget about 150) |
+| **total** | **203** (budget about 150) |
 
 ## Measured (bench `divider`)
 Driven by the dco cell, all codes 0 (its highest frequency):

@@ -56,11 +56,13 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 |---|---|
 | `din[4:0]` | dz_sign, dz_out, early, rst_n, cklogic (inverted reference; the logic clocks on its rise) |
 | `dcoarse[8:0]` | coarse |
-| `dout[27:0]` | fa_active, lol, locked, df[6:0], dc[4:0], p[4:0], fine[7:0] |
+| `dout[28:0]` | restart, fa_active, lol, locked, df[6:0], dc[4:0], p[4:0], fine[7:0] |
 
 The wrapper ties `preset_start` = 1, `lms_enable` = 0, `relock_enable` = 0 (mu_g, mu_w 0; lms_hp 2, the reset's,
-with no effect while the LMS is off; so preset.hex has no word for it) and leaves the new outputs (restart,
-error, cal_error, state, gains) unconnected: the transistor run tracks from the presets as before. Shown by
+with no effect while the LMS is off; so preset.hex has no word for it) and leaves error, cal_error, state and
+the gains unconnected. `restart` goes out on dout's MSB to the analog top's `restart` pin through the same DAC
+bridge as the codes (loop bench, `DOUT`); with the preset start it stays 0 (the long run checks it), so the
+transistor run tracks from the presets as before. Shown by
 test_cosim_smoke (ngspice, 20 cycles) and test_cosim_wrapper_long_preset_run (the wrapper under Verilator,
 4000 cycles of random detector outputs and the cycle-16 phase step, against the rules written apart in
 tests/test_rtl.py).
@@ -102,7 +104,7 @@ crossing: 0.55 ns. A deck elsewhere gives the library's absolute path.
 |---|---|
 | tests/test_rtl.py | twelve directed Icarus benches (tests/rtl/tb_*.sv: dsm, dtc_map, bb_filter, fa_filter, lock_detect, band_search, sequencer, lms, regs, reset, logic, top), tb_logic again under Verilator, Verilator lint of sulvo_logic and sulvo_top, the d_cosim smoke deck (ngspice) against a rendering of the preset start's rules written apart from the model and against `model/loop.py`'s `Logic`, the wrapper over 4000 cycles under Verilator against the same rules, the missing-preset abort |
 | tests/test_model_rtl.py | `model/loop.py`'s `Logic` against sulvo_logic under Verilator (tests/rtl/tb_compare.sv), every output on every cycle: 12 fixed-seed random settings sets × 5000 cycles = 60 000 cycles. Sets 0–3 preset start without LMS (presets at both coarse rails), 4–5 preset start with LMS and reacquisition, 6–11 cold start; lms_hp = set mod 4, so each gain LMS mode runs with the LMS on in two sets; stimulus with quiet spells that lock, bursts near 8 in 32, written phase steps, resets of 2–4 cycles, new words (a fifth of them integer). Every state, the aid hold, rescales, cal_error and one lock time-out are reached |
-| tests/test_model_cold_start.py | closed loop in the model (linear DCO, 0.6 % coarse step, τ_dz 350 ps, 60 ps taps): cold start at 812.5 MHz, search code, lock, g within 2 % of the DCO period from presets at 0.7, 1 and 1.3 of it (mu_g = 6, lms_hp = 2, 5000 cycles); a DTC of 30 or 35 ps taps where 60 ps were set raises `error` at the time-out (35 ps: then g's clamp and cal_error, by cycle ~5500 with the sign-data LMS) |
+| tests/test_model_cold_start.py | closed loop in the model (linear DCO, 0.6 % coarse step, τ_dz 350 ps, 60 ps taps): cold start at 812.5 MHz, search code, lock, g within 2 % of the DCO period from presets at 0.7, 1 and 1.3 of it (mu_g = 6, lms_hp = 2, 5000 cycles); a DTC of 30 ps taps where 60 ps were set raises `error` at the time-out; the 35 ps case (lock within the time-out, then g's clamp and cal_error) is a listed miss since the restart counts from the first DCO edge after its release: it locks at cycle 2820, after the time-out has raised the error |
 | tests/test_reset_bench.py | the reset bench: known counts, an unreset register, an output unknown only after release, a failed build, an unparsed port, a bench that can't see an unknown, a garbled result line, a missing Icarus |
 | tests/test_gain_sweep.py | the sweep's judge: a case that locks, the aid's limit cycle, the half jump, no jump |
 | tests/test_model_hop.py | word changes in the model, seven cases with the carry, and the case that fails without it |
