@@ -102,7 +102,7 @@ xc4B_hn mb4 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * cell 1 runs at ckv (1.8 GHz at ff_hot): n 0.84, p 1.26, pull-up stack 1.68 to charge in half a period
 * cell 1 flop A keeps q; next q = ~(q | m&pr0)
 xc1A_p1h c1A_u0 hold vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ off while hold (no precharge); at twice the stack's width it adds ~1/6 to the stack's resistance
-xc1A_p1q c1A_u1 q1 c1A_u0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ three-high pull-up stack
+xc1A_p1q c1A_u1 q1 c1A_u0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ three-high pull-up stack, under the hold pfet
 xc1A_p1m c1A_u2 m1 c1A_u1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xc1A_p1p c1A_u2 pr0 c1A_u1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xc1A_p1c c1A_a ckv c1A_u2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

@@ -75,6 +75,20 @@ Development runs of that deck alone (`signoff sim` on a scratch configuration of
 "Beyond N periods" is the first edge less N ckv periods: the wait for the first counted edge (up to one period and
 a bit) plus ckdiv's delay from its clock edge.
 
+The whole bench with the restart in (`signoff sim signoff/sulvo.toml divider`, schematic, the DTC extracted, two
+ngspice at once, nothing else on the machine):
+
+| corner | ckv MHz | modulus errors | moduli | periods | retime errors | loop-rate errors / periods | held high / low, V | restart errors | ngspice CPU-s (restart deck) | wall min |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot | 1776.3 | 0 | 24 | 42 | 0 | 0 / 48 | 1.054 / 0.679 | 0 of 4 | 1378 (108) | 11.9 |
+| ss_cold | 1080.7 | 0 | 24 | 42 | 0 | 0 / 48 | 0.930 / 0.044 | 0 of 4 | 902 (88) | 8.2 |
+
+The restart deck's figures there are those of the development runs above, digit for digit. Against the tree before
+the restart (the loop-rate decks alone, ss_cold, both trees on this machine): the held-high register output's dip at
+ckdiv's rise at 1000 MHz went from 0.983 to 0.930 V (pr2; mid-rail is 0.855 V), at 500 MHz from 1.093 to 1.166 V;
+ckv to ckdiv went from 390 to 397 ps (the forcing devices' junctions on q2 and mb2). Every period still divides by
+the N held. Not run with the restart in: tt.
+
 ## Output and p timing
 - ckdiv = m2: high for one cell-1 cycle, 2 ckv periods (3 when p0 = 1).
 - The swallow decisions of one pass (cell 1, 2, 3, 4 in that order) all fall after m2's rising edge and
