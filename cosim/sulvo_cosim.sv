@@ -96,13 +96,24 @@ module sulvo_cosim (
       // not used by the loop run
       .restart(), .error(), .cal_error(), .state(), .gain_now(), .ratio_now(), .weights_now());
 
-  // While reset is low the DCO, divider and DTC see the presets, before any clock edge.
-  logic [4:0] preset_p, preset_dc;
-  logic [6:0] preset_df;
+  // While reset is low the DCO, divider and DTC see the presets, before any clock edge: the DTC code of the
+  // preset residue by dtc_map's arithmetic in one step (its stages fill over the four edges in reset).
+  logic [4:0]  preset_p, preset_dc;
+  logic [6:0]  preset_df;
+  logic [15:0] preset_left;
+  logic [12:0] preset_rounded;
   assign preset_p = (fcw[24:20] < 5'd8) ? 5'd8 : fcw[24:20];
-  dtc_map u_preset_map (
-      .acc(preset_acc), .gain_taps, .fine_per_tap, .weights(stage_weights), .dc(preset_dc), .df(preset_df),
-      .over());
+  always_comb begin
+    logic [47:0] product;
+    product     = preset_acc * gain_taps * fine_per_tap;
+    preset_left = product[47:32];
+    for (int k = 4; k >= 0; k--) begin
+      preset_dc[k] = (preset_left >= stage_weights[k]);
+      if (preset_dc[k]) preset_left = preset_left - stage_weights[k];
+    end
+    preset_rounded = 13'(({1'b0, preset_left} + 17'd8) >> 4);
+    preset_df      = (preset_rounded > 13'd127) ? 7'd127 : preset_rounded[6:0];
+  end
 
   assign dout    = rst_n ? {fa_active, lol, locked, df, dc, p, fine}
                          : {3'b000, preset_df, preset_dc, preset_p, preset_fine};

@@ -9,7 +9,7 @@ import itertools
 import numpy as np
 
 from model import loop
-from sulvo.benches.loop import F_TARGET, design
+from sulvo.benches.loop import F_TARGET, N_TARGET, design
 
 CYCLES = 125
 COARSE_STEPS = (0.002, 0.004, 0.006, 0.008, 0.010)   # share of the period a coarse code moves
@@ -34,7 +34,10 @@ def case(step, tau, kt_ratio, start, jump):
     kt_design = 2 * step * t0 / 255          # coarse step = half the fine range
     settings = design(COARSE0, FINE0, kt_design, TAP, TAP / FINE_PER_TAP, tau)
     settings = dataclasses.replace(settings, lam=int(round(jump * tau / t0 * loop.FRAC)), kick_cycle=-1)
-    run = loop.simulate(blocks(step, tau, kt_ratio * kt_design), settings, CYCLES, start_phase=start * tau)
+    # the start error on the first edge the logic reads: the held edges before it drift by N = 16 against 16.25
+    held_drift = loop.MAP_EDGES * (N_TARGET - 16) * t0
+    run = loop.simulate(blocks(step, tau, kt_ratio * kt_design), settings, CYCLES,
+                        start_phase=start * tau + held_drift)
     first_lock = int(np.argmax(run.locked)) if run.locked.any() else None
     held = first_lock is not None and run.locked[first_lock:].all()
     inside = np.abs(run.error) <= tau

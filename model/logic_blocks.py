@@ -31,7 +31,12 @@ def dtc_search(acc, gain_taps, fine_per_tap, weights):
     under the fine range while every stage is within a fraction of a tap of 2^k taps. Returns (dc, df, over):
     over when the remainder is past 1.5 fine ranges (191 LSBs), the gain or the weights grossly off; a learned
     carry step just past the range while the weights converge only clamps df."""
-    remainder = (acc * gain_taps * fine_per_tap) >> 32     # 20 + 11 + 5 fraction bits down to 4
+    return delay_search((acc * gain_taps * fine_per_tap) >> 32, weights)   # 20 + 11 + 5 fraction bits down to 4
+
+
+def delay_search(delay, weights):
+    """dtc_map's second stage: (dc, df, over) of a desired delay in fine LSBs (u12.4) against the stage weights."""
+    remainder = delay
     dc = 0
     for k in reversed(range(STAGES)):
         if remainder >= weights[k]:

@@ -10,11 +10,12 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from model.logic_blocks import (RESIDUE_BITS, TRACK, BandSearch, Lms, Sequencer, dtc_code, dtc_search,
-                                nominal_weights)
+from model.logic_blocks import (RESIDUE_BITS, TRACK, BandSearch, Lms, Sequencer, delay_search, dtc_code,
+                                dtc_search, nominal_weights)
 
 FRAC = 1 << 20  # modulator fraction and phase jumps, in 2^-20 DCO periods
-FA_HOLDOFF = 2  # cycles the aid waits after acting: its jump reaches the feedback two edges later
+FA_HOLDOFF = 4  # cycles the aid waits after acting: its jump reaches the feedback four edges later
+MAP_EDGES = 2   # the DTC map's stages: p and the code leave this many edges after the modulator's step
 SEARCH_FINE = 64  # fine code during the band search: 25 % of the range
 CARRY_LOW, CARRY_HIGH = 16, 240   # fine codes past which a coarse carry re-centres the fine bank
 LOCK_TIMEOUT = 2048  # cycles with the fraction on and no lock before a loss of lock is declared
@@ -79,10 +80,20 @@ class Logic:
     integ: int = 0     # 8.8 fixed point
     fine: int = 0
     acc: int = 0
+    p_step: int = 16   # the modulator's modulus register; p leaves MAP_EDGES edges later
     p: int = 16
     dc: int = 0
     df: int = 0
     dtc_over: int = 0  # df clamped in the code registered with dc/df
+    # dtc_map's stage registers: gain x ratio and the weights beside it, then the delay and the weights it is
+    # searched against; p and the residue's top bits wait beside them (newest first)
+    lsb_per_period: int = 0
+    weights_held: tuple = ()
+    delay: int = 0
+    weights_summed: tuple = ()
+    p_wait: list = field(default_factory=list)
+    residue_wait: list = field(default_factory=list)
+    acc_wait: list = field(default_factory=list)   # the whole residue beside them: not a register, for readers
     quiet_run: int = 0
     locked: int = 0    # the user's flag: lock_locked while tracking
     lock_locked: int = 0
@@ -95,6 +106,7 @@ class Logic:
     quiet_gear: int = 0
     tracking: int = 0
     cycle: int = 0
+    settle: int = MAP_EDGES   # edges after reset whose comparisons precede the logic's codes: held
     seq: Sequencer = field(default_factory=Sequencer)
     search: BandSearch = field(default_factory=BandSearch)
     lms: Lms = field(default_factory=Lms)
@@ -103,10 +115,17 @@ class Logic:
         s = self.s
         self.coarse, self.integ, self.acc = s.preset_coarse, s.preset_fine << 8, s.preset_acc
         self.fine = s.preset_fine
-        self.p = clamp(s.fcw >> 20, 8, 31)
+        self.p_step = self.p = clamp(s.fcw >> 20, 8, 31)
         self.seq.reset(s.preset_start)
         self.lms.reset(s)
-        self.dc, self.df, self.dtc_over = dtc_search(self.acc, s.gain_taps, s.fine_per_tap, s.stage_weights)
+        # after the four edges in reset: every stage holds the presets' values
+        self.lsb_per_period = s.gain_taps * s.fine_per_tap
+        self.weights_held = self.weights_summed = tuple(s.stage_weights)
+        self.delay = (self.acc * self.lsb_per_period) >> 32
+        self.dc, self.df, self.dtc_over = delay_search(self.delay, self.weights_summed)
+        self.p_wait = [self.p] * MAP_EDGES
+        self.residue_wait = [self.acc >> (20 - RESIDUE_BITS)] * MAP_EDGES
+        self.acc_wait = [self.acc] * MAP_EDGES
 
     # outputs of the RTL's top that are not registers of their own
     @property
@@ -133,13 +152,33 @@ class Logic:
     def weights_now(self):
         return self.lms.weights
 
+    @property
+    def code_residue(self):
+        """The residue (2^-20 DCO periods) whose DTC code dc/df holds: MAP_EDGES steps behind acc."""
+        return self.acc_wait[-1]
+
+    def map_edge(self):
+        """dtc_map's stages and the wait beside them at a clock edge, from the registers before it (no reset)."""
+        return ((self.lms.gain * self.lms.ratio, tuple(self.lms.weights), (self.acc * self.lsb_per_period) >> 32,
+                 self.weights_held, delay_search(self.delay, self.weights_summed)),
+                [self.p_step] + self.p_wait[:-1], [self.acc >> (20 - RESIDUE_BITS)] + self.residue_wait[:-1],
+                [self.acc] + self.acc_wait[:-1])
+
+    def take_map_edge(self, edge):
+        stages, self.p_wait, self.residue_wait, self.acc_wait = edge
+        self.lsb_per_period, self.weights_held, self.delay, self.weights_summed, code = stages
+        self.dc, self.df, self.dtc_over = code
+        self.p = self.p_wait[-1]
+
     def reset_edge(self):
-        """The state after one clock edge in reset from this state: presets everywhere, but the DTC code and the
-        modulus are mapped with the gains and the word that were in use (the reset is meant to cover two edges)."""
+        """The state after one clock edge in reset from this state: presets everywhere; dtc_map's stages (no
+        reset) step on from the registers before the edge, p and the residue wait at the preset modulus and
+        residue (the reset is meant to cover four edges)."""
         after = Logic(self.s)
-        after.dc, after.df, after.dtc_over = dtc_search(self.s.preset_acc, self.lms.gain, self.lms.ratio,
-                                                        self.lms.weights)
-        after.p = clamp(self.lms.fcw_active >> 20, 8, 31)
+        edge = self.map_edge()
+        after.take_map_edge((edge[0], [self.p_step] * MAP_EDGES, [self.s.preset_acc >> (20 - RESIDUE_BITS)] * MAP_EDGES,
+                             [self.s.preset_acc] * MAP_EDGES))
+        after.p_step = clamp(self.lms.fcw_active >> 20, 8, 31)
         return after
 
     def step(self, early, dz_out, dz_sign, phase_add=None, clear_error=False):
@@ -149,6 +188,10 @@ class Logic:
         e = 1 if early else -1
         # combinational, from the registers before the edge
         ctl = self.seq.outputs(s, self.search.busy, self.search.done, self.lock_locked, self.lms.aid_hold())
+        if self.settle:
+            ctl = dict(ctl, loop_on=False, aid_on=False, lms_on=False)
+            dz_out = False
+        self.settle = max(self.settle - 1, 0)
         trial = self.search.trial()
         # fine near a rail: coarse one code toward it and the fine integral back by half its range
         carry = 0
@@ -162,9 +205,10 @@ class Logic:
         fa = bool(ctl["aid_on"] and dz_out and self.holdoff == 0 and room)
         timeout = bool(ctl["frac_on"] and not self.lock_locked and self.lock_wait == LOCK_TIMEOUT - 1)
         loss = bool((self.lock_locked and dz_out and sum(self.misses) >= 7) or self.lms.cal_error or timeout)
-        gain, ratio, weights, fcw = self.lms.gain, self.lms.ratio, self.lms.weights, self.lms.fcw_active
-        lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.acc >> (20 - RESIDUE_BITS), self.dc,
+        fcw = self.lms.fcw_active
+        lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.residue_wait[-1], self.dc,
                       ctl["frac_on"], self.dtc_over)
+        map_edge = self.map_edge()
         search_done = self.search.done
         hopping = self.lms.hopping()
 
@@ -201,8 +245,8 @@ class Logic:
         frac = (fcw & (FRAC - 1)) if ctl["frac_on"] else 0
         total = self.acc + frac + jump
         carry, self.acc = total // FRAC, total % FRAC  # floor: carry may be -2..3
-        self.p = clamp((fcw >> 20) + carry, 8, 31)
-        self.dc, self.df, self.dtc_over = dtc_search(self.acc, gain, ratio, weights)
+        self.p_step = clamp((fcw >> 20) + carry, 8, 31)
+        self.take_map_edge(map_edge)
         self.fa_active = int(fa_step)
         # control blocks
         self.lms.update(s, *lms_inputs)

@@ -60,7 +60,7 @@ def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None, fb
             "dz_out", "period", "p", "slips", "state", "gain", "ratio", "lol", "cal_error")
     out = {k: np.zeros(cycles) for k in keys}
     out["weights"] = np.zeros((cycles, len(logic.weights_now)))   # stage weights in use after the update
-    # the residue after each update and the DTC delay of the code mapped from it (same step)
+    # the residue of the DTC code in force after each update, and that code's delay (same step)
     out["residue"], out["dtc_delay"] = np.zeros(cycles), np.zeros(cycles)
     for k in range(cycles):
         if hop is not None and k == hop[0]:
@@ -77,7 +77,7 @@ def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None, fb
         for key, value in zip(keys, row):
             out[key][k] = value
         out["weights"][k] = logic.weights_now
-        out["residue"][k], out["dtc_delay"][k] = logic.acc / loop.FRAC, b.dtc_delay(logic.dc, logic.df)
+        out["residue"][k], out["dtc_delay"][k] = logic.code_residue / loop.FRAC, b.dtc_delay(logic.dc, logic.df)
     return out
 
 

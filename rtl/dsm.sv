@@ -2,6 +2,7 @@
 // A jump of +x (2^-20 DCO periods) into the accumulator delays the feedback edge by x DCO periods.
 // Aid jump plus a written phase step may pass one period: the carry then reaches -2..3. The aid's
 // jump arrives late (detector), so every sum is formed for -lambda, 0, +lambda and the jump selects.
+// The DTC map reads the registered residue; p and the code leave the top two edges later.
 module dsm (
     input  logic               clk,
     input  logic               rst_n,
@@ -13,10 +14,7 @@ module dsm (
     input  logic               jump_down,  // aid jumps -lambda
     input  logic [19:0]        preset_acc,
     output logic [4:0]         p,          // modulus for the divider, 8..31
-    output logic [19:0]        acc,        // residue after this step's carry
-    output logic [19:0]        acc_down,   // residue this edge takes for each aid jump: the DTC map
-    output logic [19:0]        acc_hold,   //   runs on all three and the detector only selects
-    output logic [19:0]        acc_up
+    output logic [19:0]        acc         // residue after this step's carry
 );
   logic [4:0]         fcw_int;
   logic [19:0]        fcw_frac;
@@ -43,10 +41,6 @@ module dsm (
   assign p_hold   = modulus(fcw_int, sum_hold);
   assign p_up     = modulus(fcw_int, sum_up);
   assign p_preset = (fcw_int < 5'd8) ? 5'd8 : fcw_int;
-
-  assign acc_down = rst_n ? sum_down[19:0] : preset_acc;
-  assign acc_hold = rst_n ? sum_hold[19:0] : preset_acc;
-  assign acc_up   = rst_n ? sum_up[19:0]   : preset_acc;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin

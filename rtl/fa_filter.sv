@@ -1,9 +1,10 @@
 // Frequency aid: while the dead-zone detector fires, step the coarse bank one code and have the
 // modulator jump by lambda toward the reference (dsm); then wait HOLDOFF cycles, since the jump reaches
-// the feedback edge two edges after the decision and acting again on the same error overshoots.
+// the feedback edge four edges after the decision (two through the DTC map's stages) and acting again on
+// the same error overshoots.
 // At coarse 0 or 511 the aid does not act toward the rail: no code change, no jump, no fa_active.
 module fa_filter #(
-    parameter int HOLDOFF = 2
+    parameter int HOLDOFF = 4
 ) (
     input  logic               clk,
     input  logic               rst_n,

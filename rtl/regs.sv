@@ -6,7 +6,7 @@
 //   14 alpha_trk[11:0], beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]
 //   1C mu_g[3:0], mu_w[7:4], lms_hp[9:8] (gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^-n)
 //   20 enables: fa[0], lms[1], preset_start[2], relock[3], carry[4]; search_wait[15:8]   24 postdiv_sel[1:0]
-//   28 control (write 1): clear_error[0], loop restart[1] (the loop logic in reset two cycles, registers kept)
+//   28 control (write 1): clear_error[0], loop restart[1] (the loop logic in reset four cycles, registers kept)
 //   2C status (read): locked[0], lol[1], error[2], cal_error[3], fa_active[4], state[10:8], coarse[24:16]
 //   30 status (read): gain_now[15:0], ratio_now[27:16]   34 status (read): fine[7:0], p[12:8]
 //   38 stage_weight0[15:0], stage_weight1[31:16]   3C stage_weight2, stage_weight3   40 stage_weight4[15:0]
@@ -61,13 +61,13 @@ module regs (
     output logic [7:0]  search_wait,
     output logic [1:0]  postdiv_sel,
     output logic        clear_error,
-    output logic        loop_reset        // two cycles: the loop restarts from these settings
+    output logic        loop_reset        // four cycles (the DTC map's stages fill): the loop restarts from these settings
 );
-  logic [1:0] loop_reset_count;
+  logic [2:0] loop_reset_count;
   logic write, read, mapped, writable;
 
   assign pready     = 1'b1;
-  assign loop_reset = (loop_reset_count != 2'd0);
+  assign loop_reset = (loop_reset_count != 3'd0);
   assign write    = psel & penable & pwrite;
   assign read     = psel & ~pwrite;
   assign mapped   = (paddr[1:0] == 2'b00) && (paddr <= 8'h4C);
@@ -102,11 +102,11 @@ module regs (
       search_wait   <= 8'd32;
       postdiv_sel   <= 2'd0;
       clear_error   <= 1'b0;
-      loop_reset_count <= 2'd0;
+      loop_reset_count <= 3'd0;
     end else begin
       clear_error <= write && paddr == 8'h28 && pwdata[0];
-      loop_reset_count <= (write && paddr == 8'h28 && pwdata[1]) ? 2'd2 :
-                          (loop_reset_count != 2'd0) ? loop_reset_count - 2'd1 : 2'd0;
+      loop_reset_count <= (write && paddr == 8'h28 && pwdata[1]) ? 3'd4 :
+                          (loop_reset_count != 3'd0) ? loop_reset_count - 3'd1 : 3'd0;
       if (write) begin
         case (paddr)
           8'h00: fcw                         <= pwdata[24:0];

@@ -1,10 +1,11 @@
 // Sulvo loop logic, clocked on the reference's falling edge (clk = inverted reference).
 // Pipeline: logic edge j follows reference edge k, whose comparisons (early, dz_out, dz_sign) are the inputs.
-// The codes, p, dc and df computed then are registered at edge j. The divider loads p on its next
-// output edge and the DTC loads dc/df on the next falling edge of ckfb, so both act on feedback edge k+2.
+// coarse and fine are registered at edge j and act at once. The modulator's step of edge j leaves as p and
+// dc/df at edge j+2 (the DTC map's two stages; p waits beside it). The divider loads p on its next output
+// edge and the DTC loads dc/df on the next falling edge of ckfb, so both act on feedback edge k+4.
 module sulvo_logic (
     input  logic               clk,
-    input  logic               rst_n,            // synchronous, over two edges at least (reset_sync)
+    input  logic               rst_n,            // synchronous, over four edges at least (reset_sync)
     input  logic               early,
     input  logic               dz_out,
     input  logic               dz_sign,
@@ -52,6 +53,8 @@ module sulvo_logic (
   localparam logic [7:0] SEARCH_FINE = 8'd64;    // 25 % of the fine range (a coarse step is half of it)
 
   logic               frac_on, aid_on, loop_on, lms_on, searching, search_start, lock_restart, tracking;
+  logic               seq_aid_on, seq_loop_on, seq_lms_on, dz_seen;
+  logic [1:0]         settle;             // edges left whose comparisons precede the logic's first codes
   logic               search_busy, search_done;
   logic [8:0]         search_trial, search_result;
   logic               aid_step, aid_sign, aid_hold, rescaling, hopping;
@@ -59,32 +62,45 @@ module sulvo_logic (
   logic [24:0]        fcw_active, fcw_active_next;
   logic               frac_on_next;
   logic [19:0]        frac_word;          // the fraction in use, registered: off the modulator's one-cycle path
-  logic [19:0]        acc, acc_down, acc_hold, acc_up;
-  logic [4:0]         dc_down, dc_hold, dc_up;
-  logic [6:0]         df_down, df_hold, df_up;
-  logic               over_down, over_hold, over_up, dtc_over;
+  logic [19:0]        acc;
+  logic [4:0]         p_step;             // the modulator's modulus, two edges ahead of p
+  logic [1:0][4:0]    p_wait;
+  logic [1:0][7:0]    residue_wait;       // the residue's top bits, kept with their code for the LMS
+  logic               dtc_over;
 
   sequencer u_sequencer (
       .clk, .rst_n, .preset_start, .fa_enable, .lms_enable, .relock_enable, .search_busy, .search_done,
       .locked(lock_raw), .loss, .aid_hold, .hopping, .state, .search_start, .searching, .frac_on, .frac_on_next,
-      .aid_on, .loop_on,      .lms_on, .lock_restart, .tracking);
+      .aid_on(seq_aid_on), .loop_on(seq_loop_on), .lms_on(seq_lms_on), .lock_restart, .tracking);
+
+  // After reset the feedback edges of the next two comparisons still run on the presets' modulus and code (the
+  // DTC map's stages): the filters, aid and LMS hold and the window's output is not counted.
+  always_ff @(posedge clk) begin
+    if (!rst_n)              settle <= 2'd2;
+    else if (settle != 2'd0) settle <= settle - 2'd1;
+  end
+  assign loop_on = seq_loop_on & (settle == 2'd0);
+  assign aid_on  = seq_aid_on & (settle == 2'd0);
+  assign lms_on  = seq_lms_on & (settle == 2'd0);
+  assign dz_seen = dz_out & (settle == 2'd0);
 
   band_search u_band_search (
       .clk, .rst_n, .start(search_start), .dz_sign, .wait_cycles(search_wait), .trial(search_trial),
       .restart, .busy(search_busy), .done(search_done), .result(search_result));
 
   fa_filter u_fa_filter (
-      .clk, .rst_n, .aid_on, .dz_out, .dz_sign, .preset_coarse, .load(searching), .load_coarse(search_trial),
+      .clk, .rst_n, .aid_on, .dz_out(dz_seen), .dz_sign, .preset_coarse, .load(searching), .load_coarse(search_trial),
       .carry_down, .carry_up, .coarse, .fa_active, .step(aid_step), .sign(aid_sign));
 
   bb_filter u_bb_filter (
       .clk, .rst_n, .run(loop_on), .load(searching), .load_fine(SEARCH_FINE), .carry_enable,
-      .coarse_bottom(coarse == 9'd0), .coarse_top(coarse == 9'd511), .early, .dz_out,
+      .coarse_bottom(coarse == 9'd0), .coarse_top(coarse == 9'd511), .early, .dz_out(dz_seen),
       .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .preset_fine, .fine, .tracking(bb_tracking),
       .carry_down, .carry_up);
 
   lms u_lms (
-      .clk, .rst_n, .run(lms_on), .early, .dz_out, .aid_step, .residue(acc[19:12]), .dc, .dtc_over, .frac_on,
+      .clk, .rst_n, .run(lms_on), .early, .dz_out(dz_seen), .aid_step, .residue(residue_wait[1]), .dc, .dtc_over,
+      .frac_on,
       .fcw, .preset_gain(gain_taps), .preset_ratio(fine_per_tap), .preset_weights(stage_weights), .mu_g, .mu_w,
       .lms_hp,
       .fcw_active, .fcw_active_next, .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
@@ -101,23 +117,25 @@ module sulvo_logic (
       .clk, .rst_n, .fcw({fcw_active[24:20], frac_word}), .frac_on(1'b1),
       .jump_base(phase_add_strobe ? phase_add : 21'sd0), .lambda,
       .jump_up(aid_step & aid_sign), .jump_down(aid_step & ~aid_sign), .preset_acc,
-      .p, .acc, .acc_down, .acc_hold, .acc_up);
+      .p(p_step), .acc);
 
-  dtc_map u_map_down (.acc(acc_down), .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
-                      .dc(dc_down), .df(df_down), .over(over_down));
-  dtc_map u_map_hold (.acc(acc_hold), .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
-                      .dc(dc_hold), .df(df_hold), .over(over_hold));
-  dtc_map u_map_up   (.acc(acc_up),   .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
-                      .dc(dc_up),   .df(df_up),   .over(over_up));
+  // The map runs on the registered residue: the aid's choice is made before it, so one map serves.
+  dtc_map u_map (.clk, .acc, .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
+                 .dc, .df, .over(dtc_over));
 
-  always_ff @(posedge clk) begin   // the candidates are the preset during reset
-    if (aid_step && aid_sign)      {dc, df, dtc_over} <= {dc_up, df_up, over_up};
-    else if (aid_step)             {dc, df, dtc_over} <= {dc_down, df_down, over_down};
-    else                           {dc, df, dtc_over} <= {dc_hold, df_hold, over_hold};
+  always_ff @(posedge clk) begin   // p and the residue wait two edges beside the map
+    if (!rst_n) begin
+      p_wait       <= {2{p_step}};   // the preset modulus, whatever the map holds (it fills in reset)
+      residue_wait <= {2{preset_acc[19:12]}};
+    end else begin
+      p_wait       <= {p_wait[0], p_step};
+      residue_wait <= {residue_wait[0], acc[19:12]};
+    end
   end
+  assign p = p_wait[1];
 
   lock_detect u_lock_detect (
-      .clk, .rst_n, .dz_out, .aid_step, .cal_error, .clear_error, .restart(lock_restart), .timing(frac_on),
+      .clk, .rst_n, .dz_out(dz_seen), .aid_step, .cal_error, .clear_error, .restart(lock_restart), .timing(frac_on),
       .locked(lock_raw),
       .loss, .lol, .error);
 

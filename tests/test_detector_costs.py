@@ -41,11 +41,11 @@ def test_no_hysteresis_is_the_old_window_on_every_cycle():
     b = costs.blocks(c, dco, table, dz_hysteresis=0.0)
     s = dataclasses.replace(costs.registers(c, dco, table), kick_cycle=-1, carry_enable=1,
                             fcw=12 << 20, preset_coarse=dco.codes_for(600e6)[0])
-    r = sampled.run(b, s, 600, hop=(200, 17 << 20))         # the aid leaves and re-enters the window
+    r = sampled.run(b, s, 1000, hop=(200, 17 << 20))        # the aid leaves and re-enters the window (~700)
     rule = np.abs(r["pfd_error"] - b.dz_centre) > b.tau_dz
     assert r["dz_out"].sum() > 20
     assert np.array_equal(r["dz_out"].astype(bool), rule)
-    with_hysteresis = sampled.run(dataclasses.replace(b, dz_hysteresis=100e-12), s, 600, hop=(200, 17 << 20))
+    with_hysteresis = sampled.run(dataclasses.replace(b, dz_hysteresis=100e-12), s, 1000, hop=(200, 17 << 20))
     assert not np.array_equal(with_hysteresis["dz_out"], r["dz_out"])
 
 

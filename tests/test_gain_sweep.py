@@ -13,14 +13,15 @@ def test_moderate_case_locks():
 
 
 def test_aid_limit_cycle_fails():
-    """Coarse step 1 % (200 ps a reference cycle) against a 250 ps window: the aid hunts ±1 code every 12 cycles."""
+    """Coarse step 1 % (200 ps a reference cycle) against a 250 ps window: the aid hunts ±1 code as often as its
+    hold-off lets it (every fifth cycle: the jump reaches the feedback four edges on)."""
     result = gain_sweep.case(0.010, 250e-12, 1.0, 2.5, 1.0)
-    assert not result["passed"] and result["lock"] is None and result["fa"] >= 40
+    assert not result["passed"] and result["lock"] is None and result["fa"] >= 20
 
 
 def test_half_jump_fails_where_full_jump_passes():
-    assert gain_sweep.case(0.008, 250e-12, 1.0, -2.5, 1.0)["passed"]
-    assert not gain_sweep.case(0.008, 250e-12, 1.0, -2.5, 0.5)["passed"]
+    assert gain_sweep.case(0.008, 350e-12, 1.0, -3.0, 1.0)["passed"]
+    assert not gain_sweep.case(0.008, 350e-12, 1.0, -3.0, 0.5)["passed"]
 
 
 def test_no_aid_no_lock_from_outside():

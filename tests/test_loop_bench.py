@@ -136,13 +136,15 @@ def test_run_cost_missing_line_fails(drop):
 
 
 
-def from_lock(s, cycles=16):
+def from_lock(s, cycles=loop.TRANSISTOR_CYCLES):
     """The model run as the bench's run 2 reads it: started in lock (fine 128 gives 812.5 MHz at coarse 264),
-    edge 1 at index 0; fine code and aid flag set from each edge's comparison."""
+    edge 1 at index 0, the held edges left out; fine code and aid flag set from each edge's comparison."""
     blocks = model.Blocks(period=lambda c, f: 0.7751e-9 + 1.6e-12 * c + KT * f,
                           dtc_delay=lambda dc, df: dc * TAP + df * LSB, tau_dz=TAU)
-    run = model.simulate(blocks, s, cycles + 2, start_phase=0.25 * T_DCO)  # edge 0 holds the preset quarter
-    return run.error[1:-1], run.fine[2:], run.fa_active[1:-1]
+    # edge 0 and the held edges after it each carry a preset quarter (N = 16 against 16.25)
+    run = model.simulate(blocks, s, cycles + 2, start_phase=0.25 * (1 + model.MAP_EDGES) * T_DCO)
+    held = model.MAP_EDGES
+    return run.error[1 + held:-1], run.fine[2 + held:], run.fa_active[1 + held:-1]
 
 
 def kicked(kick=0.5 * TAU, **change):
@@ -153,7 +155,7 @@ def kicked(kick=0.5 * TAU, **change):
     return s
 
 
-KICK_INDEX = loop.TRANSISTOR_KICK_CYCLE + 1
+KICK_INDEX = loop.TRANSISTOR_KICK_CYCLE + 1   # after the held edges, as the bench reads it
 
 
 def test_step_reaches_the_edge_the_bench_reads():

@@ -57,7 +57,10 @@ def test_hop_settles_and_relocks(n_from, n_to, tau, step):
 
 
 def test_integer_hop_narrow_window_needs_the_carry():
-    """12 -> 17 at a 0.6 % coarse step and tau_dz 250 ps without the fine bank's carry: the aid hunts between two
-    codes with fine clamped at 0 and the loop never relocks (the case the carry is for)."""
-    run, settled, _ = hop(250e-12, 0.006, 12.0, 17.0, carry=0)
-    assert not run.locked[-1] and settled is None and run.fine[-100:].min() == 0
+    """12 -> 17 at a 0.4 % coarse step and tau_dz 350 ps without the fine bank's carry: the aid hunts between two
+    codes with fine clamped at 0 and the loop never relocks (the case the carry is for; with the carry it is one
+    of CASES). At 0.6 % and 250 ps, the case this was first shown on, the aid's slower pace since the DTC map's
+    two stages leaves fine off the rail and the loop relocks without the carry."""
+    run, _, _ = hop(350e-12, 0.004, 12.0, 17.0, carry=0)
+    # the frequency passes within 100 ppm now and then while the aid hunts, so the lock flag and the aid judge it
+    assert not run.locked[-200:].any() and run.fa_active[-200:].sum() >= 10 and run.fine[-100:].min() == 0

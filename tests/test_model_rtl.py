@@ -55,7 +55,7 @@ def random_stimulus(rng, cycles, fcw, hops):
     """Rows (early, dz_out, dz_sign, rst_n, strobe, clear_error, phase_add, fcw): quiet spells long enough to lock,
     bursts outside the window (some sparse, near 8 in 32), the sign sticky so coarse reaches its rails, written
     phase steps, resets of two to four cycles, and (hops) new frequency words, integer ones among them."""
-    rows, burst, density, sign, reset_left, early_bias = [], False, 0.5, 1, 2, 0.5
+    rows, burst, density, sign, reset_left, early_bias = [], False, 0.5, 1, 4, 0.5
     for _ in range(cycles):
         if burst and rng.random() < 0.03:
             burst = False
@@ -130,7 +130,7 @@ def test_model_matches_rtl(player, tmp_path, index):
     model = model_outputs(settings, rows)
     settings.fcw = first_fcw
     rtl = rtl_outputs(player, tmp_path / "run", settings, rows)
-    for k in range(1, len(rows)):   # row 0: one edge in reset from unknown registers
+    for k in range(4, len(rows)):   # rows 0-3: four edges in reset fill the DTC map's stages from unknown registers
         assert model[k] == rtl[k], (f"cycle {k}: " + ", ".join(f"{f} model {a} rtl {b}" for f, a, b
                                                                in zip(FIELDS, model[k], rtl[k]) if a != b)
                                     + f"; settings {settings}")

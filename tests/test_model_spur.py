@@ -46,8 +46,9 @@ def test_swapped_fine_bits_raise_the_spur():
     level_clean = max(r["level"] for r in clean.values())
     level_swapped = max(r["level"] for r in swapped.values())
     assert level_swapped > level_clean + 6
-    with pytest.raises(ValueError):   # at the bench's weight step the weights drive the map past the table's reach
-        worst(dtc(swap=True))
+    # at the bench's weight step too (it drove the map past the table's reach while the map had no stages)
+    at_bench_step = max(r["level"] for r in worst(dtc(swap=True)).values())
+    assert at_bench_step > level_clean + 6 and at_bench_step > -35
     ideal = 1 / 812.5e6 / TAP * 2 ** 11
     assert clean["k16"]["gain"] / ideal == pytest.approx(1, abs=0.005)
     assert clean["k16"]["ratio"] == pytest.approx(TAP / LSB * 32, rel=0.01)

@@ -109,25 +109,27 @@ def test_highpass_lms_rescales_a_word_change_as_sign_sign():
 
 def test_highpass_lms_settles_the_slow_fraction_where_sign_sign_does_not():
     # linear DTC, N = 16 + 1/64, weights held, at the tracking step the LMS mode was chosen at (a quarter of
-    # acquisition's, 4 LSBs): sign-sign settles 1.2 % off T_DCO / tap, the high-passed LMS 0.15 %
+    # acquisition's, 4 LSBs): sign-sign settles 0.23 % off T_DCO / tap, the high-passed LMS 0.03 %, 11.6 dB lower
+    # (1.2 % and 0.15 % before the DTC map's two stages: the decisions now lag the residue by two more cycles)
     table, fraction = linear_table(), 1 / 64
     ideal = spur.T_REF / (16 + fraction) / table.tap * 2 ** 11
     quarter = dict(beta_trk=design().beta_acq // 4, alpha_trk=design().alpha_acq // 4)
     sign_sign = spur.channel_spurs(table, WINDOW, KT, design(**quarter), fraction, mu_w=0, lms_hp=0)
     highpass = spur.channel_spurs(table, WINDOW, KT, design(**quarter), fraction, mu_w=0, lms_hp=2)
-    assert abs(sign_sign["gain"] / ideal - 1) > 0.008
-    assert abs(highpass["gain"] / ideal - 1) < 0.004
+    assert abs(sign_sign["gain"] / ideal - 1) > 0.0015
+    assert abs(highpass["gain"] / ideal - 1) < 0.0005
     assert highpass["level"] < sign_sign["level"] - 6
 
 
 def test_highpass_lms_still_lower_at_the_design_tracking_gains():
-    # two fine LSBs: the smaller limit cycle leaves sign-sign 0.05 % off, the high-passed LMS 0.02 %, ~12 dB lower
+    # two fine LSBs: the smaller limit cycle leaves sign-sign 0.09 % off, the high-passed LMS 0.01 %, 3.8 dB lower
+    # (0.05 %, 0.02 % and ~12 dB before the DTC map's two stages)
     table, fraction = linear_table(), 1 / 64
     ideal = spur.T_REF / (16 + fraction) / table.tap * 2 ** 11
     sign_sign = spur.channel_spurs(table, WINDOW, KT, design(), fraction, mu_w=0, lms_hp=0)
     highpass = spur.channel_spurs(table, WINDOW, KT, design(), fraction, mu_w=0, lms_hp=2)
     assert abs(highpass["gain"] / ideal - 1) < abs(sign_sign["gain"] / ideal - 1) < 0.004
-    assert highpass["level"] < sign_sign["level"] - 6
+    assert highpass["level"] < sign_sign["level"] - 3
 
 
 def test_reference_offsets_reach_the_spur_run():

@@ -101,10 +101,13 @@ def preset_rules(words, detector_rows):
     integ, quiet, track, holdoff = fine << 8, 0, False, 0
     p = max(8, fcw_int)
     rows = [(coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap, weights), 0)]
+    waiting = [rows[0][2:5]] * 2    # p and the DTC code leave two edges after the modulator's step
     for cycle, (early, dz_out, dz_sign) in enumerate(detector_rows):
+        held = cycle < 2     # their feedback edges still run on the presets: filters, aid and window count hold
+        dz_out = dz_out and not held
         room = coarse < 511 if dz_sign else coarse > 0
         step = bool(fa_enable) and dz_out and holdoff == 0 and room
-        holdoff = 2 if step else max(0, holdoff - 1)
+        holdoff = 4 if step else max(0, holdoff - 1)
         jump = (lambda_ if dz_sign else -lambda_) if step else 0
         jump += kick_value if cycle == kick_cycle else 0
         total = acc + fcw_frac + jump
@@ -112,17 +115,19 @@ def preset_rules(words, detector_rows):
         p = min(31, max(8, fcw_int + (total >> 20)))
         tracking = track and not dz_out
         alpha, beta = (alpha_trk, beta_trk) if tracking else (alpha_acq, beta_acq)
-        integ = min(0xFFFF, integ + alpha) if early else max(0, integ - alpha)
-        rounded = (integ + 128) >> 8
-        fine = min(255, max(0, rounded + beta if early else rounded - beta))
-        if dz_out:
-            quiet, track = 0, False
-        else:
-            quiet = min(255, quiet + 1)
-            track = quiet >= gear_cycles
+        if not held:
+            integ = min(0xFFFF, integ + alpha) if early else max(0, integ - alpha)
+            rounded = (integ + 128) >> 8
+            fine = min(255, max(0, rounded + beta if early else rounded - beta))
+            if dz_out:
+                quiet, track = 0, False
+            else:
+                quiet = min(255, quiet + 1)
+                track = quiet >= gear_cycles
         if step:
             coarse = coarse + 1 if dz_sign else coarse - 1
-        rows.append((coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap, weights), int(step)))
+        waiting.append((p, *dtc_code(acc, gain_taps, fine_per_tap, weights)))
+        rows.append((coarse, fine, *waiting.pop(0), int(step)))
     return rows
 
 
@@ -154,12 +159,13 @@ def smoke_samples(cosim_library):
 
 def test_cosim_smoke(smoke_samples):
     assert smoke_samples == expected_smoke()
-    p_sequence = [row[2] for row in smoke_samples[1:9]]
-    assert p_sequence == [16, 17, 16, 16, 16, 17, 16, 16]             # 16.25 from a residue of 0.5
+    p_sequence = [row[2] for row in smoke_samples[3:11]]
+    assert p_sequence == [16, 17, 16, 16, 16, 17, 16, 16]             # 16.25 from a residue of 0.5, two edges late
     coarse = [row[0] for row in smoke_samples]
-    assert coarse[9] == coarse[0] + 1 and coarse[12] == coarse[0]      # early dz_sign raises, late lowers
+    assert coarse[9] == coarse[0] + 1 and coarse[14] == coarse[0]      # early dz_sign raises, late lowers (held off 4)
     fine = [row[1] for row in smoke_samples]
-    assert fine[1] > fine[0] and fine[15] < fine[14]                   # early raises fine, late lowers
+    assert fine[1] == fine[2] == fine[0] and fine[3] > fine[0]          # two cycles held, then early raises fine
+    assert fine[15] < fine[14]                                         # late lowers it
 
 
 def test_model_matches_cosim(smoke_samples):
@@ -202,8 +208,8 @@ def test_cosim_wrapper_long_preset_run(tmp_path):
         burst = (cycle // 200) % 5 == 0
         detector.append((rng.random() < 0.5, rng.random() < (0.4 if burst else 0.01), rng.random() < 0.5))
     (tmp_path / "preset.hex").write_text("".join(f"{w:x}\n" for w in words))
-    (tmp_path / "cycles.hex").write_text(f"{len(detector) + 2:x}\n")
-    rows = [(0, 0, 0, 0)] * 2 + [(sign, dz, early, 1) for early, dz, sign in detector]   # two edges in reset
+    (tmp_path / "cycles.hex").write_text(f"{len(detector) + 4:x}\n")
+    rows = [(0, 0, 0, 0)] * 4 + [(sign, dz, early, 1) for early, dz, sign in detector]   # four edges in reset
     (tmp_path / "stimulus.hex").write_text("".join(f"{s << 3 | d << 2 | e << 1 | r:x}\n" for s, d, e, r in rows))
     result = run([str(tmp_path / "obj" / "tb_cosim_long")], tmp_path)
     assert result.returncode == 0 and f"done {len(rows)}" in result.stdout, result.stdout[-2000:] + result.stderr
@@ -215,7 +221,7 @@ def test_cosim_wrapper_long_preset_run(tmp_path):
             got.append((int(coarse), dout & 0xFF, dout >> 8 & 0x1F, dout >> 13 & 0x1F, dout >> 18 & 0x7F, dout >> 27))
     want = preset_rules(words, detector)
     assert len(got) == len(rows)
-    assert got[1] == want[0]                                          # second edge in reset: the presets
-    for k, (g, w) in enumerate(zip(got[2:], want[1:])):
+    assert got[3] == want[0]                                          # fourth edge in reset: the presets
+    for k, (g, w) in enumerate(zip(got[4:], want[1:])):
         assert g == w, f"cycle {k}: wrapper {g}, rules {w}"
     assert sum(row[5] for row in want) >= 20 and len({row[0] for row in want}) >= 5

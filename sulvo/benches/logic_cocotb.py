@@ -46,7 +46,7 @@ async def run_case(dut, case):
     dut.rst_n.value = 0
     for name in ("early", "dz_out", "dz_sign", "phase_add", "phase_add_strobe", "clear_error"):
         getattr(dut, name).value = 0
-    for _ in range(3):
+    for _ in range(4):   # four edges in reset: the presets, then the DTC map's stages
         await RisingEdge(dut.clk)
     await Timer(1, "ns")
     model_settings = dataclasses.replace(settings)

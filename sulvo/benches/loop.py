@@ -24,8 +24,10 @@ KICK_CYCLE = 16         # logic cycle of the second step
 # Away from tt (two runs): the stand-in settling run as long as tt's, for the same rows; then transistors
 # from lock, four cycles before a 0.5 tau step (inside the dead zone: the bang-bang alone answers it) and
 # twelve for its correction (slewed back at ~20 ps a cycle).
+# The first model.MAP_EDGES feedback edges after the release still run on the presets (the DTC map's stages):
+# the logic holds on them, and the transistor run's correction figures leave them out.
 STANDIN_CYCLES = 80
-TRANSISTOR_CYCLES = 16
+TRANSISTOR_CYCLES = 16 + model.MAP_EDGES
 TRANSISTOR_KICK_CYCLE = 3
 TRANSISTOR_KICK = 0.5
 # Its open-loop runs to 208 ns, read from 145 ns: at ss_cold the DCO's divider periods still moved 4-5 ps a
@@ -39,7 +41,8 @@ TRANSISTOR_SETTLED = 145e-9
 # 19692.7 ps), which 5 ps rejected (loop development run of b893bc5).
 SPREAD_MAX = 5e-12
 TRANSISTOR_SPREAD_MAX = 8e-12
-LEAD = 2                # reference cycles before edge 0, in reset, so the logic's registers take the presets
+LEAD = 4                # reference cycles before edge 0, in reset: the logic's registers take the presets and the
+                        # DTC map's two stages fill from them
 SUPPLY_RAMP = 5e-9      # deck start: the supply's rise
 REF_START = 8e-9        # earliest reference edge: 3 ns after the supply is up, so refbuf runs at full supply
 # After the ramp the DCO's off bank drains settle through their bias dividers: with the instanced bank the
@@ -308,8 +311,10 @@ def place_reference(prefix, settings, tau, centre, start_error, top, cycles=3.2,
     spice.figure(f"{prefix}dco_settled_ns", fb[0] * 1e9)
     spice.figure(f"{prefix}feedback_spread_ps", np.ptp(np.diff(fb[:3])) * 1e12)
     # Reference edge 1 lands start_error before feedback edge fb[0] (feedback late by start_error once the
-    # modulator runs: edge 0 also carries the preset cycle's quarter period).
-    t_ref0 = fb[0] - start_error - centre - T_REF - refbuf_delay
+    # modulator runs: edge 0 also carries the preset cycle's quarter period), moved by the held divider
+    # periods' drift so that start_error falls on the first edge the logic reads, MAP_EDGES later.
+    held_drift = model.MAP_EDGES * (T_REF - (fb[1] - fb[0]))
+    t_ref0 = fb[0] - start_error - centre - T_REF - refbuf_delay - held_drift
     while True:
         while t_ref0 < t_first:
             t_ref0 += fb[1] - fb[0]
@@ -357,7 +362,7 @@ def settling_figures(prefix, run, tau, centre):
     printed with prefix; returns them and the phase error."""
     try:
         out, error = lockfig.figures(run["ref"], run["fb"], tau, centre, run["acted"], run["lock_flag"],
-                                     KICK_CYCLE - 1, 0.5 * tau)
+                                     KICK_CYCLE - 1 + model.MAP_EDGES, 0.5 * tau)
         # ckv periods in each divider cycle from edge 0 on, against the modulus the logic set for it
         counts, _ = lockfig.modulus_figures(run["div"], run["ckv"], run["moduli"])
     except ValueError as err:
@@ -407,7 +412,7 @@ def whole_run(settings, tau, centre, top, presets):
     out, error = settling_figures("", run, tau, centre)
     spice.figure("transistor_cycles", out["cycles"] if top == "sulvo_analog" else 0)
     agreement.model_agreement(settings, *with_table(presets), prerun_fb, DCO_SETTLED, (run["t"], run["w"]), run["ref"], error,
-                              KICK_CYCLE - 1, spice.vdd(), spice.folder(), spice.figure)
+                              KICK_CYCLE - 1 + model.MAP_EDGES, spice.vdd(), spice.folder(), spice.figure)
 
 
 def two_runs(settings, tau, centre, kt, presets):
@@ -453,10 +458,13 @@ def two_runs(settings, tau, centre, kt, presets):
     spice.figure("transistor_preset_coarse", second.preset_coarse)
     spice.figure("transistor_preset_fine", second.preset_fine)
     run = closed_run("transistor_run", second, t_ref0, t_clear, TRANSISTOR_CYCLES, "sulvo_analog")
-    kick_index = TRANSISTOR_KICK_CYCLE + 1  # logic cycle j's codes act on feedback edge j + 2 (index j + 1)
+    # logic cycle j's step acts on feedback edge j + 2 + MAP_EDGES (index j + 1 + MAP_EDGES)
+    kick_index = TRANSISTOR_KICK_CYCLE + 1 + model.MAP_EDGES
+    held = model.MAP_EDGES
     try:
         error = measure.phase_error(run["ref"], run["fb"])
-        corr = lockfig.correction_figures(error, run["fine"], run["acted"], kick_index, kick, tau, centre, kt)
+        corr = lockfig.correction_figures(error[held:], run["fine"][held:], run["acted"][held:], kick_index - held,
+                                          kick, tau, centre, kt)
         counts, _ = lockfig.modulus_figures(run["div"], run["ckv"], run["moduli"], judged=len(run["moduli"]))
     except ValueError as err:
         raise spice.SimError(f"transistor run: {err}") from None
@@ -478,7 +486,7 @@ def two_runs(settings, tau, centre, kt, presets):
         spice.figure("freq_error_ppm", first["freq_error_ppm"])
     else:
         print("freq_error_ppm: the standin_settle run has too few settled cycles: no value", flush=True)
-    spice.figure("transistor_cycles", corr["cycles"])
+    spice.figure("transistor_cycles", len(error))
     # The sampled model from run 2's presets and first error against its step (model_agreement row)
     agreement.model_agreement_kick(second, *with_table(presets), prerun_fb, TRANSISTOR_SETTLED, (run["t"], run["w"]),
                                    run["ref"], error, kick_index, spice.vdd(), spice.folder(), spice.figure)

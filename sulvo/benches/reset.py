@@ -1,5 +1,5 @@
 """Reset test of the logic (sulvo_top: reset synchroniser, registers, loop logic) in Icarus: a bench written from the
-top module's port list holds the reset pin low over three clock edges with every other input at a known value, then
+top module's port list holds the reset pin low over five clock edges with every other input at a known value, then
 runs; it counts output bits unknown after reset (x or z)."""
 
 import os
@@ -13,7 +13,7 @@ from sulvo import spice
 
 TOP = "sulvo_top"
 RESET = "rst_pin_n"
-RESET_EDGES = 3          # pin low over three edges: the registers, then the loop's presets through them
+RESET_EDGES = 5          # pin low over five edges: the registers, the loop's presets through them, then the DTC map's two stages
 RUN_CYCLES = 400         # cycles after release, inputs random (fixed seed) and known
 SEED = 1
 PORT = re.compile(r"^\s*(input|output)\s+logic\s+((?:signed\s+)?(?:\[[^\]]+\]\s*)*)(\w+)\s*,?\s*(//.*)?$")

@@ -2,13 +2,14 @@
 * Run from a folder holding preset.hex (tests/rtl/cosim_smoke.hex) one level below build/cosim.
 vdd vdd 0 1.8
 
-* Logic clock (inverted reference): rising edges at 10 ns + k*20 ns; reset released at 35 ns,
-* so the edge at 50 ns is logic cycle 0. Detector outputs change 10 ns before the edge that reads them.
+* Logic clock (inverted reference): rising edges at 10 ns + k*20 ns; reset released at 75 ns, after four
+* edges (the DTC map's stages fill), so the edge at 90 ns is logic cycle 0. Detector outputs change 10 ns
+* before the edge that reads them.
 vckl  ckl  0 pulse(0 1.8 10n 100p 100p 9.9n 20n)
-vrst  rstn 0 pwl(0 0 35n 0 35.1n 1.8)
-vearl early 0 pwl(0 0 40n 0 40.1n 1.8 260n 1.8 260.1n 0)
-vdz   dz   0 pwl(0 0 200n 0 200.1n 1.8 320n 1.8 320.1n 0)
-vsign sign 0 pwl(0 0 200n 0 200.1n 1.8 260n 1.8 260.1n 0)
+vrst  rstn 0 pwl(0 0 75n 0 75.1n 1.8)
+vearl early 0 pwl(0 0 80n 0 80.1n 1.8 300n 1.8 300.1n 0)
+vdz   dz   0 pwl(0 0 240n 0 240.1n 1.8 360n 1.8 360.1n 0)
+vsign sign 0 pwl(0 0 240n 0 240.1n 1.8 300n 1.8 300.1n 0)
 
 * vlnggen's shim takes each port MSB first, ports in its own order: din[4:0]; dcoarse[8:0], dout[27:0].
 aadc [sign dz early rstn ckl] [d_sign d_dz d_early d_rstn d_ckl] adc1
@@ -26,7 +27,7 @@ adac [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 .model dac1 dac_bridge(out_low=0 out_high=1.8 t_rise=50p t_fall=50p)
 .model logic d_cosim(simulation="../sulvo_cosim.so" delay=500p)   $ about a flop's clock-to-output
 
-.tran 0.1n 460n
+.tran 0.1n 500n
 
 .control
 set wr_singlescale
@@ -43,7 +44,7 @@ while cycle < 20
   if cycle < 0
     let tsample = 5n
   else
-    let tsample = 55n + cycle*20n
+    let tsample = 95n + cycle*20n
   end
   meas tran s_coarse find coarse at=$&tsample
   meas tran s_fine find fine at=$&tsample

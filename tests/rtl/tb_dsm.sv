@@ -1,5 +1,5 @@
 // Directed bench of dsm: carry pattern and residue at N = 16.25, written steps and aid jumps,
-// carry range -2..3, clamps, and the three residue candidates the DTC map runs on.
+// carry range -2..3 and clamps.
 `timescale 1ns/1ps
 module tb_dsm;
   `include "check.svh"
@@ -11,7 +11,7 @@ module tb_dsm;
   logic        jump_up = 0, jump_down = 0;
   logic [19:0] preset_acc = 0;
   logic [4:0]  p;
-  logic [19:0] acc, acc_down, acc_hold, acc_up;
+  logic [19:0] acc;
 
   dsm dut (.*);
   always #10 clk = ~clk;
@@ -20,14 +20,9 @@ module tb_dsm;
 
   // Called at a falling edge with the inputs set; returns at the next falling edge.
   task automatic step_and_check(input int p_want, input logic [19:0] acc_want, input string what);
-    logic [19:0] predicted;
-    #1 predicted = jump_up ? acc_up : jump_down ? acc_down : acc_hold;
-    check(acc_up == 20'(acc_hold + lambda) && acc_down == 20'(acc_hold - lambda),
-          $sformatf("%s: candidates hold %h up %h down %h", what, acc_hold, acc_up, acc_down));
     @(posedge clk); #1;
     check(p == p_want, $sformatf("%s: p = %0d, want %0d", what, p, p_want));
     check(acc == acc_want, $sformatf("%s: acc = %h, want %h", what, acc, acc_want));
-    check(acc == predicted, $sformatf("%s: selected candidate %h was not the registered acc", what, predicted));
     @(negedge clk);
   endtask
 

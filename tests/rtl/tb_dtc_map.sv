@@ -1,5 +1,5 @@
-// Directed bench of dtc_map: the stage search against binary and mismatched weights, rounding, the df clamp
-// and the flag of a remainder far past it.
+// Directed bench of dtc_map: the stage search against binary and mismatched weights, rounding, the df clamp,
+// the flag of a remainder far past it, and the two edges from residue to code.
 `timescale 1ns/1ps
 module tb_dtc_map;
   `include "check.svh"
@@ -11,8 +11,10 @@ module tb_dtc_map;
   logic [4:0]       dc;
   logic [6:0]       df;
   logic             over;
+  logic             clk = 0;
 
   dtc_map dut (.*);
+  always #10 clk = ~clk;
 
   function automatic logic [4:0][15:0] binary(input int lsb_per_tap);   // 2^k taps, u12.4
     for (int k = 0; k < 5; k++) binary[k] = 16'((lsb_per_tap * 16) << k);
@@ -20,7 +22,9 @@ module tb_dtc_map;
 
   task automatic expect_code(input logic [19:0] a, input logic [15:0] g, input logic [11:0] f,
                              input logic [4:0][15:0] w, input int dc_want, input int df_want, input string what);
-    acc = a; gain_taps = g; fine_per_tap = f; weights = w;
+    @(negedge clk) {gain_taps, fine_per_tap, weights} = {g, f, w};
+    @(negedge clk) acc = a;              // the modulator's register: one edge after the gains, as in the top
+    repeat (3) @(posedge clk);           // gains held, then the product, then the code
     #1 check(dc == dc_want && df == df_want && !over,
              $sformatf("%s: dc %0d df %0d over %0d, want %0d %0d", what, dc, df, over, dc_want, df_want));
   endtask
@@ -51,8 +55,17 @@ module tb_dtc_map;
                 "stages above D");
     // stages too short: 143 LSBs left clamps df without the flag; 299 LSBs (past 1.5 fine ranges) flags
     expect_code(20'hFFFFF, 16'hFFFF, 12'h300, {5{16'd2000}}, 31, 127, "143 LSBs left");
-    acc = 20'hFFFFF; gain_taps = 16'hFFFF; fine_per_tap = 12'h300; weights = {5{16'd1500}};
+    @(negedge clk) {acc, gain_taps, fine_per_tap, weights} = {20'hFFFFF, 16'hFFFF, 12'h300, {5{16'd1500}}};
+    repeat (3) @(posedge clk);
     #1 check(dc == 31 && df == 127 && over, $sformatf("299 LSBs left: dc %0d df %0d over %0d", dc, df, over));
+    // latency: the residue registered at edge j gives its code at edge j+2, with the gain in use before j
+    @(negedge clk) {acc, gain_taps, fine_per_tap, weights} = {20'h40000, 16'h5400, 12'h300, binary(24)};
+    repeat (3) @(posedge clk);
+    // as the modulator's register after edge j, with the gain at 7 taps after j too: not the gain of this code
+    @(negedge clk) {acc, gain_taps} = {20'h80000, 16'h3800};
+    @(posedge clk); #1 check(dc == 2 && df == 15, "edge j+1: still the code of acc 0.25");
+    @(posedge clk); #1 check(dc == 5 && df == 6, $sformatf("edge j+2: acc 0.5 at the old gain, dc %0d df %0d", dc, df));
+    @(posedge clk); #1 check(dc == 3 && df == 12, $sformatf("edge j+3: acc 0.5 at 7 taps (84 LSBs), dc %0d df %0d", dc, df));
     finish_checks("tb_dtc_map");
   end
 endmodule

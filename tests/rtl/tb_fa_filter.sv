@@ -1,4 +1,4 @@
-// Directed bench of fa_filter: coarse step sign, hold-off of two cycles after each action,
+// Directed bench of fa_filter: coarse step sign, hold-off of four cycles after each action,
 // no action toward the rail at 0 and 511 (no code change, no jump, no fa_active), the jump direction
 // handed to the modulator, fa_active.
 `timescale 1ns/1ps
@@ -50,10 +50,12 @@ module tb_fa_filter;
     cycle_check(1, 1, 1,  1,  101, "early: up, delay feedback");
     cycle_check(1, 1, 1,  0,        101, "held off 1");
     cycle_check(1, 1, 0,  0,        101, "held off 2");
+    cycle_check(1, 1, 0,  0,        101, "held off 3");
+    cycle_check(1, 1, 0,  0,        101, "held off 4");
     cycle_check(1, 1, 0, -1,  100, "late: down, advance feedback");
-    idle(2);
-    cycle_check(1, 1, 0, -1,  99,  "acts again after two idle cycles");
-    idle(2);
+    idle(4);
+    cycle_check(1, 1, 0, -1,  99,  "acts again after four idle cycles");
+    idle(4);
     cycle_check(0, 1, 1,  0,        99,  "aid off");
     cycle_check(1, 0, 1,  0,        99,  "no dz_out");
     cycle_check(1, 1, 0, -1,  98,  "late again");
@@ -76,7 +78,7 @@ module tb_fa_filter;
     cycle_check(1, 1, 1,  1,  45,  "acts at once after the load");
 
     // carries move coarse by one, alone or under an aid step (which then starts from the carried code)
-    idle(2);
+    idle(4);
     carry_down = 1;
     cycle_check(1, 0, 0,  0,  44,  "carry down");
     cycle_check(1, 1, 0, -1,  42,  "carry down and aid down: two codes");

@@ -1,5 +1,6 @@
-// Bench of sulvo_logic: the cosim smoke sequence bit-true (same table as the ngspice deck; the aid
-// acts at cycles 8 and 11, held off in between), a written phase step, a jump over one period, lock.
+// Bench of sulvo_logic: the cosim smoke sequence bit-true (same table as the ngspice deck; the first two
+// cycles hold, the aid acts at cycles 8 and 13, held off in between), a written phase step, a jump over one
+// period, lock.
 `timescale 1ns/1ps
 module tb_logic;
   `include "check.svh"
@@ -39,18 +40,19 @@ module tb_logic;
   sulvo_logic dut (.*);
   always #10 clk = ~clk;
 
-  // cycle inputs {early, dz_out, dz_sign} and outputs {coarse, fine, p, dc, df, fa_active}
+  // cycle inputs {early, dz_out, dz_sign} and outputs {coarse, fine, p, dc, df, fa_active}; cycles 0-1 hold
+  // (their feedback edges run on the presets)
   int table_rows [20][9] = '{
-    '{1,0,0, 256,133,16,7,21,0}, '{1,0,0, 256,134,17,0,0,0}, '{1,0,0, 256,135,16,2,15,0},
-    '{1,0,0, 256,136,16,5,6,0},  '{1,0,0, 256,134,16,7,21,0}, '{1,0,0, 256,135,17,0,0,0},
-    '{1,0,0, 256,135,16,2,15,0}, '{1,0,0, 256,135,16,5,6,0},  '{1,1,1, 257,138,17,0,0,1},
-    '{1,1,1, 257,139,16,2,15,0}, '{1,1,1, 257,140,16,5,6,0},  '{0,1,0, 256,131,16,5,6,1},
-    '{0,1,0, 256,130,16,7,21,0}, '{0,1,0, 256,129,17,0,0,0},  '{0,0,0, 256,128,16,2,15,0},
-    '{0,0,0, 256,127,16,5,6,0},  '{0,0,0, 256,126,16,7,21,0}, '{0,0,0, 256,125,17,0,0,0},
-    '{0,0,0, 256,127,16,2,15,0}, '{0,0,0, 256,127,16,5,6,0}};
+    '{1,0,0, 256,128,16,5,6,0},  '{1,0,0, 256,128,16,5,6,0},  '{1,0,0, 256,133,16,7,21,0},
+    '{1,0,0, 256,134,17,0,0,0},  '{1,0,0, 256,135,16,2,15,0}, '{1,0,0, 256,136,16,5,6,0},
+    '{1,0,0, 256,134,16,7,21,0}, '{1,0,0, 256,135,17,0,0,0},  '{1,1,1, 257,138,16,2,15,1},
+    '{1,1,1, 257,139,16,5,6,0},  '{1,1,1, 257,140,17,0,0,0},  '{0,1,0, 257,131,16,2,15,0},
+    '{0,1,0, 257,130,16,5,6,0},  '{0,1,0, 256,129,16,7,21,1}, '{0,0,0, 256,128,17,0,0,0},
+    '{0,0,0, 256,127,16,0,0,0},  '{0,0,0, 256,126,16,2,15,0}, '{0,0,0, 256,125,16,5,6,0},
+    '{0,0,0, 256,126,16,7,21,0}, '{0,0,0, 256,126,17,0,0,0}};
 
   initial begin
-    repeat (2) @(posedge clk);
+    repeat (4) @(posedge clk);   // four edges in reset fill the DTC map
     @(negedge clk) rst_n = 1;
     for (int k = 0; k < 20; k++) begin
       early = table_rows[k][0][0]; dz_out = table_rows[k][1][0]; dz_sign = table_rows[k][2][0];
@@ -62,24 +64,26 @@ module tb_logic;
     end
 
     // written phase step of -0.875 period for one cycle: 0.5 + 0.25 - 0.875 = -0.125, carry -1;
-    // residue 0.875 is 9.1875 taps: dc 9, df round(0.1875 * 24) = 5
+    // residue 0.875 is 9.1875 taps: dc 9, df round(0.1875 * 24) = 5, leaving with p 15 two edges later
     {early, dz_out, dz_sign} = 3'b000;
     phase_add = -21'shE0000; phase_add_strobe = 1;
-    @(posedge clk); #1 check(p == 15 && dut.acc == 20'hE0000 && dc == 9 && df == 5,
-                             $sformatf("phase step -0.875: p %0d acc %h dc %0d df %0d", p, dut.acc, dc, df));
+    @(posedge clk); #1 check(dut.acc == 20'hE0000, $sformatf("phase step -0.875: acc %h", dut.acc));
     @(negedge clk) phase_add_strobe = 0;
-    @(posedge clk); #1 check(p == 17 && dut.acc == 20'h20000, "after the phase step");
+    @(posedge clk); #1 check(dut.acc == 20'h20000, "after the phase step");
 
     // aid jump + written step over one period: 0.125 + 0.25 + (0.25 + 0.999999) carries once
     @(negedge clk) begin
       phase_add = 21'shFFFFF; phase_add_strobe = 1; dz_out = 1; dz_sign = 1;
     end
-    @(posedge clk); #1 check(p == 17 && dut.acc == 20'h9FFFF && fa_active,
-                             $sformatf("jump over one period: p %0d acc %h", p, dut.acc));
+    @(posedge clk); #1 check(dut.acc == 20'h9FFFF && fa_active && p == 15 && dc == 9 && df == 5,
+                             $sformatf("jump over one period: acc %h; the phase step's p %0d dc %0d df %0d",
+                                       dut.acc, p, dc, df));
     @(negedge clk) begin phase_add_strobe = 0; dz_out = 0; end
+    @(posedge clk); #1 check(p == 17, $sformatf("the step after the phase step: p %0d", p));
+    @(posedge clk); #1 check(p == 17, $sformatf("the jump's carry: p %0d", p));
 
     // lock at the top: 64 quiet cycles
-    repeat (63) @(posedge clk);
+    repeat (61) @(posedge clk);   // two quiet edges counted above
     #1 check(!locked, "not locked after 63 quiet cycles");
     @(posedge clk); #1 check(locked && !lol && !fa_active, "locked after 64");
     finish_checks("tb_logic");

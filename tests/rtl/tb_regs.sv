@@ -119,8 +119,8 @@ module tb_regs;
       apb_write(8'h28, 32'h2, err);
       begin
         seen = 0;
-        repeat (6) begin @(posedge clk); #1 seen += loop_reset; end
-        check(seen == 2 && fcw == 25'h155_5555, $sformatf("loop restart for %0d cycles, settings kept", seen));
+        repeat (8) begin @(posedge clk); #1 seen += loop_reset; end
+        check(seen == 4 && fcw == 25'h155_5555, $sformatf("loop restart for %0d cycles, settings kept", seen));
       end
     join
     finish_checks("tb_regs");

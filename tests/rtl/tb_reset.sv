@@ -1,4 +1,4 @@
-// Reset bench of sulvo_logic: every output bit known and at its preset after two edges in reset,
+// Reset bench of sulvo_logic: every output bit known and at its preset after four edges in reset,
 // and still known after running. Prints the counts (the reset bench, sulvo/benches/reset.py, makes the figures).
 `timescale 1ns/1ps
 module tb_reset;
@@ -51,9 +51,9 @@ module tb_reset;
 
   initial begin
     #1 check(unknown_bits(outputs) > 0, "outputs unknown before the first edge (bench sanity)");
-    repeat (2) @(posedge clk);   // the reset is synchronous and covers two edges (reset_sync)
+    repeat (4) @(posedge clk);   // the reset is synchronous and covers four edges (reset_sync): the DTC map fills
     #1 unknown_after_reset = unknown_bits(outputs);
-    check(unknown_after_reset == 0, $sformatf("%0d output bits unknown after two edges in reset", unknown_after_reset));
+    check(unknown_after_reset == 0, $sformatf("%0d output bits unknown after four edges in reset", unknown_after_reset));
     check(coarse == 300 && fine == 77 && p == 16, "coarse, fine, p at preset");
     check(dc == 5 && df == 6, "dc, df from the preset residue (0.5 * 10.5 taps)");
     check(!locked && !lol && !fa_active && !error && !cal_error && !restart, "flags clear");

@@ -1,4 +1,4 @@
-// Bench of sulvo_top: the reset synchroniser (asserts at once, releases two edges after the pin), a cold start
+// Bench of sulvo_top: the reset synchroniser (asserts at once, releases four edges after the pin), a cold start
 // from the registers' reset values (nine band-search restarts), a preset start set through APB.
 `timescale 1ns/1ps
 module tb_top;
@@ -29,8 +29,10 @@ module tb_top;
   initial begin
     repeat (3) @(posedge clk);
     #3 rst_pin_n = 1;                                      // released just after an edge
-    @(posedge clk); #1 check(!dut.rst_n, "first edge after release: still in reset");
-    @(posedge clk); #1 check(dut.rst_n, "second edge: released");
+    for (int k = 1; k <= 3; k++) begin
+      @(posedge clk); #1 check(!dut.rst_n, $sformatf("edge %0d after release: still in reset", k));
+    end
+    @(posedge clk); #1 check(dut.rst_n, "fourth edge: released");
     check(dut.u_logic.state == 3'd1, "cold start: band search");
     restarts = 0;
     for (int k = 0; k < 9 * 33 + 2; k++) begin
@@ -44,7 +46,7 @@ module tb_top;
     apb_write(8'h04, {8'd0, 8'd99, 7'd0, 9'd321});          // preset fine 99, coarse 321
     apb_write(8'h20, 32'h0000_2005);                      // fa on, lms off, preset start, no relock
     apb_write(8'h28, 32'h2);
-    repeat (3) @(posedge clk);
+    repeat (7) @(posedge clk);   // four edges in reset, two held, then the loop
     #1 check(dut.u_logic.state == 3'd4 && coarse == 321 && fine < 99 && fine > 70,
              $sformatf("preset start after the loop restart, fine from 99 down (late): state %0d coarse %0d fine %0d",
                        dut.u_logic.state, coarse, fine));

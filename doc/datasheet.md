@@ -79,7 +79,7 @@ W1 = write 1 to act (reads 0). Fixed-point formats are uM.F (M integer bits, F f
 | 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0206 | RW | LMS steps 2^(μ−1) LSB, 0 = off (gain 6, weights 0); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (2) |
 | 20 | `fa_enable[0]`, `lms_enable[1]`, `preset_start[2]`, `relock_enable[3]`, `carry_enable[4]`, `search_wait[15:8]` | 0x0000_201B | RW | enables 1, 1, 0, 1, 1; band search's cycles a step, 32 (≥ 3) |
 | 24 | `postdiv_sel[1:0]` | 0 | RW | ÷1, 2, 4, 8 |
-| 28 | `clear_error[0]`, `loop_restart[1]` | — | W1 | clear `error`; hold the loop logic in reset two cycles, registers kept |
+| 28 | `clear_error[0]`, `loop_restart[1]` | — | W1 | clear `error`; hold the loop logic in reset four cycles, registers kept |
 | 2C | `locked[0]`, `lol[1]`, `error[2]`, `cal_error[3]`, `fa_active[4]`, `state[10:8]`, `coarse[24:16]` | — | RO | status; state 1 search, 2 acquire, 3 fraction, 4 track |
 | 30 | `gain_now[15:0]`, `ratio_now[27:16]` | — | RO | DTC gain and fine LSBs a tap in use |
 | 34 | `fine[7:0]`, `p[12:8]` | — | RO | codes in use |
