@@ -17,9 +17,9 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
-# While the DTC map's path misses by about two periods, setup repair stops at -40 ns: to -35 it ran 15 minutes
-# on 2 cores and was still going. Back to 0.1 once the map meets the period.
-export SETUP_SLACK_MARGIN = -40
+# Setup repair to +0.1 ns now that the DTC map runs in two stages (it stopped at -40 ns while the map's path missed
+# by about two periods)
+export SETUP_SLACK_MARGIN = 0.1
 # Run time on 2 cores: setup repair once, after the clock tree, on the worst 5 % of failing endpoints and without the
 # last-gasp pass; none at floorplan (remove_buffers instead) or after global route
 export TNS_END_PERCENT         = 5

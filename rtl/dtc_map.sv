@@ -76,8 +76,9 @@ module dtc_map (
     dc <= code;
     // A learned carry step may pass the fine range by a few LSBs while the weights converge (tt sample 5 in
     // the model: 127.4 LSBs at cycle 752); that clamp costs an LSB or so, so only a remainder half a range
-    // further flags.
-    over <= (fine_rounded > 13'd191);
-    df   <= (fine_rounded > 13'd127) ? 7'd127 : fine_rounded[6:0];
+    // further flags. Both compares read the remainder itself (rounded past 191 or 127 <=> remainder >= 3064
+    // or 2040), beside the rounding adder rather than after it.
+    over <= (remainder >= 16'd3064);
+    df   <= (remainder >= 16'd2040) ? 7'd127 : fine_rounded[6:0];
   end
 endmodule

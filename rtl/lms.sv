@@ -46,16 +46,19 @@ module lms #(
   logic signed [16:0] lp_diff, lp_step;
   logic signed [8:0]  hp;              // q_d - LP(q_d), the sign-data LMS's regressor
   logic signed [25:0] hp_step, hp_sum; // in 2^-8 LSB of g
-  logic        hp_clamped;
+  logic signed [25:0] hp_sum_early, hp_sum_late;
+  logic        hp_clamped, hp_clamped_early, hp_clamped_late;
   logic [FW-1:0] freeze_count;
   logic        update;
   logic        up_g;
   logic [4:0]  up_w;
   logic [16:0] step_g, step_w;
-  logic [16:0] g_sum;
-  logic [4:0][16:0] w_sum;
-  logic [4:0][15:0] w_next;
-  logic [4:0]  w_clamped;
+  logic [16:0] g_plus, g_minus;
+  logic [15:0] g_next;
+  logic        g_clamped;
+  logic [4:0][16:0] w_plus, w_minus;
+  logic [4:0][15:0] w_next, w_next_plus, w_next_minus;
+  logic [4:0]  w_clamped, w_clamped_plus, w_clamped_minus;
 
   // e = +1 for feedback early (delay short); mu = 0: off. lms_hp = 0: g += 2^(mu_g-1)*e*sgn(q - 1/2).
   // lms_hp = n > 0: g += 2^(mu_g-1)*e*(q - LP(q)) / 256. At slow fractions the loop tracks the residue's ramp and
@@ -70,17 +73,32 @@ module lms #(
   assign up_w   = {5{early}} ^ dc_d;
   assign step_g = 17'd1 << (mu_g - 4'd1);   // mu = 0: that gain is not calibrated
   assign step_w = 17'd1 << (mu_w - 4'd1);
-  assign g_sum  = up_g ? {1'b0, gain_taps} + step_g : {1'b0, gain_taps} - step_g;
+  // early comes late (the detector latches at the reference's rise, 8 ns before this edge): each step is formed
+  // both ways from registers, clamps included, and early only selects.
+  assign g_plus  = {1'b0, gain_taps} + step_g;
+  assign g_minus = {1'b0, gain_taps} - step_g;
+  assign g_clamped = up_g ? (g_plus[16] || g_plus[15:0] < G_MIN) : (g_minus[16] || g_minus[15:0] < G_MIN);
+  assign g_next    = up_g ? ((g_plus[16] || g_plus[15:0] < G_MIN) ? G_MAX : g_plus[15:0])
+                          : ((g_minus[16] || g_minus[15:0] < G_MIN) ? G_MIN : g_minus[15:0]);
   assign lp_diff    = $signed({1'b0, q_d, 8'd0}) - $signed({1'b0, q_lp});
   assign lp_step    = lp_diff >>> lms_hp;
   assign hp         = $signed({1'b0, q_d}) - $signed({1'b0, q_lp[15:8]});
-  assign hp_step    = (early ? 26'(hp) : -26'(hp)) <<< (mu_g - 4'd1);   // early: code short, more g where q > LP
-  assign hp_sum     = $signed({2'b00, gain_taps, gain_frac}) + hp_step;
-  assign hp_clamped = hp_sum[25] || hp_sum[24] || hp_sum[23:8] < G_MIN;
+  assign hp_step    = 26'(hp) <<< (mu_g - 4'd1);   // early: code short, more g where q > LP
+  assign hp_sum_early     = $signed({2'b00, gain_taps, gain_frac}) + hp_step;
+  assign hp_sum_late      = $signed({2'b00, gain_taps, gain_frac}) - hp_step;
+  assign hp_clamped_early = hp_sum_early[25] || hp_sum_early[24] || hp_sum_early[23:8] < G_MIN;
+  assign hp_clamped_late  = hp_sum_late[25] || hp_sum_late[24] || hp_sum_late[23:8] < G_MIN;
+  assign hp_sum     = early ? hp_sum_early : hp_sum_late;
+  assign hp_clamped = early ? hp_clamped_early : hp_clamped_late;
   for (genvar k = 0; k < 5; k++) begin : g_stage
-    assign w_sum[k]     = up_w[k] ? {1'b0, weights[k]} + step_w : {1'b0, weights[k]} - step_w;
-    assign w_clamped[k] = w_sum[k][16] || w_sum[k][15:0] < W_MIN;
-    assign w_next[k]    = w_clamped[k] ? (up_w[k] ? W_MAX : W_MIN) : w_sum[k][15:0];
+    assign w_plus[k]          = {1'b0, weights[k]} + step_w;
+    assign w_minus[k]         = {1'b0, weights[k]} - step_w;
+    assign w_clamped_plus[k]  = w_plus[k][16] || w_plus[k][15:0] < W_MIN;
+    assign w_clamped_minus[k] = w_minus[k][16] || w_minus[k][15:0] < W_MIN;
+    assign w_next_plus[k]     = w_clamped_plus[k] ? W_MAX : w_plus[k][15:0];
+    assign w_next_minus[k]    = w_clamped_minus[k] ? W_MIN : w_minus[k][15:0];
+    assign w_next[k]          = up_w[k] ? w_next_plus[k] : w_next_minus[k];
+    assign w_clamped[k]       = up_w[k] ? w_clamped_plus[k] : w_clamped_minus[k];
   end
 
   // rescale: quotient of g * N_old by N_new, one bit a cycle from bit 17
@@ -139,12 +157,8 @@ module lms #(
         end
       end else if (update && mu_g != 4'd0) begin
         gain_frac <= '0;
-        if (g_sum[16] || g_sum[15:0] < G_MIN) begin
-          gain_taps <= up_g ? G_MAX : G_MIN;
-          cal_error <= 1'b1;
-        end else begin
-          gain_taps <= g_sum[15:0];
-        end
+        gain_taps <= g_next;
+        if (g_clamped) cal_error <= 1'b1;
       end
       if (update && mu_w != 4'd0) begin
         weights <= w_next;

@@ -1,5 +1,6 @@
-// APB register block of the loop logic (8-bit address, 32-bit data, no wait states); reset values: a cold start
-// at 812.5 MHz (N = 16.25). Unmapped addresses and writes to status answer with pslverr.
+// APB register block of the loop logic (8-bit address, 32-bit data, no wait states, read data registered at the
+// setup phase's end); reset values: a cold start at 812.5 MHz (N = 16.25). Unmapped addresses and writes to status
+// answer with pslverr.
 // map:
 //   00 fcw[24:0]                     04 preset_coarse[8:0], preset_fine[23:16]   08 preset_acc[19:0]
 //   0C gain_taps[15:0], fine_per_tap[27:16] (presets)   10 alpha_acq[11:0], beta_acq[20:16]
@@ -65,6 +66,7 @@ module regs (
 );
   logic [2:0] loop_reset_count;
   logic write, read, mapped, writable;
+  logic [31:0] read_word, read_data;
 
   assign pready     = 1'b1;
   assign loop_reset = (loop_reset_count != 3'd0);
@@ -130,30 +132,36 @@ module regs (
   end
 
   always_comb begin
-    prdata = 32'd0;
-    if (read) begin
-      case (paddr)
-        8'h00: prdata = {7'd0, fcw};
-        8'h04: prdata = {8'd0, preset_fine, 7'd0, preset_coarse};
-        8'h08: prdata = {12'd0, preset_acc};
-        8'h0C: prdata = {4'd0, fine_per_tap, gain_taps};
-        8'h10: prdata = {11'd0, beta_acq, 4'd0, alpha_acq};
-        8'h14: prdata = {gear_cycles, 3'd0, beta_trk, 4'd0, alpha_trk};
-        8'h18: prdata = {12'd0, lambda};
-        8'h1C: prdata = {22'd0, lms_hp, mu_w, mu_g};
-        8'h20: prdata = {16'd0, search_wait, 3'd0, carry_enable, relock_enable, preset_start, lms_enable, fa_enable};
-        8'h24: prdata = {30'd0, postdiv_sel};
-        8'h2C: prdata = {7'd0, coarse, 5'd0, state, 3'd0, fa_active, cal_error, error, lol, locked};
-        8'h30: prdata = {4'd0, ratio_now, gain_now};
-        8'h34: prdata = {19'd0, p, fine};
-        8'h38: prdata = {stage_weights[1], stage_weights[0]};
-        8'h3C: prdata = {stage_weights[3], stage_weights[2]};
-        8'h40: prdata = {16'd0, stage_weights[4]};
-        8'h44: prdata = {weights_now[1], weights_now[0]};
-        8'h48: prdata = {weights_now[3], weights_now[2]};
-        8'h4C: prdata = {16'd0, weights_now[4]};
-        default: prdata = 32'd0;
-      endcase
-    end
+    read_word = 32'd0;
+    case (paddr)
+      8'h00: read_word = {7'd0, fcw};
+      8'h04: read_word = {8'd0, preset_fine, 7'd0, preset_coarse};
+      8'h08: read_word = {12'd0, preset_acc};
+      8'h0C: read_word = {4'd0, fine_per_tap, gain_taps};
+      8'h10: read_word = {11'd0, beta_acq, 4'd0, alpha_acq};
+      8'h14: read_word = {gear_cycles, 3'd0, beta_trk, 4'd0, alpha_trk};
+      8'h18: read_word = {12'd0, lambda};
+      8'h1C: read_word = {22'd0, lms_hp, mu_w, mu_g};
+      8'h20: read_word = {16'd0, search_wait, 3'd0, carry_enable, relock_enable, preset_start, lms_enable, fa_enable};
+      8'h24: read_word = {30'd0, postdiv_sel};
+      8'h2C: read_word = {7'd0, coarse, 5'd0, state, 3'd0, fa_active, cal_error, error, lol, locked};
+      8'h30: read_word = {4'd0, ratio_now, gain_now};
+      8'h34: read_word = {19'd0, p, fine};
+      8'h38: read_word = {stage_weights[1], stage_weights[0]};
+      8'h3C: read_word = {stage_weights[3], stage_weights[2]};
+      8'h40: read_word = {16'd0, stage_weights[4]};
+      8'h44: read_word = {weights_now[1], weights_now[0]};
+      8'h48: read_word = {weights_now[3], weights_now[2]};
+      8'h4C: read_word = {16'd0, weights_now[4]};
+      default: read_word = 32'd0;
+    endcase
   end
+
+  // The read word is taken at the end of the setup phase and held through the access phase: no combinational
+  // path from paddr to prdata, whose 40 % budgets each way left 4 ns at the slow corner (the flow's worst path)
+  always_ff @(posedge clk) begin
+    if (!rst_n)                         read_data <= 32'd0;
+    else if (psel & ~penable & ~pwrite) read_data <= read_word;
+  end
+  assign prdata = (read & penable) ? read_data : 32'd0;
 endmodule

@@ -50,9 +50,9 @@ Logic top, `sulvo_top` (all synchronous to `clk` except `rst_pin_n`):
 | pin | dir | width | what it does |
 |---|---|---|---|
 | `clk` | in | 1 | inverted 50 MHz reference (`cklogic`): the logic acts on the reference's falling edge |
-| `rst_pin_n` | in | 1 | reset, active low; asserts at once, releases on the second `clk` edge after it rises |
+| `rst_pin_n` | in | 1 | reset, active low; asserts at once, releases on the fourth `clk` edge after it rises |
 | `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | in | 1, 1, 1, 8, 32 | APB, no wait states, on `clk` (no clock crossing inside) |
-| `prdata`, `pready`, `pslverr` | out | 32, 1, 1 | APB; `pready` is 1; `pslverr` on an unmapped address or a write to a status word |
+| `prdata`, `pready`, `pslverr` | out | 32, 1, 1 | APB; `pready` is 1; `prdata` registered at the end of the setup phase (a status word is read there); `pslverr` on an unmapped address or a write to a status word |
 | `early`, `dz_out`, `dz_sign` | in | 1 each | from the detectors |
 | `coarse`, `fine` | out | 9, 8 | to `c`, `f` |
 | `p` | out | 5 | to `p` |
@@ -120,8 +120,11 @@ and relock off (the `d_cosim` wrapper ties them). The benches write a hop's word
 
 The codes change about 0.5–0.6 ns after `clk` rises in the benches (`d_cosim` delay 500 ps); the DTC's latch
 must be closed 1 ns before that (row `dtc_step_margin`, 1.02 ns at ss_cold). Hold `rst_pin_n` low over at least
-three `clk` rises with the reference running: the registers take their reset values at the first and the loop
-logic takes its presets from them. The analog blocks have no reset: the DCO swings within 0.84 ns of the end of
+one `clk` rise with the reference running: the registers take their reset values at it, and the synchroniser's
+four edges after the release let the loop logic take its presets and fill the DTC map's two stages. The modulus
+and DTC code leave the logic two edges after the modulator's step (p and dc/df act on feedback edge k+4 of the
+reference edge k whose comparison made them); the first two comparisons after a reset are held, since their
+feedback edges run on the presets' modulus. The analog blocks have no reset: the DCO swings within 0.84 ns of the end of
 a 5 ns supply ramp and the corrector's filter nodes start near vdd/2 from the ramp.
 
 ## Figures

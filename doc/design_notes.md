@@ -81,3 +81,6 @@ transistor run.
 | With β_trk = 1 (a trial) the model bench's linear check read its sampled bandwidth at 12.5 MHz (tt, offline on CI's record). | The bang-bang limit cycle's line at f_ref/2 (and N = 16.25's at f_ref/4) lifted the smoothed \|H\| over −3 dB in the last bins, and the bandwidth is where \|H\| last falls through −3 dB. | The check reads \|H\| below f_ref/5 only (the row's bandwidth lies under a tenth of f_ref). At β_trk = 2 the linear form then reads +2 / −9 / −6 % of the sampled run (1.77 / 2.23 / 1.75 against 1.74 / 2.45 / 1.86 MHz); at β_trk = 1 it read 16–31 % low. |
 | The model bench with its noise part stopped at ss_cold: "kicks on n3 not linear: doubled charge gives 1.40 x the sensitivity" (development run of the merged head). | The linearity check read pairs of kicks at one nominal phase inside one run; their sensitivities differ by up to 40 % where it is steep, and the first kicks fell inside the bank drains' recovery (40 ns, before the DCO bench's 65 ns). | Kicks from `dco.START`; the 8 fC kicks in a run of their own at the same times, compared kick by kick, as the noise bench by hand did (doc/notes/noise.md). |
 | In the clean-clone CI run of eb60ab3 the tt loop locked but `model_agreement` had no figure: "3 BBPD decisions of the run fall on the wrong side of any one zero" (2 allowed). | The comparison reads the BBPD's decisions off the fine code's move at each update; at the update where the gear changes to tracking (cycle 73, lock flag rising) the code fell 69 → 53 with an early decision (51 + 18 → 51 + 2) and read as late, 17.8 ps from the zero; the other two lay within 1.1 ps of it. | `agreement.loop_decisions` takes the proportional step in force at each update (acquisition's until the lock flag, tracking's after): decision k is the sign of the move plus step(k−1)·e(k−1). That run's loop outputs replayed through it: 1 decision off the zero, tt 14.5 %; ss_cold and ff_hot unchanged (14.3 / 12.5 %). Test of the gear's update. |
+| Logic slack at the slow corner, attempt 1 of 3: −44.9 ns at ss_100C_1v60 (global route, run build/flow-try of the RTL of 78ceb39); the fast corner +0.19 ns. | The DTC map ran in the cycle that registers the modulator's step: acc add → acc·gain_taps·fine_per_tap (two multipliers in series) → five compare-subtract stages, 55 ns at ss, three copies (one per candidate aid jump, 3 100 cells each). A quick synthesis of the map alone on ss_100C_1v60 (Yosys, abc on the Liberty, no buffering) read the 20×28 multiplier alone at 12.4 ns and the five serial stages at 27–37 ns: no single cycle holds the map at ss. | Attempt 2: the map in two register stages on the registered residue (gain × ratio and the weights held at edge j; delay and the 31 codes' weight sums at j+1; dc/df at j+2, the sequential search's code from 31 parallel compares), p and the residue's top bits waiting beside it: one map where three were. Costs: the aid's jump and a written phase step reach the feedback two edges later (HOLDOFF 2 → 4), three feedback edges after reset count the preset modulus (see below). The flow's figures are in the flow note. |
+| With the map's two stages the model's settling from the loop bench's start (1.5 τ_dz late of the window, tt-like blocks) took 9 cycles and one aid action; from 1.5 τ_dz early it did not lock in 80 cycles (3 aid actions) against 2–3 cycles before. | After reset the two codes in flight and the modulus beside them are the presets': feedback edges 1–3 count N = 16 where 16.25 is asked, T/4 (0.31 ns) early each, and the bang-bang and aid acted on those edges before any code of theirs arrived, then on top of the late jump. | The logic holds its first two comparisons after reset (no bang-bang, aid or LMS step, dz_out not counted), and the loop bench places the reference so that the start error falls on the first edge the logic reads (`place_reference`: the held periods' drift); the corners' transistor run leaves the held edges out of its correction figures and runs 18 cycles (16 read). Model, same blocks: locked from ±1.5 τ_dz in 6–7 cycles with one aid action. |
+| Model tests that showed a design choice failed after the map's two stages: the gain sweep's half-jump case passed with the half jump too; the integer hop without the carry relocked at 0.6 % / 250 ps; the short-DTC clamp case (35 ps taps) no longer locked before the clamp; the hysteresis case's run ended before the aid re-entered the window; the stage-weight logic case read 10.3 ps at the end (row 10 ps); the high-passed gain LMS stood 3.8 dB under sign-sign at the design's tracking gains (6 asked). | The aid's jump, four edges late, paces the aid at one action in five cycles (was three): slower acquisition, other hunting cases; the LMS decisions lag the residue by two more cycles. | Each demonstration moved to a case that shows it on the new loop, said in the test (half jump: 0.8 % / 350 ps from −3 τ; carry: 12 → 17 at 0.4 % / 350 ps, the aid hunting with fine at 0; clamp: 37 ps taps; hysteresis: 1000 cycles). The stage-weight case runs at the spur bench's μ_w = 5, which its comment named and which had moved from 4 (6.9 ps; the end-of-run figure moves 4–10 ps with the stopping cycle). Sign-sign against high-pass: 0.23 % against 0.03 % of gain error at the quarter step (11.6 dB lower), 0.09 % against 0.01 % at the design's (3.8 dB lower, asserted at 3). The gain sweep (`make model-sweep`, 900 cases): 852 lock and hold with λ·T = τ_dz (894 before); the misses are coarse steps of 0.8–1 % with τ_dz 250–350 ps. |

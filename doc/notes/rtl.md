@@ -6,14 +6,14 @@ Synthesisable SystemVerilog, one module a file, synchronous active-low `rst_n`, 
 | module | job |
 |---|---|
 | `sulvo_top` | the product: `reset_sync`, `regs`, `sulvo_logic`; a loop restart from the control register keeps the settings |
-| `reset_sync` | asserts with the pin, releases on the second edge after it |
+| `reset_sync` | asserts with the pin, releases on the fourth edge after it (the DTC map's stages fill in reset) |
 | `regs` | APB, 8-bit address, 32-bit data, no wait states; map in the file's header; pslverr on unmapped addresses and writes to status |
-| `sulvo_logic` | the loop logic; one `dtc_map` per candidate aid jump, dc/df registered beside p. The d_cosim wrapper instances it alone |
+| `sulvo_logic` | the loop logic; one `dtc_map` on the registered residue, p and the residue's top bits waiting two edges beside it; the first two comparisons after reset held. The d_cosim wrapper instances it alone |
 | `sequencer` | SEARCH → ACQUIRE (integer N, aid and bang-bang) → FRACTION (fraction and LMS on, aid blocked 32 cycles) → TRACK; loss in TRACK → ACQUIRE if `relock_enable`; `preset_start`: reset enters TRACK with the presets |
 | `band_search` | 9-step binary search of coarse with fine at 64 (25 %): each step restarts MMD and PFD (`restart`), waits `search_wait` cycles, keeps the bit if dz_sign says fast |
 | `lms` | LMS of the DTC gain g (sign-data on the high-passed residue, or sign-sign: `lms_hp`) and sign-sign LMS of the coarse stage weights w_k; the word in use, rescaled g at a word change, the aid hold after it; `cal_error` |
 | `dsm` | first-order ΔΣ: modulus p, residue acc, formed for aid jumps −λ, 0, +λ |
-| `dtc_map` | combinational: residue → desired delay in fine LSBs → dc by successive approximation against the stage weights, df the rounded remainder |
+| `dtc_map` | two register stages: gain × ratio and the weights held (edge j), residue × that → desired delay in fine LSBs and the sums of the stage weights of every code (j+1), dc by the successive approximation done as 31 parallel compares, df the rounded remainder (j+2) |
 | `bb_filter` | bang-bang PI on fine, two-step gain gear (four candidate steps); loaded with 64 during the search; the coarse carry near the fine bank's rails |
 | `fa_filter` | frequency aid: coarse ±1 and a ±λ phase jump, then a two-cycle hold-off; loaded with the search's trial code |
 | `lock_detect` | locked, loss, lol, error, the lock time-out |
@@ -31,20 +31,27 @@ reset ─► SEARCH  9 × (restart, 32 cycles, read dz_sign)        cycles 0–2
 ## Pipeline
 
 ```
-ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +10 ns): codes, p, dc/df registered
+ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +10 ns): coarse, fine, acc, p_step registered
                                               ├─ coarse, fine ──► DCO at once
-                                              ├─ p ───► MMD loads on its next output edge   ┐ both act on
-                                              └─ dc/df ► DTC loads on the next ckfb fall    ┘ feedback edge k+2
+                                              └─ acc ──► dtc_map: j+1 delay D, j+2 dc/df; p_step waits j+1, j+2
+                                                   ├─ p ───► MMD loads on its next output edge   ┐ both act on
+                                                   └─ dc/df ► DTC loads on the next ckfb fall    ┘ feedback edge k+4
 ```
+
+The map's two stages cost the aid's jump (and a written phase step) two feedback edges: the aid holds off four
+cycles (HOLDOFF = 4). After reset the modulus and code in flight are the presets', so feedback edges 1-3 each
+count the preset modulus (N = 16 against 16.25 drifts T/4 an edge); the logic's first two comparisons after reset
+are held (no bang-bang, aid or LMS step; dz_out not counted). Reset must cover four edges: reset_sync, the loop
+restart (control register 28) and the benches give four.
 
 ## Arithmetic (bit-true; model/loop.py follows it)
 
 | block | rule |
 |---|---|
 | dsm | `sum = acc + fcw[19:0] + jump` (jump signed, aid ±λ plus the written step); `carry = floor(sum / 2^20)` (−2..3); `acc <= sum mod 2^20`; `p = clamp(fcw[24:20] + carry, 8, 31)`. Reset: acc = preset_acc, p = max(fcw_int, 8). |
-| dtc_map | `D = (acc * gain_taps * fine_per_tap) >> 32` (u12.4 fine LSBs); for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken; `df = min(127, (rem + 8) >> 4)`; `over` when `(rem + 8) >> 4 > 191` (1.5 fine ranges). Uses the acc of this edge, so p and dc/df belong to the same step. |
+| dtc_map | `D = (acc * gain_taps * fine_per_tap) >> 32` (u12.4 fine LSBs), with acc registered at edge j and the gain and weights in use before it; for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken (in hardware `D >= S(c)` for the sum S of each code's weights, then a mux on the decisions above); `df = min(127, (rem + 8) >> 4)`; `over` when `(rem + 8) >> 4 > 191` (1.5 fine ranges); out at edge j+2 with the p of the same step. |
 | bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. | Carry (`carry_enable`, running, not loading; from registers only): integ < 16·256 and coarse ≠ 0 → coarse −1 and the filter steps from integ + 128·256; integ > 240·256 and coarse ≠ 511 → coarse +1 and integ − 128·256 (a coarse step is half the fine range, so the frequency stays).
-| fa_filter | coarse_base = coarse ± the bang-bang filter's carry. The aid acts when `fa_enable & dz_out & holdoff == 0` and coarse_base can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (2; the counter is as wide as the parameter needs: the jump reaches the feedback two edges later). `fa_active` = acted, registered with coarse. |
+| fa_filter | coarse_base = coarse ± the bang-bang filter's carry. The aid acts when `fa_enable & dz_out & holdoff == 0` and coarse_base can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (4; the counter is as wide as the parameter needs: the jump reaches the feedback four edges later). `fa_active` = acted, registered with coarse. |
 | lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); `cal_error` at any time (no lock while it stands); or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
 | band_search | trial = result \| (1 << bit) while busy; restart = busy & count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
 | sequencer | state after reset: TRACK if preset_start else SEARCH. search_start = SEARCH & !busy & !done; ACQUIRE on done; FRACTION on lock (lock_restart that cycle); TRACK 32 cycles later; ACQUIRE on loss in TRACK if relock_enable. frac_on: FRACTION, TRACK; loop_on: ACQUIRE, FRACTION, TRACK; aid_on: fa_enable & (ACQUIRE or TRACK) & !aid_hold; lms_on: lms_enable & frac_on. |
@@ -112,8 +119,8 @@ crossing: 0.55 ns. A deck elsewhere gives the library's absolute path.
 
 `sulvo/benches/reset.py` reads the port list of `sulvo_top`'s header (an unparsed port line is an error),
 writes an Icarus bench that drives every input to a known value (fixed-seed random, APB included), holds the
-reset pin low over three clock edges (the registers take their reset values at the first, the loop's presets
-come through them: the pin must be held that long) and runs 400 cycles after release; `unknown_outputs` counts output bits that were x or z after reset
+reset pin low over five clock edges (the registers take their reset values at the first, the loop's presets
+come through them, then the DTC map's two stages fill; in the product reset_sync adds four edges after the pin) and runs 400 cycles after release; `unknown_outputs` counts output bits that were x or z after reset
 or on any cycle after it, `outputs_checked` is the sum of the outputs' `$bits`. It stops with an error when
 Icarus is missing, the build fails, the result line can't be read, or no output was unknown before the first
 edge (a bench that can't see an unknown). `signoff sim signoff/sulvo.toml reset`: 0 unknown of 73 bits,
@@ -138,7 +145,9 @@ pipeline asks (p and dc/df of edge j act on feedback edge k+2). The slow corner 
 lookahead (five residue candidates and the first product one cycle ahead, the second product in the next;
 a written phase step then needs two cycles' notice), or keeping the residue in taps (T = acc·gain_taps updated
 by adding products registered from the settings; an LMS step of a power of two on the gain is a shift of acc).
-Neither is built.
+Neither is built. Built instead: the map in two register stages on the registered residue, p waiting beside it
+(Pipeline above), which serves one map where three were and costs the aid's jump two feedback edges; the flow
+note has its timing.
 
 Second quick check, before and after the sequencer, band search, LMS and lock time-out (sulvo_logic alone, Yosys
 0.69 `read_slang; synth -flatten -booth`, `abc -D 10000` on tt_025C_1v80 cells, OpenSTA, 20 ns clock, no
