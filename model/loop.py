@@ -188,7 +188,7 @@ class Logic:
         e = 1 if early else -1
         # combinational, from the registers before the edge
         ctl = self.seq.outputs(s, self.search.busy, self.search.done, self.lock_locked, self.lms.aid_hold())
-        if self.settle:
+        if self.settle:   # sulvo_logic's settle: these feedback edges still ran on the presets' modulus and code
             ctl = dict(ctl, loop_on=False, aid_on=False, lms_on=False)
             dz_out = False
         self.settle = max(self.settle - 1, 0)
