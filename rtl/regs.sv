@@ -1,12 +1,13 @@
-// APB register block of the loop logic (8-bit address, 32-bit data, no wait states); reset values: a cold start
-// at 812.5 MHz (N = 16.25). Unmapped addresses and writes to status answer with pslverr.
+// APB register block of the loop logic (8-bit address, 32-bit data, no wait states, read data registered at the
+// setup phase's end); reset values: a cold start at 812.5 MHz (N = 16.25). Unmapped addresses and writes to status
+// answer with pslverr.
 // map:
 //   00 fcw[24:0]                     04 preset_coarse[8:0], preset_fine[23:16]   08 preset_acc[19:0]
 //   0C gain_taps[15:0], fine_per_tap[27:16] (presets)   10 alpha_acq[11:0], beta_acq[20:16]
 //   14 alpha_trk[11:0], beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]
 //   1C mu_g[3:0], mu_w[7:4], lms_hp[9:8] (gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^-n)
 //   20 enables: fa[0], lms[1], preset_start[2], relock[3], carry[4]; search_wait[15:8]   24 postdiv_sel[1:0]
-//   28 control (write 1): clear_error[0], loop restart[1] (the loop logic in reset two cycles, registers kept)
+//   28 control (write 1): clear_error[0], loop restart[1] (the loop logic in reset four cycles, registers kept)
 //   2C status (read): locked[0], lol[1], error[2], cal_error[3], fa_active[4], state[10:8], coarse[24:16]
 //   30 status (read): gain_now[15:0], ratio_now[27:16]   34 status (read): fine[7:0], p[12:8]
 //   38 stage_weight0[15:0], stage_weight1[31:16]   3C stage_weight2, stage_weight3   40 stage_weight4[15:0]
@@ -61,13 +62,14 @@ module regs (
     output logic [7:0]  search_wait,
     output logic [1:0]  postdiv_sel,
     output logic        clear_error,
-    output logic        loop_reset        // two cycles: the loop restarts from these settings
+    output logic        loop_reset        // four cycles (the DTC map's stages fill): the loop restarts from these settings
 );
-  logic [1:0] loop_reset_count;
+  logic [2:0] loop_reset_count;
   logic write, read, mapped, writable;
+  logic [31:0] read_word, read_data;
 
   assign pready     = 1'b1;
-  assign loop_reset = (loop_reset_count != 2'd0);
+  assign loop_reset = (loop_reset_count != 3'd0);
   assign write    = psel & penable & pwrite;
   assign read     = psel & ~pwrite;
   assign mapped   = (paddr[1:0] == 2'b00) && (paddr <= 8'h4C);
@@ -102,11 +104,11 @@ module regs (
       search_wait   <= 8'd32;
       postdiv_sel   <= 2'd0;
       clear_error   <= 1'b0;
-      loop_reset_count <= 2'd0;
+      loop_reset_count <= 3'd0;
     end else begin
       clear_error <= write && paddr == 8'h28 && pwdata[0];
-      loop_reset_count <= (write && paddr == 8'h28 && pwdata[1]) ? 2'd2 :
-                          (loop_reset_count != 2'd0) ? loop_reset_count - 2'd1 : 2'd0;
+      loop_reset_count <= (write && paddr == 8'h28 && pwdata[1]) ? 3'd4 :
+                          (loop_reset_count != 3'd0) ? loop_reset_count - 3'd1 : 3'd0;
       if (write) begin
         case (paddr)
           8'h00: fcw                         <= pwdata[24:0];
@@ -130,30 +132,36 @@ module regs (
   end
 
   always_comb begin
-    prdata = 32'd0;
-    if (read) begin
-      case (paddr)
-        8'h00: prdata = {7'd0, fcw};
-        8'h04: prdata = {8'd0, preset_fine, 7'd0, preset_coarse};
-        8'h08: prdata = {12'd0, preset_acc};
-        8'h0C: prdata = {4'd0, fine_per_tap, gain_taps};
-        8'h10: prdata = {11'd0, beta_acq, 4'd0, alpha_acq};
-        8'h14: prdata = {gear_cycles, 3'd0, beta_trk, 4'd0, alpha_trk};
-        8'h18: prdata = {12'd0, lambda};
-        8'h1C: prdata = {22'd0, lms_hp, mu_w, mu_g};
-        8'h20: prdata = {16'd0, search_wait, 3'd0, carry_enable, relock_enable, preset_start, lms_enable, fa_enable};
-        8'h24: prdata = {30'd0, postdiv_sel};
-        8'h2C: prdata = {7'd0, coarse, 5'd0, state, 3'd0, fa_active, cal_error, error, lol, locked};
-        8'h30: prdata = {4'd0, ratio_now, gain_now};
-        8'h34: prdata = {19'd0, p, fine};
-        8'h38: prdata = {stage_weights[1], stage_weights[0]};
-        8'h3C: prdata = {stage_weights[3], stage_weights[2]};
-        8'h40: prdata = {16'd0, stage_weights[4]};
-        8'h44: prdata = {weights_now[1], weights_now[0]};
-        8'h48: prdata = {weights_now[3], weights_now[2]};
-        8'h4C: prdata = {16'd0, weights_now[4]};
-        default: prdata = 32'd0;
-      endcase
-    end
+    read_word = 32'd0;
+    case (paddr)
+      8'h00: read_word = {7'd0, fcw};
+      8'h04: read_word = {8'd0, preset_fine, 7'd0, preset_coarse};
+      8'h08: read_word = {12'd0, preset_acc};
+      8'h0C: read_word = {4'd0, fine_per_tap, gain_taps};
+      8'h10: read_word = {11'd0, beta_acq, 4'd0, alpha_acq};
+      8'h14: read_word = {gear_cycles, 3'd0, beta_trk, 4'd0, alpha_trk};
+      8'h18: read_word = {12'd0, lambda};
+      8'h1C: read_word = {22'd0, lms_hp, mu_w, mu_g};
+      8'h20: read_word = {16'd0, search_wait, 3'd0, carry_enable, relock_enable, preset_start, lms_enable, fa_enable};
+      8'h24: read_word = {30'd0, postdiv_sel};
+      8'h2C: read_word = {7'd0, coarse, 5'd0, state, 3'd0, fa_active, cal_error, error, lol, locked};
+      8'h30: read_word = {4'd0, ratio_now, gain_now};
+      8'h34: read_word = {19'd0, p, fine};
+      8'h38: read_word = {stage_weights[1], stage_weights[0]};
+      8'h3C: read_word = {stage_weights[3], stage_weights[2]};
+      8'h40: read_word = {16'd0, stage_weights[4]};
+      8'h44: read_word = {weights_now[1], weights_now[0]};
+      8'h48: read_word = {weights_now[3], weights_now[2]};
+      8'h4C: read_word = {16'd0, weights_now[4]};
+      default: read_word = 32'd0;
+    endcase
   end
+
+  // The read word is taken at the end of the setup phase and held through the access phase: no combinational
+  // path from paddr to prdata, whose 40 % budgets each way left 4 ns at the slow corner (the flow's worst path)
+  always_ff @(posedge clk) begin
+    if (!rst_n)                         read_data <= 32'd0;
+    else if (psel & ~penable & ~pwrite) read_data <= read_word;
+  end
+  assign prdata = (read & penable) ? read_data : 32'd0;
 endmodule
