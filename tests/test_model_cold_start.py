@@ -62,9 +62,6 @@ def test_short_dtc_raises_the_error_at_the_time_out():
     assert run.error_flag[fraction + loop.LOCK_TIMEOUT:].all() and run.lol[fraction + loop.LOCK_TIMEOUT:].all()
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: since the restart counts from the first DCO edge after its "
-                   "release (model/loop.py Plant), this case locks at cycle 2820, 385 cycles after the time-out, "
-                   "which raises the error first; g reaches its clamp at cycle 5423")
 def test_short_dtc_raises_the_error_at_the_clamp():
     """Taps of 37 ps: 32 span 1.18 ns. The loop locks within the time-out with the residue error inside the window
     (at two fine LSBs of tracking step) until the LMS drives g to its clamp: cal_error, loss of lock, no lock after.
