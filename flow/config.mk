@@ -20,12 +20,13 @@ export HOLD_SLACK_MARGIN  = 0.1
 # Setup repair to +0.1 ns now that the DTC map runs in two stages (it stopped at -40 ns while the map's path missed
 # by about two periods)
 export SETUP_SLACK_MARGIN = 0.1
-# Run time on 2 cores: setup repair once, after the clock tree, on the worst 5 % of failing endpoints and without the
-# last-gasp pass; none at floorplan (remove_buffers instead) or after global route
+# Run time on 2 cores: setup repair after the clock tree and again after global route (the wires cost 2 ns at the
+# slow corner: -2.0 ns at global route after +0.02 at the clock tree), on the worst 5 % of failing endpoints and
+# without the last-gasp pass; none at floorplan (remove_buffers instead)
 export TNS_END_PERCENT         = 5
 export SKIP_LAST_GASP          = 1
 export REMOVE_ABC_BUFFERS      = 1
-export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_INCREMENTAL_REPAIR = 0
 export GPL_TIMING_DRIVEN       = 0
 
 export CORE_UTILIZATION  = 45

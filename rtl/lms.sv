@@ -106,12 +106,14 @@ module lms #(
   logic [24:0] fcw_new;
   logic [4:0]  quotient_bit;
   logic [17:0] quotient, quotient_next;
-  logic [42:0] divisor_shifted;
-  logic        take;
+  logic [42:0] divisor_shifted;        // fcw_new << quotient_bit, a register shifted one bit a step
+  logic        take, quotient_high, quotient_zero;
 
-  assign divisor_shifted = {18'd0, fcw_new} << quotient_bit;
   assign take            = {2'b00, dividend} >= divisor_shifted;
   assign quotient_next   = take ? quotient | (18'd1 << quotient_bit) : quotient;
+  // the last step's clamps from the bits before it (only bit 0 is still open): off the compare's path
+  assign quotient_high   = |quotient[17:16];                        // quotient_next > G_MAX
+  assign quotient_zero   = (quotient[15:0] == 16'd0) & ~take;       // quotient_next < G_MIN (= 1)
 
   // hop: 0 none, 1 waiting for the aid to be idle HOP_IDLE cycles, 2 aid held until HOP_QUIET cycles inside
   logic [1:0] hop;
@@ -137,6 +139,7 @@ module lms #(
       dividend     <= '0;
       quotient_bit <= 5'd0;
       quotient     <= '0;
+      divisor_shifted <= '0;
       hop          <= 2'd0;
       hop_count    <= '0;
       cal_error    <= 1'b0;
@@ -173,17 +176,19 @@ module lms #(
           dividend     <= 41'(gain_taps) * 41'(fcw_active);
           quotient     <= '0;
           quotient_bit <= 5'd17;
+          divisor_shifted <= {18'd0, fcw} << 17;
         end
       end else begin
         if (take) dividend <= 41'({2'b00, dividend} - divisor_shifted);
         quotient     <= quotient_next;
         quotient_bit <= quotient_bit - 5'd1;
+        divisor_shifted <= divisor_shifted >> 1;
         if (quotient_bit == 5'd0) begin
           rescaling  <= 1'b0;
           fcw_active <= fcw_new;
           gain_frac  <= '0;
-          if (quotient_next > 18'(G_MAX) || quotient_next < 18'(G_MIN)) begin
-            gain_taps <= (quotient_next > 18'(G_MAX)) ? G_MAX : G_MIN;
+          if (quotient_high || quotient_zero) begin
+            gain_taps <= quotient_high ? G_MAX : G_MIN;
             cal_error <= 1'b1;
           end else begin
             gain_taps <= quotient_next[15:0];
