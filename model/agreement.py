@@ -328,10 +328,12 @@ def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settl
     ref_edges = np.asarray(ref_edges, float)
     # the gear: tracking gains from the update after the lock flag rises (the flag rises with the gear's count)
     tracking = np.interp(ref_edges + 0.5 * upd, t, w["lock"]) > half
-    early = loop_decisions(np.interp(ref_edges + 0.5 * upd, t, w["fine"]),
-                           np.interp(ref_edges + 0.5 * (upd + t_ref), t, w["fine"]),
-                           np.where(tracking, settings.beta_trk, settings.beta_acq))
-    zero, gap, wrong = loop_bbpd_zero(error, early)
+    # the first MAP_EDGES updates after the release hold (their edges ran on the presets): decisions from the next
+    held = loop.MAP_EDGES
+    early = loop_decisions(np.interp(ref_edges[held:] + 0.5 * upd, t, w["fine"]),
+                           np.interp(ref_edges[held:] + 0.5 * (upd + t_ref), t, w["fine"]),
+                           np.where(tracking[held:], settings.beta_trk, settings.beta_acq))
+    zero, gap, wrong = loop_bbpd_zero(np.asarray(error, float)[held:], early)
     if wrong > MAX_WRONG_DECISIONS:
         raise ValueError(f"{wrong} BBPD decisions of the run fall on the wrong side of any one zero")
     measured.update(bbpd_zero_loop=zero, bbpd_gap=gap, bbpd_wrong_side=wrong,
