@@ -33,10 +33,10 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`) |
 | DTC, drawn | `dtc_range`, `dtc_extracted_*`, own code-step rows; DRC, LVS, extraction | met (extracted); `sulvo_dtc` SIGNOFF PASS |
 | power | `power` | 10.27 mW at tt, analog blocks (extracted DTC); logic 6.3 mW beside it (flow, global route, stated activity) |
-| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | locked at every corner; `model_agreement` 14.3 / 12.5 % at ss_cold / ff_hot; at tt no figure in that CI run (the comparison misread the tracking gear's update), 14.5 % from its outputs replayed through the mended comparison |
+| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | locked at every corner in the CI run of eb60ab3 (`model_agreement` 14.5 / 14.3 / 12.5 %); with the DTC map's two stages, at tt on transistors (development run of 87ea4a8, before the restart input was merged): locked, 80 cycles, −16.5 ppm, 2 aid actions, `model_agreement` 12.8 % (that run's record replayed through the comparison that skips the two held updates); the corners not run since |
 | model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met; the spur under mismatch with the stage weights' LMS at one fine LSB a step (design notes) |
 | noise | `loop_bandwidth`, `jitter` | in CI: the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)); estimates from simulated sensitivities and device noise: bandwidth 2.62 / 2.81 / 2.21 MHz, jitter 3.51 ps at tt (2.99 / 3.30 at the corners), met with the tracking step near 2 ps |
-| logic | `logic_bench`, `logic_reset` and their cases | met (RTL) |
+| logic | `logic_bench`, `logic_reset` and their cases | met (RTL; `signoff sim` on this head: 0 failures in 9 cases, worst integer hop 15.2 µs and the fractional hop 25.2 µs, 9 and 17.1 µs before the map's stages slowed the aid to an action in five cycles; reset 0 unknown of 73) |
 | flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | flow built (`make flow`, [flow note](doc/notes/flow.md)), not in CI: over an hour on two cores here; at global route −44.9 ns setup slack at the slow corner (the DTC map's path), +0.19 ns at the fast one, 16 617 cells, logic power 6.3 mW at tt (10 % toggle activity); pending |
 | faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | the first two planted in CI and caught; the circuit faults caught by hand at tt, not planted in CI for time (`signoff/pending`) |
 

@@ -14,7 +14,7 @@ and late. Figures: `worst_slack_slow_ns`, `worst_slack_fast_ns` (the smaller of 
 | early, dz_out, dz_sign | in 12 max, 10 min | latched at the reference's rising edge (10 ns), 2 ns detector delay |
 | p, dc, df, coarse, fine, restart, postdiv_sel, locked, error | out 11 | loaded about 10 ns after clk's edge: due in 9 ns |
 | APB | in 8 max 0 min, out 8 max 0 min | 40 % of the period; SoC registers on clk |
-| rst_pin_n | false path | asynchronous; reset_sync releases it on the second edge |
+| rst_pin_n | false path | asynchronous; reset_sync releases it on the fourth edge |
 
 ## First run (build/flow-try, configuration of f704a9d; RTL of 78ceb39)
 
@@ -49,3 +49,22 @@ had run 15 minutes and was still going, so `SETUP_SLACK_MARGIN = -40` stands unt
 - The flow's run time follows the cell count. acc_up and acc_down differ from acc_hold by ±λ and a wrap, so their
   products follow from acc_hold's and λ × gain × ratio: two multipliers instead of three, the three successive
   approximations kept.
+
+## Second run (build/flow of the DTC map's two stages; RTL and configuration of this branch's head)
+
+The map in two register stages (doc/notes/rtl.md, Pipeline), one map instead of three; the LMS steps formed both
+ways from registers with `early` selecting last; `prdata` registered at the setup phase's end (the APB's 40 %
+budgets each way had left 4 ns at ss for the read mux); the rescale's divisor a shifting register. Configuration:
+setup repair to +0.1 ns (it stopped at −40 ns before) and again after global route (`SKIP_INCREMENTAL_REPAIR = 0`).
+
+| stage (flow's own report, slow corner, estimated parasitics) | setup WNS | hold WNS | instances |
+|---|---|---|---|
+| floorplan (no repair, no wires) | −14.2 ns | | 15 930 |
+| placement, after repair_design | −4.3 ns | +0.19 ns | 20 443 |
+| clock tree, after repair_timing (5 % of endpoints) | −0.61 ns | +0.10 ns | |
+| global route, after the repair there | −0.055 ns | +0.14 ns | |
+
+Synthesis: 16 608 cells, 144 000 µm² (the first run's 16 770): the single map's 31 parallel compares, the 32
+registered stage sums and the remainder's 32-way mux cost about what the two dropped maps saved. The worst paths
+left at the clock tree were the LMS rescale's compare (dividend against the shifted divisor, 43 bits) into the
+gain register and the map's second stage; the first run's −44.9 ns map path is gone.
