@@ -34,8 +34,9 @@ class Blocks:
     t_ref: float = 20e-9
     update_delay: float = 10.2e-9  # reference rising edge to new codes (logic on the falling edge)
     # reference edge to the first ckv edge a restarted divider counts: its hold falls 0.23 ns after ckref's rise and
-    # cell 1 needs part of a ckv low phase after it (divider bench's restart deck, tt: between 0.17 and 0.41 ns)
-    restart_delay: float = 0.3e-9
+    # cell 1 needs part of a ckv low phase after it (the divider's restart deck at tt, stepped 30 ps: a ckv rise
+    # 361 ps after ckref's was counted, one 329 ps after it was not)
+    restart_delay: float = 0.345e-9
 
 
 @dataclass
