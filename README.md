@@ -117,15 +117,15 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 |---|---|---|---|---|---|
 | `refbuf` | reference buffer, ckref and the logic's inverted clock | 6 | 0 | 0 | `detector` |
 | `dco` | 3-stage ring; 9-bit coarse bank of one instanced unit cell with per-bit bias dividers, 8-bit fine bank on a MIM-divided node | 103 | 27 | 44 | `dco`, 5.5–8.1 min |
-| `mmd` | 2/3-cell divider 8–31, TSPC, p registered on its output; held by `restart`, released on ckref | 192 | 0 | 0 | `divider`, 7.6–8.6 min |
+| `mmd` | 2/3-cell divider 8–31, TSPC, p registered on its output; held by `restart`, released on ckref | 196 | 0 | 0 | `divider`, 7.6–8.6 min |
 | `retime` | TSPC flop on ckv | 11 | 0 | 0 | `divider` |
 | `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle; drawn (116.2 × 114.6 µm) | 292 | 83 | 12 | `dtc`; `dtc_step`, ~9 min at ss_cold |
 | `bbpd` | StrongARM + SR latch | 23 | 2 | 2 | `detector` |
-| `dzd` | PFD with delayed reset, RC window line; cleared by `restart` | 87 | 1 | 1 | `detector` |
+| `dzd` | PFD with delayed reset, RC window line; cleared by `restart` | 91 | 1 | 1 | `detector` |
 | `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min |
 | `postdiv` | ÷1/2/4/8, glitch-free select | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
-| **all** | `circuits/sulvo_analog.spice` | **823** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
+| **all** | `circuits/sulvo_analog.spice` | **831** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
 
 ### Sign-off time
 

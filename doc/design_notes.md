@@ -91,4 +91,5 @@ transistor run.
 | The model's restart counted p DCO periods from the reference edge itself, which no circuit can: ckv is free-running and the release is asynchronous to it. | The model's restart was written before the circuit. | `Plant` counts from the first DCO edge later than `Blocks.restart_delay` (0.345 ns, the restart deck at tt stepped 30 ps) after the reference edge, ckdiv p periods later, retime one edge on (tests/test_model_restart.py). |
 | With that model, tests/test_model_cold_start.py's 35 ps-tap case locks at cycle 2820, 385 cycles after the lock time-out, which raises the error before g reaches its clamp (cycle 5423); the test expected lock within the time-out. | The search's last restart now leaves the feedback up to a DCO period later: acquisition takes another path in this borderline case (the 30 ps case and the logic bench's cases, run in the model, are unchanged in outcome). | None: the test stays as a listed miss (strict xfail); the error is still raised, by the time-out. |
 | The first divider bench run with the restart deck (`signoff sim divider`, ff_hot) stopped after 13.5 min: "unknown subckt: xrefbuf". | The bench's cell list in signoff/sulvo.toml held only dco, mmd, retime and dtc; the deck had been tried on a scratch configuration that listed its own five cells. | refbuf, bbpd and dzd added to the divider bench's cells. |
+| With restart low, bench `detector` at tt moved against the tree before: BBPD zero −6.07 → −5.39 ps, τ_dz 380.6 → 386.5 ps, window centre −1.1 → +2.4 ps. | The restart flop's four clock gates (3.36 µm) on ckref slowed refbuf's edge by 3 ps, which moves the BBPD zero; the window's move has another path: a trial with the flop's clock tied low gave the old window, the buffered flop below did not. | Each block's flop clocked through two minimum inverters (1.26 µm on ckref): BBPD zero −6.11 ps; τ_dz 386.4 ps, centre +1.8 ps, cause not found (detector note). |
 | The fault patch tests/faults/mmd_pbit_order.patch no longer applied. | Its context held the MMD's old port line. | Rewritten against the new file (the same slip: p0..p3 reversed into the code drivers); `git apply --check` on a copy passes. |

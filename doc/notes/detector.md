@@ -18,8 +18,8 @@ ref_in ─► inv 2/4 ─► inv 5/10 ─┬─► ckref ──┬─► bbpd: i
 |---|---|---|
 | refbuf | 6 | wire load 6 fF on ckref |
 | bbpd | 23 | 2 xhigh_po (70 k + 140 k), MIM 200 fF on vref, MIM 4.5 fF on fbb |
-| dzd | 87 | 1 high_po (28 k), 1 MIM 15 fF |
-| total | 116 | |
+| dzd | 91 | 1 high_po (28 k), 1 MIM 15 fF |
+| total | 120 | |
 
 - BBPD: `early` = 1 when ckfb rose before ckref. The single inverter on ckfb keeps the comparator's
   kickback off ckfb, and its delay (set by the 4.5 fF MIM) cancels the comparator's aperture, so the zero
@@ -38,7 +38,7 @@ edge it restarts on makes no comparison and the divider's first edge pairs with 
 has its own ckref flop and NAND, as the divider has (circuits/mmd.spice): hold = restart · ~(restart at the last
 ckref rise). hold pulls a_up and a_dn low and cuts their precharge (a series pfet on top of each flop's
 pull-up; the precharge has a whole low phase, so its speed is no one's path). UP and DN stay 0, no reset pulse
-comes, so the out flop keeps its last decision and sign samples DN = 0 (late). hold falls 0.13–0.19 ns after
+comes, so the out flop keeps its last decision and sign samples DN = 0 (late). hold falls 0.18–0.29 ns after
 ckref's rise, with ckref high: a_up waits for ckref's fall to precharge, so that rise never sets UP; a_dn
 precharges once the held divider's ckfb falls, long before its first edge (p + 1 ckv periods on).
 
@@ -53,8 +53,26 @@ rst      _|‾|___________________________________|‾|_________   next comparis
 The BBPD is not restarted: at the restart edge it reads ckfb high (the held divider), i.e. early; the logic ignores
 early during the search. The restart deck's figures are in the divider note (mmd.md, Restart): 0 comparisons
 from restart's rise to a reference period after the release, the next one 0.14–0.22 ns after the later of its two
-edges, sign low, at tt, ss_cold and ff_hot. Added: 23 MOSFETs (dzd 64 → 87). With restart low the only changes are
-the series pfets in the precharge paths and two nfets' junctions on a_up and a_dn; the detector bench was not rerun.
+edges, sign low, at tt, ss_cold and ff_hot. Added: 27 MOSFETs (dzd 64 → 91), the flop clocked through two
+minimum inverters (1.26 µm of gate on ckref).
+
+With restart low, bench `detector` at tt (`signoff sim`, schematic; the tree before the restart run beside it on
+this machine, and a trial with the restart flop's clock tied low):
+
+| figure | before | flop on ckref | flop through the buffer (this tree) | flop's clock tied low (trial) |
+|---|---|---|---|---|
+| bbpd_zero_ps | −6.07 | −5.39 | −6.11 | −6.19 |
+| tau_dz_ps | 380.55 | 386.51 | 386.40 | 380.56 |
+| dz_lo_ps / dz_hi_ps | −381.60 / 379.49 | −384.15 / 388.87 | −384.55 / 388.25 | −381.73 / 379.40 |
+| dzd_zero_ps | −1.05 | 2.36 | 1.85 | −1.16 |
+| dz_hysteresis_ps | 15.7 | 11.1 | 13.0 | 15.7 |
+| out_errors (of 132) | 2 | 0 | 0 | 2 |
+| ckref 10–90 % rise, ps | 81.9 | 84.9 | 83.3 | 81.9 |
+
+The buffer puts the BBPD zero back (it follows ckref's edge); the window's 6 ps wider τ_dz and 3 ps move of its
+centre do not follow ckref's edge: they come with the flop clocking (gone with its clock tied low) and their path
+is not found yet. The loop, model and spur benches measure the window at their own run, so they take it as it is;
+the gate count of the window line was not touched to pull it back.
 
 ## Measured (bench `detector`, schematic, wire loads as listed)
 One transient of 63 comparisons (coarse: ±5 … ±800 ps, alternating sign), then one of 131 (fine: the BBPD

@@ -31,7 +31,7 @@ hold already low, so it can't glitch; hold's rise is 10 ns from any ckref rise.
 ```
 ckref    ‾‾‾‾|____________|‾‾‾‾‾‾‾‾‾‾‾‾|____________|‾‾‾‾‾‾‾‾
 restart  ______|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________   (logic edge + 0.6 ns)
-hold     ______|‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________   (falls 0.19-0.29 ns after ckref)
+hold     ______|‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________   (falls 0.25-0.40 ns after ckref)
 ckdiv    __|‾|___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__ ... __|‾|___             (forced high; next rise after p + 1 counted edges)
 ckv      |‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|    cell 1 stopped while hold; counts again from the first edge after it
 ```
@@ -47,7 +47,7 @@ being the first counted) and every period after divides by p. The forcing stays 
 | cell 2 | pfet q2 → vdd, nfet mb2 → vss | its clock q1 is low, so stage 3 floats: no fight once q1 stops |
 | cell 3 | nfets on both stage-1 nodes, pfets on both stage-2 nodes | its clock q2 is held high: its own stage 3 then drives q3 = mb3 = 0 |
 | cell 4 | nfets q4 → vss, mb4 → vss | its clock q3 is low |
-| control | ckref flop + keeper 13, NAND 4, hold driver 2 | 29 MOSFETs in all (mmd 163 → 192), wires 3 + 2 + 2 fF |
+| control | ckref buffer (two minimum inverters) 4, ckref flop + keeper 13, NAND 4, hold driver 2 | 33 MOSFETs in all (mmd 163 → 196), wires 3 + 2 + 2 fF; 1.26 µm of gate on ckref |
 
 ckdiv forced high loads p into the register at hold's rise; p must be steady there (the search runs at integer N).
 The release is asynchronous to ckv: the first counted edge is the first ckv rise more than ~0.35 ns (tt) after
@@ -70,13 +70,16 @@ N = 16, 21, 9, 17 set one logic cycle before each. Each restart is checked: firs
 ckv rises from the release, the next period p, no dead-zone comparison from restart's rise to one reference period
 after the release, the next comparison pairs the first feedback edge with the next reference edge, sign low.
 Development runs of that deck alone (`signoff sim` on a scratch configuration of the five cells, schematic),
-105 s of ngspice CPU at tt:
+105–158 s of ngspice CPU at tt (as loaded), with the flops clocked through their ckref buffer (this tree):
 
 | corner | restart_errors | first edge, N = 16, ns | beyond N periods, ns | hold falls after ckref, ps | dzd's, ps | first ckv rise after ckref: counted / not |
 |---|---|---|---|---|---|---|
-| tt | 0 of 4 | 21.21 | 0.72–1.69 | 226 | 147 | 0.41, 0.66, 1.15 / 0.17 |
-| ss_cold | 0 of 4 | 21.25 | 1.01–1.98 | 291 | 186 | 0.61, 1.10 / 0.12, 0.36 |
-| ff_hot | 0 of 4 | 21.16 | 0.67–1.65 | 191 | 125 | 0.42, 0.67, 1.16 / 0.18 |
+| tt | 0 of 4 | 21.21 | 0.97–1.94 | 300 | 219 | 0.66, 1.15 / 0.17, 0.42 |
+| ss_cold | 0 of 4 | 21.25 | 1.01–1.98 | 398 | 293 | 0.61, 1.10 / 0.13, 0.37 |
+| ff_hot | 0 of 4 | 21.17 | 0.68–1.65 | 248 | 182 | 0.43, 0.67, 1.16 / 0.18 |
+
+With the flops on ckref itself (the first version) the same runs gave 0 of 4 at each corner and hold 73–107 ps
+earlier (226 / 291 / 191 ps).
 
 "Beyond N periods" is the first edge less N ckv periods: the wait for the first counted edge (up to one period and
 a bit) plus ckdiv's delay from its clock edge.
@@ -86,10 +89,13 @@ ngspice at once, nothing else on the machine):
 
 | corner | ckv MHz | modulus errors | moduli | periods | retime errors | loop-rate errors / periods | held high / low, V | restart errors | ngspice CPU-s (restart deck) | wall min |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot | 1776.3 | 0 | 24 | 42 | 0 | 0 / 48 | 1.054 / 0.679 | 0 of 4 | 1378 (108) | 11.9 |
-| ss_cold | 1080.7 | 0 | 24 | 42 | 0 | 0 / 48 | 0.930 / 0.044 | 0 of 4 | 902 (88) | 8.2 |
+| ff_hot | 1776.3 | 0 | 24 | 42 | 0 | 0 / 48 | 1.054 / 0.679 | 0 of 4 | 1537 (138) | 13.1 |
+| ss_cold, flops on ckref (commit 8493cd5's circuits) | 1080.7 | 0 | 24 | 42 | 0 | 0 / 48 | 0.930 / 0.044 | 0 of 4 | 902 (88) | 8.2 |
 
-The restart deck's figures there are those of the development runs above, digit for digit. Against the tree before
+ff_hot is this tree; ss_cold ran before the restart flops got their ckref buffer (the divider's own devices are
+the same in both). At ff_hot the figures other than the restart deck's and power (0.3299 against 0.3297 mW)
+came out as with the flops on ckref, digit for digit. The restart deck's figures in the bench are those of the
+development runs above, digit for digit. Against the tree before
 the restart (the loop-rate decks alone, ss_cold, both trees on this machine): the held-high register output's dip at
 ckdiv's rise at 1000 MHz went from 0.983 to 0.930 V (pr2; mid-rail is 0.855 V), at 500 MHz from 1.093 to 1.166 V;
 ckv to ckdiv went from 390 to 397 ps (the forcing devices' junctions on q2 and mb2). Every period still divides by
@@ -109,9 +115,9 @@ the N held. Not run with the restart in: tt.
 | p register, 5 TSPC flops | 45 |
 | cells 1–3 (13 + 11 + mod-out inverter) | 78 |
 | cell 4 (15 + 11 + 2) | 28 |
-| restart: ckref flop, NAND, hold driver, forcing devices | 29 |
+| restart: ckref buffer and flop, NAND, hold driver, forcing devices | 33 |
 | retime (TSPC + output inverter) | 11 |
-| **total** | **203** (budget about 150) |
+| **total** | **207** (budget about 150) |
 
 ## Measured (bench `divider`)
 Driven by the dco cell, all codes 0 (its highest frequency):
