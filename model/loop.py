@@ -33,10 +33,10 @@ class Blocks:
     dz_hysteresis: float = 0.0  # the window's edges this much further out after an inside decision (out flop's memory)
     t_ref: float = 20e-9
     update_delay: float = 10.2e-9  # reference rising edge to new codes (logic on the falling edge)
-    # reference edge to the first ckv edge a restarted divider counts: its hold falls 0.23 ns after ckref's rise and
+    # reference edge to the first ckv edge a restarted divider counts: its hold falls 0.30 ns after ckref's rise and
     # cell 1 needs part of a ckv low phase after it (the divider's restart deck at tt, stepped 30 ps: a ckv rise
-    # 361 ps after ckref's was counted, one 329 ps after it was not)
-    restart_delay: float = 0.345e-9
+    # 454 ps after ckref's was counted, one 424 ps after it was not)
+    restart_delay: float = 0.44e-9
 
 
 @dataclass

@@ -39,7 +39,7 @@ Analog top, `sulvo_analog` (one supply; codes are 1.8 V CMOS levels from the log
 | `f0`–`f7` | in | cklogic rise | fine bank, 8 bits, same sense; acts at once |
 | `p0`–`p4` | in | cklogic rise | divider modulus 8–31; the MMD loads it on its next output edge, for the period after it |
 | `dc0`–`dc4`, `df0`–`df6` | in | cklogic rise | DTC coarse stages (1, 2, 4, 8, 16 taps) and fine code; latched at ckfb's next fall, when its path returns idle: the second feedback edge after a change takes them |
-| `restart` | in | cklogic rise | one logic cycle high: holds the divider (in its state at an output edge, ckdiv high) and clears the dead-zone PFD from its rise; the next ckref rise releases both and is not compared; the divider counts from the first ckv edge more than ~0.35 ns (tt) after that rise, its first output edge p periods after that edge. Tie low where unused |
+| `restart` | in | cklogic rise | one logic cycle high: holds the divider (in its state at an output edge, ckdiv high) and clears the dead-zone PFD from its rise; the next ckref rise releases both and is not compared; the divider counts from the first ckv edge more than ~0.44 ns (tt) after that rise, its first output edge p periods after that edge. Tie low where unused |
 | `s0`, `s1` | in | any time | post-divider select 00, 01, 10, 11 = ÷1, 2, 4, 8; taken only in the all-zero count state, so a change cuts no pulse |
 | `ckv` | out | DCO | DCO output (internal net on the port list) |
 | `ckdiv`, `ckfb` | out | DCO | divider output; DTC output, the feedback clock (internal nets on the port list) |

@@ -88,7 +88,7 @@ transistor run.
 |---|---|---|
 | The analog top had no input for the band search's `restart`: the cold start could not work on silicon (an open item). | The MMD and the DZD had no restart pin; only the model restarted them. | A ckref flop and hold = restart · ~(restart at the last ckref rise) in each block; the divider held in its state at a ckdiv rise, the PFD's flops cleared (notes: mmd.md and detector.md, Restart). Restart deck: 0 errors of 4 restarts at tt, ss_cold and ff_hot. |
 | The first held state tried by hand left the first output edge's count dependent on N. | The 2/3 chain's count from a forced state depends on the state of every cell; only one of the 64 states with cell 1 stopped (q1 = m1 = 0) gives a fixed count. | A cycle-level model of the chain over all 64 states and N = 8–31 chose q2 = 1, m2 = m3 = m4 = 1, q3 = q4 = 0: first ckdiv rise at counted edge p + 1 for every N; forced without touching ckv. |
-| The model's restart counted p DCO periods from the reference edge itself, which no circuit can: ckv is free-running and the release is asynchronous to it. | The model's restart was written before the circuit. | `Plant` counts from the first DCO edge later than `Blocks.restart_delay` (0.345 ns, the restart deck at tt stepped 30 ps) after the reference edge, ckdiv p periods later, retime one edge on (tests/test_model_restart.py). |
+| The model's restart counted p DCO periods from the reference edge itself, which no circuit can: ckv is free-running and the release is asynchronous to it. | The model's restart was written before the circuit. | `Plant` counts from the first DCO edge later than `Blocks.restart_delay` (0.44 ns, the restart deck at tt stepped 30 ps) after the reference edge, ckdiv p periods later, retime one edge on (tests/test_model_restart.py). |
 | With that model, tests/test_model_cold_start.py's 35 ps-tap case locks at cycle 2820, 385 cycles after the lock time-out, which raises the error before g reaches its clamp (cycle 5423); the test expected lock within the time-out. | The search's last restart now leaves the feedback up to a DCO period later: acquisition takes another path in this borderline case (the 30 ps case and the logic bench's cases, run in the model, are unchanged in outcome). | None: the test stays as a listed miss (strict xfail); the error is still raised, by the time-out. |
 | The first divider bench run with the restart deck (`signoff sim divider`, ff_hot) stopped after 13.5 min: "unknown subckt: xrefbuf". | The bench's cell list in signoff/sulvo.toml held only dco, mmd, retime and dtc; the deck had been tried on a scratch configuration that listed its own five cells. | refbuf, bbpd and dzd added to the divider bench's cells. |
 | With restart low, bench `detector` at tt moved against the tree before: BBPD zero −6.07 → −5.39 ps, τ_dz 380.6 → 386.5 ps, window centre −1.1 → +2.4 ps. | The restart flop's four clock gates (3.36 µm) on ckref slowed refbuf's edge by 3 ps, which moves the BBPD zero; the window's move has another path: a trial with the flop's clock tied low gave the old window, the buffered flop below did not. | Each block's flop clocked through two minimum inverters (1.26 µm on ckref): BBPD zero −6.11 ps; τ_dz 386.4 ps, centre +1.8 ps, cause not found (detector note). |

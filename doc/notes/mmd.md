@@ -50,15 +50,15 @@ being the first counted) and every period after divides by p. The forcing stays 
 | control | ckref buffer (two minimum inverters) 4, ckref flop + keeper 13, NAND 4, hold driver 2 | 33 MOSFETs in all (mmd 163 → 196), wires 3 + 2 + 2 fF; 1.26 µm of gate on ckref |
 
 ckdiv forced high loads p into the register at hold's rise; p must be steady there (the search runs at integer N).
-The release is asynchronous to ckv: the first counted edge is the first ckv rise more than ~0.35 ns (tt) after
+The release is asynchronous to ckv: the first counted edge is the first ckv rise more than ~0.44 ns (tt) after
 ckref's rise (hold's fall, then enough of a ckv low phase for cell 1's stage 1). So the divider can't count from
 the reference edge itself; the model (model/loop.py, `Plant`, `Blocks.restart_delay`) counts from the first
 DCO edge later than restart_delay after the reference edge, ckdiv rising p periods after that edge and retime
-taking it one edge on (tests/test_model_restart.py). restart_delay is 0.345 ns, from a development run of the
+taking it one edge on (tests/test_model_restart.py). restart_delay is 0.44 ns, from a development run of the
 restart deck at tt with 14 restarts at N = 16 and ckv's phase to ckref stepped 30 ps a restart (ckv 812.8 MHz):
-a ckv rise 361 ps or more after ckref's rise was counted, one 329 ps or less was not; every first period came
-out p + 1 or p + 2 rises and every next one p (the first edge 20.35 → 21.55 ns across the step), no runt or
-wrong count at the step at that resolution. Finer than 30 ps it was not probed.
+a ckv rise 454 ps or more after ckref's rise was counted, one 424 ps or less was not; every first period came
+out p + 1 or p + 2 rises and every next one p (the first edge 20.44 → 21.64 ns across the step), no runt or
+wrong count at the step at that resolution (with the flops on ckref itself, before their buffer: 361 / 329 ps). Finer than 30 ps it was not probed.
 
 With restart low the circuit changes only by the series pfet in cell 1's pull-up and the forcing devices'
 junctions; what that moved is under the bench table below.
