@@ -90,11 +90,12 @@ ngspice at once, nothing else on the machine):
 | corner | ckv MHz | modulus errors | moduli | periods | retime errors | loop-rate errors / periods | held high / low, V | restart errors | ngspice CPU-s (restart deck) | wall min |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ff_hot | 1776.3 | 0 | 24 | 42 | 0 | 0 / 48 | 1.054 / 0.679 | 0 of 4 | 1537 (138) | 13.1 |
-| ss_cold, flops on ckref (commit 8493cd5's circuits) | 1080.7 | 0 | 24 | 42 | 0 | 0 / 48 | 0.930 / 0.044 | 0 of 4 | 902 (88) | 8.2 |
+| ss_cold | 1080.7 | 0 | 24 | 42 | 0 | 0 / 48 | 0.930 / 0.044 | 0 of 4 | 1419 (122) | 12.8 |
 
-ff_hot is this tree; ss_cold ran before the restart flops got their ckref buffer (the divider's own devices are
-the same in both). At ff_hot the figures other than the restart deck's and power (0.3299 against 0.3297 mW)
-came out as with the flops on ckref, digit for digit. The restart deck's figures in the bench are those of the
+Both are this tree (the flops behind their ckref buffer); the machine was loaded by other work during the ss_cold
+run, so its CPU and wall time are high. Against the first version (flops on ckref itself: ff_hot 1378 CPU-s,
+ss_cold 902) every figure other than the restart deck's and power (ff_hot 0.3299 against 0.3297 mW) came out
+digit for digit. The restart deck's figures in the bench are those of the
 development runs above, digit for digit. Against the tree before
 the restart (the loop-rate decks alone, ss_cold, both trees on this machine): the held-high register output's dip at
 ckdiv's rise at 1000 MHz went from 0.983 to 0.930 V (pr2; mid-rail is 0.855 V), at 500 MHz from 1.093 to 1.166 V;
