@@ -156,26 +156,26 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.98–50.31 / 50.85–51.08 / 49.17–49.59 %; 60 % in: 50.19–50.47 / 50.88–51.16 / 50.23–50.65 % (60 runs) | schematic, `dcc` | met |
 | `duty_cycle_uncorrected` | reported | 40 % in: 40.18 / 36.03 / 41.53 %; 60 % in: 61.10 / 73.08 / 61.52 % | schematic, `dcc` | reported |
 | `power` | ≤ 35 mW at tt | 10.27 mW at 1000.8 MHz, analog blocks and outbuf into 200 fF; logic beside it: 6.3 mW at tt, 50 MHz, every net toggling 10 % a cycle (flow, global-route database, first run `build/flow-try`; not in CI) | extracted, `power`; logic: flow | met |
-| `lock_typical` | locked at 812.5 MHz, tt | locked: first error 518.9 ps against ±380.5 ps, 2 aid actions, inside from 180 ns; 0.5·τ_dz step at cycle 16 settled in 180 ns; 0 ckv count errors in 80 cycles | extracted, `loop`, every block transistors, logic in `d_cosim` | met |
+| `lock_typical` | locked at 812.5 MHz, tt | clean-clone CI run of eb60ab3: locked, first error 518.9 ps against ±380.5 ps, 2 aid actions, inside from 180 ns; 0.5·τ_dz step at cycle 16 settled in 180 ns; 0 ckv count errors in 80 cycles. With the DTC map's two stages (development run of 87ea4a8, before the restart input): locked, first edge 1180.1 ps late (two held edges before the start error), 2 aid actions, inside from 240 ns, the step settled in 180 ns, 0 count errors in 80 cycles | extracted, `loop`, every block transistors, logic in `d_cosim` | met |
 | `lock_typical_transistors` | ≥ 80 cycles, tt | 80 | extracted, `loop` | met |
 | `lock_corners` | locked at every corner | tt as above; ss_cold / ff_hot: stand-in run (DCO stand-in within 1.74 / 0.86 ps of the corner's DCO, the rest transistors) locked from 648.8 / 432.9 ps against ±480.6 / ±305.7 ps, then 16 cycles on every transistor from that lock: 0 count errors, a 240.3 / 152.8 ps step at cycle 3 corrected with the right sign (fine −22.1 / −26.8 LSB) | extracted, `loop` | met |
 | `lock_corners_transistors` | ≥ 10 cycles | 80 / 16 / 16 | extracted, `loop` | met |
-| `lock_frequency` | ±100 ppm | −0.6 / +26.4 / −13.3 ppm; residual −17.0 / −44.2 / +1.0 ps mean, 20.0 / 20.4 / 16.7 ps RMS | extracted, `loop` (corners: the stand-in run) | met |
+| `lock_frequency` | ±100 ppm | −0.6 / +26.4 / −13.3 ppm; residual −17.0 / −44.2 / +1.0 ps mean, 20.0 / 20.4 / 16.7 ps RMS (tt with the map's two stages: −16.5 ppm, −20.9 ps mean, 19.7 ps RMS, same development run) | extracted, `loop` (corners: the stand-in run) | met |
 | `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 | extracted, `loop` | met |
-| `model_agreement` | ≤ 20 % | 14.5 / 14.3 / 12.5 %: tt from that run's loop outputs replayed through the comparison with the tracking gear read (the CI run itself printed no tt figure: design notes); the corners as printed | model against `loop` | met |
+| `model_agreement` | ≤ 20 % | 14.5 / 14.3 / 12.5 %: tt from that run's loop outputs replayed through the comparison with the tracking gear read (the CI run itself printed no tt figure: design notes); the corners as printed. With the map's two stages, tt: 12.8 % (the development run of 87ea4a8 replayed through the comparison that reads decisions from the first update that acts) | model against `loop` | met |
 | `hop_settling` | ≤ 30 µs | 11.48 / 6.76 / 12.22 µs (600 → 850 MHz) | model, `model` | met |
 | `cold_start` | ≤ 100 µs | 10.87 / 11.93 / 11.63 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
 | `loop_bandwidth` | 1–5 MHz | 2.62 / 2.81 / 2.21 MHz, estimates (linear form 2.63 at ff_hot); tracking step nearest 2 ps: β_trk 2 / 1 / 2 fine LSBs | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `model` ([noise note](notes/noise.md)) | met |
 | `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | 3.51 ps at tt, an estimate (linear 3.44 ps: bang-bang quantization 2.63, DCO 2.22, detectors 0.17; DCO L(1 MHz) −101.5 dBc/Hz); 2.99 / 3.30 ps at ss_cold / ff_hot | model on simulated noise, `model` | met |
-| `fractional_spur` | ≤ −35 dBc | −44.6 / −43.9 / −48.2 dBc (stage weights' LMS at μ_w = 5) | model, `spur` | met |
-| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −44.8, −46.5, −49.5, −43.0, −44.6 dBc | model, `spur` | met |
-| `fractional_spur_stretch` | ≤ −40 dBc | −44.6 / −43.9 / −48.2 dBc | model, `spur` | met |
-| `dtc_gain_error` | ≤ 1 % | 0.09 / 0.27 / 0.07 % | model, `spur` | met |
-| `dtc_gain_error_mismatch` | ≤ 1 %, 5 samples at tt | 0.04, 0.22, 0.06, 0.002, 0.01 % | model, `spur` | met |
-| `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9 (hops 8.42 / 8.60 / 9.00 µs; fractional hop 10.25 → 19.75 at ff_hot 17.1 µs, DTC gain 0.24 % off after it) | RTL around the model, `logic` | met |
+| `fractional_spur` | ≤ −35 dBc | −44.6 / −43.9 / −48.2 dBc (stage weights' LMS at μ_w = 5); with the map's two stages and the restart input, tt: −40.3 dBc (development run, `signoff sim spur --samples 5` on the merged tree of 8a57fe4, before the restart flops were buffered) | model, `spur` | met |
+| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −44.8, −46.5, −49.5, −43.0, −44.6 dBc; merged tree (same run): −46.0 to −42.5 dBc | model, `spur` | met |
+| `fractional_spur_stretch` | ≤ −40 dBc | −44.6 / −43.9 / −48.2 dBc; merged tree at tt −40.3 dBc (same run) | model, `spur` | met |
+| `dtc_gain_error` | ≤ 1 % | 0.09 / 0.27 / 0.07 %; merged tree at tt 0.008 % (same run) | model, `spur` | met |
+| `dtc_gain_error_mismatch` | ≤ 1 %, 5 samples at tt | 0.04, 0.22, 0.06, 0.002, 0.01 %; merged tree 0.011 to 0.18 % (same run) | model, `spur` | met |
+| `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9 (hops 8.42 / 8.60 / 9.00 µs; fractional hop 10.25 → 19.75 at ff_hot 17.1 µs, DTC gain 0.24 % off after it). Merged tree of 58250c4 (`signoff sim logic`): 0; 9, worst integer hop 15.2 µs, fractional hop 25.2 µs: the aid acts once in five cycles behind the map's stages | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
-| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | first flow run (`make flow`, `build/flow-try`, RTL of 78ceb39): detailed route stopped after 46 min with 4 418 violations after three passes; at global route 16 617 cells, setup slack −44.9 ns slow / +0.43 ns fast, hold +0.71 / +0.19 ns (5 % derate, the flow's estimated parasitics) | flow, global route, not in CI ([flow note](notes/flow.md)) | open: the slow corner needs a register in the DTC map's path |
+| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | second flow run (`make flow`, RTL of cf2d18e, the DTC map in two stages): at global route 17 981 cells, setup slack −0.055 ns slow (TNS −0.16 ns) / +2.66 ns fast, hold +0.61 / +0.14 ns (5 % derate, estimated parasitics); detailed route stopped after about 20 min with 7 213 violations in its second pass. First run (RTL of 78ceb39): −44.9 ns slow | flow, global route, not in CI ([flow note](notes/flow.md)) | open: detailed route does not converge; the slow corner 55 ps short at global route |
 
 The project's own rows (`signoff/sulvo.toml`):
 
@@ -222,13 +222,16 @@ From `signoff/pending`:
 
 | item | reason |
 |---|---|
-| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | the flow is built (`make flow`) but takes over an hour on two cores here, so no CI bench; slow-corner setup −44.9 ns at global route |
+| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | the flow is built (`make flow`) but takes over an hour on two cores here, so no CI bench; with the DTC map in two stages the slow corner is −0.055 ns at global route (−44.9 ns before) and detailed route does not converge (7 213 violations in its second pass) |
 | fault `mmd_pbit_order` | patch built, caught by hand at tt (77 modulus errors, `signoff sim divider`); not planted in CI: the divider bench at three corners after every other check is past CI's time here |
 | fault `dtc_fine_bits` | patch built (schematic and layout alike), caught by hand at tt (fractional_spur −28.9 dBc, gain error 1.32 %); not planted in CI for the same reason |
 
 Not on that list, for the integrator:
 
-- Logic timing: the DTC map's path (two multipliers and five compare-subtract stages in one 20 ns cycle) misses
-  the slow corner by 45 ns in the flow; the fast corner meets. Cutting it moves the DTC code a cycle in the model,
-  the RTL and the co-simulation ([flow note](notes/flow.md)); not built.
+- Logic timing: the DTC map now runs in two register stages, so p and the DTC code leave two edges after the
+  modulator's step and the aid's jump reaches the feedback four edges after its decision (hold-off 4): the aid
+  acts at most once in five cycles, and the hops take 1.5-1.7 times as long as before (logic bench). The slow
+  corner is 55 ps short at global route; the router does not converge ([flow note](notes/flow.md)).
+- Reset: the logic needs four edges in reset (reset_sync and the loop restart give them); the first two
+  comparisons after a reset are held, since their feedback edges still run on the presets' modulus and code.
 - Only the DTC is drawn: the other blocks are schematics with estimated wire loads.

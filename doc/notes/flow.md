@@ -50,7 +50,7 @@ had run 15 minutes and was still going, so `SETUP_SLACK_MARGIN = -40` stands unt
   products follow from acc_hold's and λ × gain × ratio: two multipliers instead of three, the three successive
   approximations kept.
 
-## Second run (build/flow of the DTC map's two stages; RTL and configuration of this branch's head)
+## Second run (make flow, build/flow; RTL and configuration of cf2d18e: the DTC map in two stages)
 
 The map in two register stages (doc/notes/rtl.md, Pipeline), one map instead of three; the LMS steps formed both
 ways from registers with `early` selecting last; `prdata` registered at the setup phase's end (the APB's 40 %
@@ -63,6 +63,22 @@ setup repair to +0.1 ns (it stopped at −40 ns before) and again after global r
 | placement, after repair_design | −4.3 ns | +0.19 ns | 20 443 |
 | clock tree, after repair_timing (5 % of endpoints) | −0.61 ns | +0.10 ns | |
 | global route, after the repair there | −0.055 ns | +0.14 ns | |
+
+At global route the design held 17 981 cells (fill, tap and decap cells excluded), 164 300 µm² of a 333 700 µm² core
+(49 %). OpenSTA on the global-route database (`estimate_parasitics -global_routing`, the platform's RC, propagated
+clock, the 5 % derate of sulvo_top.sdc), each Liberty alone:
+
+| corner | setup WNS | setup TNS | hold WNS |
+|---|---|---|---|
+| ss_100C_1v60 (slow) | −0.055 ns | −0.16 ns | +0.61 ns |
+| tt_025C_1v80 | +1.90 ns | 0 | +0.25 ns |
+| ff_n40C_1v95 (fast) | +2.66 ns | 0 | +0.14 ns |
+
+Detailed route did not converge here either: 6 586 violations at 80 % of its first pass, 7 213 at 80 % of the second,
+about 20 minutes in, when the run was stopped to leave the machine to the loop benches; global route had found no
+overflow (met1 47 %, met2 52 % used). So `logic_routed` has no figure, and the slacks above are global-route
+estimates, not the sign-off STA on an extracted SPEF. The cause of the router's violations is not found yet; its
+DRC report is written only every fifth pass, so no breakdown by rule was read.
 
 Synthesis: 16 608 cells, 144 000 µm² (the first run's 16 770): the single map's 31 parallel compares, the 32
 registered stage sums and the remainder's 32-way mux cost about what the two dropped maps saved. The worst paths
