@@ -40,7 +40,7 @@ Run time on 2 cores: synthesis 2.2 min, placement 4.3, clock tree 2.9 (setup rep
 route 11.1 (pin access 8.9 of it), detailed route over 46 (its own pin access 9 of it) and not finished. Setup repair to −35 ns
 had run 15 minutes and was still going, so `SETUP_SLACK_MARGIN = -40` stands until the map meets the period.
 
-## What would close it
+## What would close it (written after the first run; the register in the map's path is built, see the second run)
 - Share `gain_taps × fine_per_tap` (both registers) across the three maps: one multiplier less in series and about
   a sixth of the maps' multiplier area; bit-true, since the 48-bit product is exact either way.
 - The successive approximation's compare and subtract as one 17-bit subtraction a stage (same result).
