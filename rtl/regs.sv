@@ -89,8 +89,8 @@ module regs (
       for (int k = 0; k < 5; k++) stage_weights[k] <= 16'(1105) << k;   // 2^k taps, u12.4
       alpha_acq     <= 12'd288;
       beta_acq      <= 5'd18;
-      alpha_trk     <= 12'd32;        // tracking: two fine LSBs proportional, the same ratio
-      beta_trk      <= 5'd2;
+      alpha_trk     <= 12'd16;        // tracking: one fine LSB proportional, the same ratio
+      beta_trk      <= 5'd1;
       gear_cycles   <= 8'd64;
       lambda        <= 20'h4_f276;      // 380.5 ps at 812.5 MHz (tau_dz)
       mu_g          <= 4'd6;

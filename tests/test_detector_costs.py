@@ -45,7 +45,8 @@ def test_no_hysteresis_is_the_old_window_on_every_cycle():
     rule = np.abs(r["pfd_error"] - b.dz_centre) > b.tau_dz
     assert r["dz_out"].sum() > 20
     assert np.array_equal(r["dz_out"].astype(bool), rule)
-    with_hysteresis = sampled.run(dataclasses.replace(b, dz_hysteresis=100e-12), s, 1000, hop=(200, 17 << 20))
+    # 150 ps: the aid's last jumps into the window (~730) leave errors in the band above an inside decision
+    with_hysteresis = sampled.run(dataclasses.replace(b, dz_hysteresis=150e-12), s, 1000, hop=(200, 17 << 20))
     assert not np.array_equal(with_hysteresis["dz_out"], r["dz_out"])
 
 

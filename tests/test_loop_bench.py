@@ -72,9 +72,9 @@ def test_bang_bang_step_in_time(kt):
     assert s.alpha_trk == s.beta_trk * 256 // loop.BB_RATIO                      # the same ratio as in acquisition
 
 
-@pytest.mark.parametrize("kt,beta_trk", [(69e-15, 2), (88e-15, 1), (61e-15, 2)])
-def test_tracking_step_near_two_ps(kt, beta_trk):
-    s = settings(kt=kt)                     # K_T at tt, ss_cold and ff_hot: 1.1, 1.4, 1.0 ps a fine LSB
+@pytest.mark.parametrize("kt,beta_trk", [(69e-15, 1), (88e-15, 1), (61e-15, 1), (30e-15, 2)])
+def test_tracking_step_near_one_ps(kt, beta_trk):
+    s = settings(kt=kt)          # K_T at tt, ss_cold and ff_hot: 1.1, 1.4, 1.0 ps a fine LSB; then a bank twice as fine
     assert (s.beta_trk, s.alpha_trk) == (beta_trk, 16 * beta_trk)
 
 

@@ -64,7 +64,7 @@ def test_short_dtc_raises_the_error_at_the_time_out():
 
 def test_short_dtc_raises_the_error_at_the_clamp():
     """Taps of 37 ps: 32 span 1.18 ns. The loop locks within the time-out with the residue error inside the window
-    (at two fine LSBs of tracking step) until the LMS drives g to its clamp: cal_error, loss of lock, no lock after.
+    (at one fine LSB of tracking step) until the LMS drives g to its clamp: cal_error, loss of lock, no lock after.
     (At 35 ps the aid, its jump four edges late, keeps acting on the residue and no lock comes.)"""
     run = loop.simulate(blocks(tap=37e-12), cold_settings(1.0), 6000)    # the sign-data LMS clamps near 3230
     fraction = int(np.argmax(run.state == FRACTION))

@@ -122,14 +122,14 @@ def test_highpass_lms_settles_the_slow_fraction_where_sign_sign_does_not():
 
 
 def test_highpass_lms_still_lower_at_the_design_tracking_gains():
-    # two fine LSBs: the smaller limit cycle leaves sign-sign 0.09 % off, the high-passed LMS 0.01 %, 3.8 dB lower
-    # (0.05 %, 0.02 % and ~12 dB before the DTC map's two stages)
+    # one fine LSB (the design's): sign-sign and the high-passed LMS both within 0.03 % of the period, the high-passed
+    # one 12.6 dB lower (at two LSBs 0.09 % against 0.01 %, 3.8 dB lower)
     table, fraction = linear_table(), 1 / 64
     ideal = spur.T_REF / (16 + fraction) / table.tap * 2 ** 11
     sign_sign = spur.channel_spurs(table, WINDOW, KT, design(), fraction, mu_w=0, lms_hp=0)
     highpass = spur.channel_spurs(table, WINDOW, KT, design(), fraction, mu_w=0, lms_hp=2)
-    assert abs(highpass["gain"] / ideal - 1) < abs(sign_sign["gain"] / ideal - 1) < 0.004
-    assert highpass["level"] < sign_sign["level"] - 3
+    assert abs(highpass["gain"] / ideal - 1) < 0.0005 and abs(sign_sign["gain"] / ideal - 1) < 0.004
+    assert highpass["level"] < sign_sign["level"] - 6
 
 
 def test_reference_offsets_reach_the_spur_run():

@@ -51,11 +51,12 @@ DCO_SETTLED = 65e-9
 COSIM = spice.ROOT / "build/cosim/sulvo_cosim.so"
 BB_STEP = 20e-12        # proportional bang-bang step at the feedback edge (s): slews a 0.5 tau step in ~10 cycles
 BB_RATIO = 16           # proportional over integral gain: damping with two cycles of latency (model sweep)
-# Tracking: the proportional step nearest 2 ps at the feedback edge, at least one fine LSB (2 LSBs at tt and
-# ff_hot, 1 at ss_cold, under the plan's 3 ps). A quarter of the acquisition step (4-5 LSBs) held the noisy model's
-# bandwidth at 6-7 MHz against the row's 1-5; at tt 1 LSB gave 1.5 MHz, 2 gave 3.0, 3 gave 4.6, with the least
-# jitter at 2, and at ss_cold (K_T 88 fs) 2 LSBs gave 5.1 MHz, 1 gave 2.8 (doc/design_notes.md).
-TRK_STEP = 2e-12
+# Tracking: the proportional step nearest 1 ps at the feedback edge, at least one fine LSB (one LSB at every corner,
+# under the plan's 3 ps). A quarter of the acquisition step (4-5 LSBs) held the noisy model's bandwidth at 6-7 MHz
+# against the row's 1-5; with the DTC code one edge after the step, at tt 1 LSB gave 1.5 MHz, 2 gave 3.0. With the
+# DTC map's two stages the phase error at the detector came out cleaner (5.4 against 8.8 ps rms on one tt record):
+# 2 LSBs gave 7.2 MHz, 1 gave 2.9 MHz and 3.1 ps of jitter (doc/design_notes.md).
+TRK_STEP = 1e-12
 
 # d_cosim ports: vlnggen puts element 0 at a port's MSB.
 DIN = ["sign", "dz", "early", "rstn", "cklogic"]

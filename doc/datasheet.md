@@ -75,7 +75,7 @@ W1 = write 1 to act (reads 0). Fixed-point formats are uM.F (M integer bits, F f
 | 08 | `preset_acc[19:0]` | 0 | RW | modulator residue at reset, u0.20 |
 | 0C | `gain_taps[15:0]`, `fine_per_tap[27:16]` | 0x08A2_5C7A | RW | DTC gain at reset, u5.11 taps a DCO period (11.56); fine LSBs a tap, u7.5 (69.06) |
 | 10 | `alpha_acq[11:0]`, `beta_acq[20:16]` | 0x0012_0120 | RW | bang-bang gains, acquisition: integral 288 (2^−8 LSB), proportional 18 LSB |
-| 14 | `alpha_trk[11:0]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4002_0020 | RW | tracking gains 32, 2 (two fine LSBs); quiet cycles before them, 64 |
+| 14 | `alpha_trk[11:0]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4001_0010 | RW | tracking gains 16, 1 (one fine LSB); quiet cycles before them, 64 |
 | 18 | `lambda[19:0]` | 0x0004_F276 | RW | aid phase jump, u0.20 DCO periods (380.5 ps at 812.5 MHz); set λ·T = τ_dz |
 | 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0206 | RW | LMS steps 2^(μ−1) LSB, 0 = off (gain 6, weights 0); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (2) |
 | 20 | `fa_enable[0]`, `lms_enable[1]`, `preset_start[2]`, `relock_enable[3]`, `carry_enable[4]`, `search_wait[15:8]` | 0x0000_201B | RW | enables 1, 1, 0, 1, 1; band search's cycles a step, 32 (≥ 3) |
