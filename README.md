@@ -35,7 +35,7 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | power | `power` | 10.27 mW at tt, analog blocks (extracted DTC); logic 6.3 mW beside it (flow, global route, stated activity) |
 | loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | locked at every corner in the CI run of eb60ab3 (`model_agreement` 14.5 / 14.3 / 12.5 %); with the DTC map's two stages, at tt on transistors (development run of 87ea4a8, before the restart input was merged): locked, 80 cycles, −16.5 ppm, 2 aid actions, `model_agreement` 12.8 % (that run's record replayed through the comparison that skips the two held updates); the corners not run since |
 | model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met; the spur under mismatch with the stage weights' LMS at one fine LSB a step (design notes) |
-| noise | `loop_bandwidth`, `jitter` | in CI: the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)); estimates from simulated sensitivities and device noise: bandwidth 2.62 / 2.81 / 2.21 MHz, jitter 3.51 ps at tt (2.99 / 3.30 at the corners), met with the tracking step near 2 ps |
+| noise | `loop_bandwidth`, `jitter` | in CI: the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)); estimates from simulated sensitivities and device noise: bandwidth 2.62 / 2.81 / 2.21 MHz, jitter 3.51 ps at tt (2.99 / 3.30 at the corners), met with the tracking step near 2 ps; with the DTC map's two stages that step gave 7.16 MHz at tt, and this head's step near 1 ps gives 2.89 MHz and 3.06 ps there (the model part rerun on that run's record; the corners not run with it) |
 | logic | `logic_bench`, `logic_reset` and their cases | met (RTL; `signoff sim` on this head: 0 failures in 9 cases, worst integer hop 15.2 µs and the fractional hop 25.2 µs, 9 and 17.1 µs before the map's stages slowed the aid to an action in five cycles; reset 0 unknown of 73) |
 | flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | flow built (`make flow`, [flow note](doc/notes/flow.md)), not in CI: over an hour on two cores here. Second run, the DTC map in two stages (RTL of cf2d18e): at global route −0.055 ns setup at the slow corner (−44.9 ns in the first run), +2.66 ns setup and +0.14 ns hold at the fast one, 17 981 cells; detailed route stopped unconverged (7 213 violations in its second pass); logic power 6.3 mW at tt from the first run (10 % toggle activity); pending |
 | faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | the first two planted in CI and caught; the circuit faults caught by hand at tt, not planted in CI for time (`signoff/pending`) |

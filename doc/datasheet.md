@@ -163,10 +163,10 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `lock_frequency` | ±100 ppm | −0.6 / +26.4 / −13.3 ppm; residual −17.0 / −44.2 / +1.0 ps mean, 20.0 / 20.4 / 16.7 ps RMS (tt with the map's two stages: −16.5 ppm, −20.9 ps mean, 19.7 ps RMS, same development run) | extracted, `loop` (corners: the stand-in run) | met |
 | `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 | extracted, `loop` | met |
 | `model_agreement` | ≤ 20 % | 14.5 / 14.3 / 12.5 %: tt from that run's loop outputs replayed through the comparison with the tracking gear read (the CI run itself printed no tt figure: design notes); the corners as printed. With the map's two stages, tt: 12.8 % (the development run of 87ea4a8 replayed through the comparison that reads decisions from the first update that acts) | model against `loop` | met |
-| `hop_settling` | ≤ 30 µs | 11.48 / 6.76 / 12.22 µs (600 → 850 MHz) | model, `model` | met |
-| `cold_start` | ≤ 100 µs | 10.87 / 11.93 / 11.63 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
-| `loop_bandwidth` | 1–5 MHz | 2.62 / 2.81 / 2.21 MHz, estimates (linear form 2.63 at ff_hot); tracking step nearest 2 ps: β_trk 2 / 1 / 2 fine LSBs | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `model` ([noise note](notes/noise.md)) | met |
-| `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | 3.51 ps at tt, an estimate (linear 3.44 ps: bang-bang quantization 2.63, DCO 2.22, detectors 0.17; DCO L(1 MHz) −101.5 dBc/Hz); 2.99 / 3.30 ps at ss_cold / ff_hot | model on simulated noise, `model` | met |
+| `hop_settling` | ≤ 30 µs | 11.48 / 6.76 / 12.22 µs (600 → 850 MHz); with the map's two stages, tt: 12.86 µs (development run of the merged tree, tracking step 2 LSBs) | model, `model` | met |
+| `cold_start` | ≤ 100 µs | 10.87 / 11.93 / 11.63 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured); with the map's two stages, tt: 12.91 µs (same run) | model, `model` | met |
+| `loop_bandwidth` | 1–5 MHz | 2.62 / 2.81 / 2.21 MHz, estimates (linear form 2.63 at ff_hot); tracking step nearest 2 ps: β_trk 2 / 1 / 2 fine LSBs. With the map's two stages the same step read 7.16 MHz at tt; the step nearest 1 ps (β_trk 1 at every corner, this head) reads 2.89 MHz at tt (linear 2.11), the model part rerun on that run's record | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `model` ([noise note](notes/noise.md)) | met |
+| `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | 3.51 ps at tt, an estimate (linear 3.44 ps: bang-bang quantization 2.63, DCO 2.22, detectors 0.17; DCO L(1 MHz) −101.5 dBc/Hz); 2.99 / 3.30 ps at ss_cold / ff_hot. This head at tt: 3.06 ps (β_trk 1, same rerun) | model on simulated noise, `model` | met |
 | `fractional_spur` | ≤ −35 dBc | −44.6 / −43.9 / −48.2 dBc (stage weights' LMS at μ_w = 5); with the map's two stages and the restart input, tt: −40.3 dBc (development run, `signoff sim spur --samples 5` on the merged tree of 8a57fe4, before the restart flops were buffered) | model, `spur` | met |
 | `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −44.8, −46.5, −49.5, −43.0, −44.6 dBc; merged tree (same run): −46.0 to −42.5 dBc | model, `spur` | met |
 | `fractional_spur_stretch` | ≤ −40 dBc | −44.6 / −43.9 / −48.2 dBc; merged tree at tt −40.3 dBc (same run) | model, `spur` | met |
