@@ -154,3 +154,5 @@ quantization 2.63 / 1.77 / 2.37, DCO 2.22 / 1.76 / 1.85, detectors 0.17 / 0.07 /
 2.21 MHz (linear form 2.63 at ff_hot), DCO L(1 MHz) −101.5 / −103.9 / −103.5 dBc/Hz, linearity (8 fC over 4 fC)
 0.989 / 0.998 at tt (n3 / n1). doc/phase_noise.png is from its tt run.
 
+With the DTC map's two stages (development runs, `signoff sim model`): at tt the same tracking step read 7.16 MHz (the detector's error 5.4 ps rms against 8.8 ps, so a larger bang-bang gain); the model part rerun on that record at one fine LSB read 2.89 MHz and 3.06 ps, and the step nearest 1 ps (one LSB at every corner) is the design's now: ss_cold 2.64 MHz and 3.48 ps (merged tree), ff_hot 1.32 MHz and 4.27 ps (head).
+

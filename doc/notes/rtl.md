@@ -199,11 +199,16 @@ Tests: tests/test_logic_bench.py. The bench imports cocotb (2.1 here).
 ## Model sweep of the aid and bang-bang settings (`make model-sweep`)
 
 model/gain_sweep.py runs the sampled model (model/loop.py, bit-true to the RTL) at 812.5 MHz with the loop bench's
-setting rules (β·N·K_T = 20 ps, α = β/16, tracking β for the step nearest 2 ps, at least one LSB, with the same ratio, presets at the target codes, a linear DCO
+setting rules (β·N·K_T = 20 ps, α = β/16, tracking β for the step nearest 1 ps (2 ps before the DTC map's two stages), at least one LSB, with the same ratio, presets at the target codes, a linear DCO
 whose coarse step is half the fine range as designed, K_T scaled from that) over coarse steps 0.2, 0.4, 0.6, 0.8,
 1 % of f, τ_dz 250, 350, 450, 600 ps, K_T ×0.6, 0.8, 1, 1.3, 1.6 and start errors −3, −2.5, −2, −1.5, −1, +1,
 +1.5, +2, +2.5 τ_dz: 900 cases for each aid jump. A case passes when `locked` is set by cycle 125 and never
 drops after. Run of the committed sweep (model):
+
+With the DTC map's two stages (aid hold-off 4, the start error on the first edge the logic reads; `make
+model-sweep` on the head with the tracking step nearest 1 ps): 852 of 900 with λ1·T = τ_dz (lock at cycle 63–118,
+aid actions ≤ 25), 830 with τ_dz/2; the misses are coarse steps of 0.8–1 % with τ_dz 250–350 ps, the aid hunting
+one code at its hold-off's pace. Before them:
 
 | aid jump λ1·T | passed | lock cycle | settled (last exit from the window) | aid actions |
 |---|---|---|---|---|
