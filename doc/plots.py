@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 from sulvo import spice  # noqa: E402
@@ -27,10 +28,11 @@ def lock_transient(run, out):
     axes[1].grid(alpha=0.3)
     axes[2].step(cycles, np.interp(ref + 12e-9, t, w["coarse"]), where="post", color="C1")
     axes[2].set_ylabel("coarse code")
+    axes[2].yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))   # codes are integers
     axes[2].set_xlabel("reference cycle")
     axes[2].grid(alpha=0.3)
     fig.suptitle(f"Closed loop at 812.5 MHz on transistors (DTC extracted, the rest schematic), tt, {len(ref)} cycles"
-                 + (f": {sys.argv[2]}" if len(sys.argv) > 2 else ""), fontsize=9)
+                 + (f"\n{sys.argv[2]}" if len(sys.argv) > 2 else ""), fontsize=9)   # the run on its own line
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

@@ -33,14 +33,14 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`) |
 | DTC, drawn | `dtc_range`, `dtc_extracted_*`, own code-step rows; DRC, LVS, extraction | met (extracted); `sulvo_dtc` SIGNOFF PASS |
 | power | `power` | 10.27 mW at tt, analog blocks (extracted DTC); logic 6.3 mW beside it (flow, global route, stated activity) |
-| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | locked at every corner in the CI run of eb60ab3 (`model_agreement` 14.5 / 14.3 / 12.5 %); with the DTC map's two stages, at tt on transistors (development run of 87ea4a8, before the restart input was merged): locked, 80 cycles, −16.5 ppm, 2 aid actions, `model_agreement` 12.8 % (that run's record replayed through the comparison that skips the two held updates); the corners not run since |
-| model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met; the spur under mismatch with the stage weights' LMS at one fine LSB a step (design notes) |
-| noise | `loop_bandwidth`, `jitter` | in CI: the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)); estimates from simulated sensitivities and device noise: bandwidth 2.62 / 2.81 / 2.21 MHz, jitter 3.51 ps at tt (2.99 / 3.30 at the corners), met with the tracking step near 2 ps; with the DTC map's two stages that step gave 7.16 MHz at tt, and this head's step near 1 ps gives 2.89 MHz and 3.06 ps there (the model part rerun on that run's record; the corners not run with it) |
+| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | met at every corner (the DTC map's two stages, the restart input): at tt on transistors, 80 cycles, −16.4 ppm, 2 aid actions; `model_agreement` 11.2 / 1.9 / 1.7 % |
+| model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met: hop 11.58 / 7.84 / 18.24 µs, cold start 12.91 / 17.87 / 13.47 µs, spur −44.4 / −46.6 / −43.4 dBc (−42.4 dBc worst under mismatch); the spur under mismatch with the stage weights' LMS at one fine LSB a step (design notes) |
+| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.89 / 2.64 / 1.32 MHz (ff_hot near the 1 MHz floor), jitter 3.06 ps at tt (3.48 / 4.27 ps at the corners), tracking step one fine LSB |
 | logic | `logic_bench`, `logic_reset` and their cases | met (RTL; `signoff sim` on this head: 0 failures in 9 cases, worst integer hop 15.2 µs and the fractional hop 25.2 µs, 9 and 17.1 µs before the map's stages slowed the aid to an action in five cycles; reset 0 unknown of 73) |
 | flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | flow built (`make flow`, [flow note](doc/notes/flow.md)), not in CI: over an hour on two cores here. Second run, the DTC map in two stages (RTL of cf2d18e): at global route −0.055 ns setup at the slow corner (−44.9 ns in the first run), +2.66 ns setup and +0.14 ns hold at the fast one, 17 981 cells; detailed route stopped unconverged (7 213 violations in its second pass); logic power 6.3 mW at tt from the first run (10 % toggle activity); pending |
 | faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | the first two planted in CI and caught; the circuit faults caught by hand at tt, not planted in CI for time (`signoff/pending`) |
 
-Figures are from the clean-clone CI run of eb60ab3 unless the datasheet names another run. Rows not met, and
+Figures are from the clean-clone CI run of 28b2bd3 unless the datasheet names another run. Rows not met, and
 parts not built, stand in `signoff/pending` with their reason; CI prints that list.
 
 Model agreement (`model_agreement`; `model/agreement.py`, its inputs in [the model note](doc/notes/model.md)):
@@ -125,7 +125,7 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min |
 | `postdiv` | ÷1/2/4/8, glitch-free select | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
-| **all** | `circuits/sulvo_analog.spice` | **831** | 122 | 66 | `loop` at tt: 25.6 min (presets 4.4, open-loop run 2.1, 80-cycle settling run 19.0 at 16.0 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
+| **all** | `circuits/sulvo_analog.spice` | **831** | 122 | 66 | `loop` at tt: 55.7 min in the CI run of 28b2bd3 (presets 5.4, open-loop run 4.5, 80-cycle settling run 45.7 at 37.9 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
 
 ### Sign-off time
 
@@ -178,6 +178,23 @@ bandwidth and jitter have figures in CI. Tried and left out: a looser step in th
 move 0.3 ps with a 1 ps change of the idle step, the spur model by up to 1.4 dB) and in the detector sweep (the
 BBPD zero moves 2.4 ps to a converged value, with one wrong decision at ff_hot). The block benches are plain decks
 under `benches/` now (`make deck-BENCH`), the same lines as before (replayed against that run at every corner).
+
+Whole `.ci/run` on a clean clone of 28b2bd3 (the DTC map in two stages, the restart input) with an empty HOME
+(shared/ read-only beside it; other benches running beside it for its first 16 minutes): exit 0 in 6338 s
+(105.6 min: over the 60-minute aim, under CI's 120). `make test` 355 passed; `signoff run signoff/sulvo.toml`
+SIGNOFF OPEN, spec 47 of 51, the four flow rows failing and pending; fault `lms_sign` caught;
+`signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS. The loop's runs started 34 minutes in (behind 76 runs: `dco`,
+`divider`, `dtc`, `postdiv`, the 63 `dcc` runs, `power`) and ended 89.6 (tt: presets 5.4, open-loop run 4.5,
+80-cycle settling run 45.7 min at 37.9 ms a time point, 4.6 Newton iterations a point, 74 % of it device
+loading) and 94.8 minutes in (ss_cold: stand-in settling 24.6, two transistor pre-runs 6.8 and 6.5, 18 transistor
+cycles 11.9); the last `spur` sample ended 101.9 minutes in. The landing's own CI of 5ca43aa (the same decks; the
+head changed notes only) passed in 6795 s (113.3 min).
+
+What bounds CI here: the tt chain alone is about 56 minutes of one core (the 80 transistor cycles the
+specification asks for take 46 of them at the kit models' cost per time point), and every core is busy from the
+first minute to the last, so the run takes about the total ngspice CPU over eight cores. With the loop started at
+once and nothing else in the way the run could not end before about 62 minutes (build and tests 5, the tt chain
+56); the 60-minute aim is out of reach on this machine with the loop's decks as they are.
 
 Whole `.ci/run` on a clean clone of eb60ab3 with an empty HOME (shared/ read-only beside it, nothing else
 running): exit 1 in 6561 s (109.4 min: under CI's 120 minutes, over its 60-minute aim). `make test` 348 passed;

@@ -136,12 +136,12 @@ View: *schematic* = transistor netlists with estimated wire loads; *extracted* =
 simulations; *RTL* = the logic in Icarus. The loop bench's figures are noiseless: its residual is the bang-bang limit
 cycle, not random jitter; jitter and bandwidth are the model bench's noise estimates.
 
-Run: figures are from the **clean-clone CI run of eb60ab3** (`.ci/run` on a clean clone, 109.4 min on this
-machine: `signoff run signoff/sulvo.toml` 46 of 51 rows met, SIGNOFF FAIL on `model_agreement` at tt, which had
-no figure (the comparison misread the decision at the tracking gear's update; mended since), the four flow rows pending; `signoff run signoff/sulvo_dtc.toml`
-SIGNOFF PASS) unless a row names another. Noise figures are estimates from simulated sensitivities and device
-noise (the model bench's noise part). The flow rows are a development run by hand. Figures are tt / ss_cold /
-ff_hot unless marked.
+Run: figures are from the **clean-clone CI run of 28b2bd3** (`.ci/run` on a clean clone, 105.6 min on this
+machine, other benches running beside it for its first 16 min: `make test` 355 passed; `signoff run
+signoff/sulvo.toml` SIGNOFF OPEN, 47 of 51 rows met, the four flow rows failing and pending; fault `lms_sign`
+caught; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS) unless a row names another. Noise figures are estimates
+from simulated sensitivities and device noise (the model bench's noise part). The flow rows are a development run by
+hand. Figures are tt / ss_cold / ff_hot unless marked.
 
 Specification rows (`signoff/sulvo.limits.toml`):
 
@@ -151,28 +151,28 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `dco_range_high` | ≥ 1000 MHz | 1461.5 / 1080.3 / 1776.1 MHz | schematic, `dco` | met |
 | `dco_band_overlap` | ≥ 30 % | 52.1 / 50.4 / 51.7 % | schematic, `dco` | met |
 | `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax; each modulus one period straight after p changed, 42 periods) | extracted, `divider` | met |
-| `dtc_range` | ≥ 2.0 ns | 3.496 / 5.463 / 2.477 ns (tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.83 / 0.92 ps) | extracted, `dtc` | met |
+| `dtc_range` | ≥ 2.0 ns | 3.496 / 5.461 / 2.477 ns (tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.84 / 0.91 ps) | extracted, `dtc` | met |
 | `postdiv_ratios`, `_checked` | 0 errors; 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
 | `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.98–50.31 / 50.85–51.08 / 49.17–49.59 %; 60 % in: 50.19–50.47 / 50.88–51.16 / 50.23–50.65 % (60 runs) | schematic, `dcc` | met |
 | `duty_cycle_uncorrected` | reported | 40 % in: 40.18 / 36.03 / 41.53 %; 60 % in: 61.10 / 73.08 / 61.52 % | schematic, `dcc` | reported |
 | `power` | ≤ 35 mW at tt | 10.27 mW at 1000.8 MHz, analog blocks and outbuf into 200 fF; logic beside it: 6.3 mW at tt, 50 MHz, every net toggling 10 % a cycle (flow, global-route database, first run `build/flow-try`; not in CI) | extracted, `power`; logic: flow | met |
-| `lock_typical` | locked at 812.5 MHz, tt | clean-clone CI run of eb60ab3: locked, first error 518.9 ps against ±380.5 ps, 2 aid actions, inside from 180 ns; 0.5·τ_dz step at cycle 16 settled in 180 ns; 0 ckv count errors in 80 cycles. With the DTC map's two stages (development run of 87ea4a8, before the restart input): locked, first edge 1180.1 ps late (two held edges before the start error), 2 aid actions, inside from 240 ns, the step settled in 180 ns, 0 count errors in 80 cycles | extracted, `loop`, every block transistors, logic in `d_cosim` | met |
+| `lock_typical` | locked at 812.5 MHz, tt | locked; first edge 1195.7 ps late against the ±386.4 ps window (the two held edges before the start error), 2 aid actions, inside from 240 ns; the 0.5·τ_dz step at cycle 16 settled in 180 ns; 0 ckv count errors in 80 cycles | extracted, `loop`, every block transistors, logic in `d_cosim` | met |
 | `lock_typical_transistors` | ≥ 80 cycles, tt | 80 | extracted, `loop` | met |
-| `lock_corners` | locked at every corner | tt as above; ss_cold / ff_hot: stand-in run (DCO stand-in within 1.74 / 0.86 ps of the corner's DCO, the rest transistors) locked from 648.8 / 432.9 ps against ±480.6 / ±305.7 ps, then 16 cycles on every transistor from that lock: 0 count errors, a 240.3 / 152.8 ps step at cycle 3 corrected with the right sign (fine −22.1 / −26.8 LSB) | extracted, `loop` | met |
-| `lock_corners_transistors` | ≥ 10 cycles | 80 / 16 / 16 | extracted, `loop` | met |
-| `lock_frequency` | ±100 ppm | −0.6 / +26.4 / −13.3 ppm; residual −17.0 / −44.2 / +1.0 ps mean, 20.0 / 20.4 / 16.7 ps RMS (tt with the map's two stages: −16.5 ppm, −20.9 ps mean, 19.7 ps RMS, same development run) | extracted, `loop` (corners: the stand-in run) | met |
+| `lock_corners` | locked at every corner | tt as above; ss_cold / ff_hot: stand-in run (DCO stand-in within 1.74 / 0.86 ps of the corner's DCO, the rest transistors) locked from 1352.8 / 1079.8 ps against ±480.6 / ±305.7 ps, then 18 cycles on every transistor from that lock (the two held edges left out of the correction figures): 0 count errors, a 240.3 / 152.8 ps step at cycle 3 corrected with the right sign (fine −25 / −26.75 LSB) | extracted, `loop` | met |
+| `lock_corners_transistors` | ≥ 10 cycles | 80 / 18 / 18 | extracted, `loop` | met |
+| `lock_frequency` | ±100 ppm | −16.4 / −4.6 / −19.4 ppm; residual −19.6 / −37.0 / +0.9 ps mean, 19.0 / 19.5 / 16.8 ps RMS (the acquisition gains' bang-bang limit cycle, noiseless) | extracted, `loop` (corners: the stand-in run) | met |
 | `frequency_aid_acts` | ≥ 1 | 2 / 2 / 2 | extracted, `loop` | met |
-| `model_agreement` | ≤ 20 % | 14.5 / 14.3 / 12.5 %: tt from that run's loop outputs replayed through the comparison with the tracking gear read (the CI run itself printed no tt figure: design notes); the corners as printed. With the map's two stages, tt: 12.8 % (the development run of 87ea4a8 replayed through the comparison that reads decisions from the first update that acts) | model against `loop` | met |
-| `hop_settling` | ≤ 30 µs | 11.48 / 6.76 / 12.22 µs (600 → 850 MHz); with the map's two stages, tt: 12.86 µs (development run of the merged tree, tracking step 2 LSBs) | model, `model` | met |
-| `cold_start` | ≤ 100 µs | 10.87 / 11.93 / 11.63 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured); with the map's two stages, tt: 12.91 µs (same run) | model, `model` | met |
-| `loop_bandwidth` | 1–5 MHz | 2.62 / 2.81 / 2.21 MHz, estimates (linear form 2.63 at ff_hot); tracking step nearest 2 ps: β_trk 2 / 1 / 2 fine LSBs. With the map's two stages the same step read 7.16 MHz at tt; the step nearest 1 ps (β_trk 1 at every corner, this head) reads 2.89 MHz at tt (linear 2.11), the model part rerun on that run's record | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `model` ([noise note](notes/noise.md)) | met |
-| `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | 3.51 ps at tt, an estimate (linear 3.44 ps: bang-bang quantization 2.63, DCO 2.22, detectors 0.17; DCO L(1 MHz) −101.5 dBc/Hz); 2.99 / 3.30 ps at ss_cold / ff_hot. This head at tt: 3.06 ps (β_trk 1, same rerun) | model on simulated noise, `model` | met |
-| `fractional_spur` | ≤ −35 dBc | −44.6 / −43.9 / −48.2 dBc (stage weights' LMS at μ_w = 5); with the map's two stages and the restart input, tt: −40.3 dBc (development run, `signoff sim spur --samples 5` on the merged tree of 8a57fe4, before the restart flops were buffered) | model, `spur` | met |
-| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −44.8, −46.5, −49.5, −43.0, −44.6 dBc; merged tree (same run): −46.0 to −42.5 dBc | model, `spur` | met |
-| `fractional_spur_stretch` | ≤ −40 dBc | −44.6 / −43.9 / −48.2 dBc; merged tree at tt −40.3 dBc (same run) | model, `spur` | met |
-| `dtc_gain_error` | ≤ 1 % | 0.09 / 0.27 / 0.07 %; merged tree at tt 0.008 % (same run) | model, `spur` | met |
-| `dtc_gain_error_mismatch` | ≤ 1 %, 5 samples at tt | 0.04, 0.22, 0.06, 0.002, 0.01 %; merged tree 0.011 to 0.18 % (same run) | model, `spur` | met |
-| `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9 (hops 8.42 / 8.60 / 9.00 µs; fractional hop 10.25 → 19.75 at ff_hot 17.1 µs, DTC gain 0.24 % off after it). Merged tree of 58250c4 (`signoff sim logic`): 0; 9, worst integer hop 15.2 µs, fractional hop 25.2 µs: the aid acts once in five cycles behind the map's stages | RTL around the model, `logic` | met |
+| `model_agreement` | ≤ 20 % | 11.2 / 1.9 / 1.7 % (tt: the aid step 0.2 %, the bang-bang step 11.2 %) | model against `loop` | met |
+| `hop_settling` | ≤ 30 µs | 11.58 / 7.84 / 18.24 µs (600 → 850 MHz) | model, `model` | met |
+| `cold_start` | ≤ 100 µs | 12.91 / 17.87 / 13.47 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
+| `loop_bandwidth` | 1–5 MHz | 2.89 / 2.64 / 1.32 MHz, estimates (linear form 2.11 at tt); tracking step nearest 1 ps, β_trk 1 fine LSB at every corner. ff_hot is 0.32 MHz over the floor | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `model` ([noise note](notes/noise.md)) | met |
+| `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | 3.06 ps at tt, an estimate (linear 3.03 ps: DCO 2.62, bang-bang quantization 1.52, detectors 0.15; DCO L(1 MHz) −101.5 dBc/Hz); 3.48 / 4.27 ps at ss_cold / ff_hot | model on simulated noise, `model` | met |
+| `fractional_spur` | ≤ −35 dBc | −44.4 / −46.6 / −43.4 dBc (stage weights' LMS at μ_w = 5) | model, `spur` | met |
+| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −42.7, −47.2, −44.5, −46.5, −42.4 dBc | model, `spur` | met |
+| `fractional_spur_stretch` | ≤ −40 dBc | −44.4 / −46.6 / −43.4 dBc | model, `spur` | met |
+| `dtc_gain_error` | ≤ 1 % | 0.073 / 0.004 / 0.041 % | model, `spur` | met |
+| `dtc_gain_error_mismatch` | ≤ 1 %, 5 samples at tt | 0.114, 0.030, 0.082, 0.011, 0.072 % | model, `spur` | met |
+| `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9; worst integer hop 15.2 µs, fractional hop 25.2 µs (development run `signoff sim logic` of 58250c4: the aid acts once in five cycles behind the map's stages) | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
 | `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | second flow run (`make flow`, RTL of cf2d18e, the DTC map in two stages): at global route 17 981 cells, setup slack −0.055 ns slow (TNS −0.16 ns) / +2.66 ns fast, hold +0.61 / +0.14 ns (5 % derate, estimated parasitics); detailed route stopped after about 20 min with 7 213 violations in its second pass. First run (RTL of 78ceb39): −44.9 ns slow | flow, global route, not in CI ([flow note](notes/flow.md)) | open: detailed route does not converge; the slow corner 55 ps short at global route |
@@ -185,7 +185,7 @@ The project's own rows (`signoff/sulvo.toml`):
 | `dco_startup` | ≤ 20 ns | 0.31 / 0.84 / 0 ns | schematic, `dco` | met |
 | `divider_loop_rate_errors`, `_checked` | 0; ≥ 44 periods | 0 of 48 at each corner | extracted, `divider` | met |
 | `dtc_step_extra_edges`, `_missing_edges`, `_runts` | 0 | 0 at each corner | extracted, `dtc` (code steps) | met |
-| `dtc_step_delay` | ≤ 5 ps | 1.74 / 1.65 / 0.98 ps | extracted, `dtc` (code steps) | met |
+| `dtc_step_delay` | ≤ 5 ps | 1.47 / 1.65 / 0.98 ps | extracted, `dtc` (code steps) | met |
 | `dtc_step_margin` | ≥ 1 ns | 2.07 / 1.03 / 2.58 ns | extracted, `dtc` (code steps) | met |
 | `dtc_step_coverage` | ≥ 80 changes | 80 | extracted, `dtc` (code steps) | met |
 | `dtc_step_aperture_mixes` | reported | 0 / 1 / 0 | extracted, `dtc` (code steps) | reported |
@@ -210,11 +210,11 @@ loaded by the BBPD and DZD from their schematics):
 | plot | what | made from |
 |---|---|---|
 | [`dco_tuning.png`](dco_tuning.png) | DCO frequency against coarse code at fine 0 and 255, three corners | schematic, the `dco` bench's band runs (development runs of the DCO as at 22c01bd; `circuits/dco.spice` unchanged since), `doc/plot_dco.py` |
-| [`lock_transient.png`](lock_transient.png) | phase error, fine and coarse codes of the tt loop run, 80 cycles on transistors | the `loop` run at tt of the clean-clone CI run of 151f0fa (DTC extracted, the rest schematic), `doc/plots.py` |
-| [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of eb60ab3 (DTC extracted), `doc/plot_hop.py` |
+| [`lock_transient.png`](lock_transient.png) | phase error, fine and coarse codes of the tt loop run, 80 cycles on transistors | the `loop` run at tt of the clean-clone CI run of 28b2bd3 (DTC extracted, the rest schematic), `doc/plots.py` |
+| [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of 28b2bd3 (DTC extracted), `doc/plot_hop.py` |
 | [`dtc_layout.png`](dtc_layout.png) | the drawn DTC | the GDS of 61b40c5 (`make layout`; the later changes to `layout/dtc.py` write the same Magic script, by their commit records), `doc/plot_layout.py` |
 
-| [`phase_noise.png`](phase_noise.png) | phase noise by source at tt: the noisy run, the free-running DCO, each source through the loop (linear) | model on simulated noise, the `model` run at tt of the clean-clone CI run of eb60ab3 (its noise part), `doc/plot_noise.py` |
+| [`phase_noise.png`](phase_noise.png) | phase noise by source at tt: the noisy run, the free-running DCO, each source through the loop (linear) | model on simulated noise, the `model` run at tt of the clean-clone CI run of 28b2bd3 (its noise part), `doc/plot_noise.py` |
 
 ## Open items
 
