@@ -1,7 +1,7 @@
 # Sulvo: build the logic's d_cosim model, run the tests, the benches one at a time, and sign-off.
 PYTHON ?= python3
 CORNER ?= tt
-BENCHES = loop dco divider dtc detector postdiv dcc power spur
+BENCHES = loop dco divider divider_rates dtc detector postdiv dcc power spur
 
 # mk/*.mk: the d_cosim build and each block's long sweeps; a file may add its bench to BENCHES.
 include $(sort $(wildcard mk/*.mk))

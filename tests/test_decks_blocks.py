@@ -1,4 +1,4 @@
-"""The block benches' plain decks (dco, divider, postdiv, power, detector): decks() and make deck-NAME."""
+"""The block benches' plain decks (dco, divider, divider_rates, postdiv, power, detector): decks() and make deck-NAME."""
 
 import re
 import subprocess
@@ -8,8 +8,8 @@ import pytest
 from sulvo import decks, spice
 
 DECKS = {"dco": ["dco_bands", "dco_fine", "dco_start_slowest"],
-         "divider": ["divider_pre", "divider_pre_500", "divider_500", "divider_pre_1000", "divider_1000",
-                     "divider_1", "divider_2", "divider_dtc", "divider_restart"],
+         "divider": ["divider_pre", "divider_1", "divider_2", "divider_dtc", "divider_restart"],
+         "divider_rates": ["divider_pre_500", "divider_500", "divider_pre_1000", "divider_1000"],
          "postdiv": ["postdiv"], "power": ["power_scan", "power"], "detector": ["detector_coarse", "detector_fine"]}
 SECTIONS = ["* include", "* sources", "* block and loads", "* analysis", "* measures"]
 KEYS = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "SIGNOFF_SEED", "SIGNOFF_DIR",
@@ -44,6 +44,7 @@ def test_filled_values_follow_the_corner_and_the_switches(tmp_path, monkeypatch)
     assert "vdd vdd 0 PWL(0 0 5n 1.71)" in dco["dco_bands"]
     assert "wrdata dco_fine.dat v(ckv) v(xdco.n3) i(vdco)" in dco["dco_fine"]
     div = written("divider", "tt", tmp_path / "div", monkeypatch)
+    div |= written("divider_rates", "tt", tmp_path / "rates", monkeypatch)
     # the DTC deck drives the DTC itself, the others its input-size stand-in; only the loop rates probe the register
     assert re.search(r"(?m)^xdtc ckdiv_rt ", div["divider_dtc"]) and re.search(r"(?m)^\* xload ", div["divider_dtc"])
     assert re.search(r"(?m)^xload ckdiv_rt ", div["divider_1"]) and re.search(r"(?m)^\* xdtc ", div["divider_1"])

@@ -182,6 +182,40 @@ def pre_run(name, pulse_mhz):
     return period, div[-1] + START_N * period  # first change goes in the period after the pre-run
 
 
+def loop_rate_decks():
+    """The loop-rate decks (bench divider_rates), at the nominal edge where they follow a pre-run."""
+    out = []
+    for mhz, pair in LOOP_RATES:
+        length, t_step = pre_run_settings(mhz)
+        out.append((f"divider_pre_{mhz}", body(f"divider_pre_{mhz}", [], length, t_step, mhz, dtc=False)))
+        period = 1e-6 / mhz
+        first_edge = length - 10e-9 + START_N * period
+        changes, stop = plan(loop_rate_sequence(pair), period, first_edge)
+        note = f"* nominal, not from the pre-run: its last output edge 10 ns before its end\n"
+        out.append((f"divider_{mhz}", note + body(f"divider_{mhz}", changes, stop + 2e-9, period / 40, mhz,
+                                                    dtc=False, register=True)))
+    return out
+
+
+def loop_rate_figures(loop_results):
+    """Rows divider_loop_rate_errors and _checked, and the p register's held levels, from loop_rate's results."""
+    loop_errors = loop_checked = 0
+    lowest_high, highest_low = np.inf, -np.inf
+    for (mhz, pair), (e, c, found, t_held, (t, v)) in zip(LOOP_RATES, loop_results):
+        bad = [f for f in found if f[0] != f[1]]
+        if bad:
+            print(f"divider_{mhz}: expected/counted {bad[:8]}")
+        loop_errors, loop_checked = loop_errors + e, loop_checked + c
+        high, low = register_levels(t, v, pair, t_held)
+        print(f"# {mhz} MHz, N {pair[0]}/{pair[1]}: {c} periods, {e} errors, held register outputs "
+              f"high >= {high:.3f} V, low <= {low:.3f} V")
+        lowest_high, highest_low = min(lowest_high, high), max(highest_low, low)
+    spice.figure("loop_rate_errors", loop_errors)
+    spice.figure("loop_rate_periods", loop_checked)
+    spice.figure("register_held_high_min_v", lowest_high)  # p register outputs under their dynamic hold
+    spice.figure("register_held_low_max_v", highest_low)
+
+
 def loop_rate_sequence(pair):
     return [pair[k % 2] for k in range(LOOP_PERIODS)]
 
@@ -344,15 +378,6 @@ def decks():
     out, pulse_mhz = [], None
     length, t_step = pre_run_settings(pulse_mhz)
     out.append(("divider_pre", body("divider_pre", [], length, t_step, pulse_mhz, dtc=False)))
-    for mhz, pair in LOOP_RATES:
-        length, t_step = pre_run_settings(mhz)
-        out.append((f"divider_pre_{mhz}", body(f"divider_pre_{mhz}", [], length, t_step, mhz, dtc=False)))
-        period = 1e-6 / mhz
-        first_edge = length - 10e-9 + START_N * period
-        changes, stop = plan(loop_rate_sequence(pair), period, first_edge)
-        note = f"* nominal, not from the pre-run: its last output edge 10 ns before its end\n"
-        out.append((f"divider_{mhz}", note + body(f"divider_{mhz}", changes, stop + 2e-9, period / 40, mhz,
-                                                    dtc=False, register=True)))
     period = 1e-6 / NOMINAL_MHZ
     note = (f"* nominal, not from the pre-run: ckv {NOMINAL_MHZ} MHz, its last output edge at "
             f"{NOMINAL_LAST_EDGE * 1e9:g} ns\n")
@@ -364,14 +389,13 @@ def decks():
 
 
 def run_all(pulse_mhz=None):
-    """The loop's rates beside the pre-run at START_N (the clock period and phase), then the two sequences and
-    the DTC deck, two ngspice runs at a time.
+    """The pre-run at START_N (the clock period and phase) beside the restart deck, then the two sequences and
+    the DTC deck, two ngspice runs at a time (the loop's rates are bench divider_rates).
 
     pulse_mhz replaces the DCO by a pulse source through two inverters (development only)."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        # the loop-rate decks need no DCO period: they run beside the DCO's pre-run
         pre = pool.submit(pre_run, "divider_pre", pulse_mhz)
-        rates = [pool.submit(loop_rate, mhz, pair) for mhz, pair in LOOP_RATES]
+        restarted = pool.submit(restart_run)   # needs no DCO period: beside the pre-run
         period, first_edge = pre.result()
         t_step = period / 40  # edges are counted, not timed to the ps
         jobs = sequence_jobs(period, first_edge)
@@ -379,17 +403,15 @@ def run_all(pulse_mhz=None):
                      for name, changes, stop in reversed(jobs)][::-1]   # the longer second deck first
         # retime into the DTC itself: N = 8 from the start, for the most output edges in a short run
         with_dtc = pool.submit(simulate, "divider_dtc", DTC_CHANGES, DTC_RUN, t_step, pulse_mhz, True)
-        restarted = pool.submit(restart_run)
         results = [job.result() for job in sequenced]
         dtc_run = with_dtc.result()
-        loop_results = [job.result() for job in rates]
         restart_waves = restarted.result()
-    return period, first_edge, dtc_run, jobs, results, loop_results, restart_waves
+    return period, first_edge, dtc_run, jobs, results, restart_waves
 
 
 def main():
     pulse_mhz = float(os.environ.get("DIVIDER_PULSE_MHZ", 0)) or None
-    period, first_edge, dtc_run, jobs, results, loop_results, restart_waves = run_all(pulse_mhz)
+    period, first_edge, dtc_run, jobs, results, restart_waves = run_all(pulse_mhz)
     spice.figure("ckv_mhz", 1e-6 / period)
     errors = checked = 0
     moduli, highs, lows, lags, power = set(), [], [], [], []
@@ -424,21 +446,6 @@ def main():
     spice.figure("high_ns_max", 1e9 * max(h.max() for h in highs))
     spice.figure("low_ns_min", 1e9 * min(lo.min() for lo in lows))
     spice.figure("power_mw", 1e3 * float(np.mean(power)))  # mmd + retime, at ckv_mhz
-    loop_errors = loop_checked = 0
-    lowest_high, highest_low = np.inf, -np.inf
-    for (mhz, pair), (e, c, found, t_held, (t, v)) in zip(LOOP_RATES, loop_results):
-        bad = [f for f in found if f[0] != f[1]]
-        if bad:
-            print(f"divider_{mhz}: expected/counted {bad[:8]}")
-        loop_errors, loop_checked = loop_errors + e, loop_checked + c
-        high, low = register_levels(t, v, pair, t_held)
-        print(f"# {mhz} MHz, N {pair[0]}/{pair[1]}: {c} periods, {e} errors, held register outputs "
-              f"high >= {high:.3f} V, low <= {low:.3f} V")
-        lowest_high, highest_low = min(lowest_high, high), max(highest_low, low)
-    spice.figure("loop_rate_errors", loop_errors)
-    spice.figure("loop_rate_periods", loop_checked)
-    spice.figure("register_held_high_min_v", lowest_high)  # p register outputs under their dynamic hold
-    spice.figure("register_held_low_max_v", highest_low)
     restart_figures(*restart_waves, RESTART_N, 1e-6 / RESTART_MHZ)
 
 

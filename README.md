@@ -38,7 +38,7 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | noise | `loop_bandwidth`, `jitter` | in CI: the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)); estimates from simulated sensitivities and device noise: bandwidth 2.62 / 2.81 / 2.21 MHz, jitter 3.51 ps at tt (2.99 / 3.30 at the corners), met with the tracking step near 2 ps; with the DTC map's two stages that step gave 7.16 MHz at tt, and this head's step near 1 ps gives 2.89 MHz and 3.06 ps there (the model part rerun on that run's record; the corners not run with it) |
 | logic | `logic_bench`, `logic_reset` and their cases | met (RTL; `signoff sim` on this head: 0 failures in 9 cases, worst integer hop 15.2 µs and the fractional hop 25.2 µs, 9 and 17.1 µs before the map's stages slowed the aid to an action in five cycles; reset 0 unknown of 73) |
 | flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | flow built (`make flow`, [flow note](doc/notes/flow.md)), not in CI: over an hour on two cores here. Second run, the DTC map in two stages (RTL of cf2d18e): at global route −0.055 ns setup at the slow corner (−44.9 ns in the first run), +2.66 ns setup and +0.14 ns hold at the fast one, 17 981 cells; detailed route stopped unconverged (7 213 violations in its second pass); logic power 6.3 mW at tt from the first run (10 % toggle activity); pending |
-| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | the first two planted in CI and caught; the circuit faults caught by hand at tt, not planted in CI for time (`signoff/pending`) |
+| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | `lms_sign`, `dtc_fine_via` and `mmd_pbit_order` planted in CI (the last on the loop-rate bench `divider_rates`: on a patched copy at tt by hand, 48 of 48 loop-rate periods wrong); `dtc_fine_bits` caught by hand at tt, not planted in CI for time (`signoff/pending`) |
 
 Figures are from the clean-clone CI run of eb60ab3 unless the datasheet names another run. Rows not met, and
 parts not built, stand in `signoff/pending` with their reason; CI prints that list.
@@ -103,7 +103,7 @@ make layout                                                 # draw the DTC (GDS)
 make loop                                                   # the closed loop at tt on transistors (~55 min here)
 ```
 
-`make deck-BENCH CORNER=C` writes a block bench's decks (`benches/`) without running them; `make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider dtc (with the
+`make deck-BENCH CORNER=C` writes a block bench's decks (`benches/`) without running them; `make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider divider_rates dtc (with the
 code steps) detector postdiv dcc (with the divided ratios) power spur reset logic); `make signoff` runs the whole sign-off, as CI does
 (`bash .ci/run`). Longer runs, with their recorded results in the block notes: `make dtc-step-full`,
 `make dcc-long CORNER=C`, `make model-sweep`, `make model-corners`, `make model-detector-costs`,
@@ -117,7 +117,7 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 |---|---|---|---|---|---|
 | `refbuf` | reference buffer, ckref and the logic's inverted clock | 6 | 0 | 0 | `detector` |
 | `dco` | 3-stage ring; 9-bit coarse bank of one instanced unit cell with per-bit bias dividers, 8-bit fine bank on a MIM-divided node | 103 | 27 | 44 | `dco`, 5.5–8.1 min |
-| `mmd` | 2/3-cell divider 8–31, TSPC, p registered on its output; held by `restart`, released on ckref | 196 | 0 | 0 | `divider`, 7.6–8.6 min |
+| `mmd` | 2/3-cell divider 8–31, TSPC, p registered on its output; held by `restart`, released on ckref | 196 | 0 | 0 | `divider`, 7.6–8.6 min; `divider_rates`, 1.7 min at tt (3.0 CPU-min) |
 | `retime` | TSPC flop on ckv | 11 | 0 | 0 | `divider` |
 | `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle; drawn (116.2 × 114.6 µm) | 292 | 83 | 12 | `dtc`; `dtc_step`, ~9 min at ss_cold |
 | `bbpd` | StrongARM + SR latch | 23 | 2 | 2 | `detector` |

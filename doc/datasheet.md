@@ -183,7 +183,7 @@ The project's own rows (`signoff/sulvo.toml`):
 |---|---|---|---|---|
 | `dco_coarse_monotonic`, `_steps_checked` | 0 wrong-sign steps; ≥ 10 | 0 of 10 at each corner | schematic, `dco` | met |
 | `dco_startup` | ≤ 20 ns | 0.31 / 0.84 / 0 ns | schematic, `dco` | met |
-| `divider_loop_rate_errors`, `_checked` | 0; ≥ 44 periods | 0 of 48 at each corner | extracted, `divider` | met |
+| `divider_loop_rate_errors`, `_checked` | 0; ≥ 44 periods | 0 of 48 at each corner | schematic, `divider_rates` (its own bench since 28b2bd3; the same decks, tt rerun alone: 0 of 48) | met |
 | `dtc_step_extra_edges`, `_missing_edges`, `_runts` | 0 | 0 at each corner | extracted, `dtc` (code steps) | met |
 | `dtc_step_delay` | ≤ 5 ps | 1.74 / 1.65 / 0.98 ps | extracted, `dtc` (code steps) | met |
 | `dtc_step_margin` | ≥ 1 ns | 2.07 / 1.03 / 2.58 ns | extracted, `dtc` (code steps) | met |
@@ -223,8 +223,7 @@ From `signoff/pending`:
 | item | reason |
 |---|---|
 | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | the flow is built (`make flow`) but takes over an hour on two cores here, so no CI bench; with the DTC map in two stages the slow corner is −0.055 ns at global route (−44.9 ns before) and detailed route does not converge (7 213 violations in its second pass) |
-| fault `mmd_pbit_order` | patch built, caught by hand at tt (77 modulus errors, `signoff sim divider`); not planted in CI: the divider bench at three corners after every other check is past CI's time here |
-| fault `dtc_fine_bits` | patch built (schematic and layout alike), caught by hand at tt (fractional_spur −28.9 dBc, gain error 1.32 %); not planted in CI for the same reason |
+| fault `dtc_fine_bits` | patch built (schematic and layout alike), caught by hand at tt (fractional_spur −28.9 dBc, gain error 1.32 %); not planted in CI: the spur bench at three corners after every other check is past CI's time here |
 
 Not on that list, for the integrator:
 
