@@ -35,6 +35,8 @@ xn_ld_out ld_out_o out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xp_ld_sign ld_sign_o sign vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_ld_sign ld_sign_o sign 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * analysis
+* only the waves the bench reads are stored: the same time points and values
+.save v(ckref) v(ckfb) v(early) v(out) v(sign) v(cklogic)
 * the time step at most 20 ps, well under T/200; edges are refined further by the step control
 .tran 10p @stop@ 0 @max_step@
 * measures

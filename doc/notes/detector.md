@@ -145,3 +145,16 @@ head on the schematic: tt BBPD zero −8.47 ps, 0 BBPD errors, τ_dz 380.66 ps; 
 480.75 ps; ff_hot 3.38 ps with 1 BBPD error (a decision on the wrong side more than 2 ps from the zero), τ_dz
 312.36 ps. Not adopted: the wrong decision at ff_hot is not understood, and the loop, model and spur figures were
 set against the 20 ps step's window.
+
+The sweep deck saves only the six waves the bench reads (`.save`): the same points and values, bit for bit, 2.2 %
+less CPU (119.6 against 122.3 s, the spur bench's coarse pass at tt, the two decks side by side); it runs in the
+detector, loop, model and spur benches. A comparison costs ~1020 time points, nearly all at the 20 ps largest step,
+so a deck's CPU follows its count of comparisons. Tried and not used: a stop in `.control` after the upper edge's
+second outside comparison (the window's fine pass; stops on node levels and resumes, since a stop on time sets a
+breakpoint) cut 10 % of the fine pass at tt and none in five of the record's eight spur runs, where the edge lies
+at or past the last step; its first stop came back as "Too many iterations without convergence" and the run left
+the record's values in the 10th digit 11 comparisons after a resume.
+
+In four of the eight spur runs of the CI run of 28b2bd3 (ff_hot, ss_cold, tt samples 1 and 4) the fine pass's
+lower-edge steps all read outside the window: dz_lo rests on a coarse comparison, its bracket 23 ps wide (0.5–2 ps
+at tt and samples 2, 3 and 5), so there dz_lo is known to ±12 ps, τ_dz and the window's centre to ±6 ps.

@@ -115,6 +115,21 @@ lines taken out of the log check) missed that bound, and at ss_cold the latest c
 window, moved the next code by 2 ps: they are not used. Spur model: the spur bench's figures from the model code
 of this tree on the record's window and fine gain, the record's tables against the changed ones.
 
+Spur bench CPU (the CI run of 28b2bd3 as the record: 1061 s of ngspice at tt). Tried and not used: the taps deck
+waiting for the fine deck and taking the reach from that deck's (31, 127) and (0, 127), without the two-code reach
+deck. The reach is the same integer from either deck in all eight of the record's runs (DCO period over the tap
+7.58–16.39 taps, never within 0.2 of a step); this tree's run of it at tt (`signoff sim ... spur --corner tt
+--samples 0`, two decks at a time) gave the record's points in every deck, bit for bit, and its figures, in 805 s
+of CPU at a load of ~7 against the same decks' 1024 s in the record at ~16. It saves the reach deck, 36.5 s at tt
+(3.4 %) and 25–54 s a run elsewhere, but the bench's blocks then take fine + taps in turn (~30 min at CI's load
+against ~19), and the spur runs are the last to finish in CI (the samples started 12:33–12:44 and ended 12:48–12:52
+in the record): the longer chain would cost more minutes at the end than 275 CPU-s over the eight runs save. Cuts
+inside a deck cannot hold the spur figures to 0.3 dB: the bench's model replayed on the record's tables moves its
+worst spur 0.9 dB (k4 11.6 dB) with 1 fs RMS of seeded jitter on the delays, and k1 1.7 dB with the BBPD zero moved
+0.05 ps, while the same code measured in two decks of one run differs by up to 0.2 ps at tt and its samples (6.4 ps
+at ss_cold). Only what leaves every deck's points as they are (a whole deck, the points after the last one read,
+the waves stored) can go without moving a figure.
+
 `sulvo/benches/dtc_step.py`: the largest code steps and their timing. ckdiv_rt comes from the retime flop,
 fed ckdiv and one ckv pulse at each ckdiv edge (ckv held low between), at high times of 2 ns (2 periods at
 1000 MHz) and 6 ns (3 periods at 500 MHz), in two transients run side by side; codes from PWL sources
