@@ -153,7 +153,11 @@ so a deck's CPU follows its count of comparisons. Tried and not used: a stop in 
 second outside comparison (the window's fine pass; stops on node levels and resumes, since a stop on time sets a
 breakpoint) cut 10 % of the fine pass at tt and none in five of the record's eight spur runs, where the edge lies
 at or past the last step; its first stop came back as "Too many iterations without convergence" and the run left
-the record's values in the 10th digit 11 comparisons after a resume.
+the record's values in the 10th digit 11 comparisons after a resume. Also tried (a trial script, not in the tree):
+the loop's window from a coarse pass of 37 comparisons against 63 (no points past 600 ps, none from 40 to 225 ps)
+took 70.3 s against the full pass's 95.7 s at tt, at about the same load, and left the BBPD zero 0.14 ps and the
+window's edges under 0.001 ps from the record, yet the spur bench's model on the record's DTC tables then moved its
+worst spur 0.9 dB (k4 8.7 dB) and the gain error from 0.0726 to 0.0639 %: not used.
 
 In four of the eight spur runs of the CI run of 28b2bd3 (ff_hot, ss_cold, tt samples 1 and 4) the fine pass's
 lower-edge steps all read outside the window: dz_lo rests on a coarse comparison, its bracket 23 ps wide (0.5–2 ps
