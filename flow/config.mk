@@ -20,11 +20,12 @@ export HOLD_SLACK_MARGIN  = 0.1
 # Setup repair to +0.1 ns now that the DTC map runs in two stages (it stopped at -40 ns while the map's path missed
 # by about two periods)
 export SETUP_SLACK_MARGIN = 0.1
-# Run time on 2 cores: setup repair after the clock tree and again after global route (the wires cost 2 ns at the
-# slow corner: -2.0 ns at global route after +0.02 at the clock tree), on the worst 5 % of failing endpoints and
-# without the last-gasp pass; none at floorplan (remove_buffers instead)
-export TNS_END_PERCENT         = 5
-export SKIP_LAST_GASP          = 1
+# Setup repair after the clock tree and again after global route (the wires cost 2 ns at the slow corner: -2.0 ns at
+# global route after +0.02 at the clock tree); none at floorplan (remove_buffers instead). On every failing endpoint
+# (22 at the clock tree) and with the last-gasp pass: on the worst 5 % it worked one endpoint and stopped at
+# -0.29 ns there, -0.055 ns at global route.
+export TNS_END_PERCENT         = 100
+export SKIP_LAST_GASP          = 0
 export REMOVE_ABC_BUFFERS      = 1
 export SKIP_INCREMENTAL_REPAIR = 0
 export GPL_TIMING_DRIVEN       = 0
@@ -35,3 +36,6 @@ export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
 export OR_SEED = 1
+
+# the stock arguments, with the detailed router's DRC report written after every pass instead of every fifth
+export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 1

@@ -17,9 +17,9 @@ FLOW_DIR = spice.ROOT / "flow"
 LIB_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
            "tt": "sky130_fd_sc_hd__tt_025C_1v80.lib"}
-NUM_CORES = 2
-# the first run was still in detailed route after an hour on 2 cores (doc/notes/flow.md)
-FLOW_MINUTES = 110
+NUM_CORES = 3
+# the third run took 86 minutes on 3 threads of a loaded machine, 68 of them in detailed route (doc/notes/flow.md)
+FLOW_MINUTES = 150
 STA_MINUTES = 10
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
