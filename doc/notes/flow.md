@@ -84,3 +84,66 @@ Synthesis: 16 608 cells, 144 000 µm² (the first run's 16 770): the single map'
 registered stage sums and the remainder's 32-way mux cost about what the two dropped maps saved. The worst paths
 left at the clock tree were the LMS rescale's compare (dividend against the shifted divisor, 43 bits) into the
 gain register and the map's second stage; the first run's −44.9 ns map path is gone.
+
+## Third run (build/flow3 on 3 threads at nice 5; RTL of 5ca43aa, configuration of ec5c85c)
+
+Changes against the second run: setup repair on every failing endpoint (`TNS_END_PERCENT = 100`, was 5) with the
+last-gasp pass, and the detailed router's DRC report after every pass (`DETAILED_ROUTE_ARGS`, otherwise the stock
+arguments). On the worst 5 % the repair worked one endpoint of 22 and left −0.29 ns at the clock tree; on all 22
+it reached +0.11 ns there in 47 s. The run was first started on the worst 5 % (last gasp already on) and stopped
+in global route; synthesis to placement, which the setting does not reach, was kept and the flow rerun from the
+clock tree.
+
+Detailed route converged: no configuration change to routing was needed. The earlier runs were stopped in passes
+0–2, which cut little; pass 3 cut the count to a sixth.
+
+| detailed-route pass | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| violations | 9 970 | 6 640 | 5 976 | 1 050 | 111 | 38 | 2 | 0 |
+
+| rule (pass 1 report, 6 640 entries) | met1 | met2 | met3, met4 | mcon |
+|---|---|---|---|---|
+| short | 4 668 | 469 | 6 | |
+| metal spacing | 1 196 | 260 | 11 | |
+| cut spacing | | | | 30 |
+
+The violations were between nets (19 instance pins among 12 677 sources), spread over 123 of the core's 144
+squares of 50 µm; the densest, (50–100, 250–300) µm at the left edge, held 6 %. The last ones (passes 5–6) lay
+at x 50–100 µm, y 150–400 µm. Routing sat on met1 and met2 (226 and 245 mm of 579 mm; met3 63, met4 45), as global
+route had planned (met1 46 %, met2 51 % of capacity, no overflow). Three antenna repairs followed (17 and then 3
+diodes, each followed by an incremental detailed route to 0 violations); the last check found 0 net and 0 pin
+violations.
+
+Sign-off STA (flow/signoff_sta.tcl) on 6_final.odb with the flow's extracted 6_final.spef, each Liberty alone,
+propagated clock, the 5 % derate early and late:
+
+| corner | setup WNS | setup TNS | hold WNS | hold TNS | worst setup path |
+|---|---|---|---|---|---|
+| ss_100C_1v60 (slow) | +0.115 ns | 0 | +0.613 ns | 0 | `paddr[6]` → `pslverr` (APB decode, 4 ns between the budgets) |
+| ff_n40C_1v95 (fast) | +2.698 ns | 0 | +0.191 ns | 0 | the same |
+
+The worst register-to-register path at the slow corner is the map's second stage (`u_map.df[0]`, +0.232 ns).
+check_setup reports only `rst_pin_n` (false path). The flow's own estimate at global route read +0.03 ns at slow.
+
+| figure | value |
+|---|---|
+| violations (DRC entries + antenna nets and pins + unrouted nets) | 0 (0 + 0 + 0) |
+| cells (no fill, tap or decap) | 18 021 (synthesis: 17 671) |
+| cell area / core | 164 645 / 333 690 µm² (49.3 %) |
+| power, tt, 50 MHz, 10 % toggles a net a cycle | 9.46 mW (sequential 3.51, clock 3.62, combinational 2.33) |
+
+Run time, wall / CPU on 3 threads (the machine's load near 8 on its 8 cores, circuit benches beside it):
+
+| step | wall, min | CPU, min |
+|---|---|---|
+| synthesis to placement | 4.1 | 5.6 |
+| clock tree | 1.6 | 2.7 |
+| global route (pin access 7.9) | 10.8 | 24.9 |
+| detailed route: pin access 6.6, 8 passes 37, antenna repairs 24 | 68.1 | 184.7 |
+| fill, final report and extraction | 1.1 | 1.5 |
+| sign-off STA, three corners | 0.5 | 0.5 |
+| whole | 86 | 220 |
+
+The bench (sulvo/benches/flow.py) was not run in one piece: its flow part is the make run above, its STA part ran
+on that run's results (the bench with its flow call left out). Not run: the flow at tt for timing (only for power),
+LVS and the layout's DRC by Magic or KLayout.
