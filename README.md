@@ -32,12 +32,12 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 |---|---|---|
 | DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`) |
 | DTC, drawn | `dtc_range`, `dtc_extracted_*`, own code-step rows; DRC, LVS, extraction | met (extracted); `sulvo_dtc` SIGNOFF PASS |
-| power | `power` | 10.27 mW at tt, analog blocks (extracted DTC); logic 6.3 mW beside it (flow, global route, stated activity) |
+| power | `power` | 10.27 mW at tt, analog blocks (extracted DTC); logic 9.46 mW beside it (routed flow, 10 % of nets toggling a cycle) |
 | loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | met at every corner (the DTC map's two stages, the restart input): at tt on transistors, 80 cycles, −16.4 ppm, 2 aid actions; `model_agreement` 11.2 / 1.9 / 1.7 % |
 | model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met: hop 11.58 / 7.84 / 18.24 µs, cold start 12.91 / 17.87 / 13.47 µs, spur −44.4 / −46.6 / −43.4 dBc (−42.4 dBc worst under mismatch); the spur under mismatch with the stage weights' LMS at one fine LSB a step (design notes) |
 | noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.89 / 2.64 / 1.32 MHz (ff_hot near the 1 MHz floor), jitter 3.06 ps at tt (3.48 / 4.27 ps at the corners), tracking step one fine LSB |
 | logic | `logic_bench`, `logic_reset` and their cases | met (RTL; `signoff sim` on this head: 0 failures in 9 cases, worst integer hop 15.2 µs and the fractional hop 25.2 µs, 9 and 17.1 µs before the map's stages slowed the aid to an action in five cycles; reset 0 unknown of 73) |
-| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | flow built (`make flow`, [flow note](doc/notes/flow.md)), not in CI: over an hour on two cores here. Second run, the DTC map in two stages (RTL of cf2d18e): at global route −0.055 ns setup at the slow corner (−44.9 ns in the first run), +2.66 ns setup and +0.14 ns hold at the fast one, 17 981 cells; detailed route stopped unconverged (7 213 violations in its second pass); logic power 6.3 mW at tt from the first run (10 % toggle activity); pending |
+| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand, not in CI (`make flow`, [flow note](doc/notes/flow.md); 86 min wall, 220 CPU-min on 3 threads here): third run on this RTL routed to 0 violations, 18 021 cells, sign-off STA on its SPEF with the 5 % derate +0.115 ns setup / +0.613 ns hold at the slow corner, +2.698 / +0.191 ns at the fast one; pending as they have no CI bench |
 | faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | `lms_sign`, `dtc_fine_via` and `mmd_pbit_order` planted in CI (the last on the loop-rate bench `divider_rates`: on a patched copy at tt by hand, 48 of 48 loop-rate periods wrong); `dtc_fine_bits` caught by hand at tt, not planted in CI for time (`signoff/pending`) |
 
 Figures are from the clean-clone CI run of 28b2bd3 unless the datasheet names another run. Rows not met, and
@@ -108,7 +108,7 @@ code steps) detector postdiv dcc (with the divided ratios) power spur reset logi
 (`bash .ci/run`). Longer runs, with their recorded results in the block notes: `make dtc-step-full`,
 `make dcc-long CORNER=C`, `make model-sweep`, `make model-corners`, `make model-detector-costs`,
 `make model-spur-tables SPUR_RUN=...`, `make noise CORNER=C` (the model bench at one corner, with its noise part), `make noise-trial CORNER=C`
-and `make noise-plot`, `make flow` (the logic through the stock OpenROAD flow, over an hour on two cores here). The Python packages the project imports
+and `make noise-plot`, `make flow` (the logic through the stock OpenROAD flow and its sign-off STA, 86 min on 3 threads here). The Python packages the project imports
 are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pinned).
 
 ## Blocks

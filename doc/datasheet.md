@@ -140,7 +140,7 @@ Run: figures are from the **clean-clone CI run of 28b2bd3** (`.ci/run` on a clea
 machine, other benches running beside it for its first 16 min: `make test` 355 passed; `signoff run
 signoff/sulvo.toml` SIGNOFF OPEN, 47 of 51 rows met, the four flow rows failing and pending; fault `lms_sign`
 caught; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS) unless a row names another. Noise figures are estimates
-from simulated sensitivities and device noise (the model bench's noise part). The flow rows are a development run by
+from simulated sensitivities and device noise (the model bench's noise part). The flow rows are the flow's third run by
 hand. Figures are tt / ss_cold / ff_hot unless marked.
 
 Specification rows (`signoff/sulvo.limits.toml`):
@@ -155,7 +155,7 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `postdiv_ratios`, `_checked` | 0 errors; 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
 | `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.98–50.31 / 50.85–51.08 / 49.17–49.59 %; 60 % in: 50.19–50.47 / 50.88–51.16 / 50.23–50.65 % (60 runs) | schematic, `dcc` | met |
 | `duty_cycle_uncorrected` | reported | 40 % in: 40.18 / 36.03 / 41.53 %; 60 % in: 61.10 / 73.08 / 61.52 % | schematic, `dcc` | reported |
-| `power` | ≤ 35 mW at tt | 10.27 mW at 1000.8 MHz, analog blocks and outbuf into 200 fF; logic beside it: 6.3 mW at tt, 50 MHz, every net toggling 10 % a cycle (flow, global-route database, first run `build/flow-try`; not in CI) | extracted, `power`; logic: flow | met |
+| `power` | ≤ 35 mW at tt | 10.27 mW at 1000.8 MHz, analog blocks and outbuf into 200 fF; logic beside it: 9.46 mW at tt, 50 MHz, every net toggling 10 % a cycle (sequential 3.51, clock 3.62, combinational 2.33; routed flow, third run, not in CI) | extracted, `power`; logic: flow | met |
 | `lock_typical` | locked at 812.5 MHz, tt | locked; first edge 1195.7 ps late against the ±386.4 ps window (the two held edges before the start error), 2 aid actions, inside from 240 ns; the 0.5·τ_dz step at cycle 16 settled in 180 ns; 0 ckv count errors in 80 cycles | extracted, `loop`, every block transistors, logic in `d_cosim` | met |
 | `lock_typical_transistors` | ≥ 80 cycles, tt | 80 | extracted, `loop` | met |
 | `lock_corners` | locked at every corner | tt as above; ss_cold / ff_hot: stand-in run (DCO stand-in within 1.74 / 0.86 ps of the corner's DCO, the rest transistors) locked from 1352.8 / 1079.8 ps against ±480.6 / ±305.7 ps, then 18 cycles on every transistor from that lock (the two held edges left out of the correction figures): 0 count errors, a 240.3 / 152.8 ps step at cycle 3 corrected with the right sign (fine −25 / −26.75 LSB) | extracted, `loop` | met |
@@ -175,7 +175,7 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9; worst integer hop 15.2 µs, fractional hop 25.2 µs (development run `signoff sim logic` of 58250c4: the aid acts once in five cycles behind the map's stages) | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
-| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | second flow run (`make flow`, RTL of cf2d18e, the DTC map in two stages): at global route 17 981 cells, setup slack −0.055 ns slow (TNS −0.16 ns) / +2.66 ns fast, hold +0.61 / +0.14 ns (5 % derate, estimated parasitics); detailed route stopped after about 20 min with 7 213 violations in its second pass. First run (RTL of 78ceb39): −44.9 ns slow | flow, global route, not in CI ([flow note](notes/flow.md)) | open: detailed route does not converge; the slow corner 55 ps short at global route |
+| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | third flow run (`make flow`, RTL of 5ca43aa, configuration of ec5c85c): 0 violations after detailed route (9 970 → 0 in 8 passes), 0 antenna or unrouted nets, 18 021 cells (49.3 % of the core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.115 ns setup (worst path the APB decode `paddr` → `pslverr`; register to register +0.232 ns, the map's second stage) / +0.613 ns hold, fast +2.698 / +0.191 ns; the flow's nominal extraction at both corners, not max and min RC | flow, routed, not in CI ([flow note](notes/flow.md)) | met by hand; pending: no CI bench (86 min on 3 threads here) |
 
 The project's own rows (`signoff/sulvo.toml`):
 
@@ -222,15 +222,17 @@ From `signoff/pending`:
 
 | item | reason |
 |---|---|
-| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | the flow is built (`make flow`) but takes over an hour on two cores here, so no CI bench; with the DTC map in two stages the slow corner is −0.055 ns at global route (−44.9 ns before) and detailed route does not converge (7 213 violations in its second pass) |
+| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand in the flow's third run (0 violations, 18 021 cells, +0.115 / +0.191 ns worst slack slow / fast), but no CI bench: the flow takes 86 min wall and 220 CPU-min on 3 threads here, past CI's time beside the circuit benches |
 | fault `dtc_fine_bits` | patch built (schematic and layout alike), caught by hand at tt (fractional_spur −28.9 dBc, gain error 1.32 %); not planted in CI: the spur bench at three corners after every other check is past CI's time here |
 
 Not on that list, for the integrator:
 
 - Logic timing: the DTC map now runs in two register stages, so p and the DTC code leave two edges after the
   modulator's step and the aid's jump reaches the feedback four edges after its decision (hold-off 4): the aid
-  acts at most once in five cycles, and the hops take 1.5-1.7 times as long as before (logic bench). The slow
-  corner is 55 ps short at global route; the router does not converge ([flow note](notes/flow.md)).
+  acts at most once in five cycles, and the hops take 1.5-1.7 times as long as before (logic bench). Routed, the
+  logic closes at 50 MHz with 115 ps of setup slack at the slow corner on its worst path, the APB decode from
+  `paddr` to `pslverr` (4 ns between the I/O budgets of `flow/sulvo_top.sdc`): an integrator who tightens those
+  budgets should register `pslverr` ([flow note](notes/flow.md)).
 - Reset: the logic needs four edges in reset (reset_sync and the loop restart give them); the first two
   comparisons after a reset are held, since their feedback edges still run on the presets' modulus and code.
 - Only the DTC is drawn: the other blocks are schematics with estimated wire loads.
