@@ -193,6 +193,7 @@ The project's own rows (`signoff/sulvo.toml`):
 | `dcc_return_duty` | 48–52 % | 50.43 / 51.09 / 50.50 % | schematic, `dcc` (divided ratios) | met |
 | `dcc_divided_ratio_errors`, `_checked` | 0; ≥ 1500 | 0 of 1534 / 1534 / 1533 | schematic, `dcc` (divided ratios) | met |
 | `dcc_divided_vctl_excursion` | reported | 4.4 / 0.1 / 38.2 mV (over 300 ns of dividing) | schematic, `dcc` (divided ratios) | reported |
+| `model_linear_check` | within ±20 % | +3.5 / −36.4 / −20.7 % (sampled 1.17 / 2.50 / 1.47 MHz, linear form 1.22 / 1.59 / 1.17 MHz; seeded white jitter stimulus, not a noise estimate) | model, `model` | missed at ss_cold and ff_hot (pending): with β_trk at one fine LSB the describing-function gain reads the sampled loop low; at β_trk 2 it read +2 / −9 / −6 % |
 
 The drawn DTC alone (`signoff/sulvo_dtc.toml`, `signoff/sulvo_dtc.limits.toml`; driven by the retime flop and
 loaded by the BBPD and DZD from their schematics):
@@ -223,6 +224,7 @@ From `signoff/pending`:
 | item | reason |
 |---|---|
 | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand in the flow's third run (0 violations, 18 021 cells, +0.115 / +0.191 ns worst slack slow / fast), but no CI bench: the flow takes 86 min wall and 220 CPU-min on 3 threads here, past CI's time beside the circuit benches |
+| `model_linear_check` | the linear form reads the sampled model's bandwidth 36 % low at ss_cold and 21 % at ff_hot with the tracking step at one fine LSB; not yet reworked |
 | fault `dtc_fine_bits` | patch built (schematic and layout alike), caught by hand at tt (fractional_spur −28.9 dBc, gain error 1.32 %); not planted in CI: the spur bench at three corners after every other check is past CI's time here |
 
 Not on that list, for the integrator:
