@@ -6,9 +6,9 @@
 * merge breakpoints closer than 1 ps: with the default a step at a code edge stalled at 1e-23 s
 .option minbreak=1e-12
 * sources
-* the ring starts on the supply ramp, as on a chip (no .ic)
-vdd vdd 0 PWL(0 0 @ramp_ns@n @vdd@)
-vdco vdd_dco 0 PWL(0 0 @ramp_ns@n @vdd@)  $ the DCO's own supply, for its power
+* the ring starts on the supply ramp, as on a chip (no .ic), or where such a run ended (warm start: .ic)
+vdd vdd 0 @supply@
+vdco vdd_dco 0 @supply@  $ the DCO's own supply, for its power
 * code driver: one inverter from each PWL source, so the block sees real edges
 .subckt code_driver a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -58,15 +58,15 @@ xload1 ckv 0 0 0 0 0 0 0 ck_div_out vdd 0 mmd
 xload2 ckv dcc_out 0 0 dcc_out vdd 0 dcc
 cw_ckv ckv 0 5f  $ ~25 um of met2 to both inputs at 0.2 fF/um
 * other benches' stimuli (the noise bench's charge kicks into the ring), when given
-@extra@* analysis
+@extra@@initial@* analysis
 * the DCO bench's 12 ps step is T/57 at fmax at tt (T/47 at ff_hot), 15 ps where all codes are at coarse 64 or
 * above: periods average to ~0.02 ps;
 * the stop lies off the grid of code edges
-.tran @tmax@ @stop@ 0 @tmax@
+.tran @tmax@ @stop@ @tstart@ @tmax@
 * measures
 .control
 set wr_singlescale
 run
-wrdata @name@.dat @probes@
+@output@
 .endc
 .end

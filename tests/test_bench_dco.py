@@ -63,6 +63,42 @@ def test_schedule_waits_longer_after_a_high_coarse_bit_turns_off(monkeypatch):
     assert stop == pytest.approx(windows[-1][1])
 
 
+def test_schedule_from_a_warm_start_waits_as_after_a_code_change(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    begins, windows, _ = dco.schedule([(68, 0), (79, 0)], after=dco.WARM_CODE)
+    assert begins[0] == dco.WARM_LEAD
+    assert windows[0][0] - begins[0] == pytest.approx(dco.SETTLE, abs=10e-12)    # not START: no power-up
+    begins, windows, _ = dco.schedule([(80, 0)], after=(79, 0))
+    assert windows[0][0] - begins[0] == pytest.approx(dco.SETTLE_BIT[3])
+
+
+def raw_text(names, kinds, points):
+    lines = ["Title: test", "Plotname: Transient Analysis", f"No. Variables: {len(names)}",
+             f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{k}\t{n}\t{kind}" for k, (n, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    for k, row in enumerate(points):
+        lines += [f" {k}\t{row[0]:.15e}"] + [f"\t{x:.15e}" for x in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_state_takes_the_last_point_of_every_node(tmp_path):
+    names = ["time", "v(xdco.n3)", "v(ckv)", "i(vdd)", "v(m.xdco.xn.msky130_fd_pr__nfet_01v8#body)"]
+    kinds = ["time", "voltage", "voltage", "current", "voltage"]
+    path = tmp_path / "warm.raw"
+    path.write_text(raw_text(names, kinds, [[64.9e-9, 0.1, 1.7, -1e-3, 0.0], [65.5e-9, 0.912345678, 1.8, -2e-3, 0.01]]))
+    time, volts = dco.read_state(path)
+    assert time == pytest.approx(65.5e-9)
+    assert volts == {"xdco.n3": pytest.approx(0.912345678), "ckv": pytest.approx(1.8)}   # no currents, no '#'
+    text = raw_text(names, kinds, [[65.5e-9, 0.9, 1.8, -2e-3, 0.01]])
+    path.write_text(text[:text.rindex("\t")])                                                # a value short
+    with pytest.raises(dco.spice.SimError):
+        dco.read_state(path)
+    path.write_text("0 1.8 0.9\n")                                                           # not a raw file
+    with pytest.raises(dco.spice.SimError):
+        dco.read_state(path)
+
+
 def test_pwl_steps_only_where_the_level_changes():
     text = dco.pwl([0, 10e-9, 20e-9], [1, 1, 0], 30e-9, 1.8)
     assert text.startswith("0 1.8 ")

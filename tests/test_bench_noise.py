@@ -132,6 +132,22 @@ def test_kick_plan_spacing_and_cover():
         assert len(phases) == 10 and np.max(np.diff(np.r_[phases, phases[0] + 1])) < 0.15
 
 
+def test_kick_source_keeps_the_plan_times_from_a_warm_start():
+    times = np.array([65e-9, 69.305e-9])
+    whole = bench.kick_source("ik_n3", "n3", times, [4e-15, 4e-15])
+    warm = bench.kick_source("ik_n3", "n3", times, [4e-15, 4e-15], start=57.5e-9)
+    assert "64995p 0 64997p" in whole and "7495p 0 7497p" in warm and "11800p 0 11802p" in warm
+    assert whole.split("PWL(")[1].count(" ") == warm.split("PWL(")[1].count(" ")
+
+
+def test_ring_edges_skip_the_first_steps_of_a_warm_start(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    t = 57.5e-9 + np.arange(0, 10e-9, 6e-12)
+    n3 = 0.9 + 0.9 * np.sin(2 * np.pi * (t - 57.5e-9 - 0.1e-9) / T)       # rises through vdd/2 at 57.6 ns
+    edges = bench.ring_edges((t, {"n3": n3}))
+    assert edges[0] == pytest.approx(57.6e-9 + T, abs=0.1e-12)               # 57.6 ns is inside WARM_LEAD
+
+
 def scaled(plan, scale):
     times, nodes, charges = plan
     return times, nodes, charges * scale

@@ -4,10 +4,13 @@ Simulated: fine 0 at coarse 0, 511 and both sides of every carry (2^j - 1, 2^j);
 and 511; a fine sweep through every fine carry at one band near 812.5 MHz; start-up at 511/255. Computed: the
 other coarse codes from per-bit weights and the ring's curvature fitted to every measured code (measured codes
 keep their values); the fine range between measured bands by linear interpolation against period.
-Deck: benches/dco_codes.sp.
+Deck: benches/dco_codes.sp; the model bench starts its decks from one run's last point (warm start).
 """
 
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
+
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -42,6 +45,12 @@ FINE_SETTLE_BIT = {3: 8e-9, 4: 17e-9, 5: 17e-9, 6: 17e-9, 7: 17e-9}
 # periods at tt and ff_hot but only 3.9 at ss_cold and 511. Shorter windows moved the last sign-off run's tt
 # periods by <= 0.003 %: the settles, not the window, set the error.
 WINDOW_PERIODS = 4.5
+# warm start: a deck begins at the last point of a run from power-up (every node's voltage as .ic) instead of on
+# the supply ramp, so the power-up and the drains' recovery from it are simulated once for many decks; its first
+# code change comes WARM_LEAD in, once the restart's first steps have passed
+WARM_LEAD = 0.5e-9
+WARM_CODE = (0, 0)      # every bit off: any code is reached by turning bits on, with no drain to recover
+Warm = namedtuple("Warm", "code time volts")   # the code held, the saved point's time (s), {node: V}
 # period (s) at fine 0 at coarse 0 and 511, from the last sign-off run's band runs; between them linear in the
 # code (the bank's bow puts code 255 ~4 % above the line); another corner needs its own row
 PERIOD_0_511 = {"ss_cold": (926e-12, 5093e-12), "tt": (684e-12, 3152e-12), "ff_hot": (563e-12, 2180e-12)}
@@ -59,18 +68,21 @@ def period_estimate(coarse):
     return fast + (slow - fast) * coarse / COARSE_MAX
 
 
-def schedule(codes):
-    """Start and end of each setting's measured window, and the time each setting begins."""
+def change_settle(previous, code):
+    """Wait after a code change: SETTLE, or the longest drain recovery of a bit that turns off."""
+    coarse_off, fine_off = previous[0] & ~code[0], previous[1] & ~code[1]
+    return max([SETTLE] + [SETTLE_BIT.get(j, 0) for j in range(COARSE_BITS) if coarse_off >> j & 1]
+               + [FINE_SETTLE_BIT.get(j, 0) for j in range(FINE_BITS) if fine_off >> j & 1])
+
+
+def schedule(codes, after=None):
+    """Start and end of each setting's measured window, and the time each setting begins. after: the code a warm
+    start holds (the first setting then begins WARM_LEAD in and waits as after a code change); None: power-up."""
     begins, windows = [], []
-    t = 0.0
-    previous = None
+    t = 0.0 if after is None else WARM_LEAD
+    previous = after
     for coarse, fine in codes:
-        if previous is None:
-            settle = START
-        else:
-            coarse_off, fine_off = previous[0] & ~coarse, previous[1] & ~fine
-            settle = max([SETTLE] + [SETTLE_BIT.get(j, 0) for j in range(COARSE_BITS) if coarse_off >> j & 1]
-                         + [FINE_SETTLE_BIT.get(j, 0) for j in range(FINE_BITS) if fine_off >> j & 1])
+        settle = START if previous is None else change_settle(previous, (coarse, fine))
         period = period_estimate(coarse)
         # the window opens 1.5 periods after the change: the period the code edge falls in is a mixed one and
         # the next is 0.013 % short at 511 (tt), so the first one measured is the third
@@ -99,30 +111,73 @@ def time_step(codes):
     return TMAX_SLOW if min(c for c, _ in codes) >= SLOW_CODE else TMAX
 
 
-def deck(codes, name, until=None, tmax=None, extra=(), probes=("v(ckv)", "v(xdco.n3)", "i(vdco)")):
-    """Deck over the codes from power-up; until (s) cuts it short (start-up runs). tmax: the largest time step
-    (time_step(codes) if None), extra: more lines (stimuli of other benches), probes: the vectors written."""
+def deck(codes, name, until=None, tmax=None, extra=(), probes=("v(ckv)", "v(xdco.n3)", "i(vdco)"), warm=None,
+         save_state=False):
+    """Deck over the codes from power-up, or from a warm start (warm: a Warm, the supply then steady); until (s)
+    cuts it short (start-up runs). tmax: the largest time step (time_step(codes) if None), extra: more lines
+    (stimuli of other benches), probes: the vectors written. save_state: the run writes every vector over its
+    last steps ({name}.raw, ASCII) for warm_state instead of the probes."""
     vdd = spice.vdd()
     tmax = tmax or time_step(codes)
-    begins, windows, stop = schedule(codes)
+    begins, windows, stop = schedule(codes, None if warm is None else warm.code)
     stop = until or stop
+    end = np.ceil(stop * 1e9) * 1e-9 + 0.5e-9     # the analysis' end, off the grid of code edges
+    levels, starts = (codes, begins) if warm is None else ([warm.code] + list(codes), [0.0] + begins)
     pwls = {}
     for j in range(COARSE_BITS):
-        pwls[f"c{j}"] = pwl(begins, [1 - bits(c, COARSE_BITS)[j] for c, _ in codes], stop, vdd, j * STAGGER)
+        pwls[f"c{j}"] = pwl(starts, [1 - bits(c, COARSE_BITS)[j] for c, _ in levels], stop, vdd, j * STAGGER)
     for j in range(FINE_BITS):
-        pwls[f"f{j}"] = pwl(begins, [1 - bits(f, FINE_BITS)[j] for _, f in codes], stop, vdd,
+        pwls[f"f{j}"] = pwl(starts, [1 - bits(f, FINE_BITS)[j] for _, f in levels], stop, vdd,
                             (COARSE_BITS + j) * STAGGER)
+    if warm is None:
+        supply, initial = f"PWL(0 0 {RAMP * 1e9:g}n {vdd:g})", ""
+    else:
+        supply = f"{vdd:g}"
+        initial = (f"* warm start: every node at {warm.time * 1e9:.4f} ns of a run from power-up at code {warm.code}\n"
+                   + "".join(f".ic v({node})={volts:.9g}\n" for node, volts in warm.volts.items()))
+    if save_state:
+        tstart, output = f"{end - 4 * tmax:.9g}", f"set filetype=ascii\nwrite {name}.raw"
+    else:
+        tstart, output = "0", f"wrdata {name}.dat {' '.join(probes)}"
     body = spice.template("dco_codes", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
-                          ramp_ns=f"{RAMP * 1e9:g}", vdd=f"{vdd:g}", **pwls,
-                          extra="".join(f"{line}\n" for line in extra),
-                          tmax=f"{tmax:.3g}", stop=f"{np.ceil(stop * 1e9) * 1e-9 + 0.5e-9:.9g}", name=name,
-                          probes=" ".join(probes))
+                          supply=supply, **pwls, extra="".join(f"{line}\n" for line in extra), initial=initial,
+                          tmax=f"{tmax:.3g}", stop=f"{end:.9g}", tstart=tstart, output=output)
     return body, windows
 
 
-def simulate(codes, name, until=None):
+def read_state(path):
+    """Every node voltage at the last point of an ASCII raw file: {node: V}. Devices' internal nodes (named with
+    '#') are left out: the .ic operating point solves them from the rest."""
+    text = Path(path).read_text()
+    head, found, values = text.partition("Values:\n")
+    if not found or "Variables:\n" not in head:
+        raise spice.SimError(f"{path}: not an ASCII raw file")
+    rows = [line.split() for line in head.split("Variables:\n")[1].strip().splitlines()]
+    numbers = values.split()
+    count = len(rows)
+    if count < 2 or rows[0][1] != "time" or len(numbers) < count + 1 or len(numbers) % (count + 1):
+        raise spice.SimError(f"{path}: {len(numbers)} values for {count} vectors")
+    last = [float(x) for x in numbers[-count:]]
+    volts = {}
+    for (_, name, kind), value in zip(rows[1:], last[1:]):
+        if kind == "voltage" and name.startswith("v(") and "#" not in name:
+            volts[name[2:-1]] = value
+    if not volts or not all(np.isfinite(v) for v in volts.values()):
+        raise spice.SimError(f"{path}: no finite node voltages")
+    return last[0], volts
+
+
+def warm_state(code, until, name, tmax=None, extra=()):
+    """A run from power-up held at one code to until (s); returns its last point as a Warm for later decks."""
+    body, _ = deck([code], name, until=until, tmax=tmax, extra=extra, save_state=True)
+    spice.run(name, body)
+    time, volts = read_state(spice.folder() / f"{name}.raw")
+    return Warm(code, time, volts)
+
+
+def simulate(codes, name, until=None, tmax=None, warm=None):
     """One transient over the codes; returns time, the waves (ckv, n3, i_vdco) and the measured windows."""
-    body, windows = deck(codes, name, until)
+    body, windows = deck(codes, name, until, tmax=tmax, warm=warm)
     spice.run(name, body)
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["ckv", "n3", "i_vdco"])
     return t, w, windows
@@ -161,13 +216,14 @@ def startup_time(t, out, vdd, after):
     return max(0.0, float(edges[first] - after))
 
 
-def frequencies(codes, name="dco_codes"):
-    """Frequencies (Hz) of the DCO at each (coarse, fine) pair, in order, from one PWL-stepped transient."""
+def frequencies(codes, name="dco_codes", tmax=None, warm=None):
+    """Frequencies (Hz) of the DCO at each (coarse, fine) pair, in order, from one PWL-stepped transient (from a
+    warm start if warm is given; tmax: the time step, time_step(codes) if None)."""
     codes = [(int(c), int(f)) for c, f in codes]
     for c, f in codes:
         if not (0 <= c <= COARSE_MAX and 0 <= f <= FINE_MAX):
             raise ValueError(f"code ({c}, {f}) out of range")
-    t, w, windows = simulate(codes, name)
+    t, w, windows = simulate(codes, name, tmax=tmax, warm=warm)
     return window_frequencies(t, w["n3"], windows)
 
 

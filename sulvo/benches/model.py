@@ -46,16 +46,22 @@ def retime_lag(name):
     return lag
 
 
+def later(pool, warm, function, *args):
+    """Queue function(*args, warm start): its worker waits for the warm start's run if that is still going."""
+    return pool.submit(lambda: function(*args, warm.result()))
+
+
 def measure_dco(pool, f_low, f_high, first=(), after=()):
     """DCO table from runs on the pool: the coarse ladder at fine 0 locates f_low and f_high; then both sides of
     every 16-code carry between them (32 over a span wider than WIDE_SPAN; MARGIN codes beyond) at fine 0, in
     two runs side by side, and five codes at fine 255 for K_T. Other codes are interpolated between the
-    ladder's. first: (function, args...) jobs queued with the ladder, the longest first; after: jobs queued behind
+    ladder's. first: (warm start, function, args...) jobs queued with the ladder behind their own warm start
+    (later), the longest first; after: jobs queued behind
     the dense and fine-255 runs, which wait for the ladder and hold the longest chain, so the pool's first free
     worker takes them. Returns the plant.Dco and the futures of the first and the after jobs."""
     ladder = plant.ladder()
     ladder_run = pool.submit(dco.frequencies, [(c, 0) for c in ladder], "dco_ladder")
-    early = [pool.submit(*job) for job in first]
+    early = [later(pool, *job) for job in first]
     fine0 = {c: 1 / f for c, f in zip(ladder, ladder_run.result())}
     ends = [plant.locate(fine0, f) for f in (f_high, f_low)]
     lo, hi = min(ends) - MARGIN, max(ends) + MARGIN
@@ -80,9 +86,11 @@ def measure_blocks():
     Returns the DCO, DTC, window and retime lag, and the noise part's jobs."""
     band = dco.FINE_BAND[spice.corner()]
     with ThreadPoolExecutor(3) as pool:
+        kick_warm = pool.submit(noise.warm_job, band)
+        first = [(kick_warm, *job) for job in noise.first_jobs(band)]
         after = [(detector.dead_zone, "detector"), (dtc.delays, DTC_CODES, "dtc_codes"), *noise.later_jobs(),
                  (retime_lag, "retime")]
-        dco_model, kicks, late = measure_dco(pool, F_FROM, F_TO, noise.first_jobs(band), after)
+        dco_model, kicks, late = measure_dco(pool, F_FROM, F_TO, first, after)
         window, delays, *detectors, lag = late
         return (dco_model, plant.Dtc(DTC_CODES, delays.result()), window.result(), lag.result(),
                 (band, kicks, detectors))

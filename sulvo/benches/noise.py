@@ -28,6 +28,8 @@ RING_MHZ = {"tt": 813.0, "ss_cold": 803.9, "ff_hot": 808.5}   # the ring at (FIN
 KICK_START = dco.START         # first kick once the bank's drains have recovered from power-up, as the DCO bench
                                # waits: from 40 ns the first pair at ss_cold read 1.51 (n3) and 0.73 (n1) at one
                                # phase, the later pairs 0.93 and 1.13 (the sensitivity itself still moving)
+KICK_LEAD = 8e-9             # the kick runs start this long before the first kick, from a warm start (isf_warm: the
+                             # power-up at the kicked code, at the runs' own step): 6 edges for the last ones before it
 KICK_CHARGE = 4e-15          # ~1 % of n3's charge swing (~0.5 pC), ~2 % of n1's
 KICK_WIDTH = 10e-12          # trapezoid: 2 ps edges, 8 ps flat
 RECOVER = 1.2e-9             # the shift is read on the edges after this (it settles within one edge)
@@ -174,10 +176,11 @@ def kick_plan(period):
     return np.array(times), np.array(["n3", "n1"] * (KICKS // 2)), np.full(KICKS, KICK_CHARGE)
 
 
-def kick_source(name, node, times, charges):
-    """A short current pulse into a ring node at each time (the impulse-sensitivity stimulus, not a drive)."""
+def kick_source(name, node, times, charges, start=0.0):
+    """A short current pulse into a ring node at each time (the impulse-sensitivity stimulus, not a drive); start:
+    the time of the deck's t = 0 (a warm start)."""
     points = ["0 0"]
-    for t, charge in zip(times, charges):
+    for t, charge in zip(np.asarray(times) - start, charges):
         amp = charge / (KICK_WIDTH - 2e-12)
         ps = [round((t - KICK_WIDTH / 2) * 1e12 + d) for d in (0, 2, KICK_WIDTH * 1e12 - 2, KICK_WIDTH * 1e12)]
         points += [f"{ps[0]}p 0", f"{ps[1]}p {amp:.6g}", f"{ps[2]}p {amp:.6g}", f"{ps[3]}p 0"]
@@ -189,26 +192,33 @@ def ring_period():
     return 1 / (RING_MHZ.get(spice.corner(), F_OUT / 1e6) * 1e6)
 
 
-def kick_run(band, scale, name):
-    """One transient of the DCO at (band, FINE) with the kicks of kick_plan times scale; returns time, the ring
-    nodes and the plan. Scale 0 keeps the sources at zero: the baseline run has the kicked run's breakpoints and
-    time steps."""
+def warm_job(band):
+    """The DCO at (band, FINE) from power-up to KICK_LEAD before the first kick, at the kick runs' step: the kick
+    runs' common start (dco.warm_state), simulated once for the three."""
+    return dco.warm_state((band, FINE), KICK_START - KICK_LEAD, "isf_warm", tmax=TSTEP)
+
+
+def kick_run(band, scale, name, warm):
+    """One transient of the DCO at (band, FINE) with the kicks of kick_plan times scale, from the warm start;
+    returns time (from power-up, as the plan's), the ring nodes and the plan. Scale 0 keeps the sources at zero:
+    the baseline run has the kicked run's breakpoints and time steps."""
     times, nodes, charges = kick_plan(ring_period())
     stop = times[-1] + 4e-9
     extra = [f"* charge kicks of {KICK_CHARGE * scale * 1e15:g} fC: impulse sensitivity of the ring's timing"]
-    extra += [kick_source(f"ik_{node}", node, times[nodes == node], scale * charges[nodes == node])
+    extra += [kick_source(f"ik_{node}", node, times[nodes == node], scale * charges[nodes == node], warm.time)
               for node in RING_FETS]
-    body, _ = dco.deck([(band, FINE)], name, until=stop, tmax=TSTEP, extra=extra,
-                       probes=("v(xdco.n1)", "v(xdco.n2)", "v(xdco.n3)"))
+    body, _ = dco.deck([(band, FINE)], name, until=stop - warm.time, tmax=TSTEP, extra=extra,
+                       probes=("v(xdco.n1)", "v(xdco.n2)", "v(xdco.n3)"), warm=warm)
     spice.run(name, body)
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["n1", "n2", "n3"])
-    return t, w, (times, nodes, charges * scale)
+    return t + warm.time, w, (times, nodes, charges * scale)
 
 
 def ring_edges(run):
+    """n3 rising edges once the run's first steps have passed."""
     t, w = run[0], run[1]
     edges = measure.crossings(t, w["n3"], spice.vdd() / 2, "rise")
-    return edges[edges > dco.RAMP]
+    return edges[edges > t[0] + dco.WARM_LEAD]
 
 
 def isf_from_run(base_edges, kicked_edges, plan):
@@ -225,21 +235,21 @@ def isf_from_run(base_edges, kicked_edges, plan):
     return found, period, scatter
 
 
-def base_job(band, name="isf_kick_base"):
+def base_job(band, warm, name="isf_kick_base"):
     """The baseline run, then the ring's device noise at its bias points (one worker: .noise takes a second)."""
-    run = kick_run(band, 0.0, name)
+    run = kick_run(band, 0.0, name, warm)
     phases, volts = bias_points(run[0], run[1], ring_edges(run))
     return ring_edges(run), stage_noise(phases, volts)
 
 
-def kicked_job(band, name="isf_kick_4fc", scale=1.0):
-    run = kick_run(band, scale, name)
+def kicked_job(band, warm, name="isf_kick_4fc", scale=1.0):
+    run = kick_run(band, scale, name, warm)
     return ring_edges(run), run[2]
 
 
-def doubled_job(band):
+def doubled_job(band, warm):
     """The same kicks at twice the charge: the linearity check, kick by kick."""
-    return kicked_job(band, "isf_kick_8fc", 2.0)
+    return kicked_job(band, warm, "isf_kick_8fc", 2.0)
 
 
 def bias_points(t, w, edges):
@@ -397,7 +407,8 @@ def switching_jitter(bench, name):
 # ---------------------------------------------------------------- the model bench's noise part
 
 def first_jobs(band):
-    """The three kick runs (0, 4 and 8 fC; the longest decks of the part): queued with the model bench's DCO ladder."""
+    """The three kick runs (0, 4 and 8 fC; the longest decks of the part), each (function, band) to be called with
+    warm_job's start as its last argument: queued with the model bench's DCO ladder."""
     return [(base_job, band), (kicked_job, band), (doubled_job, band)]
 
 

@@ -12,7 +12,7 @@ corner), `make noise-trial CORNER=tt` (other tracking gains on that run's record
 
 | part | deck | measurement |
 |---|---|---|
-| DCO impulse sensitivity | the DCO bench's deck (supply ramp, code drivers, MMD and DCC loads) at `dco.FINE_BAND` (100 / 34 / 193), fine 128, 6 ps step (T/200); three runs side by side: 20 trapezoid current pulses of 10 ps from `dco.START` (65 ns, once the bank's drains have recovered from power-up), alternately into n3 and n1, each as soon as 3.85 ns after the last allows at its phase (in periods of the ring's expected frequency, `RING_MHZ`), a node's phases on the golden sequence (10 a node); 4 fC in one run, 8 fC in the other, the baseline run with the same sources at 0 | per kick: mean of (kicked − baseline) n3 rising edges over the two edges 1.2 ns after the kick, less the two before it; phase from the last edge before it. h(φ) = shift / charge (s/C) from the 4 fC run. Linearity: the 8 fC run's sensitivity against the 4 fC run's, kick by kick (least squares, within 15 %; kicks more than 3 % of a cycle apart fail) |
+| DCO impulse sensitivity | the DCO bench's deck (supply ramp, code drivers, MMD and DCC loads) at `dco.FINE_BAND` (100 / 34 / 193), fine 128, 6 ps step (T/200); three runs side by side: 20 trapezoid current pulses of 10 ps from `dco.START` (65 ns, once the bank's drains have recovered from power-up), alternately into n3 and n1, each as soon as 3.85 ns after the last allows at its phase (in periods of the ring's expected frequency, `RING_MHZ`), a node's phases on the golden sequence (10 a node); 4 fC in one run, 8 fC in the other, the baseline run with the same sources at 0; the three start 8 ns before the first kick from one run from power-up at the same code and step (`isf_warm`, every node's voltage as `.ic`) | per kick: mean of (kicked − baseline) n3 rising edges over the two edges 1.2 ns after the kick, less the two before it; phase from the last edge before it. h(φ) = shift / charge (s/C) from the 4 fC run. Linearity: the 8 fC run's sensitivity against the 4 fC run's, kick by kick (least squares, within 15 %; kicks more than 3 % of a cycle apart fail) |
 | ring stage noise | each ring device (stage 3 → n3, stage 1 → n1, lines read from `circuits/dco.spice`) alone, gate and drain held at the baseline run's voltages at 16 phases of its last period before the first kick; `.noise` of the drain current, 1 kHz–100 GHz | per device and phase: white floor and flicker coefficient, S = S_w + K/f (non-negative fit) |
 | phase noise | — | L(f) = f0² Σ w·⟨h² S_w⟩ / (2f²) + f0² Σ w·⟨h √K⟩² / (2f³), sums over nodes and devices, ⟨⟩ the cycle mean; n3 counts twice (n2 has n3's stage and load); scaled from the kicked ring's frequency to 812.5 MHz |
 | detector noise | refbuf from 50 Ω and its pad with 1 ns edges, loaded by the BBPD's and DZD's clock inputs and the logic pin; the DTC's output inverter (sizes from `circuits/dtc.spice`) from a bench inverter of the fb stage's sizes, into the BBPD and DZD feedback inputs; one transient a bench (the DTC stage and the BBPD front end share theirs) | per stage: the input held at the point that puts the output at mid-supply (DC sweeps at 2 mV, then 0.1 mV), integrated `.noise` at the output from 1 kHz, over the output's slope in the transient; stages add in power |
