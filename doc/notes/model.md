@@ -98,6 +98,28 @@ The linear form is checked, not tuned: in trials on the tt tables with the same 
 −5 and −7 % at 2, 4, 8 and 16 proportional steps RMS with 2¹⁶ cycles, and −4 % with 2¹⁸; the bench uses 4 steps
 and 2¹⁸ cycles, tolerance 20 %.
 
+### Run cost
+
+The three kick runs start 8 ns before the first kick from one run of their own (`isf_warm`: power-up at the kicked
+code, their 6 ps step, every node's voltage written at its end and given as `.ic`, steady supply): the same kicks and
+absolute times, the ring's edges within 0.04 ps of the runs from power-up over 82 edges. Run at tt (`signoff sim
+signoff/sulvo.toml model --corner tt -j 1`, one after the other, three ngspice at a time, load 6–9): kick runs
+370 / 362 / 386 → about 250 CPU-s each plus 120 s for their warm start, the bench about −11 %; ISF peaks and
+linearity within 0.2 %, L(1 MHz) −101.501 → −101.496 dBc/Hz, jitter 3.061 → 3.060 ps, bandwidth 2.893 → 2.887
+MHz (estimates), the DCO, DTC, detector, hop, cold-start and linear-check figures as before.
+
+Tried and left out:
+- Every DCO deck of the bench from one warm start at code (0, 0) at 65.5 ns, in runs that only turn bits on (no
+  30–60 ns drain waits): the bench 2836 → 1818 CPU-s at tt, but the table moved −125 … +230 ppm (dense codes) and
+  with it the hop 11.58 → 14.02 µs, the cold start 12.91 → 12.49 µs and the linear check's gap +3.5 → −30.2 %
+  (past its 20 %). Neither history gives the settled period: the old decks' periods still fall 10–50 ppm over the
+  last 5 ns of a 30 or 60 ns wait (the bank drains recovering), and the model part replayed on the table of the CI
+  run of 28b2bd3 with 20 ppm RMS of seeded noise on the periods reads hop 11.28–15.54 µs and a linear-check gap of
+  −46 … −11 %. So the hop figure holds about ±2 µs and the linear check's +3.5 % in CI is not robust to the table's
+  own accuracy; the DCO's slow settling after a bank bit turns off sets both.
+- Each kick on the first of its node's remaining phases (11 % less kick CPU): L(1 MHz) −102.87 dBc/Hz, jitter
+  2.63 ps: the ten phases a node do not hold the estimate against the kicks' order.
+
 ### Spur bench
 
 Runs on the schematic blocks of this branch, noiseless model, LMS on (μ_g = 6, μ_r = 0), one bench run at a time
