@@ -23,6 +23,8 @@ def main(bench, corner, out):
     settings = corner_settings(corner)
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    for old in out.glob("*.sp"):   # the folder holds this bench's decks alone, not an earlier tree's too
+        old.unlink()
     # signoff writes the real header (models, .temp, seed, options) and cells at run time; these stand for them
     header = out / "header.spice"
     header.write_text(f"* written by signoff at run time: the kit's models at {corner}, .temp, .option seed and "
