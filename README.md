@@ -35,12 +35,12 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | power | `power` | 10.27 mW at tt, analog blocks (extracted DTC); logic 9.46 mW beside it (routed flow, 10 % of nets toggling a cycle) |
 | loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | met at every corner (the DTC map's two stages, the restart input): at tt on transistors, 80 cycles, −16.4 ppm, 2 aid actions; `model_agreement` 11.2 / 1.9 / 1.7 % |
 | model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met: hop 11.58 / 7.84 / 18.24 µs, cold start 12.91 / 17.87 / 13.47 µs, spur −44.4 / −46.6 / −43.4 dBc (−42.4 dBc worst under mismatch); the spur under mismatch with the stage weights' LMS at one fine LSB a step (design notes) |
-| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.89 / 2.64 / 1.32 MHz (ff_hot near the 1 MHz floor), jitter 3.06 ps at tt (3.48 / 4.27 ps at the corners), tracking step one fine LSB |
+| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.89 / 2.53 / 1.28 MHz (ff_hot near the 1 MHz floor), jitter 3.06 ps at tt (3.54 / 4.26 ps at the corners), tracking step one fine LSB; the linear form's own check (`model_linear_check`, within 20 %) misses at ss_cold (−36 %) and ff_hot (−21 %), pending |
 | logic | `logic_bench`, `logic_reset` and their cases | met (RTL; `signoff sim` on this head: 0 failures in 9 cases, worst integer hop 15.2 µs and the fractional hop 25.2 µs, 9 and 17.1 µs before the map's stages slowed the aid to an action in five cycles; reset 0 unknown of 73) |
 | flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand, not in CI (`make flow`, [flow note](doc/notes/flow.md); 86 min wall, 220 CPU-min on 3 threads here): third run on this RTL routed to 0 violations, 18 021 cells, sign-off STA on its SPEF with the 5 % derate +0.115 ns setup / +0.613 ns hold at the slow corner, +2.698 / +0.191 ns at the fast one; pending as they have no CI bench |
 | faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | `lms_sign`, `dtc_fine_via` and `mmd_pbit_order` planted in CI (the last on the loop-rate bench `divider_rates`: on a patched copy at tt by hand, 48 of 48 loop-rate periods wrong); `dtc_fine_bits` caught by hand at tt, not planted in CI for time (`signoff/pending`) |
 
-Figures are from the clean-clone CI run of 28b2bd3 unless the datasheet names another run. Rows not met, and
+Figures are from the clean-clone CI run of eccff25 unless the datasheet names another run. Rows not met, and
 parts not built, stand in `signoff/pending` with their reason; CI prints that list.
 
 Model agreement (`model_agreement`; `model/agreement.py`, its inputs in [the model note](doc/notes/model.md)):
@@ -178,6 +178,16 @@ bandwidth and jitter have figures in CI. Tried and left out: a looser step in th
 move 0.3 ps with a 1 ps change of the idle step, the spur model by up to 1.4 dB) and in the detector sweep (the
 BBPD zero moves 2.4 ps to a converged value, with one wrong decision at ff_hot). The block benches are plain decks
 under `benches/` now (`make deck-BENCH`), the same lines as before (replayed against that run at every corner).
+
+Whole `.ci/run` on a clean clone of eccff25 with an empty HOME (shared/ read-only beside it; nothing else running):
+exit 0 in 5644 s (**94.1 min**: over the 60-minute aim, under CI's 120). `make test` 362 passed; `signoff run
+signoff/sulvo.toml` SIGNOFF OPEN, spec 47 of 52, its failures all on the pending list (the four flow rows, which have
+no CI bench, and `model_linear_check`); faults `lms_sign` and `mmd_pbit_order` caught (100 s); `signoff run
+signoff/sulvo_dtc.toml` SIGNOFF PASS. Every row's figure equals the run of 28b2bd3 below but the noise estimates
+(bandwidth 2.89 / 2.53 / 1.28 MHz, jitter 3.06 ps). What moved the time: the loop-rate decks out of `divider` into
+`divider_rates` (run last), the kick runs' warm start in `model` (−11 % of its CPU at tt), the detector deck's
+`.save` (−2 %), and a machine with nothing beside the run: the loop's runs started 27.2 minutes in (34 before) and
+ended 82.1 (tt settling run 39.7 min), the last `spur` sample 90.5, `divider_rates` 88.7.
 
 Whole `.ci/run` on a clean clone of 28b2bd3 (the DTC map in two stages, the restart input) with an empty HOME
 (shared/ read-only beside it; other benches running beside it for its first 16 minutes): exit 0 in 6338 s

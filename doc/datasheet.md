@@ -136,12 +136,14 @@ View: *schematic* = transistor netlists with estimated wire loads; *extracted* =
 simulations; *RTL* = the logic in Icarus. The loop bench's figures are noiseless: its residual is the bang-bang limit
 cycle, not random jitter; jitter and bandwidth are the model bench's noise estimates.
 
-Run: figures are from the **clean-clone CI run of 28b2bd3** (`.ci/run` on a clean clone, 105.6 min on this
-machine, other benches running beside it for its first 16 min: `make test` 355 passed; `signoff run
-signoff/sulvo.toml` SIGNOFF OPEN, 47 of 51 rows met, the four flow rows failing and pending; fault `lms_sign`
-caught; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS) unless a row names another. Noise figures are estimates
-from simulated sensitivities and device noise (the model bench's noise part). The flow rows are the flow's third run by
-hand. Figures are tt / ss_cold / ff_hot unless marked.
+Run: figures are from the **clean-clone CI run of eccff25** (`.ci/run` on a clean clone, 94.1 min on this
+machine with nothing else running: `make test` 362 passed; `signoff run signoff/sulvo.toml` SIGNOFF OPEN, 47 of 52
+rows met, the four flow rows (no CI bench) and `model_linear_check` failing, all on the pending list; faults
+`lms_sign` and `mmd_pbit_order` caught; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS, fault `dtc_fine_via`
+caught) unless a row names another; every row's figure there equals that of the CI run of 28b2bd3 but the noise
+estimates (the kick runs' warm start). Noise figures are estimates from simulated sensitivities and device noise (the
+model bench's noise part). The flow rows are the flow's third run by hand. Figures are tt / ss_cold / ff_hot unless
+marked.
 
 Specification rows (`signoff/sulvo.limits.toml`):
 
@@ -165,8 +167,8 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `model_agreement` | ≤ 20 % | 11.2 / 1.9 / 1.7 % (tt: the aid step 0.2 %, the bang-bang step 11.2 %) | model against `loop` | met |
 | `hop_settling` | ≤ 30 µs | 11.58 / 7.84 / 18.24 µs (600 → 850 MHz) | model, `model` | met |
 | `cold_start` | ≤ 100 µs | 12.91 / 17.87 / 13.47 µs (worst of DTC gain presets 0.7, 1.0, 1.3 of the measured) | model, `model` | met |
-| `loop_bandwidth` | 1–5 MHz | 2.89 / 2.64 / 1.32 MHz, estimates (linear form 2.11 at tt); tracking step nearest 1 ps, β_trk 1 fine LSB at every corner. ff_hot is 0.32 MHz over the floor | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `model` ([noise note](notes/noise.md)) | met |
-| `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | 3.06 ps at tt, an estimate (linear 3.03 ps: DCO 2.62, bang-bang quantization 1.52, detectors 0.15; DCO L(1 MHz) −101.5 dBc/Hz); 3.48 / 4.27 ps at ss_cold / ff_hot | model on simulated noise, `model` | met |
+| `loop_bandwidth` | 1–5 MHz | 2.89 / 2.53 / 1.28 MHz, estimates (linear form 2.10 / 1.51 / 1.45); tracking step nearest 1 ps, β_trk 1 fine LSB at every corner. ff_hot is 0.28 MHz over the floor | model on simulated noise (DCO impulse sensitivity and `.noise`, detectors' `.noise`), `model` ([noise note](notes/noise.md)) | met |
+| `jitter`, `jitter_stretch` | ≤ 12 ps; ≤ 10 ps, tt | 3.06 ps at tt, an estimate (linear 3.04 ps: DCO 2.63, bang-bang quantization 1.52, detectors 0.15; DCO L(1 MHz) −101.5 dBc/Hz); 3.54 / 4.26 ps at ss_cold / ff_hot | model on simulated noise, `model` | met |
 | `fractional_spur` | ≤ −35 dBc | −44.4 / −46.6 / −43.4 dBc (stage weights' LMS at μ_w = 5) | model, `spur` | met |
 | `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | −42.7, −47.2, −44.5, −46.5, −42.4 dBc | model, `spur` | met |
 | `fractional_spur_stretch` | ≤ −40 dBc | −44.4 / −46.6 / −43.4 dBc | model, `spur` | met |
@@ -175,7 +177,7 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9; worst integer hop 15.2 µs, fractional hop 25.2 µs (development run `signoff sim logic` of 58250c4: the aid acts once in five cycles behind the map's stages) | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
-| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | third flow run (`make flow`, RTL of 5ca43aa, configuration of ec5c85c): 0 violations after detailed route (9 970 → 0 in 8 passes), 0 antenna or unrouted nets, 18 021 cells (49.3 % of the core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.115 ns setup (worst path the APB decode `paddr` → `pslverr`; register to register +0.232 ns, the map's second stage) / +0.613 ns hold, fast +2.698 / +0.191 ns; the flow's nominal extraction at both corners, not max and min RC | flow, routed, not in CI ([flow note](notes/flow.md)) | met by hand; pending: no CI bench (86 min on 3 threads here) |
+| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | third flow run (`make flow`, RTL of 5ca43aa, unchanged at eccff25; configuration of ec5c85c): 0 violations after detailed route (9 970 → 0 in 8 passes), 0 antenna or unrouted nets, 18 021 cells (49.3 % of the core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.115 ns setup (worst path the APB decode `paddr` → `pslverr`; register to register +0.232 ns, the map's second stage) / +0.613 ns hold, fast +2.698 / +0.191 ns; the flow's nominal extraction at both corners, not max and min RC | flow, routed, not in CI ([flow note](notes/flow.md)) | met by hand; pending: no CI bench (86 min on 3 threads here) |
 
 The project's own rows (`signoff/sulvo.toml`):
 
@@ -211,11 +213,11 @@ loaded by the BBPD and DZD from their schematics):
 | plot | what | made from |
 |---|---|---|
 | [`dco_tuning.png`](dco_tuning.png) | DCO frequency against coarse code at fine 0 and 255, three corners | schematic, the `dco` bench's band runs (development runs of the DCO as at 22c01bd; `circuits/dco.spice` unchanged since), `doc/plot_dco.py` |
-| [`lock_transient.png`](lock_transient.png) | phase error, fine and coarse codes of the tt loop run, 80 cycles on transistors | the `loop` run at tt of the clean-clone CI run of 28b2bd3 (DTC extracted, the rest schematic), `doc/plots.py` |
-| [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of 28b2bd3 (DTC extracted), `doc/plot_hop.py` |
+| [`lock_transient.png`](lock_transient.png) | phase error, fine and coarse codes of the tt loop run, 80 cycles on transistors | the `loop` run at tt of the clean-clone CI run of eccff25 (DTC extracted, the rest schematic), `doc/plots.py` |
+| [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of eccff25 (DTC extracted), `doc/plot_hop.py` |
 | [`dtc_layout.png`](dtc_layout.png) | the drawn DTC | the GDS of 61b40c5 (`make layout`; the later changes to `layout/dtc.py` write the same Magic script, by their commit records), `doc/plot_layout.py` |
 
-| [`phase_noise.png`](phase_noise.png) | phase noise by source at tt: the noisy run, the free-running DCO, each source through the loop (linear) | model on simulated noise, the `model` run at tt of the clean-clone CI run of 28b2bd3 (its noise part), `doc/plot_noise.py` |
+| [`phase_noise.png`](phase_noise.png) | phase noise by source at tt: the noisy run, the free-running DCO, each source through the loop (linear) | model on simulated noise, the `model` run at tt of the clean-clone CI run of eccff25 (its noise part), `doc/plot_noise.py` |
 
 ## Open items
 
