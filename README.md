@@ -200,11 +200,12 @@ loading) and 94.8 minutes in (ss_cold: stand-in settling 24.6, two transistor pr
 cycles 11.9); the last `spur` sample ended 101.9 minutes in. The landing's own CI of 5ca43aa (the same decks; the
 head changed notes only) passed in 6795 s (113.3 min).
 
-What bounds CI here: the tt chain alone is about 56 minutes of one core (the 80 transistor cycles the
-specification asks for take 46 of them at the kit models' cost per time point), and every core is busy from the
-first minute to the last, so the run takes about the total ngspice CPU over eight cores. With the loop started at
-once and nothing else in the way the run could not end before about 62 minutes (build and tests 5, the tt chain
-56); the 60-minute aim is out of reach on this machine with the loop's decks as they are.
+What bounds CI here: the tt chain alone is 49–56 minutes of one core on a busy machine (the 80 transistor cycles
+the specification asks for take 40–46 of them at the kit models' cost per time point; the same open-loop deck runs
+in two thirds of the time on a quiet machine), and every core is busy from the first minute to the last, so the run
+takes about the total ngspice CPU over eight cores. With the loop started at once and nothing else in the way the run
+could not end before about 55 minutes (build and tests 5, the tt chain near 50 under load); the 60-minute aim is out
+of reach on this machine with the loop's decks and the other benches as they are.
 
 Whole `.ci/run` on a clean clone of eb60ab3 with an empty HOME (shared/ read-only beside it, nothing else
 running): exit 1 in 6561 s (109.4 min: under CI's 120 minutes, over its 60-minute aim). `make test` 348 passed;
