@@ -38,7 +38,7 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.89 / 2.53 / 1.28 MHz (ff_hot near the 1 MHz floor), jitter 3.06 ps at tt (3.54 / 4.26 ps at the corners), tracking step one fine LSB; the linear form's own check (`model_linear_check`, within 20 %) misses at ss_cold (−36 %) and ff_hot (−21 %), pending |
 | logic | `logic_bench`, `logic_reset` and their cases | met (RTL; `signoff sim` on this head: 0 failures in 9 cases, worst integer hop 15.2 µs and the fractional hop 25.2 µs, 9 and 17.1 µs before the map's stages slowed the aid to an action in five cycles; reset 0 unknown of 73) |
 | flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand, not in CI (`make flow`, [flow note](doc/notes/flow.md); 86 min wall, 220 CPU-min on 3 threads here): third run on this RTL routed to 0 violations, 18 021 cells, sign-off STA on its SPEF with the 5 % derate +0.115 ns setup / +0.613 ns hold at the slow corner, +2.698 / +0.191 ns at the fast one; pending as they have no CI bench |
-| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | `lms_sign`, `dtc_fine_via` and `mmd_pbit_order` planted in CI (the last on the loop-rate bench `divider_rates`: on a patched copy at tt by hand, 48 of 48 loop-rate periods wrong); `dtc_fine_bits` caught by hand at tt, not planted in CI for time (`signoff/pending`) |
+| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | `lms_sign`, `dtc_fine_via` and `mmd_pbit_order` planted in CI and caught in the run of eccff25 (the last on the loop-rate bench `divider_rates`; on a patched copy at tt by hand, 48 of 48 loop-rate periods wrong); `dtc_fine_bits` caught by hand at tt, not planted in CI for time (`signoff/pending`) |
 
 Figures are from the clean-clone CI run of eccff25 unless the datasheet names another run. Rows not met, and
 parts not built, stand in `signoff/pending` with their reason; CI prints that list.
