@@ -63,6 +63,7 @@ def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None, fb
     out["weights"] = np.zeros((cycles, len(logic.weights_now)))   # stage weights in use after the update
     # the residue of the DTC code in force after each update, and that code's delay (same step)
     out["residue"], out["dtc_delay"] = np.zeros(cycles), np.zeros(cycles)
+    out["integ"] = np.zeros(cycles)   # the fine integral after each update, in fine LSBs (the code rounds it)
     for k in range(cycles):
         if hop is not None and k == hop[0]:
             s.fcw = hop[1]
@@ -79,6 +80,7 @@ def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None, fb
             out[key][k] = value
         out["weights"][k] = logic.weights_now
         out["residue"][k], out["dtc_delay"][k] = logic.code_residue / loop.FRAC, b.dtc_delay(logic.dc, logic.df)
+        out["integ"][k] = logic.integ / 256
     return out
 
 

@@ -28,6 +28,9 @@ def test_same_edges_as_loop_simulate():
     assert np.array_equal(reference.error, ours["error"])
     assert np.array_equal(reference.coarse, ours["coarse"])
     assert np.array_equal(reference.fine, ours["fine"])
+    # the code after each update is the integral rounded, plus or minus the proportional step
+    tracking = ours["fine"][1:] - np.floor(ours["integ"][:-1] + 0.5)
+    assert set(np.unique(tracking[100:])) <= {-s.beta_acq, -s.beta_trk, s.beta_trk, s.beta_acq}
 
 
 @pytest.mark.parametrize("word, late", [(17 << 20, True), (11 << 20, False)])

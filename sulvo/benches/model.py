@@ -126,11 +126,10 @@ def cold_start(blocks, settings, gain_scale, lms_hp=LMS_HP):
 
 def linear_check(blocks, settings, dco_model):
     """Seeded white jitter on the reference edges at 812.5 MHz (a stimulus, not a noise estimate); the
-    bandwidth of reference-to-feedback from the sampled run against the linear form with the detector's
-    describing-function gain from the same run's error."""
+    bandwidth of reference-to-feedback from the sampled run against the linear form with the gains of the same
+    run: the detector's per modulator phase, the integral's rounding, K_T at the coarse code the loop holds."""
     n = loop_bench.N_TARGET
-    kt = dco_model.kt[settings.preset_coarse]
-    step = n * settings.beta_trk * kt                      # proportional step at the feedback edge
+    step = n * settings.beta_trk * dco_model.kt[settings.preset_coarse]   # proportional step at the feedback edge
     sigma_in = min(CHECK_MULT * step, blocks.tau_dz / 8)            # dominates the limit cycle, never reaches the window
     rng = np.random.default_rng(CHECK_SEED)
     total = CHECK_SKIP + CHECK_CYCLES
@@ -140,6 +139,7 @@ def linear_check(blocks, settings, dco_model):
     part = slice(CHECK_SKIP, total)
     if not np.all(result["tracking"][part]) or np.any(result["dz_out"][part]):
         raise spice.SimError("linear check: the loop left tracking during the analysed cycles")
+    kt = dco_model.kt[int(np.median(result["coarse"][part]))]   # ff_hot: preset 191, held at 192 (CI run of eccff25)
     response = result["t_fb"][part] - np.arange(CHECK_SKIP, total) * blocks.t_ref
     response -= np.polyval(np.polyfit(np.arange(CHECK_CYCLES), response, 1), np.arange(CHECK_CYCLES))
     freqs, mag = linear.estimate(stimulus[part], response, blocks.t_ref)
@@ -148,13 +148,19 @@ def linear_check(blocks, settings, dco_model):
     freqs, mag = freqs[band], mag[band]
     smooth = np.convolve(mag, np.ones(5) / 5, mode="same")
     sampled_bw = linear.bandwidth(freqs[2:-2], smooth[2:-2])
-    kbpd = linear.detector_gain(result["error"][part], blocks.bbpd_zero)
+    # The detector's gain per modulator phase (the residue of the code written the update before; the DTC's
+    # residual moves each phase's mean by up to 18 ps against 5-7 ps RMS), and the integral's rounding as a
+    # quantizer: the integrator moves about 0.12 LSB RMS here, so its gain runs 0.1 to 3 with the integrator's
+    # place in its LSB (doc/design_notes.md). With the one Gaussian gain and no quantizer: +3.5 / -36.4 / -20.7 %.
+    kbpd = linear.detector_gain_mixture(result["error"][part], result["residue"][CHECK_SKIP - 1:total - 1],
+                                        blocks.bbpd_zero)
+    kq = linear.quantizer_gain(result["integ"][part])
     # share of the divider cycle left after the update: the period changes update_delay after the reference
     share = float(np.mean((result["t_div"][CHECK_SKIP + 1:] - result["t_ref"][CHECK_SKIP:-1]
                            - blocks.update_delay) / blocks.t_ref))
-    system = linear.closed_loop(kbpd, n, kt, settings.alpha_trk, settings.beta_trk, share, blocks.t_ref)
+    system = linear.closed_loop(kbpd, n, kt, settings.alpha_trk, settings.beta_trk, share, blocks.t_ref, kq=kq)
     linear_bw = linear.bandwidth(freqs, linear.magnitude(system, freqs))
-    return dict(sigma_in=sigma_in, sigma_error=float(np.std(result["error"][part])), kbpd=kbpd, share=share,
+    return dict(sigma_in=sigma_in, sigma_error=float(np.std(result["error"][part])), kbpd=kbpd, kq=kq, share=share,
                 sampled_bw=sampled_bw, linear_bw=linear_bw)
 
 
@@ -234,6 +240,7 @@ def main():
     spice.figure("check_stimulus_ps", check["sigma_in"] * 1e12)
     spice.figure("check_error_rms_ps", check["sigma_error"] * 1e12)
     spice.figure("check_kbpd_per_ps", check["kbpd"] * 1e-12)
+    spice.figure("check_integral_rounding_gain", check["kq"])
     spice.figure("check_update_share", check["share"])
     spice.figure("check_bw_sampled_mhz", check["sampled_bw"] / 1e6)
     spice.figure("check_bw_linear_mhz", check["linear_bw"] / 1e6)
