@@ -147,3 +147,27 @@ Run time, wall / CPU on 3 threads (the machine's load near 8 on its 8 cores, cir
 The bench (sulvo/benches/flow.py) was not run in one piece: its flow part is the make run above, its STA part ran
 on that run's results (the bench with its flow call left out). Not run: the flow at tt for timing (only for power),
 LVS and the layout's DRC by Magic or KLayout.
+
+## Fourth run, a trial: lower density (build/flow of branch flowfast; RTL of the head, unchanged since 5ca43aa)
+
+Against the third run's configuration only `CORE_UTILIZATION` 45 → 30 and `PLACE_DENSITY` 0.60 → 0.45, to see how
+much of the flow's time the density sets. `make flow` whole (the bench in one piece: flow, then its sign-off STA), 3
+threads at nice 5, the machine's load 4–6 (the model bench at ss_cold beside it for its first 16 minutes).
+
+| figure | fourth run | third run |
+|---|---|---|
+| violations (DRC + antenna + unrouted) | 0 (detailed route 8 827 → 5 249 → 4 988 → 455 → 31 → 0 in 6 passes; one antenna repair of 16 nets, 971 → 0 in 7 incremental passes) | 0 (8 passes, three antenna repairs) |
+| cells; core, utilisation | 18 102; 501 306 µm², 33.1 % | 18 021; 333 690 µm², 49.3 % |
+| slow: setup / hold WNS | +0.253 / +0.642 ns | +0.115 / +0.613 ns |
+| fast: setup / hold WNS | +2.761 / +0.193 ns | +2.698 / +0.191 ns |
+| worst setup path (both corners) | `paddr[3]` → `pslverr` | `paddr[6]` → `pslverr` |
+| power, tt, 10 % toggles | 9.49 mW | 9.46 mW |
+| wall / CPU | 58.6 / 153 min | 86 / 220 min |
+| global route, CPU | 17.9 min | 24.9 min |
+| detailed route, CPU (pin access 5.2 wall, 6 passes 24.2, the antenna repair with its own pin access 5.7 and passes, final check 7.9) | 124 min | 184.7 min |
+
+Global route's work is about the same in both (mostly pin access), so its CPU ratio, 1.39, is what the third run's
+heavier load cost; detailed route's is 1.49. The lower density saved some 7 % of the detailed route beyond the
+load, and two of its cheap last passes, for a core half as large again. Not adopted: the configuration stays at
+45 % / 0.60. The flow's time is set by pin access (run three times) and the first three full passes, which the
+density hardly moves; a flow short enough for CI wants fewer cells or more threads than CI can spare.
