@@ -35,12 +35,13 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | power | `power` | 10.27 mW at tt, analog blocks (extracted DTC); logic 9.46 mW beside it (routed flow, 10 % of nets toggling a cycle) |
 | loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | met at every corner (the DTC map's two stages, the restart input): at tt on transistors, 80 cycles, −16.4 ppm, 2 aid actions; `model_agreement` 11.2 / 1.9 / 1.7 % |
 | model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met: hop 11.58 / 7.84 / 18.24 µs, cold start 12.91 / 17.87 / 13.47 µs, spur −44.4 / −46.6 / −43.4 dBc (−42.4 dBc worst under mismatch); the spur under mismatch with the stage weights' LMS at one fine LSB a step (design notes) |
-| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.89 / 2.53 / 1.28 MHz (ff_hot near the 1 MHz floor), jitter 3.06 ps at tt (3.54 / 4.26 ps at the corners), tracking step one fine LSB; the linear form's own check (`model_linear_check`, within 20 %) misses at ss_cold (−36 %) and ff_hot (−21 %), pending |
+| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.89 / 2.53 / 1.28 MHz (ff_hot near the 1 MHz floor), jitter 3.06 ps at tt (3.54 / 4.26 ps at the corners), tracking step one fine LSB; the linear form's own check (`model_linear_check`, within 20 %) met: −8.9 / −14.1 / −6.0 %, with the detector's gain per modulator phase and the integral's rounding as a quantizer of its own gain (0.12 / 2.54 / 3.00; [design notes](doc/design_notes.md)) |
 | logic | `logic_bench`, `logic_reset` and their cases | met (RTL; `signoff sim` on this head: 0 failures in 9 cases, worst integer hop 15.2 µs and the fractional hop 25.2 µs, 9 and 17.1 µs before the map's stages slowed the aid to an action in five cycles; reset 0 unknown of 73) |
-| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand, not in CI (`make flow`, [flow note](doc/notes/flow.md); 86 min wall, 220 CPU-min on 3 threads here): third run on this RTL routed to 0 violations, 18 021 cells, sign-off STA on its SPEF with the 5 % derate +0.115 ns setup / +0.613 ns hold at the slow corner, +2.698 / +0.191 ns at the fast one; pending as they have no CI bench |
-| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | `lms_sign`, `dtc_fine_via` and `mmd_pbit_order` planted in CI and caught in the run of eccff25 (the last on the loop-rate bench `divider_rates`; on a patched copy at tt by hand, 48 of 48 loop-rate periods wrong); `dtc_fine_bits` caught by hand at tt, not planted in CI for time (`signoff/pending`) |
+| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand, not in CI (`make flow`, [flow note](doc/notes/flow.md); 86 min wall, 220 CPU-min on 3 threads here at a load near 8; a trial at 30 % utilisation, 59 min at a lighter load, showed the density saving about 7 % of the detailed route): third run on this RTL routed to 0 violations, 18 021 cells, sign-off STA on its SPEF with the 5 % derate +0.115 ns setup / +0.613 ns hold at the slow corner, +2.698 / +0.191 ns at the fast one; pending as they have no CI bench |
+| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | all four planted in CI and caught in the run of 82dc858: `mmd_pbit_order` on the loop-rate bench `divider_rates` (48 of 48 periods wrong at every corner), `dtc_fine_bits` on the spur bench's gain row (`dtc_gain_error` 2.52 % at ss_cold, 2 of 3 corners over 1 %; the worst spur moved only −44.4 → −42.8 dBc at tt by hand and stays met) |
 
-Figures are from the clean-clone CI run of eccff25 unless the datasheet names another run. Rows not met, and
+Figures are from the clean-clone CI run of 82dc858 unless the datasheet names another run; every row's figure there
+equals the CI run of eccff25 but `model_linear_check`. Rows not met, and
 parts not built, stand in `signoff/pending` with their reason; CI prints that list.
 
 Model agreement (`model_agreement`; `model/agreement.py`, its inputs in [the model note](doc/notes/model.md)):
@@ -178,6 +179,20 @@ bandwidth and jitter have figures in CI. Tried and left out: a looser step in th
 move 0.3 ps with a 1 ps change of the idle step, the spur model by up to 1.4 dB) and in the detector sweep (the
 BBPD zero moves 2.4 ps to a converged value, with one wrong decision at ff_hot). The block benches are plain decks
 under `benches/` now (`make deck-BENCH`), the same lines as before (replayed against that run at every corner).
+
+Whole `.ci/run` on a clean clone of 82dc858 with an empty HOME (shared/ read-only beside it; nothing else running):
+exit 0 in 6010 s (**100.2 min**: over the 60-minute aim, under CI's 120). `make test` 371 passed; `signoff run
+signoff/sulvo.toml` SIGNOFF OPEN, spec 48 of 52 in 85.9 min, its failures only the four flow rows (no CI bench,
+pending); faults 3 of 3 caught in 12.0 min (1.7 before: `dtc_fine_bits` reruns the spur bench at three corners
+after every other check), while the spec part took 4.6 min less than in the run of eccff25 on the same decks;
+`signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS.
+Every row's figure equals the run of eccff25 but `model_linear_check` (−8.9 / −14.1 / −6.0 %, its linear form
+reworked). The loop's runs started 26 minutes into the sign-off and ended 78; the run stays CPU-bound (ngspice
+CPU 652 min in the spec part, 52 in the faults, 17 in `sulvo_dtc`, over eight cores busy throughout; the tt loop
+alone about 45 of them).
+What would bring it down is one characterisation of each block per corner that the `dco`, `model`, `loop` and
+`spur` benches share: their DCO, DTC and detector decks come to about 70 CPU-minutes a corner (the CI run of
+eccff25); not started.
 
 Whole `.ci/run` on a clean clone of eccff25 with an empty HOME (shared/ read-only beside it; nothing else running):
 exit 0 in 5644 s (**94.1 min**: over the 60-minute aim, under CI's 120). `make test` 362 passed; `signoff run

@@ -136,12 +136,12 @@ View: *schematic* = transistor netlists with estimated wire loads; *extracted* =
 simulations; *RTL* = the logic in Icarus. The loop bench's figures are noiseless: its residual is the bang-bang limit
 cycle, not random jitter; jitter and bandwidth are the model bench's noise estimates.
 
-Run: figures are from the **clean-clone CI run of eccff25** (`.ci/run` on a clean clone, 94.1 min on this
-machine with nothing else running: `make test` 362 passed; `signoff run signoff/sulvo.toml` SIGNOFF OPEN, 47 of 52
-rows met, the four flow rows (no CI bench) and `model_linear_check` failing, all on the pending list; faults
-`lms_sign` and `mmd_pbit_order` caught; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS, fault `dtc_fine_via`
-caught) unless a row names another; every row's figure there equals that of the CI run of 28b2bd3 but the noise
-estimates (the kick runs' warm start). Noise figures are estimates from simulated sensitivities and device noise (the
+Run: figures are from the **clean-clone CI run of 82dc858** (`.ci/run` on a clean clone, 100.2 min on this
+machine with nothing else running: `make test` 371 passed; `signoff run signoff/sulvo.toml` SIGNOFF OPEN, 48 of 52
+rows met, the four flow rows (no CI bench) failing, on the pending list; faults `lms_sign`, `mmd_pbit_order` and
+`dtc_fine_bits` caught; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS, fault `dtc_fine_via` caught) unless a
+row names another; every row's figure there equals that of the CI run of eccff25 but `model_linear_check`, and
+that run's equal those of the CI run of 28b2bd3 but the noise estimates (the kick runs' warm start). Noise figures are estimates from simulated sensitivities and device noise (the
 model bench's noise part). The flow rows are the flow's third run by hand. Figures are tt / ss_cold / ff_hot unless
 marked.
 
@@ -177,7 +177,7 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9; worst integer hop 15.2 µs, fractional hop 25.2 µs (development run `signoff sim logic` of 58250c4: the aid acts once in five cycles behind the map's stages) | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
-| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | third flow run (`make flow`, RTL of 5ca43aa, unchanged at eccff25; configuration of ec5c85c): 0 violations after detailed route (9 970 → 0 in 8 passes), 0 antenna or unrouted nets, 18 021 cells (49.3 % of the core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.115 ns setup (worst path the APB decode `paddr` → `pslverr`; register to register +0.232 ns, the map's second stage) / +0.613 ns hold, fast +2.698 / +0.191 ns; the flow's nominal extraction at both corners, not max and min RC | flow, routed, not in CI ([flow note](notes/flow.md)) | met by hand; pending: no CI bench (86 min on 3 threads here) |
+| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | third flow run (`make flow`, RTL of 5ca43aa, unchanged at 82dc858; configuration of ec5c85c): 0 violations after detailed route (9 970 → 0 in 8 passes), 0 antenna or unrouted nets, 18 021 cells (49.3 % of the core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.115 ns setup (worst path the APB decode `paddr` → `pslverr`; register to register +0.232 ns, the map's second stage) / +0.613 ns hold, fast +2.698 / +0.191 ns; the flow's nominal extraction at both corners, not max and min RC | flow, routed, not in CI ([flow note](notes/flow.md)) | met by hand; pending: no CI bench (86 min on 3 threads here) |
 
 The project's own rows (`signoff/sulvo.toml`):
 
@@ -195,7 +195,7 @@ The project's own rows (`signoff/sulvo.toml`):
 | `dcc_return_duty` | 48–52 % | 50.43 / 51.09 / 50.50 % | schematic, `dcc` (divided ratios) | met |
 | `dcc_divided_ratio_errors`, `_checked` | 0; ≥ 1500 | 0 of 1534 / 1534 / 1533 | schematic, `dcc` (divided ratios) | met |
 | `dcc_divided_vctl_excursion` | reported | 4.4 / 0.1 / 38.2 mV (over 300 ns of dividing) | schematic, `dcc` (divided ratios) | reported |
-| `model_linear_check` | within ±20 % | +3.5 / −36.4 / −20.7 % (sampled 1.17 / 2.50 / 1.47 MHz, linear form 1.22 / 1.59 / 1.17 MHz; seeded white jitter stimulus, not a noise estimate) | model, `model` | missed at ss_cold and ff_hot (pending): with β_trk at one fine LSB the describing-function gain reads the sampled loop low; at β_trk 2 it read +2 / −9 / −6 % |
+| `model_linear_check` | within ±20 % | −8.9 / −14.1 / −6.0 % (sampled 1.17 / 2.50 / 1.47 MHz, linear form 1.07 / 2.15 / 1.38 MHz; K_bpd per modulator phase 0.098 / 0.080 / 0.054 /ps, the integral's rounding gain 0.12 / 2.54 / 3.00; seeded white jitter stimulus, not a noise estimate) | model, `model` | met (the third attempt: [design notes](design_notes.md)) |
 
 The drawn DTC alone (`signoff/sulvo_dtc.toml`, `signoff/sulvo_dtc.limits.toml`; driven by the retime flop and
 loaded by the BBPD and DZD from their schematics):
@@ -225,9 +225,7 @@ From `signoff/pending`:
 
 | item | reason |
 |---|---|
-| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand in the flow's third run (0 violations, 18 021 cells, +0.115 / +0.191 ns worst slack slow / fast), but no CI bench: the flow takes 86 min wall and 220 CPU-min on 3 threads here, past CI's time beside the circuit benches |
-| `model_linear_check` | the linear form reads the sampled model's bandwidth 36 % low at ss_cold and 21 % at ff_hot with the tracking step at one fine LSB; not yet reworked |
-| fault `dtc_fine_bits` | patch built (schematic and layout alike), caught by hand at tt (fractional_spur −28.9 dBc, gain error 1.32 %); not planted in CI: the spur bench at three corners after every other check is past CI's time here |
+| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand in the flow's third run (0 violations, 18 021 cells, +0.115 / +0.191 ns worst slack slow / fast), but no CI bench: the flow takes 86 min wall and 220 CPU-min on 3 threads here at a load near 8 (59 min and 153 CPU-min at a lower density and a lighter load, the density itself saving about 7 % of the detailed route), past CI's time beside the circuit benches |
 
 Not on that list, for the integrator:
 
