@@ -190,9 +190,11 @@ Every row's figure equals the run of eccff25 but `model_linear_check` (−8.9 / 
 reworked). The loop's runs started 26 minutes into the sign-off and ended 78; the run stays CPU-bound (ngspice
 CPU 652 min in the spec part, 52 in the faults, 17 in `sulvo_dtc`, over eight cores busy throughout; the tt loop
 alone about 45 of them).
-What would bring it down is one characterisation of each block per corner that the `dco`, `model`, `loop` and
-`spur` benches share: their DCO, DTC and detector decks come to about 70 CPU-minutes a corner (the CI run of
-eccff25); not started.
+Under 60 minutes wants about 40 % less CPU. The `dco`, `model`, `loop`, `spur`, `dtc` and `divider` benches each
+characterise the DCO, the DTC or the detectors again at the same corner (about 58 CPU-min a corner of such decks,
+the model's kick runs aside): one shared characterisation a corner would take some 85 CPU-min off the run, about
+11 minutes. The rest lies in the loop's transistor runs (about 135 CPU-min), the corrector's 63 runs (83) and the
+spur bench's five mismatch samples (about 70); not started.
 
 Whole `.ci/run` on a clean clone of eccff25 with an empty HOME (shared/ read-only beside it; nothing else running):
 exit 0 in 5644 s (**94.1 min**: over the 60-minute aim, under CI's 120). `make test` 362 passed; `signoff run
