@@ -191,9 +191,9 @@ reworked). The loop's runs started 26 minutes into the sign-off and ended 78; th
 CPU 652 min in the spec part, 52 in the faults, 17 in `sulvo_dtc`, over eight cores busy throughout; the tt loop
 alone about 45 of them).
 Under 60 minutes wants about 40 % less CPU. The `dco`, `model`, `loop`, `spur`, `dtc` and `divider` benches each
-characterise the DCO, the DTC or the detectors again at the same corner (about 58 CPU-min a corner of such decks,
-the model's kick runs aside): one shared characterisation a corner would take some 85 CPU-min off the run, about
-11 minutes. The rest lies in the loop's transistor runs (about 135 CPU-min), the corrector's 63 runs (83) and the
+characterise the DCO, the DTC or the detectors again at the same corner (about 72 CPU-min a corner of such decks,
+the model's kick runs aside; the largest single set, 29): one shared characterisation a corner holding what each
+bench reads would take roughly 100-130 CPU-min off the run, 12-16 minutes. The rest lies in the loop's transistor runs (about 135 CPU-min), the corrector's 63 runs (83) and the
 spur bench's five mismatch samples (about 70); not started.
 
 Whole `.ci/run` on a clean clone of eccff25 with an empty HOME (shared/ read-only beside it; nothing else running):
