@@ -76,11 +76,13 @@ def fine_gain(name="dco_kt"):
 
 
 def measure():
-    """The reach's two codes, then the taps the loop reaches, beside the fine codes and the detector window, then
-    the DCO's fine gain: three ngspice runs at a time (CPU s at tt in a sign-off run: fine 343, taps 238, detector
-    230, fine gain 120). The window's fine pass stays: with the coarse pass's BBPD zero alone (18 ps off at tt)
-    the noiseless loop's worst spur moved by 8 dB. Returns the table, the window, the fine gain and the tap codes."""
-    with ThreadPoolExecutor(3) as pool:
+    """The reach's two codes, then the taps the loop reaches and the DCO's fine gain, beside the fine codes and the
+    detector window: up to four ngspice runs at a time (CPU s at tt in a sign-off run: fine 343, taps 238,
+    detector 230, fine gain 120); with three the fine gain waited for the window (ff_hot, fine-bits fault: 341 s
+    of decks against the fine codes' 284). The window's fine pass stays: with the coarse pass's BBPD zero alone
+    (18 ps off at tt) the noiseless loop's worst spur moved by 8 dB. Returns the table, the window, the fine gain
+    and the tap codes."""
+    with ThreadPoolExecutor(4) as pool:
         probe = pool.submit(dtc.delays, REACH_CODES, "dtc_reach")   # a short deck, so the taps need not wait
         fines = pool.submit(dtc.delays, FINE_CODES, "dtc_fine")
         window = pool.submit(detector.dead_zone, "detector")  # the window without the hysteresis probes

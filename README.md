@@ -37,7 +37,7 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met: hop 11.58 / 7.84 / 18.24 µs, cold start 12.91 / 17.87 / 13.47 µs, spur −44.4 / −46.6 / −43.4 dBc (−42.4 dBc worst under mismatch); the spur under mismatch with the stage weights' LMS at one fine LSB a step (design notes) |
 | noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.89 / 2.53 / 1.28 MHz (ff_hot near the 1 MHz floor), jitter 3.06 ps at tt (3.54 / 4.26 ps at the corners), tracking step one fine LSB; the linear form's own check (`model_linear_check`, within 20 %) met: −8.9 / −14.1 / −6.0 %, with the detector's gain per modulator phase and the integral's rounding as a quantizer of its own gain (0.12 / 2.54 / 3.00; [design notes](doc/design_notes.md)) |
 | logic | `logic_bench`, `logic_reset` and their cases | met (RTL; `signoff sim` on this head: 0 failures in 9 cases, worst integer hop 15.2 µs and the fractional hop 25.2 µs, 9 and 17.1 µs before the map's stages slowed the aid to an action in five cycles; reset 0 unknown of 73) |
-| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand, not in CI (`make flow`, [flow note](doc/notes/flow.md); 86 min wall, 220 CPU-min on 3 threads here at a load near 8; a trial at 30 % utilisation, 59 min at a lighter load, showed the density saving about 7 % of the detailed route): third run on this RTL routed to 0 violations, 18 021 cells, sign-off STA on its SPEF with the 5 % derate +0.115 ns setup / +0.613 ns hold at the slow corner, +2.698 / +0.191 ns at the fast one; pending as they have no CI bench |
+| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand, not in CI (`make flow`, [flow note](doc/notes/flow.md); 50.5 min on eight threads with nothing else running, 240 CPU-min, the bench in one piece (fifth run); 86 min on 3 threads at a load near 8; a trial at 30 % utilisation showed the density saving about 7 % of the detailed route): the fifth run, equal to the third, routed to 0 violations, 18 021 cells, sign-off STA on its SPEF with the 5 % derate +0.115 ns setup / +0.613 ns hold at the slow corner, +2.698 / +0.191 ns at the fast one; pending as they have no CI bench |
 | faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | all four planted in CI and caught in the run of 82dc858: `mmd_pbit_order` on the loop-rate bench `divider_rates` (48 of 48 periods wrong at every corner), `dtc_fine_bits` on the spur bench's gain row (`dtc_gain_error` 2.52 % at ss_cold, 2 of 3 corners over 1 %; the worst spur moved only −44.4 → −42.8 dBc at tt by hand and stays met) |
 
 Figures are from the clean-clone CI run of 82dc858 unless the datasheet names another run; every row's figure there
@@ -163,7 +163,7 @@ whatever the `[[bench]]` order: the code steps run in the `dtc` bench and the di
 bench's run without an input duty, so they start early; the loop still starts after about 75 other runs, and its
 tt run (80 cycles on transistors, 42 min of one core) sets a floor near an hour.
 
-After those cuts: the `spur` and `model` benches run three ngspice decks at a time, the same decks; the spur taps
+After those cuts: the `spur` and `model` benches run three ngspice decks at a time (the spur bench now up to four: the same figures at ff_hot, 230 s alone), the same decks; the spur taps
 start from a two-code deck beside the fine codes instead of after them (`spur` at tt 6.9 min wall against 10.5 for
 the code before on a copy with the fine-bits fault, the two development runs side by side at load 8-16). The flow (`make flow`, over an hour on
 two cores) is not in CI: with it a run would pass CI's 120 minutes on this machine.
@@ -190,11 +190,27 @@ Every row's figure equals the run of eccff25 but `model_linear_check` (−8.9 / 
 reworked). The loop's runs started 26 minutes into the sign-off and ended 78; the run stays CPU-bound (ngspice
 CPU 652 min in the spec part, 52 in the faults, 17 in `sulvo_dtc`, over eight cores busy throughout; the tt loop
 alone about 45 of them).
-Under 60 minutes wants about 40 % less CPU. The `dco`, `model`, `loop`, `spur`, `dtc` and `divider` benches each
-characterise the DCO, the DTC or the detectors again at the same corner (about 72 CPU-min a corner of such decks,
-the model's kick runs aside; the largest single set, 29): one shared characterisation a corner holding what each
-bench reads would take roughly 100-130 CPU-min off the run, 12-16 minutes. The rest lies in the loop's transistor runs (about 135 CPU-min), the corrector's 63 runs (83) and the
-spur bench's five mismatch samples (about 70); not started.
+What bounds CI here (the run of 82dc858, its run folders' times and ngspice's own CPU counts):
+
+| sign-off part | wall, min | ngspice CPU, min |
+|---|---|---|
+| before it: install, `make cosim layout test` | 2.2 | |
+| spec: `loop` 174, `model` 117, `spur` 108, `dcc` 83, `dtc` 55, `divider` 53, `dco` 48, the rest 14 | 85.9 | 652 |
+| faults, after the spec (the last, `dtc_fine_bits`' spur run at ff_hot, 91.6-97.9 min into the sign-off) | 12.0 | 52 |
+| `sulvo_dtc`, beside them | 16 | 17 |
+
+The tt loop alone is 48 minutes of one core in CI (presets, the open-loop run, then the 80 transistor cycles that
+`lock_typical_transistors` asks for, 40 CPU-min at the T/50 step): with the 2.2 minutes before the sign-off and the
+faults' 12 after it, 62 minutes even if it started first. Under 60 minutes with faults half as long, the spec part
+would have about 52 minutes, 8 × 52 = 416 CPU-min at best against 652 (36 % less from every bench at once), and
+the tt loop would have to start within about 4 minutes. The locked row order starts it after the `dco`, `divider`, `dtc`, `postdiv`, 63 `dcc` and
+`power` runs have started: 244 CPU-min of runs, 26 minutes, for 24 moduli, three tuning curves, 80 DTC code changes
+and 60 corrector samples. Benches share no results (a rule of the sign-off here), so the characterisation that the
+`dco`, `model`, `loop`, `spur`, `dtc` and `divider` benches each repeat at a corner can't be shared either; an
+earlier version of this section proposed that and is withdrawn. On this machine, which runs the same decks at a
+third of the speed of the one where CI passed in 41.8 minutes, 60 minutes is out of reach without easing a locked
+row. The flow cannot join either: on eight threads with nothing else running it takes 50.5 minutes
+([flow note](doc/notes/flow.md), fifth run), and its rows come last in the order (79 minutes in).
 
 Whole `.ci/run` on a clean clone of eccff25 with an empty HOME (shared/ read-only beside it; nothing else running):
 exit 0 in 5644 s (**94.1 min**: over the 60-minute aim, under CI's 120). `make test` 362 passed; `signoff run

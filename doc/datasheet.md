@@ -177,7 +177,7 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9; worst integer hop 15.2 µs, fractional hop 25.2 µs (development run `signoff sim logic` of 58250c4: the aid acts once in five cycles behind the map's stages) | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
-| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | third flow run (`make flow`, RTL of 5ca43aa, unchanged at 82dc858; configuration of ec5c85c): 0 violations after detailed route (9 970 → 0 in 8 passes), 0 antenna or unrouted nets, 18 021 cells (49.3 % of the core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.115 ns setup (worst path the APB decode `paddr` → `pslverr`; register to register +0.232 ns, the map's second stage) / +0.613 ns hold, fast +2.698 / +0.191 ns; the flow's nominal extraction at both corners, not max and min RC | flow, routed, not in CI ([flow note](notes/flow.md)) | met by hand; pending: no CI bench (86 min on 3 threads here) |
+| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | fifth flow run (`make flow` whole on a copy of dd72fcf, the bench on eight threads; RTL of 5ca43aa and configuration of ec5c85c, unchanged since), every figure equal to the third run's: 0 violations after detailed route (9 970 → 0 in 8 passes), 0 antenna or unrouted nets, 18 021 cells (49.3 % of the core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.115 ns setup (worst path the APB decode `paddr` → `pslverr`; register to register +0.232 ns, the map's second stage) / +0.613 ns hold, fast +2.698 / +0.191 ns; the flow's nominal extraction at both corners, not max and min RC | flow, routed, not in CI ([flow note](notes/flow.md)) | met by hand; pending: no CI bench (50.5 min on 8 threads alone, its rows last in the order) |
 
 The project's own rows (`signoff/sulvo.toml`):
 
@@ -225,7 +225,7 @@ From `signoff/pending`:
 
 | item | reason |
 |---|---|
-| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand in the flow's third run (0 violations, 18 021 cells, +0.115 / +0.191 ns worst slack slow / fast), but no CI bench: the flow takes 86 min wall and 220 CPU-min on 3 threads here at a load near 8 (59 min and 153 CPU-min at a lower density and a lighter load, the density itself saving about 7 % of the detailed route), past CI's time beside the circuit benches |
+| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand in the flow's fifth run, equal to the third (0 violations, 18 021 cells, +0.115 / +0.191 ns worst slack slow / fast), but no CI bench: the flow takes 50.5 min and 240 CPU-min on eight threads with nothing else running (86 min on 3 threads at a load near 8), and its rows come after every other locked row, 79 min into the sign-off: with it CI would pass 120 min |
 
 Not on that list, for the integrator:
 

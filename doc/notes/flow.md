@@ -171,3 +171,31 @@ heavier load cost; detailed route's is 1.49. The lower density saved some 7 % of
 load, and two of its cheap last passes, for a core half as large again. Not adopted: the configuration stays at
 45 % / 0.60. The flow's time is set by pin access (run three times) and the first three full passes, which the
 density hardly moves; a flow short enough for CI wants fewer cells or more threads than CI can spare.
+
+## Fifth run: the bench whole on eight threads, the machine otherwise idle (build/flow of a copy of dd72fcf)
+
+The configuration and RTL of the third run (unchanged since), `make flow` with the bench's `NUM_CORES` 3 → 8 in the
+copy alone, nothing else running; a measurement of the shortest time the flow takes here, not a change. Every
+figure equals the third run's (the same passes: 9 970 → 6 640 → 5 976 → 1 050 → 111 → 38 → 2 → 0, then diodes 17
+and 3 with their incremental routes): 0 violations, 18 021 cells, slow +0.1147 / +0.6129 ns, fast +2.6977 /
++0.1913 ns, 9.462 mW. It is the first run of the bench in one piece on this RTL and configuration.
+
+| step | wall, min | CPU, min |
+|---|---|---|
+| synthesis | 1.5 | 1.6 |
+| floorplan, placement | 2.9 | 6.7 |
+| clock tree | 1.2 | 2.6 |
+| global route | 4.7 | 25.2 |
+| detailed route: first route 17.7 (pin access 2.5, 8 passes), the post-route antenna repairs 19.6 | 37.3 | 200.1 |
+| fill, report, extraction, sign-off STA | 2.9 | 3.4 |
+| whole | 50.5 | 240 |
+
+Eight threads against three took the whole from 58.6 and 86 minutes to 50.5: the passes scale (pass 0: 3.7 min,
+25 CPU-min), the serial parts and the antenna loop do not. The antenna loop is the largest single part: global
+route's repair leaves 0 violations on its estimated routes (44 → 0, 2 diodes), the real routes then need 17 and 3
+more diodes, each followed by a detailed route with its own pin access. A margin on global route's repair would
+take most of those 20 minutes off; not tried.
+
+In the sign-off run the flow's rows come after every other locked row, so its bench would start when the last of
+those runs start (79 min into the sign-off of 82dc858, the machine still full until 86); at 50 minutes alone, or
+some 30 without its antenna loop, the run would end past 120 minutes with the faults after it.
