@@ -180,6 +180,16 @@ move 0.3 ps with a 1 ps change of the idle step, the spur model by up to 1.4 dB)
 BBPD zero moves 2.4 ps to a converged value, with one wrong decision at ff_hot). The block benches are plain decks
 under `benches/` now (`make deck-BENCH`), the same lines as before (replayed against that run at every corner).
 
+Whole `.ci/run` on a clean clone of a156b9e with an empty HOME (shared/ read-only beside it; nothing else running):
+exit 0 in 6918 s (**115.3 min**: over the 60-minute aim, under CI's 120 with under 5 minutes to spare). `make test`
+371 passed; `signoff run signoff/sulvo.toml` SIGNOFF OPEN, spec 48 of 52 in 102.4 min, its failures only the four
+flow rows (pending); faults 3 of 3 caught in 10.3 min (12.0 before: the spur bench's fourth deck slot took the
+faulted ff_hot run from 6.3 to 3.8 min); `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS. All 53 figures equal
+the run of 82dc858. The same decks cost more that day: ngspice CPU 772 against 652 min in the spec part (the tt
+loop's 80-cycle run 2720 against 2376 s, `dcc` 114 against 83), and `make test` alone 122 against 102 s, so the
+machine ran some 15-20 % slower than for the run of 82dc858; on such a day the sign-off comes within minutes of
+CI's 120.
+
 Whole `.ci/run` on a clean clone of 82dc858 with an empty HOME (shared/ read-only beside it; nothing else running):
 exit 0 in 6010 s (**100.2 min**: over the 60-minute aim, under CI's 120). `make test` 371 passed; `signoff run
 signoff/sulvo.toml` SIGNOFF OPEN, spec 48 of 52 in 85.9 min, its failures only the four flow rows (no CI bench,

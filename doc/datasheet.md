@@ -140,9 +140,10 @@ Run: figures are from the **clean-clone CI run of 82dc858** (`.ci/run` on a clea
 machine with nothing else running: `make test` 371 passed; `signoff run signoff/sulvo.toml` SIGNOFF OPEN, 48 of 52
 rows met, the four flow rows (no CI bench) failing, on the pending list; faults `lms_sign`, `mmd_pbit_order` and
 `dtc_fine_bits` caught; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS, fault `dtc_fine_via` caught) unless a
-row names another; every row's figure there equals that of the CI run of eccff25 but `model_linear_check`, and
+row names another; the clean-clone CI run of a156b9e (115.3 min, on a day the machine ran 15-20 % slower) gave
+all 53 figures equal to it; every row's figure there equals that of the CI run of eccff25 but `model_linear_check`, and
 that run's equal those of the CI run of 28b2bd3 but the noise estimates (the kick runs' warm start). Noise figures are estimates from simulated sensitivities and device noise (the
-model bench's noise part). The flow rows are the flow's third run by hand. Figures are tt / ss_cold / ff_hot unless
+model bench's noise part). The flow rows are the flow's fifth run by hand (equal to the third). Figures are tt / ss_cold / ff_hot unless
 marked.
 
 Specification rows (`signoff/sulvo.limits.toml`):
