@@ -211,7 +211,7 @@ What bounds CI here (the run of 82dc858, its run folders' times and ngspice's ow
 
 The tt loop alone is 48 minutes of one core in CI (presets, the open-loop run, then the 80 transistor cycles that
 `lock_typical_transistors` asks for, 40 CPU-min at the T/50 step): with the 2.2 minutes before the sign-off and the
-faults' 12 after it, 62 minutes even if it started first. Under 60 minutes with faults half as long, the spec part
+faults' 10-12 after it, 60 minutes or more even if it started first. Under 60 minutes with faults half as long, the spec part
 would have about 52 minutes, 8 × 52 = 416 CPU-min at best against 652 (36 % less from every bench at once), and
 the tt loop would have to start within about 4 minutes. The locked row order starts it after the `dco`, `divider`, `dtc`, `postdiv`, 63 `dcc` and
 `power` runs have started: 244 CPU-min of runs, 26 minutes, for 24 moduli, three tuning curves, 80 DTC code changes
