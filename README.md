@@ -211,16 +211,16 @@ What bounds CI here (the run of 82dc858, its run folders' times and ngspice's ow
 
 The tt loop alone is 48 minutes of one core in CI (presets, the open-loop run, then the 80 transistor cycles that
 `lock_typical_transistors` asks for, 40 CPU-min at the T/50 step): with the 2.2 minutes before the sign-off and the
-faults' 10-12 after it, 60 minutes or more even if it started first. Under 60 minutes with faults half as long, the spec part
-would have about 52 minutes, 8 × 52 = 416 CPU-min at best against 652 (36 % less from every bench at once), and
-the tt loop would have to start within about 4 minutes. The locked row order starts it after the `dco`, `divider`, `dtc`, `postdiv`, 63 `dcc` and
-`power` runs have started: 244 CPU-min of runs, 26 minutes, for 24 moduli, three tuning curves, 80 DTC code changes
-and 60 corrector samples. Benches share no results (a rule of the sign-off here), so the characterisation that the
-`dco`, `model`, `loop`, `spur`, `dtc` and `divider` benches each repeat at a corner can't be shared either; an
-earlier version of this section proposed that and is withdrawn. On this machine, which runs the same decks at a
-third of the speed of the one where CI passed in 41.8 minutes, 60 minutes is out of reach without easing a locked
-row. The flow cannot join either: on eight threads with nothing else running it takes 50.5 minutes
-([flow note](doc/notes/flow.md), fifth run), and its rows come last in the order (79 minutes in).
+faults' 10-12 after it, 60 minutes or more even if it started first. Under 60 minutes with faults half as long, the
+spec part would have about 52 minutes, 8 × 52 = 416 CPU-min at best against 652 (36 % less from every bench at
+once), and the tt loop would have to start within about 4 minutes. The locked row order starts it after the `dco`,
+`divider`, `dtc`, `postdiv`, 63 `dcc` and `power` runs have started: 244 CPU-min of runs, 26 minutes, for 24 moduli,
+three tuning curves, 80 DTC code changes and 60 corrector samples. Benches share no results (a rule of the sign-off
+here), so the characterisation that the `dco`, `model`, `loop`, `spur`, `dtc` and `divider` benches each repeat at a
+corner can't be shared either; an earlier version of this section proposed that and is withdrawn. On this machine,
+which runs the same decks at a third of the speed of the one where CI passed in 41.8 minutes, 60 minutes is out of
+reach without easing a locked row. The flow cannot join either: on eight threads with nothing else running it takes
+50.5 minutes ([flow note](doc/notes/flow.md), fifth run), and its rows come last in the order (79 minutes in).
 
 Whole `.ci/run` on a clean clone of eccff25 with an empty HOME (shared/ read-only beside it; nothing else running):
 exit 0 in 5644 s (**94.1 min**: over the 60-minute aim, under CI's 120). `make test` 362 passed; `signoff run
