@@ -12,6 +12,7 @@ BLOCK = 32           # cycles the aid is blocked after the fraction turns on
 FREEZE = 32          # LMS frozen after each aid action
 HOP_IDLE = 64        # aid idle that long after a word change: the aid is held, LMS works outside the window
 HOP_QUIET = 32       # until that many cycles inside the window
+HOP_LIMIT = 2048     # watchdog: the hop's wait and hold end this many cycles after the rescale
 G_MIN, G_MAX = 1, 0xFFFF    # DTC gain, u5.11 taps per DCO period
 STAGES = 5                  # DTC coarse stages, stage k nominally 2^k taps
 W_MIN, W_MAX = 1, 0xFFFF    # stage weights, u12.4 fine LSBs
@@ -147,7 +148,8 @@ class Lms:
     quotient_bit: int = 0
     hop: int = 0
     hop_count: int = 0
-    cal_error: int = 0
+    hop_watch: int = 0       # cycles since the hop began
+    cal_error: int = 0       # one cycle for each edge at which a clamp was reached (lock_detect keeps the flag)
 
     def reset(self, s):
         self.__init__(gain=s.gain_taps, ratio=s.fine_per_tap, weights=tuple(s.stage_weights), fcw_active=s.fcw,
@@ -164,6 +166,7 @@ class Lms:
 
     def update(self, s, run, early, dz_out, aid_step, residue, dc, frac_on=False, dtc_over=False):
         """residue: the top RESIDUE_BITS of the residue whose code was registered this cycle (with dc)."""
+        self.cal_error = 0                         # set again below by this edge's clamp
         q = self.residue_d
         x = q - (self.lowpass >> FRACTION_BITS)
         self.lowpass += ((q << FRACTION_BITS) - self.lowpass) >> s.lms_hp
@@ -220,8 +223,12 @@ class Lms:
                     self.gain = self.quotient
             self.quotient_bit = (self.quotient_bit - 1) & 31
 
+        watch = self.hop_watch
+        self.hop_watch = (watch + 1) % HOP_LIMIT if self.hop else 0
         if finishing:
-            self.hop, self.hop_count = (1 if self.fcw_new & 0xFFFFF else 0), 0
+            self.hop, self.hop_count, self.hop_watch = (1 if self.fcw_new & 0xFFFFF else 0), 0, 0
+        elif self.hop and watch == HOP_LIMIT - 1:  # watchdog: the aid and reacquisition come back
+            self.hop = 0
         elif self.hop == 1:
             self.hop_count = 0 if aid_step else self.hop_count + 1
             if not aid_step and self.hop_count == HOP_IDLE:

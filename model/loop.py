@@ -104,6 +104,7 @@ class Logic:
     lock_wait: int = 0   # cycles with the fraction on and no lock
     lol: int = 0
     error: int = 0
+    cal_held: int = 0  # lock_detect's sticky calibration flag
     misses: list = field(default_factory=list)  # dz_out of the last 31 cycles, newest last
     fa_active: int = 0
     holdoff: int = 0
@@ -142,7 +143,8 @@ class Logic:
 
     @property
     def cal_error(self):
-        return self.lms.cal_error
+        """The user's flag: a clamp since reset or the last clear (lms.cal_error is this cycle's clamp)."""
+        return int(self.cal_held or self.lms.cal_error)
 
     @property
     def gain_now(self):
@@ -208,7 +210,8 @@ class Logic:
         room = coarse_base < 511 if dz_sign else coarse_base > 0  # no action toward the rail
         fa = bool(ctl["aid_on"] and dz_out and self.holdoff == 0 and room)
         timeout = bool(ctl["frac_on"] and not self.lock_locked and self.lock_wait == LOCK_TIMEOUT - 1)
-        loss = bool((self.lock_locked and dz_out and sum(self.misses) >= 7) or self.lms.cal_error or timeout)
+        cal_event = bool(self.lms.cal_error)
+        loss = bool((self.lock_locked and dz_out and sum(self.misses) >= 7) or cal_event or timeout)
         fcw = self.lms.fcw_active
         lms_inputs = (ctl["lms_on"], bool(early), bool(dz_out), fa, self.residue_wait[-1], self.dc,
                       ctl["frac_on"], self.dtc_over)
@@ -256,22 +259,27 @@ class Logic:
         self.lms.update(s, *lms_inputs)
         self.search.update(ctl["search_start"], bool(dz_sign), s.search_wait)
         self.seq.update(s, search_done, self.lock_locked, loss, hopping)
-        self.lock_step(dz_out, fa, loss, clear_error, ctl["lock_restart"], ctl["frac_on"], timeout)
+        self.lock_step(dz_out, fa, loss, clear_error, ctl["lock_restart"], ctl["frac_on"], timeout, cal_event)
         self.locked = int(self.lock_locked and self.seq.state == TRACK)
         self.cycle += 1
 
-    def lock_step(self, dz_out, fa, loss, clear_error, restart=False, timing=False, timeout=False):
-        """lock_detect: lock on 64 quiet cycles; loss on 8 dz_out in any 32 cycles while locked, on cal_error, or
-        on no lock within LOCK_TIMEOUT cycles of the fraction being on."""
+    def lock_step(self, dz_out, fa, loss, clear_error, restart=False, timing=False, timeout=False, cal_event=False):
+        """lock_detect: lock on 64 quiet cycles; loss on 8 dz_out in any 32 cycles while locked, on each
+        calibration clamp (which restarts the quiet count), or on no lock within LOCK_TIMEOUT cycles of the
+        fraction being on. error and the calibration flag: sticky until clear_error."""
         if loss:
             self.lol, self.error = 1, 1
         elif clear_error:
             self.error = 0
+        if cal_event:
+            self.cal_held = 1
+        elif clear_error:
+            self.cal_held = 0
         if restart:
             self.quiet_run, self.misses, self.lock_locked, self.lock_wait = 0, [], 0, 0
             return
         self.lock_wait = self.lock_wait + 1 if (timing and not self.lock_locked and not timeout) else 0
-        self.quiet_run = 0 if (dz_out or fa) else min(self.quiet_run + 1, 64)
+        self.quiet_run = 0 if (dz_out or fa or cal_event) else min(self.quiet_run + 1, 64)
         self.misses = (self.misses + [int(dz_out)])[-31:]
         if loss:
             self.lock_locked = 0

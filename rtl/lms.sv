@@ -4,7 +4,8 @@
 module lms #(
     parameter int FREEZE    = 32,
     parameter int HOP_IDLE  = 64,
-    parameter int HOP_QUIET = 32
+    parameter int HOP_QUIET = 32,
+    parameter int HOP_LIMIT = 2048      // watchdog: the hop's wait and hold end this many cycles after the rescale
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -31,8 +32,9 @@ module lms #(
     output logic        rescaling,
     output logic        aid_hold,
     output logic        hopping,        // rescaling, or the hop's wait and hold under way
-    output logic        cal_error       // an update reached a clamp, or with the fraction on a code was far
-                                        // past the line's reach: the DTC can't cancel the residue
+    output logic        cal_error       // one cycle for each edge at which an update reached a clamp, or with
+                                        // the fraction on a code was far past the line's reach (lock_detect
+                                        // makes it a loss and keeps the user's sticky flag)
 );
   localparam int FW = $clog2(FREEZE + 1), HW = $clog2((HOP_IDLE > HOP_QUIET ? HOP_IDLE : HOP_QUIET) + 1);
   localparam logic [15:0] G_MIN = 16'd1, G_MAX = 16'hffff;
@@ -118,6 +120,7 @@ module lms #(
   // hop: 0 none, 1 waiting for the aid to be idle HOP_IDLE cycles, 2 aid held until HOP_QUIET cycles inside
   logic [1:0] hop;
   logic [HW-1:0] hop_count;
+  logic [$clog2(HOP_LIMIT)-1:0] hop_watch;   // cycles since the hop began
 
   assign aid_hold        = (hop == 2'd2);
   assign fcw_active_next = (rescaling && quotient_bit == 5'd0) ? fcw_new : fcw_active;
@@ -142,8 +145,10 @@ module lms #(
       divisor_shifted <= '0;
       hop          <= 2'd0;
       hop_count    <= '0;
+      hop_watch    <= '0;
       cal_error    <= 1'b0;
     end else begin
+      cal_error    <= 1'b0;            // set again below by this edge's clamp
       q_d          <= residue;
       dc_d         <= dc;
       q_lp         <= q_lp + 16'(lp_step);
@@ -196,10 +201,15 @@ module lms #(
         end
       end
 
-      // after a word change: wait for the aid to go idle, then hold it while the LMS works outside the window
+      // after a word change: wait for the aid to go idle, then hold it while the LMS works outside the window;
+      // the watchdog ends both after HOP_LIMIT cycles, so a loop kept outside gets its aid and reacquisition back
+      hop_watch <= (hop != 2'd0) ? hop_watch + 1'b1 : '0;
       if (rescaling && quotient_bit == 5'd0) begin
         hop       <= (fcw_new[19:0] != 20'd0) ? 2'd1 : 2'd0;
         hop_count <= '0;
+        hop_watch <= '0;
+      end else if (hop != 2'd0 && hop_watch == $clog2(HOP_LIMIT)'(HOP_LIMIT - 1)) begin
+        hop       <= 2'd0;
       end else if (hop == 2'd1) begin
         hop_count <= aid_step ? '0 : hop_count + 1'b1;
         if (!aid_step && hop_count == HW'(HOP_IDLE - 1)) begin

@@ -1,7 +1,7 @@
-// Lock detector: lock after 64 quiet cycles (no dz_out, no aid action); loss on the 8th dz_out within
-// any 32 consecutive cycles while locked, on cal_error at any time (no lock while it stands), or on no lock
+// Lock detector: lock after 64 quiet cycles (no dz_out, no aid action, no calibration clamp); loss on the 8th
+// dz_out within any 32 consecutive cycles while locked, on each calibration clamp (cal_event), or on no lock
 // within TIMEOUT cycles while timing (a calibration that never settles, e.g. a DTC too short).
-// error is the user's sticky flag: set on a loss, held until reset or clear_error.
+// error and cal_error are the user's sticky flags: set on a loss or a clamp, held until reset or clear_error.
 module lock_detect #(
     parameter int TIMEOUT = 2048
 ) (
@@ -9,14 +9,15 @@ module lock_detect #(
     input  logic rst_n,
     input  logic dz_out,
     input  logic aid_step,
-    input  logic cal_error,      // an LMS gain at its clamp: the DTC can't cancel the residue
+    input  logic cal_event,      // lms: a clamp this cycle, the DTC can't cancel the residue (a loss each)
     input  logic clear_error,
     input  logic restart,        // sequencer: lock judged afresh (lol and error kept)
     input  logic timing,         // sequencer: fraction on, a lock is due
     output logic locked,
     output logic loss,           // loss of lock this cycle
     output logic lol,            // set on loss of lock, held until the next lock while timing
-    output logic error
+    output logic error,
+    output logic cal_error       // sticky: a clamp since reset or the last clear
 );
   logic [6:0]  quiet_count;      // saturates at 64
   logic [6:0]  quiet_next;
@@ -25,12 +26,14 @@ module lock_detect #(
   logic        quiet;
   logic [$clog2(TIMEOUT)-1:0] wait_count;   // cycles while timing and not locked
   logic        timeout;
+  logic        cal_held;
 
-  assign quiet      = ~dz_out & ~aid_step;
+  assign quiet      = ~dz_out & ~aid_step & ~cal_event;   // a clamp restarts the count: lock judged afresh
+  assign cal_error  = cal_held | cal_event;
   assign quiet_next = !quiet ? 7'd0 : (quiet_count == 7'd64) ? 7'd64 : quiet_count + 7'd1;
   assign timeout    = timing & ~locked & (wait_count == $clog2(TIMEOUT)'(TIMEOUT - 1));
   // this cycle and the 31 before: 8 outside the window in any 32
-  assign loss       = (locked & dz_out & (miss_count >= 6'd7)) | cal_error | timeout;
+  assign loss       = (locked & dz_out & (miss_count >= 6'd7)) | cal_event | timeout;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -41,6 +44,7 @@ module lock_detect #(
       lol         <= 1'b0;
       error       <= 1'b0;
       wait_count  <= '0;
+      cal_held    <= 1'b0;
     end else if (restart) begin
       wait_count  <= '0;
       quiet_count <= 7'd0;
@@ -50,6 +54,8 @@ module lock_detect #(
       if (loss) lol <= 1'b1;
       if (loss) error <= 1'b1;
       else if (clear_error) error <= 1'b0;
+      if (cal_event) cal_held <= 1'b1;
+      else if (clear_error) cal_held <= 1'b0;
     end else begin
       wait_count  <= (timing && !locked && !timeout) ? wait_count + 1'b1 : '0;
       quiet_count <= quiet_next;
@@ -64,6 +70,8 @@ module lock_detect #(
       end
       if (loss)             error <= 1'b1;
       else if (clear_error) error <= 1'b0;
+      if (cal_event)        cal_held <= 1'b1;
+      else if (clear_error) cal_held <= 1'b0;
     end
   end
 endmodule

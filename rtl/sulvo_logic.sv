@@ -44,7 +44,7 @@ module sulvo_logic (
     output logic               lol,
     output logic               fa_active,
     output logic               error,            // sticky: a loss of lock since reset or the last clear
-    output logic               cal_error,
+    output logic               cal_error,        // sticky: a calibration clamp since reset or the last clear
     output logic [2:0]         state,
     output logic [15:0]        gain_now,         // LMS gains in use
     output logic [11:0]        ratio_now,
@@ -59,6 +59,7 @@ module sulvo_logic (
   logic [8:0]         search_trial, search_result;
   logic               aid_step, aid_sign, aid_hold, rescaling, hopping;
   logic               lock_raw, loss, bb_tracking, carry_down, carry_up;
+  logic               cal_event;          // lms: a clamp this cycle
   logic [24:0]        fcw_active, fcw_active_next;
   logic               frac_on_next;
   logic [19:0]        frac_word;          // the fraction in use, registered: off the modulator's one-cycle path
@@ -104,7 +105,7 @@ module sulvo_logic (
       .fcw, .preset_gain(gain_taps), .preset_ratio(fine_per_tap), .preset_weights(stage_weights), .mu_g, .mu_w,
       .lms_hp,
       .fcw_active, .fcw_active_next, .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
-      .rescaling, .aid_hold, .hopping, .cal_error);
+      .rescaling, .aid_hold, .hopping, .cal_error(cal_event));
 
   // frac_on and the word in use as they will be after this edge, so frac_word equals frac_on ? fraction : 0
   always_ff @(posedge clk) begin
@@ -135,9 +136,9 @@ module sulvo_logic (
   assign p = p_wait[1];
 
   lock_detect u_lock_detect (
-      .clk, .rst_n, .dz_out(dz_seen), .aid_step, .cal_error, .clear_error, .restart(lock_restart), .timing(frac_on),
+      .clk, .rst_n, .dz_out(dz_seen), .aid_step, .cal_event, .clear_error, .restart(lock_restart), .timing(frac_on),
       .locked(lock_raw),
-      .loss, .lol, .error);
+      .loss, .lol, .error, .cal_error);
 
   assign locked = lock_raw & tracking;
 endmodule

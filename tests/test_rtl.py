@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-BENCHES = ["dsm", "dtc_map", "bb_filter", "fa_filter", "lock_detect", "band_search", "sequencer", "lms", "regs", "reset", "logic",
+BENCHES = ["dsm", "dtc_map", "bb_filter", "fa_filter", "lock_detect", "band_search", "sequencer", "lms", "regs", "reset", "recovery", "logic",
            "top"]
 COSIM_DIR = ROOT / "build" / "cosim"
 

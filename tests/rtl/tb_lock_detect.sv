@@ -1,13 +1,14 @@
 // Directed bench of lock_detect: lock on the 64th quiet cycle, restart on a dz_out or an aid step,
 // loss on the 8th dz_out in any 32 cycles (7 do not; 8 across an aligned 32-cycle boundary do),
-// loss on cal_error, the sticky error flag and its clear, restart, and the lock time-out (2048 cycles).
+// loss on each calibration clamp and the lock judged afresh after it, the sticky error and cal_error flags and
+// their clear, restart, and the lock time-out (2048 cycles).
 `timescale 1ns/1ps
 module tb_lock_detect;
   `include "check.svh"
 
-  logic clk = 0, rst_n = 0, dz_out = 0, aid_step = 0, cal_error = 0, clear_error = 0;
+  logic clk = 0, rst_n = 0, dz_out = 0, aid_step = 0, cal_event = 0, clear_error = 0;
   logic restart = 0, timing = 1;
-  logic locked, lol, error, loss;
+  logic locked, lol, error, loss, cal_error;
 
   lock_detect dut (.*);
   always #10 clk = ~clk;
@@ -75,16 +76,40 @@ module tb_lock_detect;
     hits_over(8, 5, 40);
     check(locked && !lol, "8 hits over 36 cycles: still locked");
 
-    // cal_error: loss at once, no lock while it stands, error set
+    // a clamp each cycle: a loss each, no lock while they come; cal_error set with error
     clear_error = 1; @(posedge clk); #1 clear_error = 0; @(negedge clk);
-    cal_error = 1;
+    check(!cal_error, "no cal_error before a clamp");
+    cal_event = 1;
+    #1 check(loss && cal_error, "a clamp: loss and cal_error in its cycle");
     run_cycles(1, 0, 0);
-    check(!locked && lol && error, "cal_error: loss of lock and error");
+    check(!locked && lol && error && cal_error, "clamp: loss of lock, error and cal_error");
     run_cycles(100, 0, 0);
-    check(!locked, "no lock while cal_error stands");
-    cal_error = 0;
+    check(!locked, "no lock while clamps come");
+    cal_event = 0;
     lock_up();
-    check(error, "error held until cleared");
+    check(error && cal_error, "error and cal_error held until cleared");
+    clear_error = 1; @(posedge clk); #1 clear_error = 0;
+    check(!error && !cal_error && locked, "both cleared by clear_error, the lock kept");
+    @(negedge clk);
+    // one clamp: one loss, the lock judged afresh from it (64 quiet cycles), the flags clearable
+    cal_event = 1; @(posedge clk); #1 cal_event = 0;
+    check(!locked && error && cal_error, "one clamp: loss");
+    @(negedge clk);
+    run_cycles(63, 0, 0);
+    check(!locked, "63 quiet cycles after the clamp: not locked");
+    run_cycles(1, 0, 0);
+    check(locked && !lol, "64 quiet cycles after the clamp: locked");
+    clear_error = 1; @(posedge clk); #1 clear_error = 0;
+    check(!error && !cal_error, "one clamp's flags cleared");
+    @(negedge clk);
+    // a clamp in the clear's cycle stands
+    cal_event = 1; clear_error = 1; @(posedge clk); #1 cal_event = 0; clear_error = 0;
+    check(cal_error && error, "a clamp beats the clear of its cycle");
+    clear_error = 1; @(posedge clk); #1 clear_error = 0;
+    check(!cal_error && !error, "cleared");
+    @(negedge clk);
+    cal_event = 1; @(posedge clk); #1 cal_event = 0; @(negedge clk);   // error set for the restart's checks
+    lock_up();
 
     // restart: lock judged afresh, lol and error kept; loss is this cycle's event only
     restart = 1; @(posedge clk); #1 restart = 0;
