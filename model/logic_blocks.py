@@ -101,15 +101,20 @@ class BandSearch:
     result: int = 0
     bit_index: int = 8
     count: int = 0
+    restart_flag: int = 0    # a register: high while count is 1, the trial code in place by then
 
-    def trial(self):
-        return (self.result | (1 << self.bit_index)) if self.busy else self.result
+    def trial(self, start=False):
+        """The code to apply; with start, the first trial (coarse goes from its preset straight to it)."""
+        if self.busy:
+            return self.result | (1 << self.bit_index)
+        return 1 << 8 if start else self.result
 
     def restart(self):
-        return bool(self.busy and self.count == 1)   # the trial code is in place by then
+        return bool(self.restart_flag)
 
     def update(self, start, dz_sign, wait_cycles):
         self.done = 0
+        self.restart_flag = int(bool(self.busy and self.count == 0 and self.count < wait_cycles))
         if not self.busy:
             if start:
                 self.busy, self.result, self.bit_index, self.count = 1, 0, 8, 0

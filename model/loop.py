@@ -198,7 +198,7 @@ class Logic:
             ctl = dict(ctl, loop_on=False, aid_on=False, lms_on=False)
             dz_out = False
         self.settle = max(self.settle - 1, 0)
-        trial = self.search.trial()
+        trial = self.search.trial(ctl["search_start"])
         # fine near a rail: coarse one code toward it and the fine integral back by half its range
         carry = 0
         if s.carry_enable and ctl["loop_on"] and not ctl["searching"]:

@@ -1,13 +1,15 @@
 // Coarse band search: binary search, MSB first, for the highest coarse code at which the DCO (fine at 25 %) is
 // still fast; each step restarts the divider and the dead-zone PFD and reads the detector's sign at its end.
+// The first trial is offered with start, so coarse goes from its preset straight to it.
 module band_search (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,          // begins a search (ignored while one runs)
     input  logic       dz_sign,        // 1: feedback early (DCO fast): the code may go higher
     input  logic [7:0] wait_cycles,    // cycles from a step's start to the sign's reading, at least 3
-    output logic [8:0] trial,          // coarse code to apply while busy
-    output logic       restart,        // restart MMD and PFD on the next reference edge (second cycle of a step)
+    output logic [8:0] trial,          // coarse code to apply while busy (and with start: the first trial)
+    output logic       restart,        // restart MMD and PFD on the next reference edge (second cycle of a step);
+                                       // a flop: the divider and the PFD take it asynchronously
     output logic       busy,
     output logic       done,           // one cycle when the result is in trial
     output logic [8:0] result
@@ -17,8 +19,13 @@ module band_search (
   logic [8:0] bit_mask;
 
   assign bit_mask = 9'd1 << bit_index;
-  assign trial    = busy ? (result | bit_mask) : result;
-  assign restart  = busy & (count == 8'd1);   // the trial code was registered at the edge before
+  assign trial    = busy ? (result | bit_mask) : start ? 9'h100 : result;
+
+  // restart is high while count is 1: the trial code was registered at the edge before
+  always_ff @(posedge clk) begin
+    if (!rst_n) restart <= 1'b0;
+    else        restart <= busy && count == 8'd0 && count < wait_cycles;
+  end
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin

@@ -62,6 +62,8 @@ def test_short_dtc_raises_the_error_at_the_time_out():
     assert run.error_flag[fraction + loop.LOCK_TIMEOUT:].all() and run.lol[fraction + loop.LOCK_TIMEOUT:].all()
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with coarse at the search's first trial from the start (no "
+                   "cycle at code 0) the first lock comes at cycle 5015, after the time-out (cycle 2467)")
 def test_short_dtc_raises_the_error_at_the_clamp():
     """Taps of 37 ps: 32 span 1.18 ns. The loop locks within the time-out with the residue error inside the window
     (at one fine LSB of tracking step) until the LMS drives g to its clamp: cal_error, loss of lock, no lock after.
@@ -73,3 +75,17 @@ def test_short_dtc_raises_the_error_at_the_clamp():
     assert run.cal_error[-1] and run.gain[clamp] == 0xFFFF
     assert int(np.argmax(run.error_flag)) == clamp + 1 and run.error_flag[-1]
     assert not run.locked[clamp + 1:].any() and run.lol[clamp + 1:].all()   # cal_error acts from the next edge
+
+
+def test_short_dtc_clamp_after_a_late_lock():
+    """Taps of 37 ps over 12 000 cycles: the time-out raises the error, the loop locks later, the LMS then drives g
+    to its clamp: cal_error, a loss at each clamp, reacquisitions, and no lock after it while the clamps come."""
+    run = loop.simulate(blocks(tap=37e-12), cold_settings(1.0), 12000)
+    fraction = int(np.argmax(run.state == FRACTION))
+    assert int(np.argmax(run.error_flag)) == fraction + loop.LOCK_TIMEOUT
+    lock = int(np.argmax(run.locked))
+    clamp = int(np.argmax(run.cal_error))
+    assert fraction + loop.LOCK_TIMEOUT < lock < clamp and run.gain[clamp] == 0xFFFF
+    assert run.cal_error[clamp:].all() and run.error_flag[-1]
+    assert not run.locked[clamp + 1:].any() and run.lol[clamp + 1:].all()   # the clamp acts from the next edge
+    assert (np.diff((run.state[clamp:] == ACQUIRE).astype(int)) == 1).sum() >= 2   # reacquired, clamped again

@@ -47,6 +47,26 @@ def test_reset_figures(tmp_path):
     assert checked and int(checked.group(1)) >= 24, out
 
 
+def restart_driver_is_a_flop(source, top):
+    """Yosys: is the module's restart output driven straight from a flip-flop (no gate between)?"""
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys not found")
+    result = run(["yosys", "-q", "-p", f"read_verilog -sv {source}; prep -top {top}; "
+                  "select -assert-count 1 o:restart %ci1 t:$*dff* %i"], ROOT)
+    return result.returncode == 0
+
+
+def test_restart_from_a_flop(tmp_path):
+    """The divider and the dead-zone PFD take restart asynchronously: it leaves band_search from a flop, not from
+    a decode of its counter (which may glitch). The check fails on a decoded output."""
+    assert restart_driver_is_a_flop(ROOT / "rtl/band_search.sv", "band_search")
+    decoded = tmp_path / "decoded.sv"
+    decoded.write_text("module decoded (input logic clk, input logic [1:0] d, output logic restart);\n"
+                       "  logic [1:0] count;\n  always_ff @(posedge clk) count <= d;\n"
+                       "  assign restart = count == 2'd1;\nendmodule\n")
+    assert not restart_driver_is_a_flop(decoded, "decoded")
+
+
 @pytest.mark.parametrize("top", ["sulvo_logic", "sulvo_top"])
 def test_lint(top):
     result = run(["verilator", "--lint-only", "-Wall", "-Wno-UNUSEDSIGNAL", "-Wno-UNUSEDPARAM",

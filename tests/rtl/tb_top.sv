@@ -1,5 +1,6 @@
 // Bench of sulvo_top: the reset synchroniser (asserts at once, releases four edges after the pin), a cold start
-// from the registers' reset values (nine band-search restarts), a preset start set through APB.
+// from the registers' reset values (nine band-search restarts, coarse from its preset straight to the first
+// trial), a preset start set through APB.
 `timescale 1ns/1ps
 module tb_top;
   `include "check.svh"
@@ -25,7 +26,7 @@ module tb_top;
     @(negedge clk) begin psel = 0; penable = 0; pwrite = 0; end
   endtask
 
-  int restarts;
+  int restarts, zero_codes;
   initial begin
     repeat (3) @(posedge clk);
     #3 rst_pin_n = 1;                                      // released just after an edge
@@ -34,12 +35,17 @@ module tb_top;
     end
     @(posedge clk); #1 check(dut.rst_n, "fourth edge: released");
     check(dut.u_logic.state == 3'd1, "cold start: band search");
+    check(coarse == 256, $sformatf("coarse at its preset in reset: %0d", coarse));
     restarts = 0;
+    zero_codes = 0;
     for (int k = 0; k < 9 * 33 + 2; k++) begin
       dz_sign = (coarse <= 9'd200);                        // a DCO that is fast up to code 200
       #1 restarts += restart;
       @(posedge clk); #1;
+      if (k == 0) check(coarse == 256, $sformatf("first edge of the search: the first trial, %0d", coarse));
+      zero_codes += (coarse == 0);
     end
+    check(zero_codes == 0, $sformatf("coarse at 0 on %0d cycles of the search (no trial is 0)", zero_codes));
     check(restarts == 9 && coarse == 200 && fine == 64, $sformatf("%0d restarts, coarse %0d", restarts, coarse));
     check(dut.u_logic.state == 3'd2, "acquisition after the search");
     // a preset start written through APB, taken at a loop restart (registers kept)
