@@ -1,17 +1,18 @@
-// APB register block of the loop logic (8-bit address, 32-bit data, no wait states, read data registered at the
-// setup phase's end); reset values: a cold start at 812.5 MHz (N = 16.25). Unmapped addresses and writes to status
-// answer with pslverr.
-// map:
-//   00 fcw[24:0]                     04 preset_coarse[8:0], preset_fine[23:16]   08 preset_acc[19:0]
-//   0C gain_taps[15:0], fine_per_tap[27:16] (presets)   10 alpha_acq[11:0], beta_acq[20:16]
-//   14 alpha_trk[11:0], beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]
-//   1C mu_g[3:0], mu_w[7:4], lms_hp[9:8] (gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^-n)
-//   20 enables: fa[0], lms[1], preset_start[2], relock[3], carry[4]; search_wait[15:8]   24 postdiv_sel[1:0]
+// APB register block of the loop logic (8-bit address, 32-bit data, no wait states, read data and the error
+// registered at the setup phase's end); reset values: a cold start at 812.5 MHz (N = 16.25). Unmapped addresses,
+// writes to status and writes of a value out of range answer with pslverr and change nothing.
+// map (ranges: a write outside one answers pslverr and keeps the old word):
+//   00 fcw[24:0], N 10.0-20.0 (500-1000 MHz)   04 preset_coarse[8:0], preset_fine[23:16]   08 preset_acc[19:0]
+//   0C gain_taps[15:0], fine_per_tap[27:16] (presets, each >= 1)   10 alpha_acq[11:0] (>= 1), beta_acq[20:16]
+//   14 alpha_trk[11:0] (>= 1), beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]
+//   1C mu_g[3:0], mu_w[7:4] (each <= 12), lms_hp[9:8] (gain LMS: 0 sign-sign, n sign-data on the residue
+//      high-passed at 2^-n)
+//   20 enables: fa[0], lms[1], preset_start[2], relock[3], carry[4]; search_wait[15:8] (>= 3)   24 postdiv_sel[1:0]
 //   28 control (write 1): clear_error[0], loop restart[1] (the loop logic in reset four cycles, registers kept)
 //   2C status (read): locked[0], lol[1], error[2], cal_error[3], fa_active[4], state[10:8], coarse[24:16]
 //   30 status (read): gain_now[15:0], ratio_now[27:16]   34 status (read): fine[7:0], p[12:8]
 //   38 stage_weight0[15:0], stage_weight1[31:16]   3C stage_weight2, stage_weight3   40 stage_weight4[15:0]
-//      (presets, u12.4 fine LSBs; 1C[7:4] was the fine ratio's LMS step, now the weights')
+//      (presets, u12.4 fine LSBs, each >= 1; 1C[7:4] was the fine ratio's LMS step, now the weights')
 //   44, 48, 4C status (read): weights in use, packed as 38, 3C, 40
 module regs (
     input  logic        clk,
@@ -64,17 +65,45 @@ module regs (
     output logic        clear_error,
     output logic        loop_reset        // four cycles (the DTC map's stages fill): the loop restarts from these settings
 );
+  localparam logic [24:0] FCW_MIN = 25'd10 << 20, FCW_MAX = 25'd20 << 20;   // N 10-20: 500-1000 MHz
+  localparam logic [3:0]  MU_MAX = 4'd12;        // a step of 2^11 LSB: one tap of g, the fine range of a weight
+  localparam logic [7:0]  SEARCH_WAIT_MIN = 8'd3;   // the restart, its release and a comparison in a step
+
   logic [2:0] loop_reset_count;
-  logic write, read, mapped, writable;
+  logic write, read, mapped, writable, in_range, refused, refused_q;
   logic [31:0] read_word, read_data;
+
+  // a word's fields within the ranges the loop is built for; a word the divider or the LMS can't take is refused
+  always_comb begin
+    case (paddr)
+      8'h00:   in_range = pwdata[24:0] >= FCW_MIN && pwdata[24:0] <= FCW_MAX;
+      8'h0C:   in_range = pwdata[15:0] != 16'd0 && pwdata[27:16] != 12'd0;
+      8'h10,
+      8'h14:   in_range = pwdata[11:0] != 12'd0;
+      8'h1C:   in_range = pwdata[3:0] <= MU_MAX && pwdata[7:4] <= MU_MAX;
+      8'h20:   in_range = pwdata[15:8] >= SEARCH_WAIT_MIN;
+      8'h38,
+      8'h3C:   in_range = pwdata[15:0] != 16'd0 && pwdata[31:16] != 16'd0;
+      8'h40:   in_range = pwdata[15:0] != 16'd0;
+      default: in_range = 1'b1;
+    endcase
+  end
+  assign mapped   = (paddr[1:0] == 2'b00) && (paddr <= 8'h4C);
+  assign writable = mapped && (paddr <= 8'h28 || (paddr >= 8'h38 && paddr <= 8'h40));
+  assign refused  = pwrite ? ~(writable & in_range) : ~mapped;
+
+  // Address and data are held from the setup phase through the access phase: the error is judged at the setup
+  // phase's end and registered, off the combinational path from the pads to pslverr.
+  always_ff @(posedge clk) begin
+    if (!rst_n)             refused_q <= 1'b0;
+    else if (psel & ~penable) refused_q <= refused;
+  end
 
   assign pready     = 1'b1;
   assign loop_reset = (loop_reset_count != 3'd0);
-  assign write    = psel & penable & pwrite;
+  assign write    = psel & penable & pwrite & ~refused_q;
   assign read     = psel & ~pwrite;
-  assign mapped   = (paddr[1:0] == 2'b00) && (paddr <= 8'h4C);
-  assign writable = mapped && (paddr <= 8'h28 || (paddr >= 8'h38 && paddr <= 8'h40));
-  assign pslverr  = psel & penable & (pwrite ? ~writable : ~mapped);
+  assign pslverr  = psel & penable & refused_q;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin

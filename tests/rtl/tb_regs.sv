@@ -1,5 +1,6 @@
-// Directed bench of regs: reset values, write and read back of every setting, pslverr on unmapped addresses
-// and on writes to status, the one-cycle clear_error strobe, status fields in their bits.
+// Directed bench of regs: reset values, write and read back of every setting, pslverr on unmapped addresses,
+// on writes to status and on values out of range (each refused, the old word kept, its bounds taken), the
+// one-cycle clear_error strobe, status fields in their bits.
 `timescale 1ns/1ps
 module tb_regs;
   `include "check.svh"
@@ -51,9 +52,28 @@ module tb_regs;
 
   logic [31:0] d;
   bit err;
+
+  // a write out of range: pslverr, and the word reads back as before
+  task automatic refused(input logic [7:0] a, input logic [31:0] value, input string what);
+    logic [31:0] old_word, new_word;
+    bit write_err, read_err;
+    apb_read(a, old_word, read_err);
+    apb_write(a, value, write_err);
+    apb_read(a, new_word, read_err);
+    check(write_err && new_word == old_word, $sformatf("%s: pslverr %0d, %h kept (reads %h)", what, write_err, old_word, new_word));
+  endtask
+
+  // a write at a range's bound: no pslverr, the word taken
+  task automatic taken(input logic [7:0] a, input logic [31:0] value, input logic [31:0] mask, input string what);
+    logic [31:0] new_word;
+    bit write_err, read_err;
+    apb_write(a, value, write_err);
+    apb_read(a, new_word, read_err);
+    check(!write_err && new_word == (value & mask), $sformatf("%s: pslverr %0d, reads %h", what, write_err, new_word));
+  endtask
   logic [7:0]  addresses [13] = '{8'h00, 8'h04, 8'h08, 8'h0C, 8'h10, 8'h14, 8'h18, 8'h1C, 8'h20, 8'h24,
                                   8'h38, 8'h3C, 8'h40};
-  logic [31:0] patterns  [13] = '{32'h0155_5555, 32'h00AA_01AA, 32'h000A_5A5A, 32'h0ABC_1234, 32'h0015_0ABC,
+  logic [31:0] patterns  [13] = '{32'h0125_5555, 32'h00AA_01AA, 32'h000A_5A5A, 32'h0ABC_1234, 32'h0015_0ABC,
                                   32'h9A1B_0DEF, 32'h0005_A5A5, 32'h0000_01C3, 32'h0000_2119, 32'h0000_0002,
                                   32'h1357_2468, 32'h9BDF_ACE0, 32'h7777_8642};
   logic [31:0] masks     [13] = '{32'h01FF_FFFF, 32'h00FF_01FF, 32'h000F_FFFF, 32'h0FFF_FFFF, 32'h001F_0FFF,
@@ -78,7 +98,7 @@ module tb_regs;
       check(!err && d == (patterns[i] & masks[i]), $sformatf("read back %h: %h, want %h", addresses[i], d,
                                                             patterns[i] & masks[i]));
     end
-    check(fcw == 25'h155_5555 && preset_coarse == 9'h1AA && preset_fine == 8'hAA && gain_taps == 16'h1234 &&
+    check(fcw == 25'h125_5555 && preset_coarse == 9'h1AA && preset_fine == 8'hAA && gain_taps == 16'h1234 &&
           fine_per_tap == 12'hABC && beta_acq == 5'h15 && alpha_acq == 12'hABC && gear_cycles == 8'h9A &&
           beta_trk == 5'h1B && alpha_trk == 12'hDEF && lambda == 20'h5A5A5 && mu_w == 4'hC && mu_g == 4'h3 &&
           lms_hp == 2'd1 &&
@@ -104,7 +124,32 @@ module tb_regs;
     apb_read(8'h50, d, err);
     check(err && d == 0, "unmapped read: pslverr");
     apb_write(8'h02, 32'h1, err);
-    check(err && fcw == 25'h155_5555, "unaligned write: pslverr, nothing written");
+    check(err && fcw == 25'h125_5555, "unaligned write: pslverr, nothing written");
+    // values out of range: pslverr, the old word kept; the bounds themselves taken
+    refused(8'h00, {5'd9, 20'hFFFFF}, "fcw below 10.0");
+    refused(8'h00, {5'd20, 20'h00001}, "fcw above 20.0");
+    refused(8'h00, {5'd31, 20'h40000}, "fcw past the divider's range");
+    refused(8'h00, 32'h0, "fcw 0");
+    taken(8'h00, {5'd10, 20'h0}, 32'h01FF_FFFF, "fcw 10.0");
+    taken(8'h00, {5'd20, 20'h0}, 32'h01FF_FFFF, "fcw 20.0");
+    refused(8'h20, 32'h0000_0219, "search_wait 2");
+    refused(8'h20, 32'h0000_0019, "search_wait 0");
+    taken(8'h20, 32'h0000_0319, 32'h0000_FF1F, "search_wait 3");
+    refused(8'h1C, 32'h0000_020D, "mu_g 13");
+    refused(8'h1C, 32'h0000_02F6, "mu_w 15");
+    taken(8'h1C, 32'h0000_01CC, 32'h0000_03FF, "mu_g and mu_w 12");
+    refused(8'h0C, 32'h08A2_0000, "gain_taps 0");
+    refused(8'h0C, 32'h0000_5C7A, "fine_per_tap 0");
+    refused(8'h10, 32'h0012_0000, "alpha_acq 0");
+    refused(8'h14, 32'h4001_0000, "alpha_trk 0");
+    refused(8'h38, 32'h08A2_0000, "stage_weight0 0");
+    refused(8'h38, 32'h0000_0451, "stage_weight1 0");
+    refused(8'h3C, 32'h2288_0000, "stage_weight2 0");
+    refused(8'h3C, 32'h0000_1144, "stage_weight3 0");
+    refused(8'h40, 32'h0000_0000, "stage_weight4 0");
+    taken(8'h40, 32'h0000_0001, 32'h0000_FFFF, "stage_weight4 1");
+    taken(8'h00, 32'h0125_5555, 32'h01FF_FFFF, "fcw back");
+
     // clear_error: one cycle after the write
     fork
       apb_write(8'h28, 32'h1, err);
@@ -120,7 +165,7 @@ module tb_regs;
       begin
         seen = 0;
         repeat (8) begin @(posedge clk); #1 seen += loop_reset; end
-        check(seen == 4 && fcw == 25'h155_5555, $sformatf("loop restart for %0d cycles, settings kept", seen));
+        check(seen == 4 && fcw == 25'h125_5555, $sformatf("loop restart for %0d cycles, settings kept", seen));
       end
     join
     finish_checks("tb_regs");

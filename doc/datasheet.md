@@ -53,7 +53,7 @@ Logic top, `sulvo_top` (all synchronous to `clk` except `rst_pin_n`):
 | `clk` | in | 1 | inverted 50 MHz reference (`cklogic`): the logic acts on the reference's falling edge |
 | `rst_pin_n` | in | 1 | reset, active low; asserts at once, releases on the fourth `clk` edge after it rises |
 | `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | in | 1, 1, 1, 8, 32 | APB, no wait states, on `clk` (no clock crossing inside) |
-| `prdata`, `pready`, `pslverr` | out | 32, 1, 1 | APB; `pready` is 1; `prdata` registered at the end of the setup phase (a status word is read there); `pslverr` on an unmapped address or a write to a status word |
+| `prdata`, `pready`, `pslverr` | out | 32, 1, 1 | APB; `pready` is 1; `prdata` and `pslverr` registered at the end of the setup phase (a status word is read there); `pslverr` on an unmapped address, a write to a status word or a write out of range (nothing changes) |
 | `early`, `dz_out`, `dz_sign` | in | 1 each | from the detectors |
 | `coarse`, `fine` | out | 9, 8 | to `c`, `f` |
 | `p` | out | 5 | to `p` |
@@ -66,26 +66,32 @@ Logic top, `sulvo_top` (all synchronous to `clk` except `rst_pin_n`):
 ## Registers
 
 APB, 8-bit byte address, 32-bit words. RW = read and write, RO = read only (a write answers `pslverr`),
-W1 = write 1 to act (reads 0). Fixed-point formats are uM.F (M integer bits, F fraction bits).
+W1 = write 1 to act (reads 0). Fixed-point formats are uM.F (M integer bits, F fraction bits). A write with a
+field outside its range (column "range") answers `pslverr` and keeps the whole old word.
 
-| addr | fields | reset word | access | meaning |
-|---|---|---|---|---|
-| 00 | `fcw[24:0]` | 0x0104_0000 | RW | division ratio N, u5.20 (reset 16.25: 812.5 MHz); a write while running is a frequency hop |
-| 04 | `preset_coarse[8:0]`, `preset_fine[23:16]` | 0x0080_0100 | RW | codes at reset (256, 128) |
-| 08 | `preset_acc[19:0]` | 0 | RW | modulator residue at reset, u0.20 |
-| 0C | `gain_taps[15:0]`, `fine_per_tap[27:16]` | 0x08A2_5C7A | RW | DTC gain at reset, u5.11 taps a DCO period (11.56); fine LSBs a tap, u7.5 (69.06) |
-| 10 | `alpha_acq[11:0]`, `beta_acq[20:16]` | 0x0012_0120 | RW | bang-bang gains, acquisition: integral 288 (2^−8 LSB), proportional 18 LSB |
-| 14 | `alpha_trk[11:0]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4001_0010 | RW | tracking gains 16, 1 (one fine LSB); quiet cycles before them, 64 |
-| 18 | `lambda[19:0]` | 0x0004_F276 | RW | aid phase jump, u0.20 DCO periods (380.5 ps at 812.5 MHz); set λ·T = τ_dz |
-| 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0206 | RW | LMS steps 2^(μ−1) LSB, 0 = off (gain 6, weights 0); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (2) |
-| 20 | `fa_enable[0]`, `lms_enable[1]`, `preset_start[2]`, `relock_enable[3]`, `carry_enable[4]`, `search_wait[15:8]` | 0x0000_201B | RW | enables 1, 1, 0, 1, 1; band search's cycles a step, 32 (≥ 3) |
-| 24 | `postdiv_sel[1:0]` | 0 | RW | ÷1, 2, 4, 8 |
-| 28 | `clear_error[0]`, `loop_restart[1]` | — | W1 | clear `error`; hold the loop logic in reset four cycles, registers kept |
-| 2C | `locked[0]`, `lol[1]`, `error[2]`, `cal_error[3]`, `fa_active[4]`, `state[10:8]`, `coarse[24:16]` | — | RO | status; state 1 search, 2 acquire, 3 fraction, 4 track |
-| 30 | `gain_now[15:0]`, `ratio_now[27:16]` | — | RO | DTC gain and fine LSBs a tap in use |
-| 34 | `fine[7:0]`, `p[12:8]` | — | RO | codes in use |
-| 38, 3C, 40 | `stage_weight0`–`4`, 16 bits each, two a word (40: one) | 0x08A2_0451, 0x2288_1144, 0x0000_4510 | RW | DTC coarse stage weights at reset, u12.4 fine LSBs (2^k taps at 69.06 LSBs a tap) |
-| 44, 48, 4C | weights in use, packed as 38–40 | — | RO | |
+| addr | fields | reset word | access | range | meaning |
+|---|---|---|---|---|---|
+| 00 | `fcw[24:0]` | 0x0104_0000 | RW | N 10.0–20.0 | division ratio N, u5.20 (reset 16.25: 812.5 MHz; 500–1000 MHz); a write while running is a frequency hop |
+| 04 | `preset_coarse[8:0]`, `preset_fine[23:16]` | 0x0080_0100 | RW | | codes at reset (256, 128) |
+| 08 | `preset_acc[19:0]` | 0 | RW | | modulator residue at reset, u0.20 |
+| 0C | `gain_taps[15:0]`, `fine_per_tap[27:16]` | 0x08A2_5C7A | RW | each ≥ 1 | DTC gain at reset, u5.11 taps a DCO period (11.56); fine LSBs a tap, u7.5 (69.06) |
+| 10 | `alpha_acq[11:0]`, `beta_acq[20:16]` | 0x0012_0120 | RW | α ≥ 1 | bang-bang gains, acquisition: integral 288 (2^−8 LSB), proportional 18 LSB |
+| 14 | `alpha_trk[11:0]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4001_0010 | RW | α ≥ 1 | tracking gains 16, 1 (one fine LSB); quiet cycles before them, 64 |
+| 18 | `lambda[19:0]` | 0x0004_F276 | RW | | aid phase jump, u0.20 DCO periods (380.5 ps at 812.5 MHz); set λ·T = τ_dz |
+| 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0206 | RW | μ ≤ 12 | LMS steps 2^(μ−1) LSB, 0 = off (gain 6, weights 0); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (2) |
+| 20 | `fa_enable[0]`, `lms_enable[1]`, `preset_start[2]`, `relock_enable[3]`, `carry_enable[4]`, `search_wait[15:8]` | 0x0000_201B | RW | `search_wait` ≥ 3 | enables 1, 1, 0, 1, 1; band search's cycles a step, 32 |
+| 24 | `postdiv_sel[1:0]` | 0 | RW | | ÷1, 2, 4, 8 |
+| 28 | `clear_error[0]`, `loop_restart[1]` | — | W1 | | clear `error` and `cal_error`; hold the loop logic in reset four cycles, registers kept |
+| 2C | `locked[0]`, `lol[1]`, `error[2]`, `cal_error[3]`, `fa_active[4]`, `state[10:8]`, `coarse[24:16]` | — | RO | | status; `cal_error`: a calibration clamp since reset or the last clear; state 1 search, 2 acquire, 3 fraction, 4 track |
+| 30 | `gain_now[15:0]`, `ratio_now[27:16]` | — | RO | | DTC gain and fine LSBs a tap in use |
+| 34 | `fine[7:0]`, `p[12:8]` | — | RO | | codes in use |
+| 38, 3C, 40 | `stage_weight0`–`4`, 16 bits each, two a word (40: one) | 0x08A2_0451, 0x2288_1144, 0x0000_4510 | RW | each ≥ 1 | DTC coarse stage weights at reset, u12.4 fine LSBs (2^k taps at 69.06 LSBs a tap) |
+| 44, 48, 4C | weights in use, packed as 38–40 | — | RO | | |
+
+The ranges are the loop's: N 10–20 keeps the divider's modulus (8–31) over the modulator's carry (−2..3), so the
+word never clamps p while the accumulator carries; the band search needs three cycles a step (its restart, the
+release and a comparison); a gain, ratio or stage weight of 0 sits below the LMS's clamp (1); a step of 2^11 LSB
+(μ = 12) is a tap of g and the fine range of a weight.
 
 The reset values are the typical part's: the drawn DTC and the DCO at tt (model bench, clean-clone CI run of
 151f0fa: tap 106.5 ps, 69.06 fine LSBs a tap, K_T 69.1 fs, τ_dz 380.5 ps) through the loop bench's design rules.
@@ -101,8 +107,8 @@ Every change of mode goes through `loop_restart` (28[1]) or reset, except a hop.
 |---|---|---|
 | cold start | `preset_start` = 0 | search: 9 binary steps of coarse with fine at 64 at integer N (each restarts divider and PFD, waits `search_wait`, keeps the bit if the DCO is fast); acquire: aid and bang-bang at integer N until 64 quiet cycles; fraction: fraction and LMS on, aid blocked 32 cycles; track: `locked` after 64 quiet cycles |
 | preset start | `preset_start` = 1, presets in 04–0C, 38–40 | reset enters tracking at once with the preset codes, residue, gain and weights, fraction on |
-| frequency hop | write 00 while tracking (λ and the bang-bang gains for the new N too) | the DTC gain is rescaled by N_old/N_new (18 cycles); at a fractional word the aid waits for 64 idle cycles, then is held until 32 cycles inside the window while the LMS works; no reacquisition during the change |
-| loss of lock | — | the 8th `dz_out` in any 32 cycles, `cal_error`, or no lock 2048 cycles after the fraction comes on: `error` set; in tracking, back to acquire if `relock_enable` |
+| frequency hop | write 00 while tracking (λ and the bang-bang gains for the new N too) | the DTC gain is rescaled by N_old/N_new (18 cycles); at a fractional word the aid waits for 64 idle cycles, then is held until 32 cycles inside the window while the LMS works; no reacquisition during the change; a watchdog ends the wait and the hold 2048 cycles after the rescale (the aid and reacquisition return) |
+| loss of lock | — | the 8th `dz_out` in any 32 cycles, each calibration clamp (an LMS gain or weight at its limit, or a code past the DTC's reach with the fraction on: `cal_error` set), or no lock 2048 cycles after the fraction comes on: `error` set; in tracking, back to acquire if `relock_enable`; a lock is judged afresh after a clamp (64 quiet cycles), and both flags clear with `clear_error` |
 
 A cold start spends 297 cycles in the search (9 steps of 33 at `search_wait` = 32) and took 10.9–12.1 µs to the
 lock flag on the corners' blocks (`cold_start`, model). The transistor loop runs are preset starts with the LMS
