@@ -27,8 +27,8 @@ set_input_delay -clock clk -min 0.0 $apb_in
 set_output_delay -clock clk -max [expr 0.4 * $period] $apb_out
 set_output_delay -clock clk -min 0.0 $apb_out
 
-# rst_pin_n is asynchronous to clk and reaches only reset_sync's two registers, which assert at once and release
-# on the second clk edge: no clk edge bounds it, so a false path (a 50 % input delay would time a meaningless
+# rst_pin_n is asynchronous to clk and reaches only reset_sync's registers, which assert at once and release
+# on the sixth clk edge: no clk edge bounds it, so a false path (a 50 % input delay would time a meaningless
 # recovery check against an arbitrary edge)
 set_false_path -from [get_ports rst_pin_n]
 

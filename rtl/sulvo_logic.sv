@@ -5,7 +5,7 @@
 // edge and the DTC loads dc/df on the next falling edge of ckfb, so both act on feedback edge k+4.
 module sulvo_logic (
     input  logic               clk,
-    input  logic               rst_n,            // synchronous, over four edges at least (reset_sync)
+    input  logic               rst_n,            // synchronous, over four edges at least with the settings known
     input  logic               early,
     input  logic               dz_out,
     input  logic               dz_sign,

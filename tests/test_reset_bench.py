@@ -35,9 +35,55 @@ def design(tmp_path, text):
     return source
 
 
+SYNC_PIPE = """// a reset synchroniser of STAGES stages and three register levels behind it, the last two without reset
+module sync_pipe (
+    input  logic       clk,
+    input  logic       rst_pin_n,
+    input  logic [3:0] d,     // data
+    output logic [3:0] q
+);
+  logic [STAGES-1:0] stage;
+  logic rst_n;
+  logic [3:0] a, b;
+  always_ff @(posedge clk or negedge rst_pin_n) begin
+    if (!rst_pin_n) begin stage <= '0; rst_n <= 1'b0; end
+    else begin stage <= {stage, 1'b1}; rst_n <= stage[STAGES-1]; end
+  end
+  always_ff @(posedge clk) begin
+    if (!rst_n) a <= 4'd5; else a <= d;
+    b <= a;
+    q <= b;
+  end
+endmodule
+"""
+
+
+def sync_pipe(tmp_path, stages):
+    return design(tmp_path, SYNC_PIPE.replace("STAGES-1", str(stages - 1)))
+
+
+def test_clock_stopped_known_answers(tmp_path):
+    """Pin pulsed with the clock stopped: one stage releases on the second edge, with q two levels from known
+    (4 bits unknown); two stages release on the third, q known."""
+    source = sync_pipe(tmp_path, 1)
+    figures = reset.run([source], source, tmp_path, top="sync_pipe", reset="rst_pin_n", release="rst_n")
+    assert (figures["cold_release_edge"], figures["unknown_after_cold_release"]) == (2, 4)
+    assert figures["unknown_after_reset"] == 0 and figures["unknown_outputs"] == 4
+    source = sync_pipe(tmp_path, 2)
+    figures = reset.run([source], source, tmp_path, top="sync_pipe", reset="rst_pin_n", release="rst_n")
+    assert (figures["cold_release_edge"], figures["unknown_after_cold_release"], figures["unknown_outputs"]) == (3, 0, 0)
+
+
+def test_clock_stopped_no_release_raises(tmp_path):
+    source = design(tmp_path, SYNC_PIPE.replace("STAGES-1", "1").replace("rst_n <= stage[1];", "rst_n <= 1'b0;"))
+    with pytest.raises(reset.ResetError, match="not released"):
+        reset.run([source], source, tmp_path, top="sync_pipe", reset="rst_pin_n", release="rst_n")
+
+
 def test_logic_counts(tmp_path):
-    figures = reset.run(RTL, ROOT / "rtl/sulvo_top.sv", tmp_path)
-    assert figures["unknown_outputs"] == 0
+    figures = reset.run(RTL, ROOT / "rtl/sulvo_top.sv", tmp_path, release=reset.RELEASE)
+    assert figures["unknown_outputs"] == 0 and figures["unknown_after_cold_release"] == 0
+    assert figures["cold_release_edge"] == 6          # the synchroniser: six edges in reset
     # prdata 32, pready, pslverr, coarse 9, fine 8, p 5, dc 5, df 7, restart, postdiv_sel 2, locked, error
     assert figures["outputs_checked"] == 73
 

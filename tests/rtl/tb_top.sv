@@ -1,4 +1,4 @@
-// Bench of sulvo_top: the reset synchroniser (asserts at once, releases four edges after the pin), a cold start
+// Bench of sulvo_top: the reset synchroniser (asserts at once, releases six edges after the pin), a cold start
 // from the registers' reset values (nine band-search restarts, coarse from its preset straight to the first
 // trial), a preset start set through APB.
 `timescale 1ns/1ps
@@ -30,10 +30,10 @@ module tb_top;
   initial begin
     repeat (3) @(posedge clk);
     #3 rst_pin_n = 1;                                      // released just after an edge
-    for (int k = 1; k <= 3; k++) begin
+    for (int k = 1; k <= 5; k++) begin
       @(posedge clk); #1 check(!dut.rst_n, $sformatf("edge %0d after release: still in reset", k));
     end
-    @(posedge clk); #1 check(dut.rst_n, "fourth edge: released");
+    @(posedge clk); #1 check(dut.rst_n, "sixth edge: released");
     check(dut.u_logic.state == 3'd1, "cold start: band search");
     check(coarse == 256, $sformatf("coarse at its preset in reset: %0d", coarse));
     restarts = 0;
@@ -62,7 +62,7 @@ module tb_top;
     #1 check(!dut.rst_n, "reset asserts without a clock edge");
     repeat (2) @(posedge clk);
     #3 rst_pin_n = 1;
-    repeat (2) @(posedge clk);
+    repeat (6) @(posedge clk);
     #1 check(dut.u_logic.state == 3'd1 && dut.u_regs.preset_coarse == 256, "cold start again from the pin");
     finish_checks("tb_top");
   end

@@ -126,9 +126,11 @@ and relock off (the `d_cosim` wrapper ties them). The benches write a hop's word
 | `clk_out` | outbuf | ckv ÷ 1/2/4/8 | output |
 
 The codes change about 0.5–0.6 ns after `clk` rises in the benches (`d_cosim` delay 500 ps); the DTC's latch
-must be closed 1 ns before that (row `dtc_step_margin`, 1.02 ns at ss_cold). Hold `rst_pin_n` low over at least
-one `clk` rise with the reference running: the registers take their reset values at it, and the synchroniser's
-four edges after the release let the loop logic take its presets and fill the DTC map's two stages. The modulus
+must be closed 1 ns before that (row `dtc_step_margin`, 1.02 ns at ss_cold). `rst_pin_n` asserts the reset at
+once, with or without the reference running; the synchroniser releases the logic on the sixth `clk` rise after the
+pin rises: the registers take their reset values at the first, the loop logic its presets through them at the
+second, and the DTC map's two stages and dc/df are filled by the fifth (one edge to spare, shown with the clock
+stopped while the pin pulses: reset bench). The modulus
 and DTC code leave the logic two edges after the modulator's step (p and dc/df act on feedback edge k+4 of the
 reference edge k whose comparison made them); the first two comparisons after a reset are held, since their
 feedback edges run on the presets' modulus. The analog blocks have no reset: the DCO swings within 0.84 ns of the end of
@@ -242,6 +244,7 @@ Not on that list, for the integrator:
   logic closes at 50 MHz with 115 ps of setup slack at the slow corner on its worst path, the APB decode from
   `paddr` to `pslverr` (4 ns between the I/O budgets of `flow/sulvo_top.sdc`): an integrator who tightens those
   budgets should register `pslverr` ([flow note](notes/flow.md)).
-- Reset: the logic needs four edges in reset (reset_sync and the loop restart give them); the first two
+- Reset: the loop logic needs four edges in reset with its settings known (the loop restart gives four, the
+  pin six through reset_sync, the registers' own edge among them); the first two
   comparisons after a reset are held, since their feedback edges still run on the presets' modulus and code.
 - Only the DTC is drawn: the other blocks are schematics with estimated wire loads.

@@ -14,7 +14,7 @@ and late. Figures: `worst_slack_slow_ns`, `worst_slack_fast_ns` (the smaller of 
 | early, dz_out, dz_sign | in 12 max, 10 min | latched at the reference's rising edge (10 ns), 2 ns detector delay |
 | p, dc, df, coarse, fine, restart, postdiv_sel, locked, error | out 11 | loaded about 10 ns after clk's edge: due in 9 ns |
 | APB | in 8 max 0 min, out 8 max 0 min | 40 % of the period; SoC registers on clk |
-| rst_pin_n | false path | asynchronous; reset_sync releases it on the fourth edge |
+| rst_pin_n | false path | asynchronous; reset_sync releases it on the sixth edge |
 
 ## First run (build/flow-try, configuration of f704a9d; RTL of 78ceb39)
 

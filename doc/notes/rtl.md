@@ -6,7 +6,7 @@ Synthesisable SystemVerilog, one module a file, synchronous active-low `rst_n`, 
 | module | job |
 |---|---|
 | `sulvo_top` | the product: `reset_sync`, `regs`, `sulvo_logic`; a loop restart from the control register keeps the settings |
-| `reset_sync` | asserts with the pin, releases on the fourth edge after it (the DTC map's stages fill in reset) |
+| `reset_sync` | asserts with the pin, releases on the sixth edge after it (the registers, the loop's presets through them, the DTC map's stages and dc/df fill in reset, one edge to spare) |
 | `regs` | APB, 8-bit address, 32-bit data, no wait states; map in the file's header; pslverr on unmapped addresses and writes to status |
 | `sulvo_logic` | the loop logic; one `dtc_map` on the registered residue, p and the residue's top bits waiting two edges beside it; the first two comparisons after reset held. The d_cosim wrapper instances it alone |
 | `sequencer` | SEARCH → ACQUIRE (integer N, aid and bang-bang) → FRACTION (fraction and LMS on, aid blocked 32 cycles) → TRACK; loss in TRACK → ACQUIRE if `relock_enable`; `preset_start`: reset enters TRACK with the presets |
@@ -41,8 +41,9 @@ ref edge k ──► early, dz_out, dz_sign ──► logic edge j (ref fall, +1
 The map's two stages cost the aid's jump (and a written phase step) two feedback edges: the aid holds off four
 cycles (HOLDOFF = 4). After reset the modulus and code in flight are the presets', so feedback edges 1-3 each
 count the preset modulus (N = 16 against 16.25 drifts T/4 an edge); the logic's first two comparisons after reset
-are held (no bang-bang, aid or LMS step; dz_out not counted). Reset must cover four edges: reset_sync, the loop
-restart (control register 28) and the benches give four.
+are held (no bang-bang, aid or LMS step; dz_out not counted). The loop logic's reset must cover four edges with
+its settings known: the loop restart (control register 28) and the benches give four; from the pin, reset_sync
+gives six, since the registers take their own reset values at the first.
 
 ## Arithmetic (bit-true; model/loop.py follows it)
 
@@ -122,11 +123,13 @@ crossing: 0.55 ns. A deck elsewhere gives the library's absolute path.
 `sulvo/benches/reset.py` reads the port list of `sulvo_top`'s header (an unparsed port line is an error),
 writes an Icarus bench that drives every input to a known value (fixed-seed random, APB included), holds the
 reset pin low over five clock edges (the registers take their reset values at the first, the loop's presets
-come through them, then the DTC map's two stages fill; in the product reset_sync adds four edges after the pin) and runs 400 cycles after release; `unknown_outputs` counts output bits that were x or z after reset
-or on any cycle after it, `outputs_checked` is the sum of the outputs' `$bits`. It stops with an error when
-Icarus is missing, the build fails, the result line can't be read, or no output was unknown before the first
-edge (a bench that can't see an unknown). `signoff sim signoff/sulvo.toml reset`: 0 unknown of 73 bits,
-400 cycles (RTL, Icarus 13.0). Tests: tests/test_reset_bench.py.
+come through them, then the DTC map's two stages fill; in the product reset_sync adds six edges after the pin) and runs 400 cycles after release. A second run of the same bench (`+clock_stopped`) pulses the pin with the
+clock stopped, then starts the clock and checks every output on each cycle from the edge at which reset_sync's
+output (`rst_n`, inside the top) rises; it must rise within 16 edges. `unknown_outputs` counts output bits that
+were x or z after reset or on any cycle after it in either run, `outputs_checked` is the sum of the outputs'
+`$bits`. It stops with an error when Icarus is missing, the build fails, a result line can't be read, no output
+was unknown before the first edge (a bench that can't see an unknown) or the release never comes. Tests:
+tests/test_reset_bench.py (known answers on a synchroniser of one and two stages before three register levels).
 
 ## Timing (estimate, not the flow)
 
