@@ -7,16 +7,16 @@ Synthesisable SystemVerilog, one module a file, synchronous active-low `rst_n`, 
 |---|---|
 | `sulvo_top` | the product: `reset_sync`, `regs`, `sulvo_logic`; a loop restart from the control register keeps the settings |
 | `reset_sync` | asserts with the pin, releases on the sixth edge after it (the registers, the loop's presets through them, the DTC map's stages and dc/df fill in reset, one edge to spare) |
-| `regs` | APB, 8-bit address, 32-bit data, no wait states; map in the file's header; pslverr on unmapped addresses and writes to status |
+| `regs` | APB, 8-bit address, 32-bit data, no wait states; map in the file's header; pslverr on unmapped addresses, writes to status and values out of range (nothing changes), judged at the setup phase's end and registered |
 | `sulvo_logic` | the loop logic; one `dtc_map` on the registered residue, p and the residue's top bits waiting two edges beside it; the first two comparisons after reset held. The d_cosim wrapper instances it alone |
 | `sequencer` | SEARCH → ACQUIRE (integer N, aid and bang-bang) → FRACTION (fraction and LMS on, aid blocked 32 cycles) → TRACK; loss in TRACK → ACQUIRE if `relock_enable`; `preset_start`: reset enters TRACK with the presets |
-| `band_search` | 9-step binary search of coarse with fine at 64 (25 %): each step restarts MMD and PFD (`restart`), waits `search_wait` cycles, keeps the bit if dz_sign says fast |
-| `lms` | LMS of the DTC gain g (sign-data on the high-passed residue, or sign-sign: `lms_hp`) and sign-sign LMS of the coarse stage weights w_k; the word in use, rescaled g at a word change, the aid hold after it; `cal_error` |
+| `band_search` | 9-step binary search of coarse with fine at 64 (25 %): each step restarts MMD and PFD (`restart`, a flop), waits `search_wait` cycles, keeps the bit if dz_sign says fast; the first trial is offered with start |
+| `lms` | LMS of the DTC gain g (sign-data on the high-passed residue, or sign-sign: `lms_hp`) and sign-sign LMS of the coarse stage weights w_k; the word in use, rescaled g at a word change, the aid hold after it with its watchdog; a one-cycle flag for each clamp |
 | `dsm` | first-order ΔΣ: modulus p, residue acc, formed for aid jumps −λ, 0, +λ |
 | `dtc_map` | two register stages: gain × ratio and the weights held (edge j), residue × that → desired delay in fine LSBs and the sums of the stage weights of every code (j+1), dc by the successive approximation done as 31 parallel compares, df the rounded remainder (j+2) |
 | `bb_filter` | bang-bang PI on fine, two-step gain gear (four candidate steps); loaded with 64 during the search; the coarse carry near the fine bank's rails |
 | `fa_filter` | frequency aid: coarse ±1 and a ±λ phase jump, then a two-cycle hold-off; loaded with the search's trial code |
-| `lock_detect` | locked, loss, lol, error, the lock time-out |
+| `lock_detect` | locked, loss, lol, error, cal_error (sticky), the lock time-out |
 
 Cold start, the sequence (cycles at the reset values, 812.5 MHz; model run of tests/test_model_cold_start.py):
 
@@ -25,7 +25,7 @@ reset ─► SEARCH  9 × (restart, 32 cycles, read dz_sign)        cycles 0–2
       ─► ACQUIRE aid + bang-bang at integer N until locked        e.g. to 368    fraction off, LMS frozen
       ─► FRACTION fraction and LMS on, aid blocked 32 cycles      to 400         lock judged afresh
       ─► TRACK   aid, bang-bang, LMS (frozen 32 after each aid action); locked after 64 quiet cycles
-           └─ loss (8 outside in any 32, cal_error, or no lock 2048 cycles after FRACTION) ─► ACQUIRE
+           └─ loss (8 outside in any 32, a calibration clamp, or no lock 2048 cycles after FRACTION) ─► ACQUIRE
 ```
 
 ## Pipeline
@@ -53,10 +53,10 @@ gives six, since the registers take their own reset values at the first.
 | dtc_map | `D = (acc * gain_taps * fine_per_tap) >> 32` (u12.4 fine LSBs), with acc registered at edge j and the gain and weights in use before it; for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken (in hardware `D >= S(c)` for the sum S of each code's weights, then a mux on the decisions above); `df = min(127, (rem + 8) >> 4)`; `over` when `(rem + 8) >> 4 > 191` (1.5 fine ranges); out at edge j+2 with the p of the same step. |
 | bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `fine = clamp(((integ + 128) >> 8) + β·e, 0, 255)`. Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. | Carry (`carry_enable`, running, not loading; from registers only): integ < 16·256 and coarse ≠ 0 → coarse −1 and the filter steps from integ + 128·256; integ > 240·256 and coarse ≠ 511 → coarse +1 and integ − 128·256 (a coarse step is half the fine range, so the frequency stays).
 | fa_filter | coarse_base = coarse ± the bang-bang filter's carry. The aid acts when `fa_enable & dz_out & holdoff == 0` and coarse_base can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (4; the counter is as wide as the parameter needs: the jump reaches the feedback four edges later). `fa_active` = acted, registered with coarse. |
-| lock_detect | quiet = no dz_out and no aid action. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); `cal_error` at any time (no lock while it stands); or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
-| band_search | trial = result \| (1 << bit) while busy; restart = busy & count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
+| lock_detect | quiet = no dz_out, no aid action and no clamp. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); each clamp (lms's one-cycle flag) at any time; or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`; `cal_error` (the user's, this cycle's clamp or any since) likewise on a clamp, a clamp beating a clear of its cycle. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
+| band_search | trial = result \| (1 << bit) while busy, 256 (the first trial) with start, else result; restart: a register loaded with busy & count == 0 & count < search_wait, so high while count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
 | sequencer | state after reset: TRACK if preset_start else SEARCH. search_start = SEARCH & !busy & !done; ACQUIRE on done; FRACTION on lock (lock_restart that cycle); TRACK 32 cycles later; ACQUIRE on loss in TRACK if relock_enable. frac_on: FRACTION, TRACK; loop_on: ACQUIRE, FRACTION, TRACK; aid_on: fa_enable & (ACQUIRE or TRACK) & !aid_hold; lms_on: lms_enable & frac_on. |
-| lms | e = early ? +1 : −1, with q = acc[19:12] and dc of the code registered one edge before the last (the code of this feedback edge): lms_hp = 0: g += 2^(mu_g−1)·e·sgn(q − ½); lms_hp = n > 0: {g, g_frac} += e·(q − LP(q))·2^(mu_g−1) in 2^−8 LSB, LP(q) += (q − LP(q))·2^−n each edge (u8.8, below); w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`; so does a registered code with `over` while the fraction is on, LMS running or not. |
+| lms | e = early ? +1 : −1, with q = acc[19:12] and dc of the code registered one edge before the last (the code of this feedback edge): lms_hp = 0: g += 2^(mu_g−1)·e·sgn(q − ½); lms_hp = n > 0: {g, g_frac} += e·(q − LP(q))·2^(mu_g−1) in 2^−8 LSB, LP(q) += (q − LP(q))·2^−n each edge (u8.8, below); w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`; so does a registered code with `over` while the fraction is on, LMS running or not: each for one cycle (the flag is set again at each clamping edge). After a fractional word's rescale: hop 1 until 64 cycles without an aid action, then hop 2 (aid held) until 32 cycles inside the window; both end HOP_LIMIT = 2048 cycles after the rescale (watchdog). |
 
 ## d_cosim wrapper (cosim/sulvo_cosim.sv)
 
@@ -189,10 +189,12 @@ gains at cycle 1200, LMS on: settled within 30 µs, the gain's first change with
 g_old·N_old/N_new within 0.5 %, the LMS stepping after it, g within 1 % of the new period at the end, no
 cal_error, tracking throughout (no reacquisition), relocked over the last 64 of 3000 cycles.
 
-`signoff sim signoff/sulvo.toml logic` (RTL closed around the model, gain LMS at lms_hp = 2, development run
-hp-logic, 10 s): failures 0, cases 9, short_dtc_flagged 1, hop_settled 1, hops settled in 8.42 / 8.60 / 9.00 µs
-(tt / ss_cold / ff_hot); the fractional hop settled in 17.1 µs, the rescale −0.0017 % against g_old·N_old/N_new
-(the divider's floor), 0.24 % off the new period after the LMS; stage_weights_tt's code error 32.0 → 3.9 ps. The
+`signoff sim signoff/sulvo.toml logic` (RTL in Icarus closed around the model, gain LMS at lms_hp = 2; development
+run logic-after on ce11408, the review's traps fixed): failures 0, cases 9, short_dtc_flagged 1, hop_settled 1,
+hops settled in 13.06 / 12.00 / 15.20 µs (tt / ss_cold / ff_hot); the fractional hop settled in 29.06 µs (25.18 µs
+on 1efee37, before the search's first trial moved: the hop's settling spreads 25–29 µs with the write cycle in the
+model, 1100–1300, so 30 µs is close), the rescale −0.0018 % against g_old·N_old/N_new (the divider's floor),
++0.31 % off the new period after the LMS; stage_weights_tt's code error 32.0 → 9.7 ps. The
 loss of lock during the change raises the sticky error flag (a real loss); cal_error stays 0. With
 tests/faults/lms_sign.patch (the sign-data step's sign flipped) applied to a copy, the bench fails 11 checks: the
 cold starts end with g 57 / 89 / 45 % high (tt / ss_cold / ff_hot), the fractional hop 38 % high, and RTL and
@@ -223,6 +225,26 @@ The six failures at λ1·T = τ_dz are all at coarse step 1 %, τ_dz 250 ps: sta
 (the aid hunts ±1 code, 12-cycle period, still at cycle 240) and −3 τ at K_T ×0.6–1 (settled at cycle 62–93, lock
 after 125). A finer scan at step 0.8–1 % and τ_dz 250–320 ps passes every case where step·T_R ≤ ⅔·τ_dz.
 `make model-sweep` exits 1 while a case at λ1·T = τ_dz fails, as it does now.
+
+## Traps of the built specification's review (B5–B10)
+
+Each kept as a failing case first (run on the RTL before its fix), then fixed; every case stays in and passes.
+
+| trap | case (where) | before the fix | fix | after |
+|---|---|---|---|---|
+| B5: one `cal_error` parked the loop at integer N for good: the flag was sticky in `lms`, `lock_detect` made it a loss every cycle (over `clear_error`), TRACK → ACQUIRE needed a lock that could not come, and with the fraction off the LMS could not run | tb_recovery, first part: preset start at 16.25 with g preset 1 (its first downward step clamps in TRACK), the gain LMS then off, 20 000 quiet cycles, two `clear_error` writes | state 2 (ACQUIRE), `locked` 0, `error` 1, `cal_error` 1 after both clears; p = 17 on 0 of 64 cycles (N = 16) | `lms` raises its flag one cycle for each clamping edge; `lock_detect` makes each a loss, restarts the quiet count (lock judged afresh) and keeps the user's sticky `cal_error`, cleared with `error` (a clamp beats a clear of its cycle) | back in TRACK and locked by itself before the first clear; after them state 4, `locked` 1, `error` 0, `cal_error` 0, p = 17 on 16 of 64 cycles |
+| B6: the aid's hold after a word change had no bound (hop 2 ended only after 32 cycles without `dz_out`, hop 1 after 64 without an aid step; no reacquisition while hopping) | tb_recovery, second part: 16.25 → 16.75 written over APB, quiet until the hold, then `dz_out` every third cycle for 20 000 cycles | 20 000 cycles held, 0 aid actions, 10 losses (time-outs), 0 reacquisitions | watchdog in `lms`: both hop states end HOP_LIMIT = 2048 cycles after the rescale (41 µs, past the hop's 30 µs) | 1982 cycles held, 3003 aid actions, 2 losses, 1 reacquisition |
+| B7: `restart` was a decode of the band search's counter (busy & count == 1), which the divider and the dead-zone PFD take asynchronously from its rise | tests/test_rtl.py::test_restart_from_a_flop (Yosys `prep`: is the port's driver a flip-flop; a decoded output fails the check) | driver `$and` (the decode) | `restart` a register loaded with busy & count == 0 & count < search_wait: high in the same cycles (count == 1, the trial code registered the edge before); model alike (`BandSearch.restart_flag`) | driver a flip-flop; tb_band_search's counts (9 restarts a search, steps of search_wait + 1) and every search result unchanged by it |
+| B8: at every cold start coarse sat at 0 for one cycle before the search began | tb_top: coarse on every cycle of the search from the registers' reset values | coarse 0 on the first edge of the search (1 cycle) | the band search offers its first trial (256) with start | coarse 256 from reset through the first step, 0 on no cycle |
+| B9: no range checks on register writes: a word past the divider's range clamped p while the accumulator still took the carry (a silent phase error); `search_wait` < 3 gave no restart | tb_regs: a write of each out-of-range value (fcw 9.99…, 20.000001, 31.25, 0; search_wait 2, 0; μ 13, 15; gain, ratio, α_acq, α_trk, each stage weight 0) and of each bound (10.0, 20.0, 3, 12, 1) | 17 of 68 checks fail: every such write taken, no `pslverr` | `regs`: `pslverr` and the old word kept for fcw outside N 10.0–20.0, search_wait < 3, μ > 12, a gain, ratio, α or weight of 0; the error judged at the setup phase's end and registered (no path from the pads to `pslverr`); datasheet register table and the map in regs.sv | 68 of 68 |
+| B10: reset had no margin: five register levels (registers, the loop's presets through them, the map's two stages, dc/df) against four reset edges | reset bench, its `+clock_stopped` run: the pin pulses with the clock stopped, then the clock runs; every output checked from reset_sync's release on | 12 bits unknown (dc 5, df 7) on the cycle after the release at edge 4 (`signoff sim reset` on 1efee37's RTL with the new bench: row `logic_reset` missed, 12 bits) | reset_sync releases on the sixth edge (five suffice: one to spare) | 0 unknown of 73, release at edge 6 (`signoff sim reset`, run reset-after) |
+
+Benches on the RTL (Icarus), before (1efee37) and after (ce11408): `logic` failures 0 → 0, cases 9 → 9,
+short_dtc_flagged 1 → 1, hop_settled 1 → 1, worst hop 15.2 → 15.2 µs, fractional hop 25.18 → 29.06 µs (the first
+trial's move, above); `reset` 0 → 0 unknown of 73 bits over 400 cycles (with the clock-stopped run added, 12 on the
+old RTL). The band search's model cases (the logic bench's parameter sets in the model) find the same band but at
+tt (198 → 199) and in ss_cold's hop case (174 → 173): with the first trial one cycle earlier the restarts meet the
+DCO at another phase, and the last step's sign reads the fixed delay's bias (Limits of the LMS, last item).
 
 ## Failures met
 
