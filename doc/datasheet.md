@@ -242,8 +242,9 @@ Not on that list, for the integrator:
   modulator's step and the aid's jump reaches the feedback four edges after its decision (hold-off 4): the aid
   acts at most once in five cycles, and the hops take 1.5-1.7 times as long as before (logic bench). Routed, the
   logic closes at 50 MHz with 115 ps of setup slack at the slow corner on its worst path, the APB decode from
-  `paddr` to `pslverr` (4 ns between the I/O budgets of `flow/sulvo_top.sdc`): an integrator who tightens those
-  budgets should register `pslverr` ([flow note](notes/flow.md)).
+  `paddr` to `pslverr` (4 ns between the I/O budgets of `flow/sulvo_top.sdc`; [flow note](notes/flow.md)). That
+  path is gone since: `pslverr` is now registered at the setup phase's end with the range checks; the flow has not
+  been run on that RTL.
 - Reset: the loop logic needs four edges in reset with its settings known (the loop restart gives four, the
   pin six through reset_sync, the registers' own edge among them); the first two
   comparisons after a reset are held, since their feedback edges still run on the presets' modulus and code.
