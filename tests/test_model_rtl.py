@@ -151,3 +151,29 @@ def test_model_matches_rtl(player, tmp_path, index):
         assert max(len(set(columns[f"weight{k}"])) for k in range(5)) > 10
     if index == 5:   # a weight reached its clamp
         assert any(columns["cal_error"]) and (1 in columns["weight0"] or 0xFFFF in columns["weight4"])
+
+
+def test_model_matches_rtl_at_the_hop_watchdog(player, tmp_path):
+    """A fractional word change followed by dz_out every third cycle: the aid's hold ends at the hop's watchdog, the
+    aid acts and the loop reacquires, the model and the RTL alike on every output."""
+    rng = np.random.default_rng(SEED + 100)
+    settings = random_settings(rng, 4)            # preset start with the LMS and reacquisition
+    settings.fcw = (16 << 20) | 0x40000
+    new_word = (16 << 20) | 0xC0000
+    rows = []
+    for k in range(4 + 300 + 3000 + 400):
+        fcw = settings.fcw if k < 200 else new_word
+        dz_out = int(300 <= k < 3300 and k % 3 == 0)
+        rows.append((int(rng.random() < 0.5), dz_out, int((k // 256) % 2), int(k >= 4), 0, 0, 0, fcw))
+    first_fcw = settings.fcw
+    model = model_outputs(settings, rows)
+    settings.fcw = first_fcw
+    rtl = rtl_outputs(player, tmp_path / "run", settings, rows)
+    for k in range(4, len(rows)):
+        assert model[k] == rtl[k], (f"cycle {k}: " + ", ".join(f"{f} model {a} rtl {b}" for f, a, b
+                                                               in zip(FIELDS, model[k], rtl[k]) if a != b))
+    columns = dict(zip(FIELDS, zip(*rtl)))
+    state, aid = columns["state"], columns["fa_active"]
+    assert state[299] == loop.TRACK and not any(aid[300:1000])          # held while the hop's hold lasts
+    assert sum(aid[2300:3300]) > 50                                      # the watchdog gave the aid back
+    assert any(a == loop.TRACK and b != loop.TRACK for a, b in zip(state[300:], state[301:]))   # reacquired
