@@ -88,6 +88,7 @@ module sulvo_cosim (
   sulvo_logic u_logic (
       .clk, .rst_n, .early, .dz_out, .dz_sign, .fcw, .preset_coarse, .preset_fine, .preset_acc,
       .gain_taps, .fine_per_tap, .stage_weights, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles,
+      .beta_trk_frac(4'd0),   // the transistor run's whole-LSB tracking step (preset.hex's beta_trk)
       .lambda, .fa_enable, .phase_add(kick_value), .phase_add_strobe(kick), .clear_error(1'b0),
       // preset start, no LMS, no reacquisition: the transistor run is tracking from preset codes
       .preset_start(1'b1), .lms_enable(1'b0), .relock_enable(1'b0), .carry_enable(1'b0), .search_wait(8'd32),

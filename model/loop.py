@@ -56,6 +56,7 @@ class Settings:
     beta_acq: int = 4
     alpha_trk: int = 64
     beta_trk: int = 2
+    beta_trk_frac: int = 0        # the tracking proportional step's fraction, 1/16 LSB (added to beta_trk)
     gear_cycles: int = 64         # quiet cycles before the tracking gains (the lock flag needs 64 too)
     lam: int = FRAC // 8          # frequency-aid phase jump, 2^-20 DCO periods
     fa_enable: int = 1
@@ -75,6 +76,16 @@ def clamp(x, lo, hi):
     return max(lo, min(hi, x))
 
 
+def proportional(beta, frac=0):
+    """The bang-bang filter's proportional step in 2^-8 fine LSBs: beta whole LSBs and frac sixteenths."""
+    return beta << 8 | frac << 4
+
+
+def tracking_step(s):
+    """The tracking proportional step in fine LSBs (beta_trk + beta_trk_frac / 16)."""
+    return proportional(s.beta_trk, s.beta_trk_frac) / 256
+
+
 @dataclass
 class Logic:
     """The RTL's state and its one-cycle update (inputs: the comparison of the last reference edge)."""
@@ -83,6 +94,7 @@ class Logic:
     coarse: int = 0
     integ: int = 0     # 8.8 fixed point
     fine: int = 0
+    fine_residue: int = 0   # the fine code's first-order delta-sigma: what the code left below its LSB, 2^-8
     acc: int = 0
     p_step: int = 16   # the modulator's modulus register; p leaves MAP_EDGES edges later
     p: int = 16
@@ -225,11 +237,15 @@ class Logic:
         # bang-bang filter
         if ctl["searching"]:
             self.integ, self.fine, self.quiet_gear, self.tracking = SEARCH_FINE << 8, SEARCH_FINE, 0, 0
+            self.fine_residue = 0
         elif ctl["loop_on"]:
             tracking = self.tracking and not dz_out  # back to acquisition gains as soon as the aid acts
-            alpha, beta = (s.alpha_trk, s.beta_trk) if tracking else (s.alpha_acq, s.beta_acq)
+            alpha, beta = (s.alpha_trk, proportional(s.beta_trk, s.beta_trk_frac)) if tracking \
+                else (s.alpha_acq, proportional(s.beta_acq))
             self.integ = clamp(self.integ - carry * (128 << 8) + alpha * e, 0, 0xFFFF)
-            self.fine = clamp(((self.integ + 128) >> 8) + beta * e, 0, 255)
+            # fine = the level integ + beta*e (u8.8) through a first-order delta-sigma: its mean is the level
+            level = clamp(self.integ + beta * e, 0, 0xFFFF) + self.fine_residue
+            self.fine, self.fine_residue = min(level >> 8, 255), level & 0xFF
             if dz_out:
                 self.quiet_gear, self.tracking = 0, 0
             else:

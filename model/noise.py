@@ -7,7 +7,7 @@ import control
 import numpy as np
 from scipy import signal
 
-from model import linear, sampled
+from model import linear, loop, sampled
 
 BAND = (10e3, 25e6)      # jitter integration band (Hz)
 SEGMENT = 2 ** 15        # Welch segment: 1.5 kHz bins at 50 MHz, under the band's 10 kHz start
@@ -165,7 +165,7 @@ def analyse(run_out, blocks, settings, n, kt, f0, share):
     h_from_dco = 1 - h_dco
     bw = bandwidth(f_h, h_from_dco)
     kbpd = linear.detector_gain(run_out["error"], blocks.bbpd_zero)
-    system = linear.closed_loop(kbpd, n, kt, settings.alpha_trk, settings.beta_trk, share, t_ref)
+    system = linear.closed_loop(kbpd, n, kt, settings.alpha_trk, loop.tracking_step(settings), share, t_ref)
     bw_linear = linear.bandwidth(f_h, linear.magnitude(system, f_h))
     out = dict(freqs=freqs, sx=sx, l_out=l_out, jitter=jitter, bw=bw, bw_linear=bw_linear, kbpd=kbpd,
                sigma_error=float(np.std(run_out["error"])), h_freqs=f_h, h=h_from_dco,

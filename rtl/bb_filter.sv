@@ -1,5 +1,6 @@
 // Bang-bang PI filter on the fine DCO bank, with a two-step gain gear (acquisition, tracking) and a coarse carry
-// that re-centres the fine bank near its rails (a coarse step is half the fine range).
+// that re-centres the fine bank near its rails (a coarse step is half the fine range). The fine code is the level
+// integral + proportional (u8.8) through a first-order delta-sigma, so a step below one LSB acts on average.
 module bb_filter (
     input  logic        clk,
     input  logic        rst_n,
@@ -15,6 +16,7 @@ module bb_filter (
     input  logic [4:0]  beta_acq,      // proportional gain, LSB
     input  logic [11:0] alpha_trk,
     input  logic [4:0]  beta_trk,
+    input  logic [3:0]  beta_trk_frac, // the tracking step's sixteenths of an LSB
     input  logic [7:0]  gear_cycles,   // quiet cycles before the tracking gains
     input  logic [7:0]  preset_fine,
     output logic [7:0]  fine,
@@ -24,28 +26,30 @@ module bb_filter (
 );
   localparam logic [15:0] CARRY_LOW = 16'h1000, CARRY_HIGH = 16'hF000;   // fine 16 and 240 (u8.8)
   logic [15:0] integ;                  // u8.8
+  logic [7:0]  residue;                // the delta-sigma's level left below the code's LSB, u0.8
   logic [15:0] integ_base;             // after this cycle's carry
   logic [7:0]  quiet_count;
   logic [7:0]  quiet_inc;
   logic        track_q;
-  logic [23:0] acq_up, acq_down, trk_up, trk_down;   // {integ, fine} for each gain set and sign
-  logic [23:0] next_codes;
+  logic [31:0] acq_up, acq_down, trk_up, trk_down;   // {integ, fine, residue} for each gain set and sign
+  logic [31:0] next_codes;
 
-  // One filter step: integ += alpha*e clamped to u8.8, fine = round(integ) + beta*e clamped to 0..255.
-  function automatic logic [23:0] filter_step(input logic [15:0] integ_now, input logic [11:0] alpha,
-                                              input logic [4:0] beta, input logic up);
+  // One filter step: integ += alpha*e clamped to u8.8; level = integ + prop*e clamped to u8.8 (prop in 2^-8
+  // LSB); level + residue: fine its integer part (at most 255), residue its fraction.
+  function automatic logic [31:0] filter_step(input logic [15:0] integ_now, input logic [7:0] residue_now,
+                                              input logic [11:0] alpha, input logic [12:0] prop, input logic up);
     logic [16:0] sum;
     logic [15:0] integ_new;
-    logic [8:0]  rounded;               // 0..256
-    logic signed [10:0] fine_sum;
-    logic [7:0]  fine_new;
+    logic signed [18:0] level_sum;
+    logic [15:0] level;
+    logic [16:0] total;
     sum       = up ? {1'b0, integ_now} + {5'b0, alpha} : {1'b0, integ_now} - {5'b0, alpha};
     integ_new = sum[16] ? (up ? 16'hffff : 16'h0000) : sum[15:0];
-    rounded   = 9'(({1'b0, integ_new} + 17'd128) >> 8);
-    fine_sum  = up ? $signed({2'b00, rounded}) + $signed({6'b0, beta})
-                   : $signed({2'b00, rounded}) - $signed({6'b0, beta});
-    fine_new  = (fine_sum < 0) ? 8'd0 : (fine_sum > 11'sd255) ? 8'd255 : fine_sum[7:0];
-    return {integ_new, fine_new};
+    level_sum = up ? $signed({3'b000, integ_new}) + $signed({6'b0, prop})
+                   : $signed({3'b000, integ_new}) - $signed({6'b0, prop});
+    level     = (level_sum < 0) ? 16'h0000 : (level_sum > 19'sd65535) ? 16'hffff : level_sum[15:0];
+    total     = {1'b0, level} + {9'b0, residue_now};
+    return {integ_new, total[16] ? 8'hff : total[15:8], total[7:0]};
   endfunction
 
   // the carry is decided from registers only; early and dz_out come from this cycle's detectors, so all four
@@ -53,10 +57,10 @@ module bb_filter (
   assign carry_down = carry_enable & run & ~load & (integ < CARRY_LOW) & ~coarse_bottom;
   assign carry_up   = carry_enable & run & ~load & (integ > CARRY_HIGH) & ~coarse_top;
   assign integ_base = carry_down ? integ + 16'h8000 : carry_up ? integ - 16'h8000 : integ;
-  assign acq_up     = filter_step(integ_base, alpha_acq, beta_acq, 1'b1);
-  assign acq_down   = filter_step(integ_base, alpha_acq, beta_acq, 1'b0);
-  assign trk_up     = filter_step(integ_base, alpha_trk, beta_trk, 1'b1);
-  assign trk_down   = filter_step(integ_base, alpha_trk, beta_trk, 1'b0);
+  assign acq_up     = filter_step(integ_base, residue, alpha_acq, {beta_acq, 8'd0}, 1'b1);
+  assign acq_down   = filter_step(integ_base, residue, alpha_acq, {beta_acq, 8'd0}, 1'b0);
+  assign trk_up     = filter_step(integ_base, residue, alpha_trk, {beta_trk, beta_trk_frac, 4'd0}, 1'b1);
+  assign trk_down   = filter_step(integ_base, residue, alpha_trk, {beta_trk, beta_trk_frac, 4'd0}, 1'b0);
   assign tracking   = track_q & ~dz_out;  // back to acquisition as soon as the aid acts
   assign next_codes = tracking ? (early ? trk_up : trk_down) : (early ? acq_up : acq_down);
 
@@ -66,15 +70,17 @@ module bb_filter (
     if (!rst_n) begin
       integ       <= {preset_fine, 8'h00};
       fine        <= preset_fine;
+      residue     <= 8'd0;
       quiet_count <= 8'd0;
       track_q     <= 1'b0;
     end else if (load) begin
       integ       <= {load_fine, 8'h00};
       fine        <= load_fine;
+      residue     <= 8'd0;
       quiet_count <= 8'd0;
       track_q     <= 1'b0;
     end else if (run) begin
-      {integ, fine} <= next_codes;
+      {integ, fine, residue} <= next_codes;
       if (dz_out) begin
         quiet_count <= 8'd0;
         track_q     <= 1'b0;

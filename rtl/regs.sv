@@ -4,7 +4,7 @@
 // map:
 //   00 fcw[24:0]                     04 preset_coarse[8:0], preset_fine[23:16]   08 preset_acc[19:0]
 //   0C gain_taps[15:0], fine_per_tap[27:16] (presets)   10 alpha_acq[11:0], beta_acq[20:16]
-//   14 alpha_trk[11:0], beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]
+//   14 alpha_trk[11:0], beta_trk_frac[15:12] (1/16 LSB), beta_trk[20:16], gear_cycles[31:24]   18 lambda[19:0]
 //   1C mu_g[3:0], mu_w[7:4], lms_hp[9:8] (gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^-n)
 //   20 enables: fa[0], lms[1], preset_start[2], relock[3], carry[4]; search_wait[15:8]   24 postdiv_sel[1:0]
 //   28 control (write 1): clear_error[0], loop restart[1] (the loop logic in reset four cycles, registers kept)
@@ -49,6 +49,7 @@ module regs (
     output logic [4:0]  beta_acq,
     output logic [11:0] alpha_trk,
     output logic [4:0]  beta_trk,
+    output logic [3:0]  beta_trk_frac,
     output logic [7:0]  gear_cycles,
     output logic [19:0] lambda,
     output logic [3:0]  mu_g,
@@ -91,6 +92,7 @@ module regs (
       beta_acq      <= 5'd18;
       alpha_trk     <= 12'd16;        // tracking: one fine LSB proportional, the same ratio
       beta_trk      <= 5'd1;
+      beta_trk_frac <= 4'd0;
       gear_cycles   <= 8'd64;
       lambda        <= 20'h4_f276;      // 380.5 ps at 812.5 MHz (tau_dz)
       mu_g          <= 4'd6;
@@ -116,7 +118,7 @@ module regs (
           8'h08: preset_acc                  <= pwdata[19:0];
           8'h0C: {fine_per_tap, gain_taps}   <= {pwdata[27:16], pwdata[15:0]};
           8'h10: {beta_acq, alpha_acq}       <= {pwdata[20:16], pwdata[11:0]};
-          8'h14: {gear_cycles, beta_trk, alpha_trk} <= {pwdata[31:24], pwdata[20:16], pwdata[11:0]};
+          8'h14: {gear_cycles, beta_trk, beta_trk_frac, alpha_trk} <= {pwdata[31:24], pwdata[20:0]};
           8'h18: lambda                      <= pwdata[19:0];
           8'h1C: {lms_hp, mu_w, mu_g}        <= pwdata[9:0];
           8'h20: {search_wait, carry_enable, relock_enable, preset_start, lms_enable, fa_enable} <=
@@ -139,7 +141,7 @@ module regs (
       8'h08: read_word = {12'd0, preset_acc};
       8'h0C: read_word = {4'd0, fine_per_tap, gain_taps};
       8'h10: read_word = {11'd0, beta_acq, 4'd0, alpha_acq};
-      8'h14: read_word = {gear_cycles, 3'd0, beta_trk, 4'd0, alpha_trk};
+      8'h14: read_word = {gear_cycles, 3'd0, beta_trk, beta_trk_frac, alpha_trk};
       8'h18: read_word = {12'd0, lambda};
       8'h1C: read_word = {22'd0, lms_hp, mu_w, mu_g};
       8'h20: read_word = {16'd0, search_wait, 3'd0, carry_enable, relock_enable, preset_start, lms_enable, fa_enable};

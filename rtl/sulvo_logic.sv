@@ -20,6 +20,7 @@ module sulvo_logic (
     input  logic [4:0]         beta_acq,
     input  logic [11:0]        alpha_trk,
     input  logic [4:0]         beta_trk,
+    input  logic [3:0]         beta_trk_frac,    // the tracking step's sixteenths of a fine LSB
     input  logic [7:0]         gear_cycles,
     input  logic [19:0]        lambda,
     input  logic               fa_enable,
@@ -95,7 +96,7 @@ module sulvo_logic (
   bb_filter u_bb_filter (
       .clk, .rst_n, .run(loop_on), .load(searching), .load_fine(SEARCH_FINE), .carry_enable,
       .coarse_bottom(coarse == 9'd0), .coarse_top(coarse == 9'd511), .early, .dz_out(dz_seen),
-      .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .preset_fine, .fine, .tracking(bb_tracking),
+      .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .beta_trk_frac, .gear_cycles, .preset_fine, .fine, .tracking(bb_tracking),
       .carry_down, .carry_up);
 
   lms u_lms (

@@ -32,6 +32,7 @@ module sulvo_top (
   logic [15:0] gain_taps, gain_now;
   logic [11:0] fine_per_tap, ratio_now, alpha_acq, alpha_trk;
   logic [4:0]  beta_acq, beta_trk;
+  logic [3:0]  beta_trk_frac;
   logic [7:0]  gear_cycles, search_wait;
   logic [3:0]  mu_g, mu_w;
   logic [1:0]  lms_hp;
@@ -46,14 +47,15 @@ module sulvo_top (
       .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
       .locked, .lol, .error, .cal_error, .fa_active, .state, .coarse, .fine, .p, .gain_now, .ratio_now,
       .weights_now, .fcw, .preset_coarse, .preset_fine, .preset_acc, .gain_taps, .fine_per_tap, .stage_weights,
-      .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .lambda, .mu_g, .mu_w, .lms_hp, .fa_enable,
+      .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .beta_trk_frac, .gear_cycles, .lambda, .mu_g, .mu_w, .lms_hp, .fa_enable,
       .lms_enable, .preset_start, .relock_enable, .carry_enable, .search_wait, .postdiv_sel, .clear_error, .loop_reset);
 
   assign loop_rst_n = rst_n & ~loop_reset;
 
   sulvo_logic u_logic (
       .clk, .rst_n(loop_rst_n), .early, .dz_out, .dz_sign, .fcw, .preset_coarse, .preset_fine, .preset_acc, .gain_taps,
-      .fine_per_tap, .stage_weights, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles, .lambda, .fa_enable,
+      .fine_per_tap, .stage_weights, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .beta_trk_frac, .gear_cycles,
+      .lambda, .fa_enable,
       .preset_start, .lms_enable, .relock_enable, .carry_enable, .search_wait, .mu_g, .mu_w, .lms_hp,
       .phase_add(21'sd0), .phase_add_strobe(1'b0), .clear_error,
       .coarse, .fine, .p, .dc, .df, .restart, .locked, .lol, .fa_active, .error, .cal_error, .state,

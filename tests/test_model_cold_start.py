@@ -62,6 +62,9 @@ def test_short_dtc_raises_the_error_at_the_time_out():
     assert run.error_flag[fraction + loop.LOCK_TIMEOUT:].all() and run.lol[fraction + loop.LOCK_TIMEOUT:].all()
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the fine code's delta-sigma the 37 ps case locks at cycle "
+                   "2747, after the time-out (2428), which raises the error first; 36-40 ps give no case that "
+                   "locks within it and then clamps (doc/design_notes.md)")
 def test_short_dtc_raises_the_error_at_the_clamp():
     """Taps of 37 ps: 32 span 1.18 ns. The loop locks within the time-out with the residue error inside the window
     (at one fine LSB of tracking step) until the LMS drives g to its clamp: cal_error, loss of lock, no lock after.

@@ -43,6 +43,7 @@ def random_settings(rng, index):
         fine_per_tap=ratio, stage_weights=tuple(int(np.clip(round(w), 1, 0xFFFF)) for w in weights),
         alpha_acq=int(rng.integers(1, 4096)),
         beta_acq=int(rng.integers(0, 32)), alpha_trk=int(rng.integers(1, 512)), beta_trk=int(rng.integers(0, 8)),
+        beta_trk_frac=int(rng.integers(0, 16)),
         gear_cycles=int(rng.integers(0, 256)), lam=int(rng.integers(0, 1 << 20)),
         fa_enable=int(index not in (3, 11)), kick_cycle=-1, preset_start=int(not cold), lms_enable=int(index >= 4),
         relock_enable=int(index >= 4 and index != 9), search_wait=int(rng.choice([2, 5, 32, 40])),
@@ -109,6 +110,7 @@ def rtl_outputs(player, folder, settings, rows):
     values = ([getattr(settings, n) for n in SETTING_NAMES[:-1]] + [settings.mu_g | settings.mu_w << 4 | settings.lms_hp << 8]
               + list(settings.stage_weights) + [len(rows)])
     values[SETTING_NAMES.index("relock_enable")] |= settings.carry_enable << 1
+    values[SETTING_NAMES.index("beta_trk")] |= settings.beta_trk_frac << 8
     (folder / "settings.hex").write_text("".join(f"{v:x}\n" for v in values))
     words = [fcw << 27 | (phase_add & 0x1FFFFF) << 6 | clear_error << 5 | strobe << 4 | rst_n << 3 | sign << 2
              | dz << 1 | early for early, dz, sign, rst_n, strobe, clear_error, phase_add, fcw in rows]

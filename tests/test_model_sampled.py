@@ -28,9 +28,11 @@ def test_same_edges_as_loop_simulate():
     assert np.array_equal(reference.error, ours["error"])
     assert np.array_equal(reference.coarse, ours["coarse"])
     assert np.array_equal(reference.fine, ours["fine"])
-    # the code after each update is the integral rounded, plus or minus the proportional step
-    tracking = ours["fine"][1:] - np.floor(ours["integ"][:-1] + 0.5)
-    assert set(np.unique(tracking[100:])) <= {-s.beta_acq, -s.beta_trk, s.beta_trk, s.beta_acq}
+    # the code after each update is the integral plus or minus the proportional step through the first-order
+    # delta-sigma: within one LSB of it, and on average the level itself
+    offset = ours["fine"][1:] - ours["integ"][:-1]
+    steps = np.array([-s.beta_acq, -loop.tracking_step(s), loop.tracking_step(s), s.beta_acq])
+    assert np.all(np.min(np.abs(offset[100:, None] - steps[None, :]), axis=1) < 1)
 
 
 @pytest.mark.parametrize("word, late", [(17 << 20, True), (11 << 20, False)])

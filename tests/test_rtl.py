@@ -98,7 +98,7 @@ def preset_rules(words, detector_rows):
      gear_cycles, lambda_, fa_enable, kick_cycle, kick_value, *weights) = words
     kick_value -= (kick_value >> 20) << 21                           # 21-bit two's complement
     fcw_int, fcw_frac = fcw >> 20, fcw & 0xFFFFF
-    integ, quiet, track, holdoff = fine << 8, 0, False, 0
+    integ, residue, quiet, track, holdoff = fine << 8, 0, 0, False, 0
     p = max(8, fcw_int)
     rows = [(coarse, fine, p, *dtc_code(acc, gain_taps, fine_per_tap, weights), 0)]
     waiting = [rows[0][2:5]] * 2    # p and the DTC code leave two edges after the modulator's step
@@ -117,8 +117,8 @@ def preset_rules(words, detector_rows):
         alpha, beta = (alpha_trk, beta_trk) if tracking else (alpha_acq, beta_acq)
         if not held:
             integ = min(0xFFFF, integ + alpha) if early else max(0, integ - alpha)
-            rounded = (integ + 128) >> 8
-            fine = min(255, max(0, rounded + beta if early else rounded - beta))
+            level = min(0xFFFF, max(0, integ + (beta << 8 if early else -(beta << 8)))) + residue
+            fine, residue = min(255, level >> 8), level & 0xFF     # first-order delta-sigma on the level
             if dz_out:
                 quiet, track = 0, False
             else:
@@ -165,7 +165,7 @@ def test_cosim_smoke(smoke_samples):
     assert coarse[9] == coarse[0] + 1 and coarse[14] == coarse[0]      # early dz_sign raises, late lowers (held off 4)
     fine = [row[1] for row in smoke_samples]
     assert fine[1] == fine[2] == fine[0] and fine[3] > fine[0]          # two cycles held, then early raises fine
-    assert fine[15] < fine[14]                                         # late lowers it
+    assert fine[16] < fine[15] <= fine[14]     # late lowers it (the delta-sigma's residue from tracking may hold a cycle)
 
 
 def test_model_matches_cosim(smoke_samples):

@@ -15,7 +15,8 @@ from sulvo.benches import logic_cases
 
 PORTS = {"fcw": "fcw", "preset_coarse": "preset_coarse", "preset_fine": "preset_fine", "preset_acc": "preset_acc",
          "gain_taps": "gain_taps", "fine_per_tap": "fine_per_tap", "alpha_acq": "alpha_acq", "beta_acq": "beta_acq",
-         "alpha_trk": "alpha_trk", "beta_trk": "beta_trk", "gear_cycles": "gear_cycles", "lam": "lambda",
+         "alpha_trk": "alpha_trk", "beta_trk": "beta_trk", "beta_trk_frac": "beta_trk_frac", "gear_cycles": "gear_cycles",
+         "lam": "lambda",
          "fa_enable": "fa_enable", "preset_start": "preset_start", "lms_enable": "lms_enable",
          "relock_enable": "relock_enable", "carry_enable": "carry_enable", "search_wait": "search_wait",
          "mu_g": "mu_g", "mu_w": "mu_w", "lms_hp": "lms_hp", "stage_weights": "stage_weights"}

@@ -129,7 +129,7 @@ def linear_check(blocks, settings, dco_model):
     bandwidth of reference-to-feedback from the sampled run against the linear form with the gains of the same
     run: the detector's per modulator phase, the integral's rounding, K_T at the coarse code the loop holds."""
     n = loop_bench.N_TARGET
-    step = n * settings.beta_trk * dco_model.kt[settings.preset_coarse]   # proportional step at the feedback edge
+    step = n * loop.tracking_step(settings) * dco_model.kt[settings.preset_coarse]   # proportional step at the feedback edge
     sigma_in = min(CHECK_MULT * step, blocks.tau_dz / 8)            # dominates the limit cycle, never reaches the window
     rng = np.random.default_rng(CHECK_SEED)
     total = CHECK_SKIP + CHECK_CYCLES
@@ -158,7 +158,8 @@ def linear_check(blocks, settings, dco_model):
     # share of the divider cycle left after the update: the period changes update_delay after the reference
     share = float(np.mean((result["t_div"][CHECK_SKIP + 1:] - result["t_ref"][CHECK_SKIP:-1]
                            - blocks.update_delay) / blocks.t_ref))
-    system = linear.closed_loop(kbpd, n, kt, settings.alpha_trk, settings.beta_trk, share, blocks.t_ref, kq=kq)
+    system = linear.closed_loop(kbpd, n, kt, settings.alpha_trk, loop.tracking_step(settings), share, blocks.t_ref,
+                                kq=kq)
     linear_bw = linear.bandwidth(freqs, linear.magnitude(system, freqs))
     return dict(sigma_in=sigma_in, sigma_error=float(np.std(result["error"][part])), kbpd=kbpd, kq=kq, share=share,
                 sampled_bw=sampled_bw, linear_bw=linear_bw)

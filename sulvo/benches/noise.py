@@ -467,17 +467,27 @@ def detector_sigmas(measured):
     return rms["ref"][0], float(np.hypot(rms["dtc"][0], rms["bbpd"][0]))
 
 
-def gain_trial(measured, betas=(1, 2, 3)):
-    """Tracking gains other than design()'s (alpha at beta / BB_RATIO, as design() sets it), and design()'s own:
-    a study on a run's record, printed as comments, never a figure."""
+def gain_trial(measured, steps=((0, 4), (0, 5), (0, 6), (1, 0)), mu_w=None):
+    """Tracking steps (beta_trk, beta_trk_frac: whole and sixteenths of a fine LSB; alpha at the step / BB_RATIO)
+    other than the shipped one, and the shipped one: a study on a run's record, printed as comments, never a
+    figure. mu_w: the stage weights' LMS step for the trial (None: the shipped one)."""
     dco_noise, _ = dco_phase_noise(measured)
     sigma_ref, sigma_fb = detector_sigmas(measured)
-    for beta in (*betas, None):
-        change = {} if beta is None else dict(beta_trk=beta, alpha_trk=max(1, round(beta * 256 / loop_bench.BB_RATIO)))
-        found, settings, _ = loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change)
-        print(f"# trial beta_trk = {settings.beta_trk}, alpha_trk = {settings.alpha_trk}"
-              f"{' (design())' if beta is None else ''} (step {N * settings.beta_trk * measured['kt'] * 1e12:.2f} ps): "
-              f"error {found['sigma_error'] * 1e12:.2f} ps rms, jitter {found['jitter'] * 1e12:.2f} ps, "
+    for step in (*steps, None):
+        change = {} if mu_w is None else dict(mu_w=mu_w)
+        if step is not None:
+            sixteenths = 16 * step[0] + step[1]
+            change |= dict(beta_trk=step[0], beta_trk_frac=step[1],
+                           alpha_trk=max(1, round(sixteenths * 16 / loop_bench.BB_RATIO)))
+        try:
+            found, settings, _ = loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change)
+        except ValueError as failed:
+            print(f"# trial {step} mu_w {change.get('mu_w')}: {failed}", flush=True)
+            continue
+        lsb = loop_bench.model.tracking_step(settings)
+        print(f"# trial beta_trk {settings.beta_trk} + {settings.beta_trk_frac}/16, alpha_trk {settings.alpha_trk}, "
+              f"mu_w {settings.mu_w}{' (shipped)' if step is None else ''} (step {N * lsb * measured['kt'] * 1e12:.2f}"
+              f" ps): error {found['sigma_error'] * 1e12:.2f} ps rms, jitter {found['jitter'] * 1e12:.2f} ps, "
               f"bandwidth {found['bw'] / 1e6:.2f} MHz (linear {found['bw_linear'] / 1e6:.2f})", flush=True)
 
 
@@ -516,7 +526,8 @@ def figures(measured):
     spice.figure("noisy_alpha_trk", settings.alpha_trk)
     spice.figure("noisy_mu_g", settings.mu_g)
     spice.figure("noisy_mu_w", settings.mu_w)
-    spice.figure("bb_step_trk_ps", N * settings.beta_trk * measured["kt"] * 1e12)
+    spice.figure("noisy_beta_trk_frac", settings.beta_trk_frac)
+    spice.figure("bb_step_trk_ps", N * loop_bench.model.tracking_step(settings) * measured["kt"] * 1e12)
     spice.figure("est_error_rms_ps", found["sigma_error"] * 1e12)
     spice.figure("est_kbpd_per_ps", found["kbpd"] * 1e-12)
     spice.figure("jitter_rms_ps", found["jitter"] * 1e12)
@@ -524,7 +535,8 @@ def figures(measured):
     spice.figure("est_bandwidth_linear_mhz", found["bw_linear"] / 1e6)
     spice.figure("est_h_coherence", found["coherence_dco"])
     # linear estimate of the jitter by source, on the run's own detector gain
-    system = linear.closed_loop(found["kbpd"], N, measured["kt"], settings.alpha_trk, settings.beta_trk, share,
+    system = linear.closed_loop(found["kbpd"], N, measured["kt"], settings.alpha_trk,
+                                loop_bench.model.tracking_step(settings), share,
                                 T_REF)
     parts = noise.linear_spectrum(found["freqs"], system, dco_noise, np.hypot(sigma_ref, sigma_fb),
                                   found["sigma_error"], T_REF)

@@ -7,6 +7,7 @@ module tb_bb_filter;
   logic clk = 0, rst_n = 0, run = 1, early = 0, dz_out = 0;
   logic [11:0] alpha_acq = 12'h100, alpha_trk = 12'h040;   // 1 and 0.25 LSB a cycle
   logic [4:0]  beta_acq = 5'd4, beta_trk = 5'd2;
+  logic [3:0]  beta_trk_frac = 4'd0;
   logic [7:0]  gear_cycles = 8'd4;
   logic [7:0]  preset_fine = 8'd128;
   logic [7:0]  fine;
@@ -32,9 +33,10 @@ module tb_bb_filter;
     @(negedge clk) rst_n = 1;
   endtask
 
-  // fine after each cycle: integ (u8.8) rounded plus or minus beta
-  int want_early_quiet [8] = '{133, 134, 135, 136, 134, 135, 135, 135};
-  int want_late_quiet  [6] = '{128, 127, 126, 125, 127, 127};
+  // fine after each cycle: integ (u8.8) plus or minus beta through the first-order delta-sigma (whole codes
+  // while the integral moves by whole LSBs; in tracking, 132.25 + 2, 132.5 + 2, ... leave 0.25, 0.75, 0.5, 0.5)
+  int want_early_quiet [8] = '{133, 134, 135, 136, 134, 134, 135, 135};
+  int want_late_quiet  [6] = '{128, 127, 126, 125, 127, 126};
 
   initial begin
     @(posedge clk); #1 check(fine == 128 && dut.integ == 16'h8000 && !tracking, "reset to preset");
@@ -53,8 +55,9 @@ module tb_bb_filter;
 
     // hold while not running
     run = 0;
-    cycle_check(1, 0, 127, "hold 1");
-    cycle_check(1, 1, 127, "hold 2");
+    cycle_check(1, 0, 126, "hold 1");
+    cycle_check(1, 1, 126, "hold 2");
+    check(dut.residue == 8'd192, $sformatf("residue held: %0d", dut.residue));
     run = 1;
 
     // clamps: integ and fine stay within 0..255 (acquisition gains throughout, 8 LSB a cycle)

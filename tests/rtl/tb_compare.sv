@@ -17,6 +17,7 @@ module tb_compare;
   logic [15:0] gain_taps;
   logic [11:0] fine_per_tap, alpha_acq, alpha_trk;
   logic [4:0]  beta_acq, beta_trk;
+  logic [3:0]  beta_trk_frac;
   logic [7:0]  gear_cycles;
   logic [19:0] lambda;
   logic        fa_enable;
@@ -48,8 +49,8 @@ module tb_compare;
                                                      settings[3][19:0]};   // fcw: then from the stimulus
     {gain_taps, fine_per_tap, alpha_acq, beta_acq} = {settings[4][15:0], settings[5][11:0], settings[6][11:0],
                                                       settings[7][4:0]};
-    {alpha_trk, beta_trk, gear_cycles, lambda, fa_enable} = {settings[8][11:0], settings[9][4:0],
-                                                            settings[10][7:0], settings[11][19:0], settings[12][0]};
+    {alpha_trk, beta_trk, beta_trk_frac} = {settings[8][11:0], settings[9][4:0], settings[9][11:8]};
+    {gear_cycles, lambda, fa_enable} = {settings[10][7:0], settings[11][19:0], settings[12][0]};
     {preset_start, lms_enable, relock_enable, carry_enable} = {settings[13][0], settings[14][0], settings[15][0],
                                                              settings[15][1]};
     {search_wait, mu_g, mu_w, lms_hp} = {settings[16][7:0], settings[17][3:0], settings[17][7:4], settings[17][9:8]};

@@ -24,6 +24,7 @@ module tb_regs;
   logic [15:0] gain_taps;
   logic [11:0] fine_per_tap, alpha_acq, alpha_trk;
   logic [4:0]  beta_acq, beta_trk;
+  logic [3:0]  beta_trk_frac;
   logic [3:0]  mu_g, mu_w;
   logic [1:0]  lms_hp;
   logic        fa_enable, lms_enable, preset_start, relock_enable, carry_enable, clear_error;
@@ -54,10 +55,10 @@ module tb_regs;
   logic [7:0]  addresses [13] = '{8'h00, 8'h04, 8'h08, 8'h0C, 8'h10, 8'h14, 8'h18, 8'h1C, 8'h20, 8'h24,
                                   8'h38, 8'h3C, 8'h40};
   logic [31:0] patterns  [13] = '{32'h0155_5555, 32'h00AA_01AA, 32'h000A_5A5A, 32'h0ABC_1234, 32'h0015_0ABC,
-                                  32'h9A1B_0DEF, 32'h0005_A5A5, 32'h0000_01C3, 32'h0000_2119, 32'h0000_0002,
+                                  32'h9A1B_9DEF, 32'h0005_A5A5, 32'h0000_01C3, 32'h0000_2119, 32'h0000_0002,
                                   32'h1357_2468, 32'h9BDF_ACE0, 32'h7777_8642};
   logic [31:0] masks     [13] = '{32'h01FF_FFFF, 32'h00FF_01FF, 32'h000F_FFFF, 32'h0FFF_FFFF, 32'h001F_0FFF,
-                                  32'hFF1F_0FFF, 32'h000F_FFFF, 32'h0000_03FF, 32'h0000_FF1F, 32'h0000_0003,
+                                  32'hFF1F_FFFF, 32'h000F_FFFF, 32'h0000_03FF, 32'h0000_FF1F, 32'h0000_0003,
                                   32'hFFFF_FFFF, 32'hFFFF_FFFF, 32'h0000_FFFF};
 
   initial begin
@@ -80,7 +81,7 @@ module tb_regs;
     end
     check(fcw == 25'h155_5555 && preset_coarse == 9'h1AA && preset_fine == 8'hAA && gain_taps == 16'h1234 &&
           fine_per_tap == 12'hABC && beta_acq == 5'h15 && alpha_acq == 12'hABC && gear_cycles == 8'h9A &&
-          beta_trk == 5'h1B && alpha_trk == 12'hDEF && lambda == 20'h5A5A5 && mu_w == 4'hC && mu_g == 4'h3 &&
+          beta_trk == 5'h1B && beta_trk_frac == 4'h9 && alpha_trk == 12'hDEF && lambda == 20'h5A5A5 && mu_w == 4'hC && mu_g == 4'h3 &&
           lms_hp == 2'd1 &&
           search_wait == 8'h21 && carry_enable && relock_enable && !preset_start && !lms_enable && fa_enable && postdiv_sel == 2,
           "fields on their ports");

@@ -15,6 +15,7 @@ module tb_reset;
   logic [4:0][15:0] stage_weights = {16'd6144, 16'd3072, 16'd1536, 16'd768, 16'd384};   // 2^k taps
   logic [11:0] alpha_acq = 12'h100, alpha_trk = 12'h040;
   logic [4:0]  beta_acq = 5'd4, beta_trk = 5'd2;
+  logic [3:0]  beta_trk_frac = 4'd0;
   logic [7:0]  gear_cycles = 8'd4;
   logic [19:0] lambda = 20'h40000;
   logic        fa_enable = 1;
