@@ -17,6 +17,8 @@ STAGES = 5                  # DTC coarse stages, stage k nominally 2^k taps
 W_MIN, W_MAX = 1, 0xFFFF    # stage weights, u12.4 fine LSBs
 RESIDUE_BITS = 8            # residue bits the gain LMS sees (acc[19:12])
 FRACTION_BITS = 8           # the gain's fraction below its LSB, and the low-pass's
+WEIGHT_LEAK = 8            # one weight step in this many toward 2^k taps of the preset ratio: pins the weights'
+                            # and the gain's shared scale where a channel's few residues leave it free
 
 
 def nominal_weights(fine_per_tap):
@@ -141,6 +143,7 @@ class Lms:
     lowpass: int = 0         # LP(q), FRACTION_BITS fraction bits
     gain_fraction: int = 0
     freeze: int = 0
+    leak_count: int = 0      # free-running: the weights' update at its wrap steps toward 2^k taps
     rescaling: int = 0
     dividend: int = 0
     quotient: int = 0
@@ -187,10 +190,16 @@ class Lms:
                 self.gain = g
         if enabled and s.mu_w:
             # early: the edge came too soon. With stage k on the line is shorter than w_k says: w_k down;
-            # with it off the other stages and the fine code carried the delay: w_k up.
+            # with it off the other stages and the fine code carried the delay: w_k up. One update in WEIGHT_LEAK
+            # steps toward 2^k taps of the preset ratio instead: where the error leaves a direction free (a
+            # channel of few residues), that sets it; elsewhere it moves the weights by a small share of a step.
             step, weights = 1 << (s.mu_w - 1), list(self.weights)
+            leak = self.leak_count == WEIGHT_LEAK - 1
+            reference = nominal_weights(self.ratio)
             for k in range(STAGES):
-                up = bool(early) != bool(self.dc_d >> k & 1)
+                up = (weights[k] < reference[k]) if leak else (bool(early) != bool(self.dc_d >> k & 1))
+                if leak and weights[k] == reference[k]:
+                    continue
                 w = weights[k] + (step if up else -step)
                 if w > W_MAX or w < W_MIN:
                     weights[k], self.cal_error = (W_MAX if up else W_MIN), 1
@@ -201,6 +210,7 @@ class Lms:
             self.cal_error = 1
         self.residue_d, self.dc_d = int(residue), int(dc)
         self.freeze = FREEZE if aid_step else max(self.freeze - 1, 0)
+        self.leak_count = (self.leak_count + 1) % WEIGHT_LEAK
 
         finishing = bool(self.rescaling and self.quotient_bit == 0)
         if not self.rescaling:

@@ -42,34 +42,42 @@ class Blocks:
 
 @dataclass
 class Settings:
-    """The logic's registers (sulvo_logic ports). From preset_start on, the defaults are the d_cosim wrapper's
-    (the transistor run); the register block's reset values start cold with LMS, reacquisition and carry on."""
+    """The logic's registers (sulvo_logic ports); the defaults are the register block's reset values (rtl/regs.sv),
+    the state the IP ships in: a cold start at 812.5 MHz with every LMS, reacquisition and the carry on. An
+    integrator writes the word and the presets (fcw to stage_weights); the rest are the loop's settings."""
 
     fcw: int = (16 << 20) | (FRAC // 4)
     preset_coarse: int = 256
     preset_fine: int = 128
     preset_acc: int = 0
-    gain_taps: int = 16 << 11     # u5.11 DTC taps per DCO period
-    fine_per_tap: int = 64 << 5   # u7.5 fine LSBs per tap
-    stage_weights: tuple = nominal_weights(64 << 5)   # u12.4 fine LSBs of coarse stages 0..4
-    alpha_acq: int = 256          # 2^-8 LSB
-    beta_acq: int = 4
-    alpha_trk: int = 64
-    beta_trk: int = 2
-    beta_trk_frac: int = 0        # the tracking proportional step's fraction, 1/16 LSB (added to beta_trk)
+    gain_taps: int = 23674        # u5.11 DTC taps per DCO period: 11.56 at 812.5 MHz (the drawn DTC at tt)
+    fine_per_tap: int = 2210      # u7.5 fine LSBs per tap: 69.06
+    stage_weights: tuple = nominal_weights(2210)   # u12.4 fine LSBs of coarse stages 0..4: 2^k taps
+    alpha_acq: int = 288          # 2^-8 LSB
+    beta_acq: int = 18            # 20 ps at the feedback edge at tt
+    alpha_trk: int = 12           # the tracking step over 16, as in acquisition
+    beta_trk: int = 0
+    beta_trk_frac: int = 12       # the tracking proportional step's fraction, 1/16 LSB (added to beta_trk): 0.75 LSB
     gear_cycles: int = 64         # quiet cycles before the tracking gains (the lock flag needs 64 too)
-    lam: int = FRAC // 8          # frequency-aid phase jump, 2^-20 DCO periods
+    lam: int = 0x4F276            # frequency-aid phase jump, 2^-20 DCO periods: 380.5 ps at 812.5 MHz (tau_dz at tt)
     fa_enable: int = 1
-    kick_cycle: int = -1          # logic cycle of a phase step written to the modulator
+    kick_cycle: int = -1          # logic cycle of a phase step written to the modulator (not a register)
     kick_value: int = 0
-    preset_start: int = 1         # 1: reset enters tracking with the presets (the transistor run)
-    lms_enable: int = 0
-    relock_enable: int = 0        # loss of lock in tracking returns to acquisition
+    preset_start: int = 0         # 1: reset enters tracking with the presets (the transistor run)
+    lms_enable: int = 1
+    relock_enable: int = 1        # loss of lock in tracking returns to acquisition
     search_wait: int = 32         # band search: cycles from a step's start to the sign's reading, >= 3
-    mu_g: int = 0                 # LMS steps 2^(mu-1) LSB; 0: that gain not calibrated
-    mu_w: int = 0                 # stage weights' LMS step 2^(mu_w-1) of 1/16 LSB; 0: not calibrated
-    carry_enable: int = 0         # coarse carry when the fine integral nears a rail
+    mu_g: int = 7                 # LMS steps 2^(mu-1) LSB; 0: that gain not calibrated
+    mu_w: int = 2                 # stage weights' LMS step 2^(mu_w-1) of 1/16 LSB (1/8 LSB); 0: not calibrated
+    carry_enable: int = 1         # coarse carry when the fine integral nears a rail
     lms_hp: int = 2               # gain LMS: 0 sign-sign; n > 0 sign-data on the residue less its 2^-n low-pass
+
+
+# What the d_cosim wrapper (cosim/sulvo_cosim.sv) ties for the transistor loop run: a preset start in tracking from
+# the loop bench's codes, no LMS (the run is 18-80 cycles, the LMS's steps would not settle in it), no
+# reacquisition or carry (the run holds one band), the whole-LSB tracking step of preset.hex.
+COSIM_TIES = dict(preset_start=1, lms_enable=0, relock_enable=0, carry_enable=0, mu_g=0, mu_w=0, lms_hp=2,
+                  search_wait=32, beta_trk_frac=0)
 
 
 def clamp(x, lo, hi):

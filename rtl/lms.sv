@@ -37,6 +37,7 @@ module lms #(
   localparam int FW = $clog2(FREEZE + 1), HW = $clog2((HOP_IDLE > HOP_QUIET ? HOP_IDLE : HOP_QUIET) + 1);
   localparam logic [15:0] G_MIN = 16'd1, G_MAX = 16'hffff;
   localparam logic [15:0] W_MIN = 16'd1, W_MAX = 16'hffff;
+  localparam int WEIGHT_LEAK = 8;      // one weight update in 8 steps toward 2^k taps of the ratio (the scale's pin)
 
   // the code of feedback edge k+2 is registered at edge j: the sign reaching us now is one register older
   logic [7:0]  q_d;
@@ -59,6 +60,10 @@ module lms #(
   logic [4:0][16:0] w_plus, w_minus;
   logic [4:0][15:0] w_next, w_next_plus, w_next_minus;
   logic [4:0]  w_clamped, w_clamped_plus, w_clamped_minus;
+  logic [$clog2(WEIGHT_LEAK)-1:0] leak_count;
+  logic        leak;
+  logic [4:0][15:0] w_reference;       // 2^k taps of the ratio in use, u12.4
+  logic [4:0]  w_hold;
 
   // e = +1 for feedback early (delay short); mu = 0: off. lms_hp = 0: g += 2^(mu_g-1)*e*sgn(q - 1/2).
   // lms_hp = n > 0: g += 2^(mu_g-1)*e*(q - LP(q)) / 256. At slow fractions the loop tracks the residue's ramp and
@@ -70,7 +75,17 @@ module lms #(
   // Frozen while the aid acts and FREEZE cycles after, at integer N, while rescaling and while not run.
   assign update = run & ~rescaling & (fcw_active[19:0] != 20'd0) & ~aid_step & (freeze_count == '0);
   assign up_g   = (early == q_d[7]);
-  assign up_w   = {5{early}} ^ dc_d;
+  // One update in WEIGHT_LEAK steps each weight toward w_reference instead: the gain and the weights share one
+  // scale that a channel of few residues leaves free (they drifted together); this sets it, and elsewhere moves
+  // the weights by a small share of their steps.
+  assign leak   = (leak_count == $clog2(WEIGHT_LEAK)'(WEIGHT_LEAK - 1));
+  for (genvar k = 0; k < 5; k++) begin : g_reference
+    assign w_reference[k] = 16'((17'(fine_per_tap) << k) >> 1);
+    assign w_hold[k]      = leak && (weights[k] == w_reference[k]);
+  end
+  assign up_w   = leak ? {weights[4] < w_reference[4], weights[3] < w_reference[3], weights[2] < w_reference[2],
+                          weights[1] < w_reference[1], weights[0] < w_reference[0]}
+                       : {5{early}} ^ dc_d;
   assign step_g = 17'd1 << (mu_g - 4'd1);   // mu = 0: that gain is not calibrated
   assign step_w = 17'd1 << (mu_w - 4'd1);
   // early comes late (the detector latches at the reference's rise, 8 ns before this edge): each step is formed
@@ -97,8 +112,8 @@ module lms #(
     assign w_clamped_minus[k] = w_minus[k][16] || w_minus[k][15:0] < W_MIN;
     assign w_next_plus[k]     = w_clamped_plus[k] ? W_MAX : w_plus[k][15:0];
     assign w_next_minus[k]    = w_clamped_minus[k] ? W_MIN : w_minus[k][15:0];
-    assign w_next[k]          = up_w[k] ? w_next_plus[k] : w_next_minus[k];
-    assign w_clamped[k]       = up_w[k] ? w_clamped_plus[k] : w_clamped_minus[k];
+    assign w_next[k]          = w_hold[k] ? weights[k] : up_w[k] ? w_next_plus[k] : w_next_minus[k];
+    assign w_clamped[k]       = ~w_hold[k] & (up_w[k] ? w_clamped_plus[k] : w_clamped_minus[k]);
   end
 
   // rescale: quotient of g * N_old by N_new, one bit a cycle from bit 17
@@ -130,6 +145,7 @@ module lms #(
       q_lp         <= '0;
       gain_frac    <= '0;
       freeze_count <= '0;
+      leak_count   <= '0;
       gain_taps    <= preset_gain;
       fine_per_tap <= preset_ratio;
       weights      <= preset_weights;
@@ -148,6 +164,7 @@ module lms #(
       dc_d         <= dc;
       q_lp         <= q_lp + 16'(lp_step);
       freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
+      leak_count   <= leak_count + 1'b1;
 
       // gain_frac clears whenever g loads other than by a sign-data step (clamps, sign-sign, the rescale)
       if (update && mu_g != 4'd0 && lms_hp != 2'd0) begin

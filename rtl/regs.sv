@@ -90,13 +90,13 @@ module regs (
       for (int k = 0; k < 5; k++) stage_weights[k] <= 16'(1105) << k;   // 2^k taps, u12.4
       alpha_acq     <= 12'd288;
       beta_acq      <= 5'd18;
-      alpha_trk     <= 12'd16;        // tracking: one fine LSB proportional, the same ratio
-      beta_trk      <= 5'd1;
-      beta_trk_frac <= 4'd0;
+      alpha_trk     <= 12'd12;        // tracking: 0.75 fine LSB proportional (through the fine code's
+      beta_trk      <= 5'd0;          // delta-sigma), the same ratio: 1.5-3 MHz at every corner with the
+      beta_trk_frac <= 4'd12;         // stage weights learned (model bench's noisy run)
       gear_cycles   <= 8'd64;
       lambda        <= 20'h4_f276;      // 380.5 ps at 812.5 MHz (tau_dz)
-      mu_g          <= 4'd6;
-      mu_w          <= 4'd0;
+      mu_g          <= 4'd7;            // the gain's step over the weights': the scale settles first
+      mu_w          <= 4'd2;            // the stage weights learn, 1/8 fine LSB a step: the spur rows
       lms_hp        <= 2'd2;            // the gain LMS without the sign-sign's bias at slow fractions
       fa_enable     <= 1'b1;
       lms_enable    <= 1'b1;

@@ -31,7 +31,8 @@ def hop(tau, step, n_from, n_to, carry=1):
     settings = loop.Settings(fcw=int(n_from * loop.FRAC), preset_coarse=400, preset_fine=128,
                              gain_taps=int(round(t_from / TAP * 2**11)), fine_per_tap=24 << 5,
                              stage_weights=logic_blocks.nominal_weights(24 << 5), lms_enable=1,
-                             relock_enable=1, mu_g=6, mu_w=0, carry_enable=carry, **gains(n_from, t_from))
+                             relock_enable=1, mu_g=6, mu_w=0, carry_enable=carry, preset_start=1, beta_trk_frac=0,
+                             **gains(n_from, t_from))
     run = loop.simulate(blocks, settings, CYCLES, words=[(WRITE, dict(fcw=int(n_to * loop.FRAC), **gains(n_to, t_to)))])
     ppm = (np.diff(run.t_fb) - 1 / F_REF) * F_REF * 1e6
     mean16 = np.convolve(ppm, np.ones(16) / 16, "valid")

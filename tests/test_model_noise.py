@@ -4,6 +4,11 @@ import numpy as np
 import pytest
 
 from model import loop, noise, sampled
+from model.logic_blocks import nominal_weights
+
+# the gains these tests were written at (16 taps a period, 64 fine LSBs a tap), not the register reset
+TEST_GAINS = dict(gain_taps=16 << 11, fine_per_tap=64 << 5, stage_weights=nominal_weights(64 << 5), alpha_acq=256,
+                  beta_acq=4, alpha_trk=64, beta_trk=2, lam=loop.FRAC // 8)
 
 F0, T_REF = 812.5e6, 20e-9
 
@@ -79,7 +84,7 @@ def blocks():
 def settings():
     coarse = int((1 / F0 - 1 / 1515e6 - 128 * 0.08e-12) / 3.8e-12)
     fine = int(round((1 / F0 - 1 / 1515e6 - coarse * 3.8e-12) / 0.08e-12))
-    return loop.Settings(preset_coarse=coarse, preset_fine=fine, kick_cycle=-1)
+    return loop.Settings(preset_coarse=coarse, preset_fine=fine, kick_cycle=-1, **TEST_GAINS, **loop.COSIM_TIES)
 
 
 def test_noise_inputs_of_the_sampled_run():

@@ -3,6 +3,11 @@ import numpy as np
 import pytest
 
 from model import logic_blocks, loop, sampled
+from model.logic_blocks import nominal_weights
+
+# the gains these tests were written at (16 taps a period, 64 fine LSBs a tap), not the register reset
+TEST_GAINS = dict(gain_taps=16 << 11, fine_per_tap=64 << 5, stage_weights=nominal_weights(64 << 5), alpha_acq=256,
+                  beta_acq=4, alpha_trk=64, beta_trk=2, lam=loop.FRAC // 8)
 
 COARSE_STEP, KT = 3.8e-12, 0.08e-12
 
@@ -18,7 +23,8 @@ def blocks():
 def settings(freq, fcw):
     coarse = int((1 / freq - 1 / 1515e6 - 128 * KT) / COARSE_STEP)
     fine = int(round((1 / freq - 1 / 1515e6 - coarse * COARSE_STEP) / KT))
-    return loop.Settings(fcw=fcw, preset_coarse=coarse, preset_fine=fine, kick_cycle=-1)
+    return loop.Settings(fcw=fcw, preset_coarse=coarse, preset_fine=fine, kick_cycle=-1, **TEST_GAINS,
+                         **loop.COSIM_TIES)
 
 
 def test_same_edges_as_loop_simulate():

@@ -107,9 +107,6 @@ def test_highpass_lms_rescales_a_word_change_as_sign_sign():
     assert highpass.gain_fraction == 0                            # the quotient loads with no fraction
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the fine code's delta-sigma the high-passed LMS's spur is "
-                   "5.3 dB under sign-sign's (-47.6 against -42.4 dBc), short of the 6 dB; the gains still settle "
-                   "as asserted (doc/design_notes.md)")
 def test_highpass_lms_settles_the_slow_fraction_where_sign_sign_does_not():
     # linear DTC, N = 16 + 1/64, weights held, at the tracking step the LMS mode was chosen at (a quarter of
     # acquisition's, 4 LSBs): sign-sign settles 0.23 % off T_DCO / tap, the high-passed LMS 0.03 %, 11.6 dB lower

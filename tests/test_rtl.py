@@ -175,7 +175,7 @@ def test_model_matches_cosim(smoke_samples):
     words = [int(line, 16) for line in (ROOT / "tests/rtl/cosim_smoke.hex").read_text().split()]
     names = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
              "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "kick_cycle", "kick_value"]
-    settings = loop.Settings(**dict(zip(names, words)), stage_weights=tuple(words[len(names):]))
+    settings = loop.Settings(**dict(zip(names, words)), stage_weights=tuple(words[len(names):]), **loop.COSIM_TIES)
     settings.kick_cycle = -1 if settings.kick_cycle == 0xFFFF else settings.kick_cycle
     logic = loop.Logic(settings)
     rows = [(logic.coarse, logic.fine, logic.p, logic.dc, logic.df, logic.fa_active)]

@@ -19,8 +19,6 @@ HOP_TIME = 30e-6
 RESCALE_CYCLES = 32    # word write to the rescaled gain: the divider takes 18 cycles
 RESCALE_TOLERANCE = 0.005   # rescaled gain against the old one times N_old / N_new
 GAIN_TOLERANCE = 0.01       # LMS gain at the run's end against the new period over the tap
-WEIGHT_MU = 5               # stage weights' LMS step: the spur bench's (spur.LMS_MU_W; 4 until that moved to 5)
-LMS_HP = 2                  # gain LMS sign-data on the residue high-passed at 2^-2 (the register's reset)
 WEIGHT_ERROR_PS = 10.0      # the stage-weight case: DTC code error peak over the channel's residues at the end
 WEIGHT_ERROR_SHARE = 1 / 3  # and at most this share of the presets' peak
 
@@ -47,26 +45,15 @@ def blocks(c, tap_scale=1.0, stage_errors=False):
                        fixed_delay=c["fixed_delay"], bbpd_zero=c["bbpd_zero"], tau_dz=c["tau_dz"])
 
 
-def gains(c, n):
-    """Bang-bang gains, aid jump and DTC gain for a division ratio n at a corner."""
+def cold_settings(c, n, gain_scale=1.0):
+    """Cold start in the shipped state (the register reset, every LMS on) with the presets an integrator writes:
+    the word, the DTC gain for it (gain_scale times the corner's), the fine LSBs per tap and stage weights of 2^k
+    taps (what a chip knows without a bench)."""
     t = 1 / (n * F_REF)
-    kt = t * 2 * c["coarse_step"] / 255
-    beta = int(np.clip(round(BB_STEP / (n * kt)), 1, 31))
-    alpha = int(np.clip(round(beta * 256 / BB_RATIO), 1, 4095))
-    return dict(fcw=int(round(n * loop.FRAC)), alpha_acq=alpha, beta_acq=beta, alpha_trk=max(1, alpha // 4),
-                beta_trk=max(1, beta // 4), lam=int(round(c["tau_dz"] / t * loop.FRAC)),
-                gain_taps=min(0xFFFF, int(round(t / c["tap"] * 2**11))))
-
-
-def cold_settings(c, n, gain_scale=1.0, mu_w=0):
-    """Cold start; stage weights preset to 2^k taps (what a chip knows without a bench)."""
-    g = gains(c, n)
-    g["gain_taps"] = min(0xFFFF, int(round(g["gain_taps"] * gain_scale)))
     ratio = int(round(c["tap"] / c["lsb"] * 32))
-    return loop.Settings(preset_coarse=0, preset_fine=128, preset_acc=0, fine_per_tap=ratio,
-                         stage_weights=nominal_weights(ratio), gear_cycles=64, fa_enable=1,
-                         kick_cycle=-1, preset_start=0, lms_enable=1, relock_enable=1, carry_enable=1,
-                         search_wait=32, mu_g=6, mu_w=mu_w, lms_hp=LMS_HP, **g)
+    return loop.Settings(fcw=int(round(n * loop.FRAC)), preset_fine=128, preset_acc=0, fine_per_tap=ratio,
+                         gain_taps=min(0xFFFF, int(round(t / c["tap"] * 2**11 * gain_scale))),
+                         stage_weights=nominal_weights(ratio), kick_cycle=-1)
 
 
 @dataclass
@@ -85,8 +72,9 @@ class Case:
     def setup(self):
         c = corner(self.corner)
         weights = self.kind == "stage_weights"
-        settings = cold_settings(c, self.n, self.gain_scale, WEIGHT_MU if weights else 0)
-        writes = {self.write_cycle: gains(c, self.n_to)} if self.kind in ("hop", "frac_hop") else {}
+        settings = cold_settings(c, self.n, self.gain_scale)
+        # a hop writes the word alone: the logic rescales the gain, the loop's settings stay
+        writes = {self.write_cycle: dict(fcw=int(round(self.n_to * loop.FRAC)))} if self.kind in ("hop", "frac_hop") else {}
         return blocks(c, self.tap_scale, weights), settings, writes
 
 

@@ -163,9 +163,22 @@ def stage_weights(codes, lsb):
     return tuple(found)
 
 
+def shipped(coarse, fine, tap, lsb, weights=None, **change):
+    """The registers as the IP ships them (model.Settings' defaults, the register reset) with the presets an
+    integrator writes from a characterisation: codes, DTC gain, fine LSBs per tap, stage weights (None: 2^k taps).
+    change: a bench's stated departures."""
+    ratio = int(round(tap / lsb * 2**5))
+    return model.Settings(**{"preset_coarse": coarse, "preset_fine": fine,
+                             "gain_taps": int(round(1 / F_TARGET / tap * 2**11)), "fine_per_tap": ratio,
+                             "stage_weights": logic_blocks.nominal_weights(ratio) if weights is None else tuple(weights),
+                             **change})
+
+
 def design(coarse, fine, kt, tap, lsb, tau, weights=None):
-    """Register settings from the measured gains (rules of the model sweep in doc/design_notes.md). weights: stage
-    weights (u12.4 fine LSBs) measured; None: the nominal 2^k taps."""
+    """The transistor run's register settings from the measured gains (rules of the model sweep in
+    doc/design_notes.md), with what the d_cosim wrapper ties (model.COSIM_TIES): a departure from the shipped state
+    for the 18-80 cycles on transistors. weights: stage weights (u12.4 fine LSBs) measured; None: the nominal 2^k
+    taps."""
     t_dco = 1 / F_TARGET
     beta = int(np.clip(round(BB_STEP / (N_TARGET * kt)), 1, 31))
     alpha = int(np.clip(round(beta * 256 / BB_RATIO), 1, 4095))
@@ -177,7 +190,7 @@ def design(coarse, fine, kt, tap, lsb, tau, weights=None):
         stage_weights=logic_blocks.nominal_weights(ratio) if weights is None else tuple(weights),
         alpha_acq=alpha, beta_acq=beta, alpha_trk=round(beta_trk * 256 / BB_RATIO), beta_trk=beta_trk,
         lam=int(round(tau / t_dco * model.FRAC)), fa_enable=1, kick_cycle=KICK_CYCLE,
-        kick_value=int(round(0.5 * tau / t_dco * model.FRAC)))
+        kick_value=int(round(0.5 * tau / t_dco * model.FRAC)), gear_cycles=64, **model.COSIM_TIES)
 
 
 def write_preset(folder, settings):

@@ -17,7 +17,8 @@ F_REF = 50e6
 F_FROM, F_TO = 600e6, 850e6
 MARGIN = 24             # coarse codes measured beyond the ladder's estimate of the hop's ends
 WIDE_SPAN = 200         # codes: a wider span is measured at every 32-code carry, not every 16
-LOCK_CYCLES = 500        # at 600 MHz before the hop: acquisition and the lock flag's 64 quiet cycles
+LOCK_CYCLES = 2000       # at 600 MHz before the hop: a cold start (band search, acquisition, the lock flag's 64
+                         # quiet cycles; 13-18 us at 812.5 MHz) in the shipped state
 HOP_CYCLES = 3000        # 60 us after the frequency-word step; the settled state must hold for the last 20 us
 # DTC: every fourth tap and the fine stage's binary weights; the hop runs at integer N, where only the gains
 # of design() and the zero-code delay act (the spur bench measures every tap and more fine codes)
@@ -25,8 +26,6 @@ DTC_CODES = ([(dc, 0) for dc in (0, 4, 8, 12, 16, 20, 24, 28, 31)]
              + [(0, df) for df in (16, 32, 64, 127)] + [(16, 64)])
 COLD_CYCLES = 5000       # 100 us: the cold-start row's limit
 COLD_GAINS = (0.7, 1.0, 1.3)   # DTC gain preset against the measured one: LMS from a 30 % error either way
-LMS_MU_G, LMS_MU_W = 6, 0      # LMS steps (2^(mu-1) LSB); stage weights not calibrated, as the logic's cold-start case
-LMS_HP = 2                     # gain LMS sign-data on the residue high-passed at 2^-2, the register's reset
 CHECK_CYCLES = 2 ** 18   # linear-form check: cycles analysed (2^16 left the Welch estimate 6-13 % off), after CHECK_SKIP
 CHECK_SKIP = 2000
 CHECK_SEED = 1
@@ -97,26 +96,26 @@ def measure_blocks():
 
 
 def hop(blocks, settings, dco_model):
-    """Lock at 600 MHz from codes read off the fitted bands, then step the word to 850 MHz. The fine bank's
-    carry is on, as the register block resets it: without it the fine code can end clamped at a rail with
-    850 MHz a code away (ss_cold: coarse 28 at fine 0 is 134 ppm slow)."""
+    """A cold start at 600 MHz in the shipped state (the presets read off the fitted bands; the band search sets
+    the coarse code), then the word stepped to 850 MHz. The fine bank's carry is on, as the register block resets
+    it: without it the fine code can end clamped at a rail with 850 MHz a code away (ss_cold: coarse 28 at fine 0
+    is 134 ppm slow)."""
     coarse, fine = dco_model.codes_for(F_FROM)
     start = loop.Settings(**{**vars(settings), "fcw": int(F_FROM / F_REF) << 20, "preset_coarse": coarse,
-                             "preset_fine": fine, "kick_cycle": -1, "kick_value": 0, "carry_enable": 1})
+                             "preset_fine": fine, "kick_cycle": -1, "kick_value": 0})
     result = sampled.run(blocks, start, LOCK_CYCLES + HOP_CYCLES, hop=(LOCK_CYCLES, int(F_TO / F_REF) << 20))
     freq, t_change = sampled.dco_frequency(result, blocks)
     settle = sampled.settle_time(freq, t_change, F_TO, t_change[LOCK_CYCLES])
     return result, freq, t_change, settle, coarse
 
 
-def cold_start(blocks, settings, gain_scale, lms_hp=LMS_HP):
-    """From reset with the sequencer: band search, integer-N acquisition, fraction, LMS, lock at 812.5 MHz, with
-    the register block's reset enables (carry on). Returns the time (s) from reset release to the lock flag
-    (None if it never rose), and the run. lms_hp: the gain LMS's mode, for studies."""
-    cold = loop.Settings(**{**vars(settings), "preset_start": 0, "preset_coarse": 0, "lms_enable": 1,
-                            "relock_enable": 1, "carry_enable": 1, "mu_g": LMS_MU_G, "mu_w": LMS_MU_W,
-                            "lms_hp": lms_hp, "kick_cycle": -1, "kick_value": 0,
-                            "gain_taps": int(round(settings.gain_taps * gain_scale))})
+def cold_start(blocks, settings, gain_scale, lms_hp=None):
+    """From reset in the shipped state: band search, integer-N acquisition, fraction, every LMS, lock at 812.5
+    MHz, the DTC gain preset gain_scale times the measured one. Returns the time (s) from reset release to the lock
+    flag (None if it never rose), and the run. lms_hp: another gain LMS mode, for studies."""
+    cold = loop.Settings(**{**vars(settings), "kick_cycle": -1, "kick_value": 0,
+                            "gain_taps": int(round(settings.gain_taps * gain_scale)),
+                            **({} if lms_hp is None else {"lms_hp": lms_hp})})
     result = sampled.run(blocks, cold, COLD_CYCLES)
     locked = np.nonzero(result["locked"])[0]
     if len(locked) == 0 or not result["locked"][-1]:
@@ -149,12 +148,12 @@ def linear_check(blocks, settings, dco_model):
     smooth = np.convolve(mag, np.ones(5) / 5, mode="same")
     sampled_bw = linear.bandwidth(freqs[2:-2], smooth[2:-2])
     # The detector's gain per modulator phase (the residue of the code written the update before; the DTC's
-    # residual moves each phase's mean by up to 18 ps against 5-7 ps RMS), and the integral's rounding as a
-    # quantizer: the integrator moves about 0.12 LSB RMS here, so its gain runs 0.1 to 3 with the integrator's
-    # place in its LSB (doc/design_notes.md). With the one Gaussian gain and no quantizer: +3.5 / -36.4 / -20.7 %.
+    # residual moves each phase's mean by up to 18 ps against 5-7 ps RMS). The fine code's delta-sigma passes the
+    # integral at unit gain on average (the rounding it replaced acted as a quantizer of gain 0.1-3 at this
+    # stimulus: doc/design_notes.md).
     kbpd = linear.detector_gain_mixture(result["error"][part], result["residue"][CHECK_SKIP - 1:total - 1],
                                         blocks.bbpd_zero)
-    kq = linear.quantizer_gain(result["integ"][part])
+    kq = 1.0
     # share of the divider cycle left after the update: the period changes update_delay after the reference
     share = float(np.mean((result["t_div"][CHECK_SKIP + 1:] - result["t_ref"][CHECK_SKIP:-1]
                            - blocks.update_delay) / blocks.t_ref))
@@ -174,7 +173,8 @@ def main():
              dtc_coarse=dtc_model.coarse, dtc_fine=dtc_model.fine, dtc_t0=dtc_model.t0, retime_lag=lag,
              **window)   # the run's record of what it measured; nothing reads it back
     c812, f812 = dco_model.codes_for(loop_bench.F_TARGET)
-    settings = loop_bench.design(c812, f812, dco_model.kt[c812], dtc_model.tap, dtc_model.lsb, window["tau_dz"])
+    # the shipped state: the register reset, with the presets an integrator writes from a characterisation
+    settings = loop_bench.shipped(c812, f812, dtc_model.tap, dtc_model.lsb)
 
     spice.figure("dco_fmax_mhz", 1e-6 / dco_model.low[0])
     spice.figure("dco_fmin_mhz", 1e-6 / dco_model.high[-1])
@@ -193,6 +193,7 @@ def main():
     spice.figure("kt_812_fs", dco_model.kt[c812] * 1e15)
     spice.figure("beta_acq", settings.beta_acq)
     spice.figure("alpha_acq", settings.alpha_acq)
+    spice.figure("bb_step_acq_ps", loop_bench.N_TARGET * settings.beta_acq * dco_model.kt[c812] * 1e12)
     spice.figure("lambda_ps", settings.lam / loop.FRAC / loop_bench.F_TARGET * 1e12)
 
     result, freq, t_change, settle, c600 = hop(blocks, settings, dco_model)

@@ -44,9 +44,6 @@ STAGE_INPUT = {"n3": "n2", "n1": "n3"}
 NODE_WEIGHT = {"n3": 2, "n1": 1}    # n2's stage and load are n3's, so n3 counts twice
 SETTLE_CYCLES, RECORD = 4000, 2 ** 18
 SEED = 1
-# The noisy run's LMS: the gain LMS on as the model bench's cold start runs it; the stage weights' LMS off, as
-# there: it needs every tap, which the spur bench measures, and on the 14-code table it reached cal_error at ff_hot
-NOISY_MU_G, NOISY_MU_W = 6, 0
 
 
 # ---------------------------------------------------------------- measurements (tested in tests/test_bench_noise.py)
@@ -449,14 +446,13 @@ def dco_phase_noise(measured):
 
 
 def loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change):
-    """The noisy loop at 812.5 MHz on the measured blocks (a DCO of the measured fine gain about 812.5 MHz),
-    registers of design() (change: other values, for trials), LMS as NOISY_MU_G and NOISY_MU_W. Returns
-    noise.analyse's figures, the settings and the update share."""
+    """The noisy loop at 812.5 MHz on the measured blocks (a DCO of the measured fine gain about 812.5 MHz) in the
+    shipped state (the register reset, every LMS on), but for a preset start in tracking: the run's DCO is one band
+    about the channel, where no band search or integer-N acquisition can run (change: other values, for trials).
+    Returns noise.analyse's figures, the settings and the update share."""
     kt, table, window = measured["kt"], measured["table"], measured["window"]
     blocks = plant.blocks(spur.ChannelDco(T_REF / N, kt), table, window, measured["lag"])
-    base = loop_bench.design(measured["band"], FINE, kt, table.tap, table.lsb, window["tau_dz"])
-    settings = loop_bench.model.Settings(**{**vars(base), "lms_enable": 1, "mu_g": NOISY_MU_G,
-                                            "mu_w": NOISY_MU_W, "lms_hp": 2, **change})
+    settings = loop_bench.shipped(measured["band"], FINE, table.tap, table.lsb, **{"preset_start": 1, **change})
     run = noise.run(blocks, settings, N, dco_noise, sigma_ref, sigma_fb, RECORD, skip=SETTLE_CYCLES, seed=SEED)
     share = float(np.mean((run["t_div"][1:] - run["t_ref"][:-1] - blocks.update_delay) / T_REF))
     return noise.analyse(run, blocks, settings, N, kt, F_OUT, share), settings, share
@@ -520,8 +516,9 @@ def figures(measured):
 
     start = time.process_time()
     found, settings, share = loop_run(measured, dco_noise, sigma_ref, sigma_fb)
-    print(f"# noisy run: registers of design() at tracking gains, gain LMS on (mu_g {settings.mu_g}), stage "
-          f"weights' LMS off (mu_w {settings.mu_w}), seed {SEED}, {RECORD} cycles after {SETTLE_CYCLES}", flush=True)
+    print(f"# noisy run: the shipped registers (mu_g {settings.mu_g}, mu_w {settings.mu_w}, tracking step "
+          f"{loop_bench.model.tracking_step(settings):.4g} LSB) but a preset start in tracking (the run's DCO is one "
+          f"band), seed {SEED}, {RECORD} cycles after {SETTLE_CYCLES}", flush=True)
     spice.figure("noisy_beta_trk", settings.beta_trk)
     spice.figure("noisy_alpha_trk", settings.alpha_trk)
     spice.figure("noisy_mu_g", settings.mu_g)

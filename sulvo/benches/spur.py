@@ -16,14 +16,13 @@ from sulvo.benches import loop as loop_bench
 F_REF = 50e6
 T_REF = 1 / F_REF
 CHANNELS_K = (1, 4, 8, 16, 32)        # N = 16 + k/64
-SETTLE_CYCLES = 4000                  # lock, the tracking gear, and the LMS's convergence from the preset gains
+SETTLE_CYCLES = 32768                 # lock, the tracking gear, and the LMS's convergence from the preset gains: the
+                                      # shipped weight step (1/8 LSB) at N = 16 + 1/64, where each stage bit turns
+                                      # once in 64 cycles (4000 cycles sufficed at 1 LSB a step)
 RECORD = 2 ** 14                      # a multiple of 64: the k/64 channels' spurs fall on bins
 HARMONICS = 64
-# LMS steps (2^(mu-1) LSB); 0: not calibrated. mu_w = 5 (one fine LSB a step): on the drawn DTC's tables the
-# weights at 4 (1/2 LSB) had not settled at N = 16 + 1/64 in sample 4; 6 wanders at ss_cold (model sweep of 4..6,
-# doc/design_notes.md). lms_hp = 2: the gain LMS sign-data on the residue high-passed at 2^-2 (the register's
-# reset; sign-sign left a floor, doc/notes/model.md)
-LMS_MU_G, LMS_MU_W, LMS_HP = 6, 5, 2
+# LMS steps (2^(mu-1) LSB; 0: not calibrated) and the gain LMS's mode: the register reset (the shipped state)
+LMS_MU_G, LMS_MU_W, LMS_HP = (getattr(loop.Settings(), k) for k in ("mu_g", "mu_w", "lms_hp"))
 FINE_MID = 128
 # Fine codes at tap 0: each binary weight alone, the carries below each weight, every 8th code, and mixed codes
 # to check that the two sections add (their taps, 8 to 31, also give the tap estimate that sets the tap codes).
@@ -189,8 +188,9 @@ def main():
     spice.figure("block_runs_min", (time.monotonic() - start) / 60)
     print(f"# DCO: fine gain from coarse {band} at fine 0 and 255; each channel's period at fine 128 (ChannelDco)",
           flush=True)
-    # stage weights preset to 2^k fitted taps, as a chip without a bench has them: the LMS learns the rest
-    base = loop_bench.design(band, FINE_MID, kt, table.tap, table.lsb, window["tau_dz"])
+    # the shipped state (register reset), stage weights preset to 2^k fitted taps, as a chip without a bench has
+    # them: the LMS learns the rest; a preset start in tracking, as the channel's DCO is one band (ChannelDco)
+    base = loop_bench.shipped(band, FINE_MID, table.tap, table.lsb, preset_start=1)
     # the run's record; no bench reads it back (model/spur_floor.py does, offline)
     np.savez(spice.folder() / "blocks.npz", dtc_codes=np.array(codes + FINE_CODES), dtc_coarse=table.coarse,
              dtc_fine=table.fine, dtc_t0=table.t0, kt=kt, **window)
@@ -206,6 +206,8 @@ def main():
     spice.figure("kt_fs", kt * 1e15)
     spice.figure("tau_dz_ps", window["tau_dz"] * 1e12)
     spice.figure("beta_trk", base.beta_trk)
+    spice.figure("beta_trk_frac", base.beta_trk_frac)
+    spice.figure("mu_w", base.mu_w)
     start = time.monotonic()
     worst, results = {}, {}
     for name, fraction in channels(table, 1 / loop_bench.F_TARGET).items():
