@@ -1,7 +1,9 @@
 """The DTC calibration over a long run in the shipped state: a cold start with every LMS on at 812.5 MHz on a model
 bench run's blocks (its DCO table, DTC table and window), then 10^6 cycles; and the noisy loop of the bench's noise
 part held as long. Prints the DTC's realised gain error (the code's delay per residue against the DCO period) and
-the gain register's, at 1500 cycles and at their farthest after it. python3 -m model.calibration RUN [cycles]"""
+the gain register's, at 1500 cycles and at their farthest after it. The model bench's DTC table holds 14 codes
+(taps between them interpolated, which no stage weights represent); SPUR_RUN, a spur bench run's folder, gives its
+table of every tap the loop reaches instead. python3 -m model.calibration RUN [SPUR_RUN] [cycles]"""
 
 import pickle
 import sys
@@ -38,6 +40,16 @@ def dco_from(blocks_file):
     return plant.Dco({c: low[c] for c in codes}, {c: high[c] for c in codes})
 
 
+def spur_table(blocks_file):
+    """The spur bench's DTC table (every tap it measured, the fine codes) from its run's blocks.npz."""
+    saved = np.load(blocks_file)
+    taps = sorted({int(dc) for dc, df in saved["dtc_codes"] if df == 0})
+    coarse, fine, t0 = saved["dtc_coarse"], saved["dtc_fine"], float(saved["dtc_t0"])
+    codes = [(dc, 0) for dc in taps] + [(0, df) for df in range(1, 128)]
+    return plant.Dtc(codes, [t0 + coarse[dc] for dc in taps] + [t0 + fine[df] for df in range(1, 128)],
+                     coarse_max=max(taps))
+
+
 def gain_errors(result, table, t_dco, reads):
     """(cycle, realised gain error %, gain register error %) at each read cycle."""
     ideal = t_dco / table.tap * 2 ** 11
@@ -60,20 +72,25 @@ def report(label, rows, out):
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
-        raise SystemExit("usage: python3 -m model.calibration RUN [cycles] (RUN: a model bench run's folder, with "
-                         "blocks.npz and noise_measured.pkl)")
-    run = Path(sys.argv[1])
-    cycles = int(sys.argv[2]) if len(sys.argv) == 3 else CYCLES
+    args = sys.argv[1:]
+    cycles = int(args.pop()) if args and args[-1].isdigit() else CYCLES
+    if len(args) not in (1, 2):
+        raise SystemExit("usage: python3 -m model.calibration RUN [SPUR_RUN] [cycles] (RUN: a model bench run's "
+                         "folder, with blocks.npz and noise_measured.pkl; SPUR_RUN: a spur bench run's folder)")
+    run = Path(args[0])
     with open(run / "noise_measured.pkl", "rb") as record:
         measured = pickle.load(record)
     table, window, lag = measured["table"], measured["window"], measured["lag"]
+    if len(args) == 2:
+        table = spur_table(Path(args[1]) / "blocks.npz")
+        measured = dict(measured, table=table)
     dco = dco_from(run / "blocks.npz")
     t_dco = 1 / loop_bench.F_TARGET
     reads = [AT] + list(range(EVERY, cycles + 1, EVERY))
     out = lambda line: print(line, flush=True)
-    out(f"# DTC calibration over {cycles} cycles in the shipped state, model on the blocks of {run} (noiseless "
-        "cold start; then the noise part's noisy loop, preset start in tracking on one band)")
+    out(f"# DTC calibration over {cycles} cycles in the shipped state, model on the blocks of {run}"
+        f"{f' with the DTC table of {args[1]}' if len(args) == 2 else ''} (noiseless cold start; then the noise "
+        "part's noisy loop, preset start in tracking on one band)")
     c812, f812 = dco.codes_for(loop_bench.F_TARGET)
     settings = loop_bench.shipped(c812, f812, table.tap, table.lsb, kick_cycle=-1, kick_value=0)
     cold = sampled.run(plant.blocks(dco, table, window, lag), settings, cycles)
