@@ -28,3 +28,12 @@ SPUR_RUN ?= build/signoff/sulvo/spec/spur
 .PHONY: model-spur-tables
 model-spur-tables:
 	PYTHONPATH=. $(PYTHON) -m model.spur_tables $(SPUR_RUN)
+
+# The DTC calibration's long run in the shipped state (B3 of the design review; result in doc/notes/model.md): a cold
+# start with every LMS on and the noisy hold, 10^6 cycles each, on a model bench run (make model CORNER=c) and, if
+# given, a spur bench run's full DTC table. make model-calibration CORNER=tt [CAL_SPUR=build/sim/spur-tt/spec/spur/tt]
+CAL_RUN ?= build/sim/model-$(CORNER)/spec/model/$(CORNER)
+CAL_SPUR ?=
+.PHONY: model-calibration
+model-calibration:
+	PYTHONPATH=. $(PYTHON) -m model.calibration $(CAL_RUN) $(CAL_SPUR)

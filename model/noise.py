@@ -148,8 +148,25 @@ def run(blocks, settings, n, dco, sigma_ref, sigma_fb, cycles, skip=2000, seed=1
     if not np.all(result["tracking"][part]) or np.any(result["dz_out"][part]):
         raise ValueError("the loop left tracking or its window during the recorded cycles")
     x_out = output_phase({k: result[k][part] for k in ("t_div", "p")}, blocks.t_ref, n)
+    # the residue of the code each error was judged on: the one in force after the update before
     return dict(x_out=x_out, dco_steps=steps[part], ref=ref[part], fb=fb[part], error=result["pfd_error"][part],
-                t_div=result["t_div"][part], t_ref=result["t_ref"][part], fine=result["fine"][part])
+                t_div=result["t_div"][part], t_ref=result["t_ref"][part], fine=result["fine"][part],
+                residue=result["residue"][skip - 1:total - 1])
+
+
+def error_parts(error, residue):
+    """The detector error split by modulator phase (the residue of the code it was judged on): the deterministic
+    part, the phases' means about the whole mean (the DTC's residual on each residue: the spur bench's), and the
+    random part, the RMS within the phases (limit cycle and noise). Returns (deterministic, random) RMS (s); their
+    powers add to the error's variance."""
+    error, residue = np.asarray(error, float), np.asarray(residue)
+    if error.shape != residue.shape or error.ndim != 1 or len(error) < 16:
+        raise ValueError("need one residue for each of 16 or more error samples")
+    labels, index, counts = np.unique(residue, return_inverse=True, return_counts=True)
+    means = np.bincount(index, weights=error) / counts
+    deterministic = float(np.sqrt(np.sum(counts * (means - error.mean()) ** 2) / len(error)))
+    random = float(np.sqrt(np.mean((error - means[index]) ** 2)))
+    return deterministic, random
 
 
 def analyse(run_out, blocks, settings, n, kt, f0, share):
@@ -164,11 +181,15 @@ def analyse(run_out, blocks, settings, n, kt, f0, share):
     f_h, h_dco, coh_dco = transfer(run_out["dco_steps"][:-1], dx, t_ref)
     h_from_dco = 1 - h_dco
     bw = bandwidth(f_h, h_from_dco)
-    kbpd = linear.detector_gain(run_out["error"], blocks.bbpd_zero)
+    # the detector's gain per modulator phase: the DTC's deterministic residual moves each phase's mean, which a
+    # single Gaussian of the whole error would count as noise
+    kbpd = linear.detector_gain_mixture(run_out["error"], run_out["residue"], blocks.bbpd_zero)
+    deterministic, random = error_parts(run_out["error"], run_out["residue"])
     system = linear.closed_loop(kbpd, n, kt, settings.alpha_trk, loop.tracking_step(settings), share, t_ref)
     bw_linear = linear.bandwidth(f_h, linear.magnitude(system, f_h))
     out = dict(freqs=freqs, sx=sx, l_out=l_out, jitter=jitter, bw=bw, bw_linear=bw_linear, kbpd=kbpd,
-               sigma_error=float(np.std(run_out["error"])), h_freqs=f_h, h=h_from_dco,
+               sigma_error=float(np.std(run_out["error"])), sigma_deterministic=deterministic, sigma_random=random,
+               h_freqs=f_h, h=h_from_dco,
                coherence_dco=float(np.median(coh_dco)))
     if np.std(run_out["ref"]) > 0:
         _, h_ref, coh_ref = transfer(run_out["ref"], run_out["x_out"], t_ref)
@@ -180,7 +201,9 @@ def analyse(run_out, blocks, settings, n, kt, f0, share):
 def linear_spectrum(freqs, system, dco, sigma_det, sigma_error, t_ref):
     """Linear estimate of the output's one-sided timing PSD by source (s^2/Hz): the free DCO through 1 - H; the
     detector-input noise and the bang-bang detector's quantization (referred to its input: (pi/2 - 1) sigma_e^2
-    for a sign detector of gain sqrt(2/pi)/sigma_e) through H. A white sequence of variance v reads 2 v t_ref."""
+    for a sign detector of gain sqrt(2/pi)/sigma_e) through H. A white sequence of variance v reads 2 v t_ref.
+    sigma_error: the error's random part only (error_parts): the DTC's deterministic residual is no white noise but
+    lines at the residue's frequencies, the spur bench's."""
     freqs = np.asarray(freqs, float)
     response = control.frequency_response(system, 2 * np.pi * freqs)
     h = np.atleast_1d(np.squeeze(response.complex))

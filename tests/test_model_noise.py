@@ -110,6 +110,19 @@ def test_noisy_run_tracks_and_gives_a_bandwidth():
     assert 0 < found["jitter"] < 20e-12
 
 
+def test_error_parts_split_the_phases_means_from_the_noise():
+    # four phases at -3, -1, +1, +3 ps (RMS 2.24 ps about their mean) and 1 ps of white noise within them
+    rng = np.random.default_rng(3)
+    residue = np.tile([0, 0.25, 0.5, 0.75], 4096)
+    error = np.tile([-3e-12, -1e-12, 1e-12, 3e-12], 4096) + 5e-12 + rng.normal(0, 1e-12, len(residue))
+    deterministic, random = noise.error_parts(error, residue)
+    assert deterministic == pytest.approx(np.sqrt(5) * 1e-12, rel=0.02)
+    assert random == pytest.approx(1e-12, rel=0.02)
+    assert deterministic ** 2 + random ** 2 == pytest.approx(np.var(error), rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.error_parts(error, residue[:-1])
+
+
 @pytest.mark.parametrize("make", [
     lambda: noise.DcoNoise(F0, white=-1.0),
     lambda: noise.DcoNoise(F0, white=0.0, flicker=0.0),

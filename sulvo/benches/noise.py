@@ -526,6 +526,11 @@ def figures(measured):
     spice.figure("noisy_beta_trk_frac", settings.beta_trk_frac)
     spice.figure("bb_step_trk_ps", N * loop_bench.model.tracking_step(settings) * measured["kt"] * 1e12)
     spice.figure("est_error_rms_ps", found["sigma_error"] * 1e12)
+    # the error's deterministic part (the phases' means: the DTC's residual on each residue, the spur bench's) and
+    # its random part (within the phases); only the random part enters the linear form's quantization noise
+    spice.figure("est_error_deterministic_ps", found["sigma_deterministic"] * 1e12)
+    spice.figure("est_error_random_ps", found["sigma_random"] * 1e12)
+    spice.figure("est_error_random_share_pct", 100 * (found["sigma_random"] / found["sigma_error"]) ** 2)
     spice.figure("est_kbpd_per_ps", found["kbpd"] * 1e-12)
     spice.figure("jitter_rms_ps", found["jitter"] * 1e12)
     spice.figure("bandwidth_mhz", found["bw"] / 1e6)
@@ -536,7 +541,7 @@ def figures(measured):
                                 loop_bench.model.tracking_step(settings), share,
                                 T_REF)
     parts = noise.linear_spectrum(found["freqs"], system, dco_noise, np.hypot(sigma_ref, sigma_fb),
-                                  found["sigma_error"], T_REF)
+                                  found["sigma_random"], T_REF)
     rms = {name: noise.integrate(found["freqs"], sx) for name, sx in parts.items()}
     total = noise.integrate(found["freqs"], sum(parts.values()))
     spice.figure("est_jitter_linear_ps", total * 1e12)
