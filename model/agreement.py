@@ -161,6 +161,34 @@ def loop_decisions(fine_before, fine_after, steps):
     return step > 0
 
 
+def filter_decisions(fine_after, gains, preset_fine):
+    """The BBPD's decision each update from the fine code after it, by bb_filter's arithmetic replayed from the
+    preset (the integral and the fine code's delta-sigma residue): the decision whose code matches the run's.
+    gains: (alpha, prop) in 2^-8 LSB at each update for the gear the lock flag gives, and the other gear's beside
+    it, tried where the first matches neither way (the gear's change may fall an update either side of the flag).
+    The fine code moves by less than one LSB past the proportional step when the residue wraps, so its move's sign
+    alone no longer reads a one-LSB tracking step."""
+    codes = np.rint(np.asarray(fine_after, float)).astype(int)
+    if codes.ndim != 1 or not len(codes) or len(gains) != len(codes):
+        raise ValueError("one fine code and one pair of gear settings for each update")
+    integ, residue, early = int(preset_fine) << 8, 0, []
+    for k, code in enumerate(codes):
+        for alpha, prop in gains[k]:
+            found = []
+            for e in (1, -1):
+                moved = loop.clamp(integ + alpha * e, 0, 0xFFFF)
+                level = loop.clamp(moved + prop * e, 0, 0xFFFF) + residue
+                if min(level >> 8, 255) == code:
+                    found.append((e, moved, level & 0xFF))
+            if len(found) == 1:
+                break
+        if len(found) != 1:
+            raise ValueError(f"update {k}: fine code {code} follows from {'both' if found else 'neither'} decision")
+        e, integ, residue = found[0]
+        early.append(e > 0)
+    return np.array(early)
+
+
 def loop_bbpd_zero(error, early):
     """The error (s) where the BBPD's decisions flip, from a run's errors and decisions: the middle of the gap
     that splits them with the fewest decisions on the wrong side (early below the zero). Returns the zero,
@@ -323,9 +351,11 @@ def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settl
     tracking = np.interp(ref_edges + 0.5 * upd, t, w["lock"]) > half
     # the first MAP_EDGES updates after the release hold (their edges ran on the presets): decisions from the next
     held = loop.MAP_EDGES
-    early = loop_decisions(np.interp(ref_edges[held:] + 0.5 * upd, t, w["fine"]),
-                           np.interp(ref_edges[held:] + 0.5 * (upd + t_ref), t, w["fine"]),
-                           np.where(tracking[held:], settings.beta_trk, settings.beta_acq))
+    acquire = (settings.alpha_acq, loop.proportional(settings.beta_acq))
+    track = (settings.alpha_trk, loop.proportional(settings.beta_trk, settings.beta_trk_frac))
+    early = filter_decisions(np.interp(ref_edges[held:] + 0.5 * (upd + t_ref), t, w["fine"]),
+                             [(track, acquire) if gear else (acquire, track) for gear in tracking[held:]],
+                             settings.preset_fine)
     zero, gap, wrong = loop_bbpd_zero(np.asarray(error, float)[held:], early)
     if wrong > MAX_WRONG_DECISIONS:
         raise ValueError(f"{wrong} BBPD decisions of the run fall on the wrong side of any one zero")

@@ -211,6 +211,32 @@ def test_short_kick_run_compares_the_bang_bang_step():
         agreement.compare_kick(blocks, s, np.r_[np.nan, error[1:]], 0, 4, 6)
 
 
+def test_filter_decisions_replay_the_delta_sigma():
+    # the model's own filter at a one-LSB tracking step: random decisions, the gear from update 20; the replay
+    # reads every decision back from the codes where the sign of the code's move would not
+    s = loop.Settings(preset_fine=120, alpha_acq=288, beta_acq=18, alpha_trk=16, beta_trk=1,
+                      gear_cycles=20, **loop.COSIM_TIES)
+    logic = loop.Logic(s)
+    rng = np.random.default_rng(5)
+    decisions, codes, gears = [], [], []
+    for k in range(200):
+        early = bool(rng.random() < 0.5)
+        gears.append(bool(logic.tracking))
+        logic.step(early, False, False)
+        if k >= loop.MAP_EDGES:       # the first updates hold
+            decisions.append(early)
+            codes.append(logic.fine)
+    acquire, track = (288, 18 << 8), (16, 1 << 8)
+    gains = [(track, acquire) if g else (acquire, track) for g in gears[loop.MAP_EDGES:]]
+    assert agreement.filter_decisions(codes, gains, 120).tolist() == decisions
+    late = [(acquire, track)] * len(codes)                        # the gear read late: the other gear is tried
+    assert agreement.filter_decisions(codes, late, 120).tolist() == decisions
+    with pytest.raises(ValueError):
+        agreement.filter_decisions(codes, gains, 121)             # another preset: the codes do not follow
+    with pytest.raises(ValueError):
+        agreement.filter_decisions(codes[:-1], gains, 120)        # a pair of gains for each update
+
+
 def test_decisions_through_the_gear_change():
     # fine = round(integral) + beta * e: beta 18 in acquisition, 2 in tracking from update 4; the integral rounds
     # up with e = +1 at update 3 and holds after
