@@ -75,9 +75,9 @@ W1 = write 1 to act (reads 0). Fixed-point formats are uM.F (M integer bits, F f
 | 08 | `preset_acc[19:0]` | 0 | RW | modulator residue at reset, u0.20 |
 | 0C | `gain_taps[15:0]`, `fine_per_tap[27:16]` | 0x08A2_5C7A | RW | DTC gain at reset, u5.11 taps a DCO period (11.56); fine LSBs a tap, u7.5 (69.06) |
 | 10 | `alpha_acq[11:0]`, `beta_acq[20:16]` | 0x0012_0120 | RW | bang-bang gains, acquisition: integral 288 (2^−8 LSB), proportional 18 LSB |
-| 14 | `alpha_trk[11:0]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4001_0010 | RW | tracking gains 16, 1 (one fine LSB); quiet cycles before them, 64 |
+| 14 | `alpha_trk[11:0]`, `beta_trk_frac[15:12]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4000_C00C | RW | tracking gains: integral 12 (2^−8 LSB), proportional 0 + 12/16 LSB (the fine code's ΔΣ makes the fraction act); quiet cycles before them, 64 |
 | 18 | `lambda[19:0]` | 0x0004_F276 | RW | aid phase jump, u0.20 DCO periods (380.5 ps at 812.5 MHz); set λ·T = τ_dz |
-| 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0206 | RW | LMS steps 2^(μ−1) LSB, 0 = off (gain 6, weights 0); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (2) |
+| 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0227 | RW | LMS steps 2^(μ−1) LSB, 0 = off (gain 7: 2^6 of 2^−8 LSB; weights 2: 2^1 of 1/16 LSB); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (2) |
 | 20 | `fa_enable[0]`, `lms_enable[1]`, `preset_start[2]`, `relock_enable[3]`, `carry_enable[4]`, `search_wait[15:8]` | 0x0000_201B | RW | enables 1, 1, 0, 1, 1; band search's cycles a step, 32 (≥ 3) |
 | 24 | `postdiv_sel[1:0]` | 0 | RW | ÷1, 2, 4, 8 |
 | 28 | `clear_error[0]`, `loop_restart[1]` | — | W1 | clear `error`; hold the loop logic in reset four cycles, registers kept |
@@ -87,11 +87,23 @@ W1 = write 1 to act (reads 0). Fixed-point formats are uM.F (M integer bits, F f
 | 38, 3C, 40 | `stage_weight0`–`4`, 16 bits each, two a word (40: one) | 0x08A2_0451, 0x2288_1144, 0x0000_4510 | RW | DTC coarse stage weights at reset, u12.4 fine LSBs (2^k taps at 69.06 LSBs a tap) |
 | 44, 48, 4C | weights in use, packed as 38–40 | — | RO | |
 
-The reset values are the typical part's: the drawn DTC and the DCO at tt (model bench, clean-clone CI run of
-151f0fa: tap 106.5 ps, 69.06 fine LSBs a tap, K_T 69.1 fs, τ_dz 380.5 ps) through the loop bench's design rules.
-The tap is 164.7 / 76.3 ps at ss_cold / ff_hot (below): for another corner or a measured part, write
-`gain_taps`, `fine_per_tap`, the stage weights, λ and the bang-bang gains from its figures before a start. Every
-bench does so from the corner's measured blocks; no run starts the loop from the reset values.
+The reset values are the state the IP ships in and every model and logic figure is measured in: an integrator
+writes the word (00) and, from a characterisation, the presets (04–0C, 38–40), not the loop's settings (10–20).
+The presets' reset values are the typical part's (the drawn DTC and the DCO at tt, model bench, clean-clone CI run
+of 151f0fa: tap 106.5 ps, 69.06 fine LSBs a tap, K_T 69.1 fs, τ_dz 380.5 ps); the model benches write the corner's
+measured presets, as a characterised part would, and the LMS learns the rest.
+
+| register | shipped value | why |
+|---|---|---|
+| `alpha_acq`, `beta_acq` | 288, 18 LSB | 20 ps at the feedback edge at tt (25.6 / 17.7 ps at ss_cold / ff_hot): slews a 0.5·τ_dz step in ~10 cycles |
+| `beta_trk` + `beta_trk_frac`/16, `alpha_trk` | 0.75 LSB, 12 | loop bandwidth 1.5–3 MHz at every corner with the stage weights learned (a finer step slews under the DCO's 0.4 ps a cycle, a coarser one widens the loop: design notes) |
+| `gear_cycles` | 64 | the lock flag's count: tracking gains only once inside the window |
+| `lambda` | 380.5 ps at 812.5 MHz | τ_dz at tt; 0.79 / 1.24 of τ_dz at ss_cold / ff_hot |
+| `mu_g`, `lms_hp` | 7, 2 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first (cold start within 1.3 % of the period in 1500 cycles from a 20 % preset error) |
+| `mu_w` | 2 (1/8 LSB) | the stage weights learn: the spur rows; a step of 1/8 LSB keeps their dither under the random error; one update in eight leaks toward 2^k taps (the shared scale) |
+| `fa_enable`, `lms_enable`, `relock_enable`, `carry_enable` | 1 | aid, calibration, reacquisition and the coarse carry on |
+| `preset_start` | 0 | cold start: band search, integer-N acquisition, fraction, tracking |
+| `search_wait` | 32 | the band search's settling a step (≥ 3) |
 
 ## Modes
 
@@ -105,8 +117,12 @@ Every change of mode goes through `loop_restart` (28[1]) or reset, except a hop.
 | loss of lock | — | the 8th `dz_out` in any 32 cycles, `cal_error`, or no lock 2048 cycles after the fraction comes on: `error` set; in tracking, back to acquire if `relock_enable` |
 
 A cold start spends 297 cycles in the search (9 steps of 33 at `search_wait` = 32) and took 10.9–12.1 µs to the
-lock flag on the corners' blocks (`cold_start`, model). The transistor loop runs are preset starts with the LMS
-and relock off (the `d_cosim` wrapper ties them). The benches write a hop's word, gains and λ in one cycle on
+lock flag on the corners' blocks (`cold_start`, model). The transistor loop runs depart from the shipped state as
+far as `d_cosim` carries the logic: the wrapper (`cosim/sulvo_cosim.sv`, `model.COSIM_TIES`) ties `preset_start` 1
+(the 18–80 cycles on transistors start in tracking from the loop bench's codes: no band search fits them), LMS off
+and μ 0 (its steps would not settle in the run), relock and carry off (one band), `beta_trk_frac` 0 (its
+preset.hex holds the whole-LSB step of the loop bench's rules); the loop's figures are those runs', made before
+the fine code's ΔΣ (not rerun). The benches write a hop's word, gains and λ in one cycle on
 `sulvo_logic`; through APB they come a write apart, which no run has simulated.
 
 ## Clocks and reset

@@ -105,3 +105,20 @@ transistor run.
 | Model tests that showed a design choice failed after the map's two stages: the gain sweep's half-jump case passed with the half jump too; the integer hop without the carry relocked at 0.6 % / 250 ps; the short-DTC clamp case (35 ps taps) no longer locked before the clamp; the hysteresis case's run ended before the aid re-entered the window; the stage-weight logic case read 10.3 ps at the end (row 10 ps); the high-passed gain LMS stood 3.8 dB under sign-sign at the design's tracking gains (6 asked). | The aid's jump, four edges late, paces the aid at one action in five cycles (was three): slower acquisition, other hunting cases; the LMS decisions lag the residue by two more cycles. | Each demonstration moved to a case that shows it on the new loop, said in the test (half jump: 0.8 % / 350 ps from −3 τ; carry: 12 → 17 at 0.4 % / 350 ps, the aid hunting with fine at 0; clamp: 37 ps taps; hysteresis: 1000 cycles). The stage-weight case runs at the spur bench's μ_w = 5, which its comment named and which had moved from 4 (6.9 ps; the end-of-run figure moves 4–10 ps with the stopping cycle). Sign-sign against high-pass: 0.23 % against 0.03 % of gain error at the quarter step (11.6 dB lower), 0.09 % against 0.01 % at the design's (3.8 dB lower, asserted at 3). The gain sweep (`make model-sweep`, 900 cases): 852 lock and hold with λ·T = τ_dz (894 before); the misses are coarse steps of 0.8–1 % with τ_dz 250–350 ps. |
 | The model bench's linear check read −36.4 % at ss_cold and −20.7 % at ff_hot in the CI run of 28b2bd3, past the 20 % it prints, and nothing failed: the miss was only printed. | The tracking step went to one fine LSB (β_trk 1) for the bandwidth row under the map's stages; at that step the describing-function gain from the run's error reads the sampled loop low (the β_trk = 1 trial above read 16–31 % low). The check had no row. | Own row `model_linear_check` (within ±20 % at every corner), on the pending list with its figures. Attempt 1, the detector's gain (replayed on that run's blocks, `model.linear_check` with other gains): the Bussgang least-squares gain +4.9 / −35.7 / −16.4 %, the small-signal gain 2·p(0) from a kernel density of the error (0.5–2 ps) +23…28 / −38…39 / −38…39 %: not the cause. The sampled loop at ss_cold answers twice as wide as at tt (2.50 against 1.17 MHz) with like K_bpd (81 against 75 /ns) and K_T (88 against 68 fs): a path the linear form leaves out (the LMS on the DTC gain, or the DTC's 5.6 ps separable error at ss_cold) is next to examine. Attempt 2, the linear form's structure (same replay): one or two more cycles of loop delay +13.9 / −26.4 / −13.3 and +25.7 / −15.2 / −4.9 %, a describing function per modulator phase (4–16 phases; mean and spread of the error in each) +28.8 / −37.4 / −40.6 %, integer N −33 / −25 / −24 %: no single change closes every corner. Stimulus seeds 2 and 3 read +9.4 / +16.0 % at tt, −32.5 / −34.3 % at ss_cold, −21.8 / −16.3 % at ff_hot (2^18 cycles each): the gap is not the stimulus's noise; the sampled loop answers wider at ss_cold and moves −46 to −11 % with 20 ppm of seeded noise on the DCO table (model note, Run cost), which the linear form's single K_T does not hold. Next: K_T as the loop sees it over the codes it visits. |
 | The linear check's gap, attempt 3 of 3: attempts 1 and 2 (above) left −36.4 % at ss_cold and −20.7 % at ff_hot, and +3.5 % at tt. | The fine code is the integral rounded to a whole LSB, and in tracking the integral (a 1/256-LSB register, α_trk 16) moves only 0.12–0.13 LSB RMS: the rounding acts as a second sign element, whose gain is the density at its boundaries: 0.12 at tt (integral at 159.17 LSB, a third of an LSB from a boundary), 2.54 at ss_cold (107.41) and 3.00 at ff_hot (103.54). So the tracking loop's integral gain is set by where the integral sits in its LSB, and the 20 ppm of seeded table noise of attempt 2 moved it. Beside that the DTC's residual moves each modulator phase's error mean by up to 18 ps against 5–7 ps RMS (tt: −6.4, −1.3, +17.7, +0.2 ps), so the error is a mixture, not one Gaussian. The plant matches the linear form: regressed on the codes, a fine step moved the feedback phase by 0.60 and 0.40 of n·K_T on the two edges after it at tt (update share 0.408), 0.61 and 0.39 at ss_cold, 0.02–0.04 ps RMS left. | The linear form takes the integral's rounding gain (`linear.quantizer_gain`: the Gaussian describing function of the integrator's samples, which `sampled.run` now records), the detector's gain per modulator phase (`linear.detector_gain_mixture`, grouped by the residue of the code written the update before) and K_T at the coarse code the loop holds (ff_hot 192, preset 191). Replayed on the blocks of the CI run of eccff25 (`model.linear_check`): −8.9 / −14.1 / −6.0 % (sampled 1.17 / 2.50 / 1.47 MHz, linear 1.07 / 2.15 / 1.38 MHz); stimulus seeds 2 and 3: −3.5 / −8.8 / −7.2 % and +1.7 / −11.3 / −1.3 %. Either part alone does not close it: the rounding gain with one Gaussian −31.3 / −13.0 / +21.0 %, the per-phase gain alone +29 / −37 / −41 % (attempt 2). The model bench at ss_cold (signoff sim, schematic with the DTC extracted, development run of bc96b49): −14.1 % (K_bpd 0.0798 /ps per phase, rounding gain 2.54; hop 7.84 µs, cold start 17.87 µs, bandwidth 2.53 MHz and jitter 3.54 ps as in the CI run of eccff25). The design is not changed: with the DCO's own noise (the noisy run of the bandwidth and jitter rows, replayed on the same run's noise record) the integral spreads 0.50–0.83 LSB RMS and the rounding's gain is 0.99–1.00 at every corner, so the rounding matters only with a stimulus as small as the check's. That run's printed linear estimate (`est_bandwidth_linear_mhz` 2.10 / 1.51 / 1.45 against 2.89 / 2.53 / 1.28 MHz) keeps the one Gaussian gain; the per-phase gain moves its K_bpd by +2 / +13 / −34 %; not examined further. |
+
+## One shipped state: the tracking step, the DTC calibration, the register reset
+
+Trials on the noise record of a model bench run at each corner (`signoff sim signoff/sulvo.toml model --corner c`
+on 1efee37, whose tt figures equal the clean-clone CI run of 22d60b8's: error 5.60 ps, jitter 3.06 ps, 2.89 MHz;
+ss_cold 3.54 ps / 2.53 MHz, ff_hot 4.26 ps / 1.28 MHz), the noisy loop rerun with other registers
+(`sulvo.benches.noise.gain_trial`, `loop_run`); model view throughout.
+
+| symptom | cause | fix |
+|---|---|---|
+| As shipped (μ_w 0) the worst spur read −31.2 dBc at tt (−33.5 ff_hot, −27.8 in a mismatch sample; row −35); with the weights learning (μ_w 5) the jitter read 5.74 ps and with them calibrated (μ_w 1) the loop was 7.67 MHz wide at tt, 10.30 at ss_cold (row 1–5): one fine LSB was the smallest proportional step, and every bench ran other registers than the reset's. | The filter's code was the integral rounded plus a whole-LSB step; the benches set the loop's registers from each corner's measurements (`design()`), not from the reset. | The fine code is the filter's u8.8 level (integral plus a step of `beta_trk` + `beta_trk_frac`/16 LSB, register 14[15:12]) through a first-order ΔΣ at the reference rate, which also removes the integral's rounding (`rtl/bb_filter.sv`, bit-true in `model/loop.py`). Chosen over a finer MIM LSB (a new bank and its layout) and a gear on the measured error (a second loop on the detector's statistics) as the one that changes only the logic. |
+| Finer steps with the weights learning (tt, μ_w 3): 4/16 LSB read 22.8 ps of error, 21.9 ps of jitter, 0.36 MHz; 8/16 6.8 ps, 6.0 ps, 1.26 MHz; 12/16 3.4 ps, 2.86 ps, 2.67 MHz; one LSB 2.8 ps, 2.34 ps, 3.93 MHz. With μ_w 1: 8/16 1.54 MHz at 4.0 ps, 12/16 4.00 MHz at 2.22 ps; μ_w 5 at 4/16 left tracking. | A step under the DCO's own timing step a reference cycle (0.40 ps rms at tt) slews too slowly: the error grows and the detector's gain with it falls; a wider step calibrates the DTC better but widens the loop. | 12/16 LSB (0.83 / 1.07 / 0.73 ps at the feedback edge at tt / ss_cold / ff_hot), α_trk 12 (the step over 16, as before). |
+| With the weights learning, the ff_hot noisy run left tracking at every step tried (μ_w 3). Run on: the gain register fell 76 % in 266 000 cycles, the weights w2 and w3 with it, the error at the detector falling (3.3 → 2.0 ps). | The gain and the weights share one scale: at N = 16.25 the four residues fix three delays and leave the gain and the weights free along one direction (B3 of the design review); on the 14-code table the error is lower along it, so the LMS follows it to the clamps. The low-pass pole of the gain LMS does not set it (lms_hp 1 and 3: −59 % and −92 %). A trial of the gain LMS on the fine code (the fine stage's slope alone) drifted on the noiseless tt run too (−8.8 % in 30 000 cycles against −1.7 % held with the residue). | One weight update in eight steps each weight toward 2^k taps of the ratio in use (`WEIGHT_LEAK`, `rtl/lms.sv`, bit-true): that sets the free direction; elsewhere the error's pull outweighs it. One in 64 and one in 16 still drifted (−49 % at ff_hot); one in 8 held (−1.5 %). |
+| With the leak, the logic bench's cold starts (DTC gain preset 1.2× the corner's) read the gain register +4.2 / +2.6 / +6.1 % off after 1500 cycles (judge 2 %) at μ_g 6, μ_w 3. | The weights absorb a gain error faster than the gain LMS corrects it; the leak then hands it back to the gain slowly. | μ_g 7 and μ_w 2 (the gain's step over the weights'): −0.10 / +0.42 / +1.25 %; logic bench 0 failures in 9 cases. The noisy trials at these registers: 2.86 / 3.13 / 2.40 ps of jitter, 2.65 / 1.68 / 2.12 MHz. μ_g 8 (all cases within 1.2 %) read 4.3 ps of jitter at tt. |
+| The spur bench's 4000 settling cycles were chosen at one LSB a weight step (μ_w 5). | At 1/8 LSB a step the weights need eight times the updates at N = 16 + 1/64, where each stage bit turns once in 64 cycles. | `spur.SETTLE_CYCLES` 32 768 (655 µs): the spur is read after the calibration has settled; the settling time is the logic's, stated beside the figure. |
+| The loop bench reads the BBPD's decisions off the fine code's moves; with the ΔΣ a one-LSB tracking step no longer gives a move of its own sign (a model run at β_trk 1: "update 23: the fine code's move gives no decision"). | The code moves by the level's step plus the ΔΣ residue's second difference (−2 to +2 LSB). | `agreement.filter_decisions` replays bb_filter's arithmetic from the preset and takes the decision whose code matches (the gear tried either side of the lock flag); tested on the model's filter. The loop bench was not rerun on it. |
+| Two model tests no longer showed their design point with the ΔΣ: the short-DTC clamp case (37 ps taps) locked at cycle 2747, after the lock time-out (2428); taps of 36–40 ps give no case that locks within it and then clamps. | The ΔΣ changes the trajectory of this borderline acquisition. | Left as a listed miss (strict xfail) with its figures. |

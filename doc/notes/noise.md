@@ -16,14 +16,13 @@ corner), `make noise-trial CORNER=tt` (other tracking gains on that run's record
 | ring stage noise | each ring device (stage 3 → n3, stage 1 → n1, lines read from `circuits/dco.spice`) alone, gate and drain held at the baseline run's voltages at 16 phases of its last period before the first kick; `.noise` of the drain current, 1 kHz–100 GHz | per device and phase: white floor and flicker coefficient, S = S_w + K/f (non-negative fit) |
 | phase noise | — | L(f) = f0² Σ w·⟨h² S_w⟩ / (2f²) + f0² Σ w·⟨h √K⟩² / (2f³), sums over nodes and devices, ⟨⟩ the cycle mean; n3 counts twice (n2 has n3's stage and load); scaled from the kicked ring's frequency to 812.5 MHz |
 | detector noise | refbuf from 50 Ω and its pad with 1 ns edges, loaded by the BBPD's and DZD's clock inputs and the logic pin; the DTC's output inverter (sizes from `circuits/dtc.spice`) from a bench inverter of the fb stage's sizes, into the BBPD and DZD feedback inputs; one transient a bench (the DTC stage and the BBPD front end share theirs) | per stage: the input held at the point that puts the output at mid-supply (DC sweeps at 2 mV, then 0.1 mV), integrated `.noise` at the output from 1 kHz, over the output's slope in the transient; stages add in power |
-| loop | the model bench's own DTC table (14 codes), detector window, retime lag and K_T at its 812.5 MHz band (`dco_model.kt`); a DCO of that fine gain about 812.5 MHz (`spur.ChannelDco`); registers of `loop.design()` at tracking gains | 4000 cycles, then 2¹⁸ recorded, seed 1; the run fails if it leaves tracking or the window |
+| loop | the model bench's own DTC table (14 codes), detector window, retime lag and K_T at its 812.5 MHz band (`dco_model.kt`); a DCO of that fine gain about 812.5 MHz (`spur.ChannelDco`); the shipped registers (the register reset, every LMS on) but a preset start in tracking, as that DCO is one band | 4000 cycles, then 2¹⁸ recorded, seed 1; the run fails if it leaves tracking or the window |
 
-LMS in the noisy run: the gain LMS on (μ_g = 6, lms_hp = 2) and the stage weights' LMS off (μ_w = 0), as the model
-bench's cold start runs it. The spur bench runs μ_w = 5 on its own DTC table of every tap; the model bench's
-14-code table holds none of the taps between its codes, and with the stage weights' LMS on it (μ_w = 4) the ff_hot
-run reached cal_error and left the window. With the weights at their 2^k presets the DTC's stage errors stay in the
-error at the detector, which lowers K_BPD: the figures are for the logic's cold-start setting, not for weights
-calibrated on every tap.
+LMS in the noisy run: the shipped state's, the gain LMS (μ_g = 7, lms_hp = 2) and the stage weights' (μ_w = 2,
+one update in eight leaking toward 2^k taps). The model bench's 14-code table holds none of the taps between its
+codes, which the weights cannot represent: that part of the DTC's residual stays in the error at the detector
+(ss_cold below). Before the shipped state the noisy run kept the weights off (μ_w = 0) while the spur bench ran
+them at μ_w = 5 (design notes, one shipped state).
 
 The noisy run (`model/noise.py`): the DCO's white FM as independent per-cycle timing steps of variance D·T_R
 (D = L·f²/f0²), its flicker FM from a seeded FFT-shaped 1/f fractional-frequency sequence; both added to each
@@ -156,3 +155,26 @@ quantization 2.63 / 1.77 / 2.37, DCO 2.22 / 1.76 / 1.85, detectors 0.17 / 0.07 /
 
 With the DTC map's two stages (development runs, `signoff sim model`): at tt the same tracking step read 7.16 MHz (the detector's error 5.4 ps rms against 8.8 ps, so a larger bang-bang gain); the model part rerun on that record at one fine LSB read 2.89 MHz and 3.06 ps, and the step nearest 1 ps (one LSB at every corner) is the design's now: ss_cold 2.64 MHz and 3.48 ps (merged tree), ff_hot 1.32 MHz and 4.27 ps (head).
 
+
+## The detector error's random share (shipped state)
+
+The linear form counted the whole error at the detector as the bang-bang detector's white quantization noise. Part
+of it is the DTC's deterministic residual: each modulator phase (the residue of the code the error is judged on)
+has its own mean, a line at the residue's frequencies, which is the spur bench's. `noise.error_parts` splits the
+error's variance into the phases' means about the whole mean (deterministic) and the spread within the phases
+(random: the limit cycle dithered by the noise); the linear form takes the quantization noise from the random part
+alone and the detector's gain per phase (`linear.detector_gain_mixture`). Figures `est_error_deterministic_ps`,
+`est_error_random_ps`, `est_error_random_share_pct` (share of the power).
+
+| corner, run | error (ps rms) | deterministic / random (ps) | random share | jitter (ps) | bandwidth (MHz), linear | linear jitter: DCO / quantization / detectors (ps) |
+|---|---|---|---|---|---|---|
+| tt, shipped (model bench on 09db5f5, `build/sim/model-tt-shipped`; the split from its record rerun on 41d9367) | 3.40 | 1.11 / 3.21 | 89 % | **2.86** | **2.65**, 2.67 | 2.22 / 0.96 / 0.16 |
+| ss_cold, shipped (record of 1efee37's bench, noise part rerun on 41d9367) | 9.75 | 8.44 / 4.89 | 25 % | 3.13 | 1.68, 1.59 | 2.51 / 1.18 / 0.11 |
+| ff_hot, shipped (same) | 3.66 | 2.60 / 2.58 | 50 % | 2.40 | 2.12, 2.03 | 2.17 / 0.69 / 0.11 |
+| tt, weights off at one LSB (μ_w 0, the reset before; same record, ΔΣ logic) | 5.19 | 3.97 / 3.34 | 41 % | 3.15 | 2.26 | — |
+
+At ss_cold three quarters of the error's power is the DTC's residual on the 14-code table (taps between 0, 4, 8 …
+interpolated, which no set of stage weights represents); the spur bench's table of every tap is the one the weights
+calibrate. The records of 1efee37's bench hold the same block simulations as a run of this logic would (the decks
+do not involve the logic); the model bench itself at ss_cold and ff_hot in the shipped state is in the design
+notes if it was run.
