@@ -363,6 +363,30 @@ under a minute, on the committed parameter sets `tests/cases/logic_CORNER.json`;
 | The loop bench's BBPD zero came from the detector's coarse pass: −18.7 ps at tt against −0.7 ps with the fine fill. | `dead_zone` filled only the window's edges. | `dead_zone` fills the BBPD's bracket too (the detector bench's `bbpd_fill`). |
 | Bang-bang step 16.5 % (RMS) after those fixes. | Before the kick the two limit cycles are a decision apart (edge 16: −13.9 ps early in the loop, −3.4 ps late in the model), so the kick starts from codes 38 LSB apart; off the preset the model's period runs 0.1–0.4 ps long (the fine bits toggle every two cycles and their drains recover, which a static table does not hold); the DTC between measured taps is off by up to 6 ps. | Left as is: within the row. |
 
+## DTC calibration over a long run (shipped state, `make model-calibration`)
+
+`model/calibration.py` on a model bench run's blocks: a cold start from reset in the shipped state (band search,
+every LMS on, presets from the run's measurements), 10^6 cycles noiseless; then the noise part's noisy loop (preset
+start in tracking, its DCO one band) held 10^6 cycles. The DTC's realised gain (the code's delay per residue against
+the DCO period, a fit over 500 cycles, as the spur bench's `dtc_gain`) is read at 1500 cycles and every 10^4
+after; the gain register beside it (with the weights learned it no longer holds the DTC's scale alone). Target:
+≤ 0.5 % at 1500 cycles and after. Model view; runs of this branch's head (d189757 and later, the logic of 09db5f5).
+
+| corner, DTC table | cold start: realised at 1500 / worst after (%) | register at 1500 / drift (%) | noisy hold: realised at 1500 / worst after (%) | register drift (%) | target |
+|---|---|---|---|---|---|
+| tt, the spur bench's table (every tap; `build/sim/spur-tt`) | −0.003 / 0.080 | +0.47 / 0.84 | +0.153 / 0.277 | 0.58 | met |
+| tt, the model bench's 14 codes (`build/sim/model-tt-shipped`) | −0.011 / 0.083 | −2.09 / 0.71 | −0.026 / 0.088 | 0.41 | met |
+| ss_cold, 14 codes (model bench run of 1efee37; same decks) | +0.098 / 0.215 | −2.40 / 0.97 | +1.366 / 1.683 | 1.75 | not met (noisy hold) |
+| ff_hot, 14 codes (same) | −1.696 / 1.515 | −2.00 / 1.17 | −0.161 / 0.265 | 0.48 | not met (cold start) |
+
+CORNER_TABLE_ROWS
+
+Before the weights' leak (one update in eight toward 2^k taps) the noisy ff_hot run on its 14-code table drifted:
+the gain register −76 % in 266 000 cycles, the weights w2 and w3 with it (design notes). On the 14-code tables the
+taps between the measured ones are interpolated, which no set of stage weights represents: the misses at ss_cold
+and ff_hot are of that table (at ss_cold three quarters of the detector error's power is that residual, noise
+note), and the spur bench's tables of every tap are the ones to judge the calibration on.
+
 ## Not built or not run here
 
 - `loop_bandwidth` and `jitter`: need the noise estimates (ISF, `.noise`, detector noise); the model bench prints no
