@@ -168,13 +168,13 @@ at one corner, not CI; the table below this one is the CI run's, before the ship
 
 | row | limit | tt / ss_cold / ff_hot | view, bench, run folder | state |
 |---|---|---|---|---|
-| `hop_settling` | ≤ 30 µs | 12.26 / 12.60 / FF_HOP µs (a cold start at 600 MHz, then the hop) | model, `model`, `build/sim/model-c-shipped` | met |
-| `cold_start` | ≤ 100 µs | 12.53 / 16.05 / FF_COLD µs (gain presets 0.7, 1.0, 1.3) | model, `model` | met |
-| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 2.65 / 1.68 / FF_BW MHz (estimates; noise part from a preset start, its DCO one band) | model on simulated noise, `model` | met |
-| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 2.86 / 3.13 / FF_JIT ps (estimates) | model on simulated noise, `model` | met |
-| `model_linear_check` | ±20 % | −3.1 / −4.3 / FF_LIN % | model, `model` | met |
-| `fractional_spur` | ≤ −35 dBc (own −45) | −42.8 / −41.6 / FF_SPUR dBc (worst: N = 16 + 1/64; read after 32 768 settling cycles, from a preset start) | model, `spur`, `build/sim/spur-c` | met (own −45 not met) |
-| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.066 / 0.118 / FF_GAIN % | model, `spur` | met |
+| `hop_settling` | ≤ 30 µs | 12.26 / 12.60 / 18.76 µs (a cold start at 600 MHz, then the hop) | model, `model`, `build/sim/model-c-shipped` | met |
+| `cold_start` | ≤ 100 µs | 12.53 / 16.05 / 15.57 µs (gain presets 0.7, 1.0, 1.3) | model, `model` | met |
+| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 2.65 / 1.68 / 2.12 MHz (estimates; noise part from a preset start, its DCO one band) | model on simulated noise, `model` | met |
+| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 2.86 / 3.13 / 2.40 ps (estimates) | model on simulated noise, `model` | met |
+| `model_linear_check` | ±20 % | −3.1 / −4.3 / −5.6 % | model, `model` | met |
+| `fractional_spur` | ≤ −35 dBc (own −45) | −42.8 / −41.6 / −40.5 dBc (worst: N = 16 + 1/64; read after 32 768 settling cycles, from a preset start) | model, `spur`, `build/sim/spur-c` | met (own −45 not met) |
+| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.066 / 0.118 / 0.004 % | model, `spur` | met |
 | `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | MISMATCH | model, `spur` | MISMATCH_STATE |
 | `logic_bench` | 0 failures | 0 failures in 9 cases (hops 15.2 / 20.4 / 19.0 µs, the fractional hop 24.6 µs) | RTL, `logic`, `build/sim/logic` | met |
 

@@ -122,3 +122,5 @@ ss_cold 3.54 ps / 2.53 MHz, ff_hot 4.26 ps / 1.28 MHz), the noisy loop rerun wit
 | The spur bench's 4000 settling cycles were chosen at one LSB a weight step (μ_w 5). | At 1/8 LSB a step the weights need eight times the updates at N = 16 + 1/64, where each stage bit turns once in 64 cycles. | `spur.SETTLE_CYCLES` 32 768 (655 µs): the spur is read after the calibration has settled; the settling time is the logic's, stated beside the figure. |
 | The loop bench reads the BBPD's decisions off the fine code's moves; with the ΔΣ a one-LSB tracking step no longer gives a move of its own sign (a model run at β_trk 1: "update 23: the fine code's move gives no decision"). | The code moves by the level's step plus the ΔΣ residue's second difference (−2 to +2 LSB). | `agreement.filter_decisions` replays bb_filter's arithmetic from the preset and takes the decision whose code matches (the gear tried either side of the lock flag); tested on the model's filter. The loop bench was not rerun on it. |
 | Two model tests no longer showed their design point with the ΔΣ: the short-DTC clamp case (37 ps taps) locked at cycle 2747, after the lock time-out (2428); taps of 36–40 ps give no case that locks within it and then clamps. | The ΔΣ changes the trajectory of this borderline acquisition. | Left as a listed miss (strict xfail) with its figures. |
+| In the shipped state the spur bench's worst channel is N = 16 + 1/64: −42.8 dBc at tt, −41.6 at ss_cold (`signoff sim … spur --samples 0`, development runs; row −35 met, the project's −45 not). | The weights' leak holds each weight a little toward 2^k taps; at the slowest fraction, each stage bit turning once in 64 cycles, the error's pull on a weight is weakest. Model on the tt run's table, k1 alone: leak 1 in 8 −42.8 dBc, 1 in 16 −45.8, no leak −50.9; μ_w 3 with 1 in 8 −45.0. | Left at one in eight: one in 16 let the ff_hot gain drift (above), and μ_w 3 failed the logic bench's cold starts. Next: the weights learned relative to the gain (one scale for both, so no leak is needed), or a leak that acts only along the free direction. |
+| The noise part's 14-code table leaves three quarters of the detector error's power at ss_cold in the DTC's residual (9.75 ps rms, 8.44 deterministic). | Its taps between 0, 4, 8 … are interpolated; no stage weights represent them. | Model trial, the ss_cold record with the spur run's table of every tap: 3.59 ps (2.18 deterministic), jitter 2.49 ps, 3.03 MHz (tt: 3.87 ps, 2.92 ps, 2.66 MHz). The bench keeps its 14 codes (its DTC deck's CPU); a table of every tap the loop reaches is the next step for its noise part. |

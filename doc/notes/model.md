@@ -379,7 +379,13 @@ after; the gain register beside it (with the weights learned it no longer holds 
 | ss_cold, 14 codes (model bench run of 1efee37; same decks) | +0.098 / 0.215 | −2.40 / 0.97 | +1.366 / 1.683 | 1.75 | not met (noisy hold) |
 | ff_hot, 14 codes (same) | −1.696 / 1.515 | −2.00 / 1.17 | −0.161 / 0.265 | 0.48 | not met (cold start) |
 
-CORNER_TABLE_ROWS
+With the spur bench's tables at the other corners (`build/sim/spur-ss_cold`, `build/sim/spur-ff_hot`, the model
+bench runs `build/sim/model-c-shipped`):
+
+| corner, DTC table | cold start: realised at 1500 / worst after (%) | register at 1500 / drift (%) | noisy hold: realised at 1500 / worst after (%) | register drift (%) | target |
+|---|---|---|---|---|---|
+| ss_cold, every tap | −0.014 / 0.083 | +1.05 / 0.62 | +0.134 / 0.194 | 0.74 | met |
+| ff_hot, every tap | +0.010 / 0.070 | −1.76 / 0.86 | −0.026 / 0.066 | 0.43 | met |
 
 Before the weights' leak (one update in eight toward 2^k taps) the noisy ff_hot run on its 14-code table drifted:
 the gain register −76 % in 266 000 cycles, the weights w2 and w3 with it (design notes). On the 14-code tables the
