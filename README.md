@@ -44,6 +44,16 @@ Figures are from the clean-clone CI run of 82dc858 unless the datasheet names an
 equals the CI run of eccff25 but `model_linear_check`. Rows not met, and
 parts not built, stand in `signoff/pending` with their reason; CI prints that list.
 
+The shipped state: every model and logic figure is measured with the registers the IP resets to (`rtl/regs.sv`,
+`model.Settings`' defaults): a cold start with every LMS on, the tracking step 0.75 fine LSB through the fine
+code's first-order ΔΣ, the stage weights learning (μ_w 2, one update in eight leaking toward 2^k taps, which pins the
+scale they share with the gain). In it (development runs, model, [datasheet](doc/datasheet.md#figures)): hop
+12.26 / 12.60 / 18.76 µs, cold start 12.53 / 16.05 / 15.57 µs, bandwidth 2.65 / 1.68 / 2.12 MHz, jitter 2.86 /
+3.13 / 2.40 ps (estimates), worst spur −42.8 / −41.6 / −40.5 dBc, DTC gain error 0.066 / 0.118 / 0.004 %, the
+logic bench 0 failures in 9 cases; the noise and spur benches start in tracking (their DCO is one band), and the
+transistor loop runs with what the `d_cosim` wrapper ties (datasheet, Modes). The table above is the CI run's,
+before the shipped state.
+
 Model agreement (`model_agreement`; `model/agreement.py`, its inputs in [the model note](doc/notes/model.md)):
 the sampled model runs from the transistor run's presets and first measured error with the same kick, and for
 each step (the aid step from the 1.5·τ_dz start, edges 1–15; the bang-bang

@@ -169,12 +169,13 @@ alone and the detector's gain per phase (`linear.detector_gain_mixture`). Figure
 | corner, run | error (ps rms) | deterministic / random (ps) | random share | jitter (ps) | bandwidth (MHz), linear | linear jitter: DCO / quantization / detectors (ps) |
 |---|---|---|---|---|---|---|
 | tt, shipped (model bench on 09db5f5, `build/sim/model-tt-shipped`; the split from its record rerun on 41d9367) | 3.40 | 1.11 / 3.21 | 89 % | **2.86** | **2.65**, 2.67 | 2.22 / 0.96 / 0.16 |
-| ss_cold, shipped (record of 1efee37's bench, noise part rerun on 41d9367) | 9.75 | 8.44 / 4.89 | 25 % | 3.13 | 1.68, 1.59 | 2.51 / 1.18 / 0.11 |
-| ff_hot, shipped (same) | 3.66 | 2.60 / 2.58 | 50 % | 2.40 | 2.12, 2.03 | 2.17 / 0.69 / 0.11 |
+| ss_cold, shipped (model bench on 41d9367, `build/sim/model-ss_cold-shipped`) | 9.75 | 8.44 / 4.89 | 25 % | 3.13 | 1.68, 1.59 | 2.51 / 1.18 / 0.11 |
+| ff_hot, shipped (model bench on 41d9367, `build/sim/model-ff_hot-shipped`) | 3.66 | 2.60 / 2.58 | 50 % | 2.40 | 2.12, 2.03 | 2.17 / 0.69 / 0.11 |
 | tt, weights off at one LSB (μ_w 0, the reset before; same record, ΔΣ logic) | 5.19 | 3.97 / 3.34 | 41 % | 3.15 | 2.26 | — |
 
 At ss_cold three quarters of the error's power is the DTC's residual on the 14-code table (taps between 0, 4, 8 …
 interpolated, which no set of stage weights represents); the spur bench's table of every tap is the one the weights
-calibrate. The records of 1efee37's bench hold the same block simulations as a run of this logic would (the decks
-do not involve the logic); the model bench itself at ss_cold and ff_hot in the shipped state is in the design
-notes if it was run.
+calibrate. A model trial on the ss_cold record with the spur run's table of every tap (`build/sim/spur-ss_cold`)
+read 3.59 ps of error (2.18 deterministic, 2.86 random: 63 % random), jitter 2.49 ps, 3.03 MHz; at tt 3.87 ps (91 %
+random), 2.92 ps, 2.66 MHz. The noise part rerun on the records of the runs of 1efee37 (the same decks) gave the
+same ss_cold and ff_hot figures as the shipped runs.
