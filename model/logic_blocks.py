@@ -17,7 +17,7 @@ STAGES = 5                  # DTC coarse stages, stage k nominally 2^k taps
 W_MIN, W_MAX = 1, 0xFFFF    # stage weights, u12.4 fine LSBs
 RESIDUE_BITS = 8            # residue bits the gain LMS sees (acc[19:12])
 FRACTION_BITS = 8           # the gain's fraction below its LSB, and the low-pass's
-WEIGHT_LEAK = 8            # one weight step in this many toward 2^k taps of the preset ratio: pins the weights'
+WEIGHT_LEAK = 8             # one weight step in this many toward 2^k taps of the preset ratio: pins the weights'
                             # and the gain's shared scale where a channel's few residues leave it free
 
 

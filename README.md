@@ -49,7 +49,7 @@ The shipped state: every model and logic figure is measured with the registers t
 code's first-order ΔΣ, the stage weights learning (μ_w 2, one update in eight leaking toward 2^k taps, which pins the
 scale they share with the gain). In it (development runs, model, [datasheet](doc/datasheet.md#figures)): hop
 12.26 / 12.60 / 18.76 µs, cold start 12.53 / 16.05 / 15.57 µs, bandwidth 2.65 / 1.68 / 2.12 MHz, jitter 2.86 /
-3.13 / 2.40 ps (estimates), worst spur −42.8 / −41.6 / −40.5 dBc, DTC gain error 0.066 / 0.118 / 0.004 %, the
+3.13 / 2.40 ps (estimates), worst spur −42.8 / −41.6 / −40.5 dBc (−37.3 to −44.2 dBc in the five mismatch samples), DTC gain error 0.066 / 0.118 / 0.004 %, the
 logic bench 0 failures in 9 cases; the noise and spur benches start in tracking (their DCO is one band), and the
 transistor loop runs with what the `d_cosim` wrapper ties (datasheet, Modes). The table above is the CI run's,
 before the shipped state.

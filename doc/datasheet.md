@@ -175,7 +175,7 @@ at one corner, not CI; the table below this one is the CI run's, before the ship
 | `model_linear_check` | ±20 % | −3.1 / −4.3 / −5.6 % | model, `model` | met |
 | `fractional_spur` | ≤ −35 dBc (own −45) | −42.8 / −41.6 / −40.5 dBc (worst: N = 16 + 1/64; read after 32 768 settling cycles, from a preset start) | model, `spur`, `build/sim/spur-c` | met (own −45 not met) |
 | `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.066 / 0.118 / 0.004 % | model, `spur` | met |
-| `fractional_spur_mismatch` | ≤ −35 dBc, 5 samples at tt | MISMATCH | model, `spur` | MISMATCH_STATE |
+| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −44.2, −44.1, −43.3, −37.3, −41.4 dBc; 0.009, 0.005, 0.392, 0.021, 0.028 % | model, `spur`, `build/sim/spur-tt-mismatch` (`-j 1`) | met (own −45 dBc not met in samples 3–5) |
 | `logic_bench` | 0 failures | 0 failures in 9 cases (hops 15.2 / 20.4 / 19.0 µs, the fractional hop 24.6 µs) | RTL, `logic`, `build/sim/logic` | met |
 
 Specification rows (`signoff/sulvo.limits.toml`):

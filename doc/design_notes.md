@@ -124,3 +124,9 @@ ss_cold 3.54 ps / 2.53 MHz, ff_hot 4.26 ps / 1.28 MHz), the noisy loop rerun wit
 | Two model tests no longer showed their design point with the ΔΣ: the short-DTC clamp case (37 ps taps) locked at cycle 2747, after the lock time-out (2428); taps of 36–40 ps give no case that locks within it and then clamps. | The ΔΣ changes the trajectory of this borderline acquisition. | Left as a listed miss (strict xfail) with its figures. |
 | In the shipped state the spur bench's worst channel is N = 16 + 1/64: −42.8 dBc at tt, −41.6 at ss_cold (`signoff sim … spur --samples 0`, development runs; row −35 met, the project's −45 not). | The weights' leak holds each weight a little toward 2^k taps; at the slowest fraction, each stage bit turning once in 64 cycles, the error's pull on a weight is weakest. Model on the tt run's table, k1 alone: leak 1 in 8 −42.8 dBc, 1 in 16 −45.8, no leak −50.9; μ_w 3 with 1 in 8 −45.0. | Left at one in eight: one in 16 let the ff_hot gain drift (above), and μ_w 3 failed the logic bench's cold starts. Next: the weights learned relative to the gain (one scale for both, so no leak is needed), or a leak that acts only along the free direction. |
 | The noise part's 14-code table leaves three quarters of the detector error's power at ss_cold in the DTC's residual (9.75 ps rms, 8.44 deterministic). | Its taps between 0, 4, 8 … are interpolated; no stage weights represent them. | Model trial, the ss_cold record with the spur run's table of every tap: 3.59 ps (2.18 deterministic), jitter 2.49 ps, 3.03 MHz (tt: 3.87 ps, 2.92 ps, 2.66 MHz). The bench keeps its 14 codes (its DTC deck's CPU); a table of every tap the loop reaches is the next step for its noise part. |
+
+Not run for the shipped state: the loop bench (its transistor runs and `model_agreement`; the wrapper ties the
+settings above, and the fine code's ΔΣ changes the logic it runs, so its figures are those of the CI run before),
+the flow (bb_filter's step now adds the ΔΣ's residue after the level's clamp, and lms compares five weights against
+their references: the slow corner's +0.115 ns is not rechecked), `make model-sweep`, `make model-spur-floor`,
+`make model-detector-costs` (studies on `design()`'s registers).
