@@ -113,7 +113,7 @@ Every change of mode goes through `loop_restart` (28[1]) or reset, except a hop.
 |---|---|---|
 | cold start | `preset_start` = 0 | search: 9 binary steps of coarse with fine at 64 at integer N (each restarts divider and PFD, waits `search_wait`, keeps the bit if the DCO is fast); acquire: aid and bang-bang at integer N until 64 quiet cycles; fraction: fraction and LMS on, aid blocked 32 cycles; track: `locked` after 64 quiet cycles |
 | preset start | `preset_start` = 1, presets in 04–0C, 38–40 | reset enters tracking at once with the preset codes, residue, gain and weights, fraction on |
-| frequency hop | write 00 while tracking (λ and the bang-bang gains for the new N too) | the DTC gain is rescaled by N_old/N_new (18 cycles); at a fractional word the aid waits for 64 idle cycles, then is held until 32 cycles inside the window while the LMS works; no reacquisition during the change |
+| frequency hop | write 00 while tracking (the word alone: the loop's settings stay at their reset) | the DTC gain is rescaled by N_old/N_new (18 cycles); at a fractional word the aid waits for 64 idle cycles, then is held until 32 cycles inside the window while the LMS works; no reacquisition during the change |
 | loss of lock | — | the 8th `dz_out` in any 32 cycles, `cal_error`, or no lock 2048 cycles after the fraction comes on: `error` set; in tracking, back to acquire if `relock_enable` |
 
 A cold start spends 297 cycles in the search (9 steps of 33 at `search_wait` = 32) and took 10.9–12.1 µs to the
@@ -122,8 +122,8 @@ far as `d_cosim` carries the logic: the wrapper (`cosim/sulvo_cosim.sv`, `model.
 (the 18–80 cycles on transistors start in tracking from the loop bench's codes: no band search fits them), LMS off
 and μ 0 (its steps would not settle in the run), relock and carry off (one band), `beta_trk_frac` 0 (its
 preset.hex holds the whole-LSB step of the loop bench's rules); the loop's figures are those runs', made before
-the fine code's ΔΣ (not rerun). The benches write a hop's word, gains and λ in one cycle on
-`sulvo_logic`; through APB they come a write apart, which no run has simulated.
+the fine code's ΔΣ (not rerun). The benches write a hop's word alone on `sulvo_logic` (the
+model bench's hop and the logic bench's cases), as an integrator does through APB.
 
 ## Clocks and reset
 
