@@ -18,6 +18,9 @@ STAGES = 5                  # DTC coarse stages, stage k nominally 2^k taps
 W_MIN, W_MAX = 1, 0xFFFF    # stage weights, u12.4 fine LSBs
 RESIDUE_BITS = 8            # residue bits the gain LMS sees (acc[19:12])
 FRACTION_BITS = 8           # the gain's fraction below its LSB, and the low-pass's
+GAIN_GEAR = 1024            # cycles with the fraction on during which the gain LMS steps twice as far
+WEIGHT_LEAK = 8             # one weight step in this many toward 2^k taps of the preset ratio: pins the weights'
+                            # and the gain's shared scale where a channel's few residues leave it free
 
 
 def nominal_weights(fine_per_tap):
@@ -147,6 +150,8 @@ class Lms:
     lowpass: int = 0         # LP(q), FRACTION_BITS fraction bits
     gain_fraction: int = 0
     freeze: int = 0
+    leak_count: int = 0      # free-running: the weights' update at its wrap steps toward 2^k taps
+    gear_count: int = 0      # cycles with the fraction on, saturating at GAIN_GEAR
     rescaling: int = 0
     dividend: int = 0
     quotient: int = 0
@@ -177,17 +182,19 @@ class Lms:
         self.lowpass += ((q << FRACTION_BITS) - self.lowpass) >> s.lms_hp
         gain_before = self.gain
         enabled = self.update_enabled(run, aid_step)
-        if enabled and s.mu_g and s.lms_hp:        # mu = 0: that gain is not calibrated
-            step = (x if early else -x) << (s.mu_g - 1)    # early: the code came short, so more gain where x > 0
+        mu_g = s.mu_g + 1 if 0 < s.mu_g < 15 and self.gear_count < GAIN_GEAR else s.mu_g   # the gain first, then finer
+        self.gear_count = min(self.gear_count + 1, GAIN_GEAR) if frac_on else 0
+        if enabled and mu_g and s.lms_hp:          # mu = 0: that gain is not calibrated
+            step = (x if early else -x) << (mu_g - 1)      # early: the code came short, so more gain where x > 0
             total = (self.gain << FRACTION_BITS) + self.gain_fraction + step
             g = total >> FRACTION_BITS
             if g > G_MAX or g < G_MIN:
                 self.gain, self.gain_fraction, self.cal_error = (G_MAX if g > G_MAX else G_MIN), 0, 1
             else:
                 self.gain, self.gain_fraction = g, total & ((1 << FRACTION_BITS) - 1)
-        elif enabled and s.mu_g:
+        elif enabled and mu_g:
             up_g = early == bool(q >> (RESIDUE_BITS - 1))
-            g = self.gain + ((1 << (s.mu_g - 1)) if up_g else -(1 << (s.mu_g - 1)))
+            g = self.gain + ((1 << (mu_g - 1)) if up_g else -(1 << (mu_g - 1)))
             self.gain_fraction = 0
             if g > G_MAX or g < G_MIN:
                 self.gain, self.cal_error = (G_MAX if up_g else G_MIN), 1
@@ -195,10 +202,16 @@ class Lms:
                 self.gain = g
         if enabled and s.mu_w:
             # early: the edge came too soon. With stage k on the line is shorter than w_k says: w_k down;
-            # with it off the other stages and the fine code carried the delay: w_k up.
+            # with it off the other stages and the fine code carried the delay: w_k up. One update in WEIGHT_LEAK
+            # steps toward 2^k taps of the preset ratio instead: where the error leaves a direction free (a
+            # channel of few residues), that sets it; elsewhere it moves the weights by a small share of a step.
             step, weights = 1 << (s.mu_w - 1), list(self.weights)
+            leak = self.leak_count == WEIGHT_LEAK - 1
+            reference = nominal_weights(self.ratio)
             for k in range(STAGES):
-                up = bool(early) != bool(self.dc_d >> k & 1)
+                up = (weights[k] < reference[k]) if leak else (bool(early) != bool(self.dc_d >> k & 1))
+                if leak and weights[k] == reference[k]:
+                    continue
                 w = weights[k] + (step if up else -step)
                 if w > W_MAX or w < W_MIN:
                     weights[k], self.cal_error = (W_MAX if up else W_MIN), 1
@@ -209,6 +222,7 @@ class Lms:
             self.cal_error = 1
         self.residue_d, self.dc_d = int(residue), int(dc)
         self.freeze = FREEZE if aid_step else max(self.freeze - 1, 0)
+        self.leak_count = (self.leak_count + 1) % WEIGHT_LEAK
 
         finishing = bool(self.rescaling and self.quotient_bit == 0)
         if not self.rescaling:

@@ -5,7 +5,8 @@ module lms #(
     parameter int FREEZE    = 32,
     parameter int HOP_IDLE  = 64,
     parameter int HOP_QUIET = 32,
-    parameter int HOP_LIMIT = 2048      // watchdog: the hop's wait and hold end this many cycles after the rescale
+    parameter int HOP_LIMIT = 2048,     // watchdog: the hop's wait and hold end this many cycles after the rescale
+    parameter int GAIN_GEAR = 1024      // cycles with the fraction on at the gain's doubled step (0: none)
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -39,6 +40,8 @@ module lms #(
   localparam int FW = $clog2(FREEZE + 1), HW = $clog2((HOP_IDLE > HOP_QUIET ? HOP_IDLE : HOP_QUIET) + 1);
   localparam logic [15:0] G_MIN = 16'd1, G_MAX = 16'hffff;
   localparam logic [15:0] W_MIN = 16'd1, W_MAX = 16'hffff;
+  localparam int GW = GAIN_GEAR > 0 ? $clog2(GAIN_GEAR + 1) : 1;
+  localparam int WEIGHT_LEAK = 8;      // one weight update in 8 steps toward 2^k taps of the ratio (the scale's pin)
 
   // the code of feedback edge k+2 is registered at edge j: the sign reaching us now is one register older
   logic [7:0]  q_d;
@@ -51,6 +54,8 @@ module lms #(
   logic signed [25:0] hp_sum_early, hp_sum_late;
   logic        hp_clamped, hp_clamped_early, hp_clamped_late;
   logic [FW-1:0] freeze_count;
+  logic [GW-1:0] gear_count;           // cycles with the fraction on, saturating at GAIN_GEAR
+  logic [3:0]  mu_g_now;               // mu_g + 1 before GAIN_GEAR: the gain settles first, then steps finer
   logic        update;
   logic        up_g;
   logic [4:0]  up_w;
@@ -61,6 +66,10 @@ module lms #(
   logic [4:0][16:0] w_plus, w_minus;
   logic [4:0][15:0] w_next, w_next_plus, w_next_minus;
   logic [4:0]  w_clamped, w_clamped_plus, w_clamped_minus;
+  logic [$clog2(WEIGHT_LEAK)-1:0] leak_count;
+  logic        leak;
+  logic [4:0][15:0] w_reference;       // 2^k taps of the ratio in use, u12.4
+  logic [4:0]  w_hold;
 
   // e = +1 for feedback early (delay short); mu = 0: off. lms_hp = 0: g += 2^(mu_g-1)*e*sgn(q - 1/2).
   // lms_hp = n > 0: g += 2^(mu_g-1)*e*(q - LP(q)) / 256. At slow fractions the loop tracks the residue's ramp and
@@ -72,8 +81,19 @@ module lms #(
   // Frozen while the aid acts and FREEZE cycles after, at integer N, while rescaling and while not run.
   assign update = run & ~rescaling & (fcw_active[19:0] != 20'd0) & ~aid_step & (freeze_count == '0);
   assign up_g   = (early == q_d[7]);
-  assign up_w   = {5{early}} ^ dc_d;
-  assign step_g = 17'd1 << (mu_g - 4'd1);   // mu = 0: that gain is not calibrated
+  // One update in WEIGHT_LEAK steps each weight toward w_reference instead: the gain and the weights share one
+  // scale that a channel of few residues leaves free (they drifted together); this sets it, and elsewhere moves
+  // the weights by a small share of their steps.
+  assign leak   = (leak_count == $clog2(WEIGHT_LEAK)'(WEIGHT_LEAK - 1));
+  for (genvar k = 0; k < 5; k++) begin : g_reference
+    assign w_reference[k] = 16'((17'(fine_per_tap) << k) >> 1);
+    assign w_hold[k]      = leak && (weights[k] == w_reference[k]);
+  end
+  assign up_w   = leak ? {weights[4] < w_reference[4], weights[3] < w_reference[3], weights[2] < w_reference[2],
+                          weights[1] < w_reference[1], weights[0] < w_reference[0]}
+                       : {5{early}} ^ dc_d;
+  assign mu_g_now = mu_g + {3'd0, (GAIN_GEAR > 0) && (mu_g != 4'd0) && (mu_g != 4'd15) && (gear_count != GW'(GAIN_GEAR))};
+  assign step_g = 17'd1 << (mu_g_now - 4'd1);   // mu = 0: that gain is not calibrated
   assign step_w = 17'd1 << (mu_w - 4'd1);
   // early comes late (the detector latches at the reference's rise, 8 ns before this edge): each step is formed
   // both ways from registers, clamps included, and early only selects.
@@ -85,7 +105,7 @@ module lms #(
   assign lp_diff    = $signed({1'b0, q_d, 8'd0}) - $signed({1'b0, q_lp});
   assign lp_step    = lp_diff >>> lms_hp;
   assign hp         = $signed({1'b0, q_d}) - $signed({1'b0, q_lp[15:8]});
-  assign hp_step    = 26'(hp) <<< (mu_g - 4'd1);   // early: code short, more g where q > LP
+  assign hp_step    = 26'(hp) <<< (mu_g_now - 4'd1);   // early: code short, more g where q > LP
   assign hp_sum_early     = $signed({2'b00, gain_taps, gain_frac}) + hp_step;
   assign hp_sum_late      = $signed({2'b00, gain_taps, gain_frac}) - hp_step;
   assign hp_clamped_early = hp_sum_early[25] || hp_sum_early[24] || hp_sum_early[23:8] < G_MIN;
@@ -99,8 +119,8 @@ module lms #(
     assign w_clamped_minus[k] = w_minus[k][16] || w_minus[k][15:0] < W_MIN;
     assign w_next_plus[k]     = w_clamped_plus[k] ? W_MAX : w_plus[k][15:0];
     assign w_next_minus[k]    = w_clamped_minus[k] ? W_MIN : w_minus[k][15:0];
-    assign w_next[k]          = up_w[k] ? w_next_plus[k] : w_next_minus[k];
-    assign w_clamped[k]       = up_w[k] ? w_clamped_plus[k] : w_clamped_minus[k];
+    assign w_next[k]          = w_hold[k] ? weights[k] : up_w[k] ? w_next_plus[k] : w_next_minus[k];
+    assign w_clamped[k]       = ~w_hold[k] & (up_w[k] ? w_clamped_plus[k] : w_clamped_minus[k]);
   end
 
   // rescale: quotient of g * N_old by N_new, one bit a cycle from bit 17
@@ -133,6 +153,8 @@ module lms #(
       q_lp         <= '0;
       gain_frac    <= '0;
       freeze_count <= '0;
+      gear_count   <= '0;
+      leak_count   <= '0;
       gain_taps    <= preset_gain;
       fine_per_tap <= preset_ratio;
       weights      <= preset_weights;
@@ -153,6 +175,8 @@ module lms #(
       dc_d         <= dc;
       q_lp         <= q_lp + 16'(lp_step);
       freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
+      gear_count   <= !frac_on ? '0 : (gear_count == GW'(GAIN_GEAR)) ? gear_count : gear_count + 1'b1;
+      leak_count   <= leak_count + 1'b1;
 
       // gain_frac clears whenever g loads other than by a sign-data step (clamps, sign-sign, the rescale)
       if (update && mu_g != 4'd0 && lms_hp != 2'd0) begin

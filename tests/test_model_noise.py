@@ -4,6 +4,11 @@ import numpy as np
 import pytest
 
 from model import loop, noise, sampled
+from model.logic_blocks import nominal_weights
+
+# the gains these tests were written at (16 taps a period, 64 fine LSBs a tap), not the register reset
+TEST_GAINS = dict(gain_taps=16 << 11, fine_per_tap=64 << 5, stage_weights=nominal_weights(64 << 5), alpha_acq=256,
+                  beta_acq=4, alpha_trk=64, beta_trk=2, lam=loop.FRAC // 8)
 
 F0, T_REF = 812.5e6, 20e-9
 
@@ -79,7 +84,7 @@ def blocks():
 def settings():
     coarse = int((1 / F0 - 1 / 1515e6 - 128 * 0.08e-12) / 3.8e-12)
     fine = int(round((1 / F0 - 1 / 1515e6 - coarse * 3.8e-12) / 0.08e-12))
-    return loop.Settings(preset_coarse=coarse, preset_fine=fine, kick_cycle=-1)
+    return loop.Settings(preset_coarse=coarse, preset_fine=fine, kick_cycle=-1, **TEST_GAINS, **loop.COSIM_TIES)
 
 
 def test_noise_inputs_of_the_sampled_run():
@@ -103,6 +108,19 @@ def test_noisy_run_tracks_and_gives_a_bandwidth():
     assert 0.5e6 < found["bw"] < 25e6
     assert found["bw_linear"] == pytest.approx(found["bw"], rel=0.3)
     assert 0 < found["jitter"] < 20e-12
+
+
+def test_error_parts_split_the_phases_means_from_the_noise():
+    # four phases at -3, -1, +1, +3 ps (RMS 2.24 ps about their mean) and 1 ps of white noise within them
+    rng = np.random.default_rng(3)
+    residue = np.tile([0, 0.25, 0.5, 0.75], 4096)
+    error = np.tile([-3e-12, -1e-12, 1e-12, 3e-12], 4096) + 5e-12 + rng.normal(0, 1e-12, len(residue))
+    deterministic, random = noise.error_parts(error, residue)
+    assert deterministic == pytest.approx(np.sqrt(5) * 1e-12, rel=0.02)
+    assert random == pytest.approx(1e-12, rel=0.02)
+    assert deterministic ** 2 + random ** 2 == pytest.approx(np.var(error), rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.error_parts(error, residue[:-1])
 
 
 @pytest.mark.parametrize("make", [

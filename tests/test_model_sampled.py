@@ -3,6 +3,11 @@ import numpy as np
 import pytest
 
 from model import logic_blocks, loop, sampled
+from model.logic_blocks import nominal_weights
+
+# the gains these tests were written at (16 taps a period, 64 fine LSBs a tap), not the register reset
+TEST_GAINS = dict(gain_taps=16 << 11, fine_per_tap=64 << 5, stage_weights=nominal_weights(64 << 5), alpha_acq=256,
+                  beta_acq=4, alpha_trk=64, beta_trk=2, lam=loop.FRAC // 8)
 
 COARSE_STEP, KT = 3.8e-12, 0.08e-12
 
@@ -18,7 +23,8 @@ def blocks():
 def settings(freq, fcw):
     coarse = int((1 / freq - 1 / 1515e6 - 128 * KT) / COARSE_STEP)
     fine = int(round((1 / freq - 1 / 1515e6 - coarse * COARSE_STEP) / KT))
-    return loop.Settings(fcw=fcw, preset_coarse=coarse, preset_fine=fine, kick_cycle=-1)
+    return loop.Settings(fcw=fcw, preset_coarse=coarse, preset_fine=fine, kick_cycle=-1, **TEST_GAINS,
+                         **loop.COSIM_TIES)
 
 
 def test_same_edges_as_loop_simulate():
@@ -28,9 +34,11 @@ def test_same_edges_as_loop_simulate():
     assert np.array_equal(reference.error, ours["error"])
     assert np.array_equal(reference.coarse, ours["coarse"])
     assert np.array_equal(reference.fine, ours["fine"])
-    # the code after each update is the integral rounded, plus or minus the proportional step
-    tracking = ours["fine"][1:] - np.floor(ours["integ"][:-1] + 0.5)
-    assert set(np.unique(tracking[100:])) <= {-s.beta_acq, -s.beta_trk, s.beta_trk, s.beta_acq}
+    # the code after each update is the integral plus or minus the proportional step through the first-order
+    # delta-sigma: within one LSB of it, and on average the level itself
+    offset = ours["fine"][1:] - ours["integ"][:-1]
+    steps = np.array([-s.beta_acq, -loop.tracking_step(s), loop.tracking_step(s), s.beta_acq])
+    assert np.all(np.min(np.abs(offset[100:, None] - steps[None, :]), axis=1) < 1)
 
 
 @pytest.mark.parametrize("word, late", [(17 << 20, True), (11 << 20, False)])

@@ -44,9 +44,6 @@ STAGE_INPUT = {"n3": "n2", "n1": "n3"}
 NODE_WEIGHT = {"n3": 2, "n1": 1}    # n2's stage and load are n3's, so n3 counts twice
 SETTLE_CYCLES, RECORD = 4000, 2 ** 18
 SEED = 1
-# The noisy run's LMS: the gain LMS on as the model bench's cold start runs it; the stage weights' LMS off, as
-# there: it needs every tap, which the spur bench measures, and on the 14-code table it reached cal_error at ff_hot
-NOISY_MU_G, NOISY_MU_W = 6, 0
 
 
 # ---------------------------------------------------------------- measurements (tested in tests/test_bench_noise.py)
@@ -449,14 +446,13 @@ def dco_phase_noise(measured):
 
 
 def loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change):
-    """The noisy loop at 812.5 MHz on the measured blocks (a DCO of the measured fine gain about 812.5 MHz),
-    registers of design() (change: other values, for trials), LMS as NOISY_MU_G and NOISY_MU_W. Returns
-    noise.analyse's figures, the settings and the update share."""
+    """The noisy loop at 812.5 MHz on the measured blocks (a DCO of the measured fine gain about 812.5 MHz) in the
+    shipped state (the register reset, every LMS on), but for a preset start in tracking: the run's DCO is one band
+    about the channel, where no band search or integer-N acquisition can run (change: other values, for trials).
+    Returns noise.analyse's figures, the settings and the update share."""
     kt, table, window = measured["kt"], measured["table"], measured["window"]
     blocks = plant.blocks(spur.ChannelDco(T_REF / N, kt), table, window, measured["lag"])
-    base = loop_bench.design(measured["band"], FINE, kt, table.tap, table.lsb, window["tau_dz"])
-    settings = loop_bench.model.Settings(**{**vars(base), "lms_enable": 1, "mu_g": NOISY_MU_G,
-                                            "mu_w": NOISY_MU_W, "lms_hp": 2, **change})
+    settings = loop_bench.shipped(measured["band"], FINE, table.tap, table.lsb, **{"preset_start": 1, **change})
     run = noise.run(blocks, settings, N, dco_noise, sigma_ref, sigma_fb, RECORD, skip=SETTLE_CYCLES, seed=SEED)
     share = float(np.mean((run["t_div"][1:] - run["t_ref"][:-1] - blocks.update_delay) / T_REF))
     return noise.analyse(run, blocks, settings, N, kt, F_OUT, share), settings, share
@@ -467,17 +463,27 @@ def detector_sigmas(measured):
     return rms["ref"][0], float(np.hypot(rms["dtc"][0], rms["bbpd"][0]))
 
 
-def gain_trial(measured, betas=(1, 2, 3)):
-    """Tracking gains other than design()'s (alpha at beta / BB_RATIO, as design() sets it), and design()'s own:
-    a study on a run's record, printed as comments, never a figure."""
+def gain_trial(measured, steps=((0, 4), (0, 5), (0, 6), (1, 0)), mu_w=None):
+    """Tracking steps (beta_trk, beta_trk_frac: whole and sixteenths of a fine LSB; alpha at the step / BB_RATIO)
+    other than the shipped one, and the shipped one: a study on a run's record, printed as comments, never a
+    figure. mu_w: the stage weights' LMS step for the trial (None: the shipped one)."""
     dco_noise, _ = dco_phase_noise(measured)
     sigma_ref, sigma_fb = detector_sigmas(measured)
-    for beta in (*betas, None):
-        change = {} if beta is None else dict(beta_trk=beta, alpha_trk=max(1, round(beta * 256 / loop_bench.BB_RATIO)))
-        found, settings, _ = loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change)
-        print(f"# trial beta_trk = {settings.beta_trk}, alpha_trk = {settings.alpha_trk}"
-              f"{' (design())' if beta is None else ''} (step {N * settings.beta_trk * measured['kt'] * 1e12:.2f} ps): "
-              f"error {found['sigma_error'] * 1e12:.2f} ps rms, jitter {found['jitter'] * 1e12:.2f} ps, "
+    for step in (*steps, None):
+        change = {} if mu_w is None else dict(mu_w=mu_w)
+        if step is not None:
+            sixteenths = 16 * step[0] + step[1]
+            change |= dict(beta_trk=step[0], beta_trk_frac=step[1],
+                           alpha_trk=max(1, round(sixteenths * 16 / loop_bench.BB_RATIO)))
+        try:
+            found, settings, _ = loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change)
+        except ValueError as failed:
+            print(f"# trial {step} mu_w {change.get('mu_w')}: {failed}", flush=True)
+            continue
+        lsb = loop_bench.model.tracking_step(settings)
+        print(f"# trial beta_trk {settings.beta_trk} + {settings.beta_trk_frac}/16, alpha_trk {settings.alpha_trk}, "
+              f"mu_w {settings.mu_w}{' (shipped)' if step is None else ''} (step {N * lsb * measured['kt'] * 1e12:.2f}"
+              f" ps): error {found['sigma_error'] * 1e12:.2f} ps rms, jitter {found['jitter'] * 1e12:.2f} ps, "
               f"bandwidth {found['bw'] / 1e6:.2f} MHz (linear {found['bw_linear'] / 1e6:.2f})", flush=True)
 
 
@@ -510,24 +516,32 @@ def figures(measured):
 
     start = time.process_time()
     found, settings, share = loop_run(measured, dco_noise, sigma_ref, sigma_fb)
-    print(f"# noisy run: registers of design() at tracking gains, gain LMS on (mu_g {settings.mu_g}), stage "
-          f"weights' LMS off (mu_w {settings.mu_w}), seed {SEED}, {RECORD} cycles after {SETTLE_CYCLES}", flush=True)
+    print(f"# noisy run: the shipped registers (mu_g {settings.mu_g}, mu_w {settings.mu_w}, tracking step "
+          f"{loop_bench.model.tracking_step(settings):.4g} LSB) but a preset start in tracking (the run's DCO is one "
+          f"band), seed {SEED}, {RECORD} cycles after {SETTLE_CYCLES}", flush=True)
     spice.figure("noisy_beta_trk", settings.beta_trk)
     spice.figure("noisy_alpha_trk", settings.alpha_trk)
     spice.figure("noisy_mu_g", settings.mu_g)
     spice.figure("noisy_mu_w", settings.mu_w)
-    spice.figure("bb_step_trk_ps", N * settings.beta_trk * measured["kt"] * 1e12)
+    spice.figure("noisy_beta_trk_frac", settings.beta_trk_frac)
+    spice.figure("bb_step_trk_ps", N * loop_bench.model.tracking_step(settings) * measured["kt"] * 1e12)
     spice.figure("est_error_rms_ps", found["sigma_error"] * 1e12)
+    # the error's deterministic part (the phases' means: the DTC's residual on each residue, the spur bench's) and
+    # its random part (within the phases); only the random part enters the linear form's quantization noise
+    spice.figure("est_error_deterministic_ps", found["sigma_deterministic"] * 1e12)
+    spice.figure("est_error_random_ps", found["sigma_random"] * 1e12)
+    spice.figure("est_error_random_share_pct", 100 * (found["sigma_random"] / found["sigma_error"]) ** 2)
     spice.figure("est_kbpd_per_ps", found["kbpd"] * 1e-12)
     spice.figure("jitter_rms_ps", found["jitter"] * 1e12)
     spice.figure("bandwidth_mhz", found["bw"] / 1e6)
     spice.figure("est_bandwidth_linear_mhz", found["bw_linear"] / 1e6)
     spice.figure("est_h_coherence", found["coherence_dco"])
     # linear estimate of the jitter by source, on the run's own detector gain
-    system = linear.closed_loop(found["kbpd"], N, measured["kt"], settings.alpha_trk, settings.beta_trk, share,
+    system = linear.closed_loop(found["kbpd"], N, measured["kt"], settings.alpha_trk,
+                                loop_bench.model.tracking_step(settings), share,
                                 T_REF)
     parts = noise.linear_spectrum(found["freqs"], system, dco_noise, np.hypot(sigma_ref, sigma_fb),
-                                  found["sigma_error"], T_REF)
+                                  found["sigma_random"], T_REF)
     rms = {name: noise.integrate(found["freqs"], sx) for name, sx in parts.items()}
     total = noise.integrate(found["freqs"], sum(parts.values()))
     spice.figure("est_jitter_linear_ps", total * 1e12)

@@ -21,7 +21,7 @@ module tb_lms;
   logic [4:0][15:0] weights;
   logic        rescaling, aid_hold, hopping, cal_error;
 
-  lms dut (.*);
+  lms #(.GAIN_GEAR(0)) dut (.*);   // the steps without the gain's gear (the loop's cases run it)
   always #10 clk = ~clk;
 
   // one cycle: inputs set after the falling edge, outputs read after the rising edge; q: residue >= 1/2

@@ -76,9 +76,9 @@ field outside its range (column "range") answers `pslverr` and keeps the whole o
 | 08 | `preset_acc[19:0]` | 0 | RW | | modulator residue at reset, u0.20 |
 | 0C | `gain_taps[15:0]`, `fine_per_tap[27:16]` | 0x08A2_5C7A | RW | each ≥ 1 | DTC gain at reset, u5.11 taps a DCO period (11.56); fine LSBs a tap, u7.5 (69.06) |
 | 10 | `alpha_acq[11:0]`, `beta_acq[20:16]` | 0x0012_0120 | RW | α ≥ 1 | bang-bang gains, acquisition: integral 288 (2^−8 LSB), proportional 18 LSB |
-| 14 | `alpha_trk[11:0]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4001_0010 | RW | α ≥ 1 | tracking gains 16, 1 (one fine LSB); quiet cycles before them, 64 |
+| 14 | `alpha_trk[11:0]`, `beta_trk_frac[15:12]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4000_C00C | RW | α ≥ 1 | tracking gains: integral 12 (2^−8 LSB), proportional 0 + 12/16 LSB (the fine code's ΔΣ makes the fraction act); quiet cycles before them, 64 |
 | 18 | `lambda[19:0]` | 0x0004_F276 | RW | | aid phase jump, u0.20 DCO periods (380.5 ps at 812.5 MHz); set λ·T = τ_dz |
-| 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0206 | RW | μ ≤ 12 | LMS steps 2^(μ−1) LSB, 0 = off (gain 6, weights 0); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (2) |
+| 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0227 | RW | μ ≤ 12 | LMS steps 2^(μ−1) LSB, 0 = off (gain 7: 2^6 of 2^−8 LSB; weights 2: 2^1 of 1/16 LSB); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (2) |
 | 20 | `fa_enable[0]`, `lms_enable[1]`, `preset_start[2]`, `relock_enable[3]`, `carry_enable[4]`, `search_wait[15:8]` | 0x0000_201B | RW | `search_wait` ≥ 3 | enables 1, 1, 0, 1, 1; band search's cycles a step, 32 |
 | 24 | `postdiv_sel[1:0]` | 0 | RW | | ÷1, 2, 4, 8 |
 | 28 | `clear_error[0]`, `loop_restart[1]` | — | W1 | | clear `error` and `cal_error`; hold the loop logic in reset four cycles, registers kept |
@@ -93,11 +93,23 @@ word never clamps p while the accumulator carries; the band search needs three c
 release and a comparison); a gain, ratio or stage weight of 0 sits below the LMS's clamp (1); a step of 2^11 LSB
 (μ = 12) is a tap of g and the fine range of a weight.
 
-The reset values are the typical part's: the drawn DTC and the DCO at tt (model bench, clean-clone CI run of
-151f0fa: tap 106.5 ps, 69.06 fine LSBs a tap, K_T 69.1 fs, τ_dz 380.5 ps) through the loop bench's design rules.
-The tap is 164.7 / 76.3 ps at ss_cold / ff_hot (below): for another corner or a measured part, write
-`gain_taps`, `fine_per_tap`, the stage weights, λ and the bang-bang gains from its figures before a start. Every
-bench does so from the corner's measured blocks; no run starts the loop from the reset values.
+The reset values are the state the IP ships in and every model and logic figure is measured in: an integrator
+writes the word (00) and, from a characterisation, the presets (04–0C, 38–40), not the loop's settings (10–20).
+The presets' reset values are the typical part's (the drawn DTC and the DCO at tt, model bench, clean-clone CI run
+of 151f0fa: tap 106.5 ps, 69.06 fine LSBs a tap, K_T 69.1 fs, τ_dz 380.5 ps); the model benches write the corner's
+measured presets, as a characterised part would, and the LMS learns the rest.
+
+| register | shipped value | why |
+|---|---|---|
+| `alpha_acq`, `beta_acq` | 288, 18 LSB | 20 ps at the feedback edge at tt (25.6 / 17.7 ps at ss_cold / ff_hot): slews a 0.5·τ_dz step in ~10 cycles |
+| `beta_trk` + `beta_trk_frac`/16, `alpha_trk` | 0.75 LSB, 12 | loop bandwidth 1.5–3 MHz at every corner with the stage weights learned (a finer step slews under the DCO's 0.4 ps a cycle, a coarser one widens the loop: design notes) |
+| `gear_cycles` | 64 | the lock flag's count: tracking gains only once inside the window |
+| `lambda` | 380.5 ps at 812.5 MHz | τ_dz at tt; 0.79 / 1.24 of τ_dz at ss_cold / ff_hot |
+| `mu_g`, `lms_hp` | 7, 2 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first (cold start within 1.3 % of the period in 1500 cycles from a 20 % preset error) |
+| `mu_w` | 2 (1/8 LSB) | the stage weights learn: the spur rows; a step of 1/8 LSB keeps their dither under the random error; one update in eight leaks toward 2^k taps (the shared scale) |
+| `fa_enable`, `lms_enable`, `relock_enable`, `carry_enable` | 1 | aid, calibration, reacquisition and the coarse carry on |
+| `preset_start` | 0 | cold start: band search, integer-N acquisition, fraction, tracking |
+| `search_wait` | 32 | the band search's settling a step (≥ 3) |
 
 ## Modes
 
@@ -107,13 +119,17 @@ Every change of mode goes through `loop_restart` (28[1]) or reset, except a hop.
 |---|---|---|
 | cold start | `preset_start` = 0 | search: 9 binary steps of coarse with fine at 64 at integer N (each restarts divider and PFD, waits `search_wait`, keeps the bit if the DCO is fast); acquire: aid and bang-bang at integer N until 64 quiet cycles; fraction: fraction and LMS on, aid blocked 32 cycles; track: `locked` after 64 quiet cycles |
 | preset start | `preset_start` = 1, presets in 04–0C, 38–40 | reset enters tracking at once with the preset codes, residue, gain and weights, fraction on |
-| frequency hop | write 00 while tracking (λ and the bang-bang gains for the new N too) | the DTC gain is rescaled by N_old/N_new (18 cycles); at a fractional word the aid waits for 64 idle cycles, then is held until 32 cycles inside the window while the LMS works; no reacquisition during the change; a watchdog ends the wait and the hold 2048 cycles after the rescale (the aid and reacquisition return) |
+| frequency hop | write 00 while tracking (the word alone: the loop's settings stay at their reset) | the DTC gain is rescaled by N_old/N_new (18 cycles); at a fractional word the aid waits for 64 idle cycles, then is held until 32 cycles inside the window while the LMS works; no reacquisition during the change; a watchdog ends the wait and the hold 2048 cycles after the rescale (the aid and reacquisition return) |
 | loss of lock | — | the 8th `dz_out` in any 32 cycles, each calibration clamp (an LMS gain or weight at its limit, or a code past the DTC's reach with the fraction on: `cal_error` set), or no lock 2048 cycles after the fraction comes on: `error` set; in tracking, back to acquire if `relock_enable`; a lock is judged afresh after a clamp (64 quiet cycles), and both flags clear with `clear_error` |
 
 A cold start spends 297 cycles in the search (9 steps of 33 at `search_wait` = 32) and took 10.9–12.1 µs to the
-lock flag on the corners' blocks (`cold_start`, model). The transistor loop runs are preset starts with the LMS
-and relock off (the `d_cosim` wrapper ties them). The benches write a hop's word, gains and λ in one cycle on
-`sulvo_logic`; through APB they come a write apart, which no run has simulated.
+lock flag on the corners' blocks (`cold_start`, model). The transistor loop runs depart from the shipped state as
+far as `d_cosim` carries the logic: the wrapper (`cosim/sulvo_cosim.sv`, `model.COSIM_TIES`) ties `preset_start` 1
+(the 18–80 cycles on transistors start in tracking from the loop bench's codes: no band search fits them), LMS off
+and μ 0 (its steps would not settle in the run), relock and carry off (one band), `beta_trk_frac` 0 (its
+preset.hex holds the whole-LSB step of the loop bench's rules); the loop's figures are those runs', made before
+the fine code's ΔΣ (not rerun). The benches write a hop's word alone on `sulvo_logic` (the
+model bench's hop and the logic bench's cases), as an integrator does through APB.
 
 ## Clocks and reset
 
@@ -153,6 +169,22 @@ all 53 figures equal to it; every row's figure there equals that of the CI run o
 that run's equal those of the CI run of 28b2bd3 but the noise estimates (the kick runs' warm start). Noise figures are estimates from simulated sensitivities and device noise (the
 model bench's noise part). The flow rows are the flow's fifth run by hand (equal to the third). Figures are tt / ss_cold / ff_hot unless
 marked.
+
+In the shipped state (the register reset of `rtl/regs.sv`: tracking step 0.75 LSB through the fine code's ΔΣ,
+μ_g 7, μ_w 2 with the weights' leak, every LMS on; development runs of this head's logic, `signoff sim` one bench
+at one corner, not CI; the table below this one is the CI run's, before the shipped state):
+
+| row | limit | tt / ss_cold / ff_hot | view, bench, run folder | state |
+|---|---|---|---|---|
+| `hop_settling` | ≤ 30 µs | 12.26 / 12.60 / 18.76 µs (a cold start at 600 MHz, then the hop) | model, `model`, `build/sim/model-c-shipped` | met |
+| `cold_start` | ≤ 100 µs | 12.53 / 16.05 / 15.57 µs (gain presets 0.7, 1.0, 1.3) | model, `model` | met |
+| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 2.65 / 1.68 / 2.12 MHz (estimates; noise part from a preset start, its DCO one band) | model on simulated noise, `model` | met |
+| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 2.86 / 3.13 / 2.40 ps (estimates) | model on simulated noise, `model` | met |
+| `model_linear_check` | ±20 % | −3.1 / −4.3 / −5.6 % | model, `model` | met |
+| `fractional_spur` | ≤ −35 dBc (own −45) | −42.8 / −41.6 / −40.5 dBc (worst: N = 16 + 1/64; read after 32 768 settling cycles, from a preset start) | model, `spur`, `build/sim/spur-c` | met (own −45 not met) |
+| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.066 / 0.118 / 0.004 % | model, `spur` | met |
+| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −44.2, −44.1, −43.3, −37.3, −41.4 dBc; 0.009, 0.005, 0.392, 0.021, 0.028 % | model, `spur`, `build/sim/spur-tt-mismatch` (`-j 1`) | met (own −45 dBc not met in samples 3–5) |
+| `logic_bench` | 0 failures | 0 failures in 9 cases (hops 15.2 / 20.4 / 19.0 µs, the fractional hop 24.6 µs) | RTL, `logic`, `build/sim/logic` | met |
 
 Specification rows (`signoff/sulvo.limits.toml`):
 

@@ -111,3 +111,29 @@ transistor run.
 | symptom | cause | fix |
 |---|---|---|
 | After the band search offered its first trial with start (B8: no cycle at coarse 0), the model's 37 ps short-DTC case locked at cycle 5015, after the lock time-out (2467), where it had locked at 710 and clamped at 3329; the logic bench's fractional hop settled in 29.06 µs where it took 25.18 (limit 30). | One cycle of another code at the start moves the DCO's phase at every later restart and the acquisition after it; both figures ride on that trajectory (the fractional hop spreads 25–29 µs over write cycles 1100–1300 in the model, before and after the change). | The 37 ps case stays as a listed miss (xfail, its reason in the test); its clamp path is shown over 12 000 cycles (time-out, late lock, clamp, a loss at each clamp, reacquisitions, no lock after). The fractional hop's margin is open: 0.94 µs under the row in that run. |
+
+## One shipped state: the tracking step, the DTC calibration, the register reset
+
+Trials on the noise record of a model bench run at each corner (`signoff sim signoff/sulvo.toml model --corner c`
+on 1efee37, whose tt figures equal the clean-clone CI run of 22d60b8's: error 5.60 ps, jitter 3.06 ps, 2.89 MHz;
+ss_cold 3.54 ps / 2.53 MHz, ff_hot 4.26 ps / 1.28 MHz), the noisy loop rerun with other registers
+(`sulvo.benches.noise.gain_trial`, `loop_run`); model view throughout.
+
+| symptom | cause | fix |
+|---|---|---|
+| As shipped (μ_w 0) the worst spur read −31.2 dBc at tt (−33.5 ff_hot, −27.8 in a mismatch sample; row −35); with the weights learning (μ_w 5) the jitter read 5.74 ps and with them calibrated (μ_w 1) the loop was 7.67 MHz wide at tt, 10.30 at ss_cold (row 1–5): one fine LSB was the smallest proportional step, and every bench ran other registers than the reset's. | The filter's code was the integral rounded plus a whole-LSB step; the benches set the loop's registers from each corner's measurements (`design()`), not from the reset. | The fine code is the filter's u8.8 level (integral plus a step of `beta_trk` + `beta_trk_frac`/16 LSB, register 14[15:12]) through a first-order ΔΣ at the reference rate, which also removes the integral's rounding (`rtl/bb_filter.sv`, bit-true in `model/loop.py`). Chosen over a finer MIM LSB (a new bank and its layout) and a gear on the measured error (a second loop on the detector's statistics) as the one that changes only the logic. |
+| Finer steps with the weights learning (tt, μ_w 3): 4/16 LSB read 22.8 ps of error, 21.9 ps of jitter, 0.36 MHz; 8/16 6.8 ps, 6.0 ps, 1.26 MHz; 12/16 3.4 ps, 2.86 ps, 2.67 MHz; one LSB 2.8 ps, 2.34 ps, 3.93 MHz. With μ_w 1: 8/16 1.54 MHz at 4.0 ps, 12/16 4.00 MHz at 2.22 ps; μ_w 5 at 4/16 left tracking. | A step under the DCO's own timing step a reference cycle (0.40 ps rms at tt) slews too slowly: the error grows and the detector's gain with it falls; a wider step calibrates the DTC better but widens the loop. | 12/16 LSB (0.83 / 1.07 / 0.73 ps at the feedback edge at tt / ss_cold / ff_hot), α_trk 12 (the step over 16, as before). |
+| With the weights learning, the ff_hot noisy run left tracking at every step tried (μ_w 3). Run on: the gain register fell 76 % in 266 000 cycles, the weights w2 and w3 with it, the error at the detector falling (3.3 → 2.0 ps). | The gain and the weights share one scale: at N = 16.25 the four residues fix three delays and leave the gain and the weights free along one direction (B3 of the design review); on the 14-code table the error is lower along it, so the LMS follows it to the clamps. The low-pass pole of the gain LMS does not set it (lms_hp 1 and 3: −59 % and −92 %). A trial of the gain LMS on the fine code (the fine stage's slope alone) drifted on the noiseless tt run too (−8.8 % in 30 000 cycles against −1.7 % held with the residue). | One weight update in eight steps each weight toward 2^k taps of the ratio in use (`WEIGHT_LEAK`, `rtl/lms.sv`, bit-true): that sets the free direction; elsewhere the error's pull outweighs it. One in 64 and one in 16 still drifted (−49 % at ff_hot); one in 8 held (−1.5 %). |
+| With the leak, the logic bench's cold starts (DTC gain preset 1.2× the corner's) read the gain register +4.2 / +2.6 / +6.1 % off after 1500 cycles (judge 2 %) at μ_g 6, μ_w 3. | The weights absorb a gain error faster than the gain LMS corrects it; the leak then hands it back to the gain slowly. | μ_g 7 and μ_w 2 (the gain's step over the weights'): −0.10 / +0.42 / +1.25 %; logic bench 0 failures in 9 cases. The noisy trials at these registers: 2.86 / 3.13 / 2.40 ps of jitter, 2.65 / 1.68 / 2.12 MHz. μ_g 8 (all cases within 1.2 %) read 4.3 ps of jitter at tt. |
+| The spur bench's 4000 settling cycles were chosen at one LSB a weight step (μ_w 5). | At 1/8 LSB a step the weights need eight times the updates at N = 16 + 1/64, where each stage bit turns once in 64 cycles. | `spur.SETTLE_CYCLES` 32 768 (655 µs): the spur is read after the calibration has settled; the settling time is the logic's, stated beside the figure. |
+| The loop bench reads the BBPD's decisions off the fine code's moves; with the ΔΣ a one-LSB tracking step no longer gives a move of its own sign (a model run at β_trk 1: "update 23: the fine code's move gives no decision"). | The code moves by the level's step plus the ΔΣ residue's second difference (−2 to +2 LSB). | `agreement.filter_decisions` replays bb_filter's arithmetic from the preset and takes the decision whose code matches (the gear tried either side of the lock flag); tested on the model's filter. The loop bench was not rerun on it. |
+| Two model tests no longer showed their design point with the ΔΣ: the short-DTC clamp case (37 ps taps) locked at cycle 2747, after the lock time-out (2428); taps of 36–40 ps give no case that locks within it and then clamps. | The ΔΣ changes the trajectory of this borderline acquisition. | Left as a listed miss (strict xfail) with its figures. |
+| In the shipped state the spur bench's worst channel is N = 16 + 1/64: −42.8 dBc at tt, −41.6 at ss_cold (`signoff sim … spur --samples 0`, development runs; row −35 met, the project's −45 not). | The weights' leak holds each weight a little toward 2^k taps; at the slowest fraction, each stage bit turning once in 64 cycles, the error's pull on a weight is weakest. Model on the tt run's table, k1 alone: leak 1 in 8 −42.8 dBc, 1 in 16 −45.8, no leak −50.9; μ_w 3 with 1 in 8 −45.0. | Left at one in eight: one in 16 let the ff_hot gain drift (above), and μ_w 3 failed the logic bench's cold starts. Next: the weights learned relative to the gain (one scale for both, so no leak is needed), or a leak that acts only along the free direction. |
+| The noise part's 14-code table leaves three quarters of the detector error's power at ss_cold in the DTC's residual (9.75 ps rms, 8.44 deterministic). | Its taps between 0, 4, 8 … are interpolated; no stage weights represent them. | Model trial, the ss_cold record with the spur run's table of every tap: 3.59 ps (2.18 deterministic), jitter 2.49 ps, 3.03 MHz (tt: 3.87 ps, 2.92 ps, 2.66 MHz). The bench keeps its 14 codes (its DTC deck's CPU); a table of every tap the loop reaches is the next step for its noise part. |
+| The fault `dtc_fine_bits` (fine bits 5 and 6 swapped) in the shipped state, on a patched copy of f7a978d (layout rebuilt, `signoff sim … spur --samples 0`): `dtc_gain_error` 0.62 / 0.079 / 1.21 % at tt / ss_cold / ff_hot (row 1 %), worst spur −37.9 / −45.8 / −23.6 dBc; before the shipped state the gain row read 2.52 % at ss_cold and failed at two corners. | The row reads N = 16.25 (k16), whose four residues the stage weights fit within a few thousand cycles, and the bench now settles 32 768 cycles: at ss_cold k4 and k8 read 1.70 and 3.09 % where k16 reads 0.08 %. | Still caught (ff_hot's gain row, 0.21 % past its limit; the spur rows fail at tt and ff_hot too), with less margin than before; not made weaker or stronger for it. |
+
+Not run for the shipped state: the loop bench (its transistor runs and `model_agreement`; the wrapper ties the
+settings above, and the fine code's ΔΣ changes the logic it runs, so its figures are those of the CI run before),
+the flow (bb_filter's step now adds the ΔΣ's residue after the level's clamp, and lms compares five weights against
+their references: the slow corner's +0.115 ns is not rechecked), `make model-sweep`, `make model-spur-floor`,
+`make model-detector-costs` (studies on `design()`'s registers).
