@@ -6,6 +6,7 @@
 .include "@root@/circuits/retime.spice"
 .include "@root@/circuits/bbpd.spice"
 .include "@root@/circuits/dzd.spice"
+.include "@root@/circuits/restart_hold.spice"  $ instanced by the dzd
 * options
 .option trtol=0.2  $ idle steps at the .tran's max step; trtol sets the edge steps (0.4-4.5 ps off a 5 ps-step run, mostly gain)
 * sources
