@@ -209,8 +209,8 @@ xc4A_n1e c4A_a pr4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xc4A_n1m c4A_a m4 c4A_d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc4A_n1p c4A_d1 pr3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc4A_p2 c4A_b q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc4A_pk c4A_b q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper while q4 is low: c4A_b floats up to 4 ckv periods while q3
-* is high, and at ff_hot c4A_a, cut from its pull-up, leaks to ~0.5 V against an off n1e (pr4b low) and drained it
+xc4A_pk c4A_b q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper while q4 is low: c4A_b floats while q3 is high
+* (up to 4 ckv periods), and at ff_hot c4A_a, cut from its pull-up with n1e off (pr4b low), leaks to ~0.5 V and drains it
 xc4A_n2a c4A_b c4A_a c4A_y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc4A_n2c c4A_y q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc4A_p3 q4 c4A_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

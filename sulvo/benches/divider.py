@@ -1,6 +1,6 @@
 """Divider bench: the MMD driven by the DCO at its highest frequency (all codes 0), every modulus 8-31 and N
 stepped every output period (15/16, 16/17, 20/21), then at the loop's rates (10/11 at 500 MHz, 20/21 at 1000 MHz)
-from a pulse through two inverters, where the p register holds its state dynamically for up to 22 ns. Retime drives
+from a pulse through two inverters, where the p register holds its state for up to 22 ns between loads. Retime drives
 the DTC (codes 0) in a short deck at N = 8 and the DTC's input-size stand-in elsewhere. A last deck restarts the
 divider and the dead-zone detector on the reference as the band search does (printed figures, no row of its own).
 Decks: benches/divider_dco.sp (the DCO's clock), benches/divider_pulse.sp (the loop's rates),
@@ -212,7 +212,7 @@ def loop_rate_figures(loop_results):
         lowest_high, highest_low = min(lowest_high, high), max(highest_low, low)
     spice.figure("loop_rate_errors", loop_errors)
     spice.figure("loop_rate_periods", loop_checked)
-    spice.figure("register_held_high_min_v", lowest_high)  # p register outputs under their dynamic hold
+    spice.figure("register_held_high_min_v", lowest_high)  # p register outputs while held between loads
     spice.figure("register_held_low_max_v", highest_low)
 
 

@@ -1,5 +1,5 @@
 """Divider bench at the loop's rates: 10/11 at 500 MHz and 20/21 at 1000 MHz, p stepped every period, clock from a
-pulse through two inverters (rows divider_loop_rate_errors and _checked; the p register's dynamic hold)."""
+pulse through two inverters (rows divider_loop_rate_errors and _checked; the p register's hold between loads)."""
 
 from concurrent.futures import ThreadPoolExecutor
 

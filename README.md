@@ -118,15 +118,16 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 |---|---|---|---|---|---|
 | `refbuf` | reference buffer, ckref and the logic's inverted clock | 6 | 0 | 0 | `detector` |
 | `dco` | 3-stage ring; 9-bit coarse bank of one instanced unit cell with per-bit bias dividers, 8-bit fine bank on a MIM-divided node | 103 | 27 | 44 | `dco`, 5.5–8.1 min |
-| `mmd` | 2/3-cell divider 8–31, TSPC, p registered on its output; held by `restart`, released on ckref | 196 | 0 | 0 | `divider`, 7.6–8.6 min; `divider_rates`, 1.7 min at tt (3.0 CPU-min) |
+| `mmd` | 2/3-cell divider 8–31, TSPC cells, p in static flops on its output; held by `restart` (its `restart_hold`), released on ckref | 202 + 23 | 0 | 0 | `divider`, 3.1 min at tt, 3.3 at ff_hot (316 / 332 ngspice CPU-s, 311 / 328 before the static register, same day); `divider_rates`, 0.9 min at tt (90 ngspice CPU-s, 82 before) |
 | `retime` | TSPC flop on ckv | 11 | 0 | 0 | `divider` |
 | `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle; drawn (116.2 × 114.6 µm) | 292 | 83 | 12 | `dtc`; `dtc_step`, ~9 min at ss_cold |
 | `bbpd` | StrongARM + SR latch | 23 | 2 | 2 | `detector` |
-| `dzd` | PFD with delayed reset, RC window line; cleared by `restart` | 91 | 1 | 1 | `detector` |
+| `dzd` | PFD with delayed reset, RC window line; cleared by `restart` (its `restart_hold`) | 68 + 23 | 1 | 1 | `detector` |
+| `restart_hold` | hold = restart · ~(restart at the last ckref rise): one cell, instanced in `mmd` and `dzd` | 23 | 0 | 0 | `divider` (restart deck), `detector` |
 | `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min |
 | `postdiv` | ÷1/2/4/8, glitch-free select | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
-| **all** | `circuits/sulvo_analog.spice` | **831** | 122 | 66 | `loop` at tt: 55.7 min in the CI run of 28b2bd3 (presets 5.4, open-loop run 4.5, 80-cycle settling run 45.7 at 37.9 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
+| **all** | `circuits/sulvo_analog.spice` | **860** | 122 | 66 | `loop` at tt: 55.7 min in the CI run of 28b2bd3 (831 MOSFETs then, before the static p register; not rerun) (presets 5.4, open-loop run 4.5, 80-cycle settling run 45.7 at 37.9 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
 
 ### Sign-off time
 

@@ -153,7 +153,7 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `dco_range_low` | 100–500 MHz | 313.3 / 194.3 / 453.0 MHz | schematic, `dco` | met |
 | `dco_range_high` | ≥ 1000 MHz | 1461.5 / 1080.3 / 1776.1 MHz | schematic, `dco` | met |
 | `dco_band_overlap` | ≥ 30 % | 52.1 / 50.4 / 51.7 % | schematic, `dco` | met |
-| `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax; each modulus one period straight after p changed, 42 periods) | extracted, `divider` | met |
+| `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax; each modulus one period straight after p changed, 42 periods); with the static p register rerun at tt and ff_hot (0, 24), ss_cold not rerun | extracted, `divider` | met |
 | `dtc_range` | ≥ 2.0 ns | 3.496 / 5.461 / 2.477 ns (tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.84 / 0.91 ps) | extracted, `dtc` | met |
 | `postdiv_ratios`, `_checked` | 0 errors; 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
 | `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.98–50.31 / 50.85–51.08 / 49.17–49.59 %; 60 % in: 50.19–50.47 / 50.88–51.16 / 50.23–50.65 % (60 runs) | schematic, `dcc` | met |
@@ -186,7 +186,7 @@ The project's own rows (`signoff/sulvo.toml`):
 |---|---|---|---|---|
 | `dco_coarse_monotonic`, `_steps_checked` | 0 wrong-sign steps; ≥ 10 | 0 of 10 at each corner | schematic, `dco` | met |
 | `dco_startup` | ≤ 20 ns | 0.31 / 0.84 / 0 ns | schematic, `dco` | met |
-| `divider_loop_rate_errors`, `_checked` | 0; ≥ 44 periods | 0 of 48 at each corner | schematic, `divider_rates` (its own bench since 28b2bd3; the same decks, tt rerun alone: 0 of 48) | met |
+| `divider_loop_rate_errors`, `_checked` | 0; ≥ 44 periods | 0 of 48 at each corner, and in each of 5 mismatch samples at each corner; the p register static, its held outputs at the rails (lowest high 1.793 / 1.703 / 1.883 V, highest low 0.026 / 0.018 / 0.036 V; TSPC before: 1.04 / 0.93 / 1.05 and 0.12 / 0.04 / 0.68 V) | schematic, `divider_rates` (`signoff sim` runs rates_tt, rates_ss_cold, rates_ff_hot_mc and the _mc runs, mmd note) | met |
 | `dtc_step_extra_edges`, `_missing_edges`, `_runts` | 0 | 0 at each corner | extracted, `dtc` (code steps) | met |
 | `dtc_step_delay` | ≤ 5 ps | 1.47 / 1.65 / 0.98 ps | extracted, `dtc` (code steps) | met |
 | `dtc_step_margin` | ≥ 1 ns | 2.07 / 1.03 / 2.58 ns | extracted, `dtc` (code steps) | met |

@@ -35,8 +35,8 @@ ref_in ─► inv 2/4 ─► inv 5/10 ─┬─► ckref ──┬─► bbpd: i
 ## Restart (DZD)
 The band search's `restart` (one logic cycle from the logic's edge at ckref's fall) clears the PFD so that the
 edge it restarts on makes no comparison and the divider's first edge pairs with the next reference edge. The DZD
-has its own ckref flop and NAND, as the divider has (circuits/mmd.spice): hold = restart · ~(restart at the last
-ckref rise). hold pulls a_up and a_dn low and cuts their precharge (a series pfet on top of each flop's
+instances its own copy of the divider's cell restart_hold (circuits/restart_hold.spice: ckref flop, NAND and hold
+driver): hold = restart · ~(restart at the last ckref rise). hold pulls a_up and a_dn low and cuts their precharge (a series pfet on top of each flop's
 pull-up; the precharge has a whole low phase, so its speed is no one's path). UP and DN stay 0, no reset pulse
 comes, so the out flop keeps its last decision and sign samples DN = 0 (late). hold falls 0.18–0.29 ns after
 ckref's rise, with ckref high: a_up waits for ckref's fall to precharge, so that rise never sets UP; a_dn
@@ -73,6 +73,13 @@ The buffer puts the BBPD zero back (it follows ckref's edge); the window's 6 ps 
 centre do not follow ckref's edge: they come with the flop clocking (gone with its clock tied low) and their path
 is not found yet. The loop, model and spur benches measure the window at their own run, so they take it as it is;
 the gate count of the window line was not touched to pull it back.
+
+With the restart generator as the shared cell restart_hold (its hold driver 1.68/0.84, the divider's, where the DZD
+had 0.84/0.42), bench `detector` at tt (`signoff sim -j 1`, schematic; runs detector_tt, and base_detector_tt on the
+tree of 1efee37 the same day): bbpd_zero −6.1131 ps (−6.1134 before), dzd_zero 1.8461 (1.8457), τ_dz 386.40,
+dz_lo / dz_hi −384.55 / 388.25, hysteresis 13.0 ps, 0 errors of 132 comparisons, ckref 83.27 ps, all as before;
+124 ngspice CPU-s both. The restart deck (bench `divider`, tt): 0 of 4, the DZD's hold falls 223.2 ps after ckref
+(219.3 before: the larger driver loads the NAND more than the DZD's four gates gain); mmd note.
 
 ## Measured (bench `detector`, schematic, wire loads as listed)
 One transient of 63 comparisons (coarse: ±5 … ±800 ps, alternating sign), then one of 131 (fine: the BBPD

@@ -5,7 +5,7 @@
 ckv ─► cell1 ─q1─► cell2 ─q2─► cell3 ─q3─► cell4 (extension)
   ▲      ▲ m2=ckdiv  ▲ m3      ▲ m4 ◄─ held at m4 = 1 while p4 = 0
   │      p0          p1        p2        p3, ~p4
-  └ retime (TSPC on ckv) ◄─ ckdiv ─► p register (5 TSPC flops on ckdiv's rise)
+  └ retime (TSPC on ckv) ◄─ ckdiv ─► p register (5 static flops on ckdiv's rise)
 ```
 Each cell is two TSPC flops clocked by its input: A keeps the output state q, B keeps the mod state m.
 
@@ -23,7 +23,8 @@ first 4-cell period is already right (15 → 16 needs no settling period).
 
 ## Restart
 The band search restarts the divider at each of its 9 steps (`restart`, one logic cycle, from the logic's edge
-at ckref's fall). A ckref flop (TSPC with a keeper) samples restart, and
+at ckref's fall). The cell restart_hold (circuits/restart_hold.spice, shared with the dead-zone detector, which
+instances its own) holds a ckref flop (TSPC with a keeper) that samples restart, and
 hold = restart · ~(restart at the last ckref rise): it rises with restart and falls one flop delay after the
 next ckref rise. restart's own fall, half a reference period later (the same edge at which cklogic rises), finds
 hold already low, so it can't glitch; hold's rise is 10 ns from any ckref rise.
@@ -47,7 +48,7 @@ being the first counted) and every period after divides by p. The forcing stays 
 | cell 2 | pfet q2 → vdd, nfet mb2 → vss | its clock q1 is low, so stage 3 floats: no fight once q1 stops |
 | cell 3 | nfets on both stage-1 nodes, pfets on both stage-2 nodes | its clock q2 is held high: its own stage 3 then drives q3 = mb3 = 0 |
 | cell 4 | nfets q4 → vss, mb4 → vss | its clock q3 is low |
-| control | ckref buffer (two minimum inverters) 4, ckref flop + keeper 13, NAND 4, hold driver 2 | 33 MOSFETs in all (mmd 163 → 196), wires 3 + 2 + 2 fF; 1.26 µm of gate on ckref |
+| control (cell restart_hold) | ckref buffer (two minimum inverters) 4, ckref flop + keeper 13, NAND 4, hold driver 2 | 23 MOSFETs, with the forcing devices 33 (mmd 163 → 196 when built in the mmd), wires 3 + 2 + 2 fF in the mmd; 1.26 µm of gate on ckref |
 
 ckdiv forced high loads p into the register at hold's rise; p must be steady there (the search runs at integer N).
 The release is asynchronous to ckv: the first counted edge is the first ckv rise more than ~0.44 ns (tt) after
@@ -102,6 +103,22 @@ ckdiv's rise at 1000 MHz went from 0.983 to 0.930 V (pr2; mid-rail is 0.855 V), 
 ckv to ckdiv went from 390 to 397 ps (the forcing devices' junctions on q2 and mb2). Every period still divides by
 the N held. Not run with the restart in: tt.
 
+With the static register, cell 4's keepers and the restart generator as the cell restart_hold (`signoff sim -j 1`,
+schematic, the DTC extracted, two ngspice at once beside other work; the first row the tree of 1efee37, the same
+machine and day):
+
+| corner | ckv MHz | modulus errors | moduli | periods | retime errors | high, low min ns | mmd+retime mW | restart errors | first edge N = 16, ns | hold / dzd hold fall after ckref, ps | ngspice CPU-s | wall min | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, before | 1461.8 | 0 | 24 | 42 | 0 | 1.377–2.072, 4.093 | 0.2216 | 0 of 4 | 21.209 | 299.65 / 219.34 | 311 | 3.1 | base_divider_tt |
+| tt | 1461.9 | 0 | 24 | 42 | 0 | 1.383–2.075, 4.088 | 0.2319 | 0 of 4 | 21.195 | 299.66 / 223.21 | 316 | 3.1 | divider_tt |
+| ff_hot, before | 1776.3 | 0 | 24 | 42 | 0 | 1.136–1.707, 3.365 | 0.3299 | 0 of 4 | 21.165 | 248.37 / 181.81 | 328 | 3.3 | base_divider_ff_hot |
+| ff_hot | 1776.3 | 0 | 24 | 42 | 0 | 1.140–1.709, 3.362 | 0.3450 | 0 of 4 | 21.154 | 248.38 / 185.53 | 332 | 3.3 | divider_ff_hot |
+
+The static register costs 4.6 % more power in the divider at 1776 MHz (0.330 → 0.345 mW, ff_hot) and 4.6 % at tt.
+ckdiv comes 11–14 ps earlier (beyond-N 0.955–1.926 ns at tt against 0.968–1.940): the register's clock load on it
+fell from 12.6 to 8.8 µm of gate. The DZD's hold falls 4 ps later: the shared cell's 2:1 hold driver (the divider's
+load) loads its NAND more than the DZD's 0.84/0.42 driver did. ss_cold not rerun with the static register.
+
 ## Output and p timing
 - ckdiv = m2: high for one cell-1 cycle, 2 ckv periods (3 when p0 = 1).
 - The swallow decisions of one pass (cell 1, 2, 3, 4 in that order) all fall after m2's rising edge and
@@ -113,12 +130,12 @@ the N held. Not run with the restart in: tt.
 | part | MOSFETs |
 |---|---|
 | code drivers (p0..p3 one inverter, p4 two) | 12 |
-| p register, 5 TSPC flops | 45 |
+| p register, 5 static flops (14 each) and ckdiv's inverter | 72 (45 as TSPC) |
 | cells 1–3 (13 + 11 + mod-out inverter) | 78 |
-| cell 4 (15 + 11 + 2) | 28 |
-| restart: ckref buffer and flop, NAND, hold driver, forcing devices | 33 |
+| cell 4 (16 + 12 + 2, with the stage-2 keepers) | 30 |
+| restart: the restart_hold cell 23, forcing devices 10 | 33 |
 | retime (TSPC + output inverter) | 11 |
-| **total** | **207** (budget about 150) |
+| **total** | **236** (207 with the TSPC register; budget about 150) |
 
 ## Measured (bench `divider`)
 Driven by the dco cell, all codes 0 (its highest frequency):
@@ -167,9 +184,9 @@ Driven by a pulse through two inverters (`DIVIDER_PULSE_MHZ`), for margin and be
 102 output periods each: 8–31 held 3 periods, then 15/16, 16/17, 20/21 alternating every period (10 each).
 450 MHz at ff_hot checks the dynamic nodes: the p register floats for up to 60 ns (N = 31) while ckdiv is low.
 
-## At the loop's rates (bench `divider`, loop-rate decks)
-The DCO decks run ckdiv at 4–16 ns periods; in the loop ckdiv runs at 50 MHz, and the p register's TSPC
-flops hold their outputs dynamically through most of each period (up to 22 ns at N = 11, 500 MHz). Two
+## At the loop's rates (bench `divider_rates`)
+The DCO decks run ckdiv at 4–16 ns periods; in the loop ckdiv runs at 50 MHz, and the p register holds its
+outputs through most of each period (up to 22 ns at N = 11, 500 MHz): dynamically while it was TSPC. Two
 more decks step p every output period at the loop's rates: 10/11 at 500 MHz and 20/21 at 1000 MHz, 24
 periods each, the clock from a PULSE (60 ps edges) through two inverters (2/1 µm, then 4/2 µm), p from
 PWL sources through minimum inverters, changed mid-period, retime loaded by the DTC's input size. p0
@@ -178,8 +195,9 @@ held in both states. Each period is counted against the N the register held (`lo
 max 0; `loop_rate_periods`, own row min 44 of 48 planned, a planned period not checked counting as an
 error). The held outputs' extremes are reported (`register_held_high_min_v`, `register_held_low_max_v`).
 
-Schematic, bench `divider` (`signoff sim`) at each corner; tt's held levels re-read from that run's
-waves after a fix to the window they are read over (from the first edge that loads the stepped pair):
+With the TSPC register (the tree before the static one): schematic, bench `divider` (`signoff sim`) at each
+corner; tt's held levels re-read from that run's waves after a fix to the window they are read over (from the
+first edge that loads the stepped pair):
 
 | corner | loop_rate_errors | loop_rate_periods | held high, lowest V | held low, highest V | bench minutes |
 |---|---|---|---|---|---|
@@ -187,12 +205,57 @@ waves after a fix to the window they are read over (from the first edge that loa
 | ss_cold | 0 | 48 | 0.98 | 0.04 | 8.6 (load ~15) |
 | ff_hot | 0 | 48 | 1.06 | 0.68 (pr1, 1000 MHz) | 8.4 (load ~20) |
 
-The register holds: every period at both rates divides by the N it held, at every corner, so it stays
-TSPC. Its margins are thin: a held-high output dips to 0.98–1.06 V for ~40 ps at each ckdiv rise (the
-stage-3 race of a TSPC flop whose input stays 1), and at ff_hot a held-low output, floating while ckdiv
-is low, leaks up to 0.68 V by the end of a 20 ns period (median 0.33 V), against the cells' nfet
-thresholds of ~0.4 V at 125 °C. A keeper on each output (an inverter and a weak long-l return, +20
-MOSFETs) would hold the low; a static register would also remove the dip. Neither is built here.
+Every period divided by the N held, but the margins were thin: a held-high output dipped to 0.93–1.06 V for
+~40 ps at each ckdiv rise (the stage-3 race of a TSPC flop whose input stays 1; 0.930 V at ss_cold with the
+restart in), and at ff_hot a held-low output, floating while ckdiv was low, leaked up to 0.68 V by the end of a
+20 ns period, against the cells' nfet thresholds of ~0.4 V at 125 °C. One wrong p bit is a phase step of a whole
+DCO period.
+
+### Static register
+Each bit is a master-slave flop on ckdiv's rise, inverting, so the code drivers stay as they were (pr0..pr3 = p0..p3,
+pr4b = ~p4): master, a clocked inverter from the driver, open while ckdiv is low, kept by a weak inverter while it
+is high; slave, a transmission gate from the master's inverter, open while ckdiv is high, an output inverter and a
+weak inverter keeping its input while ckdiv is low. One inverter (1.68/0.84) gives ckdivb for the ten clocked
+gates. Every node is driven or kept through the whole period, so a held output sits at its rail (within 7–36 mV
+in the runs below: the cells' switching couples in). 14 MOSFETs a bit,
+72 with the clock inverter (45 as TSPC); wires 1–1.5 fF on each output, 2 fF on ckdivb.
+
+Keepers: pfet w 0.42 l 1, nfet w 0.42 l 2. With l = 1 for both the nfet won the write-high fights at ss_cold: a DC
+deck of each fight (kit models, scratch) read the master's pull-up (two 0.84 pfets in series) at 0.53 V and the
+slave's (a 0.84 pfet through the gate) at 0.62 V against it, under the next inverter's threshold; with l = 2 both read
+1.35 V (tt 1.53, ff_hot 1.68), and the pull-downs reach 0.04–0.08 V against the l = 1 pfet at every corner.
+
+The register's load time, ckdiv's rise to pr0's (the 1000 MHz deck's waves, 23 loads, read by a one-off script, no
+figure of the bench): 177–266 ps at tt (74–109 ps as TSPC, run base_rates_tt on the tree of 1efee37), 143–201 ps at
+ff_hot, 248–457 ps at ss_cold (the write-high against the keeper). Cell 1 takes pr0 at the second ckv edge after the
+one that raised ckdiv: at the DCO's highest frequency that leaves ~0.88 ns after ckdiv's rise at ff_hot (1776 MHz,
+ckv to ckdiv 0.24 ns) and ~1.47 ns at ss_cold (1081 MHz, 0.39 ns). The divider bench at the DCO's highest frequency
+(codes 0) counts every modulus right at tt and ff_hot (table below).
+
+With the static register, cell 4's flop A ran wrong at ff_hot, which the TSPC register had hidden: N = 16 at
+500 MHz alternated 16 / 8 ckv periods (the 500 MHz pre-run, not judged, in the nominal run; restarted by hand from
+the held state, the same), and mismatch sample 2 of five at ff_hot miscounted 14 of 24 periods at 1000 MHz (20 / 21
+read 12 / 13). While q3 is high (4 ckv periods, 8 ns at 500 MHz) c4A_a, cut from its pull-up, leaked to ~0.5 V and
+drained the floating c4A_b, so q4 rose (probe of the 500 MHz pre-run at ff_hot, scratch). Its pull-down n1e has
+pr4b on its gate: the TSPC register's held-low pr4b leaked to 0.25–0.30 V there and kept c4A_a down; the static
+pr4b sits at 0 V. A weak pfet (w 0.42, l 1) keeps c4A_b high while q4 is low, and c4B_b while mb4 is low (+2
+MOSFETs); with them the nominal pre-runs read 16, 16, 16 and all five ff_hot samples 0 of 48.
+
+Schematic, bench `divider_rates` (`signoff sim -j 1`, two ngspice at once, other work on the machine), this tree:
+
+| corner | loop_rate_errors | loop_rate_periods | held high, lowest V | held low, highest V | ngspice CPU-s | run |
+|---|---|---|---|---|---|---|
+| tt, TSPC (tree of 1efee37) | 0 | 48 | 1.064 | 0.119 | 81.7 | base_rates_tt |
+| tt | 0 | 48 | 1.793 | 0.026 | 89.9 | rates_tt |
+| ss_cold | 0 | 48 | 1.703 | 0.018 | 86.0 | rates_ss_cold |
+| ff_hot | 0 | 48 | 1.883 | 0.036 | 84.7 | rates_ff_hot_mc (nominal) |
+
+Mismatch (`--samples 5 -j 1`, seeds 1–5, runs rates_tt_mc, rates_ss_cold_mc, rates_ff_hot_mc): 0 errors and 48
+periods in every sample at each corner; held high at least 1.7926 / 1.7026 / 1.8826 V and held low at most
+0.0272 / 0.0205 / 0.0363 V at tt / ss_cold / ff_hot; every pre-run's periods at 16 after its first (14–18, start-up).
+Before cell 4's keepers ten tt samples read 0 errors each (a run that started its eleven runs at once).
+The fault mmd_pbit_order on a patched copy of this tree, `divider_rates` at tt: loop_rate_errors 48 (all 40 periods
+checked wrong, 8 planned not checked), loop_rate_periods 40 (run fault_rates_tt).
 
 ## Problems met
 | symptom | cause | fix |
