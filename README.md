@@ -118,7 +118,7 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 |---|---|---|---|---|---|
 | `refbuf` | reference buffer, ckref and the logic's inverted clock | 6 | 0 | 0 | `detector` |
 | `dco` | 3-stage ring; 9-bit coarse bank of one instanced unit cell with per-bit bias dividers, 8-bit fine bank on a MIM-divided node | 103 | 27 | 44 | `dco`, 5.5–8.1 min |
-| `mmd` | 2/3-cell divider 8–31, TSPC cells, p in static flops on its output; held by `restart` (its `restart_hold`), released on ckref | 202 + 23 | 0 | 0 | `divider`, 3.1 min at tt, 3.3 at ff_hot (316 / 332 ngspice CPU-s, 311 / 328 before the static register, same day); `divider_rates`, 0.9 min at tt (90 ngspice CPU-s, 82 before) |
+| `mmd` | 2/3-cell divider 8–31, TSPC cells, p in static flops on its output; held by `restart` (its `restart_hold`), released on ckref | 202 + 23 | 0 | 0 | `divider`, 3.1 min at tt, 2.7 at ss_cold, 3.3 at ff_hot (316 / 289 / 332 ngspice CPU-s; tt and ff_hot 311 / 328 before the static register, same day); `divider_rates`, 0.9 min at tt (90 ngspice CPU-s, 82 before) |
 | `retime` | TSPC flop on ckv | 11 | 0 | 0 | `divider` |
 | `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle; drawn (116.2 × 114.6 µm) | 292 | 83 | 12 | `dtc`; `dtc_step`, ~9 min at ss_cold |
 | `bbpd` | StrongARM + SR latch | 23 | 2 | 2 | `detector` |

@@ -153,7 +153,7 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `dco_range_low` | 100–500 MHz | 313.3 / 194.3 / 453.0 MHz | schematic, `dco` | met |
 | `dco_range_high` | ≥ 1000 MHz | 1461.5 / 1080.3 / 1776.1 MHz | schematic, `dco` | met |
 | `dco_band_overlap` | ≥ 30 % | 52.1 / 50.4 / 51.7 % | schematic, `dco` | met |
-| `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax; each modulus one period straight after p changed, 42 periods); with the static p register rerun at tt and ff_hot (0, 24), ss_cold not rerun | extracted, `divider` | met |
+| `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax; each modulus one period straight after p changed, 42 periods); with the static p register rerun at each corner (0, 24; runs divider_tt, divider_ss_cold, divider_ff_hot) | extracted, `divider` | met |
 | `dtc_range` | ≥ 2.0 ns | 3.496 / 5.461 / 2.477 ns (tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.84 / 0.91 ps) | extracted, `dtc` | met |
 | `postdiv_ratios`, `_checked` | 0 errors; 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
 | `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.98–50.31 / 50.85–51.08 / 49.17–49.59 %; 60 % in: 50.19–50.47 / 50.88–51.16 / 50.23–50.65 % (60 runs) | schematic, `dcc` | met |

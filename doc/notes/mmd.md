@@ -111,13 +111,14 @@ machine and day):
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt, before | 1461.8 | 0 | 24 | 42 | 0 | 1.377–2.072, 4.093 | 0.2216 | 0 of 4 | 21.209 | 299.65 / 219.34 | 311 | 3.1 | base_divider_tt |
 | tt | 1461.9 | 0 | 24 | 42 | 0 | 1.383–2.075, 4.088 | 0.2319 | 0 of 4 | 21.195 | 299.66 / 223.21 | 316 | 3.1 | divider_tt |
+| ss_cold | 1080.7 | 0 | 24 | 42 | 0 | 1.869–2.807, 5.533 | 0.1458 | 0 of 4 | 21.235 | 398.07 / 297.97 | 289 | 2.7 | divider_ss_cold |
 | ff_hot, before | 1776.3 | 0 | 24 | 42 | 0 | 1.136–1.707, 3.365 | 0.3299 | 0 of 4 | 21.165 | 248.37 / 181.81 | 328 | 3.3 | base_divider_ff_hot |
 | ff_hot | 1776.3 | 0 | 24 | 42 | 0 | 1.140–1.709, 3.362 | 0.3450 | 0 of 4 | 21.154 | 248.38 / 185.53 | 332 | 3.3 | divider_ff_hot |
 
 The static register costs 4.6 % more power in the divider at 1776 MHz (0.330 → 0.345 mW, ff_hot) and 4.6 % at tt.
 ckdiv comes 11–14 ps earlier (beyond-N 0.955–1.926 ns at tt against 0.968–1.940): the register's clock load on it
 fell from 12.6 to 8.8 µm of gate. The DZD's hold falls 4 ps later: the shared cell's 2:1 hold driver (the divider's
-load) loads its NAND more than the DZD's 0.84/0.42 driver did. ss_cold not rerun with the static register.
+load) loads its NAND more than the DZD's 0.84/0.42 driver did. ss_cold has no run of the tree before on this day.
 
 ## Output and p timing
 - ckdiv = m2: high for one cell-1 cycle, 2 ckv periods (3 when p0 = 1).
