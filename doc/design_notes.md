@@ -137,3 +137,13 @@ settings above, and the fine code's ΔΣ changes the logic it runs, so its figur
 the flow (bb_filter's step now adds the ΔΣ's residue after the level's clamp, and lms compares five weights against
 their references: the slow corner's +0.115 ns is not rechecked), `make model-sweep`, `make model-spur-floor`,
 `make model-detector-costs` (studies on `design()`'s registers).
+
+## Static p register and the shared restart cell
+
+| symptom | cause | fix |
+|---|---|---|
+| The MMD's TSPC p register held its outputs dynamically for ~20 ns a reference period: at ff_hot a held-low output leaked to 0.68 V (nfet threshold ~0.4 V), at ss_cold a held-high one dipped to 0.93 V at ckdiv's rise (bench `divider`, loop-rate decks; mmd note). One wrong p bit is a phase step of a whole DCO period. | TSPC stores on floating nodes; at 50 MHz the output floats most of the period. | Five static master-slave flops (clocked-inverter master, transmission-gate slave, weak keepers), inverting so the code drivers stay: 72 MOSFETs against 45. `divider_rates` at each corner: 0 of 48, held levels at the rails (mmd note, Static register). |
+| The first static register failed at ss_cold: `divider_rates` 51 errors, 41 of 48 periods checked, every register output stuck low (development run of that version at ss_cold). | Keepers w 0.42 l 1 both ways: at ss_cold the keeper nfet beat the write-high (two 0.84 pfets in series: 0.53 V; a 0.84 pfet through the gate: 0.62 V; DC decks of each fight, scratch). | Keeper nfets l = 2 (1.35 V at ss_cold): 0 of 48 at each corner, and with five mismatch samples at ss_cold. |
+| With the static register, N = 16 at 500 MHz alternated 16 / 8 ckv periods at ff_hot (the unjudged pre-run, nominal), and one of five ff_hot mismatch samples miscounted 14 of 24 periods at 1000 MHz (20 / 21 counted as 12 / 13); the TSPC tree's pre-runs there read 16 (two samples). | Cell 4's flop A: while q3 is high (8 ns at 500 MHz) its stage-1 node c4A_a, cut from its pull-up, leaked to ~0.5 V and drained the floating stage-2 node. Its pull-down n1e is gated by pr4b, whose TSPC held-low leak (0.25–0.30 V) had been holding c4A_a down; the static pr4b is at 0 V. | A weak pfet (w 0.42, l 1) keeps each of cell 4's stage-2 nodes high while its output is low (+2 MOSFETs): pre-runs 16, 16, 16 and five ff_hot samples 0 of 48 (run rates_ff_hot_mc). |
+| The restart hold generator was the same 23 MOSFETs written twice, in circuits/mmd.spice and circuits/dzd.spice. | Each block got its own copy when the restart was built. | One cell, circuits/restart_hold.spice, instanced in both, its hold driver sized for the divider's load (1.68/0.84). |
+| Listed as a cell beside mmd, restart_hold came twice into `divider_rates`' netlist ("redefinition of .subckt restart_hold, ignored"); not listed at all, the `divider` bench stopped: "the schematic of mmd has no .subckt restart_hold". | The sign-off copies a listed child into each listed parent that instances it, and again where the bench lists it: twice in a bench with mmd and dzd (a scratch configuration printed 2 and 3 copies). | restart_hold is a cell of the library, dzd is given as `netlist` (its schematic file, included as it is), and only the benches that hold dzd without mmd (`detector`, `dtc`) list restart_hold: every bench gets it once (tests/test_cell_lists.py). |
