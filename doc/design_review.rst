@@ -324,3 +324,102 @@ each fix keeps its failing case as a test or a bench figure.
      - the DCO, divider, loop, power and corrector decks start from a supply ramp (the divider's DCO deck, still
        on the ``.ic``, sat with its time step collapsed at tt once the bank was instanced); start-up is a row
      - own row ``dco_startup`` (≤ 0.84 ns after the ramp at every corner and code)
+
+Review of the built specification
+---------------------------------
+
+Cases found by reading the built IP's netlists, RTL, model and noise runs, rerun where a figure is given; each
+failing case was kept as a test or bench figure before its fix. B13–B17 (the supply, the DCO's margin and noise,
+the logic's size) are later work and stand in ``signoff/pending`` where they have rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - covered by
+   * - B1
+     - jitter and bandwidth judged with the stage weights' LMS off (μ_w 0, the reset), spur and gain error with
+       it on (μ_w 5: jitter 5.74 ps); as shipped the worst spur read −31.2 dBc at tt, −27.8 in a mismatch sample
+     - serious
+     - one shipped state: the register reset (every LMS on, μ_g 7, μ_w 2, tracking step 12/16 LSB) is the
+       model's default and every model and logic bench runs in it; a bench that departs says so (the noise and
+       spur benches start in tracking, their DCO one band; the d_cosim wrapper's ties, datasheet)
+     - ``model``, ``spur``, ``logic`` benches at every corner; register table in the datasheet
+   * - B2
+     - with the DTC calibrated (μ_w 1) the loop was 7.67 MHz wide at tt, 10.30 at ss_cold: one fine LSB was the
+       smallest proportional step
+     - serious
+     - the fine code is the filter's u8.8 level through a first-order ΔΣ at the reference rate, the tracking
+       step 0 + 12/16 LSB (``beta_trk_frac``); development runs: 2.65 / 1.68 / 2.12 MHz, jitter 2.86 / 3.13 /
+       2.40 ps (estimates)
+     - ``loop_bandwidth``, ``jitter`` (model bench); ``tests/test_model_rtl.py`` (the ΔΣ bit-true)
+   * - B3
+     - gain and stage weights share one scale that only the fine stage sees: at ff_hot the gain fell 76 % in
+       266 000 cycles with w2 and w3 following
+     - serious
+     - one weight update in eight leaks toward 2^k taps of the ratio (pins the shared scale); the gain LMS steps
+       twice as far for 1024 cycles after the fraction turns on, so the gain settles before the weights take it
+       up. Long run on each corner's spur table: 1500-cycle error ≤ 0.014 %, worst over 10^6 cycles 0.28 %;
+       on the model bench's 14-code table not met at ss_cold (1.37 %) and ff_hot (−1.70 %). The leak costs spur
+       margin: worst −42.8 / −41.6 / −40.5 dBc against the project's −45 (row −35 met)
+     - ``make model-calibration`` (``doc/notes/model.md``); logic bench cold starts (gain within 2 % at 1500
+       cycles; −0.38 / −0.22 / +0.48 % in the model on the bench's parameter sets)
+   * - B4
+     - the linear form counted the DTC's deterministic residue as white quantisation noise
+     - minor
+     - the detector error split by modulator phase: the linear form's quantisation noise from the random part
+       alone; its share stated (89 / 25 / 50 % at tt / ss_cold / ff_hot)
+     - ``model_linear_check``; ``doc/notes/noise.md``
+   * - B5
+     - one gain clamp in TRACK, then 20 000 quiet cycles and two ``clear_error`` writes: state ACQUIRE, N = 16,
+       ``locked`` 0, ``error`` stuck
+     - serious
+     - a clamp is a one-cycle event: one loss, a lock judged afresh, a sticky user flag that ``clear_error``
+       clears; after the clears: TRACK, locked, N = 16.25 (p = 17 on 16 of 64 cycles)
+     - ``tests/rtl/tb_recovery.sv`` part 1
+   * - B6
+     - N 16.25 → 16.75, then ``dz_out`` every third cycle: 20 000 cycles held, 0 aid actions, 10 losses, no
+       reacquisition
+     - serious
+     - a watchdog ends the hop's wait and hold 2048 cycles after the rescale: 1982 cycles held, 3003 aid
+       actions, 2 losses, 1 reacquisition
+     - ``tb_recovery`` part 2; ``test_model_matches_rtl_at_the_hop_watchdog``
+   * - B7
+     - ``restart`` was an AND of the band search's counter, used asynchronously by the MMD and the DZD
+     - serious
+     - a register, high in the same cycles; the same bands found
+     - ``tests/test_rtl.py::test_restart_from_a_flop`` (Yosys: driven by a flop)
+   * - B8
+     - coarse code 0 for one cycle at every cold start
+     - minor
+     - the search offers its first trial (256) with its start
+     - ``tb_top`` (coarse never 0 from reset)
+   * - B9
+     - no range checks: a word past the divider's range clamped p while the accumulator carried; ``search_wait``
+       below 3; gains and μ unchecked
+     - serious
+     - ``pslverr`` and the old word kept for N outside 10.0–20.0, ``search_wait`` < 3, μ > 12, a gain, ratio,
+       α or stage weight of 0; ``pslverr`` decided in the setup phase and registered
+     - ``tb_regs`` (68 checks: each bad write and each bound)
+   * - B10
+     - clock stopped while the reset pin pulses: ``dc``/``df`` unknown one cycle after release (12 bits)
+     - minor
+     - the synchroniser releases on the sixth edge (five register levels need five)
+     - ``reset`` bench's clock-stopped run (0 unknown of 73); ``tests/test_reset_bench.py``
+   * - B11
+     - the MMD's p register TSPC, held ~20 ns: a held-low output leaked to 0.68 V at ff_hot, a held-high one
+       dipped to 0.93 V at ss_cold
+     - serious
+     - five static master-slave flops (keepers l = 2 so the write wins at ss_cold), and keepers on cell 4's two
+       stage-2 nodes, which the leaky TSPC output had held at ff_hot; held 1.793 / 0.026 V at tt
+     - ``divider_rates`` at every corner, 5 mismatch samples each (0 of 48); ``divider`` (24 moduli, 0 errors)
+   * - B12
+     - the restart hold generator written twice (MMD and DZD)
+     - minor
+     - one cell, ``circuits/restart_hold.spice``, instanced by both, its driver sized for the divider's load
+     - ``tests/test_cell_lists.py`` (every bench's netlist holds it once); ``detector`` and ``divider``
+       restart figures unchanged

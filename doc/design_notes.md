@@ -131,6 +131,7 @@ ss_cold 3.54 ps / 2.53 MHz, ff_hot 4.26 ps / 1.28 MHz), the noisy loop rerun wit
 | In the shipped state the spur bench's worst channel is N = 16 + 1/64: −42.8 dBc at tt, −41.6 at ss_cold (`signoff sim … spur --samples 0`, development runs; row −35 met, the project's −45 not). | The weights' leak holds each weight a little toward 2^k taps; at the slowest fraction, each stage bit turning once in 64 cycles, the error's pull on a weight is weakest. Model on the tt run's table, k1 alone: leak 1 in 8 −42.8 dBc, 1 in 16 −45.8, no leak −50.9; μ_w 3 with 1 in 8 −45.0. | Left at one in eight: one in 16 let the ff_hot gain drift (above), and μ_w 3 failed the logic bench's cold starts. Next: the weights learned relative to the gain (one scale for both, so no leak is needed), or a leak that acts only along the free direction. |
 | The noise part's 14-code table leaves three quarters of the detector error's power at ss_cold in the DTC's residual (9.75 ps rms, 8.44 deterministic). | Its taps between 0, 4, 8 … are interpolated; no stage weights represent them. | Model trial, the ss_cold record with the spur run's table of every tap: 3.59 ps (2.18 deterministic), jitter 2.49 ps, 3.03 MHz (tt: 3.87 ps, 2.92 ps, 2.66 MHz). The bench keeps its 14 codes (its DTC deck's CPU); a table of every tap the loop reaches is the next step for its noise part. |
 | The fault `dtc_fine_bits` (fine bits 5 and 6 swapped) in the shipped state, on a patched copy of f7a978d (layout rebuilt, `signoff sim … spur --samples 0`): `dtc_gain_error` 0.62 / 0.079 / 1.21 % at tt / ss_cold / ff_hot (row 1 %), worst spur −37.9 / −45.8 / −23.6 dBc; before the shipped state the gain row read 2.52 % at ss_cold and failed at two corners. | The row reads N = 16.25 (k16), whose four residues the stage weights fit within a few thousand cycles, and the bench now settles 32 768 cycles: at ss_cold k4 and k8 read 1.70 and 3.09 % where k16 reads 0.08 %. | Still caught (ff_hot's gain row, 0.21 % past its limit; the spur rows fail at tt and ff_hot too), with less margin than before; not made weaker or stronger for it. |
+| With the logic's recovery (the search from its first trial) and the shipped state together, the logic bench's `cold_start_ff_hot` read the gain register 4.0 % off after 1500 cycles (judge 2 %); in the model on the bench's parameter sets the gain moved in bursts, +17.7 % at cycle 900, +13.9 % at 1000, +4.0 % at 1500. | At μ_g 7 (set for the tracking jitter) the 20 % preset error is worked off slowly, in stretches of about 100 cycles between flat ones (no aid action after cycle 600); ff_hot's 16 taps a period make each LSB a smaller share. What sets the flat stretches was not traced. | The gain LMS steps twice as far (μ_g + 1) for its first 1024 cycles with the fraction on (`GAIN_GEAR`, `rtl/lms.sv`, bit-true): −0.38 / −0.22 / +0.48 % at 1500 cycles (tt / ss_cold / ff_hot, model), logic bench 0 failures. Two model tests of non-shipped paths became listed misses: the 37 ps short-DTC case raises the error at the time-out but neither locks nor clamps in 12 000 cycles, and the sign-sign gain LMS settles 1.86 % off at N = 16 + 1/64 (bound 0.4 %). The spur, noise and hop benches' records start after the gear (32 768 and 4000 settling cycles). |
 
 Not run for the shipped state: the loop bench (its transistor runs and `model_agreement`; the wrapper ties the
 settings above, and the fine code's ΔΣ changes the logic it runs, so its figures are those of the CI run before),
