@@ -105,7 +105,7 @@ measured presets, as a characterised part would, and the LMS learns the rest.
 | `beta_trk` + `beta_trk_frac`/16, `alpha_trk` | 0.75 LSB, 12 | loop bandwidth 1.5–3 MHz at every corner with the stage weights learned (a finer step slews under the DCO's 0.4 ps a cycle, a coarser one widens the loop: design notes) |
 | `gear_cycles` | 64 | the lock flag's count: tracking gains only once inside the window |
 | `lambda` | 380.5 ps at 812.5 MHz | τ_dz at tt; 0.79 / 1.24 of τ_dz at ss_cold / ff_hot |
-| `mu_g`, `lms_hp` | 7, 2 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first (cold start within 1.3 % of the period in 1500 cycles from a 20 % preset error) |
+| `mu_g`, `lms_hp` | 7, 2 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first; the logic steps it at μ_g + 1 for the first 1024 cycles with the fraction on (cold start within 0.5 % of the period in 1500 cycles from a 20 % preset error, model on the logic bench's parameter sets) |
 | `mu_w` | 2 (1/8 LSB) | the stage weights learn: the spur rows; a step of 1/8 LSB keeps their dither under the random error; one update in eight leaks toward 2^k taps (the shared scale) |
 | `fa_enable`, `lms_enable`, `relock_enable`, `carry_enable` | 1 | aid, calibration, reacquisition and the coarse carry on |
 | `preset_start` | 0 | cold start: band search, integer-N acquisition, fraction, tracking |
