@@ -10,3 +10,15 @@ dcc-long: cosim
 	    signoff sim signoff/sulvo.toml dcc --samples 0 --corner $(CORNER) \
 	    --out build/sim/dcc_ratios-$(DCC_LONG_US)us-div$$ratio-$(CORNER) || status=1; \
 	done; exit $${status:-0}
+
+# Corrector yield: 30 mismatch samples of another draw than the sign-off's (--seed) at one corner and both input
+# duties, into build/sim/dcc-yield-sSEED-CORNER. Record its figures, failures too, in the corrector's note.
+DCC_YIELD_SEED ?= 1
+DCC_YIELD_SAMPLES ?= 30
+DCC_YIELD_DUTIES ?= 0.4,0.6
+DCC_YIELD_OUT ?= build/sim/dcc-yield-s$(DCC_YIELD_SEED)-$(CORNER)
+
+.PHONY: dcc-yield
+dcc-yield: cosim
+	signoff sim signoff/sulvo.toml dcc --corner $(CORNER) --samples $(DCC_YIELD_SAMPLES) --seed $(DCC_YIELD_SEED) \
+	  --at duty_in=$(DCC_YIELD_DUTIES) -j 2 --out $(DCC_YIELD_OUT)
