@@ -124,7 +124,7 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `bbpd` | StrongARM + SR latch | 23 | 2 | 2 | `detector` |
 | `dzd` | PFD with delayed reset, RC window line; cleared by `restart` | 91 | 1 | 1 | `detector` |
 | `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min |
-| `postdiv` | ÷1/2/4/8, glitch-free select | 79 | 0 | 0 | `postdiv`, 35 s |
+| `postdiv` | ÷1/2/4/8, glitch-free select, latched within one narrow input pulse | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
 | **all** | `circuits/sulvo_analog.spice` | **831** | 122 | 66 | `loop` at tt: 55.7 min in the CI run of 28b2bd3 (presets 5.4, open-loop run 4.5, 80-cycle settling run 45.7 at 37.9 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
 

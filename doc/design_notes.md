@@ -105,3 +105,9 @@ transistor run.
 | Model tests that showed a design choice failed after the map's two stages: the gain sweep's half-jump case passed with the half jump too; the integer hop without the carry relocked at 0.6 % / 250 ps; the short-DTC clamp case (35 ps taps) no longer locked before the clamp; the hysteresis case's run ended before the aid re-entered the window; the stage-weight logic case read 10.3 ps at the end (row 10 ps); the high-passed gain LMS stood 3.8 dB under sign-sign at the design's tracking gains (6 asked). | The aid's jump, four edges late, paces the aid at one action in five cycles (was three): slower acquisition, other hunting cases; the LMS decisions lag the residue by two more cycles. | Each demonstration moved to a case that shows it on the new loop, said in the test (half jump: 0.8 % / 350 ps from −3 τ; carry: 12 → 17 at 0.4 % / 350 ps, the aid hunting with fine at 0; clamp: 37 ps taps; hysteresis: 1000 cycles). The stage-weight case runs at the spur bench's μ_w = 5, which its comment named and which had moved from 4 (6.9 ps; the end-of-run figure moves 4–10 ps with the stopping cycle). Sign-sign against high-pass: 0.23 % against 0.03 % of gain error at the quarter step (11.6 dB lower), 0.09 % against 0.01 % at the design's (3.8 dB lower, asserted at 3). The gain sweep (`make model-sweep`, 900 cases): 852 lock and hold with λ·T = τ_dz (894 before); the misses are coarse steps of 0.8–1 % with τ_dz 250–350 ps. |
 | The model bench's linear check read −36.4 % at ss_cold and −20.7 % at ff_hot in the CI run of 28b2bd3, past the 20 % it prints, and nothing failed: the miss was only printed. | The tracking step went to one fine LSB (β_trk 1) for the bandwidth row under the map's stages; at that step the describing-function gain from the run's error reads the sampled loop low (the β_trk = 1 trial above read 16–31 % low). The check had no row. | Own row `model_linear_check` (within ±20 % at every corner), on the pending list with its figures. Attempt 1, the detector's gain (replayed on that run's blocks, `model.linear_check` with other gains): the Bussgang least-squares gain +4.9 / −35.7 / −16.4 %, the small-signal gain 2·p(0) from a kernel density of the error (0.5–2 ps) +23…28 / −38…39 / −38…39 %: not the cause. The sampled loop at ss_cold answers twice as wide as at tt (2.50 against 1.17 MHz) with like K_bpd (81 against 75 /ns) and K_T (88 against 68 fs): a path the linear form leaves out (the LMS on the DTC gain, or the DTC's 5.6 ps separable error at ss_cold) is next to examine. Attempt 2, the linear form's structure (same replay): one or two more cycles of loop delay +13.9 / −26.4 / −13.3 and +25.7 / −15.2 / −4.9 %, a describing function per modulator phase (4–16 phases; mean and spread of the error in each) +28.8 / −37.4 / −40.6 %, integer N −33 / −25 / −24 %: no single change closes every corner. Stimulus seeds 2 and 3 read +9.4 / +16.0 % at tt, −32.5 / −34.3 % at ss_cold, −21.8 / −16.3 % at ff_hot (2^18 cycles each): the gap is not the stimulus's noise; the sampled loop answers wider at ss_cold and moves −46 to −11 % with 20 ppm of seeded noise on the DCO table (model note, Run cost), which the linear form's single K_T does not hold. Next: K_T as the loop sees it over the codes it visits. |
 | The linear check's gap, attempt 3 of 3: attempts 1 and 2 (above) left −36.4 % at ss_cold and −20.7 % at ff_hot, and +3.5 % at tt. | The fine code is the integral rounded to a whole LSB, and in tracking the integral (a 1/256-LSB register, α_trk 16) moves only 0.12–0.13 LSB RMS: the rounding acts as a second sign element, whose gain is the density at its boundaries: 0.12 at tt (integral at 159.17 LSB, a third of an LSB from a boundary), 2.54 at ss_cold (107.41) and 3.00 at ff_hot (103.54). So the tracking loop's integral gain is set by where the integral sits in its LSB, and the 20 ppm of seeded table noise of attempt 2 moved it. Beside that the DTC's residual moves each modulator phase's error mean by up to 18 ps against 5–7 ps RMS (tt: −6.4, −1.3, +17.7, +0.2 ps), so the error is a mixture, not one Gaussian. The plant matches the linear form: regressed on the codes, a fine step moved the feedback phase by 0.60 and 0.40 of n·K_T on the two edges after it at tt (update share 0.408), 0.61 and 0.39 at ss_cold, 0.02–0.04 ps RMS left. | The linear form takes the integral's rounding gain (`linear.quantizer_gain`: the Gaussian describing function of the integrator's samples, which `sampled.run` now records), the detector's gain per modulator phase (`linear.detector_gain_mixture`, grouped by the residue of the code written the update before) and K_T at the coarse code the loop holds (ff_hot 192, preset 191). Replayed on the blocks of the CI run of eccff25 (`model.linear_check`): −8.9 / −14.1 / −6.0 % (sampled 1.17 / 2.50 / 1.47 MHz, linear 1.07 / 2.15 / 1.38 MHz); stimulus seeds 2 and 3: −3.5 / −8.8 / −7.2 % and +1.7 / −11.3 / −1.3 %. Either part alone does not close it: the rounding gain with one Gaussian −31.3 / −13.0 / +21.0 %, the per-phase gain alone +29 / −37 / −41 % (attempt 2). The model bench at ss_cold (signoff sim, schematic with the DTC extracted, development run of bc96b49): −14.1 % (K_bpd 0.0798 /ps per phase, rounding gain 2.54; hop 7.84 µs, cold start 17.87 µs, bandwidth 2.53 MHz and jitter 3.54 ps as in the CI run of eccff25). The design is not changed: with the DCO's own noise (the noisy run of the bandwidth and jitter rows, replayed on the same run's noise record) the integral spreads 0.50–0.83 LSB RMS and the rounding's gain is 0.99–1.00 at every corner, so the rounding matters only with a stimulus as small as the check's. That run's printed linear estimate (`est_bandwidth_linear_mhz` 2.10 / 1.51 / 1.45 against 2.89 / 2.53 / 1.28 MHz) keeps the one Gaussian gain; the per-phase gain moves its K_bpd by +2 / +13 / −34 %; not examined further. |
+
+## Corrector at ss_cold under mismatch: the post-divider's select latch
+
+| symptom | cause | fix |
+|---|---|---|
+| `dcc` bench at ss_cold, 40 % input, 30 mismatch samples of another draw (`--seed 1`, samples 10001–10030, schematic): 3 runs give no duty, clk_out at half rate ("0 rising edges in the reference period ... (25 in 49 reference periods)"); the other 27 read 50.79–51.35 %, and the sign-off's 10 samples all pass. | Not the corrector's pulses: every node up to the post-divider's input toggles once a period, full swing. The post-divider's select latch came out of the supply ramp at s0 = 1 (÷2, a state that mismatch sets), and its write (two 1.5 µm pfets in series, then a p 1 / n 0.5 inverter into ~17 fF of keeper and TG gates) did not finish inside its window, which is one input high pulse wide: 0.4 ns with the 0.3 ns pulses that the corrector's preset gives at ss_cold and 40 % input. clk_out at ÷2 reads 53.7 %, and with `out`'s 100 kΩ weight the corrector balances it at vctl 0.849 V with `out` at 29 %, whose window still cannot write the latch: a state that holds itself. At tt and ff_hot, and at 60 % input, the windows are wide. | Select latches written twice as fast: clocked inverters 3 / 1.5 µm, s0l / s1l inverters p 2 / n 1; the write now ends 0.2 ns after the window opens at ss_cold (nominal devices, open loop: written by 182 ps pulses, which left the old latch at ÷2; the old one was written from 262 ps). `make dcc-yield CORNER=C` shows the yield on 30 samples of seed 1 at each corner and input duty ([dcc note](notes/dcc.md)). |

@@ -31,6 +31,9 @@ ckv ─► skewed inverter ─ n1 ─► inv ─► inv ─► inv ─► out �
   bits enter through clocked inverters. These are latches, open only while x, q2, q4 and q8 are all low: the
   count state 000 with in high, once every 8 input periods. A change can therefore cut no pulse, and the next
   edge of every source is a rise. A weak keeper holds each latch, and static inverters drive the TG gates.
+  The window is one input high pulse wide and the latches power up in a state that mismatch sets, so the clocked
+  inverters (3 / 1.5 µm) and the inverters after them (p 2 / n 1) write a bit within about 0.2 ns of the
+  window's opening at ss_cold, inside the window of the corrector's narrowest preset pulse (see below).
 - **outbuf** (4 instances, 14 fingers). Inverters of n 4 / p 12, then 6 × (n 2.4 / p 7), into 200 fF.
 
 ## Open-loop duty at clk_out against vctl (chain as benched, vctl forced; % at the row's input duty)
@@ -82,6 +85,67 @@ vctl 1.7–1.89 V. A lvt pull-down weight moved the band without widening it. St
 balance at ss_cold, kept the nine ss_cold mismatch runs made out of the band but left the 60 % loop at 205 ns settling, and
 clk_out stuck high at that preset for the uncorrected figure; the safe band between the two input duties' traps
 is only 40–90 mV wide at ss_cold, so no start alone keeps every sample clear.
+
+## Half rate under mismatch: the post-divider's select latch
+
+The false lock above came back on other draws of the mismatch. `signoff sim signoff/sulvo.toml dcc --corner
+ss_cold --samples 30 --seed 1 --at duty_in=0.4` (schematic, sign-off `.spiceinit`, samples 10001–10030,
+`build/sim/dcc-yield-s1-ss_cold-in40-before`), before this change: samples 10010, 10014 and 10026 give no duty
+("0 rising edges in the reference period ... (25 in 49 reference periods)"), the other 27 read 50.79–51.35 %.
+`--seed 11` (110001–110030, `build/sim/dcc-yield-s11-ss_cold-in40-before`): 30 of 30, 50.74–51.22 %.
+
+Sample 10010, its deck rerun with the sign-off `.spiceinit` and more nodes written: from 10 ns on, every node
+from n1 to the post-divider's x toggles once a ckv period, full swing, `out` high for 0.29–0.31 ns; the mux's
+first TG output toggles at half rate. The select latch holds s0 = 1 (÷2) with s0 s1 = 00 applied: it came out
+of the supply ramp at s0 = 1 (a state that mismatch sets). Its window (in high while q2, q4, q8 are low, once
+in 8 periods) is about 0.4 ns wide with these pulses; within it the clocked inverter (two 1.5 µm pfets in
+series) took s0lb only to 0.72–1.26 V, s0l (p 1 / n 0.5 inverter into the keeper's and the TG gates, about
+17 fF) did not flip, and the keeper pulled s0lb back, window after window. s1 was written in the same first
+window, barely (s1lb 1.51 V at its end). clk_out ran at ÷2 with 53.7 % duty (the chain's distortion at
+ss_cold), and the corrector, at /1 by its own s0 s1, sees (53.7 + 0.2 × 29) / 1.2 ≈ 49.6 % = vref: an
+equilibrium at vctl 0.849 V with `out` at 29 %, whose window stays too short to write the latch. Samples
+10014 and 10026 (first 20 ns rerun the same way): the same state, s0 = 1 from power-up, `out` high for
+0.27–0.29 ns, windows of 0.36–0.38 ns that leave s0lb at 1.13–1.26 V and s0l at 1.03–1.32 V, then kept back.
+
+So the trap needs three things: the latch's power-up state at a divided ratio, a write slower than the window of
+the corrector's preset pulse, and a chain distortion that puts clk_out at ÷2 above 50 %. At tt and ff_hot the
+distortion is small, so clk_out at ÷2 reads near 50 % and the balance puts `out` near 50 %, whose window writes
+the latch (inferred from the balance, not probed); at 60 % input the preset pulse is wide. That is why only ss_cold at 40 % input fails, and likely why sample 1 failed when the divided-ratio path
+changed every device's draw (not rerun). The open-loop "4 of 8, 52.4 %" at `out` 25 %
+and the pulses "passed every other time" read above fit the same state (12 ns decks: the first window opens
+at about 11 ns); they were not rerun with the latch probed. The 100 k path and the three inverters stay: each
+still answers what it was measured against.
+
+**Fix, in the post-divider** (`circuits/postdiv.spice`): both select bits' clocked inverters doubled (series
+pfets 3 µm, nfets 1.5 µm) and the inverter driving s0l / s1l doubled (p 2 / n 1). Sample 10010 with only
+these widths changed (same instances, so the same draws): s0lb crosses vdd/2 100 ps after the window opens
+and s0l 200 ps after, both bits are written in the first window (11.3 ns) and vctl rises to lock. Open loop,
+ss_cold, nominal devices: s0 written to 1 by 0.5 ns pulses, then s0 = 0 with pulses of flat top W (60 ps
+edges, then two inverters; 50 % widths at the post-divider's input 182, 262, 343 ps at W = 120, 200, 280 ps):
+the old latch stayed at ÷2 for W = 120 and 160 ps and was written for W ≥ 200 ps; the new one is written at
+every W from 120 to 360 ps (at 120, 200, 280 ps in the first window after the change). Then the 262 and 343 ps pulses reach clk_out
+every period (319, 407 ps wide) and the 182 ps pulses do not reach it at all: clk_out still, which the loop
+leaves (filt low, vctl rises), not a half rate.
+
+**Yield, `make dcc-yield CORNER=C`** (mk/dcc.mk: `signoff sim ... dcc --samples 30 --seed 1 --at
+duty_in=0.4,0.6 -j 2`, schematic, 30 samples 10001–10030 at each input duty, other draws than the sign-off's;
+`DCC_YIELD_SEED`, `DCC_YIELD_DUTIES`, `DCC_YIELD_OUT` choose others). After this change:
+
+| corner | input | duty given | duty_pct | vctl (V) | settle_ns | run folder (build/sim/) | ngspice CPU |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 40 % | 30 of 30 | 50.75–51.30 (σ 0.14) | 0.888–0.920 | 98–111 | dcc-yield-s1-ss_cold-in40 | 503 s |
+| ss_cold | 60 % | 30 of 30 | 50.71–51.32 (σ 0.14) | 0.622–0.747 | 128–179 | dcc-yield-s1-ss_cold-in60 | 525 s |
+| tt | 40 % | 30 of 30 | 49.86–50.41 (σ 0.13) | 1.045–1.084 | 140–169 | dcc-yield-s1-tt | 1085 s (both) |
+| tt | 60 % | 30 of 30 | 50.13–50.69 (σ 0.13) | 0.699–0.763 | 77–132 | dcc-yield-s1-tt | |
+| ff_hot | 40 % | 30 of 30 | 49.09–49.69 (σ 0.14) | 1.219–1.293 | 200–225 | dcc-yield-s1-ff_hot | 1023 s (both) |
+| ff_hot | 60 % | 30 of 30 | 50.23–50.73 (σ 0.13) | 0.600–0.683 | 104–154 | dcc-yield-s1-ff_hot | |
+
+All 180 runs give a duty, 49.09–51.32 %. ff_hot at 40 % input settles in 200–225 ns of the 250 ns before the
+final window (204–224 ns in the sign-off's samples before this change): the slowest case, with the least room.
+
+Before this change, same samples: ss_cold 40 % 27 of 30 (50.79–51.35 %; `dcc-yield-s1-ss_cold-in40-before`, 503 s
+CPU, the same as after). Each folder also holds the one nominal run per duty that `--at` adds. ss_cold ran one
+input duty a `signoff sim` (`DCC_YIELD_DUTIES=0.4`, then `0.6`, `DCC_YIELD_OUT` as named).
 
 ## Bench figures (schematic)
 
@@ -296,3 +360,7 @@ ff_hot, /8, 40 % input, with 4 µs at the ratio (one run): vctl's 400 ns means r
 - `duty_cycle_uncorrected` gave no value in `signoff sim` at ss_cold ("SIGNOFF_DUTY_IN is not set") / the row has no input
   duty of its own / its run holds the corrector at both 40 % and 60 % input with nominal devices; the mismatch
   runs of `duty_cycle` no longer make the hold run.
+- ss_cold, 40 % input, seed 1 mismatch samples 10010, 10014, 10026: clk_out at half rate, no duty / the
+  post-divider's select latch powered up at a divided ratio and could not be written in the ~0.4 ns window of
+  the corrector's preset pulse at ss_cold; clk_out at ÷2 (53.7 %) balanced the corrector with `out` at 29 % /
+  select latches written twice as fast (clocked inverters 3 / 1.5 µm, s0l / s1l inverters p 2 / n 1).
