@@ -107,7 +107,7 @@ make loop                                                   # the closed loop at
 `make deck-BENCH CORNER=C` writes a block bench's decks (`benches/`) without running them; `make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider divider_rates dtc (with the
 code steps) detector postdiv dcc (with the divided ratios) power spur reset logic); `make signoff` runs the whole sign-off, as CI does
 (`bash .ci/run`). Longer runs, with their recorded results in the block notes: `make dtc-step-full`,
-`make dcc-long CORNER=C`, `make model-sweep`, `make model-corners`, `make model-detector-costs`,
+`make dcc-long CORNER=C`, `make dcc-yield CORNER=C`, `make model-sweep`, `make model-corners`, `make model-detector-costs`,
 `make model-spur-tables SPUR_RUN=...`, `make noise CORNER=C` (the model bench at one corner, with its noise part), `make noise-trial CORNER=C`
 and `make noise-plot`, `make flow` (the logic through the stock OpenROAD flow and its sign-off STA, 86 min on 3 threads here). The Python packages the project imports
 are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pinned).
@@ -123,7 +123,7 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle; drawn (116.2 × 114.6 µm) | 292 | 83 | 12 | `dtc`; `dtc_step`, ~9 min at ss_cold |
 | `bbpd` | StrongARM + SR latch | 23 | 2 | 2 | `detector` |
 | `dzd` | PFD with delayed reset, RC window line; cleared by `restart` | 91 | 1 | 1 | `detector` |
-| `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min |
+| `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min; `make dcc-yield`, 9.5 min a corner (30 samples of another draw, both duties) |
 | `postdiv` | ÷1/2/4/8, glitch-free select, latched within one narrow input pulse | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
 | **all** | `circuits/sulvo_analog.spice` | **831** | 122 | 66 | `loop` at tt: 55.7 min in the CI run of 28b2bd3 (presets 5.4, open-loop run 4.5, 80-cycle settling run 45.7 at 37.9 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |

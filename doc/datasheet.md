@@ -156,8 +156,8 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax; each modulus one period straight after p changed, 42 periods) | extracted, `divider` | met |
 | `dtc_range` | ≥ 2.0 ns | 3.496 / 5.461 / 2.477 ns (tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.84 / 0.91 ps) | extracted, `dtc` | met |
 | `postdiv_ratios`, `_checked` | 0 errors; 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
-| `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.98–50.31 / 50.85–51.08 / 49.17–49.59 %; 60 % in: 50.19–50.47 / 50.88–51.16 / 50.23–50.65 % (60 runs) | schematic, `dcc` | met |
-| `duty_cycle_uncorrected` | reported | 40 % in: 40.18 / 36.03 / 41.53 %; 60 % in: 61.10 / 73.08 / 61.52 % | schematic, `dcc` | reported |
+| `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.90–50.28 / 50.80–51.05 / 49.11–49.54 %; 60 % in: 50.15–50.43 / 50.86–51.10 / 50.22–50.56 % (60 runs; development runs `build/sim/dcc-CORNER` after the post-divider's select-latch change, not the CI run); on 30 samples of another draw at each corner and duty, 180 of 180 give a duty, 49.09–51.32 % (`make dcc-yield`) | schematic, `dcc` | met |
+| `duty_cycle_uncorrected` | reported | 40 % in: 39.96 / 35.75 / 41.32 %; 60 % in: 60.85 / 72.91 / 61.29 % (development runs `build/sim/dcc-CORNER-ratios` after the select-latch change) | schematic, `dcc` | reported |
 | `power` | ≤ 35 mW at tt | 10.27 mW at 1000.8 MHz, analog blocks and outbuf into 200 fF; logic beside it: 9.46 mW at tt, 50 MHz, every net toggling 10 % a cycle (sequential 3.51, clock 3.62, combinational 2.33; routed flow, third run, not in CI) | extracted, `power`; logic: flow | met |
 | `lock_typical` | locked at 812.5 MHz, tt | locked; first edge 1195.7 ps late against the ±386.4 ps window (the two held edges before the start error), 2 aid actions, inside from 240 ns; the 0.5·τ_dz step at cycle 16 settled in 180 ns; 0 ckv count errors in 80 cycles | extracted, `loop`, every block transistors, logic in `d_cosim` | met |
 | `lock_typical_transistors` | ≥ 80 cycles, tt | 80 | extracted, `loop` | met |
@@ -192,10 +192,10 @@ The project's own rows (`signoff/sulvo.toml`):
 | `dtc_step_margin` | ≥ 1 ns | 2.07 / 1.03 / 2.58 ns | extracted, `dtc` (code steps) | met |
 | `dtc_step_coverage` | ≥ 80 changes | 80 | extracted, `dtc` (code steps) | met |
 | `dtc_step_aperture_mixes` | reported | 0 / 1 / 0 | extracted, `dtc` (code steps) | reported |
-| `dcc_divided_duty_min`, `_max` | 45–55 % at ÷2–÷8 | 48.40 / 48.45 / 46.18 % min, 50.70 / 50.02 / 50.99 % max | schematic, `dcc` (divided ratios) | met |
-| `dcc_return_duty` | 48–52 % | 50.43 / 51.09 / 50.50 % | schematic, `dcc` (divided ratios) | met |
-| `dcc_divided_ratio_errors`, `_checked` | 0; ≥ 1500 | 0 of 1534 / 1534 / 1533 | schematic, `dcc` (divided ratios) | met |
-| `dcc_divided_vctl_excursion` | reported | 4.4 / 0.1 / 38.2 mV (over 300 ns of dividing) | schematic, `dcc` (divided ratios) | reported |
+| `dcc_divided_duty_min`, `_max` | 45–55 % at ÷2–÷8 | 48.40 / 48.39 / 46.21 % min, 50.66 / 49.96 / 50.97 % max (development runs `build/sim/dcc-CORNER-ratios` after the select-latch change) | schematic, `dcc` (divided ratios) | met |
+| `dcc_return_duty` | 48–52 % | 50.28 / 51.02 / 50.47 % (development runs `build/sim/dcc-CORNER-ratios` after the select-latch change) | schematic, `dcc` (divided ratios) | met |
+| `dcc_divided_ratio_errors`, `_checked` | 0; ≥ 1500 | 0 of 1534 / 1534 / 1534 (development runs `build/sim/dcc-CORNER-ratios` after the select-latch change) | schematic, `dcc` (divided ratios) | met |
+| `dcc_divided_vctl_excursion` | reported | 4.4 / 0.1 / 37.5 mV (over 300 ns of dividing) (development runs `build/sim/dcc-CORNER-ratios` after the select-latch change) | schematic, `dcc` (divided ratios) | reported |
 | `model_linear_check` | within ±20 % | −8.9 / −14.1 / −6.0 % (sampled 1.17 / 2.50 / 1.47 MHz, linear form 1.07 / 2.15 / 1.38 MHz; K_bpd per modulator phase 0.098 / 0.080 / 0.054 /ps, the integral's rounding gain 0.12 / 2.54 / 3.00; seeded white jitter stimulus, not a noise estimate) | model, `model` | met (the third attempt: [design notes](design_notes.md)) |
 
 The drawn DTC alone (`signoff/sulvo_dtc.toml`, `signoff/sulvo_dtc.limits.toml`; driven by the retime flop and

@@ -155,6 +155,30 @@ row's run (no input duty of its own) holds the corrector's sense input at vdd/2 
 input, nominal devices, and averages 10–30 ns; the 100 k from `out` still reaches filt there, so vctl moves by
 the `raw_vctl_drift_mv` shown (5 ns means from 5 ns on, against vdd/2).
 
+With the post-divider's select latches written twice as fast (half rate above), the bench's runs in two
+`signoff sim` calls a corner, so that no more than two decks run at once: `signoff sim signoff/sulvo.toml dcc
+--corner C --at duty_in=0.4,0.6 -j 2 --out build/sim/dcc-C` (the sign-off's 10 samples at each duty, seeds
+1–10, and one nominal run a duty that `--at` adds) and `... --samples 0 -j 1 --out build/sim/dcc-C-ratios` (the
+uncorrected row's run: the held decks and `dcc_ratios`). Schematic, sign-off `.spiceinit`:
+
+| corner | input | duty_pct (10 samples) | settle_ns | vctl (V) | duty_raw_pct (nominal) | raw vctl drift | dcc mW | wall: samples + ratios |
+|---|---|---|---|---|---|---|---|---|
+| tt | 40 % | 49.90–50.28 (σ 0.11) | 149–177 | 1.045–1.102 | 39.96 | 24 mV | 0.24 | 190 + 211 s |
+| tt | 60 % | 50.15–50.43 (σ 0.09) | 74–127 | 0.715–0.760 | 60.85 | 34 mV | 0.24 | |
+| ss_cold | 40 % | 50.80–51.05 (σ 0.08) | 99–115 | 0.896–0.926 | 35.75 | 13 mV | 0.20 | 187 + 220 s |
+| ss_cold | 60 % | 50.86–51.10 (σ 0.09) | 142–186 | 0.651–0.720 | 72.91 | 25 mV | 0.20 | |
+| ff_hot | 40 % | 49.11–49.54 (σ 0.14) | 208–227 | 1.220–1.309 | 41.32 | 35 mV | 0.29 | 185 + 211 s |
+| ff_hot | 60 % | 50.22–50.56 (σ 0.12) | 119–166 | 0.600–0.676 | 61.29 | 49 mV | 0.29 | |
+
+All 60 mismatch runs give a duty, 49.11–51.10 %. ngspice CPU (the runs' own logs): 374 / 366 / 362 s for the
+22 loop decks at tt / ss_cold / ff_hot, of which the 20 of the sign-off's samples take 341 / 332 / 329 s, and
+410 / 425 / 406 s for the ratios run: the bench as the sign-off runs it, 751 / 757 / 735 s a corner.
+Its `dcc_ratios` rows (same runs, tt / ss_cold / ff_hot): `dcc_out` duty 48.40 / 48.39 / 46.21 % at its lowest
+and 50.66 / 49.96 / 50.97 % at its highest, `duty_return_pct` 50.28 / 51.02 / 50.47 %, ratio errors 0 of 1534
+at each, `vctl_excursion_mv` 4.37 / 0.08 / 37.5: every row met. BEFORE_LINE
+
+Before that change:
+
 `signoff sim signoff/sulvo.toml dcc --corner C --samples 10 -j 2` (schematic, sign-off `.spiceinit`), 10
 mismatch samples at each input duty:
 
@@ -190,6 +214,15 @@ right within 0.1 input period):
 | tt | 0 | 4 | 45 | 0 | 74 / 68 ps | 0.25, 0.13 | 1.06 |
 | ss_cold | 0 | 4 | 47 | 0 | 90 / 72 ps | 0.22, 0.12 | 0.95 |
 | ff_hot | 0 | 4 | 45 | 0 | 71 / 69 ps | 0.30, 0.16 | 1.23 |
+
+With the select latches written twice as fast (`signoff sim signoff/sulvo.toml postdiv --corner C -j 1 --out
+build/sim/postdiv-C`, schematic): 0 ratio errors, 4 ratios, 0 glitches at every corner; 45 / 43 / 45 periods
+counted at tt / ss_cold / ff_hot; clk_out rise / fall 74 / 68, 90 / 72, 71 / 68 ps; postdiv mW /1 0.241,
+0.208, 0.306 and /8 0.135, 0.119, 0.161. The same bench on the tree before the change at ss_cold (a copy of
+it, `postdiv-ss_cold-before`): 43 periods, 90 / 72 ps, 0.207 and 0.117 mW, so the latch costs +0.001 mW. The
+table above (47 periods, outbuf 0.95 mW at ss_cold) predates a later change to that bench or chain, not traced. `power` at tt on this change (`signoff sim ... power --corner tt`,
+`build/sim/power-tt`, schematic blocks and the DTC's extracted netlist): 10.274 mW, the row's 10.27 mW; the corrector's own current did not move (dcc_mw
+0.2051 / 0.2052 mW, mean of the seed-1 ss_cold samples before / after).
 
 ## At post-divider ratios 2, 4, 8
 
