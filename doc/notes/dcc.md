@@ -23,10 +23,11 @@ ckv ─► skewed inverter ─ n1 ─► inv ─► inv ─► inv ─► out �
   does, which would leave the loop open. There a TG at `out` (gates from a NOR of s0 s1 and an inverter) adds a
   20 k from `out` into filt, so filt averages clk_out (fixed) and `out` and the loop stays closed through `out`.
   A 100 k from `out` to filt is in at every ratio (weight 0.2 against clk_out's 20 k), so that a clk_out at half
-  rate cannot hold the loop (see the false lock below); at /1 it shifts clk_out's duty by 0.2/1.2 of the
-  post-divider and buffer's duty distortion, and vref at 0.496 vdd centres that shift over the corners. Every
-  MIM on filt, vref, vint and vctl has half its area to vdd, so the supply ramp leaves those nodes near vdd/2:
-  the power-up preset.
+  rate cannot hold the loop (see the false lock below; a divided ratio left in the post-divider's select latch
+  held it all the same until that latch was made faster: half rate under mismatch, below); at /1 it shifts
+  clk_out's duty by 0.2/1.2 of the post-divider and buffer's duty distortion, and vref at 0.496 vdd centres that
+  shift over the corners. Every MIM on filt, vref, vint and vctl has half its area to vdd, so the supply ramp
+  leaves those nodes near vdd/2: the power-up preset.
 - **postdiv** (79). Three TSPC toggle flops in ripple (x, q2, q4, q8) and a two-level TG mux tree. The select
   bits enter through clocked inverters. These are latches, open only while x, q2, q4 and q8 are all low: the
   count state 000 with in high, once every 8 input periods. A change can therefore cut no pulse, and the next
@@ -175,7 +176,13 @@ All 60 mismatch runs give a duty, 49.11–51.10 %. ngspice CPU (the runs' own lo
 410 / 425 / 406 s for the ratios run: the bench as the sign-off runs it, 751 / 757 / 735 s a corner.
 Its `dcc_ratios` rows (same runs, tt / ss_cold / ff_hot): `dcc_out` duty 48.40 / 48.39 / 46.21 % at its lowest
 and 50.66 / 49.96 / 50.97 % at its highest, `duty_return_pct` 50.28 / 51.02 / 50.47 %, ratio errors 0 of 1534
-at each, `vctl_excursion_mv` 4.37 / 0.08 / 37.5: every row met. BEFORE_LINE
+at each, `vctl_excursion_mv` 4.37 / 0.08 / 37.5: every row met. The same two calls on a copy of the tree before
+the change (an exported copy of 1efee37, same machine, same day; ff_hot not rerun), tt / ss_cold: `duty_pct` 49.98–50.31 and 50.19–50.47 %
+/ 50.85–51.08 and 50.88–51.16 % (the CI run's figures), `duty_raw_pct` 40.18, 61.11 / 36.03, 73.08 %,
+`duty_return_pct` 50.43 / 51.09 %, ratio errors 0 of 1534; ngspice CPU 339 + 420 s / 334 + 406 s for the
+samples and the ratios run, against 341 + 410 / 332 + 425 s after: the bench costs the same. The change moves
+clk_out's duty at /1 by −0.02 to −0.08 % under correction and −0.17 to −0.28 % held (about 2–3 ps): inferred, the
+stiffer drive of s0l and s1l, which are also the gates of the /1 path's TG pfets (not separated further).
 
 Before that change:
 
