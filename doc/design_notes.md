@@ -110,4 +110,4 @@ transistor run.
 
 | symptom | cause | fix |
 |---|---|---|
-| `dcc` bench at ss_cold, 40 % input, 30 mismatch samples of another draw (`--seed 1`, samples 10001–10030, schematic): 3 runs give no duty, clk_out at half rate ("0 rising edges in the reference period ... (25 in 49 reference periods)"); the other 27 read 50.79–51.35 %, and the sign-off's 10 samples all pass. | Not the corrector's pulses: every node up to the post-divider's input toggles once a period, full swing. The post-divider's select latch came out of the supply ramp at s0 = 1 (÷2, a state that mismatch sets), and its write (two 1.5 µm pfets in series, then a p 1 / n 0.5 inverter into ~17 fF of keeper and TG gates) did not finish inside its window, which is one input high pulse wide: 0.4 ns with the 0.3 ns pulses that the corrector's preset gives at ss_cold and 40 % input. clk_out at ÷2 reads 53.7 %, and with `out`'s 100 kΩ weight the corrector balances it at vctl 0.849 V with `out` at 29 %, whose window still cannot write the latch: a state that holds itself. At tt and ff_hot, and at 60 % input, the windows are wide. | Select latches written twice as fast: clocked inverters 3 / 1.5 µm, s0l / s1l inverters p 2 / n 1; the write now ends 0.2 ns after the window opens at ss_cold (nominal devices, open loop: written by 182 ps pulses, which left the old latch at ÷2; the old one was written from 262 ps). `make dcc-yield CORNER=C` shows the yield on 30 samples of seed 1 at each corner and input duty ([dcc note](notes/dcc.md)). |
+| `dcc` bench at ss_cold, 40 % input, 30 mismatch samples of another draw (`--seed 1`, samples 10001–10030, schematic): 3 runs give no duty, clk_out at half rate ("0 rising edges in the reference period ... (25 in 49 reference periods)"); the other 27 read 50.79–51.35 %, and the sign-off's 10 samples all pass. | Not the corrector's pulses: every node up to the post-divider's input toggles once a period, full swing. The post-divider's select latch came out of the supply ramp at s0 = 1 (÷2, a state that mismatch sets), and its write (two 1.5 µm pfets in series, then a p 1 / n 0.5 inverter into ~17 fF of keeper and TG gates) did not finish inside its window, which is one input high pulse wide: 0.4 ns with the 0.3 ns pulses that the corrector's preset gives at ss_cold and 40 % input. clk_out at ÷2 reads 53.7 %, and with `out`'s 100 kΩ weight the corrector balances it at vctl 0.849 V with `out` at 29 %, whose window still cannot write the latch: a state that holds itself. At tt and ff_hot, and at 60 % input, the windows are wide (inferred from the balance). The earlier half-rate runs at ss_cold (sample 1, Closed-loop bench above) fit the same state; they were not rerun. | Select latches written twice as fast: clocked inverters 3 / 1.5 µm, s0l / s1l inverters p 2 / n 1; the write now ends 0.2 ns after the window opens at ss_cold (nominal devices, open loop: written by 182 ps pulses, which left the old latch at ÷2; the old one was written from 262 ps). `make dcc-yield CORNER=C` shows the yield on 30 samples of seed 1 at each corner and input duty ([dcc note](notes/dcc.md)). |
