@@ -141,7 +141,11 @@ duty_in=0.4,0.6 -j 2`, schematic, 30 samples 10001–10030 at each input duty, o
 | ff_hot | 40 % | 30 of 30 | 49.09–49.69 (σ 0.14) | 1.219–1.293 | 200–225 | dcc-yield-s1-ff_hot | 1023 s (both) |
 | ff_hot | 60 % | 30 of 30 | 50.23–50.73 (σ 0.13) | 0.600–0.683 | 104–154 | dcc-yield-s1-ff_hot | |
 
-All 180 runs give a duty, 49.09–51.32 %. ff_hot at 40 % input settles in 200–225 ns of the 250 ns before the
+All 180 runs give a duty, 49.09–51.32 %. A second draw of the failing case, `make dcc-yield CORNER=ss_cold
+DCC_YIELD_SEED=2 DCC_YIELD_DUTIES=0.4 DCC_YIELD_OUT=build/sim/dcc-yield-s2-ss_cold-in40` (samples 20001–20030):
+30 of 30, 50.61–51.31 % (490 s CPU); on the tree before the change (an exported copy of 1efee37,
+`dcc-yield-s2-ss_cold-in40-before` there) 28 of 30, samples 20004 and 20012 at half rate as above (now 50.89 and
+51.01 %), the other 28 50.66–51.36 %. ff_hot at 40 % input settles in 200–225 ns of the 250 ns before the
 final window (204–224 ns in the sign-off's samples before this change): the slowest case, with the least room.
 
 Before this change, same samples: ss_cold 40 % 27 of 30 (50.79–51.35 %; `dcc-yield-s1-ss_cold-in40-before`, 503 s
