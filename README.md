@@ -117,7 +117,7 @@ make loop                                                   # the closed loop at
 `make deck-BENCH CORNER=C` writes a block bench's decks (`benches/`) without running them; `make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (benches: loop model dco divider divider_rates dtc (with the
 code steps) detector postdiv dcc (with the divided ratios) power spur reset logic); `make signoff` runs the whole sign-off, as CI does
 (`bash .ci/run`). Longer runs, with their recorded results in the block notes: `make dtc-step-full`,
-`make dcc-long CORNER=C`, `make model-sweep`, `make model-corners`, `make model-detector-costs`,
+`make dcc-long CORNER=C`, `make dcc-yield CORNER=C`, `make model-sweep`, `make model-corners`, `make model-detector-costs`,
 `make model-spur-tables SPUR_RUN=...`, `make noise CORNER=C` (the model bench at one corner, with its noise part), `make noise-trial CORNER=C`
 and `make noise-plot`, `make flow` (the logic through the stock OpenROAD flow and its sign-off STA, 86 min on 3 threads here). The Python packages the project imports
 are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pinned).
@@ -134,8 +134,8 @@ are numpy, scipy, control, matplotlib, pytest and cocotb (`requirements.txt`, pi
 | `bbpd` | StrongARM + SR latch | 23 | 2 | 2 | `detector` |
 | `dzd` | PFD with delayed reset, RC window line; cleared by `restart` (its `restart_hold`) | 68 + 23 | 1 | 1 | `detector` |
 | `restart_hold` | hold = restart · ~(restart at the last ckref rise): one cell, instanced in `mmd` and `dzd` | 23 | 0 | 0 | `divider` (restart deck), `detector` |
-| `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min |
-| `postdiv` | ÷1/2/4/8, glitch-free select | 79 | 0 | 0 | `postdiv`, 35 s |
+| `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min; `make dcc-yield`, 9.5 min a corner (30 samples of another draw, both duties) |
+| `postdiv` | ÷1/2/4/8, glitch-free select, latched within one narrow input pulse | 79 | 0 | 0 | `postdiv`, 35 s |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
 | **all** | `circuits/sulvo_analog.spice` | **860** | 122 | 66 | `loop` at tt: 55.7 min in the CI run of 28b2bd3 (831 MOSFETs then, before the static p register; not rerun) (presets 5.4, open-loop run 4.5, 80-cycle settling run 45.7 at 37.9 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
 

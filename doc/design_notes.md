@@ -148,3 +148,9 @@ their references: the slow corner's +0.115 ns is not rechecked), `make model-swe
 | With the static register, N = 16 at 500 MHz alternated 16 / 8 ckv periods at ff_hot (the unjudged pre-run, nominal), and one of five ff_hot mismatch samples miscounted 14 of 24 periods at 1000 MHz (20 / 21 counted as 12 / 13); the TSPC tree's pre-runs there read 16 (two samples). | Cell 4's flop A: while q3 is high (8 ns at 500 MHz) its stage-1 node c4A_a, cut from its pull-up, leaked to ~0.5 V and drained the floating stage-2 node. Its pull-down n1e is gated by pr4b, whose TSPC held-low leak (0.25–0.30 V) had been holding c4A_a down; the static pr4b is at 0 V. | A weak pfet (w 0.42, l 1) keeps each of cell 4's stage-2 nodes high while its output is low (+2 MOSFETs): pre-runs 16, 16, 16 and five ff_hot samples 0 of 48 (run rates_ff_hot_mc). |
 | The restart hold generator was the same 23 MOSFETs written twice, in circuits/mmd.spice and circuits/dzd.spice. | Each block got its own copy when the restart was built. | One cell, circuits/restart_hold.spice, instanced in both, its hold driver sized for the divider's load (1.68/0.84). |
 | Listed as a cell beside mmd, restart_hold came twice into `divider_rates`' netlist ("redefinition of .subckt restart_hold, ignored"); not listed at all, the `divider` bench stopped: "the schematic of mmd has no .subckt restart_hold". | The sign-off copies a listed child into each listed parent that instances it, and again where the bench lists it: twice in a bench with mmd and dzd (a scratch configuration printed 2 and 3 copies). | restart_hold is a cell of the library, dzd is given as `netlist` (its schematic file, included as it is), and only the benches that hold dzd without mmd (`detector`, `dtc`) list restart_hold: every bench gets it once (tests/test_cell_lists.py). |
+
+## Corrector at ss_cold under mismatch: the post-divider's select latch
+
+| symptom | cause | fix |
+|---|---|---|
+| `dcc` bench at ss_cold, 40 % input, 30 mismatch samples of another draw (`--seed 1`, samples 10001–10030, schematic): 3 runs give no duty, clk_out at half rate ("0 rising edges in the reference period ... (25 in 49 reference periods)"); the other 27 read 50.79–51.35 %, and the sign-off's 10 samples all pass. | Not the corrector's pulses: every node up to the post-divider's input toggles once a period, full swing. The post-divider's select latch came out of the supply ramp at s0 = 1 (÷2, a state that mismatch sets), and its write (two 1.5 µm pfets in series, then a p 1 / n 0.5 inverter into ~17 fF of keeper and TG gates) did not finish inside its window, which is one input high pulse wide: 0.4 ns with the 0.3 ns pulses that the corrector's preset gives at ss_cold and 40 % input. clk_out at ÷2 reads 53.7 %, and with `out`'s 100 kΩ weight the corrector balances it at vctl 0.849 V with `out` at 29 %, whose window still cannot write the latch: a state that holds itself. At tt and ff_hot, and at 60 % input, the windows are wide (inferred from the balance). The earlier half-rate runs at ss_cold (sample 1, Closed-loop bench above) fit the same state; they were not rerun. | Select latches written twice as fast: clocked inverters 3 / 1.5 µm, s0l / s1l inverters p 2 / n 1; the write now ends 0.2 ns after the window opens at ss_cold (nominal devices, open loop: written by 182 ps pulses, which left the old latch at ÷2; the old one was written from 262 ps). `make dcc-yield CORNER=C` shows the yield on 30 samples of seed 1 at each corner and input duty ([dcc note](notes/dcc.md)). |

@@ -23,14 +23,18 @@ ckv ─► skewed inverter ─ n1 ─► inv ─► inv ─► inv ─► out �
   does, which would leave the loop open. There a TG at `out` (gates from a NOR of s0 s1 and an inverter) adds a
   20 k from `out` into filt, so filt averages clk_out (fixed) and `out` and the loop stays closed through `out`.
   A 100 k from `out` to filt is in at every ratio (weight 0.2 against clk_out's 20 k), so that a clk_out at half
-  rate cannot hold the loop (see the false lock below); at /1 it shifts clk_out's duty by 0.2/1.2 of the
-  post-divider and buffer's duty distortion, and vref at 0.496 vdd centres that shift over the corners. Every
-  MIM on filt, vref, vint and vctl has half its area to vdd, so the supply ramp leaves those nodes near vdd/2:
-  the power-up preset.
+  rate cannot hold the loop (see the false lock below; a divided ratio left in the post-divider's select latch
+  held it all the same until that latch was made faster: half rate under mismatch, below); at /1 it shifts
+  clk_out's duty by 0.2/1.2 of the post-divider and buffer's duty distortion, and vref at 0.496 vdd centres that
+  shift over the corners. Every MIM on filt, vref, vint and vctl has half its area to vdd, so the supply ramp
+  leaves those nodes near vdd/2: the power-up preset.
 - **postdiv** (79). Three TSPC toggle flops in ripple (x, q2, q4, q8) and a two-level TG mux tree. The select
   bits enter through clocked inverters. These are latches, open only while x, q2, q4 and q8 are all low: the
   count state 000 with in high, once every 8 input periods. A change can therefore cut no pulse, and the next
   edge of every source is a rise. A weak keeper holds each latch, and static inverters drive the TG gates.
+  The window is one input high pulse wide and the latches power up in a state that mismatch sets, so the clocked
+  inverters (3 / 1.5 µm) and the inverters after them (p 2 / n 1) write a bit within about 0.2 ns of the
+  window's opening at ss_cold, inside the window of the corrector's narrowest preset pulse (see below).
 - **outbuf** (4 instances, 14 fingers). Inverters of n 4 / p 12, then 6 × (n 2.4 / p 7), into 200 fF.
 
 ## Open-loop duty at clk_out against vctl (chain as benched, vctl forced; % at the row's input duty)
@@ -83,6 +87,71 @@ balance at ss_cold, kept the nine ss_cold mismatch runs made out of the band but
 clk_out stuck high at that preset for the uncorrected figure; the safe band between the two input duties' traps
 is only 40–90 mV wide at ss_cold, so no start alone keeps every sample clear.
 
+## Half rate under mismatch: the post-divider's select latch
+
+The false lock above came back on other draws of the mismatch. `signoff sim signoff/sulvo.toml dcc --corner
+ss_cold --samples 30 --seed 1 --at duty_in=0.4` (schematic, sign-off `.spiceinit`, samples 10001–10030,
+`build/sim/dcc-yield-s1-ss_cold-in40-before`), before this change: samples 10010, 10014 and 10026 give no duty
+("0 rising edges in the reference period ... (25 in 49 reference periods)"), the other 27 read 50.79–51.35 %.
+`--seed 11` (110001–110030, `build/sim/dcc-yield-s11-ss_cold-in40-before`): 30 of 30, 50.74–51.22 %.
+
+Sample 10010, its deck rerun with the sign-off `.spiceinit` and more nodes written: from 10 ns on, every node
+from n1 to the post-divider's x toggles once a ckv period, full swing, `out` high for 0.29–0.31 ns; the mux's
+first TG output toggles at half rate. The select latch holds s0 = 1 (÷2) with s0 s1 = 00 applied: it came out
+of the supply ramp at s0 = 1 (a state that mismatch sets). Its window (in high while q2, q4, q8 are low, once
+in 8 periods) is about 0.4 ns wide with these pulses; within it the clocked inverter (two 1.5 µm pfets in
+series) took s0lb only to 0.72–1.26 V, s0l (p 1 / n 0.5 inverter into the keeper's and the TG gates, about
+17 fF) did not flip, and the keeper pulled s0lb back, window after window. s1 was written in the same first
+window, barely (s1lb 1.51 V at its end). clk_out ran at ÷2 with 53.7 % duty (the chain's distortion at
+ss_cold), and the corrector, at /1 by its own s0 s1, sees (53.7 + 0.2 × 29) / 1.2 ≈ 49.6 % = vref: an
+equilibrium at vctl 0.849 V with `out` at 29 %, whose window stays too short to write the latch. Samples
+10014 and 10026 (first 20 ns rerun the same way): the same state, s0 = 1 from power-up, `out` high for
+0.27–0.29 ns, windows of 0.36–0.38 ns that leave s0lb at 1.13–1.26 V and s0l at 1.03–1.32 V, then kept back.
+
+So the trap needs three things: the latch's power-up state at a divided ratio, a write slower than the window of
+the corrector's preset pulse, and a chain distortion that puts clk_out at ÷2 above 50 %. At tt and ff_hot the
+distortion is small, so clk_out at ÷2 reads near 50 % and the balance puts `out` near 50 %, whose window writes
+the latch (inferred from the balance, not probed); at 60 % input the preset pulse is wide. That is why only ss_cold at 40 % input fails, and likely why sample 1 failed when the divided-ratio path
+changed every device's draw (not rerun). The open-loop "4 of 8, 52.4 %" at `out` 25 %
+and the pulses "passed every other time" read above fit the same state (12 ns decks: the first window opens
+at about 11 ns); they were not rerun with the latch probed. The 100 k path and the three inverters stay: each
+still answers what it was measured against.
+
+**Fix, in the post-divider** (`circuits/postdiv.spice`): both select bits' clocked inverters doubled (series
+pfets 3 µm, nfets 1.5 µm) and the inverter driving s0l / s1l doubled (p 2 / n 1). Sample 10010 with only
+these widths changed (same instances, so the same draws): s0lb crosses vdd/2 100 ps after the window opens
+and s0l 200 ps after, both bits are written in the first window (11.3 ns) and vctl rises to lock. Open loop,
+ss_cold, nominal devices: s0 written to 1 by 0.5 ns pulses, then s0 = 0 with pulses of flat top W (60 ps
+edges, then two inverters; 50 % widths at the post-divider's input 182, 262, 343 ps at W = 120, 200, 280 ps):
+the old latch stayed at ÷2 for W = 120 and 160 ps and was written for W ≥ 200 ps; the new one is written at
+every W from 120 to 360 ps (at 120, 200, 280 ps in the first window after the change). Then the 262 and 343 ps pulses reach clk_out
+every period (319, 407 ps wide) and the 182 ps pulses do not reach it at all: clk_out still, which the loop
+leaves (filt low, vctl rises), not a half rate.
+
+**Yield, `make dcc-yield CORNER=C`** (mk/dcc.mk: `signoff sim ... dcc --samples 30 --seed 1 --at
+duty_in=0.4,0.6 -j 2`, schematic, 30 samples 10001–10030 at each input duty, other draws than the sign-off's;
+`DCC_YIELD_SEED`, `DCC_YIELD_DUTIES`, `DCC_YIELD_OUT` choose others). After this change:
+
+| corner | input | duty given | duty_pct | vctl (V) | settle_ns | run folder (build/sim/) | ngspice CPU |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 40 % | 30 of 30 | 50.75–51.30 (σ 0.14) | 0.888–0.920 | 98–111 | dcc-yield-s1-ss_cold-in40 | 503 s |
+| ss_cold | 60 % | 30 of 30 | 50.71–51.32 (σ 0.14) | 0.622–0.747 | 128–179 | dcc-yield-s1-ss_cold-in60 | 525 s |
+| tt | 40 % | 30 of 30 | 49.86–50.41 (σ 0.13) | 1.045–1.084 | 140–169 | dcc-yield-s1-tt | 1085 s (both) |
+| tt | 60 % | 30 of 30 | 50.13–50.69 (σ 0.13) | 0.699–0.763 | 77–132 | dcc-yield-s1-tt | |
+| ff_hot | 40 % | 30 of 30 | 49.09–49.69 (σ 0.14) | 1.219–1.293 | 200–225 | dcc-yield-s1-ff_hot | 1023 s (both) |
+| ff_hot | 60 % | 30 of 30 | 50.23–50.73 (σ 0.13) | 0.600–0.683 | 104–154 | dcc-yield-s1-ff_hot | |
+
+All 180 runs give a duty, 49.09–51.32 %. A second draw of the failing case, `make dcc-yield CORNER=ss_cold
+DCC_YIELD_SEED=2 DCC_YIELD_DUTIES=0.4 DCC_YIELD_OUT=build/sim/dcc-yield-s2-ss_cold-in40` (samples 20001–20030):
+30 of 30, 50.61–51.31 % (490 s CPU); on the tree before the change (an exported copy of 1efee37,
+`dcc-yield-s2-ss_cold-in40-before` there) 28 of 30, samples 20004 and 20012 at half rate as above (now 50.89 and
+51.01 %), the other 28 50.66–51.36 %. ff_hot at 40 % input settles in 200–225 ns of the 250 ns before the
+final window (204–224 ns in the sign-off's samples before this change): the slowest case, with the least room.
+
+Before this change, same samples: ss_cold 40 % 27 of 30 (50.79–51.35 %; `dcc-yield-s1-ss_cold-in40-before`, 503 s
+CPU, the same as after). Each folder also holds the one nominal run per duty that `--at` adds. ss_cold ran one
+input duty a `signoff sim` (`DCC_YIELD_DUTIES=0.4`, then `0.6`, `DCC_YIELD_OUT` as named).
+
 ## Bench figures (schematic)
 
 `dcc`: 300 ns from a 2 ns supply ramp (`uic`; the split MIMs put vctl at 0.854 V at ss_cold 2 ns in). The duty
@@ -90,6 +159,36 @@ is the mean over the last 50 ns and fails unless clk_out rises once in every ckv
 row's run (no input duty of its own) holds the corrector's sense input at vdd/2 for 30 ns at 40 % and at 60 %
 input, nominal devices, and averages 10–30 ns; the 100 k from `out` still reaches filt there, so vctl moves by
 the `raw_vctl_drift_mv` shown (5 ns means from 5 ns on, against vdd/2).
+
+With the post-divider's select latches written twice as fast (half rate above), the bench's runs in two
+`signoff sim` calls a corner, so that no more than two decks run at once: `signoff sim signoff/sulvo.toml dcc
+--corner C --at duty_in=0.4,0.6 -j 2 --out build/sim/dcc-C` (the sign-off's 10 samples at each duty, seeds
+1–10, and one nominal run a duty that `--at` adds) and `... --samples 0 -j 1 --out build/sim/dcc-C-ratios` (the
+uncorrected row's run: the held decks and `dcc_ratios`). Schematic, sign-off `.spiceinit`:
+
+| corner | input | duty_pct (10 samples) | settle_ns | vctl (V) | duty_raw_pct (nominal) | raw vctl drift | dcc mW | wall: samples + ratios |
+|---|---|---|---|---|---|---|---|---|
+| tt | 40 % | 49.90–50.28 (σ 0.11) | 149–177 | 1.045–1.102 | 39.96 | 24 mV | 0.24 | 190 + 211 s |
+| tt | 60 % | 50.15–50.43 (σ 0.09) | 74–127 | 0.715–0.760 | 60.85 | 34 mV | 0.24 | |
+| ss_cold | 40 % | 50.80–51.05 (σ 0.08) | 99–115 | 0.896–0.926 | 35.75 | 13 mV | 0.20 | 187 + 220 s |
+| ss_cold | 60 % | 50.86–51.10 (σ 0.09) | 142–186 | 0.651–0.720 | 72.91 | 25 mV | 0.20 | |
+| ff_hot | 40 % | 49.11–49.54 (σ 0.14) | 208–227 | 1.220–1.309 | 41.32 | 35 mV | 0.29 | 185 + 211 s |
+| ff_hot | 60 % | 50.22–50.56 (σ 0.12) | 119–166 | 0.600–0.676 | 61.29 | 49 mV | 0.29 | |
+
+All 60 mismatch runs give a duty, 49.11–51.10 %. ngspice CPU (the runs' own logs): 374 / 366 / 362 s for the
+22 loop decks at tt / ss_cold / ff_hot, of which the 20 of the sign-off's samples take 341 / 332 / 329 s, and
+410 / 425 / 406 s for the ratios run: the bench as the sign-off runs it, 751 / 757 / 735 s a corner.
+Its `dcc_ratios` rows (same runs, tt / ss_cold / ff_hot): `dcc_out` duty 48.40 / 48.39 / 46.21 % at its lowest
+and 50.66 / 49.96 / 50.97 % at its highest, `duty_return_pct` 50.28 / 51.02 / 50.47 %, ratio errors 0 of 1534
+at each, `vctl_excursion_mv` 4.37 / 0.08 / 37.5: every row met. The same two calls on a copy of the tree before
+the change (an exported copy of 1efee37, same machine, same day; ff_hot not rerun), tt / ss_cold: `duty_pct` 49.98–50.31 and 50.19–50.47 %
+/ 50.85–51.08 and 50.88–51.16 % (the CI run's figures), `duty_raw_pct` 40.18, 61.11 / 36.03, 73.08 %,
+`duty_return_pct` 50.43 / 51.09 %, ratio errors 0 of 1534; ngspice CPU 339 + 420 s / 334 + 406 s for the
+samples and the ratios run, against 341 + 410 / 332 + 425 s after: the bench costs the same. The change moves
+clk_out's duty at /1 by −0.02 to −0.08 % under correction and −0.17 to −0.28 % held (about 2–3 ps): inferred, the
+stiffer drive of s0l and s1l, which are also the gates of the /1 path's TG pfets (not separated further).
+
+Before that change:
 
 `signoff sim signoff/sulvo.toml dcc --corner C --samples 10 -j 2` (schematic, sign-off `.spiceinit`), 10
 mismatch samples at each input duty:
@@ -126,6 +225,15 @@ right within 0.1 input period):
 | tt | 0 | 4 | 45 | 0 | 74 / 68 ps | 0.25, 0.13 | 1.06 |
 | ss_cold | 0 | 4 | 47 | 0 | 90 / 72 ps | 0.22, 0.12 | 0.95 |
 | ff_hot | 0 | 4 | 45 | 0 | 71 / 69 ps | 0.30, 0.16 | 1.23 |
+
+With the select latches written twice as fast (`signoff sim signoff/sulvo.toml postdiv --corner C -j 1 --out
+build/sim/postdiv-C`, schematic): 0 ratio errors, 4 ratios, 0 glitches at every corner; 45 / 43 / 45 periods
+counted at tt / ss_cold / ff_hot; clk_out rise / fall 74 / 68, 90 / 72, 71 / 68 ps; postdiv mW /1 0.241,
+0.208, 0.306 and /8 0.135, 0.119, 0.161. The same bench on the tree before the change at ss_cold (a copy of
+it, `postdiv-ss_cold-before`): 43 periods, 90 / 72 ps, 0.207 and 0.117 mW, so the latch costs +0.001 mW. The
+table above (47 periods, outbuf 0.95 mW at ss_cold) predates a later change to that bench or chain, not traced. `power` at tt on this change (`signoff sim ... power --corner tt`,
+`build/sim/power-tt`, schematic blocks and the DTC's extracted netlist): 10.274 mW, the row's 10.27 mW; the corrector's own current did not move (dcc_mw
+0.2051 / 0.2052 mW, mean of the seed-1 ss_cold samples before / after).
 
 ## At post-divider ratios 2, 4, 8
 
@@ -296,3 +404,7 @@ ff_hot, /8, 40 % input, with 4 µs at the ratio (one run): vctl's 400 ns means r
 - `duty_cycle_uncorrected` gave no value in `signoff sim` at ss_cold ("SIGNOFF_DUTY_IN is not set") / the row has no input
   duty of its own / its run holds the corrector at both 40 % and 60 % input with nominal devices; the mismatch
   runs of `duty_cycle` no longer make the hold run.
+- ss_cold, 40 % input, seed 1 mismatch samples 10010, 10014, 10026: clk_out at half rate, no duty / the
+  post-divider's select latch powered up at a divided ratio and could not be written in the ~0.4 ns window of
+  the corrector's preset pulse at ss_cold; clk_out at ÷2 (53.7 %) balanced the corrector with `out` at 29 % /
+  select latches written twice as fast (clocked inverters 3 / 1.5 µm, s0l / s1l inverters p 2 / n 1).
