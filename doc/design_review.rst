@@ -423,3 +423,12 @@ the logic's size) are later work and stand in ``signoff/pending`` where they hav
      - one cell, ``circuits/restart_hold.spice``, instanced by both, its driver sized for the divider's load
      - ``tests/test_cell_lists.py`` (every bench's netlist holds it once); ``detector`` and ``divider``
        restart figures unchanged
+   * - B18
+     - the corrector at ss_cold, 40 % input, 30 mismatch samples of another seed: 3 of 30 with clk_out at half rate
+       (2 of 30 on a second seed); the sign-off's 10 fixed samples pass
+     - serious
+     - the cause was the post-divider: its select latch came out of the supply ramp at ÷2 in those samples and
+       its write window (one input pulse, 0.36–0.40 ns) could not rewrite it, while the corrector balanced on
+       the ÷2 duty. The latch's clocked inverters and drivers doubled: written by pulses from 182 ps (262 before)
+     - ``make dcc-yield CORNER=c``: 180 of 180 (30 samples of seed 1, every corner, both input duties;
+       ``doc/notes/dcc.md``), seed 2 at ss_cold 30 of 30; ``duty_cycle`` at every corner
