@@ -100,6 +100,14 @@ def test_slope_and_crossing_input():
     assert bench.crossing_input(sweep, out, 0.9) == pytest.approx(0.85, abs=1e-3)
     with pytest.raises(ValueError):
         bench.crossing_input(sweep, np.zeros(181), 0.9)
+    # a lost DC point on either side of the switching point (a latch's node) is not the crossing
+    for lost in (50, 150):
+        glitch = out.copy()
+        glitch[lost] = 1.8 - glitch[lost]
+        assert bench.crossing_input(sweep, glitch, 0.9) == pytest.approx(0.85, abs=1e-3)
+    rising = 1.8 - out                                     # the other direction, with its own lost point
+    rising[30] = 1.8
+    assert bench.crossing_input(sweep, rising, 0.9) == pytest.approx(0.85, abs=1e-3)
 
 
 def ring_isf(p):

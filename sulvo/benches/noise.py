@@ -131,11 +131,17 @@ def slope(t, v, level, edge):
 
 
 def crossing_input(sweep, out, level):
-    """The swept input value at which out crosses level (first crossing either way, linear interpolation)."""
+    """The swept input value at which out crosses level (linear interpolation): of several crossings, the one that
+    leaves the fewest points on the wrong side of it, so that a DC point the solver lost on a latch's node (one
+    sample on the far side) does not stand for the stage's switching point."""
+    sweep, out = np.asarray(sweep, dtype=float), np.asarray(out, dtype=float)
     found = measure.crossings(sweep, out, level, "both")
     if len(found) == 0:
         raise ValueError(f"output never crosses {level} V over the sweep")
-    return float(found[0])
+    above = out > level
+    wrong = [min(np.sum(above[sweep < x] != a) + np.sum(above[sweep >= x] == a) for a in (True, False))
+             for x in found]
+    return float(found[int(np.argmin(wrong))])
 
 
 def linearity(single, double, single_phases, double_phases):
