@@ -349,13 +349,15 @@ def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settl
     ref_edges = np.asarray(ref_edges, float)
     # the gear: tracking gains from the update after the lock flag rises (the flag rises with the gear's count)
     tracking = np.interp(ref_edges + 0.5 * upd, t, w["lock"]) > half
-    # the first MAP_EDGES updates after the release hold (their edges ran on the presets): decisions from the next
-    held = loop.MAP_EDGES
+    # the first MAP_EDGES updates after the release hold (their edges ran on the presets): decisions from the next.
+    # ref_edges start at edge 1, so the filter's first step is the update of ref_edges[MAP_EDGES - 1] (edge
+    # MAP_EDGES): the replay starts there, its integral and residue running on from the preset
+    held, first = loop.MAP_EDGES, loop.MAP_EDGES - 1
     acquire = (settings.alpha_acq, loop.proportional(settings.beta_acq))
     track = (settings.alpha_trk, loop.proportional(settings.beta_trk, settings.beta_trk_frac))
-    early = filter_decisions(np.interp(ref_edges[held:] + 0.5 * (upd + t_ref), t, w["fine"]),
-                             [(track, acquire) if gear else (acquire, track) for gear in tracking[held:]],
-                             settings.preset_fine)
+    early = filter_decisions(np.interp(ref_edges[first:] + 0.5 * (upd + t_ref), t, w["fine"]),
+                             [(track, acquire) if gear else (acquire, track) for gear in tracking[first:]],
+                             settings.preset_fine)[held - first:]
     zero, gap, wrong = loop_bbpd_zero(np.asarray(error, float)[held:], early)
     if wrong > MAX_WRONG_DECISIONS:
         raise ValueError(f"{wrong} BBPD decisions of the run fall on the wrong side of any one zero")
