@@ -154,3 +154,10 @@ their references: the slow corner's +0.115 ns is not rechecked), `make model-swe
 | symptom | cause | fix |
 |---|---|---|
 | `dcc` bench at ss_cold, 40 % input, 30 mismatch samples of another draw (`--seed 1`, samples 10001–10030, schematic): 3 runs give no duty, clk_out at half rate ("0 rising edges in the reference period ... (25 in 49 reference periods)"); the other 27 read 50.79–51.35 %, and the sign-off's 10 samples all pass. | Not the corrector's pulses: every node up to the post-divider's input toggles once a period, full swing. The post-divider's select latch came out of the supply ramp at s0 = 1 (÷2, a state that mismatch sets), and its write (two 1.5 µm pfets in series, then a p 1 / n 0.5 inverter into ~17 fF of keeper and TG gates) did not finish inside its window, which is one input high pulse wide: 0.4 ns with the 0.3 ns pulses that the corrector's preset gives at ss_cold and 40 % input. clk_out at ÷2 reads 53.7 %, and with `out`'s 100 kΩ weight the corrector balances it at vctl 0.849 V with `out` at 29 %, whose window still cannot write the latch: a state that holds itself. At tt and ff_hot, and at 60 % input, the windows are wide (inferred from the balance). The earlier half-rate runs at ss_cold (sample 1, Closed-loop bench above) fit the same state; they were not rerun. | Select latches written twice as fast: clocked inverters 3 / 1.5 µm, s0l / s1l inverters p 2 / n 1; the write now ends 0.2 ns after the window opens at ss_cold (nominal devices, open loop: written by 182 ps pulses, which left the old latch at ÷2; the old one was written from 262 ps). `make dcc-yield CORNER=C` shows the yield on 30 samples of seed 1 at each corner and input duty ([dcc note](notes/dcc.md)). |
+
+## Model agreement after the shipped state's logic
+
+| symptom | cause | fix |
+|---|---|---|
+| The loop bench's comparison gave no figure at any corner ("update 1: fine code 30 follows from neither decision"; ff_hot at update 0) on the merged logic (development runs `build/sim/loop-CORNER`, `signoff sim`). | The decision replay (bb_filter's arithmetic from the preset) began at `ref_edges[MAP_EDGES]`, but `ref_edges` start at edge 1, so the filter's first update, that of edge MAP_EDGES, is `ref_edges[MAP_EDGES - 1]`: the replay missed one step of the integral and the ΔΣ residue. The earlier reader took each update's move on its own, so the offset did not show. | The replay starts at the first update and the decisions from MAP_EDGES on are compared, as before; replayed on the three runs' saved waves before rerunning. |
+| Rerun (development runs of d8547dc): `model_agreement` 22.2 % at tt (row 20 %), 3.5 % at ss_cold, 1.1 % at ff_hot. At tt the aid step agrees (1.3 %); the bang-bang step of the 0.5·τ_dz kick settles in 180 ns on transistors and 220 ns in the model, two reference cycles (one, 11.2 %, in the CI run of 82dc858). The kicked edge jumps 200 ps on transistors and 172 ps in the model (edge 19 → 20: +0.7 → +201.3 ps against −15.7 → +156.0 ps). | Not found (attempt 1 of 3). Read so far: the decisions are aligned (1 of 78 on the wrong side of the fitted zero, gap 0.8 ps), the wrapper's ties match the model's settings, the DTC table reaches 15 taps. What moved the transistor run: the fine code's ΔΣ (the logic), the static p register (ckdiv to p 177–266 ps against 74–109 ps at tt). Next: the kick's code step against the table's delay on those codes, and the divider's new load time in the model's fixed delay. | Pending with its figure. |
