@@ -32,27 +32,22 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 |---|---|---|
 | DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`) |
 | DTC, drawn | `dtc_range`, `dtc_extracted_*`, own code-step rows; DRC, LVS, extraction | met (extracted); `sulvo_dtc` SIGNOFF PASS |
-| power | `power` | 10.27 mW at tt, analog blocks (extracted DTC); logic 9.46 mW beside it (routed flow, 10 % of nets toggling a cycle) |
-| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | met at every corner (the DTC map's two stages, the restart input): at tt on transistors, 80 cycles, −16.4 ppm, 2 aid actions; `model_agreement` 11.2 / 1.9 / 1.7 % |
-| model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met: hop 11.58 / 7.84 / 18.24 µs, cold start 12.91 / 17.87 / 13.47 µs, spur −44.4 / −46.6 / −43.4 dBc (−42.4 dBc worst under mismatch); the spur under mismatch with the stage weights' LMS at one fine LSB a step (design notes) |
-| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.89 / 2.53 / 1.28 MHz (ff_hot near the 1 MHz floor), jitter 3.06 ps at tt (3.54 / 4.26 ps at the corners), tracking step one fine LSB; the linear form's own check (`model_linear_check`, within 20 %) met: −8.9 / −14.1 / −6.0 %, with the detector's gain per modulator phase and the integral's rounding as a quantizer of its own gain (0.12 / 2.54 / 3.00; [design notes](doc/design_notes.md)) |
-| logic | `logic_bench`, `logic_reset` and their cases | met (RTL; `signoff sim` on this head: 0 failures in 9 cases, worst integer hop 15.2 µs and the fractional hop 25.2 µs, 9 and 17.1 µs before the map's stages slowed the aid to an action in five cycles; reset 0 unknown of 73) |
-| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand, not in CI (`make flow`, [flow note](doc/notes/flow.md); 50.5 min on eight threads with nothing else running, 240 CPU-min, the bench in one piece (fifth run); 86 min on 3 threads at a load near 8; a trial at 30 % utilisation showed the density saving about 7 % of the detailed route): the fifth run, equal to the third, routed to 0 violations, 18 021 cells, sign-off STA on its SPEF with the 5 % derate +0.115 ns setup / +0.613 ns hold at the slow corner, +2.698 / +0.191 ns at the fast one; pending as they have no CI bench |
-| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | all four planted in CI and caught in the run of 82dc858: `mmd_pbit_order` on the loop-rate bench `divider_rates` (48 of 48 periods wrong at every corner), `dtc_fine_bits` on the spur bench's gain row (`dtc_gain_error` 2.52 % at ss_cold, 2 of 3 corners over 1 %; the worst spur moved only −44.4 → −42.8 dBc at tt by hand and stays met) |
+| power | `power` | 10.28 mW at tt, analog blocks (extracted DTC); logic 9.46 mW beside it (routed flow, 10 % of nets toggling a cycle, the flow's fifth run, not rerun) |
+| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement` | locked at every corner: at tt on transistors, 80 cycles, −15.3 ppm, 2 aid actions; corners 18 transistor cycles from the stand-in's lock, +2.3 / −16.7 ppm; `model_agreement` 22.2 / 3.5 / 1.1 %: **missed at tt** (row 20 %, pending: the bang-bang step settles two reference cycles apart; attempt 1 in the design notes) |
+| model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met in the shipped state: hop 12.26 / 10.0 / 19.9 µs, cold start 12.57 / 15.57 / 14.17 µs, spur −43.5 / −41.8 / −40.6 dBc (−37.6 dBc worst of five mismatch samples; the project's −45 not met), gain error 0.073 / 0.100 / 0.003 % |
+| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.55 / 1.68 / 2.20 MHz, jitter 2.84 ps at tt (3.18 / 2.35 ps at the corners), tracking step 12/16 fine LSB through the fine code's ΔΣ; the linear form's own check (`model_linear_check`, within 20 %) −2.5 / −14.5 / +3.8 % |
+| logic | `logic_bench`, `logic_reset` and their cases | met (RTL): 0 failures in 9 cases, worst integer hop 19.0 µs, the fractional hop 29.4 µs (30 µs judge); reset 0 unknown of 73, with the clock stopped while the pin pulses too |
+| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast`, `logic_power` | pending, no CI bench: the fifth run by hand (before this logic) routed to 0 violations, 18 021 cells, +0.115 / +0.613 ns at the slow corner, +2.698 / +0.191 ns at the fast one, 9.46 mW (row 4 mW); [flow note](doc/notes/flow.md) |
+| supply | `supply_*`, `dco_range_high_margin` | not built (pending) |
+| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | all four caught: `mmd_pbit_order` 48 of 48 loop-rate periods wrong at every corner; `dtc_fine_bits` `dtc_gain_error` 2.91 % at ff_hot (0.59 / 0.07 % at tt / ss_cold), worst spur −37.9 / −44.7 / −23.4 dBc |
 
-Figures are from the clean-clone CI run of 82dc858 unless the datasheet names another run; every row's figure there
-equals the CI run of eccff25 but `model_linear_check`. Rows not met, and
-parts not built, stand in `signoff/pending` with their reason; CI prints that list.
-
-The shipped state: every model and logic figure is measured with the registers the IP resets to (`rtl/regs.sv`,
-`model.Settings`' defaults): a cold start with every LMS on, the tracking step 0.75 fine LSB through the fine
-code's first-order ΔΣ, the stage weights learning (μ_w 2, one update in eight leaking toward 2^k taps, which pins the
-scale they share with the gain). In it (development runs, model, [datasheet](doc/datasheet.md#figures)): hop
-12.26 / 12.60 / 18.76 µs, cold start 12.53 / 16.05 / 15.57 µs, bandwidth 2.65 / 1.68 / 2.12 MHz, jitter 2.86 /
-3.13 / 2.40 ps (estimates), worst spur −42.8 / −41.6 / −40.5 dBc (−37.3 to −44.2 dBc in the five mismatch samples), DTC gain error 0.066 / 0.118 / 0.004 %, the
-logic bench 0 failures in 9 cases; the noise and spur benches start in tracking (their DCO is one band), and the
-transistor loop runs with what the `d_cosim` wrapper ties (datasheet, Modes). The table above is the CI run's,
-before the shipped state.
+Figures are from the clean-clone CI run of 9a6af65 (40.2 min, [CI note](doc/notes/ci.md)), every model and logic
+figure in the shipped state: the registers' reset values (`rtl/regs.sv`, `model.Settings`' defaults), a cold start
+with every LMS on, the tracking step 0.75 fine LSB through the fine code's first-order ΔΣ, the stage weights
+learning (μ_w 2, one update in eight leaking toward 2^k taps), the gain LMS at μ_g 7 after 1024 cycles at μ_g + 1.
+The noise and spur benches start in tracking (their DCO is one band), and the transistor loop runs with what the
+`d_cosim` wrapper ties (datasheet, Modes). Rows not met, and parts not built, stand in `signoff/pending` with their
+reason; CI prints that list.
 
 Model agreement (`model_agreement`; `model/agreement.py`, its inputs in [the model note](doc/notes/model.md)):
 the sampled model runs from the transistor run's presets and first measured error with the same kick, and for

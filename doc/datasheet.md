@@ -171,20 +171,25 @@ model bench's noise part). The flow rows are the flow's fifth run by hand (equal
 marked.
 
 In the shipped state (the register reset of `rtl/regs.sv`: tracking step 0.75 LSB through the fine code's ΔΣ,
-μ_g 7, μ_w 2 with the weights' leak, every LMS on; development runs of this head's logic, `signoff sim` one bench
-at one corner, not CI; the table below this one is the CI run's, before the shipped state):
+μ_g 7 (μ_g + 1 for the first 1024 cycles with the fraction on), μ_w 2 with the weights' leak, every LMS on), from
+the **clean-clone CI run of 9a6af65** (40.2 min, `doc/notes/ci.md`); these rows supersede the same rows in the
+table below, which keeps the figures from before the shipped state:
 
-| row | limit | tt / ss_cold / ff_hot | view, bench, run folder | state |
+| row | limit | tt / ss_cold / ff_hot | view, bench | state |
 |---|---|---|---|---|
-| `hop_settling` | ≤ 30 µs | 12.26 / 12.60 / 18.76 µs (a cold start at 600 MHz, then the hop) | model, `model`, `build/sim/model-c-shipped` | met |
-| `cold_start` | ≤ 100 µs | 12.53 / 16.05 / 15.57 µs (gain presets 0.7, 1.0, 1.3) | model, `model` | met |
-| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 2.65 / 1.68 / 2.12 MHz (estimates; noise part from a preset start, its DCO one band) | model on simulated noise, `model` | met |
-| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 2.86 / 3.13 / 2.40 ps (estimates) | model on simulated noise, `model` | met |
-| `model_linear_check` | ±20 % | −3.1 / −4.3 / −5.6 % | model, `model` | met |
-| `fractional_spur` | ≤ −35 dBc (own −45) | −42.8 / −41.6 / −40.5 dBc (worst: N = 16 + 1/64; read after 32 768 settling cycles, from a preset start) | model, `spur`, `build/sim/spur-c` | met (own −45 not met) |
-| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.066 / 0.118 / 0.004 % | model, `spur` | met |
-| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −44.2, −44.1, −43.3, −37.3, −41.4 dBc; 0.009, 0.005, 0.392, 0.021, 0.028 % | model, `spur`, `build/sim/spur-tt-mismatch` (`-j 1`) | met (own −45 dBc not met in samples 3–5) |
-| `logic_bench` | 0 failures | 0 failures in 9 cases (hops 15.2 / 20.4 / 19.0 µs, the fractional hop 24.6 µs) | RTL, `logic`, `build/sim/logic` | met |
+| `hop_settling` | ≤ 30 µs | 12.26 / 10.0 / 19.9 µs (a cold start at 600 MHz, then the hop) | model, `model` | met |
+| `cold_start` | ≤ 100 µs | 12.57 / 15.57 / 14.17 µs (gain presets 0.7, 1.0, 1.3) | model, `model` | met |
+| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 2.55 / 1.68 / 2.20 MHz (estimates; noise part from a preset start, its DCO one band) | model on simulated noise, `model` | met |
+| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 2.84 / 3.18 / 2.35 ps (estimates) | model on simulated noise, `model` | met |
+| `model_linear_check` | ±20 % | −2.5 / −14.5 / +3.8 % | model, `model` | met |
+| `fractional_spur` | ≤ −35 dBc (own −45) | −43.5 / −41.8 / −40.6 dBc (read after 32 768 settling cycles, from a preset start) | model, `spur` | met (own −45 not met) |
+| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.073 / 0.100 / 0.003 % | model, `spur` | met |
+| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −44.8, −43.4, −43.0, −37.6, −41.8 dBc; 0.001, 0.023, 0.412, 0.018, 0.029 % | model, `spur` | met (own −45 not met) |
+| `lock_*`, `lock_frequency`, `frequency_aid_acts` | locked; ±100 ppm; ≥ 1 | locked at every corner (80 / 18 / 18 transistor cycles), −15.3 / +2.3 / −16.7 ppm, 2 / 2 / 2 aid actions | extracted, `loop` (corners: the stand-in's settling, then transistors) | met |
+| `model_agreement` | ≤ 20 % | 22.2 / 3.5 / 1.1 % (tt: the aid step 1.3 %, the bang-bang step 22.2 %: 180 ns on transistors, 220 ns in the model) | model against `loop` | **missed at tt**, pending (attempt 1) |
+| `power` | ≤ 35 mW at tt | 10.28 mW | extracted, `power` | met |
+| `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 29.4 µs) | RTL, `logic` | met |
+| `logic_reset` | 0 unknown | 0 of 73 (the clock-stopped run too) | RTL, `reset` | met |
 
 Specification rows (`signoff/sulvo.limits.toml`):
 

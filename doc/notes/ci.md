@@ -1,0 +1,33 @@
+# CI runs
+
+Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `../shared` beside it read-only,
+an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
+`ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
+
+## Run of 9a6af65 (2026-12-22)
+
+Exit 0 in 2410 s (40.2 min). `make test` 393 passed, 3 listed misses (xfail). `signoff run signoff/sulvo.toml`
+SIGNOFF OPEN, spec 47 of 58 rows met in 2036 s, every failure on the pending list (the five flow rows, the five
+supply rows, `model_agreement` at tt); faults 3 of 3 caught in 282 s. `signoff run signoff/sulvo_dtc.toml`
+SIGNOFF PASS (fault `dtc_fine_via` caught).
+
+| part, bench | ngspice CPU, min | the run of 82dc858 (another day), min |
+|---|---|---|
+| spec: `loop` | 59.1 | 174 |
+| spec: `model` | 44.5 | 117 |
+| spec: `spur` | 42.3 | 108 |
+| spec: `dcc` | 39.0 | 83 |
+| spec: `divider`, `divider_rates` | 21.7, 4.7 | 53 (both) |
+| spec: `dtc` | 20.2 | 55 |
+| spec: `dco` | 18.8 | 48 |
+| spec: `power`, `postdiv` | 1.5, 0.6 | 14 (the rest) |
+| spec, total | 252.4 | 652 |
+| faults: `dtc_fine_bits`, `mmd_pbit_order` (`lms_sign`: Icarus) | 14.7, 4.9 | 52 (all) |
+| `sulvo_dtc` | 5.9 | 17 |
+
+Not compared on one machine on one day: the last landed run (a156b9e, 115.3 min) and the run of 82dc858
+(100.2 min) ran on this machine on days it ran two and a half to three times slower (`make test` 102–122 s
+against 77 s here). Bench by bench the ratio to the run of 82dc858 is 0.34–0.41 but for `dcc` (0.47); the
+same decks of the old main were not rerun today, so the increase that this change brings per bench is not
+measured. What the change adds by design: 29 MOSFETs in the divider and the top (static p register, 831 → 860),
+the spur bench's 32 768 settling cycles (model, under a minute a run), the model bench's hop from a cold start.
