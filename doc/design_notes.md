@@ -161,3 +161,4 @@ their references: the slow corner's +0.115 ns is not rechecked), `make model-swe
 |---|---|---|
 | The loop bench's comparison gave no figure at any corner ("update 1: fine code 30 follows from neither decision"; ff_hot at update 0) on the merged logic (development runs `build/sim/loop-CORNER`, `signoff sim`). | The decision replay (bb_filter's arithmetic from the preset) began at `ref_edges[MAP_EDGES]`, but `ref_edges` start at edge 1, so the filter's first update, that of edge MAP_EDGES, is `ref_edges[MAP_EDGES - 1]`: the replay missed one step of the integral and the ΔΣ residue. The earlier reader took each update's move on its own, so the offset did not show. | The replay starts at the first update and the decisions from MAP_EDGES on are compared, as before; replayed on the three runs' saved waves before rerunning. |
 | Rerun (development runs of d8547dc): `model_agreement` 22.2 % at tt (row 20 %), 3.5 % at ss_cold, 1.1 % at ff_hot. At tt the aid step agrees (1.3 %); the bang-bang step of the 0.5·τ_dz kick settles in 180 ns on transistors and 220 ns in the model, two reference cycles (one, 11.2 %, in the CI run of 82dc858). The kicked edge jumps 200 ps on transistors and 172 ps in the model (edge 19 → 20: +0.7 → +201.3 ps against −15.7 → +156.0 ps). | Not found (attempt 1 of 3). Read so far: the decisions are aligned (1 of 78 on the wrong side of the fitted zero, gap 0.8 ps), the wrapper's ties match the model's settings, the DTC table reaches 15 taps. What moved the transistor run: the fine code's ΔΣ (the logic), the static p register (ckdiv to p 177–266 ps against 74–109 ps at tt). Next: the kick's code step against the table's delay on those codes, and the divider's new load time in the model's fixed delay. | Pending with its figure. |
+| Attempt 2, two more transistor runs at tt beside the CI run of 9a6af65 (22.2 %), each with the replay fixed: the shipped logic with the divider's earlier TSPC p register 12.1 % (met); the earlier logic (whole-LSB steps, no ΔΣ) with the static p register 52.6 % (the bang-bang step 380 ns on transistors, 180 ns in the model). | Not found (attempt 2 of 3). The static register does not move the retiming: ckdiv rises 286–290 ps after a ckv rise with it, 300–303 ps with the TSPC one, 930 ps before the sampling edge in both. In all three runs the transistor leaves the model by 40–50 ps for a few cycles that the model does not have (edges 35–39 after the kick with the earlier logic, 37–39 with the TSPC register, 14–19 before the kick in the CI run); where they fall inside the settling count the figure moves by one reference cycle (11 %) or ten. Next: those cycles' codes (coarse, fine, p, the DTC code) against the model's, the DCO's bank transient after a coarse step (B15) among the candidates. | Pending. |
