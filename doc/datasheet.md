@@ -272,6 +272,9 @@ From `signoff/pending`:
 | item | reason |
 |---|---|
 | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand in the flow's fifth run, equal to the third (0 violations, 18 021 cells, +0.115 / +0.191 ns worst slack slow / fast), but no CI bench: the flow takes 50.5 min and 240 CPU-min on eight threads with nothing else running (86 min on 3 threads at a load near 8), and its rows come after every other locked row, 79 min into the sign-off: with it CI would pass 120 min |
+| `logic_power` | 9.46 mW by hand in the flow's fifth run (row 4 mW), no CI bench: the logic is to be made leaner |
+| `model_agreement` | missed at tt in the CI run of 9a6af65: 22.2 % (row 20 %), the bang-bang step settling 180 ns on transistors against 220 ns in the model; 3.5 / 1.1 % at ss_cold / ff_hot met; attempts 1 and 2 of 3 in the design notes |
+| `supply_step_lock`, `supply_drift_lock`, `supply_ripple_spur`, `supply_transfer_check`, `dco_range_high_margin` | not built: the DCO on its own regulated rail and the blocks' supply transfers in the model |
 
 Not on that list, for the integrator:
 
@@ -286,3 +289,8 @@ Not on that list, for the integrator:
   pin six through reset_sync, the registers' own edge among them); the first two
   comparisons after a reset are held, since their feedback edges still run on the presets' modulus and code.
 - Only the DTC is drawn: the other blocks are schematics with estimated wire loads.
+- No transistor run shows the loop at the shipped tracking gains yet: the tt run's 80 cycles end before the gear
+  shifts, and the d_cosim wrapper ties a whole-LSB tracking step (`beta_trk_frac` 0), LMS off and preset start.
+- The project's own targets not met in the shipped state: worst spur −43.5 / −41.8 / −40.6 dBc and −37.6 dBc in a
+  mismatch sample (target −45; the weights' leak costs it, design notes); jitter 3.18 ps at ss_cold (target 3 ps
+  is set at tt, 2.84 ps there). The logic bench's fractional hop settles in 29.4 µs against its 30 µs judge.
