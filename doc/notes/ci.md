@@ -4,6 +4,14 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## Run of ff912be (2026-12-22)
+
+Exit 0 in 2337 s (39.0 min), the same verdicts and figures as the run of 9a6af65 below (docs and the pending
+list's text changed between them): `make test` 393 passed, 3 listed misses; `sulvo` SIGNOFF OPEN, spec 47 of 58 in
+1974 s, faults 3 of 3 in 271 s; `sulvo_dtc` SIGNOFF PASS. ngspice CPU 268.1 min: `loop` 59.6, `model` 45.4,
+`spur` 41.1, `dcc` 38.1, `divider` 18.6 and `divider_rates` 4.6, `dtc` 18.5, `dco` 16.3, `power` 1.5, `postdiv`
+0.5; faults `dtc_fine_bits` 13.2, `mmd_pbit_order` 4.5; `sulvo_dtc` 6.2.
+
 ## Run of 9a6af65 (2026-12-22)
 
 Exit 0 in 2410 s (40.2 min). `make test` 393 passed, 3 listed misses (xfail). `signoff run signoff/sulvo.toml`
@@ -24,6 +32,7 @@ SIGNOFF PASS (fault `dtc_fine_via` caught).
 | spec, total | 252.4 | 652 |
 | faults: `dtc_fine_bits`, `mmd_pbit_order` (`lms_sign`: Icarus) | 14.7, 4.9 | 52 (all) |
 | `sulvo_dtc` | 5.9 | 17 |
+| all | 277.9 | 721 |
 
 Not compared on one machine on one day: the last landed run (a156b9e, 115.3 min) and the run of 82dc858
 (100.2 min) ran on this machine on days it ran two and a half to three times slower (`make test` 102–122 s
