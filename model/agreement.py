@@ -140,27 +140,6 @@ def scaled_table(dtc_table, scale):
     return {code: t0 + scale * (d - t0) for code, d in dtc_table.items()}
 
 
-def loop_decisions(fine_before, fine_after, steps):
-    """The BBPD's decision each cycle (True: early) from the fine code around the logic's update, with steps the
-    proportional step in LSBs in force at each update: update k moves fine by the integral's rounding (the sign
-    of decision k, or 0) plus steps[k]*e[k] - steps[k-1]*e[k-1], so e[k] is the sign of the move plus
-    steps[k-1]*e[k-1]; this also reads the update where the gear changes from acquisition to tracking."""
-    before, after = np.rint(np.asarray(fine_before, float)), np.rint(np.asarray(fine_after, float))
-    if before.shape != after.shape or before.ndim != 1 or not len(before):
-        raise ValueError("fine codes before and after each update must be two equal 1-D arrays")
-    step = np.sign(after - before)
-    if step[0] == 0:
-        raise ValueError("the first update does not move the fine code: no decision to start from")
-    steps = np.asarray(steps, float)
-    if steps.shape != before.shape or np.any(steps <= 0):
-        raise ValueError("one positive proportional step for each update")
-    for k in range(1, len(step)):
-        step[k] = np.sign(after[k] - before[k] + steps[k - 1] * step[k - 1])
-        if step[k] == 0:
-            raise ValueError(f"update {k}: the fine code's move gives no decision")
-    return step > 0
-
-
 def filter_decisions(fine_after, gains, preset_fine):
     """The BBPD's decision each update from the fine code after it, by bb_filter's arithmetic replayed from the
     preset (the integral and the fine code's delta-sigma residue): the decision whose code matches the run's.

@@ -237,25 +237,6 @@ def test_filter_decisions_replay_the_delta_sigma():
         agreement.filter_decisions(codes[:-1], gains, 120)        # a pair of gains for each update
 
 
-def test_decisions_through_the_gear_change():
-    # fine = round(integral) + beta * e: beta 18 in acquisition, 2 in tracking from update 4; the integral rounds
-    # up with e = +1 at update 3 and holds after
-    decisions = [1, -1, 1, 1, 1, -1, 1]
-    steps = [18, 18, 18, 18, 2, 2, 2]
-    rounded = [50, 50, 50, 51, 51, 51, 51]
-    fine = [r + b * e for r, b, e in zip(rounded, steps, decisions)]
-    before, after = np.r_[50, fine[:-1]], np.array(fine)
-    assert agreement.loop_decisions(before, after, steps).tolist() == [d > 0 for d in decisions]
-    with pytest.raises(ValueError):
-        agreement.loop_decisions(np.array([40, 41]), np.array([40, 42]), [18, 18])   # first update holds
-    with pytest.raises(ValueError):
-        agreement.loop_decisions(before, after[:-1], steps[:-1])            # codes of unequal length
-    with pytest.raises(ValueError):
-        agreement.loop_decisions(before, after, steps[:-1])                 # a step for each update
-    with pytest.raises(ValueError):
-        agreement.loop_decisions(before, after, [0] * len(steps))           # no proportional step
-
-
 def test_bbpd_zero_from_decisions_both_signs():
     error = np.linspace(-60e-12, 60e-12, 41)
     for zero in (-12e-12, 9e-12):
