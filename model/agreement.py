@@ -213,6 +213,37 @@ def run_from(blocks, settings, first_error, first_index, cycles):
     raise ValueError(f"the model's edge {first_index} stays {miss * 1e12:.3f} ps off the transistor's first error")
 
 
+def one_step_misses(blocks, settings, error, early, start, held=loop.MAP_EDGES):
+    """The model's plant one cycle at a time along a run: before each compared edge the plant is put back on the
+    run's measured error, and the logic takes the run's own decisions (early[i] at error[held + i]; before that,
+    the error against the BBPD zero; the aid's from the error against the window), so the codes follow the run's.
+    Returns, for error[held:], the run's error minus the plant's prediction from the edge before (s): the
+    plant's accuracy apart from the bang-bang loop's divergence, which one decision near the zero starts.
+    error[0] is at reference edge 1; start: the model's start phase that lands edge 1 on error[0] (run_from)."""
+    error, early = np.asarray(error, float), np.asarray(early, bool)
+    if error.ndim != 1 or not np.all(np.isfinite(error)) or not 0 < held < len(error):
+        raise ValueError(f"{error.shape} finite errors needed past the {held} held edges")
+    if early.ndim != 1 or len(early) != len(error) - held:
+        raise ValueError(f"{len(early)} decisions for {len(error) - held} compared edges")
+    b = blocks
+    logic = loop.Logic(settings)
+    plant = loop.Plant(b, logic.coarse, logic.fine, logic.p, logic.dc, logic.df, start)
+    misses = []
+    for k in range(len(error) + 1):
+        decisions = plant.compare()
+        if k >= 1 and not plant.restarting:
+            e = error[k - 1]
+            if k - 1 >= held:
+                misses.append(e - plant.err)
+            shift = e - plant.err
+            plant.t_div, plant.t_fb, plant.err = plant.t_div + shift, plant.t_fb + shift, e
+            decided = early[k - 1 - held] if k - 1 >= held else e < b.bbpd_zero
+            decisions = (bool(decided), abs(e - b.dz_centre) > b.tau_dz, e < b.dz_centre)
+        logic.step(*decisions)
+        plant.update(logic.coarse, logic.fine, logic.p, logic.dc, logic.df, logic.restart)
+    return np.array(misses)
+
+
 @dataclass
 class StepError:
     """One step's comparison: settling in cycles, the settling-time share, the RMS share, the larger."""
@@ -341,7 +372,7 @@ def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settl
     if wrong > MAX_WRONG_DECISIONS:
         raise ValueError(f"{wrong} BBPD decisions of the run fall on the wrong side of any one zero")
     measured.update(bbpd_zero_loop=zero, bbpd_gap=gap, bbpd_wrong_side=wrong,
-                    detector_shift=zero - window["bbpd_zero"])
+                    detector_shift=zero - window["bbpd_zero"], decisions=early)
     window = {k: window[k] + measured["detector_shift"] for k in ("bbpd_zero", "dz_lo", "dz_hi")} | {
         "tau_dz": window["tau_dz"]}
     edges = [measure.crossings(t, w[n], half, "rise") for n in ("ckv", "ckdiv", "ckfb")]
@@ -394,6 +425,7 @@ def compared(compare, block_inputs, ref_edges, error, folder, figure):
         blocks, measured = tt_blocks(*block_inputs)
         steps, model, start = compare(blocks)
         _, pct = worst(steps)
+        measured["one_step"] = one_step_misses(blocks, block_inputs[0], error, measured["decisions"], start)
     except ValueError as err:
         print(f"model_error_pct: no comparison: {err}", flush=True)
         return None
@@ -412,6 +444,9 @@ def report(blocks, measured, steps, model, start, pct, ref_edges, error, first_i
                        ("retime_lag", 1e12), ("bbpd_zero_loop", 1e12), ("bbpd_gap", 1e12), ("detector_shift", 1e12)):
         figure(f"model_{key}_{'ns' if scale == 1e9 else 'ps'}", measured[key] * scale)
     figure("model_bbpd_wrong_side", measured["bbpd_wrong_side"])
+    # the plant's own accuracy along the run's codes (one_step_misses), beside the loop's divergence
+    figure("model_one_step_ps_rms", float(np.sqrt(np.mean(measured["one_step"] ** 2))) * 1e12)
+    figure("model_one_step_ps_max", float(np.max(np.abs(measured["one_step"]))) * 1e12)
     figure("model_dtc_scale", measured["dtc_scale"])
     figure("model_start_phase_ps", start * 1e12)
     figure("model_coarse_codes", len(set(model["coarse"].astype(int))))

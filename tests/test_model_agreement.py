@@ -306,3 +306,38 @@ def test_scaled_table_keeps_code_zero():
     assert scaled[(0, 0)] == 600e-12
     assert scaled[(8, 0)] == pytest.approx(600e-12 + 1.02 * 900e-12)
     assert scaled[(0, 127)] == pytest.approx(600e-12 + 1.02 * 100e-12)
+
+
+def one_step_inputs(truth, start=1.5 * TAU + 0.3e-9):
+    run = loop.simulate(truth, settings(), 80, start_phase=start)
+    error = np.asarray(run.error[1:])
+    return error, error[loop.MAP_EDGES:] < truth.bbpd_zero
+
+
+def test_one_step_model_against_itself_misses_nothing():
+    blocks = model_blocks()
+    error, early = one_step_inputs(blocks)
+    misses = agreement.one_step_misses(blocks, settings(), error, early, 1.5 * TAU + 0.3e-9)
+    assert len(misses) == len(error) - loop.MAP_EDGES
+    assert np.max(np.abs(misses)) < 1e-15
+
+
+@pytest.mark.parametrize("offset", [0.1e-12, -0.1e-12])
+def test_one_step_reads_a_period_error_a_cycle(offset):
+    # the run's DCO offset periods long: each divider cycle ends p (16 or 17) offsets later than the plant says
+    error, early = one_step_inputs(model_blocks(period_offset=offset))
+    misses = agreement.one_step_misses(model_blocks(), settings(), error, early, 1.5 * TAU + 0.3e-9)
+    assert 16 * abs(offset) <= np.sign(offset) * np.mean(misses) <= 17 * abs(offset)
+
+
+def test_one_step_refuses_garbled_inputs():
+    blocks = model_blocks()
+    error, early = one_step_inputs(blocks)
+    with pytest.raises(ValueError):
+        agreement.one_step_misses(blocks, settings(), error, early[:-1], 0.0)
+    bad = error.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        agreement.one_step_misses(blocks, settings(), bad, early, 0.0)
+    with pytest.raises(ValueError):
+        agreement.one_step_misses(blocks, settings(), error[:loop.MAP_EDGES], early[:0], 0.0)

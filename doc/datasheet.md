@@ -186,7 +186,7 @@ table below, which keeps the figures from before the shipped state:
 | `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.073 / 0.100 / 0.003 % | model, `spur` | met |
 | `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −44.8, −43.4, −43.0, −37.6, −41.8 dBc; 0.001, 0.023, 0.412, 0.018, 0.029 % | model, `spur` | met (own −45 not met) |
 | `lock_*`, `lock_frequency`, `frequency_aid_acts` | locked; ±100 ppm; ≥ 1 | locked at every corner (80 / 18 / 18 transistor cycles), −15.3 / +2.3 / −16.7 ppm, 2 / 2 / 2 aid actions | extracted, `loop` (corners: the stand-in's settling, then transistors) | met |
-| `model_agreement` | ≤ 20 % | 22.2 / 3.5 / 1.1 % (tt: the aid step 1.3 %, the bang-bang step 22.2 %: 180 ns on transistors, 220 ns in the model) | model against `loop` | **missed at tt**, pending (attempt 1) |
+| `model_agreement` | ≤ 20 % | 22.2 / 3.5 / 1.1 % (tt: the aid step 1.3 %, the bang-bang step 22.2 %: 180 ns on transistors, 220 ns in the model) | model against `loop` | **missed at tt**, pending after three attempts |
 | `power` | ≤ 35 mW at tt | 10.28 mW | extracted, `power` | met |
 | `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 29.4 µs) | RTL, `logic` | met |
 | `logic_reset` | 0 unknown | 0 of 73 (the clock-stopped run too) | RTL, `reset` | met |
@@ -273,7 +273,7 @@ From `signoff/pending`:
 |---|---|
 | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand in the flow's fifth run, equal to the third (0 violations, 18 021 cells, +0.115 / +0.191 ns worst slack slow / fast), but no CI bench: the flow takes 50.5 min and 240 CPU-min on eight threads with nothing else running (86 min on 3 threads at a load near 8), and its rows come after every other locked row, 79 min into the sign-off: with it CI would pass 120 min |
 | `logic_power` | 9.46 mW by hand in the flow's fifth run (row 4 mW), no CI bench: the logic is to be made leaner |
-| `model_agreement` | missed at tt in the CI run of 9a6af65: 22.2 % (row 20 %), the bang-bang step settling 180 ns on transistors against 220 ns in the model; 3.5 / 1.1 % at ss_cold / ff_hot met; attempts 1 and 2 of 3 in the design notes |
+| `model_agreement` | missed at tt in the CI run of 9a6af65: 22.2 % (row 20 %), the bang-bang step settling 180 ns on transistors against 220 ns in the model; 3.5 / 1.1 % at ss_cold / ff_hot met; three attempts in the design notes: the model's plant predicts each edge of the run within 1.9 ps rms (`model_one_step_ps_rms`), and the figure is set by the bang-bang loop's divergence from one decision near the BBPD zero (±1 ps of that zero moves it 12.9–33.3 %) |
 | `supply_step_lock`, `supply_drift_lock`, `supply_ripple_spur`, `supply_transfer_check`, `dco_range_high_margin` | not built: the DCO on its own regulated rail and the blocks' supply transfers in the model |
 
 Not on that list, for the integrator:
