@@ -19,8 +19,10 @@ W_MIN, W_MAX = 1, 0xFFFF    # stage weights, u12.4 fine LSBs
 RESIDUE_BITS = 8            # residue bits the gain LMS sees (acc[19:12])
 FRACTION_BITS = 8           # the gain's fraction below its LSB, and the low-pass's
 GAIN_GEAR = 1024            # cycles with the fraction on during which the gain LMS steps twice as far
-WEIGHT_LEAK = 8             # one weight step in this many toward 2^k taps of the preset ratio: pins the weights'
+WEIGHT_LEAK = 8             # one weight update in this many steps the stages in use together toward their 2^k taps'
+                            # sum (the preset ratio), and each stage out of use toward its own: pins the weights'
                             # and the gain's shared scale where a channel's few residues leave it free
+USE_WINDOW = 256            # cycles over which a stage counts as in use: its bit on in a judged code
 
 
 def nominal_weights(fine_per_tap):
@@ -150,7 +152,9 @@ class Lms:
     lowpass: int = 0         # LP(q), FRACTION_BITS fraction bits
     gain_fraction: int = 0
     freeze: int = 0
-    leak_count: int = 0      # free-running: the weights' update at its wrap steps toward 2^k taps
+    leak_count: int = 0      # free-running: the weights' update at each WEIGHT_LEAK-th is the leak's
+    stages_seen: int = 0     # stages on in a judged code in this window so far
+    stages_used: int = (1 << STAGES) - 1   # the same over the last whole window (all before one)
     gear_count: int = 0      # cycles with the fraction on, saturating at GAIN_GEAR
     rescaling: int = 0
     dividend: int = 0
@@ -203,15 +207,26 @@ class Lms:
         if enabled and s.mu_w:
             # early: the edge came too soon. With stage k on the line is shorter than w_k says: w_k down;
             # with it off the other stages and the fine code carried the delay: w_k up. One update in WEIGHT_LEAK
-            # steps toward 2^k taps of the preset ratio instead: where the error leaves a direction free (a
-            # channel of few residues), that sets it; elsewhere it moves the weights by a small share of a step.
+            # is the leak's instead: the stages in use step together toward their references' sum, which sets
+            # the one scale they share with the gain where the error leaves it free (a channel of few residues)
+            # and leaves their mismatch to the error; a stage out of use steps toward its own reference.
             step, weights = 1 << (s.mu_w - 1), list(self.weights)
-            leak = self.leak_count == WEIGHT_LEAK - 1
+            leak = self.leak_count % WEIGHT_LEAK == WEIGHT_LEAK - 1
             reference = nominal_weights(self.ratio)
+            used = [bool(self.stages_used >> k & 1) for k in range(STAGES)]
+            total = sum(w for w, u in zip(weights, used) if u)
+            total_ref = sum(r for r, u in zip(reference, used) if u)
             for k in range(STAGES):
-                up = (weights[k] < reference[k]) if leak else (bool(early) != bool(self.dc_d >> k & 1))
-                if leak and weights[k] == reference[k]:
-                    continue
+                if not leak:
+                    up = bool(early) != bool(self.dc_d >> k & 1)
+                elif used[k]:
+                    if total == total_ref:
+                        continue
+                    up = total < total_ref
+                else:
+                    if weights[k] == reference[k]:
+                        continue
+                    up = weights[k] < reference[k]
                 w = weights[k] + (step if up else -step)
                 if w > W_MAX or w < W_MIN:
                     weights[k], self.cal_error = (W_MAX if up else W_MIN), 1
@@ -220,9 +235,13 @@ class Lms:
             self.weights = tuple(weights)
         if frac_on and dtc_over:                   # LMS on or off: a gain or weights past the line's reach
             self.cal_error = 1
+        seen = self.stages_seen | self.dc_d
+        if self.leak_count == USE_WINDOW - 1:
+            self.stages_used, seen = seen, 0
+        self.stages_seen = seen
         self.residue_d, self.dc_d = int(residue), int(dc)
         self.freeze = FREEZE if aid_step else max(self.freeze - 1, 0)
-        self.leak_count = (self.leak_count + 1) % WEIGHT_LEAK
+        self.leak_count = (self.leak_count + 1) % USE_WINDOW
 
         finishing = bool(self.rescaling and self.quotient_bit == 0)
         if not self.rescaling:

@@ -70,7 +70,7 @@ class Settings:
     mu_g: int = 7                 # LMS steps 2^(mu-1) LSB; 0: that gain not calibrated
     mu_w: int = 2                 # stage weights' LMS step 2^(mu_w-1) of 1/16 LSB (1/8 LSB); 0: not calibrated
     carry_enable: int = 1         # coarse carry when the fine integral nears a rail
-    lms_hp: int = 2               # gain LMS: 0 sign-sign; n > 0 sign-data on the residue less its 2^-n low-pass
+    lms_hp: int = 3               # gain LMS: 0 sign-sign; n > 0 sign-data on the residue less its 2^-n low-pass
 
 
 # What the d_cosim wrapper (cosim/sulvo_cosim.sv) ties for the transistor loop run: a preset start in tracking from

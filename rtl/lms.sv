@@ -41,7 +41,8 @@ module lms #(
   localparam logic [15:0] G_MIN = 16'd1, G_MAX = 16'hffff;
   localparam logic [15:0] W_MIN = 16'd1, W_MAX = 16'hffff;
   localparam int GW = GAIN_GEAR > 0 ? $clog2(GAIN_GEAR + 1) : 1;
-  localparam int WEIGHT_LEAK = 8;      // one weight update in 8 steps toward 2^k taps of the ratio (the scale's pin)
+  localparam int WEIGHT_LEAK = 8;      // one weight update in 8 is the leak's (the scale's pin)
+  localparam int USE_WINDOW  = 256;    // cycles over which a stage counts as in use: its bit on in a judged code
 
   // the code of feedback edge k+2 is registered at edge j: the sign reaching us now is one register older
   logic [7:0]  q_d;
@@ -66,8 +67,11 @@ module lms #(
   logic [4:0][16:0] w_plus, w_minus;
   logic [4:0][15:0] w_next, w_next_plus, w_next_minus;
   logic [4:0]  w_clamped, w_clamped_plus, w_clamped_minus;
-  logic [$clog2(WEIGHT_LEAK)-1:0] leak_count;
+  logic [$clog2(USE_WINDOW)-1:0] leak_count;   // free-running; its low bits time the leak, its wrap the window
   logic        leak;
+  logic [4:0]  stages_seen;          // stages on in a judged code in this window so far
+  logic [4:0]  stages_used;          // the same over the last whole window (all before one)
+  logic [18:0] used_sum, used_reference_sum;   // the weights of the stages in use, and their references
   logic [4:0][15:0] w_reference;       // 2^k taps of the ratio in use, u12.4
   logic [4:0]  w_hold;
 
@@ -81,17 +85,30 @@ module lms #(
   // Frozen while the aid acts and FREEZE cycles after, at integer N, while rescaling and while not run.
   assign update = run & ~rescaling & (fcw_active[19:0] != 20'd0) & ~aid_step & (freeze_count == '0);
   assign up_g   = (early == q_d[7]);
-  // One update in WEIGHT_LEAK steps each weight toward w_reference instead: the gain and the weights share one
-  // scale that a channel of few residues leaves free (they drifted together); this sets it, and elsewhere moves
-  // the weights by a small share of their steps.
-  assign leak   = (leak_count == $clog2(WEIGHT_LEAK)'(WEIGHT_LEAK - 1));
+  // One update in WEIGHT_LEAK is the leak's instead: the gain and the weights share one scale that a channel of
+  // few residues leaves free (they drifted together). The stages in use step together toward their references'
+  // sum, which sets that scale and leaves their mismatch to the error (a leak toward each stage's own reference
+  // held a stage that turns seldom, at slow fractions, near 2^k taps against its mismatch); a stage out of use
+  // steps toward its own reference.
+  assign leak   = (leak_count[$clog2(WEIGHT_LEAK)-1:0] == $clog2(WEIGHT_LEAK)'(WEIGHT_LEAK - 1));
   for (genvar k = 0; k < 5; k++) begin : g_reference
     assign w_reference[k] = 16'((17'(fine_per_tap) << k) >> 1);
-    assign w_hold[k]      = leak && (weights[k] == w_reference[k]);
   end
-  assign up_w   = leak ? {weights[4] < w_reference[4], weights[3] < w_reference[3], weights[2] < w_reference[2],
-                          weights[1] < w_reference[1], weights[0] < w_reference[0]}
-                       : {5{early}} ^ dc_d;
+  always_comb begin
+    used_sum = '0;
+    used_reference_sum = '0;
+    for (int k = 0; k < 5; k++) begin
+      if (stages_used[k]) begin
+        used_sum = used_sum + 19'(weights[k]);
+        used_reference_sum = used_reference_sum + 19'(w_reference[k]);
+      end
+    end
+  end
+  for (genvar k = 0; k < 5; k++) begin : g_leak
+    assign w_hold[k] = leak && (stages_used[k] ? (used_sum == used_reference_sum) : (weights[k] == w_reference[k]));
+    assign up_w[k]   = !leak ? (early ^ dc_d[k])
+                     : stages_used[k] ? (used_sum < used_reference_sum) : (weights[k] < w_reference[k]);
+  end
   assign mu_g_now = mu_g + {3'd0, (GAIN_GEAR > 0) && (mu_g != 4'd0) && (mu_g != 4'd15) && (gear_count != GW'(GAIN_GEAR))};
   assign step_g = 17'd1 << (mu_g_now - 4'd1);   // mu = 0: that gain is not calibrated
   assign step_w = 17'd1 << (mu_w - 4'd1);
@@ -155,6 +172,8 @@ module lms #(
       freeze_count <= '0;
       gear_count   <= '0;
       leak_count   <= '0;
+      stages_seen  <= '0;
+      stages_used  <= '1;
       gain_taps    <= preset_gain;
       fine_per_tap <= preset_ratio;
       weights      <= preset_weights;
@@ -177,6 +196,12 @@ module lms #(
       freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
       gear_count   <= !frac_on ? '0 : (gear_count == GW'(GAIN_GEAR)) ? gear_count : gear_count + 1'b1;
       leak_count   <= leak_count + 1'b1;
+      if (leak_count == '1) begin
+        stages_used <= stages_seen | dc_d;
+        stages_seen <= '0;
+      end else begin
+        stages_seen <= stages_seen | dc_d;
+      end
 
       // gain_frac clears whenever g loads other than by a sign-data step (clamps, sign-sign, the rescale)
       if (update && mu_g != 4'd0 && lms_hp != 2'd0) begin

@@ -127,7 +127,7 @@ module regs (
       lambda        <= 20'h4_f276;      // 380.5 ps at 812.5 MHz (tau_dz)
       mu_g          <= 4'd7;            // the gain's step over the weights': the scale settles first
       mu_w          <= 4'd2;            // the stage weights learn, 1/8 fine LSB a step: the spur rows
-      lms_hp        <= 2'd2;            // the gain LMS without the sign-sign's bias at slow fractions
+      lms_hp        <= 2'd3;            // the gain LMS without the sign-sign's bias at slow fractions
       fa_enable     <= 1'b1;
       lms_enable    <= 1'b1;
       preset_start  <= 1'b0;

@@ -1,6 +1,6 @@
 // Directed bench of lms: gain (sign-sign, and sign-data on the high-passed residue) and stage-weight update signs
 // with the code one register late, steps, freeze after the aid, none at integer N, clamps and cal_error, the
-// rescale at a word change, the aid hold after it.
+// rescale at a word change, the aid hold after it, the weights' leak.
 `timescale 1ns/1ps
 module tb_lms;
   `include "check.svh"
@@ -181,6 +181,26 @@ module tb_lms;
     for (int k = 0; k < 19; k++) cycle(0, 0, 0);
     check(!rescaling && fcw_active == fcw && gain_taps == 16'(int'(16'h5403) * 13 / 10) && dut.gain_frac == 0,
           $sformatf("rescaled from 5403.20: %h.%h", gain_taps, dut.gain_frac));
+    // the weights' leak, on every eighth edge from reset: the stages in use (all from reset) step together toward
+    // their references' sum, whatever the error; a stage out of use over a whole window toward its own reference
+    run = 1; mu_g = 4'd0; mu_w = 4'd2; fcw = {5'd16, 20'h40000};
+    preset_weights = {16'd6144, 16'd3072, 16'd1536, 16'd768 - 16'd40, 16'd384 + 16'd20};   // sum 20 under 2^k taps'
+    rst_n = 0; cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
+    for (int k = 0; k < 7; k++) cycle(k % 2 == 0, 0, 0);   // four steps up, three down: the sum 10 under
+    w0 = weights;
+    cycle(0, 0, 0);                                        // late with every stage off: each w down, but leaking
+    check(weights[0] == w0[0] + 2 && weights[1] == w0[1] + 2 && weights[4] == w0[4] + 2,
+          $sformatf("leak: every stage in use up together (w0 %0d, over its reference)", weights[0]));
+    preset_weights = {16'd6144 + 16'd100, 16'd3072 - 16'd100, 16'd1536, 16'd768, 16'd384};
+    rst_n = 0; cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
+    for (int k = 0; k < 256; k++) cycle(k % 2 == 0, 0, 5'b00111);
+    check(dut.stages_used == 5'b00111, $sformatf("stages 3 and 4 out of use after a window (%b)", dut.stages_used));
+    for (int k = 0; k < 7; k++) cycle(k % 2 == 0, 0, 5'b00111);
+    w0 = weights;
+    cycle(1, 0, 5'b00111);                                 // early: stages 3 and 4 (off) would step up
+    check(weights[4] == w0[4] - 2 && weights[3] == w0[3] + 2, "leak: each stage out of use toward its own reference");
+    check(weights[0] - w0[0] == weights[1] - w0[1] && weights[1] - w0[1] == weights[2] - w0[2],
+          "leak: the stages in use together");
     finish_checks("tb_lms");
   end
 endmodule

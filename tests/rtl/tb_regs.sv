@@ -85,7 +85,7 @@ module tb_regs;
     repeat (2) @(posedge clk);
     #1 check(fcw == {5'd16, 20'h40000} && preset_coarse == 256 && gain_taps == 16'd23674 && !preset_start &&
              fa_enable && lms_enable && relock_enable && carry_enable && search_wait == 32 && mu_g == 7 && mu_w == 2 &&
-             lms_hp == 2 && !clear_error, "reset values: 16.25, cold start, LMS on, the gain's on the high-passed residue");
+             lms_hp == 3 && !clear_error, "reset values: 16.25, cold start, LMS on, the gain's on the high-passed residue");
     check(stage_weights == {16'd17680, 16'd8840, 16'd4420, 16'd2210, 16'd1105} && fine_per_tap == 12'd2210,
           "reset weights: 2^k taps of 69.06 LSBs");
     check(alpha_acq == 288 && beta_acq == 18 && alpha_trk == 12 && beta_trk == 0 && beta_trk_frac == 12 &&
