@@ -22,6 +22,8 @@ GAIN_GEAR = 1024            # cycles with the fraction on during which the gain 
 WEIGHT_LEAK = 8             # one weight update in this many steps the stages in use together toward their 2^k taps'
                             # sum (the preset ratio), and each stage out of use toward its own: pins the weights'
                             # and the gain's shared scale where a channel's few residues leave it free
+WEIGHT_PIN = 32             # one update in this many steps every stage toward its own 2^k taps instead: holds the
+                            # stages in use apart where a table's error would trade one for another
 USE_WINDOW = 256            # cycles over which a stage counts as in use: its bit on in a judged code
 
 
@@ -209,9 +211,11 @@ class Lms:
             # with it off the other stages and the fine code carried the delay: w_k up. One update in WEIGHT_LEAK
             # is the leak's instead: the stages in use step together toward their references' sum, which sets
             # the one scale they share with the gain where the error leaves it free (a channel of few residues)
-            # and leaves their mismatch to the error; a stage out of use steps toward its own reference.
+            # and leaves their mismatch to the error; a stage out of use steps toward its own reference. One in
+            # WEIGHT_PIN of those steps every stage toward its own reference.
             step, weights = 1 << (s.mu_w - 1), list(self.weights)
             leak = self.leak_count % WEIGHT_LEAK == WEIGHT_LEAK - 1
+            pin = self.leak_count % WEIGHT_PIN == WEIGHT_PIN - 1
             reference = nominal_weights(self.ratio)
             used = [bool(self.stages_used >> k & 1) for k in range(STAGES)]
             total = sum(w for w, u in zip(weights, used) if u)
@@ -219,7 +223,7 @@ class Lms:
             for k in range(STAGES):
                 if not leak:
                     up = bool(early) != bool(self.dc_d >> k & 1)
-                elif used[k]:
+                elif used[k] and not pin:
                     if total == total_ref:
                         continue
                     up = total < total_ref

@@ -42,6 +42,7 @@ module lms #(
   localparam logic [15:0] W_MIN = 16'd1, W_MAX = 16'hffff;
   localparam int GW = GAIN_GEAR > 0 ? $clog2(GAIN_GEAR + 1) : 1;
   localparam int WEIGHT_LEAK = 8;      // one weight update in 8 is the leak's (the scale's pin)
+  localparam int WEIGHT_PIN  = 32;     // one in 32 updates every stage toward its own reference instead
   localparam int USE_WINDOW  = 256;    // cycles over which a stage counts as in use: its bit on in a judged code
 
   // the code of feedback edge k+2 is registered at edge j: the sign reaching us now is one register older
@@ -68,7 +69,7 @@ module lms #(
   logic [4:0][15:0] w_next, w_next_plus, w_next_minus;
   logic [4:0]  w_clamped, w_clamped_plus, w_clamped_minus;
   logic [$clog2(USE_WINDOW)-1:0] leak_count;   // free-running; its low bits time the leak, its wrap the window
-  logic        leak;
+  logic        leak, pin;
   logic [4:0]  stages_seen;          // stages on in a judged code in this window so far
   logic [4:0]  stages_used;          // the same over the last whole window (all before one)
   logic [18:0] used_sum, used_reference_sum;   // the weights of the stages in use, and their references
@@ -89,8 +90,10 @@ module lms #(
   // few residues leaves free (they drifted together). The stages in use step together toward their references'
   // sum, which sets that scale and leaves their mismatch to the error (a leak toward each stage's own reference
   // held a stage that turns seldom, at slow fractions, near 2^k taps against its mismatch); a stage out of use
-  // steps toward its own reference.
+  // steps toward its own reference. One in WEIGHT_PIN updates every stage steps toward its own reference: that holds
+  // the stages in use apart where a table's error would trade one for another (the model bench's 14-code table).
   assign leak   = (leak_count[$clog2(WEIGHT_LEAK)-1:0] == $clog2(WEIGHT_LEAK)'(WEIGHT_LEAK - 1));
+  assign pin    = (leak_count[$clog2(WEIGHT_PIN)-1:0] == $clog2(WEIGHT_PIN)'(WEIGHT_PIN - 1));
   for (genvar k = 0; k < 5; k++) begin : g_reference
     assign w_reference[k] = 16'((17'(fine_per_tap) << k) >> 1);
   end
@@ -105,9 +108,10 @@ module lms #(
     end
   end
   for (genvar k = 0; k < 5; k++) begin : g_leak
-    assign w_hold[k] = leak && (stages_used[k] ? (used_sum == used_reference_sum) : (weights[k] == w_reference[k]));
+    assign w_hold[k] = leak && ((stages_used[k] && !pin) ? (used_sum == used_reference_sum)
+                                                         : (weights[k] == w_reference[k]));
     assign up_w[k]   = !leak ? (early ^ dc_d[k])
-                     : stages_used[k] ? (used_sum < used_reference_sum) : (weights[k] < w_reference[k]);
+                     : (stages_used[k] && !pin) ? (used_sum < used_reference_sum) : (weights[k] < w_reference[k]);
   end
   assign mu_g_now = mu_g + {3'd0, (GAIN_GEAR > 0) && (mu_g != 4'd0) && (mu_g != 4'd15) && (gear_count != GW'(GAIN_GEAR))};
   assign step_g = 17'd1 << (mu_g_now - 4'd1);   // mu = 0: that gain is not calibrated
