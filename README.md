@@ -62,7 +62,7 @@ DTC calibration (`rtl/dtc_map.sv`, `rtl/lms.sv`; [the logic note](doc/notes/rtl.
 stages miss 2^k taps by 5–30 ps under mismatch, so the logic maps the residue's delay onto learned stage
 weights (successive approximation, MSB first; the fine range, above 1.3 taps, takes the largest carry step),
 each weight trained by a sign-sign LMS on its stage bit. The gain LMS correlates the decision with the residue
-less its 2^-2 low-pass (sign-data, register `lms_hp`, reset 2): the sign-sign form settled 0.9–2.5 % off at slow
+less its 2^-3 low-pass (sign-data, register `lms_hp`, reset 3): the sign-sign form settled 0.9–2.5 % off at slow
 fractions and set the noiseless loop's own spur floor near −30 dBc (`make model-spur-floor`,
 [its result](doc/notes/spur_floor.txt)). With the weights learned, the gain register alone no longer carries the
 DTC's scale: `dtc_gain_error` is the realised DTC delay per residue against the DCO period over the record.

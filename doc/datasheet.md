@@ -78,7 +78,7 @@ field outside its range (column "range") answers `pslverr` and keeps the whole o
 | 10 | `alpha_acq[11:0]`, `beta_acq[20:16]` | 0x0012_0120 | RW | α ≥ 1 | bang-bang gains, acquisition: integral 288 (2^−8 LSB), proportional 18 LSB |
 | 14 | `alpha_trk[11:0]`, `beta_trk_frac[15:12]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4000_C00C | RW | α ≥ 1 | tracking gains: integral 12 (2^−8 LSB), proportional 0 + 12/16 LSB (the fine code's ΔΣ makes the fraction act); quiet cycles before them, 64 |
 | 18 | `lambda[19:0]` | 0x0004_F276 | RW | | aid phase jump, u0.20 DCO periods (380.5 ps at 812.5 MHz); set λ·T = τ_dz |
-| 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0227 | RW | μ ≤ 12 | LMS steps 2^(μ−1) LSB, 0 = off (gain 7: 2^6 of 2^−8 LSB; weights 2: 2^1 of 1/16 LSB); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (2) |
+| 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0327 | RW | μ ≤ 12 | LMS steps 2^(μ−1) LSB, 0 = off (gain 7: 2^6 of 2^−8 LSB; weights 2: 2^1 of 1/16 LSB); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (3) |
 | 20 | `fa_enable[0]`, `lms_enable[1]`, `preset_start[2]`, `relock_enable[3]`, `carry_enable[4]`, `search_wait[15:8]` | 0x0000_201B | RW | `search_wait` ≥ 3 | enables 1, 1, 0, 1, 1; band search's cycles a step, 32 |
 | 24 | `postdiv_sel[1:0]` | 0 | RW | | ÷1, 2, 4, 8 |
 | 28 | `clear_error[0]`, `loop_restart[1]` | — | W1 | | clear `error` and `cal_error`; hold the loop logic in reset four cycles, registers kept |
@@ -105,8 +105,8 @@ measured presets, as a characterised part would, and the LMS learns the rest.
 | `beta_trk` + `beta_trk_frac`/16, `alpha_trk` | 0.75 LSB, 12 | loop bandwidth 1.5–3 MHz at every corner with the stage weights learned (a finer step slews under the DCO's 0.4 ps a cycle, a coarser one widens the loop: design notes) |
 | `gear_cycles` | 64 | the lock flag's count: tracking gains only once inside the window |
 | `lambda` | 380.5 ps at 812.5 MHz | τ_dz at tt; 0.79 / 1.24 of τ_dz at ss_cold / ff_hot |
-| `mu_g`, `lms_hp` | 7, 2 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first; the logic steps it at μ_g + 1 for the first 1024 cycles with the fraction on (cold start within 0.5 % of the period in 1500 cycles from a 20 % preset error, model on the logic bench's parameter sets) |
-| `mu_w` | 2 (1/8 LSB) | the stage weights learn: the spur rows; a step of 1/8 LSB keeps their dither under the random error; one update in eight leaks toward 2^k taps (the shared scale) |
+| `mu_g`, `lms_hp` | 7, 3 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first; the low-pass at 2^−3 (2^−2 before) takes the fine bank's bow out of the 1/64 channel's spur (a tt mismatch sample −42.8 → −45.4 dBc with the leak off, model; design notes); the logic steps it at μ_g + 1 for the first 1024 cycles with the fraction on (cold start: the gain register within −0.20 / +0.20 / +0.92 % of the period in 1500 cycles from a 20 % preset error, −0.24 / −0.40 / +0.46 % before the leak of the stages in use, model on the logic bench's parameter sets; the realised gain at ff_hot +0.031 %, `make model-calibration`) |
+| `mu_w` | 2 (1/8 LSB) | the stage weights learn: the spur rows; a step of 1/8 LSB keeps their dither under the random error; one update in eight is the leak's: the stages in use (bit on in a judged code over the last 256 cycles) step together toward their 2^k taps' sum, which pins the scale they share with the gain, a stage out of use toward its own 2^k taps, and one leak in four every stage toward its own (the logic; a leak of each stage toward 2^k taps at every leak held the seldom-turning stage at 1/64 against its mismatch: worst spur −40.6 → −47.4 dBc at ff_hot, design notes) |
 | `fa_enable`, `lms_enable`, `relock_enable`, `carry_enable` | 1 | aid, calibration, reacquisition and the coarse carry on |
 | `preset_start` | 0 | cold start: band search, integer-N acquisition, fraction, tracking |
 | `search_wait` | 32 | the band search's settling a step (≥ 3) |
@@ -190,6 +190,20 @@ table below, which keeps the figures from before the shipped state:
 | `power` | ≤ 35 mW at tt | 10.28 mW | extracted, `power` | met |
 | `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 29.4 µs) | RTL, `logic` | met |
 | `logic_reset` | 0 unknown | 0 of 73 (the clock-stopped run too) | RTL, `reset` | met |
+
+With the weights' leak on the stages in use and `lms_hp` 3 (the register reset of this state), the spur and gain
+rows from the spur bench's model part rerun on the DTC tables of this branch's spur runs (`build/sim/spur-ff_hot`,
+`spur-ss_cold`, `spur-tt-samples`: schematic blocks, the DTC extracted; model, not yet a CI run), and the logic
+bench rerun (`signoff sim signoff/sulvo.toml logic --corner tt`); these supersede the rows above:
+
+| row | limit | tt / ss_cold / ff_hot | view, bench | state |
+|---|---|---|---|---|
+| `fractional_spur` | ≤ −35 dBc (own −45) | −50.0 / −48.2 / −47.4 dBc (ff_hot also from the bench rerun on the change, `build/sim/spur-ff_hot-leak`: −47.4 dBc, 0.027 %) | model on the runs' tables, `spur` | met (own −45 met) |
+| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.007 / 0.088 / 0.027 % | model on the runs' tables, `spur` | met |
+| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −53.1, −48.4, −50.4, −45.9, −49.9 dBc; 0.005, 0.015, 0.035, 0.006, 0.009 % | model on the runs' tables, `spur` | met (own −45 met) |
+| `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 25.3 µs) | RTL, `logic` | met |
+| `loop_bandwidth`, `jitter` (ff_hot) | 1–5 MHz (own 1.5–3); ≤ 12 ps | 2.25 MHz, 2.32 ps at ff_hot (estimates; tt and ss_cold not rerun) | model on simulated noise, `model` (its model part rerun on the ff_hot run's record) | met |
+| `hop_settling`, `cold_start`, `model_linear_check` (ff_hot) | ≤ 30 µs; ≤ 100 µs; ±20 % | 19.9 µs, 14.17 µs, −1.6 % at ff_hot | model, `model` (the same record) | met |
 
 Specification rows (`signoff/sulvo.limits.toml`):
 
@@ -291,6 +305,8 @@ Not on that list, for the integrator:
 - Only the DTC is drawn: the other blocks are schematics with estimated wire loads.
 - No transistor run shows the loop at the shipped tracking gains yet: the tt run's 80 cycles end before the gear
   shifts, and the d_cosim wrapper ties a whole-LSB tracking step (`beta_trk_frac` 0), LMS off and preset start.
-- The project's own targets not met in the shipped state: worst spur −43.5 / −41.8 / −40.6 dBc and −37.6 dBc in a
-  mismatch sample (target −45; the weights' leak costs it, design notes); jitter 3.18 ps at ss_cold (target 3 ps
-  is set at tt, 2.84 ps there). The logic bench's fractional hop settles in 29.4 µs against its 30 µs judge.
+- The project's own targets not met in the shipped state: jitter 3.18 ps at ss_cold (target 3 ps is set at tt,
+  2.84 ps there). The worst spur, −43.5 / −41.8 / −40.6 dBc and −37.6 dBc in a mismatch sample in the CI run of
+  9a6af65, reads −50.0 / −48.2 / −47.4 and at most −45.9 dBc with the leak of the stages in use and `lms_hp` 3
+  (model on the DTC tables of this branch's spur runs; no CI run of it yet). The logic bench's fractional hop
+  settles in 25.3 µs against its 30 µs judge (29.4 µs before the leak change).

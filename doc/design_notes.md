@@ -162,3 +162,44 @@ their references: the slow corner's +0.115 ns is not rechecked), `make model-swe
 | The loop bench's comparison gave no figure at any corner ("update 1: fine code 30 follows from neither decision"; ff_hot at update 0) on the merged logic (development runs `build/sim/loop-CORNER`, `signoff sim`). | The decision replay (bb_filter's arithmetic from the preset) began at `ref_edges[MAP_EDGES]`, but `ref_edges` start at edge 1, so the filter's first update, that of edge MAP_EDGES, is `ref_edges[MAP_EDGES - 1]`: the replay missed one step of the integral and the ΔΣ residue. The earlier reader took each update's move on its own, so the offset did not show. | The replay starts at the first update and the decisions from MAP_EDGES on are compared, as before; replayed on the three runs' saved waves before rerunning. |
 | Rerun (development runs of d8547dc): `model_agreement` 22.2 % at tt (row 20 %), 3.5 % at ss_cold, 1.1 % at ff_hot. At tt the aid step agrees (1.3 %); the bang-bang step of the 0.5·τ_dz kick settles in 180 ns on transistors and 220 ns in the model, two reference cycles (one, 11.2 %, in the CI run of 82dc858). The kicked edge jumps 200 ps on transistors and 172 ps in the model (edge 19 → 20: +0.7 → +201.3 ps against −15.7 → +156.0 ps). | Not found (attempt 1 of 3). Read so far: the decisions are aligned (1 of 78 on the wrong side of the fitted zero, gap 0.8 ps), the wrapper's ties match the model's settings, the DTC table reaches 15 taps. What moved the transistor run: the fine code's ΔΣ (the logic), the static p register (ckdiv to p 177–266 ps against 74–109 ps at tt). Next: the kick's code step against the table's delay on those codes, and the divider's new load time in the model's fixed delay. | Pending with its figure. |
 | Attempt 2, two more transistor runs at tt beside the CI run of 9a6af65 (22.2 %), each with the replay fixed: the shipped logic with the divider's earlier TSPC p register 12.1 % (met); the earlier logic (whole-LSB steps, no ΔΣ) with the static p register 52.6 % (the bang-bang step 380 ns on transistors, 180 ns in the model). | Not found (attempt 2 of 3). The static register does not move the retiming: ckdiv rises 286–290 ps after a ckv rise with it, 300–303 ps with the TSPC one, 930 ps before the sampling edge in both. In all three runs the transistor leaves the model by 40–50 ps for a few cycles that the model does not have (edges 35–39 after the kick with the earlier logic, 37–39 with the TSPC register, 14–19 before the kick in the CI run); where they fall inside the settling count the figure moves by one reference cycle (11 %) or ten. Next: those cycles' codes (coarse, fine, p, the DTC code) against the model's, the DCO's bank transient after a coarse step (B15) among the candidates. | Pending. |
+
+## Worst spur to −45 dBc in the shipped state: the stage weights' leak
+
+Model throughout, the spur bench's own functions (`spur.channel_spurs`, its 32 768 + 16 384 cycles) on the DTC
+tables of this branch's spur runs (`signoff sim … spur`: `build/sim/spur-ff_hot` and `build/sim/spur-ss_cold`
+with `--samples 0`, `build/sim/spur-tt-samples` with `--samples 5`; schematic blocks, the DTC extracted), which
+read the figures of the clean-clone CI run of 9a6af65 to 0.1 dB; the trials are development runs (script not
+committed). Worst of the eight tables = tt, ss_cold, ff_hot and the five tt samples.
+
+| symptom | cause | fix |
+|---|---|---|
+| In the shipped state the worst spur read −43.5 / −41.8 / −40.6 dBc and −44.8, −43.4, −43.0, −37.6, −41.8 dBc in the tt samples (project target −45), always at N = 16 + 1/64. | The weights' leak (one update in eight, each weight toward 2^k taps) held the stage that turns least often at 2^k taps against its mismatch. ff_hot, k1: stage 3 is 13.7 ps long of 8 taps and ended 12.7 ps short of that (224/16 LSB under the table's additive fit, 11 043; 10 804 is 8 taps), the others within 2.4 ps; stage 3 turns twice in 64 cycles there, so the error's pull on it is the weakest and the leak's, the same at every fraction, wins. Runs that remove each candidate, ff_hot k1 (−40.6): leak off −56.9; gain and weights held at the table's fit with the LMS off −59.0; the fine code without its ΔΣ (the level rounded) −41.3, with a second-order or a dithered ΔΣ −40.6 / −40.5 (the ΔΣ's idle tones are not it); the coarse taps on their fitted line −64.5; the fine codes on theirs −44.6. Sample 4 held a second cause: with the leak off it still read −42.8, and −47.6 with its fine codes on their line (a 4.4 ps bow at a 1.54 ps LSB); the gain LMS's low-pass at 2^−3 (lms_hp 3) with the leak off −45.4, and with the fine codes on their line −57.9. The tap-boundary channel's line (−48 … −50) is the gain LMS's step: −49.5 with the weights held at the fit, −55.2 with the gain held. | The leak acts on the scale the weights share with the gain: the stages in use (bit on in a judged code over the last 256 cycles) step together toward their 2^k taps' sum, a stage out of use toward its own reference, and one leak step in four (one update in 32) every stage toward its own (`rtl/lms.sv`, `logic_blocks.Lms`, bit-true); `lms_hp` resets to 3. Worst −50.0 / −48.2 / −47.4 dBc; samples −53.1, −48.4, −50.4, −45.9, −49.9 dBc (model on the runs' tables, below). |
+| Weaker leaks toward each stage's 2^k taps (1 in 16, 32, 64): ff_hot −47.1 / −46.4 / −47.4, sample 4 −42.9 at 1 in 64; over 216 000 cycles at ff_hot k1 the 1-in-64 leak brought stage 3 back to 2^k taps (−50.7 dBc). No leak: sample 4 −42.8, and at N = 16.25 the shared scale is free (B3 of the design review). | The leak's bias shrinks with its share but does not go: it still pulls the mismatch, only slower. | Not taken. |
+| A leak of all five weights together toward their sum (1 in 8, lms_hp 3): −48.0 over seven tables, but ss_cold's k16 gain error 2.4–3.0 % (row 1 %). | A stage that no code of the channel turns (ss_cold: stages 3 and 4 at N = 16.25) takes the sum's pin, and the scale of the stages in use is free again. | The stages out of use are pinned each on its own. |
+| A leak only for the stages whose bit turned (1 in 8 or 16 updates) and every stage at 1 in 256, lms_hp 3: −44.9 / −45.5; over 400 000 cycles at ss_cold k16 the gain register drifted +18 / +33 % with w1 and w2 (+2 % as shipped). | The stages in use at N = 16.25 turn on about half the cycles: the scale's pin was halved, and the 1-in-256 one holds nothing. | Not taken. |
+| The gain LMS's low-pass at 2^−4 (a 3-bit `lms_hp`) with the turned-stage leak: −48.6 over the eight tables, but the logic bench's stage-weight case (5000 cycles at 16 + 1/64 from 2^k presets) read a 12.2 ps code error (judge 10 ps); lms_hp 3 with the shipped leak −38.9 and 16.0 ps. | At the slowest fraction the slower low-pass leaves more of the residue's ramp in the regressor, and the gain takes longer to part from the weights. | lms_hp 3 with the leak of the stages in use: 6.9 ps (5.1 as shipped). |
+| The leak of the stages in use alone (no pin each, e900311): −48.0 over the eight tables, but the model bench at ff_hot (`signoff sim signoff/sulvo.toml model --corner ff_hot --samples 0 -j 1 --out build/sim/model-ff_hot`) gave no jitter or bandwidth: "the loop left tracking or its window during the recorded cycles". | On the noise part's 14-code table (taps between its codes interpolated, which no weights represent) w1 fell to 3 and w0 rose by 1176/16 LSB over 50 000 cycles, their sum held: the sum pins the scale, not how the stages in use share it. | One leak step in four pins every stage on its own (1 in 32 updates): 2.32 ps, 2.25 MHz there (2.35 ps, 2.20 MHz as shipped); 1 in 64 read 2.99 ps, 1.75 MHz; 1 in 16 a worst spur of −42.3 dBc. |
+
+The fix's figures. Spur bench's model part on the eight tables (worst dBc; the DTC gain error at N = 16.25; the
+spur bench rerun on the change at ff_hot, `build/sim/spur-ff_hot-leak`, reads the same −47.4 dBc and 0.027 %):
+tt −50.0, 0.007 %; ss_cold −48.2, 0.088 %; ff_hot −47.4, 0.027 %; samples 1–5 −53.1, −48.4, −50.4, −45.9,
+−49.9 dBc, 0.005, 0.015, 0.035, 0.006, 0.009 %; the worst channel is 1/64 but at tt and sample 2 (the tap
+boundary's). The linear-DTC floor reads −61.4 / −58.8 / −58.3 dBc (−63.5 / −61.6 / −59.3 as shipped). Over
+400 000 cycles (noiseless) ss_cold k16 holds the gain register at +2.1 … +2.3 % (as shipped +2.1 %). The model
+bench's model part at ff_hot rerun on its run's record (`python3 -m sulvo.benches.noise --measured`, and its
+hop, cold start and linear check from Python on the same blocks): jitter 2.32 ps, bandwidth 2.25 MHz, hop 19.9 µs,
+cold start 14.17 µs, linear check −1.6 % (as shipped 2.35 ps, 2.20 MHz, 19.9, 14.17 µs, +3.8 %). `make
+model-calibration CORNER=ff_hot CAL_SPUR=build/sim/spur-ff_hot/spec/spur/ff_hot`: cold start +0.031 % at 1500
+cycles, at most 0.028 % after; noisy hold +0.005 %, at most 0.083 % (target 0.5 %). Logic bench (`signoff sim
+signoff/sulvo.toml logic --corner tt`, Icarus, RTL against the model each cycle): 0 failures in 9 cases; hops
+15.22 / 15.34 / 19.02 µs, the fractional hop 25.34 µs (29.4), the stage-weight case 6.88 ps (5.13); the cold
+starts' gain register at 1500 cycles −0.20 / +0.20 / +0.92 % (−0.24 / −0.40 / +0.46; judge 2 %; model on the
+bench's parameter sets). Cost in the logic: ten flops (the stages seen in this window and in the last), the
+leak's counter 3 → 8 bits, two five-term sums of 16 bits and their compare.
+
+Not run on the change: the spur bench at tt and ss_cold and in the samples (their figures above are the bench's
+model part on the tables those runs recorded), the model bench at tt and ss_cold (jitter at tt, the bandwidth at
+ss_cold: in a proxy trial, ff_hot's noise record with the tt and ss_cold spur tables cut to the noise part's 14
+codes, the loop stayed in tracking, jitter +0.08 / +0.04 ps and bandwidth +0.07 / −0.10 MHz against the shipped
+leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the sums and ten flops), the loop bench
+(its wrapper ties the LMS off).

@@ -299,6 +299,63 @@ LMS lever (9.48 / 6.48 / 13.46 µs and 11.03 /
 q·T_DCO by at most 2.4–6.9 ps with lms_hp = 2 (3.0–26.3 ps sign-sign), while g against T_DCO/tap reads −0.39 …
 +17.8 %: with the weights learned, g and the weights share the line's scale.
 
+### Shipped state: what sets the worst spur, and the leak of the stages in use
+
+Spur runs of this branch before the change (`signoff sim signoff/sulvo.toml spur --corner ff_hot --samples 0
+--out build/sim/spur-ff_hot`, the same at ss_cold, and `--corner tt --samples 5 -j 1 --out
+build/sim/spur-tt-samples`; schematic blocks, the DTC extracted; each bench's pool of decks held at two for these
+runs, which moves no figure); their figures equal those of the clean-clone CI run of 9a6af65 to 0.1 dB. Then the
+bench's model part (`spur.channel_spurs` over the bench's channels, the rows' 32 768 + 16 384 cycles) rerun from
+Python on each run's `blocks.npz` with the changed logic: model figures on those simulated tables (dBc). The
+bench rerun on the change at ff_hot (`signoff sim … spur --corner ff_hot --samples 0 -j 1 --out
+build/sim/spur-ff_hot-leak`, 4.0 ngspice CPU-min) reads every ff_hot figure of the table below to 0.1 dB:
+
+| table | 1/64 | 4/64 | 8/64 | 16/64 | 32/64 | tap | worst | DTC gain error (16.25) |
+|---|---|---|---|---|---|---|---|---|
+| tt, shipped leak | −43.5 | −57.9 | −54.9 | −70.3 | −97.5 | −50.2 | **−43.5** | 0.073 % |
+| tt, leak of the stages in use | −50.8 | −62.0 | −69.7 | −78.5 | −90.4 | −50.0 | **−50.0** | 0.007 % |
+| ss_cold, shipped leak | −41.8 | −48.7 | −56.6 | −60.5 | −78.3 | −49.2 | **−41.8** | 0.100 % |
+| ss_cold, leak of the stages in use | −48.2 | −52.5 | −56.7 | −58.9 | −99.0 | −49.3 | **−48.2** | 0.088 % |
+| ff_hot, shipped leak | −40.6 | −54.7 | −70.2 | −86.0 | −78.5 | −49.1 | **−40.6** | 0.003 % |
+| ff_hot, leak of the stages in use | −47.4 | −56.5 | −74.0 | −70.4 | −81.0 | −48.9 | **−47.4** | 0.027 % |
+| tt s1, shipped leak | −44.8 | −58.8 | −61.4 | −67.2 | −90.0 | −53.8 | **−44.8** | 0.001 % |
+| tt s1, leak of the stages in use | −53.1 | −63.3 | −70.3 | −92.4 | −82.3 | −54.2 | **−53.1** | 0.005 % |
+| tt s2, shipped leak | −43.4 | −58.0 | −63.5 | −70.3 | −85.8 | −47.2 | **−43.4** | 0.023 % |
+| tt s2, leak of the stages in use | −51.7 | −64.9 | −65.2 | −77.9 | −88.2 | −48.4 | **−48.4** | 0.015 % |
+| tt s3, shipped leak | −43.0 | −55.0 | −57.1 | −67.4 | −91.7 | −54.0 | **−43.0** | 0.412 % |
+| tt s3, leak of the stages in use | −50.4 | −64.3 | −68.0 | −75.0 | −82.2 | −57.7 | **−50.4** | 0.035 % |
+| tt s4, shipped leak | −37.6 | −56.8 | −54.7 | −67.4 | −83.0 | −49.4 | **−37.6** | 0.018 % |
+| tt s4, leak of the stages in use | −45.9 | −64.8 | −61.8 | −82.3 | −90.5 | −50.1 | **−45.9** | 0.006 % |
+| tt s5, shipped leak | −41.8 | −57.0 | −55.6 | −69.9 | −89.6 | −51.3 | **−41.8** | 0.029 % |
+| tt s5, leak of the stages in use | −49.9 | −62.9 | −65.4 | −79.9 | −94.1 | −55.9 | **−49.9** | 0.009 % |
+
+Beside them, with the leak of the stages in use: the weights measured (the bench's `measured_weights_worst_dbc`)
+−47.1 / −48.3 / −46.7 and −51.9, −47.6, −51.7, −44.9, −49.5; the weights' LMS off
+(`binary_weights_no_lms_worst_dbc`, the gain LMS at lms_hp 3) −31.8 / −42.7 / −35.5 and −33.9, −38.4, −36.0, −30.6,
+−32.5; the linear DTC −61.4 / −58.8 / −58.3 (as shipped −63.5 / −61.6 / −59.3).
+
+What set the worst line (ff_hot's 1/64, −40.6 dBc; runs that remove one candidate each): the stage weights' leak
+(off: −56.9), not the fine code's first-order ΔΣ (no ΔΣ −41.3, second-order −40.6, dithered −40.5), nor the
+divider's modulator and the loop's limit cycle (gain and weights held at the table's fit, LMS off: −59.0), nor the
+DTC's residue inside a stage (the coarse line is additive within 0.5 ps; taps on their line −64.5). The leak
+stepped every weight toward 2^k taps once in eight updates; at 1/64 stage 3 turns twice in 64 cycles, its pull by
+the error is the weakest of the five, and it settled 12.7 ps short of its measured length (8 taps + 13.7 ps). In
+sample 4 the fine bank's bow (4.4 ps at a 1.54 ps LSB) adds a second cause that the gain LMS's low-pass at 2^−3
+takes out (with the fine codes on their line −47.6 at lms_hp 2, −57.9 at 3). The leak now steps the stages in
+use (bit on in a judged code over the last 256 cycles) together toward their references' sum, which pins the
+scale they share with the gain (B3 of the design review), each stage out of use toward its own reference, and one
+leak step in four (one update in 32) every stage toward its own, which holds the stages in use apart on a table
+that no weights represent (the noise part's 14 codes; design notes: the trials that led there, and why a weaker
+leak, a leak of all five together, a leak of the turned stages and the sum alone were not taken). The tap
+boundary's line (now the worst at tt and in sample 2) comes from the gain LMS's step (ff_hot: −49.5 with the
+weights held at the fit, −55.2 with the gain held).
+
+Over 400 000 cycles (noiseless, the same functions): ss_cold at 16.25 holds the gain register at +2.1 … +2.3 %
+of T_DCO/tap (+2.1 % as shipped; the turned-stage leak tried before it drifted to +18 … +33 %). The model
+bench at ff_hot with the change (its model part rerun on the run's record `build/sim/model-ff_hot`): jitter
+2.32 ps, bandwidth 2.25 MHz, hop 19.9 µs, cold start 14.17 µs, linear check −1.6 % (as shipped 2.35 ps,
+2.20 MHz, 19.9, 14.17 µs, +3.8 %); the calibration's long runs there below.
+
 ## Against the transistor loop (`model_agreement`, loop bench)
 
 `model/agreement.py`, called once at the end of the loop bench (`model_agreement`). The model runs from the
@@ -387,6 +444,15 @@ bench runs `build/sim/model-c-shipped`):
 | ss_cold, every tap | −0.014 / 0.083 | +1.05 / 0.62 | +0.134 / 0.194 | 0.74 | met |
 | ff_hot, every tap | +0.010 / 0.070 | −1.76 / 0.86 | −0.026 / 0.066 | 0.43 | met |
 
+With the leak of the stages in use and lms_hp 3 (the model bench run `build/sim/model-ff_hot` and the spur run
+`build/sim/spur-ff_hot` of this branch; `make model-calibration CORNER=ff_hot [CAL_SPUR=…]`; tt and ss_cold not
+rerun):
+
+| corner, DTC table | cold start: realised at 1500 / worst after (%) | register at 1500 / drift (%) | noisy hold: realised at 1500 / worst after (%) | register drift (%) | target |
+|---|---|---|---|---|---|
+| ff_hot, every tap | +0.031 / 0.028 | −0.75 / 0.46 | +0.005 / 0.083 | 0.28 | met |
+| ff_hot, 14 codes | −1.085 / 1.225 | −1.72 / 0.46 | −0.095 / 0.158 | 1.34 | not met (cold start; the table, as before) |
+
 Before the weights' leak (one update in eight toward 2^k taps) the noisy ff_hot run on its 14-code table drifted:
 the gain register −76 % in 266 000 cycles, the weights w2 and w3 with it (design notes). On the 14-code tables the
 taps between the measured ones are interpolated, which no set of stage weights represents: the misses at ss_cold
@@ -405,5 +471,5 @@ note), and the spur bench's tables of every tap are the ones to judge the calibr
   the count of last cycles that give each run's settled phase; `preset_blocks` builds its blocks.
 - The spur figures are from a noiseless model: the bang-bang limit cycle is the only dither, and its figures
   scatter 5–10 dB with a few ps of any parameter (above).
-- The spur and model benches run the gain LMS at lms_hp = 2 (sign-data on the high-passed residue, the register's
-  reset); the runs above that name the sign-sign LMS or μ_r predate it (lms_hp = 0 is that LMS).
+- The spur and model benches run the gain LMS at the register's reset, lms_hp = 3 (2 before the leak of the stages
+  in use; sign-data on the high-passed residue); the runs above that name the sign-sign LMS or μ_r predate it (lms_hp = 0 is that LMS).

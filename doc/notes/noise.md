@@ -18,8 +18,9 @@ corner), `make noise-trial CORNER=tt` (other tracking gains on that run's record
 | detector noise | refbuf from 50 Ω and its pad with 1 ns edges, loaded by the BBPD's and DZD's clock inputs and the logic pin; the DTC's output inverter (sizes from `circuits/dtc.spice`) from a bench inverter of the fb stage's sizes, into the BBPD and DZD feedback inputs; one transient a bench (the DTC stage and the BBPD front end share theirs) | per stage: the input held at the point that puts the output at mid-supply (DC sweeps at 2 mV, then 0.1 mV), integrated `.noise` at the output from 1 kHz, over the output's slope in the transient; stages add in power |
 | loop | the model bench's own DTC table (14 codes), detector window, retime lag and K_T at its 812.5 MHz band (`dco_model.kt`); a DCO of that fine gain about 812.5 MHz (`spur.ChannelDco`); the shipped registers (the register reset, every LMS on) but a preset start in tracking, as that DCO is one band | 4000 cycles, then 2¹⁸ recorded, seed 1; the run fails if it leaves tracking or the window |
 
-LMS in the noisy run: the shipped state's, the gain LMS (μ_g = 7, lms_hp = 2) and the stage weights' (μ_w = 2,
-one update in eight leaking toward 2^k taps). The model bench's 14-code table holds none of the taps between its
+LMS in the noisy run: the shipped state's, the gain LMS (μ_g = 7, lms_hp = 3; 2 in the runs before the leak of the
+stages in use) and the stage weights' (μ_w = 2, one update in eight the leak's: the stages in use together toward
+their 2^k taps' sum, one out of use toward its own; before it each toward its own). The model bench's 14-code table holds none of the taps between its
 codes, which the weights cannot represent: that part of the DTC's residual stays in the error at the detector
 (ss_cold below). Before the shipped state the noisy run kept the weights off (μ_w = 0) while the spur bench ran
 them at μ_w = 5 (design notes, one shipped state).
