@@ -197,6 +197,12 @@ starts' gain register at 1500 cycles −0.20 / +0.20 / +0.92 % (−0.24 / −0.4
 bench's parameter sets). Cost in the logic: ten flops (the stages seen in this window and in the last), the
 leak's counter 3 → 8 bits, two five-term sums of 16 bits and their compare.
 
+Faults: `lms_sign` still fails the logic bench's cases ("DTC gain 40196 against 22287", `pytest
+tests/test_logic_bench.py -k test_bench_on_the_rtl` on a patched copy); `dtc_fine_bits` was not rerun on
+transistors, but with fine bits 5 and 6 swapped in the measured fine tables (model) the gain row reads 0.73 / 0.091 /
+1.93 % at tt / ss_cold / ff_hot (the shipped leak, the same emulation: 0.63 / 0.098 / 2.95 %), past its 1 % at
+ff_hot, and the worst spur −23.1 dBc there.
+
 Not run on the change: the spur bench at tt and ss_cold and in the samples (their figures above are the bench's
 model part on the tables those runs recorded), the model bench at tt and ss_cold (jitter at tt, the bandwidth at
 ss_cold: in a proxy trial, ff_hot's noise record with the tt and ss_cold spur tables cut to the noise part's 14
