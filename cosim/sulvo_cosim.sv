@@ -6,15 +6,16 @@
 // mk/cosim.mk checks that order.
 // Configuration: preset.hex in the simulator's working folder, one hex word a line:
 //   fcw, preset_coarse, preset_fine, preset_acc, gain_taps, fine_per_tap, alpha_acq, beta_acq,
-//   alpha_trk, beta_trk, gear_cycles, lambda, fa_enable, kick_cycle, kick_value (21-bit two's complement),
+//   alpha_trk, beta_trk, beta_trk_frac (1/16 LSB), gear_cycles, lambda, fa_enable, kick_cycle,
+//   kick_value (21-bit two's complement),
 //   stage_weight0 .. stage_weight4 (u12.4 fine LSBs)
 module sulvo_cosim (
     input  logic [4:0]  din,
     output logic [28:0] dout,
     output logic [8:0]  dcoarse
 );
-  localparam int WORDS = 20;
-  localparam int WIDTH [WORDS] = '{25, 9, 8, 20, 16, 12, 12, 5, 12, 5, 8, 20, 1, 16, 21, 16, 16, 16, 16, 16};
+  localparam int WORDS = 21;
+  localparam int WIDTH [WORDS] = '{25, 9, 8, 20, 16, 12, 12, 5, 12, 5, 4, 8, 20, 1, 16, 21, 16, 16, 16, 16, 16};
 
   logic [31:0] words [WORDS];
 
@@ -44,6 +45,7 @@ module sulvo_cosim (
   logic [15:0] gain_taps;
   logic [11:0] fine_per_tap, alpha_acq, alpha_trk;
   logic [4:0]  beta_acq, beta_trk;
+  logic [3:0]  beta_trk_frac;
   logic [7:0]  gear_cycles;
   logic [19:0] lambda;
   logic        fa_enable;
@@ -61,12 +63,13 @@ module sulvo_cosim (
   assign beta_acq      = words[7][4:0];
   assign alpha_trk     = words[8][11:0];
   assign beta_trk      = words[9][4:0];
-  assign gear_cycles   = words[10][7:0];
-  assign lambda        = words[11][19:0];
-  assign fa_enable     = words[12][0];
-  assign kick_cycle    = words[13][15:0];
-  assign kick_value    = words[14][20:0];
-  assign stage_weights = {words[19][15:0], words[18][15:0], words[17][15:0], words[16][15:0], words[15][15:0]};
+  assign beta_trk_frac = words[10][3:0];
+  assign gear_cycles   = words[11][7:0];
+  assign lambda        = words[12][19:0];
+  assign fa_enable     = words[13][0];
+  assign kick_cycle    = words[14][15:0];
+  assign kick_value    = words[15][20:0];
+  assign stage_weights = {words[20][15:0], words[19][15:0], words[18][15:0], words[17][15:0], words[16][15:0]};
 
   // Logic cycles since reset release: cycle 0 is the first edge with rst_n high; kick_cycle ffff: none.
   logic [15:0] cycle;
@@ -87,9 +90,8 @@ module sulvo_cosim (
 
   sulvo_logic u_logic (
       .clk, .rst_n, .early, .dz_out, .dz_sign, .fcw, .preset_coarse, .preset_fine, .preset_acc,
-      .gain_taps, .fine_per_tap, .stage_weights, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .gear_cycles,
-      .beta_trk_frac(4'd0),   // the transistor run's whole-LSB tracking step (preset.hex's beta_trk)
-      .lambda, .fa_enable, .phase_add(kick_value), .phase_add_strobe(kick), .clear_error(1'b0),
+      .gain_taps, .fine_per_tap, .stage_weights, .alpha_acq, .beta_acq, .alpha_trk, .beta_trk, .beta_trk_frac,
+      .gear_cycles, .lambda, .fa_enable, .phase_add(kick_value), .phase_add_strobe(kick), .clear_error(1'b0),
       // preset start, no LMS, no reacquisition: the transistor run is tracking from preset codes
       .preset_start(1'b1), .lms_enable(1'b0), .relock_enable(1'b0), .carry_enable(1'b0), .search_wait(8'd32),
       .mu_g(4'd0), .mu_w(4'd0), .lms_hp(2'd2),

@@ -309,12 +309,14 @@ def preset_period(fb_edges, modulus, settled_from):
 
 
 def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from, settle, ref_edges, error,
-              vdd, t_ref=20e-9):
+              vdd, t_ref=20e-9, gears=None):
     """Blocks for the tt settling run, every fixed delay measured: the DCO grid moved to the period the open-loop
     run measured at the presets; the update delay from the settling run's codes; the BBPD zero from its
     decisions (read off the fine code), the window moved with it; the fixed delay from its ckv,
     ckdiv and ckfb edges against the model's DTC delay on the same edges (a first model run with the DTC's
-    zero-code delay alone gives those). Returns the blocks and the measured values."""
+    zero-code delay alone gives those). gears: the tracking gear at each update of ref_edges (True: tracking
+    gains), where the run's gear is known; None: read from the lock flag. Returns the blocks and the measured
+    values."""
     t, w = settle
     half = vdd / 2
     measured = {"preset_period": preset_period(prerun_fb, settings.fcw >> 20, settled_from)}
@@ -327,7 +329,9 @@ def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settl
     upd = measured["update_delay"]
     ref_edges = np.asarray(ref_edges, float)
     # the gear: tracking gains from the update after the lock flag rises (the flag rises with the gear's count)
-    tracking = np.interp(ref_edges + 0.5 * upd, t, w["lock"]) > half
+    tracking = np.interp(ref_edges + 0.5 * upd, t, w["lock"]) > half if gears is None else np.asarray(gears, bool)
+    if tracking.shape != ref_edges.shape:
+        raise ValueError(f"{tracking.shape} gears for {ref_edges.shape} reference edges")
     # the first MAP_EDGES updates after the release hold (their edges ran on the presets): decisions from the next.
     # ref_edges start at edge 1, so the filter's first step is the update of ref_edges[MAP_EDGES - 1] (edge
     # MAP_EDGES): the replay starts there, its integral and residue running on from the preset
@@ -424,3 +428,26 @@ def report(blocks, measured, steps, model, start, pct, ref_edges, error, first_i
         figure(f"model_error_{step}_step_rms_pct", steps[step].rms_pct)
         figure(f"model_error_{step}_step_pct", steps[step].pct)
     figure("model_error_pct", pct)
+
+
+def gear_updates(fine_after, gains, preset_fine):
+    """How many updates the fine codes show at the gains asked: bb_filter's arithmetic replayed from the preset with
+    one (alpha, prop) pair an update (2^-8 LSB), no other gear tried. A code that follows from neither decision at
+    its update's gains is an error, so the count is every update or none."""
+    if not len(gains) or any(len(pair) != 2 for pair in gains):
+        raise ValueError("one (alpha, prop) pair for each update")
+    filter_decisions(fine_after, [[tuple(pair)] for pair in gains], preset_fine)
+    return len(gains)
+
+
+def compare_tracking(blocks, settings, error, held):
+    """A run started in lock at the tracking gains: the model from its presets and first error (error[0] at
+    reference edge 1), and the residual (RMS about the mean, and the mean; s) of both over error[held:]. Returns
+    (transistor (rms, mean), model (rms, mean), model run, start phase)."""
+    error = np.asarray(error, float)
+    if error.ndim != 1 or not 0 <= held < len(error) - 1:
+        raise ValueError(f"{error.shape} errors with {held} held: fewer than two judged")
+    model, start = run_from(blocks, settings, error[0], 1, len(error) + 1)
+    mo = model["error"][1:]
+    return ((float(np.std(error[held:])), float(np.mean(error[held:]))),
+            (float(np.std(mo[held:])), float(np.mean(mo[held:]))), model, start)

@@ -75,9 +75,9 @@ class Settings:
 
 # What the d_cosim wrapper (cosim/sulvo_cosim.sv) ties for the transistor loop run: a preset start in tracking from
 # the loop bench's codes, no LMS (the run is 18-80 cycles, the LMS's steps would not settle in it), no
-# reacquisition or carry (the run holds one band), the whole-LSB tracking step of preset.hex.
+# reacquisition or carry (the run holds one band). The gains, beta_trk_frac among them, come from preset.hex.
 COSIM_TIES = dict(preset_start=1, lms_enable=0, relock_enable=0, carry_enable=0, mu_g=0, mu_w=0, lms_hp=2,
-                  search_wait=32, beta_trk_frac=0)
+                  search_wait=32)
 
 
 def clamp(x, lo, hi):

@@ -141,3 +141,26 @@ def correction_figures(error, fine, fa_active, kick_index, kick_step, tau, centr
     }
     out["correct"] = int(inside and aid_idle and step_right and sign_right and returned)
     return out
+
+
+def tracking_figures(error, fa_active, held, tau, centre):
+    """A run started in lock and held at the tracking gains: the cycles judged (from index held on: the edges
+    before it still ran on the presets), how many of them fall inside the window, the aid's actions over the whole
+    run, and the residual about the run's mean (RMS) and that mean (s).
+
+    error: phase error a reference cycle (s); fa_active: the aid flag of each comparison. Raises ValueError for
+    missing, unequal or non-finite input, fewer than two judged cycles or a window that is not positive."""
+    error, fa = np.asarray(error, float), np.asarray(fa_active, float)
+    if error.ndim != 1 or fa.shape != error.shape:
+        raise ValueError(f"{error.shape} errors and {fa.shape} aid samples: unequal")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(fa))):
+        raise ValueError("non-finite error or aid sample")
+    if not (held >= 0 and len(error) - held >= 2):
+        raise ValueError(f"{len(error)} cycles with {held} held: fewer than two judged")
+    if not (np.isfinite(tau) and tau > 0 and np.isfinite(centre)):
+        raise ValueError("window must be positive and its centre finite")
+    judged = error[held:]
+    inside = int(np.sum(np.abs(judged - centre) <= tau))
+    return {"cycles": len(judged), "inside_cycles": inside, "outside_cycles": len(judged) - inside,
+            "fa_actions": int(np.sum(fa > 0.5)), "residual_rms": float(np.std(judged)),
+            "residual_mean": float(np.mean(judged))}

@@ -9,6 +9,7 @@ import re
 import subprocess
 import tempfile
 import threading
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -42,10 +43,33 @@ def env(name):
     return value
 
 
+_thread = threading.local()   # a bench thread's own sub-folder of the run folder (subfolder)
+_printing = threading.Lock()   # one figure a line while threads print
+
+
 def folder():
-    path = Path(env("SIGNOFF_DIR"))
+    path = Path(env("SIGNOFF_DIR")) / getattr(_thread, "sub", "")
     path.mkdir(parents=True, exist_ok=True)
     return path
+
+
+@contextmanager
+def subfolder(name):
+    """This thread's runs in SIGNOFF_DIR/name: a chain run beside another keeps its own deck inputs (preset.hex)."""
+    if not name or "/" in name or name.startswith("."):
+        raise SimError(f"sub-folder {name!r} is not a plain folder name")
+    before = getattr(_thread, "sub", "")
+    _thread.sub = name
+    try:
+        yield folder()
+    finally:
+        _thread.sub = before
+
+
+def say(text):
+    """One line of the bench's output, whole while threads print."""
+    with _printing:
+        print(text, flush=True)
 
 
 def corner():
@@ -171,4 +195,4 @@ def figure(name, value):
     """Print one figure for signoff; a missing or non-finite value is an error, never a number."""
     if value is None or not np.isfinite(value):
         raise SimError(f"figure {name} has no value")
-    print(f"{name} = {value:.6g}", flush=True)
+    say(f"{name} = {value:.6g}")

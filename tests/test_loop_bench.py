@@ -57,7 +57,7 @@ def test_preset_file_carries_the_weights(tmp_path):
     s = settings(weights=(1, 2, 3, 4, 0xFFFF))
     loop.write_preset(tmp_path, s)
     words = (tmp_path / "preset.hex").read_text().split()
-    assert len(words) == len(loop.PRESET_ORDER) == 20
+    assert len(words) == len(loop.PRESET_ORDER) == 21
     assert [int(w, 16) for w in words[-5:]] == [1, 2, 3, 4, 0xFFFF]
     assert int(words[4], 16) == s.gain_taps and int(words[5], 16) == s.fine_per_tap
 

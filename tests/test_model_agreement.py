@@ -214,7 +214,7 @@ def test_short_kick_run_compares_the_bang_bang_step():
 def test_filter_decisions_replay_the_delta_sigma():
     # the model's own filter at a one-LSB tracking step: random decisions, the gear from update 20; the replay
     # reads every decision back from the codes where the sign of the code's move would not
-    s = loop.Settings(preset_fine=120, alpha_acq=288, beta_acq=18, alpha_trk=16, beta_trk=1,
+    s = loop.Settings(preset_fine=120, alpha_acq=288, beta_acq=18, alpha_trk=16, beta_trk=1, beta_trk_frac=0,
                       gear_cycles=20, **loop.COSIM_TIES)
     logic = loop.Logic(s)
     rng = np.random.default_rng(5)

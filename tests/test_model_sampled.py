@@ -7,7 +7,7 @@ from model.logic_blocks import nominal_weights
 
 # the gains these tests were written at (16 taps a period, 64 fine LSBs a tap), not the register reset
 TEST_GAINS = dict(gain_taps=16 << 11, fine_per_tap=64 << 5, stage_weights=nominal_weights(64 << 5), alpha_acq=256,
-                  beta_acq=4, alpha_trk=64, beta_trk=2, lam=loop.FRAC // 8)
+                  beta_acq=4, alpha_trk=64, beta_trk=2, beta_trk_frac=0, lam=loop.FRAC // 8)
 
 COARSE_STEP, KT = 3.8e-12, 0.08e-12
 

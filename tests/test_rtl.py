@@ -114,7 +114,7 @@ def preset_rules(words, detector_rows):
     """The preset start's codes under the logic's arithmetic, written apart from model/loop.py: one row a cycle,
     (coarse, fine, p, dc, df, fa_active), row 0 the presets in reset, then one row for each detector row
     (early, dz_out, dz_sign) after reset's release."""
-    (fcw, coarse, fine, acc, gain_taps, fine_per_tap, alpha_acq, beta_acq, alpha_trk, beta_trk,
+    (fcw, coarse, fine, acc, gain_taps, fine_per_tap, alpha_acq, beta_acq, alpha_trk, beta_trk, beta_trk_frac,
      gear_cycles, lambda_, fa_enable, kick_cycle, kick_value, *weights) = words
     kick_value -= (kick_value >> 20) << 21                           # 21-bit two's complement
     fcw_int, fcw_frac = fcw >> 20, fcw & 0xFFFFF
@@ -134,10 +134,11 @@ def preset_rules(words, detector_rows):
         acc = total & 0xFFFFF
         p = min(31, max(8, fcw_int + (total >> 20)))
         tracking = track and not dz_out
-        alpha, beta = (alpha_trk, beta_trk) if tracking else (alpha_acq, beta_acq)
+        # proportional steps in 2^-8 LSB: tracking's whole LSBs and sixteenths
+        alpha, prop = (alpha_trk, beta_trk << 8 | beta_trk_frac << 4) if tracking else (alpha_acq, beta_acq << 8)
         if not held:
             integ = min(0xFFFF, integ + alpha) if early else max(0, integ - alpha)
-            level = min(0xFFFF, max(0, integ + (beta << 8 if early else -(beta << 8)))) + residue
+            level = min(0xFFFF, max(0, integ + (prop if early else -prop))) + residue
             fine, residue = min(255, level >> 8), level & 0xFF     # first-order delta-sigma on the level
             if dz_out:
                 quiet, track = 0, False
@@ -194,7 +195,8 @@ def test_model_matches_cosim(smoke_samples):
     loop = importlib.import_module("model.loop")
     words = [int(line, 16) for line in (ROOT / "tests/rtl/cosim_smoke.hex").read_text().split()]
     names = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
-             "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "kick_cycle", "kick_value"]
+             "beta_acq", "alpha_trk", "beta_trk", "beta_trk_frac", "gear_cycles", "lam", "fa_enable", "kick_cycle",
+             "kick_value"]
     settings = loop.Settings(**dict(zip(names, words)), stage_weights=tuple(words[len(names):]), **loop.COSIM_TIES)
     settings.kick_cycle = -1 if settings.kick_cycle == 0xFFFF else settings.kick_cycle
     logic = loop.Logic(settings)
@@ -221,7 +223,8 @@ def test_cosim_wrapper_long_preset_run(tmp_path):
     assert build.returncode == 0, build.stdout + build.stderr
     rng = random.Random(812)
     # stage weights off 2^k * 24 LSBs by up to a third of a tap, as mismatch leaves them
-    words = [(16 << 20) | 0x40000, 130, 140, 0, 42010, 768, 208, 13, 52, 3, 64, 0x34000, 1, 16, 0x1A000,
+    # tracking step 3 + 12/16 LSB: the fraction word reaches bb_filter
+    words = [(16 << 20) | 0x40000, 130, 140, 0, 42010, 768, 208, 13, 52, 3, 12, 64, 0x34000, 1, 16, 0x1A000,
              510, 700, 1410, 3200, 6020]
     detector = []
     for cycle in range(4000):

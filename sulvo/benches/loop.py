@@ -27,6 +27,10 @@ KICK_CYCLE = 16         # logic cycle of the second step
 # The first model.MAP_EDGES feedback edges after the release still run on the presets (the DTC map's stages):
 # the logic holds on them, and the transistor run's correction figures leave them out.
 STANDIN_CYCLES = 80
+# tt, beside the settling run: from a lock on the stand-in, cycles on transistors at the shipped tracking gains
+# (model.Settings' defaults) after the MAP_EDGES held edges; the first filter step after them runs at the
+# acquisition registers, set to the tracking gains for the run (TRACKING_START).
+TRACKING_CYCLES = 32 + model.MAP_EDGES
 TRANSISTOR_CYCLES = 16 + model.MAP_EDGES
 TRANSISTOR_KICK_CYCLE = 3
 TRANSISTOR_KICK = 0.5
@@ -64,7 +68,8 @@ DOUT = ([f"c{i}" for i in range(8, -1, -1)] + ["restart", "fa", "lol", "lock"] +
         + [f"dc{i}" for i in range(4, -1, -1)] + [f"p{i}" for i in range(4, -1, -1)] + [f"f{i}" for i in range(7, -1, -1)])
 WAVES = ["ckref", "ckfb", "fa", "lock", "coarse", "fine", "ckv", "ckdiv", "modulus"]
 PRESET_ORDER = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
-                "beta_acq", "alpha_trk", "beta_trk", "gear_cycles", "lam", "fa_enable", "kick_cycle", "kick_value"] + \
+                "beta_acq", "alpha_trk", "beta_trk", "beta_trk_frac", "gear_cycles", "lam", "fa_enable", "kick_cycle",
+                "kick_value"] + \
                [f"weight{k}" for k in range(logic_blocks.STAGES)]
 
 
@@ -189,6 +194,7 @@ def design(coarse, fine, kt, tap, lsb, tau, weights=None):
         gain_taps=int(round(t_dco / tap * 2**11)), fine_per_tap=ratio,
         stage_weights=logic_blocks.nominal_weights(ratio) if weights is None else tuple(weights),
         alpha_acq=alpha, beta_acq=beta, alpha_trk=round(beta_trk * 256 / BB_RATIO), beta_trk=beta_trk,
+        beta_trk_frac=0,   # the whole-LSB tracking step of these rules (the settling runs end before the gear shifts)
         lam=int(round(tau / t_dco * model.FRAC)), fa_enable=1, kick_cycle=KICK_CYCLE,
         kick_value=int(round(0.5 * tau / t_dco * model.FRAC)), gear_cycles=64, **model.COSIM_TIES)
 
@@ -197,6 +203,7 @@ def write_preset(folder, settings):
     values = {k: getattr(settings, k, 0) for k in PRESET_ORDER[:-logic_blocks.STAGES]}
     values |= {f"weight{k}": w for k, w in enumerate(settings.stage_weights)}
     values["kick_value"] &= (1 << 21) - 1
+    values["kick_cycle"] &= 0xFFFF   # -1: no step (ffff)
     (Path(folder) / "preset.hex").write_text("".join(f"{values[k]:x}\n" for k in PRESET_ORDER))
 
 
@@ -429,34 +436,31 @@ def whole_run(settings, tau, centre, top, presets):
                               KICK_CYCLE - 1 + model.MAP_EDGES, spice.vdd(), spice.folder(), spice.figure)
 
 
-def two_runs(settings, tau, centre, kt, presets):
-    """Away from tt the whole transistor run passes 30 minutes, and two runs stand in its place: (1) settling
-    with the DCO stand-in fitted at this corner (divider, DTC and detectors transistors, no output path);
-    (2) reference cycles with every block as transistors from run 1's settled codes (fine trimmed to the
-    transistor DCO) and phase, with a 0.5 tau step: the divider's counts and the bang-bang correction's sign."""
+def lock_on_standin(prefix, settings, tau, centre, kt, **change):
+    """The stand-in's settling run, then the registers and reference of a transistor run started in its lock:
+    (1) settling with the DCO stand-in fitted at this corner (standin.spice in the run's folder: divider, DTC and
+    detectors transistors, no output path); (2) the open-loop run on every transistor at run 1's settled codes
+    (fine trimmed to the transistor DCO) and phase. change: the transistor run's registers beside those codes.
+    Figures printed with prefix. Returns run 1's figures, the transistor run's settings, reference edge 0, its
+    clearing pulses and the open-loop run's feedback edges."""
     cycles = int(os.environ.get("SULVO_LOOP_CYCLES", STANDIN_CYCLES))  # shorter development runs
-    t_ref0, t_clear, _, _ = place_reference("standin_", settings, tau, centre, 1.5 * tau, "sulvo_analog_standin")
-    run = closed_run("standin_settle", settings, t_ref0, t_clear, cycles, "sulvo_analog_standin")
-    first, first_error = settling_figures("standin_", run, tau, centre)
+    t_ref0, t_clear, _, _ = place_reference(f"{prefix}standin_", settings, tau, centre, 1.5 * tau,
+                                            "sulvo_analog_standin")
+    run = closed_run(f"{prefix}standin_settle", settings, t_ref0, t_clear, cycles, "sulvo_analog_standin")
+    first, first_error = settling_figures(f"{prefix}standin_", run, tau, centre)
 
     # Run 2 from run 1's settled state: its last coarse code, the fine integral as the mean fine code over
     # the last settled cycles (the proportional step alternates about it), its settled phase
     coarse = int(round(np.interp(run["ref"][-1], run["t"], run["w"]["coarse"])))
     fine = int(round(np.mean(run["fine"][-lockfig.FIT_CYCLES:])))
     phase = float(np.mean(first_error[-lockfig.FIT_CYCLES:]))
-    kick = TRANSISTOR_KICK * tau
-    # The aid is off in run 2, which judges the count and the bang-bang correction (run 1 judges the aid): edge 0,
-    # the last cycle held in reset, carries the divider's quarter period of drift (N = 16 held against 16.25),
-    # and at ff_hot (T/4 = 308 ps against tau_dz = 311 ps) that put it on the window's edge and set off the aid
-    # at the release (loop-ff_hot development run: coarse 190 -> 189 at edge 0, the run thrown out of lock).
-    second = replace(settings, preset_coarse=coarse, preset_fine=fine, kick_cycle=TRANSISTOR_KICK_CYCLE,
-                     kick_value=int(round(kick * F_TARGET * model.FRAC)), fa_enable=0)
+    second = replace(settings, preset_coarse=coarse, preset_fine=fine, **change)
     for key, value in (("standin_settled_coarse", coarse), ("standin_settled_fine", fine),
-                       ("transistor_start_phase_ps", phase * 1e12), ("transistor_kick_cycle", TRANSISTOR_KICK_CYCLE),
-                       ("transistor_kick_ps", kick * 1e12)):
-        spice.figure(key, value)
-    t_ref0, t_clear, dco_ppm, prerun_fb = place_reference("transistor_", second, tau, centre, phase - centre, "sulvo_analog",
-                                               TRANSISTOR_PRERUN_CYCLES, TRANSISTOR_SETTLED, TRANSISTOR_SPREAD_MAX)
+                       ("transistor_start_phase_ps", phase * 1e12)):
+        spice.figure(prefix + key, value)
+    t_ref0, t_clear, dco_ppm, prerun_fb = place_reference(f"{prefix}transistor_", second, tau, centre, phase - centre,
+                                                          "sulvo_analog", TRANSISTOR_PRERUN_CYCLES,
+                                                          TRANSISTOR_SETTLED, TRANSISTOR_SPREAD_MAX)
     # The stand-in is fitted to the DCO bench's grid, and the transistor DCO in the loop deck ran 1207 ppm
     # slow of it at run 1's codes (ss_cold): started there, the run drifts 24 ps a cycle against a 20 ps
     # proportional step. In lock means at the transistor DCO's own codes for 812.5 MHz: fine moved by the
@@ -464,13 +468,31 @@ def two_runs(settings, tau, centre, kt, presets):
     trim = int(round((1 / F_TARGET - 1 / (F_TARGET * (1 + dco_ppm * 1e-6))) / kt))
     if trim:
         if not 0 <= fine + trim <= 255:
-            raise spice.SimError(f"transistor run: fine {fine} + {trim} for 812.5 MHz is outside the fine bank")
+            raise spice.SimError(f"{prefix}transistor run: fine {fine} + {trim} for 812.5 MHz is outside the fine bank")
         second = replace(second, preset_fine=fine + trim)
-        t_ref0, t_clear, dco_ppm, prerun_fb = place_reference("transistor_trim_", second, tau, centre, phase - centre,
-                                                   "sulvo_analog", TRANSISTOR_PRERUN_CYCLES,
-                                                   TRANSISTOR_SETTLED, TRANSISTOR_SPREAD_MAX)
-    spice.figure("transistor_preset_coarse", second.preset_coarse)
-    spice.figure("transistor_preset_fine", second.preset_fine)
+        t_ref0, t_clear, dco_ppm, prerun_fb = place_reference(f"{prefix}transistor_trim_", second, tau, centre,
+                                                              phase - centre, "sulvo_analog", TRANSISTOR_PRERUN_CYCLES,
+                                                              TRANSISTOR_SETTLED, TRANSISTOR_SPREAD_MAX)
+    spice.figure(f"{prefix}transistor_preset_coarse", second.preset_coarse)
+    spice.figure(f"{prefix}transistor_preset_fine", second.preset_fine)
+    return first, second, t_ref0, t_clear, prerun_fb
+
+
+def two_runs(settings, tau, centre, kt, presets):
+    """Away from tt the whole transistor run passes 30 minutes, and two runs stand in its place (lock_on_standin):
+    (1) settling on the DCO stand-in fitted at this corner; (2) reference cycles with every block as transistors
+    from run 1's settled codes and phase, with a 0.5 tau step: the divider's counts and the bang-bang correction's
+    sign."""
+    kick = TRANSISTOR_KICK * tau
+    # The aid is off in run 2, which judges the count and the bang-bang correction (run 1 judges the aid): edge 0,
+    # the last cycle held in reset, carries the divider's quarter period of drift (N = 16 held against 16.25),
+    # and at ff_hot (T/4 = 308 ps against tau_dz = 311 ps) that put it on the window's edge and set off the aid
+    # at the release (loop-ff_hot development run: coarse 190 -> 189 at edge 0, the run thrown out of lock).
+    first, second, t_ref0, t_clear, prerun_fb = lock_on_standin(
+        "", settings, tau, centre, kt, kick_cycle=TRANSISTOR_KICK_CYCLE,
+        kick_value=int(round(kick * F_TARGET * model.FRAC)), fa_enable=0)
+    spice.figure("transistor_kick_cycle", TRANSISTOR_KICK_CYCLE)
+    spice.figure("transistor_kick_ps", kick * 1e12)
     run = closed_run("transistor_run", second, t_ref0, t_clear, TRANSISTOR_CYCLES, "sulvo_analog")
     # logic cycle j's step acts on feedback edge j + 2 + MAP_EDGES (index j + 1 + MAP_EDGES)
     kick_index = TRANSISTOR_KICK_CYCLE + 1 + model.MAP_EDGES
@@ -506,6 +528,87 @@ def two_runs(settings, tau, centre, kt, presets):
                                    run["ref"], error, kick_index, spice.vdd(), spice.folder(), spice.figure)
 
 
+def tracking_settings(**codes):
+    """The registers of the tt tracking run beside the codes: the shipped tracking gains, and as the run's
+    departures gear_cycles 0 (tracking from the second quiet filter step on, the least the register allows) and
+    the acquisition gains at the tracking ones for the one step before it (beta_acq whole LSBs: 1 for 0.75), no
+    phase step; the aid on as shipped."""
+    ship = model.Settings()
+    return dict(alpha_trk=ship.alpha_trk, beta_trk=ship.beta_trk, beta_trk_frac=ship.beta_trk_frac, gear_cycles=0,
+                alpha_acq=ship.alpha_trk, beta_acq=max(1, round(model.tracking_step(ship))), kick_cycle=-1,
+                kick_value=0, fa_enable=ship.fa_enable, **codes)
+
+
+def tracking_run(settings, tau, centre, kt, presets, fit):
+    """tt: the stand-in's lock (lock_on_standin, the stand-in fitted here), then TRACKING_CYCLES reference cycles
+    on every transistor from that lock at the tracking gains, against the sampled model from the same presets and
+    first error. Runs in the run folder's tracking/ beside whole_run; figures prefixed tracking_."""
+    with spice.subfolder("tracking") as where:
+        (where / "standin.spice").write_text(standin.subcircuits(*fit))
+        spice.figure("tracking_standin_fit_max_ps",
+                     np.max(np.abs(standin.fit_residual(presets[0], presets[1], fit))) * 1e12)
+        first, trk, t_ref0, t_clear, prerun_fb = lock_on_standin("tracking_", settings, tau, centre, kt,
+                                                                 **tracking_settings())
+        for key, value in (("alpha_trk", trk.alpha_trk), ("beta_trk_lsb", model.tracking_step(trk)),
+                           ("step_ps", model.tracking_step(trk) * N_TARGET * kt * 1e12),
+                           ("gear_cycles", trk.gear_cycles), ("alpha_acq", trk.alpha_acq), ("beta_acq", trk.beta_acq)):
+            spice.figure(f"tracking_{key}", value)
+        run = closed_run("tracking_run", trk, t_ref0, t_clear, TRACKING_CYCLES, "sulvo_analog")
+        tracking_figures(run, trk, tau, centre, presets, prerun_fb, where)
+
+
+def tracking_figures(run, trk, tau, centre, presets, prerun_fb, where):
+    """The tracking run's figures (closed_run's record run, registers trk) and the model's from the same presets
+    and first error; the phase errors saved in the folder where."""
+    held, first_step = model.MAP_EDGES, model.MAP_EDGES - 1
+    acquire = (trk.alpha_acq, model.proportional(trk.beta_acq))
+    track = (trk.alpha_trk, model.proportional(trk.beta_trk, trk.beta_trk_frac))
+    try:
+        error = measure.phase_error(run["ref"], run["fb"])
+        out = lockfig.tracking_figures(error, run["acted_all"][1:], held, tau, centre)
+        counts, _ = lockfig.modulus_figures(run["div"], run["ckv"], run["moduli"], judged=len(run["moduli"]))
+        # the cycles at the tracking gains: bb_filter replayed on the run's fine codes from the preset, the
+        # first step after the held edges at the acquisition registers, every later one at the tracking ones
+        upd = agreement.update_delay(run["t"], run["w"]["coarse"], run["w"]["fine"], run["ref"])
+        fine_after = np.interp(run["ref"][first_step:] + 0.5 * (upd + T_REF), run["t"], run["w"]["fine"])
+        at_tracking = agreement.gear_updates(fine_after, [acquire] + [track] * (len(fine_after) - 1),
+                                             trk.preset_fine) - 1
+    except ValueError as err:
+        raise spice.SimError(f"tracking run: {err}") from None
+    np.savetxt(where / "tracking_phase_error.txt", np.column_stack([run["ref"], error]))
+    # the updates at the tracking gains answer the comparisons of edges MAP_EDGES + 1 on: the judged cycles
+    spice.figure("tracking_cycles", min(at_tracking, out["cycles"]))
+    for key in ("inside_cycles", "outside_cycles", "fa_actions"):
+        spice.figure(f"tracking_{key}", out[key])
+    spice.figure("tracking_residual_ps_rms", out["residual_rms"] * 1e12)
+    spice.figure("tracking_residual_ps_mean", out["residual_mean"] * 1e12)
+    for key in ("ckv_count_errors", "ckv_cycles_checked"):
+        spice.figure(f"tracking_{key}", counts[key])
+    # The sampled model from the same presets and first error, its blocks measured on this run and its
+    # open-loop run (tt_blocks), the gear known from the registers
+    gears = np.arange(len(run["ref"])) >= held
+    grid, freqs, table, window = with_table(presets)
+    try:
+        blocks, measured = agreement.tt_blocks(trk, grid, freqs, table, window, prerun_fb, TRANSISTOR_SETTLED,
+                                               (run["t"], run["w"]), run["ref"], error, spice.vdd(), T_REF, gears)
+        transistor, modelled, mrun, start = agreement.compare_tracking(blocks, trk, error, held)
+    except ValueError as err:
+        spice.say(f"tracking_model_residual_ps_rms: no comparison: {err}")
+        return
+    np.savetxt(where / "tracking_model_phase_error.txt",
+               np.column_stack([run["ref"], error, mrun["error"][1:len(error) + 1]]))
+    for key, scale in (("update_delay", 1e9), ("retime_lag", 1e12), ("bbpd_zero_loop", 1e12),
+                       ("detector_shift", 1e12), ("period_offset", 1e12)):
+        spice.figure(f"tracking_model_{key}_{'ns' if scale == 1e9 else 'ps'}", measured[key] * scale)
+    spice.figure("tracking_model_dtc_scale", measured["dtc_scale"])
+    spice.figure("tracking_model_start_phase_ps", start * 1e12)
+    spice.figure("tracking_model_fa_actions", int(mrun["fa"].sum()))
+    spice.figure("tracking_model_residual_ps_rms", modelled[0] * 1e12)
+    spice.figure("tracking_model_residual_ps_mean", modelled[1] * 1e12)
+    spice.figure("tracking_rms_difference_ps", (modelled[0] - transistor[0]) * 1e12)
+    spice.figure("tracking_mean_difference_ps", (modelled[1] - transistor[1]) * 1e12)
+
+
 def main():
     if not COSIM.exists():
         raise spice.SimError(f"{COSIM} is missing: run make cosim")
@@ -535,7 +638,11 @@ def main():
             if os.environ.get("SULVO_LOOP_STANDIN") == "1":  # development runs only
                 (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
                 top = "sulvo_analog_standin"
-            whole_run(settings, tau, centre, top, presets)
+            # the tracking run beside the settling run: its own thread and sub-folder, so no wall time added
+            tracking_job = pool.submit(tracking_run, settings, tau, centre, kt, presets, fit)
+            if os.environ.get("SULVO_LOOP_TRACKING_ONLY") != "1":  # development runs only: the tracking run alone
+                whole_run(settings, tau, centre, top, presets)
+            tracking_job.result()
             return
         (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
         residual = standin.fit_residual(grid, freqs, fit)

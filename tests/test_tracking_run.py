@@ -1,0 +1,173 @@
+# Tests of the tracking run's measurements: its figures over the judged cycles, the gear read off the fine codes,
+# the model's residual beside the transistor's, the run's registers and its own run folder.
+import threading
+
+import numpy as np
+import pytest
+
+from model import agreement, loop
+from sulvo import lockfig, spice
+from sulvo.benches import loop as loop_bench
+
+TAU, CENTRE = 380e-12, 2e-12
+
+
+def limit_cycle(cycles=34, mean=-12e-12, size=3e-12, held=2):
+    """A square limit cycle of +-size about mean after held garbage edges (which must not count)."""
+    error = mean + size * (-1.0) ** np.arange(cycles)
+    error[:held] = 900e-12        # the held edges, far outside the window
+    return error
+
+
+def test_tracking_figures_known_limit_cycle():
+    error = limit_cycle()
+    out = lockfig.tracking_figures(error, np.zeros(34), 2, TAU, CENTRE)
+    assert out["cycles"] == 32 and out["inside_cycles"] == 32 and out["outside_cycles"] == 0
+    assert out["residual_rms"] == pytest.approx(3e-12, rel=1e-9)      # twice the size reads twice
+    assert out["residual_mean"] == pytest.approx(-12e-12, rel=1e-9)   # sign kept
+    assert out["fa_actions"] == 0
+    doubled = lockfig.tracking_figures(limit_cycle(size=6e-12, mean=12e-12), np.zeros(34), 2, TAU, CENTRE)
+    assert doubled["residual_rms"] == pytest.approx(6e-12) and doubled["residual_mean"] == pytest.approx(12e-12)
+
+
+def test_tracking_figures_count_the_window_about_its_centre_and_the_aid():
+    error = limit_cycle()
+    error[10] = CENTRE - TAU - 1e-12             # just outside below
+    error[20] = CENTRE + TAU - 1e-12             # just inside above, twice (the centre is not zero)
+    error[25] = CENTRE + TAU - 0.5e-12
+    fa = np.zeros(34)
+    fa[[10, 11]] = 1
+    out = lockfig.tracking_figures(error, fa, 2, TAU, CENTRE)
+    assert (out["inside_cycles"], out["outside_cycles"], out["fa_actions"]) == (31, 1, 2)
+    shifted = lockfig.tracking_figures(error, fa, 2, TAU, -CENTRE)  # the centre moved: the two above outside
+    assert shifted["outside_cycles"] == 2
+
+
+@pytest.mark.parametrize("error, fa, held, tau", [
+    (limit_cycle(), np.zeros(33), 2, TAU),                     # unequal
+    (np.r_[limit_cycle()[:-1], np.nan], np.zeros(34), 2, TAU),  # non-finite
+    (limit_cycle()[:3], np.zeros(3), 2, TAU),                  # one judged cycle
+    (limit_cycle(), np.zeros(34), 2, 0.0),                     # no window
+    (np.array([]), np.array([]), 0, TAU),                      # nothing
+])
+def test_tracking_figures_garbled_input_raises(error, fa, held, tau):
+    with pytest.raises(ValueError):
+        lockfig.tracking_figures(error, fa, held, tau, CENTRE)
+
+
+def filter_run(settings, cycles=34, seed=3):
+    """The model's filter under random decisions: the fine code after each update from the first running one."""
+    logic = loop.Logic(settings)
+    rng = np.random.default_rng(seed)
+    codes = []
+    for k in range(cycles):
+        logic.step(bool(rng.random() < 0.5), False, False)
+        if k >= loop.MAP_EDGES - 1:   # the first update reads the comparison after the last held edge
+            codes.append(logic.fine)
+    return codes[1:]                  # sulvo_logic's settle holds MAP_EDGES updates
+
+
+def tracking(**change):
+    return loop.Settings(preset_fine=120, **loop.COSIM_TIES, **(loop_bench.tracking_settings() | change))
+
+
+def test_gear_read_off_the_fine_codes():
+    s = tracking()
+    codes = filter_run(s)
+    acquire, track = (s.alpha_acq, loop.proportional(s.beta_acq)), (12, loop.proportional(0, 12))
+    assert agreement.gear_updates(codes, [acquire] + [track] * (len(codes) - 1), 120) == len(codes)
+    with pytest.raises(ValueError):   # read at twice the tracking step (or the acquisition step from the first)
+        agreement.gear_updates(codes, [acquire] + [(12, loop.proportional(1, 8))] * (len(codes) - 1), 120)
+    with pytest.raises(ValueError):
+        agreement.gear_updates(codes, [acquire] + [(s.alpha_acq, loop.proportional(s.beta_acq))] * (len(codes) - 1),
+                               120)
+    # a run that stayed at the bench's acquisition gains (gear_cycles 64, beta 18) is not read as tracking
+    settling = filter_run(tracking(gear_cycles=64, alpha_acq=288, beta_acq=18))
+    with pytest.raises(ValueError):
+        agreement.gear_updates(settling, [acquire] + [track] * (len(settling) - 1), 120)
+    with pytest.raises(ValueError):
+        agreement.gear_updates(codes, [], 120)
+    with pytest.raises(ValueError):
+        agreement.gear_updates(codes, [(12,)] * len(codes), 120)
+
+
+def test_tracking_registers_are_the_shipped_gains():
+    shipped = loop.Settings()
+    s = loop_bench.tracking_settings()
+    assert (s["alpha_trk"], s["beta_trk"], s["beta_trk_frac"]) == (shipped.alpha_trk, shipped.beta_trk,
+                                                                   shipped.beta_trk_frac) == (12, 0, 12)
+    assert s["gear_cycles"] == 0 and (s["alpha_acq"], s["beta_acq"]) == (12, 1)   # the run's departures
+    assert s["kick_cycle"] == -1 and s["fa_enable"] == 1
+    assert loop_bench.TRACKING_CYCLES - loop.MAP_EDGES >= 32
+
+
+def test_preset_file_carries_the_tracking_fraction(tmp_path):
+    s = loop.Settings(**loop.COSIM_TIES, **loop_bench.tracking_settings())
+    loop_bench.write_preset(tmp_path, s)
+    words = [int(w, 16) for w in (tmp_path / "preset.hex").read_text().split()]
+    order = loop_bench.PRESET_ORDER
+    assert words[order.index("beta_trk_frac")] == 12 and order.index("beta_trk_frac") == 10   # the wrapper's word 10
+    assert words[order.index("beta_trk")] == 0 and words[order.index("gear_cycles")] == 0
+    assert words[order.index("kick_cycle")] == 0xFFFF                                          # no phase step
+
+
+def blocks():
+    codes = [(99, 128), (100, 0), (100, 128), (100, 255), (101, 128)]
+    period = {99: 1.2315e-9, 100: 1.2308e-9, 101: 1.2301e-9}
+    freqs = [1 / (period[c] + (f - 128) * 68e-15) for c, f in codes]
+    table = {(dc, 0): 0.8e-9 + dc * 106e-12 for dc in range(16)} | {(0, df): 0.8e-9 + df * 1.54e-12
+                                                                      for df in (1, 2, 4, 8, 16, 32, 64, 96, 127)}
+    window = dict(bbpd_zero=-1e-12, dz_lo=-378e-12, dz_hi=382e-12, tau_dz=TAU)
+    return agreement.preset_blocks(codes, freqs, table, window, 0.87e-9, 10.2e-9)[0]
+
+
+def tracking_model(cycles=34, start=4e-12 + 0.75 * 1.2308e-9):   # the held edges carry three quarter periods
+    b = blocks()
+    s = loop.Settings(preset_coarse=100, preset_fine=128, gain_taps=int(round(1.2308e-9 / 106e-12 * 2**11)),
+                      fine_per_tap=int(round(106 / 1.54 * 32)), **loop.COSIM_TIES,
+                      **(loop_bench.tracking_settings() | dict(stage_weights=loop.nominal_weights(2203))))
+    return b, s, loop.simulate(b, s, cycles + 1, start_phase=start).error[1:]
+
+
+def test_model_residual_against_itself_and_a_moved_run():
+    b, s, error = tracking_model()
+    transistor, modelled, run, start = agreement.compare_tracking(b, s, error, 2)
+    assert modelled == pytest.approx(transistor, abs=1e-16)
+    assert run["error"][1] == pytest.approx(error[0], abs=1e-15)
+    assert transistor[0] > 0
+    # the same trajectory 5 ps late after the first edge: the mean moves, the model does not follow
+    late = np.r_[error[:1], error[1:] + 5e-12]
+    moved, modelled_late, _, _ = agreement.compare_tracking(b, s, late, 2)
+    assert modelled_late == pytest.approx(modelled, abs=1e-16)
+    assert moved[1] - modelled[1] == pytest.approx(5e-12, rel=1e-6) and moved[0] == pytest.approx(transistor[0])
+    # twice the excursion about the mean doubles the transistor's RMS alone
+    wide = error.copy()
+    wide[2:] = transistor[1] + 2 * (error[2:] - transistor[1])
+    doubled, _, _, _ = agreement.compare_tracking(b, s, wide, 2)
+    assert doubled[0] == pytest.approx(2 * transistor[0])
+
+
+def test_model_residual_garbled_input_raises():
+    b, s, error = tracking_model()
+    for bad in (error[:2], np.r_[np.nan, error[1:]], error.reshape(2, -1)):
+        with pytest.raises(ValueError):
+            agreement.compare_tracking(b, s, bad, 2)
+
+
+def test_subfolder_is_the_threads_own(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    seen = {}
+
+    def other():
+        seen["other"] = spice.folder()
+
+    with spice.subfolder("tracking") as where:
+        assert where == tmp_path / "tracking" == spice.folder() and where.is_dir()
+        thread = threading.Thread(target=other)
+        thread.start()
+        thread.join()
+    assert seen["other"] == tmp_path and spice.folder() == tmp_path
+    for bad in ("", "a/b", ".."):
+        with pytest.raises(spice.SimError):
+            with spice.subfolder(bad):
+                pass
