@@ -14,6 +14,9 @@ MAX_WRONG_DECISIONS = 2   # decisions off any one BBPD zero (metastable ones wit
 KICK_SETTLED_CYCLES = 4   # the short corner run's settled phase: its last four cycles (two limit-cycle periods)
 MAX_DTC_SCALE_ERROR = 0.1  # the run's DTC against the bench's table: a deck's integration moves it by a few %
 MIN_CODE_SPREAD = 100e-12  # s: the run's codes must span this much DTC delay for a slope
+# Fewest cycles with a code change for the update delay's median: at the tracking gains the fine code holds for
+# cycles at a time (14 changes in 33 cycles in the first tt tracking run; half the cycles was asked before)
+MIN_CODE_CHANGES = 8
 
 
 class GridDco:
@@ -82,7 +85,7 @@ class TableDtc:
 
 def update_delay(t, coarse, fine, ref_edges):
     """Median time (s) from each reference edge to the first change of the codes the logic drives in that cycle;
-    cycles without a change are left out."""
+    cycles without a change are left out, and fewer than MIN_CODE_CHANGES cycles with one is an error."""
     t, coarse, fine = np.asarray(t, float), np.asarray(coarse, float), np.asarray(fine, float)
     codes = np.rint(coarse) * 256 + np.rint(fine)
     changed = t[1:][codes[1:] != codes[:-1]]
@@ -92,7 +95,7 @@ def update_delay(t, coarse, fine, ref_edges):
         inside = changed[(changed > a) & (changed < b)]
         if len(inside):
             delays.append(inside[0] - a)
-    if not delays or len(delays) < len(ref) // 2:
+    if len(delays) < MIN_CODE_CHANGES:
         raise ValueError(f"codes changed in only {len(delays)} of {max(len(ref) - 1, 0)} reference cycles")
     return float(np.median(delays))
 

@@ -133,12 +133,23 @@ def test_dtc_table_known_gains():
 
 
 def test_update_delay_and_retime_delays_known_edges():
-    ref = np.arange(1, 9) * T_REF
-    t = np.arange(0, 9 * T_REF, 0.1e-9)
+    ref = np.arange(1, 11) * T_REF
+    t = np.arange(0, 11 * T_REF, 0.1e-9)
     fine = np.floor((t - 10.6e-9) / T_REF) % 2 * 10 + 50      # changes 10.6 ns after each edge
     assert agreement.update_delay(t, np.full_like(t, 101), fine, ref) == pytest.approx(10.6e-9, abs=0.11e-9)
     with pytest.raises(ValueError):
         agreement.update_delay(t, np.full_like(t, 101), np.full_like(t, 50), ref)   # codes never move
+    # held codes in most cycles: eight changes give the delay, seven do not
+    ref = np.arange(1, 41) * T_REF
+    t = np.arange(0, 41 * T_REF, 0.1e-9)
+    for changes in (8, 7):
+        fine = np.floor(np.clip((t - 10.6e-9) / T_REF, 0, changes)) % 2 * 10 + 50
+        if changes == 8:
+            assert agreement.update_delay(t, np.full_like(t, 101), fine, ref) == pytest.approx(10.6e-9, abs=0.11e-9)
+        else:
+            with pytest.raises(ValueError):
+                agreement.update_delay(t, np.full_like(t, 101), fine, ref)
+    ref = np.arange(1, 9) * T_REF
     ckv = np.arange(0, 9 * T_REF, 1.23e-9)
     fb = ref + 40e-12
     div = np.array([ckv[ckv < f - 0.9e-9][-1] - 0.3e-9 for f in fb])  # the divider 0.3 ns before a ckv edge

@@ -436,11 +436,12 @@ def whole_run(settings, tau, centre, top, presets):
                               KICK_CYCLE - 1 + model.MAP_EDGES, spice.vdd(), spice.folder(), spice.figure)
 
 
-def lock_on_standin(prefix, settings, tau, centre, kt, **change):
+def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, **change):
     """The stand-in's settling run, then the registers and reference of a transistor run started in its lock:
     (1) settling with the DCO stand-in fitted at this corner (standin.spice in the run's folder: divider, DTC and
     detectors transistors, no output path); (2) the open-loop run on every transistor at run 1's settled codes
-    (fine trimmed to the transistor DCO) and phase. change: the transistor run's registers beside those codes.
+    (fine trimmed to the transistor DCO, up to trims times, each trim and its open-loop run from the last one's
+    error) and phase. change: the transistor run's registers beside those codes.
     Figures printed with prefix. Returns run 1's figures, the transistor run's settings, reference edge 0, its
     clearing pulses and the open-loop run's feedback edges."""
     cycles = int(os.environ.get("SULVO_LOOP_CYCLES", STANDIN_CYCLES))  # shorter development runs
@@ -465,14 +466,28 @@ def lock_on_standin(prefix, settings, tau, centre, kt, **change):
     # slow of it at run 1's codes (ss_cold): started there, the run drifts 24 ps a cycle against a 20 ps
     # proportional step. In lock means at the transistor DCO's own codes for 812.5 MHz: fine moved by the
     # open-loop error over K_T, and the reference placed again at those codes.
-    trim = int(round((1 / F_TARGET - 1 / (F_TARGET * (1 + dco_ppm * 1e-6))) / kt))
-    if trim:
-        if not 0 <= fine + trim <= 255:
-            raise spice.SimError(f"{prefix}transistor run: fine {fine} + {trim} for 812.5 MHz is outside the fine bank")
-        second = replace(second, preset_fine=fine + trim)
-        t_ref0, t_clear, dco_ppm, prerun_fb = place_reference(f"{prefix}transistor_trim_", second, tau, centre,
-                                                              phase - centre, "sulvo_analog", TRANSISTOR_PRERUN_CYCLES,
-                                                              TRANSISTOR_SETTLED, TRANSISTOR_SPREAD_MAX)
+    # A second trim steps by the fine gain the first one met on the transistor DCO (K_T from the DCO bench's fine 0
+    # and 255 is an average over the bank; at tt the first trim of -12 LSB moved it 815 ppm, 1.26 times as far):
+    # within half an LSB of 812.5 MHz the tracking step (0.75 LSB) holds the drift.
+    period, gain = (lambda ppm: 1 / (F_TARGET * (1 + ppm * 1e-6))), kt
+    for k in range(trims):
+        trim = int(round((1 / F_TARGET - period(dco_ppm)) / gain))
+        if not trim:
+            break
+        fine = second.preset_fine + trim
+        if not 0 <= fine <= 255:
+            raise spice.SimError(f"{prefix}transistor run: fine {second.preset_fine} + {trim} for 812.5 MHz is outside "
+                                 "the fine bank")
+        second = replace(second, preset_fine=fine)
+        before = dco_ppm
+        t_ref0, t_clear, dco_ppm, prerun_fb = place_reference(f"{prefix}transistor_trim{k + 1 if k else ''}_", second,
+                                                              tau, centre, phase - centre, "sulvo_analog",
+                                                              TRANSISTOR_PRERUN_CYCLES, TRANSISTOR_SETTLED,
+                                                              TRANSISTOR_SPREAD_MAX)
+        gain = (period(dco_ppm) - period(before)) / trim
+        if k + 1 < trims and not gain > 0:   # the next trim's step
+            raise spice.SimError(f"{prefix}transistor run: the DCO's period did not rise with its fine code over the "
+                                 f"trim ({before:.0f} -> {dco_ppm:.0f} ppm for {trim} LSB)")
     spice.figure(f"{prefix}transistor_preset_coarse", second.preset_coarse)
     spice.figure(f"{prefix}transistor_preset_fine", second.preset_fine)
     return first, second, t_ref0, t_clear, prerun_fb
@@ -547,7 +562,7 @@ def tracking_run(settings, tau, centre, kt, presets, fit):
         (where / "standin.spice").write_text(standin.subcircuits(*fit))
         spice.figure("tracking_standin_fit_max_ps",
                      np.max(np.abs(standin.fit_residual(presets[0], presets[1], fit))) * 1e12)
-        first, trk, t_ref0, t_clear, prerun_fb = lock_on_standin("tracking_", settings, tau, centre, kt,
+        first, trk, t_ref0, t_clear, prerun_fb = lock_on_standin("tracking_", settings, tau, centre, kt, trims=2,
                                                                  **tracking_settings())
         for key, value in (("alpha_trk", trk.alpha_trk), ("beta_trk_lsb", model.tracking_step(trk)),
                            ("step_ps", model.tracking_step(trk) * N_TARGET * kt * 1e12),
