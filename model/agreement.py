@@ -301,28 +301,29 @@ def compare_kick(blocks, settings, error, first_index, kick_index, settled_cycle
             model, start)
 
 
-def preset_period(fb_edges, modulus, settled_from):
+def preset_period(fb_edges, modulus, settled_from, average=False):
     """DCO period (s) at the presets from an open-loop run (logic in reset, the divider at its preset modulus):
-    the last feedback period after settled_from over the modulus."""
+    the last feedback period after settled_from over the modulus; average: the mean of every feedback period after
+    settled_from (the open-loop periods scatter by about +-0.1 ps a DCO period past 145 ns at tt, +-80 ppm)."""
     fb = np.asarray(fb_edges, float)
     fb = fb[fb > settled_from]
     if len(fb) < 2 or modulus < 1:
         raise ValueError(f"{len(fb)} feedback edges after {settled_from * 1e9:.0f} ns: no period at the presets")
-    return float(fb[-1] - fb[-2]) / modulus
+    return float((fb[-1] - fb[0]) / (len(fb) - 1) if average else fb[-1] - fb[-2]) / modulus
 
 
 def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from, settle, ref_edges, error,
-              vdd, t_ref=20e-9, gears=None):
+              vdd, t_ref=20e-9, gears=None, average_period=False):
     """Blocks for the tt settling run, every fixed delay measured: the DCO grid moved to the period the open-loop
     run measured at the presets; the update delay from the settling run's codes; the BBPD zero from its
     decisions (read off the fine code), the window moved with it; the fixed delay from its ckv,
     ckdiv and ckfb edges against the model's DTC delay on the same edges (a first model run with the DTC's
     zero-code delay alone gives those). gears: the tracking gear at each update of ref_edges (True: tracking
-    gains), where the run's gear is known; None: read from the lock flag. Returns the blocks and the measured
-    values."""
+    gains), where the run's gear is known; None: read from the lock flag. average_period: the DCO period at the
+    presets from the mean open-loop period (preset_period). Returns the blocks and the measured values."""
     t, w = settle
     half = vdd / 2
-    measured = {"preset_period": preset_period(prerun_fb, settings.fcw >> 20, settled_from)}
+    measured = {"preset_period": preset_period(prerun_fb, settings.fcw >> 20, settled_from, average_period)}
     grid_dco = GridDco(dco_grid, dco_freqs)
     measured["period_offset"] = measured["preset_period"] - grid_dco.period(settings.preset_coarse,
                                                                            settings.preset_fine)

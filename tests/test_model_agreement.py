@@ -166,6 +166,15 @@ def test_preset_period_reads_the_last_feedback_period():
     assert agreement.preset_period(fb, 8, 20e-9) == pytest.approx(19.7e-9 / 8)
     with pytest.raises(ValueError):
         agreement.preset_period(fb, 16, 60e-9)
+    with pytest.raises(ValueError):
+        agreement.preset_period(fb, 16, 60e-9, average=True)
+
+
+def test_preset_period_averages_the_settled_periods():
+    fb = np.cumsum([5e-9, 19.0e-9, 20.2e-9, 19.8e-9, 20.6e-9])          # settled from the second: 19.0 left out
+    assert agreement.preset_period(fb, 16, 20e-9, average=True) == pytest.approx(20.2e-9 / 16)
+    assert agreement.preset_period(fb, 16, 20e-9) == pytest.approx(20.6e-9 / 16)   # the last alone
+    assert agreement.preset_period(fb, 8, 20e-9, average=True) == pytest.approx(20.2e-9 / 8)
 
 
 def model_blocks(period_offset=0.0, kt_scale=1.0):

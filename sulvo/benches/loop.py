@@ -604,15 +604,18 @@ def tracking_figures(run, trk, tau, centre, presets, prerun_fb, where):
     gears = np.arange(len(run["ref"])) >= held
     grid, freqs, table, window = with_table(presets)
     try:
+        # the DCO at the presets from the mean open-loop period: one period scatters by ~80 ppm, which drifts the
+        # model ~1.6 ps a cycle against the tracking integral's 0.06 ps a cycle per cycle
         blocks, measured = agreement.tt_blocks(trk, grid, freqs, table, window, prerun_fb, TRANSISTOR_SETTLED,
-                                               (run["t"], run["w"]), run["ref"], error, spice.vdd(), T_REF, gears)
+                                               (run["t"], run["w"]), run["ref"], error, spice.vdd(), T_REF, gears,
+                                               average_period=True)
         transistor, modelled, mrun, start = agreement.compare_tracking(blocks, trk, error, held)
     except ValueError as err:
         spice.say(f"tracking_model_residual_ps_rms: no comparison: {err}")
         return
     np.savetxt(where / "tracking_model_phase_error.txt",
                np.column_stack([run["ref"], error, mrun["error"][1:len(error) + 1]]))
-    for key, scale in (("update_delay", 1e9), ("retime_lag", 1e12), ("bbpd_zero_loop", 1e12),
+    for key, scale in (("preset_period", 1e12), ("update_delay", 1e9), ("retime_lag", 1e12), ("bbpd_zero_loop", 1e12),
                        ("detector_shift", 1e12), ("period_offset", 1e12)):
         spice.figure(f"tracking_model_{key}_{'ns' if scale == 1e9 else 'ps'}", measured[key] * scale)
     spice.figure("tracking_model_dtc_scale", measured["dtc_scale"])
