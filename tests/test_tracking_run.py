@@ -171,3 +171,40 @@ def test_subfolder_is_the_threads_own(tmp_path, monkeypatch):
         with pytest.raises(spice.SimError):
             with spice.subfolder(bad):
                 pass
+
+
+def fake_chain(monkeypatch, gain, settled_fine=60, target_fine=50.3):
+    """lock_on_standin around a fake transistor DCO: open-loop error in ppm from its fine gain (s a code) about the
+    code that gives 812.5 MHz; the stand-in run settled at settled_fine. Returns the fine codes it opened at."""
+    opened = []
+    t_dco = 1 / loop_bench.F_TARGET
+
+    def place(prefix, settings, *args, **kwargs):
+        opened.append(settings.preset_fine)
+        period = t_dco + (settings.preset_fine - target_fine) * gain
+        return 1e-7, [], (t_dco / period - 1) * 1e6, np.array([1e-7])
+
+    stand_in = dict(ref=np.arange(1, 81) * 20e-9, fine=np.full(80, settled_fine), t=np.array([0, 2e-6]),
+                    w={"coarse": np.array([101, 101])})
+    monkeypatch.setattr(loop_bench, "place_reference", place)
+    monkeypatch.setattr(loop_bench, "closed_run", lambda *args: stand_in)
+    monkeypatch.setattr(loop_bench, "settling_figures", lambda *args: ({"locked": 1}, np.full(80, -17e-12)))
+    monkeypatch.setattr(spice, "figure", lambda name, value: None)
+    return opened
+
+
+@pytest.mark.parametrize("gain", [83.6e-15, 54e-15])
+def test_second_trim_steps_by_the_gain_the_first_met(monkeypatch, gain):
+    opened = fake_chain(monkeypatch, gain)
+    _, second, *_ = loop_bench.lock_on_standin("tracking_", loop.Settings(), TAU, CENTRE, 68.4e-15, trims=2)
+    assert opened[1] == 60 and len(opened) == 4     # the stand-in's open-loop run, its lock, then two trims
+    assert abs(second.preset_fine - 50.3) <= 0.5               # within half an LSB of 812.5 MHz
+    one = fake_chain(monkeypatch, gain)
+    _, first, *_ = loop_bench.lock_on_standin("", loop.Settings(), TAU, CENTRE, 68.4e-15)
+    assert len(one) == 3 and first.preset_fine == 60 + round(-(60 - 50.3) * gain / 68.4e-15)   # the corners' trim
+
+
+def test_trim_on_a_period_that_falls_with_fine_fails(monkeypatch):
+    fake_chain(monkeypatch, -60e-15)
+    with pytest.raises(spice.SimError):
+        loop_bench.lock_on_standin("tracking_", loop.Settings(), TAU, CENTRE, 68.4e-15, trims=2)

@@ -1,6 +1,7 @@
 """Closed loop at 812.5 MHz (N = 16.25), the logic in d_cosim: presets measured from this corner's blocks, an
 open-loop run to place the reference phase, the settling run with two phase steps (1.5 tau_dz from the preset,
-0.5 tau_dz at KICK_CYCLE); at tt on transistors, elsewhere on the DCO stand-in, then 16 transistor cycles from lock."""
+0.5 tau_dz at KICK_CYCLE); at tt on transistors, beside it 32 transistor cycles at the tracking gains from a lock on
+the DCO stand-in; elsewhere on the DCO stand-in, then 16 transistor cycles from lock."""
 
 import os
 import time

@@ -126,10 +126,15 @@ A cold start spends 297 cycles in the search (9 steps of 33 at `search_wait` = 3
 lock flag on the corners' blocks (`cold_start`, model). The transistor loop runs depart from the shipped state as
 far as `d_cosim` carries the logic: the wrapper (`cosim/sulvo_cosim.sv`, `model.COSIM_TIES`) ties `preset_start` 1
 (the 18–80 cycles on transistors start in tracking from the loop bench's codes: no band search fits them), LMS off
-and μ 0 (its steps would not settle in the run), relock and carry off (one band), `beta_trk_frac` 0 (its
-preset.hex holds the whole-LSB step of the loop bench's rules); the loop's figures are those runs', made before
-the fine code's ΔΣ (not rerun). The benches write a hop's word alone on `sulvo_logic` (the
-model bench's hop and the logic bench's cases), as an integrator does through APB.
+and μ 0 with the stage weights measured by the bench and the DTC gain preset (the gain LMS settles over ~1500
+cycles, `cold_start`: 32–80 cycles would show a few per cent of its course), relock and carry off (one band). Every
+gain comes from the wrapper's preset.hex, `beta_trk_frac` among them (word 10). The settling runs use the loop
+bench's gain rules (acquisition β 18, α 288; their whole-LSB tracking step is never reached: they end before the
+gear shifts). The **tracking run** (tt, `tracking_*`) runs at the shipped tracking gains (β_trk 0 + 12/16, α_trk 12)
+with two stated departures: `gear_cycles` 0 (its least: the gear takes the tracking gains after the first quiet
+filter step) and, for that one step after the two held edges, the acquisition gains set to the tracking ones
+(α_acq 12, β_acq 1, the whole LSB nearest 0.75); no phase step; the aid on. The benches write a hop's word alone on
+`sulvo_logic` (the model bench's hop and the logic bench's cases), as an integrator does through APB.
 
 ## Clocks and reset
 
@@ -190,6 +195,8 @@ table below, which keeps the figures from before the shipped state:
 | `power` | ≤ 35 mW at tt | 10.28 mW | extracted, `power` | met |
 | `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 29.4 µs) | RTL, `logic` | met |
 | `logic_reset` | 0 unknown | 0 of 73 (the clock-stopped run too) | RTL, `reset` | met |
+| `tracking_transistors`, `tracking_inside`, `tracking_aid_idle`, `tracking_count` (own, tt) | ≥ 32 cycles; 0 outside; 0 actions; 0 errors | 32 cycles at the tracking gains (bb_filter's arithmetic replayed on the run's fine codes), all 32 inside the ±386.4 ps window, 0 aid actions, 0 ckv count errors in 34 divider cycles; residual 2.94 ps RMS about −21.87 ps (one edge in four 4–8 ps later than the other three: the DTC at one residue code) | extracted, `loop` tracking run (development run `build/sim/track-tt2`, `signoff sim`; logic in `d_cosim` with the ties and departures of Modes) | met |
+| `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | +9.52 ps in that run (model 12.46 ps RMS about −45.96 ps, drifting 1.3 ps a cycle: its DCO at the presets from one open-loop period, 62 ppm fast); +0.25 ps with the mean of the settled periods (model 3.19 ps RMS about −24.52 ps, mean difference −2.65 ps), offline on that run's saved waves, no ngspice | model against `loop` tracking run | **missed** in the bench run, pending |
 
 Specification rows (`signoff/sulvo.limits.toml`):
 
@@ -274,6 +281,7 @@ From `signoff/pending`:
 | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand in the flow's fifth run, equal to the third (0 violations, 18 021 cells, +0.115 / +0.191 ns worst slack slow / fast), but no CI bench: the flow takes 50.5 min and 240 CPU-min on eight threads with nothing else running (86 min on 3 threads at a load near 8), and its rows come after every other locked row, 79 min into the sign-off: with it CI would pass 120 min |
 | `logic_power` | 9.46 mW by hand in the flow's fifth run (row 4 mW), no CI bench: the logic is to be made leaner |
 | `model_agreement` | missed at tt in the CI run of 9a6af65: 22.2 % (row 20 %), the bang-bang step settling 180 ns on transistors against 220 ns in the model; 3.5 / 1.1 % at ss_cold / ff_hot met; attempts 1 and 2 of 3 in the design notes |
+| `tracking_residual_agreement` | missed at tt in the development run `build/sim/track-tt2`: +9.52 ps (row ±1 ps), the model's DCO at the presets from one open-loop period; +0.25 ps with the mean of the settled periods (offline on that run's waves), not yet in a bench run |
 | `supply_step_lock`, `supply_drift_lock`, `supply_ripple_spur`, `supply_transfer_check`, `dco_range_high_margin` | not built: the DCO on its own regulated rail and the blocks' supply transfers in the model |
 
 Not on that list, for the integrator:
@@ -289,8 +297,10 @@ Not on that list, for the integrator:
   pin six through reset_sync, the registers' own edge among them); the first two
   comparisons after a reset are held, since their feedback edges still run on the presets' modulus and code.
 - Only the DTC is drawn: the other blocks are schematics with estimated wire loads.
-- No transistor run shows the loop at the shipped tracking gains yet: the tt run's 80 cycles end before the gear
-  shifts, and the d_cosim wrapper ties a whole-LSB tracking step (`beta_trk_frac` 0), LMS off and preset start.
+- The loop at the shipped tracking gains on transistors is shown at tt only (32 cycles from the stand-in's lock,
+  `tracking_*`), with the wrapper's ties (preset start, LMS off, relock and carry off) and the run's two departures
+  (Modes); not in a CI run yet. The tracking chain runs beside the settling run and is now the longer of the two at
+  tt (19.4 against 15.8 min wall; design notes).
 - The project's own targets not met in the shipped state: worst spur −43.5 / −41.8 / −40.6 dBc and −37.6 dBc in a
   mismatch sample (target −45; the weights' leak costs it, design notes); jitter 3.18 ps at ss_cold (target 3 ps
   is set at tt, 2.84 ps there). The logic bench's fractional hop settles in 29.4 µs against its 30 µs judge.

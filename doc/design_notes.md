@@ -162,3 +162,11 @@ their references: the slow corner's +0.115 ns is not rechecked), `make model-swe
 | The loop bench's comparison gave no figure at any corner ("update 1: fine code 30 follows from neither decision"; ff_hot at update 0) on the merged logic (development runs `build/sim/loop-CORNER`, `signoff sim`). | The decision replay (bb_filter's arithmetic from the preset) began at `ref_edges[MAP_EDGES]`, but `ref_edges` start at edge 1, so the filter's first update, that of edge MAP_EDGES, is `ref_edges[MAP_EDGES - 1]`: the replay missed one step of the integral and the ΔΣ residue. The earlier reader took each update's move on its own, so the offset did not show. | The replay starts at the first update and the decisions from MAP_EDGES on are compared, as before; replayed on the three runs' saved waves before rerunning. |
 | Rerun (development runs of d8547dc): `model_agreement` 22.2 % at tt (row 20 %), 3.5 % at ss_cold, 1.1 % at ff_hot. At tt the aid step agrees (1.3 %); the bang-bang step of the 0.5·τ_dz kick settles in 180 ns on transistors and 220 ns in the model, two reference cycles (one, 11.2 %, in the CI run of 82dc858). The kicked edge jumps 200 ps on transistors and 172 ps in the model (edge 19 → 20: +0.7 → +201.3 ps against −15.7 → +156.0 ps). | Not found (attempt 1 of 3). Read so far: the decisions are aligned (1 of 78 on the wrong side of the fitted zero, gap 0.8 ps), the wrapper's ties match the model's settings, the DTC table reaches 15 taps. What moved the transistor run: the fine code's ΔΣ (the logic), the static p register (ckdiv to p 177–266 ps against 74–109 ps at tt). Next: the kick's code step against the table's delay on those codes, and the divider's new load time in the model's fixed delay. | Pending with its figure. |
 | Attempt 2, two more transistor runs at tt beside the CI run of 9a6af65 (22.2 %), each with the replay fixed: the shipped logic with the divider's earlier TSPC p register 12.1 % (met); the earlier logic (whole-LSB steps, no ΔΣ) with the static p register 52.6 % (the bang-bang step 380 ns on transistors, 180 ns in the model). | Not found (attempt 2 of 3). The static register does not move the retiming: ckdiv rises 286–290 ps after a ckv rise with it, 300–303 ps with the TSPC one, 930 ps before the sampling edge in both. In all three runs the transistor leaves the model by 40–50 ps for a few cycles that the model does not have (edges 35–39 after the kick with the earlier logic, 37–39 with the TSPC register, 14–19 before the kick in the CI run); where they fall inside the settling count the figure moves by one reference cycle (11 %) or ten. Next: those cycles' codes (coarse, fine, p, the DTC code) against the model's, the DCO's bank transient after a coarse step (B15) among the candidates. | Pending. |
+
+## The loop at its tracking gains on transistors (the loop bench's tracking run, tt)
+
+| symptom | cause | fix |
+|---|---|---|
+| The first tracking run (development run `build/sim/track-tt`, 7a52d83) drifted from −17 to −91 ps over its 32 cycles (residual 21.7 ps RMS about −59.3 ps, all inside the window, 0 aid actions); the bench gave no figure ("codes changed in only 14 of 33 reference cycles") and, read offline, the model had no BBPD zero ("the decisions never change"). | The fine trim (open-loop error over the DCO bench's K_T, 68.4 fs, the mean over the bank) stepped −12 LSB from the stand-in's lock at fine 60 and moved the transistor DCO by 815 ppm for the 646 asked: it started 169 ppm fast, 3.4 ps a cycle against the 0.83 ps tracking step, which the integral (12/256 LSB a cycle) takes ~50 cycles to absorb. At the tracking gains the fine code holds for cycles at a time, and the update delay asked for a change in half the cycles. | A second trim for the tracking run, stepped by the fine gain the first one met (+2 LSB: +60.8 ppm, 0.38 LSB past the proportional step; the corners keep one trim). The update delay from eight code changes (`MIN_CODE_CHANGES`). |
+| The second run (`build/sim/track-tt2`) held −22 ps on transistors (2.94 ps RMS) but the model drifted 1.3 ps a cycle to −62 ps: `tracking_residual_agreement` +9.52 ps against its ±1 ps. | The model's DCO at the presets came from the open-loop run's last feedback period (1230.568 ps), 0.076 ps (62 ppm) short of the mean of its four settled periods (1230.644 ps): those periods scatter by about ±0.1 ps a DCO period past 145 ns. The acquisition runs' 20 ps steps hide such an error; the tracking integral does not. | The tracking comparison takes the mean of the settled open-loop periods (`preset_period(average=True)`): +0.25 ps (model 3.19 ps RMS about −24.52 ps) on that run's saved waves, offline; not yet in a bench run. The settling runs' comparisons keep the last period (their figures unmoved; their own check with the mean is open). |
+| The tracking chain is the longer of the bench's two chains at tt: 19.4 min wall against the settling chain's 15.8 (run `build/sim/track-tt2`), so the bench's wall grew by about 3.5 min. | The stand-in's straight-line fit is 1.38 ps off the DCO bench's grid at its worst code, and its lock at fine 60 lay 10 LSB off the transistor DCO's (fine 50): two trims and three transistor open-loop runs of 7.2 cycles (1.7–1.9 min each) follow an 80-cycle stand-in run (6.1 min). | Not made yet: the first trim from the settling chain's own open-loop run at the presets (−48.9 ppm at fine 51 in the same bench), or open-loop runs of 3.2 cycles at tt, would cut it below the settling chain. |

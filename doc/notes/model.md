@@ -336,6 +336,41 @@ block transistors, logic in `d_cosim`; 25 min wall: presets 3.5, open-loop run 1
 load 6.5–7; run folder `build/signoff/sulvo.sim.loop/spec/loop/tt`): aid step **1.99 %** (RMS; settled 200 ns in
 both, 2 aid actions in both), bang-bang step **16.28 %** (RMS; settled 220 ns model, 260 ns transistor: 15.4 %);
 `model_error_pct` = **16.28 %** (row ≤ 20 %). Only tt is compared.
+
+### At the tracking gains (tt, `tracking_*`, loop bench's tracking run)
+
+The loop bench's tracking chain (`tracking_run`, beside `whole_run` in its own thread and run sub-folder
+`tracking/`): the stand-in fitted at tt settles as at the corners (`lock_on_standin`, 80 cycles, the same
+settings), its settled coarse, mean fine and phase become the presets, the fine code is trimmed twice on
+transistor open-loop runs (the second step by the fine gain the first met), and 34 reference cycles run on every
+transistor from that phase at the shipped tracking gains (0.75 LSB proportional through the fine code's ΔΣ,
+α 12; `gear_cycles` 0 and the one acquisition step after the held edges at α 12, β 1; no phase step; aid on).
+The first two cycles are the held edges; 32 are judged. The model starts from those presets and the run's first
+error (`agreement.compare_tracking`), its blocks measured on the run and its last open-loop run (`tt_blocks`,
+the gear from the registers, the DCO at the presets from the mean of the settled open-loop periods). Residual:
+RMS about the mean, and the mean, over the judged cycles.
+
+Development run `build/sim/track-tt2` (`signoff sim signoff/sulvo.toml loop --corner tt`, the bench as at f3eb079;
+DTC extracted, the rest schematic):
+
+| figure | transistor | model (bench run: one open-loop period) | model (mean period, offline on the same waves) |
+|---|---|---|---|
+| presets | coarse 101, fine 50 (stand-in's lock at fine 60; trims −12, +2: −646.6 → +168.9 → +60.8 ppm open loop) | same | same |
+| residual RMS | 2.94 ps | 12.46 ps | 3.19 ps |
+| residual mean | −21.87 ps | −45.96 ps | −24.52 ps |
+| difference (model − transistor) | — | +9.52 ps RMS, −24.09 ps mean | +0.25 ps RMS, −2.65 ps mean |
+| DCO at presets | — | 1230.568 ps (period offset +0.532 ps) | 1230.644 ps (+0.607 ps) |
+| start phase, edge 0 | — | 912.7 ps | 911.5 ps |
+| update delay, retime lag, BBPD zero, DTC scale | — | 10.626 ns, 112.6 ps, −16.88 ps, 1.0086 | the same |
+| aid actions, outside the window, count errors | 0, 0 of 32, 0 of 34 | 0 | 0 |
+
+The transistor run holds −22 ps from its first judged edge, one edge in four 4–8 ps later than the other three
+(the DTC at one residue code), the fine code dithering 50–52. With one open-loop period the model's DCO ran 62 ppm
+fast and drifted 1.3 ps a cycle to −62 ps; the open-loop periods scatter by about ±0.1 ps a DCO period past
+145 ns, and the tracking integral (12/256 LSB a cycle) takes ~20 cycles to absorb 1 LSB. With the mean period the
+model follows the transistor within 8.0 ps on every judged edge (the residual RMS 0.25 ps apart, the mean 2.65 ps). ngspice CPU of the tracking chain: 17.97 min of the run's
+36.44 (stand-in open-loop 0.58, stand-in settling 6.09, three transistor open-loop runs 1.74 / 1.82 / 1.91, the
+tracking run 5.82 min for 34 cycles at 10.0 ms a point); wall 19.4 min against the settling chain's 15.8.
 Costs of the BBPD zero (±11.2 ps, ff_hot), the window's hysteresis (±27.4 ps, ss_cold) and the DTC's LSB and INL
 (ss_cold, INL shaped from the DTC note, not a measured table): `make model-detector-costs` (`model/detector_costs.py`,
 under a minute, on the committed parameter sets `tests/cases/logic_CORNER.json`; result committed as
