@@ -30,7 +30,7 @@ KICK_CYCLE = 16         # logic cycle of the second step
 STANDIN_CYCLES = 80
 # tt, beside the settling run: from a lock on the stand-in, cycles on transistors at the shipped tracking gains
 # (model.Settings' defaults) after the MAP_EDGES held edges; the first filter step after them runs at the
-# acquisition registers, set to the tracking gains for the run (TRACKING_START).
+# acquisition registers, set to the tracking gains for the run (tracking_settings).
 TRACKING_CYCLES = 32 + model.MAP_EDGES
 TRANSISTOR_CYCLES = 16 + model.MAP_EDGES
 TRANSISTOR_KICK_CYCLE = 3
@@ -657,7 +657,8 @@ def main():
             if os.environ.get("SULVO_LOOP_STANDIN") == "1":  # development runs only
                 (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
                 top = "sulvo_analog_standin"
-            # the tracking run beside the settling run: its own thread and sub-folder, so no wall time added
+            # the tracking run beside the settling run, in its own thread and sub-folder (at tt it ran 19.4 min
+            # wall against the settling chain's 15.8: design notes)
             tracking_job = pool.submit(tracking_run, settings, tau, centre, kt, presets, fit)
             if os.environ.get("SULVO_LOOP_TRACKING_ONLY") != "1":  # development runs only: the tracking run alone
                 whole_run(settings, tau, centre, top, presets)

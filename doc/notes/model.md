@@ -348,7 +348,8 @@ transistor from that phase at the shipped tracking gains (0.75 LSB proportional 
 The first two cycles are the held edges; 32 are judged. The model starts from those presets and the run's first
 error (`agreement.compare_tracking`), its blocks measured on the run and its last open-loop run (`tt_blocks`,
 the gear from the registers, the DCO at the presets from the mean of the settled open-loop periods). Residual:
-RMS about the mean, and the mean, over the judged cycles.
+RMS about the mean, and the mean, over the judged cycles. `SULVO_LOOP_TRACKING_ONLY=1` skips `whole_run` (development
+runs only: the tracking chain alone, ~22 CPU-minutes with the presets).
 
 Development run `build/sim/track-tt2` (`signoff sim signoff/sulvo.toml loop --corner tt`, the bench as at f3eb079;
 DTC extracted, the rest schematic):
