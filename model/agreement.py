@@ -14,6 +14,9 @@ MAX_WRONG_DECISIONS = 2   # decisions off any one BBPD zero (metastable ones wit
 KICK_SETTLED_CYCLES = 4   # the short corner run's settled phase: its last four cycles (two limit-cycle periods)
 MAX_DTC_SCALE_ERROR = 0.1  # the run's DTC against the bench's table: a deck's integration moves it by a few %
 MIN_CODE_SPREAD = 100e-12  # s: the run's codes must span this much DTC delay for a slope
+# Fewest cycles with a code change for the update delay's median: at the tracking gains the fine code holds for
+# cycles at a time (14 changes in 33 cycles in the first tt tracking run; half the cycles was asked before)
+MIN_CODE_CHANGES = 8
 
 
 class GridDco:
@@ -82,7 +85,7 @@ class TableDtc:
 
 def update_delay(t, coarse, fine, ref_edges):
     """Median time (s) from each reference edge to the first change of the codes the logic drives in that cycle;
-    cycles without a change are left out."""
+    cycles without a change are left out, and fewer than MIN_CODE_CHANGES cycles with one is an error."""
     t, coarse, fine = np.asarray(t, float), np.asarray(coarse, float), np.asarray(fine, float)
     codes = np.rint(coarse) * 256 + np.rint(fine)
     changed = t[1:][codes[1:] != codes[:-1]]
@@ -92,7 +95,7 @@ def update_delay(t, coarse, fine, ref_edges):
         inside = changed[(changed > a) & (changed < b)]
         if len(inside):
             delays.append(inside[0] - a)
-    if not delays or len(delays) < len(ref) // 2:
+    if len(delays) < MIN_CODE_CHANGES:
         raise ValueError(f"codes changed in only {len(delays)} of {max(len(ref) - 1, 0)} reference cycles")
     return float(np.median(delays))
 
@@ -329,26 +332,29 @@ def compare_kick(blocks, settings, error, first_index, kick_index, settled_cycle
             model, start)
 
 
-def preset_period(fb_edges, modulus, settled_from):
+def preset_period(fb_edges, modulus, settled_from, average=False):
     """DCO period (s) at the presets from an open-loop run (logic in reset, the divider at its preset modulus):
-    the last feedback period after settled_from over the modulus."""
+    the last feedback period after settled_from over the modulus; average: the mean of every feedback period after
+    settled_from (the open-loop periods scatter by about +-0.1 ps a DCO period past 145 ns at tt, +-80 ppm)."""
     fb = np.asarray(fb_edges, float)
     fb = fb[fb > settled_from]
     if len(fb) < 2 or modulus < 1:
         raise ValueError(f"{len(fb)} feedback edges after {settled_from * 1e9:.0f} ns: no period at the presets")
-    return float(fb[-1] - fb[-2]) / modulus
+    return float((fb[-1] - fb[0]) / (len(fb) - 1) if average else fb[-1] - fb[-2]) / modulus
 
 
 def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settled_from, settle, ref_edges, error,
-              vdd, t_ref=20e-9):
+              vdd, t_ref=20e-9, gears=None, average_period=False):
     """Blocks for the tt settling run, every fixed delay measured: the DCO grid moved to the period the open-loop
     run measured at the presets; the update delay from the settling run's codes; the BBPD zero from its
     decisions (read off the fine code), the window moved with it; the fixed delay from its ckv,
     ckdiv and ckfb edges against the model's DTC delay on the same edges (a first model run with the DTC's
-    zero-code delay alone gives those). Returns the blocks and the measured values."""
+    zero-code delay alone gives those). gears: the tracking gear at each update of ref_edges (True: tracking
+    gains), where the run's gear is known; None: read from the lock flag. average_period: the DCO period at the
+    presets from the mean open-loop period (preset_period). Returns the blocks and the measured values."""
     t, w = settle
     half = vdd / 2
-    measured = {"preset_period": preset_period(prerun_fb, settings.fcw >> 20, settled_from)}
+    measured = {"preset_period": preset_period(prerun_fb, settings.fcw >> 20, settled_from, average_period)}
     grid_dco = GridDco(dco_grid, dco_freqs)
     measured["period_offset"] = measured["preset_period"] - grid_dco.period(settings.preset_coarse,
                                                                            settings.preset_fine)
@@ -358,7 +364,9 @@ def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settl
     upd = measured["update_delay"]
     ref_edges = np.asarray(ref_edges, float)
     # the gear: tracking gains from the update after the lock flag rises (the flag rises with the gear's count)
-    tracking = np.interp(ref_edges + 0.5 * upd, t, w["lock"]) > half
+    tracking = np.interp(ref_edges + 0.5 * upd, t, w["lock"]) > half if gears is None else np.asarray(gears, bool)
+    if tracking.shape != ref_edges.shape:
+        raise ValueError(f"{tracking.shape} gears for {ref_edges.shape} reference edges")
     # the first MAP_EDGES updates after the release hold (their edges ran on the presets): decisions from the next.
     # ref_edges start at edge 1, so the filter's first step is the update of ref_edges[MAP_EDGES - 1] (edge
     # MAP_EDGES): the replay starts there, its integral and residue running on from the preset
@@ -459,3 +467,26 @@ def report(blocks, measured, steps, model, start, pct, ref_edges, error, first_i
         figure(f"model_error_{step}_step_rms_pct", steps[step].rms_pct)
         figure(f"model_error_{step}_step_pct", steps[step].pct)
     figure("model_error_pct", pct)
+
+
+def gear_updates(fine_after, gains, preset_fine):
+    """How many updates the fine codes show at the gains asked: bb_filter's arithmetic replayed from the preset with
+    one (alpha, prop) pair an update (2^-8 LSB), no other gear tried. A code that follows from neither decision at
+    its update's gains is an error, so the count is every update or none."""
+    if not len(gains) or any(len(pair) != 2 for pair in gains):
+        raise ValueError("one (alpha, prop) pair for each update")
+    filter_decisions(fine_after, [[tuple(pair)] for pair in gains], preset_fine)
+    return len(gains)
+
+
+def compare_tracking(blocks, settings, error, held):
+    """A run started in lock at the tracking gains: the model from its presets and first error (error[0] at
+    reference edge 1), and the residual (RMS about the mean, and the mean; s) of both over error[held:]. Returns
+    (transistor (rms, mean), model (rms, mean), model run, start phase)."""
+    error = np.asarray(error, float)
+    if error.ndim != 1 or not 0 <= held < len(error) - 1:
+        raise ValueError(f"{error.shape} errors with {held} held: fewer than two judged")
+    model, start = run_from(blocks, settings, error[0], 1, len(error) + 1)
+    mo = model["error"][1:]
+    return ((float(np.std(error[held:])), float(np.mean(error[held:]))),
+            (float(np.std(mo[held:])), float(np.mean(mo[held:]))), model, start)

@@ -133,12 +133,23 @@ def test_dtc_table_known_gains():
 
 
 def test_update_delay_and_retime_delays_known_edges():
-    ref = np.arange(1, 9) * T_REF
-    t = np.arange(0, 9 * T_REF, 0.1e-9)
+    ref = np.arange(1, 11) * T_REF
+    t = np.arange(0, 11 * T_REF, 0.1e-9)
     fine = np.floor((t - 10.6e-9) / T_REF) % 2 * 10 + 50      # changes 10.6 ns after each edge
     assert agreement.update_delay(t, np.full_like(t, 101), fine, ref) == pytest.approx(10.6e-9, abs=0.11e-9)
     with pytest.raises(ValueError):
         agreement.update_delay(t, np.full_like(t, 101), np.full_like(t, 50), ref)   # codes never move
+    # held codes in most cycles: eight changes give the delay, seven do not
+    ref = np.arange(1, 41) * T_REF
+    t = np.arange(0, 41 * T_REF, 0.1e-9)
+    for changes in (8, 7):
+        fine = np.floor(np.clip((t - 10.6e-9) / T_REF, 0, changes)) % 2 * 10 + 50
+        if changes == 8:
+            assert agreement.update_delay(t, np.full_like(t, 101), fine, ref) == pytest.approx(10.6e-9, abs=0.11e-9)
+        else:
+            with pytest.raises(ValueError):
+                agreement.update_delay(t, np.full_like(t, 101), fine, ref)
+    ref = np.arange(1, 9) * T_REF
     ckv = np.arange(0, 9 * T_REF, 1.23e-9)
     fb = ref + 40e-12
     div = np.array([ckv[ckv < f - 0.9e-9][-1] - 0.3e-9 for f in fb])  # the divider 0.3 ns before a ckv edge
@@ -155,6 +166,15 @@ def test_preset_period_reads_the_last_feedback_period():
     assert agreement.preset_period(fb, 8, 20e-9) == pytest.approx(19.7e-9 / 8)
     with pytest.raises(ValueError):
         agreement.preset_period(fb, 16, 60e-9)
+    with pytest.raises(ValueError):
+        agreement.preset_period(fb, 16, 60e-9, average=True)
+
+
+def test_preset_period_averages_the_settled_periods():
+    fb = np.cumsum([5e-9, 19.0e-9, 20.2e-9, 19.8e-9, 20.6e-9])          # settled from the second: 19.0 left out
+    assert agreement.preset_period(fb, 16, 20e-9, average=True) == pytest.approx(20.2e-9 / 16)
+    assert agreement.preset_period(fb, 16, 20e-9) == pytest.approx(20.6e-9 / 16)   # the last alone
+    assert agreement.preset_period(fb, 8, 20e-9, average=True) == pytest.approx(20.2e-9 / 8)
 
 
 def model_blocks(period_offset=0.0, kt_scale=1.0):
@@ -214,7 +234,7 @@ def test_short_kick_run_compares_the_bang_bang_step():
 def test_filter_decisions_replay_the_delta_sigma():
     # the model's own filter at a one-LSB tracking step: random decisions, the gear from update 20; the replay
     # reads every decision back from the codes where the sign of the code's move would not
-    s = loop.Settings(preset_fine=120, alpha_acq=288, beta_acq=18, alpha_trk=16, beta_trk=1,
+    s = loop.Settings(preset_fine=120, alpha_acq=288, beta_acq=18, alpha_trk=16, beta_trk=1, beta_trk_frac=0,
                       gear_cycles=20, **loop.COSIM_TIES)
     logic = loop.Logic(s)
     rng = np.random.default_rng(5)
