@@ -162,7 +162,7 @@ their references: the slow corner's +0.115 ns is not rechecked), `make model-swe
 | The loop bench's comparison gave no figure at any corner ("update 1: fine code 30 follows from neither decision"; ff_hot at update 0) on the merged logic (development runs `build/sim/loop-CORNER`, `signoff sim`). | The decision replay (bb_filter's arithmetic from the preset) began at `ref_edges[MAP_EDGES]`, but `ref_edges` start at edge 1, so the filter's first update, that of edge MAP_EDGES, is `ref_edges[MAP_EDGES - 1]`: the replay missed one step of the integral and the ΔΣ residue. The earlier reader took each update's move on its own, so the offset did not show. | The replay starts at the first update and the decisions from MAP_EDGES on are compared, as before; replayed on the three runs' saved waves before rerunning. |
 | Rerun (development runs of d8547dc): `model_agreement` 22.2 % at tt (row 20 %), 3.5 % at ss_cold, 1.1 % at ff_hot. At tt the aid step agrees (1.3 %); the bang-bang step of the 0.5·τ_dz kick settles in 180 ns on transistors and 220 ns in the model, two reference cycles (one, 11.2 %, in the CI run of 82dc858). The kicked edge jumps 200 ps on transistors and 172 ps in the model (edge 19 → 20: +0.7 → +201.3 ps against −15.7 → +156.0 ps). | Not found (attempt 1 of 3). Read so far: the decisions are aligned (1 of 78 on the wrong side of the fitted zero, gap 0.8 ps), the wrapper's ties match the model's settings, the DTC table reaches 15 taps. What moved the transistor run: the fine code's ΔΣ (the logic), the static p register (ckdiv to p 177–266 ps against 74–109 ps at tt). Next: the kick's code step against the table's delay on those codes, and the divider's new load time in the model's fixed delay. | Pending with its figure. |
 | Attempt 2, two more transistor runs at tt beside the CI run of 9a6af65 (22.2 %), each with the replay fixed: the shipped logic with the divider's earlier TSPC p register 12.1 % (met); the earlier logic (whole-LSB steps, no ΔΣ) with the static p register 52.6 % (the bang-bang step 380 ns on transistors, 180 ns in the model). | Not found (attempt 2 of 3). The static register does not move the retiming: ckdiv rises 286–290 ps after a ckv rise with it, 300–303 ps with the TSPC one, 930 ps before the sampling edge in both. In all three runs the transistor leaves the model by 40–50 ps for a few cycles that the model does not have (edges 35–39 after the kick with the earlier logic, 37–39 with the TSPC register, 14–19 before the kick in the CI run); where they fall inside the settling count the figure moves by one reference cycle (11 %) or ten. Next: those cycles' codes (coarse, fine, p, the DTC code) against the model's, the DCO's bank transient after a coarse step (B15) among the candidates. | Pending. |
-| Attempt 3, on the tt run of the loop bench of 0ceff63 (development run `build/sim/loop-tt`, 22.2 %, the same figure as CI's; the comparison replayed offline on its saved waves). | Not a block the model lacks: the figure is set by the bang-bang loop's divergence. Put back on the transistor's error before each edge and driven by the run's own decisions, the model's plant predicts the next edge within 1.9 ps rms (6.0 ps worst) over the 78 compared edges, and its fine codes are the run's at every update. Left free, the model is 10.7 ps off the run at edge 12 (the sum of those few-ps misses), where the run's error lies 4 ps from the BBPD zero: that one decision differs, and the two loops' limit cycles run apart from there (the 40–50 ps "excursions" of attempt 2). The settling count then turns on whether one limit-cycle swing after the slew leaves the quarter-kick band: the BBPD zero moved by +0.5 / +1.0 / −1.0 ps gives 33.3 / 12.9 / 22.2 %, the first error moved by −1 ps 12.9 %; a plant fitted closer to the run (fine gain ×1.03 and the period change 0.25–0.75 ns later: one-step 1.48 ps rms) gives 111 %. | No model change kept: none that fits the run better lowers the figure. The loop bench prints the plant's one-step figures beside the comparison (`model_one_step_ps_rms`, `_max`; `agreement.one_step_misses`, tests). The row stays pending after three attempts with 22.2 % at tt, the figure of this design (12.1 % with the earlier TSPC p register, attempt 2). |
+| Attempt 3, on the tt run of the loop bench of 0ceff63 (development run `build/sim/loop-tt`, 22.2 %, the same figure as CI's; the comparison replayed offline on its saved waves). | Not a block the model lacks: the figure is set by the bang-bang loop's divergence. Put back on the transistor's error before each edge and driven by the run's own decisions, the model's plant predicts the next edge within 1.9 ps rms (6.0 ps worst) over the 78 compared edges, and its fine codes are the run's at every update. Left free, the model is 10.7 ps off the run at edge 12 (the sum of those few-ps misses), where the run's error lies 4 ps from the BBPD zero: that one decision differs, and the two loops' limit cycles run apart from there (the 40–50 ps "excursions" of attempt 2). The settling count then turns on whether one limit-cycle swing after the slew leaves the quarter-kick band: the BBPD zero moved by +0.5 / +1.0 / −1.0 ps gives 33.3 / 12.9 / 22.2 %, the first error moved by −1 ps 12.9 %; a plant fitted closer to the run (fine gain ×1.03 and the period change 0.25–0.75 ns later: one-step 1.48 ps rms) gives 111 %; the DCO at the presets from the mean of the settled open-loop periods (as the tracking comparison takes it) gives 22.2 % again (one-step 1.97 ps rms). | No model change kept: none that fits the run better lowers the figure. The loop bench prints the plant's one-step figures beside the comparison (`model_one_step_ps_rms`, `_max`; `agreement.one_step_misses`, tests). The row stays pending after three attempts with 22.2 % at tt, the figure of this design (12.1 % with the earlier TSPC p register, attempt 2). |
 
 ## Worst spur to −45 dBc in the shipped state: the stage weights' leak
 
