@@ -33,7 +33,7 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`) |
 | DTC, drawn | `dtc_range`, `dtc_extracted_*`, own code-step rows; DRC, LVS, extraction | met (extracted); `sulvo_dtc` SIGNOFF PASS |
 | power | `power` | 10.28 mW at tt, analog blocks (extracted DTC); logic 9.46 mW beside it (routed flow, 10 % of nets toggling a cycle, the flow's fifth run, not rerun) |
-| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement`, own `tracking_*` | locked at every corner: at tt on transistors, 80 cycles, −15.3 ppm, 2 aid actions; corners 18 transistor cycles from the stand-in's lock, +2.3 / −16.7 ppm; `model_agreement` 22.2 / 3.5 / 1.1 %: **missed at tt** (row 20 %, pending after three attempts: the bang-bang step settles two reference cycles apart, set by one decision near the BBPD zero; the plant predicts each edge within 1.9 ps rms; design notes). At the shipped tracking gains (tt, 32 cycles on transistors from the stand-in's lock, development run `build/sim/track-tt2`): all inside the window, 0 aid actions, 0 count errors, residual 2.94 ps RMS about −21.9 ps; the model's residual **missed** in that run (+9.52 ps, row ±1 ps, pending; +0.25 ps with the fix, offline on the same waves) |
+| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement`, own `tracking_*` | locked at every corner: at tt on transistors, 80 cycles, −15.3 ppm, 2 aid actions; corners 18 transistor cycles from the stand-in's lock, +2.3 / −16.7 ppm; `model_agreement` 22.2 / 3.5 / 1.1 %: **missed at tt** (row 20 %, pending after three attempts: the bang-bang step settles two reference cycles apart, set by one decision near the BBPD zero; the plant predicts each edge within 1.9 ps rms; design notes). At the shipped tracking gains (tt, 32 cycles on transistors from the stand-in's lock, development run `build/sim/loop-tt` of the merged main): all inside the window, 0 aid actions, 0 count errors, residual 2.94 ps RMS about −21.9 ps; the model's 3.19 ps, +0.25 ps apart (row ±1 ps) |
 | model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met in the shipped state: hop 12.26 / 10.0 / 19.9 µs, cold start 12.57 / 15.57 / 14.17 µs, spur −43.5 / −41.8 / −40.6 dBc (−37.6 dBc worst of five mismatch samples; the project's −45 not met), gain error 0.073 / 0.100 / 0.003 % |
 | noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.55 / 1.68 / 2.20 MHz, jitter 2.84 ps at tt (3.18 / 2.35 ps at the corners), tracking step 12/16 fine LSB through the fine code's ΔΣ; the linear form's own check (`model_linear_check`, within 20 %) −2.5 / −14.5 / +3.8 % |
 | logic | `logic_bench`, `logic_reset` and their cases | met (RTL): 0 failures in 9 cases, worst integer hop 19.0 µs, the fractional hop 29.4 µs (30 µs judge); reset 0 unknown of 73, with the clock stopped while the pin pulses too |

@@ -429,6 +429,9 @@ fast and drifted 1.3 ps a cycle to −62 ps; the open-loop periods scatter by ab
 model follows the transistor within 8.0 ps on every judged edge (the residual RMS 0.25 ps apart, the mean 2.65 ps). ngspice CPU of the tracking chain: 17.97 min of the run's
 36.44 (stand-in open-loop 0.58, stand-in settling 6.09, three transistor open-loop runs 1.74 / 1.82 / 1.91, the
 tracking run 5.82 min for 34 cycles at 10.0 ms a point); wall 19.4 min against the settling chain's 15.8.
+The next bench run, `build/sim/loop-tt` on the merged main (the mean period in the bench), read the same: transistor
+2.94 ps RMS about −21.87 ps, model 3.19 ps about −24.52 ps, +0.25 ps apart; the tracking chain 19.4 ngspice
+CPU-minutes of the bench's 37.6.
 Costs of the BBPD zero (±11.2 ps, ff_hot), the window's hysteresis (±27.4 ps, ss_cold) and the DTC's LSB and INL
 (ss_cold, INL shaped from the DTC note, not a measured table): `make model-detector-costs` (`model/detector_costs.py`,
 under a minute, on the committed parameter sets `tests/cases/logic_CORNER.json`; result committed as
