@@ -33,15 +33,15 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 | DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`) |
 | DTC, drawn | `dtc_range`, `dtc_extracted_*`, own code-step rows; DRC, LVS, extraction | met (extracted); `sulvo_dtc` SIGNOFF PASS |
 | power | `power` | 10.28 mW at tt, analog blocks (extracted DTC); logic 9.46 mW beside it (routed flow, 10 % of nets toggling a cycle, the flow's fifth run, not rerun) |
-| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement`, own `tracking_*` | locked at every corner: at tt on transistors, 80 cycles, −15.3 ppm, 2 aid actions; corners 18 transistor cycles from the stand-in's lock, +2.3 / −16.7 ppm; `model_agreement` 22.2 / 3.5 / 1.1 %: **missed at tt** (row 20 %, pending after three attempts: the bang-bang step settles two reference cycles apart, set by one decision near the BBPD zero; the plant predicts each edge within 1.9 ps rms; design notes). At the shipped tracking gains (tt, 32 cycles on transistors from the stand-in's lock, development run `build/sim/loop-tt` of the merged main): all inside the window, 0 aid actions, 0 count errors, residual 2.94 ps RMS about −21.9 ps; the model's 3.19 ps, +0.25 ps apart (row ±1 ps) |
-| model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met in the shipped state: hop 12.26 / 10.0 / 19.9 µs, cold start 12.57 / 15.57 / 14.17 µs, spur −43.5 / −41.8 / −40.6 dBc (−37.6 dBc worst of five mismatch samples; the project's −45 not met), gain error 0.073 / 0.100 / 0.003 % |
-| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.55 / 1.68 / 2.20 MHz, jitter 2.84 ps at tt (3.18 / 2.35 ps at the corners), tracking step 12/16 fine LSB through the fine code's ΔΣ; the linear form's own check (`model_linear_check`, within 20 %) −2.5 / −14.5 / +3.8 % |
-| logic | `logic_bench`, `logic_reset` and their cases | met (RTL): 0 failures in 9 cases, worst integer hop 19.0 µs, the fractional hop 29.4 µs (30 µs judge); reset 0 unknown of 73, with the clock stopped while the pin pulses too |
+| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement`, own `tracking_*` | locked at every corner: at tt on transistors, 80 cycles, −15.3 ppm, 2 aid actions; corners 18 transistor cycles from the stand-in's lock, +2.3 / −16.7 ppm; `model_agreement` 22.2 / 3.5 / 1.1 %: **missed at tt** (row 20 %, pending after three attempts: the bang-bang step settles two reference cycles apart, set by one decision near the BBPD zero; the plant predicts each edge within 1.9 ps rms; design notes). At the shipped tracking gains (tt, 32 cycles on transistors from the stand-in's lock, own rows): all inside the window, 0 aid actions, 0 count errors, residual 2.94 ps RMS about −21.9 ps; the model's 3.19 ps, +0.25 ps apart (row ±1 ps) |
+| model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met in the shipped state: hop 12.26 / 10.0 / 19.9 µs, cold start 12.57 / 15.57 / 14.17 µs, spur −50.0 / −48.2 / −47.4 dBc (−45.9 dBc worst of five mismatch samples; the project's −45 met), gain error 0.007 / 0.088 / 0.027 % |
+| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](doc/notes/noise.md), [phase noise by source](doc/phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.69 / 1.58 / 2.25 MHz, jitter 2.90 ps at tt (3.25 / 2.32 ps at the corners), tracking step 12/16 fine LSB through the fine code's ΔΣ; the linear form's own check (`model_linear_check`, within 20 %) +6.7 / −18.3 / −1.6 % |
+| logic | `logic_bench`, `logic_reset` and their cases | met (RTL): 0 failures in 9 cases, worst integer hop 19.0 µs, the fractional hop 25.3 µs (30 µs judge); reset 0 unknown of 73, with the clock stopped while the pin pulses too |
 | flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast`, `logic_power` | pending, no CI bench: the fifth run by hand (before this logic) routed to 0 violations, 18 021 cells, +0.115 / +0.613 ns at the slow corner, +2.698 / +0.191 ns at the fast one, 9.46 mW (row 4 mW); [flow note](doc/notes/flow.md) |
 | supply | `supply_*`, `dco_range_high_margin` | not built (pending) |
-| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | all four caught: `mmd_pbit_order` 48 of 48 loop-rate periods wrong at every corner; `dtc_fine_bits` `dtc_gain_error` 2.91 % at ff_hot (0.59 / 0.07 % at tt / ss_cold), worst spur −37.9 / −44.7 / −23.4 dBc |
+| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | all four caught: `mmd_pbit_order` 48 of 48 loop-rate periods wrong at every corner; `dtc_fine_bits` `dtc_gain_error` 1.99 % at ff_hot (0.06 % and below 1 % at tt / ss_cold) |
 
-Figures are from the clean-clone CI run of 9a6af65 (40.2 min, [CI note](doc/notes/ci.md)), every model and logic
+Figures are from the clean-clone CI run of 3ddd99b (47.2 min, [CI note](doc/notes/ci.md)), every model and logic
 figure in the shipped state: the registers' reset values (`rtl/regs.sv`, `model.Settings`' defaults), a cold start
 with every LMS on, the tracking step 0.75 fine LSB through the fine code's first-order ΔΣ, the stage weights
 learning (μ_w 2, one update in eight leaking toward 2^k taps), the gain LMS at μ_g 7 after 1024 cycles at μ_g + 1.

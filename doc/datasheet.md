@@ -177,26 +177,26 @@ marked.
 
 In the shipped state (the register reset of `rtl/regs.sv`: tracking step 0.75 LSB through the fine code's ΔΣ,
 μ_g 7 (μ_g + 1 for the first 1024 cycles with the fraction on), μ_w 2 with the weights' leak, every LMS on), from
-the **clean-clone CI run of 9a6af65** (40.2 min, `doc/notes/ci.md`); these rows supersede the same rows in the
+the **clean-clone CI run of 3ddd99b** (47.2 min, `doc/notes/ci.md`); these rows supersede the same rows in the
 table below, which keeps the figures from before the shipped state:
 
 | row | limit | tt / ss_cold / ff_hot | view, bench | state |
 |---|---|---|---|---|
 | `hop_settling` | ≤ 30 µs | 12.26 / 10.0 / 19.9 µs (a cold start at 600 MHz, then the hop) | model, `model` | met |
 | `cold_start` | ≤ 100 µs | 12.57 / 15.57 / 14.17 µs (gain presets 0.7, 1.0, 1.3) | model, `model` | met |
-| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 2.55 / 1.68 / 2.20 MHz (estimates; noise part from a preset start, its DCO one band) | model on simulated noise, `model` | met |
-| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 2.84 / 3.18 / 2.35 ps (estimates) | model on simulated noise, `model` | met |
-| `model_linear_check` | ±20 % | −2.5 / −14.5 / +3.8 % | model, `model` | met |
-| `fractional_spur` | ≤ −35 dBc (own −45) | −43.5 / −41.8 / −40.6 dBc (read after 32 768 settling cycles, from a preset start) | model, `spur` | met (own −45 not met) |
-| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.073 / 0.100 / 0.003 % | model, `spur` | met |
-| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −44.8, −43.4, −43.0, −37.6, −41.8 dBc; 0.001, 0.023, 0.412, 0.018, 0.029 % | model, `spur` | met (own −45 not met) |
+| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 2.69 / 1.58 / 2.25 MHz (estimates; noise part from a preset start, its DCO one band) | model on simulated noise, `model` | met |
+| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 2.90 / 3.25 / 2.32 ps (estimates) | model on simulated noise, `model` | met |
+| `model_linear_check` | ±20 % | +6.7 / −18.3 / −1.6 % | model, `model` | met |
+| `fractional_spur` | ≤ −35 dBc (own −45) | −50.0 / −48.2 / −47.4 dBc (read after 32 768 settling cycles, from a preset start) | model, `spur` | met (own −45 met) |
+| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.007 / 0.088 / 0.027 % | model, `spur` | met |
+| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −53.1, −48.4, −50.4, −45.9, −49.9 dBc; 0.005, 0.015, 0.035, 0.006, 0.009 % | model, `spur` | met (own −45 met) |
 | `lock_*`, `lock_frequency`, `frequency_aid_acts` | locked; ±100 ppm; ≥ 1 | locked at every corner (80 / 18 / 18 transistor cycles), −15.3 / +2.3 / −16.7 ppm, 2 / 2 / 2 aid actions | extracted, `loop` (corners: the stand-in's settling, then transistors) | met |
 | `model_agreement` | ≤ 20 % | 22.2 / 3.5 / 1.1 % (tt: the aid step 1.3 %, the bang-bang step 22.2 %: 180 ns on transistors, 220 ns in the model) | model against `loop` | **missed at tt**, pending after three attempts |
 | `power` | ≤ 35 mW at tt | 10.28 mW | extracted, `power` | met |
-| `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 29.4 µs) | RTL, `logic` | met |
+| `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 25.3 µs) | RTL, `logic` | met |
 | `logic_reset` | 0 unknown | 0 of 73 (the clock-stopped run too) | RTL, `reset` | met |
-| `tracking_transistors`, `tracking_inside`, `tracking_aid_idle`, `tracking_count` (own, tt) | ≥ 32 cycles; 0 outside; 0 actions; 0 errors | 32 cycles at the tracking gains (bb_filter's arithmetic replayed on the run's fine codes), all 32 inside the ±386.4 ps window, 0 aid actions, 0 ckv count errors in 34 divider cycles; residual 2.94 ps RMS about −21.87 ps (one edge in four 4–8 ps later than the other three: the DTC at one residue code) | extracted, `loop` tracking run (development run `build/sim/loop-tt` of the merged main, `signoff sim`; logic in `d_cosim` with the ties and departures of Modes) | met |
-| `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | +0.25 ps (model 3.19 ps RMS about −24.52 ps, mean difference −2.65 ps; the model's DCO at the presets from the mean of the settled open-loop periods; one period, 62 ppm fast, had given +9.52 ps in `build/sim/track-tt2`) | model against `loop` tracking run (the same run) | met |
+| `tracking_transistors`, `tracking_inside`, `tracking_aid_idle`, `tracking_count` (own, tt) | ≥ 32 cycles; 0 outside; 0 actions; 0 errors | 32 cycles at the tracking gains (bb_filter's arithmetic replayed on the run's fine codes), all 32 inside the ±386.4 ps window, 0 aid actions, 0 ckv count errors in 34 divider cycles; residual 2.94 ps RMS about −21.87 ps (one edge in four 4–8 ps later than the other three: the DTC at one residue code) | extracted, `loop` tracking run (logic in `d_cosim` with the ties and departures of Modes; the same figures in the development run `build/sim/loop-tt`) | met |
+| `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | +0.25 ps (model 3.19 ps RMS about −24.52 ps, mean difference −2.65 ps; the model's DCO at the presets from the mean of the settled open-loop periods; one period, 62 ppm fast, had given +9.52 ps in `build/sim/track-tt2`) | model against `loop` tracking run | met |
 
 With the weights' leak on the stages in use and `lms_hp` 3 (the register reset of this state), the spur and gain
 rows from the spur bench's model part rerun on the DTC tables of this branch's spur runs (`build/sim/spur-ff_hot`,
@@ -294,7 +294,7 @@ From `signoff/pending`:
 |---|---|
 | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand in the flow's fifth run, equal to the third (0 violations, 18 021 cells, +0.115 / +0.191 ns worst slack slow / fast), but no CI bench: the flow takes 50.5 min and 240 CPU-min on eight threads with nothing else running (86 min on 3 threads at a load near 8), and its rows come after every other locked row, 79 min into the sign-off: with it CI would pass 120 min |
 | `logic_power` | 9.46 mW by hand in the flow's fifth run (row 4 mW), no CI bench: the logic is to be made leaner |
-| `model_agreement` | missed at tt in the CI run of 9a6af65: 22.2 % (row 20 %), the bang-bang step settling 180 ns on transistors against 220 ns in the model; 3.5 / 1.1 % at ss_cold / ff_hot met; three attempts in the design notes: the model's plant predicts each edge of the run within 1.9 ps rms (`model_one_step_ps_rms`), and the figure is set by the bang-bang loop's divergence from one decision near the BBPD zero (±1 ps of that zero moves it 12.9–33.3 %) |
+| `model_agreement` | missed at tt in the CI runs of 9a6af65 and 3ddd99b: 22.2 % (row 20 %), the bang-bang step settling 180 ns on transistors against 220 ns in the model; 3.5 / 1.1 % at ss_cold / ff_hot met; three attempts in the design notes: the model's plant predicts each edge of the run within 1.9 ps rms (`model_one_step_ps_rms`), and the figure is set by the bang-bang loop's divergence from one decision near the BBPD zero (±1 ps of that zero moves it 12.9–33.3 %) |
 | `supply_step_lock`, `supply_drift_lock`, `supply_ripple_spur`, `supply_transfer_check`, `dco_range_high_margin` | not built: the DCO on its own regulated rail and the blocks' supply transfers in the model |
 
 Not on that list, for the integrator:
@@ -314,8 +314,8 @@ Not on that list, for the integrator:
   `tracking_*`), with the wrapper's ties (preset start, LMS off, relock and carry off) and the run's two departures
   (Modes). The tracking chain runs beside the settling run and is now the longer of the two at
   tt (19.4 against 15.8 min wall; design notes).
-- The project's own targets not met in the shipped state: jitter 3.18 ps at ss_cold (target 3 ps is set at tt,
-  2.84 ps there). The worst spur, −43.5 / −41.8 / −40.6 dBc and −37.6 dBc in a mismatch sample in the CI run of
-  9a6af65, reads −50.0 / −48.2 / −47.4 and at most −45.9 dBc with the leak of the stages in use and `lms_hp` 3
-  (model on the DTC tables of this branch's spur runs; no CI run of it yet). The logic bench's fractional hop
-  settles in 25.3 µs against its 30 µs judge (29.4 µs before the leak change).
+- The project's own targets in the shipped state (CI run of 3ddd99b): jitter 2.90 ps at tt (target 3 ps, set at tt;
+  3.25 ps at ss_cold), the worst spur −50.0 / −48.2 / −47.4 dBc and −45.9 dBc at worst in the mismatch samples
+  (target −45; −43.5 / −41.8 / −40.6 and −37.6 dBc before the leak of the stages in use and `lms_hp` 3), the
+  bandwidth 1.58 MHz at ss_cold (target 1.5–3). The logic bench's fractional hop settles in 25.3 µs against its
+  30 µs judge (29.4 µs before the leak change).

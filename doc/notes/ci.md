@@ -4,6 +4,37 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## Run of 3ddd99b (2026-12-22, afternoon)
+
+Exit 0 in 2829 s (47.2 min). `make test` 413 passed, 3 listed misses; `sulvo` SIGNOFF OPEN, spec 52 of 63 in
+2431 s, every failure on the pending list (the five flow rows, the five supply rows, `model_agreement` at tt after
+three attempts), faults 3 of 3 in 299 s; `sulvo_dtc` SIGNOFF PASS. New in the run: the loop bench's tracking chain
+at tt (five own rows, all met) and the stage weights' leak of the stages in use (the spur rows; no ngspice change).
+
+| part, bench | ngspice CPU, min | run of ff912be (morning), min | decks changed |
+|---|---|---|---|
+| spec: `loop` (tt / ss_cold / ff_hot) | 88.6 (44.1 / 22.2 / 22.3) | 59.6 | tt: the tracking chain added; the rest the same decks |
+| spec: `model` | 56.5 | 45.4 | no |
+| spec: `spur` | 49.3 | 41.1 | no |
+| spec: `dcc` | 37.9 | 38.1 | no |
+| spec: `divider`, `divider_rates` | 22.7, 4.4 | 18.6, 4.6 | no |
+| spec: `dtc` | 20.7 | 18.5 | no |
+| spec: `dco` | 20.3 | 16.3 | no |
+| spec: `power`, `postdiv` | 1.4, 0.5 | 1.5, 0.5 | no |
+| faults: `dtc_fine_bits`, `mmd_pbit_order` | 15.0, 4.8 | 13.2, 4.5 | no |
+| `sulvo_dtc` | 7.5 | 6.2 | no |
+| all | 329.5 | 268.1 | |
+
+Against the run of ff912be the totals are 23 % and 21 % up, past the 10 % allowed, and most of it comes from
+decks that did not change: `dco`, `divider`, `model`, `spur` and `sulvo_dtc` read 20–25 % more CPU for the same
+decks, `dtc` 12 %, `dcc` and `divider_rates` the same. The same deck's CPU moves with the machine's load: the tt
+settling run (`settle.sp`, 80 cycles, every block as transistors) took 714 s alone at 13:35 (load ~3), 753 s beside
+the model bench at 15:00 (load ~5) and 958 s in this run (load ~20). What the change adds by design is the
+tracking chain, 19.4 CPU-min at light load (the development runs of 0ceff63 and of the merged main, the same day:
+the tt loop bench 17.0 → 37.6 CPU-min, its settling chain 17.0 → 18.2), 7.2 % of the run of ff912be; in this
+run's loop bench at tt it took about 25 of the 44.1. Not measured: the old main rerun beside this one under the
+same load, which alone would compare the two bench by bench on equal terms.
+
 ## Run of ff912be (2026-12-22)
 
 Exit 0 in 2337 s (39.0 min), the same verdicts and figures as the run of 9a6af65 below (docs and the pending
