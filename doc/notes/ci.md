@@ -32,7 +32,7 @@ settling run (`settle.sp`, 80 cycles, every block as transistors) took 714 s alo
 the model bench at 15:00 (load ~5) and 958 s in this run (load ~20). What the change adds by design is the
 tracking chain, 19.4 CPU-min at light load (the development runs of 0ceff63 and of the merged main, the same day:
 the tt loop bench 17.0 → 37.6 CPU-min, its settling chain 17.0 → 18.2), 7.2 % of the run of ff912be; in this
-run's loop bench at tt it took about 25 of the 44.1. Not measured: the old main rerun beside this one under the
+run's loop bench at tt it took 22.3 of the 44.1. Not measured: the old main rerun beside this one under the
 same load, which alone would compare the two bench by bench on equal terms.
 
 ## Run of ff912be (2026-12-22)
