@@ -361,13 +361,16 @@ the logic's size) are later work and stand in ``signoff/pending`` where they hav
      - gain and stage weights share one scale that only the fine stage sees: at ff_hot the gain fell 76 % in
        266 000 cycles with w2 and w3 following
      - serious
-     - one weight update in eight leaks toward 2^k taps of the ratio (pins the shared scale); the gain LMS steps
-       twice as far for 1024 cycles after the fraction turns on, so the gain settles before the weights take it
-       up. Long run on each corner's spur table: 1500-cycle error ≤ 0.014 %, worst over 10^6 cycles 0.28 %;
-       on the model bench's 14-code table not met at ss_cold (1.37 %) and ff_hot (−1.70 %). The leak costs spur
-       margin: worst −42.8 / −41.6 / −40.5 dBc against the project's −45 (row −35 met)
+     - one weight update in eight leaks: the stages in use step together toward their 2^k taps' sum (pins the
+       shared scale), a stage out of use toward its own, and one leak step in four pins every stage; the gain
+       LMS steps twice as far for 1024 cycles after the fraction turns on, so the gain settles before the
+       weights take it up. Long run on each corner's spur table: 1500-cycle error ≤ 0.014 %, worst over 10^6
+       cycles 0.28 % (ff_hot with the leak of the stages in use: 0.031 %, at most 0.083 %); on the model
+       bench's 14-code table not met at ss_cold (1.37 %) and ff_hot (−1.70 %). Worst spur −50.0 / −48.2 /
+       −47.4 dBc, −45.9 in the mismatch samples (CI run of 3ddd99b; a leak of each weight toward its own 2^k
+       taps had cost −43.5 / −41.8 / −40.6)
      - ``make model-calibration`` (``doc/notes/model.md``); logic bench cold starts (gain within 2 % at 1500
-       cycles; −0.38 / −0.22 / +0.48 % in the model on the bench's parameter sets)
+       cycles; −0.20 / +0.20 / +0.92 % in the model on the bench's parameter sets)
    * - B4
      - the linear form counted the DTC's deterministic residue as white quantisation noise
      - minor

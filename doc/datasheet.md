@@ -198,20 +198,6 @@ table below, which keeps the figures from before the shipped state:
 | `tracking_transistors`, `tracking_inside`, `tracking_aid_idle`, `tracking_count` (own, tt) | ≥ 32 cycles; 0 outside; 0 actions; 0 errors | 32 cycles at the tracking gains (bb_filter's arithmetic replayed on the run's fine codes), all 32 inside the ±386.4 ps window, 0 aid actions, 0 ckv count errors in 34 divider cycles; residual 2.94 ps RMS about −21.87 ps (one edge in four 4–8 ps later than the other three: the DTC at one residue code) | extracted, `loop` tracking run (logic in `d_cosim` with the ties and departures of Modes; the same figures in the development run `build/sim/loop-tt`) | met |
 | `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | +0.25 ps (model 3.19 ps RMS about −24.52 ps, mean difference −2.65 ps; the model's DCO at the presets from the mean of the settled open-loop periods; one period, 62 ppm fast, had given +9.52 ps in `build/sim/track-tt2`) | model against `loop` tracking run | met |
 
-With the weights' leak on the stages in use and `lms_hp` 3 (the register reset of this state), the spur and gain
-rows from the spur bench's model part rerun on the DTC tables of this branch's spur runs (`build/sim/spur-ff_hot`,
-`spur-ss_cold`, `spur-tt-samples`: schematic blocks, the DTC extracted; model, not yet a CI run), and the logic
-bench rerun (`signoff sim signoff/sulvo.toml logic --corner tt`); these supersede the rows above:
-
-| row | limit | tt / ss_cold / ff_hot | view, bench | state |
-|---|---|---|---|---|
-| `fractional_spur` | ≤ −35 dBc (own −45) | −50.0 / −48.2 / −47.4 dBc (ff_hot also from the bench rerun on the change, `build/sim/spur-ff_hot-leak`: −47.4 dBc, 0.027 %) | model on the runs' tables, `spur` | met (own −45 met) |
-| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.007 / 0.088 / 0.027 % | model on the runs' tables, `spur` | met |
-| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −53.1, −48.4, −50.4, −45.9, −49.9 dBc; 0.005, 0.015, 0.035, 0.006, 0.009 % | model on the runs' tables, `spur` | met (own −45 met) |
-| `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 25.3 µs) | RTL, `logic` | met |
-| `loop_bandwidth`, `jitter` (ff_hot) | 1–5 MHz (own 1.5–3); ≤ 12 ps | 2.25 MHz, 2.32 ps at ff_hot (estimates; tt and ss_cold not rerun) | model on simulated noise, `model` (its model part rerun on the ff_hot run's record) | met |
-| `hop_settling`, `cold_start`, `model_linear_check` (ff_hot) | ≤ 30 µs; ≤ 100 µs; ±20 % | 19.9 µs, 14.17 µs, −1.6 % at ff_hot | model, `model` (the same record) | met |
-
 Specification rows (`signoff/sulvo.limits.toml`):
 
 | row | limit | figure | view, bench | state |
