@@ -4,6 +4,41 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## The same day's comparison: the last landed main (0ceff63) rerun at 17:03
+
+The clean-clone CI of 0ceff63 (the main before the tracking chain and the leak of the stages in use), run after
+the two below on the same machine: exit 0 in 2841 s (47.4 min), `sulvo` SIGNOFF OPEN, spec 47 of 58 in 2468 s,
+faults 3 of 3 in 266 s; ngspice CPU 333.7 min (its morning run, ff912be's decks, had taken 268.1).
+
+| bench | 0ceff63 at 17:03 | 3ddd99b at 15:18 | 1cae8ad at 16:08 |
+|---|---|---|---|
+| `loop` (tt / ss_cold / ff_hot) | 80.2 (26.4 / 26.6 / 27.2) | 88.6 (44.1 / 22.2 / 22.3) | 98.8 |
+| `model` | 62.1 | 56.5 | 60.1 |
+| `spur` | 53.7 | 49.3 | 52.8 |
+| `dcc` | 40.4 | 37.9 | 42.2 |
+| `divider`, `divider_rates` | 23.4, 4.8 | 22.7, 4.4 | 26.7, 5.1 |
+| `dtc` | 20.8 | 20.7 | 25.2 |
+| `dco` | 20.3 | 20.3 | 24.0 |
+| `power`, `postdiv` | 1.5, 0.5 | 1.4, 0.5 | 1.7, 0.6 |
+| faults `dtc_fine_bits`, `mmd_pbit_order` | 13.6, 4.4 | 15.0, 4.8 | 16.1, 5.0 |
+| `sulvo_dtc` | 7.8 | 7.5 | 8.1 |
+| all, ngspice CPU-min | 333.7 | 329.5 | 366.4 |
+| wall | 2841 s | 2829 s (−0.4 %) | 3123 s (+9.9 %) |
+
+Against the last landed main on the same afternoon the new main's runs read −1.3 % and +9.8 % CPU, −0.4 % and
++9.9 % wall: within the 10 % allowed. The tt settling deck, the same in all three, took 958, 1023 and 1155 s, so a
+run's load and the hour move each bench by 10–20 %; the loop's tracking chain (19.4 CPU-min at light load, 22.3 in
+the run of 3ddd99b) is the one deck set the change adds.
+
+## Run of 1cae8ad (2026-12-22, afternoon, started 16:08)
+
+The same code as 3ddd99b (docs changed): exit 0 in 3123 s (52.1 min), the same verdicts and figures (`sulvo`
+SIGNOFF OPEN, spec 52 of 63 in 2700 s, faults 3 of 3 in 313 s; `sulvo_dtc` SIGNOFF PASS; `make test` 413 passed
+in 88 s against 82 s). ngspice CPU 366.4 min, 11 % over the run of 3ddd99b an hour before on the same decks:
+`loop` 98.8, `model` 60.1, `spur` 52.8, `dcc` 42.2, `divider` 26.7 and `divider_rates` 5.1, `dtc` 25.2, `dco`
+24.0, `power` 1.7, `postdiv` 0.6; faults `dtc_fine_bits` 16.1, `mmd_pbit_order` 5.0; `sulvo_dtc` 8.1. The tt
+settling deck took 1023 s (958 s an hour before). The machine ran slower through the afternoon.
+
 ## Run of 3ddd99b (2026-12-22, afternoon)
 
 Exit 0 in 2829 s (47.2 min). `make test` 413 passed, 3 listed misses; `sulvo` SIGNOFF OPEN, spec 52 of 63 in
