@@ -236,9 +236,9 @@ def one_step_misses(blocks, settings, error, early, start, held=loop.MAP_EDGES):
         decisions = plant.compare()
         if k >= 1 and not plant.restarting:
             e = error[k - 1]
-            if k - 1 >= held:
-                misses.append(e - plant.err)
             shift = e - plant.err
+            if k - 1 >= held:
+                misses.append(shift)
             plant.t_div, plant.t_fb, plant.err = plant.t_div + shift, plant.t_fb + shift, e
             decided = early[k - 1 - held] if k - 1 >= held else e < b.bbpd_zero
             decisions = (bool(decided), abs(e - b.dz_centre) > b.tau_dz, e < b.dz_centre)

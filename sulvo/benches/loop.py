@@ -657,8 +657,8 @@ def main():
             if os.environ.get("SULVO_LOOP_STANDIN") == "1":  # development runs only
                 (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
                 top = "sulvo_analog_standin"
-            # the tracking run beside the settling run, in its own thread and sub-folder (at tt it ran 19.4 min
-            # wall against the settling chain's 15.8: design notes)
+            # the tracking run beside the settling run, in its own thread and sub-folder (the longer chain at tt:
+            # design notes)
             tracking_job = pool.submit(tracking_run, settings, tau, centre, kt, presets, fit)
             if os.environ.get("SULVO_LOOP_TRACKING_ONLY") != "1":  # development runs only: the tracking run alone
                 whole_run(settings, tau, centre, top, presets)
