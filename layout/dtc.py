@@ -312,8 +312,8 @@ def line_mim_dx(size):
 
 
 def line_inverter(name, wn, wp, nf=1):
-    """Inverter at x = 0: nfet over the vss rail, pfet in the n-well, one shared gate pad in the band.
-    Input: via1 at (-0.2, band); output: met2 between the drain vias at x = 0.585."""
+    """Inverter at x = 0 (ports a, y, vdd, vss): nfet over the vss rail, pfet in the n-well, one shared gate pad
+    in the band. Input a: via1 at (-0.2, band); output y: met2 between the drain vias at x = 0.585."""
     cell = Cell(name)
     # tap diffusion 0.4 into the next cell's (3 um on, mirrored) in the row that shares the rail, so the implant
     # round both is one wide shape (nsdm.2); their contacts stay 0.28 apart
@@ -333,18 +333,11 @@ def line_inverter(name, wn, wp, nf=1):
     return cell
 
 
-def line_front(inv):
-    """First inverter of a tap: input from the track at x = 1.3, output to the track at x = 2.085."""
-    cell = Cell("dtc_line_front")
-    cell.place(inv, 1.5, 0)
-    line_vwire(cell, "metal2", 1.3, inv.band, LINE_TRACK)
-    return cell
-
-
 def line_nand():
-    """Stage 3's first inverter gated by dc3_q: pfets in parallel, nfets in series (the static dc3_q one four
-    fingers, out to the left, the s3 one two). G (dc3_q) pads are reached by metal1 in the band from the left;
-    input and output as a front."""
+    """Stage 3's first inverter gated by dc3_q (ports in, en, y, vdd, vss): pfets in parallel, nfets in series (the
+    static dc3_q one four fingers, out to the left, the s3 one two). G (dc3_q) pads are reached by metal1 in the
+    band from the left; input from the track at x = 1.3, output to the track at x = 2.085, as a tap's first line
+    inverter."""
     cell = Cell("dtc_line_nand")
     line_row_supply(cell, -0.78, 2.86, 3.2)  # tap diffusion 0.4 into the back row's next cell
     ng = mos(cell, "nfet", -0.68, LINE_YN, 0.42, nf=4, gate="top")  # xn_3_1g: vss | n3_g | vss | n3_g | vss
@@ -374,9 +367,9 @@ def line_nand():
 
 
 def line_nor():
-    """Stage 4's first inverter gated by dc4_xb: pfets in series (the static dc4_xb one six fingers, out to the
-    left, so the pair pulls up like a line pfet; the s4 one two), nfets in parallel. Same terminals as the NAND;
-    the gate pfet's vdd strips reach the rail on li so p4_g can cross on metal1."""
+    """Stage 4's first inverter gated by dc4_xb (ports in, en, y, vdd, vss): pfets in series (the static dc4_xb one
+    six fingers, out to the left, so the pair pulls up like a line pfet; the s4 one two), nfets in parallel. Same
+    terminals as the NAND; the gate pfet's vdd strips reach the rail on li so p4_g can cross on metal1."""
     cell = Cell("dtc_line_nor")
     line_row_supply(cell, -1.66, 2.86, 3.2)
     pg = mos(cell, "pfet", -1.56, LINE_YP, HEAD_WP, nf=6, gate="bottom")  # xp_4_1g: vdd | p4_g | ... | vdd
@@ -405,11 +398,20 @@ def line_nor():
     return cell
 
 
-def line_tap(inv, mim_a):
-    """The cell placed at all 31 taps: second inverter, node a's MIM, and the tracks of the input, node a and the
-    output. The block adds the first inverter (plain, or stage 3's NAND, stage 4's NOR) and the output MIM
-    (1.04, or the chain-end trim), each at the same place in every tap."""
-    cell = Cell("dtc_line_tap")
+def line_tap(name, head, inv, mim_a):
+    """A tap pair, the cell placed at each of the 31 taps, as the schematic's subcircuit of the same name (ports
+    in, out, vdd, vss; en too where head is gated): the first inverter (head: the line inverter inv, or stage 3's
+    NAND, stage 4's NOR), node a's MIM, the second inverter, and the tracks of the input, node a and the output.
+    The MIM's top plate reaches vss through the block's met4 strip; the block adds the output MIM (1.04, or the
+    chain-end trim) at the same place in every tap."""
+    cell = Cell(name)
+    if head is inv:  # input from the track at x = 1.3, output to the track at x = 2.085, as the NAND's and NOR's
+        cell.place(inv, 1.5, 0)
+        line_vwire(cell, "metal2", 1.3, inv.band, LINE_TRACK)
+    else:
+        cell.place(head, 0, 0)
+    # the two inverters' wells joined, so that the cell passes DRC alone (in the block, the row's well covers this)
+    cell.paint("nwell", 3.3, LINE_NWELL, 4.0, LINE_ROW + 0.18)
     cell.paint("metal2", 0, LINE_TRACK - 0.07, 1.37, LINE_TRACK + 0.07)  # input, from the cell edge
     cell.paint("metal2", 2.015, LINE_TRACK - 0.07, 4.37, LINE_TRACK + 0.07)  # node a
     cell.paint("metal2", 5.015, LINE_TRACK - 0.07, LINE_TAP_W, LINE_TRACK + 0.07)  # output, to the cell edge
@@ -420,8 +422,9 @@ def line_tap(inv, mim_a):
 
 
 def line_tg():
-    """TG at x = 0: nfet on the left, pfet (pad beside the nfet's) on the right; terminals s (met1 at LINE_MUX_SE:
-    via at 0.145 and the pfet's strip at 1.465), m (via at (1.025, LINE_YM)), pads at 0.365 and 1.245."""
+    """TG at x = 0 (ports s, n, p, m, vdd, vss): nfet on the left, pfet (pad beside the nfet's) on the right;
+    terminals s (met1 at LINE_MUX_SE: via at 0.145 and the pfet's strip at 1.465), m (via at (1.025, LINE_YM)),
+    gate pads n at 0.365 and p at 1.245."""
     cell = Cell("dtc_line_tg")
     line_row_supply(cell, -0.3, 1.91)
     n = mos(cell, "nfet", 0, LINE_YN, 0.42, gate="top")
@@ -443,9 +446,9 @@ def line_block():
     inv = line_inverter("dtc_line_inv", 0.84, 1.56, nf=2)
     inv_out = line_inverter("dtc_line_inv_out", 1.0, 2.0, nf=2)
     mim_tap = line_mim(1.04)
-    front = line_front(inv)
-    nand, nor = line_nand(), line_nor()
-    tap_cell = line_tap(inv, mim_tap)
+    tap_plain = line_tap("dtc_line_tap", inv, inv, mim_tap)
+    tap_nand = line_tap("dtc_line_tap_nand", line_nand(), inv, mim_tap)
+    tap_nor = line_tap("dtc_line_tap_nor", line_nor(), inv, mim_tap)
     tg = line_tg()
     mims = {s: line_mim(s) for s in set(LINE_END_MIM.values()) | {1.04}}
 
@@ -570,9 +573,8 @@ def line_block():
                 row, x, mirror_x = "out", col0 + c * LINE_TAP_W, False
             else:
                 row, x, mirror_x = "back", col0 + (taps - c) * LINE_TAP_W, True
-            first = nand if (k == 3 and c == 0) else nor if (k == 4 and c == 0) else front
-            rplace(k, row, first, x, mirror_x)
-            rplace(k, row, tap_cell, x, mirror_x)
+            tap = tap_nand if (k == 3 and c == 0) else tap_nor if (k == 4 and c == 0) else tap_plain
+            rplace(k, row, tap, x, mirror_x)
             size = LINE_END_MIM[k] if c == taps - 1 else 1.04
             mim_x = x + 5.085 + line_mim_dx(size) if not mirror_x else x - 5.085 - line_mim_dx(size)
             rplace(k, row, mims[size], mim_x, mirror_x, y=LINE_YMIM)
@@ -931,8 +933,9 @@ LAT_PINS = (0.35, 1.05)  # lat, lat_b: from the last bit's right edge
 
 
 def latch_bit(name, width, x0, xb_wn, xb_wp):
-    """One code latch bit in a cell width wide, its devices from x0; returns (cell, marks): the x of the input,
-    q and xb tracks and the y of the lat and lat_b trunks."""
+    """One code latch bit in a cell width wide, its devices from x0, as the schematic's subcircuit of the same name
+    (ports d, lat, lat_b, q, xb, vdd, vss); returns (cell, marks): the x of the input (d), q and xb tracks and the
+    y of the lat and lat_b trunks."""
     cell = Cell(name)
     xin, xtg, xq, xxb = (x0 + k * LATCH_COL for k in range(4))
 
