@@ -316,7 +316,8 @@ each fix keeps its failing case as a test or a bench figure.
      - minor
      - outputs counted by ``$bits`` and the reset bench reads the ports from the design; the DCO's banks are
        instanced unit cells. The DTC's unit-cell netlist found no operating point in the step deck at ss_cold
-       and was reverted: it stays flat until the layout
+       and was reverted; drawn, the DTC is simulated from its extraction, and its schematic instances the
+       layout's cells (tap pairs, code-latch bits)
      - ``reset`` bench (0 unknown of 73 bits); ``tests/test_reset_bench.py``
    * - L13
      - the DCO started with ``.ic v(n1)=0`` sat at a non-physical operating point at ff_hot (n2 = −2.47 V)

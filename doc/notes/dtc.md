@@ -9,11 +9,13 @@ ckdiv_rt ─inv─ s0 ─┬─[1 pair]──e0─┐        ... s4 ─┬─NOR
    fb (idle high, timed fall): 7 bits of MIM + pfet to vdd, 2^b units    fa ─ fb driver ─ fb ─ inv ─ ckfb
    fb ─ inv ─ pulse (NOR with a 3-inverter delay) ─ lat/lat_b ─ 12 latches: entry inv, TG, inv (q), inv (xb)
 ```
-The netlist stays flat this round. A unit-cell version (`dtc_tap` with a `cend` trim parameter,
-`dtc_tap_nand`, `dtc_tap_nor`, `dtc_mux`, `dtc_fine_unit` with `units` = 2^b setting `m` and `mult`, since
-ngspice here takes no `m` on a subcircuit instance, and `dtc_code_bit`) gave the flat netlist's dtc
-figures within 0.1 ps at tt and ff_hot, but the step bench's operating point failed with it at ss_cold
-(see the problems below); it goes in with a step deck that starts from a set state.
+The schematic instances the drawn cells, by their names and ports: the tap pair `dtc_line_tap` (two
+`dtc_line_inv` and the MIM of the node between them; `dtc_line_tap_nand` and `dtc_line_tap_nor` with the
+gated heads `dtc_line_nand` and `dtc_line_nor`), the mux switch `dtc_line_tg`, stage 4's mux inverter
+`dtc_line_inv_out` and the code-latch bit `dtc_latch_bit_dc` / `dtc_latch_bit_df`; the fine bank, its
+drivers and the latch pulse stay flat. Every bench simulates the extraction, which the schematic's cells do
+not change, so the unit-cell netlist's failed operating point in the step deck (the problems below: the
+schematic simulated with the cells' node order) does not arise.
 - Coarse: 31 inverter pairs as binary stages (1, 2, 4, 8, 16 pairs), each bypassed or taken by a TG 2:1 mux.
   A 32:1 tree (124 MOSFETs in TGs, or a decoder for a NAND mux) did not fit the ~250 budget; five 2:1 muxes
   cost 30. Every line node carries the fine unit's MIM, 1.04 µm square against the unit's 1 µm to set the
@@ -260,8 +262,8 @@ before the closing gave a rise 160 ps off both codes at tt.
 Drawn by `layout/dtc.py` (Python writing Magic commands; `make layout`), from the kit's devices: MOSFETs as
 the kit's generator draws them (vertical poly, terminals on metal1), MIMs painted (Magic's generator stops at
 2 µm; capm.1 allows 1 µm), the hold resistors by Magic's own res_xhigh_po generator. Cells: the tap pair with
-its MIM (`dtc_line_tap`, 31×), the first inverter of a pair (`dtc_line_front`, or the NAND/NOR head), the mux
-TG pair (`dtc_line_tg`), the fine unit (`dtc_fine_unit_a`/`_b`, 127× each), the code latch bit
+its inner node's MIM (`dtc_line_tap`, 29×; `dtc_line_tap_nand` and `dtc_line_tap_nor` at the heads of stages 3
+and 4), the line inverter (`dtc_line_inv`), the mux TG (`dtc_line_tg`), the fine unit (`dtc_fine_unit_a`/`_b`, 127× each), the code latch bit
 (`dtc_latch_bit_dc`/`_df`), the hold resistor. `layout/extract.py` writes the netlist that every bench
 simulates: Magic's C-only flat extraction with parallel devices merged (m and mult).
 ```
@@ -341,3 +343,26 @@ runs) and on its extraction (the other blocks schematic; clean-clone CI run of 1
 | `lock_frequency` | +8.7 / +3.5 / −3.6 ppm | +13.5 / +4.0 / +5.8 ppm | `loop` (corners: the stand-in run) |
 | `frequency_aid_acts` | 2 / 2 / 2 | 2 / 2 / 2 | `loop` |
 | `model_agreement` | 13.3 / 4.4 / 33.3 % (missed at ff_hot) | 20.0 / 2.7 / 1.7 % | model against `loop` |
+
+## Schematic in the drawn cells
+`circuits/dtc.spice` instances the tap pairs, the line inverter, the mux switch and the code-latch bits as
+subcircuits named as the layout's cells, with their ports (Structure, above). `layout/dtc.py` draws each tap pair
+as one cell: its first inverter moved in (`dtc_line_front` is gone), the two inverters' wells joined inside it so
+that the cell passes DRC alone. What was run on the change:
+- Netgen `lvs`, the flat schematic before against the new one, inline `$` comments stripped from both (Netgen
+  reads a comment's words as an instance's model or properties): circuits match uniquely, 387 devices and 163
+  nets each, no property error. Both flattened list the same 46 device kinds with every parameter, junctions
+  included, 387 devices.
+- ngspice operating point of either schematic at tt, codes 0: the same node voltages and supply current.
+- `make layout`: Magic's DRC count 0, as before; the flattened GDS is the same on all 25 layers (KLayout XOR) and
+  `build/layout/dtc_extracted.spice` is byte-identical to before (and to the clean-clone CI run of 3ddd99b).
+- `signoff run signoff/sulvo_dtc.toml`: SIGNOFF PASS (lvs, drc, pex, spec, faults); spec table and values equal
+  to the CI run's; tt: range 3.49582 ns, tap 106.495 ps, fine LSB 1.55892 ps, fine range 1.83701 taps, INL
+  0.624963 %, 0.18541 mW. ngspice CPU 6.2 min (tt 127.5 s, ss_cold 139.0 s, ff_hot 105.2 s, load 13–23) against
+  the CI run's 8.1 min: the same decks (each corner's deck and `cells.spice` the CI run's but for paths).
+- The `dtc` bench of `signoff/sulvo.toml` was not rerun: it simulates the extraction, which did not change.
+- Fault `dtc_fine_bits`: its schematic hunk at the fine bank's new lines, the same swap; it applies with
+  `patch -p1` and `git apply`, the patched copy's layout rebuilds, and its extraction is byte-identical to the
+  old patch's on the old files. A flat Netgen match of the patched layout (Magic, devices only; the kit's
+  `res_xhigh_po_0p35` named as the schematic's `res_xhigh_po`) against the patched schematic: circuits match
+  uniquely, the resistors' widths aside. The fault's row was not rerun.
