@@ -12,7 +12,7 @@ hop-plot:
 # (under a minute); the result is committed.
 .PHONY: model-detector-costs
 model-detector-costs:
-	PYTHONPATH=. $(PYTHON) -m model.detector_costs doc/notes/detector_costs.txt
+	PYTHONPATH=. $(PYTHON) -m sulvo.studies.detector_costs doc/notes/detector_costs.txt
 
 # The noiseless loop's own spur floor on a sign-off run's records (RUNS: its spec folder, with spur/<table>/ and
 # model/<corner>/), the logic levers that lower it and a timing-noise sensitivity (~10 min); the result is committed.
@@ -20,14 +20,14 @@ RUNS ?= build/signoff/sulvo/spec
 RUN_LABEL ?= $(RUNS)
 .PHONY: model-spur-floor
 model-spur-floor:
-	PYTHONPATH=. $(PYTHON) -m model.spur_floor $(RUNS) "$(RUN_LABEL)" doc/notes/spur_floor.txt
+	PYTHONPATH=. $(PYTHON) -m sulvo.studies.spur_floor $(RUNS) "$(RUN_LABEL)" doc/notes/spur_floor.txt
 
 # The spur bench's channels in the model on a spur run's recorded DTC tables (stage-weight presets and LMS; result
 # in doc/notes/rtl.md). make model-spur-tables SPUR_RUN=build/signoff/sulvo/spec/spur
 SPUR_RUN ?= build/signoff/sulvo/spec/spur
 .PHONY: model-spur-tables
 model-spur-tables:
-	PYTHONPATH=. $(PYTHON) -m model.spur_tables $(SPUR_RUN)
+	PYTHONPATH=. $(PYTHON) -m sulvo.studies.spur_tables $(SPUR_RUN)
 
 # The DTC calibration's long run in the shipped state (B3 of the design review; result in doc/notes/model.md): a cold
 # start with every LMS on and the noisy hold, 10^6 cycles each, on a model bench run (make model CORNER=c) and, if
@@ -36,4 +36,4 @@ CAL_RUN ?= build/sim/model-$(CORNER)/spec/model/$(CORNER)
 CAL_SPUR ?=
 .PHONY: model-calibration
 model-calibration:
-	PYTHONPATH=. $(PYTHON) -m model.calibration $(CAL_RUN) $(CAL_SPUR)
+	PYTHONPATH=. $(PYTHON) -m sulvo.studies.calibration $(CAL_RUN) $(CAL_SPUR)

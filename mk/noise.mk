@@ -7,7 +7,7 @@ noise: layout cosim
 	signoff sim signoff/sulvo.toml model --corner $(CORNER) --out build/sim/model-$(CORNER)
 
 noise-trial:
-	PYTHONPATH=. $(PYTHON) -m sulvo.benches.noise --trial $(NOISE_RUN)/noise_measured.pkl
+	PYTHONPATH=. $(PYTHON) -m sulvo.noise --trial $(NOISE_RUN)/noise_measured.pkl
 
 noise-plot:
 	$(PYTHON) doc/plot_noise.py build/sim/model-tt/spec/model/tt tt

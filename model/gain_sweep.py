@@ -9,7 +9,7 @@ import itertools
 import numpy as np
 
 from model import loop
-from sulvo.benches.loop import F_TARGET, N_TARGET, design
+from model.presets import F_TARGET, N_TARGET, design
 
 CYCLES = 125
 COARSE_STEPS = (0.002, 0.004, 0.006, 0.008, 0.010)   # share of the period a coarse code moves

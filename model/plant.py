@@ -127,3 +127,21 @@ def blocks(dco, dtc, window, retime_lag):
     return loop.Blocks(period=dco.period, dtc_delay=dtc.delay, fixed_delay=retime_lag + dtc.t0,
                        bbpd_zero=window["bbpd_zero"], dz_centre=0.5 * (window["dz_lo"] + window["dz_hi"]),
                        tau_dz=window["tau_dz"])
+
+
+FINE_MID = 128
+
+
+class ChannelDco:
+    """The DCO about one channel: its period at fine 128, the measured period per fine LSB either side. In lock
+    the DCO runs at the channel's period whatever its band; the fine gain sets the bang-bang step. The coarse
+    code is not modelled: the aid may act in the start-up transient (a phase jump here, without its band step),
+    and a run in which it acts during the record fails."""
+
+    def __init__(self, t_dco, kt):
+        if not (t_dco > 0 and kt > 0):
+            raise ValueError(f"DCO period {t_dco:.3g} s and fine gain {kt:.3g} s must be positive")
+        self.t_dco, self.kt = t_dco, kt
+
+    def period(self, coarse, fine):
+        return self.t_dco + (fine - FINE_MID) * self.kt

@@ -3,26 +3,27 @@
 import numpy as np
 import pytest
 
-from sulvo.benches import dco
+from sulvo.benches import dco as bench
+from sulvo.characterise import dco
 
 
 def linear_bank(unit=3e-12, base=600e-12, fine_span=8e-12):
     """Periods of an ideal bank: base + unit per coarse code, a fixed fine span."""
-    low = {k: base + unit * k for k in dco.BAND_CODES}
-    high = {k: low[k] + fine_span for k in dco.SPAN_CODES}
+    low = {k: base + unit * k for k in bench.BAND_CODES}
+    high = {k: low[k] + fine_span for k in bench.SPAN_CODES}
     return low, high
 
 
 def test_coarse_model_is_exact_on_an_additive_bank():
     low, _ = linear_bank()
-    model, residue = dco.coarse_model(low)
+    model, residue = bench.coarse_model(low)
     assert residue < 1e-18
     assert model[300] == pytest.approx(600e-12 + 3e-12 * 300, rel=1e-9)
 
 
 def test_overlap_and_step_of_an_ideal_bank():
     low, high = linear_bank(unit=3e-12, fine_span=6e-12)
-    figures = dco.band_figures(low, high)
+    figures = bench.band_figures(low, high)
     # each coarse step is half the fine span: overlap ~50 % everywhere (f against 1/T bends it slightly)
     assert np.min(figures["overlap"]) == pytest.approx(50, abs=1.0)
     assert np.max(figures["step"]) == pytest.approx(3 / 603 * 100, rel=1e-3)
@@ -36,7 +37,7 @@ def test_overlap_goes_negative_when_a_step_outruns_the_fine_range():
     for k in high:
         if k >= 256:
             high[k] += 10e-12
-    figures = dco.band_figures(low, high)
+    figures = bench.band_figures(low, high)
     assert np.argmin(figures["overlap"]) == 255
     assert np.min(figures["overlap"]) < 0
 
@@ -47,7 +48,7 @@ def test_fine_dnl_of_a_wide_carry():
     periods = [c * lsb for c in codes]
     periods[3] += 0.5 * lsb                 # the 127 -> 128 step is 1.5 LSB
     periods[4] += 0.5 * lsb
-    dnl, mean_lsb = dco.fine_dnl(codes, periods)
+    dnl, mean_lsb = bench.fine_dnl(codes, periods)
     assert dnl[127] == pytest.approx(1.5 * 255 / 255.5 - 1, rel=1e-6)
     assert dnl[0] == pytest.approx(255 / 255.5 - 1, rel=1e-6)
     assert mean_lsb == pytest.approx(255.5 * lsb / 255)
@@ -115,34 +116,34 @@ def ring_wave(start, stop=40e-9, period=1e-9, vdd=1.8, step=10e-12):
 
 def test_startup_time_counts_from_the_ramp_to_steady_swing():
     t, v = ring_wave(12e-9)
-    assert dco.startup_time(t, v, 1.8, 5e-9) == pytest.approx(7e-9, abs=1.1e-9)
+    assert bench.startup_time(t, v, 1.8, 5e-9) == pytest.approx(7e-9, abs=1.1e-9)
     t, v = ring_wave(24e-9)
-    assert dco.startup_time(t, v, 1.8, 5e-9) == pytest.approx(19e-9, abs=1.1e-9)
+    assert bench.startup_time(t, v, 1.8, 5e-9) == pytest.approx(19e-9, abs=1.1e-9)
 
 
 def test_startup_time_waits_for_full_swing():
     t, v = ring_wave(10e-9)
     small = (t < 20e-9) & (t >= 10e-9)
     v[small] = 0.9 + (v[small] - 0.9) * 0.4       # 40 % swing: oscillating, but not rail to rail
-    assert dco.startup_time(t, v, 1.8, 5e-9) == pytest.approx(15e-9, abs=1.1e-9)
+    assert bench.startup_time(t, v, 1.8, 5e-9) == pytest.approx(15e-9, abs=1.1e-9)
 
 
 def test_startup_time_fails_on_a_ring_that_never_starts_or_stops():
     t = np.arange(0, 40e-9, 10e-12)
     with pytest.raises(dco.spice.SimError):
-        dco.startup_time(t, np.full_like(t, 0.9), 1.8, 5e-9)
+        bench.startup_time(t, np.full_like(t, 0.9), 1.8, 5e-9)
     t, v = ring_wave(10e-9)
     v[t > 35e-9] = 1.8                              # stuck high at the end
     with pytest.raises(dco.spice.SimError):
-        dco.startup_time(t, v, 1.8, 5e-9)
+        bench.startup_time(t, v, 1.8, 5e-9)
 
 
 def test_wrong_sign_finds_a_carry_whose_period_falls():
     periods = {0: 600e-12, 1: 604e-12, 255: 1600e-12, 256: 1598e-12, 511: 2600e-12}
-    assert dco.wrong_sign(periods) == [255]
-    assert dco.wrong_sign(dict(reversed(list(periods.items())))) == [255]
+    assert bench.wrong_sign(periods) == [255]
+    assert bench.wrong_sign(dict(reversed(list(periods.items())))) == [255]
     periods[256] = 1603e-12
-    assert dco.wrong_sign(periods) == []
+    assert bench.wrong_sign(periods) == []
 
 
 def test_coarse_model_follows_a_ring_that_slows_less_as_it_loads():
@@ -151,8 +152,8 @@ def test_coarse_model_follows_a_ring_that_slows_less_as_it_loads():
     def period(k):
         u = sum(w for j, w in enumerate(weights) if k >> j & 1)
         return 684e-12 + u + c * u * u
-    low = {k: period(k) for k in dco.BAND_CODES}
-    model, residue = dco.coarse_model(low)
+    low = {k: period(k) for k in bench.BAND_CODES}
+    model, residue = bench.coarse_model(low)
     assert residue < 1e-15
     for k in (6, 300, 510):
         assert model[k] == pytest.approx(period(k), abs=0.05e-12)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from sulvo.benches import noise as bench
+from sulvo import noise as bench
 
 T = 1.2e-9
 

@@ -1,12 +1,12 @@
-# Plant-side effects of model/detector_costs.py: the dead zone's hysteresis, the BBPD zero, the shaped DTC and its
-# open-loop error spur, and the parameter checks.
+# Plant-side effects of sulvo/studies/detector_costs.py: the dead zone's hysteresis, the BBPD zero, the shaped DTC
+# and its open-loop error spur, and the parameter checks.
 import dataclasses
 
 import numpy as np
 import pytest
 
-from model import detector_costs as costs
 from model import loop, sampled
+from sulvo.studies import detector_costs as costs
 
 TAU, HYST = 400e-12, 30e-12
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from sulvo import spice
-from sulvo.benches import divider
+from sulvo.benches import divider, divider_rates
+from sulvo.characterise.divider import REGISTER
 
 
 def edges(n_list, period=1e-9, start=10e-9):
@@ -18,7 +19,7 @@ def test_stepped_periods_counted_against_the_held_n():
     n_list = [10, 11] * 6
     ck, div = edges(n_list)
     changes = [(div[k] - 5e-9, n_list[k]) for k in range(len(n_list))]
-    errors, checked, found = divider.judge_stepped(ck, div, changes, div[0] - 1e-9, len(n_list))
+    errors, checked, found = divider_rates.judge_stepped(ck, div, changes, div[0] - 1e-9, len(n_list))
     assert (errors, checked) == (0, len(n_list))
     assert found == list(zip(n_list, n_list))
 
@@ -29,10 +30,10 @@ def test_a_swallow_missed_and_a_period_missing_are_errors():
     counted[5] = 10  # the 11 of period 5 came out as 10
     ck, div = edges(counted)
     changes = [(div[k] - 5e-9, n_list[k]) for k in range(len(n_list))]
-    errors, checked, _ = divider.judge_stepped(ck, div, changes, div[0] - 1e-9, len(n_list))
+    errors, checked, _ = divider_rates.judge_stepped(ck, div, changes, div[0] - 1e-9, len(n_list))
     assert (errors, checked) == (1, 12)
     # the last two output edges never came: two planned periods unchecked count as errors
-    errors, checked, _ = divider.judge_stepped(ck, div[:-2], changes, div[0] - 1e-9, len(n_list))
+    errors, checked, _ = divider_rates.judge_stepped(ck, div[:-2], changes, div[0] - 1e-9, len(n_list))
     assert (errors, checked) == (1 + 2, 10)
 
 
@@ -41,7 +42,7 @@ def test_period_starting_at_a_change_is_left_out():
     ck, div = edges(n_list)
     changes = [(div[k] - 5e-9, n_list[k]) for k in range(4)]
     changes[2] = (div[2] - 0.3e-9, n_list[2])  # within GUARD of the edge: ambiguous
-    errors, checked, _ = divider.judge_stepped(ck, div, changes, div[0] - 1e-9, 4)
+    errors, checked, _ = divider_rates.judge_stepped(ck, div, changes, div[0] - 1e-9, 4)
     assert (errors, checked) == (1, 3)  # left out, so one planned period unchecked
 
 
@@ -54,17 +55,17 @@ def test_register_levels_pick_the_held_bits():
     low[700] = 0.4
     # N 10/11: p1, p3 held high, p2 and p4 held low, so pr4b (~p4) is held high
     v = {"pr0": flat * 0, "pr1": flat, "pr2": low, "pr3": dip, "pr4b": flat}
-    assert divider.register_levels(t, v, (10, 11), 10e-9) == pytest.approx((1.1, 0.4))
+    assert divider_rates.register_levels(t, v, (10, 11), 10e-9) == pytest.approx((1.1, 0.4))
     # N 20/21: p2 and p4 high (pr4b low), p1 and p3 low
     v = {"pr0": flat, "pr1": low * 2, "pr2": dip, "pr3": low, "pr4b": low}
-    assert divider.register_levels(t, v, (20, 21), 10e-9) == pytest.approx((1.1, 0.8))
+    assert divider_rates.register_levels(t, v, (20, 21), 10e-9) == pytest.approx((1.1, 0.8))
 
 
 def test_register_levels_with_nothing_after_the_start_fails():
     t = np.linspace(0, 100e-9, 11)
-    v = {name: np.zeros_like(t) for name in divider.REGISTER}
+    v = {name: np.zeros_like(t) for name in REGISTER}
     with pytest.raises(spice.SimError):
-        divider.register_levels(t, v, (10, 11), 200e-9)
+        divider_rates.register_levels(t, v, (10, 11), 200e-9)
 
 
 def pulses(t, rises, width):

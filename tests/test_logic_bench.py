@@ -1,5 +1,5 @@
-"""Logic bench (sulvo/benches/logic.py, logic_cases.py): the judges on known signals, the figures from case results,
-unreadable results, a missing Icarus, and the whole bench on the RTL."""
+"""Logic bench (sulvo/benches/logic.py, sulvo/logic_cases.py): the judges on known signals, the figures from case
+results, unreadable results, a missing Icarus, and the whole bench on the RTL."""
 
 import json
 import os
@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sulvo.benches import logic, logic_cases
+from sulvo import logic_cases
+from sulvo.benches import logic
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -4,10 +4,12 @@ import numpy as np
 import pytest
 
 from model import loop as model
+from model import presets
 from sulvo import lockfig, spice
-from sulvo.benches import loop, standin
+from sulvo.benches import loop
+from sulvo.characterise import standin
 
-T_DCO = 1 / loop.F_TARGET
+T_DCO = 1 / presets.F_TARGET
 TAP, LSB = 41.3e-12, 0.73e-12        # DTC tap delay and fine LSB: no power-of-2 ratio to the DCO period
 KT = 0.26e-12                        # DCO period per fine LSB
 TAU = 390e-12
@@ -15,7 +17,7 @@ TAU = 390e-12
 
 def settings(**change):
     gains = dict(coarse=264, fine=100, kt=KT, tap=TAP, lsb=LSB, tau=TAU) | change
-    return loop.design(**gains)
+    return presets.design(**gains)
 
 
 def dtc_seconds(s, acc):
@@ -41,16 +43,16 @@ def test_stage_weights_from_measured_taps():
     codes = {(0, 0): 1e-9, (1, 0): 1e-9 + 42e-12, (2, 0): 1e-9 + 77e-12, (4, 0): 1e-9 + 170e-12,
              (8, 0): 1e-9 + 330e-12, (16, 0): 1e-9 + 661e-12}
     want = tuple(round(d / lsb * 16) for d in (42e-12, 77e-12, 170e-12, 330e-12, 661e-12))
-    assert loop.stage_weights(codes, lsb) == want == (960, 1760, 3886, 7543, 15109)
+    assert presets.stage_weights(codes, lsb) == want == (960, 1760, 3886, 7543, 15109)
     s = settings(weights=want)
     assert s.stage_weights == want
     nominal = settings().stage_weights          # 2^k taps of TAP / LSB fine LSBs, u12.4
     assert [w / 16 for w in nominal] == pytest.approx([2 ** k * TAP / LSB for k in range(5)], rel=2e-3)
     for bad in ({c: d for c, d in codes.items() if c != (4, 0)}, {**codes, (1, 0): 0.9e-9}):
         with pytest.raises(ValueError):
-            loop.stage_weights(bad, lsb)
+            presets.stage_weights(bad, lsb)
     with pytest.raises(ValueError):
-        loop.stage_weights(codes, 0.0)
+        presets.stage_weights(codes, 0.0)
 
 
 def test_preset_file_carries_the_weights(tmp_path):
@@ -65,11 +67,11 @@ def test_preset_file_carries_the_weights(tmp_path):
 @pytest.mark.parametrize("kt", [0.26e-12, 0.61e-12])
 def test_bang_bang_step_in_time(kt):
     s = settings(kt=kt)
-    step = s.beta_acq * loop.N_TARGET * kt                 # proportional step at the feedback edge
-    assert step == pytest.approx(loop.BB_STEP, rel=0.15)
-    assert s.alpha_acq == pytest.approx(s.beta_acq * 256 / loop.BB_RATIO, abs=1)
-    assert s.beta_trk == max(1, round(loop.TRK_STEP / (loop.N_TARGET * kt)))   # at least one fine LSB
-    assert s.alpha_trk == s.beta_trk * 256 // loop.BB_RATIO                      # the same ratio as in acquisition
+    step = s.beta_acq * presets.N_TARGET * kt                 # proportional step at the feedback edge
+    assert step == pytest.approx(presets.BB_STEP, rel=0.15)
+    assert s.alpha_acq == pytest.approx(s.beta_acq * 256 / presets.BB_RATIO, abs=1)
+    assert s.beta_trk == max(1, round(presets.TRK_STEP / (presets.N_TARGET * kt)))   # at least one fine LSB
+    assert s.alpha_trk == s.beta_trk * 256 // presets.BB_RATIO                      # the same ratio as in acquisition
 
 
 @pytest.mark.parametrize("kt,beta_trk", [(69e-15, 1), (88e-15, 1), (61e-15, 1), (30e-15, 2)])
@@ -81,10 +83,10 @@ def test_tracking_step_near_one_ps(kt, beta_trk):
 def test_presets_jumps_and_modulus():
     s = settings(coarse=301, fine=97, tau=2 * TAU)
     assert (s.preset_coarse, s.preset_fine, s.preset_acc) == (301, 97, 0)
-    assert s.fcw / model.FRAC == pytest.approx(loop.N_TARGET, abs=1e-9)
+    assert s.fcw / model.FRAC == pytest.approx(presets.N_TARGET, abs=1e-9)
     assert s.lam / model.FRAC * T_DCO == pytest.approx(2 * TAU, rel=1e-5)       # aid jump of tau_dz
     assert s.kick_value / model.FRAC * T_DCO == pytest.approx(TAU, rel=1e-5)    # second step of tau_dz / 2
-    assert s.kick_cycle == loop.KICK_CYCLE and s.fa_enable == 1
+    assert s.kick_cycle == presets.KICK_CYCLE and s.fa_enable == 1
 
 
 def closed_loop(s, cycles=160):

@@ -2,7 +2,8 @@
 import numpy as np
 import pytest
 
-from model import agreement, loop
+from model import loop, presets
+from sulvo import agreement
 from sulvo.benches import loop as loop_bench
 
 T_REF = 20e-9
@@ -187,7 +188,7 @@ def model_blocks(period_offset=0.0, kt_scale=1.0):
 
 
 def settings():
-    return loop_bench.design(100, 128, KT, 113e-12, 1.27e-12, TAU)
+    return presets.design(100, 128, KT, 113e-12, 1.27e-12, TAU)
 
 
 def transistor_like(blocks, start=1.5 * TAU + 8e-12, cycles=80):
@@ -198,7 +199,7 @@ def transistor_like(blocks, start=1.5 * TAU + 8e-12, cycles=80):
 def test_model_against_itself_gives_zero_and_lands_on_the_first_error():
     blocks = model_blocks()
     error = transistor_like(blocks, start=1.5 * TAU + 0.3e-9)
-    steps, model, start = agreement.compare_tt(blocks, settings(), error, loop_bench.KICK_CYCLE - 1, TAU,
+    steps, model, start = agreement.compare_tt(blocks, settings(), error, presets.KICK_CYCLE - 1, TAU,
                                                blocks.dz_centre)
     assert model["error"][1] == pytest.approx(error[0], abs=1e-15)
     assert start == pytest.approx(1.5 * TAU + 0.3e-9, abs=1e-14)
@@ -208,10 +209,10 @@ def test_model_against_itself_gives_zero_and_lands_on_the_first_error():
 
 def test_a_dco_gain_or_frequency_error_shows():
     error = transistor_like(model_blocks(kt_scale=2.0), start=1.5 * TAU + 0.3e-9)
-    steps, _, _ = agreement.compare_tt(model_blocks(), settings(), error, loop_bench.KICK_CYCLE - 1, TAU, 8e-12)
+    steps, _, _ = agreement.compare_tt(model_blocks(), settings(), error, presets.KICK_CYCLE - 1, TAU, 8e-12)
     assert max(s.pct for s in steps.values()) > 20
     error = transistor_like(model_blocks(period_offset=1e-12), start=1.5 * TAU + 0.3e-9)
-    steps, _, _ = agreement.compare_tt(model_blocks(), settings(), error, loop_bench.KICK_CYCLE - 1, TAU, 8e-12)
+    steps, _, _ = agreement.compare_tt(model_blocks(), settings(), error, presets.KICK_CYCLE - 1, TAU, 8e-12)
     assert max(s.pct for s in steps.values()) > 10
 
 

@@ -1,9 +1,8 @@
 # Spur bench's model part on made-up blocks: a linear DTC against one with fine bits 5 and 6 swapped.
 import pytest
 
-from model import loop, plant
+from model import loop, plant, presets
 from sulvo import spice
-from sulvo.benches import loop as loop_bench
 from sulvo.benches import spur
 
 TAP, LSB, KT = 110e-12, 1.3e-12, 74e-15
@@ -22,17 +21,17 @@ def dtc(swap=False):
 
 
 def worst(table, mu_w=spur.LMS_MU_W):
-    base = loop_bench.design(100, spur.FINE_MID, KT, table.tap, table.lsb, WINDOW["tau_dz"])
+    base = presets.design(100, plant.FINE_MID, KT, table.tap, table.lsb, WINDOW["tau_dz"])
     return {name: spur.channel_spurs(table, WINDOW, KT, base, fraction, mu_w=mu_w)
-            for name, fraction in spur.channels(table, 1 / loop_bench.F_TARGET).items()}
+            for name, fraction in spur.channels(table, 1 / presets.F_TARGET).items()}
 
 
 def test_channel_dco_holds_the_channel_at_mid_fine():
-    model = spur.ChannelDco(1 / 812.5e6, KT)
-    assert model.period(7, spur.FINE_MID) == pytest.approx(1 / 812.5e6, rel=1e-12)
-    assert model.period(7, spur.FINE_MID + 10) - model.period(300, spur.FINE_MID) == pytest.approx(10 * KT)
+    model = plant.ChannelDco(1 / 812.5e6, KT)
+    assert model.period(7, plant.FINE_MID) == pytest.approx(1 / 812.5e6, rel=1e-12)
+    assert model.period(7, plant.FINE_MID + 10) - model.period(300, plant.FINE_MID) == pytest.approx(10 * KT)
     with pytest.raises(ValueError):
-        spur.ChannelDco(1 / 812.5e6, -KT)
+        plant.ChannelDco(1 / 812.5e6, -KT)
 
 
 def test_channels_hold_the_row_and_a_tap_boundary():

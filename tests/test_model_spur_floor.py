@@ -1,13 +1,13 @@
-# Spur-floor study (model/spur_floor.py) and the gain LMS it led to (logic_blocks.Lms by lms_hp).
+# Spur-floor study (sulvo/studies/spur_floor.py) and the gain LMS it led to (logic_blocks.Lms by lms_hp).
 import dataclasses
 
 import numpy as np
 import pytest
 
-from model import plant, spur_floor
+from model import plant, presets
 from model.logic_blocks import GAIN_GEAR, Lms
-from sulvo.benches import loop as loop_bench
 from sulvo.benches import spur
+from sulvo.studies import spur_floor
 
 TAP, LSB, KT = 110e-12, 1.3e-12, 74e-15
 WINDOW = dict(bbpd_zero=0.0, dz_lo=-380e-12, dz_hi=380e-12, tau_dz=380e-12)
@@ -21,7 +21,7 @@ def linear_table():
 
 def design(**change):
     table = linear_table()
-    return dataclasses.replace(loop_bench.design(100, spur.FINE_MID, KT, table.tap, table.lsb, WINDOW["tau_dz"]),
+    return dataclasses.replace(presets.design(100, plant.FINE_MID, KT, table.tap, table.lsb, WINDOW["tau_dz"]),
                                **change)
 
 

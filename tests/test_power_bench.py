@@ -2,7 +2,8 @@
 
 import pytest
 
-from sulvo.benches import dco, power
+from sulvo.benches import power
+from sulvo.characterise import dco
 
 
 def test_each_scan_code_holds_the_bits_of_the_one_before():

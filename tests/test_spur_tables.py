@@ -1,10 +1,11 @@
-"""model/spur_tables.py: a spur run's recorded DTC table read back as the spur bench builds it; missing input raises."""
+"""sulvo/studies/spur_tables.py: a spur run's recorded DTC table read back as the spur bench builds it; missing input
+raises."""
 
 import numpy as np
 import pytest
 
-from model import spur_tables
 from sulvo.benches import spur
+from sulvo.studies import spur_tables
 
 
 def write_run(folder, tap=100e-12, lsb=1.2e-12, stage_error=(0, 5e-12, 0, 0, -3e-12), reach=12):

@@ -5,8 +5,8 @@ import threading
 import numpy as np
 import pytest
 
-from model import agreement, loop
-from sulvo import lockfig, spice
+from model import loop, presets
+from sulvo import agreement, lockfig, spice
 from sulvo.benches import loop as loop_bench
 
 TAU, CENTRE = 380e-12, 2e-12
@@ -177,7 +177,7 @@ def fake_chain(monkeypatch, gain, settled_fine=60, target_fine=50.3):
     """lock_on_standin around a fake transistor DCO: open-loop error in ppm from its fine gain (s a code) about the
     code that gives 812.5 MHz; the stand-in run settled at settled_fine. Returns the fine codes it opened at."""
     opened = []
-    t_dco = 1 / loop_bench.F_TARGET
+    t_dco = 1 / presets.F_TARGET
 
     def place(prefix, settings, *args, **kwargs):
         opened.append(settings.preset_fine)

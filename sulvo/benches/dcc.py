@@ -6,15 +6,13 @@ import os
 import numpy as np
 
 from sulvo import measure, spice
+from sulvo.characterise.dcc import cycle_duty, source_values, time_mean
 
-PERIOD = 1e-9
-EDGE = 60e-12             # source edges, before the driver inverter
 STOP = 300e-9             # from preset
 HOLD_STOP = 30e-9         # uncorrected run
 FINAL_WINDOW = 50e-9      # duty_pct is the mean over the last 50 ns
 SETTLE_BAND = 0.005       # settled once the 10-cycle mean duty stays within 0.5 % of the final duty
 PRESET = 0.5              # the corrector's split MIMs start vctl and filt at vdd/2 on the supply ramp
-RAMP = 2e-9               # supply ramp from 0: a clean start (an .ic on vctl and filt stopped one mismatch run)
 RAW_DUTIES = (0.4, 0.6)   # the uncorrected row has no input duty of its own: its run takes both
 LOOP_STEP = 20e-12        # closed run's max step, T/50 (the reason beside the deck's .tran)
 
@@ -28,12 +26,6 @@ def input_duty():
     if not 0.3 <= value <= 0.7:
         raise spice.SimError(f"SIGNOFF_DUTY_IN = {value} is outside 0.3-0.7")
     return value
-
-
-def source_values(duty_in):
-    """Fields of a dcc deck's supplies and 1000 MHz source (benches/dcc_loop.sp, dcc_hold.sp, dcc_ratios.sp)."""
-    return {"header": spice.env("SIGNOFF_HEADER"), "cells": spice.env("SIGNOFF_NETLIST"), "ramp": f"{RAMP:.4g}",
-            "edge": EDGE, "high": f"{(1 - duty_in) * PERIOD - EDGE:.4g}", "period": PERIOD}
 
 
 def deck(duty_in, stop, out_file, hold=False, max_step=5e-12):
@@ -52,28 +44,6 @@ def decks():
 
 
 NAMES = ["ckv", "clk_out", "vctl", "i_dcc", "i_pd", "i_ob"]
-
-
-def cycle_duty(t, v, level):
-    """Duty of each whole period (rising edge to rising edge) and the period's start time."""
-    rise = measure.crossings(t, v, level, "rise")
-    fall = measure.crossings(t, v, level, "fall")
-    if len(rise) < 12:
-        raise spice.SimError(f"only {len(rise)} rising edges at clk_out")
-    starts, duties = [], []
-    for a, b in zip(rise[:-1], rise[1:]):
-        inside = fall[(fall > a) & (fall < b)]
-        if len(inside) != 1:
-            raise spice.SimError(f"not one falling edge between rising edges at {a * 1e9:.2f} ns")
-        starts.append(a)
-        duties.append((inside[0] - a) / (b - a))
-    return np.array(starts), np.array(duties)
-
-
-def time_mean(t, v, start, stop):
-    """Mean over [start, stop] weighted by time: the solver's steps crowd at the edges."""
-    sel = (t >= start) & (t <= stop)
-    return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
 
 
 def corrected(duty_in):

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from sulvo import measure, spice
-from sulvo.benches import dcc
+from sulvo.characterise import dcc
 
 PERIOD = dcc.PERIOD
 RATIOS = {2: (0, 1), 4: (1, 0), 8: (1, 1)}   # ratio: (s1, s0)

@@ -13,27 +13,17 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from sulvo import measure, spice
+from sulvo.characterise.divider import (PRE_RUN, START_N, body, check_moduli, check_retime, crossing_sets, p_pwl, plan,
+                                        pre_run, pre_run_settings, simulate)
 
 # each modulus one output period, loaded straight after p changed from the modulus before (a held modulus only
 # reloads the same p); the stepped pairs change every period too
 HELD = 1                   # output periods at each modulus
 SPLIT = 26                 # moduli 8-25 in the first deck, 26-31 in the second: equal lengths with the pairs
-START_N = 16               # held from t = 0 through start-up
 STEPPED = [(15, 16), (16, 17), (20, 21)]
 STEP_PERIODS = 6           # output periods of each stepped pair: three steps up, three down
-# the loop's rates: ckv MHz and the modulus pair the modulator steps between, every period
-LOOP_RATES = [(500, (10, 11)), (1000, (20, 21))]
-LOOP_PERIODS = 24          # output periods at each rate, 12 of each modulus
-REGISTER = ["pr0", "pr1", "pr2", "pr3", "pr4b"]  # p register outputs: p0..p3 and ~p4
-# DCO start-up, its bank drains' settling (~22 ns a time constant) and output edges at START_N; the period read
-# over its second half (60-120 ns) came within 0.03 % of the 120-160 ns one at every corner (run of 1497f5f)
-PRE_RUN = 120e-9
-SUPPLY_RAMP = 5e-9         # the DCO's supply rise at the deck's start
-PULSE_PRE_RUN = 40e-9      # pre-run with the pulse clock, which needs no settling
 DTC_RUN, DTC_FROM = 100e-9, 70e-9  # retime into the DTC: judged once the DCO has settled
 DTC_CHANGES = [(0.2e-9, 8)]        # N = 8 from the start, for the most output edges in a short run
-GUARD = 1e-9               # a p change within this of an output edge makes that period ambiguous
-EDGE = 100e-12             # p source edges, before the bench's inverter
 # restart deck: ckv from a pulse at a rate whose phase to the reference moves 0.73 ns (0.6 T) a restart
 RESTART_MHZ = 820
 RESTART_N = [16, 21, 9, 17]   # N taken at each restart: both chain lengths, odd and even
@@ -55,98 +45,6 @@ def sequences():
     return [first, second]
 
 
-def p_pwl(bit, changes, vdd):
-    """PWL points of p source `bit`; the bench's inverter after it gives the bit itself."""
-    level = lambda n: 0.0 if (n >> bit) & 1 else vdd
-    points = [f"0 {level(START_N):g}"]
-    previous = START_N
-    for t, n in changes:
-        if level(n) != level(previous):
-            points.append(f"{t:.6e} {level(previous):g} {t + EDGE:.6e} {level(n):g}")
-        previous = n
-    return "\n+ ".join(" ".join(points[k:k + 4]) for k in range(0, len(points), 4))
-
-
-def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False):
-    """Deck text; changes is a list of (time, N), with N = START_N from t = 0."""
-    vdd = spice.vdd()
-    values = dict(header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"), vdd=vdd,
-                  **{f"p{bit}": p_pwl(bit, changes, vdd) for bit in range(5)},
-                  dtc="" if dtc else "* ", load="* " if dtc else "", step=f"{t_step:.3e}", stop=f"{t_stop:.6e}",
-                  name=name, register="".join(f" v(xmmd.{r})" for r in REGISTER if register))
-    if not pulse_mhz:
-        return spice.template("divider_dco", ramp=f"{SUPPLY_RAMP:.1e}", **values)
-    period = 1e-6 / pulse_mhz
-    return spice.template("divider_pulse", high=f"{period / 2 - 60e-12:.4e}", period=f"{period:.4e}", **values)
-
-
-def simulate(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False):
-    spice.run(name, body(name, changes, t_stop, t_step, pulse_mhz, dtc, register))
-    t, v = spice.waves(spice.folder() / f"{name}.txt", ["ckv", "ckdiv", "ckdiv_rt", "i"] + (REGISTER if register else []))
-    return t, v
-
-
-def crossing_sets(t, v):
-    half = 0.5 * spice.vdd()
-    return (measure.crossings(t, v["ckv"], half, "rise"), measure.crossings(t, v["ckdiv"], half, "rise"),
-            measure.crossings(t, v["ckdiv"], half, "fall"), measure.crossings(t, v["ckdiv_rt"], half, "rise"))
-
-
-def plan(n_list, period, first_edge):
-    """p changes half an output period before each predicted output edge: each period takes the N set in it."""
-    changes, edge = [], first_edge
-    for k, n in enumerate(n_list):
-        previous = START_N if k == 0 else n_list[k - 1]
-        changes.append((edge - 0.5 * previous * period, n))
-        edge += n * period
-    return changes, edge
-
-
-def check_moduli(ck, div, changes, t_from):
-    """Output periods counted in ckv rising edges against the N the register held at each period's start.
-
-    The register loads p on ckdiv's rising edge, so period k (edge k to k+1) divides by the p present at
-    edge k. A period whose starting edge lies within GUARD of a p change is ambiguous and is left out.
-    Returns (errors, checked periods, distinct moduli checked, list of (N expected, N counted)).
-    """
-    times = np.array([c[0] for c in changes])
-    values = [c[1] for c in changes]
-    errors, checked, moduli, found = 0, 0, set(), []
-    for a, b in zip(div[:-1], div[1:]):
-        if a < t_from:
-            continue
-        if len(times) and np.min(np.abs(times + 0.5 * EDGE - a)) < GUARD:
-            continue
-        before = np.nonzero(times + 0.5 * EDGE < a)[0]
-        expected = values[before[-1]] if len(before) else START_N
-        counted = int(np.sum((ck > a) & (ck <= b)))
-        found.append((expected, counted))
-        checked += 1
-        moduli.add(expected)
-        errors += counted != expected
-    return errors, checked, len(moduli), found
-
-
-def check_retime(ck, div, rt, t_from):
-    """Each ckdiv rise must give one ckdiv_rt rise after the next ckv rising edge, at a steady clock-to-q."""
-    period = np.median(np.diff(ck))
-    lags, errors = [], 0
-    for a in div[div > t_from]:
-        nxt = ck[ck > a]
-        if len(nxt) < 2:
-            continue
-        inside = rt[(rt > nxt[0]) & (rt < nxt[1])]
-        if len(inside) != 1:
-            errors += 1
-            continue
-        lags.append(inside[0] - nxt[0])
-    if not lags:
-        raise spice.SimError("retime: no ckdiv_rt edges to check")
-    lags = np.array(lags)
-    errors += int(np.sum(np.abs(lags - np.median(lags)) > 0.1 * period))
-    return errors, float(np.median(lags))
-
-
 def high_low(div_rise, div_fall, t_from):
     highs, lows = [], []
     for a, b in zip(div_rise[:-1], div_rise[1:]):
@@ -160,97 +58,6 @@ def high_low(div_rise, div_fall, t_from):
     if not highs:
         raise spice.SimError("ckdiv: no whole output periods")
     return np.array(highs), np.array(lows)
-
-
-def pre_run_settings(pulse_mhz):
-    """Length and time step of a pre-run."""
-    # a pulse clock's period is known: the stepped deck's own T/40, so the pre-run is that deck's first part
-    t_step = 1e-6 / pulse_mhz / 40 if pulse_mhz else 12e-12
-    length = max(PULSE_PRE_RUN, 56e-6 / pulse_mhz) if pulse_mhz else PRE_RUN  # 3.5 periods at START_N
-    return length, t_step
-
-
-def pre_run(name, pulse_mhz):
-    """START_N held from t = 0: the clock period and the last output edge, which place the p changes after it."""
-    length, t_step = pre_run_settings(pulse_mhz)
-    t, v = simulate(name, [], length, t_step, pulse_mhz, dtc=False)
-    ck, div, _, _ = crossing_sets(t, v)
-    settled = ck[ck > 0.5 * length]
-    if len(settled) < 10 or len(div) < 2:
-        raise spice.SimError(f"{name}: clock or divider not running")
-    period = float(np.mean(np.diff(settled)))
-    return period, div[-1] + START_N * period  # first change goes in the period after the pre-run
-
-
-def loop_rate_decks():
-    """The loop-rate decks (bench divider_rates), at the nominal edge where they follow a pre-run."""
-    out = []
-    for mhz, pair in LOOP_RATES:
-        length, t_step = pre_run_settings(mhz)
-        out.append((f"divider_pre_{mhz}", body(f"divider_pre_{mhz}", [], length, t_step, mhz, dtc=False)))
-        period = 1e-6 / mhz
-        first_edge = length - 10e-9 + START_N * period
-        changes, stop = plan(loop_rate_sequence(pair), period, first_edge)
-        note = f"* nominal, not from the pre-run: its last output edge 10 ns before its end\n"
-        out.append((f"divider_{mhz}", note + body(f"divider_{mhz}", changes, stop + 2e-9, period / 40, mhz,
-                                                    dtc=False, register=True)))
-    return out
-
-
-def loop_rate_figures(loop_results):
-    """Rows divider_loop_rate_errors and _checked, and the p register's held levels, from loop_rate's results."""
-    loop_errors = loop_checked = 0
-    lowest_high, highest_low = np.inf, -np.inf
-    for (mhz, pair), (e, c, found, t_held, (t, v)) in zip(LOOP_RATES, loop_results):
-        bad = [f for f in found if f[0] != f[1]]
-        if bad:
-            print(f"divider_{mhz}: expected/counted {bad[:8]}")
-        loop_errors, loop_checked = loop_errors + e, loop_checked + c
-        high, low = register_levels(t, v, pair, t_held)
-        print(f"# {mhz} MHz, N {pair[0]}/{pair[1]}: {c} periods, {e} errors, held register outputs "
-              f"high >= {high:.3f} V, low <= {low:.3f} V")
-        lowest_high, highest_low = min(lowest_high, high), max(highest_low, low)
-    spice.figure("loop_rate_errors", loop_errors)
-    spice.figure("loop_rate_periods", loop_checked)
-    spice.figure("register_held_high_min_v", lowest_high)  # p register outputs while held between loads
-    spice.figure("register_held_low_max_v", highest_low)
-
-
-def loop_rate_sequence(pair):
-    return [pair[k % 2] for k in range(LOOP_PERIODS)]
-
-
-def loop_rate(mhz, pair):
-    """p stepped every period between the pair at the loop's clock rate:
-    (errors, checked, found, time from which the register holds the pair's bits, waves)."""
-    period, first_edge = pre_run(f"divider_pre_{mhz}", mhz)
-    changes, stop = plan(loop_rate_sequence(pair), period, first_edge)
-    t, v = simulate(f"divider_{mhz}", changes, stop + 2e-9, period / 40, mhz, dtc=False, register=True)
-    ck, div, _, _ = crossing_sets(t, v)
-    t_from = first_edge - 0.5 * START_N * period
-    loaded = div[div > changes[0][0]]  # the register holds the stepped pair's bits from this edge on
-    if not len(loaded):
-        raise spice.SimError(f"divider_{mhz}: no output edge after the first p change")
-    return (*judge_stepped(ck, div, changes, t_from, LOOP_PERIODS), loaded[0] + 1e-9, (t, v))
-
-
-def judge_stepped(ck, div, changes, t_from, planned):
-    """(errors, checked, found) of a stepped run; a planned period that could not be checked is an error."""
-    errors, checked, _, found = check_moduli(ck, div, changes, t_from)
-    return errors + max(0, planned - checked), checked, found
-
-
-def register_levels(t, v, pair, t_from):
-    """Lowest level of the register outputs held high, highest of those held low, over the stepped periods."""
-    held = [(name, bool((pair[0] >> bit) & 1)) for bit, name in enumerate(REGISTER)
-            if (pair[0] >> bit) & 1 == (pair[1] >> bit) & 1]
-    held = [(name, level != (name == "pr4b")) for name, level in held]  # pr4b stores ~p4
-    inside = t > t_from
-    highs = [v[name][inside].min() for name, high in held if high and inside.any()]
-    lows = [v[name][inside].max() for name, high in held if not high and inside.any()]
-    if not highs or not lows:
-        raise spice.SimError(f"N {pair}: no register output held both high and low after {t_from:.3e} s")
-    return min(highs), max(lows)
 
 
 def sequence_jobs(period, first_edge):

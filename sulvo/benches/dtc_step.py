@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from sulvo import measure, spice
-from sulvo.benches import dtc
+from sulvo.characterise import dtc
 
 PERIOD = 20e-9
 FIRST = 5e-9           # first ckv sampling edge; period 0 runs on the latch's power-up code and is not judged

@@ -9,8 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from sulvo import spice
-from sulvo.benches import logic_cases
+from sulvo import logic_cases, spice
 
 
 class BenchError(RuntimeError):
@@ -26,7 +25,7 @@ def run_cocotb(folder, cases=""):
     runner = get_runner("icarus")
     runner.build(sources=sorted((spice.ROOT / "rtl").glob("*.sv")), hdl_toplevel="sulvo_logic",
                  build_dir=Path(folder) / "sim_build", timescale=("1ns", "1ps"), always=True)
-    runner.test(hdl_toplevel="sulvo_logic", test_module="sulvo.benches.logic_cocotb",
+    runner.test(hdl_toplevel="sulvo_logic", test_module="sulvo.logic_cocotb",
                 build_dir=Path(folder) / "sim_build", test_dir=folder,
                 extra_env={"LOGIC_RESULTS": str(results), "LOGIC_CASES": cases,
                            "PYTHONPATH": os.pathsep.join([str(spice.ROOT), os.environ.get("PYTHONPATH", "")])})

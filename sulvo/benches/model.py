@@ -1,17 +1,16 @@
 """Loop model bench: measures this corner's DCO bands, DTC codes, retime flop and detector window, then runs the
 sampled model (model/loop.py) through the 600 -> 850 MHz hop and checks its z-domain linear form against it; its
-noise part (sulvo/benches/noise.py) adds the DCO's kicks and the detectors' .noise for the noisy run's jitter and
+noise part (sulvo/noise.py) adds the DCO's kicks and the detectors' .noise for the noisy run's jitter and
 bandwidth. Every figure is from the model, on the block simulations of this run at this corner."""
 
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from model import linear, loop, plant, sampled
+from model import linear, loop, plant, presets, sampled
 from model.logic_blocks import ACQUIRE
-from sulvo import spice
-from sulvo.benches import dco, detector, divider, dtc, noise
-from sulvo.benches import loop as loop_bench
+from sulvo import noise, spice
+from sulvo.characterise import dco, detector, divider, dtc
 
 F_REF = 50e6
 F_FROM, F_TO = 600e6, 850e6
@@ -127,7 +126,7 @@ def linear_check(blocks, settings, dco_model):
     """Seeded white jitter on the reference edges at 812.5 MHz (a stimulus, not a noise estimate); the
     bandwidth of reference-to-feedback from the sampled run against the linear form with the gains of the same
     run: the detector's per modulator phase, the integral's rounding, K_T at the coarse code the loop holds."""
-    n = loop_bench.N_TARGET
+    n = presets.N_TARGET
     step = n * loop.tracking_step(settings) * dco_model.kt[settings.preset_coarse]   # proportional step at the feedback edge
     sigma_in = min(CHECK_MULT * step, blocks.tau_dz / 8)            # dominates the limit cycle, never reaches the window
     rng = np.random.default_rng(CHECK_SEED)
@@ -172,9 +171,9 @@ def main():
              measured=dco_model.measured,
              dtc_coarse=dtc_model.coarse, dtc_fine=dtc_model.fine, dtc_t0=dtc_model.t0, retime_lag=lag,
              **window)   # the run's record of what it measured; nothing reads it back
-    c812, f812 = dco_model.codes_for(loop_bench.F_TARGET)
+    c812, f812 = dco_model.codes_for(presets.F_TARGET)
     # the shipped state: the register reset, with the presets an integrator writes from a characterisation
-    settings = loop_bench.shipped(c812, f812, dtc_model.tap, dtc_model.lsb)
+    settings = presets.shipped(c812, f812, dtc_model.tap, dtc_model.lsb)
 
     spice.figure("dco_fmax_mhz", 1e-6 / dco_model.low[0])
     spice.figure("dco_fmin_mhz", 1e-6 / dco_model.high[-1])
@@ -193,8 +192,8 @@ def main():
     spice.figure("kt_812_fs", dco_model.kt[c812] * 1e15)
     spice.figure("beta_acq", settings.beta_acq)
     spice.figure("alpha_acq", settings.alpha_acq)
-    spice.figure("bb_step_acq_ps", loop_bench.N_TARGET * settings.beta_acq * dco_model.kt[c812] * 1e12)
-    spice.figure("lambda_ps", settings.lam / loop.FRAC / loop_bench.F_TARGET * 1e12)
+    spice.figure("bb_step_acq_ps", presets.N_TARGET * settings.beta_acq * dco_model.kt[c812] * 1e12)
+    spice.figure("lambda_ps", settings.lam / loop.FRAC / presets.F_TARGET * 1e12)
 
     result, freq, t_change, settle, c600 = hop(blocks, settings, dco_model)
     c850, _ = dco_model.codes_for(F_TO)
@@ -226,7 +225,7 @@ def main():
         tag = f"g{round(scale * 100):03d}"
         spice.figure(f"cold_{tag}_search_coarse", result["coarse"][np.argmax(result["state"] == ACQUIRE)])
         spice.figure(f"cold_{tag}_final_coarse", result["coarse"][-1])
-        ideal = loop_bench.F_TARGET ** -1 / dtc_model.tap * 2 ** 11
+        ideal = presets.F_TARGET ** -1 / dtc_model.tap * 2 ** 11
         spice.figure(f"cold_{tag}_gain_error_pct", (result["gain"][-1] / ideal - 1) * 100)
         if time is None:
             print(f"cold_{tag}_us: no lock held to the end of {COLD_CYCLES} cycles", flush=True)

@@ -5,7 +5,7 @@ Decks: benches/dco_codes.sp (the scan), benches/power_top.sp."""
 import numpy as np
 
 from sulvo import measure, spice
-from sulvo.benches import dco
+from sulvo.characterise import dco
 
 F_TARGET = 1000e6
 T_RUN = 60e-9         # the 20 ns means of supply power agree within 0.03 % from 20 ns on (tt run to 100 ns)

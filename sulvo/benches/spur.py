@@ -8,10 +8,10 @@ from dataclasses import replace
 
 import numpy as np
 
-from model import loop, plant, sampled, spectrum
+from model import loop, plant, presets, sampled, spectrum
+from model.plant import FINE_MID, ChannelDco
 from sulvo import spice
-from sulvo.benches import dco, detector, dtc
-from sulvo.benches import loop as loop_bench
+from sulvo.characterise import dco, detector, dtc
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -23,7 +23,6 @@ RECORD = 2 ** 14                      # a multiple of 64: the k/64 channels' spu
 HARMONICS = 64
 # LMS steps (2^(mu-1) LSB; 0: not calibrated) and the gain LMS's mode: the register reset (the shipped state)
 LMS_MU_G, LMS_MU_W, LMS_HP = (getattr(loop.Settings(), k) for k in ("mu_g", "mu_w", "lms_hp"))
-FINE_MID = 128
 # Fine codes at tap 0: each binary weight alone, the carries below each weight, every 8th code, and mixed codes
 # to check that the two sections add (their taps, 8 to 31, also give the tap estimate that sets the tap codes).
 FINE_CODES = sorted({(0, df) for df in [0, 127] + [2 ** j for j in range(7)] + [2 ** j - 1 for j in range(2, 7)]
@@ -50,21 +49,6 @@ def reach(codes, delays):
     if not tap > 0:
         raise spice.SimError(f"DTC tap estimate {tap:.3g} s is not positive")
     return min(31, int(np.ceil(REACH_PERIOD / tap)) + REACH_MARGIN)
-
-
-class ChannelDco:
-    """The DCO about one channel: its period at fine 128, the measured period per fine LSB either side. In lock
-    the DCO runs at the channel's period whatever its band; the fine gain sets the bang-bang step. The coarse
-    code is not modelled: the aid may act in the start-up transient (a phase jump here, without its band step),
-    and a run in which it acts during the record fails."""
-
-    def __init__(self, t_dco, kt):
-        if not (t_dco > 0 and kt > 0):
-            raise ValueError(f"DCO period {t_dco:.3g} s and fine gain {kt:.3g} s must be positive")
-        self.t_dco, self.kt = t_dco, kt
-
-    def period(self, coarse, fine):
-        return self.t_dco + (fine - FINE_MID) * self.kt
 
 
 def fine_gain(name="dco_kt"):
@@ -190,8 +174,8 @@ def main():
           flush=True)
     # the shipped state (register reset), stage weights preset to 2^k fitted taps, as a chip without a bench has
     # them: the LMS learns the rest; a preset start in tracking, as the channel's DCO is one band (ChannelDco)
-    base = loop_bench.shipped(band, FINE_MID, table.tap, table.lsb, preset_start=1)
-    # the run's record; no bench reads it back (model/spur_floor.py does, offline)
+    base = presets.shipped(band, FINE_MID, table.tap, table.lsb, preset_start=1)
+    # the run's record; no bench reads it back (sulvo/studies/spur_floor.py does, offline)
     np.savez(spice.folder() / "blocks.npz", dtc_codes=np.array(codes + FINE_CODES), dtc_coarse=table.coarse,
              dtc_fine=table.fine, dtc_t0=table.t0, kt=kt, **window)
     spice.figure("dtc_tap_ps", table.tap * 1e12)
@@ -210,7 +194,7 @@ def main():
     spice.figure("mu_w", base.mu_w)
     start = time.monotonic()
     worst, results = {}, {}
-    for name, fraction in channels(table, 1 / loop_bench.F_TARGET).items():
+    for name, fraction in channels(table, 1 / presets.F_TARGET).items():
         found = channel_spurs(table, window, kt, base, fraction)
         worst[name], results[name] = found["level"], found
         spice.figure(f"{name}_fraction", fraction)
@@ -224,21 +208,21 @@ def main():
     print(f"# worst channel: {name} (noiseless model: the bang-bang limit cycle is the only dither)", flush=True)
     spice.figure("worst_dbc", level)
     # the same from stage weights measured on this table (a bench's presets), and with the weights' LMS off
-    measured = replace(base, stage_weights=loop_bench.stage_weights(
+    measured = replace(base, stage_weights=presets.stage_weights(
         {(dc, 0): table.t0 + table.coarse[dc] for dc, _ in codes}, table.lsb))
     for label, settings, mu_w in (("measured_weights", measured, LMS_MU_W), ("binary_weights_no_lms", base, 0)):
         levels = {n: channel_spurs(table, window, kt, settings, f, mu_w=mu_w)["level"]
-                  for n, f in channels(table, 1 / loop_bench.F_TARGET).items()}
+                  for n, f in channels(table, 1 / presets.F_TARGET).items()}
         spice.figure(f"{label}_worst_dbc", spectrum.worst(levels)[1])
     # The same runs with a DTC that is exactly the measured tap and fine LSB: the noiseless loop's own spur
     # floor, apart from the DTC's nonlinearity (the sign-sign gain LMS's bias set it at slow fractions: model note).
     linear = linear_dtc(table)
     floor = {n: channel_spurs(linear, window, kt, base, f)["level"]
-             for n, f in channels(table, 1 / loop_bench.F_TARGET).items()}
+             for n, f in channels(table, 1 / presets.F_TARGET).items()}
     spice.figure("linear_dtc_worst_dbc", spectrum.worst(floor)[1])
     # gain error at 812.5 MHz (N = 16.25): the DTC's realised delay per residue against the DCO period over the
     # record (dtc_gain); the gain register's preset against the DCO period over the measured tap beside it
-    ideal = 1 / loop_bench.F_TARGET / table.tap * 2 ** 11
+    ideal = 1 / presets.F_TARGET / table.tap * 2 ** 11
     spice.figure("dtc_gain_preset_error_pct", (base.gain_taps / ideal - 1) * 100)
     spice.figure("dtc_gain_error_signed_pct", (results["k16"]["dtc_gain"] - 1) * 100)
     spice.figure("dtc_gain_error_pct", abs(results["k16"]["dtc_gain"] - 1) * 100)

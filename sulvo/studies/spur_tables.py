@@ -9,9 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import plant
+from model import plant, presets
 from sulvo import spice
-from sulvo.benches import loop as loop_bench
 from sulvo.benches import spur
 
 RUNS = ("tt", "ss_cold", "ff_hot") + tuple(f"tt_sample_{k}" for k in range(1, 6))
@@ -33,7 +32,7 @@ def load(folder):
 def worst(table, window, kt, base, mu_w):
     """Cell text: worst dBc over the channels and the k16 LMS gain error, or the first channel that failed."""
     found = {}
-    for name, fraction in spur.channels(table, 1 / loop_bench.F_TARGET).items():
+    for name, fraction in spur.channels(table, 1 / presets.F_TARGET).items():
         try:
             found[name] = spur.channel_spurs(table, window, kt, base, fraction, mu_w=mu_w)
         except spice.SimError:
@@ -49,8 +48,8 @@ def main(root, mu_w=spur.LMS_MU_W):
           "| coarse linear, mu_w | fine INL (ps) | linear (mu_w 0 / on) |")
     for run in RUNS:
         table, window, kt = load(Path(root) / run)
-        base = loop_bench.design(0, spur.FINE_MID, kt, table.tap, table.lsb, window["tau_dz"])
-        measured = replace(base, stage_weights=loop_bench.stage_weights(
+        base = presets.design(0, plant.FINE_MID, kt, table.tap, table.lsb, window["tau_dz"])
+        measured = replace(base, stage_weights=presets.stage_weights(
             {code: table.t0 + table.coarse[code[0]] for code in spur.tap_codes(table.coarse_max)},
             table.lsb))   # the bench's tap codes: the binary stages' taps are measured past the reach too
         linear = plant.Dtc([(0, 0), (31, 0), (0, 127)],

@@ -11,14 +11,12 @@ import time
 import numpy as np
 from scipy import optimize
 
-from model import linear, noise, plant
+from model import linear, loop, noise, plant, presets
 from sulvo import measure, spice
-from sulvo.benches import dco
-from sulvo.benches import loop as loop_bench
-from sulvo.benches import spur
+from sulvo.characterise import dco
 
-F_OUT = loop_bench.F_TARGET
-N = loop_bench.N_TARGET
+F_OUT = presets.F_TARGET
+N = presets.N_TARGET
 T_REF = 1 / 50e6
 FINE = 128                   # fine code of the kicked ring: mid-range, as in lock
 KICKS = 20                   # alternately into n3 and n1 (n2 has n3's stage and load)
@@ -423,7 +421,7 @@ def later_jobs():
 def collect(band, kick_jobs, detector_jobs, kt, table, window, lag):
     """The part's measurements from its finished jobs, with the model bench's own DCO fine gain at 812.5 MHz,
     DTC table, detector window and retime lag (one measurement of each in the bench). Writes the run's record
-    (noise_measured.pkl), read back only by a rerun of the model part (python3 -m sulvo.benches.noise)."""
+    (noise_measured.pkl), read back only by a rerun of the model part (python3 -m sulvo.noise)."""
     (base_edges, sources), (kicked_edges, plan), (doubled_edges, doubled_plan) = (job.result() for job in kick_jobs)
     isf, period, scatter = isf_from_run(base_edges, kicked_edges, plan)
     doubled, _, _ = isf_from_run(base_edges, doubled_edges, doubled_plan)
@@ -457,8 +455,8 @@ def loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change):
     about the channel, where no band search or integer-N acquisition can run (change: other values, for trials).
     Returns noise.analyse's figures, the settings and the update share."""
     kt, table, window = measured["kt"], measured["table"], measured["window"]
-    blocks = plant.blocks(spur.ChannelDco(T_REF / N, kt), table, window, measured["lag"])
-    settings = loop_bench.shipped(measured["band"], FINE, table.tap, table.lsb, **{"preset_start": 1, **change})
+    blocks = plant.blocks(plant.ChannelDco(T_REF / N, kt), table, window, measured["lag"])
+    settings = presets.shipped(measured["band"], FINE, table.tap, table.lsb, **{"preset_start": 1, **change})
     run = noise.run(blocks, settings, N, dco_noise, sigma_ref, sigma_fb, RECORD, skip=SETTLE_CYCLES, seed=SEED)
     share = float(np.mean((run["t_div"][1:] - run["t_ref"][:-1] - blocks.update_delay) / T_REF))
     return noise.analyse(run, blocks, settings, N, kt, F_OUT, share), settings, share
@@ -480,13 +478,13 @@ def gain_trial(measured, steps=((0, 4), (0, 5), (0, 6), (1, 0)), mu_w=None):
         if step is not None:
             sixteenths = 16 * step[0] + step[1]
             change |= dict(beta_trk=step[0], beta_trk_frac=step[1],
-                           alpha_trk=max(1, round(sixteenths * 16 / loop_bench.BB_RATIO)))
+                           alpha_trk=max(1, round(sixteenths * 16 / presets.BB_RATIO)))
         try:
             found, settings, _ = loop_run(measured, dco_noise, sigma_ref, sigma_fb, **change)
         except ValueError as failed:
             print(f"# trial {step} mu_w {change.get('mu_w')}: {failed}", flush=True)
             continue
-        lsb = loop_bench.model.tracking_step(settings)
+        lsb = loop.tracking_step(settings)
         print(f"# trial beta_trk {settings.beta_trk} + {settings.beta_trk_frac}/16, alpha_trk {settings.alpha_trk}, "
               f"mu_w {settings.mu_w}{' (shipped)' if step is None else ''} (step {N * lsb * measured['kt'] * 1e12:.2f}"
               f" ps): error {found['sigma_error'] * 1e12:.2f} ps rms, jitter {found['jitter'] * 1e12:.2f} ps, "
@@ -523,14 +521,14 @@ def figures(measured):
     start = time.process_time()
     found, settings, share = loop_run(measured, dco_noise, sigma_ref, sigma_fb)
     print(f"# noisy run: the shipped registers (mu_g {settings.mu_g}, mu_w {settings.mu_w}, tracking step "
-          f"{loop_bench.model.tracking_step(settings):.4g} LSB) but a preset start in tracking (the run's DCO is one "
+          f"{loop.tracking_step(settings):.4g} LSB) but a preset start in tracking (the run's DCO is one "
           f"band), seed {SEED}, {RECORD} cycles after {SETTLE_CYCLES}", flush=True)
     spice.figure("noisy_beta_trk", settings.beta_trk)
     spice.figure("noisy_alpha_trk", settings.alpha_trk)
     spice.figure("noisy_mu_g", settings.mu_g)
     spice.figure("noisy_mu_w", settings.mu_w)
     spice.figure("noisy_beta_trk_frac", settings.beta_trk_frac)
-    spice.figure("bb_step_trk_ps", N * loop_bench.model.tracking_step(settings) * measured["kt"] * 1e12)
+    spice.figure("bb_step_trk_ps", N * loop.tracking_step(settings) * measured["kt"] * 1e12)
     spice.figure("est_error_rms_ps", found["sigma_error"] * 1e12)
     # the error's deterministic part (the phases' means: the DTC's residual on each residue, the spur bench's) and
     # its random part (within the phases); only the random part enters the linear form's quantization noise
@@ -544,7 +542,7 @@ def figures(measured):
     spice.figure("est_h_coherence", found["coherence_dco"])
     # linear estimate of the jitter by source, on the run's own detector gain
     system = linear.closed_loop(found["kbpd"], N, measured["kt"], settings.alpha_trk,
-                                loop_bench.model.tracking_step(settings), share,
+                                loop.tracking_step(settings), share,
                                 T_REF)
     parts = noise.linear_spectrum(found["freqs"], system, dco_noise, np.hypot(sigma_ref, sigma_fb),
                                   found["sigma_random"], T_REF)
@@ -566,7 +564,7 @@ def figures(measured):
 def main():
     """The model part again on a model bench run's record: its figures (--measured) or the gain trial (--trial)."""
     if len(sys.argv) != 3 or sys.argv[1] not in ("--measured", "--trial"):
-        raise SystemExit("usage: python3 -m sulvo.benches.noise --measured | --trial RUN/noise_measured.pkl "
+        raise SystemExit("usage: python3 -m sulvo.noise --measured | --trial RUN/noise_measured.pkl "
                          "(the simulations run in the model bench)")
     print(f"# model part rerun on the simulations recorded in {sys.argv[2]} (estimates; model on the schematic's "
           "simulated noise)", flush=True)

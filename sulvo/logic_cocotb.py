@@ -1,5 +1,5 @@
 """cocotb test of the loop logic (sulvo_logic in Icarus) closed around the model's blocks: each case of
-sulvo/benches/logic_cases.py runs on the RTL with model/loop.py's Plant, and model/loop.py's Logic runs in step
+sulvo/logic_cases.py runs on the RTL with model/loop.py's Plant, and model/loop.py's Logic runs in step
 on the same detector outputs as a bit-true check. Results go to the JSON file named by LOGIC_RESULTS."""
 
 import dataclasses
@@ -11,7 +11,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model import loop
-from sulvo.benches import logic_cases
+from sulvo import logic_cases
 
 PORTS = {"fcw": "fcw", "preset_coarse": "preset_coarse", "preset_fine": "preset_fine", "preset_acc": "preset_acc",
          "gain_taps": "gain_taps", "fine_per_tap": "fine_per_tap", "alpha_acq": "alpha_acq", "beta_acq": "beta_acq",

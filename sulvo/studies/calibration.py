@@ -3,7 +3,7 @@ bench run's blocks (its DCO table, DTC table and window), then 10^6 cycles; and 
 part held as long. Prints the DTC's realised gain error (the code's delay per residue against the DCO period) and
 the gain register's, at 1500 cycles and at their farthest after it. The model bench's DTC table holds 14 codes
 (taps between them interpolated, which no stage weights represent); SPUR_RUN, a spur bench run's folder, gives its
-table of every tap the loop reaches instead. python3 -m model.calibration RUN [SPUR_RUN] [cycles]"""
+table of every tap the loop reaches instead. python3 -m sulvo.studies.calibration RUN [SPUR_RUN] [cycles]"""
 
 import pickle
 import sys
@@ -11,9 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import loop, plant, sampled
-from sulvo.benches import noise, spur
-from sulvo.benches import loop as loop_bench
+from model import loop, plant, presets, sampled
+from sulvo import noise
 
 CYCLES = 10 ** 6
 AT = 1500             # cycles from reset: the calibration's convergence is read here
@@ -75,8 +74,8 @@ def main():
     args = sys.argv[1:]
     cycles = int(args.pop()) if args and args[-1].isdigit() else CYCLES
     if len(args) not in (1, 2):
-        raise SystemExit("usage: python3 -m model.calibration RUN [SPUR_RUN] [cycles] (RUN: a model bench run's "
-                         "folder, with blocks.npz and noise_measured.pkl; SPUR_RUN: a spur bench run's folder)")
+        raise SystemExit("usage: python3 -m sulvo.studies.calibration RUN [SPUR_RUN] [cycles] (RUN: a model bench "
+                         "run's folder, with blocks.npz and noise_measured.pkl; SPUR_RUN: a spur bench run's folder)")
     run = Path(args[0])
     with open(run / "noise_measured.pkl", "rb") as record:
         measured = pickle.load(record)
@@ -85,14 +84,14 @@ def main():
         table = spur_table(Path(args[1]) / "blocks.npz")
         measured = dict(measured, table=table)
     dco = dco_from(run / "blocks.npz")
-    t_dco = 1 / loop_bench.F_TARGET
+    t_dco = 1 / presets.F_TARGET
     reads = [AT] + list(range(EVERY, cycles + 1, EVERY))
     out = lambda line: print(line, flush=True)
     out(f"# DTC calibration over {cycles} cycles in the shipped state, model on the blocks of {run}"
         f"{f' with the DTC table of {args[1]}' if len(args) == 2 else ''} (noiseless cold start; then the noise "
         "part's noisy loop, preset start in tracking on one band)")
-    c812, f812 = dco.codes_for(loop_bench.F_TARGET)
-    settings = loop_bench.shipped(c812, f812, table.tap, table.lsb, kick_cycle=-1, kick_value=0)
+    c812, f812 = dco.codes_for(presets.F_TARGET)
+    settings = presets.shipped(c812, f812, table.tap, table.lsb, kick_cycle=-1, kick_value=0)
     cold = sampled.run(plant.blocks(dco, table, window, lag), settings, cycles)
     if not cold["locked"][AT - 1] or not cold["locked"][-1] or np.any(cold["cal_error"]):
         out(f"cold start: locked at {AT} {bool(cold['locked'][AT - 1])}, at the end {bool(cold['locked'][-1])}, "
@@ -104,9 +103,9 @@ def main():
     rng = np.random.default_rng(noise.SEED)
     steps = dco_noise.steps(cycles, noise.T_REF, rng)
     ref, fb = rng.normal(0, sigma_ref, cycles), rng.normal(0, sigma_fb, cycles)
-    held = loop_bench.shipped(measured["band"], noise.FINE, table.tap, table.lsb, preset_start=1, kick_cycle=-1,
+    held = presets.shipped(measured["band"], noise.FINE, table.tap, table.lsb, preset_start=1, kick_cycle=-1,
                               kick_value=0)
-    blocks = plant.blocks(spur.ChannelDco(noise.T_REF / noise.N, measured["kt"]), table, window, lag)
+    blocks = plant.blocks(plant.ChannelDco(noise.T_REF / noise.N, measured["kt"]), table, window, lag)
     noisy = sampled.run(blocks, held, cycles, ref_offset=ref, fb_offset=fb, dco_steps=steps)
     left = np.nonzero(~noisy["tracking"][AT:].astype(bool) | noisy["dz_out"][AT:].astype(bool))[0]
     if len(left):

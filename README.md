@@ -49,7 +49,7 @@ The noise and spur benches start in tracking (their DCO is one band), and the tr
 `d_cosim` wrapper ties (datasheet, Modes). Rows not met, and parts not built, stand in `signoff/pending` with their
 reason; CI prints that list.
 
-Model agreement (`model_agreement`; `model/agreement.py`, its inputs in [the model note](doc/notes/model.md)):
+Model agreement (`model_agreement`; `sulvo/agreement.py`, its inputs in [the model note](doc/notes/model.md)):
 the sampled model runs from the transistor run's presets and first measured error with the same kick, and for
 each step (the aid step from the 1.5·τ_dz start, edges 1–15; the bang-bang
 step of the 0.5·τ_dz kick, edge 16 to the end) the error is the larger of |settling-time difference| over the

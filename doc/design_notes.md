@@ -117,7 +117,7 @@ transistor run.
 Trials on the noise record of a model bench run at each corner (`signoff sim signoff/sulvo.toml model --corner c`
 on 1efee37, whose tt figures equal the clean-clone CI run of 22d60b8's: error 5.60 ps, jitter 3.06 ps, 2.89 MHz;
 ss_cold 3.54 ps / 2.53 MHz, ff_hot 4.26 ps / 1.28 MHz), the noisy loop rerun with other registers
-(`sulvo.benches.noise.gain_trial`, `loop_run`); model view throughout.
+(`sulvo.noise.gain_trial`, `loop_run`); model view throughout.
 
 | symptom | cause | fix |
 |---|---|---|
@@ -187,7 +187,7 @@ tt −50.0, 0.007 %; ss_cold −48.2, 0.088 %; ff_hot −47.4, 0.027 %; samples 
 −49.9 dBc, 0.005, 0.015, 0.035, 0.006, 0.009 %; the worst channel is 1/64 but at tt and sample 2 (the tap
 boundary's). The linear-DTC floor reads −61.4 / −58.8 / −58.3 dBc (−63.5 / −61.6 / −59.3 as shipped). Over
 400 000 cycles (noiseless) ss_cold k16 holds the gain register at +2.1 … +2.3 % (as shipped +2.1 %). The model
-bench's model part at ff_hot rerun on its run's record (`python3 -m sulvo.benches.noise --measured`, and its
+bench's model part at ff_hot rerun on its run's record (`python3 -m sulvo.noise --measured`, and its
 hop, cold start and linear check from Python on the same blocks): jitter 2.32 ps, bandwidth 2.25 MHz, hop 19.9 µs,
 cold start 14.17 µs, linear check −1.6 % (as shipped 2.35 ps, 2.20 MHz, 19.9, 14.17 µs, +3.8 %). `make
 model-calibration CORNER=ff_hot CAL_SPUR=build/sim/spur-ff_hot/spec/spur/ff_hot`: cold start +0.031 % at 1500

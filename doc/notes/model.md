@@ -197,7 +197,7 @@ DTC runs half of it, kept). The two DTC decks set the wall.
 
 ### Spur floor of the noiseless loop (`make model-spur-floor`)
 
-`model/spur_floor.py` on the block tables of the clean-clone CI run of 4919906 (its spur runs' `blocks.npz` at tt,
+`sulvo/studies/spur_floor.py` on the block tables of the clean-clone CI run of 4919906 (its spur runs' `blocks.npz` at tt,
 ss_cold, ff_hot and tt samples 1–5, its model runs' at the three corners; schematic blocks), through the spur and
 model benches' own functions (`spur.channel_record`, `model.hop`, `model.cold_start`, `model.linear_check`).
 Model figures, noiseless unless a row says otherwise. The tables below are its first run (commit c2a586b, 8 min):
@@ -358,7 +358,7 @@ bench at ff_hot with the change (its model part rerun on the run's record `build
 
 ## Against the transistor loop (`model_agreement`, loop bench)
 
-`model/agreement.py`, called once at the end of the loop bench (`model_agreement`). The model runs from the
+`sulvo/agreement.py`, called once at the end of the loop bench (`model_agreement`). The model runs from the
 transistor run's presets (registers of `design()`, coarse, fine, DTC code of residue 0) with its edge 1 placed on
 the transistor's first measured error (edge 1 of `phase_error.txt`; the start phase of edge 0 is found by
 correcting each model run's miss, to 0.001 ps) and the same kick (0.5·τ_dz written at logic cycle 16).
@@ -433,7 +433,7 @@ The next bench run, `build/sim/loop-tt` on the merged main (the mean period in t
 2.94 ps RMS about −21.87 ps, model 3.19 ps about −24.52 ps, +0.25 ps apart; the tracking chain 19.4 ngspice
 CPU-minutes of the bench's 37.6.
 Costs of the BBPD zero (±11.2 ps, ff_hot), the window's hysteresis (±27.4 ps, ss_cold) and the DTC's LSB and INL
-(ss_cold, INL shaped from the DTC note, not a measured table): `make model-detector-costs` (`model/detector_costs.py`,
+(ss_cold, INL shaped from the DTC note, not a measured table): `make model-detector-costs` (`sulvo/studies/detector_costs.py`,
 under a minute, on the committed parameter sets `tests/cases/logic_CORNER.json`; result committed as
 `doc/notes/detector_costs.txt`). The zero and the hysteresis cost no row; the INL does: at k = 1 the gain LMS settles
 ~3 % off and the spur reaches −25.7 dBc (−26.7 with 1 ps RMS seeded reference dither), open in review row L10.
@@ -461,7 +461,7 @@ under a minute, on the committed parameter sets `tests/cases/logic_CORNER.json`;
 
 ## DTC calibration over a long run (shipped state, `make model-calibration`)
 
-`model/calibration.py` on a model bench run's blocks: a cold start from reset in the shipped state (band search,
+`sulvo/studies/calibration.py` on a model bench run's blocks: a cold start from reset in the shipped state (band search,
 every LMS on, presets from the run's measurements), 10^6 cycles noiseless; then the noise part's noisy loop (preset
 start in tracking, its DCO one band) held 10^6 cycles. The DTC's realised gain (the code's delay per residue against
 the DCO period, a fit over 500 cycles, as the spur bench's `dtc_gain`) is read at 1500 cycles and every 10^4

@@ -3,7 +3,7 @@
 Random jitter and phase noise here are estimates: simulated sensitivities and device noise (schematic, at the
 bench's corner) fed to the sampled loop model. The model bench (`sulvo/benches/model.py`, in CI at every corner)
 runs the noise decks beside its own and prints `jitter_rms_ps` and `bandwidth_mhz` with the figures below; the
-other noise figures are named `est_…`. Files: `sulvo/benches/noise.py` (decks, measurements, the noisy run's
+other noise figures are named `est_…`. Files: `sulvo/noise.py` (decks, measurements, the noisy run's
 figures), `model/noise.py` (the noisy run), `doc/plot_noise.py` (doc/phase_noise.png); tests
 `tests/test_bench_noise.py`, `tests/test_model_noise.py`. By hand: `make noise CORNER=tt` (the model bench at one
 corner), `make noise-trial CORNER=tt` (other tracking gains on that run's record, model only), `make noise-plot`.

@@ -175,12 +175,12 @@ register and shorter (8.6 ns slack at tt). The slow corner's cut above is still 
 
 ## Logic bench (bench `logic`, rows `logic_bench`, `logic_bench_cases`, `logic_short_dtc`, `logic_hop`)
 
-sulvo/benches/logic.py runs sulvo_logic in Icarus through cocotb (sulvo/benches/logic_cocotb.py), closed around
+sulvo/benches/logic.py runs sulvo_logic in Icarus through cocotb (sulvo/logic_cocotb.py), closed around
 model/loop.py's Plant with the blocks of each corner's parameter set (tests/cases/logic_CORNER.json, written by
 tests/cases/make_logic_cases.py from the dco, dtc and detector benches' schematic figures: DCO range at all bits 0
 and all bits 1, DTC tap and LSB, τ_dz, BBPD zero; the bank as equal relative coarse steps spanning that range).
 model/loop.py's Logic runs in step on the same detector outputs, so every case is also a closed-loop bit-true
-comparison. Cases (sulvo/benches/logic_cases.py): cold start at 812.5 MHz with the DTC gain preset 1.2× (locked
+comparison. Cases (sulvo/logic_cases.py): cold start at 812.5 MHz with the DTC gain preset 1.2× (locked
 over the last 64 of 1500 cycles, no error, g within 2 %) at each corner; cold start at 600 MHz, then the word for
 850 MHz with its gains at cycle 1200 (settled within 100 ppm, 16-cycle mean of the feedback period, within 30 µs,
 relocked) at each corner; a DTC of a quarter of tt's tap (32 taps span 0.9 ns of a 1.23 ns period): error
