@@ -1,5 +1,6 @@
 """Block behaviour for the loop model, fitted from one corner's block simulations: DCO period over every
-(coarse, fine) code, DTC delay per code, and the loop.Blocks record built from them."""
+(coarse, fine) code, DTC delay per code, and the loop.Blocks record built from them; the DCO about one channel
+(ChannelDco) for the spur and noise runs."""
 
 import numpy as np
 
