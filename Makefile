@@ -1,21 +1,40 @@
-# Sulvo: build the logic's d_cosim model, run the tests, the benches one at a time, and sign-off.
+# Sulvo: build the logic's d_cosim model and the drawn DTC, run the tests, one bench at a time, and the sign-off.
+# make help lists every target: each rule's "## TARGET: what it does" comment on the line before it, in this
+# file and mk/*.mk; {LIST} in a comment's target stands for each word of that make variable.
 PYTHON ?= python3
 CORNER ?= tt
-BENCHES = loop dco divider divider_rates dtc detector postdiv dcc power spur
+CORNERS = tt ss_cold ff_hot
+# The [[bench]] entries of signoff/sulvo.toml: those run at a corner, and those with no_corners
+BENCHES = loop model divider divider_rates dtc detector dco spur power dcc postdiv
+ONE_BENCHES = reset logic
 
-# mk/*.mk: the d_cosim build and each block's long sweeps; a file may add its bench to BENCHES.
+# mk/*.mk: the d_cosim build, the layout, the decks and each block's long runs.
 include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all test signoff $(BENCHES)
+.DEFAULT_GOAL := all
+.PHONY: all help test signoff $(BENCHES) $(ONE_BENCHES)
+## all: the d_cosim model of the logic (make cosim)
 all: cosim
 
+# Lists to expand in the help lines ({BENCHES} and so on)
+HELP_LISTS = BENCHES ONE_BENCHES DECK_BENCHES CORNERS
+## help: this list, from the makefiles' ## comments
+help:
+	@awk -v lists='$(foreach v,$(HELP_LISTS),$(v)=$($(v));)' -f mk/help.awk $(MAKEFILE_LIST)
+
+## test: the unit tests, as CI runs them (builds cosim first; about a minute here)
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-# One bench at one corner, in its own run folder: make dco CORNER=ff_hot
+## {BENCHES} CORNER=c: the {} bench at one corner (tt, ss_cold, ff_hot): signoff sim into build/sim/{}-c
 $(BENCHES): cosim layout
 	signoff sim signoff/sulvo.toml $@ --corner $(CORNER) --out build/sim/$@-$(CORNER)
 
+## {ONE_BENCHES}: the {} bench on the RTL in Icarus, no corner: signoff sim into build/sim/{}
+$(ONE_BENCHES):
+	signoff sim signoff/sulvo.toml $@ --out build/sim/$@
+
+## signoff: the whole sign-off, both configurations, as CI does after the tests (~45 min here on 8 cores)
 signoff: cosim layout
 	signoff run signoff/sulvo.toml
 	signoff run signoff/sulvo_dtc.toml

@@ -4,6 +4,7 @@ COSIM_DIR := build/cosim
 COSIM_SRC := $(sort $(wildcard rtl/*.sv)) cosim/sulvo_cosim.sv
 
 .PHONY: cosim cosim-clean
+## cosim: the logic's d_cosim library for ngspice (Verilator through vlnggen), build/cosim/sulvo_cosim.so
 cosim: $(COSIM_DIR)/sulvo_cosim.so
 
 # vlnggen names its output after the first .v file; with only .sv files it writes ".so" and "_obj_dir".
@@ -19,5 +20,6 @@ $(COSIM_DIR)/sulvo_cosim.so: $(COSIM_SRC) mk/cosim.mk
 	  || { echo "ERROR: d_cosim port order is not din; dcoarse, dout"; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 
+## cosim-clean: remove the d_cosim build
 cosim-clean:
 	rm -rf $(COSIM_DIR)/_obj_dir $(COSIM_DIR)/.so $(COSIM_DIR)/sulvo_cosim.so $(COSIM_DIR)/vlnggen.log

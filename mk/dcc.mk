@@ -4,6 +4,7 @@ DCC_LONG_US ?= 10
 DCC_LONG_RATIOS = 2 4 8
 
 .PHONY: dcc-long
+## dcc-long CORNER=c: the corrector's divided ratios at 10 us each, one ratio a run (72 min at tt)
 dcc-long: cosim
 	@for ratio in $(DCC_LONG_RATIOS); do \
 	  SIGNOFF_DIV_RUN_US=$(DCC_LONG_US) SIGNOFF_DIV_RATIOS=$$ratio \
@@ -19,6 +20,7 @@ DCC_YIELD_DUTIES ?= 0.4,0.6
 DCC_YIELD_OUT ?= build/sim/dcc-yield-s$(DCC_YIELD_SEED)-$(CORNER)
 
 .PHONY: dcc-yield
+## dcc-yield CORNER=c: the corrector on 30 mismatch samples of another draw, both input duties
 dcc-yield: cosim
 	signoff sim signoff/sulvo.toml dcc --corner $(CORNER) --samples $(DCC_YIELD_SAMPLES) --seed $(DCC_YIELD_SEED) \
 	  --at duty_in=$(DCC_YIELD_DUTIES) -j 2 --out $(DCC_YIELD_OUT)

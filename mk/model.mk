@@ -1,16 +1,17 @@
-# Loop model: its bench one corner at a time (results go in doc/notes/model.md).
-BENCHES += model
-
+# Loop model: its bench one corner at a time (results go in doc/notes/model.md) and its studies on recorded runs.
 .PHONY: model-corners hop-plot
+## model-corners: the model bench at each corner in turn, into build/sim/model-CORNER
 model-corners:
-	for c in tt ss_cold ff_hot; do signoff sim signoff/sulvo.toml model --corner $$c --out build/sim/model-$$c || exit 1; done
+	for c in $(CORNERS); do signoff sim signoff/sulvo.toml model --corner $$c --out build/sim/model-$$c || exit 1; done
 
+## hop-plot CORNER=c: doc/hop.png from a model bench run (make model CORNER=c)
 hop-plot:
 	$(PYTHON) doc/plot_hop.py build/sim/model-$(CORNER)/spec/model/$(CORNER)
 
 # What the detectors' offsets and the DTC's LSB and INL cost in the model, on the committed parameter sets
 # (under a minute); the result is committed.
 .PHONY: model-detector-costs
+## model-detector-costs: what detector offsets and DTC LSB and INL cost in the model (doc/notes/detector_costs.txt)
 model-detector-costs:
 	PYTHONPATH=. $(PYTHON) -m model.detector_costs doc/notes/detector_costs.txt
 
@@ -19,6 +20,7 @@ model-detector-costs:
 RUNS ?= build/signoff/sulvo/spec
 RUN_LABEL ?= $(RUNS)
 .PHONY: model-spur-floor
+## model-spur-floor RUNS=folder: the noiseless loop's spur floor on a sign-off run's records (doc/notes/spur_floor.txt)
 model-spur-floor:
 	PYTHONPATH=. $(PYTHON) -m model.spur_floor $(RUNS) "$(RUN_LABEL)" doc/notes/spur_floor.txt
 
@@ -26,6 +28,7 @@ model-spur-floor:
 # in doc/notes/rtl.md). make model-spur-tables SPUR_RUN=build/signoff/sulvo/spec/spur
 SPUR_RUN ?= build/signoff/sulvo/spec/spur
 .PHONY: model-spur-tables
+## model-spur-tables SPUR_RUN=folder: the spur channels in the model on a spur run's DTC tables
 model-spur-tables:
 	PYTHONPATH=. $(PYTHON) -m model.spur_tables $(SPUR_RUN)
 
@@ -35,5 +38,6 @@ model-spur-tables:
 CAL_RUN ?= build/sim/model-$(CORNER)/spec/model/$(CORNER)
 CAL_SPUR ?=
 .PHONY: model-calibration
+## model-calibration CORNER=c: the DTC calibration's long run in the model on a model bench run [CAL_SPUR=spur run]
 model-calibration:
 	PYTHONPATH=. $(PYTHON) -m model.calibration $(CAL_RUN) $(CAL_SPUR)

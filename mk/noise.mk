@@ -3,11 +3,13 @@
 NOISE_RUN = build/sim/model-$(CORNER)/spec/model/$(CORNER)
 
 .PHONY: noise noise-trial noise-plot
-noise: layout cosim
-	signoff sim signoff/sulvo.toml model --corner $(CORNER) --out build/sim/model-$(CORNER)
+## noise CORNER=c: the same run as make model CORNER=c (the model bench, whose noise part gives jitter and bandwidth)
+noise: model
 
+## noise-trial CORNER=c: the noisy loop's gain trial on that model run's record (model only, minutes)
 noise-trial:
 	PYTHONPATH=. $(PYTHON) -m sulvo.benches.noise --trial $(NOISE_RUN)/noise_measured.pkl
 
+## noise-plot: doc/phase_noise.png from the tt model run (build/sim/model-tt)
 noise-plot:
 	$(PYTHON) doc/plot_noise.py build/sim/model-tt/spec/model/tt tt
