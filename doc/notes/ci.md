@@ -106,3 +106,173 @@ against 77 s here). Bench by bench the ratio to the run of 82dc858 is 0.34–0.4
 same decks of the old main were not rerun today, so the increase that this change brings per bench is not
 measured. What the change adds by design: 29 MOSFETs in the divider and the top (static p register, 831 → 860),
 the spur bench's 32 768 settling cycles (model, under a minute a run), the model bench's hop from a cold start.
+
+## Bench times and earlier runs, as the front page gave them through the run of 3ddd99b
+
+Times of a run by hand, as the front page's use section gave them: `make test` ~2 min with the d_cosim build,
+`make layout` ~10 s, `make loop` at tt ~55 min here, `make flow` 86 min on 3 threads (the flow note's third run; 50.5 min on eight
+threads alone in its fifth).
+
+### Blocks and their benches' times
+
+| block | job | MOSFETs | MIMs | poly-R | bench, time |
+|---|---|---|---|---|---|
+| `refbuf` | reference buffer, ckref and the logic's inverted clock | 6 | 0 | 0 | `detector` |
+| `dco` | 3-stage ring; 9-bit coarse bank of one instanced unit cell with per-bit bias dividers, 8-bit fine bank on a MIM-divided node | 103 | 27 | 44 | `dco`, 5.5–8.1 min |
+| `mmd` | 2/3-cell divider 8–31, TSPC cells, p in static flops on its output; held by `restart` (its `restart_hold`), released on ckref | 202 + 23 | 0 | 0 | `divider`, 3.1 min at tt, 2.7 at ss_cold, 3.3 at ff_hot (316 / 289 / 332 ngspice CPU-s; tt and ff_hot 311 / 328 before the static register, same day); `divider_rates`, 0.9 min at tt (90 ngspice CPU-s, 82 before) |
+| `retime` | TSPC flop on ckv | 11 | 0 | 0 | `divider` |
+| `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle; drawn (116.2 × 114.6 µm) | 292 | 83 | 12 | `dtc`; `dtc_step`, ~9 min at ss_cold |
+| `bbpd` | StrongARM + SR latch | 23 | 2 | 2 | `detector` |
+| `dzd` | PFD with delayed reset, RC window line; cleared by `restart` (its `restart_hold`) | 68 + 23 | 1 | 1 | `detector` |
+| `restart_hold` | hold = restart · ~(restart at the last ckref rise): one cell, instanced in `mmd` and `dzd` | 23 | 0 | 0 | `divider` (restart deck), `detector` |
+| `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 | `dcc`, 6.5–9.2 min (10 samples, both duties); `dcc_ratios`, 9.4–11 min; `make dcc-yield`, 9.5 min a corner (30 samples of another draw, both duties) |
+| `postdiv` | ÷1/2/4/8, glitch-free select, latched within one narrow input pulse | 79 | 0 | 0 | `postdiv`, 35 s |
+| `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 | `postdiv`, `dcc` |
+| **all** | `circuits/sulvo_analog.spice` | **860** | 122 | 66 | `loop` at tt: 55.7 min in the CI run of 28b2bd3 (831 MOSFETs then, before the static p register; not rerun) (presets 5.4, open-loop run 4.5, 80-cycle settling run 45.7 at 37.9 ms a time point); `power` 1.8 min at tt; `model` 6.9 min at tt (`signoff sim`, load 6–9), 15–16.5 in CI; `spur` 3.5–4.8 min a run |
+
+### Sign-off time
+
+This 8-core machine runs the same ngspice decks at about a third of the speed of the machine of the last CI run
+that passed there (41.8 min, run of 4919906): the `divider` decks at tt took 2574 CPU-s here against 843. The
+sign-off of the drawn DTC came to about 1 200 CPU-minutes, about 150 minutes on eight cores, and its clean-clone
+CI (718c405) ran past CI's 120 minutes. Cuts, each bench at one corner against itself before, on this machine
+with other runs beside it (before: the stopped CI run of 9fd50bf for `dco`, `divider`, `dtc`, `postdiv`;
+development runs of f0ed70a for the rest; after: development runs of b893bc5 or e058ba3):
+
+| bench, corner | ngspice CPU-s, before → after | figures, before → after |
+|---|---|---|
+| `dtc`, tt | 533 → 308 | range 3.496 → 3.496 ns, tap 106.5 → 106.5 ps, LSB 1.56 → 1.559 ps, INL 0.62 → 0.63 % |
+| `dco`, tt | 1468 → 1087 | fmax 1461.56 → 1461.6 MHz, fmin 313.3 → 313.27 MHz, overlap 52.13 → 52.08 % |
+| `divider`, tt | 2574 → 1780 | the same: 0 errors, 24 moduli, 102 periods; 0 of 48 at the loop rates; p held 1.041 / 0.118 V |
+| `postdiv`, tt | 32 → 34 | the same: 0 errors, 4 ratios |
+| `power`, tt | 343 → 280 | 10.27 → 10.271 mW at 1000.8 MHz |
+| code steps (`dtc_step`), ss_cold | 2293 → 1321 | 0 extra, missing or runt edges; delay of the latched code 1.29 → 1.80 ps (row ≤ 5); margin 1.024 → 1.023 ns; 80 changes |
+| `model`, tt | 2153 → 1710 | hop 9.46 → 9.64 µs, cold start 11.07 → 10.93 µs |
+| `spur`, tt | 1777 → 743 | worst −39.4 (netlist before the stage 3/4 heads) → −41.4 dBc; gain error 0.010 → 0.22 %; 15 taps measured |
+| `loop`, ss_cold | (13.9 min stand-in run on the old machine) → 3600, 53 min | locked, 2 aid actions, −0.3 ppm, 16 transistor cycles; stand-in run 20.6 min |
+
+What changed: every deck with `bypass=1` (a device whose terminal voltages moved less than the tolerances keeps
+its last evaluation; each deck against itself at equal load: DTC codes −42 % CPU with delays within 0.12 ps, DCO
+−15 % with edges within 0.8 ps over 168 cycles, divider −12 %, post-divider −20 %, DCC −3 %). DTC tables only to
+the taps the loop reaches (one DCO period over the tap, and 3 more), the binary stages' taps beside them: `spur`
+32 → 15 tap codes at tt, the loop's comparison table 28 → 12 taps, run beside the loop's own runs. The spur and
+model benches read the detector window without its hysteresis probes (the same window). The corners' stand-in
+run without the output path (−31 %). The loop bench's decks at normal priority and every other bench's at nice
+10, so eight bench runs of two decks each do not halve the loop's cores; deck time-outs of 90 minutes for a
+niced deck. `signoff run` starts the runs in the order of the rows, the locked rows first (`dco`, `divider`,
+`dtc`, `postdiv`, the 63 `dcc` runs, `power`, then `loop`, `model`, `spur`), and the own rows' benches last,
+whatever the `[[bench]]` order: the code steps run in the `dtc` bench and the divided-ratio cases in the `dcc`
+bench's run without an input duty, so they start early; the loop still starts after about 75 other runs, and its
+tt run (80 cycles on transistors, 42 min of one core) sets a floor near an hour.
+
+After those cuts: the `spur` and `model` benches run three ngspice decks at a time (the spur bench now up to four: the same figures at ff_hot, 230 s alone), the same decks; the spur taps
+start from a two-code deck beside the fine codes instead of after them (`spur` at tt 6.9 min wall against 10.5 for
+the code before on a copy with the fine-bits fault, the two development runs side by side at load 8-16). The flow (`make flow`, over an hour on
+two cores) is not in CI: with it a run would pass CI's 120 minutes on this machine.
+
+Cuts after that run, each against the record of that run (its decks, logs and outputs, rerun or replayed here):
+the divider counts each modulus once straight after p changes (42 periods, 102 before), its pairs 6 periods and
+its pre-run 120 ns (−39 to −42 % CPU at that run's cost a time point); the code steps at trtol 0.6 (−34 % time
+points at ss_cold, rows within 0.13 ps); the divided-ratio cases start counting at 20 ns and divide 300 ns
+shorter (−20 %); the DCO decks at a 15 ps step where every code is 64 or above and windows of 4.5 periods
+(periods within 0.025 %, −13 %); the dtc bench runs its code delays beside its code steps. The model bench gained
+its noise part (three kick runs, the ring's and the detectors' `.noise`: ~18 CPU-min a corner), so loop
+bandwidth and jitter have figures in CI. Tried and left out: a looser step in the code-delay deck (its delays
+move 0.3 ps with a 1 ps change of the idle step, the spur model by up to 1.4 dB) and in the detector sweep (the
+BBPD zero moves 2.4 ps to a converged value, with one wrong decision at ff_hot). The block benches are plain decks
+under `benches/` now (`make deck-BENCH`), the same lines as before (replayed against that run at every corner).
+
+Whole `.ci/run` on a clean clone of a156b9e with an empty HOME (shared/ read-only beside it; nothing else running):
+exit 0 in 6918 s (**115.3 min**: over the 60-minute aim, under CI's 120 with under 5 minutes to spare). `make test`
+371 passed; `signoff run signoff/sulvo.toml` SIGNOFF OPEN, spec 48 of 52 in 102.4 min, its failures only the four
+flow rows (pending); faults 3 of 3 caught in 10.3 min (12.0 before: the spur bench's fourth deck slot took the
+faulted ff_hot run from 6.3 to 3.8 min); `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS. All 53 figures equal
+the run of 82dc858. The same decks cost more that day: ngspice CPU 772 against 652 min in the spec part (the tt
+loop's 80-cycle run 2720 against 2376 s, `dcc` 114 against 83), and `make test` alone 122 against 102 s, so the
+machine ran some 15-20 % slower than for the run of 82dc858; on such a day the sign-off comes within minutes of
+CI's 120.
+
+Whole `.ci/run` on a clean clone of 82dc858 with an empty HOME (shared/ read-only beside it; nothing else running):
+exit 0 in 6010 s (**100.2 min**: over the 60-minute aim, under CI's 120). `make test` 371 passed; `signoff run
+signoff/sulvo.toml` SIGNOFF OPEN, spec 48 of 52 in 85.9 min, its failures only the four flow rows (no CI bench,
+pending); faults 3 of 3 caught in 12.0 min (1.7 before: `dtc_fine_bits` reruns the spur bench at three corners
+after every other check), while the spec part took 4.6 min less than in the run of eccff25 on the same decks;
+`signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS.
+Every row's figure equals the run of eccff25 but `model_linear_check` (−8.9 / −14.1 / −6.0 %, its linear form
+reworked). The loop's runs started 26 minutes into the sign-off and ended 78; the run stays CPU-bound (ngspice
+CPU 652 min in the spec part, 52 in the faults, 17 in `sulvo_dtc`, over eight cores busy throughout; the tt loop
+alone about 45 of them).
+What bounds CI here (the run of 82dc858, its run folders' times and ngspice's own CPU counts):
+
+| sign-off part | wall, min | ngspice CPU, min |
+|---|---|---|
+| before it: install, `make cosim layout test` | 2.2 | |
+| spec: `loop` 174, `model` 117, `spur` 108, `dcc` 83, `dtc` 55, `divider` 53, `dco` 48, the rest 14 | 85.9 | 652 |
+| faults, after the spec (the last, `dtc_fine_bits`' spur run at ff_hot, 91.6-97.9 min into the sign-off) | 12.0 | 52 |
+| `sulvo_dtc`, beside them | 16 | 17 |
+
+The tt loop alone is 48 minutes of one core in CI (presets, the open-loop run, then the 80 transistor cycles that
+`lock_typical_transistors` asks for, 40 CPU-min at the T/50 step): with the 2.2 minutes before the sign-off and the
+faults' 10-12 after it, 60 minutes or more even if it started first. Under 60 minutes with faults half as long, the
+spec part would have about 52 minutes, 8 × 52 = 416 CPU-min at best against 652 (36 % less from every bench at
+once), and the tt loop would have to start within about 4 minutes. The locked row order starts it after the `dco`,
+`divider`, `dtc`, `postdiv`, 63 `dcc` and `power` runs have started: 244 CPU-min of runs, 26 minutes, for 24 moduli,
+three tuning curves, 80 DTC code changes and 60 corrector samples. Benches share no results (a rule of the sign-off
+here), so the characterisation that the `dco`, `model`, `loop`, `spur`, `dtc` and `divider` benches each repeat at a
+corner can't be shared either; an earlier version of this section proposed that and is withdrawn. On this machine,
+which runs the same decks at a third of the speed of the one where CI passed in 41.8 minutes, 60 minutes is out of
+reach without easing a locked row. The flow cannot join either: on eight threads with nothing else running it takes
+50.5 minutes ([flow note](doc/notes/flow.md), fifth run), and its rows come last in the order (79 minutes in).
+
+Whole `.ci/run` on a clean clone of eccff25 with an empty HOME (shared/ read-only beside it; nothing else running):
+exit 0 in 5644 s (**94.1 min**: over the 60-minute aim, under CI's 120). `make test` 362 passed; `signoff run
+signoff/sulvo.toml` SIGNOFF OPEN, spec 47 of 52, its failures all on the pending list (the four flow rows, which have
+no CI bench, and `model_linear_check`); faults `lms_sign` and `mmd_pbit_order` caught (100 s); `signoff run
+signoff/sulvo_dtc.toml` SIGNOFF PASS. Every row's figure equals the run of 28b2bd3 below but the noise estimates
+(bandwidth 2.89 / 2.53 / 1.28 MHz, jitter 3.06 ps). What moved the time: the loop-rate decks out of `divider` into
+`divider_rates` (run last), the kick runs' warm start in `model` (−11 % of its CPU at tt), the detector deck's
+`.save` (−2 %), and a machine with nothing beside the run: the loop's runs started 27.2 minutes in (34 before) and
+ended 82.1 (tt settling run 39.7 min), the last `spur` sample 90.5, `divider_rates` 88.7.
+
+Whole `.ci/run` on a clean clone of 28b2bd3 (the DTC map in two stages, the restart input) with an empty HOME
+(shared/ read-only beside it; other benches running beside it for its first 16 minutes): exit 0 in 6338 s
+(105.6 min: over the 60-minute aim, under CI's 120). `make test` 355 passed; `signoff run signoff/sulvo.toml`
+SIGNOFF OPEN, spec 47 of 51, the four flow rows failing and pending; fault `lms_sign` caught;
+`signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS. The loop's runs started 34 minutes in (behind 76 runs: `dco`,
+`divider`, `dtc`, `postdiv`, the 63 `dcc` runs, `power`) and ended 89.6 (tt: presets 5.4, open-loop run 4.5,
+80-cycle settling run 45.7 min at 37.9 ms a time point, 4.6 Newton iterations a point, 74 % of it device
+loading) and 94.8 minutes in (ss_cold: stand-in settling 24.6, two transistor pre-runs 6.8 and 6.5, 18 transistor
+cycles 11.9); the last `spur` sample ended 101.9 minutes in. The landing's own CI of 5ca43aa (the same decks; the
+head changed notes only) passed in 6795 s (113.3 min).
+
+What bounds CI here: the tt chain alone is 49–56 minutes of one core on a busy machine (the 80 transistor cycles
+the specification asks for take 40–46 of them at the kit models' cost per time point; the same open-loop deck runs
+in two thirds of the time on a quiet machine), and every core is busy from the first minute to the last, so the run
+takes about the total ngspice CPU over eight cores. With the loop started at once and nothing else in the way the run
+could not end before about 55 minutes (build and tests 5, the tt chain near 50 under load); the 60-minute aim is out
+of reach on this machine with the loop's decks and the other benches as they are.
+
+Whole `.ci/run` on a clean clone of eb60ab3 with an empty HOME (shared/ read-only beside it, nothing else
+running): exit 1 in 6561 s (109.4 min: under CI's 120 minutes, over its 60-minute aim). `make test` 348 passed;
+`signoff run signoff/sulvo.toml` SIGNOFF FAIL, spec 46 of 51: the four flow rows pending and `model_agreement`,
+which had no figure at tt: the comparison reads the BBPD's decisions off the fine code, and at the update
+where the gear changes to tracking gains it read an early decision as late (3 off the zero, 2 allowed). Mended
+(`agreement.loop_decisions` with the step in force at each update): that run's tt outputs replayed through it read
+14.5 %, the corners unchanged (14.3 / 12.5 %). Loop bandwidth and jitter met; lock PASS; fault `lms_sign` caught; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS. ngspice
+CPU 799 min (873 in the run of 1497f5f): loop 199, model 148 (93 before its noise part), spur 132, dcc 126, dtc
+67 (96), divider 67 (117), dco 55 (66). The loop's runs started 33 minutes in (47 before); the head with the
+mended comparison was not run whole again.
+
+Whole `.ci/run` on a clean clone of 1497f5f with an empty HOME (shared/ read-only beside it, nothing else
+running): exit 0 in 7298 s (121.6 min: past CI's 120 minutes on this machine, and over its 60-minute aim).
+`make test` 300 passed; `signoff run signoff/sulvo.toml` SIGNOFF OPEN, spec 45 of 51, the six others on the
+pending list (`loop_bandwidth`, `jitter`, the four flow rows), lock PASS, fault `lms_sign` caught;
+`signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS. The same decks cost 4-16 % more CPU-s than in the run of
+151f0fa below (`dcc` 8954 against 7949 s, `dtc` 5735 against 5170): the machine ran slower that day; the loop's
+runs started 47 minutes in and the last spur sample ended 118 minutes in.
+
+Whole `.ci/run` on a clean clone of 151f0fa with an empty HOME (shared/ read-only beside it; nothing else running
+on the machine): exit 1 in 6820 s (113.7 min: over CI's 60-minute aim, under its 120), `signoff run signoff/sulvo.toml` SIGNOFF FAIL with spec 44 of 51: six failures on the pending list and `fractional_spur_mismatch` (seed 4, −32.1 dBc), whose pending row had been taken out after an earlier run and is back. `make test` 262 passed; `signoff run signoff/sulvo_dtc.toml` SIGNOFF PASS (DRC, LVS,
+pex, its three rows, fault `dtc_fine_via` caught). In `signoff run signoff/sulvo.toml` the loop's runs started
+about 42 minutes in and ended about 96 minutes in (tt 80 cycles on every transistor: settling run 42 min); every
+block, code-step, divided-ratio, loop and model row that had ended by then was met (tables above).

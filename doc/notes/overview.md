@@ -1,0 +1,96 @@
+# Design overview
+
+How the parts work and where each stands, at more length than the front page, as the front page held it through
+the clean-clone CI run of 3ddd99b. The figures and their runs are the datasheet's (Figures).
+
+## Where each part stands
+
+Every row of the specification (`signoff/sulvo.limits.toml`, `signoff/sulvo_dtc.limits.toml`) and the project's
+own rows, with limit, figure, view and run, stand in [the datasheet](../datasheet.md#figures), beside the pins,
+registers, modes and open items. View: *schematic* = transistor netlists; *extracted* = the drawn DTC from its
+layout (Magic, C only) with the other blocks' schematics (every bench that holds the DTC runs its extraction);
+*model* = the sampled loop model on that corner's block simulations; *RTL* = the logic in Icarus. The loop's
+figures are noiseless: its residual is the bang-bang limit cycle, not random jitter. Where each part stands:
+
+| part | rows | state |
+|---|---|---|
+| DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`) |
+| DTC, drawn | `dtc_range`, `dtc_extracted_*`, own code-step rows; DRC, LVS, extraction | met (extracted); `sulvo_dtc` SIGNOFF PASS |
+| power | `power` | 10.28 mW at tt, analog blocks (extracted DTC); logic 9.46 mW beside it (routed flow, 10 % of nets toggling a cycle, the flow's fifth run, not rerun) |
+| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement`, own `tracking_*` | locked at every corner: at tt on transistors, 80 cycles, −15.3 ppm, 2 aid actions; corners 18 transistor cycles from the stand-in's lock, +2.3 / −16.7 ppm; `model_agreement` 22.2 / 3.5 / 1.1 %: **missed at tt** (row 20 %, pending after three attempts: the bang-bang step settles two reference cycles apart, set by one decision near the BBPD zero; the plant predicts each edge within 1.9 ps rms; design notes). At the shipped tracking gains (tt, 32 cycles on transistors from the stand-in's lock, own rows): all inside the window, 0 aid actions, 0 count errors, residual 2.94 ps RMS about −21.9 ps; the model's 3.19 ps, +0.25 ps apart (row ±1 ps) |
+| model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met in the shipped state: hop 12.26 / 10.0 / 19.9 µs, cold start 12.57 / 15.57 / 14.17 µs, spur −50.0 / −48.2 / −47.4 dBc (−45.9 dBc worst of five mismatch samples; the project's −45 met), gain error 0.007 / 0.088 / 0.027 % |
+| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](noise.md), [phase noise by source](../phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.69 / 1.58 / 2.25 MHz, jitter 2.90 ps at tt (3.25 / 2.32 ps at the corners), tracking step 12/16 fine LSB through the fine code's ΔΣ; the linear form's own check (`model_linear_check`, within 20 %) +6.7 / −18.3 / −1.6 % |
+| logic | `logic_bench`, `logic_reset` and their cases | met (RTL): 0 failures in 9 cases, worst integer hop 19.0 µs, the fractional hop 25.3 µs (30 µs judge); reset 0 unknown of 73, with the clock stopped while the pin pulses too |
+| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast`, `logic_power` | pending, no CI bench: the fifth run by hand (before this logic) routed to 0 violations, 18 021 cells, +0.115 / +0.613 ns at the slow corner, +2.698 / +0.191 ns at the fast one, 9.46 mW (row 4 mW); [flow note](flow.md) |
+| supply | `supply_*`, `dco_range_high_margin` | not built (pending) |
+| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | all four caught: `mmd_pbit_order` 48 of 48 loop-rate periods wrong at every corner; `dtc_fine_bits` `dtc_gain_error` 1.99 % at ff_hot (0.06 % and below 1 % at tt / ss_cold) |
+
+Figures are from the clean-clone CI run of 3ddd99b (47.2 min, [CI note](ci.md)), every model and logic
+figure in the shipped state: the registers' reset values (`rtl/regs.sv`, `model.Settings`' defaults), a cold start
+with every LMS on, the tracking step 0.75 fine LSB through the fine code's first-order ΔΣ, the stage weights
+learning (μ_w 2, one update in eight leaking toward 2^k taps), the gain LMS at μ_g 7 after 1024 cycles at μ_g + 1.
+The noise and spur benches start in tracking (their DCO is one band), and the transistor loop runs with what the
+`d_cosim` wrapper ties (datasheet, Modes). Rows not met, and parts not built, stand in `signoff/pending` with their
+reason; CI prints that list.
+
+Model agreement (`model_agreement`; `model/agreement.py`, its inputs in [the model note](model.md)):
+the sampled model runs from the transistor run's presets and first measured error with the same kick, and for
+each step (the aid step from the 1.5·τ_dz start, edges 1–15; the bang-bang
+step of the 0.5·τ_dz kick, edge 16 to the end) the error is the larger of |settling-time difference| over the
+transistor's settling time (lockfig's criteria: inside the window; back within a quarter of the kick) and the
+RMS trajectory difference over the step's size; the figure is the worse step. The fixed delays, the DCO's
+period at the presets, the BBPD zero and the DTC's scale (a fit of each edge's delay against the table's delay
+of the model's code on it) are measured in the same bench run. Beside it the bench prints the plant's one-step
+figures (`model_one_step_ps_rms`, `_max`): the model put back on the run's error before each edge and driven by the
+run's own decisions, the plant's accuracy apart from the bang-bang loop's divergence.
+
+DTC calibration (`rtl/dtc_map.sv`, `rtl/lms.sv`; [the logic note](rtl.md)): the DTC's binary coarse
+stages miss 2^k taps by 5–30 ps under mismatch, so the logic maps the residue's delay onto learned stage
+weights (successive approximation, MSB first; the fine range, above 1.3 taps, takes the largest carry step),
+each weight trained by a sign-sign LMS on its stage bit. The gain LMS correlates the decision with the residue
+less its 2^-3 low-pass (sign-data, register `lms_hp`, reset 3): the sign-sign form settled 0.9–2.5 % off at slow
+fractions and set the noiseless loop's own spur floor near −30 dBc (`make model-spur-floor`,
+[its result](spur_floor.txt)). With the weights learned, the gain register alone no longer carries the
+DTC's scale: `dtc_gain_error` is the realised DTC delay per residue against the DCO period over the record.
+
+Plots (each from a committed generator): `doc/lock_transient.png` (the tt loop run, `doc/plots.py`),
+`doc/dco_tuning.png` (the `dco` runs at three corners, `doc/plot_dco.py`), `doc/hop.png` (the tt `model` run,
+`doc/plot_hop.py`). Rows not met stand in `signoff/pending` with their reason; CI prints that list.
+
+The model is bit-true to the RTL (60 000 random cycles against Verilator, every output, `tests/test_model_rtl.py`),
+and its aid and bang-bang settings come from a committed sweep (`make model-sweep`: 894 of 900 cases lock within
+125 cycles). A fault (`tests/faults/lms_sign.patch`, the DTC gain's LMS sign flipped) must fail the logic bench.
+
+Drawn DTC (`layout/dtc.py`, Magic; `make layout`; [layout in the DTC note](dtc.md#layout)):
+116.2 × 114.6 µm, 13 313 µm² (`dtc.area_um2`), 1262 fF of extracted wiring (`dtc.wiring_fF`, C only), DRC
+clean in the kit's KLayout deck and Magic's full rules, LVS matched (netgen): the `sulvo_dtc` configuration's
+part of the clean-clone CI run of 9fd50bf, repeated on a01fa48 (`signoff run signoff/sulvo_dtc.toml --only
+lock,drc,lvs,pex,faults`). `doc/dtc_layout.png` is rendered from the built GDS by `doc/plot_layout.py`. The benches
+simulate Magic's extraction with parallel devices merged (`layout/extract.py`: 387 instances for 1023, delays
+within 0.06 ps of the unmerged netlist, half its time); signoff checks that netlist against the schematic and
+Magic's own capacitance. Its own configuration, `signoff/sulvo_dtc.toml`, holds the DTC alone; its bench drives
+it from the retime flop and loads it with the BBPD and DZD, those three from their schematics. Its rows, extracted
+(`signoff run signoff/sulvo_dtc.toml --only spec`, development run of f0ed70a; the CI run of 9fd50bf gave the
+same to 0.1 %): range 3.496 / 5.464 / 2.477 ns (row ≥ 2.0), fine range 1.84 / 2.18 / 1.51 taps (own row ≥ 1.3),
+both met; reported: tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.85 / 0.92 ps (the plan's 2 ps passed at
+ss_cold), INL 0.62 / 0.60 / 0.63 % (coarse stages 3 and 4 long by up to 0.4 tap; the stage weights learn them),
+t0 1.08 / 1.57 / 0.82 ns. The extracted line first ran 1.34–1.43× slower than its schematic (1.8 fF of wiring a
+tap node beside its MIM) and its fine stage spanned 0.85–1.10 taps: the line's inverters are now 2× and the fine
+drivers 0.8×. A fault (`tests/faults/dtc_fine_via.patch`, one fine MIM drawn without its top-plate via) fails LVS. What each row moved by when the DTC was drawn: [the DTC note](dtc.md#schematic-to-extraction-row-by-row).
+
+## Blocks
+
+| block | job | MOSFETs | MIMs | poly-R |
+|---|---|---|---|---|
+| `refbuf` | reference buffer, ckref and the logic's inverted clock | 6 | 0 | 0 |
+| `dco` | 3-stage ring; 9-bit coarse bank of one instanced unit cell with per-bit bias dividers, 8-bit fine bank on a MIM-divided node | 103 | 27 | 44 |
+| `mmd` | 2/3-cell divider 8–31, TSPC cells, p in static flops on its output; held by `restart` (its `restart_hold`), released on ckref | 202 + 23 | 0 | 0 |
+| `retime` | TSPC flop on ckv | 11 | 0 | 0 |
+| `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle; drawn (116.2 × 114.6 µm) | 292 | 83 | 12 |
+| `bbpd` | StrongARM + SR latch | 23 | 2 | 2 |
+| `dzd` | PFD with delayed reset, RC window line; cleared by `restart` (its `restart_hold`) | 68 + 23 | 1 | 1 |
+| `restart_hold` | hold = restart · ~(restart at the last ckref rise): one cell, instanced in `mmd` and `dzd` | 23 | 0 | 0 |
+| `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 |
+| `postdiv` | ÷1/2/4/8, glitch-free select, latched within one narrow input pulse | 79 | 0 | 0 |
+| `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 |
+| **all** | `circuits/sulvo_analog.spice` | **860** | 122 | 66 |
