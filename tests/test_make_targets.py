@@ -57,3 +57,9 @@ def test_help_expands_the_lists_and_keeps_the_text():
     lines = help_lines()
     assert "build/decks/postdiv-c" in lines["deck-postdiv"]
     assert "dtc-step-full-ss_cold" in lines and "{" not in "".join(lines.values())
+
+
+def test_every_bench_with_decks_has_a_deck_target():
+    lines = help_lines()
+    with_decks = {p.stem for p in (ROOT / "sulvo/benches").glob("*.py") if "\ndef decks(" in p.read_text()}
+    assert with_decks and {f"deck-{b}" for b in with_decks} <= set(lines)
