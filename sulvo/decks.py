@@ -97,7 +97,7 @@ def main(bench, corner, out):
         names.append(name)
     if not names:
         raise SystemExit(f"bench {bench} listed no decks")
-    print(f"{bench} at {corner}: {len(names)} decks in {out}: {' '.join(names)}; "
+    print(f"{bench} at {corner}: {len(names)} deck{'s' * (len(names) > 1)} in {out}: {' '.join(names)}; "
           f"run one there with: cd {out} && ngspice -b {names[0]}.sp")
 
 
