@@ -33,6 +33,7 @@ simulations; *RTL* = the logic in Icarus. Every row, with its conditions: [datas
 | `dco_range_low`, `_high` | 100–500 MHz; ≥ 1000 MHz | 313.3 / 194.3 / 453.0; 1461.5 / 1080.3 / 1776.1 MHz | schematic, `dco` | met |
 | `dco_band_overlap` | ≥ 30 % | 52.1 / 50.4 / 51.7 % | schematic, `dco` | met |
 | `divider_moduli` | 0 errors, 24 moduli | 0 at each corner | extracted, `divider` | met |
+| `postdiv_ratios` | 0 errors, 4 ratios | 0 at each corner | schematic, `postdiv` | met |
 | `dtc_range` | ≥ 2.0 ns | 3.496 / 5.461 / 2.477 ns | extracted, `dtc` | met |
 | `duty_cycle` | 48–52 % | 49.11–51.10 % (40 % and 60 % in, 10 mismatch samples) | schematic, `dcc` | met |
 | `power` | ≤ 35 mW, tt | 10.28 mW at 1000 MHz (analog blocks and output buffer) | extracted, `power` | met |
