@@ -62,7 +62,7 @@ extracted, ~10 s).
 
 ```
 make test       # the unit tests, as .ci/run runs them (413 passed, 3 listed misses, in 82 s in the CI run of 3ddd99b)
-make signoff    # the sign-off of both configurations, one after the other
+make signoff    # both sign-offs, one after the other (in that run `sulvo` took 45.5 min, `sulvo_dtc` 10-15 beside it)
 bash .ci/run    # all CI does: install, build, make test, both sign-offs side by side (47.2 min in that run, 8 cores)
 ```
 
