@@ -13,7 +13,7 @@ hop-plot:
 .PHONY: model-detector-costs
 ## model-detector-costs: what detector offsets and DTC LSB and INL cost in the model (doc/notes/detector_costs.txt)
 model-detector-costs:
-	PYTHONPATH=. $(PYTHON) -m model.detector_costs doc/notes/detector_costs.txt
+	PYTHONPATH=. $(PYTHON) -m sulvo.studies.detector_costs doc/notes/detector_costs.txt
 
 # The noiseless loop's own spur floor on a sign-off run's records (RUNS: its spec folder, with spur/<table>/ and
 # model/<corner>/), the logic levers that lower it and a timing-noise sensitivity (~10 min); the result is committed.
@@ -22,7 +22,7 @@ RUN_LABEL ?= $(RUNS)
 .PHONY: model-spur-floor
 ## model-spur-floor RUNS=folder: the noiseless loop's spur floor on a sign-off run's records (doc/notes/spur_floor.txt)
 model-spur-floor:
-	PYTHONPATH=. $(PYTHON) -m model.spur_floor $(RUNS) "$(RUN_LABEL)" doc/notes/spur_floor.txt
+	PYTHONPATH=. $(PYTHON) -m sulvo.studies.spur_floor $(RUNS) "$(RUN_LABEL)" doc/notes/spur_floor.txt
 
 # The spur bench's channels in the model on a spur run's recorded DTC tables (stage-weight presets and LMS; result
 # in doc/notes/rtl.md). make model-spur-tables SPUR_RUN=build/signoff/sulvo/spec/spur
@@ -30,7 +30,7 @@ SPUR_RUN ?= build/signoff/sulvo/spec/spur
 .PHONY: model-spur-tables
 ## model-spur-tables SPUR_RUN=folder: the spur channels in the model on a spur run's DTC tables
 model-spur-tables:
-	PYTHONPATH=. $(PYTHON) -m model.spur_tables $(SPUR_RUN)
+	PYTHONPATH=. $(PYTHON) -m sulvo.studies.spur_tables $(SPUR_RUN)
 
 # The DTC calibration's long run in the shipped state (B3 of the design review; result in doc/notes/model.md): a cold
 # start with every LMS on and the noisy hold, 10^6 cycles each, on a model bench run (make model CORNER=c) and, if
@@ -40,4 +40,4 @@ CAL_SPUR ?=
 .PHONY: model-calibration
 ## model-calibration CORNER=c: the DTC calibration's long run in the model on a model bench run [CAL_SPUR=spur run]
 model-calibration:
-	PYTHONPATH=. $(PYTHON) -m model.calibration $(CAL_RUN) $(CAL_SPUR)
+	PYTHONPATH=. $(PYTHON) -m sulvo.studies.calibration $(CAL_RUN) $(CAL_SPUR)

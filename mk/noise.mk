@@ -8,7 +8,7 @@ noise: model
 
 ## noise-trial CORNER=c: the noisy loop's gain trial on that model run's record (model only, minutes)
 noise-trial:
-	PYTHONPATH=. $(PYTHON) -m sulvo.benches.noise --trial $(NOISE_RUN)/noise_measured.pkl
+	PYTHONPATH=. $(PYTHON) -m sulvo.noise --trial $(NOISE_RUN)/noise_measured.pkl
 
 ## noise-plot: doc/phase_noise.png from the tt model run (build/sim/model-tt)
 noise-plot:

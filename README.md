@@ -104,7 +104,7 @@ Read off this machine (the project's machines are all of one kind):
 | `circuits/` | one `.subckt` a block, and `sulvo_analog.spice`, the blocks wired together |
 | `rtl/`, `cosim/` | the logic (SystemVerilog); its `d_cosim` wrapper for ngspice |
 | `benches/` | the block benches' plain ngspice decks |
-| `sulvo/` | the bench scripts (`sulvo/benches/`), ngspice runs, measurements, the deck writer (`decks.py`) |
+| `sulvo/` | the bench scripts (`sulvo/benches/`), the block characterisation they share (`sulvo/characterise/`), studies on recorded runs (`sulvo/studies/`), ngspice runs, measurements, the deck writer ([code layout](doc/notes/code.md)) |
 | `model/` | the sampled loop model, bit-true to the RTL; block fits, the linear form, the spur spectrum |
 | `layout/` | the DTC's layout script (Magic) and its extraction for the benches |
 | `flow/` | the logic's OpenROAD flow configuration, constraints and sign-off timing script |
