@@ -63,3 +63,13 @@ def test_every_bench_with_decks_has_a_deck_target():
     lines = help_lines()
     with_decks = {p.stem for p in (ROOT / "sulvo/benches").glob("*.py") if "\ndef decks(" in p.read_text()}
     assert with_decks and {f"deck-{b}" for b in with_decks} <= set(lines)
+
+
+def test_every_module_and_script_a_recipe_runs_is_there():
+    import importlib.util
+    text = "\n".join(p.read_text() for p in [ROOT / "Makefile", *sorted((ROOT / "mk").glob("*.mk"))])
+    modules = set(re.findall(r"-m ((?:sulvo|model)\.[\w.]+)", text))
+    scripts = set(re.findall(r"\$\(PYTHON\) ((?:doc|layout)/\w+\.py)", text))
+    assert modules and scripts
+    assert [m for m in sorted(modules) if importlib.util.find_spec(m) is None] == []
+    assert [s for s in sorted(scripts) if not (ROOT / s).is_file()] == []
