@@ -61,8 +61,13 @@ def header(corner, settings, kit):
 
 
 def cells():
-    """Every block's schematic, and the DTC as drawn where make layout has extracted it, as signoff takes it."""
-    files = sorted((spice.ROOT / "circuits").glob("*.spice"))
+    """Each leaf cell of the configuration, its schematic, and the DTC as drawn where make layout has extracted it,
+    as signoff takes them; a deck includes the levels above (the analog top) itself."""
+    names = [c["name"] for c in tomllib.loads(CONFIG.read_text())["cell"]]
+    files = [spice.ROOT / "circuits" / f"{name}.spice" for name in names]
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise SystemExit(f"no schematic for a cell of {CONFIG.name}: {missing}")
     if EXTRACTED.is_file():
         files = [EXTRACTED if p.name == "dtc.spice" else p for p in files]
         what = "the blocks' schematics, the DTC extracted from its layout"
