@@ -76,8 +76,9 @@ The project needs the `signoff` command (on the project's machines; `signoff hel
 benches of `signoff/sulvo.toml` (the IP) and `signoff/sulvo_dtc.toml` (the drawn DTC) at every corner and holds each
 figure to the locked rows (`signoff/*.limits.toml`). Its last line is the verdict: only **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means every failure is a row of `signoff/pending`, each with its reason; SIGNOFF FAIL, any other.
-Today `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the flow's five rows without a CI bench,
-`model_agreement` at tt, the supply rows not built), and `sulvo_dtc` ends SIGNOFF PASS; every fault is caught (three of the IP's, one of the drawn DTC's).
+Today (CI run of 3ddd99b) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the flow's five rows
+without a CI bench, `model_agreement` at tt, the supply rows not built), and `sulvo_dtc` ends SIGNOFF PASS; every
+fault is caught (three of the IP's, one of the drawn DTC's).
 
 ## Tools
 
