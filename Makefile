@@ -22,7 +22,7 @@ HELP_LISTS = BENCHES ONE_BENCHES DECK_BENCHES CORNERS
 help:
 	@awk -v lists='$(foreach v,$(HELP_LISTS),$(v)=$($(v));)' -f mk/help.awk $(MAKEFILE_LIST)
 
-## test: the unit tests, as CI runs them (builds cosim first; about a minute here)
+## test: the unit tests, as CI runs them (builds cosim first; ~1.5 min here)
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
