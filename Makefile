@@ -34,7 +34,7 @@ $(BENCHES): cosim layout
 $(ONE_BENCHES):
 	signoff sim signoff/sulvo.toml $@ --out build/sim/$@
 
-## signoff: the whole sign-off, both configurations, as CI does after the tests (~45 min here on 8 cores)
+## signoff: the whole sign-off, sulvo (~45 min here on 8 cores) then sulvo_dtc; CI runs the two side by side
 signoff: cosim layout
 	signoff run signoff/sulvo.toml
 	signoff run signoff/sulvo_dtc.toml
