@@ -26,10 +26,46 @@ cpad clk_out 0 200f  $ pad and next-stage load stand-in
 * max step T/50: against 10 ps it moved the duty 0.04 % and cut the run by a third; uic: at t = 0 every supply
 * is 0 V, so all nodes at 0 V is the state
 .tran 5p @stop@ 0 @max_step@ uic
-* measures: the bench takes duty, settling, vctl and the blocks' powers from these waves
+* measures: the bench takes duty, settling, vctl and the blocks' powers from these waves. Settled: clk_out's
+* mean level over each of the last @blocks@ blocks of 10 periods within @band@ V of the others, tested every 10
+* periods from @first@ s at a breakpoint; a settled run ends there, any other runs to @stop@ s
 .control
 set wr_singlescale
+let first = @first@
+let block = @block@
+let last = @stop@
+let n = 0
+let check = first
+stop when time > $&check
 run
+while check < last - block / 2
+  let k = 0
+  let lo = 1e3
+  let hi = -1e3
+  while k < @blocks@
+    let from = check - (k + 1) * block
+    let to = check - k * block
+    meas tran level avg v(clk_out) from=$&from to=$&to
+    if level < lo
+      let lo = level
+    end
+    if level > hi
+      let hi = level
+    end
+    let k = k + 1
+  end
+  if hi - lo <= @band@
+    echo settled_at = $&check
+    break
+  end
+  let n = n + 1
+  let check = first + n * block
+  delete all
+  if check < last - block / 2
+    stop when time > $&check
+  end
+  resume
+end
 wrdata @wave@ v(ckv) v(clk_out) v(xdcc.vctl) i(vdd_dcc) i(vdd_pd) i(vdd_ob)
 .endc
 .end

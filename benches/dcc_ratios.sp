@@ -27,10 +27,47 @@ cpad clk_out 0 200f  $ pad and next-stage load stand-in
 * analysis
 * max step T/50, as the dcc bench's loop run; uic: all supplies start at 0 V
 .tran 5p @stop@ 0 20p uic
-* measures: the bench takes vctl, the duties and the ratio from these waves
+* measures: the bench takes vctl, the duties and the ratio from these waves. The return to /1 is settled once
+* clk_out's mean level over each of the last @blocks@ blocks of 10 periods lies within @band@ V of the others,
+* tested every 10 periods from @first@ s (100 periods after the switch) at a breakpoint; a settled run ends
+* there, any other runs to @stop@ s
 .control
 set wr_singlescale
+let first = @first@
+let block = @block@
+let last = @stop@
+let n = 0
+let check = first
+stop when time > $&check
 run
+while check < last - block / 2
+  let k = 0
+  let lo = 1e3
+  let hi = -1e3
+  while k < @blocks@
+    let from = check - (k + 1) * block
+    let to = check - k * block
+    meas tran level avg v(clk_out) from=$&from to=$&to
+    if level < lo
+      let lo = level
+    end
+    if level > hi
+      let hi = level
+    end
+    let k = k + 1
+  end
+  if hi - lo <= @band@
+    echo settled_at = $&check
+    break
+  end
+  let n = n + 1
+  let check = first + n * block
+  delete all
+  if check < last - block / 2
+    stop when time > $&check
+  end
+  resume
+end
 wrdata @wave@ v(ckv) v(dcc_out) v(clk_out) v(xdcc.vctl)
 .endc
 .end

@@ -16,8 +16,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 # A "singular matrix" warning during the operating point's gmin or source stepping is not an error when a
-# later step converges; an operating point that fails ends in one of these.
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: |"
+# later step converges; an operating point that fails ends in one of these. A deck's own breakpoint (stop when,
+# then resume) prints "doAnalyses: pause requested", which is no error.
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: (?!pause requested)|"
                     r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
                     r"could not find a valid modelname|operating point could not|Transient op failed", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*\S+\s*=\s*failed|measure .* failed|meas\w* .* failed", re.I | re.M)

@@ -1,5 +1,5 @@
 """Corrector at post-divider ratios 2, 4, 8: the dcc bench's chain started at each ratio from its supply ramp,
-then switched to /1; vctl drift, duty at the post-divider's input, ratio, and clk_out duty 300 ns after."""
+then switched to /1; vctl drift, duty at the post-divider's input, ratio, and clk_out duty once settled at /1."""
 
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -24,8 +24,9 @@ RATIO_FROM = 20e-9       # the ratio is checked from here, through the corrector
 # 330 ns (ff_hot, 40 % input), so the excursion at ff_hot still holds some settling.
 # vctl's reference is its 8 ns mean at 600 ns; the excursion is the worst 8 ns mean from there to the switch.
 VCTL_REFERENCE = 600e-9
-RETURN = 300e-9          # /1 run after the switch
+RETURN = 300e-9          # longest /1 run after the switch, where a return that has not settled ends
 FINAL_WINDOW = 50e-9     # duty_return_pct: clk_out duty over the last 50 ns of the /1 run
+SETTLE_FROM = 100 * PERIOD  # the return's settled test (dcc.level_spread) from 100 periods after the switch on
 MEAN_WINDOW = 8e-9       # vctl carries kick-back at 1 GHz and filt ripple at clk_out's rate: 8 ns is a whole
                          # number of periods at every ratio
 SELECT_EDGE = 100e-12
@@ -69,8 +70,8 @@ def deck(ratio, duty_in, t_switch, stop, out_file):
     s1, s0 = RATIOS[ratio]
     t0 = t_switch + 0.37e-9  # off the input edges
     return spice.template("dcc_ratios", **dcc.source_values(duty_in), s1_b=1 - s1, s0_b=1 - s0,
-                          select=f"{t0:.6g}", select_end=f"{t0 + SELECT_EDGE:.6g}", stop=f"{stop:.6g}",
-                          wave=out_file)
+                          select=f"{t0:.6g}", select_end=f"{t0 + SELECT_EDGE:.6g}",
+                          **dcc.settle_values(t_switch + SETTLE_FROM, stop), wave=out_file)
 
 
 def case_name(ratio, duty_in):
@@ -102,9 +103,15 @@ def one_case(ratio, duty_in):
     t_switch = div_run()
     stop = t_switch + RETURN
     name = case_name(ratio, duty_in)
-    spice.run(name, deck(ratio, duty_in, t_switch, stop, f"{name}.dat"))
+    log = spice.run(name, deck(ratio, duty_in, t_switch, stop, f"{name}.dat"))
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["ckv", "dcc_out", "clk_out", "vctl"])
     tag = f"div{ratio}_in{round(100 * duty_in)}"
+    try:
+        stop = dcc.run_end(log, t, w["clk_out"], stop)   # the return settled, or the longest /1 run
+    except spice.SimError as err:
+        raise spice.SimError(f"{tag}: {err}") from None
+    keep = t <= stop
+    t, w = t[keep], {key: value[keep] for key, value in w.items()}
 
     # vctl during /N against its settled value; and its move on the return to /1
     run_means = means(t, w["vctl"], VCTL_REFERENCE, t_switch)
@@ -140,6 +147,7 @@ def one_case(ratio, duty_in):
         "duty_return_first_pct": 100 * window_duty(t, w["clk_out"], t_switch + LATCH_DELAY,
                                                    t_switch + LATCH_DELAY + 10 * PERIOD, f"{tag} clk_out"),
         "duty_return_pct": 100 * window_duty(t, w["clk_out"], stop - FINAL_WINDOW, stop, f"{tag} clk_out"),
+        "return_ns": 1e9 * (stop - t_switch),
     }
     return tag, figures
 
