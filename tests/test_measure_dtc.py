@@ -89,3 +89,44 @@ def test_ci_sweep_applies_the_coverage_rows_changes():
         codes = [code for code, _ in changes[:30]]
         assert codes[:2] == [dtc_step.TOP, dtc_step.ZERO] and len(set(codes)) == 2
     assert total == 80
+
+
+def fine_delays(weights, lsb=1.5e-12, t0=1.0e-9):
+    """at(dc, df) of a DTC whose fine bit j adds weights[j] steps (tap 0 only)."""
+    def at(dc, df):
+        assert dc == 0
+        return t0 + lsb * sum(w for j, w in enumerate(weights) if df >> j & 1)
+    return at
+
+
+def test_fine_weights_binary_bank_reads_zero():
+    from sulvo.benches import dtc
+    at = fine_delays([1, 2, 4, 8, 16, 32, 64])
+    assert dtc.fine_weights(at)["fine_weight_error_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_fine_weights_swapped_bits_five_and_six_read_32_steps_either_way():
+    from sulvo.benches import dtc
+    # code 127 is unchanged by the swap, so the mean step stays; codes 32 and 64 read 64 and 32
+    assert dtc.fine_weights(fine_delays([1, 2, 4, 8, 16, 64, 32]))["fine_weight_error_lsb"] == pytest.approx(32)
+    # one weight 3 steps short, then the same at another bit and in the other sense: the worst is the largest
+    # magnitude, whichever bit and sign (mean step from 127 moves with it: 124 over 127)
+    short = dtc.fine_weights(fine_delays([1, 2, 4, 8, 16, 29, 64]))["fine_weight_error_lsb"]
+    assert short == pytest.approx(32 - 29 * 127 / 124, abs=1e-9)
+    long = dtc.fine_weights(fine_delays([1, 2, 4, 11, 16, 32, 64]))["fine_weight_error_lsb"]
+    assert long == pytest.approx(11 * 127 / 130 - 8, abs=1e-9)
+
+
+def test_fine_weights_missing_code_or_no_step_fails():
+    from sulvo import spice
+    from sulvo.benches import dtc
+    with pytest.raises(spice.SimError):
+        dtc.fine_weights(lambda dc, df: 1e-9)                 # every code the same delay: no step
+    measured = {(0, 0): 1e-9, (0, 127): 1.2e-9}
+
+    def at(dc, df):
+        if (dc, df) not in measured:
+            raise spice.SimError(f"code ({dc}, {df}) not measured")
+        return measured[(dc, df)]
+    with pytest.raises(spice.SimError):
+        dtc.fine_weights(at)

@@ -104,6 +104,19 @@ def delays(codes, name="dtc_codes"):
     return _measure(codes, name)[0]
 
 
+FINE_BITS = (1, 2, 8, 32, 64)   # the fine codes that CODES measures alone, at tap 0
+
+
+def fine_weights(at):
+    """Worst error of a fine bit's weight measured alone at tap 0, in the fine stage's mean step ((0, 127) over
+    127): a bit that drives another's bank reads tens of steps off, which the map's binary weights do not learn."""
+    step = (at(0, 127) - at(0, 0)) / 127
+    if not step > 0:
+        raise spice.SimError(f"fine stage's mean step {step * 1e12:.3f} ps is not positive")
+    errors = [(at(0, df) - at(0, 0)) / step - df for df in FINE_BITS]
+    return {"fine_weight_error_lsb": float(np.max(np.abs(errors)))}
+
+
 def figures(codes, found):
     """Two-gain least-squares fit (taps, fine LSBs) and the figures derived from it."""
     codes = np.array(codes, float)
@@ -119,7 +132,8 @@ def figures(codes, found):
 
     span = found.max() - found.min()
     inl = np.abs(residual).max()
-    return {"range_ns": (at(31, 127) - at(0, 0)) * 1e9,
+    return {**fine_weights(at),
+            "range_ns": (at(31, 127) - at(0, 0)) * 1e9,
             "tap_ps": tap * 1e12,
             "fine_lsb_ps": lsb * 1e12,
             "fine_range_taps": (at(0, 127) - at(0, 0)) / tap,
