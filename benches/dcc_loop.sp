@@ -28,7 +28,8 @@ cpad clk_out 0 200f  $ pad and next-stage load stand-in
 .tran 5p @stop@ 0 @max_step@ uic
 * measures: the bench takes duty, settling, vctl and the blocks' powers from these waves. Settled: clk_out's
 * mean level over each of the last @blocks@ blocks of 10 periods within @band@ V of the others, tested every 10
-* periods from @first@ s at a breakpoint; a settled run ends there, any other runs to @stop@ s
+* periods from @first@ s at a breakpoint; a settled run ends there, any other runs to @stop@ s. Block means
+* by meas integ over the block's length: meas avg divides by a span that follows the time grid (0.1-0.2 % off)
 .control
 set wr_singlescale
 let first = @first@
@@ -45,7 +46,8 @@ while check < last - block / 2
   while k < @blocks@
     let from = check - (k + 1) * block
     let to = check - k * block
-    meas tran level avg v(clk_out) from=$&from to=$&to
+    meas tran area integ v(clk_out) from=$&from to=$&to
+    let level = area / block
     if level < lo
       let lo = level
     end

@@ -30,7 +30,7 @@ cpad clk_out 0 200f  $ pad and next-stage load stand-in
 * measures: the bench takes vctl, the duties and the ratio from these waves. The return to /1 is settled once
 * clk_out's mean level over each of the last @blocks@ blocks of 10 periods lies within @band@ V of the others,
 * tested every 10 periods from @first@ s (100 periods after the switch) at a breakpoint; a settled run ends
-* there, any other runs to @stop@ s
+* there, any other runs to @stop@ s. Block means by meas integ over the block's length (as the dcc loop run)
 .control
 set wr_singlescale
 let first = @first@
@@ -47,7 +47,8 @@ while check < last - block / 2
   while k < @blocks@
     let from = check - (k + 1) * block
     let to = check - k * block
-    meas tran level avg v(clk_out) from=$&from to=$&to
+    meas tran area integ v(clk_out) from=$&from to=$&to
+    let level = area / block
     if level < lo
       let lo = level
     end

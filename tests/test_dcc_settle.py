@@ -93,3 +93,16 @@ def test_a_pause_at_a_breakpoint_is_no_error_but_a_failed_analysis_is():
         spice.check_log("doAnalyses: TRAN:  Timestep too small\n", 0, "deck")
     with pytest.raises(spice.SimError):
         spice.check_log("doAnalyses: iteration limit reached\n", 0, "deck")
+
+
+def test_a_steady_half_rate_clock_reads_settled_and_then_fails_the_duty():
+    # clk_out at half rate near 50 % is as steady as a lock: the run ends, and the duty, taken period by period
+    # against ckv, refuses it; the stop shortens such a run, it never passes one
+    from sulvo import measure
+    t, half = clock([0.5] * 60, step=4e-12)
+    t = t * 2                                             # the same wave at 2 ns periods
+    ckv_t, ckv = clock([0.4] * 120, step=4e-12)
+    half = np.interp(ckv_t, t, half)
+    assert dcc.level_spread(ckv_t, half, 120 * PERIOD, 1.0) < dcc.SETTLE_SPREAD
+    with pytest.raises(ValueError):
+        measure.duty_per_reference(ckv_t[ckv_t >= 70e-9], half[ckv_t >= 70e-9], ckv[ckv_t >= 70e-9], 0.5)

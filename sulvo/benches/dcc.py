@@ -22,8 +22,8 @@ LOOP_STEP = 20e-12        # closed run's max step, T/50 (the reason beside the d
 # of vdd of the others, tested inside the transient every 10 periods from FIRST_CHECK on; the run ends there. Its
 # final window is then the last 50 of those 60 periods. A run that never meets it runs to STOP and is judged there as
 # before (SETTLE_BAND), so no run passes that would have failed at full length. The mean level follows the duty
-# one for one (the edges do not move with vctl), and 60 periods within 0.07 % moved no final duty of the clean-clone
-# CI run's 60 loop runs by more than 0.074 % against its 300 ns value.
+# one for one (the edges do not move with vctl); a run ended by it reads its duty within about 0.08 % of the
+# value at full length (the corrector's notes, "Runs that end once settled").
 BLOCK = 10 * PERIOD
 SETTLE_BLOCKS = 6
 SETTLE_SPREAD = 0.0007
@@ -97,7 +97,7 @@ def time_mean(t, v, start, stop):
 
 def level_spread(t, v, end, vdd):
     """Highest less lowest mean of v over the SETTLE_BLOCKS blocks of BLOCK before end, as a share of vdd (the
-    deck's settled test: each block's mean from its edges, interpolated, as ngspice's meas avg)."""
+    deck's settled test: meas integ over each block, interpolated at its edges, over the block's length)."""
     if len(t) != len(v) or len(t) < 2 or not np.all(np.diff(t) > 0):
         raise spice.SimError("level_spread: times and values garbled")
     if end - SETTLE_BLOCKS * BLOCK < t[0] - 1e-15 or end > t[-1] + 1e-15:

@@ -408,3 +408,80 @@ ff_hot, /8, 40 % input, with 4 µs at the ratio (one run): vctl's 400 ns means r
   post-divider's select latch powered up at a divided ratio and could not be written in the ~0.4 ns window of
   the corrector's preset pulse at ss_cold; clk_out at ÷2 (53.7 %) balanced the corrector with `out` at 29 % /
   select latches written twice as fast (clocked inverters 3 / 1.5 µm, s0l / s1l inverters p 2 / n 1).
+- First runs that end once settled: three of the ten 60 % samples at tt failed, settled at 220 ns in the deck but
+  0.08–0.13 % of vdd apart on the waves / `meas avg` divides by a span that follows the time grid near a
+  breakpoint / block means by `meas integ` divided by the block's length (below).
+
+## Runs that end once settled
+
+Each closed run of the `dcc` bench (the `duty_cycle` row's, from the preset) and each return to /1 of
+`dcc_ratios` now ends once settled, tested inside the transient: clk_out's mean level over each of the last six
+blocks of 10 periods (60 periods) within 0.07 % of vdd of the others (highest less lowest), tested every 10
+periods from 100 periods after the start or the switch, at a breakpoint (`stop when time > T`, the test, then
+`resume`). The duty and its figures are then taken over the last 50 of those 60 periods, as before over the last
+50 ns. The mean level follows the duty one for one: the edges at clk_out do not move with vctl. A run that never
+meets the test runs to its old length (300 ns from the preset, 300 ns after the switch) and is judged there as
+before (the 10-period means within 0.5 % of the final duty over the final window, clk_out once per ckv period).
+So the test only shortens runs: no run passes that would fail at full length. The bench reads the deck's
+`settled_at` and tests the same blocks again on the written waves (`dcc.level_spread`); a run whose waves do not
+meet it fails. A run held at half rate (the false lock above, or review finding B18: ss_cold, 40 % input, 4 of 30
+samples of other draws at half rate) is as steady as a lock and may end at its first test, where
+`measure.duty_per_reference` refuses it as before: it fails sooner, never passes (unit test
+`test_a_steady_half_rate_clock_reads_settled_and_then_fails_the_duty`). B18 itself is not addressed here.
+
+**Evidence: the longest settling seen.** The test replayed (`dcc.level_spread`) on the waves of the clean-clone CI
+run of 3ddd99b (the same decks up to the first test; `signoff/sulvo/spec/dcc/`), against the figure at full length:
+
+| case (10 samples each) | ended by the test | end (ns) | duty_pct at 300 ns | duty_pct at the end | move |
+|---|---|---|---|---|---|
+| tt, 40 % | 2 of 10 | 260–300 (mean 293) | 49.90–50.28 | 49.90–50.28 | −0.031 to 0 |
+| tt, 60 % | 10 of 10 | 180–260 (mean 231) | 50.15–50.43 | 50.12–50.41 | −0.075 to −0.006 |
+| ss_cold, 40 % | 10 of 10 | 200–250 (mean 234) | 50.80–51.05 | 50.81–51.03 | −0.012 to +0.016 |
+| ss_cold, 60 % | 8 of 10 | 220–300 (mean 270) | 50.86–51.10 | 50.84–51.08 | −0.072 to +0.002 |
+| ff_hot, 40 % | 0 of 10 | 300 | 49.11–49.54 | as before | 0 |
+| ff_hot, 60 % | 9 of 10 | 250–300 (mean 269) | 50.22–50.56 | 50.24–50.59 | 0 to +0.046 |
+
+Loop runs 0.887 of their old simulated time, no duty moved by more than 0.075 %. ff_hot at 40 % input never
+settles this tightly within 300 ns: its duty still rises about 0.1 % in each last 20 ns (vctl 6–9 mV), so its
+figure keeps that residue, now stated: it reads low, away from 50 %. The old 0.5 % band as the test (50 periods)
+would have cut the simulated time to 0.58 and moved a duty by up to 0.95 %. Of the bands tried on the same waves
+(0.05–0.10 % over 50 or 60 periods), 0.07 % over 60 moved no duty by more than 0.075 %; over 50 periods it
+saved 4 % more time and moved one by 0.080 %; 0.10 % moved one by 0.095 % (60) or 0.31 % (50). Returns to /1
+(18 cases): 0.672 of their 300 ns, `duty_return_pct` per case moved −0.022 to +0.086 % (ff_hot 60 % cases
++0.065 to +0.086, still settling at 300 ns; the /2 and /4 40 % cases at ff_hot and /8 40 % at ss_cold are not
+ended). The worst per corner: tt 50.28 → 50.30, ss_cold 51.02 → 51.01, ff_hot 50.47 → 50.54 %.
+
+**Before and after at tt** (`signoff sim signoff/sulvo.toml dcc --corner tt -j 3`, schematic, the row's 10
+samples at each input duty and the uncorrected row's run with the ratios; the tree before this change, an export
+of bf9058d, run beside it at the same time, load 8–14 on 8 cores; `build/sim/dcc-tt-settled`):
+
+| part | ngspice CPU before | after | time points before | after |
+|---|---|---|---|---|
+| 10 samples, 40 % input | 206.4 s | 211.0 s | 192 868 | 189 596 |
+| 10 samples, 60 % input | 220.2 s | 180.3 s | 192 512 | 148 755 |
+| hold runs and the six ratio cases | 499.1 s | 467.8 s | 469 008 | 427 563 |
+| the bench at tt | 925.7 s (15.4 min) | 859.1 s (14.3 min) | 854 388 | 765 914 |
+
+Figures: `duty_cycle` 49.904–50.434 → 49.912–50.407 % (40 %: 49.904–50.280 → 49.912–50.279; 60 %: 50.154–50.434
+→ 50.119–50.407, each sample −0.076 to +0.008 %); `settle_ns` 149–177 / 74–127 → 147–177 / 74–120 (the final duty
+it is measured against moved); vctl, the three blocks' powers and `duty_in_pct` within 2 mV, 0.001 mW and 0.001 %.
+Runs ended at 260 and 280 ns (40 %, two samples) and 180–260 ns (60 %, all ten); `run_ns` is printed. A run that
+goes to 300 ns takes 20 tests: about 57 more time points and edges shifted by under 1 ps (0.35 ps at most up
+to 220 ns in tt 60 % sample 5, by hand), so its figures move by the solver's steps alone (sample 1 at 40 %: 50.2801 → 50.2791 %, 22.3 → 23.0 s). `dcc_ratios`: every /N figure equal
+(the waves are the same up to the first test, 100 periods after the switch); `duty_return_pct` 50.283 → 50.297 %
+(per case −0.013 to +0.041), `vctl_step_mv` 72.40 → 72.26 (per case up to +0.29 mV), `duty_return_first_pct`,
+`ratio_errors` 0 and `ratio_periods` 1534 unchanged; the returns ended 130–250 ns after the switch
+(`return_ns_*`). One mismatch sample, tt 60 % sample 5: 22.9 → 18.3 s (ended at 220 ns; 19 262 → 14 179 points),
+duty 50.2439 → 50.2108 %; alone on a lighter load, the same deck from the CI folder took 17.8 s, and 12.8 s ended
+at 220 ns. ss_cold and ff_hot were not rerun: their figures above are the replay.
+
+The /N part of `dcc_ratios` keeps its 0.9 µs: the `dcc_divided_ratio_checked` row's 1500 periods set it, not
+settling. So the bench's cost falls by 7 % at tt (the replay gives about 11 % of the loop runs and 9 % of the
+ratio cases over the three corners, some 4 of CI's 37.9 ngspice CPU-min).
+
+The test's block means are `meas integ` over the block, divided by its length. With `meas avg` (the first
+version, `build/sim/dcc-tt-settled-avg`) three of the ten 60 % samples at tt failed: the deck found them settled at
+220 ns, the waves did not (spread 0.08–0.13 % of vdd); `avg` divides by a span that follows the time grid near a
+breakpoint (0.15–0.2 % high on some blocks, exact on others), while `integ` over the block reads a steady 0.14 %
+high on every block, which the spread cancels (sample 1 rerun by hand: the waves' test and the deck's agree to
+0.001 % of vdd; it ends at 240 ns).

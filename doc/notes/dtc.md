@@ -341,3 +341,31 @@ runs) and on its extraction (the other blocks schematic; clean-clone CI run of 1
 | `lock_frequency` | +8.7 / +3.5 / −3.6 ppm | +13.5 / +4.0 / +5.8 ppm | `loop` (corners: the stand-in run) |
 | `frequency_aid_acts` | 2 / 2 / 2 | 2 / 2 / 2 | `loop` |
 | `model_agreement` | 13.3 / 4.4 / 33.3 % (missed at ff_hot) | 20.0 / 2.7 / 1.7 % | model against `loop` |
+
+## Fault `dtc_fine_bits`: the fine bits' weights
+
+The fault (fine bits 5 and 6 drive each other's MIM bank, schematic and layout alike, so LVS still matches) was
+aimed at the spur bench's `dtc_gain_error`, which reran the spur bench at three corners (15.0 ngspice CPU-min in
+the clean-clone CI run of 3ddd99b) and caught it only at ff_hot (1.99 %, row 1 %; 0.06 % and under 1 % at tt and
+ss_cold). No existing row of the DTC's own benches fails under it: the fault leaves codes 0 and 127, the range
+and the fine range as they were, and the two-gain fit's INL is reported only.
+
+Own row `dtc_extracted_fine_weights` in the drawn DTC's configuration (bench `dtc --drawn`, extracted layout, the
+codes that bench already measures): the worst error of a fine bit's weight, codes 1, 2, 8, 32, 64 alone at tap 0,
+against binary, in the fine stage's mean step ((0, 127) − (0, 0)) / 127, which the swap does not move. At most
+8 LSB: the clean bank's worst is its own nonlinearity at the major carry, and any slip among bits 4–6 reads 16
+LSB or more. The fault's configuration entry moved with it to that configuration.
+
+| corner | clean (LSB) | with the fault (LSB) | codes 32 / 64 with the fault, in steps |
+|---|---|---|---|
+| tt | 2.20 | 34.08 | 62.3 / 29.9 |
+| ss_cold | 2.82 | 35.04 | 61.8 / 29.0 |
+| ff_hot | 1.46 | 33.26 | 63.1 / 30.7 |
+
+Clean: `dtc.fine_weights` on the delays of the clean-clone CI run of 3ddd99b (`sulvo_dtc`, whose DTC decks this
+tree leaves as they were), and tt rerun in `build/sim/dtc-drawn-tt`. With the fault: a patched copy of this tree
+(`patch -p1` of the fault, `python3 layout/dtc.py && python3 layout/extract.py`, then `signoff run
+signoff/sulvo_dtc.toml --only spec -j 3`): spec fails on `dtc_extracted_fine_weights` alone, 33.26–35.04 LSB at
+the three corners; the other rows as clean (range 3.496 / 5.463 / 2.477 ns, fine range 1.84 / 2.18 / 1.51 taps).
+The fault's cost: the drawn DTC's bench at three corners, 521.6 s ngspice CPU (8.7 min; 172.7 / 202.4 / 146.5 s,
+load 15–25 on 8 cores) against the spur bench's 15.0 min.
