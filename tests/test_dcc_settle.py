@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sulvo import spice
-from sulvo.benches import dcc
+from sulvo.characterise import dcc
 
 PERIOD = 1e-9
 
