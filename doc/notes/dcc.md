@@ -414,22 +414,23 @@ ff_hot, /8, 40 % input, with 4 µs at the ratio (one run): vctl's 400 ns means r
 
 ## Runs that end once settled
 
-Each closed run of the `dcc` bench (the `duty_cycle` row's, from the preset) and each return to /1 of
-`dcc_ratios` now ends once settled, tested inside the transient: clk_out's mean level over each of the last six
-blocks of 10 periods (60 periods) within 0.07 % of vdd of the others (highest less lowest), tested every 10
-periods from 100 periods after the start or the switch, at a breakpoint (`stop when time > T`, the test, then
-`resume`). The duty and its figures are then taken over the last 50 of those 60 periods, as before over the last
-50 ns. The mean level follows the duty one for one: the edges at clk_out do not move with vctl. A run that never
-meets the test runs to its old length (300 ns from the preset, 300 ns after the switch) and is judged there as
-before (the 10-period means within 0.5 % of the final duty over the final window, clk_out once per ckv period).
-So the test only shortens runs: no run passes that would fail at full length. The bench reads the deck's
-`settled_at` and tests the same blocks again on the written waves (`dcc.level_spread`); a run whose waves do not
-meet it fails. A run held at half rate (the false lock above, or review finding B18: ss_cold, 40 % input, 4 of 30
-samples of other draws at half rate) is as steady as a lock and may end at its first test, where
+Each closed run of the `dcc` bench (the `duty_cycle` row's, from the preset) and each return to /1 of `dcc_ratios`
+now ends once settled, tested inside the transient: clk_out's mean level over each of the last six blocks of 10
+periods (60 periods) within 0.07 % of vdd of the others (highest less lowest), tested every 10 periods from 100
+periods after the start or the switch, at a breakpoint (`stop when time > T`, the test, then `resume`). The duty
+and its figures are then taken over the last 50 of those 60 periods, as before over the last 50 ns. The mean level
+follows the duty one for one: the edges at clk_out do not move with vctl. A run that never meets the test runs to
+its old length (300 ns from the preset, 300 ns after the switch) and is judged there as before (the loop run: its
+10-period means within 0.5 % of the final duty over the final window and clk_out once per ckv period; the return:
+its duty over the last 50 ns, with no settling test, as before). So the test only shortens runs: no run passes that
+would fail at full length. The bench reads the deck's `settled_at` and tests the same blocks again on the written
+waves (`level_spread` in `sulvo/characterise/dcc.py`); a run whose waves do not meet it fails. A run held at half
+rate (the false lock above, or the design review's B18, "Review of the built specification": ss_cold, 40 % input, 4
+of 30 samples of other draws at half rate) is as steady as a lock and may end at its first test, where
 `measure.duty_per_reference` refuses it as before: it fails sooner, never passes (unit test
 `test_a_steady_half_rate_clock_reads_settled_and_then_fails_the_duty`). B18 itself is not addressed here.
 
-**Evidence: the longest settling seen.** The test replayed (`dcc.level_spread`) on the waves of the clean-clone CI
+**Evidence: the longest settling seen.** The test replayed (`level_spread`) on the waves of the clean-clone CI
 run of 3ddd99b (the same decks up to the first test; `signoff/sulvo/spec/dcc/`), against the figure at full length:
 
 | case (10 samples each) | ended by the test | end (ns) | duty_pct at 300 ns | duty_pct at the end | move |
@@ -473,7 +474,17 @@ to 220 ns in tt 60 % sample 5, by hand), so its figures move by the solver's ste
 `ratio_errors` 0 and `ratio_periods` 1534 unchanged; the returns ended 130–250 ns after the switch
 (`return_ns_*`). One mismatch sample, tt 60 % sample 5: 22.9 → 18.3 s (ended at 220 ns; 19 262 → 14 179 points),
 duty 50.2439 → 50.2108 %; alone on a lighter load, the same deck from the CI folder took 17.8 s, and 12.8 s ended
-at 220 ns. ss_cold and ff_hot were not rerun: their figures above are the replay.
+at 220 ns.
+
+ss_cold and ff_hot, samples 1 and 2 at each input duty (`signoff sim signoff/sulvo.toml dcc --corner ss_cold,ff_hot
+--samples 2 --at duty_in=0.4,0.6 -j 4`, `build/sim/dcc-corners-settled`, 12 runs with the nominal ones, 219.3 s
+ngspice CPU): every run gives its duty and every ended run passes the test again on its waves. Against the CI run's
+same samples: ss_cold 40 % 50.996 → 51.010 and 50.903 → 50.896 % (ended at 200, 280 ns), 60 % 51.073 → 51.061 and
+50.902 → 50.903 (270, 250 ns); ff_hot 40 % 49.538 → 49.536 and 49.327 → 49.326 (300 ns, not ended), 60 % 50.522 →
+50.550 and 50.309 → 50.338 (280, 250 ns). At ss_cold the block means move by up to 0.05 % of vdd with the solver's
+steps (the breakpoints' own), close to the band, so where such a run ends varies by some tens of ns (40 % sample 2:
+280 ns, 240 in the replay); its duty does not (0.007 %). The ratio cases were not rerun at ss_cold and ff_hot:
+their returns above are the replay.
 
 The /N part of `dcc_ratios` keeps its 0.9 µs: the `dcc_divided_ratio_checked` row's 1500 periods set it, not
 settling. So the bench's cost falls by 7 % at tt (the replay gives about 11 % of the loop runs and 9 % of the

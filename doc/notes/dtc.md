@@ -362,7 +362,7 @@ LSB or more. The fault's configuration entry moved with it to that configuration
 | ss_cold | 2.82 | 35.04 | 61.8 / 29.0 |
 | ff_hot | 1.46 | 33.26 | 63.1 / 30.7 |
 
-Clean: `dtc.fine_weights` on the delays of the clean-clone CI run of 3ddd99b (`sulvo_dtc`, whose DTC decks this
+Clean: `fine_weights` (the `dtc` bench) on the delays of the clean-clone CI run of 3ddd99b (`sulvo_dtc`, whose DTC decks this
 tree leaves as they were), and tt rerun in `build/sim/dtc-drawn-tt`. With the fault: a patched copy of this tree
 (`patch -p1` of the fault, `python3 layout/dtc.py && python3 layout/extract.py`, then `signoff run
 signoff/sulvo_dtc.toml --only spec -j 3`): spec fails on `dtc_extracted_fine_weights` alone, 33.26–35.04 LSB at
