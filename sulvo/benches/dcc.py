@@ -1,14 +1,15 @@
 """Duty-cycle corrector bench: 1000 MHz at the row's input duty through dcc -> postdiv (/1) -> outbuf -> 200 fF,
-sense = clk_out, run 300 ns from a supply ramp (the corrector's power-up preset); the uncorrected row's run holds it there."""
+sense = clk_out, run from a supply ramp (the corrector's power-up preset) until settled, 300 ns at most; the
+uncorrected row's run holds it there."""
 
 import os
 
 import numpy as np
 
 from sulvo import measure, spice
-from sulvo.characterise.dcc import cycle_duty, source_values, time_mean
+from sulvo.characterise.dcc import FIRST_CHECK, cycle_duty, run_end, settle_values, source_values, time_mean
 
-STOP = 300e-9             # from preset
+STOP = 300e-9             # from preset: the longest run, where one that has not settled ends
 HOLD_STOP = 30e-9         # uncorrected run
 FINAL_WINDOW = 50e-9      # duty_pct is the mean over the last 50 ns
 SETTLE_BAND = 0.005       # settled once the 10-cycle mean duty stays within 0.5 % of the final duty
@@ -29,8 +30,10 @@ def input_duty():
 
 
 def deck(duty_in, stop, out_file, hold=False, max_step=5e-12):
-    """benches/dcc_loop.sp (the corrector closed) or, with hold, benches/dcc_hold.sp."""
-    return spice.template("dcc_hold" if hold else "dcc_loop", **source_values(duty_in), stop=stop,
+    """benches/dcc_loop.sp (the corrector closed, ending once settled) or, with hold, benches/dcc_hold.sp."""
+    if hold:
+        return spice.template("dcc_hold", **source_values(duty_in), stop=stop, max_step=max_step, wave=out_file)
+    return spice.template("dcc_loop", **source_values(duty_in), **settle_values(FIRST_CHECK, stop),
                           max_step=max_step, wave=out_file)
 
 
@@ -47,12 +50,16 @@ NAMES = ["ckv", "clk_out", "vctl", "i_dcc", "i_pd", "i_ob"]
 
 
 def corrected(duty_in):
-    """Closed corrector from its preset: final duty at clk_out, settling time, final vctl, block powers."""
-    spice.run("dcc_loop", deck(duty_in, STOP, "dcc_loop.dat", max_step=LOOP_STEP))
+    """Closed corrector from its preset until settled: final duty at clk_out, settling time, final vctl, block
+    powers, each over the last 50 ns of the run."""
+    log = spice.run("dcc_loop", deck(duty_in, STOP, "dcc_loop.dat", max_step=LOOP_STEP))
     t, w = spice.waves(spice.folder() / "dcc_loop.dat", NAMES)
     vdd = spice.vdd()
+    end = run_end(log, t, w["clk_out"], STOP)
+    keep = t <= end
+    t, w = t[keep], {name: value[keep] for name, value in w.items()}
     starts, duties = cycle_duty(t, w["clk_out"], vdd / 2)
-    tail_start = STOP - FINAL_WINDOW
+    tail_start = end - FINAL_WINDOW
     tail = t >= tail_start
     try:  # one clk_out period per ckv period: a half-rate clk_out of dropped pulses reads near 50 % too
         duty = measure.duty_per_reference(t[tail], w["clk_out"][tail], w["ckv"][tail], vdd / 2)
@@ -65,18 +72,19 @@ def corrected(duty_in):
     smooth_t = starts[9:]
     outside = np.nonzero(np.abs(smooth - duty) > SETTLE_BAND)[0]
     settle = float(smooth_t[outside[-1]]) if len(outside) else float(smooth_t[0])
-    if settle > STOP - FINAL_WINDOW:
+    if settle > end - FINAL_WINDOW:
         raise spice.SimError(f"duty still moving at {settle * 1e9:.0f} ns, inside the final window")
     ckv = w["ckv"][tail]
     return {
         "duty_pct": 100 * duty,
         "settle_ns": 1e9 * settle,
+        "run_ns": 1e9 * end,
         "duty_ripple_pct": 100 * float(np.std(final)),
         "duty_in_pct": 100 * measure.duty(t[tail], ckv, vdd / 2),
-        "vctl_v": time_mean(t, w["vctl"], tail_start, STOP),
-        "dcc_mw": -1e3 * vdd * time_mean(t, w["i_dcc"], tail_start, STOP),
-        "postdiv_div1_mw": -1e3 * vdd * time_mean(t, w["i_pd"], tail_start, STOP),
-        "outbuf_mw": -1e3 * vdd * time_mean(t, w["i_ob"], tail_start, STOP),
+        "vctl_v": time_mean(t, w["vctl"], tail_start, end),
+        "dcc_mw": -1e3 * vdd * time_mean(t, w["i_dcc"], tail_start, end),
+        "postdiv_div1_mw": -1e3 * vdd * time_mean(t, w["i_pd"], tail_start, end),
+        "outbuf_mw": -1e3 * vdd * time_mean(t, w["i_ob"], tail_start, end),
     }
 
 
