@@ -32,14 +32,25 @@ def nominal_weights(fine_per_tap):
     return tuple(min(W_MAX, (fine_per_tap << k) >> 1) for k in range(STAGES))
 
 
+def gain_lsbs(gain_taps, fine_per_tap):
+    """dtc_map's first stage: the gain in fine LSBs per DCO period, u12.6 (the product's top 18 bits)."""
+    return (gain_taps * fine_per_tap) >> 10
+
+
+def map_delay(acc, lsb_period):
+    """dtc_map's second stage: the desired delay in fine LSBs (u12.4) from the residue's top 15 bits and the u12.6
+    gain, within 0.14 fine LSB of acc * gain * ratio at any gain (0.03 at the presets)."""
+    return ((acc >> 5) * lsb_period) >> 17
+
+
 def dtc_search(acc, gain_taps, fine_per_tap, weights):
-    """dtc_map: the desired delay D = acc * gain * ratio in fine LSBs (u12.4, truncated), the coarse stages by
-    successive approximation against the learned weights, MSB first, then the rounded remainder as the fine code.
-    The remainder after the search is below the largest carry step (w_k less the stages below it), which is
-    under the fine range while every stage is within a fraction of a tap of 2^k taps. Returns (dc, df, over):
+    """dtc_map: the desired delay D = acc * gain * ratio in fine LSBs (u12.4, narrowed as map_delay), the coarse
+    stages by successive approximation against the learned weights, MSB first, then the rounded remainder as the
+    fine code. The remainder after the search is below the largest carry step (w_k less the stages below it), which
+    is under the fine range while every stage is within a fraction of a tap of 2^k taps. Returns (dc, df, over):
     over when the remainder is past 1.5 fine ranges (191 LSBs), the gain or the weights grossly off; a learned
     carry step just past the range while the weights converge only clamps df."""
-    return delay_search((acc * gain_taps * fine_per_tap) >> 32, weights)   # 20 + 11 + 5 fraction bits down to 4
+    return delay_search(map_delay(acc, gain_lsbs(gain_taps, fine_per_tap)), weights)
 
 
 def delay_search(delay, weights):

@@ -102,7 +102,8 @@ def run_smoke(folder, preset):
 
 
 def dtc_code(acc, gain_taps, fine_per_tap, weights):
-    remainder = acc * gain_taps * fine_per_tap >> 32   # u12.4 fine LSBs
+    # u12.4 fine LSBs: the residue's top 15 bits times the product's top 18 (u12.6)
+    remainder = (acc >> 5) * (gain_taps * fine_per_tap >> 10) >> 17
     taken = [0] * 5
     for k in (4, 3, 2, 1, 0):                          # MSB first against the stage weights
         taken[k] = remainder >= weights[k]
