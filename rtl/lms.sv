@@ -37,6 +37,7 @@ module lms #(
                                         // the fraction on a code was far past the line's reach (lock_detect
                                         // makes it a loss and keeps the user's sticky flag)
 );
+  import arith::*;
   localparam int FW = $clog2(FREEZE + 1), HW = $clog2((HOP_IDLE > HOP_QUIET ? HOP_IDLE : HOP_QUIET) + 1);
   localparam logic [15:0] G_MIN = 16'd1, G_MAX = 16'hffff;
   localparam logic [15:0] W_MIN = 16'd1, W_MAX = 16'hffff;
@@ -52,19 +53,17 @@ module lms #(
   logic [7:0]  gain_frac;              // g below its LSB, 2^-8, for the sign-data steps
   logic signed [16:0] lp_diff, lp_step;
   logic signed [8:0]  hp;              // q_d - LP(q_d), the sign-data LMS's regressor
-  logic signed [25:0] hp_step, hp_sum; // in 2^-8 LSB of g
-  logic signed [25:0] hp_sum_early, hp_sum_late;
-  logic        hp_clamped, hp_clamped_early, hp_clamped_late;
+  logic signed [25:0] hp_step;         // in 2^-8 LSB of g
   logic [FW-1:0] freeze_count;
   logic [GW-1:0] gear_count;           // cycles with the fraction on, saturating at GAIN_GEAR
   logic [3:0]  mu_g_now;               // mu_g + 1 before GAIN_GEAR: the gain settles first, then steps finer
   logic        update;
-  logic        up_g;
+  logic        gain_up;              // g's step upward: e * sgn(q - 1/2) (sign-sign) or e (sign-data, signed step)
   logic [4:0]  up_w;
   logic [16:0] step_g, step_w;
-  logic [16:0] g_plus, g_minus;
-  logic [15:0] g_next;
-  logic        g_clamped;
+  logic signed [25:0] gain_step;       // in 2^-8 LSB of g
+  logic [25:0] gain_base, gain_plus, gain_minus, gain_sum;
+  logic        gain_plus_clamped, gain_minus_clamped, gain_clamped;
   logic [4:0][16:0] w_plus, w_minus;
   logic [4:0][15:0] w_next, w_next_plus, w_next_minus;
   logic [4:0]  w_clamped, w_clamped_plus, w_clamped_minus;
@@ -72,8 +71,9 @@ module lms #(
   logic        leak, pin;
   logic [4:0]  stages_seen;          // stages on in a judged code in this window so far
   logic [4:0]  stages_used;          // the same over the last whole window (all before one)
-  logic [18:0] used_sum, used_reference_sum;   // the weights of the stages in use, and their references
+  logic signed [19:0] used_excess;     // the weights of the stages in use less their references
   logic [4:0][15:0] w_reference;       // 2^k taps of the ratio in use, u12.4
+  logic [4:0][31:0] reference_diff;    // w_k less its reference: bit 16 set where w_k is below it
   logic [4:0]  w_hold;
 
   // e = +1 for feedback early (delay short); mu = 0: off. lms_hp = 0: g += 2^(mu_g-1)*e*sgn(q - 1/2).
@@ -85,7 +85,6 @@ module lms #(
   // (a ratio LMS on the remainder's half moved the k16 gain by up to 14 % in the model, spurs no better).
   // Frozen while the aid acts and FREEZE cycles after, at integer N, while rescaling and while not run.
   assign update = run & ~rescaling & (fcw_active[19:0] != 20'd0) & ~aid_step & (freeze_count == '0);
-  assign up_g   = (early == q_d[7]);
   // One update in WEIGHT_LEAK is the leak's instead: the gain and the weights share one scale that a channel of
   // few residues leaves free (they drifted together). The stages in use step together toward their references'
   // sum, which sets that scale and leaves their mismatch to the error (a leak toward each stage's own reference
@@ -97,46 +96,43 @@ module lms #(
   for (genvar k = 0; k < 5; k++) begin : g_reference
     assign w_reference[k] = 16'((17'(fine_per_tap) << k) >> 1);
   end
-  always_comb begin
-    used_sum = '0;
-    used_reference_sum = '0;
-    for (int k = 0; k < 5; k++) begin
-      if (stages_used[k]) begin
-        used_sum = used_sum + 19'(weights[k]);
-        used_reference_sum = used_reference_sum + 19'(w_reference[k]);
-      end
-    end
+  for (genvar k = 0; k < 5; k++) begin : g_reference_diff
+    assign reference_diff[k] = ripple_sub(32'(weights[k]), 32'(w_reference[k]));
   end
+  assign used_excess = (stages_used[0] ? 20'(weights[0]) : 20'd0) + (stages_used[1] ? 20'(weights[1]) : 20'd0)
+                     + (stages_used[2] ? 20'(weights[2]) : 20'd0) + (stages_used[3] ? 20'(weights[3]) : 20'd0)
+                     + (stages_used[4] ? 20'(weights[4]) : 20'd0)
+                     - (stages_used[0] ? 20'(w_reference[0]) : 20'd0) - (stages_used[1] ? 20'(w_reference[1]) : 20'd0)
+                     - (stages_used[2] ? 20'(w_reference[2]) : 20'd0) - (stages_used[3] ? 20'(w_reference[3]) : 20'd0)
+                     - (stages_used[4] ? 20'(w_reference[4]) : 20'd0);
   for (genvar k = 0; k < 5; k++) begin : g_leak
-    assign w_hold[k] = leak && ((stages_used[k] && !pin) ? (used_sum == used_reference_sum)
-                                                         : (weights[k] == w_reference[k]));
+    assign w_hold[k] = leak && ((stages_used[k] && !pin) ? (used_excess == 20'sd0) : (weights[k] == w_reference[k]));
     assign up_w[k]   = !leak ? (early ^ dc_d[k])
-                     : (stages_used[k] && !pin) ? (used_sum < used_reference_sum) : (weights[k] < w_reference[k]);
+                     : (stages_used[k] && !pin) ? used_excess[19] : reference_diff[k][16];
   end
   assign mu_g_now = mu_g + {3'd0, (GAIN_GEAR > 0) && (mu_g != 4'd0) && (mu_g != 4'd15) && (gear_count != GW'(GAIN_GEAR))};
   assign step_g = 17'd1 << (mu_g_now - 4'd1);   // mu = 0: that gain is not calibrated
   assign step_w = 17'd1 << (mu_w - 4'd1);
-  // early comes late (the detector latches at the reference's rise, 8 ns before this edge): each step is formed
-  // both ways from registers, clamps included, and early only selects.
-  assign g_plus  = {1'b0, gain_taps} + step_g;
-  assign g_minus = {1'b0, gain_taps} - step_g;
-  assign g_clamped = up_g ? (g_plus[16] || g_plus[15:0] < G_MIN) : (g_minus[16] || g_minus[15:0] < G_MIN);
-  assign g_next    = up_g ? ((g_plus[16] || g_plus[15:0] < G_MIN) ? G_MAX : g_plus[15:0])
-                          : ((g_minus[16] || g_minus[15:0] < G_MIN) ? G_MIN : g_minus[15:0]);
   assign lp_diff    = $signed({1'b0, q_d, 8'd0}) - $signed({1'b0, q_lp});
   assign lp_step    = lp_diff >>> lms_hp;
   assign hp         = $signed({1'b0, q_d}) - $signed({1'b0, q_lp[15:8]});
   assign hp_step    = 26'(hp) <<< (mu_g_now - 4'd1);   // early: code short, more g where q > LP
-  assign hp_sum_early     = $signed({2'b00, gain_taps, gain_frac}) + hp_step;
-  assign hp_sum_late      = $signed({2'b00, gain_taps, gain_frac}) - hp_step;
-  assign hp_clamped_early = hp_sum_early[25] || hp_sum_early[24] || hp_sum_early[23:8] < G_MIN;
-  assign hp_clamped_late  = hp_sum_late[25] || hp_sum_late[24] || hp_sum_late[23:8] < G_MIN;
-  assign hp_sum     = early ? hp_sum_early : hp_sum_late;
-  assign hp_clamped = early ? hp_clamped_early : hp_clamped_late;
+  // One adder each way for both LMS: sign-data steps {g, g_frac} by the signed hp_step, sign-sign steps g by
+  // step_g with the fraction left out (so it clears). early comes late (the detector latches at the reference's
+  // rise, 8 ns before this edge): both sums and their clamps are formed from registers, and early only selects.
+  assign gain_step  = (lms_hp != 2'd0) ? hp_step : $signed({1'b0, step_g, 8'd0});
+  assign gain_base  = {2'b00, gain_taps, (lms_hp != 2'd0) ? gain_frac : 8'd0};
+  assign gain_plus  = gain_base + gain_step;
+  assign gain_minus = gain_base - gain_step;
+  assign gain_plus_clamped  = gain_plus[25] || gain_plus[24] || gain_plus[23:8] < G_MIN;
+  assign gain_minus_clamped = gain_minus[25] || gain_minus[24] || gain_minus[23:8] < G_MIN;
+  assign gain_up      = (lms_hp != 2'd0) ? early : (early == q_d[7]);
+  assign gain_sum     = gain_up ? gain_plus : gain_minus;
+  assign gain_clamped = gain_up ? gain_plus_clamped : gain_minus_clamped;
   for (genvar k = 0; k < 5; k++) begin : g_stage
-    assign w_plus[k]          = {1'b0, weights[k]} + step_w;
-    assign w_minus[k]         = {1'b0, weights[k]} - step_w;
-    assign w_clamped_plus[k]  = w_plus[k][16] || w_plus[k][15:0] < W_MIN;
+    assign w_plus[k]          = 17'(ripple_add(32'(weights[k]), 32'(step_w), 1'b0));
+    assign w_minus[k]         = 17'(ripple_sub(32'(weights[k]), 32'(step_w)));
+    assign w_clamped_plus[k]  = w_plus[k][16];           // the step is at least 1: no sum wraps to 0 below it
     assign w_clamped_minus[k] = w_minus[k][16] || w_minus[k][15:0] < W_MIN;
     assign w_next_plus[k]     = w_clamped_plus[k] ? W_MAX : w_plus[k][15:0];
     assign w_next_minus[k]    = w_clamped_minus[k] ? W_MIN : w_minus[k][15:0];
@@ -144,19 +140,43 @@ module lms #(
     assign w_clamped[k]       = ~w_hold[k] & (up_w[k] ? w_clamped_plus[k] : w_clamped_minus[k]);
   end
 
-  // rescale: quotient of g * N_old by N_new, one bit a cycle from bit 17
-  logic [40:0] dividend;               // u10.31, then the remainder
+  // Rescale over RESCALE_STEPS cycles on one adder: the product P = g * N_old two bits of g a cycle (8 steps, the
+  // product shifting into the register from the top), then whether P >= N_new * 2^16 (the quotient past G_MAX),
+  // then the quotient P / N_new one bit a cycle (16 steps of a restoring division on the product's top bits).
+  localparam int MULTIPLY_STEPS = 8, RESCALE_STEPS = MULTIPLY_STEPS + 1 + 16;
   logic [24:0] fcw_new;
-  logic [4:0]  quotient_bit;
-  logic [17:0] quotient, quotient_next;
-  logic [42:0] divisor_shifted;        // fcw_new << quotient_bit, a register shifted one bit a step
-  logic        take, quotient_high, quotient_zero;
+  logic [4:0]  scale_step;             // 0 .. RESCALE_STEPS - 1
+  logic [24:0] scale_high;             // the product's bits 40:16, then the division's remainder
+  logic [15:0] scale_low;              // g, shifted out as the product's bits 15:0 shift in, then the quotient
+  logic        scale_over;             // P >= N_new * 2^16
+  logic        multiplying, checking;
+  logic [26:0] scale_a, scale_b, scale_c, scale_sum;
+  logic [13:0] sum_low_half;           // carry select: bits 13:0, then bits 26:14 for either carry
+  logic [13:0] sum_high_0, sum_high_1;
+  logic        sum_carry;
+  logic        take;                   // the division's bit: its compare holds N_new
+  logic [15:0] quotient_next;
 
-  assign take            = {2'b00, dividend} >= divisor_shifted;
-  assign quotient_next   = take ? quotient | (18'd1 << quotient_bit) : quotient;
-  // the last step's clamps from the bits before it (only bit 0 is still open): off the compare's path
-  assign quotient_high   = |quotient[17:16];                        // quotient_next > G_MAX
-  assign quotient_zero   = (quotient[15:0] == 16'd0) & ~take;       // quotient_next < G_MIN (= 1)
+  assign multiplying = (scale_step < 5'(MULTIPLY_STEPS));
+  assign checking    = (scale_step == 5'(MULTIPLY_STEPS));
+  // multiply: high + b0 * N_old + b1 * 2 N_old; compare and divide: {high(, next bit)} - N_new
+  assign scale_a = multiplying || checking ? {2'b00, scale_high} : {1'b0, scale_high, scale_low[15]};
+  assign scale_b = multiplying ? (scale_low[0] ? {2'b00, fcw_active} : 27'd0) : ~{2'b00, fcw_new};
+  assign scale_c = multiplying ? (scale_low[1] ? {1'b0, fcw_active, 1'b0} : 27'd0) : 27'd0;
+  // a row of full adders takes the three to two, then a carry-select adder (ripple halves): no path of more than
+  // 14 cells in series
+  logic [26:0] save_sum, save_carry;
+  assign save_sum   = scale_a ^ scale_b ^ scale_c;
+  assign save_carry = {(scale_a[25:0] & scale_b[25:0]) | (scale_c[25:0] & (scale_a[25:0] ^ scale_b[25:0])),
+                       ~multiplying};   // the subtraction's + 1
+  logic [32:0] low_sum, high_sum_0, high_sum_1;
+  assign low_sum    = ripple_add(32'(save_sum[13:0]), 32'(save_carry[13:0]), 1'b0);
+  assign high_sum_0 = ripple_add(32'(save_sum[26:14]), 32'(save_carry[26:14]), 1'b0);
+  assign high_sum_1 = ripple_add(32'(save_sum[26:14]), 32'(save_carry[26:14]), 1'b1);
+  assign sum_carry  = low_sum[14];
+  assign scale_sum  = {sum_carry ? high_sum_1[12:0] : high_sum_0[12:0], low_sum[13:0]};
+  assign take          = ~scale_sum[26];   // the difference's sign: {high, bit} >= N_new
+  assign quotient_next = {scale_low[14:0], take};
 
   // hop: 0 none, 1 waiting for the aid to be idle HOP_IDLE cycles, 2 aid held until HOP_QUIET cycles inside
   logic [1:0] hop;
@@ -164,7 +184,7 @@ module lms #(
   logic [$clog2(HOP_LIMIT)-1:0] hop_watch;   // cycles since the hop began
 
   assign aid_hold        = (hop == 2'd2);
-  assign fcw_active_next = (rescaling && quotient_bit == 5'd0) ? fcw_new : fcw_active;
+  assign fcw_active_next = (rescaling && scale_step == 5'(RESCALE_STEPS - 1)) ? fcw_new : fcw_active;
   assign hopping  = rescaling | (hop != 2'd0);
 
   always_ff @(posedge clk) begin
@@ -184,10 +204,10 @@ module lms #(
       fcw_active   <= fcw;
       fcw_new      <= fcw;
       rescaling    <= 1'b0;
-      dividend     <= '0;
-      quotient_bit <= 5'd0;
-      quotient     <= '0;
-      divisor_shifted <= '0;
+      scale_step   <= '0;
+      scale_high   <= '0;
+      scale_low    <= '0;
+      scale_over   <= 1'b0;
       hop          <= 2'd0;
       hop_count    <= '0;
       hop_watch    <= '0;
@@ -208,18 +228,14 @@ module lms #(
       end
 
       // gain_frac clears whenever g loads other than by a sign-data step (clamps, sign-sign, the rescale)
-      if (update && mu_g != 4'd0 && lms_hp != 2'd0) begin
-        if (hp_clamped) begin
-          gain_taps <= (!hp_sum[25] && hp_sum[24]) ? G_MAX : G_MIN;
+      if (update && mu_g != 4'd0) begin
+        if (gain_clamped) begin
+          gain_taps <= (!gain_sum[25] && gain_sum[24]) ? G_MAX : G_MIN;
           gain_frac <= '0;
           cal_error <= 1'b1;
         end else begin
-          {gain_taps, gain_frac} <= hp_sum[23:0];
+          {gain_taps, gain_frac} <= gain_sum[23:0];
         end
-      end else if (update && mu_g != 4'd0) begin
-        gain_frac <= '0;
-        gain_taps <= g_next;
-        if (g_clamped) cal_error <= 1'b1;
       end
       if (update && mu_w != 4'd0) begin
         weights <= w_next;
@@ -229,27 +245,31 @@ module lms #(
 
       if (!rescaling) begin
         if (fcw != fcw_active) begin
-          rescaling    <= 1'b1;
-          fcw_new      <= fcw;
-          dividend     <= 41'(gain_taps) * 41'(fcw_active);
-          quotient     <= '0;
-          quotient_bit <= 5'd17;
-          divisor_shifted <= {18'd0, fcw} << 17;
+          rescaling  <= 1'b1;
+          fcw_new    <= fcw;
+          scale_step <= '0;
+          scale_high <= '0;
+          scale_low  <= gain_taps;
         end
       end else begin
-        if (take) dividend <= 41'({2'b00, dividend} - divisor_shifted);
-        quotient     <= quotient_next;
-        quotient_bit <= quotient_bit - 5'd1;
-        divisor_shifted <= divisor_shifted >> 1;
-        if (quotient_bit == 5'd0) begin
+        scale_step <= scale_step + 1'b1;
+        if (multiplying) begin
+          {scale_high, scale_low} <= {scale_sum[26:0], scale_low[15:2]};
+        end else if (checking) begin
+          scale_over <= take;                               // high >= N_new
+        end else begin
+          scale_high <= take ? scale_sum[24:0] : {scale_high[23:0], scale_low[15]};
+          scale_low  <= quotient_next;
+        end
+        if (scale_step == 5'(RESCALE_STEPS - 1)) begin
           rescaling  <= 1'b0;
           fcw_active <= fcw_new;
           gain_frac  <= '0;
-          if (quotient_high || quotient_zero) begin
-            gain_taps <= quotient_high ? G_MAX : G_MIN;
+          if (scale_over || quotient_next == 16'd0) begin
+            gain_taps <= scale_over ? G_MAX : G_MIN;
             cal_error <= 1'b1;
           end else begin
-            gain_taps <= quotient_next[15:0];
+            gain_taps <= quotient_next;
           end
         end
       end
@@ -257,7 +277,7 @@ module lms #(
       // after a word change: wait for the aid to go idle, then hold it while the LMS works outside the window;
       // the watchdog ends both after HOP_LIMIT cycles, so a loop kept outside gets its aid and reacquisition back
       hop_watch <= (hop != 2'd0) ? hop_watch + 1'b1 : '0;
-      if (rescaling && quotient_bit == 5'd0) begin
+      if (rescaling && scale_step == 5'(RESCALE_STEPS - 1)) begin
         hop       <= (fcw_new[19:0] != 20'd0) ? 2'd1 : 2'd0;
         hop_count <= '0;
         hop_watch <= '0;
