@@ -25,8 +25,6 @@ WEIGHT_LEAK = 8             # one weight update in this many steps the stages in
 WEIGHT_PIN = 32             # one update in this many steps every stage toward its own 2^k taps instead: holds the
                             # stages in use apart where a table's error would trade one for another
 USE_WINDOW = 256            # cycles over which a stage counts as in use: its bit on in a judged code
-MULTIPLY_STEPS = 8          # the rescale on one adder: g * N_old two bits of g a cycle, then the quotient's range,
-RESCALE_STEPS = MULTIPLY_STEPS + 1 + 16   # then g * N_old / N_new one bit a cycle; the old word and g meanwhile
 
 
 def nominal_weights(fine_per_tap):
@@ -172,8 +170,9 @@ class Lms:
     stages_used: int = (1 << STAGES) - 1   # the same over the last whole window (all before one)
     gear_count: int = 0      # cycles with the fraction on, saturating at GAIN_GEAR
     rescaling: int = 0
-    product: int = 0         # g * N_old (the RTL forms it over the first MULTIPLY_STEPS steps)
-    scale_step: int = 0
+    dividend: int = 0
+    quotient: int = 0
+    quotient_bit: int = 0
     hop: int = 0
     hop_count: int = 0
     hop_watch: int = 0       # cycles since the hop began
@@ -259,21 +258,23 @@ class Lms:
         self.freeze = FREEZE if aid_step else max(self.freeze - 1, 0)
         self.leak_count = (self.leak_count + 1) % USE_WINDOW
 
-        finishing = bool(self.rescaling and self.scale_step == RESCALE_STEPS - 1)
+        finishing = bool(self.rescaling and self.quotient_bit == 0)
         if not self.rescaling:
             if s.fcw != self.fcw_active:          # g = T_DCO in taps: rescale by N_old / N_new
-                self.rescaling, self.fcw_new, self.scale_step = 1, s.fcw, 0
-                self.product = gain_before * self.fcw_active
+                self.rescaling, self.fcw_new = 1, s.fcw
+                self.dividend, self.quotient, self.quotient_bit = gain_before * self.fcw_active, 0, 17
         else:
+            shifted = self.fcw_new << self.quotient_bit
+            if self.dividend >= shifted:
+                self.dividend -= shifted
+                self.quotient |= 1 << self.quotient_bit
             if finishing:
-                over = self.product >= self.fcw_new << 16          # the quotient past G_MAX
-                quotient = 0 if over else self.product // self.fcw_new
                 self.rescaling, self.fcw_active, self.gain_fraction = 0, self.fcw_new, 0
-                if over or quotient < G_MIN:
-                    self.gain, self.cal_error = (G_MAX if over else G_MIN), 1
+                if self.quotient > G_MAX or self.quotient < G_MIN:
+                    self.gain, self.cal_error = (G_MAX if self.quotient > G_MAX else G_MIN), 1
                 else:
-                    self.gain = quotient
-            self.scale_step += 1
+                    self.gain = self.quotient
+            self.quotient_bit = (self.quotient_bit - 1) & 31
 
         watch = self.hop_watch
         self.hop_watch = (watch + 1) % HOP_LIMIT if self.hop else 0

@@ -61,6 +61,7 @@ module lms #(
   logic        gain_up;              // g's step upward: e * sgn(q - 1/2) (sign-sign) or e (sign-data, signed step)
   logic [4:0]  up_w;
   logic [16:0] step_g, step_w;
+  logic [15:0] step_w_and_above;       // bits at and above the weights' step
   logic signed [25:0] gain_step;       // in 2^-8 LSB of g
   logic [25:0] gain_base, gain_plus, gain_minus, gain_sum;
   logic        gain_plus_clamped, gain_minus_clamped, gain_clamped;
@@ -73,7 +74,7 @@ module lms #(
   logic [4:0]  stages_used;          // the same over the last whole window (all before one)
   logic signed [19:0] used_excess;     // the weights of the stages in use less their references
   logic [4:0][15:0] w_reference;       // 2^k taps of the ratio in use, u12.4
-  logic [4:0][31:0] reference_diff;    // w_k less its reference: bit 16 set where w_k is below it
+  logic [4:0]  below_reference;
   logic [4:0]  w_hold;
 
   // e = +1 for feedback early (delay short); mu = 0: off. lms_hp = 0: g += 2^(mu_g-1)*e*sgn(q - 1/2).
@@ -96,8 +97,8 @@ module lms #(
   for (genvar k = 0; k < 5; k++) begin : g_reference
     assign w_reference[k] = 16'((17'(fine_per_tap) << k) >> 1);
   end
-  for (genvar k = 0; k < 5; k++) begin : g_reference_diff
-    assign reference_diff[k] = ripple_sub(32'(weights[k]), 32'(w_reference[k]));
+  for (genvar k = 0; k < 5; k++) begin : g_reference_compare
+    assign below_reference[k] = weights[k] < w_reference[k];
   end
   assign used_excess = (stages_used[0] ? 20'(weights[0]) : 20'd0) + (stages_used[1] ? 20'(weights[1]) : 20'd0)
                      + (stages_used[2] ? 20'(weights[2]) : 20'd0) + (stages_used[3] ? 20'(weights[3]) : 20'd0)
@@ -108,11 +109,12 @@ module lms #(
   for (genvar k = 0; k < 5; k++) begin : g_leak
     assign w_hold[k] = leak && ((stages_used[k] && !pin) ? (used_excess == 20'sd0) : (weights[k] == w_reference[k]));
     assign up_w[k]   = !leak ? (early ^ dc_d[k])
-                     : (stages_used[k] && !pin) ? used_excess[19] : reference_diff[k][16];
+                     : (stages_used[k] && !pin) ? used_excess[19] : below_reference[k];
   end
   assign mu_g_now = mu_g + {3'd0, (GAIN_GEAR > 0) && (mu_g != 4'd0) && (mu_g != 4'd15) && (gear_count != GW'(GAIN_GEAR))};
   assign step_g = 17'd1 << (mu_g_now - 4'd1);   // mu = 0: that gain is not calibrated
   assign step_w = 17'd1 << (mu_w - 4'd1);
+  assign step_w_and_above = 16'hffff << (mu_w - 4'd1);
   assign lp_diff    = $signed({1'b0, q_d, 8'd0}) - $signed({1'b0, q_lp});
   assign lp_step    = lp_diff >>> lms_hp;
   assign hp         = $signed({1'b0, q_d}) - $signed({1'b0, q_lp[15:8]});
@@ -130,53 +132,48 @@ module lms #(
   assign gain_sum     = gain_up ? gain_plus : gain_minus;
   assign gain_clamped = gain_up ? gain_plus_clamped : gain_minus_clamped;
   for (genvar k = 0; k < 5; k++) begin : g_stage
-    assign w_plus[k]          = 17'(ripple_add(32'(weights[k]), 32'(step_w), 1'b0));
-    assign w_minus[k]         = 17'(ripple_sub(32'(weights[k]), 32'(step_w)));
-    assign w_clamped_plus[k]  = w_plus[k][16];           // the step is at least 1: no sum wraps to 0 below it
-    assign w_clamped_minus[k] = w_minus[k][16] || w_minus[k][15:0] < W_MIN;
+    assign w_plus[k]          = step_up(weights[k], step_w[15:0]);
+    assign w_minus[k]         = step_down(weights[k], step_w[15:0]);
+    // the clamps from the weight and the step beside the chains: w + 2^m past 0xFFFF where the bits at and above
+    // m are all set, w - 2^m below 1 where w <= 2^m
+    assign w_clamped_plus[k]  = &(weights[k] | ~step_w_and_above);
+    assign w_clamped_minus[k] = ((weights[k] & step_w_and_above) == 16'd0) || (weights[k] == step_w[15:0]);
     assign w_next_plus[k]     = w_clamped_plus[k] ? W_MAX : w_plus[k][15:0];
     assign w_next_minus[k]    = w_clamped_minus[k] ? W_MIN : w_minus[k][15:0];
     assign w_next[k]          = w_hold[k] ? weights[k] : up_w[k] ? w_next_plus[k] : w_next_minus[k];
     assign w_clamped[k]       = ~w_hold[k] & (up_w[k] ? w_clamped_plus[k] : w_clamped_minus[k]);
   end
 
-  // Rescale over RESCALE_STEPS cycles on one adder: the product P = g * N_old two bits of g a cycle (8 steps, the
-  // product shifting into the register from the top), then whether P >= N_new * 2^16 (the quotient past G_MAX),
-  // then the quotient P / N_new one bit a cycle (16 steps of a restoring division on the product's top bits).
-  localparam int MULTIPLY_STEPS = 8, RESCALE_STEPS = MULTIPLY_STEPS + 1 + 16;
+  // Rescale in 18 steps on two adders, the quotient of g * N_old by N_new as a divider one bit a step from bit 17
+  // gave it: the product P two bits of g a step (8 steps, shifting into the register from the top), a restoring
+  // division two quotient bits a step (9 steps: bits 17 and 16 on P's top bits alone, then 15..0), the gain's load.
+  localparam int MULTIPLY_STEPS = 8, RESCALE_STEPS = 18;
   logic [24:0] fcw_new;
   logic [4:0]  scale_step;             // 0 .. RESCALE_STEPS - 1
-  logic [24:0] scale_high;             // the product's bits 40:16, then the division's remainder
-  logic [15:0] scale_low;              // g, shifted out as the product's bits 15:0 shift in, then the quotient
-  logic        scale_over;             // P >= N_new * 2^16
-  logic        multiplying, checking;
-  logic [26:0] scale_a, scale_b, scale_c, scale_sum;
-  logic [13:0] sum_low_half;           // carry select: bits 13:0, then bits 26:14 for either carry
-  logic [13:0] sum_high_0, sum_high_1;
-  logic        sum_carry;
-  logic        take;                   // the division's bit: its compare holds N_new
-  logic [15:0] quotient_next;
+  logic [24:0] scale_high;             // P's bits 40:16 after the multiply, then the division's remainder
+  logic [17:0] scale_low;              // g, shifted out as P's bits 15:0 shift in (at 17:2), then the quotient
+  logic        quotient_high;          // a quotient bit at 17 or 16: past G_MAX
+  logic        multiplying, dividing_top;
+  logic [26:0] first_a, first_b, first_c, save_sum, save_carry, first_sum, second_a, second_sum;
+  logic        next_bit, take_first, take_second;
 
-  assign multiplying = (scale_step < 5'(MULTIPLY_STEPS));
-  assign checking    = (scale_step == 5'(MULTIPLY_STEPS));
-  // multiply: high + b0 * N_old + b1 * 2 N_old; compare and divide: {high(, next bit)} - N_new
-  assign scale_a = multiplying || checking ? {2'b00, scale_high} : {1'b0, scale_high, scale_low[15]};
-  assign scale_b = multiplying ? (scale_low[0] ? {2'b00, fcw_active} : 27'd0) : ~{2'b00, fcw_new};
-  assign scale_c = multiplying ? (scale_low[1] ? {1'b0, fcw_active, 1'b0} : 27'd0) : 27'd0;
-  // a row of full adders takes the three to two, then a carry-select adder (ripple halves): no path of more than
-  // 14 cells in series
-  logic [26:0] save_sum, save_carry;
-  assign save_sum   = scale_a ^ scale_b ^ scale_c;
-  assign save_carry = {(scale_a[25:0] & scale_b[25:0]) | (scale_c[25:0] & (scale_a[25:0] ^ scale_b[25:0])),
+  assign multiplying  = (scale_step < 5'(MULTIPLY_STEPS));
+  assign dividing_top = (scale_step == 5'(MULTIPLY_STEPS));
+  // first adder: high + b0 * N_old + b1 * 2 N_old (a row of full adders takes the three to two), or the division's
+  // {remainder, next bit} - N_new; the second adder the bit after on what the first left
+  assign first_a    = multiplying  ? {2'b00, scale_high} :
+                      dividing_top ? {3'b000, scale_high[24:1]} : {1'b0, scale_high, scale_low[17]};
+  assign next_bit   = dividing_top ? scale_high[0] : scale_low[16];
+  assign first_b    = multiplying ? (scale_low[0] ? {2'b00, fcw_active} : 27'd0) : ~{2'b00, fcw_new};
+  assign first_c    = multiplying ? (scale_low[1] ? {1'b0, fcw_active, 1'b0} : 27'd0) : 27'd0;
+  assign save_sum   = first_a ^ first_b ^ first_c;
+  assign save_carry = {(first_a[25:0] & first_b[25:0]) | (first_c[25:0] & (first_a[25:0] ^ first_b[25:0])),
                        ~multiplying};   // the subtraction's + 1
-  logic [32:0] low_sum, high_sum_0, high_sum_1;
-  assign low_sum    = ripple_add(32'(save_sum[13:0]), 32'(save_carry[13:0]), 1'b0);
-  assign high_sum_0 = ripple_add(32'(save_sum[26:14]), 32'(save_carry[26:14]), 1'b0);
-  assign high_sum_1 = ripple_add(32'(save_sum[26:14]), 32'(save_carry[26:14]), 1'b1);
-  assign sum_carry  = low_sum[14];
-  assign scale_sum  = {sum_carry ? high_sum_1[12:0] : high_sum_0[12:0], low_sum[13:0]};
-  assign take          = ~scale_sum[26];   // the difference's sign: {high, bit} >= N_new
-  assign quotient_next = {scale_low[14:0], take};
+  assign first_sum  = save_sum + save_carry;
+  assign take_first = ~first_sum[26];   // {remainder, bit} >= N_new
+  assign second_a   = {1'b0, take_first ? first_sum[24:0] : first_a[24:0], next_bit};
+  assign second_sum = second_a - {2'b00, fcw_new};
+  assign take_second = ~second_sum[26];
 
   // hop: 0 none, 1 waiting for the aid to be idle HOP_IDLE cycles, 2 aid held until HOP_QUIET cycles inside
   logic [1:0] hop;
@@ -207,7 +204,7 @@ module lms #(
       scale_step   <= '0;
       scale_high   <= '0;
       scale_low    <= '0;
-      scale_over   <= 1'b0;
+      quotient_high <= 1'b0;
       hop          <= 2'd0;
       hop_count    <= '0;
       hop_watch    <= '0;
@@ -249,27 +246,25 @@ module lms #(
           fcw_new    <= fcw;
           scale_step <= '0;
           scale_high <= '0;
-          scale_low  <= gain_taps;
+          scale_low  <= {2'b00, gain_taps};
         end
       end else begin
         scale_step <= scale_step + 1'b1;
         if (multiplying) begin
-          {scale_high, scale_low} <= {scale_sum[26:0], scale_low[15:2]};
-        end else if (checking) begin
-          scale_over <= take;                               // high >= N_new
+          {scale_high, scale_low} <= {first_sum[26:2], first_sum[1:0], scale_low[17:2]};
+        end else if (scale_step != 5'(RESCALE_STEPS - 1)) begin
+          scale_high <= take_second ? second_sum[24:0] : second_a[24:0];
+          if (dividing_top) quotient_high <= take_first | take_second;                 // bits 17, 16
+          else              scale_low     <= {scale_low[15:0], take_first, take_second};
         end else begin
-          scale_high <= take ? scale_sum[24:0] : {scale_high[23:0], scale_low[15]};
-          scale_low  <= quotient_next;
-        end
-        if (scale_step == 5'(RESCALE_STEPS - 1)) begin
           rescaling  <= 1'b0;
           fcw_active <= fcw_new;
           gain_frac  <= '0;
-          if (scale_over || quotient_next == 16'd0) begin
-            gain_taps <= scale_over ? G_MAX : G_MIN;
+          if (quotient_high || scale_low[15:0] == 16'd0) begin
+            gain_taps <= quotient_high ? G_MAX : G_MIN;
             cal_error <= 1'b1;
           end else begin
-            gain_taps <= quotient_next;
+            gain_taps <= scale_low[15:0];
           end
         end
       end

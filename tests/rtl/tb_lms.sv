@@ -104,16 +104,14 @@ module tb_lms;
     cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
     check(!cal_error && gain_taps == 16'h5400 && weights == preset_weights, "reset clears cal_error");
 
-    // word change to 12.5: g rescaled by 16.25 / 12.5, the new word in use 26 cycles later (the rescale's 8
-    // multiply steps, its range check and 16 divide steps), no update meanwhile
+    // word change to 12.5: g rescaled by 16.25 / 12.5, the new word in use 19 cycles later, no update meanwhile
     run = 0;
     fcw = {5'd12, 20'h80000};
     cycle(0, 0, 0);
     check(rescaling && hopping && fcw_active == {5'd16, 20'h40000} && fcw_active_next == fcw_active,
           "rescaling, old word still in use");
-    for (int k = 0; k < 24; k++) cycle(0, 0, 0);
-    check(rescaling && fcw_active_next == fcw && gain_taps == 16'h5400,
-          "rescaling for 25 cycles at the old gain; the new word comes at the next edge");
+    for (int k = 0; k < 17; k++) cycle(0, 0, 0);
+    check(rescaling && fcw_active_next == fcw, "rescaling for 18 cycles; the new word comes at the next edge");
     cycle(0, 0, 0);
     check(!rescaling && fcw_active == fcw && gain_taps == 16'h6d33,
           $sformatf("rescaled: g %h (want 6d33 = floor(0x5400 * 1.3)), word %h", gain_taps, fcw_active));
@@ -129,14 +127,14 @@ module tb_lms;
     check(!aid_hold && !hopping, "released after 32 cycles inside");
     // integer word: no update, no hold after its rescale
     run = 1; fcw = {5'd20, 20'h0};
-    for (int k = 0; k < 26; k++) cycle(0, 0, 0);
+    for (int k = 0; k < 19; k++) cycle(0, 0, 0);
     g0 = gain_taps; w0 = weights;
     check(fcw_active == fcw && gain_taps == 16'(27955 * 125 / 200), $sformatf("to 20.0: g %0d", gain_taps));
     for (int k = 0; k < 100; k++) cycle(1, 1, 5'b10101);
     check(gain_taps == g0 && weights == w0 && !aid_hold, "integer N: no LMS, no hold");
     // mu = 0: that gain stays
     fcw = {5'd16, 20'h40000};
-    for (int k = 0; k < 26; k++) cycle(0, 0, 0);
+    for (int k = 0; k < 19; k++) cycle(0, 0, 0);
     mu_w = 4'd0; g0 = gain_taps; r0 = fine_per_tap; w0 = weights;
     for (int k = 0; k < 80; k++) cycle(k[0], k[1], k[4:0]);
     check(weights == w0 && fine_per_tap == r0 && gain_taps != g0, "mu_w = 0: weights held, g calibrated");
@@ -180,7 +178,7 @@ module tb_lms;
     cycle_residue(1, 8'd200, 0); cycle_residue(1, 8'd100, 0);
     check(dut.gain_frac == 8'd32 && !cal_error, "fraction 32 before the rescale");
     run = 0; fcw = {5'd12, 20'h80000};
-    for (int k = 0; k < 26; k++) cycle(0, 0, 0);
+    for (int k = 0; k < 19; k++) cycle(0, 0, 0);
     check(!rescaling && fcw_active == fcw && gain_taps == 16'(int'(16'h5403) * 13 / 10) && dut.gain_frac == 0,
           $sformatf("rescaled from 5403.20: %h.%h", gain_taps, dut.gain_frac));
     // the weights' leak, on every eighth edge from reset: the stages in use (all from reset) step together toward
