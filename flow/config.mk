@@ -5,7 +5,8 @@ export DESIGN_NAME     = sulvo_top
 export DESIGN_NICKNAME = sulvo_top
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+# the kit's gated-clock cell in place of the behavioural clock gate
+export VERILOG_FILES = $(filter-out %/clock_gate.sv,$(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))) $(FLOW_DIR)/clock_gate.v
 export SDC_FILE      = $(FLOW_DIR)/sulvo_top.sdc
 # packed 2-D arrays (weights[4:0][15:0]) need the slang front end
 export SYNTH_HDL_FRONTEND = slang

@@ -96,8 +96,8 @@ module regs (
 
   // Address and data are held from the setup phase through the access phase: the error is judged at the setup
   // phase's end and registered, off the combinational path from the pads to pslverr.
-  always_ff @(posedge clk) begin
-    if (!rst_n)             refused_q <= 1'b0;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)               refused_q <= 1'b0;
     else if (psel & ~penable) refused_q <= refused;
   end
 
@@ -107,59 +107,76 @@ module regs (
   assign read     = psel & ~pwrite;
   assign pslverr  = psel & penable & refused_q;
 
-  always_ff @(posedge clk) begin
+  // The configuration bank: each word's flops clocked only at its write (clock_gate) and reset asynchronously by
+  // rst_n, reset_sync's flop, to the shipped values: no hold or reset gate in front of a flop. The clock also runs
+  // in reset, so a reset held from time zero (no falling edge) takes at the first edge.
+  localparam int WORDS = 13;
+  localparam logic [8*WORDS-1:0] WORD_ADDRESS = {8'h40, 8'h3C, 8'h38, 8'h24, 8'h20, 8'h1C, 8'h18, 8'h14, 8'h10,
+                                                 8'h0C, 8'h08, 8'h04, 8'h00};
+  logic [WORDS-1:0] word_clk;
+  for (genvar w = 0; w < WORDS; w++) begin : g_word
+    clock_gate u_gate (.clk, .enable(!rst_n || (write && paddr == WORD_ADDRESS[8*w +: 8])), .gated_clk(word_clk[w]));
+  end
+
+  always_ff @(posedge word_clk[0] or negedge rst_n)
+    if (!rst_n) fcw <= {5'd16, 20'h40000};
+    else        fcw <= pwdata[24:0];
+  always_ff @(posedge word_clk[1] or negedge rst_n)
+    if (!rst_n) {preset_fine, preset_coarse} <= {8'd128, 9'd256};
+    else        {preset_fine, preset_coarse} <= {pwdata[23:16], pwdata[8:0]};
+  always_ff @(posedge word_clk[2] or negedge rst_n)
+    if (!rst_n) preset_acc <= 20'd0;
+    else        preset_acc <= pwdata[19:0];
+  // the drawn DTC and the DCO at tt (model bench, clean-clone CI run of 151f0fa: tap 106.47 ps, fine LSB 1.542 ps,
+  // K_T 69.1 fs at coarse 100, tau_dz 380.5 ps), through the loop bench's design rules: 11.56 taps a period at
+  // 812.5 MHz, 69.06 fine LSBs a tap (u7.5)
+  always_ff @(posedge word_clk[3] or negedge rst_n)
+    if (!rst_n) {fine_per_tap, gain_taps} <= {12'd2210, 16'd23674};
+    else        {fine_per_tap, gain_taps} <= {pwdata[27:16], pwdata[15:0]};
+  always_ff @(posedge word_clk[4] or negedge rst_n)
+    if (!rst_n) {beta_acq, alpha_acq} <= {5'd18, 12'd288};
+    else        {beta_acq, alpha_acq} <= {pwdata[20:16], pwdata[11:0]};
+  // tracking: 0.75 fine LSB proportional (through the fine code's delta-sigma), the same ratio: 1.5-3 MHz at every
+  // corner with the stage weights learned (model bench's noisy run)
+  always_ff @(posedge word_clk[5] or negedge rst_n)
+    if (!rst_n) {gear_cycles, beta_trk, beta_trk_frac, alpha_trk} <= {8'd64, 5'd0, 4'd12, 12'd12};
+    else        {gear_cycles, beta_trk, beta_trk_frac, alpha_trk} <= {pwdata[31:24], pwdata[20:0]};
+  always_ff @(posedge word_clk[6] or negedge rst_n)
+    if (!rst_n) lambda <= 20'h4_f276;      // 380.5 ps at 812.5 MHz (tau_dz)
+    else        lambda <= pwdata[19:0];
+  // mu_g 7: the gain's step over the weights', the scale settles first; mu_w 2: the stage weights learn, 1/8 fine
+  // LSB a step (the spur rows); lms_hp 3: the gain LMS without the sign-sign's bias at slow fractions
+  always_ff @(posedge word_clk[7] or negedge rst_n)
+    if (!rst_n) {lms_hp, mu_w, mu_g} <= {2'd3, 4'd2, 4'd7};
+    else        {lms_hp, mu_w, mu_g} <= pwdata[9:0];
+  always_ff @(posedge word_clk[8] or negedge rst_n)
+    if (!rst_n) {search_wait, carry_enable, relock_enable, preset_start, lms_enable, fa_enable} <= {8'd32, 5'b11011};
+    else        {search_wait, carry_enable, relock_enable, preset_start, lms_enable, fa_enable} <=
+                {pwdata[15:8], pwdata[4:0]};
+  always_ff @(posedge word_clk[9] or negedge rst_n)
+    if (!rst_n) postdiv_sel <= 2'd0;
+    else        postdiv_sel <= pwdata[1:0];
+  logic [31:0] weights_10, weights_32;
+  logic [15:0] weights_4;
+  always_ff @(posedge word_clk[10] or negedge rst_n)   // 2^k taps, u12.4
+    if (!rst_n) weights_10 <= {16'(1105) << 1, 16'(1105)};
+    else        weights_10 <= pwdata;
+  always_ff @(posedge word_clk[11] or negedge rst_n)
+    if (!rst_n) weights_32 <= {16'(1105) << 3, 16'(1105) << 2};
+    else        weights_32 <= pwdata;
+  always_ff @(posedge word_clk[12] or negedge rst_n)
+    if (!rst_n) weights_4 <= 16'(1105) << 4;
+    else        weights_4 <= pwdata[15:0];
+  assign stage_weights = {weights_4, weights_32, weights_10};
+
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      fcw           <= {5'd16, 20'h40000};
-      preset_coarse <= 9'd256;
-      preset_fine   <= 8'd128;
-      preset_acc    <= 20'd0;
-      // the drawn DTC and the DCO at tt (model bench, clean-clone CI run of 151f0fa: tap 106.47 ps, fine LSB
-      // 1.542 ps, K_T 69.1 fs at coarse 100, tau_dz 380.5 ps), through the loop bench's design rules
-      gain_taps     <= 16'd23674;       // 11.56 taps a period at 812.5 MHz
-      fine_per_tap  <= 12'd2210;        // 69.06 fine LSBs a tap, u7.5
-      for (int k = 0; k < 5; k++) stage_weights[k] <= 16'(1105) << k;   // 2^k taps, u12.4
-      alpha_acq     <= 12'd288;
-      beta_acq      <= 5'd18;
-      alpha_trk     <= 12'd12;        // tracking: 0.75 fine LSB proportional (through the fine code's
-      beta_trk      <= 5'd0;          // delta-sigma), the same ratio: 1.5-3 MHz at every corner with the
-      beta_trk_frac <= 4'd12;         // stage weights learned (model bench's noisy run)
-      gear_cycles   <= 8'd64;
-      lambda        <= 20'h4_f276;      // 380.5 ps at 812.5 MHz (tau_dz)
-      mu_g          <= 4'd7;            // the gain's step over the weights': the scale settles first
-      mu_w          <= 4'd2;            // the stage weights learn, 1/8 fine LSB a step: the spur rows
-      lms_hp        <= 2'd3;            // the gain LMS without the sign-sign's bias at slow fractions
-      fa_enable     <= 1'b1;
-      lms_enable    <= 1'b1;
-      preset_start  <= 1'b0;
-      relock_enable <= 1'b1;
-      carry_enable  <= 1'b1;
-      search_wait   <= 8'd32;
-      postdiv_sel   <= 2'd0;
-      clear_error   <= 1'b0;
+      clear_error      <= 1'b0;
       loop_reset_count <= 3'd0;
     end else begin
       clear_error <= write && paddr == 8'h28 && pwdata[0];
       loop_reset_count <= (write && paddr == 8'h28 && pwdata[1]) ? 3'd4 :
                           (loop_reset_count != 3'd0) ? loop_reset_count - 3'd1 : 3'd0;
-      if (write) begin
-        case (paddr)
-          8'h00: fcw                         <= pwdata[24:0];
-          8'h04: {preset_fine, preset_coarse} <= {pwdata[23:16], pwdata[8:0]};
-          8'h08: preset_acc                  <= pwdata[19:0];
-          8'h0C: {fine_per_tap, gain_taps}   <= {pwdata[27:16], pwdata[15:0]};
-          8'h10: {beta_acq, alpha_acq}       <= {pwdata[20:16], pwdata[11:0]};
-          8'h14: {gear_cycles, beta_trk, beta_trk_frac, alpha_trk} <= {pwdata[31:24], pwdata[20:0]};
-          8'h18: lambda                      <= pwdata[19:0];
-          8'h1C: {lms_hp, mu_w, mu_g}        <= pwdata[9:0];
-          8'h20: {search_wait, carry_enable, relock_enable, preset_start, lms_enable, fa_enable} <=
-                 {pwdata[15:8], pwdata[4:0]};
-          8'h24: postdiv_sel                 <= pwdata[1:0];
-          8'h38: {stage_weights[1], stage_weights[0]} <= pwdata;
-          8'h3C: {stage_weights[3], stage_weights[2]} <= pwdata;
-          8'h40: stage_weights[4]            <= pwdata[15:0];
-          default: ;
-        endcase
-      end
     end
   end
 
@@ -191,9 +208,10 @@ module regs (
 
   // The read word is taken at the end of the setup phase and held through the access phase: no combinational
   // path from paddr to prdata, whose 40 % budgets each way left 4 ns at the slow corner (the flow's worst path)
-  always_ff @(posedge clk) begin
-    if (!rst_n)                         read_data <= 32'd0;
-    else if (psel & ~penable & ~pwrite) read_data <= read_word;
-  end
+  logic read_clk;
+  clock_gate u_read_gate (.clk, .enable(!rst_n || (psel & ~penable & ~pwrite)), .gated_clk(read_clk));
+  always_ff @(posedge read_clk or negedge rst_n)
+    if (!rst_n) read_data <= 32'd0;
+    else        read_data <= read_word;
   assign prdata = (read & penable) ? read_data : 32'd0;
 endmodule
