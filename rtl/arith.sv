@@ -24,27 +24,4 @@ package arith;
     ripple_sub = sum[WIDTH-1:0];
   endfunction
 
-  // value + step and value - step for a step of one bit: a carry (borrow) chain of and-or cells from the step's
-  // bit up, about 0.4 ns a bit at the slow corner; bit 16 is the carry out (the borrow)
-  function automatic logic [16:0] step_up(input logic [15:0] value, input logic [15:0] step);
-    logic carry;
-    carry = 1'b0;
-    for (int i = 0; i < 16; i++) begin
-      carry      = step[i] | carry;
-      step_up[i] = value[i] ^ carry;
-      carry      = carry & value[i];
-    end
-    step_up[16] = carry;
-  endfunction
-
-  function automatic logic [16:0] step_down(input logic [15:0] value, input logic [15:0] step);
-    logic borrow;
-    borrow = 1'b0;
-    for (int i = 0; i < 16; i++) begin
-      borrow       = step[i] | borrow;
-      step_down[i] = value[i] ^ borrow;
-      borrow       = borrow & ~value[i];
-    end
-    step_down[16] = borrow;
-  endfunction
 endpackage

@@ -24,7 +24,7 @@ module bb_filter (
     output logic        carry_down,        // this cycle: coarse - 1 and the integral + 128 LSB
     output logic        carry_up           // coarse + 1 and the integral - 128 LSB
 );
-  localparam logic [15:0] CARRY_LOW = 16'h1000, CARRY_HIGH = 16'hF000;   // fine 16 and 240 (u8.8)
+  // carry below fine 16 (integ < 0x1000) and above 240 (integ > 0xF000), u8.8
   logic [15:0] integ;                  // u8.8
   logic [7:0]  residue;                // the delta-sigma's level left below the code's LSB, u0.8
   logic [15:0] integ_base;             // after this cycle's carry
@@ -35,28 +35,39 @@ module bb_filter (
   logic [31:0] next_codes;
 
   // One filter step: integ += alpha*e clamped to u8.8; level = integ + prop*e clamped to u8.8 (prop in 2^-8
-  // LSB); level + residue: fine its integer part (at most 255), residue its fraction.
+  // LSB); level + residue: fine its integer part (at most 255), residue its fraction. Both steps go one way, so the
+  // level is integ + (alpha + prop)*e clamped once: formed beside the integral's step (carry-save, then one fast
+  // adder), not after it, and the integral's own step on a ripple adder (it feeds no code this cycle).
   function automatic logic [31:0] filter_step(input logic [15:0] integ_now, input logic [7:0] residue_now,
                                               input logic [11:0] alpha, input logic [12:0] prop, input logic up);
-    logic [16:0] sum;
+    logic [31:0] sum;
     logic [15:0] integ_new;
-    logic signed [18:0] level_sum;
+    logic [17:0] a, b, c, save, carry, level_sum;
+    logic [18:0] sum_odd;
     logic [15:0] level;
     logic [16:0] total;
-    sum       = up ? {1'b0, integ_now} + {5'b0, alpha} : {1'b0, integ_now} - {5'b0, alpha};
+    sum       = up ? 32'(arith::ripple_add(32'(integ_now), 32'(alpha), 1'b0))
+                   : arith::ripple_sub(32'(integ_now), 32'(alpha));
     integ_new = sum[16] ? (up ? 16'hffff : 16'h0000) : sum[15:0];
-    level_sum = up ? $signed({3'b000, integ_new}) + $signed({6'b0, prop})
-                   : $signed({3'b000, integ_new}) - $signed({6'b0, prop});
-    level     = (level_sum < 0) ? 16'h0000 : (level_sum > 19'sd65535) ? 16'hffff : level_sum[15:0];
+    // integ +- alpha +- prop in 18 bits: bit 17 set where the sum went below 0, bit 16 where it passed 0xFFFF
+    a         = {2'b00, integ_now};
+    b         = up ? {6'd0, alpha} : ~{6'd0, alpha};
+    c         = up ? {5'd0, prop} : ~{5'd0, prop};
+    save      = a ^ b ^ c;
+    carry     = {(a[16:0] & b[16:0]) | (c[16:0] & (a[16:0] ^ b[16:0])), ~up};   // down: the two complements' + 1
+    sum_odd   = {save, 1'b1} + {carry, ~up};                                    // and the other + 1
+    level_sum = sum_odd[18:1];
+    level     = up ? (level_sum[16] ? 16'hffff : level_sum[15:0]) : (level_sum[17] ? 16'h0000 : level_sum[15:0]);
     total     = {1'b0, level} + {9'b0, residue_now};
     return {integ_new, total[16] ? 8'hff : total[15:8], total[7:0]};
   endfunction
 
   // the carry is decided from registers only; early and dz_out come from this cycle's detectors, so all four
   // steps are formed and they only select
-  assign carry_down = carry_enable & run & ~load & (integ < CARRY_LOW) & ~coarse_bottom;
-  assign carry_up   = carry_enable & run & ~load & (integ > CARRY_HIGH) & ~coarse_top;
-  assign integ_base = carry_down ? integ + 16'h8000 : carry_up ? integ - 16'h8000 : integ;
+  assign carry_down = carry_enable & run & ~load & (integ[15:12] == 4'h0) & ~coarse_bottom;
+  assign carry_up   = carry_enable & run & ~load & (integ[15:12] == 4'hF && integ[11:0] != 12'd0) & ~coarse_top;
+  // a carry down has integ below 0x1000 and adds 0x8000, a carry up has it above 0xF000 and takes 0x8000: bit 15 flips
+  assign integ_base = {integ[15] ^ (carry_down | carry_up), integ[14:0]};
   assign acq_up     = filter_step(integ_base, residue, alpha_acq, {beta_acq, 8'd0}, 1'b1);
   assign acq_down   = filter_step(integ_base, residue, alpha_acq, {beta_acq, 8'd0}, 1'b0);
   assign trk_up     = filter_step(integ_base, residue, alpha_trk, {beta_trk, beta_trk_frac, 4'd0}, 1'b1);

@@ -49,7 +49,7 @@ module dtc_search (
   // A learned carry step may pass the fine range by a few LSBs while the weights converge (tt sample 5 in
   // the model: 127.4 LSBs at cycle 752); that clamp costs an LSB or so, so only a remainder half a range
   // further flags. Both compares read the remainder itself (rounded past 191 or 127 <=> remainder >= 3064
-  // or 2040), beside the rounding adder rather than after it.
-  assign over = (remainder >= 16'd3064);
-  assign df   = (remainder >= 16'd2040) ? 7'd127 : fine_rounded[6:0];
+  // or 2040, i.e. remainder >> 3 >= 0x17F or 0xFF), beside the rounding adder rather than after it.
+  assign over = (|remainder[15:12]) || (remainder[11] && (remainder[10] || remainder[9:3] == 7'h7F));
+  assign df   = ((|remainder[15:11]) || remainder[10:3] == 8'hFF) ? 7'd127 : fine_rounded[6:0];
 endmodule

@@ -65,8 +65,7 @@ module lms #(
   logic signed [25:0] gain_step;       // in 2^-8 LSB of g
   logic [25:0] gain_base, gain_plus, gain_minus, gain_sum;
   logic        gain_plus_clamped, gain_minus_clamped, gain_clamped;
-  logic [4:0][16:0] w_plus, w_minus;
-  logic [4:0][15:0] w_next, w_next_plus, w_next_minus;
+  logic [4:0][15:0] w_plus, w_minus, w_next;
   logic [4:0]  w_clamped, w_clamped_plus, w_clamped_minus;
   logic [$clog2(USE_WINDOW)-1:0] leak_count;   // free-running; its low bits time the leak, its wrap the window
   logic        leak, pin;
@@ -125,22 +124,25 @@ module lms #(
   assign gain_step  = (lms_hp != 2'd0) ? hp_step : $signed({1'b0, step_g, 8'd0});
   assign gain_base  = {2'b00, gain_taps, (lms_hp != 2'd0) ? gain_frac : 8'd0};
   assign gain_plus  = gain_base + gain_step;
-  assign gain_minus = gain_base - gain_step;
-  assign gain_plus_clamped  = gain_plus[25] || gain_plus[24] || gain_plus[23:8] < G_MIN;
-  assign gain_minus_clamped = gain_minus[25] || gain_minus[24] || gain_minus[23:8] < G_MIN;
+  assign gain_minus = gain_base + ~gain_step + 26'd1;
+  assign gain_plus_clamped  = gain_plus[25] || gain_plus[24] || gain_plus[23:8] == 16'd0;    // past 0xFFFF or below 1
+  assign gain_minus_clamped = gain_minus[25] || gain_minus[24] || gain_minus[23:8] == 16'd0;
   assign gain_up      = (lms_hp != 2'd0) ? early : (early == q_d[7]);
   assign gain_sum     = gain_up ? gain_plus : gain_minus;
   assign gain_clamped = gain_up ? gain_plus_clamped : gain_minus_clamped;
   for (genvar k = 0; k < 5; k++) begin : g_stage
-    assign w_plus[k]          = step_up(weights[k], step_w[15:0]);
-    assign w_minus[k]         = step_down(weights[k], step_w[15:0]);
-    // the clamps from the weight and the step beside the chains: w + 2^m past 0xFFFF where the bits at and above
-    // m are all set, w - 2^m below 1 where w <= 2^m
+    // w + 2^m and w - 2^m as an increment and a decrement of the bits at and above m (no carry enters them); the
+    // clamps from the weight and the step beside them: w + 2^m past 0xFFFF where the bits at and above m are all
+    // set, w - 2^m below 1 where w <= 2^m. early comes late: it only selects.
+    assign w_plus[k]          = ((weights[k] | ~step_w_and_above) + 16'd1) & step_w_and_above
+                                | (weights[k] & ~step_w_and_above);
+    assign w_minus[k]         = ((weights[k] & step_w_and_above) - 16'd1) & step_w_and_above
+                                | (weights[k] & ~step_w_and_above);
     assign w_clamped_plus[k]  = &(weights[k] | ~step_w_and_above);
     assign w_clamped_minus[k] = ((weights[k] & step_w_and_above) == 16'd0) || (weights[k] == step_w[15:0]);
-    assign w_next_plus[k]     = w_clamped_plus[k] ? W_MAX : w_plus[k][15:0];
-    assign w_next_minus[k]    = w_clamped_minus[k] ? W_MIN : w_minus[k][15:0];
-    assign w_next[k]          = w_hold[k] ? weights[k] : up_w[k] ? w_next_plus[k] : w_next_minus[k];
+    assign w_next[k]          = w_hold[k] ? weights[k]
+                              : up_w[k] ? (w_clamped_plus[k] ? W_MAX : w_plus[k])
+                                        : (w_clamped_minus[k] ? W_MIN : w_minus[k]);
     assign w_clamped[k]       = ~w_hold[k] & (up_w[k] ? w_clamped_plus[k] : w_clamped_minus[k]);
   end
 
@@ -175,6 +177,39 @@ module lms #(
   assign second_sum = second_a - {2'b00, fcw_new};
   assign take_second = ~second_sum[26];
 
+  // The rescale's registers clocked only while it runs and at its start, with no reset (each loads at the start
+  // before it is read) and no hold gate of their own
+  logic scale_clk;
+  clock_gate u_scale_gate (.clk, .enable(rst_n & (rescaling | (fcw != fcw_active))), .gated_clk(scale_clk));
+
+  // the ratio loads in reset alone, the word in use in reset and at the rescale's end
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      fine_per_tap <= preset_ratio;
+      fcw_active   <= fcw;
+    end else if (rescaling && scale_step == 5'(RESCALE_STEPS - 1)) begin
+      fcw_active   <= fcw_new;
+    end
+  end
+
+  always_ff @(posedge scale_clk) begin
+    if (!rescaling) begin
+      fcw_new    <= fcw;
+      scale_step <= '0;
+      scale_high <= '0;
+      scale_low  <= {2'b00, gain_taps};
+    end else begin
+      scale_step <= scale_step + 1'b1;
+      if (multiplying) begin
+        {scale_high, scale_low} <= {first_sum[26:2], first_sum[1:0], scale_low[17:2]};
+      end else begin
+        scale_high <= take_second ? second_sum[24:0] : second_a[24:0];
+        if (dividing_top) quotient_high <= take_first | take_second;                 // bits 17, 16
+        else              scale_low     <= {scale_low[15:0], take_first, take_second};
+      end
+    end
+  end
+
   // hop: 0 none, 1 waiting for the aid to be idle HOP_IDLE cycles, 2 aid held until HOP_QUIET cycles inside
   logic [1:0] hop;
   logic [HW-1:0] hop_count;
@@ -196,15 +231,8 @@ module lms #(
       stages_seen  <= '0;
       stages_used  <= '1;
       gain_taps    <= preset_gain;
-      fine_per_tap <= preset_ratio;
       weights      <= preset_weights;
-      fcw_active   <= fcw;
-      fcw_new      <= fcw;
       rescaling    <= 1'b0;
-      scale_step   <= '0;
-      scale_high   <= '0;
-      scale_low    <= '0;
-      quotient_high <= 1'b0;
       hop          <= 2'd0;
       hop_count    <= '0;
       hop_watch    <= '0;
@@ -241,31 +269,15 @@ module lms #(
       if (frac_on && dtc_over) cal_error <= 1'b1;   // LMS on or off: a gain or weights past the line's reach
 
       if (!rescaling) begin
-        if (fcw != fcw_active) begin
-          rescaling  <= 1'b1;
-          fcw_new    <= fcw;
-          scale_step <= '0;
-          scale_high <= '0;
-          scale_low  <= {2'b00, gain_taps};
-        end
-      end else begin
-        scale_step <= scale_step + 1'b1;
-        if (multiplying) begin
-          {scale_high, scale_low} <= {first_sum[26:2], first_sum[1:0], scale_low[17:2]};
-        end else if (scale_step != 5'(RESCALE_STEPS - 1)) begin
-          scale_high <= take_second ? second_sum[24:0] : second_a[24:0];
-          if (dividing_top) quotient_high <= take_first | take_second;                 // bits 17, 16
-          else              scale_low     <= {scale_low[15:0], take_first, take_second};
+        if (fcw != fcw_active) rescaling <= 1'b1;
+      end else if (scale_step == 5'(RESCALE_STEPS - 1)) begin
+        rescaling <= 1'b0;
+        gain_frac <= '0;
+        if (quotient_high || scale_low[15:0] == 16'd0) begin
+          gain_taps <= quotient_high ? G_MAX : G_MIN;
+          cal_error <= 1'b1;
         end else begin
-          rescaling  <= 1'b0;
-          fcw_active <= fcw_new;
-          gain_frac  <= '0;
-          if (quotient_high || scale_low[15:0] == 16'd0) begin
-            gain_taps <= quotient_high ? G_MAX : G_MIN;
-            cal_error <= 1'b1;
-          end else begin
-            gain_taps <= scale_low[15:0];
-          end
+          gain_taps <= scale_low[15:0];
         end
       end
 
