@@ -1,7 +1,8 @@
 # Loop logic (rtl/, cosim/, mk/cosim.mk)
 
-Synthesisable SystemVerilog, one module a file, synchronous active-low `rst_n`, clock `clk` = the inverted
-50 MHz reference (the logic acts on the reference's falling edge).
+Synthesisable SystemVerilog, one module a file, active-low `rst_n` (synchronous in the loop logic, asynchronous in
+the register block, from reset_sync's flop), clock `clk` = the inverted 50 MHz reference (the logic acts on the
+reference's falling edge).
 
 | module | job |
 |---|---|
@@ -13,7 +14,10 @@ Synthesisable SystemVerilog, one module a file, synchronous active-low `rst_n`, 
 | `band_search` | 9-step binary search of coarse with fine at 64 (25 %): each step restarts MMD and PFD (`restart`, a flop), waits `search_wait` cycles, keeps the bit if dz_sign says fast; the first trial is offered with start |
 | `lms` | LMS of the DTC gain g (sign-data on the high-passed residue, or sign-sign: `lms_hp`) and sign-sign LMS of the coarse stage weights w_k; the word in use, rescaled g at a word change, the aid hold after it with its watchdog; a one-cycle flag for each clamp |
 | `dsm` | first-order ΔΣ: modulus p, residue acc, formed for aid jumps −λ, 0, +λ |
-| `dtc_map` | two register stages: gain × ratio and the weights held (edge j), residue × that → desired delay in fine LSBs and the sums of the stage weights of every code (j+1), dc by the successive approximation done as 31 parallel compares, df the rounded remainder (j+2) |
+| `dtc_map` | two register stages: gain × ratio (its top 18 bits) and the weights held (edge j), the residue's top 15 bits × that → desired delay in fine LSBs, the weights held again (j+1), dc and df by `dtc_search` (j+2) |
+| `dtc_search` | the successive approximation in two levels: stages 4–3 against their three sums, then 2–0 against seven on what is left; df the rounded remainder |
+| `clock_gate` | latch and AND (behavioural; the flow takes the kit's `sky130_fd_sc_hd__dlclkp_1`, flow/clock_gate.v): the configuration bank a word at a time, the read word, the rescale's registers |
+| `arith` | package: a ripple-carry add and subtract (one full-adder cell a bit) for sums with time to spare |
 | `bb_filter` | bang-bang PI on fine, two-step gain gear (four candidate steps); loaded with 64 during the search; the coarse carry near the fine bank's rails |
 | `fa_filter` | frequency aid: coarse ±1 and a ±λ phase jump, then a two-cycle hold-off; loaded with the search's trial code |
 | `lock_detect` | locked, loss, lol, error, cal_error (sticky), the lock time-out |
@@ -50,7 +54,7 @@ gives six, since the registers take their own reset values at the first.
 | block | rule |
 |---|---|
 | dsm | `sum = acc + fcw[19:0] + jump` (jump signed, aid ±λ plus the written step); `carry = floor(sum / 2^20)` (−2..3); `acc <= sum mod 2^20`; `p = clamp(fcw[24:20] + carry, 8, 31)`. Reset: acc = preset_acc, p = max(fcw_int, 8). |
-| dtc_map | `D = (acc * gain_taps * fine_per_tap) >> 32` (u12.4 fine LSBs), with acc registered at edge j and the gain and weights in use before it; for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken (in hardware `D >= S(c)` for the sum S of each code's weights, then a mux on the decisions above); `df = min(127, (rem + 8) >> 4)`; `over` when `(rem + 8) >> 4 > 191` (1.5 fine ranges); out at edge j+2 with the p of the same step. |
+| dtc_map | `D = ((acc >> 5) * ((gain_taps * fine_per_tap) >> 10)) >> 17` (u12.4 fine LSBs; within 0.14 fine LSB of `acc * gain_taps * fine_per_tap >> 32` at any gain and ratio, 0.03 at the presets), with acc registered at edge j and the gain and weights in use before it; for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken (in hardware two levels: D against w_4, w_3 and w_3 + w_4, then what is left against the seven sums of w_2..w_0, each level's decisions a mux on the compares); `df = min(127, (rem + 8) >> 4)`; `over` when `(rem + 8) >> 4 > 191` (1.5 fine ranges); out at edge j+2 with the p of the same step. |
 | bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `level = clamp(integ + P·e, 0, 0xFFFF) + residue`, P = β·256 in acquisition and β_trk·256 + β_trk_frac·16 in tracking (2^−8 LSB); `fine = min(level >> 8, 255)`, `residue = level & 0xFF` (a first-order ΔΣ: the code's mean is the level, so a step below one LSB acts on average; the residue clears at reset and at the search's load). Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. | Carry (`carry_enable`, running, not loading; from registers only): integ < 16·256 and coarse ≠ 0 → coarse −1 and the filter steps from integ + 128·256; integ > 240·256 and coarse ≠ 511 → coarse +1 and integ − 128·256 (a coarse step is half the fine range, so the frequency stays).
 | fa_filter | coarse_base = coarse ± the bang-bang filter's carry. The aid acts when `fa_enable & dz_out & holdoff == 0` and coarse_base can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (4; the counter is as wide as the parameter needs: the jump reaches the feedback four edges later). `fa_active` = acted, registered with coarse. |
 | lock_detect | quiet = no dz_out, no aid action and no clamp. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); each clamp (lms's one-cycle flag) at any time; or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`; `cal_error` (the user's, this cycle's clamp or any since) likewise on a clamp, a clamp beating a clear of its cycle. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
@@ -430,6 +434,50 @@ row is judged as it stands. Trials on the same tables
   frequency by frac/N (1.5 % at 16.25, up to 5 % at 10.5) and the aid walks the rest in TRACK (coarse 258 → 256
   at 812.5 MHz in the model run). The fixed delay after a restart (0.5 ns) biases the search's sign toward slow:
   in the model the code came out one below the highest fast code.
+
+## Lean logic (design review B17): cells, clock gating
+
+Synthesis with the flow's own recipe: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk
+WORK_HOME=DIR synth` (slang, `-noabc` with the flow's final abc, Kogge-Stone adders), per module with
+`SYNTH_HIERARCHICAL=1` added (every module kept), the top's count flat as the flow runs it. Cells from
+`synth_stat.txt`, clock gates included (one cell each); flops are dfxtp, edfxtp, dfrtp and dfstp.
+
+| module | before (bf9058d) | after (e4954b4) | what changed |
+|---|---|---|---|
+| dtc_map (+ dtc_search) | 8 758 | 1 440 + 1 551 | two-level search, 32 registered code sums gone (the weights held a second edge instead), the residue's product 15 × 18 bits |
+| lms | 6 709 | 4 655 | the rescale's 16 × 25 multiplier and 43-bit divider: two adders over its 18 steps; one adder each way for both gain LMS; weight steps as increments above the step bit; clamps against 1 as zero tests; the rescale's registers gated, no reset |
+| regs | 1 901 | 836 | the bank clock-gated a word at a time and reset asynchronously (no hold or reset gate per flop); the read word gated |
+| bb_filter | 1 427 | 1 333 | the level as integ ± (α + P) clamped once, beside the integral's own step (a ripple adder); carry tests as bit tests |
+| dsm | 827 | 827 | |
+| lock_detect, band_search, fa_filter, sequencer, sulvo_logic, reset_sync, top | 835 | 838 | |
+| clock gates | | 15 | |
+| **sum of modules** | 20 457 | 11 495 | |
+| **top, flat (the flow's count)** | 19 196 (1 558 flops) | 10 843 (1 030 flops, 15 gates) | |
+
+The review's 17 671 was the RTL of 5ca43aa; the shipped state added the fine code's delta-sigma, the leak and the
+gain's gear since. OpenSTA at ss_100C_1v60 on the synthesis netlist (ideal clock, no wires, the flow's SDC with
+its 5 % derate): worst setup +1.60 ns (the rescale's remainder, two adders in series), the weights +1.97 ns, hold
++0.07 ns before any repair; not placed, so the flow's figures decide.
+
+Equivalence (what was proven, over which inputs):
+
+- `dtc_search` against the 32-way search it replaced (tests/rtl/dtc_search_reference.sv, the old code verbatim):
+  Yosys `miter -equiv -flatten` and `sat -verify -prove-asserts`, all 2^96 inputs (the 16-bit delay and five
+  16-bit weights): dc, df and over equal, 12 s. A mutant (one decision's index) fails the proof.
+- `bb_filter` against its previous form: `equiv_make`, `equiv_simple -seq 2`, `equiv_status -assert`: every
+  output and every register's next state (228 points) equal for all inputs and states. A mutant fails.
+- The narrowed product is a change of the arithmetic, not an equivalence: model and RTL changed together
+  (model/logic_blocks.py `gain_lsbs`, `map_delay`); tests/test_model_rtl.py (Verilator, 60 000 random cycles and
+  the watchdog run) and the directed tb_dtc_map hold it bit-true. The rescale keeps the old one's steps and
+  results (model unchanged); shown by the same comparison and tb_lms.
+
+What the model changed: the map's delay only (`D` above). At the presets (g 23 674, r 2 210) `D` differs from
+the exact product on 13 % of residues by one u12.4 step (1/16 LSB), so df moves by one LSB on a few of them.
+
+Logic bench (`PYTHONPATH=. python3 -m sulvo.benches.logic`, 9 cases): before failures 0, hop_settle_worst_us
+19.02, frac_hop_settle_us 25.34 (frac_hop gain error −0.122 %, stage weights' code error 6.88 ps); after failures
+0, 19.02, 25.34 (gain error +0.125 %, code error 7.66 ps: the narrowed product). A rescale over 25 cycles (tried
+first) moved hop_ss_cold to 28.02 µs and frac_hop to 30.14 µs, past its 30 µs: design notes.
 
 ## Not done
 
