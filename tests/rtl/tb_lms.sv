@@ -46,7 +46,11 @@ module tb_lms;
     return 1;
   endfunction
 
-  int g0, r0;
+  int g0, r0, seen_clamps;
+  logic [24:0] word_old;
+  logic [63:0] want_q;
+  logic [15:0] want_g;
+  bit          clamped;
   logic [4:0][15:0] w0;
   initial begin
     repeat (2) @(posedge clk);
@@ -201,6 +205,27 @@ module tb_lms;
     check(weights[4] == w0[4] - 2 && weights[3] == w0[3] + 2, "leak: each stage out of use toward its own reference");
     check(weights[0] - w0[0] == weights[1] - w0[1] && weights[1] - w0[1] == weights[2] - w0[2],
           "leak: the stages in use together");
+    // the rescale against its rule, 300 random words and gains from reset (run off): g * N_old / N_new, past
+    // 0xFFFF clamped to it and to 1 below it, each clamp with cal_error, 19 cycles from the word's change
+    run = 0; mu_g = 4'd0; mu_w = 4'd0; seen_clamps = 0;
+    for (int n = 0; n < 300; n++) begin
+      preset_gain = 16'($urandom_range(1, 16'hffff));
+      fcw = 25'($urandom_range(6 << 20, (32 << 20) - 1));
+      rst_n = 0; cycle(0, 0, 0); cycle(0, 0, 0); rst_n = 1;
+      word_old = fcw;
+      fcw = (n % 7 == 3) ? 25'($urandom_range(1, 1 << 20)) : 25'($urandom_range(6 << 20, (32 << 20) - 1));
+      want_q = (64'(preset_gain) * 64'(word_old)) / 64'(fcw);
+      want_g = (want_q > 64'hffff) ? 16'hffff : (want_q == 0) ? 16'd1 : 16'(want_q);
+      clamped = 0;
+      for (int k = 0; k < 19; k++) begin
+        cycle(0, 0, 0);
+        clamped |= cal_error;
+      end
+      seen_clamps += int'(want_q > 64'hffff || want_q == 0);
+      check(!rescaling && fcw_active == fcw && gain_taps == want_g && clamped == (want_q > 64'hffff || want_q == 0),
+            $sformatf("rescale %0d: %h * %h / %h: g %h, want %h", n, preset_gain, word_old, fcw, gain_taps, want_g));
+    end
+    check(seen_clamps > 20, $sformatf("rescale clamps reached: %0d", seen_clamps));
     finish_checks("tb_lms");
   end
 endmodule
