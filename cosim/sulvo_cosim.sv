@@ -107,9 +107,11 @@ module sulvo_cosim (
   logic [12:0] preset_rounded;
   assign preset_p = (fcw[24:20] < 5'd8) ? 5'd8 : fcw[24:20];
   always_comb begin
-    logic [47:0] product;
-    product     = preset_acc * gain_taps * fine_per_tap;
-    preset_left = product[47:32];
+    logic [27:0] lsb_per_period;
+    logic [32:0] product;
+    lsb_per_period = gain_taps * fine_per_tap;
+    product        = preset_acc[19:5] * lsb_per_period[27:10];   // the map's narrowed product
+    preset_left    = product[32:17];
     for (int k = 4; k >= 0; k--) begin
       preset_dc[k] = (preset_left >= stage_weights[k]);
       if (preset_dc[k]) preset_left = preset_left - stage_weights[k];

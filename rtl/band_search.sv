@@ -27,7 +27,11 @@ module band_search (
     else        restart <= busy && count == 8'd0 && count < wait_cycles;
   end
 
-  always_ff @(posedge clk) begin
+  // the search's registers clocked only in reset, at its start and while it runs (idle after the cold start)
+  logic search_clk;
+  clock_gate u_gate (.clk, .enable(!rst_n | busy | start | done), .gated_clk(search_clk));
+
+  always_ff @(posedge search_clk) begin
     if (!rst_n) begin
       busy      <= 1'b0;
       done      <= 1'b0;

@@ -35,21 +35,22 @@ module fa_filter #(
   assign sign     = dz_sign;
 
   always_ff @(posedge clk) begin
-    if (!rst_n) begin
-      coarse    <= preset_coarse;
-      fa_active <= 1'b0;
-      holdoff   <= '0;
-    end else if (load) begin
-      coarse    <= load_coarse;
+    if (!rst_n || load) begin
       fa_active <= 1'b0;
       holdoff   <= '0;
     end else begin
       fa_active <= step;
       holdoff   <= step ? HOLDOFF_COUNT : (holdoff != '0) ? holdoff - 1'b1 : '0;
-      if (step)
-        coarse <= dz_sign ? coarse_base + 9'd1 : coarse_base - 9'd1;   // up: more capacitance, lower frequency
-      else
-        coarse <= coarse_base;
     end
+  end
+
+  // coarse clocked only where it may move: reset, the search's load, an aid step, a carry
+  logic coarse_clk;
+  clock_gate u_gate (.clk, .enable(!rst_n | load | step | carry_down | carry_up), .gated_clk(coarse_clk));
+  always_ff @(posedge coarse_clk) begin
+    if (!rst_n)     coarse <= preset_coarse;
+    else if (load)  coarse <= load_coarse;
+    else if (step)  coarse <= dz_sign ? coarse_base + 9'd1 : coarse_base - 9'd1;   // up: more capacitance, lower
+    else            coarse <= coarse_base;                                           // frequency
   end
 endmodule

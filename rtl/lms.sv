@@ -177,6 +177,12 @@ module lms #(
   assign second_sum = second_a - {2'b00, fcw_new};
   assign take_second = ~second_sum[26];
 
+  // the gear's count clocked only while it moves: it saturates at GAIN_GEAR with the fraction on, rests at 0 off
+  logic gear_clk;
+  clock_gate u_gear_gate (.clk, .enable(!rst_n | (frac_on ? (gear_count != GW'(GAIN_GEAR)) : (gear_count != '0))),
+                          .gated_clk(gear_clk));
+  always_ff @(posedge gear_clk) gear_count <= (!rst_n || !frac_on) ? '0 : gear_count + 1'b1;
+
   // The rescale's registers clocked only while it runs and at its start, with no reset (each loads at the start
   // before it is read) and no hold gate of their own
   logic scale_clk;
@@ -226,7 +232,6 @@ module lms #(
       q_lp         <= '0;
       gain_frac    <= '0;
       freeze_count <= '0;
-      gear_count   <= '0;
       leak_count   <= '0;
       stages_seen  <= '0;
       stages_used  <= '1;
@@ -243,7 +248,6 @@ module lms #(
       dc_d         <= dc;
       q_lp         <= q_lp + 16'(lp_step);
       freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
-      gear_count   <= !frac_on ? '0 : (gear_count == GW'(GAIN_GEAR)) ? gear_count : gear_count + 1'b1;
       leak_count   <= leak_count + 1'b1;
       if (leak_count == '1) begin
         stages_used <= stages_seen | dc_d;

@@ -35,11 +35,22 @@ module lock_detect #(
   // this cycle and the 31 before: 8 outside the window in any 32
   assign loss       = (locked & dz_out & (miss_count >= 6'd7)) | cal_event | timeout;
 
+  // The window's history clocked only while it holds a dz_out or takes one (idle while locked and quiet)
+  logic window_clk;
+  clock_gate u_window_gate (.clk, .enable(!rst_n | restart | dz_out | (history != '0)), .gated_clk(window_clk));
+  always_ff @(posedge window_clk) begin
+    if (!rst_n || restart) begin
+      history    <= '0;
+      miss_count <= 6'd0;
+    end else begin
+      history    <= {history[29:0], dz_out};
+      miss_count <= miss_count + {5'd0, dz_out} - {5'd0, history[30]};
+    end
+  end
+
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       quiet_count <= 7'd0;
-      history     <= '0;
-      miss_count  <= 6'd0;
       locked      <= 1'b0;
       lol         <= 1'b0;
       error       <= 1'b0;
@@ -48,8 +59,6 @@ module lock_detect #(
     end else if (restart) begin
       wait_count  <= '0;
       quiet_count <= 7'd0;
-      history     <= '0;
-      miss_count  <= 6'd0;
       locked      <= 1'b0;
       if (loss) lol <= 1'b1;
       if (loss) error <= 1'b1;
@@ -59,8 +68,6 @@ module lock_detect #(
     end else begin
       wait_count  <= (timing && !locked && !timeout) ? wait_count + 1'b1 : '0;
       quiet_count <= quiet_next;
-      history     <= {history[29:0], dz_out};
-      miss_count  <= miss_count + {5'd0, dz_out} - {5'd0, history[30]};
       if (loss) begin
         locked <= 1'b0;
         lol    <= 1'b1;

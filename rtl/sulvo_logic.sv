@@ -108,8 +108,11 @@ module sulvo_logic (
       .fcw_active, .fcw_active_next, .gain_taps(gain_now), .fine_per_tap(ratio_now), .weights(weights_now),
       .rescaling, .aid_hold, .hopping, .cal_error(cal_event));
 
-  // frac_on and the word in use as they will be after this edge, so frac_word equals frac_on ? fraction : 0
-  always_ff @(posedge clk) begin
+  // frac_on and the word in use as they will be after this edge, so frac_word equals frac_on ? fraction : 0; it
+  // can move only in reset, while rescaling or where frac_on changes, so it is clocked only then
+  logic frac_clk;
+  clock_gate u_frac_gate (.clk, .enable(!rst_n | rescaling | (frac_on_next != frac_on)), .gated_clk(frac_clk));
+  always_ff @(posedge frac_clk) begin
     if (!rst_n) frac_word <= preset_start ? fcw[19:0] : 20'd0;
     else        frac_word <= frac_on_next ? fcw_active_next[19:0] : 20'd0;
   end

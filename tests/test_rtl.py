@@ -51,7 +51,7 @@ def restart_driver_is_a_flop(source, top):
     """Yosys: is the module's restart output driven straight from a flip-flop (no gate between)?"""
     if shutil.which("yosys") is None:
         pytest.fail("yosys not found")
-    result = run(["yosys", "-q", "-p", f"read_verilog -sv {source}; prep -top {top}; "
+    result = run(["yosys", "-q", "-p", f"read_verilog -sv {ROOT / 'rtl/clock_gate.sv'} {source}; prep -top {top}; "
                   "select -assert-count 1 o:restart %ci1 t:$*dff* %i"], ROOT)
     return result.returncode == 0
 
