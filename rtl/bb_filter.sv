@@ -45,7 +45,7 @@ module bb_filter (
     logic [17:0] a, b, c, save, carry, level_sum;
     logic [18:0] sum_odd;
     logic [15:0] level;
-    logic [16:0] total;
+    logic [8:0]  low, high;
     sum       = up ? 32'(arith::ripple_add(32'(integ_now), 32'(alpha), 1'b0))
                    : arith::ripple_sub(32'(integ_now), 32'(alpha));
     integ_new = sum[16] ? (up ? 16'hffff : 16'h0000) : sum[15:0];
@@ -58,8 +58,10 @@ module bb_filter (
     sum_odd   = {save, 1'b1} + {carry, ~up};                                    // and the other + 1
     level_sum = sum_odd[18:1];
     level     = up ? (level_sum[16] ? 16'hffff : level_sum[15:0]) : (level_sum[17] ? 16'h0000 : level_sum[15:0]);
-    total     = {1'b0, level} + {9'b0, residue_now};
-    return {integ_new, total[16] ? 8'hff : total[15:8], total[7:0]};
+    // level + residue: the residue reaches the low byte alone, the high byte takes its carry
+    low       = {1'b0, level[7:0]} + {1'b0, residue_now};
+    high      = {1'b0, level[15:8]} + {8'd0, low[8]};
+    return {integ_new, high[8] ? 8'hff : high[7:0], low[7:0]};
   endfunction
 
   // the carry is decided from registers only; early and dz_out come from this cycle's detectors, so all four
