@@ -155,12 +155,11 @@ module lms #(
   logic [24:0] scale_high;             // P's bits 40:16 after the multiply, then the division's remainder
   logic [17:0] scale_low;              // g, shifted out as P's bits 15:0 shift in (at 17:2), then the quotient
   logic        quotient_high;          // a quotient bit at 17 or 16: past G_MAX
-  logic        multiplying, dividing_top;
+  logic        multiplying, dividing_top;   // step < MULTIPLY_STEPS, step == MULTIPLY_STEPS: registers, as they
+                                         // select the adders' operands
   logic [26:0] first_a, first_b, first_c, save_sum, save_carry, first_sum, second_a, second_sum;
   logic        next_bit, take_first, take_second;
 
-  assign multiplying  = (scale_step < 5'(MULTIPLY_STEPS));
-  assign dividing_top = (scale_step == 5'(MULTIPLY_STEPS));
   // first adder: high + b0 * N_old + b1 * 2 N_old (a row of full adders takes the three to two), or the division's
   // {remainder, next bit} - N_new; the second adder the bit after on what the first left
   assign first_a    = multiplying  ? {2'b00, scale_high} :
@@ -200,12 +199,16 @@ module lms #(
 
   always_ff @(posedge scale_clk) begin
     if (!rescaling) begin
-      fcw_new    <= fcw;
-      scale_step <= '0;
-      scale_high <= '0;
-      scale_low  <= {2'b00, gain_taps};
+      fcw_new      <= fcw;
+      scale_step   <= '0;
+      multiplying  <= 1'b1;
+      dividing_top <= 1'b0;
+      scale_high   <= '0;
+      scale_low    <= {2'b00, gain_taps};
     end else begin
-      scale_step <= scale_step + 1'b1;
+      scale_step   <= scale_step + 1'b1;
+      multiplying  <= (scale_step < 5'(MULTIPLY_STEPS - 1));
+      dividing_top <= (scale_step == 5'(MULTIPLY_STEPS - 1));
       if (multiplying) begin
         {scale_high, scale_low} <= {first_sum[26:2], first_sum[1:0], scale_low[17:2]};
       end else begin
@@ -231,23 +234,18 @@ module lms #(
       dc_d         <= '0;
       q_lp         <= '0;
       gain_frac    <= '0;
-      freeze_count <= '0;
       leak_count   <= '0;
       stages_seen  <= '0;
       stages_used  <= '1;
       gain_taps    <= preset_gain;
       weights      <= preset_weights;
       rescaling    <= 1'b0;
-      hop          <= 2'd0;
-      hop_count    <= '0;
-      hop_watch    <= '0;
       cal_error    <= 1'b0;
     end else begin
       cal_error    <= 1'b0;            // set again below by this edge's clamp
       q_d          <= residue;
       dc_d         <= dc;
       q_lp         <= q_lp + 16'(lp_step);
-      freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
       leak_count   <= leak_count + 1'b1;
       if (leak_count == '1) begin
         stages_used <= stages_seen | dc_d;
@@ -285,6 +283,25 @@ module lms #(
         end
       end
 
+    end
+  end
+
+  // the freeze count clocked only while it runs, the hop's registers only while a hop is under way (or starts)
+  logic freeze_clk, hop_clk;
+  clock_gate u_freeze_gate (.clk, .enable(!rst_n | aid_step | (freeze_count != '0)), .gated_clk(freeze_clk));
+  clock_gate u_hop_gate (.clk, .enable(!rst_n | (hop != 2'd0) | (hop_watch != '0)
+                                       | (rescaling && scale_step == 5'(RESCALE_STEPS - 1))), .gated_clk(hop_clk));
+  always_ff @(posedge freeze_clk) begin
+    if (!rst_n) freeze_count <= '0;
+    else        freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
+  end
+
+  always_ff @(posedge hop_clk) begin
+    if (!rst_n) begin
+      hop       <= 2'd0;
+      hop_count <= '0;
+      hop_watch <= '0;
+    end else begin
       // after a word change: wait for the aid to go idle, then hold it while the LMS works outside the window;
       // the watchdog ends both after HOP_LIMIT cycles, so a loop kept outside gets its aid and reacquisition back
       hop_watch <= (hop != 2'd0) ? hop_watch + 1'b1 : '0;
