@@ -64,6 +64,7 @@ module lms #(
   logic [15:0] step_w_and_above;       // bits at and above the weights' step
   logic signed [25:0] gain_step;       // in 2^-8 LSB of g
   logic [25:0] gain_base, gain_plus, gain_minus, gain_sum;
+  logic [26:0] plus_a, plus_b, minus_a, minus_b, plus_sum, minus_sum;
   logic        gain_plus_clamped, gain_minus_clamped, gain_clamped;
   logic [4:0][15:0] w_plus, w_minus, w_next;
   logic [4:0]  w_clamped, w_clamped_plus, w_clamped_minus;
@@ -123,8 +124,15 @@ module lms #(
   // rise, 8 ns before this edge): both sums and their clamps are formed from registers, and early only selects.
   assign gain_step  = (lms_hp != 2'd0) ? hp_step : $signed({1'b0, step_g, 8'd0});
   assign gain_base  = {2'b00, gain_taps, (lms_hp != 2'd0) ? gain_frac : 8'd0};
-  assign gain_plus  = gain_base + gain_step;
-  assign gain_minus = gain_base + ~gain_step + 26'd1;
+  // the two adders serve the rescale while it runs (the LMS is frozen then): first_sum and second_sum below
+  assign plus_a     = rescaling ? save_sum : {gain_base[25], gain_base};
+  assign plus_b     = rescaling ? save_carry : {gain_step[25], gain_step};
+  assign minus_a    = rescaling ? second_a : {gain_base[25], gain_base};
+  assign minus_b    = rescaling ? {2'b00, fcw_new} : {gain_step[25], gain_step};
+  assign plus_sum   = plus_a + plus_b;
+  assign minus_sum  = minus_a + ~minus_b + 27'd1;
+  assign gain_plus  = plus_sum[25:0];
+  assign gain_minus = minus_sum[25:0];
   assign gain_plus_clamped  = gain_plus[25] || gain_plus[24] || gain_plus[23:8] == 16'd0;    // past 0xFFFF or below 1
   assign gain_minus_clamped = gain_minus[25] || gain_minus[24] || gain_minus[23:8] == 16'd0;
   assign gain_up      = (lms_hp != 2'd0) ? early : (early == q_d[7]);
@@ -170,10 +178,10 @@ module lms #(
   assign save_sum   = first_a ^ first_b ^ first_c;
   assign save_carry = {(first_a[25:0] & first_b[25:0]) | (first_c[25:0] & (first_a[25:0] ^ first_b[25:0])),
                        ~multiplying};   // the subtraction's + 1
-  assign first_sum  = save_sum + save_carry;
+  assign first_sum  = plus_sum;
   assign take_first = ~first_sum[26];   // {remainder, bit} >= N_new
   assign second_a   = {1'b0, take_first ? first_sum[24:0] : first_a[24:0], next_bit};
-  assign second_sum = second_a - {2'b00, fcw_new};
+  assign second_sum = minus_sum;
   assign take_second = ~second_sum[26];
 
   // the gear's count clocked only while it moves: it saturates at GAIN_GEAR with the fraction on, rests at 0 off
