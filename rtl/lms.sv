@@ -57,6 +57,17 @@ module lms #(
   logic [FW-1:0] freeze_count;
   logic [GW-1:0] gear_count;           // cycles with the fraction on, saturating at GAIN_GEAR
   logic [3:0]  mu_g_now;               // mu_g + 1 before GAIN_GEAR: the gain settles first, then steps finer
+  // the rescale's (below)
+  localparam int MULTIPLY_STEPS = 8, RESCALE_STEPS = 18;
+  logic [24:0] fcw_new;
+  logic [4:0]  scale_step;             // 0 .. RESCALE_STEPS - 1
+  logic [24:0] scale_high;             // P's bits 40:16 after the multiply, then the division's remainder
+  logic [17:0] scale_low;              // g, shifted out as P's bits 15:0 shift in (at 17:2), then the quotient
+  logic        quotient_high;          // a quotient bit at 17 or 16: past G_MAX
+  logic        multiplying, dividing_top;   // step < MULTIPLY_STEPS, step == MULTIPLY_STEPS: registers, as they
+                                         // select the adders' operands
+  logic [26:0] first_a, first_b, first_c, save_sum, save_carry, first_sum, second_a, second_sum;
+  logic        next_bit, take_first, take_second;
   logic        update;
   logic        gain_up;              // g's step upward: e * sgn(q - 1/2) (sign-sign) or e (sign-data, signed step)
   logic [4:0]  up_w;
@@ -157,16 +168,6 @@ module lms #(
   // Rescale in 18 steps on two adders, the quotient of g * N_old by N_new as a divider one bit a step from bit 17
   // gave it: the product P two bits of g a step (8 steps, shifting into the register from the top), a restoring
   // division two quotient bits a step (9 steps: bits 17 and 16 on P's top bits alone, then 15..0), the gain's load.
-  localparam int MULTIPLY_STEPS = 8, RESCALE_STEPS = 18;
-  logic [24:0] fcw_new;
-  logic [4:0]  scale_step;             // 0 .. RESCALE_STEPS - 1
-  logic [24:0] scale_high;             // P's bits 40:16 after the multiply, then the division's remainder
-  logic [17:0] scale_low;              // g, shifted out as P's bits 15:0 shift in (at 17:2), then the quotient
-  logic        quotient_high;          // a quotient bit at 17 or 16: past G_MAX
-  logic        multiplying, dividing_top;   // step < MULTIPLY_STEPS, step == MULTIPLY_STEPS: registers, as they
-                                         // select the adders' operands
-  logic [26:0] first_a, first_b, first_c, save_sum, save_carry, first_sum, second_a, second_sum;
-  logic        next_bit, take_first, take_second;
 
   // first adder: high + b0 * N_old + b1 * 2 N_old (a row of full adders takes the three to two), or the division's
   // {remainder, next bit} - N_new; the second adder the bit after on what the first left
