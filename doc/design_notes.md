@@ -230,3 +230,6 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Verilator stopped on a circular combinational signal in the two-level search. | The decisions chained through bits of one vector (dc[1] from dc[2]). | One signal a decision. |
 | The register block, reset asynchronously, kept unknown values in its bench. | The bench holds rst_n low from time zero: no falling edge. | The bank's clock gates are enabled in reset, so a held reset also loads at the first edge. |
 | The cocotb logic bench read unknown dc/df after its four reset edges once the ratio and the word in use were clock-gated. | Its clock starts high at time zero: the first edge found the gate's latch unknown, so those registers loaded an edge late and the map's stages filled a cycle after the presets' check. | The ratio and the word in use on the free clock, as before; only registers read after a load of their own (the rescale's) are gated in the loop logic. |
+| The loop logic's constant resets made asynchronous (the loop's reset from a flop) saved no cell (10 703 → 10 730) and its synthesis netlist missed ss by 3.5 ns. | yosys mapped the reset gates into the flops' next-state logic anyway; the reset net, now on hundreds of reset pins unbuffered, slowed the presets' paths. | Not kept: only the register block resets asynchronously. |
+| A carry-save form of the map's search (no sums of weights) saved 80 cells, and its SAT proof did not finish in 10 minutes where the two-level form's took 12 s. | The proof of carry-save against sums is far harder for SAT. | Not kept. |
+

@@ -442,34 +442,51 @@ WORK_HOME=DIR synth` (slang, `-noabc` with the flow's final abc, Kogge-Stone add
 `SYNTH_HIERARCHICAL=1` added (every module kept), the top's count flat as the flow runs it. Cells from
 `synth_stat.txt`, clock gates included (one cell each); flops are dfxtp, edfxtp, dfrtp and dfstp.
 
-| module | before (bf9058d) | after (e4954b4) | what changed |
+| module | before (bf9058d) | after | what changed |
 |---|---|---|---|
-| dtc_map (+ dtc_search) | 8 758 | 1 440 + 1 551 | two-level search, 32 registered code sums gone (the weights held a second edge instead), the residue's product 15 × 18 bits |
-| lms | 6 709 | 4 655 | the rescale's 16 × 25 multiplier and 43-bit divider: two adders over its 18 steps; one adder each way for both gain LMS; weight steps as increments above the step bit; clamps against 1 as zero tests; the rescale's registers gated, no reset |
-| regs | 1 901 | 836 | the bank clock-gated a word at a time and reset asynchronously (no hold or reset gate per flop); the read word gated |
-| bb_filter | 1 427 | 1 333 | the level as integ ± (α + P) clamped once, beside the integral's own step (a ripple adder); carry tests as bit tests |
+| dtc_map + dtc_search | 8 758 | 1 440 + 1 551 | two-level search; the 32 registered code sums gone (the weights held a second edge instead); the residue's product 15 × 18 bits |
+| lms | 6 709 | 4 409 | the rescale's 16 × 25 multiplier and 43-bit divider replaced by the gain's own two adders over its 18 steps (the LMS is frozen then); one adder each way for both gain LMS; the weights' steps as increments above the step bit; clamps against 1 as zero tests; the rescale's, the freeze's, the hop's and the gear's registers clock-gated |
+| regs | 1 901 | 867 | the bank clock-gated a word at a time and reset asynchronously (no hold or reset gate per flop); the read word gated |
+| bb_filter | 1 427 | 1 290 | the level as integ ± (α + P) clamped once, beside the integral's own step (a ripple adder); the residue added to the low byte alone; carry tests as bit tests |
 | dsm | 827 | 827 | |
-| lock_detect, band_search, fa_filter, sequencer, sulvo_logic, reset_sync, top | 835 | 838 | |
-| clock gates | | 15 | |
-| **sum of modules** | 20 457 | 11 495 | |
-| **top, flat (the flow's count)** | 19 196 (1 558 flops) | 10 843 (1 030 flops, 15 gates) | |
+| fa_filter, lock_detect, band_search, sequencer, sulvo_logic, reset_sync, top | 835 | 878 | coarse, the lock window's history, the band search and the fraction word clock-gated |
+| clock gates (22) | | 22 | |
+| **sum of modules** | 20 457 | 11 284 | |
+| **top, flat (the flow's count)** | 19 196 (1 558 flops) | 10 497 (1 032 flops, 22 gates) | |
 
 The review's 17 671 was the RTL of 5ca43aa; the shipped state added the fine code's delta-sigma, the leak and the
-gain's gear since. OpenSTA at ss_100C_1v60 on the synthesis netlist (ideal clock, no wires, the flow's SDC with
-its 5 % derate): worst setup +1.60 ns (the rescale's remainder, two adders in series), the weights +1.97 ns, hold
-+0.07 ns before any repair; not placed, so the flow's figures decide.
+gain's gear since. The target of 8 000 is not met: what is left is mostly adders (about 930 half-adder and 600
+full-adder cells, the Kogge-Stone prefix cells around them, some six cells a bit) and 480 buffers of the flow's
+abc; ripple adders (one cell a bit) fit only single adders of up to about 14 bits (1 ns a bit at ss_100C_1v60).
+
+OpenSTA on the synthesis netlist (ideal clock, no wires, the flow's SDC with its 5 % derate): ss_100C_1v60 worst
+setup +1.01 ns (the gain's LMS step), the rescale +1.60 ns, hold +0.07 ns; ff_n40C_1v95 +3.57 / +0.03 ns; the
+clock gates' enable checks +3.45 ns setup, +0.44 ns hold at ss. Not placed: the flow's figures decide. Power by
+the flow's own assumption (every net 10 % a cycle, tt, no clock tree or wires) on the same netlists: 5.17 mW
+before, 3.44 mW after; the routed figure with the tracking activity is the flow's.
+
+Clock gates (rtl/clock_gate.sv behavioural; flow/clock_gate.v, the kit's sky130_fd_sc_hd__dlclkp_1, takes its
+place in the flow's file list): the 13 configuration words and the read word (regs), the rescale's registers,
+the freeze count, the hop's registers and the gear count (lms), the lock window's history (lock_detect), the band
+search, coarse (fa_filter), the fraction word (sulvo_logic). Each gate's enable holds wherever the register's
+next value could differ (so no behaviour changes) and in reset. Left on the free clock: the ratio and the word in
+use (gated, a bench whose clock starts high at time zero read the map a cycle late), and what moves every cycle in
+tracking (the weights, the gain, the map's stages, the modulator, the filter).
 
 Equivalence (what was proven, over which inputs):
 
 - `dtc_search` against the 32-way search it replaced (tests/rtl/dtc_search_reference.sv, the old code verbatim):
   Yosys `miter -equiv -flatten` and `sat -verify -prove-asserts`, all 2^96 inputs (the 16-bit delay and five
   16-bit weights): dc, df and over equal, 12 s. A mutant (one decision's index) fails the proof.
-- `bb_filter` against its previous form: `equiv_make`, `equiv_simple -seq 2`, `equiv_status -assert`: every
+- `bb_filter` against its form at bf9058d: `equiv_make`, `equiv_simple -seq 2`, `equiv_status -assert`: every
   output and every register's next state (228 points) equal for all inputs and states. A mutant fails.
+- The rescale: not proven (a bounded check over 24 steps from reset with a free clock found only traces the clock
+  never runs like that; a multiplier against a serial one is hard for SAT). tb_lms runs 300 random words and gains
+  from reset against g·N_old / N_new and its clamps, the old and the new RTL alike, and the model (unchanged)
+  matches the RTL in tests/test_model_rtl.py.
 - The narrowed product is a change of the arithmetic, not an equivalence: model and RTL changed together
-  (model/logic_blocks.py `gain_lsbs`, `map_delay`); tests/test_model_rtl.py (Verilator, 60 000 random cycles and
-  the watchdog run) and the directed tb_dtc_map hold it bit-true. The rescale keeps the old one's steps and
-  results (model unchanged); shown by the same comparison and tb_lms.
+  (model/logic_blocks.py `gain_lsbs`, `map_delay`; the d_cosim wrapper's reset-time code too);
+  tests/test_model_rtl.py (Verilator, 60 000 random cycles and the watchdog run) and tb_dtc_map hold it bit-true.
 
 What the model changed: the map's delay only (`D` above). At the presets (g 23 674, r 2 210) `D` differs from
 the exact product on 13 % of residues by one u12.4 step (1/16 LSB), so df moves by one LSB on a few of them.
