@@ -51,7 +51,7 @@ def restart_driver_is_a_flop(source, top):
     """Yosys: is the module's restart output driven straight from a flip-flop (no gate between)?"""
     if shutil.which("yosys") is None:
         pytest.fail("yosys not found")
-    result = run(["yosys", "-q", "-p", f"read_verilog -sv {source}; prep -top {top}; "
+    result = run(["yosys", "-q", "-p", f"read_verilog -sv {ROOT / 'rtl/clock_gate.sv'} {source}; prep -top {top}; "
                   "select -assert-count 1 o:restart %ci1 t:$*dff* %i"], ROOT)
     return result.returncode == 0
 
@@ -102,7 +102,8 @@ def run_smoke(folder, preset):
 
 
 def dtc_code(acc, gain_taps, fine_per_tap, weights):
-    remainder = acc * gain_taps * fine_per_tap >> 32   # u12.4 fine LSBs
+    # u12.4 fine LSBs: the residue's top 15 bits times the product's top 18 (u12.6)
+    remainder = (acc >> 5) * (gain_taps * fine_per_tap >> 10) >> 17
     taken = [0] * 5
     for k in (4, 3, 2, 1, 0):                          # MSB first against the stage weights
         taken[k] = remainder >= weights[k]
