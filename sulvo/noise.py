@@ -199,10 +199,13 @@ def warm_job(band):
     return dco.warm_state((band, FINE), KICK_START - KICK_LEAD, "isf_warm", tmax=TSTEP)
 
 
-def kick_run(band, scale, name, warm):
-    """One transient of the DCO at (band, FINE) with the kicks of kick_plan times scale, from the warm start;
-    returns time (from power-up, as the plan's), the ring nodes and the plan. Scale 0 keeps the sources at zero:
-    the baseline run has the kicked run's breakpoints and time steps."""
+def warm_deck(band):
+    """The deck of warm_job's run."""
+    return dco.deck([(band, FINE)], "isf_warm", until=KICK_START - KICK_LEAD, tmax=TSTEP, save_state=True)[0]
+
+
+def kick_deck(band, scale, name, warm):
+    """The deck of one kick run (kick_run) and its plan: kick times, nodes and charges."""
     times, nodes, charges = kick_plan(ring_period())
     stop = times[-1] + 4e-9
     extra = [f"* charge kicks of {KICK_CHARGE * scale * 1e15:g} fC: impulse sensitivity of the ring's timing"]
@@ -210,9 +213,17 @@ def kick_run(band, scale, name, warm):
               for node in RING_FETS]
     body, _ = dco.deck([(band, FINE)], name, until=stop - warm.time, tmax=TSTEP, extra=extra,
                        probes=("v(xdco.n1)", "v(xdco.n2)", "v(xdco.n3)"), warm=warm)
+    return body, (times, nodes, charges * scale)
+
+
+def kick_run(band, scale, name, warm):
+    """One transient of the DCO at (band, FINE) with the kicks of kick_plan times scale, from the warm start;
+    returns time (from power-up, as the plan's), the ring nodes and the plan. Scale 0 keeps the sources at zero:
+    the baseline run has the kicked run's breakpoints and time steps."""
+    body, plan = kick_deck(band, scale, name, warm)
     spice.run(name, body)
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["n1", "n2", "n3"])
-    return t + warm.time, w, (times, nodes, charges * scale)
+    return t + warm.time, w, plan
 
 
 def ring_edges(run):
@@ -276,9 +287,8 @@ def ring_device_lines():
     return found
 
 
-def stage_noise(phases, volts, name="ring_noise"):
-    """Short-circuit noise current of each ring device into its node at every bias point (.noise: the gate and the
-    drain held at the cycle's voltages; the previous stage's noise is counted at its own node)."""
+def stage_noise_deck(volts, name="ring_noise"):
+    """The deck of stage_noise: its body, the data file of each (node, kind, phase) and the runs (node, kind, tag)."""
     vdd = spice.vdd()
     devices = ring_device_lines()
     lines = [spice.preamble(), ".option sparse  $ KLU breaks .noise", f"vdd vdd 0 {vdd:g}"]
@@ -305,7 +315,14 @@ def stage_noise(phases, volts, name="ring_noise"):
             files[(node, kind, i)] = f"{name}_{tag}_{i}.dat"
             plot += 2
     lines += ["quit", ".endc"]
-    spice.run(name, "\n".join(lines))
+    return "\n".join(lines), files, runs
+
+
+def stage_noise(phases, volts, name="ring_noise"):
+    """Short-circuit noise current of each ring device into its node at every bias point (.noise: the gate and the
+    drain held at the cycle's voltages; the previous stage's noise is counted at its own node)."""
+    body, files, runs = stage_noise_deck(volts, name)
+    spice.run(name, body)
     sources = {node: {} for node in RING_FETS}
     for node, kind, tag in runs:
         fits = []
@@ -363,22 +380,49 @@ SWEEP_STEP = 2e-3            # coarse DC sweep of a held input (V), then a twent
                              # 0.878 V at tt) and 19 % more noise: the held stage's DC transfer follows the sweep
 
 
+def _detector_head(bench):
+    """A detector bench's common lines: models and cells, supply, its circuit from the source's edges."""
+    circuit, edge, _ = DETECTOR_BENCHES[bench]
+    vdd = spice.vdd()
+    src = f"dc 0 pwl({_source_pwl(edge, 5e-9, 20e-9, vdd)})"
+    return [spice.preamble(), ".option sparse  $ KLU breaks .noise", f"vdd vdd 0 {vdd:g}"] + circuit(src)
+
+
+def _stages(bench):
+    return [stage for stages in DETECTOR_BENCHES[bench][2].values() for stage in stages]
+
+
+def edges_deck(bench, name):
+    """The transient with real edges through a detector bench: the slope of each timing node."""
+    probes = " ".join(f"v({n})" for n, _, _ in _stages(bench))
+    return "\n".join(_detector_head(bench) + [".control", "set wr_singlescale", "tran 2p 22n 0 2p",
+                                              f"wrdata {name}_tran.dat {probes}", "quit", ".endc"])
+
+
+def hold_sweep_deck(bench, node, held, lo, hi, step, deck):
+    """The stage's input held by a bias source (the .noise operating point, not a drive), swept lo to hi."""
+    return "\n".join(_detector_head(bench) + [f"vhold {held} 0 dc 0 ac 1", ".control", "set wr_singlescale",
+                                              f"dc vhold {lo:.6f} {hi:.6f} {step:g}", f"wrdata {deck}.dat v({node})",
+                                              "quit", ".endc"])
+
+
+def hold_noise_deck(bench, node, held, bias, deck):
+    """The stage's output noise with its input held at bias."""
+    return "\n".join(_detector_head(bench) + [f"vhold {held} 0 dc 0 ac 1", ".control", f"alter vhold dc = {bias:.7f}",
+                                              f"noise v({node}) vhold {NOISE_SWEEP}", "setplot noise2",
+                                              "print onoise_total", "quit", ".endc"])
+
+
 def switching_jitter(bench, name):
     """Timing noise (s RMS) of each block on a detector bench: for each stage that times it, the stage's own noise
     as the integrated .noise voltage at its output, with its input held at the point that puts the output at
     mid-supply (the stages before it are counted at their own outputs), over the output's slope in one transient
     with real edges; the stages add in power. The noise from 1 kHz up is taken as white timing noise of each edge.
     Returns {block: (rms, {node: rms})}."""
-    circuit, edge, blocks = DETECTOR_BENCHES[bench]
-    nodes = [stage for stages in blocks.values() for stage in stages]
+    blocks = DETECTOR_BENCHES[bench][2]
     vdd = spice.vdd()
-    head = [spice.preamble(), ".option sparse  $ KLU breaks .noise", f"vdd vdd 0 {vdd:g}"]
-    src = f"dc 0 pwl({_source_pwl(edge, 5e-9, 20e-9, vdd)})"
-    probes = " ".join(f"v({n})" for n, _, _ in nodes)
-    body = head + circuit(src) + [".control", "set wr_singlescale", "tran 2p 22n 0 2p",
-                                  f"wrdata {name}_tran.dat {probes}", "quit", ".endc"]
-    spice.run(f"{name}_edges", "\n".join(body))
-    t, tw = spice.waves(spice.folder() / f"{name}_tran.dat", [n for n, _, _ in nodes])
+    spice.run(f"{name}_edges", edges_deck(bench, name))
+    t, tw = spice.waves(spice.folder() / f"{name}_tran.dat", [n for n, _, _ in _stages(bench)])
     found = {}
     for block, stages in blocks.items():
         total = 0.0
@@ -386,23 +430,48 @@ def switching_jitter(bench, name):
         for node, held, direction in stages:
             rate = slope(t, tw[node], vdd / 2, direction)
             tag = node.replace(".", "_")
-            # the stage's input held by a bias source (the .noise operating point, not a drive)
-            hold = head + circuit(src) + [f"vhold {held} 0 dc 0 ac 1"]
             lo, hi, step = 0.0, vdd, SWEEP_STEP
             for sweep in ("coarse", "fine"):
-                deck = hold + [".control", "set wr_singlescale", f"dc vhold {lo:.6f} {hi:.6f} {step:g}",
-                               f"wrdata {name}_{tag}_{sweep}.dat v({node})", "quit", ".endc"]
-                spice.run(f"{name}_{tag}_{sweep}", "\n".join(deck))
-                values, out = spice.waves(spice.folder() / f"{name}_{tag}_{sweep}.dat", ["v"])
+                deck = f"{name}_{tag}_{sweep}"
+                spice.run(deck, hold_sweep_deck(bench, node, held, lo, hi, step, deck))
+                values, out = spice.waves(spice.folder() / f"{deck}.dat", ["v"])
                 bias = crossing_input(values, out["v"], vdd / 2)
                 lo, hi, step = bias - 2 * step, bias + 2 * step, step / 20
-            deck = hold + [".control", f"alter vhold dc = {bias:.7f}", f"noise v({node}) vhold {NOISE_SWEEP}",
-                           "setplot noise2", "print onoise_total", "quit", ".endc"]
-            log = spice.run(f"{name}_{tag}_noise", "\n".join(deck), measures=("onoise_total",))
+            deck = f"{name}_{tag}_noise"
+            log = spice.run(deck, hold_noise_deck(bench, node, held, bias, deck), measures=("onoise_total",))
             parts[node] = spice.measure(log, "onoise_total") / rate
             total += parts[node] ** 2
         found[block] = (float(np.sqrt(total)), parts)
     return found
+
+
+def decks(band):
+    """Every deck of the part at this corner, without running: those that follow an earlier run at the nominal
+    values they name (the kick runs from the warm run's point with no .ic, the ring's bias points and the held
+    inputs at mid-supply)."""
+    vdd = spice.vdd()
+    warm = dco.Warm((band, FINE), KICK_START - KICK_LEAD, {})
+    kick_note = (f"* warm start: nominal, not from isf_warm: ({band}, {FINE}) at {warm.time * 1e9:g} ns, "
+                 "no .ic lines\n")
+    out = [("isf_warm", warm_deck(band))]
+    out += [(name, kick_note + kick_deck(band, scale, name, warm)[0])
+            for name, scale in (("isf_kick_base", 0.0), ("isf_kick_4fc", 1.0), ("isf_kick_8fc", 2.0))]
+    mid = {n: np.full(PHASES, vdd / 2) for n in ("n1", "n2", "n3")}
+    out.append(("ring_noise", f"* bias points: nominal, not from isf_kick_base: every ring node at {vdd / 2:g} V\n"
+                + stage_noise_deck(mid)[0]))
+    for bench in DETECTOR_BENCHES:
+        name = f"{bench}_noise"
+        out.append((f"{name}_edges", edges_deck(bench, name)))
+        for node, held, _ in _stages(bench):
+            tag = node.replace(".", "_")
+            note = f"* held input: nominal, not from the coarse sweep: {vdd / 2:g} V\n"
+            out += [(f"{name}_{tag}_coarse", hold_sweep_deck(bench, node, held, 0.0, vdd, SWEEP_STEP,
+                                                               f"{name}_{tag}_coarse")),
+                    (f"{name}_{tag}_fine", note + hold_sweep_deck(bench, node, held, vdd / 2 - 2 * SWEEP_STEP,
+                                                                    vdd / 2 + 2 * SWEEP_STEP, SWEEP_STEP / 20,
+                                                                    f"{name}_{tag}_fine")),
+                    (f"{name}_{tag}_noise", note + hold_noise_deck(bench, node, held, vdd / 2, f"{name}_{tag}_noise"))]
+    return out
 
 
 # ---------------------------------------------------------------- the model bench's noise part
