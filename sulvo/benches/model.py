@@ -52,46 +52,48 @@ def later(pool, warm, function, *args):
     return pool.submit(lambda: function(*args, warm.result()))
 
 
-def dense_settings(dense):
-    """The dense codes at fine 0, three of them (the ends and the middle) followed by fine 255 for K_T."""
-    kt_codes = {dense[0], dense[len(dense) // 2], dense[-1]}
-    return [(c, f) for c in dense for f in ((0, dco.FINE_MAX) if c in kt_codes else (0,))]
+def dense_runs_of(dense):
+    """The dense codes at fine 0 in two runs side by side: (deck name, codes)."""
+    half = len(dense) // 2
+    return [(name, [(c, 0) for c in part])
+            for part, name in ((dense[:half], "dco_dense_lo"), (dense[half:], "dco_dense_hi")) if part]
+
+
+def kt_settings(dense):
+    """Five codes at fine 255 for K_T: 0, 511, the dense span's ends and middle."""
+    return [(c, dco.FINE_MAX) for c in sorted({0, dco.COARSE_MAX, dense[0], dense[len(dense) // 2], dense[-1]})]
 
 
 def measure_dco(pool, f_low, f_high, first=(), after=()):
-    """DCO table from runs on the pool, each from one warm start with every bit off (dco.warm_frequencies: no run
-    turns off a bit whose drains recover slowly): the coarse ladder at fine 0, with 0 and 511 also at fine 255,
-    locates f_low and f_high; then both sides of every 16-code carry between them (32 over a span wider than
-    WIDE_SPAN; MARGIN codes beyond) at fine 0, three of them also at fine 255 for K_T. Other codes are
-    interpolated between the measured ones. first: (warm start, function, args...) jobs queued with the ladder
-    behind their own warm start (later), the longest first; after: jobs queued behind the dense runs, which wait
-    for the ladder and hold the longest chain, so the pool's first free worker takes them. Returns the plant.Dco
-    and the futures of the first and the after jobs."""
-    warm = pool.submit(dco.warm_start)
+    """DCO table from runs on the pool: the coarse ladder at fine 0 locates f_low and f_high; then both sides of
+    every 16-code carry between them (32 over a span wider than WIDE_SPAN; MARGIN codes beyond) at fine 0, in
+    two runs side by side, and five codes at fine 255 for K_T. Other codes are interpolated between the
+    ladder's. first: (warm start, function, args...) jobs queued with the ladder behind their own warm start
+    (later), the longest first; after: jobs queued behind
+    the dense and fine-255 runs, which wait for the ladder and hold the longest chain, so the pool's first free
+    worker takes them. Returns the plant.Dco and the futures of the first and the after jobs."""
     ladder = plant.ladder()
-    top = (dco.COARSE_MAX, dco.FINE_MAX)
-    ladder_codes = [(0, 0), (0, dco.FINE_MAX)] + [(c, 0) for c in ladder[1:]] + [top]   # K_T pairs side by side
-    ladder_run = dco.warm_frequencies(pool, ladder_codes, "dco_ladder", warm)
+    ladder_run = pool.submit(dco.frequencies, [(c, 0) for c in ladder], "dco_ladder")
     early = [later(pool, *job) for job in first]
-    periods = dict(zip(ladder_codes, 1 / ladder_run()))
-    fine0 = {c: periods[(c, 0)] for c in ladder}
+    fine0 = {c: 1 / f for c, f in zip(ladder, ladder_run.result())}
     ends = [plant.locate(fine0, f) for f in (f_high, f_low)]
     lo, hi = min(ends) - MARGIN, max(ends) + MARGIN
     spacing = 16 if hi - lo <= WIDE_SPAN else 32   # a wide span (ff_hot: 270 codes) in 16s passed 40 min
     dense = [c for c in plant.dense_codes(lo, hi, spacing) if c not in fine0]
-    dense_codes = dense_settings(dense)
-    dense_run = dco.warm_frequencies(pool, dense_codes, "dco_dense", warm)
+    dense_runs = [pool.submit(dco.frequencies, codes, name) for name, codes in dense_runs_of(dense)]
+    kt_codes = kt_settings(dense)
+    kt_run = pool.submit(dco.frequencies, kt_codes, "dco_fine255")
     late = [pool.submit(*job) for job in after]
-    periods |= dict(zip(dense_codes, 1 / dense_run()))
-    fine0 |= {c: periods[(c, 0)] for c in dense}
-    fine255 = {c: periods[(c, f)] for c, f in periods if f == dco.FINE_MAX}
-    return plant.Dco(fine0, fine255), early, late
+    found = np.concatenate([run.result() for run in dense_runs])
+    fine0.update({c: 1 / f for c, f in zip(dense, found)})
+    return plant.Dco(fine0, {c: 1 / f for (c, _), f in zip(kt_codes, kt_run.result())}), early, late
 
 
 def measure_blocks():
     """Every block simulation the model needs, three ngspice runs at a time: the ladder beside the noise part's
     three kick runs (the DCO's impulse sensitivity, at the corner's band near 812.5 MHz: the table is not known
-    yet), then the dense and fine-255 runs, then the longest of the rest first.
+    yet), then the dense and fine-255 runs, then the longest of the rest first (CPU s at tt in a sign-off run
+    before the noise part: ladder 254, then dense 453 and 480 and fine-255 264; DTC 228, detector 274, retime 77).
     Returns the DCO, DTC, window and retime lag, and the noise part's jobs."""
     band = dco.FINE_BAND[spice.corner()]
     with ThreadPoolExecutor(3) as pool:
@@ -107,20 +109,19 @@ def measure_blocks():
 
 def decks():
     """Every deck main() runs at this corner, without running; those that follow an earlier run at the nominal
-    values they name: the DCO's runs from the warm start's point without its .ic lines, the dense codes located on
-    periods linear in the code between dco.PERIOD_0_511's (the ladder's, at run time), the detector's fine pass at
-    detector.WINDOW_NOMINAL and the noise part's (noise.decks)."""
+    values they name: the dense and fine-255 codes located on periods linear in the code between
+    dco.PERIOD_0_511's (the ladder's, at run time), the detector's fine pass at detector.WINDOW_NOMINAL and the
+    noise part's (noise.decks)."""
     ladder = plant.ladder()
-    top = (dco.COARSE_MAX, dco.FINE_MAX)
-    out = [("dco_warm", dco.warm_deck())]
-    out += dco.warm_decks([(0, 0), (0, dco.FINE_MAX)] + [(c, 0) for c in ladder[1:]] + [top], "dco_ladder")
+    out = [("dco_ladder", dco.deck([(c, 0) for c in ladder], "dco_ladder")[0])]
     fine0 = {c: dco.period_estimate(c) for c in ladder}
     ends = [plant.locate(fine0, f) for f in (F_TO, F_FROM)]
     lo, hi = min(ends) - MARGIN, max(ends) + MARGIN
     dense = [c for c in plant.dense_codes(lo, hi, 16 if hi - lo <= WIDE_SPAN else 32) if c not in fine0]
-    note = (f"* dense codes {dense[0]} to {dense[-1]}: nominal, located on periods linear in the code, not on the "
-            "ladder's\n")
-    out += [(name, note + body) for name, body in dco.warm_decks(dense_settings(dense), "dco_dense")]
+    note = (f"* dense codes {dense[0]} to {dense[-1]}: nominal, not from the ladder: located on periods linear in "
+            "the code\n")
+    out += [(name, note + dco.deck(codes, name)[0]) for name, codes in dense_runs_of(dense)]
+    out.append(("dco_fine255", note + dco.deck(kt_settings(dense), "dco_fine255")[0]))
     out += detector.dead_zone_decks("detector")
     out.append(("dtc_codes", dtc._deck(DTC_CODES, "dtc_codes.dat")))
     out += noise.decks(dco.FINE_BAND[spice.corner()])
