@@ -12,8 +12,9 @@ vdtc vdd_dtc 0 {vdd}  $ the DTC's own supply: its power
 vck ck_src 0 pulse(@vdd@ 0 @ck_delay@ 50p 50p @high@ @period@)
 xp_ck ckdiv_rt ck_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_ck ckdiv_rt ck_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ckref for the detector loads, rising mid-idle so their kick-back misses the timed edge
-vref ref_src 0 pulse(@vdd@ 0 @ref_delay@ 100p 100p @high@ @period@)
+* ckref for the detector loads, rising after the timed edge so their kick-back misses it, falling as the code
+* changes
+vref ref_src 0 pulse(@vdd@ 0 @ref_delay@ 100p 100p @ref_high@ @period@)
 xp_ref ckref ref_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_ref ckref ref_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * code bits: inverted PWL (the drivers invert), each code from 5 ns after its ckdiv_rt rise, while the latch is shut

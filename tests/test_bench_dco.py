@@ -73,41 +73,6 @@ def test_schedule_from_a_warm_start_waits_as_after_a_code_change(monkeypatch):
     assert windows[0][0] - begins[0] == pytest.approx(dco.SETTLE_BIT[3])
 
 
-def test_warm_runs_turn_off_no_slow_bit_and_keep_each_code_once(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    codes = bench.band_settings()
-    runs = dco.warm_runs(codes)
-    assert sorted(c for run in runs for c in run) == sorted(codes)
-    for run in runs:
-        for a, b in zip(run[:-1], run[1:]):
-            assert dco.change_settle(a, b) == dco.SETTLE, (a, b)
-    assert [(0, 0), (0, 255)] in runs and [(128, 0), (128, 255)] in runs     # K_T pairs in one transient
-    # 15 -> 16 turns bit 3 off and 16 -> 15 bit 4: never side by side in a run
-    assert not any({(15, 0), (16, 0)} <= set(run) for run in runs)
-    # 31 follows 15 and 16 quickly and joins the run whose last code holds more slow bits (16: bit 4 > 15: bit 3)
-    assert dco.warm_runs([(16, 0), (15, 0), (31, 0)]) == [[(15, 0)], [(16, 0), (31, 0)]]
-    assert dco.warm_runs([(3, 0), (2, 0)]) == [[(2, 0), (3, 0)]]        # low bits turn off within SETTLE: one run
-
-
-def test_warm_frequencies_keep_the_codes_order(monkeypatch):
-    from concurrent.futures import ThreadPoolExecutor
-    calls = []
-
-    def fake(codes, name, warm):
-        calls.append((name, codes, warm.code))
-        return np.array([1e9 / (1 + c + f / 1000) for c, f in codes])
-    monkeypatch.setattr(dco, "frequencies", lambda codes, name, tmax=None, warm=None: fake(codes, name, warm))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    warm = dco.Warm(dco.WARM_CODE, 65e-9, {"xdco.n3": 0.9})
-    codes = [(16, 0), (15, 0), (31, 0), (15, 255)]
-    with ThreadPoolExecutor(2) as pool:
-        found = dco.warm_frequencies(pool, codes, "d", warm)()
-    assert found == pytest.approx([1e9 / (1 + c + f / 1000) for c, f in codes])
-    assert sorted(name for name, _, _ in calls) == ["d_1", "d_2"] and {w for *_, w in calls} == {dco.WARM_CODE}
-    with ThreadPoolExecutor(1) as pool, pytest.raises(dco.spice.SimError, match="warm start at"):
-        dco.warm_frequencies(pool, codes, "d", warm._replace(code=(1, 0)))()
-
-
 def raw_text(names, kinds, points):
     lines = ["Title: test", "Plotname: Transient Analysis", f"No. Variables: {len(names)}",
              f"No. Points: {len(points)}", "Variables:"]

@@ -7,7 +7,7 @@ import pytest
 
 from sulvo import decks, spice
 
-DECKS = {"dco": ["dco_warm", "dco_bands"] + [f"dco_bands_{k}" for k in range(1, 7)] + ["dco_fine", "dco_start_slowest"],
+DECKS = {"dco": ["dco_bands", "dco_fine", "dco_start_slowest"],
          "divider": ["divider_pre", "divider_1", "divider_2", "divider_dtc", "divider_restart"],
          "divider_rates": ["divider_pre_500", "divider_500", "divider_pre_1000", "divider_1000"],
          "postdiv": ["postdiv"], "power": ["power_scan", "power"], "detector": ["detector_coarse", "detector_fine"]}
@@ -36,8 +36,7 @@ def test_decks_are_filled_and_hold_their_analysis(bench, corner, tmp_path, monke
         lines = text.splitlines()
         places = [lines.index(s) for s in SECTIONS]
         assert places == sorted(places), f"{name}: sections out of order"
-        # a warm start writes every node at its last steps (write), the others the probes (wrdata)
-        assert re.search(r"(?m)^(wrdata|write) ", text) and re.search(r"(?m)^\.endc$", text)
+        assert re.search(r"(?m)^wrdata ", text) and re.search(r"(?m)^\.endc$", text)
 
 
 def test_filled_values_follow_the_corner_and_the_switches(tmp_path, monkeypatch):

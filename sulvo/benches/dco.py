@@ -13,8 +13,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from sulvo import measure, spice
-from sulvo.characterise.dco import (COARSE_BITS, COARSE_MAX, FINE_BAND, FINE_MAX, RAMP, START, WARM_CODE, Warm, bits,
-                                    deck, schedule, simulate, warm_deck, warm_runs, warm_start, window_frequencies)
+from sulvo.characterise.dco import (COARSE_BITS, COARSE_MAX, FINE_BAND, FINE_MAX, RAMP, bits, deck, schedule,
+                                    simulate, window_frequencies)
 
 
 def startup_time(t, out, vdd, after):
@@ -108,32 +108,18 @@ def edge_times(t, v, lo, hi, vdd):
 
 BAND_CODES = sorted({0, COARSE_MAX} | {2 ** j for j in range(COARSE_BITS)} |
                     {2 ** j - 1 for j in range(1, COARSE_BITS)})
-SPAN_CODES = [0, 128, COARSE_MAX]      # also measured at fine 255
+SPAN_CODES = [0, 128, COARSE_MAX]      # also measured at fine 255 (each costs a 100 ns wait after)
 FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, FINE_MAX]
 STARTUP_RUN = 50e-9     # the slowest code's own run after the ramp: 9 periods at ss_cold (194 MHz)
 
 
 def band_settings():
     codes = []
-    for k in BAND_CODES:
+    for k in BAND_CODES:                 # up the coarse codes, so few high bits turn off
         codes.append((k, 0))
         if k in SPAN_CODES:
             codes.append((k, FINE_MAX))
     return codes
-
-
-def band_runs():
-    """The band codes in runs that turn off no bit whose drains recover slowly (warm_runs): the first, from code
-    0/0 up to 15, from power-up (the start-up at code 0/0), the others from the warm start (one transient over
-    the codes in order waited 30-60 ns at each carry of bits 3 to 8: 411 of its 523 ns at tt)."""
-    runs = warm_runs(band_settings())
-    if runs[0][0] != WARM_CODE:
-        raise spice.SimError(f"the first band run opens at {runs[0][0]}, not at code 0/0")
-    return runs
-
-
-def band_names(runs):
-    return ["dco_bands"] + [f"dco_bands_{k}" for k in range(1, len(runs))]
 
 
 def fine_settings(band):
@@ -141,50 +127,33 @@ def fine_settings(band):
 
 
 def decks():
-    """The transients main() runs at this corner; the band runs after the warm start at its nominal point (its
-    node voltages come from the warm run, so the .ic lines are left out here)."""
+    """The three transients main() runs at this corner."""
     band = FINE_BAND.get(spice.corner(), 150)
-    runs = band_runs()
-    nominal = Warm(WARM_CODE, START, {})
-    note = f"* warm start: nominal, not from the warm run: code {WARM_CODE} at {START * 1e9:g} ns, no .ic lines\n"
-    out = [("dco_warm", warm_deck())]
-    for name, codes in zip(band_names(runs), runs):
-        out.append((name, deck(codes, name)[0] if name == "dco_bands" else note + deck(codes, name, warm=nominal)[0]))
-    out += [("dco_fine", deck(fine_settings(band), "dco_fine")[0]),
-            ("dco_start_slowest", deck([(COARSE_MAX, FINE_MAX)], "dco_start_slowest", RAMP + STARTUP_RUN)[0])]
-    return out
+    runs = [(band_settings(), "dco_bands", None), (fine_settings(band), "dco_fine", None),
+            ([(COARSE_MAX, FINE_MAX)], "dco_start_slowest", RAMP + STARTUP_RUN)]
+    return [(name, deck(codes, name, until)[0]) for codes, name, until in runs]
 
 
 def main():
     vdd = spice.vdd()
     band = FINE_BAND.get(spice.corner(), 150)
-    runs = band_runs()
+    bands = band_settings()
     fine = fine_settings(band)
     with ThreadPoolExecutor(2) as pool:                      # two transients at once: half the wall time
-        warm = pool.submit(warm_start)
-        first = pool.submit(simulate, runs[0], "dco_bands")
+        band_run = pool.submit(simulate, bands, "dco_bands")
         fine_run = pool.submit(simulate, fine, "dco_fine")
         slow_run = pool.submit(simulate, [(COARSE_MAX, FINE_MAX)], "dco_start_slowest", RAMP + STARTUP_RUN)
-        warm_jobs = [pool.submit(lambda codes, name: simulate(codes, name, warm=warm.result()), codes, name)
-                     for codes, name in zip(runs[1:], band_names(runs)[1:])]
-        band_waves = [first.result()] + [job.result() for job in warm_jobs]
+        t, w, windows = band_run.result()
         tf, wf, windows_f = fine_run.result()
         ts, ws, _ = slow_run.result()
-    t, w, windows = band_waves[0]
-    # start-up from the ramp: the first band run opens at code 0/0 and the fine run at its band (mid codes) with
+    # start-up from the ramp: the band run opens at code 0/0 and the fine run at its band (mid codes) with
     # fine 0, each up to its first code change; the slowest code 511/255 has a run of its own
-    first_change = schedule(runs[0])[0][1], schedule(fine)[0][1]
+    first_change = schedule(bands)[0][1], schedule(fine)[0][1]
     startup = {"code0": startup_time(t[t < first_change[0]], w["ckv"][t < first_change[0]], vdd, RAMP),
                "mid": startup_time(tf[tf < first_change[1]], wf["ckv"][tf < first_change[1]], vdd, RAMP),
                "slowest": startup_time(ts, ws["ckv"], vdd, RAMP)}
 
-    # each band code with its run's waves and window
-    where = {}
-    for codes, (tr, wr, windows_r) in zip(runs, band_waves):
-        for code, f, window in zip(codes, window_frequencies(tr, wr["n3"], windows_r), windows_r):
-            where[code] = (f, tr, wr, window)
-    bands = band_settings()
-    f_bands = np.array([where[code][0] for code in bands])
+    f_bands = window_frequencies(t, w["n3"], windows)
     low = {k: 1 / f for (k, c), f in zip(bands, f_bands) if c == 0}
     high = {k: 1 / f for (k, c), f in zip(bands, f_bands) if c == FINE_MAX}
     figures = band_figures(low, high)
@@ -221,7 +190,7 @@ def main():
 
     # power and ckv edges at the measured coarse code whose frequency is nearest 1 GHz, fine 0
     nearest = int(np.argmin([abs(f - 1e9) if c == 0 else np.inf for (k, c), f in zip(bands, f_bands)]))
-    _, t, w, (lo, hi) = where[bands[nearest]]
+    lo, hi = windows[nearest]
     inside = (t >= lo) & (t <= hi)
     ring_edges = measure.crossings(t[inside], w["n3"][inside], vdd / 2, "rise")
     whole = (t >= ring_edges[0]) & (t <= ring_edges[-1])   # whole periods: the window holds only 5

@@ -66,12 +66,13 @@ def measure():
     (18 ps off at tt) the noiseless loop's worst spur moved by 8 dB. Returns the table, the window, the fine gain
     and the tap codes."""
     with ThreadPoolExecutor(4) as pool:
-        probe = pool.submit(dtc.delays, REACH_CODES, "dtc_reach")   # a short deck, so the taps need not wait
-        fines = pool.submit(dtc.delays, FINE_CODES, "dtc_fine")
+        # ckref over the line's falling edge (dtc.REF_OVER_FALL): the detector loads' steps shared with it
+        probe = pool.submit(dtc.delays, REACH_CODES, "dtc_reach", dtc.REF_OVER_FALL)   # short: the taps need not wait
+        fines = pool.submit(dtc.delays, FINE_CODES, "dtc_fine", dtc.REF_OVER_FALL)
         window = pool.submit(detector.dead_zone, "detector")  # the window without the hysteresis probes
         last = reach(REACH_CODES, probe.result())
         codes = tap_codes(last)
-        taps = pool.submit(dtc.delays, codes, "dtc_taps")
+        taps = pool.submit(dtc.delays, codes, "dtc_taps", dtc.REF_OVER_FALL)
         kt = pool.submit(fine_gain)
         table = plant.Dtc(codes + FINE_CODES, np.r_[taps.result(), fines.result()], coarse_max=last)
         return table, window.result(), kt.result(), codes

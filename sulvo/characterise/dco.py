@@ -2,7 +2,6 @@
 or from a warm start: the DCO bench's runs and the loop, model, spur, power and noise benches' characterisation."""
 
 from collections import namedtuple
-from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -43,9 +42,6 @@ WINDOW_PERIODS = 4.5
 WARM_LEAD = 0.5e-9
 WARM_CODE = (0, 0)      # every bit off: any code is reached by turning bits on, with no drain to recover
 Warm = namedtuple("Warm", "code time volts")   # the code held, the saved point's time (s), {node: V}
-# the warm start at WARM_CODE that warm_frequencies' runs share: its last point is the drains' bias, which the
-# step does not set (a 30 ps run's start left the chained codes' periods within 0.02 ps of a 12 ps run's at tt)
-WARM_STEP = 30e-12
 # period (s) at fine 0 at coarse 0 and 511, from the last sign-off run's band runs; between them linear in the
 # code (the bank's bow puts code 255 ~4 % above the line); another corner needs its own row
 PERIOD_0_511 = {"ss_cold": (926e-12, 5093e-12), "tt": (684e-12, 3152e-12), "ff_hot": (563e-12, 2180e-12)}
@@ -203,83 +199,3 @@ def frequencies(codes, name="dco_codes", tmax=None, warm=None):
 
 
 FINE_BAND = {"tt": 100, "ss_cold": 34, "ff_hot": 193}    # coarse code near 812.5 MHz, from band runs
-
-
-def slow_bits(code):
-    """The bits of a (coarse, fine) code whose turning off needs a long drain recovery (SETTLE_BIT, FINE_SETTLE_BIT)."""
-    coarse, fine = code
-    return ([j for j in SETTLE_BIT if coarse >> j & 1], [j for j in FINE_SETTLE_BIT if fine >> j & 1])
-
-
-def quick(previous, code):
-    """True where the change from previous to code turns off no bit with a long drain recovery."""
-    return change_settle(previous, code) <= SETTLE
-
-
-def warm_runs(codes):
-    """The codes split into runs from the warm start at WARM_CODE, in each of which no code change turns off a bit
-    with a long drain recovery, so every setting waits SETTLE (or 1.5 periods) and not 30-60 ns. A code listed
-    right after one at the same coarse code that it follows quickly (fine 255 after fine 0: a K_T pair) stays
-    next to it. Groups by their count of such bits, each appended to the run it follows quickly whose last code
-    holds the most, else a new run. A turned-on bit leaves a tail too (at tt 3 ns after coarse 0 -> 80 the period
-    read 0.3 ps long, falling with tau ~25 ns; 80 reached from 79 after the 30 ns wait read 0.1 ps long): the same
-    order as a wait's remainder."""
-    groups = []
-    for code in dict.fromkeys((int(c), int(f)) for c, f in codes):
-        if groups and groups[-1][-1][0] == code[0] and quick(groups[-1][-1], code):
-            groups[-1].append(code)
-        else:
-            groups.append([code])
-    found = []
-    for group in sorted(groups, key=lambda g: (sum(map(len, slow_bits(g[0]))), g[0])):
-        fits = [run for run in found if quick(run[-1], group[0])]
-        if fits:
-            max(fits, key=lambda run: (sum(map(len, slow_bits(run[-1]))), run[-1])).extend(group)
-        else:
-            found.append(group)
-    return found
-
-
-def warm_deck(name="dco_warm"):
-    """The deck of warm_start's run."""
-    return deck([WARM_CODE], name, until=START, tmax=WARM_STEP, save_state=True)[0]
-
-
-def warm_start(name="dco_warm"):
-    """The run from power-up at WARM_CODE, to START, that warm_frequencies' runs start from."""
-    return warm_state(WARM_CODE, START, name, tmax=WARM_STEP)
-
-
-def warm_names(name, runs):
-    return [f"{name}_{k}" for k in range(1, len(runs) + 1)]
-
-
-def warm_decks(codes, name):
-    """warm_frequencies' decks, without running: from the warm start's nominal point (no .ic lines)."""
-    runs = warm_runs(codes)
-    note = f"* warm start: nominal, not from the warm run: code {WARM_CODE} at {START * 1e9:g} ns, no .ic lines\n"
-    return [(deck_name, note + deck(run, deck_name, warm=Warm(WARM_CODE, START, {}))[0])
-            for deck_name, run in zip(warm_names(name, runs), runs)]
-
-
-def warm_frequencies(pool, codes, name, warm):
-    """The DCO at each (coarse, fine) code in warm_runs' transients, queued on the pool now (decks name_1,
-    name_2, ...), each from the warm start: a Warm at WARM_CODE, or a future of one queued before them. Returns a
-    function that waits for the runs and gives the frequencies (Hz) in the codes' order."""
-    codes = [(int(c), int(f)) for c, f in codes]
-
-    def one(run, deck):
-        start = warm.result() if isinstance(warm, Future) else warm
-        if start.code != WARM_CODE:
-            raise spice.SimError(f"{deck}: warm start at {start.code}, not {WARM_CODE}")
-        return frequencies(run, deck, warm=start)
-
-    runs = warm_runs(codes)
-    jobs = [pool.submit(one, run, deck) for deck, run in zip(warm_names(name, runs), runs)]
-
-    def result():
-        found = {}
-        for run, job in zip(runs, jobs):
-            found.update(zip(run, job.result()))
-        return np.array([found[code] for code in codes])
-    return result

@@ -10,6 +10,11 @@ HIGH = 10e-9          # ckdiv high time
 FIRST_EDGE = 5e-9     # first ckdiv_rt rise; it runs on the latch's power-up code and is not measured
 CODE_AFTER = 5e-9     # codes change this long after each ckdiv_rt rise, while the latch is shut
 TMAX = 400e-12        # idle steps; trtol=0.2 sets the edge steps (0.4-4.5 ps off a 5 ps-step run, mostly gain)
+REF_RISE = 15e-9      # ckref's rise after each ckdiv_rt rise, for the detector loads: mid-idle, its steps its own
+# ckref's rise over the line's falling edge instead (its fall unmoved, with the code change 5 ns into the next
+# period): the two share their short steps, 14 % less CPU at tt, delays within 0.3 ps (-0.27 to +0.03 ps over ten
+# codes against REF_RISE: the step control's own scatter, trtol 0.2)
+REF_OVER_FALL = 10.3e-9
 BITS = [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(7)]
 
 
@@ -41,23 +46,27 @@ def code_levels(codes, bit):
     return [((dc if bit.startswith("dc") else df) >> index) & 1 for dc, df in codes]
 
 
-def _deck(codes, wave, drawn=False):
-    """benches/dtc_codes.sp (ckdiv_rt from an inverter) or, for the drawn DTC, benches/dtc_codes_retimed.sp."""
+def _deck(codes, wave, drawn=False, ref_rise=REF_RISE):
+    """benches/dtc_codes.sp (ckdiv_rt from an inverter) or, for the drawn DTC, benches/dtc_codes_retimed.sp
+    (ckref at REF_RISE). ref_rise: ckref's rise after each ckdiv_rt rise; it falls as the code changes."""
     vdd = spice.vdd()
     n = len(codes)
     values = {"header": spice.env("SIGNOFF_HEADER"), "cells": spice.env("SIGNOFF_NETLIST"), "vdd": vdd,
-              "high": f"{HIGH:.4e}", "period": f"{PERIOD:.4e}", "ref_delay": f"{FIRST_EDGE + 15e-9:.4e}",
+              "high": f"{HIGH:.4e}", "period": f"{PERIOD:.4e}", "ref_delay": f"{FIRST_EDGE + ref_rise:.4e}",
               "stop": f"{FIRST_EDGE + n * PERIOD + 8e-9:.4e}", "max_step": f"{TMAX:.1e}", "wave": wave}
     values |= {bit: _pwl(code_levels(codes, bit), vdd) for bit in BITS}
     if drawn:
+        if ref_rise != REF_RISE:
+            raise ValueError("the drawn DTC's deck holds ckref at REF_RISE")
         values |= {"root": spice.ROOT, "ckdiv_delay": f"{FIRST_EDGE - 1.0e-9:.4e}", "ckv": _ckv(vdd, n)}
         return spice.template("dtc_codes_retimed", **values)
-    return spice.template("dtc_codes", **values, ck_delay=f"{FIRST_EDGE - 30e-12:.4e}")
+    return spice.template("dtc_codes", **values, ck_delay=f"{FIRST_EDGE - 30e-12:.4e}",
+                          ref_high=f"{PERIOD + CODE_AFTER - ref_rise:.4e}")
 
 
-def _measure(codes, name, drawn=False):
+def _measure(codes, name, drawn=False, ref_rise=REF_RISE):
     wave = f"{name}.dat"
-    spice.run(name, _deck(codes, wave, drawn))
+    spice.run(name, _deck(codes, wave, drawn, ref_rise))
     t, v = spice.waves(spice.folder() / wave, ["ckdiv_rt", "ckfb", "idtc"])
     half = spice.vdd() / 2
     rise_in = measure.crossings(t, v["ckdiv_rt"], half, "rise")
@@ -79,10 +88,11 @@ def _measure(codes, name, drawn=False):
     return np.array(found), power
 
 
-def delays(codes, name="dtc_codes"):
-    """Delay (s) from ckdiv_rt's rise to ckfb's rise for each (dc, df) pair, one PWL-stepped transient."""
+def delays(codes, name="dtc_codes", ref_rise=REF_RISE):
+    """Delay (s) from ckdiv_rt's rise to ckfb's rise for each (dc, df) pair, one PWL-stepped transient (ckref
+    rising ref_rise after each ckdiv_rt rise)."""
     codes = [(int(dc), int(df)) for dc, df in codes]
     for dc, df in codes:
         if not (0 <= dc < 32 and 0 <= df < 128):
             raise ValueError(f"code ({dc}, {df}) out of range")
-    return _measure(codes, name)[0]
+    return _measure(codes, name, ref_rise=ref_rise)[0]

@@ -116,3 +116,20 @@ doc/dco_tuning.png (made by doc/plot_dco.py from these runs) plots f against coa
   up to ~7 LSB at ss_cold). The sweep opens 65 ns after power-up, ~2.7 tau of the coarse drains'
   re-bias; the cause is not isolated.
 - Power near 1 GHz is 10.7 mW at ff_hot (7.8 at tt, where the specification sets power).
+
+## Bench cost (CPU)
+
+The band run is 523 ns at tt, 411 ns of it waits: 65 ns from power-up and 30-60 ns at each carry of bits 3 to 8,
+where the bits that turn off must re-bias their drains. Tried and left out (run `build/sim/dco-tt-a` of branch
+`modelcpu`, tt, load 9-13 against 3-5 for the bench as it is, `build/sim/dco-tt` of a copy of bf9058d): the band
+codes split into runs that turn off no such bit, all but the first from one warm start with every bit off
+(`dco.warm_state` at 0/0, 30 ps step): band decks 195 → 138 CPU-s, the bench 5.0 → 4.1 CPU-min. Every carry
+pair then comes from two runs of different histories, and the measured steps moved: `coarse_step_min_ps` 3.22 →
+2.60 ps (255 → 256), `band_overlap_min_pct` 52.09 → 51.18, `coarse_model_residue_ps` 6.54 → 6.67,
+`ckv_fall_ps` +0.35 %, the rest within 0.1 % or equal. A bit turned on leaves a tail too: at tt, 3 ns after 0/0 →
+80/0 the period read 0.31 ps long and fell with tau ~25 ns; 80 reached from 79 after its 30 ns wait read 0.10 ps
+long, 128 from 127 after 60 ns 0.45 ps, 128 from 0/0 0.28 ps (against each code held 80-90 ns). With 1.19 ps for
+the same step at ff_hot (CI run of 1cae8ad), a shift of -0.6 ps can reach the `dco_coarse_monotonic` row, so the
+carry pairs stay in one transient, each after its wait: the waits are the measurement. Sharing the waits with
+fine 255 (17 ns after 0/255 and after 128/255) would save ~12 CPU-s a corner and cost a warm run of ~17.
+A `.save` of the three probes left the waves byte-identical and the CPU unchanged (16.2 against 18.1 s).
