@@ -128,7 +128,7 @@ pair then comes from two runs of different histories, and the measured steps mov
 2.60 ps (255 → 256), `band_overlap_min_pct` 52.09 → 51.18, `coarse_model_residue_ps` 6.54 → 6.67,
 `ckv_fall_ps` +0.35 %, the rest within 0.1 % or equal. A bit turned on leaves a tail too: at tt, 3 ns after 0/0 →
 80/0 the period read 0.31 ps long and fell with tau ~25 ns; 80 reached from 79 after its 30 ns wait read 0.10 ps
-long, 128 from 127 after 60 ns 0.45 ps, 128 from 0/0 0.28 ps (against each code held 80-90 ns). With 1.19 ps for
+long, 128 from 127 after 60 ns 0.49 ps, 128 from 0/0 0.28 ps (against each code held 80-90 ns). With 1.19 ps for
 the same step at ff_hot (CI run of 1cae8ad), a shift of -0.6 ps can reach the `dco_coarse_monotonic` row, so the
 carry pairs stay in one transient, each after its wait: the waits are the measurement. Sharing the waits with
 fine 255 (17 ns after 0/255 and after 128/255) would save ~12 CPU-s a corner and cost a warm run of ~17.
