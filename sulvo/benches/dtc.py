@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from sulvo import spice
-from sulvo.characterise.dtc import REF_OVER_FALL, REF_RISE, _deck, _measure
+from sulvo.characterise.dtc import _deck, _measure
 
 # Every coarse carry from all-ones, fine weights around the major carry, mixed codes and repeats.
 CODES = ([(dc, 0) for dc in (0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 31)]
@@ -18,19 +18,9 @@ CODES = ([(dc, 0) for dc in (0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 31)]
          + [(31, 127), (16, 64), (15, 127), (8, 33), (0, 0)])
 
 
-def drawn():
-    return "--drawn" in sys.argv
-
-
-def ref_rise():
-    """ckref's rise after each ckdiv_rt rise: over the line's falling edge, where its steps cost least; the drawn
-    DTC's deck keeps it mid-idle."""
-    return REF_RISE if drawn() else REF_OVER_FALL
-
-
 def decks():
     """The deck main() runs at this corner (the drawn DTC's with --drawn, as main)."""
-    return [("dtc_codes", _deck(CODES, "dtc_codes.dat", drawn=drawn(), ref_rise=ref_rise()))]
+    return [("dtc_codes", _deck(CODES, "dtc_codes.dat", drawn="--drawn" in sys.argv))]
 
 
 def figures(codes, found):
@@ -58,7 +48,7 @@ def figures(codes, found):
 
 
 def main():
-    found, power = _measure(CODES, "dtc_codes", drawn=drawn(), ref_rise=ref_rise())
+    found, power = _measure(CODES, "dtc_codes", drawn="--drawn" in sys.argv)
     values, residual = figures(CODES, found)
     for (dc, df), d, r in zip(CODES, found, residual):
         print(f"# dc={dc:2d} df={df:3d} delay={d * 1e12:8.2f} ps residual={r * 1e12:6.2f} ps")

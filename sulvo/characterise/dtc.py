@@ -12,8 +12,9 @@ CODE_AFTER = 5e-9     # codes change this long after each ckdiv_rt rise, while t
 TMAX = 400e-12        # idle steps; trtol=0.2 sets the edge steps (0.4-4.5 ps off a 5 ps-step run, mostly gain)
 REF_RISE = 15e-9      # ckref's rise after each ckdiv_rt rise, for the detector loads: mid-idle, its steps its own
 # ckref's rise over the line's falling edge instead (its fall unmoved, with the code change 5 ns into the next
-# period): the two share their short steps, 14 % less CPU at tt, delays within 0.3 ps (-0.27 to +0.03 ps over ten
-# codes against REF_RISE: the step control's own scatter, trtol 0.2)
+# period): the two share their short steps. At tt, each deck beside the other: the spur bench's fine codes 91.3 ->
+# 78.1 CPU-s (12 % fewer points), the DTC bench's codes 83.5 -> 80.8; delays within 0.3 ps (the step control's own
+# scatter at trtol 0.2), both detector inputs high at ckref's rise as in lock
 REF_OVER_FALL = 10.3e-9
 BITS = [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(7)]
 
