@@ -120,9 +120,8 @@ doc/dco_tuning.png (made by doc/plot_dco.py from these runs) plots f against coa
 ## Bench cost (CPU)
 
 The band run is 523 ns at tt, 411 ns of it waits: 65 ns from power-up and 30-60 ns at each carry of bits 3 to 8,
-where the bits that turn off must re-bias their drains. Tried and left out (run `build/sim/dco-tt-a` of branch
-`modelcpu`, tt, load 9-13 against 3-5 for the bench as it is, `build/sim/dco-tt` of a copy of bf9058d): the band
-codes split into runs that turn off no such bit, all but the first from one warm start with every bit off
+where the bits that turn off must re-bias their drains. Tried and left out (run `build/sim/dco-tt-a` of commit
+ca9ba09, tt, load 9-13, against 3-5 for the bench as it is, `build/sim/dco-tt-bf9058d`): the band codes split into runs that turn off no such bit, all but the first from one warm start with every bit off
 (`dco.warm_state` at 0/0, 30 ps step): band decks 195 → 138 CPU-s, the bench 5.0 → 4.1 CPU-min. Every carry
 pair then comes from two runs of different histories, and the measured steps moved: `coarse_step_min_ps` 3.22 →
 2.60 ps (255 → 256), `band_overlap_min_pct` 52.09 → 51.18, `coarse_model_residue_ps` 6.54 → 6.67,

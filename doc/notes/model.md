@@ -195,6 +195,68 @@ Cost, tt (no sample): the bench as it was, with the DCO's ladder, dense codes an
 DTC taps 3.4, fine 2.4, detector 2.0 (coarse 0.7, fine 1.3), DCO fine gain 0.65 min; the model 3–5 s (the linear-
 DTC runs half of it, kept). The two DTC decks set the wall.
 
+### Block runs' CPU (profile of the clean-clone CI run of 1cae8ad, December 22)
+
+CPU-s of each deck summed over the run's corners and samples (model and dco: 3 runs each; spur: 8), load ~20:
+
+| bench | decks, CPU-s |
+|---|---|
+| model (3605 s) | dco_dense_lo + _hi 820, kick runs (base, 4 fC, 8 fC) 1007, dco_ladder 313, dco_fine255 292, dtc_codes 258, isf_warm 204, detector 326, noise part's detector decks ~250, retime 90 |
+| spur (3165 s) | dtc_fine 1091, dtc_taps 736, detector 875, dco_kt 333, dtc_reach 130 |
+| dco (1443 s) | dco_bands 926, dco_fine 432, dco_start_slowest 85 |
+| dtc (1512 s) | step_slow 598, step_fast 518, dtc_codes 396 |
+
+The same characterisation at one corner in several benches (tt, CPU-s): the DCO's bands in dco (469), model (522,
+and the kick runs at one band), spur (the fine gain at one band, 45), loop (scan and near, 105) and power (49); the
+DTC's codes in dtc (138), model (83), spur (256) and loop (112); the detector window in model (111), spur (114) and
+loop (95). No bench reads another's: each cut below comes from the bench's own decks.
+
+What was cut, and what each moved (runs of this tree against a copy of bf9058d, both through `signoff sim`, tt;
+CPU from the decks' logs; the machine's load moves a deck's CPU by 10-15 %, so the cuts are also timed on the same
+deck side by side):
+- spur, the DTC decks (fine codes, taps, reach): ckref rises over the line's falling edge, 10.3 ns after each
+  ckdiv_rt rise (`dtc.REF_OVER_FALL`), and falls as before with the code change: 12 % fewer time points and
+  14 % less CPU (dtc_fine at tt side by side: 91.3 → 78.1 CPU-s), delays within 0.3 ps, the spread the step
+  control gives any change of the step sequence (DTC note). Both detector inputs are then high at ckref's rise,
+  as in lock.
+- spur, the window's coarse pass stops at 600 ps (`detector.WINDOW_REACH`; 12 of its 63 comparisons, beyond
+  every corner's window: ss_cold's edges sit at ±481 ps): the coarse deck −11 % (48.0 → 42.6 CPU-s at tt);
+  the BBPD zero moved −0.05 ps (−6.113 → −6.164 ps), the window's edges by 0.001 ps, `tau_dz_ps` equal.
+- model, the noise part's warm start (`isf_warm`) at 12 ps instead of the kick runs' 6: its last point is the
+  drains' bias and a ring the kick runs' 8 ns lead re-settles at their own step.
+
+Spur bench, tt (`build/sim/spur-tt-bf9058d` of the copy at load 13-19, `build/sim/spur-tt-a` at 6-13) and mismatch sample 1
+(the bench run outside signoff on the CI run's sample-1 header and cells, with signoff's `.spiceinit`:
+`build/sim/spur-s1-bf9058d` reproduced the CI run's sample-1 figures exactly; `build/sim/spur-s1-a` after): ngspice 346.5 → 305.7 CPU-s at
+tt, 362.7 → 340.4 at sample 1 (load 11-13 for both).
+
+| figure | tt before | tt after | s1 before | s1 after | row |
+|---|---|---|---|---|---|
+| worst_dbc | −49.99 | −50.31 | −53.13 | −51.00 | ≤ −35 (stretch ≤ −40): met |
+| dtc_gain_error_pct | 0.0074 | 0.0080 | 0.0048 | 0.0184 | ≤ 1: met |
+| measured_weights_worst_dbc | −47.12 | −49.64 | −51.86 | −52.27 | |
+| linear_dtc_worst_dbc | −61.44 | −61.87 | −60.74 | −61.03 | |
+| dtc_tap_ps / dtc_lsb_ps | 107.502 / 1.5414 | 107.504 / 1.5409 | 108.340 / 1.5581 | 108.334 / 1.5576 | |
+| dtc_inl_ps / dtc_separable_error_ps | 17.51 / 1.26 | 17.50 / 0.93 | 15.91 / 1.61 | 16.11 / 1.25 | |
+| tau_dz_ps, kt_fs | 386.40, 68.81 | equal | 380.47, 68.71 | equal | |
+
+The channels below the worst moved more (tt: k16 −78.5 → −83.1 dBc, k32 −90.4 → −95.7; sample 1: k16 −92.4 →
+−77.7, tap −54.2 → −51.4): the noiseless loop's figures scatter with sub-ps changes of the tables, as before. Not
+run: ss_cold, ff_hot and samples 2-5 (sample 4 read −45.86 dBc in the CI run, the closest to the row), and the
+`dtc_fine_bits` fault (its gain error read 1.86 % against the row's 1 %).
+
+Tried and left out:
+- The model's DCO table from one warm start at 0/0 in runs that turn off no slowly recovering bit (the trial
+  above again): its 31 codes alone at tt, on the CI run's header and cells, read −52 … +231 ppm against the CI
+  run's periods for 186 CPU-s against the CI run's 815 (ladder, dense, fine-255), but the linear check, at
+  −18.25 % against its ±20 % at ss_cold in the CI run, does not bear a table change (the trial above: −30 % at
+  tt); the model bench was not run on it.
+  The model's DCO, DTC, retime and window decks stay as they are, so the hop, cold start and check see the same
+  numbers; the window's trimmed coarse pass is the spur bench's alone for the same reason.
+- The DCO bench's band codes in such runs: 29 % less CPU on its band decks but the carry steps move (DCO note).
+- The DTC bench's code deck with ckref over the falling edge: 3 % less CPU (83.5 → 80.8 CPU-s side by side), its
+  figures within 0.01 ps: not worth a change of the DTC's own characterisation.
+
 ### Spur floor of the noiseless loop (`make model-spur-floor`)
 
 `sulvo/studies/spur_floor.py` on the block tables of the clean-clone CI run of 4919906 (its spur runs' `blocks.npz` at tt,
