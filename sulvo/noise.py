@@ -27,13 +27,12 @@ KICK_START = dco.START         # first kick once the bank's drains have recovere
                                # waits: from 40 ns the first pair at ss_cold read 1.51 (n3) and 0.73 (n1) at one
                                # phase, the later pairs 0.93 and 1.13 (the sensitivity itself still moving)
 KICK_LEAD = 8e-9             # the kick runs start this long before the first kick, from a warm start (isf_warm: the
-                             # power-up at the kicked code): 6 edges for the last ones before it, at the runs' own step
+                             # power-up at the kicked code, at the runs' own step): 6 edges for the last ones before it
 KICK_CHARGE = 4e-15          # ~1 % of n3's charge swing (~0.5 pC), ~2 % of n1's
 KICK_WIDTH = 10e-12          # trapezoid: 2 ps edges, 8 ps flat
 RECOVER = 1.2e-9             # the shift is read on the edges after this (it settles within one edge)
 KICK_GAP = 3.85e-9           # between kicks: the recovery and two edges of a ring 3 % slower than 812.5 MHz
 TSTEP = 6e-12                # ~T/200: jitter needs 200 steps a cycle
-WARM_TSTEP = 12e-12          # isf_warm's: its last point is the drains' bias and a ring the kick runs' lead re-settles
 GOLDEN = (np.sqrt(5) - 1) / 2
 PHASES = 16                  # bias points over the cycle for .noise
 NOISE_SWEEP = "dec 8 1e3 1e11"
@@ -195,14 +194,14 @@ def ring_period():
 
 
 def warm_job(band):
-    """The DCO at (band, FINE) from power-up to KICK_LEAD before the first kick, at WARM_TSTEP: the kick runs'
-    common start (dco.warm_state), simulated once for the three."""
-    return dco.warm_state((band, FINE), KICK_START - KICK_LEAD, "isf_warm", tmax=WARM_TSTEP)
+    """The DCO at (band, FINE) from power-up to KICK_LEAD before the first kick, at the kick runs' step: the kick
+    runs' common start (dco.warm_state), simulated once for the three."""
+    return dco.warm_state((band, FINE), KICK_START - KICK_LEAD, "isf_warm", tmax=TSTEP)
 
 
 def warm_deck(band):
     """The deck of warm_job's run."""
-    return dco.deck([(band, FINE)], "isf_warm", until=KICK_START - KICK_LEAD, tmax=WARM_TSTEP, save_state=True)[0]
+    return dco.deck([(band, FINE)], "isf_warm", until=KICK_START - KICK_LEAD, tmax=TSTEP, save_state=True)[0]
 
 
 def kick_deck(band, scale, name, warm):

@@ -222,8 +222,6 @@ deck side by side):
 - spur, the window's coarse pass stops at 600 ps (`detector.WINDOW_REACH`; 12 of its 63 comparisons, beyond
   every corner's window: ss_cold's edges sit at ±481 ps): the coarse deck −11 % (48.0 → 42.6 CPU-s at tt);
   the BBPD zero moved −0.05 ps (−6.113 → −6.164 ps), the window's edges by 0.001 ps, `tau_dz_ps` equal.
-- model, the noise part's warm start (`isf_warm`) at 12 ps instead of the kick runs' 6: its last point is the
-  drains' bias and a ring the kick runs' 8 ns lead re-settles at their own step.
 
 Spur bench, tt (`build/sim/spur-tt-bf9058d` of the copy at load 13-19, `build/sim/spur-tt-a` at 6-13) and mismatch sample 1
 (the bench run outside signoff on the CI run's sample-1 header and cells, with signoff's `.spiceinit`:
@@ -256,6 +254,17 @@ Tried and left out:
 - The DCO bench's band codes in such runs: 29 % less CPU on its band decks but the carry steps move (DCO note).
 - The DTC bench's code deck with ckref over the falling edge: 3 % less CPU (83.5 → 80.8 CPU-s side by side), its
   figures within 0.01 ps: not worth a change of the DTC's own characterisation.
+- The noise part's warm start (`isf_warm`) at 12 ps instead of the kick runs' 6 (`build/sim/model-tt-b`, tt, load
+  8-10, against `build/sim/model-tt-bf9058d` at 15-20): 47.5 → 21.5 CPU-s, every figure before the noise part
+  equal, but the 8 ns lead does not re-settle a ring started at the coarser step: ISF peak n3 −1.8 %, L(1 MHz)
+  −101.50 → −101.74 dBc/Hz, jitter 2.898 → 2.816 ps, bandwidth 2.692 → 2.651 MHz, the ISF scatter −13 % (the warm
+  start at the runs' own step had moved them 0.2 % from runs from power-up). ~26 CPU-s a corner do not pay for it.
+
+With these left out, the model bench's decks are those of bf9058d (the DTC deck's comment aside), and so are its
+figures: the model bench is not cut. Its `decks()` writes every deck it runs (`python3 -m sulvo.decks model CORNER
+OUT`): the dense and fine-255 codes located on periods linear in the code (the ladder's at run time), the
+detector's fine pass at `detector.WINDOW_NOMINAL`, the kick runs without the warm start's `.ic` lines, the ring's
+bias points and the held detector inputs at mid-supply, each such deck saying so in a comment line.
 
 ### Spur floor of the noiseless loop (`make model-spur-floor`)
 
