@@ -69,8 +69,7 @@ def measure():
         # ckref over the line's falling edge (dtc.REF_OVER_FALL): the detector loads' steps shared with it
         probe = pool.submit(dtc.delays, REACH_CODES, "dtc_reach", dtc.REF_OVER_FALL)   # short: the taps need not wait
         fines = pool.submit(dtc.delays, FINE_CODES, "dtc_fine", dtc.REF_OVER_FALL)
-        # the window without the hysteresis probes, its coarse pass to detector.WINDOW_REACH
-        window = pool.submit(detector.dead_zone, "detector", detector.WINDOW_REACH)
+        window = pool.submit(detector.dead_zone, "detector")  # the window without the hysteresis probes
         last = reach(REACH_CODES, probe.result())
         codes = tap_codes(last)
         taps = pool.submit(dtc.delays, codes, "dtc_taps", dtc.REF_OVER_FALL)

@@ -14,9 +14,6 @@ MAX_STEP = 20e-12                # well under T/200; edges are refined further b
 BBPD_STEP = 1e-12
 DZ_STEP = 2e-12
 COARSE = np.r_[5, 10, 20, 40, 60, 100, 150, np.arange(200, 701, 25), 750, 800] * 1e-12
-# a coarse pass for dead_zone may stop here: the widest window (ss_cold, tau_dz 481 ps, its source offsets ~40 ps
-# past the measured ones) keeps comparisons beyond both its edges
-WINDOW_REACH = 600e-12
 
 
 def deck(offsets, vdd, data_file):
@@ -104,11 +101,10 @@ def analyse(rows):
     return zero, dz_lo, dz_hi
 
 
-def coarse_pass(name, reach=None):
-    """The coarse sweep's rows (offsets up to reach, all of COARSE if None), and the map from a wanted measured
-    offset to the source offset that gives it: the two differ by the drivers' delays, by a few ps more where the
-    two edges meet."""
-    intended = coarse_offsets(reach)
+def coarse_pass(name):
+    """The coarse sweep's rows, and the map from a wanted measured offset to the source offset that gives it:
+    the two differ by the drivers' delays, by a few ps more where the two edges meet."""
+    intended = coarse_offsets()
     coarse = sweep(f"{name}_coarse", intended)
     measured = np.array([r["delta"] for r in coarse])
     order = np.argsort(measured)
@@ -132,13 +128,11 @@ def bracket_fill(early_bracket):
     return np.linspace(min(early_bracket) - 4e-12, max(early_bracket) + 4e-12, count)
 
 
-def dead_zone(name, reach=None):
+def dead_zone(name):
     """The detectors' window for the closed-loop bench, in seconds: bbpd_zero, dz_lo, dz_hi, tau_dz. The coarse
     pass, then the BBPD's bracket and the window's two edges in the fine pass's steps: no hysteresis probes.
-    The loop model needs the BBPD zero to the ps (the coarse pass leaves it ~20 ps out at tt). reach: the coarse
-    pass's last offset (all of COARSE if None); at WINDOW_REACH it leaves out 12 of its 63 comparisons, which
-    bracket no edge, and the BBPD zero moved by 0.05 ps at tt (the comparisons' history), the edges by 0.001 ps."""
-    coarse, to_intended = coarse_pass(name, reach)
+    The loop model needs the BBPD zero to the ps (the coarse pass leaves it ~20 ps out at tt)."""
+    coarse, to_intended = coarse_pass(name)
     zero, dz_lo, dz_hi = analyse(coarse)
     fine = sweep(f"{name}_fine", to_intended(fine_offsets(bbpd_fill(coarse), dz_lo, dz_hi)))
     zero, dz_lo, dz_hi = analyse(coarse + fine)
@@ -149,7 +143,7 @@ def dead_zone(name, reach=None):
 WINDOW_NOMINAL = dict(bracket=(-20e-12, 5e-12), dz_lo=-380e-12, dz_hi=380e-12)
 
 
-def dead_zone_decks(name, reach=None):
+def dead_zone_decks(name):
     """dead_zone's two decks, without running: the fine pass at WINDOW_NOMINAL, its source offsets as wanted."""
     vdd = spice.vdd()
     nominal = WINDOW_NOMINAL
@@ -157,10 +151,9 @@ def dead_zone_decks(name, reach=None):
     note = (f"* nominal, not from a coarse pass: BBPD bracket {nominal['bracket'][0] * 1e12:g} to "
             f"{nominal['bracket'][1] * 1e12:g} ps, window edges {nominal['dz_lo'] * 1e12:g} and "
             f"{nominal['dz_hi'] * 1e12:g} ps, source offsets as wanted\n")
-    return [(f"{name}_coarse", deck(np.r_[np.zeros(WARMUP), coarse_offsets(reach)], vdd, f"{name}_coarse.dat")),
+    return [(f"{name}_coarse", deck(np.r_[np.zeros(WARMUP), coarse_offsets()], vdd, f"{name}_coarse.dat")),
             (f"{name}_fine", note + deck(np.r_[np.zeros(WARMUP), fine], vdd, f"{name}_fine.dat"))]
 
 
-def coarse_offsets(reach=None):
-    steps = COARSE if reach is None else COARSE[COARSE <= reach * (1 + 1e-9)]
-    return np.concatenate([[s, -s] for s in steps[::-1]] + [[0.0]])
+def coarse_offsets():
+    return np.concatenate([[s, -s] for s in COARSE[::-1]] + [[0.0]])
