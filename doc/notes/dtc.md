@@ -341,3 +341,15 @@ runs) and on its extraction (the other blocks schematic; clean-clone CI run of 1
 | `lock_frequency` | +8.7 / +3.5 / −3.6 ppm | +13.5 / +4.0 / +5.8 ppm | `loop` (corners: the stand-in run) |
 | `frequency_aid_acts` | 2 / 2 / 2 | 2 / 2 / 2 | `loop` |
 | `model_agreement` | 13.3 / 4.4 / 33.3 % (missed at ff_hot) | 20.0 / 2.7 / 1.7 % | model against `loop` |
+
+## ckref over the falling edge (`dtc.REF_OVER_FALL`, the spur bench's DTC decks)
+
+In the code-delay deck ckref (the detector loads' clock) rose mid-idle, 15 ns after each ckdiv_rt rise, and took
+its own ~100 short steps a period. Rising 10.3 ns after it instead, over the line's falling edge (its fall unmoved,
+with the code change), those steps fall among the falling edge's: 12 % fewer time points. Each deck beside its old
+self at tt (`build/sim/spur-tt-bf9058d` against `build/sim/spur-tt-b`, `build/sim/dtc-tt-bf9058d` against
+`build/sim/dtc-tt-a`): the spur bench's fine codes 91.3 → 78.1 CPU-s and its sample-1 taps 65.4 → 57.7, but the
+DTC bench's 24 codes only 83.5 → 80.8, with its figures within 0.01 ps (range 3.49586 → 3.49581 ns, LSB 1.55825 →
+1.55849 ps, INL 21.991 → 21.999 ps). Delays moved −0.27…+0.03 ps over ten codes (the step control's spread). The
+spur bench uses it; the DTC bench, the loop and model benches and the drawn DTC's deck keep ckref mid-idle
+(`dtc.REF_RISE`, the default).

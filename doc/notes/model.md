@@ -211,46 +211,55 @@ and the kick runs at one band), spur (the fine gain at one band, 45), loop (scan
 DTC's codes in dtc (138), model (83), spur (256) and loop (112); the detector window in model (111), spur (114) and
 loop (95). No bench reads another's: each cut below comes from the bench's own decks.
 
-What was cut, and what each moved (runs of this tree against a copy of bf9058d, both through `signoff sim`, tt;
-CPU from the decks' logs; the machine's load moves a deck's CPU by 10-15 %, so the cuts are also timed on the same
-deck side by side):
+What was cut, and what it moved (runs of this tree against a copy of bf9058d, whose runs gave the CI run's
+figures exactly; CPU from the decks' logs; the machine's load moves a deck's CPU by 10-25 %, so the cut is timed
+on the same deck of both runs side by side):
 - spur, the DTC decks (fine codes, taps, reach): ckref rises over the line's falling edge, 10.3 ns after each
-  ckdiv_rt rise (`dtc.REF_OVER_FALL`), and falls as before with the code change: 12 % fewer time points and
-  14 % less CPU (dtc_fine at tt side by side: 91.3 → 78.1 CPU-s), delays within 0.3 ps, the spread the step
-  control gives any change of the step sequence (DTC note). Both detector inputs are then high at ckref's rise,
-  as in lock.
-- spur, the window's coarse pass stops at 600 ps (`detector.WINDOW_REACH`; 12 of its 63 comparisons, beyond
-  every corner's window: ss_cold's edges sit at ±481 ps): the coarse deck −11 % (48.0 → 42.6 CPU-s at tt);
-  the BBPD zero moved −0.05 ps (−6.113 → −6.164 ps), the window's edges by 0.001 ps, `tau_dz_ps` equal.
+  ckdiv_rt rise (`dtc.REF_OVER_FALL`), and falls as before with the code change, so the detector loads' short
+  steps fall among the falling edge's: 12 % fewer time points, 12-14 % less CPU (side by side: tt dtc_fine
+  91.3 → 78.1 CPU-s, sample 1 dtc_taps 65.4 → 57.7), delays within 0.3 ps, the spread the step control gives any
+  change of the step sequence (DTC note). Both detector inputs are then high at ckref's rise, as in lock. The
+  DTC decks are ~60 % of the bench: the bench ~8 % less.
 
-Spur bench, tt (`build/sim/spur-tt-bf9058d` of the copy at load 13-19, `build/sim/spur-tt-a` at 6-13) and mismatch sample 1
-(the bench run outside signoff on the CI run's sample-1 header and cells, with signoff's `.spiceinit`:
-`build/sim/spur-s1-bf9058d` reproduced the CI run's sample-1 figures exactly; `build/sim/spur-s1-a` after): ngspice 346.5 → 305.7 CPU-s at
-tt, 362.7 → 340.4 at sample 1 (load 11-13 for both).
+Spur bench at tt (`build/sim/spur-tt-bf9058d`, load 13-19; `build/sim/spur-tt-b`, load 4-7) and at mismatch
+sample 1 (the bench run outside signoff on the CI run's sample-1 header and cells with signoff's `.spiceinit`:
+`build/sim/spur-s1-bf9058d`, load 11-13; `build/sim/spur-s1-b`, load 4-6), ngspice CPU-s as logged (the unchanged
+fine-gain and window decks read 4-27 % less in the later runs: load):
+
+| deck | tt before | tt after | s1 before | s1 after |
+|---|---|---|---|---|
+| dtc_fine / dtc_taps / dtc_reach | 112.1 / 81.7 / 11.3 | 103.7 / 66.3 / 13.6 | 120.0 / 85.8 / 9.6 | 93.1 / 60.5 / 8.4 |
+| detector coarse + fine, dco_kt (unchanged) | 99.9, 41.5 | 98.5, 30.2 | 102.1, 45.2 | 98.4, 36.2 |
+| bench | 346.5 | 312.3 | 362.7 | 296.6 |
 
 | figure | tt before | tt after | s1 before | s1 after | row |
 |---|---|---|---|---|---|
-| worst_dbc | −49.99 | −50.31 | −53.13 | −51.00 | ≤ −35 (stretch ≤ −40): met |
-| dtc_gain_error_pct | 0.0074 | 0.0080 | 0.0048 | 0.0184 | ≤ 1: met |
-| measured_weights_worst_dbc | −47.12 | −49.64 | −51.86 | −52.27 | |
-| linear_dtc_worst_dbc | −61.44 | −61.87 | −60.74 | −61.03 | |
+| worst_dbc | −49.99 | −49.21 | −53.13 | −51.50 | ≤ −35 (stretch ≤ −40): met |
+| dtc_gain_error_pct | 0.0074 | 0.0130 | 0.0048 | 0.0316 | ≤ 1: met |
+| measured_weights_worst_dbc | −47.12 | −49.90 | −51.86 | −51.61 | |
+| linear_dtc_worst_dbc | −61.44 | −59.69 | −60.74 | −59.91 | |
+| binary_weights_no_lms_worst_dbc | −31.78 | −31.68 | −33.92 | −33.92 | |
 | dtc_tap_ps / dtc_lsb_ps | 107.502 / 1.5414 | 107.504 / 1.5409 | 108.340 / 1.5581 | 108.334 / 1.5576 | |
 | dtc_inl_ps / dtc_separable_error_ps | 17.51 / 1.26 | 17.50 / 0.93 | 15.91 / 1.61 | 16.11 / 1.25 | |
-| tau_dz_ps, kt_fs | 386.40, 68.81 | equal | 380.47, 68.71 | equal | |
+| tau_dz_ps, kt_fs (window and fine gain bit for bit) | 386.40, 68.81 | equal | 380.47, 68.71 | equal | |
 
-The channels below the worst moved more (tt: k16 −78.5 → −83.1 dBc, k32 −90.4 → −95.7; sample 1: k16 −92.4 →
-−77.7, tap −54.2 → −51.4): the noiseless loop's figures scatter with sub-ps changes of the tables, as before. Not
-run: ss_cold, ff_hot and samples 2-5 (sample 4 read −45.86 dBc in the CI run, the closest to the row), and the
-`dtc_fine_bits` fault (its gain error read 1.86 % against the row's 1 %).
+The channels below the worst moved more (tt: k4 −62.0 → −60.5 dBc, k32 −90.4 → −96.4; sample 1: k16 −92.4 →
+−89.5, k32 −82.3 → −95.8, tap −54.2 → −51.5): the noiseless loop's figures scatter with sub-ps changes of the
+tables, as before. ss_cold: below. Not run: ff_hot and samples 2-5 (sample 4 read −45.86 dBc in the CI run, the
+closest to the row), and the `dtc_fine_bits` fault (its gain error read 1.86 % against the row's 1 %).
 
 Tried and left out:
 - The model's DCO table from one warm start at 0/0 in runs that turn off no slowly recovering bit (the trial
   above again): its 31 codes alone at tt, on the CI run's header and cells, read −52 … +231 ppm against the CI
-  run's periods for 186 CPU-s against the CI run's 815 (ladder, dense, fine-255), but the linear check, at
+  run's periods for 186 CPU-s against the CI run's 523 (ladder, dense, fine-255), but the linear check, at
   −18.25 % against its ±20 % at ss_cold in the CI run, does not bear a table change (the trial above: −30 % at
   tt); the model bench was not run on it.
   The model's DCO, DTC, retime and window decks stay as they are, so the hop, cold start and check see the same
-  numbers; the window's trimmed coarse pass is the spur bench's alone for the same reason.
+  numbers.
+- The window's coarse pass to 600 ps (12 of its 63 comparisons): at tt the coarse deck −11 %, the BBPD zero
+  −0.05 ps, but at ss_cold the drivers' skew is 146 ps (97 at tt, 88 at ff_hot) and the upper edge lies between
+  source offsets 600 and 625 ps (CI run), so 600 ps leaves it no comparison beyond; a reach that holds every
+  corner (700 ps) saves 4 of 63.
 - The DCO bench's band codes in such runs: 29 % less CPU on its band decks but the carry steps move (DCO note).
 - The DTC bench's code deck with ckref over the falling edge: 3 % less CPU (83.5 → 80.8 CPU-s side by side), its
   figures within 0.01 ps: not worth a change of the DTC's own characterisation.
