@@ -245,8 +245,11 @@ fine-gain and window decks read 4-27 % less in the later runs: load):
 
 The channels below the worst moved more (tt: k4 −62.0 → −60.5 dBc, k32 −90.4 → −96.4; sample 1: k16 −92.4 →
 −89.5, k32 −82.3 → −95.8, tap −54.2 → −51.5): the noiseless loop's figures scatter with sub-ps changes of the
-tables, as before. ss_cold: below. Not run: ff_hot and samples 2-5 (sample 4 read −45.86 dBc in the CI run, the
-closest to the row), and the `dtc_fine_bits` fault (its gain error read 1.86 % against the row's 1 %).
+tables, as before. At ss_cold and ff_hot (`build/sim/spur-ss_cold-b`, `build/sim/spur-ff_hot-b`, load 5-8, against
+the CI run of 1cae8ad, the same decks as bf9058d's): worst_dbc −48.17 → −47.69 and −47.44 → −45.52 dBc,
+dtc_gain_error_pct 0.088 → 0.091 and 0.027 → 0.030, the window and fine gain bit for bit; ngspice 314 and 265
+CPU-s. Not run: samples 2-5 (sample 4 read −45.86 dBc in the CI run, the closest to the row) and the
+`dtc_fine_bits` fault (its gain error read 1.86 % against the row's 1 %).
 
 Tried and left out:
 - The model's DCO table from one warm start at 0/0 in runs that turn off no slowly recovering bit (the trial
