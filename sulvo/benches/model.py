@@ -33,10 +33,13 @@ CHECK_TOLERANCE = 20     # % between the linear form's and the sampled run's ban
 CHECK_F_MAX = F_REF / 5  # highest frequency the check reads (the row's bandwidth is under f_ref/10)
 
 
+# the retime deck: p set to 16 at 0.2 ns, 80 ns, a fortieth of the 850 MHz period a step, pulse clock, DTC load
+RETIME_RUN = ([(0.2e-9, 16)], 80e-9, 1 / F_TO / 40, F_TO / 1e6, True)
+
+
 def retime_lag(name):
     """ckv rise to ckdiv_rt rise (s): the retime flop driving the DTC, clocked at 850 MHz through inverters."""
-    period = 1 / F_TO
-    t, v = divider.simulate(name, [(0.2e-9, 16)], 80e-9, period / 40, pulse_mhz=F_TO / 1e6, dtc=True)
+    t, v = divider.simulate(name, *RETIME_RUN)
     ck, div, _, rt = divider.crossing_sets(t, v)
     errors, lag = divider.check_retime(ck, div, rt, 30e-9)
     if errors:
@@ -47,6 +50,18 @@ def retime_lag(name):
 def later(pool, warm, function, *args):
     """Queue function(*args, warm start): its worker waits for the warm start's run if that is still going."""
     return pool.submit(lambda: function(*args, warm.result()))
+
+
+def dense_runs_of(dense):
+    """The dense codes at fine 0 in two runs side by side: (deck name, codes)."""
+    half = len(dense) // 2
+    return [(name, [(c, 0) for c in part])
+            for part, name in ((dense[:half], "dco_dense_lo"), (dense[half:], "dco_dense_hi")) if part]
+
+
+def kt_settings(dense):
+    """Five codes at fine 255 for K_T: 0, 511, the dense span's ends and middle."""
+    return [(c, dco.FINE_MAX) for c in sorted({0, dco.COARSE_MAX, dense[0], dense[len(dense) // 2], dense[-1]})]
 
 
 def measure_dco(pool, f_low, f_high, first=(), after=()):
@@ -65,15 +80,13 @@ def measure_dco(pool, f_low, f_high, first=(), after=()):
     lo, hi = min(ends) - MARGIN, max(ends) + MARGIN
     spacing = 16 if hi - lo <= WIDE_SPAN else 32   # a wide span (ff_hot: 270 codes) in 16s passed 40 min
     dense = [c for c in plant.dense_codes(lo, hi, spacing) if c not in fine0]
-    half = len(dense) // 2
-    dense_runs = [pool.submit(dco.frequencies, [(c, 0) for c in part], name)   # two runs side by side
-                  for part, name in ((dense[:half], "dco_dense_lo"), (dense[half:], "dco_dense_hi")) if part]
-    kt_codes = sorted({0, dco.COARSE_MAX, dense[0], dense[len(dense) // 2], dense[-1]})
-    kt_run = pool.submit(dco.frequencies, [(c, dco.FINE_MAX) for c in kt_codes], "dco_fine255")
+    dense_runs = [pool.submit(dco.frequencies, codes, name) for name, codes in dense_runs_of(dense)]
+    kt_codes = kt_settings(dense)
+    kt_run = pool.submit(dco.frequencies, kt_codes, "dco_fine255")
     late = [pool.submit(*job) for job in after]
     found = np.concatenate([run.result() for run in dense_runs])
     fine0.update({c: 1 / f for c, f in zip(dense, found)})
-    return plant.Dco(fine0, {c: 1 / f for c, f in zip(kt_codes, kt_run.result())}), early, late
+    return plant.Dco(fine0, {c: 1 / f for (c, _), f in zip(kt_codes, kt_run.result())}), early, late
 
 
 def measure_blocks():
@@ -92,6 +105,28 @@ def measure_blocks():
         window, delays, *detectors, lag = late
         return (dco_model, plant.Dtc(DTC_CODES, delays.result()), window.result(), lag.result(),
                 (band, kicks, detectors))
+
+
+def decks():
+    """Every deck main() runs at this corner, without running; those that follow an earlier run at the nominal
+    values they name: the dense and fine-255 codes located on periods linear in the code between
+    dco.PERIOD_0_511's (the ladder's, at run time), the detector's fine pass at detector.WINDOW_NOMINAL and the
+    noise part's (noise.decks)."""
+    ladder = plant.ladder()
+    out = [("dco_ladder", dco.deck([(c, 0) for c in ladder], "dco_ladder")[0])]
+    fine0 = {c: dco.period_estimate(c) for c in ladder}
+    ends = [plant.locate(fine0, f) for f in (F_TO, F_FROM)]
+    lo, hi = min(ends) - MARGIN, max(ends) + MARGIN
+    dense = [c for c in plant.dense_codes(lo, hi, 16 if hi - lo <= WIDE_SPAN else 32) if c not in fine0]
+    note = (f"* dense codes {dense[0]} to {dense[-1]}: nominal, not from the ladder: located on periods linear in "
+            "the code\n")
+    out += [(name, note + dco.deck(codes, name)[0]) for name, codes in dense_runs_of(dense)]
+    out.append(("dco_fine255", note + dco.deck(kt_settings(dense), "dco_fine255")[0]))
+    out += detector.dead_zone_decks("detector")
+    out.append(("dtc_codes", dtc._deck(DTC_CODES, "dtc_codes.dat")))
+    out += noise.decks(dco.FINE_BAND[spice.corner()])
+    out.append(("retime", divider.body("retime", *RETIME_RUN)))
+    return out
 
 
 def hop(blocks, settings, dco_model):

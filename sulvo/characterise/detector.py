@@ -139,5 +139,21 @@ def dead_zone(name):
     return dict(bbpd_zero=zero, dz_lo=dz_lo, dz_hi=dz_hi, tau_dz=0.5 * (dz_hi - dz_lo))
 
 
+# dead_zone_decks writes the fine pass at these nominal tt values (its run takes them from the coarse pass)
+WINDOW_NOMINAL = dict(bracket=(-20e-12, 5e-12), dz_lo=-380e-12, dz_hi=380e-12)
+
+
+def dead_zone_decks(name):
+    """dead_zone's two decks, without running: the fine pass at WINDOW_NOMINAL, its source offsets as wanted."""
+    vdd = spice.vdd()
+    nominal = WINDOW_NOMINAL
+    fine = fine_offsets(bracket_fill(nominal["bracket"]), nominal["dz_lo"], nominal["dz_hi"])
+    note = (f"* nominal, not from a coarse pass: BBPD bracket {nominal['bracket'][0] * 1e12:g} to "
+            f"{nominal['bracket'][1] * 1e12:g} ps, window edges {nominal['dz_lo'] * 1e12:g} and "
+            f"{nominal['dz_hi'] * 1e12:g} ps, source offsets as wanted\n")
+    return [(f"{name}_coarse", deck(np.r_[np.zeros(WARMUP), coarse_offsets()], vdd, f"{name}_coarse.dat")),
+            (f"{name}_fine", note + deck(np.r_[np.zeros(WARMUP), fine], vdd, f"{name}_fine.dat"))]
+
+
 def coarse_offsets():
     return np.concatenate([[s, -s] for s in COARSE[::-1]] + [[0.0]])

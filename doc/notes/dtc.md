@@ -394,3 +394,14 @@ signoff/sulvo_dtc.toml --only spec -j 3`): spec fails on `dtc_extracted_fine_wei
 the three corners; the other rows as clean (range 3.496 / 5.463 / 2.477 ns, fine range 1.84 / 2.18 / 1.51 taps).
 The fault's cost: the drawn DTC's bench at three corners, 521.6 s ngspice CPU (8.7 min; 172.7 / 202.4 / 146.5 s,
 load 15–25 on 8 cores) against the spur bench's 15.0 min.
+## ckref over the falling edge (`dtc.REF_OVER_FALL`, the spur bench's DTC decks)
+
+In the code-delay deck ckref (the detector loads' clock) rose mid-idle, 15 ns after each ckdiv_rt rise, and took
+its own ~100 short steps a period. Rising 10.3 ns after it instead, over the line's falling edge (its fall unmoved,
+with the code change), those steps fall among the falling edge's: 12 % fewer time points. Each deck beside its old
+self at tt (`build/sim/spur-tt-bf9058d` against `build/sim/spur-tt-b`, `build/sim/dtc-tt-bf9058d` against
+`build/sim/dtc-tt-a`): the spur bench's fine codes 91.3 → 78.1 CPU-s and its sample-1 taps 65.4 → 57.7, but the
+DTC bench's 24 codes only 83.5 → 80.8, with its figures within 0.01 ps (range 3.49586 → 3.49581 ns, LSB 1.55825 →
+1.55849 ps, INL 21.991 → 21.999 ps). Delays moved −0.27…+0.03 ps over ten codes (the step control's spread). The
+spur bench uses it; the DTC bench, the loop and model benches and the drawn DTC's deck keep ckref mid-idle
+(`dtc.REF_RISE`, the default).

@@ -195,6 +195,89 @@ Cost, tt (no sample): the bench as it was, with the DCO's ladder, dense codes an
 DTC taps 3.4, fine 2.4, detector 2.0 (coarse 0.7, fine 1.3), DCO fine gain 0.65 min; the model 3–5 s (the linear-
 DTC runs half of it, kept). The two DTC decks set the wall.
 
+### Block runs' CPU (profile of the clean-clone CI run of 1cae8ad, December 22)
+
+CPU-s of each deck summed over the run's corners and samples (model and dco: 3 runs each; spur: 8), load ~20:
+
+| bench | decks, CPU-s |
+|---|---|
+| model (3605 s) | dco_dense_lo + _hi 820, kick runs (base, 4 fC, 8 fC) 1007, dco_ladder 313, dco_fine255 292, dtc_codes 258, isf_warm 204, detector 326, noise part's detector decks ~250, retime 90 |
+| spur (3165 s) | dtc_fine 1091, dtc_taps 736, detector 875, dco_kt 333, dtc_reach 130 |
+| dco (1443 s) | dco_bands 926, dco_fine 432, dco_start_slowest 85 |
+| dtc (1512 s) | step_slow 598, step_fast 518, dtc_codes 396 |
+
+The same characterisation at one corner in several benches (tt, CPU-s): the DCO's bands in dco (469), model (522,
+and the kick runs at one band), spur (the fine gain at one band, 45), loop (scan and near, 105) and power (49); the
+DTC's codes in dtc (138), model (83), spur (256) and loop (112); the detector window in model (111), spur (114) and
+loop (95). No bench reads another's: each cut below comes from the bench's own decks.
+
+What was cut, and what it moved (runs of this tree against a copy of bf9058d, whose runs gave the CI run's
+figures exactly; CPU from the decks' logs; the machine's load moves a deck's CPU by 10-25 %, so the cut is timed
+on the same deck of both runs side by side):
+- spur, the DTC decks (fine codes, taps, reach): ckref rises over the line's falling edge, 10.3 ns after each
+  ckdiv_rt rise (`dtc.REF_OVER_FALL`), and falls as before with the code change, so the detector loads' short
+  steps fall among the falling edge's: 12 % fewer time points, 12-14 % less CPU (side by side: tt dtc_fine
+  91.3 → 78.1 CPU-s, sample 1 dtc_taps 65.4 → 57.7), delays within 0.3 ps, the spread the step control gives any
+  change of the step sequence (DTC note). Both detector inputs are then high at ckref's rise, as in lock. The
+  DTC decks are ~60 % of the bench: the bench ~8 % less.
+
+Spur bench at tt (`build/sim/spur-tt-bf9058d`, load 13-19; `build/sim/spur-tt-b`, load 4-7) and at mismatch
+sample 1 (the bench run outside signoff on the CI run's sample-1 header and cells with signoff's `.spiceinit`:
+`build/sim/spur-s1-bf9058d`, load 11-13; `build/sim/spur-s1-b`, load 4-6), ngspice CPU-s as logged (the unchanged
+fine-gain and window decks read 4-27 % less in the later runs: load):
+
+| deck | tt before | tt after | s1 before | s1 after |
+|---|---|---|---|---|
+| dtc_fine / dtc_taps / dtc_reach | 112.1 / 81.7 / 11.3 | 103.7 / 66.3 / 13.6 | 120.0 / 85.8 / 9.6 | 93.1 / 60.5 / 8.4 |
+| detector coarse + fine, dco_kt (unchanged) | 99.9, 41.5 | 98.5, 30.2 | 102.1, 45.2 | 98.4, 36.2 |
+| bench | 346.5 | 312.3 | 362.7 | 296.6 |
+
+| figure | tt before | tt after | s1 before | s1 after | row |
+|---|---|---|---|---|---|
+| worst_dbc | −49.99 | −49.21 | −53.13 | −51.50 | ≤ −35 (stretch ≤ −40): met |
+| dtc_gain_error_pct | 0.0074 | 0.0130 | 0.0048 | 0.0316 | ≤ 1: met |
+| measured_weights_worst_dbc | −47.12 | −49.90 | −51.86 | −51.61 | |
+| linear_dtc_worst_dbc | −61.44 | −59.69 | −60.74 | −59.91 | |
+| binary_weights_no_lms_worst_dbc | −31.78 | −31.68 | −33.92 | −33.92 | |
+| dtc_tap_ps / dtc_lsb_ps | 107.502 / 1.5414 | 107.504 / 1.5409 | 108.340 / 1.5581 | 108.334 / 1.5576 | |
+| dtc_inl_ps / dtc_separable_error_ps | 17.51 / 1.26 | 17.50 / 0.93 | 15.91 / 1.61 | 16.11 / 1.25 | |
+| tau_dz_ps, kt_fs (window and fine gain bit for bit) | 386.40, 68.81 | equal | 380.47, 68.71 | equal | |
+
+The channels below the worst moved more (tt: k4 −62.0 → −60.5 dBc, k32 −90.4 → −96.4; sample 1: k16 −92.4 →
+−89.5, k32 −82.3 → −95.8, tap −54.2 → −51.5): the noiseless loop's figures scatter with sub-ps changes of the
+tables, as before. At ss_cold and ff_hot (`build/sim/spur-ss_cold-b`, `build/sim/spur-ff_hot-b`, load 5-8, against
+the CI run of 1cae8ad, the same decks as bf9058d's): worst_dbc −48.17 → −47.69 and −47.44 → −45.52 dBc,
+dtc_gain_error_pct 0.088 → 0.091 and 0.027 → 0.030, the window and fine gain bit for bit; ngspice 314 and 265
+CPU-s. Not run: samples 2-5 (sample 4 read −45.86 dBc in the CI run, the closest to the row) and the
+`dtc_fine_bits` fault (its gain error read 1.86 % against the row's 1 %).
+
+Tried and left out:
+- The model's DCO table from one warm start at 0/0 in runs that turn off no slowly recovering bit (the trial
+  above again): its 31 codes alone at tt, on the CI run's header and cells, read −52 … +231 ppm against the CI
+  run's periods for 186 CPU-s against the CI run's 523 (ladder, dense, fine-255), but the linear check, at
+  −18.25 % against its ±20 % at ss_cold in the CI run, does not bear a table change (the trial above: −30 % at
+  tt); the model bench was not run on it.
+  The model's DCO, DTC, retime and window decks stay as they are, so the hop, cold start and check see the same
+  numbers.
+- The window's coarse pass to 600 ps (12 of its 63 comparisons): at tt the coarse deck −11 %, the BBPD zero
+  −0.05 ps, but at ss_cold the drivers' skew is 146 ps (97 at tt, 88 at ff_hot) and the upper edge lies between
+  source offsets 600 and 625 ps (CI run), so 600 ps leaves it no comparison beyond; a reach that holds every
+  corner (700 ps) saves 4 of 63.
+- The DCO bench's band codes in such runs: 29 % less CPU on its band decks but the carry steps move (DCO note).
+- The DTC bench's code deck with ckref over the falling edge: 3 % less CPU (83.5 → 80.8 CPU-s side by side), its
+  figures within 0.01 ps: not worth a change of the DTC's own characterisation.
+- The noise part's warm start (`isf_warm`) at 12 ps instead of the kick runs' 6 (`build/sim/model-tt-b`, tt, load
+  8-10, against `build/sim/model-tt-bf9058d` at 15-20): 47.5 → 21.5 CPU-s, every figure before the noise part
+  equal, but the 8 ns lead does not re-settle a ring started at the coarser step: ISF peak n3 −1.8 %, L(1 MHz)
+  −101.50 → −101.74 dBc/Hz, jitter 2.898 → 2.816 ps, bandwidth 2.692 → 2.651 MHz, the ISF scatter −13 % (the warm
+  start at the runs' own step had moved them 0.2 % from runs from power-up). ~26 CPU-s a corner do not pay for it.
+
+With these left out, the model bench's decks are those of bf9058d (the DTC deck's comment aside), and so are its
+figures: the model bench is not cut. Its `decks()` writes every deck it runs (`python3 -m sulvo.decks model CORNER
+OUT`): the dense and fine-255 codes located on periods linear in the code (the ladder's at run time), the
+detector's fine pass at `detector.WINDOW_NOMINAL`, the kick runs without the warm start's `.ic` lines, the ring's
+bias points and the held detector inputs at mid-supply, each such deck saying so in a comment line.
+
 ### Spur floor of the noiseless loop (`make model-spur-floor`)
 
 `sulvo/studies/spur_floor.py` on the block tables of the clean-clone CI run of 4919906 (its spur runs' `blocks.npz` at tt,
