@@ -5,7 +5,7 @@ the DCO stand-in; elsewhere on the DCO stand-in, then 16 transistor cycles from 
 
 import os
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -50,6 +50,7 @@ LEAD = 4                # reference cycles before edge 0, in reset: the logic's 
                         # DTC map's two stages fill from them
 SUPPLY_RAMP = 5e-9      # deck start: the supply's rise
 REF_START = 8e-9        # earliest reference edge: 3 ns after the supply is up, so refbuf runs at full supply
+FIRST_EDGE = LEAD * T_REF + REF_START   # earliest edge 0 (an open-loop run's): the reference starts LEAD cycles before it
 # After the ramp the DCO's off bank drains settle through their bias dividers: with the instanced bank the
 # feedback periods at tt ran 9.2, 5.2 and 0.07 ps long of the last one over 27-86 ns (prerun of the loop bench).
 DCO_SETTLED = 65e-9
@@ -222,27 +223,58 @@ def reference(t_ref0, t_stop, t_clear=()):
     return "pwl(" + " ".join(f"{time:.6e} {level * spice.vdd():g}" for time, level in points) + ")"
 
 
-def deck(t_ref0, t_stop, t_release, reset_held=False, top="sulvo_analog", t_clear=()):
-    """The whole analog loop, the logic in d_cosim, the reference from 50 ohm with 1 ns edges."""
+# The transistor runs' top (bench code): sulvo_analog's loop blocks, every one transistors, with the output path
+# (corrector, post-divider, output buffer), which only loads the DCO's buffered ckv, replaced by that load: a MIM
+# of the corrector's input capacitance measured in the whole top. Its input drew 16.75 fC on each ckv rise and
+# 16.82 fC on each fall (9.3 fF at 1.8 V) over 79 periods of a tt open-loop run at the presets (101/51) with every
+# block; the MIM, 2 x 2 um, is 9.2 fF at tt (cap corners: 11.2 fF high, 7.5 fF low).
+OUTPUT_PATH = ("xdcc ", "xpostdiv ", "xoutbuf ", "cw_ckdcc ", "cw_ckpd ")
+OUTPUT_LOAD = "xload_out ckv vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ the corrector's input, measured: 9.3 fF at tt"
+TRANSISTOR_TOP = "sulvo_loop"
+STANDIN_TOP = "sulvo_analog_standin"
+
+
+def loop_top():
+    """Text of sulvo_loop: circuits/sulvo_analog.spice without the output path and its ports (s0, s1, clk_out),
+    OUTPUT_LOAD on ckv in its place."""
+    lines = (spice.ROOT / "circuits/sulvo_analog.spice").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(OUTPUT_PATH)]
+    text = "\n".join(kept)
+    ports = ((".subckt sulvo_analog ", ".subckt sulvo_loop "), (" s0 s1 restart", " restart"),
+             (" ckfb clk_out vdd vss", " ckfb vdd vss"))
+    if len(lines) - len(kept) != len(OUTPUT_PATH) or any(text.count(old) != 1 for old, _ in ports):
+        raise spice.SimError("circuits/sulvo_analog.spice: its output path or ports are not the ones sulvo_loop takes out")
+    for old, new in ports:
+        text = text.replace(old, new)
+    return text.replace("\n.ends", f"\n{OUTPUT_LOAD}\n.ends")
+
+
+def deck(t_ref0, t_stop, t_release, reset_held=False, top=TRANSISTOR_TOP, t_clear=()):
+    """The analog loop, the logic in d_cosim, the reference from 50 ohm with 1 ns edges. top: TRANSISTOR_TOP (every
+    loop block transistors, the output path as its load), STANDIN_TOP (standin.spice in the run's folder) or
+    sulvo_analog (the whole top, output path and its 200 fF pad load included)."""
     t_dco, half = 1 / F_TARGET, spice.vdd() / 2
     release = f"pwl(0 0 {t_stop:.4e} 0)" if reset_held else f"pwl(0 0 {t_release:.4e} 0 {t_release + 100e-12:.4e} {{vdd}})"
     din = " ".join(f"d_{n}" for n in DIN)
     dout = " ".join(f"d_{n}" for n in DOUT)
     ports = " ".join([f"c{i}" for i in range(9)] + [f"f{i}" for i in range(8)] + [f"p{i}" for i in range(5)]
                      + [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(7)])
-    extra = ['.include "standin.spice"'] if top != "sulvo_analog" else []
+    if top == TRANSISTOR_TOP:
+        extra, instance = loop_top(), f"xtop ref_in {ports} restart ckref cklogic early dz_out dz_sign ckv ckdiv ckfb vdd 0 {top}"
+    else:
+        # the post-divider select at /1 (s1 s0 = 00) and the pad's load on clk_out
+        extra = '.include "standin.spice"' if top == STANDIN_TOP else ""
+        instance = (f"xtop ref_in {ports} s0 s1 restart ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd 0 "
+                    f"{top}\ncload clk_out 0 200f\nvs0 s0 0 0\nvs1 s1 0 0")
     return f"""{spice.preamble("circuits/sulvo_analog.spice")}
-{chr(10).join(extra)}
+{extra}
 * The supply ramps up over 5 ns from 0 V: every node starts from the all-off operating point and the ring
 * starts on the ramp (an .ic on one ring node left the drawn DCO at a non-physical point with no oscillation).
 vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})
 vref ref_src 0 {reference(t_ref0, t_stop, t_clear)}
 rref ref_src ref_in 50
 cpad ref_in 0 1p
-xtop ref_in {ports} s0 s1 restart ckref cklogic early dz_out dz_sign ckv ckdiv ckfb clk_out vdd 0 {top}
-cload clk_out 0 200f
-vs0 s0 0 0
-vs1 s1 0 0
+{instance}
 vrst rstn 0 {release}
 aadc [dz_sign dz_out early rstn cklogic] [{din}] adc1
 alogic [{din}] [{dout}] logic
@@ -287,7 +319,7 @@ def run_cost(log, t_stop):
             "load_pct": 100 * found["load_s"] / found["tran_s"], "minutes": found["tran_s"] / 60}
 
 
-def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=110, top="sulvo_analog", t_clear=()):
+def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=110, top=TRANSISTOR_TOP, t_clear=()):
     folder = spice.folder()
     write_preset(folder, settings)
     t_stop = t_ref0 + (cycles + 0.8) * T_REF  # room to read the aid flag after the last edge
@@ -301,17 +333,21 @@ def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=110, top=
     return t, w, log
 
 
-def place_reference(prefix, settings, tau, centre, start_error, top, cycles=3.2, settled=DCO_SETTLED,
-                    spread_max=SPREAD_MAX):
-    """Open loop with the logic held in reset at the preset codes: where the feedback edges fall. Returns the
-    time of reference edge 0 that puts feedback edge 1 start_error late of the window centre, the clearing
-    pulses the dead-zone PFD needs, the DCO's error at the held codes (ppm) and the run's feedback edges. cycles: the run's length;
-    the first three feedback edges after `settled` whose divider periods agree are the ones used."""
+def open_loop(prefix, settings, top, cycles=3.2):
+    """Open loop with the logic held in reset at the preset codes from the earliest edge 0, cycles long: its
+    waves (t, w). To 128 ns at 3.2 cycles: three feedback edges after DCO_SETTLED wherever the first one falls."""
+    t, w, _ = run_loop(f"{prefix}prerun", settings, FIRST_EDGE, cycles, reset_held=True, top=top)
+    return t, w
+
+
+def place_reference(prefix, waves, centre, start_error, settled=DCO_SETTLED, spread_max=SPREAD_MAX):
+    """Where the feedback edges of an open-loop run (open_loop's waves) fall. Returns the time of reference edge 0
+    that puts feedback edge 1 start_error late of the window centre, the clearing pulses the dead-zone PFD needs,
+    the DCO's error at the held codes (ppm) and the run's feedback edges. The first three feedback edges after
+    `settled` whose divider periods agree are the ones used."""
     vdd = spice.vdd()
-    t_first = LEAD * T_REF + REF_START   # earliest edge 0: the reference source starts LEAD cycles before it
-    # To 128 ns at 3.2 cycles: three feedback edges after DCO_SETTLED wherever the first one falls.
-    t, w, _ = run_loop(f"{prefix}prerun", settings, t_first, cycles, reset_held=True, top=top)
-    refbuf_delay = measure.crossings(t, w["ckref"], vdd / 2, "rise")[0] - (t_first - LEAD * T_REF)
+    t, w = waves
+    refbuf_delay = measure.crossings(t, w["ckref"], vdd / 2, "rise")[0] - (FIRST_EDGE - LEAD * T_REF)
     fb_all = measure.crossings(t, w["ckfb"], vdd / 2, "rise")
     div_all = measure.crossings(t, w["ckdiv"], vdd / 2, "rise")
     # Preset codes held: every division cycle of the DCO must be alike. Judged on ckdiv, ahead of the retime
@@ -338,7 +374,7 @@ def place_reference(prefix, settings, tau, centre, start_error, top, cycles=3.2,
     held_drift = model.MAP_EDGES * (T_REF - (fb[1] - fb[0]))
     t_ref0 = fb[0] - start_error - centre - T_REF - refbuf_delay - held_drift
     while True:
-        while t_ref0 < t_first:
+        while t_ref0 < FIRST_EDGE:
             t_ref0 += fb[1] - fb[0]
         # Start-up feedback edges before the first reference edge leave the dead-zone PFD holding DN, and it
         # would pair every feedback edge with the next reference edge. Its flops ignore a second edge while
@@ -424,31 +460,54 @@ def with_table(presets):
     return grid, freqs, {**table, **beside.result()}, win
 
 
-def whole_run(settings, tau, centre, top, presets):
+def share(future, make):
+    """Set future to make()'s result, or to its error (raised here too), so that a chain waiting on it never hangs."""
+    try:
+        result = make()
+    except BaseException as err:
+        if future is not None:
+            future.set_exception(err)
+        raise
+    if future is not None:
+        future.set_result(result)
+    return result
+
+
+def whole_run(settings, tau, centre, top, presets, shared=None):
     """tt: the settling run with every block as transistors (the stand-in DCO in development runs), and the
     model from the same presets and first error against both its steps (model_agreement). presets: DCO grid,
-    frequencies, DTC codes of the presets, window, and the future of the rest of the DTC table."""
-    t_ref0, t_clear, _, prerun_fb = place_reference("", settings, tau, centre, 1.5 * tau, top)
+    frequencies, DTC codes of the presets, window, and the future of the rest of the DTC table. shared: a future
+    set to the open-loop run's waves, which the tracking chain starts from."""
+    waves = share(shared, lambda: open_loop("", settings, top))
+    t_ref0, t_clear, _, prerun_fb = place_reference("", waves, centre, 1.5 * tau)
     cycles = int(os.environ.get("SULVO_LOOP_CYCLES", CYCLES))  # shorter development runs
     run = closed_run("settle", settings, t_ref0, t_clear, cycles, top)
     out, error = settling_figures("", run, tau, centre)
-    spice.figure("transistor_cycles", out["cycles"] if top == "sulvo_analog" else 0)
+    spice.figure("transistor_cycles", out["cycles"] if top == TRANSISTOR_TOP else 0)
     agreement.model_agreement(settings, *with_table(presets), prerun_fb, DCO_SETTLED, (run["t"], run["w"]), run["ref"], error,
                               KICK_CYCLE - 1 + model.MAP_EDGES, spice.vdd(), spice.folder(), spice.figure)
 
 
-def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, **change):
+def transistor_open_loop(prefix, settings, centre, start_error):
+    """The open-loop run of a transistor run started in lock, placed: TRANSISTOR_PRERUN_CYCLES read from
+    TRANSISTOR_SETTLED (place_reference's returns)."""
+    waves = open_loop(prefix, settings, TRANSISTOR_TOP, TRANSISTOR_PRERUN_CYCLES)
+    return place_reference(prefix, waves, centre, start_error, TRANSISTOR_SETTLED, TRANSISTOR_SPREAD_MAX)
+
+
+def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, start=None, **change):
     """The stand-in's settling run, then the registers and reference of a transistor run started in its lock:
     (1) settling with the DCO stand-in fitted at this corner (standin.spice in the run's folder: divider, DTC and
     detectors transistors, no output path); (2) the open-loop run on every transistor at run 1's settled codes
     (fine trimmed to the transistor DCO, up to trims times, each trim and its open-loop run from the last one's
-    error) and phase. change: the transistor run's registers beside those codes.
-    Figures printed with prefix. Returns run 1's figures, the transistor run's settings, reference edge 0, its
-    clearing pulses and the open-loop run's feedback edges."""
+    error) and phase. start: a future of the settling chain's open-loop run at the presets (tt), which gives the
+    first trim where run 1 settled at the preset coarse code. change: the transistor run's registers beside those
+    codes. Figures printed with prefix. Returns run 1's figures, the transistor run's settings, reference edge 0,
+    its clearing pulses and the open-loop run's feedback edges."""
     cycles = int(os.environ.get("SULVO_LOOP_CYCLES", STANDIN_CYCLES))  # shorter development runs
-    t_ref0, t_clear, _, _ = place_reference(f"{prefix}standin_", settings, tau, centre, 1.5 * tau,
-                                            "sulvo_analog_standin")
-    run = closed_run(f"{prefix}standin_settle", settings, t_ref0, t_clear, cycles, "sulvo_analog_standin")
+    t_ref0, t_clear, _, _ = place_reference(f"{prefix}standin_", open_loop(f"{prefix}standin_", settings, STANDIN_TOP),
+                                            centre, 1.5 * tau)
+    run = closed_run(f"{prefix}standin_settle", settings, t_ref0, t_clear, cycles, STANDIN_TOP)
     first, first_error = settling_figures(f"{prefix}standin_", run, tau, centre)
 
     # Run 2 from run 1's settled state: its last coarse code, the fine integral as the mean fine code over
@@ -456,13 +515,23 @@ def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, **change):
     coarse = int(round(np.interp(run["ref"][-1], run["t"], run["w"]["coarse"])))
     fine = int(round(np.mean(run["fine"][-lockfig.FIT_CYCLES:])))
     phase = float(np.mean(first_error[-lockfig.FIT_CYCLES:]))
-    second = replace(settings, preset_coarse=coarse, preset_fine=fine, **change)
     for key, value in (("standin_settled_coarse", coarse), ("standin_settled_fine", fine),
                        ("transistor_start_phase_ps", phase * 1e12)):
         spice.figure(prefix + key, value)
-    t_ref0, t_clear, dco_ppm, prerun_fb = place_reference(f"{prefix}transistor_", second, tau, centre, phase - centre,
-                                                          "sulvo_analog", TRANSISTOR_PRERUN_CYCLES,
-                                                          TRANSISTOR_SETTLED, TRANSISTOR_SPREAD_MAX)
+    from_presets = start is not None and coarse == settings.preset_coarse
+    if from_presets:
+        # The transistor DCO at the presets is the settling chain's open-loop run: held in reset, the logic puts
+        # out the preset codes and DTC presets alone, which both register sets share. Its 3.2 cycles from
+        # DCO_SETTLED give the first trim (the stand-in's fine code, 10 LSB off the transistor DCO's at tt, is left);
+        # the open-loop run at the trimmed codes follows even for a zero trim, as the tracking comparison reads
+        # the settled periods past TRANSISTOR_SETTLED.
+        second = replace(settings, **change)
+        t_ref0, t_clear, dco_ppm, prerun_fb = place_reference(f"{prefix}transistor_", start.result(), centre,
+                                                              phase - centre)
+    else:
+        second = replace(settings, preset_coarse=coarse, preset_fine=fine, **change)
+        t_ref0, t_clear, dco_ppm, prerun_fb = transistor_open_loop(f"{prefix}transistor_", second, centre,
+                                                                   phase - centre)
     # The stand-in is fitted to the DCO bench's grid, and the transistor DCO in the loop deck ran 1207 ppm
     # slow of it at run 1's codes (ss_cold): started there, the run drifts 24 ps a cycle against a 20 ps
     # proportional step. In lock means at the transistor DCO's own codes for 812.5 MHz: fine moved by the
@@ -473,7 +542,7 @@ def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, **change):
     period, gain = (lambda ppm: 1 / (F_TARGET * (1 + ppm * 1e-6))), kt
     for k in range(trims):
         trim = int(round((1 / F_TARGET - period(dco_ppm)) / gain))
-        if not trim:
+        if not trim and not (from_presets and k == 0):
             break
         fine = second.preset_fine + trim
         if not 0 <= fine <= 255:
@@ -481,10 +550,10 @@ def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, **change):
                                  "the fine bank")
         second = replace(second, preset_fine=fine)
         before = dco_ppm
-        t_ref0, t_clear, dco_ppm, prerun_fb = place_reference(f"{prefix}transistor_trim{k + 1 if k else ''}_", second,
-                                                              tau, centre, phase - centre, "sulvo_analog",
-                                                              TRANSISTOR_PRERUN_CYCLES, TRANSISTOR_SETTLED,
-                                                              TRANSISTOR_SPREAD_MAX)
+        t_ref0, t_clear, dco_ppm, prerun_fb = transistor_open_loop(f"{prefix}transistor_trim{k + 1 if k else ''}_",
+                                                                   second, centre, phase - centre)
+        if not trim:   # no step to measure the fine gain by: the next trim steps by K_T
+            continue
         gain = (period(dco_ppm) - period(before)) / trim
         if k + 1 < trims and not gain > 0:   # the next trim's step
             raise spice.SimError(f"{prefix}transistor run: the DCO's period did not rise with its fine code over the "
@@ -509,7 +578,7 @@ def two_runs(settings, tau, centre, kt, presets):
         kick_value=int(round(kick * F_TARGET * model.FRAC)), fa_enable=0)
     spice.figure("transistor_kick_cycle", TRANSISTOR_KICK_CYCLE)
     spice.figure("transistor_kick_ps", kick * 1e12)
-    run = closed_run("transistor_run", second, t_ref0, t_clear, TRANSISTOR_CYCLES, "sulvo_analog")
+    run = closed_run("transistor_run", second, t_ref0, t_clear, TRANSISTOR_CYCLES, TRANSISTOR_TOP)
     # logic cycle j's step acts on feedback edge j + 2 + MAP_EDGES (index j + 1 + MAP_EDGES)
     kick_index = TRANSISTOR_KICK_CYCLE + 1 + model.MAP_EDGES
     held = model.MAP_EDGES
@@ -555,21 +624,22 @@ def tracking_settings(**codes):
                 kick_value=0, fa_enable=ship.fa_enable, **codes)
 
 
-def tracking_run(settings, tau, centre, kt, presets, fit):
-    """tt: the stand-in's lock (lock_on_standin, the stand-in fitted here), then TRACKING_CYCLES reference cycles
-    on every transistor from that lock at the tracking gains, against the sampled model from the same presets and
-    first error. Runs in the run folder's tracking/ beside whole_run; figures prefixed tracking_."""
+def tracking_run(settings, tau, centre, kt, presets, fit, start=None):
+    """tt: the stand-in's lock (lock_on_standin, the stand-in fitted here; start: the future of the settling chain's
+    open-loop run at the presets), then TRACKING_CYCLES reference cycles on every transistor from that lock at the
+    tracking gains, against the sampled model from the same presets and first error. Runs in the run folder's
+    tracking/ beside whole_run; figures prefixed tracking_."""
     with spice.subfolder("tracking") as where:
         (where / "standin.spice").write_text(standin.subcircuits(*fit))
         spice.figure("tracking_standin_fit_max_ps",
                      np.max(np.abs(standin.fit_residual(presets[0], presets[1], fit))) * 1e12)
         first, trk, t_ref0, t_clear, prerun_fb = lock_on_standin("tracking_", settings, tau, centre, kt, trims=2,
-                                                                 **tracking_settings())
+                                                                 start=start, **tracking_settings())
         for key, value in (("alpha_trk", trk.alpha_trk), ("beta_trk_lsb", model.tracking_step(trk)),
                            ("step_ps", model.tracking_step(trk) * N_TARGET * kt * 1e12),
                            ("gear_cycles", trk.gear_cycles), ("alpha_acq", trk.alpha_acq), ("beta_acq", trk.beta_acq)):
             spice.figure(f"tracking_{key}", value)
-        run = closed_run("tracking_run", trk, t_ref0, t_clear, TRACKING_CYCLES, "sulvo_analog")
+        run = closed_run("tracking_run", trk, t_ref0, t_clear, TRACKING_CYCLES, TRANSISTOR_TOP)
         tracking_figures(run, trk, tau, centre, presets, prerun_fb, where)
 
 
@@ -653,15 +723,18 @@ def main():
             spice.figure(key, value)
         fit = standin.fit_period(grid, freqs)
         if spice.corner() == "tt":
-            top = "sulvo_analog"
+            top = TRANSISTOR_TOP
             if os.environ.get("SULVO_LOOP_STANDIN") == "1":  # development runs only
                 (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
-                top = "sulvo_analog_standin"
-            # the tracking run beside the settling run, in its own thread and sub-folder (the longer chain at tt:
-            # design notes)
-            tracking_job = pool.submit(tracking_run, settings, tau, centre, kt, presets, fit)
-            if os.environ.get("SULVO_LOOP_TRACKING_ONLY") != "1":  # development runs only: the tracking run alone
-                whole_run(settings, tau, centre, top, presets)
+                top = STANDIN_TOP
+            # the tracking run beside the settling run, in its own thread and sub-folder, from the settling chain's
+            # open-loop run at the presets (the longer chain at tt: design notes)
+            shared = Future() if top == TRANSISTOR_TOP else None
+            tracking_job = pool.submit(tracking_run, settings, tau, centre, kt, presets, fit, shared)
+            if os.environ.get("SULVO_LOOP_TRACKING_ONLY") == "1":  # development runs only: the tracking run alone
+                share(shared, lambda: open_loop("", settings, top))
+            else:
+                whole_run(settings, tau, centre, top, presets, shared)
             tracking_job.result()
             return
         (spice.folder() / "standin.spice").write_text(standin.subcircuits(*fit))
