@@ -250,3 +250,72 @@ def test_table_reaches_one_dco_period_over_the_tap():
     codes = loop.table_codes(213e-12, measured)
     assert [c for c in codes if c[1] == 0] == [(dc, 0) for dc in range(10) if dc not in (0, 1, 8)]
     assert [c for c in codes if c[0] == 0] == [(0, 1), (0, 2), (0, 4), (0, 8), (0, 16), (0, 32), (0, 96)]
+
+
+# The transistor runs' top and the decks written for reading
+BLOCKS = ["xrefbuf", "xdco", "xmmd", "xretime", "xdtc", "xbbpd", "xdzd"]
+
+
+def instances(text):
+    return [line.split()[0] for line in text.splitlines() if line.startswith(("x", "cw_"))]
+
+
+def test_loop_top_keeps_the_loop_and_loads_ckv_in_place_of_the_output_path():
+    whole = (spice.ROOT / "circuits/sulvo_analog.spice").read_text()
+    top = loop.loop_top()
+    assert ".subckt sulvo_loop " in top and top.rstrip().endswith(".ends")
+    kept = instances(top)
+    assert all(b in kept for b in BLOCKS) and not {"xdcc", "xpostdiv", "xoutbuf", "cw_ckdcc", "cw_ckpd"} & set(kept)
+    assert set(instances(whole)) - set(kept) == {"xdcc", "xpostdiv", "xoutbuf", "cw_ckdcc", "cw_ckpd"}
+    assert loop.OUTPUT_LOAD in top and "clk_out" not in top and " s0 " not in top
+    # every kept line as the product top has it
+    assert all(line in whole.splitlines() for line in top.splitlines() if line.startswith(("x", "cw_"))
+               and line != loop.OUTPUT_LOAD)
+
+
+def test_loop_top_of_a_top_without_its_output_path_fails(tmp_path, monkeypatch):
+    circuits = tmp_path / "circuits"
+    circuits.mkdir()
+    whole = (spice.ROOT / "circuits/sulvo_analog.spice").read_text()
+    for gone in ("xpostdiv ", " s0 s1 restart"):
+        (circuits / "sulvo_analog.spice").write_text(whole.replace(gone, " "))
+        monkeypatch.setattr(spice, "ROOT", tmp_path)
+        with pytest.raises(spice.SimError):
+            loop.loop_top()
+
+
+def test_deck_ports_follow_the_top(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    loaded = loop.deck(100e-9, 300e-9, 95e-9)
+    assert "sulvo_loop\n" in loaded and "cload" not in loaded and "vs0" not in loaded
+    assert loaded.count(".subckt sulvo_loop") == 1
+    whole = loop.deck(100e-9, 300e-9, 95e-9, top="sulvo_analog")
+    assert "clk_out vdd 0 sulvo_analog\ncload clk_out 0 200f" in whole and ".subckt sulvo_loop" not in whole
+    standin_deck = loop.deck(100e-9, 300e-9, 95e-9, top=loop.STANDIN_TOP)
+    assert '.include "standin.spice"' in standin_deck and "clk_out vdd 0 sulvo_analog_standin" in standin_deck
+
+
+@pytest.mark.parametrize("corner, runs", [
+    ("tt", ["prerun", "settle", "tracking_standin_prerun", "tracking_standin_settle",
+            "tracking_transistor_trim_prerun", "tracking_run"]),
+    ("ss_cold", ["standin_prerun", "standin_settle", "transistor_prerun", "transistor_trim_prerun", "transistor_run"])])
+def test_decks_each_loop_run_in_its_folder_with_its_registers(corner, runs, tmp_path, monkeypatch):
+    from sulvo import decks
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "SIGNOFF_SEED", "SIGNOFF_DIR",
+                "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(key, "unset")
+    decks.main("loop", corner, tmp_path)
+    top = sorted(p.stem for p in tmp_path.glob("*.sp"))
+    assert top == sorted(["dco_scan", "dco_near", "dtc", "detector_coarse", "detector_fine", "dtc_table"])
+    for name in runs:
+        text = (tmp_path / name / f"{name}.sp").read_text()
+        hexes = (tmp_path / name / "preset.hex").read_text().split()
+        assert len(hexes) == len(loop.PRESET_ORDER) and text.endswith("\n.end\n")
+        assert (f"wrdata {name}.txt" in text) and ("sulvo_analog_standin" in text) == ("standin" in name)
+        if "standin" in name:
+            assert (tmp_path / name / "standin.spice").exists()
+    nominal = loop.NOMINAL[corner]
+    assert int((tmp_path / runs[-1] / "preset.hex").read_text().split()[2], 16) == nominal["trimmed"]
+    assert int((tmp_path / runs[-2] / "preset.hex").read_text().split()[1], 16) == nominal["codes"][0]

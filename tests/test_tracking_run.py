@@ -1,6 +1,7 @@
 # Tests of the tracking run's measurements: its figures over the judged cycles, the gear read off the fine codes,
 # the model's residual beside the transistor's, the run's registers and its own run folder.
 import threading
+from concurrent.futures import Future
 
 import numpy as np
 import pytest
@@ -175,36 +176,102 @@ def test_subfolder_is_the_threads_own(tmp_path, monkeypatch):
 
 def fake_chain(monkeypatch, gain, settled_fine=60, target_fine=50.3):
     """lock_on_standin around a fake transistor DCO: open-loop error in ppm from its fine gain (s a code) about the
-    code that gives 812.5 MHz; the stand-in run settled at settled_fine. Returns the fine codes it opened at."""
-    opened = []
+    code that gives 812.5 MHz; the stand-in run settled at settled_fine. Returns the fine codes it placed the
+    reference at, and the open-loop runs it made."""
+    placed, runs = [], []
     t_dco = 1 / presets.F_TARGET
 
-    def place(prefix, settings, *args, **kwargs):
-        opened.append(settings.preset_fine)
-        period = t_dco + (settings.preset_fine - target_fine) * gain
+    def open_loop(prefix, settings, *args):
+        runs.append(prefix)
+        return settings          # the fake run's waves: the registers it held
+
+    def place(prefix, waves, *args, **kwargs):
+        placed.append(waves.preset_fine)
+        period = t_dco + (waves.preset_fine - target_fine) * gain
         return 1e-7, [], (t_dco / period - 1) * 1e6, np.array([1e-7])
 
     stand_in = dict(ref=np.arange(1, 81) * 20e-9, fine=np.full(80, settled_fine), t=np.array([0, 2e-6]),
                     w={"coarse": np.array([101, 101])})
+    monkeypatch.setattr(loop_bench, "open_loop", open_loop)
     monkeypatch.setattr(loop_bench, "place_reference", place)
     monkeypatch.setattr(loop_bench, "closed_run", lambda *args: stand_in)
     monkeypatch.setattr(loop_bench, "settling_figures", lambda *args: ({"locked": 1}, np.full(80, -17e-12)))
     monkeypatch.setattr(spice, "figure", lambda name, value: None)
-    return opened
+    return placed, runs
 
 
 @pytest.mark.parametrize("gain", [83.6e-15, 54e-15])
 def test_second_trim_steps_by_the_gain_the_first_met(monkeypatch, gain):
-    opened = fake_chain(monkeypatch, gain)
+    placed, _ = fake_chain(monkeypatch, gain)
     _, second, *_ = loop_bench.lock_on_standin("tracking_", loop.Settings(), TAU, CENTRE, 68.4e-15, trims=2)
-    assert opened[1] == 60 and len(opened) == 4     # the stand-in's open-loop run, its lock, then two trims
+    assert placed[1] == 60 and len(placed) == 4     # the stand-in's open-loop run, its lock, then two trims
     assert abs(second.preset_fine - 50.3) <= 0.5               # within half an LSB of 812.5 MHz
-    one = fake_chain(monkeypatch, gain)
+    one, _ = fake_chain(monkeypatch, gain)
     _, first, *_ = loop_bench.lock_on_standin("", loop.Settings(), TAU, CENTRE, 68.4e-15)
     assert len(one) == 3 and first.preset_fine == 60 + round(-(60 - 50.3) * gain / 68.4e-15)   # the corners' trim
+
+
+def shared_run(settings):
+    start = Future()
+    start.set_result(settings)   # the fake waves of the settling chain's open-loop run at the presets
+    return start
+
+
+@pytest.mark.parametrize("target, trimmed", [(50.3, 50), (51.1, 51), (47.0, 47)])
+def test_trim_from_the_settling_chains_open_loop_run(monkeypatch, target, trimmed):
+    placed, runs = fake_chain(monkeypatch, 83.6e-15, target_fine=target)
+    at_presets = loop.Settings(preset_coarse=101, preset_fine=51)
+    _, second, *_ = loop_bench.lock_on_standin("tracking_", at_presets, TAU, CENTRE, 68.4e-15, trims=2,
+                                               start=shared_run(at_presets))
+    assert placed[1] == 51 and second.preset_fine == trimmed    # from the presets, not the stand-in's fine 60
+    # one transistor open-loop run at the trimmed codes even for a zero trim, a second only where the first missed
+    assert runs == ["tracking_standin_", "tracking_transistor_trim_"] + ["tracking_transistor_trim2_"] * (target < 49)
+    assert placed[2] == 51 + round(-(51 - target) * 83.6 / 68.4)   # the first trim by K_T
+
+
+def test_a_stand_in_lock_at_another_coarse_code_runs_its_own_open_loop(monkeypatch):
+    placed, runs = fake_chain(monkeypatch, 83.6e-15)
+    at_presets = loop.Settings(preset_coarse=100, preset_fine=51)   # the stand-in settled at coarse 101
+    loop_bench.lock_on_standin("tracking_", at_presets, TAU, CENTRE, 68.4e-15, trims=2, start=shared_run(at_presets))
+    assert placed[1] == 60 and runs[1] == "tracking_transistor_"
+
+
+def test_a_failed_shared_run_reaches_the_waiting_chain():
+    start = Future()
+    with pytest.raises(spice.SimError):
+        loop_bench.share(start, lambda: (_ for _ in ()).throw(spice.SimError("prerun failed")))
+    with pytest.raises(spice.SimError):
+        start.result(timeout=1)
+    done = Future()
+    assert loop_bench.share(done, lambda: 3) == 3 and done.result(timeout=1) == 3
 
 
 def test_trim_on_a_period_that_falls_with_fine_fails(monkeypatch):
     fake_chain(monkeypatch, -60e-15)
     with pytest.raises(spice.SimError):
         loop_bench.lock_on_standin("tracking_", loop.Settings(), TAU, CENTRE, 68.4e-15, trims=2)
+
+
+def test_half_bank_gain_of_the_grids_middle_code():
+    grid = [(100, 0), (98, 128), (99, 128), (100, 128), (101, 128), (102, 128), (100, 255)]
+    periods = np.array([1220.05, 1220.296, 1225.71, 1230.544, 1236.014, 1241.12, 1237.496]) * 1e-12
+    low = loop_bench.half_bank_gain(grid, 1 / periods, 51)
+    high = loop_bench.half_bank_gain(list(reversed(grid)), 1 / periods[::-1], 200)   # order of the points free
+    assert low == pytest.approx(10.494e-12 / 128) and high == pytest.approx(6.952e-12 / 127)
+    assert loop_bench.half_bank_gain(grid, 1 / periods, 128) == low    # 128 closes the lower half
+    assert loop_bench.half_bank_gain(grid[1:], 1 / periods[1:], 51) is None            # no fine 0 at the middle
+    falling = periods.copy()
+    falling[0] = 1240e-12
+    assert loop_bench.half_bank_gain(grid, 1 / falling, 51) is None                    # a period that falls
+
+
+@pytest.mark.parametrize("first_gain, runs", [(None, 2), (83.6e-15, 1)])
+def test_first_trim_from_the_presets_by_the_half_banks_gain(monkeypatch, first_gain, runs):
+    _, made = fake_chain(monkeypatch, 83.6e-15, target_fine=45.0)
+    at_presets = loop.Settings(preset_coarse=101, preset_fine=51)
+    _, second, *_ = loop_bench.lock_on_standin("tracking_", at_presets, TAU, CENTRE, 68.4e-15, trims=2,
+                                               start=shared_run(at_presets), first_gain=first_gain)
+    assert second.preset_fine == 45 and len(made) - 1 == runs      # K_T's trim overshoots to 44, then back
+    _, made = fake_chain(monkeypatch, 83.6e-15, settled_fine=51, target_fine=45.0)
+    loop_bench.lock_on_standin("", at_presets, TAU, CENTRE, 68.4e-15, first_gain=30e-15)   # corners: K_T
+    assert made == ["standin_", "transistor_", "transistor_trim_"]

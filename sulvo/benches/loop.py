@@ -1,7 +1,8 @@
 """Closed loop at 812.5 MHz (N = 16.25), the logic in d_cosim: presets measured from this corner's blocks, an
 open-loop run to place the reference phase, the settling run with two phase steps (1.5 tau_dz from the preset,
 0.5 tau_dz at KICK_CYCLE); at tt on transistors, beside it 32 transistor cycles at the tracking gains from a lock on
-the DCO stand-in; elsewhere on the DCO stand-in, then 16 transistor cycles from lock."""
+the DCO stand-in; elsewhere on the DCO stand-in, then 16 transistor cycles from lock. The transistor runs hold every
+loop block, with the output path (which only loads the DCO) as its measured load on ckv."""
 
 import os
 import time
@@ -174,7 +175,11 @@ def reference(t_ref0, t_stop, t_clear=()):
 # (corrector, post-divider, output buffer), which only loads the DCO's buffered ckv, replaced by that load: a MIM
 # of the corrector's input capacitance measured in the whole top. Its input drew 16.75 fC on each ckv rise and
 # 16.82 fC on each fall (9.3 fF at 1.8 V) over 79 periods of a tt open-loop run at the presets (101/51) with every
-# block; the MIM, 2 x 2 um, is 9.2 fF at tt (cap corners: 11.2 fF high, 7.5 fF low).
+# block; the MIM, 2 x 2 um, is 9.2 fF at tt (cap corners: 11.2 fF high, 7.5 fF low). Against the corrector alone
+# as the load (sense on its own output, as the DCO bench has it) the same run's feedback edges moved <= 1.5 ps and
+# its divider periods <= 9 ppm. Without the post-divider and buffer every time step sits at the T/50 cap (their
+# edges had forced 3 % rejected steps): 17 % fewer Newton iterations, and the open-loop DCO at the presets reads
+# about 300 ppm slower, an integration shift (doc/notes/loop.md).
 OUTPUT_PATH = ("xdcc ", "xpostdiv ", "xoutbuf ", "cw_ckdcc ", "cw_ckpd ")
 OUTPUT_LOAD = "xload_out ckv vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ the corrector's input, measured: 9.3 fF at tt"
 TRANSISTOR_TOP = "sulvo_loop"
@@ -185,11 +190,13 @@ def loop_top():
     """Text of sulvo_loop: circuits/sulvo_analog.spice without the output path and its ports (s0, s1, clk_out),
     OUTPUT_LOAD on ckv in its place."""
     lines = (spice.ROOT / "circuits/sulvo_analog.spice").read_text().splitlines()
-    kept = [line for line in lines if not line.startswith(OUTPUT_PATH)]
-    text = "\n".join(kept)
+    kept = [line for line in lines if not line.startswith(OUTPUT_PATH + ("* ",))]   # its own opening comment too
+    text = "\n".join(["* sulvo_loop (loop bench): sulvo_analog without the output path, its measured load on ckv in "
+                      "its place"] + kept)
     ports = ((".subckt sulvo_analog ", ".subckt sulvo_loop "), (" s0 s1 restart", " restart"),
              (" ckfb clk_out vdd vss", " ckfb vdd vss"))
-    if len(lines) - len(kept) != len(OUTPUT_PATH) or any(text.count(old) != 1 for old, _ in ports):
+    dropped = [line for line in lines if line.startswith(OUTPUT_PATH)]
+    if len(dropped) != len(OUTPUT_PATH) or any(text.count(old) != 1 for old, _ in ports):
         raise spice.SimError("circuits/sulvo_analog.spice: its output path or ports are not the ones sulvo_loop takes out")
     for old, new in ports:
         text = text.replace(old, new)
@@ -430,6 +437,8 @@ def whole_run(settings, tau, centre, top, presets, shared=None):
     cycles = int(os.environ.get("SULVO_LOOP_CYCLES", CYCLES))  # shorter development runs
     run = closed_run("settle", settings, t_ref0, t_clear, cycles, top)
     out, error = settling_figures("", run, tau, centre)
+    spice.say(f"# transistor_cycles: {TRANSISTOR_TOP}, every loop block transistors, the output path as its "
+              "measured load on ckv (a 9.2 fF MIM)")
     spice.figure("transistor_cycles", out["cycles"] if top == TRANSISTOR_TOP else 0)
     agreement.model_agreement(settings, *with_table(presets), prerun_fb, DCO_SETTLED, (run["t"], run["w"]), run["ref"], error,
                               KICK_CYCLE - 1 + model.MAP_EDGES, spice.vdd(), spice.folder(), spice.figure)
@@ -442,15 +451,29 @@ def transistor_open_loop(prefix, settings, centre, start_error):
     return place_reference(prefix, waves, centre, start_error, TRANSISTOR_SETTLED, TRANSISTOR_SPREAD_MAX)
 
 
-def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, start=None, **change):
+def half_bank_gain(grid, freqs, fine):
+    """Period per fine LSB (s) over the half of the fine bank that holds fine (codes 0-128 or 128-255), from the
+    DCO grid's middle code (pick_codes: fine 0, 128 and 255 there, taken for its neighbours too as K_T is); None
+    where the grid lacks them. The bank bows ~1.5 ps off its end-to-end line (K_T): at tt its lower half gave
+    82 fs a code and its upper 55 against K_T's 68, as the trims met (83.6 fs down from fine 60, 54 fs up from 48)."""
+    periods = {(int(c), int(f)): 1 / freq for (c, f), freq in zip(grid, freqs)}
+    ends = (0, 128) if fine <= 128 else (128, 255)
+    middle = [c for c, f in periods if f == 0 and (c, 128) in periods and (c, 255) in periods]
+    if len(middle) != 1:
+        return None
+    gain = (periods[(middle[0], ends[1])] - periods[(middle[0], ends[0])]) / (ends[1] - ends[0])
+    return gain if gain > 0 else None
+
+
+def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, start=None, first_gain=None, **change):
     """The stand-in's settling run, then the registers and reference of a transistor run started in its lock:
     (1) settling with the DCO stand-in fitted at this corner (standin.spice in the run's folder: divider, DTC and
     detectors transistors, no output path); (2) the open-loop run on every transistor at run 1's settled codes
     (fine trimmed to the transistor DCO, up to trims times, each trim and its open-loop run from the last one's
     error) and phase. start: a future of the settling chain's open-loop run at the presets (tt), which gives the
-    first trim where run 1 settled at the preset coarse code. change: the transistor run's registers beside those
-    codes. Figures printed with prefix. Returns run 1's figures, the transistor run's settings, reference edge 0,
-    its clearing pulses and the open-loop run's feedback edges."""
+    first trim, by first_gain (s a fine LSB; None: K_T), where run 1 settled at the preset coarse code. change:
+    the transistor run's registers beside those codes. Figures printed with prefix. Returns run 1's figures, the
+    transistor run's settings, reference edge 0, its clearing pulses and the open-loop run's feedback edges."""
     cycles = int(os.environ.get("SULVO_LOOP_CYCLES", STANDIN_CYCLES))  # shorter development runs
     t_ref0, t_clear, _, _ = place_reference(f"{prefix}standin_", open_loop(f"{prefix}standin_", settings, STANDIN_TOP),
                                             centre, 1.5 * tau)
@@ -471,7 +494,8 @@ def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, start=None, **ch
         # out the preset codes and DTC presets alone, which both register sets share. Its 3.2 cycles from
         # DCO_SETTLED give the first trim (the stand-in's fine code, 10 LSB off the transistor DCO's at tt, is left);
         # the open-loop run at the trimmed codes follows even for a zero trim, as the tracking comparison reads
-        # the settled periods past TRANSISTOR_SETTLED.
+        # the settled periods past TRANSISTOR_SETTLED. (At tt the DCO still drifts some +50 ppm from the one read
+        # to the other: the second trim's gain carries it.)
         second = replace(settings, **change)
         t_ref0, t_clear, dco_ppm, prerun_fb = place_reference(f"{prefix}transistor_", start.result(), centre,
                                                               phase - centre)
@@ -486,7 +510,8 @@ def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, start=None, **ch
     # A second trim steps by the fine gain the first one met on the transistor DCO (K_T from the DCO bench's fine 0
     # and 255 is an average over the bank; at tt the first trim of -12 LSB moved it 815 ppm, 1.26 times as far):
     # within half an LSB of 812.5 MHz the tracking step (0.75 LSB) holds the drift.
-    period, gain = (lambda ppm: 1 / (F_TARGET * (1 + ppm * 1e-6))), kt
+    period = lambda ppm: 1 / (F_TARGET * (1 + ppm * 1e-6))
+    gain = first_gain if from_presets and first_gain else kt
     for k in range(trims):
         trim = int(round((1 / F_TARGET - period(dco_ppm)) / gain))
         if not trim and not (from_presets and k == 0):
@@ -499,7 +524,7 @@ def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, start=None, **ch
         before = dco_ppm
         t_ref0, t_clear, dco_ppm, prerun_fb = transistor_open_loop(f"{prefix}transistor_trim{k + 1 if k else ''}_",
                                                                    second, centre, phase - centre)
-        if not trim:   # no step to measure the fine gain by: the next trim steps by K_T
+        if not trim:   # no step to measure the fine gain by: the next trim steps by the same gain
             continue
         gain = (period(dco_ppm) - period(before)) / trim
         if k + 1 < trims and not gain > 0:   # the next trim's step
@@ -546,8 +571,8 @@ def two_runs(settings, tau, centre, kt, presets):
     spice.figure("transistor_right_count", right_count)
 
     print("# row figures: locked = standin_locked and transistor_right_count and transistor_correct; "
-          "fa_actions, freq_error_ppm: the standin_settle run; transistor_cycles: the transistor_run run",
-          flush=True)
+          "fa_actions, freq_error_ppm: the standin_settle run; transistor_cycles: the transistor_run run "
+          f"({TRANSISTOR_TOP}, every loop block transistors, the output path as its measured load on ckv)", flush=True)
     spice.figure("locked", int(first["locked"] and right_count and corr["correct"]))
     spice.figure("fa_actions", first["fa_actions"])
     if np.isfinite(first["freq_error_ppm"]):
@@ -580,8 +605,10 @@ def tracking_run(settings, tau, centre, kt, presets, fit, start=None):
         (where / "standin.spice").write_text(standin.subcircuits(*fit))
         spice.figure("tracking_standin_fit_max_ps",
                      np.max(np.abs(standin.fit_residual(presets[0], presets[1], fit))) * 1e12)
+        # the first trim from the presets by the gain of the fine bank's half that holds the preset code
+        gain = half_bank_gain(presets[0], presets[1], settings.preset_fine)
         first, trk, t_ref0, t_clear, prerun_fb = lock_on_standin("tracking_", settings, tau, centre, kt, trims=2,
-                                                                 start=start, **tracking_settings())
+                                                                 start=start, first_gain=gain, **tracking_settings())
         for key, value in (("alpha_trk", trk.alpha_trk), ("beta_trk_lsb", model.tracking_step(trk)),
                            ("step_ps", model.tracking_step(trk) * N_TARGET * kt * 1e12),
                            ("gear_cycles", trk.gear_cycles), ("alpha_acq", trk.alpha_acq), ("beta_acq", trk.beta_acq)):
@@ -643,6 +670,99 @@ def tracking_figures(run, trk, tau, centre, presets, prerun_fb, where):
     spice.figure("tracking_model_residual_ps_mean", modelled[1] * 1e12)
     spice.figure("tracking_rms_difference_ps", (modelled[0] - transistor[0]) * 1e12)
     spice.figure("tracking_mean_difference_ps", (modelled[1] - transistor[1]) * 1e12)
+
+
+# decks(): the decks that follow an earlier run's result take this corner's values of the CI run of 3ddd99b:
+# presets and gains (codes, K_T, tap, fine LSB, tau_dz, window centre, stage weights), the stand-in's fit
+# (t0, tc, tf), each closed run's reference edge 0 and clearing pulse, the stand-in's lock (codes, phase) and the
+# transistor run's trimmed fine code.
+NOMINAL = {
+    "tt": dict(codes=(101, 51), kt=68.4141e-15, tap=106.661e-12, lsb=1.54277e-12, tau=386.4e-12, centre=1.84615e-12,
+               weights=(0x44a, 0x86d, 0x1112, 0x2359, 0x44be), fit=(0.701903e-9, 5.195200e-12, 6.845654e-14),
+               settle=(109.3789e-9, 13.1909e-9), standin=(103.221e-9, 8.7696e-9), lock=(101, 60, -16.9738e-12),
+               trimmed=50, run=(129.6557e-9, 32.8985e-9)),
+    "ss_cold": dict(codes=(33, 78), kt=86.4097e-15, tap=164.431e-12, lsb=2.77768e-12, tau=480.625e-12,
+                    centre=-2.34937e-12, weights=(0x39b, 0x72a, 0xe9a, 0x1e3c, 0x3acd),
+                    fit=(0.929981e-9, 8.892019e-12, 8.646303e-14), standin=(95.0446e-9, 9.7573e-9),
+                    lock=(33, 85, -36.0937e-12), trimmed=69, run=(136.8936e-9, 40.1182e-9)),
+    "ff_hot": dict(codes=(189, 220), kt=61.3483e-15, tap=76.5597e-12, lsb=0.90384e-12, tau=305.655e-12,
+                   centre=6.99863e-12, weights=(0x50f, 0xa26, 0x14c3, 0x2b29, 0x5445),
+                   fit=(0.646489e-9, 3.019985e-12, 6.136189e-14), standin=(98.2186e-9, 6.2488e-9),
+                   lock=(189, 220, 0.406859e-12), trimmed=216, run=(143.7233e-9, 46.9736e-9)),
+}
+SCAN = [(c, 128) for c in (0, 64, 192, 448, 511)]   # pick_codes' scan
+DTC_CODES = [(0, 0), (8, 0), (16, 0), (24, 0), (0, 64), (0, 127), (16, 64), (1, 0), (2, 0), (4, 0)]   # dtc_gains'
+
+
+def loop_deck(name, settings, t_ref0, cycles, reset_held=False, top=TRANSISTOR_TOP, t_clear=()):
+    """One loop run's deck as run_loop writes it (name, text), preset.hex in the folder beside it."""
+    write_preset(spice.folder(), settings)
+    t_stop = t_ref0 + (cycles + 0.8) * T_REF
+    return name, deck(t_ref0, t_stop, t_ref0 - 5e-9, reset_held, top, t_clear).replace("loop.txt", f"{name}.txt")
+
+
+def decks():
+    """Every deck main() runs at this corner, in its order; each loop run in a sub-folder of its own with its
+    preset.hex (and standin.spice), as the logic reads its registers from the run's folder. The decks that follow
+    an earlier run take NOMINAL's values, said on their first line (the tracking chain's second trim, which
+    follows only a trim that missed, is left out)."""
+    corner = spice.corner()
+    nominal = NOMINAL.get(corner, NOMINAL["tt"])
+    said = f"* nominal, not from the runs before it: the values of the CI run of 3ddd99b at {corner if corner in NOMINAL else 'tt'}"
+    coarse, fine = nominal["codes"]
+    yield "dco_scan", dco.deck(SCAN, "dco_scan")[0]
+    near = [(coarse, 0)] + [(c, 128) for c in range(coarse - 2, coarse + 3) if 2 <= c <= 509] + [(coarse, 255)]
+    yield "dco_near", f"{said} (the middle code {coarse})\n" + dco.deck(near, "dco_near")[0]
+    yield "dtc", dtc._deck(DTC_CODES, "dtc.dat")
+    yield "detector_coarse", detector.deck(np.r_[np.zeros(detector.WARMUP), detector.coarse_offsets()], spice.vdd(),
+                                           "detector_coarse.dat")
+    tau, centre = nominal["tau"], nominal["centre"]
+    fine_pass = detector.fine_offsets(detector.bracket_fill((-20e-12, 5e-12)), centre - tau, centre + tau)
+    yield "detector_fine", (f"{said} (window {(centre - tau) * 1e12:.1f} to {(centre + tau) * 1e12:.1f} ps, BBPD "
+                            "bracket -20 to 5 ps, source offsets as wanted)\n"
+                            + detector.deck(np.r_[np.zeros(detector.WARMUP), fine_pass], spice.vdd(), "detector_fine.dat"))
+    yield "dtc_table", f"{said} (tap {nominal['tap'] * 1e12:.3f} ps)\n" + dtc._deck(
+        table_codes(nominal["tap"], DTC_CODES), "dtc_table.dat")
+    settings = design(coarse, fine, nominal["kt"], nominal["tap"], nominal["lsb"], tau, weights=nominal["weights"])
+    lock_coarse, lock_fine, phase = nominal["lock"]
+    if corner == "tt":
+        with spice.subfolder("prerun"):
+            yield loop_deck("prerun", settings, FIRST_EDGE, 3.2, reset_held=True)
+        with spice.subfolder("settle"):
+            t_ref0, t_clear = nominal["settle"]
+            name, text = loop_deck("settle", settings, t_ref0, CYCLES, t_clear=[t_clear])
+            yield name, f"{said}\n{text}"
+        prefix, trimmed = "tracking_", replace(settings, preset_fine=nominal["trimmed"], **tracking_settings())
+        last, cycles = "tracking_transistor_trim_prerun", TRACKING_CYCLES
+    else:
+        prefix = ""
+        trimmed = replace(settings, preset_coarse=lock_coarse, preset_fine=nominal["trimmed"],
+                          kick_cycle=TRANSISTOR_KICK_CYCLE, fa_enable=0,
+                          kick_value=int(round(TRANSISTOR_KICK * tau * F_TARGET * model.FRAC)))
+        last, cycles = "transistor_trim_prerun", TRANSISTOR_CYCLES
+    standin_text = standin.subcircuits(*nominal["fit"])
+    for name, top, run in ((f"{prefix}standin_prerun", STANDIN_TOP, None), (f"{prefix}standin_settle", STANDIN_TOP,
+                                                                          nominal["standin"])):
+        with spice.subfolder(name) as where:
+            (where / "standin.spice").write_text(standin_text)
+            if run is None:
+                yield loop_deck(name, settings, FIRST_EDGE, 3.2, reset_held=True, top=top)
+            else:
+                deck_name, text = loop_deck(name, settings, run[0], STANDIN_CYCLES, top=top, t_clear=[run[1]])
+                yield deck_name, f"{said}\n{text}"
+    if corner != "tt":   # the open-loop run at the stand-in's lock (tt: the settling chain's run at the presets)
+        with spice.subfolder("transistor_prerun"):
+            name, text = loop_deck("transistor_prerun", replace(trimmed, preset_fine=lock_fine), FIRST_EDGE,
+                                   TRANSISTOR_PRERUN_CYCLES, reset_held=True)
+            yield name, f"{said} (the stand-in's lock {lock_coarse}/{lock_fine})\n{text}"
+    with spice.subfolder(f"{prefix}transistor_trim_prerun"):
+        name, text = loop_deck(last, trimmed, FIRST_EDGE, TRANSISTOR_PRERUN_CYCLES, reset_held=True)
+        yield name, f"{said} (fine trimmed to {nominal['trimmed']})\n{text}"
+    run_name = "tracking_run" if corner == "tt" else "transistor_run"
+    with spice.subfolder(run_name):
+        t_ref0, t_clear = nominal["run"]
+        name, text = loop_deck(run_name, trimmed, t_ref0, cycles, t_clear=[t_clear])
+        yield name, f"{said} (start phase {phase * 1e12:.1f} ps from the stand-in's lock)\n{text}"
 
 
 def main():
