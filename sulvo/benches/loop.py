@@ -179,7 +179,7 @@ def reference(t_ref0, t_stop, t_clear=()):
 # as the load (sense on its own output, as the DCO bench has it) the same run's feedback edges moved <= 1.5 ps and
 # its divider periods <= 9 ppm. Without the post-divider and buffer every time step sits at the T/50 cap (their
 # edges had forced 3 % rejected steps): 17 % fewer Newton iterations, and the open-loop DCO at the presets reads
-# about 300 ppm slower, an integration shift (doc/notes/loop.md).
+# about 280 ppm slower, a shift of the integration, not of the load (the loop note).
 OUTPUT_PATH = ("xdcc ", "xpostdiv ", "xoutbuf ", "cw_ckdcc ", "cw_ckpd ")
 OUTPUT_LOAD = "xload_out ckv vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ the corrector's input, measured: 9.3 fF at tt"
 TRANSISTOR_TOP = "sulvo_loop"
@@ -289,7 +289,7 @@ def run_loop(name, settings, t_ref0, cycles, reset_held=False, minutes=110, top=
 
 def open_loop(prefix, settings, top, cycles=3.2):
     """Open loop with the logic held in reset at the preset codes from the earliest edge 0, cycles long: its
-    waves (t, w). To 128 ns at 3.2 cycles: three feedback edges after DCO_SETTLED wherever the first one falls."""
+    waves (t, w). To 168 ns at 3.2 cycles: three feedback edges after DCO_SETTLED wherever the first one falls."""
     t, w, _ = run_loop(f"{prefix}prerun", settings, FIRST_EDGE, cycles, reset_held=True, top=top)
     return t, w
 
@@ -494,8 +494,8 @@ def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, start=None, firs
         # out the preset codes and DTC presets alone, which both register sets share. Its 3.2 cycles from
         # DCO_SETTLED give the first trim (the stand-in's fine code, 10 LSB off the transistor DCO's at tt, is left);
         # the open-loop run at the trimmed codes follows even for a zero trim, as the tracking comparison reads
-        # the settled periods past TRANSISTOR_SETTLED. (At tt the DCO still drifts some +50 ppm from the one read
-        # to the other: the second trim's gain carries it.)
+        # the settled periods past TRANSISTOR_SETTLED. (At tt the DCO's drift between the two reads and the half
+        # bank's gain error left the first trim 132 ppm off in the loop note's run; the second trim took it.)
         second = replace(settings, **change)
         t_ref0, t_clear, dco_ppm, prerun_fb = place_reference(f"{prefix}transistor_", start.result(), centre,
                                                               phase - centre)

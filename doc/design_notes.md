@@ -217,4 +217,4 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 |---|---|---|
 | The first tracking run (development run `build/sim/track-tt`, 7a52d83) drifted from −17 to −91 ps over its 32 cycles (residual 21.7 ps RMS about −59.3 ps, all inside the window, 0 aid actions); the bench gave no figure ("codes changed in only 14 of 33 reference cycles") and, read offline, the model had no BBPD zero ("the decisions never change"). | The fine trim (open-loop error over the DCO bench's K_T, 68.4 fs, the mean over the bank) stepped −12 LSB from the stand-in's lock at fine 60 and moved the transistor DCO by 815 ppm for the 646 asked: it started 169 ppm fast, 3.4 ps a cycle against the 0.83 ps tracking step, which the integral (12/256 LSB a cycle) takes ~50 cycles to absorb. At the tracking gains the fine code holds for cycles at a time, and the update delay asked for a change in half the cycles. | A second trim for the tracking run, stepped by the fine gain the first one met (+2 LSB: +60.8 ppm, 0.38 LSB past the proportional step; the corners keep one trim). The update delay from eight code changes (`MIN_CODE_CHANGES`). |
 | The second run (`build/sim/track-tt2`) held −22 ps on transistors (2.94 ps RMS) but the model drifted 1.3 ps a cycle to −62 ps: `tracking_residual_agreement` +9.52 ps against its ±1 ps. | The model's DCO at the presets came from the open-loop run's last feedback period (1230.568 ps), 0.076 ps (62 ppm) short of the mean of its four settled periods (1230.644 ps): those periods scatter by about ±0.1 ps a DCO period past 145 ns. The acquisition runs' 20 ps steps hide such an error; the tracking integral does not. | The tracking comparison takes the mean of the settled open-loop periods (`preset_period(average=True)`): +0.25 ps (model 3.19 ps RMS about −24.52 ps) on that run's saved waves, offline, and +0.25 ps in the next bench run (`build/sim/loop-tt` of the merged main, the same transistor figures). The settling runs' comparisons keep the last period: with the mean, tt's reads 22.2 % again (model agreement, attempt 3). |
-| The tracking chain is the longer of the bench's two chains at tt: 19.4 min wall against the settling chain's 15.8 (run `build/sim/track-tt2`), so the bench's wall grew by about 3.5 min. | The stand-in's straight-line fit is 1.38 ps off the DCO bench's grid at its worst code, and its lock at fine 60 lay 10 LSB off the transistor DCO's (fine 50): two trims and three transistor open-loop runs of 7.2 cycles (1.7–1.9 min each) follow an 80-cycle stand-in run (6.1 min). | Not made yet: the first trim from the settling chain's own open-loop run at the presets (−48.9 ppm at fine 51 in the same bench), or open-loop runs of 3.2 cycles at tt, would cut it below the settling chain. |
+| The tracking chain is the longer of the bench's two chains at tt: 19.4 min wall against the settling chain's 15.8 (run `build/sim/track-tt2`), so the bench's wall grew by about 3.5 min. | The stand-in's straight-line fit is 1.38 ps off the DCO bench's grid at its worst code, and its lock at fine 60 lay 10 LSB off the transistor DCO's (fine 50): two trims and three transistor open-loop runs of 7.2 cycles (1.7–1.9 min each) follow an 80-cycle stand-in run (6.1 min). | The first trim comes from the settling chain's own open-loop run at the presets, by the gain of the fine bank's half that holds the preset code (82 fs a code at tt against K_T's 68.4), and the transistor runs hold every loop block with the output path as its measured load on ckv (a 9.2 fF MIM): tracking chain 18.2 CPU-min against 27.9, settling chain 13.8 against 23.3, at tt on one machine the same day (`build/sim/base-tt`, `build/sim/after-tt`; [loop note](notes/loop.md)). |
