@@ -174,15 +174,21 @@ def test_subfolder_is_the_threads_own(tmp_path, monkeypatch):
                 pass
 
 
+TRK_TOP, CORNER_TOP = loop_bench.TRANSISTOR_TOP, loop_bench.WHOLE_TOP
+tops = []   # the top of each open-loop run fake_chain's chain made
+
+
 def fake_chain(monkeypatch, gain, settled_fine=60, target_fine=50.3):
     """lock_on_standin around a fake transistor DCO: open-loop error in ppm from its fine gain (s a code) about the
     code that gives 812.5 MHz; the stand-in run settled at settled_fine. Returns the fine codes it placed the
     reference at, and the open-loop runs it made."""
     placed, runs = [], []
+    tops.clear()
     t_dco = 1 / presets.F_TARGET
 
-    def open_loop(prefix, settings, *args):
+    def open_loop(prefix, settings, top, *args):
         runs.append(prefix)
+        tops.append(top)
         return settings          # the fake run's waves: the registers it held
 
     def place(prefix, waves, *args, **kwargs):
@@ -203,12 +209,13 @@ def fake_chain(monkeypatch, gain, settled_fine=60, target_fine=50.3):
 @pytest.mark.parametrize("gain", [83.6e-15, 54e-15])
 def test_second_trim_steps_by_the_gain_the_first_met(monkeypatch, gain):
     placed, _ = fake_chain(monkeypatch, gain)
-    _, second, *_ = loop_bench.lock_on_standin("tracking_", loop.Settings(), TAU, CENTRE, 68.4e-15, trims=2)
+    _, second, *_ = loop_bench.lock_on_standin("tracking_", loop.Settings(), TAU, CENTRE, 68.4e-15, TRK_TOP, trims=2)
     assert placed[1] == 60 and len(placed) == 4     # the stand-in's open-loop run, its lock, then two trims
     assert abs(second.preset_fine - 50.3) <= 0.5               # within half an LSB of 812.5 MHz
     one, _ = fake_chain(monkeypatch, gain)
-    _, first, *_ = loop_bench.lock_on_standin("", loop.Settings(), TAU, CENTRE, 68.4e-15)
+    _, first, *_ = loop_bench.lock_on_standin("", loop.Settings(), TAU, CENTRE, 68.4e-15, CORNER_TOP)
     assert len(one) == 3 and first.preset_fine == 60 + round(-(60 - 50.3) * gain / 68.4e-15)   # the corners' trim
+    assert tops == [loop_bench.STANDIN_TOP, CORNER_TOP, CORNER_TOP]     # the corners' runs from lock: the whole top
 
 
 def shared_run(settings):
@@ -221,7 +228,7 @@ def shared_run(settings):
 def test_trim_from_the_settling_chains_open_loop_run(monkeypatch, target, trimmed):
     placed, runs = fake_chain(monkeypatch, 83.6e-15, target_fine=target)
     at_presets = loop.Settings(preset_coarse=101, preset_fine=51)
-    _, second, *_ = loop_bench.lock_on_standin("tracking_", at_presets, TAU, CENTRE, 68.4e-15, trims=2,
+    _, second, *_ = loop_bench.lock_on_standin("tracking_", at_presets, TAU, CENTRE, 68.4e-15, TRK_TOP, trims=2,
                                                start=shared_run(at_presets))
     assert placed[1] == 51 and second.preset_fine == trimmed    # from the presets, not the stand-in's fine 60
     # one transistor open-loop run at the trimmed codes even for a zero trim, a second only where the first missed
@@ -232,7 +239,7 @@ def test_trim_from_the_settling_chains_open_loop_run(monkeypatch, target, trimme
 def test_a_stand_in_lock_at_another_coarse_code_runs_its_own_open_loop(monkeypatch):
     placed, runs = fake_chain(monkeypatch, 83.6e-15)
     at_presets = loop.Settings(preset_coarse=100, preset_fine=51)   # the stand-in settled at coarse 101
-    loop_bench.lock_on_standin("tracking_", at_presets, TAU, CENTRE, 68.4e-15, trims=2, start=shared_run(at_presets))
+    loop_bench.lock_on_standin("tracking_", at_presets, TAU, CENTRE, 68.4e-15, TRK_TOP, trims=2, start=shared_run(at_presets))
     assert placed[1] == 60 and runs[1] == "tracking_transistor_"
 
 
@@ -249,7 +256,7 @@ def test_a_failed_shared_run_reaches_the_waiting_chain():
 def test_trim_on_a_period_that_falls_with_fine_fails(monkeypatch):
     fake_chain(monkeypatch, -60e-15)
     with pytest.raises(spice.SimError):
-        loop_bench.lock_on_standin("tracking_", loop.Settings(), TAU, CENTRE, 68.4e-15, trims=2)
+        loop_bench.lock_on_standin("tracking_", loop.Settings(), TAU, CENTRE, 68.4e-15, TRK_TOP, trims=2)
 
 
 def test_half_bank_gain_of_the_grids_middle_code():
@@ -269,9 +276,9 @@ def test_half_bank_gain_of_the_grids_middle_code():
 def test_first_trim_from_the_presets_by_the_half_banks_gain(monkeypatch, first_gain, runs):
     _, made = fake_chain(monkeypatch, 83.6e-15, target_fine=45.0)
     at_presets = loop.Settings(preset_coarse=101, preset_fine=51)
-    _, second, *_ = loop_bench.lock_on_standin("tracking_", at_presets, TAU, CENTRE, 68.4e-15, trims=2,
+    _, second, *_ = loop_bench.lock_on_standin("tracking_", at_presets, TAU, CENTRE, 68.4e-15, TRK_TOP, trims=2,
                                                start=shared_run(at_presets), first_gain=first_gain)
     assert second.preset_fine == 45 and len(made) - 1 == runs      # K_T's trim overshoots to 44, then back
     _, made = fake_chain(monkeypatch, 83.6e-15, settled_fine=51, target_fine=45.0)
-    loop_bench.lock_on_standin("", at_presets, TAU, CENTRE, 68.4e-15, first_gain=30e-15)   # corners: K_T
+    loop_bench.lock_on_standin("", at_presets, TAU, CENTRE, 68.4e-15, CORNER_TOP, first_gain=30e-15)   # corners: K_T
     assert made == ["standin_", "transistor_", "transistor_trim_"]

@@ -1,8 +1,8 @@
 """Closed loop at 812.5 MHz (N = 16.25), the logic in d_cosim: presets measured from this corner's blocks, an
 open-loop run to place the reference phase, the settling run with two phase steps (1.5 tau_dz from the preset,
 0.5 tau_dz at KICK_CYCLE); at tt on transistors, beside it 32 transistor cycles at the tracking gains from a lock on
-the DCO stand-in; elsewhere on the DCO stand-in, then 16 transistor cycles from lock. The transistor runs hold every
-loop block, with the output path (which only loads the DCO) as its measured load on ckv."""
+the DCO stand-in; elsewhere on the DCO stand-in, then 16 transistor cycles from lock. tt's transistor runs hold every
+loop block with the output path (which only loads the DCO) as its measured load on ckv; the corners' the whole top."""
 
 import os
 import time
@@ -171,7 +171,7 @@ def reference(t_ref0, t_stop, t_clear=()):
     return "pwl(" + " ".join(f"{time:.6e} {level * spice.vdd():g}" for time, level in points) + ")"
 
 
-# The transistor runs' top (bench code): sulvo_analog's loop blocks, every one transistors, with the output path
+# tt's transistor runs' top (bench code): sulvo_analog's loop blocks, every one transistors, with the output path
 # (corrector, post-divider, output buffer), which only loads the DCO's buffered ckv, replaced by that load: a MIM
 # of the corrector's input capacitance measured in the whole top. Its input drew 16.75 fC on each ckv rise and
 # 16.82 fC on each fall (9.3 fF at 1.8 V) over 79 periods of a tt open-loop run at the presets (101/51) with every
@@ -182,7 +182,10 @@ def reference(t_ref0, t_stop, t_clear=()):
 # about 280 ppm slower, a shift of the integration, not of the load (the loop note).
 OUTPUT_PATH = ("xdcc ", "xpostdiv ", "xoutbuf ", "cw_ckdcc ", "cw_ckpd ")
 OUTPUT_LOAD = "xload_out ckv vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ the corrector's input, measured: 9.3 fF at tt"
-TRANSISTOR_TOP = "sulvo_loop"
+TRANSISTOR_TOP = "sulvo_loop"   # tt's transistor runs
+# The corners' runs from lock keep the whole top: on sulvo_loop the ss_cold run's model comparison read 33.3 %
+# against 3.5 % (its 18 cycles judge the step's settling by whole 20 ns cycles; the loop note).
+WHOLE_TOP = "sulvo_analog"
 STANDIN_TOP = "sulvo_analog_standin"
 
 
@@ -444,10 +447,10 @@ def whole_run(settings, tau, centre, top, presets, shared=None):
                               KICK_CYCLE - 1 + model.MAP_EDGES, spice.vdd(), spice.folder(), spice.figure)
 
 
-def transistor_open_loop(prefix, settings, centre, start_error):
-    """The open-loop run of a transistor run started in lock, placed: TRANSISTOR_PRERUN_CYCLES read from
+def transistor_open_loop(prefix, settings, centre, start_error, top):
+    """The open-loop run of a transistor run started in lock on top, placed: TRANSISTOR_PRERUN_CYCLES read from
     TRANSISTOR_SETTLED (place_reference's returns)."""
-    waves = open_loop(prefix, settings, TRANSISTOR_TOP, TRANSISTOR_PRERUN_CYCLES)
+    waves = open_loop(prefix, settings, top, TRANSISTOR_PRERUN_CYCLES)
     return place_reference(prefix, waves, centre, start_error, TRANSISTOR_SETTLED, TRANSISTOR_SPREAD_MAX)
 
 
@@ -465,10 +468,10 @@ def half_bank_gain(grid, freqs, fine):
     return gain if gain > 0 else None
 
 
-def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, start=None, first_gain=None, **change):
+def lock_on_standin(prefix, settings, tau, centre, kt, top, trims=1, start=None, first_gain=None, **change):
     """The stand-in's settling run, then the registers and reference of a transistor run started in its lock:
     (1) settling with the DCO stand-in fitted at this corner (standin.spice in the run's folder: divider, DTC and
-    detectors transistors, no output path); (2) the open-loop run on every transistor at run 1's settled codes
+    detectors transistors, no output path); (2) the open-loop run on top, every block transistors, at run 1's settled codes
     (fine trimmed to the transistor DCO, up to trims times, each trim and its open-loop run from the last one's
     error) and phase. start: a future of the settling chain's open-loop run at the presets (tt), which gives the
     first trim, by first_gain (s a fine LSB; None: K_T), where run 1 settled at the preset coarse code. change:
@@ -502,7 +505,7 @@ def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, start=None, firs
     else:
         second = replace(settings, preset_coarse=coarse, preset_fine=fine, **change)
         t_ref0, t_clear, dco_ppm, prerun_fb = transistor_open_loop(f"{prefix}transistor_", second, centre,
-                                                                   phase - centre)
+                                                                   phase - centre, top)
     # The stand-in is fitted to the DCO bench's grid, and the transistor DCO in the loop deck ran 1207 ppm
     # slow of it at run 1's codes (ss_cold): started there, the run drifts 24 ps a cycle against a 20 ps
     # proportional step. In lock means at the transistor DCO's own codes for 812.5 MHz: fine moved by the
@@ -523,7 +526,7 @@ def lock_on_standin(prefix, settings, tau, centre, kt, trims=1, start=None, firs
         second = replace(second, preset_fine=fine)
         before = dco_ppm
         t_ref0, t_clear, dco_ppm, prerun_fb = transistor_open_loop(f"{prefix}transistor_trim{k + 1 if k else ''}_",
-                                                                   second, centre, phase - centre)
+                                                                   second, centre, phase - centre, top)
         if not trim:   # no step to measure the fine gain by: the next trim steps by the same gain
             continue
         gain = (period(dco_ppm) - period(before)) / trim
@@ -546,11 +549,11 @@ def two_runs(settings, tau, centre, kt, presets):
     # and at ff_hot (T/4 = 308 ps against tau_dz = 311 ps) that put it on the window's edge and set off the aid
     # at the release (loop-ff_hot development run: coarse 190 -> 189 at edge 0, the run thrown out of lock).
     first, second, t_ref0, t_clear, prerun_fb = lock_on_standin(
-        "", settings, tau, centre, kt, kick_cycle=TRANSISTOR_KICK_CYCLE,
+        "", settings, tau, centre, kt, WHOLE_TOP, kick_cycle=TRANSISTOR_KICK_CYCLE,
         kick_value=int(round(kick * F_TARGET * model.FRAC)), fa_enable=0)
     spice.figure("transistor_kick_cycle", TRANSISTOR_KICK_CYCLE)
     spice.figure("transistor_kick_ps", kick * 1e12)
-    run = closed_run("transistor_run", second, t_ref0, t_clear, TRANSISTOR_CYCLES, TRANSISTOR_TOP)
+    run = closed_run("transistor_run", second, t_ref0, t_clear, TRANSISTOR_CYCLES, WHOLE_TOP)
     # logic cycle j's step acts on feedback edge j + 2 + MAP_EDGES (index j + 1 + MAP_EDGES)
     kick_index = TRANSISTOR_KICK_CYCLE + 1 + model.MAP_EDGES
     held = model.MAP_EDGES
@@ -571,8 +574,8 @@ def two_runs(settings, tau, centre, kt, presets):
     spice.figure("transistor_right_count", right_count)
 
     print("# row figures: locked = standin_locked and transistor_right_count and transistor_correct; "
-          "fa_actions, freq_error_ppm: the standin_settle run; transistor_cycles: the transistor_run run "
-          f"({TRANSISTOR_TOP}, every loop block transistors, the output path as its measured load on ckv)", flush=True)
+          "fa_actions, freq_error_ppm: the standin_settle run; transistor_cycles: the transistor_run run",
+          flush=True)
     spice.figure("locked", int(first["locked"] and right_count and corr["correct"]))
     spice.figure("fa_actions", first["fa_actions"])
     if np.isfinite(first["freq_error_ppm"]):
@@ -607,8 +610,9 @@ def tracking_run(settings, tau, centre, kt, presets, fit, start=None):
                      np.max(np.abs(standin.fit_residual(presets[0], presets[1], fit))) * 1e12)
         # the first trim from the presets by the gain of the fine bank's half that holds the preset code
         gain = half_bank_gain(presets[0], presets[1], settings.preset_fine)
-        first, trk, t_ref0, t_clear, prerun_fb = lock_on_standin("tracking_", settings, tau, centre, kt, trims=2,
-                                                                 start=start, first_gain=gain, **tracking_settings())
+        first, trk, t_ref0, t_clear, prerun_fb = lock_on_standin(
+            "tracking_", settings, tau, centre, kt, TRANSISTOR_TOP, trims=2, start=start, first_gain=gain,
+            **tracking_settings())
         for key, value in (("alpha_trk", trk.alpha_trk), ("beta_trk_lsb", model.tracking_step(trk)),
                            ("step_ps", model.tracking_step(trk) * N_TARGET * kt * 1e12),
                            ("gear_cycles", trk.gear_cycles), ("alpha_acq", trk.alpha_acq), ("beta_acq", trk.beta_acq)):
@@ -750,18 +754,19 @@ def decks():
             else:
                 deck_name, text = loop_deck(name, settings, run[0], STANDIN_CYCLES, top=top, t_clear=[run[1]])
                 yield deck_name, f"{said}\n{text}"
+    top = TRANSISTOR_TOP if corner == "tt" else WHOLE_TOP
     if corner != "tt":   # the open-loop run at the stand-in's lock (tt: the settling chain's run at the presets)
         with spice.subfolder("transistor_prerun"):
             name, text = loop_deck("transistor_prerun", replace(trimmed, preset_fine=lock_fine), FIRST_EDGE,
-                                   TRANSISTOR_PRERUN_CYCLES, reset_held=True)
+                                   TRANSISTOR_PRERUN_CYCLES, reset_held=True, top=top)
             yield name, f"{said} (the stand-in's lock {lock_coarse}/{lock_fine})\n{text}"
     with spice.subfolder(f"{prefix}transistor_trim_prerun"):
-        name, text = loop_deck(last, trimmed, FIRST_EDGE, TRANSISTOR_PRERUN_CYCLES, reset_held=True)
+        name, text = loop_deck(last, trimmed, FIRST_EDGE, TRANSISTOR_PRERUN_CYCLES, reset_held=True, top=top)
         yield name, f"{said} (fine trimmed to {nominal['trimmed']})\n{text}"
     run_name = "tracking_run" if corner == "tt" else "transistor_run"
     with spice.subfolder(run_name):
         t_ref0, t_clear = nominal["run"]
-        name, text = loop_deck(run_name, trimmed, t_ref0, cycles, t_clear=[t_clear])
+        name, text = loop_deck(run_name, trimmed, t_ref0, cycles, top=top, t_clear=[t_clear])
         yield name, f"{said} (start phase {phase * 1e12:.1f} ps from the stand-in's lock)\n{text}"
 
 

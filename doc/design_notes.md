@@ -48,6 +48,7 @@ transistor run.
 | The transistor run from lock (run 2 of the corners' two runs) stopped in its open-loop run at ff_hot: feedback periods spread 5.7 ps after 65 ns (development run at preset codes 190/175). | The retime and DTC path's delay alternated by 2.9 ps from one divider cycle to the next (ckfb − ckdiv 1686.0, 1683.1, 1685.5, 1682.8 ps, codes held) while ckdiv's periods spread 0.8 ps: the DCO had settled. The alternation's own cause is not found yet. | The open-loop run judges the DCO on ckdiv's periods (still within 5 ps) and prints the feedback spread. |
 | Run 2 at ss_cold, started at run 1's settled codes (33/87), read a right count and sign but not locked: 62 % of the 0.5 τ_dz step still left after 11 cycles, the fine code falling every cycle from 101 to 60 (loop-ss_cold development run). | The stand-in is fitted to the DCO bench's grid; the transistor DCO in the loop deck ran 1428 ppm slow of it at those codes, read at 70–110 ns (1207 ppm once settled; ff_hot at its preset codes: 1049 ppm slow), a drift of 29 ps a cycle against the 20 ps proportional step. | Run 2 starts at the transistor DCO's own codes for 812.5 MHz: the fine preset moved by the open-loop run's error over K_T, and the reference placed again in a second open-loop run at those codes (ss_cold: −1207 → +112 ppm, fine 87 → 70; ff_hot: −1170 → −133 ppm, 178 → 154). |
 | The second open-loop run at ss_cold stopped: ckdiv's periods spread 5.3 ps at 69–108 ns (19694.2, 19690.0, 19684.6 ps). | At ss_cold the DCO's bank drains still moved its period 4–5 ps a divider cycle there; at ff_hot it had settled within 1.4 ps. | Run 2's open-loop runs last 7.2 cycles and are read from 145 ns (spreads 0.6–1.3 ps at 150–164 ns), so the trim reads the settled frequency; tt's stays at 3.2 cycles from 65 ns. |
+| The corners' runs from lock on the loop's blocks with the output path as its measured load (as tt's now run) read model agreement 33.3 % at ss_cold against 3.5 % (loop development run `build/sim/after-ss_cold`; lock, frequency and aid rows met). | The 18-cycle run's step settling is judged in whole 20 ns cycles: the run settled one cycle apart from the model, its BBPD zero read at −37.3 ps against −24.9 (the top without the post-divider and buffer integrates the ring ~280 ppm slower at the presets). | The corners keep the whole top ([loop note](notes/loop.md)). |
 | The corners' transistor run at ff_hot (after the detector window's BBPD fill moved τ_dz and the centre by a few ps) read locked = 0: the aid acted at edge 0 (coarse 190 → 189), edges 2–4 at −365 to −422 ps, model comparison void (loop-ff_hot development run). | Edge 0 is the last cycle held in reset, when the divider counts 16 against 16.25: it carries a quarter period (308 ps at ff_hot) on top of the in-lock start, against τ_dz = 311 ps: on the window's edge, so a few ps decide whether the aid fires at the release. | The aid is off in run 2, which judges the count and the bang-bang correction; run 1 judges the aid. |
 | Spur rows, attempt 1 of 3 (loop settings): at ss_cold −26.5 dBc at N = 16 + 1/64; in five mismatch samples at tt −19.5 to −30.0 dBc and 1.02–3.23 % gain error (spur bench, clean-clone CI run of 48ab202; 4919906 gave −26.3 dBc at ss_cold and the samples in README). | The DTC's binary coarse stages miss 2^k taps (13 ps coarse INL at ss_cold; up to 29 ps under mismatch), directly and by biasing the sign-sign gain LMS at slow fractions (details in the model note). | Tried in the model on the measured tables: gain step μ_g 2–7, ratio LMS on (μ_r = 3), longer settling: none meets −35 dBc. Left failing; the next attempts are in the DTC circuit (stage sizing or segmented taps, with its layout) or a stage-weight calibration in the logic. |
 | Spur rows, attempt 2 of 3 (stage-weight calibration): fractional_spur_mismatch −19.5 to −30 dBc and dtc_gain_error_mismatch 1.0–3.2 % in the five tt samples, −26.3 dBc at ss_cold (clean-clone CI run of 4919906). | The logic mapped the residue as if coarse stage k were 2^k taps; each stage's mux and bypass miss that by 5–30 ps under mismatch (13 ps coarse INL at ss_cold), which acts directly and biases the gain LMS. | dtc_map searches learned stage weights w_k (u12.4 fine LSBs, MSB first) and the LMS learns them (sign-sign, regressor dc_k − ½), presets 2^k taps; the fine ratio's LMS removed; a remainder past 1.5 fine ranges sets cal_error (a gain twice too large read locked through the saturated line) (doc/notes/rtl.md). Model on that run's spur tables, μ_w = 4, 2^k presets: samples −37.4, −42.6, −33.8, −41.2, −37.2 dBc (k16 gain +0.69, +0.91, −1.27, −2.29, +0.09 %), tt −36.1, ff_hot −43.9, ss_cold −27.2 dBc; measured presets within 1 dB. Not met: ss_cold (k1), sample 3 (−33.8 dBc), the gain row in samples 3 and 4; the weights drift with g along their shared scale at few-residue channels (sample 3 at k8: g +50 % by the bench's 20 384 cycles, out of the window after ~30 000), so mu_w resets to 0. What is left is the fine stage's INL (6 ps at tt, 16 ps at ss_cold): with it made linear the model reaches −41.4 dBc or below on every table, the next attempt. Spur bench not rerun on the schematic. |
