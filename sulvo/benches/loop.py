@@ -676,23 +676,23 @@ def tracking_figures(run, trk, tau, centre, presets, prerun_fb, where):
     spice.figure("tracking_mean_difference_ps", (modelled[1] - transistor[1]) * 1e12)
 
 
-# decks(): the decks that follow an earlier run's result take this corner's values of the CI run of 3ddd99b:
-# presets and gains (codes, K_T, tap, fine LSB, tau_dz, window centre, stage weights), the stand-in's fit
-# (t0, tc, tf), each closed run's reference edge 0 and clearing pulse, the stand-in's lock (codes, phase) and the
-# transistor run's trimmed fine code.
+# decks(): the decks that follow an earlier run's result take this corner's values of a bench run ("run"): presets
+# and gains (codes, K_T, tap, fine LSB, tau_dz, window centre, stage weights), the stand-in's fit (t0, tc, tf), each
+# closed run's reference edge 0 and clearing pulse, the stand-in's lock (codes, phase) and the transistor run's
+# trimmed fine code. tt's from the bench on sulvo_loop, the corners' from the CI run of 3ddd99b.
 NOMINAL = {
-    "tt": dict(codes=(101, 51), kt=68.4141e-15, tap=106.661e-12, lsb=1.54277e-12, tau=386.4e-12, centre=1.84615e-12,
+    "tt": dict(run="the development run after-tt of the loop note", codes=(101, 51), kt=68.4141e-15, tap=106.661e-12, lsb=1.54277e-12, tau=386.4e-12, centre=1.84615e-12,
                weights=(0x44a, 0x86d, 0x1112, 0x2359, 0x44be), fit=(0.701903e-9, 5.195200e-12, 6.845654e-14),
-               settle=(109.3789e-9, 13.1909e-9), standin=(103.221e-9, 8.7696e-9), lock=(101, 60, -16.9738e-12),
-               trimmed=50, run=(129.6557e-9, 32.8985e-9)),
-    "ss_cold": dict(codes=(33, 78), kt=86.4097e-15, tap=164.431e-12, lsb=2.77768e-12, tau=480.625e-12,
+               settle=(109.4181e-9, 13.1931e-9), standin=(103.221e-9, 8.7696e-9), lock=(101, 60, -16.9738e-12),
+               trimmed=47, closed=(129.6594e-9, 32.8989e-9)),
+    "ss_cold": dict(run="the CI run of 3ddd99b", codes=(33, 78), kt=86.4097e-15, tap=164.431e-12, lsb=2.77768e-12, tau=480.625e-12,
                     centre=-2.34937e-12, weights=(0x39b, 0x72a, 0xe9a, 0x1e3c, 0x3acd),
                     fit=(0.929981e-9, 8.892019e-12, 8.646303e-14), standin=(95.0446e-9, 9.7573e-9),
-                    lock=(33, 85, -36.0937e-12), trimmed=69, run=(136.8936e-9, 40.1182e-9)),
-    "ff_hot": dict(codes=(189, 220), kt=61.3483e-15, tap=76.5597e-12, lsb=0.90384e-12, tau=305.655e-12,
+                    lock=(33, 85, -36.0937e-12), trimmed=69, closed=(136.8936e-9, 40.1182e-9)),
+    "ff_hot": dict(run="the CI run of 3ddd99b", codes=(189, 220), kt=61.3483e-15, tap=76.5597e-12, lsb=0.90384e-12, tau=305.655e-12,
                    centre=6.99863e-12, weights=(0x50f, 0xa26, 0x14c3, 0x2b29, 0x5445),
                    fit=(0.646489e-9, 3.019985e-12, 6.136189e-14), standin=(98.2186e-9, 6.2488e-9),
-                   lock=(189, 220, 0.406859e-12), trimmed=216, run=(143.7233e-9, 46.9736e-9)),
+                   lock=(189, 220, 0.406859e-12), trimmed=216, closed=(143.7233e-9, 46.9736e-9)),
 }
 SCAN = [(c, 128) for c in (0, 64, 192, 448, 511)]   # pick_codes' scan
 DTC_CODES = [(0, 0), (8, 0), (16, 0), (24, 0), (0, 64), (0, 127), (16, 64), (1, 0), (2, 0), (4, 0)]   # dtc_gains'
@@ -712,7 +712,7 @@ def decks():
     follows only a trim that missed, is left out)."""
     corner = spice.corner()
     nominal = NOMINAL.get(corner, NOMINAL["tt"])
-    said = f"* nominal, not from the runs before it: the values of the CI run of 3ddd99b at {corner if corner in NOMINAL else 'tt'}"
+    said = f"* nominal, not from the runs before it: {nominal['run']} at {corner if corner in NOMINAL else 'tt'}"
     coarse, fine = nominal["codes"]
     yield "dco_scan", dco.deck(SCAN, "dco_scan")[0]
     near = [(coarse, 0)] + [(c, 128) for c in range(coarse - 2, coarse + 3) if 2 <= c <= 509] + [(coarse, 255)]
@@ -765,7 +765,7 @@ def decks():
         yield name, f"{said} (fine trimmed to {nominal['trimmed']})\n{text}"
     run_name = "tracking_run" if corner == "tt" else "transistor_run"
     with spice.subfolder(run_name):
-        t_ref0, t_clear = nominal["run"]
+        t_ref0, t_clear = nominal["closed"]
         name, text = loop_deck(run_name, trimmed, t_ref0, cycles, top=top, t_clear=[t_clear])
         yield name, f"{said} (start phase {phase * 1e12:.1f} ps from the stand-in's lock)\n{text}"
 
