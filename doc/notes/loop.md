@@ -78,8 +78,9 @@ gone with the run; every other figure name is printed as before.
 **Corners.** Tried on the corners' runs from lock too (development run `build/sim/after-ss_cold`, load 4–9):
 stand-in runs the same to the last digit, lock, frequency (+2.28 ppm) and aid rows met, transistor run 240.3 s
 against 320.3 in CI (82 629 Newton iterations against 96 086), but model agreement 33.3 % against 3.5 % (row 20 %):
-the 18-cycle run's settling after its 0.5 τ_dz step is judged in whole 20 ns cycles, and one cycle moved (model 160
-ns against the run's), with the BBPD zero read off the run at −37.3 ps against −24.9. A row that passed would fail,
+the 18-cycle run's settling after its 0.5 τ_dz step is judged in whole 20 ns cycles, and one cycle moved
+(model_settle2_ns 140 → 160, model_error_bb_step_settle_pct 0 → 33.3), with the BBPD zero read off the run at
+−37.3 ps against −24.9. A row that passed would fail,
 so the corners keep the whole top: their decks are the CI run's (decks() at ss_cold and ff_hot against the CI run of
 3ddd99b: only the co-simulation library's path and the last digit of the nominal reference phase differ), their
 figures that run's; not rerun.
@@ -93,7 +94,7 @@ two runs but leave no spare triple and move the comparison's period; not made.
 
 **Decks for reading.** `python3 -m sulvo.decks loop CORNER OUT` writes the presets' decks in OUT and each loop run
 in OUT/NAME/ with its preset.hex (and standin.spice): the logic reads its registers from the run's folder. The decks
-that follow an earlier run take the CI run's values at that corner (`NOMINAL`), said on their first line; the
-tracking chain's second trim is left out.
+that follow an earlier run take a bench run's values at that corner (`NOMINAL`: tt's from after-tt, the corners'
+from the CI run of 3ddd99b), said on their first line; the tracking chain's second trim is left out.
 
 Not run: ff_hot; the corners on the kept top (their decks diffed, above); the whole sign-off.
