@@ -21,8 +21,8 @@ T_REF = 1 / 50e6
 FINE = 128                   # fine code of the kicked ring: mid-range, as in lock
 KICKS = 20                   # alternately into n3 and n1 (n2 has n3's stage and load)
 PAIR_PHASE_TOLERANCE = 0.03  # of a cycle between a kick in the 4 fC and the 8 fC run (earlier kicks move it)
-RING_MHZ = {"tt": 813.0, "ss_cold": 803.9, "ff_hot": 808.5}   # the ring at (FINE_BAND, FINE), noise runs of 3c389eb,
-                                                               # dde6744, c40db4f: sets the kick times
+RING_MHZ = {"tt": 813.0, "ss_cold": 803.9, "ff_hot": 808.5}   # the ring at (FINE_BAND, FINE) in the noise runs:
+                                                               # sets the kick times
 KICK_START = dco.START         # first kick once the bank's drains have recovered from power-up, as the DCO bench
                                # waits: from 40 ns the first pair at ss_cold read 1.51 (n3) and 0.73 (n1) at one
                                # phase, the later pairs 0.93 and 1.13 (the sensitivity itself still moving)

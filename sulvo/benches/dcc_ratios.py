@@ -19,7 +19,7 @@ DIV_RUN = 0.9e-6
 SETTLED = 300e-9         # duty is judged from here: the corrector's settling time from its preset
 RATIO_FROM = 20e-9       # the ratio is checked from here, through the corrector's settling: clk_out's short
                          # spans of the divider's start from the supply ramp all began before 10 ns (every corner
-                         # of the clean-clone CI run of 1497f5f)
+                         # in a clean-clone CI run)
 # At /N the loop runs at half gain (filt averages clk_out and out): vctl's last mV settle with 130 ns (tt) to
 # 330 ns (ff_hot, 40 % input), so the excursion at ff_hot still holds some settling.
 # vctl's reference is its 8 ns mean at 600 ns; the excursion is the worst 8 ns mean from there to the switch.

@@ -70,7 +70,7 @@ def sequence_jobs(period, first_edge):
 
 
 # the decks after a pre-run follow its clock period and last output edge; decks() writes them at these
-NOMINAL_MHZ = 1462            # ckv at tt in the sign-off run of 1497f5f
+NOMINAL_MHZ = 1462            # ckv at tt, as the pre-run measures it
 NOMINAL_LAST_EDGE = PRE_RUN - 10e-9    # the pre-run's last output edge
 
 

@@ -103,7 +103,7 @@ def deck(run, periods, wave):
 
 
 # The whole sweep's second pass follows its first pass's edges; decks() writes it on these nominal inputs (ns):
-# tt, the one-pass sweep of the clean-clone CI run of 1497f5f
+# tt, from CI's one-pass sweep (doc/notes/dtc.md)
 NOMINAL_STATIC = {ZERO: 1.081, TOP: 4.576, FINE: 1.276, BELOW: 2.685, ABOVE: 2.777}
 NOMINAL_CLOSE = {"fast": {ZERO: 4.578, TOP: 8.506, FINE: 5.187, BELOW: 6.203, ABOVE: 6.286},
                  "slow": {ZERO: 8.577, TOP: 12.506, FINE: 9.187, BELOW: 10.203, ABOVE: 10.286}}
@@ -121,7 +121,7 @@ def decks():
         ns = {c: v * 1e-9 for c, v in NOMINAL_STATIC.items()}
         close = {c: v * 1e-9 for c, v in NOMINAL_CLOSE[run].items()}
         periods = targeted_schedule(run, ns, close, NOMINAL_WIDTH * 1e-9, NOMINAL_OFFSET * 1e-9)
-        note = ("* schedule on nominal inputs (tt, one-pass sweep of the CI run of 1497f5f): static delays, latch "
+        note = ("* schedule on nominal inputs (tt, from CI's one-pass sweep): static delays, latch "
                 "closing, its width and the ckv-to-ckdiv_rt offset; the run takes them from its first pass\n")
         found.append((f"step_{run}_targeted", note + deck(run, periods, f"step_{run}_targeted.dat")))
     return found

@@ -40,7 +40,7 @@ TRANSISTOR_SETTLED = 145e-9
 # Divider periods alike within SPREAD_MAX at the held codes, read once the bank drains have settled (at ss_cold
 # they still moved the period 4-5 ps a cycle at 70-110 ns). On the whole transistor deck past 145 ns the periods
 # scatter by +-3 ps about a settled mean (ss_cold, codes 33/70 after a -15 LSB trim: 19689.9, 19692.9, 19687.1,
-# 19692.7 ps), which 5 ps rejected (loop development run of b893bc5).
+# 19692.7 ps), which 5 ps rejected in a development run.
 SPREAD_MAX = 5e-12
 TRANSISTOR_SPREAD_MAX = 8e-12
 LEAD = 4                # reference cycles before edge 0, in reset: the logic's registers take the presets and the
@@ -679,17 +679,17 @@ def tracking_figures(run, trk, tau, centre, presets, prerun_fb, where):
 # decks(): the decks that follow an earlier run's result take this corner's values of a bench run ("run"): presets
 # and gains (codes, K_T, tap, fine LSB, tau_dz, window centre, stage weights), the stand-in's fit (t0, tc, tf), each
 # closed run's reference edge 0 and clearing pulse, the stand-in's lock (codes, phase) and the transistor run's
-# trimmed fine code. tt's from the bench on sulvo_loop, the corners' from the CI run of 3ddd99b.
+# trimmed fine code. Their runs: doc/notes/loop.md, Nominal deck values.
 NOMINAL = {
-    "tt": dict(run="the development run after-tt of the loop note", codes=(101, 51), kt=68.4141e-15, tap=106.661e-12, lsb=1.54277e-12, tau=386.4e-12, centre=1.84615e-12,
+    "tt": dict(run="a development run of the bench at tt (doc/notes/loop.md)", codes=(101, 51), kt=68.4141e-15, tap=106.661e-12, lsb=1.54277e-12, tau=386.4e-12, centre=1.84615e-12,
                weights=(0x44a, 0x86d, 0x1112, 0x2359, 0x44be), fit=(0.701903e-9, 5.195200e-12, 6.845654e-14),
                settle=(109.4181e-9, 13.1931e-9), standin=(103.221e-9, 8.7696e-9), lock=(101, 60, -16.9738e-12),
                trimmed=47, closed=(129.6594e-9, 32.8989e-9)),
-    "ss_cold": dict(run="the CI run of 3ddd99b", codes=(33, 78), kt=86.4097e-15, tap=164.431e-12, lsb=2.77768e-12, tau=480.625e-12,
+    "ss_cold": dict(run="a clean-clone CI run (doc/notes/loop.md)", codes=(33, 78), kt=86.4097e-15, tap=164.431e-12, lsb=2.77768e-12, tau=480.625e-12,
                     centre=-2.34937e-12, weights=(0x39b, 0x72a, 0xe9a, 0x1e3c, 0x3acd),
                     fit=(0.929981e-9, 8.892019e-12, 8.646303e-14), standin=(95.0446e-9, 9.7573e-9),
                     lock=(33, 85, -36.0937e-12), trimmed=69, closed=(136.8936e-9, 40.1182e-9)),
-    "ff_hot": dict(run="the CI run of 3ddd99b", codes=(189, 220), kt=61.3483e-15, tap=76.5597e-12, lsb=0.90384e-12, tau=305.655e-12,
+    "ff_hot": dict(run="a clean-clone CI run (doc/notes/loop.md)", codes=(189, 220), kt=61.3483e-15, tap=76.5597e-12, lsb=0.90384e-12, tau=305.655e-12,
                    centre=6.99863e-12, weights=(0x50f, 0xa26, 0x14c3, 0x2b29, 0x5445),
                    fit=(0.646489e-9, 3.019985e-12, 6.136189e-14), standin=(98.2186e-9, 6.2488e-9),
                    lock=(189, 220, 0.406859e-12), trimmed=216, closed=(143.7233e-9, 46.9736e-9)),

@@ -172,7 +172,7 @@ def linear_check(blocks, settings, dco_model):
     part = slice(CHECK_SKIP, total)
     if not np.all(result["tracking"][part]) or np.any(result["dz_out"][part]):
         raise spice.SimError("linear check: the loop left tracking during the analysed cycles")
-    kt = dco_model.kt[int(np.median(result["coarse"][part]))]   # ff_hot: preset 191, held at 192 (CI run of eccff25)
+    kt = dco_model.kt[int(np.median(result["coarse"][part]))]   # ff_hot: preset 191, held at 192
     response = result["t_fb"][part] - np.arange(CHECK_SKIP, total) * blocks.t_ref
     response -= np.polyval(np.polyfit(np.arange(CHECK_CYCLES), response, 1), np.arange(CHECK_CYCLES))
     freqs, mag = linear.estimate(stimulus[part], response, blocks.t_ref)

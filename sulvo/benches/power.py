@@ -33,7 +33,7 @@ def deck(coarse, vdd):
                           **{n: f"{vdd * b:g}" for n, b in bits.items()})
 
 
-NOMINAL_COARSE = 56    # the code the scan picked at tt in the sign-off run of 1497f5f
+NOMINAL_COARSE = 56    # the code the scan picks at tt
 
 
 def decks():

@@ -8,7 +8,7 @@ from sulvo import measure, spice
 START_N = 16               # held from t = 0 through start-up
 REGISTER = ["pr0", "pr1", "pr2", "pr3", "pr4b"]  # p register outputs: p0..p3 and ~p4
 # DCO start-up, its bank drains' settling (~22 ns a time constant) and output edges at START_N; the period read
-# over its second half (60-120 ns) came within 0.03 % of the 120-160 ns one at every corner (run of 1497f5f)
+# over its second half (60-120 ns) came within 0.03 % of the 120-160 ns one at every corner
 PRE_RUN = 120e-9
 SUPPLY_RAMP = 5e-9         # the DCO's supply rise at the deck's start
 PULSE_PRE_RUN = 40e-9      # pre-run with the pulse clock, which needs no settling

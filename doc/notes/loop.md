@@ -98,3 +98,8 @@ that follow an earlier run take a bench run's values at that corner (`NOMINAL`: 
 from the CI run of 3ddd99b), said on their first line; the tracking chain's second trim is left out.
 
 Not run: ff_hot; the corners on the kept top (their decks diffed, above); the whole sign-off.
+
+## Nominal deck values
+`decks()` writes the decks that follow an earlier run's result on the values in `NOMINAL` (sulvo/benches/loop.py):
+tt's from the development run after-tt above (the bench on the loop top without the output path), ss_cold's and
+ff_hot's from the clean-clone CI run of 3ddd99b (doc/notes/ci.md). The decks say on their first line which.
