@@ -9,8 +9,11 @@ export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SDC_FILE      = $(FLOW_DIR)/sulvo_top.sdc
 # packed 2-D arrays (weights[4:0][15:0]) need the slang front end
 export SYNTH_HDL_FRONTEND = slang
-# abc maps adders to slow ripple chains on sky130hd (Booth multipliers came out 30 % larger here)
+# abc maps adders to slow ripple chains on sky130hd (Booth multipliers came out 30 % larger here), and its generic
+# pass ran over 4 minutes on the 19 000-cell logic without ending (the whole synthesis takes 45 s without it)
 export SYNTH_ARGS = -noabc
+# the liberty mapping's delay target: the stock one is read from a literal -period in the SDC, which has $period
+export ABC_CLOCK_PERIOD_IN_PS = 20000
 
 # repair and report at both sign-off corners
 export CORNERS        = slow fast
@@ -36,6 +39,11 @@ export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
 export OR_SEED = 1
+
+# global route's layers and capacities (met1 and met2 reduced for pin access), and its antenna margin
+export FASTROUTE_TCL         = $(FLOW_DIR)/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route_post.tcl
+export GRT_ANTENNA_MARGIN_PCT = 20
 
 # the stock arguments, with the detailed router's DRC report written after every pass instead of every fifth
 export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 1

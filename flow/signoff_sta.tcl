@@ -1,5 +1,6 @@
 # Sign-off timing and power of the routed logic at one Liberty corner alone, on the flow's final database and SPEF.
-# Environment: STA_RESULTS (the flow's results folder), STA_LIB (one Liberty file), STA_SDC, STA_OUT (report prefix).
+# Environment: STA_RESULTS (the flow's results folder), STA_LIB (one Liberty file), STA_SDC, STA_OUT (report prefix),
+# STA_VCD (a gate-level run's VCD for power, or empty).
 read_liberty $::env(STA_LIB)
 read_db $::env(STA_RESULTS)/6_final.odb
 read_sdc $::env(STA_SDC)
@@ -12,9 +13,17 @@ report_worst_slack -max -digits 4 > $::env(STA_OUT)_slack.rpt
 report_worst_slack -min -digits 4 >> $::env(STA_OUT)_slack.rpt
 report_checks -path_delay max -fields {slew cap fanout} -digits 3 > $::env(STA_OUT)_setup_path.rpt
 report_checks -path_delay min -digits 3 > $::env(STA_OUT)_hold_path.rpt
-# every net at 10 % toggles a cycle: the activity OpenSTA propagates from its inputs' default grows without bound
-# through the multipliers' XOR trees (300 mW at tt, some 12 transitions a cell a cycle)
-set_power_activity -global -activity 0.1 -duty 0.5
+# Power with the activity of the gate-level run's VCD (activity_top.dut is the netlist; its cells' pins keep their
+# names through the flow, and pins the flow added take what OpenSTA propagates from them), else every net at 10 %
+# toggles a cycle: the activity OpenSTA propagates from its inputs' default alone grows without bound through the
+# multipliers' XOR trees (300 mW at tt, some 12 transitions a cell a cycle). One report a session: a second one
+# after read_vcd repeats the first.
+if {$::env(STA_VCD) ne ""} {
+  read_vcd -scope activity_top/dut $::env(STA_VCD)
+  report_activity_annotation > $::env(STA_OUT)_activity.rpt
+} else {
+  set_power_activity -global -activity 0.1 -duty 0.5
+}
 report_power -digits 6 > $::env(STA_OUT)_power.rpt
 
 # cells and area of the logic: fill, tap and decap cells are not logic

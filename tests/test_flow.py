@@ -66,3 +66,48 @@ def test_cell_report():
 def test_a_missing_report_raises(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.read_text(tmp_path / "5_route_drc.rpt")
+
+
+def test_annotated_share_counts_vcd_pins_of_all():
+    assert flow.annotated_share(sample("activity.rpt")) == (61234, 61234 + 4210 + 312 + 1244)
+    with pytest.raises(flow.FlowError):   # no VCD count
+        flow.annotated_share("unannotated 12\n")
+    with pytest.raises(flow.FlowError):   # a line that is not 'origin count'
+        flow.annotated_share(sample("activity.rpt") + "Error: no vcd\n")
+    with pytest.raises(flow.FlowError):
+        flow.annotated_share(sample("activity.rpt") + "vcd 3\n")
+
+
+def rows(locked, error=None):
+    error = error or [0] * len(locked)
+    return [{"coarse": 200, "fine": 128, "locked": lk, "error": e} for lk, e in zip(locked, error)]
+
+
+def test_tracking_check_gives_the_lasting_lock_and_refuses_a_difference():
+    run = rows([0, 1, 0, 0, 1, 1, 1, 1])
+    assert flow.tracking_check(run, rows([0, 1, 0, 0, 1, 1, 1, 1]), 4) == 4
+    assert flow.tracking_check(run, run, 2) == 4
+    with pytest.raises(flow.FlowError):   # unlocked in the window
+        flow.tracking_check(run, run, 5)
+    with pytest.raises(flow.FlowError):   # an error flag in the window
+        flow.tracking_check(rows([1, 1, 1], [0, 0, 1]), rows([1, 1, 1], [0, 0, 1]), 2)
+    other = [dict(r) for r in run]
+    other[2]["fine"] = 129
+    with pytest.raises(flow.FlowError):   # the netlist differs from the RTL on one cycle
+        flow.tracking_check(run, other, 4)
+    with pytest.raises(flow.FlowError):   # one run cut short
+        flow.tracking_check(run, run[:-1], 4)
+    with pytest.raises(flow.FlowError):
+        flow.tracking_check([], [], 0)
+
+
+def test_stage_times_read_wall_and_cpu(tmp_path):
+    for name in ("2_1_floorplan.log", "5_2_route.log"):
+        (tmp_path / name).write_text(sample(name))
+    assert flow.stage_times(tmp_path) == [("2_1_floorplan", pytest.approx(4.51), pytest.approx(4.11)),
+                                          ("5_2_route", pytest.approx(3723.5), pytest.approx(13600.0))]
+    (tmp_path / "3_1_place_gp.log").write_text("[INFO GPL-0001] placement\n")   # a log without its time line
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(tmp_path)
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(tmp_path / "none")

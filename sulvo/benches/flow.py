@@ -1,7 +1,9 @@
 """Flow bench: the logic (sulvo_top) through the stock OpenROAD flow on sky130hd, then sign-off timing at the slow and
-the fast corner alone (5 % derate) and power at tt (50 MHz, 10 % toggles a net a cycle) on the routed database with
-the flow's parasitics; prints the figures. Cells count without fill, tap and decap cells."""
+the fast corner alone (5 % derate) and power at tt on the routed database with the flow's parasitics, with the
+switching activity of a gate-level run of the flow's netlist in tracking at 812.5 MHz (read_vcd); prints the
+figures. Cells count without fill, tap and decap cells."""
 
+import json
 import os
 import re
 import resource
@@ -17,10 +19,13 @@ FLOW_DIR = spice.ROOT / "flow"
 LIB_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
            "tt": "sky130_fd_sc_hd__tt_025C_1v80.lib"}
-NUM_CORES = 3
-# the third run took 86 minutes on 3 threads of a loaded machine, 68 of them in detailed route (doc/notes/flow.md)
-FLOW_MINUTES = 150
+NUM_CORES = 4
+FLOW_MINUTES = 60
 STA_MINUTES = 10
+CELL_MODELS = [LIB_DIR.parent / "verilog" / name for name in ("primitives.v", "sky130_fd_sc_hd.v")]
+# the activity run: a cold start from the register reset values, then the VCD over the last cycles, in tracking
+ACTIVITY_CYCLES = 2048
+ACTIVITY_WINDOW = 512
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -77,6 +82,52 @@ def antenna_count(log):
     return int(nets[-1]) + int(pins[-1])
 
 
+def annotated_share(text):
+    """(pins annotated from the VCD, all pins) from report_activity_annotation: one 'origin count' line each."""
+    counts = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        m = re.fullmatch(r"\s*([a-z]+)\s+(\d+)\s*", line)
+        if not m or m.group(1) in counts:
+            raise FlowError(f"unexpected line in an activity annotation report: {line!r}")
+        counts[m.group(1)] = int(m.group(2))
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise FlowError("activity annotation report lacks its vcd or unannotated count")
+    return counts["vcd"], sum(counts.values())
+
+
+def tracking_check(rtl, gates, window):
+    """The gate netlist's outputs equal the RTL's on every cycle of the same closed-loop run, and the loop is locked
+    (in tracking) without error through the last window cycles; returns the first cycle of the lock that lasts."""
+    if not rtl or len(rtl) != len(gates) or len(rtl) < window:
+        raise FlowError(f"activity runs of {len(rtl)} and {len(gates)} cycles, a window of {window}")
+    for k, (a, b) in enumerate(zip(rtl, gates)):
+        if a != b:
+            raise FlowError(f"gate netlist and RTL differ at cycle {k}: {b} against {a}")
+    if not all(row["locked"] and not row["error"] for row in rtl[-window:]):
+        raise FlowError("the loop is not locked without error through the activity window")
+    start = len(rtl)
+    while start > 0 and rtl[start - 1]["locked"]:
+        start -= 1
+    return start
+
+
+def stage_times(logs):
+    """(log name, wall s, CPU s) of each flow step from the 'Elapsed time ... CPU time' line its log ends with."""
+    times = []
+    for log in sorted(Path(logs).glob("[1-6]_*.log")):
+        m = re.search(r"Elapsed time: (?:(\d+):)?(\d+):(\d+\.\d+)\[h:\]min:sec\. CPU time: user (\S+) sys (\S+)",
+                      log.read_text(errors="replace"))
+        if not m:
+            raise FlowError(f"no time line in {log}")
+        hours, minutes, seconds, user, system = m.groups()
+        times.append((log.stem, 3600 * int(hours or 0) + 60 * int(minutes) + float(seconds), float(user) + float(system)))
+    if not times:
+        raise FlowError(f"no step logs in {logs}")
+    return times
+
+
 def key_values(text, keys):
     """'key value' lines, each key once and nothing else."""
     found = {}
@@ -128,15 +179,48 @@ def run_flow(folder):
                       {"NUM_CORES": str(NUM_CORES), "TMPDIR": "/tmp"})
 
 
-def run_sta(folder, corner):
-    """Sign-off timing, power and cell counts at one corner alone; returns the report prefix."""
-    out = folder / "sta" / corner
+def run_sta(folder, corner, vcd=None, name=None):
+    """Sign-off timing, power and cell counts at one corner alone, power with the VCD's activity if one is given
+    (else 10 % toggles a net a cycle); returns the report prefix."""
+    out = folder / "sta" / (name or corner)
     out.parent.mkdir(exist_ok=True)
     run_logged(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW_DIR / "signoff_sta.tcl")],
                folder, f"{out}.log", STA_MINUTES,
                {"STA_RESULTS": str(folder / "results/sky130hd/sulvo_top/base"), "STA_LIB": str(LIB_DIR / CORNERS[corner]),
-                "STA_SDC": str(FLOW_DIR / "sulvo_top.sdc"), "STA_OUT": str(out)})
+                "STA_SDC": str(FLOW_DIR / "sulvo_top.sdc"), "STA_OUT": str(out), "STA_VCD": str(vcd or "")})
     return out
+
+
+def run_activity(folder, netlist=None):
+    """sulvo_top in Icarus closed around the model at tt (sulvo/benches/flow_activity.py): the RTL, or with a gate
+    netlist that netlist on the kit's functional cell models, writing the VCD of the last ACTIVITY_WINDOW cycles.
+    Returns each cycle's outputs (and the VCD's path)."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise FlowError("iverilog not found")
+    from cocotb_tools.runner import Icarus
+
+    class IcarusVcd(Icarus):
+        """cocotb's Icarus runner passes vvp -none (no dump) without waves and -fst with them: VCD is wanted here."""
+        def _test_command(self):
+            return [[arg for arg in cmd if arg != "-none"] + ["-vcd"] for cmd in super()._test_command()]
+
+    build = folder / ("activity_gates" if netlist else "activity_rtl")
+    shutil.rmtree(build, ignore_errors=True)
+    build.mkdir(parents=True)
+    results, vcd = build / "outputs.json", build / "activity.vcd"
+    if netlist:
+        sources, defines, plusargs = [Path(netlist), *CELL_MODELS], {"FUNCTIONAL": 1, "UNIT_DELAY": ""}, [f"+vcd={vcd}"]
+    else:
+        sources, defines, plusargs = sorted((spice.ROOT / "rtl").glob("*.sv")), {}, []
+    runner = IcarusVcd()
+    runner.build(sources=[*sources, FLOW_DIR / "activity_top.sv"], hdl_toplevel="activity_top", build_dir=build,
+                 defines=defines, timescale=("1ns", "1ps"), always=True, log_file=build / "build.log")
+    runner.test(hdl_toplevel="activity_top", test_module="sulvo.benches.flow_activity", build_dir=build,
+                test_dir=build, plusargs=plusargs, log_file=build / "test.log",
+                extra_env={"ACTIVITY_RESULTS": str(results), "ACTIVITY_CYCLES": str(ACTIVITY_CYCLES),
+                           "ACTIVITY_WINDOW": str(ACTIVITY_WINDOW),
+                           "PYTHONPATH": os.pathsep.join([str(spice.ROOT), os.environ.get("PYTHONPATH", "")])})
+    return read_text(results), vcd
 
 
 def main():
@@ -153,8 +237,16 @@ def main():
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
         figures[f"worst_slack_{corner}_ns"] = min(setup, hold)
-    out = run_sta(folder, "tt")
+    results = folder / "results/sky130hd/sulvo_top/base"
+    rtl, _ = run_activity(folder)
+    gates, vcd = run_activity(folder, results / "1_2_yosys.v")
+    figures["activity_lock_cycle"] = tracking_check(json.loads(rtl), json.loads(gates), ACTIVITY_WINDOW)
+    out = run_sta(folder, "tt", vcd)
     figures["power_mw"] = 1e3 * total_power_w(read_text(f"{out}_power.rpt"))
+    annotated, pins = annotated_share(read_text(f"{out}_activity.rpt"))
+    figures["activity_annotated_pct"] = 100 * annotated / pins
+    uniform = run_sta(folder, "tt", name="tt_uniform")
+    figures["power_uniform_mw"] = 1e3 * total_power_w(read_text(f"{uniform}_power.rpt"))
     cells = key_values(read_text(f"{out}_cells.rpt"), ("cells", "cell_area_um2", "core_area_um2", "unrouted_nets"))
     figures["cells"] = cells["cells"]
     figures["core_area_um2"] = cells["core_area_um2"]
@@ -163,6 +255,8 @@ def main():
                              + antenna_count(read_text(logs / "5_2_route.log")) + int(cells["unrouted_nets"]))
     for name, value in figures.items():
         spice.figure(name, value)
+    for step, wall, cpu in stage_times(logs):
+        print(f"  {step}: {wall / 60:.2f} min wall, {cpu / 60:.2f} min CPU", file=sys.stderr)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow bench: {(time.monotonic() - start) / 60:.1f} min wall, {(used.ru_utime + used.ru_stime) / 60:.1f} min CPU",
           file=sys.stderr)

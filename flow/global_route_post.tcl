@@ -1,0 +1,5 @@
+# After global route's own antenna repair: diodes also where a net's ratio comes within the margin of its limit.
+# The detailed routes run longer than the global ones; without the margin global route left 0 violations and the
+# routed nets then needed 17 and 3 diodes, each round a full incremental detailed route.
+repair_antennas -ratio_margin $::env(GRT_ANTENNA_MARGIN_PCT) -iterations 5
+check_placement -verbose
