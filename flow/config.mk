@@ -32,6 +32,10 @@ export SKIP_LAST_GASP          = 0
 export REMOVE_ABC_BUFFERS      = 1
 export SKIP_INCREMENTAL_REPAIR = 0
 export GPL_TIMING_DRIVEN       = 0
+# no routability-driven placement: against the reduced met1/met2 capacities (fastroute.tcl) it ran its 12 rounds
+# without reaching its target (142 s of the 148-s global placement step on an 11 000-cell logic), where global route found
+# no overflow
+export GPL_ROUTABILITY_DRIVEN  = 0
 
 export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
