@@ -199,3 +199,38 @@ take most of those 20 minutes off; not tried.
 In the sign-off run the flow's rows come after every other locked row, so its bench would start when the last of
 those runs start (79 min into the sign-off of 82dc858, the machine still full until 86); at 50 minutes alone, or
 some 30 without its antenna loop, the run would end past 120 minutes with the faults after it.
+
+## Trials toward a flow for CI (build/trial/, 22 December; 4 threads at nice 5)
+
+Speed of the machine: synthesis of the fifth run's RTL and configuration (dd72fcf), unchanged since, took 47 s wall
+and 43 s CPU at a load of 3–5, and 92 s wall and 61 s CPU at a load of 16–19 (helpers' ngspice runs); the fifth run
+logged 1.5 min and 1.6 min (96 s CPU). The machine ran 1.6–2.2 times faster than in the fifth run.
+
+Synthesis of the RTL of the head (19 196 cells, 162 059 µm² at tt): with `ABC_CLOCK_PERIOD_IN_PS = 20000` the same
+netlist to the cell (abc's speed script takes no area from the target here; the stock target was empty, since the
+SDC names `$period`); without `SYNTH_ARGS = -noabc` Yosys's generic abc pass ran over 4 CPU-minutes without ending
+(the whole synthesis takes 45 s with it) and was stopped: -noabc stays.
+
+Global route of that RTL with met1 and met2 reduced (flow/fastroute.tcl: adjustment 0.5 and 0.35, 0.2 above, the
+platform's 0.2 throughout before) and the 20 % antenna margin (flow/global_route_post.tcl), synthesis to global
+route on 4 threads at a load of 13–22: no overflow; met1 58 %, met2 61 %, met3 28 %, met4 38 % of the reduced
+capacities (the third run: met1 46 %, met2 51 % of the platform's). The stock repair inserted 67 jumpers on 55 nets and 22
+diodes and left 0 violations; the margin added 33 jumpers and 32 diodes. Global route 9.1 min wall, 13.3 CPU-min
+(pin access 5.1 and 7.9 of it).
+
+The whole bench on an intermediate lean RTL of the logic's branch (ff0b91f: 10 979 cells), detailed route without
+its own pin access (`-no_pin_access`, reusing global route's, every signal pin with a stored access point): global
+placement ran 12 routability rounds without reaching its target (142 s of its 148, the rounds' estimate against the
+reduced met1/met2 capacities; global route then found no overflow: met1 and met2 60 %). Detailed route: 4 294 →
+1 991 → 1 744 → 220 → 14 → 11 → 11 violations in passes 0–6 (17 CPU-min for passes 0–3), the last 11 on met1
+(7 spacing, 4 shorts) around nets that global route's timing repair had buffered after pin access; pass 7 widened
+its search and the run was stopped 8 minutes into detailed route (15.8 CPU-min before it, 20 in it). Changes from
+it: no routability-driven placement (`GPL_ROUTABILITY_DRIVEN = 0`), and the detailed router keeps its own pin
+access.
+
+Activity for power: sulvo_top from its register reset values (a cold start at 812.5 MHz, the APB idle) closed
+around the model's blocks at tt in Icarus (sulvo/benches/flow_activity.py), 2 048 cycles, the VCD of the last 512
+(flow/activity_top.sv), once on the RTL and once on the flow's synthesised netlist on the kit's functional cell
+models; the two runs' outputs equal on every cycle (head RTL, ff0b91f, and 470f672 with its 14 gated-clock cells),
+locked from cycle 613. read_vcd annotates the netlist's cell pins: on the head's synthesised netlist all 68 101
+pins, 5.96 mW at tt without wires against 5.17 mW at 10 % toggles a net (sequential 3.50 mW in both).
