@@ -47,7 +47,7 @@ export OR_SEED = 1
 # global route's layers and capacities (met1 and met2 reduced for pin access), and its antenna margin
 export FASTROUTE_TCL         = $(FLOW_DIR)/fastroute.tcl
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route_post.tcl
-export GRT_ANTENNA_MARGIN_PCT = 20
+export GRT_ANTENNA_MARGIN_PCT = 40
 
 # the stock arguments, with the detailed router's DRC report written after every pass instead of every fifth
 export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 1
