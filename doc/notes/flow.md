@@ -234,3 +234,36 @@ around the model's blocks at tt in Icarus (sulvo/benches/flow_activity.py), 2 04
 models; the two runs' outputs equal on every cycle (head RTL, ff0b91f, and 470f672 with its 14 gated-clock cells),
 locked from cycle 613. read_vcd annotates the netlist's cell pins: on the head's synthesised netlist all 68 101
 pins, 5.96 mW at tt without wires against 5.17 mW at 10 % toggles a net (sequential 3.50 mW in both).
+
+## Sixth run: the bench whole on the first lean RTL (build/trial/lean1full/build/flow; RTL of the logic's 470f672)
+
+The bench in one piece (flow, activity runs, sign-off STA) in a copy of the worktree at 133c030 with the RTL of
+470f672 (10 883 cells at synthesis, 14 gated-clock cells on the configuration words): the configuration of the
+trials, routability-driven placement off, the detailed router with its own pin access, antenna margin 20 %. 4
+threads at nice 5, the machine's load 6–14 (other helpers' ngspice runs).
+
+| figure | value |
+|---|---|
+| violations (DRC + antenna + unrouted) | 0 (first route 5 402 → 2 744 → 2 616 → 403 → 66 → 11 → 1 → 1 → 0; 11 antenna violations, 12 diodes, second route 551 → 222 → 226 → 27 → 12 → 0) |
+| cells; core, utilisation | 11 244; 211 664 µm², 50.1 % |
+| slow: setup / hold WNS | +0.472 / +0.032 ns |
+| fast: setup / hold WNS | +2.907 / +0.065 ns |
+| power, tt, the activity of tracking (VCD, 96.1 % of pins annotated) | 5.56 mW (sequential 1.81, combinational 1.79, clock 1.97) |
+| power, tt, 10 % toggles a net | 6.71 mW |
+| lock of the activity run (cycle) | 613; the VCD over cycles 1 536–2 047 |
+
+| step | wall, min | CPU, min |
+|---|---|---|
+| synthesis | 0.6 | 0.6 |
+| floorplan | 0.2 | 0.2 |
+| placement (global 1.5 / 2.5) | 2.8 | 4.2 |
+| clock tree | 0.5 | 0.6 |
+| global route (pin access 2.5 wall) | 4.1 | 7.8 |
+| detailed route: pin access 1.3 / 5.3, passes 10.1 / 26.6, antenna round (pin access 5.4, passes 4.7) | 14.9 | 42.6 |
+| fill, final report, activity runs, sign-off STA | 1.3 | 1.5 |
+| whole (the bench's own accounting) | 24.4 | 57.4 |
+
+Against the fifth run (50.5 min wall, 240 CPU-min on 8 threads, 18 021 cells) a quarter of the CPU. Detailed route
+is three quarters of it: each of its first four passes costs about 6 CPU-minutes whatever its count of violations,
+and every pin access (global route's, detailed route's, the antenna round's) 5. The antenna round with 20 % margin
+was 10 CPU-minutes: the margin goes to 40 %.
