@@ -230,3 +230,12 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Verilator stopped on a circular combinational signal in the two-level search. | The decisions chained through bits of one vector (dc[1] from dc[2]). | One signal a decision. |
 | The register block, reset asynchronously, kept unknown values in its bench. | The bench holds rst_n low from time zero: no falling edge. | The bank's clock gates are enabled in reset, so a held reset also loads at the first edge. |
 | The cocotb logic bench read unknown dc/df after its four reset edges once the ratio and the word in use were clock-gated. | Its clock starts high at time zero: the first edge found the gate's latch unknown, so those registers loaded an edge late and the map's stages filled a cycle after the presets' check. | The ratio and the word in use on the free clock, as before; only registers read after a load of their own (the rescale's) are gated in the loop logic. |
+
+## The flow in CI (flow bench)
+
+| symptom | cause | fix |
+|---|---|---|
+| The flow bench took 50.5 min wall and 240 CPU-min on eight threads (fifth run), too long for CI. | 18 021 cells; detailed route 200 CPU-min, half of it post-route antenna rounds: global route's repair found 0 violations on its estimated routes, the routed nets then needed 17 and 3 diodes, each round a full incremental detailed route with its own pin access. | The lean logic (its own notes); global route with a 40 % antenna margin and met1/met2 capacities reduced; no routability-driven placement; the bench on four threads: 57.4 CPU-min at 11 244 cells in the sixth run, the seventh in the [flow note](notes/flow.md). |
+| Detailed route reusing global route's pin access (`-no_pin_access`) stayed at 11 met1 violations for three passes and then widened its search (trial on the logic of ff0b91f). | Not proven: the 11 lay around nets that global route's timing repair buffered after its pin access, though every signal pin held a stored access point. | The router keeps its own pin access (5 CPU-min at 11 000 cells). |
+| Global placement ran 12 routability rounds without reaching its target (142 s of its 148). | Its congestion estimate uses the met1/met2 capacities reduced for global route; global route then found no overflow (met1, met2 60 %). | Routability-driven placement off. |
+| With 20 % antenna margin at global route the routed logic still needed 12 diodes and a second detailed route (10 of detailed route's 43 CPU-min, sixth run). | The detailed routes run longer than the global ones. | 40 % margin. |
