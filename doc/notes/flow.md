@@ -199,3 +199,71 @@ take most of those 20 minutes off; not tried.
 In the sign-off run the flow's rows come after every other locked row, so its bench would start when the last of
 those runs start (79 min into the sign-off of 82dc858, the machine still full until 86); at 50 minutes alone, or
 some 30 without its antenna loop, the run would end past 120 minutes with the faults after it.
+
+## Trials toward a flow for CI (build/trial/, 22 December; 4 threads at nice 5)
+
+Speed of the machine: synthesis of the fifth run's RTL and configuration (dd72fcf), unchanged since, took 47 s wall
+and 43 s CPU at a load of 3–5, and 92 s wall and 61 s CPU at a load of 16–19 (helpers' ngspice runs); the fifth run
+logged 1.5 min and 1.6 min (96 s CPU). The machine ran 1.6–2.2 times faster than in the fifth run.
+
+Synthesis of the RTL of the head (19 196 cells, 162 059 µm² at tt): with `ABC_CLOCK_PERIOD_IN_PS = 20000` the same
+netlist to the cell (abc's speed script takes no area from the target here; the stock target was empty, since the
+SDC names `$period`); without `SYNTH_ARGS = -noabc` Yosys's generic abc pass ran over 4 CPU-minutes without ending
+(the whole synthesis takes 45 s with it) and was stopped: -noabc stays.
+
+Global route of that RTL with met1 and met2 reduced (flow/fastroute.tcl: adjustment 0.5 and 0.35, 0.2 above, the
+platform's 0.2 throughout before) and the 20 % antenna margin (flow/global_route_post.tcl), synthesis to global
+route on 4 threads at a load of 13–22: no overflow; met1 58 %, met2 61 %, met3 28 %, met4 38 % of the reduced
+capacities (the third run: met1 46 %, met2 51 % of the platform's). The stock repair inserted 67 jumpers on 55 nets and 22
+diodes and left 0 violations; the margin added 33 jumpers and 32 diodes. Global route 9.1 min wall, 13.3 CPU-min
+(pin access 5.1 and 7.9 of it).
+
+The whole bench on an intermediate lean RTL of the logic's branch (ff0b91f: 10 979 cells), detailed route without
+its own pin access (`-no_pin_access`, reusing global route's, every signal pin with a stored access point): global
+placement ran 12 routability rounds without reaching its target (142 s of its 148, the rounds' estimate against the
+reduced met1/met2 capacities; global route then found no overflow: met1 and met2 60 %). Detailed route: 4 294 →
+1 991 → 1 744 → 220 → 14 → 11 → 11 violations in passes 0–6 (17 CPU-min for passes 0–3), the last 11 on met1
+(7 spacing, 4 shorts) around nets that global route's timing repair had buffered after pin access; pass 7 widened
+its search and the run was stopped 8 minutes into detailed route (15.8 CPU-min before it, 20 in it). Changes from
+it: no routability-driven placement (`GPL_ROUTABILITY_DRIVEN = 0`), and the detailed router keeps its own pin
+access.
+
+Activity for power: sulvo_top from its register reset values (a cold start at 812.5 MHz, the APB idle) closed
+around the model's blocks at tt in Icarus (sulvo/benches/flow_activity.py), 2 048 cycles, the VCD of the last 512
+(flow/activity_top.sv), once on the RTL and once on the flow's synthesised netlist on the kit's functional cell
+models; the two runs' outputs equal on every cycle (head RTL, ff0b91f, and 470f672 with its 14 gated-clock cells),
+locked from cycle 613. read_vcd annotates the netlist's cell pins: on the head's synthesised netlist all 68 101
+pins, 5.96 mW at tt without wires against 5.17 mW at 10 % toggles a net (sequential 3.50 mW in both).
+
+## Sixth run: the bench whole on the first lean RTL (build/trial/lean1full/build/flow; RTL of the logic's 470f672)
+
+The bench in one piece (flow, activity runs, sign-off STA) in a copy of the worktree at 133c030 with the RTL of
+470f672 (10 883 cells at synthesis, 14 gated-clock cells on the configuration words): the configuration of the
+trials, routability-driven placement off, the detailed router with its own pin access, antenna margin 20 %. 4
+threads at nice 5, the machine's load 6–14 (other helpers' ngspice runs).
+
+| figure | value |
+|---|---|
+| violations (DRC + antenna + unrouted) | 0 (first route 5 402 → 2 744 → 2 616 → 403 → 66 → 11 → 1 → 1 → 0; 11 antenna violations, 12 diodes, second route 551 → 222 → 226 → 27 → 12 → 0) |
+| cells; core, utilisation | 11 244; 211 664 µm², 50.1 % |
+| slow: setup / hold WNS | +0.472 / +0.032 ns |
+| fast: setup / hold WNS | +2.907 / +0.065 ns |
+| power, tt, the activity of tracking (VCD, 96.1 % of pins annotated) | 5.56 mW (sequential 1.81, combinational 1.79, clock 1.97) |
+| power, tt, 10 % toggles a net | 6.71 mW |
+| lock of the activity run (cycle) | 613; the VCD over cycles 1 536–2 047 |
+
+| step | wall, min | CPU, min |
+|---|---|---|
+| synthesis | 0.6 | 0.6 |
+| floorplan | 0.2 | 0.2 |
+| placement (global 1.5 / 2.5) | 2.8 | 4.2 |
+| clock tree | 0.5 | 0.6 |
+| global route (pin access 2.5 wall) | 4.1 | 7.8 |
+| detailed route: pin access 1.3 / 5.3, passes 10.1 / 26.6, antenna round (pin access 5.4, passes 4.7) | 14.9 | 42.6 |
+| fill, final report, activity runs, sign-off STA | 1.3 | 1.5 |
+| whole (the bench's own accounting) | 24.4 | 57.4 |
+
+Against the fifth run (50.5 min wall, 240 CPU-min on 8 threads, 18 021 cells) a quarter of the CPU. Detailed route
+is three quarters of it: each of its first four passes costs about 6 CPU-minutes whatever its count of violations,
+and every pin access (global route's, detailed route's, the antenna round's) 5. The antenna round with 20 % margin
+was 10 CPU-minutes: the margin goes to 40 %.
