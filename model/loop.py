@@ -109,12 +109,10 @@ class Logic:
     dc: int = 0
     df: int = 0
     dtc_over: int = 0  # df clamped in the code registered with dc/df
-    # dtc_map's stage registers: gain x ratio (u12.6) and the weights beside it, then the delay and the weights it is
-    # searched against; p and the residue's top bits wait beside them (newest first)
+    # dtc_map's stage registers: gain x ratio (u12.6), then the delay (searched against the LMS's weights in use);
+    # p and the residue's top bits wait beside them (newest first)
     lsb_per_period: int = 0
-    weights_held: tuple = ()
     delay: int = 0
-    weights_search: tuple = ()
     p_wait: list = field(default_factory=list)
     residue_wait: list = field(default_factory=list)
     acc_wait: list = field(default_factory=list)   # the whole residue beside them: not a register, for readers
@@ -145,9 +143,8 @@ class Logic:
         self.lms.reset(s)
         # after the four edges in reset: every stage holds the presets' values
         self.lsb_per_period = gain_lsbs(s.gain_taps, s.fine_per_tap)
-        self.weights_held = self.weights_search = tuple(s.stage_weights)
         self.delay = map_delay(self.acc, self.lsb_per_period)
-        self.dc, self.df, self.dtc_over = delay_search(self.delay, self.weights_search)
+        self.dc, self.df, self.dtc_over = delay_search(self.delay, tuple(s.stage_weights))
         self.p_wait = [self.p] * MAP_EDGES
         self.residue_wait = [self.acc >> (20 - RESIDUE_BITS)] * MAP_EDGES
         self.acc_wait = [self.acc] * MAP_EDGES
@@ -185,15 +182,14 @@ class Logic:
 
     def map_edge(self):
         """dtc_map's stages and the wait beside them at a clock edge, from the registers before it (no reset)."""
-        return ((gain_lsbs(self.lms.gain, self.lms.ratio), tuple(self.lms.weights),
-                 map_delay(self.acc, self.lsb_per_period),
-                 self.weights_held, delay_search(self.delay, self.weights_search)),
+        return ((gain_lsbs(self.lms.gain, self.lms.ratio), map_delay(self.acc, self.lsb_per_period),
+                 delay_search(self.delay, tuple(self.lms.weights))),
                 [self.p_step] + self.p_wait[:-1], [self.acc >> (20 - RESIDUE_BITS)] + self.residue_wait[:-1],
                 [self.acc] + self.acc_wait[:-1])
 
     def take_map_edge(self, edge):
         stages, self.p_wait, self.residue_wait, self.acc_wait = edge
-        self.lsb_per_period, self.weights_held, self.delay, self.weights_search, code = stages
+        self.lsb_per_period, self.delay, code = stages
         self.dc, self.df, self.dtc_over = code
         self.p = self.p_wait[-1]
 

@@ -1,7 +1,8 @@
 // DTC code from the modulator residue, in two register stages: the desired delay D = acc * gain_taps *
 // fine_per_tap in fine LSBs, then the coarse stages by successive approximation against the learned stage
 // weights (MSB first, dtc_search), the remainder as df. The code of the residue registered at edge j leaves at
-// edge j+2, computed with the gain and weights in use before edge j; the top delays p and the residue with it.
+// edge j+2, its delay from the gain in use before edge j, searched against the weights in use before edge j+2 (the
+// LMS's own registers: no copy of them clocks beside the map); the top delays p and the residue with it.
 module dtc_map (
     input  logic             clk,
     input  logic [19:0]      acc,           // u0.20 DCO periods, the modulator's register
@@ -17,8 +18,6 @@ module dtc_map (
   // by less than 0.14 fine LSB at any gain and ratio (0.03 at the presets), so less than a rounding step of df.
   logic [27:0]      lsb_per_period_full;
   logic [17:0]      lsb_per_period;  // (gain_taps * fine_per_tap) >> 10, u12.6: one multiplier off the residue's path
-  logic [4:0][15:0] weights_held;    // the weights beside it, so the search uses those of the same edge
-  logic [4:0][15:0] weights_search;  // and one edge later, beside the delay
   logic [32:0]      product;
   logic [15:0]      delay;           // u12.4 fine LSBs
   logic [4:0]       code;
@@ -29,17 +28,15 @@ module dtc_map (
 
   always_ff @(posedge clk) begin     // edge j
     lsb_per_period <= lsb_per_period_full[27:10];
-    weights_held   <= weights;
   end
 
   assign product = acc[19:5] * lsb_per_period;
 
   always_ff @(posedge clk) begin     // edge j+1
     delay          <= product[32:17];
-    weights_search <= weights_held;
   end
 
-  dtc_search u_search (.delay, .weights(weights_search), .dc(code), .df(fine_code), .over(far));
+  dtc_search u_search (.delay, .weights(weights), .dc(code), .df(fine_code), .over(far));
 
   always_ff @(posedge clk) begin     // edge j+2
     dc   <= code;

@@ -66,6 +66,9 @@ module tb_dtc_map;
     @(posedge clk); #1 check(dc == 2 && df == 15, "edge j+1: still the code of acc 0.25");
     @(posedge clk); #1 check(dc == 5 && df == 6, $sformatf("edge j+2: acc 0.5 at the old gain, dc %0d df %0d", dc, df));
     @(posedge clk); #1 check(dc == 3 && df == 12, $sformatf("edge j+3: acc 0.5 at 7 taps (84 LSBs), dc %0d df %0d", dc, df));
+    // the search reads the weights in use before the code's own edge: 84 LSBs against five of 40 at the next edge
+    @(negedge clk) weights = {5{16'd640}};
+    @(posedge clk); #1 check(dc == 24 && df == 4, $sformatf("weights of the edge before: dc %0d df %0d", dc, df));
     finish_checks("tb_dtc_map");
   end
 endmodule
