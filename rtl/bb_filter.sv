@@ -84,16 +84,25 @@ module bb_filter (
       integ       <= {preset_fine, 8'h00};
       fine        <= preset_fine;
       residue     <= 8'd0;
-      quiet_count <= 8'd0;
-      track_q     <= 1'b0;
     end else if (load) begin
       integ       <= {load_fine, 8'h00};
       fine        <= load_fine;
       residue     <= 8'd0;
+    end else if (run) begin
+      {integ, fine, residue} <= next_codes;
+    end
+  end
+
+  // the quiet count and the gear flag clocked only where they can move: saturated at 255 with the gear on (255 is
+  // past any gear_cycles) and quiet, they hold (in tracking)
+  logic quiet_clk;
+  clock_gate u_quiet_gate (.clk, .enable(!rst_n | load | (run & (dz_out | (quiet_count != 8'hff) | ~track_q))),
+                           .gated_clk(quiet_clk));
+  always_ff @(posedge quiet_clk) begin
+    if (!rst_n || load) begin
       quiet_count <= 8'd0;
       track_q     <= 1'b0;
     end else if (run) begin
-      {integ, fine, residue} <= next_codes;
       if (dz_out) begin
         quiet_count <= 8'd0;
         track_q     <= 1'b0;

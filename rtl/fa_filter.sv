@@ -27,6 +27,7 @@ module fa_filter #(
   logic [HW-1:0] holdoff;
   logic [8:0]    coarse_base;                // after the carry
   logic          may_up, may_down;           // from registers: dz_out and dz_sign arrive late
+  logic          coarse_clk;
 
   assign coarse_base = carry_up ? coarse + 9'd1 : carry_down ? coarse - 9'd1 : coarse;
   assign may_up      = aid_on & (holdoff == '0) & (coarse_base != 9'd511);
@@ -34,7 +35,8 @@ module fa_filter #(
   assign step     = dz_out & (dz_sign ? may_up : may_down);
   assign sign     = dz_sign;
 
-  always_ff @(posedge clk) begin
+  // on coarse's gate (below), whose enable also holds while they move; coarse then takes coarse_base, itself
+  always_ff @(posedge coarse_clk) begin
     if (!rst_n || load) begin
       fa_active <= 1'b0;
       holdoff   <= '0;
@@ -44,9 +46,9 @@ module fa_filter #(
     end
   end
 
-  // coarse clocked only where it may move: reset, the search's load, an aid step, a carry
-  logic coarse_clk;
-  clock_gate u_gate (.clk, .enable(!rst_n | load | step | carry_down | carry_up), .gated_clk(coarse_clk));
+  // coarse clocked only where it may move: reset, the search's load, an aid step, a carry (and the hold-off)
+  clock_gate u_gate (.clk, .enable(!rst_n | load | step | carry_down | carry_up | fa_active | (holdoff != '0)),
+                     .gated_clk(coarse_clk));
   always_ff @(posedge coarse_clk) begin
     if (!rst_n)     coarse <= preset_coarse;
     else if (load)  coarse <= load_coarse;

@@ -196,14 +196,18 @@ module lms #(
   logic scale_clk;
   clock_gate u_scale_gate (.clk, .enable(rst_n & (rescaling | (fcw != fcw_active))), .gated_clk(scale_clk));
 
-  // the ratio loads in reset alone, the word in use in reset and at the rescale's end
+  // the ratio loads in reset alone (on the free clock: a bench whose clock starts high at time zero sees one edge
+  // fewer through a gate, and the map's stages would fill a cycle late); the word in use in reset and at the
+  // rescale's end, clocked only then
+  logic word_clk;
+  clock_gate u_word_gate (.clk, .enable(!rst_n | (rescaling && scale_step == 5'(RESCALE_STEPS - 1))),
+                          .gated_clk(word_clk));
   always_ff @(posedge clk) begin
-    if (!rst_n) begin
-      fine_per_tap <= preset_ratio;
-      fcw_active   <= fcw;
-    end else if (rescaling && scale_step == 5'(RESCALE_STEPS - 1)) begin
-      fcw_active   <= fcw_new;
-    end
+    if (!rst_n) fine_per_tap <= preset_ratio;
+  end
+  always_ff @(posedge word_clk) begin
+    if (!rst_n) fcw_active <= fcw;
+    else        fcw_active <= fcw_new;
   end
 
   always_ff @(posedge scale_clk) begin

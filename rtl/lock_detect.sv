@@ -48,17 +48,28 @@ module lock_detect #(
     end
   end
 
+  // The counters clocked only where they can move: the quiet count saturated at 64 and quiet holds, the wait
+  // count at 0 holds while not timing or locked (both idle while locked in tracking)
+  logic count_clk;
+  clock_gate u_count_gate (.clk, .enable(!rst_n | restart | !quiet | (quiet_count != 7'd64) | (wait_count != '0)
+                                         | (timing & ~locked)), .gated_clk(count_clk));
+  always_ff @(posedge count_clk) begin
+    if (!rst_n || restart) begin
+      quiet_count <= 7'd0;
+      wait_count  <= '0;
+    end else begin
+      wait_count  <= (timing && !locked && !timeout) ? wait_count + 1'b1 : '0;
+      quiet_count <= quiet_next;
+    end
+  end
+
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      quiet_count <= 7'd0;
       locked      <= 1'b0;
       lol         <= 1'b0;
       error       <= 1'b0;
-      wait_count  <= '0;
       cal_held    <= 1'b0;
     end else if (restart) begin
-      wait_count  <= '0;
-      quiet_count <= 7'd0;
       locked      <= 1'b0;
       if (loss) lol <= 1'b1;
       if (loss) error <= 1'b1;
@@ -66,8 +77,6 @@ module lock_detect #(
       if (cal_event) cal_held <= 1'b1;
       else if (clear_error) cal_held <= 1'b0;
     end else begin
-      wait_count  <= (timing && !locked && !timeout) ? wait_count + 1'b1 : '0;
-      quiet_count <= quiet_next;
       if (loss) begin
         locked <= 1'b0;
         lol    <= 1'b1;

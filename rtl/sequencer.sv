@@ -50,7 +50,10 @@ module sequencer #(
     endcase
   end
 
-  always_ff @(posedge clk) begin
+  // clocked only where they can move: in tracking both hold until the state leaves it
+  logic state_clk;
+  clock_gate u_state_gate (.clk, .enable(!rst_n | (state != TRACK) | (state_next != TRACK)), .gated_clk(state_clk));
+  always_ff @(posedge state_clk) begin
     if (!rst_n) begin
       state       <= preset_start ? TRACK : SEARCH;
       block_count <= '0;
