@@ -52,11 +52,14 @@ module lms #(
   logic [15:0] q_lp;                   // low-pass of q_d, u8.8
   logic [7:0]  gain_frac;              // g below its LSB, 2^-8, for the sign-data steps
   logic signed [16:0] lp_diff, lp_step;
-  logic signed [8:0]  hp;              // q_d - LP(q_d), the sign-data LMS's regressor
+  logic signed [8:0]  hp;              // q_d - LP(q_d), the sign-data LMS's regressor: a register, formed from
+                                       // the residue and LP's next value (off the gain's one-cycle path)
+  logic [15:0] q_lp_next;
   logic signed [25:0] hp_step;         // in 2^-8 LSB of g
   logic [FW-1:0] freeze_count;
   logic [GW-1:0] gear_count;           // cycles with the fraction on, saturating at GAIN_GEAR
-  logic [3:0]  mu_g_now;               // mu_g + 1 before GAIN_GEAR: the gain settles first, then steps finer
+  logic        gear_on;                // before GAIN_GEAR the gain steps at mu_g + 1: it settles first, then finer
+  logic signed [26:0] hp_shifted;
   // the rescale's (below)
   localparam int MULTIPLY_STEPS = 8, RESCALE_STEPS = 18;
   logic [24:0] fcw_new;
@@ -122,14 +125,17 @@ module lms #(
     assign up_w[k]   = !leak ? (early ^ dc_d[k])
                      : (stages_used[k] && !pin) ? used_excess[19] : below_reference[k];
   end
-  assign mu_g_now = mu_g + {3'd0, (GAIN_GEAR > 0) && (mu_g != 4'd0) && (mu_g != 4'd15) && (gear_count != GW'(GAIN_GEAR))};
-  assign step_g = 17'd1 << (mu_g_now - 4'd1);   // mu = 0: that gain is not calibrated
+  assign gear_on = (GAIN_GEAR > 0) && (mu_g != 4'd0) && (mu_g != 4'd15) && (gear_count != GW'(GAIN_GEAR));
+  // steps by 2^(mu_g + gear_on - 1): shifted by mu_g, then halved without the gear (no adder before the shifter;
+  // mu = 0: that gain is not calibrated and its step is not used)
+  assign step_g = gear_on ? 17'd1 << mu_g : (17'd1 << mu_g) >> 1;
   assign step_w = 17'd1 << (mu_w - 4'd1);
   assign step_w_and_above = 16'hffff << (mu_w - 4'd1);
   assign lp_diff    = $signed({1'b0, q_d, 8'd0}) - $signed({1'b0, q_lp});
   assign lp_step    = lp_diff >>> lms_hp;
-  assign hp         = $signed({1'b0, q_d}) - $signed({1'b0, q_lp[15:8]});
-  assign hp_step    = 26'(hp) <<< (mu_g_now - 4'd1);   // early: code short, more g where q > LP
+  assign q_lp_next  = q_lp + 16'(lp_step);
+  assign hp_shifted = 27'(hp) <<< mu_g;
+  assign hp_step    = gear_on ? hp_shifted[25:0] : 26'(hp_shifted >>> 1);   // early: code short, more g where q > LP
   // One adder each way for both LMS: sign-data steps {g, g_frac} by the signed hp_step, sign-sign steps g by
   // step_g with the fraction left out (so it clears). early comes late (the detector latches at the reference's
   // rise, 8 ns before this edge): both sums and their clamps are formed from registers, and early only selects.
@@ -244,6 +250,7 @@ module lms #(
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       q_d          <= '0;
+      hp           <= '0;
       dc_d         <= '0;
       q_lp         <= '0;
       gain_frac    <= '0;
@@ -257,8 +264,9 @@ module lms #(
     end else begin
       cal_error    <= 1'b0;            // set again below by this edge's clamp
       q_d          <= residue;
+      hp           <= $signed({1'b0, residue}) - $signed({1'b0, q_lp_next[15:8]});   // q_d - LP after this edge
       dc_d         <= dc;
-      q_lp         <= q_lp + 16'(lp_step);
+      q_lp         <= q_lp_next;
       leak_count   <= leak_count + 1'b1;
       if (leak_count == '1) begin
         stages_used <= stages_seen | dc_d;
