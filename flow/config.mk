@@ -13,9 +13,17 @@ export SYNTH_HDL_FRONTEND = slang
 # abc maps adders to slow ripple chains on sky130hd (Booth multipliers came out 30 % larger here), and its generic
 # pass ran over 4 minutes on the 19 000-cell logic without ending (the whole synthesis takes 45 s without it)
 export SYNTH_ARGS = -noabc
+# Han-Carlson carry lookahead in place of the stock Kogge-Stone: about 1 000 cells fewer on the lean logic (9 375
+# against 10 435 after synthesis), one prefix level more (the gain LMS closes at ss with +1.28 ns on the synthesis
+# netlist); the stock Brent-Kung missed there by 1.24 ns. -noabc repeats SYNTH_ARGS: any value drops the stock map.
+export SYNTH_OPERATIONS_ARGS = -noabc -extra-map +/choices/han-carlson.v
 # the liberty mapping's delay target: the stock one is read from a literal -period in the SDC, which has $period
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
+# clock tree without dummy loads at its leaves and without delay buffers that balance the gated clocks' latency
+# against the free clock's: 154 clock buffers for 238, 0.18 mW less in tracking at the clock tree's stage (hold
+# repair inserted 124 buffers either way)
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -delay_buffer_derate 0
 # repair and report at both sign-off corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -232,6 +232,11 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | The cocotb logic bench read unknown dc/df after its four reset edges once the ratio and the word in use were clock-gated. | Its clock starts high at time zero: the first edge found the gate's latch unknown, so those registers loaded an edge late and the map's stages filled a cycle after the presets' check. | The ratio and the word in use on the free clock, as before; only registers read after a load of their own (the rescale's) are gated in the loop logic. |
 | The loop logic's constant resets made asynchronous (the loop's reset from a flop) saved no cell (10 703 → 10 730) and its synthesis netlist missed ss by 3.5 ns. | yosys mapped the reset gates into the flops' next-state logic anyway; the reset net, now on hundreds of reset pins unbuffered, slowed the presets' paths. | Not kept: only the register block resets asynchronously. |
 | A carry-save form of the map's search (no sums of weights) saved 80 cells, and its SAT proof did not finish in 10 minutes where the two-level form's took 12 s. | The proof of carry-save against sums is far harder for SAT. | Not kept. |
+| The lean logic drew 5.56 and 4.71 mW in tracking on the routed flow (sixth and seventh runs, 470f672 and 79fdb11), 4.87 mW by the placement's estimate on the clock tree's database at 4a67b7e: past `logic_power`'s 4 mW. | 515 registers clocked every cycle; the clock tree alone 1.75 mW (272 buffers); the map's two copies of the weights were 160 of those registers and moved every cycle with them. | The search reads the LMS's weights in use (model changed with it): 4.20 mW, 10 377 cells. |
+| After that, 377 registers still clocked every cycle, some idle in tracking. | The lock detector's counters, the filter's quiet count, the sequencer's state, the aid's hold-off and the word in use saturate or hold while locked. | Clock gates on each, enabled where the next value can differ: 3.90 mW, 10 343 cells. |
+| Gating the ratio as well read unknown codes in the logic bench after its four reset edges (the trap of the first attempt). | Its clock starts high at time zero: a gated register misses that edge, and the map's stages fill one edge late. | The ratio stays on the free clock. |
+| The flow's Brent-Kung and Han-Carlson adders (9 322 and 9 308 cells) missed ss by 1.24 and 0.25 ns on the synthesis netlist. | The gain's one-cycle path: the residue's high-pass subtraction and the mu_g + gear adder ahead of its shifter, then the 27-bit adder and the clamp. | The high-pass as a register, the shifter by mu_g then a halving: Han-Carlson at +1.28 ns, 9 375 cells, 3.79 mW. |
+| The clock tree kept 238 buffers for some 310 registers on the free clock. | Dummy loads at the leaves and delay buffers balancing the gated clocks' latency. | Clock tree without either (flow configuration): 154 buffers, 3.60 mW by the placement's estimate, +0.044 ns at ss after the clock tree's repair; the routed figure is the flow bench's. |
 
 
 ## The flow in CI (flow bench)

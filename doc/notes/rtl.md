@@ -496,6 +496,86 @@ Logic bench (`PYTHONPATH=. python3 -m sulvo.benches.logic`, 9 cases): before fai
 0, 19.02, 25.34 (gain error +0.125 %, code error 7.66 ps: the narrowed product). A rescale over 25 cycles (tried
 first) moved hop_ss_cold to 28.02 µs and frac_hop to 30.14 µs, past its 30 µs: design notes.
 
+## Logic power in tracking, second attempt (row `logic_power`)
+
+How measured (development runs in build/pw/, not the flow bench): the stock flow to the clock tree (`make -f
+$FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=DIR cts`, 3 threads); the flow bench's activity run
+(sulvo/benches/flow_activity.py: a cold start at 812.5 MHz closed around the model's blocks at tt, 2 048 cycles,
+every register at its reset value, locked from cycle 613 through the 512-cycle window in every run below) on each
+run's own synthesis netlist; OpenSTA on the clock tree's database at tt_025C_1v80 with `estimate_parasitics
+-placement` (placement-estimated wires, not routed), `read_vcd`, `report_power` and `report_power -instances`
+grouped by register name and cell type. Slack: OpenSTA on the synthesis netlist (ideal clock, no wires) and on the
+clock tree's database (propagated clock, placement wires, after the flow's repair), both with the flow's SDC and its
+5 % derate. Cells: the flow's synth_stat, flat. For scale: the flow's seventh run, routed, gave 4.71 mW on the logic of
+79fdb11 (10 703 cells, a step before the first row; the flow note's "Seventh run").
+
+| step | cells | flops | total | sequential | combinational | clock | slack ss, synthesis / clock tree (hold) |
+|---|---|---|---|---|---|---|---|
+| lean logic (4a67b7e) | 10 497 | 1 032 | 4.866 mW | 1.409 | 1.704 | 1.753 | +1.012 / +0.044 (+0.156) ns |
+| the map's copies of the weights gone (d620f2e) | 10 377 | 872 | 4.204 | 1.038 | 1.767 | 1.399 | +0.255 / +0.034 (+0.172) |
+| clock gates on registers idle in tracking (2d8024d) | 10 343 | 872 | 3.898 | 0.893 | 1.761 | 1.244 | +1.835 / +0.068 (+0.312) |
+| trial: Han-Carlson adders, high-pass registered | 9 308 | 881 | 3.909 | 0.920 | 1.681 | 1.309 | −0.248 / −0.037 |
+| trial: Kogge-Stone, high-pass registered, the clock tree's options below | 10 435 | 881 | 3.780 | 0.930 | 1.779 | 1.072 | +0.717 / −0.005 |
+| Han-Carlson, the gain's shifter without its adder (358bb4f) | 9 375 | 881 | 3.791 | 0.920 | 1.672 | 1.200 | +1.277 / +0.001 (+0.200) |
+| and the clock tree without dummy loads or delay buffers (flow configuration) | 9 375 | 881 | 3.604 | 0.921 | 1.666 | 1.017 | +1.277 / +0.044 (+0.182) |
+
+By kind, first and last row (report_power -instances): clock tree buffers 1.724 → 0.983 mW (272 → 154 buffers),
+flops 1.409 → 0.921 mW, synthesis cells 1.611 → 1.493 mW, buffers of the placement's and clock tree's repair
+0.093 → 0.173 mW, clock gates 0.028 → 0.034 mW (22 → 26). Registers clocked every cycle: 377 (after the first
+step) → 301 + 9. With every net at 10 % toggles a cycle (the flow bench's second figure) on the same databases:
+6.90 → 5.79 mW.
+
+By module (hierarchical synthesis, `SYNTH_HIERARCHICAL=1`, the activity run on that netlist, OpenSTA on the
+netlist: no wires and no clock tree, so the sums are 2.733 → 2.130 mW), flops / the rest:
+
+| module | first row | last row |
+|---|---|---|
+| dtc_map (with dtc_search) | 0.483 / 0.653 mW | 0.125 / 0.590 |
+| lms | 0.478 / 0.554 | 0.462 / 0.500 |
+| bb_filter | 0.108 / 0.160 | 0.091 / 0.132 |
+| dsm | 0.056 / 0.043 | 0.056 / 0.032 |
+| sulvo_logic's own registers | 0.062 / 0.004 | 0.062 / 0.004 |
+| lock_detect | 0.045 / 0 | 0.008 / 0 |
+| sequencer, fa_filter, reset_sync, regs, band_search | 0.048 / 0.010 | 0.024 / 0.008 |
+| clock gates | 0.029 | 0.034 |
+
+Flop groups left, last row (mW, bits): the stage weights 0.247 (80: each steps every update in tracking), the gain
+0.067 (16), the map's gain × ratio 0.065 (18: the gain moves on most cycles, 346 of 512 for its busiest bit), the
+residue 0.053 (20), the map's delay 0.051 (16), the high-pass 0.051 (16). Each register on the free clock costs
+some 5 µW (its clock pin and its share of the tree).
+
+What changed:
+
+- The map searched against two registered copies of the weights (weights_held, weights_search, 160 flops on the free
+  clock, both moving every cycle with the weights): the search now reads the LMS's weights in use before the code's
+  own edge, two edges newer. The model's map changed with it (model/loop.py: no weights among the map's
+  stages); tb_dtc_map checks the new latency. Timing: the weights' registers drive the search directly; the worst
+  path stays in the gain LMS.
+- Clock gates, each enabled wherever the register's next value can differ and in reset (bit-true; the model is
+  unchanged): the lock detector's quiet and wait counts (saturated or at rest while locked), the bang-bang filter's
+  quiet count and gear flag (saturated in tracking), the sequencer's state and block count (held in tracking until
+  it leaves), the aid's hold-off and flag (on coarse's gate, widened), the word in use (loads in reset and at the
+  rescale's end). The ratio stays on the free clock: gated, a bench whose clock starts high at time zero (the
+  logic bench) reads unknown codes after its four reset edges, as before.
+- The gain LMS's high-passed residue hp is a register formed from the residue and the low-pass's next value (9
+  flops), and its step is shifted by mu_g then halved where the gear is off, with no adder ahead of the shifter
+  (mu_g = 0 leaves the gain unused, so its step may differ there). Both bit-true; they shorten the gain's one-cycle
+  path by about 3 ns at ss, which lets the flow's Han-Carlson adders close.
+- Flow configuration (two settings): Han-Carlson carry lookahead for the stock Kogge-Stone (1 060 cells fewer;
+  Brent-Kung, 9 322 cells, missed ss by 1.24 ns on the gain's path even so); the clock tree without dummy loads at
+  its leaves and without delay buffers balancing the gated clocks' latency (154 buffers for 238; hold repair put in
+  124 buffers either way).
+
+Not kept: operand isolation of the weights' leak sums (the weights move a few low bits each cycle, so zeroing them
+off the leak's cycle and loading them on it toggles about as many bits); gating the map's gain × ratio (it moves on
+most cycles). Not done: the routed flow on this RTL (the flow bench decides the row); a slower weights' LMS (every
+other cycle) would halve most of what is left in the weights but changes the model and its spur figures.
+
+Logic bench (`PYTHONPATH=. python3 -m sulvo.benches.logic`, 9 cases) before: failures 0, hop_settle_worst_us 19.02,
+frac_hop_settle_us 25.34 (gain error +0.125 %, code error 7.66 ps); after (each of the three RTL commits): failures
+0, 19.02, 25.42 (gain error +0.136 %, rescale error −0.0024 %, stage_weights_tt's code error 32.0 → 9.28 ps). The
+move comes from the weights two edges newer in the search; the gates and the gain's path change no figure.
+
 ## Not done
 
 The flow and its timing closure (the map now adds a 48-bit product and five 16-bit compare-subtracts in series
