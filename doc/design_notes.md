@@ -237,6 +237,7 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Gating the ratio as well read unknown codes in the logic bench after its four reset edges (the trap of the first attempt). | Its clock starts high at time zero: a gated register misses that edge, and the map's stages fill one edge late. | The ratio stays on the free clock. |
 | The flow's Brent-Kung and Han-Carlson adders (9 322 and 9 308 cells) missed ss by 1.24 and 0.25 ns on the synthesis netlist. | The gain's one-cycle path: the residue's high-pass subtraction and the mu_g + gear adder ahead of its shifter, then the 27-bit adder and the clamp. | The high-pass as a register, the shifter by mu_g then a halving: Han-Carlson at +1.28 ns, 9 375 cells, 3.79 mW. |
 | The clock tree kept 238 buffers for some 310 registers on the free clock. | Dummy loads at the leaves and delay buffers balancing the gated clocks' latency. | Clock tree without either (flow configuration): 154 buffers, 3.60 mW by the placement's estimate, +0.044 ns at ss after the clock tree's repair; the routed figure is the flow bench's. |
+| Gates on the LMS's stages in use and the settle count (12 registers idle most cycles) raised the estimate 3.60 → 3.72 mW and the cells by 110. | Two more gated branches: the clock tree took 170 buffers for 154 and hold repair 149 for 124; the 12 clock pins saved some 60 µW. | Not kept: a gate pays only for a group of registers much larger than its branch's buffers. |
 
 
 ## The flow in CI (flow bench)

@@ -566,7 +566,10 @@ What changed:
   its leaves and without delay buffers balancing the gated clocks' latency (154 buffers for 238; hold repair put in
   124 buffers either way).
 
-Not kept: operand isolation of the weights' leak sums (the weights move a few low bits each cycle, so zeroing them
+Not kept: two more gates, on the LMS's stages in use (10 flops: they fill within a few cycles of the window's wrap)
+and the settle count (2), bit-true and the logic bench unchanged, came out at 3.715 mW, 9 485 cells (+110), 170
+clock buffers and 149 hold buffers against 154 and 124: the clock tree's two new branches and the placement's
+spread cost more than the 12 registers' clock pins save. Operand isolation of the weights' leak sums (the weights move a few low bits each cycle, so zeroing them
 off the leak's cycle and loading them on it toggles about as many bits); gating the map's gain × ratio (it moves on
 most cycles). Not done: the routed flow on this RTL (the flow bench decides the row); a slower weights' LMS (every
 other cycle) would halve most of what is left in the weights but changes the model and its spur figures.
