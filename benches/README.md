@@ -3,8 +3,10 @@
 Plain ngspice decks of the block benches, in fixed sections: include, options, sources, the block and its loads,
 analysis, measures. The bench script (`sulvo/benches/NAME.py`) fills each `@field@` (code sources, stop times,
 corner values; `sulvo.spice.template`) and runs the deck in its own folder under signoff. `make deck-NAME
-CORNER=C` writes every deck the bench would run at that corner into `build/decks/NAME-C`, without running it
-(the dcc bench's corrected decks need `SIGNOFF_DUTY_IN=0.4` or `0.6` set; without it, its uncorrected run's).
+CORNER=C` writes every deck the bench would run at that corner into `build/decks/NAME-C` with a header that holds
+the kit's models at that corner and a `.spiceinit` beside them, so each deck runs there with plain `ngspice -b`
+(decks that follow an earlier run take the nominal values they name; the dcc bench's corrected decks need
+`SIGNOFF_DUTY_IN=0.4` or `0.6` set; without it, its uncorrected run's).
 
 | deck | bench (and who else runs it) |
 |---|---|
