@@ -192,7 +192,7 @@ def run_sta(folder, corner, vcd=None, name=None):
 
 
 def run_activity(folder, netlist=None):
-    """sulvo_top in Icarus closed around the model at tt (sulvo/benches/flow_activity.py): the RTL, or with a gate
+    """sulvo_top in Icarus closed around the model at tt (sulvo/flow_activity.py): the RTL, or with a gate
     netlist that netlist on the kit's functional cell models, writing the VCD of the last ACTIVITY_WINDOW cycles.
     Returns each cycle's outputs (and the VCD's path)."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
@@ -215,7 +215,7 @@ def run_activity(folder, netlist=None):
     runner = IcarusVcd()
     runner.build(sources=[*sources, FLOW_DIR / "activity_top.sv"], hdl_toplevel="activity_top", build_dir=build,
                  defines=defines, timescale=("1ns", "1ps"), always=True, log_file=build / "build.log")
-    runner.test(hdl_toplevel="activity_top", test_module="sulvo.benches.flow_activity", build_dir=build,
+    runner.test(hdl_toplevel="activity_top", test_module="sulvo.flow_activity", build_dir=build,
                 test_dir=build, plusargs=plusargs, log_file=build / "test.log",
                 extra_env={"ACTIVITY_RESULTS": str(results), "ACTIVITY_CYCLES": str(ACTIVITY_CYCLES),
                            "ACTIVITY_WINDOW": str(ACTIVITY_WINDOW),

@@ -11,7 +11,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model import loop
-from sulvo.benches import logic_cases
+from sulvo import logic_cases
 
 PERIOD_NS = 20
 RESET_CYCLES = 8    # rst_pin_n low these clk edges (the DTC map's stages fill); reset_sync releases six edges after

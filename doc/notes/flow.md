@@ -229,7 +229,7 @@ it: no routability-driven placement (`GPL_ROUTABILITY_DRIVEN = 0`), and the deta
 access.
 
 Activity for power: sulvo_top from its register reset values (a cold start at 812.5 MHz, the APB idle) closed
-around the model's blocks at tt in Icarus (sulvo/benches/flow_activity.py), 2 048 cycles, the VCD of the last 512
+around the model's blocks at tt in Icarus (sulvo/flow_activity.py), 2 048 cycles, the VCD of the last 512
 (flow/activity_top.sv), once on the RTL and once on the flow's synthesised netlist on the kit's functional cell
 models; the two runs' outputs equal on every cycle (head RTL, ff0b91f, and 470f672 with its 14 gated-clock cells),
 locked from cycle 613. read_vcd annotates the netlist's cell pins: on the head's synthesised netlist all 68 101
