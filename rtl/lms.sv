@@ -57,6 +57,17 @@ module lms #(
   logic [FW-1:0] freeze_count;
   logic [GW-1:0] gear_count;           // cycles with the fraction on, saturating at GAIN_GEAR
   logic [3:0]  mu_g_now;               // mu_g + 1 before GAIN_GEAR: the gain settles first, then steps finer
+  // the rescale's (below)
+  localparam int MULTIPLY_STEPS = 8, RESCALE_STEPS = 18;
+  logic [24:0] fcw_new;
+  logic [4:0]  scale_step;             // 0 .. RESCALE_STEPS - 1
+  logic [24:0] scale_high;             // P's bits 40:16 after the multiply, then the division's remainder
+  logic [17:0] scale_low;              // g, shifted out as P's bits 15:0 shift in (at 17:2), then the quotient
+  logic        quotient_high;          // a quotient bit at 17 or 16: past G_MAX
+  logic        multiplying, dividing_top;   // step < MULTIPLY_STEPS, step == MULTIPLY_STEPS: registers, as they
+                                         // select the adders' operands
+  logic [26:0] first_a, first_b, first_c, save_sum, save_carry, first_sum, second_a, second_sum;
+  logic        next_bit, take_first, take_second;
   logic        update;
   logic        gain_up;              // g's step upward: e * sgn(q - 1/2) (sign-sign) or e (sign-data, signed step)
   logic [4:0]  up_w;
@@ -64,6 +75,7 @@ module lms #(
   logic [15:0] step_w_and_above;       // bits at and above the weights' step
   logic signed [25:0] gain_step;       // in 2^-8 LSB of g
   logic [25:0] gain_base, gain_plus, gain_minus, gain_sum;
+  logic [26:0] plus_a, plus_b, minus_a, minus_b, plus_sum, minus_sum;
   logic        gain_plus_clamped, gain_minus_clamped, gain_clamped;
   logic [4:0][15:0] w_plus, w_minus, w_next;
   logic [4:0]  w_clamped, w_clamped_plus, w_clamped_minus;
@@ -123,8 +135,15 @@ module lms #(
   // rise, 8 ns before this edge): both sums and their clamps are formed from registers, and early only selects.
   assign gain_step  = (lms_hp != 2'd0) ? hp_step : $signed({1'b0, step_g, 8'd0});
   assign gain_base  = {2'b00, gain_taps, (lms_hp != 2'd0) ? gain_frac : 8'd0};
-  assign gain_plus  = gain_base + gain_step;
-  assign gain_minus = gain_base + ~gain_step + 26'd1;
+  // the two adders serve the rescale while it runs (the LMS is frozen then): first_sum and second_sum below
+  assign plus_a     = rescaling ? save_sum : {gain_base[25], gain_base};
+  assign plus_b     = rescaling ? save_carry : {gain_step[25], gain_step};
+  assign minus_a    = rescaling ? second_a : {gain_base[25], gain_base};
+  assign minus_b    = rescaling ? {2'b00, fcw_new} : {gain_step[25], gain_step};
+  assign plus_sum   = plus_a + plus_b;
+  assign minus_sum  = minus_a + ~minus_b + 27'd1;
+  assign gain_plus  = plus_sum[25:0];
+  assign gain_minus = minus_sum[25:0];
   assign gain_plus_clamped  = gain_plus[25] || gain_plus[24] || gain_plus[23:8] == 16'd0;    // past 0xFFFF or below 1
   assign gain_minus_clamped = gain_minus[25] || gain_minus[24] || gain_minus[23:8] == 16'd0;
   assign gain_up      = (lms_hp != 2'd0) ? early : (early == q_d[7]);
@@ -149,18 +168,7 @@ module lms #(
   // Rescale in 18 steps on two adders, the quotient of g * N_old by N_new as a divider one bit a step from bit 17
   // gave it: the product P two bits of g a step (8 steps, shifting into the register from the top), a restoring
   // division two quotient bits a step (9 steps: bits 17 and 16 on P's top bits alone, then 15..0), the gain's load.
-  localparam int MULTIPLY_STEPS = 8, RESCALE_STEPS = 18;
-  logic [24:0] fcw_new;
-  logic [4:0]  scale_step;             // 0 .. RESCALE_STEPS - 1
-  logic [24:0] scale_high;             // P's bits 40:16 after the multiply, then the division's remainder
-  logic [17:0] scale_low;              // g, shifted out as P's bits 15:0 shift in (at 17:2), then the quotient
-  logic        quotient_high;          // a quotient bit at 17 or 16: past G_MAX
-  logic        multiplying, dividing_top;
-  logic [26:0] first_a, first_b, first_c, save_sum, save_carry, first_sum, second_a, second_sum;
-  logic        next_bit, take_first, take_second;
 
-  assign multiplying  = (scale_step < 5'(MULTIPLY_STEPS));
-  assign dividing_top = (scale_step == 5'(MULTIPLY_STEPS));
   // first adder: high + b0 * N_old + b1 * 2 N_old (a row of full adders takes the three to two), or the division's
   // {remainder, next bit} - N_new; the second adder the bit after on what the first left
   assign first_a    = multiplying  ? {2'b00, scale_high} :
@@ -171,10 +179,10 @@ module lms #(
   assign save_sum   = first_a ^ first_b ^ first_c;
   assign save_carry = {(first_a[25:0] & first_b[25:0]) | (first_c[25:0] & (first_a[25:0] ^ first_b[25:0])),
                        ~multiplying};   // the subtraction's + 1
-  assign first_sum  = save_sum + save_carry;
+  assign first_sum  = plus_sum;
   assign take_first = ~first_sum[26];   // {remainder, bit} >= N_new
   assign second_a   = {1'b0, take_first ? first_sum[24:0] : first_a[24:0], next_bit};
-  assign second_sum = second_a - {2'b00, fcw_new};
+  assign second_sum = minus_sum;
   assign take_second = ~second_sum[26];
 
   // the gear's count clocked only while it moves: it saturates at GAIN_GEAR with the fraction on, rests at 0 off
@@ -200,12 +208,16 @@ module lms #(
 
   always_ff @(posedge scale_clk) begin
     if (!rescaling) begin
-      fcw_new    <= fcw;
-      scale_step <= '0;
-      scale_high <= '0;
-      scale_low  <= {2'b00, gain_taps};
+      fcw_new      <= fcw;
+      scale_step   <= '0;
+      multiplying  <= 1'b1;
+      dividing_top <= 1'b0;
+      scale_high   <= '0;
+      scale_low    <= {2'b00, gain_taps};
     end else begin
-      scale_step <= scale_step + 1'b1;
+      scale_step   <= scale_step + 1'b1;
+      multiplying  <= (scale_step < 5'(MULTIPLY_STEPS - 1));
+      dividing_top <= (scale_step == 5'(MULTIPLY_STEPS - 1));
       if (multiplying) begin
         {scale_high, scale_low} <= {first_sum[26:2], first_sum[1:0], scale_low[17:2]};
       end else begin
@@ -231,23 +243,18 @@ module lms #(
       dc_d         <= '0;
       q_lp         <= '0;
       gain_frac    <= '0;
-      freeze_count <= '0;
       leak_count   <= '0;
       stages_seen  <= '0;
       stages_used  <= '1;
       gain_taps    <= preset_gain;
       weights      <= preset_weights;
       rescaling    <= 1'b0;
-      hop          <= 2'd0;
-      hop_count    <= '0;
-      hop_watch    <= '0;
       cal_error    <= 1'b0;
     end else begin
       cal_error    <= 1'b0;            // set again below by this edge's clamp
       q_d          <= residue;
       dc_d         <= dc;
       q_lp         <= q_lp + 16'(lp_step);
-      freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
       leak_count   <= leak_count + 1'b1;
       if (leak_count == '1) begin
         stages_used <= stages_seen | dc_d;
@@ -285,6 +292,25 @@ module lms #(
         end
       end
 
+    end
+  end
+
+  // the freeze count clocked only while it runs, the hop's registers only while a hop is under way (or starts)
+  logic freeze_clk, hop_clk;
+  clock_gate u_freeze_gate (.clk, .enable(!rst_n | aid_step | (freeze_count != '0)), .gated_clk(freeze_clk));
+  clock_gate u_hop_gate (.clk, .enable(!rst_n | (hop != 2'd0) | (hop_watch != '0)
+                                       | (rescaling && scale_step == 5'(RESCALE_STEPS - 1))), .gated_clk(hop_clk));
+  always_ff @(posedge freeze_clk) begin
+    if (!rst_n) freeze_count <= '0;
+    else        freeze_count <= aid_step ? FW'(FREEZE) : (freeze_count != '0) ? freeze_count - 1'b1 : '0;
+  end
+
+  always_ff @(posedge hop_clk) begin
+    if (!rst_n) begin
+      hop       <= 2'd0;
+      hop_count <= '0;
+      hop_watch <= '0;
+    end else begin
       // after a word change: wait for the aid to go idle, then hold it while the LMS works outside the window;
       // the watchdog ends both after HOP_LIMIT cycles, so a loop kept outside gets its aid and reacquisition back
       hop_watch <= (hop != 2'd0) ? hop_watch + 1'b1 : '0;
