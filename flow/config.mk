@@ -45,10 +45,14 @@ export PLACE_DENSITY     = 0.60
 
 export OR_SEED = 1
 
-# global route's layers and capacities (met1 and met2 reduced for pin access), and its antenna margin
-export FASTROUTE_TCL         = $(FLOW_DIR)/fastroute.tcl
-export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route_post.tcl
-export GRT_ANTENNA_MARGIN_PCT = 40
+# global route's layers and capacities (met1 and met2 reduced for pin access)
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+# Post-route antenna rounds with a margin (flow/detail_route_post.tcl). A margin at global route did not help: with
+# 40 % it added 121 diodes, and the 10 nets the routed logic still needed diodes on had read 14-43 % of their
+# limits on global route's estimate.
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(FLOW_DIR)/detail_route_post.tcl
+export DRT_ANTENNA_MARGIN_PCT       = 20
 
 # the stock arguments, with the detailed router's DRC report written after every pass instead of every fifth
 export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 1
