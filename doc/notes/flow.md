@@ -267,3 +267,33 @@ Against the fifth run (50.5 min wall, 240 CPU-min on 8 threads, 18 021 cells) a 
 is three quarters of it: each of its first four passes costs about 6 CPU-minutes whatever its count of violations,
 and every pin access (global route's, detailed route's, the antenna round's) 5. The antenna round with 20 % margin
 was 10 CPU-minutes: the margin goes to 40 %.
+
+## Seventh run: `signoff sim` of the bench on the first lean logic merged (build/sim/flow, since replaced by the eighth)
+
+The branch at e147fbf: the logic of 79fdb11 (10 703 cells at synthesis, 20 gated-clock cells), the configuration of
+de70c83 (antenna margin 40 % at global route). 4 threads, the machine's load 3–9. The bench stopped at its
+activity run (its cocotb test still imported the logic cases from their old place); the flow had finished, and
+the bench's part after the flow ran by hand on its folder (0.4 min wall, 0.5 CPU-min).
+
+| figure | value |
+|---|---|
+| violations | 0 (first route 4 671 → 2 509 → 2 264 → 585 → 146 → 17 → 0; 10 antenna violations, 11 diodes, second route 657 → 216 → 169 → 18 → 0; 1 antenna violation, 1 diode, a third route) |
+| cells; core, utilisation | 10 965; 207 697 µm², 49.6 % |
+| slow: setup / hold WNS | +0.823 / +0.440 ns |
+| fast: setup / hold WNS | +2.945 / +0.127 ns |
+| power, tt, tracking (VCD, 96.4 % of pins annotated) / 10 % toggles | 4.71 / 6.64 mW |
+
+| step | wall, min | CPU, min |
+|---|---|---|
+| synthesis | 0.5 | 0.5 |
+| floorplan, placement | 0.8 | 1.4 |
+| clock tree | 0.3 | 0.5 |
+| global route | 2.4 | 7.3 |
+| detailed route: pin access 1.7 / 4.9, passes 8.0 / 24.9; antenna rounds 5.9 / 19.0 | 15.6 | 48.8 |
+| fill, final report, activity runs, sign-off STA | 0.8 | 1.0 |
+| whole | 20.3 | 59.5 |
+
+The 40 % margin at global route added 121 diodes and spared no round: the 11 nets that took diodes after detailed
+route carried none from global route, and global route's estimate had put them at 14–43 % of their limits (its
+routes are not the router's). So the margin moves to the post-route rounds (flow/detail_route_post.tcl: 20 %),
+where the routes are the router's, and global route keeps its stock repair.
