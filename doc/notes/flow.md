@@ -297,3 +297,38 @@ The 40 % margin at global route added 121 diodes and spared no round: the 11 net
 route carried none from global route, and global route's estimate had put them at 14–43 % of their limits (its
 routes are not the router's). So the margin moves to the post-route rounds (flow/detail_route_post.tcl: 20 %),
 where the routes are the router's, and global route keeps its stock repair.
+
+## Eighth run: `signoff sim signoff/sulvo.toml flow --out build/sim/flow` on the lean logic's final (2c85af8)
+
+The branch at 2c85af8: the logic of 4a67b7e (10 497 cells at synthesis, 22 gated-clock cells), no antenna margin at
+global route, the post-route antenna rounds with a 20 % margin (flow/detail_route_post.tcl). The bench in one piece
+as CI runs it, on 4 threads; the machine's load 2.7–9.2 (other helpers' ngspice runs), 20:24–20:46 UTC.
+Synthesis of the fifth run's RTL and configuration just before it: 47 s wall, 49 s CPU (the fifth run: 1.5 min,
+1.6 CPU-min), so the machine ran about 1.95 times as fast as in the fifth run.
+
+| figure | value |
+|---|---|
+| violations | 0 (first route 4 541 → 2 662 → 2 550 → 306 → 40 → 8 → 8 → 0; 33 nets within the margin, 41 diodes, second route 1 244 → 696 → 546 → 25 → 7 → 7 → 0; 0 antenna nets and pins) |
+| cells; core, utilisation | 10 730; 206 652 µm², 49.9 % |
+| slow: setup / hold WNS | +0.444 / +0.117 ns |
+| fast: setup / hold WNS | +2.831 / +0.094 ns |
+| power, tt, tracking (VCD, 96.2 % of pins annotated) | 4.91 mW (clock 1.72, sequential 1.40, combinational 1.78) |
+| power, tt, 10 % toggles a net | 6.92 mW |
+
+| step | wall, min | CPU, min |
+|---|---|---|
+| synthesis | 0.5 | 0.5 |
+| floorplan, placement | 0.8 | 1.3 |
+| clock tree | 0.4 | 0.8 |
+| global route | 2.7 | 8.6 |
+| detailed route: pin access 1.7 / 6.0, passes 9.1 / 30.0; the antenna round's pin access 1.6 / 6.5, passes 3.7 / 9.8 | 16.5 | 53.0 |
+| fill, final report, activity runs, sign-off STA | 1.2 | 1.4 |
+| whole (the bench's own accounting) | 22.1 | 65.6 |
+
+Against the fifth run (240 CPU-min, 50.5 min wall on 8 threads) 27 % of the CPU as measured, about 53 % at the
+fifth run's speed: a fifth (48 CPU-min) is not reached. Detailed route is 81 % of it: its first four passes cost
+7–8 CPU-minutes each whatever their counts, and each pin access 6. The margin in the post-route round cost more
+than it saved: 41 diodes where the stock loop put 10–12, and a round of 16.3 CPU-min against 10 (sixth run) or
+19 for two rounds (seventh). Left to try: the stock loop again; one pin access instead of two or three, which needs
+the router to take global route's access points after the repairs that move cells (the `-no_pin_access` trial
+stalled); fewer cells. The bench's thread count in CI stays 4: wall 22 min here, more beside eight ngspice runs.
