@@ -241,3 +241,6 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Detailed route reusing global route's pin access (`-no_pin_access`) stayed at 11 met1 violations for three passes and then widened its search (trial on the logic of ff0b91f). | Not proven: the 11 lay around nets that global route's timing repair buffered after its pin access, though every signal pin held a stored access point. | The router keeps its own pin access (5 CPU-min at 11 000 cells). |
 | Global placement ran 12 routability rounds without reaching its target (142 s of its 148). | Its congestion estimate uses the met1/met2 capacities reduced for global route; global route then found no overflow (met1, met2 60 %). | Routability-driven placement off. |
 | With 20 % antenna margin at global route the routed logic still needed 12 diodes and a second detailed route (10 of detailed route's 43 CPU-min, sixth run). | The detailed routes run longer than the global ones. | 40 % margin. |
+| A 20 % margin in the post-route antenna rounds (eighth run) put 41 diodes on 33 nets; the rerouted round cost 16.3 CPU-min. | The margin picks nets the routes left under their limits, and each diode is a placed cell that the incremental route must reach; the stock loop's round with 12 diodes cost 10 (sixth run), two rounds with 11 and 1 cost 19 (seventh). | Kept in the eighth run's configuration; the stock loop is the next trial. |
+| The flow bench took 65.6 CPU-min on four threads (eighth run, 10 730 cells): 27 % of the fifth run's 240, about 53 % at the fifth run's machine speed (synthesis of the fifth run's RTL 49 CPU-s against 96), short of a fifth. | Detailed route is 53 of it: four full passes of 5.6–7.6 CPU-min and a pin access of 6 for the first route and again for the antenna round; global route's own pin access is 5 more. | Open: one pin access (the router taking global route's access points needs them refreshed after the repairs that move cells), the antenna round's cost, fewer cells. |
+| logic_power 4.91 mW at tt in tracking (eighth run), over the 4 mW row. | Clock tree 1.72, flops 1.40, combinational 1.78 mW at 10 730 cells with 22 gated banks. | Open: the registers still on the free clock (the logic's side). |
