@@ -327,7 +327,7 @@ Synthesis of the fifth run's RTL and configuration just before it: 47 s wall, 49
 
 Against the fifth run (240 CPU-min, 50.5 min wall on 8 threads) 27 % of the CPU as measured, about 53 % at the
 fifth run's speed: a fifth (48 CPU-min) is not reached. Detailed route is 81 % of it: its first four passes cost
-7–8 CPU-minutes each whatever their counts, and each pin access 6. The margin in the post-route round cost more
+5.6–7.6 CPU-minutes each whatever their counts, and each pin access 6. The margin in the post-route round cost more
 than it saved: 41 diodes where the stock loop put 10–12, and a round of 16.3 CPU-min against 10 (sixth run) or
 19 for two rounds (seventh). Left to try: the stock loop again; one pin access instead of two or three, which needs
 the router to take global route's access points after the repairs that move cells (the `-no_pin_access` trial
