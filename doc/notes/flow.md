@@ -5,8 +5,15 @@ flow/signoff_sta.tcl on 6_final.odb with the flow's 6_final.spef, each Liberty c
 and late. Figures: `worst_slack_slow_ns`, `worst_slack_fast_ns` (the smaller of setup and hold, each also printed),
 `violations` (detailed-route DRC entries + antenna nets and pins of the last check + signal nets without wire),
 `cells` (fill, tap and decap cells excluded), `core_area_um2`, `utilisation_pct` (those cells' area over the core),
-`power_mw` (tt, 50 MHz, every net 10 % toggles a cycle; OpenSTA's own propagation from its input default gave
-300 mW, some 12 transitions a cell a cycle through the multipliers' XOR trees, so it is not used).
+`power_mw` (tt, 50 MHz, with the activity of the logic in tracking at 812.5 MHz: a closed-loop run of sulvo_top from
+its register reset values around the model's blocks at tt, the RTL and the flow's synthesised netlist in Icarus,
+equal on every cycle, the netlist's VCD over the last 512 of 2 048 cycles read by read_vcd on the routed layout),
+`activity_lock_cycle` (the cycle from which that run stays locked), `activity_annotated_pct` (the routed layout's
+pins that the VCD annotates; the rest, the flow's buffers and clock tree, take OpenSTA's propagation from them) and
+`power_uniform_mw` (every net 10 % toggles a cycle, the earlier runs' power; OpenSTA's own propagation from its
+input default gave 300 mW, some 12 transitions a cell a cycle through the multipliers' XOR trees). The bench prints
+each flow step's wall and CPU time and its own (all threads) to its log. In CI it is the sign-off configuration's
+bench `flow` (no corners), on 4 threads.
 
 | port | constraint | from |
 |---|---|---|
