@@ -5,8 +5,15 @@ flow/signoff_sta.tcl on 6_final.odb with the flow's 6_final.spef, each Liberty c
 and late. Figures: `worst_slack_slow_ns`, `worst_slack_fast_ns` (the smaller of setup and hold, each also printed),
 `violations` (detailed-route DRC entries + antenna nets and pins of the last check + signal nets without wire),
 `cells` (fill, tap and decap cells excluded), `core_area_um2`, `utilisation_pct` (those cells' area over the core),
-`power_mw` (tt, 50 MHz, every net 10 % toggles a cycle; OpenSTA's own propagation from its input default gave
-300 mW, some 12 transitions a cell a cycle through the multipliers' XOR trees, so it is not used).
+`power_mw` (tt, 50 MHz, with the activity of the logic in tracking at 812.5 MHz: a closed-loop run of sulvo_top from
+its register reset values around the model's blocks at tt, the RTL and the flow's synthesised netlist in Icarus,
+equal on every cycle, the netlist's VCD over the last 512 of 2 048 cycles read by read_vcd on the routed layout),
+`activity_lock_cycle` (the cycle from which that run stays locked), `activity_annotated_pct` (the routed layout's
+pins that the VCD annotates; the rest, the flow's buffers and clock tree, take OpenSTA's propagation from them) and
+`power_uniform_mw` (every net 10 % toggles a cycle, the earlier runs' power; OpenSTA's own propagation from its
+input default gave 300 mW, some 12 transitions a cell a cycle through the multipliers' XOR trees). The bench prints
+each flow step's wall and CPU time and its own (all threads) to its log. In CI it is the sign-off configuration's
+bench `flow` (no corners), on 4 threads.
 
 | port | constraint | from |
 |---|---|---|
@@ -229,7 +236,7 @@ it: no routability-driven placement (`GPL_ROUTABILITY_DRIVEN = 0`), and the deta
 access.
 
 Activity for power: sulvo_top from its register reset values (a cold start at 812.5 MHz, the APB idle) closed
-around the model's blocks at tt in Icarus (sulvo/benches/flow_activity.py), 2 048 cycles, the VCD of the last 512
+around the model's blocks at tt in Icarus (sulvo/flow_activity.py), 2 048 cycles, the VCD of the last 512
 (flow/activity_top.sv), once on the RTL and once on the flow's synthesised netlist on the kit's functional cell
 models; the two runs' outputs equal on every cycle (head RTL, ff0b91f, and 470f672 with its 14 gated-clock cells),
 locked from cycle 613. read_vcd annotates the netlist's cell pins: on the head's synthesised netlist all 68 101
@@ -267,3 +274,68 @@ Against the fifth run (50.5 min wall, 240 CPU-min on 8 threads, 18 021 cells) a 
 is three quarters of it: each of its first four passes costs about 6 CPU-minutes whatever its count of violations,
 and every pin access (global route's, detailed route's, the antenna round's) 5. The antenna round with 20 % margin
 was 10 CPU-minutes: the margin goes to 40 %.
+
+## Seventh run: `signoff sim` of the bench on the first lean logic merged (build/sim/flow, since replaced by the eighth)
+
+The branch at e147fbf: the logic of 79fdb11 (10 703 cells at synthesis, 20 gated-clock cells), the configuration of
+de70c83 (antenna margin 40 % at global route). 4 threads, the machine's load 3–9. The bench stopped at its
+activity run (its cocotb test still imported the logic cases from their old place); the flow had finished, and
+the bench's part after the flow ran by hand on its folder (0.4 min wall, 0.5 CPU-min).
+
+| figure | value |
+|---|---|
+| violations | 0 (first route 4 671 → 2 509 → 2 264 → 585 → 146 → 17 → 0; 10 antenna violations, 11 diodes, second route 657 → 216 → 169 → 18 → 0; 1 antenna violation, 1 diode, a third route) |
+| cells; core, utilisation | 10 965; 207 697 µm², 49.6 % |
+| slow: setup / hold WNS | +0.823 / +0.440 ns |
+| fast: setup / hold WNS | +2.945 / +0.127 ns |
+| power, tt, tracking (VCD, 96.4 % of pins annotated) / 10 % toggles | 4.71 / 6.64 mW |
+
+| step | wall, min | CPU, min |
+|---|---|---|
+| synthesis | 0.5 | 0.5 |
+| floorplan, placement | 0.8 | 1.4 |
+| clock tree | 0.3 | 0.5 |
+| global route | 2.4 | 7.3 |
+| detailed route: pin access 1.7 / 4.9, passes 8.0 / 24.9; antenna rounds 5.9 / 19.0 | 15.6 | 48.8 |
+| fill, final report, activity runs, sign-off STA | 0.8 | 1.0 |
+| whole | 20.3 | 59.5 |
+
+The 40 % margin at global route added 121 diodes and spared no round: the 11 nets that took diodes after detailed
+route carried none from global route, and global route's estimate had put them at 14–43 % of their limits (its
+routes are not the router's). So the margin moves to the post-route rounds (flow/detail_route_post.tcl: 20 %),
+where the routes are the router's, and global route keeps its stock repair.
+
+## Eighth run: `signoff sim signoff/sulvo.toml flow --out build/sim/flow` on the lean logic's final (2c85af8)
+
+The branch at 2c85af8: the logic of 4a67b7e (10 497 cells at synthesis, 22 gated-clock cells), no antenna margin at
+global route, the post-route antenna rounds with a 20 % margin (flow/detail_route_post.tcl). The bench in one piece
+as CI runs it, on 4 threads; the machine's load 2.7–9.2 (other helpers' ngspice runs), 20:24–20:46 UTC.
+Synthesis of the fifth run's RTL and configuration just before it: 47 s wall, 49 s CPU (the fifth run: 1.5 min,
+1.6 CPU-min), so the machine ran about 1.95 times as fast as in the fifth run.
+
+| figure | value |
+|---|---|
+| violations | 0 (first route 4 541 → 2 662 → 2 550 → 306 → 40 → 8 → 8 → 0; 33 nets within the margin, 41 diodes, second route 1 244 → 696 → 546 → 25 → 7 → 7 → 0; 0 antenna nets and pins) |
+| cells; core, utilisation | 10 730; 206 652 µm², 49.9 % |
+| slow: setup / hold WNS | +0.444 / +0.117 ns |
+| fast: setup / hold WNS | +2.831 / +0.094 ns |
+| power, tt, tracking (VCD, 96.2 % of pins annotated) | 4.91 mW (clock 1.72, sequential 1.40, combinational 1.78) |
+| power, tt, 10 % toggles a net | 6.92 mW |
+
+| step | wall, min | CPU, min |
+|---|---|---|
+| synthesis | 0.5 | 0.5 |
+| floorplan, placement | 0.8 | 1.3 |
+| clock tree | 0.4 | 0.8 |
+| global route | 2.7 | 8.6 |
+| detailed route: pin access 1.7 / 6.0, passes 9.1 / 30.0; the antenna round's pin access 1.6 / 6.5, passes 3.7 / 9.8 | 16.5 | 53.0 |
+| fill, final report, activity runs, sign-off STA | 1.2 | 1.4 |
+| whole (the bench's own accounting) | 22.1 | 65.6 |
+
+Against the fifth run (240 CPU-min, 50.5 min wall on 8 threads) 27 % of the CPU as measured, about 53 % at the
+fifth run's speed: a fifth (48 CPU-min) is not reached. Detailed route is 81 % of it: its first four passes cost
+5.6–7.6 CPU-minutes each whatever their counts, and each pin access 6. The margin in the post-route round cost more
+than it saved: 41 diodes where the stock loop put 10–12, and a round of 16.3 CPU-min against 10 (sixth run) or
+19 for two rounds (seventh). Left to try: the stock loop again; one pin access instead of two or three, which needs
+the router to take global route's access points after the repairs that move cells (the `-no_pin_access` trial
+stalled); fewer cells. The bench's thread count in CI stays 4: wall 22 min here, more beside eight ngspice runs.
