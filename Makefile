@@ -12,7 +12,7 @@ ONE_BENCHES = reset logic
 include $(sort $(wildcard mk/*.mk))
 
 .DEFAULT_GOAL := all
-.PHONY: all help test signoff $(BENCHES) $(ONE_BENCHES)
+.PHONY: all help test signoff flow $(BENCHES) $(ONE_BENCHES)
 ## all: the d_cosim model of the logic (make cosim)
 all: cosim
 
@@ -33,6 +33,10 @@ $(BENCHES): cosim layout
 ## {ONE_BENCHES}: the {} bench on the RTL in Icarus, no corner: signoff sim into build/sim/{}
 $(ONE_BENCHES):
 	signoff sim signoff/sulvo.toml $@ --out build/sim/$@
+
+## flow: the logic through the OpenROAD flow on four threads, its sign-off timing and power in tracking, no corner: signoff sim into build/sim/flow
+flow:
+	signoff sim signoff/sulvo.toml flow --out build/sim/flow
 
 ## signoff: the whole sign-off, sulvo (~45 min here on 8 cores) then sulvo_dtc; CI runs the two side by side
 signoff: cosim layout

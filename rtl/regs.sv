@@ -127,7 +127,7 @@ module regs (
   always_ff @(posedge word_clk[2] or negedge rst_n)
     if (!rst_n) preset_acc <= 20'd0;
     else        preset_acc <= pwdata[19:0];
-  // the drawn DTC and the DCO at tt (model bench, clean-clone CI run of 151f0fa: tap 106.47 ps, fine LSB 1.542 ps,
+  // the drawn DTC and the DCO at tt (model bench figures, datasheet: tap 106.47 ps, fine LSB 1.542 ps,
   // K_T 69.1 fs at coarse 100, tau_dz 380.5 ps), through the loop bench's design rules: 11.56 taps a period at
   // 812.5 MHz, 69.06 fine LSBs a tap (u7.5)
   always_ff @(posedge word_clk[3] or negedge rst_n)

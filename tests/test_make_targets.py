@@ -11,8 +11,8 @@ from sulvo import spice
 ROOT = spice.ROOT
 CONFIG = tomllib.loads((ROOT / "signoff/sulvo.toml").read_text())
 BENCHES = {b["name"]: "no_corners" in b for b in CONFIG["bench"]}
-# benches that a makefile of their own runs by another rule
-OWN_RULES = {"flow"}
+# benches that a makefile of their own runs by another rule (none)
+OWN_RULES = set()
 
 
 def make(*args):

@@ -90,7 +90,7 @@ Read off this machine (the project's machines are all of one kind):
 | Icarus Verilog | 13.0 | the logic and reset benches (cocotb), the RTL tests |
 | Verilator | 5.046 | `d_cosim` (`make cosim`), the model-against-RTL test |
 | Yosys | 0.69+post | the logic's synthesis in the flow |
-| OpenROAD | 26Q2 (OpenSTA 3.1.0) | place and route, sign-off timing (`make flow`, OpenROAD-flow-scripts in `$FLOW_HOME`) |
+| OpenROAD | 26Q2 (OpenSTA 3.1.0) | place and route, sign-off timing (`make flow`: the flow bench, OpenROAD-flow-scripts in `$FLOW_HOME`) |
 | Magic | 8.3.629 | the DTC's layout, DRC and extraction |
 | Netgen | 1.5.321 | LVS of the drawn DTC |
 | KLayout | 0.30.8 | the kit's DRC deck on the drawn DTC |

@@ -1,6 +1,6 @@
-# Logic through the stock OpenROAD flow (flow/, sulvo/benches/flow.py, mk/flow.mk)
+# Logic through the stock OpenROAD flow (flow/, sulvo/benches/flow.py, the `flow` target of the Makefile)
 
-`make flow` runs the flow bench in build/flow/: ORFS on sky130hd (flow/config.mk, flow/sulvo_top.sdc), then
+`make flow` runs the flow bench through `signoff sim` in build/sim/flow/ (earlier runs below: in build/flow/ by the old rule): ORFS on sky130hd (flow/config.mk, flow/sulvo_top.sdc), then
 flow/signoff_sta.tcl on 6_final.odb with the flow's 6_final.spef, each Liberty corner loaded alone, 5 % derate early
 and late. Figures: `worst_slack_slow_ns`, `worst_slack_fast_ns` (the smaller of setup and hold, each also printed),
 `violations` (detailed-route DRC entries + antenna nets and pins of the last check + signal nets without wire),
