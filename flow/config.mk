@@ -46,7 +46,9 @@ export GPL_TIMING_DRIVEN       = 0
 # no overflow
 export GPL_ROUTABILITY_DRIVEN  = 0
 
-export CORE_UTILIZATION  = 45
+# 40 %: at 45 % the 9 400-cell logic's incremental global route after its repair overflowed by 1-2 tracks
+# around the register bank's gated clocks (GRT-0116)
+export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
@@ -55,12 +57,9 @@ export OR_SEED = 1
 
 # global route's layers and capacities (met1 and met2 reduced for pin access)
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
-# Post-route antenna rounds with a margin (flow/detail_route_post.tcl). A margin at global route did not help: with
-# 40 % it added 121 diodes, and the 10 nets the routed logic still needed diodes on had read 14-43 % of their
-# limits on global route's estimate.
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
-export POST_DETAIL_ROUTE_TCL        = $(FLOW_DIR)/detail_route_post.tcl
-export DRT_ANTENNA_MARGIN_PCT       = 20
+# Antenna repair: the stock post-route loop. A margin at global route added 121 diodes at 40 % (the nets that still
+# needed diodes after detailed route had read 14-43 % of their limits on global route's estimate); a 20 % margin in
+# the post-route rounds put 30-41 diodes and cost more than the stock loop's one round of 4 (flow note).
 
 # the stock arguments, with the detailed router's DRC report written after every pass instead of every fifth
 export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 1

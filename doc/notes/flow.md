@@ -339,3 +339,30 @@ than it saved: 41 diodes where the stock loop put 10–12, and a round of 16.3 C
 19 for two rounds (seventh). Left to try: the stock loop again; one pin access instead of two or three, which needs
 the router to take global route's access points after the repairs that move cells (the `-no_pin_access` trial
 stalled); fewer cells. The bench's thread count in CI stays 4: wall 22 min here, more beside eight ngspice runs.
+
+## Ninth and tenth runs: the logic's final RTL (the map on the LMS's weights, Han-Carlson adders, 22 gated clocks)
+
+`signoff sim signoff/sulvo.toml flow --out build/sim/flow`, the bench in one piece on 4 threads, in two copies of
+main side by side (21:10–21:34 UTC, the machine's load about 6: two loop and one model bench beside them). At
+`CORE_UTILIZATION = 45` the same RTL had stopped in global route: the full route found no overflow, the incremental
+route after its repair overflowed by 1–2 tracks around the register bank's gated clocks (GRT-0116); met1/met2
+adjustments of 0.4/0.3 or 0.15 above met2, tried from the clock-tree database, stopped the same way. Both runs
+below have the core at 40 %; the ninth keeps the post-route rounds with a 20 % antenna margin, the tenth the stock
+post-route antenna loop. The tenth's configuration is the one committed.
+
+| figure | ninth (20 % margin rounds) | tenth (stock loop) |
+|---|---|---|
+| violations | 0 (30 diodes, one round) | 0 (first route 3 868 → … → 0 in 10 passes; 4 diodes, one round 70 → 0 in 4 passes) |
+| cells; core, utilisation | 9 606; 219 511 µm², 44.4 % | 9 580; 219 511 µm², 44.4 % |
+| slow: setup / hold WNS | +0.623 / +0.177 ns | +0.626 / +0.177 ns |
+| fast: setup / hold WNS | +2.852 / +0.105 ns | +2.840 / +0.105 ns |
+| power, tt, tracking (VCD, 96.2 % of pins) | 3.685 mW | 3.686 mW (sequential 0.92, combinational 1.75, clock 1.01) |
+| power, tt, 10 % toggles a net | 5.83 mW | 5.83 mW |
+| global route; detailed route, CPU-min | 7.7; 42.9 | 7.7; 40.7 |
+| whole, wall / CPU (the bench's accounting) | 19.1 / 53.8 min | 18.5 / 51.9 min |
+
+`logic_power` is met (row 4 mW) on the routed layout; the 3 mW target is not (3.69 mW). Cells 9 580 against the
+8 000 target: missed. The bench's CPU, 51.9 min on 4 threads, is 22 % of the fifth run's 240; with the machine
+about 1.95 times as fast as in the fifth run (the eighth run's synthesis check), about 42 % at the fifth run's
+speed: the fifth's target is not met. Detailed route is 78 % of it: its first four passes cost 5–8 CPU-min each
+whatever their count, and the flow's three pin-access runs about 5 each.
