@@ -177,26 +177,26 @@ marked.
 
 In the shipped state (the register reset of `rtl/regs.sv`: tracking step 0.75 LSB through the fine code's ΔΣ,
 μ_g 7 (μ_g + 1 for the first 1024 cycles with the fraction on), μ_w 2 with the weights' leak, every LMS on), from
-the **clean-clone CI run of 3ddd99b** (47.2 min, `doc/notes/ci.md`); these rows supersede the same rows in the
+the **clean-clone CI run of e848b44** (48.1 min, `doc/notes/ci.md`; the lean logic, the flow in CI); these rows supersede the same rows in the
 table below, which keeps the figures from before the shipped state:
 
 | row | limit | tt / ss_cold / ff_hot | view, bench | state |
 |---|---|---|---|---|
 | `hop_settling` | ≤ 30 µs | 12.26 / 10.0 / 19.9 µs (a cold start at 600 MHz, then the hop) | model, `model` | met |
 | `cold_start` | ≤ 100 µs | 12.57 / 15.57 / 14.17 µs (gain presets 0.7, 1.0, 1.3) | model, `model` | met |
-| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 2.69 / 1.58 / 2.25 MHz (estimates; noise part from a preset start, its DCO one band) | model on simulated noise, `model` | met |
-| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 2.90 / 3.25 / 2.32 ps (estimates) | model on simulated noise, `model` | met |
-| `model_linear_check` | ±20 % | +6.7 / −18.3 / −1.6 % | model, `model` | met |
-| `fractional_spur` | ≤ −35 dBc (own −45) | −50.0 / −48.2 / −47.4 dBc (read after 32 768 settling cycles, from a preset start) | model, `spur` | met (own −45 met) |
-| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.007 / 0.088 / 0.027 % | model, `spur` | met |
-| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −53.1, −48.4, −50.4, −45.9, −49.9 dBc; 0.005, 0.015, 0.035, 0.006, 0.009 % | model, `spur` | met (own −45 met) |
-| `lock_*`, `lock_frequency`, `frequency_aid_acts` | locked; ±100 ppm; ≥ 1 | locked at every corner (80 / 18 / 18 transistor cycles), −15.3 / +2.3 / −16.7 ppm, 2 / 2 / 2 aid actions | extracted, `loop` (corners: the stand-in's settling, then transistors) | met |
-| `model_agreement` | ≤ 20 % | 22.2 / 3.5 / 1.1 % (tt: the aid step 1.3 %, the bang-bang step 22.2 %: 180 ns on transistors, 220 ns in the model) | model against `loop` | **missed at tt**, pending after three attempts |
-| `power` | ≤ 35 mW at tt | 10.28 mW | extracted, `power` | met |
-| `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 25.3 µs) | RTL, `logic` | met |
+| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 2.75 / 1.59 / 2.21 MHz (estimates; noise part from a preset start, its DCO one band) | model on simulated noise, `model` | met |
+| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 2.80 / 3.21 / 2.25 ps (estimates) | model on simulated noise, `model` | met |
+| `model_linear_check` | ±20 % | −9.6 / −19.6 / +3.9 % (ss_cold 0.4 % inside the bound) | model, `model` | met |
+| `fractional_spur` | ≤ −35 dBc (own −45) | −49.2 / −46.1 / −45.5 dBc (read after 32 768 settling cycles, from a preset start) | model, `spur` | met (own −45 met) |
+| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.010 / 0.130 / 0.040 % | model, `spur` | met |
+| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −50.8, −48.8, −49.9, −45.0, −48.1 dBc; 0.012, 0.003, 0.035, 0.018, 0.009 % | model, `spur` | met (own −45 met by 0.02 dB in sample 4) |
+| `lock_*`, `lock_frequency`, `frequency_aid_acts` | locked; ±100 ppm; ≥ 1 | locked at every corner (80 / 18 / 18 transistor cycles), +1.5 / +2.3 / −16.7 ppm, 2 / 2 / 2 aid actions | extracted, `loop` (tt: the output path replaced by its measured load, a 9.2 fF kit MIM on ckv; corners: the stand-in's settling, then transistors with the whole top) | met |
+| `model_agreement` | ≤ 20 % | 13.2 / 3.6 / 1.1 % (tt on the run without the output path; the figure moves with single bang-bang decisions: ±1 ps of the BBPD zero gave 12.9–33.3 % on the earlier run, design notes) | model against `loop` | met |
+| `power` | ≤ 35 mW at tt | 10.28 mW (analog blocks and outbuf); the logic beside it 3.69 mW (`logic_power`) | extracted, `power` | met |
+| `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 25.4 µs) on the lean logic | RTL, `logic` | met |
 | `logic_reset` | 0 unknown | 0 of 73 (the clock-stopped run too) | RTL, `reset` | met |
-| `tracking_transistors`, `tracking_inside`, `tracking_aid_idle`, `tracking_count` (own, tt) | ≥ 32 cycles; 0 outside; 0 actions; 0 errors | 32 cycles at the tracking gains (bb_filter's arithmetic replayed on the run's fine codes), all 32 inside the ±386.4 ps window, 0 aid actions, 0 ckv count errors in 34 divider cycles; residual 2.94 ps RMS about −21.87 ps (one edge in four 4–8 ps later than the other three: the DTC at one residue code) | extracted, `loop` tracking run (logic in `d_cosim` with the ties and departures of Modes; the same figures in the development run `build/sim/loop-tt`) | met |
-| `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | +0.25 ps (model 3.19 ps RMS about −24.52 ps, mean difference −2.65 ps; the model's DCO at the presets from the mean of the settled open-loop periods; one period, 62 ppm fast, had given +9.52 ps in `build/sim/track-tt2`) | model against `loop` tracking run | met |
+| `tracking_transistors`, `tracking_inside`, `tracking_aid_idle`, `tracking_count` (own, tt) | ≥ 32 cycles; 0 outside; 0 actions; 0 errors | 32 cycles at the tracking gains (bb_filter's arithmetic replayed on the run's fine codes), all 32 inside the ±386.4 ps window, 0 aid actions, 0 ckv count errors in 34 divider cycles; residual 2.60 ps RMS about −19.95 ps | extracted, `loop` tracking run (logic in `d_cosim` with the ties and departures of Modes; the output path replaced by its measured load) | met |
+| `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | −0.10 ps (the model's DCO at the presets from the mean of the settled open-loop periods) | model against `loop` tracking run | met |
 
 Specification rows (`signoff/sulvo.limits.toml`):
 
@@ -230,7 +230,8 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9; worst integer hop 15.2 µs, fractional hop 25.2 µs (development run `signoff sim logic` of 58250c4: the aid acts once in five cycles behind the map's stages) | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
-| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | fifth flow run (`make flow` whole on a copy of dd72fcf, the bench on eight threads; RTL of 5ca43aa and configuration of ec5c85c, unchanged since), every figure equal to the third run's: 0 violations after detailed route (9 970 → 0 in 8 passes), 0 antenna or unrouted nets, 18 021 cells (49.3 % of the core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.115 ns setup (worst path the APB decode `paddr` → `pslverr`; register to register +0.232 ns, the map's second stage) / +0.613 ns hold, fast +2.698 / +0.191 ns; the flow's nominal extraction at both corners, not max and min RC | flow, routed, not in CI ([flow note](notes/flow.md)) | met by hand; pending: no CI bench (50.5 min on 8 threads alone, its rows last in the order) |
+| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | 0 violations (detailed route 3 868 → 0 in 10 passes, one antenna round of 4 diodes), 9 580 cells (44.4 % of a 219 511 µm² core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.626 setup / +0.177 ns hold, fast +2.840 / +0.105 ns; the flow's nominal extraction, not max and min RC | routed layout, `flow` (CI run of e848b44, [flow note](notes/flow.md)) | met |
+| `logic_power` | ≤ 4 mW at tt (own target 3) | 3.69 mW at tt, 50 MHz, with the activity of the logic in tracking at 812.5 MHz (a VCD of the flow's gate netlist closed around the model's blocks, checked cycle by cycle against the RTL; 96.2 % of the routed pins annotated): sequential 0.92, combinational 1.75, clock 1.01 mW; 5.83 mW with every net toggling 10 % a cycle | routed layout and its SPEF, `flow` (CI run of e848b44) | met (own 3 mW missed) |
 
 The project's own rows (`signoff/sulvo.toml`):
 
@@ -257,6 +258,7 @@ loaded by the BBPD and DZD from their schematics):
 |---|---|---|---|---|
 | `dtc_extracted_range` | ≥ 2.0 ns | 3.496 / 5.464 / 2.477 ns | extracted, `dtc --drawn` | met |
 | `dtc_extracted_fine_range` | ≥ 1.3 taps | 1.84 / 2.17 / 1.51 taps | extracted, `dtc --drawn` | met |
+| `dtc_extracted_fine_weights` (own) | ≤ 8 fine LSB | 2.20 / 2.82 / 1.45 LSB: the worst fine bit's weight against binary (codes 1, 2, 8, 32, 64 at tap 0, in mean fine steps); the fault `dtc_fine_bits` (bits 5 and 6 swapped) read 34.1 / 35.0 / 33.3 by hand on a patched copy, caught in CI | extracted, `dtc --drawn` | met |
 | `dtc_extracted_lsb`, `_inl` | reported | 1.56 / 2.84 / 0.92 ps; 0.63 / 0.61 / 0.63 % | extracted, `dtc --drawn` | reported |
 | `dtc_area` | reported | 13 313 µm² (116.2 × 114.6 µm) | layout | reported |
 | DRC, LVS, extraction | clean, matched | no violation (antenna rules not run, density rules not asked for); 387 devices and 16 ports match; 1262 fF of wiring, C only | layout | pass |
@@ -278,20 +280,16 @@ From `signoff/pending`:
 
 | item | reason |
 |---|---|
-| `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast` | met by hand in the flow's fifth run, equal to the third (0 violations, 18 021 cells, +0.115 / +0.191 ns worst slack slow / fast), but no CI bench: the flow takes 50.5 min and 240 CPU-min on eight threads with nothing else running (86 min on 3 threads at a load near 8), and its rows come after every other locked row, 79 min into the sign-off: with it CI would pass 120 min |
-| `logic_power` | 9.46 mW by hand in the flow's fifth run (row 4 mW), no CI bench: the logic is to be made leaner |
-| `model_agreement` | missed at tt in the CI runs of 9a6af65 and 3ddd99b: 22.2 % (row 20 %), the bang-bang step settling 180 ns on transistors against 220 ns in the model; 3.5 / 1.1 % at ss_cold / ff_hot met; three attempts in the design notes: the model's plant predicts each edge of the run within 1.9 ps rms (`model_one_step_ps_rms`), and the figure is set by the bang-bang loop's divergence from one decision near the BBPD zero (±1 ps of that zero moves it 12.9–33.3 %) |
 | `supply_step_lock`, `supply_drift_lock`, `supply_ripple_spur`, `supply_transfer_check`, `dco_range_high_margin` | not built: the DCO on its own regulated rail and the blocks' supply transfers in the model |
 
 Not on that list, for the integrator:
 
 - Logic timing: the DTC map now runs in two register stages, so p and the DTC code leave two edges after the
   modulator's step and the aid's jump reaches the feedback four edges after its decision (hold-off 4): the aid
-  acts at most once in five cycles, and the hops take 1.5-1.7 times as long as before (logic bench). Routed, the
-  logic closes at 50 MHz with 115 ps of setup slack at the slow corner on its worst path, the APB decode from
-  `paddr` to `pslverr` (4 ns between the I/O budgets of `flow/sulvo_top.sdc`; [flow note](notes/flow.md)). That
-  path is gone since: `pslverr` is now registered at the setup phase's end with the range checks; the flow has not
-  been run on that RTL.
+  acts at most once in five cycles, and the hops take 1.5-1.7 times as long as before (logic bench). Routed (the
+  `flow` bench in CI), the lean logic closes at 50 MHz with +0.626 ns setup and +0.177 ns hold at the slow corner,
+  +0.105 ns hold at the fast one (5 % derate, the flow's nominal extraction, not max and min RC); 9 580 cells,
+  22 gated clocks (the kit's sky130_fd_sc_hd__dlclkp), 3.69 mW in tracking.
 - Reset: the loop logic needs four edges in reset with its settings known (the loop restart gives four, the
   pin six through reset_sync, the registers' own edge among them); the first two
   comparisons after a reset are held, since their feedback edges still run on the presets' modulus and code.

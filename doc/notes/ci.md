@@ -4,6 +4,45 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## Run of e848b44 (2026-12-22, evening, started 21:37): the lean logic routed in CI
+
+Exit 0 in 2885 s (48.1 min). `make test` 474 passed, 3 listed misses, in 127 s. `sulvo` SIGNOFF OPEN, spec 58 of
+63 in 2685 s, the five failures the five supply rows (not built; `signoff/pending`), faults 2 of 2 in 55 s;
+`sulvo_dtc` SIGNOFF PASS, spec 4 of 4 in 1326 s (its new row `dtc_extracted_fine_weights`), faults 2 of 2 in 512 s
+(`dtc_fine_bits` now aimed there). New in the run: the `flow` bench (the OpenROAD flow on four threads, 22.7 min
+wall, 53.9 CPU-min by its own accounting), the lean logic (its routed rows met), the loop's tt transistor runs without
+the output path (its measured load in its place) and the tracking chain's first trim from the settling chain's
+open-loop run, the spur bench's DTC decks with ckref over the line's falling edge, the corrector's runs ended once
+settled. The machine's load rose to 20–27 in the run's first 35 minutes (eight runs and their own pools, the flow's
+four threads); about 20 in the run of 3ddd99b (its section below).
+
+| part, bench | ngspice CPU, min: 3ddd99b (15:18) | e848b44 (21:37) | change | decks changed |
+|---|---|---|---|---|
+| spec: `loop` (tt / ss_cold / ff_hot) | 88.6 (44.1 / 22.2 / 22.3) | 83.2 (36.1 / 23.6 / 23.6) | −6 % (tt −18 %) | tt: no output path, one open-loop run fewer; corners the same |
+| spec: `model` | 56.5 | 53.8 | −5 % | no (one comment line) |
+| spec: `spur` | 49.3 | 44.2 | −10 % | the DTC code decks (ckref over the falling edge) |
+| spec: `dcc` | 37.9 | 35.0 | −8 % | runs end once settled |
+| spec: `divider`, `divider_rates` | 22.7, 4.4 | 19.4, 4.3 | −15 %, −2 % | no |
+| spec: `dtc` | 20.7 | 17.2 | −17 % | no (one printed figure more) |
+| spec: `dco` | 20.3 | 16.5 | −19 % | no |
+| spec: `power`, `postdiv` | 1.4, 0.5 | 1.3, 0.5 | | no |
+| faults: `dtc_fine_bits` | 15.0 (spur bench, three corners) | 6.6 (the drawn DTC's bench, in `sulvo_dtc`) | −56 % | aimed at the shortest bench |
+| faults: `mmd_pbit_order` | 4.8 | 4.3 | | no |
+| `sulvo_dtc` spec | 7.5 | 7.5 | | no |
+| all, ngspice | 329.5 | 293.8 | −10.8 % | |
+| `flow` (OpenROAD, all threads) | – | 53.9 | | new in CI |
+| all, flow included | 329.5 | 347.7 | +5.5 % | |
+| wall | 2829 s | 2885 s | +2.0 % | |
+
+The benches whose decks did not change (`dco`, `dtc`, `divider`) read 15–19 % less than at 15:18, so the hour and
+the load move a bench by as much as most cuts here; the changes that count without them: the tt loop's transistor
+runs (17 % fewer Newton iterations, no rejected steps; the loop note), the `dtc_fine_bits` fault (a 3-corner spur
+rerun replaced by the drawn DTC's own bench, and off the tail of `sulvo`: the faults part took 55 s against 299 s),
+the corrector (7 % at tt side by side) and the spur's DTC decks (12–14 % side by side). The target, the whole run
+flow included at two thirds of the last main's (≤ 1886 s, ≤ 220 CPU-min on this machine), is **not met**: 2885 s
+and 347.7 CPU-min. What was tried and left is in the design notes (the model bench's DCO from one warm start moved
+`model_linear_check` at ss_cold to its edge; the DCO bench's carry waits are the measurement) and the model note.
+
 ## The same day's comparison: the last landed main (0ceff63) rerun at 17:03
 
 The clean-clone CI of 0ceff63 (the main before the tracking chain and the leak of the stages in use), run after
