@@ -252,3 +252,13 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | A 20 % margin in the post-route antenna rounds (eighth run) put 41 diodes on 33 nets; the rerouted round cost 16.3 CPU-min. | The margin picks nets the routes left under their limits, and each diode is a placed cell that the incremental route must reach; the stock loop's round with 12 diodes cost 10 (sixth run), two rounds with 11 and 1 cost 19 (seventh). | Kept in the eighth run's configuration; the stock loop is the next trial. |
 | The flow bench took 65.6 CPU-min on four threads (eighth run, 10 730 cells): 27 % of the fifth run's 240, about 53 % at the fifth run's machine speed (synthesis of the fifth run's RTL 49 CPU-s against 96), short of a fifth. | Detailed route is 53 of it: four full passes of 5.6–7.6 CPU-min and a pin access of 6 for the first route and again for the antenna round; global route's own pin access is 5 more. | Open: one pin access (the router taking global route's access points needs them refreshed after the repairs that move cells), the antenna round's cost, fewer cells. |
 | logic_power 4.91 mW at tt in tracking (eighth run), over the 4 mW row. | Clock tree 1.72, flops 1.40, combinational 1.78 mW at 10 730 cells with 22 gated banks. | Open: the registers still on the free clock (the logic's side). |
+| The final lean logic stopped in global route at 45 % utilisation (GRT-0116: the incremental route after its repair overflowed by 1–2 tracks around the register bank's gated clocks), where the full route had found no overflow; met1/met2 adjustments of 0.4/0.3, or 0.15 above met2, stopped the same way. | 9 400 cells with 22 gated-clock trees in a core sized by utilisation; the incremental route has less room than the full one. | `CORE_UTILIZATION` 40: 0 violations, one antenna round of 4 diodes with the stock post-route loop (cheaper than the 20 % margin rounds, 51.9 against 53.8 CPU-min), 3.69 mW (flow note, ninth and tenth runs). |
+
+## Targets of this round not met
+
+| symptom | cause | fix |
+|---|---|---|
+| Logic cells 9 580 routed against the 8 000 target (two attempts: 10 497 and 9 375 at synthesis; 17 671 before). | Fast adders at about six cells a bit where the slow corner needs them (ripple chains fit only up to ~14 bits at 1 ns a bit), ~480 buffers from the final mapping; the Brent-Kung prefix missed ss by 1.24 ns. | Open: narrower datapaths or fewer adders (the LMS's two adder pairs, the bang-bang filter's), not tried. |
+| `logic_power` 3.69 mW against the 3 mW target (row 4 mW met; 9.46 → 4.91 → 3.69 mW over the round). | The 80 stage-weight flops step every update in tracking (0.25 mW); ~310 registers on the free clock at ~5 µW each; the combinational 1.75 mW. | Open: weights updated every other cycle changes the model and the spur figures; not tried. |
+| The flow bench 51.9 CPU-min on 4 threads against a fifth of the fifth run's 240 (48; about 100 at the fifth run's machine speed, which the machine ran 1.95 times faster than). | Detailed route's first four passes cost 5–8 CPU-min each whatever their count, and each of three pin-access runs ~5. | Open: a smaller logic; the pin access reused (stalled at 11 met1 violations when tried). |
+| Whole `.ci/run` 2885 s and 347.7 CPU-min (flow included) against two thirds of the last main's 2829 s and 329.5 (CI note). | The cuts found (tt loop −18 %, spur DTC decks, the corrector's settled stop, the fault on the drawn DTC's bench) are 5–20 % each where they apply; the flow adds 53.9 CPU-min; the model bench's and the DCO bench's characterisation could not be cut without moving `model_linear_check` at ss_cold (−19.6 % against ±20 %) or the DCO's smallest carry step. | Open: one bench measuring what several share needs the locked figure names to allow it (the model's `hop_settle_us`, `cold_start_us`, `bandwidth_mhz`, `jitter_rms_ps` on the loop bench's DTC and window decks; model note). |
