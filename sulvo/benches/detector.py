@@ -5,8 +5,8 @@
 import numpy as np
 
 from sulvo import measure, spice
-from sulvo.characterise.detector import (BBPD_STEP, DZ_STEP, WARMUP, analyse, bbpd_fill, bracket_fill, coarse_offsets,
-                                         coarse_pass, deck, fine_offsets, flip, sweep)
+from sulvo.characterise.detector import (BBPD_STEP, DZ_STEP, analyse, bbpd_fill, coarse_pass, fine_offsets, flip,
+                                         nominal_decks, sweep)
 
 
 def errors(rows, zero, dz_lo, dz_hi):
@@ -68,16 +68,8 @@ NOMINAL = dict(bracket=(-20e-12, 5e-12), zero=-6e-12, dz_lo=-380e-12, dz_hi=380e
 
 
 def decks(name="detector"):
-    """The decks main() runs: the coarse pass, and the fine pass at NOMINAL with the source offsets as wanted
-    (the coarse pass's map from wanted to source offsets not applied)."""
-    vdd = spice.vdd()
-    fine = np.r_[fine_offsets(bracket_fill(NOMINAL["bracket"]), NOMINAL["dz_lo"], NOMINAL["dz_hi"]),
-                 hysteresis_probes(NOMINAL["zero"], NOMINAL["dz_lo"], NOMINAL["dz_hi"])]
-    note = (f"* nominal, not from a coarse pass: BBPD bracket {NOMINAL['bracket'][0] * 1e12:g} to "
-            f"{NOMINAL['bracket'][1] * 1e12:g} ps, zero {NOMINAL['zero'] * 1e12:g} ps, window edges "
-            f"{NOMINAL['dz_lo'] * 1e12:g} and {NOMINAL['dz_hi'] * 1e12:g} ps, source offsets as wanted\n")
-    return [(f"{name}_coarse", deck(np.r_[np.zeros(WARMUP), coarse_offsets()], vdd, f"{name}_coarse.dat")),
-            (f"{name}_fine", note + deck(np.r_[np.zeros(WARMUP), fine], vdd, f"{name}_fine.dat"))]
+    """The decks main() runs: the coarse pass, and the fine pass at NOMINAL with its hysteresis probes."""
+    return nominal_decks(name, NOMINAL, hysteresis_probes(NOMINAL["zero"], NOMINAL["dz_lo"], NOMINAL["dz_hi"]))
 
 
 def main():

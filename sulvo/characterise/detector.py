@@ -145,11 +145,17 @@ WINDOW_NOMINAL = dict(bracket=(-20e-12, 5e-12), dz_lo=-380e-12, dz_hi=380e-12)
 
 def dead_zone_decks(name):
     """dead_zone's two decks, without running: the fine pass at WINDOW_NOMINAL, its source offsets as wanted."""
+    return nominal_decks(name, WINDOW_NOMINAL)
+
+
+def nominal_decks(name, nominal, probes=()):
+    """A coarse pass and a fine pass at nominal values (bracket, window edges, and the zero where given) with
+    probes after it, the source offsets as wanted (the coarse pass's map from wanted to source offsets not applied)."""
     vdd = spice.vdd()
-    nominal = WINDOW_NOMINAL
-    fine = fine_offsets(bracket_fill(nominal["bracket"]), nominal["dz_lo"], nominal["dz_hi"])
+    fine = np.r_[fine_offsets(bracket_fill(nominal["bracket"]), nominal["dz_lo"], nominal["dz_hi"]), probes]
+    zero = f", zero {nominal['zero'] * 1e12:g} ps" if "zero" in nominal else ""
     note = (f"* nominal, not from a coarse pass: BBPD bracket {nominal['bracket'][0] * 1e12:g} to "
-            f"{nominal['bracket'][1] * 1e12:g} ps, window edges {nominal['dz_lo'] * 1e12:g} and "
+            f"{nominal['bracket'][1] * 1e12:g} ps{zero}, window edges {nominal['dz_lo'] * 1e12:g} and "
             f"{nominal['dz_hi'] * 1e12:g} ps, source offsets as wanted\n")
     return [(f"{name}_coarse", deck(np.r_[np.zeros(WARMUP), coarse_offsets()], vdd, f"{name}_coarse.dat")),
             (f"{name}_fine", note + deck(np.r_[np.zeros(WARMUP), fine], vdd, f"{name}_fine.dat"))]
