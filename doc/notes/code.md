@@ -3,7 +3,7 @@
 The Python code in four layers; imports run one way, from a layer to the ones below it, never up or across benches:
 
 ```
-sulvo/studies/  ->  sulvo/benches/  ->  sulvo/ (helpers)  ->  sulvo/characterise/  ->  sulvo/ (core)  ->  model/
+sulvo/studies/  ->  sulvo/benches/  ->  sulvo/ (bench parts)  ->  sulvo/characterise/  ->  sulvo/ (core)  ->  model/
 ```
 
 - `model/` imports numpy, scipy, python-control and itself only: no deck, no run, no file of a run.
@@ -48,7 +48,7 @@ sulvo/studies/  ->  sulvo/benches/  ->  sulvo/ (helpers)  ->  sulvo/characterise
 | dcc.py | the corrector's source fields, per-cycle duty, time mean | dcc, dcc_ratios benches |
 | standin.py | the behavioural DCO stand-in fitted to the transistor DCO | loop bench |
 
-## sulvo/ helpers (bench parts that are no bench)
+## sulvo/ bench parts (modules of a bench that are no bench)
 
 | module | holds |
 |---|---|

@@ -210,7 +210,7 @@ some 30 without its antenna loop, the run would end past 120 minutes with the fa
 ## Trials toward a flow for CI (build/trial/, 22 December; 4 threads at nice 5)
 
 Speed of the machine: synthesis of the fifth run's RTL and configuration (dd72fcf), unchanged since, took 47 s wall
-and 43 s CPU at a load of 3–5, and 92 s wall and 61 s CPU at a load of 16–19 (helpers' ngspice runs); the fifth run
+and 43 s CPU at a load of 3–5, and 92 s wall and 61 s CPU at a load of 16–19 (other ngspice runs beside it); the fifth run
 logged 1.5 min and 1.6 min (96 s CPU). The machine ran 1.6–2.2 times faster than in the fifth run.
 
 Synthesis of the RTL of the head (19 196 cells, 162 059 µm² at tt): with `ABC_CLOCK_PERIOD_IN_PS = 20000` the same
@@ -247,7 +247,7 @@ pins, 5.96 mW at tt without wires against 5.17 mW at 10 % toggles a net (sequent
 The bench in one piece (flow, activity runs, sign-off STA) in a copy of the worktree at 133c030 with the RTL of
 470f672 (10 883 cells at synthesis, 14 gated-clock cells on the configuration words): the configuration of the
 trials, routability-driven placement off, the detailed router with its own pin access, antenna margin 20 %. 4
-threads at nice 5, the machine's load 6–14 (other helpers' ngspice runs).
+threads at nice 5, the machine's load 6–14 (other ngspice runs beside it).
 
 | figure | value |
 |---|---|
@@ -309,7 +309,7 @@ where the routes are the router's, and global route keeps its stock repair.
 
 The branch at 2c85af8: the logic of 4a67b7e (10 497 cells at synthesis, 22 gated-clock cells), no antenna margin at
 global route, the post-route antenna rounds with a 20 % margin (flow/detail_route_post.tcl). The bench in one piece
-as CI runs it, on 4 threads; the machine's load 2.7–9.2 (other helpers' ngspice runs), 20:24–20:46 UTC.
+as CI runs it, on 4 threads; the machine's load 2.7–9.2 (other ngspice runs beside it), 20:24–20:46 UTC.
 Synthesis of the fifth run's RTL and configuration just before it: 47 s wall, 49 s CPU (the fifth run: 1.5 min,
 1.6 CPU-min), so the machine ran about 1.95 times as fast as in the fifth run.
 
