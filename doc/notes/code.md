@@ -9,7 +9,7 @@ sulvo/studies/  ->  sulvo/benches/  ->  sulvo/ (bench parts)  ->  sulvo/characte
 - `model/` imports numpy, scipy, python-control and itself only: no deck, no run, no file of a run.
 - A bench (a module that `signoff/sulvo.toml` runs, or that a bench's command runs beside it) imports `sulvo.*`
   shared modules and `model.*`, never another bench.
-- `sulvo/characterise/` and the helpers import the core and `model/`, never a bench; a study may import a bench.
+- `sulvo/characterise/` and the bench parts import the core and `model/`, never a bench; a study may import a bench.
 - `sulvo/decks.py` loads a bench by name (`python3 -m sulvo.decks BENCH CORNER OUT`): a command over the benches.
 - Check: `grep -n "^from\|^import" model/*.py sulvo/benches/*.py` shows no `sulvo` in `model/` and no
   `sulvo.benches` in `sulvo/benches/`.
