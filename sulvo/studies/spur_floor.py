@@ -193,7 +193,7 @@ def hop_and_cold(models, lever):
         ideal = 1 / presets.F_TARGET / dtc.tap * 2 ** 11
         lock, converge = [], []
         for scale in model_bench.COLD_GAINS:
-            t_lock, result = model_bench.cold_start(blocks, s, scale, run.get("lms_hp", model_bench.LMS_HP))
+            t_lock, result = model_bench.cold_start(blocks, s, scale, run.get("lms_hp"))
             k = gain_settled(result["gain"], ideal)
             lock.append(t_lock)
             converge.append(None if k is None else result["t_ref"][k] + blocks.update_delay)
