@@ -1,5 +1,7 @@
 """Known-gain tests of the loop bench's register design, on its own and closed around the sampled model."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -288,6 +290,7 @@ def test_deck_ports_follow_the_top(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")   # the stand-in's step cap is the corner's
     loaded = loop.deck(100e-9, 300e-9, 95e-9)
     assert "sulvo_loop\n" in loaded and "cload" not in loaded and "vs0" not in loaded
     assert loaded.count(".subckt sulvo_loop") == 1
@@ -295,6 +298,22 @@ def test_deck_ports_follow_the_top(monkeypatch, tmp_path):
     assert "clk_out vdd 0 sulvo_analog\ncload clk_out 0 200f" in whole and ".subckt sulvo_loop" not in whole
     standin_deck = loop.deck(100e-9, 300e-9, 95e-9, top=loop.STANDIN_TOP)
     assert '.include "standin.spice"' in standin_deck and "clk_out vdd 0 sulvo_analog_standin" in standin_deck
+
+
+@pytest.mark.parametrize("corner, standin_steps", [("tt", 25), ("ss_cold", 50), ("ff_hot", 50)])
+def test_step_cap_is_t50_but_for_the_stand_in_at_tt(corner, standin_steps, monkeypatch, tmp_path):
+    for key, value in (("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"), ("SIGNOFF_VDD", "1.8"),
+                       ("SIGNOFF_CORNER", corner)):
+        monkeypatch.setenv(key, str(value))
+
+    def cap(top):
+        tran = re.findall(r"(?m)^\.tran (\S+) (\S+) 0 (\S+)$", loop.deck(100e-9, 300e-9, 95e-9, top=top))
+        assert len(tran) == 1 and float(tran[0][1]) == pytest.approx(300e-9, rel=1e-3)
+        assert float(tran[0][0]) == pytest.approx(1 / loop.F_TARGET / 50, rel=1e-3)   # the first step as before
+        return 1 / loop.F_TARGET / float(tran[0][2])
+
+    assert cap(loop.STANDIN_TOP) == pytest.approx(standin_steps, rel=1e-3)
+    assert cap(loop.TRANSISTOR_TOP) == pytest.approx(50, rel=1e-3) and cap(loop.WHOLE_TOP) == pytest.approx(50, rel=1e-3)
 
 
 @pytest.mark.parametrize("corner, runs", [

@@ -187,6 +187,13 @@ TRANSISTOR_TOP = "sulvo_loop"   # tt's transistor runs
 # against 3.5 % (its 18 cycles judge the step's settling by whole 20 ns cycles; the loop note).
 WHOLE_TOP = "sulvo_analog"
 STANDIN_TOP = "sulvo_analog_standin"
+# Time step cap, in DCO periods: T/50 where the ring is transistors (its frequency needs 50 steps a cycle). The
+# stand-in's d_osc keeps its phase exact at any step, but the DTC's delays move with it (the stand-in's limit cycle
+# 16-17 -> 24-25 ps RMS at T/25). tt's tracking chain takes T/25 (its stand-in runs 33 % less CPU; the tracking run
+# starts 2.3 ps off and its rows hold); the corners keep T/50, as their transistor run then started 5.7 ps off and
+# its model comparison read 19.7 % against 3.6 (row 20 %; the loop note).
+STEPS_PER_PERIOD = 50
+STANDIN_STEPS_PER_PERIOD = {"tt": 25}
 
 
 def loop_top():
@@ -211,6 +218,8 @@ def deck(t_ref0, t_stop, t_release, reset_held=False, top=TRANSISTOR_TOP, t_clea
     loop block transistors, the output path as its load), STANDIN_TOP (standin.spice in the run's folder) or
     sulvo_analog (the whole top, output path and its 200 fF pad load included)."""
     t_dco, half = 1 / F_TARGET, spice.vdd() / 2
+    t_max = t_dco / (STANDIN_STEPS_PER_PERIOD.get(spice.corner(), STEPS_PER_PERIOD) if top == STANDIN_TOP
+                     else STEPS_PER_PERIOD)
     release = f"pwl(0 0 {t_stop:.4e} 0)" if reset_held else f"pwl(0 0 {t_release:.4e} 0 {t_release + 100e-12:.4e} {{vdd}})"
     din = " ".join(f"d_{n}" for n in DIN)
     dout = " ".join(f"d_{n}" for n in DOUT)
@@ -246,7 +255,7 @@ adac [{dout}] [{" ".join(DOUT)}] dac1
 * Newton iteration, the same time points, the DCO period within 0.01 ps.
 .option klu reltol=2e-3 vntol=1e-4 abstol=1e-10 bypass=1
 .save v(ckref) v(ckfb) v(fa) v(lock) v(ckv) v(ckdiv) {" ".join(f"v({b}{i})" for b, n in (("c", 9), ("f", 8), ("p", 5)) for i in range(n))}
-.tran {t_dco / 50:.4e} {t_stop:.4e} 0 {t_dco / 50:.4e}
+.tran {t_dco / 50:.4e} {t_stop:.4e} 0 {t_max:.4e}
 .control
 set wr_singlescale
 * ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices (the bridges and d_cosim): 7 is what every
@@ -683,8 +692,8 @@ def tracking_figures(run, trk, tau, centre, presets, prerun_fb, where):
 NOMINAL = {
     "tt": dict(run="a development run of the bench at tt (doc/notes/loop.md)", codes=(101, 51), kt=68.4141e-15, tap=106.661e-12, lsb=1.54277e-12, tau=386.4e-12, centre=1.84615e-12,
                weights=(0x44a, 0x86d, 0x1112, 0x2359, 0x44be), fit=(0.701903e-9, 5.195200e-12, 6.845654e-14),
-               settle=(109.4181e-9, 13.1931e-9), standin=(103.221e-9, 8.7696e-9), lock=(101, 60, -16.9738e-12),
-               trimmed=47, closed=(129.6594e-9, 32.8989e-9)),
+               settle=(109.4181e-9, 13.1931e-9), standin=(103.250e-9, 8.8356e-9), lock=(101, 60, -14.6453e-12),
+               trimmed=47, closed=(129.657e-9, 32.8989e-9)),
     "ss_cold": dict(run="a clean-clone CI run (doc/notes/loop.md)", codes=(33, 78), kt=86.4097e-15, tap=164.431e-12, lsb=2.77768e-12, tau=480.625e-12,
                     centre=-2.34937e-12, weights=(0x39b, 0x72a, 0xe9a, 0x1e3c, 0x3acd),
                     fit=(0.929981e-9, 8.892019e-12, 8.646303e-14), standin=(95.0446e-9, 9.7573e-9),
