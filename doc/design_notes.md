@@ -262,3 +262,4 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | `logic_power` 3.69 mW against the 3 mW target (row 4 mW met; 9.46 → 4.91 → 3.69 mW over the round). | The 80 stage-weight flops step every update in tracking (0.25 mW); ~310 registers on the free clock at ~5 µW each; the combinational 1.75 mW. | Open: weights updated every other cycle changes the model and the spur figures; not tried. |
 | The flow bench 51.9 CPU-min on 4 threads against a fifth of the fifth run's 240 (48; about 100 at the fifth run's machine speed, which the machine ran 1.95 times faster than). | Detailed route's first four passes cost 5–8 CPU-min each whatever their count, and each of three pin-access runs ~5. | Open: a smaller logic; the pin access reused (stalled at 11 met1 violations when tried). |
 | Whole `.ci/run` 2885 s and 347.7 CPU-min (flow included) against two thirds of the last main's 2829 s and 329.5 (CI note). | The cuts found (tt loop −18 %, spur DTC decks, the corrector's settled stop, the fault on the drawn DTC's bench) are 5–20 % each where they apply; the flow adds 53.9 CPU-min; the model bench's and the DCO bench's characterisation could not be cut without moving `model_linear_check` at ss_cold (−19.6 % against ±20 %) or the DCO's smallest carry step. | Open: one bench measuring what several share needs the locked figure names to allow it (the model's `hop_settle_us`, `cold_start_us`, `bandwidth_mhz`, `jitter_rms_ps` on the loop bench's DTC and window decks; model note). |
+| Whole `.ci/run`, attempt 2, the loop bench (83.2 CPU-min in the CI run of e848b44; its share of the target ≤ 55): 80.3 by this attempt (tt's tracking stand-in runs −2.9 CPU-min side by side; the corners unchanged). | The stand-in's points are set by the T/50 cap and ~60 % of each is the drawn DTC (MMD ~23 %). At T/25 its runs took 23–33 % less CPU and locked at the same codes, but the DTC's delays moved with the step (limit cycle 16 → 25 ps RMS) and with them the settled phase that starts the transistor runs: at ss_cold model_agreement read 19.7 % against 3.6 (row 20 %; development runs `build/sim/base-ss_cold`, `after-ss_cold`). The transistor runs, which must stay as they are, cost 41 of the 83 and the characterisation decks 17. | Kept at tt only (`build/sim/track25-tt`): the tracking chain's stand-in at T/25, its rows met (`tracking_rms_difference_ps` −0.10 → +0.33 ps against ±1); the corners keep T/50. Open: a stand-in start independent of the stand-in's own limit cycle (then its DTC could be cheaper), or rows whose stand-in figures need fewer cycles ([loop note](notes/loop.md), the stand-in's time step). |

@@ -101,5 +101,96 @@ Not run: ff_hot; the corners on the kept top (their decks diffed, above); the wh
 
 ## Nominal deck values
 `decks()` writes the decks that follow an earlier run's result on the values in `NOMINAL` (sulvo/benches/loop.py):
-tt's from the development run after-tt above (the bench on the loop top without the output path), ss_cold's and
-ff_hot's from the clean-clone CI run of 3ddd99b (doc/notes/ci.md). The decks say on their first line which.
+tt's from the development run after-tt above (the bench on the loop top without the output path), but the tracking
+chain's stand-in values (its reference edge 0 and clearing pulse, its lock phase, the tracking run's edge 0) from
+track25-tt below (its stand-in at T/25); ss_cold's and ff_hot's from the clean-clone CI run of 3ddd99b
+(doc/notes/ci.md). The decks say on their first line which.
+
+## The stand-in's time step (cost attempt 2 of the round)
+
+The bench cost 83.2 CPU-min in the clean-clone CI run of e848b44, 23 of them in the three stand-in settling runs
+(80 cycles each: the rows read the last 64, and `lockfig.figures` needs 72). A stand-in cycle cost 4.9–5.9 s,
+46 points a ns at the T/50 cap (the cap sets the points, the DCO's breakpoints add ~6 a ns), 6.8 ms a point.
+
+**Where a stand-in point goes.** Three 168 ns open-loop runs of the ss_cold stand-in at T/25 (development folder
+`build/dev`): as the bench has it 27.0 s; with the MMD replaced by a pulse on ckdiv 20.4 s at the same 4 595 points;
+with the DTC a 1 kΩ wire as well 4.5 s. The drawn DTC is ~60 % of a stand-in point, the MMD ~23 %, refbuf, retime,
+detectors, bridges and logic ~17 %.
+
+**The cap.** The same open-loop run (ss_cold) at four caps, by hand with the run's `.spiceinit`:
+
+| cap | points | CPU (s) | feedback edges against T/50 |
+|---|---|---|---|
+| T/50 (the bench) | 7 767 | 39.9 | — |
+| T/25 | 4 607 | 27.1 | +19.3 ps from edge 4 on, periods within 0.04 ps |
+| T/10 | 3 187 | 22.6 | +30.4 ps from edge 4 on, periods within 0.02 ps |
+| 500 ps | 3 042 | 23.4 | +15 … +49 ps, scattered |
+
+The held codes give equal periods, but in the loop the DTC's code moves every cycle and its delays move with the
+step: the 80-cycle settling run at ss_cold, placed from its own open-loop run at T/25, locked at the same codes
+(33/85, two aid actions) with a limit cycle of period 4 (the fraction's: the residue no longer cancelled) of
+25.2 ps RMS against 16.4, its settled phase −29.5 ps against −36.1, 278 s against 390.
+
+**The bench at ss_cold** (`signoff sim`, `SULVO_LOOP_JOBS=2`): before `build/sim/base-ss_cold` (78ca758, every figure
+equal to the CI run of e848b44 to the last digit, load 1–6), after `build/sim/after-ss_cold` (the stand-in at T/25,
+load 6–14). ngspice CPU (s):
+
+| deck | before | after |
+|---|---|---|
+| dco_scan, dco_near | 68.0, 87.9 | 54.0, 85.9 |
+| dtc, dtc_table | 47.4, 50.5 | 43.5, 50.1 |
+| detector_coarse, detector_fine | 50.7, 52.7 | 45.9, 48.6 |
+| standin_prerun | 39.9 | 26.6 |
+| standin_settle | 390.4 | 298.9 |
+| transistor_prerun, transistor_trim_prerun | 119.3, 129.9 | 123.7, 124.8 |
+| transistor_run | 238.9 | 262.6 |
+| bench | 1275.6 (21.3 min) | 1164.6 (19.4 min) |
+
+Figures that moved (every other the same to the last digit): standin_start_error_ps 1352.85 → 1356.44,
+standin_freq_error_ppm and freq_error_ppm (lock_frequency) +2.27 → −13.82, standin_residual_ps_rms / _mean
+16.35 / −35.46 → 25.13 / −34.75, transistor_start_phase_ps −36.08 → −30.39; the transistor run (the same codes,
+33/69, the same preruns but for their placement) transistor_settled_ps −37.21 → −35.61, transistor_step_ps 261.0 →
+213.9, slew 8 → 7 cycles, fine_move_lsb −24.75 → −18.43, remaining_pct −0.6 → −10.8 (correct 1), model_bbpd_zero_loop_ps
+−24.13 → −33.13, model_one_step_ps_rms 3.29 → 2.69, model_error_bb_step_settle_pct 0 → 16.7 and _rms_pct 3.56 → 19.71,
+model_error_pct (model_agreement) 3.56 → 19.71 % (row 20 %). Every row at ss_cold passed, model_agreement by 0.3 points against 16.4: not kept at the
+corners (sulvo/benches/loop.py keeps T/50 there). The transistor run follows the stand-in's settled phase, and the
+model comparison follows single decisions of that run (the notes of its three attempts), so any change of the
+stand-in redraws the corners' model_agreement.
+
+**tt's tracking chain** (`SULVO_LOOP_TRACKING_ONLY=1`, `SULVO_LOOP_JOBS=1`, `build/sim/track25-tt`, the stand-in at
+T/25, load 3–14; the CI run's T/50 stand-in settling deck rerun by hand beside its T/25 deck, started within a
+minute of it, `build/dev/tt_before`, its waves equal to CI's). ngspice CPU (s):
+
+| deck | CI run of e848b44 | T/50 by hand, beside | track25-tt |
+|---|---|---|---|
+| tracking_standin_prerun | 40.3 | — | 26.6 |
+| tracking_standin_settle | 456.3 | 473.8 | 316.3 |
+| tracking_transistor_trim_prerun, trim2 | 96.2, 104.8 | — | 113.8, 110.2 |
+| tracking_run | 335.3 | — | 346.0 |
+| chain | 1032.9 (17.2 min) | | 912.9 (15.2 min) |
+
+The stand-in locked at the same codes (101/60, two aid actions; limit cycle 23.6 ps RMS against 16.8, freq error
+−2.70 against −8.97 ppm); the tracking run started 2.3 ps off (tracking_transistor_start_phase_ps −16.97 → −14.65)
+at the same trims (46, then 47, the same open-loop decks but for their placement). Tracking figures (before →
+after): residual 2.60 / −19.95 → 3.18 / −18.84 ps, model 2.50 / −18.47 → 3.50 / −20.55 ps,
+tracking_rms_difference_ps −0.10 → +0.33 (row ±1: 0.23 ps less margin; +0.25 in an earlier run of the same chain),
+tracking_mean_difference_ps +1.49 → −1.71, model BBPD zero −16.43 → −17.33 ps; 32 cycles, 0 outside, 0 aid actions,
+0 count errors as before. Kept at tt: −2.9 CPU-min on tt's bench (3.4 % of the loop bench; the tracking chain's runs' wall 19.7 min in
+CI, 15.3 here at a lighter load); the settling chain's decks are unchanged.
+
+**Tried and not made.**
+- The corners' first transistor open-loop run (only its trim is read when the trim is not zero) at 5.2 cycles: the
+  CI run's waves cut at 208 ns give the same placement and ppm at ss_cold and ff_hot, but no spare triple of edges
+  (a spread over 8 ps would stop the bench) and a rerun where the trim is zero; 0.4 CPU-min a corner.
+- tt's second trim: the first trim's miss (+132 ppm in CI) is the DCO's drift between the presets' read at 72 ns
+  and the trimmed read past 145 ns (divider periods 19 700 → 19 690 ps at held codes). Reading the presets past
+  145 ns needs a 7.2-cycle open-loop run in the settling chain (+0.6 CPU-min, and the settling comparison must keep
+  its 3.2-cycle period), and the trimmed run's own read scatters about ±50 ppm against a half LSB's ~35, so the
+  second trim would still run about half the time.
+- A shorter stand-in open-loop run, placed from its edges after 35 ns: the placement moves 3.1 ps (the DTC's start
+  settles), which redraws the stand-in run as the step does.
+- The tracking run from the transistor settling run's lock: it drops the tracking_standin_* figures and puts the
+  tracking chain after the settling chain (tt's wall about +8 min).
+
+Not run: ff_hot (its decks unchanged); tt's settling chain (its decks unchanged; the prerun ran in track25-tt);
+the whole sign-off.
