@@ -20,6 +20,8 @@ N = presets.N_TARGET
 T_REF = 1 / 50e6
 FINE = 128                   # fine code of the kicked ring: mid-range, as in lock
 KICKS = 20                   # alternately into n3 and n1 (n2 has n3's stage and load)
+DOUBLED_KICKS = 10           # the linearity run: the first ten kicks (five a node, the first five of each node's
+                             # phases) at twice the charge, its run ended after them: 54 % of the kick runs' length
 PAIR_PHASE_TOLERANCE = 0.03  # of a cycle between a kick in the 4 fC and the 8 fC run (earlier kicks move it)
 RING_MHZ = {"tt": 813.0, "ss_cold": 803.9, "ff_hot": 808.5}   # the ring at (FINE_BAND, FINE) in the noise runs:
                                                                # sets the kick times
@@ -204,9 +206,12 @@ def warm_deck(band):
     return dco.deck([(band, FINE)], "isf_warm", until=KICK_START - KICK_LEAD, tmax=TSTEP, save_state=True)[0]
 
 
-def kick_deck(band, scale, name, warm):
-    """The deck of one kick run (kick_run) and its plan: kick times, nodes and charges."""
-    times, nodes, charges = kick_plan(ring_period())
+def kick_deck(band, scale, name, warm, count=KICKS):
+    """The deck of one kick run (kick_run) and its plan: kick times, nodes and charges; count: the plan's first
+    kicks only, the run ended as long after the last of them as after the whole plan's last."""
+    if not 2 <= count <= KICKS:
+        raise ValueError(f"{count} kicks: a run takes 2 to {KICKS}")
+    times, nodes, charges = (part[:count] for part in kick_plan(ring_period()))
     stop = times[-1] + 4e-9
     extra = [f"* charge kicks of {KICK_CHARGE * scale * 1e15:g} fC: impulse sensitivity of the ring's timing"]
     extra += [kick_source(f"ik_{node}", node, times[nodes == node], scale * charges[nodes == node], warm.time)
@@ -216,11 +221,11 @@ def kick_deck(band, scale, name, warm):
     return body, (times, nodes, charges * scale)
 
 
-def kick_run(band, scale, name, warm):
+def kick_run(band, scale, name, warm, count=KICKS):
     """One transient of the DCO at (band, FINE) with the kicks of kick_plan times scale, from the warm start;
     returns time (from power-up, as the plan's), the ring nodes and the plan. Scale 0 keeps the sources at zero:
     the baseline run has the kicked run's breakpoints and time steps."""
-    body, plan = kick_deck(band, scale, name, warm)
+    body, plan = kick_deck(band, scale, name, warm, count)
     spice.run(name, body)
     t, w = spice.waves(spice.folder() / f"{name}.dat", ["n1", "n2", "n3"])
     return t + warm.time, w, plan
@@ -254,14 +259,22 @@ def base_job(band, warm, name="isf_kick_base"):
     return ring_edges(run), stage_noise(phases, volts)
 
 
-def kicked_job(band, warm, name="isf_kick_4fc", scale=1.0):
-    run = kick_run(band, scale, name, warm)
+def kicked_job(band, warm, name="isf_kick_4fc", scale=1.0, count=KICKS):
+    run = kick_run(band, scale, name, warm, count)
     return ring_edges(run), run[2]
 
 
 def doubled_job(band, warm):
-    """The same kicks at twice the charge: the linearity check, kick by kick."""
-    return kicked_job(band, warm, "isf_kick_8fc", 2.0)
+    """The first DOUBLED_KICKS kicks at twice the charge: the linearity check, kick by kick."""
+    return kicked_job(band, warm, "isf_kick_8fc", 2.0, DOUBLED_KICKS)
+
+
+def doubled_isf(base_edges, doubled_edges, plan):
+    """isf_from_run for a run of the plan's first kicks: the baseline's edges up to the shorter run's count (both
+    start from one warm point, so edge k is the same edge in both)."""
+    if len(doubled_edges) > len(base_edges):
+        raise ValueError(f"{len(doubled_edges)} edges in the shorter run against {len(base_edges)} in the baseline")
+    return isf_from_run(base_edges[:len(doubled_edges)], doubled_edges, plan)
 
 
 def bias_points(t, w, edges):
@@ -454,8 +467,9 @@ def decks(band):
     kick_note = (f"* warm start: nominal, not from isf_warm: ({band}, {FINE}) at {warm.time * 1e9:g} ns, "
                  "no .ic lines\n")
     out = [("isf_warm", warm_deck(band))]
-    out += [(name, kick_note + kick_deck(band, scale, name, warm)[0])
-            for name, scale in (("isf_kick_base", 0.0), ("isf_kick_4fc", 1.0), ("isf_kick_8fc", 2.0))]
+    out += [(name, kick_note + kick_deck(band, scale, name, warm, count)[0])
+            for name, scale, count in (("isf_kick_base", 0.0, KICKS), ("isf_kick_4fc", 1.0, KICKS),
+                                       ("isf_kick_8fc", 2.0, DOUBLED_KICKS))]
     mid = {n: np.full(PHASES, vdd / 2) for n in ("n1", "n2", "n3")}
     out.append(("ring_noise", f"* bias points: nominal, not from isf_kick_base: every ring node at {vdd / 2:g} V\n"
                 + stage_noise_deck(mid)[0]))
@@ -493,7 +507,7 @@ def collect(band, kick_jobs, detector_jobs, kt, table, window, lag):
     (noise_measured.pkl), read back only by a rerun of the model part (python3 -m sulvo.noise)."""
     (base_edges, sources), (kicked_edges, plan), (doubled_edges, doubled_plan) = (job.result() for job in kick_jobs)
     isf, period, scatter = isf_from_run(base_edges, kicked_edges, plan)
-    doubled, _, _ = isf_from_run(base_edges, doubled_edges, doubled_plan)
+    doubled, _, _ = doubled_isf(base_edges, doubled_edges, doubled_plan)
     detectors = {}
     for job in detector_jobs:
         detectors.update(job.result())
@@ -567,8 +581,8 @@ def figures(measured):
           "the sampled loop with that noise (schematic, this corner, this run)", flush=True)
     isf, scatter, detector_rms = measured["isf"], measured["scatter"], measured["detectors"]
     for node, (phases, h) in isf.items():
-        phases_2, h_2 = measured["isf_doubled"][node]
-        ratio, apart = linearity(h, h_2, phases, phases_2)
+        phases_2, h_2 = measured["isf_doubled"][node]   # the node's first kicks (DOUBLED_KICKS), in kick order
+        ratio, apart = linearity(h[:len(h_2)], h_2, phases[:len(phases_2)], phases_2)
         spice.figure(f"est_isf_{node}_double_ratio", ratio)
         spice.figure(f"est_isf_{node}_pair_apart_pct", apart * 100)   # of a cycle between a kick in the two runs
         if abs(ratio - 1) > LINEAR_TOLERANCE:

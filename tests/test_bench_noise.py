@@ -1,5 +1,7 @@
 # Tests of the noise bench's measurements: kick shifts and phases, cycle means, the device noise fit, the
 # Hajimiri-Lee sum, slopes and switching points, on signals with known answers; garbled inputs raise.
+import re
+
 import numpy as np
 import pytest
 
@@ -181,6 +183,46 @@ def test_isf_from_plan_recovers_sensitivity_and_linearity():
         two, _, _ = bench.isf_from_run(edges, doubled, scaled(plan, 2))
         ratio, apart = bench.linearity(one["n3"][1], two["n3"][1], one["n3"][0], two["n3"][0])
         assert ratio == pytest.approx(expected, abs=2e-3) and apart < 2e-3
+
+
+def test_doubled_run_of_the_first_kicks_reads_linearity():
+    period = 1 / 813e6
+    times, nodes, charges = bench.kick_plan(period)
+    count = bench.DOUBLED_KICKS
+    first = (times[:count], nodes[:count], 2 * charges[:count])
+    for growth, expected in ((0.0, 1.0), (0.2, 1.2)):
+        response = lambda p, q, g=growth: q * ring_isf(p) * (1 + g * (q > 5e-15))   # noqa: E731
+        base, kicked, plan = plan_edges(period, response)
+        doubled = base.copy()
+        for t, q in zip(*first[::2]):
+            i = np.nonzero(doubled < t)[0][-1]
+            doubled[doubled > t] += response(((t - doubled[i]) / period) % 1.0, q)
+        doubled = doubled[doubled < times[count - 1] + 4e-9]             # the shorter run ends after its kicks
+        one, _, _ = bench.isf_from_run(base, kicked, plan)
+        two, _, _ = bench.doubled_isf(base, doubled, first)
+        for node in ("n3", "n1"):
+            assert len(two[node][1]) == count // 2
+            ratio, apart = bench.linearity(one[node][1][:count // 2], two[node][1], one[node][0][:count // 2],
+                                           two[node][0])
+            assert ratio == pytest.approx(expected, abs=2e-3) and apart < 2e-3
+    with pytest.raises(ValueError):
+        bench.doubled_isf(doubled, base, first)                           # the baseline shorter: garbled
+
+
+def test_kick_deck_of_the_first_kicks(monkeypatch):
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "c.spice"), ("SIGNOFF_VDD", "1.8"),
+                        ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    warm = bench.dco.Warm((100, bench.FINE), bench.KICK_START - bench.KICK_LEAD, {})
+    whole, plan = bench.kick_deck(100, 2.0, "isf_kick_8fc", warm)
+    short, first = bench.kick_deck(100, 2.0, "isf_kick_8fc", warm, bench.DOUBLED_KICKS)
+    assert len(plan[0]) == bench.KICKS and len(first[0]) == bench.DOUBLED_KICKS
+    assert np.array_equal(first[0], plan[0][:bench.DOUBLED_KICKS]) and np.all(first[2] == 2 * bench.KICK_CHARGE)
+    stop = lambda deck: float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))   # noqa: E731
+    assert stop(short) == pytest.approx(np.ceil((first[0][-1] + 4e-9 - warm.time) * 1e9) * 1e-9 + 0.5e-9)
+    assert stop(short) < 0.6 * stop(whole)
+    with pytest.raises(ValueError):
+        bench.kick_deck(100, 2.0, "isf_kick_8fc", warm, 1)
 
 
 def test_linearity_rejects_garbled():
