@@ -13,10 +13,11 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
-* the clock: the DCO starts on its supply's 5 ns ramp: an .ic on one ring node is no operating point of the
-* ring (at tt the instanced bank then sat with the time step collapsed)
+* the clock: the DCO starts on its supply's 5 ns ramp, or where the pre-run from that ramp ended (warm start:
+* every node's .ic, steady supply); an .ic on one ring node alone is no operating point of the ring (at tt the
+* instanced bank then sat with the time step collapsed)
 xdco 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ckv vdd_dco 0 dco  $ all codes 0: highest frequency
-vdco vdd_dco 0 PWL(0 0 @ramp@ @vdd@)
+vdco vdd_dco 0 @dco_supply@
 * p0-p4: the complement of N's bits, 100 ps edges, through the bench's inverter; each change half an output
 * period before the output edge it is meant for
 vp0 ps0 0 PWL(@p0@)
@@ -36,7 +37,7 @@ xretime ckdiv ckv ckdiv_rt vdd_div 0 retime
 * retime's next stage: the DTC itself, or its stated input size (the line not used stays commented out)
 @dtc@xdtc ckdiv_rt 0 0 0 0 0 0 0 0 0 0 0 0 ckfb vdd 0 dtc  $ the real next stage, codes 0
 @load@xload ckdiv_rt ckfb vdd 0 bench_load  $ the DTC's stated input size
-* analysis
+@initial@* analysis
 * edges are counted, not timed to the ps: the step is T/40 of the clock (12 ps in the DCO's pre-run)
 .tran @step@ @stop@ 0 @step@
 * measures
@@ -44,5 +45,5 @@ xretime ckdiv ckv ckdiv_rt vdd_div 0 retime
 set wr_singlescale
 run
 wrdata @name@.txt v(ckv) v(ckdiv) v(ckdiv_rt) i(vdiv)@register@
-.endc
+@save_state@.endc
 .end

@@ -100,6 +100,29 @@ def test_read_state_takes_the_last_point_of_every_node(tmp_path):
         dco.read_state(path)
 
 
+def raw_binary(names, kinds, points):
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{k}\t{n}\t{kind}" for k, (n, kind) in enumerate(zip(names, kinds))]
+    return ("\n".join(lines) + "\nBinary:\n").encode() + np.asarray(points, "<f8").tobytes()
+
+
+def test_read_state_takes_the_last_point_of_a_binary_raw(tmp_path):
+    names = ["time", "v(xdco.n3)", "v(ckv)", "i(vdd)", "v(m.xdco.xn.msky130_fd_pr__nfet_01v8#body)"]
+    kinds = ["time", "voltage", "voltage", "current", "voltage"]
+    points = [[64.9e-9, 0.1, 1.7, -1e-3, 0.0], [65.5e-9, 0.912345678, 1.8, -2e-3, 0.01]]
+    path = tmp_path / "pre.raw"
+    path.write_bytes(raw_binary(names, kinds, points))
+    time, volts = dco.read_state(path)
+    assert time == 65.5e-9 and volts == {"xdco.n3": 0.912345678, "ckv": 1.8}     # exact: the file's own doubles
+    path.write_bytes(raw_binary(names, kinds, points)[:-8])                       # a value short
+    with pytest.raises(dco.spice.SimError):
+        dco.read_state(path)
+    path.write_bytes(raw_binary(names, kinds, points).replace(b"Flags: real", b"Flags: complex"))
+    with pytest.raises(dco.spice.SimError):
+        dco.read_state(path)
+
+
 def test_pwl_steps_only_where_the_level_changes():
     text = dco.pwl([0, 10e-9, 20e-9], [1, 1, 0], 30e-9, 1.8)
     assert text.startswith("0 1.8 ")

@@ -5,7 +5,8 @@ import pytest
 
 from sulvo import spice
 from sulvo.benches import divider, divider_rates
-from sulvo.characterise.divider import REGISTER
+from sulvo.characterise import divider as characterise
+from sulvo.characterise.divider import REGISTER, START_N
 
 
 def edges(n_list, period=1e-9, start=10e-9):
@@ -140,3 +141,34 @@ def test_restart_with_a_missing_or_garbled_wave_fails(vdd):
     v["ckv"][100] = np.nan
     with pytest.raises(spice.SimError):
         divider.check_restarts(t, v, [16])
+
+
+def test_first_change_after_a_warm_start():
+    period = 1e-9
+    # from the pre-run's last output edge: START_N periods on; the change half of them before that edge
+    assert characterise.first_output_edge(100e-9, period) == pytest.approx(100e-9 + START_N * period)
+    # a warm start at 110 ns: the change at 108 ns would come before it, so one output period more
+    edge = characterise.first_output_edge(100e-9, period, 110e-9)
+    assert edge == pytest.approx(100e-9 + 2 * START_N * period)
+    assert edge - 0.5 * START_N * period >= 110e-9 + characterise.WARM_LEAD
+    # a warm start just past the change's latest time: unmoved only with WARM_LEAD to spare
+    assert characterise.first_output_edge(100e-9, period, 107.4e-9) == pytest.approx(100e-9 + START_N * period)
+    assert characterise.first_output_edge(100e-9, period, 107.6e-9) == pytest.approx(100e-9 + 2 * START_N * period)
+
+
+def test_warm_deck_keeps_the_power_up_times(monkeypatch):
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "c.spice"), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    changes = [(133.1e-9, 8), (140e-9, 9)]
+    cold = characterise.body("divider_1", changes, 300e-9, 17e-12, dtc=False)
+    warm = characterise.body("divider_1", changes, 300e-9, 17e-12, dtc=False,
+                             warm=characterise.dco.Warm((0, 0), 120e-9, {"xdco.n3": 0.9, "ckdiv": 1.8}))
+    assert "vdco vdd_dco 0 PWL(0 0 5.0e-09 1.8)" in cold and "\n.ic " not in cold
+    assert "vdco vdd_dco 0 1.8\n" in warm and ".ic v(xdco.n3)=0.9\n" in warm and ".ic v(ckdiv)=1.8\n" in warm
+    assert "1.331000e-07 1.8 1.332000e-07 0" in cold and "1.310000e-08 1.8 1.320000e-08 0" in warm   # p3: 16 -> 8
+    assert ".tran 1.700e-11 3.000000e-07 " in cold and ".tran 1.700e-11 1.800000e-07 " in warm
+    assert "write divider_pre.raw" in characterise.body("divider_pre", [], 120e-9, 12e-12, dtc=False,
+                                                        save_state=True)
+    with pytest.raises(ValueError):
+        characterise.body("divider_1", changes, 300e-9, 17e-12, pulse_mhz=500, dtc=False, warm=characterise.dco.Warm(
+            (0, 0), 120e-9, {}))

@@ -13,8 +13,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from sulvo import measure, spice
-from sulvo.characterise.divider import (PRE_RUN, START_N, body, check_moduli, check_retime, crossing_sets, p_pwl, plan,
-                                        pre_run, pre_run_settings, simulate)
+from sulvo.characterise.dco import Warm
+from sulvo.characterise.divider import (PRE_RUN, START_N, body, check_moduli, check_retime, crossing_sets,
+                                        first_output_edge, p_pwl, plan, pre_run, pre_run_settings, simulate)
 
 # each modulus one output period, loaded straight after p changed from the modulus before (a held modulus only
 # reloads the same p); the stepped pairs change every period too
@@ -181,32 +182,37 @@ def restart_figures(t, v, n_list, period):
 
 
 def decks():
-    """Every deck main() runs, at the nominal clock and edge where they follow a pre-run."""
+    """Every deck main() runs, at the nominal clock and edge where they follow a pre-run (the sequence decks'
+    warm start without its .ic lines)."""
     out, pulse_mhz = [], None
     length, t_step = pre_run_settings(pulse_mhz)
-    out.append(("divider_pre", body("divider_pre", [], length, t_step, pulse_mhz, dtc=False)))
+    out.append(("divider_pre", body("divider_pre", [], length, t_step, pulse_mhz, dtc=False, save_state=True)))
     period = 1e-6 / NOMINAL_MHZ
     note = (f"* nominal, not from the pre-run: ckv {NOMINAL_MHZ} MHz, its last output edge at "
             f"{NOMINAL_LAST_EDGE * 1e9:g} ns\n")
-    for name, changes, stop in sequence_jobs(period, NOMINAL_LAST_EDGE + START_N * period):
-        out.append((name, note + body(name, changes, stop, period / 40, pulse_mhz, False)))
+    warm = Warm((0, 0), PRE_RUN, {})
+    warm_note = f"* warm start: nominal, not from the pre-run: at {PRE_RUN * 1e9:g} ns, no .ic lines\n"
+    for name, changes, stop in sequence_jobs(period, first_output_edge(NOMINAL_LAST_EDGE, period, PRE_RUN)):
+        out.append((name, note + warm_note + body(name, changes, stop, period / 40, pulse_mhz, False, warm=warm)))
     out.append(("divider_dtc", note + body("divider_dtc", DTC_CHANGES, DTC_RUN, period / 40, pulse_mhz, True)))
     out.append(("divider_restart", restart_body()))
     return out
 
 
 def run_all(pulse_mhz=None):
-    """The pre-run at START_N (the clock period and phase) beside the restart deck, then the two sequences and
-    the DTC deck, two ngspice runs at a time (the loop's rates are bench divider_rates).
+    """The pre-run at START_N (the clock period and phase) beside the restart deck, then the two sequences from
+    the pre-run's last point (warm start: the DCO's start-up once, not three times) and the DTC deck from
+    power-up, two ngspice runs at a time (the loop's rates are bench divider_rates).
 
-    pulse_mhz replaces the DCO by a pulse source through two inverters (development only)."""
+    pulse_mhz replaces the DCO by a pulse source through two inverters (development only; no warm start)."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pre = pool.submit(pre_run, "divider_pre", pulse_mhz)
+        pre = pool.submit(pre_run, "divider_pre", pulse_mhz, not pulse_mhz)
         restarted = pool.submit(restart_run)   # needs no DCO period: beside the pre-run
-        period, first_edge = pre.result()
+        period, first_edge, *warm = pre.result()
+        warm = warm[0] if warm else None
         t_step = period / 40  # edges are counted, not timed to the ps
         jobs = sequence_jobs(period, first_edge)
-        sequenced = [pool.submit(simulate, name, changes, stop, t_step, pulse_mhz, False)
+        sequenced = [pool.submit(simulate, name, changes, stop, t_step, pulse_mhz, False, warm=warm)
                      for name, changes, stop in reversed(jobs)][::-1]   # the longer second deck first
         # retime into the DTC itself: N = 8 from the start, for the most output edges in a short run
         with_dtc = pool.submit(simulate, "divider_dtc", DTC_CHANGES, DTC_RUN, t_step, pulse_mhz, True)

@@ -137,18 +137,44 @@ def deck(codes, name, until=None, tmax=None, extra=(), probes=("v(ckv)", "v(xdco
 
 
 def read_state(path):
-    """Every node voltage at the last point of an ASCII raw file: {node: V}. Devices' internal nodes (named with
-    '#') are left out: the .ic operating point solves them from the rest."""
-    text = Path(path).read_text()
-    head, found, values = text.partition("Values:\n")
-    if not found or "Variables:\n" not in head:
-        raise spice.SimError(f"{path}: not an ASCII raw file")
-    rows = [line.split() for line in head.split("Variables:\n")[1].strip().splitlines()]
-    numbers = values.split()
+    """Every node voltage at the last point of a raw file, ASCII or binary (real, as ngspice writes a transient):
+    (time, {node: V}). Devices' internal nodes (named with '#') are left out: the .ic operating point solves them
+    from the rest. Of a binary file only the header and the last point are read."""
+    with open(path, "rb") as raw:
+        head = b""
+        while b"Binary:\n" not in head and b"Values:\n" not in head and len(head) < 2 ** 26:
+            chunk = raw.read(2 ** 16)
+            if not chunk:
+                break
+            head += chunk
+        binary = b"Binary:\n" in head
+        if binary:
+            head = head.partition(b"Binary:\n")[0]
+            size = raw.seek(0, 2) - len(head) - len(b"Binary:\n")
+        else:
+            head += raw.read()
+    text = head.decode("ascii", "replace")
+    if not binary:
+        text, found, values = text.partition("Values:\n")
+        if not found:
+            raise spice.SimError(f"{path}: not a raw file")
+    if "Variables:\n" not in text:
+        raise spice.SimError(f"{path}: not a raw file")
+    rows = [line.split() for line in text.split("Variables:\n")[1].strip().splitlines()]
     count = len(rows)
-    if count < 2 or rows[0][1] != "time" or len(numbers) < count + 1 or len(numbers) % (count + 1):
-        raise spice.SimError(f"{path}: {len(numbers)} values for {count} vectors")
-    last = [float(x) for x in numbers[-count:]]
+    if count < 2 or rows[0][1] != "time":
+        raise spice.SimError(f"{path}: {count} vectors, the first not time")
+    if binary:
+        if "Flags: real" not in text or size < 8 * count or size % (8 * count):
+            raise spice.SimError(f"{path}: {size} bytes of real points for {count} vectors")
+        with open(path, "rb") as raw:
+            raw.seek(-8 * count, 2)
+            last = np.frombuffer(raw.read(8 * count), dtype="<f8").tolist()
+    else:
+        numbers = values.split()
+        if len(numbers) < count + 1 or len(numbers) % (count + 1):
+            raise spice.SimError(f"{path}: {len(numbers)} values for {count} vectors")
+        last = [float(x) for x in numbers[-count:]]
     volts = {}
     for (_, name, kind), value in zip(rows[1:], last[1:]):
         if kind == "voltage" and name.startswith("v(") and "#" not in name:

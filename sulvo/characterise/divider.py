@@ -4,6 +4,7 @@ runs and the model bench's retime flop."""
 import numpy as np
 
 from sulvo import measure, spice
+from sulvo.characterise import dco
 
 START_N = 16               # held from t = 0 through start-up
 REGISTER = ["pr0", "pr1", "pr2", "pr3", "pr4b"]  # p register outputs: p0..p3 and ~p4
@@ -14,37 +15,56 @@ SUPPLY_RAMP = 5e-9         # the DCO's supply rise at the deck's start
 PULSE_PRE_RUN = 40e-9      # pre-run with the pulse clock, which needs no settling
 GUARD = 1e-9               # a p change within this of an output edge makes that period ambiguous
 EDGE = 100e-12             # p source edges, before the bench's inverter
+# the sequence decks start where the pre-run ended (its every node as .ic, the supply steady) instead of on the
+# supply ramp: the DCO's start-up and drain settling is simulated once; their first p change comes at least
+# WARM_LEAD after that point, once the restart's first steps have passed
+WARM_LEAD = dco.WARM_LEAD
 
 
-def p_pwl(bit, changes, vdd):
-    """PWL points of p source `bit`; the bench's inverter after it gives the bit itself."""
+def p_pwl(bit, changes, vdd, start=0.0):
+    """PWL points of p source `bit`; the bench's inverter after it gives the bit itself. start: the time of the
+    deck's t = 0 (a warm start)."""
     level = lambda n: 0.0 if (n >> bit) & 1 else vdd
     points = [f"0 {level(START_N):g}"]
     previous = START_N
     for t, n in changes:
         if level(n) != level(previous):
-            points.append(f"{t:.6e} {level(previous):g} {t + EDGE:.6e} {level(n):g}")
+            points.append(f"{t - start:.6e} {level(previous):g} {t - start + EDGE:.6e} {level(n):g}")
         previous = n
     return "\n+ ".join(" ".join(points[k:k + 4]) for k in range(0, len(points), 4))
 
 
-def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False):
-    """Deck text; changes is a list of (time, N), with N = START_N from t = 0."""
+def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False, warm=None, save_state=False):
+    """Deck text; changes is a list of (time, N), with N = START_N from t = 0. With the DCO's clock: warm (a
+    dco.Warm) starts the deck at warm.time from its node voltages, the supply steady (times stay those of a run from
+    power-up); save_state writes every vector ({name}.raw, binary) for a later deck's warm start."""
     vdd = spice.vdd()
+    start = 0.0 if warm is None else warm.time
     values = dict(header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"), vdd=vdd,
-                  **{f"p{bit}": p_pwl(bit, changes, vdd) for bit in range(5)},
-                  dtc="" if dtc else "* ", load="* " if dtc else "", step=f"{t_step:.3e}", stop=f"{t_stop:.6e}",
-                  name=name, register="".join(f" v(xmmd.{r})" for r in REGISTER if register))
+                  **{f"p{bit}": p_pwl(bit, changes, vdd, start) for bit in range(5)},
+                  dtc="" if dtc else "* ", load="* " if dtc else "", step=f"{t_step:.3e}",
+                  stop=f"{t_stop - start:.6e}", name=name,
+                  register="".join(f" v(xmmd.{r})" for r in REGISTER if register))
     if not pulse_mhz:
-        return spice.template("divider_dco", ramp=f"{SUPPLY_RAMP:.1e}", **values)
+        if warm is None:
+            supply, initial = f"PWL(0 0 {SUPPLY_RAMP:.1e} {vdd:g})", ""
+        else:
+            supply = f"{vdd:g}"
+            initial = (f"* warm start: every node at {warm.time * 1e9:.4f} ns of the pre-run from power-up\n"
+                       + "".join(f".ic v({node})={volts:.9g}\n" for node, volts in warm.volts.items()))
+        return spice.template("divider_dco", dco_supply=supply, initial=initial,
+                              save_state=f"write {name}.raw\n" if save_state else "", **values)
+    if warm is not None or save_state:
+        raise ValueError("the pulse clock's decks start at t = 0")
     period = 1e-6 / pulse_mhz
     return spice.template("divider_pulse", high=f"{period / 2 - 60e-12:.4e}", period=f"{period:.4e}", **values)
 
 
-def simulate(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False):
-    spice.run(name, body(name, changes, t_stop, t_step, pulse_mhz, dtc, register))
+def simulate(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False, warm=None, save_state=False):
+    """One deck's run: time (from power-up, also after a warm start) and its waves."""
+    spice.run(name, body(name, changes, t_stop, t_step, pulse_mhz, dtc, register, warm, save_state))
     t, v = spice.waves(spice.folder() / f"{name}.txt", ["ckv", "ckdiv", "ckdiv_rt", "i"] + (REGISTER if register else []))
-    return t, v
+    return t + (0.0 if warm is None else warm.time), v
 
 
 def crossing_sets(t, v):
@@ -116,13 +136,29 @@ def pre_run_settings(pulse_mhz):
     return length, t_step
 
 
-def pre_run(name, pulse_mhz):
-    """START_N held from t = 0: the clock period and the last output edge, which place the p changes after it."""
+def first_output_edge(last_edge, period, after=-np.inf):
+    """The output edge the first p change is meant for: START_N periods on from the pre-run's last output edge, or
+    as many more whole START_N periods as put that change (half a period before it) WARM_LEAD past `after`."""
+    edge = last_edge + START_N * period
+    while edge - 0.5 * START_N * period < after + WARM_LEAD:
+        edge += START_N * period
+    return edge
+
+
+def pre_run(name, pulse_mhz, save_state=False):
+    """START_N held from t = 0: the clock period and the output edge the first p change is meant for; with
+    save_state (the DCO's clock) also the run's last point as a dco.Warm for the decks after it, whose first change
+    then lies past it (first_output_edge). Returns (period, first edge) or (period, first edge, warm)."""
     length, t_step = pre_run_settings(pulse_mhz)
-    t, v = simulate(name, [], length, t_step, pulse_mhz, dtc=False)
+    t, v = simulate(name, [], length, t_step, pulse_mhz, dtc=False, save_state=save_state)
     ck, div, _, _ = crossing_sets(t, v)
     settled = ck[ck > 0.5 * length]
     if len(settled) < 10 or len(div) < 2:
         raise spice.SimError(f"{name}: clock or divider not running")
     period = float(np.mean(np.diff(settled)))
-    return period, div[-1] + START_N * period  # first change goes in the period after the pre-run
+    if not save_state:
+        return period, first_output_edge(div[-1], period)  # first change goes in the period after the pre-run
+    raw = spice.folder() / f"{name}.raw"
+    time, volts = dco.read_state(raw)
+    raw.unlink()                                     # every vector at every point: ~100 MB, read once
+    return period, first_output_edge(div[-1], period, time), dco.Warm((0, 0), time, volts)
