@@ -76,7 +76,7 @@ def test_dtc_gain_needs_a_moving_residue():
         spur.dtc_gain({"residue": q, "dtc_delay": np.where(q > 0.5, np.nan, q)}, slice(None), t_dco)
 
 
-def test_tap_reach_from_the_reach_deck():
+def test_tap_reach_from_the_fine_deck():
     def reach(tap, codes=spur.REACH_CODES):
         return spur.reach(codes, [0.8e-9 + dc * tap + df * LSB for dc, df in codes])
     assert reach(TAP) == 15                  # 1.2488 ns over 110 ps: 11.4 taps, then 12 and 3 of margin

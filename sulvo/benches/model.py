@@ -3,6 +3,7 @@ sampled model (model/loop.py) through the 600 -> 850 MHz hop and checks its z-do
 noise part (sulvo/noise.py) adds the DCO's kicks and the detectors' .noise for the noisy run's jitter and
 bandwidth. Every figure is from the model, on the block simulations of this run at this corner."""
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -96,7 +97,7 @@ def measure_blocks():
     before the noise part: ladder 254, then dense 453 and 480 and fine-255 264; DTC 228, detector 274, retime 77).
     Returns the DCO, DTC, window and retime lag, and the noise part's jobs."""
     band = dco.FINE_BAND[spice.corner()]
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(int(os.environ.get("SULVO_MODEL_JOBS", 3))) as pool:   # fewer beside another run
         kick_warm = pool.submit(noise.warm_job, band)
         first = [(kick_warm, *job) for job in noise.first_jobs(band)]
         after = [(detector.dead_zone, "detector"), (dtc.delays, DTC_CODES, "dtc_codes"), *noise.later_jobs(),

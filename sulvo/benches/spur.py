@@ -2,6 +2,7 @@
 at one band near 812.5 MHz, then the sampled model with LMS on over the spur row's channels and its phase spectrum.
 Every figure is from the model, on this run's simulations."""
 
+import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
@@ -30,10 +31,13 @@ FINE_CODES = sorted({(0, df) for df in [0, 127] + [2 ** j for j in range(7)] + [
 # Tap codes: every tap at fine 0 up to the highest the loop reaches on the spur row's channels (dtc_map: delay =
 # residue x gain_taps, residue < 1, so one DCO period, 1.25 ns at N = 16 + 1/64, over the tap) and REACH_MARGIN
 # taps more for the gain's start from its preset and the stages' errors; the binary stages' taps 2^k beside them
-# for the stage weights. The table has no tap above the reach, and a model run that asks for one fails.
+# for the stage weights. The table has no tap above the reach, and a model run that asks for one fails. The
+# reach comes from the fine deck's codes (31, 127) and (0, 127): in the clean-clone CI run of e848b44 they gave
+# the same reach as a deck of their own at every corner and sample (one DCO period over 7.58 to 16.39 taps)
 REACH_PERIOD = T_REF / (16 + 1 / 64)
 REACH_CODES = [(0, 127), (31, 127)]
 REACH_MARGIN = 3
+JOBS = int(os.environ.get("SULVO_SPUR_JOBS", 3))   # ngspice runs at once (fewer for development runs beside another)
 
 
 def tap_codes(reach):
@@ -59,21 +63,19 @@ def fine_gain(name="dco_kt"):
 
 
 def measure():
-    """The reach's two codes, then the taps the loop reaches and the DCO's fine gain, beside the fine codes and the
-    detector window: up to four ngspice runs at a time (CPU s at tt in a sign-off run: fine 343, taps 238,
-    detector 230, fine gain 120); with three the fine gain waited for the window (ff_hot, fine-bits fault: 341 s
-    of decks against the fine codes' 284). The window's fine pass stays: with the coarse pass's BBPD zero alone
-    (18 ps off at tt) the noiseless loop's worst spur moved by 8 dB. Returns the table, the window, the fine gain
-    and the tap codes."""
-    with ThreadPoolExecutor(4) as pool:
+    """The fine codes, then the taps the loop reaches (the reach from the fine codes), beside the detector window
+    and the DCO's fine gain: three ngspice runs at a time, the fine codes first and the taps after them the
+    longest chain (CPU s at tt in the clean-clone CI run of e848b44: fine 118, taps 85, detector 111, fine gain
+    39). The window's fine pass stays: with the coarse pass's BBPD zero alone (18 ps off at tt) the noiseless
+    loop's worst spur moved by 8 dB. Returns the table, the window, the fine gain and the tap codes."""
+    with ThreadPoolExecutor(JOBS) as pool:
         # ckref over the line's falling edge (dtc.REF_OVER_FALL): the detector loads' steps shared with it
-        probe = pool.submit(dtc.delays, REACH_CODES, "dtc_reach", dtc.REF_OVER_FALL)   # short: the taps need not wait
         fines = pool.submit(dtc.delays, FINE_CODES, "dtc_fine", dtc.REF_OVER_FALL)
         window = pool.submit(detector.dead_zone, "detector")  # the window without the hysteresis probes
-        last = reach(REACH_CODES, probe.result())
+        kt = pool.submit(fine_gain)
+        last = reach(FINE_CODES, fines.result())
         codes = tap_codes(last)
         taps = pool.submit(dtc.delays, codes, "dtc_taps", dtc.REF_OVER_FALL)
-        kt = pool.submit(fine_gain)
         table = plant.Dtc(codes + FINE_CODES, np.r_[taps.result(), fines.result()], coarse_max=last)
         return table, window.result(), kt.result(), codes
 
