@@ -391,6 +391,10 @@ DETECTORS = ("ref", "dtc", "bbpd")
 SWEEP_STEP = 2e-3            # coarse DC sweep of a held input (V), then a twentieth of it over four steps: at
                              # 10 mV the BBPD's front end found another crossing 16 mV off (0.861 V against
                              # 0.878 V at tt) and 19 % more noise: the held stage's DC transfer follows the sweep
+SWEEP_TOP = 0.65             # of vdd: the coarse sweep's end, from 0 V. Every held stage switched at 0.44-0.51 of
+                             # vdd in the CI run of e848b44; a DC sweep steps on from its last point, so the points
+                             # up to here are those of a sweep to vdd (the same bytes at ss_cold's BBPD stage, the
+                             # same crossing), and 35 % fewer points (-25 % CPU there)
 
 
 def _detector_head(bench):
@@ -429,7 +433,8 @@ def hold_noise_deck(bench, node, held, bias, deck):
 def switching_jitter(bench, name):
     """Timing noise (s RMS) of each block on a detector bench: for each stage that times it, the stage's own noise
     as the integrated .noise voltage at its output, with its input held at the point that puts the output at
-    mid-supply (the stages before it are counted at their own outputs), over the output's slope in one transient
+    mid-supply (a DC sweep from 0 to SWEEP_TOP of vdd, then a finer one about its crossing; the stages before it
+    are counted at their own outputs), over the output's slope in one transient
     with real edges; the stages add in power. The noise from 1 kHz up is taken as white timing noise of each edge.
     Returns {block: (rms, {node: rms})}."""
     blocks = DETECTOR_BENCHES[bench][2]
@@ -443,7 +448,7 @@ def switching_jitter(bench, name):
         for node, held, direction in stages:
             rate = slope(t, tw[node], vdd / 2, direction)
             tag = node.replace(".", "_")
-            lo, hi, step = 0.0, vdd, SWEEP_STEP
+            lo, hi, step = 0.0, SWEEP_TOP * vdd, SWEEP_STEP
             for sweep in ("coarse", "fine"):
                 deck = f"{name}_{tag}_{sweep}"
                 spice.run(deck, hold_sweep_deck(bench, node, held, lo, hi, step, deck))
@@ -479,7 +484,7 @@ def decks(band):
         for node, held, _ in _stages(bench):
             tag = node.replace(".", "_")
             note = f"* held input: nominal, not from the coarse sweep: {vdd / 2:g} V\n"
-            out += [(f"{name}_{tag}_coarse", hold_sweep_deck(bench, node, held, 0.0, vdd, SWEEP_STEP,
+            out += [(f"{name}_{tag}_coarse", hold_sweep_deck(bench, node, held, 0.0, SWEEP_TOP * vdd, SWEEP_STEP,
                                                                f"{name}_{tag}_coarse")),
                     (f"{name}_{tag}_fine", note + hold_sweep_deck(bench, node, held, vdd / 2 - 2 * SWEEP_STEP,
                                                                     vdd / 2 + 2 * SWEEP_STEP, SWEEP_STEP / 20,

@@ -112,6 +112,18 @@ def test_slope_and_crossing_input():
     assert bench.crossing_input(sweep, rising, 0.9) == pytest.approx(0.85, abs=1e-3)
 
 
+def test_crossing_of_a_sweep_ended_at_its_top_is_the_whole_sweeps():
+    sweep = np.linspace(0, 1.8, 901)
+    out = 1.8 / (1 + np.exp((sweep - 0.85) / 0.01))       # an inverting stage switching at 0.85 V
+    out[200] = 1.8 - out[200]                               # a lost DC point below the switching point
+    top = sweep <= bench.SWEEP_TOP * 1.8
+    assert bench.crossing_input(sweep[top], out[top], 0.9) == bench.crossing_input(sweep, out, 0.9)
+    assert bench.crossing_input(sweep[top], out[top], 0.9) == pytest.approx(0.85, abs=1e-3)
+    late = 1.8 / (1 + np.exp((sweep - 1.3) / 0.01))        # a stage switching past the sweep's top: no crossing
+    with pytest.raises(ValueError):
+        bench.crossing_input(sweep[top], late[top], 0.9)
+
+
 def ring_isf(p):
     """A ring node's sensitivity (s/C): peaks at its two transitions, of opposite sign."""
     wrap = lambda x: (x + 0.5) % 1.0 - 0.5   # noqa: E731
