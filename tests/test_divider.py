@@ -172,3 +172,13 @@ def test_warm_deck_keeps_the_power_up_times(monkeypatch):
     with pytest.raises(ValueError):
         characterise.body("divider_1", changes, 300e-9, 17e-12, pulse_mhz=500, dtc=False, warm=characterise.dco.Warm(
             (0, 0), 120e-9, {}))
+
+
+def test_dtc_deck_after_a_warm_start_from_the_first_change():
+    period, first_edge = 1e-9, 140e-9
+    assert divider.dtc_job(period, first_edge, None) == (divider.DTC_CHANGES, divider.DTC_RUN, divider.DTC_FROM)
+    warm = characterise.dco.Warm((0, 0), 120e-9, {})
+    changes, stop, judged = divider.dtc_job(period, first_edge, warm)
+    change = first_edge - 0.5 * START_N * period                      # where the sequence decks change first
+    assert changes == [(change, 8)] and judged == pytest.approx(change + divider.DTC_SETTLE)
+    assert stop - judged == pytest.approx(divider.DTC_RUN - divider.DTC_FROM)   # the same 30 ns judged

@@ -23,8 +23,11 @@ HELD = 1                   # output periods at each modulus
 SPLIT = 26                 # moduli 8-25 in the first deck, 26-31 in the second: equal lengths with the pairs
 STEPPED = [(15, 16), (16, 17), (20, 21)]
 STEP_PERIODS = 6           # output periods of each stepped pair: three steps up, three down
-DTC_RUN, DTC_FROM = 100e-9, 70e-9  # retime into the DTC: judged once the DCO has settled
+DTC_RUN, DTC_FROM = 100e-9, 70e-9  # retime into the DTC from power-up: judged once the DCO has settled
 DTC_CHANGES = [(0.2e-9, 8)]        # N = 8 from the start, for the most output edges in a short run
+# from the pre-run's last point (its DTC nodes solved by the .ic operating point): N = 8 from the first change,
+# judged DTC_SETTLE after it over the 30 ns that a run from power-up judges
+DTC_SETTLE, DTC_JUDGED = 10e-9, 30e-9
 # restart deck: ckv from a pulse at a rate whose phase to the reference moves 0.73 ns (0.6 T) a restart
 RESTART_MHZ = 820
 RESTART_N = [16, 21, 9, 17]   # N taken at each restart: both chain lengths, odd and even
@@ -59,6 +62,15 @@ def high_low(div_rise, div_fall, t_from):
     if not highs:
         raise spice.SimError("ckdiv: no whole output periods")
     return np.array(highs), np.array(lows)
+
+
+def dtc_job(period, first_edge, warm):
+    """(changes, stop, judged from) of the retime-into-DTC deck: from power-up, or after a warm start from the
+    first change the sequence decks make."""
+    if warm is None:
+        return DTC_CHANGES, DTC_RUN, DTC_FROM
+    change = first_edge - 0.5 * START_N * period
+    return [(change, 8)], change + DTC_SETTLE + DTC_JUDGED, change + DTC_SETTLE
 
 
 def sequence_jobs(period, first_edge):
@@ -192,17 +204,20 @@ def decks():
             f"{NOMINAL_LAST_EDGE * 1e9:g} ns\n")
     warm = Warm((0, 0), PRE_RUN, {})
     warm_note = f"* warm start: nominal, not from the pre-run: at {PRE_RUN * 1e9:g} ns, no .ic lines\n"
-    for name, changes, stop in sequence_jobs(period, first_output_edge(NOMINAL_LAST_EDGE, period, PRE_RUN)):
+    first_edge = first_output_edge(NOMINAL_LAST_EDGE, period, PRE_RUN)
+    for name, changes, stop in sequence_jobs(period, first_edge):
         out.append((name, note + warm_note + body(name, changes, stop, period / 40, pulse_mhz, False, warm=warm)))
-    out.append(("divider_dtc", note + body("divider_dtc", DTC_CHANGES, DTC_RUN, period / 40, pulse_mhz, True)))
+    changes, stop, _ = dtc_job(period, first_edge, warm)
+    out.append(("divider_dtc", note + warm_note + body("divider_dtc", changes, stop, period / 40, pulse_mhz, True,
+                                                       warm=warm)))
     out.append(("divider_restart", restart_body()))
     return out
 
 
 def run_all(pulse_mhz=None):
-    """The pre-run at START_N (the clock period and phase) beside the restart deck, then the two sequences from
-    the pre-run's last point (warm start: the DCO's start-up once, not three times) and the DTC deck from
-    power-up, two ngspice runs at a time (the loop's rates are bench divider_rates).
+    """The pre-run at START_N (the clock period and phase) beside the restart deck, then the two sequences and
+    the DTC deck from the pre-run's last point (warm start: the DCO's start-up once, not four times), two ngspice
+    runs at a time (the loop's rates are bench divider_rates).
 
     pulse_mhz replaces the DCO by a pulse source through two inverters (development only; no warm start)."""
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -214,12 +229,13 @@ def run_all(pulse_mhz=None):
         jobs = sequence_jobs(period, first_edge)
         sequenced = [pool.submit(simulate, name, changes, stop, t_step, pulse_mhz, False, warm=warm)
                      for name, changes, stop in reversed(jobs)][::-1]   # the longer second deck first
-        # retime into the DTC itself: N = 8 from the start, for the most output edges in a short run
-        with_dtc = pool.submit(simulate, "divider_dtc", DTC_CHANGES, DTC_RUN, t_step, pulse_mhz, True)
+        # retime into the DTC itself at N = 8, for the most output edges in a short run
+        dtc_changes, dtc_stop, dtc_from = dtc_job(period, first_edge, warm)
+        with_dtc = pool.submit(simulate, "divider_dtc", dtc_changes, dtc_stop, t_step, pulse_mhz, True, warm=warm)
         results = [job.result() for job in sequenced]
         dtc_run = with_dtc.result()
         restart_waves = restarted.result()
-    return period, first_edge, dtc_run, jobs, results, restart_waves
+    return period, first_edge, (dtc_run, dtc_from), jobs, results, restart_waves
 
 
 def main():
@@ -228,8 +244,9 @@ def main():
     spice.figure("ckv_mhz", 1e-6 / period)
     errors = checked = 0
     moduli, highs, lows, lags, power = set(), [], [], [], []
+    dtc_run, dtc_from = dtc_run
     ck, div, _, rt = crossing_sets(*dtc_run)
-    retime_err, lag = check_retime(ck, div, rt, DTC_FROM)  # into the DTC itself
+    retime_err, lag = check_retime(ck, div, rt, dtc_from)  # into the DTC itself
     spice.figure("retime_lag_dtc_ps", 1e12 * lag)
     t_from = first_edge - 0.5 * START_N * period  # from the first change; earlier periods are start-up
     for (name, changes, _), (t, v) in zip(jobs, results):
