@@ -278,6 +278,74 @@ OUT`): the dense and fine-255 codes located on periods linear in the code (the l
 detector's fine pass at `detector.WINDOW_NOMINAL`, the kick runs without the warm start's `.ic` lines, the ring's
 bias points and the held detector inputs at mid-supply, each such deck saying so in a comment line.
 
+### Block runs' CPU, second round (against the clean-clone CI run of e848b44)
+
+Target of the round: the model bench at 35 CPU-min or less (53.8 in that run) and the spur bench at 30 or less
+(44.2), every figure kept. Not met: model about −6 %, spur about −4 % (below). What the model bench's hop, cold
+start and linear check read (the DCO table, the DTC codes, the window, the retime lag: about 60 % of its CPU) stays
+as it was, deck for deck: `model_linear_check` reads −19.58 % at ss_cold against its ±20 %, and 20 ppm RMS of
+noise on the table moves it by tens of percent (Run cost, above), so no change of those decks' results is safe
+until the check holds to its table's own accuracy. Cuts are where the figures the rows read stay bit for bit:
+
+- The noise part's linearity run (`isf_kick_8fc`) repeats the first ten of the twenty kicks (five a node, the first
+  five of each node's phases) and ends 4 ns after them: 54 % of its length. The phase noise, jitter and bandwidth
+  come from the baseline and 4 fC runs, which are unchanged.
+- The noise part's coarse hold sweeps (the held input of each detector stage, 2 mV steps from 0 V) end at 0.65 of
+  vdd instead of vdd: every stage switched at 0.44–0.51 of vdd in the CI run, and a DC sweep steps on from its last
+  point, so the points up to 0.65 are the whole sweep's (byte for byte at ss_cold's BBPD stage, the same crossing:
+  0.820438 V), 35 % fewer; that deck side by side with the whole sweep 42.8 → 32.2 CPU-s (−25 %, load ~7). A stage
+  that switched above 0.65 would give no crossing and fail the run.
+- The spur bench takes the tap reach from its fine deck's codes (31, 127) and (0, 127) and no longer runs the
+  two-code reach deck (`dtc_reach`, 10–18 CPU-s a run): in the CI run of e848b44 the fine deck's codes gave the
+  same reach as the reach deck at every corner and sample (one DCO period over 7.58 to 16.39 taps, far from a
+  whole number). The taps now wait for the fine codes: the bench's longest chain is the fine and tap decks one
+  after the other (~200 CPU-s at tt) instead of side by side.
+
+Runs (`SULVO_MODEL_JOBS=2 signoff sim signoff/sulvo.toml model --corner C --out build/sim/model-C-cut`, tt and
+ss_cold, load 5–8; `SULVO_SPUR_JOBS=2 signoff sim … spur --corner tt --out build/sim/spur-tt-cut`, which ran tt
+and its five mismatch samples side by side, load 7–14), figures
+against the CI run of e848b44 (the same decks otherwise; detector decks written by one function since, the same
+text):
+
+| bench, corner | figures equal | figures moved (CI → this) |
+|---|---|---|
+| model, tt | 84 of 89 | est_isf_n3_double_ratio 0.98851 → 0.99468, est_isf_n1_double_ratio 0.99787 → 0.99880, est_isf_n3_pair_apart_pct 0.180 → 0.175, est_isf_n1_pair_apart_pct 0.207 → 0.156 (fewer pairs), noise_model_cpu_s 8.7 → 9.4 |
+| model, ss_cold | 86 of 89 | est_isf_n3_double_ratio 0.99830 → 0.99943, est_isf_n1_double_ratio 1.00003 → 0.99666, noise_model_cpu_s |
+| spur, tt and tt samples 1–5 | 60 of 62 in each of the six runs | the wall-time figures only (block_runs_min, model_min); with the taps after the fine codes and twelve ngspice at once here (the tt run brings its five samples), block_runs_min 6.4–6.6 min against the CI run's 4.2–6.3 for the samples (16.3 for its tt run) |
+
+Equal among them: `hop_settle_us` 12.26 / 10, `cold_start_us` 12.57 / 15.57, `check_bw_error_pct` −9.57 /
+−19.58, `jitter_rms_ps` 2.796 / 3.208, `bandwidth_mhz` 2.745 / 1.586 (tt / ss_cold); the spur's worst_dbc −49.21
+(tt), −50.83 … −45.02 (samples), dtc_gain_error_pct 0.0103 (tt), 0.0026 … 0.0346 (samples). Not run: the model at
+ff_hot, the spur at ss_cold and ff_hot (their decks are the CI run's but for the reach deck, and their reach was
+read off that run's fine decks above).
+
+The changed deck side by side with the CI run's (each deck run by hand with sign-off's `.spiceinit`, the two at
+once, load given), ngspice CPU-s:
+
+| deck | before | after | load |
+|---|---|---|---|
+| model tt `isf_kick_8fc` | 76.0 | 40.7 | 4–9 |
+| model ss_cold coarse hold sweeps (ckfb, fbb, ckref, xbuf.ckb; in the runs `model-ss_cold-cut` and `-cut2`) | 19.8 + 42.6 + 31.4 + 26.6 = 120.4 | 12.5 + 33.8 + 18.9 + 24.0 = 89.2 | 5–9 |
+| in the tt and ss_cold runs: the 8 fC run against its 4 fC sibling | 1.00 (CI run: 105.6 / 113.1, 93.6 / 98.1) | 0.55, 0.56 (36.6 / 67.1, 33.0 / 59.0) | |
+
+At the CI run's load that is about 50 CPU-s a corner for the linearity run (47 % of 105.6 at tt) and 5–30 for the
+hold sweeps (26 % of 35 at tt, of 123 at ss_cold), about 3.3 CPU-min of the model's 53.8 over three corners (−6 %);
+the reach deck 1.7 CPU-min of the spur's 44.2 over eight runs (−4 %). The model's own run of the hold sweeps at
+ss_cold is in `build/sim/model-ss_cold-cut2` (figures as `-cut`, 86 of 89 equal to the CI run's).
+
+Tried or measured and left:
+- The noise part's coarse hold sweeps with KLU instead of Sparse (they run no `.noise`): the ss_cold BBPD sweep
+  ran slower with KLU (stopped once it had run twice as long as Sparse's whole sweep).
+- `.save` of the three read vectors in a DCO deck (the tt ladder): the same output byte for byte, 50.2 → 49.3
+  CPU-s side by side: within the machine's scatter.
+- The divider's whole MMD as the DCO decks' load costs 23 % of a kick deck's CPU (the tt baseline kick deck over
+  20 ns: 15.3 against 11.8 CPU-s without the MMD); a load of its first cell alone would change the ring's load
+  (ISF, periods), and the MMD is the DCO's next stage: not changed.
+- Fewer kicks in the baseline and 4 fC runs and a coarser warm start: tried before (Run cost), each moved the ISF.
+
+Beside them the divider bench's stepped and retime-into-DTC decks now start from its pre-run's last point (divider
+note): about −4.7 CPU-min (−24 %) over its three corners at the CI run's load.
+
 ### Spur floor of the noiseless loop (`make model-spur-floor`)
 
 `sulvo/studies/spur_floor.py` on the block tables of the clean-clone CI run of 4919906 (its spur runs' `blocks.npz` at tt,
