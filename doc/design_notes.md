@@ -264,4 +264,4 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Whole `.ci/run` 2885 s and 347.7 CPU-min (flow included) against two thirds of the last main's 2829 s and 329.5 (CI note). | The cuts found (tt loop −18 %, spur DTC decks, the corrector's settled stop, the fault on the drawn DTC's bench) are 5–20 % each where they apply; the flow adds 53.9 CPU-min; the model bench's and the DCO bench's characterisation could not be cut without moving `model_linear_check` at ss_cold (−19.6 % against ±20 %) or the DCO's smallest carry step. | Open: one bench measuring what several share needs the locked figure names to allow it (the model's `hop_settle_us`, `cold_start_us`, `bandwidth_mhz`, `jitter_rms_ps` on the loop bench's DTC and window decks; model note). |
 | Model bench 53.8 CPU-min in the CI run of e848b44 against ≤ 35 (last attempt of the round): about −3.3 (the linearity run, about 50 CPU-s a corner; the hold sweeps, 5–30). | About 60 % of its CPU is the DCO table, DTC codes, window and retime decks, which the hop, cold start and `model_linear_check` read; the check reads −19.58 % at ss_cold against ±20 % and moves by tens of percent with 20 ppm of noise on the table, so any change of those decks' results risks the row. The noise part's kick runs need their 6 ps step, twenty kicks and warm start (each tried: the ISF moved). | The linearity run on the first ten kicks and the hold sweeps to 0.65 of vdd, every other figure bit for bit at tt and ss_cold (model note, second round). Open: a linear check that holds to its table's accuracy, then the table's start-up and waits; the MMD load is 23 % of a DCO deck's CPU. |
 | Spur bench 44.2 CPU-min against ≤ 30 (last attempt): about −1.7 (the reach deck). | Its DTC, window and fine-gain decks are measurements at their resolution, and the noiseless model's worst spur moves 1–8 dB with sub-ps changes of them; each of eight runs needs its own decks (no bench reads another's). | The tap reach from the fine deck (the same reach at every corner and sample of that run; figures bit for bit at tt). Open: the window's fine pass (73 comparisons, 1 ps fill around the BBPD) and the DTC decks, whose cuts move the spurs. |
-| Divider bench 19.4 CPU-min (not a target of its own): about −4.7 (−24 %) at the CI run's load. | Each stepped deck and the retime-into-DTC deck simulated the DCO's 120 ns start-up again. | Those decks from the pre-run's last point: −28 / −30 % on the stepped decks side by side at tt (time points −21 to −35 % over the corners), the DTC deck's time points −55 to −59 %; counts equal, the timing figures within 4 ps, the power within 0.03 % (divider note). |
+| Divider bench 19.4 CPU-min (not a target of its own): about −4.7 (−24 %) at the CI run's load. | Each stepped deck and the retime-into-DTC deck simulated the DCO's 120 ns start-up again. | Those decks from the pre-run's last point: −28 / −30 % on the stepped decks side by side at tt (time points −21 to −35 % over the corners), the DTC deck's time points −55 to −59 %; counts equal, the timing figures within 4 ps (the lag into the DTC −0.71 ps at ss_cold, within its edge-to-edge scatter), the power within 0.03 % (divider note). |

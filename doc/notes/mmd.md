@@ -178,24 +178,26 @@ the file): the DCO's start-up and drain settling is simulated once instead of fo
 at least 0.5 ns past the warm point (one START_N period later where it would fall before it); the DTC deck goes to
 N = 8 at the stepped decks' first change and is judged from 10 ns after it over 30 ns (70–100 ns from power-up
 before). Runs `signoff sim signoff/sulvo.toml divider --corner C --out build/sim/divider-C-warm` (tt: `-warm`, the
-stepped decks only, and `-warm2`, the DTC deck too; ss_cold: the stepped decks; ff_hot: all) against the
+stepped decks only, and `-warm2`, the DTC deck too; ss_cold the same; ff_hot: `-warm`, all) against the
 clean-clone CI run of e848b44:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | stepped decks, time points | 23 497 / 23 581 → 16 476 / 16 560 | 21 278 / 21 368 → 16 726 / 16 811 (the first change one START_N period later) | 24 811 / 24 895 → 16 279 / 16 363 |
 | stepped decks, CPU-s side by side (by hand, sign-off's `.spiceinit`, two at once, load 6–8) | 103.5 → 74.6, 96.4 → 67.2 | | |
-| DTC deck, time points | 5 866 → 2 640 | | 7 124 → 2 922 |
+| DTC deck, time points | 5 866 → 2 640 | 4 343 → 2 308 | 7 124 → 2 922 |
 | pre-run, CPU-s side by side (load 3–8) | 43.6 → 46.4 (writing 109 MB; its waves byte for byte) | | |
 | modulus errors, moduli, periods, retime errors | 0, 24, 42, 0: equal | equal | equal |
 | retime lag (ps) | 71.289 → 71.238 | 90.253 → 90.329 | 61.360 → 61.381 |
-| retime into the DTC (ps) | 78.847 → 78.904 | (from power-up in that run) | 68.119 → 68.052 |
+| retime into the DTC (ps) | 78.847 → 78.904 | 100.478 → 99.765 (`-warm2`) | 68.119 → 68.052 |
 | ckdiv high min–max, low min (ns) | 1.38298–2.07513 → 1.38301–2.07516, 4.0880 → 4.0875 | 1.86858–2.80651 → 1.86864–2.80588, 5.5327 → 5.5286 | 1.14041–1.70875 → 1.14047–1.70875, 3.3615 → 3.3611 |
 | mmd + retime power (mW) | 0.231941 → 0.231867 | 0.145798 → 0.145806 | 0.344945 → 0.344913 |
 
 ckv (the pre-run) and the restart deck's figures equal at each corner. The timing figures move by up to 4 ps and
 the power by 0.03 %: the decks now run on from a state the pre-run reached at its 12 ps step, where before they
-ran the same 120 ns at their own T/40 (the DTC deck: its DTC from an operating point, then 10 ns).
+ran the same 120 ns at their own T/40 (the DTC deck: its DTC from an operating point, then 10 ns). The lag into
+the DTC is the median of 3–4 edges whose lags alternate between two levels about 4 ps apart at ss_cold (97.5–98.0
+and 101.4–101.6 ps in both runs; the T/40 step is 23 ps there): its −0.71 ps there is that scatter.
 
 Driven by a pulse through two inverters (`DIVIDER_PULSE_MHZ`), for margin and before the dco cell was in:
 
