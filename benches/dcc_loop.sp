@@ -6,7 +6,10 @@
 * (the corner's, in the header)
 * sources
 * supplies ramped from 0 V over 2 ns: a clean start, the corrector's split MIMs preset vctl and filt at vdd/2
-* (an .ic on vctl and filt stopped one mismatch run)
+* (an .ic on vctl and filt stopped one mismatch run); or with a known-good charge on the integrating capacitor
+* (vint, and vctl beside it through the 2 k zero), set at 0 V so that the ramp's vdd/2 lands it near the settled
+* vctl, with the OTA's diode node d1 set so that it lands near its working level
+@start@
 vdd vdd 0 pwl(0 0 @ramp@ {1*vdd})
 * 1000 MHz through a transistor inverter (the DCO's output stage stand-in); the driver inverts, so the source
 * gets 1 - duty_in; 50 % points of a trapezoid are width + one edge apart

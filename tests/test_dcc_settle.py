@@ -106,3 +106,19 @@ def test_a_steady_half_rate_clock_reads_settled_and_then_fails_the_duty():
     assert dcc.level_spread(ckv_t, half, 120 * PERIOD, 1.0) < dcc.SETTLE_SPREAD
     with pytest.raises(ValueError):
         measure.duty_per_reference(ckv_t[ckv_t >= 70e-9], half[ckv_t >= 70e-9], ckv[ckv_t >= 70e-9], 0.5)
+
+
+def test_the_loop_run_starts_from_its_known_charge_or_the_preset():
+    from sulvo.benches import dcc as bench
+    # the ramp adds vdd/2 (half of each MIM to vdd): the charge at 0 V is the settled vctl less vdd/2
+    assert bench.start_vctl(0.6, "tt") == pytest.approx(0.732)
+    assert bench.start_vctl(0.4, "ff_hot") > bench.start_vctl(0.6, "ff_hot")   # more skew up at 40 % input
+    line = bench.start_line(0.732, 1.8)
+    assert line.startswith(".ic v(xdcc.vint)=-0.168 v(xdcc.vctl)=-0.168 ")
+    assert bench.start_line(1.2, 1.8).startswith(".ic v(xdcc.vint)=0.3 ")   # the sign follows the side of vdd/2
+    assert bench.start_vctl(0.4, "ss_cold") is None                  # the preset, where a power-up fault was found
+    assert bench.start_line(None, 1.71) == "* start: the preset"
+    with pytest.raises(spice.SimError, match="corner"):
+        bench.start_vctl(0.4, "nokit_tt")
+    with pytest.raises(spice.SimError, match="range"):
+        bench.start_line(1.7, 1.8)                                   # a garbled table entry, near the rail

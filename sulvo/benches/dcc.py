@@ -1,13 +1,14 @@
 """Duty-cycle corrector bench: 1000 MHz at the row's input duty through dcc -> postdiv (/1) -> outbuf -> 200 fF,
-sense = clk_out, run from a supply ramp (the corrector's power-up preset) until settled, 300 ns at most; the
-uncorrected row's run holds it there."""
+sense = clk_out, run from a supply ramp (from the power-up preset, or a known-good charge on the integrator) until
+settled, 300 ns at most; the uncorrected row's run holds it at the preset."""
 
 import os
 
 import numpy as np
 
 from sulvo import measure, spice
-from sulvo.characterise.dcc import FIRST_CHECK, cycle_duty, run_end, settle_values, source_values, time_mean
+from sulvo.characterise.dcc import (FIRST_CHECK, PERIOD, RAMP, cycle_duty, run_end, settle_values, source_values,
+                                    time_mean)
 
 STOP = 300e-9             # from preset: the longest run, where one that has not settled ends
 HOLD_STOP = 30e-9         # uncorrected run
@@ -15,7 +16,20 @@ FINAL_WINDOW = 50e-9      # duty_pct is the mean over the last 50 ns
 SETTLE_BAND = 0.005       # settled once the 10-cycle mean duty stays within 0.5 % of the final duty
 PRESET = 0.5              # the corrector's split MIMs start vctl and filt at vdd/2 on the supply ramp
 RAW_DUTIES = (0.4, 0.6)   # the uncorrected row has no input duty of its own: its run takes both
+RAMP_END = RAMP + 1e-9    # start_vctl_v: vctl's mean over the 2 periods from 1 ns past the ramp
 LOOP_STEP = 20e-12        # closed run's max step, T/50 (the reason beside the deck's .tran)
+# Known-good charge: the settled vctl of the nominal devices at each corner and input duty (runs from the preset;
+# ff_hot 40 % extrapolated, still rising at 300 ns), put on the integrator so that the ramp lands vctl there, within
+# the samples' spread of it, instead of 0.15-0.45 V away. ss_cold at 40 % keeps the preset: its narrow first pulses
+# are where a power-up fault (the post-divider's select latch left at /2) was found, which a start at the settled
+# vctl, with pulses near 50 % from the first period, would hide.
+START_VCTL = {("tt", 0.4): 1.068, ("tt", 0.6): 0.732, ("ss_cold", 0.6): 0.690,
+              ("ff_hot", 0.4): 1.306, ("ff_hot", 0.6): 0.644}
+# With it, the OTA's diode node d1 at -0.5 V, which the ramp lifts through the load pfets' gates to ~1.0 V, its
+# working level at tt: from 0 V it lands at 1.74 V and falls for ~60 ns at half the tail current, while the
+# output side sinks unopposed and pulls vctl ~35 mV down (by hand at tt, 40 % input, nominal devices)
+START_D1 = -0.5
+KNOWN_CORNERS = {"tt", "ss_cold", "ff_hot"}   # corners the table was made at: a run at any other fails
 
 
 def input_duty():
@@ -29,12 +43,32 @@ def input_duty():
     return value
 
 
+def start_vctl(duty_in, corner):
+    """vctl that the closed run starts from: its known-good charge, or None for the preset (vdd/2)."""
+    if corner not in KNOWN_CORNERS:
+        raise spice.SimError(f"no start of the dcc loop run known at corner {corner}")
+    return START_VCTL.get((corner, round(duty_in, 3)))
+
+
+def start_line(vctl, vdd):
+    """The loop deck's start: an .ic at 0 V supplies that the ramp's vdd/2 (half of each MIM to vdd) lifts to
+    vctl, with the OTA's d1 near its working level, or a comment for the preset."""
+    if vctl is None:
+        return "* start: the preset"
+    if not 0.3 * vdd <= vctl <= 0.8 * vdd:
+        raise spice.SimError(f"start vctl {vctl} V is outside the corrector's range at vdd {vdd} V")
+    charge = f"{vctl - vdd / 2:.4g}"
+    return (f".ic v(xdcc.vint)={charge} v(xdcc.vctl)={charge} v(xdcc.d1)={START_D1}  $ vctl lands at {vctl} V once "
+            "the supplies are up")
+
+
 def deck(duty_in, stop, out_file, hold=False, max_step=5e-12):
     """benches/dcc_loop.sp (the corrector closed, ending once settled) or, with hold, benches/dcc_hold.sp."""
     if hold:
         return spice.template("dcc_hold", **source_values(duty_in), stop=stop, max_step=max_step, wave=out_file)
+    start = start_line(start_vctl(duty_in, spice.corner()), spice.vdd())
     return spice.template("dcc_loop", **source_values(duty_in), **settle_values(FIRST_CHECK, stop),
-                          max_step=max_step, wave=out_file)
+                          start=start, max_step=max_step, wave=out_file)
 
 
 def decks():
@@ -50,8 +84,8 @@ NAMES = ["ckv", "clk_out", "vctl", "i_dcc", "i_pd", "i_ob"]
 
 
 def corrected(duty_in):
-    """Closed corrector from its preset until settled: final duty at clk_out, settling time, final vctl, block
-    powers, each over the last 50 ns of the run."""
+    """Closed corrector from its start (preset or known-good charge) until settled: final duty at clk_out, settling
+    time, final vctl, block powers, each over the last 50 ns of the run; and vctl once the supplies are up."""
     log = spice.run("dcc_loop", deck(duty_in, STOP, "dcc_loop.dat", max_step=LOOP_STEP))
     t, w = spice.waves(spice.folder() / "dcc_loop.dat", NAMES)
     vdd = spice.vdd()
@@ -82,6 +116,7 @@ def corrected(duty_in):
         "duty_ripple_pct": 100 * float(np.std(final)),
         "duty_in_pct": 100 * measure.duty(t[tail], ckv, vdd / 2),
         "vctl_v": time_mean(t, w["vctl"], tail_start, end),
+        "start_vctl_v": time_mean(t, w["vctl"], RAMP_END, RAMP_END + 2 * PERIOD),
         "dcc_mw": -1e3 * vdd * time_mean(t, w["i_dcc"], tail_start, end),
         "postdiv_div1_mw": -1e3 * vdd * time_mean(t, w["i_pd"], tail_start, end),
         "outbuf_mw": -1e3 * vdd * time_mean(t, w["i_ob"], tail_start, end),
