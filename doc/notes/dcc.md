@@ -496,3 +496,69 @@ version, `build/sim/dcc-tt-settled-avg`) three of the ten 60 % samples at tt fai
 breakpoint (0.15–0.2 % high on some blocks, exact on others), while `integ` over the block reads a steady 0.14 %
 high on every block, which the spread cancels (sample 1 rerun by hand: the waves' test and the deck's agree to
 0.001 % of vdd; it ends at 240 ns).
+
+## Runs from a known-good charge
+
+Where the cost goes (clean-clone CI run of e848b44, `spec/dcc/`): every dcc deck costs about 0.06 ngspice CPU-s a
+simulated ns, loop runs and ratio cases alike: 938 s for the 60 loop runs (180–300 ns each), 1133 s for the 18
+ratio cases (1.03–1.15 µs), 29 s for the six held runs; 35.0 CPU-min in all. The steps follow the edges, not the
+max step: at T/25 (40 ps) the tt loop runs cost the same (15.6–16.9 s against 14.9–21.4 s beside them), the
+per-period duty's spread `duty_ripple_pct` rose from 0.09 to 0.25–0.36 % and the 60 % runs no longer met the
+settled test (`build/sim/step40-tt`, not kept). The loop's tail is slow: vctl's error falls with a time constant
+of about 45 ns at tt 40 % and 120 ns at ff_hot 40 % (10–20 ns means of the CI waves), and the settled test needs
+it under about 0.025 % of duty, so a run from the preset, 0.15–0.45 V from its settled vctl, takes 180–300 ns, and
+at ff_hot 40 % it never gets there: its duty still rose 0.1 % each 20 ns at 300 ns.
+
+**Start.** Each closed run of the `duty_cycle` row now starts from a known-good charge at 0 V supplies: vint and
+vctl at the nominal devices' settled vctl less vdd/2 (the ramp lifts both by vdd/2 through the split MIMs) and
+the OTA's diode node d1 at −0.5 V; the ramp, the `uic` start and everything after are as before. The vctl table
+(tt 1.068 / 0.732 V at 40 / 60 % input, ss_cold 60 % 0.690, ff_hot 1.306 / 0.644) is the nominal runs' `vctl_v` from
+the preset (`build/sim/dcc-tt-before10`, `dcc-nominal-before`); ff_hot 40 % is extrapolated from its nominal run's
+20 ns means (each step 0.845 of the last, 1.2719 V at 280–300 ns, so 1.306 V), and the run from the charge
+settled at 1.3054 V. The charge on d1 is needed: from 0 V, d1 lands at 1.74 V (the load pfets' gates follow vdd)
+and falls to its 0.97 V for about 60 ns at half the tail current, while the output side sinks unopposed: vctl fell
+from 1.067 to 1.031 V over 40 ns (plain deck by hand, tt 40 %, nominal devices, 80 ns; `/tmp` only). With d1 at
+−0.5 V it lands at about 1.09 V and vctl holds 1.074 → 1.064 V. With the vint and vctl charge alone the tt runs
+ended at 220–260 ns (40 %) and cost 10 % less (`build/sim/dcc-tt-start`); with d1, 100–210 ns. vctl lands
+(`start_vctl_v`, printed) 3–32 mV above the table: tt 1.078 / 0.737, ss_cold 0.693, ff_hot 1.338 / 0.651 V.
+
+ss_cold at 40 % input keeps the preset. Its narrow first pulses are where the half-rate power-up fault was found
+(the post-divider's select latch left at /2, above); a start at the settled vctl gives pulses near 50 % from the
+first period, which wrote even the old latch (written from 262 ps pulses, open loop above), so it would hide that
+fault. At tt and ff_hot and at 60 % input the preset's pulses are wide or clk_out at /2 reads near 50 %, so that
+fault has no state to hold there (the reasons above). The ratio cases and the held runs start from the preset at
+every corner.
+
+A run from the charge is judged as every run before: it ends only where the deck's settled test, checked again on
+the waves, is met, and one that never meets it runs to 300 ns and must keep its 10-period means within 0.5 % of
+its final duty over the final window, with clk_out once per ckv period. The charge moves the start to within
+75 mV of each sample's settled vctl, which the preset was 150–450 mV from; a loop that cannot hold an equilibrium leaves it from there as
+from anywhere and fails as before.
+
+**Before and after** (`signoff sim signoff/sulvo.toml dcc --corner C [--samples 2] --at duty_in=0.4,0.6 -j 1`, the
+tree before (an export of 78ca758) beside this one at the same time, load 4–9 on 8 cores, schematic):
+
+| case | runs | ngspice CPU before | after | run ends before (ns) | after | duty_pct moved |
+|---|---|---|---|---|---|---|
+| tt, 40 % | samples 1–10 | 179.1 s | 99.6 s | 260–300 | 110–210 | −0.017 to +0.094 |
+| tt, 60 % | samples 1–10 | 143.5 s | 93.7 s | 180–260 | 110–200 | −0.003 to +0.103 |
+| ss_cold, 40 % | samples 1–2, nominal | 41.8 s | 42.7 s | 200–280 | the same | 0 |
+| ss_cold, 60 % | samples 1–2, nominal | 48.1 s | 31.2 s | 250–290 | 160–190 | 0 to +0.008 |
+| ff_hot, 40 % | samples 1–2, nominal | 52.6 s | 39.2 s | 300 | 200–270 | +0.63 to +0.76 |
+| ff_hot, 60 % | samples 1–2, nominal | 48.0 s | 27.5 s | 250–280 | 100–210 | −0.17 to −0.06 |
+
+Runs `build/sim/dcc-tt-before10` / `dcc-tt-start10` and `dcc-corners-before` / `dcc-corners-start2`. tt:
+`duty_pct` 49.912–50.407 → 49.895–50.404 %; vctl within 2.4 mV, the powers and `duty_in_pct` as before. ff_hot at
+40 % input moves up by its old residue: from the charge it settles, at about 50.0 % (50.03–50.16), where the preset
+run had read 49.33–49.54 % at 300 ns. The runs from the charge against the same decks run to 300 ns without the
+test (`build/sim/dcc-tt-start-300ns`, `dcc-ff_hot-start-300ns`, tt samples 1–4 and ff_hot 1–2 at both duties,
+nominal too): every early end within 0.072 % of the 300 ns figure; the preset's ends were 0.015–0.083 % below it at
+tt, 0.59–0.69 % below at ff_hot 40 % and 0.05–0.11 % above at ff_hot 60 %. `settle_ns` now counts from the charge
+(10–95 ns), not from power-up.
+
+Over the sign-off's 60 runs, the tt ratios of CPU and the ss_cold and ff_hot samples' applied to the CI run's cases
+give about 646 s for the loop runs against 938 s: the bench about 30.1 CPU-min against 35.0. The ratio cases, 54 %
+of it, are unchanged: their 0.9 µs at the ratio is set by `dcc_divided_ratio_checked` (1534 periods counted from
+20 ns against the row's 1500), not by settling; only shorter /4 and /8 runs beside a longer /2 could cut them
+(/4 and /8 at 700 ns, which their vctl reference at 600 ns needs, and /2 at 1010 ns: 9 % of the cases, with the
+count at the row's edge), not made. Neither the ss_cold and ff_hot samples 3–10 nor the ratio cases were rerun.
