@@ -5,7 +5,10 @@
 * options
 * (the corner's, in the header)
 * sources
-vdd vdd 0 pwl(0 0 @ramp@ {1*vdd})  $ ramped from 0 V: the corrector's split MIMs preset vctl and filt at vdd/2
+* ramped from 0 V: the corrector's split MIMs preset vctl and filt at vdd/2; a known-good charge on the integrator
+* at 0 V (vint, vctl, and the OTA's diode node d1) lands vctl near its settled value at the ratio instead
+@start@
+vdd vdd 0 pwl(0 0 @ramp@ {1*vdd})
 * 1000 MHz through a transistor inverter (the DCO's output stage stand-in); the driver inverts, so the source
 * gets 1 - duty_in
 vsrc src 0 pulse(0 {vdd} 0.2n @edge@ @edge@ @high@ @period@)

@@ -106,3 +106,26 @@ def test_bench_settings_from_the_environment(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIV_RATIOS", "two")
     with pytest.raises(ValueError):
         dcc_ratios.ratios()
+
+
+def test_divided_runs_keep_the_checked_periods_and_start_from_their_charge(monkeypatch):
+    from sulvo import spice
+    from sulvo.benches import dcc_ratios
+    monkeypatch.delenv("SIGNOFF_DIV_RUN_US", raising=False)
+    # clk_out periods counted from RATIO_FROM to the switch, both input duties: at least the row's 1500
+    periods = 2 * sum((dcc_ratios.div_run(r) - dcc_ratios.RATIO_FROM) / (r * dcc_ratios.PERIOD) for r in (2, 4, 8))
+    assert 1500 < periods < 1600
+    assert dcc_ratios.div_run(2) > dcc_ratios.div_run(4) == dcc_ratios.div_run(8)   # /2 gives most periods a ns
+    monkeypatch.setenv("SIGNOFF_DIV_RUN_US", "10")
+    assert dcc_ratios.div_run(8) == pytest.approx(10e-6)                             # the long run: every ratio
+    monkeypatch.setenv("SIGNOFF_DIV_RUN_US", "0.15")
+    with pytest.raises(spice.SimError):
+        dcc_ratios.div_run(2)                                                        # no room past the reference
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    line = dcc_ratios.start_line(2, 0.4)   # 1.1425 V settled, aimed 4.2 mV below for the lift: 1.1425 - 0.9 - 0.0042
+    assert line.startswith(".ic v(xdcc.vint)=0.2383 v(xdcc.vctl)=0.2383 v(xdcc.d1)=-0.5 v(xdcc.vref)=0.1206 ")
+    assert dcc_ratios.START_VCTL[("tt", 2, 0.4)] > dcc_ratios.START_VCTL[("tt", 2, 0.6)]
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_tt")
+    with pytest.raises(spice.SimError, match="no start"):
+        dcc_ratios.start_line(2, 0.4)

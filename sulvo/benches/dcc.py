@@ -29,6 +29,11 @@ START_VCTL = {("tt", 0.4): 1.068, ("tt", 0.6): 0.732, ("ss_cold", 0.6): 0.690,
 # working level at tt: from 0 V it lands at 1.74 V and falls for ~60 ns at half the tail current, while the
 # output side sinks unopposed and pulls vctl ~35 mV down (by hand at tt, 40 % input, nominal devices)
 START_D1 = -0.5
+# The divided-ratio cases also raise vref and filt, which land at about 0.43 and 0.44 of vdd from 0 V, to near vref's
+# 0.496 (dcc_ratios). Here that left a slow drift that the settled test took for settled: tt 40 % sample 2 ended at
+# 100 ns 0.17 % above its value at 300 ns (build/sim/dcc-tt-charge10), so the loop runs do without.
+START_VREF = 0.067        # of vdd
+START_FILT = 0.05         # of vdd
 KNOWN_CORNERS = {"tt", "ss_cold", "ff_hot"}   # corners the table was made at: a run at any other fails
 
 
@@ -50,16 +55,19 @@ def start_vctl(duty_in, corner):
     return START_VCTL.get((corner, round(duty_in, 3)))
 
 
-def start_line(vctl, vdd):
-    """The loop deck's start: an .ic at 0 V supplies that the ramp's vdd/2 (half of each MIM to vdd) lifts to
-    vctl, with the OTA's d1 near its working level, or a comment for the preset."""
+def start_line(vctl, vdd, lift=0.0, reference=False):
+    """The deck's start: an .ic at 0 V supplies that the ramp's vdd/2 (half of each MIM to vdd) and its lift raise
+    to vctl, with the OTA's d1 near its working level (and vref and filt, with reference), or a comment for the
+    preset."""
     if vctl is None:
         return "* start: the preset"
-    if not 0.3 * vdd <= vctl <= 0.8 * vdd:
-        raise spice.SimError(f"start vctl {vctl} V is outside the corrector's range at vdd {vdd} V")
-    charge = f"{vctl - vdd / 2:.4g}"
-    return (f".ic v(xdcc.vint)={charge} v(xdcc.vctl)={charge} v(xdcc.d1)={START_D1}  $ vctl lands at {vctl} V once "
-            "the supplies are up")
+    if not 0.3 * vdd <= vctl <= 0.8 * vdd or not -0.05 < lift < 0.05:
+        raise spice.SimError(f"start vctl {vctl} V (lift {lift} V) is outside the corrector's range at vdd {vdd} V")
+    charge = f"{vctl - vdd / 2 - lift:.4g}"
+    nodes = f"v(xdcc.vint)={charge} v(xdcc.vctl)={charge} v(xdcc.d1)={START_D1}"
+    if reference:
+        nodes += f" v(xdcc.vref)={START_VREF * vdd:.4g} v(xdcc.filt)={START_FILT * vdd:.4g}"
+    return f".ic {nodes}  $ vctl lands near {vctl:.4g} V"
 
 
 def deck(duty_in, stop, out_file, hold=False, max_step=5e-12):

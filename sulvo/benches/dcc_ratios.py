@@ -1,5 +1,6 @@
-"""Corrector at post-divider ratios 2, 4, 8: the dcc bench's chain started at each ratio from its supply ramp,
-then switched to /1; vctl drift, duty at the post-divider's input, ratio, and clk_out duty once settled at /1."""
+"""Corrector at post-divider ratios 2, 4, 8: the dcc bench's chain started at each ratio from its supply ramp and a
+known-good charge, then switched to /1; vctl drift, duty at the post-divider's input, ratio, and clk_out duty once
+settled at /1."""
 
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -7,23 +8,44 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from sulvo import measure, spice
+from sulvo.benches import dcc as dcc_bench
 from sulvo.characterise import dcc
 
 PERIOD = dcc.PERIOD
 RATIOS = {2: (0, 1), 4: (1, 0), 8: (1, 1)}   # ratio: (s1, s0)
 DUTIES = (0.4, 0.6)
 # 10 us at the ratio took 72 min at tt (six runs, two at once); 1.2 us at tt gave the 10 us run's figures to
-# within 0.1 mV and 0.05 %. 0.9 us: the ratio-checked row's 1500 periods need 0.86 us of dividing a case,
-# counted from RATIO_FROM, and the duty and vctl windows keep their starts. SIGNOFF_DIV_RUN_US sets a longer run.
-DIV_RUN = 0.9e-6
-SETTLED = 300e-9         # duty is judged from here: the corrector's settling time from its preset
+# within 0.1 mV and 0.05 %. The ratio-checked row's 1500 periods are counted from RATIO_FROM, and /2 gives the most
+# a ns: 1.27 us at /2 and 0.4 us at /4 and /8 count 1529-1530 in all (0.9 us at each counted 1534), and leave
+# 300 ns at /4 and /8 past vctl's reference. SIGNOFF_DIV_RUN_US sets one longer run for every ratio.
+DIV_RUNS = {2: 1.27e-6, 4: 0.4e-6, 8: 0.4e-6}
+SETTLED = 100e-9         # duty is judged from here: the corrector starts near settled (START_VCTL), and the ramp's
+                         # transient is over by then
 RATIO_FROM = 20e-9       # the ratio is checked from here, through the corrector's settling: clk_out's short
                          # spans of the divider's start from the supply ramp all began before 10 ns (every corner
                          # in a clean-clone CI run)
 # At /N the loop runs at half gain (filt averages clk_out and out): vctl's last mV settle with 130 ns (tt) to
-# 330 ns (ff_hot, 40 % input), so the excursion at ff_hot still holds some settling.
-# vctl's reference is its 8 ns mean at 600 ns; the excursion is the worst 8 ns mean from there to the switch.
-VCTL_REFERENCE = 600e-9
+# 280 ns (ff_hot, 40 % input), so each case starts from a known-good charge on the integrator at the nominal
+# devices' settled vctl there: the 100 ns means at 500-900 ns of the clean-clone CI run of e848b44 from the
+# preset, ff_hot at 40 % extrapolated (each 100 ns step about 0.7 of the last); the charge is aimed below by LIFT.
+START_VCTL = {
+    ("tt", 2, 0.4): 1.1425, ("tt", 2, 0.6): 0.7808, ("tt", 4, 0.4): 1.1405, ("tt", 4, 0.6): 0.7781,
+    ("tt", 8, 0.4): 1.1259, ("tt", 8, 0.6): 0.7728,
+    ("ss_cold", 2, 0.4): 0.9275, ("ss_cold", 2, 0.6): 0.7367, ("ss_cold", 4, 0.4): 0.9325,
+    ("ss_cold", 4, 0.6): 0.7467, ("ss_cold", 8, 0.4): 0.9335, ("ss_cold", 8, 0.6): 0.7483,
+    ("ff_hot", 2, 0.4): 1.4214, ("ff_hot", 2, 0.6): 0.7073, ("ff_hot", 4, 0.4): 1.4038,
+    ("ff_hot", 4, 0.6): 0.7014, ("ff_hot", 8, 0.4): 1.3689, ("ff_hot", 8, 0.6): 0.7043}
+# V that the ramp and the first 24 ns lift vctl above the charge plus vdd/2 (24 ns runs of each case's deck, sign-off
+# .spiceinit): aimed this much below, vctl lands within 1.5 mV of START_VCTL (ss_cold 1.4-3.7 mV under)
+LIFT = {
+    ("tt", 2, 0.4): 0.0042, ("tt", 2, 0.6): -0.0030, ("tt", 4, 0.4): 0.0067,
+    ("tt", 4, 0.6): -0.0001, ("tt", 8, 0.4): 0.0125, ("tt", 8, 0.6): 0.0049,
+    ("ss_cold", 2, 0.4): -0.0089, ("ss_cold", 2, 0.6): -0.0090, ("ss_cold", 4, 0.4): -0.0090,
+    ("ss_cold", 4, 0.6): -0.0091, ("ss_cold", 8, 0.4): -0.0062, ("ss_cold", 8, 0.6): -0.0060,
+    ("ff_hot", 2, 0.4): 0.0368, ("ff_hot", 2, 0.6): 0.0026, ("ff_hot", 4, 0.4): 0.0392,
+    ("ff_hot", 4, 0.6): 0.0061, ("ff_hot", 8, 0.4): 0.0446, ("ff_hot", 8, 0.6): 0.0117}
+# vctl's reference is its 8 ns mean at 100 ns; the excursion is the worst 8 ns mean from there to the switch.
+VCTL_REFERENCE = 100e-9
 RETURN = 300e-9          # longest /1 run after the switch, where a return that has not settled ends
 FINAL_WINDOW = 50e-9     # duty_return_pct: clk_out duty over the last 50 ns of the /1 run
 SETTLE_FROM = 100 * PERIOD  # the return's settled test (dcc.level_spread) from 100 periods after the switch on
@@ -45,9 +67,9 @@ def ratios():
     return chosen
 
 
-def div_run():
+def div_run(ratio):
     value = os.environ.get("SIGNOFF_DIV_RUN_US")
-    length = float(value) * 1e-6 if value else DIV_RUN
+    length = float(value) * 1e-6 if value else DIV_RUNS[ratio]
     if not length >= VCTL_REFERENCE + 100e-9:
         raise spice.SimError(f"run at the ratio of {length * 1e9:.0f} ns leaves under 100 ns past the vctl reference")
     return length
@@ -65,11 +87,20 @@ def select_source(name, level_div, t_switch):
     ])
 
 
+def start_line(ratio, duty_in):
+    """The case's known-good charge at 0 V supplies (the dcc bench's start_line, aimed below by the ramp's lift)."""
+    key = (spice.corner(), ratio, round(duty_in, 3))
+    if key[0] not in dcc_bench.KNOWN_CORNERS or key not in START_VCTL:
+        raise spice.SimError(f"no start of the divided-ratio case known at {key}")
+    return dcc_bench.start_line(START_VCTL[key], spice.vdd(), LIFT[key], reference=True)
+
+
 def deck(ratio, duty_in, t_switch, stop, out_file):
     """benches/dcc_ratios.sp at one ratio and input duty, switched to /1 at t_switch."""
     s1, s0 = RATIOS[ratio]
     t0 = t_switch + 0.37e-9  # off the input edges
     return spice.template("dcc_ratios", **dcc.source_values(duty_in), s1_b=1 - s1, s0_b=1 - s0,
+                          start=start_line(ratio, duty_in),
                           select=f"{t0:.6g}", select_end=f"{t0 + SELECT_EDGE:.6g}",
                           **dcc.settle_values(t_switch + SETTLE_FROM, stop), wave=out_file)
 
@@ -80,8 +111,7 @@ def case_name(ratio, duty_in):
 
 def decks():
     """The decks main() runs at this corner (SIGNOFF_DIV_RATIOS and SIGNOFF_DIV_RUN_US as main)."""
-    t_switch = div_run()
-    return [(case_name(ratio, duty_in), deck(ratio, duty_in, t_switch, t_switch + RETURN,
+    return [(case_name(ratio, duty_in), deck(ratio, duty_in, div_run(ratio), div_run(ratio) + RETURN,
                                              f"{case_name(ratio, duty_in)}.dat"))
             for ratio in ratios() for duty_in in DUTIES]
 
@@ -100,7 +130,7 @@ def means(t, v, start, stop):
 
 
 def one_case(ratio, duty_in):
-    t_switch = div_run()
+    t_switch = div_run(ratio)
     stop = t_switch + RETURN
     name = case_name(ratio, duty_in)
     log = spice.run(name, deck(ratio, duty_in, t_switch, stop, f"{name}.dat"))
@@ -123,7 +153,7 @@ def one_case(ratio, duty_in):
     sel = (starts >= SETTLED) & (starts < t_switch - 8 * PERIOD)
     smooth = np.convolve(duties[sel], np.ones(8) / 8, mode="valid")
     if len(smooth) < 10:
-        raise spice.SimError(f"{tag}: fewer than 20 dcc_out periods between 300 ns and the switch")
+        raise spice.SimError(f"{tag}: fewer than 20 dcc_out periods between {SETTLED * 1e9:.0f} ns and the switch")
 
     # ratio: clk_out rising edges from the divider's start to the switch, each period against ratio * T
     rise = measure.crossings(t, w["clk_out"], spice.vdd() / 2, "rise")
@@ -148,6 +178,7 @@ def one_case(ratio, duty_in):
                                                    t_switch + LATCH_DELAY + 10 * PERIOD, f"{tag} clk_out"),
         "duty_return_pct": 100 * window_duty(t, w["clk_out"], stop - FINAL_WINDOW, stop, f"{tag} clk_out"),
         "return_ns": 1e9 * (stop - t_switch),
+        "start_vctl_v": dcc.time_mean(t, w["vctl"], dcc.RAMP + PERIOD, dcc.RAMP + 3 * PERIOD),
     }
     return tag, figures
 

@@ -526,8 +526,9 @@ ss_cold at 40 % input keeps the preset. Its narrow first pulses are where the ha
 (the post-divider's select latch left at /2, above); a start at the settled vctl gives pulses near 50 % from the
 first period, which wrote even the old latch (written from 262 ps pulses, open loop above), so it would hide that
 fault. At tt and ff_hot and at 60 % input the preset's pulses are wide or clk_out at /2 reads near 50 %, so that
-fault has no state to hold there (the reasons above). The ratio cases and the held runs start from the preset at
-every corner.
+fault has no state to hold there (the reasons above). The held runs still start from the preset at every corner
+(nominal devices, the corrector held there, and clk_out must rise once each ckv period for `duty_raw_pct`); the
+ratio cases start from a charge (below).
 
 A run from the charge is judged as every run before: it ends only where the deck's settled test, checked again on
 the waves, is met, and one that never meets it runs to 300 ns and must keep its 10-period means within 0.5 % of
@@ -556,9 +557,48 @@ nominal too): every early end within 0.072 % of the 300 ns figure; the preset's 
 tt, 0.59–0.69 % below at ff_hot 40 % and 0.05–0.11 % above at ff_hot 60 %. `settle_ns` now counts from the charge
 (10–95 ns), not from power-up.
 
-Over the sign-off's 60 runs, the tt ratios of CPU and the ss_cold and ff_hot samples' applied to the CI run's cases
-give about 646 s for the loop runs against 938 s: the bench about 30.1 CPU-min against 35.0. The ratio cases, 54 %
-of it, are unchanged: their 0.9 µs at the ratio is set by `dcc_divided_ratio_checked` (1534 periods counted from
-20 ns against the row's 1500), not by settling; only shorter /4 and /8 runs beside a longer /2 could cut them
-(/4 and /8 at 700 ns, which their vctl reference at 600 ns needs, and /2 at 1010 ns: 9 % of the cases, with the
-count at the row's edge), not made. Neither the ss_cold and ff_hot samples 3–10 nor the ratio cases were rerun.
+The same charge with vref and filt raised as well (as in the ratio cases below, aimed by 24 ns runs) cost the tt
+loop runs the same (215.5 against 210.3 s for the 22 runs, `build/sim/dcc-tt-charge10`) and left a slow drift that
+the settled test took for settled: sample 2 at 40 % ended at 100 ns at 50.243 %, 0.17 % above its 300 ns value. The
+loop runs keep the charge on vint, vctl and d1 alone.
+
+**Ratio cases from a known-good charge.** The `dcc_ratios` cases (nominal devices) now start from the nominal
+settled vctl at their ratio and input duty (the 100 ns means at 500–900 ns of the CI run of e848b44; ff_hot at
+40 % extrapolated, each 100 ns step about 0.7 of the last: 1.421 / 1.404 / 1.369 V at /2 / /4 / /8, which the runs
+then held at 1.423 / 1.403 / 1.372 V), with d1 as above and vref and filt raised to near 0.496 vdd (they land at
+0.43 and 0.44 of vdd from 0 V; unraised, vctl fell 20 mV in the first 16 ns at /2 and took 100 ns and more to come
+back at half gain, by hand at tt). Each charge is aimed below by the lift that 24 ns runs of its deck showed
+(−9 to +45 mV); vctl then lands within 1.5 mV of the table (ss_cold 1.4–3.7 mV under). So the duty windows open at
+100 ns (300 before) and vctl's reference is at 100 ns (600 before), and the runs at the ratio are 1.27 µs at /2 and
+0.4 µs at /4 and /8 (0.9 µs at each before): /2 gives the most periods a ns, so the `dcc_divided_ratio_checked`
+count stays at 1529–1530 (1534 before; row 1500, 4–5 periods less margin). The return to /1 and its test are as
+before.
+
+Same-time runs of the tree before (pool of one ratio case at a time in both trees for the comparison, so that two
+decks ran at once; `signoff sim signoff/sulvo.toml dcc --corner C --samples 0 -j 1`, schematic, load 4–15):
+
+| corner | ratio cases' CPU before | after | figures moved (before → after) |
+|---|---|---|---|
+| tt | 433.4 s | 343.4 s | `vctl_excursion_mv` 4.37 → 1.52; `dcc_out_duty_min_pct` 48.40 → 49.80 (/8, 40 %) |
+| ss_cold | 408.8 s | 322.5 s | `vctl_excursion_mv` 0.08 → 2.65 (/2, 60 %: the start's last mV); `dcc_out_duty_min_pct` 48.39 → 48.31 |
+| ff_hot | 417.1 s | 358.1 s | `vctl_excursion_mv` 37.5 → 2.7; `dcc_out_duty_min_pct` 46.21 → 49.05, max 50.97 → 50.65; `vctl_step_mv` 105.3 → 116.0 |
+
+Runs `build/sim/dcc-C-ratios-before` and `dcc-C-ratios-charge` (C = tt, ss_cold, ff_hot). Unchanged to the printed
+digits or within 0.03 %: `vctl_div_v` at tt and ss_cold (within 1.1 mV), `clk_out_duty_div_pct`, `ratio`,
+`ratio_errors` 0, `duty_return_pct` (tt 50.297 → 50.295, ss_cold 51.010 → 51.012, ff_hot 50.542 → 50.535 %), the
+held runs' `duty_raw_pct` and `raw_vctl_drift_mv`. Where the preset's runs were still settling at the ratio the
+figures moved to the settled state: at ff_hot 40 % vctl at the ratio is 11–22 mV higher, so `vctl_step_mv` grew by
+the same, `vctl_excursion_mv` no longer holds the settling (it was the largest move of vctl's 8 ns means, 20–38 mV,
+from 600 ns on), and `dcc_out_duty_min_pct` no longer holds it either (the old minimum was read where vctl was still
+rising, 300 ns on). At ss_cold, where the preset's runs had settled by 600 ns, `vctl_excursion_mv` now reads the
+start's last 1–3 mV from 100 ns (0.1–2.7 mV against 0.0006–0.08) and `dcc_out_duty_min_pct` 0–0.31 % lower. `duty_return_first_pct` (10–20 ns after the switch) moved −0.83 to +0.32 % with the switch's time (1.27 µs or
+400 ns, 900 ns before) and the state it meets. The return runs end at the same times within 50 ns (the ff_hot 40 % cases at /2 and /4 still run to
+300 ns, as before).
+
+**The bench.** The tt ratios of loop-run CPU and the ss_cold and ff_hot samples' ratios applied to the CI run's
+loop runs (938 → about 646 s), and the three corners' ratio-case ratios (1259 → 1024 s, 0.813) to its 1133 s (about
+921 s), with the held runs' 29 s: about 1596 s, 26.6 CPU-min against 35.0 (−24 %). Not met: the target was 20.
+What is left is set by the loop's tail (45–120 ns) against the settled test's tolerance, and by the ratio row's
+period count, which the 1.27 µs at /2 carries; loop runs from each sample's own settled state would end near
+100 ns, but no start known before the run gives that state. Not run: the
+ss_cold and ff_hot loop samples 3–10 (the sign-off's), the ratio cases' long run (`make dcc-long`), `make dcc-yield`.
