@@ -262,4 +262,4 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | `logic_power` 3.69 mW against the 3 mW target (row 4 mW met; 9.46 → 4.91 → 3.69 mW over the round). | The 80 stage-weight flops step every update in tracking (0.25 mW); ~310 registers on the free clock at ~5 µW each; the combinational 1.75 mW. | Open: weights updated every other cycle changes the model and the spur figures; not tried. |
 | The flow bench 51.9 CPU-min on 4 threads against a fifth of the fifth run's 240 (48; about 100 at the fifth run's machine speed, which the machine ran 1.95 times faster than). | Detailed route's first four passes cost 5–8 CPU-min each whatever their count, and each of three pin-access runs ~5. | Open: a smaller logic; the pin access reused (stalled at 11 met1 violations when tried). |
 | Whole `.ci/run` 2885 s and 347.7 CPU-min (flow included) against two thirds of the last main's 2829 s and 329.5 (CI note). | The cuts found (tt loop −18 %, spur DTC decks, the corrector's settled stop, the fault on the drawn DTC's bench) are 5–20 % each where they apply; the flow adds 53.9 CPU-min; the model bench's and the DCO bench's characterisation could not be cut without moving `model_linear_check` at ss_cold (−19.6 % against ±20 %) or the DCO's smallest carry step. | Open: one bench measuring what several share needs the locked figure names to allow it (the model's `hop_settle_us`, `cold_start_us`, `bandwidth_mhz`, `jitter_rms_ps` on the loop bench's DTC and window decks; model note). |
-| The `dcc` bench 35.0 ngspice CPU-min over its 63 runs in the e848b44 CI against the round's 20; after the cut about 26.6 (estimated: the per-case CPU ratios of same-time runs of the tree before at tt, ss_cold and ff_hot applied to the CI run's cases). | Every deck costs ~0.06 CPU-s a simulated ns, set by the edges (a 40 ps max step cost the same and tripled `duty_ripple_pct`). The loop runs' tail has a time constant of 45 ns (tt 40 %) to 120 ns (ff_hot 40 %), so the settled test takes 180–300 ns from the preset, and from any start known before the run ~100–270 ns (the samples' spread); the ratio cases, 54 % of the bench, ran 0.9 µs at each ratio for the 1500 periods of `dcc_divided_ratio_checked`. | Kept: the loop runs start from a known-good charge (the nominal settled vctl on the integrator, the OTA's d1 at −0.5 V, which alone took 35 mV off the start), except ss_cold 40 %, where the power-up fault was found: tt samples 322.6 → 193.3 CPU-s, each duty within 0.072 % of its 300 ns value from the same start, ff_hot 40 % now settled at 50.03–50.16 % where the preset's runs read 49.33–49.54 % at 300 ns. The ratio cases start from their settled charge too (vref and filt raised as well) and run 1.27 µs at /2, 0.4 µs at /4 and /8: 1259 → 1024 CPU-s over the three corners, 1529–1530 periods (1534 before), ff_hot's settling gone from `vctl_excursion_mv` (37.5 → 2.7 mV) and `dcc_out_duty_min_pct` (46.21 → 49.05 %). Tried and dropped: the loop runs with vref and filt raised (no cheaper; one run ended 0.17 % off). Open: the rest needs the ratio row's count or the settled tolerance, which stay ([dcc note](notes/dcc.md), "Runs from a known-good charge"). |
+| The `dcc` bench 35.0 ngspice CPU-min over its 63 runs in the e848b44 CI against the round's 20; after the cut about 26.6 (estimated: the per-case CPU ratios of same-time runs of the tree before at tt, ss_cold and ff_hot applied to the CI run's cases). | Every deck costs ~0.06 CPU-s a simulated ns, set by the edges (a 40 ps max step cost the same and tripled `duty_ripple_pct`). The loop runs' tail has a time constant of 45 ns (tt 40 %) to 120 ns (ff_hot 40 %), so the settled test takes 180–300 ns from the preset, and from any start known before the run ~100–270 ns (the samples' spread); the ratio cases, 54 % of the bench, ran 0.9 µs at each ratio for the 1500 periods of `dcc_divided_ratio_checked`. | Kept: the loop runs start from a known-good charge (the nominal settled vctl on the integrator, the OTA's d1 at −0.5 V, which alone took 35 mV off the start), except ss_cold 40 %, where the power-up fault was found: tt samples 322.6 → 193.3 CPU-s, each duty within 0.072 % of its 300 ns value from the same start, ff_hot 40 % now settled (samples 1–10 49.74–50.20 %, where the preset's runs read 49.11–49.54 % at 300 ns); the row over 60 runs 49.74–51.09 %. The ratio cases start from their settled charge too (vref and filt raised as well) and run 1.27 µs at /2, 0.4 µs at /4 and /8: 1259 → 1024 CPU-s over the three corners, 1529–1530 periods (1534 before), ff_hot's settling gone from `vctl_excursion_mv` (37.5 → 2.7 mV) and `dcc_out_duty_min_pct` (46.21 → 49.05 %). Tried and dropped: the loop runs with vref and filt raised (no cheaper; one run ended 0.17 % off). Open: the rest needs the ratio row's count or the settled tolerance, which stay ([dcc note](notes/dcc.md), "Runs from a known-good charge"). |

@@ -557,6 +557,16 @@ nominal too): every early end within 0.072 % of the 300 ns figure; the preset's 
 tt, 0.59–0.69 % below at ff_hot 40 % and 0.05–0.11 % above at ff_hot 60 %. `settle_ns` now counts from the charge
 (10–95 ns), not from power-up.
 
+The sign-off's ten samples at the other changed cases, from the charge (`signoff sim signoff/sulvo.toml dcc --corner
+ff_hot --at duty_in=0.4,0.6 -j 2`, `build/sim/dcc-ff_hot-charge10`; `--corner ss_cold --at duty_in=0.6`,
+`dcc-ss_cold-charge10`), against the CI run's (from the preset): ff_hot 40 % 49.738–50.201 % (49.106–49.536),
+runs 100–300 ns, 108.8 CPU-s (165.0 in CI); ff_hot 60 % 50.151–50.525 % (50.241–50.584), 100–230 ns, 113.2 s
+(159.3); ss_cold 60 % 50.846–51.085 % (50.846–51.088), 100–230 ns, 104.2 s (166.6). Two ff_hot 40 % samples (4, 9),
+70–90 mV under the charge's landing, did not meet the test and were judged at 300 ns as before; samples 3 and 10,
+whose own settled vctl is near the landing, ended at the first test. The `duty_cycle` row over the 60 runs now
+reads 49.74–51.09 % (49.11–51.09 in CI; ss_cold 40 % as before). The loop runs measured here (tt, ss_cold 60 %,
+ff_hot) and ss_cold 40 % from CI sum to 658 s against 938 s.
+
 The same charge with vref and filt raised as well (as in the ratio cases below, aimed by 24 ns runs) cost the tt
 loop runs the same (215.5 against 210.3 s for the 22 runs, `build/sim/dcc-tt-charge10`) and left a slow drift that
 the settled test took for settled: sample 2 at 40 % ended at 100 ns at 50.243 %, 0.17 % above its 300 ns value. The
