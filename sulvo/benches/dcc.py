@@ -27,11 +27,11 @@ START_VCTL = {("tt", 0.4): 1.068, ("tt", 0.6): 0.732, ("ss_cold", 0.6): 0.690,
               ("ff_hot", 0.4): 1.306, ("ff_hot", 0.6): 0.644}
 # With it, the OTA's diode node d1 at -0.5 V, which the ramp lifts through the load pfets' gates to ~1.0 V, its
 # working level at tt: from 0 V it lands at 1.74 V and falls for ~60 ns at half the tail current, while the
-# output side sinks unopposed and pulls vctl ~35 mV down (by hand at tt, 40 % input, nominal devices)
+# output side sinks unopposed and pulls vctl ~35 mV down (tt, 40 % input, nominal devices)
 START_D1 = -0.5
 # The divided-ratio cases also raise vref and filt, which land at about 0.43 and 0.44 of vdd from 0 V, to near vref's
-# 0.496 (dcc_ratios). Here that left a slow drift that the settled test took for settled: tt 40 % sample 2 ended at
-# 100 ns 0.17 % above its value at 300 ns (build/sim/dcc-tt-charge10), so the loop runs do without.
+# 0.496 (dcc_ratios). Here that left a slow drift that the settled test took for settled (a tt run ended 0.17 % off
+# its value at 300 ns), so the loop runs do without.
 START_VREF = 0.067        # of vdd
 START_FILT = 0.05         # of vdd
 KNOWN_CORNERS = {"tt", "ss_cold", "ff_hot"}   # corners the table was made at: a run at any other fails

@@ -26,8 +26,8 @@ RATIO_FROM = 20e-9       # the ratio is checked from here, through the corrector
                          # in a clean-clone CI run)
 # At /N the loop runs at half gain (filt averages clk_out and out): vctl's last mV settle with 130 ns (tt) to
 # 280 ns (ff_hot, 40 % input), so each case starts from a known-good charge on the integrator at the nominal
-# devices' settled vctl there: the 100 ns means at 500-900 ns of the clean-clone CI run of e848b44 from the
-# preset, ff_hot at 40 % extrapolated (each 100 ns step about 0.7 of the last); the charge is aimed below by LIFT.
+# devices' settled vctl there: the 100 ns means at 500-900 ns of 0.9 us runs from the preset (the corrector's
+# notes), ff_hot at 40 % extrapolated (each 100 ns step about 0.7 of the last); the charge is aimed below by LIFT.
 START_VCTL = {
     ("tt", 2, 0.4): 1.1425, ("tt", 2, 0.6): 0.7808, ("tt", 4, 0.4): 1.1405, ("tt", 4, 0.6): 0.7781,
     ("tt", 8, 0.4): 1.1259, ("tt", 8, 0.6): 0.7728,
