@@ -266,3 +266,4 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Model bench 53.8 CPU-min in the CI run of e848b44 against ≤ 35 (last attempt of the round): about −3.3 (the linearity run, about 50 CPU-s a corner; the hold sweeps, 5–30). | About 60 % of its CPU is the DCO table, DTC codes, window and retime decks, which the hop, cold start and `model_linear_check` read; the check reads −19.58 % at ss_cold against ±20 % and moves by tens of percent with 20 ppm of noise on the table, so any change of those decks' results risks the row. The noise part's kick runs need their 6 ps step, twenty kicks and warm start (each tried: the ISF moved). | The linearity run on the first ten kicks and the hold sweeps to 0.65 of vdd, every other figure bit for bit at tt and ss_cold (model note, second round). Open: a linear check that holds to its table's accuracy, then the table's start-up and waits; the MMD load is 23 % of a DCO deck's CPU. |
 | Spur bench 44.2 CPU-min against ≤ 30 (last attempt): about −1.7 (the reach deck). | Its DTC, window and fine-gain decks are measurements at their resolution, and the noiseless model's worst spur moves 1–8 dB with sub-ps changes of them; each of eight runs needs its own decks (no bench reads another's). | The tap reach from the fine deck (the same reach at every corner and sample of that run; figures bit for bit at tt). Open: the window's fine pass (73 comparisons, 1 ps fill around the BBPD) and the DTC decks, whose cuts move the spurs. |
 | Divider bench 19.4 CPU-min (not a target of its own): about −4.7 (−24 %) at the CI run's load. | Each stepped deck and the retime-into-DTC deck simulated the DCO's 120 ns start-up again. | Those decks from the pre-run's last point: −28 / −30 % on the stepped decks side by side at tt (time points −21 to −35 % over the corners), the DTC deck's time points −55 to −59 %; counts equal, the timing figures within 4 ps (the lag into the DTC −0.71 ps at ss_cold, within its edge-to-edge scatter), the power within 0.03 % (divider note). |
+| The `dcc` bench 35.0 ngspice CPU-min over its 63 runs in the e848b44 CI against the round's 20; after the cut about 26.6 (estimated: the per-case CPU ratios of same-time runs of the tree before at tt, ss_cold and ff_hot applied to the CI run's cases). | Every deck costs ~0.06 CPU-s a simulated ns, set by the edges (a 40 ps max step cost the same and tripled `duty_ripple_pct`). The loop runs' tail has a time constant of 45 ns (tt 40 %) to 120 ns (ff_hot 40 %), so the settled test takes 180–300 ns from the preset, and from any start known before the run ~100–270 ns (the samples' spread); the ratio cases, 54 % of the bench, ran 0.9 µs at each ratio for the 1500 periods of `dcc_divided_ratio_checked`. | Kept: the loop runs start from a known-good charge (the nominal settled vctl on the integrator, the OTA's d1 at −0.5 V, which alone took 35 mV off the start), except ss_cold 40 %, where the power-up fault was found: tt samples 322.6 → 193.3 CPU-s, each duty within 0.072 % of its 300 ns value from the same start, ff_hot 40 % now settled (samples 1–10 49.74–50.20 %, where the preset's runs read 49.11–49.54 % at 300 ns); the row over 60 runs 49.74–51.09 %. The ratio cases start from their settled charge too (vref and filt raised as well) and run 1.27 µs at /2, 0.4 µs at /4 and /8: 1259 → 1024 CPU-s over the three corners, 1529–1530 periods (1534 before), ff_hot's settling gone from `vctl_excursion_mv` (37.5 → 2.7 mV) and `dcc_out_duty_min_pct` (46.21 → 49.05 %). Tried and dropped: the loop runs with vref and filt raised (no cheaper; one run ended 0.17 % off). Open: the rest needs the ratio row's count or the settled tolerance, which stay ([dcc note](notes/dcc.md), "Runs from a known-good charge"). |

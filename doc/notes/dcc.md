@@ -496,3 +496,119 @@ version, `build/sim/dcc-tt-settled-avg`) three of the ten 60 % samples at tt fai
 breakpoint (0.15–0.2 % high on some blocks, exact on others), while `integ` over the block reads a steady 0.14 %
 high on every block, which the spread cancels (sample 1 rerun by hand: the waves' test and the deck's agree to
 0.001 % of vdd; it ends at 240 ns).
+
+## Runs from a known-good charge
+
+Where the cost goes (clean-clone CI run of e848b44, `spec/dcc/`): every dcc deck costs about 0.06 ngspice CPU-s a
+simulated ns, loop runs and ratio cases alike: 938 s for the 60 loop runs (180–300 ns each), 1133 s for the 18
+ratio cases (1.03–1.15 µs), 29 s for the six held runs; 35.0 CPU-min in all. The steps follow the edges, not the
+max step: at T/25 (40 ps) the tt loop runs cost the same (15.6–16.9 s against 14.9–21.4 s beside them), the
+per-period duty's spread `duty_ripple_pct` rose from 0.09 to 0.25–0.36 % and the 60 % runs no longer met the
+settled test (`build/sim/step40-tt`, not kept). The loop's tail is slow: vctl's error falls with a time constant
+of about 45 ns at tt 40 % and 120 ns at ff_hot 40 % (10–20 ns means of the CI waves), and the settled test needs
+it under about 0.025 % of duty, so a run from the preset, 0.15–0.45 V from its settled vctl, takes 180–300 ns, and
+at ff_hot 40 % it never gets there: its duty still rose 0.1 % each 20 ns at 300 ns.
+
+**Start.** Each closed run of the `duty_cycle` row now starts from a known-good charge at 0 V supplies: vint and
+vctl at the nominal devices' settled vctl less vdd/2 (the ramp lifts both by vdd/2 through the split MIMs) and
+the OTA's diode node d1 at −0.5 V; the ramp, the `uic` start and everything after are as before. The vctl table
+(tt 1.068 / 0.732 V at 40 / 60 % input, ss_cold 60 % 0.690, ff_hot 1.306 / 0.644) is the nominal runs' `vctl_v` from
+the preset (`build/sim/dcc-tt-before10`, `dcc-nominal-before`); ff_hot 40 % is extrapolated from its nominal run's
+20 ns means (each step 0.845 of the last, 1.2719 V at 280–300 ns, so 1.306 V), and the run from the charge
+settled at 1.3054 V. The charge on d1 is needed: from 0 V, d1 lands at 1.74 V (the load pfets' gates follow vdd)
+and falls to its 0.97 V for about 60 ns at half the tail current, while the output side sinks unopposed: vctl fell
+from 1.067 to 1.031 V over 40 ns (plain deck by hand, tt 40 %, nominal devices, 80 ns; `/tmp` only). With d1 at
+−0.5 V it lands at about 1.09 V and vctl holds 1.074 → 1.064 V. With the vint and vctl charge alone the tt runs
+ended at 220–260 ns (40 %) and cost 10 % less (`build/sim/dcc-tt-start`); with d1, 100–210 ns. vctl lands
+(`start_vctl_v`, printed) 3–32 mV above the table: tt 1.078 / 0.737, ss_cold 0.693, ff_hot 1.338 / 0.651 V.
+
+ss_cold at 40 % input keeps the preset. Its narrow first pulses are where the half-rate power-up fault was found
+(the post-divider's select latch left at /2, above); a start at the settled vctl gives pulses near 50 % from the
+first period, which wrote even the old latch (written from 262 ps pulses, open loop above), so it would hide that
+fault. At tt and ff_hot and at 60 % input the preset's pulses are wide or clk_out at /2 reads near 50 %, so that
+fault has no state to hold there (the reasons above). The held runs still start from the preset at every corner
+(nominal devices, the corrector held there, and clk_out must rise once each ckv period for `duty_raw_pct`); the
+ratio cases start from a charge (below).
+
+A run from the charge is judged as every run before: it ends only where the deck's settled test, checked again on
+the waves, is met, and one that never meets it runs to 300 ns and must keep its 10-period means within 0.5 % of
+its final duty over the final window, with clk_out once per ckv period. The charge moves the start to within
+75 mV of each sample's settled vctl, which the preset was 150–450 mV from; a loop that cannot hold an equilibrium leaves it from there as
+from anywhere and fails as before.
+
+**Before and after** (`signoff sim signoff/sulvo.toml dcc --corner C [--samples 2] --at duty_in=0.4,0.6 -j 1`, the
+tree before (an export of 78ca758) beside this one at the same time, load 4–9 on 8 cores, schematic):
+
+| case | runs | ngspice CPU before | after | run ends before (ns) | after | duty_pct moved |
+|---|---|---|---|---|---|---|
+| tt, 40 % | samples 1–10 | 179.1 s | 99.6 s | 260–300 | 110–210 | −0.017 to +0.094 |
+| tt, 60 % | samples 1–10 | 143.5 s | 93.7 s | 180–260 | 110–200 | −0.003 to +0.103 |
+| ss_cold, 40 % | samples 1–2, nominal | 41.8 s | 42.7 s | 200–280 | the same | 0 |
+| ss_cold, 60 % | samples 1–2, nominal | 48.1 s | 31.2 s | 250–290 | 160–190 | 0 to +0.008 |
+| ff_hot, 40 % | samples 1–2, nominal | 52.6 s | 39.2 s | 300 | 200–270 | +0.63 to +0.76 |
+| ff_hot, 60 % | samples 1–2, nominal | 48.0 s | 27.5 s | 250–280 | 100–210 | −0.17 to −0.06 |
+
+Runs `build/sim/dcc-tt-before10` / `dcc-tt-start10` and `dcc-corners-before` / `dcc-corners-start2`. tt:
+`duty_pct` 49.912–50.407 → 49.895–50.404 %; vctl within 2.4 mV, the powers and `duty_in_pct` as before. ff_hot at
+40 % input moves up by its old residue: from the charge it settles, at about 50.0 % (50.03–50.16), where the preset
+run had read 49.33–49.54 % at 300 ns. The runs from the charge against the same decks run to 300 ns without the
+test (`build/sim/dcc-tt-start-300ns`, `dcc-ff_hot-start-300ns`, tt samples 1–4 and ff_hot 1–2 at both duties,
+nominal too): every early end within 0.072 % of the 300 ns figure; the preset's ends were 0.015–0.083 % below it at
+tt, 0.59–0.69 % below at ff_hot 40 % and 0.05–0.11 % above at ff_hot 60 %. `settle_ns` now counts from the charge
+(10–95 ns), not from power-up.
+
+The sign-off's ten samples at the other changed cases, from the charge (`signoff sim signoff/sulvo.toml dcc --corner
+ff_hot --at duty_in=0.4,0.6 -j 2`, `build/sim/dcc-ff_hot-charge10`; `--corner ss_cold --at duty_in=0.6`,
+`dcc-ss_cold-charge10`), against the CI run's (from the preset): ff_hot 40 % 49.738–50.201 % (49.106–49.536),
+runs 100–300 ns, 108.8 CPU-s (165.0 in CI); ff_hot 60 % 50.151–50.525 % (50.241–50.584), 100–230 ns, 113.2 s
+(159.3); ss_cold 60 % 50.846–51.085 % (50.846–51.088), 100–230 ns, 104.2 s (166.6). Two ff_hot 40 % samples (4, 9),
+70–90 mV under the charge's landing, did not meet the test and were judged at 300 ns as before; samples 3 and 10,
+whose own settled vctl is near the landing, ended at the first test. The `duty_cycle` row over the 60 runs now
+reads 49.74–51.09 % (49.11–51.09 in CI; ss_cold 40 % as before). The loop runs measured here (tt, ss_cold 60 %,
+ff_hot) and ss_cold 40 % from CI sum to 658 s against 938 s.
+
+The same charge with vref and filt raised as well (as in the ratio cases below, aimed by 24 ns runs) cost the tt
+loop runs the same (215.5 against 210.3 s for the 22 runs, `build/sim/dcc-tt-charge10`) and left a slow drift that
+the settled test took for settled: sample 2 at 40 % ended at 100 ns at 50.243 %, 0.17 % above its 300 ns value. The
+loop runs keep the charge on vint, vctl and d1 alone.
+
+**Ratio cases from a known-good charge.** The `dcc_ratios` cases (nominal devices) now start from the nominal
+settled vctl at their ratio and input duty (the 100 ns means at 500–900 ns of the CI run of e848b44; ff_hot at
+40 % extrapolated, each 100 ns step about 0.7 of the last: 1.421 / 1.404 / 1.369 V at /2 / /4 / /8, which the runs
+then held at 1.423 / 1.403 / 1.372 V), with d1 as above and vref and filt raised to near 0.496 vdd (they land at
+0.43 and 0.44 of vdd from 0 V; unraised, vctl fell 20 mV in the first 16 ns at /2 and took 100 ns and more to come
+back at half gain, by hand at tt). Each charge is aimed below by the lift that 24 ns runs of its deck showed
+(−9 to +45 mV); vctl then lands within 1.5 mV of the table (ss_cold 1.4–3.7 mV under). So the duty windows open at
+100 ns (300 before) and vctl's reference is at 100 ns (600 before), and the runs at the ratio are 1.27 µs at /2 and
+0.4 µs at /4 and /8 (0.9 µs at each before): /2 gives the most periods a ns, so the `dcc_divided_ratio_checked`
+count stays at 1529–1530 (1534 before; row 1500, 4–5 periods less margin). The return to /1 and its test are as
+before.
+
+Same-time runs of the tree before (pool of one ratio case at a time in both trees for the comparison, so that two
+decks ran at once; `signoff sim signoff/sulvo.toml dcc --corner C --samples 0 -j 1`, schematic, load 4–15):
+
+| corner | ratio cases' CPU before | after | figures moved (before → after) |
+|---|---|---|---|
+| tt | 433.4 s | 343.4 s | `vctl_excursion_mv` 4.37 → 1.52; `dcc_out_duty_min_pct` 48.40 → 49.80 (/8, 40 %) |
+| ss_cold | 408.8 s | 322.5 s | `vctl_excursion_mv` 0.08 → 2.65 (/2, 60 %: the start's last mV); `dcc_out_duty_min_pct` 48.39 → 48.31 |
+| ff_hot | 417.1 s | 358.1 s | `vctl_excursion_mv` 37.5 → 2.7; `dcc_out_duty_min_pct` 46.21 → 49.05, max 50.97 → 50.65; `vctl_step_mv` 105.3 → 116.0 |
+
+Runs `build/sim/dcc-C-ratios-before` and `dcc-C-ratios-charge` (C = tt, ss_cold, ff_hot). Unchanged to the printed
+digits or within 0.03 %: `vctl_div_v` at tt and ss_cold (within 1.1 mV), `clk_out_duty_div_pct`, `ratio`,
+`ratio_errors` 0, `duty_return_pct` (tt 50.297 → 50.295, ss_cold 51.010 → 51.012, ff_hot 50.542 → 50.535 %), the
+held runs' `duty_raw_pct` and `raw_vctl_drift_mv`. Where the preset's runs were still settling at the ratio the
+figures moved to the settled state: at ff_hot 40 % vctl at the ratio is 11–22 mV higher, so `vctl_step_mv` grew by
+the same, `vctl_excursion_mv` no longer holds the settling (it was the largest move of vctl's 8 ns means, 20–38 mV,
+from 600 ns on), and `dcc_out_duty_min_pct` no longer holds it either (the old minimum was read where vctl was still
+rising, 300 ns on). At ss_cold, where the preset's runs had settled by 600 ns, `vctl_excursion_mv` now reads the
+start's last 1–3 mV from 100 ns (0.1–2.7 mV against 0.0006–0.08) and `dcc_out_duty_min_pct` 0–0.31 % lower. `duty_return_first_pct` (10–20 ns after the switch) moved −0.83 to +0.32 % with the switch's time (1.27 µs or
+400 ns, 900 ns before) and the state it meets. The return runs end at the same times within 50 ns (the ff_hot 40 % cases at /2 and /4 still run to
+300 ns, as before).
+
+**The bench.** The tt ratios of loop-run CPU and the ss_cold and ff_hot samples' ratios applied to the CI run's
+loop runs (938 → about 646 s), and the three corners' ratio-case ratios (1259 → 1024 s, 0.813) to its 1133 s (about
+921 s), with the held runs' 29 s: about 1596 s, 26.6 CPU-min against 35.0 (−24 %). Not met: the target was 20.
+What is left is set by the loop's tail (45–120 ns) against the settled test's tolerance, and by the ratio row's
+period count, which the 1.27 µs at /2 carries; loop runs from each sample's own settled state would end near
+100 ns, but no start known before the run gives that state. Not run: the
+ss_cold and ff_hot loop samples 3–10 (the sign-off's), the ratio cases' long run (`make dcc-long`), `make dcc-yield`.
