@@ -13,7 +13,8 @@ dcc-long: cosim
 	done; exit $${status:-0}
 
 # Corrector yield: 30 mismatch samples of another draw than the sign-off's (--seed) at one corner and both input
-# duties, into build/sim/dcc-yield-sSEED-CORNER. Record its figures, failures too, in the corrector's note.
+# duties, into build/sim/dcc-yield-sSEED-CORNER, every run from the power-up preset (the sign-off's runs start most
+# cases from a known-good charge). Record its figures, failures too, in the corrector's note.
 DCC_YIELD_SEED ?= 1
 DCC_YIELD_SAMPLES ?= 30
 DCC_YIELD_DUTIES ?= 0.4,0.6
@@ -22,5 +23,5 @@ DCC_YIELD_OUT ?= build/sim/dcc-yield-s$(DCC_YIELD_SEED)-$(CORNER)
 .PHONY: dcc-yield
 ## dcc-yield CORNER=c: the corrector on 30 mismatch samples of another draw, both input duties
 dcc-yield: cosim
-	signoff sim signoff/sulvo.toml dcc --corner $(CORNER) --samples $(DCC_YIELD_SAMPLES) --seed $(DCC_YIELD_SEED) \
+	SIGNOFF_DCC_START=preset signoff sim signoff/sulvo.toml dcc --corner $(CORNER) --samples $(DCC_YIELD_SAMPLES) --seed $(DCC_YIELD_SEED) \
 	  --at duty_in=$(DCC_YIELD_DUTIES) -j 2 --out $(DCC_YIELD_OUT)

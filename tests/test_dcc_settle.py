@@ -122,3 +122,13 @@ def test_the_loop_run_starts_from_its_known_charge_or_the_preset():
         bench.start_vctl(0.4, "nokit_tt")
     with pytest.raises(spice.SimError, match="range"):
         bench.start_line(1.7, 1.8)                                   # a garbled table entry, near the rail
+
+
+def test_the_yield_sweep_can_start_every_run_from_the_preset(monkeypatch):
+    from sulvo.benches import dcc as bench
+    monkeypatch.setenv("SIGNOFF_DCC_START", "preset")
+    assert bench.start_vctl(0.6, "tt") is None
+    assert bench.start_vctl(0.4, "ff_hot") is None
+    monkeypatch.setenv("SIGNOFF_DCC_START", "charged")               # a misspelt mode fails
+    with pytest.raises(spice.SimError, match="SIGNOFF_DCC_START"):
+        bench.start_vctl(0.6, "tt")

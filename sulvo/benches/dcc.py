@@ -49,7 +49,13 @@ def input_duty():
 
 
 def start_vctl(duty_in, corner):
-    """vctl that the closed run starts from: its known-good charge, or None for the preset (vdd/2)."""
+    """vctl that the closed run starts from: its known-good charge, or None for the preset (vdd/2).
+    SIGNOFF_DCC_START=preset starts every run from the preset (the yield sweep: power-up at every case)."""
+    start = os.environ.get("SIGNOFF_DCC_START", "charge")
+    if start not in ("charge", "preset"):
+        raise spice.SimError(f"SIGNOFF_DCC_START = {start!r}: charge or preset")
+    if start == "preset":
+        return None
     if corner not in KNOWN_CORNERS:
         raise spice.SimError(f"no start of the dcc loop run known at corner {corner}")
     return START_VCTL.get((corner, round(duty_in, 3)))
