@@ -22,8 +22,17 @@ export ABC_CLOCK_PERIOD_IN_PS = 20000
 
 # clock tree without dummy loads at its leaves and without delay buffers that balance the gated clocks' latency
 # against the free clock's: 154 clock buffers for 238, 0.18 mW less in tracking at the clock tree's stage (hold
-# repair inserted 124 buffers either way)
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -delay_buffer_derate 0
+# repair inserted 124 buffers either way). clkbuf_8 at the root and the branch points and clkbuf_4 at the sink
+# clusters, clusters of up to 60 sinks within 150 um (the stock choice was clkbuf_16 throughout, clusters of 30
+# within 50 um): 134 buffers for 156 and the tree's power 1.03 -> 0.53 mW in tracking at the clock tree's stage
+# (flow note, attempt 3)
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -delay_buffer_derate 0 \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} -root_buf sky130_fd_sc_hd__clkbuf_8 \
+                  -sink_clustering_buffer sky130_fd_sc_hd__clkbuf_4 -sink_clustering_size 60 \
+                  -sink_clustering_max_diameter 150
+# input ports buffered (the buffers' delay counts toward the APB inputs' hold), outputs not: each output drives the
+# port's 0.01 pF (sulvo_top.sdc) from its own flop or gate, 72 buffers fewer
+export BUFFER_PORTS_ARGS = -inputs
 # repair and report at both sign-off corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -57,9 +66,12 @@ export OR_SEED = 1
 
 # global route's layers and capacities (met1 and met2 reduced for pin access)
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
-# Antenna repair: the stock post-route loop. A margin at global route added 121 diodes at 40 % (the nets that still
-# needed diodes after detailed route had read 14-43 % of their limits on global route's estimate); a 20 % margin in
-# the post-route rounds put 30-41 diodes and cost more than the stock loop's one round of 4 (flow note).
+# Antenna repair: the stock repair after detailed route, its incremental route on the first route's access points
+# (flow/detail_route_post.tcl). A margin at global route added 121 diodes at 40 % (the nets that still needed diodes
+# after detailed route had read 14-43 % of their limits on global route's estimate); a 20 % margin in the post-route
+# rounds put 30-41 diodes and cost more than the stock loop's one round of 4 (flow note).
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(FLOW_DIR)/detail_route_post.tcl
 
 # the stock arguments, with the detailed router's DRC report written after every pass instead of every fifth
 export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 1
