@@ -262,3 +262,7 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | `logic_power` 3.69 mW against the 3 mW target (row 4 mW met; 9.46 → 4.91 → 3.69 mW over the round). | The 80 stage-weight flops step every update in tracking (0.25 mW); ~310 registers on the free clock at ~5 µW each; the combinational 1.75 mW. | Open: weights updated every other cycle changes the model and the spur figures; not tried. |
 | The flow bench 51.9 CPU-min on 4 threads against a fifth of the fifth run's 240 (48; about 100 at the fifth run's machine speed, which the machine ran 1.95 times faster than). | Detailed route's first four passes cost 5–8 CPU-min each whatever their count, and each of three pin-access runs ~5. | Open: a smaller logic; the pin access reused (stalled at 11 met1 violations when tried). |
 | Whole `.ci/run` 2885 s and 347.7 CPU-min (flow included) against two thirds of the last main's 2829 s and 329.5 (CI note). | The cuts found (tt loop −18 %, spur DTC decks, the corrector's settled stop, the fault on the drawn DTC's bench) are 5–20 % each where they apply; the flow adds 53.9 CPU-min; the model bench's and the DCO bench's characterisation could not be cut without moving `model_linear_check` at ss_cold (−19.6 % against ±20 %) or the DCO's smallest carry step. | Open: one bench measuring what several share needs the locked figure names to allow it (the model's `hop_settle_us`, `cold_start_us`, `bandwidth_mhz`, `jitter_rms_ps` on the loop bench's DTC and window decks; model note). |
+| Logic cells, attempt 3 of 3: 9 506 routed (flow bench, eleventh run, build/sim/flow-run1) against the 8 000 target (9 580 in the CI run of e848b44). | Synthesis gives 9 375 (by module: lms 4 006, dtc_search 1 255, dtc_map 1 254, bb_filter 1 061, regs 840, dsm 627); the flow adds some 630 (119 port, ~250 repair, ~155 clock and 130 hold buffers, the hold ones on the bank's pwdata pins). The adders sit where the slow corner needs them: the search is the critical path (+1.28 ns at ss on the synthesis netlist), the leak's sum of the stages in use is 380 cells, the filter's residue after its select saved 145 cells and missed ss by 1.23 ns; abc's area script gave 11 268; a change moves abc's count by ±50 (RTL note, Lean logic, attempt 3). | Outputs unbuffered (72 fewer) and the new clock tree (25 fewer): 9 506. Not met; no bit-true cut of the adders found that keeps ss. |
+| `logic_power`, attempt 3 of 3 on the 3 mW target: 3.183 mW in tracking (eleventh run; row 4 mW met), 3.686 before. | The clock tree was 0.93 mW in 152 buffers, all clkbuf_16 (the stock CTS takes its largest buffer for root and sinks, clusters of 30 within 50 µm); left: the flops 0.92 mW (some 320 on the free clock at ~2 µW of clock pin each, the weights' 80 stepping every update), the logic 1.76 mW (the weights' step bit through the search and the leak's sum). | Clock tree on clkbuf_8 with clkbuf_4 sink buffers, clusters of 60 within 150 µm (eleven trials, flow note): clock 1.009 → 0.504 mW. Tried, bit-true, not kept: the weights' bits from 5 up on five clock gates (de84fd4): 3.022 mW routed with the core at 38 % (fourteenth run), cells +112, the bench's CPU 65.5 min. Not met. |
+| The flow bench's CPU, attempt 3: 45.8 CPU-min on 4 threads (eleventh run, the machine's load 4–9) against 48 (51.9–53.9 before). | The post-route antenna round recomputed every access point: 5.6 of its 8.2 CPU-min in CI; the first route's four full passes cost 5–7 each whatever their count. | The round's incremental route on the access points the first route stored (`-no_pin_access`, flow/detail_route_post.tcl), routed again with pin access where that stops, leaves DRC entries or an antenna violation: 5.5 CPU-min for 11 nets; fewer cells. Met in this one run (not repeated); the fourteenth run (another RTL, core 38 %) took 65.5, its round falling back once. |
+| The logic with the weights' gated high bits stopped in global route at 40 % utilisation (thirteenth run, build/sim/flow-run3-grt-stop): GRT-0183, heap underflow in the 3-D maze route. | The timing repair's incremental route, on the register bank's gated clock `clknet_0_u_regs.g_word[1]`; the router's fault, met on this placement only. | The core at 38 % routed (fourteenth run); that RTL was not kept (row above), the configuration stays at 40 %. |

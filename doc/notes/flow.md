@@ -366,3 +366,84 @@ post-route antenna loop. The tenth's configuration is the one committed.
 about 1.95 times as fast as in the fifth run (the eighth run's synthesis check), about 42 % at the fifth run's
 speed: the fifth's target is not met. Detailed route is 78 % of it: its first four passes cost 5–8 CPU-min each
 whatever their count, and the flow's three pin-access runs about 5 each.
+
+## Attempt 3 on the round's targets: the clock tree, unbuffered outputs, the antenna round on stored access points
+
+Where the routed power went (CI run of e848b44, 3.686 mW; OpenSTA at tt on its SPEF and VCD, `report_power
+-instances` grouped by name): the clock tree 0.926 mW in 152 buffers, every one `clkbuf_16` (the stock CTS picks the
+largest buffer of its list for root and sinks alike and clusters 30 sinks within 50 µm); the flops and logic as in
+the RTL note (Lean logic, attempt 3). Where the cells went: 9 375 after synthesis, 467 of abc's buffers removed, then
+47 input and 72 output port buffers, 176 + 25 + 45 repair buffers, 152 clock buffers, 4 delay buffers, 128 hold
+buffers (all but a few on the register bank's D pins from pwdata, whose hold counts from zero against the gated
+clocks' latency), 18 diodes. Where the flow's CPU went: detailed route 42 CPU-min of 53.9 (its first route 27.8:
+pin access 5.5 and four passes of 5.3–6.6; the antenna round 8.2: pin access 5.6, passes 2.6), global route 7.7.
+
+Clock tree trials, CTS alone on the CI run's placed database (one thread, ~0.6 CPU-min each), OpenSTA at tt with
+placement parasitics and the CI run's VCD (a figure of the clock tree's stage, not routed):
+
+| buffers | sink clusters (size / µm) | clock buffers | hold buffers | clock, mW | total, mW |
+|---|---|---|---|---|---|
+| clkbuf_16 (the stock choice; the CI run's own database) | 30 / 50 (automatic) | 156 | 126 | 1.031 | 3.637 |
+| clkbuf_8 | automatic | 187 | 133 | 0.895 | 3.497 |
+| clkbuf_4 | automatic | 219 | 149 | 0.738 | 3.344 |
+| clkbuf_16 | 40 / 100 | 139 | 126 | 0.837 | 3.440 |
+| clkbuf_8 | 40 / 100 | 141 | 127 | 0.617 | 3.220 |
+| clkbuf_4 | 40 / 100 | 146 | 153 | 0.518 | 3.117 |
+| clkbuf_8 | 60 / 150 | 134 | 124 | 0.597 | 3.196 |
+| clkbuf_8 | 100 / 200 | 126 | 136 | 0.553 | 3.163 |
+| clkbuf_4 | 60 / 150 | 138 | 153 | 0.502 | 3.105 |
+| clkbuf_16 root, clkbuf_4 sinks | automatic | 213 | 126 | 0.863 | 3.467 |
+| clkbuf_8 root and branches, clkbuf_4 sinks (kept) | 60 / 150 | 134 | 130 | 0.532 | 3.131 |
+
+Each reached the repair's margins at the clock tree (setup +0.05 to +0.10 ns at slow, hold +0.11 ns at fast with
+placement parasitics). The kept one: within 0.03 mW of the cheapest, with 23 hold buffers fewer.
+
+Eleventh run (`signoff sim signoff/sulvo.toml flow --out build/sim/flow`, kept in build/sim/flow-run1; 23:51–00:09
+UTC, the machine's load 4–9 with other benches beside it): the RTL of 78ca758 (main's) and flow/config.mk of
+f12c47a: that clock tree, `BUFFER_PORTS_ARGS = -inputs` (the outputs drive the SDC's 0.01 pF from their own cells;
+the inputs keep their buffers, whose delay counts toward the APB hold), and the post-route antenna round in
+flow/detail_route_post.tcl: the stock repair, then the incremental detailed route on the access points the first
+route stored (`-no_pin_access`), routed again with pin access where that stops, leaves DRC entries or leaves an
+antenna violation.
+
+| figure | eleventh run | the clean-clone CI run of e848b44 (the tenth run's RTL and configuration) |
+|---|---|---|
+| violations | 0 (first route 4 414 → … → 0 in 8 passes; 11 antenna nets, 14 diodes, one round on stored access points 740 → 0 in 5 passes) | 0 |
+| cells; core, utilisation | 9 506; 219 511 µm², 43.1 % | 9 580; 219 511 µm², 44.4 % |
+| slow: setup / hold WNS | +0.221 / +0.273 ns | +0.626 / +0.177 ns |
+| fast: setup / hold WNS | +2.607 / +0.124 ns | +2.840 / +0.105 ns |
+| power, tt, tracking (VCD, 96.6 % of pins) | 3.183 mW (sequential 0.918, combinational 1.761, clock 0.504) | 3.686 mW (0.924, 1.753, 1.009) |
+| power, tt, 10 % toggles a net | 4.86 mW | 5.83 mW |
+| clock buffers; delay buffers; hold buffers | 127; 7; 133 | 152; 4; 128 |
+| global route; detailed route, CPU-min | 7.1; 34.2 (first route 22.8, the antenna round 5.5) | 7.7; 42.1 (first route 27.8, the antenna round 8.2) |
+| whole, wall / CPU (the bench's accounting) | 17.9 / 45.8 min | 22.7 / 53.9 min (the tenth run 18.5 / 51.9) |
+
+The setup WNS at slow fell from +0.626 to +0.221 ns: the worst path is now pwrite → prdata[3] (a combinational APB
+path between the 40 % budgets), where prdata's and2_1 drives the pin's wire (0.063 pF, 1.16 ns at ss) without its
+output buffer, behind pwrite's hold buffer (1.18 ns); the row's figure, the worse of setup and hold, rose from +0.177
+to +0.221 ns. The antenna round on stored access points cost 5.5 CPU-min where the stock round cost 8.2 (no pin
+access), for 11 nets here against 3. The bench's CPU, 45.8 min, is below 48; measured once, at a lighter load than
+CI's run.
+
+Twelfth to fourteenth runs, the logic with the weights' high bits gated (RTL note, Lean logic, attempt 3; commit
+de84fd4): the twelfth ended after its clock tree (its RTL text did not build in Icarus, and the committed text
+gives another netlist); the thirteenth stopped in global route at 40 % (GRT-0183, heap underflow in the 3-D maze
+route of the incremental route in the timing repair, on `clknet_0_u_regs.g_word[1].u_gate.gated_clk`; kept in
+build/sim/flow-run3-grt-stop). Its clock tree's database with its own netlist's VCD read 2.953 mW against the
+eleventh's 3.125 at the same stage. Fourteenth run (build/sim/flow-run4-weights; 00:31–00:54 UTC, load 2–4): that
+RTL with the core at 38 % (cd45f45):
+
+| figure | fourteenth run |
+|---|---|
+| violations | 0 (first route 4 429 → … → 0 in 10 passes; 12 antenna nets, 15 diodes; the round on stored access points left 1, the round's route with pin access again, a second round of 1 diode) |
+| cells; core, utilisation | 9 618; 230 120 µm², 41.2 % |
+| slow / fast worst slack | +0.219 ns (setup +0.259, hold +0.219) / +0.133 ns (setup +2.628) |
+| power, tt, tracking / 10 % toggles | 3.022 mW (sequential 0.815, combinational 1.690, clock 0.517) / 4.97 mW |
+| whole, wall / CPU | 21.9 / 65.5 min (detailed route 54.1: first route 31.8, antenna rounds 13.9) |
+
+Not kept: 3.022 mW still misses 3 mW, and the cells (+112) and the bench's CPU (+19.7 min: a first route 9 CPU-min
+dearer on the larger core, and the round that routed again with pin access for an antenna violation, which the next
+round's repair would have taken on stored access points) went the wrong way. This configuration stays at 40 %;
+what the gated high bits are worth (−0.16 to −0.17 mW) is in both comparisons above.
+
+Not run: LVS, the layout's DRC by Magic or KLayout; a second run of the kept configuration for its CPU spread.

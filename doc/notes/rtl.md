@@ -579,6 +579,54 @@ frac_hop_settle_us 25.34 (gain error +0.125 %, code error 7.66 ps); after (each 
 0, 19.02, 25.42 (gain error +0.136 %, rescale error −0.0024 %, stage_weights_tt's code error 32.0 → 9.28 ps). The
 move comes from the weights two edges newer in the search; the gates and the gain's path change no figure.
 
+## Lean logic, attempt 3: where the cells and the power go, the weights' high bits gated
+
+Cells by module (synthesis with the flow's recipe, `SYNTH_HIERARCHICAL=1`, the RTL of 78ca758; 9 375 flat):
+lms 4 006, dtc_search 1 255, dtc_map 1 254, bb_filter 1 061, regs 840, dsm 627, lock_detect 219, fa_filter 196,
+sulvo_logic 177, band_search 174, sequencer 63, 27 clock gates. Worst setup paths at ss_100C_1v60 on the flat
+synthesis netlist (OpenSTA, ideal clock, the flow's SDC): the map's search +1.28 ns (weights → the sum of stages 3
+and 4 → the high level's take → the low level → df), the weights' enables +1.42 ns (dz_sign → the aid's step →
+update), the gain +1.66 ns; the bang-bang filter's fine +4.39 ns, dsm +3.9 ns, the map's products +6.0 / +6.5 ns.
+
+Power by instance group on the routed layout of the CI run of e848b44 (OpenSTA at tt on its SPEF and VCD, 3.686 mW):
+the clock tree 0.926 mW in 152 buffers, every one clkbuf_16; the stage weights' flops 0.245; the repair's buffers
+0.113 and its slew buffers 0.085 (on the eleventh run's layout the costliest of them sit on the weights' step bit,
+bit 1 of each, which moves at every update and fans out to the search, the leak's sum and the steps); gain 0.069, gain × ratio 0.066, residue 0.053, the rest of
+the flops 2–50 µW a group; the combinational cells 1.52 mW.
+
+Weighed and not kept (synthesis, cells of the flat netlist or of the module):
+
+| lever | figure | why not |
+|---|---|---|
+| the leak's sum of the stages in use (10 operands, 20 bits) | 380 cells of the LMS | it runs once in 8 updates, but the weights move between: a running sum needs the clamps' jumps, and the references' part (fixed between window wraps) as a register and a serial adder saves about 50 cells (estimate, not built) |
+| the residue added after the filter's four-way select (one 8-bit adder and increment for four) | bb_filter 1 061 → 916 | fine −1.23 ns at ss: early selects at 12 ns + its buffers |
+| a third level in the search (stages 2–1, then 0: 5 adders where 11 are) | about 450 cells (estimate) | the search is the critical path (+1.28 ns) and a level is a subtraction and a mux more; the carry-save form was tried before (80 cells, its proof did not end) |
+| the multipliers' low product bits (only their carry) on a ripple chain | about 120 cells (estimate) | 17 bits at ~0.5 ns a bit take 8.5 ns of the product's 6 ns slack |
+| abc's area script (`ABC_AREA`) | 11 268 cells | 1 910 inverters |
+| the word's range test as bit tests | regs 840 → 890 | abc's spread on a change is ±50 cells; compares with constants fold already |
+| reset-free flops | — | those examined (the LMS's q_d, hp, dc_d; p_wait, residue_wait) are read after a reset of 2–4 cycles (tests/test_model_rtl.py), so their reset values reach the outputs; the bank's asynchronous resets are one cell each either way (not built) |
+
+Tried, bit-true, not kept in the shipped RTL (commit de84fd4): the weights' bits from 5 up (11 a weight, 55 flops)
+on five clock gates (`WEIGHT_LOW` in lms.sv). The next weight is the weight, its step up or down at bit s = mu_w − 1
+(the leak's and the pin's steps too), 0xFFFF or 1: the bits from 5 up change only by a carry through bits s..4 (all
+set), a borrow (all clear), or a step at s ≥ 5; the clamps load 0xFFFF where bits s..15 are all set and 1 where they
+are all clear or the weight is 2^s, so those bits do not change there either. Each gate's enable is that test on the
+weight's own bits 4..0 and mu_w, from registers only (no late detector input), and reset. The registers take the
+same values on every edge (the model unchanged). At mu_w = 2 (the reset's) a random walk of bit 1 reaches bits 4..1
+all set or all clear about one update in eight. Cells +39 at synthesis (9 414 flat); slack at ss +0.94 ns (the
+weights' low enables), against +1.28. At the clock tree's stage (OpenSTA at tt, placement parasitics, each run's own
+netlist and VCD): 3.125 → 2.953 mW (sequential 0.929 → 0.816, combinational 1.673 → 1.631, clock 0.524 → 0.505);
+routed, with the core at 38 % (the flow stopped in global route at 40 % on it), 3.022 mW, 9 618 cells and 65.5
+CPU-min for the flow bench against 3.183 mW, 9 506 cells and 45.8 CPU-min without it (flow note, attempt 3): it does
+not reach 3 mW and costs the flow's CPU target, so the shipped RTL stays as it was. With it: tests/test_rtl.py and
+tests/test_model_rtl.py 35 passed (the model against the RTL under Verilator, every output on every cycle),
+`make test` 474 passed and 3 listed misses, the logic bench 0 failures of 9 cases, hop_settle_worst_us 19.02,
+frac_hop_settle_us 25.42.
+
+The shipped RTL is 78ca758's, unchanged; on it with this flow configuration: `make test` 474 passed and 3 listed
+misses, the logic bench (`make logic`, build/sim/logic) failures 0 of 9 cases, hop_settle_worst_us 19.02,
+frac_hop_settle_us 25.42.
+
 ## Not done
 
 The flow and its timing closure (the map now adds a 48-bit product and five 16-bit compare-subtracts in series
