@@ -348,7 +348,7 @@ main side by side (21:10–21:34 UTC, the machine's load about 6: two loop and o
 route after its repair overflowed by 1–2 tracks around the register bank's gated clocks (GRT-0116); met1/met2
 adjustments of 0.4/0.3 or 0.15 above met2, tried from the clock-tree database, stopped the same way. Both runs
 below have the core at 40 %; the ninth keeps the post-route rounds with a 20 % antenna margin, the tenth the stock
-post-route antenna loop. The tenth's configuration is the one committed.
+post-route antenna loop. The tenth's configuration was the one committed until attempt 3 (below).
 
 | figure | ninth (20 % margin rounds) | tenth (stock loop) |
 |---|---|---|
