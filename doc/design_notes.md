@@ -267,3 +267,7 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Spur bench 44.2 CPU-min against ≤ 30 (last attempt): about −1.7 (the reach deck). | Its DTC, window and fine-gain decks are measurements at their resolution, and the noiseless model's worst spur moves 1–8 dB with sub-ps changes of them; each of eight runs needs its own decks (no bench reads another's). | The tap reach from the fine deck (the same reach at every corner and sample of that run; figures bit for bit at tt). Open: the window's fine pass (73 comparisons, 1 ps fill around the BBPD) and the DTC decks, whose cuts move the spurs. |
 | Divider bench 19.4 CPU-min (not a target of its own): about −4.7 (−24 %) at the CI run's load. | Each stepped deck and the retime-into-DTC deck simulated the DCO's 120 ns start-up again. | Those decks from the pre-run's last point: −28 / −30 % on the stepped decks side by side at tt (time points −21 to −35 % over the corners), the DTC deck's time points −55 to −59 %; counts equal, the timing figures within 4 ps (the lag into the DTC −0.71 ps at ss_cold, within its edge-to-edge scatter), the power within 0.03 % (divider note). |
 | The `dcc` bench 35.0 ngspice CPU-min over its 63 runs in the e848b44 CI against the round's 20; after the cut about 26.6 (estimated: the per-case CPU ratios of same-time runs of the tree before at tt, ss_cold and ff_hot applied to the CI run's cases). | Every deck costs ~0.06 CPU-s a simulated ns, set by the edges (a 40 ps max step cost the same and tripled `duty_ripple_pct`). The loop runs' tail has a time constant of 45 ns (tt 40 %) to 120 ns (ff_hot 40 %), so the settled test takes 180–300 ns from the preset, and from any start known before the run ~100–270 ns (the samples' spread); the ratio cases, 54 % of the bench, ran 0.9 µs at each ratio for the 1500 periods of `dcc_divided_ratio_checked`. | Kept: the loop runs start from a known-good charge (the nominal settled vctl on the integrator, the OTA's d1 at −0.5 V, which alone took 35 mV off the start), except ss_cold 40 %, where the power-up fault was found: tt samples 322.6 → 193.3 CPU-s, each duty within 0.072 % of its 300 ns value from the same start, ff_hot 40 % now settled (samples 1–10 49.74–50.20 %, where the preset's runs read 49.11–49.54 % at 300 ns); the row over 60 runs 49.74–51.09 %. The ratio cases start from their settled charge too (vref and filt raised as well) and run 1.27 µs at /2, 0.4 µs at /4 and /8: 1259 → 1024 CPU-s over the three corners, 1529–1530 periods (1534 before), ff_hot's settling gone from `vctl_excursion_mv` (37.5 → 2.7 mV) and `dcc_out_duty_min_pct` (46.21 → 49.05 %). Tried and dropped: the loop runs with vref and filt raised (no cheaper; one run ended 0.17 % off). Open: the rest needs the ratio row's count or the settled tolerance, which stay ([dcc note](notes/dcc.md), "Runs from a known-good charge"). |
+| Logic cells, attempt 3 of 3: 9 506 routed (flow bench, eleventh run, build/sim/flow-run1) against the 8 000 target (9 580 in the CI run of e848b44). | Synthesis gives 9 375 (by module: lms 4 006, dtc_search 1 255, dtc_map 1 254, bb_filter 1 061, regs 840, dsm 627); the flow adds some 630 (119 port, ~250 repair, ~155 clock and 130 hold buffers, the hold ones on the bank's pwdata pins). The adders sit where the slow corner needs them: the search is the critical path (+1.28 ns at ss on the synthesis netlist), the leak's sum of the stages in use is 380 cells, the filter's residue after its select saved 145 cells and missed ss by 1.23 ns; abc's area script gave 11 268; a change moves abc's count by ±50 (RTL note, Lean logic, attempt 3). | Outputs unbuffered (72 fewer) and the new clock tree (25 fewer): 9 506. Not met; no bit-true cut of the adders found that keeps ss. |
+| `logic_power`, attempt 3 of 3 on the 3 mW target: 3.183 mW in tracking (eleventh run; row 4 mW met), 3.686 before. | The clock tree was 0.93 mW in 152 buffers, all clkbuf_16 (the stock CTS takes its largest buffer for root and sinks, clusters of 30 within 50 µm); left: the flops 0.92 mW (some 320 on the free clock at ~2 µW of clock pin each, the weights' 80 stepping every update), the logic 1.76 mW (the weights' step bit through the search and the leak's sum). | Clock tree on clkbuf_8 with clkbuf_4 sink buffers, clusters of 60 within 150 µm (eleven trials, flow note): clock 1.009 → 0.504 mW. Tried, bit-true, not kept: the weights' bits from 5 up on five clock gates (de84fd4): 3.022 mW routed with the core at 38 % (fourteenth run), cells +112, the bench's CPU 65.5 min. Not met. |
+| The flow bench's CPU, attempt 3: 45.8 CPU-min on 4 threads (eleventh run, the machine's load 4–9) against 48 (51.9–53.9 before). | The post-route antenna round recomputed every access point: 5.6 of its 8.2 CPU-min in CI; the first route's four full passes cost 5–7 each whatever their count. | The round's incremental route on the access points the first route stored (`-no_pin_access`, flow/detail_route_post.tcl), routed again with pin access where that stops, leaves DRC entries or an antenna violation: 5.5 CPU-min for 11 nets; fewer cells. Met in this one run (not repeated); the fourteenth run (another RTL, core 38 %) took 65.5, its round falling back once. |
+| The logic with the weights' gated high bits stopped in global route at 40 % utilisation (thirteenth run, build/sim/flow-run3-grt-stop): GRT-0183, heap underflow in the 3-D maze route. | The timing repair's incremental route, on the register bank's gated clock `clknet_0_u_regs.g_word[1]`; the router's fault, met on this placement only. | The core at 38 % routed (fourteenth run); that RTL was not kept (row above), the configuration stays at 40 %. |
