@@ -38,7 +38,7 @@ xretime ckdiv ckv ckdiv_rt vdd_div 0 retime
 * retime's next stage: the DTC itself, or its stated input size (the line not used stays commented out)
 @dtc@xdtc ckdiv_rt 0 0 0 0 0 0 0 0 0 0 0 0 ckfb vdd 0 dtc  $ the real next stage, codes 0
 @load@xload ckdiv_rt ckfb vdd 0 bench_load  $ the DTC's stated input size
-* analysis
+@initial@* analysis
 * edges are counted, not timed to the ps: the step is T/40 of the clock
 .tran @step@ @stop@ 0 @step@
 * measures
@@ -46,5 +46,5 @@ xretime ckdiv ckv ckdiv_rt vdd_div 0 retime
 set wr_singlescale
 run
 wrdata @name@.txt v(ckv) v(ckdiv) v(ckdiv_rt) i(vdiv)@register@
-.endc
+@save_state@.endc
 .end

@@ -169,9 +169,19 @@ def test_warm_deck_keeps_the_power_up_times(monkeypatch):
     assert ".tran 1.700e-11 3.000000e-07 " in cold and ".tran 1.700e-11 1.800000e-07 " in warm
     assert "write divider_pre.raw" in characterise.body("divider_pre", [], 120e-9, 12e-12, dtc=False,
                                                         save_state=True)
-    with pytest.raises(ValueError):
-        characterise.body("divider_1", changes, 300e-9, 17e-12, pulse_mhz=500, dtc=False, warm=characterise.dco.Warm(
-            (0, 0), 120e-9, {}))
+    # the pulse clock's warm start: only a whole number of its periods in, so the pulse runs on in phase
+    pulse = characterise.body("divider_1", changes, 300e-9, 50e-12, pulse_mhz=500, dtc=False,
+                              warm=characterise.dco.Warm((0, 0), 120e-9, {"ckdiv": 1.8}))
+    assert "PULSE(0 1.8 0 60p 60p" in pulse and ".ic v(ckdiv)=1.8\n" in pulse and "60 clock periods" in pulse
+    assert ".tran 5.000e-11 1.800000e-07 " in pulse and "1.310000e-08 1.8 1.320000e-08 0" in pulse
+    assert "write divider_pre.raw" in characterise.body("divider_pre", [], 112e-9, 50e-12, pulse_mhz=500, dtc=False,
+                                                        save_state=True)
+    for off_grid in (121e-9, 120.5e-9, 0.0):
+        with pytest.raises(ValueError):
+            characterise.body("divider_1", changes, 300e-9, 50e-12, pulse_mhz=500, dtc=False,
+                              warm=characterise.dco.Warm((0, 0), off_grid, {}))
+    cold_pulse = characterise.body("divider_1", changes, 300e-9, 50e-12, pulse_mhz=500, dtc=False)
+    assert "\n.ic " not in cold_pulse and "write " not in cold_pulse
 
 
 def test_dtc_deck_after_a_warm_start_from_the_first_change():

@@ -6,8 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from sulvo import spice
-from sulvo.characterise.divider import (REGISTER, START_N, body, check_moduli, crossing_sets, plan, pre_run,
-                                        pre_run_settings, simulate)
+from sulvo.characterise.dco import Warm
+from sulvo.characterise.divider import (REGISTER, START_N, body, check_moduli, crossing_sets, first_output_edge,
+                                        plan, pre_run, pre_run_settings, simulate)
 
 # the loop's rates: ckv MHz and the modulus pair the modulator steps between, every period
 LOOP_RATES = [(500, (10, 11)), (1000, (20, 21))]
@@ -15,17 +16,20 @@ LOOP_PERIODS = 24          # output periods at each rate, 12 of each modulus
 
 
 def loop_rate_decks():
-    """The loop-rate decks (bench divider_rates), at the nominal edge where they follow a pre-run."""
+    """The loop-rate decks (bench divider_rates), at the nominal edge where they follow a pre-run, and the stepped
+    decks' warm start without its .ic lines."""
     out = []
     for mhz, pair in LOOP_RATES:
         length, t_step = pre_run_settings(mhz)
-        out.append((f"divider_pre_{mhz}", body(f"divider_pre_{mhz}", [], length, t_step, mhz, dtc=False)))
+        out.append((f"divider_pre_{mhz}", body(f"divider_pre_{mhz}", [], length, t_step, mhz, dtc=False,
+                                                save_state=True)))
         period = 1e-6 / mhz
-        first_edge = length - 10e-9 + START_N * period
+        first_edge = first_output_edge(length - 10e-9, period, length)
         changes, stop = plan(loop_rate_sequence(pair), period, first_edge)
-        note = f"* nominal, not from the pre-run: its last output edge 10 ns before its end\n"
+        note = ("* nominal, not from the pre-run: its last output edge 10 ns before its end; warm start at its end, "
+                "no .ic lines\n")
         out.append((f"divider_{mhz}", note + body(f"divider_{mhz}", changes, stop + 2e-9, period / 40, mhz,
-                                                    dtc=False, register=True)))
+                                                    dtc=False, register=True, warm=Warm((0, 0), length, {}))))
     return out
 
 
@@ -53,11 +57,12 @@ def loop_rate_sequence(pair):
 
 
 def loop_rate(mhz, pair):
-    """p stepped every period between the pair at the loop's clock rate:
-    (errors, checked, found, time from which the register holds the pair's bits, waves)."""
-    period, first_edge = pre_run(f"divider_pre_{mhz}", mhz)
+    """p stepped every period between the pair at the loop's clock rate, from the pre-run's last point (warm start:
+    the pre-run is not simulated again): (errors, checked, found, time from which the register holds the pair's
+    bits, waves)."""
+    period, first_edge, warm = pre_run(f"divider_pre_{mhz}", mhz, save_state=True)
     changes, stop = plan(loop_rate_sequence(pair), period, first_edge)
-    t, v = simulate(f"divider_{mhz}", changes, stop + 2e-9, period / 40, mhz, dtc=False, register=True)
+    t, v = simulate(f"divider_{mhz}", changes, stop + 2e-9, period / 40, mhz, dtc=False, register=True, warm=warm)
     ck, div, _, _ = crossing_sets(t, v)
     t_from = first_edge - 0.5 * START_N * period
     loaded = div[div > changes[0][0]]  # the register holds the stepped pair's bits from this edge on

@@ -35,9 +35,10 @@ def p_pwl(bit, changes, vdd, start=0.0):
 
 
 def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False, warm=None, save_state=False):
-    """Deck text; changes is a list of (time, N), with N = START_N from t = 0. With the DCO's clock: warm (a
-    dco.Warm) starts the deck at warm.time from its node voltages, the supply steady (times stay those of a run from
-    power-up); save_state writes every vector ({name}.raw, binary) for a later deck's warm start."""
+    """Deck text; changes is a list of (time, N), with N = START_N from t = 0. warm (a dco.Warm) starts the deck at
+    warm.time from its node voltages (times stay those of a run from power-up): with the DCO's clock its supply then
+    steady, with the pulse clock at a whole number of the pulse's periods; save_state writes every vector
+    ({name}.raw, binary) for a later deck's warm start."""
     vdd = spice.vdd()
     start = 0.0 if warm is None else warm.time
     values = dict(header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"), vdd=vdd,
@@ -54,10 +55,18 @@ def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False
                        + "".join(f".ic v({node})={volts:.9g}\n" for node, volts in warm.volts.items()))
         return spice.template("divider_dco", dco_supply=supply, initial=initial,
                               save_state=f"write {name}.raw\n" if save_state else "", **values)
-    if warm is not None or save_state:
-        raise ValueError("the pulse clock's decks start at t = 0")
     period = 1e-6 / pulse_mhz
-    return spice.template("divider_pulse", high=f"{period / 2 - 60e-12:.4e}", period=f"{period:.4e}", **values)
+    initial = ""
+    if warm is not None:
+        # the pulse runs on from t = 0 in the same phase only from a whole number of its periods
+        cycles = round(warm.time / period)
+        if cycles < 1 or abs(warm.time - cycles * period) > 1e-12:
+            raise ValueError(f"a pulse clock's warm start at {warm.time:.6e} s is not a whole number of "
+                             f"{period:.4e} s periods")
+        initial = (f"* warm start: every node at {warm.time * 1e9:.4f} ns of the pre-run, {cycles} clock periods\n"
+                   + "".join(f".ic v({node})={volts:.9g}\n" for node, volts in warm.volts.items()))
+    return spice.template("divider_pulse", high=f"{period / 2 - 60e-12:.4e}", period=f"{period:.4e}",
+                          initial=initial, save_state=f"write {name}.raw\n" if save_state else "", **values)
 
 
 def simulate(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False, warm=None, save_state=False):
