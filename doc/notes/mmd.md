@@ -286,6 +286,25 @@ Before cell 4's keepers ten tt samples read 0 errors each (a run that started it
 The fault mmd_pbit_order on a patched copy of this tree, `divider_rates` at tt: loop_rate_errors 48 (all 40 periods
 checked wrong, 8 planned not checked), loop_rate_periods 40 (run fault_rates_tt).
 
+The loop-rate decks from their pulse pre-run's last point (a warm start, as the divider bench's stepped decks: every
+node of the pre-run as `.ic`; the pre-run writes its vectors once, binary, and the bench reads the last point and
+deletes the file). The pre-run is 56 periods of its pulse (112 ns at 500 MHz, 56 ns at 1000 MHz), so the pulse runs
+on in the same phase from the deck's t = 0; a warm point off the pulse's period is refused. The first p change is
+the same as before (126.4 / 63.4 ns at tt, past the warm point by more than 0.5 ns). Runs `signoff sim
+signoff/sulvo.toml divider_rates --corner C --out build/sim/rates-C-before` (this tree before the change) and
+`rates-C-warm`, one after the other, load 1.2–2.2:
+
+| | tt | ss_cold |
+|---|---|---|
+| stepped decks, time points (500 / 1000 MHz) | 18 222 / 29 636 → 15 127 / 26 727 | 17 043 / 29 295 → 14 075 / 26 383 |
+| ngspice CPU-s, the four decks | 92.9 → 81.3 (stepped decks 30.7 / 51.0 → 26.5 / 43.5) | 98.0 → 87.8 (31.3 / 51.8 → 27.2 / 47.1) |
+| loop_rate_errors, loop_rate_periods, register_held_high_min_v | 0, 48, 1.79268: equal | 0, 48, 1.70321: equal |
+| register_held_low_max_v | 0.0257744 → 0.0257745 | 0.0182747 → 0.0182746 |
+
+The pre-runs' points are equal (2 918 / 3 109 at tt). The fault mmd_pbit_order on this tree (the patch applied
+in place, `divider_rates` at tt, run `fault-rates-tt-warm`, 84.4 CPU-s): loop_rate_errors 48, loop_rate_periods
+40, as before. ff_hot was not run, nor the mismatch samples.
+
 ## Problems met
 | symptom | cause | fix |
 |---|---|---|
