@@ -15,8 +15,8 @@ vdiv div_src 0 pwl(@ckdiv@)
 xp_div ckdiv div_src vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn_div ckdiv div_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xretime ckdiv ckv ckdiv_rt vdd 0 retime
-* ckref for the detector loads, rising mid-idle so their kick-back misses the timed edge
-vref ref_src 0 pulse(@vdd@ 0 @ref_delay@ 100p 100p 10n @period@)
+* ckref for the detector loads, rising with ckdiv's move, before ckfb's rise, so their kick-back misses the timed edge
+vref ref_src 0 pulse(@vdd@ 0 @ref_delay@ 100p 100p @ref_high@ @period@)
 xp_ref ckref ref_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_ref ckref ref_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * code bits: inverted PWL (the drivers invert), 100 ps edges, each change at its scheduled time in its period

@@ -67,6 +67,22 @@ def test_corner_values_reach_the_decks(tmp_path, clean_env):
     assert "vsel_s0 sel_s0_b 0 pwl(0 {0*vdd} " in typical["dcc_div2_in40"]
 
 
+def test_step_decks_ckref_rises_with_ckdiv_and_falls_before_the_idle(tmp_path, clean_env):
+    os.environ.pop("DTC_STEP_SWEEP", None)
+    from sulvo.benches import dtc_step
+    text = written("dtc_step", "tt", tmp_path)["step_slow"]
+    delay, ramp, _, high, period = re.search(r"(?m)^vref ref_src 0 pulse\(1.8 0 (\S+) (\S+) (\S+) (\S+) (\S+)\)",
+                                             text).groups()
+    delay, high, period = float(delay), float(high), float(period)
+    assert ramp == "100p" and period == dtc_step.PERIOD
+    ckv_edge = dtc_step.FIRST + dtc_step.PERIOD   # period 1's sampling edge; ckdiv's source moves 0.4 ns before it
+    ckdiv_move = ckv_edge - dtc_step.SETUP + 0.37e-12
+    assert abs(delay + 50e-12 - (ckdiv_move + 25e-12)) < 1e-12   # the two ramps centred together
+    assert abs(delay - ckdiv_move) > 20e-12                       # their breakpoints apart
+    assert abs(delay + 100e-12 + high - (ckv_edge + 5.1e-9)) < 2e-12   # the fall 5.1 ns after the ckv edge
+    assert f"{ckdiv_move:.6e} 1.8" in text                        # that ckdiv move is in the deck
+
+
 def test_a_bad_duty_writes_no_deck(tmp_path, clean_env):
     os.environ["SIGNOFF_DUTY_IN"] = "0.9"
     with pytest.raises(spice.SimError, match="outside"):

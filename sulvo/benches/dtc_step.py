@@ -26,6 +26,11 @@ TOLERANCE = 5e-12      # rise against a static delay: the fine bank remembers it
 # code), within 1.6 ps of each other at each code, the latch's closing -0.4 to +12 ps; 0.7 spread the top code's
 # rises 3 ps and its closing 17 ps.
 TRTOL = 0.6
+# ckref for the detector loads rises with ckdiv's move before each ckv edge (their ramps centred together, the
+# breakpoints 25 ps apart), 1.4 ns or more before ckfb's rise, and falls 5.1 ns after the ckv edge: its rise's short
+# steps fall among the retime flop's, about 7 % fewer time points than rising mid-idle, 15 ns after the ckv edge
+REF_RISE = PERIOD - SETUP - 25e-12   # after the period's ckv edge, the source's ramp start
+REF_FALL = 5.1e-9                    # after the ckv edge, the source's ramp start
 BITS = dtc.BITS
 
 ZERO, TOP, FINE, BELOW, ABOVE = (0, 0), (31, 127), (0, 127), (15, 0), (16, 0)
@@ -82,7 +87,8 @@ def deck(run, periods, wave):
         ckdiv += [(a, vdd), (a + 50e-12, 0), (b, 0), (b + 50e-12, vdd)]
     values = {"header": spice.env("SIGNOFF_HEADER"), "cells": spice.env("SIGNOFF_NETLIST"), "vdd": vdd,
               "ckv": pwl_points(ckv), "ckdiv": pwl_points(ckdiv), "period": f"{PERIOD:.4e}",
-              "ref_delay": f"{FIRST + 15e-9 + 0.71e-12:.6e}",
+              "ref_delay": f"{FIRST + REF_RISE + 0.71e-12:.6e}",
+              "ref_high": f"{REF_FALL + PERIOD - REF_RISE - 100e-12:.4e}",
               "stop": f"{FIRST + len(periods) * PERIOD - 1e-9:.4e}", "max_step": f"{dtc.TMAX:.1e}", "trtol": TRTOL,
               "wave": wave}
     for bit in BITS:

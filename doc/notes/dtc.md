@@ -405,3 +405,28 @@ DTC bench's 24 codes only 83.5 → 80.8, with its figures within 0.01 ps (range 
 1.55849 ps, INL 21.991 → 21.999 ps). Delays moved −0.27…+0.03 ps over ten codes (the step control's spread). The
 spur bench uses it; the DTC bench, the loop and model benches and the drawn DTC's deck keep ckref mid-idle
 (`dtc.REF_RISE`, the default).
+
+## ckref with ckdiv's move (the code-step decks)
+
+In the two code-step transients ckref (the detector loads' clock) rose mid-idle, 15 ns after each ckv sampling edge,
+and its own short steps were ~11 % of the decks' points (~3 000 of 22 000–27 000 at tt). It now rises with ckdiv's
+move 0.4 ns before each ckv edge (the two source ramps centred together, their breakpoints 25 ps apart), 1.4 ns or
+more before ckfb's rise, among the retime flop's steps; its fall stays 5.1 ns after the ckv edge. The decks by hand
+(`make deck-dtc_step CORNER=C`, the sign-off header and `.spiceinit`, two ngspice at once, load 0.7–2.7); the decks
+before the change gave the CI run of e848b44's points and figures exactly:
+
+| | tt | ss_cold |
+|---|---|---|
+| time points, fast / slow | 22 124 / 25 904 → 20 530 / 24 364 | 23 692 / 27 055 → 21 705 / 25 578 |
+| ngspice CPU-s side by side, fast / slow | 112.7 / 139.9 → 103.3 / 127.5 | 127.1 / 139.5 → 113.7 / 129.0 (slow: a second pair; the first, beside the unit tests, 138.8 / 139.0) |
+| extra, missing, runts; probes, mixes; changes, loaded | 0, 0, 0; 1, 0; 80, 69: equal | 0, 0, 0; 2, 1; 80, 63: equal |
+| worst_delay_mismatch_ps | 1.956 → 1.519 | 1.643 → 1.971 |
+| worst_fall_shift_ps | 1.730 → 2.228 | 3.533 → 5.692 |
+| margin_ns | 2.06608 → 2.06463 | 1.0249 → 1.0186 |
+| latch_width_ns | 0.91394 → 0.91436 | 1.27562 → 1.27611 |
+| static rises | 0.1–1.0 ps shorter | 0–1.4 ps shorter |
+
+The detectors now see ckref rise 1.4–7 ns before ckfb's rise instead of 6–10 ns (in lock: at it), so their state,
+and their kick-back on ckfb, differ at ckfb's edges. The margin row (at least 1 ns) is 6.3 ps thinner at ss_cold
+(18.6 ps above it, 24.9 before). ff_hot and the whole sweep (`make dtc-step-full`, whose decks change the same way)
+were not run.
