@@ -303,7 +303,10 @@ signoff/sulvo.toml divider_rates --corner C --out build/sim/rates-C-before` (thi
 
 The pre-runs' points are equal (2 918 / 3 109 at tt). The fault mmd_pbit_order on this tree (the patch applied
 in place, `divider_rates` at tt, run `fault-rates-tt-warm`, 84.4 CPU-s): loop_rate_errors 48, loop_rate_periods
-40, as before. ff_hot was not run, nor the mismatch samples.
+40, as before. ff_hot after the change only (`rates-ff_hot-warm`, load 1.3–1.7): 17 690 / 29 539 → 14 662 / 26 627
+time points against the CI run of e848b44 (whose decks and points the runs before the change repeat at tt and
+ss_cold), every figure equal to that run's (1.88307 and 0.0355589 V), 78.2 CPU-s against that run's 84.1 at its
+load. The mismatch samples were not run.
 
 ## Problems met
 | symptom | cause | fix |
