@@ -27,8 +27,8 @@ TOLERANCE = 5e-12      # rise against a static delay: the fine bank remembers it
 # rises 3 ps and its closing 17 ps.
 TRTOL = 0.6
 # ckref for the detector loads rises with ckdiv's move before each ckv edge (their ramps centred together, the
-# breakpoints 25 ps apart), 1.4 ns or more before ckfb's rise, and falls 5.1 ns after the ckv edge: its rise's short
-# steps fall among the retime flop's, about 7 % fewer time points than rising mid-idle, 15 ns after the ckv edge
+# breakpoints 25 ps apart), 1.2 ns or more before ckfb's rise, and falls 5.1 ns after the ckv edge: its rise's short
+# steps fall among the retime flop's, 5-8 % fewer time points than rising mid-idle, 15 ns after the ckv edge
 REF_RISE = PERIOD - SETUP - 25e-12   # after the period's ckv edge, the source's ramp start
 REF_FALL = 5.1e-9                    # after the ckv edge, the source's ramp start
 BITS = dtc.BITS

@@ -266,3 +266,4 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Model bench 53.8 CPU-min in the CI run of e848b44 against ≤ 35 (last attempt of the round): about −3.3 (the linearity run, about 50 CPU-s a corner; the hold sweeps, 5–30). | About 60 % of its CPU is the DCO table, DTC codes, window and retime decks, which the hop, cold start and `model_linear_check` read; the check reads −19.58 % at ss_cold against ±20 % and moves by tens of percent with 20 ppm of noise on the table, so any change of those decks' results risks the row. The noise part's kick runs need their 6 ps step, twenty kicks and warm start (each tried: the ISF moved). | The linearity run on the first ten kicks and the hold sweeps to 0.65 of vdd, every other figure bit for bit at tt and ss_cold (model note, second round). Open: a linear check that holds to its table's accuracy, then the table's start-up and waits; the MMD load is 23 % of a DCO deck's CPU. |
 | Spur bench 44.2 CPU-min against ≤ 30 (last attempt): about −1.7 (the reach deck). | Its DTC, window and fine-gain decks are measurements at their resolution, and the noiseless model's worst spur moves 1–8 dB with sub-ps changes of them; each of eight runs needs its own decks (no bench reads another's). | The tap reach from the fine deck (the same reach at every corner and sample of that run; figures bit for bit at tt). Open: the window's fine pass (73 comparisons, 1 ps fill around the BBPD) and the DTC decks, whose cuts move the spurs. |
 | Divider bench 19.4 CPU-min (not a target of its own): about −4.7 (−24 %) at the CI run's load. | Each stepped deck and the retime-into-DTC deck simulated the DCO's 120 ns start-up again. | Those decks from the pre-run's last point: −28 / −30 % on the stepped decks side by side at tt (time points −21 to −35 % over the corners), the DTC deck's time points −55 to −59 %; counts equal, the timing figures within 4 ps (the lag into the DTC −0.71 ps at ss_cold, within its edge-to-edge scatter), the power within 0.03 % (divider note). |
+| Whole `.ci/run`, attempt 3, the DTC, DCO and divider_rates benches (dtc 17.2, dco 16.5, divider_rates 4.3 and its fault `mmd_pbit_order` 4.3 CPU-min in the CI run of e848b44): about −2.0 CPU-min by this attempt (−1.0 on the DTC step decks, −0.5 on divider_rates, −0.5 on its fault), against the target's 220 for the whole run. | Little of these decks is start-up: the DCO bench's 65 ns from power-up are its start-up figures' run and code 0's drain recovery from 0 V, its carry waits the re-bias its coarse steps read, its windows 4.5 periods for the frequency check, and its codes at 64 and above cannot take the coarser step without moving the smallest carry step; the DTC step decks start 5 ns before their first judged period and judge every period after it; the DTC code deck is the loop, model and spur benches' too (its drawn version alone tried below). divider_rates repeated its pulse pre-run in each stepped deck. | Kept: divider_rates' stepped decks from their pulse pre-run's last point (−11.6 / −10.2 CPU-s at tt / ss_cold side by side, −10 to −17 % time points; figures equal at the three corners but `register_held_low_max_v` ±0.1 µV; the fault still caught: 48 errors, 40 periods; divider note), and ckref in the DTC step decks rising with ckdiv's move instead of mid-idle (−21.8 / −23.9 / −15.2 CPU-s at tt / ss_cold / ff_hot side by side, −5 to −8 % time points; counts equal, `worst_delay_mismatch_ps` −0.44…+0.62 ps, `worst_fall_shift_ps` up to +2.16 ps, `margin_ns` −6.3 ps at ss_cold: 1.0186 against its 1.0; DTC note). Tried, not kept: the same ckref placement in the drawn DTC's code deck (−1.3 % points, CPU equal). Open: the DCO bench's fine deck from a code-0 warm state with its start-up figure in a short deck of its own (estimated ≲10 CPU-s a corner, not tried). |

@@ -410,23 +410,25 @@ spur bench uses it; the DTC bench, the loop and model benches and the drawn DTC'
 
 In the two code-step transients ckref (the detector loads' clock) rose mid-idle, 15 ns after each ckv sampling edge,
 and its own short steps were ~11 % of the decks' points (~3 000 of 22 000–27 000 at tt). It now rises with ckdiv's
-move 0.4 ns before each ckv edge (the two source ramps centred together, their breakpoints 25 ps apart), 1.4 ns or
+move 0.4 ns before each ckv edge (the two source ramps centred together, their breakpoints 25 ps apart), 1.2 ns or
 more before ckfb's rise, among the retime flop's steps; its fall stays 5.1 ns after the ckv edge. The decks by hand
 (`make deck-dtc_step CORNER=C`, the sign-off header and `.spiceinit`, two ngspice at once, load 0.7–2.7); the decks
 before the change gave the CI run of e848b44's points and figures exactly:
 
-| | tt | ss_cold |
-|---|---|---|
-| time points, fast / slow | 22 124 / 25 904 → 20 530 / 24 364 | 23 692 / 27 055 → 21 705 / 25 578 |
-| ngspice CPU-s side by side, fast / slow | 112.7 / 139.9 → 103.3 / 127.5 | 127.1 / 139.5 → 113.7 / 129.0 (slow: a second pair; the first, beside the unit tests, 138.8 / 139.0) |
-| extra, missing, runts; probes, mixes; changes, loaded | 0, 0, 0; 1, 0; 80, 69: equal | 0, 0, 0; 2, 1; 80, 63: equal |
-| worst_delay_mismatch_ps | 1.956 → 1.519 | 1.643 → 1.971 |
-| worst_fall_shift_ps | 1.730 → 2.228 | 3.533 → 5.692 |
-| margin_ns | 2.06608 → 2.06463 | 1.0249 → 1.0186 |
-| latch_width_ns | 0.91394 → 0.91436 | 1.27562 → 1.27611 |
-| static rises | 0.1–1.0 ps shorter | 0–1.4 ps shorter |
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| time points, fast / slow | 22 124 / 25 904 → 20 530 / 24 364 | 23 692 / 27 055 → 21 705 / 25 578 | 21 745 / 24 295 → 20 297 / 22 982 |
+| ngspice CPU-s side by side, fast / slow | 112.7 / 139.9 → 103.3 / 127.5 | 127.1 / 139.5 → 113.7 / 129.0 (slow: a second pair; the first, beside the unit tests, 138.8 / 139.0) | 126.1 / 127.2 → 121.2 / 116.9 |
+| extra, missing, runts; probes, mixes; changes, loaded | 0, 0, 0; 1, 0; 80, 69: equal | 0, 0, 0; 2, 1; 80, 63: equal | 0, 0, 0; 1, 0; 80, 69: equal |
+| worst_delay_mismatch_ps | 1.956 → 1.519 | 1.643 → 1.971 | 1.092 → 1.714 |
+| worst_fall_shift_ps | 1.730 → 2.228 | 3.533 → 5.692 | 0.785 → 0.786 |
+| margin_ns | 2.06608 → 2.06463 | 1.0249 → 1.0186 | 2.58415 → 2.58358 |
+| latch_width_ns | 0.91394 → 0.91436 | 1.27562 → 1.27611 | 0.67314 → 0.67317 |
+| static rises | 0.1–1.0 ps shorter | 0–1.4 ps shorter | −1.0…+0.8 ps |
 
-The detectors now see ckref rise 1.4–7 ns before ckfb's rise instead of 6–10 ns (in lock: at it), so their state,
+The detectors now see ckref rise 1.2–7.5 ns before ckfb's rise instead of 6–12 ns (in lock: at it), so their state,
 and their kick-back on ckfb, differ at ckfb's edges. The margin row (at least 1 ns) is 6.3 ps thinner at ss_cold
-(18.6 ps above it, 24.9 before). ff_hot and the whole sweep (`make dtc-step-full`, whose decks change the same way)
-were not run.
+(18.6 ps above it, 24.9 before). The whole sweep (`make dtc-step-full`, whose decks change the same way) was not run.
+The same placement in the drawn DTC's code deck (ckref rising with ckdiv's move 1 ns before each ckv pulse, its fall
+unmoved) gave 19 736 → 19 477 time points and 96.3 → 95.9 CPU-s side by side at tt, its figures within 0.2 ps
+(fine LSB 1.55892 → 1.55844 ps, INL 0.62496 → 0.62802 %, fine weights 2.199 → 2.097 LSB): not kept.
