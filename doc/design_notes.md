@@ -271,3 +271,4 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | `logic_power`, attempt 3 of 3 on the 3 mW target: 3.183 mW in tracking (eleventh run; row 4 mW met), 3.686 before. | The clock tree was 0.93 mW in 152 buffers, all clkbuf_16 (the stock CTS takes its largest buffer for root and sinks, clusters of 30 within 50 µm); left: the flops 0.92 mW (some 320 on the free clock at ~2 µW of clock pin each, the weights' 80 stepping every update), the logic 1.76 mW (the weights' step bit through the search and the leak's sum). | Clock tree on clkbuf_8 with clkbuf_4 sink buffers, clusters of 60 within 150 µm (eleven trials, flow note): clock 1.009 → 0.504 mW. Tried, bit-true, not kept: the weights' bits from 5 up on five clock gates (de84fd4): 3.022 mW routed with the core at 38 % (fourteenth run), cells +112, the bench's CPU 65.5 min. Not met. |
 | The flow bench's CPU, attempt 3: 45.8 CPU-min on 4 threads (eleventh run, the machine's load 4–9) against 48 (51.9–53.9 before). | The post-route antenna round recomputed every access point: 5.6 of its 8.2 CPU-min in CI; the first route's four full passes cost 5–7 each whatever their count. | The round's incremental route on the access points the first route stored (`-no_pin_access`, flow/detail_route_post.tcl), routed again with pin access where that stops, leaves DRC entries or an antenna violation: 5.5 CPU-min for 11 nets; fewer cells. Met in this one run (not repeated); the fourteenth run (another RTL, core 38 %) took 65.5, its round falling back once. |
 | The logic with the weights' gated high bits stopped in global route at 40 % utilisation (thirteenth run, build/sim/flow-run3-grt-stop): GRT-0183, heap underflow in the 3-D maze route. | The timing repair's incremental route, on the register bank's gated clock `clknet_0_u_regs.g_word[1]`; the router's fault, met on this placement only. | The core at 38 % routed (fourteenth run); that RTL was not kept (row above), the configuration stays at 40 %. |
+| Whole `.ci/run`, attempt 3, the DTC, DCO and divider_rates benches (dtc 17.2, dco 16.5, divider_rates 4.3 and its fault `mmd_pbit_order` 4.3 CPU-min in the CI run of e848b44): about −2.0 CPU-min by this attempt (−1.0 on the DTC step decks, −0.5 on divider_rates, −0.5 on its fault), against the target's 220 for the whole run. | Little of these decks is start-up: the DCO bench's 65 ns from power-up are its start-up figures' run and code 0's drain recovery from 0 V, its carry waits the re-bias its coarse steps read, its windows 4.5 periods for the frequency check, and its codes at 64 and above cannot take the coarser step without moving the smallest carry step; the DTC step decks start 5 ns before their first judged period and judge every period after it; the DTC code deck is the loop, model and spur benches' too (its drawn version alone tried below). divider_rates repeated its pulse pre-run in each stepped deck. | Kept: divider_rates' stepped decks from their pulse pre-run's last point (−11.6 / −10.2 CPU-s at tt / ss_cold side by side, −10 to −17 % time points; figures equal at the three corners but `register_held_low_max_v` ±0.1 µV; the fault still caught: 48 errors, 40 periods; divider note), and ckref in the DTC step decks rising with ckdiv's move instead of mid-idle (−21.8 / −23.9 / −15.2 CPU-s at tt / ss_cold / ff_hot side by side, −5 to −8 % time points; counts equal, `worst_delay_mismatch_ps` −0.44…+0.62 ps, `worst_fall_shift_ps` up to +2.16 ps, `margin_ns` −6.3 ps at ss_cold: 1.0186 against its 1.0; DTC note). Tried, not kept: the same ckref placement in the drawn DTC's code deck (−1.3 % points, CPU equal). Open: the DCO bench's fine deck from a code-0 warm state with its start-up figure in a short deck of its own (estimated ≲10 CPU-s a corner, not tried). |
