@@ -23,7 +23,7 @@ ref 50 MHz ─ refbuf ─ ckref ─┬─────────────►
 
 ## Key figures
 
-From the clean-clone CI run of e848b44 ([CI runs](doc/notes/ci.md)), tt / ss_cold / ff_hot, in the shipped state
+From the clean-clone CI run of 23f4a72 ([CI runs](doc/notes/ci.md)), tt / ss_cold / ff_hot, in the shipped state
 (the registers' reset values). View: *schematic* = transistor netlists with estimated wire loads; *extracted* = the
 drawn DTC from its layout with the other blocks' schematics; *model* = the sampled loop model on that corner's block
 simulations; *RTL* = the logic in Icarus. Every row, with its conditions: [datasheet, Figures](doc/datasheet.md#figures).
@@ -35,7 +35,7 @@ simulations; *RTL* = the logic in Icarus. Every row, with its conditions: [datas
 | `divider_moduli` | 0 errors, 24 moduli | 0 at each corner | extracted, `divider` | met |
 | `postdiv_ratios` | 0 errors, 4 ratios | 0 at each corner | schematic, `postdiv` | met |
 | `dtc_range` | ≥ 2.0 ns | 3.496 / 5.461 / 2.477 ns | extracted, `dtc` | met |
-| `duty_cycle` | 48–52 % | 49.11–51.09 % (40 % and 60 % in, 10 mismatch samples) | schematic, `dcc` | met |
+| `duty_cycle` | 48–52 % | 49.74–51.09 % (40 % and 60 % in, 10 mismatch samples) | schematic, `dcc` | met |
 | `power` | ≤ 35 mW, tt | 10.28 mW at 1000 MHz (analog blocks and output buffer) | extracted, `power` | met |
 | `lock_*` | locked | locked at every corner (80 / 18 / 18 cycles on transistors) | extracted, `loop` | met |
 | `lock_frequency` | ±100 ppm | +1.5 / +2.3 / −16.7 ppm | extracted, `loop` | met |
@@ -44,7 +44,7 @@ simulations; *RTL* = the logic in Icarus. Every row, with its conditions: [datas
 | `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | 2.75 / 1.59 / 2.21 MHz; 2.80 ps at tt (estimates) | model on simulated noise, `model` | met |
 | `fractional_spur`, `dtc_gain_error` | ≤ −35 dBc; ≤ 1 % | −49.2 / −46.1 / −45.5 dBc; 0.010 / 0.130 / 0.040 % | model, `spur` | met |
 | `logic_bench`, `logic_reset` | 0 failures; 0 unknown | 0 in 9 cases; 0 of 73 bits | RTL, `logic`, `reset` | met |
-| `logic_routed`, `_slack_*`, `logic_power` | 0 violations; ≥ 0 ns; ≤ 4 mW | 0 (9 580 cells); +0.177 / +0.105 ns slow / fast; 3.69 mW in tracking | routed layout, `flow` | met |
+| `logic_routed`, `_slack_*`, `logic_power` | 0 violations; ≥ 0 ns; ≤ 4 mW | 0 (9 506 cells); +0.221 / +0.124 ns slow / fast; 3.18 mW in tracking | routed layout, `flow` | met |
 | `supply_*`, `dco_range_high_margin` | | | | not built (pending) |
 
 Jitter and bandwidth are estimates from simulated sensitivities and device noise; the loop bench's figures are
@@ -61,9 +61,9 @@ extracted, ~10 s).
 ## Run
 
 ```
-make test       # the unit tests, as .ci/run runs them (474 passed, 3 listed misses, in 127 s in the CI run of e848b44)
-make signoff    # both sign-offs, one after the other (in that run `sulvo` took 45.7 min, `sulvo_dtc` 31 beside it)
-bash .ci/run    # all CI does: install, build, make test, both sign-offs side by side (48.1 min in that run, 8 cores)
+make test       # the unit tests, as .ci/run runs them (488 passed, 3 listed misses, in 125 s in the CI run of 23f4a72)
+make signoff    # both sign-offs, one after the other (in that run `sulvo` took 42.0 min, `sulvo_dtc` 26.7 beside it)
+bash .ci/run    # all CI does: install, build, make test, both sign-offs side by side (44.5 min in that run, 8 cores)
 ```
 
 One bench at one corner while working: `make dco CORNER=ss_cold` (`signoff sim` into `build/sim/dco-ss_cold`);
@@ -76,7 +76,7 @@ The project needs the `signoff` command (on the project's machines; `signoff hel
 benches of `signoff/sulvo.toml` (the IP) and `signoff/sulvo_dtc.toml` (the drawn DTC) at every corner and holds each
 figure to the locked rows (`signoff/*.limits.toml`). Its last line is the verdict: only **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means every failure is a row of `signoff/pending`, each with its reason; SIGNOFF FAIL, any other.
-Today (CI run of e848b44) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
+Today (CI run of 23f4a72) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
 not built), and `sulvo_dtc` ends SIGNOFF PASS; every fault is caught (two of the IP's, two of the drawn DTC's).
 
 ## Tools

@@ -177,7 +177,7 @@ marked.
 
 In the shipped state (the register reset of `rtl/regs.sv`: tracking step 0.75 LSB through the fine code's ΔΣ,
 μ_g 7 (μ_g + 1 for the first 1024 cycles with the fraction on), μ_w 2 with the weights' leak, every LMS on), from
-the **clean-clone CI run of e848b44** (48.1 min, `doc/notes/ci.md`; the lean logic, the flow in CI); these rows supersede the same rows in the
+the **clean-clone CI run of 23f4a72** (44.5 min, `doc/notes/ci.md`; the lean logic, the flow in CI; every figure of the loop, model and spur benches equal to the CI run of e848b44's but the tt tracking chain's, which a coarser stand-in step moved); these rows supersede the same rows in the
 table below, which keeps the figures from before the shipped state:
 
 | row | limit | tt / ss_cold / ff_hot | view, bench | state |
@@ -192,11 +192,15 @@ table below, which keeps the figures from before the shipped state:
 | `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −50.8, −48.8, −49.9, −45.0, −48.1 dBc; 0.012, 0.003, 0.035, 0.018, 0.009 % | model, `spur` | met (own −45 met by 0.02 dB in sample 4) |
 | `lock_*`, `lock_frequency`, `frequency_aid_acts` | locked; ±100 ppm; ≥ 1 | locked at every corner (80 / 18 / 18 transistor cycles), +1.5 / +2.3 / −16.7 ppm, 2 / 2 / 2 aid actions | extracted, `loop` (tt: the output path replaced by its measured load, a 9.2 fF kit MIM on ckv; corners: the stand-in's settling, then transistors with the whole top) | met |
 | `model_agreement` | ≤ 20 % | 13.2 / 3.6 / 1.1 % (tt on the run without the output path; the figure moves with single bang-bang decisions: ±1 ps of the BBPD zero gave 12.9–33.3 % on the earlier run, design notes) | model against `loop` | met |
-| `power` | ≤ 35 mW at tt | 10.28 mW (analog blocks and outbuf); the logic beside it 3.69 mW (`logic_power`) | extracted, `power` | met |
+| `power` | ≤ 35 mW at tt | 10.28 mW (analog blocks and outbuf); the logic beside it 3.18 mW (`logic_power`) | extracted, `power` | met |
+| `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.89–50.37 / 50.81–51.03 / 49.74–50.20 %; 60 % in: 50.12–50.40 / 50.85–51.09 / 50.15–50.53 % (60 runs; every case but ss_cold at 40 % in from a known-good charge on the integrator, ss_cold at 40 % from the power-up preset) | schematic, `dcc` | met |
+| `dcc_divided_duty_min`, `_max`, `dcc_return_duty` (own) | 45–55 %; 48–52 % | min 49.80 / 48.31 / 49.05 %, max 50.66 / 49.96 / 50.65 %; return 50.29 / 51.01 / 50.53 % (each case from its settled charge) | schematic, `dcc` (divided ratios) | met |
+| `dcc_divided_ratio_errors`, `_checked`, `dcc_divided_vctl_excursion` (own) | 0, ≥ 1500; reported | 0 of 1530 / 1530 / 1529; 1.5 / 2.6 / 2.7 mV | schematic, `dcc` (divided ratios) | met; reported |
+| `dtc_step_delay`, `dtc_step_margin` (own) | ≤ 5 ps; ≥ 1 ns | 1.52 / 1.97 / 1.71 ps; 2.065 / 1.019 / 2.584 ns (ckref rising with ckdiv's move before each ckv edge, nearer lock than before: ss_cold's margin 6.3 ps less) | extracted, `dtc` (code steps) | met |
 | `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 25.4 µs) on the lean logic | RTL, `logic` | met |
 | `logic_reset` | 0 unknown | 0 of 73 (the clock-stopped run too) | RTL, `reset` | met |
 | `tracking_transistors`, `tracking_inside`, `tracking_aid_idle`, `tracking_count` (own, tt) | ≥ 32 cycles; 0 outside; 0 actions; 0 errors | 32 cycles at the tracking gains (bb_filter's arithmetic replayed on the run's fine codes), all 32 inside the ±386.4 ps window, 0 aid actions, 0 ckv count errors in 34 divider cycles; residual 2.60 ps RMS about −19.95 ps | extracted, `loop` tracking run (logic in `d_cosim` with the ties and departures of Modes; the output path replaced by its measured load) | met |
-| `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | −0.10 ps (the model's DCO at the presets from the mean of the settled open-loop periods) | model against `loop` tracking run | met |
+| `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | +0.33 ps (the model's DCO at the presets from the mean of the settled open-loop periods; the stand-in before it at a T/25 step: −0.10 ps at T/50 in the CI run of e848b44) | model against `loop` tracking run | met |
 
 Specification rows (`signoff/sulvo.limits.toml`):
 
@@ -230,8 +234,8 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9; worst integer hop 15.2 µs, fractional hop 25.2 µs (development run `signoff sim logic` of 58250c4: the aid acts once in five cycles behind the map's stages) | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
-| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | 0 violations (detailed route 3 868 → 0 in 10 passes, one antenna round of 4 diodes), 9 580 cells (44.4 % of a 219 511 µm² core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.626 setup / +0.177 ns hold, fast +2.840 / +0.105 ns; the flow's nominal extraction, not max and min RC | routed layout, `flow` (CI run of e848b44, [flow note](notes/flow.md)) | met |
-| `logic_power` | ≤ 4 mW at tt (own target 3) | 3.69 mW at tt, 50 MHz, with the activity of the logic in tracking at 812.5 MHz (a VCD of the flow's gate netlist closed around the model's blocks, checked cycle by cycle against the RTL; 96.2 % of the routed pins annotated): sequential 0.92, combinational 1.75, clock 1.01 mW; 5.83 mW with every net toggling 10 % a cycle | routed layout and its SPEF, `flow` (CI run of e848b44) | met (own 3 mW missed) |
+| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | 0 violations (detailed route 4 414 → 0, one antenna round of 14 diodes routed on the first route's access points), 9 506 cells (43.1 % of a 219 511 µm² core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.221 setup / +0.273 ns hold, fast +2.607 / +0.124 ns; the flow's nominal extraction, not max and min RC | routed layout, `flow` (CI run of 23f4a72, [flow note](notes/flow.md)) | met |
+| `logic_power` | ≤ 4 mW at tt (own target 3) | 3.18 mW at tt, 50 MHz, with the activity of the logic in tracking at 812.5 MHz (a VCD of the flow's gate netlist closed around the model's blocks, checked cycle by cycle against the RTL; 96.6 % of the routed pins annotated): sequential 0.92, combinational 1.76, clock 0.50 mW (clock tree of clkbuf_8 and clkbuf_4); 4.86 mW with every net toggling 10 % a cycle | routed layout and its SPEF, `flow` (CI run of 23f4a72) | met (own 3 mW missed after three attempts) |
 
 The project's own rows (`signoff/sulvo.toml`):
 
@@ -287,9 +291,10 @@ Not on that list, for the integrator:
 - Logic timing: the DTC map now runs in two register stages, so p and the DTC code leave two edges after the
   modulator's step and the aid's jump reaches the feedback four edges after its decision (hold-off 4): the aid
   acts at most once in five cycles, and the hops take 1.5-1.7 times as long as before (logic bench). Routed (the
-  `flow` bench in CI), the lean logic closes at 50 MHz with +0.626 ns setup and +0.177 ns hold at the slow corner,
-  +0.105 ns hold at the fast one (5 % derate, the flow's nominal extraction, not max and min RC); 9 580 cells,
-  22 gated clocks (the kit's sky130_fd_sc_hd__dlclkp), 3.69 mW in tracking.
+  `flow` bench in CI), the lean logic closes at 50 MHz with +0.221 ns setup and +0.273 ns hold at the slow corner,
+  +0.124 ns hold at the fast one (5 % derate, the flow's nominal extraction, not max and min RC); 9 506 cells,
+  22 gated clocks (the kit's sky130_fd_sc_hd__dlclkp), 3.18 mW in tracking. The outputs leave unbuffered,
+  each from its own flop or gate, timed into 0.01 pF (`flow/sulvo_top.sdc`): a longer wire at the integration needs a buffer.
 - Reset: the loop logic needs four edges in reset with its settings known (the loop restart gives four, the
   pin six through reset_sync, the registers' own edge among them); the first two
   comparisons after a reset are held, since their feedback edges still run on the presets' modulus and code.

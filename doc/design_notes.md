@@ -272,3 +272,4 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | The flow bench's CPU, attempt 3: 45.8 CPU-min on 4 threads (eleventh run, the machine's load 4–9) against 48 (51.9–53.9 before). | The post-route antenna round recomputed every access point: 5.6 of its 8.2 CPU-min in CI; the first route's four full passes cost 5–7 each whatever their count. | The round's incremental route on the access points the first route stored (`-no_pin_access`, flow/detail_route_post.tcl), routed again with pin access where that stops, leaves DRC entries or an antenna violation: 5.5 CPU-min for 11 nets; fewer cells. Met in this one run (not repeated); the fourteenth run (another RTL, core 38 %) took 65.5, its round falling back once. |
 | The logic with the weights' gated high bits stopped in global route at 40 % utilisation (thirteenth run, build/sim/flow-run3-grt-stop): GRT-0183, heap underflow in the 3-D maze route. | The timing repair's incremental route, on the register bank's gated clock `clknet_0_u_regs.g_word[1]`; the router's fault, met on this placement only. | The core at 38 % routed (fourteenth run); that RTL was not kept (row above), the configuration stays at 40 %. |
 | Whole `.ci/run`, attempt 3, the DTC, DCO and divider_rates benches (dtc 17.2, dco 16.5, divider_rates 4.3 and its fault `mmd_pbit_order` 4.3 CPU-min in the CI run of e848b44): about −2.0 CPU-min by this attempt (−1.0 on the DTC step decks, −0.5 on divider_rates, −0.5 on its fault), against the target's 220 for the whole run. | Little of these decks is start-up: the DCO bench's 65 ns from power-up are its start-up figures' run and code 0's drain recovery from 0 V, its carry waits the re-bias its coarse steps read, its windows 4.5 periods for the frequency check, and its codes at 64 and above cannot take the coarser step without moving the smallest carry step; the DTC step decks start 5 ns before their first judged period and judge every period after it; the DTC code deck is the loop, model and spur benches' too (its drawn version alone tried below). divider_rates repeated its pulse pre-run in each stepped deck. | Kept: divider_rates' stepped decks from their pulse pre-run's last point (−11.6 / −10.2 CPU-s at tt / ss_cold side by side, −10 to −17 % time points; figures equal at the three corners but `register_held_low_max_v` ±0.1 µV; the fault still caught: 48 errors, 40 periods; divider note), and ckref in the DTC step decks rising with ckdiv's move instead of mid-idle (−21.8 / −23.9 / −15.2 CPU-s at tt / ss_cold / ff_hot side by side, −5 to −8 % time points; counts equal, `worst_delay_mismatch_ps` −0.44…+0.62 ps, `worst_fall_shift_ps` up to +2.16 ps, `margin_ns` −6.3 ps at ss_cold: 1.0186 against its 1.0; DTC note). Tried, not kept: the same ckref placement in the drawn DTC's code deck (−1.3 % points, CPU equal). Open: the DCO bench's fine deck from a code-0 warm state with its start-up figure in a short deck of its own (estimated ≲10 CPU-s a corner, not tried). |
+| Whole `.ci/run` after its three attempts (the round's first cuts in the CI run of e848b44; the loop, model, spur, divider and corrector cuts; the DTC step and divider_rates cuts): 2668 s and 320.1 CPU-min, flow included (276.2 ngspice + 43.9 flow; clean-clone CI run of 23f4a72), against ≤ 1886 s and ≤ 220 (two thirds of 2829 s and 329.5 before the round). The flow bench there 43.9 CPU-min, 19.2 min wall on 4 threads: its own target (≤ 48) met. | What is left is measurement: the transistor loop runs (about 41 CPU-min), the stand-ins whose settled phase the corners' `model_agreement` follows, and the block decks whose tables `model_linear_check` (−19.6 % at ss_cold) and the spur figures read at sub-ps resolution; the load moves a bench by 10–30 % run to run, as much as most cuts. | Not met; the best figure is that run's. Next levers, not tried: figures measured once where several benches now measure the same block (needs the locked figure names moved: model note), a transistor-run start that does not follow the stand-in's limit cycle. |

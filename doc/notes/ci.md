@@ -4,6 +4,46 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## Run of 23f4a72 (2026-12-23, started 01:30): the round's last cost attempts
+
+Exit 0 in 2668 s (44.5 min). `make test` 488 passed, 3 listed misses, in 125 s. `sulvo` SIGNOFF OPEN, spec 58 of 63
+in 2472 s, the five failures the five supply rows (not built; `signoff/pending`), faults 2 of 2 in 49 s; `sulvo_dtc`
+SIGNOFF PASS, spec 4 of 4 in 1132 s, faults 2 of 2 in 456 s. New in the run: the flow's clock tree on clkbuf_8 and
+clkbuf_4 with unbuffered outputs and its antenna round on the first route's access points; the tt tracking chain's
+DCO stand-in at a T/25 step; the corrector's runs from a known-good charge (all but ss_cold at 40 % in); the
+divider's and divider_rates' stepped decks from their pre-runs' last points; the model's noise part with a shorter
+linearity run and shorter hold sweeps; the spur bench without its reach deck; the DTC code-step decks with ckref
+rising beside ckdiv's move. The machine's load reached 20.8 in the first ten minutes.
+
+| part, bench | ngspice CPU, min: e848b44 (21:37) | 23f4a72 (01:30) | change | decks changed |
+|---|---|---|---|---|
+| spec: `loop` (tt / ss_cold / ff_hot) | 83.2 (36.1 / 23.6 / 23.6) | 76.1 (32.1 / 23.0 / 21.0) | −9 % | tt's tracking stand-in (T/25 step cap); corners the same |
+| spec: `model` | 53.8 | 51.4 | −4 % | the noise part's linearity run and hold sweeps |
+| spec: `spur` | 44.2 | 42.9 | −3 % | the reach deck dropped |
+| spec: `dcc` | 35.0 | 27.9 | −20 % | runs from a known-good charge; ratio cases 1.27 / 0.4 / 0.4 µs |
+| spec: `divider`, `divider_rates` | 19.4, 4.3 | 15.8, 4.1 | −19 %, −5 % | stepped decks from the pre-run's last point |
+| spec: `dtc` | 17.2 | 18.6 | +8 % | the code-step decks' ckref (5–8 % fewer points side by side) |
+| spec: `dco` | 16.5 | 18.7 | +13 % | no |
+| spec: `power`, `postdiv` | 1.3, 0.5 | 1.7, 0.5 | | no |
+| faults: `mmd_pbit_order` | 4.3 | 3.8 | | divider_rates' decks |
+| `sulvo_dtc` spec, faults (`dtc_fine_bits`) | 7.5, 6.6 | 7.3, 7.3 | | no |
+| all, ngspice | 293.8 | 276.2 | −6.0 % | |
+| `flow` (OpenROAD, 4 threads) | 53.9 (22.7 min wall) | 43.9 (19.2 min wall) | −19 % | clock tree, outputs, antenna round |
+| all, flow included | 347.7 | 320.1 | −7.9 % | |
+| wall | 2885 s | 2668 s | −7.5 % | |
+
+The benches whose decks did not change (`dco`, `power`) read 13–30 % more than at 21:37, and the unchanged loop
+corners 3–11 % less, so the load moves a bench by as much as these cuts; the side-by-side figures of each cut are in
+the design notes ("Targets of this round not met") and the bench notes (loop, model, dcc, mmd, dtc). Every printed
+figure of the loop corners, the model (but its linearity figures `est_isf_n*_double_ratio`, `_pair_apart_pct`) and
+the spur bench equals that of the run of e848b44; what moved: the tt tracking chain (`tracking_residual_agreement`
+−0.10 → +0.33 ps), the corrector (duty 49.11–51.09 → 49.74–51.09 %, ff_hot's 40 % runs now settled; divided
+minimum 46.21 → 49.05 % at ff_hot, 48.39 → 48.31 % at ss_cold; `ratio_periods` 1534 → 1529), the divider (timing
+figures within 4 ps, the retime lags within 0.72 ps), the DTC code steps (`dtc_step_delay` 1.97 ps worst, `dtc_step_margin` 1.0249 → 1.0186 ns at
+ss_cold) and the flow (9 506 cells, 3.18 mW, slack +0.221 / +0.124 ns). The flow bench meets its own target (≤ 48
+CPU-min on this machine). The round's whole-run target (≤ 1886 s, ≤ 220 CPU-min) is **not met** after three
+attempts: the best is this run, 2668 s and 320.1 CPU-min.
+
 ## Run of e848b44 (2026-12-22, evening, started 21:37): the lean logic routed in CI
 
 Exit 0 in 2885 s (48.1 min). `make test` 474 passed, 3 listed misses, in 127 s. `sulvo` SIGNOFF OPEN, spec 58 of
