@@ -114,11 +114,11 @@ def registers(c, dco, table):
 
 
 def start_phase(b, base, sign):
-    """Feedback minus reference at edge 0 that puts edge 1 at sign * 1.5 tau_dz from the window's centre, as the
-    loop bench places its reference: the preset cycle counts 16 periods against 16.25 (the first code change
-    reaches the DTC one edge later)."""
+    """Feedback minus reference at edge 0 that puts the first edge the logic reads at sign * 1.5 tau_dz from the
+    window's centre, as the loop bench places its reference: the held cycles count 16 periods against 16.25 until
+    the first code change reaches the DTC, MAP_EDGES edges later."""
     t_preset = b.period(base.preset_coarse, base.preset_fine)
-    return b.dz_centre + sign * 1.5 * b.tau_dz + b.t_ref - (base.fcw >> 20) * t_preset
+    return b.dz_centre + sign * 1.5 * b.tau_dz + loop.MAP_EDGES * (b.t_ref - (base.fcw >> 20) * t_preset)
 
 
 def step_response(b, base, sign):

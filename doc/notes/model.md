@@ -588,6 +588,15 @@ Costs of the BBPD zero (±11.2 ps, ff_hot), the window's hysteresis (±27.4 ps, 
 under a minute, on the committed parameter sets `tests/cases/logic_CORNER.json`; result committed as
 `doc/notes/detector_costs.txt`). The zero and the hysteresis cost no row; the INL does: at k = 1 the gain LMS settles
 ~3 % off and the spur reaches −25.7 dBc (−26.7 with 1 ps RMS seeded reference dither), open in review row L10.
+Rerun on main of 2026-12-23 (four minutes; the committed file was last written before the shipped state, at μ_g 6,
+μ_w 4): its start now puts ±1.5 τ_dz on the first edge the logic reads, `MAP_EDGES` held edges in, as the loop bench
+places its reference (with the map's second stage it had put +0.7 and −2.3 τ_dz there). The +1.5 τ_dz starts lock
+with 2 aid actions at every zero and hysteresis case. The −1.5 τ_dz starts read unlocked: the integral winds during
+the four edges the aid's jump takes to reach the feedback, the phase crosses to +1.1 τ_dz at cycle 16, the aid acts
+a second time on the kick's cycle, and that excursion falls inside the judged last 64 of the run's 80 cycles; without
+the kick the same start holds inside the window from cycle 19. The loop bench runs only the positive start. The spur
+channels read −53.5 dBc or lower with the shipped LMS settings; the cold start column (1.6–1.7 µs, 2 aid actions, the
+study's presets at the target's codes) is not the model bench's (12.6 µs from its own presets): not examined further.
 
 ## Failures met
 
