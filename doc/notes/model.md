@@ -595,8 +595,9 @@ with 2 aid actions at every zero and hysteresis case. The −1.5 τ_dz starts re
 the four edges the aid's jump takes to reach the feedback, the phase crosses to +1.1 τ_dz at cycle 16, the aid acts
 a second time on the kick's cycle, and that excursion falls inside the judged last 64 of the run's 80 cycles; without
 the kick the same start holds inside the window from cycle 19. The loop bench runs only the positive start. The spur
-channels read −53.5 dBc or lower with the shipped LMS settings; the cold start column (1.6–1.7 µs, 2 aid actions, the
-study's presets at the target's codes) is not the model bench's (12.6 µs from its own presets): not examined further.
+channels read −53.5 dBc or lower with the shipped LMS settings; the ss_cold set's cold start column (1.6–1.7 µs, 2 aid actions;
+the study's registers are designed at the target's codes) is far from the model bench's at ss_cold (15.57 µs in the
+CI run of 23f4a72): not examined further.
 
 ## Failures met
 
