@@ -353,7 +353,11 @@ ss_cold, ff_hot and tt samples 1–5, its model runs' at the three corners; sche
 model benches' own functions (`spur.channel_record`, `model.hop`, `model.cold_start`, `model.linear_check`).
 Model figures, noiseless unless a row says otherwise. The tables below are its first run (commit c2a586b, 8 min):
 sign-sign gain LMS as built, no stage-weight LMS. The high-passed LMS is now the logic's (below); the second run,
-on that build, is the committed [spur_floor.txt](spur_floor.txt).
+on that build, is the committed [spur_floor.txt](spur_floor.txt). Rerun on main of 2026-12-23 on the records of the
+clean-clone CI run of 23f4a72 (output kept out of the repository, not committed): its linear-DTC rows read −58.0 dBc
+or lower, but every measured-table row reads "lost" at k1, at every table and `lms_hp`, where the spur bench on the
+same records reads −45.0 to −50.8 dBc. The study is stale against today's logic there (not examined); the committed
+file is the earlier build's.
 
 **What sets it.** Linear DTC (the bench's `linear_dtc_worst_dbc`), worst channel of each table:
 
