@@ -42,6 +42,11 @@ WINDOW_PERIODS = 4.5
 WARM_LEAD = 0.5e-9
 WARM_CODE = (0, 0)      # every bit off: any code is reached by turning bits on, with no drain to recover
 Warm = namedtuple("Warm", "code time volts")   # the code held, the saved point's time (s), {node: V}
+
+
+def ic_lines(volts):
+    """A warm start's .ic lines, one a node: {node: V}."""
+    return "".join(f".ic v({node})={value:.9g}\n" for node, value in volts.items())
 # period (s) at fine 0 at coarse 0 and 511, from the last sign-off run's band runs; between them linear in the
 # code (the bank's bow puts code 255 ~4 % above the line); another corner needs its own row
 PERIOD_0_511 = {"ss_cold": (926e-12, 5093e-12), "tt": (684e-12, 3152e-12), "ff_hot": (563e-12, 2180e-12)}
@@ -125,7 +130,7 @@ def deck(codes, name, until=None, tmax=None, extra=(), probes=("v(ckv)", "v(xdco
     else:
         supply = f"{vdd:g}"
         initial = (f"* warm start: every node at {warm.time * 1e9:.4f} ns of a run from power-up at code {warm.code}\n"
-                   + "".join(f".ic v({node})={volts:.9g}\n" for node, volts in warm.volts.items()))
+                   + ic_lines(warm.volts))
     if save_state:
         tstart, output = f"{end - 4 * tmax:.9g}", f"set filetype=ascii\nwrite {name}.raw"
     else:

@@ -52,7 +52,7 @@ def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False
         else:
             supply = f"{vdd:g}"
             initial = (f"* warm start: every node at {warm.time * 1e9:.4f} ns of the pre-run from power-up\n"
-                       + "".join(f".ic v({node})={volts:.9g}\n" for node, volts in warm.volts.items()))
+                       + dco.ic_lines(warm.volts))
         return spice.template("divider_dco", dco_supply=supply, initial=initial,
                               save_state=f"write {name}.raw\n" if save_state else "", **values)
     period = 1e-6 / pulse_mhz
@@ -64,7 +64,7 @@ def body(name, changes, t_stop, t_step, pulse_mhz=None, dtc=True, register=False
             raise ValueError(f"a pulse clock's warm start at {warm.time:.6e} s is not a whole number of "
                              f"{period:.4e} s periods")
         initial = (f"* warm start: every node at {warm.time * 1e9:.4f} ns of the pre-run, {cycles} clock periods\n"
-                   + "".join(f".ic v({node})={volts:.9g}\n" for node, volts in warm.volts.items()))
+                   + dco.ic_lines(warm.volts))
     return spice.template("divider_pulse", high=f"{period / 2 - 60e-12:.4e}", period=f"{period:.4e}",
                           initial=initial, save_state=f"write {name}.raw\n" if save_state else "", **values)
 
