@@ -391,10 +391,10 @@ DETECTORS = ("ref", "dtc", "bbpd")
 SWEEP_STEP = 2e-3            # coarse DC sweep of a held input (V), then a twentieth of it over four steps: at
                              # 10 mV the BBPD's front end found another crossing 16 mV off (0.861 V against
                              # 0.878 V at tt) and 19 % more noise: the held stage's DC transfer follows the sweep
-SWEEP_TOP = 0.65             # of vdd: the coarse sweep's end, from 0 V. Every held stage switched at 0.44-0.51 of
-                             # vdd in the CI run of e848b44; a DC sweep steps on from its last point, so the points
-                             # up to here are those of a sweep to vdd (the same bytes at ss_cold's BBPD stage, the
-                             # same crossing), and 35 % fewer points (-25 % CPU there)
+SWEEP_TOP = 0.65             # of vdd: the coarse sweep's end, from 0 V. Every held stage switched at 0.44-0.51
+                             # of vdd in the sign-off run the model note names; a DC sweep steps on from its last
+                             # point, so the points up to here are those of a sweep to vdd (the same bytes at
+                             # ss_cold's BBPD stage, the same crossing), and 35 % fewer points (-25 % CPU there)
 
 
 def _detector_head(bench):

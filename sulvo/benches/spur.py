@@ -32,8 +32,8 @@ FINE_CODES = sorted({(0, df) for df in [0, 127] + [2 ** j for j in range(7)] + [
 # residue x gain_taps, residue < 1, so one DCO period, 1.25 ns at N = 16 + 1/64, over the tap) and REACH_MARGIN
 # taps more for the gain's start from its preset and the stages' errors; the binary stages' taps 2^k beside them
 # for the stage weights. The table has no tap above the reach, and a model run that asks for one fails. The
-# reach comes from the fine deck's codes (31, 127) and (0, 127): in the clean-clone CI run of e848b44 they gave
-# the same reach as a deck of their own at every corner and sample (one DCO period over 7.58 to 16.39 taps)
+# reach comes from the fine deck's codes (31, 127) and (0, 127), which gave the same reach as a deck of their own
+# at every corner and sample (one DCO period over 7.58 to 16.39 taps; the model note)
 REACH_PERIOD = T_REF / (16 + 1 / 64)
 REACH_CODES = [(0, 127), (31, 127)]
 REACH_MARGIN = 3
@@ -65,9 +65,9 @@ def fine_gain(name="dco_kt"):
 def measure():
     """The fine codes, then the taps the loop reaches (the reach from the fine codes), beside the detector window
     and the DCO's fine gain: three ngspice runs at a time, the fine codes first and the taps after them the
-    longest chain (CPU s at tt in the clean-clone CI run of e848b44: fine 118, taps 85, detector 111, fine gain
-    39). The window's fine pass stays: with the coarse pass's BBPD zero alone (18 ps off at tt) the noiseless
-    loop's worst spur moved by 8 dB. Returns the table, the window, the fine gain and the tap codes."""
+    longest chain (CPU s at tt: fine 118, taps 85, detector 111, fine gain 39; the model note). The window's fine
+    pass stays: with the coarse pass's BBPD zero alone (18 ps off at tt) the noiseless loop's worst spur moved by
+    8 dB. Returns the table, the window, the fine gain and the tap codes."""
     with ThreadPoolExecutor(JOBS) as pool:
         # ckref over the line's falling edge (dtc.REF_OVER_FALL): the detector loads' steps shared with it
         fines = pool.submit(dtc.delays, FINE_CODES, "dtc_fine", dtc.REF_OVER_FALL)
