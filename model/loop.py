@@ -344,11 +344,15 @@ class Plant:
     output stands high). The PFD's slips clear. The divider counts from the first DCO edge later than
     restart_delay after the reference edge: its first output edge comes p periods after that one, and retime
     takes it on the next edge, p + 1 periods on.
+    supply: per-cycle supply perturbations (model.supply.Cycles) or None: the reference edge's shift, the feedback
+    edge's at the detectors (its fixed stages' and the DTC's at the code it holds) and the DCO's phase over each
+    cycle, carried on by the divider.
     """
 
-    def __init__(self, blocks, coarse, fine, p, dc, df, start_phase=0.0, t0=0.0):
+    def __init__(self, blocks, coarse, fine, p, dc, df, start_phase=0.0, t0=0.0, supply=None):
         b = self.b = blocks
         self.t0, self.k = t0, 0
+        self.supply = supply
         # Divider edge 0 placed so that feedback edge 0 has the asked phase error.
         self.t_div = t0 + start_phase - b.fixed_delay - b.dtc_delay(dc, df)
         self.p_next = p
@@ -365,7 +369,11 @@ class Plant:
         """(early, dz_out, dz_sign) of this reference edge; sets t_ref, t_fb, err."""
         b = self.b
         self.t_ref = self.t0 + self.k * b.t_ref
-        self.t_fb = self.t_div + b.fixed_delay + b.dtc_delay(*self.dtc_queue[0])
+        code_delay = b.dtc_delay(*self.dtc_queue[0])
+        self.t_fb = self.t_div + b.fixed_delay + code_delay
+        if self.supply is not None:
+            self.t_ref += self.supply.ref_shift[self.k]
+            self.t_fb += self.supply.fb_shift(self.k, code_delay)
         if self.restarting:
             self.slips = 0
         err = self.t_fb - self.t_ref - self.slips * b.t_ref
@@ -405,6 +413,9 @@ class Plant:
         self.codes = (coarse, fine)
         self.compared = not self.restarting
         self.restarting = bool(restart)
+        if self.supply is not None:   # the DCO's phase over this cycle: the next divider edge and the edges after it
+            self.t_div += self.supply.dco_step[self.k]
+            self.dco_edge += self.supply.dco_step[self.k]
         self.k += 1
 
 

@@ -36,7 +36,8 @@ class OffsetPlant(loop.Plant):
             self.dco_edge += self.dco_steps[k]
 
 
-def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None, fb_offset=None, dco_steps=None):
+def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None, fb_offset=None, dco_steps=None,
+        supply=None):
     """Reference cycles of the loop from its presets: loop.simulate's Plant and Logic, with a frequency-word
     step and reference edge offsets.
 
@@ -45,7 +46,8 @@ def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None, fb
     The PFD slips a reference period as loop.Plant has it (its sign holds through the slip); the bang-bang
     detector sees the same folded error. fb_offset: per-cycle offsets (s) of the feedback edge at the
     detectors only (the error includes them, t_fb does not); dco_steps: per-cycle DCO timing noise (s) added to
-    each divider edge (OffsetPlant). Returns a dict of per-cycle arrays.
+    each divider edge (OffsetPlant); supply: per-cycle supply perturbations (model.supply.Cycles, loop.Plant).
+    Returns a dict of per-cycle arrays.
     """
     b, s = blocks, dataclasses.replace(settings)
     logic = loop.Logic(s)
@@ -54,9 +56,13 @@ def run(blocks, settings, cycles, start_phase=0.0, hop=None, ref_offset=None, fb
         if values is not None and (np.ndim(values) != 1 or len(values) < cycles
                                    or not np.all(np.isfinite(values))):
             raise ValueError(f"{name}: need {cycles} finite values a cycle")
+    if supply is not None and (len(supply) < cycles or not all(
+            np.all(np.isfinite(getattr(supply, k))) and len(getattr(supply, k)) >= cycles
+            for k in ("dco_step", "ref_shift", "fb_fixed", "dtc_volts"))):
+        raise ValueError(f"supply: need {cycles} finite perturbations a cycle")
     plant = OffsetPlant(offsets, b, logic.coarse, logic.fine, logic.p, logic.dc, logic.df, start_phase,
                         fb_offsets=None if fb_offset is None else np.asarray(fb_offset, float),
-                        dco_steps=None if dco_steps is None else np.asarray(dco_steps, float))
+                        dco_steps=None if dco_steps is None else np.asarray(dco_steps, float), supply=supply)
     keys = ("t_ref", "t_fb", "t_div", "error", "pfd_error", "coarse", "fine", "fa", "locked", "tracking",
             "dz_out", "period", "p", "slips", "state", "gain", "ratio", "lol", "cal_error")
     out = {k: np.zeros(cycles) for k in keys}
