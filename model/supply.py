@@ -135,6 +135,12 @@ def through(table, t, v):
     return np.fft.irfft(spectrum_x * table(np.fft.rfftfreq(size, dt)), size)[:len(x)]
 
 
+def ring_frequency(transfers, t, v):
+    """The open-loop ring's frequency (Hz) at each vdd sample: 1 / (t_dco + K_rail u(t)), u = H_ldo * (vdd - vdd(0))
+    (what the model takes for the DCO, for a comparison against a transistor run of the same vdd)."""
+    return 1 / (transfers.t_dco + transfers.ring_per_volt * through(transfers.ldo, t, v))
+
+
 def cycle_means(t, x):
     """Mean of x over each reference cycle [k T_REF, (k+1) T_REF] (trapezoid on the samples)."""
     edges = cycle_edges(t)

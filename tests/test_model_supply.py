@@ -172,3 +172,10 @@ def test_badly_sampled_vdd_fails():
     v[5] = np.nan
     with pytest.raises(ValueError):
         supply.cycles_of(transfers(), t, v)
+
+
+def test_ring_frequency_follows_its_rail():
+    t, v = supply.vdd_step(1.8, 10 * T, 100, size=10e-3, edge=T, hold=1.0)
+    f = supply.ring_frequency(transfers(ldo=supply.Table.flat(0.1)), t, v)
+    assert f[0] == pytest.approx(812.5e6, rel=1e-9)
+    assert f[-1] == pytest.approx(1 / (1 / 812.5e6 - 1.2e-9 * 1e-3), rel=1e-6)   # 1 mV on the rail: faster
