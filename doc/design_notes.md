@@ -273,3 +273,12 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | The logic with the weights' gated high bits stopped in global route at 40 % utilisation (thirteenth run, build/sim/flow-run3-grt-stop): GRT-0183, heap underflow in the 3-D maze route. | The timing repair's incremental route, on the register bank's gated clock `clknet_0_u_regs.g_word[1]`; the router's fault, met on this placement only. | The core at 38 % routed (fourteenth run); that RTL was not kept (row above), the configuration stays at 40 %. |
 | Whole `.ci/run`, attempt 3, the DTC, DCO and divider_rates benches (dtc 17.2, dco 16.5, divider_rates 4.3 and its fault `mmd_pbit_order` 4.3 CPU-min in the CI run of e848b44): about −2.0 CPU-min by this attempt (−1.0 on the DTC step decks, −0.5 on divider_rates, −0.5 on its fault), against the target's 220 for the whole run. | Little of these decks is start-up: the DCO bench's 65 ns from power-up are its start-up figures' run and code 0's drain recovery from 0 V, its carry waits the re-bias its coarse steps read, its windows 4.5 periods for the frequency check, and its codes at 64 and above cannot take the coarser step without moving the smallest carry step; the DTC step decks start 5 ns before their first judged period and judge every period after it; the DTC code deck is the loop, model and spur benches' too (its drawn version alone tried below). divider_rates repeated its pulse pre-run in each stepped deck. | Kept: divider_rates' stepped decks from their pulse pre-run's last point (−11.6 / −10.2 CPU-s at tt / ss_cold side by side, −10 to −17 % time points; figures equal at the three corners but `register_held_low_max_v` ±0.1 µV; the fault still caught: 48 errors, 40 periods; divider note), and ckref in the DTC step decks rising with ckdiv's move instead of mid-idle (−21.8 / −23.9 / −15.2 CPU-s at tt / ss_cold / ff_hot side by side, −5 to −8 % time points; counts equal, `worst_delay_mismatch_ps` −0.44…+0.62 ps, `worst_fall_shift_ps` up to +2.16 ps, `margin_ns` −6.3 ps at ss_cold: 1.0186 against its 1.0; DTC note). Tried, not kept: the same ckref placement in the drawn DTC's code deck (−1.3 % points, CPU equal). Open: the DCO bench's fine deck from a code-0 warm state with its start-up figure in a short deck of its own (estimated ≲10 CPU-s a corner, not tried). |
 | Whole `.ci/run` after its three attempts (the round's first cuts in the CI run of e848b44; the loop, model, spur, divider and corrector cuts; the DTC step and divider_rates cuts): 2668 s and 320.1 CPU-min, flow included (276.2 ngspice + 43.9 flow; clean-clone CI run of 23f4a72), against ≤ 1886 s and ≤ 220 (two thirds of 2829 s and 329.5 before the round). The flow bench there 43.9 CPU-min, 19.2 min wall on 4 threads: its own target (≤ 48) met. | What is left is measurement: the transistor loop runs (about 41 CPU-min), the stand-ins whose settled phase the corners' `model_agreement` follows, and the block decks whose tables `model_linear_check` (−19.6 % at ss_cold) and the spur figures read at sub-ps resolution; the load moves a bench by 10–30 % run to run, as much as most cuts. | Not met; the best figure is that run's. Next levers, not tried: figures measured once where several benches now measure the same block (needs the locked figure names moved: model note), a transistor-run start that does not follow the stand-in's limit cycle. |
+
+## The loop on a supply that moves (supply model)
+
+| symptom | cause | fix |
+|---|---|---|
+| Ripple spur −30.4 dBc at 100 kHz at tt (−22.4 at ss_cold) against the row's −40, the ring behind an assumed flat −50 dB regulator (model study, [supply note](notes/supply.md)). | The DTC on vdd: −10 to −19 ps for +10 mV over its codes near lock at tt (−25 to −35 at ss_cold), which the loop passes to the output inside its bandwidth. | The DTC on its own rail (the decision taken): ≥ 20 dB at tt, ≥ 30 dB at ss_cold (study). |
+| With the DTC quiet, the retime flop and the DCO's ckv stage on vdd alone reach −40.1 dBc at ss_cold (3.87 ps a 10 mV). | The ckv stage (−1.4 to −3.3 ps a 10 mV) and the flop (−0.4 to −0.6) shift every feedback edge. | Open: both on the DTC's quiet rail, or a ckv stage of under ~1 ps a 10 mV of vdd. |
+| 1 MHz ripple −26.6 dBc at tt behind −40 dB, −46.7 behind −50 dB: 20 dB for 10. | The bang-bang loop slews when the supply moves the ring's frequency faster than its tracking step can follow (97 against 42 ppm a cycle at tt). | The ring's regulator below the slope limit with margin: ≥ 55 dB to a few MHz with today's ring (ff_hot −39.8 dBc at −50). |
+| Transfer decks 2.3–2.6 ngspice CPU-min a corner against the 1.5 planned (first version 5.3 at tt). | Two extracted DTCs at 20 ms a time point; two rings' 65 ns of drain recovery from power-up with their divider and corrector loads; the retime pairs into two extracted DTCs (146 CPU-s). | The retime outputs into the DTC's stated input size (14 CPU-s; −0.50 against −0.39 ps), the rings at 50 steps a period (110 → 70 CPU-s, the period figure within 0.2 %). Open: the ring deck from a warm start at its band. |
