@@ -223,10 +223,10 @@ def step_drops(blocks, settings, transfers, v0):
     return lock_drops(result["locked"], LEAD), result
 
 
-def drift_drops(blocks, settings, transfers, v0):
-    times, _ = drift_corners(v0)
+def drift_drops(blocks, settings, transfers, v0, leg=DRIFT_LEG):
+    times, _ = drift_corners(v0, leg)
     cycles = LEAD + int(np.ceil(times[-1] / T_REF)) + DRIFT_AFTER
-    result = run(blocks, settings, cycles, cycles_of(transfers, *vdd_drift(v0, LEAD * T_REF, cycles)))
+    result = run(blocks, settings, cycles, cycles_of(transfers, *vdd_drift(v0, LEAD * T_REF, cycles, leg)))
     return lock_drops(result["locked"], LEAD), result
 
 
@@ -242,15 +242,15 @@ def ripple_spur(blocks, settings, transfers, v0, freq, amplitude=RIPPLE):
     return float(spectrum.tones_dbc(output_phase(result, part, n), T_REF, [freq])[0]), result
 
 
-def figures(blocks, settings, transfers, v0):
+def figures(blocks, settings, transfers, v0, leg=DRIFT_LEG, freqs=RIPPLE_FREQS):
     """The supply rows' figures at one corner: {name: value}. blocks, settings: the model bench's (the shipped
     registers with the corner's presets at 812.5 MHz); transfers: this corner's measured Transfers; v0: the
-    corner's vdd."""
+    corner's vdd. leg and freqs: the rows' drift and ripple (other values for tests only)."""
     found = {"supply_step_lock_drops": step_drops(blocks, settings, transfers, v0)[0],
-             "supply_drift_lock_drops": drift_drops(blocks, settings, transfers, v0)[0]}
-    for freq in RIPPLE_FREQS:
+             "supply_drift_lock_drops": drift_drops(blocks, settings, transfers, v0, leg)[0]}
+    for freq in freqs:
         found[f"supply_spur_{tag(freq)}_dbc"] = ripple_spur(blocks, settings, transfers, v0, freq)[0]
-    found["supply_spur_dbc"] = max(found[f"supply_spur_{tag(f)}_dbc"] for f in RIPPLE_FREQS)
+    found["supply_spur_dbc"] = max(found[f"supply_spur_{tag(f)}_dbc"] for f in freqs)
     return found
 
 

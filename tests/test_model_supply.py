@@ -179,3 +179,50 @@ def test_ring_frequency_follows_its_rail():
     f = supply.ring_frequency(transfers(ldo=supply.Table.flat(0.1)), t, v)
     assert f[0] == pytest.approx(812.5e6, rel=1e-9)
     assert f[-1] == pytest.approx(1 / (1 / 812.5e6 - 1.2e-9 * 1e-3), rel=1e-6)   # 1 mV on the rail: faster
+
+
+def linear_loop():
+    """A loop of linear blocks near the drawn ones at tt (DCO 68 fs a fine LSB, DTC 106 ps taps) and its shipped
+    registers at 812.5 MHz."""
+    from model import plant, presets
+    low = {0: 0.684e-9, 511: 0.684e-9 + 511 * 4.8e-12}
+    dco = plant.Dco(low, {c: p + 255 * 68e-15 for c, p in low.items()})
+    dtc = plant.Dtc([(0, 0), (31, 0), (0, 127)], [1.08e-9, 1.08e-9 + 31 * 106e-12, 1.08e-9 + 127 * 1.54e-12])
+    window = dict(bbpd_zero=0.0, dz_lo=-386e-12, dz_hi=386e-12, tau_dz=386e-12)
+    coarse, fine = dco.codes_for(presets.F_TARGET)
+    return plant.blocks(dco, dtc, window, 84e-12), presets.shipped(coarse, fine, dtc.tap, dtc.lsb)
+
+
+def test_figures_quiet_and_shaken():
+    """No supply transfer: no drops, the ripple's spur at the loop's floor; the ring on vdd with no regulator:
+    the 30 mV step costs the lock."""
+    blocks, settings = linear_loop()
+    none = transfers(ring_per_volt=0.0, dtc_per_volt=(0.0, 0.0), retime_per_volt=0.0, refbuf_per_volt=0.0)
+    found = supply.figures(blocks, settings, none, 1.8, leg=50e-6, freqs=(1e6,))
+    assert found["supply_step_lock_drops"] == 0 and found["supply_drift_lock_drops"] == 0
+    assert found["supply_spur_dbc"] == found["supply_spur_1m_dbc"] < -60
+    drops, _ = supply.step_drops(blocks, settings, transfers(), 1.8)
+    assert drops > 0
+
+
+@pytest.mark.parametrize("block, sign", [("refbuf_per_volt", 1), ("retime_per_volt", -1)])
+def test_the_output_follows_an_edge_shift_with_its_sign(block, sign):
+    """A reference edge 30 ps later (1 ns/V x 30 mV) moves the locked output 30 ps later; a feedback edge 30 ps later
+    moves it 30 ps earlier."""
+    blocks, settings = linear_loop()
+    quiet = dict(ring_per_volt=0.0, dtc_per_volt=(0.0, 0.0), retime_per_volt=0.0, refbuf_per_volt=0.0)
+    _, result = supply.step_drops(blocks, settings, transfers(**{**quiet, block: 1e-9}), 1.8)
+    n = settings.fcw / (1 << 20)
+    count = np.cumsum(np.r_[0, result["p"][:-1]])
+    edge = result["t_div"] - count * T / n
+    before = np.mean(edge[supply.LEAD - 300:supply.LEAD])
+    held = np.mean(edge[supply.LEAD + 200:supply.LEAD + 480])
+    assert held - before == pytest.approx(sign * 30e-12, abs=3e-12)
+
+
+def test_in_band_ripple_spur_reads_the_edge_shift():
+    """A 10 ps reference edge ripple at 100 kHz, inside the bandwidth: sidebands (pi f_out 10 ps)^2, -31.9 dBc."""
+    blocks, settings = linear_loop()
+    quiet = dict(ring_per_volt=0.0, dtc_per_volt=(0.0, 0.0), retime_per_volt=0.0, refbuf_per_volt=1e-9)
+    level, _ = supply.ripple_spur(blocks, settings, transfers(**quiet), 1.8, 100e3)
+    assert level == pytest.approx(20 * np.log10(np.pi * 812.5e6 * 10e-12), abs=1.0)
