@@ -224,12 +224,13 @@ def ring_of(t, v, instances, rail0, vdd, t_from):
     return dict(period=a[0], ring_per_volt=ring_per_volt, ckv_per_volt=ckv_per_volt, current=a[2])
 
 
-def ldo_deck(name, current):
-    """The regulator's .ac deck, loaded by the ring's current (A) at RAIL_NOMINAL."""
+def ldo_deck(name, current, cell="ldo"):
+    """The regulator's .ac deck, loaded by the ring's current (A) at RAIL_NOMINAL. cell: a regulator with the ldo's
+    ports (vref vout vdd vss), e.g. a quiet rail's for the DTC (its load then the current of its blocks)."""
     if not current > 0:
         raise ValueError(f"the ring's current {current:.3g} A must be positive")
     return spice.template("supply_ldo", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
-                          vdd=spice.vdd(), rload=f"{RAIL_NOMINAL / current:.4g}", wave=f"{name}.dat")
+                          vdd=spice.vdd(), rload=f"{RAIL_NOMINAL / current:.4g}", wave=f"{name}.dat", cell=cell)
 
 
 def ldo_table(path):
@@ -246,8 +247,9 @@ def ldo_table(path):
         raise spice.SimError(f"{path}: {failure}") from failure
 
 
-def ldo_transfer(current, name="supply_ldo"):
-    spice.run(name, ldo_deck(name, current))
+def ldo_transfer(current, name="supply_ldo", cell="ldo"):
+    """The regulator's vdd -> vout transfer (model.supply.Table) from its .ac deck."""
+    spice.run(name, ldo_deck(name, current, cell))
     return ldo_table(spice.folder() / f"{name}.dat")
 
 

@@ -57,7 +57,7 @@ def scenario_lines(blocks, settings, transfers, v0, label):
     for name, (drops, result) in (("step", supply.step_drops(blocks, settings, transfers, v0)),
                                   ("drift", supply.drift_drops(blocks, settings, transfers, v0))):
         part = slice(supply.LEAD, None)
-        lines.append(f"{label:28s} {name:5s} drops {drops}  peak |error| {np.max(np.abs(result['error'][part])) * 1e12:6.1f} ps"
+        lines.append(f"{label:36s} {name:5s} drops {drops}  peak |error| {np.max(np.abs(result['error'][part])) * 1e12:6.1f} ps"
                      f"  dz_out {int(np.sum(result['dz_out'][part]))}  aid {int(np.sum(result['fa'][part]))}"
                      f"  coarse {int(result['coarse'][part].min())}..{int(result['coarse'][part].max())}")
     spurs = []
@@ -66,7 +66,7 @@ def scenario_lines(blocks, settings, transfers, v0, label):
             spurs.append(f"{supply.tag(freq)} {supply.ripple_spur(blocks, settings, transfers, v0, freq)[0]:6.1f}")
         except ValueError as failure:
             spurs.append(f"{supply.tag(freq)} ({failure})")
-    lines.append(f"{label:28s} spur  dBc " + "  ".join(spurs))
+    lines.append(f"{label:36s} spur  dBc " + "  ".join(spurs))
     return lines
 
 
@@ -77,6 +77,9 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--ldo-db", type=float, nargs="+", default=[-50.0])
     parser.add_argument("--dtc-db", type=float, nargs="+", default=[0.0])
+    parser.add_argument("--fixed-db", type=float, default=None, help="retime flop and ckv stage on a rail of this "
+                        "rejection (default: on vdd)")
+    parser.add_argument("--refbuf-db", type=float, default=None, help="reference buffer on a rail of this rejection")
     parser.add_argument("--alone", action="store_true", help="also each transfer alone")
     parser.add_argument("--floor", action="store_true", help="also the spur with no ripple (the loop's own floor)")
     args = parser.parse_args()
@@ -84,8 +87,12 @@ def main():
     for ldo_db in args.ldo_db:
         for dtc_db in args.dtc_db:
             base = transfers_of(args.transfers, ldo_db)
-            base = replace(base, dtc_rail=supply.Table.flat(10 ** (dtc_db / 20)))
-            label = f"ldo {ldo_db:+.0f} dB, dtc rail {dtc_db:+.0f} dB"
+            rail = lambda db: None if db is None else supply.Table.flat(10 ** (db / 20))
+            base = replace(base, dtc_rail=rail(dtc_db), divider_rail=rail(args.fixed_db),
+                           refbuf_rail=rail(args.refbuf_db))
+            label = f"ldo {ldo_db:+.0f}, dtc {dtc_db:+.0f}" + "".join(
+                f", {name} {db:+.0f}" for name, db in (("fixed", args.fixed_db), ("refbuf", args.refbuf_db))
+                if db is not None) + " dB"
             for line in scenario_lines(blocks, settings, base, args.vdd, label):
                 print(line, flush=True)
             if args.alone:
@@ -96,7 +103,7 @@ def main():
         base = transfers_of(args.transfers, -50.0)
         levels = [f"{supply.tag(f)} {supply.ripple_spur(blocks, settings, base, args.vdd, f, amplitude=0.0)[0]:6.1f}"
                   for f in supply.RIPPLE_FREQS]
-        print("no ripple (floor)            spur  dBc " + "  ".join(levels), flush=True)
+        print("no ripple (floor)                    spur  dBc " + "  ".join(levels), flush=True)
 
 
 if __name__ == "__main__":

@@ -86,7 +86,8 @@ Blocks from the model bench at tt of the clean-clone CI run of e848b44 (its `blo
 period, the DTC tables, the window, the retime lag) with the shipped registers and the presets at 812.5 MHz;
 the transfers above (`supply_tt2`). The regulator is an assumption, flat in frequency (no regulator is in the
 cells yet); these are study figures, never a row's. `python3 -m sulvo.studies.supply_loop BLOCKS TRANSFERS
---ldo-db ... --dtc-db ... [--fixed-db ...] [--alone] [--floor]`.
+--ldo-db ... --dtc-db ... [--fixed-db ...] [--alone] [--floor]`; the runs' output `build/study/tt_base.txt`,
+`tt_ldo_sweep.txt`, `tt_dtc_sweep.txt` and the same for ss_cold and ff_hot (not committed).
 
 The ring behind a flat −50 dB regulator, every other block on vdd:
 
