@@ -12,7 +12,7 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 SAMPLES = 20          # vdd samples a reference cycle (1 ns): 100 a period of a 10 MHz sine, 100 on a 100 ns edge
 V_LOW, V_HIGH = 1.71, 1.89   # the supply's range
-LEAD = 5000           # constant-vdd cycles before a disturbance: the cold start's lock (the cold-start row's 100 us)
+LOCK_CYCLES = 5000           # constant-vdd cycles before a disturbance: the cold start's lock (the cold-start row's 100 us)
 STEP_SIZE, STEP_EDGE, STEP_HOLD = 30e-3, 100e-9, 10e-6
 STEP_AFTER = 1500     # cycles after the step's fall (30 us): the regulator's and the loop's recovery counted
 DRIFT_LEG = 1e-3      # 1.71 to 1.89 V in 1 ms, and back
@@ -100,8 +100,8 @@ def drift_corners(v0, leg=DRIFT_LEG, low=V_LOW, high=V_HIGH):
     end in leg, back in leg, and to v0 (low first from mid-range)."""
     slope = (high - low) / leg
     near, far = (low, high) if v0 - low <= high - v0 + 1e-9 else (high, low)
-    lead = abs(v0 - near) / slope
-    times = np.cumsum([0, lead, leg, leg, lead])
+    approach = abs(v0 - near) / slope
+    times = np.cumsum([0, approach, leg, leg, approach])
     return times, np.array([v0, near, far, near, v0])
 
 
@@ -218,24 +218,24 @@ def run(blocks, settings, cycles, supply):
 
 
 def step_drops(blocks, settings, transfers, v0):
-    cycles = LEAD + int(np.ceil(STEP_HOLD / T_REF)) + STEP_AFTER
-    result = run(blocks, settings, cycles, cycles_of(transfers, *vdd_step(v0, LEAD * T_REF, cycles)))
-    return lock_drops(result["locked"], LEAD), result
+    cycles = LOCK_CYCLES + int(np.ceil(STEP_HOLD / T_REF)) + STEP_AFTER
+    result = run(blocks, settings, cycles, cycles_of(transfers, *vdd_step(v0, LOCK_CYCLES * T_REF, cycles)))
+    return lock_drops(result["locked"], LOCK_CYCLES), result
 
 
 def drift_drops(blocks, settings, transfers, v0, leg=DRIFT_LEG):
     times, _ = drift_corners(v0, leg)
-    cycles = LEAD + int(np.ceil(times[-1] / T_REF)) + DRIFT_AFTER
-    result = run(blocks, settings, cycles, cycles_of(transfers, *vdd_drift(v0, LEAD * T_REF, cycles, leg)))
-    return lock_drops(result["locked"], LEAD), result
+    cycles = LOCK_CYCLES + int(np.ceil(times[-1] / T_REF)) + DRIFT_AFTER
+    result = run(blocks, settings, cycles, cycles_of(transfers, *vdd_drift(v0, LOCK_CYCLES * T_REF, cycles, leg)))
+    return lock_drops(result["locked"], LOCK_CYCLES), result
 
 
 def ripple_spur(blocks, settings, transfers, v0, freq, amplitude=RIPPLE):
     """The sideband (dBc) at freq in the output phase over RIPPLE_RECORD cycles after RIPPLE_SETTLE cycles of the
     sine, in tracking: the run must hold the lock flag through the record with no aid action."""
-    cycles = LEAD + RIPPLE_SETTLE + RIPPLE_RECORD
-    result = run(blocks, settings, cycles, cycles_of(transfers, *vdd_sine(v0, LEAD * T_REF, cycles, freq, amplitude)))
-    part = slice(LEAD + RIPPLE_SETTLE, cycles)
+    cycles = LOCK_CYCLES + RIPPLE_SETTLE + RIPPLE_RECORD
+    result = run(blocks, settings, cycles, cycles_of(transfers, *vdd_sine(v0, LOCK_CYCLES * T_REF, cycles, freq, amplitude)))
+    part = slice(LOCK_CYCLES + RIPPLE_SETTLE, cycles)
     if not np.all(result["locked"][part]) or np.any(result["fa"][part]):
         raise ValueError(f"ripple at {freq:.3g} Hz: the loop left lock or the aid acted in the record")
     n = (settings.fcw / (1 << 20))

@@ -215,8 +215,8 @@ def test_the_output_follows_an_edge_shift_with_its_sign(block, sign):
     n = settings.fcw / (1 << 20)
     count = np.cumsum(np.r_[0, result["p"][:-1]])
     edge = result["t_div"] - count * T / n
-    before = np.mean(edge[supply.LEAD - 300:supply.LEAD])
-    held = np.mean(edge[supply.LEAD + 200:supply.LEAD + 480])
+    before = np.mean(edge[supply.LOCK_CYCLES - 300:supply.LOCK_CYCLES])
+    held = np.mean(edge[supply.LOCK_CYCLES + 200:supply.LOCK_CYCLES + 480])
     assert held - before == pytest.approx(sign * 30e-12, abs=3e-12)
 
 

@@ -56,7 +56,7 @@ def scenario_lines(blocks, settings, transfers, v0, label):
     lines = []
     for name, (drops, result) in (("step", supply.step_drops(blocks, settings, transfers, v0)),
                                   ("drift", supply.drift_drops(blocks, settings, transfers, v0))):
-        part = slice(supply.LEAD, None)
+        part = slice(supply.LOCK_CYCLES, None)
         lines.append(f"{label:36s} {name:5s} drops {drops}  peak |error| {np.max(np.abs(result['error'][part])) * 1e12:6.1f} ps"
                      f"  dz_out {int(np.sum(result['dz_out'][part]))}  aid {int(np.sum(result['fa'][part]))}"
                      f"  coarse {int(result['coarse'][part].min())}..{int(result['coarse'][part].max())}")
