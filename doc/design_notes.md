@@ -273,3 +273,15 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | The logic with the weights' gated high bits stopped in global route at 40 % utilisation (thirteenth run, build/sim/flow-run3-grt-stop): GRT-0183, heap underflow in the 3-D maze route. | The timing repair's incremental route, on the register bank's gated clock `clknet_0_u_regs.g_word[1]`; the router's fault, met on this placement only. | The core at 38 % routed (fourteenth run); that RTL was not kept (row above), the configuration stays at 40 %. |
 | Whole `.ci/run`, attempt 3, the DTC, DCO and divider_rates benches (dtc 17.2, dco 16.5, divider_rates 4.3 and its fault `mmd_pbit_order` 4.3 CPU-min in the CI run of e848b44): about −2.0 CPU-min by this attempt (−1.0 on the DTC step decks, −0.5 on divider_rates, −0.5 on its fault), against the target's 220 for the whole run. | Little of these decks is start-up: the DCO bench's 65 ns from power-up are its start-up figures' run and code 0's drain recovery from 0 V, its carry waits the re-bias its coarse steps read, its windows 4.5 periods for the frequency check, and its codes at 64 and above cannot take the coarser step without moving the smallest carry step; the DTC step decks start 5 ns before their first judged period and judge every period after it; the DTC code deck is the loop, model and spur benches' too (its drawn version alone tried below). divider_rates repeated its pulse pre-run in each stepped deck. | Kept: divider_rates' stepped decks from their pulse pre-run's last point (−11.6 / −10.2 CPU-s at tt / ss_cold side by side, −10 to −17 % time points; figures equal at the three corners but `register_held_low_max_v` ±0.1 µV; the fault still caught: 48 errors, 40 periods; divider note), and ckref in the DTC step decks rising with ckdiv's move instead of mid-idle (−21.8 / −23.9 / −15.2 CPU-s at tt / ss_cold / ff_hot side by side, −5 to −8 % time points; counts equal, `worst_delay_mismatch_ps` −0.44…+0.62 ps, `worst_fall_shift_ps` up to +2.16 ps, `margin_ns` −6.3 ps at ss_cold: 1.0186 against its 1.0; DTC note). Tried, not kept: the same ckref placement in the drawn DTC's code deck (−1.3 % points, CPU equal). Open: the DCO bench's fine deck from a code-0 warm state with its start-up figure in a short deck of its own (estimated ≲10 CPU-s a corner, not tried). |
 | Whole `.ci/run` after its three attempts (the round's first cuts in the CI run of e848b44; the loop, model, spur, divider and corrector cuts; the DTC step and divider_rates cuts): 2668 s and 320.1 CPU-min, flow included (276.2 ngspice + 43.9 flow; clean-clone CI run of 23f4a72), against ≤ 1886 s and ≤ 220 (two thirds of 2829 s and 329.5 before the round). The flow bench there 43.9 CPU-min, 19.2 min wall on 4 threads: its own target (≤ 48) met. | What is left is measurement: the transistor loop runs (about 41 CPU-min), the stand-ins whose settled phase the corners' `model_agreement` follows, and the block decks whose tables `model_linear_check` (−19.6 % at ss_cold) and the spur figures read at sub-ps resolution; the load moves a bench by 10–30 % run to run, as much as most cuts. | Not met; the best figure is that run's. Next levers, not tried: figures measured once where several benches now measure the same block (needs the locked figure names moved: model note), a transistor-run start that does not follow the stand-in's limit cycle. |
+
+## Reference (vref)
+
+| symptom | cause | fix |
+|---|---|---|
+| First core: pg at 0.44 V at 1.71 V (tt), and the filter's bypass switch let vref creep to 0.5 V in 5 us. | The kit's standard pfet needs ~1.27 V of Vsg at 4 uA (W/L 2) and its threshold is ~0.9 V: at Vsg 1.2 V the bypass conducted nanoamps. | Low-Vt pfets for the mirrors, the amplifier's load and the bypass. |
+| Two-stage amplifier (pfet pair, nfet stage into a pfet diode on pg): the core rang at ~2 MHz, the line sweep jumped to a second solution with vref at vdd − 16 mV and 3.6 mA from vdd, and at ff_hot pg (vdd − 0.45 V) had to sit above the pair's tail (VBE + 0.22 V). | The diode-loaded second stage gave the loop no dominant pole (unity gain ~30 MHz against pg's pole at ~5 MHz); a pfet pair cannot drive pg near vdd. | One stage: low-Vt nfet pair in weak inversion, pfet mirror load, output straight onto pg, whose gate load is the dominant pole. |
+| Start-up runs ended 44 mV (3.6 %) under the operating point once the filter's bypass opened. | The project's `bypass=1`: vref moves ~0.3 mV/us behind 16 Mohm, under the device-bypass tolerances, and the MOS filter capacitor kept its last evaluation. | `.option bypass=0` in the reference's decks: the run ends within 10 uV of the operating point. |
+| Noise 28 uV rms (first core, 8 Mohm × 10 pF), then 0.6 uV after the amplifier was changed, which was too good. | First the amplifier's 2 × 4 um nfet mirror load (flicker); then the 2 kohm/sq poly's body, a behavioural resistor in the kit (its value an expression of its own voltage), which has no thermal noise in ngspice, so the filter resistor's 5 uV was missing. | Larger load devices, then the one-stage amplifier; core resistors on 325 ohm/sq poly (a plain model, with noise); the filter resistor's 4kT/R added through the measured output impedance (6.6 uV rms at tt, 5.4 of it the resistor). |
+| Start-up 5.3 us from the 1 us ramp at tt (target 5), 4 uA branches. | With the filter shorted the core charges 10 pF through R2 = 123 kohm: τ = 1.2 us. | 12 uA branches, R2 = 37 kohm: 0.7 / 1.2 / 1.2 us at tt / ss_cold / ff_hot. |
+| Line 2.4 mV at ff_hot (target 2); L 8 instead of 4 made it 2.9; the first cascodes 4.1 to 4.8. | xm3 at 0.5 V across against xm1's 1.1 V, near triode at ff_hot (Vov ~0.4 V at 6 uA a unit of W/L 2); the first cascode bias, a 1/16-size diode, put pc at 0.1 V and the mirrors in triode. | Mirror units of W/L 8 (Vov ~0.2 V), cascodes on all three branches, bias diode a quarter unit: 0.26 / 0.24 / 0.58 mV. |
+| Line sweep at ss_cold read one point at −2.4e7 V, and neighbouring points stepped by 0.4 mV. | The default reltol of 1e-3 is 1.2 mV at vref, the size of the figure. | reltol 1e-6, vntol 1 nV in the static deck. |
