@@ -57,10 +57,27 @@ xmw kick vcore vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 p
 xms kick vcore vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk pg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
-* Output filter: 16 Mohm x 10 pF, 1 kHz, against the core's noise and supply ripple. During start-up xmbp shorts
+* Output filter: 16 Mohm x 10 pF, ~1 kHz, against the core's noise and supply ripple. During start-up xmbp shorts
 * the resistor until the timer node tb, charged by a small copy of the core current, passes ~vcore - 0.5 V, some
 * 70 to 140 us after the core starts: past the 100 us ramp, where the core is regulating only above ~1.5 V.
-xrf vcore vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=2160 $ 16 Mohm, serpentine ~50 x 30 um
+* 16 Mohm: sixteen long lvt pfets in series at Vsg = vcore (gates at vss), ~1 Mohm each in deep triode; their
+* channel noise is in the kit's model (the 2 kohm/sq poly's is not), 0.42 x 20 um each, ~200 um2 in all; well at vcore
+xrf1 vcore vss rf1 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf2 rf1 vss rf2 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf3 rf2 vss rf3 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf4 rf3 vss rf4 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf5 rf4 vss rf5 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6 rf5 vss rf6 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf7 rf6 vss rf7 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf8 rf7 vss rf8 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf9 rf8 vss rf9 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf10 rf9 vss rf10 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf11 rf10 vss rf11 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf12 rf11 vss rf12 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf13 rf12 vss rf13 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf14 rf13 vss rf14 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf15 rf14 vss rf15 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf16 rf15 vss vref vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcf vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS cap 10 pF, 1200 um2
 xmbp vref tb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass, well at vcore
 xmt1 tb1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer: ~10 nA, two long devices in series

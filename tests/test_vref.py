@@ -1,12 +1,10 @@
-"""Known-answer tests of the reference's measures (settle time, integrated noise, the filter resistor's noise, line
-spread, rejection read at a frequency) and of its decks' text."""
+"""Known-answer tests of the reference's measures (settle time, integrated noise, line
+spread, rejection read at a frequency, the filter's pole) and of its decks' text."""
 
 import numpy as np
 import pytest
 
 from sulvo.characterise import vref
-
-KT_300 = 4 * vref.BOLTZMANN * 300.0
 
 
 def approach(final, tau, start, stop, points=20001, overshoot=False):
@@ -83,32 +81,25 @@ def test_integrated_noise_missing_or_garbled_fails():
         vref.integrated_noise(f, white, 25e6, 1e4)
 
 
-def test_filter_resistor_noise_is_kt_over_c_shaped():
+def test_corner_frequency_of_an_rc():
     r, c = 16e6, 10e-12
     f = np.logspace(0, 8, 161)
     zout = r / np.sqrt(1 + (2 * np.pi * f * r * c) ** 2)
-    density = vref.resistor_noise(f, zout, 300.0)
-    assert density[0] == pytest.approx(np.sqrt(KT_300 * r), rel=1e-3)       # 4kTR below the pole
-    fc = 1 / (2 * np.pi * r * c)
-    exact = np.sqrt(KT_300 * r * fc * (np.arctan(25e6 / fc) - np.arctan(1e4 / fc)))
-    assert vref.integrated_noise(f, density, 1e4, 25e6) == pytest.approx(exact, rel=0.01)
-    # whole band: kT/C
-    assert vref.integrated_noise(f, density, 1.0, 1e8) == pytest.approx(np.sqrt(KT_300 / 4 / c), rel=0.02)
-    # twice the temperature, sqrt(2) the noise
-    assert vref.resistor_noise(f, zout, 600.0)[0] == pytest.approx(np.sqrt(2 * KT_300 * r), rel=1e-3)
+    assert vref.corner_frequency(f, zout) == pytest.approx(1 / (2 * np.pi * r * c), rel=0.01)
+    zout2 = r / np.sqrt(1 + (2 * np.pi * f * r * 2 * c) ** 2)
+    assert vref.corner_frequency(f, zout2) == pytest.approx(1 / (4 * np.pi * r * c), rel=0.01)
 
 
-def test_filter_resistor_noise_missing_or_garbled_fails():
+def test_corner_frequency_missing_or_garbled_fails():
     f = np.logspace(0, 8, 161)
-    zout = np.full_like(f, 1e6)
     with pytest.raises(ValueError):
-        vref.resistor_noise(f[f > 100], zout[f > 100], 300.0)    # no low-frequency point for R
+        vref.corner_frequency(f, np.full_like(f, 1e6))         # never falls
     with pytest.raises(ValueError):
-        vref.resistor_noise(f, -zout, 300.0)
+        vref.corner_frequency(f, -np.ones_like(f))
     with pytest.raises(ValueError):
-        vref.resistor_noise(f, zout, 0.0)
+        vref.corner_frequency(f, np.ones_like(f)[:-1])
     with pytest.raises(ValueError):
-        vref.resistor_noise(f, zout[:-1], 300.0)
+        vref.corner_frequency(f, np.where(f > 10, np.nan, 1.0))
 
 
 def test_line_spread_in_either_order_and_only_inside_the_range():

@@ -12,7 +12,6 @@ LINE_STEP = 0.01
 PSRR_AT = {"100k": 1e5, "1m": 1e6, "10m": 1e7}
 NOISE_BAND = (1e4, 25e6)
 NOISE_TABLE = (1e3, 100e6)   # .noise and output-impedance table, wider than the band
-BOLTZMANN = 1.380649e-23
 SETTLE_BAND = 0.01      # start-up: within 1 % of the final value
 RAMPS = {"1us": 1e-6, "100us": 100e-6}
 # after the ramp, past the bypass timer (~60 us at tt, longer at ss_cold) with room to show no step when it opens
@@ -68,7 +67,7 @@ def static_deck(vdd):
 
 def noise_deck(vdd):
     """Output noise of vref at vdd (the default solver: KLU breaks .noise), then the output impedance at vref from
-    a test current (zero during .noise) for the filter resistor's thermal noise, which the kit leaves out."""
+    a test current (zero during .noise): the filter's resistance and pole."""
     return "\n".join([spice.preamble(), ".option sparse  $ KLU breaks .noise", *dut_lines(f"dc {vdd:g} ac 1"),
         "iprobe vref 0 dc 0 ac 0  $ test current for the output impedance",
         ".control",
@@ -143,14 +142,19 @@ def integrated_noise(f, density, lo, hi):
     return float(np.sqrt(np.trapezoid(power * grid, np.log(grid))))
 
 
-def resistor_noise(f, zout, kelvin):
-    """Density (V/sqrt(Hz)) at vref of the filter resistor's thermal noise: its noise current 4kT/R through the
-    output impedance zout(f) (ohm). R is zout at the table's lowest frequency, where the capacitor is open
-    (the core's output resistance in series is ~1e-4 of R)."""
+def corner_frequency(f, zout):
+    """Frequency (Hz) where the output impedance has fallen to 1/sqrt(2) of its value at the table's first point
+    (the filter's pole), interpolated in log f and log z."""
     f, zout = _series(f, zout)
-    if f[0] <= 0 or f[0] > 10 or kelvin <= 0 or np.any(zout <= 0):
-        raise ValueError("the impedance table must start at 10 Hz or below, with positive values and temperature")
-    return np.sqrt(4 * BOLTZMANN * kelvin / zout[0]) * zout
+    if f[0] <= 0 or np.any(zout <= 0):
+        raise ValueError("frequencies and impedances must be positive")
+    level = zout[0] / np.sqrt(2)
+    below = np.nonzero(zout < level)[0]
+    if not len(below) or below[0] == 0:
+        raise ValueError("the impedance never falls 3 dB inside the table")
+    k = below[0]
+    share = np.log(level / zout[k - 1]) / np.log(zout[k] / zout[k - 1])
+    return float(np.exp(np.log(f[k - 1]) + share * np.log(f[k] / f[k - 1])))
 
 
 def settle_time(t, v, final, band, start):
@@ -192,18 +196,16 @@ def static(vdd=None):
 
 
 def noise(vdd=None):
-    """Output noise of vref (V rms) over NOISE_BAND: the devices' noise from .noise and the filter resistor's
-    thermal noise, added in power."""
+    """Output noise of vref (V rms) over NOISE_BAND from .noise; the filter's resistance (ohm, the output
+    impedance at 1 Hz) and pole (Hz)."""
     vdd = spice.vdd() if vdd is None else vdd
     spice.run("vref_noise", noise_deck(vdd))
     f, (density,) = columns(spice.folder() / "noise.txt", 1)
     fz, (zout,) = columns(spice.folder() / "zout.txt", 1)
     try:
-        devices = integrated_noise(f, density, *NOISE_BAND)
-        resistor = integrated_noise(fz, resistor_noise(fz, zout, spice.temp() + 273.15), *NOISE_BAND)
+        return integrated_noise(f, density, *NOISE_BAND), float(zout[0]), corner_frequency(fz, zout)
     except ValueError as err:
         raise spice.SimError(f"vref_noise: {err}")
-    return float(np.hypot(devices, resistor)), devices, resistor
 
 
 def startup(name, ramp, final, vdd=None):
@@ -223,18 +225,18 @@ def startup(name, ramp, final, vdd=None):
 def main():
     vdd = spice.vdd()
     vref, supply, startup_current, line, rejection = static(vdd)
-    spice.figure("vref.vref_v", vref)
-    spice.figure("vref.line_mv", 1e3 * line)
+    spice.figure("vref_v", vref)
+    spice.figure("line_mv", 1e3 * line)
     for name, value in rejection.items():
-        spice.figure(f"vref.psrr_{name}_db", value)
-    spice.figure("vref.power_mw", 1e3 * supply * vdd)
-    spice.figure("vref.startup_running_na", 1e9 * startup_current)
-    total, devices, resistor = noise(vdd)
-    spice.figure("vref.noise_uv_rms", 1e6 * total)
-    spice.figure("vref.noise_devices_uv_rms", 1e6 * devices)
-    spice.figure("vref.noise_filter_resistor_uv_rms", 1e6 * resistor)
+        spice.figure(f"psrr_{name}_db", value)
+    spice.figure("power_mw", 1e3 * supply * vdd)
+    spice.figure("startup_running_na", 1e9 * startup_current)
+    rms, resistance, pole = noise(vdd)
+    spice.figure("noise_uv_rms", 1e6 * rms)
+    spice.figure("filter_mohm", 1e-6 * resistance)
+    spice.figure("filter_pole_hz", pole)
     for name, ramp in RAMPS.items():
-        spice.figure(f"vref.startup_{name}_us", 1e6 * startup(name, ramp, vref, vdd))
+        spice.figure(f"startup_{name}_us", 1e6 * startup(name, ramp, vref, vdd))
 
 
 if __name__ == "__main__":
