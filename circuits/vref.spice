@@ -83,6 +83,8 @@ xmbp vref tb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 p
 xmt1 tb1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer: ~10 nA, two long devices in series
 xmt2 tb pg tb1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xct vss tb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ timer cap ~1.7 pF
+xtr tb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer held at 0 while the core is down
+xtd vss vdd tb tb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tb follows a supply dip down, to ~0.5 V
 * estimated wire loads (met1 at 0.2 fF/um)
 cw_pg pg vss 10f $ ~50 um to seven mirror gates
 cw_pc pc vss 6f $ ~30 um to three cascode gates

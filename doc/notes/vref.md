@@ -37,12 +37,17 @@ timer: ~10 nA copy of the core current charges tb (1.7 pF); the bypass opens 65 
   the chain, and the core charges the capacitor through R2 (τ ≈ 0.4 us). ~10 nA from the mirror charge tb, and
   the bypass opens 65 to 150 us after vcore is up: in the 100 us ramp at ff_hot at 91 us (vdd 1.73 V), later at
   tt and ss_cold, where the core regulates from ~1.5 V. vref moved < 0.05 mV from vcore after the bypass opened
-  in every start-up run. Timer and bypass draw nothing once tb is at vdd.
+  in every start-up run. Timer and bypass draw nothing once tb is at vdd. An nfet holds tb at 0 while `kick` is
+  high (core down), and an lvt pfet with its gate at vdd lets tb follow a supply dip down to ~vdd + 0.5 V.
 - **Area (devices, estimated).** Filter capacitor 1200 um², timer capacitor 200 um², filter chain ~200 um², ten pnp
   ~1000 um² with their rings, mirrors, cascodes and pair ~1700 um², R1 + R2 ~300 um²: about 0.005 mm² before
-  wiring. 52 devices.
+  wiring. 54 devices.
 - **Not covered.** Mismatch: the pair's offset reaches vref times R2/R1 ≈ 8 and the mirrors' through R2; no
-  mismatch samples were run. Temperature was run only at the three corners.
+  mismatch samples were run. Temperature was run only at the three corners. Supply dips (hand-run decks from the
+  1 us start-up, vdd down for 5 us with 1 us edges at 400 us): to 1.3 V and 1.0 V vref stays within 1 % at tt and
+  ss_cold and is back in 4.8 us at ff_hot (1.0 V); to 0.5 V it is back in 10.6 us at tt and 1.2 us at ff_hot, but
+  at ss_cold it drops 2 % and the timer, not reset (tb 0.95 V), leaves it to the filter's 180 us. A reset of the
+  timer by a supply-dip detector would fix it; not done.
 
 ## Figures (schematic, `make vref CORNER=c`)
 
@@ -53,16 +58,16 @@ Each corner's own process, temperature, supply and res/cap; supply through 1 ohm
 |---|---|---|---|---|
 | vref (V) | 1.1999 | 1.2017 | 1.1913 | 1.20 ± 2.5 % |
 | line, vdd 1.71 to 1.89 V (mV) | 0.26 | 0.24 | 0.58 | ≤ 2 |
-| rejection at 100 kHz / 1 MHz / 10 MHz (dB) | −89 / −79 / −76 | −91 / −80 / −76 | −87 / −77 / −75 | ≤ −40 |
+| rejection at 100 kHz / 1 MHz / 10 MHz (dB) | −88 / −78 / −76 | −89 / −78 / −76 | −88 / −78 / −75 | ≤ −40 |
 | noise 10 kHz to 25 MHz (uV rms, estimate from the kit's noise models) | 7.0 | 5.8 | 8.3 | ≤ 25 |
 | filter resistance (Mohm) / pole (Hz) | 16.5 / 979 | 18.6 / 864 | 16.1 / 1017 | |
 | power at the corner's vdd (mW) | 0.090 | 0.061 | 0.139 | ≤ 0.25 at 1.89 V, ff_hot |
 | start-up circuit running (nA) | 0.013 | 0.00002 | 1.6 | near nothing |
-| start-up, 1 us ramp: ramp end to within 1 % (us) | 0.62 | 0.72 | 1.16 | ≤ 5 |
+| start-up, 1 us ramp: ramp end to within 1 % (us) | 0.65 | 0.98 | 1.13 | ≤ 5 |
 | start-up, 100 us ramp (us) | 0 | 0 | 0 | ≤ 5 |
 
 Runs: `build/sim/vref-tt`, `build/sim/vref-ss_cold`, `build/sim/vref-ff_hot`, one corner at a time. ngspice CPU
-3.7 to 4.2 s a corner for the four decks.
+3.0 to 3.1 s a corner for the four decks.
 
 ## Measures (sulvo/characterise/vref.py)
 
