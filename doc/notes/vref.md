@@ -36,7 +36,7 @@ timer: ~10 nA copy of the core current charges tb (1.7 pF); the bypass opens 65 
   deck that holds the reference (the regulator's) counts it. While the timer node tb is low an lvt pfet shorts
   the chain, and the core charges the capacitor through R2 (τ ≈ 0.4 us). ~10 nA from the mirror charge tb, and
   the bypass opens 65 to 150 us after vcore is up: in the 100 us ramp at ff_hot at 91 us (vdd 1.73 V), later at
-  tt and ss_cold, where the core regulates from ~1.5 V. vref moved < 0.05 mV from vcore after the bypass opened
+  tt and ss_cold, where the core regulates from ~1.5 V. vref moved < 0.5 mV from vcore after the bypass opened
   in every start-up run. Timer and bypass draw nothing once tb is at vdd. An nfet holds tb at 0 while `kick` is
   high (core down), and an lvt pfet with its gate at vdd lets tb follow a supply dip down to ~vdd + 0.5 V.
 - **Area (devices, estimated).** Filter capacitor 1200 um², timer capacitor 200 um², filter chain ~200 um², ten pnp
@@ -65,9 +65,11 @@ Each corner's own process, temperature, supply and res/cap; supply through 1 ohm
 | start-up circuit running (nA) | 0.013 | 0.00002 | 1.6 | near nothing |
 | start-up, 1 us ramp: ramp end to within 1 % (us) | 0.65 | 0.98 | 1.13 | ≤ 5 |
 | start-up, 100 us ramp (us) | 0 | 0 | 0 | ≤ 5 |
+| run | `build/sim/vref-tt` | `build/sim/vref-ss_cold` | `build/sim/vref-ff_hot` | |
 
-Runs: `build/sim/vref-tt`, `build/sim/vref-ss_cold`, `build/sim/vref-ff_hot`, one corner at a time. ngspice CPU
-3.0 to 3.1 s a corner for the four decks.
+One corner at a time; ngspice CPU 3.0 to 3.1 s a corner for the four decks. Over temperature at the tt process
+(hand-run `.dc temp`, 1.80 V): 1.2014 V at −20 °C, 1.1999 V at 27 °C, 1.1905 V at 125 °C, 10.9 mV over −40 to
+125 °C (55 ppm/K box): the 1.20 V asked for sits a little under the zero-slope point at 27 °C.
 
 ## Measures (sulvo/characterise/vref.py)
 
