@@ -59,7 +59,9 @@ xmk pg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 *
 * Output filter: 16 Mohm x 10 pF, ~1 kHz, against the core's noise and supply ripple. During start-up xmbp shorts
 * the resistor until the timer node tb, charged by a small copy of the core current, passes ~vcore - 0.5 V, some
-* 70 to 140 us after the core starts: past the 100 us ramp, where the core is regulating only above ~1.5 V.
+* 40 us (ff_hot) to 290 us (ss_cold) after vcore is up: past the 100 us ramp, where the core regulates only above
+* ~1.5 V. Linear MIM capacitors on vref and tb: a MOS gate's charge is frozen by device bypass (bypass=1) while
+* these nodes creep at ~0.3 mV/us, which stalled vref 44 mV low in such a run.
 * 16 Mohm: sixteen long lvt pfets in series at Vsg = vcore (gates at vss), ~1 Mohm each in deep triode; their
 * channel noise is in the kit's model (the 2 kohm/sq poly's is not), 0.42 x 20 um each, ~200 um2 in all; well at vcore
 xrf1 vcore vss rf1 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -78,16 +80,18 @@ xrf13 rf12 vss rf13 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0
 xrf14 rf13 vss rf14 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrf15 rf14 vss rf15 vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrf16 rf15 vss vref vcore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcf vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS cap 10 pF, 1200 um2
+xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8 $ 10 pF, 5000 um2 of MIM over the core
 xmbp vref tb vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass, well at vcore
 xmt1 tb1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer: ~10 nA, two long devices in series
 xmt2 tb pg tb1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xct vss tb vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ timer cap ~1.7 pF
+xct tb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ timer cap 1.25 pF
 xtr tb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer held at 0 while the core is down
-xtd vss vdd tb tb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tb follows a supply dip down, to ~0.5 V
+xtd vss vdd tb tb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tb follows a supply dip down, to ~vdd + 0.5 V
 * estimated wire loads (met1 at 0.2 fF/um)
 cw_pg pg vss 10f $ ~50 um to seven mirror gates
 cw_pc pc vss 6f $ ~30 um to three cascode gates
+cw_tb tb vss 4f $ ~20 um
+cw_vref vref vss 6f $ ~30 um from the chain and the bypass to the cell's edge
 cw_na na vss 4f $ ~20 um
 cw_nb nb vss 4f
 cw_vcore vcore vss 8f $ ~40 um to R2, xms, xmw, xmbp and the filter

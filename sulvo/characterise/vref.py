@@ -16,7 +16,7 @@ SETTLE_BAND = 0.01      # start-up: within 1 % of the final value
 RAMPS = {"1us": 1e-6, "100us": 100e-6}
 # after the ramp: past the filter bypass's opening (65 to 220 us in; ss_cold's 100 us ramp the latest), to show that
 # vref does not step when it opens
-AFTER_RAMP = 250e-6
+AFTER_RAMP = 500e-6
 TMAX = 100e-9           # start-up step ceiling: the kick and the core settle in a few hundred ns
 FINAL_AGREE = 1e-3      # the start-up run's end against the operating point (share of vref): else not settled
 

@@ -280,7 +280,7 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 |---|---|---|
 | First core: pg at 0.44 V at 1.71 V (tt), and the filter's bypass switch let vref creep to 0.5 V in 5 us. | The kit's standard pfet needs ~1.27 V of Vsg at 4 uA (W/L 2) and its threshold is ~0.9 V: at Vsg 1.2 V the bypass conducted nanoamps. | Low-Vt pfets for the mirrors, the amplifier's load and the bypass. |
 | Two-stage amplifier (pfet pair, nfet stage into a pfet diode on pg): the core rang at ~2 MHz, the line sweep jumped to a second solution with vref at vdd − 16 mV and 3.6 mA from vdd, and at ff_hot pg (vdd − 0.45 V) had to sit above the pair's tail (VBE + 0.22 V). | The diode-loaded second stage gave the loop no dominant pole (unity gain ~30 MHz against pg's pole at ~5 MHz); a pfet pair cannot drive pg near vdd. | One stage: low-Vt nfet pair in weak inversion, pfet mirror load, output straight onto pg, whose gate load is the dominant pole. |
-| Start-up runs ended 44 mV (3.6 %) under the operating point once the filter's bypass opened. | The project's `bypass=1`: vref moves ~0.3 mV/us behind 16 Mohm, under the device-bypass tolerances, and the MOS filter capacitor kept its last evaluation. | `.option bypass=0` in the reference's decks: the run ends within 10 uV of the operating point. |
+| Start-up runs ended 44 mV (3.6 %) under the operating point once the filter's bypass opened. | The project's `bypass=1`: vref moves ~0.3 mV/us behind 16 Mohm, under the device-bypass tolerances, and the MOS filter capacitor kept its last evaluation. | `.option bypass=0` in the reference's decks: the run ends within 10 uV of the operating point; then the filter and timer capacitors made MIM (linear, never bypassed), so that the regulator's decks with bypass on settle too (within 0.1 mV at tt). |
 | Noise 28 uV rms (first core, 8 Mohm × 10 pF), then 0.6 uV after the amplifier was changed, which was too good. | First the amplifier's 2 × 4 um nfet mirror load (flicker); then the 2 kohm/sq poly's body, a behavioural resistor in the kit (its value an expression of its own voltage), which has no thermal noise in ngspice, so the 16 Mohm filter resistor's ~5 uV was missing (and would be from every deck that holds the reference). | Larger load devices, then the one-stage amplifier; core resistors on 325 ohm/sq poly (a plain model, with noise); the filter resistor first added by hand (4kT/R through the measured output impedance, 6.6 uV rms at tt), then made of sixteen 0.42 × 20 um lvt pfets in series in deep triode (16.5 Mohm at tt, 16.1 to 18.6 over the corners, ~200 um² against ~1500 of poly), whose channel noise the kit models: 7.0 uV rms at tt from `.noise` alone. |
 | Start-up 5.3 us from the 1 us ramp at tt (target 5), 4 uA branches. | With the filter shorted the core charges 10 pF through R2 = 123 kohm: τ = 1.2 us. | 12 uA branches, R2 = 37 kohm: 0.7 / 1.2 / 1.2 us at tt / ss_cold / ff_hot. |
 | Line 2.4 mV at ff_hot (target 2); L 8 instead of 4 made it 2.9; the first cascodes 4.1 to 4.8. | xm3 at 0.5 V across against xm1's 1.1 V, near triode at ff_hot (Vov ~0.4 V at 6 uA a unit of W/L 2); the first cascode bias, a 1/16-size diode, put pc at 0.1 V and the mirrors in triode. | Mirror units of W/L 8 (Vov ~0.2 V), cascodes on all three branches, bias diode a quarter unit: 0.26 / 0.24 / 0.58 mV. |

@@ -6,12 +6,12 @@ A 1.20 V bandgap for the regulators' error amplifiers: `circuits/vref.spice`, `.
 vdd ─┬──────────┬──────────┬────────────┬───────────────┐
    xm1 (3)    xm2 (3)    xm3 (3)    xmbias, xcb     xml ─ xmo    lvt pfet mirror units W/L 8, gates pg
    xc1        xc2        xc3        cascodes, gates pc    │
-    na ──┐     nb ──┐    vcore ─┬─ 16 x lvt pfet (16 Mohm) ─┬─ vref ── 10 pF nfet gate; load 50 fF + 2 gates
+    na ──┐     nb ──┐    vcore ─┬─ 16 x lvt pfet (16 Mohm) ─┬─ vref ── 10 pF MIM; load 50 fF + 2 gates
     │    │     R1 4.5k  │  R2 37k └─── xmbp (bypass, gate tb) ──┘
    Q1    │     Q2 (8)   │  Q3
          └─ xma ─ xmb ──┘  lvt nfet pair, 4 uA tail, output on pg
 start-up: vcore low -> kick (weak xmw / xms) -> xmk pulls pg down
-timer: ~10 nA copy of the core current charges tb (1.7 pF); the bypass opens 65 to 150 us after the core is up
+timer: ~10 nA copy of the core current charges tb (1.25 pF); the bypass opens 40 to 290 us after the core is up
 ```
 
 - **Core.** Current-mode PTAT: I = VT ln 8 / R1 (~12 uA a branch at tt) in three cascoded branches; na = VBE(Q1),
@@ -30,23 +30,26 @@ timer: ~10 nA copy of the core current charges tb (1.7 pF); the bypass opens 65 
   The zero state is no DC solution: the static deck's operating point starts from it (a .nodeset of the core at
   0 and pg at vdd) and ends at the running point, and both start-up runs begin with every node at 0 V.
 - **Filter.** Sixteen 0.42 × 20 um lvt pfets in series, gates at vss, in deep triode at Vsg = vcore (16.1 to
-  18.6 Mohm over the corners, ~200 um²), into 10 pF of nfet gate (12 × 10 × 10 um, 1200 um²): a pole at 860 to
-  1020 Hz against the core's noise. The kit's 2 kohm/sq poly would need ~1500 um² for the same resistance and its
+  18.6 Mohm over the corners, ~200 um²), into 10 pF of MIM (8 × 25 × 25 um, 5000 um², over the core): a pole at
+  715 to 1040 Hz against the core's noise. The capacitors on vref and tb are MIM, not MOS gates, so that a deck
+  with the project's device bypass on (the regulator's) still settles: there a MOS gate's charge is frozen while
+  the node creeps at ~0.3 mV/us (vref stalled 44 mV low); with MIM the 1 us start-up ends within 0.1 mV of the
+  operating point with bypass on. The kit's 2 kohm/sq poly would need ~1500 um² for the same resistance and its
   model has no thermal noise in ngspice (below); the pfet chain's channel noise is modelled, so `.noise` of any
   deck that holds the reference (the regulator's) counts it. While the timer node tb is low an lvt pfet shorts
   the chain, and the core charges the capacitor through R2 (τ ≈ 0.4 us). ~10 nA from the mirror charge tb, and
-  the bypass opens 65 to 150 us after vcore is up: in the 100 us ramp at ff_hot at 91 us (vdd 1.73 V), later at
-  tt and ss_cold, where the core regulates from ~1.5 V. vref moved < 0.5 mV from vcore after the bypass opened
+  the bypass opens (tb past vcore − 0.5 V) 40 to 290 us after vcore is up: in the 100 us ramp at 101 us at
+  ff_hot, 202 us at tt, 358 us at ss_cold, after the ramp's end in each (the core regulates from ~1.5 V). vref moved < 0.5 mV from vcore after the bypass opened
   in every start-up run. Timer and bypass draw nothing once tb is at vdd. An nfet holds tb at 0 while `kick` is
   high (core down), and an lvt pfet with its gate at vdd lets tb follow a supply dip down to ~vdd + 0.5 V.
-- **Area (devices, estimated).** Filter capacitor 1200 um², timer capacitor 200 um², filter chain ~200 um², ten pnp
-  ~1000 um² with their rings, mirrors, cascodes and pair ~1700 um², R1 + R2 ~300 um²: about 0.005 mm² before
-  wiring. 54 devices.
+- **Area (devices, estimated).** Filter chain ~200 um², ten pnp ~1000 um² with their rings, mirrors, cascodes and
+  pair ~1700 um², R1 + R2 ~300 um², start-up and timer ~100 um²: about 0.0035 mm² before wiring, under 5600 um²
+  of MIM (filter and timer capacitors), so about 75 × 75 um. 54 devices.
 - **Not covered.** Mismatch: the pair's offset reaches vref times R2/R1 ≈ 8 and the mirrors' through R2; no
   mismatch samples were run. Temperature was run only at the three corners. Supply dips (hand-run decks from the
-  1 us start-up, vdd down for 5 us with 1 us edges at 400 us): to 1.3 V and 1.0 V vref stays within 1 % at tt and
-  ss_cold and is back in 4.8 us at ff_hot (1.0 V); to 0.5 V it is back in 10.6 us at tt and 1.2 us at ff_hot, but
-  at ss_cold it drops 2 % and the timer, not reset (tb 0.95 V), leaves it to the filter's 180 us. A reset of the
+  1 us start-up, vdd down for 5 us with 1 us edges at 450 us): to 1.3 V and 1.0 V vref stays within 1 % at tt and
+  ss_cold and is back in 4.2 us at ff_hot (1.0 V); to 0.5 V it is back in 9.9 us at tt and 1.2 us at ff_hot, but
+  at ss_cold it drops 2.7 % and the timer, not reset (tb 0.89 V), leaves it to the filter's 220 us. A reset of the
   timer by a supply-dip detector would fix it; not done.
 
 ## Figures (schematic, `make vref CORNER=c`)
@@ -58,16 +61,16 @@ Each corner's own process, temperature, supply and res/cap; supply through 1 ohm
 |---|---|---|---|---|
 | vref (V) | 1.1999 | 1.2017 | 1.1913 | 1.20 ± 2.5 % |
 | line, vdd 1.71 to 1.89 V (mV) | 0.26 | 0.24 | 0.58 | ≤ 2 |
-| rejection at 100 kHz / 1 MHz / 10 MHz (dB) | −88 / −78 / −76 | −89 / −78 / −76 | −88 / −78 / −75 | ≤ −40 |
-| noise 10 kHz to 25 MHz (uV rms, estimate from the kit's noise models) | 7.0 | 5.8 | 8.3 | ≤ 25 |
-| filter resistance (Mohm) / pole (Hz) | 16.5 / 979 | 18.6 / 864 | 16.1 / 1017 | |
+| rejection at 100 kHz / 1 MHz / 10 MHz (dB) | −89 / −79 / −77 | −91 / −80 / −78 | −87 / −78 / −75 | ≤ −40 |
+| noise 10 kHz to 25 MHz (uV rms, estimate from the kit's noise models) | 6.4 | 4.8 | 8.4 | ≤ 25 |
+| filter resistance (Mohm) / pole (Hz) | 16.5 / 899 | 18.6 / 715 | 16.1 / 1040 | |
 | power at the corner's vdd (mW) | 0.090 | 0.061 | 0.139 | ≤ 0.25 at 1.89 V, ff_hot |
 | start-up circuit running (nA) | 0.013 | 0.00002 | 1.6 | near nothing |
-| start-up, 1 us ramp: ramp end to within 1 % (us) | 0.65 | 0.98 | 1.13 | ≤ 5 |
+| start-up, 1 us ramp: ramp end to within 1 % (us) | 1.80 | 2.43 | 1.40 | ≤ 5 |
 | start-up, 100 us ramp (us) | 0 | 0 | 0 | ≤ 5 |
 | run | `build/sim/vref-tt` | `build/sim/vref-ss_cold` | `build/sim/vref-ff_hot` | |
 
-One corner at a time; ngspice CPU 3.0 to 3.1 s a corner for the four decks. Over temperature at the tt process
+One corner at a time; ngspice CPU 4.1 to 5.1 s a corner for the four decks. Over temperature at the tt process
 (hand-run `.dc temp`, 1.80 V): 1.2014 V at −20 °C, 1.1999 V at 27 °C, 1.1905 V at 125 °C, 10.9 mV over −40 to
 125 °C (55 ppm/K box): the 1.20 V asked for sits a little under the zero-slope point at 27 °C.
 
@@ -81,10 +84,10 @@ One corner at a time; ngspice CPU 3.0 to 3.1 s a corner for the four decks. Over
   behavioural resistor (its value an expression of its own voltage) and has no noise in ngspice: the reference
   holds none, and its core resistors are 325 ohm/sq poly, whose model carries thermal noise.
 - Start-up decks: vdd from 0 to the corner's vdd in 1 us and in 100 us through 1 ohm, `uic` with every node at
-  0 V, 250 us past the ramp; the time from the ramp's end to vref within 1 % of the operating point, to the end
+  0 V, 500 us past the ramp (past the bypass's opening at every corner); the time from the ramp's end to vref within 1 % of the operating point, to the end
   of the run; a run that ends more than 0.1 % from the operating point fails.
-- Device bypass is off in these decks: with the project's `bypass=1` the MOS filter capacitor kept its last
-  evaluation while vref crept at ~0.3 mV/us, and the start-up runs ended 44 mV low.
+- Device bypass is off in these decks (with MOS filter capacitors and `bypass=1`, the start-up runs ended 44 mV
+  low; the capacitors are now MIM, above).
 - A deck rerun by hand needs the run folder's `.spiceinit` (`ngbehavior=hsa`): without it the kit's sizes are
   read in metres and the noise came out 50 times lower.
 - For the regulator's bench: `load_lines()` (the reference's own load), `static()`, `noise()` and `startup()` run
