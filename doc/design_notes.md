@@ -286,3 +286,4 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Line 2.4 mV at ff_hot (target 2); L 8 instead of 4 made it 2.9; the first cascodes 4.1 to 4.8. | xm3 at 0.5 V across against xm1's 1.1 V, near triode at ff_hot (Vov ~0.4 V at 6 uA a unit of W/L 2); the first cascode bias, a 1/16-size diode, put pc at 0.1 V and the mirrors in triode. | Mirror units of W/L 8 (Vov ~0.2 V), cascodes on all three branches, bias diode a quarter unit: 0.26 / 0.24 / 0.58 mV. |
 | Line sweep at ss_cold read one point at −2.4e7 V, and neighbouring points stepped by 0.4 mV. | The default reltol of 1e-3 is 1.2 mV at vref, the size of the figure. | reltol 1e-6, vntol 1 nV in the static deck. |
 | After a 5 us supply dip to 0.5 V, vref took the filter's time constant (~180 us) to return at ss_cold, ~11 us at tt (hand-run decks). | The bypass timer tb stayed high (0.95 V at ss_cold): nothing reset it while vdd was low; the core's own start-up kick does not fire at 0.5 V. | tb held at 0 while the kick is high and pulled down with vdd by an lvt pfet (1.2 us at ff_hot, 10.6 at tt); ss_cold open: a timer reset from a supply-dip detector, not done. |
+| vref's spread over ten mismatch samples at tt (hand-run): σ 12.2 mV. | The low-Vt pfet's threshold mismatch (10.9 mV·um, twice the standard pfet's) in the 32 × 4 um mirror units and the 16 × 4 um load, the 40 × 2 um low-Vt nfet pair (times R2/R1 ≈ 8), the 1.41 um resistors. | Mirror units 48 × 6, pair 80 × 2, load 32 × 8, resistors 2.85 um: σ 7.7 mV. An 80 × 4 um pair was tried and dropped: its gate load hung the start 30 us at vcore ~0.6 V. |
