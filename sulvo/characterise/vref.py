@@ -36,7 +36,8 @@ def dut_lines(supply):
         + load_lines()
 
 
-# the start-up's weak pull-up, the one start-up device that carries current once the core runs
+# the start-up's weak pull-up, the one start-up device that carries current once the core runs (a schematic
+# device name: an extracted cell renumbers its devices)
 STARTUP_DEVICE = "@m.xref.xmw.msky130_fd_pr__pfet_01v8"
 # the zero state: core off (no current, pg at vdd), filter empty; the operating point starts from it
 ZERO_STATE = ("vref", "xref.vcore", "xref.na", "xref.nb", "xref.nr", "xref.tail", "xref.tb")

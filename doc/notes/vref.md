@@ -41,20 +41,20 @@ timer: ~10 nA copy of the core current charges tb (1.25 pF); the bypass opens 45
   deck that holds the reference (the regulator's) counts it. While the timer node tb is low an lvt pfet shorts
   the chain, and the core charges the capacitor through R2 (τ ≈ 0.4 us). ~10 nA from the mirror charge tb, and
   the bypass opens (tb past vcore − 0.5 V) 45 to 265 us after vcore is up: in the 100 us ramp at 105 us at
-  ff_hot, 190 us at tt, 309 us at ss_cold, after the ramp's end in each (the core regulates from ~1.5 V). vref moved < 0.5 mV from vcore after the bypass opened
-  in every start-up run. Timer and bypass draw nothing once tb is at vdd. An nfet holds tb at 0 while `kick` is
+  ff_hot, 190 us at tt, 309 us at ss_cold, after the ramp's end in each (the core regulates from ~1.5 V). vref
+  moved < 0.5 mV from vcore after the bypass opened in every start-up run. Timer and bypass draw nothing once tb is at vdd. An nfet holds tb at 0 while `kick` is
   high (core down), and an lvt pfet with its gate at vdd lets tb follow a supply dip down to ~vdd + 0.5 V.
 - **Area (devices, estimated).** Filter chain ~200 um², ten pnp ~1000 um² with their rings, mirrors (2600 um²),
   cascodes, pair and load ~1900 um², R1 + R2 ~1100 um², start-up and timer ~100 um²: about 0.007 mm² before
   wiring, with 5600 um² of MIM (filter and timer capacitors) over it, so about 90 × 90 um. 54 devices.
 - **Mismatch (estimate, hand-run).** Ten samples at tt (the kit's mismatch models on, seeds 1 to 10, 1 us
   start-up decks): vref 1.1977 V mean, σ 7.7 mV (0.64 %), start-up 1.23 to 1.77 us. It was 12.2 mV with the first
-  sizes (mirror units 32 × 4, pair 40 × 2, load 16 × 4, resistors 1.41 um); with each device type's mismatch
-  switched off in turn, the low-Vt pfets (10.9 mV·um, the mirrors and the pair's load) and the low-Vt nfet pair
-  were about 5.5 mV each and the resistors 2.9 mV. The bench runs no mismatch; a trim or a larger core would be the
-  next lever.
-- **Not covered.** Temperature only at the three corners (and the tt sweep below). Supply dips (hand-run decks from the
-  1 us start-up, vdd down for 5 us with 1 us edges at 450 us): to 1.3 V and 1.0 V vref stays within 1 % at tt and
+  sizes (mirror units 32 × 4, pair 40 × 2, load 16 × 4, resistors 1.41 um). At the present sizes, with each device
+  type's mismatch switched off in turn: the low-Vt pfets (10.9 mV·um; mirrors and the pair's load) 5.8 mV, the
+  low-Vt nfet pair 5.4 mV, the resistors 2.9 mV, the pnp none. The bench runs no mismatch; a trim or a larger
+  core would be the next lever.
+- **Not covered.** Temperature only at the three corners (and the tt sweep below). Supply dips (hand-run decks
+  from the 1 us start-up, vdd down for 5 us with 1 us edges at 450 us): to 1.3 V and 1.0 V vref stays within 1 % at tt and
   ss_cold and is back in 4.2 us at ff_hot (1.0 V); to 0.5 V it is back in 9.4 us at tt and 1.2 us at ff_hot, but
   at ss_cold it drops 2.3 % and the timer, not reset (tb 0.92 V), leaves it to the filter's 220 us. A reset of the
   timer by a supply-dip detector would fix it; not done.
@@ -91,8 +91,9 @@ One corner at a time; ngspice CPU 3.3 to 5.0 s a corner for the four decks. Over
   behavioural resistor (its value an expression of its own voltage) and has no noise in ngspice: the reference
   holds none, and its core resistors are 325 ohm/sq poly, whose model carries thermal noise.
 - Start-up decks: vdd from 0 to the corner's vdd in 1 us and in 100 us through 1 ohm, `uic` with every node at
-  0 V, 500 us past the ramp (past the bypass's opening at every corner); the time from the ramp's end to vref within 1 % of the operating point, to the end
-  of the run; a run that ends more than 0.1 % from the operating point fails.
+  0 V, 500 us past the ramp (past the bypass's opening at every corner); the time from the ramp's end to vref
+  within 1 % of the operating point, to the end of the run; a run that ends more than 0.1 % from the operating
+  point fails.
 - Device bypass is off in these decks (with MOS filter capacitors and `bypass=1`, the start-up runs ended 44 mV
   low; the capacitors are now MIM, above).
 - A deck rerun by hand needs the run folder's `.spiceinit` (`ngbehavior=hsa`): without it the kit's sizes are
