@@ -36,8 +36,8 @@ timer: ~10 nA copy of the core current charges tb (1.25 pF); the bypass opens 45
   715 to 1040 Hz against the core's noise. The capacitors on vref and tb are MIM, not MOS gates, so that a deck
   with the project's device bypass on (the regulator's) still settles: there a MOS gate's charge is frozen while
   the node creeps at ~0.3 mV/us (vref stalled 44 mV low); with MIM both start-up runs end within 0.05 mV of the
-  operating point with bypass on, at all three corners (hand-run). The kit's 2 kohm/sq poly would need ~1500 um² for the same resistance and its
-  model has no thermal noise in ngspice (below); the pfet chain's channel noise is modelled, so `.noise` of any
+  operating point with bypass on, at all three corners (hand-run). The kit's 2 kohm/sq poly would need
+  ~1500 um² for the same resistance and its model has no thermal noise in ngspice (below); the pfet chain's channel noise is modelled, so `.noise` of any
   deck that holds the reference (the regulator's) counts it. While the timer node tb is low an lvt pfet shorts
   the chain, and the core charges the capacitor through R2 (τ ≈ 0.4 us). ~10 nA from the mirror charge tb, and
   the bypass opens (tb past vcore − 0.5 V) 45 to 265 us after vcore is up: in the 100 us ramp at 105 us at
