@@ -77,7 +77,7 @@ Each corner's own process, temperature, supply and res/cap; supply through 1 ohm
 | start-up, 100 us ramp (us) | 0 | 0 | 0 | ≤ 5 |
 | run | `build/sim/vref-tt` | `build/sim/vref-ss_cold` | `build/sim/vref-ff_hot` | |
 
-One corner at a time; ngspice CPU 3.3 to 5.0 s a corner for the four decks. Over temperature at the tt process
+One corner at a time; ngspice CPU 3.3 to 5.1 s a corner for the four decks. Over temperature at the tt process
 (hand-run `.dc temp`, 1.80 V): 1.2020 V at −30 °C, 1.2001 V at 27 °C, 1.1899 V at 125 °C, 12.1 mV over −40 to
 125 °C (61 ppm/K box): the 1.20 V asked for sits a little under the zero-slope point at 27 °C.
 
