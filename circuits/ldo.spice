@@ -45,15 +45,17 @@ xrd1 fb d1 vss sky130_fd_pr__res_xhigh_po w=1 l=3
 xrd2 d1 d2 vss sky130_fd_pr__res_xhigh_po w=1 l=3
 xrd3 d2 d3 vss sky130_fd_pr__res_xhigh_po w=1 l=3
 xrd4 d3 vss vss sky130_fd_pr__res_xhigh_po w=1 l=3
-* decoupling, 2 x 0.1 mm2: thin-oxide NMOS capacitors (1.5 V on the gate, ~0.85 pF a 10 x 10 um unit) under MIM
-* of the same footprint (~0.2 pF a unit). Half straight on vout (~1.05 nF); half (~1.05 nF) through xrdamp, whose
-* ~10 Ohm damps the resonance of the loop (its integrating gate against the output capacitance) near 4 MHz.
-* Rejection at 10 MHz is this capacitance against the pass device's gds (~0.5 mS at 3 mA).
-xdec1 vss vout vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1000
-xmim1 vout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1000
-xrdamp vout damp sky130_fd_pr__res_generic_po w=10 l=2
-xdec2 vss damp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1000
-xmim2 damp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1000
+* decoupling, 0.2 mm2: thin-oxide NMOS capacitors (1.5 V on the gate, ~0.78 pF a 10 x 10 um unit) under MIM of
+* the same footprint (~0.2 pF a unit). ~150 pF straight on vout takes the ring's edges; ~1.8 nF through xrdamp
+* (~30 Ohm) sets the loop's output node resistive above ~3 MHz, below the loop's crossover (~4 MHz), for a phase
+* margin of ~50 deg: straight on vout, 2 nF against the gate's integrator rang near 4 MHz (13 deg of margin).
+* Above the crossover, rejection is this branch and the ring's own conductance against the pass device's gds and
+* drain junction (~0.75 mS at 2.6 mA): 10 MHz asks ~75 mS, 1/xrdamp gives ~33.
+xdec1 vss vout vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=150
+xmim1 vout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=150
+xrdamp vout damp sky130_fd_pr__res_generic_po w=1.6 l=1
+xdec2 vss damp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1850
+xmim2 damp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1850
 * wire: the gate's run along the pass device (~250 um of met2), vout's strap to the ring (~1 mm of met3/met4)
 cw_gate gate vss 50f
 cw_vout vout vss 200f

@@ -1,0 +1,32 @@
+* LDO bench, small signal: operating point, line sweep, supply rejection (.ac) and output noise (.noise)
+* include
+.include "@header@"
+.include "@cells@"
+* options
+.option sparse  $ KLU breaks .noise
+* sources
+* supply: the corner's vdd through 0.1 Ohm of bond wire and pad; the transfer is taken from the cell's vdd pin
+vsup vin 0 dc @vdd@ ac 1
+rsup vin vdd 0.1
+@reference@
+* block and load
+xldo vref vout vdd 0 ldo
+* the ring's measured small-signal load at this corner: I0 at 1.50 V and G = dI/dV (a linear bench element)
+bload vout 0 I={@i0@ + @g@ * (v(vout) - 1.5)}
+* analysis and measures
+.control
+set wr_singlescale
+op
+print v(vout) v(vref) i(vsup)
+let q_vdd = -i(vsup)
+print q_vdd
+dc vsup @line_low@ @line_high@ 0.005
+wrdata @data_line@ v(vdd) v(vout)
+ac dec 50 1k 100meg
+let rejection = v(vout) / v(vdd)
+wrdata @data_ac@ mag(rejection)
+noise v(vout) vsup dec 50 @noise_low@ @noise_high@
+setplot noise1
+wrdata @data_noise@ onoise_spectrum
+.endc
+.end
