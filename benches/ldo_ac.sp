@@ -1,4 +1,4 @@
-* LDO bench, small signal: operating point, line sweep, supply rejection (.ac) and output noise (.noise)
+* LDO bench, small signal: operating point, supply rejection (.ac) and output noise (.noise)
 * include
 .include "@header@"
 .include "@cells@"
@@ -20,8 +20,6 @@ op
 print v(vout) v(vref) i(vsup)
 let q_vdd = -i(vsup)
 print q_vdd
-dc vsup @line_low@ @line_high@ 0.005
-wrdata @data_line@ v(vdd) v(vout)
 ac dec 50 1k 100meg
 let rejection = v(vout) / v(vdd)
 wrdata @data_ac@ mag(rejection)

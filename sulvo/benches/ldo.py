@@ -2,9 +2,10 @@
 
 The ring's load: one transient of three DCO instances, each on a stiff bench rail (code 0/0 at 1.50 and 1.51 V,
 511/255 at 1.50 V), gives its average current over whole periods and dI/dV. Then, with that load, one deck takes
-the operating point, the line sweep, the supply rejection (.ac) and the output noise (.noise), and one transient
-the start-up from a 1 us vdd ramp and the load steps between the two codes' currents.
-Decks: benches/ldo_load.sp, benches/ldo_ac.sp, benches/ldo_tran.sp.
+the operating point, the supply rejection (.ac) and the output noise (.noise), one transient the line regulation
+(vdd held at levels over 1.71 to 1.89 V), and one the start-up from a 1 us vdd ramp and the load steps between
+the two codes' currents.
+Decks: benches/ldo_load.sp, benches/ldo_ac.sp, benches/ldo_line.sp, benches/ldo_tran.sp.
 """
 
 from concurrent.futures import ThreadPoolExecutor
@@ -23,7 +24,12 @@ LOAD_STOP = 50e-9           # five whole periods at 511/255 (~207 MHz at tt on 1
 LOAD_TMAX = 12e-12          # T/80 at 0/0 on 1.50 V (~1 GHz)
 CKV_LEVEL = 0.75            # ckv's rising crossings: mid-rail of 1.50 V, inside a vdd-level swing too
 LINE = (1.71, 1.89)         # vdd range of the line regulation
-LINE_SWEEP = (1.70, 1.90)   # the source's sweep: vdd at the pin lies 0.1 Ohm x I below it
+# the line staircase's source levels: vdd at the pin lies 0.1 Ohm x I (~0.3 mV) below them, so the ends reach
+# past the range; the first held 3 ms (the reference's filter bypass lets go ~0.1 ms after power-up), the rest
+# 1.5 ms each (its filter, ~0.5 ms), each read over its last 50 us
+LINE_LEVELS = (1.709, 1.755, 1.80, 1.845, 1.891)
+LINE_FIRST, LINE_HOLD, LINE_READ, LINE_EDGE = 3e-3, 1.5e-3, 50e-6, 1e-6
+LINE_TMAX = 2e-6
 REJECTION_AT = {"psrr_100k_db": 1e5, "psrr_1m_db": 1e6, "psrr_10m_db": 1e7}
 NOISE_BAND = (1e4, 25e6)
 NOISE_SWEEP = (1e4, 30e6)    # 50 points a decade from 10 kHz stop short of 25 MHz: swept past it
@@ -37,7 +43,7 @@ TRAN_TMAX = 5e-9
 # The reference: the bench drives vref from a 1.20 V source through 20 kOhm of kit poly and 10 pF of MIM (a bench
 # stimulus, the reference cell's output filter in size: high impedance behind ~10 pF) while STAND_IN is set;
 # otherwise the reference cell itself, on the same vdd.
-STAND_IN = True
+STAND_IN = False
 # The DCO's ports: today's cell (codes, ckv, vdd, vss) has all of itself on the rail; the redesigned one
 # (codes, ckv, vdd_dco, vdd, vss) has only the ring there and its drivers and ckv stage on vdd.
 DCO_SPLIT_RAIL = False
@@ -90,10 +96,39 @@ def ring_load():
             for case, _, _ in LOAD_CASES}
 
 
+def line_points():
+    """PWL of the line staircase and the end of each level's hold (s)."""
+    points, ends, t = [(0.0, 0.0), (RAMP, LINE_LEVELS[0])], [], RAMP + LINE_FIRST
+    ends.append(t)
+    for level in LINE_LEVELS[1:]:
+        points += [(t, points[-1][1]), (t + LINE_EDGE, level)]
+        t += LINE_EDGE + LINE_HOLD
+        ends.append(t)
+    points.append((t + LINE_EDGE, LINE_LEVELS[-1]))
+    return " ".join(f"{x:.9g} {v:g}" for x, v in points), ends
+
+
+def line_deck(i0, g):
+    levels, ends = line_points()
+    return spice.template("ldo_line", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
+                          hold=f"{LINE_HOLD:g}", levels=levels, reference=reference_lines(RAMP), i0=f"{i0:.6g}",
+                          g=f"{g:.6g}", tstep="1u", stop=f"{ends[-1]:.9g}", tmax=f"{LINE_TMAX:g}",
+                          data="ldo_line.dat")
+
+
+def line_regulation(i0, g):
+    """max - min of vout (V) over vdd from 1.71 to 1.89 V, from the staircase's held levels."""
+    spice.run("ldo_line", line_deck(i0, g))
+    t, w = spice.waves(spice.folder() / "ldo_line.dat", ["vdd", "vout", "vref"])
+    _, ends = line_points()
+    vdd = ldo.held_values(t, w["vdd"], ends, LINE_READ)
+    vout = ldo.held_values(t, w["vout"], ends, LINE_READ)
+    return ldo.line_regulation(vdd, vout, *LINE)
+
+
 def ac_deck(i0, g):
     return spice.template("ldo_ac", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
                           vdd=f"{spice.vdd():g}", reference=reference_lines(), i0=f"{i0:.6g}", g=f"{g:.6g}",
-                          line_low=f"{LINE_SWEEP[0]:g}", line_high=f"{LINE_SWEEP[1]:g}", data_line="ldo_line.dat",
                           data_ac="ldo_ac.dat", noise_low=f"{NOISE_SWEEP[0]:g}", noise_high=f"{NOISE_SWEEP[1]:g}",
                           data_noise="ldo_noise.dat")
 
@@ -117,15 +152,13 @@ def tran_deck(i_fast, i_slow, g):
 
 
 def small_signal(i0, g):
-    """Operating point, line regulation, rejection, noise: {figure: value}."""
+    """Operating point, rejection, noise: {figure: value}."""
     log = spice.run("ldo_ac", ac_deck(i0, g), measures=("v(vout)", "v(vref)", "q_vdd"))
     folder = spice.folder()
-    sweep, line = spice.waves(folder / "ldo_line.dat", ["vdd", "vout"])   # the source's sweep, the pin's vdd
     f, ac = spice.waves(folder / "ldo_ac.dat", ["rejection"])
     fn, noise = spice.waves(folder / "ldo_noise.dat", ["onoise"])
     vdd = spice.vdd()
     figures = {"vout_v": spice.measure(log, "v(vout)"), "vref_v": spice.measure(log, "v(vref)"),
-               "line_regulation_mv": 1e3 * ldo.line_regulation(line["vdd"], line["vout"], *LINE),
                "noise_uv_rms": 1e6 * ldo.noise_rms(fn, noise["onoise"], *NOISE_BAND),
                "quiescent_mw": 1e3 * vdd * (spice.measure(log, "q_vdd") - (i0 + g * (spice.measure(log, "v(vout)")
                                                                                      - RAIL)))}
@@ -148,16 +181,19 @@ def transients(i_fast, i_slow, g):
 def decks():
     """The load deck, and the small-signal and transient decks at a nominal load (3 mA, 6 mS; 511/255 at 2.9 mA):
     the bench's own follow the load deck's currents."""
-    return [("ldo_load", load_deck()), ("ldo_ac", ac_deck(3e-3, 6e-3)), ("ldo_tran", tran_deck(3e-3, 2.9e-3, 6e-3))]
+    return [("ldo_load", load_deck()), ("ldo_ac", ac_deck(3e-3, 6e-3)), ("ldo_line", line_deck(3e-3, 6e-3)),
+            ("ldo_tran", tran_deck(3e-3, 2.9e-3, 6e-3))]
 
 
 def main():
     currents = ring_load()
     i0, g = ldo.small_signal_load(currents["fast"], currents["fast_up"], RAIL, RAIL + RAIL_STEP)
-    with ThreadPoolExecutor(2) as pool:                       # the two decks at once: half the wall time
+    with ThreadPoolExecutor(3) as pool:                       # the three decks at once: a third of the wall time
         small = pool.submit(small_signal, i0, g)
+        line = pool.submit(line_regulation, i0, g)
         tran = pool.submit(transients, i0, currents["slow"], g)
         figures = small.result()
+        figures["line_regulation_mv"] = 1e3 * line.result()
         startup, settle = tran.result()
     spice.figure("load_ma", i0 * 1e3)
     spice.figure("load_ms", g * 1e3)

@@ -54,6 +54,18 @@ def small_signal_load(i_low, i_high, v_low, v_high):
     return i_low, conductance
 
 
+def held_values(t, v, ends, span):
+    """Mean of v over the last span (s) before each of ends: the settled value of each level of a staircase."""
+    t, v = _curve(t, v, "staircase")
+    found = []
+    for end in ends:
+        inside = (t >= end - span) & (t <= end)
+        if end > t[-1] or np.count_nonzero(inside) < 3:
+            raise ValueError(f"fewer than 3 points in the {span:.3g} s before {end:.6g} s")
+        found.append(float(np.mean(v[inside])))
+    return np.array(found)
+
+
 def line_regulation(vdd, vout, low, high):
     """max - min of vout (V) over vdd from low to high; the sweep must cover that range."""
     vdd, vout = _curve(vdd, vout, "line sweep")
