@@ -11,8 +11,9 @@ rsup vin vdd 0.1
 @reference@
 * block and load
 xldo vref vout vdd 0 ldo
-* the ring's measured small-signal load at this corner: I0 at 1.50 V and G = dI/dV (a linear bench element)
-bload vout 0 I={@i0@ + @g@ * (v(vout) - 1.5)}
+* the ring's measured small-signal load at this corner: I0 at 1.50 V and G = dI/dV (a linear bench element; held
+* at 0 A below ~1 V, where it would source current, so no operating point has the load holding vout up)
+bload vout 0 I={max(@i0@ + @g@ * (v(vout) - 1.5), 0)}
 * analysis and measures
 .control
 set wr_singlescale

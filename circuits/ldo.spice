@@ -5,29 +5,32 @@
 .subckt ldo vref vout vdd vss
 * reference hold: the reference may be high-impedance (~10 pF behind megohms), and the pair's gate-drain
 * capacitance couples the amplifier output's vdd ripple into its gate (~24 fF: -52 dB at vout against 10 pF
-* alone); ~19 pF more on vrf (MOS, 2400 um2) takes that to about -60 dB. xrvf (10 kOhm) keeps the reference's
-* own node apart from it (tau 0.2 us).
-xrvf vref vrf vss sky130_fd_pr__res_xhigh_po w=1 l=5
-xcvf vss vrf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24
-* bias: vrf across xrbias sets ~7 uA in xnb (1.2 V less its Vgs over ~25 kOhm), mirrored by the LVT pair
+* alone); ~19 pF more on vref (MOS, 2400 um2) takes that to about -60 dB. Straight on the pin: a resistor in front
+* of it put its kT/C (~17 uV at vout, 10 kOhm) inside the noise band.
+xcvf vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24
+* bias: vref across xrbias sets ~7 uA in xnb (1.2 V less its Vgs over ~25 kOhm), mirrored by the LVT pair
 * xpb/xpc (std PMOS needs ~1.5 V of Vsg at ss_cold, which left xnb in triode) into xnc, the tail's reference.
 * With vref at 0 V nothing conducts and the mirror load holds the pass gate at vdd: vout rises with vref.
-xnb nbd vrf nbs vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long: current set by xrbias, not by vdd
+xnb nbd vref nbs vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long: current set by xrbias, not by vdd
 xrbias nbs vss vss sky130_fd_pr__res_xhigh_po w=1 l=12
 xpb nbd nbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpc nbt nbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnc nbt nbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * error amplifier. Tail 40 x the bias: ~290 uA at tt, gm ~4 mS in weak inversion, which with the pass gate's
-* ~60 pF sets the loop's reach at 1 MHz.
+* ~80 pF sets the loop's reach at 1 MHz.
 xnt tail nbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40
 * Input pair thick oxide: its ~1 V of Vgs puts the tail low enough that the pair stays saturated with the pass
 * gate at 0.52 V (ss_cold, 10 mA; the std pass device needs ~1.15 V of Vsg there). 2 um long for gds and flicker.
 xn1 md fb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8  $ feedback: mirror side
-xn2 gate vrf tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8  $ reference: output side
+xn2 gate vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8  $ reference: output side
 * mirror load: the pass device's own type, at its current density at ~3 mA (400 um at ~145 uA against 12000 um),
-* so md sits where the gate does, both pair drains move alike with vdd and the pair's gds imbalance cancels
-xp1 md md vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=80
-xp2 gate md vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=80
+* so md sits near the gate (below it by the ~75 mV across xrs), both pair drains move alike with vdd and the pair's gds
+* imbalance cancels. xrs1/xrs2 (~525 Ohm, 2 x gm^-1) degenerate the mirror: its thermal noise was half the
+* output noise (52 uV at ff_hot without, 47 uV with)
+xp1 md md s1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=80
+xp2 gate md s2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=80
+xrs1 vdd s1 vss sky130_fd_pr__res_high_po w=2 l=2
+xrs2 vdd s2 vss sky130_fd_pr__res_high_po w=2 l=2
 * ripple feed-forward: with vdd moving, md lags it by jw xcff / gm(xp1), so xp2 pushes jw xcff vdd into the gate:
 * the current the pass device's gate-drain capacitance (~3 pF at 12000 um) draws from the gate toward the quiet
 * vout, which the amplifier would otherwise supply from an error at its input. 1.35 pF (MIM 26 x 26 um) is the
@@ -35,9 +38,10 @@ xp2 gate md vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 xcff md vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 * pass device: 12000 um at 0.5 um, saturated with 0.21 V across it at 10 mA (ss_cold, 1.71 V; Vdsat 0.12 V)
 xpass vout gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1500
-* gate to vdd: a PMOS capacitor in the pass device's well (2000 um2, ~17 pF); holds the gate to vdd above the
-* amplifier's band, so less of the ripple reaches the pass device's Vsg through the gate's coupling to vout
-xcgv vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20
+* gate to vdd: a PMOS capacitor in the pass device's well (4000 um2, ~34 pF); holds the gate to vdd above the
+* amplifier's band, and with the pass device's own ~45 pF sets the loop's reach: 17 pF put the output noise at
+* 53 uV at ff_hot, 34 pF at 50 uV for 2 dB less rejection at 1 MHz
+xcgv vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
 * divider: one unit over four of the same kit poly (~6 kOhm each, 50 uA): the ratio is the units' (1.25); the
 * low total keeps its thermal noise at vout ~11 nV/rtHz
 xrt vout fb vss sky130_fd_pr__res_xhigh_po w=1 l=3

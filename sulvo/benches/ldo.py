@@ -19,8 +19,10 @@ RAIL = 1.50                 # vdd_dco, nominal
 RAIL_STEP = 0.01            # the second rail voltage, for dI/dV
 CODE_FAST, CODE_SLOW = (0, 0), (511, 255)
 LOAD_RAMP = 5e-9            # the rails' and vdd's ramp in the load deck: the rings start from it
-LOAD_START = 25e-9          # averaging from here: 0/0 agreed to 0.03 % from 30 and 60 ns (today's DCO, tt)
-LOAD_STOP = 50e-9           # five whole periods at 511/255 (~207 MHz at tt on 1.50 V)
+# averaging from here: at 0/0 the off bits' drains recover from the ramp (0/0 agreed to 0.03 % from 30 and 60 ns,
+# today's DCO, tt); at 511/255 every bit is on and nothing recovers
+LOAD_START = {"fast": 25e-9, "fast_up": 25e-9, "slow": 12e-9}
+LOAD_STOP = 60e-9           # six whole periods at 511/255 at ss_cold
 LOAD_TMAX = 12e-12          # T/80 at 0/0 on 1.50 V (~1 GHz)
 CKV_LEVEL = 0.75            # ckv's rising crossings: mid-rail of 1.50 V, inside a vdd-level swing too
 LINE = (1.71, 1.89)         # vdd range of the line regulation
@@ -92,7 +94,7 @@ def ring_load():
     spice.run("ldo_load", load_deck())
     names = [f"{kind}_{case}" for case, _, _ in LOAD_CASES for kind in ("ck", "i")]
     t, w = spice.waves(spice.folder() / "ldo_load.dat", names)
-    return {case: ldo.ring_current(t, w[f"i_{case}"], w[f"ck_{case}"], CKV_LEVEL, LOAD_START)
+    return {case: ldo.ring_current(t, w[f"i_{case}"], w[f"ck_{case}"], CKV_LEVEL, LOAD_START[case])
             for case, _, _ in LOAD_CASES}
 
 
