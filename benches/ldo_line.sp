@@ -24,5 +24,8 @@ bload vout 0 I={max(@i0@ + @g@ * (v(vout) - 1.5), 0)}
 set wr_singlescale
 run
 wrdata @data@ v(vdd) v(vout) v(vref)
+* every node at the last point (the reference's filter bypass long let go), for the small-signal deck's
+* operating point
+write @state@
 .endc
 .end

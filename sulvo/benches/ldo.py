@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from sulvo import spice
-from sulvo.characterise import ldo
+from sulvo.characterise import dco, ldo
 
 RAIL = 1.50                 # vdd_dco, nominal
 RAIL_STEP = 0.01            # the second rail voltage, for dI/dV
@@ -115,22 +115,30 @@ def line_deck(i0, g):
     return spice.template("ldo_line", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
                           hold=f"{LINE_HOLD:g}", levels=levels, reference=reference_lines(RAMP), i0=f"{i0:.6g}",
                           g=f"{g:.6g}", tstep="1u", stop=f"{ends[-1]:.9g}", tmax=f"{LINE_TMAX:g}",
-                          data="ldo_line.dat")
+                          data="ldo_line.dat", state="ldo_line_state.raw")
 
 
 def line_regulation(i0, g):
-    """max - min of vout (V) over vdd from 1.71 to 1.89 V, from the staircase's held levels."""
+    """max - min of vout (V) over vdd from 1.71 to 1.89 V, from the staircase's held levels; and every node's
+    voltage at the end ({node: V})."""
     spice.run("ldo_line", line_deck(i0, g))
+    _, volts = dco.read_state(spice.folder() / "ldo_line_state.raw")
     t, w = spice.waves(spice.folder() / "ldo_line.dat", ["vdd", "vout", "vref"])
     _, ends = line_points()
     vdd = ldo.held_values(t, w["vdd"], ends, LINE_READ)
     vout = ldo.held_values(t, w["vout"], ends, LINE_READ)
-    return ldo.line_regulation(vdd, vout, *LINE)
+    return ldo.line_regulation(vdd, vout, *LINE), volts
 
 
-def ac_deck(i0, g):
+def nodeset_lines(volts):
+    """.nodeset lines from {node: V} (a transient's last point), the load's own source node left out."""
+    return "".join(f".nodeset v({node})={value:.9g}\n" for node, value in volts.items() if node not in ("iset", "vin"))
+
+
+def ac_deck(i0, g, volts=None):
     return spice.template("ldo_ac", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
                           vdd=f"{spice.vdd():g}", reference=reference_lines(), i0=f"{i0:.6g}", g=f"{g:.6g}",
+                          nodeset=nodeset_lines(volts or {}),
                           data_ac="ldo_ac.dat", noise_low=f"{NOISE_SWEEP[0]:g}", noise_high=f"{NOISE_SWEEP[1]:g}",
                           data_noise="ldo_noise.dat")
 
@@ -153,9 +161,9 @@ def tran_deck(i_fast, i_slow, g):
                           tmax=f"{TRAN_TMAX:.4g}", data="ldo_tran.dat")
 
 
-def small_signal(i0, g):
-    """Operating point, rejection, noise: {figure: value}."""
-    log = spice.run("ldo_ac", ac_deck(i0, g), measures=("v(vout)", "v(vref)", "q_vdd"))
+def small_signal(i0, g, volts):
+    """Operating point (from the node voltages volts), rejection, noise: {figure: value}."""
+    log = spice.run("ldo_ac", ac_deck(i0, g, volts), measures=("v(vout)", "v(vref)", "q_vdd"))
     folder = spice.folder()
     f, ac = spice.waves(folder / "ldo_ac.dat", ["rejection"])
     fn, noise = spice.waves(folder / "ldo_noise.dat", ["onoise"])
@@ -170,7 +178,7 @@ def small_signal(i0, g):
 
 
 def transients(i_fast, i_slow, g):
-    """Start-up and load-step settle times (s): {figure: value}."""
+    """Start-up and load-step settle times (s)."""
     spice.run("ldo_tran", tran_deck(i_fast, i_slow, g))
     t, w = spice.waves(spice.folder() / "ldo_tran.dat", ["vout", "vdd", "vref", "iset"])
     _, down, up, stop = step_points(i_fast, i_slow)
@@ -190,12 +198,11 @@ def decks():
 def main():
     currents = ring_load()
     i0, g = ldo.small_signal_load(currents["fast"], currents["fast_up"], RAIL, RAIL + RAIL_STEP)
-    with ThreadPoolExecutor(3) as pool:                       # the three decks at once: a third of the wall time
-        small = pool.submit(small_signal, i0, g)
-        line = pool.submit(line_regulation, i0, g)
+    with ThreadPoolExecutor(2) as pool:                       # two decks at once: the transient beside the others
         tran = pool.submit(transients, i0, currents["slow"], g)
-        figures = small.result()
-        figures["line_regulation_mv"] = 1e3 * line.result()
+        line, volts = line_regulation(i0, g)
+        figures = small_signal(i0, g, volts)
+        figures["line_regulation_mv"] = 1e3 * line
         startup, settle = tran.result()
     spice.figure("load_ma", i0 * 1e3)
     spice.figure("load_ms", g * 1e3)
