@@ -33,8 +33,8 @@ xrs1 vdd s1 vss sky130_fd_pr__res_high_po w=2 l=2
 xrs2 vdd s2 vss sky130_fd_pr__res_high_po w=2 l=2
 * ripple feed-forward: with vdd moving, md lags it by jw xcff / gm(xp1), so xp2 pushes jw xcff vdd into the gate:
 * the current the pass device's gate-drain capacitance (~3 pF at 12000 um) draws from the gate toward the quiet
-* vout, which the amplifier would otherwise supply from an error at its input. 1.35 pF (MIM 26 x 26 um) is the
-* best at tt and ff_hot beside ss_cold (1.2-1.5 pF); without it the 1 MHz rejection was -45 dB at tt.
+* vout, which the amplifier would otherwise supply from an error at its input. 1.35 pF (MIM 26 x 26 um) lies
+* between the best at tt and ff_hot (1.2 pF) and at ss_cold (1.5 pF); without it 1 MHz read -45 dB at tt.
 xcff md vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 * pass device: 12000 um at 0.5 um, saturated with 0.21 V across it at 10 mA (ss_cold, 1.71 V; Vdsat 0.12 V)
 xpass vout gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1500

@@ -38,7 +38,7 @@ NOISE_SWEEP = (1e4, 30e6)    # 50 points a decade from 10 kHz stop short of 25 M
 RAMP = 1e-6                 # vdd's ramp in the start-up transient
 SETTLE_AFTER_RAMP = 14e-6   # start-up window after the ramp's end (the row allows 10 us)
 STEP_EDGE = 10e-9
-STEP_HOLD = 1.5e-6          # each load level held this long after its step
+STEP_HOLD = 4e-6            # each load level held this long after its step: a ringing loop gets a figure
 STARTUP_BAND = 0.01         # within 1 % of the final vout
 STEP_BAND = 1e-3            # within 1 mV
 TRAN_TMAX = 5e-9
@@ -183,8 +183,8 @@ def transients(i_fast, i_slow, g):
     t, w = spice.waves(spice.folder() / "ldo_tran.dat", ["vout", "vdd", "vref", "iset"])
     _, down, up, stop = step_points(i_fast, i_slow)
     startup = ldo.settle_time(t, w["vout"], RAMP, STARTUP_BAND * RAIL, end=down, final_span=1e-6)
-    settle = {"down": ldo.settle_time(t, w["vout"], down, STEP_BAND, end=up, final_span=0.3e-6),
-              "up": ldo.settle_time(t, w["vout"], up, STEP_BAND, end=stop, final_span=0.3e-6)}
+    settle = {"down": ldo.settle_time(t, w["vout"], down, STEP_BAND, end=up, final_span=0.5e-6),
+              "up": ldo.settle_time(t, w["vout"], up, STEP_BAND, end=stop, final_span=0.5e-6)}
     return startup, settle
 
 
