@@ -273,3 +273,15 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | The logic with the weights' gated high bits stopped in global route at 40 % utilisation (thirteenth run, build/sim/flow-run3-grt-stop): GRT-0183, heap underflow in the 3-D maze route. | The timing repair's incremental route, on the register bank's gated clock `clknet_0_u_regs.g_word[1]`; the router's fault, met on this placement only. | The core at 38 % routed (fourteenth run); that RTL was not kept (row above), the configuration stays at 40 %. |
 | Whole `.ci/run`, attempt 3, the DTC, DCO and divider_rates benches (dtc 17.2, dco 16.5, divider_rates 4.3 and its fault `mmd_pbit_order` 4.3 CPU-min in the CI run of e848b44): about −2.0 CPU-min by this attempt (−1.0 on the DTC step decks, −0.5 on divider_rates, −0.5 on its fault), against the target's 220 for the whole run. | Little of these decks is start-up: the DCO bench's 65 ns from power-up are its start-up figures' run and code 0's drain recovery from 0 V, its carry waits the re-bias its coarse steps read, its windows 4.5 periods for the frequency check, and its codes at 64 and above cannot take the coarser step without moving the smallest carry step; the DTC step decks start 5 ns before their first judged period and judge every period after it; the DTC code deck is the loop, model and spur benches' too (its drawn version alone tried below). divider_rates repeated its pulse pre-run in each stepped deck. | Kept: divider_rates' stepped decks from their pulse pre-run's last point (−11.6 / −10.2 CPU-s at tt / ss_cold side by side, −10 to −17 % time points; figures equal at the three corners but `register_held_low_max_v` ±0.1 µV; the fault still caught: 48 errors, 40 periods; divider note), and ckref in the DTC step decks rising with ckdiv's move instead of mid-idle (−21.8 / −23.9 / −15.2 CPU-s at tt / ss_cold / ff_hot side by side, −5 to −8 % time points; counts equal, `worst_delay_mismatch_ps` −0.44…+0.62 ps, `worst_fall_shift_ps` up to +2.16 ps, `margin_ns` −6.3 ps at ss_cold: 1.0186 against its 1.0; DTC note). Tried, not kept: the same ckref placement in the drawn DTC's code deck (−1.3 % points, CPU equal). Open: the DCO bench's fine deck from a code-0 warm state with its start-up figure in a short deck of its own (estimated ≲10 CPU-s a corner, not tried). |
 | Whole `.ci/run` after its three attempts (the round's first cuts in the CI run of e848b44; the loop, model, spur, divider and corrector cuts; the DTC step and divider_rates cuts): 2668 s and 320.1 CPU-min, flow included (276.2 ngspice + 43.9 flow; clean-clone CI run of 23f4a72), against ≤ 1886 s and ≤ 220 (two thirds of 2829 s and 329.5 before the round). The flow bench there 43.9 CPU-min, 19.2 min wall on 4 threads: its own target (≤ 48) met. | What is left is measurement: the transistor loop runs (about 41 CPU-min), the stand-ins whose settled phase the corners' `model_agreement` follows, and the block decks whose tables `model_linear_check` (−19.6 % at ss_cold) and the spur figures read at sub-ps resolution; the load moves a bench by 10–30 % run to run, as much as most cuts. | Not met; the best figure is that run's. Next levers, not tried: figures measured once where several benches now measure the same block (needs the locked figure names moved: model note), a transistor-run start that does not follow the stand-in's limit cycle. |
+
+## The DCO's regulator (ldo)
+
+| symptom | cause | fix |
+|---|---|---|
+| Supply rejection -22 dB at 100 kHz in the first cut (tt). | The bias's standard PMOS (~1.5 V of Vsg) left its NMOS in triode, so the tail current followed vdd; the amplifier's LVT mirror sat 0.3 V from the pass gate, so the pair's gds terms did not cancel. | LVT bias mirror; the amplifier's mirror of the pass device's type at its current density: -63 dB ([ldo note](notes/ldo.md)). |
+| -45 dB at 1 MHz, 6 dB worse per doubling of the pass device's width. | The pass device's gate-drain capacitance pulls the gate towards the quiet vout: a current the amplifier makes only from an input error. | A 1.35 pF capacitor on the mirror's diode node feeds that current forward: -54 to -64 dB. |
+| 2 nF of decoupling on vout: phase margin 13 deg (1 nF behind 10 Ohm), 6.5 deg all straight on; load steps rang for over 1 us. | The output capacitance against the gate's integrating pole. | 150 pF straight on vout, 1.8 nF behind ~30 Ohm, its zero below the crossover: 48-51 deg. The cost is 10 MHz rejection (row below). |
+| Transient vout 59 mV low at tt, steady. | ngspice's bypass: the reference hold's MOS capacitor, on a node that barely moves, kept stale charge and drew a false ~1.5 uA. | The bench's transients run with `bypass=0`. |
+| Output noise 55 uV at ff_hot (row 50). | The mirror's thermal noise as large as the pair's; a 10 kOhm resistor before the reference hold put its kT/C in band. | Mirror degenerated (2/gm), the resistor removed, the gate-to-vdd capacitance doubled: 47.6 uV. |
+| The line sweep and a fresh operating point read vout 1.79 V. | The reference cell (version 2) has a second DC solution with vref near vdd; its bypass timer node has no DC path. | Line regulation from a held vdd staircase (transient); the small-signal point from that transient's last point. Reported to the reference's owner. |
+| `ldo_psrr_10m` -31 to -35 dB against -40 (not met). | Above the loop's ~3.5 MHz crossover the figure is the pass device's gds and drain junction (~0.66 mS) over the output admittance (~40 mS); a resistive output node for phase margin gives less admittance than the same capacitance straight on vout. | Open: tried 3 nF behind 19 Ohm (-36 to -40), a 1 um pass device, a gds canceller, more tail current ([ldo note](notes/ldo.md), Open). |

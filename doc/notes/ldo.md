@@ -70,7 +70,8 @@ about 4 nF behind ~15 Ohm (0.35-0.4 mm2), more than the DCO and the DTC together
   1.5 ms each, the reference's ~0.5 ms output filter settling), each level read over its last 50 us.
 - Start-up and load steps (`ldo_tran.sp`): vdd 0 to the corner's in 1 us, the ring as I(t) (v/1.5)^alpha with
   alpha = G 1.5 / I0 (I0 and G at 1.50 V the measured ones, nothing drawn at 0 V); the current steps to its
-  511/255 value at 15 us and back at 16.5 us (10 ns edges); settle to 1 % and to 1 mV of each window's end.
+  511/255 value at 15 us and back at 19 us (10 ns edges, each level held 4 us); settle to 1 % and to 1 mV of
+  each window's end (the mean of its last 0.5 us).
 - The small-signal operating point starts from the line transient's last point (`.nodeset`): see Problems.
 - CPU: 48.9 / 39.5 / 66.8 ngspice CPU-s at tt / ss_cold / ff_hot (the DCO load deck 33-60 of it).
 
