@@ -189,8 +189,9 @@ def transients(i_fast, i_slow, g):
 
 
 def decks():
-    """The load deck, and the small-signal and transient decks at a nominal load (3 mA, 6 mS; 511/255 at 2.9 mA):
-    the bench's own follow the load deck's currents."""
+    """The load deck, and the small-signal, line and transient decks at a nominal load (3 mA, 6 mS; 511/255 at
+    2.9 mA; the small-signal deck without the line run's starting point): the bench's own follow the load deck's
+    currents and the line run."""
     return [("ldo_load", load_deck()), ("ldo_ac", ac_deck(3e-3, 6e-3)), ("ldo_line", line_deck(3e-3, 6e-3)),
             ("ldo_tran", tran_deck(3e-3, 2.9e-3, 6e-3))]
 
