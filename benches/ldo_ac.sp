@@ -13,7 +13,7 @@ rsup vin vdd 0.1
 xldo vref vout vdd 0 ldo
 * the operating point starts from the line transient's last point, milliseconds after power-up: the reference
 * cell has a second DC solution (vref near vdd), which an operating point from scratch fell into at tt, and its
-* filter bypass's timer node has no DC path, so a point from the first microseconds left the bypass on
+* filter bypass's timer node has no DC path (a point from scratch held the bypass on)
 @nodeset@* the ring's measured small-signal load at this corner: I0 at 1.50 V and G = dI/dV (a linear bench element; held
 * at 0 A below ~1 V, where it would source current, so no operating point has the load holding vout up)
 bload vout 0 I={max(@i0@ + @g@ * (v(vout) - 1.5), 0)}

@@ -73,27 +73,30 @@ about 4 nF behind ~15 Ohm (0.35-0.4 mm2), more than the DCO and the DTC together
   511/255 value at 15 us and back at 19 us (10 ns edges, each level held 4 us); settle to 1 % and to 1 mV of
   each window's end (the mean of its last 0.5 us).
 - The small-signal operating point starts from the line transient's last point (`.nodeset`): see Problems.
-- CPU: 48.9 / 39.5 / 66.8 ngspice CPU-s at tt / ss_cold / ff_hot (the DCO load deck 33-60 of it).
+- CPU: 46.3 / 40.9 / 37.5 ngspice CPU-s at tt / ss_cold / ff_hot (the DCO load deck 33-36 of it; 48.9 /
+  39.5 / 66.8 in an earlier run of the same decks).
 
 ## Figures
-Schematic, every row with the reference cell (version 2 from its branch) and today's DCO as the load, the
+Schematic, every row with the reference cell (version 5 from its branch) and today's DCO as the load, the
 registers at their reset values (the DCO's codes as the rows name them). Runs `build/sim/ldo-tt`,
 `build/sim/ldo-ss_cold`, `build/sim/ldo-ff_hot`.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | load (I0 at 0/0, dI/dV; 511/255) | - | 2.565 mA, 5.37 mS; 2.450 | 1.971 mA, 5.23 mS; 1.847 | 3.193 mA, 5.46 mS; 3.021 |
-| ldo_output (ldo.vout_v) | 1.455-1.545 V | 1.5008 | 1.5029 | 1.4904 |
-| vref_v (printed) | - | 1.1999 | 1.2017 | 1.1913 |
-| ldo_line_regulation | <= 5 mV | 0.103 | 0.195 | 0.583 |
-| ldo_psrr_100k | <= -50 dB | -79.8 | -59.2 | -62.0 |
-| ldo_psrr_1m | <= -50 dB | -64.0 | -53.9 | -54.0 |
+| ldo_output (ldo.vout_v) | 1.455-1.545 V | 1.5011 | 1.5035 | 1.4905 |
+| vref_v (printed) | - | 1.2001 | 1.2023 | 1.1913 |
+| ldo_line_regulation | <= 5 mV | 0.967 | 0.084 | 0.366 |
+| ldo_psrr_100k | <= -50 dB | -83.7 | -58.3 | -61.9 |
+| ldo_psrr_1m | <= -50 dB | -63.4 | -53.3 | -54.0 |
 | ldo_psrr_10m | <= -40 dB | **-33.3** | **-31.3** | **-34.5** |
-| ldo_noise (10 kHz-25 MHz) | <= 50 uV | 38.7 | 32.2 | 47.6 |
-| ldo_startup | <= 10 us | 4.95 | 5.43 | 4.60 |
-| ldo_load_settle (worse way) | <= 320 ns | 94.9 | 94.5 | 117.2 |
-| ldo_power (ldo.quiescent_mw) | <= 1.0 mW | 0.631 | 0.491 | 0.790 |
+| ldo_noise (10 kHz-25 MHz) | <= 50 uV | 38.7 | 32.1 | 47.6 |
+| ldo_startup | <= 10 us | 4.68 | 5.55 | 4.34 |
+| ldo_load_settle (worse way) | <= 320 ns | 94.3 | 94.0 | 116.8 |
+| ldo_power (ldo.quiescent_mw) | <= 1.0 mW | 0.636 | 0.494 | 0.797 |
 
+With the reference's version 2 the same runs read 100 kHz -79.8 / -59.2 / -62.0 dB and line 0.10 / 0.19 /
+0.58 mV, the rest within 0.6 dB, 0.6 mV, 0.1 uV and 0.3 us.
 Noise is the .noise of the schematic (device noise, no supply noise), an estimate. The figures hold at today's
 ring currents (2.0-3.2 mA); with the development deck (stand-in reference, before the last noise changes) at
 6 mA and 10 mA the ss_cold gate falls to 0.55 and 0.52 V and 1 MHz to about -47 and -42 dB: the redesigned ring's larger current needs this
@@ -108,7 +111,7 @@ rerun.
 | Transient vout 59 mV low at tt and vref 30 mV low, steady. | ngspice's bypass (the configuration's option): the reference hold's MOS capacitor, on a node that barely moves, kept stale charge and drew a false ~1.5 uA (its current 1.46 uA in the transient, 0 at the operating point; 0.14 uA with bypass off). | `.option bypass=0` in the bench's transients. |
 | Phase margin 13 deg (1 nF straight on vout, 1 nF behind 10 Ohm). | The output capacitance against the gate's integrator. | 150 pF straight, 1.8 nF behind 30 Ohm: 48-51 deg. |
 | Noise 55 uV at ff_hot. | Mirror thermal noise as large as the pair's; a 10 kOhm resistor before the reference hold. | Mirror degenerated, the resistor removed, the gate capacitance doubled: 47.6 uV. |
-| The DC line sweep and an operating point from scratch read vout 1.79 V. | The reference cell (version 2) has a second DC solution, vref near vdd (its core's vcore 1.73 V, pg 0.57 V); its filter bypass's timer node has no DC path, so an operating point from a start-up transient's first microseconds left the bypass on (100 kHz read -80 dB there for -60 with it off). | Line regulation from a held staircase transient; the small-signal operating point from the line transient's last point (.nodeset, the bypass long let go). The reference's DC states are its owner's to settle. |
+| The DC line sweep and an operating point from scratch read vout 1.79 V. | The reference cell (versions 2 and 5; with 5 most operating points from scratch over 1.70-1.90 V) has a second DC solution, vref near vdd (its core's vcore 1.73 V, pg 0.57 V); its filter bypass's timer node has no DC path, and an operating point from scratch at tt held the bypass on (100 kHz -57 dB, against -80 with the bypass let go). | Line regulation from a held staircase transient; the small-signal operating point from the line transient's last point (.nodeset, the bypass long let go). The reference's DC states are its owner's to settle. |
 
 ## Open
 - `ldo_psrr_10m` not met at any corner (-31 to -35 dB against -40). Above the ~3.5 MHz crossover the loop adds
