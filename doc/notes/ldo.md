@@ -102,6 +102,22 @@ ring currents (2.0-3.2 mA); with the development deck (stand-in reference, befor
 6 mA and 10 mA the ss_cold gate falls to 0.55 and 0.52 V and 1 MHz to about -47 and -42 dB: the redesigned ring's larger current needs this
 rerun.
 
+## Fault
+`tests/faults/ldo_damping.patch`: the damped half of the decoupling wired straight to vout (its two capacitor
+lines), xrdamp left with one end on nothing else: all 2 nF on vout, 6.5 deg of phase margin (tt). Applied to a
+copy of the tree and run at each corner (the reference's version 5; runs `build/sim/fault-ldo_damping-C` in that
+copy, not kept):
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ldo_load_settle | <= 320 ns | 970.8 | 1338.8 | 1328.5 |
+| ldo_noise | <= 50 uV | 79.9 | 69.2 | 90.7 |
+| ldo_psrr_10m | <= -40 dB | -43.7 | -42.8 | -44.1 |
+
+It fails the load-settle row (and the noise row) at every corner, and meets the 10 MHz row that the design does
+not: the same capacitance straight on vout is more admittance at 10 MHz than behind a resistor. Proposed entry:
+`[[fault]] name = "ldo_damping"`, `patch = "tests/faults/ldo_damping.patch"`, `fails = "spec:ldo_load_settle"`.
+
 ## Problems met
 | symptom | cause | fix |
 |---|---|---|
