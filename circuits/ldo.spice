@@ -24,15 +24,15 @@ xnt tail nbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 xn1 md fb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8  $ feedback: mirror side
 xn2 gate vref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8  $ reference: output side
 * mirror load: the pass device's own type, at its current density at ~3 mA (400 um at ~145 uA against 12000 um),
-* so md sits near the gate (below it by the ~75 mV across xrs), both pair drains move alike with vdd and the pair's gds
-* imbalance cancels. xrs1/xrs2 (~525 Ohm, 2 x gm^-1) degenerate the mirror: its thermal noise was half the
+* so md sits near the gate (below it by the ~75 mV across xrs), both pair drains move alike with vdd and
+* the pair's gds imbalance cancels. xrs1/xrs2 (~525 Ohm, 2 x gm^-1) degenerate the mirror: its thermal noise was half the
 * output noise (52 uV at ff_hot without, 47 uV with)
 xp1 md md s1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=80
 xp2 gate md s2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=80
 xrs1 vdd s1 vss sky130_fd_pr__res_high_po w=2 l=2
 xrs2 vdd s2 vss sky130_fd_pr__res_high_po w=2 l=2
 * ripple feed-forward: with vdd moving, md lags it by jw xcff / gm(xp1), so xp2 pushes jw xcff vdd into the gate:
-* the current the pass device's gate-drain capacitance (~3 pF at 12000 um) draws from the gate toward the quiet
+* the current the pass device's gate-drain capacitance draws from the gate toward the quiet
 * vout, which the amplifier would otherwise supply from an error at its input. 1.35 pF (MIM 26 x 26 um) lies
 * between the best at tt and ff_hot (1.2 pF) and at ss_cold (1.5 pF); without it 1 MHz read -45 dB at tt.
 xcff md vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
@@ -40,7 +40,7 @@ xcff md vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xpass vout gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1500
 * gate to vdd: a PMOS capacitor in the pass device's well (4000 um2, ~34 pF); holds the gate to vdd above the
 * amplifier's band, and with the pass device's own ~45 pF sets the loop's reach: 17 pF put the output noise at
-* 53 uV at ff_hot, 34 pF at 50 uV for 2 dB less rejection at 1 MHz
+* 53 uV at ff_hot, 34 pF at 50 uV for about 3 dB less rejection at 1 MHz
 xcgv vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
 * divider: one unit over four of the same kit poly (~6 kOhm each, 50 uA): the ratio is the units' (1.25); the
 * low total keeps its thermal noise at vout ~11 nV/rtHz
@@ -52,9 +52,10 @@ xrd4 d3 vss vss sky130_fd_pr__res_xhigh_po w=1 l=3
 * decoupling, 0.2 mm2: thin-oxide NMOS capacitors (1.5 V on the gate, ~0.78 pF a 10 x 10 um unit) under MIM of
 * the same footprint (~0.2 pF a unit). ~150 pF straight on vout takes the ring's edges; ~1.8 nF through xrdamp
 * (~30 Ohm) sets the loop's output node resistive above ~3 MHz, below the loop's crossover (~4 MHz), for a phase
-* margin of ~50 deg: straight on vout, 2 nF against the gate's integrator rang near 4 MHz (13 deg of margin).
+* margin of ~50 deg: 1 nF straight on vout and 1 nF behind 10 Ohm rang near 4 MHz against the gate's
+* integrator (13 deg of margin), all 2 nF straight on vout has 6.5 deg.
 * Above the crossover, rejection is this branch and the ring's own conductance against the pass device's gds and
-* drain junction (~0.75 mS at 2.6 mA): 10 MHz asks ~75 mS, 1/xrdamp gives ~33.
+* drain junction (~0.66 mS at 2.6 mA, tt): 10 MHz asks ~66 mS, 1/xrdamp gives ~33.
 xdec1 vss vout vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=150
 xmim1 vout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=150
 xrdamp vout damp sky130_fd_pr__res_generic_po w=1.6 l=1

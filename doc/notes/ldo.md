@@ -54,7 +54,7 @@ Area: the decoupling is 2000 units of 10 x 10 um, thin-oxide NMOS capacitors (~0
 same footprint (~0.2 pF), 0.20 mm2 for ~2.0 nF; with the pass device (~0.01 mm2 with its diffusion), the gate
 and reference capacitors (4000 + 2400 um2) and the rest, the cell is about 0.22 mm2. Chosen as the largest
 that is still of the order of the blocks it serves: 10 MHz asks for the output admittance to beat the
-numerator below (about 75 mS against the ~40 that this gives, see Open), which at a stable margin would take
+numerator below (about 66 mS against the ~40 that this gives, see Open), which at a stable margin would take
 about 4 nF behind ~15 Ohm (0.35-0.4 mm2), more than the DCO and the DTC together.
 
 ## The bench
