@@ -296,3 +296,15 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Line sweep at ss_cold read one point at −2.4e7 V, and neighbouring points stepped by 0.4 mV. | The default reltol of 1e-3 is 1.2 mV at vref, the size of the figure. | reltol 1e-6, vntol 1 nV in the static deck. |
 | After a 5 us supply dip to 0.5 V, vref took the filter's time constant (~180 us) to return at ss_cold, ~11 us at tt (hand-run decks). | The bypass timer tb stayed high (0.95 V at ss_cold): nothing reset it while vdd was low; the core's own start-up kick does not fire at 0.5 V. | tb held at 0 while the kick is high and pulled down with vdd by an lvt pfet (1.2 us at ff_hot, 10.6 at tt); ss_cold open: a timer reset from a supply-dip detector, not done. |
 | vref's spread over ten mismatch samples at tt (hand-run): σ 12.2 mV. | The low-Vt pfet's threshold mismatch (10.9 mV·um, twice the standard pfet's) in the 32 × 4 um mirror units and the 16 × 4 um load, the 40 × 2 um low-Vt nfet pair (times R2/R1 ≈ 8), the 1.41 um resistors. | Mirror units 48 × 6, pair 80 × 2, load 32 × 8, resistors 2.85 um: σ 7.7 mV. An 80 × 4 um pair was tried and dropped: its gate load hung the start 30 us at vcore ~0.6 V. |
+
+## The DCO's regulator (ldo)
+
+| symptom | cause | fix |
+|---|---|---|
+| Supply rejection -22 dB at 100 kHz in the first cut (tt). | The bias's standard PMOS (~1.5 V of Vsg) left its NMOS in triode, so the tail current followed vdd; the amplifier's LVT mirror sat 0.3 V from the pass gate, so the pair's gds terms did not cancel. | LVT bias mirror; the amplifier's mirror of the pass device's type at its current density: -63 dB ([ldo note](notes/ldo.md)). |
+| -45 dB at 1 MHz, 6 dB worse per doubling of the pass device's width. | The pass device's gate-drain capacitance pulls the gate towards the quiet vout: a current the amplifier makes only from an input error. | A 1.35 pF capacitor on the mirror's diode node feeds that current forward: -54 to -64 dB. |
+| 2 nF of decoupling on vout: phase margin 13 deg (1 nF behind 10 Ohm), 6.5 deg all straight on; load steps rang for over 1 us. | The output capacitance against the gate's integrating pole. | 150 pF straight on vout, 1.8 nF behind ~30 Ohm, its zero below the crossover: 48-51 deg. The cost is 10 MHz rejection (row below). |
+| Transient vout 59 mV low at tt, steady. | ngspice's bypass: the reference hold's MOS capacitor, on a node that barely moves, kept stale charge and drew a false ~1.5 uA. | The bench's transients run with `bypass=0`. |
+| Output noise 55 uV at ff_hot (row 50). | The mirror's thermal noise as large as the pair's; a 10 kOhm resistor before the reference hold put its kT/C in band. | Mirror degenerated (2/gm), the resistor removed, the gate-to-vdd capacitance doubled: 47.6 uV. |
+| The line sweep and a fresh operating point read vout 1.79 V. | The reference cell (version 2) has a second DC solution with vref near vdd; its bypass timer node has no DC path. | Line regulation from a held vdd staircase (transient); the small-signal point from that transient's last point. Reported to the reference's owner. |
+| `ldo_psrr_10m` -31 to -35 dB against -40 (not met). | Above the loop's ~3.5 MHz crossover the figure is the pass device's gds and drain junction (~0.66 mS) over the output admittance (~40 mS); a resistive output node for phase margin gives less admittance than the same capacitance straight on vout. | Open: tried 3 nF behind 19 Ohm (-36 to -40), a 1 um pass device, a gds canceller, more tail current ([ldo note](notes/ldo.md), Open). |
