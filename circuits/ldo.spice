@@ -43,12 +43,16 @@ xpass vout gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 * 53 uV at ff_hot, 34 pF at 50 uV for about 3 dB less rejection at 1 MHz
 xcgv vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
 * divider: one unit over four of the same kit poly (~6 kOhm each, 50 uA): the ratio is the units' (1.25); the
-* low total keeps its thermal noise at vout ~11 nV/rtHz
-xrt vout fb vss sky130_fd_pr__res_xhigh_po w=1 l=3
-xrd1 fb d1 vss sky130_fd_pr__res_xhigh_po w=1 l=3
-xrd2 d1 d2 vss sky130_fd_pr__res_xhigh_po w=1 l=3
-xrd3 d2 d3 vss sky130_fd_pr__res_xhigh_po w=1 l=3
-xrd4 d3 vss vss sky130_fd_pr__res_xhigh_po w=1 l=3
+* low total keeps its thermal noise at vout ~11 nV/rtHz. The 325 Ohm/sq poly: the 2 kOhm/sq one's model has no
+* body thermal noise in ngspice's .noise (a 24 kOhm unit read 1.6 nV/rtHz against 19.9), so it would hide this
+xrt vout fb vss sky130_fd_pr__res_high_po w=1 l=18
+xrd1 fb d1 vss sky130_fd_pr__res_high_po w=1 l=18
+xrd2 d1 d2 vss sky130_fd_pr__res_high_po w=1 l=18
+xrd3 d2 d3 vss sky130_fd_pr__res_high_po w=1 l=18
+xrd4 d3 vss vss sky130_fd_pr__res_high_po w=1 l=18
+* feed-forward across the top unit (MIM, 14 x 25 x 25 um, ~20 pF): above its ~1.3 MHz zero fb follows vout, so the
+* divider's own noise and the amplifier's reach the output at unity rather than 1.25 x (50.5 -> 37.5 uV at tt)
+xcft vout fb sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=14
 * decoupling, 0.2 mm2: thin-oxide NMOS capacitors (1.5 V on the gate, ~0.78 pF a 10 x 10 um unit) under MIM of
 * the same footprint (~0.2 pF a unit). ~150 pF straight on vout takes the ring's edges; ~1.8 nF through xrdamp
 * (~30 Ohm) sets the loop's output node resistive above ~3 MHz, below the loop's crossover (~4 MHz), for a phase
