@@ -307,4 +307,5 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Transient vout 59 mV low at tt, steady. | ngspice's bypass: the reference hold's MOS capacitor, on a node that barely moves, kept stale charge and drew a false ~1.5 uA. | The bench's transients run with `bypass=0`. |
 | Output noise 55 uV at ff_hot (row 50). | The mirror's thermal noise as large as the pair's; a 10 kOhm resistor before the reference hold put its kT/C in band. | Mirror degenerated (2/gm), the resistor removed, the gate-to-vdd capacitance doubled: 47.6 uV. |
 | The line sweep and a fresh operating point read vout 1.79 V. | The reference cell (version 2) has a second DC solution with vref near vdd; its bypass timer node has no DC path. | Line regulation from a held vdd staircase (transient); the small-signal point from that transient's last point. Reported to the reference's owner. |
+| `ldo_noise` 38.7 µV at tt, with the divider's ~11 nV/√Hz at vout estimated beside the cell but not in the figure. | The kit's 2 kΩ/sq poly (`res_xhigh_po`) is a behavioural resistor with no body thermal noise in ngspice's `.noise`: a 24 kΩ unit read 1.6 nV/√Hz against 19.9 for a plain 24 kΩ (hand-run deck at tt); the 325 Ω/sq poly reads its 4kTR. Counted, the figure read 50.6 µV at tt. | Divider units on the 325 Ω/sq poly, and 20 pF of MIM across the top unit, so that above its ~1.3 MHz zero the divider's and the amplifier's noise reach vout at unity, not 1.25×: 38.1 / 31.4 / 47.1 µV, 1 MHz rejection −58.6 / −51.2 / −53.9 dB (−63.4 / −53.3 / −54.0 before), load settle 84 / 84 / 111 ns. The bias resistor stays on the 2 kΩ/sq poly: its noise moves the tail current, common to both sides. The DCO's, corrector's, BBPD's and DTC's 2 kΩ/sq resistors are missing from their `.noise` in the same way (the DCO's off-drain ties, the fine bank's hold: not re-estimated). |
 | `ldo_psrr_10m` -31 to -35 dB against -40 (not met). | Above the loop's ~3.5 MHz crossover the figure is the pass device's gds and drain junction (~0.66 mS) over the output admittance (~40 mS); a resistive output node for phase margin gives less admittance than the same capacitance straight on vout. | Open: tried 3 nF behind 19 Ohm (-36 to -40), a 1 um pass device, a gds canceller, more tail current ([ldo note](notes/ldo.md), Open). |
