@@ -100,3 +100,13 @@ One corner at a time; ngspice CPU 3.3 to 5.1 s a corner for the four decks. Over
   read in metres and the noise came out 50 times lower.
 - For the regulator's bench: `load_lines()` (the reference's own load), `static()`, `noise()` and `startup()` run
   at the bench's corner.
+
+## Open
+- A second DC solution: the regulator's bench found operating points started from scratch (vdd 1.70–1.90 V)
+  landing with vref near vdd (vcore 1.73 V, pg 0.57 V; regulator note, "Problems met"); the start-up runs from
+  both ramps reach the running point at every corner, so it is not reached from power-up here, but whether a
+  supply glitch can put the core there was not simulated. The timer node tb has no DC path, so an operating
+  point alone does not fix it either: decks that hold the reference start from a transient's last point.
+- Mismatch: σ 7.7 mV over ten samples at tt (hand-run), no trim.
+- After a 5 µs dip of vdd to 0.5 V at ss_cold, vref stays ~2 % low for the filter's ~220 µs (no supply-dip reset
+  of the bypass timer).
