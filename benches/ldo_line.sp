@@ -17,8 +17,9 @@ xldo vref vout vdd 0 ldo
 * the ring's measured small-signal load at this corner: I0 at 1.50 V and G = dI/dV (a linear bench element; held
 * at 0 A below ~1 V, where it would source current, so no operating point has the load holding vout up)
 bload vout 0 I={max(@i0@ + @g@ * (v(vout) - 1.5), 0)}
-* analysis
-.tran @tstep@ @stop@ 0 @tmax@
+* analysis: from rest (uic): at t = 0 every source is at 0 V and so is every node; the operating point's gmin
+* stepping there met an overflow in a poly resistor's body expression (ss_cold, the redesigned ring's load)
+.tran @tstep@ @stop@ 0 @tmax@ uic
 * measures
 .control
 set wr_singlescale
