@@ -33,15 +33,16 @@ xrs1 vdd s1 vss sky130_fd_pr__res_high_po w=2 l=2
 xrs2 vdd s2 vss sky130_fd_pr__res_high_po w=2 l=2
 * ripple feed-forward: with vdd moving, md lags it by jw xcff / gm(xp1), so xp2 pushes jw xcff vdd into the gate:
 * the current the pass device's gate-drain capacitance draws from the gate toward the quiet
-* vout, which the amplifier would otherwise supply from an error at its input. 1.35 pF (MIM 26 x 26 um) lies
-* between the best at tt and ff_hot (1.2 pF) and at ss_cold (1.5 pF); without it 1 MHz read -45 dB at tt.
-xcff md vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* vout, which the amplifier would otherwise supply from an error at its input. 1.57 pF (MIM 28 x 28 um): the
+* best at 1 MHz moves with the load, ~1.35 pF at 2-3 mA and ~1.8 pF at ss_cold's 5.4 mA; this one holds -51.5 dB
+* or better at both; without it 1 MHz read -45 dB at tt.
+xcff md vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * pass device: 12000 um at 0.5 um, saturated with 0.21 V across it at 10 mA (ss_cold, 1.71 V; Vdsat 0.12 V)
 xpass vout gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1500
-* gate to vdd: a PMOS capacitor in the pass device's well (4000 um2, ~34 pF); holds the gate to vdd above the
-* amplifier's band, and with the pass device's own ~45 pF sets the loop's reach: 17 pF put the output noise at
-* 53 uV at ff_hot, 34 pF at 50 uV for about 3 dB less rejection at 1 MHz
-xcgv vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
+* gate to vdd: a PMOS capacitor in the pass device's well (4800 um2, ~41 pF); holds the gate to vdd above the
+* amplifier's band, and with the pass device's own ~30 pF sets the loop's reach: 17 pF put the output noise at
+* 53 uV at ff_hot, 34 pF at 50; with this decoupling 34 pF read 48.8 uV at 6.5 mA (ff_hot), 41 pF 47.8
+xcgv vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=48
 * divider: one unit over four of the same kit poly (~6 kOhm each, 50 uA): the ratio is the units' (1.25); the
 * low total keeps its thermal noise at vout ~11 nV/rtHz
 xrt vout fb vss sky130_fd_pr__res_xhigh_po w=1 l=3
@@ -49,18 +50,19 @@ xrd1 fb d1 vss sky130_fd_pr__res_xhigh_po w=1 l=3
 xrd2 d1 d2 vss sky130_fd_pr__res_xhigh_po w=1 l=3
 xrd3 d2 d3 vss sky130_fd_pr__res_xhigh_po w=1 l=3
 xrd4 d3 vss vss sky130_fd_pr__res_xhigh_po w=1 l=3
-* decoupling, 0.2 mm2: thin-oxide NMOS capacitors (1.5 V on the gate, ~0.78 pF a 10 x 10 um unit) under MIM of
-* the same footprint (~0.2 pF a unit). ~150 pF straight on vout takes the ring's edges; ~1.8 nF through xrdamp
-* (~30 Ohm) sets the loop's output node resistive above ~3 MHz, below the loop's crossover (~4 MHz), for a phase
-* margin of ~50 deg: 1 nF straight on vout and 1 nF behind 10 Ohm rang near 4 MHz against the gate's
-* integrator (13 deg of margin), all 2 nF straight on vout has 6.5 deg.
-* Above the crossover, rejection is this branch and the ring's own conductance against the pass device's gds and
-* drain junction (~0.66 mS at 2.6 mA, tt): 10 MHz asks ~66 mS, 1/xrdamp gives ~33.
+* decoupling, 0.25 mm2: thin-oxide NMOS capacitors (1.5 V on the gate, ~0.78 pF a 10 x 10 um unit) under MIM of
+* the same footprint (~0.2 pF a unit). ~150 pF straight on vout takes the ring's edges; ~2.3 nF through xrdamp
+* (~24 Ohm) sets the loop's output node resistive above ~3 MHz, near the loop's crossover (2.8-4.7 MHz), for a
+* phase margin of 46-61 deg: 1 nF straight on vout and 1 nF behind 10 Ohm rang near 4 MHz against the gate's
+* integrator (13 deg of margin), all 2 nF straight on vout has 6.5 deg, ~17 Ohm gave 37 deg and a 317 ns load
+* settle at ff_hot. Above the crossover, rejection is this branch and the ring's own conductance against the pass
+* device's gds (0.5 mS at 2.6 mA at tt, 1.55 mS at 5.4 mA at ss_cold): 10 MHz asks ~100 times that, 1/xrdamp
+* gives ~42 mS.
 xdec1 vss vout vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=150
 xmim1 vout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=150
-xrdamp vout damp sky130_fd_pr__res_generic_po w=1.6 l=1
-xdec2 vss damp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1850
-xmim2 damp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1850
+xrdamp vout damp sky130_fd_pr__res_generic_po w=2.0 l=1
+xdec2 vss damp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2350
+xmim2 damp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2350
 * wire: the gate's run along the pass device (~250 um of met2), vout's strap to the ring (~1 mm of met3/met4)
 cw_gate gate vss 50f
 cw_vout vout vss 200f

@@ -308,3 +308,23 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Output noise 55 uV at ff_hot (row 50). | The mirror's thermal noise as large as the pair's; a 10 kOhm resistor before the reference hold put its kT/C in band. | Mirror degenerated (2/gm), the resistor removed, the gate-to-vdd capacitance doubled: 47.6 uV. |
 | The line sweep and a fresh operating point read vout 1.79 V. | The reference cell (version 2) has a second DC solution with vref near vdd; its bypass timer node has no DC path. | Line regulation from a held vdd staircase (transient); the small-signal point from that transient's last point. Reported to the reference's owner. |
 | `ldo_psrr_10m` -31 to -35 dB against -40 (not met). | Above the loop's ~3.5 MHz crossover the figure is the pass device's gds and drain junction (~0.66 mS) over the output admittance (~40 mS); a resistive output node for phase margin gives less admittance than the same capacitance straight on vout. | Open: tried 3 nF behind 19 Ohm (-36 to -40), a 1 um pass device, a gds canceller, more tail current ([ldo note](notes/ldo.md), Open). |
+| The line run stopped at ss_cold with the redesigned ring's load and the retuned cell: "out of range for ^" in a poly resistor's body expression. | The transient's operating point at t = 0 (every source at 0 V) went through gmin stepping, and an intermediate point overflowed the kit's voltage-dependent resistor expression; the run itself was sound. | The line transient starts from rest (`uic`): at t = 0 every node is at 0 V, the same point. |
+| With the redesigned ring (5.4-7.5 mA) the cell as first merged missed 1 MHz at ss_cold (-48.0 dB) and at ff_hot (-49.98), and noise at ff_hot (50.9 uV). | The feed-forward's best size grows with the load (~1.35 pF at 2-3 mA, ~1.8 pF at 5.4 mA at ss_cold: the pass device's gate-drain pull grows with its gm); the pair's thermal noise peaks near the crossover. | Feed-forward 1.57 pF, gate capacitor 41 pF, 2.3 nF behind 24 Ohm: 1 MHz -51.5 dB or better and noise 47.8 uV or less at both loads ([ldo note](notes/ldo.md)). |
+
+## Targets not met: ldo_psrr_10m
+
+Row `ldo_psrr_10m` (<= -40 dB, vdd to vdd_dco at 10 MHz), schematic, at tt / ss_cold / ff_hot; "today's ring" is the
+DCO cell as merged (2.0-3.2 mA), "redesigned ring" the split-rail DCO under development (5.4-6.5 mA at code 0/0;
+its runs in a scratch copy of the tree with the bench's `DCO_SPLIT_RAIL` set). Development decks are the bench's
+small-signal deck on its run's operating point with a trial cell.
+
+| attempt | tried | 10 MHz today's ring / redesigned ring (dB) | kept? why |
+|---|---|---|---|
+| 1 | 3 nF behind 19 Ohm (0.3 mm2); the pass device 6000/1 um; an NMOS gds canceller from vdd to vout; more tail current; more capacitance straight on vout. | -36 to -40 (3 nF); 6000/1: tt -41.7, ss_cold -33.8 (today's ring) | No: 0.3 mm2 for at most -40; the long device lost 100 kHz at ss_cold (-45); the others no better or margin < 15 deg. |
+| 2 | NMOS pass device as a source follower from vdd (nfet_03v3_nvt 3000/0.6 um, nfet_05v0_nvt 3000/0.9 um; development deck of the device alone, source at 1.50 V, body on the substrate). | not built | No: no headroom. Its body is the substrate, so with the source at 1.50 V its threshold rises ~0.2 V (k1 0.34). At ss_cold (drain 1.71 V) the 3.3 V native needs its gate at 1.84 V for 3.2 mA and 1.90 V for 9.1 mA, at tt 1.78 V for 5.6 mA (vdd 1.80), against a gate limit of about vdd - 0.1 V. Ten times the width would gain ~65 mV (estimated from the subthreshold slope); the 5 V native needs 0.06-0.18 V more. A gate above vdd needs a charge pump and a clock, which the cell's ports do not have. |
+| 3 | The PMOS pass device kept; the 10 MHz numerator measured, then cancelled or outweighed (development decks, six cases). Measured at ss_cold on the redesigned ring: gds 1.55 mS (gm 101 mS, drain junction 2.5 pF, gate-drain 0.45 pF). With the gate held to vdd by 1 F: -28.4 dB. With the loop: -26.7. Tried: the pass device at 24000/0.5, 18000/0.75, 12000/1, 24000/1 um; feed-forward 0.2-3.5 pF, with the loop closed and open; a capacitor across the mirror's degeneration; as a diagnosis only, ideal vdd-driven cancelling sources at vout (a conductance, a capacitor from an inverted vdd); the damping resistor 30 down to 12 Ohm, with 1850 or 2350 units behind it. | 30 Ohm (as merged): -33.3 / -31.3 / -34.5 and -30.7 / -26.7 / -32.2. Kept, 24 Ohm and 2350 units: -34.7 / -32.8 / -36.3 and -32.5 / -28.9 / -34.4. 17 Ohm: -37.2 / -35.4 / -38.7 and -34.6 / -31.1 / -36.5. | Partly: the 24 Ohm cell is kept for the redesigned ring's 1 MHz and noise rows (row above) and is 1.5-2.2 dB better at 10 MHz in every case. Its 100 kHz and 1 MHz at tt, load settle and margin are worse but within their limits. Not met: every pass-device change lost at 10 MHz and 1 MHz. The feed-forward's best was -26.7 with the loop closed and -29.4 open (ss_cold, redesigned ring). Open, the gate is still 0.9 % out of phase with vdd at 10 MHz, by this analysis from the mirror node's own pole (~70 MHz). The ideal cancellers reached -35.9 only together (0.5 mS and 20 pF), at one case, in a narrow null. 17 Ohm gave 37 deg of margin and a 317 ns load settle at ff_hot (row 320). |
+
+What is left: the pass device's gds at 0.21 V across it (1.55 mS at 5.4 mA at ss_cold) against the output's ~45 mS at
+10 MHz. -40 dB needs about three times that admittance at 10 MHz: ~5 Ohm behind ~6 nF, about 0.6 mm2 at a stable
+margin (estimated). The alternatives are a pass device with a gate above vdd (a pump) or a cancellation path that tracks gds over
+the corners to ~30 %. None of these was built. The row stays pending.

@@ -8,12 +8,12 @@ their tests `tests/test_ldo.py`.
 ## Structure
 ```
  vref ──┬── xcvf 19 pF (hold)                      vdd ─┬───────────┬──────────────┬──────────┐
-        │                                               xrs1        xrs2      xcgv 34 pF   xpass 12000/0.5
+        │                                               xrs1        xrs2      xcgv 41 pF   xpass 12000/0.5
         ├── xnb ─ xrbias (bias ~7 uA) ─ xpb/xpc ─ xnc   xp1 ─md─┬── xp2 ──gate────┴──────────┤ (gate)
-        │                                          │     │      xcff 1.35 pF          vout ─┤
+        │                                          │     │      xcff 1.57 pF          vout ─┤
         └───────────── xn2 (thick oxide) ─────── tail ── xn1 ─ fb ─ divider 1:4 units ─────┤
                                                    xnt (40 x bias)                        ├─ 150 pF
-                                                                                           └─ 30 Ohm ─ 1.8 nF
+                                                                                           └─ 24 Ohm ─ 2.3 nF
 ```
 - One-stage amplifier straight onto the pass gate: an NMOS pair (thick oxide, 80/2 um) with a PMOS mirror
   load (the gate, its output, tracks vdd), tail ~290 uA at tt. The thick-oxide pair's ~1 V of Vgs puts the
@@ -26,12 +26,14 @@ their tests `tests/test_ldo.py`.
 - Ripple feed-forward: with vdd moving, md lags it by jw xcff / gm(xp1), so xp2 pushes jw xcff vdd into the
   gate. That is the current the pass device's gate-drain capacitance draws from the gate towards the quiet vout,
   which the amplifier would otherwise supply from an error at its input. Without it 1 MHz read -45 dB at tt
-  (and fell 6 dB per doubling of the pass width, the sign of a capacitive term); 1.35 pF lies between the best at tt and
-  ff_hot (1.2 pF) and at ss_cold (1.5 pF).
+  (and fell 6 dB per doubling of the pass width, the sign of a capacitive term). The best size grows with the load
+  (~1.35 pF at today's ring's 2-3 mA, ~1.8 pF at the redesigned ring's 5.4 mA at ss_cold, where that pull is larger):
+  1.57 pF holds 1 MHz at -51.5 dB or better at both.
 - Pass device: standard pfet 12000/0.5 um, saturated at 10 mA with 0.21 V across it (ss_cold). The LVT pfet
   has 3-4 times its gds; L = 1 um cut gds but doubled the gate (1 MHz and 100 kHz worse by 5-8 dB).
-- Gate to vdd, xcgv (34 pF PMOS capacitor in the pass device's well): with the pass device's ~45 pF sets the
-  loop's reach and the noise bandwidth (17 pF: 53 uV at ff_hot, 34 pF: 50 uV, for about 3 dB less at 1 MHz; development deck).
+- Gate to vdd, xcgv (41 pF PMOS capacitor in the pass device's well): with the pass device's own ~30 pF sets the
+  loop's reach and the noise bandwidth (17 pF: 53 uV at ff_hot, 34 pF: 50 uV, for about 3 dB less at 1 MHz, first
+  decoupling; with the present one 34 pF read 48.8 uV at ff_hot on the redesigned ring, 41 pF 47.8; development decks).
 - Reference hold, xcvf (19 pF on the vref pin): the pair's gate-drain capacitance couples the gate's ripple into
   a reference of megohms behind ~10 pF (about -52 dB at vout, estimated); with 19 pF more about -60. Straight
   on the pin: a 10 kOhm resistor before it put its kT/C (~17 uV at vout, estimated) in the noise band.
@@ -44,100 +46,119 @@ their tests `tests/test_ldo.py`.
 The loop's dominant pole is the gate (~80 pF against the amplifier's output resistance); the output node must
 look resistive at the crossover. 1 nF straight on vout and 1 nF behind 10 Ohm rang near 4 MHz with 13 deg of
 phase margin; all 2 nF straight on vout (the `ldo_damping` fault) has 6.5 deg, and its load steps ring for
-over 1 us. Kept: ~150 pF straight on vout for the
-ring's edges and ~1.8 nF behind ~30 Ohm (res_generic_po), whose zero lies below the ~3.5 MHz crossover: phase
-margin 49 / 51 / 48 deg at tt / ss_cold / ff_hot (loop broken at the divider for .ac, 55 / 56 / 53 dB at DC;
-development deck with the bench's reference stand-in and linear load at the measured currents, not a bench
-figure).
+over 1 us. Kept: ~150 pF straight on vout for the ring's edges and ~2.3 nF behind ~24 Ohm (res_generic_po, w 2 um),
+whose zero (~2.9 MHz) lies near the 2.8-4.7 MHz crossover. Loop broken at the amplifier's feedback input
+(1 GH / 1 F), development deck with the reference cell and the bench's linear load at each run's measured
+currents, not a bench figure:
 
-Area: the decoupling is 2000 units of 10 x 10 um, thin-oxide NMOS capacitors (~0.78 pF at 1.5 V) under MIM of the
-same footprint (~0.2 pF), 0.20 mm2 for ~2.0 nF; with the pass device (~0.01 mm2 with its diffusion), the gate
-and reference capacitors (4000 + 2400 um2) and the rest, the cell is about 0.22 mm2. Chosen as the largest
-that is still of the order of the blocks it serves: 10 MHz asks for the output admittance to beat the
-numerator below (about 66 mS against the ~40 that this gives, see Open), which at a stable margin would take
-about 4 nF behind ~15 Ohm (0.35-0.4 mm2), more than the DCO and the DTC together.
+| load | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| today's ring: margin, crossover, DC gain | 48.6 deg, 2.95 MHz, 54.6 dB | 51.2 deg, 2.95 MHz, 55.1 dB | 46.1 deg, 2.75 MHz, 52.3 dB |
+| redesigned ring | 58.0 deg, 4.17 MHz, 54.6 dB | 61.1 deg, 4.68 MHz, 55.2 dB | 55.0 deg, 3.63 MHz, 51.9 dB |
+| as first merged (30 Ohm, 1.8 nF), today's ring | 51.8 deg, 3.55 MHz | 54.3 deg, 3.63 MHz | 49.3 deg, 3.24 MHz |
+
+A lower damping resistor buys 10 MHz rejection for margin: ~17 Ohm read 2.4 dB more at 10 MHz than 24 Ohm, with 37 deg
+and a 317 ns load settle at ff_hot (row 320).
+
+Area: the decoupling is 2500 units of 10 x 10 um, thin-oxide NMOS capacitors (~0.78 pF at 1.5 V) under MIM of the
+same footprint (~0.2 pF), 0.25 mm2 for ~2.45 nF; with the pass device (~0.01 mm2 with its diffusion), the gate
+and reference capacitors (4800 + 2400 um2) and the rest, the cell is about 0.27 mm2. The decoupling is at the
+~0.25 mm2 allowed: 10 MHz asks for the output admittance to beat the pass device's gds about a hundredfold
+(1.55 mS at 5.4 mA at ss_cold against the ~45 mS that this gives, see Open), which at a stable margin would take
+about 6 nF behind ~5 Ohm (~0.6 mm2, estimated).
 
 ## The bench
 - Load: one transient of three DCO instances on stiff bench rails (0/0 at 1.50 and 1.51 V, 511/255 at 1.50 V),
   code pins from bench inverters on vdd, each ckv into a bench inverter and 20 fF; averages over whole ckv
   periods (0/0 from 25 ns, after the off bits' drains recover from the ramp; 511/255 from 12 ns) to 60 ns.
   The DCO is today's cell (ports `... ckv vdd vss`, all of it on the rail); `DCO_SPLIT_RAIL` in the bench
-  switches the instance to the redesigned ports (`... ckv vdd_dco vdd vss`). The ring's current at 511/255
-  is within 7 % of 0/0's (f falls as C rises: C V f about constant), so the load step is ~0.12-0.17 mA.
+  switches the instance to the redesigned ports (`... ckv vdd_dco vdd vss`). Today's ring draws within 7 % less
+  at 511/255 than at 0/0 (f falls as C rises: C V f about constant), a step of ~0.12-0.17 mA; the redesigned
+  ring 11-14 % more (0.70-0.93 mA).
 - Small signal (`ldo_ac.sp`): the load as I0 + G (v - 1.5) (held at 0 A below ~1 V), supply through 0.1 Ohm,
   rejection from the cell's vdd pin; .noise over 10 kHz-25 MHz, the reference cell included.
-- Line regulation (`ldo_line.sp`): a transient, vdd held at 1.709, 1.755, 1.80, 1.845, 1.891 V (3 ms, then
-  1.5 ms each, the reference's ~0.5 ms output filter settling), each level read over its last 50 us.
+- Line regulation (`ldo_line.sp`): a transient from rest (`uic`: every source and node at 0 V at t = 0), vdd held
+  at 1.709, 1.755, 1.80, 1.845, 1.891 V (3 ms, then 1.5 ms each, the reference's ~0.5 ms output filter settling),
+  each level read over its last 50 us.
 - Start-up and load steps (`ldo_tran.sp`): vdd 0 to the corner's in 1 us, the ring as I(t) (v/1.5)^alpha with
   alpha = G 1.5 / I0 (I0 and G at 1.50 V the measured ones, nothing drawn at 0 V); the current steps to its
   511/255 value at 15 us and back at 19 us (10 ns edges, each level held 4 us); settle to 1 % and to 1 mV of
   each window's end (the mean of its last 0.5 us).
 - The small-signal operating point starts from the line transient's last point (`.nodeset`): see Problems.
-- CPU: 46.3 / 40.9 / 37.5 ngspice CPU-s at tt / ss_cold / ff_hot (the DCO load deck 33-36 of it; 48.9 /
-  39.5 / 66.8 in an earlier run of the same decks).
+- CPU: 37.5-62.6 ngspice CPU-s a corner over this round's runs, either load (the DCO load deck 33-41 of it).
 
 ## Figures
-Schematic, every row with the reference cell (version 5 from its branch) and today's DCO as the load, the
-registers at their reset values (the DCO's codes as the rows name them). Runs `build/sim/ldo-tt`,
-`build/sim/ldo-ss_cold`, `build/sim/ldo-ff_hot`.
+Schematic, every row with the reference cell (version 5 from its branch), the registers at their reset values (the
+DCO's codes as the rows name them). Today's ring: the DCO cell as merged, runs `build/sim/ldo-tt`,
+`build/sim/ldo-ss_cold`, `build/sim/ldo-ff_hot`. Redesigned ring: the split-rail DCO under development in a
+scratch copy of the tree with `DCO_SPLIT_RAIL` set (`build/t-C3-split/build/sim/ldo-C`; not a configuration of
+the project).
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| load (I0 at 0/0, dI/dV; 511/255) | - | 2.565 mA, 5.37 mS; 2.450 | 1.971 mA, 5.23 mS; 1.847 | 3.193 mA, 5.46 mS; 3.021 |
-| ldo_output (ldo.vout_v) | 1.455-1.545 V | 1.5011 | 1.5035 | 1.4905 |
-| vref_v (printed) | - | 1.2001 | 1.2023 | 1.1913 |
-| ldo_line_regulation | <= 5 mV | 0.967 | 0.084 | 0.366 |
-| ldo_psrr_100k | <= -50 dB | -83.7 | -58.3 | -61.9 |
-| ldo_psrr_1m | <= -50 dB | -63.4 | -53.3 | -54.0 |
-| ldo_psrr_10m | <= -40 dB | **-33.3** | **-31.3** | **-34.5** |
-| ldo_noise (10 kHz-25 MHz) | <= 50 uV | 38.7 | 32.1 | 47.6 |
-| ldo_startup | <= 10 us | 4.68 | 5.55 | 4.34 |
-| ldo_load_settle (worse way) | <= 320 ns | 94.3 | 94.0 | 116.8 |
-| ldo_power (ldo.quiescent_mw) | <= 1.0 mW | 0.636 | 0.494 | 0.797 |
+| row | limit | today's ring tt | ss_cold | ff_hot | redesigned tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| load (I0 at 0/0, dI/dV; 511/255) | - | 2.565 mA, 5.37 mS; 2.450 | 1.971, 5.23; 1.847 | 3.193, 5.46; 3.021 | 6.054, 10.71; 6.904 | 5.437, 10.51; 6.134 | 6.530, 10.60; 7.456 |
+| ldo_output (ldo.vout_v) | 1.455-1.545 V | 1.5011 | 1.5035 | 1.4905 | 1.5004 | 1.5030 | 1.4896 |
+| vref_v (printed) | - | 1.2001 | 1.2023 | 1.1913 | 1.2001 | 1.2023 | 1.1913 |
+| ldo_line_regulation | <= 5 mV | 0.955 | 0.095 | 0.355 | 1.131 | 0.077 | 0.486 |
+| ldo_psrr_100k | <= -50 dB | -78.2 | -58.3 | -62.2 | -61.0 | -64.0 | -58.1 |
+| ldo_psrr_1m | <= -50 dB | -55.8 | -51.5 | -70.8 | -64.8 | -51.6 | -55.4 |
+| ldo_psrr_10m | <= -40 dB | **-34.7** | **-32.8** | **-36.3** | **-32.5** | **-28.9** | **-34.4** |
+| ldo_noise (10 kHz-25 MHz) | <= 50 uV | 36.4 | 30.0 | 44.9 | 40.2 | 34.6 | 47.8 |
+| ldo_startup | <= 10 us | 4.68 | 5.55 | 4.34 | 4.68 | 5.55 | 4.34 |
+| ldo_load_settle (worse way) | <= 320 ns | 111.2 | 111.8 | 137.8 | 213.4 | 89.7 | 263.4 |
+| ldo_power (ldo.quiescent_mw) | <= 1.0 mW | 0.636 | 0.494 | 0.797 | 0.635 | 0.494 | 0.797 |
 
-With the reference's version 2 the same runs read 100 kHz -79.8 / -59.2 / -62.0 dB and line 0.10 / 0.19 /
-0.58 mV, the rest within 0.6 dB, 0.6 mV, 0.1 uV and 0.3 us.
-Noise is the .noise of the schematic (device noise, no supply noise), an estimate. The figures hold at today's
-ring currents (2.0-3.2 mA); with the development deck (stand-in reference, before the last noise changes) at
-6 mA and 10 mA the ss_cold gate falls to 0.55 and 0.52 V and 1 MHz to about -47 and -42 dB: the redesigned ring's larger current needs this
-rerun.
+The cell as first merged (30 Ohm, 1.8 nF, 34 pF, 1.35 pF), the same bench, runs `build/t-base-main/build/sim/ldo-C`
+and `build/t-base-split/build/sim/ldo-C`: today's ring as in its merge (10 MHz -33.3 / -31.3 / -34.5, 1 MHz
+-63.4 / -53.3 / -54.0, 100 kHz -83.7 / -58.3 / -61.9, settle 94.3 / 94.0 / 116.8 ns, noise 38.7 / 32.1 / 47.6 uV);
+the redesigned ring missed 1 MHz at ss_cold (-48.0) and ff_hot (-49.98) and noise at ff_hot (50.9 uV), 10 MHz
+-30.7 / -26.7 / -32.2, settle 171.6 / 73.3 / 220.5 ns. The retuned cell holds every row but 10 MHz at both loads and
+is 1.5-2.2 dB better at 10 MHz in every case. What it gives up is within the limits: 100 kHz at tt (-83.7 to
+-78.2) and 1 MHz at tt and ss_cold on today's ring (-63.4 to -55.8, -53.3 to -51.5), about 10-40 ns of load
+settle, and 3 deg of margin.
+Noise is the .noise of the schematic (device noise, no supply noise), an estimate. On the redesigned ring at ff_hot
+(the cell as first merged, 50.8 uV) the pair's thermal noise was 33 uV of it in quadrature and the mirror with its
+degeneration 28 (development deck, the bench's deck with the contributions printed).
 
 ## Fault
 `tests/faults/ldo_damping.patch`: the damped half of the decoupling wired straight to vout (its two capacitor
-lines), xrdamp left with one end on nothing else: all 2 nF on vout, 6.5 deg of phase margin (tt). Applied to a
-copy of the tree and run at each corner (the reference's version 5; runs `build/sim/fault-ldo_damping-C` in that
-copy, not kept):
+lines), xrdamp left with one end on nothing else: all 2.5 nF on vout. Applied to a copy of the tree (today's ring)
+and run at each corner; runs `build/sim/fault-ldo_damping-C` in that copy (`build/t-fault`), not kept:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ldo_load_settle | <= 320 ns | 970.8 | 1338.8 | 1328.5 |
-| ldo_noise | <= 50 uV | 79.9 | 69.2 | 90.7 |
-| ldo_psrr_10m | <= -40 dB | -43.7 | -42.8 | -44.1 |
+| ldo_load_settle | <= 320 ns | 1122.7 | 1536.1 | 1355.5 |
+| ldo_noise | <= 50 uV | 76.5 | 66.1 | 87.1 |
+| ldo_psrr_10m | <= -40 dB | -45.4 | -44.6 | -46.2 |
 
 It fails the load-settle row (and the noise row) at every corner, and meets the 10 MHz row that the design does
-not: the same capacitance straight on vout is more admittance at 10 MHz than behind a resistor. Proposed entry:
-`[[fault]] name = "ldo_damping"`, `patch = "tests/faults/ldo_damping.patch"`, `fails = "spec:ldo_load_settle"`.
+not: the same capacitance straight on vout is more admittance at 10 MHz than behind a resistor. Entry as in the
+configuration: `[[fault]] name = "ldo_damping"`, `patch = "tests/faults/ldo_damping.patch"`,
+`fails = "spec:ldo_load_settle"`.
 
 ## Problems met
 | symptom | cause | fix |
 |---|---|---|
 | 100 kHz rejection -22 dB in the first cut. | The bias's standard PMOS needed ~1.5 V of Vsg and left xnb in triode, the tail current following vdd; the mirror's md 0.3 V off the gate, so the pair's gds terms did not cancel. | LVT bias mirror; the amplifier's mirror of the pass device's type and density (-63 dB). |
-| 1 MHz -45 dB, 6 dB worse per doubling of the pass width. | The pass device's gate-drain capacitance pulls the gate towards vout, a current the amplifier must make from an input error. | Feed-forward capacitor on md (1.35 pF): -57 to -64 dB. |
+| 1 MHz -45 dB, 6 dB worse per doubling of the pass width. | The pass device's gate-drain capacitance pulls the gate towards vout, a current the amplifier must make from an input error. | Feed-forward capacitor on md (1.35 pF, today's ring): -57 to -64 dB. |
 | A stand-in reference of 100 kOhm / 0.8 pF cost 20 dB at 1 MHz. | The pair's gate-drain capacitance couples the gate's ripple into a high-impedance reference. | 19 pF hold on the vref pin. |
 | Transient vout 59 mV low at tt and vref 30 mV low, steady. | ngspice's bypass (the configuration's option): the reference hold's MOS capacitor, on a node that barely moves, kept stale charge and drew a false ~1.5 uA (its current 1.46 uA in the transient, 0 at the operating point; 0.14 uA with bypass off). | `.option bypass=0` in the bench's transients. |
-| Phase margin 13 deg (1 nF straight on vout, 1 nF behind 10 Ohm). | The output capacitance against the gate's integrator. | 150 pF straight, 1.8 nF behind 30 Ohm: 48-51 deg. |
+| Phase margin 13 deg (1 nF straight on vout, 1 nF behind 10 Ohm). | The output capacitance against the gate's integrator. | 150 pF straight, 1.8 nF behind 30 Ohm: 48-51 deg (now 2.3 nF behind 24 Ohm: 46-61 deg). |
 | Noise 55 uV at ff_hot. | Mirror thermal noise as large as the pair's; a 10 kOhm resistor before the reference hold. | Mirror degenerated, the resistor removed, the gate capacitance doubled: 47.6 uV. |
 | The DC line sweep and an operating point from scratch read vout 1.79 V. | The reference cell (versions 2 and 5; with 5 most operating points from scratch over 1.70-1.90 V) has a second DC solution, vref near vdd (its core's vcore 1.73 V, pg 0.57 V); its filter bypass's timer node has no DC path, and an operating point from scratch at tt held the bypass on (100 kHz -57 dB, against -80 with the bypass let go). | Line regulation from a held staircase transient; the small-signal operating point from the line transient's last point (.nodeset, the bypass long let go). The reference's DC states are its owner's to settle. |
+| On the redesigned ring (5.4-7.5 mA) 1 MHz -48.0 dB at ss_cold, -49.98 at ff_hot, noise 50.9 uV at ff_hot. | The feed-forward's best size grows with the pass device's current (its gate-drain pull); more gm in the pass device moves the crossover up and the pair's noise peak with it. | Feed-forward 1.57 pF, gate capacitor 41 pF, 2.3 nF behind 24 Ohm: both loads meet every row but 10 MHz. |
+| The line run stopped at ss_cold (redesigned ring, a trial cell): "out of range for ^" in a poly resistor's body expression. | The transient's operating point at t = 0, every source at 0 V, went through gmin stepping; an intermediate point overflowed the kit's voltage-dependent resistor expression. | The line transient from rest (`uic`), the same point. |
 
 ## Open
-- `ldo_psrr_10m` not met at any corner (-31 to -35 dB against -40). Above the ~3.5 MHz crossover the loop adds
-  nothing (the gate held to vdd by a 1 F in a development deck gave the same -35 dB), so the figure is the
-  pass device's numerator, its gds and drain junction to the well (~0.66 mS at 2.6 mA, tt), over the output's
-  admittance (~40 mS: 1/30 Ohm, the 150 pF and the ring's 5.4 mS). Tried: 2 nF on vout (-43 dB but 13 deg of
-  margin), 3 nF behind 19 Ohm (-36 to -40, 45-53 deg, 0.3 mm2), the pass device at 6000/1 um (tt -41.7, ss_cold
-  -33.8; 100 kHz at ss_cold -45), an NMOS gds canceller from vdd to vout (no better: the numerator is
-  not resistive at 10 MHz), more tail current (no better). Next: a numerator cancellation that follows the pass device's
-  reactive part, or the decoupling of the ring's own cell counted in (its ring and bank on vdd_dco).
-- The load is today's DCO; the redesigned ring (more current at fmax) needs the rows rerun, and its own
-  capacitance on vdd_dco (not in the bench's linear load) moves the loop's output node.
-- Not run: Monte Carlo (no sample rows), the extracted cell (not drawn).
+- `ldo_psrr_10m` not met at any corner at either load: -34.7 / -32.8 / -36.3 dB on today's ring, -32.5 / -28.9 /
+  -34.4 on the redesigned one, against -40. Above the 3-5 MHz crossover the figure is the pass device's gds at
+  0.21-0.40 V across it (0.5 mS at 2.6 mA at tt, 1.55 mS at 5.4 mA at ss_cold; at ss_cold with the gate held to
+  vdd by 1 F, -28.4 dB on the redesigned ring) against the output's ~45 mS. Three attempts are in the design
+  notes ("Targets not met: ldo_psrr_10m"): the decoupling and the pass device (first), an NMOS native follower
+  (no headroom: its gate would need 1.84-1.90 V at ss_cold from 1.71 V), cancellation and the retuned output node
+  (kept, 1.5-2.2 dB). What -40 would take: about three times the output admittance at 10 MHz (~6 nF behind
+  ~5 Ohm, ~0.6 mm2, estimated), a gate above vdd (a pump and a clock the cell does not have), or a gds
+  cancellation that tracks the corners to ~30 %.
+- The redesigned ring's own capacitance on vdd_dco is not in the bench's linear load. Capacitance straight on the
+  rail adds admittance at 10 MHz but takes phase margin, as the fault shows.
+- Not run: Monte Carlo (no sample rows), the extracted cell (not drawn), the fault on the redesigned ring's load.
