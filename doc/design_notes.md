@@ -322,9 +322,9 @@ small-signal deck on its run's operating point with a trial cell.
 |---|---|---|---|
 | 1 | 3 nF behind 19 Ohm (0.3 mm2); the pass device 6000/1 um; an NMOS gds canceller from vdd to vout; more tail current; more capacitance straight on vout. | -36 to -40 (3 nF); 6000/1: tt -41.7, ss_cold -33.8 (today's ring) | No: 0.3 mm2 for at most -40; the long device lost 100 kHz at ss_cold (-45); the others no better or margin < 15 deg. |
 | 2 | NMOS pass device as a source follower from vdd (nfet_03v3_nvt 3000/0.6 um, nfet_05v0_nvt 3000/0.9 um; development deck of the device alone, source at 1.50 V, body on the substrate). | not built | No: no headroom. Its body is the substrate, so with the source at 1.50 V its threshold rises ~0.2 V (k1 0.34). At ss_cold (drain 1.71 V) the 3.3 V native needs its gate at 1.84 V for 3.2 mA and 1.90 V for 9.1 mA, at tt 1.78 V for 5.6 mA (vdd 1.80), against a gate limit of about vdd - 0.1 V. Ten times the width would gain ~65 mV (estimated from the subthreshold slope); the 5 V native needs 0.06-0.18 V more. A gate above vdd needs a charge pump and a clock, which the cell's ports do not have. |
-| 3 | The PMOS pass device kept; the 10 MHz numerator measured, then cancelled or outweighed (development decks, six cases). Measured at ss_cold on the redesigned ring: gds 1.55 mS (gm 101 mS, drain junction 2.5 pF, gate-drain 0.45 pF). With the gate held to vdd by 1 F: -28.4 dB. With the loop: -26.7. Tried: the pass device at 24000/0.5, 18000/0.75, 12000/1, 24000/1 um; feed-forward 0.2-3.5 pF, with the loop closed and open; a capacitor across the mirror's degeneration; as a diagnosis only, ideal vdd-driven cancelling sources at vout (a conductance, a capacitor from an inverted vdd); the damping resistor 30 down to 12 Ohm, with 1850 or 2350 units behind it. | 30 Ohm (as merged): -33.3 / -31.3 / -34.5 and -30.7 / -26.7 / -32.2. Kept, 24 Ohm and 2350 units: -34.7 / -32.8 / -36.3 and -32.5 / -28.9 / -34.4. 17 Ohm: -37.2 / -35.4 / -38.7 and -34.6 / -31.1 / -36.5. | Partly: the 24 Ohm cell is kept for the redesigned ring's 1 MHz and noise rows (row above) and is 1.5-2.2 dB better at 10 MHz in every case. Its 100 kHz at tt, 1 MHz at tt and ss_cold on today's ring, load settle and margin are worse but within their limits. Not met: every pass-device change lost at 10 MHz and 1 MHz. The feed-forward's best was -26.7 with the loop closed and -29.4 open (ss_cold, redesigned ring). Open, the gate is still 0.9 % out of phase with vdd at 10 MHz, by this analysis from the mirror node's own pole (~70 MHz). The ideal cancellers reached -35.9 only together (0.5 mS and 20 pF), at one case, in a narrow null. 17 Ohm gave 37 deg of margin and a 317 ns load settle at ff_hot (row 320). |
+| 3 | The PMOS pass device kept; the 10 MHz numerator measured, then cancelled or outweighed (development decks, six cases). Measured at ss_cold on the redesigned ring: gds 1.55 mS (gm 101 mS, drain junction 2.5 pF, gate-drain 0.45 pF). With the gate held to vdd by 1 F: -28.4 dB. With the loop: -26.7. Tried: the pass device at 24000/0.5, 18000/0.75, 12000/1, 24000/1 um; feed-forward 0.2-3.5 pF, with the loop closed and open; a capacitor across the mirror's degeneration; as a diagnosis only, ideal vdd-driven cancelling sources at vout (a conductance, a capacitor from an inverted vdd); the damping resistor 30 down to 12 Ohm, with 1850 or 2350 units behind it. | 30 Ohm (as merged): -33.3 / -31.3 / -34.5 and -30.7 / -26.7 / -32.2. Kept, 24 Ohm and 2350 units: -34.7 / -32.8 / -36.3 and -32.5 / -28.9 / -34.4. 17 Ohm: -37.2 / -35.4 / -38.7 and -34.6 / -31.1 / -36.5. | Partly: the 24 Ohm cell is kept for the redesigned ring's 1 MHz and noise rows (row above) and is 1.5-2.2 dB better at 10 MHz in every case. Its 100 kHz at tt, 1 MHz at tt and ss_cold on today's ring, load settle and margin are worse but within their limits. Not met: every pass-device change lost at 10 MHz and 1 MHz. The feed-forward's best was -26.7 with the loop closed and -29.4 open (ss_cold, redesigned ring). Open, the gate is still 0.9 % out of phase with vdd at 10 MHz, by this analysis from the mirror node's own pole (~70 MHz). The ideal cancellers reached -35.9 only together (0.5 mS and 20 pF), at one case, in a narrow null. As a diagnosis only, an ideal flat feed-forward replaced xcff: 10 pF from an ideal copy of vdd times 1 + k into the gate, so no mirror-node pole. At k = 0.17 it read -37.8 / -37.8 / -40.5 on today's ring and -40.2 / -33.6 / -41.5 on the redesigned one, but 1 MHz was -47.3 at ss_cold on the redesigned ring. That case wants k ~ 0.22 (-38.1), the others 0.14-0.17: the overshoot must follow the pass device's gds/gm, which is largest at ss_cold's 0.21 V across it. 17 Ohm gave 37 deg of margin and a 317 ns load settle at ff_hot (row 320). |
 
 What is left: the pass device's gds at 0.21 V across it (1.55 mS at 5.4 mA at ss_cold) against the output's ~45 mS at
 10 MHz. -40 dB needs about three times that admittance at 10 MHz: ~5 Ohm behind ~6 nF, about 0.6 mm2 at a stable
-margin (estimated). The alternatives are a pass device with a gate above vdd (a pump) or a cancellation path that tracks gds over
-the corners to ~30 %. None of these was built. The row stays pending.
+margin (estimated). The alternatives are a pass device with a gate above vdd (a pump), or a gate feed-forward that is flat to well above
+10 MHz and whose size follows the pass device's gds/gm over the corners and loads (the ideal one above). None of these was built. The row stays pending.

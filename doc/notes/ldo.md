@@ -157,8 +157,9 @@ configuration: `[[fault]] name = "ldo_damping"`, `patch = "tests/faults/ldo_damp
   notes ("Targets not met: ldo_psrr_10m"): the decoupling and the pass device (first), an NMOS native follower
   (no headroom: its gate would need 1.84-1.90 V at ss_cold from 1.71 V), cancellation and the retuned output node
   (kept, 1.5-2.2 dB). What -40 would take: about three times the output admittance at 10 MHz (~6 nF behind
-  ~5 Ohm, ~0.6 mm2, estimated), a gate above vdd (a pump and a clock the cell does not have), or a gds
-  cancellation that tracks the corners to ~30 %.
+  ~5 Ohm, ~0.6 mm2, estimated), a gate above vdd (a pump and a clock the cell does not have), or a gate
+  feed-forward without the mirror node's pole whose size follows gds/gm. As a diagnosis only, an ideal flat one
+  read -33.6 to -41.5 over the six cases at its best single size, and 1 MHz fell to -47.3 at ss_cold.
 - The redesigned ring's own capacitance on vdd_dco is not in the bench's linear load. Capacitance straight on the
   rail adds admittance at 10 MHz but takes phase margin, as the fault shows.
 - Not run: Monte Carlo (no sample rows), the extracted cell (not drawn), the fault on the redesigned ring's load.
