@@ -45,6 +45,7 @@ simulations; *RTL* = the logic in Icarus. Every row, with its conditions: [datas
 | `fractional_spur`, `dtc_gain_error` | ≤ −35 dBc; ≤ 1 % | −49.2 / −46.1 / −45.5 dBc; 0.010 / 0.130 / 0.040 % | model, `spur` | met |
 | `logic_bench`, `logic_reset` | 0 failures; 0 unknown | 0 in 9 cases; 0 of 73 bits | RTL, `logic`, `reset` | met |
 | `logic_routed`, `_slack_*`, `logic_power` | 0 violations; ≥ 0 ns; ≤ 4 mW | 0 (9 506 cells); +0.221 / +0.124 ns slow / fast; 3.18 mW in tracking | routed layout, `flow` | met |
+| `ldo_*` (own: the DCO's regulator and reference) | rejection ≤ −50 / −50 / −40 dB at 0.1 / 1 / 10 MHz; noise ≤ 50 µV; ≤ 1 mW | 10 MHz −35.1 / −33.3 / −36.3 dB; the other seven rows met | schematic, `ldo` | 10 MHz not met (pending) |
 | `supply_*`, `dco_range_high_margin` | | | | not built (pending) |
 
 Jitter and bandwidth are estimates from simulated sensitivities and device noise; the loop bench's figures are

@@ -166,8 +166,8 @@ a 5 ns supply ramp and the corrector's filter nodes start near vdd/2 from the ra
 
 The reference `vref` (`circuits/vref.spice`: a bandgap on the kit's pnp, 1.20 V, its output through a 16 MΩ /
 10 pF filter whose resistor is shorted while it starts) and the regulator `ldo` (`circuits/ldo.spice`: a
-one-stage amplifier onto a 12 000 / 0.5 µm PMOS pass device, ~2 nF of on-chip decoupling, 0.20 mm², the cell
-~0.22 mm²) are blocks of their own, benched together (`ldo`) with the ring's measured current as their load.
+one-stage amplifier onto a 12 000 / 0.5 µm PMOS pass device, ~2.5 nF of on-chip decoupling, 0.25 mm², the cell
+~0.28 mm²) are blocks of their own, benched together (`ldo`) with the ring's measured current as their load.
 The DTC, the retime flop and the DCO's output stage also need a quiet rail (the supply note's transfers: the DTC
 moves −10 to −19 ps for +10 mV of vdd near lock at tt, −25 to −35 at ss_cold): a regulator of their own, not the
 ring's, since the DTC's burst once a reference cycle on the ring's rail would be a code-dependent reference spur.
@@ -179,12 +179,12 @@ committed; the load today's DCO at code 0/0, 2.57 / 1.97 / 3.19 mA and 5.4 / 5.2
 | row (own) | limit | tt / ss_cold / ff_hot | state |
 |---|---|---|---|
 | `ldo_output` | 1.455–1.545 V | 1.501 / 1.504 / 1.491 V (vref 1.200 / 1.202 / 1.191 V) | met |
-| `ldo_line_regulation` | ≤ 5 mV over vdd 1.71–1.89 V | 1.01 / 0.09 / 0.36 mV | met |
-| `ldo_psrr_100k`, `_1m` | ≤ −50 dB | −84.0 / −58.3 / −62.0 dB; −58.6 / −51.2 / −53.9 dB | met |
-| `ldo_psrr_10m` | ≤ −40 dB | −33.5 / −31.6 / −34.3 dB | not met (pending) |
-| `ldo_noise` | ≤ 50 µV rms, 10 kHz–25 MHz | 38.1 / 31.4 / 47.1 µV (estimates from `.noise`, reference included) | met |
+| `ldo_line_regulation` | ≤ 5 mV over vdd 1.71–1.89 V | 1.00 / 0.09 / 0.36 mV | met |
+| `ldo_psrr_100k`, `_1m` | ≤ −50 dB | −78.6 / −58.2 / −62.3 dB; −56.3 / −51.0 / −66.5 dB | met |
+| `ldo_psrr_10m` | ≤ −40 dB | −35.1 / −33.3 / −36.3 dB | not met (pending; three attempts in the design notes) |
+| `ldo_noise` | ≤ 50 µV rms, 10 kHz–25 MHz | 36.4 / 29.9 / 45.2 µV (estimates from `.noise`, reference included) | met |
 | `ldo_startup` | ≤ 10 µs after a 1 µs vdd ramp | 4.70 / 5.58 / 4.36 µs | met |
-| `ldo_load_settle` | ≤ 320 ns to 1 mV | 84 / 84 / 111 ns | met |
+| `ldo_load_settle` | ≤ 320 ns to 1 mV | 100 / 100 / 131 ns | met |
 | `ldo_power` | ≤ 1.0 mW, regulator and reference | 0.64 / 0.50 / 0.79 mW | met |
 
 The supply rows the loop must hold (`supply_step_lock`: a 30 mV step up and back; `supply_drift_lock`: 1.71 to
@@ -319,7 +319,7 @@ From `signoff/pending`:
 | item | reason |
 |---|---|
 | `supply_step_lock`, `supply_drift_lock`, `supply_ripple_spur`, `supply_transfer_check`, `dco_range_high_margin` | not built: the DCO redesigned for its regulated rail is not yet in the benches; the model's supply transfers are built but not yet printed |
-| `ldo_psrr_10m` | −33.5 / −31.6 / −34.3 dB against −40: above the regulator's ~3.5 MHz crossover the pass device's conductance and drain junction against the output's admittance |
+| `ldo_psrr_10m` | −35.1 / −33.3 / −36.3 dB against −40 (three attempts): above the regulator's ~3.5 MHz crossover the pass device's conductance and drain junction against the output's admittance |
 | `ldo_dtc` | the quiet rail's regulator for the DTC, the retime flop and the DCO's output stage: not built |
 
 Not on that list, for the integrator:

@@ -329,3 +329,5 @@ What is left: the pass device's gds at 0.21 V across it (1.55 mS at 5.4 mA at ss
 10 MHz. -40 dB needs about three times that admittance at 10 MHz: ~5 Ohm behind ~6 nF, about 0.6 mm2 at a stable
 margin (estimated). The alternatives are a pass device with a gate above vdd (a pump), or a gate feed-forward that is flat to well above
 10 MHz and whose size follows the pass device's gds/gm over the corners and loads (the ideal one above). None of these was built. The row stays pending.
+
+Best figure, the retuned cell with the divider's 20 pF feed-forward (today's ring, `ldo` bench at each corner): −35.1 / −33.3 / −36.3 dB. Not met after three attempts; the row stays pending.

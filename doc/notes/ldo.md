@@ -120,6 +120,14 @@ Noise is the .noise of the schematic (device noise, no supply noise), an estimat
 (the cell as first merged, 50.8 uV) the pair's thermal noise was 33 uV of it in quadrature and the mirror with its
 degeneration 28 (development deck, the bench's deck with the contributions printed).
 
+With the divider moved to the 325 Ohm/sq poly (the 2 kOhm/sq poly's model has no body thermal noise in ngspice's
+`.noise`, so the figures above miss the divider's ~11 nV/rtHz at vout) and 20 pF of feed-forward across its top
+unit (the cell as committed), today's ring, runs `build/sim/ldo-C` of the main tree: output 1.5012 / 1.5037 / 1.4906 V,
+line 1.00 / 0.09 / 0.36 mV, 100 kHz -78.6 / -58.2 / -62.3, 1 MHz -56.3 / -51.0 / -66.5, 10 MHz -35.1 / -33.3 / -36.3 dB,
+noise 36.4 / 29.9 / 45.2 uV, start-up 4.70 / 5.58 / 4.36 us, settle 100 / 100 / 131 ns, 0.64 / 0.50 / 0.79 mW. The
+redesigned ring's load was not rerun on this cell. The fault on this cell, by hand on a patched copy: load settle
+484 / 679 / 705 ns, caught at every corner.
+
 ## Fault
 `tests/faults/ldo_damping.patch`: the damped half of the decoupling wired straight to vout (its two capacitor
 lines), xrdamp left with one end on nothing else: all 2.5 nF on vout. Applied to a copy of the tree (today's ring)
