@@ -94,3 +94,5 @@ drivers 0.8×. A fault (`tests/faults/dtc_fine_via.patch`, one fine MIM drawn wi
 | `postdiv` | ÷1/2/4/8, glitch-free select, latched within one narrow input pulse | 79 | 0 | 0 |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 |
 | **all** | `circuits/sulvo_analog.spice` | **860** | 122 | 66 |
+| `vref` | bandgap reference, 1.20 V: current-mode core on ten kit pnp (1 : 8), one-stage amplifier, kick start-up, 16 MΩ / 10 pF filter shorted while it starts; not yet in the top | 39 | 3 | 2 |
+| `ldo` | the DCO's regulator, 1.50 V: one-stage amplifier onto a 12 000 / 0.5 µm PMOS pass device, ~2.5 nF of decoupling (0.25 mm²); not yet in the top | 14 | 4 | 9 |
