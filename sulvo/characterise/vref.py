@@ -4,7 +4,7 @@ of those runs; `python3 -m sulvo.characterise.vref` prints them as figures (benc
 
 import numpy as np
 
-from sulvo import spice
+from sulvo import measure, spice
 
 SUPPLY_R = 1.0          # supply source impedance (ohm): a pad, bond wire and rail, in series with the ramp
 LINE = (1.71, 1.89)     # vdd range of the line figure (V)
@@ -105,11 +105,7 @@ def columns(path, count):
 # measures (each raises ValueError on a garbled or missing input)
 
 def _series(x, y):
-    x, y = np.asarray(x, float), np.asarray(y, float)
-    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
-        raise ValueError("x and y must be 1-D arrays of equal length, at least 2 points")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("non-finite point")
+    x, y = measure._check(x, y)   # shape, finite, not falling
     if np.any(np.diff(x) <= 0):
         raise ValueError("x must rise")
     return x, y
