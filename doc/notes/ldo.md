@@ -171,3 +171,10 @@ configuration: `[[fault]] name = "ldo_damping"`, `patch = "tests/faults/ldo_damp
 - The redesigned ring's own capacitance on vdd_dco is not in the bench's linear load. Capacitance straight on the
   rail adds admittance at 10 MHz but takes phase margin, as the fault shows.
 - Not run: Monte Carlo (no sample rows), the extracted cell (not drawn), the fault on the redesigned ring's load.
+- Found in development runs of the redesigned ring on this regulator (a branch that wires it into every bench, tt
+  only): after a large coarse change the rail sags by several mV and recovers in ~100–200 ns (150 pF straight on
+  vout); at the 255 → 256 carry the ring's n3 fell to 1.36 V and made one 468 ps cycle, an extra edge for the
+  divider; the rail carries 25.8 mV peak to peak at 511/255 and 2.8 mV at 0/0. At ss_cold, a constant 5.5 mA drawn
+  from the start of a vdd ramp hung the regulator with its output at 1.17 V (the bench's start-up load follows the
+  ring's (v / 1.5)^alpha and starts). Decoupling at the ring on vdd_dco, and a start-up under a current load, are
+  still to be built.

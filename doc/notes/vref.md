@@ -110,3 +110,7 @@ One corner at a time; ngspice CPU 3.3 to 5.1 s a corner for the four decks. Over
 - Mismatch: σ 7.7 mV over ten samples at tt (hand-run), no trim.
 - After a 5 µs dip of vdd to 0.5 V at ss_cold, vref stays ~2 % low for the filter's ~220 µs (no supply-dip reset
   of the bypass timer).
+- From a stiff 1 µs vdd ramp (no source impedance) the core went to that second state at tt (vref 2.15 V, the
+  regulator's output 0 V), in a development pre-run of the two cells on a branch that wires the regulator into the
+  benches; through 0.1 Ω (the regulator bench's start-up) it starts at every corner. A start-up that holds from any
+  ramp, and a row that judges it over ramps and source impedances, are still to be built.
