@@ -23,7 +23,7 @@ ref 50 MHz ─ refbuf ─ ckref ─┬─────────────►
 
 ## Key figures
 
-From the clean-clone CI run of 23f4a72 ([CI runs](doc/notes/ci.md)), tt / ss_cold / ff_hot, in the shipped state
+From the clean-clone CI run of ca8626f ([CI runs](doc/notes/ci.md); every figure of the rows that stood before equals the run of 23f4a72's), tt / ss_cold / ff_hot, in the shipped state
 (the registers' reset values). View: *schematic* = transistor netlists with estimated wire loads; *extracted* = the
 drawn DTC from its layout with the other blocks' schematics; *model* = the sampled loop model on that corner's block
 simulations; *RTL* = the logic in Icarus. Every row, with its conditions: [datasheet, Figures](doc/datasheet.md#figures).
@@ -45,7 +45,7 @@ simulations; *RTL* = the logic in Icarus. Every row, with its conditions: [datas
 | `fractional_spur`, `dtc_gain_error` | ≤ −35 dBc; ≤ 1 % | −49.2 / −46.1 / −45.5 dBc; 0.010 / 0.130 / 0.040 % | model, `spur` | met |
 | `logic_bench`, `logic_reset` | 0 failures; 0 unknown | 0 in 9 cases; 0 of 73 bits | RTL, `logic`, `reset` | met |
 | `logic_routed`, `_slack_*`, `logic_power` | 0 violations; ≥ 0 ns; ≤ 4 mW | 0 (9 506 cells); +0.221 / +0.124 ns slow / fast; 3.18 mW in tracking | routed layout, `flow` | met |
-| `ldo_*` (own: the DCO's regulator and reference) | rejection ≤ −50 / −50 / −40 dB at 0.1 / 1 / 10 MHz; noise ≤ 50 µV; ≤ 1 mW | 10 MHz −35.1 / −33.3 / −36.3 dB; the other seven rows met | schematic, `ldo` | 10 MHz not met (pending) |
+| `ldo_*` (own: the DCO's regulator and reference) | rejection ≤ −50 / −50 / −40 dB at 0.1 / 1 / 10 MHz; noise ≤ 50 µV; ≤ 1 mW | 10 MHz −35.1 / −33.3 / −36.3 dB; the other seven rows met | schematic, `ldo` (not yet in the top) | 10 MHz not met (pending) |
 | `supply_*`, `dco_range_high_margin` | | | | not built (pending) |
 
 Jitter and bandwidth are estimates from simulated sensitivities and device noise; the loop bench's figures are
@@ -62,9 +62,9 @@ extracted, ~10 s).
 ## Run
 
 ```
-make test       # the unit tests, as .ci/run runs them (488 passed, 3 listed misses, in 125 s in the CI run of 23f4a72)
-make signoff    # both sign-offs, one after the other (in that run `sulvo` took 42.0 min, `sulvo_dtc` 26.7 beside it)
-bash .ci/run    # all CI does: install, build, make test, both sign-offs side by side (44.5 min in that run, 8 cores)
+make test       # the unit tests, as .ci/run runs them (559 passed, 3 listed misses, in 149 s in the CI run of ca8626f)
+make signoff    # both sign-offs, one after the other (in that run `sulvo` took 57.9 min, `sulvo_dtc` 36.8 beside it)
+bash .ci/run    # all CI does: install, build, make test, both sign-offs side by side (60.8 min in that run, 8 cores)
 ```
 
 One bench at one corner while working: `make dco CORNER=ss_cold` (`signoff sim` into `build/sim/dco-ss_cold`);
@@ -77,8 +77,9 @@ The project needs the `signoff` command (on the project's machines; `signoff hel
 benches of `signoff/sulvo.toml` (the IP) and `signoff/sulvo_dtc.toml` (the drawn DTC) at every corner and holds each
 figure to the locked rows (`signoff/*.limits.toml`). Its last line is the verdict: only **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means every failure is a row of `signoff/pending`, each with its reason; SIGNOFF FAIL, any other.
-Today (CI run of 23f4a72) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
-not built), and `sulvo_dtc` ends SIGNOFF PASS; every fault is caught (two of the IP's, two of the drawn DTC's).
+Today (CI run of ca8626f) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
+not built, and the regulator's 10 MHz rejection, not met after three attempts), and `sulvo_dtc` ends SIGNOFF PASS;
+every fault is caught (three of the IP's, two of the drawn DTC's).
 
 ## Tools
 

@@ -173,8 +173,8 @@ moves −10 to −19 ps for +10 mV of vdd near lock at tt, −25 to −35 at ss_
 ring's, since the DTC's burst once a reference cycle on the ring's rail would be a code-dependent reference spur.
 Not built yet (`signoff/pending`: `ldo_dtc`).
 
-Regulator and reference, schematic, `ldo` bench (development runs `build/sim/ldo-CORNER` of the cell as
-committed; the load today's DCO at code 0/0, 2.57 / 1.97 / 3.19 mA and 5.4 / 5.2 / 5.5 mS):
+Regulator and reference, schematic, `ldo` bench (the clean-clone CI run of ca8626f; the load today's DCO at code
+0/0, 2.57 / 1.97 / 3.19 mA and 5.4 / 5.2 / 5.5 mS; the fault `ldo_damping` caught):
 
 | row (own) | limit | tt / ss_cold / ff_hot | state |
 |---|---|---|---|

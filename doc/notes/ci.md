@@ -4,6 +4,41 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## Run of ca8626f (2026-12-23, started 06:33): the DCO's regulator and reference
+
+Exit 0 in 3646 s (60.8 min). `make test` 559 passed, 3 listed misses, in 149 s. `sulvo` SIGNOFF OPEN, spec 66 of 72
+in 3367 s, the six failures all on `signoff/pending` (the five supply rows, not built, and `ldo_psrr_10m`,
+−35.1 / −33.3 / −36.3 dB against −40), faults 3 of 3 in 107 s (`ldo_damping` new); `sulvo_dtc` SIGNOFF PASS, spec
+4 of 4 in 1545 s, faults 2 of 2 in 660 s. New in the run: the `ldo` bench (the reference and the regulator loaded by
+the ring's measured current) and its nine rows, the fault `ldo_damping`; the model's supply hooks (not called by any
+bench). Every figure of the 63 rows that stood before equals the run of 23f4a72's.
+
+| part, bench | ngspice CPU, min: 23f4a72 (01:30) | ca8626f (06:33) | change | decks changed |
+|---|---|---|---|---|
+| spec: `loop` | 76.1 | 115.1 | +51 % | no |
+| spec: `model` | 51.4 | 71.2 | +39 % | no |
+| spec: `spur` | 42.9 | 58.0 | +35 % | no |
+| spec: `dcc` | 27.9 | 32.7 | +17 % | no |
+| spec: `dtc` | 18.6 | 25.3 | +36 % | no |
+| spec: `dco` | 18.7 | 24.4 | +30 % | no |
+| spec: `divider`, `divider_rates` | 15.8, 4.1 | 21.8, 4.6 | +38 %, +12 % | no |
+| spec: `power`, `postdiv` | 1.7, 0.5 | 2.2, 0.6 | | no |
+| spec: `ldo` | – | 3.3 | | new |
+| faults: `mmd_pbit_order`, `ldo_damping` | 3.8, – | 4.5, 2.5 | | the fault new |
+| `sulvo_dtc` spec, faults | 7.3, 7.3 | 10.2, 9.9 | +39 % | no |
+| all, ngspice | 276.2 | 386.3 | +40 % | |
+| `flow` (OpenROAD, 4 threads) | 43.9 (19.2 min wall) | 53.7 (22.6 min wall) | +22 % | no |
+| all, flow included | 320.1 | 440.0 | +37 % | |
+| wall | 2668 s | 3646 s | +37 % | |
+
+What the change added is 5.8 CPU-minutes (the `ldo` bench and its fault); every other bench ran unchanged decks and
+read 12–51 % more. The same deck, the DTC code deck at tt (`dtc/tt/dtc_codes.sp`, identical text and cells in both
+runs): 93.9 s in the CI run of e848b44, 128.5 s in this run, and 88.7 s user time alone on the quiet machine straight
+after it. So this run's load cost far more than the earlier runs' did (+45 % on that deck against +6 %); the cause
+was not found (no other process ran: no ngspice outside the run at its start; memory free). The budget of the
+supply work (no more than 10 % over the run of 23f4a72) is not judged by this run: read bench by bench, the change
+adds 5.8 CPU-min as measured in this run, 1.8 % of the 320.1 of the run of 23f4a72.
+
 ## Run of 23f4a72 (2026-12-23, started 01:30): the round's last cost attempts
 
 Exit 0 in 2668 s (44.5 min). `make test` 488 passed, 3 listed misses, in 125 s. `sulvo` SIGNOFF OPEN, spec 58 of 63
