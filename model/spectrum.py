@@ -10,6 +10,13 @@ from scipy.signal import windows
 LOBE = 4           # bins either side of a tone: the window's main lobe
 
 
+def divider_edge_error(result, part, t_ref, n):
+    """Edge-time error (s) of a run's divider edges in part: each edge less the DCO edges counted before it (the
+    moduli of the edges before) times the DCO period in lock, t_ref / n."""
+    count = np.cumsum(np.r_[0, result["p"][:-1]])
+    return result["t_div"][part] - count[part] * t_ref / n
+
+
 def phase(edge_error, f_out):
     """Phase (rad) at the output frequency from edge-time errors (s), mean and slope removed."""
     x = np.asarray(edge_error, float)

@@ -206,9 +206,8 @@ def lock_drops(locked, start):
 
 
 def output_phase(result, part, n):
-    """Output phase (rad) at the divider edges of part: each edge against count x t_ref / n (the spur bench's)."""
-    count = np.cumsum(np.r_[0, result["p"][:-1]])
-    return spectrum.phase(result["t_div"][part] - count[part] * T_REF / n, n * F_REF)
+    """Output phase (rad) at the divider edges of part, as the spur bench reads it."""
+    return spectrum.phase(spectrum.divider_edge_error(result, part, T_REF, n), n * F_REF)
 
 
 def run(blocks, settings, cycles, supply):

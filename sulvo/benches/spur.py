@@ -113,9 +113,7 @@ def spur_level(result, part, blocks, fraction):
     """Worst spur (dBc) of a channel's recorded part among its first HARMONICS lines, and that line's offset (Hz).
     In lock the DCO runs at the channel's period, t_ref / N."""
     n = 16 + fraction
-    count = np.cumsum(np.r_[0, result["p"][:-1]])        # DCO edges before each divider edge
-    edge_error = result["t_div"][part] - count[part] * blocks.t_ref / n
-    phi = spectrum.phase(edge_error, n * F_REF)
+    phi = spectrum.phase(spectrum.divider_edge_error(result, part, blocks.t_ref, n), n * F_REF)
     offsets = spectrum.spur_frequencies(fraction, F_REF, HARMONICS)
     levels = spectrum.tones_dbc(phi, T_REF, offsets)
     return float(levels.max()), float(offsets[int(np.argmax(levels))])
