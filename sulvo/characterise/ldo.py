@@ -11,11 +11,10 @@ from sulvo import measure
 
 
 def _curve(x, y, name):
-    x, y = np.asarray(x, float), np.asarray(y, float)
-    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
-        raise ValueError(f"{name}: axis and values must be 1-D arrays of equal length, at least 2 points")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError(f"{name}: non-finite point")
+    try:
+        x, y = measure._check(x, y)   # shape, finite, not falling
+    except ValueError as err:
+        raise ValueError(f"{name}: {err}") from None
     if np.any(np.diff(x) <= 0):
         raise ValueError(f"{name}: axis must rise")
     return x, y
