@@ -198,3 +198,127 @@ def test_windows_hold_4_5_estimated_periods_and_open_1_5_after_the_change(monkey
     monkeypatch.setenv("SIGNOFF_CORNER", "no_such_corner")
     with pytest.raises(dco.spice.SimError):
         dco.period_estimate(511)                                             # no row: no guessed windows
+
+
+def pairs_at(ratios, base=1000e-12, fine_span=8e-12):
+    """{coarse: period at fine 0}, {coarse: period at fine 255} with the step from c to c + 1 ratios[c] of the
+    fine range at c; the top code has fine 0 only."""
+    codes = sorted(ratios)
+    low, high = {codes[0]: base}, {}
+    for c in codes:
+        high[c] = low[c] + fine_span
+        low[c + 1] = low[c] + ratios[c] * fine_span
+    return low, high
+
+
+def test_step_over_fine_range_of_a_half_step_bank_and_a_quarter_step():
+    low, high = pairs_at({100: 0.5, 101: 0.5, 102: 0.5})
+    assert bench.step_over_fine_range(low, high) == pytest.approx({100: 0.5, 101: 0.5, 102: 0.5}, rel=1e-9)
+    low, high = pairs_at({100: 0.5, 101: 0.25, 102: 0.5})
+    ratios = bench.step_over_fine_range(low, high)
+    assert ratios[101] == pytest.approx(0.25, rel=1e-9)        # not 0.5 or 0.125: a factor of 2 shows
+    assert bench.farthest_from_half(ratios) == 101
+
+
+def test_step_over_fine_range_on_the_bench_s_own_band_settings():
+    # every pair of the band run at 2 ps a code and a 4 ps fine range: half everywhere, all in 500-1000 MHz
+    low = {k: 1100e-12 + 2e-12 * k for k, fine in bench.band_settings() if fine == 0}
+    high = {k: low[k] + 4e-12 for k, fine in bench.band_settings() if fine == dco.FINE_MAX}
+    ratios = bench.step_over_fine_range(low, high)
+    assert sorted(ratios) == [0, 1, 2, 3, 7, 15, 31, 63, 127, 255]
+    assert all(r == pytest.approx(0.5, rel=1e-9) for r in ratios.values())
+
+
+def test_farthest_from_half_takes_the_larger_distance_in_either_order():
+    for ratios in ({100: 0.40, 101: 0.58}, {100: 0.58, 101: 0.40}):
+        low, high = pairs_at(ratios)
+        found = bench.step_over_fine_range(low, high)
+        worst = bench.farthest_from_half(found)
+        assert found[worst] == pytest.approx(0.40, rel=1e-9)            # 0.10 from one half, against 0.08
+        assert worst == min(ratios, key=lambda c: ratios[c])
+    found = bench.step_over_fine_range(*pairs_at({100: 0.58, 101: 0.45}))
+    assert found[bench.farthest_from_half(found)] == pytest.approx(0.58, rel=1e-9)   # above half, signed
+    with pytest.raises(dco.spice.SimError):
+        bench.farthest_from_half({})
+
+
+def test_step_over_fine_range_judges_only_bands_that_reach_into_500_to_1000_mhz():
+    span = 20e-12
+    low = {10: 0.90e-9, 11: 0.90e-9 + 10e-12,           # 1111-1087 MHz: wholly above
+           20: 0.995e-9, 21: 0.995e-9 + 10e-12,         # 1005-985 MHz: straddles 1000 MHz
+           30: 1.5e-9, 31: 1.5e-9 + 10e-12,             # 667-658 MHz: inside
+           40: 2.1e-9, 41: 2.1e-9 + 10e-12}             # 476-472 MHz: wholly below
+    high = {k: low[k] + span for k in (10, 20, 30, 40)}
+    ratios = bench.step_over_fine_range(low, high)
+    assert sorted(ratios) == [20, 30]
+    assert ratios[20] == pytest.approx(0.5, rel=1e-9)
+    with pytest.raises(dco.spice.SimError, match="500-1000 MHz"):     # no pair judged at all
+        bench.step_over_fine_range({k: low[k] for k in (10, 11, 40, 41)}, {k: high[k] for k in (10, 40)})
+
+
+def test_step_over_fine_range_fails_on_a_swapped_missing_or_garbled_input():
+    low, high = pairs_at({100: 0.5, 101: 0.5})
+    with pytest.raises(dco.spice.SimError, match="not slower"):
+        bench.step_over_fine_range(high | {102: low[102]}, low)          # fine 255 faster than fine 0
+    swapped = dict(high)
+    swapped[101] = low[101] - 1e-12
+    with pytest.raises(dco.spice.SimError, match="not slower"):
+        bench.step_over_fine_range(low, swapped)
+    with pytest.raises(dco.spice.SimError, match="no fine 255"):
+        bench.step_over_fine_range(low, {100: high[100]})                # code 101 missing from fine 255
+    with pytest.raises(dco.spice.SimError, match="without fine 0"):
+        bench.step_over_fine_range(low, high | {105: 1.2e-9})              # fine 255 at a code never at 0
+    for garbled in (np.nan, np.inf, 0.0, -1e-9):
+        with pytest.raises(dco.spice.SimError, match="finite"):
+            bench.step_over_fine_range(low | {101: garbled}, high)
+        with pytest.raises(dco.spice.SimError, match="finite"):
+            bench.step_over_fine_range(low, high | {100: garbled})
+
+
+def test_periods_at_reads_one_fine_code_and_refuses_a_code_set_twice():
+    settings = [(98, 0), (98, 255), (99, 0)]
+    low = bench.periods_at(settings, [1e9, 0.98e9, 0.99e9], 0)
+    assert low == {98: pytest.approx(1e-9), 99: pytest.approx(1 / 0.99e9)}
+    assert bench.periods_at(settings, [1e9, 0.98e9, 0.99e9], dco.FINE_MAX) == {98: pytest.approx(1 / 0.98e9)}
+    with pytest.raises(dco.spice.SimError):
+        bench.periods_at(settings + [(98, 0)], [1e9, 0.98e9, 0.99e9, 1e9], 0)
+    with pytest.raises(dco.spice.SimError):
+        bench.periods_at(settings, [1e9, 0.98e9], 0)
+
+
+def test_band_settings_add_fine_255_at_each_pair_s_lower_code():
+    settings = bench.band_settings()
+    lower = [k for k in bench.BAND_CODES if k + 1 in bench.BAND_CODES]
+    assert lower == [0, 1, 2, 3, 7, 15, 31, 63, 127, 255]
+    high = [k for k, fine in settings if fine == dco.FINE_MAX]
+    assert high == sorted(set(lower) | set(bench.SPAN_CODES))
+    assert len(settings) == len(bench.BAND_CODES) + len(high) == 30
+    for k in high:                                       # right after its fine-0 setting
+        assert settings[settings.index((k, 0)) + 1] == (k, dco.FINE_MAX)
+    assert [k for k, _ in settings] == sorted(k for k, _ in settings)
+
+
+def test_cluster_settings_rise_through_five_codes_fine_0_then_255():
+    assert bench.cluster_settings(100) == [(98, 0), (98, 255), (99, 0), (99, 255), (100, 0), (100, 255),
+                                           (101, 0), (101, 255), (102, 0)]
+    for centre in (1, dco.COARSE_MAX - 1):
+        with pytest.raises(ValueError):
+            bench.cluster_settings(centre)
+
+
+def test_fine_settings_keep_the_sweep_and_its_repeat_before_the_cluster():
+    settings = bench.fine_settings(34)
+    sweep = len(bench.FINE_CODES)
+    assert settings[:sweep] == [(34, f) for f in bench.FINE_CODES]
+    assert settings[sweep] == (34, 0)                    # the repeat: period_repeat_ps reads it
+    assert settings[sweep + 1:] == bench.cluster_settings(34)
+    assert len(settings) == sweep + 1 + 9
+
+
+def test_the_500_mhz_cluster_follows_the_corner_s_code(monkeypatch):
+    assert set(dco.CODE_500) == set(dco.FINE_BAND)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    assert bench.code_500() == dco.CODE_500["ss_cold"]
+    monkeypatch.setenv("SIGNOFF_CORNER", "no_such_corner")
+    with pytest.raises(dco.spice.SimError):
+        bench.code_500()

@@ -7,7 +7,7 @@ import pytest
 
 from sulvo import decks, spice
 
-DECKS = {"dco": ["dco_bands", "dco_fine", "dco_start_slowest"],
+DECKS = {"dco": ["dco_bands", "dco_fine", "dco_500", "dco_start_slowest"],
          "divider": ["divider_pre", "divider_1", "divider_2", "divider_dtc", "divider_restart"],
          "divider_rates": ["divider_pre_500", "divider_500", "divider_pre_1000", "divider_1000"],
          "postdiv": ["postdiv"], "power": ["power_scan", "power"], "detector": ["detector_coarse", "detector_fine"]}

@@ -1,9 +1,11 @@
 """DCO bench: frequency over coarse and fine codes from PWL-stepped transients started by a supply ramp.
 
-Simulated: fine 0 at coarse 0, 511 and both sides of every carry (2^j - 1, 2^j); fine 255 at coarse 0, 128
-and 511; a fine sweep through every fine carry at one band near 812.5 MHz; start-up at 511/255. Computed: the
-other coarse codes from per-bit weights and the ring's curvature fitted to every measured code (measured codes
-keep their values); the fine range between measured bands by linear interpolation against period.
+Simulated: fine 0 at coarse 0, 511 and both sides of every carry (2^j - 1, 2^j); fine 255 at coarse 0, 128,
+511 and the lower code of each pair; a fine sweep through every fine carry at one band near 812.5 MHz; five
+coarse codes about 812.5 MHz and about 500 MHz at fine 0, the lower four also at fine 255 (the coarse step
+against the fine range); start-up at 511/255. Computed: the other coarse codes from per-bit weights and the
+ring's curvature fitted to every measured code (measured codes keep their values); the fine range between
+measured bands by linear interpolation against period.
 Deck: benches/dco_codes.sp; the model bench starts its decks from one run's last point (warm start).
 """
 
@@ -13,8 +15,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from sulvo import measure, spice
-from sulvo.characterise.dco import (COARSE_BITS, COARSE_MAX, FINE_BAND, FINE_MAX, RAMP, bits, deck, schedule,
-                                    simulate, window_frequencies)
+from sulvo.characterise.dco import (CODE_500, COARSE_BITS, COARSE_MAX, FINE_BAND, FINE_MAX, RAMP, bits, deck,
+                                    schedule, simulate, window_frequencies)
 
 
 def startup_time(t, out, vdd, after):
@@ -83,6 +85,54 @@ def wrong_sign(periods):
     return [k for k in sorted(periods) if k + 1 in periods and periods[k + 1] <= periods[k]]
 
 
+def periods_at(settings, f, fine):
+    """{coarse: period (s)} at one fine code from a run's (coarse, fine) settings and their frequencies (Hz)."""
+    if len(settings) != len(f):
+        raise spice.SimError(f"{len(f)} frequencies for {len(settings)} settings")
+    found = {}
+    for (coarse, code), freq in zip(settings, f):
+        if code == fine:
+            if coarse in found:
+                raise spice.SimError(f"coarse {coarse} at fine {fine} twice in one run")
+            found[coarse] = 1 / freq
+    return found
+
+
+def step_over_fine_range(low, high, f_lo=500e6, f_hi=1000e6):
+    """Coarse step over the fine range, {c: (T(c+1, 0) - T(c, 0)) / (T(c, 255) - T(c, 0))}, for each pair c, c + 1
+    measured at fine 0 whose band [f(c, 255), f(c, 0)] reaches into f_lo..f_hi (Hz), from {coarse: period at
+    fine 0} and {coarse: period at fine 255} (s). One half puts c + 1 at fine 0 mid-way through c's fine range."""
+    for name, periods in (("fine 0", low), ("fine 255", high)):
+        bad = sorted(k for k, period in periods.items() if not (np.isfinite(period) and period > 0))
+        if bad:
+            raise spice.SimError(f"{name} period not finite and positive at coarse {bad}")
+    alone = sorted(set(high) - set(low))
+    if alone:
+        raise spice.SimError(f"fine 255 without fine 0 at coarse {alone}")
+    span = {k: high[k] - low[k] for k in high}
+    swapped = sorted(k for k in span if span[k] <= 0)
+    if swapped:
+        raise spice.SimError(f"fine 255 not slower than fine 0 at coarse {swapped}")
+    ratios = {}
+    for c in sorted(low):
+        if c + 1 not in low:
+            continue
+        if c not in high:
+            raise spice.SimError(f"coarse pair {c}, {c + 1} has no fine 255 period at {c}")
+        if 1 / high[c] <= f_hi and 1 / low[c] >= f_lo:
+            ratios[c] = (low[c + 1] - low[c]) / span[c]
+    if not ratios:
+        raise spice.SimError(f"no coarse pair of codes {sorted(low)} reaches into {f_lo / 1e6:g}-{f_hi / 1e6:g} MHz")
+    return ratios
+
+
+def farthest_from_half(ratios):
+    """The lower code c of the pair whose ratio lies farthest from one half (the lowest code of equals)."""
+    if not ratios:
+        raise spice.SimError("no coarse pair judged")
+    return max(sorted(ratios), key=lambda c: abs(ratios[c] - 0.5))
+
+
 def fine_dnl(codes, periods):
     """DNL (LSB) of each measured one-code step, against the mean LSB from code 0 to 255."""
     period = dict(zip(codes, periods))
@@ -111,25 +161,48 @@ BAND_CODES = sorted({0, COARSE_MAX} | {2 ** j for j in range(COARSE_BITS)} |
 SPAN_CODES = [0, 128, COARSE_MAX]      # also measured at fine 255 (each costs a 100 ns wait after)
 FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, FINE_MAX]
 STARTUP_RUN = 50e-9     # the slowest code's own run after the ramp: 9 periods at ss_cold (194 MHz)
+CLUSTER = 2             # coarse codes either side of a cluster's centre: four pairs of steps
 
 
 def band_settings():
     codes = []
     for k in BAND_CODES:                 # up the coarse codes, so few high bits turn off
         codes.append((k, 0))
-        if k in SPAN_CODES:
+        if k in SPAN_CODES or k + 1 in BAND_CODES:   # the lower code of a pair: its fine range beside the step
+            codes.append((k, FINE_MAX))
+    return codes
+
+
+def cluster_settings(centre):
+    """Coarse codes centre - CLUSTER to centre + CLUSTER at fine 0, all but the top one also at fine 255; up the
+    codes, fine 0 then fine 255 at each."""
+    if not CLUSTER <= centre <= COARSE_MAX - CLUSTER:
+        raise ValueError(f"cluster centre {centre} within {CLUSTER} codes of the coarse range's end")
+    codes = []
+    for k in range(centre - CLUSTER, centre + CLUSTER + 1):
+        codes.append((k, 0))
+        if k < centre + CLUSTER:
             codes.append((k, FINE_MAX))
     return codes
 
 
 def fine_settings(band):
-    return [(band, f) for f in FINE_CODES] + [(band, 0)]     # the repeat at the end gives the noise floor
+    # the repeat of (band, 0) closes the sweep and gives the noise floor; the cluster about the band follows
+    return [(band, f) for f in FINE_CODES] + [(band, 0)] + cluster_settings(band)
+
+
+def code_500():
+    corner = spice.corner()
+    if corner not in CODE_500:
+        raise spice.SimError(f"no coarse code near 500 MHz for corner {corner} (CODE_500 has {', '.join(CODE_500)})")
+    return CODE_500[corner]
 
 
 def decks():
-    """The three transients main() runs at this corner."""
+    """The four transients main() runs at this corner."""
     band = FINE_BAND.get(spice.corner(), 150)
     runs = [(band_settings(), "dco_bands", None), (fine_settings(band), "dco_fine", None),
+            (cluster_settings(code_500()), "dco_500", None),
             ([(COARSE_MAX, FINE_MAX)], "dco_start_slowest", RAMP + STARTUP_RUN)]
     return [(name, deck(codes, name, until)[0]) for codes, name, until in runs]
 
@@ -139,12 +212,15 @@ def main():
     band = FINE_BAND.get(spice.corner(), 150)
     bands = band_settings()
     fine = fine_settings(band)
-    with ThreadPoolExecutor(2) as pool:                      # two transients at once: half the wall time
+    near_500 = cluster_settings(code_500())
+    with ThreadPoolExecutor(2) as pool:            # two transients at once, the longest first: half the wall time
         band_run = pool.submit(simulate, bands, "dco_bands")
         fine_run = pool.submit(simulate, fine, "dco_fine")
+        run_500 = pool.submit(simulate, near_500, "dco_500")
         slow_run = pool.submit(simulate, [(COARSE_MAX, FINE_MAX)], "dco_start_slowest", RAMP + STARTUP_RUN)
         t, w, windows = band_run.result()
         tf, wf, windows_f = fine_run.result()
+        t5, w5, windows_5 = run_500.result()
         ts, ws, _ = slow_run.result()
     # start-up from the ramp: the band run opens at code 0/0 and the fine run at its band (mid codes) with
     # fine 0, each up to its first code change; the slowest code 511/255 has a run of its own
@@ -154,14 +230,15 @@ def main():
                "slowest": startup_time(ts, ws["ckv"], vdd, RAMP)}
 
     f_bands = window_frequencies(t, w["n3"], windows)
-    low = {k: 1 / f for (k, c), f in zip(bands, f_bands) if c == 0}
-    high = {k: 1 / f for (k, c), f in zip(bands, f_bands) if c == FINE_MAX}
-    figures = band_figures(low, high)
+    low = periods_at(bands, f_bands, 0)
+    high = periods_at(bands, f_bands, FINE_MAX)
+    figures = band_figures(low, {k: high[k] for k in SPAN_CODES})   # fine range between bands from SPAN_CODES
     kt = np.array([(high[k] - low[k]) / FINE_MAX for k in SPAN_CODES])
 
     f_fine = window_frequencies(tf, wf["n3"], windows_f)
     period = 1 / f_fine
-    dnl, lsb = fine_dnl(FINE_CODES, period[:-1])
+    sweep = len(FINE_CODES)                  # the sweep, then its repeat of (band, 0), then the cluster
+    dnl, lsb = fine_dnl(FINE_CODES, period[:sweep])
 
     spice.figure("fmax_mhz", 1e-6 / low[0])
     spice.figure("fmin_mhz", 1e-6 / high[COARSE_MAX])
@@ -186,7 +263,7 @@ def main():
     spice.figure("fine_band_f255_mhz", f_fine[len(FINE_CODES) - 1] / 1e6)
     spice.figure("fine_lsb_ppm", lsb * f_fine[0] * 1e6)
     spice.figure("fine_dnl_lsb", float(max(abs(v) for v in dnl.values())))
-    spice.figure("period_repeat_ps", abs(period[-1] - period[0]) * 1e12)
+    spice.figure("period_repeat_ps", abs(period[sweep] - period[0]) * 1e12)
 
     # power and ckv edges at the measured coarse code whose frequency is nearest 1 GHz, fine 0
     nearest = int(np.argmin([abs(f - 1e9) if c == 0 else np.inf for (k, c), f in zip(bands, f_bands)]))
@@ -202,6 +279,25 @@ def main():
     spice.figure("ckv_rise_ps", rise * 1e12)
     spice.figure("ckv_fall_ps", fall * 1e12)
     spice.figure("ckv_duty_pct", measure.duty(t[inside], w["ckv"][inside], vdd / 2) * 100)
+
+    # coarse step over the fine range, each run's pairs from its own settings; a pair measured in two runs keeps
+    # the ratio farther from one half. Last, so a cluster with no pair in 500-1000 MHz stops the bench only after
+    # the other figures are out.
+    f_500 = window_frequencies(t5, w5["n3"], windows_5)
+    ratios = {}
+    for settings, f in ((bands, f_bands), (fine[sweep + 1:], f_fine[sweep + 1:]), (near_500, f_500)):
+        found = step_over_fine_range(periods_at(settings, f, 0), periods_at(settings, f, FINE_MAX))
+        for c, ratio in found.items():
+            if c not in ratios or abs(ratio - 0.5) > abs(ratios[c] - 0.5):
+                ratios[c] = ratio
+    worst = farthest_from_half(ratios)
+    spice.figure("step_fine_ratio_worst", ratios[worst])
+    spice.figure("step_fine_ratio_worst_code", worst)
+    spice.figure("step_fine_ratio_min", min(ratios.values()))
+    spice.figure("step_fine_ratio_max", max(ratios.values()))
+    spice.figure("step_fine_pairs", len(ratios))
+    for c in sorted(ratios):
+        spice.figure(f"step_fine_ratio_c{c}", ratios[c])
 
 
 if __name__ == "__main__":

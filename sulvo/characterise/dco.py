@@ -230,3 +230,4 @@ def frequencies(codes, name="dco_codes", tmax=None, warm=None):
 
 
 FINE_BAND = {"tt": 100, "ss_cold": 34, "ff_hot": 193}    # coarse code near 812.5 MHz, from band runs
+CODE_500 = {"tt": 252, "ss_cold": 130, "ff_hot": 440}    # coarse code nearest 500 MHz at fine 0, from band runs
