@@ -182,6 +182,21 @@ def test_coarse_model_follows_a_ring_that_slows_less_as_it_loads():
         assert model[k] == pytest.approx(period(k), abs=0.05e-12)
 
 
+def test_coarse_model_follows_a_bow_beyond_a_parabola():
+    # a bank of equal cells whose ring bends as the three-node ring does over 5:1 (tt: 618 to 3275 ps)
+    unit = 4.5e-12
+    def period(k):
+        x = unit * k / 2.6e-9
+        return 618e-12 + 2.6e-9 * (x + 0.22 * x * x - 0.30 * x ** 3 + 0.12 * x ** 4)
+    low = {k: period(k) for k in bench.BAND_CODES}
+    model, residue = bench.coarse_model(low)
+    assert residue < 0.02e-12
+    for k in (6, 300, 383, 479, 510):
+        assert model[k] == pytest.approx(period(k), abs=0.05e-12)
+    # the carry 383 -> 384, which no run measures, keeps its one-cell step (a parabola doubled it)
+    assert model[384] - model[383] == pytest.approx(period(384) - period(383), rel=0.02)
+
+
 def test_time_step_is_the_fine_one_while_any_code_is_fast():
     assert dco.time_step([(dco.SLOW_CODE, 0), (511, 255)]) == dco.TMAX_SLOW
     assert dco.time_step([(dco.SLOW_CODE - 1, 0), (511, 255)]) == dco.TMAX

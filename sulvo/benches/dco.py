@@ -4,8 +4,8 @@ Simulated: fine 0 at coarse 0, 511 and both sides of every carry (2^j - 1, 2^j);
 511 and the lower code of each pair; a fine sweep through every fine carry at one band near 812.5 MHz; five
 coarse codes about 812.5 MHz and about 500 MHz at fine 0, the lower four also at fine 255 (the coarse step
 against the fine range); start-up at 511/255. Computed: the other coarse codes from per-bit weights and the
-ring's curvature fitted to every measured code (measured codes keep their values); the fine range between
-measured bands by linear interpolation against period.
+ring's curvature (a quartic in their sum) fitted to every measured code (measured codes keep their values); the
+fine range between measured bands by linear interpolation against period.
 Deck: benches/dco_codes.sp; the model bench starts its decks from one run's last point (warm start).
 """
 
@@ -39,24 +39,30 @@ def startup_time(t, out, vdd, after):
     return max(0.0, float(edges[first] - after))
 
 
+CURVATURE_ORDER = 4     # the ring's bow as a polynomial in the bank's sum to this power
+
+
 def coarse_model(low):
     """Period (s) at fine 0 for all 512 coarse codes from {coarse: period} holding 0 and every 2^j.
 
-    Each bit adds its own weight u_j to a sum u, and the period is T0 + u + c u^2: the ring slows less per
-    added fF as its load grows, so the single-bit steps from code 0 do not simply add. The weights and c are
-    fitted to every measured code; measured codes keep their measured period. Returns the periods and the
-    largest fit residue (s).
+    Each bit adds its own weight u_j to a sum u, and the period is T0 + u plus a polynomial in u from u^2 to
+    u^CURVATURE_ORDER: the ring slows less per added fF as its load grows, so the single-bit steps from code 0 do
+    not simply add, and over a 5:1 range the bow is no parabola (a quadratic left 6.1-7.9 ps of residue on the
+    three-node ring, a quartic 0.3-0.5). The weights and the curvature are fitted to every measured code; measured
+    codes keep their measured period. Returns the periods and the largest fit residue (s).
     """
     known = np.array(sorted(low))
     measured = np.array([low[k] for k in known]) * 1e12        # ps, for a well-scaled fit
     base = low[0] * 1e12
+    span = max(measured) - base                               # the curvature terms in u / span, of order one
     table = np.array([bits(int(k), COARSE_BITS) for k in range(COARSE_MAX + 1)], float)
+    powers = np.arange(2, CURVATURE_ORDER + 1)
 
     def period(p, rows):
         u = table[rows] @ p[:COARSE_BITS]
-        return base + u + p[COARSE_BITS] * u * u
+        return base + u + span * ((u[:, None] / span) ** powers @ p[COARSE_BITS:])
 
-    start = [low[2 ** j] * 1e12 - base for j in range(COARSE_BITS)] + [0.0]
+    start = [low[2 ** j] * 1e12 - base for j in range(COARSE_BITS)] + [0.0] * len(powers)
     fit = least_squares(lambda p: period(p, known) - measured, start)
     if not fit.success:
         raise spice.SimError(f"coarse model fit failed: {fit.message}")
