@@ -106,7 +106,7 @@ measured presets, as a characterised part would, and the LMS learns the rest.
 | `gear_cycles` | 64 | the lock flag's count: tracking gains only once inside the window |
 | `lambda` | 380.5 ps at 812.5 MHz | τ_dz at tt; 0.79 / 1.24 of τ_dz at ss_cold / ff_hot |
 | `mu_g`, `lms_hp` | 7, 3 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first; the low-pass at 2^−3 (2^−2 before) takes the fine bank's bow out of the 1/64 channel's spur (a tt mismatch sample −42.8 → −45.4 dBc with the leak off, model; design notes); the logic steps it at μ_g + 1 for the first 1024 cycles with the fraction on (cold start: the gain register within −0.20 / +0.20 / +0.92 % of the period in 1500 cycles from a 20 % preset error, −0.24 / −0.40 / +0.46 % before the leak of the stages in use, model on the logic bench's parameter sets; the realised gain at ff_hot +0.031 %, `make model-calibration`) |
-| `mu_w` | 2 (1/8 LSB) | the stage weights learn: the spur rows; a step of 1/8 LSB keeps their dither under the random error; one update in eight is the leak's: the stages in use (bit on in a judged code over the last 256 cycles) step together toward their 2^k taps' sum, which pins the scale they share with the gain, a stage out of use toward its own 2^k taps, and one leak in four every stage toward its own (the logic; a leak of each stage toward 2^k taps at every leak held the seldom-turning stage at 1/64 against its mismatch: worst spur −40.6 → −47.4 dBc at ff_hot, design notes) |
+| `mu_w` | 2 (1/8 LSB) | the stage weights learn: the spur rows; a step of 1/8 LSB keeps their dither under the random error; a stage on in every judged code of the last 256 cycles, or off in every one, takes no step on the error (its delay is then in every edge alike); one update in eight is the leak's: the stages in use (bit on in a judged code over the last 256 cycles) step together toward their 2^k taps' sum, which pins the scale they share with the gain, a stage out of use toward its own 2^k taps, and one leak in four every stage toward its own (the logic; a leak of each stage toward 2^k taps at every leak held the seldom-turning stage at 1/64 against its mismatch: worst spur −40.6 → −47.4 dBc at ff_hot, design notes) |
 | `fa_enable`, `lms_enable`, `relock_enable`, `carry_enable` | 1 | aid, calibration, reacquisition and the coarse carry on |
 | `preset_start` | 0 | cold start: band search, integer-N acquisition, fraction, tracking |
 | `search_wait` | 32 | the band search's settling a step (≥ 3) |
