@@ -16,7 +16,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 .subckt dco_cunit node d g b vss
 xc node d sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=1
 xs d g vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 m=1 mult=1
-xr d b vss sky130_fd_pr__res_xhigh_po w=0.35 l=26 m=1  $ ~190 kOhm, ~2x the drain's reactance at 1 GHz; its body puts ~0.45 fF on d
+xr d b vss sky130_fd_pr__res_xhigh_po w=0.35 l=52 m=1  $ ~380 kOhm: its loss is ~0.35 mS on a node of 170 off cells; its body puts ~0.84 fF on d
 cw d vss 0.5f m=1  $ switch drain up to the bottom plate: ~2.5 um of li/met1/met2 at 0.2 fF/um
 .ends
 
@@ -34,15 +34,15 @@ xs2 k2 g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 pd=0.96 as=0
 .subckt dco c0 c1 c2 c3 c4 c5 c6 c7 c8 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd vss
 * ring at l = 0.15 (at l = 0.3 an earlier ring ran at 670 MHz). The three stages and their loads are alike, so a
 * farad moves the period the same on any node at every code (probes 0.354-0.356 ps/fF on each node at ff_hot); a
-* fine bank on a lightly loaded node saw up to 3.6 x a coarse node's sensitivity as the ring slowed. n 21 / p 42 um:
-* fmax >= 1000 MHz at ss_cold and fmin <= 500 MHz at ff_hot with margin on both (n 18 missed the first with the
-* cells' resistors, n 24 left ~4 % on the second).
-xpr1 n1 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58  $ p twice n for mid-supply switching
-xnr1 n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xpr2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xnr2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xpr3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xnr3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* fine bank on a lightly loaded node saw up to 3.6 x a coarse node's sensitivity as the ring slowed. n 22 / p 44 um:
+* fmax >= 1000 MHz at ss_cold and fmin <= 500 MHz at ff_hot with ~9 % and ~12 % to spare, and the gain to start at
+* code 0 on 1.50 V at ss_cold against the off cells' resistor loss (with 190 kOhm cell resistors it sat at mid-rail).
+xpr1 n1 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58  $ p twice n for mid-supply switching
+xnr1 n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xpr2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xnr2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xpr3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xnr3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 * output buffer: a small first stage loads n3 little (~1 % of its load); the second gives < 100 ps edges into ~25 fF
 xpb1 nb n3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnb1 nb n3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -62,7 +62,7 @@ cw_n3 n3 vss 140f
 * the large bits' off gates follow their drains: carries of the wrong sign). Off drains sit at vdd/2 from a divider
 * of the bit's own, fed by its inverted control cb: when the bit is on, cb is at 0 V and the divider and its drains
 * carry no current, so nothing loads the ring; nothing returns to a ring node. Dividers shrink with the bit for a
-* re-bias tau of <= ~20 ns after a bit turns off (cell resistor plus 2^j x the divider's Thevenin, up to ~1 MOhm a
+* re-bias tau of <= ~22 ns after a bit turns off (cell resistor plus 2^j x the divider's Thevenin, up to ~1.2 MOhm a
 * cell, on ~18 fF).
 * bit 0: 1 cell (1/0/0); divider ~108 kOhm a side (w 0.35, l 14.7), as for bits 1-4
 xic0 c0 cb0 vdd vss dco_inv m=1
@@ -142,13 +142,13 @@ xu83 n3 dc83 cg8 pc8 vss dco_cunit m=86
 * -6 / +9 %). s swings ~0.4 V, so s and the fine drains are held at vss: the same DC on and off, hence no current in
 * either state; the drain resistors shrink with the bit for a ~5 ns re-bias tau after a bit turns off. Each part
 * is one instance with m=.
-xcfc1 n1 s1 sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55  $ coupling: sets the fine range
+xcfc1 n1 s1 sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45  $ coupling: sets the fine range
 xcff1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=18  $ fixed: ~290 fF against a node's ~220 fF of switched units, for a near-linear fine code
 xrs1 s1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.7
-xcfc2 n2 s2 sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55
+xcfc2 n2 s2 sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
 xcff2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=18
 xrs2 s2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.7
-xcfc3 n3 s3 sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55
+xcfc3 n3 s3 sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
 xcff3 s3 vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=18
 xrs3 s3 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.7
 * fine bit 0: 1 unit (1/0/0)

@@ -49,7 +49,7 @@ def ic_lines(volts):
     return "".join(f".ic v({node})={value:.9g}\n" for node, value in volts.items())
 # period (s) at fine 0 at coarse 0 and 511, from the DCO bench's band runs; between them linear in the code (the
 # bank's bow puts code 255 ~2 % below the line, so the windows there run long); another corner needs its own row
-PERIOD_0_511 = {"ss_cold": (848e-12, 5033e-12), "tt": (618e-12, 3276e-12), "ff_hot": (499e-12, 2369e-12)}
+PERIOD_0_511 = {"ss_cold": (918e-12, 4803e-12), "tt": (661e-12, 3124e-12), "ff_hot": (529e-12, 2258e-12)}
 
 
 def bits(value, count):
@@ -229,5 +229,5 @@ def frequencies(codes, name="dco_codes", tmax=None, warm=None):
     return window_frequencies(t, w["n3"], windows)
 
 
-FINE_BAND = {"tt": 124, "ss_cold": 49, "ff_hot": 209}    # coarse code near 812.5 MHz, from band runs (818-820 MHz at fine 0)
-CODE_500 = {"tt": 270, "ss_cold": 143, "ff_hot": 412}    # the 500 MHz cluster's centre: its bands lie within 502-512 MHz (band runs)
+FINE_BAND = {"tt": 123, "ss_cold": 43, "ff_hot": 214}    # coarse code near 812.5 MHz, from band runs (~814 MHz at fine 0)
+CODE_500 = {"tt": 278, "ss_cold": 143, "ff_hot": 432}    # the 500 MHz cluster's centre: its bands lie within ~502-511 MHz (band runs)
