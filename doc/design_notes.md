@@ -274,6 +274,16 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Whole `.ci/run`, attempt 3, the DTC, DCO and divider_rates benches (dtc 17.2, dco 16.5, divider_rates 4.3 and its fault `mmd_pbit_order` 4.3 CPU-min in the CI run of e848b44): about −2.0 CPU-min by this attempt (−1.0 on the DTC step decks, −0.5 on divider_rates, −0.5 on its fault), against the target's 220 for the whole run. | Little of these decks is start-up: the DCO bench's 65 ns from power-up are its start-up figures' run and code 0's drain recovery from 0 V, its carry waits the re-bias its coarse steps read, its windows 4.5 periods for the frequency check, and its codes at 64 and above cannot take the coarser step without moving the smallest carry step; the DTC step decks start 5 ns before their first judged period and judge every period after it; the DTC code deck is the loop, model and spur benches' too (its drawn version alone tried below). divider_rates repeated its pulse pre-run in each stepped deck. | Kept: divider_rates' stepped decks from their pulse pre-run's last point (−11.6 / −10.2 CPU-s at tt / ss_cold side by side, −10 to −17 % time points; figures equal at the three corners but `register_held_low_max_v` ±0.1 µV; the fault still caught: 48 errors, 40 periods; divider note), and ckref in the DTC step decks rising with ckdiv's move instead of mid-idle (−21.8 / −23.9 / −15.2 CPU-s at tt / ss_cold / ff_hot side by side, −5 to −8 % time points; counts equal, `worst_delay_mismatch_ps` −0.44…+0.62 ps, `worst_fall_shift_ps` up to +2.16 ps, `margin_ns` −6.3 ps at ss_cold: 1.0186 against its 1.0; DTC note). Tried, not kept: the same ckref placement in the drawn DTC's code deck (−1.3 % points, CPU equal). Open: the DCO bench's fine deck from a code-0 warm state with its start-up figure in a short deck of its own (estimated ≲10 CPU-s a corner, not tried). |
 | Whole `.ci/run` after its three attempts (the round's first cuts in the CI run of e848b44; the loop, model, spur, divider and corrector cuts; the DTC step and divider_rates cuts): 2668 s and 320.1 CPU-min, flow included (276.2 ngspice + 43.9 flow; clean-clone CI run of 23f4a72), against ≤ 1886 s and ≤ 220 (two thirds of 2829 s and 329.5 before the round). The flow bench there 43.9 CPU-min, 19.2 min wall on 4 threads: its own target (≤ 48) met. | What is left is measurement: the transistor loop runs (about 41 CPU-min), the stand-ins whose settled phase the corners' `model_agreement` follows, and the block decks whose tables `model_linear_check` (−19.6 % at ss_cold) and the spur figures read at sub-ps resolution; the load moves a bench by 10–30 % run to run, as much as most cuts. | Not met; the best figure is that run's. Next levers, not tried: figures measured once where several benches now measure the same block (needs the locked figure names moved: model note), a transistor-run start that does not follow the stand-in's limit cycle. |
 
+## Each coarse step half the fine range (DCO bench row `dco_step_half_fine`)
+
+The DCO's own failures and fixes are in [its note](notes/dco.md); these are what the redesigned bank did to the
+loop, in the model on the model bench's records of its runs (`build/sim/model-CORNER-new3`).
+
+| symptom | cause | fix |
+|---|---|---|
+| The model bench stopped at ff_hot: "linear check: the loop left tracking" (stage weight 0 at its clamp after ~20 000 cycles, the gain 7.6 % high with it, `cal_error`, back to acquisition at integer N). Noiseless, the same walk reached the clamp in ~15 000 cycles at 812.5 MHz. | The fine gain fell to two coarse steps over 255 (K_T 28 against 61 fs at ff_hot) and the tracking limit cycle with it; at 812.5 MHz stage 0 was on in all four codes, so its sign-sign update stepped on the decisions' mean, which nothing observes (a delay in every edge alike is the loop's phase), and the leak, which holds only the stages' sum, let it walk. With K_T scaled 1.5 and 2.0 it walked, at 1.8 and 2.2 it did not: the limit cycle's pattern against the four residues, not a margin. | `lms`: a stage on in every judged code of the last window, or off in every one, takes no step on the error, only the leak (model and RTL, `tb_lms`). Noiseless, weight 0 held at 1352 over 40 000 cycles; the linear check passed (−15.0 %). A first cut that held only stages never on still walked. |
+| `loop_bandwidth` 0.98 MHz at ff_hot (row 1–5), 1.16 at ss_cold, the linear check −19.9 % at ss_cold. | The tracking step is set in fine LSBs (0.75): at the new K_T it was 0.31 / 0.71 ps at ff_hot / ss_cold against 0.74 / 1.05 before. | Tracking gains 1.5 LSB (β_trk 1 + 8/16) and α_trk 24, the register reset: the noisy model's gain trial on the same records reads 1.99 / 1.67 MHz and 1.99 / 2.51 ps of jitter (1 LSB: 1.37 / 1.28 MHz; 2 LSB: 2.87 / 1.99 MHz). tt's K_T (~37 fs) gives 0.9 ps a step, where 0.83 was before. Not run at tt. |
+
 ## The loop on a supply that moves (supply model)
 
 | symptom | cause | fix |
