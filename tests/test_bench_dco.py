@@ -269,6 +269,10 @@ def test_step_over_fine_range_judges_only_bands_that_reach_into_500_to_1000_mhz(
     assert ratios[20] == pytest.approx(0.5, rel=1e-9)
     with pytest.raises(dco.spice.SimError, match="500-1000 MHz"):     # no pair judged at all
         bench.step_over_fine_range({k: low[k] for k in (10, 11, 40, 41)}, {k: high[k] for k in (10, 40)})
+    # one run of several may judge none (the bench pools them and fails on an empty pool); garbled input still fails
+    assert bench.step_over_fine_range({k: low[k] for k in (40, 41)}, {40: high[40]}, allow_none=True) == {}
+    with pytest.raises(dco.spice.SimError, match="not slower"):
+        bench.step_over_fine_range({k: low[k] for k in (40, 41)}, {40: low[40]}, allow_none=True)
 
 
 def test_step_over_fine_range_fails_on_a_swapped_missing_or_garbled_input():

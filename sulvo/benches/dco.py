@@ -104,10 +104,11 @@ def periods_at(settings, f, fine):
     return found
 
 
-def step_over_fine_range(low, high, f_lo=500e6, f_hi=1000e6):
+def step_over_fine_range(low, high, f_lo=500e6, f_hi=1000e6, allow_none=False):
     """Coarse step over the fine range, {c: (T(c+1, 0) - T(c, 0)) / (T(c, 255) - T(c, 0))}, for each pair c, c + 1
     measured at fine 0 whose band [f(c, 255), f(c, 0)] reaches into f_lo..f_hi (Hz), from {coarse: period at
-    fine 0} and {coarse: period at fine 255} (s). One half puts c + 1 at fine 0 mid-way through c's fine range."""
+    fine 0} and {coarse: period at fine 255} (s). One half puts c + 1 at fine 0 mid-way through c's fine range.
+    allow_none: one run's pairs of several, which may all lie outside the range (the pooled set may not)."""
     for name, periods in (("fine 0", low), ("fine 255", high)):
         bad = sorted(k for k, period in periods.items() if not (np.isfinite(period) and period > 0))
         if bad:
@@ -127,7 +128,7 @@ def step_over_fine_range(low, high, f_lo=500e6, f_hi=1000e6):
             raise spice.SimError(f"coarse pair {c}, {c + 1} has no fine 255 period at {c}")
         if 1 / high[c] <= f_hi and 1 / low[c] >= f_lo:
             ratios[c] = (low[c + 1] - low[c]) / span[c]
-    if not ratios:
+    if not ratios and not allow_none:
         raise spice.SimError(f"no coarse pair of codes {sorted(low)} reaches into {f_lo / 1e6:g}-{f_hi / 1e6:g} MHz")
     return ratios
 
@@ -286,16 +287,20 @@ def main():
     spice.figure("ckv_fall_ps", fall * 1e12)
     spice.figure("ckv_duty_pct", measure.duty(t[inside], w["ckv"][inside], vdd / 2) * 100)
 
-    # coarse step over the fine range, each run's pairs from its own settings; a pair measured in two runs keeps
-    # the ratio farther from one half. Last, so a cluster with no pair in 500-1000 MHz stops the bench only after
-    # the other figures are out.
+    # coarse step over the fine range, each run's pairs from its own settings, pooled; a pair measured in two runs
+    # keeps the ratio farther from one half. A run whose pairs all lie outside 500-1000 MHz adds none (its count is
+    # printed); no pair at all stops the bench, last, after the other figures are out.
     f_500 = window_frequencies(t5, w5["n3"], windows_5)
     ratios = {}
-    for settings, f in ((bands, f_bands), (fine[sweep + 1:], f_fine[sweep + 1:]), (near_500, f_500)):
-        found = step_over_fine_range(periods_at(settings, f, 0), periods_at(settings, f, FINE_MAX))
+    for name, settings, f in (("bands", bands, f_bands), ("812", fine[sweep + 1:], f_fine[sweep + 1:]),
+                              ("500", near_500, f_500)):
+        found = step_over_fine_range(periods_at(settings, f, 0), periods_at(settings, f, FINE_MAX), allow_none=True)
+        spice.figure(f"step_fine_pairs_{name}", len(found))
         for c, ratio in found.items():
             if c not in ratios or abs(ratio - 0.5) > abs(ratios[c] - 0.5):
                 ratios[c] = ratio
+    if not ratios:
+        raise spice.SimError("no measured coarse pair reaches into 500-1000 MHz")
     worst = farthest_from_half(ratios)
     spice.figure("step_fine_ratio_worst", ratios[worst])
     spice.figure("step_fine_ratio_worst_code", worst)

@@ -47,9 +47,9 @@ Warm = namedtuple("Warm", "code time volts")   # the code held, the saved point'
 def ic_lines(volts):
     """A warm start's .ic lines, one a node: {node: V}."""
     return "".join(f".ic v({node})={value:.9g}\n" for node, value in volts.items())
-# period (s) at fine 0 at coarse 0 and 511, from the DCO bench's band runs; between them linear in the code (the
-# bank's bow puts code 255 ~2 % below the line, so the windows there run long); another corner needs its own row
-PERIOD_0_511 = {"ss_cold": (918e-12, 4803e-12), "tt": (661e-12, 3124e-12), "ff_hot": (529e-12, 2258e-12)}
+# period (s) at fine 0 at coarse 0 and 511, from the last sign-off run's band runs; between them linear in the
+# code (the bank's bow puts code 255 ~4 % above the line); another corner needs its own row
+PERIOD_0_511 = {"ss_cold": (926e-12, 5093e-12), "tt": (684e-12, 3152e-12), "ff_hot": (563e-12, 2180e-12)}
 
 
 def bits(value, count):
@@ -229,5 +229,6 @@ def frequencies(codes, name="dco_codes", tmax=None, warm=None):
     return window_frequencies(t, w["n3"], windows)
 
 
-FINE_BAND = {"tt": 123, "ss_cold": 43, "ff_hot": 214}    # coarse code near 812.5 MHz, from band runs (~814 MHz at fine 0)
-CODE_500 = {"tt": 278, "ss_cold": 143, "ff_hot": 432}    # the 500 MHz cluster's centre: its bands lie within ~502-511 MHz (band runs)
+FINE_BAND = {"tt": 100, "ss_cold": 34, "ff_hot": 193}    # coarse code near 812.5 MHz, from band runs
+CODE_500 = {"tt": 252, "ss_cold": 115, "ff_hot": 425}   # the 500 MHz cluster's centre: tt's bands ~505 MHz (band run);
+# ss_cold's and ff_hot's ~510-520 MHz by the period estimates with the bank's ~4 % bow, not run

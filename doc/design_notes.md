@@ -274,15 +274,20 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Whole `.ci/run`, attempt 3, the DTC, DCO and divider_rates benches (dtc 17.2, dco 16.5, divider_rates 4.3 and its fault `mmd_pbit_order` 4.3 CPU-min in the CI run of e848b44): about −2.0 CPU-min by this attempt (−1.0 on the DTC step decks, −0.5 on divider_rates, −0.5 on its fault), against the target's 220 for the whole run. | Little of these decks is start-up: the DCO bench's 65 ns from power-up are its start-up figures' run and code 0's drain recovery from 0 V, its carry waits the re-bias its coarse steps read, its windows 4.5 periods for the frequency check, and its codes at 64 and above cannot take the coarser step without moving the smallest carry step; the DTC step decks start 5 ns before their first judged period and judge every period after it; the DTC code deck is the loop, model and spur benches' too (its drawn version alone tried below). divider_rates repeated its pulse pre-run in each stepped deck. | Kept: divider_rates' stepped decks from their pulse pre-run's last point (−11.6 / −10.2 CPU-s at tt / ss_cold side by side, −10 to −17 % time points; figures equal at the three corners but `register_held_low_max_v` ±0.1 µV; the fault still caught: 48 errors, 40 periods; divider note), and ckref in the DTC step decks rising with ckdiv's move instead of mid-idle (−21.8 / −23.9 / −15.2 CPU-s at tt / ss_cold / ff_hot side by side, −5 to −8 % time points; counts equal, `worst_delay_mismatch_ps` −0.44…+0.62 ps, `worst_fall_shift_ps` up to +2.16 ps, `margin_ns` −6.3 ps at ss_cold: 1.0186 against its 1.0; DTC note). Tried, not kept: the same ckref placement in the drawn DTC's code deck (−1.3 % points, CPU equal). Open: the DCO bench's fine deck from a code-0 warm state with its start-up figure in a short deck of its own (estimated ≲10 CPU-s a corner, not tried). |
 | Whole `.ci/run` after its three attempts (the round's first cuts in the CI run of e848b44; the loop, model, spur, divider and corrector cuts; the DTC step and divider_rates cuts): 2668 s and 320.1 CPU-min, flow included (276.2 ngspice + 43.9 flow; clean-clone CI run of 23f4a72), against ≤ 1886 s and ≤ 220 (two thirds of 2829 s and 329.5 before the round). The flow bench there 43.9 CPU-min, 19.2 min wall on 4 threads: its own target (≤ 48) met. | What is left is measurement: the transistor loop runs (about 41 CPU-min), the stand-ins whose settled phase the corners' `model_agreement` follows, and the block decks whose tables `model_linear_check` (−19.6 % at ss_cold) and the spur figures read at sub-ps resolution; the load moves a bench by 10–30 % run to run, as much as most cuts. | Not met; the best figure is that run's. Next levers, not tried: figures measured once where several benches now measure the same block (needs the locked figure names moved: model note), a transistor-run start that does not follow the stand-in's limit cycle. |
 
-## Each coarse step half the fine range (DCO bench row `dco_step_half_fine`)
+## Targets not met: dco_step_half_fine
 
-The DCO's own failures and fixes are in [its note](notes/dco.md); these are what the redesigned bank did to the
-loop, in the model on the model bench's records of its runs (`build/sim/model-CORNER-new3`).
+Row `dco_step_half_fine` (own: each coarse step k to k+1 at fine 0 over the fine range at k, 0.45-0.55, the pair
+farthest from one half, over the measured pairs whose band reaches into 500-1000 MHz). The cell on main reads 0.123
+at tt (255 -> 256; 0.12-0.33 over 11 pairs, run `build/sim/dco-tt-oldrow` of cd19e08); cause in the
+[DCO note](notes/dco.md). One attempt is recorded; it is kept on the branch `dco-three-node` (be2cd0b), not merged.
 
-| symptom | cause | fix |
-|---|---|---|
-| The model bench stopped at ff_hot: "linear check: the loop left tracking" (stage weight 0 at its clamp after ~20 000 cycles, the gain 7.6 % high with it, `cal_error`, back to acquisition at integer N). Noiseless, the same walk reached the clamp in ~15 000 cycles at 812.5 MHz. | The fine gain fell to two coarse steps over 255 (K_T 28 against 61 fs at ff_hot) and the tracking limit cycle with it; at 812.5 MHz stage 0 was on in all four codes, so its sign-sign update stepped on the decisions' mean, which nothing observes (a delay in every edge alike is the loop's phase), and the leak, which holds only the stages' sum, let it walk. With K_T scaled 1.5 and 2.0 it walked, at 1.8 and 2.2 it did not: the limit cycle's pattern against the four residues, not a margin. | `lms`: a stage on in every judged code of the last window, or off in every one, takes no step on the error, only the leak (model and RTL, `tb_lms`). Noiseless, weight 0 held at 1352 over 40 000 cycles; the linear check passed (−15.0 %). A first cut that held only stages never on still walked. |
-| `loop_bandwidth` 0.98 MHz at ff_hot (row 1–5), 1.16 at ss_cold, the linear check −19.9 % at ss_cold. | The tracking step is set in fine LSBs (0.75): at the new K_T it was 0.31 / 0.71 ps at ff_hot / ss_cold against 0.74 / 1.05 before. | Tracking gains 1.5 LSB (β_trk 1 + 8/16) and α_trk 24, the register reset: the noisy model's gain trial on the same records reads 1.99 / 1.67 MHz and 1.99 / 2.51 ps of jitter (1 LSB: 1.37 / 1.28 MHz; 2 LSB: 2.87 / 1.99 MHz). tt's K_T (~37 fs) gives 0.9 ps a step, where 0.83 was before. Not run at tt. |
+| attempt | built | figures (schematic, `dco` bench runs `build/sim/dco-CORNER-new3` of 9047018) | kept? why |
+|---|---|---|---|
+| 1 | Three alike ring stages (n 22 / p 44 um); every coarse and fine bit spread over all three nodes (coarse 1/0/0, 0/1/1, 1/1/2, ... 85/85/86; fine likewise through a MIM-divided sub-node at each); a drain resistor in each coarse cell (xhigh_po 0.35 x 52 um, ~380 kOhm) into the bit's divider; fine units switched by three 0.42/0.15 um LVT devices in series (the coarse switch scaled to the unit, Ron*C ~13 ps); each sub-node held by eighteen 2.7 um MIMs (tracks the 1 um unit over the cap corners); n1's wire to vdd (the start from the ramp). With it in the logic: an LMS change (a stage held on or off through the use window takes no step on the error) and the tracking gains at 1.5 LSB, integral 24. | ratio 0.480-0.533 / 0.480-0.520 / 0.493-0.519 at tt / ss_cold / ff_hot (met); fmax 1513.5 / 1089.8 / 1891.0 MHz, fmin 319.1 / 207.6 / 441.5, overlap 42.2 / 40.2 / 41.9 %, start-up 4.4 / 4.5 / 2.3 ns (met); K_T 35-38 / 56-60 / 24-26 fs; power 10.3 mW at 1051 MHz, tt. Model (ff_hot, ss_cold, on the shipped 0.75 LSB): loop bandwidth 0.98 / 1.16 MHz (row 1-5), 1.99 / 1.67 at 1.5 LSB (gain trial on the records). | No: (a) the fine gain at two coarse steps over 255 is half or less of today's at ff_hot, where the stage-0 weight walked to its clamp in the model (the loop lost lock after ~20 000 cycles; the LMS change cures it, model and RTL) and the bandwidth fell under the row, so the logic and the shipped gains change with it, unverified together at tt and by the loop, spur and power benches; (b) each DCO deck costs ~2.3 x the CPU a simulated ns (63 fine switches, 66 kit resistors with their voltage-dependent body), and a clean-clone `.ci/run` of be2cd0b was stopped at 65 min of its sign-off with the model benches' block decks not done, on course for well past the 120-minute limit; (c) the ring does not start at code 0 on 1.455 V at ss_cold (the regulator's low limit). |
+
+Next: the same bank at a cost CI can carry (one fine switch of 0.42/0.45 um for the stack, fewer kit resistors,
+the benches' DCO decks at their resolution), its gain at low supply, and the loop, model, spur and power benches at
+the three corners with the logic and the gains it needs.
 
 ## The loop on a supply that moves (supply model)
 

@@ -4,13 +4,14 @@
 Every deck starts from a 5 ns ramp of both supplies (no `.ic`). Four PWL-stepped transients, two at a time:
 - bands: fine 0 at coarse 0, 511 and both sides of every carry of the binary bank (0 to 4, 2^j - 1 and
   2^j), and fine 255 at 0, 128, 511 and at the lower code of each measured pair;
-- fine: a sweep through every carry of the fine code at the band `FINE_BAND` near 812.5 MHz, code 0 again
+- fine: a sweep through every carry of the fine code at the band `FINE_BAND` nearest 812.5 MHz, code 0 again
   as a repeat, then five coarse codes about that band at fine 0, the lower four also at fine 255;
-- `dco_500`: the same five-code cluster about `CODE_500`, whose bands lie just above 500 MHz;
+- `dco_500`: the same five-code cluster about `CODE_500` (tt's about 505 MHz; ss_cold's and ff_hot's are
+  estimates from the period estimates, not run: a cluster whose bands miss 500-1000 MHz adds no pair);
 - start-up: 511/255, the slowest code, 50 ns after the ramp.
 
 Frequency comes from the mid-supply crossings of ring node n3 in each setting's window: 4.5 periods of
-the code's period (estimated per corner from band runs, `PERIOD_0_511`), opening at least 1.5 periods after a
+the code's period (estimated per corner from the last band runs), opening at least 1.5 periods after a
 code change. The time step is 12 ps, 15 ps in decks whose coarse codes are all 64 or above (trap's
 period error goes as (step / period)^2). Power near 1 GHz is integrated over whole periods of n3.
 Computed, not simulated: the other coarse codes from a fit of every measured code (each bit adds its weight u_j to a
@@ -23,61 +24,44 @@ three measured bands by interpolation against the band's period. Own figures:
   fine 0, and at 511/255; the worst is row `dco_startup` (<= 20 ns);
 - `step_fine_ratio_*`: each measured pair's coarse step k to k+1 at fine 0 over the fine range (fine 0 to 255) at
   k, over the pairs whose band at k reaches into 500-1000 MHz; the one farthest from one half is row
-  `dco_step_half_fine` (0.45-0.55), the count `dco_step_half_fine_checked` (>= 8).
+  `dco_step_half_fine` (0.45-0.55), the count `dco_step_half_fine_checked` (>= 8). Not met (below).
 
 ## Design
 | item | value |
 |---|---|
-| ring | 3 alike inverters, l = 0.15 um, n 22 / p 44 um; the ckv buffer (3/1.5 then 6/3 um) on n3 |
-| coarse unit (`dco_cunit`) | 2.7 x 2.7 um MIM (16.2 fF at tt) + nfet_01v8_lvt 1.1/0.15 (Ron ~0.72 kOhm, Ron*C ~12 ps) + its own drain resistor, xhigh_po 0.35 x 52 um (~380 kOhm, its body ~0.84 fF at the drain) + 0.5 fF drain wire |
-| coarse bank | bit j = 2^j units spread over n1, n2, n3 as evenly as the count allows (1/0/0, 0/1/1, 1/1/2, 3/3/2, 5/5/6, 11/11/10, 21/21/22, 43/43/42, 85/85/86), so each node moves by one cell at most at a carry; one instance a part with m=; gate driver 2^j unit inverters (`dco_inv`, 0.42/0.84 um) |
-| off-drain bias | per bit, a divider of two kit poly-R from the bit's inverted control cb to vss (vdd/2 when off, 0 V and no current when on), each cell's resistor into it; ~108 kOhm for bits 0-4, halved each bit above (bit 8 ~6.5 kOhm): re-bias tau <= ~22 ns |
-| wire | 140 fF on each node (~170 cells at 3.54 um pitch, 0.2 fF/um, plus ~100 um between stages); n1's to vdd, n2's and n3's to vss |
-| fine unit (`dco_funit`) | 1 x 1 um MIM (2.6 fF at tt) + three nfet_01v8_lvt 0.42/0.15 in series (the coarse switch scaled to the unit: Ron*C ~13 ps) |
-| fine bank | sub-nodes s1..s3, one a ring node, each coupled in by 7.45 x 7.45 um and held by eighteen 2.7 um MIMs (~290 fF); fine bit j's 2^j units spread over them as the coarse bits; drains and s to vss through kit poly-R, shorter for f5-f7 |
-| devices | 165 MOSFETs (6 ring, 4 buffer, 68 drivers, 24 coarse switches, 63 fine switches), 51 MIM, 66 poly-R (instance lines; 103, 27, 44 before) |
+| ring | 3 inverters, l = 0.15 um; n 12/18/18 um, p twice n (n1's stage smaller: n1 has no coarse cells) |
+| coarse unit (`dco_cunit`) | 2.7 x 2.7 um MIM (16.6 fF at tt) + nfet_01v8_lvt 1.1/0.15 (Ron ~0.72 kOhm, Ron*C ~12 ps) + 0.5 fF drain wire |
+| coarse bank | bit j = 2^j units, half on n2, half on n3 (bit 0 on n2), one instance a half with m=; gate driver 2^j unit inverters (`dco_inv`, 0.42/0.84 um) |
+| off-drain bias | per bit, a divider of two kit poly-R from the bit's inverted control cb to vss (vdd/2 when off, 0 V and no current when on), a drain resistor a half into it; ~108 kOhm for bits 0-4, halved each bit above (bit 8 ~6.5 kOhm): re-bias tau ~22 ns |
+| wire | n2, n3: 201 fF (256 cells at 3.54 um pitch, 0.2 fF/um, plus ~100 um between stages); n1: 30 fF |
+| fine | units of 1 x 1 um MIM + LVT 0.42/0.15 (`dco_funit`) on s; s into n1 through 11.5 x 11.5 um, s to vss 21 x 21 um; drains to vss, the resistor halved for f5-f7 |
+| devices | 103 MOSFETs (6 ring, 4 buffer, 68 drivers, 25 switches), 27 MIM, 44 poly-R (as before: 103, 27, 26) |
 
-## Measured (schematic, bench `dco`, `signoff sim signoff/sulvo.toml dco --corner C --out build/sim/dco-C-new3`)
-Development runs of commit 9047018's circuit (the bench of cd19e08 with its quartic bow, the constants then in
-`sulvo/characterise/dco.py`: `FINE_BAND` 124 / 49 / 209, `CODE_500` 270 / 143 / 412; the bands and clusters now
-committed, 123 / 43 / 214 and 278 / 143 / 432, come from these runs and have not been run by the bench).
-
+## Measured (schematic, bench `dco`, `signoff sim signoff/sulvo.toml dco --corner C --out build/sim/dco-C`)
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fmax_mhz (all 0) | 1513.5 | 1089.8 | 1891.0 |
-| fmin_mhz (all 1) | 319.1 | 207.6 | 441.5 |
-| band_overlap_min_pct (code) | 42.2 (479) | 40.2 (479) | 41.9 (479) |
-| coarse_step_max_pct (code) | 0.67 (4) | 0.78 (4) | 0.57 (4) |
-| measured coarse steps, ps (255 -> 256) | 4.21-5.28 (5.28) | 6.79-8.47 (8.47) | 2.95-3.56 (3.56) |
+| fmax_mhz (all 0) | 1461.6 | 1080.4 | 1776.2 |
+| fmin_mhz (all 1) | 313.3 | 194.3 | 453.0 |
+| band_overlap_min_pct (code) | 52.1 (30) | 50.5 (30) | 51.5 (30) |
+| coarse_step_max_pct (code) | 0.82 (1) | 0.98 (1) | 0.68 (1) |
+| measured coarse steps, ps | 2.94-5.70 | 6.79-9.33 | 1.13-3.88 |
+| 255 -> 256, ps (local step) | 2.94 (4.92) | 6.79 (8.23) | 1.13 (3.23) |
 | coarse_wrong_sign (of 10 measured) | 0 | 0 | 0 |
-| step_fine_ratio min-max (worst, code) | 0.480-0.533 (0.533, 255) | 0.480-0.520 (0.480, 141) | 0.493-0.519 (0.519, 255) |
-| pairs judged | 10 | 12 | 9 |
-| fine range at coarse 0 / 128 / 511, % | 1.35 / 0.78 / 0.31 | 1.58 / 0.82 / 0.30 | 1.15 / 0.71 / 0.30 |
-| kt_ps_min / max | 0.035 / 0.038 | 0.056 / 0.060 | 0.024 / 0.026 |
-| fine band code, f at fine 0 (MHz), fine_lsb_ppm | 124, 810.3, 30.5 | 49, 785.4, 45.3 | 209, 825.8, 22.0 |
-| fine_dnl_lsb (against the mean LSB) | 2.10 | 1.75 | 3.23 |
-| startup_ns code0 / mid / slowest | 0 / 1.30 / 4.38 | 0.52 / 0.78 / 4.53 | 0 / 0.61 / 2.26 |
-| power, mW, near 1 GHz | 10.27 at 1051 MHz | 7.11 at 976 MHz | 13.70 at 1065 MHz |
-| ckv rise / fall, ps; duty % | 67.5 / 49.2; 48.7 | 76.6 / 48.5; 47.5 | 67.3 / 52.1; 49.0 |
-| coarse_model_residue_ps | 0.34 | 0.51 | 0.21 |
-| ngspice CPU-s: bands / fine / 500 / start-up | 1082 / 561 / 309 / 72 | 1150 / 800 / 302 / 45 | 1046 / 639 / 302 / 75 |
+| fine range at coarse 0 / 128 / 511, % | 1.77 / 1.39 / 1.26 | 2.14 / 1.41 / 1.08 | 1.45 / 1.30 / 1.25 |
+| kt_ps_min / max | 0.047 / 0.156 | 0.078 / 0.215 | 0.032 / 0.107 |
+| fine band code, f at fine 0 (MHz), fine_lsb_ppm | 100, 819.8, 55.8 | 34, 812.6, 70.4 | 193, 814.5, 50.0 |
+| fine_dnl_lsb (against the mean LSB) | 1.05 | 0.83 | 1.49 |
+| startup_ns code0 / mid / slowest | 0 / 0.31 / 0 | 0.81 / 0.84 / 0.58 | 0 / 0 / 0 |
+| power, mW, near 1 GHz | 7.78 at 974 MHz | 5.37 at 1002 MHz | 10.67 at 988 MHz |
+| ckv rise / fall, ps; duty % | 68.6 / 51.2; 49.9 | 77.5 / 48.3; 48.0 | 71.6 / 55.9; 50.1 |
+| coarse_model_residue_ps | 6.5 | 10.1 | 5.3 |
+| ngspice minutes: bands / fine / start-up (bench wall) | 6.6 / 3.6 / 0.4 (7.1) | 5.4 / 2.5 / 0.4 (5.5) | 8.1 / 5.6 / 0.6 (8.1) |
 
-The CPU is of runs side by side with other benches (load ~12 on eight cores). A start-up of 0 means the ring already
-swung rail to rail at its steady period by the ramp's end. doc/dco_tuning.png (made by doc/plot_dco.py from these
-runs) plots f against coarse code at fine 0 and 255 and the overlap of each code with the next.
-
-Coarse step over the fine range at each judged pair (`step_fine_ratio_c<k>`, the same runs):
-
-| pairs | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| carries in 500-1000 MHz | 127: 0.510, 255: 0.533 | 15: 0.492, 31: 0.497, 63: 0.503, 127: 0.520 | 255: 0.519 |
-| about 812.5 MHz | 122-125: 0.480-0.485 | 47-50: 0.483-0.490 | 207-210: 0.493-0.500 |
-| about 500 MHz | 268-271: 0.484-0.497 | 141-144: 0.480-0.493 | 410-413: 0.513-0.516 |
-
-A carry leaves the frequency within 0.033 of the fine range of where it was (tt's 255 -> 256: 0.533, about
-8.5 fine LSBs), so the logic's carry (coarse one code, the integral 128 LSBs back) holds the frequency to within a
-few fine LSBs. The carries read 0.02-0.05 above the codes about them; the ratio rises ~3 % from 812.5 to 500 MHz.
-Before (the DCO of 76ecb5b, run `build/sim/dco-tt-oldrow` at tt): 0.12-0.33 over 11 pairs, 255 -> 256 0.123.
+A start-up of 0 means the ring already swung rail to rail at its steady period by the ramp's end. The
+simulated time is 940 ns a corner (bands 576, fine 309, start-up 55) against 982 ns before; the minutes
+vary with the machine's load (eight cores shared): an earlier ss_cold run of the same decks took 13 min.
+doc/dco_tuning.png (made by doc/plot_dco.py from these runs) plots f against coarse code at fine 0 and
+255 and the overlap of each code with the next, for the three corners.
 
 ## Symptom / cause / fix
 - Ring at l = 0.3 um ran at 670 MHz with ~60 fF a node. / Gate load and drive of long devices. /
@@ -124,58 +108,34 @@ Before (the DCO of 76ecb5b, run `build/sim/dco-tt-oldrow` at tt): 0.12-0.33 over
 - ngspice "Timestep too small, 1.5e-23" at code edges. / Near-equal breakpoints from 17 sources. /
   Edges on whole picoseconds, bit j's edges 10 ps late, `.option minbreak=1e-12`, end off the grid.
 
-- Coarse step 0.12-0.33 of the fine range over the 11 pairs judged at tt (255 -> 256: 0.123; 0.15-0.41 where
-  the loop runs at the three corners). / The fine bank hung on n1, which carried no coarse cells: with 5 fF probes
-  at tt n1's sensitivity rose from 0.64 to 1.35 ps/fF between codes 0 and 250 while n2's stayed at 0.38 and n3's
-  fell to 0.27, so the fine range grew ~2x as the ring slowed and the coarse step did not; and a bit-0 step moved a
-  cell onto n2, a carry one onto n3, so the steps alternated. / Three alike stages, every coarse and fine bit
-  spread over all three nodes (the fine bank through a sub-node at each): the nodes' sensitivities within 0.3 % of
-  each other (0.354-0.356 ps/fF at ff_hot), and the fine range follows the coarse step over the codes.
-- On the three-node ring the carries read 15-25 % short of the bit-0 steps at ff_hot (255 -> 256: 3.47 against
-  4.44 ps). / One drain resistor a bit (a half) left each bit its own resistance a cell, 160 kOhm for bit 0 to
-  1.4 MOhm for bits 4-8, and the cells' switched capacitance differed by up to 1.7 % between bits (per-cell
-  weights at 256 + 2^j, ff_hot), which a binary carry adds 255 times. / Each cell carries its own resistor into its
-  bit's bias node: carries within ~2-5 % of the neighbouring steps.
-- The coarse step over the fine range rose 16 % from code 0 to 255 at tt (0.44 to 0.52) and moved -9 / +11 % from
-  tt at ss_cold / ff_hot. / The single 0.42 um fine switch (Ron*C ~4 ps) lost less of its unit on the ring's faster
-  edges than the coarse switch (~12 ps); the 1 um fine MIM moves +31 / -25 % over the cap corners against the
-  2.7 um unit's +19 / -17 % (AC at 1 GHz). / Three fine switches in series (the coarse switch scaled to the unit)
-  and the sub-node's fixed MIM built of eighteen 2.7 um units, so the divider tracks the small unit: the code
-  trend ~3 % from 812.5 to 500 MHz, the corners within ~2 %.
-- The coarse model (per-bit weights and a quadratic in their sum) left 6.1-7.9 ps of residue and read the
-  overlap at -9 / 8 / -38 % (codes 383, 383, 254) against ~50 % measured at every pair. / Over the wider range
-  (5:1) the ring's bow is no parabola. / A quartic in the sum: residue 0.2-0.5 ps, overlap 40-42 %.
-- With 190 kOhm cell resistors (l 26 um) the ring did not start at code 0 on 1.50 V at ss_cold (the regulator
-  bench's load deck: n3 at 0.62-0.71 V for 55 ns). / 170 off cells a node each lose through their resistor
-  (1/R times (C_mim / (C_mim + C_d))^2, ~0.7 mS a node), which takes the stages' small-signal gain near 2 where
-  gm is low. / 380 kOhm (l 52 um, ~0.35 mS) and the stages at n 22 / p 44 um: it starts (0.01-1.43 V within 5 ns);
-  at 1.455 V (the regulator's low limit) it still sat at mid-rail (open, below).
-- The alike ring sat at mid-supply for ~10 ns after the ramp at ss_cold, 511/255 (start-up 18.9 ns against the
-  20 ns row). / With three equal nodes the ramp excites the common mode alone; the start waits on numerical
-  asymmetry. / n1's wire capacitance to vdd (n1 runs over the vdd strap), n2's and n3's to vss: the same load at
-  the ring frequency, and the ramp pulls n1 up apart from the others (start-up 4.5 ns there).
+- The coarse model's quadratic bow left 6.4 ps of residue on the tt band run (recomputed from the waves of
+  `build/sim/dco-tt-oldrow`), and on the three-node bank of the branch below 6.1-7.9 ps, where it read the overlap
+  at -9 to -38 %. / Over a 5:1 range the ring's bow is no parabola. / A quartic in the sum: 0.30 ps on the same
+  tt waves (overlap minimum 53.2 % at code 1 against 51.8 % at code 30), 0.2-0.5 ps on the branch's bank.
+- Coarse step 0.12-0.33 of the fine range over the 11 pairs judged at tt (255 -> 256: 0.123; run
+  `build/sim/dco-tt-oldrow`), against the specification's one half. / The fine bank hangs on n1, which carries no
+  coarse cells: with 5 fF probes at tt n1's sensitivity rose from 0.64 to 1.35 ps/fF between codes 0 and 250 while
+  n2's stayed at 0.38 and n3's fell to 0.27, so the fine range grows ~2x as the ring slows and the coarse step does
+  not; a bit-0 step moves a cell onto n2, a carry one onto n3, so the steps alternate. / Not fixed on this cell:
+  the three-node bank that meets it is on the branch `dco-three-node` (design notes, "Targets not met:
+  dco_step_half_fine").
 ## Open
-- The ring does not start at code 0 on 1.455 V at ss_cold (the regulator's low output limit; it starts on 1.50 V
-  and on vdd, 1.71 V and up, where it runs today): the off cells' resistor loss against the stages' gain there.
-  Before the DCO moves to `vdd_dco` it needs more gain at low supply (wider or low-Vt stages) or less loss (higher
-  cell resistance, which the poly's body capacitance limits: 0.016 fF/um at the drain end).
-- Fine carries step up to 3.2 local LSB at ff_hot (`fine_dnl_lsb` 2.1 / 1.7 / 3.2): each fine part has one drain
-  resistor, so a single unit sits on ~108 kOhm and its drain is partly grounded at the ring frequency. No row; a
-  per-unit fine resistor (with its body capacitance) or thermometer fine MSBs would cure it.
-- Fine gain falls across the fine code (the switched units are not small beside the fixed MIMs on s).
-- The coarse drains' re-bias after a bit turns off (tau <= ~22 ns) is a frequency transient the loop rides.
-- Fine code 0 reads 0.18 / 0.42 / 0.04 ps apart before and after the fine sweep (`period_repeat_ps`).
-- The cell resistors (res_xhigh_po) have no thermal noise in ngspice's `.noise`, so their noise through the off
-  cells is not in the phase-noise estimate (estimated by hand at ~6-12 % of the ring devices' noise power, not run).
-- Power near 1 GHz is 10.3 mW at tt (7.8 before), 13.7 at ff_hot; the specification's power row is at tt.
+- Row `dco_step_half_fine` not met (0.123 at tt, 255 -> 256; ss_cold and ff_hot not run on this cell): attempt 1
+  (the branch `dco-three-node`) meets it at the three corners but is not merged (design notes).
+- Fine carries step 1.7-1.9 local LSB (127 -> 128 at tt: 0.127 ps against ~0.07 ps): f0 is weak (its
+  single unit sits on 108 kOhm, ~2 x its reactance at 1 GHz) and each fine bit has one resistor end
+  capacitance. No row; a per-unit fine resistor or thermometer fine MSBs would cure it.
+- Fine gain falls ~1.5:1 across the fine code at tt (10.4 ps over codes 0-128, 7.0 over 128-255): the
+  switched units are not small beside the fixed MIM on s.
+- Bit 8 is ~2 cells light against bits 0-7 at the same load (255 -> 256 steps 2.9 ps against a local
+  4.9 ps at tt): right sign and the overlap holds there, but the cause is not found.
+- The coarse drains' re-bias after a bit turns off (tau ~22 ns) is a frequency transient the loop rides.
+- Fine code 0 reads 0.19 / 0.56 / 0.04 ps apart before and after the fine sweep (tt / ss_cold / ff_hot;
+  up to ~7 LSB at ss_cold). The sweep opens 65 ns after power-up, ~2.7 tau of the coarse drains'
+  re-bias; the cause is not isolated.
+- Power near 1 GHz is 10.7 mW at ff_hot (7.8 at tt, where the specification sets power).
 
 ## Bench cost (CPU)
-
-The DCO of 9047018 costs about 2.3 times the CPU a simulated ns of the one before (more devices: 63 fine
-switches against 8, 66 kit resistors against 44, each with its voltage-dependent body) and the bench simulates
-more: the band run 645 ns against 523, the fine run 394 against 263, and the 500 MHz deck 222 ns. The bench read
-~34-38 CPU-min a corner side by side with other benches (runs `build/sim/dco-CORNER-new3`), against 5.5-8.1 before
-(light load). The paragraphs below are of the DCO before.
 
 The band run is 523 ns at tt, 411 ns of it waits: 65 ns from power-up and 30-60 ns at each carry of bits 3 to 8,
 where the bits that turn off must re-bias their drains. Tried and left out (run `build/sim/dco-tt-a` of commit

@@ -83,7 +83,7 @@ drivers 0.8×. A fault (`tests/faults/dtc_fine_via.patch`, one fine MIM drawn wi
 | block | job | MOSFETs | MIMs | poly-R |
 |---|---|---|---|---|
 | `refbuf` | reference buffer, ckref and the logic's inverted clock | 6 | 0 | 0 |
-| `dco` | 3-stage ring of alike stages; 9-bit coarse bank of one instanced unit cell (its own bias resistor) into per-bit bias dividers and 8-bit fine bank on MIM-divided sub-nodes, every bit spread over the three ring nodes | 165 | 51 | 66 |
+| `dco` | 3-stage ring; 9-bit coarse bank of one instanced unit cell with per-bit bias dividers, 8-bit fine bank on a MIM-divided node | 103 | 27 | 44 |
 | `mmd` | 2/3-cell divider 8–31, TSPC cells, p in static flops on its output; held by `restart` (its `restart_hold`), released on ckref | 202 + 23 | 0 | 0 |
 | `retime` | TSPC flop on ckv | 11 | 0 | 0 |
 | `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle; drawn (116.2 × 114.6 µm) | 292 | 83 | 12 |
