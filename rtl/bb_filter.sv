@@ -1,6 +1,6 @@
 // Bang-bang PI filter on the fine DCO bank, with a two-step gain gear (acquisition, tracking) and a coarse carry
-// that re-centres the fine bank near its rails (a coarse step is half the fine range). The fine code is the level
-// integral + proportional (u8.8) through a first-order delta-sigma, so a step below one LSB acts on average.
+// that re-centres the fine bank near its rails by half its range (the specification's coarse step). The fine code
+// is the level integral + proportional (u8.8) through a first-order delta-sigma: a sub-LSB step acts on average.
 module bb_filter (
     input  logic        clk,
     input  logic        rst_n,

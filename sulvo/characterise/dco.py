@@ -230,5 +230,5 @@ def frequencies(codes, name="dco_codes", tmax=None, warm=None):
 
 
 FINE_BAND = {"tt": 100, "ss_cold": 34, "ff_hot": 193}    # coarse code near 812.5 MHz, from band runs
-CODE_500 = {"tt": 252, "ss_cold": 115, "ff_hot": 425}   # the 500 MHz cluster's centre: tt's bands ~505 MHz (band run);
-# ss_cold's and ff_hot's ~510-520 MHz by the period estimates with the bank's ~4 % bow, not run
+CODE_500 = {"tt": 252, "ss_cold": 115, "ff_hot": 425}   # the 500 MHz cluster's centre: its bands within 499-510 /
+# 508-523 / 510-519 MHz at tt / ss_cold / ff_hot (the dco bench in the CI run of 1961ed1)

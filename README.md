@@ -23,7 +23,7 @@ ref 50 MHz ─ refbuf ─ ckref ─┬─────────────►
 
 ## Key figures
 
-From the clean-clone CI run of ca8626f ([CI runs](doc/notes/ci.md); every figure of the rows that stood before equals the run of 23f4a72's), tt / ss_cold / ff_hot, in the shipped state
+From the clean-clone CI run of 1961ed1 ([CI runs](doc/notes/ci.md); every figure of the rows that stood before equals the runs of ca8626f and 23f4a72 but `dco_band_overlap`, whose bank model changed), tt / ss_cold / ff_hot, in the shipped state
 (the registers' reset values). View: *schematic* = transistor netlists with estimated wire loads; *extracted* = the
 drawn DTC from its layout with the other blocks' schematics; *model* = the sampled loop model on that corner's block
 simulations; *RTL* = the logic in Icarus. Every row, with its conditions: [datasheet, Figures](doc/datasheet.md#figures).
@@ -31,7 +31,8 @@ simulations; *RTL* = the logic in Icarus. Every row, with its conditions: [datas
 | row | limit | figure | view, bench | state |
 |---|---|---|---|---|
 | `dco_range_low`, `_high` | 100–500 MHz; ≥ 1000 MHz | 313.3 / 194.3 / 453.0; 1461.5 / 1080.3 / 1776.1 MHz | schematic, `dco` | met |
-| `dco_band_overlap` | ≥ 30 % | 52.1 / 50.4 / 51.7 % | schematic, `dco` | met |
+| `dco_band_overlap` | ≥ 30 % | 53.2 / 53.0 / 52.6 % (CI run of 1961ed1, the bank model's bow a quartic) | schematic, `dco` | met |
+| `dco_step_half_fine` (own) | coarse step 0.45–0.55 of the fine range | 0.123 / 0.287 / 0.026 (CI run of 1961ed1) | schematic, `dco` | not met (pending) |
 | `divider_moduli` | 0 errors, 24 moduli | 0 at each corner | extracted, `divider` | met |
 | `postdiv_ratios` | 0 errors, 4 ratios | 0 at each corner | schematic, `postdiv` | met |
 | `dtc_range` | ≥ 2.0 ns | 3.496 / 5.461 / 2.477 ns | extracted, `dtc` | met |
@@ -62,9 +63,9 @@ extracted, ~10 s).
 ## Run
 
 ```
-make test       # the unit tests, as .ci/run runs them (559 passed, 3 listed misses, in 149 s in the CI run of ca8626f)
-make signoff    # both sign-offs, one after the other (in that run `sulvo` took 57.9 min, `sulvo_dtc` 36.8 beside it)
-bash .ci/run    # all CI does: install, build, make test, both sign-offs side by side (60.8 min in that run, 8 cores)
+make test       # the unit tests, as .ci/run runs them (570 passed, 3 listed misses, in 289 s in the CI run of 1961ed1)
+make signoff    # both sign-offs, one after the other (in that run `sulvo` took 118.6 min, `sulvo_dtc` 70 beside it, on a machine 2.6 times slower than at ca8626f on an identical deck)
+bash .ci/run    # all CI does: install, build, make test, both sign-offs side by side (124 min in that run, 8 cores)
 ```
 
 One bench at one corner while working: `make dco CORNER=ss_cold` (`signoff sim` into `build/sim/dco-ss_cold`);
@@ -77,8 +78,9 @@ The project needs the `signoff` command (on the project's machines; `signoff hel
 benches of `signoff/sulvo.toml` (the IP) and `signoff/sulvo_dtc.toml` (the drawn DTC) at every corner and holds each
 figure to the locked rows (`signoff/*.limits.toml`). Its last line is the verdict: only **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means every failure is a row of `signoff/pending`, each with its reason; SIGNOFF FAIL, any other.
-Today (CI run of ca8626f) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
-not built, and the regulator's 10 MHz rejection, not met after three attempts), and `sulvo_dtc` ends SIGNOFF PASS;
+Today (CI run of 1961ed1) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
+not built, the regulator's 10 MHz rejection, not met after three attempts, and `dco_step_half_fine`, one attempt
+recorded), and `sulvo_dtc` ends SIGNOFF PASS;
 every fault is caught (three of the IP's, two of the drawn DTC's).
 
 ## Tools
@@ -97,7 +99,7 @@ Read off this machine (the project's machines are all of one kind):
 | KLayout | 0.30.8 | the kit's DRC deck on the drawn DTC |
 | Python | 3.11.7 | benches, model, tests (packages in `requirements.txt`) |
 | GNU Make, g++ | 4.4.1, 12.4.0 | the targets, Verilator's build |
-| signoff | 1.4 | the sign-off |
+| signoff | 1.6c | the sign-off |
 
 ## Where things are
 

@@ -107,7 +107,7 @@ measured presets, as a characterised part would, and the LMS learns the rest.
 | `lambda` | 380.5 ps at 812.5 MHz | τ_dz at tt; 0.79 / 1.24 of τ_dz at ss_cold / ff_hot |
 | `mu_g`, `lms_hp` | 7, 3 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first; the low-pass at 2^−3 (2^−2 before) takes the fine bank's bow out of the 1/64 channel's spur (a tt mismatch sample −42.8 → −45.4 dBc with the leak off, model; design notes); the logic steps it at μ_g + 1 for the first 1024 cycles with the fraction on (cold start: the gain register within −0.20 / +0.20 / +0.92 % of the period in 1500 cycles from a 20 % preset error, −0.24 / −0.40 / +0.46 % before the leak of the stages in use, model on the logic bench's parameter sets; the realised gain at ff_hot +0.031 %, `make model-calibration`) |
 | `mu_w` | 2 (1/8 LSB) | the stage weights learn: the spur rows; a step of 1/8 LSB keeps their dither under the random error; one update in eight is the leak's: the stages in use (bit on in a judged code over the last 256 cycles) step together toward their 2^k taps' sum, which pins the scale they share with the gain, a stage out of use toward its own 2^k taps, and one leak in four every stage toward its own (the logic; a leak of each stage toward 2^k taps at every leak held the seldom-turning stage at 1/64 against its mismatch: worst spur −40.6 → −47.4 dBc at ff_hot, design notes) |
-| `fa_enable`, `lms_enable`, `relock_enable`, `carry_enable` | 1 | aid, calibration, reacquisition and the coarse carry on |
+| `fa_enable`, `lms_enable`, `relock_enable`, `carry_enable` | 1 | aid, calibration, reacquisition and the coarse carry on; a carry moves coarse one code and the integral 128 fine LSBs back, half the fine range, but today's coarse step is 0.12–0.33 / 0.29–0.45 / 0.03–0.24 of the fine range at tt / ss_cold / ff_hot over the pairs in 500–1000 MHz (`dco` bench, CI run of 1961ed1; row `dco_step_half_fine` pending), so a carry leaves the frequency up to 0.47 of the fine range (~120 fine LSBs) from where it was, for the integral (and the aid, where the phase leaves the dead zone) to take up |
 | `preset_start` | 0 | cold start: band search, integer-N acquisition, fraction, tracking |
 | `search_wait` | 32 | the band search's settling a step (≥ 3) |
 
@@ -242,7 +242,7 @@ Specification rows (`signoff/sulvo.limits.toml`):
 |---|---|---|---|---|
 | `dco_range_low` | 100–500 MHz | 313.3 / 194.3 / 453.0 MHz | schematic, `dco` | met |
 | `dco_range_high` | ≥ 1000 MHz | 1461.5 / 1080.3 / 1776.1 MHz | schematic, `dco` | met |
-| `dco_band_overlap` | ≥ 30 % | 52.1 / 50.4 / 51.7 % | schematic, `dco` | met |
+| `dco_band_overlap` | ≥ 30 % | 53.2 / 53.0 / 52.6 % (CI run of 1961ed1: the bank model's bow a quartic, residue 0.30 / 0.59 / 0.15 ps) | schematic, `dco` | met |
 | `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax; each modulus one period straight after p changed, 42 periods); with the static p register rerun at each corner (0, 24; runs divider_tt, divider_ss_cold, divider_ff_hot) | extracted, `divider` | met |
 | `dtc_range` | ≥ 2.0 ns | 3.496 / 5.461 / 2.477 ns (tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.84 / 0.91 ps) | extracted, `dtc` | met |
 | `postdiv_ratios`, `_checked` | 0 errors; 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
@@ -276,6 +276,7 @@ The project's own rows (`signoff/sulvo.toml`):
 | row | limit | figure | view, bench | state |
 |---|---|---|---|---|
 | `dco_coarse_monotonic`, `_steps_checked` | 0 wrong-sign steps; ≥ 10 | 0 of 10 at each corner | schematic, `dco` | met |
+| `dco_step_half_fine`, `_checked` (own) | 0.45–0.55, the pair farthest from one half; ≥ 8 pairs | 0.123 / 0.287 / 0.026 (0.12–0.33 / 0.29–0.45 / 0.03–0.24 over 11 / 12 / 10 pairs: carries, five codes about 812.5 MHz and about 500 MHz; CI run of 1961ed1) | schematic, `dco` | not met (pending); pairs met |
 | `dco_startup` | ≤ 20 ns | 0.31 / 0.84 / 0 ns | schematic, `dco` | met |
 | `divider_loop_rate_errors`, `_checked` | 0; ≥ 44 periods | 0 of 48 at each corner, and in each of 5 mismatch samples at each corner; the p register static, its held outputs at the rails (lowest high 1.793 / 1.703 / 1.883 V, highest low 0.026 / 0.018 / 0.036 V; TSPC before: 1.04 / 0.93 / 1.05 and 0.12 / 0.04 / 0.68 V) | schematic, `divider_rates` (`signoff sim` runs rates_tt, rates_ss_cold, rates_ff_hot_mc and the _mc runs, mmd note) | met |
 | `dtc_step_extra_edges`, `_missing_edges`, `_runts` | 0 | 0 at each corner | extracted, `dtc` (code steps) | met |

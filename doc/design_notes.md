@@ -277,9 +277,9 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 ## Targets not met: dco_step_half_fine
 
 Row `dco_step_half_fine` (own: each coarse step k to k+1 at fine 0 over the fine range at k, 0.45-0.55, the pair
-farthest from one half, over the measured pairs whose band reaches into 500-1000 MHz). The cell on main reads 0.123
-at tt (255 -> 256; 0.12-0.33 over 11 pairs, run `build/sim/dco-tt-oldrow` of cd19e08); cause in the
-[DCO note](notes/dco.md). One attempt is recorded; it is kept on the branch `dco-three-node` (be2cd0b), not merged.
+farthest from one half, over the measured pairs whose band reaches into 500-1000 MHz). The cell on main reads 0.123 /
+0.287 / 0.026 at tt / ss_cold / ff_hot (worst pairs 255 -> 256, 115 -> 116, 423 -> 424; 0.12-0.33 / 0.29-0.45 /
+0.03-0.24 over 11 / 12 / 10 pairs, CI run of 1961ed1); cause in the [DCO note](notes/dco.md). One attempt is recorded; it is kept on the branch `dco-three-node` (be2cd0b), not merged.
 
 | attempt | built | figures (schematic, `dco` bench runs `build/sim/dco-CORNER-new3` of 9047018) | kept? why |
 |---|---|---|---|

@@ -4,6 +4,43 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## Run of 1961ed1 (2026-12-23, started 23:35): the DCO bench's coarse step against the fine range
+
+Exit 0 in 7437 s (124 min; over the 120-minute limit, see below). `make test` 570 passed, 3 listed misses, in 289 s.
+`sulvo` SIGNOFF OPEN, spec 67 of 74 in 6922 s, the seven failures all on `signoff/pending` (the five supply rows, not
+built; `ldo_psrr_10m` −35.1 / −33.3 / −36.3 dB; `dco_step_half_fine` 0.123 / 0.287 / 0.026, new), faults 3 of 3 in
+191 s; `sulvo_dtc` SIGNOFF PASS, spec 4 of 4 in 3044 s, faults 2 of 2 in 1148 s. New in the run: the DCO bench's
+fine 255 beside each carry, its clusters about 812.5 and 500 MHz and the rows `dco_step_half_fine` (not met) and
+`_checked` (met: 11 / 12 / 10 pairs), and its bank model's quartic bow (`dco_band_overlap` 53.2 / 53.0 / 52.6 %,
+52.1 / 50.4 / 51.7 before). Every other figure read equals the run of ca8626f's (the loop, model, spur, power, DTC,
+corrector and logic rows read; not every printed figure compared).
+
+| part, bench | ngspice CPU, min: ca8626f (06:33) | 1961ed1 (23:35) | change | decks changed |
+|---|---|---|---|---|
+| spec: `loop` | 115.1 | 239.5 | +108 % | no |
+| spec: `model` | 71.2 | 118.9 | +67 % | no |
+| spec: `spur` | 58.0 | 98.5 | +70 % | no |
+| spec: `dcc` | 32.7 | 70.9 | +117 % | no |
+| spec: `dtc` | 25.3 | 61.4 | +143 % | no |
+| spec: `dco` | 24.4 | 86.9 | +256 % | yes: 56 % more simulated time (bands 645 against 523 ns, fine 394 against 263, the 500 MHz deck 222) |
+| spec: `divider`, `divider_rates` | 21.8, 4.6 | 42.4, 12.8 | | no |
+| spec: `power`, `postdiv`, `ldo` | 2.2, 0.6, 3.3 | 5.0, 1.5, 6.5 | | no |
+| faults (three) | 7.0 | 13.1 | | no |
+| `sulvo_dtc` spec and faults | 20.1 | 34.4 | | no |
+| all, ngspice | 386.3 | 791.9 | +105 % | |
+| wall | 3646 s | 7437 s | +104 % | |
+
+The machine ran far slower than at ca8626f: the DTC code deck at tt (`dtc/tt/dtc_codes.sp`, the same text and cells)
+took 332.5 CPU-s against 128.5 then and 88.7 alone on a quiet machine; no other process ran (the session's own runs
+were stopped before the clone). Read at that deck's ratio (2.6), the DCO bench's additions cost about 12 CPU-min at
+the speed of the run of ca8626f (a third of this run's 86.9 by simulated time), about 3 % of its 386.3. The run's
+wall is over the 120-minute limit on this machine today: the whole run's ngspice CPU doubled where the decks that
+changed add about 3 %. Not cut: the DCO bench's new decks are the row's measurement.
+
+An earlier clean-clone run of be2cd0b (the three-node DCO, its logic and gains; design notes, "Targets not met:
+dco_step_half_fine") was stopped 65 min into its sign-off, with the loop's runs as far on as this run's at the same
+minute and the model benches' block decks not done.
+
 ## Run of ca8626f (2026-12-23, started 06:33): the DCO's regulator and reference
 
 Exit 0 in 3646 s (60.8 min). `make test` 559 passed, 3 listed misses, in 149 s. `sulvo` SIGNOFF OPEN, spec 66 of 72

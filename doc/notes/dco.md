@@ -6,8 +6,8 @@ Every deck starts from a 5 ns ramp of both supplies (no `.ic`). Four PWL-stepped
   2^j), and fine 255 at 0, 128, 511 and at the lower code of each measured pair;
 - fine: a sweep through every carry of the fine code at the band `FINE_BAND` nearest 812.5 MHz, code 0 again
   as a repeat, then five coarse codes about that band at fine 0, the lower four also at fine 255;
-- `dco_500`: the same five-code cluster about `CODE_500` (tt's about 505 MHz; ss_cold's and ff_hot's are
-  estimates from the period estimates, not run: a cluster whose bands miss 500-1000 MHz adds no pair);
+- `dco_500`: the same five-code cluster about `CODE_500` (bands within 499-510 / 508-523 / 510-519 MHz at tt /
+  ss_cold / ff_hot, all four pairs judged in the CI run of 1961ed1; a cluster whose bands miss 500-1000 MHz adds no pair);
 - start-up: 511/255, the slowest code, 50 ns after the ramp.
 
 Frequency comes from the mid-supply crossings of ring node n3 in each setting's window: 4.5 periods of
@@ -120,7 +120,8 @@ doc/dco_tuning.png (made by doc/plot_dco.py from these runs) plots f against coa
   the three-node bank that meets it is on the branch `dco-three-node` (design notes, "Targets not met:
   dco_step_half_fine").
 ## Open
-- Row `dco_step_half_fine` not met (0.123 at tt, 255 -> 256; ss_cold and ff_hot not run on this cell): attempt 1
+- Row `dco_step_half_fine` not met: 0.123 / 0.287 / 0.026 at tt / ss_cold / ff_hot (255 -> 256, 115 -> 116,
+  423 -> 424; 0.12-0.33 / 0.29-0.45 / 0.03-0.24 over 11 / 12 / 10 pairs, CI run of 1961ed1): attempt 1
   (the branch `dco-three-node`) meets it at the three corners but is not merged (design notes).
 - Fine carries step 1.7-1.9 local LSB (127 -> 128 at tt: 0.127 ps against ~0.07 ps): f0 is weak (its
   single unit sits on 108 kOhm, ~2 x its reactance at 1 GHz) and each fine bit has one resistor end
