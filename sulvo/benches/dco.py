@@ -289,7 +289,7 @@ def main():
 
     # coarse step over the fine range, each run's pairs from its own settings, pooled; a pair measured in two runs
     # keeps the ratio farther from one half. A run whose pairs all lie outside 500-1000 MHz adds none (its count is
-    # printed); no pair at all stops the bench, last, after the other figures are out.
+    # printed); no pair at all stops the bench in farthest_from_half, last, after the other figures are out.
     f_500 = window_frequencies(t5, w5["n3"], windows_5)
     ratios = {}
     for name, settings, f in (("bands", bands, f_bands), ("812", fine[sweep + 1:], f_fine[sweep + 1:]),
@@ -299,8 +299,6 @@ def main():
         for c, ratio in found.items():
             if c not in ratios or abs(ratio - 0.5) > abs(ratios[c] - 0.5):
                 ratios[c] = ratio
-    if not ratios:
-        raise spice.SimError("no measured coarse pair reaches into 500-1000 MHz")
     worst = farthest_from_half(ratios)
     spice.figure("step_fine_ratio_worst", ratios[worst])
     spice.figure("step_fine_ratio_worst_code", worst)
