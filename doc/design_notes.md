@@ -279,15 +279,15 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 Row `dco_step_half_fine` (own: each coarse step k to k+1 at fine 0 over the fine range at k, 0.45-0.55, the pair
 farthest from one half, over the measured pairs whose band reaches into 500-1000 MHz). The cell on main reads 0.123 /
 0.287 / 0.026 at tt / ss_cold / ff_hot (worst pairs 255 -> 256, 115 -> 116, 423 -> 424; 0.12-0.33 / 0.29-0.45 /
-0.03-0.24 over 11 / 12 / 10 pairs, CI run of 1961ed1); cause in the [DCO note](notes/dco.md). One attempt is recorded; it is kept on the branch `dco-three-node` (be2cd0b), not merged.
+0.03-0.24 over 11 / 12 / 10 pairs, CI run of 1961ed1); cause in the [DCO note](notes/dco.md). Two attempts are recorded, each kept on a branch, neither merged: attempt 1 on
+`dco-three-node` (be2cd0b), attempt 2 on `dco-attempt2` (0251d00; its DCO note and design notes carry its runs).
 
-| attempt | built | figures (schematic, `dco` bench runs `build/sim/dco-CORNER-new3` of 9047018) | kept? why |
+| attempt | built | figures (schematic) | kept? why |
 |---|---|---|---|
-| 1 | Three alike ring stages (n 22 / p 44 um); every coarse and fine bit spread over all three nodes (coarse 1/0/0, 0/1/1, 1/1/2, ... 85/85/86; fine likewise through a MIM-divided sub-node at each); a drain resistor in each coarse cell (xhigh_po 0.35 x 52 um, ~380 kOhm) into the bit's divider; fine units switched by three 0.42/0.15 um LVT devices in series (the coarse switch scaled to the unit, Ron*C ~13 ps); each sub-node held by eighteen 2.7 um MIMs (tracks the 1 um unit over the cap corners); n1's wire to vdd (the start from the ramp). With it in the logic: an LMS change (a stage held on or off through the use window takes no step on the error) and the tracking gains at 1.5 LSB, integral 24. | ratio 0.480-0.533 / 0.480-0.520 / 0.493-0.519 at tt / ss_cold / ff_hot (met); fmax 1513.5 / 1089.8 / 1891.0 MHz, fmin 319.1 / 207.6 / 441.5, overlap 42.2 / 40.2 / 41.9 %, start-up 4.4 / 4.5 / 2.3 ns (met); K_T 35-38 / 56-60 / 24-26 fs; power 10.3 mW at 1051 MHz, tt. Model (ff_hot, ss_cold, on the shipped 0.75 LSB): loop bandwidth 0.98 / 1.16 MHz (row 1-5), 1.99 / 1.67 at 1.5 LSB (gain trial on the records). | No: (a) the fine gain at two coarse steps over 255 is half or less of today's at ff_hot, where the stage-0 weight walked to its clamp in the model (the loop lost lock after ~20 000 cycles; the LMS change cures it, model and RTL) and the bandwidth fell under the row, so the logic and the shipped gains change with it, unverified together at tt and by the loop, spur and power benches; (b) each DCO deck costs ~2.3 x the CPU a simulated ns (63 fine switches, 66 kit resistors with their voltage-dependent body), and a clean-clone `.ci/run` of be2cd0b was stopped at 65 min of its sign-off with the model benches' block decks not done, on course for well past the 120-minute limit; (c) the ring does not start at code 0 on 1.455 V at ss_cold (the regulator's low limit). |
+| 1 | Three alike ring stages (n 22 / p 44 um); every coarse and fine bit spread over all three nodes (coarse 1/0/0, 0/1/1, 1/1/2, ... 85/85/86; fine likewise through a MIM-divided sub-node at each); a drain resistor in each coarse cell (xhigh_po 0.35 x 52 um, ~380 kOhm) into the bit's divider; fine units switched by three 0.42/0.15 um LVT devices in series (the coarse switch scaled to the unit, Ron*C ~13 ps); each sub-node held by eighteen 2.7 um MIMs (tracks the 1 um unit over the cap corners); n1's wire to vdd (the start from the ramp). With it in the logic: an LMS change (a stage held on or off through the use window takes no step on the error) and the tracking gains at 1.5 LSB, integral 24. | `dco` bench runs `build/sim/dco-CORNER-new3` of 9047018: ratio 0.480-0.533 / 0.480-0.520 / 0.493-0.519 at tt / ss_cold / ff_hot (met); fmax 1513.5 / 1089.8 / 1891.0 MHz, fmin 319.1 / 207.6 / 441.5, overlap 42.2 / 40.2 / 41.9 %, start-up 4.4 / 4.5 / 2.3 ns (met); K_T 35-38 / 56-60 / 24-26 fs; power 10.3 mW at 1051 MHz, tt. Model (ff_hot, ss_cold, on the shipped 0.75 LSB): loop bandwidth 0.98 / 1.16 MHz (row 1-5), 1.99 / 1.67 at 1.5 LSB (gain trial on the records). | No: (a) the fine gain at two coarse steps over 255 is half or less of today's at ff_hot, where the stage-0 weight walked to its clamp in the model (the loop lost lock after ~20 000 cycles; the LMS change cures it, model and RTL) and the bandwidth fell under the row, so the logic and the shipped gains change with it, unverified together at tt and by the loop, spur and power benches; (b) each DCO deck costs more CPU (63 fine switches, 66 kit resistors with their voltage-dependent body): 1.27-1.28 x the cell on main on the same held-code deck side by side (the 2.3 x first read compared bench runs at different loads), and a clean-clone `.ci/run` of be2cd0b was stopped at 65 min of its sign-off with the model benches' block decks not done, on course for well past the 120-minute limit; (c) the ring does not start at code 0 on 1.455 V at ss_cold (the regulator's low limit). |
+| 2 | Attempt 1's bank and logic with: one 0.42/0.45 um fine switch a unit for the stack of three; cell resistors 0.35 x 62 um (~450 kOhm) and stages n 23 / p 46 um, for the start at 1.455 V; the bias dividers, the sub-nodes' resistors and f6's and f7's drain resistors in res_high_po (a linear model); fine bits 0-2 on s1 alone. | `dco` bench, development runs `build/sim/dco-CORNER-a2h`: ratio 0.471-0.536 / 0.472-0.515 / 0.510-0.540 (met; worst 0.536 / 0.472 / 0.540); fmax 1512.8 / 1086.4 / 1894.2 MHz, fmin 333.2 / 216.8 / 460.8, overlap 43.0 / 41.1 / 41.8 %, start-up 4.1 / 4.2 / 2.1 ns (met); it starts at code 0 on 1.455 V at ss_cold. The held-code deck at 129/128, tt: 91.9 CPU-s against 89.1 for the cell on main (side by side). Model bench: loop bandwidth 3.52 / 1.61 / 1.80 MHz, jitter 1.97 / 2.59 / 2.35 ps (estimates), linear check +2.2 / −9.4 / −2.9 % (met; the own 1.5-3 MHz missed at tt); spur −48.7 / −42.6 / −47.1 dBc, tt's samples −50.6 to −44.3 (met; the own −45 missed at ss_cold and in tt's sample 4); power 13.01 mW at tt; the loop bench's development runs at the three corners met every row. Clean-clone `.ci/run` of 2e5f748 (this machine, 7262 s): `make test` 570 passed, 3 listed misses; `sulvo` SIGNOFF FAIL, spec 62 of 74, faults 3 of 3; `sulvo_dtc` SIGNOFF PASS. | No: in that CI run (a) `tracking_residual_agreement` gave no figure: the tt tracking run's model comparison needs its BBPD decisions split by one zero with at most two off it, and three were (cycles 4, 16 and 28 decided late at −19.1 to −19.5 ps while the cycles about them decided early down to −20.8 ps, the zero at −17.8 ps; twelve cycles apart, a pattern of the run's codes, not metastability); the development run at tt, the cell before its resistor-type change, had two off and read −0.44 ps; (b) the `flow` bench (the logic with the LMS change) had not finished after its 60 minutes, still in detailed route, so the five `logic_*` rows gave no figure (49 min in the CI run of 1961ed1 on this machine; the flow was not run on the changed logic beforehand). Every other row read met, the pending rows as before. |
 
-Next: the same bank at a cost CI can carry (one fine switch of 0.42/0.45 um for the stack, fewer kit resistors,
-the benches' DCO decks at their resolution), its gain at low supply, and the loop, model, spur and power benches at
-the three corners with the logic and the gains it needs.
+Next (attempt 3): the tracking run's decisions against one zero at the 1.5 LSB step (what moves the BBPD's zero by ~2 ps every twelfth cycle: the DTC code's edge against the 50 % crossing the run reads), or a tracking step that keeps the limit cycle clear of it with the bandwidth rows held; the flow on the changed logic, alone, for its route time; then the whole CI.
 
 ## The loop on a supply that moves (supply model)
 

@@ -4,6 +4,30 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## Run of 2e5f748 (2026-12-24, started 06:40): the branch `dco-attempt2`, not main
+
+A clean clone of the branch `dco-attempt2` (the DCO of attempt 2 for `dco_step_half_fine`, the LMS change and the
+1.5 LSB tracking gains; design notes, "Targets not met: dco_step_half_fine"). Exit 1 in 7262 s (121 min).
+`make test` 570 passed, 3 listed misses, in 306 s. `sulvo` SIGNOFF FAIL, spec 62 of 74 in 6722 s, faults 3 of 3 in
+198 s; `sulvo_dtc` SIGNOFF PASS, spec 4 of 4 in 2939 s, faults 2 of 2 in 1366 s. The failures off the pending list:
+`tracking_residual_agreement` (no figure: three of the tt tracking run's BBPD decisions off any one zero, against
+two) and the five `logic_*` rows (the `flow` bench had not finished after its 60 minutes, in detailed route; 49 min
+in the run of 1961ed1). The pending rows failed as listed; `dco_step_half_fine` read met. Main was not moved to it.
+
+| part, bench | ngspice CPU, min: 1961ed1 (23:35) | 2e5f748 (06:40) |
+|---|---|---|
+| spec: `loop` | 239.5 | 221.8 |
+| spec: `model` | 118.9 | 126.8 |
+| spec: `spur` | 98.5 | 97.1 |
+| spec: `dco` | 86.9 | 73.6 |
+| spec: `dcc`, `dtc` | 70.9, 61.4 | 56.0, 50.4 |
+| spec: `divider`, `divider_rates` | 42.4, 12.8 | 39.0, 10.7 |
+| spec: `ldo`, `power`, `postdiv` | 6.5, 5.0, 1.5 | 5.9, 4.0, 1.2 |
+| `sulvo` spec and faults, `sulvo_dtc` | 757.4, 34.4 | 700.5, 32.5 |
+
+The DTC decks, unchanged, read as in the run of 1961ed1 (the model's code deck at tt 185.1 against 178.6 CPU-s,
+the spur's fine deck 270.8 against 276.8): the machine ran as slowly as then.
+
 ## Run of 1961ed1 (2026-12-23, started 23:35): the DCO bench's coarse step against the fine range
 
 Exit 0 in 7437 s (124 min; over the 120-minute limit, see below). `make test` 570 passed, 3 listed misses, in 289 s.

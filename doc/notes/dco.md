@@ -117,12 +117,12 @@ doc/dco_tuning.png (made by doc/plot_dco.py from these runs) plots f against coa
   coarse cells: with 5 fF probes at tt n1's sensitivity rose from 0.64 to 1.35 ps/fF between codes 0 and 250 while
   n2's stayed at 0.38 and n3's fell to 0.27, so the fine range grows ~2x as the ring slows and the coarse step does
   not; a bit-0 step moves a cell onto n2, a carry one onto n3, so the steps alternate. / Not fixed on this cell:
-  the three-node bank that meets it is on the branch `dco-three-node` (design notes, "Targets not met:
+  the three-node banks that meet it are on the branches `dco-three-node` and `dco-attempt2` (design notes, "Targets not met:
   dco_step_half_fine").
 ## Open
 - Row `dco_step_half_fine` not met: 0.123 / 0.287 / 0.026 at tt / ss_cold / ff_hot (255 -> 256, 115 -> 116,
-  423 -> 424; 0.12-0.33 / 0.29-0.45 / 0.03-0.24 over 11 / 12 / 10 pairs, CI run of 1961ed1): attempt 1
-  (the branch `dco-three-node`) meets it at the three corners but is not merged (design notes).
+  423 -> 424; 0.12-0.33 / 0.29-0.45 / 0.03-0.24 over 11 / 12 / 10 pairs, CI run of 1961ed1): attempts 1
+  and 2 (the branches `dco-three-node`, `dco-attempt2`) meet it at the three corners but are not merged (design notes).
 - Fine carries step 1.7-1.9 local LSB (127 -> 128 at tt: 0.127 ps against ~0.07 ps): f0 is weak (its
   single unit sits on 108 kOhm, ~2 x its reactance at 1 GHz) and each fine bit has one resistor end
   capacitance. No row; a per-unit fine resistor or thermometer fine MSBs would cure it.
