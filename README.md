@@ -78,7 +78,7 @@ The project needs the `signoff` command (on the project's machines; `signoff hel
 benches of `signoff/sulvo.toml` (the IP) and `signoff/sulvo_dtc.toml` (the drawn DTC) at every corner and holds each
 figure to the locked rows (`signoff/*.limits.toml`). Its last line is the verdict: only **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means every failure is a row of `signoff/pending`, each with its reason; SIGNOFF FAIL, any other.
-Today (CI run of 1961ed1) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
+Today (CI runs of 1961ed1 and 5de4716, the same figures) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
 not built, the regulator's 10 MHz rejection, not met after three attempts, and `dco_step_half_fine`, two attempts
 recorded), and `sulvo_dtc` ends SIGNOFF PASS;
 every fault is caught (three of the IP's, two of the drawn DTC's).

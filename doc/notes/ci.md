@@ -4,6 +4,17 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## Run of 5de4716 (2026-12-24, started 08:44): main, attempt 2 recorded
+
+Main with docs and the pending reason changed since 1961ed1 (circuits, logic and benches as then). Exit 0 in 6954 s
+(115.9 min). `make test` 570 passed, 3 listed misses, in 261 s. `sulvo` SIGNOFF OPEN, spec 67 of 74 in 6419 s, the
+seven failures all on `signoff/pending` (the five supply rows, `ldo_psrr_10m`, `dco_step_half_fine`), faults 3 of 3
+in 248 s; `sulvo_dtc` SIGNOFF PASS, spec 4 of 4 in 2554 s, faults 2 of 2 in 1207 s. All 241 figures of its
+`values.csv` equal the run of 1961ed1's. ngspice CPU: `sulvo` 715.2 CPU-min (loop 213.9, model 114.3, spur 95.4,
+dco 78.9, dcc 76.3, dtc 55.4, divider 38.2, divider_rates 13.7, ldo 7.1, power 4.2, postdiv 1.2), `sulvo_dtc`
+32.1; the flow's steps 38.3 min wall, 91.5 CPU-min on four threads. The DTC code deck at tt (`model/tt/dtc_codes.sp`)
+took 185.6 CPU-s, as in the two runs below: the machine as slow as then.
+
 ## Run of 2e5f748 (2026-12-24, started 06:40): the branch `dco-attempt2`, not main
 
 A clean clone of the branch `dco-attempt2` (the DCO of attempt 2 for `dco_step_half_fine`, the LMS change and the
