@@ -168,6 +168,8 @@ class Lms:
     leak_count: int = 0      # free-running: the weights' update at each WEIGHT_LEAK-th is the leak's
     stages_seen: int = 0     # stages on in a judged code in this window so far
     stages_used: int = (1 << STAGES) - 1   # the same over the last whole window (all before one)
+    stages_seen_off: int = 0  # stages off in a judged code in this window so far
+    stages_varied: int = (1 << STAGES) - 1   # on in one judged code and off in another over the last whole window
     gear_count: int = 0      # cycles with the fraction on, saturating at GAIN_GEAR
     rescaling: int = 0
     dividend: int = 0
@@ -219,7 +221,10 @@ class Lms:
                 self.gain = g
         if enabled and s.mu_w:
             # early: the edge came too soon. With stage k on the line is shorter than w_k says: w_k down;
-            # with it off the other stages and the fine code carried the delay: w_k up. One update in WEIGHT_LEAK
+            # with it off the other stages and the fine code carried the delay: w_k up. A stage on in every judged
+            # code of the last window, or off in every one, takes no such step: its delay is then the same in each
+            # edge, which the loop's phase takes up, so the error says nothing of it (at ff_hot, 812.5 MHz, stage 0
+            # on in all four codes walked to its clamp on the decisions' mean, the gain with it). One update in WEIGHT_LEAK
             # is the leak's instead: the stages in use step together toward their references' sum, which sets
             # the one scale they share with the gain where the error leaves it free (a channel of few residues)
             # and leaves their mismatch to the error; a stage out of use steps toward its own reference. One in
@@ -233,6 +238,8 @@ class Lms:
             total_ref = sum(r for r, u in zip(reference, used) if u)
             for k in range(STAGES):
                 if not leak:
+                    if not self.stages_varied >> k & 1:
+                        continue
                     up = bool(early) != bool(self.dc_d >> k & 1)
                 elif used[k] and not pin:
                     if total == total_ref:
@@ -251,9 +258,10 @@ class Lms:
         if frac_on and dtc_over:                   # LMS on or off: a gain or weights past the line's reach
             self.cal_error = 1
         seen = self.stages_seen | self.dc_d
+        seen_off = self.stages_seen_off | (~self.dc_d & ((1 << STAGES) - 1))
         if self.leak_count == USE_WINDOW - 1:
-            self.stages_used, seen = seen, 0
-        self.stages_seen = seen
+            self.stages_used, self.stages_varied, seen, seen_off = seen, seen & seen_off, 0, 0
+        self.stages_seen, self.stages_seen_off = seen, seen_off
         self.residue_d, self.dc_d = int(residue), int(dc)
         self.freeze = FREEZE if aid_step else max(self.freeze - 1, 0)
         self.leak_count = (self.leak_count + 1) % USE_WINDOW

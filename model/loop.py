@@ -55,9 +55,9 @@ class Settings:
     stage_weights: tuple = nominal_weights(2210)   # u12.4 fine LSBs of coarse stages 0..4: 2^k taps
     alpha_acq: int = 288          # 2^-8 LSB
     beta_acq: int = 18            # 20 ps at the feedback edge at tt
-    alpha_trk: int = 12           # the tracking step over 16, as in acquisition
-    beta_trk: int = 0
-    beta_trk_frac: int = 12       # the tracking proportional step's fraction, 1/16 LSB (added to beta_trk): 0.75 LSB
+    alpha_trk: int = 24           # the tracking step over 16, as in acquisition
+    beta_trk: int = 1
+    beta_trk_frac: int = 8        # the tracking proportional step's fraction, 1/16 LSB (added to beta_trk): 1.5 LSB
     gear_cycles: int = 64         # quiet cycles before the tracking gains (the lock flag needs 64 too)
     lam: int = 0x4F276            # frequency-aid phase jump, 2^-20 DCO periods: 380.5 ps at 812.5 MHz (tau_dz at tt)
     fa_enable: int = 1

@@ -86,6 +86,8 @@ module lms #(
   logic        leak, pin;
   logic [4:0]  stages_seen;          // stages on in a judged code in this window so far
   logic [4:0]  stages_used;          // the same over the last whole window (all before one)
+  logic [4:0]  stages_seen_off;      // stages off in a judged code in this window so far
+  logic [4:0]  stages_varied;        // on in one judged code and off in another over the last whole window
   logic signed [19:0] used_excess;     // the weights of the stages in use less their references
   logic [4:0][15:0] w_reference;       // 2^k taps of the ratio in use, u12.4
   logic [4:0]  below_reference;
@@ -95,7 +97,9 @@ module lms #(
   // lms_hp = n > 0: g += 2^(mu_g-1)*e*(q - LP(q)) / 256. At slow fractions the loop tracks the residue's ramp and
   // flips decisions in step with sgn(q - 1/2), which biased the sign-sign g 0.9-2.5 % (model); the loop can't
   // track the high-passed residue. w_k -= 2^(mu_w-1)*e*sgn(dc_k - 1/2): early with stage k on, the stage is
-  // shorter than w_k, so w_k down; with it off, up.
+  // shorter than w_k, so w_k down; with it off, up. A stage on in every judged code of the last window, or off in
+  // every one, takes no such step: its delay is then the same in each edge, which the loop's phase takes up, so the
+  // error says nothing of it (stepping on the decisions' mean walked such a stage to its clamp, the gain with it).
   // r has no LMS: with the weights learned only g * r sets D, and the weights already carry the line's scale
   // (a ratio LMS on the remainder's half moved the k16 gain by up to 14 % in the model, spurs no better).
   // Frozen while the aid acts and FREEZE cycles after, at integer N, while rescaling and while not run.
@@ -121,7 +125,8 @@ module lms #(
                      - (stages_used[2] ? 20'(w_reference[2]) : 20'd0) - (stages_used[3] ? 20'(w_reference[3]) : 20'd0)
                      - (stages_used[4] ? 20'(w_reference[4]) : 20'd0);
   for (genvar k = 0; k < 5; k++) begin : g_leak
-    assign w_hold[k] = leak && ((stages_used[k] && !pin) ? (used_excess == 20'sd0) : (weights[k] == w_reference[k]));
+    assign w_hold[k] = leak ? ((stages_used[k] && !pin) ? (used_excess == 20'sd0) : (weights[k] == w_reference[k]))
+                            : !stages_varied[k];
     assign up_w[k]   = !leak ? (early ^ dc_d[k])
                      : (stages_used[k] && !pin) ? used_excess[19] : below_reference[k];
   end
@@ -257,6 +262,8 @@ module lms #(
       leak_count   <= '0;
       stages_seen  <= '0;
       stages_used  <= '1;
+      stages_seen_off <= '0;
+      stages_varied   <= '1;
       gain_taps    <= preset_gain;
       weights      <= preset_weights;
       rescaling    <= 1'b0;
@@ -269,10 +276,13 @@ module lms #(
       q_lp         <= q_lp_next;
       leak_count   <= leak_count + 1'b1;
       if (leak_count == '1) begin
-        stages_used <= stages_seen | dc_d;
-        stages_seen <= '0;
+        stages_used     <= stages_seen | dc_d;
+        stages_varied   <= (stages_seen | dc_d) & (stages_seen_off | ~dc_d);
+        stages_seen     <= '0;
+        stages_seen_off <= '0;
       end else begin
-        stages_seen <= stages_seen | dc_d;
+        stages_seen     <= stages_seen | dc_d;
+        stages_seen_off <= stages_seen_off | ~dc_d;
       end
 
       // gain_frac clears whenever g loads other than by a sign-data step (clamps, sign-sign, the rescale)

@@ -139,7 +139,7 @@ module regs (
   // tracking: 0.75 fine LSB proportional (through the fine code's delta-sigma), the same ratio: 1.5-3 MHz at every
   // corner with the stage weights learned (model bench's noisy run)
   always_ff @(posedge word_clk[5] or negedge rst_n)
-    if (!rst_n) {gear_cycles, beta_trk, beta_trk_frac, alpha_trk} <= {8'd64, 5'd0, 4'd12, 12'd12};
+    if (!rst_n) {gear_cycles, beta_trk, beta_trk_frac, alpha_trk} <= {8'd64, 5'd1, 4'd8, 12'd24};
     else        {gear_cycles, beta_trk, beta_trk_frac, alpha_trk} <= {pwdata[31:24], pwdata[20:0]};
   always_ff @(posedge word_clk[6] or negedge rst_n)
     if (!rst_n) lambda <= 20'h4_f276;      // 380.5 ps at 812.5 MHz (tau_dz)

@@ -75,10 +75,10 @@ def tracking(**change):
 def test_gear_read_off_the_fine_codes():
     s = tracking()
     codes = filter_run(s)
-    acquire, track = (s.alpha_acq, loop.proportional(s.beta_acq)), (12, loop.proportional(0, 12))
+    acquire, track = (s.alpha_acq, loop.proportional(s.beta_acq)), (24, loop.proportional(1, 8))
     assert agreement.gear_updates(codes, [acquire] + [track] * (len(codes) - 1), 120) == len(codes)
     with pytest.raises(ValueError):   # read at twice the tracking step (or the acquisition step from the first)
-        agreement.gear_updates(codes, [acquire] + [(12, loop.proportional(1, 8))] * (len(codes) - 1), 120)
+        agreement.gear_updates(codes, [acquire] + [(24, loop.proportional(3, 0))] * (len(codes) - 1), 120)
     with pytest.raises(ValueError):
         agreement.gear_updates(codes, [acquire] + [(s.alpha_acq, loop.proportional(s.beta_acq))] * (len(codes) - 1),
                                120)
@@ -96,8 +96,8 @@ def test_tracking_registers_are_the_shipped_gains():
     shipped = loop.Settings()
     s = loop_bench.tracking_settings()
     assert (s["alpha_trk"], s["beta_trk"], s["beta_trk_frac"]) == (shipped.alpha_trk, shipped.beta_trk,
-                                                                   shipped.beta_trk_frac) == (12, 0, 12)
-    assert s["gear_cycles"] == 0 and (s["alpha_acq"], s["beta_acq"]) == (12, 1)   # the run's departures
+                                                                   shipped.beta_trk_frac) == (24, 1, 8)
+    assert s["gear_cycles"] == 0 and (s["alpha_acq"], s["beta_acq"]) == (24, 2)   # the run's departures
     assert s["kick_cycle"] == -1 and s["fa_enable"] == 1
     assert loop_bench.TRACKING_CYCLES - loop.MAP_EDGES >= 32
 
@@ -107,8 +107,8 @@ def test_preset_file_carries_the_tracking_fraction(tmp_path):
     loop_bench.write_preset(tmp_path, s)
     words = [int(w, 16) for w in (tmp_path / "preset.hex").read_text().split()]
     order = loop_bench.PRESET_ORDER
-    assert words[order.index("beta_trk_frac")] == 12 and order.index("beta_trk_frac") == 10   # the wrapper's word 10
-    assert words[order.index("beta_trk")] == 0 and words[order.index("gear_cycles")] == 0
+    assert words[order.index("beta_trk_frac")] == 8 and order.index("beta_trk_frac") == 10   # the wrapper's word 10
+    assert words[order.index("beta_trk")] == 1 and words[order.index("gear_cycles")] == 0
     assert words[order.index("kick_cycle")] == 0xFFFF                                          # no phase step
 
 

@@ -521,7 +521,7 @@ def lock_on_standin(prefix, settings, tau, centre, kt, top, trims=1, start=None,
     # open-loop error over K_T, and the reference placed again at those codes.
     # A second trim steps by the fine gain the first one met on the transistor DCO (K_T from the DCO bench's fine 0
     # and 255 is an average over the bank; at tt the first trim of -12 LSB moved it 815 ppm, 1.26 times as far):
-    # within half an LSB of 812.5 MHz the tracking step (0.75 LSB) holds the drift.
+    # within half an LSB of 812.5 MHz the tracking step (1.5 LSB) holds the drift.
     period = lambda ppm: 1 / (F_TARGET * (1 + ppm * 1e-6))
     gain = first_gain if from_presets and first_gain else kt
     for k in range(trims):
@@ -600,7 +600,7 @@ def two_runs(settings, tau, centre, kt, presets):
 def tracking_settings(**codes):
     """The registers of the tt tracking run beside the codes: the shipped tracking gains, and as the run's
     departures gear_cycles 0 (tracking from the second quiet filter step on, the least the register allows) and
-    the acquisition gains at the tracking ones for the one step before it (beta_acq whole LSBs: 1 for 0.75), no
+    the acquisition gains at the tracking ones for the one step before it (beta_acq whole LSBs: 2 for 1.5), no
     phase step; the aid on as shipped."""
     ship = model.Settings()
     return dict(alpha_trk=ship.alpha_trk, beta_trk=ship.beta_trk, beta_trk_frac=ship.beta_trk_frac, gear_cycles=0,

@@ -205,6 +205,20 @@ module tb_lms;
     check(weights[4] == w0[4] - 2 && weights[3] == w0[3] + 2, "leak: each stage out of use toward its own reference");
     check(weights[0] - w0[0] == weights[1] - w0[1] && weights[1] - w0[1] == weights[2] - w0[2],
           "leak: the stages in use together");
+    // a stage on in every judged code of a window, or off in every one, takes no step on the error (its delay is
+    // the same in each edge); one that turned both ways does
+    for (int k = 0; k < 248; k++) cycle(k % 2 == 0, 0, 5'b00111);   // the rest of a window of one code
+    check(dut.stages_varied == 5'b00000, $sformatf("no stage varied in that window (%b)", dut.stages_varied));
+    w0 = weights;
+    cycle(1, 0, 5'b00111);                                 // not the leak's edge: early
+    check(weights == w0, "no step on the error for stages held on or off through the window");
+    for (int k = 0; k < 255; k++) cycle(k % 2 == 0, 0, (k % 2 == 0) ? 5'b00111 : 5'b00110);
+    check(dut.stages_varied == 5'b00001, $sformatf("stage 0 varied in that window (%b)", dut.stages_varied));
+    cycle(1, 0, 5'b00111);
+    w0 = weights;
+    cycle(1, 0, 5'b00111);                                 // early, stage 0 on in the code judged: w0 down
+    check(weights[0] == w0[0] - 2 && weights[1] == w0[1] && weights[2] == w0[2] && weights[4] == w0[4],
+          $sformatf("stage 0 alone steps on the error (w0 %0d from %0d)", weights[0], w0[0]));
     // the rescale against its rule, 300 random words and gains from reset (run off): g * N_old / N_new, past
     // 0xFFFF clamped to it and to 1 below it, each clamp with cal_error, 19 cycles from the word's change
     run = 0; mu_g = 4'd0; mu_w = 4'd0; seen_clamps = 0;
