@@ -19,18 +19,18 @@ F_OUT = presets.F_TARGET
 N = presets.N_TARGET
 T_REF = 1 / 50e6
 FINE = 128                   # fine code of the kicked ring: mid-range, as in lock
-KICKS = 20                   # alternately into n3 and n1 (n2 has n3's stage and load)
+KICKS = 20                   # alternately into n3 and n1 (the three stages and loads are alike)
 DOUBLED_KICKS = 10           # the linearity run: the first ten kicks (five a node, the first five of each node's
                              # phases) at twice the charge, its run ended after them: 54 % of the kick runs' length
 PAIR_PHASE_TOLERANCE = 0.03  # of a cycle between a kick in the 4 fC and the 8 fC run (earlier kicks move it)
-RING_MHZ = {"tt": 813.0, "ss_cold": 803.9, "ff_hot": 808.5}   # the ring at (FINE_BAND, FINE) in the noise runs:
-                                                               # sets the kick times
+RING_MHZ = {"tt": 811.6, "ss_cold": 812.8, "ff_hot": 813.4}   # the ring at (FINE_BAND, FINE) in the noise runs (from
+                                                               # the DCO bench's band runs): sets the kick times
 KICK_START = dco.START         # first kick once the bank's drains have recovered from power-up, as the DCO bench
                                # waits: from 40 ns the first pair at ss_cold read 1.51 (n3) and 0.73 (n1) at one
                                # phase, the later pairs 0.93 and 1.13 (the sensitivity itself still moving)
 KICK_LEAD = 8e-9             # the kick runs start this long before the first kick, from a warm start (isf_warm: the
                              # power-up at the kicked code, at the runs' own step): 6 edges for the last ones before it
-KICK_CHARGE = 4e-15          # ~1 % of n3's charge swing (~0.5 pC), ~2 % of n1's
+KICK_CHARGE = 4e-15          # well under 1 % of a node's charge swing (~1.4 pF a node near 812.5 MHz, estimated)
 KICK_WIDTH = 10e-12          # trapezoid: 2 ps edges, 8 ps flat
 RECOVER = 1.2e-9             # the shift is read on the edges after this (it settles within one edge)
 KICK_GAP = 3.85e-9           # between kicks: the recovery and two edges of a ring 3 % slower than 812.5 MHz
@@ -41,7 +41,7 @@ NOISE_SWEEP = "dec 8 1e3 1e11"
 LINEAR_TOLERANCE = 0.15      # the 8 fC kicks' sensitivity against the 4 fC kicks' within this share
 RING_FETS = {"n3": ("xpr3", "xnr3"), "n1": ("xpr1", "xnr1")}   # stage driving each kicked node
 STAGE_INPUT = {"n3": "n2", "n1": "n3"}
-NODE_WEIGHT = {"n3": 2, "n1": 1}    # n2's stage and load are n3's, so n3 counts twice
+NODE_WEIGHT = {"n3": 2, "n1": 1}    # n2's stage and load are n3's (and n1's), so n3 counts twice
 SETTLE_CYCLES, RECORD = 4000, 2 ** 18
 SEED = 1
 

@@ -47,8 +47,8 @@ def coarse_model(low):
 
     Each bit adds its own weight u_j to a sum u, and the period is T0 + u plus a polynomial in u from u^2 to
     u^CURVATURE_ORDER: the ring slows less per added fF as its load grows, so the single-bit steps from code 0 do
-    not simply add, and over a 5:1 range the bow is no parabola (on the tt band run a quadratic left 6.4 ps of
-    residue, a quartic 0.3). The weights and the curvature are fitted to every measured code; measured
+    not simply add, and over a 5:1 range the bow is no parabola (a quadratic left 6.1-7.9 ps of residue on the
+    three-node ring, a quartic 0.2-0.5). The weights and the curvature are fitted to every measured code; measured
     codes keep their measured period. Returns the periods and the largest fit residue (s).
     """
     known = np.array(sorted(low))

@@ -47,9 +47,9 @@ Warm = namedtuple("Warm", "code time volts")   # the code held, the saved point'
 def ic_lines(volts):
     """A warm start's .ic lines, one a node: {node: V}."""
     return "".join(f".ic v({node})={value:.9g}\n" for node, value in volts.items())
-# period (s) at fine 0 at coarse 0 and 511, from the last sign-off run's band runs; between them linear in the
-# code (the bank's bow puts code 255 ~4 % above the line); another corner needs its own row
-PERIOD_0_511 = {"ss_cold": (926e-12, 5093e-12), "tt": (684e-12, 3152e-12), "ff_hot": (563e-12, 2180e-12)}
+# period (s) at fine 0 at coarse 0 and 511, from the DCO bench's band runs; between them linear in the code (the
+# bank's bow puts the middle codes below the line, so the windows there run long); another corner needs its own row
+PERIOD_0_511 = {"ss_cold": (920e-12, 4599e-12), "tt": (661e-12, 2993e-12), "ff_hot": (528e-12, 2164e-12)}
 
 
 def bits(value, count):
@@ -229,6 +229,5 @@ def frequencies(codes, name="dco_codes", tmax=None, warm=None):
     return window_frequencies(t, w["n3"], windows)
 
 
-FINE_BAND = {"tt": 100, "ss_cold": 34, "ff_hot": 193}    # coarse code near 812.5 MHz, from band runs
-CODE_500 = {"tt": 252, "ss_cold": 115, "ff_hot": 425}   # the 500 MHz cluster's centre: its bands within 499-510 /
-# 508-523 / 510-519 MHz at tt / ss_cold / ff_hot (the dco bench in the CI run of 1961ed1)
+FINE_BAND = {"tt": 129, "ss_cold": 44, "ff_hot": 225}    # coarse code near 812.5 MHz, from band runs
+CODE_500 = {"tt": 294, "ss_cold": 150, "ff_hot": 459}    # the 500 MHz cluster's centre (band runs)

@@ -6,8 +6,8 @@ Every deck starts from a 5 ns ramp of both supplies (no `.ic`). Four PWL-stepped
   2^j), and fine 255 at 0, 128, 511 and at the lower code of each measured pair;
 - fine: a sweep through every carry of the fine code at the band `FINE_BAND` nearest 812.5 MHz, code 0 again
   as a repeat, then five coarse codes about that band at fine 0, the lower four also at fine 255;
-- `dco_500`: the same five-code cluster about `CODE_500` (bands within 499-510 / 508-523 / 510-519 MHz at tt /
-  ss_cold / ff_hot, all four pairs judged in the CI run of 1961ed1; a cluster whose bands miss 500-1000 MHz adds no pair);
+- `dco_500`: the same five-code cluster about `CODE_500`, whose bands lie just above 500 MHz (all four pairs judged at
+  each corner in the development runs below; a cluster whose bands miss 500-1000 MHz adds no pair);
 - start-up: 511/255, the slowest code, 50 ns after the ramp.
 
 Frequency comes from the mid-supply crossings of ring node n3 in each setting's window: 4.5 periods of
@@ -24,44 +24,61 @@ three measured bands by interpolation against the band's period. Own figures:
   fine 0, and at 511/255; the worst is row `dco_startup` (<= 20 ns);
 - `step_fine_ratio_*`: each measured pair's coarse step k to k+1 at fine 0 over the fine range (fine 0 to 255) at
   k, over the pairs whose band at k reaches into 500-1000 MHz; the one farthest from one half is row
-  `dco_step_half_fine` (0.45-0.55), the count `dco_step_half_fine_checked` (>= 8). Not met (below).
+  `dco_step_half_fine` (0.45-0.55), the count `dco_step_half_fine_checked` (>= 8).
 
 ## Design
 | item | value |
 |---|---|
-| ring | 3 inverters, l = 0.15 um; n 12/18/18 um, p twice n (n1's stage smaller: n1 has no coarse cells) |
-| coarse unit (`dco_cunit`) | 2.7 x 2.7 um MIM (16.6 fF at tt) + nfet_01v8_lvt 1.1/0.15 (Ron ~0.72 kOhm, Ron*C ~12 ps) + 0.5 fF drain wire |
-| coarse bank | bit j = 2^j units, half on n2, half on n3 (bit 0 on n2), one instance a half with m=; gate driver 2^j unit inverters (`dco_inv`, 0.42/0.84 um) |
-| off-drain bias | per bit, a divider of two kit poly-R from the bit's inverted control cb to vss (vdd/2 when off, 0 V and no current when on), a drain resistor a half into it; ~108 kOhm for bits 0-4, halved each bit above (bit 8 ~6.5 kOhm): re-bias tau ~22 ns |
-| wire | n2, n3: 201 fF (256 cells at 3.54 um pitch, 0.2 fF/um, plus ~100 um between stages); n1: 30 fF |
-| fine | units of 1 x 1 um MIM + LVT 0.42/0.15 (`dco_funit`) on s; s into n1 through 11.5 x 11.5 um, s to vss 21 x 21 um; drains to vss, the resistor halved for f5-f7 |
-| devices | 103 MOSFETs (6 ring, 4 buffer, 68 drivers, 25 switches), 27 MIM, 44 poly-R (as before: 103, 27, 26) |
+| ring | 3 alike inverters, l = 0.15 um, n 23 / p 46 um; the ckv buffer (3/1.5 then 6/3 um) on n3 |
+| coarse unit (`dco_cunit`) | 2.7 x 2.7 um MIM (16.2 fF at tt) + nfet_01v8_lvt 1.1/0.15 (Ron ~0.72 kOhm, Ron*C ~12 ps) + its own drain resistor, res_xhigh_po 0.35 x 62 um (~450 kOhm, its body ~1 fF at the drain) + 0.5 fF drain wire |
+| coarse bank | bit j = 2^j units spread over n1, n2, n3 as evenly as the count allows (1/0/0, 0/1/1, 1/1/2, 3/3/2, 5/5/6, 11/11/10, 21/21/22, 43/43/42, 85/85/86), so each node moves by one cell at most at a carry; one instance a part with m=; gate driver 2^j unit inverters (`dco_inv`, 0.42/0.84 um) |
+| off-drain bias | per bit, a divider of two res_high_po from the bit's inverted control cb to vss (vdd/2 when off, 0 V and no current when on), each cell's resistor into it; ~108 kOhm a side for bits 0-4 (0.35 x 107.7 um), halved each bit above (bit 8 ~6.5 kOhm, 1.41 x 27.2 um): re-bias tau <= ~22 ns |
+| wire | 140 fF on each node (~170 cells at 3.54 um pitch, 0.2 fF/um, plus ~100 um between stages); n1's to vdd, n2's and n3's to vss |
+| fine unit (`dco_funit`) | 1 x 1 um MIM (2.6 fF at tt) + one nfet_01v8_lvt 0.42/0.45 (the coarse switch scaled to the unit: Ron*C ~13 ps) |
+| fine bank | sub-nodes s1..s3, one a ring node, each coupled in by 7.45 x 7.45 um and held by eighteen 2.7 um MIMs (~290 fF); bits 0-2 (7 units) on s1, bit 3 1/4/3, bits 4-7 spread as the coarse bits (totals 88/84/83); s to vss through res_high_po 0.35 x 107.7 um; fine drains through res_xhigh_po 0.35 x 14.7 um (f5 7.35), f6 and f7 through res_high_po 0.35 x 26.2 / 12.5 um |
+| devices | 120 MOSFETs (6 ring, 4 buffer, 68 drivers, 24 coarse and 18 fine switches), 48 MIM, 63 poly-R (instance lines; 103, 27, 44 on the cell before) |
 
-## Measured (schematic, bench `dco`, `signoff sim signoff/sulvo.toml dco --corner C --out build/sim/dco-C`)
+## Measured (schematic, bench `dco`, `signoff sim signoff/sulvo.toml dco --corner C --out build/sim/dco-C-a3`)
+Development runs of the circuit and bench as committed (`FINE_BAND` 129 / 44 / 225, `CODE_500` 294 / 150 / 459 and
+`PERIOD_0_511` from the band runs of the same circuit).
+
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fmax_mhz (all 0) | 1461.6 | 1080.4 | 1776.2 |
-| fmin_mhz (all 1) | 313.3 | 194.3 | 453.0 |
-| band_overlap_min_pct (code) | 52.1 (30) | 50.5 (30) | 51.5 (30) |
-| coarse_step_max_pct (code) | 0.82 (1) | 0.98 (1) | 0.68 (1) |
-| measured coarse steps, ps | 2.94-5.70 | 6.79-9.33 | 1.13-3.88 |
-| 255 -> 256, ps (local step) | 2.94 (4.92) | 6.79 (8.23) | 1.13 (3.23) |
+| fmax_mhz (all 0) | 1512.8 | 1086.4 | 1894.2 |
+| fmin_mhz (all 1) | 333.2 | 216.8 | 460.8 |
+| band_overlap_min_pct (code) | 43.0 (479) | 41.1 (495) | 41.8 (479) |
+| coarse_step_max_pct (code) | 0.64 (4) | 0.74 (4) | 0.54 (4) |
+| measured coarse steps, ps (255 -> 256) | 4.02-5.02 (5.02) | 6.44-7.95 (7.95) | 2.79-3.40 (3.40) |
 | coarse_wrong_sign (of 10 measured) | 0 | 0 | 0 |
-| fine range at coarse 0 / 128 / 511, % | 1.77 / 1.39 / 1.26 | 2.14 / 1.41 / 1.08 | 1.45 / 1.30 / 1.25 |
-| kt_ps_min / max | 0.047 / 0.156 | 0.078 / 0.215 | 0.032 / 0.107 |
-| fine band code, f at fine 0 (MHz), fine_lsb_ppm | 100, 819.8, 55.8 | 34, 812.6, 70.4 | 193, 814.5, 50.0 |
-| fine_dnl_lsb (against the mean LSB) | 1.05 | 0.83 | 1.49 |
-| startup_ns code0 / mid / slowest | 0 / 0.31 / 0 | 0.81 / 0.84 / 0.58 | 0 / 0 / 0 |
-| power, mW, near 1 GHz | 7.78 at 974 MHz | 5.37 at 1002 MHz | 10.67 at 988 MHz |
-| ckv rise / fall, ps; duty % | 68.6 / 51.2; 49.9 | 77.5 / 48.3; 48.0 | 71.6 / 55.9; 50.1 |
-| coarse_model_residue_ps | 6.5 | 10.1 | 5.3 |
-| ngspice minutes: bands / fine / start-up (bench wall) | 6.6 / 3.6 / 0.4 (7.1) | 5.4 / 2.5 / 0.4 (5.5) | 8.1 / 5.6 / 0.6 (8.1) |
+| step_fine_ratio min-max (worst, code) | 0.471-0.536 (0.536, 255) | 0.472-0.515 (0.472, 148) | 0.510-0.540 (0.540, 255) |
+| pairs judged | 9 | 12 | 9 |
+| fine range at coarse 0 / 128 / 511, % | 1.30 / 0.75 / 0.31 | 1.53 / 0.81 / 0.30 | 1.06 / 0.67 / 0.29 |
+| kt_ps_min / max | 0.034 / 0.036 | 0.054 / 0.057 | 0.022 / 0.025 |
+| fine band code, f at fine 0 (MHz), fine_lsb_ppm | 129, 814.5, 29.1 | 44, 817.4, 45.1 | 225, 815.5, 20.0 |
+| fine_dnl_lsb (against the mean LSB) | 1.62 | 1.42 | 1.92 |
+| startup_ns code0 / mid / slowest | 0 / 1.24 / 4.10 | 0.45 / 0.70 / 4.23 | 0 / 0.62 / 2.07 |
+| power, mW, near 1 GHz | 10.67 at 1067 MHz | 7.41 at 978 MHz | 14.20 at 1091 MHz |
+| ckv rise / fall, ps; duty % | 67.6 / 48.8; 48.8 | 75.9 / 48.4; 47.5 | 66.5 / 52.2; 49.0 |
+| coarse_model_residue_ps | 0.31 | 0.50 | 0.19 |
+| ngspice CPU-s: bands / fine / 500 / start-up | 930 / 612 / 267 / 62 | 844 / 497 / 216 / 55 | 755 / 529 / 216 / 56 |
 
-A start-up of 0 means the ring already swung rail to rail at its steady period by the ramp's end. The
-simulated time is 940 ns a corner (bands 576, fine 309, start-up 55) against 982 ns before; the minutes
-vary with the machine's load (eight cores shared): an earlier ss_cold run of the same decks took 13 min.
-doc/dco_tuning.png (made by doc/plot_dco.py from these runs) plots f against coarse code at fine 0 and
-255 and the overlap of each code with the next, for the three corners.
+The CPU is of runs beside the loop and flow benches (load 5-9 on eight cores). A start-up of 0 means the ring already
+swung rail to rail at its steady period by the ramp's end. doc/dco_tuning.png (made by doc/plot_dco.py from these
+runs) plots f against coarse code at fine 0 and 255 and the overlap of each code with the next.
+
+Coarse step over the fine range at each judged pair (`step_fine_ratio_c<k>`, the same runs):
+
+| pairs | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| carries in 500-1000 MHz | 127: 0.514, 255: 0.536 | 15: 0.482, 31: 0.488, 63: 0.495, 127: 0.515 | 255: 0.540 |
+| about 812.5 MHz | 128-130: 0.471-0.486 | 42-45: 0.475-0.485 | 223-226: 0.510-0.520 |
+| about 500 MHz | 292-295: 0.488-0.500 | 148-151: 0.472-0.488 | 457-460: 0.524-0.529 |
+
+A carry (coarse one code, the integral 128 fine LSBs back) leaves the frequency at (ratio - 128/255) of the fine
+range from where it was: -0.031 to +0.038 of it over the judged pairs, at most ~10 fine LSBs (0.027 / 0.034 / 0.019 %
+at tt / ss_cold / ff_hot). The carries read 0.02-0.05 above the codes about them.
+Before (the cell of 1961ed1, its CI run): 0.12-0.33 / 0.29-0.45 / 0.03-0.24 over 11 / 12 / 10 pairs, 255 -> 256
+0.123 at tt.
 
 ## Symptom / cause / fix
 - Ring at l = 0.3 um ran at 670 MHz with ~60 fF a node. / Gate load and drive of long devices. /
@@ -109,34 +126,65 @@ doc/dco_tuning.png (made by doc/plot_dco.py from these runs) plots f against coa
   Edges on whole picoseconds, bit j's edges 10 ps late, `.option minbreak=1e-12`, end off the grid.
 
 - The coarse model's quadratic bow left 6.4 ps of residue on the tt band run (recomputed from the waves of
-  `build/sim/dco-tt-oldrow`), and on the three-node bank of the branch below 6.1-7.9 ps, where it read the overlap
-  at -9 to -38 %. / Over a 5:1 range the ring's bow is no parabola. / A quartic in the sum: 0.30 ps on the same
-  tt waves (overlap minimum 53.2 % at code 1 against 51.8 % at code 30), 0.2-0.5 ps on the branch's bank.
-- Coarse step 0.12-0.33 of the fine range over the 11 pairs judged at tt (255 -> 256: 0.123; run
-  `build/sim/dco-tt-oldrow`), against the specification's one half. / The fine bank hangs on n1, which carries no
-  coarse cells: with 5 fF probes at tt n1's sensitivity rose from 0.64 to 1.35 ps/fF between codes 0 and 250 while
-  n2's stayed at 0.38 and n3's fell to 0.27, so the fine range grows ~2x as the ring slows and the coarse step does
-  not; a bit-0 step moves a cell onto n2, a carry one onto n3, so the steps alternate. / Not fixed on this cell:
-  the three-node banks that meet it are on the branches `dco-three-node` and `dco-attempt2` (design notes, "Targets not met:
-  dco_step_half_fine").
+  `build/sim/dco-tt-oldrow`), and on the first three-node bank 6.1-7.9 ps, where it read the overlap at -9 to
+  -38 %. / Over a 5:1 range the ring's bow is no parabola. / A quartic in the sum: 0.30 ps on the same tt waves
+  (overlap minimum 53.2 % at code 1 against 51.8 % at code 30), 0.19-0.50 ps on this cell.
+- Coarse step 0.12-0.33 of the fine range over the 11 pairs judged at tt (255 -> 256: 0.123; 0.15-0.41 where
+  the loop runs at the three corners). / The fine bank hung on n1, which carried no coarse cells: with 5 fF probes
+  at tt n1's sensitivity rose from 0.64 to 1.35 ps/fF between codes 0 and 250 while n2's stayed at 0.38 and n3's
+  fell to 0.27, so the fine range grew ~2x as the ring slowed and the coarse step did not; and a bit-0 step moved a
+  cell onto n2, a carry one onto n3, so the steps alternated. / Three alike stages, every coarse and fine bit
+  spread over all three nodes (the fine bank through a sub-node at each): the nodes' sensitivities within 0.3 % of
+  each other (0.354-0.356 ps/fF at ff_hot), and the fine range follows the coarse step over the codes.
+- On the three-node ring the carries read 15-25 % short of the bit-0 steps at ff_hot (255 -> 256: 3.47 against
+  4.44 ps). / One drain resistor a bit (a half) left each bit its own resistance a cell, 160 kOhm for bit 0 to
+  1.4 MOhm for bits 4-8, and the cells' switched capacitance differed by up to 1.7 % between bits (per-cell
+  weights at 256 + 2^j, ff_hot), which a binary carry adds 255 times. / Each cell carries its own resistor into its
+  bit's bias node: carries within ~2-5 % of the neighbouring steps.
+- The coarse step over the fine range rose 16 % from code 0 to 255 at tt (0.44 to 0.52) and moved -9 / +11 % from
+  tt at ss_cold / ff_hot. / The single 0.42 um fine switch (Ron*C ~4 ps) lost less of its unit on the ring's faster
+  edges than the coarse switch (~12 ps); the 1 um fine MIM moves +31 / -25 % over the cap corners against the
+  2.7 um unit's +19 / -17 % (AC at 1 GHz). / Three fine switches in series (the coarse switch scaled to the unit)
+  and the sub-node's fixed MIM built of eighteen 2.7 um units, so the divider tracks the small unit: the code
+  trend ~3 % from 812.5 to 500 MHz, the corners within ~2 %.
+- With 190 kOhm cell resistors (l 26 um) the ring did not start at code 0 on 1.50 V at ss_cold (the regulator
+  bench's load deck: n3 at 0.62-0.71 V for 55 ns). / 170 off cells a node each lose through their resistor
+  (1/R times (C_mim / (C_mim + C_d))^2, ~0.7 mS a node), which takes the stages' small-signal gain near 2 where
+  gm is low. / 380 kOhm (l 52 um, ~0.35 mS) and the stages at n 22 / p 44 um: it started on 1.50 V but still sat at
+  mid-rail on 1.455 V (the regulator's low limit); see below.
+- The alike ring sat at mid-supply for ~10 ns after the ramp at ss_cold, 511/255 (start-up 18.9 ns against the
+  20 ns row). / With three equal nodes the ramp excites the common mode alone; the start waits on numerical
+  asymmetry. / n1's wire capacitance to vdd (n1 runs over the vdd strap), n2's and n3's to vss: the same load at
+  the ring frequency, and the ramp pulls n1 up apart from the others (start-up 4.5 ns there).
+- With three 0.42/0.15 um fine switches in series each DCO deck cost 1.27-1.28 x the cell before on the same
+  held-code deck side by side, and a clean-clone CI run of it was stopped at 65 minutes of its sign-off, on course
+  for well past the 120-minute limit. / 63 fine
+  switches and their inner nodes, and 66 kit resistors whose res_xhigh_po body is a voltage-dependent expression. /
+  One 0.42/0.45 um switch a unit (the same Ron*C), the dividers, the sub-nodes' resistors and f6's and f7's drain
+  resistors in res_high_po (a linear model): 91.9 against 89.1 CPU-s for the cell before on that deck (129/128, tt,
+  side by side).
+- The ring (n 22 / p 44 um, 380 kOhm cell resistors) sat at mid-rail at code 0 on 1.455 V at ss_cold. / The off
+  cells' resistor loss against the stages' small-signal gain near the switching point. / 450 kOhm cell resistors
+  (l 62 um) and stages n 23 / p 46 um: it started there (a development run before the circuit was rebuilt). Tried and dropped: 570 kOhm took fmax at ss_cold to 991 MHz
+  (below the row); n 26 / p 52 took fmin at ff_hot to 518 MHz (above it); l = 0.18 stages did not start.
 ## Open
-- Row `dco_step_half_fine` not met: 0.123 / 0.287 / 0.026 at tt / ss_cold / ff_hot (255 -> 256, 115 -> 116,
-  423 -> 424; 0.12-0.33 / 0.29-0.45 / 0.03-0.24 over 11 / 12 / 10 pairs, CI run of 1961ed1): attempts 1
-  and 2 (the branches `dco-three-node`, `dco-attempt2`) meet it at the three corners but are not merged (design notes).
-- Fine carries step 1.7-1.9 local LSB (127 -> 128 at tt: 0.127 ps against ~0.07 ps): f0 is weak (its
-  single unit sits on 108 kOhm, ~2 x its reactance at 1 GHz) and each fine bit has one resistor end
-  capacitance. No row; a per-unit fine resistor or thermometer fine MSBs would cure it.
-- Fine gain falls ~1.5:1 across the fine code at tt (10.4 ps over codes 0-128, 7.0 over 128-255): the
-  switched units are not small beside the fixed MIM on s.
-- Bit 8 is ~2 cells light against bits 0-7 at the same load (255 -> 256 steps 2.9 ps against a local
-  4.9 ps at tt): right sign and the overlap holds there, but the cause is not found.
-- The coarse drains' re-bias after a bit turns off (tau ~22 ns) is a frequency transient the loop rides.
-- Fine code 0 reads 0.19 / 0.56 / 0.04 ps apart before and after the fine sweep (tt / ss_cold / ff_hot;
-  up to ~7 LSB at ss_cold). The sweep opens 65 ns after power-up, ~2.7 tau of the coarse drains'
-  re-bias; the cause is not isolated.
-- Power near 1 GHz is 10.7 mW at ff_hot (7.8 at tt, where the specification sets power).
+- The DCO is not yet on `vdd_dco` in the benches. The ring started at code 0 on 1.455 V at ss_cold (the regulator's
+  low limit) in a development run of this circuit before it was rebuilt; not rerun.
+- Fine carries step up to 1.9 local LSB (`fine_dnl_lsb` 1.62 / 1.42 / 1.92): each fine part has one drain resistor,
+  so a single unit sits on ~108 kOhm and its drain is partly grounded at the ring frequency. No row; a per-unit fine
+  resistor (with its body capacitance) or thermometer fine MSBs would cure it.
+- Fine gain falls across the fine code (the switched units are not small beside the fixed MIMs on s).
+- The coarse drains' re-bias after a bit turns off (tau <= ~22 ns) is a frequency transient the loop rides.
+- Fine code 0 reads 0.14 / 0.47 / 0.04 ps apart before and after the fine sweep (`period_repeat_ps`).
+- The cell resistors (res_xhigh_po) have no thermal noise in ngspice's `.noise`, so their noise through the off
+  cells is not in the phase-noise estimate (not run).
+- Power near 1 GHz is 10.7 mW at tt (7.8 on the cell before), 14.2 at ff_hot; the specification's power row is at tt.
 
 ## Bench cost (CPU)
+
+The DCO decks of this cell cost about 1.03 x the cell before on the same held-code deck side by side (above); the
+bench simulates more than before the coarse-step row (the band run 645 ns against 523, the fine run 394 against 263,
+and the 500 MHz deck 222 ns). The paragraphs below are of the cell before.
 
 The band run is 523 ns at tt, 411 ns of it waits: 65 ns from power-up and 30-60 ns at each carry of bits 3 to 8,
 where the bits that turn off must re-bias their drains. Tried and left out (run `build/sim/dco-tt-a` of commit

@@ -83,7 +83,7 @@ drivers 0.8×. A fault (`tests/faults/dtc_fine_via.patch`, one fine MIM drawn wi
 | block | job | MOSFETs | MIMs | poly-R |
 |---|---|---|---|---|
 | `refbuf` | reference buffer, ckref and the logic's inverted clock | 6 | 0 | 0 |
-| `dco` | 3-stage ring; 9-bit coarse bank of one instanced unit cell with per-bit bias dividers, 8-bit fine bank on a MIM-divided node | 103 | 27 | 44 |
+| `dco` | 3-stage ring of alike stages; 9-bit coarse bank of one instanced unit cell (its own bias resistor) into per-bit bias dividers and 8-bit fine bank on MIM-divided sub-nodes, every bit spread over the three ring nodes | 120 | 48 | 63 |
 | `mmd` | 2/3-cell divider 8–31, TSPC cells, p in static flops on its output; held by `restart` (its `restart_hold`), released on ckref | 202 + 23 | 0 | 0 |
 | `retime` | TSPC flop on ckv | 11 | 0 | 0 |
 | `dtc` | binary-staged inverter line (31 taps) + 7-bit switched-MIM fine, code latched when the whole path is idle; drawn (116.2 × 114.6 µm) | 292 | 83 | 12 |
@@ -93,6 +93,6 @@ drivers 0.8×. A fault (`tests/faults/dtc_fine_via.patch`, one fine MIM drawn wi
 | `dcc` | integrating duty-cycle corrector (OTA, RC sense, three restoring inverters, sense of its own output) | 26 | 9 | 7 |
 | `postdiv` | ÷1/2/4/8, glitch-free select, latched within one narrow input pulse | 79 | 0 | 0 |
 | `outbuf` | tapered inverters into 200 fF | 4 | 0 | 0 |
-| **all** | `circuits/sulvo_analog.spice` | **860** | 122 | 66 |
+| **all** | `circuits/sulvo_analog.spice` | **877** | 143 | 85 |
 | `vref` | bandgap reference, 1.20 V: current-mode core on ten kit pnp (1 : 8), one-stage amplifier, kick start-up, 16 MΩ / 10 pF filter shorted while it starts; not yet in the top | 39 | 3 | 2 |
 | `ldo` | the DCO's regulator, 1.50 V: one-stage amplifier onto a 12 000 / 0.5 µm PMOS pass device, ~2.5 nF of decoupling (0.25 mm²); not yet in the top | 14 | 4 | 9 |

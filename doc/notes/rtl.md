@@ -60,7 +60,7 @@ gives six, since the registers take their own reset values at the first.
 | lock_detect | quiet = no dz_out, no aid action and no clamp. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); each clamp (lms's one-cycle flag) at any time; or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`; `cal_error` (the user's, this cycle's clamp or any since) likewise on a clamp, a clamp beating a clear of its cycle. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
 | band_search | trial = result \| (1 << bit) while busy, 256 (the first trial) with start, else result; restart: a register loaded with busy & count == 0 & count < search_wait, so high while count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
 | sequencer | state after reset: TRACK if preset_start else SEARCH. search_start = SEARCH & !busy & !done; ACQUIRE on done; FRACTION on lock (lock_restart that cycle); TRACK 32 cycles later; ACQUIRE on loss in TRACK if relock_enable. frac_on: FRACTION, TRACK; loop_on: ACQUIRE, FRACTION, TRACK; aid_on: fa_enable & (ACQUIRE or TRACK) & !aid_hold; lms_on: lms_enable & frac_on. |
-| lms | e = early ? +1 : −1, with q = acc[19:12] and dc of the code registered one edge before the last (the code of this feedback edge): lms_hp = 0: g += 2^(mu_g−1)·e·sgn(q − ½); lms_hp = n > 0: {g, g_frac} += e·(q − LP(q))·2^(mu_g−1) in 2^−8 LSB (mu_g + 1 for the first GAIN_GEAR = 1024 cycles with the fraction on, in both modes: the gain settles before the weights take its error up), LP(q) += (q − LP(q))·2^−n each edge (u8.8, below); w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½), but on every eighth edge (a free-running 8-bit count from reset, its low three bits) the leak's step instead: the stages in use (`stages_used`: a bit on in dc_d over the last whole window of 256 edges, all after reset) step 2^(mu_w−1) together toward the sum of their references, (r << k) >> 1 each, and hold at it, and each stage out of use steps toward its own reference and holds there; on every 32nd edge every stage steps toward its own reference (`WEIGHT_LEAK`, `WEIGHT_PIN`, `USE_WINDOW`: the gain and the weights share a scale that a channel of few residues leaves free; a leak of each stage toward its own reference held a seldom-turning stage against its mismatch, design notes); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`; so does a registered code with `over` while the fraction is on, LMS running or not: each for one cycle (the flag is set again at each clamping edge). After a fractional word's rescale: hop 1 until 64 cycles without an aid action, then hop 2 (aid held) until 32 cycles inside the window; both end HOP_LIMIT = 2048 cycles after the rescale (watchdog). |
+| lms | e = early ? +1 : −1, with q = acc[19:12] and dc of the code registered one edge before the last (the code of this feedback edge): lms_hp = 0: g += 2^(mu_g−1)·e·sgn(q − ½); lms_hp = n > 0: {g, g_frac} += e·(q − LP(q))·2^(mu_g−1) in 2^−8 LSB (mu_g + 1 for the first GAIN_GEAR = 1024 cycles with the fraction on, in both modes: the gain settles before the weights take its error up), LP(q) += (q − LP(q))·2^−n each edge (u8.8, below); w_k −= 2^(mu_w−1)·e·sgn(dc_k − ½) for each stage that was on in one judged code and off in another over the last whole window (`stages_varied`; a stage held on or off through it holds: its delay is the same in every edge, which the loop's phase takes up), but on every eighth edge (a free-running 8-bit count from reset, its low three bits) the leak's step instead: the stages in use (`stages_used`: a bit on in dc_d over the last whole window of 256 edges, all after reset) step 2^(mu_w−1) together toward the sum of their references, (r << k) >> 1 each, and hold at it, and each stage out of use steps toward its own reference and holds there; on every 32nd edge every stage steps toward its own reference (`WEIGHT_LEAK`, `WEIGHT_PIN`, `USE_WINDOW`: the gain and the weights share a scale that a channel of few residues leaves free; a leak of each stage toward its own reference held a seldom-turning stage against its mismatch, design notes); mu = 0 leaves that one. r is held at its preset from reset. No update while the aid acts or FREEZE cycles after, at integer N, rescaling, or not run. A step past a clamp (g 1..0xFFFF, w 1..0xFFFF) clamps and sets `cal_error`; so does a registered code with `over` while the fraction is on, LMS running or not: each for one cycle (the flag is set again at each clamping edge). After a fractional word's rescale: hop 1 until 64 cycles without an aid action, then hop 2 (aid held) until 32 cycles inside the window; both end HOP_LIMIT = 2048 cycles after the rescale (watchdog). |
 
 ## d_cosim wrapper (cosim/sulvo_cosim.sv)
 
