@@ -29,6 +29,9 @@ class Blocks:
     dtc_delay: callable         # delay(dc, df) above the DTC's zero-code delay
     fixed_delay: float = 0.5e-9  # divider edge to feedback edge at zero DTC code: retime + DTC t0 + wires
     bbpd_zero: float = 0.0      # feedback-minus-reference offset where early flips
+    # the zero for an edge of DTC code (dc, df), where it differs from bbpd_zero (a transistor run's detectors see
+    # each code's feedback edge shape: agreement.loop_bbpd_zeros); other codes take bbpd_zero
+    bbpd_code_zero: dict = field(default_factory=dict)
     dz_centre: float = 0.0
     tau_dz: float = 350e-12     # half-width of the dead zone
     dz_hysteresis: float = 0.0  # the window's edges this much further out after an inside decision (out flop's memory)
@@ -53,8 +56,8 @@ class Settings:
     gain_taps: int = 23674        # u5.11 DTC taps per DCO period: 11.56 at 812.5 MHz (the drawn DTC at tt)
     fine_per_tap: int = 2210      # u7.5 fine LSBs per tap: 69.06
     stage_weights: tuple = nominal_weights(2210)   # u12.4 fine LSBs of coarse stages 0..4: 2^k taps
-    alpha_acq: int = 288          # 2^-8 LSB
-    beta_acq: int = 18            # 20 ps at the feedback edge at tt
+    alpha_acq: int = 496          # 2^-8 LSB: the proportional step over 16
+    beta_acq: int = 31            # the register's top: 17.6 ps at the feedback edge at tt (20 ps needs 34 at K_T ~35 fs)
     alpha_trk: int = 24           # the tracking step over 16, as in acquisition
     beta_trk: int = 1
     beta_trk_frac: int = 8        # the tracking proportional step's fraction, 1/16 LSB (added to beta_trk): 1.5 LSB
@@ -387,7 +390,7 @@ class Plant:
         # entering the window at tau_dz, leaving it at tau_dz + hysteresis
         dz_out = abs(err - b.dz_centre) > b.tau_dz + (b.dz_hysteresis if self.dz_inside else 0.0)
         self.dz_inside = not dz_out
-        return err < b.bbpd_zero, dz_out, err < b.dz_centre
+        return err < b.bbpd_code_zero.get(self.dtc_queue[0], b.bbpd_zero), dz_out, err < b.dz_centre
 
     def update(self, coarse, fine, p, dc, df, restart):
         """The logic's outputs after its edge of this cycle."""

@@ -127,17 +127,18 @@ module regs (
   always_ff @(posedge word_clk[2] or negedge rst_n)
     if (!rst_n) preset_acc <= 20'd0;
     else        preset_acc <= pwdata[19:0];
-  // the drawn DTC and the DCO at tt (model bench figures, datasheet: tap 106.47 ps, fine LSB 1.542 ps,
-  // K_T 69.1 fs at coarse 100, tau_dz 380.5 ps), through the loop bench's design rules: 11.56 taps a period at
+  // the drawn DTC at tt (model bench figures, datasheet: tap 106.47 ps, fine LSB 1.542 ps, tau_dz 380.5 ps), through the loop bench's design rules: 11.56 taps a period at
   // 812.5 MHz, 69.06 fine LSBs a tap (u7.5)
   always_ff @(posedge word_clk[3] or negedge rst_n)
     if (!rst_n) {fine_per_tap, gain_taps} <= {12'd2210, 16'd23674};
     else        {fine_per_tap, gain_taps} <= {pwdata[27:16], pwdata[15:0]};
+  // acquisition: 31 fine LSBs proportional (the field's top; 17.6 ps at the feedback edge at tt, where the rule's
+  // 20 ps needs 34 at the DCO's K_T of ~35 fs), integral over 16
   always_ff @(posedge word_clk[4] or negedge rst_n)
-    if (!rst_n) {beta_acq, alpha_acq} <= {5'd18, 12'd288};
+    if (!rst_n) {beta_acq, alpha_acq} <= {5'd31, 12'd496};
     else        {beta_acq, alpha_acq} <= {pwdata[20:16], pwdata[11:0]};
-  // tracking: 0.75 fine LSB proportional (through the fine code's delta-sigma), the same ratio: 1.5-3 MHz at every
-  // corner with the stage weights learned (model bench's noisy run)
+  // tracking: 1.5 fine LSB proportional (through the fine code's delta-sigma), the same ratio: the DCO's fine gain is
+  // two coarse steps over 255 codes, so 0.75 LSB left the loop under 1 MHz at ff_hot (model bench's noisy run)
   always_ff @(posedge word_clk[5] or negedge rst_n)
     if (!rst_n) {gear_cycles, beta_trk, beta_trk_frac, alpha_trk} <= {8'd64, 5'd1, 4'd8, 12'd24};
     else        {gear_cycles, beta_trk, beta_trk_frac, alpha_trk} <= {pwdata[31:24], pwdata[20:0]};

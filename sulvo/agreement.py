@@ -11,6 +11,9 @@ from sulvo import lockfig, measure
 MAX_MATCH_ERROR = 1e-15   # s: the model's first compared edge must land on the transistor's
 MATCH_RUNS = 8
 MAX_WRONG_DECISIONS = 2   # decisions off any one BBPD zero (metastable ones within ps of it)
+# a DTC code's own BBPD zero this far from the pooled zero is taken for a misread decision, not for the code's edge
+# (the codes of the tt tracking run read 0-1.7 ps apart)
+MAX_CODE_ZERO_SHIFT = 3e-12
 KICK_SETTLED_CYCLES = 4   # the short corner run's settled phase: its last four cycles (two limit-cycle periods)
 MAX_DTC_SCALE_ERROR = 0.1  # the run's DTC against the bench's table: a deck's integration moves it by a few %
 MIN_CODE_SPREAD = 100e-12  # s: the run's codes must span this much DTC delay for a slope
@@ -189,13 +192,48 @@ def loop_bbpd_zero(error, early):
     return float(0.5 * (e[i] + e[i + 1])), float(e[i + 1] - e[i]), int(wrong.min())
 
 
+def loop_bbpd_zeros(error, early, codes):
+    """The BBPD's zero for each DTC code of a run's edges. The loop deck's step smears ckfb's edge by an amount that
+    depends on the code (20-80 % rise 64-79 ps over the four codes of the tt tracking run), which moves the
+    detectors' zero with it. A code whose decisions all agree with the pooled zero of all decisions (loop_bbpd_zero)
+    takes it; a code with a decision on its wrong side takes its own: of the splits of its own decisions with the
+    fewest on the wrong side, the one nearest the pooled zero (the middle of its gap). codes: the (dc, df) of each
+    edge. Returns (pooled zero, its gap, {code: zero} of the codes with their own, the count of decisions on the wrong
+    side of their code's zero). A code's zero more than MAX_CODE_ZERO_SHIFT from the pooled one is an error."""
+    error, early = np.asarray(error, float), np.asarray(early, bool)
+    codes = [tuple(int(x) for x in c) for c in codes]
+    if len(codes) != len(error):
+        raise ValueError(f"{len(codes)} codes for {len(error)} decisions")
+    pooled, gap, _ = loop_bbpd_zero(error, early)
+    zeros, wrong = {}, 0
+    for code in sorted(set(codes)):
+        mine = np.array([c == code for c in codes])
+        e, d = error[mine], early[mine]
+        if np.all(d == (e < pooled)):
+            continue
+        order = np.argsort(e)
+        e, d = e[order], d[order]
+        # a split after index i (between e[i] and e[i + 1]); before the first and after the last too
+        edges = np.r_[e[0] - 1e-12, e, e[-1] + 1e-12]
+        counts = np.array([np.sum(~d[:i]) + np.sum(d[i:]) for i in range(len(e) + 1)])
+        mids = 0.5 * (edges[:-1] + edges[1:])
+        best = np.nonzero(counts == counts.min())[0]
+        zero = float(mids[best[np.argmin(np.abs(mids[best] - pooled))]])
+        if abs(zero - pooled) > MAX_CODE_ZERO_SHIFT:
+            raise ValueError(f"DTC code {code}: its decisions flip {(zero - pooled) * 1e12:+.1f} ps from the pooled "
+                             f"BBPD zero, past {MAX_CODE_ZERO_SHIFT * 1e12:g} ps: a misread decision")
+        zeros[code], wrong = zero, wrong + int(counts.min())
+    return pooled, gap, zeros, wrong
+
+
 def preset_blocks(dco_grid, dco_freqs, dtc_table, window, fixed_delay, upd_delay, t_ref=20e-9, period_offset=0.0):
     """loop.Blocks from the loop bench's preset measurements: its DCO grid (moved by period_offset, s), its DTC
     codes ({(dc, df): delay}), the detector window (bbpd_zero, dz_lo, dz_hi, tau_dz), the fixed delay (retiming
     ckv edge to feedback edge at DTC code (0, 0)) and the update delay (reference edge to new codes)."""
     dco, dtc = GridDco(dco_grid, dco_freqs, period_offset), TableDtc(dtc_table)
     return loop.Blocks(period=dco.period, dtc_delay=dtc.delay, fixed_delay=fixed_delay,
-                       bbpd_zero=window["bbpd_zero"], dz_centre=0.5 * (window["dz_lo"] + window["dz_hi"]),
+                       bbpd_zero=window["bbpd_zero"], bbpd_code_zero=dict(window.get("bbpd_code_zero", {})),
+                       dz_centre=0.5 * (window["dz_lo"] + window["dz_hi"]),
                        tau_dz=window["tau_dz"], t_ref=t_ref, update_delay=upd_delay), dco, dtc
 
 
@@ -376,13 +414,15 @@ def tt_blocks(settings, dco_grid, dco_freqs, dtc_table, window, prerun_fb, settl
     early = filter_decisions(np.interp(ref_edges[first:] + 0.5 * (upd + t_ref), t, w["fine"]),
                              [(track, acquire) if gear else (acquire, track) for gear in tracking[first:]],
                              settings.preset_fine)[held - first:]
-    zero, gap, wrong = loop_bbpd_zero(np.asarray(error, float)[held:], early)
+    # each edge's DTC code: the one in force 1 ns before its reference edge (the codes change ~10 ns after one)
+    codes = np.rint(np.column_stack([np.interp(ref_edges[held:] - 1e-9, t, w[n]) for n in ("dtc_coarse", "dtc_fine")]))
+    zero, gap, code_zero, wrong = loop_bbpd_zeros(np.asarray(error, float)[held:], early, codes)
     if wrong > MAX_WRONG_DECISIONS:
-        raise ValueError(f"{wrong} BBPD decisions of the run fall on the wrong side of any one zero")
-    measured.update(bbpd_zero_loop=zero, bbpd_gap=gap, bbpd_wrong_side=wrong,
+        raise ValueError(f"{wrong} BBPD decisions of the run fall on the wrong side of their DTC code's zero")
+    measured.update(bbpd_zero_loop=zero, bbpd_gap=gap, bbpd_wrong_side=wrong, bbpd_code_zero=code_zero,
                     detector_shift=zero - window["bbpd_zero"], decisions=early)
     window = {k: window[k] + measured["detector_shift"] for k in ("bbpd_zero", "dz_lo", "dz_hi")} | {
-        "tau_dz": window["tau_dz"]}
+        "tau_dz": window["tau_dz"], "bbpd_code_zero": code_zero}
     edges = [measure.crossings(t, w[n], half, "rise") for n in ("ckv", "ckdiv", "ckfb")]
     transistor = retime_delays(*edges, ref_edges)
     t0 = TableDtc(dtc_table).t0
@@ -452,6 +492,7 @@ def report(blocks, measured, steps, model, start, pct, ref_edges, error, first_i
                        ("retime_lag", 1e12), ("bbpd_zero_loop", 1e12), ("bbpd_gap", 1e12), ("detector_shift", 1e12)):
         figure(f"model_{key}_{'ns' if scale == 1e9 else 'ps'}", measured[key] * scale)
     figure("model_bbpd_wrong_side", measured["bbpd_wrong_side"])
+    figure("model_bbpd_code_zeros", len(measured["bbpd_code_zero"]))
     # the plant's own accuracy along the run's codes (one_step_misses), beside the loop's divergence
     figure("model_one_step_ps_rms", float(np.sqrt(np.mean(measured["one_step"] ** 2))) * 1e12)
     figure("model_one_step_ps_max", float(np.max(np.abs(measured["one_step"]))) * 1e12)

@@ -274,6 +274,75 @@ def test_bbpd_zero_from_decisions_both_signs():
     assert agreement.loop_bbpd_zero(error, error > -12e-12)[2] > 10    # decisions of the wrong sense
 
 
+def code_decisions(zeros, per_code=41, step=0.025e-12):
+    """Errors about -18 ps and the decisions of a detector whose zero is zeros[code] for each code's edges."""
+    error, early, codes = [], [], []
+    for code, zero in zeros.items():
+        e = -18e-12 + (np.arange(per_code) - per_code // 2) * step * 10
+        error += list(e)
+        early += list(e < zero)
+        codes += [code] * per_code
+    return np.array(error), np.array(early), codes
+
+
+def test_bbpd_zeros_by_code_known_answer_both_orders():
+    a, b, c = (8, 33), (5, 57), (0, 0)
+    for za, zb in ((-19.5e-12, -17.8e-12), (-17.8e-12, -19.5e-12)):
+        error, early, codes = code_decisions({a: za, b: zb})
+        # a third code whose decisions never flip: all late, well above either zero
+        error, early, codes = np.r_[error, -12e-12, -11e-12], np.r_[early, False, False], codes + [c, c]
+        pooled, gap, zeros, wrong = agreement.loop_bbpd_zeros(error, early, codes)
+        assert wrong == 0 and c not in zeros and zeros     # the code that never flips keeps the pooled zero
+        for code, truth in ((a, za), (b, zb)):
+            assert abs(zeros.get(code, pooled) - truth) <= 0.5e-12
+
+
+def test_bbpd_zeros_take_the_split_nearest_the_pooled_zero():
+    # one code: early up to -19.4 ps, late from -19.3 ps, and an early outlier at -10 ps among the late ones
+    error = np.r_[np.linspace(-22e-12, -19.4e-12, 8), np.linspace(-19.3e-12, -9e-12, 8), np.linspace(-20e-12, -16e-12, 9)]
+    early = np.r_[np.ones(8, bool), np.zeros(8, bool), np.linspace(-20e-12, -16e-12, 9) < -18e-12]
+    early[np.argmin(np.abs(error[:16] + 10e-12))] = True
+    codes = [(8, 33)] * 16 + [(2, 65)] * 9
+    pooled, _, zeros, wrong = agreement.loop_bbpd_zeros(error, early, codes)
+    assert set(zeros) == {(8, 33)} and wrong == 1
+    assert -19.4e-12 < zeros[(8, 33)] < -19.3e-12          # not past the outlier, which counts as the one off
+
+
+def test_bbpd_zeros_a_code_that_never_flips_against_the_pooled_zero():
+    error, early, codes = code_decisions({(8, 33): -18e-12})
+    # two early decisions of another code 1 ps on the late side of the pooled zero: its own zero past them
+    near = agreement.loop_bbpd_zeros(np.r_[error, -17.2e-12, -17e-12], np.r_[early, True, True], codes + [(0, 0)] * 2)
+    assert near[3] == 0 and -17e-12 < near[2][(0, 0)] < -16e-12
+    # the same 8 ps late: a misread, not an edge
+    with pytest.raises(ValueError):
+        agreement.loop_bbpd_zeros(np.r_[error, -10e-12, -9e-12], np.r_[early, True, True], codes + [(0, 0)] * 2)
+
+
+def test_bbpd_zeros_reject_a_code_zero_far_from_the_pooled_one_and_garbled_input():
+    error, early, codes = code_decisions({(8, 33): -18e-12, (5, 57): -18e-12, (2, 65): -18e-12})
+    far = np.array([c == (2, 65) for c in codes]) & (error > -18e-12) & (error < -12e-12)
+    with pytest.raises(ValueError):                 # one code flipping 6 ps late: a misread, not an edge
+        agreement.loop_bbpd_zeros(error, early | far, codes)
+    with pytest.raises(ValueError):
+        agreement.loop_bbpd_zeros(error, early, codes[:-1])
+    with pytest.raises(ValueError):
+        agreement.loop_bbpd_zeros(np.r_[error[:-1], np.nan], early, codes)
+
+
+def test_model_takes_a_codes_own_bbpd_zero():
+    from dataclasses import replace
+    blocks = model_blocks()
+    every = {(dc, df): -6e-12 for dc in range(32) for df in range(128)}
+    start = 1.5 * TAU + 0.3e-9
+    shifted = loop.simulate(replace(blocks, bbpd_zero=-6e-12), settings(), 60, start_phase=start).error
+    by_code = loop.simulate(replace(blocks, bbpd_code_zero=every), settings(), 60, start_phase=start).error
+    plain = loop.simulate(blocks, settings(), 60, start_phase=start).error
+    other = loop.simulate(replace(blocks, bbpd_code_zero={(99, 999): -6e-12}), settings(), 60,
+                          start_phase=start).error
+    assert np.array_equal(by_code, shifted) and not np.array_equal(by_code, plain)
+    assert np.array_equal(other, plain)             # a code the run never meets changes nothing
+
+
 def unusable_run():
     """Window, waves and a figure sink for a run whose codes never change: no comparison can be made."""
     window = dict(bbpd_zero=-1e-12, dz_lo=-380e-12, dz_hi=398e-12, tau_dz=TAU)

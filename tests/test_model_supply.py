@@ -125,6 +125,7 @@ class Fixed:
     period = staticmethod(lambda coarse, fine: 1.25e-9)
     dtc_delay = staticmethod(lambda dc, df: 1e-9)
     fixed_delay, bbpd_zero, dz_centre, tau_dz, dz_hysteresis = 0.5e-9, 0.0, 0.0, 350e-12, 0.0
+    bbpd_code_zero = {}
     t_ref, update_delay, restart_delay = T, 10.2e-9, 0.44e-9
 
 

@@ -57,7 +57,7 @@ COSIM = spice.ROOT / "build/cosim/sulvo_cosim.so"
 DIN = ["sign", "dz", "early", "rstn", "cklogic"]
 DOUT = ([f"c{i}" for i in range(8, -1, -1)] + ["restart", "fa", "lol", "lock"] + [f"df{i}" for i in range(6, -1, -1)]
         + [f"dc{i}" for i in range(4, -1, -1)] + [f"p{i}" for i in range(4, -1, -1)] + [f"f{i}" for i in range(7, -1, -1)])
-WAVES = ["ckref", "ckfb", "fa", "lock", "coarse", "fine", "ckv", "ckdiv", "modulus"]
+WAVES = ["ckref", "ckfb", "fa", "lock", "coarse", "fine", "ckv", "ckdiv", "modulus", "dtc_coarse", "dtc_fine"]
 PRESET_ORDER = ["fcw", "preset_coarse", "preset_fine", "preset_acc", "gain_taps", "fine_per_tap", "alpha_acq",
                 "beta_acq", "alpha_trk", "beta_trk", "beta_trk_frac", "gear_cycles", "lam", "fa_enable", "kick_cycle",
                 "kick_value"] + \
@@ -254,7 +254,7 @@ adac [{dout}] [{" ".join(DOUT)}] dac1
 * evaluation (most of the DTC, divider and detectors sit still between edges): 26 % less load time a
 * Newton iteration, the same time points, the DCO period within 0.01 ps.
 .option klu reltol=2e-3 vntol=1e-4 abstol=1e-10 bypass=1
-.save v(ckref) v(ckfb) v(fa) v(lock) v(ckv) v(ckdiv) {" ".join(f"v({b}{i})" for b, n in (("c", 9), ("f", 8), ("p", 5)) for i in range(n))}
+.save v(ckref) v(ckfb) v(fa) v(lock) v(ckv) v(ckdiv) {" ".join(f"v({b}{i})" for b, n in (("c", 9), ("f", 8), ("p", 5), ("dc", 5), ("df", 7)) for i in range(n))}
 .tran {t_dco / 50:.4e} {t_stop:.4e} 0 {t_max:.4e}
 .control
 set wr_singlescale
@@ -267,7 +267,9 @@ rusage all
 let coarse = {" + ".join(f"(v(c{i}) gt {half})*{2**i}" for i in range(9))}
 let fine = {" + ".join(f"(v(f{i}) gt {half})*{2**i}" for i in range(8))}
 let modulus = {" + ".join(f"(v(p{i}) gt {half})*{2**i}" for i in range(5))}
-wrdata loop.txt v(ckref) v(ckfb) v(fa) v(lock) coarse fine v(ckv) v(ckdiv) modulus
+let dtc_coarse = {" + ".join(f"(v(dc{i}) gt {half})*{2**i}" for i in range(5))}
+let dtc_fine = {" + ".join(f"(v(df{i}) gt {half})*{2**i}" for i in range(7))}
+wrdata loop.txt v(ckref) v(ckfb) v(fa) v(lock) coarse fine v(ckv) v(ckdiv) modulus dtc_coarse dtc_fine
 .endc
 """
 
@@ -677,6 +679,11 @@ def tracking_figures(run, trk, tau, centre, presets, prerun_fb, where):
                        ("detector_shift", 1e12), ("period_offset", 1e12)):
         spice.figure(f"tracking_model_{key}_{'ns' if scale == 1e9 else 'ps'}", measured[key] * scale)
     spice.figure("tracking_model_dtc_scale", measured["dtc_scale"])
+    spice.figure("tracking_model_bbpd_wrong_side", measured["bbpd_wrong_side"])
+    # the codes whose decisions flip, with their zero's distance from the pooled one
+    spice.figure("tracking_model_bbpd_code_zeros", len(measured["bbpd_code_zero"]))
+    shifts = [abs(z - measured["bbpd_zero_loop"]) for z in measured["bbpd_code_zero"].values()]
+    spice.figure("tracking_model_bbpd_code_shift_ps", max(shifts, default=0.0) * 1e12)
     spice.figure("tracking_model_start_phase_ps", start * 1e12)
     spice.figure("tracking_model_fa_actions", int(mrun["fa"].sum()))
     spice.figure("tracking_model_residual_ps_rms", modelled[0] * 1e12)

@@ -88,8 +88,8 @@ module tb_regs;
              lms_hp == 3 && !clear_error, "reset values: 16.25, cold start, LMS on, the gain's on the high-passed residue");
     check(stage_weights == {16'd17680, 16'd8840, 16'd4420, 16'd2210, 16'd1105} && fine_per_tap == 12'd2210,
           "reset weights: 2^k taps of 69.06 LSBs");
-    check(alpha_acq == 288 && beta_acq == 18 && alpha_trk == 24 && beta_trk == 1 && beta_trk_frac == 8 &&
-          gear_cycles == 64, "reset gains: 20 ps acquisition step, 0.75 fine LSB in tracking");
+    check(alpha_acq == 496 && beta_acq == 31 && alpha_trk == 24 && beta_trk == 1 && beta_trk_frac == 8 &&
+          gear_cycles == 64, "reset gains: 31 LSB acquisition step, 1.5 fine LSB in tracking");
     check(pready && !pslverr, "pready, no error when idle");
     rst_n = 1;
     foreach (addresses[i]) begin

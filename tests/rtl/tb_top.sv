@@ -53,8 +53,9 @@ module tb_top;
     apb_write(8'h20, 32'h0000_2005);                      // fa on, lms off, preset start, no relock
     apb_write(8'h28, 32'h2);
     repeat (7) @(posedge clk);   // four edges in reset, two held, then the loop
-    #1 check(dut.u_logic.state == 3'd4 && coarse == 321 && fine < 99 && fine > 70,
-             $sformatf("preset start after the loop restart, fine from 99 down (late): state %0d coarse %0d fine %0d",
+    // one acquisition step down from 99 (late): integral 99 - 496/256, less the 31 LSB proportional step
+    #1 check(dut.u_logic.state == 3'd4 && coarse == 321 && fine == 66,
+             $sformatf("preset start after the loop restart, fine from 99 to 66 (late): state %0d coarse %0d fine %0d",
                        dut.u_logic.state, coarse, fine));
     check(!error && !locked, "flags clear");
     // the pin: reset at once, without a clock edge; registers back to their reset values

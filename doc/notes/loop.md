@@ -194,3 +194,30 @@ CI, 15.3 here at a lighter load); the settling chain's decks are unchanged.
 
 Not run: ff_hot (its decks unchanged); tt's settling chain (its decks unchanged; the prerun ran in track25-tt);
 the whole sign-off.
+
+## The BBPD's zero for each DTC code (tt's comparisons)
+
+The tt comparisons (`agreement.tt_blocks`: the settling run's `model_agreement` and the tracking run's) read the
+BBPD's zero off the run's decisions. Since the DCO whose fine range is two coarse steps, the tracking run's decisions
+need a zero of its own for one DTC code: the decks save `dtc_coarse` and `dtc_fine` (the code in force 1 ns before
+each reference edge is that edge's); `agreement.loop_bbpd_zeros` keeps the pooled zero for every code whose decisions
+agree with it and gives a code with a decision on its wrong side the split of its own decisions nearest the pooled
+zero (at most 3 ps from it, else a misread); the model's detector takes the same zeros (`Blocks.bbpd_code_zero`).
+
+Development run `build/sim/loop-tt-a3` (tracking run alone, `SULVO_LOOP_TRACKING_ONLY=1`), its tracking run rerun by
+hand with the detector's inner nodes and the DTC code saved (`.spiceinit` of the run: the same errors to the printed
+digit), the comparison replayed on those waves with the bench's own code (ngspice not run):
+
+| code (dc, df), its delay in DCO periods | ckfb 20–80 % rise, ps | decisions | zero, ps |
+|---|---|---|---|
+| (0, 0), 0 | 73.5–73.6 | 8 late, −14.0 … −10.8 ps | pooled |
+| (2, 65), ~0.25 | 64.1–64.6 | 8 early, −20.3 … −17.8 ps | pooled |
+| (5, 57), ~0.5 | 78.7–79.6 | 3 late from −17.78 ps, 5 early up to −18.92 ps | pooled |
+| (8, 33), ~0.75 | 77.0–77.4 | 3 late, 5 early | −19.35 (one decision off: late at −19.45, early at −19.43 ps) |
+
+Pooled zero −17.79 ps; 1 decision off (3 against the pooled zero alone); `tracking_rms_difference_ps` −0.40,
+`tracking_mean_difference_ps` +0.23, the same as with the pooled zero alone (the model's edges of code (8, 33) never
+fell between the two zeros). The bench's whole tt run (`build/sim/loop-tt-a3full`, the settling and tracking chains;
+its comparisons replayed the same way): the settling run's decisions all agree with one zero (0 off, no code of its
+own), `model_error_pct` 11.84 % as with the pooled zero; the tracking run as above. The saved codes add two columns
+to each loop deck's output and move no figure (the saved run's errors equal the bench's).
