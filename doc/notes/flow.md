@@ -447,3 +447,25 @@ round's repair would have taken on stored access points) went the wrong way. Thi
 what the gated high bits are worth (−0.16 to −0.17 mW) is in both comparisons above.
 
 Not run: LVS, the layout's DRC by Magic or KLayout; a second run of the kept configuration for its CPU spread.
+
+## The antenna rounds go on to the next repair (logic with the LMS's stage-use change)
+
+The logic with the LMS's stage-use change (a stage on, or off, in every judged code of a window takes no step on the
+error) through the bench as committed, `signoff sim signoff/sulvo.toml flow`, each run on four threads beside the
+loop and DCO benches (load 5–9), 24 December:
+
+| figure | rounds as before (`build/sim/flow-a3-first`) | leftover antenna to the next round (`build/sim/flow-a3b`) |
+|---|---|---|
+| first route | 4 561 → 2 361 → … → 0 in 10 passes, 24.5 min (78 CPU-min) | the same |
+| antenna rounds | 13 nets: 13 diodes, 1 net left; then 1 diode a round twice; rounds 1 and 2 each routed again with pin access (3.4 and 3.1 min of pin access), leaving the same net | 13, 1, 1 diodes; rounds 1 and 2 go on to the next repair, round 3 clean on stored access points |
+| detailed route, wall / CPU | 46.6 / 151 min | 32.9 / 102 min |
+| whole, wall | 58.9 min | 44.5 min |
+| violations; cells | 0; 9 704 | 0; 9 704 |
+| slow / fast worst slack | +0.283 / +0.087 ns | the same |
+| power, tt, tracking | 3.287 mW | the same |
+
+A clean-clone CI run of this logic with the rounds as before stopped the bench at its 60 minutes in detailed route.
+Routing again with pin access stays for a round's route that stops or leaves DRC entries, and for rounds that end
+with antenna violations on stored access points (`flow/detail_route_post.tcl`).
+
+Not run: LVS, the layout's DRC by Magic or KLayout.
