@@ -75,8 +75,8 @@ field outside its range (column "range") answers `pslverr` and keeps the whole o
 | 04 | `preset_coarse[8:0]`, `preset_fine[23:16]` | 0x0080_0100 | RW | | codes at reset (256, 128) |
 | 08 | `preset_acc[19:0]` | 0 | RW | | modulator residue at reset, u0.20 |
 | 0C | `gain_taps[15:0]`, `fine_per_tap[27:16]` | 0x08A2_5C7A | RW | each ≥ 1 | DTC gain at reset, u5.11 taps a DCO period (11.56); fine LSBs a tap, u7.5 (69.06) |
-| 10 | `alpha_acq[11:0]`, `beta_acq[20:16]` | 0x0012_0120 | RW | α ≥ 1 | bang-bang gains, acquisition: integral 288 (2^−8 LSB), proportional 18 LSB |
-| 14 | `alpha_trk[11:0]`, `beta_trk_frac[15:12]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4000_C00C | RW | α ≥ 1 | tracking gains: integral 12 (2^−8 LSB), proportional 0 + 12/16 LSB (the fine code's ΔΣ makes the fraction act); quiet cycles before them, 64 |
+| 10 | `alpha_acq[11:0]`, `beta_acq[20:16]` | 0x001F_01F0 | RW | α ≥ 1 | bang-bang gains, acquisition: integral 496 (2^−8 LSB), proportional 31 LSB |
+| 14 | `alpha_trk[11:0]`, `beta_trk_frac[15:12]`, `beta_trk[20:16]`, `gear_cycles[31:24]` | 0x4001_8018 | RW | α ≥ 1 | tracking gains: integral 24 (2^−8 LSB), proportional 1 + 8/16 LSB (the fine code's ΔΣ makes the fraction act); quiet cycles before them, 64 |
 | 18 | `lambda[19:0]` | 0x0004_F276 | RW | | aid phase jump, u0.20 DCO periods (380.5 ps at 812.5 MHz); set λ·T = τ_dz |
 | 1C | `mu_g[3:0]`, `mu_w[7:4]`, `lms_hp[9:8]` | 0x0000_0327 | RW | μ ≤ 12 | LMS steps 2^(μ−1) LSB, 0 = off (gain 7: 2^6 of 2^−8 LSB; weights 2: 2^1 of 1/16 LSB); gain LMS: 0 sign-sign, n sign-data on the residue high-passed at 2^−n (3) |
 | 20 | `fa_enable[0]`, `lms_enable[1]`, `preset_start[2]`, `relock_enable[3]`, `carry_enable[4]`, `search_wait[15:8]` | 0x0000_201B | RW | `search_wait` ≥ 3 | enables 1, 1, 0, 1, 1; band search's cycles a step, 32 |
@@ -101,13 +101,13 @@ measured presets, as a characterised part would, and the LMS learns the rest.
 
 | register | shipped value | why |
 |---|---|---|
-| `alpha_acq`, `beta_acq` | 288, 18 LSB | 20 ps at the feedback edge at tt (25.6 / 17.7 ps at ss_cold / ff_hot): slews a 0.5·τ_dz step in ~10 cycles |
-| `beta_trk` + `beta_trk_frac`/16, `alpha_trk` | 0.75 LSB, 12 | loop bandwidth 1.5–3 MHz at every corner with the stage weights learned (a finer step slews under the DCO's 0.4 ps a cycle, a coarser one widens the loop: design notes) |
+| `alpha_acq`, `beta_acq` | 496, 31 LSB | the field's top: 17.6 ps at the feedback edge at tt (27.9 / 11.7 ps at ss_cold / ff_hot, K_T ~35 / ~55 / ~23 fs), the nearest to the rule's 20 ps (34 LSB) at the fine gain of the DCO whose coarse step is half its fine range; at 18 LSB (10 ps) integer-N acquisition hunted between two coarse codes and the logic bench's short-DTC case at tt (its time-out 2048 cycles after the fraction) was not flagged within its 2800 cycles (design notes) |
+| `beta_trk` + `beta_trk_frac`/16, `alpha_trk` | 1.5 LSB, 24 | the DCO's fine gain is two coarse steps over 255 codes (K_T ~35 / ~55 / ~23 fs at tt / ss_cold / ff_hot): 1.5 LSB is 0.88 ps at the feedback edge at tt; 0.75 LSB read 0.98 / 1.16 MHz at ff_hot / ss_cold in the noisy model of this bank, under the 1–5 MHz row (design notes); a finer step slews under the DCO's own timing step, a coarser one widens the loop |
 | `gear_cycles` | 64 | the lock flag's count: tracking gains only once inside the window |
 | `lambda` | 380.5 ps at 812.5 MHz | τ_dz at tt; 0.79 / 1.24 of τ_dz at ss_cold / ff_hot |
 | `mu_g`, `lms_hp` | 7, 3 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first; the low-pass at 2^−3 (2^−2 before) takes the fine bank's bow out of the 1/64 channel's spur (a tt mismatch sample −42.8 → −45.4 dBc with the leak off, model; design notes); the logic steps it at μ_g + 1 for the first 1024 cycles with the fraction on (cold start: the gain register within −0.20 / +0.20 / +0.92 % of the period in 1500 cycles from a 20 % preset error, −0.24 / −0.40 / +0.46 % before the leak of the stages in use, model on the logic bench's parameter sets; the realised gain at ff_hot +0.031 %, `make model-calibration`) |
-| `mu_w` | 2 (1/8 LSB) | the stage weights learn: the spur rows; a step of 1/8 LSB keeps their dither under the random error; one update in eight is the leak's: the stages in use (bit on in a judged code over the last 256 cycles) step together toward their 2^k taps' sum, which pins the scale they share with the gain, a stage out of use toward its own 2^k taps, and one leak in four every stage toward its own (the logic; a leak of each stage toward 2^k taps at every leak held the seldom-turning stage at 1/64 against its mismatch: worst spur −40.6 → −47.4 dBc at ff_hot, design notes) |
-| `fa_enable`, `lms_enable`, `relock_enable`, `carry_enable` | 1 | aid, calibration, reacquisition and the coarse carry on; a carry moves coarse one code and the integral 128 fine LSBs back, half the fine range, but today's coarse step is 0.12–0.33 / 0.29–0.45 / 0.03–0.24 of the fine range at tt / ss_cold / ff_hot over the pairs in 500–1000 MHz (`dco` bench, CI run of 1961ed1; row `dco_step_half_fine` pending), so a carry leaves the frequency up to 0.47 of the fine range (~120 fine LSBs) from where it was, for the integral (and the aid, where the phase leaves the dead zone) to take up |
+| `mu_w` | 2 (1/8 LSB) | the stage weights learn: the spur rows; a step of 1/8 LSB keeps their dither under the random error; a stage on in every judged code of the last 256 cycles, or off in every one, takes no step on the error (its delay is then in every edge alike); one update in eight is the leak's: the stages in use (bit on in a judged code over the last 256 cycles) step together toward their 2^k taps' sum, which pins the scale they share with the gain, a stage out of use toward its own 2^k taps, and one leak in four every stage toward its own (the logic; a leak of each stage toward 2^k taps at every leak held the seldom-turning stage at 1/64 against its mismatch: worst spur −40.6 → −47.4 dBc at ff_hot, design notes) |
+| `fa_enable`, `lms_enable`, `relock_enable`, `carry_enable` | 1 | aid, calibration, reacquisition and the coarse carry on; a coarse step is 0.471–0.540 of the fine range over the pairs in 500–1000 MHz at the three corners (`dco` bench), so a carry (coarse one code, the integral 128 fine LSBs back) leaves the frequency within −0.031 … +0.038 of the fine range of where it was (≤ ~10 fine LSBs, ≤ 0.034 %) |
 | `preset_start` | 0 | cold start: band search, integer-N acquisition, fraction, tracking |
 | `search_wait` | 32 | the band search's settling a step (≥ 3) |
 
@@ -129,11 +129,11 @@ far as `d_cosim` carries the logic: the wrapper (`cosim/sulvo_cosim.sv`, `model.
 and μ 0 with the stage weights measured by the bench and the DTC gain preset (the gain LMS settles over ~1500
 cycles, `cold_start`: 32–80 cycles would show a few per cent of its course), relock and carry off (one band). Every
 gain comes from the wrapper's preset.hex, `beta_trk_frac` among them (word 10). The settling runs use the loop
-bench's gain rules (acquisition β 18, α 288; their whole-LSB tracking step is never reached: they end before the
-gear shifts). The **tracking run** (tt, `tracking_*`) runs at the shipped tracking gains (β_trk 0 + 12/16, α_trk 12)
+bench's gain rules (acquisition β 31, α 496 at tt, as shipped; their whole-LSB tracking step is never reached: they end before the
+gear shifts). The **tracking run** (tt, `tracking_*`) runs at the shipped tracking gains (β_trk 1 + 8/16, α_trk 24)
 with two stated departures: `gear_cycles` 0 (its least: the gear takes the tracking gains after the first quiet
 filter step) and, for that one step after the two held edges, the acquisition gains set to the tracking ones
-(α_acq 12, β_acq 1, the whole LSB nearest 0.75); no phase step; the aid on. The benches write a hop's word alone on
+(α_acq 24, β_acq 2, the whole LSB nearest 1.5); no phase step; the aid on. The benches write a hop's word alone on
 `sulvo_logic` (the model bench's hop and the logic bench's cases), as an integrator does through APB.
 
 ## Clocks and reset
@@ -142,7 +142,7 @@ filter step) and, for that one step after the two held edges, the acquisition ga
 |---|---|---|---|
 | reference | `ref_in` | 50 MHz | detectors compare ckfb with it at its rise |
 | `cklogic` / `clk` | refbuf | 50 MHz, inverted | logic and APB; the detectors' outputs settle about 10 ns before its rise |
-| ckv | DCO | 500–1000 MHz in use (the ring spans 194–1776 MHz over the corners) | divider, retime flop, corrector |
+| ckv | DCO | 500–1000 MHz in use (the ring spans 216.8–1894.2 MHz over the corners) | divider, retime flop, corrector |
 | ckfb | DTC | 50 MHz | feedback: ckdiv retimed on ckv, delayed by the DTC |
 | `clk_out` | outbuf | ckv ÷ 1/2/4/8 | output |
 
@@ -154,7 +154,7 @@ second, and the DTC map's two stages and dc/df are filled by the fifth (one edge
 stopped while the pin pulses: reset bench). The modulus
 and DTC code leave the logic two edges after the modulator's step (p and dc/df act on feedback edge k+4 of the
 reference edge k whose comparison made them); the first two comparisons after a reset are held, since their
-feedback edges run on the presets' modulus. The analog blocks have no reset: the DCO swings within 0.84 ns of the end of
+feedback edges run on the presets' modulus. The analog blocks have no reset: the DCO swings within 4.23 ns of the end of
 a 5 ns supply ramp and the corrector's filter nodes start near vdd/2 from the ramp.
 
 ## Supplies
@@ -162,7 +162,7 @@ a 5 ns supply ramp and the corrector's filter nodes start near vdd/2 from the ra
 | rail | from | feeds | current |
 |---|---|---|---|
 | `vdd` | the SoC, 1.8 V ± 5 % | every block of `sulvo_analog` today, the logic, the reference and the regulator | analog blocks 10.28 mW at 1000 MHz, tt (`power`) |
-| `vdd_dco` | the regulator `ldo` (1.25 × `vref`, 1.50 V) | the DCO's ring and banks, once the redesigned DCO is in the top (not yet: `circuits/sulvo_analog.spice` still feeds the DCO from `vdd`) | the ring's 2.0–3.2 mA today on 1.50 V; the redesigned ring 5.4–7.4 mA |
+| `vdd_dco` | the regulator `ldo` (1.25 × `vref`, 1.50 V) | the DCO's ring and banks, once the redesigned DCO is in the top (not yet: `circuits/sulvo_analog.spice` still feeds the DCO from `vdd`) | the ring's 3.19–3.52 / 2.44–2.71 / 3.92–4.34 mA at tt / ss_cold / ff_hot on 1.50 V (511/255, 0/0; `ldo` development runs `build/sim/ldo-CORNER-a3`); the ring started at code 0 on 1.455 V at ss_cold in a development run of this circuit before it was rebuilt (not rerun) |
 
 The reference `vref` (`circuits/vref.spice`: a bandgap on the kit's pnp, 1.20 V, its output through a 16 MΩ /
 10 pF filter whose resistor is shorted while it starts) and the regulator `ldo` (`circuits/ldo.spice`: a
@@ -240,9 +240,9 @@ Specification rows (`signoff/sulvo.limits.toml`):
 
 | row | limit | figure | view, bench | state |
 |---|---|---|---|---|
-| `dco_range_low` | 100–500 MHz | 313.3 / 194.3 / 453.0 MHz | schematic, `dco` | met |
-| `dco_range_high` | ≥ 1000 MHz | 1461.5 / 1080.3 / 1776.1 MHz | schematic, `dco` | met |
-| `dco_band_overlap` | ≥ 30 % | 53.2 / 53.0 / 52.6 % (CI run of 1961ed1: the bank model's bow a quartic, residue 0.30 / 0.59 / 0.15 ps) | schematic, `dco` | met |
+| `dco_range_low` | 100–500 MHz | 333.2 / 216.8 / 460.8 MHz (development runs `build/sim/dco-CORNER-a3`) | schematic, `dco` | met |
+| `dco_range_high` | ≥ 1000 MHz | 1512.8 / 1086.4 / 1894.2 MHz (the same runs) | schematic, `dco` | met |
+| `dco_band_overlap` | ≥ 30 % | 43.0 / 41.1 / 41.8 % (the same runs: the bank model's bow a quartic, residue 0.31 / 0.50 / 0.19 ps) | schematic, `dco` | met |
 | `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax; each modulus one period straight after p changed, 42 periods); with the static p register rerun at each corner (0, 24; runs divider_tt, divider_ss_cold, divider_ff_hot) | extracted, `divider` | met |
 | `dtc_range` | ≥ 2.0 ns | 3.496 / 5.461 / 2.477 ns (tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.84 / 0.91 ps) | extracted, `dtc` | met |
 | `postdiv_ratios`, `_checked` | 0 errors; 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
@@ -275,9 +275,9 @@ The project's own rows (`signoff/sulvo.toml`):
 
 | row | limit | figure | view, bench | state |
 |---|---|---|---|---|
-| `dco_coarse_monotonic`, `_steps_checked` | 0 wrong-sign steps; ≥ 10 | 0 of 10 at each corner | schematic, `dco` | met |
-| `dco_step_half_fine`, `_checked` (own) | 0.45–0.55, the pair farthest from one half; ≥ 8 pairs | 0.123 / 0.287 / 0.026 (0.12–0.33 / 0.29–0.45 / 0.03–0.24 over 11 / 12 / 10 pairs: carries, five codes about 812.5 MHz and about 500 MHz; CI run of 1961ed1) | schematic, `dco` | not met (pending); pairs met |
-| `dco_startup` | ≤ 20 ns | 0.31 / 0.84 / 0 ns | schematic, `dco` | met |
+| `dco_coarse_monotonic`, `_steps_checked` | 0 wrong-sign steps; ≥ 10 | 0 of 10 at each corner (development runs `build/sim/dco-CORNER-a3`) | schematic, `dco` | met |
+| `dco_step_half_fine`, `_checked` (own) | 0.45–0.55, the pair farthest from one half; ≥ 8 pairs | 0.536 / 0.472 / 0.540 (0.471–0.536 / 0.472–0.515 / 0.510–0.540 over 9 / 12 / 9 pairs: carries, five codes about 812.5 MHz and about 500 MHz; development runs `build/sim/dco-CORNER-a3`) | schematic, `dco` | met |
+| `dco_startup` | ≤ 20 ns | 4.10 / 4.23 / 2.07 ns (the same runs) | schematic, `dco` | met |
 | `divider_loop_rate_errors`, `_checked` | 0; ≥ 44 periods | 0 of 48 at each corner, and in each of 5 mismatch samples at each corner; the p register static, its held outputs at the rails (lowest high 1.793 / 1.703 / 1.883 V, highest low 0.026 / 0.018 / 0.036 V; TSPC before: 1.04 / 0.93 / 1.05 and 0.12 / 0.04 / 0.68 V) | schematic, `divider_rates` (`signoff sim` runs rates_tt, rates_ss_cold, rates_ff_hot_mc and the _mc runs, mmd note) | met |
 | `dtc_step_extra_edges`, `_missing_edges`, `_runts` | 0 | 0 at each corner | extracted, `dtc` (code steps) | met |
 | `dtc_step_delay` | ≤ 5 ps | 1.47 / 1.65 / 0.98 ps | extracted, `dtc` (code steps) | met |
@@ -306,7 +306,7 @@ loaded by the BBPD and DZD from their schematics):
 
 | plot | what | made from |
 |---|---|---|
-| [`dco_tuning.png`](dco_tuning.png) | DCO frequency against coarse code at fine 0 and 255, three corners | schematic, the `dco` bench's band runs (development runs of the DCO as at 22c01bd; `circuits/dco.spice` unchanged since), `doc/plot_dco.py` |
+| [`dco_tuning.png`](dco_tuning.png) | DCO frequency against coarse code at fine 0 and 255, three corners | schematic, the `dco` bench's band runs (development runs `build/sim/dco-CORNER-a3` of the DCO as committed), `doc/plot_dco.py` |
 | [`lock_transient.png`](lock_transient.png) | phase error, fine and coarse codes of the tt loop run, 80 cycles on transistors | the `loop` run at tt of the clean-clone CI run of eccff25 (DTC extracted, the rest schematic), `doc/plots.py` |
 | [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of eccff25 (DTC extracted), `doc/plot_hop.py` |
 | [`dtc_layout.png`](dtc_layout.png) | the drawn DTC | the GDS of 61b40c5 (`make layout`; the later changes to `layout/dtc.py` write the same Magic script, by their commit records), `doc/plot_layout.py` |

@@ -219,6 +219,7 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | The first tracking run (development run `build/sim/track-tt`, 7a52d83) drifted from −17 to −91 ps over its 32 cycles (residual 21.7 ps RMS about −59.3 ps, all inside the window, 0 aid actions); the bench gave no figure ("codes changed in only 14 of 33 reference cycles") and, read offline, the model had no BBPD zero ("the decisions never change"). | The fine trim (open-loop error over the DCO bench's K_T, 68.4 fs, the mean over the bank) stepped −12 LSB from the stand-in's lock at fine 60 and moved the transistor DCO by 815 ppm for the 646 asked: it started 169 ppm fast, 3.4 ps a cycle against the 0.83 ps tracking step, which the integral (12/256 LSB a cycle) takes ~50 cycles to absorb. At the tracking gains the fine code holds for cycles at a time, and the update delay asked for a change in half the cycles. | A second trim for the tracking run, stepped by the fine gain the first one met (+2 LSB: +60.8 ppm, 0.38 LSB past the proportional step; the corners keep one trim). The update delay from eight code changes (`MIN_CODE_CHANGES`). |
 | The second run (`build/sim/track-tt2`) held −22 ps on transistors (2.94 ps RMS) but the model drifted 1.3 ps a cycle to −62 ps: `tracking_residual_agreement` +9.52 ps against its ±1 ps. | The model's DCO at the presets came from the open-loop run's last feedback period (1230.568 ps), 0.076 ps (62 ppm) short of the mean of its four settled periods (1230.644 ps): those periods scatter by about ±0.1 ps a DCO period past 145 ns. The acquisition runs' 20 ps steps hide such an error; the tracking integral does not. | The tracking comparison takes the mean of the settled open-loop periods (`preset_period(average=True)`): +0.25 ps (model 3.19 ps RMS about −24.52 ps) on that run's saved waves, offline, and +0.25 ps in the next bench run (`build/sim/loop-tt` of the merged main, the same transistor figures). The settling runs' comparisons keep the last period: with the mean, tt's reads 22.2 % again (model agreement, attempt 3). |
 | The tracking chain is the longer of the bench's two chains at tt: 19.4 min wall against the settling chain's 15.8 (run `build/sim/track-tt2`), so the bench's wall grew by about 3.5 min. | The stand-in's straight-line fit is 1.38 ps off the DCO bench's grid at its worst code, and its lock at fine 60 lay 10 LSB off the transistor DCO's (fine 50): two trims and three transistor open-loop runs of 7.2 cycles (1.7–1.9 min each) follow an 80-cycle stand-in run (6.1 min). | The first trim comes from the settling chain's own open-loop run at the presets, by the gain of the fine bank's half that holds the preset code (82 fs a code at tt against K_T's 68.4), and the transistor runs hold every loop block with the output path as its measured load on ckv (a 9.2 fF MIM): tracking chain 18.2 CPU-min against 27.9, settling chain 13.8 against 23.3, at tt on one machine the same day (`build/sim/base-tt`, `build/sim/after-tt`; [loop note](notes/loop.md)). |
+| With the DCO whose coarse step is half its fine range and the 1.5 LSB tracking step, the clean-clone CI run's tt tracking run gave no `tracking_residual_agreement`: three BBPD decisions off any one zero, where two are allowed (cycles 4, 16 and 28 decided late at −19.1 to −19.5 ps, the pooled zero at −17.8 ps; reproduced in development run `build/sim/loop-tt-a3`, tracking run alone). | The detectors' zero depends on the DTC code of the edge: the loop deck's step (T/50, 24.6 ps at the crossing, the same time points about every reference edge) smears ckfb's edge by an amount that depends on the code, 20–80 % rise 64.1–64.6 / 78.7–79.6 / 77.0–77.4 / 73.5–73.6 ps at the codes (2, 65) / (5, 57) / (8, 33) / (0, 0) of the four residues. Code (8, 33) flips at about −19.4 ps (late at −19.45, early at −19.43), (5, 57) between −18.9 and −17.8, while (2, 65) decided early up to −17.81 ps; the limit cycle brings (8, 33)'s error near its own zero every twelfth cycle. Not one ckfb threshold: the split measured at any ckfb crossing level from 30 to 85 % of vdd, or at the detector's inner node (ckfb inverted) against its reference, kept three or more off (the run with those nodes saved, its waves identical). | The comparison keeps the pooled zero for every DTC code whose decisions agree with it and gives a code with a decision on its wrong side its own: the split of its own decisions with the fewest off, nearest the pooled zero; the wrong ones count against their code's zero, at most 2 in all as before, and a code's zero more than 3 ps from the pooled one fails as a misread decision (`agreement.loop_bbpd_zeros`). The model's detector takes the same zeros (`Blocks.bbpd_code_zero`); the loop decks save the DTC code. Replayed on the run's waves: code (8, 33) at −19.35 ps, 1 off, `tracking_rms_difference_ps` −0.40 and `tracking_mean_difference_ps` +0.23 (the same as with the pooled zero alone); the whole tt bench run `build/sim/loop-tt-a3full` replayed likewise: its settling run's decisions agree with one zero, `model_error_pct` 11.84 % unchanged ([loop note](notes/loop.md)). A first cut that gave every code whose decisions flip the middle of its own gap put a settling-run code 98 ps from the pooled zero (a wide gap between far decisions) and stopped that comparison. |
 
 ## Lean logic (design review B17)
 
@@ -253,6 +254,7 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | The flow bench took 65.6 CPU-min on four threads (eighth run, 10 730 cells): 27 % of the fifth run's 240, about 53 % at the fifth run's machine speed (synthesis of the fifth run's RTL 49 CPU-s against 96), short of a fifth. | Detailed route is 53 of it: four full passes of 5.6–7.6 CPU-min and a pin access of 6 for the first route and again for the antenna round; global route's own pin access is 5 more. | Open: one pin access (the router taking global route's access points needs them refreshed after the repairs that move cells), the antenna round's cost, fewer cells. |
 | logic_power 4.91 mW at tt in tracking (eighth run), over the 4 mW row. | Clock tree 1.72, flops 1.40, combinational 1.78 mW at 10 730 cells with 22 gated banks. | Open: the registers still on the free clock (the logic's side). |
 | The final lean logic stopped in global route at 45 % utilisation (GRT-0116: the incremental route after its repair overflowed by 1–2 tracks around the register bank's gated clocks), where the full route had found no overflow; met1/met2 adjustments of 0.4/0.3, or 0.15 above met2, stopped the same way. | 9 400 cells with 22 gated-clock trees in a core sized by utilisation; the incremental route has less room than the full one. | `CORE_UTILIZATION` 40: 0 violations, one antenna round of 4 diodes with the stock post-route loop (cheaper than the 20 % margin rounds, 51.9 against 53.8 CPU-min), 3.69 mW (flow note, ninth and tenth runs). |
+| The flow bench on the logic with the LMS's stage-use change did not finish in its 60 minutes in a clean-clone CI run (in detailed route), and took 58.9 min wall alone (`build/sim/flow-a3-first`, the loop and DCO benches beside it): detailed route 46.6 min, 151 CPU-min. | The first route converged as before (4 561 → 0 violations in ten passes, 24.5 min); its antenna check found 13 nets, the round's repair put 13 diodes and the route on stored access points left one net, which needed a diode more in each of the next two rounds. Each round that left an antenna violation was routed again with its own pin access (3.1–3.4 min of pin access each), which left the same violation. | A round whose route on stored access points leaves only antenna violations goes on to the next round's repair; a route that stops or leaves DRC entries is still routed again with pin access, and so are rounds that end with antenna violations on stored access points (`flow/detail_route_post.tcl`). 44.5 min wall, detailed route 32.9 min and 102 CPU-min, three rounds (13, 1, 1 diodes), every figure equal (`build/sim/flow-a3b`). |
 
 ## Targets of this round not met
 
@@ -274,20 +276,33 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | Whole `.ci/run`, attempt 3, the DTC, DCO and divider_rates benches (dtc 17.2, dco 16.5, divider_rates 4.3 and its fault `mmd_pbit_order` 4.3 CPU-min in the CI run of e848b44): about −2.0 CPU-min by this attempt (−1.0 on the DTC step decks, −0.5 on divider_rates, −0.5 on its fault), against the target's 220 for the whole run. | Little of these decks is start-up: the DCO bench's 65 ns from power-up are its start-up figures' run and code 0's drain recovery from 0 V, its carry waits the re-bias its coarse steps read, its windows 4.5 periods for the frequency check, and its codes at 64 and above cannot take the coarser step without moving the smallest carry step; the DTC step decks start 5 ns before their first judged period and judge every period after it; the DTC code deck is the loop, model and spur benches' too (its drawn version alone tried below). divider_rates repeated its pulse pre-run in each stepped deck. | Kept: divider_rates' stepped decks from their pulse pre-run's last point (−11.6 / −10.2 CPU-s at tt / ss_cold side by side, −10 to −17 % time points; figures equal at the three corners but `register_held_low_max_v` ±0.1 µV; the fault still caught: 48 errors, 40 periods; divider note), and ckref in the DTC step decks rising with ckdiv's move instead of mid-idle (−21.8 / −23.9 / −15.2 CPU-s at tt / ss_cold / ff_hot side by side, −5 to −8 % time points; counts equal, `worst_delay_mismatch_ps` −0.44…+0.62 ps, `worst_fall_shift_ps` up to +2.16 ps, `margin_ns` −6.3 ps at ss_cold: 1.0186 against its 1.0; DTC note). Tried, not kept: the same ckref placement in the drawn DTC's code deck (−1.3 % points, CPU equal). Open: the DCO bench's fine deck from a code-0 warm state with its start-up figure in a short deck of its own (estimated ≲10 CPU-s a corner, not tried). |
 | Whole `.ci/run` after its three attempts (the round's first cuts in the CI run of e848b44; the loop, model, spur, divider and corrector cuts; the DTC step and divider_rates cuts): 2668 s and 320.1 CPU-min, flow included (276.2 ngspice + 43.9 flow; clean-clone CI run of 23f4a72), against ≤ 1886 s and ≤ 220 (two thirds of 2829 s and 329.5 before the round). The flow bench there 43.9 CPU-min, 19.2 min wall on 4 threads: its own target (≤ 48) met. | What is left is measurement: the transistor loop runs (about 41 CPU-min), the stand-ins whose settled phase the corners' `model_agreement` follows, and the block decks whose tables `model_linear_check` (−19.6 % at ss_cold) and the spur figures read at sub-ps resolution; the load moves a bench by 10–30 % run to run, as much as most cuts. | Not met; the best figure is that run's. Next levers, not tried: figures measured once where several benches now measure the same block (needs the locked figure names moved: model note), a transistor-run start that does not follow the stand-in's limit cycle. |
 
-## Targets not met: dco_step_half_fine
+## Each coarse step half the fine range (DCO bench row `dco_step_half_fine`)
 
 Row `dco_step_half_fine` (own: each coarse step k to k+1 at fine 0 over the fine range at k, 0.45-0.55, the pair
-farthest from one half, over the measured pairs whose band reaches into 500-1000 MHz). The cell on main reads 0.123 /
+farthest from one half, over the measured pairs whose band reaches into 500-1000 MHz). The cell before read 0.123 /
 0.287 / 0.026 at tt / ss_cold / ff_hot (worst pairs 255 -> 256, 115 -> 116, 423 -> 424; 0.12-0.33 / 0.29-0.45 /
-0.03-0.24 over 11 / 12 / 10 pairs, CI run of 1961ed1); cause in the [DCO note](notes/dco.md). Two attempts are recorded, each kept on a branch, neither merged: attempt 1 on
-`dco-three-node` (be2cd0b), attempt 2 on `dco-attempt2` (0251d00; its DCO note and design notes carry its runs).
+0.03-0.24 over 11 / 12 / 10 pairs, CI run of 1961ed1); cause and the DCO's own fixes in the [DCO note](notes/dco.md).
+Met by attempt 3. Attempt 1 is in this repository's history (be2cd0b); attempt 2's commits were not kept, and
+attempt 3 rebuilt its circuit and logic from its record (the DCO bench reproduced its recorded figures at the three
+corners to the printed digit).
 
 | attempt | built | figures (schematic) | kept? why |
 |---|---|---|---|
 | 1 | Three alike ring stages (n 22 / p 44 um); every coarse and fine bit spread over all three nodes (coarse 1/0/0, 0/1/1, 1/1/2, ... 85/85/86; fine likewise through a MIM-divided sub-node at each); a drain resistor in each coarse cell (xhigh_po 0.35 x 52 um, ~380 kOhm) into the bit's divider; fine units switched by three 0.42/0.15 um LVT devices in series (the coarse switch scaled to the unit, Ron*C ~13 ps); each sub-node held by eighteen 2.7 um MIMs (tracks the 1 um unit over the cap corners); n1's wire to vdd (the start from the ramp). With it in the logic: an LMS change (a stage held on or off through the use window takes no step on the error) and the tracking gains at 1.5 LSB, integral 24. | `dco` bench runs `build/sim/dco-CORNER-new3` of 9047018: ratio 0.480-0.533 / 0.480-0.520 / 0.493-0.519 at tt / ss_cold / ff_hot (met); fmax 1513.5 / 1089.8 / 1891.0 MHz, fmin 319.1 / 207.6 / 441.5, overlap 42.2 / 40.2 / 41.9 %, start-up 4.4 / 4.5 / 2.3 ns (met); K_T 35-38 / 56-60 / 24-26 fs; power 10.3 mW at 1051 MHz, tt. Model (ff_hot, ss_cold, on the shipped 0.75 LSB): loop bandwidth 0.98 / 1.16 MHz (row 1-5), 1.99 / 1.67 at 1.5 LSB (gain trial on the records). | No: (a) the fine gain at two coarse steps over 255 is half or less of today's at ff_hot, where the stage-0 weight walked to its clamp in the model (the loop lost lock after ~20 000 cycles; the LMS change cures it, model and RTL) and the bandwidth fell under the row, so the logic and the shipped gains change with it, unverified together at tt and by the loop, spur and power benches; (b) each DCO deck costs more CPU (63 fine switches, 66 kit resistors with their voltage-dependent body): 1.27-1.28 x the cell on main on the same held-code deck side by side (the 2.3 x first read compared bench runs at different loads), and a clean-clone `.ci/run` of be2cd0b was stopped at 65 min of its sign-off with the model benches' block decks not done, on course for well past the 120-minute limit; (c) the ring does not start at code 0 on 1.455 V at ss_cold (the regulator's low limit). |
 | 2 | Attempt 1's bank and logic with: one 0.42/0.45 um fine switch a unit for the stack of three; cell resistors 0.35 x 62 um (~450 kOhm) and stages n 23 / p 46 um, for the start at 1.455 V; the bias dividers, the sub-nodes' resistors and f6's and f7's drain resistors in res_high_po (a linear model); fine bits 0-2 on s1 alone. | `dco` bench, development runs `build/sim/dco-CORNER-a2h`: ratio 0.471-0.536 / 0.472-0.515 / 0.510-0.540 (met; worst 0.536 / 0.472 / 0.540); fmax 1512.8 / 1086.4 / 1894.2 MHz, fmin 333.2 / 216.8 / 460.8, overlap 43.0 / 41.1 / 41.8 %, start-up 4.1 / 4.2 / 2.1 ns (met); it starts at code 0 on 1.455 V at ss_cold. The held-code deck at 129/128, tt: 91.9 CPU-s against 89.1 for the cell on main (side by side). Model bench: loop bandwidth 3.52 / 1.61 / 1.80 MHz, jitter 1.97 / 2.59 / 2.35 ps (estimates), linear check +2.2 / −9.4 / −2.9 % (met; the own 1.5-3 MHz missed at tt); spur −48.7 / −42.6 / −47.1 dBc, tt's samples −50.6 to −44.3 (met; the own −45 missed at ss_cold and in tt's sample 4); power 13.01 mW at tt; the loop bench's development runs at the three corners met every row. Clean-clone `.ci/run` of 2e5f748 (this machine, 7262 s): `make test` 570 passed, 3 listed misses; `sulvo` SIGNOFF FAIL, spec 62 of 74, faults 3 of 3; `sulvo_dtc` SIGNOFF PASS. | No: in that CI run (a) `tracking_residual_agreement` gave no figure: the tt tracking run's model comparison needs its BBPD decisions split by one zero with at most two off it, and three were (cycles 4, 16 and 28 decided late at −19.1 to −19.5 ps while the cycles about them decided early down to −20.8 ps, the zero at −17.8 ps; twelve cycles apart, a pattern of the run's codes, not metastability); the development run at tt, the cell before its resistor-type change, had two off and read −0.44 ps; (b) the `flow` bench (the logic with the LMS change) had not finished after its 60 minutes, still in detailed route, so the five `logic_*` rows gave no figure (49 min in the CI run of 1961ed1 on this machine; the flow was not run on the changed logic beforehand). Every other row read met, the pending rows as before. |
+| 3 | Attempt 2's DCO and logic, and for what stopped its CI run: (a) the tracking comparison takes the BBPD's zero for each DTC code whose decisions flip (below, "The loop at its tracking gains on transistors"); (b) the post-route antenna rounds go on to the next repair while only antenna violations are left, without a route with its own pin access after each ("The flow in CI"). | `dco` bench, development runs `build/sim/dco-CORNER-a3`: ratio 0.471-0.536 / 0.472-0.515 / 0.510-0.540 (worst 0.536 / 0.472 / 0.540) over 9 / 12 / 9 pairs, the other DCO rows as attempt 2 (DCO note). The loop bench's tt tracking run (`build/sim/loop-tt-a3`, tracking run alone) read the same three decisions off the pooled zero; with a zero of its own for the code that needs one, 1 off and `tracking_rms_difference_ps` −0.40; the whole tt bench run (`build/sim/loop-tt-a3full`) `model_error_pct` 11.84 % (comparisons replayed on the runs' waves with the DTC codes saved). The model bench at the three corners with the acquisition gains below (`build/sim/model-CORNER-a3`): hop 11.98 / 12.46 / 19.06 µs, cold start 13.21 / 11.79 / 13.21 µs, loop bandwidth 3.51 / 1.58 / 1.79 MHz, jitter 1.97 / 2.63 / 2.35 ps (estimates), linear check −5.6 / −13.9 / −6.3 % (met). The flow bench on this logic: 44.5 min wall against 58.9 with the rounds as before, every figure equal (`build/sim/flow-a3b`, `flow-a3-first`). | Yes. |
 
-Next (attempt 3): the tracking run's decisions against one zero at the 1.5 LSB step (what moves the BBPD's zero by ~2 ps every twelfth cycle: the DTC code's edge against the 50 % crossing the run reads), or a tracking step that keeps the limit cycle clear of it with the bandwidth rows held; the flow on the changed logic, alone, for its route time; then the whole CI.
+A carry (coarse one code, the integral 128 fine LSBs back) now leaves the frequency within −0.031 … +0.038 of the
+fine range of where it was over the judged pairs (≤ ~10 fine LSBs, ≤ 0.034 %), where the cell before left up to
+0.47 of it (~120 LSBs).
+
+What the bank did to the loop (model on the model bench's records of attempt 1's runs, `build/sim/model-CORNER-new3`):
+
+| symptom | cause | fix |
+|---|---|---|
+| The model bench stopped at ff_hot: "linear check: the loop left tracking" (stage weight 0 at its clamp after ~20 000 cycles, the gain 7.6 % high with it, `cal_error`, back to acquisition at integer N). Noiseless, the same walk reached the clamp in ~15 000 cycles at 812.5 MHz. | The fine gain fell to two coarse steps over 255 (K_T 28 against 61 fs at ff_hot) and the tracking limit cycle with it; at 812.5 MHz stage 0 was on in all four codes, so its sign-sign update stepped on the decisions' mean, which nothing observes (a delay in every edge alike is the loop's phase), and the leak, which holds only the stages' sum, let it walk. With K_T scaled 1.5 and 2.0 it walked, at 1.8 and 2.2 it did not: the limit cycle's pattern against the four residues, not a margin. | `lms`: a stage on in every judged code of the last window, or off in every one, takes no step on the error, only the leak (model and RTL, `tb_lms`). Noiseless, weight 0 held at 1352 over 40 000 cycles; the linear check passed (−15.0 %). A first cut that held only stages never on still walked. |
+| `loop_bandwidth` 0.98 MHz at ff_hot (row 1–5), 1.16 at ss_cold, the linear check −19.9 % at ss_cold. | The tracking step is set in fine LSBs (0.75): at the new K_T it was 0.31 / 0.71 ps at ff_hot / ss_cold against 0.74 / 1.05 before. | Tracking gains 1.5 LSB (β_trk 1 + 8/16) and α_trk 24, the register reset: the noisy model's gain trial on the same records read 1.99 / 1.67 MHz and 1.99 / 2.51 ps of jitter (1 LSB: 1.37 / 1.28 MHz; 2 LSB: 2.87 / 1.99 MHz). At tt (K_T ~36 fs) 1.5 LSB is 0.88 ps at the feedback edge (`tracking_step_ps`), where 0.83 was before. |
+| The logic bench's short-DTC case at tt (the DTC a quarter of its taps) was not flagged within its 2800 cycles on the parameter set from this DCO's `dco` bench figures (`tests/cases/logic_tt.json`), where it was on the set of the first three-node bank and on the cell before (RTL and model alike). | Integer-N acquisition hunted between coarse 215 and 216 for ~560 cycles (the fraction came on at cycle 860, against 483 and 396 on the other sets; model on the case's plant): the shipped acquisition step, 18 LSB, was set for 20 ps at the feedback edge at the old K_T (~69 fs) and is ~10 ps at this DCO's ~35 fs, against a coarse step that is now 128 fine LSBs. The case's flag is the 2048-cycle time-out after the fraction comes on, so it fell at cycle 2907. | Acquisition gains 31 LSB (the field's top; 17.6 ps at tt, the nearest to 20 ps, which needs 34) and α 496, the register reset and the model's default, as the loop bench's rules give at tt (its settling runs ran them already). On the case plants (model): the fraction on at 382–444 cycles in all nine cases, the short DTC flagged, hops settled in 14.94 / 14.88 / 16.42 µs (14.26 / 15.04 / 17.0 at 18 LSB); the logic bench on the RTL 9 of 9 (`tests/test_logic_bench.py`). |
 
 ## The loop on a supply that moves (supply model)
 

@@ -55,7 +55,7 @@ gives six, since the registers take their own reset values at the first.
 |---|---|
 | dsm | `sum = acc + fcw[19:0] + jump` (jump signed, aid ±λ plus the written step); `carry = floor(sum / 2^20)` (−2..3); `acc <= sum mod 2^20`; `p = clamp(fcw[24:20] + carry, 8, 31)`. Reset: acc = preset_acc, p = max(fcw_int, 8). |
 | dtc_map | `D = ((acc >> 5) * ((gain_taps * fine_per_tap) >> 10)) >> 17` (u12.4 fine LSBs; within 0.14 fine LSB of `acc * gain_taps * fine_per_tap >> 32` at any gain and ratio, 0.03 at the presets), with acc registered at edge j and the gain and weights in use before it; for k = 4..0: `dc[k] = rem >= w_k`, `rem -= w_k` if taken (in hardware two levels: D against w_4, w_3 and w_3 + w_4, then what is left against the seven sums of w_2..w_0, each level's decisions a mux on the compares); `df = min(127, (rem + 8) >> 4)`; `over` when `(rem + 8) >> 4 > 191` (1.5 fine ranges); out at edge j+2 with the p of the same step. |
-| bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `level = clamp(integ + P·e, 0, 0xFFFF) + residue`, P = β·256 in acquisition and β_trk·256 + β_trk_frac·16 in tracking (2^−8 LSB); `fine = min(level >> 8, 255)`, `residue = level & 0xFF` (a first-order ΔΣ: the code's mean is the level, so a step below one LSB acts on average; the residue clears at reset and at the search's load). Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. | Carry (`carry_enable`, running, not loading; from registers only): integ < 16·256 and coarse ≠ 0 → coarse −1 and the filter steps from integ + 128·256; integ > 240·256 and coarse ≠ 511 → coarse +1 and integ − 128·256 (128 LSBs is the specification's coarse step, half the fine range; today's DCO steps 0.12–0.33 / 0.29–0.45 / 0.03–0.24 of its fine range over the pairs in 500–1000 MHz at tt / ss_cold / ff_hot, so a carry leaves the frequency up to 0.47 of the fine range, ~120 fine LSBs, from where it was, which the integral and, where the phase leaves the dead zone, the aid then take up: DCO bench, CI run of 1961ed1; row `dco_step_half_fine` pending).
+| bb_filter | e = early ? +1 : −1; `integ = clamp(integ + α·e, 0, 0xFFFF)` (u8.8); `level = clamp(integ + P·e, 0, 0xFFFF) + residue`, P = β·256 in acquisition and β_trk·256 + β_trk_frac·16 in tracking (2^−8 LSB); `fine = min(level >> 8, 255)`, `residue = level & 0xFF` (a first-order ΔΣ: the code's mean is the level, so a step below one LSB acts on average; the residue clears at reset and at the search's load). Gains: tracking when the registered gear flag is set and dz_out is 0 this cycle. The flag sets after `gear_cycles` consecutive cycles without dz_out (count saturates at 255) and clears on any dz_out. Holds while the sequencer is outside ACQUIRE/TRACK. | Carry (`carry_enable`, running, not loading; from registers only): integ < 16·256 and coarse ≠ 0 → coarse −1 and the filter steps from integ + 128·256; integ > 240·256 and coarse ≠ 511 → coarse +1 and integ − 128·256 (128 LSBs is the specification's coarse step, half the fine range: the DCO steps 0.471–0.540 of its fine range over the pairs in 500–1000 MHz at the three corners, so a carry leaves the frequency within −0.031 … +0.038 of the fine range, ≤ ~10 fine LSBs, of where it was; DCO bench, row `dco_step_half_fine`).
 | fa_filter | coarse_base = coarse ± the bang-bang filter's carry. The aid acts when `fa_enable & dz_out & holdoff == 0` and coarse_base can move that way (not up at 511, not down at 0): coarse ±1 (dz_sign = 1: +1), jump ±λ the same cycle; then holdoff = HOLDOFF (4; the counter is as wide as the parameter needs: the jump reaches the feedback four edges later). `fa_active` = acted, registered with coarse. |
 | lock_detect | quiet = no dz_out, no aid action and no clamp. `locked` sets on the 64th consecutive quiet cycle. Loss: while locked, the 8th dz_out within any 32 consecutive cycles (a 31-cycle history and its count); each clamp (lms's one-cycle flag) at any time; or `timing` (fraction on) for 2048 cycles without a lock. `lol` sets on loss and clears on a lock while timing (an integer-N lock in ACQUIRE is not the user's); `error` (the user's flag) sets on loss and holds until reset or `clear_error`; `cal_error` (the user's, this cycle's clamp or any since) likewise on a clamp, a clamp beating a clear of its cycle. `restart` (the move to FRACTION) clears the lock, its counts and the time-out. The top's `locked` is lock_detect's while in TRACK. |
 | band_search | trial = result \| (1 << bit) while busy, 256 (the first trial) with start, else result; restart: a register loaded with busy & count == 0 & count < search_wait, so high while count == 1 (the trial code was registered at the edge before, so the divider restarts with it in place); count runs 0..search_wait (≥ 3); at count == search_wait: bit kept if dz_sign, next bit; after bit 0: done for one cycle. A step lasts search_wait + 1 cycles, a search 9 of them. |
