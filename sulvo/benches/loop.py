@@ -680,7 +680,7 @@ def tracking_figures(run, trk, tau, centre, presets, prerun_fb, where):
         spice.figure(f"tracking_model_{key}_{'ns' if scale == 1e9 else 'ps'}", measured[key] * scale)
     spice.figure("tracking_model_dtc_scale", measured["dtc_scale"])
     spice.figure("tracking_model_bbpd_wrong_side", measured["bbpd_wrong_side"])
-    # the codes whose decisions flip, with their zero's distance from the pooled one
+    # the codes with a zero of their own, and the farthest one's distance from the pooled zero
     spice.figure("tracking_model_bbpd_code_zeros", len(measured["bbpd_code_zero"]))
     shifts = [abs(z - measured["bbpd_zero_loop"]) for z in measured["bbpd_code_zero"].values()]
     spice.figure("tracking_model_bbpd_code_shift_ps", max(shifts, default=0.0) * 1e12)

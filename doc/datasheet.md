@@ -161,7 +161,7 @@ a 5 ns supply ramp and the corrector's filter nodes start near vdd/2 from the ra
 
 | rail | from | feeds | current |
 |---|---|---|---|
-| `vdd` | the SoC, 1.8 V ± 5 % | every block of `sulvo_analog` today, the logic, the reference and the regulator | analog blocks 10.28 mW at 1000 MHz, tt (`power`) |
+| `vdd` | the SoC, 1.8 V ± 5 % | every block of `sulvo_analog` today, the logic, the reference and the regulator | analog blocks 13.01 mW at 1000 MHz, tt (`power`) |
 | `vdd_dco` | the regulator `ldo` (1.25 × `vref`, 1.50 V) | the DCO's ring and banks, once the redesigned DCO is in the top (not yet: `circuits/sulvo_analog.spice` still feeds the DCO from `vdd`) | the ring's 3.19–3.52 / 2.44–2.71 / 3.92–4.34 mA at tt / ss_cold / ff_hot on 1.50 V (511/255, 0/0; `ldo` development runs `build/sim/ldo-CORNER-a3`); the ring started at code 0 on 1.455 V at ss_cold in a development run of this circuit before it was rebuilt (not rerun) |
 
 The reference `vref` (`circuits/vref.spice`: a bandgap on the kit's pnp, 1.20 V, its output through a 16 MΩ /
@@ -173,18 +173,18 @@ moves −10 to −19 ps for +10 mV of vdd near lock at tt, −25 to −35 at ss_
 ring's, since the DTC's burst once a reference cycle on the ring's rail would be a code-dependent reference spur.
 Not built yet (`signoff/pending`: `ldo_dtc`).
 
-Regulator and reference, schematic, `ldo` bench (the clean-clone CI run of ca8626f; the load today's DCO at code
-0/0, 2.57 / 1.97 / 3.19 mA and 5.4 / 5.2 / 5.5 mS; the fault `ldo_damping` caught):
+Regulator and reference, schematic, `ldo` bench (the clean-clone CI run of 8f73907; the load the DCO at code 0/0,
+3.52 / 2.71 / 4.34 mA and 7.6 / 7.4 / 7.6 mS; the fault `ldo_damping` caught):
 
 | row (own) | limit | tt / ss_cold / ff_hot | state |
 |---|---|---|---|
-| `ldo_output` | 1.455–1.545 V | 1.501 / 1.504 / 1.491 V (vref 1.200 / 1.202 / 1.191 V) | met |
-| `ldo_line_regulation` | ≤ 5 mV over vdd 1.71–1.89 V | 1.00 / 0.09 / 0.36 mV | met |
-| `ldo_psrr_100k`, `_1m` | ≤ −50 dB | −78.6 / −58.2 / −62.3 dB; −56.3 / −51.0 / −66.5 dB | met |
-| `ldo_psrr_10m` | ≤ −40 dB | −35.1 / −33.3 / −36.3 dB | not met (pending; three attempts in the design notes) |
-| `ldo_noise` | ≤ 50 µV rms, 10 kHz–25 MHz | 36.4 / 29.9 / 45.2 µV (estimates from `.noise`, reference included) | met |
+| `ldo_output` | 1.455–1.545 V | 1.501 / 1.504 / 1.490 V (vref 1.200 / 1.202 / 1.191 V) | met |
+| `ldo_line_regulation` | ≤ 5 mV over vdd 1.71–1.89 V | 1.05 / 0.04 / 0.41 mV | met |
+| `ldo_psrr_100k`, `_1m` | ≤ −50 dB | −69.9 / −62.3 / −60.4 dB; −60.9 / −53.3 / −61.7 dB | met |
+| `ldo_psrr_10m` | ≤ −40 dB | −34.4 / −32.5 / −35.6 dB | not met (pending; three attempts in the design notes) |
+| `ldo_noise` | ≤ 50 µV rms, 10 kHz–25 MHz | 37.1 / 30.6 / 45.9 µV (estimates from `.noise`, reference included) | met |
 | `ldo_startup` | ≤ 10 µs after a 1 µs vdd ramp | 4.70 / 5.58 / 4.36 µs | met |
-| `ldo_load_settle` | ≤ 320 ns to 1 mV | 100 / 100 / 131 ns | met |
+| `ldo_load_settle` | ≤ 320 ns to 1 mV | 118 / 108 / 137 ns | met |
 | `ldo_power` | ≤ 1.0 mW, regulator and reference | 0.64 / 0.50 / 0.79 mW | met |
 
 The supply rows the loop must hold (`supply_step_lock`: a 30 mV step up and back; `supply_drift_lock`: 1.71 to
@@ -209,32 +209,32 @@ that run's equal those of the CI run of 28b2bd3 but the noise estimates (the kic
 model bench's noise part). The flow rows are the flow's fifth run by hand (equal to the third). Figures are tt / ss_cold / ff_hot unless
 marked.
 
-In the shipped state (the register reset of `rtl/regs.sv`: tracking step 0.75 LSB through the fine code's ΔΣ,
-μ_g 7 (μ_g + 1 for the first 1024 cycles with the fraction on), μ_w 2 with the weights' leak, every LMS on), from
-the **clean-clone CI run of 23f4a72** (44.5 min, `doc/notes/ci.md`; the lean logic, the flow in CI; every figure of the loop, model and spur benches equal to the CI run of e848b44's but the tt tracking chain's, which a coarser stand-in step moved); these rows supersede the same rows in the
-table below, which keeps the figures from before the shipped state:
+In the shipped state (the register reset of `rtl/regs.sv`: acquisition step 31 LSB, tracking step 1.5 LSB through the
+fine code's ΔΣ, μ_g 7 (μ_g + 1 for the first 1024 cycles with the fraction on), μ_w 2 with the weights' leak, every
+LMS on), from the **clean-clone CI run of 8f73907** (`doc/notes/ci.md`; the DCO whose coarse step is half its fine
+range); these rows supersede the same rows in the table below, which keeps the figures from before the shipped state:
 
 | row | limit | tt / ss_cold / ff_hot | view, bench | state |
 |---|---|---|---|---|
-| `hop_settling` | ≤ 30 µs | 12.26 / 10.0 / 19.9 µs (a cold start at 600 MHz, then the hop) | model, `model` | met |
-| `cold_start` | ≤ 100 µs | 12.57 / 15.57 / 14.17 µs (gain presets 0.7, 1.0, 1.3) | model, `model` | met |
-| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 2.75 / 1.59 / 2.21 MHz (estimates; noise part from a preset start, its DCO one band) | model on simulated noise, `model` | met |
-| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 2.80 / 3.21 / 2.25 ps (estimates) | model on simulated noise, `model` | met |
-| `model_linear_check` | ±20 % | −9.6 / −19.6 / +3.9 % (ss_cold 0.4 % inside the bound) | model, `model` | met |
-| `fractional_spur` | ≤ −35 dBc (own −45) | −49.2 / −46.1 / −45.5 dBc (read after 32 768 settling cycles, from a preset start) | model, `spur` | met (own −45 met) |
-| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.010 / 0.130 / 0.040 % | model, `spur` | met |
-| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −50.8, −48.8, −49.9, −45.0, −48.1 dBc; 0.012, 0.003, 0.035, 0.018, 0.009 % | model, `spur` | met (own −45 met by 0.02 dB in sample 4) |
-| `lock_*`, `lock_frequency`, `frequency_aid_acts` | locked; ±100 ppm; ≥ 1 | locked at every corner (80 / 18 / 18 transistor cycles), +1.5 / +2.3 / −16.7 ppm, 2 / 2 / 2 aid actions | extracted, `loop` (tt: the output path replaced by its measured load, a 9.2 fF kit MIM on ckv; corners: the stand-in's settling, then transistors with the whole top) | met |
-| `model_agreement` | ≤ 20 % | 13.2 / 3.6 / 1.1 % (tt on the run without the output path; the figure moves with single bang-bang decisions: ±1 ps of the BBPD zero gave 12.9–33.3 % on the earlier run, design notes) | model against `loop` | met |
-| `power` | ≤ 35 mW at tt | 10.28 mW (analog blocks and outbuf); the logic beside it 3.18 mW (`logic_power`) | extracted, `power` | met |
+| `hop_settling` | ≤ 30 µs | 11.98 / 12.46 / 19.06 µs (a cold start at 600 MHz, then the hop) | model, `model` | met |
+| `cold_start` | ≤ 100 µs | 13.21 / 11.79 / 13.21 µs (gain presets 0.7, 1.0, 1.3) | model, `model` | met |
+| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 3.51 / 1.58 / 1.79 MHz (estimates; noise part from a preset start, its DCO one band; own 1.5–3 missed at tt) | model on simulated noise, `model` | met |
+| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 1.97 / 2.63 / 2.35 ps (estimates) | model on simulated noise, `model` | met |
+| `model_linear_check` | ±20 % | −5.6 / −13.9 / −6.3 % | model, `model` | met |
+| `fractional_spur` | ≤ −35 dBc (own −45) | −48.4 / −43.3 / −47.3 dBc (read after 32 768 settling cycles, from a preset start) | model, `spur` | met (own −45 missed at ss_cold) |
+| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.000 / 0.120 / 0.014 % | model, `spur` | met |
+| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −51.9, −48.7, −49.7, −44.2, −46.8 dBc; 0.006, 0.003, 0.027, 0.002, 0.002 % | model, `spur` | met (own −45 missed in sample 4) |
+| `lock_*`, `lock_frequency`, `frequency_aid_acts` | locked; ±100 ppm; ≥ 1 | locked at every corner (80 / 18 / 18 transistor cycles), −16.1 / −14.0 / −5.8 ppm, 2 / 2 / 2 aid actions | extracted, `loop` (tt: the output path replaced by its measured load, a 9.2 fF kit MIM on ckv; corners: the stand-in's settling, then transistors with the whole top) | met |
+| `model_agreement` | ≤ 20 % | 11.8 / 2.9 / 3.3 % (tt on the run without the output path; the figure moves with single bang-bang decisions: ±1 ps of the BBPD zero gave 12.9–33.3 % on an earlier run, design notes) | model against `loop` | met |
+| `power` | ≤ 35 mW at tt | 13.01 mW at 998.6 MHz, coarse 77 (analog blocks and outbuf); the logic beside it 3.35 mW (`logic_power`) | extracted, `power` | met |
 | `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.89–50.37 / 50.81–51.03 / 49.74–50.20 %; 60 % in: 50.12–50.40 / 50.85–51.09 / 50.15–50.53 % (60 runs; every case but ss_cold at 40 % in from a known-good charge on the integrator, ss_cold at 40 % from the power-up preset); at the three sign-off corners only: at ff, 1.89 V, −40 °C (inside the stated supply and temperature) a 1000 MHz input of 60 % duty through a transistor driver, clk_out at ÷1 into 200 fF, fails, the corrector's control at the low end of its range, while the 40 % input and the DCO's own ckv are corrected there | schematic, `dcc` | met |
 | `dcc_divided_duty_min`, `_max`, `dcc_return_duty` (own) | 45–55 %; 48–52 % | min 49.80 / 48.31 / 49.05 %, max 50.66 / 49.96 / 50.65 %; return 50.29 / 51.01 / 50.53 % (each case from its settled charge) | schematic, `dcc` (divided ratios) | met |
 | `dcc_divided_ratio_errors`, `_checked`, `dcc_divided_vctl_excursion` (own) | 0, ≥ 1500; reported | 0 of 1530 / 1530 / 1529; 1.5 / 2.6 / 2.7 mV | schematic, `dcc` (divided ratios) | met; reported |
 | `dtc_step_delay`, `dtc_step_margin` (own) | ≤ 5 ps; ≥ 1 ns | 1.52 / 1.97 / 1.71 ps; 2.065 / 1.019 / 2.584 ns (ckref rising with ckdiv's move before each ckv edge, nearer lock than before: ss_cold's margin 6.3 ps less) | extracted, `dtc` (code steps) | met |
-| `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 19.0 µs, the fractional 25.4 µs) on the lean logic | RTL, `logic` | met |
+| `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 16.4 µs, the fractional 23.5 µs) | RTL, `logic` | met |
 | `logic_reset` | 0 unknown | 0 of 73 (the clock-stopped run too) | RTL, `reset` | met |
-| `tracking_transistors`, `tracking_inside`, `tracking_aid_idle`, `tracking_count` (own, tt) | ≥ 32 cycles; 0 outside; 0 actions; 0 errors | 32 cycles at the tracking gains (bb_filter's arithmetic replayed on the run's fine codes), all 32 inside the ±386.4 ps window, 0 aid actions, 0 ckv count errors in 34 divider cycles; residual 2.60 ps RMS about −19.95 ps | extracted, `loop` tracking run (logic in `d_cosim` with the ties and departures of Modes; the output path replaced by its measured load) | met |
-| `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | +0.33 ps (the model's DCO at the presets from the mean of the settled open-loop periods; the stand-in before it at a T/25 step: −0.10 ps at T/50 in the CI run of e848b44) | model against `loop` tracking run | met |
+| `tracking_transistors`, `tracking_inside`, `tracking_aid_idle`, `tracking_count` (own, tt) | ≥ 32 cycles; 0 outside; 0 actions; 0 errors | 32 cycles at the tracking gains (bb_filter's arithmetic replayed on the run's fine codes), all 32 inside the ±386.4 ps window, 0 aid actions, 0 ckv count errors in 34 divider cycles; residual 3.07 ps RMS about −17.64 ps | extracted, `loop` tracking run | met |
+| `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | −0.40 ps (the model's DCO at the presets from the mean of the settled open-loop periods; the BBPD's zero of its own for the DTC code (8, 33), 1.55 ps below the pooled one, 1 decision off) | model against `loop` tracking run | met |
 
 Specification rows (`signoff/sulvo.limits.toml`):
 
@@ -268,8 +268,8 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `logic_bench`, `_cases` | 0 failures; ≥ 6 cases | 0; 9; worst integer hop 15.2 µs, fractional hop 25.2 µs (development run `signoff sim logic` of 58250c4: the aid acts once in five cycles behind the map's stages) | RTL around the model, `logic` | met |
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
-| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | 0 violations (detailed route 4 414 → 0, one antenna round of 14 diodes routed on the first route's access points), 9 506 cells (43.1 % of a 219 511 µm² core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.221 setup / +0.273 ns hold, fast +2.607 / +0.124 ns; the flow's nominal extraction, not max and min RC | routed layout, `flow` (CI run of 23f4a72, [flow note](notes/flow.md)) | met |
-| `logic_power` | ≤ 4 mW at tt (own target 3) | 3.18 mW at tt, 50 MHz, with the activity of the logic in tracking at 812.5 MHz (a VCD of the flow's gate netlist closed around the model's blocks, checked cycle by cycle against the RTL; 96.6 % of the routed pins annotated): sequential 0.92, combinational 1.76, clock 0.50 mW (clock tree of clkbuf_8 and clkbuf_4); 4.86 mW with every net toggling 10 % a cycle | routed layout and its SPEF, `flow` (CI run of 23f4a72) | met (own 3 mW missed after three attempts) |
+| `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | 0 violations (detailed route 4 022 → 0 in six passes, two antenna rounds of 22 and 1 diodes routed on the first route's access points), 9 641 cells (43.3 % of a 219 941 µm² core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.199 setup / +0.317 ns hold, fast +2.616 / +0.098 ns; the flow's nominal extraction, not max and min RC | routed layout, `flow` (CI run of 8f73907, [flow note](notes/flow.md)) | met |
+| `logic_power` | ≤ 4 mW at tt (own target 3) | 3.35 mW at tt, 50 MHz, with the activity of the logic in tracking at 812.5 MHz (a VCD of the flow's gate netlist closed around the model's blocks, checked cycle by cycle against the RTL; 96.4 % of the routed pins annotated); 4.91 mW with every net toggling 10 % a cycle | routed layout and its SPEF, `flow` (CI run of 8f73907) | met (own 3 mW missed) |
 
 The project's own rows (`signoff/sulvo.toml`):
 
@@ -320,7 +320,7 @@ From `signoff/pending`:
 | item | reason |
 |---|---|
 | `supply_step_lock`, `supply_drift_lock`, `supply_ripple_spur`, `supply_transfer_check`, `dco_range_high_margin` | not built: the DCO redesigned for its regulated rail is not yet in the benches; the model's supply transfers are built but not yet printed |
-| `ldo_psrr_10m` | −35.1 / −33.3 / −36.3 dB against −40 (three attempts): above the regulator's ~3.5 MHz crossover the pass device's conductance and drain junction against the output's admittance |
+| `ldo_psrr_10m` | −34.4 / −32.5 / −35.6 dB against −40 (three attempts): above the regulator's ~3.5 MHz crossover the pass device's conductance and drain junction against the output's admittance |
 | `ldo_dtc` | the quiet rail's regulator for the DTC, the retime flop and the DCO's output stage: not built |
 
 Not on that list, for the integrator:
@@ -328,9 +328,10 @@ Not on that list, for the integrator:
 - Logic timing: the DTC map now runs in two register stages, so p and the DTC code leave two edges after the
   modulator's step and the aid's jump reaches the feedback four edges after its decision (hold-off 4): the aid
   acts at most once in five cycles, and the hops take 1.5-1.7 times as long as before (logic bench). Routed (the
-  `flow` bench in CI), the lean logic closes at 50 MHz with +0.221 ns setup and +0.273 ns hold at the slow corner,
-  +0.124 ns hold at the fast one (5 % derate, the flow's nominal extraction, not max and min RC); 9 506 cells,
-  22 gated clocks (the kit's sky130_fd_sc_hd__dlclkp), 3.18 mW in tracking. The outputs leave unbuffered,
+  `flow` bench in CI), the logic closes at 50 MHz with +0.199 ns setup and +0.317 ns hold at the slow corner,
+  +0.098 ns hold at the fast one (5 % derate, the flow's nominal extraction, not max and min RC); 9 641 cells,
+  22 gated clocks (the kit's sky130_fd_sc_hd__dlclkp), 3.35 mW in tracking. The flow bench took 58.6 of its 60
+  minutes in that CI run (CI note). The outputs leave unbuffered,
   each from its own flop or gate, timed into 0.01 pF (`flow/sulvo_top.sdc`): a longer wire at the integration needs a buffer.
 - Reset: the loop logic needs four edges in reset with its settings known (the loop restart gives four, the
   pin six through reset_sync, the registers' own edge among them); the first two

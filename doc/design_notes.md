@@ -290,11 +290,16 @@ corners to the printed digit).
 |---|---|---|---|
 | 1 | Three alike ring stages (n 22 / p 44 um); every coarse and fine bit spread over all three nodes (coarse 1/0/0, 0/1/1, 1/1/2, ... 85/85/86; fine likewise through a MIM-divided sub-node at each); a drain resistor in each coarse cell (xhigh_po 0.35 x 52 um, ~380 kOhm) into the bit's divider; fine units switched by three 0.42/0.15 um LVT devices in series (the coarse switch scaled to the unit, Ron*C ~13 ps); each sub-node held by eighteen 2.7 um MIMs (tracks the 1 um unit over the cap corners); n1's wire to vdd (the start from the ramp). With it in the logic: an LMS change (a stage held on or off through the use window takes no step on the error) and the tracking gains at 1.5 LSB, integral 24. | `dco` bench runs `build/sim/dco-CORNER-new3` of 9047018: ratio 0.480-0.533 / 0.480-0.520 / 0.493-0.519 at tt / ss_cold / ff_hot (met); fmax 1513.5 / 1089.8 / 1891.0 MHz, fmin 319.1 / 207.6 / 441.5, overlap 42.2 / 40.2 / 41.9 %, start-up 4.4 / 4.5 / 2.3 ns (met); K_T 35-38 / 56-60 / 24-26 fs; power 10.3 mW at 1051 MHz, tt. Model (ff_hot, ss_cold, on the shipped 0.75 LSB): loop bandwidth 0.98 / 1.16 MHz (row 1-5), 1.99 / 1.67 at 1.5 LSB (gain trial on the records). | No: (a) the fine gain at two coarse steps over 255 is half or less of today's at ff_hot, where the stage-0 weight walked to its clamp in the model (the loop lost lock after ~20 000 cycles; the LMS change cures it, model and RTL) and the bandwidth fell under the row, so the logic and the shipped gains change with it, unverified together at tt and by the loop, spur and power benches; (b) each DCO deck costs more CPU (63 fine switches, 66 kit resistors with their voltage-dependent body): 1.27-1.28 x the cell on main on the same held-code deck side by side (the 2.3 x first read compared bench runs at different loads), and a clean-clone `.ci/run` of be2cd0b was stopped at 65 min of its sign-off with the model benches' block decks not done, on course for well past the 120-minute limit; (c) the ring does not start at code 0 on 1.455 V at ss_cold (the regulator's low limit). |
 | 2 | Attempt 1's bank and logic with: one 0.42/0.45 um fine switch a unit for the stack of three; cell resistors 0.35 x 62 um (~450 kOhm) and stages n 23 / p 46 um, for the start at 1.455 V; the bias dividers, the sub-nodes' resistors and f6's and f7's drain resistors in res_high_po (a linear model); fine bits 0-2 on s1 alone. | `dco` bench, development runs `build/sim/dco-CORNER-a2h`: ratio 0.471-0.536 / 0.472-0.515 / 0.510-0.540 (met; worst 0.536 / 0.472 / 0.540); fmax 1512.8 / 1086.4 / 1894.2 MHz, fmin 333.2 / 216.8 / 460.8, overlap 43.0 / 41.1 / 41.8 %, start-up 4.1 / 4.2 / 2.1 ns (met); it starts at code 0 on 1.455 V at ss_cold. The held-code deck at 129/128, tt: 91.9 CPU-s against 89.1 for the cell on main (side by side). Model bench: loop bandwidth 3.52 / 1.61 / 1.80 MHz, jitter 1.97 / 2.59 / 2.35 ps (estimates), linear check +2.2 / −9.4 / −2.9 % (met; the own 1.5-3 MHz missed at tt); spur −48.7 / −42.6 / −47.1 dBc, tt's samples −50.6 to −44.3 (met; the own −45 missed at ss_cold and in tt's sample 4); power 13.01 mW at tt; the loop bench's development runs at the three corners met every row. Clean-clone `.ci/run` of 2e5f748 (this machine, 7262 s): `make test` 570 passed, 3 listed misses; `sulvo` SIGNOFF FAIL, spec 62 of 74, faults 3 of 3; `sulvo_dtc` SIGNOFF PASS. | No: in that CI run (a) `tracking_residual_agreement` gave no figure: the tt tracking run's model comparison needs its BBPD decisions split by one zero with at most two off it, and three were (cycles 4, 16 and 28 decided late at −19.1 to −19.5 ps while the cycles about them decided early down to −20.8 ps, the zero at −17.8 ps; twelve cycles apart, a pattern of the run's codes, not metastability); the development run at tt, the cell before its resistor-type change, had two off and read −0.44 ps; (b) the `flow` bench (the logic with the LMS change) had not finished after its 60 minutes, still in detailed route, so the five `logic_*` rows gave no figure (49 min in the CI run of 1961ed1 on this machine; the flow was not run on the changed logic beforehand). Every other row read met, the pending rows as before. |
-| 3 | Attempt 2's DCO and logic, and for what stopped its CI run: (a) the tracking comparison takes the BBPD's zero for each DTC code whose decisions flip (below, "The loop at its tracking gains on transistors"); (b) the post-route antenna rounds go on to the next repair while only antenna violations are left, without a route with its own pin access after each ("The flow in CI"). | `dco` bench, development runs `build/sim/dco-CORNER-a3`: ratio 0.471-0.536 / 0.472-0.515 / 0.510-0.540 (worst 0.536 / 0.472 / 0.540) over 9 / 12 / 9 pairs, the other DCO rows as attempt 2 (DCO note). The loop bench's tt tracking run (`build/sim/loop-tt-a3`, tracking run alone) read the same three decisions off the pooled zero; with a zero of its own for the code that needs one, 1 off and `tracking_rms_difference_ps` −0.40; the whole tt bench run (`build/sim/loop-tt-a3full`) `model_error_pct` 11.84 % (comparisons replayed on the runs' waves with the DTC codes saved). The model bench at the three corners with the acquisition gains below (`build/sim/model-CORNER-a3`): hop 11.98 / 12.46 / 19.06 µs, cold start 13.21 / 11.79 / 13.21 µs, loop bandwidth 3.51 / 1.58 / 1.79 MHz, jitter 1.97 / 2.63 / 2.35 ps (estimates), linear check −5.6 / −13.9 / −6.3 % (met). The flow bench on this logic: 44.5 min wall against 58.9 with the rounds as before, every figure equal (`build/sim/flow-a3b`, `flow-a3-first`). | Yes. |
+| 3 | Attempt 2's DCO and logic, and for what stopped its CI run: (a) the tracking comparison takes the BBPD's zero for each DTC code whose decisions flip (below, "The loop at its tracking gains on transistors"); (b) the post-route antenna rounds go on to the next repair while only antenna violations are left, without a route with its own pin access after each ("The flow in CI"). | `dco` bench, development runs `build/sim/dco-CORNER-a3`: ratio 0.471-0.536 / 0.472-0.515 / 0.510-0.540 (worst 0.536 / 0.472 / 0.540) over 9 / 12 / 9 pairs, the other DCO rows as attempt 2 (DCO note). The loop bench's tt tracking run (`build/sim/loop-tt-a3`, tracking run alone) read the same three decisions off the pooled zero; with a zero of its own for the code that needs one, 1 off and `tracking_rms_difference_ps` −0.40; the whole tt bench run (`build/sim/loop-tt-a3full`) `model_error_pct` 11.84 % (comparisons replayed on the runs' waves with the DTC codes saved). The model bench at the three corners with the acquisition gains below (`build/sim/model-CORNER-a3`): hop 11.98 / 12.46 / 19.06 µs, cold start 13.21 / 11.79 / 13.21 µs, loop bandwidth 3.51 / 1.58 / 1.79 MHz, jitter 1.97 / 2.63 / 2.35 ps (estimates), linear check −5.6 / −13.9 / −6.3 % (met). The flow bench on this logic: 44.5 min wall against 58.9 with the rounds as before, every figure equal (`build/sim/flow-a3b`, `flow-a3-first`). Clean-clone `.ci/run` of 8f73907 (this machine): exit 0 in 8245 s (137.4 min, over the 120-minute limit here; CI note); `make test` 575 passed, 3 listed misses; `sulvo` SIGNOFF OPEN, spec 68 of 74, the six failures all on `signoff/pending`, faults 3 of 3; `sulvo_dtc` SIGNOFF PASS; the DCO rows as in the development runs; the flow bench 58.6 of its 60 minutes. | Yes: merged. |
 
 A carry (coarse one code, the integral 128 fine LSBs back) now leaves the frequency within −0.031 … +0.038 of the
 fine range of where it was over the judged pairs (≤ ~10 fine LSBs, ≤ 0.034 %), where the cell before left up to
 0.47 of it (~120 LSBs).
+
+Outside the sign-off (its DTC mismatch samples run at tt only): a development spur run at ss_cold with five DTC
+mismatch samples, on this circuit before it was rebuilt, read −32.4 dBc in sample 2 against the row's −35; the model on
+that run's waves with the cell before's fine gain, tracking step and logic read −34.2 dBc, so the cell before misses
+there too. Not rerun; no row covers it.
 
 What the bank did to the loop (model on the model bench's records of attempt 1's runs, `build/sim/model-CORNER-new3`):
 

@@ -4,6 +4,35 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## Run of 8f73907 (2026-12-24, started 17:03): the DCO whose coarse step is half its fine range (attempt 3)
+
+A clean clone of the branch `dco-attempt3` at 8f73907 (merged to main after it): the DCO of attempt 3 for
+`dco_step_half_fine`, the LMS's stage-use change, the tracking gains 1.5 LSB / 24, the acquisition gains 31 / 496, the
+tt comparisons' BBPD zero by DTC code and the flow's antenna rounds. Exit 0 in 8245 s (137.4 min: over the
+120-minute limit on this machine). `make test` 575 passed, 3 listed misses, in 278 s. `sulvo` SIGNOFF OPEN, spec 68
+of 74 in 7641 s, the six failures all on `signoff/pending` (the five supply rows, `ldo_psrr_10m`), faults 3 of 3 in
+286 s; `sulvo_dtc` SIGNOFF PASS, spec 4 of 4 in 2932 s, faults 2 of 2 in 1548 s. `dco_step_half_fine` 0.536 / 0.472
+/ 0.540 (met), `tracking_residual_agreement` −0.40 ps, `model_agreement` 11.8 / 2.9 / 3.3 %. The flow bench took 58.6
+of its 60 minutes (detailed route 28.8 min, the antenna rounds 12.4: 22 and 1 diodes, no route with its own pin access
+after them); 131.7 CPU-min on four threads.
+
+| part, bench | ngspice CPU, min: 5de4716 (08:44) | 2e5f748 (06:40) | 8f73907 (17:03) |
+|---|---|---|---|
+| spec: `loop` | 213.9 | 221.8 | 242.1 |
+| spec: `model` | 114.3 | 126.8 | 146.1 |
+| spec: `spur` | 95.4 | 97.1 | 119.5 |
+| spec: `dco` | 78.9 | 73.6 | 92.1 |
+| spec: `dcc`, `dtc` | 76.3, 55.4 | 56.0, 50.4 | 78.2, 64.0 |
+| spec: `divider`, `divider_rates` | 38.2, 13.7 | 39.0, 10.7 | 48.1, 14.0 |
+| spec: `ldo`, `power`, `postdiv` | 7.1, 4.2, 1.2 | 5.9, 4.0, 1.2 | 6.9, 4.9, 1.5 |
+| `sulvo` spec and faults, `sulvo_dtc` | 715.2, 32.1 | 700.5, 32.5 | 835.4, 36.7 |
+
+The same decks ran slower than in the run of 5de4716: the model's DTC code deck at tt (`model/tt/dtc_codes.sp`)
+214.4 against 185.6 CPU-s (+15.5 %), the DTC bench's (`dtc/tt/dtc_codes.sp`) 336.9 (332.5 in the run of 1961ed1,
+128.5 in that of ca8626f). At the first deck's ratio the run's ngspice CPU reads 723 CPU-min, about the 715 of
+5de4716. The loop's tt chain ended 59 minutes into the sign-off, its corners at 66 and 69, the model benches at 81-83;
+the block benches (`dco`, `divider`, `dcc`, `dtc`, `power`, `postdiv`, `ldo`) started after them, from 82 minutes in.
+
 ## Run of 5de4716 (2026-12-24, started 08:44): main, attempt 2 recorded
 
 Main with docs and the pending reason changed since 1961ed1 (circuits, logic and benches as then). Exit 0 in 6954 s
