@@ -102,7 +102,7 @@ measured presets, as a characterised part would, and the LMS learns the rest.
 | register | shipped value | why |
 |---|---|---|
 | `alpha_acq`, `beta_acq` | 496, 31 LSB | the field's top: 17.6 ps at the feedback edge at tt (27.9 / 11.7 ps at ss_cold / ff_hot, K_T ~35 / ~55 / ~23 fs), the nearest to the rule's 20 ps (34 LSB) at the fine gain of the DCO whose coarse step is half its fine range; at 18 LSB (10 ps) integer-N acquisition hunted between two coarse codes and the logic bench's short-DTC case at tt (its time-out 2048 cycles after the fraction) was not flagged within its 2800 cycles (design notes) |
-| `beta_trk` + `beta_trk_frac`/16, `alpha_trk` | 1.5 LSB, 24 | the DCO's fine gain is two coarse steps over 255 codes (K_T ~35 / ~55 / ~23 fs at tt / ss_cold / ff_hot): 1.5 LSB is 0.88 ps at the feedback edge at tt; 0.75 LSB read 0.98 / 1.16 MHz at ff_hot / ss_cold in the noisy model of this bank, under the 1–5 MHz row (design notes); a finer step slews under the DCO's own timing step, a coarser one widens the loop |
+| `beta_trk` + `beta_trk_frac`/16, `alpha_trk` | 1.5 LSB, 24 | the DCO's fine gain is two coarse steps over 255 codes (K_T ~35 / ~55 / ~23 fs at tt / ss_cold / ff_hot): 1.5 LSB is 0.88 ps at the feedback edge at tt; 0.75 LSB read 0.98 / 1.16 MHz at ff_hot / ss_cold in the noisy model of this bank's first version, under the 1–5 MHz row; 1.5 LSB reads 3.51 / 1.58 / 1.79 MHz (CI run of 8f73907; design notes); a finer step slews under the DCO's own timing step, a coarser one widens the loop |
 | `gear_cycles` | 64 | the lock flag's count: tracking gains only once inside the window |
 | `lambda` | 380.5 ps at 812.5 MHz | τ_dz at tt; 0.79 / 1.24 of τ_dz at ss_cold / ff_hot |
 | `mu_g`, `lms_hp` | 7, 3 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first; the low-pass at 2^−3 (2^−2 before) takes the fine bank's bow out of the 1/64 channel's spur (a tt mismatch sample −42.8 → −45.4 dBc with the leak off, model; design notes); the logic steps it at μ_g + 1 for the first 1024 cycles with the fraction on (cold start: the gain register within −0.20 / +0.20 / +0.92 % of the period in 1500 cycles from a 20 % preset error, −0.24 / −0.40 / +0.46 % before the leak of the stages in use, model on the logic bench's parameter sets; the realised gain at ff_hot +0.031 %, `make model-calibration`) |
