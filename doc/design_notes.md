@@ -296,6 +296,11 @@ A carry (coarse one code, the integral 128 fine LSBs back) now leaves the freque
 fine range of where it was over the judged pairs (≤ ~10 fine LSBs, ≤ 0.034 %), where the cell before left up to
 0.47 of it (~120 LSBs).
 
+Own targets this DCO misses in the CI run of 8f73907 (no row fails): the worst spur −45 dBc at ss_cold (−43.3) and
+in tt's mismatch sample 4 (−44.2; −46.1 and −45.0 on the cell before), the loop bandwidth 1.5–3 MHz at tt (3.51 MHz,
+inside the 1–5 MHz row): the fine gain spans 2.4 x over the corners (K_T ~35 / ~55 / ~23 fs), against 1.4 x before,
+and one tracking step serves all three. Not worked on.
+
 Outside the sign-off (its DTC mismatch samples run at tt only): a development spur run at ss_cold with five DTC
 mismatch samples, on this circuit before it was rebuilt, read −32.4 dBc in sample 2 against the row's −35; the model on
 that run's waves with the cell before's fine gain, tracking step and logic read −34.2 dBc, so the cell before misses
