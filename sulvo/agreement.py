@@ -183,13 +183,19 @@ def loop_bbpd_zero(error, early):
         raise ValueError("errors and decisions must be two equal 1-D arrays of finite values")
     if early.all() or not early.any():
         raise ValueError("the decisions never change: no zero to read")
-    order = np.argsort(error)
-    e, d = error[order], early[order]
-    # a split after index i: early above it and late below it are wrong
-    wrong = np.array([np.sum(~d[:i + 1]) + np.sum(d[i + 1:]) for i in range(len(e) - 1)])
+    e, d, wrong = split_counts(error, early)
+    wrong = wrong[1:-1]   # the splits between two decisions: split k + 1 lies between e[k] and e[k + 1]
     best = np.nonzero(wrong == wrong.min())[0]
     i = best[len(best) // 2]
     return float(0.5 * (e[i] + e[i + 1])), float(e[i + 1] - e[i]), int(wrong.min())
+
+
+def split_counts(error, early):
+    """Errors and decisions sorted by error, and for each split k (the k lowest errors below it, k = 0 .. n) the
+    count on its wrong side: late below it, early above it."""
+    order = np.argsort(error)
+    e, d = error[order], early[order]
+    return e, d, np.r_[0, np.cumsum(~d)] + (np.sum(d) - np.r_[0, np.cumsum(d)])
 
 
 def loop_bbpd_zeros(error, early, codes):
@@ -211,11 +217,9 @@ def loop_bbpd_zeros(error, early, codes):
         e, d = error[mine], early[mine]
         if np.all(d == (e < pooled)):
             continue
-        order = np.argsort(e)
-        e, d = e[order], d[order]
-        # a split after index i (between e[i] and e[i + 1]); before the first and after the last too
+        e, d, counts = split_counts(e, d)
+        # split k lies between e[k - 1] and e[k]; the outer two 0.5 ps beyond the last decisions
         edges = np.r_[e[0] - 1e-12, e, e[-1] + 1e-12]
-        counts = np.array([np.sum(~d[:i]) + np.sum(d[i:]) for i in range(len(e) + 1)])
         mids = 0.5 * (edges[:-1] + edges[1:])
         best = np.nonzero(counts == counts.min())[0]
         zero = float(mids[best[np.argmin(np.abs(mids[best] - pooled))]])
