@@ -23,8 +23,9 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too s
                     r"could not find a valid modelname|operating point could not|Transient op failed", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*\S+\s*=\s*failed|measure .* failed|meas\w* .* failed", re.I | re.M)
 # Scheduling priority of this bench's ngspice runs. signoff runs eight bench runs at once and most run two decks
-# at a time, so the cores are shared about two to one; the loop bench, the longest chain of the sign-off, sets 0
-# and the others yield to it (nice 10). Priority moves no figure: each run is the same deck on one thread.
+# at a time, so the cores are shared about two to one. The flow bench (OpenROAD, 60-minute time-out, normal
+# priority) goes first, the loop bench, the longest chain of ngspice runs, sets 5, and the others yield to both
+# (nice 10). Priority moves no figure: each run is the same deck on one thread.
 NICE = 10
 # Time-out of one deck (wall minutes). Beside the loop's runs and the other benches' (about twenty ngspice at
 # once on eight cores) a niced deck gets about a third of a core: a 13-minute deck (the DCO bands) takes ~40.

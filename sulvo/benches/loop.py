@@ -789,7 +789,7 @@ def decks():
 def main():
     if not COSIM.exists():
         raise spice.SimError(f"{COSIM} is missing: run make cosim")
-    spice.NICE = 0   # the sign-off's longest chain: the other benches' decks yield to this one's
+    spice.NICE = 5   # the longest chain of ngspice runs: the other benches' decks yield to it, it to the flow
     start = time.monotonic()
     # three independent block runs, one ngspice thread each (fewer for development runs beside another); the
     # rest of the DTC table, which only the model comparison reads, runs beside the loop's own runs
