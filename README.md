@@ -23,7 +23,7 @@ ref 50 MHz ─ refbuf ─ ckref ─┬─────────────►
 
 ## Key figures
 
-From the clean-clone CI run of 8f73907 ([CI runs](doc/notes/ci.md): the DCO whose coarse step is half its fine range, with the logic and gains that go with it), tt / ss_cold / ff_hot, in the shipped state
+From the clean-clone CI run of 306c761 ([CI runs](doc/notes/ci.md): the DCO whose coarse step is half its fine range, with the logic and gains that go with it; every figure equal to the run of 8f73907's), tt / ss_cold / ff_hot, in the shipped state
 (the registers' reset values). View: *schematic* = transistor netlists with estimated wire loads; *extracted* = the
 drawn DTC from its layout with the other blocks' schematics; *model* = the sampled loop model on that corner's block
 simulations; *RTL* = the logic in Icarus. Every row, with its conditions: [datasheet, Figures](doc/datasheet.md#figures).
@@ -63,9 +63,9 @@ extracted, ~10 s).
 ## Run
 
 ```
-make test       # the unit tests, as .ci/run runs them (575 passed, 3 listed misses, in 278 s in the CI run of 8f73907)
-make signoff    # both sign-offs, one after the other (in that run `sulvo` took 132.1 min, `sulvo_dtc` 74.7 beside it, on a machine 2.6 times slower than at ca8626f on an identical deck)
-bash .ci/run    # all CI does: install, build, make test, both sign-offs side by side (137 min in that run, 8 cores: over the 120-minute limit on that machine; CI note)
+make test       # the unit tests, as .ci/run runs them (575 passed, 3 listed misses, in 259 s in the CI run of 306c761)
+make signoff    # both sign-offs, one after the other (in that run `sulvo` took 130.9 min, `sulvo_dtc` 63.5 beside it, on a machine 2.6 times slower than at ca8626f on an identical deck)
+bash .ci/run    # all CI does: install, build, make test, both sign-offs side by side (136 min in that run, 8 cores: over the 120-minute limit on that machine; CI note)
 ```
 
 One bench at one corner while working: `make dco CORNER=ss_cold` (`signoff sim` into `build/sim/dco-ss_cold`);
@@ -78,7 +78,7 @@ The project needs the `signoff` command (on the project's machines; `signoff hel
 benches of `signoff/sulvo.toml` (the IP) and `signoff/sulvo_dtc.toml` (the drawn DTC) at every corner and holds each
 figure to the locked rows (`signoff/*.limits.toml`). Its last line is the verdict: only **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means every failure is a row of `signoff/pending`, each with its reason; SIGNOFF FAIL, any other.
-Today (CI run of 8f73907) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
+Today (CI run of 306c761) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
 not built, and the regulator's 10 MHz rejection, not met after three attempts), and `sulvo_dtc` ends SIGNOFF PASS;
 every fault is caught (three of the IP's, two of the drawn DTC's).
 

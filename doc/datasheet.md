@@ -162,7 +162,7 @@ a 5 ns supply ramp and the corrector's filter nodes start near vdd/2 from the ra
 | rail | from | feeds | current |
 |---|---|---|---|
 | `vdd` | the SoC, 1.8 V ± 5 % | every block of `sulvo_analog` today, the logic, the reference and the regulator | analog blocks 13.01 mW at 1000 MHz, tt (`power`) |
-| `vdd_dco` | the regulator `ldo` (1.25 × `vref`, 1.50 V) | the DCO's ring and banks, once the redesigned DCO is in the top (not yet: `circuits/sulvo_analog.spice` still feeds the DCO from `vdd`) | the ring's 3.19–3.52 / 2.44–2.71 / 3.92–4.34 mA at tt / ss_cold / ff_hot on 1.50 V (511/255, 0/0; `ldo` development runs `build/sim/ldo-CORNER-a3`); the ring started at code 0 on 1.455 V at ss_cold in a development run of this circuit before it was rebuilt (not rerun) |
+| `vdd_dco` | the regulator `ldo` (1.25 × `vref`, 1.50 V) | the DCO's ring and banks, once the redesigned DCO is in the top (not yet: `circuits/sulvo_analog.spice` still feeds the DCO from `vdd`) | the ring's 3.19–3.52 / 2.44–2.71 / 3.92–4.34 mA at tt / ss_cold / ff_hot on 1.50 V (511/255, 0/0; `ldo` development runs `build/sim/ldo-CORNER-a3`); the ring starts at code 0 on 1.455 V at ss_cold (first rise 7.6 ns after a 5 ns ramp). On 1.50 V its code 0/0 runs at 1054 / 756 / 1366 MHz at tt / ss_cold / ff_hot (681 on 1.455 V, 829 on 1.545 V at ss_cold; 1085 on 1.71 V): this ring on its rail misses 1000 MHz at ss_cold, hence the redesign (schematic, the DCO bench's start-up deck with vdd_dco changed, development runs by hand) |
 
 The reference `vref` (`circuits/vref.spice`: a bandgap on the kit's pnp, 1.20 V, its output through a 16 MΩ /
 10 pF filter whose resistor is shorted while it starts) and the regulator `ldo` (`circuits/ldo.spice`: a

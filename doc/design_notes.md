@@ -255,6 +255,7 @@ leak), `make model-calibration` at tt and ss_cold, the flow (lms grows by the su
 | logic_power 4.91 mW at tt in tracking (eighth run), over the 4 mW row. | Clock tree 1.72, flops 1.40, combinational 1.78 mW at 10 730 cells with 22 gated banks. | Open: the registers still on the free clock (the logic's side). |
 | The final lean logic stopped in global route at 45 % utilisation (GRT-0116: the incremental route after its repair overflowed by 1–2 tracks around the register bank's gated clocks), where the full route had found no overflow; met1/met2 adjustments of 0.4/0.3, or 0.15 above met2, stopped the same way. | 9 400 cells with 22 gated-clock trees in a core sized by utilisation; the incremental route has less room than the full one. | `CORE_UTILIZATION` 40: 0 violations, one antenna round of 4 diodes with the stock post-route loop (cheaper than the 20 % margin rounds, 51.9 against 53.8 CPU-min), 3.69 mW (flow note, ninth and tenth runs). |
 | The flow bench on the logic with the LMS's stage-use change did not finish in its 60 minutes in a clean-clone CI run (in detailed route), and took 58.9 min wall alone (`build/sim/flow-a3-first`, the loop and DCO benches beside it): detailed route 46.6 min, 151 CPU-min. | The first route converged as before (4 561 → 0 violations in ten passes, 24.5 min); its antenna check found 13 nets, the round's repair put 13 diodes and the route on stored access points left one net, which needed a diode more in each of the next two rounds. Each round that left an antenna violation was routed again with its own pin access (3.1–3.4 min of pin access each), which left the same violation. | A round whose route on stored access points leaves only antenna violations goes on to the next round's repair; a route that stops or leaves DRC entries is still routed again with pin access, and so are rounds that end with antenna violations on stored access points (`flow/detail_route_post.tcl`). 44.5 min wall, detailed route 32.9 min and 102 CPU-min, three rounds (13, 1, 1 diodes), every figure equal (`build/sim/flow-a3b`). |
+| The flow bench stopped at its 60-minute time-out in a clean-clone CI run of 314bdaa (in detailed route; the five `logic_*` rows gave no figure), after 58.6 of its 60 minutes in the CI run of 8f73907. | The flow's work is some 130 CPU-min (detailed route 105–111: a pin access and four full passes of 13–14 CPU-min each, the antenna rounds ~31; global route 17, 14 of them its own pin access), whatever its thread count. On four threads at normal priority beside the loop bench's nine decks, also at normal priority, it got about 2.5 cores. | The flow on eight threads at normal priority, the loop's decks at nice 5, every other bench's at nice 10 (`sulvo/spice.py`): every figure and pass count equal (six threads nearly alone, `build/sim/flow-a4-6t`, 41.6 min). In the clean-clone CI run of 306c761 the flow took 45.3 of its 60 minutes, the loop's runs ended 80–88 min into the sign-off (time-out 115), the model's 72–74 (time-out 100), every figure as before; the sign-off's length did not move (7637 s). |
 
 ## Targets of this round not met
 
@@ -300,6 +301,19 @@ Own targets this DCO misses in the CI run of 8f73907 (no row fails): the worst s
 in tt's mismatch sample 4 (−44.2; −46.1 and −45.0 on the cell before), the loop bandwidth 1.5–3 MHz at tt (3.51 MHz,
 inside the 1–5 MHz row): the fine gain spans 2.4 x over the corners (K_T ~35 / ~55 / ~23 fs), against 1.4 x before,
 and one tracking step serves all three. Not worked on.
+
+The row's figure carries the settles' history: the DCO bench measures codes 127, 128 at fine 0 and 255 (tt) in its
+band run and again in its 812.5 MHz cluster run, and the periods differ by +0.20 to +0.41 ps between the two (the
+60 ns settles after a carry leave that much), so pair 127 reads 0.5144 in one run and 0.4953 in the other (CI run
+of 8f73907's saved waves, read again by the bench's own window code). The bench judges the reading farther from one
+half. A spread of ~0.02 is twice ff_hot's margin to 0.55 (0.540); the decks are fixed, so the figure repeats, but a
+change to the runs' order or settles can move it by that much.
+
+`model_linear_check` at ss_cold (−13.9 % in that run, row ±20 %) sits close to its edge in the same way: the model
+bench replayed on that run's saved waves with ngspice left out (every printed figure equal) and the DCO table's
+periods moved by a few ppm (random 5 ppm; or the dense codes at spacing 32) read −21.7 to −22.6 % in 4 of 11
+trials. The check's describing-function gains follow the loop's limit cycle, a chain of one-bit decisions. Not
+worked on.
 
 Outside the sign-off (its DTC mismatch samples run at tt only): a development spur run at ss_cold with five DTC
 mismatch samples, on this circuit before it was rebuilt, read −32.4 dBc in sample 2 against the row's −35; the model on

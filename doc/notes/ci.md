@@ -4,6 +4,36 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## Run of 306c761 (2026-12-24, started 22:53): the flow ahead of the ngspice runs
+
+A clean clone of main at 306c761: attempt 3's DCO and logic as in the run of 8f73907, with the flow bench on eight
+threads at normal priority, the loop's decks at nice 5 and every other bench's at nice 10 (a clean-clone run of
+314bdaa had stopped the flow at its 60-minute time-out). Exit 0 in 8147 s (135.8 min: over the 120-minute limit on
+this machine). `make test` 575 passed, 3 listed misses, in 259 s. `sulvo` SIGNOFF OPEN, spec 68 of 74 in 7637 s, the
+six failures all on `signoff/pending`, faults 3 of 3 in 216 s; `sulvo_dtc` SIGNOFF PASS, spec 4 of 4 in 2215 s,
+faults 2 of 2 in 1598 s. All 245 figures of `sulvo`'s `values.csv` and all of `sulvo_dtc`'s equal the run of
+8f73907's. The flow bench 45.3 min wall, 134.0 CPU-min (detailed route 32.5 min: first route 22.6, antenna rounds
+9.8; global route 5.5), where it had taken 58.6 min; the loop's runs ended 80.1 / 86.7 / 88.1 min into the sign-off
+(tt / ss_cold / ff_hot; time-out 115), the model's 72.3 / 74.1 / 72.8 (time-out 100; 81–83 before), the DCO bench's
+at 117–118, the last (`dcc`) at 127.3. The sign-off's length is unchanged (7637 against 7641 s): priority moves the
+order of the work, not its amount.
+
+| part, bench | ngspice CPU, min: 8f73907 (17:03) | 306c761 (22:53) |
+|---|---|---|
+| spec: `loop` | 242.1 | 246.4 |
+| spec: `model` | 146.1 | 144.0 |
+| spec: `spur` | 119.5 | 117.5 |
+| spec: `dco` | 92.1 | 90.2 |
+| spec: `dcc`, `dtc` | 78.2, 64.0 | 77.5, 61.4 |
+| spec: `divider`, `divider_rates` | 48.1, 14.0 | 48.6, 13.5 |
+| spec: `ldo`, `power`, `postdiv` | 6.9, 4.9, 1.5 | 6.8, 4.7, 1.3 |
+| `sulvo` spec and faults, `sulvo_dtc` | 835.4, 36.7 | 826.6, 36.1 |
+
+The machine ran the same decks as slowly as in the run of 8f73907 (the model's DTC code deck at tt 218.5 against
+214.4 CPU-s). Its eight vCPUs give about 5.2 single-deck speeds when all are busy and 4.8 with three decks to each (the
+DCC's div-8 deck, 8 and 24 copies at once, 24 December), so the ~1 000 CPU-minutes of the sign-off and the flow take
+about two hours here whatever the order.
+
 ## Run of 8f73907 (2026-12-24, started 17:03): the DCO whose coarse step is half its fine range (attempt 3)
 
 A clean clone of the branch `dco-attempt3` at 8f73907 (merged to main after it): the DCO of attempt 3 for

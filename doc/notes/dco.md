@@ -168,8 +168,11 @@ Before (the cell of 1961ed1, its CI run): 0.12-0.33 / 0.29-0.45 / 0.03-0.24 over
   (l 62 um) and stages n 23 / p 46 um: it started there (a development run before the circuit was rebuilt). Tried and dropped: 570 kOhm took fmax at ss_cold to 991 MHz
   (below the row); n 26 / p 52 took fmin at ff_hot to 518 MHz (above it); l = 0.18 stages did not start.
 ## Open
-- The DCO is not yet on `vdd_dco` in the benches. The ring started at code 0 on 1.455 V at ss_cold (the regulator's
-  low limit) in a development run of this circuit before it was rebuilt; not rerun.
+- The DCO is not yet on `vdd_dco` in the benches. The ring starts at code 0 on 1.455 V at ss_cold (the regulator's
+  low limit; first rise 7.6 ns after the 5 ns ramp), but on its rail it misses the range there: code 0/0 runs at
+  681 / 756 / 829 MHz on 1.455 / 1.50 / 1.545 V at ss_cold (1085 on the corner's 1.71 V), 1054 MHz at tt and 1366
+  at ff_hot on 1.50 V (the bench's start-up deck with vdd_dco changed, development runs by hand). The ring on
+  its rail needs about a third more speed at ss_cold: `dco_range_high_margin`, pending.
 - Fine carries step up to 1.9 local LSB (`fine_dnl_lsb` 1.62 / 1.42 / 1.92): each fine part has one drain resistor,
   so a single unit sits on ~108 kOhm and its drain is partly grounded at the ring frequency. No row; a per-unit fine
   resistor (with its body capacitance) or thermometer fine MSBs would cure it.

@@ -13,7 +13,7 @@ pins that the VCD annotates; the rest, the flow's buffers and clock tree, take O
 `power_uniform_mw` (every net 10 % toggles a cycle, the earlier runs' power; OpenSTA's own propagation from its
 input default gave 300 mW, some 12 transitions a cell a cycle through the multipliers' XOR trees). The bench prints
 each flow step's wall and CPU time and its own (all threads) to its log. In CI it is the sign-off configuration's
-bench `flow` (no corners), on 4 threads.
+bench `flow` (no corners), on 8 threads at normal priority, ahead of the benches' ngspice runs (last section).
 
 | port | constraint | from |
 |---|---|---|
@@ -469,3 +469,33 @@ Routing again with pin access stays for a round's route that stops or leaves DRC
 with antenna violations on stored access points (`flow/detail_route_post.tcl`).
 
 Not run: LVS, the layout's DRC by Magic or KLayout.
+
+## The flow ahead of the ngspice runs
+
+A clean-clone CI run of 314bdaa stopped the flow bench at its 60-minute time-out, in detailed route; in the CI run
+of 8f73907 it had taken 58.6 of its 60 minutes. There, on four threads at normal priority beside the loop bench's
+nine decks (also at normal priority) and some twenty other decks at nice 10, global route took 8.0 min wall (1 021
+CPU-s) and detailed route 41.3 min (6 294 CPU-s): about 2.5 cores.
+
+Where the work goes: `signoff sim signoff/sulvo.toml flow --out build/sim/flow-a4-6t`, the bench as committed but on
+six threads, the machine otherwise nearly idle (24 December, 22:00–22:42 UTC):
+
+| step | wall, min | CPU, min |
+|---|---|---|
+| synthesis, floorplan, placement | 2.0 | 3.3 |
+| clock tree | 0.7 | 1.3 |
+| global route (its pin access 13.9 CPU-min) | 4.1 | 17.4 |
+| detailed route: pin access 2.6 / 13.9; passes 0–3 3.1–6.2 min and 12.9–14.4 CPU-min each, 4–5 4.2 / 6.3 (4 022 → 2 362 → 2 053 → 452 → 89 → 0); antenna rounds 9.3 / 31.4 (15 nets, 22 diodes, 735 → … → 0 in 8 passes; 1 net, 1 diode, clean) | 32.5 | 111.0 |
+| fill, final report, activity runs, sign-off STA | 2.3 | 2.4 |
+| whole (the bench's accounting) | 41.6 | 135.4 |
+
+Every figure and every pass count equals the CI run's on four threads: 0 violations, 9 641 cells, slow +0.1987 ns
+(hold +0.3166), fast +0.0976 ns (setup +2.6161), 3.346 mW in tracking, 4.912 mW at 10 % toggles. The work is some
+130 CPU-min whatever the threads; on four threads beside equal-priority decks it gets too few cores for its
+time-out. The bench now runs on eight threads at normal priority, the loop's decks at nice 5 and every other
+bench's at nice 10 (`sulvo/spice.py`), so the flow takes most of the machine while it runs and the loop, whose
+time-out leaves the most room, yields to it. In the clean-clone CI run of 306c761 the bench took 45.3 min wall and
+134.0 CPU-min on eight threads (global route 5.5 min, first route 22.6, antenna rounds 9.8), every figure and pass
+count as above.
+
+Not run: LVS, the layout's DRC by Magic or KLayout; the flow on eight threads outside CI.

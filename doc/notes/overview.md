@@ -1,7 +1,7 @@
 # Design overview
 
-How the parts work and where each stands, at more length than the front page, as the front page held it through
-the clean-clone CI run of 3ddd99b. The figures and their runs are the datasheet's (Figures).
+How the parts work and where each stands, at more length than the front page. The figures and their runs are the
+datasheet's (Figures).
 
 ## Where each part stands
 
@@ -14,24 +14,23 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 
 | part | rows | state |
 |---|---|---|
-| DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`) |
+| DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, half-fine-range, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`): fmax 1512.8 / 1086.4 / 1894.2 MHz, fmin 333.2 / 216.8 / 460.8 MHz, band overlap 43.0 / 41.1 / 41.8 %, each coarse step 0.536 / 0.472 / 0.540 of the fine range at the pair farthest from one half, start-up 4.10 / 4.23 / 2.07 ns, duty 49.7–51.1 % under mismatch |
 | DTC, drawn | `dtc_range`, `dtc_extracted_*`, own code-step rows; DRC, LVS, extraction | met (extracted); `sulvo_dtc` SIGNOFF PASS |
-| power | `power` | 10.28 mW at tt, analog blocks (extracted DTC); logic 9.46 mW beside it (routed flow, 10 % of nets toggling a cycle, the flow's fifth run, not rerun) |
-| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement`, own `tracking_*` | locked at every corner: at tt on transistors, 80 cycles, −15.3 ppm, 2 aid actions; corners 18 transistor cycles from the stand-in's lock, +2.3 / −16.7 ppm; `model_agreement` 22.2 / 3.5 / 1.1 %: **missed at tt** (row 20 %, pending after three attempts: the bang-bang step settles two reference cycles apart, set by one decision near the BBPD zero; the plant predicts each edge within 1.9 ps rms; design notes). At the shipped tracking gains (tt, 32 cycles on transistors from the stand-in's lock, own rows): all inside the window, 0 aid actions, 0 count errors, residual 2.94 ps RMS about −21.9 ps; the model's 3.19 ps, +0.25 ps apart (row ±1 ps) |
-| model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met in the shipped state: hop 12.26 / 10.0 / 19.9 µs, cold start 12.57 / 15.57 / 14.17 µs, spur −50.0 / −48.2 / −47.4 dBc (−45.9 dBc worst of five mismatch samples; the project's −45 met), gain error 0.007 / 0.088 / 0.027 % |
-| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](noise.md), [phase noise by source](../phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 2.69 / 1.58 / 2.25 MHz, jitter 2.90 ps at tt (3.25 / 2.32 ps at the corners), tracking step 12/16 fine LSB through the fine code's ΔΣ; the linear form's own check (`model_linear_check`, within 20 %) +6.7 / −18.3 / −1.6 % |
-| logic | `logic_bench`, `logic_reset` and their cases | met (RTL): 0 failures in 9 cases, worst integer hop 19.0 µs, the fractional hop 25.3 µs (30 µs judge); reset 0 unknown of 73, with the clock stopped while the pin pulses too |
-| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast`, `logic_power` | pending, no CI bench: the fifth run by hand (before this logic) routed to 0 violations, 18 021 cells, +0.115 / +0.613 ns at the slow corner, +2.698 / +0.191 ns at the fast one, 9.46 mW (row 4 mW); [flow note](flow.md) |
+| power | `power` | 13.01 mW at tt, analog blocks (extracted DTC); the routed logic 3.35 mW beside it (flow, tracking activity) |
+| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement`, own `tracking_*` | locked at every corner: at tt on transistors, 80 cycles; corners 18 transistor cycles from the stand-in's lock; −16.1 / −14.0 / −5.8 ppm, 2 aid actions each; `model_agreement` 11.8 / 2.9 / 3.3 % (row 20 %). At the shipped tracking gains (tt, 32 cycles on transistors from the stand-in's lock, own rows): all inside the window, 0 aid actions, 0 count errors, residual 3.07 ps RMS about −17.6 ps; the model's 2.66 ps, −0.40 ps apart (row ±1 ps) |
+| model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met in the shipped state: hop 11.98 / 12.46 / 19.06 µs, cold start 13.21 / 11.79 / 13.21 µs, spur −48.4 / −43.3 / −47.3 dBc (−44.2 dBc worst of five mismatch samples; the project's −45 missed there and at ss_cold), gain error 0.00003 / 0.120 / 0.014 % |
+| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](noise.md), [phase noise by source](../phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 3.51 / 1.58 / 1.79 MHz, jitter 1.97 ps at tt (2.63 / 2.35 ps at the corners); the linear form's own check (`model_linear_check`, within 20 %) −5.6 / −13.9 / −6.3 % |
+| logic | `logic_bench`, `logic_reset` and their cases | met (RTL): 0 failures in 9 cases, worst integer hop 16.4 µs, the fractional hop 23.5 µs (30 µs judge); reset 0 unknown of 73 |
+| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast`, `logic_power` | met (routed, the flow's own corners): 0 violations, 9 641 cells, worst slack +0.199 ns at the slow corner and +0.098 ns at the fast one, 3.35 mW at tt (row 4 mW); [flow note](flow.md) |
+| regulator | `ldo_*` | met at every corner but `ldo_psrr_10m` (−34.4 / −32.5 / −35.6 dB against −40, pending) |
 | supply | `supply_*`, `dco_range_high_margin` | not built (pending) |
-| faults | `lms_sign` (logic), `dtc_fine_via` (layout), `mmd_pbit_order`, `dtc_fine_bits` (circuits) | all four caught: `mmd_pbit_order` 48 of 48 loop-rate periods wrong at every corner; `dtc_fine_bits` `dtc_gain_error` 1.99 % at ff_hot (0.06 % and below 1 % at tt / ss_cold) |
+| faults | `lms_sign` (logic), `mmd_pbit_order`, `ldo_damping` (circuits); `dtc_fine_via` (layout), `dtc_fine_bits` (circuits) in `sulvo_dtc` | all five caught |
 
-Figures are from the clean-clone CI run of 3ddd99b (47.2 min, [CI note](ci.md)), every model and logic
-figure in the shipped state: the registers' reset values (`rtl/regs.sv`, `model.Settings`' defaults), a cold start
-with every LMS on, the tracking step 0.75 fine LSB through the fine code's first-order ΔΣ, the stage weights
-learning (μ_w 2, one update in eight leaking toward 2^k taps), the gain LMS at μ_g 7 after 1024 cycles at μ_g + 1.
-The noise and spur benches start in tracking (their DCO is one band), and the transistor loop runs with what the
-`d_cosim` wrapper ties (datasheet, Modes). Rows not met, and parts not built, stand in `signoff/pending` with their
-reason; CI prints that list.
+Figures are from the clean-clone CI run of 306c761 ([CI note](ci.md)), schematic unless said, tt / ss_cold / ff_hot,
+every model and logic figure in the shipped state: the registers' reset values (`rtl/regs.sv`, `model.Settings`'
+defaults). The noise and spur benches start in tracking (their DCO is one band), and the transistor loop runs with
+what the `d_cosim` wrapper ties (datasheet, Modes). Rows not met, and parts not built, stand in `signoff/pending`
+with their reason; CI prints that list.
 
 Model agreement (`model_agreement`; `sulvo/agreement.py`, its inputs in [the model note](model.md)):
 the sampled model runs from the transistor run's presets and first measured error with the same kick, and for
