@@ -19,7 +19,7 @@ FLOW_DIR = spice.ROOT / "flow"
 LIB_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
            "tt": "sky130_fd_sc_hd__tt_025C_1v80.lib"}
-# eight threads at normal priority, ahead of the benches' ngspice runs (sulvo/spice.py), so that the flow's ~120
+# eight threads at normal priority, ahead of the benches' ngspice runs (sulvo/spice.py), so that the flow's ~130
 # CPU-minutes end well inside its 60-minute time-out while eight bench runs share the cores; the figures do not
 # depend on the thread count (flow note)
 NUM_CORES = 8
