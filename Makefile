@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CORNERS = tt ss_cold ff_hot
 # The [[bench]] entries of signoff/sulvo.toml: those run at a corner, and those with no_corners
-BENCHES = loop model divider divider_rates dtc detector dco spur power dcc postdiv ldo supply_transfers vref
+BENCHES = loop model divider divider_rates dtc detector dco dco_top spur power dcc postdiv ldo supply_transfers vref dco_crossings
 ONE_BENCHES = reset logic
 
 # mk/*.mk: the d_cosim build, the layout, the decks and each block's long runs.

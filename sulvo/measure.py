@@ -88,6 +88,22 @@ def frequency(edges):
     return 1.0 / slope
 
 
+def settled_frequency(edges, count, tolerance):
+    """Mean frequency (Hz) over the last `count` periods of rising edge times, once steady: the `count` periods
+    before them must give the same mean within `tolerance` (a share), or the run has not settled."""
+    edges = np.asarray(edges, float)
+    if count < 2 or not 0 < tolerance < 1:
+        raise ValueError("count must be at least 2 and the tolerance a share between 0 and 1")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("non-finite edge time")
+    if len(edges) < 2 * count + 1:
+        raise ValueError(f"{len(edges)} edges: {2 * count + 1} needed for two means of {count} periods")
+    last, before = frequency(edges[-count - 1:]), frequency(edges[-2 * count - 1:-count])
+    if abs(before / last - 1) > tolerance:
+        raise ValueError(f"not settled: {before / 1e6:.6g} MHz then {last / 1e6:.6g} MHz over {count} periods each")
+    return last
+
+
 def duty(t, v, level):
     """Mean high share over whole periods, from rising edge to rising edge."""
     rise = crossings(t, v, level, "rise")

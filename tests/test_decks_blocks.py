@@ -1,4 +1,5 @@
-"""The block benches' plain decks (dco, divider, divider_rates, postdiv, power, detector): decks() and make deck-NAME."""
+"""The block benches' plain decks (dco, dco_top, divider, divider_rates, postdiv, power, detector): decks() and make
+deck-NAME."""
 
 import re
 import subprocess
@@ -7,7 +8,7 @@ import pytest
 
 from sulvo import decks, spice
 
-DECKS = {"dco": ["dco_bands", "dco_fine", "dco_500", "dco_start_slowest"],
+DECKS = {"dco": ["dco_bands", "dco_fine", "dco_500", "dco_start_slowest"], "dco_top": ["dco_top"],
          "divider": ["divider_pre", "divider_1", "divider_2", "divider_dtc", "divider_restart"],
          "divider_rates": ["divider_pre_500", "divider_500", "divider_pre_1000", "divider_1000"],
          "postdiv": ["postdiv"], "power": ["power_scan", "power"], "detector": ["detector_coarse", "detector_fine"]}
@@ -63,6 +64,12 @@ def test_filled_values_follow_the_corner_and_the_switches(tmp_path, monkeypatch)
     # coarse 77 = bits 0, 2, 3, 6; fine 128 = bit 7
     assert ("vc0 c0 0 1.8\nvc1 c1 0 0\nvc2 c2 0 1.8\nvc3 c3 0 1.8\nvc4 c4 0 0\nvc5 c5 0 0\nvc6 c6 0 1.8" in power["power"]
             and "vf7 f7 0 1.8" in power["power"])
+    top = written("dco_top", "ff_hot", tmp_path / "top", monkeypatch)["dco_top"]
+    assert re.search(r"(?m)^\* held: DCO 511/255, N = 10,", top)
+    # every bank bit on; N = 10 = bits 1 and 3; the run long enough for two 16-period means at 460 MHz
+    assert all(f"vc{j} c{j} 0 1.89\n" in top for j in range(9)) and all(f"vf{j} f{j} 0 1.89\n" in top for j in range(8))
+    assert "vp0 p0 0 0\nvp1 p1 0 1.89\nvp2 p2 0 0\nvp3 p3 0 1.89\nvp4 p4 0 0\n" in top
+    assert re.search(r"(?m)^\.tran 20p 8\.5000e-08 0 20p$", top) and "cload clk_out 0 200f" in top
 
 
 def test_a_field_missing_from_a_deck_call_fails(monkeypatch, tmp_path):

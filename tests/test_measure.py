@@ -35,6 +35,28 @@ def test_frequency_and_periods():
         measure.frequency(edges[:2])
 
 
+def test_settled_frequency_known_answer_and_its_last_periods():
+    edges = np.arange(40) * 2e-9                                    # 500 MHz
+    assert measure.settled_frequency(edges, 16, 1e-3) == pytest.approx(500e6, rel=1e-9)
+    slow_then_fast = np.r_[np.arange(8) * 4e-9, 28e-9 + np.arange(1, 34) * 2e-9]   # 250 MHz, then 500 MHz
+    assert measure.settled_frequency(slow_then_fast, 16, 1e-3) == pytest.approx(500e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("step", [1e-3, -1e-3])
+def test_settled_frequency_fails_while_the_period_still_moves(step):
+    periods = 2e-9 * (1 + step * np.arange(40) / 40)               # 0.1 % over the run, either way
+    edges = np.r_[0, np.cumsum(periods)]
+    with pytest.raises(ValueError, match="not settled"):
+        measure.settled_frequency(edges, 16, 2e-4)
+    assert measure.settled_frequency(edges, 16, 1e-3) == pytest.approx(1 / np.mean(periods[-16:]), rel=1e-4)
+
+
+@pytest.mark.parametrize("edges", [np.arange(32) * 2e-9, np.r_[np.arange(39) * 2e-9, np.nan], np.arange(40)[::-1] * 2e-9])
+def test_settled_frequency_short_garbled_or_falling_edges_fail(edges):
+    with pytest.raises(ValueError):
+        measure.settled_frequency(edges, 16, 1e-3)
+
+
 def test_duty_known_and_not_its_complement():
     t, v = square(1e-9, 0.3, 20)
     assert measure.duty(t, v, 0.5) == pytest.approx(0.3, abs=0.002)

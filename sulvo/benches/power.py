@@ -1,6 +1,6 @@
 """Supply power of every analog block at 1000 MHz, tt: the whole analog top with the DCO on the code nearest
 1000 MHz, the divider at N = 20 and the output path into 200 fF; the codes are held as the logic would hold them.
-Decks: benches/dco_codes.sp (the scan), benches/power_top.sp."""
+Decks: benches/dco_codes.sp (the scan), benches/top_held.sp."""
 
 import numpy as np
 
@@ -24,13 +24,16 @@ def pick_coarse():
     return int(round(np.interp(1 / F_TARGET, 1 / freq, codes)))
 
 
-def deck(coarse, vdd):
-    bits = {f"c{i}": (coarse >> i) & 1 for i in range(9)} | {f"f{i}": (128 >> i) & 1 for i in range(8)}
-    bits |= {f"p{i}": (20 >> i) & 1 for i in range(5)} | {f"dc{i}": (16 >> i) & 1 for i in range(5)}
+def deck(coarse, vdd, fine=128, modulus=20, stop=T_RUN):
+    """The whole analog top from a supply ramp, its codes held: the DCO at coarse/fine, the divider at modulus, the
+    DTC mid-range (coarse 16, fine 64) and the post-divider at /1."""
+    bits = {f"c{i}": (coarse >> i) & 1 for i in range(9)} | {f"f{i}": (fine >> i) & 1 for i in range(8)}
+    bits |= {f"p{i}": (modulus >> i) & 1 for i in range(5)} | {f"dc{i}": (16 >> i) & 1 for i in range(5)}
     bits |= {f"df{i}": (64 >> i) & 1 for i in range(7)} | {"s0": 0, "s1": 0}
-    return spice.template("power_top", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
-                          top=spice.ROOT / "circuits/sulvo_analog.spice", stop=f"{T_RUN:.4e}",
-                          **{n: f"{vdd * b:g}" for n, b in bits.items()})
+    held = f"* held: DCO {coarse}/{fine}, N = {modulus}, DTC 16/64, post-divider /1\n"
+    return held + spice.template("top_held", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
+                                 top=spice.ROOT / "circuits/sulvo_analog.spice", stop=f"{stop:.4e}",
+                                 **{n: f"{vdd * b:g}" for n, b in bits.items()})
 
 
 NOMINAL_COARSE = 77    # the code the scan picks at tt
@@ -47,7 +50,7 @@ def main():
     vdd = spice.vdd()
     coarse = pick_coarse()
     spice.run("power", deck(coarse, vdd))
-    t, w = spice.waves(spice.folder() / "power.txt", ["ckv", "i_vdd"])
+    t, w = spice.waves(spice.folder() / "top_held.txt", ["ckv", "i_vdd"])
     window = t >= T_RUN - T_AVERAGE
     edges = measure.crossings(t[window], w["ckv"][window], vdd / 2, "rise")
     current = np.trapezoid(w["i_vdd"][window], t[window]) / T_AVERAGE  # source current: negative when supplying

@@ -1,4 +1,4 @@
-* Power bench: the whole analog top at 1000 MHz, tt, its codes held as the logic would hold them, the output into 200 fF
+* The whole analog top with its codes held as the logic would hold them, the output into 200 fF (power, dco_top)
 * include
 .include "@header@"
 .include "@cells@"
@@ -12,7 +12,8 @@ vdd vdd 0 pwl(0 0 5n {vdd})
 vref ref_src 0 pulse(0 {vdd} 8.5n 1n 1n 9n 20n)
 rref ref_src ref_in 50
 cpad ref_in 0 1p
-* held codes: coarse nearest 1000 MHz (from the scan), fine 128, N = 20, DCC coarse 16 and fine 64, post-divider /1
+* held codes (the bench's line above the deck says which): DCO coarse and fine, modulus p, DTC coarse dc and fine
+* df, post-divider select s (/1)
 vc0 c0 0 @c0@
 vc1 c1 0 @c1@
 vc2 c2 0 @c2@
@@ -59,13 +60,13 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .ends
 * analysis
 .save v(ckv) v(clk_out) i(vdd)
-* the 20 ns means of supply power agree within 0.03 % from 20 ns on (tt run to 100 ns)
+* the run's length is the bench's
 .tran 20p @stop@ 0 20p
 * measures
 .control
 set wr_singlescale
 run
-wrdata power.txt v(ckv) i(vdd)
+wrdata top_held.txt v(ckv) i(vdd)
 .endc
 
 .end

@@ -18,4 +18,4 @@ the kit's models at that corner and a `.spiceinit` beside them, so each deck run
 | `detector_sweep.sp` | `detector`; the loop, model and spur benches' detector window |
 | `dcc_loop.sp`, `dcc_hold.sp`, `dcc_ratios.sp` | `dcc` (corrected, held at its preset); the divided ratios (`dcc_ratios`) |
 | `postdiv_ratios.sp` | `postdiv` |
-| `power_top.sp` | `power` |
+| `top_held.sp` | `power`, `dco_top` (the whole analog top, its codes held) |
