@@ -8,21 +8,23 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
 .ends
 
-* coarse unit: 2.7 x 2.7 um MIM (~16.2 fF) into an LVT switch, Ron ~0.72 kOhm: Ron*C ~12 ps. The MIM top plate is
-* the ring node, the bottom plate the drain. Each cell has its own drain resistor into its bit's bias node b, so
-* every cell of every bit sees the same drain network and switches the same capacitance (one resistor shared by a
-* bit's cells left bit 0 ~1 % heavier a cell than the upper bits, and a binary carry adds such errors 255 times).
+* coarse unit: 2.9 x 2.9 um MIM (~18.7 fF) into an LVT switch, Ron ~0.72 kOhm: Ron*C ~13.5 ps. An off cell holds
+* ~2-3 fF whatever its MIM (drain, resistor body), so the unit sets the bank's switched share and so the range: fmax
+* at ss, 1.71 V, -40 C over fmin at ff, 1.89 V, -40 C must exceed 2. The MIM top plate is the ring node, the bottom
+* plate the drain. Each cell has its own drain resistor into its bit's bias node b, so every cell of every bit sees
+* the same drain network and switches the same capacitance (one resistor shared by a bit's cells left bit 0 ~1 %
+* heavier a cell than the upper bits, and a binary carry adds such errors 255 times).
 * Devices carry m=1 so an instance's m= reaches them.
 .subckt dco_cunit node d g b vss
-xc node d sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=1
+xc node d sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 m=1
 xs d g vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 m=1 mult=1
 xr d b vss sky130_fd_pr__res_xhigh_po w=0.35 l=62 m=1  $ ~450 kOhm: its loss is ~0.3 mS on a node of 170 off cells; its body puts ~1 fF on d
 cw d vss 0.5f m=1  $ switch drain up to the bottom plate: ~2.5 um of li/met1/met2 at 0.2 fF/um
 .ends
 
 * fine unit: minimum MIM (~2.6 fF) into one LVT switch at l = 0.45, about the coarse switch scaled by the
-* capacitance (1.1/0.15 um for 16.2 fF): Ron*C ~13 ps, as the coarse unit's, so both banks lose the same share to the
-* switch on the ring's faster edges (a 0.42/0.15 um switch, ~4 ps, let the coarse step over the fine range rise 16 %
+* capacitance (1.1/0.15 um for 18.7 fF): Ron*C ~13 ps, near the coarse unit's, so both banks lose the same share to
+* the switch on the ring's faster edges (a 0.42/0.15 um switch, ~4 ps, let the coarse step over the fine range rise 16 %
 * from code 0 to 255); one long device rather than three in series: fewer nodes in every DCO deck.
 .subckt dco_funit s d g vss
 xc s d sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
@@ -33,8 +35,9 @@ xs d g vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=
 * ring at l = 0.15 (at l = 0.3 an earlier ring ran at 670 MHz). The three stages and their loads are alike, so a
 * farad moves the period the same on any node at every code (probes 0.354-0.356 ps/fF on each node at ff_hot); a
 * fine bank on a lightly loaded node saw up to 3.6 x a coarse node's sensitivity as the ring slowed. n 23 / p 46 um:
-* fmax >= 1000 MHz at ss_cold and fmin <= 500 MHz at ff_hot with ~8 % to spare each, and the gain to start at code 0
-* on 1.455 V at ss_cold (the regulator's low limit) against the off cells' resistor loss.
+* fmax >= 1000 MHz at ss, 1.71 V, -40 C with ~6 % to spare, fmin <= 500 MHz with ~8 % at ff, 1.89 V, -40 C (at 1.89 V
+* the ring runs faster cold than hot), and the gain to start at code 0 on 1.455 V at ss_cold (the regulator's low
+* limit) against the off cells' resistor loss.
 xpr1 n1 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=0.15 ad=13.34 as=13.34 pd=92.58 ps=92.58  $ p twice n for mid-supply switching
 xnr1 n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.15 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xpr2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=0.15 ad=13.34 as=13.34 pd=92.58 ps=92.58
@@ -46,13 +49,13 @@ xpb1 nb n3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 xnb1 nb n3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpb2 ckv nb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnb2 ckv nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* wire: each node runs over its third of the bank, ~170 cells at a 3.54 um pitch (MIM + 0.84 um capm space), 602 um
+* wire: each node runs over its third of the bank, ~170 cells at a 3.74 um pitch (MIM + 0.84 um capm space), 636 um
 * of met3/met4 at 0.2 fF/um, plus ~100 um between the stages. n1 runs over the vdd strap and n2, n3 over vss: the
 * same load at the ring frequency, and the supply ramp pulls n1 up apart from the others, which starts the alike
 * ring at once (all three to vss, it sat at mid-supply for ~10 ns at ss_cold, 511/255)
-cw_n1 n1 vdd 140f
-cw_n2 n2 vss 140f
-cw_n3 n3 vss 140f
+cw_n1 n1 vdd 147f
+cw_n2 n2 vss 147f
+cw_n3 n3 vss 147f
 
 * Coarse bank: bit j is 2^j unit cells spread over n1, n2 and n3 as evenly as the count allows, split so that at each
 * carry 2^j - 1 -> 2^j each node total moves by one cell at most (counts n1/n2/n3 below); each part is one instance
@@ -136,18 +139,18 @@ xu83 n3 dc83 cg8 pc8 vss dco_cunit m=86
 * Fine bank: each ring node has a sub-node s1..s3, coupled in by xcfc and held by xcff, so one fine unit moves its
 * node by ~1/20 of itself; a fine bit's units are spread over the three as the coarse bits' cells are. All 255
 * units are two coarse cells' worth on the same nodes: each coarse step is half the fine range at every code.
-* xcff is eighteen coarse-unit MIMs, so the divider tracks the small unit over the cap corners (a 1 um MIM moves
-* +31 / -25 % at ss_cold / ff_hot against +19 / -17 % for 2.7 um, and a single 12 um xcff let the ratio move
-* -6 / +9 %). s swings ~0.4 V, so s and the fine drains are held at vss: the same DC on and off, hence no current in
-* either state; the drain resistors shrink with the bit for a ~5 ns re-bias tau after a bit turns off. Each part
-* is one instance with m=.
-xcfc1 n1 s1 sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45  $ coupling: sets the fine range
+* xcff is eighteen 2.7 um MIMs, near the coarse unit, so the divider tracks the small unit over the cap corners (a
+* 1 um MIM moves +31 / -25 % at ss_cold / ff_hot against +19 / -17 % for 2.7 um, and a single 12 um xcff let the
+* ratio move -6 / +9 %). s swings ~0.4 V, so s and the fine drains are held at vss: the same DC on and off, hence
+* no current in either state; the drain resistors shrink with the bit for a ~5 ns re-bias tau after a bit turns
+* off. Each part is one instance with m=.
+xcfc1 n1 s1 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87  $ coupling: sets the fine range
 xcff1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=18  $ fixed: ~290 fF against a node's ~220 fF of switched units, for a near-linear fine code
 xrs1 s1 vss vss sky130_fd_pr__res_high_po w=0.35 l=107.7
-xcfc2 n2 s2 sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+xcfc2 n2 s2 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 xcff2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=18
 xrs2 s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=107.7
-xcfc3 n3 s3 sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45
+xcfc3 n3 s3 sky130_fd_pr__cap_mim_m3_1 w=7.87 l=7.87
 xcff3 s3 vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=18
 xrs3 s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=107.7
 * fine bit 0: 1 unit (1/0/0)

@@ -23,7 +23,7 @@ KICKS = 20                   # alternately into n3 and n1 (the three stages and 
 DOUBLED_KICKS = 10           # the linearity run: the first ten kicks (five a node, the first five of each node's
                              # phases) at twice the charge, its run ended after them: 54 % of the kick runs' length
 PAIR_PHASE_TOLERANCE = 0.03  # of a cycle between a kick in the 4 fC and the 8 fC run (earlier kicks move it)
-RING_MHZ = {"tt": 811.6, "ss_cold": 812.8, "ff_hot": 813.4}   # the ring at (FINE_BAND, FINE) in the noise runs (from
+RING_MHZ = {"tt": 808.7, "ss_cold": 807.8, "ff_hot": 810.7}   # the ring at (FINE_BAND, FINE) in the noise runs (from
                                                                # the DCO bench's band runs): sets the kick times
 KICK_START = dco.START         # first kick once the bank's drains have recovered from power-up, as the DCO bench
                                # waits: from 40 ns the first pair at ss_cold read 1.51 (n3) and 0.73 (n1) at one

@@ -60,10 +60,10 @@ def test_filled_values_follow_the_corner_and_the_switches(tmp_path, monkeypatch)
     assert len(re.findall(r"(?m)^\+ \S+ 0 \S+ 1\.8 \S+ 1\.8 \S+ 0\)?$", restart)) == 4   # four restarts, one cycle each
     assert re.search(r"(?m)^xmmd ckv p0 p1 p2 p3 p4 0 0 ckdiv ", div["divider_1"])
     power = written("power", "tt", tmp_path / "power", monkeypatch)
-    assert re.search(r"(?m)^\* coarse 77: nominal", power["power"])
-    # coarse 77 = bits 0, 2, 3, 6; fine 128 = bit 7
-    assert ("vc0 c0 0 1.8\nvc1 c1 0 0\nvc2 c2 0 1.8\nvc3 c3 0 1.8\nvc4 c4 0 0\nvc5 c5 0 0\nvc6 c6 0 1.8" in power["power"]
-            and "vf7 f7 0 1.8" in power["power"])
+    assert re.search(r"(?m)^\* coarse 63: nominal", power["power"])
+    # coarse 63 = bits 0-5; fine 128 = bit 7
+    assert ("vc0 c0 0 1.8\nvc1 c1 0 1.8\nvc2 c2 0 1.8\nvc3 c3 0 1.8\nvc4 c4 0 1.8\nvc5 c5 0 1.8\nvc6 c6 0 0" in power["power"]
+            and "vf7 f7 0 1.8\n" in power["power"] and "vf6 f6 0 0\n" in power["power"])
     top = written("dco_top", "ff_hot", tmp_path / "top", monkeypatch)["dco_top"]
     assert re.search(r"(?m)^\* held: DCO 511/255, N = 10,", top)
     # every bank bit on; N = 10 = bits 1 and 3; the run long enough for two 16-period means at 460 MHz

@@ -167,7 +167,7 @@ BAND_CODES = sorted({0, COARSE_MAX} | {2 ** j for j in range(COARSE_BITS)} |
                     {2 ** j - 1 for j in range(1, COARSE_BITS)})
 SPAN_CODES = [0, 128, COARSE_MAX]      # also measured at fine 255 (each costs a 100 ns wait after)
 FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, FINE_MAX]
-STARTUP_RUN = 50e-9     # the slowest code's own run after the ramp: 9 periods at ss_cold (194 MHz)
+STARTUP_RUN = 50e-9     # the slowest code's own run after the ramp: 9 periods at ss_cold (192 MHz)
 CLUSTER = 2             # coarse codes either side of a cluster's centre: four pairs of steps
 
 

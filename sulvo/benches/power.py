@@ -10,13 +10,14 @@ from sulvo.characterise import dco
 F_TARGET = 1000e6
 T_RUN = 60e-9         # the 20 ns means of supply power agree within 0.03 % from 20 ns on (tt run to 100 ns)
 T_AVERAGE = 40e-9     # the last two reference cycles: a whole number of reference and DCO-divider periods
-SCAN_CODES = (0, 64, 72, 76, 77, 79)   # each holds every bank bit of the one before
+SCAN_CODES = (0, 48, 60, 62, 63, 127)   # each holds every bank bit of the one before
 
 
 def pick_coarse():
     """Coarse code for 1000 MHz at mid fine, from the period interpolated over a scan (near linear in code).
     Each scan code only adds bank bits to the one before, so no off drain waits to recover (the ascending
-    0-128 scan in 16s and 32s spent 180 of its 300 ns on those waits); 76-77 bracket 1000 MHz at tt."""
+    0-128 scan in 16s and 32s spent 180 of its 300 ns on those waits); 63-127 bracket 1000 MHz at tt, which
+    falls at the 63/64 carry."""
     codes = np.array(SCAN_CODES)
     freq = dco.frequencies([(c, 128) for c in codes], "power_scan")
     if not freq.min() < F_TARGET < freq.max():
@@ -36,7 +37,7 @@ def deck(coarse, vdd, fine=128, modulus=20, stop=T_RUN):
                                  **{n: f"{vdd * b:g}" for n, b in bits.items()})
 
 
-NOMINAL_COARSE = 77    # the code the scan picks at tt
+NOMINAL_COARSE = 63    # the code the scan picks at tt
 
 
 def decks():

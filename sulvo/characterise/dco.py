@@ -49,7 +49,7 @@ def ic_lines(volts):
     return "".join(f".ic v({node})={value:.9g}\n" for node, value in volts.items())
 # period (s) at fine 0 at coarse 0 and 511, from the DCO bench's band runs; between them linear in the code (the
 # bank's bow puts the middle codes below the line, so the windows there run long); another corner needs its own row
-PERIOD_0_511 = {"ss_cold": (920e-12, 4599e-12), "tt": (661e-12, 2993e-12), "ff_hot": (528e-12, 2164e-12)}
+PERIOD_0_511 = {"ss_cold": (943e-12, 5197e-12), "tt": (678e-12, 3388e-12), "ff_hot": (541e-12, 2454e-12)}
 
 
 def bits(value, count):
@@ -229,5 +229,6 @@ def frequencies(codes, name="dco_codes", tmax=None, warm=None):
     return window_frequencies(t, w["n3"], windows)
 
 
-FINE_BAND = {"tt": 129, "ss_cold": 44, "ff_hot": 225}    # coarse code near 812.5 MHz, from band runs
-CODE_500 = {"tt": 294, "ss_cold": 150, "ff_hot": 459}    # the 500 MHz cluster's centre (band runs)
+FINE_BAND = {"tt": 109, "ss_cold": 36, "ff_hot": 191}    # coarse code near 812.5 MHz, from band runs
+CODE_500 = {"tt": 251, "ss_cold": 128, "ff_hot": 391}    # the 500 MHz cluster's centre: its top code at fine 0
+# runs at ~503 MHz, so all four pairs reach into 500-1000 MHz (band runs)

@@ -8,9 +8,9 @@ from pathlib import Path
 
 # corner: DCO fmax (all bits 0) and fmin (all bits 1) in Hz; DTC tap and fine LSB; tau_dz; BBPD zero
 FIGURES = {
-    "tt":      dict(f_fast=1512.8e6, f_slow=333.2e6, tap=113.1e-12, lsb=1.263e-12, tau_dz=388.7e-12, bbpd_zero=0.0),
-    "ss_cold": dict(f_fast=1086.4e6, f_slow=216.8e6, tap=187.4e-12, lsb=2.186e-12, tau_dz=480.6e-12, bbpd_zero=0.0),
-    "ff_hot":  dict(f_fast=1894.2e6, f_slow=460.8e6, tap=75.51e-12, lsb=0.804e-12, tau_dz=311.4e-12,
+    "tt":      dict(f_fast=1473.6e6, f_slow=294.2e6, tap=113.1e-12, lsb=1.263e-12, tau_dz=388.7e-12, bbpd_zero=0.0),
+    "ss_cold": dict(f_fast=1058.2e6, f_slow=191.8e6, tap=187.4e-12, lsb=2.186e-12, tau_dz=480.6e-12, bbpd_zero=0.0),
+    "ff_hot":  dict(f_fast=1845.4e6, f_slow=406.2e6, tap=75.51e-12, lsb=0.804e-12, tau_dz=311.4e-12,
                     bbpd_zero=11.2e-12),
 }
 FIXED_DELAY = 0.5e-9   # divider edge to feedback edge at DTC code 0
