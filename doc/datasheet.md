@@ -107,7 +107,7 @@ measured presets, as a characterised part would, and the LMS learns the rest.
 | `lambda` | 380.5 ps at 812.5 MHz | τ_dz at tt; 0.79 / 1.24 of τ_dz at ss_cold / ff_hot |
 | `mu_g`, `lms_hp` | 7, 3 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first; the low-pass at 2^−3 (2^−2 before) takes the fine bank's bow out of the 1/64 channel's spur (a tt mismatch sample −42.8 → −45.4 dBc with the leak off, model; design notes); the logic steps it at μ_g + 1 for the first 1024 cycles with the fraction on (cold start: the gain register within −0.20 / +0.20 / +0.92 % of the period in 1500 cycles from a 20 % preset error, −0.24 / −0.40 / +0.46 % before the leak of the stages in use, model on the logic bench's parameter sets; the realised gain at ff_hot +0.031 %, `make model-calibration`) |
 | `mu_w` | 2 (1/8 LSB) | the stage weights learn: the spur rows; a step of 1/8 LSB keeps their dither under the random error; a stage on in every judged code of the last 256 cycles, or off in every one, takes no step on the error (its delay is then in every edge alike); one update in eight is the leak's: the stages in use (bit on in a judged code over the last 256 cycles) step together toward their 2^k taps' sum, which pins the scale they share with the gain, a stage out of use toward its own 2^k taps, and one leak in four every stage toward its own (the logic; a leak of each stage toward 2^k taps at every leak held the seldom-turning stage at 1/64 against its mismatch: worst spur −40.6 → −47.4 dBc at ff_hot, design notes) |
-| `fa_enable`, `lms_enable`, `relock_enable`, `carry_enable` | 1 | aid, calibration, reacquisition and the coarse carry on; a coarse step is 0.471–0.540 of the fine range over the pairs in 500–1000 MHz at the three corners (`dco` bench), so a carry (coarse one code, the integral 128 fine LSBs back) leaves the frequency within −0.031 … +0.038 of the fine range of where it was (≤ ~10 fine LSBs, ≤ 0.034 %) |
+| `fa_enable`, `lms_enable`, `relock_enable`, `carry_enable` | 1 | aid, calibration, reacquisition and the coarse carry on; a coarse step is 0.455–0.540 of the fine range over the pairs in 500–1000 MHz at the three corners (`dco` bench), so a carry (coarse one code, the integral 128 fine LSBs back) leaves the frequency within −0.047 … +0.038 of the fine range of where it was (≤ ~12 fine LSBs) |
 | `preset_start` | 0 | cold start: band search, integer-N acquisition, fraction, tracking |
 | `search_wait` | 32 | the band search's settling a step (≥ 3) |
 
@@ -142,7 +142,7 @@ filter step) and, for that one step after the two held edges, the acquisition ga
 |---|---|---|---|
 | reference | `ref_in` | 50 MHz | detectors compare ckfb with it at its rise |
 | `cklogic` / `clk` | refbuf | 50 MHz, inverted | logic and APB; the detectors' outputs settle about 10 ns before its rise |
-| ckv | DCO | 500–1000 MHz in use (the ring spans 216.8–1894.2 MHz over the corners) | divider, retime flop, corrector |
+| ckv | DCO | 500–1000 MHz in use (the ring spans 191.8–1845.4 MHz at the three corners; its slowest code runs at 461.5 MHz at ff, 1.89 V, −40 °C, its fastest crossing) | divider, retime flop, corrector |
 | ckfb | DTC | 50 MHz | feedback: ckdiv retimed on ckv, delayed by the DTC |
 | `clk_out` | outbuf | ckv ÷ 1/2/4/8 | output |
 
@@ -154,7 +154,7 @@ second, and the DTC map's two stages and dc/df are filled by the fifth (one edge
 stopped while the pin pulses: reset bench). The modulus
 and DTC code leave the logic two edges after the modulator's step (p and dc/df act on feedback edge k+4 of the
 reference edge k whose comparison made them); the first two comparisons after a reset are held, since their
-feedback edges run on the presets' modulus. The analog blocks have no reset: the DCO swings within 4.23 ns of the end of
+feedback edges run on the presets' modulus. The analog blocks have no reset: the DCO swings within 5.04 ns of the end of
 a 5 ns supply ramp and the corrector's filter nodes start near vdd/2 from the ramp.
 
 ## Supplies
@@ -162,7 +162,7 @@ a 5 ns supply ramp and the corrector's filter nodes start near vdd/2 from the ra
 | rail | from | feeds | current |
 |---|---|---|---|
 | `vdd` | the SoC, 1.8 V ± 5 % | every block of `sulvo_analog` today, the logic, the reference and the regulator | analog blocks 13.01 mW at 1000 MHz, tt (`power`) |
-| `vdd_dco` | the regulator `ldo` (1.25 × `vref`, 1.50 V) | the DCO's ring and banks, once the redesigned DCO is in the top (not yet: `circuits/sulvo_analog.spice` still feeds the DCO from `vdd`) | the ring's 3.19–3.52 / 2.44–2.71 / 3.92–4.34 mA at tt / ss_cold / ff_hot on 1.50 V (511/255, 0/0; `ldo` development runs `build/sim/ldo-CORNER-a3`); the ring starts at code 0 on 1.455 V at ss_cold (first rise 7.6 ns after a 5 ns ramp). On 1.50 V its code 0/0 runs at 1054 / 756 / 1366 MHz at tt / ss_cold / ff_hot (681 on 1.455 V, 829 on 1.545 V at ss_cold; 1085 on 1.71 V): this ring on its rail misses 1000 MHz at ss_cold, hence the redesign (schematic, the DCO bench's start-up deck with vdd_dco changed, development runs by hand) |
+| `vdd_dco` | the regulator `ldo` (1.25 × `vref`, 1.50 V) | the DCO's ring and banks, once the redesigned DCO is in the top (not yet: `circuits/sulvo_analog.spice` still feeds the DCO from `vdd`) | the ring's 3.19–3.52 / 2.44–2.71 / 3.92–4.34 mA at tt / ss_cold / ff_hot on 1.50 V (511/255, 0/0; `ldo` development runs `build/sim/ldo-CORNER-a3`); the ring starts at code 0 on 1.455 V at ss_cold (first ckv rise at 7.7 ns, the 5 ns ramp from 0). On 1.50 V its code 0/0 runs at 1028 / 736 / 1332 MHz at tt / ss_cold / ff_hot (664 on 1.455 V, 808 on 1.545 V at ss_cold; 1058 on 1.71 V): this ring on its rail misses 1000 MHz at ss_cold, hence the redesign (schematic, a held-code deck of the DCO with the DCO bench's loads and vdd_dco changed, development runs by hand) |
 
 The reference `vref` (`circuits/vref.spice`: a bandgap on the kit's pnp, 1.20 V, its output through a 16 MΩ /
 10 pF filter whose resistor is shorted while it starts) and the regulator `ldo` (`circuits/ldo.spice`: a
@@ -240,9 +240,9 @@ Specification rows (`signoff/sulvo.limits.toml`):
 
 | row | limit | figure | view, bench | state |
 |---|---|---|---|---|
-| `dco_range_low` | 100–500 MHz | 333.2 / 216.8 / 460.8 MHz (development runs `build/sim/dco-CORNER-a3`) | schematic, `dco` | met |
-| `dco_range_high` | ≥ 1000 MHz | 1512.8 / 1086.4 / 1894.2 MHz (the same runs) | schematic, `dco` | met |
-| `dco_band_overlap` | ≥ 30 % | 43.0 / 41.1 / 41.8 % (the same runs: the bank model's bow a quartic, residue 0.31 / 0.50 / 0.19 ps) | schematic, `dco` | met |
+| `dco_range_low` | 100–500 MHz | 294.2 / 191.8 / 406.2 MHz (development runs `build/sim/dco-CORNER-a4`) | schematic, `dco` | met |
+| `dco_range_high` | ≥ 1000 MHz | 1473.6 / 1058.2 / 1845.4 MHz (the same runs) | schematic, `dco` | met |
+| `dco_band_overlap` | ≥ 30 % | 41.9 / 39.7 / 39.9 % (the same runs: the bank model's bow a quartic, residue 0.46 / 0.65 / 0.34 ps) | schematic, `dco` | met |
 | `divider_moduli`, `_checked` | 0 errors; 24 moduli | 0, 24 at each corner (DCO at fmax; each modulus one period straight after p changed, 42 periods); with the static p register rerun at each corner (0, 24; runs divider_tt, divider_ss_cold, divider_ff_hot) | extracted, `divider` | met |
 | `dtc_range` | ≥ 2.0 ns | 3.496 / 5.461 / 2.477 ns (tap 106.5 / 164.7 / 76.3 ps, fine LSB 1.56 / 2.84 / 0.91 ps) | extracted, `dtc` | met |
 | `postdiv_ratios`, `_checked` | 0 errors; 4 ratios | 0, 4 at each corner | schematic, `postdiv` | met |
@@ -275,9 +275,10 @@ The project's own rows (`signoff/sulvo.toml`):
 
 | row | limit | figure | view, bench | state |
 |---|---|---|---|---|
-| `dco_coarse_monotonic`, `_steps_checked` | 0 wrong-sign steps; ≥ 10 | 0 of 10 at each corner (development runs `build/sim/dco-CORNER-a3`) | schematic, `dco` | met |
-| `dco_step_half_fine`, `_checked` (own) | 0.45–0.55, the pair farthest from one half; ≥ 8 pairs | 0.536 / 0.472 / 0.540 (0.471–0.536 / 0.472–0.515 / 0.510–0.540 over 9 / 12 / 9 pairs: carries, five codes about 812.5 MHz and about 500 MHz; development runs `build/sim/dco-CORNER-a3`) | schematic, `dco` | met |
-| `dco_startup` | ≤ 20 ns | 4.10 / 4.23 / 2.07 ns (the same runs) | schematic, `dco` | met |
+| `dco_coarse_monotonic`, `_steps_checked` | 0 wrong-sign steps; ≥ 10 | 0 of 10 at each corner (development runs `build/sim/dco-CORNER-a4`) | schematic, `dco` | met |
+| `dco_step_half_fine`, `_checked` (own) | 0.45–0.55, the pair farthest from one half; ≥ 8 pairs | 0.474 / 0.455 / 0.540 (0.474–0.508 / 0.455–0.505 / 0.501–0.540 over 10 / 12 / 9 pairs: carries, five codes about 812.5 MHz and about 500 MHz; development runs `build/sim/dco-CORNER-a4`; ss_cold's worst, pair 128, just after its 500 MHz cluster's 127 → 128 carry) | schematic, `dco` | met |
+| `dco_range_low_top` (own) | ≤ 500 MHz at ff, 1.89 V, −40 °C | 461.5 MHz (the slowest code in the whole analog top with every load of ckv; development run `build/sim/dco_top-ffc-a4`; 523.9 MHz on the 2.7 µm unit before) | schematic, `dco_top` | met |
+| `dco_startup` | ≤ 20 ns | 4.76 / 5.04 / 2.50 ns (the same runs) | schematic, `dco` | met |
 | `divider_loop_rate_errors`, `_checked` | 0; ≥ 44 periods | 0 of 48 at each corner, and in each of 5 mismatch samples at each corner; the p register static, its held outputs at the rails (lowest high 1.793 / 1.703 / 1.883 V, highest low 0.026 / 0.018 / 0.036 V; TSPC before: 1.04 / 0.93 / 1.05 and 0.12 / 0.04 / 0.68 V) | schematic, `divider_rates` (`signoff sim` runs rates_tt, rates_ss_cold, rates_ff_hot_mc and the _mc runs, mmd note) | met |
 | `dtc_step_extra_edges`, `_missing_edges`, `_runts` | 0 | 0 at each corner | extracted, `dtc` (code steps) | met |
 | `dtc_step_delay` | ≤ 5 ps | 1.47 / 1.65 / 0.98 ps | extracted, `dtc` (code steps) | met |
@@ -306,7 +307,7 @@ loaded by the BBPD and DZD from their schematics):
 
 | plot | what | made from |
 |---|---|---|
-| [`dco_tuning.png`](dco_tuning.png) | DCO frequency against coarse code at fine 0 and 255, three corners | schematic, the `dco` bench's band runs (development runs `build/sim/dco-CORNER-a3` of the DCO as committed), `doc/plot_dco.py` |
+| [`dco_tuning.png`](dco_tuning.png) | DCO frequency against coarse code at fine 0 and 255, three corners | schematic, the `dco` bench's band runs (development runs `build/sim/dco-CORNER-a4` of the DCO as committed), `doc/plot_dco.py` |
 | [`lock_transient.png`](lock_transient.png) | phase error, fine and coarse codes of the tt loop run, 80 cycles on transistors | the `loop` run at tt of the clean-clone CI run of eccff25 (DTC extracted, the rest schematic), `doc/plots.py` |
 | [`hop.png`](hop.png) | the 600 → 850 MHz hop | model, the `model` run at tt of the clean-clone CI run of eccff25 (DTC extracted), `doc/plot_hop.py` |
 | [`dtc_layout.png`](dtc_layout.png) | the drawn DTC | the GDS of 61b40c5 (`make layout`; the later changes to `layout/dtc.py` write the same Magic script, by their commit records), `doc/plot_layout.py` |

@@ -328,6 +328,14 @@ What the bank did to the loop (model on the model bench's records of attempt 1's
 | `loop_bandwidth` 0.98 MHz at ff_hot (row 1–5), 1.16 at ss_cold, the linear check −19.9 % at ss_cold. | The tracking step is set in fine LSBs (0.75): at the new K_T it was 0.31 / 0.71 ps at ff_hot / ss_cold against 0.74 / 1.05 before. | Tracking gains 1.5 LSB (β_trk 1 + 8/16) and α_trk 24, the register reset: the noisy model's gain trial on the same records read 1.99 / 1.67 MHz and 1.99 / 2.51 ps of jitter (1 LSB: 1.37 / 1.28 MHz; 2 LSB: 2.87 / 1.99 MHz). At tt (K_T ~36 fs) 1.5 LSB is 0.88 ps at the feedback edge (`tracking_step_ps`), where 0.83 was before. |
 | The logic bench's short-DTC case at tt (the DTC a quarter of its taps) was not flagged within its 2800 cycles on the parameter set from this DCO's `dco` bench figures (`tests/cases/logic_tt.json`), where it was on the set of the first three-node bank and on the cell before (RTL and model alike). | Integer-N acquisition hunted between coarse 215 and 216 for ~560 cycles (the fraction came on at cycle 860, against 483 and 396 on the other sets; model on the case's plant): the shipped acquisition step, 18 LSB, was set for 20 ps at the feedback edge at the old K_T (~69 fs) and is ~10 ps at this DCO's ~35 fs, against a coarse step that is now 128 fine LSBs. The case's flag is the 2048-cycle time-out after the fraction comes on, so it fell at cycle 2907. | Acquisition gains 31 LSB (the field's top; 17.6 ps at tt, the nearest to 20 ps, which needs 34) and α 496, the register reset and the model's default, as the loop bench's rules give at tt (its settling runs ran them already). On the case plants (model): the fraction on at 382–444 cycles in all nine cases, the short DTC flagged, hops settled in 14.94 / 14.88 / 16.42 µs (14.26 / 15.04 / 17.0 at 18 LSB); the logic bench on the RTL 9 of 9 (`tests/test_logic_bench.py`). |
 
+## The range at the ring's fastest crossing (own row `dco_range_low_top`)
+
+| symptom | cause | fix |
+|---|---|---|
+| At ff, 1.89 V, −40 °C (inside the stated supply and temperature) the slowest code, 511/255, ran at 523.9 MHz in the whole analog top with every load of ckv (`dco_top` development run on the 2.7 µm unit), so 500–524 MHz had no code there and the loop could not lock at N = 10.0–10.47; the DCO bench read 460.8 MHz at ff_hot. | At 1.89 V the ring runs faster cold than hot (13.7 % at the slowest code); the inversion that makes ss, 1.71 V, −40 °C the slow extreme holds at 1.71 V only. The DCO bench and the range rows run at tt, ss_cold and ff_hot alone. From its fastest code at ss, 1.71 V, −40 °C (1086.4 MHz) to its slowest at ff, 1.89 V, −40 °C the bank spanned 2.07 ×, where 500–1000 MHz at both needs at least 2.0. | The own row `dco_range_low_top` (ff_hot's transistors, supply and passives at −40 °C) and its bench `dco_top`; `make dco-crossings` runs both ends at every crossing (below). The DCO mended at its switched share: an off cell holds ~2–3 fF of drain, switch and resistor body whatever its MIM, so the unit sets the bank's ratio (held-code probes, DCO with the bench's loads: a 3.0 µm unit moved code 0/0 at ss_cold −0.9 % and 511/255 at ff, 1.89 V, −40 °C −16 %; narrowing the ring to n 21 / p 42 µm moved both alike, −7 and −8 %; halving the cell resistor's length sped code 0/0 by 14 % and left 511/255 alone, but halves the resistor that lets the ring start on 1.455 V). Coarse unit 2.9 µm (18.7 fF), the bank's node wire 147 fF for its wider pitch: 461.5 MHz there, fmax 1058.2 MHz at ss_cold (DCO note). |
+| The first cut (fine coupling 7.80 µm, scaled for a 15 % larger coarse step) read `dco_step_half_fine` 0.554 at ff_hot's 255 carry (0.516–0.554 over 5 pairs at ff_hot, 0.474–0.517 at ss_cold; `build/sim/dco-CORNER-v29a`). | The coarse step over the fine range moves with the corner (the 1 µm fine unit spreads more over the cap corners than the coarse unit), and the larger unit moved ff_hot's readings up ~0.013 against ss_cold's. | Coupling 7.87 µm: 0.474 / 0.455 / 0.540 (0.474–0.508 / 0.455–0.505 / 0.501–0.540 over 10 / 12 / 9 pairs, `build/sim/dco-CORNER-a4`). ss_cold's 0.455 is the pair just after its 500 MHz cluster's 127 → 128 carry; its neighbours read 0.463 and 0.469. Both ends of the row are within 0.010 of its limits. |
+| The first `make dco-crossings` stopped at its slowest codes: 21 rising edges where two 16-period means need 33 (tt, 1.71 V, 27 °C). | The study reused the row's 85 ns run, sized for 460 MHz; the slowest code runs at ~190 MHz at ss, 1.71 V. | The study's slowest-code run is 190 ns; the row's stays 85 ns (its one crossing). |
+
 ## The loop on a supply that moves (supply model)
 
 | symptom | cause | fix |

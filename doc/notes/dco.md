@@ -30,55 +30,56 @@ three measured bands by interpolation against the band's period. Own figures:
 | item | value |
 |---|---|
 | ring | 3 alike inverters, l = 0.15 um, n 23 / p 46 um; the ckv buffer (3/1.5 then 6/3 um) on n3 |
-| coarse unit (`dco_cunit`) | 2.7 x 2.7 um MIM (16.2 fF at tt) + nfet_01v8_lvt 1.1/0.15 (Ron ~0.72 kOhm, Ron*C ~12 ps) + its own drain resistor, res_xhigh_po 0.35 x 62 um (~450 kOhm, its body ~1 fF at the drain) + 0.5 fF drain wire |
+| coarse unit (`dco_cunit`) | 2.9 x 2.9 um MIM (18.7 fF at tt) + nfet_01v8_lvt 1.1/0.15 (Ron ~0.72 kOhm, Ron*C ~13.5 ps) + its own drain resistor, res_xhigh_po 0.35 x 62 um (~450 kOhm, its body ~1 fF at the drain) + 0.5 fF drain wire; an off cell holds ~2-3 fF whatever its MIM, so the unit sets the bank's switched share and with it the range |
 | coarse bank | bit j = 2^j units spread over n1, n2, n3 as evenly as the count allows (1/0/0, 0/1/1, 1/1/2, 3/3/2, 5/5/6, 11/11/10, 21/21/22, 43/43/42, 85/85/86), so each node moves by one cell at most at a carry; one instance a part with m=; gate driver 2^j unit inverters (`dco_inv`, 0.42/0.84 um) |
 | off-drain bias | per bit, a divider of two res_high_po from the bit's inverted control cb to vss (vdd/2 when off, 0 V and no current when on), each cell's resistor into it; ~108 kOhm a side for bits 0-4 (0.35 x 107.7 um), halved each bit above (bit 8 ~6.5 kOhm, 1.41 x 27.2 um): re-bias tau <= ~22 ns |
-| wire | 140 fF on each node (~170 cells at 3.54 um pitch, 0.2 fF/um, plus ~100 um between stages); n1's to vdd, n2's and n3's to vss |
+| wire | 147 fF on each node (~170 cells at 3.74 um pitch, 0.2 fF/um, plus ~100 um between stages); n1's to vdd, n2's and n3's to vss |
 | fine unit (`dco_funit`) | 1 x 1 um MIM (2.6 fF at tt) + one nfet_01v8_lvt 0.42/0.45 (the coarse switch scaled to the unit: Ron*C ~13 ps) |
-| fine bank | sub-nodes s1..s3, one a ring node, each coupled in by 7.45 x 7.45 um and held by eighteen 2.7 um MIMs (~290 fF); bits 0-2 (7 units) on s1, bit 3 1/4/3, bits 4-7 spread as the coarse bits (totals 88/84/83); s to vss through res_high_po 0.35 x 107.7 um; fine drains through res_xhigh_po 0.35 x 14.7 um (f5 7.35), f6 and f7 through res_high_po 0.35 x 26.2 / 12.5 um |
-| devices | 120 MOSFETs (6 ring, 4 buffer, 68 drivers, 24 coarse and 18 fine switches), 48 MIM, 63 poly-R (instance lines; 103, 27, 44 on the cell before) |
+| fine bank | sub-nodes s1..s3, one a ring node, each coupled in by 7.87 x 7.87 um and held by eighteen 2.7 um MIMs (~290 fF); bits 0-2 (7 units) on s1, bit 3 1/4/3, bits 4-7 spread as the coarse bits (totals 88/84/83); s to vss through res_high_po 0.35 x 107.7 um; fine drains through res_xhigh_po 0.35 x 14.7 um (f5 7.35), f6 and f7 through res_high_po 0.35 x 26.2 / 12.5 um |
+| devices | 120 MOSFETs (6 ring, 4 buffer, 68 drivers, 24 coarse and 18 fine switches), 48 MIM, 63 poly-R (instance lines) |
 
-## Measured (schematic, bench `dco`, `signoff sim signoff/sulvo.toml dco --corner C --out build/sim/dco-C-a3`)
-Development runs of the circuit and bench as committed (`FINE_BAND` 129 / 44 / 225, `CODE_500` 294 / 150 / 459 and
-`PERIOD_0_511` from the band runs of the same circuit).
+## Measured (schematic, bench `dco`, `signoff sim signoff/sulvo.toml dco --corner C --out build/sim/dco-C-a4`)
+Development runs of the circuit and bench as committed (`FINE_BAND` 109 / 36 / 191, `CODE_500` 251 / 128 / 391 and
+`PERIOD_0_511` from the band runs of a first cut whose fine coupling MIMs were 7.80 um, `build/sim/dco-C-v29a`: its
+periods lie within 2 ps of these).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| fmax_mhz (all 0) | 1512.8 | 1086.4 | 1894.2 |
-| fmin_mhz (all 1) | 333.2 | 216.8 | 460.8 |
-| band_overlap_min_pct (code) | 43.0 (479) | 41.1 (495) | 41.8 (479) |
-| coarse_step_max_pct (code) | 0.64 (4) | 0.74 (4) | 0.54 (4) |
-| measured coarse steps, ps (255 -> 256) | 4.02-5.02 (5.02) | 6.44-7.95 (7.95) | 2.79-3.40 (3.40) |
+| fmax_mhz (all 0) | 1473.6 | 1058.2 | 1845.4 |
+| fmin_mhz (all 1) | 294.2 | 191.8 | 406.2 |
+| band_overlap_min_pct (code) | 41.9 (479) | 39.7 (479) | 39.9 (479) |
+| coarse_step_max_pct (code) | 0.72 (4) | 0.83 (4) | 0.62 (8) |
+| measured coarse steps, ps (255 -> 256) | 4.63-5.89 (5.89) | 7.39-9.26 (9.26) | 3.20-4.02 (4.02) |
 | coarse_wrong_sign (of 10 measured) | 0 | 0 | 0 |
-| step_fine_ratio min-max (worst, code) | 0.471-0.536 (0.536, 255) | 0.472-0.515 (0.472, 148) | 0.510-0.540 (0.540, 255) |
-| pairs judged | 9 | 12 | 9 |
-| fine range at coarse 0 / 128 / 511, % | 1.30 / 0.75 / 0.31 | 1.53 / 0.81 / 0.30 | 1.06 / 0.67 / 0.29 |
-| kt_ps_min / max | 0.034 / 0.036 | 0.054 / 0.057 | 0.022 / 0.025 |
-| fine band code, f at fine 0 (MHz), fine_lsb_ppm | 129, 814.5, 29.1 | 44, 817.4, 45.1 | 225, 815.5, 20.0 |
-| fine_dnl_lsb (against the mean LSB) | 1.62 | 1.42 | 1.92 |
-| startup_ns code0 / mid / slowest | 0 / 1.24 / 4.10 | 0.45 / 0.70 / 4.23 | 0 / 0.62 / 2.07 |
-| power, mW, near 1 GHz | 10.67 at 1067 MHz | 7.41 at 978 MHz | 14.20 at 1091 MHz |
-| ckv rise / fall, ps; duty % | 67.6 / 48.8; 48.8 | 75.9 / 48.4; 47.5 | 66.5 / 52.2; 49.0 |
-| coarse_model_residue_ps | 0.31 | 0.50 | 0.19 |
-| ngspice CPU-s: bands / fine / 500 / start-up | 930 / 612 / 267 / 62 | 844 / 497 / 216 / 55 | 755 / 529 / 216 / 56 |
+| step_fine_ratio min-max (worst, code) | 0.474-0.508 (0.474, 107) | 0.455-0.505 (0.455, 128) | 0.501-0.540 (0.540, 255) |
+| pairs judged | 10 | 12 | 9 |
+| fine range at coarse 0 / 128 / 511, % | 1.49 / 0.82 / 0.31 | 1.75 / 0.87 / 0.30 | 1.22 / 0.73 / 0.30 |
+| kt_ps_min / max | 0.040 / 0.043 | 0.062 / 0.068 | 0.026 / 0.029 |
+| fine band code, f at fine 0 (MHz), fine_lsb_ppm | 109, 812.0, 34.0 | 36, 813.2, 52.8 | 191, 813.4, 23.4 |
+| fine_dnl_lsb (against the mean LSB) | 1.78 | 1.77 | 1.75 |
+| startup_ns code0 / mid / slowest | 0 / 1.27 / 4.76 | 0.48 / 0.72 / 5.04 | 0 / 0.63 / 2.50 |
+| power, mW, near 1 GHz | 10.69 at 1002 MHz | 7.42 at 1001 MHz | 14.21 at 1005 MHz |
+| ckv rise / fall, ps; duty % | 67.7 / 49.3; 48.8 | 76.3 / 48.4; 47.5 | 67.5 / 52.4; 49.0 |
+| coarse_model_residue_ps | 0.46 | 0.65 | 0.34 |
+| ngspice CPU-s: bands / fine / 500 / start-up | 744 / 421 / 225 / 48 | 781 / 474 / 235 / 38 | 731 / 440 / 190 / 40 |
 
-The CPU is of runs beside the loop and flow benches (load 5-9 on eight cores). A start-up of 0 means the ring already
-swung rail to rail at its steady period by the ramp's end. doc/dco_tuning.png (made by doc/plot_dco.py from these
-runs) plots f against coarse code at fine 0 and 255 and the overlap of each code with the next.
+The CPU is of the three corners' runs side by side, with one or two other ngspice runs (load 6-8 on eight cores).
+A start-up of 0 means the ring already swung rail to rail at its steady period by the ramp's end.
+doc/dco_tuning.png (made by doc/plot_dco.py from these runs) plots f against coarse code at fine 0 and 255 and the
+overlap of each code with the next.
 
 Coarse step over the fine range at each judged pair (`step_fine_ratio_c<k>`, the same runs):
 
 | pairs | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| carries in 500-1000 MHz | 127: 0.514, 255: 0.536 | 15: 0.482, 31: 0.488, 63: 0.495, 127: 0.515 | 255: 0.540 |
-| about 812.5 MHz | 128-130: 0.471-0.486 | 42-45: 0.475-0.485 | 223-226: 0.510-0.520 |
-| about 500 MHz | 292-295: 0.488-0.500 | 148-151: 0.472-0.488 | 457-460: 0.524-0.529 |
+| carries in 500-1000 MHz | 63: 0.486, 127: 0.508 | 7: 0.471, 15: 0.469, 31: 0.478, 63: 0.483, 127: 0.505 | 255: 0.540 |
+| about 812.5 MHz | 107-110: 0.474-0.479 | 34-37: 0.464-0.469 | 189-192: 0.501-0.515 |
+| about 500 MHz | 249-252: 0.480-0.486 | 126-129: 0.455-0.505 (128: 0.455, the pair after the cluster's 127 -> 128 carry) | 389-392: 0.515-0.527 |
 
 A carry (coarse one code, the integral 128 fine LSBs back) leaves the frequency at (ratio - 128/255) of the fine
-range from where it was: -0.031 to +0.038 of it over the judged pairs, at most ~10 fine LSBs (0.027 / 0.034 / 0.019 %
-at tt / ss_cold / ff_hot). The carries read 0.02-0.05 above the codes about them.
-Before (the cell of 1961ed1, its CI run): 0.12-0.33 / 0.29-0.45 / 0.03-0.24 over 11 / 12 / 10 pairs, 255 -> 256
-0.123 at tt.
+range from where it was: -0.047 to +0.038 of it over the judged pairs, at most ~12 fine LSBs. The carries read
+0.02-0.04 above the codes about them. At ss_cold the lowest pair, 128, follows the cluster's own 127 -> 128 carry
+(bits 0-6 off, a 60 ns wait), 0.008-0.014 below the cluster's 126 and 129: 0.005 from the row's 0.45.
 
 ## Symptom / cause / fix
 - Ring at l = 0.3 um ran at 670 MHz with ~60 fF a node. / Gate load and drive of long devices. /
@@ -167,27 +168,39 @@ Before (the cell of 1961ed1, its CI run): 0.12-0.33 / 0.29-0.45 / 0.03-0.24 over
   cells' resistor loss against the stages' small-signal gain near the switching point. / 450 kOhm cell resistors
   (l 62 um) and stages n 23 / p 46 um: it started there (a development run before the circuit was rebuilt). Tried and dropped: 570 kOhm took fmax at ss_cold to 991 MHz
   (below the row); n 26 / p 52 took fmin at ff_hot to 518 MHz (above it); l = 0.18 stages did not start.
+- The slowest code ran at 523.9 MHz at ff, 1.89 V, -40 C in the whole top (row `dco_range_low_top`, 500 at most;
+  460.8 at ff_hot), so 500-524 MHz had no code there. / At 1.89 V the ring runs faster cold than hot (13.7 % at the
+  slowest code): its fast extreme is that crossing, not ff_hot, and from its fastest code at ss, 1.71 V, -40 C to
+  its slowest there the bank spanned 2.07 x, where both ends need 2.0 with margin. An off cell holds ~2-3 fF of
+  drain, switch and resistor body whatever its MIM (a 3.0 um unit moved code 0/0 at ss_cold -0.9 % and 511/255 at
+  ff, 1.89 V, -40 C -16 %; narrowing the ring moved both ends alike, -7 and -8 % at n 21 / p 42). / Coarse unit
+  2.9 um (18.7 fF), the fine coupling MIMs 7.87 um so that each coarse step stays half the fine range, the node wire
+  147 fF for the wider bank: 461.5 MHz there (`dco_top`), fmax 1058.2 MHz at ss_cold. A first cut with 7.80 um
+  coupling read 0.554 at ff_hot's 255 carry (`build/sim/dco-C-v29a`); 7.87 um reads 0.455-0.540 over the corners.
 ## Open
 - The DCO is not yet on `vdd_dco` in the benches. The ring starts at code 0 on 1.455 V at ss_cold (the regulator's
-  low limit; first rise 7.6 ns after the 5 ns ramp), but on its rail it misses the range there: code 0/0 runs at
-  681 / 756 / 829 MHz on 1.455 / 1.50 / 1.545 V at ss_cold (1085 on the corner's 1.71 V), 1054 MHz at tt and 1366
-  at ff_hot on 1.50 V (the bench's start-up deck with vdd_dco changed, development runs by hand). The ring on
-  its rail needs about a third more speed at ss_cold: `dco_range_high_margin`, pending.
-- Fine carries step up to 1.9 local LSB (`fine_dnl_lsb` 1.62 / 1.42 / 1.92): each fine part has one drain resistor,
+  low limit; first ckv rise at 7.7 ns, the 5 ns ramp from 0), but on its rail it misses the range there: code 0/0
+  runs at 664 / 736 / 808 MHz on 1.455 / 1.50 / 1.545 V at ss_cold (1058 on the corner's 1.71 V), 1028 MHz at tt
+  and 1332 at ff_hot on 1.50 V (a held-code deck of the DCO with the DCO bench's loads, the codes as DC levels,
+  vdd_dco changed; development runs by hand, not kept; the cell before read 756 MHz on 1.50 V at ss_cold this way,
+  as the bench's start-up deck had given). The ring on its rail needs about 36 % more speed at ss_cold:
+  `dco_range_high_margin`, pending.
+- Fine carries step up to 1.8 local LSB (`fine_dnl_lsb` 1.78 / 1.77 / 1.75): each fine part has one drain resistor,
   so a single unit sits on ~108 kOhm and its drain is partly grounded at the ring frequency. No row; a per-unit fine
   resistor (with its body capacitance) or thermometer fine MSBs would cure it.
 - Fine gain falls across the fine code (the switched units are not small beside the fixed MIMs on s).
 - The coarse drains' re-bias after a bit turns off (tau <= ~22 ns) is a frequency transient the loop rides.
-- Fine code 0 reads 0.14 / 0.47 / 0.04 ps apart before and after the fine sweep (`period_repeat_ps`).
+- Fine code 0 reads 0.21 / 0.56 / 0.07 ps apart before and after the fine sweep (`period_repeat_ps`).
 - The cell resistors (res_xhigh_po) have no thermal noise in ngspice's `.noise`, so their noise through the off
   cells is not in the phase-noise estimate (not run).
-- Power near 1 GHz is 10.7 mW at tt (7.8 on the cell before), 14.2 at ff_hot; the specification's power row is at tt.
+- Power near 1 GHz is 10.7 mW at tt, 14.2 at ff_hot; the specification's power row is at tt.
 
 ## Bench cost (CPU)
 
-The DCO decks of this cell cost about 1.03 x the cell before on the same held-code deck side by side (above); the
-bench simulates more than before the coarse-step row (the band run 645 ns against 523, the fine run 394 against 263,
-and the 500 MHz deck 222 ns). The paragraphs below are of the cell before.
+The 2.9 um unit adds no device or node; its decks were not timed side by side with the 2.7 um cell's. The 2.7 um
+cell's decks cost about 1.03 x the cell before it on the same held-code deck side by side (above); the bench
+simulates more than before the coarse-step row (the band run 645 ns against 523, the fine run 394 against 263, and
+the 500 MHz deck 222 ns). The paragraphs below are of the cell before.
 
 The band run is 523 ns at tt, 411 ns of it waits: 65 ns from power-up and 30-60 ns at each carry of bits 3 to 8,
 where the bits that turn off must re-bias their drains. Tried and left out (run `build/sim/dco-tt-a` of commit
