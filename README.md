@@ -23,29 +23,30 @@ ref 50 MHz ─ refbuf ─ ckref ─┬─────────────►
 
 ## Key figures
 
-From the clean-clone CI run of 306c761 ([CI runs](doc/notes/ci.md): the DCO whose coarse step is half its fine range, with the logic and gains that go with it; every figure equal to the run of 8f73907's), tt / ss_cold / ff_hot, in the shipped state
+From the clean-clone CI run of d0106fe ([CI runs](doc/notes/ci.md): the DCO on its 2.9 µm coarse unit, whose slowest code stays under 500 MHz at ff, 1.89 V, −40 °C), tt / ss_cold / ff_hot, in the shipped state
 (the registers' reset values). View: *schematic* = transistor netlists with estimated wire loads; *extracted* = the
 drawn DTC from its layout with the other blocks' schematics; *model* = the sampled loop model on that corner's block
 simulations; *RTL* = the logic in Icarus. Every row, with its conditions: [datasheet, Figures](doc/datasheet.md#figures).
 
 | row | limit | figure | view, bench | state |
 |---|---|---|---|---|
-| `dco_range_low`, `_high` | 100–500 MHz; ≥ 1000 MHz | 333.2 / 216.8 / 460.8; 1512.8 / 1086.4 / 1894.2 MHz | schematic, `dco` | met |
-| `dco_band_overlap` | ≥ 30 % | 43.0 / 41.1 / 41.8 % (the bank model's bow a quartic) | schematic, `dco` | met |
-| `dco_step_half_fine` (own) | coarse step 0.45–0.55 of the fine range | 0.536 / 0.472 / 0.540, the pair farthest from one half (0.471–0.540 over 9 / 12 / 9 pairs in 500–1000 MHz) | schematic, `dco` | met |
+| `dco_range_low`, `_high` | 100–500 MHz; ≥ 1000 MHz | 294.2 / 191.8 / 406.2; 1473.6 / 1058.2 / 1845.3 MHz | schematic, `dco` | met |
+| `dco_range_low_top` (own) | ≤ 500 MHz at ff, 1.89 V, −40 °C, the ring's fastest crossing | 461.5 MHz (the slowest code in the whole analog top; every crossing of 1.71–1.89 V and −40–125 °C in the DCO note) | schematic, `dco_top` | met |
+| `dco_band_overlap` | ≥ 30 % | 41.9 / 39.7 / 39.9 % (the bank model's bow a quartic) | schematic, `dco` | met |
+| `dco_step_half_fine` (own) | coarse step 0.45–0.55 of the fine range | 0.474 / 0.455 / 0.540, the pair farthest from one half (0.455–0.540 over 10 / 12 / 9 pairs in 500–1000 MHz) | schematic, `dco` | met |
 | `divider_moduli` | 0 errors, 24 moduli | 0 at each corner | extracted, `divider` | met |
 | `postdiv_ratios` | 0 errors, 4 ratios | 0 at each corner | schematic, `postdiv` | met |
 | `dtc_range` | ≥ 2.0 ns | 3.496 / 5.461 / 2.477 ns | extracted, `dtc` | met |
 | `duty_cycle` | 48–52 % | 49.74–51.09 % (40 % and 60 % in, 10 mismatch samples, at the three sign-off corners; at ff, 1.89 V, −40 °C the 60 % input fails, while an earlier ring's own ckv was corrected there; not rerun on this one) | schematic, `dcc` | met |
-| `power` | ≤ 35 mW, tt | 13.01 mW at 1000 MHz (analog blocks and output buffer) | extracted, `power` | met |
+| `power` | ≤ 35 mW, tt | 13.03 mW at 1000 MHz (analog blocks and output buffer) | extracted, `power` | met |
 | `lock_*` | locked | locked at every corner (80 / 18 / 18 cycles on transistors) | extracted, `loop` | met |
-| `lock_frequency` | ±100 ppm | −16.1 / −14.0 / −5.8 ppm | extracted, `loop` | met |
-| `model_agreement` | ≤ 20 % | 11.8 / 2.9 / 3.3 % | model against `loop` | met |
-| `hop_settling`, `cold_start` | ≤ 30 µs; ≤ 100 µs | 11.98 / 12.46 / 19.06 µs; 13.21 / 11.79 / 13.21 µs | model, `model` | met |
-| `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | 3.51 / 1.58 / 1.79 MHz; 1.97 ps at tt (estimates) | model on simulated noise, `model` | met |
-| `fractional_spur`, `dtc_gain_error` | ≤ −35 dBc; ≤ 1 % | −48.4 / −43.3 / −47.3 dBc; 0.000 / 0.120 / 0.014 % | model, `spur` | met |
+| `lock_frequency` | ±100 ppm | −12.6 / −8.8 / −8.2 ppm | extracted, `loop` | met |
+| `model_agreement` | ≤ 20 % | 12.1 / 2.5 / 18.7 % | model against `loop` | met |
+| `hop_settling`, `cold_start` | ≤ 30 µs; ≤ 100 µs | 11.68 / 8.26 / 16.52 µs; 12.39 / 11.17 / 14.73 µs | model, `model` | met |
+| `loop_bandwidth`, `jitter` | 1–5 MHz; ≤ 12 ps | 4.46 / 1.85 / 2.29 MHz; 2.02 ps at tt (estimates) | model on simulated noise, `model` | met |
+| `fractional_spur`, `dtc_gain_error` | ≤ −35 dBc; ≤ 1 % | −46.7 / −40.9 / −45.5 dBc; 0.009 / 0.094 / 0.010 % | model, `spur` | met |
 | `logic_bench`, `logic_reset` | 0 failures; 0 unknown | 0 in 9 cases; 0 of 73 bits | RTL, `logic`, `reset` | met |
-| `logic_routed`, `_slack_*`, `logic_power` | 0 violations; ≥ 0 ns; ≤ 4 mW | 0 (9 641 cells); +0.199 / +0.098 ns slow / fast; 3.35 mW in tracking | routed layout, `flow` | met |
+| `logic_routed`, `_slack_*`, `logic_power` | 0 violations; ≥ 0 ns; ≤ 4 mW | 0 (9 641 cells); +0.199 / +0.098 ns slow / fast; 3.31 mW in tracking | routed layout, `flow` | met |
 | `ldo_*` (own: the DCO's regulator and reference) | rejection ≤ −50 / −50 / −40 dB at 0.1 / 1 / 10 MHz; noise ≤ 50 µV; ≤ 1 mW | 10 MHz −34.4 / −32.5 / −35.6 dB; the other seven rows met | schematic, `ldo` (not yet in the top) | 10 MHz not met (pending) |
 | `supply_*`, `dco_range_high_margin` | | | | not built (pending) |
 
@@ -63,9 +64,9 @@ extracted, ~10 s).
 ## Run
 
 ```
-make test       # the unit tests, as .ci/run runs them (575 passed, 3 listed misses, in 259 s in the CI run of 306c761)
-make signoff    # both sign-offs, one after the other (in that run `sulvo` took 130.9 min, `sulvo_dtc` 63.5 beside it, on a machine 2.6 times slower than at ca8626f on an identical deck)
-bash .ci/run    # all CI does: install, build, make test, both sign-offs side by side (136 min in that run, 8 cores: over the 120-minute limit on that machine; CI note)
+make test       # the unit tests, as .ci/run runs them (588 passed, 3 listed misses, in 245 s in the CI run of d0106fe)
+make signoff    # both sign-offs, one after the other (in that run `sulvo` took 107.3 min, `sulvo_dtc` 48.7 beside it)
+bash .ci/run    # all CI does: install, build, make test, both sign-offs side by side (111.8 min in that run, 8 cores; an identical deck took 21 % less CPU than on 24 December, when CI took 136 min: CI note)
 ```
 
 One bench at one corner while working: `make dco CORNER=ss_cold` (`signoff sim` into `build/sim/dco-ss_cold`);
@@ -78,7 +79,7 @@ The project needs the `signoff` command (on the project's machines; `signoff hel
 benches of `signoff/sulvo.toml` (the IP) and `signoff/sulvo_dtc.toml` (the drawn DTC) at every corner and holds each
 figure to the locked rows (`signoff/*.limits.toml`). Its last line is the verdict: only **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means every failure is a row of `signoff/pending`, each with its reason; SIGNOFF FAIL, any other.
-Today (CI run of 306c761) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
+Today (CI run of d0106fe) `sulvo` ends **SIGNOFF OPEN**, its open rows in `signoff/pending` (the five supply rows,
 not built, and the regulator's 10 MHz rejection, not met after three attempts), and `sulvo_dtc` ends SIGNOFF PASS;
 every fault is caught (three of the IP's, two of the drawn DTC's).
 

@@ -101,8 +101,8 @@ measured presets, as a characterised part would, and the LMS learns the rest.
 
 | register | shipped value | why |
 |---|---|---|
-| `alpha_acq`, `beta_acq` | 496, 31 LSB | the field's top: 17.6 ps at the feedback edge at tt (27.9 / 11.7 ps at ss_cold / ff_hot, K_T ~35 / ~55 / ~23 fs), the nearest to the rule's 20 ps (34 LSB) at the fine gain of the DCO whose coarse step is half its fine range; at 18 LSB (10 ps) integer-N acquisition hunted between two coarse codes and the logic bench's short-DTC case at tt (its time-out 2048 cycles after the fraction) was not flagged within its 2800 cycles (design notes) |
-| `beta_trk` + `beta_trk_frac`/16, `alpha_trk` | 1.5 LSB, 24 | the DCO's fine gain is two coarse steps over 255 codes (K_T ~35 / ~55 / ~23 fs at tt / ss_cold / ff_hot): 1.5 LSB is 0.88 ps at the feedback edge at tt; 0.75 LSB read 0.98 / 1.16 MHz at ff_hot / ss_cold in the noisy model of this bank's first version, under the 1–5 MHz row; 1.5 LSB reads 3.51 / 1.58 / 1.79 MHz (CI run of 8f73907; design notes); a finer step slews under the DCO's own timing step, a coarser one widens the loop |
+| `alpha_acq`, `beta_acq` | 496, 31 LSB | the field's top, set when the fine gain was ~35 fs at tt (17.6 ps, the nearest to the rule's 20 ps); on this DCO (K_T ~42 / ~65 / ~29 fs at tt / ss_cold / ff_hot) 21.4 ps at the feedback edge at tt (32.7 / 14.5 ps at ss_cold / ff_hot), where 29 LSB would be the rule's 20 ps; at 18 LSB (10 ps then) integer-N acquisition hunted between two coarse codes and the logic bench's short-DTC case at tt (its time-out 2048 cycles after the fraction) was not flagged within its 2800 cycles (design notes) |
+| `beta_trk` + `beta_trk_frac`/16, `alpha_trk` | 1.5 LSB, 24 | the DCO's fine gain is two coarse steps over 255 codes (K_T ~42 / ~65 / ~29 fs at tt / ss_cold / ff_hot): 1.5 LSB is 1.03 ps at the feedback edge at tt; 0.75 LSB read 0.98 / 1.16 MHz at ff_hot / ss_cold in the noisy model of this bank's first version, under the 1–5 MHz row; 1.5 LSB reads 4.46 / 1.85 / 2.29 MHz (CI run of d0106fe; design notes); a finer step slews under the DCO's own timing step, a coarser one widens the loop |
 | `gear_cycles` | 64 | the lock flag's count: tracking gains only once inside the window |
 | `lambda` | 380.5 ps at 812.5 MHz | τ_dz at tt; 0.79 / 1.24 of τ_dz at ss_cold / ff_hot |
 | `mu_g`, `lms_hp` | 7, 3 | the gain LMS sign-data on the high-passed residue, its step over the weights' so that the scale settles first; the low-pass at 2^−3 (2^−2 before) takes the fine bank's bow out of the 1/64 channel's spur (a tt mismatch sample −42.8 → −45.4 dBc with the leak off, model; design notes); the logic steps it at μ_g + 1 for the first 1024 cycles with the fraction on (cold start: the gain register within −0.20 / +0.20 / +0.92 % of the period in 1500 cycles from a 20 % preset error, −0.24 / −0.40 / +0.46 % before the leak of the stages in use, model on the logic bench's parameter sets; the realised gain at ff_hot +0.031 %, `make model-calibration`) |
@@ -162,7 +162,7 @@ a 5 ns supply ramp and the corrector's filter nodes start near vdd/2 from the ra
 | rail | from | feeds | current |
 |---|---|---|---|
 | `vdd` | the SoC, 1.8 V ± 5 % | every block of `sulvo_analog` today, the logic, the reference and the regulator | analog blocks 13.01 mW at 1000 MHz, tt (`power`) |
-| `vdd_dco` | the regulator `ldo` (1.25 × `vref`, 1.50 V) | the DCO's ring and banks, once the redesigned DCO is in the top (not yet: `circuits/sulvo_analog.spice` still feeds the DCO from `vdd`) | the ring's 3.19–3.52 / 2.44–2.71 / 3.92–4.34 mA at tt / ss_cold / ff_hot on 1.50 V (511/255, 0/0; `ldo` development runs `build/sim/ldo-CORNER-a3`); the ring starts at code 0 on 1.455 V at ss_cold (first ckv rise at 7.7 ns, the 5 ns ramp from 0). On 1.50 V its code 0/0 runs at 1028 / 736 / 1332 MHz at tt / ss_cold / ff_hot (664 on 1.455 V, 808 on 1.545 V at ss_cold; 1058 on 1.71 V): this ring on its rail misses 1000 MHz at ss_cold, hence the redesign (schematic, a held-code deck of the DCO with the DCO bench's loads and vdd_dco changed, development runs by hand) |
+| `vdd_dco` | the regulator `ldo` (1.25 × `vref`, 1.50 V) | the DCO's ring and banks, once the redesigned DCO is in the top (not yet: `circuits/sulvo_analog.spice` still feeds the DCO from `vdd`) | the ring's 3.19–3.52 / 2.44–2.71 / 3.92–4.34 mA at tt / ss_cold / ff_hot on 1.50 V (511/255, 0/0; `ldo` bench, CI run of d0106fe); the ring starts at code 0 on 1.455 V at ss_cold (first ckv rise at 7.7 ns, the 5 ns ramp from 0). On 1.50 V its code 0/0 runs at 1028 / 736 / 1332 MHz at tt / ss_cold / ff_hot (664 on 1.455 V, 808 on 1.545 V at ss_cold; 1058 on 1.71 V): this ring on its rail misses 1000 MHz at ss_cold, hence the redesign (schematic, a held-code deck of the DCO with the DCO bench's loads and vdd_dco changed, development runs by hand) |
 
 The reference `vref` (`circuits/vref.spice`: a bandgap on the kit's pnp, 1.20 V, its output through a 16 MΩ /
 10 pF filter whose resistor is shorted while it starts) and the regulator `ldo` (`circuits/ldo.spice`: a
@@ -211,30 +211,30 @@ marked.
 
 In the shipped state (the register reset of `rtl/regs.sv`: acquisition step 31 LSB, tracking step 1.5 LSB through the
 fine code's ΔΣ, μ_g 7 (μ_g + 1 for the first 1024 cycles with the fraction on), μ_w 2 with the weights' leak, every
-LMS on), from the **clean-clone CI run of 8f73907** (`doc/notes/ci.md`; the DCO whose coarse step is half its fine
-range); these rows supersede the same rows in the table below, which keeps the figures from before the shipped state:
+LMS on), from the **clean-clone CI run of d0106fe** (`doc/notes/ci.md`; the DCO on its 2.9 µm coarse unit); these rows supersede the same rows in the table
+below, which keeps the figures from before the shipped state:
 
 | row | limit | tt / ss_cold / ff_hot | view, bench | state |
 |---|---|---|---|---|
-| `hop_settling` | ≤ 30 µs | 11.98 / 12.46 / 19.06 µs (a cold start at 600 MHz, then the hop) | model, `model` | met |
-| `cold_start` | ≤ 100 µs | 13.21 / 11.79 / 13.21 µs (gain presets 0.7, 1.0, 1.3) | model, `model` | met |
-| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 3.51 / 1.58 / 1.79 MHz (estimates; noise part from a preset start, its DCO one band; own 1.5–3 missed at tt) | model on simulated noise, `model` | met |
-| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 1.97 / 2.63 / 2.35 ps (estimates) | model on simulated noise, `model` | met |
-| `model_linear_check` | ±20 % | −5.6 / −13.9 / −6.3 % | model, `model` | met |
-| `fractional_spur` | ≤ −35 dBc (own −45) | −48.4 / −43.3 / −47.3 dBc (read after 32 768 settling cycles, from a preset start) | model, `spur` | met (own −45 missed at ss_cold) |
-| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.000 / 0.120 / 0.014 % | model, `spur` | met |
-| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −51.9, −48.7, −49.7, −44.2, −46.8 dBc; 0.006, 0.003, 0.027, 0.002, 0.002 % | model, `spur` | met (own −45 missed in sample 4) |
-| `lock_*`, `lock_frequency`, `frequency_aid_acts` | locked; ±100 ppm; ≥ 1 | locked at every corner (80 / 18 / 18 transistor cycles), −16.1 / −14.0 / −5.8 ppm, 2 / 2 / 2 aid actions | extracted, `loop` (tt: the output path replaced by its measured load, a 9.2 fF kit MIM on ckv; corners: the stand-in's settling, then transistors with the whole top) | met |
-| `model_agreement` | ≤ 20 % | 11.8 / 2.9 / 3.3 % (tt on the run without the output path; the figure moves with single bang-bang decisions: ±1 ps of the BBPD zero gave 12.9–33.3 % on an earlier run, design notes) | model against `loop` | met |
-| `power` | ≤ 35 mW at tt | 13.01 mW at 998.6 MHz, coarse 77 (analog blocks and outbuf); the logic beside it 3.35 mW (`logic_power`) | extracted, `power` | met |
+| `hop_settling` | ≤ 30 µs | 11.68 / 8.26 / 16.52 µs (a cold start at 600 MHz, then the hop) | model, `model` | met |
+| `cold_start` | ≤ 100 µs | 12.39 / 11.17 / 14.73 µs (gain presets 0.7, 1.0, 1.3) | model, `model` | met |
+| `loop_bandwidth` | 1–5 MHz (own 1.5–3) | 4.46 / 1.85 / 2.29 MHz (estimates; noise part from a preset start, its DCO one band; own 1.5–3 missed at tt) | model on simulated noise, `model` | met |
+| `jitter` | ≤ 12 ps (own ≤ 3 at tt) | 2.02 / 2.71 / 1.86 ps (estimates) | model on simulated noise, `model` | met |
+| `model_linear_check` | ±20 % | −2.0 / −12.6 / +3.5 % | model, `model` | met |
+| `fractional_spur` | ≤ −35 dBc (own −45) | −46.7 / −40.9 / −45.5 dBc (read after 32 768 settling cycles, from a preset start) | model, `spur` | met (own −45 missed at ss_cold) |
+| `dtc_gain_error` | ≤ 1 % (own 0.5) | 0.009 / 0.094 / 0.010 % | model, `spur` | met |
+| `fractional_spur_mismatch`, `dtc_gain_error_mismatch` | ≤ −35 dBc, ≤ 1 %, 5 samples at tt | −48.2, −46.5, −46.3, −41.6, −44.8 dBc; 0.001, 0.003, 0.019, 0.003, 0.010 % | model, `spur` | met (own −45 missed in samples 4 and 5) |
+| `lock_*`, `lock_frequency`, `frequency_aid_acts` | locked; ±100 ppm; ≥ 1 | locked at every corner (80 / 18 / 18 transistor cycles), −12.6 / −8.8 / −8.2 ppm, 2 / 2 / 2 aid actions | extracted, `loop` (tt: the output path replaced by its measured load, a 9.2 fF kit MIM on ckv; corners: the stand-in's settling, then transistors with the whole top) | met |
+| `model_agreement` | ≤ 20 % | 12.1 / 2.5 / 18.7 % (tt on the run without the output path; ff_hot 1.3 % from the row; the figure moves with single bang-bang decisions: ±1 ps of the BBPD zero gave 12.9–33.3 % on an earlier run, design notes) | model against `loop` | met |
+| `power` | ≤ 35 mW at tt | 13.03 mW at 999.1 MHz, coarse 63 (analog blocks and outbuf); the logic beside it 3.31 mW (`logic_power`) | extracted, `power` | met |
 | `duty_cycle` | 48–52 %, 10 mismatch samples | 40 % in: 49.89–50.37 / 50.81–51.03 / 49.74–50.20 %; 60 % in: 50.12–50.40 / 50.85–51.09 / 50.15–50.53 % (60 runs; every case but ss_cold at 40 % in from a known-good charge on the integrator, ss_cold at 40 % from the power-up preset); at the three sign-off corners only: at ff, 1.89 V, −40 °C (inside the stated supply and temperature) a 1000 MHz input of 60 % duty through a transistor driver, clk_out at ÷1 into 200 fF, fails, the corrector's control at the low end of its range, while the 40 % input and the DCO's own ckv are corrected there | schematic, `dcc` | met |
 | `dcc_divided_duty_min`, `_max`, `dcc_return_duty` (own) | 45–55 %; 48–52 % | min 49.80 / 48.31 / 49.05 %, max 50.66 / 49.96 / 50.65 %; return 50.29 / 51.01 / 50.53 % (each case from its settled charge) | schematic, `dcc` (divided ratios) | met |
 | `dcc_divided_ratio_errors`, `_checked`, `dcc_divided_vctl_excursion` (own) | 0, ≥ 1500; reported | 0 of 1530 / 1530 / 1529; 1.5 / 2.6 / 2.7 mV | schematic, `dcc` (divided ratios) | met; reported |
 | `dtc_step_delay`, `dtc_step_margin` (own) | ≤ 5 ps; ≥ 1 ns | 1.52 / 1.97 / 1.71 ps; 2.065 / 1.019 / 2.584 ns (ckref rising with ckdiv's move before each ckv edge, nearer lock than before: ss_cold's margin 6.3 ps less) | extracted, `dtc` (code steps) | met |
-| `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 16.4 µs, the fractional 23.5 µs) | RTL, `logic` | met |
+| `logic_bench` | 0 failures | 0 failures in 9 cases (hops: worst integer 15.1 µs, the fractional 27.6 µs) | RTL, `logic` | met |
 | `logic_reset` | 0 unknown | 0 of 73 (the clock-stopped run too) | RTL, `reset` | met |
-| `tracking_transistors`, `tracking_inside`, `tracking_aid_idle`, `tracking_count` (own, tt) | ≥ 32 cycles; 0 outside; 0 actions; 0 errors | 32 cycles at the tracking gains (bb_filter's arithmetic replayed on the run's fine codes), all 32 inside the ±386.4 ps window, 0 aid actions, 0 ckv count errors in 34 divider cycles; residual 3.07 ps RMS about −17.64 ps | extracted, `loop` tracking run | met |
-| `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | −0.40 ps (the model's DCO at the presets from the mean of the settled open-loop periods; the BBPD's zero of its own for the DTC code (8, 33), 1.55 ps below the pooled one, 1 decision off) | model against `loop` tracking run | met |
+| `tracking_transistors`, `tracking_inside`, `tracking_aid_idle`, `tracking_count` (own, tt) | ≥ 32 cycles; 0 outside; 0 actions; 0 errors | 32 cycles at the tracking gains (bb_filter's arithmetic replayed on the run's fine codes), all 32 inside the ±386.4 ps window, 0 aid actions, 0 ckv count errors in 34 divider cycles; residual 3.85 ps RMS about −18.09 ps | extracted, `loop` tracking run | met |
+| `tracking_residual_agreement` (own, tt) | model − transistor residual RMS within ±1 ps | −0.17 ps (the model's DCO at the presets from the mean of the settled open-loop periods; the BBPD's zero of its own for one DTC code, 1.63 ps from the pooled one, no decision off) | model against `loop` tracking run | met |
 
 Specification rows (`signoff/sulvo.limits.toml`):
 
@@ -269,7 +269,7 @@ Specification rows (`signoff/sulvo.limits.toml`):
 | `logic_short_dtc`, `logic_hop` | flagged; settled | 1; 1 | RTL around the model, `logic` | met |
 | `logic_reset`, `_checked` | 0 unknown; ≥ 24 bits | 0 of 73 | RTL, `reset` | met |
 | `logic_routed`, `_cells`, `logic_slack_slow`, `_fast` | 0 violations; ≥ 200 cells; slack ≥ 0 | 0 violations (detailed route 4 022 → 0 in six passes, two antenna rounds of 22 and 1 diodes routed on the first route's access points), 9 641 cells (43.3 % of a 219 941 µm² core); sign-off STA on the routed database and its SPEF, each Liberty alone, 5 % derate: slow +0.199 setup / +0.317 ns hold, fast +2.616 / +0.098 ns; the flow's nominal extraction, not max and min RC | routed layout, `flow` (CI run of 8f73907, [flow note](notes/flow.md)) | met |
-| `logic_power` | ≤ 4 mW at tt (own target 3) | 3.35 mW at tt, 50 MHz, with the activity of the logic in tracking at 812.5 MHz (a VCD of the flow's gate netlist closed around the model's blocks, checked cycle by cycle against the RTL; 96.4 % of the routed pins annotated); 4.91 mW with every net toggling 10 % a cycle | routed layout and its SPEF, `flow` (CI run of 8f73907) | met (own 3 mW missed) |
+| `logic_power` | ≤ 4 mW at tt (own target 3) | 3.31 mW at tt, 50 MHz, with the activity of the logic in tracking at 812.5 MHz (a VCD of the flow's gate netlist closed around the model's blocks, checked cycle by cycle against the RTL; 96.4 % of the routed pins annotated); 4.91 mW with every net toggling 10 % a cycle | routed layout and its SPEF, `flow` (CI run of d0106fe; the activity from the model of this DCO) | met (own 3 mW missed) |
 
 The project's own rows (`signoff/sulvo.toml`):
 
@@ -331,8 +331,8 @@ Not on that list, for the integrator:
   acts at most once in five cycles, and the hops take 1.5-1.7 times as long as before (logic bench). Routed (the
   `flow` bench in CI), the logic closes at 50 MHz with +0.199 ns setup and +0.317 ns hold at the slow corner,
   +0.098 ns hold at the fast one (5 % derate, the flow's nominal extraction, not max and min RC); 9 641 cells,
-  22 gated clocks (the kit's sky130_fd_sc_hd__dlclkp), 3.35 mW in tracking. The flow bench took 58.6 of its 60
-  minutes in that CI run (CI note). The outputs leave unbuffered,
+  22 gated clocks (the kit's sky130_fd_sc_hd__dlclkp), 3.31 mW in tracking. The flow bench took 34.3 of its 60
+  minutes in the CI run of d0106fe (CI note). The outputs leave unbuffered,
   each from its own flop or gate, timed into 0.01 pF (`flow/sulvo_top.sdc`): a longer wire at the integration needs a buffer.
 - Reset: the loop logic needs four edges in reset with its settings known (the loop restart gives four, the
   pin six through reset_sync, the registers' own edge among them); the first two

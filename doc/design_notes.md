@@ -336,6 +336,18 @@ What the bank did to the loop (model on the model bench's records of attempt 1's
 | The first cut (fine coupling 7.80 µm, scaled for a 15 % larger coarse step) read `dco_step_half_fine` 0.554 at ff_hot's 255 carry (0.516–0.554 over 5 pairs at ff_hot, 0.474–0.517 at ss_cold; `build/sim/dco-CORNER-v29a`). | The coarse step over the fine range moves with the corner (the 1 µm fine unit spreads more over the cap corners than the coarse unit), and the larger unit moved ff_hot's readings up ~0.013 against ss_cold's. | Coupling 7.87 µm: 0.474 / 0.455 / 0.540 (0.474–0.508 / 0.455–0.505 / 0.501–0.540 over 10 / 12 / 9 pairs, `build/sim/dco-CORNER-a4`). ss_cold's 0.455 is the pair just after its 500 MHz cluster's 127 → 128 carry; its neighbours read 0.463 and 0.469. Both ends of the row are within 0.010 of its limits. |
 | The first `make dco-crossings` stopped at its slowest codes: 21 rising edges where two 16-period means need 33 (tt, 1.71 V, 27 °C). | The study reused the row's 85 ns run, sized for 460 MHz; the slowest code runs at ~190 MHz at ss, 1.71 V. | The study's slowest-code run is 190 ns; the row's stays 85 ns (its one crossing). |
 
+What the larger coarse step did to the loop (clean-clone CI run of d0106fe, every row met; the run before is that
+of 306c761 on the 2.7 µm unit): the fine gain rose with the coarse step it spans twice (K_T ~42 / ~65 / ~29 fs at
+tt / ss_cold / ff_hot against ~35 / ~55 / ~23), so the shipped steps in fine LSBs act ~20 % larger: the tracking step
+1.03 ps at tt (0.88), the acquisition step 21.4 ps (17.6; 29 LSB would now give the rule's 20 ps, the register
+reset was not changed). Loop bandwidth 4.46 / 1.85 / 2.29 MHz (3.51 / 1.58 / 1.79; row 1–5 MHz, tt 0.54 MHz under
+its top), jitter 2.02 ps at tt (1.97), hop 11.68 / 8.26 / 16.52 µs, cold start 12.39 / 11.17 / 14.73 µs,
+`model_linear_check` −2.0 / −12.6 / +3.5 %. Closer to their limits than before: `model_agreement` at ff_hot 18.7 %
+(3.3; row 20 %, a figure that moves with single bang-bang decisions); the worst spur −40.9 dBc at ss_cold (−43.3;
+row −35, the stretch −40 met by 0.9 dB) and −41.6 dBc in tt's mismatch sample 4 (−44.2); the logic bench's
+fractional hop 27.6 µs against its 30 µs judge (23.5). The own targets missed: the spur −45 dBc at ss_cold and in
+tt's samples 4 and 5 (−44.8), the bandwidth 1.5–3 MHz at tt. Not worked on: the gains stay the register reset.
+
 ## The loop on a supply that moves (supply model)
 
 | symptom | cause | fix |

@@ -4,6 +4,34 @@ Each clean-clone run of `.ci/run`: `git clone` of main into an empty folder, `..
 an empty HOME, `CI=true`, nothing else running on the 8-core machine. ngspice CPU is the sum of the
 `ngspice CPU time` line of every deck log under `build/signoff/` (minutes).
 
+## Run of d0106fe (2026-12-25, started 07:55): the DCO on its 2.9 µm coarse unit
+
+A clean clone of main at d0106fe: the DCO with the 2.9 µm coarse unit and 7.87 µm fine coupling, the own row
+`dco_range_low_top` and its bench `dco_top`, the logic and gains of the run of 306c761. 111.8 min (6709 s); both
+verdicts below exit 0, so the run exits 0 (its exit status itself was not recorded). `make test` 588 passed, 3 listed misses, in 245 s. `sulvo` SIGNOFF OPEN, spec 69 of 75 in 6211 s, the six failures
+all on `signoff/pending` (the five supply rows, `ldo_psrr_10m`), faults 3 of 3 in 224 s; the whole `sulvo` run 107.3
+min; `sulvo_dtc` SIGNOFF PASS, spec 4 of 4 in 1628 s, faults 2 of 2 in 1294 s (48.7 min). `dco_range_low_top`
+461.55 MHz; every DCO figure equal to the development runs `build/sim/dco-CORNER-a4`. The flow bench 34.3 min wall,
+99.9 CPU-min, every figure equal to the run of 306c761's (but `logic_power` 3.31 mW, its activity from the model on
+this DCO); the model's runs ended 53.5–56.2 min into the sign-off, the loop's 61.0 / 69.8 / 70.4, the DCO bench's
+94.4–95.9, `dco_top`'s 101.2 (an own row's bench: it starts after the locked rows'), the last (`dcc`) 103.5.
+
+| part, bench | ngspice CPU, min: 306c761 (24 Dec, 22:53) | d0106fe (25 Dec, 07:55) |
+|---|---|---|
+| spec: `loop` | 246.4 | 197.1 |
+| spec: `model` | 144.0 | 106.4 |
+| spec: `spur` | 117.5 | 99.0 |
+| spec: `dco` | 90.2 | 80.7 |
+| spec: `dcc`, `dtc` | 77.5, 61.4 | 63.7, 56.3 |
+| spec: `divider`, `divider_rates` | 48.6, 13.5 | 46.5, 10.9 |
+| spec: `ldo`, `power`, `postdiv`, `dco_top` | 6.8, 4.7, 1.3, — | 5.9, 4.3, 1.1, 2.4 |
+| `sulvo` spec and faults, `sulvo_dtc` | 826.6, 36.1 | 689.8, 28.4 |
+
+The two runs are of different days and not one comparison: the model's DTC code deck at tt, the same deck in both,
+took 171.8 CPU-s here against 218.5 (21 % less), and the flow 99.9 CPU-min against 134.0 on the same logic. The DCO
+adds no device or node; its decks were not timed side by side with the 2.7 µm cell's. The run fits the 120-minute
+limit on this machine today, as it did not on 24 December.
+
 ## Run of 306c761 (2026-12-24, started 22:53): the flow ahead of the ngspice runs
 
 A clean clone of main at 306c761: attempt 3's DCO and logic as in the run of 8f73907, with the flow bench on eight

@@ -26,6 +26,12 @@ three measured bands by interpolation against the band's period. Own figures:
   k, over the pairs whose band at k reaches into 500-1000 MHz; the one farthest from one half is row
   `dco_step_half_fine` (0.45-0.55), the count `dco_step_half_fine_checked` (>= 8).
 
+The `dco_top` bench (`sulvo/benches/dco_top.py`, row `dco_range_low_top`): the whole analog top
+(`benches/top_held.sp`, the power bench's deck) from a 5 ns supply ramp with the codes held, the DCO at 511/255, the
+divider at N = 10, clk_out into 200 fF; the figure is the mean frequency over ckv's last 16 periods of an 85 ns run,
+once the 16 before agree within 0.1 % (`measure.settled_frequency`). The row runs it at ff_hot's transistors, supply and
+passives at -40 C, the ring's fastest crossing.
+
 ## Design
 | item | value |
 |---|---|
@@ -41,7 +47,8 @@ three measured bands by interpolation against the band's period. Own figures:
 ## Measured (schematic, bench `dco`, `signoff sim signoff/sulvo.toml dco --corner C --out build/sim/dco-C-a4`)
 Development runs of the circuit and bench as committed (`FINE_BAND` 109 / 36 / 191, `CODE_500` 251 / 128 / 391 and
 `PERIOD_0_511` from the band runs of a first cut whose fine coupling MIMs were 7.80 um, `build/sim/dco-C-v29a`: its
-periods lie within 2 ps of these).
+periods lie within 2 ps of these). The clean-clone CI run of d0106fe gave every figure of these runs, and
+`dco_top`'s 461.55 MHz, equal.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -67,6 +74,21 @@ The CPU is of the three corners' runs side by side, with one or two other ngspic
 A start-up of 0 means the ring already swung rail to rail at its steady period by the ramp's end.
 doc/dco_tuning.png (made by doc/plot_dco.py from these runs) plots f against coarse code at fine 0 and 255 and the
 overlap of each code with the next.
+
+Every crossing of supply and temperature (`make dco-crossings`, development run `build/sim/dco-crossings` of the
+circuit as committed, schematic): the slowest code 511/255 and the fastest 0/0 in the whole analog top with every
+load of ckv (the `dco_top` deck; the divider at N = 10 and 20), each the mean of its last 16 ckv periods, MHz; the
+corners' transistors and passives at each supply and temperature. The binding pair: 461.5 at ff, 1.89 V, -40 C and
+1057.9 at ss, 1.71 V, -40 C. About 25 minutes on the eight cores, nearly alone.
+
+| transistors, passives | vdd | slowest, -40 / 27 / 125 C | fastest, -40 / 27 / 125 C |
+|---|---|---|---|
+| ss, high | 1.71 | 191.8 / 198.6 / 207.3 | 1057.9 / 1084.7 / 1116.4 |
+| ss, high | 1.89 | 238.2 / 239.6 / 242.2 | 1306.6 / 1301.5 / 1298.5 |
+| tt, typical | 1.71 | 264.9 / 268.2 / 275.6 | 1342.8 / 1346.0 / 1364.2 |
+| tt, typical | 1.89 | 322.8 / 318.7 / 318.1 | 1625.0 / 1590.1 / 1567.8 |
+| ff, low | 1.71 | 384.4 / 374.8 / 356.3 | 1783.8 / 1724.0 / 1622.2 |
+| ff, low | 1.89 | 461.5 / 437.5 / 406.1 | 2126.3 / 2000.6 / 1840.9 |
 
 Coarse step over the fine range at each judged pair (`step_fine_ratio_c<k>`, the same runs):
 

@@ -496,6 +496,8 @@ time-out. The bench now runs on eight threads at normal priority, the loop's dec
 bench's at nice 10 (`sulvo/spice.py`), so the flow takes most of the machine while it runs and the loop, whose
 time-out leaves the most room, yields to it. In the clean-clone CI run of 306c761 the bench took 45.3 min wall and
 134.0 CPU-min on eight threads (global route 5.5 min, first route 22.6, antenna rounds 9.8), every figure and pass
-count as above.
+count as above; in that of d0106fe (the logic unchanged, a day the machine ran an identical ngspice deck in 21 %
+less CPU) 34.3 min wall and 99.9 CPU-min, every figure as above but the power, 3.308 mW (its activity from the model
+on the new DCO).
 
 Not run: LVS, the layout's DRC by Magic or KLayout; the flow on eight threads outside CI.

@@ -14,19 +14,19 @@ figures are noiseless: its residual is the bang-bang limit cycle, not random jit
 
 | part | rows | state |
 |---|---|---|
-| DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, half-fine-range, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`): fmax 1512.8 / 1086.4 / 1894.2 MHz, fmin 333.2 / 216.8 / 460.8 MHz, band overlap 43.0 / 41.1 / 41.8 %, each coarse step 0.536 / 0.472 / 0.540 of the fine range at the pair farthest from one half, start-up 4.10 / 4.23 / 2.07 ns, duty 49.7–51.1 % under mismatch |
+| DCO, divider, post-divider, DCC | `dco_*`, `divider_*`, `postdiv_*`, `duty_cycle`, own coarse, start-up, half-fine-range, loop-rate and divided-ratio rows | met at every corner (schematic; DTC extracted in `divider`): fmax 1473.6 / 1058.2 / 1845.3 MHz, fmin 294.2 / 191.8 / 406.2 MHz and 461.5 MHz at ff, 1.89 V, −40 °C in the whole top (own `dco_range_low_top`), band overlap 41.9 / 39.7 / 39.9 %, each coarse step 0.474 / 0.455 / 0.540 of the fine range at the pair farthest from one half, start-up 4.76 / 5.04 / 2.50 ns, duty 49.7–51.1 % under mismatch |
 | DTC, drawn | `dtc_range`, `dtc_extracted_*`, own code-step rows; DRC, LVS, extraction | met (extracted); `sulvo_dtc` SIGNOFF PASS |
-| power | `power` | 13.01 mW at tt, analog blocks (extracted DTC); the routed logic 3.35 mW beside it (flow, tracking activity) |
-| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement`, own `tracking_*` | locked at every corner: at tt on transistors, 80 cycles; corners 18 transistor cycles from the stand-in's lock; −16.1 / −14.0 / −5.8 ppm, 2 aid actions each; `model_agreement` 11.8 / 2.9 / 3.3 % (row 20 %). At the shipped tracking gains (tt, 32 cycles on transistors from the stand-in's lock, own rows): all inside the window, 0 aid actions, 0 count errors, residual 3.07 ps RMS about −17.6 ps; the model's 2.66 ps, −0.40 ps apart (row ±1 ps) |
-| model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met in the shipped state: hop 11.98 / 12.46 / 19.06 µs, cold start 13.21 / 11.79 / 13.21 µs, spur −48.4 / −43.3 / −47.3 dBc (−44.2 dBc worst of five mismatch samples; the project's −45 missed there and at ss_cold), gain error 0.00003 / 0.120 / 0.014 % |
-| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](noise.md), [phase noise by source](../phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 3.51 / 1.58 / 1.79 MHz, jitter 1.97 ps at tt (2.63 / 2.35 ps at the corners); the linear form's own check (`model_linear_check`, within 20 %) −5.6 / −13.9 / −6.3 % |
-| logic | `logic_bench`, `logic_reset` and their cases | met (RTL): 0 failures in 9 cases, worst integer hop 16.4 µs, the fractional hop 23.5 µs (30 µs judge); reset 0 unknown of 73 |
-| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast`, `logic_power` | met (routed, the flow's own corners): 0 violations, 9 641 cells, worst slack +0.199 ns at the slow corner and +0.098 ns at the fast one, 3.35 mW at tt (row 4 mW); [flow note](flow.md) |
+| power | `power` | 13.03 mW at tt, analog blocks (extracted DTC); the routed logic 3.31 mW beside it (flow, tracking activity) |
+| loop | `lock_*`, `lock_frequency`, `frequency_aid_acts`, `model_agreement`, own `tracking_*` | locked at every corner: at tt on transistors, 80 cycles; corners 18 transistor cycles from the stand-in's lock; −12.6 / −8.8 / −8.2 ppm, 2 aid actions each; `model_agreement` 12.1 / 2.5 / 18.7 % (row 20 %). At the shipped tracking gains (tt, 32 cycles on transistors from the stand-in's lock, own rows): all inside the window, 0 aid actions, 0 count errors, residual 3.85 ps RMS about −18.1 ps; the model's 3.68 ps, −0.17 ps apart (row ±1 ps) |
+| model | `hop_settling`, `cold_start`, `fractional_spur`, `dtc_gain_error` (and under mismatch) | met in the shipped state: hop 11.68 / 8.26 / 16.52 µs, cold start 12.39 / 11.17 / 14.73 µs, spur −46.7 / −40.9 / −45.5 dBc (−41.6 dBc worst of five mismatch samples; the project's −45 missed in samples 4 and 5 and at ss_cold), gain error 0.009 / 0.094 / 0.010 % |
+| noise | `loop_bandwidth`, `jitter` | met; the model bench's noise part ([noise note](noise.md), [phase noise by source](../phase_noise.png)), estimates from simulated sensitivities and device noise: bandwidth 4.46 / 1.85 / 2.29 MHz, jitter 2.02 ps at tt (2.71 / 1.86 ps at the corners); the linear form's own check (`model_linear_check`, within 20 %) −2.0 / −12.6 / +3.5 % |
+| logic | `logic_bench`, `logic_reset` and their cases | met (RTL): 0 failures in 9 cases, worst integer hop 15.1 µs, the fractional hop 27.6 µs (30 µs judge); reset 0 unknown of 73 |
+| flow | `logic_routed`, `logic_routed_cells`, `logic_slack_slow`, `logic_slack_fast`, `logic_power` | met (routed, the flow's own corners): 0 violations, 9 641 cells, worst slack +0.199 ns at the slow corner and +0.098 ns at the fast one, 3.31 mW at tt (row 4 mW); [flow note](flow.md) |
 | regulator | `ldo_*` | met at every corner but `ldo_psrr_10m` (−34.4 / −32.5 / −35.6 dB against −40, pending) |
 | supply | `supply_*`, `dco_range_high_margin` | not built (pending) |
 | faults | `lms_sign` (logic), `mmd_pbit_order`, `ldo_damping` (circuits); `dtc_fine_via` (layout), `dtc_fine_bits` (circuits) in `sulvo_dtc` | all five caught |
 
-Figures are from the clean-clone CI run of 306c761 ([CI note](ci.md)), schematic unless said, tt / ss_cold / ff_hot,
+Figures are from the clean-clone CI run of d0106fe ([CI note](ci.md)), schematic unless said, tt / ss_cold / ff_hot,
 every model and logic figure in the shipped state: the registers' reset values (`rtl/regs.sv`, `model.Settings`'
 defaults). The noise and spur benches start in tracking (their DCO is one band), and the transistor loop runs with
 what the `d_cosim` wrapper ties (datasheet, Modes). Rows not met, and parts not built, stand in `signoff/pending`
