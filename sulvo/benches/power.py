@@ -25,13 +25,17 @@ def pick_coarse():
     return int(round(np.interp(1 / F_TARGET, 1 / freq, codes)))
 
 
+DTC_CODE = (16, 64)    # the DTC's coarse and fine code in the held-code top: mid-range
+
+
 def deck(coarse, vdd, fine=128, modulus=20, stop=T_RUN):
     """The whole analog top from a supply ramp, its codes held: the DCO at coarse/fine, the divider at modulus, the
-    DTC mid-range (coarse 16, fine 64) and the post-divider at /1."""
+    DTC at DTC_CODE and the post-divider at /1."""
+    dtc_coarse, dtc_fine = DTC_CODE
     bits = {f"c{i}": (coarse >> i) & 1 for i in range(9)} | {f"f{i}": (fine >> i) & 1 for i in range(8)}
-    bits |= {f"p{i}": (modulus >> i) & 1 for i in range(5)} | {f"dc{i}": (16 >> i) & 1 for i in range(5)}
-    bits |= {f"df{i}": (64 >> i) & 1 for i in range(7)} | {"s0": 0, "s1": 0}
-    held = f"* held: DCO {coarse}/{fine}, N = {modulus}, DTC 16/64, post-divider /1\n"
+    bits |= {f"p{i}": (modulus >> i) & 1 for i in range(5)} | {f"dc{i}": (dtc_coarse >> i) & 1 for i in range(5)}
+    bits |= {f"df{i}": (dtc_fine >> i) & 1 for i in range(7)} | {"s0": 0, "s1": 0}
+    held = f"* held: DCO {coarse}/{fine}, N = {modulus}, DTC {dtc_coarse}/{dtc_fine}, post-divider /1\n"
     return held + spice.template("top_held", header=spice.env("SIGNOFF_HEADER"), cells=spice.env("SIGNOFF_NETLIST"),
                                  top=spice.ROOT / "circuits/sulvo_analog.spice", stop=f"{stop:.4e}",
                                  **{n: f"{vdd * b:g}" for n, b in bits.items()})

@@ -15,6 +15,7 @@ min; `sulvo_dtc` SIGNOFF PASS, spec 4 of 4 in 1628 s, faults 2 of 2 in 1294 s (4
 99.9 CPU-min, every figure equal to the run of 306c761's (but `logic_power` 3.31 mW, its activity from the model on
 this DCO); the model's runs ended 53.5–56.2 min into the sign-off, the loop's 61.0 / 69.8 / 70.4, the DCO bench's
 94.4–95.9, `dco_top`'s 101.2 (an own row's bench: it starts after the locked rows'), the last (`dcc`) 103.5.
+The whole run's CPU (`time` of `.ci/run`): 837.6 min user, 4.4 min system.
 
 | part, bench | ngspice CPU, min: 306c761 (24 Dec, 22:53) | d0106fe (25 Dec, 07:55) |
 |---|---|---|
